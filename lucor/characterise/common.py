@@ -1,0 +1,66 @@
+"""Shared pieces of deck planning: arcs, unit conversion, ramps."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+from ..cells.table import Cell, evaluate, render_netlist, sensitising_states, when_string
+from ..kit import Corner
+
+
+class CharacterisationError(RuntimeError):
+    """A characterisation step produced no usable value (names cell/arc/point)."""
+
+
+@dataclass(frozen=True)
+class Arc:
+    cell: str
+    pin: str
+    output: str
+    state: tuple            # ((side_pin, value), ...)
+
+    @property
+    def when(self) -> str:
+        return when_string(dict(self.state))
+
+    @property
+    def label(self) -> str:
+        w = f" when {self.when}" if self.state else ""
+        return f"{self.cell} {self.pin}->{self.output}{w}"
+
+
+@dataclass(frozen=True)
+class Setup:
+    """Everything a deck needs that is not the cell: corner and models."""
+    corner: Corner
+    models: str                       # path of the per-corner include file
+    overrides: dict = field(default_factory=dict, hash=False)   # cell -> sizes (planted faults)
+
+    @property
+    def t(self) -> float:   # seconds per Liberty time unit
+        return self.corner.units.time_s
+
+    @property
+    def c(self) -> float:   # farads per Liberty capacitance unit
+        return self.corner.units.cap_f
+
+    def subckt(self, cell: Cell) -> str:
+        return render_netlist(cell, self.overrides.get(cell.name))
+
+
+def combinational_arcs(cell: Cell) -> list:
+    arcs = []
+    for out in cell.outputs:
+        for pin in cell.inputs:
+            if cell.pin(pin).clock:
+                continue
+            for s in sensitising_states(cell, pin, out):
+                arcs.append(Arc(cell.name, pin, out, tuple(s.items())))
+    return arcs
+
+
+def predicted_output(cell: Cell, arc: Arc, pin_value: int) -> int:
+    return int(evaluate(cell.pin(arc.output).function, {**dict(arc.state), arc.pin: pin_value}))
+
+
+def fmt(x: float) -> str:
+    return f"{x:.6g}"

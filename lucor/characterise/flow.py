@@ -1,0 +1,162 @@
+"""Characterise cells at one corner and write one Liberty file per cell.
+
+Plan every deck first (load-grid search per cell, then the 7x7 arc decks
+and the operating-point deck of every cell), run them through one executor,
+reduce afterwards.  A failure anywhere raises before any file is written.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.table import CELLS, Cell, get_cell
+from ..kit import Corner, read_corner
+from ..liberty.build import DELAY_VARS, add_pg_pins, library_header, nldm
+from ..liberty.model import Group, write_liberty_file
+from ..sim.runner import model_include, run_decks
+from .combinational import ArcResult, arc_deck, reduce_arc
+from .common import Setup, combinational_arcs
+from .leakage import reduce_states, states_deck
+from .loadgrid import load_grid_rule, max_load
+
+
+@dataclass
+class CellData:
+    cell: Cell
+    loads: tuple
+    c_max: float
+    arcs: list = field(default_factory=list)        # ArcResult
+    leakage: list = field(default_factory=list)     # StateLeakage
+    pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
+    extra: dict = field(default_factory=dict)       # sequential data, filled elsewhere
+
+
+@dataclass
+class RunStats:
+    decks: int = 0
+    cached: int = 0
+    sim_time: float = 0.0
+    points: int = 0
+
+    def add(self, results, points_per_deck=None):
+        self.decks += len(results)
+        self.cached += sum(r.cached for r in results)
+        self.sim_time += sum(r.sim_time for r in results)
+
+
+def make_setup(corner: Corner | None = None, cache=None, overrides=None) -> Setup:
+    corner = corner or read_corner()
+    return Setup(corner, str(model_include(corner.model_section, cache)), dict(overrides or {}))
+
+
+def grid_points(setup: Setup, loads) -> list:
+    return [(s, c) for s in setup.corner.transition_grid for c in loads]
+
+
+def characterise_combinational(setup: Setup, cells, executor=None, cache=None, stats=None):
+    stats = stats if stats is not None else RunStats()
+    corner = setup.corner
+    tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
+    data = {}
+    for cell in cells:
+        c_max = max_load(setup, cell, executor, cache)
+        data[cell.name] = CellData(cell, load_grid_rule(c_max, corner.transition_grid, tmpl.sizes[1]), c_max)
+    plan = []
+    for cell in cells:
+        pts = grid_points(setup, data[cell.name].loads)
+        for arc in combinational_arcs(cell):
+            plan.append(("arc", cell, arc, pts, arc_deck(setup, arc, pts, tag="7x7")))
+        plan.append(("op", cell, None, None, states_deck(setup, cell)))
+    results = run_decks([p[-1] for p in plan], executor, cache)
+    stats.add(results)
+    for (kind, cell, arc, pts, _), res in zip(plan, results):
+        d = data[cell.name]
+        if kind == "arc":
+            d.arcs.append(reduce_arc(setup, arc, pts, res))
+            stats.points += len(pts)
+        else:
+            d.leakage = reduce_states(setup, cell, res)
+            stats.points += len(d.leakage)
+    for d in data.values():
+        d.pin_cap = pin_capacitance(setup, d)
+    return data
+
+
+def pin_capacitance(setup: Setup, d: CellData) -> dict:
+    """Input charge of each edge / VDD at the grid's centre point, averaged
+    over the pin's arcs (capacitance = mean of rise and fall)."""
+    n = len(setup.corner.transition_grid)
+    centre = (n // 2) * len(d.loads) + len(d.loads) // 2
+    caps = {}
+    for pin in d.cell.inputs:
+        ars = [a for a in d.arcs if a.arc.pin == pin]
+        if not ars:
+            continue
+        rc = np.mean([a.rise_charge[centre] for a in ars]) / setup.corner.voltage / setup.c
+        fc = np.mean([a.fall_charge[centre] for a in ars]) / setup.corner.voltage / setup.c
+        caps[pin] = ((rc + fc) / 2, rc, fc)
+    return caps
+
+
+def cell_group(setup: Setup, d: CellData) -> Group:
+    corner = setup.corner
+    cell = d.cell
+    tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(d.loads))).name
+    g = Group("cell", (cell.name,))
+    g.attr("area", cell.area)
+    leak = d.leakage
+    g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])) if leak else 0.0)
+    for s in leak:
+        lg = g.group("leakage_power")
+        lg.attr("when", s.when, quoted=True)
+        lg.attr("value", s.power)
+        lg.attr("related_pg_pin", "VPWR", quoted=True)
+    add_pg_pins(g)
+    for p in cell.pins:
+        pg = g.group("pin", p.name)
+        pg.attr("direction", p.direction)
+        pg.attr("related_power_pin", "VPWR", quoted=True)
+        pg.attr("related_ground_pin", "VGND", quoted=True)
+        if p.direction == "input":
+            cap, rc, fc = d.pin_cap[p.name]
+            pg.attr("capacitance", cap)
+            pg.attr("rise_capacitance", rc)
+            pg.attr("fall_capacitance", fc)
+            continue
+        pg.attr("function", p.function, quoted=True)
+        pg.attr("max_transition", corner.max_transition)
+        pg.attr("max_capacitance", d.loads[-1])
+        for a in d.arcs:
+            if a.arc.output != p.name:
+                continue
+            n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == p.name)
+            t = pg.group("timing")
+            t.attr("related_pin", a.arc.pin, quoted=True)
+            t.attr("timing_sense", a.sense)
+            t.attr("timing_type", "combinational")
+            if n_states > 1:
+                t.attr("when", a.arc.when, quoted=True)
+                t.attr("sdf_cond", a.arc.when.replace("!", "~").replace("&", " & "), quoted=True)
+            shape = (len(corner.transition_grid), len(d.loads))
+            for kind, arr in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
+                              ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
+                nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+    return g
+
+
+def library_text(setup: Setup, name: str, groups) -> str:
+    lib = library_header(setup.corner, name)
+    for g in groups:
+        lib.items.append(g)
+    return f"/* Lucor: characterised with ngspice at {setup.corner.name}; generated, do not edit */\n" + lib.text()
+
+
+def write_cell_libraries(setup: Setup, data: dict, out_dir: Path) -> list:
+    paths = []
+    for name, d in data.items():
+        text = library_text(setup, f"lucor_{setup.corner.name}_{name}", [cell_group(setup, d)])
+        paths.append(write_liberty_file(Path(out_dir) / f"{name}.lib", text))
+    return paths

@@ -1,0 +1,6 @@
+* --- state {{key}}: {{label}}
+{{alters}}
+
+echo "LUCOR {{key}} {{probes}}"
+rusage time
+destroy all

@@ -1,0 +1,239 @@
+"""Read the kit's Liberty header: the corner Lucor characterises against.
+
+Everything a Liberty writer or a deck needs from the kit -- units, trip
+points, slew derate, operating conditions, table templates, the driver
+waveform and the input-transition grid -- is read here, by code, from the
+header of the kit's own Liberty file.  Nothing here is typed in.
+"""
+from __future__ import annotations
+
+import os
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+from liberty.parser import parse_liberty
+
+
+class KitError(RuntimeError):
+    """The process kit (or a file in it) is missing or unreadable."""
+
+
+def pdk_root() -> Path:
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set: Lucor needs the sky130A kit")
+    path = Path(root) / os.environ.get("PDK", "sky130A")
+    if not path.is_dir():
+        raise KitError(f"process kit not found at {path}")
+    return path
+
+
+def kit_liberty(corner: str = "tt_025C_1v80") -> Path:
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "lib" / f"sky130_fd_sc_hd__{corner}.lib"
+    if not path.is_file():
+        raise KitError(f"kit Liberty header not found: {path}")
+    return path
+
+
+def combined_models() -> Path:
+    path = pdk_root() / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not path.is_file():
+        raise KitError(f"combined model library not found: {path}")
+    return path
+
+
+@dataclass(frozen=True)
+class TripPoints:
+    """Delay and slew thresholds as fractions of the supply."""
+    input_rise: float
+    input_fall: float
+    output_rise: float
+    output_fall: float
+    slew_low_rise: float
+    slew_high_rise: float
+    slew_low_fall: float
+    slew_high_fall: float
+    slew_derate: float
+
+    @property
+    def slew_span_rise(self) -> float:
+        return self.slew_high_rise - self.slew_low_rise
+
+    @property
+    def slew_span_fall(self) -> float:
+        return self.slew_high_fall - self.slew_low_fall
+
+
+@dataclass(frozen=True)
+class Units:
+    time: str            # e.g. "1ns"
+    voltage: str
+    current: str
+    leakage_power: str
+    resistance: str
+    capacitance: tuple   # (1.0, "pf")
+
+    @staticmethod
+    def _scale(text: str, base: str) -> float:
+        m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([munpfk]?)" + base + r"\s*", text, re.I)
+        if not m:
+            raise KitError(f"cannot read unit {text!r} (expected ...{base})")
+        mult = float(m.group(1) or 1.0)
+        prefix = {"": 1.0, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+        return mult * prefix[m.group(2).lower() if m.group(2) != "m" else "m"]
+
+    @property
+    def time_s(self) -> float:
+        return self._scale(self.time, "s")
+
+    @property
+    def cap_f(self) -> float:
+        value, unit = self.capacitance
+        return float(value) * self._scale(unit, "f")
+
+    @property
+    def leakage_w(self) -> float:
+        return self._scale(self.leakage_power, "W")
+
+
+@dataclass(frozen=True)
+class Template:
+    name: str
+    variables: tuple      # ("input_net_transition", "total_output_net_capacitance")
+    sizes: tuple          # (7, 7)
+
+
+@dataclass(frozen=True)
+class DriverWaveform:
+    """normalized_driver_waveform: time (in time units) to reach each
+    normalised voltage, per input transition index."""
+    name: str
+    transitions: tuple    # index_1
+    voltages: tuple       # index_2 (normalised)
+    times: tuple          # rows per transition
+
+    def full_swing_time(self, transition: float) -> float:
+        """Time the ramp takes from 0 to 1 normalised, for an input
+        transition of `transition` (time units), interpolated in the table."""
+        tr = np.asarray(self.transitions)
+        tfull = np.asarray(self.times)[:, list(self.voltages).index(1.0)]
+        return float(np.interp(transition, tr, tfull, left=np.nan, right=np.nan)) \
+            if tr[0] <= transition <= tr[-1] else float(transition * tfull[-1] / tr[-1])
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str                 # operating_conditions name, e.g. tt_025C_1v80
+    library_name: str
+    header_path: str
+    model_section: str        # section of sky130.lib.spice, e.g. tt
+    process: float
+    voltage: float
+    temperature: float
+    units: Units
+    trip: TripPoints
+    max_transition: float
+    transition_grid: tuple    # 7-point input-transition grid (time units)
+    templates: dict = field(hash=False)
+    driver: DriverWaveform = None
+    voltage_map: tuple = ()
+
+    def template_for(self, variables: tuple, sizes: tuple) -> Template:
+        for t in self.templates.values():
+            if t.variables == tuple(variables) and t.sizes == tuple(sizes):
+                return t
+        raise KitError(f"header {self.header_path} has no template {variables} {sizes}")
+
+
+def _header_text(path: Path) -> str:
+    text = path.read_text()
+    m = re.search(r"^\s*cell\s*\(", text, re.M)
+    if not m:
+        raise KitError(f"{path}: no cell group found after the header")
+    return text[: m.start()] + "}\n"
+
+
+def transition_grid_rule(driver_index, max_transition: float, size: int) -> tuple:
+    """The header's input-transition grid: from the driver waveform's
+    index, keep the points that lie on the geometric progression from its
+    smallest value to default_max_transition in size-1 steps (the header
+    carries one extra point, 0.5, off that progression)."""
+    pts = np.asarray(driver_index, dtype=float)
+    lo = pts.min()
+    ideal = lo * (max_transition / lo) ** (np.arange(size) / (size - 1))
+    grid = []
+    for v in ideal:
+        near = pts[np.argmin(np.abs(np.log(pts / v)))]
+        if abs(np.log(near / v)) > 0.01:
+            raise KitError(f"driver waveform index has no point near {v:.4g}")
+        grid.append(float(near))
+    return tuple(grid)
+
+
+def read_corner(corner: str = "tt_025C_1v80") -> Corner:
+    path = kit_liberty(corner)
+    try:
+        lib = parse_liberty(_header_text(path))
+    except Exception as e:  # liberty-parser raises lark errors
+        raise KitError(f"cannot parse header of {path}: {e}") from e
+
+    def num(name):
+        return float(lib[name])
+
+    def text(name):
+        return str(lib[name]).strip('"')
+
+    op_name = text("default_operating_conditions")
+    ops = {g.args[0].strip('"') if isinstance(g.args[0], str) else str(g.args[0]): g
+           for g in lib.get_groups("operating_conditions")}
+    op = ops.get(op_name) or next(iter(ops.values()))
+    cap = lib["capacitive_load_unit"]
+    units = Units(time=text("time_unit"), voltage=text("voltage_unit"),
+                  current=text("current_unit"), leakage_power=text("leakage_power_unit"),
+                  resistance=text("pulling_resistance_unit"),
+                  capacitance=(float(cap[0]), str(cap[1]).strip('"')))
+    trip = TripPoints(
+        input_rise=num("input_threshold_pct_rise") / 100, input_fall=num("input_threshold_pct_fall") / 100,
+        output_rise=num("output_threshold_pct_rise") / 100, output_fall=num("output_threshold_pct_fall") / 100,
+        slew_low_rise=num("slew_lower_threshold_pct_rise") / 100,
+        slew_high_rise=num("slew_upper_threshold_pct_rise") / 100,
+        slew_low_fall=num("slew_lower_threshold_pct_fall") / 100,
+        slew_high_fall=num("slew_upper_threshold_pct_fall") / 100,
+        slew_derate=num("slew_derate_from_library"))
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for g in lib.get_groups(kind):
+            variables, sizes = [], []
+            for k in (1, 2, 3):
+                try:
+                    v = g[f"variable_{k}"]
+                except Exception:
+                    v = None
+                if v is None:
+                    break
+                variables.append(str(v).strip('"'))
+                sizes.append(g.get_array(f"index_{k}").size)
+            name = str(g.args[0]).strip('"')
+            templates[name] = Template(name, tuple(variables), tuple(sizes))
+    wf = lib.get_groups("normalized_driver_waveform")[0]
+    driver = DriverWaveform(
+        name=str(wf["driver_waveform_name"]).strip('"'),
+        transitions=tuple(wf.get_array("index_1").ravel().tolist()),
+        voltages=tuple(wf.get_array("index_2").ravel().tolist()),
+        times=tuple(tuple(r) for r in wf.get_array("values").tolist()))
+    max_tr = num("default_max_transition")
+    delay_t = next(t for t in templates.values()
+                   if t.variables == ("input_net_transition", "total_output_net_capacitance"))
+    grid = transition_grid_rule(driver.transitions, max_tr, delay_t.sizes[0])
+    vmap = []
+    for a in lib.attributes:
+        if a.name == "voltage_map":
+            vmap.append((str(a.value[0]).strip('"'), float(a.value[1])))
+    section = op_name.split("_")[0]
+    return Corner(name=op_name, library_name=str(lib.args[0]).strip('"'), header_path=str(path),
+                  model_section=section, process=float(op["process"]), voltage=float(op["voltage"]),
+                  temperature=float(op["temperature"]), units=units, trip=trip,
+                  max_transition=max_tr, transition_grid=grid, templates=templates,
+                  driver=driver, voltage_map=tuple(vmap))

@@ -1,0 +1,1 @@
+from .model import Group, Attr, write_liberty_file  # noqa: F401

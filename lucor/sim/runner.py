@@ -1,0 +1,300 @@
+"""The one ngspice runner.
+
+A `Deck` is the full text of a SPICE deck plus a name that says what it is
+(cell, arc, points).  `run_decks` hashes every deck (deck text, the content
+of every file it includes, and the simulator version), serves hits from a
+cache outside the repository, and runs misses in ngspice batch mode through
+whatever `concurrent.futures.Executor` it is handed.  Results come back from
+`echo "LUCOR <key> <values...>"` lines written by the deck's control block
+after `.meas`-style measurements; any missing or non-numeric value, any
+non-zero exit, any convergence failure raises `SimulationError` naming the
+deck.  Nothing here ever substitutes a default value.
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import hashlib
+import json
+import os
+import re
+import shutil
+import subprocess
+import tempfile
+import time
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from ..kit import combined_models
+
+TEMPLATES = Path(__file__).resolve().parent.parent / "decks" / "templates"
+
+SPICEINIT = """* written by lucor: sky130 compatibility, one OpenMP thread per process
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+# Log lines that mean the run cannot be trusted, whatever the exit code.
+_FATAL = [
+    re.compile(p, re.I) for p in (
+        r"timestep too small", r"singular matrix", r"gmin stepping failed",
+        r"source stepping failed", r"no convergence", r"iteration limit reached",
+        r"^\s*error[: ]", r"fatal", r"failed!", r"could not find", r"unknown subckt",
+        r"cannot open", r"no such file")
+]
+
+
+class SimulationError(RuntimeError):
+    """An ngspice run failed, did not converge, or a measurement failed."""
+
+    def __init__(self, deck_name: str, message: str, deck_path: str = "", log_tail: str = ""):
+        self.deck_name, self.deck_path, self.log_tail = deck_name, deck_path, log_tail
+        text = f"{deck_name}: {message}"
+        if deck_path:
+            text += f"\n  deck: {deck_path}"
+        if log_tail:
+            text += "\n  log tail:\n    " + "\n    ".join(log_tail.splitlines()[-15:])
+        super().__init__(text)
+
+
+@dataclass(frozen=True)
+class Deck:
+    name: str                       # e.g. "lucor_nor2_1 A->Y (!B) 7x7"
+    text: str
+    expect: tuple = ()              # ((key, n_values), ...) every key must be echoed
+    includes: tuple = ()            # extra files whose content enters the hash
+    timeout: float = 900.0
+
+
+@dataclass
+class Result:
+    name: str
+    values: dict = field(default_factory=dict)   # key -> list[float]
+    sim_time: float = 0.0                         # ngspice's own analysis time (s)
+    wall_time: float = 0.0
+    cached: bool = False
+    digest: str = ""
+
+    def __getitem__(self, key):
+        return self.values[key]
+
+
+def default_cache_dir() -> Path:
+    path = Path(os.environ.get("LUCOR_CACHE") or Path.home() / ".cache" / "lucor")
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+@lru_cache(maxsize=None)
+def ngspice_version() -> str:
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SimulationError("ngspice", "ngspice is not on PATH; Lucor needs ngspice (45 tested)")
+    out = subprocess.run([exe, "-v"], capture_output=True, text=True, timeout=60).stdout
+    m = re.search(r"ngspice-\S+", out)
+    return m.group(0) if m else out.strip()
+
+
+def render_template(name: str, **values) -> str:
+    """Fill `{{key}}` placeholders of a deck template file; every
+    placeholder must be given and every value must be used."""
+    text = (TEMPLATES / name).read_text()
+    used = set()
+
+    def sub(m):
+        key = m.group(1)
+        if key not in values:
+            raise KeyError(f"template {name}: no value for {{{{{key}}}}}")
+        used.add(key)
+        return str(values[key])
+
+    out = re.sub(r"\{\{(\w+)\}\}", sub, text)
+    unused = set(values) - used
+    if unused:
+        raise KeyError(f"template {name}: values not used: {sorted(unused)}")
+    return out
+
+
+def model_include(section: str, cache: Path | None = None, mismatch: bool = False) -> Path:
+    """Write one `.include` file for a section of the kit's combined
+    library: the section's own `.param` and `.include` lines, include paths
+    made absolute.  No model text is copied; ngspice reads the kit's files in
+    place.  Loads in ~0.2 s where `.lib ... tt` takes ~4 s."""
+    lib = combined_models()
+    cache = cache or default_cache_dir()
+    lines, inside = [], False
+    for raw in lib.read_text().splitlines():
+        s = raw.strip()
+        if re.match(rf"^\.lib\s+{re.escape(section)}\s*$", s, re.I):
+            inside = True
+            continue
+        if inside and re.match(r"^\.endl\b", s, re.I):
+            break
+        if inside and s and not s.startswith("*"):
+            m = re.match(r"^\.include\s+(\S+)", s, re.I)
+            if m:
+                lines.append(f".include {(lib.parent / m.group(1).strip(chr(34))).resolve()}")
+            else:
+                lines.append(s)
+    if not inside or not lines:
+        raise SimulationError(f"models {section}", f"section {section!r} not found in {lib}")
+    text = f"* lucor: section {section} of {lib}, includes made absolute\n" + "\n".join(lines) + "\n"
+    out = cache / "models" / f"{section}.inc"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if not out.exists() or out.read_text() != text:
+        tmp = out.with_suffix(f".tmp{os.getpid()}")
+        tmp.write_text(text)
+        os.replace(tmp, out)
+    return out
+
+
+_file_digests: dict = {}
+
+
+def _file_digest(path: Path) -> str:
+    st = path.stat()
+    key = (str(path), st.st_mtime_ns, st.st_size)
+    if key not in _file_digests:
+        h = hashlib.sha256(path.read_bytes())
+        _file_digests[key] = h.hexdigest()
+    return _file_digests[key]
+
+
+_INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.I | re.M)
+
+
+def _included_files(text: str, seen=None) -> list:
+    """Every file a deck includes, followed recursively."""
+    seen = seen if seen is not None else []
+    for m in _INCLUDE_RE.finditer(text):
+        p = Path(m.group(1))
+        if p.is_absolute() and p.is_file() and p not in seen:
+            seen.append(p)
+            if p.stat().st_size < 5_000_000:
+                _included_files(p.read_text(errors="replace"), seen)
+    return seen
+
+
+def deck_digest(deck: Deck) -> str:
+    h = hashlib.sha256()
+    h.update(ngspice_version().encode())
+    h.update(SPICEINIT.encode())
+    h.update(deck.text.encode())
+    for p in list(_included_files(deck.text)) + [Path(x) for x in deck.includes]:
+        h.update(str(p).encode())
+        h.update(_file_digest(p).encode())
+    return h.hexdigest()
+
+
+def parse_results(deck: Deck, log: str) -> dict:
+    values: dict = {}
+    for line in log.splitlines():
+        if line.startswith("LUCOR "):
+            parts = line.split()
+            key, raw = parts[1], parts[2:]
+            try:
+                values[key] = [float(x) for x in raw]
+            except ValueError:
+                raise SimulationError(deck.name, f"measurement {key} is not numeric: {raw}") from None
+    for key, n in deck.expect:
+        got = values.get(key)
+        if got is None:
+            raise SimulationError(deck.name, f"measurement {key} missing (simulation or .meas failed)")
+        if len(got) != n:
+            raise SimulationError(deck.name, f"measurement {key}: {len(got)} of {n} values "
+                                             f"(a .meas failed at this point)")
+    return values
+
+
+def _payload_checksum(payload: dict) -> str:
+    body = json.dumps({k: payload[k] for k in sorted(payload) if k != "checksum"}, sort_keys=True)
+    return hashlib.sha256(body.encode()).hexdigest()
+
+
+def _read_cache(path: Path, digest: str):
+    try:
+        payload = json.loads(path.read_text())
+        if payload.get("digest") != digest or payload.get("checksum") != _payload_checksum(payload):
+            return None
+        return payload
+    except (OSError, ValueError, TypeError, AttributeError):
+        return None
+
+
+def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
+    """Worker: serve `deck` from the cache or run it.  Top-level so a
+    process pool (or a dask/Ray executor) can pickle it."""
+    cache_dir = Path(cache)
+    entry = cache_dir / "results" / digest[:2] / f"{digest}.json"
+    payload = _read_cache(entry, digest) if entry.exists() else None
+    if payload is not None:
+        values = {k: list(v) for k, v in payload["values"].items()}
+        # re-validate: a truncated entry with a good checksum cannot pass
+        for key, n in deck.expect:
+            if len(values.get(key, [])) != n:
+                payload = None
+                break
+        if payload is not None:
+            return Result(deck.name, values, payload["sim_time"], 0.0, True, digest)
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SimulationError(deck.name, "ngspice is not on PATH")
+    work = cache_dir / "work" / digest[:16]
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    (work / ".spiceinit").write_text(SPICEINIT)
+    deck_path = work / "deck.sp"
+    deck_path.write_text(deck.text)
+    log_path = work / "deck.log"
+    t0 = time.perf_counter()
+    try:
+        proc = subprocess.run([exe, "-b", "-o", str(log_path), str(deck_path)], cwd=work,
+                              capture_output=True, text=True, timeout=deck.timeout,
+                              env=dict(os.environ, OMP_NUM_THREADS="1"))
+    except subprocess.TimeoutExpired:
+        raise SimulationError(deck.name, f"ngspice timed out after {deck.timeout} s",
+                              str(deck_path)) from None
+    wall = time.perf_counter() - t0
+    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout + proc.stderr
+    if proc.returncode != 0:
+        raise SimulationError(deck.name, f"ngspice exited with {proc.returncode}", str(deck_path), log)
+    for line in log.splitlines():
+        if line.startswith("LUCOR "):
+            continue
+        for pat in _FATAL:
+            if pat.search(line):
+                raise SimulationError(deck.name, f"ngspice reported: {line.strip()}", str(deck_path), log)
+    values = parse_results(deck, log)
+    # ngspice's "Total analysis time" is cumulative over the session: keep the last
+    times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    sim_time = float(times[-1]) if times else 0.0
+    payload = {"digest": digest, "name": deck.name, "values": values, "sim_time": sim_time}
+    payload["checksum"] = _payload_checksum(payload)
+    entry.parent.mkdir(parents=True, exist_ok=True)
+    fd, tmp = tempfile.mkstemp(dir=entry.parent, suffix=".tmp")
+    with os.fdopen(fd, "w") as f:
+        json.dump(payload, f)
+    os.replace(tmp, entry)
+    return Result(deck.name, values, sim_time, wall, False, digest)
+
+
+def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = None) -> list:
+    """Run decks (cache first) through `executor`; results in deck order.
+    With no executor, a local process pool of one worker per core is used."""
+    decks = list(decks)
+    cache = Path(cache or default_cache_dir())
+    digests = [deck_digest(d) for d in decks]
+    own = executor is None
+    if own:
+        executor = cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1)
+    try:
+        futures = [executor.submit(run_deck_cached, d, h, str(cache)) for d, h in zip(decks, digests)]
+        results = []
+        for fut in futures:
+            results.append(fut.result())
+        return results
+    finally:
+        if own:
+            executor.shutdown(wait=True, cancel_futures=True)
