@@ -72,6 +72,8 @@ CELLS = {c.name: c for c in [
          (Pin("A", "input"), Pin("Y", "output", "!A")), dict(_S)),
     Cell("lucor_inv_4", "inv.spice",
          (Pin("A", "input"), Pin("Y", "output", "!A")), dict(_S, m=4)),
+    Cell("lucor_buf_1", "buf.spice",
+         (Pin("A", "input"), Pin("Y", "output", "A")), dict(_S, wn1=0.42, wp1=0.65)),
     Cell("lucor_nand2_1", "nand2.spice",
          (Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "!(A&B)")), dict(_S)),
     Cell("lucor_nor2_1", "nor2.spice",

@@ -1,0 +1,42 @@
+# Lucor: characterise, merge, check.  `make lib` is the main job, `make test` the tests.
+PY      ?= python3
+CORNER  ?= tt_025C_1v80
+BUILD   := build/$(CORNER)
+CELLDIR := $(BUILD)/cells
+CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*[n for n, c in CELLS.items() if not c.is_sequential])")
+CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
+MERGED  := $(BUILD)/lucor_$(CORNER).lib
+SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
+
+.PHONY: all lib deps test bench offgrid clean
+
+all: lib
+
+deps:
+	@$(PY) scripts/ensure_deps.py
+
+lib: deps $(MERGED)
+	@cp $(MERGED) samples/lucor_$(CORNER).lib
+
+# One characterisation run writes every per-cell file (decks are cached by hash).
+$(BUILD)/.cells.stamp: $(SRC)
+	$(PY) -m lucor.cli lib --corner $(CORNER) --out $(CELLDIR) $(CELLS)
+	@touch $@
+
+$(CELL_LIBS): $(BUILD)/.cells.stamp
+
+# The merge is make's: the merged library depends on every per-cell file.
+$(MERGED): $(CELL_LIBS)
+	$(PY) -m lucor.cli merge --name lucor_$(CORNER) --out $@ $^
+
+offgrid: lib
+	$(PY) -m lucor.cli offgrid --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
+
+test: deps
+	$(PY) -m pytest -q -rs tests
+
+bench: deps
+	$(PY) -m lucor.cli bench --corner $(CORNER)
+
+clean:
+	rm -rf build

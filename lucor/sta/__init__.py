@@ -1,0 +1,1 @@
+from .runner import StaError, run_sta, write_vars  # noqa: F401
