@@ -32,6 +32,52 @@ def cmd_lib(args):
           f"ngspice analysis time {stats.sim_time:.1f} s, wall {time.perf_counter() - t0:.1f} s")
 
 
+def _characterise(args, ex, stats=None):
+    from .cells.table import CELLS, get_cell
+    from .characterise.flow import characterise_combinational, make_setup
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    cells = [c for c in CELLS.values() if not c.is_sequential]
+    return setup, characterise_combinational(setup, cells, ex, stats=stats)
+
+
+def cmd_offgrid(args):
+    from .correlate.offgrid import run_off_grid, write_report
+    with _executor(args.jobs) as ex:
+        setup, data = _characterise(args, ex)
+        df = run_off_grid(setup, data, args.libs, Path("build") / args.corner / "offgrid", ex)
+    write_report(df, Path(args.report))
+    worst = df.assign(a=df.err.abs()).sort_values("a").iloc[-1]
+    print(f"off-grid: {len(df)} values, worst {100 * worst.err:+.2f}% ({worst.arc} {worst.table}), "
+          f"outside tolerance: {(~df.ok).sum()}; report {args.report}")
+    return 0 if df.ok.all() else 1
+
+
+def cmd_bench(args):
+    """Cold run into an empty cache, then a warm (all cached) re-run."""
+    import tempfile
+    from .characterise.flow import RunStats
+    jobs = args.jobs or os.cpu_count() or 1
+    with tempfile.TemporaryDirectory(prefix="lucor-bench-") as tmp:
+        os.environ["LUCOR_CACHE"] = tmp
+        cold = RunStats()
+        t0 = time.perf_counter()
+        with _executor(jobs) as ex:
+            _characterise(args, ex, cold)
+        t_cold = time.perf_counter() - t0
+        warm = RunStats()
+        t0 = time.perf_counter()
+        with _executor(jobs) as ex:
+            _characterise(args, ex, warm)
+        t_warm = time.perf_counter() - t0
+    print(f"cores used                 : {jobs}")
+    print(f"decks / points             : {cold.decks} / {cold.points}")
+    print(f"cold wall time             : {t_cold:.1f} s")
+    print(f"sum of ngspice analysis    : {cold.sim_time:.1f} s")
+    print(f"wall x cores / ngspice sum : {t_cold * jobs / cold.sim_time:.2f}  (1.0 = no overhead)")
+    print(f"warm re-run (all cached)   : {t_warm:.2f} s, cache hits {warm.cached}/{warm.decks}")
+
+
 def cmd_merge(args):
     from .liberty.merge import merge
     merge([Path(p) for p in args.inputs], Path(args.out), args.name)
@@ -47,13 +93,23 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=None)
     p.add_argument("cells", nargs="*")
     p.set_defaults(fn=cmd_lib)
+    p = sub.add_parser("offgrid", help="OpenSTA report_dcalc vs ngspice at off-grid points")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--libs", nargs="+", required=True)
+    p.add_argument("--report", default="reports/offgrid.md")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_offgrid)
+    p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_bench)
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
     p.add_argument("--out", required=True)
     p.add_argument("--name", required=True)
     p.add_argument("inputs", nargs="+")
     p.set_defaults(fn=cmd_merge)
     args = ap.parse_args(argv)
-    args.fn(args)
+    return args.fn(args)
 
 
 if __name__ == "__main__":

@@ -62,7 +62,8 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "") -> Deck:
         temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
     return Deck(name=f"{arc.label} {tag}".strip(), text=text,
-                expect=tuple((f"p{i}", len(FIELDS)) for i in range(len(points))))
+                expect=tuple((f"p{i}", len(FIELDS)) for i in range(len(points))),
+                labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(points)))
 
 
 @dataclass

@@ -37,7 +37,8 @@ def states_deck(setup: Setup, cell: Cell, states: list | None = None, tag: str =
                            ports=f"{ports} {cell.name}", extra="", states="\n".join(blocks))
     n = 1 + len(cell.inputs) + len(cell.outputs)
     return Deck(name=f"{cell.name} leakage/truth-table {tag}".strip(), text=text,
-                expect=tuple((f"s{i}", n) for i in range(len(states))))
+                expect=tuple((f"s{i}", n) for i in range(len(states))),
+                labels=tuple((f"s{i}", f"state {when_string(st)}") for i, st in enumerate(states)))
 
 
 @dataclass

@@ -28,7 +28,12 @@ REL_TOL = 0.05
 # FIDELITY_TOL, i.e. the error is the table format's, not our tables'.
 # Measured here: 3 of 760 points (slow input 0.65-1.5 ns, smallest loads,
 # cell_fall), interpolation error of SPICE's own grid values 6.4-7.3%.
+# Near zero the same bound is absolute: NOR2 A->Y cell_fall at input
+# transition 1.29 ns, load 0.79 fF sits in a grid cell whose SPICE delays run
+# from -7.8 ps to +21.5 ps (the output starts falling before the slow input
+# reaches 50%); interpolating that cell misses SPICE by 1.9 ps.
 NLDM_TOL = 0.08
+NLDM_ABS = 2.5e-3         # ns
 FIDELITY_TOL = 0.005
 ABS_FLOOR = 1e-3          # ns (1 ps), applies where the SPICE value < SMALL
 SMALL = 20e-3             # ns
@@ -93,6 +98,7 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
         cell = get_cell(name)
         vpath = workdir / f"top_{name}.v"
         vpath.write_text(cell_verilog(cell))
+        vpath = vpath.resolve()
         entries = [(arc, pts) for n, arc, pts in plan if n == name]
         points = []
         for a_i, (arc, pts) in enumerate(entries):
@@ -127,9 +133,50 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
                                           np.asarray(getattr(grid_ar, kind)).reshape(shape), s, c)
                         err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
                         fidelity = abs(sta_v - interp) / abs(interp)
-                        nldm = (abs(ierr) > REL_TOL and fidelity <= FIDELITY_TOL and abs(err) <= NLDM_TOL)
+                        nldm = (abs(ierr) > REL_TOL and fidelity <= FIDELITY_TOL
+                                and abs(sta_v - sp_v) <= max(NLDM_TOL * abs(sp_v), NLDM_ABS))
                         rows.append(dict(cell=name, arc=arc.label, table=kind, slew=s, load=c,
                                          sta=sta_v, spice=sp_v, interp=interp, err=err, interp_err=ierr,
                                          fidelity=fidelity, nldm_reason=nldm and not within(sta_v, sp_v),
                                          ok=within(sta_v, sp_v) or nldm))
     return pd.DataFrame(rows)
+
+
+def write_report(df: pd.DataFrame, path: Path):
+    from .plots import error_histograms
+    from .report import md_table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    png = path.with_suffix(".png")
+    kinds = {k: df[df.table == k].err for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    error_histograms(kinds, png, "OpenSTA report_dcalc vs ngspice, off-grid points", REL_TOL)
+    summ = (df.assign(abs_err=df.err.abs()).groupby(["cell", "table"])
+            .agg(points=("err", "size"), worst=("abs_err", "max"), median=("abs_err", "median")).reset_index())
+    summ["worst"] = summ.worst.map(lambda v: f"{100 * v:.2f}%")
+    summ["median"] = summ["median"].map(lambda v: f"{100 * v:.2f}%")
+    wide = df[df.nldm_reason]
+    lines = [
+        "# Off-grid check: OpenSTA vs ngspice", "",
+        f"{len(df)} values ({df.arc.nunique()} arcs x {POINTS_PER_ARC} points x 4 tables), none on a grid line. "
+        f"Each point: OpenSTA `report_dcalc` of a one-cell netlist vs a direct ngspice run at the same "
+        f"input transition and load.", "",
+        f"Tolerance: {100 * REL_TOL:.0f}% of the SPICE value, floor {1000 * ABS_FLOOR:.0f} ps where SPICE "
+        f"< {1000 * SMALL:.0f} ps. Worst |error| {100 * df.err.abs().max():.2f}%, median "
+        f"{100 * df.err.abs().median():.2f}%; outside tolerance: {(~df.ok).sum()}.", "",
+        f"OpenSTA vs the bilinear interpolation of our own SPICE grid values (table fidelity): worst "
+        f"{100 * df.fidelity.max():.4f}%.", "",
+        f"![histograms]({png.name})", "", md_table(summ), "",
+        "## Points under the wider NLDM bound", "",
+        f"Bound {100 * NLDM_TOL:.0f}% (or {1000 * NLDM_ABS:.1f} ps, whichever is larger) only where the bilinear interpolation of the SPICE grid values itself "
+        f"misses SPICE by more than {100 * REL_TOL:.0f}% (curvature between two of the header's transition "
+        f"points, which no NLDM table on that grid can follow) and OpenSTA reproduces that interpolation "
+        f"within {100 * FIDELITY_TOL:.1f}%.", "",
+    ]
+    if len(wide):
+        w = wide[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err"]].copy()
+        w["err"] = w.err.map(lambda v: f"{100 * v:+.2f}%")
+        w["interp_err"] = w.interp_err.map(lambda v: f"{100 * v:+.2f}%")
+        lines.append(md_table(w))
+    else:
+        lines.append("(none)")
+    path.write_text("\n".join(lines) + "\n")

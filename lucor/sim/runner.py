@@ -65,6 +65,14 @@ class Deck:
     expect: tuple = ()              # ((key, n_values), ...) every key must be echoed
     includes: tuple = ()            # extra files whose content enters the hash
     timeout: float = 900.0
+    labels: tuple = ()              # ((key, "what the point is"), ...) for error messages
+
+    def describe(self, text: str) -> str:
+        """Name the point a log line or key refers to (e.g. d1_p3 -> p3 = ...)."""
+        for key, label in self.labels:
+            if re.search(rf"\b\w*_?{re.escape(key)}\b", text):
+                return f" [point {key}: {label}]"
+        return ""
 
 
 @dataclass
@@ -200,10 +208,11 @@ def parse_results(deck: Deck, log: str) -> dict:
     for key, n in deck.expect:
         got = values.get(key)
         if got is None:
-            raise SimulationError(deck.name, f"measurement {key} missing (simulation or .meas failed)")
+            raise SimulationError(deck.name, f"measurement {key} missing (simulation or .meas failed)"
+                                             f"{deck.describe(key)}")
         if len(got) != n:
             raise SimulationError(deck.name, f"measurement {key}: {len(got)} of {n} values "
-                                             f"(a .meas failed at this point)")
+                                             f"(a .meas failed at this point){deck.describe(key)}")
     return values
 
 
@@ -265,7 +274,8 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
             continue
         for pat in _FATAL:
             if pat.search(line):
-                raise SimulationError(deck.name, f"ngspice reported: {line.strip()}", str(deck_path), log)
+                raise SimulationError(deck.name, f"ngspice reported: {line.strip()}{deck.describe(line)}",
+                                      str(deck_path), log)
     values = parse_results(deck, log)
     # ngspice's "Total analysis time" is cumulative over the session: keep the last
     times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)

@@ -39,7 +39,7 @@ def run_sta(script: str, variables: dict, workdir: Path | None = None, timeout: 
     exe = shutil.which("sta")
     if not exe:
         raise StaError("OpenSTA (sta) is not on PATH")
-    work = Path(workdir or tempfile.mkdtemp(prefix="lucor-sta-"))
+    work = Path(workdir or tempfile.mkdtemp(prefix="lucor-sta-")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     vars_path = write_vars(work / "vars.tcl", **variables)
     driver = work / "run.tcl"
