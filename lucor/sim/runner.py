@@ -50,12 +50,16 @@ class SimulationError(RuntimeError):
 
     def __init__(self, deck_name: str, message: str, deck_path: str = "", log_tail: str = ""):
         self.deck_name, self.deck_path, self.log_tail = deck_name, deck_path, log_tail
+        self.message = message
         text = f"{deck_name}: {message}"
         if deck_path:
             text += f"\n  deck: {deck_path}"
         if log_tail:
             text += "\n  log tail:\n    " + "\n    ".join(log_tail.splitlines()[-15:])
         super().__init__(text)
+
+    def __reduce__(self):   # survives a process pool
+        return (SimulationError, (self.deck_name, self.message, self.deck_path, self.log_tail))
 
 
 @dataclass(frozen=True)

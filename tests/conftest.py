@@ -1,0 +1,36 @@
+"""Shared fixtures: one characterisation of the combinational cells per
+test session (decks cached by hash in $LUCOR_CACHE, which .ci/run points at
+a fresh empty folder)."""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import os
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="session")
+def executor():
+    with cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+        yield ex
+
+
+@pytest.fixture(scope="session")
+def characterised(executor, tmp_path_factory):
+    """(setup, data, per-cell Liberty paths, merged Liberty path)."""
+    from lucor.cells.table import CELLS
+    from lucor.characterise.flow import characterise_combinational, make_setup, write_cell_libraries
+    from lucor.liberty.merge import merge
+    setup = make_setup()
+    cells = [c for c in CELLS.values() if not c.is_sequential]
+    data = characterise_combinational(setup, cells, executor)
+    out = tmp_path_factory.mktemp("lib")
+    paths = write_cell_libraries(setup, data, out / "cells")
+    merged = merge(paths, out / "lucor_test.lib", "lucor_test")
+    return setup, data, paths, merged

@@ -1,0 +1,71 @@
+"""The combinational library: reads clean, maps, and matches SPICE off-grid."""
+import json
+import os
+import re
+import shutil
+import subprocess
+
+import pytest
+from liberty.parser import parse_liberty
+
+from tests.conftest import CASES
+
+
+def test_opensta_reads_every_file_silently(characterised, tmp_path):
+    _, _, paths, merged = characterised
+    for lib in list(paths) + [merged]:
+        tcl = tmp_path / "r.tcl"
+        tcl.write_text(f"read_liberty {lib}\n")
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
+                           capture_output=True, text=True, timeout=120)
+        printed = (p.stdout + p.stderr).strip()
+        assert p.returncode == 0 and printed == "", f"{lib.name}: OpenSTA printed:\n{printed}"
+
+
+def test_yosys_maps_with_lucor_cells_only(characterised, tmp_path):
+    _, _, _, merged = characterised
+    out = tmp_path / "mapped.json"
+    p = subprocess.run(["yosys", "-q", "-p",
+                        f"read_verilog {CASES / 'adder4.v'}; synth -top adder4; "
+                        f"abc -liberty {merged}; opt_clean; write_json {out}"],
+                       capture_output=True, text=True, timeout=300, env=dict(os.environ, TMPDIR="/tmp"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    mod = json.loads(out.read_text())["modules"]["adder4"]
+    types = [c["type"] for c in mod["cells"].values()]
+    assert len(types) >= 10, f"too few cells mapped: {types}"
+    foreign = sorted({t for t in types if not t.startswith("lucor_")})
+    assert not foreign, f"non-Lucor cells mapped: {foreign}"
+    print(f"mapped {len(types)} cells: {sorted(set(types))}")
+
+
+def test_liberty_content(characterised):
+    setup, data, paths, merged = characterised
+    lib = parse_liberty(merged.read_text())
+    cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+    assert set(cells) == set(data)
+    nor = cells["lucor_nor2_1"]
+    y = [p for p in nor.get_groups("pin") if str(p.args[0]).strip('"') == "Y"][0]
+    senses = {str(t["related_pin"]).strip('"'): str(t["timing_sense"]) for t in y.get_groups("timing")}
+    assert senses == {"A": "negative_unate", "B": "negative_unate"}
+    mux = cells["lucor_mux2_1"]
+    y = [p for p in mux.get_groups("pin") if str(p.args[0]).strip('"') == "Y"][0]
+    s_arcs = [t for t in y.get_groups("timing") if str(t["related_pin"]).strip('"') == "S"]
+    assert sorted(str(t["timing_sense"]) for t in s_arcs) == ["negative_unate", "positive_unate"]
+    for name, d in data.items():
+        assert len(d.leakage) == 2 ** len(d.cell.inputs), name
+        assert len(cells[name].get_groups("leakage_power")) == 2 ** len(d.cell.inputs)
+        for pin, (c, rc, fc) in d.pin_cap.items():
+            assert 0.5e-3 < c < 20e-3, (name, pin, c)       # pF: sane gate capacitance
+
+
+def test_off_grid_within_tolerance(characterised, executor, tmp_path):
+    from lucor.correlate.offgrid import POINTS_PER_ARC, run_off_grid
+    setup, data, _, merged = characterised
+    df = run_off_grid(setup, data, [merged], tmp_path, executor)
+    assert df.groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
+    summary = df.assign(abs_err=df.err.abs()).groupby(["cell", "table"]).abs_err.max()
+    print("\nworst |error| per cell and table (off-grid, STA vs SPICE):")
+    print(summary.map(lambda v: f"{100 * v:.2f}%").to_string())
+    bad = df[~df.ok]
+    assert bad.empty, f"outside tolerance:\n{bad.to_string()}"
+    assert df.fidelity.max() < 0.005

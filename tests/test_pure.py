@@ -1,0 +1,60 @@
+"""Pure functions: no simulator."""
+import numpy as np
+import pytest
+
+from lucor.cells.table import CELLS, evaluate, input_states, sensitising_states, when_string
+from lucor.characterise.loadgrid import load_grid_rule
+from lucor.kit import read_corner, transition_grid_rule
+from lucor.liberty.model import write_liberty_file
+
+
+@pytest.mark.parametrize("fn,vals,expect", [
+    ("!A", {"A": 1}, False), ("!(A&B)", {"A": 1, "B": 1}, False), ("!(A|B)", {"A": 0, "B": 0}, True),
+    ("!((A1&A2)|B1)", {"A1": 1, "A2": 1, "B1": 0}, False), ("(A0&!S)|(A1&S)", {"A0": 0, "A1": 1, "S": 1}, True),
+    ("A B'", {"A": 1, "B": 0}, True), ("A^B", {"A": 1, "B": 1}, False),
+])
+def test_evaluate(fn, vals, expect):
+    assert evaluate(fn, vals) is expect
+
+
+def test_sensitising_states_follow_function():
+    nor = CELLS["lucor_nor2_1"]
+    assert sensitising_states(nor, "A", "Y") == [{"B": 0}]
+    aoi = CELLS["lucor_aoi21_1"]
+    assert [when_string(s) for s in sensitising_states(aoi, "B1", "Y")] == ["!A1&!A2", "!A1&A2", "A1&!A2"]
+    mux = CELLS["lucor_mux2_1"]
+    assert len(sensitising_states(mux, "S", "Y")) == 2
+    assert len(list(input_states(aoi))) == 8
+
+
+def test_header_values_come_from_the_kit():
+    c = read_corner()
+    text = open(c.header_path).read(200_000)
+    # the values are the header's: check against its own text
+    assert f"voltage : {c.voltage:.10f}" in text
+    assert c.trip.slew_low_rise == pytest.approx(float(text.split("slew_lower_threshold_pct_rise :")[1].split(";")[0]) / 100)
+    assert c.units.time == "1ns" and c.units.leakage_power == "1nW"
+    g = np.array(c.transition_grid)
+    assert len(g) == 7 and g[-1] == c.max_transition
+    assert np.allclose(np.diff(np.log(g)), np.log(g[1] / g[0]), rtol=0.01)   # geometric
+    assert all(x in c.driver.transitions for x in g)
+
+
+def test_transition_grid_rule_rejects_a_header_without_the_progression():
+    with pytest.raises(Exception):
+        transition_grid_rule([0.01, 0.05, 1.5], 1.5, 7)
+
+
+def test_load_grid_rule():
+    g = load_grid_rule(0.15, (0.01, 1.5), 7)
+    assert g[-1] == pytest.approx(0.15, rel=1e-3) and g[0] == pytest.approx(0.001, rel=1e-3)
+    assert np.allclose(np.diff(np.log(g)), np.log(150) / 6, rtol=1e-2)
+
+
+def test_liberty_write_is_atomic(tmp_path):
+    class Boom(str):
+        pass
+    target = tmp_path / "x.lib"
+    with pytest.raises(TypeError):
+        write_liberty_file(target, 123)      # fails mid-write
+    assert not target.exists() and not list(tmp_path.iterdir())

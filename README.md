@@ -1,0 +1,75 @@
+# Lucor
+
+Lucor characterises a small sky130 cell set at transistor level with ngspice,
+writes Liberty that OpenSTA and Yosys read, and measures — arc by arc, point by
+point — how far those timing views are from SPICE.
+
+## Set-up on a fresh machine (two commands)
+
+```sh
+make lib     # installs missing Python packages, characterises every cell at tt, writes one Liberty per cell, merges
+make test    # the tests (.ci/run calls this with a fresh, empty cache)
+```
+
+Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
+sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
+liberty-parser, pytest (all served by PyPI; `scripts/ensure_deps.py` installs the
+missing ones).
+
+Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor_<corner>.lib`
+(merged by make); a copy of the merged typical library is committed in `samples/`.
+Other targets: `make offgrid` (report `reports/offgrid.md`), `make bench`.
+
+Simulation results are cached outside the repository in `$LUCOR_CACHE`
+(default `~/.cache/lucor`), keyed by a SHA-256 of the deck text, the content of
+every file it includes (the kit's model files too), the ngspice version and the
+`.spiceinit` Lucor writes.
+
+## Where the numbers come from
+
+- **Kit header** (`lucor/kit.py`): units, trip points, slew derate, operating
+  conditions, table templates and the driver waveform are parsed with
+  liberty-parser from the header of `sky130_fd_sc_hd__tt_025C_1v80.lib` in `$PDK_ROOT`.
+- **Input-transition grid**: the header's driver-waveform index holds 8 points;
+  the 7 used are those on the geometric progression from its smallest point to
+  `default_max_transition` (the header's 0.5 ns point is off it). 
+  Result: 0.01, 0.0231, 0.0531, 0.122, 0.282, 0.651, 1.5 ns.
+- **Input ramps**: the header's driver waveform is linear (`ramp`); the PULSE edge
+  is the waveform's full-swing time for the tabulated transition, so the measured
+  20–80 % slew equals the index.
+- **Load grid rule** (per cell, `lucor/characterise/loadgrid.py`): C_max is the load
+  at which the cell's worst output transition (any arc, either edge), driven with the
+  header's smallest input transition, reaches `default_max_transition`; found by a
+  secant search on ngspice measurements to 1 %. The 7 loads are geometric from
+  C_max / (1.5 / 0.01) to C_max, i.e. the load axis spans the same ratio as the
+  transition axis. C_max is also written as the output's `max_capacitance`.
+- **Models**: decks `.include` one per-corner file that Lucor writes from the
+  combined library's own section (`.param` and `.include` lines, paths made
+  absolute; no model text copied). Loads in ~0.2 s instead of ~4 s for `.lib`.
+- **Arcs**: for every input pin, every side-input state that sensitises it (from
+  the function) is simulated. Pins with one such state get one timing group; pins
+  with several (AOI21 B1, MUX2 A0/A1/S) get one `when`/`sdf_cond` group per state
+  and no unconditional group — OpenSTA, with no conditions set, times the worst of
+  them. `timing_sense` comes from the simulated output direction.
+- **Pin capacitance**: input charge of each edge ÷ VDD at the grid's centre point
+  (rise/fall separately), averaged over the pin's arcs.
+- **Leakage**: one operating-point deck per cell loops over all input states;
+  power = VDD × supply current (+ current into inputs held high). The same deck
+  checks the `function` string against the DC truth table of the netlist.
+
+## Cells
+
+`lucor/cells/table.py` is the one cell table (pins, directions, functions,
+sizes); netlists are `lucor/cells/*.spice` on `sky130_fd_pr__nfet_01v8` /
+`pfet_01v8`. INV x1, INV x4, BUF x1, NAND2, NOR2, AOI21, transmission-gate MUX2,
+and the enable NAND of the ring oscillator. BUF x1 is there because Yosys's ABC
+mapper (`&nf`) aborts on a library without a buffer.
+
+## Tolerances
+
+Off-grid (`lucor/correlate/offgrid.py`): |STA − SPICE| ≤ 5 % (1 ps floor where
+SPICE < 20 ps). Wider bound, with its measured reason beside it in the code and
+report: up to 8 % (or 2.5 ps) only where the bilinear interpolation of our own
+SPICE grid values misses the off-grid SPICE value by more than 5 % (curvature
+between two of the header's transition points) *and* OpenSTA reproduces that
+interpolation within 0.5 %.
