@@ -1,0 +1,557 @@
+"""Characterisation of Lucor's positive-edge D flip-flop.
+
+The cell (DFF_CELL) lives here, not in lucor/cells/table.py, until the lead
+merges it into the table.  Netlist: lucor/cells/dff.spice (node names and the
+stored-state node S are documented there).
+
+What is measured, all from the kit header's trip points, units and grids:
+
+* CLK->Q tables (`clk_to_q`): one deck per captured data value (Q rising,
+  Q falling) over the transition grid x a load grid passed in.  D is a DC
+  source at the new value (settled for ever), Q starts at the old value via
+  .ic on S, the clock is a driver-waveform ramp.  The same decks give the
+  clock pin's rise/fall input charge.
+* Setup / hold / t_c,CQ / t_d,CQ / t_race (`setup_hold`), after the thesis
+  definition (sec. 3.3.1, eq. 3.1-3.3): T_D-Q(T_D-C) = T_D-C + T_C-Q, where
+  T_D-C = t(CLK 50%) - t(D 50%) (positive: data before the edge).
+    - t_c,CQ: C->Q with data settled (T_D-C = the settle time below).
+    - t_setup: the T_D-C that minimises T_D-Q, found by golden-section
+      search (absolute tolerance SETUP_XATOL_PS) inside a bracket found by
+      golden expansion; t_d,DQ = T_D-Q there; t_d,CQ = C->Q there.
+    - t_hold: data reaches the new value long before the edge and leaves it
+      (back to the old value) at T_D-C = x <= 0 after the edge; x_h is the root
+      of C->Q(x) = t_d,CQ (brentq, xtol HOLD_XTOL_PS) and t_hold = -x_h (time
+      after the edge the data must stay; negative when the data may leave
+      before the edge).
+    - t_race = t_c,CQ - t_hold.
+  Each function evaluation is one ngspice deck (dff_edge.sp), cached by the
+  runner, so a repeated search costs nothing.  A failed capture is not
+  given a value: every deck ends with a recovery clock edge, so the measured
+  T_D-Q/C->Q of a failed capture is the real (long) one through that edge.
+  "rise"/"fall" names the direction of the data transition being captured
+  (= Q's direction).
+* Leakage per (D, CLK, stored Q) state (`leakage`): one operating-point deck
+  (op_states.sp) looping over the states with alterparam + .nodeset on the
+  master and slave storage nodes; each state's Q is read back and checked.
+* Pin capacitance (`pin_capacitance`): D from its input charge with the
+  clock low (master transparent) and high; CLK from the CLK->Q decks, both
+  edges.
+"""
+from __future__ import annotations
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq
+
+from ..cells.table import Cell, Pin
+from ..sim.runner import Deck, run_decks, render_template
+from .combinational import settle_time
+from .common import CharacterisationError, Setup, fmt
+
+DFF_CELL = Cell(
+    "lucor_dfxtp_1", "dff.spice",
+    (Pin("D", "input"), Pin("CLK", "input", clock=True), Pin("Q", "output", "IQ")),
+    dict(wn=0.42, wp=0.65, ln=0.15, lp=0.15,          # clock pair, gates, latch inverters
+         wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,      # clocked keepers
+         wno=0.65, wpo=1.0),                          # output inverter
+    ff={"iq": "IQ", "iqn": "IQN", "next_state": "D", "clocked_on": "CLK"})
+
+STATE_NODE = "S"          # slave storage node, v(S) = VDD * !IQ
+MASTER_NODE = "M"         # master storage node, v(M) = VDD * D while CLK low
+
+SETUP_XATOL_PS = 1.0      # golden-section stops when the bracket is this narrow
+HOLD_XTOL_PS = 1.0        # brentq absolute tolerance on the hold offset
+MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
+GOLDEN = (1 + math.sqrt(5)) / 2
+# Largest internal time step of the setup/hold decks.  Simulator setting,
+# not a measurement: with the step capped at the output step (~1 ps) ngspice
+# 45 aborts with "timestep too small" at a slow clock ramp's end breakpoint
+# (seen at clock 1.5 ns / data 0.01 ns); at 10 ps it runs and the mid-grid
+# results agree with the 4 ps-capped run (see the report of issue 3).
+EDGE_TMAX_S = 10e-12
+
+CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2")
+CHARGE_FIELDS = ("y0", "y1", "q1", "q2")
+EDGE_FIELDS = ("q0", "q1", "tc", "td", "tq")
+
+
+def _ports(cell: Cell, mapping: dict) -> str:
+    return " ".join(mapping[p] for p in cell.ports) + f" {cell.name}"
+
+
+def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
+    return f".ic v({cell_instance}.{STATE_NODE.lower()})={fmt(vdd * (1 - q_old))}"
+
+
+def _tstep(tramp: float) -> float:
+    return min(max(tramp / 50, 1e-12), 10e-12)
+
+
+# ----------------------------------------------------------------------------
+# CLK->Q tables and CLK pin charge
+
+def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
+    """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
+    is a list of (clock transition, load) in Liberty units."""
+    corner = setup.corner
+    vdd, trip = corner.voltage, corner.trip
+    rises = bool(new)
+    blocks = []
+    for i, (slew, load) in enumerate(points):
+        tramp = corner.driver.full_swing_time(slew) * setup.t
+        settle = settle_time(setup, tramp)
+        td = max(tramp, 0.1e-9)
+        t_after = td + tramp + settle
+        tstop = t_after + tramp + settle
+        blocks.append(render_template(
+            "dff_clkq_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load), vdd=fmt(vdd),
+            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop),
+            cload=fmt(load * setup.c), tstep=fmt(_tstep(tramp)), tstop=fmt(tstop),
+            t_before=fmt(td * 0.5), t_after=fmt(t_after),
+            th_in=fmt(trip.input_rise * vdd),
+            th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
+            sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
+            sl_hi=fmt((trip.slew_high_rise if rises else trip.slew_high_fall) * vdd)))
+    label = f"{cell.name} CLK->Q ({'rise' if rises else 'fall'}) {tag}".strip()
+    text = render_template(
+        "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
+        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        sources=f"VD d 0 {fmt(vdd * new)}\nVIN in 0 pulse(0 {fmt(vdd)} 1n 1n 1n 1n 10n)",
+        ports=_ports(cell, {"D": "d", "CLK": "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
+        ic=_ic("xdut", 1 - new, vdd), points="\n".join(blocks))
+    return Deck(name=label, text=text, expect=tuple((f"p{i}", len(CLKQ_FIELDS)) for i in range(len(points))))
+
+
+@dataclass
+class ClkQResult:
+    points: list               # (clock transition, load)
+    cell_rise: np.ndarray      # Liberty time units, per point
+    cell_fall: np.ndarray
+    rise_transition: np.ndarray
+    fall_transition: np.ndarray
+    clk_rise_charge: np.ndarray   # C, clock rising edge (mean of both decks)
+    clk_fall_charge: np.ndarray
+
+
+def _reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
+    vdd, t = setup.corner.voltage, setup.t
+    rows = {k: [] for k in CLKQ_FIELDS}
+    for i, pt in enumerate(points):
+        vals = dict(zip(CLKQ_FIELDS, result[f"p{i}"]))
+        for k, want in (("y0", 1 - new), ("y1", new), ("y2", new)):
+            if abs(vals[k] / vdd - want) > 0.1:
+                raise CharacterisationError(
+                    f"{label} point {i} (slew {pt[0]}, load {pt[1]}): Q at {k} is "
+                    f"{vals[k] / vdd:.2f} of VDD, expected {want}")
+        for k in CLKQ_FIELDS:
+            rows[k].append(vals[k])
+    delay = np.array(rows["d1"]) / t
+    slew = np.abs(rows["s1"]) / t / setup.corner.trip.slew_derate
+    return delay, slew, -np.array(rows["q1"]), np.array(rows["q2"])
+
+
+def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CELL) -> ClkQResult:
+    """CLK->Q NLDM tables over corner.transition_grid x `loads` (Liberty
+    units); arrays are flattened row-major (transition, load)."""
+    points = [(s, c) for s in setup.corner.transition_grid for c in loads]
+    decks = [clkq_deck(setup, new, points, cell, tag=f"{len(setup.corner.transition_grid)}x{len(loads)}")
+             for new in (1, 0)]
+    rise, fall = run_decks(decks, executor, cache)
+    cr, rt, qr1, qf1 = _reduce_clkq(setup, 1, points, rise, decks[0].name)
+    cf, ft, qr0, qf0 = _reduce_clkq(setup, 0, points, fall, decks[1].name)
+    return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2)
+
+
+# ----------------------------------------------------------------------------
+# Setup / hold
+
+@dataclass
+class EdgeEval:
+    x: float          # T_D-C (Liberty time units)
+    cq: float         # C->Q of the last Q crossing to the new value
+    dq: float         # D->Q of the same crossing
+    captured: bool    # True if that crossing follows the sampling edge
+
+
+@dataclass
+class Timeline:
+    """Absolute times (s) of one setup/hold deck for given slews."""
+    tr_c: float
+    tr_d: float
+    settle: float
+    t_clk50: float      # 50% point of the sampling edge
+    t_fall: float       # start of the clock's falling ramp
+    t3: float           # start of the recovery rising edge
+    tstop: float
+
+
+def timeline(setup: Setup, clk_slew: float, data_slew: float) -> Timeline:
+    c = setup.corner
+    tr_c = c.driver.full_swing_time(clk_slew) * setup.t
+    tr_d = c.driver.full_swing_time(data_slew) * setup.t
+    settle = settle_time(setup, max(tr_c, tr_d))
+    td0 = max(tr_c, tr_d, 0.1e-9)
+    # data may change as early as `settle` before the sampling edge
+    t2 = td0 + settle + tr_d
+    t_clk50 = t2 + c.trip.input_rise * tr_c
+    t_fall = t2 + tr_c + settle
+    # the recovery edge: data may leave up to `settle` after the edge and
+    # return `settle` before this edge
+    t3 = max(t_fall + tr_c + settle, t_clk50 + settle + tr_d + settle + tr_d)
+    return Timeline(tr_c, tr_d, settle, t_clk50, t_fall, t3, t3 + tr_c + settle)
+
+
+def _pwl(points) -> str:
+    return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points)
+
+
+def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float,
+              load: float, x: float, cell: Cell = DFF_CELL) -> Deck:
+    """One offset `x` = T_D-C (Liberty units).  mode "setup": D goes old->new
+    at the offset and stays.  mode "hold": D is new long before the edge and
+    goes back to old at the offset (x < 0: after the edge), then new again
+    before the recovery edge."""
+    c = setup.corner
+    vdd, trip = c.voltage, c.trip
+    tl = timeline(setup, clk_slew, data_slew)
+    xs = x * setup.t
+    if not -tl.settle <= xs <= tl.settle:
+        raise CharacterisationError(f"{cell.name} {mode} offset {x} outside +-settle "
+                                    f"{tl.settle / setup.t:.4g}")
+    old = 1 - new
+    clk = [(0, 0), (tl.t_clk50 - trip.input_rise * tl.tr_c, 0),
+           (tl.t_clk50 + (1 - trip.input_rise) * tl.tr_c, vdd),
+           (tl.t_fall, vdd), (tl.t_fall + tl.tr_c, 0), (tl.t3, 0), (tl.t3 + tl.tr_c, vdd)]
+
+    def ramp(t50, frm, to):
+        th = trip.input_rise if to > frm else trip.input_fall
+        frac = th if to > frm else 1 - th
+        start = t50 - frac * tl.tr_d
+        return [(start, vdd * frm), (start + tl.tr_d, vdd * to)]
+
+    t_dx = tl.t_clk50 - xs
+    if mode == "setup":
+        d = [(0, vdd * old)] + ramp(t_dx, old, new)
+        d_cross = 1
+    elif mode == "hold":
+        t_first = tl.t_clk50 - tl.settle - tl.tr_d           # new long before the edge
+        t_back = tl.t3 - tl.settle                           # new again long before edge 3
+        d = [(0, vdd * old)] + ramp(t_first, old, new) + ramp(t_dx, new, old) + ramp(t_back, old, new)
+        d_cross = 2
+    else:
+        raise ValueError(mode)
+    rises = bool(new)
+    d_rises = rises if mode == "setup" else not rises     # direction of the measured D edge
+    label = (f"{cell.name} {mode} ({'rise' if rises else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
+             f"load {fmt(load)} T_D-C {x:.6f}")
+    tstep = _tstep(min(tl.tr_c, tl.tr_d))
+    text = render_template(
+        "dff_edge.sp", title=label, section=c.model_section, models=setup.models,
+        temp=fmt(c.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        clk_pwl=_pwl(clk), d_pwl=_pwl(d), cload=fmt(load * setup.c),
+        ports=_ports(cell, {"D": "d", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
+        ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S),
+        t_before=fmt(tl.t_clk50 - trip.input_rise * tl.tr_c),
+        th_clk=fmt(trip.input_rise * vdd),
+        th_d=fmt((trip.input_rise if d_rises else trip.input_fall) * vdd),
+        d_cross=d_cross, th_q=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
+        q_dir="rise" if rises else "fall")
+    return Deck(name=label, text=text, expect=(("edge", len(EDGE_FIELDS)),))
+
+
+class _Evaluator:
+    """Runs one deck per offset (cached by the runner and memoised here)
+    and counts the simulations."""
+
+    def __init__(self, setup, mode, new, clk_slew, data_slew, load, executor, cache, cell):
+        self.args = (setup, mode, new, clk_slew, data_slew, load)
+        self.executor, self.cache, self.cell = executor, cache, cell
+        self.memo: dict = {}
+        self.decks = 0
+        self.cached = 0
+
+    def __call__(self, x: float) -> EdgeEval:
+        x = float(x)
+        if x in self.memo:
+            return self.memo[x]
+        setup, mode, new, clk_slew, data_slew, load = self.args
+        deck = edge_deck(setup, mode, new, clk_slew, data_slew, load, x, self.cell)
+        (res,) = run_decks([deck], self.executor, self.cache)
+        self.decks += 1
+        self.cached += res.cached
+        q0, q1, tc, td, tq = res["edge"]
+        vdd = setup.corner.voltage
+        if abs(q0 / vdd - (1 - new)) > 0.1 or abs(q1 / vdd - new) > 0.1:
+            raise CharacterisationError(f"{deck.name}: Q went {q0 / vdd:.2f}->{q1 / vdd:.2f} of VDD "
+                                        f"around the edges, expected {1 - new}->{new}")
+        tl = timeline(setup, clk_slew, data_slew)
+        ev = EdgeEval(x, (tq - tc) / setup.t, (tq - td) / setup.t, tq < tl.t3)
+        self.memo[x] = ev
+        return ev
+
+
+def _golden_min(f, a, b, c, fb, xatol, label):
+    """Golden-section search inside a bracket a < b < c with f(b) <= f(a),
+    f(c); stops when c - a <= xatol.  Returns (x, f(x))."""
+    inv = 1 / GOLDEN
+    while c - a > xatol:
+        # probe the larger sub-interval
+        if c - b > b - a:
+            x = b + (1 - inv) * (c - b)
+            fx = f(x)
+            if fx < fb:
+                a, b, fb = b, x, fx
+            else:
+                c = x
+        else:
+            x = b - (1 - inv) * (b - a)
+            fx = f(x)
+            if fx < fb:
+                c, b, fb = b, x, fx
+            else:
+                a = x
+    return b, fb
+
+
+@dataclass
+class SetupHold:
+    data: str                 # "rise" | "fall": direction of the captured data transition
+    clk_slew: float
+    data_slew: float
+    load: float
+    t_setup: float            # Liberty time units
+    t_hold: float
+    t_c_cq: float
+    t_d_cq: float
+    t_d_dq: float
+    t_race: float
+    setup_sims: int           # decks evaluated by the setup search (incl. the settled point)
+    hold_sims: int
+    cached: int
+    trace: dict = field(default_factory=dict)   # mode -> [(x, cq, dq, captured)]
+
+
+def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
+               executor=None, cache=None, cell: Cell = DFF_CELL) -> SetupHold:
+    """Setup, hold, t_c,CQ, t_d,CQ, t_d,DQ and t_race for capturing `new`
+    (1: rising data, 0: falling) at one clock/data slew and load."""
+    t = setup.t
+    tl = timeline(setup, clk_slew, data_slew)
+    x_settled = tl.settle / t
+    name = f"{cell.name} {'rise' if new else 'fall'} clk {fmt(clk_slew)} data {fmt(data_slew)} load {fmt(load)}"
+    su = _Evaluator(setup, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
+
+    # t_c,CQ: data settled long before the edge
+    settled = su(x_settled)
+    if not settled.captured:
+        raise CharacterisationError(f"{name}: settled data not captured at the sampling edge")
+    t_c_cq = settled.cq
+
+    # --- setup: bracket the minimum of T_D-Q by golden expansion downwards
+    # from 2 t_c,CQ (step t_c,CQ), then golden-section to SETUP_XATOL_PS
+    def dq(x):
+        return su(x).dq
+
+    step = t_c_cq
+    xs = [min(2 * t_c_cq, x_settled)]
+    fs = [dq(xs[0])]
+    xs.append(xs[0] - step)
+    fs.append(dq(xs[1]))
+    if fs[1] > fs[0]:
+        # minimum lies above the start: expand upwards
+        xs, fs = xs[::-1], fs[::-1]
+        direction = +1
+    else:
+        direction = -1
+    for _ in range(MAX_EXPANSIONS):
+        step *= GOLDEN
+        xn = xs[-1] + direction * step
+        if direction > 0:
+            xn = min(xn, x_settled)
+        if abs(xn) > x_settled:
+            break
+        fn = dq(xn)
+        xs.append(xn)
+        fs.append(fn)
+        if fn > fs[-2]:
+            break
+    if len(fs) < 3 or not fs[-1] > fs[-2] or not fs[-3] > fs[-2]:
+        raise CharacterisationError(f"{name}: setup search did not bracket a minimum of T_D-Q "
+                                    f"(tried T_D-C {[round(x, 5) for x in xs]})")
+    a, b, c = sorted(xs[-3:])
+    x_setup, t_d_dq = _golden_min(dq, a, b, c, fs[-2], SETUP_XATOL_PS * 1e-12 / t, name)
+    at = su(x_setup)
+    if not at.captured:
+        raise CharacterisationError(f"{name}: setup point T_D-C {x_setup} did not capture")
+    t_d_cq = at.cq
+
+    if not t_d_cq > t_c_cq:
+        # C->Q fell, not rose, as the data approached the edge: the thesis
+        # curve's premise fails and C->Q(x) = t_d,CQ has no root on the hold side
+        raise CharacterisationError(
+            f"{name}: t_d,CQ {t_d_cq:.5g} at the setup point T_D-C {x_setup:.5g} is not above "
+            f"t_c,CQ {t_c_cq:.5g}; hold (C->Q = t_d,CQ) has no root")
+
+    # --- hold: root of C->Q(x) - t_d,CQ for data leaving at offset x
+    ho = _Evaluator(setup, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
+
+    def g(x):
+        return ho(x).cq - t_d_cq
+
+    x_hi = 0.0
+    g_hi = g(x_hi)
+    step = t_c_cq
+    if g_hi > 0:
+        x_lo, g_lo = x_hi, g_hi
+        for _ in range(MAX_EXPANSIONS):
+            x_lo = max(x_lo - step, -x_settled)
+            g_lo = g(x_lo)
+            if g_lo < 0 or x_lo <= -x_settled:
+                break
+            x_hi, g_hi = x_lo, g_lo
+            step *= GOLDEN
+    else:
+        x_lo, g_lo = x_hi, g_hi
+        for _ in range(MAX_EXPANSIONS):
+            x_hi = min(x_hi + step, x_settled)
+            g_hi = g(x_hi)
+            if g_hi > 0 or x_hi >= x_settled:
+                break
+            x_lo, g_lo = x_hi, g_hi
+            step *= GOLDEN
+    if not (g_lo < 0 < g_hi):
+        raise CharacterisationError(f"{name}: hold search did not bracket C->Q = t_d,CQ "
+                                    f"{t_d_cq:.5g} (g({x_lo:.5g})={g_lo:.4g}, g({x_hi:.5g})={g_hi:.4g})")
+    x_hold = brentq(g, x_lo, x_hi, xtol=HOLD_XTOL_PS * 1e-12 / t, rtol=4 * np.finfo(float).eps)
+    at = ho(x_hold)
+    if not at.captured:
+        raise CharacterisationError(f"{name}: hold root T_D-C {x_hold:.5g} lies on the capture "
+                                    f"cliff (C->Q never reached t_d,CQ {t_d_cq:.5g} smoothly)")
+    t_hold = -x_hold
+    trace = {m: [(e.x, e.cq, e.dq, e.captured) for e in sorted(ev.memo.values(), key=lambda e: e.x)]
+             for m, ev in (("setup", su), ("hold", ho))}
+    return SetupHold("rise" if new else "fall", clk_slew, data_slew, load, x_setup, t_hold, t_c_cq,
+                     t_d_cq, t_d_dq, t_c_cq - t_hold, su.decks, ho.decks, su.cached + ho.cached, trace)
+
+
+# ----------------------------------------------------------------------------
+# Leakage
+
+LEAK_INPUTS = ("D", "CLK")
+
+
+def leakage_states(cell: Cell = DFF_CELL) -> list:
+    """(D, CLK, stored IQ) in binary order."""
+    return [dict(D=d, CLK=k, IQ=q) for d in (0, 1) for k in (0, 1) for q in (0, 1)]
+
+
+def leakage_deck(setup: Setup, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
+    corner = setup.corner
+    vdd = corner.voltage
+    states = leakage_states(cell)
+    blocks = []
+    for i, st in enumerate(states):
+        # master holds IQ while CLK high, follows D while CLK low
+        m = st["IQ"] if st["CLK"] else st["D"]
+        lets = [f"alterparam dv={fmt(vdd * st['D'])}", f"alterparam cv={fmt(vdd * st['CLK'])}",
+                f"alterparam sv={fmt(vdd * (1 - st['IQ']))}", f"alterparam mv={fmt(vdd * m)}",
+                "reset", "op", "let isup = -i(vvpwr)", "let i_D = -i(VD)", "let i_CLK = -i(VCLK)",
+                "let v_Q = v(n_Q)"]
+        blocks.append(render_template("op_state.sp", key=f"s{i}", label=_when(st),
+                                      alters="\n".join(lets), probes="$&isup $&i_D $&i_CLK $&v_Q"))
+    sources = "\n".join([".param dv=0 cv=0 sv=0 mv=0", "VD n_D 0 {dv}", "VCLK n_CLK 0 {cv}"])
+    extra = (f".nodeset v(xdut.{STATE_NODE.lower()})={{sv}} v(xdut.{MASTER_NODE.lower()})={{mv}}")
+    text = render_template("op_states.sp", title=f"{cell.name} leakage per (D, CLK, IQ) state {tag}",
+                           section=corner.model_section, models=setup.models, temp=fmt(corner.temperature),
+                           subckt=setup.subckt(cell), vdd=fmt(vdd), sources=sources,
+                           ports=_ports(cell, {"D": "n_D", "CLK": "n_CLK", "Q": "n_Q",
+                                               "VPWR": "vpwr", "VGND": "vgnd"}),
+                           extra=extra, states="\n".join(blocks))
+    return Deck(name=f"{cell.name} leakage states {tag}".strip(), text=text,
+                expect=tuple((f"s{i}", 4) for i in range(len(states))))
+
+
+def _when(st: dict) -> str:
+    return "&".join(k if v else f"!{k}" for k, v in st.items())
+
+
+@dataclass
+class SeqLeakage:
+    state: dict
+    when: str
+    power: float      # Liberty leakage units
+
+
+def leakage(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL) -> list:
+    vdd = setup.corner.voltage
+    deck = leakage_deck(setup, cell)
+    (res,) = run_decks([deck], executor, cache)
+    out = []
+    for i, st in enumerate(leakage_states(cell)):
+        isup, i_d, i_clk, vq = res[f"s{i}"]
+        if abs(vq / vdd - st["IQ"]) > 0.1:
+            raise CharacterisationError(f"{deck.name}: state {_when(st)} did not hold, Q at "
+                                        f"{vq / vdd:.2f} of VDD")
+        power_w = vdd * isup + vdd * st["D"] * i_d + vdd * st["CLK"] * i_clk
+        if power_w <= 0:
+            raise CharacterisationError(f"{deck.name}: state {_when(st)}: leakage {power_w} W <= 0")
+        out.append(SeqLeakage(st, _when(st), power_w / setup.corner.units.leakage_w))
+    return out
+
+
+# ----------------------------------------------------------------------------
+# Pin capacitance
+
+def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
+    """D ramps up then down with the clock static low (p0, master
+    transparent) and static high (p1, master opaque)."""
+    corner = setup.corner
+    vdd = corner.voltage
+    tramp = corner.driver.full_swing_time(slew) * setup.t
+    settle = settle_time(setup, tramp)
+    td = max(tramp, 0.1e-9)
+    t_after = td + tramp + settle
+    tstop = t_after + tramp + settle
+    blocks = []
+    for i, clk in enumerate((0, 1)):
+        blocks.append(f"alter vclk {fmt(vdd * clk)}\n" + render_template(
+            "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"CLK={clk}", vdd=fmt(vdd),
+            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(_tstep(tramp)),
+            tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after)))
+    label = f"{cell.name} D pin charge slew {fmt(slew)}"
+    text = render_template(
+        "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
+        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        sources="VCLK clk 0 0\nVIN in 0 pulse(0 1 1n 1n 1n 1n 10n)",
+        ports=_ports(cell, {"D": "in", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
+        ic=_ic("xdut", 0, vdd), points="\n".join(blocks))
+    return Deck(name=label, text=text, expect=(("p0", 4), ("p1", 4)))
+
+
+def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
+                    cell: Cell = DFF_CELL) -> dict:
+    """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
+    units, at the grid's centre transition (and centre load for CLK).
+    D: the clock-low (transparent) values, the larger; the clock-high values
+    are returned under "D@CLK=1"."""
+    corner = setup.corner
+    vdd, c = corner.voltage, setup.c
+    n = len(corner.transition_grid)
+    slew = corner.transition_grid[n // 2]
+    deck = d_charge_deck(setup, slew, cell)
+    (res,) = run_decks([deck], executor, cache)
+    caps = {}
+    for i, key in enumerate(("D", "D@CLK=1")):
+        y0, y1, q1, q2 = res[f"p{i}"]
+        if abs(y0 - y1) / vdd > 0.1:
+            raise CharacterisationError(f"{deck.name}: Q moved ({y0:.3f} -> {y1:.3f} V) while D toggled")
+        rc, fc = -q1 / vdd / c, q2 / vdd / c
+        caps[key] = ((rc + fc) / 2, rc, fc)
+    n_loads = len(clkq.points) // n
+    centre = (n // 2) * n_loads + n_loads // 2
+    rc = clkq.clk_rise_charge[centre] / vdd / c
+    fc = clkq.clk_fall_charge[centre] / vdd / c
+    caps["CLK"] = ((rc + fc) / 2, rc, fc)
+    return caps

@@ -1,0 +1,41 @@
+* Lucor transient deck (sequential cell, one data-to-clock offset): {{title}}
+* Generated from lucor/decks/templates/dff_edge.sp.  Timeline: the stored
+* state is set with .ic; the clock rises (the sampling edge), falls, and
+* rises again (a recovery edge with data long settled at the new value, so
+* Q always ends at the new value and its last crossing always exists).
+* Data is a PWL of driver-waveform ramps placed by the caller.
+
+* --- models: the kit's combined library, section {{section}}
+.include {{models}}
+.temp {{temp}}
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+* --- cell under test (rendered from the cell table)
+{{subckt}}
+
+* --- supplies (voltage from the kit header's operating conditions)
+VVPWR vpwr 0 {{vdd}}
+VVGND vgnd 0 0
+
+* --- clock and data
+VCLK clk 0 pwl({{clk_pwl}})
+VD d 0 pwl({{d_pwl}})
+
+* --- device under test and its lumped output load
+XDUT {{ports}}
+CLOAD q 0 {{cload}}
+
+* --- stored state before the sampling edge
+{{ic}}
+
+.control
+tran {{tstep}} {{tstop}} 0 {{tmax}}
+meas tran q0 find v(q) at={{t_before}}
+meas tran q1 find v(q) at={{tstop}}
+meas tran tc when v(clk)={{th_clk}} rise=1
+meas tran td when v(d)={{th_d}} cross={{d_cross}}
+meas tran tq when v(q)={{th_q}} {{q_dir}}=LAST
+echo "LUCOR edge $&q0 $&q1 $&tc $&td $&tq"
+rusage time
+.endc
+.end

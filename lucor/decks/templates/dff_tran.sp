@@ -1,0 +1,32 @@
+* Lucor transient deck (sequential cell): {{title}}
+* Generated from lucor/decks/templates/dff_tran.sp; one ngspice session runs
+* every point below, so the model load is paid once.  The stored state is
+* set with .ic on the cell's state node; the clock (or data) source is a
+* PULSE whose edges are the driver waveform's full-swing time.
+
+* --- models: the kit's combined library, section {{section}}
+.include {{models}}
+.temp {{temp}}
+.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+
+* --- cell under test (rendered from the cell table)
+{{subckt}}
+
+* --- supplies (voltage from the kit header's operating conditions)
+VVPWR vpwr 0 {{vdd}}
+VVGND vgnd 0 0
+
+* --- stimulus: static data/clock and the switching source VIN (altered per point)
+{{sources}}
+
+* --- device under test and its lumped output load
+XDUT {{ports}}
+CLOAD q 0 1f
+
+* --- stored state before the first edge
+{{ic}}
+
+.control
+{{points}}
+.endc
+.end
