@@ -92,7 +92,7 @@ def test_no_half_written_liberty_on_failure(tmp_path, monkeypatch):
 
     def boom(*a, **k):
         raise SimulationError("lucor_inv_1 A->Y", "planted failure")
-    monkeypatch.setattr(flow, "max_load", boom)
+    monkeypatch.setattr(flow, "max_loads", boom)
     with pytest.raises(SimulationError):
         data = flow.characterise_combinational(flow.make_setup(cache=tmp_path), [CELLS["lucor_inv_1"]])
         flow.write_cell_libraries(None, data, out)

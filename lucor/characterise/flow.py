@@ -20,7 +20,7 @@ from ..sim.runner import model_include, run_decks
 from .combinational import ArcResult, arc_deck, reduce_arc
 from .common import Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
-from .loadgrid import load_grid_rule, max_load
+from .loadgrid import load_grid_rule, max_loads
 
 
 @dataclass
@@ -61,8 +61,9 @@ def characterise_combinational(setup: Setup, cells, executor=None, cache=None, s
     corner = setup.corner
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
     data = {}
+    c_maxes = max_loads(setup, cells, executor, cache, stats)
     for cell in cells:
-        c_max = max_load(setup, cell, executor, cache)
+        c_max = c_maxes[cell.name]
         data[cell.name] = CellData(cell, load_grid_rule(c_max, corner.transition_grid, tmpl.sizes[1]), c_max)
     plan = []
     for cell in cells:

@@ -23,36 +23,61 @@ PROBE_LOADS_F = (2e-15, 50e-15)   # secant start points (farads); not grid value
 MAX_STEPS = 8
 
 
-def _worst_transition(setup, cell, loads, executor, cache):
-    """Worst output transition over every arc and both edges, per load."""
-    arcs = combinational_arcs(cell)
+def _worst_transitions(setup, requests, executor, cache, stats=None):
+    """requests: [(cell, [loads F])] -> per request, the worst output
+    transition over every arc and both edges at each load.  All cells'
+    probe decks go to the executor together."""
     tmin = setup.corner.transition_grid[0]
-    pts = [(tmin, c / setup.c) for c in loads]
-    decks = [arc_deck(setup, a, pts, tag="load-grid probe") for a in arcs]
+    plan, decks = [], []
+    for r_i, (cell, loads) in enumerate(requests):
+        pts = [(tmin, c / setup.c) for c in loads]
+        for a in combinational_arcs(cell):
+            plan.append((r_i, a, pts))
+            decks.append(arc_deck(setup, a, pts, tag="load-grid probe"))
     res = run_decks(decks, executor, cache)
-    worst = np.zeros(len(loads))
-    for a, r in zip(arcs, res):
+    if stats is not None:
+        stats.add(res)
+        stats.points += sum(len(p[2]) for p in plan)
+    worst = [np.zeros(len(loads)) for _, loads in requests]
+    for (r_i, a, pts), r in zip(plan, res):
         ar = reduce_arc(setup, a, pts, r)
-        worst = np.maximum(worst, np.maximum(ar.rise_transition, ar.fall_transition))
+        worst[r_i] = np.maximum(worst[r_i], np.maximum(ar.rise_transition, ar.fall_transition))
     return worst
 
 
-def max_load(setup: Setup, cell: Cell, executor=None, cache=None) -> float:
-    """C_max in Liberty capacitance units."""
+def max_loads(setup: Setup, cells, executor=None, cache=None, stats=None) -> dict:
+    """C_max (Liberty capacitance units) per cell name; the secant steps of
+    all cells run in lock-step so their decks run in parallel."""
     target = setup.corner.max_transition
-    c = list(PROBE_LOADS_F)
-    t = list(_worst_transition(setup, cell, c, executor, cache))
+    cs = {c.name: list(PROBE_LOADS_F) for c in cells}
+    first = _worst_transitions(setup, [(c, cs[c.name]) for c in cells], executor, cache, stats)
+    ts = {c.name: list(w) for c, w in zip(cells, first)}
+    done = {}
     for _ in range(MAX_STEPS):
-        c_new = c[-1] + (target - t[-1]) * (c[-1] - c[-2]) / (t[-1] - t[-2])
-        if not np.isfinite(c_new) or c_new <= 0:
-            raise CharacterisationError(f"{cell.name}: load-grid secant left the positive loads")
-        t_new = _worst_transition(setup, cell, [c_new], executor, cache)[0]
-        c.append(c_new)
-        t.append(t_new)
-        if abs(t_new - target) / target <= LOADGRID_RTOL:
-            return c_new / setup.c
-    raise CharacterisationError(f"{cell.name}: load-grid search did not reach "
-                                f"{target} within {LOADGRID_RTOL:.0%} in {MAX_STEPS} steps")
+        todo = [c for c in cells if c.name not in done]
+        if not todo:
+            break
+        steps = []
+        for cell in todo:
+            c, t = cs[cell.name], ts[cell.name]
+            c_new = c[-1] + (target - t[-1]) * (c[-1] - c[-2]) / (t[-1] - t[-2])
+            if not np.isfinite(c_new) or c_new <= 0:
+                raise CharacterisationError(f"{cell.name}: load-grid secant left the positive loads")
+            steps.append((cell, [c_new]))
+        for (cell, (c_new,)), w in zip(steps, _worst_transitions(setup, steps, executor, cache, stats)):
+            cs[cell.name].append(c_new)
+            ts[cell.name].append(w[0])
+            if abs(w[0] - target) / target <= LOADGRID_RTOL:
+                done[cell.name] = c_new / setup.c
+    missing = [c.name for c in cells if c.name not in done]
+    if missing:
+        raise CharacterisationError(f"{', '.join(missing)}: load-grid search did not reach "
+                                    f"{target} within {LOADGRID_RTOL:.0%} in {MAX_STEPS} steps")
+    return done
+
+
+def max_load(setup: Setup, cell: Cell, executor=None, cache=None, stats=None) -> float:
+    return max_loads(setup, [cell], executor, cache, stats)[cell.name]
 
 
 def load_grid_rule(c_max: float, transition_grid, size: int, digits: int = 4) -> tuple:
