@@ -14,17 +14,11 @@ def _executor(jobs: int | None):
 
 
 def cmd_lib(args):
-    from .cells.table import CELLS, get_cell
-    from .characterise.flow import RunStats, characterise_combinational, make_setup, write_cell_libraries
-    from .kit import read_corner
+    from .characterise.flow import RunStats, write_cell_libraries
     t0 = time.perf_counter()
-    corner = read_corner(args.corner)
-    setup = make_setup(corner)
-    names = args.cells or [n for n, c in CELLS.items() if not c.is_sequential]
-    cells = [get_cell(n) for n in names]
     stats = RunStats()
     with _executor(args.jobs) as ex:
-        data = characterise_combinational(setup, cells, ex, stats=stats)
+        setup, data = _characterise(args, ex, stats, args.cells)
     paths = write_cell_libraries(setup, data, Path(args.out))
     for p in paths:
         print(f"wrote {p}")
@@ -32,12 +26,13 @@ def cmd_lib(args):
           f"ngspice analysis time {stats.sim_time:.1f} s, wall {time.perf_counter() - t0:.1f} s")
 
 
-def _characterise(args, ex, stats=None):
+def _characterise(args, ex, stats=None, names=None):
+    """Characterise the named cells (default: every combinational cell)."""
     from .cells.table import CELLS, get_cell
     from .characterise.flow import characterise_combinational, make_setup
     from .kit import read_corner
     setup = make_setup(read_corner(args.corner))
-    cells = [c for c in CELLS.values() if not c.is_sequential]
+    cells = [get_cell(n) for n in names] if names else [c for c in CELLS.values() if not c.is_sequential]
     return setup, characterise_combinational(setup, cells, ex, stats=stats)
 
 

@@ -1,14 +1,11 @@
 """Bad input gives a clear error, never a default value or a half file."""
 import json
-import os
-import shutil
-from pathlib import Path
 
 import pytest
 
 from lucor.cells.table import CELLS, Cell, Pin
 from lucor.characterise.combinational import arc_deck
-from lucor.characterise.common import CharacterisationError, Setup, combinational_arcs
+from lucor.characterise.common import CharacterisationError, combinational_arcs
 from lucor.characterise.leakage import reduce_states, states_deck
 from lucor.kit import KitError, read_corner
 from lucor.sim import runner
@@ -45,7 +42,7 @@ def test_deck_that_does_not_converge(tmp_path, setup):
     with pytest.raises(SimulationError) as e:
         run_decks([Deck("lucor_test singular deck", text, expect=(("x", 1),))], cache=tmp_path)
     assert "lucor_test singular deck" in str(e.value)
-    assert not list((tmp_path / "results").rglob("*.json")) if (tmp_path / "results").exists() else True
+    assert not list(tmp_path.glob("results/**/*.json")), "a failed deck left a cache entry"
 
 
 def test_failed_measurement_names_cell_arc_and_point(tmp_path, setup):

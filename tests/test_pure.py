@@ -52,8 +52,6 @@ def test_load_grid_rule():
 
 
 def test_liberty_write_is_atomic(tmp_path):
-    class Boom(str):
-        pass
     target = tmp_path / "x.lib"
     with pytest.raises(TypeError):
         write_liberty_file(target, 123)      # fails mid-write

@@ -25,6 +25,31 @@ def settle_time(setup: Setup, tramp: float) -> float:
     return tramp + 4 * setup.corner.max_transition * setup.t
 
 
+@dataclass(frozen=True)
+class EdgePair:
+    """Timeline (s) of one point: a ramp, time to settle, the opposite ramp."""
+    tramp: float          # full-swing time of the ramp (driver waveform)
+    settle: float
+    td: float             # start of the first ramp
+    t_after: float        # first edge settled; second ramp starts here
+    tstop: float
+    tstep: float
+
+
+def step_for(tramp: float) -> float:
+    """Output step of a transient: 1/50 of the ramp, within 1 ps .. 10 ps."""
+    return min(max(tramp / 50, 1e-12), 10e-12)
+
+
+def edge_pair(setup: Setup, slew: float) -> EdgePair:
+    """The two-edge timeline for an input transition `slew` (Liberty units)."""
+    tramp = setup.corner.driver.full_swing_time(slew) * setup.t
+    settle = settle_time(setup, tramp)
+    td = max(tramp, 0.1e-9)
+    t_after = td + tramp + settle
+    return EdgePair(tramp, settle, td, t_after, t_after + tramp + settle, step_for(tramp))
+
+
 def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "") -> Deck:
     """`points`: list of (input_transition, load) in Liberty units."""
     corner, cell = setup.corner, get_cell(arc.cell)
@@ -36,20 +61,14 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "") -> Deck:
     rises1 = out1 > out0
     blocks = []
     for i, (slew, load) in enumerate(points):
-        tramp = corner.driver.full_swing_time(slew) * setup.t
-        settle = settle_time(setup, tramp)
-        td = max(tramp, 0.1e-9)
-        pw = settle
-        t_after = td + tramp + settle
-        tstop = t_after + tramp + settle
-        tstep = min(max(tramp / 50, 1e-12), 10e-12)
+        e = edge_pair(setup, slew)
         lo1, hi1 = (trip.slew_low_rise, trip.slew_high_rise) if rises1 else (trip.slew_low_fall, trip.slew_high_fall)
         lo2, hi2 = (trip.slew_low_fall, trip.slew_high_fall) if rises1 else (trip.slew_low_rise, trip.slew_high_rise)
         blocks.append(render_template(
             "tran_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load),
-            v0=0, v1=fmt(vdd), td=fmt(td), tramp=fmt(tramp), pw=fmt(pw), per=fmt(2 * tstop),
-            cload=fmt(load * setup.c), tstep=fmt(tstep), tstop=fmt(tstop),
-            t_before=fmt(td * 0.5), t_after=fmt(t_after),
+            v0=0, v1=fmt(vdd), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop),
+            cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(e.tstop),
+            t_before=fmt(e.td * 0.5), t_after=fmt(e.t_after),
             th_in1=fmt(trip.input_rise * vdd), th_in2=fmt(trip.input_fall * vdd),
             th_out1=fmt((trip.output_rise if rises1 else trip.output_fall) * vdd),
             th_out2=fmt((trip.output_fall if rises1 else trip.output_rise) * vdd),

@@ -13,7 +13,6 @@ from __future__ import annotations
 
 import numpy as np
 
-from ..cells.table import Cell
 from ..sim.runner import run_decks
 from .combinational import arc_deck, reduce_arc
 from .common import CharacterisationError, Setup, combinational_arcs
@@ -74,10 +73,6 @@ def max_loads(setup: Setup, cells, executor=None, cache=None, stats=None) -> dic
         raise CharacterisationError(f"{', '.join(missing)}: load-grid search did not reach "
                                     f"{target} within {LOADGRID_RTOL:.0%} in {MAX_STEPS} steps")
     return done
-
-
-def max_load(setup: Setup, cell: Cell, executor=None, cache=None, stats=None) -> float:
-    return max_loads(setup, [cell], executor, cache, stats)[cell.name]
 
 
 def load_grid_rule(c_max: float, transition_grid, size: int, digits: int = 4) -> tuple:

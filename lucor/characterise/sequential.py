@@ -47,7 +47,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import Cell, Pin
 from ..sim.runner import Deck, run_decks, render_template
-from .combinational import settle_time
+from .combinational import edge_pair, settle_time, step_for
 from .common import CharacterisationError, Setup, fmt
 
 DFF_CELL = Cell(
@@ -85,10 +85,6 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
     return f".ic v({cell_instance}.{STATE_NODE.lower()})={fmt(vdd * (1 - q_old))}"
 
 
-def _tstep(tramp: float) -> float:
-    return min(max(tramp / 50, 1e-12), 10e-12)
-
-
 # ----------------------------------------------------------------------------
 # CLK->Q tables and CLK pin charge
 
@@ -100,15 +96,12 @@ def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: 
     rises = bool(new)
     blocks = []
     for i, (slew, load) in enumerate(points):
-        tramp = corner.driver.full_swing_time(slew) * setup.t
-        settle = settle_time(setup, tramp)
-        td = max(tramp, 0.1e-9)
-        t_after = td + tramp + settle
-        tstop = t_after + tramp + settle
+        e = edge_pair(setup, slew)
+        tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
         blocks.append(render_template(
             "dff_clkq_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load), vdd=fmt(vdd),
             td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop),
-            cload=fmt(load * setup.c), tstep=fmt(_tstep(tramp)), tstop=fmt(tstop),
+            cload=fmt(load * setup.c), tstep=fmt(step_for(tramp)), tstop=fmt(tstop),
             t_before=fmt(td * 0.5), t_after=fmt(t_after),
             th_in=fmt(trip.input_rise * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
@@ -246,7 +239,7 @@ def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: flo
     d_rises = rises if mode == "setup" else not rises     # direction of the measured D edge
     label = (f"{cell.name} {mode} ({'rise' if rises else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
              f"load {fmt(load)} T_D-C {x:.6f}")
-    tstep = _tstep(min(tl.tr_c, tl.tr_d))
+    tstep = step_for(min(tl.tr_c, tl.tr_d))
     text = render_template(
         "dff_edge.sp", title=label, section=c.model_section, models=setup.models,
         temp=fmt(c.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
@@ -509,16 +502,13 @@ def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
     transparent) and static high (p1, master opaque)."""
     corner = setup.corner
     vdd = corner.voltage
-    tramp = corner.driver.full_swing_time(slew) * setup.t
-    settle = settle_time(setup, tramp)
-    td = max(tramp, 0.1e-9)
-    t_after = td + tramp + settle
-    tstop = t_after + tramp + settle
+    e = edge_pair(setup, slew)
+    tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
     blocks = []
     for i, clk in enumerate((0, 1)):
         blocks.append(f"alter vclk {fmt(vdd * clk)}\n" + render_template(
             "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"CLK={clk}", vdd=fmt(vdd),
-            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(_tstep(tramp)),
+            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(step_for(tramp)),
             tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after)))
     label = f"{cell.name} D pin charge slew {fmt(slew)}"
     text = render_template(

@@ -86,12 +86,12 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
     """`data`: cell name -> CellData (for grids and arc order)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    plan = []          # (cell, arc, arc_index_within_pin, pts)
+    plan = []          # (cell, grid ArcResult, off-grid points)
     for k, (name, d) in enumerate(sorted(data.items())):
-        for a_i, ar in enumerate(d.arcs):
+        for a_i, grid_ar in enumerate(d.arcs):
             pts = off_grid_points(setup.corner.transition_grid, d.loads, POINTS_PER_ARC, seed + 97 * k + a_i)
-            plan.append((name, ar.arc, pts))
-    decks = [arc_deck(setup, arc, pts, tag="off-grid") for _, arc, pts in plan]
+            plan.append((name, grid_ar, pts))
+    decks = [arc_deck(setup, g.arc, pts, tag="off-grid") for _, g, pts in plan]
     spice = run_decks(decks, executor, cache)
     rows = []
     for name, d in sorted(data.items()):
@@ -99,21 +99,21 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
         vpath = workdir / f"top_{name}.v"
         vpath.write_text(cell_verilog(cell))
         vpath = vpath.resolve()
-        entries = [(arc, pts) for n, arc, pts in plan if n == name]
+        entries = [(g, pts, res) for (n, g, pts), res in zip(plan, spice) if n == name]
         points = []
-        for a_i, (arc, pts) in enumerate(entries):
+        for a_i, (g, pts, _) in enumerate(entries):
+            arc = g.arc
             for p_i, (s, c) in enumerate(pts):
                 points.append([f"{a_i}_{p_i}", "u0", arc.pin.lower(), arc.output.lower(),
                                arc.pin, arc.output, s, c])
         out = run_sta("dcalc_points.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(vpath),
                                                top=f"top_{name}", points=points), workdir / f"sta_{name}")
         dc = parse_dcalc(out)
-        for a_i, (arc, pts) in enumerate(entries):
-            res = spice[[i for i, (n, a, _) in enumerate(plan) if n == name and a == arc][0]]
+        shape = (len(setup.corner.transition_grid), len(d.loads))
+        for a_i, (grid_ar, pts, res) in enumerate(entries):
+            arc = grid_ar.arc
             ar = reduce_arc(setup, arc, pts, res)
-            same = [e for e in entries if e[0].pin == arc.pin and e[0].output == arc.output]
-            grid_ar = next(g for g in d.arcs if g.arc == arc)
-            shape = (len(setup.corner.transition_grid), len(d.loads))
+            n_groups = sum(1 for g, _, _ in entries if g.arc.pin == arc.pin and g.arc.output == arc.output)
             for p_i, (s, c) in enumerate(pts):
                 blocks = dc[f"{a_i}_{p_i}"]
                 per_edge = {}
@@ -123,7 +123,7 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
                         ("rise", "cell_rise", "rise_transition", ar.cell_rise, ar.rise_transition),
                         ("fall", "cell_fall", "fall_transition", ar.cell_fall, ar.fall_transition)):
                     cand = [b for b in per_edge.get(edge, [])
-                            if len(same) == 1 or b["when"] == arc.when]
+                            if n_groups == 1 or b["when"] == arc.when]
                     if len(cand) != 1:
                         raise RuntimeError(f"{arc.label}: report_dcalc printed {len(cand)} matching {edge} arcs")
                     b = cand[0]
