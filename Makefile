@@ -3,7 +3,7 @@ PY      ?= python3
 CORNER  ?= tt_025C_1v80
 BUILD   := build/$(CORNER)
 CELLDIR := $(BUILD)/cells
-CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*[n for n, c in CELLS.items() if not c.is_sequential])")
+CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*CELLS)")
 CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')

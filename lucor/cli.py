@@ -27,13 +27,13 @@ def cmd_lib(args):
 
 
 def _characterise(args, ex, stats=None, names=None):
-    """Characterise the named cells (default: every combinational cell)."""
+    """Characterise the named cells (default: every cell of the table)."""
     from .cells.table import CELLS, get_cell
-    from .characterise.flow import characterise_combinational, make_setup
+    from .characterise.flow import characterise, make_setup
     from .kit import read_corner
     setup = make_setup(read_corner(args.corner))
-    cells = [get_cell(n) for n in names] if names else [c for c in CELLS.values() if not c.is_sequential]
-    return setup, characterise_combinational(setup, cells, ex, stats=stats)
+    cells = [get_cell(n) for n in names] if names else list(CELLS.values())
+    return setup, characterise(setup, cells, ex, stats=stats)
 
 
 def cmd_offgrid(args):

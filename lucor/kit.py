@@ -140,10 +140,13 @@ class Corner:
     driver: DriverWaveform = None
     voltage_map: tuple = ()
 
-    def template_for(self, variables: tuple, sizes: tuple) -> Template:
-        for t in self.templates.values():
-            if t.variables == tuple(variables) and t.sizes == tuple(sizes):
-                return t
+    def template_for(self, variables: tuple, sizes: tuple | None) -> Template:
+        """The header's template over `variables` (and `sizes`, if given;
+        with sizes None the header must hold exactly one such template)."""
+        found = [t for t in self.templates.values() if t.variables == tuple(variables)
+                 and (sizes is None or t.sizes == tuple(sizes))]
+        if len(found) == 1 or (found and sizes is not None):
+            return found[0]
         raise KitError(f"header {self.header_path} has no template {variables} {sizes}")
 
 

@@ -86,6 +86,13 @@ CELLS = {c.name: c for c in [
           Pin("Y", "output", "(A0&!S)|(A1&S)")), dict(_S, wn=0.42, wp=0.65)),
     Cell("lucor_ennand_1", "ennand.spice",
          (Pin("A", "input"), Pin("EN", "input"), Pin("Y", "output", "!(A&EN)")), dict(_S)),
+    # Positive-edge D flip-flop: TG master and slave latches, clocked keepers
+    Cell("lucor_dfxtp_1", "dff.spice",
+         (Pin("D", "input"), Pin("CLK", "input", clock=True), Pin("Q", "output", "IQ")),
+         dict(wn=0.42, wp=0.65, ln=0.15, lp=0.15,          # clock pair, gates, latch inverters
+              wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,      # clocked keepers
+              wno=0.65, wpo=1.0),                          # output inverter
+         ff={"iq": "IQ", "iqn": "IQN", "next_state": "D", "clocked_on": "CLK"}),
 ]}
 
 

@@ -48,7 +48,11 @@ class Setup:
 
 
 def combinational_arcs(cell: Cell) -> list:
+    """Combinational arcs (sequential cells have none: their CLK->Q arc and
+    constraints are characterised by lucor.characterise.sequential)."""
     arcs = []
+    if cell.is_sequential:
+        return arcs
     for out in cell.outputs:
         for pin in cell.inputs:
             if cell.pin(pin).clock:

@@ -6,6 +6,7 @@ reduce afterwards.  A failure anywhere raises before any file is written.
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,13 +15,14 @@ import numpy as np
 
 from ..cells.table import CELLS, Cell, get_cell
 from ..kit import Corner, read_corner
-from ..liberty.build import DELAY_VARS, add_pg_pins, library_header, nldm
+from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, add_pg_pins, library_header, nldm
 from ..liberty.model import Group, write_liberty_file
 from ..sim.runner import model_include, run_decks
 from .combinational import ArcResult, arc_deck, reduce_arc
 from .common import Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
+from . import sequential as seq
 
 
 @dataclass
@@ -40,6 +42,7 @@ class RunStats:
     cached: int = 0
     sim_time: float = 0.0
     points: int = 0
+    searches: list = field(default_factory=list)    # SetupHold of every setup/hold search
 
     def add(self, results, points_per_deck=None):
         self.decks += len(results)
@@ -56,7 +59,26 @@ def grid_points(setup: Setup, loads) -> list:
     return [(s, c) for s in setup.corner.transition_grid for c in loads]
 
 
-def characterise_combinational(setup: Setup, cells, executor=None, cache=None, stats=None):
+def constraint_slews(corner: Corner) -> tuple:
+    """Clock and data transitions of the setup/hold tables: as many points
+    as the header's constraint template (vio_3_3_1: 3) taken from its
+    transition grid at evenly spaced indices -- both ends and the geometric
+    centre (0.01, 0.122, 1.5 ns) -- so the tables span the same range as
+    the delay tables and STA never extrapolates them."""
+    tmpl = corner.template_for(CONSTRAINT_VARS, None)
+    g = corner.transition_grid
+    m = tmpl.sizes[0]
+    return tuple(g[round(k * (len(g) - 1) / (m - 1))] for k in range(m))
+
+
+def constraint_load(d: "CellData") -> float:
+    """Q load of the setup/hold searches: the load grid's centre point
+    (T_D-Q includes C->Q, so the minimum moves slightly with load)."""
+    return d.loads[len(d.loads) // 2]
+
+
+def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
+    """Every cell of `cells`, combinational and sequential."""
     stats = stats if stats is not None else RunStats()
     corner = setup.corner
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
@@ -70,7 +92,8 @@ def characterise_combinational(setup: Setup, cells, executor=None, cache=None, s
         pts = grid_points(setup, data[cell.name].loads)
         for arc in combinational_arcs(cell):
             plan.append(("arc", cell, arc, pts, arc_deck(setup, arc, pts, tag="7x7")))
-        plan.append(("op", cell, None, None, states_deck(setup, cell)))
+        if not cell.is_sequential:
+            plan.append(("op", cell, None, None, states_deck(setup, cell)))
     results = run_decks([p[-1] for p in plan], executor, cache)
     stats.add(results)
     for (kind, cell, arc, pts, _), res in zip(plan, results):
@@ -82,8 +105,43 @@ def characterise_combinational(setup: Setup, cells, executor=None, cache=None, s
             d.leakage = reduce_states(setup, cell, res)
             stats.points += len(d.leakage)
     for d in data.values():
-        d.pin_cap = pin_capacitance(setup, d)
+        if not d.cell.is_sequential:
+            d.pin_cap = pin_capacitance(setup, d)
+    for d in data.values():
+        if d.cell.is_sequential:
+            characterise_flipflop(setup, d, executor, cache, stats)
     return data
+
+
+characterise_combinational = characterise
+
+
+def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None, stats=None):
+    """CLK->Q tables, leakage, pin capacitance and the setup/hold searches
+    of one flip-flop.  The searches are sequential within themselves, so
+    they run side by side in threads, each sending its decks to `executor`."""
+    stats = stats if stats is not None else RunStats()
+    cell = d.cell
+    slews = constraint_slews(setup.corner)
+    load = constraint_load(d)
+    jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
+    with cf.ThreadPoolExecutor(max_workers=len(jobs) + 2) as th:
+        f_clkq = th.submit(seq.clk_to_q, setup, d.loads, executor, cache, cell)
+        f_leak = th.submit(seq.leakage, setup, executor, cache, cell)
+        f_sh = {j: th.submit(seq.setup_hold, setup, j[0], j[1], j[2], load, executor, cache, cell)
+                for j in jobs}
+        clkq = f_clkq.result()
+        d.leakage = f_leak.result()
+        sh = {j: f.result() for j, f in f_sh.items()}
+    d.pin_cap = seq.pin_capacitance(setup, clkq, executor, cache, cell)
+    d.extra = dict(clkq=clkq, setup_hold=sh, constraint_slews=slews, constraint_load=load)
+    n = len(clkq.points)
+    stats.points += 2 * n + len(d.leakage) + len(sh)
+    stats.decks += 2 + 1 + 1 + sum(r.setup_sims + r.hold_sims for r in sh.values())
+    stats.cached += sum(r.cached for r in sh.values())
+    stats.sim_time += sum(r.sim_time for r in sh.values())
+    stats.searches.extend(sh.values())
+    return d
 
 
 def pin_capacitance(setup: Setup, d: CellData) -> dict:
@@ -106,6 +164,7 @@ def cell_group(setup: Setup, d: CellData) -> Group:
     corner = setup.corner
     cell = d.cell
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(d.loads))).name
+    shape = (len(corner.transition_grid), len(d.loads))
     g = Group("cell", (cell.name,))
     g.attr("area", cell.area)
     leak = d.leakage
@@ -116,6 +175,10 @@ def cell_group(setup: Setup, d: CellData) -> Group:
         lg.attr("value", s.power)
         lg.attr("related_pg_pin", "VPWR", quoted=True)
     add_pg_pins(g)
+    if cell.is_sequential:
+        ff = g.group("ff", f'"{cell.ff["iq"]}"', f'"{cell.ff["iqn"]}"')
+        ff.attr("clocked_on", cell.ff["clocked_on"], quoted=True)
+        ff.attr("next_state", cell.ff["next_state"], quoted=True)
     for p in cell.pins:
         pg = g.group("pin", p.name)
         pg.attr("direction", p.direction)
@@ -123,13 +186,27 @@ def cell_group(setup: Setup, d: CellData) -> Group:
         pg.attr("related_ground_pin", "VGND", quoted=True)
         if p.direction == "input":
             cap, rc, fc = d.pin_cap[p.name]
+            if p.clock:
+                pg.attr("clock", "true")
             pg.attr("capacitance", cap)
             pg.attr("rise_capacitance", rc)
             pg.attr("fall_capacitance", fc)
+            if cell.is_sequential and p.name == cell.ff["next_state"]:
+                constraint_groups(setup, d, pg)
             continue
         pg.attr("function", p.function, quoted=True)
         pg.attr("max_transition", corner.max_transition)
         pg.attr("max_capacitance", d.loads[-1])
+        if cell.is_sequential:
+            q = d.extra["clkq"]
+            t = pg.group("timing")
+            t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
+            t.attr("timing_sense", "non_unate")
+            t.attr("timing_type", "rising_edge")
+            for kind, arr in (("cell_rise", q.cell_rise), ("rise_transition", q.rise_transition),
+                              ("cell_fall", q.cell_fall), ("fall_transition", q.fall_transition)):
+                nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+            continue
         for a in d.arcs:
             if a.arc.output != p.name:
                 continue
@@ -141,11 +218,41 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             if n_states > 1:
                 t.attr("when", a.arc.when, quoted=True)
                 t.attr("sdf_cond", a.arc.when.replace("!", "~").replace("&", " & "), quoted=True)
-            shape = (len(corner.transition_grid), len(d.loads))
             for kind, arr in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
                               ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
     return g
+
+
+def constraint_table(d: CellData, kind: str, captured: int):
+    """(clock slews, data slews, values[clock][data]) of setup or hold for
+    capturing `captured`."""
+    slews = d.extra["constraint_slews"]
+    sh = d.extra["setup_hold"]
+    attr = "t_setup" if kind == "setup" else "t_hold"
+    return slews, slews, [[getattr(sh[(captured, c, s)], attr) for s in slews] for c in slews]
+
+
+# Which captured value each constraint table holds.  setup: rise_constraint is
+# the setup of a rising D (capturing 1).  hold: the D transition that arrives
+# after the edge and corrupts the capture is checked -- a rising D corrupts a
+# captured 0, so hold rise_constraint is the hold measured capturing 0.
+CONSTRAINT_MAP = {("setup_rising", "rise_constraint"): ("setup", 1),
+                  ("setup_rising", "fall_constraint"): ("setup", 0),
+                  ("hold_rising", "rise_constraint"): ("hold", 0),
+                  ("hold_rising", "fall_constraint"): ("hold", 1)}
+
+
+def constraint_groups(setup: Setup, d: CellData, pin_group: Group):
+    tmpl = setup.corner.template_for(CONSTRAINT_VARS, None).name
+    for ttype in ("setup_rising", "hold_rising"):
+        t = pin_group.group("timing")
+        t.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
+        t.attr("timing_type", ttype)
+        for kind in ("rise_constraint", "fall_constraint"):
+            what, captured = CONSTRAINT_MAP[(ttype, kind)]
+            i1, i2, vals = constraint_table(d, what, captured)
+            t.table(kind, tmpl, i1, i2, vals)
 
 
 def library_text(setup: Setup, name: str, groups) -> str:

@@ -2,7 +2,8 @@
 
 Rule (written down in README.md): the largest load C_max is the load at
 which the cell's worst output transition, driven by the header's smallest
-input transition, reaches the header's default_max_transition.  It is found
+input transition, reaches the header's default_max_transition (for a
+flip-flop: its CLK->Q output transition, both Q edges).  It is found
 by a secant search on measured transitions (two probe loads, then secant
 steps until within LOADGRID_RTOL).  The grid is geometric from
 C_max / (max/min of the header's transition grid) to C_max in as many points
@@ -16,6 +17,7 @@ import numpy as np
 from ..sim.runner import run_decks
 from .combinational import arc_deck, reduce_arc
 from .common import CharacterisationError, Setup, combinational_arcs
+from .sequential import _reduce_clkq, clkq_deck
 
 LOADGRID_RTOL = 0.01          # secant stops within 1% of default_max_transition
 PROBE_LOADS_F = (2e-15, 50e-15)   # secant start points (farads); not grid values
@@ -30,6 +32,10 @@ def _worst_transitions(setup, requests, executor, cache, stats=None):
     plan, decks = [], []
     for r_i, (cell, loads) in enumerate(requests):
         pts = [(tmin, c / setup.c) for c in loads]
+        if cell.is_sequential:       # CLK->Q, Q rising and Q falling
+            for new in (1, 0):
+                plan.append((r_i, new, pts))
+                decks.append(clkq_deck(setup, new, pts, cell, tag="load-grid probe"))
         for a in combinational_arcs(cell):
             plan.append((r_i, a, pts))
             decks.append(arc_deck(setup, a, pts, tag="load-grid probe"))
@@ -38,9 +44,13 @@ def _worst_transitions(setup, requests, executor, cache, stats=None):
         stats.add(res)
         stats.points += sum(len(p[2]) for p in plan)
     worst = [np.zeros(len(loads)) for _, loads in requests]
-    for (r_i, a, pts), r in zip(plan, res):
-        ar = reduce_arc(setup, a, pts, r)
-        worst[r_i] = np.maximum(worst[r_i], np.maximum(ar.rise_transition, ar.fall_transition))
+    for (r_i, a, pts), r, deck in zip(plan, res, decks):
+        if isinstance(a, int):
+            trans = _reduce_clkq(setup, a, pts, r, deck.name)[1]
+        else:
+            ar = reduce_arc(setup, a, pts, r)
+            trans = np.maximum(ar.rise_transition, ar.fall_transition)
+        worst[r_i] = np.maximum(worst[r_i], trans)
     return worst
 
 

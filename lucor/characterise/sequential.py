@@ -1,7 +1,6 @@
 """Characterisation of Lucor's positive-edge D flip-flop.
 
-The cell (DFF_CELL) lives here, not in lucor/cells/table.py, until the lead
-merges it into the table.  Netlist: lucor/cells/dff.spice (node names and the
+The cell (DFF_CELL) is the cell table's lucor_dfxtp_1.  Netlist: lucor/cells/dff.spice (node names and the
 stored-state node S are documented there).
 
 What is measured, all from the kit header's trip points, units and grids:
@@ -45,24 +44,25 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from ..cells.table import Cell, Pin
+from ..cells.table import CELLS, Cell
 from ..sim.runner import Deck, run_decks, render_template
 from .combinational import edge_pair, settle_time, step_for
 from .common import CharacterisationError, Setup, fmt
 
-DFF_CELL = Cell(
-    "lucor_dfxtp_1", "dff.spice",
-    (Pin("D", "input"), Pin("CLK", "input", clock=True), Pin("Q", "output", "IQ")),
-    dict(wn=0.42, wp=0.65, ln=0.15, lp=0.15,          # clock pair, gates, latch inverters
-         wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,      # clocked keepers
-         wno=0.65, wpo=1.0),                          # output inverter
-    ff={"iq": "IQ", "iqn": "IQN", "next_state": "D", "clocked_on": "CLK"})
+DFF_CELL = CELLS["lucor_dfxtp_1"]
 
 STATE_NODE = "S"          # slave storage node, v(S) = VDD * !IQ
 MASTER_NODE = "M"         # master storage node, v(M) = VDD * D while CLK low
 
 SETUP_XATOL_PS = 1.0      # golden-section stops when the bracket is this narrow
 HOLD_XTOL_PS = 1.0        # brentq absolute tolerance on the hold offset
+# Smallest rise of C->Q above t_c,CQ the hold search takes as a disturbance
+# (the hold target's floor).  Measured reason: at clock transition 1.5 ns,
+# C->Q with data settled at T_D-C 0.3..3 ns scatters 363.7..364.9 ps (data
+# arriving inside the slow clock ramp speeds the edge slightly), so
+# t_d,CQ can sit 0.4 ps *below* t_c,CQ and the thesis's hold root does not
+# exist; 1 ps is above that scatter and 0.3% of C->Q.
+CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks.  Simulator setting,
@@ -246,6 +246,7 @@ def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: flo
         clk_pwl=_pwl(clk), d_pwl=_pwl(d), cload=fmt(load * setup.c),
         ports=_ports(cell, {"D": "d", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
         ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S),
+        t_end=fmt(tl.t3 + tl.tr_c + tl.settle / 2),
         t_before=fmt(tl.t_clk50 - trip.input_rise * tl.tr_c),
         th_clk=fmt(trip.input_rise * vdd),
         th_d=fmt((trip.input_rise if d_rises else trip.input_fall) * vdd),
@@ -264,6 +265,7 @@ class _Evaluator:
         self.memo: dict = {}
         self.decks = 0
         self.cached = 0
+        self.sim_time = 0.0
 
     def __call__(self, x: float) -> EdgeEval:
         x = float(x)
@@ -274,6 +276,7 @@ class _Evaluator:
         (res,) = run_decks([deck], self.executor, self.cache)
         self.decks += 1
         self.cached += res.cached
+        self.sim_time += res.sim_time
         q0, q1, tc, td, tq = res["edge"]
         vdd = setup.corner.voltage
         if abs(q0 / vdd - (1 - new)) > 0.1 or abs(q1 / vdd - new) > 0.1:
@@ -320,9 +323,11 @@ class SetupHold:
     t_d_cq: float
     t_d_dq: float
     t_race: float
+    hold_target: float        # C->Q the hold root was taken at (t_d,CQ or the floor)
     setup_sims: int           # decks evaluated by the setup search (incl. the settled point)
     hold_sims: int
     cached: int
+    sim_time: float           # ngspice analysis time of those decks (s)
     trace: dict = field(default_factory=dict)   # mode -> [(x, cq, dq, captured)]
 
 
@@ -380,18 +385,17 @@ def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
         raise CharacterisationError(f"{name}: setup point T_D-C {x_setup} did not capture")
     t_d_cq = at.cq
 
-    if not t_d_cq > t_c_cq:
-        # C->Q fell, not rose, as the data approached the edge: the thesis
-        # curve's premise fails and C->Q(x) = t_d,CQ has no root on the hold side
-        raise CharacterisationError(
-            f"{name}: t_d,CQ {t_d_cq:.5g} at the setup point T_D-C {x_setup:.5g} is not above "
-            f"t_c,CQ {t_c_cq:.5g}; hold (C->Q = t_d,CQ) has no root")
+    # The hold target is t_d,CQ, but never less than t_c,CQ + CQ_RISE_MIN_PS:
+    # where C->Q barely rises (or dips) before the setup point the thesis's
+    # root C->Q(x) = t_d,CQ is not defined, and the hold becomes the offset
+    # at which the leaving data first measurably slows C->Q.
+    hold_target = max(t_d_cq, t_c_cq + CQ_RISE_MIN_PS * 1e-12 / t)
 
     # --- hold: root of C->Q(x) - t_d,CQ for data leaving at offset x
     ho = _Evaluator(setup, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
 
     def g(x):
-        return ho(x).cq - t_d_cq
+        return ho(x).cq - hold_target
 
     x_hi = 0.0
     g_hi = g(x_hi)
@@ -415,18 +419,19 @@ def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
             x_lo, g_lo = x_hi, g_hi
             step *= GOLDEN
     if not (g_lo < 0 < g_hi):
-        raise CharacterisationError(f"{name}: hold search did not bracket C->Q = t_d,CQ "
-                                    f"{t_d_cq:.5g} (g({x_lo:.5g})={g_lo:.4g}, g({x_hi:.5g})={g_hi:.4g})")
+        raise CharacterisationError(f"{name}: hold search did not bracket C->Q = "
+                                    f"{hold_target:.5g} (g({x_lo:.5g})={g_lo:.4g}, g({x_hi:.5g})={g_hi:.4g})")
     x_hold = brentq(g, x_lo, x_hi, xtol=HOLD_XTOL_PS * 1e-12 / t, rtol=4 * np.finfo(float).eps)
     at = ho(x_hold)
     if not at.captured:
         raise CharacterisationError(f"{name}: hold root T_D-C {x_hold:.5g} lies on the capture "
-                                    f"cliff (C->Q never reached t_d,CQ {t_d_cq:.5g} smoothly)")
+                                    f"cliff (C->Q never reached {hold_target:.5g} smoothly)")
     t_hold = -x_hold
     trace = {m: [(e.x, e.cq, e.dq, e.captured) for e in sorted(ev.memo.values(), key=lambda e: e.x)]
              for m, ev in (("setup", su), ("hold", ho))}
     return SetupHold("rise" if new else "fall", clk_slew, data_slew, load, x_setup, t_hold, t_c_cq,
-                     t_d_cq, t_d_dq, t_c_cq - t_hold, su.decks, ho.decks, su.cached + ho.cached, trace)
+                     t_d_cq, t_d_dq, t_c_cq - t_hold, hold_target, su.decks, ho.decks,
+                     su.cached + ho.cached, su.sim_time + ho.sim_time, trace)
 
 
 # ----------------------------------------------------------------------------
@@ -467,7 +472,10 @@ def leakage_deck(setup: Setup, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
 
 
 def _when(st: dict) -> str:
-    return "&".join(k if v else f"!{k}" for k, v in st.items())
+    """Liberty `when` of a (D, CLK, IQ) state; the stored state is named by
+    the output pin Q (= IQ), since `when` may only name pins."""
+    return "&".join((k if k != "IQ" else "Q") if v else f"!{k if k != 'IQ' else 'Q'}"
+                    for k, v in st.items())
 
 
 @dataclass

@@ -31,7 +31,7 @@ CLOAD q 0 {{cload}}
 .control
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q0 find v(q) at={{t_before}}
-meas tran q1 find v(q) at={{tstop}}
+meas tran q1 find v(q) at={{t_end}}
 meas tran tc when v(clk)={{th_clk}} rise=1
 meas tran td when v(d)={{th_d}} cross={{d_cross}}
 meas tran tq when v(q)={{th_q}} {{q_dir}}=LAST
