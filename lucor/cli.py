@@ -48,6 +48,17 @@ def cmd_offgrid(args):
     return 0 if df.ok.all() else 1
 
 
+def cmd_flipflop(args):
+    from .cells.table import CELLS
+    from .correlate.flipflop import write_report
+    names = [n for n, c in CELLS.items() if c.is_sequential]
+    with _executor(args.jobs) as ex:
+        setup, data = _characterise(args, ex, None, names)
+        for name in names:
+            df = write_report(setup, data[name], Path(args.report), ex)
+    print(f"flip-flop: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {args.report}")
+
+
 def cmd_bench(args):
     """Cold run into an empty cache, then a warm (all cached) re-run."""
     import tempfile
@@ -94,6 +105,11 @@ def main(argv=None):
     p.add_argument("--report", default="reports/offgrid.md")
     p.add_argument("--jobs", type=int, default=None)
     p.set_defaults(fn=cmd_offgrid)
+    p = sub.add_parser("flipflop", help="setup/hold/race report and the T_D-Q figure")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--report", default="reports/flipflop.md")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_flipflop)
     p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--jobs", type=int, default=None)

@@ -17,7 +17,7 @@ import numpy as np
 from ..sim.runner import run_decks
 from .combinational import arc_deck, reduce_arc
 from .common import CharacterisationError, Setup, combinational_arcs
-from .sequential import _reduce_clkq, clkq_deck
+from .sequential import reduce_clkq, clkq_deck
 
 LOADGRID_RTOL = 0.01          # secant stops within 1% of default_max_transition
 PROBE_LOADS_F = (2e-15, 50e-15)   # secant start points (farads); not grid values
@@ -46,7 +46,7 @@ def _worst_transitions(setup, requests, executor, cache, stats=None):
     worst = [np.zeros(len(loads)) for _, loads in requests]
     for (r_i, a, pts), r, deck in zip(plan, res, decks):
         if isinstance(a, int):
-            trans = _reduce_clkq(setup, a, pts, r, deck.name)[1]
+            trans = reduce_clkq(setup, a, pts, r, deck.name)[1]
         else:
             ar = reduce_arc(setup, a, pts, r)
             trans = np.maximum(ar.rise_transition, ar.fall_transition)

@@ -74,7 +74,7 @@ EDGE_TMAX_S = 10e-12
 
 CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2")
 CHARGE_FIELDS = ("y0", "y1", "q1", "q2")
-EDGE_FIELDS = ("q0", "q1", "tc", "td", "tq")
+EDGE_FIELDS = ("q0", "q1", "tc", "cq", "dq")
 
 
 def _ports(cell: Cell, mapping: dict) -> str:
@@ -102,7 +102,7 @@ def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: 
             "dff_clkq_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load), vdd=fmt(vdd),
             td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop),
             cload=fmt(load * setup.c), tstep=fmt(step_for(tramp)), tstop=fmt(tstop),
-            t_before=fmt(td * 0.5), t_after=fmt(t_after),
+            t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2),
             th_in=fmt(trip.input_rise * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
@@ -128,7 +128,7 @@ class ClkQResult:
     clk_fall_charge: np.ndarray
 
 
-def _reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
+def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
     vdd, t = setup.corner.voltage, setup.t
     rows = {k: [] for k in CLKQ_FIELDS}
     for i, pt in enumerate(points):
@@ -152,8 +152,8 @@ def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CE
     decks = [clkq_deck(setup, new, points, cell, tag=f"{len(setup.corner.transition_grid)}x{len(loads)}")
              for new in (1, 0)]
     rise, fall = run_decks(decks, executor, cache)
-    cr, rt, qr1, qf1 = _reduce_clkq(setup, 1, points, rise, decks[0].name)
-    cf, ft, qr0, qf0 = _reduce_clkq(setup, 0, points, fall, decks[1].name)
+    cr, rt, qr1, qf1 = reduce_clkq(setup, 1, points, rise, decks[0].name)
+    cf, ft, qr0, qf0 = reduce_clkq(setup, 0, points, fall, decks[1].name)
     return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2)
 
 
@@ -277,13 +277,13 @@ class _Evaluator:
         self.decks += 1
         self.cached += res.cached
         self.sim_time += res.sim_time
-        q0, q1, tc, td, tq = res["edge"]
+        q0, q1, tc, cq, dq = res["edge"]
         vdd = setup.corner.voltage
         if abs(q0 / vdd - (1 - new)) > 0.1 or abs(q1 / vdd - new) > 0.1:
             raise CharacterisationError(f"{deck.name}: Q went {q0 / vdd:.2f}->{q1 / vdd:.2f} of VDD "
                                         f"around the edges, expected {1 - new}->{new}")
         tl = timeline(setup, clk_slew, data_slew)
-        ev = EdgeEval(x, (tq - tc) / setup.t, (tq - td) / setup.t, tq < tl.t3)
+        ev = EdgeEval(x, cq / setup.t, dq / setup.t, tc + cq < tl.t3)
         self.memo[x] = ev
         return ev
 
@@ -517,7 +517,7 @@ def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
         blocks.append(f"alter vclk {fmt(vdd * clk)}\n" + render_template(
             "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"CLK={clk}", vdd=fmt(vdd),
             td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(step_for(tramp)),
-            tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after)))
+            tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2)))
     label = f"{cell.name} D pin charge slew {fmt(slew)}"
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,

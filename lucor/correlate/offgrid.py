@@ -8,6 +8,7 @@ is 0.5 ps, below the timestep-interpolation noise of the measurement).
 """
 from __future__ import annotations
 
+import zlib
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +16,7 @@ import pandas as pd
 
 from ..cells.table import get_cell
 from ..characterise.combinational import arc_deck, reduce_arc
+from ..characterise.sequential import reduce_clkq, clkq_deck
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import run_sta
@@ -81,64 +83,98 @@ def within(sta: float, spice: float) -> bool:
     return abs(sta - spice) <= bound
 
 
+def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values) -> dict:
+    """One compared value; `grid_values` is the characterised table (flat)."""
+    shape = (len(setup.corner.transition_grid), len(d.loads))
+    sp_v = float(sp_v)
+    interp = bilinear(setup.corner.transition_grid, d.loads, np.asarray(grid_values).reshape(shape), s, c)
+    err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
+    fidelity = abs(sta_v - interp) / abs(interp)
+    nldm = (abs(ierr) > REL_TOL and fidelity <= FIDELITY_TOL
+            and abs(sta_v - sp_v) <= max(NLDM_TOL * abs(sp_v), NLDM_ABS))
+    return dict(cell=name, arc=label, table=kind, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
+                err=err, interp_err=ierr, fidelity=fidelity, nldm_reason=nldm and not within(sta_v, sp_v),
+                ok=within(sta_v, sp_v) or nldm)
+
+
+def _one_block(blocks, edge, when=None, label=""):
+    cand = [b for b in blocks if b["to_edge"] == edge and (when is None or b["when"] == when)]
+    if len(cand) != 1:
+        raise RuntimeError(f"{label}: report_dcalc printed {len(cand)} matching {edge} arcs")
+    return cand[0]
+
+
 def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, cache=None,
                  seed: int = 2026) -> pd.DataFrame:
-    """`data`: cell name -> CellData (for grids and arc order)."""
+    """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
+    are checked on their CLK->Q arc (data settled long before the edge)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    plan = []          # (cell, grid ArcResult, off-grid points)
-    for k, (name, d) in enumerate(sorted(data.items())):
-        for a_i, grid_ar in enumerate(d.arcs):
-            pts = off_grid_points(setup.corner.transition_grid, d.loads, POINTS_PER_ARC, seed + 97 * k + a_i)
-            plan.append((name, grid_ar, pts))
-    decks = [arc_deck(setup, g.arc, pts, tag="off-grid") for _, g, pts in plan]
-    spice = run_decks(decks, executor, cache)
+    plan = []          # (cell, grid ArcResult or captured value, off-grid points, deck)
+
+    def points_for(d, label):      # seeded per arc: adding a cell moves no other arc's points
+        return off_grid_points(setup.corner.transition_grid, d.loads, POINTS_PER_ARC,
+                               seed + zlib.crc32(label.encode()))
+
+    for name, d in sorted(data.items()):
+        if d.cell.is_sequential:
+            pts = points_for(d, f"{name} CLK->Q")
+            for new in (1, 0):
+                plan.append((name, new, pts, clkq_deck(setup, new, pts, d.cell, tag="off-grid")))
+            continue
+        for grid_ar in d.arcs:
+            pts = points_for(d, grid_ar.arc.label)
+            plan.append((name, grid_ar, pts, arc_deck(setup, grid_ar.arc, pts, tag="off-grid")))
+    spice = run_decks([p[3] for p in plan], executor, cache)
     rows = []
+    libs = [str(Path(x).resolve()) for x in libs]
     for name, d in sorted(data.items()):
         cell = get_cell(name)
         vpath = workdir / f"top_{name}.v"
         vpath.write_text(cell_verilog(cell))
         vpath = vpath.resolve()
-        entries = [(g, pts, res) for (n, g, pts), res in zip(plan, spice) if n == name]
+        entries = [(g, pts, res, deck) for (n, g, pts, deck), res in zip(plan, spice) if n == name]
+        if cell.is_sequential:
+            clk, q = cell.ff["clocked_on"], cell.outputs[0]
+            pts = entries[0][1]
+            points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, c] for p_i, (s, c) in enumerate(pts)]
+            dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
+                                                              points=points), workdir / f"sta_{name}"))
+            grid = d.extra["clkq"]
+            label = f"{name} {clk}->{q}"
+            for new, _, res, deck in entries:
+                delay, slew, _, _ = reduce_clkq(setup, new, pts, res, deck.name)
+                edge = "rise" if new else "fall"
+                for p_i, (s, c) in enumerate(pts):
+                    b = _one_block(dc[f"0_{p_i}"], edge, label=label)
+                    rows.append(_row(setup, d, name, label, f"cell_{edge}", s, c, b["delay"], delay[p_i],
+                                     getattr(grid, f"cell_{edge}")))
+                    rows.append(_row(setup, d, name, label, f"{edge}_transition", s, c, b["slew"], slew[p_i],
+                                     getattr(grid, f"{edge}_transition")))
+            continue
         points = []
-        for a_i, (g, pts, _) in enumerate(entries):
+        for a_i, (g, pts, _, _) in enumerate(entries):
             arc = g.arc
             for p_i, (s, c) in enumerate(pts):
                 points.append([f"{a_i}_{p_i}", "u0", arc.pin.lower(), arc.output.lower(),
                                arc.pin, arc.output, s, c])
-        out = run_sta("dcalc_points.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(vpath),
+        out = run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath),
                                                top=f"top_{name}", points=points), workdir / f"sta_{name}")
         dc = parse_dcalc(out)
-        shape = (len(setup.corner.transition_grid), len(d.loads))
-        for a_i, (grid_ar, pts, res) in enumerate(entries):
+        for a_i, (grid_ar, pts, res, _) in enumerate(entries):
             arc = grid_ar.arc
             ar = reduce_arc(setup, arc, pts, res)
-            n_groups = sum(1 for g, _, _ in entries if g.arc.pin == arc.pin and g.arc.output == arc.output)
+            n_groups = sum(1 for g, _, _, _ in entries if g.arc.pin == arc.pin and g.arc.output == arc.output)
             for p_i, (s, c) in enumerate(pts):
                 blocks = dc[f"{a_i}_{p_i}"]
-                per_edge = {}
-                for b in blocks:
-                    per_edge.setdefault(b["to_edge"], []).append(b)
                 for edge, kind_d, kind_s, sp_d, sp_s in (
                         ("rise", "cell_rise", "rise_transition", ar.cell_rise, ar.rise_transition),
                         ("fall", "cell_fall", "fall_transition", ar.cell_fall, ar.fall_transition)):
-                    cand = [b for b in per_edge.get(edge, [])
-                            if n_groups == 1 or b["when"] == arc.when]
-                    if len(cand) != 1:
-                        raise RuntimeError(f"{arc.label}: report_dcalc printed {len(cand)} matching {edge} arcs")
-                    b = cand[0]
-                    for kind, sta_v, sp_v in ((kind_d, b["delay"], sp_d[p_i]), (kind_s, b["slew"], sp_s[p_i])):
-                        sp_v = float(sp_v)
-                        interp = bilinear(setup.corner.transition_grid, d.loads,
-                                          np.asarray(getattr(grid_ar, kind)).reshape(shape), s, c)
-                        err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
-                        fidelity = abs(sta_v - interp) / abs(interp)
-                        nldm = (abs(ierr) > REL_TOL and fidelity <= FIDELITY_TOL
-                                and abs(sta_v - sp_v) <= max(NLDM_TOL * abs(sp_v), NLDM_ABS))
-                        rows.append(dict(cell=name, arc=arc.label, table=kind, slew=s, load=c,
-                                         sta=sta_v, spice=sp_v, interp=interp, err=err, interp_err=ierr,
-                                         fidelity=fidelity, nldm_reason=nldm and not within(sta_v, sp_v),
-                                         ok=within(sta_v, sp_v) or nldm))
+                    b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
+                    rows.append(_row(setup, d, name, arc.label, kind_d, s, c, b["delay"], sp_d[p_i],
+                                     getattr(grid_ar, kind_d)))
+                    rows.append(_row(setup, d, name, arc.label, kind_s, s, c, b["slew"], sp_s[p_i],
+                                     getattr(grid_ar, kind_s)))
     return pd.DataFrame(rows)
 
 

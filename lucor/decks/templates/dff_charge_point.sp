@@ -2,7 +2,7 @@
 alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
 tran {{tstep}} {{tstop}}
 meas tran y0_{{key}} find v(q) at={{t_before}}
-meas tran y1_{{key}} find v(q) at={{tstop}}
+meas tran y1_{{key}} find v(q) at={{t_end}}
 meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}
 meas tran q2_{{key}} integ i(vin) from={{t_after}} to={{tstop}}
 echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&q1_{{key}} $&q2_{{key}}"

@@ -4,7 +4,7 @@ alter cload {{cload}}
 tran {{tstep}} {{tstop}}
 meas tran y0_{{key}} find v(q) at={{t_before}}
 meas tran y1_{{key}} find v(q) at={{t_after}}
-meas tran y2_{{key}} find v(q) at={{tstop}}
+meas tran y2_{{key}} find v(q) at={{t_end}}
 meas tran d1_{{key}} trig v(in) val={{th_in}} rise=1 targ v(q) val={{th_out}} cross=1
 meas tran s1_{{key}} trig v(q) val={{sl_lo}} cross=1 targ v(q) val={{sl_hi}} cross=1
 meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}

@@ -35,7 +35,10 @@ meas tran q1 find v(q) at={{t_end}}
 meas tran tc when v(clk)={{th_clk}} rise=1
 meas tran td when v(d)={{th_d}} cross={{d_cross}}
 meas tran tq when v(q)={{th_q}} {{q_dir}}=LAST
-echo "LUCOR edge $&q0 $&q1 $&tc $&td $&tq"
+* differences taken here: echo prints 6 digits, 0.1 ps of an absolute time near 10 ns
+let cq = tq - tc
+let dq = tq - td
+echo "LUCOR edge $&q0 $&q1 $&tc $&cq $&dq"
 rusage time
 .endc
 .end

@@ -1,0 +1,172 @@
+"""The flip-flop report: setup, hold, t_c,CQ, t_d,CQ, t_d,DQ and t_race per
+data edge and clock/data transition, the near-zero bounds, and the thesis's
+figure (T_C-Q and T_D-Q against T_D-C) redrawn from our own runs.
+
+Near-zero bound (written beside a value, never rounded into it): a setup
+or hold value is "within the search's resolution of zero" when |value| is
+not larger than its resolution,
+
+* setup: SETUP_XATOL_PS (the golden-section bracket) plus the flatness of
+  T_D-Q at the minimum -- the half-width over which a least-squares parabola
+  through the search's points within SETUP_FIT_PS of the minimum rises by
+  DQ_NOISE_PS (if that parabola has no upward curvature, half the width of
+  those points in T_D-C);
+* hold: HOLD_XTOL_PS (brentq) plus DQ_NOISE_PS divided by the slope of
+  C->Q against the offset at the root (from the two nearest evaluations).
+
+DQ_NOISE_PS is the measured repeatability of one delay: C->Q with data
+leaving 0.3..3 ns after the edge (clock and data 0.122 ns, rising data),
+where no physical effect remains, spreads 0.02 ps (time-step placement).
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..characterise.sequential import HOLD_XTOL_PS, SETUP_XATOL_PS, _Evaluator
+from .report import md_table
+
+DQ_NOISE_PS = 0.02
+SWEEP_POINTS = 41
+SETUP_FIT_PS = 0.5        # T_D-Q window above the minimum used for the curvature
+
+
+def setup_resolution_ps(r, t_ps: float) -> float:
+    """Least-squares parabola through the search's captured points within
+    SETUP_FIT_PS of the minimum T_D-Q (at least the three lowest)."""
+    pts = sorted((e[2] * t_ps, e[0] * t_ps) for e in r.trace["setup"] if e[3])
+    near = [p for p in pts if p[0] <= pts[0][0] + SETUP_FIT_PS]
+    near = near if len(near) >= 3 else pts[:3]
+    a = np.polyfit([p[1] for p in near], [p[0] for p in near], 2)[0]
+    # no upward curvature inside the window (T_D-Q flat within the time-step
+    # scatter): the flatness is then half the window's width in T_D-C
+    xs = [p[1] for p in near]
+    flat = np.sqrt(DQ_NOISE_PS / a) if a > 0 else (max(xs) - min(xs)) / 2
+    return SETUP_XATOL_PS + flat
+
+
+def hold_resolution_ps(r, t_ps: float) -> float:
+    pts = sorted(((e[0] * t_ps, e[1] * t_ps) for e in r.trace["hold"]),
+                 key=lambda p: abs(p[0] + r.t_hold * t_ps))[:3]
+    pts = sorted(pts)
+    slope = max(abs((pts[-1][1] - pts[0][1]) / (pts[-1][0] - pts[0][0])), 1e-9)
+    return HOLD_XTOL_PS + DQ_NOISE_PS / slope
+
+
+def summary(setup, d) -> pd.DataFrame:
+    t_ps = setup.t / 1e-12
+    rows = []
+    for (new, clk, dat), r in sorted(d.extra["setup_hold"].items(), key=lambda kv: (-kv[0][0], kv[0][1], kv[0][2])):
+        su_res, ho_res = setup_resolution_ps(r, t_ps), hold_resolution_ps(r, t_ps)
+        rows.append(dict(data=r.data, clk_slew=clk, data_slew=dat,
+                         t_setup=r.t_setup * t_ps, setup_res=su_res,
+                         t_hold=r.t_hold * t_ps, hold_res=ho_res,
+                         t_cCQ=r.t_c_cq * t_ps, t_dCQ=r.t_d_cq * t_ps, t_dDQ=r.t_d_dq * t_ps,
+                         t_race=r.t_race * t_ps, hold_floor=r.hold_target > r.t_d_cq * (1 + 1e-9),
+                         sims=r.setup_sims + r.hold_sims))
+    return pd.DataFrame(rows)
+
+
+def sweep(setup, d, new: int, clk: float, dat: float, executor) -> tuple:
+    """T_C-Q and T_D-Q over T_D-C (setup decks: data arrives at x and
+    stays; hold decks: data leaves at x < 0), for the figure."""
+    r = d.extra["setup_hold"][(new, clk, dat)]
+    load = d.extra["constraint_load"]
+    su = _Evaluator(setup, "setup", new, clk, dat, load, executor, None, d.cell)
+    ho = _Evaluator(setup, "hold", new, clk, dat, load, executor, None, d.cell)
+    lo = min(r.t_setup - 2 * r.t_c_cq / 4, -r.t_hold - 0.05)
+    xs = np.linspace(lo, r.t_setup + r.t_c_cq, SWEEP_POINTS)
+    xh = np.linspace(-r.t_hold - 0.08, min(0.0, -r.t_hold + 0.08), SWEEP_POINTS // 2)
+    with cf.ThreadPoolExecutor(16) as th:
+        es = list(th.map(su, xs))
+        eh = list(th.map(ho, xh))
+    return r, es, eh
+
+
+def figure(setup, r, es, eh, path: Path):
+    from .plots import plt
+    t_ps = setup.t / 1e-12
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    cap = [e for e in es if e.captured]
+    ax.plot([e.x * t_ps for e in cap], [e.cq * t_ps for e in cap], "-", color="#3b6ea5", label="T_C-Q (data arrives)")
+    ax.plot([e.x * t_ps for e in cap], [e.dq * t_ps for e in cap], "-", color="#c0392b", label="T_D-Q (data arrives)")
+    hc = [e for e in eh if e.captured]
+    ax.plot([e.x * t_ps for e in hc], [e.cq * t_ps for e in hc], "--", color="#27ae60",
+            label="T_C-Q (data leaves, hold decks)")
+    ax.axvline(r.t_setup * t_ps, color="#c0392b", lw=0.8, ls=":")
+    ax.plot([r.t_setup * t_ps], [r.t_d_dq * t_ps], "o", color="#c0392b",
+            label=f"setup {r.t_setup * t_ps:.1f} ps (min T_D-Q)")
+    ax.axvline(-r.t_hold * t_ps, color="#27ae60", lw=0.8, ls=":")
+    ax.plot([-r.t_hold * t_ps], [r.hold_target * t_ps], "s", color="#27ae60",
+            label=f"hold {r.t_hold * t_ps:.1f} ps (T_C-Q = t_d,CQ)")
+    ax.axhline(r.t_c_cq * t_ps, color="grey", lw=0.6, ls="--")
+    lo = min(r.t_c_cq * t_ps * 0.9, min(e.cq for e in cap) * t_ps)
+    ax.set_ylim(lo, max(r.t_d_dq, r.t_d_cq) * t_ps * 1.6)
+    ax.set_xlabel("T_D-C: data-to-clock offset, ps (positive: data before the edge)", fontsize=8)
+    ax.set_ylabel("delay, ps", fontsize=8)
+    ax.set_title(f"lucor_dfxtp_1, {r.data} data, clock {r.clk_slew} ns, data {r.data_slew} ns, "
+                 f"load {r.load} pF", fontsize=9)
+    ax.legend(fontsize=7)
+    ax.tick_params(labelsize=7)
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+
+
+def _bound(value: float, res: float) -> str:
+    return f"\\|t\\| <= {res:.1f} ps (resolution {res:.1f} ps)" if abs(value) <= res else ""
+
+
+def write_report(setup, d, path: Path, executor, stats=None):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    df = summary(setup, d)
+    g = setup.corner.transition_grid
+    mid = d.extra["constraint_slews"][len(d.extra["constraint_slews"]) // 2]
+    r, es, eh = sweep(setup, d, 1, mid, mid, executor)
+    png = path.with_suffix(".png")
+    figure(setup, r, es, eh, png)
+    show = df.copy()
+    show["setup_bound"] = [_bound(v, res) for v, res in zip(df.t_setup, df.setup_res)]
+    show["hold_bound"] = [_bound(v, res) for v, res in zip(df.t_hold, df.hold_res)]
+    show["hold_floor"] = show.hold_floor.map(lambda b: "yes" if b else "")
+    for c in ("t_setup", "t_hold", "t_cCQ", "t_dCQ", "t_dDQ", "t_race", "setup_res", "hold_res"):
+        show[c] = show[c].map(lambda v: f"{v:.2f}")
+    near = show[(show.setup_bound != "") | (show.hold_bound != "")]
+    slews = d.extra["constraint_slews"]
+    lines = [
+        "# Flip-flop timing: lucor_dfxtp_1", "",
+        "Definitions (thesis sec. 3.3.1, eq. 3.1-3.3): T_D-C = t(CLK 50%) - t(D 50%), positive when data comes "
+        "before the edge; T_D-Q = T_D-C + T_C-Q. **Setup** = the T_D-C that minimises T_D-Q "
+        f"(golden-section search, bracket {SETUP_XATOL_PS:g} ps); t_d,CQ = C->Q there, t_d,DQ = T_D-Q there. "
+        "**Hold** = minus the offset (data leaving after the edge) at which C->Q reaches t_d,CQ "
+        f"(brentq, {HOLD_XTOL_PS:g} ps). t_c,CQ = C->Q with data settled long before the edge. "
+        "**t_race = t_c,CQ - t_hold** (eq. 3.3). All times in ps; every value is one ngspice run's `.meas`.", "",
+        f"Clock/data transitions {', '.join(f'{s:g}' for s in slews)} ns: the header's constraint template "
+        f"({setup.corner.template_for(('related_pin_transition', 'constrained_pin_transition'), None).name}) "
+        f"has 3 points; they are taken from its transition grid ({g[0]:g}..{g[-1]:g} ns) at both ends and the "
+        "geometric centre, so the tables cover the delay tables' range and STA never extrapolates. "
+        f"Q load {d.extra['constraint_load']:g} pF (the centre of the cell's load grid).", "",
+        "`hold_floor` = yes: t_d,CQ did not exceed t_c,CQ by 1 ps (CQ_RISE_MIN_PS; at a 1.5 ns clock, C->Q with "
+        "data arriving inside the clock ramp is up to 1.3 ps *faster* than t_c,CQ), so the hold root is taken "
+        "at C->Q = t_c,CQ + 1 ps, the first measurable slow-down.", "",
+        f"![T_C-Q and T_D-Q against T_D-C]({png.name})", "",
+        f"Figure: rising data, clock and data {mid:g} ns; {len(es)} setup decks and {len(eh)} hold decks.", "",
+        md_table(show[["data", "clk_slew", "data_slew", "t_setup", "t_hold", "t_cCQ", "t_dCQ", "t_dDQ",
+                       "t_race", "hold_floor", "sims"]]), "",
+        "## Near-zero values", "",
+        "Resolution = search tolerance + flatness (setup: half-width where T_D-Q stays within "
+        f"{DQ_NOISE_PS} ps of its minimum; hold: {DQ_NOISE_PS} ps / slope of C->Q at the root; {DQ_NOISE_PS} ps is "
+        "the measured repeatability of one delay). A value inside its resolution is written to Liberty as "
+        "measured and bounded here:", "",
+        md_table(near[["data", "clk_slew", "data_slew", "t_setup", "setup_res", "setup_bound", "t_hold",
+                       "hold_res", "hold_bound"]]) if len(near) else "(none)", "",
+        "## Search cost", "",
+        f"Simulations per table point (setup + hold searches, one deck each): median {df.sims.median():.0f}, "
+        f"max {df.sims.max()}, total {df.sims.sum()} for {len(df)} points.", "",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+    return df
