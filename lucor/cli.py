@@ -82,6 +82,10 @@ def cmd_bench(args):
     print(f"sum of ngspice analysis    : {cold.sim_time:.1f} s")
     print(f"wall x cores / ngspice sum : {t_cold * jobs / cold.sim_time:.2f}  (1.0 = no overhead)")
     print(f"warm re-run (all cached)   : {t_warm:.2f} s, cache hits {warm.cached}/{warm.decks}")
+    if cold.searches:
+        sims = [r.setup_sims + r.hold_sims for r in cold.searches]
+        print(f"setup/hold searches        : {len(sims)} table points, simulations per point "
+              f"min {min(sims)} / median {sorted(sims)[len(sims) // 2]} / max {max(sims)}")
 
 
 def cmd_merge(args):

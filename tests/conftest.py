@@ -1,5 +1,5 @@
-"""Shared fixtures: one characterisation of the combinational cells per
-test session (decks cached by hash in $LUCOR_CACHE, which .ci/run points at
+"""Shared fixtures: one characterisation of every cell (combinational and
+the flip-flop) per test session (decks cached by hash in $LUCOR_CACHE, which .ci/run points at
 a fresh empty folder)."""
 from __future__ import annotations
 
@@ -25,11 +25,10 @@ def executor():
 def characterised(executor, tmp_path_factory):
     """(setup, data, per-cell Liberty paths, merged Liberty path)."""
     from lucor.cells.table import CELLS
-    from lucor.characterise.flow import characterise_combinational, make_setup, write_cell_libraries
+    from lucor.characterise.flow import characterise, make_setup, write_cell_libraries
     from lucor.liberty.merge import merge
     setup = make_setup()
-    cells = [c for c in CELLS.values() if not c.is_sequential]
-    data = characterise_combinational(setup, cells, executor)
+    data = characterise(setup, list(CELLS.values()), executor)
     out = tmp_path_factory.mktemp("lib")
     paths = write_cell_libraries(setup, data, out / "cells")
     merged = merge(paths, out / "lucor_test.lib", "lucor_test")

@@ -52,6 +52,8 @@ def test_liberty_content(characterised):
     s_arcs = [t for t in y.get_groups("timing") if str(t["related_pin"]).strip('"') == "S"]
     assert sorted(str(t["timing_sense"]) for t in s_arcs) == ["negative_unate", "positive_unate"]
     for name, d in data.items():
+        if d.cell.is_sequential:      # 8 (D, CLK, Q) states: tests/test_flipflop.py
+            continue
         assert len(d.leakage) == 2 ** len(d.cell.inputs), name
         assert len(cells[name].get_groups("leakage_power")) == 2 ** len(d.cell.inputs)
         for pin, (c, rc, fc) in d.pin_cap.items():
@@ -63,6 +65,7 @@ def test_off_grid_within_tolerance(characterised, executor, tmp_path):
     setup, data, _, merged = characterised
     df = run_off_grid(setup, data, [merged], tmp_path, executor)
     assert df.groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
+    assert (df.arc == "lucor_dfxtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
     summary = df.assign(abs_err=df.err.abs()).groupby(["cell", "table"]).abs_err.max()
     print("\nworst |error| per cell and table (off-grid, STA vs SPICE):")
     print(summary.map(lambda v: f"{100 * v:.2f}%").to_string())

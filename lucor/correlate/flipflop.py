@@ -155,7 +155,7 @@ def write_report(setup, d, path: Path, executor, stats=None):
         "at C->Q = t_c,CQ + 1 ps, the first measurable slow-down.", "",
         f"![T_C-Q and T_D-Q against T_D-C]({png.name})", "",
         f"Figure: rising data, clock and data {mid:g} ns; {len(es)} setup decks and {len(eh)} hold decks.", "",
-        md_table(show[["data", "clk_slew", "data_slew", "t_setup", "t_hold", "t_cCQ", "t_dCQ", "t_dDQ",
+        md_table(show[["data", "clk_slew", "data_slew", "t_setup", "setup_res", "t_hold", "hold_res", "t_cCQ", "t_dCQ", "t_dDQ",
                        "t_race", "hold_floor", "sims"]]), "",
         "## Near-zero values", "",
         "Resolution = search tolerance + flatness (setup: half-width where T_D-Q stays within "

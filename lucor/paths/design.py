@@ -1,0 +1,83 @@
+"""The thesis's pipeline as a netlist: launching DFF -> N inverters, each
+loaded fan-out-of-2 (the next stage plus one dummy inverter) -> capturing
+DFF, one clock; and a SPEF with a small RC star on every net.
+
+Wire parasitics (SPEF): every net is a star -- driver pin, R_PIN_OHM to one
+centre node carrying C_NET_FF, R_PIN_OHM from it to each load pin.  Values:
+a fan-out-of-2 net between neighbouring hd cells runs ~5-10 um on li1/met1;
+at ~0.1 fF/um that is ~1 fF, and at li1's 12.8 ohm/sq over a few squares
+per branch ~10-30 ohm.  Small on purpose: the check is of the cells, and the
+SPEF is there so OpenSTA's parasitic path (read_spef, the reduced load in
+delay calculation, the RC written by write_path_spice) is exercised.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+C_NET_FF = 1.0
+R_PIN_OHM = 20.0
+
+
+@dataclass(frozen=True)
+class Pipeline:
+    n: int                       # inverters between the flip-flops
+    inv: str = "lucor_inv_1"
+    dff: str = "lucor_dfxtp_1"
+
+    @property
+    def top(self) -> str:
+        return f"pipe{self.n}"
+
+    def stages(self) -> list:
+        """Instances on the data path in order, with (input pin, output pin)."""
+        out = [("u_l", "CLK", "Q")]
+        out += [(f"u_s{k}", "A", "Y") for k in range(1, self.n + 1)]
+        return out
+
+    def nets(self) -> dict:
+        """net -> (driver 'inst:pin', [load 'inst:pin', ...]); primary ports as 'port'."""
+        nets = {"clk": ("clk", ["u_l:CLK", "u_c:CLK"]), "d_in": ("d_in", ["u_l:D"])}
+        nets["n0"] = ("u_l:Q", ["u_s1:A"])
+        for k in range(1, self.n + 1):
+            nxt = f"u_s{k + 1}:A" if k < self.n else "u_c:D"
+            nets[f"n{k}"] = (f"u_s{k}:Y", [nxt, f"u_d{k}:A"])
+        nets["q_out"] = ("u_c:Q", ["q_out"])
+        return nets
+
+    def verilog(self) -> str:
+        wires = [f"n{k}" for k in range(self.n + 1)] + [f"dm{k}" for k in range(1, self.n + 1)]
+        lines = [f"// Lucor pipeline: {self.dff} -> {self.n} x {self.inv} (fan-out 2) -> {self.dff}",
+                 f"module {self.top} (clk, d_in, q_out);",
+                 "  input clk, d_in;", "  output q_out;",
+                 f"  wire {', '.join(wires)};",
+                 f"  {self.dff} u_l (.D(d_in), .CLK(clk), .Q(n0));"]
+        for k in range(1, self.n + 1):
+            lines.append(f"  {self.inv} u_s{k} (.A(n{k - 1}), .Y(n{k}));")
+            lines.append(f"  {self.inv} u_d{k} (.A(n{k}), .Y(dm{k}));     // dummy load")
+        lines += [f"  {self.dff} u_c (.D(n{self.n}), .CLK(clk), .Q(q_out));", "endmodule", ""]
+        return "\n".join(lines)
+
+    def spef(self) -> str:
+        cells = {"u_l": self.dff, "u_c": self.dff}
+        for k in range(1, self.n + 1):
+            cells[f"u_s{k}"] = cells[f"u_d{k}"] = self.inv
+        lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{self.top}"', '*DATE "lucor"', '*VENDOR "Lucor"',
+                 '*PROGRAM "lucor.paths.design"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
+                 "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+                 "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+                 "*PORTS", "clk I", "d_in I", "q_out O", ""]
+
+        def conn(p, drives):
+            if ":" not in p:
+                return f"*P {p} {'I' if drives else 'O'}"
+            inst = p.split(":")[0]
+            return f"*I {p} {'O' if drives else 'I'} *D {cells[inst]}"
+
+        # wire cap of the unloaded dummy outputs is left out: they drive nothing
+        for net, (drv, loads) in self.nets().items():
+            total = C_NET_FF
+            lines += [f"*D_NET {net} {total:g}", "*CONN", conn(drv, True)] + [conn(p, False) for p in loads]
+            lines += ["*CAP", f"1 {net}:1 {C_NET_FF:g}", "*RES", f"1 {drv} {net}:1 {R_PIN_OHM:g}"]
+            lines += [f"{i} {net}:1 {p} {R_PIN_OHM:g}" for i, p in enumerate(loads, start=2)]
+            lines += ["*END", ""]
+        return "\n".join(lines)

@@ -1,0 +1,3 @@
+module dff_top (input clk, input d, output reg q);
+  always @(posedge clk) q <= d;
+endmodule

@@ -1,0 +1,143 @@
+"""The flip-flop: Liberty read by the tools, and the written setup and hold
+values checked by fresh ngspice runs at and around them."""
+import json
+import os
+import subprocess
+
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from tests.conftest import CASES
+
+DFF = "lucor_dfxtp_1"
+
+
+def _dff_lib(characterised):
+    _, _, paths, _ = characterised
+    return next(p for p in paths if p.name == f"{DFF}.lib")
+
+
+def _constraints(path):
+    """(timing_type, kind) -> (clock slews, data slews, values) as written."""
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    d = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == "D"][0]
+    out = {}
+    for t in d.get_groups("timing"):
+        for kind in ("rise_constraint", "fall_constraint"):
+            g = t.get_groups(kind)[0]
+            out[(str(t["timing_type"]), kind)] = (g.get_array("index_1")[0], g.get_array("index_2")[0],
+                                                  g.get_array("values"))
+    return cell, out
+
+
+def test_liberty_groups(characterised):
+    cell, cons = _constraints(_dff_lib(characterised))
+    ff = cell.get_groups("ff")[0]
+    assert str(ff["next_state"]).strip('"') == "D" and str(ff["clocked_on"]).strip('"') == "CLK"
+    pins = {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+    assert str(pins["CLK"]["clock"]) == "true"
+    assert str(pins["Q"]["function"]).strip('"') == "IQ"
+    (q_t,) = pins["Q"].get_groups("timing")
+    assert str(q_t["timing_type"]) == "rising_edge"
+    assert q_t.get_groups("cell_rise")[0].get_array("values").shape == (7, 7)
+    assert set(cons) == {(t, k) for t in ("setup_rising", "hold_rising")
+                         for k in ("rise_constraint", "fall_constraint")}
+    leak = cell.get_groups("leakage_power")
+    assert len(leak) == 8 and all(float(g["value"]) > 0 for g in leak)
+    for pin in ("D", "CLK"):
+        assert 0.5e-3 < float(pins[pin]["capacitance"]) < 20e-3
+
+
+def test_yosys_dfflibmap(characterised, tmp_path):
+    out = tmp_path / "dff.json"
+    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {CASES / 'dff.v'}; synth -top dff_top; "
+                        f"dfflibmap -liberty {_dff_lib(characterised)}; opt_clean; write_json {out}"],
+                       capture_output=True, text=True, timeout=300, env=dict(os.environ, TMPDIR="/tmp"))
+    assert p.returncode == 0, p.stdout + p.stderr
+    types = [c["type"] for c in json.loads(out.read_text())["modules"]["dff_top"]["cells"].values()]
+    assert types == [DFF], types
+
+
+def _point_grid(characterised):
+    """Every (captured value, clock slew, data slew) of the written tables."""
+    setup, data, _, _ = characterised
+    d = data[DFF]
+    _, cons = _constraints(_dff_lib(characterised))
+    return setup, d, cons
+
+
+SETUP_OF = {1: ("setup_rising", "rise_constraint"), 0: ("setup_rising", "fall_constraint")}
+HOLD_OF = {1: ("hold_rising", "fall_constraint"), 0: ("hold_rising", "rise_constraint")}
+
+
+def test_setup_is_the_minimum_of_d_to_q(characterised, executor):
+    """T_D-Q at the written setup offset is no larger than 5 ps earlier or
+    later, and the parabola through the three has its vertex within the
+    search's tolerance plus the curve's flatness of the written point."""
+    from concurrent.futures import ThreadPoolExecutor
+    from lucor.characterise.sequential import SETUP_XATOL_PS, _Evaluator
+    from lucor.correlate.flipflop import DQ_NOISE_PS, setup_resolution_ps
+    setup, d, cons = _point_grid(characterised)
+    t_ps = setup.t / 1e-12
+    dx = 5 / t_ps
+    checked = 0
+    with ThreadPoolExecutor(8) as th:
+        for new in (1, 0):
+            clks, dats, vals = cons[SETUP_OF[new]]
+            assert np.allclose(clks, d.extra["constraint_slews"], rtol=1e-5)
+            for i, c in enumerate(d.extra["constraint_slews"]):
+                for j, s in enumerate(d.extra["constraint_slews"]):
+                    x = float(vals[i][j])
+                    ev = _Evaluator(setup, "setup", new, float(c), float(s), d.extra["constraint_load"],
+                                    executor, None, d.cell)
+                    lo, at, hi = th.map(ev, (x - dx, x, x + dx))
+                    assert at.captured and lo.captured and hi.captured
+                    y = np.array([lo.dq, at.dq, hi.dq]) * t_ps
+                    r = d.extra["setup_hold"][(new, float(c), float(s))]
+                    tol = setup_resolution_ps(r, t_ps)
+                    assert y[1] <= min(y[0], y[2]) + DQ_NOISE_PS, (new, c, s, y)
+                    a, b, _ = np.polyfit([-5, 0, 5], y, 2)
+                    if a > 0:
+                        assert abs(-b / (2 * a)) <= tol + SETUP_XATOL_PS, (new, c, s, y, -b / (2 * a), tol)
+                    checked += 1
+    assert checked == 18
+
+
+def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
+    """Data leaving at the written hold offset: Q still captures and C->Q is
+    within 1% of t_d,CQ."""
+    from concurrent.futures import ThreadPoolExecutor
+    from lucor.characterise.sequential import _Evaluator
+    setup, d, cons = _point_grid(characterised)
+    jobs = []
+    for new in (1, 0):
+        clks, dats, vals = cons[HOLD_OF[new]]
+        assert np.allclose(dats, d.extra["constraint_slews"], rtol=1e-5)
+        for i, c in enumerate(d.extra["constraint_slews"]):
+            for j, s in enumerate(d.extra["constraint_slews"]):
+                ev = _Evaluator(setup, "hold", new, float(c), float(s), d.extra["constraint_load"],
+                                executor, None, d.cell)
+                jobs.append((new, float(c), float(s), ev, -float(vals[i][j])))
+    with ThreadPoolExecutor(8) as th:
+        evs = list(th.map(lambda j: j[3](j[4]), jobs))
+    for (new, c, s, _, x), e in zip(jobs, evs):
+        r = d.extra["setup_hold"][(new, c, s)]
+        assert e.captured, (new, c, s, x)
+        assert abs(e.cq - r.t_d_cq) <= 0.01 * r.t_d_cq, (new, c, s, e.cq, r.t_d_cq)
+
+
+def test_race_margin_is_eq_3_3(characterised):
+    _, data, _, _ = characterised
+    for r in data[DFF].extra["setup_hold"].values():
+        assert r.t_race == pytest.approx(r.t_c_cq - r.t_hold)
+        assert r.t_d_cq >= r.t_c_cq - 0.002     # ns: C->Q grows as data nears the edge (within 2 ps)
+
+
+def test_unbracketed_search_names_the_point(characterised, executor, monkeypatch):
+    from lucor.characterise import sequential
+    from lucor.characterise.common import CharacterisationError
+    setup, data, _, _ = characterised
+    monkeypatch.setattr(sequential, "MAX_EXPANSIONS", 0)
+    with pytest.raises(CharacterisationError, match=r"clk 0\.01 data 0\.01 .*did not bracket"):
+        sequential.setup_hold(setup, 1, 0.01, 0.01, data[DFF].extra["constraint_load"], executor)

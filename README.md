@@ -18,7 +18,8 @@ missing ones).
 
 Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor_<corner>.lib`
 (merged by make); a copy of the merged typical library is committed in `samples/`.
-Other targets: `make offgrid` (report `reports/offgrid.md`), `make bench`.
+Other targets: `make offgrid` (report `reports/offgrid.md`), `make flipflop`
+(report `reports/flipflop.md`), `make bench`.
 
 Simulation results are cached outside the repository in `$LUCOR_CACHE`
 (default `~/.cache/lucor`), keyed by a SHA-256 of the deck text, the content of
@@ -62,8 +63,30 @@ every file it includes (the kit's model files too), the ngspice version and the
 `lucor/cells/table.py` is the one cell table (pins, directions, functions,
 sizes); netlists are `lucor/cells/*.spice` on `sky130_fd_pr__nfet_01v8` /
 `pfet_01v8`. INV x1, INV x4, BUF x1, NAND2, NOR2, AOI21, transmission-gate MUX2,
-and the enable NAND of the ring oscillator. BUF x1 is there because Yosys's ABC
+the enable NAND of the ring oscillator, and `lucor_dfxtp_1`, a transmission-gate
+master-slave positive-edge D flip-flop with clocked (interrupted) keepers and a
+local clock inverter pair (`lucor/cells/dff.spice`). BUF x1 is there because Yosys's ABC
 mapper (`&nf`) aborts on a library without a buffer.
+
+## The flip-flop (`lucor/characterise/sequential.py`)
+
+- **CLK->Q** (`rising_edge`, `non_unate`): 7x7 over the transition grid and a load
+  grid from the same C_max rule (CLK->Q output transition); D is a DC source
+  settled for ever, the stored state is set by `.ic` on the slave node.
+- **Setup / hold** after the thesis (sec. 3.3.1, eq. 3.1–3.3): setup = the
+  T_D-C minimising T_D-Q (golden-section, 1 ps); hold = minus the offset at
+  which C->Q of data leaving after the edge reaches t_d,CQ (brentq, 1 ps);
+  t_race = t_c,CQ − t_hold. One ngspice deck per evaluation; the 18 searches
+  (2 data edges × 3 clock × 3 data transitions) run side by side in threads,
+  each sending its decks to the executor (~27 decks per point).
+- **Tables**: `setup_rising`/`hold_rising` on the header's `vio_3_3_1`; its 3
+  points are taken from the transition grid (ends and geometric centre: 0.01,
+  0.122, 1.5 ns). `hold_rising rise_constraint` is the hold measured capturing a
+  0 (a rising D after the edge corrupts it), `fall_constraint` capturing a 1.
+- **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
+  `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
+- **Pin capacitance**: D from its input charge with the master transparent;
+  CLK from the CLK->Q decks (both edges).
 
 ## Tolerances
 
