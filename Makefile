@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop clean
+.PHONY: all lib deps test bench offgrid flipflop paths clean
 
 all: lib
 
@@ -31,6 +31,9 @@ $(MERGED): $(CELL_LIBS)
 
 offgrid: lib
 	$(PY) -m lucor.cli offgrid --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
+
+paths: lib
+	$(PY) -m lucor.cli paths --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

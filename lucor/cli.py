@@ -59,6 +59,23 @@ def cmd_flipflop(args):
     print(f"flip-flop: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {args.report}")
 
 
+def cmd_paths(args):
+    from .characterise.flow import make_setup
+    from .correlate.paths import run_paths, write_report
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    slew = setup.corner.transition_grid[len(setup.corner.transition_grid) // 2]
+    with _executor(args.jobs) as ex:
+        df = run_paths(setup, args.libs, Path("build") / args.corner / "paths", ex, slew=slew)
+    write_report(df, Path(args.report), slew)
+    for kind, g in df.groupby("kind"):
+        w = g.assign(a=g.err.abs()).sort_values("a").iloc[-1]
+        print(f"{kind:13s}: {len(g)} values, worst {100 * w.err:+.2f}% (N={w.n} {w.edge} {w.stage}), "
+              f"median |err| {100 * g.err.abs().median():.2f}%, outside tolerance {(~g.ok).sum()}")
+    print(f"report {args.report}")
+    return 0 if df[df.gated].ok.all() else 1
+
+
 def cmd_bench(args):
     """Cold run into an empty cache, then a warm (all cached) re-run."""
     import tempfile
@@ -114,6 +131,12 @@ def main(argv=None):
     p.add_argument("--report", default="reports/flipflop.md")
     p.add_argument("--jobs", type=int, default=None)
     p.set_defaults(fn=cmd_flipflop)
+    p = sub.add_parser("paths", help="pipeline paths: OpenSTA vs its exported SPICE decks")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--libs", nargs="+", required=True)
+    p.add_argument("--report", default="reports/paths.md")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_paths)
     p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--jobs", type=int, default=None)

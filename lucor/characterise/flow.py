@@ -7,6 +7,7 @@ reduce afterwards.  A failure anywhere raises before any file is written.
 from __future__ import annotations
 
 import concurrent.futures as cf
+import threading
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -44,10 +45,13 @@ class RunStats:
     points: int = 0
     searches: list = field(default_factory=list)    # SetupHold of every setup/hold search
 
+    _lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+
     def add(self, results, points_per_deck=None):
-        self.decks += len(results)
-        self.cached += sum(r.cached for r in results)
-        self.sim_time += sum(r.sim_time for r in results)
+        with self._lock:            # the flip-flop's searches report from threads
+            self.decks += len(results)
+            self.cached += sum(r.cached for r in results)
+            self.sim_time += sum(r.sim_time for r in results)
 
 
 def make_setup(corner: Corner | None = None, cache=None, overrides=None) -> Setup:
@@ -126,18 +130,18 @@ def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None
     load = constraint_load(d)
     jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
     with cf.ThreadPoolExecutor(max_workers=len(jobs) + 2) as th:
-        f_clkq = th.submit(seq.clk_to_q, setup, d.loads, executor, cache, cell)
-        f_leak = th.submit(seq.leakage, setup, executor, cache, cell)
+        f_clkq = th.submit(seq.clk_to_q, setup, d.loads, executor, cache, cell, stats)
+        f_leak = th.submit(seq.leakage, setup, executor, cache, cell, stats)
         f_sh = {j: th.submit(seq.setup_hold, setup, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
         clkq = f_clkq.result()
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}
-    d.pin_cap = seq.pin_capacitance(setup, clkq, executor, cache, cell)
+    d.pin_cap = seq.pin_capacitance(setup, clkq, executor, cache, cell, stats)
     d.extra = dict(clkq=clkq, setup_hold=sh, constraint_slews=slews, constraint_load=load)
     n = len(clkq.points)
     stats.points += 2 * n + len(d.leakage) + len(sh)
-    stats.decks += 2 + 1 + 1 + sum(r.setup_sims + r.hold_sims for r in sh.values())
+    stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values())
     stats.cached += sum(r.cached for r in sh.values())
     stats.sim_time += sum(r.sim_time for r in sh.values())
     stats.searches.extend(sh.values())

@@ -145,13 +145,15 @@ def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
     return delay, slew, -np.array(rows["q1"]), np.array(rows["q2"])
 
 
-def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CELL) -> ClkQResult:
+def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
     """CLK->Q NLDM tables over corner.transition_grid x `loads` (Liberty
     units); arrays are flattened row-major (transition, load)."""
     points = [(s, c) for s in setup.corner.transition_grid for c in loads]
     decks = [clkq_deck(setup, new, points, cell, tag=f"{len(setup.corner.transition_grid)}x{len(loads)}")
              for new in (1, 0)]
     rise, fall = run_decks(decks, executor, cache)
+    if stats is not None:
+        stats.add([rise, fall])
     cr, rt, qr1, qf1 = reduce_clkq(setup, 1, points, rise, decks[0].name)
     cf, ft, qr0, qf0 = reduce_clkq(setup, 0, points, fall, decks[1].name)
     return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2)
@@ -485,10 +487,12 @@ class SeqLeakage:
     power: float      # Liberty leakage units
 
 
-def leakage(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL) -> list:
+def leakage(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
     vdd = setup.corner.voltage
     deck = leakage_deck(setup, cell)
     (res,) = run_decks([deck], executor, cache)
+    if stats is not None:
+        stats.add([res])
     out = []
     for i, st in enumerate(leakage_states(cell)):
         isup, i_d, i_clk, vq = res[f"s{i}"]
@@ -529,7 +533,7 @@ def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
 
 
 def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
-                    cell: Cell = DFF_CELL) -> dict:
+                    cell: Cell = DFF_CELL, stats=None) -> dict:
     """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
     units, at the grid's centre transition (and centre load for CLK).
     D: the clock-low (transparent) values, the larger; the clock-high values
@@ -540,6 +544,8 @@ def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
     slew = corner.transition_grid[n // 2]
     deck = d_charge_deck(setup, slew, cell)
     (res,) = run_decks([deck], executor, cache)
+    if stats is not None:
+        stats.add([res])
     caps = {}
     for i, key in enumerate(("D", "D@CLK=1")):
         y0, y1, q1, q2 = res[f"p{i}"]

@@ -7,7 +7,8 @@ _ARC = re.compile(r"^(\S+) ([\^v]) -> (\S+) ([\^v])\s*$")
 
 
 def parse_dcalc(text: str) -> dict:
-    """Returns {point_id: [ {from, from_edge, to, to_edge, when, delay, slew}, ... ]}
+    """Returns {point_id: [ {from, from_edge, to, to_edge, when, delay, slew,
+    input_slew, ceff (with parasitics)}, ... ]}
     with arcs in the order OpenSTA printed them."""
     out, cur, arcs = {}, None, None
     for line in text.splitlines():
@@ -31,6 +32,14 @@ def parse_dcalc(text: str) -> dict:
         if m:
             arcs.append(dict(frm=m.group(1), from_edge="rise" if m.group(2) == "^" else "fall",
                              to=m.group(3), to_edge="rise" if m.group(4) == "^" else "fall"))
+            continue
+        m = re.search(r"input_net_transition = ([-0-9.eE+]+)", line)
+        if m and arcs and "input_slew" not in arcs[-1]:
+            arcs[-1]["input_slew"] = float(m.group(1))
+            continue
+        m = re.search(r"Ceff=([-0-9.eE+]+)", line)
+        if m and arcs:
+            arcs[-1]["ceff"] = float(m.group(1))
             continue
         m = re.match(r"^(Delay|Slew) = ([-0-9.eE+]+)", line.strip())
         if m and arcs:

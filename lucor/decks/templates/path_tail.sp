@@ -1,21 +1,22 @@
 * --- appended by Lucor to OpenSTA's write_path_spice deck: {{title}}
 * Template lucor/decks/templates/path_tail.sp.  The deck's own .tran/.print
-* are removed; the launching flip-flop's stored state is set so its Q makes
-* the path's edge at the first clock edge; the capturing flip-flop (absent
-* from OpenSTA's stages) is added as the last stage's load with its clock
+* are removed; for a whole path the launching flip-flop's stored state is
+* set (.ic) so its Q makes the path's edge at the first clock edge; for one
+* stage alone the stages before it are removed and a ramp drives its input.
+* The capturing flip-flop (absent from OpenSTA's stages) is added as the last stage's load with its clock
 * held low: the state in which a setup-critical arrival finds it (just
 * before its capturing edge, master transparent) and in which its D pin
 * capacitance was characterised.
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7
-.ic v({{launch_state_node}})={{launch_state_v}}
+{{ic}}
+{{extra}}
 XCAPTURE {{endpoint}} 0 lucor_capture_q VCAP_PWR 0 {{dff}}
 VCAP_PWR VCAP_PWR 0 {{vdd}}
 
 .control
 tran {{tstep}} {{tstop}}
-meas tran t_clk when v({{clock_node}})={{th_clk}} rise=1
 {{meas}}
-echo "LUCOR path $&t_clk {{echo}}"
+echo "LUCOR path {{echo}}"
 rusage time
 .endc
 .end

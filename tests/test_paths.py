@@ -1,0 +1,47 @@
+"""Pipeline paths DFF -> N FO-2 inverters -> DFF: OpenSTA (over the
+session's merged library and the SPEF in tests/cases) against ngspice runs
+of the decks write_path_spice exports."""
+import pytest
+
+from tests.conftest import CASES
+
+
+def test_cases_are_what_the_generator_writes():
+    from lucor.paths.design import Pipeline
+    for n in range(2, 11):
+        p = Pipeline(n)
+        assert (CASES / f"{p.top}.v").read_text() == p.verilog(), p.top
+        assert (CASES / f"{p.top}.spef").read_text() == p.spef(), p.top
+
+
+@pytest.fixture(scope="module")
+def paths(characterised, executor, tmp_path_factory):
+    from lucor.correlate.paths import run_paths
+    setup, _, _, merged = characterised
+    return run_paths(setup, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES)
+
+
+def test_every_path_and_stage_was_compared(paths):
+    arr = paths[paths.kind == "path_arrival"]
+    assert sorted(set(zip(arr.n, arr.edge))) == [(n, e) for n in range(2, 11) for e in ("fall", "rise")]
+    delays = paths[paths.kind == "stage_delay"]
+    assert len(delays) == sum(n + 1 for n in range(2, 11)) * 2
+
+
+def test_path_arrival_within_10_percent(paths):
+    from lucor.correlate.paths import PATH_TOL
+    arr = paths[paths.kind == "path_arrival"]
+    print(arr[["n", "edge", "sta", "spice", "err"]].to_string())
+    assert arr.err.abs().max() <= PATH_TOL
+
+
+def test_stage_delays_within_tolerance(paths):
+    from lucor.correlate.paths import STAGE_TOL, WAVE_DELAY_TOL
+    d = paths[paths.kind == "stage_delay"]
+    bad = d[~d.ok]
+    assert bad.empty, bad.to_string()
+    # the wider bound only where the measured waveform effect exceeds STAGE_TOL
+    wide = d[d.err.abs() > STAGE_TOL]
+    assert (wide.waveform.abs() > STAGE_TOL).all()
+    assert wide.err.abs().max() <= WAVE_DELAY_TOL
+    print(f"stage delays: worst {100 * d.err.abs().max():.2f}%, {len(wide)} under the waveform bound")

@@ -19,7 +19,7 @@ missing ones).
 Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor_<corner>.lib`
 (merged by make); a copy of the merged typical library is committed in `samples/`.
 Other targets: `make offgrid` (report `reports/offgrid.md`), `make flipflop`
-(report `reports/flipflop.md`), `make bench`.
+(report `reports/flipflop.md`), `make paths` (report `reports/paths.md`), `make bench`.
 
 Simulation results are cached outside the repository in `$LUCOR_CACHE`
 (default `~/.cache/lucor`), keyed by a SHA-256 of the deck text, the content of
@@ -87,6 +87,22 @@ mapper (`&nf`) aborts on a library without a buffer.
   `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
 - **Pin capacitance**: D from its input charge with the master transparent;
   CLK from the CLK->Q decks (both edges).
+
+## Pipeline paths (`lucor/paths/design.py`, `lucor/correlate/paths.py`)
+
+DFF -> N inverters (fan-out 2) -> DFF for N = 2..10 as Verilog + SPEF (copies
+in `tests/cases/`). OpenSTA (`lucor/sta/templates/paths.tcl`) reads the merged
+Liberty, Verilog and SPEF, propagates the clock, prints `report_checks -format
+json` and `report_dcalc` per stage, writes the path with `write_path_spice
+-simulator ngspice` and an SDF that is read back (`read_sdf.tcl`). Lucor appends
+`lucor/decks/templates/path_tail.sp` (measurements, launch state, the capturing
+DFF as load) and runs the deck through the cached runner. Each inverter stage is
+also run alone with a linear ramp of OpenSTA's input transition, which splits
+a stage's error into the table/receiver part and the waveform-shape part.
+OpenSTA 3.1's `write_path_spice` takes the last token of every `X` line in a
+cell's subckt as a cell name, which our kit-device lines (`... w=.. l=..`) break,
+so it is given `.subckt`/`.ends` shells and the deck's include is pointed at
+the full netlists.
 
 ## Tolerances
 
