@@ -28,8 +28,11 @@ REL_TOL = 0.05
 # the off-grid SPICE value by more than REL_TOL, the point may err up to
 # NLDM_TOL -- but only if OpenSTA reproduces that interpolation within
 # FIDELITY_TOL, i.e. the error is the table format's, not our tables'.
-# Measured here: 3 of 760 points (slow input 0.65-1.5 ns, smallest loads,
-# cell_fall), interpolation error of SPICE's own grid values 6.4-7.3%.
+# Measured here: 3 of 840 values (slow input 0.95-1.14 ns, small loads,
+# cell_fall of INV x1, INV x4, NOR2 A), interpolation error of SPICE's own
+# grid values -5.1..-7.7%.  Known beyond this bound: with the earlier seeding
+# (by cell order) a NOR2 A->Y !B cell_fall point at 0.897 ns / 0.97 fF drew
+# -9.0% (2.54 ps, fidelity 4e-6); the bound was not widened for it.
 # Near zero the same bound is absolute: NOR2 A->Y cell_fall at input
 # transition 1.29 ns, load 0.79 fF sits in a grid cell whose SPICE delays run
 # from -7.8 ps to +21.5 ps (the output starts falling before the slow input
