@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage clean
 
 all: lib
 
@@ -34,6 +34,9 @@ offgrid: lib
 
 paths: lib
 	$(PY) -m lucor.cli paths --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
+
+leakage: lib
+	$(PY) -m lucor.cli leakage --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -76,6 +76,21 @@ def cmd_paths(args):
     return 0 if df[df.gated].ok.all() else 1
 
 
+def cmd_leakage(args):
+    from .characterise.flow import make_setup
+    from .correlate.blockleak import run_block_leakage, stack_check, write_report
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    df = run_block_leakage(setup, args.libs, Path("build") / args.corner / "leakage")
+    text = "".join(Path(p).read_text() for p in args.libs)
+    stack = stack_check(text)
+    write_report(df, stack, Path(args.report), setup.corner.units.leakage_power)
+    w = df.err.abs().max()
+    print(f"block leakage: {len(df)} states, worst |err| {100 * w:.5f}%, outside {(~df.ok).sum()}; "
+          f"stack order holds: {all(h for _, _, h in stack)}; report {args.report}")
+    return 0 if df.ok.all() and all(h for _, _, h in stack) else 1
+
+
 def cmd_bench(args):
     """Cold run into an empty cache, then a warm (all cached) re-run."""
     import tempfile
@@ -137,6 +152,11 @@ def main(argv=None):
     p.add_argument("--report", default="reports/paths.md")
     p.add_argument("--jobs", type=int, default=None)
     p.set_defaults(fn=cmd_paths)
+    p = sub.add_parser("leakage", help="block leakage: report_power vs ngspice, stack-effect order")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--libs", nargs="+", required=True)
+    p.add_argument("--report", default="reports/leakage.md")
+    p.set_defaults(fn=cmd_leakage)
     p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--jobs", type=int, default=None)

@@ -1,0 +1,47 @@
+"""Block leakage (report_power vs one ngspice operating point per state),
+the stack-effect order, and a planted leakage-unit fault."""
+import re
+
+import pytest
+
+
+@pytest.fixture(scope="module")
+def block(characterised, executor, tmp_path_factory):
+    from lucor.correlate.blockleak import run_block_leakage
+    setup, _, _, merged = characterised
+    return run_block_leakage(setup, [merged], tmp_path_factory.mktemp("leak"), executor)
+
+
+def test_block_leakage_within_tolerance(block):
+    from lucor.correlate.blockleak import LEAK_TOL
+    assert len(block) >= 52 and block.inputs.nunique() >= 50
+    worst = block.assign(a=block.err.abs()).sort_values("a").iloc[-1]
+    print(f"worst state {worst.state}: STA {worst.sta_w:.6g} W, SPICE {worst.spice_w:.6g} W, {100 * worst.err:+.5f}%")
+    assert block.err.abs().max() <= LEAK_TOL
+
+
+def test_stack_effect_order(characterised):
+    from lucor.correlate.blockleak import stack_check
+    _, _, _, merged = characterised
+    checks = stack_check(merged.read_text())
+    assert {c for c, _, _ in checks} == {"lucor_nand2_1", "lucor_nor2_1"}
+    for cell, seq, holds in checks:
+        assert holds, f"{cell}: {seq}"
+
+
+def test_leakage_unit_fault_is_caught(characterised, executor, tmp_path):
+    """The merged library with its leakage unit read 1000x too large: the
+    same block check fails on every state by ~1000x, with no simulator error."""
+    from lucor.correlate.blockleak import LEAK_TOL, run_block_leakage
+    setup, _, _, merged = characterised
+    text = merged.read_text()
+    unit = re.search(r'leakage_power_unit : "1(\w)W"', text)
+    assert unit, "merged library has no 1xW leakage unit"
+    bigger = {"p": "n", "n": "u", "u": "m"}[unit.group(1)]
+    faulty = tmp_path / "faulty.lib"
+    faulty.write_text(text.replace(unit.group(0), f'leakage_power_unit : "1{bigger}W"'))
+    df = run_block_leakage(setup, [faulty], tmp_path / "w", executor)
+    ratio = (df.sta_w / df.spice_w)
+    print(f"planted unit fault: STA/SPICE {ratio.min():.1f}..{ratio.max():.1f}")
+    assert (df.err.abs() > LEAK_TOL).all()
+    assert ratio.between(990, 1010).all()
