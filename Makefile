@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring clean
 
 all: lib
 
@@ -37,6 +37,9 @@ paths: lib
 
 leakage: lib
 	$(PY) -m lucor.cli leakage --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md
+
+ring: lib
+	$(PY) -m lucor.cli ring --corner $(CORNER) --libs $(MERGED) --report reports/ring.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -91,6 +91,20 @@ def cmd_leakage(args):
     return 0 if df.ok.all() and all(h for _, _, h in stack) else 1
 
 
+def cmd_ring(args):
+    from .characterise.flow import make_setup
+    from .correlate.ring import run_rings, write_report
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    with _executor(args.jobs) as ex:
+        df, lk, dead = run_rings(setup, args.libs, Path("build") / args.corner / "ring", ex)
+    u = setup.corner.units
+    write_report(df, lk, dead, Path(args.report), u.leakage_w, u.leakage_power)
+    print(f"rings: {len(df)}, worst period error {100 * df.err.abs().max():.2f}%, worst leakage error "
+          f"{100 * lk.err.abs().max():.4f}%; enable low oscillates: {dead['oscillates']}; report {args.report}")
+    return 0 if df.ok.all() and lk.ok.all() and not dead["oscillates"] else 1
+
+
 def cmd_bench(args):
     """Cold run into an empty cache, then a warm (all cached) re-run."""
     import tempfile
@@ -157,6 +171,12 @@ def main(argv=None):
     p.add_argument("--libs", nargs="+", required=True)
     p.add_argument("--report", default="reports/leakage.md")
     p.set_defaults(fn=cmd_leakage)
+    p = sub.add_parser("ring", help="ring oscillators: STA lap x 2 vs ngspice transient; disabled leakage")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--libs", nargs="+", required=True)
+    p.add_argument("--report", default="reports/ring.md")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_ring)
     p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--jobs", type=int, default=None)

@@ -1,0 +1,37 @@
+"""Ring oscillators: STA period (loop cut, lap x 2) vs an ngspice transient
+of the closed loop; disabled-state leakage; a ring that cannot oscillate."""
+import pytest
+
+
+@pytest.fixture(scope="module")
+def rings(characterised, executor, tmp_path_factory):
+    from lucor.correlate.ring import run_rings
+    setup, _, _, merged = characterised
+    return run_rings(setup, [merged], tmp_path_factory.mktemp("ring"), executor)
+
+
+def test_every_length_is_timed(rings):
+    df, _, _ = rings
+    assert {5, 11, 21, 51} <= set(df.stages) and (df.fanout == 2).any()
+    assert (df.iterations <= 30).all()
+
+
+def test_period_within_10_percent(rings):
+    from lucor.correlate.ring import PERIOD_TOL
+    df, _, _ = rings
+    print(df[["ring", "sta_ps", "spice_ps", "spread_ps", "err"]].to_string())
+    assert df.err.abs().max() <= PERIOD_TOL
+    # the transient is settled: cycle-to-cycle spread well under the error bound
+    assert (df.spread_ps <= 0.01 * df.spice_ps).all()
+
+
+def test_disabled_leakage_within_5_percent(rings):
+    from lucor.correlate.ring import LEAK_TOL
+    _, lk, _ = rings
+    assert lk.err.abs().max() <= LEAK_TOL
+
+
+def test_enable_low_is_reported_not_oscillating(rings):
+    _, _, dead = rings
+    assert dead["oscillates"] is False and dead["amplitude_v"] < 0.1
+    assert dead["period_s"] != dead["period_s"]      # NaN: no period is given
