@@ -33,3 +33,23 @@ def characterised(executor, tmp_path_factory):
     paths = write_cell_libraries(setup, data, out / "cells")
     merged = merge(paths, out / "lucor_test.lib", "lucor_test")
     return setup, data, paths, merged
+
+
+# --- the run's summary (printed at the end; .ci/run's log shows it) --------
+# The registries live in tests/_summary.py: pytest imports this conftest under
+# its own name, so tests importing `tests.conftest` would get another copy.
+from tests._summary import FAULTS, SUMMARY, T0, record, record_fault  # noqa: E402,F401
+
+
+def pytest_terminal_summary(terminalreporter):
+    import time
+    from lucor.sim.runner import TOTALS
+    tr = terminalreporter
+    tr.section("Lucor summary")
+    tr.write_line(f"decks asked {TOTALS['decks']}, simulated afresh {TOTALS['simulated']} "
+                  f"(ngspice analysis {TOTALS['sim_time']:.0f} s), wall {time.perf_counter() - T0:.0f} s")
+    for check, n, worst, median, bound in SUMMARY:
+        tr.write_line(f"  {check:46s} {n:5d} values  worst {100 * worst:8.3f}%  median {100 * median:7.3f}%  "
+                      f"bound {bound}")
+    for fault, where, size in FAULTS:
+        tr.write_line(f"  fault caught: {fault:38s} on {where}: {size}")

@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from tests.conftest import CASES
+from tests._summary import record
 
 DFF = "lucor_dfxtp_1"
 
@@ -121,6 +122,9 @@ def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
                 jobs.append((new, float(c), float(s), ev, -float(vals[i][j])))
     with ThreadPoolExecutor(8) as th:
         evs = list(th.map(lambda j: j[3](j[4]), jobs))
+    record("hold offset: C->Q vs t_d,CQ", [(e.cq - d.extra["setup_hold"][(j[0], j[1], j[2])].t_d_cq)
+                                            / d.extra["setup_hold"][(j[0], j[1], j[2])].t_d_cq
+                                            for j, e in zip(jobs, evs)], "1%")
     for (new, c, s, _, x), e in zip(jobs, evs):
         r = d.extra["setup_hold"][(new, c, s)]
         assert e.captured, (new, c, s, x)

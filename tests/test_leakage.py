@@ -2,6 +2,8 @@
 the stack-effect order, and a planted leakage-unit fault."""
 import re
 
+from tests._summary import record
+
 import pytest
 
 
@@ -17,6 +19,7 @@ def test_block_leakage_within_tolerance(block):
     assert len(block) >= 52 and block.inputs.nunique() >= 50
     worst = block.assign(a=block.err.abs()).sort_values("a").iloc[-1]
     print(f"worst state {worst.state}: STA {worst.sta_w:.6g} W, SPICE {worst.spice_w:.6g} W, {100 * worst.err:+.5f}%")
+    record("block leakage (52 states)", block.err, "5%")
     assert block.err.abs().max() <= LEAK_TOL
 
 

@@ -9,6 +9,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from tests.conftest import CASES
+from tests._summary import record
 
 
 def test_opensta_reads_every_file_silently(characterised, tmp_path):
@@ -36,6 +37,38 @@ def test_yosys_maps_with_lucor_cells_only(characterised, tmp_path):
     foreign = sorted({t for t in types if not t.startswith("lucor_")})
     assert not foreign, f"non-Lucor cells mapped: {foreign}"
     print(f"mapped {len(types)} cells: {sorted(set(types))}")
+
+
+# With only INV and BUF beside them, ABC's &nf asserts (giaNf.c: no finite
+# delay match) on the AOI21 and MUX2 files (measured, Yosys 0.69 / ABC 1.01);
+# with NAND2 beside them as well they map and are used.
+NEEDS_TWO_INPUT_GATE = {"lucor_aoi21_1", "lucor_mux2_1"}
+
+
+def test_yosys_maps_each_cell_file(characterised, tmp_path):
+    """Each multi-input per-cell file, merged only with the INV x1 and BUF
+    x1 files (ABC needs an inverter and a buffer, and three cell classes, to
+    map at all), maps the adder using that cell."""
+    from lucor.liberty.merge import merge
+    _, data, paths, _ = characterised
+    by = {p.stem: p for p in paths}
+    for name, d in data.items():
+        if d.cell.is_sequential:
+            continue                          # dfflibmap: tests/test_flipflop.py
+        if len(d.cell.inputs) == 1:
+            continue                          # INV/BUF alone build no logic (the merged library maps them)
+        support = {by["lucor_inv_1"], by["lucor_buf_1"]}
+        if name in NEEDS_TWO_INPUT_GATE:
+            support.add(by["lucor_nand2_1"])
+        lib = merge(sorted({by[name]} | support), tmp_path / f"{name}.lib", name)
+        out = tmp_path / f"{name}.json"
+        p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {CASES / 'adder4.v'}; synth -top adder4; "
+                            f"abc -liberty {lib}; opt_clean; write_json {out}"],
+                           capture_output=True, text=True, timeout=300, env=dict(os.environ, TMPDIR="/tmp"))
+        assert p.returncode == 0, f"{name}: {p.stdout + p.stderr}"
+        types = {c["type"] for c in json.loads(out.read_text())["modules"]["adder4"]["cells"].values()}
+        assert types <= {name} | {p.stem for p in support}, (name, types)
+        assert name in types, (name, types)
 
 
 def test_liberty_content(characterised):
@@ -69,6 +102,9 @@ def test_off_grid_within_tolerance(characterised, executor, tmp_path):
     summary = df.assign(abs_err=df.err.abs()).groupby(["cell", "table"]).abs_err.max()
     print("\nworst |error| per cell and table (off-grid, STA vs SPICE):")
     print(summary.map(lambda v: f"{100 * v:.2f}%").to_string())
+    vals = df[df.table != "output_level"]
+    record("off-grid STA vs SPICE (all arcs)", vals.err, "5% (8% NLDM reason)")
+    record("off-grid output level (timing_sense)", df[df.table == "output_level"].err, "10% VDD")
     bad = df[~df.ok]
     assert bad.empty, f"outside tolerance:\n{bad.to_string()}"
     assert df.fidelity.max() < 0.005

@@ -4,6 +4,7 @@ of the decks write_path_spice exports."""
 import pytest
 
 from tests.conftest import CASES
+from tests._summary import record
 
 
 def test_cases_are_what_the_generator_writes():
@@ -32,6 +33,7 @@ def test_path_arrival_within_10_percent(paths):
     from lucor.correlate.paths import PATH_TOL
     arr = paths[paths.kind == "path_arrival"]
     print(arr[["n", "edge", "sta", "spice", "err"]].to_string())
+    record("pipeline path arrival (N=2..10)", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL
 
 
@@ -39,6 +41,7 @@ def test_stage_delays_within_tolerance(paths):
     from lucor.correlate.paths import STAGE_TOL, WAVE_DELAY_TOL
     d = paths[paths.kind == "stage_delay"]
     bad = d[~d.ok]
+    record("pipeline stage delay", d.err, "5% (10% waveform reason)")
     assert bad.empty, bad.to_string()
     # the wider bound only where the measured waveform effect exceeds STAGE_TOL
     wide = d[d.err.abs() > STAGE_TOL]

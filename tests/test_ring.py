@@ -2,6 +2,8 @@
 of the closed loop; disabled-state leakage; a ring that cannot oscillate."""
 import pytest
 
+from tests._summary import record
+
 
 @pytest.fixture(scope="module")
 def rings(characterised, executor, tmp_path_factory):
@@ -20,6 +22,7 @@ def test_period_within_10_percent(rings):
     from lucor.correlate.ring import PERIOD_TOL
     df, _, _ = rings
     print(df[["ring", "sta_ps", "spice_ps", "spread_ps", "err"]].to_string())
+    record("ring period (STA lap x 2 vs transient)", df.err, "10%")
     assert df.err.abs().max() <= PERIOD_TOL
     # the transient is settled: cycle-to-cycle spread well under the error bound
     assert (df.spread_ps <= 0.01 * df.spice_ps).all()
@@ -28,6 +31,7 @@ def test_period_within_10_percent(rings):
 def test_disabled_leakage_within_5_percent(rings):
     from lucor.correlate.ring import LEAK_TOL
     _, lk, _ = rings
+    record("ring disabled leakage", lk.err, "5%")
     assert lk.err.abs().max() <= LEAK_TOL
 
 

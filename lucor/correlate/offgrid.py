@@ -43,6 +43,11 @@ FIDELITY_TOL = 0.005
 ABS_FLOOR = 1e-3          # ns (1 ps), applies where the SPICE value < SMALL
 SMALL = 20e-3             # ns
 POINTS_PER_ARC = 10
+# Output level after the input rises, as the Liberty's timing_sense has
+# OpenSTA propagate it (the to-edge of its rising-input arc) vs the level
+# the netlist reaches in SPICE; error in fractions of VDD.  Catches a wrong
+# unateness, which leaves every delay value unchanged.
+LEVEL_TOL = 0.10
 
 
 def off_grid_points(slews, loads, n: int, seed: int, margin: float = 0.15) -> list:
@@ -164,10 +169,21 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
         out = run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath),
                                                top=f"top_{name}", points=points), workdir / f"sta_{name}")
         dc = parse_dcalc(out)
+        vdd = setup.corner.voltage
         for a_i, (grid_ar, pts, res, _) in enumerate(entries):
             arc = grid_ar.arc
             ar = reduce_arc(setup, arc, pts, res)
             n_groups = sum(1 for g, _, _, _ in entries if g.arc.pin == arc.pin and g.arc.output == arc.output)
+            rising = [b for b in dc[f"{a_i}_0"] if b["from_edge"] == "rise"
+                      and (n_groups == 1 or b["when"] == arc.when)]
+            if len(rising) != 1:
+                raise RuntimeError(f"{arc.label}: report_dcalc printed {len(rising)} rising-input arcs")
+            sta_level = vdd if rising[0]["to_edge"] == "rise" else 0.0
+            sp_level = vdd if ar.sense == "positive_unate" else 0.0
+            lerr = (sta_level - sp_level) / vdd
+            rows.append(dict(cell=name, arc=arc.label, table="output_level", slew=pts[0][0], load=pts[0][1],
+                             sta=sta_level, spice=sp_level, interp=np.nan, err=lerr, interp_err=np.nan,
+                             fidelity=0.0, nldm_reason=False, ok=abs(lerr) <= LEVEL_TOL))
             for p_i, (s, c) in enumerate(pts):
                 blocks = dc[f"{a_i}_{p_i}"]
                 for edge, kind_d, kind_s, sp_d, sp_s in (
@@ -184,6 +200,8 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
 def write_report(df: pd.DataFrame, path: Path):
     from .plots import error_histograms
     from .report import md_table
+    levels = df[df.table == "output_level"]
+    df = df[df.table != "output_level"]
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     png = path.with_suffix(".png")
@@ -205,6 +223,8 @@ def write_report(df: pd.DataFrame, path: Path):
         f"OpenSTA vs the bilinear interpolation of our own SPICE grid values (table fidelity): worst "
         f"{100 * df.fidelity.max():.4f}%.", "",
         f"![histograms]({png.name})", "", md_table(summ), "",
+        f"Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist "
+        f"in SPICE): {len(levels)} arcs, {int((~levels.ok).sum())} wrong.", "",
         "## Points under the wider NLDM bound", "",
         f"Bound {100 * NLDM_TOL:.0f}% (or {1000 * NLDM_ABS:.1f} ps, whichever is larger) only where the bilinear interpolation of the SPICE grid values itself "
         f"misses SPICE by more than {100 * REL_TOL:.0f}% (curvature between two of the header's transition "

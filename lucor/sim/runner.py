@@ -16,6 +16,7 @@ import concurrent.futures as cf
 import hashlib
 import json
 import os
+import threading
 import re
 import shutil
 import subprocess
@@ -294,6 +295,11 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
     return Result(deck.name, values, sim_time, wall, False, digest)
 
 
+# Decks this process has asked for (summaries print them; threads share it).
+TOTALS = {"decks": 0, "simulated": 0, "sim_time": 0.0}
+_TOTALS_LOCK = threading.Lock()
+
+
 def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = None) -> list:
     """Run decks (cache first) through `executor`; results in deck order.
     With no executor, a local process pool of one worker per core is used."""
@@ -308,6 +314,10 @@ def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = N
         results = []
         for fut in futures:
             results.append(fut.result())
+        with _TOTALS_LOCK:
+            TOTALS["decks"] += len(results)
+            TOTALS["simulated"] += sum(not r.cached for r in results)
+            TOTALS["sim_time"] += sum(r.sim_time for r in results if not r.cached)
         return results
     finally:
         if own:
