@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped clean
 
 all: lib
 
@@ -40,6 +40,9 @@ leakage: lib
 
 ring: lib
 	$(PY) -m lucor.cli ring --corner $(CORNER) --libs $(MERGED) --report reports/ring.md
+
+shipped: deps
+	$(PY) -m lucor.cli shipped --corner $(CORNER) --report reports/shipped.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

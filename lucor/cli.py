@@ -105,6 +105,19 @@ def cmd_ring(args):
     return 0 if df.ok.all() and lk.ok.all() and not dead["oscillates"] else 1
 
 
+def cmd_shipped(args):
+    from .correlate.shipped import PAIRS, SHIPPED_MEDIAN_TOL, medians, run_shipped, write_report
+    with _executor(args.jobs) as ex:
+        setup, data = _characterise(args, ex, None, list(PAIRS))
+        timing, static, cons = run_shipped(setup, data, ex)
+    write_report(timing, static, cons, Path(args.report))
+    med = medians(timing)
+    for cell, v in med.items():
+        print(f"{cell:16s} median |timing error| vs shipped {100 * v:5.1f}% (bound {100 * SHIPPED_MEDIAN_TOL:.0f}%)")
+    print(f"report {args.report}")
+    return 0 if (med <= SHIPPED_MEDIAN_TOL).all() else 1
+
+
 def cmd_bench(args):
     """Cold run into an empty cache, then a warm (all cached) re-run."""
     import tempfile
@@ -177,6 +190,11 @@ def main(argv=None):
     p.add_argument("--report", default="reports/ring.md")
     p.add_argument("--jobs", type=int, default=None)
     p.set_defaults(fn=cmd_ring)
+    p = sub.add_parser("shipped", help="report: our INV/NAND2/DFF vs the kit's shipped tables")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--report", default="reports/shipped.md")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_shipped)
     p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--jobs", type=int, default=None)

@@ -559,3 +559,44 @@ def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
     fc = clkq.clk_fall_charge[centre] / vdd / c
     caps["CLK"] = ((rc + fc) / 2, rc, fc)
     return caps
+
+
+# ----------------------------------------------------------------------------
+# The push-out definition (for comparison with shipped libraries only)
+
+def pushout(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float, load: float,
+            degrade: float, executor=None, cache=None, cell: Cell = DFF_CELL) -> tuple:
+    """The offset T_D-C at which C->Q has degraded to (1 + degrade) x t_c,CQ
+    (mode "setup": data arriving; "hold": data leaving after the edge),
+    by brentq on the same edge decks as the thesis search.  Returns
+    (setup or hold value in Liberty units, simulations)."""
+    t = setup.t
+    tl = timeline(setup, clk_slew, data_slew)
+    x_settled = tl.settle / t
+    name = (f"{cell.name} push-out {mode} ({'rise' if new else 'fall'}) clk {fmt(clk_slew)} "
+            f"data {fmt(data_slew)}")
+    su = _Evaluator(setup, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
+    t_c_cq = su(x_settled).cq
+    target = (1 + degrade) * t_c_cq
+    ev = su if mode == "setup" else _Evaluator(setup, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
+    sign = 1 if mode == "setup" else -1           # data moves towards the edge from this side
+
+    def g(x):
+        e = ev(x)
+        return (e.cq if e.captured else 10 * target) - target
+
+    x_far = sign * min(2 * t_c_cq, x_settled)
+    g_far = g(x_far)
+    step = t_c_cq
+    x_near, g_near = x_far, g_far
+    for _ in range(MAX_EXPANSIONS):
+        x_near = x_near - sign * step
+        g_near = g(x_near)
+        if g_near > 0 or abs(x_near) > x_settled:
+            break
+        x_far, g_far = x_near, g_near
+        step *= GOLDEN
+    if not (g_far < 0 < g_near):
+        raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g}")
+    x = brentq(g, min(x_far, x_near), max(x_far, x_near), xtol=HOLD_XTOL_PS * 1e-12 / t)
+    return (x if mode == "setup" else -x), ev.decks + (su.decks if ev is not su else 0)

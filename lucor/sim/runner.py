@@ -254,10 +254,10 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
     exe = shutil.which("ngspice")
     if not exe:
         raise SimulationError(deck.name, "ngspice is not on PATH")
-    work = cache_dir / "work" / digest[:16]
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
+    # a folder of its own per run: the same deck may be asked for by two
+    # threads at once (e.g. two searches sharing a point); kept on failure
+    (cache_dir / "work").mkdir(parents=True, exist_ok=True)
+    work = Path(tempfile.mkdtemp(prefix=f"{digest[:16]}-", dir=cache_dir / "work"))
     (work / ".spiceinit").write_text(SPICEINIT)
     deck_path = work / "deck.sp"
     deck_path.write_text(deck.text)
@@ -292,6 +292,7 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
     with os.fdopen(fd, "w") as f:
         json.dump(payload, f)
     os.replace(tmp, entry)
+    shutil.rmtree(work, ignore_errors=True)
     return Result(deck.name, values, sim_time, wall, False, digest)
 
 

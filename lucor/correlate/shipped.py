@@ -1,0 +1,322 @@
+"""Report only: Lucor's INV x1, NAND2 and DFF against the kit's shipped
+tables of sky130_fd_sc_hd__inv_1, __nand2_1 and __dfxtp_1.
+
+The shipped tables are read in place from the kit's Liberty of the same
+corner (liberty-parser on the header plus the three cell groups; nothing is
+copied into our files).  Our cells are simulated at the shipped tables' own
+index points -- not interpolated from our tables -- and so is the kit's own
+transistor netlist of the same cell (read in place from
+libs.ref/sky130_fd_sc_hd/spice, no layout parasitics), which splits each
+difference into "netlist" (device flavour, sizing, topology: ours vs the
+kit's netlist) and "layout and method" (the kit's netlist vs its shipped
+table).  Setup and hold are compared twice: with the thesis's definition
+(ours) and with the push-out definition the shipped tables use (C->Q
+degraded by the shipped `violation_delay_degrade_pct`).
+"""
+from __future__ import annotations
+
+import concurrent.futures as cf
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..cells.table import CELLS, Cell, render_netlist
+from ..characterise.combinational import arc_deck, reduce_arc
+from ..characterise.common import Arc, Setup, combinational_arcs
+from ..characterise import sequential as seq
+from ..sim.runner import run_decks
+
+PAIRS = {"lucor_inv_1": "sky130_fd_sc_hd__inv_1", "lucor_nand2_1": "sky130_fd_sc_hd__nand2_1",
+         "lucor_dfxtp_1": "sky130_fd_sc_hd__dfxtp_1"}
+SHIPPED_MEDIAN_TOL = 0.25
+TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def kit_netlist_path() -> Path:
+    import os
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def _group_text(text: str, header: str) -> str:
+    m = re.search(header, text)
+    if not m:
+        raise KeyError(header)
+    i = text.index("{", m.start())
+    depth = 0
+    for j in range(i, len(text)):
+        if text[j] == "{":
+            depth += 1
+        elif text[j] == "}":
+            depth -= 1
+            if depth == 0:
+                return text[m.start():j + 1]
+    raise ValueError(f"unbalanced group {header}")
+
+
+def shipped_cells(corner) -> dict:
+    """kit cell name -> liberty-parser group, from the kit's own file."""
+    from liberty.parser import parse_liberty
+    text = Path(corner.header_path).read_text()
+    head = text[: re.search(r"^\s*cell\s*\(", text, re.M).start()]
+    body = "\n".join(_group_text(text, rf'cell \("{re.escape(k)}"\)') for k in PAIRS.values())
+    lib = parse_liberty(head + body + "\n}\n")
+    return {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
+
+
+def _name(g) -> str:
+    return str(g.args[0]).strip('"')
+
+
+def _lits(when: str) -> frozenset:
+    return frozenset(w.strip() for w in when.strip('"').replace(" ", "").split("&"))
+
+
+@dataclass(frozen=True)
+class KitSetup(Setup):
+    """Renders the kit's own netlist of the paired cell behind our cell's
+    name and port order (the kit file is included in place)."""
+
+    def subckt(self, cell: Cell) -> str:
+        kit = PAIRS[cell.name]
+        text = kit_netlist_path().read_text()
+        m = re.search(rf"^\.subckt {re.escape(kit)} (.*)$", text, re.M)
+        ports = m.group(1).split()
+        conn = {"VNB": "VGND", "VPB": "VPWR"}
+        return (f'.include "{kit_netlist_path()}"\n.subckt {cell.name} {" ".join(cell.ports)}\n'
+                f'XKIT {" ".join(conn.get(p, p) for p in ports)} {kit}\n.ends {cell.name}\n')
+
+
+def _tables(timing, names=TIMING_TABLES):
+    out = {}
+    for k in names:
+        gs = timing.get_groups(k)
+        if gs:
+            g = gs[0]
+            out[k] = (g.get_array("index_1")[0], g.get_array("index_2")[0], g.get_array("values"))
+    return out
+
+
+def compare_timing(setup: Setup, kit_setup: Setup, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
+    rows = []
+    plan = []          # (cell, arc-or-new, table kind, idx1, idx2, shipped values)
+    for ours, kit in PAIRS.items():
+        cell = CELLS[ours]
+        g = shipped[kit]
+        out_pin = [p for p in g.get_groups("pin") if _name(p) == cell.outputs[0]][0]
+        for t in out_pin.get_groups("timing"):
+            rel = str(t["related_pin"]).strip('"')
+            tabs = _tables(t)
+            if cell.is_sequential:
+                plan.append((ours, None, rel, tabs))
+            else:
+                arc = [a for a in combinational_arcs(cell) if a.pin == rel][0]
+                plan.append((ours, arc, rel, tabs))
+    decks, meta = [], []
+    for ours, arc, rel, tabs in plan:
+        i1, i2, _ = tabs["cell_rise"]
+        pts = [(float(s), float(c)) for s in i1 for c in i2]
+        # the kit's DFF netlist is left out: its stored state lives on layout-named
+        # internal nodes our CLK->Q decks cannot set with .ic
+        sources = (("ours", setup),) if arc is None else (("ours", setup), ("kit netlist", kit_setup))
+        for src, st in sources:
+            if arc is None:
+                for new in (1, 0):
+                    decks.append(seq.clkq_deck(st, new, pts, CELLS[ours], tag=f"shipped points ({src})"))
+                    meta.append((ours, src, rel, "clkq", new, pts, tabs))
+            else:
+                decks.append(arc_deck(st, arc, pts, tag=f"shipped points ({src})"))
+                meta.append((ours, src, rel, "arc", arc, pts, tabs))
+    results = run_decks(decks, executor, cache)
+    vals = {}
+    for (ours, src, rel, kind, what, pts, tabs), deck, res in zip(meta, decks, results):
+        st = setup if src == "ours" else kit_setup
+        if kind == "arc":
+            ar = reduce_arc(st, what, pts, res)
+            got = {k: np.asarray(getattr(ar, k)) for k in TIMING_TABLES}
+        else:
+            delay, slew, _, _ = seq.reduce_clkq(st, what, pts, res, deck.name)
+            got = {("cell_rise" if what else "cell_fall"): delay,
+                   ("rise_transition" if what else "fall_transition"): slew}
+        for k, v in got.items():
+            vals[(ours, src, rel, k)] = v
+    for (ours, src, rel, k), v in vals.items():
+        tabs = [p[3] for p in plan if p[0] == ours and p[2] == rel][0]
+        sh = np.asarray(tabs[k][2]).ravel()
+        for val, ref in zip(v, sh):
+            rows.append(dict(cell=ours, source=src, related=rel, table=k, ours=float(val), shipped=float(ref)))
+    df = pd.DataFrame(rows)
+    df["err"] = (df.ours - df.shipped) / df.shipped
+    return df
+
+
+def compare_static(setup: Setup, kit_setup: Setup, data: dict, shipped: dict, executor=None,
+                   cache=None) -> pd.DataFrame:
+    """Pin capacitance and leakage per state, ours (characterised) vs
+    shipped; leakage of the kit's own netlist (combinational cells) beside."""
+    from ..characterise.leakage import reduce_states, states_deck
+    rows = []
+    comb = [o for o in PAIRS if not CELLS[o].is_sequential]
+    res = run_decks([states_deck(kit_setup, CELLS[o], tag="(kit netlist)") for o in comb], executor, cache)
+    kit_leak = {o: reduce_states(kit_setup, CELLS[o], r) for o, r in zip(comb, res)}
+    for ours, kit in PAIRS.items():
+        d, g = data[ours], shipped[kit]
+        for p in g.get_groups("pin"):
+            name = _name(p)
+            if name in d.pin_cap:
+                rows.append(dict(cell=ours, source="ours", table="capacitance", item=name, ours=d.pin_cap[name][0],
+                                 shipped=float(p["capacitance"])))
+        ship_leak = {_lits(str(lg["when"])): float(lg["value"]) for lg in g.get_groups("leakage_power")}
+        for s in d.leakage:
+            key = _lits(s.when)
+            if key in ship_leak:
+                rows.append(dict(cell=ours, source="ours", table="leakage_power", item=s.when, ours=s.power,
+                                 shipped=ship_leak[key]))
+        for s in kit_leak.get(ours, []):
+            rows.append(dict(cell=ours, source="kit netlist", table="leakage_power", item=s.when, ours=s.power,
+                             shipped=ship_leak[_lits(s.when)]))
+    df = pd.DataFrame(rows)
+    df["err"] = (df.ours - df.shipped) / df.shipped
+    return df
+
+
+def compare_constraints(setup: Setup, data: dict, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
+    """The DFF's setup/hold at the shipped index points: thesis definition
+    and push-out definition (the shipped degrade), vs the shipped values."""
+    ours = "lucor_dfxtp_1"
+    g = shipped[PAIRS[ours]]
+    d_pin = [p for p in g.get_groups("pin") if _name(p) == "D"][0]
+    load = data[ours].extra["constraint_load"]
+    jobs = []
+    for t in d_pin.get_groups("timing"):
+        ttype = str(t["timing_type"]).strip('"')
+        degrade = float(t["violation_delay_degrade_pct"]) / 100
+        for kind in ("rise_constraint", "fall_constraint"):
+            tg = t.get_groups(kind)[0]
+            i1, i2, v = tg.get_array("index_1")[0], tg.get_array("index_2")[0], tg.get_array("values")
+            what = "setup" if ttype == "setup_rising" else "hold"
+            # which captured value the table holds (see flow.CONSTRAINT_MAP)
+            new = (1 if kind == "rise_constraint" else 0) if what == "setup" else (0 if kind == "rise_constraint" else 1)
+            for a, clk in enumerate(i1):
+                for b, dat in enumerate(i2):
+                    jobs.append((ttype, kind, what, new, float(clk), float(dat), float(v[a][b]), degrade))
+    cell = CELLS[ours]
+
+    def one(j):
+        ttype, kind, what, new, clk, dat, ref, degrade = j
+        sh = seq.setup_hold(setup, new, clk, dat, load, executor, cache, cell)
+        thesis = sh.t_setup if what == "setup" else sh.t_hold
+        po, n = seq.pushout(setup, what, new, clk, dat, load, degrade, executor, cache, cell)
+        return dict(timing_type=ttype, table=kind, clk=clk, data=dat, shipped=ref, thesis=thesis, pushout=po,
+                    degrade=degrade, sims=sh.setup_sims + sh.hold_sims + n)
+
+    with cf.ThreadPoolExecutor(max_workers=len(jobs)) as th:
+        rows = list(th.map(one, jobs))
+    df = pd.DataFrame(rows)
+    t_ps = setup.t / 1e-12
+    for c in ("shipped", "thesis", "pushout"):
+        df[f"{c}_ps"] = df[c] * t_ps
+    df["pushout_minus_shipped_ps"] = df.pushout_ps - df.shipped_ps
+    df["thesis_minus_shipped_ps"] = df.thesis_ps - df.shipped_ps
+    return df
+
+
+def run_shipped(setup: Setup, data: dict, executor=None, cache=None, constraints: bool = True) -> tuple:
+    shipped = shipped_cells(setup.corner)
+    kit_setup = KitSetup(setup.corner, setup.models, {})
+    timing = compare_timing(setup, kit_setup, shipped, executor, cache)
+    static = compare_static(setup, kit_setup, data, shipped, executor, cache)
+    cons = compare_constraints(setup, data, shipped, executor, cache) if constraints else None
+    return timing, static, cons
+
+
+def medians(timing: pd.DataFrame) -> pd.Series:
+    """Median |error| of every timing table value, ours vs shipped, per cell."""
+    t = timing[timing.source == "ours"]
+    return t.assign(a=t.err.abs()).groupby("cell").a.median()
+
+
+def _kit_devices(kit: str) -> list:
+    text = kit_netlist_path().read_text()
+    m = re.search(rf"^\.subckt {re.escape(kit)} .*?^\.ends", text, re.M | re.S)
+    return re.findall(r"^X\S+ .*? (sky130_fd_pr__\w+) w=(\S+) l=(\S+)", m.group(0), re.M)
+
+
+def _r(static, cell, source, item) -> float:
+    row = static[(static.cell == cell) & (static.source == source) & (static.item == item)
+                 & (static.table == "leakage_power")]
+    return float(row.ours.iloc[0] / row.shipped.iloc[0])
+
+
+def write_report(timing, static, cons, path: Path):
+    from .plots import error_histograms
+    from .report import md_table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    png = path.with_suffix(".png")
+    ours = timing[timing.source == "ours"]
+    error_histograms({c: ours[ours.cell == c].err for c in PAIRS}, png,
+                     "Lucor vs shipped sky130_fd_sc_hd tables (timing values at the shipped index points)",
+                     SHIPPED_MEDIAN_TOL)
+    tab = (timing.assign(a=timing.err.abs()).groupby(["cell", "source", "table"])
+           .agg(values=("err", "size"), median_signed=("err", "median"), median_abs=("a", "median"),
+                worst=("a", "max")).reset_index())
+    for c in ("median_signed", "median_abs", "worst"):
+        tab[c] = tab[c].map(lambda v: f"{100 * v:+.1f}%" if c == "median_signed" else f"{100 * v:.1f}%")
+    med = medians(timing)
+    st = static.copy()
+    st["ratio"] = st.ours / st.shipped
+    st["err"] = st.err.map(lambda v: f"{100 * v:+.1f}%")
+    devices = {k: sorted({(d, w, l) for d, w, l in _kit_devices(k)}) for k in PAIRS.values()}
+    dev_lines = [f"- `{k}`: " + ", ".join(f"{d.replace('sky130_fd_pr__', '')} w={w} l={l}" for d, w, l in v)
+                 for k, v in devices.items()]
+    cs = cons[["timing_type", "table", "clk", "data", "shipped_ps", "thesis_ps", "pushout_ps"]].copy()
+    for c in ("shipped_ps", "thesis_ps", "pushout_ps"):
+        cs[c] = cs[c].map(lambda v: f"{v:.1f}")
+    d_po = (cons.pushout_ps - cons.shipped_ps).abs()
+    d_th = (cons.thesis_ps - cons.shipped_ps).abs()
+    lines = [
+        "# Lucor cells vs the kit's shipped tables (report only)", "",
+        "Shipped tables read in place from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (header plus the three "
+        "cell groups, liberty-parser); nothing shipped is copied into our files. Our INV x1, NAND2 and DFF are "
+        "simulated at the shipped tables' own index points (not interpolated from our tables), and so are the "
+        "kit's own transistor netlists of inv_1 and nand2_1 (read in place from `libs.ref/sky130_fd_sc_hd/spice`; "
+        "no layout parasitics). ours - kit netlist = netlist difference; kit netlist - shipped = layout "
+        "parasitics and characterisation method.", "",
+        f"Median |error| of every timing value (delay and transition), ours vs shipped, per cell -- bound "
+        f"{100 * SHIPPED_MEDIAN_TOL:.0f}% (plain netlists): " +
+        ", ".join(f"{c} {100 * v:.1f}%" for c, v in med.items()) + ".", "",
+        f"![histograms]({png.name})", "", md_table(tab), "",
+        "## Why they differ (measured)", "",
+        "**Device flavour and sizing.** The kit's netlists (read from the kit):", "", *dev_lines, "",
+        "Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `pfet_01v8`; the kit's pull-ups "
+        "are `pfet_01v8_hvt`. Measured on the inverter's leakage: with A high (the PMOS off) ours is "
+        f"{_r(static, 'lucor_inv_1', 'ours', 'A'):.3g}x the shipped value and the kit netlist "
+        f"{_r(static, 'lucor_inv_1', 'kit netlist', 'A'):.3g}x -- the hvt device accounts for a factor "
+        f"{_r(static, 'lucor_inv_1', 'ours', 'A') / _r(static, 'lucor_inv_1', 'kit netlist', 'A'):.0f}. "
+        "With A low (the NMOS off) ours and the kit netlist agree exactly "
+        f"({_r(static, 'lucor_inv_1', 'ours', '!A'):.3g}x and {_r(static, 'lucor_inv_1', 'kit netlist', '!A'):.3g}x "
+        "the shipped value): same device, same size; that off NMOS leaks mostly through its drain junction "
+        "(reports/leakage.md), whose area an unextracted netlist does not know -- the shipped value comes from "
+        "the laid-out cell. In timing the standard-Vt pull-up makes our rising outputs faster than the kit's "
+        "(median signed cell_rise: see the table, ours vs kit netlist).", "",
+        "**Layout parasitics and method.** The kit netlist without parasitics vs the shipped table (rows "
+        "`kit netlist` above) is what extraction and the shipped characterisation add; our plain netlists have "
+        "neither.", "",
+        "**The flip-flop is another circuit.** The kit's dfxtp_1 buffers D and CLK through inverters, uses "
+        "`special_nfet_01v8` in its transmission gates and hvt pull-ups; ours is a plain TG master-slave with "
+        "clocked keepers and a local clock pair. Its CLK->Q is compared as a value; its constraints below.", "",
+        "## Static values", "", md_table(st[["cell", "source", "table", "item", "ours", "shipped", "ratio", "err"]]), "",
+        "## Setup and hold: both definitions on our flip-flop", "",
+        "The shipped constraints use a push-out definition (C->Q degraded by the shipped "
+        f"`violation_delay_degrade_pct` = {100 * cons.degrade.iloc[0]:.0f}%); ours the thesis's (setup at the "
+        "minimum of D->Q, hold where C->Q reaches t_d,CQ). Both are computed here on our flip-flop at the shipped "
+        f"index points, so the like-for-like comparison is push-out vs shipped: median |push-out - shipped| "
+        f"{d_po.median():.1f} ps (thesis - shipped {d_th.median():.1f} ps). The remaining gap is the circuit: "
+        "the kit's D input is an inverter whose switching point is not at 50% of VDD, so slow data shifts its "
+        "constraints far more than our transmission-gate input's.", "",
+        md_table(cs), "",
+    ]
+    path.write_text("\n".join(lines) + "\n")
