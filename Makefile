@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo clean
 
 all: lib
 
@@ -43,6 +43,9 @@ ring: lib
 
 shipped: deps
 	$(PY) -m lucor.cli shipped --corner $(CORNER) --report reports/shipped.md
+
+montecarlo: deps
+	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -118,11 +118,35 @@ def cmd_shipped(args):
     return 0 if (med <= SHIPPED_MEDIAN_TOL).all() else 1
 
 
+def cmd_montecarlo(args):
+    from .correlate.montecarlo import run_montecarlo, write_report
+    from .sim.runner import TOTALS
+    t0 = time.perf_counter()
+    with _executor(args.jobs) as ex:
+        setup, data = _characterise(args, ex, None, ["lucor_dfxtp_1"])
+        before = dict(TOTALS)
+        t1 = time.perf_counter()
+        r = run_montecarlo(setup, data["lucor_dfxtp_1"], ex, n=args.samples)
+        t_mc = time.perf_counter() - t1
+    write_report(setup, r, Path(args.report))
+    jobs = args.jobs or os.cpu_count() or 1
+    sim = TOTALS["sim_time"] - before["sim_time"]
+    print(f"Monte Carlo: {args.samples} samples, {TOTALS['decks'] - before['decks']} decks "
+          f"({TOTALS['simulated'] - before['simulated']} simulated), wall {t_mc:.1f} s on {jobs} cores, "
+          f"ngspice analysis {sim:.1f} s" + (f", wall x cores / ngspice {t_mc * jobs / sim:.2f}" if sim else
+                                             " (all cached)"))
+    print(f"99% capture margin {r['margin_ps']:.2f} ps, captured {sum(r['captured'])}/{len(r['captured'])}; "
+          f"report {args.report}; total {time.perf_counter() - t0:.1f} s")
+
+
 def cmd_bench(args):
-    """Cold run into an empty cache, then a warm (all cached) re-run."""
+    """Cold run into an empty cache, then a warm (all cached) re-run; with
+    --montecarlo the 100-sample Monte Carlo too, cold, in the same cache."""
     import tempfile
     from .characterise.flow import RunStats
+    from .sim.runner import TOTALS
     jobs = args.jobs or os.cpu_count() or 1
+    mc = None
     with tempfile.TemporaryDirectory(prefix="lucor-bench-") as tmp:
         os.environ["LUCOR_CACHE"] = tmp
         cold = RunStats()
@@ -133,8 +157,16 @@ def cmd_bench(args):
         warm = RunStats()
         t0 = time.perf_counter()
         with _executor(jobs) as ex:
-            _characterise(args, ex, warm)
+            setup, data = _characterise(args, ex, warm)
         t_warm = time.perf_counter() - t0
+        if args.montecarlo:
+            from .correlate.montecarlo import N_SAMPLES, run_montecarlo
+            before = dict(TOTALS)
+            t0 = time.perf_counter()
+            with _executor(jobs) as ex:
+                run_montecarlo(setup, data["lucor_dfxtp_1"], ex, n=N_SAMPLES)
+            mc = (N_SAMPLES, time.perf_counter() - t0, TOTALS["simulated"] - before["simulated"],
+                  TOTALS["sim_time"] - before["sim_time"])
     print(f"cores used                 : {jobs}")
     print(f"decks / points             : {cold.decks} / {cold.points}")
     print(f"cold wall time             : {t_cold:.1f} s")
@@ -145,6 +177,10 @@ def cmd_bench(args):
         sims = [r.setup_sims + r.hold_sims for r in cold.searches]
         print(f"setup/hold searches        : {len(sims)} table points, simulations per point "
               f"min {min(sims)} / median {sorted(sims)[len(sims) // 2]} / max {max(sims)}")
+    if mc:
+        n, t_mc, n_dec, sim = mc
+        print(f"Monte Carlo, {n} samples    : {n_dec} decks simulated, wall {t_mc:.1f} s, ngspice {sim:.1f} s, "
+              f"wall x cores / ngspice {t_mc * jobs / sim:.2f}")
 
 
 def cmd_merge(args):
@@ -195,9 +231,16 @@ def main(argv=None):
     p.add_argument("--report", default="reports/shipped.md")
     p.add_argument("--jobs", type=int, default=None)
     p.set_defaults(fn=cmd_shipped)
+    p = sub.add_parser("montecarlo", help="Monte Carlo with the kit's mismatch models")
+    p.add_argument("--corner", default="tt_025C_1v80")
+    p.add_argument("--samples", type=int, default=100)
+    p.add_argument("--report", default="reports/montecarlo.md")
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_montecarlo)
     p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
     p.add_argument("--corner", default="tt_025C_1v80")
     p.add_argument("--jobs", type=int, default=None)
+    p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
     p.set_defaults(fn=cmd_bench)
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
     p.add_argument("--out", required=True)

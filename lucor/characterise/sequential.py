@@ -333,10 +333,12 @@ class SetupHold:
     trace: dict = field(default_factory=dict)   # mode -> [(x, cq, dq, captured)]
 
 
-def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
-               executor=None, cache=None, cell: Cell = DFF_CELL) -> SetupHold:
-    """Setup, hold, t_c,CQ, t_d,CQ, t_d,DQ and t_race for capturing `new`
-    (1: rising data, 0: falling) at one clock/data slew and load."""
+def find_setup(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
+               executor=None, cache=None, cell: Cell = DFF_CELL, start=None, step=None):
+    """The thesis's setup search alone: t_c,CQ from settled data, then the
+    T_D-C minimising T_D-Q (golden expansion from `start` with `step` --
+    default 2 t_c,CQ and t_c,CQ -- then golden-section to SETUP_XATOL_PS).  Returns
+    (x_setup, t_d_dq, t_d_cq, t_c_cq, evaluator), Liberty units."""
     t = setup.t
     tl = timeline(setup, clk_slew, data_slew)
     x_settled = tl.settle / t
@@ -349,13 +351,11 @@ def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
         raise CharacterisationError(f"{name}: settled data not captured at the sampling edge")
     t_c_cq = settled.cq
 
-    # --- setup: bracket the minimum of T_D-Q by golden expansion downwards
-    # from 2 t_c,CQ (step t_c,CQ), then golden-section to SETUP_XATOL_PS
     def dq(x):
         return su(x).dq
 
-    step = t_c_cq
-    xs = [min(2 * t_c_cq, x_settled)]
+    step = step if step is not None else t_c_cq
+    xs = [min(2 * t_c_cq if start is None else start, x_settled)]
     fs = [dq(xs[0])]
     xs.append(xs[0] - step)
     fs.append(dq(xs[1]))
@@ -385,7 +385,18 @@ def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
     at = su(x_setup)
     if not at.captured:
         raise CharacterisationError(f"{name}: setup point T_D-C {x_setup} did not capture")
-    t_d_cq = at.cq
+    return x_setup, t_d_dq, at.cq, t_c_cq, su
+
+
+def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
+               executor=None, cache=None, cell: Cell = DFF_CELL) -> SetupHold:
+    """Setup, hold, t_c,CQ, t_d,CQ, t_d,DQ and t_race for capturing `new`
+    (1: rising data, 0: falling) at one clock/data slew and load."""
+    t = setup.t
+    tl = timeline(setup, clk_slew, data_slew)
+    x_settled = tl.settle / t
+    name = f"{cell.name} {'rise' if new else 'fall'} clk {fmt(clk_slew)} data {fmt(data_slew)} load {fmt(load)}"
+    x_setup, t_d_dq, t_d_cq, t_c_cq, su = find_setup(setup, new, clk_slew, data_slew, load, executor, cache, cell)
 
     # The hold target is t_d,CQ, but never less than t_c,CQ + CQ_RISE_MIN_PS:
     # where C->Q barely rises (or dips) before the setup point the thesis's
@@ -488,11 +499,15 @@ class SeqLeakage:
 
 
 def leakage(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
-    vdd = setup.corner.voltage
     deck = leakage_deck(setup, cell)
     (res,) = run_decks([deck], executor, cache)
     if stats is not None:
         stats.add([res])
+    return reduce_leakage(setup, deck, res, cell)
+
+
+def reduce_leakage(setup: Setup, deck: Deck, res, cell: Cell = DFF_CELL) -> list:
+    vdd = setup.corner.voltage
     out = []
     for i, st in enumerate(leakage_states(cell)):
         isup, i_d, i_clk, vq = res[f"s{i}"]

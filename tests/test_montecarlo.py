@@ -1,0 +1,54 @@
+"""Monte Carlo with the kit's mismatch models: reproducible draws, the FO4
+chain's mean against nominal, 99% capture with the written margin, and a
+leakage spread for every state of every cell."""
+import numpy as np
+import pytest
+
+from tests._summary import record
+
+
+@pytest.fixture(scope="module")
+def mc(characterised, executor):
+    from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo
+    setup, data, _, _ = characterised
+    return setup, run_montecarlo(setup, data["lucor_dfxtp_1"], executor, n=N_SAMPLES)
+
+
+def test_same_seed_same_numbers(mc, executor, tmp_path):
+    """A sample re-simulated into an empty cache repeats to the last digit;
+    another seed does not."""
+    from lucor.correlate.montecarlo import run_fo4
+    setup, r = mc
+    s = r["seeds"][7]
+    _, again = run_fo4(setup, [s, s + 10_000], executor, cache=tmp_path)
+    first = r["fo4"][r["fo4"].seed == s].iloc[0]
+    assert again.iloc[0].delay_ps == first.delay_ps and again.iloc[0].power_uw == first.power_uw
+    assert again.iloc[1].delay_ps != first.delay_ps
+
+
+def test_fo4_mean_delay_near_nominal(mc):
+    from lucor.correlate.montecarlo import MEAN_DELAY_TOL, spread
+    setup, r = mc
+    assert len(r["fo4"]) == 100
+    rel = r["fo4"].delay_ps.mean() / r["fo4_nominal"].delay_ps - 1
+    record("MC: FO4 mean delay vs nominal", [rel], "3%")
+    print(f"FO4: nominal {r['fo4_nominal'].delay_ps:.2f} ps, mean {r['fo4'].delay_ps.mean():.2f} ps, "
+          f"+-2 sigma spread {100 * spread(r['fo4'].delay_ps):.1f}%")
+    assert abs(rel) <= MEAN_DELAY_TOL
+    assert r["fo4"].delay_ps.std() > 0          # the draws do vary
+
+
+def test_margin_gives_99_percent_capture(mc):
+    setup, r = mc
+    n = sum(r["captured"])
+    print(f"margin {r['margin_ps']:.2f} ps: {n}/{len(r['captured'])} capture")
+    assert len(r["captured"]) == 100 and n >= 99
+
+
+def test_leakage_spread_for_every_state(mc):
+    from lucor.cells.table import CELLS
+    _, r = mc
+    ls = r["leakage_spread"]
+    expected = sum(8 if c.is_sequential else 2 ** len(c.inputs) for c in CELLS.values())
+    assert len(ls) == expected and (ls.samples == 100).all()
+    assert np.isfinite(ls.spread_4sigma).all() and (ls.spread_4sigma > 0).all()
