@@ -81,7 +81,8 @@ def cmd_leakage(args):
     from .correlate.blockleak import run_block_leakage, stack_check, write_report
     from .kit import read_corner
     setup = make_setup(read_corner(args.corner))
-    df = run_block_leakage(setup, args.libs, Path("build") / args.corner / "leakage")
+    with _executor(args.jobs) as ex:
+        df = run_block_leakage(setup, args.libs, Path("build") / args.corner / "leakage", ex)
     text = "".join(Path(p).read_text() for p in args.libs)
     stack = stack_check(text)
     write_report(df, stack, Path(args.report), setup.corner.units.leakage_power)
@@ -189,59 +190,39 @@ def cmd_merge(args):
     print(f"wrote {args.out}")
 
 
+# name -> (function, help, report default or None, takes --libs)
+COMMANDS = {
+    "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
+    "offgrid": (cmd_offgrid, "OpenSTA report_dcalc vs ngspice at off-grid points", "offgrid", True),
+    "flipflop": (cmd_flipflop, "setup/hold/race report and the T_D-Q figure", "flipflop", False),
+    "paths": (cmd_paths, "pipeline paths: OpenSTA vs its exported SPICE decks", "paths", True),
+    "leakage": (cmd_leakage, "block leakage: report_power vs ngspice, stack-effect order", "leakage", True),
+    "ring": (cmd_ring, "ring oscillators: STA lap x 2 vs ngspice transient; disabled leakage", "ring", True),
+    "shipped": (cmd_shipped, "report: our INV/NAND2/DFF vs the kit's shipped tables", "shipped", False),
+    "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
+    "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),
+}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="lucor")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    p = sub.add_parser("lib", help="characterise cells, one Liberty file per cell")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--out", default="build/tt_025C_1v80/cells")
-    p.add_argument("--jobs", type=int, default=None)
-    p.add_argument("cells", nargs="*")
-    p.set_defaults(fn=cmd_lib)
-    p = sub.add_parser("offgrid", help="OpenSTA report_dcalc vs ngspice at off-grid points")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--libs", nargs="+", required=True)
-    p.add_argument("--report", default="reports/offgrid.md")
-    p.add_argument("--jobs", type=int, default=None)
-    p.set_defaults(fn=cmd_offgrid)
-    p = sub.add_parser("flipflop", help="setup/hold/race report and the T_D-Q figure")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--report", default="reports/flipflop.md")
-    p.add_argument("--jobs", type=int, default=None)
-    p.set_defaults(fn=cmd_flipflop)
-    p = sub.add_parser("paths", help="pipeline paths: OpenSTA vs its exported SPICE decks")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--libs", nargs="+", required=True)
-    p.add_argument("--report", default="reports/paths.md")
-    p.add_argument("--jobs", type=int, default=None)
-    p.set_defaults(fn=cmd_paths)
-    p = sub.add_parser("leakage", help="block leakage: report_power vs ngspice, stack-effect order")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--libs", nargs="+", required=True)
-    p.add_argument("--report", default="reports/leakage.md")
-    p.set_defaults(fn=cmd_leakage)
-    p = sub.add_parser("ring", help="ring oscillators: STA lap x 2 vs ngspice transient; disabled leakage")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--libs", nargs="+", required=True)
-    p.add_argument("--report", default="reports/ring.md")
-    p.add_argument("--jobs", type=int, default=None)
-    p.set_defaults(fn=cmd_ring)
-    p = sub.add_parser("shipped", help="report: our INV/NAND2/DFF vs the kit's shipped tables")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--report", default="reports/shipped.md")
-    p.add_argument("--jobs", type=int, default=None)
-    p.set_defaults(fn=cmd_shipped)
-    p = sub.add_parser("montecarlo", help="Monte Carlo with the kit's mismatch models")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--samples", type=int, default=100)
-    p.add_argument("--report", default="reports/montecarlo.md")
-    p.add_argument("--jobs", type=int, default=None)
-    p.set_defaults(fn=cmd_montecarlo)
-    p = sub.add_parser("bench", help="cold vs warm wall time against ngspice's own time")
-    p.add_argument("--corner", default="tt_025C_1v80")
-    p.add_argument("--jobs", type=int, default=None)
-    p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
-    p.set_defaults(fn=cmd_bench)
+    for name, (fn, text, report, libs) in COMMANDS.items():
+        p = sub.add_parser(name, help=text)
+        p.add_argument("--corner", default="tt_025C_1v80")
+        p.add_argument("--jobs", type=int, default=None)
+        if report:
+            p.add_argument("--report", default=f"reports/{report}.md")
+        if libs:
+            p.add_argument("--libs", nargs="+", required=True)
+        p.set_defaults(fn=fn)
+        if name == "lib":
+            p.add_argument("--out", default="build/tt_025C_1v80/cells")
+            p.add_argument("cells", nargs="*")
+        elif name == "montecarlo":
+            p.add_argument("--samples", type=int, default=100)
+        elif name == "bench":
+            p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
     p.add_argument("--out", required=True)
     p.add_argument("--name", required=True)

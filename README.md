@@ -18,8 +18,9 @@ missing ones).
 
 Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor_<corner>.lib`
 (merged by make); a copy of the merged typical library is committed in `samples/`.
-Other targets: `make offgrid` (report `reports/offgrid.md`), `make flipflop`
-(report `reports/flipflop.md`), `make paths` (report `reports/paths.md`), `make bench`.
+Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
+`make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`; `make bench`
+(`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
 
 Simulation results are cached outside the repository in `$LUCOR_CACHE`
 (default `~/.cache/lucor`), keyed by a SHA-256 of the deck text, the content of
@@ -103,6 +104,35 @@ OpenSTA 3.1's `write_path_spice` takes the last token of every `X` line in a
 cell's subckt as a cell name, which our kit-device lines (`... w=.. l=..`) break,
 so it is given `.subckt`/`.ends` shells and the deck's include is pointed at
 the full netlists.
+
+## Block leakage, rings, Monte Carlo, shipped tables
+
+- **Block leakage** (`lucor/paths/block.py`, `lucor/correlate/blockleak.py`): a block of
+  every cell (incl. a DFF -> 3 FO-2 inverters -> DFF pipeline), 52 static states; OpenSTA
+  `report_power` under case analysis (inputs and each flip-flop's Q) vs one ngspice
+  session of operating points, every net checked against its logic value. The NAND2/NOR2
+  stack-effect order is written down in `STACK_ORDER` with its reasoning and checked
+  against the Liberty.
+- **Rings** (`lucor/paths/ring.py`, `lucor/correlate/ring.py`): enable NAND + INV x1,
+  5/11/21/51 stages and an 11-stage FO-2 variant. OpenSTA sees the loop cut at the net
+  back into the NAND (a stand-in NAND carries that net's load); the entering transition
+  is iterated to the returning one (0.1 %); period = rise lap + fall lap. ngspice runs the
+  closed loop from its enable-low state; a ring whose swing stays under half VDD is
+  reported as not oscillating, never given a period.
+- **Monte Carlo** (`lucor/correlate/montecarlo.py`): sample i's decks include a model file
+  with `.option seed=BASE+i` and the kit's `tt_mm` section; FO4 chain spread (4 sigma /
+  mean), per-sample thesis setup and the 99 % capture margin, leakage spread per state.
+- **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
+  in place and never copied; our cells and the kit's own netlists run at the shipped
+  index points.
+
+## Planted faults (`tests/test_faults.py`, `lucor/correlate/faults.py`)
+
+Each applied to a copy and caught as a value: NOR2 A->Y rise/fall tables swapped
+(off-grid check), leakage unit x1000 (block leakage), `positive_unate` on the AOI21 (the
+off-grid output-level check: the level OpenSTA propagates after a rising input vs the
+netlist's), INV x1 NMOS length doubled in the characterisation netlist only (FO-2
+pipeline stage delays). `make test` ends with a summary of every check and fault.
 
 ## Tolerances
 
