@@ -142,3 +142,14 @@ report: up to 8 % (or 2.5 ps) only where the bilinear interpolation of our own
 SPICE grid values misses the off-grid SPICE value by more than 5 % (curvature
 between two of the header's transition points) *and* OpenSTA reproduces that
 interpolation within 0.5 %.
+
+Pipeline paths (`lucor/correlate/paths.py`): whole-path arrival ≤ 10 %; stage delay
+≤ 5 %, widened to 10 % only at a stage whose in-path SPICE delay differs by more than
+5 % from the same stage run alone with the header's linear ramp (the real waveform's
+shape, which NLDM on this header cannot carry); measured 45 of 126 stages, worst
+−8.7 %. Stage transitions are reported against 5 % (not a pass mark).
+
+Flip-flop: the hold check's C->Q within 1 % of t_d,CQ; setup minimal within the
+search tolerance (1 ps) plus the curve's flatness. Block and ring leakage ≤ 5 %;
+ring period ≤ 10 %; kit's shipped tables: median ≤ 25 % per cell; Monte Carlo FO4
+mean delay within 3 % of nominal, ≥ 99 of 100 samples capture with the margin.
