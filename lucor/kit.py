@@ -103,6 +103,7 @@ class Template:
     name: str
     variables: tuple      # ("input_net_transition", "total_output_net_capacitance")
     sizes: tuple          # (7, 7)
+    kind: str = "lu_table_template"      # or power_lut_template
 
 
 @dataclass(frozen=True)
@@ -158,21 +159,31 @@ def _header_text(path: Path) -> str:
     return text[: m.start()] + "}\n"
 
 
-def transition_grid_rule(driver_index, max_transition: float, size: int) -> tuple:
-    """The header's input-transition grid: from the driver waveform's
-    index, keep the points that lie on the geometric progression from its
-    smallest value to default_max_transition in size-1 steps (the header
-    carries one extra point, 0.5, off that progression)."""
-    pts = np.asarray(driver_index, dtype=float)
-    lo = pts.min()
-    ideal = lo * (max_transition / lo) ** (np.arange(size) / (size - 1))
+def _progression(pts, lo: float, hi: float, size: int):
+    ideal = lo * (hi / lo) ** (np.arange(size) / (size - 1))
     grid = []
     for v in ideal:
         near = pts[np.argmin(np.abs(np.log(pts / v)))]
         if abs(np.log(near / v)) > 0.01:
-            raise KitError(f"driver waveform index has no point near {v:.4g}")
+            return None
         grid.append(float(near))
     return tuple(grid)
+
+
+def transition_grid_rule(driver_index, max_transition: float, size: int) -> tuple:
+    """The header's input-transition grid, from the driver waveform's index:
+    the `size` points on the geometric progression from its smallest value
+    to default_max_transition, if the index holds them all (tt, ff: 0.01 ..
+    1.5; the index carries extra points such as 0.5 off it); otherwise the
+    progression to the largest index point that the index holds complete
+    (ss: 0.01 .. 5.0, the index having no 0.0231)."""
+    pts = np.asarray(driver_index, dtype=float)
+    lo = pts.min()
+    for hi in [max_transition] + sorted(set(pts[pts > lo]), reverse=True):
+        grid = _progression(pts, lo, hi, size)
+        if grid is not None:
+            return grid
+    raise KitError(f"driver waveform index {list(pts)} holds no geometric progression of {size} points")
 
 
 def read_corner(corner: str = "tt_025C_1v80") -> Corner:
@@ -219,7 +230,7 @@ def read_corner(corner: str = "tt_025C_1v80") -> Corner:
                 variables.append(str(v).strip('"'))
                 sizes.append(g.get_array(f"index_{k}").size)
             name = str(g.args[0]).strip('"')
-            templates[name] = Template(name, tuple(variables), tuple(sizes))
+            templates[name] = Template(name, tuple(variables), tuple(sizes), kind)
     wf = lib.get_groups("normalized_driver_waveform")[0]
     driver = DriverWaveform(
         name=str(wf["driver_waveform_name"]).strip('"'),

@@ -4,19 +4,22 @@ Plan: one deck per arc (cell, input pin, sensitising side state) holding
 every (input transition, load) point, each point a rising then a falling
 input ramp.  Reduce: 50%-50% delays, 20-80% transitions (header's trip
 points), the output direction (-> timing_sense), and the input charge of
-each edge (-> pin capacitance).
+each edge (-> pin capacitance), and the supply energy of each edge
+(-> internal_power).  Hidden power: one deck per (input, side state that
+holds the output) over the transition grid.
 """
 from __future__ import annotations
 
+import itertools
 from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells.table import Cell, get_cell
+from ..cells.table import Cell, evaluate, get_cell, when_string
 from ..sim.runner import Deck, render_template
 from .common import Arc, CharacterisationError, Setup, fmt, predicted_output
 
-FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2")
+FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2", "e1", "e2")
 
 
 def settle_time(setup: Setup, tramp: float) -> float:
@@ -96,6 +99,8 @@ class ArcResult:
     fall_transition: np.ndarray
     rise_charge: np.ndarray    # input charge on the input's rising edge (C)
     fall_charge: np.ndarray
+    rise_power: np.ndarray = None   # internal energy, output rising (Liberty energy units)
+    fall_power: np.ndarray = None   # internal energy, output falling
 
 
 def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
@@ -121,9 +126,92 @@ def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
     d1, d2 = np.array(rows["d1"]) / t, np.array(rows["d2"]) / t
     s1, s2 = np.abs(rows["s1"]) / t / corner.trip.slew_derate, np.abs(rows["s2"]) / t / corner.trip.slew_derate
     # edge 1: input rises.  positive_unate -> output rises on edge 1
+    # supply energy of each edge (J); the current into VVPWR's + node is negative
+    e1, e2 = -vdd * np.array(rows["e1"]), -vdd * np.array(rows["e2"])
     if sense == "positive_unate":
-        cr, cf, rt, ft = d1, d2, s1, s2
+        cr, cf, rt, ft, er, ef = d1, d2, s1, s2, e1, e2
     else:
-        cr, cf, rt, ft = d2, d1, s2, s1
+        cr, cf, rt, ft, er, ef = d2, d1, s2, s1, e2, e1
+    rp, fp = internal_energy(setup, points, er, ef)
     return ArcResult(arc, sense, list(points), cr, cf, rt, ft,
-                     -np.array(rows["q1"]), np.array(rows["q2"]))
+                     -np.array(rows["q1"]), np.array(rows["q2"]), rp, fp)
+
+
+def internal_energy(setup: Setup, points, e_rise, e_fall) -> tuple:
+    """Liberty internal energy per output edge from the supply energy of that
+    edge: the rising output's supply energy carries C_load x VDD^2 for the
+    load (half stored, half lost in the pull-up), which STA charges as
+    switching power (1/2 C VDD^2 per transition, both edges); the falling
+    edge draws nothing for the load.  Units: capacitance unit x 1 V^2."""
+    vdd = setup.corner.voltage
+    loads = np.array([c for _, c in points]) * setup.c
+    unit = setup.c * 1.0 ** 2
+    return (np.asarray(e_rise) - loads * vdd ** 2) / unit, np.asarray(e_fall) / unit
+
+
+# ---------------------------------------------------------------------------
+# Hidden power: an input toggling while the side inputs hold the output
+
+HIDDEN_FIELDS = ("y0", "y1", "e1", "e2")
+
+
+def hidden_states(cell) -> list:
+    """(pin, side state) pairs under which toggling `pin` leaves every
+    output unchanged."""
+    from ..cells.table import sensitising_states
+    out = []
+    for pin in cell.inputs:
+        if cell.pin(pin).clock:
+            continue
+        side = [p for p in cell.inputs if p != pin]
+        sens = [tuple(sorted(s.items())) for o in cell.outputs for s in sensitising_states(cell, pin, o)]
+        for bits in itertools.product((0, 1), repeat=len(side)):
+            st = tuple(sorted(zip(side, bits)))
+            if st not in sens:
+                out.append((pin, tuple(zip(side, bits))))
+    return out
+
+
+def hidden_deck(setup: Setup, cell, pin: str, state: tuple, slews, load: float, tag: str = "") -> Deck:
+    corner = setup.corner
+    vdd = corner.voltage
+    blocks = []
+    for i, slew in enumerate(slews):
+        e = edge_pair(setup, slew)
+        blocks.append(render_template(
+            "tran_hidden_point.sp", key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(e.td),
+            tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop), cload=fmt(load * setup.c),
+            tstep=fmt(e.tstep), tstop=fmt(e.tstop), t_before=fmt(e.td * 0.5), t_after=fmt(e.t_after)))
+    out = cell.outputs[0]
+    ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
+    side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state)
+    label = f"{cell.name} {pin} hidden power when {when_string(dict(state))} {tag}".strip()
+    text = render_template(
+        "tran_arc.sp", title=label, section=corner.model_section, models=setup.models,
+        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
+    return Deck(name=label, text=text, expect=tuple((f"p{i}", len(HIDDEN_FIELDS)) for i in range(len(slews))))
+
+
+@dataclass
+class HiddenResult:
+    pin: str
+    when: str
+    slews: tuple
+    rise_power: np.ndarray     # input rising, Liberty energy units
+    fall_power: np.ndarray
+
+
+def reduce_hidden(setup: Setup, cell, pin: str, state: tuple, slews, result, name: str) -> HiddenResult:
+    vdd = setup.corner.voltage
+    level = int(evaluate(cell.pin(cell.outputs[0]).function, {**dict(state), pin: 0}))
+    e1, e2 = [], []
+    for i, s in enumerate(slews):
+        y0, y1, q1, q2 = result[f"p{i}"]
+        for y in (y0, y1):
+            if abs(y / vdd - level) > 0.1:
+                raise CharacterisationError(f"{name} point {i} (slew {s}): output moved to {y / vdd:.2f} of VDD")
+        e1.append(-vdd * q1)
+        e2.append(-vdd * q2)
+    unit = setup.c
+    return HiddenResult(pin, when_string(dict(state)), tuple(slews), np.array(e1) / unit, np.array(e2) / unit)

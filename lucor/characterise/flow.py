@@ -16,10 +16,10 @@ import numpy as np
 
 from ..cells.table import CELLS, Cell, get_cell
 from ..kit import Corner, read_corner
-from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, add_pg_pins, library_header, nldm
+from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
 from ..liberty.model import Group, write_liberty_file
 from ..sim.runner import model_include, run_decks
-from .combinational import ArcResult, arc_deck, reduce_arc
+from .combinational import ArcResult, arc_deck, hidden_deck, hidden_states, reduce_arc, reduce_hidden
 from .common import Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
@@ -35,6 +35,7 @@ class CellData:
     leakage: list = field(default_factory=list)     # StateLeakage
     pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
     extra: dict = field(default_factory=dict)       # sequential data, filled elsewhere
+    hidden: list = field(default_factory=list)      # HiddenResult (input internal power)
 
 
 @dataclass
@@ -98,12 +99,19 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
             plan.append(("arc", cell, arc, pts, arc_deck(setup, arc, pts, tag="7x7")))
         if not cell.is_sequential:
             plan.append(("op", cell, None, None, states_deck(setup, cell)))
+            load = data[cell.name].loads[len(data[cell.name].loads) // 2]
+            for pin, state in hidden_states(cell):
+                plan.append(("hidden", cell, (pin, state), corner.transition_grid,
+                             hidden_deck(setup, cell, pin, state, corner.transition_grid, load)))
     results = run_decks([p[-1] for p in plan], executor, cache)
     stats.add(results)
-    for (kind, cell, arc, pts, _), res in zip(plan, results):
+    for (kind, cell, arc, pts, deck), res in zip(plan, results):
         d = data[cell.name]
         if kind == "arc":
             d.arcs.append(reduce_arc(setup, arc, pts, res))
+            stats.points += len(pts)
+        elif kind == "hidden":
+            d.hidden.append(reduce_hidden(setup, cell, arc[0], arc[1], pts, res, deck.name))
             stats.points += len(pts)
         else:
             d.leakage = reduce_states(setup, cell, res)
@@ -138,7 +146,11 @@ def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}
     d.pin_cap = seq.pin_capacitance(setup, clkq, executor, cache, cell, stats)
-    d.extra = dict(clkq=clkq, setup_hold=sh, constraint_slews=slews, constraint_load=load)
+    (clk_r, clk_f), (q_r, q_f) = seq.clock_power(setup, d.loads, clkq, executor, cache, cell, stats)
+    d.hidden = seq.d_power(setup, executor, cache, cell, stats)
+    d.extra["output_power"] = {cell.outputs[0]: (q_r, q_f)}
+    d.extra["input_power"] = {cell.ff["clocked_on"]: (clk_r, clk_f)}
+    d.extra.update(clkq=clkq, setup_hold=sh, constraint_slews=slews, constraint_load=load)
     n = len(clkq.points)
     stats.points += 2 * n + len(d.leakage) + len(sh)
     stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values())
@@ -197,6 +209,7 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             pg.attr("fall_capacitance", fc)
             if cell.is_sequential and p.name == cell.ff["next_state"]:
                 constraint_groups(setup, d, pg)
+            input_power_groups(setup, d, p.name, pg)
             continue
         pg.attr("function", p.function, quoted=True)
         pg.attr("max_transition", corner.max_transition)
@@ -210,6 +223,7 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             for kind, arr in (("cell_rise", q.cell_rise), ("rise_transition", q.rise_transition),
                               ("cell_fall", q.cell_fall), ("fall_transition", q.fall_transition)):
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+            output_power_groups(setup, d, p.name, pg)
             continue
         for a in d.arcs:
             if a.arc.output != p.name:
@@ -225,7 +239,48 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             for kind, arr in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
                               ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+        output_power_groups(setup, d, p.name, pg)
     return g
+
+
+def output_power_groups(setup: Setup, d: CellData, out: str, pg: Group):
+    """internal_power of each arc into `out` (rise_power/fall_power over the
+    header's output power template), `when` as the timing groups have it."""
+    corner = setup.corner
+    tmpl = corner.template_for(POWER_OUT_VARS, (len(corner.transition_grid), len(d.loads))).name
+    shape = (len(corner.transition_grid), len(d.loads))
+    for a in d.arcs:
+        if a.arc.output != out or a.rise_power is None:
+            continue
+        n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == out)
+        ip = pg.group("internal_power")
+        ip.attr("related_pin", a.arc.pin, quoted=True)
+        if n_states > 1:
+            ip.attr("when", a.arc.when, quoted=True)
+        for kind, arr in (("rise_power", a.rise_power), ("fall_power", a.fall_power)):
+            ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
+    for key, (rise, fall) in d.extra.get("output_power", {}).items():
+        if key != out:
+            continue
+        ip = pg.group("internal_power")
+        ip.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
+        for kind, arr in (("rise_power", rise), ("fall_power", fall)):
+            ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
+
+
+def input_power_groups(setup: Setup, d: CellData, pin: str, pg: Group):
+    """Hidden power: an input toggling while the output holds (`when` the
+    side state that holds it), over the header's input power template."""
+    corner = setup.corner
+    tmpl = corner.template_for(POWER_IN_VARS, (len(corner.transition_grid),)).name
+    entries = [(h.when, h.rise_power, h.fall_power) for h in d.hidden if h.pin == pin]
+    entries += [(None, r, f) for p, (r, f) in d.extra.get("input_power", {}).items() if p == pin]
+    for when, rise, fall in entries:
+        ip = pg.group("internal_power")
+        if when:
+            ip.attr("when", when, quoted=True)
+        for kind, arr in (("rise_power", rise), ("fall_power", fall)):
+            ip.table(kind, tmpl, corner.transition_grid, None, np.asarray(arr).tolist())
 
 
 def constraint_table(d: CellData, kind: str, captured: int):

@@ -72,8 +72,9 @@ GOLDEN = (1 + math.sqrt(5)) / 2
 # results agree with the 4 ps-capped run (see the report of issue 3).
 EDGE_TMAX_S = 10e-12
 
-CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2")
-CHARGE_FIELDS = ("y0", "y1", "q1", "q2")
+CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2", "e1", "e2")
+CHARGE_FIELDS = ("y0", "y1", "q1", "q2", "e1", "e2")
+QUIET_FIELDS = ("y0", "y1", "e1", "e2")
 EDGE_FIELDS = ("q0", "q1", "tc", "cq", "dq")
 
 
@@ -88,9 +89,12 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # ----------------------------------------------------------------------------
 # CLK->Q tables and CLK pin charge
 
-def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
+def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
+              quiet: bool = False) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
-    is a list of (clock transition, load) in Liberty units."""
+    is a list of (clock transition, load) in Liberty units.  `quiet`: Q
+    already holds `new`, so the clock edges switch nothing but the clock's
+    own nodes (the clock pin's internal power)."""
     corner = setup.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
@@ -98,23 +102,27 @@ def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: 
     for i, (slew, load) in enumerate(points):
         e = edge_pair(setup, slew)
         tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
+        common = dict(key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(td), tramp=fmt(tramp), pw=fmt(settle),
+                      per=fmt(2 * tstop), cload=fmt(load * setup.c), tstep=fmt(step_for(tramp)), tstop=fmt(tstop),
+                      t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2))
+        if quiet:
+            blocks.append(render_template("dff_quiet_point.sp", **common))
+            continue
         blocks.append(render_template(
-            "dff_clkq_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load), vdd=fmt(vdd),
-            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop),
-            cload=fmt(load * setup.c), tstep=fmt(step_for(tramp)), tstop=fmt(tstop),
-            t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2),
-            th_in=fmt(trip.input_rise * vdd),
+            "dff_clkq_point.sp", load=fmt(load), th_in=fmt(trip.input_rise * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
-            sl_hi=fmt((trip.slew_high_rise if rises else trip.slew_high_fall) * vdd)))
-    label = f"{cell.name} CLK->Q ({'rise' if rises else 'fall'}) {tag}".strip()
+            sl_hi=fmt((trip.slew_high_rise if rises else trip.slew_high_fall) * vdd), **common))
+    label = (f"{cell.name} CLK, Q held at {new} {tag}".strip() if quiet
+             else f"{cell.name} CLK->Q ({'rise' if rises else 'fall'}) {tag}".strip())
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
         temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         sources=f"VD d 0 {fmt(vdd * new)}\nVIN in 0 pulse(0 {fmt(vdd)} 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "d", "CLK": "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
-        ic=_ic("xdut", 1 - new, vdd), points="\n".join(blocks))
-    return Deck(name=label, text=text, expect=tuple((f"p{i}", len(CLKQ_FIELDS)) for i in range(len(points))))
+        ic=_ic("xdut", new if quiet else 1 - new, vdd), points="\n".join(blocks))
+    n = len(QUIET_FIELDS if quiet else CLKQ_FIELDS)
+    return Deck(name=label, text=text, expect=tuple((f"p{i}", n) for i in range(len(points))))
 
 
 @dataclass
@@ -126,6 +134,8 @@ class ClkQResult:
     fall_transition: np.ndarray
     clk_rise_charge: np.ndarray   # C, clock rising edge (mean of both decks)
     clk_fall_charge: np.ndarray
+    e_q_rise: np.ndarray = None   # J, supply energy of the clock edge that raises Q
+    e_q_fall: np.ndarray = None   # J, ... that lowers Q
 
 
 def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
@@ -156,7 +166,49 @@ def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CE
         stats.add([rise, fall])
     cr, rt, qr1, qf1 = reduce_clkq(setup, 1, points, rise, decks[0].name)
     cf, ft, qr0, qf0 = reduce_clkq(setup, 0, points, fall, decks[1].name)
-    return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2)
+    return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2,
+                      edge_energy(setup, rise, len(points), CLKQ_FIELDS)[0],
+                      edge_energy(setup, fall, len(points), CLKQ_FIELDS)[0])
+
+
+def edge_energy(setup: Setup, result, n: int, fields) -> tuple:
+    """Supply energy (J) of each point's first and second edge."""
+    vdd = setup.corner.voltage
+    i1, i2 = fields.index("e1"), fields.index("e2")
+    e1 = np.array([-vdd * result[f"p{i}"][i1] for i in range(n)])
+    e2 = np.array([-vdd * result[f"p{i}"][i2] for i in range(n)])
+    return e1, e2
+
+
+def clock_power(setup: Setup, loads, clkq: ClkQResult, executor=None, cache=None, cell: Cell = DFF_CELL,
+                stats=None) -> tuple:
+    """Internal energy (Liberty units) of the clock pin with Q held (rise,
+    fall per transition) and of Q's switching on top of it (rise, fall per
+    (transition, load)).  The CLK pin's power is spent on every clock edge;
+    Q's is the extra when the edge also switches Q, less C_load VDD^2 on a
+    rising Q (STA's switching power)."""
+    g = setup.corner.transition_grid
+    load = loads[len(loads) // 2]
+    pts = [(s, load) for s in g]
+    decks = [clkq_deck(setup, new, pts, cell, tag="power", quiet=True) for new in (1, 0)]
+    res = run_decks(decks, executor, cache)
+    if stats is not None:
+        stats.add(res)
+    vdd = setup.corner.voltage
+    for d, r, new in zip(decks, res, (1, 0)):
+        for i in range(len(pts)):
+            y0, y1 = r[f"p{i}"][0], r[f"p{i}"][1]
+            if abs(y0 / vdd - new) > 0.1 or abs(y1 / vdd - new) > 0.1:
+                raise CharacterisationError(f"{d.name} point {i}: Q moved ({y0:.3f} -> {y1:.3f} V)")
+    quiet = [edge_energy(setup, r, len(pts), QUIET_FIELDS) for r in res]
+    clk_rise = (quiet[0][0] + quiet[1][0]) / 2
+    clk_fall = (quiet[0][1] + quiet[1][1]) / 2
+    n_l = len(loads)
+    c_l = np.array([c for _, c in clkq.points]) * setup.c
+    base = np.repeat(clk_rise, n_l)
+    q_rise = (clkq.e_q_rise - base - c_l * vdd ** 2) / setup.c
+    q_fall = (clkq.e_q_fall - base) / setup.c
+    return (clk_rise / setup.c, clk_fall / setup.c), (q_rise, q_fall)
 
 
 # ----------------------------------------------------------------------------
@@ -544,7 +596,25 @@ def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
         sources="VCLK clk 0 0\nVIN in 0 pulse(0 1 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "in", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
         ic=_ic("xdut", 0, vdd), points="\n".join(blocks))
-    return Deck(name=label, text=text, expect=(("p0", 4), ("p1", 4)))
+    return Deck(name=label, text=text, expect=(("p0", len(CHARGE_FIELDS)), ("p1", len(CHARGE_FIELDS))))
+
+
+def d_power(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
+    """Hidden power of D (Q never moves): internal energy per D edge over
+    the transition grid, clock held low (master transparent) and high."""
+    from .combinational import HiddenResult
+    g = setup.corner.transition_grid
+    decks = [d_charge_deck(setup, s, cell) for s in g]
+    res = run_decks(decks, executor, cache)
+    if stats is not None:
+        stats.add(res)
+    vdd, out = setup.corner.voltage, []
+    for k, when in ((0, "!CLK"), (1, "CLK")):
+        i1, i2 = CHARGE_FIELDS.index("e1"), CHARGE_FIELDS.index("e2")
+        rise = np.array([-vdd * r[f"p{k}"][i1] for r in res]) / setup.c
+        fall = np.array([-vdd * r[f"p{k}"][i2] for r in res]) / setup.c
+        out.append(HiddenResult("D", when, tuple(g), rise, fall))
+    return out
 
 
 def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
@@ -563,7 +633,7 @@ def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
         stats.add([res])
     caps = {}
     for i, key in enumerate(("D", "D@CLK=1")):
-        y0, y1, q1, q2 = res[f"p{i}"]
+        y0, y1, q1, q2 = res[f"p{i}"][:4]
         if abs(y0 - y1) / vdd > 0.1:
             raise CharacterisationError(f"{deck.name}: Q moved ({y0:.3f} -> {y1:.3f} V) while D toggled")
         rc, fc = -q1 / vdd / c, q2 / vdd / c

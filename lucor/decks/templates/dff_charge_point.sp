@@ -5,6 +5,8 @@ meas tran y0_{{key}} find v(q) at={{t_before}}
 meas tran y1_{{key}} find v(q) at={{t_end}}
 meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}
 meas tran q2_{{key}} integ i(vin) from={{t_after}} to={{tstop}}
-echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&q1_{{key}} $&q2_{{key}}"
+meas tran e1_{{key}} integ i(vvpwr) from={{td}} to={{t_after}}
+meas tran e2_{{key}} integ i(vvpwr) from={{t_after}} to={{tstop}}
+echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&q1_{{key}} $&q2_{{key}} $&e1_{{key}} $&e2_{{key}}"
 rusage time
 destroy all

@@ -9,6 +9,8 @@ meas tran d1_{{key}} trig v(in) val={{th_in}} rise=1 targ v(q) val={{th_out}} cr
 meas tran s1_{{key}} trig v(q) val={{sl_lo}} cross=1 targ v(q) val={{sl_hi}} cross=1
 meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}
 meas tran q2_{{key}} integ i(vin) from={{t_after}} to={{tstop}}
-echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&y2_{{key}} $&d1_{{key}} $&s1_{{key}} $&q1_{{key}} $&q2_{{key}}"
+meas tran e1_{{key}} integ i(vvpwr) from={{td}} to={{t_after}}
+meas tran e2_{{key}} integ i(vvpwr) from={{t_after}} to={{tstop}}
+echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&y2_{{key}} $&d1_{{key}} $&s1_{{key}} $&q1_{{key}} $&q2_{{key}} $&e1_{{key}} $&e2_{{key}}"
 rusage time
 destroy all

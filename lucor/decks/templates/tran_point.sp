@@ -10,6 +10,8 @@ meas tran d2_{{key}} trig v(in) val={{th_in2}} cross=2 targ v(out) val={{th_out2
 meas tran s2_{{key}} trig v(out) val={{sl_lo2}} cross=2 targ v(out) val={{sl_hi2}} cross=2
 meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}
 meas tran q2_{{key}} integ i(vin) from={{t_after}} to={{tstop}}
-echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&d1_{{key}} $&s1_{{key}} $&d2_{{key}} $&s2_{{key}} $&q1_{{key}} $&q2_{{key}}"
+meas tran e1_{{key}} integ i(vvpwr) from={{td}} to={{t_after}}
+meas tran e2_{{key}} integ i(vvpwr) from={{t_after}} to={{tstop}}
+echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&d1_{{key}} $&s1_{{key}} $&d2_{{key}} $&s2_{{key}} $&q1_{{key}} $&q2_{{key}} $&e1_{{key}} $&e2_{{key}}"
 rusage time
 destroy all

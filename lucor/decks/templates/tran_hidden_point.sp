@@ -1,0 +1,11 @@
+* --- point {{key}}: input transition {{slew}} (output held by the side inputs)
+alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
+alter cload {{cload}}
+tran {{tstep}} {{tstop}}
+meas tran y0_{{key}} find v(out) at={{t_before}}
+meas tran y1_{{key}} find v(out) at={{t_after}}
+meas tran e1_{{key}} integ i(vvpwr) from={{td}} to={{t_after}}
+meas tran e2_{{key}} integ i(vvpwr) from={{t_after}} to={{tstop}}
+echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&e1_{{key}} $&e2_{{key}}"
+rusage time
+destroy all
