@@ -9,6 +9,10 @@
 .include {{models}}
 .temp {{temp}}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7
+* Gear integration: with the trapezoidal rule ngspice 45 aborts some of these
+* decks ("timestep too small" at the recovery clock edge; seen at ss, 100 C,
+* clock 0.01 ns, data 5 ns); gear runs them.
+.option method=gear
 
 * --- cell under test (rendered from the cell table)
 {{subckt}}

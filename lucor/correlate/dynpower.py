@@ -1,0 +1,119 @@
+"""Dynamic power: OpenSTA report_power (internal + switching + leakage,
+summed over the block's instances) against the average supply power of an
+ngspice transient of the same pipeline under the same stimulus.
+
+Block: Pipeline(DYN_STAGES) (DFF -> FO-2 inverters -> DFF).  Stimulus: the
+clock at each period of PERIODS_NS; the data input toggles at mid-cycle on
+a pattern whose rate is the activity (transitions per clock cycle, one of
+ACTIVITIES), duty 0.5.  OpenSTA gets the same clock and activity (on the
+data input and both flip-flops' Q; the inverters' activity it propagates).
+Both sides leave out what the ports' ideal sources do (the clock and data
+nets' charging): OpenSTA's sum is over instances, ngspice's is VPWR's.
+"""
+from __future__ import annotations
+
+import math
+from pathlib import Path
+
+import pandas as pd
+
+from ..cells.table import CELLS, subckt_library
+from ..characterise.common import fmt
+from ..characterise.sequential import STATE_NODE
+from ..paths.design import Pipeline
+from ..sim.runner import Deck, render_template, run_decks
+from ..sta.runner import run_sta
+
+DYN_TOL = 0.10
+DYN_STAGES = 4
+PERIODS_NS = (1.0, 2.0, 5.0)
+ACTIVITIES = (0.25, 0.5, 1.0)
+CYCLES = 16          # measured cycles (the activity patterns repeat within 4 or 8)
+WARM = 2
+
+
+def data_pattern(activity: float, n: int) -> list:
+    """0/1 value of the data for cycles 0..n-1: toggles at a rate of exactly
+    `activity` per cycle over the window."""
+    v, out = 0, []
+    for k in range(n):
+        if math.floor((k + 1) * activity) > math.floor(k * activity):
+            v ^= 1
+        out.append(v)
+    return out
+
+
+def spice_instances(pipe: Pipeline) -> str:
+    lines = []
+    verilog = pipe.verilog()
+    import re
+    for cell, name, conns in re.findall(r"^\s*(lucor_\w+) (\w+) \((.*)\);", verilog, re.M):
+        c = CELLS[cell]
+        pins = dict(re.findall(r"\.(\w+)\((\w+)\)", conns))
+        ports = [{"VPWR": "vpwr", "VGND": "vgnd"}.get(p) or pins[p] for p in c.ports]
+        lines.append(f"X{name} {' '.join(ports)} {cell}")
+    return "\n".join(lines)
+
+
+def power_deck(setup, pipe: Pipeline, period_ns: float, activity: float) -> Deck:
+    c = setup.corner
+    vdd = c.voltage
+    slew = c.transition_grid[len(c.transition_grid) // 2]
+    tr = c.driver.full_swing_time(slew) * setup.t
+    T = period_ns * 1e-9
+    n = WARM + CYCLES
+    pat = data_pattern(activity, n + 1)
+    t_clk = T / 2                         # first rising clock edge (its ramp start)
+    pts = [(0.0, vdd * pat[0])]
+    for k in range(1, n + 1):
+        if pat[k] != pat[k - 1]:
+            t = t_clk + (k - 1) * T + T / 2
+            pts += [(t, vdd * pat[k - 1]), (t + tr, vdd * pat[k])]
+    title = f"{pipe.top} dynamic power, period {period_ns:g} ns, activity {activity:g}"
+    cells = [CELLS[pipe.inv], CELLS[pipe.dff]]
+    ic = " ".join(f"v(xu_{w}.{STATE_NODE.lower()})={fmt(vdd * (1 - pat[0]))}" for w in ("l", "c"))
+    text = render_template(
+        "dyn_power.sp", title=title, section=c.model_section, models=setup.models, temp=fmt(c.temperature),
+        subckts=subckt_library(cells, setup.overrides), vdd=fmt(vdd), t_clk=fmt(t_clk), tr=fmt(tr),
+        pw=fmt(T / 2 - tr), period=fmt(T), d_pwl=" ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts),
+        instances=spice_instances(pipe), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(1e-12),
+        tstop=fmt(t_clk + n * T), t1=fmt(t_clk + WARM * T), t2=fmt(t_clk + n * T))
+    return Deck(name=title, text=text, expect=(("power", 1),))
+
+
+def sta_power(setup, pipe: Pipeline, libs, workdir: Path, period_ns: float, activity: float) -> float:
+    work = Path(workdir).resolve() / f"{pipe.top}_{period_ns:g}ns_{activity:g}"
+    work.mkdir(parents=True, exist_ok=True)
+    v = work / f"{pipe.top}.v"
+    v.write_text(pipe.verilog())
+    c = setup.corner
+    out = run_sta("dyn_power.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=pipe.top,
+                                        period=period_ns * 1e-9 / setup.t,
+                                        slew=c.transition_grid[len(c.transition_grid) // 2],
+                                        activity=activity, duty=0.5, flop_q=["u_l/Q", "u_c/Q"]), work / "sta")
+    total, inside = 0.0, False
+    for line in out.splitlines():
+        if line.startswith("LUCOR_POWER"):
+            inside = True
+            continue
+        if line.startswith("LUCOR_END"):
+            break
+        parts = line.split()
+        if inside and len(parts) == 5 and parts[4].startswith("u_"):
+            total += float(parts[3])
+    return total
+
+
+def run_dynamic_power(setup, libs, workdir: Path, executor=None, cache=None,
+                      periods=PERIODS_NS, activities=ACTIVITIES) -> pd.DataFrame:
+    pipe = Pipeline(DYN_STAGES)
+    combos = [(p, a) for p in periods for a in activities]
+    res = run_decks([power_deck(setup, pipe, p, a) for p, a in combos], executor, cache)
+    rows = []
+    for (p, a), r in zip(combos, res):
+        rows.append(dict(period_ns=p, activity=a, sta_w=sta_power(setup, pipe, libs, workdir, p, a),
+                         spice_w=r["power"][0]))
+    df = pd.DataFrame(rows)
+    df["err"] = (df.sta_w - df.spice_w) / df.spice_w
+    df["ok"] = df.err.abs() <= DYN_TOL
+    return df
