@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners clean
 
 all: lib
 
@@ -46,6 +46,12 @@ shipped: deps
 
 montecarlo: deps
 	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md
+
+power: lib
+	$(PY) -m lucor.cli power --corner $(CORNER) --libs $(MERGED) --report reports/power.md
+
+corners: deps
+	$(PY) -m lucor.cli corners --report reports/corners.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -190,6 +190,29 @@ def cmd_merge(args):
     print(f"wrote {args.out}")
 
 
+def cmd_power(args):
+    from .characterise.flow import make_setup
+    from .correlate.dynpower import run_dynamic_power, write_report
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    with _executor(args.jobs) as ex:
+        df = run_dynamic_power(setup, args.libs, Path("build") / args.corner / "power", ex)
+    write_report(df, Path(args.report))
+    print(f"dynamic power: {len(df)} points, worst |err| {100 * df.err.abs().max():.2f}%, outside "
+          f"{(~df.ok).sum()}; report {args.report}")
+    return 0 if df.ok.all() else 1
+
+
+def cmd_corners(args):
+    from .correlate.corners import CORNERS, summary, run_corner, write_report
+    with _executor(args.jobs) as ex:
+        results = {c: run_corner(c, Path("build") / "corners", ex) for c in (args.corners or CORNERS)}
+    write_report(results, Path(args.report))
+    df = summary(results)
+    print(df.to_string(index=False))
+    return 0 if (df.outside[~df.check.str.contains("stage_slew")] == 0).all() else 1
+
+
 # name -> (function, help, report default or None, takes --libs)
 COMMANDS = {
     "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
@@ -200,6 +223,8 @@ COMMANDS = {
     "ring": (cmd_ring, "ring oscillators: STA lap x 2 vs ngspice transient; disabled leakage", "ring", True),
     "shipped": (cmd_shipped, "report: our INV/NAND2/DFF vs the kit's shipped tables", "shipped", False),
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
+    "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
+    "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
     "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),
 }
 
@@ -221,6 +246,8 @@ def main(argv=None):
             p.add_argument("cells", nargs="*")
         elif name == "montecarlo":
             p.add_argument("--samples", type=int, default=100)
+        elif name == "corners":
+            p.add_argument("--corners", nargs="+", default=None)
         elif name == "bench":
             p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")

@@ -117,3 +117,34 @@ def run_dynamic_power(setup, libs, workdir: Path, executor=None, cache=None,
     df["err"] = (df.sta_w - df.spice_w) / df.spice_w
     df["ok"] = df.err.abs() <= DYN_TOL
     return df
+
+
+def write_report(df: pd.DataFrame, path: Path):
+    from .plots import error_histograms
+    from .report import md_table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    png = path.with_suffix(".png")
+    error_histograms({"dynamic power": df.err}, png, "report_power vs ngspice transient (pipeline block)", DYN_TOL)
+    show = df.copy()
+    show["sta_uW"] = show.sta_w * 1e6
+    show["spice_uW"] = show.spice_w * 1e6
+    show["err"] = show.err.map(lambda v: f"{100 * v:+.2f}%")
+    lines = [
+        "# Dynamic power: OpenSTA report_power vs ngspice", "",
+        f"Block: DFF -> {DYN_STAGES} FO-2 inverters -> DFF (lucor/paths/design.py). The clock runs at each period; "
+        f"the data input toggles at mid-cycle on a fixed pattern with exactly the stated activity (transitions per "
+        f"clock cycle), duty 0.5. ngspice: average VPWR power over {CYCLES} cycles after {WARM} warm-up cycles. "
+        f"OpenSTA: the same clock (propagated) and activity on the data input and both flip-flops' Q "
+        f"(`set_power_activity`), `report_power` summed over the instances (internal + switching of the nets they "
+        f"drive + leakage). The ports' nets (clock, data) are charged by ideal sources in SPICE and left out of "
+        f"both sums.", "",
+        f"Tolerance {100 * DYN_TOL:.0f}%. Worst |error| {100 * df.err.abs().max():.2f}%, median "
+        f"{100 * df.err.abs().median():.2f}%.", "",
+        f"![histogram]({png.name})", "",
+        md_table(show[["period_ns", "activity", "sta_uW", "spice_uW", "err"]]), "",
+        "Power here is mostly the flip-flops' clock pins (internal power with Q held, on every clock edge) and the "
+        "inverters' switching; the internal energy tables count the supply energy of each edge less C_load VDD^2 "
+        "on a rising output (which STA charges as switching power).", "",
+    ]
+    path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,65 @@
+"""Every corner through the same flow: characterise at the corner the kit's
+header names (operating conditions, thresholds, units, grids read from that
+header; models from the matching section of the combined library), merge,
+then the off-grid check and the pipeline paths at that corner."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import pandas as pd
+
+from ..cells.table import CELLS
+from ..characterise.flow import characterise, make_setup, write_cell_libraries
+from ..kit import read_corner
+from ..liberty.merge import merge
+from .offgrid import run_off_grid
+from .paths import run_paths
+
+CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
+
+
+def run_corner(corner_name: str, workdir: Path, executor=None, cache=None) -> dict:
+    setup = make_setup(read_corner(corner_name), cache)
+    data = characterise(setup, list(CELLS.values()), executor, cache)
+    work = Path(workdir) / corner_name
+    paths = write_cell_libraries(setup, data, work / "cells")
+    merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}")
+    og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache)
+    pa = run_paths(setup, [merged], work / "paths", executor, cache)
+    return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa)
+
+
+def summary(results: dict) -> pd.DataFrame:
+    rows = []
+    for name, r in results.items():
+        og = r["offgrid"][r["offgrid"].table != "output_level"]
+        for table, g in og.groupby("table"):
+            rows.append(dict(corner=name, check=f"off-grid {table}", values=len(g),
+                             worst=g.err.abs().max(), median=g.err.abs().median(), outside=int((~g.ok).sum())))
+        for kind, g in r["paths"].groupby("kind"):
+            rows.append(dict(corner=name, check=f"paths {kind}", values=len(g), worst=g.err.abs().max(),
+                             median=g.err.abs().median(),
+                             outside=int((~g.ok & g.gated).sum()) if kind != "stage_slew" else int((~g.ok).sum())))
+    return pd.DataFrame(rows)
+
+
+def write_report(results: dict, path: Path):
+    from .report import md_table
+    df = summary(results)
+    show = df.copy()
+    for c in ("worst", "median"):
+        show[c] = show[c].map(lambda v: f"{100 * v:.2f}%")
+    heads = []
+    for name, r in results.items():
+        c = r["setup"].corner
+        heads.append(f"- **{name}**: models `{c.model_section}`, {c.voltage:g} V, {c.temperature:g} C; "
+                     f"transition grid {c.transition_grid[0]:g}..{c.transition_grid[-1]:g} ns; INV x1 C_max "
+                     f"{r['data']['lucor_inv_1'].c_max:.4g} pF")
+    lines = ["# Corners", "",
+             "Every corner runs the same code with the corner as its only parameter: the kit header of that corner "
+             "gives operating conditions, trip points, units and grids; the combined model library's section of "
+             "the same name gives the models. One merged library per corner (build/<corner>/).", "", *heads, "",
+             "Off-grid: 5% (8% with the NLDM reason, as at tt); paths: arrival 10%, stage delay 5% (10% with the "
+             "waveform reason); stage transitions reported, not a pass mark.", "",
+             md_table(show), ""]
+    Path(path).write_text("\n".join(lines) + "\n")

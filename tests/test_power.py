@@ -1,0 +1,27 @@
+"""Dynamic power: report_power (internal + switching + leakage) of the
+pipeline block against an ngspice transient under the same stimulus, and
+the internal_power groups in every cell."""
+from liberty.parser import parse_liberty
+
+from tests._summary import record
+
+
+def test_internal_power_groups(characterised):
+    _, data, _, merged = characterised
+    lib = parse_liberty(merged.read_text())
+    for c in lib.get_groups("cell"):
+        name = str(c.args[0]).strip('"')
+        groups = [ip for p in c.get_groups("pin") for ip in p.get_groups("internal_power")]
+        d = data[name]
+        n_out = len(d.arcs) + (1 if d.cell.is_sequential else 0)
+        n_in = len(d.hidden) + (1 if d.cell.is_sequential else 0)
+        assert len(groups) == n_out + n_in, name
+
+
+def test_dynamic_power_within_10_percent(characterised, executor, tmp_path):
+    from lucor.correlate.dynpower import DYN_TOL, run_dynamic_power
+    setup, _, _, merged = characterised
+    df = run_dynamic_power(setup, [merged], tmp_path, executor)
+    print(df.to_string())
+    record("dynamic power (report_power vs transient)", df.err, "10%")
+    assert len(df) >= 9 and df.err.abs().max() <= DYN_TOL
