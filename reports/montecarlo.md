@@ -18,11 +18,11 @@ Sample mean of the delay vs nominal: +0.05% (test bound 3%).
 
 ## Flip-flop: setup margin for 99% capture
 
-Rising data, clock and data transition 0.122475 ns, Q load 0.01494 pF. Each sample's setup by the thesis definition (minimum of T_D-Q; 10.9 simulations per sample on average). Nominal setup 4.79 ps; per-sample setup mean 3.82 ps, sigma 7.98 ps, range -13.21..24.32 ps.
+Rising data, clock and data transition 0.122475 ns, Q load 0.01494 pF. Each sample's setup by the thesis definition (minimum of T_D-Q; 10.9 simulations per sample on average). Nominal setup 4.99 ps; per-sample setup mean 4.04 ps, sigma 8.03 ps, range -13.01..24.88 ps.
 
-Extra setup margin for 99% capture: **19.53 ps** (7.55% of the nominal t_d,DQ 258.5 ps). Applied -- data at T_D-C = nominal setup + margin -- 100 of 100 samples capture at the sampling edge.
+Extra setup margin for 99% capture: **19.89 ps** (7.67% of the nominal t_d,DQ 259.3 ps). Applied -- data at T_D-C = nominal setup + margin -- 100 of 100 samples capture at the sampling edge.
 
-Latency (t_d,DQ at each sample's own setup): mean 259.2 ps, +-2 sigma spread 11.6%.
+Latency (t_d,DQ at each sample's own setup): mean 259.9 ps, +-2 sigma spread 11.4%.
 
 ## Thesis figures beside ours (never pass marks)
 
@@ -33,8 +33,8 @@ The thesis: 90 nm, 1.2 V, 110 C, 2500 (chain) / 1000 (flip-flop) samples, die-to
 | sec. 13.4, Fig. 13.7: +-2 sigma delay spread of a 5-stage FO4 chain | 11.0% | 5.6% |
 | sec. 13.4, Fig. 13.7: +-2 sigma PDP spread | 10.0% | 5.4% |
 | sec. 13.4, Fig. 13.7: power variation | 3.0% | 0.4% |
-| sec. 13.4, Fig. 13.8: TG-MSFF -2 sigma to +2 sigma latency | 30.0% | 11.6% |
-| sec. 13.3.2, Fig. 13.6: extra setup margin for 99% capture (pulsed SDFF) | 4.0 ps | 19.5 ps |
+| sec. 13.4, Fig. 13.8: TG-MSFF -2 sigma to +2 sigma latency | 30.0% | 11.4% |
+| sec. 13.3.2, Fig. 13.6: extra setup margin for 99% capture (pulsed SDFF) | 4.0 ps | 19.9 ps |
 
 ## Leakage spread per state
 

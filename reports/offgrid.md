@@ -47,6 +47,8 @@ OpenSTA vs the bilinear interpolation of our own SPICE grid values (table fideli
 | lucor_nor2_1 | fall_transition | 20 | 4.34% | 2.09% |
 | lucor_nor2_1 | rise_transition | 20 | 2.20% | 1.11% |
 
+Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist in SPICE): 20 arcs, 0 wrong.
+
 ## Points under the wider NLDM bound
 
 Bound 8% (or 2.5 ps, whichever is larger) only where the bilinear interpolation of the SPICE grid values itself misses SPICE by more than 5% (curvature between two of the header's transition points, which no NLDM table on that grid can follow) and OpenSTA reproduces that interpolation within 0.5%.
