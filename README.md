@@ -19,7 +19,8 @@ missing ones).
 Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor_<corner>.lib`
 (merged by make); a copy of the merged typical library is committed in `samples/`.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
-`make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`; `make bench`
+`make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
+`make corners`; `make bench`
 (`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
 
 Simulation results are cached outside the repository in `$LUCOR_CACHE`
@@ -122,6 +123,16 @@ the full netlists.
 - **Monte Carlo** (`lucor/correlate/montecarlo.py`): sample i's decks include a model file
   with `.option seed=BASE+i` and the kit's `tt_mm` section; FO4 chain spread (4 sigma /
   mean), per-sample thesis setup and the 99 % capture margin, leakage spread per state.
+- **Power** (`lucor/characterise/combinational.py`, `sequential.py`, `lucor/correlate/dynpower.py`):
+  every arc deck integrates the supply current per edge; `internal_power` = supply energy
+  of the edge, less C_load·VDD² on a rising output (STA's switching power); hidden power
+  per (input, side state holding the output); the flip-flop's CLK pin carries the clock
+  energy with Q held and Q the extra when it switches. Checked by `make power`:
+  report_power of a DFF -> 4 FO-2 -> DFF block vs an ngspice transient over three clock
+  periods and three data activities.
+- **Corners** (`make corners`): the same flow with the corner as its only parameter;
+  the transition-grid rule reads each header's driver-waveform index (tt/ff 0.01..1.5,
+  ss 0.01..5 ns).
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
