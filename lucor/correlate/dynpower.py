@@ -22,6 +22,7 @@ from ..characterise.common import fmt
 from ..characterise.sequential import STATE_NODE
 from ..paths.design import Pipeline
 from ..sim.runner import Deck, render_template, run_decks
+from ..sta.power import instance_power
 from ..sta.runner import run_sta
 
 DYN_TOL = 0.10
@@ -91,16 +92,7 @@ def sta_power(setup, pipe: Pipeline, libs, workdir: Path, period_ns: float, acti
                                         period=period_ns * 1e-9 / setup.t,
                                         slew=c.transition_grid[len(c.transition_grid) // 2],
                                         activity=activity, duty=0.5, flop_q=["u_l/Q", "u_c/Q"]), work / "sta")
-    total, inside = 0.0, False
-    for line in out.splitlines():
-        if line.startswith("LUCOR_POWER"):
-            inside = True
-            continue
-        if line.startswith("LUCOR_END"):
-            break
-        parts = line.split()
-        if inside and len(parts) == 5 and parts[4].startswith("u_"):
-            total += float(parts[3])
+    total = sum(p[3] for inst, p in instance_power(out).items() if inst.startswith("u_"))
     return total
 
 

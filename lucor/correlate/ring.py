@@ -5,7 +5,6 @@ ring's leakage (report_power vs one operating point).
 """
 from __future__ import annotations
 
-import re
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ from ..cells.table import CELLS, subckt_library
 from ..characterise.common import CharacterisationError, fmt
 from ..paths.ring import RINGS, Ring
 from ..sim.runner import Deck, render_template, run_decks
+from ..sta.power import instance_power
 from ..sta.runner import run_sta
 
 PERIOD_TOL = 0.10        # a whole timed path
@@ -107,20 +107,9 @@ def sta_leakage(setup, ring: Ring, libs, workdir: Path) -> float:
     out = run_sta("ring_power.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v),
                                          top=ring.name, loop_value=ring.disabled_values()[ring.last]),
                   work / "sta_power")
-    total, seen = 0.0, 0
-    inside = False
-    for line in out.splitlines():
-        if line.startswith("LUCOR_POWER"):
-            inside = True
-            continue
-        if line.startswith("LUCOR_END"):
-            break
-        parts = line.split()
-        if inside and len(parts) == 5 and re.match(r"^[-0-9.e+]+$", parts[2]):
-            if parts[4] == "u_brk":          # the cut's stand-in load is not in the ring
-                continue
-            total += float(parts[2])
-            seen += 1
+    # the cut's stand-in load (u_brk) is not in the ring
+    ring_insts = {k: v for k, v in instance_power(out).items() if k != "u_brk"}
+    total, seen = sum(v[2] for v in ring_insts.values()), len(ring_insts)
     expected = ring.stages + (ring.stages - 1 if ring.fanout == 2 else 0)
     if seen != expected:
         raise RuntimeError(f"{ring.name}: report_power listed {seen} ring instances, expected {expected}")
