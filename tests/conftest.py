@@ -38,7 +38,7 @@ def characterised(executor, tmp_path_factory):
 # --- the run's summary (printed at the end; .ci/run's log shows it) --------
 # The registries live in tests/_summary.py: pytest imports this conftest under
 # its own name, so tests importing `tests.conftest` would get another copy.
-from tests._summary import FAULTS, SUMMARY, T0, record, record_fault  # noqa: E402,F401
+from tests._summary import FAULTS, SUMMARY, T0  # noqa: E402
 
 
 def pytest_terminal_summary(terminalreporter):

@@ -91,6 +91,6 @@ def test_no_half_written_liberty_on_failure(tmp_path, monkeypatch):
         raise SimulationError("lucor_inv_1 A->Y", "planted failure")
     monkeypatch.setattr(flow, "max_loads", boom)
     with pytest.raises(SimulationError):
-        data = flow.characterise_combinational(flow.make_setup(cache=tmp_path), [CELLS["lucor_inv_1"]])
+        data = flow.characterise(flow.make_setup(cache=tmp_path), [CELLS["lucor_inv_1"]])
         flow.write_cell_libraries(None, data, out)
     assert not out.exists()

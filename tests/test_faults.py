@@ -2,7 +2,6 @@
 tolerance on the arc it touches -- never as a simulator or tool error (the
 checks run to completion and return their tables)."""
 import numpy as np
-import pytest
 
 from tests._summary import record_fault
 

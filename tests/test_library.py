@@ -1,11 +1,8 @@
 """The combinational library: reads clean, maps, and matches SPICE off-grid."""
 import json
 import os
-import re
-import shutil
 import subprocess
 
-import pytest
 from liberty.parser import parse_liberty
 
 from tests.conftest import CASES

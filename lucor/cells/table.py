@@ -112,6 +112,14 @@ def render_netlist(cell: Cell, sizes: dict | None = None) -> str:
     return out
 
 
+def instance_line(cell_name: str, inst: str, conns: dict) -> str:
+    """One `X` line of a cell instance in the cell's port order, supplies on
+    the nets vpwr/vgnd."""
+    cell = get_cell(cell_name)
+    ports = [{"VPWR": "vpwr", "VGND": "vgnd"}.get(p) or conns[p] for p in cell.ports]
+    return f"X{inst} {' '.join(ports)} {cell.name}"
+
+
 def subckt_library(cells=None, overrides: dict | None = None) -> str:
     """All cells' subcircuits in one text (the file write_path_spice reads)."""
     cells = cells or list(CELLS.values())

@@ -15,7 +15,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..cells.table import Cell, evaluate, get_cell, when_string
+from ..cells.table import evaluate, get_cell, when_string
 from ..sim.runner import Deck, render_template
 from .common import Arc, CharacterisationError, Setup, fmt, predicted_output
 

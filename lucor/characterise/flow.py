@@ -8,18 +8,17 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import threading
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from ..cells.table import CELLS, Cell, get_cell
+from ..cells.table import Cell
 from ..kit import Corner, read_corner
 from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
 from ..liberty.model import Group, write_liberty_file
 from ..sim.runner import model_include, run_decks
-from .combinational import ArcResult, arc_deck, hidden_deck, hidden_states, reduce_arc, reduce_hidden
+from .combinational import arc_deck, hidden_deck, hidden_states, reduce_arc, reduce_hidden
 from .common import Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
@@ -123,9 +122,6 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
         if d.cell.is_sequential:
             characterise_flipflop(setup, d, executor, cache, stats)
     return data
-
-
-characterise_combinational = characterise
 
 
 def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None, stats=None):

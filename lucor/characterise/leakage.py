@@ -20,7 +20,7 @@ def states_deck(setup: Setup, cell: Cell, states: list | None = None, tag: str =
         lets = [f"alter V{p} {fmt(vdd * v)}" for p, v in st.items()]
         probes = []
         lets.append("op")
-        lets.append(f"let isup = -i(vvpwr)")
+        lets.append("let isup = -i(vvpwr)")
         probes.append("$&isup")
         for p in cell.inputs:
             lets.append(f"let i_{p} = -i(V{p})")

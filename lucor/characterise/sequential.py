@@ -44,7 +44,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.optimize import brentq
 
-from ..cells.table import CELLS, Cell
+from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, run_decks, render_template
 from .combinational import edge_pair, settle_time, step_for
 from .common import CharacterisationError, Setup, fmt
@@ -539,8 +539,7 @@ def leakage_deck(setup: Setup, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
 def _when(st: dict) -> str:
     """Liberty `when` of a (D, CLK, IQ) state; the stored state is named by
     the output pin Q (= IQ), since `when` may only name pins."""
-    return "&".join((k if k != "IQ" else "Q") if v else f"!{k if k != 'IQ' else 'Q'}"
-                    for k, v in st.items())
+    return when_string({("Q" if k == "IQ" else k): v for k, v in st.items()})
 
 
 @dataclass

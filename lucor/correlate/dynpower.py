@@ -44,18 +44,6 @@ def data_pattern(activity: float, n: int) -> list:
     return out
 
 
-def spice_instances(pipe: Pipeline) -> str:
-    lines = []
-    verilog = pipe.verilog()
-    import re
-    for cell, name, conns in re.findall(r"^\s*(lucor_\w+) (\w+) \((.*)\);", verilog, re.M):
-        c = CELLS[cell]
-        pins = dict(re.findall(r"\.(\w+)\((\w+)\)", conns))
-        ports = [{"VPWR": "vpwr", "VGND": "vgnd"}.get(p) or pins[p] for p in c.ports]
-        lines.append(f"X{name} {' '.join(ports)} {cell}")
-    return "\n".join(lines)
-
-
 def power_deck(setup, pipe: Pipeline, period_ns: float, activity: float) -> Deck:
     c = setup.corner
     vdd = c.voltage
@@ -77,7 +65,7 @@ def power_deck(setup, pipe: Pipeline, period_ns: float, activity: float) -> Deck
         "dyn_power.sp", title=title, section=c.model_section, models=setup.models, temp=fmt(c.temperature),
         subckts=subckt_library(cells, setup.overrides), vdd=fmt(vdd), t_clk=fmt(t_clk), tr=fmt(tr),
         pw=fmt(T / 2 - tr), period=fmt(T), d_pwl=" ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts),
-        instances=spice_instances(pipe), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(1e-12),
+        instances=pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(1e-12),
         tstop=fmt(t_clk + n * T), t1=fmt(t_clk + WARM * T), t2=fmt(t_clk + n * T))
     return Deck(name=title, text=text, expect=(("power", 1),))
 

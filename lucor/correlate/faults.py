@@ -11,21 +11,7 @@ from __future__ import annotations
 
 import re
 
-
-def _groups(text: str, start_pat: str):
-    """(start, end) spans of every group whose header matches start_pat."""
-    for m in re.finditer(start_pat, text):
-        i = text.index("{", m.start())
-        depth, j = 0, i
-        while True:
-            if text[j] == "{":
-                depth += 1
-            elif text[j] == "}":
-                depth -= 1
-                if depth == 0:
-                    break
-            j += 1
-        yield m.start(), j + 1
+from ..liberty.model import group_spans as _groups
 
 
 def _cell_span(text: str, cell: str):

@@ -30,7 +30,7 @@ import pandas as pd
 
 from ..cells.table import CELLS
 from ..characterise import sequential as seq
-from ..characterise.common import CharacterisationError, Setup, fmt
+from ..characterise.common import Setup, fmt
 from ..characterise.leakage import reduce_states, states_deck
 from ..sim.runner import Deck, default_cache_dir, model_include, render_template, run_decks
 

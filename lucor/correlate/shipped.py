@@ -16,6 +16,7 @@ degraded by the shipped `violation_delay_degrade_pct`).
 from __future__ import annotations
 
 import concurrent.futures as cf
+import functools
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,9 +24,10 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..cells.table import CELLS, Cell, render_netlist
+from ..cells.table import CELLS, Cell
+from ..liberty.model import group_spans
 from ..characterise.combinational import arc_deck, reduce_arc
-from ..characterise.common import Arc, Setup, combinational_arcs
+from ..characterise.common import Setup, combinational_arcs
 from ..characterise import sequential as seq
 from ..sim.runner import run_decks
 
@@ -35,25 +37,21 @@ SHIPPED_MEDIAN_TOL = 0.25
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+@functools.lru_cache(maxsize=None)
+def _kit_netlist_text() -> str:
+    return kit_netlist_path().read_text()
+
+
 def kit_netlist_path() -> Path:
     import os
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def _group_text(text: str, header: str) -> str:
-    m = re.search(header, text)
-    if not m:
+    spans = list(group_spans(text, header))
+    if not spans:
         raise KeyError(header)
-    i = text.index("{", m.start())
-    depth = 0
-    for j in range(i, len(text)):
-        if text[j] == "{":
-            depth += 1
-        elif text[j] == "}":
-            depth -= 1
-            if depth == 0:
-                return text[m.start():j + 1]
-    raise ValueError(f"unbalanced group {header}")
+    return text[spans[0][0]:spans[0][1]]
 
 
 def shipped_cells(corner) -> dict:
@@ -81,7 +79,7 @@ class KitSetup(Setup):
 
     def subckt(self, cell: Cell) -> str:
         kit = PAIRS[cell.name]
-        text = kit_netlist_path().read_text()
+        text = _kit_netlist_text()
         m = re.search(rf"^\.subckt {re.escape(kit)} (.*)$", text, re.M)
         ports = m.group(1).split()
         conn = {"VNB": "VGND", "VPB": "VPWR"}
@@ -239,7 +237,7 @@ def medians(timing: pd.DataFrame) -> pd.Series:
 
 
 def _kit_devices(kit: str) -> list:
-    text = kit_netlist_path().read_text()
+    text = _kit_netlist_text()
     m = re.search(rf"^\.subckt {re.escape(kit)} .*?^\.ends", text, re.M | re.S)
     return re.findall(r"^X\S+ .*? (sky130_fd_pr__\w+) w=(\S+) l=(\S+)", m.group(0), re.M)
 

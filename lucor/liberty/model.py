@@ -107,6 +107,24 @@ class Group:
         return "\n".join(self.render()) + "\n"
 
 
+def group_spans(text: str, header_pattern: str):
+    """(start, end) spans in Liberty `text` of every group whose header
+    matches `header_pattern`, end just past its closing brace."""
+    import re
+    for m in re.finditer(header_pattern, text):
+        depth = 0
+        for j in range(text.index("{", m.start()), len(text)):
+            if text[j] == "{":
+                depth += 1
+            elif text[j] == "}":
+                depth -= 1
+                if depth == 0:
+                    yield m.start(), j + 1
+                    break
+        else:
+            raise ValueError(f"unbalanced group at {m.start()}")
+
+
 def write_liberty_file(path: Path, text: str) -> Path:
     """Write atomically: a temporary file in the same folder, then rename."""
     path = Path(path)

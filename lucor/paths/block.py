@@ -13,7 +13,7 @@ from __future__ import annotations
 import random
 from dataclasses import dataclass, field
 
-from ..cells.table import CELLS, evaluate
+from ..cells.table import CELLS, evaluate, instance_line
 
 BLOCK_COPIES = 3
 N_INPUTS = 12
@@ -57,12 +57,7 @@ class Block:
 
     def spice_instances(self) -> str:
         """X lines in each cell's port order, supplies on vpwr/vgnd."""
-        lines = []
-        for i in self.insts:
-            cell = CELLS[i.cell]
-            ports = [{"VPWR": "vpwr", "VGND": "vgnd"}.get(p) or i.conns[p] for p in cell.ports]
-            lines.append(f"X{i.name} {' '.join(ports)} {cell.name}")
-        return "\n".join(lines)
+        return "\n".join(instance_line(i.cell, i.name, i.conns) for i in self.insts)
 
     def evaluate(self, inputs: dict, stored: dict) -> dict:
         """Every net's logic value for primary `inputs` and flip-flop

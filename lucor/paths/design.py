@@ -14,6 +14,8 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
+from ..cells.table import instance_line
+
 C_NET_FF = 1.0
 R_PIN_OHM = 20.0
 
@@ -44,17 +46,28 @@ class Pipeline:
         nets["q_out"] = ("u_c:Q", ["q_out"])
         return nets
 
+    def instances(self) -> list:
+        """(cell, instance, {pin: net}) in netlist order."""
+        out = [(self.dff, "u_l", {"D": "d_in", "CLK": "clk", "Q": "n0"})]
+        for k in range(1, self.n + 1):
+            out.append((self.inv, f"u_s{k}", {"A": f"n{k - 1}", "Y": f"n{k}"}))
+            out.append((self.inv, f"u_d{k}", {"A": f"n{k}", "Y": f"dm{k}"}))
+        out.append((self.dff, "u_c", {"D": f"n{self.n}", "CLK": "clk", "Q": "q_out"}))
+        return out
+
+    def spice_instances(self) -> str:
+        return "\n".join(instance_line(cell, name, conns) for cell, name, conns in self.instances())
+
     def verilog(self) -> str:
         wires = [f"n{k}" for k in range(self.n + 1)] + [f"dm{k}" for k in range(1, self.n + 1)]
         lines = [f"// Lucor pipeline: {self.dff} -> {self.n} x {self.inv} (fan-out 2) -> {self.dff}",
                  f"module {self.top} (clk, d_in, q_out);",
                  "  input clk, d_in;", "  output q_out;",
-                 f"  wire {', '.join(wires)};",
-                 f"  {self.dff} u_l (.D(d_in), .CLK(clk), .Q(n0));"]
-        for k in range(1, self.n + 1):
-            lines.append(f"  {self.inv} u_s{k} (.A(n{k - 1}), .Y(n{k}));")
-            lines.append(f"  {self.inv} u_d{k} (.A(n{k}), .Y(dm{k}));     // dummy load")
-        lines += [f"  {self.dff} u_c (.D(n{self.n}), .CLK(clk), .Q(q_out));", "endmodule", ""]
+                 f"  wire {', '.join(wires)};"]
+        for cell, name, conns in self.instances():
+            dummy = "     // dummy load" if name.startswith("u_d") else ""
+            lines.append(f"  {cell} {name} ({', '.join(f'.{p}({n})' for p, n in conns.items())});{dummy}")
+        lines += ["endmodule", ""]
         return "\n".join(lines)
 
     def spef(self) -> str:

@@ -14,7 +14,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..cells.table import CELLS
+from ..cells.table import instance_line
 
 
 @dataclass(frozen=True)
@@ -57,12 +57,7 @@ class Ring:
         return "\n".join(lines)
 
     def spice_instances(self) -> str:
-        lines = []
-        for cell, name, conns in self._insts(self.last):
-            c = CELLS[cell]
-            ports = [{"VPWR": "vpwr", "VGND": "vgnd"}.get(p) or conns[p] for p in c.ports]
-            lines.append(f"X{name} {' '.join(ports)} {c.name}")
-        return "\n".join(lines)
+        return "\n".join(instance_line(cell, name, conns) for cell, name, conns in self._insts(self.last))
 
     def disabled_values(self) -> dict:
         """Net values with EN low: the NAND output high, inverters alternate."""
