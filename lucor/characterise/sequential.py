@@ -66,11 +66,21 @@ CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks.  Simulator setting,
-# not a measurement: with the step capped at the output step (~1 ps) ngspice
-# 45 aborts with "timestep too small" at a slow clock ramp's end breakpoint
-# (seen at clock 1.5 ns / data 0.01 ns); at 10 ps it runs and the mid-grid
-# results agree with the 4 ps-capped run (see the report of issue 3).
-EDGE_TMAX_S = 10e-12
+# not a measurement.  With the step capped at the output step (~1 ps) the
+# decks cost 10x more (ss, clock 5 ns: 6.9 s vs 0.6 s per deck).  The cap
+# is deliberately *not* a round number: a quiet circuit steps at exactly the
+# cap, so with a 10 ps cap the time lands a few ulps short of a PWL corner
+# that lies on the 10 ps lattice (the decks' times are round: settle, ramp
+# ends), ngspice then tries a ~1e-23 s step and aborts with "timestep too
+# small" (measured at ss_100C_1v60, falling hold, clock 0.01 / data 5 ns and
+# clock 5 / data 0.01 ns, at t = 45.350 and 53.675 ns exactly, on node
+# vd#branch; both run with a 9.9 or 11 ps cap, no other setting cured them:
+# itl4, rshunt, minbreak, source resistance, trap/gear).  9.973 ps (a prime
+# number of fs) puts no PWL corner of these decks on the step lattice.
+# Accuracy: at ss clock 0.01 / data 5 ns C->Q is 397.4 ps here vs 399.7 ps
+# with a 1 ps cap (-0.6%); at tt 0.122/0.122 ns -0.4% -- a bias common to
+# every offset of a search, so setup and hold (differences) barely move.
+EDGE_TMAX_S = 9.973e-12
 
 CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2", "e1", "e2")
 CHARGE_FIELDS = ("y0", "y1", "q1", "q2", "e1", "e2")
@@ -407,7 +417,19 @@ def find_setup(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
         return su(x).dq
 
     step = step if step is not None else t_c_cq
-    xs = [min(2 * t_c_cq if start is None else start, x_settled)]
+    x0 = min(2 * t_c_cq if start is None else start, x_settled)
+    # A slow data ramp can put the start past the capture cliff (measured:
+    # ss_100C_1v60, data 5 ns, clock 0.01 ns: 2 t_c,CQ = 0.62 ns fails,
+    # 1 ns captures); T_D-Q there falls as data arrives later (Q waits for
+    # the recovery edge), so the search would run away from the minimum.
+    # Move the start towards settled data until it captures.
+    up = step
+    for _ in range(MAX_EXPANSIONS):
+        if su(x0).captured or x0 >= x_settled:
+            break
+        x0 = min(x0 + up, x_settled)
+        up *= GOLDEN
+    xs = [x0]
     fs = [dq(xs[0])]
     xs.append(xs[0] - step)
     fs.append(dq(xs[1]))
