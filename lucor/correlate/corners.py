@@ -59,7 +59,31 @@ def write_report(results: dict, path: Path):
              "Every corner runs the same code with the corner as its only parameter: the kit header of that corner "
              "gives operating conditions, trip points, units and grids; the combined model library's section of "
              "the same name gives the models. One merged library per corner (build/<corner>/).", "", *heads, "",
-             "Off-grid: 5% (8% with the NLDM reason, as at tt); paths: arrival 10%, stage delay 5% (10% with the "
-             "waveform reason); stage transitions reported, not a pass mark.", "",
+             "Pass marks at every corner (issue 10): off-grid 5% (8% with the NLDM reason, as at tt) and whole-"
+             "path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); "
+             "at the other corners they are counted against that bound and reported with their split below. "
+             "Stage transitions are reported, not a pass mark.", "",
              md_table(show), ""]
+    for name, r in results.items():
+        og = r["offgrid"]
+        bad = og[~og.ok]
+        if len(bad):
+            t = bad[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err", "fidelity"]].copy()
+            for c in ("sta", "spice"):
+                t[c] = (t[c] * 1e3).map(lambda v: f"{v:.2f}")
+            for c in ("err", "interp_err"):
+                t[c] = t[c].map(lambda v: f"{100 * v:.1f}%")
+            t["fidelity"] = t.fidelity.map(lambda v: f"{v:.1e}")
+            lines += [f"## {name}: off-grid values outside tolerance", "",
+                      "Delays in ps. `interp_err`: the bilinear interpolation of SPICE's own grid values at "
+                      "the point vs SPICE there -- the NLDM format's error on this grid; `fidelity`: OpenSTA vs "
+                      "that interpolation (the tables' own error).", "", md_table(t), ""]
+        d = r["paths"][r["paths"].kind == "stage_delay"]
+        lines += [f"## {name}: stage delays (reported, not a pass mark at the corners)", "",
+                  f"{len(d)} stages; STA vs in-path SPICE worst {100 * d.err.abs().max():.1f}%, median "
+                  f"{100 * d.err.abs().median():.1f}%. Split: STA vs the same stage run alone with the header's "
+                  f"ramp (the NLDM model) worst {100 * d.iso_err.abs().max():.1f}%, median "
+                  f"{100 * d.iso_err.abs().median():.1f}%; in-path vs isolated SPICE (the real waveform against "
+                  f"the ramp) worst {100 * d.waveform.abs().max():.1f}%, median "
+                  f"{100 * d.waveform.abs().median():.1f}%.", ""]
     Path(path).write_text("\n".join(lines) + "\n")
