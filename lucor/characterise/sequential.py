@@ -77,9 +77,12 @@ GOLDEN = (1 + math.sqrt(5)) / 2
 # vd#branch; both run with a 9.9 or 11 ps cap, no other setting cured them:
 # itl4, rshunt, minbreak, source resistance, trap/gear).  9.973 ps (a prime
 # number of fs) puts no PWL corner of these decks on the step lattice.
-# Accuracy: at ss clock 0.01 / data 5 ns C->Q is 397.4 ps here vs 399.7 ps
-# with a 1 ps cap (-0.6%); at tt 0.122/0.122 ns -0.4% -- a bias common to
-# every offset of a search, so setup and hold (differences) barely move.
+# Accuracy against a 1 ps cap (C->Q, measured): tt clock/data 0.122 ns
+# 247.8 vs 246.8 ps (+0.43%), tt clock 1.5 / data 0.01 ns 354.1 vs 353.3 ps
+# (+0.23%), ss clock 0.01 / data 5 ns 397.2 vs 399.7 ps (-0.6%); a 0.25 ps
+# cap moves none of them by more than 0.02 ps from the 1 ps one.  The bias
+# is common to every offset of a search, so setup and hold (differences of
+# offsets) move far less.
 EDGE_TMAX_S = 9.973e-12
 
 CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2", "e1", "e2")

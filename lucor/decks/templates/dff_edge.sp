@@ -9,9 +9,11 @@
 .include {{models}}
 .temp {{temp}}
 .option reltol=1e-4 abstol=1e-13 vntol=1e-7
-* Gear integration: with the trapezoidal rule ngspice 45 aborts some of these
-* decks ("timestep too small" at the recovery clock edge; seen at ss, 100 C,
-* clock 0.01 ns, data 5 ns); gear runs them.
+* Gear integration.  (The "timestep too small" aborts once blamed on the
+* trapezoidal rule came from a step cap on the PWL corners' lattice; see
+* EDGE_TMAX_S in lucor/characterise/sequential.py.  With the cap off that
+* lattice both methods run every deck measured; gear is kept, its C->Q within
+* 0.6% of a 1 ps-capped run.)
 .option method=gear
 
 * --- cell under test (rendered from the cell table)
