@@ -130,9 +130,18 @@ the full netlists.
   energy with Q held and Q the extra when it switches. Checked by `make power`:
   report_power of a DFF -> 4 FO-2 -> DFF block vs an ngspice transient over three clock
   periods and three data activities.
-- **Corners** (`make corners`): the same flow with the corner as its only parameter;
-  the transition-grid rule reads each header's driver-waveform index (tt/ff 0.01..1.5,
-  ss 0.01..5 ns).
+- **Corners** (`make corners`, `tests/test_corners.py`): the same flow with the corner as
+  its only parameter; the transition-grid rule reads each header's driver-waveform index
+  (tt/ff 0.01..1.5, ss 0.01..5 ns). Pass marks at ss and ff: the merged library reads
+  clean in OpenSTA and maps in Yosys (`abc`, `dfflibmap`), off-grid as at tt, whole-path
+  arrival 10 %; stage delays are reported there with their ramp/waveform split. Known and
+  measured: 6 of 210 ff `cell_fall` values at slow inputs miss by 2.5..6.6 ps (8..46 %),
+  all of it the bilinear interpolation of SPICE's own grid values (table fidelity
+  ≤ 1.3e-4; the test is a strict xfail, see reports/corners.md).
+- **Setup/hold decks' time step**: capped at 9.973 ps, deliberately off the 10 ps lattice
+  the decks' PWL corners lie on (a cap on it made ngspice abort with "timestep too small"
+  at ss); C->Q within 0.6 % of a 1 ps cap, measured (`EDGE_TMAX_S` in
+  `lucor/characterise/sequential.py`).
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
