@@ -2,14 +2,10 @@
 only parameter.  Each corner's merged library reads clean in OpenSTA, maps in
 Yosys (logic and the flip-flop), its off-grid values match SPICE and its
 pipeline paths arrive within 10% of their SPICE decks."""
-import json
-import os
-import subprocess
-
 import pytest
 
-from tests.conftest import CASES
 from tests._summary import record
+from tests._tools import opensta_read, yosys_map
 
 OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
 
@@ -33,21 +29,12 @@ def test_corner_reads_its_own_header(corner):
 def test_corner_library_reads_clean_and_maps(corner, tmp_path):
     name, r = corner
     for lib in list(r["libs"]) + [r["merged"]]:
-        tcl = tmp_path / "r.tcl"
-        tcl.write_text(f"read_liberty {lib}\n")
-        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=120)
-        printed = (p.stdout + p.stderr).strip()
-        assert p.returncode == 0 and printed == "", f"{name} {lib.name}: OpenSTA printed:\n{printed}"
-    env = dict(os.environ, TMPDIR="/tmp")
+        rc, printed = opensta_read(lib, tmp_path)
+        assert rc == 0 and printed == "", f"{name} {lib.name}: OpenSTA printed:\n{printed}"
     for design, top, cmd in (("adder4.v", "adder4", f"abc -liberty {r['merged']}"),
                              ("dff.v", "dff_top", f"dfflibmap -liberty {r['merged']}")):
-        out = tmp_path / f"{top}.json"
-        p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {CASES / design}; synth -top {top}; "
-                            f"{cmd}; opt_clean; write_json {out}"],
-                           capture_output=True, text=True, timeout=300, env=env)
-        assert p.returncode == 0, f"{name} {design}: {p.stdout + p.stderr}"
-        types = [c["type"] for c in json.loads(out.read_text())["modules"][top]["cells"].values()]
+        rc, log, types = yosys_map(design, top, cmd, tmp_path / f"{top}.json")
+        assert rc == 0, f"{name} {design}: {log}"
         assert types and all(t.startswith("lucor_") for t in types), (name, design, types)
 
 
@@ -90,3 +77,17 @@ def test_corner_off_grid_within_tolerance(corner, request):
     record(f"{name} off-grid STA vs SPICE", vals.err, "5% (8% NLDM reason)")
     bad = og[~og.ok]
     assert bad.empty, f"{name} outside tolerance:\n{bad.to_string()}"
+
+
+def test_corner_misses_are_the_grids_not_the_tables(corner):
+    """Every arc and table with an off-grid value outside tolerance is one
+    that no 7x7 table on the header's grid could pass (tablebound.py:
+    minimax over dense SPICE points, t_best > 1); where some table could,
+    ours is the defect and this fails."""
+    name, r = corner
+    og, tb = r["offgrid"], r["table_bounds"]
+    bad = og[~og.ok & (og.table != "output_level")]
+    assert set(zip(bad.arc, bad.table)) == set(zip(tb.arc, tb.table))
+    assert (tb.t_best > 1).all(), tb.to_string()
+    print(f"{name}: {len(bad)} off-grid values outside, on {len(tb)} tables; best possible t "
+          f"{tb.t_best.min() if len(tb) else float('nan'):.2f}..{tb.t_best.max() if len(tb) else float('nan'):.2f}")

@@ -1,15 +1,11 @@
 """The flip-flop: Liberty read by the tools, and the written setup and hold
 values checked by fresh ngspice runs at and around them."""
-import json
-import os
-import subprocess
-
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from tests.conftest import CASES
 from tests._summary import record
+from tests._tools import yosys_map
 
 DFF = "lucor_dfxtp_1"
 
@@ -51,12 +47,9 @@ def test_liberty_groups(characterised):
 
 
 def test_yosys_dfflibmap(characterised, tmp_path):
-    out = tmp_path / "dff.json"
-    p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {CASES / 'dff.v'}; synth -top dff_top; "
-                        f"dfflibmap -liberty {_dff_lib(characterised)}; opt_clean; write_json {out}"],
-                       capture_output=True, text=True, timeout=300, env=dict(os.environ, TMPDIR="/tmp"))
-    assert p.returncode == 0, p.stdout + p.stderr
-    types = [c["type"] for c in json.loads(out.read_text())["modules"]["dff_top"]["cells"].values()]
+    rc, log, types = yosys_map("dff.v", "dff_top", f"dfflibmap -liberty {_dff_lib(characterised)}",
+                               tmp_path / "dff.json")
+    assert rc == 0, log
     assert types == [DFF], types
 
 

@@ -1,35 +1,21 @@
 """The combinational library: reads clean, maps, and matches SPICE off-grid."""
-import json
-import os
-import subprocess
-
 from liberty.parser import parse_liberty
 
-from tests.conftest import CASES
 from tests._summary import record
+from tests._tools import opensta_read, yosys_map
 
 
 def test_opensta_reads_every_file_silently(characterised, tmp_path):
     _, _, paths, merged = characterised
     for lib in list(paths) + [merged]:
-        tcl = tmp_path / "r.tcl"
-        tcl.write_text(f"read_liberty {lib}\n")
-        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)],
-                           capture_output=True, text=True, timeout=120)
-        printed = (p.stdout + p.stderr).strip()
-        assert p.returncode == 0 and printed == "", f"{lib.name}: OpenSTA printed:\n{printed}"
+        rc, printed = opensta_read(lib, tmp_path)
+        assert rc == 0 and printed == "", f"{lib.name}: OpenSTA printed:\n{printed}"
 
 
 def test_yosys_maps_with_lucor_cells_only(characterised, tmp_path):
     _, _, _, merged = characterised
-    out = tmp_path / "mapped.json"
-    p = subprocess.run(["yosys", "-q", "-p",
-                        f"read_verilog {CASES / 'adder4.v'}; synth -top adder4; "
-                        f"abc -liberty {merged}; opt_clean; write_json {out}"],
-                       capture_output=True, text=True, timeout=300, env=dict(os.environ, TMPDIR="/tmp"))
-    assert p.returncode == 0, p.stdout + p.stderr
-    mod = json.loads(out.read_text())["modules"]["adder4"]
-    types = [c["type"] for c in mod["cells"].values()]
+    rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {merged}", tmp_path / "mapped.json")
+    assert rc == 0, log
     assert len(types) >= 10, f"too few cells mapped: {types}"
     foreign = sorted({t for t in types if not t.startswith("lucor_")})
     assert not foreign, f"non-Lucor cells mapped: {foreign}"
@@ -58,12 +44,9 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
         if name in NEEDS_TWO_INPUT_GATE:
             support.add(by["lucor_nand2_1"])
         lib = merge(sorted({by[name]} | support), tmp_path / f"{name}.lib", name)
-        out = tmp_path / f"{name}.json"
-        p = subprocess.run(["yosys", "-q", "-p", f"read_verilog {CASES / 'adder4.v'}; synth -top adder4; "
-                            f"abc -liberty {lib}; opt_clean; write_json {out}"],
-                           capture_output=True, text=True, timeout=300, env=dict(os.environ, TMPDIR="/tmp"))
-        assert p.returncode == 0, f"{name}: {p.stdout + p.stderr}"
-        types = {c["type"] for c in json.loads(out.read_text())["modules"]["adder4"]["cells"].values()}
+        rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {lib}", tmp_path / f"{name}.json")
+        assert rc == 0, f"{name}: {log}"
+        types = set(types)
         assert types <= {name} | {p.stem for p in support}, (name, types)
         assert name in types, (name, types)
 

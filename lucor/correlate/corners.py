@@ -14,6 +14,7 @@ from ..kit import read_corner
 from ..liberty.merge import merge
 from .offgrid import run_off_grid
 from .paths import run_paths
+from .tablebound import table_bound
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
@@ -26,7 +27,20 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None) -> di
     merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}")
     og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache)
     pa = run_paths(setup, [merged], work / "paths", executor, cache)
-    return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa)
+    return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
+                table_bounds=bounds_for_misses(setup, data, og, executor, cache))
+
+
+def bounds_for_misses(setup, data, og, executor=None, cache=None) -> pd.DataFrame:
+    """The best-possible-table measure (tablebound.py) for every
+    combinational (arc, table) with an off-grid value outside tolerance."""
+    bad = og[~og.ok & (og.table != "output_level")]
+    rows = []
+    for (cell, arc), g in bad.groupby(["cell", "arc"]):
+        if data[cell].cell.is_sequential:
+            continue
+        rows += [vars(b) for b in table_bound(setup, data[cell], arc, sorted(set(g.table)), executor, cache)]
+    return pd.DataFrame(rows, columns=["arc", "table", "points", "t_best", "best_worst_ps", "ours_t"])
 
 
 def summary(results: dict) -> pd.DataFrame:
@@ -78,6 +92,14 @@ def write_report(results: dict, path: Path):
                       "Delays in ps. `interp_err`: the bilinear interpolation of SPICE's own grid values at "
                       "the point vs SPICE there -- the NLDM format's error on this grid; `fidelity`: OpenSTA vs "
                       "that interpolation (the tables' own error).", "", md_table(t), ""]
+            tb = r["table_bounds"].copy()
+            if len(tb):
+                lines += ["Could any table on this grid pass? (`lucor/correlate/tablebound.py`: SPICE at every grid "
+                          "point, every grid cell's centre and 60 seeded points; a linear program finds the 7x7 "
+                          "table whose bilinear lookup has the smallest worst error in units of the off-grid bound.) "
+                          "`t_best` > 1: no table of the header's template on this grid passes -- the miss is the "
+                          "grid's; `ours_t`: the same measure for our table (SPICE's grid values).", "",
+                          md_table(tb), ""]
         d = r["paths"][r["paths"].kind == "stage_delay"]
         lines += [f"## {name}: stage delays (reported, not a pass mark at the corners)", "",
                   f"{len(d)} stages; STA vs in-path SPICE worst {100 * d.err.abs().max():.1f}%, median "

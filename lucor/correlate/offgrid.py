@@ -73,22 +73,33 @@ def cell_verilog(cell) -> str:
             f"  {cell.name} u0 ({conns});\nendmodule\n")
 
 
-def bilinear(xs, ys, table, x, y) -> float:
-    """OpenSTA's table lookup: linear in each index between grid points."""
-    xs, ys, t = np.asarray(xs), np.asarray(ys), np.asarray(table)
+def bilinear_weights(xs, ys, x, y) -> np.ndarray:
+    """OpenSTA's table lookup as weights on the flattened table (row-major,
+    index_1 = xs): linear in each index between grid points."""
+    xs, ys = np.asarray(xs), np.asarray(ys)
     i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
     j = int(np.clip(np.searchsorted(ys, y) - 1, 0, len(ys) - 2))
     fx = (x - xs[i]) / (xs[i + 1] - xs[i])
     fy = (y - ys[j]) / (ys[j + 1] - ys[j])
-    return float((1 - fx) * (1 - fy) * t[i, j] + fx * (1 - fy) * t[i + 1, j]
-                 + (1 - fx) * fy * t[i, j + 1] + fx * fy * t[i + 1, j + 1])
+    w = np.zeros((len(xs), len(ys)))
+    w[i, j], w[i + 1, j], w[i, j + 1], w[i + 1, j + 1] = (1 - fx) * (1 - fy), fx * (1 - fy), (1 - fx) * fy, fx * fy
+    return w.ravel()
+
+
+def bilinear(xs, ys, table, x, y) -> float:
+    """OpenSTA's table lookup: linear in each index between grid points."""
+    return float(bilinear_weights(xs, ys, x, y) @ np.asarray(table, dtype=float).ravel())
+
+
+def bound(spice):
+    """The off-grid bound for SPICE value(s) `spice`: REL_TOL, with the
+    ABS_FLOOR under SMALL."""
+    a = np.abs(np.asarray(spice, dtype=float))
+    return np.maximum(REL_TOL * a, np.where(a < SMALL, ABS_FLOOR, 0.0))
 
 
 def within(sta: float, spice: float) -> bool:
-    bound = REL_TOL * abs(spice)
-    if abs(spice) < SMALL:
-        bound = max(bound, ABS_FLOOR)
-    return abs(sta - spice) <= bound
+    return abs(sta - spice) <= float(bound(spice))
 
 
 def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values) -> dict:

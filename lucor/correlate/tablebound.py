@@ -1,0 +1,80 @@
+"""Could *any* NLDM table on this grid pass?  For an arc whose off-grid
+check fails, SPICE is run densely over the table's own grid (every grid
+point, every grid cell's centre, and seeded log-uniform points) and a
+linear program finds the table -- 49 free values, not necessarily SPICE's
+at the grid points -- whose bilinear interpolation (OpenSTA's lookup) has
+the smallest worst error against all those SPICE values, measured in units
+of the off-grid bound (5 %, 1 ps floor under 20 ps).
+
+t* <= 1: some table would pass, so ours (SPICE's values at the grid points)
+could be improved.  t* > 1: no table of this template and index can pass;
+the miss is the grid's, and only another grid (or another delay model) can
+remove it.  Used by the corners report for the values outside tolerance."""
+from __future__ import annotations
+
+import zlib
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.optimize import linprog
+
+from ..characterise.combinational import arc_deck, reduce_arc
+from ..sim.runner import run_decks
+from .offgrid import bilinear_weights, bound
+
+N_RANDOM = 60
+SEED = 2026
+
+
+@dataclass
+class TableBound:
+    arc: str
+    table: str
+    points: int
+    t_best: float          # worst |error| / bound of the best possible table
+    best_worst_ps: float   # that table's worst |error|
+    ours_t: float          # the same measure for SPICE's grid values (our table)
+
+
+def dense_points(grid, loads, label: str, n_random: int = N_RANDOM, seed: int = SEED) -> list:
+    """Grid points, grid-cell centres (geometric) and seeded log-uniform points."""
+    g, c = np.asarray(grid, float), np.asarray(loads, float)
+    pts = [(s, l) for s in g for l in c]
+    pts += [(np.sqrt(g[i] * g[i + 1]), np.sqrt(c[j] * c[j + 1])) for i in range(len(g) - 1)
+            for j in range(len(c) - 1)]
+    rng = np.random.default_rng(seed + zlib.crc32(label.encode()))
+    pts += [(float(np.exp(rng.uniform(np.log(g[0]), np.log(g[-1])))),
+             float(np.exp(rng.uniform(np.log(c[0]), np.log(c[-1]))))) for _ in range(n_random)]
+    return [(float(s), float(l)) for s, l in pts]
+
+
+def minimax_table(weights: np.ndarray, values: np.ndarray, bounds: np.ndarray) -> tuple:
+    """min t s.t. |weights @ x - values| <= t * bounds.  Returns (t, x)."""
+    n = weights.shape[1]
+    a = np.vstack([np.hstack([weights, -bounds[:, None]]), np.hstack([-weights, -bounds[:, None]])])
+    res = linprog(np.r_[np.zeros(n), 1.0], A_ub=a, b_ub=np.r_[values, -values],
+                  bounds=[(None, None)] * n + [(0, None)], method="highs")
+    if not res.success:
+        raise RuntimeError(f"table bound LP failed: {res.message}")
+    return float(res.x[-1]), res.x[:n]
+
+
+def table_bound(setup, d, arc_label: str, tables, executor=None, cache=None) -> list:
+    """TableBound for each of `tables` (Liberty names, e.g. "cell_fall") of
+    the arc `arc_label` of CellData `d`."""
+    arc = next(a.arc for a in d.arcs if a.arc.label == arc_label)
+    grid = setup.corner.transition_grid
+    pts = dense_points(grid, d.loads, arc_label)
+    (res,) = run_decks([arc_deck(setup, arc, pts, tag="table-bound")], executor, cache)
+    dense = reduce_arc(setup, arc, pts, res)
+    w = np.array([bilinear_weights(grid, d.loads, s, c) for s, c in pts])
+    n_grid = len(grid) * len(d.loads)
+    out = []
+    for table in tables:
+        v = np.asarray(getattr(dense, table), float)
+        b = bound(v)
+        t_best, x = minimax_table(w, v, b)
+        ours = np.max(np.abs(w @ v[:n_grid] - v) / b)      # grid points come first in `pts`
+        out.append(TableBound(arc_label, table, len(pts), t_best,
+                              float(np.max(np.abs(w @ x - v)) * setup.t * 1e12), float(ours)))
+    return out
