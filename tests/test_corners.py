@@ -69,8 +69,11 @@ def test_corner_off_grid_within_tolerance(corner, request):
         # Known and measured (reports/corners.md): 6 of 210 ff cell_fall
         # values at slow inputs miss by 2.5..6.6 ps (8..46%), all of it the
         # bilinear interpolation of SPICE's own grid values (fidelity
-        # <= 1.3e-4, unchanged with a 1 ps or 0.25 ps step).  Strict: the
-        # test fails the day it passes, so the mark cannot go stale.
+        # <= 1.3e-4, unchanged with a 1 ps or 0.25 ps step), and no 7x7
+        # table on this grid could pass there (best possible 1.07..1.72x
+        # the bound; test_corner_misses_are_the_grids_not_the_tables).
+        # The bound is not widened.  Strict: the test fails the day it
+        # passes, so the mark cannot go stale.
         request.applymarker(pytest.mark.xfail(strict=True, reason="ff: NLDM grid too coarse at slow inputs"))
     og = r["offgrid"]
     vals = og[og.table != "output_level"]

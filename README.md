@@ -137,7 +137,9 @@ the full netlists.
   arrival 10 %; stage delays are reported there with their ramp/waveform split. Known and
   measured: 6 of 210 ff `cell_fall` values at slow inputs miss by 2.5..6.6 ps (8..46 %),
   all of it the bilinear interpolation of SPICE's own grid values (table fidelity
-  ≤ 1.3e-4; the test is a strict xfail, see reports/corners.md).
+  ≤ 1.3e-4), and no 7x7 table on this grid could pass there: a linear program over
+  dense SPICE points (`lucor/correlate/tablebound.py`) finds the best possible table
+  at 1.07..1.72× the bound. The test is a strict xfail; the bound is not widened.
 - **Setup/hold decks' time step**: capped at 9.973 ps, deliberately off the 10 ps lattice
   the decks' PWL corners lie on (a cap on it made ngspice abort with "timestep too small"
   at ss); C->Q within 0.6 % of a 1 ps cap, measured (`EDGE_TMAX_S` in
