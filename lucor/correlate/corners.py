@@ -80,6 +80,10 @@ def write_report(results: dict, path: Path):
              md_table(show), ""]
     for name, r in results.items():
         og = r["offgrid"]
+        vals = og[og.table != "output_level"]
+        piv = vals.assign(e=vals.err.abs()).pivot_table(index="cell", columns="table", values="e", aggfunc="max")
+        lines += [f"## {name}: worst off-grid |error| per cell and table", "",
+                  md_table(piv.map(lambda v: f"{100 * v:.2f}%").reset_index()), ""]
         bad = og[~og.ok]
         if len(bad):
             t = bad[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err", "fidelity"]].copy()
