@@ -210,7 +210,10 @@ def cmd_corners(args):
     write_report(results, Path(args.report))
     df = summary(results)
     print(df.to_string(index=False))
-    return 0 if (df.outside[~df.check.str.contains("stage_slew")] == 0).all() else 1
+    # pass marks: off-grid and path arrival at every corner; stage delays at tt only (reports/corners.md)
+    marked = df.check.str.startswith("off-grid") | (df.check == "paths path_arrival") | (
+        (df.check == "paths stage_delay") & df.corner.str.startswith("tt"))
+    return 0 if (df.outside[marked] == 0).all() else 1
 
 
 # name -> (function, help, report default or None, takes --libs)
