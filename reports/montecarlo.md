@@ -18,7 +18,7 @@ Sample mean of the delay vs nominal: +0.05% (test bound 3%).
 
 ## Flip-flop: setup margin for 99% capture
 
-Rising data, clock and data transition 0.122475 ns, Q load 0.01494 pF. Each sample's setup by the thesis definition (minimum of T_D-Q; 10.9 simulations per sample on average). Nominal setup 4.99 ps; per-sample setup mean 4.04 ps, sigma 8.03 ps, range -13.01..24.88 ps.
+Rising data, clock and data transition 0.122475 ns, Q load 0.01494 pF. Each sample's setup by the thesis definition (minimum of T_D-Q; 10.9 simulations per sample on average). Nominal setup 4.99 ps; per-sample setup mean 4.07 ps, sigma 8.02 ps, range -13.01..24.88 ps.
 
 Extra setup margin for 99% capture: **19.89 ps** (7.67% of the nominal t_d,DQ 259.3 ps). Applied -- data at T_D-C = nominal setup + margin -- 100 of 100 samples capture at the sampling edge.
 
