@@ -40,7 +40,7 @@ def bounds_for_misses(setup, data, og, executor=None, cache=None) -> pd.DataFram
         if data[cell].cell.is_sequential:
             continue
         rows += [vars(b) for b in table_bound(setup, data[cell], arc, sorted(set(g.table)), executor, cache)]
-    return pd.DataFrame(rows, columns=["arc", "table", "points", "t_best", "best_worst_ps", "ours_t"])
+    return pd.DataFrame(rows, columns=["arc", "table", "points", "t_best", "at_slew", "at_load", "at_spice", "ours_t"])
 
 
 def summary(results: dict) -> pd.DataFrame:
@@ -100,7 +100,8 @@ def write_report(results: dict, path: Path):
             if len(tb):
                 lines += ["Could any table on this grid pass? (`lucor/correlate/tablebound.py`: SPICE at every grid "
                           "point, every grid cell's centre and 60 seeded points; a linear program finds the 7x7 "
-                          "table whose bilinear lookup has the smallest worst error in units of the off-grid bound.) "
+                          "table whose bilinear lookup has the smallest worst error in units of the off-grid bound; `at_*`: "
+                          "the point that binds it.) "
                           "`t_best` > 1: no table of the header's template on this grid passes -- the miss is the "
                           "grid's; `ours_t`: the same measure for our table (SPICE's grid values).", "",
                           md_table(tb), ""]

@@ -32,7 +32,9 @@ class TableBound:
     table: str
     points: int
     t_best: float          # worst |error| / bound of the best possible table
-    best_worst_ps: float   # that table's worst |error|
+    at_slew: float         # where that table's error is largest (in units of the bound)
+    at_load: float
+    at_spice: float        # SPICE there (Liberty time units)
     ours_t: float          # the same measure for SPICE's grid values (our table)
 
 
@@ -75,6 +77,6 @@ def table_bound(setup, d, arc_label: str, tables, executor=None, cache=None) -> 
         b = bound(v)
         t_best, x = minimax_table(w, v, b)
         ours = np.max(np.abs(w @ v[:n_grid] - v) / b)      # grid points come first in `pts`
-        out.append(TableBound(arc_label, table, len(pts), t_best,
-                              float(np.max(np.abs(w @ x - v)) * setup.t * 1e12), float(ours)))
+        k = int(np.argmax(np.abs(w @ x - v) / b))
+        out.append(TableBound(arc_label, table, len(pts), t_best, pts[k][0], pts[k][1], float(v[k]), float(ours)))
     return out
