@@ -55,7 +55,12 @@ STATE_NODE = "S"          # slave storage node, v(S) = VDD * !IQ
 MASTER_NODE = "M"         # master storage node, v(M) = VDD * D while CLK low
 
 SETUP_XATOL_PS = 1.0      # golden-section stops when the bracket is this narrow
-HOLD_XTOL_PS = 1.0        # brentq absolute tolerance on the hold offset
+# brentq absolute tolerance on the hold offset.  C->Q climbs steeply near
+# the hold root: at tt, rising data, clock 1.5 ns / data 0.01 ns it rises
+# 12 ps per ps of offset, so a 1 ps tolerance left C->Q at the written hold
+# 3.8 ps (1.0%) short of t_d,CQ (measured); 0.1 ps bounds that to ~1.2 ps
+# for ~3 more decks per search.
+HOLD_XTOL_PS = 0.1
 # Smallest rise of C->Q above t_c,CQ the hold search takes as a disturbance
 # (the hold target's floor).  Measured reason: at clock transition 1.5 ns,
 # C->Q with data settled at T_D-C 0.3..3 ns scatters 363.7..364.9 ps (data
