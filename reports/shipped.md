@@ -75,44 +75,44 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 
 ## Setup and hold: both definitions on our flip-flop
 
-The shipped constraints use a push-out definition (C->Q degraded by the shipped `violation_delay_degrade_pct` = 10%); ours the thesis's (setup at the minimum of D->Q, hold where C->Q reaches t_d,CQ). Both are computed here on our flip-flop at the shipped index points, so the like-for-like comparison is push-out vs shipped: median |push-out - shipped| 79.7 ps (thesis - shipped 91.5 ps). The remaining gap is the circuit: the kit's D input is an inverter whose switching point is not at 50% of VDD, so slow data shifts its constraints far more than our transmission-gate input's.
+The shipped constraints use a push-out definition (C->Q degraded by the shipped `violation_delay_degrade_pct` = 10%); ours the thesis's (setup at the minimum of D->Q, hold where C->Q reaches t_d,CQ). Both are computed here on our flip-flop at the shipped index points, so the like-for-like comparison is push-out vs shipped: median |push-out - shipped| 79.7 ps (thesis - shipped 91.7 ps). The remaining gap is the circuit: the kit's D input is an inverter whose switching point is not at 50% of VDD, so slow data shifts its constraints far more than our transmission-gate input's.
 
 | timing_type | table | clk | data | shipped_ps | thesis_ps | pushout_ps |
 |---|---|---|---|---|---|---|
-| setup_rising | rise_constraint | 0.01 | 0.01 | 50.8 | -7.3 | -12.2 |
-| setup_rising | rise_constraint | 0.01 | 0.5 | 165.0 | 107.8 | 101.9 |
+| setup_rising | rise_constraint | 0.01 | 0.01 | 50.8 | -7.3 | -12.3 |
+| setup_rising | rise_constraint | 0.01 | 0.5 | 165.0 | 107.8 | 101.8 |
 | setup_rising | rise_constraint | 0.01 | 1.5 | 243.5 | 167.1 | 173.0 |
 | setup_rising | rise_constraint | 0.5 | 0.01 | -18.1 | -84.9 | -89.5 |
-| setup_rising | rise_constraint | 0.5 | 0.5 | 83.8 | 39.6 | 30.4 |
-| setup_rising | rise_constraint | 0.5 | 1.5 | 147.7 | 99.6 | 92.1 |
-| setup_rising | rise_constraint | 1.5 | 0.01 | -45.4 | -122.1 | -127.3 |
-| setup_rising | rise_constraint | 1.5 | 0.5 | 50.4 | 16.6 | 6.1 |
-| setup_rising | rise_constraint | 1.5 | 1.5 | 110.6 | 95.2 | 84.1 |
-| setup_rising | fall_constraint | 0.01 | 0.01 | 103.3 | 9.0 | 5.3 |
+| setup_rising | rise_constraint | 0.5 | 0.5 | 83.8 | 39.6 | 30.3 |
+| setup_rising | rise_constraint | 0.5 | 1.5 | 147.7 | 99.6 | 91.9 |
+| setup_rising | rise_constraint | 1.5 | 0.01 | -45.4 | -122.1 | -127.2 |
+| setup_rising | rise_constraint | 1.5 | 0.5 | 50.4 | 16.6 | 6.0 |
+| setup_rising | rise_constraint | 1.5 | 1.5 | 110.6 | 95.2 | 84.2 |
+| setup_rising | fall_constraint | 0.01 | 0.01 | 103.3 | 9.0 | 5.4 |
 | setup_rising | fall_constraint | 0.01 | 0.5 | 318.8 | 126.0 | 137.9 |
 | setup_rising | fall_constraint | 0.01 | 1.5 | 620.7 | 232.1 | 285.6 |
-| setup_rising | fall_constraint | 0.5 | 0.01 | -10.8 | -26.9 | -37.1 |
-| setup_rising | fall_constraint | 0.5 | 0.5 | 199.8 | 112.2 | 106.9 |
-| setup_rising | fall_constraint | 0.5 | 1.5 | 498.0 | 201.6 | 211.2 |
-| setup_rising | fall_constraint | 1.5 | 0.01 | -96.7 | -39.1 | -45.4 |
-| setup_rising | fall_constraint | 1.5 | 0.5 | 109.0 | 168.7 | 161.1 |
-| setup_rising | fall_constraint | 1.5 | 1.5 | 403.6 | 273.4 | 267.3 |
-| hold_rising | rise_constraint | 0.01 | 0.01 | -28.5 | 28.3 | 24.9 |
-| hold_rising | rise_constraint | 0.01 | 0.5 | -131.7 | 21.6 | 47.2 |
-| hold_rising | rise_constraint | 0.01 | 1.5 | -185.8 | 51.6 | 157.5 |
-| hold_rising | rise_constraint | 0.5 | 0.01 | 35.6 | 140.2 | 103.3 |
+| setup_rising | fall_constraint | 0.5 | 0.01 | -10.8 | -26.9 | -37.7 |
+| setup_rising | fall_constraint | 0.5 | 0.5 | 199.8 | 112.2 | 106.7 |
+| setup_rising | fall_constraint | 0.5 | 1.5 | 498.0 | 201.6 | 211.3 |
+| setup_rising | fall_constraint | 1.5 | 0.01 | -96.7 | -39.1 | -45.8 |
+| setup_rising | fall_constraint | 1.5 | 0.5 | 109.0 | 168.7 | 161.0 |
+| setup_rising | fall_constraint | 1.5 | 1.5 | 403.6 | 273.4 | 267.2 |
+| hold_rising | rise_constraint | 0.01 | 0.01 | -28.5 | 28.5 | 24.7 |
+| hold_rising | rise_constraint | 0.01 | 0.5 | -131.7 | 21.3 | 47.3 |
+| hold_rising | rise_constraint | 0.01 | 1.5 | -185.8 | 52.6 | 156.6 |
+| hold_rising | rise_constraint | 0.5 | 0.01 | 35.6 | 140.0 | 103.7 |
 | hold_rising | rise_constraint | 0.5 | 0.5 | -60.3 | 47.9 | 35.0 |
-| hold_rising | rise_constraint | 0.5 | 1.5 | -114.4 | 37.0 | 51.7 |
-| hold_rising | rise_constraint | 1.5 | 0.01 | 57.9 | 250.9 | 140.4 |
-| hold_rising | rise_constraint | 1.5 | 0.5 | -35.4 | 59.4 | 35.5 |
-| hold_rising | rise_constraint | 1.5 | 1.5 | -89.6 | 14.8 | 6.7 |
-| hold_rising | fall_constraint | 0.01 | 0.01 | -46.8 | 7.4 | 4.4 |
-| hold_rising | fall_constraint | 0.01 | 0.5 | -251.3 | -2.1 | -27.5 |
-| hold_rising | fall_constraint | 0.01 | 1.5 | -517.8 | -34.3 | -18.6 |
-| hold_rising | fall_constraint | 0.5 | 0.01 | 63.6 | 48.8 | 46.6 |
-| hold_rising | fall_constraint | 0.5 | 0.5 | -140.8 | -18.2 | -63.3 |
-| hold_rising | fall_constraint | 0.5 | 1.5 | -414.7 | -48.8 | -73.1 |
-| hold_rising | fall_constraint | 1.5 | 0.01 | 140.9 | 52.2 | 50.6 |
-| hold_rising | fall_constraint | 1.5 | 0.5 | -59.8 | -109.6 | -132.1 |
-| hold_rising | fall_constraint | 1.5 | 1.5 | -334.9 | -130.3 | -170.4 |
+| hold_rising | rise_constraint | 0.5 | 1.5 | -114.4 | 36.9 | 51.8 |
+| hold_rising | rise_constraint | 1.5 | 0.01 | 57.9 | 250.5 | 140.6 |
+| hold_rising | rise_constraint | 1.5 | 0.5 | -35.4 | 59.3 | 35.6 |
+| hold_rising | rise_constraint | 1.5 | 1.5 | -89.6 | 14.7 | 6.5 |
+| hold_rising | fall_constraint | 0.01 | 0.01 | -46.8 | 7.2 | 3.9 |
+| hold_rising | fall_constraint | 0.01 | 0.5 | -251.3 | -1.9 | -27.2 |
+| hold_rising | fall_constraint | 0.01 | 1.5 | -517.8 | -34.1 | -17.7 |
+| hold_rising | fall_constraint | 0.5 | 0.01 | 63.6 | 48.8 | 46.5 |
+| hold_rising | fall_constraint | 0.5 | 0.5 | -140.8 | -18.2 | -63.2 |
+| hold_rising | fall_constraint | 0.5 | 1.5 | -414.7 | -48.9 | -72.9 |
+| hold_rising | fall_constraint | 1.5 | 0.01 | 140.9 | 51.8 | 51.0 |
+| hold_rising | fall_constraint | 1.5 | 0.5 | -59.8 | -109.7 | -132.1 |
+| hold_rising | fall_constraint | 1.5 | 1.5 | -334.9 | -130.3 | -170.3 |
 
