@@ -77,8 +77,8 @@ def test_corner_off_grid_within_tolerance(corner, request):
         request.applymarker(pytest.mark.xfail(strict=True, reason="ff: NLDM grid too coarse at slow inputs"))
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
-    record(f"{name} off-grid STA vs SPICE", vals.err, "5% (8% NLDM reason)")
     bad = og[~og.ok]
+    record(f"{name} off-grid STA vs SPICE", vals.err, f"5% (8% NLDM reason); {len(bad)} outside")
     assert bad.empty, f"{name} outside tolerance:\n{bad.to_string()}"
 
 
