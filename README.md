@@ -77,7 +77,7 @@ mapper (`&nf`) aborts on a library without a buffer.
   settled for ever, the stored state is set by `.ic` on the slave node.
 - **Setup / hold** after the thesis (sec. 3.3.1, eq. 3.1–3.3): setup = the
   T_D-C minimising T_D-Q (golden-section, 1 ps); hold = minus the offset at
-  which C->Q of data leaving after the edge reaches t_d,CQ (brentq, 1 ps);
+  which C->Q of data leaving after the edge reaches t_d,CQ (brentq, 0.1 ps);
   t_race = t_c,CQ − t_hold. One ngspice deck per evaluation; the 18 searches
   (2 data edges × 3 clock × 3 data transitions) run side by side in threads,
   each sending its decks to the executor (~27 decks per point).
