@@ -204,16 +204,13 @@ def cmd_power(args):
 
 
 def cmd_corners(args):
-    from .correlate.corners import CORNERS, summary, run_corner, write_report
+    from .correlate.corners import CORNERS, passes, summary, run_corner, write_report
     with _executor(args.jobs) as ex:
         results = {c: run_corner(c, Path("build") / "corners", ex) for c in (args.corners or CORNERS)}
     write_report(results, Path(args.report))
     df = summary(results)
     print(df.to_string(index=False))
-    # pass marks: off-grid and path arrival at every corner; stage delays at tt only (reports/corners.md)
-    marked = df.check.str.startswith("off-grid") | (df.check == "paths path_arrival") | (
-        (df.check == "paths stage_delay") & df.corner.str.startswith("tt"))
-    return 0 if (df.outside[marked] == 0).all() else 1
+    return 0 if passes(df) else 1
 
 
 # name -> (function, help, report default or None, takes --libs)

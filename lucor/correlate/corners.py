@@ -57,6 +57,14 @@ def summary(results: dict) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
+def passes(df: pd.DataFrame) -> bool:
+    """The pass marks over a summary(): off-grid and path arrival at every
+    corner; stage delays at tt only (issue 4; reported elsewhere)."""
+    marked = df.check.str.startswith("off-grid") | (df.check == "paths path_arrival") | (
+        (df.check == "paths stage_delay") & df.corner.str.startswith("tt"))
+    return bool((df.outside[marked] == 0).all())
+
+
 def write_report(results: dict, path: Path):
     from .report import md_table
     df = summary(results)
@@ -87,8 +95,9 @@ def write_report(results: dict, path: Path):
         bad = og[~og.ok]
         if len(bad):
             t = bad[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err", "fidelity"]].copy()
+            ps = r["setup"].t * 1e12                      # Liberty time unit -> ps
             for c in ("sta", "spice"):
-                t[c] = (t[c] * 1e3).map(lambda v: f"{v:.2f}")
+                t[c] = (t[c] * ps).map(lambda v: f"{v:.2f}")
             for c in ("err", "interp_err"):
                 t[c] = t[c].map(lambda v: f"{100 * v:.1f}%")
             t["fidelity"] = t.fidelity.map(lambda v: f"{v:.1e}")
