@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence clean
 
 all: lib
 
@@ -52,6 +52,9 @@ power: lib
 
 corners: deps
 	$(PY) -m lucor.cli corners --report reports/corners.md
+
+convergence: deps
+	$(PY) -m lucor.cli convergence --corner $(CORNER) --report reports/convergence.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -213,6 +213,23 @@ def cmd_corners(args):
     return 0 if passes(df) else 1
 
 
+def cmd_convergence(args):
+    from .characterise.flow import make_setup
+    from .correlate.convergence import FAMILIES, study, write_report
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    fams = [f for f in FAMILIES if (not args.only or any(o in f.name for o in args.only))]
+    t0 = time.perf_counter()
+    with _executor(args.jobs) as ex:
+        df = study(setup, fams, executor=ex)
+    write_report(df, Path(args.report), time.perf_counter() - t0)
+    for (fam, ref), g in df.groupby(["family", "refinement"], sort=False):
+        w = g.assign(r=g.move / g.allowed).sort_values("r").iloc[-1]
+        print(f"{fam:40s} {ref:16s} worst {100 * w.move:7.3f}% (allowed {100 * w.allowed:.2f}%) {w.quantity}")
+    print(f"over budget: {int((~df.ok).sum())} of {len(df)}; report {args.report}")
+    return 0 if df.ok.all() else 1
+
+
 # name -> (function, help, report default or None, takes --libs)
 COMMANDS = {
     "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
@@ -225,6 +242,8 @@ COMMANDS = {
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
     "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
     "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
+    "convergence": (cmd_convergence, "refinement study of every deck family's numerical settings",
+                    "convergence", False),
     "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),
 }
 
@@ -248,6 +267,8 @@ def main(argv=None):
             p.add_argument("--samples", type=int, default=100)
         elif name == "corners":
             p.add_argument("--corners", nargs="+", default=None)
+        elif name == "convergence":
+            p.add_argument("--only", nargs="+", default=None, help="families whose name contains one of these")
         elif name == "bench":
             p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")

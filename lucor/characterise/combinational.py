@@ -11,15 +11,16 @@ holds the output) over the transition grid.
 from __future__ import annotations
 
 import itertools
+import math
 from dataclasses import dataclass
 
 import numpy as np
 
 from ..cells.table import evaluate, get_cell, when_string
-from ..sim.runner import Deck, render_template
+from ..sim.runner import Deck, render_template, run_decks
 from .common import Arc, CharacterisationError, Setup, fmt, predicted_output
 
-FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2", "e1", "e2")
+FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2", "e1", "e2", "y2", "y3")
 
 
 def settle_time(setup: Setup, tramp: float) -> float:
@@ -30,7 +31,10 @@ def settle_time(setup: Setup, tramp: float) -> float:
 
 @dataclass(frozen=True)
 class EdgePair:
-    """Timeline (s) of one point: a ramp, time to settle, the opposite ramp."""
+    """Timeline (s) of one point: a ramp, time to settle, the opposite ramp.
+    The arc decks run each edge as a transient of its own, from its DC
+    operating point, over td .. t_after; hidden-power and flip-flop decks run
+    both edges in one transient to tstop."""
     tramp: float          # full-swing time of the ramp (driver waveform)
     settle: float
     td: float             # start of the first ramp
@@ -39,9 +43,63 @@ class EdgePair:
     tstep: float
 
 
-def step_for(tramp: float) -> float:
-    """Output step of a transient: 1/50 of the ramp, within 1 ps .. 10 ps."""
-    return min(max(tramp / 50, 1e-12), 10e-12)
+# Time-step rule of the characterisation decks (both limits scaled by
+# setup.numerics.step_scale, 1/4 in the refinement study):
+# * the input ramp: at most 1/50 of the ramp, within 1 ps .. 10 ps;
+# * the output edge: across every output edge, time points at most
+#   1/EDGE_POINTS of its 20-80 % time apart, over +-EDGE_SPAN 20-80 times
+#   around its 50 % crossing, forced by breakpoints of VBRK.  The edge is
+#   known after a first run at the ramp rule (crossing time, 20-80 time); a
+#   point whose ramp step is coarser than its edge asks for is run again with
+#   the breakpoints (run_arc_decks).
+# Measured reason (mux2 A0->Y fall at 0.2823 ns, 0.8075 fF): the ramp rule
+# alone steps 9.4 ps across a 16 ps edge and gives a fall transition of
+# 17.84 ps; capped at 2 / 1 / 0.2 ps the same point gives 15.79 / 15.74 /
+# 15.72 ps (delay 133.97 -> 134.11 ps).  With 20 points per edge that
+# transition moved 0.22 % between trap and Gear (over the 0.2 % budget); 30
+# keeps every sampled quantity under it.  Movements: reports/convergence.md.
+STEP_RAMP_FRACTION = 1 / 50
+STEP_MIN_S, STEP_MAX_S = 1e-12, 10e-12
+EDGE_POINTS = 30
+EDGE_SPAN = 2.0
+
+
+def step_for(tramp: float, scale: float = 1.0) -> float:
+    """Output step of a transient: 1/50 of the ramp, within 1 ps .. 10 ps,
+    times `scale` (the refinement study's step/4)."""
+    return min(max(tramp * STEP_RAMP_FRACTION, STEP_MIN_S), STEP_MAX_S) * scale
+
+
+def edge_step(r2080: float, scale: float = 1.0) -> float:
+    """Largest time between points across an output edge of 20-80 time r2080 (s)."""
+    return abs(r2080) / EDGE_POINTS * scale
+
+
+# ngspice silently ignores a control line longer than ~8 kB (measured: an
+# `alter` of 12 kB left the source unchanged, 5.4 kB took effect).
+MAX_ALTER_CHARS = 7000
+
+
+def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
+    """`alter` lines of the breakpoint sources (one per output edge): corners
+    every edge_step across each (t50, r2080) of `edges`, none elsewhere.
+    Times in ps to 4 decimals (0.1 fs)."""
+    if len(edges) > 2:
+        raise ValueError("at most two output edges per point")
+    lines = []
+    for k in (1, 2):
+        ts = []
+        if k <= len(edges):
+            t50, r = edges[k - 1]
+            h = edge_step(r, scale)
+            n = int(math.ceil(2 * EDGE_SPAN * abs(r) / h))
+            ts = [t for t in (t50 - EDGE_SPAN * abs(r) + j * h for j in range(n + 1)) if 0 < t < tstop]
+        body = " ".join(f"{t * 1e12:.4f}p 0" for t in [0.0] + ts + [tstop])
+        line = f"alter @vbrk{k}[pwl] = [ {body} ]"
+        if len(line) > MAX_ALTER_CHARS:
+            raise ValueError(f"breakpoint line of {len(line)} characters: ngspice would ignore it")
+        lines.append(line)
+    return "\n".join(lines)
 
 
 def edge_pair(setup: Setup, slew: float) -> EdgePair:
@@ -50,11 +108,14 @@ def edge_pair(setup: Setup, slew: float) -> EdgePair:
     settle = settle_time(setup, tramp)
     td = max(tramp, 0.1e-9)
     t_after = td + tramp + settle
-    return EdgePair(tramp, settle, td, t_after, t_after + tramp + settle, step_for(tramp))
+    return EdgePair(tramp, settle, td, t_after, t_after + tramp + settle,
+                    step_for(tramp, setup.numerics.step_scale))
 
 
-def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "") -> Deck:
-    """`points`: list of (input_transition, load) in Liberty units."""
+def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "", edges=None) -> Deck:
+    """`points`: list of (input_transition, load) in Liberty units.
+    `edges`: per point, the output edges [(t50 s, 20-80 time s), ...] to
+    resolve with breakpoints (None: the ramp rule alone)."""
     corner, cell = setup.corner, get_cell(arc.cell)
     vdd, trip = corner.voltage, corner.trip
     out0, out1 = predicted_output(cell, arc, 0), predicted_output(cell, arc, 1)
@@ -69,9 +130,11 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "") -> Deck:
         lo2, hi2 = (trip.slew_low_fall, trip.slew_high_fall) if rises1 else (trip.slew_low_rise, trip.slew_high_rise)
         blocks.append(render_template(
             "tran_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load),
+            breaks1=breaks_line(e.t_after, edges[i][:1] if edges else (), setup.numerics.step_scale),
+            breaks2=breaks_line(e.t_after, edges[i][1:] if edges else (), setup.numerics.step_scale),
             v0=0, v1=fmt(vdd), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop),
-            cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(e.tstop),
-            t_before=fmt(e.td * 0.5), t_after=fmt(e.t_after),
+            cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after), t_before=fmt(e.td * 0.5),
+            t_end=fmt(e.t_after - e.settle / 2),
             th_in1=fmt(trip.input_rise * vdd), th_in2=fmt(trip.input_fall * vdd),
             th_out1=fmt((trip.output_rise if rises1 else trip.output_fall) * vdd),
             th_out2=fmt((trip.output_fall if rises1 else trip.output_rise) * vdd),
@@ -81,6 +144,7 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "") -> Deck:
     side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in arc.state) or "* (none)"
     text = render_template(
         "tran_arc.sp", title=f"{arc.label} {tag}", section=corner.model_section, models=setup.models,
+        options=setup.numerics.options(),
         temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
     return Deck(name=f"{arc.label} {tag}".strip(), text=text,
@@ -112,11 +176,13 @@ def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
     senses = set()
     for i, pt in enumerate(points):
         vals = dict(zip(FIELDS, result[f"p{i}"]))
-        y0, y1 = vals["y0"] / vdd, vals["y1"] / vdd
-        if not (abs(y0 - (1 - out1)) < 0.1 and abs(y1 - out1) < 0.1):
+        y0, y1, y2, y3 = (vals[k] / vdd for k in ("y0", "y1", "y2", "y3"))
+        if not (abs(y0 - (1 - out1)) < 0.1 and abs(y1 - out1) < 0.1 and abs(y2 - out1) < 0.1
+                and abs(y3 - (1 - out1)) < 0.1):
             raise CharacterisationError(
                 f"{arc.label} point {i} (slew {pt[0]}, load {pt[1]}): output went {y0:.2f}->{y1:.2f} "
-                f"of VDD, function predicts {1 - out1}->{out1}")
+                f"(input rising) and {y2:.2f}->{y3:.2f} (falling) of VDD, function predicts "
+                f"{1 - out1}->{out1} and back")
         senses.add("positive_unate" if y1 > y0 else "negative_unate")
         for k in FIELDS:
             rows[k].append(vals[k])
@@ -135,6 +201,51 @@ def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
     rp, fp = internal_energy(setup, points, er, ef)
     return ArcResult(arc, sense, list(points), cr, cf, rt, ft,
                      -np.array(rows["q1"]), np.array(rows["q2"]), rp, fp)
+
+
+def arc_edges(setup: Setup, arc: Arc, points: list, result) -> dict:
+    """From a run at the ramp rule: point index -> its output edges
+    [(t50, 20-80 time)] for every point whose ramp step is coarser than
+    edge_step of its fastest output edge."""
+    trip, scale = setup.corner.trip, setup.numerics.step_scale
+    out = {}
+    for i, (slew, _) in enumerate(points):
+        e = edge_pair(setup, slew)
+        vals = dict(zip(FIELDS, result[f"p{i}"]))
+        t1 = e.td + trip.input_rise * e.tramp + vals["d1"]
+        t2 = e.td + (1 - trip.input_fall) * e.tramp + vals["d2"]
+        edges = [(t1, abs(vals["s1"])), (t2, abs(vals["s2"]))]
+        if e.tstep > min(edge_step(r, scale) for _, r in edges):
+            out[i] = edges
+    return out
+
+
+def run_arc_decks(setup: Setup, jobs: list, executor=None, cache=None, stats=None) -> list:
+    """jobs: [(arc, points, tag)].  Runs each arc at the ramp rule, then the
+    points whose output edges ask for a finer step again with breakpoints
+    across those edges; returns per job {key: values} with the refined
+    points' values in place."""
+    first = run_decks([arc_deck(setup, a, pts, tag) for a, pts, tag in jobs], executor, cache)
+    if stats is not None:
+        stats.add(first)
+    merged = [dict(r.values) for r in first]
+    second, where = [], []
+    for j, ((arc, pts, tag), res) in enumerate(zip(jobs, first)):
+        edges = arc_edges(setup, arc, pts, res)
+        if not edges:
+            continue
+        idx = sorted(edges)
+        second.append(arc_deck(setup, arc, [pts[i] for i in idx], f"{tag} edge-refined".strip(),
+                               [edges[i] for i in idx]))
+        where.append((j, idx))
+    if second:
+        res2 = run_decks(second, executor, cache)
+        if stats is not None:
+            stats.add(res2)
+        for (j, idx), r in zip(where, res2):
+            for k, i in enumerate(idx):
+                merged[j][f"p{i}"] = r[f"p{k}"]
+    return merged
 
 
 def internal_energy(setup: Setup, points, e_rise, e_fall) -> tuple:
@@ -180,6 +291,7 @@ def hidden_deck(setup: Setup, cell, pin: str, state: tuple, slews, load: float, 
         e = edge_pair(setup, slew)
         blocks.append(render_template(
             "tran_hidden_point.sp", key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(e.td),
+            breaks=breaks_line(e.tstop),
             tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop), cload=fmt(load * setup.c),
             tstep=fmt(e.tstep), tstop=fmt(e.tstop), t_before=fmt(e.td * 0.5), t_after=fmt(e.t_after)))
     out = cell.outputs[0]
@@ -188,6 +300,7 @@ def hidden_deck(setup: Setup, cell, pin: str, state: tuple, slews, load: float, 
     label = f"{cell.name} {pin} hidden power when {when_string(dict(state))} {tag}".strip()
     text = render_template(
         "tran_arc.sp", title=label, section=corner.model_section, models=setup.models,
+        options=setup.numerics.options(),
         temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
     return Deck(name=label, text=text, expect=tuple((f"p{i}", len(HIDDEN_FIELDS)) for i in range(len(slews))))

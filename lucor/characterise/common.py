@@ -5,6 +5,7 @@ from dataclasses import dataclass, field
 
 from ..cells.table import Cell, evaluate, render_netlist, sensitising_states, when_string
 from ..kit import Corner
+from ..sim.numerics import CHARACTERISATION, CHECK, EDGE, Numerics
 
 
 class CharacterisationError(RuntimeError):
@@ -34,6 +35,11 @@ class Setup:
     corner: Corner
     models: str                       # path of the per-corner include file
     overrides: dict = field(default_factory=dict, hash=False)   # cell -> sizes (planted faults)
+    # numerical settings (lucor/sim/numerics.py): characterisation decks,
+    # setup/hold edge decks, and the checks' SPICE side (never the same set)
+    numerics: Numerics = CHARACTERISATION
+    edge: Numerics = EDGE
+    check: Numerics = CHECK
 
     @property
     def t(self) -> float:   # seconds per Liberty time unit

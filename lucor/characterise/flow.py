@@ -18,7 +18,7 @@ from ..kit import Corner, read_corner
 from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
 from ..liberty.model import Group, write_liberty_file
 from ..sim.runner import model_include, run_decks
-from .combinational import arc_deck, hidden_deck, hidden_states, reduce_arc, reduce_hidden
+from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
 from .common import Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
@@ -91,25 +91,30 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
     for cell in cells:
         c_max = c_maxes[cell.name]
         data[cell.name] = CellData(cell, load_grid_rule(c_max, corner.transition_grid, tmpl.sizes[1]), c_max)
-    plan = []
+    arc_jobs, plan = [], []
     for cell in cells:
         pts = grid_points(setup, data[cell.name].loads)
         for arc in combinational_arcs(cell):
-            plan.append(("arc", cell, arc, pts, arc_deck(setup, arc, pts, tag="7x7")))
+            arc_jobs.append((cell, arc, pts))
         if not cell.is_sequential:
             plan.append(("op", cell, None, None, states_deck(setup, cell)))
             load = data[cell.name].loads[len(data[cell.name].loads) // 2]
             for pin, state in hidden_states(cell):
                 plan.append(("hidden", cell, (pin, state), corner.transition_grid,
                              hidden_deck(setup, cell, pin, state, corner.transition_grid, load)))
-    results = run_decks([p[-1] for p in plan], executor, cache)
+    # the arcs (ramp-rule run, then edge-refined points) and the other decks
+    # go to the executor side by side
+    with cf.ThreadPoolExecutor(max_workers=1) as th:
+        f_arcs = th.submit(run_arc_decks, setup, [(a, p, "7x7") for _, a, p in arc_jobs], executor, cache, stats)
+        results = run_decks([p[-1] for p in plan], executor, cache)
+        arc_results = f_arcs.result()
     stats.add(results)
+    for (cell, arc, pts), res in zip(arc_jobs, arc_results):
+        data[cell.name].arcs.append(reduce_arc(setup, arc, pts, res))
+        stats.points += len(pts)
     for (kind, cell, arc, pts, deck), res in zip(plan, results):
         d = data[cell.name]
-        if kind == "arc":
-            d.arcs.append(reduce_arc(setup, arc, pts, res))
-            stats.points += len(pts)
-        elif kind == "hidden":
+        if kind == "hidden":
             d.hidden.append(reduce_hidden(setup, cell, arc[0], arc[1], pts, res, deck.name))
             stats.points += len(pts)
         else:

@@ -33,6 +33,7 @@ def states_deck(setup: Setup, cell: Cell, states: list | None = None, tag: str =
                                       probes=" ".join(probes)))
     text = render_template("op_states.sp", title=f"{cell.name} leakage and DC truth table {tag}",
                            section=corner.model_section, models=setup.models, temp=fmt(corner.temperature),
+                           options=setup.numerics.options(),
                            subckt=setup.subckt(cell), vdd=fmt(vdd), sources=sources,
                            ports=f"{ports} {cell.name}", extra="", states="\n".join(blocks))
     n = 1 + len(cell.inputs) + len(cell.outputs)

@@ -12,12 +12,13 @@ the same ratio as the transition axis.
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
+
 import numpy as np
 
-from ..sim.runner import run_decks
-from .combinational import arc_deck, reduce_arc
+from .combinational import reduce_arc, run_arc_decks
 from .common import CharacterisationError, Setup, combinational_arcs
-from .sequential import reduce_clkq, clkq_deck
+from .sequential import reduce_clkq, run_clkq_decks
 
 LOADGRID_RTOL = 0.01          # secant stops within 1% of default_max_transition
 PROBE_LOADS_F = (2e-15, 50e-15)   # secant start points (farads); not grid values
@@ -29,28 +30,27 @@ def _worst_transitions(setup, requests, executor, cache, stats=None):
     transition over every arc and both edges at each load.  All cells'
     probe decks go to the executor together."""
     tmin = setup.corner.transition_grid[0]
-    plan, decks = [], []
+    arc_jobs, ff_jobs = [], []
     for r_i, (cell, loads) in enumerate(requests):
         pts = [(tmin, c / setup.c) for c in loads]
         if cell.is_sequential:       # CLK->Q, Q rising and Q falling
-            for new in (1, 0):
-                plan.append((r_i, new, pts))
-                decks.append(clkq_deck(setup, new, pts, cell, tag="load-grid probe"))
+            ff_jobs += [(r_i, cell, new, pts) for new in (1, 0)]
         for a in combinational_arcs(cell):
-            plan.append((r_i, a, pts))
-            decks.append(arc_deck(setup, a, pts, tag="load-grid probe"))
-    res = run_decks(decks, executor, cache)
+            arc_jobs.append((r_i, a, pts))
+    with cf.ThreadPoolExecutor(max_workers=len(ff_jobs) + 1) as th:     # side by side
+        f_ff = [th.submit(run_clkq_decks, setup, [(new, pts, "load-grid probe")], executor, cache, cell, stats)
+                for _, cell, new, pts in ff_jobs]
+        arc_res = run_arc_decks(setup, [(a, pts, "load-grid probe") for _, a, pts in arc_jobs],
+                                executor, cache, stats)
+        ff_res = [(f.result()[0][0], f.result()[1][0]) for f in f_ff]
     if stats is not None:
-        stats.add(res)
-        stats.points += sum(len(p[2]) for p in plan)
+        stats.points += sum(len(j[-1]) for j in arc_jobs + ff_jobs)
     worst = [np.zeros(len(loads)) for _, loads in requests]
-    for (r_i, a, pts), r, deck in zip(plan, res, decks):
-        if isinstance(a, int):
-            trans = reduce_clkq(setup, a, pts, r, deck.name)[1]
-        else:
-            ar = reduce_arc(setup, a, pts, r)
-            trans = np.maximum(ar.rise_transition, ar.fall_transition)
-        worst[r_i] = np.maximum(worst[r_i], trans)
+    for (r_i, a, pts), r in zip(arc_jobs, arc_res):
+        ar = reduce_arc(setup, a, pts, r)
+        worst[r_i] = np.maximum(worst[r_i], np.maximum(ar.rise_transition, ar.fall_transition))
+    for (r_i, _, new, pts), (r, name) in zip(ff_jobs, ff_res):
+        worst[r_i] = np.maximum(worst[r_i], reduce_clkq(setup, new, pts, r, name)[1])
     return worst
 
 

@@ -46,7 +46,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, run_decks, render_template
-from .combinational import edge_pair, settle_time, step_for
+from .combinational import breaks_line, edge_pair, edge_step, settle_time, step_for
 from .common import CharacterisationError, Setup, fmt
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
@@ -108,7 +108,7 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # CLK->Q tables and CLK pin charge
 
 def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
-              quiet: bool = False) -> Deck:
+              quiet: bool = False, edges=None) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
@@ -121,7 +121,8 @@ def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: 
         e = edge_pair(setup, slew)
         tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
         common = dict(key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(td), tramp=fmt(tramp), pw=fmt(settle),
-                      per=fmt(2 * tstop), cload=fmt(load * setup.c), tstep=fmt(step_for(tramp)), tstop=fmt(tstop),
+                      per=fmt(2 * tstop), cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(tstop),
+                      breaks=breaks_line(tstop, edges[i] if edges else (), setup.numerics.step_scale),
                       t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2))
         if quiet:
             blocks.append(render_template("dff_quiet_point.sp", **common))
@@ -135,6 +136,7 @@ def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: 
              else f"{cell.name} CLK->Q ({'rise' if rises else 'fall'}) {tag}".strip())
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
+        options=setup.numerics.options(),
         temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         sources=f"VD d 0 {fmt(vdd * new)}\nVIN in 0 pulse(0 {fmt(vdd)} 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "d", "CLK": "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
@@ -173,17 +175,51 @@ def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
     return delay, slew, -np.array(rows["q1"]), np.array(rows["q2"])
 
 
+def run_clkq_decks(setup: Setup, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
+                   stats=None) -> list:
+    """jobs: [(new, points, tag)].  The time-step rule of the arc decks
+    (lucor.characterise.combinational.run_arc_decks): a run at the ramp
+    rule, then the points whose Q edge asks for a finer step again with
+    breakpoints across that edge.  Returns per job {key: values} (with
+    .name of its deck) with the refined points' values in place."""
+    decks = [clkq_deck(setup, new, pts, cell, tag=tag) for new, pts, tag in jobs]
+    first = run_decks(decks, executor, cache)
+    if stats is not None:
+        stats.add(first)
+    merged = [dict(r.values) for r in first]
+    trip, scale = setup.corner.trip, setup.numerics.step_scale
+    second, where = [], []
+    for j, ((new, pts, tag), res) in enumerate(zip(jobs, first)):
+        edges = {}
+        for i, (slew, _) in enumerate(pts):
+            e = edge_pair(setup, slew)
+            vals = dict(zip(CLKQ_FIELDS, res[f"p{i}"]))
+            r = abs(vals["s1"])
+            if e.tstep > edge_step(r, scale):
+                edges[i] = [(e.td + trip.input_rise * e.tramp + vals["d1"], r)]
+        if edges:
+            idx = sorted(edges)
+            second.append(clkq_deck(setup, new, [pts[i] for i in idx], cell, f"{tag} edge-refined",
+                                    edges=[edges[i] for i in idx]))
+            where.append((j, idx))
+    if second:
+        res2 = run_decks(second, executor, cache)
+        if stats is not None:
+            stats.add(res2)
+        for (j, idx), r in zip(where, res2):
+            for k, i in enumerate(idx):
+                merged[j][f"p{i}"] = r[f"p{k}"]
+    return merged, [d.name for d in decks]
+
+
 def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
     """CLK->Q NLDM tables over corner.transition_grid x `loads` (Liberty
     units); arrays are flattened row-major (transition, load)."""
     points = [(s, c) for s in setup.corner.transition_grid for c in loads]
-    decks = [clkq_deck(setup, new, points, cell, tag=f"{len(setup.corner.transition_grid)}x{len(loads)}")
-             for new in (1, 0)]
-    rise, fall = run_decks(decks, executor, cache)
-    if stats is not None:
-        stats.add([rise, fall])
-    cr, rt, qr1, qf1 = reduce_clkq(setup, 1, points, rise, decks[0].name)
-    cf, ft, qr0, qf0 = reduce_clkq(setup, 0, points, fall, decks[1].name)
+    tag = f"{len(setup.corner.transition_grid)}x{len(loads)}"
+    (rise, fall), names = run_clkq_decks(setup, [(1, points, tag), (0, points, tag)], executor, cache, cell, stats)
+    cr, rt, qr1, qf1 = reduce_clkq(setup, 1, points, rise, names[0])
+    cf, ft, qr0, qf0 = reduce_clkq(setup, 0, points, fall, names[1])
     return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2,
                       edge_energy(setup, rise, len(points), CLKQ_FIELDS)[0],
                       edge_energy(setup, fall, len(points), CLKQ_FIELDS)[0])
@@ -311,13 +347,14 @@ def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: flo
     d_rises = rises if mode == "setup" else not rises     # direction of the measured D edge
     label = (f"{cell.name} {mode} ({'rise' if rises else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
              f"load {fmt(load)} T_D-C {x:.6f}")
-    tstep = step_for(min(tl.tr_c, tl.tr_d))
+    tstep = step_for(min(tl.tr_c, tl.tr_d), setup.edge.step_scale)
     text = render_template(
         "dff_edge.sp", title=label, section=c.model_section, models=setup.models,
+        options=setup.edge.options(),
         temp=fmt(c.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         clk_pwl=_pwl(clk), d_pwl=_pwl(d), cload=fmt(load * setup.c),
         ports=_ports(cell, {"D": "d", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
-        ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S),
+        ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S * setup.edge.step_scale),
         t_end=fmt(tl.t3 + tl.tr_c + tl.settle / 2),
         t_before=fmt(tl.t_clk50 - trip.input_rise * tl.tr_c),
         th_clk=fmt(trip.input_rise * vdd),
@@ -558,6 +595,7 @@ def leakage_deck(setup: Setup, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
     extra = (f".nodeset v(xdut.{STATE_NODE.lower()})={{sv}} v(xdut.{MASTER_NODE.lower()})={{mv}}")
     text = render_template("op_states.sp", title=f"{cell.name} leakage per (D, CLK, IQ) state {tag}",
                            section=corner.model_section, models=setup.models, temp=fmt(corner.temperature),
+                           options=setup.numerics.options(),
                            subckt=setup.subckt(cell), vdd=fmt(vdd), sources=sources,
                            ports=_ports(cell, {"D": "n_D", "CLK": "n_CLK", "Q": "n_Q",
                                                "VPWR": "vpwr", "VGND": "vgnd"}),
@@ -616,11 +654,13 @@ def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
     for i, clk in enumerate((0, 1)):
         blocks.append(f"alter vclk {fmt(vdd * clk)}\n" + render_template(
             "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"CLK={clk}", vdd=fmt(vdd),
-            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(step_for(tramp)),
+            td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(e.tstep),
+            breaks=breaks_line(tstop),
             tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2)))
     label = f"{cell.name} D pin charge slew {fmt(slew)}"
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
+        options=setup.numerics.options(),
         temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
         sources="VCLK clk 0 0\nVIN in 0 pulse(0 1 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "in", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),

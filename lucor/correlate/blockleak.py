@@ -57,6 +57,7 @@ def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
                                       alters="\n".join(lines), probes=" ".join(probes)))
     text = render_template("block_op.sp", title=f"{block.name} leakage, {len(states)} states {tag}".strip(),
                            section=c.model_section, models=setup.models, temp=fmt(c.temperature),
+                           options=setup.check.options(),
                            subckts=subckt_library(sorted({CELLS[i.cell] for i in block.insts}, key=lambda x: x.name),
                                                   setup.overrides),
                            vdd=fmt(vdd), params=" ".join(params), sources=sources,

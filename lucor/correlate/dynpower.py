@@ -31,6 +31,9 @@ PERIODS_NS = (1.0, 2.0, 5.0)
 ACTIVITIES = (0.25, 0.5, 1.0)
 CYCLES = 16          # measured cycles (the activity patterns repeat within 4 or 8)
 WARM = 2
+# Check-family step (tstep; ngspice caps its internal step at it), times
+# setup.check.step_scale.  Movement under step/4: reports/convergence.md.
+DYN_STEP_S = 1e-12
 
 
 def data_pattern(activity: float, n: int) -> list:
@@ -63,9 +66,10 @@ def power_deck(setup, pipe: Pipeline, period_ns: float, activity: float) -> Deck
     ic = " ".join(f"v(xu_{w}.{STATE_NODE.lower()})={fmt(vdd * (1 - pat[0]))}" for w in ("l", "c"))
     text = render_template(
         "dyn_power.sp", title=title, section=c.model_section, models=setup.models, temp=fmt(c.temperature),
+        options=setup.check.options(),
         subckts=subckt_library(cells, setup.overrides), vdd=fmt(vdd), t_clk=fmt(t_clk), tr=fmt(tr),
         pw=fmt(T / 2 - tr), period=fmt(T), d_pwl=" ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts),
-        instances=pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(1e-12),
+        instances=pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(DYN_STEP_S * setup.check.step_scale),
         tstop=fmt(t_clk + n * T), t1=fmt(t_clk + WARM * T), t2=fmt(t_clk + n * T))
     return Deck(name=title, text=text, expect=(("power", 1),))
 

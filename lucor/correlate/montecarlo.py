@@ -23,6 +23,7 @@ to the last digit.
 from __future__ import annotations
 
 import concurrent.futures as cf
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -35,6 +36,9 @@ from ..characterise.leakage import reduce_states, states_deck
 from ..sim.runner import Deck, default_cache_dir, model_include, render_template, run_decks
 
 BASE_SEED = 20261216
+# Step of the FO4 chain (tstep; ngspice caps its internal step at it), times
+# setup.numerics.step_scale.  Movement under step/4: reports/convergence.md.
+FO4_STEP_S = 1e-12
 N_SAMPLES = 100
 FO4_PERIOD_S = 2e-9
 FO4_STAGES = 5
@@ -62,7 +66,7 @@ def sample_setup(setup: Setup, seed: int | None) -> Setup:
         tmp = path.with_suffix(f".tmp{id(text)}")
         tmp.write_text(text)
         tmp.replace(path)
-    return Setup(setup.corner, str(path), dict(setup.overrides))
+    return replace(setup, models=str(path))
 
 
 def seeds(n: int = N_SAMPLES, base: int = BASE_SEED) -> list:
@@ -82,9 +86,9 @@ def fo4_deck(setup: Setup, tag: str) -> Deck:
             lines.append(f"XD{k}_{j} a{k} d{k}_{j} vpwr vgnd lucor_inv_1")
     tr = c.driver.full_swing_time(c.transition_grid[len(c.transition_grid) // 2]) * setup.t
     text = render_template(
-        "fo4_chain.sp", title=tag, models=setup.models, temp=fmt(c.temperature), subckt=setup.subckt(inv),
+        "fo4_chain.sp", title=tag, models=setup.models, options=setup.numerics.options(), temp=fmt(c.temperature), subckt=setup.subckt(inv),
         vdd=fmt(vdd), td=fmt(0.1e-9), tr=fmt(tr), pw=fmt(FO4_PERIOD_S / 2 - tr), period=fmt(FO4_PERIOD_S),
-        instances="\n".join(lines), tstep=fmt(1e-12), tstop=fmt(0.1e-9 + 3 * FO4_PERIOD_S),
+        instances="\n".join(lines), tstep=fmt(FO4_STEP_S * setup.numerics.step_scale), tstop=fmt(0.1e-9 + 3 * FO4_PERIOD_S),
         th=fmt(c.trip.input_rise * vdd), t1=fmt(0.1e-9 + FO4_PERIOD_S), t2=fmt(0.1e-9 + 2 * FO4_PERIOD_S))
     return Deck(name=f"FO4 chain {tag}", text=text, expect=(("fo4", 3),))
 

@@ -1,10 +1,14 @@
-"""Off-grid check: OpenSTA's report_dcalc of a one-cell netlist against a
-direct ngspice run of the same (input transition, load) point, at points
-the tables were never fitted at.
+"""Off-grid check: OpenSTA's report_dcalc of a one-cell netlist against an
+independent SPICE reference (lucor/reference/: its own deck builder,
+templates, waveform measurement, fixed fine step and numerical settings,
+sharing nothing with characterisation) at points the tables were never
+fitted at -- seeded log-uniform inside the grid, away from grid lines.
 
 Tolerance: |STA - SPICE| <= 5% of SPICE; where the SPICE value is under
-20 ps the bound is max(5%, 1 ps) (an absolute floor: 5% of a 10 ps delay
-is 0.5 ps, below the timestep-interpolation noise of the measurement).
+20 ps the bound is max(5%, 1 ps).  No wider bound: a value outside is
+either a table that can be improved (tablebound.py finds a 7x7 table on the
+header's grid that passes) or a figure not yet met, with the best possible
+table's figure as its measured reason.
 """
 from __future__ import annotations
 
@@ -15,34 +19,20 @@ import numpy as np
 import pandas as pd
 
 from ..cells.table import get_cell
-from ..characterise.combinational import arc_deck, reduce_arc
-from ..characterise.sequential import reduce_clkq, clkq_deck
+from ..characterise.common import predicted_output
+from ..reference.deck import arc_decks, clkq_decks, frame
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import run_sta
 
 REL_TOL = 0.05
-# Wider bound, with its measured reason: where the SPICE curve itself is so
-# curved between two of the header's grid points that the bilinear
-# interpolation of the SPICE grid values (what any NLDM table gives) misses
-# the off-grid SPICE value by more than REL_TOL, the point may err up to
-# NLDM_TOL -- but only if OpenSTA reproduces that interpolation within
-# FIDELITY_TOL, i.e. the error is the table format's, not our tables'.
-# Measured here: 3 of 840 values (slow input 0.95-1.14 ns, small loads,
-# cell_fall of INV x1, INV x4, NOR2 A), interpolation error of SPICE's own
-# grid values -5.1..-7.7%.  Known beyond this bound: with the earlier seeding
-# (by cell order) a NOR2 A->Y !B cell_fall point at 0.897 ns / 0.97 fF drew
-# -9.0% (2.54 ps, fidelity 4e-6); the bound was not widened for it.
-# Near zero the same bound is absolute: NOR2 A->Y cell_fall at input
-# transition 1.29 ns, load 0.79 fF sits in a grid cell whose SPICE delays run
-# from -7.8 ps to +21.5 ps (the output starts falling before the slow input
-# reaches 50%); interpolating that cell misses SPICE by 1.9 ps.
-NLDM_TOL = 0.08
-NLDM_ABS = 2.5e-3         # ns
-FIDELITY_TOL = 0.005
 ABS_FLOOR = 1e-3          # ns (1 ps), applies where the SPICE value < SMALL
 SMALL = 20e-3             # ns
-POINTS_PER_ARC = 10
+# Table fidelity: OpenSTA's value against the bilinear interpolation of the
+# table as written (a diagnosis column: a miss with fidelity ~0 is the
+# table's or the grid's, not OpenSTA's reading of it).
+FIDELITY_TOL = 0.005
+POINTS_PER_ARC = 10       # each point gives both output edges: 10 per edge
 # Output level after the input rises, as the Liberty's timing_sense has
 # OpenSTA propagate it (the to-edge of its rising-input arc) vs the level
 # the netlist reaches in SPICE; error in fractions of VDD.  Catches a wrong
@@ -109,11 +99,8 @@ def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values) -> dict:
     interp = bilinear(setup.corner.transition_grid, d.loads, np.asarray(grid_values).reshape(shape), s, c)
     err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
     fidelity = abs(sta_v - interp) / abs(interp)
-    nldm = (abs(ierr) > REL_TOL and fidelity <= FIDELITY_TOL
-            and abs(sta_v - sp_v) <= max(NLDM_TOL * abs(sp_v), NLDM_ABS))
     return dict(cell=name, arc=label, table=kind, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
-                err=err, interp_err=ierr, fidelity=fidelity, nldm_reason=nldm and not within(sta_v, sp_v),
-                ok=within(sta_v, sp_v) or nldm)
+                err=err, interp_err=ierr, fidelity=fidelity, bound=float(bound(sp_v)), ok=within(sta_v, sp_v))
 
 
 def _one_block(blocks, edge, when=None, label=""):
@@ -124,27 +111,33 @@ def _one_block(blocks, edge, when=None, label=""):
 
 
 def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, cache=None,
-                 seed: int = 2026) -> pd.DataFrame:
+                 seed: int = 2026, points_per_arc: int = POINTS_PER_ARC) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
-    are checked on their CLK->Q arc (data settled long before the edge)."""
+    are checked on their CLK->Q arc (data settled long before the edge).
+    SPICE side: the independent reference family, every deck of every arc
+    in one batch."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    plan = []          # (cell, grid ArcResult or captured value, off-grid points, deck)
+    c = setup.corner
+    plan = []          # (cell name, grid ArcResult or None, label, points, reference decks)
 
     def points_for(d, label):      # seeded per arc: adding a cell moves no other arc's points
-        return off_grid_points(setup.corner.transition_grid, d.loads, POINTS_PER_ARC,
-                               seed + zlib.crc32(label.encode()))
+        return off_grid_points(c.transition_grid, d.loads, points_per_arc, seed + zlib.crc32(label.encode()))
 
     for name, d in sorted(data.items()):
         if d.cell.is_sequential:
-            pts = points_for(d, f"{name} CLK->Q")
-            for new in (1, 0):
-                plan.append((name, new, pts, clkq_deck(setup, new, pts, d.cell, tag="off-grid")))
+            label = f"{name} CLK->Q"
+            pts = points_for(d, label)
+            plan.append((name, None, label, pts, clkq_decks(c, setup.models, pts, name, setup.check)))
             continue
-        for grid_ar in d.arcs:
-            pts = points_for(d, grid_ar.arc.label)
-            plan.append((name, grid_ar, pts, arc_deck(setup, grid_ar.arc, pts, tag="off-grid")))
-    spice = run_decks([p[3] for p in plan], executor, cache)
+        for g in d.arcs:
+            pts = points_for(d, g.arc.label)
+            plan.append((name, g, g.arc.label, pts, arc_decks(c, setup.models, name, g.arc.pin, g.arc.output,
+                                                                  g.arc.state, pts, setup.check)))
+    flat = [rd for p in plan for rd in p[4]]
+    res = run_decks([rd.deck for rd in flat], executor, cache)
+    by_deck = dict(zip((rd.deck.name for rd in flat), res))
+    spice = [frame(p[4], [by_deck[rd.deck.name] for rd in p[4]], p[3], c.voltage) for p in plan]
     rows = []
     libs = [str(Path(x).resolve()) for x in libs]
     for name, d in sorted(data.items()):
@@ -152,63 +145,57 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
         vpath = workdir / f"top_{name}.v"
         vpath.write_text(cell_verilog(cell))
         vpath = vpath.resolve()
-        entries = [(g, pts, res, deck) for (n, g, pts, deck), res in zip(plan, spice) if n == name]
+        entries = [(g, label, pts, sp) for (n, g, label, pts, _), sp in zip(plan, spice) if n == name]
         if cell.is_sequential:
             clk, q = cell.ff["clocked_on"], cell.outputs[0]
-            pts = entries[0][1]
-            points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, c] for p_i, (s, c) in enumerate(pts)]
+            _, _, pts, sp = entries[0]
+            points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, cl] for p_i, (s, cl) in enumerate(pts)]
             dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
                                                               points=points), workdir / f"sta_{name}"))
             grid = d.extra["clkq"]
             label = f"{name} {clk}->{q}"
-            for new, _, res, deck in entries:
-                delay, slew, _, _ = reduce_clkq(setup, new, pts, res, deck.name)
-                edge = "rise" if new else "fall"
-                for p_i, (s, c) in enumerate(pts):
+            for edge in ("rise", "fall"):
+                for p_i, (s, cl) in enumerate(pts):
                     b = _one_block(dc[f"0_{p_i}"], edge, label=label)
-                    rows.append(_row(setup, d, name, label, f"cell_{edge}", s, c, b["delay"], delay[p_i],
-                                     getattr(grid, f"cell_{edge}")))
-                    rows.append(_row(setup, d, name, label, f"{edge}_transition", s, c, b["slew"], slew[p_i],
-                                     getattr(grid, f"{edge}_transition")))
+                    for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                        rows.append(_row(setup, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                                         getattr(grid, kind)))
             continue
         points = []
-        for a_i, (g, pts, _, _) in enumerate(entries):
+        for a_i, (g, _, pts, _) in enumerate(entries):
+            for p_i, (s, cl) in enumerate(pts):
+                points.append([f"{a_i}_{p_i}", "u0", g.arc.pin.lower(), g.arc.output.lower(),
+                               g.arc.pin, g.arc.output, s, cl])
+        dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
+                                                          points=points), workdir / f"sta_{name}"))
+        vdd = c.voltage
+        for a_i, (g, label, pts, sp) in enumerate(entries):
             arc = g.arc
-            for p_i, (s, c) in enumerate(pts):
-                points.append([f"{a_i}_{p_i}", "u0", arc.pin.lower(), arc.output.lower(),
-                               arc.pin, arc.output, s, c])
-        out = run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath),
-                                               top=f"top_{name}", points=points), workdir / f"sta_{name}")
-        dc = parse_dcalc(out)
-        vdd = setup.corner.voltage
-        for a_i, (grid_ar, pts, res, _) in enumerate(entries):
-            arc = grid_ar.arc
-            ar = reduce_arc(setup, arc, pts, res)
-            n_groups = sum(1 for g, _, _, _ in entries if g.arc.pin == arc.pin and g.arc.output == arc.output)
+            n_groups = sum(1 for h, _, _, _ in entries if h.arc.pin == arc.pin and h.arc.output == arc.output)
             rising = [b for b in dc[f"{a_i}_0"] if b["from_edge"] == "rise"
                       and (n_groups == 1 or b["when"] == arc.when)]
             if len(rising) != 1:
                 raise RuntimeError(f"{arc.label}: report_dcalc printed {len(rising)} rising-input arcs")
             sta_level = vdd if rising[0]["to_edge"] == "rise" else 0.0
-            sp_level = vdd if ar.sense == "positive_unate" else 0.0
+            # the reference checked every instance's output against the function
+            sp_level = vdd * predicted_output(cell, arc, 1)
             lerr = (sta_level - sp_level) / vdd
-            rows.append(dict(cell=name, arc=arc.label, table="output_level", slew=pts[0][0], load=pts[0][1],
+            rows.append(dict(cell=name, arc=label, table="output_level", slew=pts[0][0], load=pts[0][1],
                              sta=sta_level, spice=sp_level, interp=np.nan, err=lerr, interp_err=np.nan,
-                             fidelity=0.0, nldm_reason=False, ok=abs(lerr) <= LEVEL_TOL))
-            for p_i, (s, c) in enumerate(pts):
+                             fidelity=0.0, bound=LEVEL_TOL, ok=abs(lerr) <= LEVEL_TOL))
+            for p_i, (s, cl) in enumerate(pts):
                 blocks = dc[f"{a_i}_{p_i}"]
-                for edge, kind_d, kind_s, sp_d, sp_s in (
-                        ("rise", "cell_rise", "rise_transition", ar.cell_rise, ar.rise_transition),
-                        ("fall", "cell_fall", "fall_transition", ar.cell_fall, ar.fall_transition)):
+                for edge in ("rise", "fall"):
                     b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
-                    rows.append(_row(setup, d, name, arc.label, kind_d, s, c, b["delay"], sp_d[p_i],
-                                     getattr(grid_ar, kind_d)))
-                    rows.append(_row(setup, d, name, arc.label, kind_s, s, c, b["slew"], sp_s[p_i],
-                                     getattr(grid_ar, kind_s)))
+                    for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                        rows.append(_row(setup, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                                         getattr(g, kind)))
     return pd.DataFrame(rows)
 
 
-def write_report(df: pd.DataFrame, path: Path):
+def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = None, title_note: str = ""):
+    """`bounds`: tablebound.TableBound rows (as a frame) for the tables
+    with values outside tolerance."""
     from .plots import error_histograms
     from .report import md_table
     levels = df[df.table == "output_level"]
@@ -217,36 +204,40 @@ def write_report(df: pd.DataFrame, path: Path):
     path.parent.mkdir(parents=True, exist_ok=True)
     png = path.with_suffix(".png")
     kinds = {k: df[df.table == k].err for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
-    error_histograms(kinds, png, "OpenSTA report_dcalc vs ngspice, off-grid points", REL_TOL)
+    error_histograms(kinds, png, "OpenSTA report_dcalc vs the SPICE reference, off-grid points", REL_TOL)
     summ = (df.assign(abs_err=df.err.abs()).groupby(["cell", "table"])
-            .agg(points=("err", "size"), worst=("abs_err", "max"), median=("abs_err", "median")).reset_index())
+            .agg(points=("err", "size"), worst=("abs_err", "max"), median=("abs_err", "median"),
+                 outside=("ok", lambda v: int((~v).sum()))).reset_index())
     summ["worst"] = summ.worst.map(lambda v: f"{100 * v:.2f}%")
     summ["median"] = summ["median"].map(lambda v: f"{100 * v:.2f}%")
-    wide = df[df.nldm_reason]
+    n_pts = df.groupby("arc").slew.size().min() // 4 if len(df) else 0
     lines = [
-        "# Off-grid check: OpenSTA vs ngspice", "",
-        f"{len(df)} values ({df.arc.nunique()} arcs x {POINTS_PER_ARC} points x 4 tables), none on a grid line. "
-        f"Each point: OpenSTA `report_dcalc` of a one-cell netlist vs a direct ngspice run at the same "
-        f"input transition and load.", "",
+        "# Off-grid check: OpenSTA vs an independent SPICE reference", "",
+        f"{len(df)} values ({df.arc.nunique()} arcs x {n_pts} points x 4 tables), none on a grid line. "
+        "Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family "
+        "(lucor/reference/: several independent instances per deck, PWL ramps from the header's driver "
+        "waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step "
+        f"rule or numerical setting shared with characterisation). {title_note}", "",
         f"Tolerance: {100 * REL_TOL:.0f}% of the SPICE value, floor {1000 * ABS_FLOOR:.0f} ps where SPICE "
-        f"< {1000 * SMALL:.0f} ps. Worst |error| {100 * df.err.abs().max():.2f}%, median "
+        f"< {1000 * SMALL:.0f} ps; no wider bound. Worst |error| {100 * df.err.abs().max():.2f}%, median "
         f"{100 * df.err.abs().median():.2f}%; outside tolerance: {(~df.ok).sum()}.", "",
-        f"OpenSTA vs the bilinear interpolation of our own SPICE grid values (table fidelity): worst "
+        f"OpenSTA vs the bilinear interpolation of the written table (table fidelity): worst "
         f"{100 * df.fidelity.max():.4f}%.", "",
         f"![histograms]({png.name})", "", md_table(summ), "",
         f"Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist "
         f"in SPICE): {len(levels)} arcs, {int((~levels.ok).sum())} wrong.", "",
-        "## Points under the wider NLDM bound", "",
-        f"Bound {100 * NLDM_TOL:.0f}% (or {1000 * NLDM_ABS:.1f} ps, whichever is larger) only where the bilinear interpolation of the SPICE grid values itself "
-        f"misses SPICE by more than {100 * REL_TOL:.0f}% (curvature between two of the header's transition "
-        f"points, which no NLDM table on that grid can follow) and OpenSTA reproduces that interpolation "
-        f"within {100 * FIDELITY_TOL:.1f}%.", "",
+        "## Values outside tolerance", "",
     ]
-    if len(wide):
-        w = wide[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err"]].copy()
+    bad = df[~df.ok]
+    if len(bad):
+        w = bad[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err"]].copy()
         w["err"] = w.err.map(lambda v: f"{100 * v:+.2f}%")
         w["interp_err"] = w.interp_err.map(lambda v: f"{100 * v:+.2f}%")
         lines.append(md_table(w))
+        if bounds is not None and len(bounds):
+            lines += ["", "Best possible 7x7 table on the header's grid for each of these tables "
+                      "(tablebound.py: minimax over dense SPICE points, in units of the bound; t_best > 1: "
+                      "no table can pass, the miss is the grid's):", "", md_table(bounds)]
     else:
         lines.append("(none)")
     path.write_text("\n".join(lines) + "\n")

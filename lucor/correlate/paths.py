@@ -53,6 +53,10 @@ STAGE_TOL = 0.05         # per-stage delay (and transition)
 # (-3.5%) nor the waveform alone (+4%) exceeds 5%.
 WAVE_DELAY_TOL = 0.10
 GATED = ("path_arrival", "stage_delay")
+# Check-family step of the path decks (tstep; ngspice caps its internal step
+# at it), times setup.check.step_scale.  Movement under step/4:
+# reports/convergence.md.
+PATH_STEP_S = 1e-12
 ABS_FLOOR_PS = 1.0       # per-stage values under SMALL_PS: max(5%, 1 ps) (time-step noise)
 SMALL_PS = 20.0
 N_RANGE = range(2, 11)
@@ -189,7 +193,8 @@ def _deck(setup, title, body, nodes, ic, tstop, extra="") -> Deck:
     meas, echo = _measure(setup, nodes)
     tail = render_template(
         "path_tail.sp", title=title, ic=ic, extra=extra, endpoint="u_c/D", dff=CELLS["lucor_dfxtp_1"].name,
-        vdd=fmt(c.voltage), tstep=fmt(1e-12), tstop=fmt(tstop), meas=meas, echo=echo)
+        vdd=fmt(c.voltage), tstep=fmt(PATH_STEP_S * setup.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
+        options=setup.check.options())
     text = f"* Lucor path deck: {title}\n" + "\n".join(body) + "\n" + tail
     return Deck(name=title, text=text, expect=(("path", 2 * len(nodes)),))
 

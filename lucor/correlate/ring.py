@@ -47,6 +47,17 @@ def _nodeset(ring: Ring, vdd: float) -> str:
     return " ".join(f"v({n})={fmt(vdd * v)}" for n, v in ring.disabled_values().items())
 
 
+# Check-family step rule of the ring transient (no tmax: ngspice caps its
+# internal step at tstep): 1 ps, or 1/2000 of the period if smaller, times
+# setup.check.step_scale.  Movement under step/4: reports/convergence.md.
+RING_STEP_S = 1e-12
+RING_STEPS_PER_PERIOD = 2000
+
+
+def ring_step(setup, period_guess_s: float) -> float:
+    return min(RING_STEP_S, period_guess_s / RING_STEPS_PER_PERIOD) * setup.check.step_scale
+
+
 def ring_deck(setup, ring: Ring, period_guess_s: float, enabled: bool = True) -> Deck:
     c = setup.corner
     vdd = c.voltage
@@ -65,7 +76,8 @@ def ring_deck(setup, ring: Ring, period_guess_s: float, enabled: bool = True) ->
         "ring_tran.sp", title=title, section=c.model_section, models=setup.models, temp=fmt(c.temperature),
         subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], setup.overrides), vdd=fmt(vdd),
         en_source=en, instances=ring.spice_instances(), nodeset=_nodeset(ring, vdd), t_en=fmt(t_en), node=node, skip=SKIP_CYCLES,
-        count=COUNT_CYCLES + 1, tstep=fmt(min(1e-12, period_guess_s / 2000)), tstop=fmt(tstop),
+        count=COUNT_CYCLES + 1, tstep=fmt(ring_step(setup, period_guess_s)), tstop=fmt(tstop),
+        options=setup.check.options(),
         t_settle=fmt(t_settle), min_amp=fmt(MIN_AMPLITUDE * vdd), meas="\n".join(meas),
         echo="$&c0 " + " ".join(f"$&d{k}" for k in range(1, COUNT_CYCLES + 1)),
         zeros=" ".join("0" for _ in range(COUNT_CYCLES + 1)))
@@ -91,7 +103,7 @@ def op_deck(setup, ring: Ring) -> Deck:
     nodes = [f"r{k}" for k in range(ring.stages)]
     lets = "\n".join(f"let v{k} = v({n})" for k, n in enumerate(nodes))
     text = render_template("ring_op.sp", title=ring.name, section=c.model_section, models=setup.models,
-                           temp=fmt(c.temperature),
+                           temp=fmt(c.temperature), options=setup.check.options(),
                            subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], setup.overrides),
                            vdd=fmt(c.voltage), instances=ring.spice_instances(), lets=lets,
                            nodeset=_nodeset(ring, c.voltage),

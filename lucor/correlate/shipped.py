@@ -26,7 +26,7 @@ import pandas as pd
 
 from ..cells.table import CELLS, Cell
 from ..liberty.model import group_spans
-from ..characterise.combinational import arc_deck, reduce_arc
+from ..characterise.combinational import reduce_arc, run_arc_decks
 from ..characterise.common import Setup, combinational_arcs
 from ..characterise import sequential as seq
 from ..sim.runner import run_decks
@@ -112,30 +112,37 @@ def compare_timing(setup: Setup, kit_setup: Setup, shipped: dict, executor=None,
             else:
                 arc = [a for a in combinational_arcs(cell) if a.pin == rel][0]
                 plan.append((ours, arc, rel, tabs))
-    decks, meta = [], []
+    meta = []            # (ours, src, rel, kind, arc-or-new, pts)
     for ours, arc, rel, tabs in plan:
         i1, i2, _ = tabs["cell_rise"]
         pts = [(float(s), float(c)) for s in i1 for c in i2]
         # the kit's DFF netlist is left out: its stored state lives on layout-named
         # internal nodes our CLK->Q decks cannot set with .ic
-        sources = (("ours", setup),) if arc is None else (("ours", setup), ("kit netlist", kit_setup))
-        for src, st in sources:
+        for src in (("ours",) if arc is None else ("ours", "kit netlist")):
             if arc is None:
-                for new in (1, 0):
-                    decks.append(seq.clkq_deck(st, new, pts, CELLS[ours], tag=f"shipped points ({src})"))
-                    meta.append((ours, src, rel, "clkq", new, pts, tabs))
+                meta += [(ours, src, rel, "clkq", new, pts) for new in (1, 0)]
             else:
-                decks.append(arc_deck(st, arc, pts, tag=f"shipped points ({src})"))
-                meta.append((ours, src, rel, "arc", arc, pts, tabs))
-    results = run_decks(decks, executor, cache)
+                meta.append((ours, src, rel, "arc", arc, pts))
+    setups = {"ours": setup, "kit netlist": kit_setup}
+    results = {}
+    for src, st in setups.items():       # the time-step rule of characterisation, both netlists
+        arcs = [m for m in meta if m[1] == src and m[3] == "arc"]
+        for m, res in zip(arcs, run_arc_decks(st, [(m[4], m[5], f"shipped points ({src})") for m in arcs],
+                                              executor, cache)):
+            results[m] = (res, m[0])
+        for m in (m for m in meta if m[1] == src and m[3] == "clkq"):
+            (res,), (name,) = seq.run_clkq_decks(st, [(m[4], m[5], f"shipped points ({src})")], executor, cache,
+                                                 CELLS[m[0]])
+            results[m] = (res, name)
     vals = {}
-    for (ours, src, rel, kind, what, pts, tabs), deck, res in zip(meta, decks, results):
-        st = setup if src == "ours" else kit_setup
+    for m in meta:
+        ours, src, rel, kind, what, pts = m
+        st, (res, name) = setups[src], results[m]
         if kind == "arc":
             ar = reduce_arc(st, what, pts, res)
             got = {k: np.asarray(getattr(ar, k)) for k in TIMING_TABLES}
         else:
-            delay, slew, _, _ = seq.reduce_clkq(st, what, pts, res, deck.name)
+            delay, slew, _, _ = seq.reduce_clkq(st, what, pts, res, name)
             got = {("cell_rise" if what else "cell_fall"): delay,
                    ("rise_transition" if what else "fall_transition"): slew}
         for k, v in got.items():
@@ -223,7 +230,7 @@ def compare_constraints(setup: Setup, data: dict, shipped: dict, executor=None, 
 
 def run_shipped(setup: Setup, data: dict, executor=None, cache=None, constraints: bool = True) -> tuple:
     shipped = shipped_cells(setup.corner)
-    kit_setup = KitSetup(setup.corner, setup.models, {})
+    kit_setup = KitSetup(setup.corner, setup.models, {}, setup.numerics, setup.edge, setup.check)
     timing = compare_timing(setup, kit_setup, shipped, executor, cache)
     static = compare_static(setup, kit_setup, data, shipped, executor, cache)
     cons = compare_constraints(setup, data, shipped, executor, cache) if constraints else None

@@ -18,8 +18,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import linprog
 
-from ..characterise.combinational import arc_deck, reduce_arc
-from ..sim.runner import run_decks
+from ..characterise.combinational import reduce_arc, run_arc_decks
 from .offgrid import bilinear_weights, bound
 
 N_RANDOM = 60
@@ -67,7 +66,7 @@ def table_bound(setup, d, arc_label: str, tables, executor=None, cache=None) -> 
     arc = next(a.arc for a in d.arcs if a.arc.label == arc_label)
     grid = setup.corner.transition_grid
     pts = dense_points(grid, d.loads, arc_label)
-    (res,) = run_decks([arc_deck(setup, arc, pts, tag="table-bound")], executor, cache)
+    (res,) = run_arc_decks(setup, [(arc, pts, "table-bound")], executor, cache)
     dense = reduce_arc(setup, arc, pts, res)
     w = np.array([bilinear_weights(grid, d.loads, s, c) for s, c in pts])
     n_grid = len(grid) * len(d.loads)

@@ -14,6 +14,9 @@ from __future__ import annotations
 
 import concurrent.futures as cf
 import hashlib
+import importlib
+import importlib.util
+import math
 import json
 import os
 import threading
@@ -71,6 +74,11 @@ class Deck:
     includes: tuple = ()            # extra files whose content enters the hash
     timeout: float = 900.0
     labels: tuple = ()              # ((key, "what the point is"), ...) for error messages
+    # Optional measurement done in Python, in the worker, on the files the
+    # deck wrote into its work folder: "module:function", called as
+    # function(work_dir: Path, log: str) -> {key: [floats]}.  Its values are
+    # checked like echoed ones (finite, every expected key, right count).
+    measure: str = ""
 
     def describe(self, text: str) -> str:
         """Name the point a log line or key refers to (e.g. d1_p3 -> p3 = ...)."""
@@ -194,13 +202,17 @@ def deck_digest(deck: Deck) -> str:
     h.update(ngspice_version().encode())
     h.update(SPICEINIT.encode())
     h.update(deck.text.encode())
+    h.update(deck.measure.encode())
+    if deck.measure:                  # the measuring code is part of the result
+        spec = importlib.util.find_spec(deck.measure.split(":")[0])
+        h.update(_file_digest(Path(spec.origin)).encode())
     for p in list(_included_files(deck.text)) + [Path(x) for x in deck.includes]:
         h.update(str(p).encode())
         h.update(_file_digest(p).encode())
     return h.hexdigest()
 
 
-def parse_results(deck: Deck, log: str) -> dict:
+def parse_results(deck: Deck, log: str, measured: dict | None = None) -> dict:
     values: dict = {}
     for line in log.splitlines():
         if line.startswith("LUCOR "):
@@ -210,6 +222,11 @@ def parse_results(deck: Deck, log: str) -> dict:
                 values[key] = [float(x) for x in raw]
             except ValueError:
                 raise SimulationError(deck.name, f"measurement {key} is not numeric: {raw}") from None
+    for key, vals in (measured or {}).items():
+        values[key] = [float(x) for x in vals]
+    for key, vals in values.items():
+        if not all(math.isfinite(x) for x in vals):
+            raise SimulationError(deck.name, f"measurement {key} is not finite: {vals}{deck.describe(key)}")
     for key, n in deck.expect:
         got = values.get(key)
         if got is None:
@@ -281,7 +298,17 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
             if pat.search(line):
                 raise SimulationError(deck.name, f"ngspice reported: {line.strip()}{deck.describe(line)}",
                                       str(deck_path), log)
-    values = parse_results(deck, log)
+    measured = None
+    if deck.measure:
+        mod, fn = deck.measure.split(":")
+        try:
+            measured = getattr(importlib.import_module(mod), fn)(work, log)
+        except SimulationError:
+            raise
+        except Exception as exc:       # a measurement that failed names the deck
+            raise SimulationError(deck.name, f"measurement {deck.measure} failed: {exc}",
+                                  str(deck_path), log) from None
+    values = parse_results(deck, log, measured)
     # ngspice's "Total analysis time" is cumulative over the session: keep the last
     times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
     sim_time = float(times[-1]) if times else 0.0

@@ -7,6 +7,7 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
+{{options}}
 
 * --- the cells (rendered from the cell table)
 {{subckts}}

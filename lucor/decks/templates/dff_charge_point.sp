@@ -1,5 +1,6 @@
 * --- point {{key}}: input transition {{slew}}, static side {{label}}
 alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
+{{breaks}}
 tran {{tstep}} {{tstop}}
 meas tran y0_{{key}} find v(q) at={{t_before}}
 meas tran y1_{{key}} find v(q) at={{t_end}}

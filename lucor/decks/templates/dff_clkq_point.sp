@@ -1,6 +1,7 @@
 * --- point {{key}}: clock transition {{slew}}, load {{load}}
 alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
 alter cload {{cload}}
+{{breaks}}
 tran {{tstep}} {{tstop}}
 meas tran y0_{{key}} find v(q) at={{t_before}}
 meas tran y1_{{key}} find v(q) at={{t_after}}

@@ -8,13 +8,10 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
-* Gear integration.  (The "timestep too small" aborts once blamed on the
-* trapezoidal rule came from a step cap on the PWL corners' lattice; see
-* EDGE_TMAX_S in lucor/characterise/sequential.py.  With the cap off that
-* lattice both methods run every deck measured; gear is kept, its C->Q within
-* 0.6% of a 1 ps-capped run.)
-.option method=gear
+* Numerical settings: lucor/sim/numerics.py (EDGE: Gear; the "timestep too
+* small" aborts once blamed on the trapezoidal rule came from a step cap on
+* the PWL corners' lattice, see EDGE_TMAX_S in lucor/characterise/sequential.py)
+{{options}}
 
 * --- cell under test (rendered from the cell table)
 {{subckt}}

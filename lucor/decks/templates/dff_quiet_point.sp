@@ -1,6 +1,7 @@
 * --- point {{key}}: clock transition {{slew}}, Q held (D equals the stored value)
 alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
 alter cload {{cload}}
+{{breaks}}
 tran {{tstep}} {{tstop}}
 meas tran y0_{{key}} find v(q) at={{t_before}}
 meas tran y1_{{key}} find v(q) at={{t_end}}

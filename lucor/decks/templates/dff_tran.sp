@@ -7,7 +7,7 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+{{options}}
 
 * --- cell under test (rendered from the cell table)
 {{subckt}}
@@ -25,6 +25,13 @@ CLOAD q 0 1f
 
 * --- stored state before the first edge
 {{ic}}
+
+* --- breakpoint sources, one per output edge: their PWL corners (altered
+* --- per point) force time points across the edge where the step rule asks
+VBRK1 brk1 0 pwl(0 0 1 0)
+RBRK1 brk1 0 1e9
+VBRK2 brk2 0 pwl(0 0 1 0)
+RBRK2 brk2 0 1e9
 
 .control
 {{points}}

@@ -7,7 +7,7 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+{{options}}
 
 {{subckts}}
 

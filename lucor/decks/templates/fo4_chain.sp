@@ -8,7 +8,7 @@
 * --- models (per-sample file: .option seed, then the kit's section)
 .include {{models}}
 .temp {{temp}}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+{{options}}
 
 {{subckt}}
 

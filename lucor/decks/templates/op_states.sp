@@ -5,6 +5,7 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
+{{options}}
 
 * --- cell under test
 {{subckt}}

@@ -7,7 +7,7 @@
 * held low: the state in which a setup-critical arrival finds it (just
 * before its capturing edge, master transparent) and in which its D pin
 * capacitance was characterised.
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+{{options}}
 {{ic}}
 {{extra}}
 XCAPTURE {{endpoint}} 0 lucor_capture_q VCAP_PWR 0 {{dff}}

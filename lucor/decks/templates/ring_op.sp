@@ -4,6 +4,7 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
+{{options}}
 
 {{subckts}}
 

@@ -6,7 +6,7 @@
 * --- written by lucor from that section's own lines)
 .include {{models}}
 .temp {{temp}}
-.option reltol=1e-4 abstol=1e-13 vntol=1e-7
+{{options}}
 
 * --- cell under test (rendered from the cell table)
 {{subckt}}
@@ -25,6 +25,13 @@ VIN in 0 pulse(0 {{vdd}} 1n 1n 1n 1n 10n)
 * --- device under test and its lumped output load
 XDUT {{ports}}
 CLOAD out 0 1f
+
+* --- breakpoint sources, one per output edge: their PWL corners (altered
+* --- per point) force time points across the edge where the step rule asks
+VBRK1 brk1 0 pwl(0 0 1 0)
+RBRK1 brk1 0 1e9
+VBRK2 brk2 0 pwl(0 0 1 0)
+RBRK2 brk2 0 1e9
 
 .control
 {{points}}

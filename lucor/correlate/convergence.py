@@ -1,0 +1,303 @@
+"""Refinement study of the numerical settings (lucor/sim/numerics.py).
+
+For every deck family a fixed sample is run with the chosen settings and
+again with each setting refined on its own (numerics.REFINEMENTS: time step
+/ 4, gmin lower, reltol / 10, abstol and vntol / 10, the other integration
+method).  Every measured quantity's movement is compared with its budget:
+MOVE_TIMING of the value (MOVE_TIMING_ABS_S under 20 ps) for delays,
+transitions, offsets and periods, MOVE_POWER for leakage, energy and power.
+
+A family is a function (setup, executor, cache) -> {quantity: (value, kind)}
+with kind "timing" (seconds) or "power" (any unit), plus the Setup slot its
+decks take their settings from ("numerics", "edge" or "check").  The
+families build their decks with the project's own builders, so what is
+studied is exactly what runs.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..cells.table import CELLS
+from ..characterise import sequential as seq
+from ..characterise.combinational import hidden_deck, reduce_arc, reduce_hidden, run_arc_decks
+from ..characterise.common import combinational_arcs
+from ..characterise.leakage import reduce_states, states_deck
+from ..sim import runner
+from ..sim.numerics import MOVE_POWER, MOVE_TIMING, MOVE_TIMING_ABS_S, REFINEMENTS
+from ..sim.runner import run_decks
+
+SMALL_S = 20e-12
+SAMPLE_LIB = Path(__file__).resolve().parents[2] / "samples" / "lucor_tt_025C_1v80.lib"
+
+
+@dataclass(frozen=True)
+class Family:
+    name: str
+    slot: str            # which Setup field holds its numerics
+    run: object          # (setup, executor, cache) -> {quantity: (value, kind)}
+    ci: bool = True      # part of the CI sample
+
+
+# --- characterisation families ----------------------------------------------
+
+# (cell, pin, (input transition, load as a fraction of the cell's C_max rule
+# span)): the fast/slow corners of the grid and the point where the ramp rule
+# alone was 13 % off (mux2, slow input, lightest load)
+ARC_SAMPLE = (("lucor_mux2_1", "A0", ((0.2823, 0.0008075), (0.01, 0.02), (1.5, 0.1))),
+              ("lucor_inv_1", "A", ((0.01, 0.001), (0.651, 0.01), (1.5, 0.05))),
+              ("lucor_nor2_1", "A", ((1.5, 0.0008), (0.0531, 0.005))))
+
+
+def fam_arc(setup, ex, cache):
+    jobs = []
+    for cell, pin, pts in ARC_SAMPLE:
+        arc = next(a for a in combinational_arcs(CELLS[cell]) if a.pin == pin)
+        jobs.append((arc, list(pts), "convergence"))
+    out = {}
+    for (arc, pts, _), res in zip(jobs, run_arc_decks(setup, jobs, ex, cache)):
+        ar = reduce_arc(setup, arc, pts, res)
+        for i, (s, c) in enumerate(pts):
+            at = f"{arc.label} @({s}, {c})"
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                out[f"{at} {k}"] = (float(getattr(ar, k)[i]) * setup.t, "timing")
+            for k in ("rise_power", "fall_power"):
+                out[f"{at} {k}"] = (float(getattr(ar, k)[i]), "power")
+    return out
+
+
+def fam_hidden(setup, ex, cache):
+    cell = CELLS["lucor_mux2_1"]
+    state = (("A0", 0), ("A1", 0))
+    slews = (0.01, 0.122, 1.5)
+    deck = hidden_deck(setup, cell, "S", state, slews, 0.005, tag="convergence")
+    (res,) = run_decks([deck], ex, cache)
+    h = reduce_hidden(setup, cell, "S", state, slews, res, deck.name)
+    out = {}
+    for i, s in enumerate(slews):
+        out[f"mux2 S hidden @{s} rise"] = (float(h.rise_power[i]), "power")
+        out[f"mux2 S hidden @{s} fall"] = (float(h.fall_power[i]), "power")
+    return out
+
+
+def fam_leakage(setup, ex, cache):
+    cells = [CELLS[n] for n in ("lucor_inv_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_aoi21_1")]
+    res = run_decks([states_deck(setup, c, tag="convergence") for c in cells], ex, cache)
+    out = {}
+    for c, r in zip(cells, res):
+        for lk in reduce_states(setup, c, r):
+            out[f"{c.name} leakage {lk.when}"] = (lk.power, "power")
+    out.update({f"lucor_dfxtp_1 leakage {lk.when}": (lk.power, "power")
+                for lk in seq.leakage(setup, ex, cache)})
+    return out
+
+
+def fam_clkq(setup, ex, cache):
+    pts = [(0.01, 0.0009), (0.2823, 0.0009), (1.5, 0.05)]
+    (rise, fall), names = seq.run_clkq_decks(setup, [(1, pts, "convergence"), (0, pts, "convergence")], ex, cache)
+    out = {}
+    for new, res, name in ((1, rise, names[0]), (0, fall, names[1])):
+        d, s, _, _ = seq.reduce_clkq(setup, new, pts, res, name)
+        e = "rise" if new else "fall"
+        for i, p in enumerate(pts):
+            out[f"CLK->Q @{p} cell_{e}"] = (float(d[i]) * setup.t, "timing")
+            out[f"CLK->Q @{p} {e}_transition"] = (float(s[i]) * setup.t, "timing")
+    return out
+
+
+def fam_edge(setup, ex, cache):
+    """C->Q and D->Q of setup/hold edge decks at fixed offsets: data settled,
+    near the setup point, and a hold offset (data leaving after the edge)."""
+    out = {}
+    for mode, new, x in (("setup", 1, 0.5), ("setup", 1, 0.06), ("setup", 0, 0.06), ("hold", 1, -0.02)):
+        deck = seq.edge_deck(setup, mode, new, 0.122, 0.122, 0.005, x)
+        (res,) = run_decks([deck], ex, cache)
+        q0, q1, tc, cq, dq = res["edge"]
+        out[f"{mode} new={new} T_D-C={x} C->Q"] = (cq, "timing")
+        out[f"{mode} new={new} T_D-C={x} D->Q"] = (dq, "timing")
+    return out
+
+
+def fam_setup_hold(setup, ex, cache):
+    """The whole thesis search at one table point (report only: ~50 decks)."""
+    r = seq.setup_hold(setup, 1, 0.122, 0.122, 0.005, ex, cache)
+    return {"t_setup (rise, 0.122/0.122)": (r.t_setup * setup.t, "timing"),
+            "t_hold (rise, 0.122/0.122)": (r.t_hold * setup.t, "timing"),
+            "t_c,CQ (rise, 0.122/0.122)": (r.t_c_cq * setup.t, "timing")}
+
+
+def fam_montecarlo(setup, ex, cache):
+    from .montecarlo import BASE_SEED, fo4_deck, sample_setup
+    decks = [fo4_deck(setup, "nominal convergence"), fo4_deck(sample_setup(setup, BASE_SEED), "seed convergence")]
+    out = {}
+    for tag, r in zip(("nominal", f"seed {BASE_SEED}"), run_decks(decks, ex, cache)):
+        dr, df_, p = r["fo4"]
+        out[f"FO4 {tag} rise"] = (dr, "timing")
+        out[f"FO4 {tag} fall"] = (df_, "timing")
+        out[f"FO4 {tag} power"] = (p, "power")
+    return out
+
+
+# --- check families ------------------------------------------------------------
+
+def fam_path(setup, ex, cache, workdir=None):
+    import tempfile
+    from ..cells.table import subckt_library
+    from ..paths.design import Pipeline
+    from .paths import _times, prepare
+    work = Path(workdir or tempfile.mkdtemp(prefix="lucor-conv-path-"))
+    cells_file = (work / "cells.spice").resolve()
+    cells_file.parent.mkdir(parents=True, exist_ok=True)
+    cells_file.write_text(subckt_library(list(CELLS.values())))
+    runs = prepare(setup, Pipeline(2), [SAMPLE_LIB], work, setup.corner.transition_grid[3], cells_file)
+    out = {}
+    for r, res in zip(runs, run_decks([r.deck for r in runs], ex, cache)):
+        times, slews = _times(setup, r.nodes, res["path"])
+        for node, _ in r.nodes[1:]:
+            out[f"N=2 {r.edge} arrival {node}"] = (times[node] - times["clk"], "timing")
+            out[f"N=2 {r.edge} slew {node}"] = (slews[node], "timing")
+    return out
+
+
+def fam_ring(setup, ex, cache):
+    from ..paths.ring import RINGS
+    from .ring import op_deck, reduce_ring, ring_deck
+    ring = RINGS[0]
+    deck = ring_deck(setup, ring, RING_PERIOD_GUESS_S)
+    res, op = run_decks([deck, op_deck(setup, ring)], ex, cache)
+    r = reduce_ring(setup, deck, res)
+    return {f"{ring.name} period": (r["period_s"], "timing"),
+            f"{ring.name} disabled leakage": (setup.corner.voltage * op["op"][0], "power")}
+
+
+# The 5-stage ring's period is ~0.3 ns (reports/ring.md); the guess sets only
+# the deck's stop time and the step cap, both in whole periods.
+RING_PERIOD_GUESS_S = 0.3e-9
+
+
+def fam_block(setup, ex, cache):
+    from ..paths.block import block_states, build_block
+    from .blockleak import block_deck
+    block = build_block()
+    states = block_states(block, 4)
+    deck, nets = block_deck(setup, block, states, tag="convergence")
+    (res,) = run_decks([deck], ex, cache)
+    return {f"block state {k} supply current": (res[f"s{k}"][0], "power") for k in range(len(states))}
+
+
+def fam_dynpower(setup, ex, cache):
+    from ..paths.design import Pipeline
+    from .dynpower import DYN_STAGES, power_deck
+    (res,) = run_decks([power_deck(setup, Pipeline(DYN_STAGES), 2.0, 0.5)], ex, cache)
+    return {"dynamic power 2 ns, activity 0.5": (res["power"][0], "power")}
+
+
+def fam_reference(setup, ex, cache):
+    from ..reference import reference_timing
+    out = {}
+    for cell, pin, pts in ARC_SAMPLE[:2]:
+        arc = next(a for a in combinational_arcs(CELLS[cell]) if a.pin == pin)
+        df = reference_timing(setup.corner, setup.models, cell, pin, arc.output, arc.state, list(pts), ex, cache,
+                              numerics=setup.check)
+        for row in df.itertuples():
+            for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                out[f"{arc.label} @({row.slew}, {row.load}) {k}"] = (getattr(row, k) * setup.t, "timing")
+    return out
+
+
+FAMILIES = (
+    Family("arc (7x7 tables, internal power)", "numerics", fam_arc),
+    Family("hidden power", "numerics", fam_hidden),
+    Family("leakage operating points", "numerics", fam_leakage),
+    Family("CLK->Q", "numerics", fam_clkq),
+    Family("setup/hold edge decks", "edge", fam_edge),
+    Family("setup/hold search (one point)", "edge", fam_setup_hold, ci=False),
+    Family("Monte Carlo FO4 chain", "numerics", fam_montecarlo),
+    Family("reference (independent check family)", "check", fam_reference),
+    Family("pipeline path (N=2)", "check", fam_path),
+    Family("ring (5 stages)", "check", fam_ring),
+    Family("block leakage operating points", "check", fam_block),
+    Family("dynamic power", "check", fam_dynpower, ci=False),
+)
+
+
+def movement(base: float, new: float, kind: str) -> tuple:
+    """(movement as a fraction of the value, allowed fraction)."""
+    d = abs(new - base)
+    a = abs(base)
+    if kind == "timing":
+        allowed = max(MOVE_TIMING, MOVE_TIMING_ABS_S / a) if a < SMALL_S else MOVE_TIMING
+        return (d / a if a else np.inf), allowed
+    return (d / a if a else np.inf), MOVE_POWER
+
+
+def study(setup, families=FAMILIES, refinements=REFINEMENTS, executor=None, cache=None) -> pd.DataFrame:
+    """One row per (family, refinement, quantity)."""
+    rows = []
+    for fam in families:
+        base_setup = setup
+        t0 = runner.TOTALS["sim_time"]
+        base = fam.run(base_setup, executor, cache)
+        t_base = runner.TOTALS["sim_time"] - t0
+        for ref in refinements:
+            nums = getattr(setup, fam.slot).refined(ref)
+            t0 = runner.TOTALS["sim_time"]
+            got = fam.run(replace(setup, **{fam.slot: nums}), executor, cache)
+            t_ref = runner.TOTALS["sim_time"] - t0
+            for q, (v, kind) in base.items():
+                mv, allowed = movement(v, got[q][0], kind)
+                rows.append(dict(family=fam.name, slot=fam.slot, settings=getattr(setup, fam.slot).options(),
+                                 refinement=ref, quantity=q, kind=kind, base=v, refined=got[q][0],
+                                 move=mv, allowed=allowed, ok=mv <= allowed, cost_base_s=t_base,
+                                 cost_refined_s=t_ref))
+    return pd.DataFrame(rows)
+
+
+def write_report(df: pd.DataFrame, path: Path, wall_s: float):
+    from .report import md_table
+    from ..sim import numerics as nm
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    g = (df.assign(m=df.move / df.allowed)
+         .sort_values("m").groupby(["family", "refinement"], sort=False).tail(1)
+         .sort_values(["family", "refinement"]))
+    tab = pd.DataFrame(dict(
+        family=g.family, refinement=g.refinement,
+        worst_move=g.move.map(lambda v: f"{100 * v:.3f}%"), allowed=g.allowed.map(lambda v: f"{100 * v:.2f}%"),
+        of_budget=(g.move / g.allowed).map(lambda v: f"{v:.2f}"), quantity=g.quantity,
+        cost=(g.cost_refined_s / g.cost_base_s.where(g.cost_base_s > 0)).map(lambda v: f"x{v:.1f}"),
+        ok=g.ok))
+    lines = [
+        "# Convergence: every numerical setting refined on its own", "",
+        "Generated by `python3 -m lucor.cli convergence` (`make convergence`). For each deck family a fixed "
+        "sample runs with the chosen settings (lucor/sim/numerics.py) and again with one setting refined; "
+        f"the movement of every measured quantity must stay under {100 * nm.MOVE_TIMING:.1f} % "
+        f"(timing; {nm.MOVE_TIMING_ABS_S * 1e12:.2f} ps under 20 ps) or {100 * nm.MOVE_POWER:.0f} % "
+        "(leakage, energy, power) -- 1/25 of the timing tolerance. `tests/test_convergence.py` reruns the "
+        "CI sample.", "",
+        "Chosen settings:", "",
+        f"- characterisation (arc, hidden power, CLK->Q, leakage op, Monte Carlo): `{nm.CHARACTERISATION.options()}`;"
+        " step: input ramp / 50 within 1..10 ps, and 1/30 of the output edge's 20-80 time across each output "
+        "edge (lucor/characterise/combinational.py)",
+        f"- setup/hold edge decks: `{nm.EDGE.options()}`; step cap 9.973 ps "
+        "(EDGE_TMAX_S, lucor/characterise/sequential.py)",
+        f"- checks (reference family, paths, rings, block leakage, dynamic power): `{nm.CHECK.options()}`; "
+        "fixed steps (lucor/reference/deck.py, PATH_STEP_S, RING_STEP_S, DYN_STEP_S)", "",
+        f"{len(df)} movements measured, {int((~df.ok).sum())} over budget; study wall time {wall_s:.0f} s. "
+        "Cost = ngspice analysis time of the refined run / the chosen settings' run.", "",
+        md_table(tab), "",
+    ]
+    bad = df[~df.ok]
+    lines += ["## Over budget", ""]
+    if len(bad):
+        b = bad[["family", "refinement", "quantity", "base", "refined", "move", "allowed"]].copy()
+        b["move"] = b.move.map(lambda v: f"{100 * v:.3f}%")
+        b["allowed"] = b.allowed.map(lambda v: f"{100 * v:.2f}%")
+        lines.append(md_table(b))
+    else:
+        lines.append("(none)")
+    path.write_text("\n".join(lines) + "\n")

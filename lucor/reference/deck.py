@@ -1,0 +1,346 @@
+"""Reference deck family: the SPICE side of the off-grid check.
+
+Shares no deck builder, template, step rule, measuring code or numerical
+setting with characterisation (lucor/characterise/*):
+
+* one deck = one arc (cell, input pin, output, side-input state) at ONE
+  input transition; it holds one independent copy of the cell per
+  (load, input edge direction), each with its own input PWL source, its own
+  static side-input sources, its own VPWR and VGND sources and its own load
+  capacitor -- nothing is shared between instances but the ground node;
+* the input is a PWL built from the kit header's normalized driver waveform
+  (`driver_times`);
+* one fixed time-step cap (`STEP_S`) for every deck of the family, Gear and
+  the tolerances of `lucor.sim.numerics.CHECK`;
+* waveforms are written with `wrdata` and measured in Python
+  (lucor/reference/measure.py), never with `.meas`.
+"""
+from __future__ import annotations
+
+import json
+import re
+from collections import OrderedDict
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..cells.table import Cell, evaluate, get_cell, render_netlist
+from ..kit import Corner
+from ..sim.numerics import CHECK, Numerics
+from ..sim.runner import Deck, SimulationError, run_decks
+
+TEMPLATES = Path(__file__).resolve().parent / "templates"
+MEASURE = "lucor.reference.measure:measure_deck"
+WAVEFILE = "ref_waves.txt"
+
+# Time-step cap (tran tmax) of every reference deck, the same for all of
+# them (not derived from the ramp); multiplied by numerics.step_scale.
+# 0.499 ps = 499 fs, a prime number of fs, so that the PWL corners
+# (RAMP_START_S + the driver waveform's times) do not fall on its lattice.
+# Measured (lucor/reference/STUDY.md; 80 decks = 20 arcs x 4 slews, 400
+# points, + 3 CLK->Q decks): step/2 moves delays by <= 0.0097 ps (<= 0.024 %
+# of values >= 20 ps) and transitions by <= 0.0141 ps (<= 0.052 %); step/4
+# by <= 0.0122 ps (0.030 %) and <= 0.0172 ps (0.065 %): worst 0.43 of the
+# bound (0.2 %, or 0.04 ps under 20 ps).  0.997 ps failed it (step/4 moved
+# 28 transitions under 20 ps by up to 0.053 ps).
+STEP_S = 0.499e-12
+# Start of every input ramp (s): the operating point holds until then.
+RAMP_START_S = 0.05e-9
+# Time allowed after the end of the input ramp for every output to settle (s);
+# checked in measure.py: each output must end within SETTLE_FRACTION x VDD of a
+# rail.  Measured: worst 1.22 % VDD at the end over the study's decks (C_max loads).
+SETTLE_S = 4e-9
+SETTLE_FRACTION = 0.10
+
+
+class ReferenceDeckError(RuntimeError):
+    """Bad request to the reference family (names the arc)."""
+
+
+# ---------------------------------------------------------------- renderer
+
+def render(name: str, **values) -> str:
+    """Fill `<%key%>` placeholders of a template in lucor/reference/templates;
+    every placeholder must get a value and every value must be used."""
+    text = (TEMPLATES / name).read_text()
+    used = set()
+
+    def sub(m):
+        key = m.group(1)
+        if key not in values:
+            raise KeyError(f"reference template {name}: no value for <%{key}%>")
+        used.add(key)
+        return str(values[key])
+
+    out = re.sub(r"<%(\w+)%>", sub, text)
+    if set(values) - used:
+        raise KeyError(f"reference template {name}: values not used: {sorted(set(values) - used)}")
+    return out
+
+
+def _num(x: float) -> str:
+    return f"{x:.12g}"
+
+
+# ---------------------------------------------------------------- input ramp
+
+def driver_times(corner: Corner, transition: float) -> list:
+    """(normalised voltage, time in Liberty time units) of the header's
+    normalized driver waveform for input transition `transition`.
+
+    Rule between table rows: each time (one per normalised voltage of
+    index_2) is interpolated LINEARLY IN THE TRANSITION between the two
+    index_1 rows that bracket `transition`; on a row, the row itself.
+    A transition outside index_1 raises ReferenceDeckError (no extrapolation)."""
+    d = corner.driver
+    tr = np.asarray(d.transitions, dtype=float)
+    times = np.asarray(d.times, dtype=float)
+    if not (np.isfinite(transition) and tr.min() <= transition <= tr.max()):
+        raise ReferenceDeckError(f"input transition {transition!r} outside the header's driver "
+                             f"waveform index {tr.min():g} .. {tr.max():g}")
+    order = np.argsort(tr)
+    pts = [(float(v), float(np.interp(transition, tr[order], times[order, j])))
+           for j, v in enumerate(d.voltages)]
+    ts = [p[1] for p in pts]
+    if any(b < a for a, b in zip(ts, ts[1:])):
+        raise ReferenceDeckError(f"driver waveform times not increasing at {transition}: {pts}")
+    return pts
+
+
+def pwl_source(corner: Corner, transition: float, rising: bool, t0: float = RAMP_START_S) -> str:
+    """PWL(...) text of the input ramp: rail before t0, then the driver
+    waveform (rising: v = VDD x normalised; falling: VDD x (1 - normalised))."""
+    vdd, tu = corner.voltage, corner.units.time_s
+    pairs = [(0.0, 0.0)]
+    for vn, t in driver_times(corner, transition):
+        pairs.append((t0 + t * tu, vn))
+    if pairs[1][0] <= 0:
+        raise ReferenceDeckError("ramp start must be after 0")
+    out = []
+    last_t = None
+    for t, vn in pairs:
+        if last_t is not None and t <= last_t:   # coincident points of the table
+            continue
+        v = vdd * (vn if rising else 1.0 - vn)
+        out.append(f"{_num(t)} {_num(v)}")
+        last_t = t
+    return "PWL(" + " ".join(out) + ")"
+
+
+# ---------------------------------------------------------------- arc decks
+
+@dataclass(frozen=True)
+class Instance:
+    name: str          # instance tag, e.g. i3
+    load: float        # Liberty capacitance units
+    rising: bool       # input edge
+
+
+@dataclass(frozen=True)
+class RefDeck:
+    deck: Deck
+    slew: float
+    instances: tuple   # of Instance, in measurement order
+    expected: tuple    # (out_before, out_after) per instance, from the function
+
+
+def _normalise_state(cell: Cell, pin: str, output: str, state) -> tuple:
+    st = dict(state)
+    side = [p for p in cell.inputs if p != pin]
+    if pin not in cell.inputs:
+        raise ReferenceDeckError(f"{cell.name}: {pin!r} is not an input ({cell.inputs})")
+    if output not in cell.outputs:
+        raise ReferenceDeckError(f"{cell.name}: {output!r} is not an output ({cell.outputs})")
+    if sorted(st) != sorted(side) or any(v not in (0, 1) for v in st.values()):
+        raise ReferenceDeckError(f"{cell.name} {pin}->{output}: state {state!r} must give 0/1 for "
+                             f"exactly the side inputs {side}")
+    return tuple((p, int(st[p])) for p in side)
+
+
+def _arc_label(cell_name, pin, output, state) -> str:
+    cond = "&".join(p if v else f"!{p}" for p, v in state) or "-"
+    return f"{cell_name} {pin}->{output} ({cond})"
+
+
+def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
+           instances: list, numerics: Numerics) -> tuple:
+    """instances: [(Instance, {port: net-or-None}, {net: volts}, [initial lines], expected)]
+    -> (deck text, meta)."""
+    vdd = corner.voltage
+    lines, initial, vectors, meta_inst = [], [], [], []
+    for inst, conns, statics, ic, _exp in instances:
+        n = inst.name
+        lines.append(f"* {n}: load {inst.load:g} (cap unit), input "
+                     f"{'rising' if inst.rising else 'falling'}")
+        lines.append(f"V{n}_vpwr {n}_vpwr 0 {_num(vdd)}")
+        lines.append(f"V{n}_vgnd {n}_vgnd 0 0")
+        lines.append(f"V{n}_in {n}_in 0 {pwl_source(corner, slew, inst.rising)}")
+        for net, v in statics.items():
+            lines.append(f"V{n}_{net} {n}_{net} 0 {_num(v)}")
+        ports = []
+        for p in cell.ports:
+            ports.append({"VPWR": f"{n}_vpwr", "VGND": f"{n}_vgnd"}.get(p) or f"{n}_{conns[p]}")
+        lines.append(f"X{n} {' '.join(ports)} {cell.name}")
+        lines.append(f"C{n}_load {n}_out 0 {_num(inst.load * corner.units.cap_f)}")
+        initial.extend(ic)
+        vectors += [f"v({n}_in)", f"v({n}_out)"]
+        meta_inst.append({"name": n, "in": f"v({n}_in)", "out": f"v({n}_out)",
+                          "label": f"load {inst.load:g}, input {'rise' if inst.rising else 'fall'}"})
+    t_full = max(t for _, t in driver_times(corner, slew)) * corner.units.time_s
+    tstop = RAMP_START_S + t_full + SETTLE_S
+    tr = corner.trip
+    meta = {"deck": title, "vdd": vdd, "time_s": corner.units.time_s, "wavefile": WAVEFILE,
+            "settle_fraction": SETTLE_FRACTION,
+            "trip": {k: getattr(tr, k) for k in (
+                "input_rise", "input_fall", "output_rise", "output_fall", "slew_low_rise",
+                "slew_high_rise", "slew_low_fall", "slew_high_fall", "slew_derate")},
+            "instances": meta_inst}
+    text = render("arc.sp", title=title, meta=json.dumps(meta, separators=(",", ":")),
+                  models=models, temp=_num(corner.temperature), options=numerics.options(),
+                  subckt=render_netlist(cell).strip(), instances="\n".join(lines),
+                  initial="\n".join(initial), tmax=_num(STEP_S * numerics.step_scale),
+                  tstop=_num(tstop), wavefile=WAVEFILE, vectors=" ".join(vectors))
+    return text, meta
+
+
+def _group(points) -> "OrderedDict":
+    groups: OrderedDict = OrderedDict()
+    for slew, load in points:
+        slew, load = float(slew), float(load)
+        if not (np.isfinite(load) and load > 0):
+            raise ReferenceDeckError(f"load {load!r} must be positive")
+        loads = groups.setdefault(slew, [])
+        if load not in loads:
+            loads.append(load)
+    return groups
+
+
+def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str, state,
+              points, numerics: Numerics = CHECK) -> list:
+    """RefDecks of one combinational arc: one per distinct slew of `points`,
+    each holding an instance per (distinct load, input edge)."""
+    cell = get_cell(cell_name)
+    if cell.is_sequential:
+        raise ReferenceDeckError(f"{cell_name} is sequential: use clkq_decks")
+    state = _normalise_state(cell, pin, output, state)
+    arc = _arc_label(cell_name, pin, output, state)
+    fn = cell.pin(output).function
+    lo, hi = (int(evaluate(fn, {**dict(state), pin: b})) for b in (0, 1))
+    if lo == hi:
+        raise ReferenceDeckError(f"{arc}: state does not sensitise the arc (output stays {lo})")
+    out = []
+    for slew, loads in _group(points).items():
+        insts, k = [], 0
+        for load in loads:
+            for rising in (True, False):
+                inst = Instance(f"i{k}", load, rising)
+                k += 1
+                conns = {p: p.lower() for p in cell.inputs}
+                conns[pin] = "in"
+                conns[output] = "out"
+                statics = {p.lower(): corner.voltage * v for p, v in state}
+                exp = (lo, hi) if rising else (hi, lo)
+                insts.append((inst, conns, statics, [], exp))
+        title = f"ref {arc} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
+        text, _ = _build(corner, models, cell, title, slew, insts, numerics)
+        out.append(RefDeck(_deck(title, text, len(insts)), slew,
+                           tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
+    return out
+
+
+def clkq_decks(corner: Corner, models: str, points, cell_name: str = "lucor_dfxtp_1",
+               numerics: Numerics = CHECK) -> list:
+    """RefDecks of a flip-flop's CLK->Q: per slew, one deck with an instance
+    per (load, Q edge): the clock rises (driver waveform ramp), D is a DC
+    source, the stored state is set by `.ic` on the slave node S (v(S) =
+    VDD x !Q): Q rising = D 1 with Q 0 before; Q falling = D 0 with Q 1."""
+    cell = get_cell(cell_name)
+    if not cell.is_sequential:
+        raise ReferenceDeckError(f"{cell_name} is not sequential")
+    clk, d = cell.ff["clocked_on"], cell.ff["next_state"]
+    q = next(p for p in cell.outputs if cell.pin(p).function == cell.ff["iq"])
+    out = []
+    for slew, loads in _group(points).items():
+        insts, k = [], 0
+        for load in loads:
+            for q_new in (1, 0):
+                inst = Instance(f"i{k}", load, True)
+                k += 1
+                conns = {clk: "in", d: d.lower(), q: "out"}
+                ic = [f".ic v(x{inst.name}.s)={_num(corner.voltage * q_new)}"]
+                # v(S) = VDD x !Q_old and Q_old = !q_new
+                insts.append((inst, conns, {d.lower(): corner.voltage * q_new}, ic, (1 - q_new, q_new)))
+        title = f"ref {cell_name} {clk}->{q} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
+        text, _ = _build(corner, models, cell, title, slew, insts, numerics)
+        out.append(RefDeck(_deck(title, text, len(insts)), slew,
+                           tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
+    return out
+
+
+def _deck(title: str, text: str, n: int) -> Deck:
+    return Deck(name=title, text=text, measure=MEASURE,
+                expect=tuple((k, n) for k in ("delay", "transition", "out_start", "out_end", "out_rise")),
+                labels=())
+
+
+# ---------------------------------------------------------------- results
+
+def frame(refdecks: list, results: list, points, vdd: float) -> pd.DataFrame:
+    """One row per requested point: slew, load, cell_rise, cell_fall,
+    rise_transition, fall_transition (rise/fall = OUTPUT edge).  Checks
+    every instance's output direction against the expected one.  attrs:
+    sim_time (s per deck, ngspice analysis), decks (names)."""
+    table = {}
+    for rd, res in zip(refdecks, results):
+        for j, (inst, (before, after)) in enumerate(zip(rd.instances, rd.expected)):
+            rise = res["out_rise"][j] == 1.0
+            s0, s1 = res["out_start"][j] > vdd / 2, res["out_end"][j] > vdd / 2
+            if (int(s0), int(s1)) != (before, after) or rise != bool(after):
+                raise SimulationError(rd.deck.name, f"instance {inst.name} (load {inst.load:g}, input "
+                                      f"{'rise' if inst.rising else 'fall'}): output went "
+                                      f"{res['out_start'][j]:.3g} -> {res['out_end'][j]:.3g} V, the "
+                                      f"function says {before} -> {after}")
+            edge = "rise" if rise else "fall"
+            row = table.setdefault((rd.slew, inst.load), {})
+            if f"cell_{edge}" in row:
+                raise SimulationError(rd.deck.name, f"two instances give output {edge} at load {inst.load:g}")
+            row[f"cell_{edge}"] = res["delay"][j]
+            row[f"{edge}_transition"] = res["transition"][j]
+    rows = []
+    for slew, load in points:
+        row = table[(float(slew), float(load))]
+        rows.append({"slew": float(slew), "load": float(load), **{k: row[k] for k in (
+            "cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
+    df = pd.DataFrame(rows, columns=["slew", "load", "cell_rise", "cell_fall",
+                                     "rise_transition", "fall_transition"])
+    df.attrs["sim_time"] = [r.sim_time for r in results]
+    df.attrs["cached"] = [r.cached for r in results]
+    df.attrs["decks"] = [rd.deck.name for rd in refdecks]
+    return df
+
+
+def reference_timing(corner: Corner, models: str, cell_name: str, pin: str, output: str, state,
+                     points, executor=None, cache=None, numerics: Numerics = CHECK) -> pd.DataFrame:
+    """SPICE reference timing of one combinational arc at `points`
+    [(slew, load), ...] (Liberty time / capacitance units).  `state`: side
+    inputs as ((pin, 0|1), ...) or a dict; `models` =
+    str(lucor.sim.runner.model_include(corner.model_section)).  Returns a
+    DataFrame (slew, load, cell_rise, cell_fall, rise_transition,
+    fall_transition), one row per point, in time units; rise/fall is the
+    output edge.  Points are grouped by slew into decks."""
+    points = [(float(s), float(c)) for s, c in points]
+    rds = arc_decks(corner, models, cell_name, pin, output, state, points, numerics)
+    results = run_decks([r.deck for r in rds], executor=executor, cache=cache)
+    return frame(rds, results, points, corner.voltage)
+
+
+def reference_clkq(corner: Corner, models: str, points, cell_name: str = "lucor_dfxtp_1",
+                   executor=None, cache=None, numerics: Numerics = CHECK) -> pd.DataFrame:
+    """SPICE reference CLK->Q of a flip-flop at `points` [(clock slew, load)];
+    same columns as reference_timing (cell_rise = Q rising)."""
+    points = [(float(s), float(c)) for s, c in points]
+    rds = clkq_decks(corner, models, points, cell_name, numerics)
+    results = run_decks([r.deck for r in rds], executor=executor, cache=cache)
+    return frame(rds, results, points, corner.voltage)

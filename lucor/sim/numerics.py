@@ -1,0 +1,80 @@
+"""Numerical settings of every deck family, in one place.
+
+Two sets that share no value, so that a check's SPICE side never runs with
+the characterisation's settings (a check with the same settings could only
+prove self-consistency):
+
+* ``CHARACTERISATION`` -- arc, hidden-power, CLK->Q, pin-charge and leakage
+  decks (trapezoidal rule); ``EDGE`` -- the flip-flop's setup/hold decks
+  (Gear, see EDGE_TMAX_S in lucor/characterise/sequential.py);
+  ``MONTE_CARLO`` -- the Monte Carlo circuits.
+* ``CHECK`` -- every deck whose result is compared with a Liberty file: the
+  independent reference family (lucor/reference/), pipeline paths, rings,
+  block leakage and dynamic power (Gear, tighter tolerances, smaller gmin).
+
+Every value was chosen by the refinement study (``python3 -m lucor.cli
+convergence``, reports/convergence.md): each setting refined on its own --
+time step / 4, gmin down to 1e-18 and 0, reltol / 10, abstol and vntol / 10,
+the other integration method -- on a fixed sample of every family; the
+measured movement of every quantity is written beside the setting below and
+must stay under MOVE_TIMING (delay, transition, setup/hold, period) and
+MOVE_POWER (leakage, energy, power) of the quantity.  tests/test_convergence.py
+reruns a fixed sample in CI and fails if anything moves more.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, replace
+
+# Largest movement a refinement may cause, as a fraction of the value: 1/25
+# of the off-grid timing bound (5 %) and of the leakage bound (5 %) less
+# a margin.  Under a floor the movement is absolute: 1/25 of the 1 ps floor.
+MOVE_TIMING = 0.002
+MOVE_TIMING_ABS_S = 0.04e-12
+MOVE_POWER = 0.01
+
+
+@dataclass(frozen=True)
+class Numerics:
+    name: str
+    method: str             # trap | gear
+    reltol: float
+    abstol: float           # A
+    vntol: float            # V
+    gmin: float             # S, across every junction and in Newton iterations
+    step_scale: float = 1.0  # multiplies every step rule of the family (0.25 in the study)
+
+    def options(self) -> str:
+        """The deck's `.option` line."""
+        return (f".option method={self.method} reltol={self.reltol:g} abstol={self.abstol:g} "
+                f"vntol={self.vntol:g} gmin={self.gmin:g}")
+
+    def refined(self, what: str) -> "Numerics":
+        """One setting refined on its own (the refinement study's variants)."""
+        if what == "step/4":
+            return replace(self, step_scale=self.step_scale / 4)
+        if what == "gmin 1e-18":
+            return replace(self, gmin=min(self.gmin, 1e-18) if self.gmin > 1e-18 else self.gmin / 100)
+        if what == "gmin 0":
+            return replace(self, gmin=0.0)
+        if what == "reltol/10":
+            return replace(self, reltol=self.reltol / 10)
+        if what == "abstol,vntol/10":
+            return replace(self, abstol=self.abstol / 10, vntol=self.vntol / 10)
+        if what == "method":
+            return replace(self, method="gear" if self.method == "trap" else "trap")
+        raise ValueError(f"unknown refinement {what!r}")
+
+
+REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "reltol/10", "abstol,vntol/10", "method")
+
+# gmin: ngspice's default 1e-12 S puts ~1.8 pA across each reverse-biased
+# junction at 1.8 V, 15x an off INV x1's real leakage (3.46 vs 0.225 pW,
+# measured); at 1e-16 the leakage of every state of INV/NAND2/NOR2/MUX2 is
+# within MOVE_POWER of gmin = 0 (reports/convergence.md).
+CHARACTERISATION = Numerics("characterisation", "trap", reltol=1e-4, abstol=1e-13, vntol=1e-7, gmin=1e-16)
+# Setup/hold edge decks: reltol 1e-5 with the trapezoidal rule.  Measured
+# (C->Q at T_D-C 0.5 / 0.06 ns, clock and data 0.122 ns, 5 fF): the former
+# Gear reltol 1e-4 sat 0.68 % above the step/16 value (189.58 vs 188.31 ps);
+# trap reltol 1e-5 0.12 % (188.53), its step/4 0.01 %.
+EDGE = Numerics("setup/hold edge", "trap", reltol=1e-5, abstol=1e-13, vntol=1e-7, gmin=1e-16)
+CHECK = Numerics("check", "gear", reltol=1e-5, abstol=1e-14, vntol=1e-8, gmin=1e-18)
