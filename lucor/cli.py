@@ -37,11 +37,15 @@ def _characterise(args, ex, stats=None, names=None):
 
 
 def cmd_offgrid(args):
-    from .correlate.offgrid import run_off_grid, write_report
+    from .correlate.corners import bounds_for_misses
+    from .correlate.offgrid import fit_frame, run_off_grid, write_report
     with _executor(args.jobs) as ex:
         setup, data = _characterise(args, ex)
         df = run_off_grid(setup, data, args.libs, Path("build") / args.corner / "offgrid", ex)
-    write_report(df, Path(args.report))
+        bounds = bounds_for_misses(setup, data, df, ex)
+    write_report(df, Path(args.report), bounds, fits=fit_frame(data))
+    if len(bounds):
+        print(bounds.to_string(index=False))
     worst = df.assign(a=df.err.abs()).sort_values("a").iloc[-1]
     print(f"off-grid: {len(df)} values, worst {100 * worst.err:+.2f}% ({worst.arc} {worst.table}), "
           f"outside tolerance: {(~df.ok).sum()}; report {args.report}")

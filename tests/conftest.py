@@ -53,3 +53,10 @@ def pytest_terminal_summary(terminalreporter):
                       f"bound {bound}")
     for fault, where, size in FAULTS:
         tr.write_line(f"  fault caught: {fault:38s} on {where}: {size}")
+    from tests._unmet import UNMET, rows
+    listed = rows()
+    tr.section(f"Figures not yet met ({len(listed)} rows, {UNMET.name}; no release while it holds one)")
+    for r in listed:
+        tr.write_line(f"  [{r['check']} @ {r['corner']}] {r['item']}")
+        tr.write_line(f"      measured {r['measured']}; bound {r['bound']}")
+        tr.write_line(f"      reason: {r['reason']}")

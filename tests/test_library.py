@@ -1,8 +1,11 @@
 """The combinational library: reads clean, maps, and matches SPICE off-grid."""
 from liberty.parser import parse_liberty
 
+import pytest
+
 from tests._summary import record
 from tests._tools import opensta_read, yosys_map
+from tests._unmet import assert_exactly_listed
 
 
 def test_opensta_reads_every_file_silently(characterised, tmp_path):
@@ -73,18 +76,54 @@ def test_liberty_content(characterised):
             assert 0.5e-3 < c < 20e-3, (name, pin, c)       # pF: sane gate capacitance
 
 
-def test_off_grid_within_tolerance(characterised, executor, tmp_path):
-    from lucor.correlate.offgrid import POINTS_PER_ARC, run_off_grid
+@pytest.fixture(scope="module")
+def off_grid(characterised, executor, tmp_path_factory):
+    from lucor.correlate.offgrid import run_off_grid
     setup, data, _, merged = characterised
-    df = run_off_grid(setup, data, [merged], tmp_path, executor)
+    return run_off_grid(setup, data, [merged], tmp_path_factory.mktemp("offgrid"), executor)
+
+
+def test_off_grid_within_tolerance(characterised, off_grid, executor):
+    """Every arc, >= 10 seeded points per edge, against the independent
+    SPICE reference: within 5 % (1 ps under 20 ps), or the (arc, table) is
+    on the list of figures not yet met and no 7x7 table on the header's grid
+    could pass it (its measured reason, tablebound.py)."""
+    from lucor.correlate.corners import bounds_for_misses
+    from lucor.correlate.offgrid import POINTS_PER_ARC
+    setup, data, _, _ = characterised
+    df = off_grid
     assert df.groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
+    assert POINTS_PER_ARC >= 10
     assert (df.arc == "lucor_dfxtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
     summary = df.assign(abs_err=df.err.abs()).groupby(["cell", "table"]).abs_err.max()
-    print("\nworst |error| per cell and table (off-grid, STA vs SPICE):")
+    print("\nworst |error| per cell and table (off-grid, STA vs SPICE reference):")
     print(summary.map(lambda v: f"{100 * v:.2f}%").to_string())
     vals = df[df.table != "output_level"]
-    record("off-grid STA vs SPICE (all arcs)", vals.err, "5% (8% NLDM reason)")
+    record("off-grid STA vs SPICE reference (all arcs)", vals.err, "5% (1 ps < 20 ps)")
     record("off-grid output level (timing_sense)", df[df.table == "output_level"].err, "10% VDD")
-    bad = df[~df.ok]
-    assert bad.empty, f"outside tolerance:\n{bad.to_string()}"
-    assert df.fidelity.max() < 0.005
+    bad = vals[~vals.ok]
+    assert_exactly_listed("off-grid", setup.corner.name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)})
+    tb = bounds_for_misses(setup, data, df, executor)
+    assert set(zip(tb.arc, tb.table)) == set(zip(bad.arc, bad.table))
+    assert (tb.t_best > 1).all(), f"a table could pass (fit it):\n{tb.to_string()}"
+    assert df[df.table == "output_level"].ok.all()
+    assert vals.fidelity.max() < 0.005
+
+
+def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):
+    """A fitted table (lucor/characterise/fit.py) was trained on one seeded
+    set and is validated here on the off-grid set it never saw; it must do
+    no worse than SPICE's grid values there."""
+    from lucor.correlate.offgrid import fitted_summary
+    _, data, _, _ = characterised
+    fits = [(a.arc.label, f) for d in data.values() for a in d.arcs for f in a.fits]
+    assert fits and all(f.train_points >= 20 for _, f in fits)
+    fitted = [(arc, f) for arc, f in fits if f.fitted]
+    assert all(f.t_best <= 1 < f.sampled_t for _, f in fitted)
+    fs = fitted_summary(off_grid[off_grid.table != "output_level"])
+    assert set(zip(fs.arc, fs.table)) == {(arc, f.table) for arc, f in fitted}
+    print(fs.to_string())
+    record("off-grid fitted tables: sampled worst", fs.sampled_worst, "5%")
+    record("off-grid fitted tables: fitted worst", fs.fitted_worst, "5%")
+    f = off_grid[off_grid.fitted.fillna(False).astype(bool)]
+    assert f.ok.all(), f[~f.ok].to_string()

@@ -12,7 +12,7 @@ from __future__ import annotations
 
 import itertools
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy as np
 
@@ -165,6 +165,10 @@ class ArcResult:
     fall_charge: np.ndarray
     rise_power: np.ndarray = None   # internal energy, output rising (Liberty energy units)
     fall_power: np.ndarray = None   # internal energy, output falling
+    # tables replaced by a fitted one (lucor/characterise/fit.py): name ->
+    # SPICE's grid values; and every table's fit record
+    sampled: dict = field(default_factory=dict)
+    fits: list = field(default_factory=list)
 
 
 def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:

@@ -18,6 +18,7 @@ from ..kit import Corner, read_corner
 from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
 from ..liberty.model import Group, write_liberty_file
 from ..sim.runner import model_include, run_decks
+from .fit import TIMING_TABLES, Fit, fit_table, training_points
 from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
 from .common import Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
@@ -104,13 +105,21 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
                              hidden_deck(setup, cell, pin, state, corner.transition_grid, load)))
     # the arcs (ramp-rule run, then edge-refined points) and the other decks
     # go to the executor side by side
+    # ... and each combinational arc's training points for the table fit
+    train = [(cell, arc, training_points(corner.transition_grid, data[cell.name].loads, arc.label))
+             for cell, arc, _ in arc_jobs if not cell.is_sequential]
+    jobs = [(a, p, "7x7") for _, a, p in arc_jobs] + [(a, p, "fit training") for _, a, p in train]
     with cf.ThreadPoolExecutor(max_workers=1) as th:
-        f_arcs = th.submit(run_arc_decks, setup, [(a, p, "7x7") for _, a, p in arc_jobs], executor, cache, stats)
+        f_arcs = th.submit(run_arc_decks, setup, jobs, executor, cache, stats)
         results = run_decks([p[-1] for p in plan], executor, cache)
         arc_results = f_arcs.result()
     stats.add(results)
     for (cell, arc, pts), res in zip(arc_jobs, arc_results):
         data[cell.name].arcs.append(reduce_arc(setup, arc, pts, res))
+        stats.points += len(pts)
+    for (cell, arc, pts), res in zip(train, arc_results[len(arc_jobs):]):
+        fit_arc(setup, data[cell.name], next(a for a in data[cell.name].arcs if a.arc == arc),
+                pts, reduce_arc(setup, arc, pts, res))
         stats.points += len(pts)
     for (kind, cell, arc, pts, deck), res in zip(plan, results):
         d = data[cell.name]
@@ -127,6 +136,20 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
         if d.cell.is_sequential:
             characterise_flipflop(setup, d, executor, cache, stats)
     return data
+
+
+def fit_arc(setup: Setup, d: "CellData", ar, train_pts, train):
+    """Fit each timing table of ArcResult `ar` on the grid and the training
+    set (fit.py); a fitted table replaces the sampled one, which is kept in
+    ar.sampled."""
+    for table in TIMING_TABLES:
+        grid_v = np.asarray(getattr(ar, table), float)
+        sampled_t, t_best, fitted, x = fit_table(setup.corner.transition_grid, d.loads, grid_v, train_pts,
+                                                 getattr(train, table))
+        ar.fits.append(Fit(table, len(train_pts), sampled_t, t_best, fitted))
+        if fitted and (table.startswith("cell_") or (x > 0).all()):    # a transition stays positive
+            ar.sampled[table] = grid_v
+            setattr(ar, table, np.asarray(x, float))
 
 
 def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None, stats=None):

@@ -70,25 +70,23 @@ HOLD_XTOL_PS = 0.1
 CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
 GOLDEN = (1 + math.sqrt(5)) / 2
-# Largest internal time step of the setup/hold decks.  Simulator setting,
-# not a measurement.  With the step capped at the output step (~1 ps) the
-# decks cost 10x more (ss, clock 5 ns: 6.9 s vs 0.6 s per deck).  The cap
-# is deliberately *not* a round number: a quiet circuit steps at exactly the
-# cap, so with a 10 ps cap the time lands a few ulps short of a PWL corner
-# that lies on the 10 ps lattice (the decks' times are round: settle, ramp
-# ends), ngspice then tries a ~1e-23 s step and aborts with "timestep too
-# small" (measured at ss_100C_1v60, falling hold, clock 0.01 / data 5 ns and
-# clock 5 / data 0.01 ns, at t = 45.350 and 53.675 ns exactly, on node
-# vd#branch; both run with a 9.9 or 11 ps cap, no other setting cured them:
-# itl4, rshunt, minbreak, source resistance, trap/gear).  9.973 ps (a prime
-# number of fs) puts no PWL corner of these decks on the step lattice.
-# Accuracy against a 1 ps cap (C->Q, measured): tt clock/data 0.122 ns
-# 247.8 vs 246.8 ps (+0.43%), tt clock 1.5 / data 0.01 ns 354.1 vs 353.3 ps
-# (+0.23%), ss clock 0.01 / data 5 ns 397.2 vs 399.7 ps (-0.6%); a 0.25 ps
-# cap moves none of them by more than 0.02 ps from the 1 ps one.  The bias
-# is common to every offset of a search, so setup and hold (differences of
-# offsets) move far less.
-EDGE_TMAX_S = 9.973e-12
+# Largest internal time step of the setup/hold decks (times
+# setup.edge.step_scale).  The cap is deliberately *not* a round number: a
+# quiet circuit steps at exactly the cap, so with a 10 ps cap the time
+# landed a few ulps short of a PWL corner on the 10 ps lattice (the decks'
+# times are round: settle, ramp ends), ngspice tried a ~1e-23 s step and
+# aborted with "timestep too small" (measured at ss_100C_1v60, falling hold,
+# clock 0.01 / data 5 ns and clock 5 / data 0.01 ns, at t = 45.350 and
+# 53.675 ns exactly, on node vd#branch; cured by any cap off the lattice,
+# no other setting cured them).  A prime number of fs puts no PWL corner of
+# these decks on the step lattice.
+# Value chosen by the refinement study (reports/convergence.md), C->Q and
+# D->Q at T_D-C 0.5 / 0.06 / -0.02 ns, clock and data 0.122 ns, 5 fF, against
+# the step/8 values (188.308, 189.083, 199.029, 194.182 ps C->Q): a 9.973 ps
+# cap sat +0.12 % high with trap and reltol 1e-5, and Gear at that cap
+# differed from trap by 0.33 % (over the 0.2 % budget); at 4.987 ps trap is
+# within 0.06 % and Gear within 0.19 % of step/8, for 1.6x the cost.
+EDGE_TMAX_S = 4.987e-12
 
 CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2", "e1", "e2")
 CHARGE_FIELDS = ("y0", "y1", "q1", "q2", "e1", "e2")

@@ -129,26 +129,28 @@ def run_block_leakage(setup, libs, workdir: Path, executor=None, cache=None,
 # Stack effect: the order of the NAND2 and NOR2 leakage states, predicted
 # from the circuit (highest first), then checked against the Liberty values.
 #
-# Device facts the prediction uses (ngspice on the kit's tt models, 25 C):
-# an off pfet_01v8 (w 1.0) leaks ~0.5 nW by subthreshold channel current; an
-# off nfet_01v8 (w 0.65) leaks ~3.5 pW, and nearly all of that is its
-# drain-body junction, not its channel (NAND2 A=1 B=0: 4.65 pA into the body
-# vs 0.09 pA through the channel; two stacked off channels carry 23x less
-# than one).  So:
+# Device facts the prediction uses (ngspice on the kit's tt models, 25 C,
+# gmin 1e-16 -- at ngspice's default 1e-12 S every reverse-biased junction
+# carried ~1.8 pA of gmin current, which hid the NMOS values below): an off
+# pfet_01v8 (w 1.0) leaks ~0.5 nW by subthreshold channel current (INV x1
+# A=1: 504 pW); an off nfet_01v8 (w 0.65) ~2000x less (INV x1 A=0: 0.222 pW),
+# its subthreshold current rising with its drain-source voltage (DIBL).  So:
 # NAND2 (series NMOS, A next to Y): A&B -- both PMOS off in parallel, two
-#   subthreshold channels -- is highest by two orders.  A&!B -- the on NMOS A
-#   charges the middle node to ~1.4 V, so two junctions (Y and middle) are
-#   reverse-biased -- is next.  !A&B -- only Y's junction, plus one off channel
-#   at full VDS -- then !A&!B, the same junction with two stacked channels.
+#   subthreshold channels -- is highest by three orders (1009 pW).  !A&B --
+#   the off NMOS A sees the full VDS (B on holds the middle at ground) --
+#   next (0.222 pW, = INV x1 A=0).  A&!B -- the off NMOS B sees only the
+#   middle node, which the on NMOS A charges to VDD less a body-raised Vt
+#   (less DIBL) -- just below (0.209 pW).  !A&!B -- two off NMOS in series,
+#   the stack effect proper (the middle node floats to where the upper device
+#   has negative VGS) -- lowest, 3.8x below (0.059 pW).
 # NOR2 (series PMOS, A next to Y): A&!B -- the off PMOS A sees the full VDS
 #   (B on holds the middle at VDD) -- highest; !A&B -- the off PMOS B sees
 #   VDD minus the middle node, which the on PMOS A can pull only to ~|Vtp|,
 #   so less drain-induced barrier lowering -- next; A&B -- two off PMOS in
-#   series, the stack effect proper (the middle node floats to where the
-#   upper device has negative VGS and a body effect) -- well below; !A&!B --
-#   only the two NMOS drain junctions -- lowest.
+#   series, the stack effect -- well below; !A&!B -- two off NMOS in
+#   parallel, the NMOS subthreshold level -- lowest.
 STACK_ORDER = {
-    "lucor_nand2_1": ("A&B", "A&!B", "!A&B", "!A&!B"),
+    "lucor_nand2_1": ("A&B", "!A&B", "A&!B", "!A&!B"),
     "lucor_nor2_1": ("A&!B", "!A&B", "A&B", "!A&!B"),
 }
 

@@ -15,7 +15,6 @@ studied is exactly what runs.
 """
 from __future__ import annotations
 
-import time
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -123,11 +122,19 @@ def fam_edge(setup, ex, cache):
 
 
 def fam_setup_hold(setup, ex, cache):
-    """The whole thesis search at one table point (report only: ~50 decks)."""
+    """The whole thesis search at one table point (~50 decks; not in CI).
+    The delays the definitions rest on (t_c,CQ, t_d,CQ, t_d,DQ) have the
+    timing budget; the offsets themselves ("offset": the setup search's
+    tolerance, SETUP_XATOL_PS, as an absolute budget) are the argmin of a
+    flat T_D-Q curve and the root where C->Q meets t_d,CQ, so a tiny change
+    of either curve can move them by more."""
     r = seq.setup_hold(setup, 1, 0.122, 0.122, 0.005, ex, cache)
-    return {"t_setup (rise, 0.122/0.122)": (r.t_setup * setup.t, "timing"),
-            "t_hold (rise, 0.122/0.122)": (r.t_hold * setup.t, "timing"),
-            "t_c,CQ (rise, 0.122/0.122)": (r.t_c_cq * setup.t, "timing")}
+    pt = "(rise, clock/data 0.122 ns)"
+    return {f"t_setup {pt}": (r.t_setup * setup.t, "offset"),
+            f"t_hold {pt}": (r.t_hold * setup.t, "offset"),
+            f"t_c,CQ {pt}": (r.t_c_cq * setup.t, "timing"),
+            f"t_d,CQ {pt}": (r.t_d_cq * setup.t, "timing"),
+            f"t_d,DQ {pt}": (r.t_d_dq * setup.t, "timing")}
 
 
 def fam_montecarlo(setup, ex, cache):
@@ -229,6 +236,8 @@ def movement(base: float, new: float, kind: str) -> tuple:
     """(movement as a fraction of the value, allowed fraction)."""
     d = abs(new - base)
     a = abs(base)
+    if kind == "offset":
+        return (d / a if a else np.inf), (seq.SETUP_XATOL_PS * 1e-12 / a if a else np.inf)
     if kind == "timing":
         allowed = max(MOVE_TIMING, MOVE_TIMING_ABS_S / a) if a < SMALL_S else MOVE_TIMING
         return (d / a if a else np.inf), allowed
@@ -283,7 +292,7 @@ def write_report(df: pd.DataFrame, path: Path, wall_s: float):
         f"- characterisation (arc, hidden power, CLK->Q, leakage op, Monte Carlo): `{nm.CHARACTERISATION.options()}`;"
         " step: input ramp / 50 within 1..10 ps, and 1/30 of the output edge's 20-80 time across each output "
         "edge (lucor/characterise/combinational.py)",
-        f"- setup/hold edge decks: `{nm.EDGE.options()}`; step cap 9.973 ps "
+        f"- setup/hold edge decks: `{nm.EDGE.options()}`; step cap {seq.EDGE_TMAX_S * 1e12:g} ps "
         "(EDGE_TMAX_S, lucor/characterise/sequential.py)",
         f"- checks (reference family, paths, rings, block leakage, dynamic power): `{nm.CHECK.options()}`; "
         "fixed steps (lucor/reference/deck.py, PATH_STEP_S, RING_STEP_S, DYN_STEP_S)", "",

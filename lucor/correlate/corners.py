@@ -12,20 +12,23 @@ from ..cells.table import CELLS
 from ..characterise.flow import characterise, make_setup, write_cell_libraries
 from ..kit import read_corner
 from ..liberty.merge import merge
-from .offgrid import run_off_grid
+from .offgrid import POINTS_PER_ARC, run_off_grid
 from .paths import run_paths
 from .tablebound import table_bound
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
-def run_corner(corner_name: str, workdir: Path, executor=None, cache=None) -> dict:
+def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
+               points_per_arc: int = POINTS_PER_ARC) -> dict:
+    """`points_per_arc`: off-grid points (each gives both edges); fewer is
+    a fixed sample of the full set (the same seeded sequence, cut short)."""
     setup = make_setup(read_corner(corner_name), cache)
     data = characterise(setup, list(CELLS.values()), executor, cache)
     work = Path(workdir) / corner_name
     paths = write_cell_libraries(setup, data, work / "cells")
     merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}")
-    og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache)
+    og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
     pa = run_paths(setup, [merged], work / "paths", executor, cache)
     return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
                 table_bounds=bounds_for_misses(setup, data, og, executor, cache))
@@ -81,8 +84,8 @@ def write_report(results: dict, path: Path):
              "Every corner runs the same code with the corner as its only parameter: the kit header of that corner "
              "gives operating conditions, trip points, units and grids; the combined model library's section of "
              "the same name gives the models. One merged library per corner (build/<corner>/).", "", *heads, "",
-             "Pass marks at every corner (issue 10): off-grid 5% (8% with the NLDM reason, as at tt) and whole-"
-             "path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); "
+             "Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference "
+             "family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); "
              "at the other corners they are counted against that bound and reported with their split below. "
              "Stage transitions are reported, not a pass mark.", "",
              md_table(show), ""]
@@ -102,9 +105,9 @@ def write_report(results: dict, path: Path):
                 t[c] = t[c].map(lambda v: f"{100 * v:.1f}%")
             t["fidelity"] = t.fidelity.map(lambda v: f"{v:.1e}")
             lines += [f"## {name}: off-grid values outside tolerance", "",
-                      "Delays in ps. `interp_err`: the bilinear interpolation of SPICE's own grid values at "
+                      "Delays in ps. `interp_err`: the bilinear interpolation of the written table at "
                       "the point vs SPICE there -- the NLDM format's error on this grid; `fidelity`: OpenSTA vs "
-                      "that interpolation (the tables' own error).", "", md_table(t), ""]
+                      "that interpolation.", "", md_table(t), ""]
             tb = r["table_bounds"].copy()
             if len(tb):
                 lines += ["Could any table on this grid pass? (`lucor/correlate/tablebound.py`: SPICE at every grid "

@@ -20,14 +20,14 @@ import pandas as pd
 
 from ..cells.table import get_cell
 from ..characterise.common import predicted_output
+from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
 from ..reference.deck import arc_decks, clkq_decks, frame
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import run_sta
 
-REL_TOL = 0.05
-ABS_FLOOR = 1e-3          # ns (1 ps), applies where the SPICE value < SMALL
-SMALL = 20e-3             # ns
+# The bound (REL_TOL, ABS_FLOOR under SMALL, Liberty time units) is the one
+# the table fit works to: lucor/characterise/fit.py.
 # Table fidelity: OpenSTA's value against the bilinear interpolation of the
 # table as written (a diagnosis column: a miss with fidelity ~0 is the
 # table's or the grid's, not OpenSTA's reading of it).
@@ -63,44 +63,29 @@ def cell_verilog(cell) -> str:
             f"  {cell.name} u0 ({conns});\nendmodule\n")
 
 
-def bilinear_weights(xs, ys, x, y) -> np.ndarray:
-    """OpenSTA's table lookup as weights on the flattened table (row-major,
-    index_1 = xs): linear in each index between grid points."""
-    xs, ys = np.asarray(xs), np.asarray(ys)
-    i = int(np.clip(np.searchsorted(xs, x) - 1, 0, len(xs) - 2))
-    j = int(np.clip(np.searchsorted(ys, y) - 1, 0, len(ys) - 2))
-    fx = (x - xs[i]) / (xs[i + 1] - xs[i])
-    fy = (y - ys[j]) / (ys[j + 1] - ys[j])
-    w = np.zeros((len(xs), len(ys)))
-    w[i, j], w[i + 1, j], w[i, j + 1], w[i + 1, j + 1] = (1 - fx) * (1 - fy), fx * (1 - fy), (1 - fx) * fy, fx * fy
-    return w.ravel()
-
-
 def bilinear(xs, ys, table, x, y) -> float:
     """OpenSTA's table lookup: linear in each index between grid points."""
     return float(bilinear_weights(xs, ys, x, y) @ np.asarray(table, dtype=float).ravel())
-
-
-def bound(spice):
-    """The off-grid bound for SPICE value(s) `spice`: REL_TOL, with the
-    ABS_FLOOR under SMALL."""
-    a = np.abs(np.asarray(spice, dtype=float))
-    return np.maximum(REL_TOL * a, np.where(a < SMALL, ABS_FLOOR, 0.0))
 
 
 def within(sta: float, spice: float) -> bool:
     return abs(sta - spice) <= float(bound(spice))
 
 
-def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values) -> dict:
-    """One compared value; `grid_values` is the characterised table (flat)."""
+def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None) -> dict:
+    """One compared value; `grid_values` is the table as written (flat),
+    `sampled` SPICE's grid values where a fitted table replaced them."""
     shape = (len(setup.corner.transition_grid), len(d.loads))
     sp_v = float(sp_v)
     interp = bilinear(setup.corner.transition_grid, d.loads, np.asarray(grid_values).reshape(shape), s, c)
+    samp = interp if sampled is None else bilinear(setup.corner.transition_grid, d.loads,
+                                                    np.asarray(sampled).reshape(shape), s, c)
     err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
     fidelity = abs(sta_v - interp) / abs(interp)
     return dict(cell=name, arc=label, table=kind, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
-                err=err, interp_err=ierr, fidelity=fidelity, bound=float(bound(sp_v)), ok=within(sta_v, sp_v))
+                err=err, interp_err=ierr, fidelity=fidelity, bound=float(bound(sp_v)), ok=within(sta_v, sp_v),
+                fitted=sampled is not None, sampled_err=(samp - sp_v) / sp_v,
+                sampled_ok=abs(samp - sp_v) <= float(bound(sp_v)))
 
 
 def _one_block(blocks, edge, when=None, label=""):
@@ -189,11 +174,30 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
                     b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
                     for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                         rows.append(_row(setup, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                         getattr(g, kind)))
+                                         getattr(g, kind), g.sampled.get(kind)))
     return pd.DataFrame(rows)
 
 
-def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = None, title_note: str = ""):
+def fit_frame(data: dict) -> pd.DataFrame:
+    """Every fit record (lucor/characterise/fit.py) of every arc."""
+    rows = [dict(arc=a.arc.label, table=f.table, train_points=f.train_points, sampled_t=f.sampled_t,
+                 t_best=f.t_best, fitted=f.fitted)
+            for d in data.values() for a in d.arcs for f in a.fits]
+    return pd.DataFrame(rows, columns=["arc", "table", "train_points", "sampled_t", "t_best", "fitted"])
+
+
+def fitted_summary(df: pd.DataFrame) -> pd.DataFrame:
+    """Per fitted (arc, table): worst |error| over the validation points of
+    the sampled table (SPICE's grid values) and of the fitted one."""
+    f = df[df.fitted.fillna(False).astype(bool)] if "fitted" in df else df.iloc[:0]
+    if not len(f):
+        return pd.DataFrame(columns=["arc", "table", "points", "sampled_worst", "fitted_worst"])
+    return (f.assign(s=f.sampled_err.abs(), e=f.err.abs()).groupby(["arc", "table"])
+            .agg(points=("e", "size"), sampled_worst=("s", "max"), fitted_worst=("e", "max")).reset_index())
+
+
+def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = None, title_note: str = "",
+                 fits: pd.DataFrame | None = None):
     """`bounds`: tablebound.TableBound rows (as a frame) for the tables
     with values outside tolerance."""
     from .plots import error_histograms
@@ -226,8 +230,30 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
         f"![histograms]({png.name})", "", md_table(summ), "",
         f"Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist "
         f"in SPICE): {len(levels)} arcs, {int((~levels.ok).sum())} wrong.", "",
-        "## Values outside tolerance", "",
+        "## Fitted tables", "",
+        "Tables whose SPICE grid values missed the fit's training set (the slowest three transition "
+        "intervals; lucor/characterise/fit.py) by more than the bound, replaced by the minimax table "
+        "on the same grid; worst |error| over the validation points above (never trained on), sampled "
+        "table vs fitted table:", "",
     ]
+    fs = fitted_summary(df)
+    if len(fs):
+        show = fs.copy()
+        for k in ("sampled_worst", "fitted_worst"):
+            show[k] = show[k].map(lambda v: f"{100 * v:.2f}%")
+        lines.append(md_table(show))
+    else:
+        lines.append("(none)")
+    if fits is not None and len(fits):
+        tried = fits[fits.sampled_t > 1].copy()
+        lines += ["", f"Training: {len(fits)} tables, {int((fits.sampled_t > 1).sum())} missed a training "
+                  f"point (sampled t > 1), {int(fits.fitted.sum())} fitted; t = worst |error| / bound over "
+                  "the grid and training points:", ""]
+        if len(tried):
+            for k in ("sampled_t", "t_best"):
+                tried[k] = tried[k].map(lambda v: f"{v:.2f}")
+            lines.append(md_table(tried))
+    lines += ["", "## Values outside tolerance", ""]
     bad = df[~df.ok]
     if len(bad):
         w = bad[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err"]].copy()

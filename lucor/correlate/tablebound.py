@@ -16,10 +16,9 @@ import zlib
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import linprog
 
 from ..characterise.combinational import reduce_arc, run_arc_decks
-from .offgrid import bilinear_weights, bound
+from ..characterise.fit import bilinear_weights, bound, minimax_table
 
 N_RANDOM = 60
 SEED = 2026
@@ -47,17 +46,6 @@ def dense_points(grid, loads, label: str, n_random: int = N_RANDOM, seed: int = 
     pts += [(float(np.exp(rng.uniform(np.log(g[0]), np.log(g[-1])))),
              float(np.exp(rng.uniform(np.log(c[0]), np.log(c[-1]))))) for _ in range(n_random)]
     return [(float(s), float(l)) for s, l in pts]
-
-
-def minimax_table(weights: np.ndarray, values: np.ndarray, bounds: np.ndarray) -> tuple:
-    """min t s.t. |weights @ x - values| <= t * bounds.  Returns (t, x)."""
-    n = weights.shape[1]
-    a = np.vstack([np.hstack([weights, -bounds[:, None]]), np.hstack([-weights, -bounds[:, None]])])
-    res = linprog(np.r_[np.zeros(n), 1.0], A_ub=a, b_ub=np.r_[values, -values],
-                  bounds=[(None, None)] * n + [(0, None)], method="highs")
-    if not res.success:
-        raise RuntimeError(f"table bound LP failed: {res.message}")
-    return float(res.x[-1]), res.x[:n]
 
 
 def table_bound(setup, d, arc_label: str, tables, executor=None, cache=None) -> list:

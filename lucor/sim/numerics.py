@@ -72,9 +72,9 @@ REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "reltol/10", "abstol,vntol/10",
 # measured); at 1e-16 the leakage of every state of INV/NAND2/NOR2/MUX2 is
 # within MOVE_POWER of gmin = 0 (reports/convergence.md).
 CHARACTERISATION = Numerics("characterisation", "trap", reltol=1e-4, abstol=1e-13, vntol=1e-7, gmin=1e-16)
-# Setup/hold edge decks: reltol 1e-5 with the trapezoidal rule.  Measured
-# (C->Q at T_D-C 0.5 / 0.06 ns, clock and data 0.122 ns, 5 fF): the former
-# Gear reltol 1e-4 sat 0.68 % above the step/16 value (189.58 vs 188.31 ps);
-# trap reltol 1e-5 0.12 % (188.53), its step/4 0.01 %.
+# Setup/hold edge decks: reltol 1e-5 with the trapezoidal rule (and the
+# step cap EDGE_TMAX_S).  Measured (C->Q at T_D-C 0.5 ns, clock and data
+# 0.122 ns, 5 fF): the former Gear, reltol 1e-4, 9.973 ps cap sat 0.68 %
+# above the step/16 value (189.58 vs 188.31 ps).
 EDGE = Numerics("setup/hold edge", "trap", reltol=1e-5, abstol=1e-13, vntol=1e-7, gmin=1e-16)
 CHECK = Numerics("check", "gear", reltol=1e-5, abstol=1e-14, vntol=1e-8, gmin=1e-18)

@@ -8,9 +8,8 @@
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
 .temp {{temp}}
-* Numerical settings: lucor/sim/numerics.py (EDGE: Gear; the "timestep too
-* small" aborts once blamed on the trapezoidal rule came from a step cap on
-* the PWL corners' lattice, see EDGE_TMAX_S in lucor/characterise/sequential.py)
+* Numerical settings: lucor/sim/numerics.py (EDGE) and the step cap EDGE_TMAX_S
+* in lucor/characterise/sequential.py (off the PWL corners' lattice)
 {{options}}
 
 * --- cell under test (rendered from the cell table)

@@ -1,0 +1,79 @@
+"""Characterisation against the independent reference family on the
+tables' own grid points: the check that catches a wrong step rule or a
+wrong numerical setting in characterisation (the two families share no deck
+builder, template, step rule, measurement or setting; lucor/reference/).
+
+Bounds: delay 0.5 %, transition 1 % of the reference value.  Under 20 ps
+each is at least ONGRID_FLOOR: both families are converged to
+MOVE_TIMING_ABS_S (0.04 ps, lucor/sim/numerics.py) each, so numerics alone
+may part them by twice that; delays near zero (a slow input with a fast
+output) cannot be held to a fraction of themselves.
+"""
+from __future__ import annotations
+
+import numpy as np
+import pandas as pd
+
+from ..characterise.fit import TIMING_TABLES
+from ..reference.deck import arc_decks, clkq_decks, frame
+from ..sim.numerics import MOVE_TIMING_ABS_S
+from ..sim.runner import run_decks
+
+DELAY_TOL = 0.005
+TRANSITION_TOL = 0.01
+ONGRID_FLOOR_S = 0.1e-12
+SMALL_S = 20e-12
+# Grid indices of the CI sample: fastest, centre-slow and slowest input
+# transitions x the lightest two, centre and heaviest loads -- where the old
+# ramp-only step rule missed by up to 19 % (slow input, light load) and the
+# corners.
+SAMPLE_SLEWS = (0, 4, 6)
+SAMPLE_LOADS = (0, 1, 3, 6)
+
+assert ONGRID_FLOOR_S >= 2 * MOVE_TIMING_ABS_S
+
+
+def grid_sample(grid, loads, slews_idx=SAMPLE_SLEWS, loads_idx=SAMPLE_LOADS) -> list:
+    return [(grid[i], loads[j]) for i in slews_idx for j in loads_idx]
+
+
+def _table_value(values, grid, loads, s, c) -> float:
+    i, j = list(grid).index(s), list(loads).index(c)
+    return float(np.asarray(values).reshape(len(grid), len(loads))[i, j])
+
+
+def run_on_grid(setup, data: dict, executor=None, cache=None, sample=True, cells=None) -> pd.DataFrame:
+    """One row per (arc, grid point, table): characterisation's SPICE value
+    at the grid point (the sampled value where a fitted table was written)
+    vs the reference family's."""
+    c = setup.corner
+    plan = []
+    for name, d in sorted(data.items()):
+        if cells and name not in cells:
+            continue
+        pts = grid_sample(c.transition_grid, d.loads) if sample else \
+            [(s, l) for s in c.transition_grid for l in d.loads]
+        if d.cell.is_sequential:
+            plan.append((name, d, None, pts, clkq_decks(c, setup.models, pts, name, setup.check)))
+        else:
+            for g in d.arcs:
+                plan.append((name, d, g, pts, arc_decks(c, setup.models, name, g.arc.pin, g.arc.output,
+                                                        g.arc.state, pts, setup.check)))
+    flat = [rd for p in plan for rd in p[4]]
+    res = dict(zip((rd.deck.name for rd in flat), run_decks([rd.deck for rd in flat], executor, cache)))
+    rows = []
+    for name, d, g, pts, rds in plan:
+        ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)
+        label = f"{name} CLK->Q" if g is None else g.arc.label
+        src = d.extra["clkq"] if g is None else g
+        for k, (s, l) in enumerate(pts):
+            for table in TIMING_TABLES:
+                vals = getattr(src, table) if g is None else g.sampled.get(table, getattr(g, table))
+                ours = _table_value(vals, c.transition_grid, d.loads, s, l)
+                theirs = float(ref[table].iloc[k])
+                rel = DELAY_TOL if table.startswith("cell_") else TRANSITION_TOL
+                b = max(rel * abs(theirs), ONGRID_FLOOR_S / setup.t if abs(theirs) * setup.t < SMALL_S else 0.0)
+                rows.append(dict(cell=name, arc=label, table=table, slew=s, load=l, char=ours, reference=theirs,
+                                 err=(ours - theirs) / theirs, diff_ps=(ours - theirs) * setup.t * 1e12,
+                                 bound_ps=b * setup.t * 1e12, ok=abs(ours - theirs) <= b))
+    return pd.DataFrame(rows)

@@ -1,0 +1,21 @@
+"""Characterisation against the independent SPICE reference family on the
+tables' own grid points (lucor/correlate/ongrid.py): delay within 0.5 %,
+transition within 1 % (0.1 ps under 20 ps) for every cell and arc at tt, on
+a fixed sample of grid points; the slow and fast corners in
+tests/test_corners.py."""
+from tests._summary import record
+
+
+def test_characterisation_matches_the_reference_on_grid(characterised, executor):
+    from lucor.correlate.ongrid import run_on_grid
+    setup, data, _, _ = characterised
+    df = run_on_grid(setup, data, executor)
+    n_arcs = sum(len(d.arcs) for d in data.values()) + sum(d.cell.is_sequential for d in data.values())
+    assert df.arc.nunique() == n_arcs
+    for kind, g in (("delay", df[df.table.str.startswith("cell_")]),
+                    ("transition", df[~df.table.str.startswith("cell_")])):
+        record(f"on-grid characterisation vs reference ({kind})", g.err, "0.5%" if kind == "delay" else "1%")
+    worst = df.assign(r=(df.diff_ps.abs() / df.bound_ps)).sort_values("r").tail(8)
+    print(worst[["arc", "table", "slew", "load", "char", "reference", "err", "diff_ps", "bound_ps"]].to_string())
+    bad = df[~df.ok]
+    assert bad.empty, bad.to_string()
