@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence release clean
 
 all: lib
 
@@ -61,6 +61,13 @@ flipflop: deps
 
 test: deps
 	$(PY) -m pytest -q -rs tests
+
+# No release is tagged while the list of figures not yet met holds a row.
+release: deps
+	@$(PY) -c "import sys; sys.path.insert(0, '.'); from tests._unmet import rows; r = rows(); \
+	[print(f'not met: [{x[\"check\"]} @ {x[\"corner\"]}] {x[\"item\"]}') for x in r]; \
+	sys.exit(f'release refused: {len(r)} figures not yet met (tests/unmet.toml)' if r else 0)"
+	@echo "release: no figure outstanding"
 
 bench: deps
 	$(PY) -m lucor.cli bench --corner $(CORNER)

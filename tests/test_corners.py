@@ -6,6 +6,7 @@ import pytest
 
 from tests._summary import record
 from tests._tools import opensta_read, yosys_map
+from tests._unmet import assert_exactly_listed
 
 OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
 
@@ -52,41 +53,33 @@ def test_corner_paths_arrive_within_10_percent(corner):
 
 def test_corner_tables_are_what_opensta_interpolates(corner):
     """Table fidelity at every off-grid point: OpenSTA's value equals the
-    bilinear interpolation of our SPICE grid values (so a miss is the NLDM
-    format's, not a wrong table entry)."""
-    from lucor.correlate.offgrid import FIDELITY_TOL
+    bilinear interpolation of the table as written."""
+    from lucor.correlate.offgrid import FIDELITY_TOL, POINTS_PER_ARC
     name, r = corner
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
-    assert len(vals) == 840
+    assert len(vals) == 4 * POINTS_PER_ARC * vals.arc.nunique() and vals.arc.nunique() >= 21
     assert vals.fidelity.max() < FIDELITY_TOL
     assert og[og.table == "output_level"].ok.all()
 
 
-def test_corner_off_grid_within_tolerance(corner, request):
+def test_corner_off_grid_within_tolerance(corner):
+    """>= 10 seeded points per arc and edge against the SPICE reference:
+    within 5 % (1 ps under 20 ps), or the (arc, table) is a row of the list
+    of figures not yet met."""
     name, r = corner
-    if name == "ff_n40C_1v95":
-        # Known and measured (reports/corners.md): 6 of 210 ff cell_fall
-        # values at slow inputs miss by 2.5..6.6 ps (8..46%), all of it the
-        # bilinear interpolation of SPICE's own grid values (fidelity
-        # <= 1.3e-4, unchanged with a 1 ps or 0.25 ps step), and no 7x7
-        # table on this grid could pass there (best possible 1.07..1.72x
-        # the bound; test_corner_misses_are_the_grids_not_the_tables).
-        # The bound is not widened.  Strict: the test fails the day it
-        # passes, so the mark cannot go stale.
-        request.applymarker(pytest.mark.xfail(strict=True, reason="ff: NLDM grid too coarse at slow inputs"))
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
-    bad = og[~og.ok]
-    record(f"{name} off-grid STA vs SPICE", vals.err, f"5% (8% NLDM reason); {len(bad)} outside")
-    assert bad.empty, f"{name} outside tolerance:\n{bad.to_string()}"
+    bad = vals[~vals.ok]
+    record(f"{name} off-grid STA vs SPICE reference", vals.err, f"5% (1 ps < 20 ps); {len(bad)} outside")
+    assert_exactly_listed("off-grid", name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)})
 
 
 def test_corner_misses_are_the_grids_not_the_tables(corner):
     """Every arc and table with an off-grid value outside tolerance is one
     that no 7x7 table on the header's grid could pass (tablebound.py:
     minimax over dense SPICE points, t_best > 1); where some table could,
-    ours is the defect and this fails."""
+    the fit (fit.py) should have found it and this fails."""
     name, r = corner
     og, tb = r["offgrid"], r["table_bounds"]
     bad = og[~og.ok & (og.table != "output_level")]
@@ -94,3 +87,15 @@ def test_corner_misses_are_the_grids_not_the_tables(corner):
     assert (tb.t_best > 1).all(), tb.to_string()
     print(f"{name}: {len(bad)} off-grid values outside, on {len(tb)} tables; best possible t "
           f"{tb.t_best.min() if len(tb) else float('nan'):.2f}..{tb.t_best.max() if len(tb) else float('nan'):.2f}")
+
+
+def test_corner_characterisation_matches_the_reference_on_grid(corner, executor):
+    """A fixed sample of grid points (slow and centre-slow input, lightest
+    and centre load) of every arc: characterisation vs the reference family,
+    delay 0.5 %, transition 1 % (0.1 ps under 20 ps)."""
+    from lucor.correlate.ongrid import run_on_grid
+    name, r = corner
+    df = run_on_grid(r["setup"], r["data"], executor, sample=((4, 6), (0, 3)))
+    record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")
+    bad = df[~df.ok]
+    assert bad.empty, bad.to_string()

@@ -94,3 +94,24 @@ def test_no_half_written_liberty_on_failure(tmp_path, monkeypatch):
         data = flow.characterise(flow.make_setup(cache=tmp_path), [CELLS["lucor_inv_1"]])
         flow.write_cell_libraries(None, data, out)
     assert not out.exists()
+
+
+def test_arc_deck_fields_land_where_reduce_reads_them(tmp_path, setup):
+    """The echo order of tran_point.sp against combinational.FIELDS, by
+    physics: the charge into the input on its rising edge comes back on its
+    falling edge; an inverter's output rises on the second (falling-input)
+    run, which draws the load's charge from the supply; the levels are the
+    rails the function gives.  (A quoted `set` once shifted q2/e1.)"""
+    from lucor.characterise.combinational import FIELDS
+    arc = combinational_arcs(CELLS["lucor_inv_1"])[0]
+    load_pf = 0.005
+    (res,) = run_decks([arc_deck(setup, arc, [(0.122, load_pf)], tag="fields")], cache=tmp_path)
+    v = dict(zip(FIELDS, res["p0"]))
+    vdd = setup.corner.voltage
+    assert v["y0"] == pytest.approx(vdd, abs=0.05) and abs(v["y1"]) < 0.05      # input rises, Y falls
+    assert abs(v["y2"]) < 0.05 and v["y3"] == pytest.approx(vdd, abs=0.05)      # input falls, Y rises
+    assert v["q1"] < 0 < v["q2"] and v["q2"] == pytest.approx(-v["q1"], rel=0.05)
+    c_load = load_pf * setup.c
+    assert -v["e2"] > c_load * vdd and -v["e2"] < 3 * c_load * vdd             # supply charges the load
+    assert abs(v["e1"]) < 0.5 * c_load * vdd
+    assert 0 < v["d1"] < 1e-9 and 0 < v["d2"] < 1e-9

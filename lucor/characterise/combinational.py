@@ -58,14 +58,20 @@ class EdgePair:
 # 15.72 ps (delay 133.97 -> 134.11 ps).  With 20 points per edge that
 # transition moved 0.22 % between trap and Gear (over the 0.2 % budget); 30
 # keeps every sampled quantity under it.  Movements: reports/convergence.md.
-STEP_RAMP_FRACTION = 1 / 50
-STEP_MIN_S, STEP_MAX_S = 1e-12, 10e-12
+# The limits are deliberately off round numbers (prime numbers of fs, and a
+# ramp fraction that is not 1/integer): a quiet circuit steps at exactly the
+# cap, and a cap whose lattice holds a PULSE corner made ngspice abort with
+# "timestep too small" (measured: ss_100C_1v60, ENNAND EN->Y, input
+# transition 3.3 ns, 10 ps cap, at the ramp's end, t = 11.055 ns; the same
+# cause as EDGE_TMAX_S in sequential.py).
+STEP_RAMP_FRACTION = 1 / 50.13
+STEP_MIN_S, STEP_MAX_S = 0.997e-12, 9.973e-12
 EDGE_POINTS = 30
 EDGE_SPAN = 2.0
 
 
 def step_for(tramp: float, scale: float = 1.0) -> float:
-    """Output step of a transient: 1/50 of the ramp, within 1 ps .. 10 ps,
+    """Output step of a transient: ~1/50 of the ramp, within ~1 ps .. 10 ps,
     times `scale` (the refinement study's step/4)."""
     return min(max(tramp * STEP_RAMP_FRACTION, STEP_MIN_S), STEP_MAX_S) * scale
 

@@ -15,12 +15,10 @@ the off-grid check shows the miss.  Validation is the off-grid check's:
 another seeded set of points, never used here, simulated by the independent
 reference family (lucor/reference/).
 
-Training set, measured reason for its place: every off-grid value outside
-the bound at tt and ff (cell_fall of INV x1/x4 and NOR2 A, 4 at tt and 6
-at ff) lay at input transitions from 0.74 to 1.32 ns, in the slowest three
-intervals of the transition grid, where a slow input overlaps the output
-edge; the training set holds the centres of those intervals (x every load
-interval) and TRAIN_RANDOM seeded log-uniform points inside them.
+Training set: the geometric centre of every grid cell and TRAIN_RANDOM
+seeded log-uniform points over the whole grid.  (A set confined to the
+slowest three transition intervals, where every tt and ff miss lay, missed
+the ss INV x4 rise_transition miss at a 0.024 ns input -- measured.)
 """
 from __future__ import annotations
 
@@ -31,7 +29,6 @@ import numpy as np
 from scipy.optimize import linprog
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-TRAIN_SLEW_INTERVALS = 3          # the slowest intervals of the transition grid
 TRAIN_RANDOM = 6
 TRAIN_SEED = 1_000_003            # not the off-grid check's seed (2026): disjoint sets
 # The off-grid bound (lucor/correlate/offgrid.py states the same numbers for
@@ -87,15 +84,13 @@ def least_total_table(weights: np.ndarray, values: np.ndarray, bounds: np.ndarra
 
 
 def training_points(grid, loads, label: str, seed: int = TRAIN_SEED) -> list:
-    """Centres of the slowest TRAIN_SLEW_INTERVALS transition intervals x
-    every load interval (geometric), and TRAIN_RANDOM seeded log-uniform
-    points inside those intervals."""
+    """The centre (geometric) of every grid cell and TRAIN_RANDOM seeded
+    log-uniform points inside the grid."""
     g, c = np.asarray(grid, float), np.asarray(loads, float)
-    lo = len(g) - 1 - TRAIN_SLEW_INTERVALS
     pts = [(float(np.sqrt(g[i] * g[i + 1])), float(np.sqrt(c[j] * c[j + 1])))
-           for i in range(lo, len(g) - 1) for j in range(len(c) - 1)]
+           for i in range(len(g) - 1) for j in range(len(c) - 1)]
     rng = np.random.default_rng(seed + zlib.crc32(label.encode()))
-    pts += [(float(np.exp(rng.uniform(np.log(g[lo]), np.log(g[-1])))),
+    pts += [(float(np.exp(rng.uniform(np.log(g[0]), np.log(g[-1])))),
              float(np.exp(rng.uniform(np.log(c[0]), np.log(c[-1]))))) for _ in range(TRAIN_RANDOM)]
     return [(float(f"{s:.5g}"), float(f"{l:.5g}")) for s, l in pts]
 

@@ -231,8 +231,8 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
         f"Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist "
         f"in SPICE): {len(levels)} arcs, {int((~levels.ok).sum())} wrong.", "",
         "## Fitted tables", "",
-        "Tables whose SPICE grid values missed the fit's training set (the slowest three transition "
-        "intervals; lucor/characterise/fit.py) by more than the bound, replaced by the minimax table "
+        "Tables whose SPICE grid values missed the fit's training set (every grid cell's centre and "
+        "seeded points; lucor/characterise/fit.py) by more than the bound, replaced by the minimax table "
         "on the same grid; worst |error| over the validation points above (never trained on), sampled "
         "table vs fitted table:", "",
     ]

@@ -45,14 +45,19 @@ def _table_value(values, grid, loads, s, c) -> float:
 def run_on_grid(setup, data: dict, executor=None, cache=None, sample=True, cells=None) -> pd.DataFrame:
     """One row per (arc, grid point, table): characterisation's SPICE value
     at the grid point (the sampled value where a fitted table was written)
-    vs the reference family's."""
+    vs the reference family's.  `sample`: True (SAMPLE_SLEWS x
+    SAMPLE_LOADS), False (the whole grid) or (slew indices, load indices)."""
     c = setup.corner
     plan = []
     for name, d in sorted(data.items()):
         if cells and name not in cells:
             continue
-        pts = grid_sample(c.transition_grid, d.loads) if sample else \
-            [(s, l) for s in c.transition_grid for l in d.loads]
+        if sample is True:
+            pts = grid_sample(c.transition_grid, d.loads)
+        elif sample:
+            pts = grid_sample(c.transition_grid, d.loads, *sample)
+        else:
+            pts = [(s, l) for s in c.transition_grid for l in d.loads]
         if d.cell.is_sequential:
             plan.append((name, d, None, pts, clkq_decks(c, setup.models, pts, name, setup.check)))
         else:

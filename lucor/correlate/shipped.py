@@ -18,7 +18,7 @@ from __future__ import annotations
 import concurrent.futures as cf
 import functools
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -164,8 +164,12 @@ def compare_static(setup: Setup, kit_setup: Setup, data: dict, shipped: dict, ex
     from ..characterise.leakage import reduce_states, states_deck
     rows = []
     comb = [o for o in PAIRS if not CELLS[o].is_sequential]
-    res = run_decks([states_deck(kit_setup, CELLS[o], tag="(kit netlist)") for o in comb], executor, cache)
+    # ours at ngspice's default gmin too: what the gmin current alone adds
+    old = replace(setup, numerics=replace(setup.numerics, gmin=DEFAULT_GMIN))
+    res = run_decks([states_deck(kit_setup, CELLS[o], tag="(kit netlist)") for o in comb]
+                    + [states_deck(old, CELLS[o], tag="(gmin 1e-12)") for o in comb], executor, cache)
     kit_leak = {o: reduce_states(kit_setup, CELLS[o], r) for o, r in zip(comb, res)}
+    old_leak = {o: reduce_states(old, CELLS[o], r) for o, r in zip(comb, res[len(comb):])}
     for ours, kit in PAIRS.items():
         d, g = data[ours], shipped[kit]
         for p in g.get_groups("pin"):
@@ -182,6 +186,9 @@ def compare_static(setup: Setup, kit_setup: Setup, data: dict, shipped: dict, ex
         for s in kit_leak.get(ours, []):
             rows.append(dict(cell=ours, source="kit netlist", table="leakage_power", item=s.when, ours=s.power,
                              shipped=ship_leak[_lits(s.when)]))
+        for s in old_leak.get(ours, []):
+            rows.append(dict(cell=ours, source="ours, gmin 1e-12", table="leakage_power", item=s.when,
+                             ours=s.power, shipped=ship_leak[_lits(s.when)]))
     df = pd.DataFrame(rows)
     df["err"] = (df.ours - df.shipped) / df.shipped
     return df
@@ -249,6 +256,16 @@ def _kit_devices(kit: str) -> list:
     return re.findall(r"^X\S+ .*? (sky130_fd_pr__\w+) w=(\S+) l=(\S+)", m.group(0), re.M)
 
 
+# ngspice's own default gmin (S): the setting earlier Lucor libraries used
+DEFAULT_GMIN = 1e-12
+
+
+def _v(static, cell, source, item) -> float:
+    row = static[(static.cell == cell) & (static.source == source) & (static.item == item)
+                 & (static.table == "leakage_power")]
+    return float(row.ours.iloc[0])
+
+
 def _r(static, cell, source, item) -> float:
     row = static[(static.cell == cell) & (static.source == source) & (static.item == item)
                  & (static.table == "leakage_power")]
@@ -301,12 +318,19 @@ def write_report(timing, static, cons, path: Path):
         f"{_r(static, 'lucor_inv_1', 'ours', 'A'):.3g}x the shipped value and the kit netlist "
         f"{_r(static, 'lucor_inv_1', 'kit netlist', 'A'):.3g}x -- the hvt device accounts for a factor "
         f"{_r(static, 'lucor_inv_1', 'ours', 'A') / _r(static, 'lucor_inv_1', 'kit netlist', 'A'):.0f}. "
-        "With A low (the NMOS off) ours and the kit netlist agree exactly "
+        "With A low (the NMOS off) ours and the kit netlist agree "
         f"({_r(static, 'lucor_inv_1', 'ours', '!A'):.3g}x and {_r(static, 'lucor_inv_1', 'kit netlist', '!A'):.3g}x "
-        "the shipped value): same device, same size; that off NMOS leaks mostly through its drain junction "
-        "(reports/leakage.md), whose area an unextracted netlist does not know -- the shipped value comes from "
-        "the laid-out cell. In timing the standard-Vt pull-up makes our rising outputs faster than the kit's "
-        "(median signed cell_rise: see the table, ours vs kit netlist).", "",
+        "the shipped value): same device, same size. At ngspice's default gmin (1e-12 S, which earlier Lucor "
+        f"libraries used) the same state read {_r(static, 'lucor_inv_1', 'ours, gmin 1e-12', '!A'):.3g}x the "
+        "shipped value: the gmin conductance across the reverse-biased drain junction (~1.8 pA at 1.8 V) was "
+        f"{_v(static, 'lucor_inv_1', 'ours, gmin 1e-12', '!A') / _v(static, 'lucor_inv_1', 'ours', '!A'):.0f}x "
+        "the transistor's own leakage, and that -- not the junction's area -- was most of the gap once put down "
+        "to layout (NAND2 `!A&!B`: "
+        f"{_v(static, 'lucor_nand2_1', 'ours, gmin 1e-12', '!A&!B') / _v(static, 'lucor_nand2_1', 'ours', '!A&!B'):.0f}x). "
+        "What remains between the unextracted netlists and the shipped value (same factor for ours and the kit's) "
+        "is the characterisation of the laid-out cell, which this report cannot split further. In timing the "
+        "standard-Vt pull-up makes our rising outputs faster than the kit's (median signed cell_rise: see the "
+        "table, ours vs kit netlist).", "",
         "**Layout parasitics and method.** The kit netlist without parasitics vs the shipped table (rows "
         "`kit netlist` above) is what extraction and the shipped characterisation add; our plain netlists have "
         "neither.", "",

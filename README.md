@@ -20,7 +20,8 @@ Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor
 (merged by make); a copy of the merged typical library is committed in `samples/`.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
 `make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
-`make corners`; `make bench`
+`make corners`, `make convergence`; `make bench`; `make release` (refuses while
+`tests/unmet.toml`, the one list of figures not yet met, holds a row)
 (`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
 
 Simulation results are cached outside the repository in `$LUCOR_CACHE`
@@ -49,14 +50,42 @@ every file it includes (the kit's model files too), the ngspice version and the
 - **Models**: decks `.include` one per-corner file that Lucor writes from the
   combined library's own section (`.param` and `.include` lines, paths made
   absolute; no model text copied). Loads in ~0.2 s instead of ~4 s for `.lib`.
+- **Numerical settings** (`lucor/sim/numerics.py`): two sets that share no value --
+  characterisation (trapezoidal, reltol 1e-4, gmin 1e-16; setup/hold decks trap,
+  reltol 1e-5) and checks (Gear, reltol 1e-5, abstol 1e-14, vntol 1e-8, gmin 1e-18:
+  the reference family, paths, rings, block leakage, dynamic power). Each value
+  was chosen by the refinement study (`make convergence`, `reports/convergence.md`):
+  time step / 4, gmin down to 1e-18 and 0, reltol / 10, abstol and vntol / 10 and
+  the other integration method each move every sampled quantity by less than
+  0.2 % (0.04 ps under 20 ps) for timing and 1 % for leakage, energy and power;
+  `tests/test_convergence.py` reruns a fixed sample in CI. ngspice's default gmin
+  (1e-12 S) put ~1.8 pA across every reverse-biased junction: 15x an off INV x1's
+  real leakage (3.46 pW then, 0.222 pW now) and 57x NAND2's `!A&!B`.
+- **Time step** (characterisation, `lucor/characterise/combinational.py`): ~1/50 of the
+  input ramp within ~1..10 ps (prime numbers of fs, off every PWL lattice), and across
+  each output edge time points 1/30 of its 20-80 % time apart, forced by
+  breakpoint sources; the edge is found by a first run at the ramp rule and only
+  points whose ramp step is coarser are run again. (The ramp rule alone stepped
+  9.4 ps across a 16 ps edge: MUX2 fall transitions up to 19 % high.)
 - **Arcs**: for every input pin, every side-input state that sensitises it (from
-  the function) is simulated. Pins with one such state get one timing group; pins
+  the function) is simulated; each edge (input rising, input falling) is a
+  transient of its own from its DC operating point, so no edge carries the charge
+  history of the other in a stack's internal node (that history moved AOI21 and
+  NOR2 rising delays by up to 1.35 %). Pins with one such state get one timing group; pins
   with several (AOI21 B1, MUX2 A0/A1/S) get one `when`/`sdf_cond` group per state
   and no unconditional group — OpenSTA, with no conditions set, times the worst of
   them. `timing_sense` comes from the simulated output direction.
+- **Fitted tables** (`lucor/characterise/fit.py`): every combinational arc is also
+  run at a seeded training set (every grid cell's centre and 6 seeded points). Where SPICE's grid
+  values miss a training point by more than the off-grid bound, a linear program
+  finds the 7x7 table on the same grid with the smallest worst error (then the
+  smallest summed error); it is written if it is within the bound, and validated
+  by the off-grid check on points it never saw. Where no table can pass, the
+  sampled table stays and the arc is a row of `tests/unmet.toml`.
 - **Pin capacitance**: input charge of each edge ÷ VDD at the grid's centre point
   (rise/fall separately), averaged over the pin's arcs.
-- **Leakage**: one operating-point deck per cell loops over all input states;
+- **Leakage**: one operating-point deck per cell loops over all input states (gmin
+  1e-16: within 0.5 % of gmin 0);
   power = VDD × supply current (+ current into inputs held high). The same deck
   checks the `function` string against the DC truth table of the netlist.
 
@@ -140,10 +169,11 @@ the full netlists.
   ≤ 1.3e-4), and no 7x7 table on this grid could pass there: a linear program over
   dense SPICE points (`lucor/correlate/tablebound.py`) finds the best possible table
   at 1.07..1.72× the bound. The test is a strict xfail; the bound is not widened.
-- **Setup/hold decks' time step**: capped at 9.973 ps, deliberately off the 10 ps lattice
-  the decks' PWL corners lie on (a cap on it made ngspice abort with "timestep too small"
-  at ss); C->Q within 0.6 % of a 1 ps cap, measured (`EDGE_TMAX_S` in
-  `lucor/characterise/sequential.py`).
+- **Setup/hold decks' time step**: capped at 4.987 ps (a prime number of fs), off the
+  10 ps lattice the decks' PWL corners lie on (a cap on it made ngspice abort with
+  "timestep too small" at ss); with trap and reltol 1e-5, C->Q within 0.06 % of a
+  step/8 run and Gear within 0.19 % (`EDGE_TMAX_S` in `lucor/characterise/sequential.py`).
+  The former 9.973 ps / Gear / reltol 1e-4 sat 0.68 % high.
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
@@ -159,11 +189,24 @@ pipeline stage delays). `make test` ends with a summary of every check and fault
 ## Tolerances
 
 Off-grid (`lucor/correlate/offgrid.py`): |STA − SPICE| ≤ 5 % (1 ps floor where
-SPICE < 20 ps). Wider bound, with its measured reason beside it in the code and
-report: up to 8 % (or 2.5 ps) only where the bilinear interpolation of our own
-SPICE grid values misses the off-grid SPICE value by more than 5 % (curvature
-between two of the header's transition points) *and* OpenSTA reproduces that
-interpolation within 0.5 %.
+SPICE < 20 ps), no wider bound; 10 seeded points per arc and edge at every corner.
+Its SPICE side is the independent reference family (`lucor/reference/`: several
+independent instances per deck, each with its own PWL ramp from the header's driver
+waveform, supply and load; a fixed 0.499 ps step; Gear and the check settings;
+waveforms written by `wrdata` and measured in Python) -- it shares no deck builder,
+template, step rule, measurement or setting with characterisation. A value outside is
+either fixed by a fitted table or, where the best possible table on the header's grid
+cannot pass (`tablebound.py`), a row of `tests/unmet.toml` with that figure as reason.
+
+On-grid (`lucor/correlate/ongrid.py`, `tests/test_reference.py`): characterisation vs
+the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %
+(0.1 ps under 20 ps: two families each converged to 0.04 ps), every arc at tt on a
+fixed sample of 12 grid points, a smaller sample at ss and ff.
+
+Figures not yet met: `tests/unmet.toml` is the one list (check, corner, item,
+measured value, bound, measured reason). A test may leave a value outside its bound
+only through a row, strictly (a listed figure that passes fails the run); `make test`
+prints the list at its end, and no release is tagged while it holds a row.
 
 Pipeline paths (`lucor/correlate/paths.py`): whole-path arrival ≤ 10 %; stage delay
 ≤ 5 %, widened to 10 % only at a stage whose in-path SPICE delay differs by more than
