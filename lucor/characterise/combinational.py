@@ -140,7 +140,7 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "", edges=None) ->
             breaks2=breaks_line(e.t_after, edges[i][1:] if edges else (), setup.numerics.step_scale),
             v0=0, v1=fmt(vdd), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop),
             cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after), t_before=fmt(e.td * 0.5),
-            t_end=fmt(e.t_after - e.settle / 2),
+            t_end=fmt(e.t_after - e.settle / 100),     # inside the run: "at=tstop" falls off its end
             th_in1=fmt(trip.input_rise * vdd), th_in2=fmt(trip.input_fall * vdd),
             th_out1=fmt((trip.output_rise if rises1 else trip.output_fall) * vdd),
             th_out2=fmt((trip.output_fall if rises1 else trip.output_rise) * vdd),

@@ -124,20 +124,19 @@ def compare_timing(setup: Setup, kit_setup: Setup, shipped: dict, executor=None,
             else:
                 meta.append((ours, src, rel, "arc", arc, pts))
     setups = {"ours": setup, "kit netlist": kit_setup}
-    results = {}
+    results = {}         # index into meta -> (values, deck name)
     for src, st in setups.items():       # the time-step rule of characterisation, both netlists
-        arcs = [m for m in meta if m[1] == src and m[3] == "arc"]
-        for m, res in zip(arcs, run_arc_decks(st, [(m[4], m[5], f"shipped points ({src})") for m in arcs],
-                                              executor, cache)):
-            results[m] = (res, m[0])
-        for m in (m for m in meta if m[1] == src and m[3] == "clkq"):
-            (res,), (name,) = seq.run_clkq_decks(st, [(m[4], m[5], f"shipped points ({src})")], executor, cache,
-                                                 CELLS[m[0]])
-            results[m] = (res, name)
+        arcs = [i for i, m in enumerate(meta) if m[1] == src and m[3] == "arc"]
+        jobs = [(meta[i][4], meta[i][5], f"shipped points ({src})") for i in arcs]
+        for i, res in zip(arcs, run_arc_decks(st, jobs, executor, cache)):
+            results[i] = (res, meta[i][0])
+        for i in (i for i, m in enumerate(meta) if m[1] == src and m[3] == "clkq"):
+            (res,), (name,) = seq.run_clkq_decks(st, [(meta[i][4], meta[i][5], f"shipped points ({src})")],
+                                                 executor, cache, CELLS[meta[i][0]])
+            results[i] = (res, name)
     vals = {}
-    for m in meta:
-        ours, src, rel, kind, what, pts = m
-        st, (res, name) = setups[src], results[m]
+    for i, (ours, src, rel, kind, what, pts) in enumerate(meta):
+        st, (res, name) = setups[src], results[i]
         if kind == "arc":
             ar = reduce_arc(st, what, pts, res)
             got = {k: np.asarray(getattr(ar, k)) for k in TIMING_TABLES}

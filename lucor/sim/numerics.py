@@ -42,11 +42,13 @@ class Numerics:
     vntol: float            # V
     gmin: float             # S, across every junction and in Newton iterations
     step_scale: float = 1.0  # multiplies every step rule of the family (0.25 in the study)
+    gminsteps: int | None = None   # None: ngspice's default (gmin stepping as a fallback)
 
     def options(self) -> str:
         """The deck's `.option` line."""
         return (f".option method={self.method} reltol={self.reltol:g} abstol={self.abstol:g} "
-                f"vntol={self.vntol:g} gmin={self.gmin:g}")
+                f"vntol={self.vntol:g} gmin={self.gmin:g}"
+                + (f" gminsteps={self.gminsteps}" if self.gminsteps is not None else ""))
 
     def refined(self, what: str) -> "Numerics":
         """One setting refined on its own (the refinement study's variants)."""
@@ -56,6 +58,8 @@ class Numerics:
             return replace(self, gmin=min(self.gmin, 1e-18) if self.gmin > 1e-18 else self.gmin / 100)
         if what == "gmin 0":
             return replace(self, gmin=0.0)
+        if what == "gmin stepping off":
+            return replace(self, gminsteps=0)
         if what == "reltol/10":
             return replace(self, reltol=self.reltol / 10)
         if what == "abstol,vntol/10":
@@ -65,7 +69,7 @@ class Numerics:
         raise ValueError(f"unknown refinement {what!r}")
 
 
-REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "reltol/10", "abstol,vntol/10", "method")
+REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "gmin stepping off", "reltol/10", "abstol,vntol/10", "method")
 
 # gmin: ngspice's default 1e-12 S puts ~1.8 pA across each reverse-biased
 # junction at 1.8 V, 15x an off INV x1's real leakage (3.46 vs 0.225 pW,

@@ -55,7 +55,7 @@ every file it includes (the kit's model files too), the ngspice version and the
   reltol 1e-5) and checks (Gear, reltol 1e-5, abstol 1e-14, vntol 1e-8, gmin 1e-18:
   the reference family, paths, rings, block leakage, dynamic power). Each value
   was chosen by the refinement study (`make convergence`, `reports/convergence.md`):
-  time step / 4, gmin down to 1e-18 and 0, reltol / 10, abstol and vntol / 10 and
+  time step / 4, gmin down to 1e-18 and 0, gmin stepping off, reltol / 10, abstol and vntol / 10 and
   the other integration method each move every sampled quantity by less than
   0.2 % (0.04 ps under 20 ps) for timing and 1 % for leakage, energy and power;
   `tests/test_convergence.py` reruns a fixed sample in CI. ngspice's default gmin

@@ -8,32 +8,32 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 
 | kind | values | worst | median | wider_bound | outside |
 |---|---|---|---|---|---|
-| path_arrival | 18 | 2.42% | 1.44% | 0 | 0 |
-| stage_delay | 126 | 8.69% | 2.27% | 45 | 0 |
-| stage_slew | 126 | 15.50% | 7.34% | 0 | 99 |
+| path_arrival | 18 | 2.36% | 1.44% | 0 | 0 |
+| stage_delay | 126 | 8.07% | 2.59% | 45 | 0 |
+| stage_slew | 126 | 15.58% | 7.43% | 0 | 99 |
 
 ## Whole paths (ps)
 
 | n | edge | sta | spice | err |
 |---|---|---|---|---|
-| 2 | rise | 265.1 | 260.5 | +1.75% |
+| 2 | rise | 265 | 260.5 | +1.71% |
 | 2 | fall | 281.3 | 276.6 | +1.70% |
-| 3 | rise | 330.8 | 327 | +1.17% |
-| 3 | fall | 303 | 302.5 | +0.16% |
-| 4 | rise | 352.5 | 352.9 | -0.11% |
-| 4 | fall | 368.8 | 369 | -0.04% |
-| 5 | rise | 418.3 | 419.3 | -0.25% |
-| 5 | fall | 390.5 | 394.8 | -1.10% |
-| 6 | rise | 440 | 445.2 | -1.18% |
-| 6 | fall | 456.3 | 461.3 | -1.08% |
-| 7 | rise | 505.8 | 511.7 | -1.15% |
-| 7 | fall | 478 | 487.2 | -1.89% |
-| 8 | rise | 527.5 | 537.6 | -1.87% |
-| 8 | fall | 543.7 | 553.6 | -1.79% |
-| 9 | rise | 593.2 | 604 | -1.79% |
-| 9 | fall | 565.5 | 579.5 | -2.42% |
-| 10 | rise | 615 | 629.9 | -2.37% |
-| 10 | fall | 631.2 | 646 | -2.28% |
+| 3 | rise | 330.9 | 327 | +1.19% |
+| 3 | fall | 303.1 | 302.5 | +0.19% |
+| 4 | rise | 352.6 | 352.9 | -0.09% |
+| 4 | fall | 368.9 | 369 | -0.02% |
+| 5 | rise | 418.5 | 419.4 | -0.21% |
+| 5 | fall | 390.7 | 394.9 | -1.05% |
+| 6 | rise | 440.2 | 445.2 | -1.13% |
+| 6 | fall | 456.6 | 461.3 | -1.02% |
+| 7 | rise | 506.1 | 511.7 | -1.09% |
+| 7 | fall | 478.3 | 487.2 | -1.83% |
+| 8 | rise | 527.9 | 537.6 | -1.80% |
+| 8 | fall | 544.2 | 553.7 | -1.71% |
+| 9 | rise | 593.8 | 604 | -1.70% |
+| 9 | fall | 565.9 | 579.5 | -2.36% |
+| 10 | rise | 615.5 | 629.9 | -2.29% |
+| 10 | fall | 631.8 | 646 | -2.20% |
 
 ## Where the stage error comes from
 
@@ -41,12 +41,12 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 
 | kind | position | stages | in_path_worst | isolated_worst | waveform_effect_worst |
 |---|---|---|---|---|---|
-| stage_delay | inner inverter (FO-2) | 90 | 8.69% | 6.38% | 13.70% |
-| stage_delay | last inverter (drives DFF D) | 18 | 7.38% | 16.21% | 14.61% |
-| stage_delay | launch DFF CLK->Q | 18 | 1.00% | 1.00% | 0.00% |
-| stage_slew | inner inverter (FO-2) | 90 | 15.50% | 5.38% | 22.48% |
-| stage_slew | last inverter (drives DFF D) | 18 | 11.08% | 11.14% | 24.97% |
-| stage_slew | launch DFF CLK->Q | 18 | 1.96% | 1.96% | 0.00% |
+| stage_delay | inner inverter (FO-2) | 90 | 8.07% | 6.38% | 13.74% |
+| stage_delay | last inverter (drives DFF D) | 18 | 7.15% | 16.25% | 14.63% |
+| stage_delay | launch DFF CLK->Q | 18 | 1.02% | 1.02% | 0.00% |
+| stage_slew | inner inverter (FO-2) | 90 | 15.58% | 5.34% | 22.50% |
+| stage_slew | last inverter (drives DFF D) | 18 | 11.17% | 11.08% | 25.01% |
+| stage_slew | launch DFF CLK->Q | 18 | 1.52% | 1.52% | 0.00% |
 
 ## Values outside tolerance
 

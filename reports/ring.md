@@ -10,11 +10,11 @@ Tolerance: 10% (a whole timed path).
 
 | ring | stages | iterations | lap_rise_ps | lap_fall_ps | sta_ps | spice_ps | spread_ps | err |
 |---|---|---|---|---|---|---|---|---|
-| ring5 | 5 | 2 | 121.2 | 116.9 | 238.1 | 241.0 | 0.010 | -1.20% |
-| ring11 | 11 | 2 | 254.1 | 249.8 | 503.9 | 512.2 | 0.002 | -1.63% |
-| ring21 | 21 | 2 | 475.6 | 471.3 | 946.9 | 963.5 | 0.010 | -1.73% |
-| ring51 | 51 | 2 | 1140.1 | 1135.8 | 2275.9 | 2317.7 | 0.100 | -1.80% |
-| ring11_fo2 | 11 | 2 | 403.4 | 394.2 | 797.6 | 831.0 | 0.010 | -4.01% |
+| ring5 | 5 | 2 | 121.4 | 117.1 | 238.4 | 241.0 | 0.011 | -1.04% |
+| ring11 | 11 | 2 | 254.5 | 250.2 | 504.7 | 512.2 | 0.011 | -1.48% |
+| ring21 | 21 | 2 | 476.3 | 472.0 | 948.3 | 963.6 | 0.011 | -1.58% |
+| ring51 | 51 | 2 | 1141.8 | 1137.6 | 2279.4 | 2318.6 | 0.100 | -1.69% |
+| ring11_fo2 | 11 | 2 | 405.1 | 395.7 | 800.9 | 831.0 | 0.010 | -3.63% |
 
 The FO-2 ring errs most: each inverter there drives two receivers whose lumped pin capacitance in the table model differs from their loading in the transient (see reports/paths.md for the same effect split into its parts).
 
@@ -28,9 +28,9 @@ OpenSTA: case analysis EN = 0 and the cut net at its settled value; `report_powe
 
 | ring | sta_1nW | spice_1nW | err |
 |---|---|---|---|
-| ring5 | 1.031 | 1.031 | +0.0003% |
-| ring11 | 2.564 | 2.564 | -0.0001% |
-| ring21 | 5.12 | 5.12 | +0.0000% |
-| ring51 | 12.79 | 12.79 | -0.0000% |
-| ring11_fo2 | 5.12 | 5.12 | +0.0000% |
+| ring5 | 1.01 | 1.01 | +0.0004% |
+| ring11 | 2.523 | 2.523 | +0.0007% |
+| ring21 | 5.047 | 5.047 | +0.0001% |
+| ring51 | 12.62 | 12.62 | +0.0002% |
+| ring11_fo2 | 5.047 | 5.047 | +0.0001% |
 
