@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence release clean
+.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence ongrid release clean
 
 all: lib
 
@@ -52,6 +52,9 @@ power: lib
 
 corners: deps
 	$(PY) -m lucor.cli corners --report reports/corners.md
+
+ongrid: deps
+	$(PY) -m lucor.cli ongrid --corner $(CORNER) --report reports/ongrid.md
 
 convergence: deps
 	$(PY) -m lucor.cli convergence --corner $(CORNER) --report reports/convergence.md

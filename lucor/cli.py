@@ -234,6 +234,17 @@ def cmd_convergence(args):
     return 0 if df.ok.all() else 1
 
 
+def cmd_ongrid(args):
+    from .correlate.ongrid import run_on_grid, write_report
+    with _executor(args.jobs) as ex:
+        setup, data = _characterise(args, ex)
+        df = run_on_grid(setup, data, ex, sample=False)
+    write_report(df, Path(args.report), args.corner)
+    print(f"on-grid: {len(df)} values, worst |err| {100 * df.err.abs().max():.3f}%, outside {(~df.ok).sum()}; "
+          f"report {args.report}")
+    return 0 if df.ok.all() else 1
+
+
 # name -> (function, help, report default or None, takes --libs)
 COMMANDS = {
     "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
@@ -246,6 +257,7 @@ COMMANDS = {
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
     "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
     "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
+    "ongrid": (cmd_ongrid, "characterisation vs the independent reference at every grid point", "ongrid", False),
     "convergence": (cmd_convergence, "refinement study of every deck family's numerical settings",
                     "convergence", False),
     "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),

@@ -230,24 +230,25 @@ def arc_edges(setup: Setup, arc: Arc, points: list, result) -> dict:
     return out
 
 
-def run_arc_decks(setup: Setup, jobs: list, executor=None, cache=None, stats=None) -> list:
-    """jobs: [(arc, points, tag)].  Runs each arc at the ramp rule, then the
-    points whose output edges ask for a finer step again with breakpoints
-    across those edges; returns per job {key: values} with the refined
-    points' values in place."""
-    first = run_decks([arc_deck(setup, a, pts, tag) for a, pts, tag in jobs], executor, cache)
+def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=None) -> list:
+    """The two-run step rule for any deck family.  jobs: [(what, points,
+    tag)]; build(what, points, tag, edges) -> Deck; edges_of(what, points,
+    result) -> {point index: [(t50, 20-80 time)]} for the points whose
+    output edges ask for a finer step than the ramp rule gave.  Returns per
+    job ({key: values} with the refined points' values in place, the first
+    deck's name)."""
+    decks = [build(w, pts, tag, None) for w, pts, tag in jobs]
+    first = run_decks(decks, executor, cache)
     if stats is not None:
         stats.add(first)
     merged = [dict(r.values) for r in first]
     second, where = [], []
-    for j, ((arc, pts, tag), res) in enumerate(zip(jobs, first)):
-        edges = arc_edges(setup, arc, pts, res)
-        if not edges:
-            continue
-        idx = sorted(edges)
-        second.append(arc_deck(setup, arc, [pts[i] for i in idx], f"{tag} edge-refined".strip(),
-                               [edges[i] for i in idx]))
-        where.append((j, idx))
+    for j, ((w, pts, tag), res) in enumerate(zip(jobs, first)):
+        edges = edges_of(w, pts, res)
+        if edges:
+            idx = sorted(edges)
+            second.append(build(w, [pts[i] for i in idx], f"{tag} edge-refined".strip(), [edges[i] for i in idx]))
+            where.append((j, idx))
     if second:
         res2 = run_decks(second, executor, cache)
         if stats is not None:
@@ -255,7 +256,17 @@ def run_arc_decks(setup: Setup, jobs: list, executor=None, cache=None, stats=Non
         for (j, idx), r in zip(where, res2):
             for k, i in enumerate(idx):
                 merged[j][f"p{i}"] = r[f"p{k}"]
-    return merged
+    return list(zip(merged, (d.name for d in decks)))
+
+
+def run_arc_decks(setup: Setup, jobs: list, executor=None, cache=None, stats=None) -> list:
+    """jobs: [(arc, points, tag)].  Runs each arc at the ramp rule, then the
+    points whose output edges ask for a finer step again with breakpoints
+    across those edges; returns per job {key: values} with the refined
+    points' values in place."""
+    out = run_refined(jobs, lambda a, pts, tag, edges: arc_deck(setup, a, pts, tag, edges),
+                      lambda a, pts, res: arc_edges(setup, a, pts, res), executor, cache, stats)
+    return [m for m, _ in out]
 
 
 def internal_energy(setup: Setup, points, e_rise, e_fall) -> tuple:

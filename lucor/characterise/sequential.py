@@ -46,7 +46,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, run_decks, render_template
-from .combinational import breaks_line, edge_pair, edge_step, settle_time, step_for
+from .combinational import breaks_line, edge_pair, edge_step, run_refined, settle_time, step_for
 from .common import CharacterisationError, Setup, fmt
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
@@ -180,14 +180,9 @@ def run_clkq_decks(setup: Setup, jobs: list, executor=None, cache=None, cell: Ce
     rule, then the points whose Q edge asks for a finer step again with
     breakpoints across that edge.  Returns per job {key: values} (with
     .name of its deck) with the refined points' values in place."""
-    decks = [clkq_deck(setup, new, pts, cell, tag=tag) for new, pts, tag in jobs]
-    first = run_decks(decks, executor, cache)
-    if stats is not None:
-        stats.add(first)
-    merged = [dict(r.values) for r in first]
     trip, scale = setup.corner.trip, setup.numerics.step_scale
-    second, where = [], []
-    for j, ((new, pts, tag), res) in enumerate(zip(jobs, first)):
+
+    def edges_of(new, pts, res):
         edges = {}
         for i, (slew, _) in enumerate(pts):
             e = edge_pair(setup, slew)
@@ -195,19 +190,11 @@ def run_clkq_decks(setup: Setup, jobs: list, executor=None, cache=None, cell: Ce
             r = abs(vals["s1"])
             if e.tstep > edge_step(r, scale):
                 edges[i] = [(e.td + trip.input_rise * e.tramp + vals["d1"], r)]
-        if edges:
-            idx = sorted(edges)
-            second.append(clkq_deck(setup, new, [pts[i] for i in idx], cell, f"{tag} edge-refined",
-                                    edges=[edges[i] for i in idx]))
-            where.append((j, idx))
-    if second:
-        res2 = run_decks(second, executor, cache)
-        if stats is not None:
-            stats.add(res2)
-        for (j, idx), r in zip(where, res2):
-            for k, i in enumerate(idx):
-                merged[j][f"p{i}"] = r[f"p{k}"]
-    return merged, [d.name for d in decks]
+        return edges
+
+    out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(setup, new, pts, cell, tag, edges=edges),
+                      edges_of, executor, cache, stats)
+    return [m for m, _ in out], [n for _, n in out]
 
 
 def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:

@@ -82,3 +82,33 @@ def run_on_grid(setup, data: dict, executor=None, cache=None, sample=True, cells
                                  err=(ours - theirs) / theirs, diff_ps=(ours - theirs) * setup.t * 1e12,
                                  bound_ps=b * setup.t * 1e12, ok=abs(ours - theirs) <= b))
     return pd.DataFrame(rows)
+
+
+def write_report(df: pd.DataFrame, path, corner: str, note: str = ""):
+    from pathlib import Path
+    from .report import md_table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    d = df.assign(a=df.err.abs(), r=df.diff_ps.abs() / df.bound_ps)
+    summ = (d.groupby(["cell", "table"]).agg(points=("a", "size"), worst=("a", "max"), median=("a", "median"),
+                                             worst_of_bound=("r", "max"), outside=("ok", lambda v: int((~v).sum())))
+            .reset_index())
+    for k in ("worst", "median"):
+        summ[k] = summ[k].map(lambda v: f"{100 * v:.3f}%")
+    summ["worst_of_bound"] = summ.worst_of_bound.map(lambda v: f"{v:.2f}")
+    top = d.sort_values("r").tail(10)[["arc", "table", "slew", "load", "char", "reference", "err", "diff_ps",
+                                        "bound_ps"]].copy()
+    top["err"] = top.err.map(lambda v: f"{100 * v:+.3f}%")
+    delay, trans = d[d.table.str.startswith("cell_")], d[~d.table.str.startswith("cell_")]
+    lines = [
+        f"# On-grid: characterisation vs the independent reference family ({corner})", "",
+        "Every timing table value of every arc (the flip-flop's CLK->Q included) at the table's own grid points: "
+        "characterisation's SPICE value (lucor/characterise/, the sampled value where a fitted table was written) "
+        "against the reference family (lucor/reference/), which shares no deck builder, template, step rule, "
+        f"measurement or numerical setting with it. {note}", "",
+        f"Bounds: delay {100 * DELAY_TOL:.1f} %, transition {100 * TRANSITION_TOL:.0f} % "
+        f"({ONGRID_FLOOR_S * 1e12:.1f} ps under 20 ps). {len(d)} values; delay worst "
+        f"{100 * delay.a.max():.3f} %, median {100 * delay.a.median():.4f} %; transition worst "
+        f"{100 * trans.a.max():.3f} %, median {100 * trans.a.median():.4f} %; outside: {int((~d.ok).sum())}.", "",
+        md_table(summ), "", "Closest to their bound:", "", md_table(top), ""]
+    path.write_text("\n".join(lines) + "\n")

@@ -20,7 +20,7 @@ Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor
 (merged by make); a copy of the merged typical library is committed in `samples/`.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
 `make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
-`make corners`, `make convergence`; `make bench`; `make release` (refuses while
+`make corners`, `make convergence`, `make ongrid`; `make bench`; `make release` (refuses while
 `tests/unmet.toml`, the one list of figures not yet met, holds a row)
 (`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
 
@@ -163,12 +163,12 @@ the full netlists.
   its only parameter; the transition-grid rule reads each header's driver-waveform index
   (tt/ff 0.01..1.5, ss 0.01..5 ns). Pass marks at ss and ff: the merged library reads
   clean in OpenSTA and maps in Yosys (`abc`, `dfflibmap`), off-grid as at tt, whole-path
-  arrival 10 %; stage delays are reported there with their ramp/waveform split. Known and
-  measured: 6 of 210 ff `cell_fall` values at slow inputs miss by 2.5..6.6 ps (8..46 %),
-  all of it the bilinear interpolation of SPICE's own grid values (table fidelity
-  ≤ 1.3e-4), and no 7x7 table on this grid could pass there: a linear program over
-  dense SPICE points (`lucor/correlate/tablebound.py`) finds the best possible table
-  at 1.07..1.72× the bound. The test is a strict xfail; the bound is not widened.
+  arrival 10 %; stage delays are reported there with their ramp/waveform split. Measured
+  against the reference family with no wider bound: at ss one table (NAND2 A `cell_rise`,
+  5 of 10 points, worst −7.9 %) and at ff ten `cell_fall` tables (slow inputs, worst
+  −78 % on a 2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the
+  header's grid could pass (`lucor/correlate/tablebound.py`: best possible 1.02× at ss,
+  1.07..1.73× at ff); they are rows of `tests/unmet.toml`. The bound is not widened.
 - **Setup/hold decks' time step**: capped at 4.987 ps (a prime number of fs), off the
   10 ps lattice the decks' PWL corners lie on (a cap on it made ngspice abort with
   "timestep too small" at ss); with trap and reltol 1e-5, C->Q within 0.06 % of a
