@@ -102,11 +102,13 @@ class Fit:
     sampled_t: float        # worst |error| / bound of SPICE's grid values over grid + training
     t_best: float           # the same for the best table
     fitted: bool            # written instead of the sampled table
+    at: tuple = ()          # (slew, load, SPICE value) where the best table's error is largest
 
 
 def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:
-    """(Fit fields, table to write).  `grid_values`: SPICE at the grid
-    points (flat, row-major); `train_values`: SPICE at `train_pts`."""
+    """(sampled_t, t_best, fitted, table to write, (slew, load, value)
+    binding the best table or ()).  `grid_values`: SPICE at the grid points
+    (flat, row-major); `train_values`: SPICE at `train_pts`."""
     g_pts = [(s, c) for s in grid for c in loads]
     pts = g_pts + list(train_pts)
     v = np.r_[np.asarray(grid_values, float), np.asarray(train_values, float)]
@@ -114,9 +116,11 @@ def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:
     b = bound(v)
     sampled_t = float(np.max(np.abs(w @ v[:len(g_pts)] - v) / b))
     if sampled_t <= 1:
-        return sampled_t, sampled_t, False, np.asarray(grid_values, float)
-    t_best, _ = minimax_table(w, v, b)
+        return sampled_t, sampled_t, False, np.asarray(grid_values, float), ()
+    t_best, x_best = minimax_table(w, v, b)
+    k = int(np.argmax(np.abs(w @ x_best - v) / b))
+    at = (pts[k][0], pts[k][1], float(v[k]))
     if t_best > 1:
-        return sampled_t, t_best, False, np.asarray(grid_values, float)
+        return sampled_t, t_best, False, np.asarray(grid_values, float), at
     x = least_total_table(w, v, b, max(t_best * 1.001, 0.5))
-    return sampled_t, t_best, True, x
+    return sampled_t, t_best, True, x, at

@@ -144,9 +144,9 @@ def fit_arc(setup: Setup, d: "CellData", ar, train_pts, train):
     ar.sampled."""
     for table in TIMING_TABLES:
         grid_v = np.asarray(getattr(ar, table), float)
-        sampled_t, t_best, fitted, x = fit_table(setup.corner.transition_grid, d.loads, grid_v, train_pts,
-                                                 getattr(train, table))
-        ar.fits.append(Fit(table, len(train_pts), sampled_t, t_best, fitted))
+        sampled_t, t_best, fitted, x, at = fit_table(setup.corner.transition_grid, d.loads, grid_v, train_pts,
+                                                     getattr(train, table))
+        ar.fits.append(Fit(table, len(train_pts), sampled_t, t_best, fitted, at))
         if fitted and (table.startswith("cell_") or (x > 0).all()):    # a transition stays positive
             ar.sampled[table] = grid_v
             setattr(ar, table, np.asarray(x, float))

@@ -35,14 +35,29 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
 
 
 def bounds_for_misses(setup, data, og, executor=None, cache=None) -> pd.DataFrame:
-    """The best-possible-table measure (tablebound.py) for every
-    combinational (arc, table) with an off-grid value outside tolerance."""
+    """The best-possible-table measure for every combinational (arc, table)
+    with an off-grid value outside tolerance: the table fit's own linear
+    program (fit.py, over the grid and its training set) where that already
+    proves no table can pass (t_best > 1: no table passes those points, so
+    none passes everywhere); otherwise tablebound.py over denser points."""
     bad = og[~og.ok & (og.table != "output_level")]
     rows = []
     for (cell, arc), g in bad.groupby(["cell", "arc"]):
         if data[cell].cell.is_sequential:
             continue
-        rows += [vars(b) for b in table_bound(setup, data[cell], arc, sorted(set(g.table)), executor, cache)]
+        ar = next(a for a in data[cell].arcs if a.arc.label == arc)
+        fits = {f.table: f for f in ar.fits}
+        dense = []
+        for table in sorted(set(g.table)):
+            f = fits.get(table)
+            if f is not None and f.t_best > 1:
+                n = len(setup.corner.transition_grid) * len(data[cell].loads) + f.train_points
+                rows.append(dict(arc=arc, table=table, points=n, t_best=f.t_best, at_slew=f.at[0],
+                                 at_load=f.at[1], at_spice=f.at[2], ours_t=f.sampled_t))
+            else:
+                dense.append(table)
+        if dense:
+            rows += [vars(b) for b in table_bound(setup, data[cell], arc, dense, executor, cache)]
     return pd.DataFrame(rows, columns=["arc", "table", "points", "t_best", "at_slew", "at_load", "at_spice", "ours_t"])
 
 
@@ -110,10 +125,11 @@ def write_report(results: dict, path: Path):
                       "that interpolation.", "", md_table(t), ""]
             tb = r["table_bounds"].copy()
             if len(tb):
-                lines += ["Could any table on this grid pass? (`lucor/correlate/tablebound.py`: SPICE at every grid "
-                          "point, every grid cell's centre and 60 seeded points; a linear program finds the 7x7 "
-                          "table whose bilinear lookup has the smallest worst error in units of the off-grid bound; `at_*`: "
-                          "the point that binds it.) "
+                lines += ["Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear "
+                          "lookup has the smallest worst error over SPICE points, in units of the off-grid bound: "
+                          "the table fit's own (grid and training set, lucor/characterise/fit.py) where it already "
+                          "exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded "
+                          "points); `at_*`: the point that binds it. "
                           "`t_best` > 1: no table of the header's template on this grid passes -- the miss is the "
                           "grid's; `ours_t`: the same measure for our table (SPICE's grid values).", "",
                           md_table(tb), ""]

@@ -262,8 +262,9 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
         lines.append(md_table(w))
         if bounds is not None and len(bounds):
             lines += ["", "Best possible 7x7 table on the header's grid for each of these tables "
-                      "(tablebound.py: minimax over dense SPICE points, in units of the bound; t_best > 1: "
-                      "no table can pass, the miss is the grid's):", "", md_table(bounds)]
+                      "(minimax over SPICE points, in units of the bound: the table fit's own linear program "
+                      "over the grid and its training set where it exceeds 1, else tablebound.py over denser "
+                      "points; t_best > 1: no table can pass, the miss is the grid's):", "", md_table(bounds)]
     else:
         lines.append("(none)")
     path.write_text("\n".join(lines) + "\n")

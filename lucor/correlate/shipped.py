@@ -326,8 +326,11 @@ def write_report(timing, static, cons, path: Path):
         "the transistor's own leakage, and that -- not the junction's area -- was most of the gap once put down "
         "to layout (NAND2 `!A&!B`: "
         f"{_v(static, 'lucor_nand2_1', 'ours, gmin 1e-12', '!A&!B') / _v(static, 'lucor_nand2_1', 'ours', '!A&!B'):.0f}x). "
-        "What remains between the unextracted netlists and the shipped value (same factor for ours and the kit's) "
-        "is the characterisation of the laid-out cell, which this report cannot split further. In timing the "
+        "Without it the unextracted netlists land near the shipped values where an NMOS is off: INV x1 `!A` "
+        f"{_r(static, 'lucor_inv_1', 'ours', '!A'):.3g}x, NAND2 `!A&!B`, `!A&B`, `A&!B` "
+        + ", ".join(f"{_r(static, 'lucor_nand2_1', 'ours', w):.3g}x" for w in ("!A&!B", "!A&B", "A&!B"))
+        + " (ours and the kit's netlist alike); the rest is the laid-out cell and its characterisation, which "
+        "this report cannot split further. In timing the "
         "standard-Vt pull-up makes our rising outputs faster than the kit's (median signed cell_rise: see the "
         "table, ours vs kit netlist).", "",
         "**Layout parasitics and method.** The kit netlist without parasitics vs the shipped table (rows "
