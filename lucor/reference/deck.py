@@ -18,6 +18,7 @@ setting with characterisation (lucor/characterise/*):
 from __future__ import annotations
 
 import json
+import math
 import re
 from collections import OrderedDict
 from dataclasses import dataclass
@@ -189,7 +190,11 @@ def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
         meta_inst.append({"name": n, "in": f"v({n}_in)", "out": f"v({n}_out)",
                           "label": f"load {inst.load:g}, input {'rise' if inst.rising else 'fall'}"})
     t_full = max(t for _, t in driver_times(corner, slew)) * corner.units.time_s
-    tstop = RAMP_START_S + t_full + SETTLE_S
+    # stop on a whole ps: a stop time with 10 digits of a third (4.066666667 ns)
+    # made ngspice abort with "timestep too small" at the stop time itself
+    # (measured: INV x1, slew 0.01, abstol 1e-15 in the refinement study);
+    # 4.067 ns ran.
+    tstop = math.ceil((RAMP_START_S + t_full + SETTLE_S) / 1e-12) * 1e-12
     tr = corner.trip
     meta = {"deck": title, "vdd": vdd, "time_s": corner.units.time_s, "wavefile": WAVEFILE,
             "settle_fraction": SETTLE_FRACTION,
