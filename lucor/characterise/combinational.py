@@ -55,9 +55,11 @@ class EdgePair:
 # Measured reason (mux2 A0->Y fall at 0.2823 ns, 0.8075 fF): the ramp rule
 # alone steps 9.4 ps across a 16 ps edge and gives a fall transition of
 # 17.84 ps; capped at 2 / 1 / 0.2 ps the same point gives 15.79 / 15.74 /
-# 15.72 ps (delay 133.97 -> 134.11 ps).  With 20 points per edge that
-# transition moved 0.22 % between trap and Gear (over the 0.2 % budget); 30
-# keeps every sampled quantity under it.  Movements: reports/convergence.md.
+# 15.72 ps (delay 133.97 -> 134.11 ps).  Points and span, by the trap-vs-
+# Gear movement of the sample's worst quantity (mux2 A0 rise transition /
+# cell_fall, in units of the 0.2 % budget): 30 points over +-2 20-80 times
+# 1.01, 40 over +-1.5 1.16, 30 over +-3 0.75 (step/4: 0.30).  Movements:
+# reports/convergence.md.
 # The limits are deliberately off round numbers (prime numbers of fs, and a
 # ramp fraction that is not 1/integer): a quiet circuit steps at exactly the
 # cap, and a cap whose lattice holds a PULSE corner made ngspice abort with
@@ -67,7 +69,7 @@ class EdgePair:
 STEP_RAMP_FRACTION = 1 / 50.13
 STEP_MIN_S, STEP_MAX_S = 0.997e-12, 9.973e-12
 EDGE_POINTS = 30
-EDGE_SPAN = 2.0
+EDGE_SPAN = 3.0
 
 
 def step_for(tramp: float, scale: float = 1.0) -> float:
@@ -81,15 +83,18 @@ def edge_step(r2080: float, scale: float = 1.0) -> float:
     return abs(r2080) / EDGE_POINTS * scale
 
 
-# ngspice silently ignores a control line longer than ~8 kB (measured: an
-# `alter` of 12 kB left the source unchanged, 5.4 kB took effect).
-MAX_ALTER_CHARS = 7000
+# ngspice silently ignores an `alter` of a PWL longer than ~1000 values
+# (measured: 482 time/value pairs took effect, 502 left the source
+# unchanged), so each output edge has BRK_SOURCES breakpoint sources of at
+# most MAX_PWL_PAIRS corners each.
+MAX_PWL_PAIRS = 480
+BRK_SOURCES = 3
 
 
 def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
-    """`alter` lines of the breakpoint sources (one per output edge): corners
-    every edge_step across each (t50, r2080) of `edges`, none elsewhere.
-    Times in ps to 4 decimals (0.1 fs)."""
+    """`alter` lines of the breakpoint sources (BRK_SOURCES per output
+    edge, two edges): corners every edge_step across each (t50, r2080) of
+    `edges`, none elsewhere.  Times in ps to 4 decimals (0.1 fs)."""
     if len(edges) > 2:
         raise ValueError("at most two output edges per point")
     lines = []
@@ -100,11 +105,14 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
             h = edge_step(r, scale)
             n = int(math.ceil(2 * EDGE_SPAN * abs(r) / h))
             ts = [t for t in (t50 - EDGE_SPAN * abs(r) + j * h for j in range(n + 1)) if 0 < t < tstop]
-        body = " ".join(f"{t * 1e12:.4f}p 0" for t in [0.0] + ts + [tstop])
-        line = f"alter @vbrk{k}[pwl] = [ {body} ]"
-        if len(line) > MAX_ALTER_CHARS:
-            raise ValueError(f"breakpoint line of {len(line)} characters: ngspice would ignore it")
-        lines.append(line)
+        per = max(1, math.ceil(len(ts) / BRK_SOURCES))
+        for m in range(BRK_SOURCES):
+            chunk = ts[m * per:(m + 1) * per]
+            if len(chunk) + 2 > MAX_PWL_PAIRS:
+                raise ValueError(f"{len(ts)} breakpoints on one edge: more than {BRK_SOURCES} sources of "
+                                 f"{MAX_PWL_PAIRS} corners, which ngspice would ignore")
+            body = " ".join(f"{t * 1e12:.4f}p 0" for t in [0.0] + chunk + [tstop])
+            lines.append(f"alter @vbrk{k}{m}[pwl] = [ {body} ]")
     return "\n".join(lines)
 
 

@@ -26,12 +26,21 @@ CLOAD q 0 1f
 * --- stored state before the first edge
 {{ic}}
 
-* --- breakpoint sources, one per output edge: their PWL corners (altered
-* --- per point) force time points across the edge where the step rule asks
-VBRK1 brk1 0 pwl(0 0 1 0)
-RBRK1 brk1 0 1e9
-VBRK2 brk2 0 pwl(0 0 1 0)
-RBRK2 brk2 0 1e9
+* --- breakpoint sources, three per output edge: their PWL corners
+* --- (altered per point) force time points across the edge where the step
+* --- rule asks (three: ngspice ignores an alter of more than ~1000 values)
+VBRK10 brk10 0 pwl(0 0 1 0)
+VBRK11 brk11 0 pwl(0 0 1 0)
+VBRK12 brk12 0 pwl(0 0 1 0)
+VBRK20 brk20 0 pwl(0 0 1 0)
+VBRK21 brk21 0 pwl(0 0 1 0)
+VBRK22 brk22 0 pwl(0 0 1 0)
+RBRK10 brk10 0 1e9
+RBRK11 brk11 0 1e9
+RBRK12 brk12 0 1e9
+RBRK20 brk20 0 1e9
+RBRK21 brk21 0 1e9
+RBRK22 brk22 0 1e9
 
 .control
 {{points}}

@@ -63,7 +63,7 @@ every file it includes (the kit's model files too), the ngspice version and the
   real leakage (3.46 pW then, 0.222 pW now) and 57x NAND2's `!A&!B`.
 - **Time step** (characterisation, `lucor/characterise/combinational.py`): ~1/50 of the
   input ramp within ~1..10 ps (prime numbers of fs, off every PWL lattice), and across
-  each output edge time points 1/30 of its 20-80 % time apart, forced by
+  each output edge (+-3 times its 20-80 % time) points 1/30 of that time apart, forced by
   breakpoint sources; the edge is found by a first run at the ramp rule and only
   points whose ramp step is coarser are run again. (The ramp rule alone stepped
   9.4 ps across a 16 ps edge: MUX2 fall transitions up to 19 % high.)
