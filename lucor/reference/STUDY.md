@@ -35,7 +35,10 @@ fast edges. The movement scales as step², so 0.5 ps leaves a factor of about 2.
 margin.
 
 The step is a prime number of femtoseconds (499 fs), so PWL corners do not fall on its
-lattice. No "timestep too small" occurred in any of the 80 × 6 runs.
+lattice. No "timestep too small" occurred in any of the 80 × 6 runs. Later, in the
+project's refinement study (reports/convergence.md), abstol/10 aborted one deck (INV x1,
+slew 0.01) at its stop time of 4.066666667 ns; the stop time is now rounded up to a whole
+ps (4.067 ns ran), and the family passes every refinement there.
 
 ## Stop time
 
