@@ -5,17 +5,18 @@ the characterisation's settings (a check with the same settings could only
 prove self-consistency):
 
 * ``CHARACTERISATION`` -- arc, hidden-power, CLK->Q, pin-charge and leakage
-  decks (trapezoidal rule); ``EDGE`` -- the flip-flop's setup/hold decks
-  (Gear, see EDGE_TMAX_S in lucor/characterise/sequential.py);
-  ``MONTE_CARLO`` -- the Monte Carlo circuits.
+  decks and the Monte Carlo circuits (trapezoidal rule); ``EDGE`` -- the
+  flip-flop's setup/hold decks (trapezoidal, tighter reltol, and the step
+  cap EDGE_TMAX_S in lucor/characterise/sequential.py).
 * ``CHECK`` -- every deck whose result is compared with a Liberty file: the
   independent reference family (lucor/reference/), pipeline paths, rings,
   block leakage and dynamic power (Gear, tighter tolerances, smaller gmin).
 
 Every value was chosen by the refinement study (``python3 -m lucor.cli
 convergence``, reports/convergence.md): each setting refined on its own --
-time step / 4, gmin down to 1e-18 and 0, reltol / 10, abstol and vntol / 10,
-the other integration method -- on a fixed sample of every family; the
+time step / 4, gmin down to 1e-18 and 0, gmin stepping off, reltol / 10,
+abstol and vntol / 10, the other integration method -- on a fixed sample of
+every family; the
 measured movement of every quantity is written beside the setting below and
 must stay under MOVE_TIMING (delay, transition, setup/hold, period) and
 MOVE_POWER (leakage, energy, power) of the quantity.  tests/test_convergence.py
