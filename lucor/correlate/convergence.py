@@ -249,14 +249,14 @@ def study(setup, families=FAMILIES, refinements=REFINEMENTS, executor=None, cach
     rows = []
     for fam in families:
         base_setup = setup
-        t0 = runner.TOTALS["sim_time"]
+        t0 = runner.TOTALS["sim_time_all"]
         base = fam.run(base_setup, executor, cache)
-        t_base = runner.TOTALS["sim_time"] - t0
+        t_base = runner.TOTALS["sim_time_all"] - t0
         for ref in refinements:
             nums = getattr(setup, fam.slot).refined(ref)
-            t0 = runner.TOTALS["sim_time"]
+            t0 = runner.TOTALS["sim_time_all"]
             got = fam.run(replace(setup, **{fam.slot: nums}), executor, cache)
-            t_ref = runner.TOTALS["sim_time"] - t0
+            t_ref = runner.TOTALS["sim_time_all"] - t0
             for q, (v, kind) in base.items():
                 mv, allowed = movement(v, got[q][0], kind)
                 rows.append(dict(family=fam.name, slot=fam.slot, settings=getattr(setup, fam.slot).options(),

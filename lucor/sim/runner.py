@@ -324,7 +324,8 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
 
 
 # Decks this process has asked for (summaries print them; threads share it).
-TOTALS = {"decks": 0, "simulated": 0, "sim_time": 0.0}
+TOTALS = {"decks": 0, "simulated": 0, "sim_time": 0.0,
+          "sim_time_all": 0.0}     # ngspice time of every deck asked for, cached ones as recorded
 _TOTALS_LOCK = threading.Lock()
 
 
@@ -346,6 +347,7 @@ def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = N
             TOTALS["decks"] += len(results)
             TOTALS["simulated"] += sum(not r.cached for r in results)
             TOTALS["sim_time"] += sum(r.sim_time for r in results if not r.cached)
+            TOTALS["sim_time_all"] += sum(r.sim_time for r in results)
         return results
     finally:
         if own:

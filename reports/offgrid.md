@@ -4,7 +4,7 @@
 
 Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.37%; outside tolerance: 2.
 
-OpenSTA vs the bilinear interpolation of the written table (table fidelity): worst 0.0064%.
+OpenSTA vs the bilinear interpolation of the written table (table fidelity): worst 0.0052%.
 
 ![histograms](offgrid.png)
 
@@ -17,14 +17,14 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_buf_1 | cell_fall | 10 | 2.25% | 0.61% | 0 |
 | lucor_buf_1 | cell_rise | 10 | 2.17% | 0.54% | 0 |
 | lucor_buf_1 | fall_transition | 10 | 1.75% | 0.44% | 0 |
-| lucor_buf_1 | rise_transition | 10 | 1.60% | 0.21% | 0 |
-| lucor_dfxtp_1 | cell_fall | 10 | 1.39% | 0.45% | 0 |
+| lucor_buf_1 | rise_transition | 10 | 1.59% | 0.21% | 0 |
+| lucor_dfxtp_1 | cell_fall | 10 | 1.40% | 0.45% | 0 |
 | lucor_dfxtp_1 | cell_rise | 10 | 1.04% | 0.25% | 0 |
-| lucor_dfxtp_1 | fall_transition | 10 | 1.15% | 0.49% | 0 |
+| lucor_dfxtp_1 | fall_transition | 10 | 1.16% | 0.49% | 0 |
 | lucor_dfxtp_1 | rise_transition | 10 | 0.28% | 0.11% | 0 |
 | lucor_ennand_1 | cell_fall | 20 | 3.96% | 0.19% | 0 |
 | lucor_ennand_1 | cell_rise | 20 | 3.65% | 0.04% | 0 |
-| lucor_ennand_1 | fall_transition | 20 | 3.05% | 0.07% | 0 |
+| lucor_ennand_1 | fall_transition | 20 | 3.05% | 0.06% | 0 |
 | lucor_ennand_1 | rise_transition | 20 | 3.69% | 0.21% | 0 |
 | lucor_inv_1 | cell_fall | 10 | 3.00% | 1.84% | 0 |
 | lucor_inv_1 | cell_rise | 10 | 3.74% | 2.16% | 0 |
@@ -34,17 +34,17 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_inv_4 | cell_rise | 10 | 3.17% | 0.44% | 0 |
 | lucor_inv_4 | fall_transition | 10 | 3.26% | 1.49% | 0 |
 | lucor_inv_4 | rise_transition | 10 | 3.41% | 0.99% | 0 |
-| lucor_mux2_1 | cell_fall | 60 | 2.23% | 0.61% | 0 |
-| lucor_mux2_1 | cell_rise | 60 | 2.90% | 0.49% | 0 |
-| lucor_mux2_1 | fall_transition | 60 | 1.93% | 0.12% | 0 |
-| lucor_mux2_1 | rise_transition | 60 | 2.32% | 0.03% | 0 |
-| lucor_nand2_1 | cell_fall | 20 | 4.42% | 1.77% | 0 |
+| lucor_mux2_1 | cell_fall | 60 | 2.22% | 0.61% | 0 |
+| lucor_mux2_1 | cell_rise | 60 | 2.89% | 0.49% | 0 |
+| lucor_mux2_1 | fall_transition | 60 | 1.93% | 0.13% | 0 |
+| lucor_mux2_1 | rise_transition | 60 | 2.33% | 0.03% | 0 |
+| lucor_nand2_1 | cell_fall | 20 | 4.42% | 1.76% | 0 |
 | lucor_nand2_1 | cell_rise | 20 | 4.37% | 1.69% | 0 |
-| lucor_nand2_1 | fall_transition | 20 | 2.92% | 1.15% | 0 |
+| lucor_nand2_1 | fall_transition | 20 | 2.92% | 1.17% | 0 |
 | lucor_nand2_1 | rise_transition | 20 | 3.47% | 2.12% | 0 |
 | lucor_nor2_1 | cell_fall | 20 | 7.66% | 3.20% | 2 |
 | lucor_nor2_1 | cell_rise | 20 | 3.10% | 1.40% | 0 |
-| lucor_nor2_1 | fall_transition | 20 | 4.38% | 2.10% | 0 |
+| lucor_nor2_1 | fall_transition | 20 | 4.38% | 2.11% | 0 |
 | lucor_nor2_1 | rise_transition | 20 | 2.20% | 1.10% | 0 |
 
 Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist in SPICE): 20 arcs, 0 wrong.
@@ -67,7 +67,7 @@ Training: 80 tables, 6 missed a training point (sampled t > 1), 4 fitted; t = wo
 | lucor_inv_1 A->Y | cell_fall | 42 | 1.43 | 0.74 | True |
 | lucor_inv_4 A->Y | cell_fall | 42 | 1.43 | 0.74 | True |
 | lucor_nor2_1 A->Y when !B | cell_fall | 42 | 2.25 | 1.04 | False |
-| lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 42 | 1.84 | 0.88 | True |
+| lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 42 | 1.83 | 0.88 | True |
 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 42 | 2.26 | 1.04 | False |
 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 42 | 1.78 | 0.85 | True |
 
@@ -75,11 +75,11 @@ Training: 80 tables, 6 missed a training point (sampled t > 1), 4 fitted; t = wo
 
 | arc | table | slew | load | sta | spice | err | interp_err |
 |---|---|---|---|---|---|---|---|
-| lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.00201 | 0.05033 | 0.05451 | -7.66% | -7.66% |
+| lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.00201 | 0.05034 | 0.05451 | -7.66% | -7.66% |
 | lucor_nor2_1 A->Y when !B | cell_fall | 1.315 | 0.002637 | 0.05973 | 0.06311 | -5.36% | -5.36% |
 
-Best possible 7x7 table on the header's grid for each of these tables (tablebound.py: minimax over dense SPICE points, in units of the bound; t_best > 1: no table can pass, the miss is the grid's):
+Best possible 7x7 table on the header's grid for each of these tables (minimax over SPICE points, in units of the bound: the table fit's own linear program over the grid and its training set where it exceeds 1, else tablebound.py over denser points; t_best > 1: no table can pass, the miss is the grid's):
 
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
-| lucor_nor2_1 A->Y when !B | cell_fall | 145 | 1.041 | 0.1225 | 0.09017 | 0.3437 | 2.254 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.041 | 0.988 | 0.01118 | 0.1965 | 2.254 |

@@ -9,8 +9,8 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 | kind | values | worst | median | wider_bound | outside |
 |---|---|---|---|---|---|
 | path_arrival | 18 | 2.36% | 1.44% | 0 | 0 |
-| stage_delay | 126 | 8.07% | 2.59% | 45 | 0 |
-| stage_slew | 126 | 15.58% | 7.43% | 0 | 99 |
+| stage_delay | 126 | 8.05% | 2.56% | 45 | 0 |
+| stage_slew | 126 | 15.58% | 7.39% | 0 | 99 |
 
 ## Whole paths (ps)
 
@@ -19,14 +19,14 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 | 2 | rise | 265 | 260.5 | +1.71% |
 | 2 | fall | 281.3 | 276.6 | +1.70% |
 | 3 | rise | 330.9 | 327 | +1.19% |
-| 3 | fall | 303.1 | 302.5 | +0.19% |
+| 3 | fall | 303 | 302.5 | +0.16% |
 | 4 | rise | 352.6 | 352.9 | -0.09% |
 | 4 | fall | 368.9 | 369 | -0.02% |
 | 5 | rise | 418.5 | 419.4 | -0.21% |
 | 5 | fall | 390.7 | 394.9 | -1.05% |
-| 6 | rise | 440.2 | 445.2 | -1.13% |
+| 6 | rise | 440.3 | 445.2 | -1.11% |
 | 6 | fall | 456.6 | 461.3 | -1.02% |
-| 7 | rise | 506.1 | 511.7 | -1.09% |
+| 7 | rise | 506.2 | 511.7 | -1.07% |
 | 7 | fall | 478.3 | 487.2 | -1.83% |
 | 8 | rise | 527.9 | 537.6 | -1.80% |
 | 8 | fall | 544.2 | 553.7 | -1.71% |
@@ -41,12 +41,12 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 
 | kind | position | stages | in_path_worst | isolated_worst | waveform_effect_worst |
 |---|---|---|---|---|---|
-| stage_delay | inner inverter (FO-2) | 90 | 8.07% | 6.38% | 13.74% |
-| stage_delay | last inverter (drives DFF D) | 18 | 7.15% | 16.25% | 14.63% |
-| stage_delay | launch DFF CLK->Q | 18 | 1.02% | 1.02% | 0.00% |
-| stage_slew | inner inverter (FO-2) | 90 | 15.58% | 5.34% | 22.50% |
-| stage_slew | last inverter (drives DFF D) | 18 | 11.17% | 11.08% | 25.01% |
-| stage_slew | launch DFF CLK->Q | 18 | 1.52% | 1.52% | 0.00% |
+| stage_delay | inner inverter (FO-2) | 90 | 8.05% | 6.41% | 13.72% |
+| stage_delay | last inverter (drives DFF D) | 18 | 7.17% | 16.26% | 14.61% |
+| stage_delay | launch DFF CLK->Q | 18 | 0.99% | 0.99% | 0.00% |
+| stage_slew | inner inverter (FO-2) | 90 | 15.58% | 5.34% | 22.49% |
+| stage_slew | last inverter (drives DFF D) | 18 | 11.16% | 11.07% | 25.00% |
+| stage_slew | launch DFF CLK->Q | 18 | 1.54% | 1.54% | 0.00% |
 
 ## Values outside tolerance
 

@@ -10,11 +10,11 @@ Tolerance: 10% (a whole timed path).
 
 | ring | stages | iterations | lap_rise_ps | lap_fall_ps | sta_ps | spice_ps | spread_ps | err |
 |---|---|---|---|---|---|---|---|---|
-| ring5 | 5 | 2 | 121.4 | 117.1 | 238.4 | 241.0 | 0.011 | -1.04% |
-| ring11 | 11 | 2 | 254.5 | 250.2 | 504.7 | 512.2 | 0.011 | -1.48% |
-| ring21 | 21 | 2 | 476.3 | 472.0 | 948.3 | 963.6 | 0.011 | -1.58% |
-| ring51 | 51 | 2 | 1141.8 | 1137.6 | 2279.4 | 2318.6 | 0.100 | -1.69% |
-| ring11_fo2 | 11 | 2 | 405.1 | 395.7 | 800.9 | 831.0 | 0.010 | -3.63% |
+| ring5 | 5 | 2 | 121.4 | 117.1 | 238.5 | 241.0 | 0.011 | -1.02% |
+| ring11 | 11 | 2 | 254.5 | 250.3 | 504.8 | 512.2 | 0.011 | -1.45% |
+| ring21 | 21 | 2 | 476.4 | 472.2 | 948.6 | 963.6 | 0.012 | -1.56% |
+| ring51 | 51 | 2 | 1142.1 | 1137.9 | 2280.0 | 2318.6 | 0.100 | -1.66% |
+| ring11_fo2 | 11 | 2 | 405.2 | 395.8 | 801.1 | 831.0 | 0.010 | -3.60% |
 
 The FO-2 ring errs most: each inverter there drives two receivers whose lumped pin capacitance in the table model differs from their loading in the transient (see reports/paths.md for the same effect split into its parts).
 

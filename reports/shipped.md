@@ -37,7 +37,7 @@ Median |error| of every timing value (delay and transition), ours vs shipped, pe
 - `sky130_fd_sc_hd__nand2_1`: nfet_01v8 w=650000u l=150000u, pfet_01v8_hvt w=1e+06u l=150000u
 - `sky130_fd_sc_hd__dfxtp_1`: nfet_01v8 w=420000u l=150000u, nfet_01v8 w=640000u l=150000u, nfet_01v8 w=650000u l=150000u, pfet_01v8_hvt w=1e+06u l=150000u, pfet_01v8_hvt w=420000u l=150000u, pfet_01v8_hvt w=640000u l=150000u, pfet_01v8_hvt w=750000u l=150000u, special_nfet_01v8 w=360000u l=150000u
 
-Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `pfet_01v8`; the kit's pull-ups are `pfet_01v8_hvt`. Measured on the inverter's leakage: with A high (the PMOS off) ours is 48.2x the shipped value and the kit netlist 0.261x -- the hvt device accounts for a factor 185. With A low (the NMOS off) ours and the kit netlist agree (1.13x and 1.13x the shipped value): same device, same size. At ngspice's default gmin (1e-12 S, which earlier Lucor libraries used) the same state read 17.7x the shipped value: the gmin conductance across the reverse-biased drain junction (~1.8 pA at 1.8 V) was 16x the transistor's own leakage, and that -- not the junction's area -- was most of the gap once put down to layout (NAND2 `!A&!B`: 57x). What remains between the unextracted netlists and the shipped value (same factor for ours and the kit's) is the characterisation of the laid-out cell, which this report cannot split further. In timing the standard-Vt pull-up makes our rising outputs faster than the kit's (median signed cell_rise: see the table, ours vs kit netlist).
+Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `pfet_01v8`; the kit's pull-ups are `pfet_01v8_hvt`. Measured on the inverter's leakage: with A high (the PMOS off) ours is 48.2x the shipped value and the kit netlist 0.261x -- the hvt device accounts for a factor 185. With A low (the NMOS off) ours and the kit netlist agree (1.13x and 1.13x the shipped value): same device, same size. At ngspice's default gmin (1e-12 S, which earlier Lucor libraries used) the same state read 17.7x the shipped value: the gmin conductance across the reverse-biased drain junction (~1.8 pA at 1.8 V) was 16x the transistor's own leakage, and that -- not the junction's area -- was most of the gap once put down to layout (NAND2 `!A&!B`: 57x). Without it the unextracted netlists land near the shipped values where an NMOS is off: INV x1 `!A` 1.13x, NAND2 `!A&!B`, `!A&B`, `A&!B` 1.96x, 0.794x, 0.951x (ours and the kit's netlist alike); the rest is the laid-out cell and its characterisation, which this report cannot split further. In timing the standard-Vt pull-up makes our rising outputs faster than the kit's (median signed cell_rise: see the table, ours vs kit netlist).
 
 **Layout parasitics and method.** The kit netlist without parasitics vs the shipped table (rows `kit netlist` above) is what extraction and the shipped characterisation add; our plain netlists have neither.
 
@@ -47,15 +47,15 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 
 | cell | source | table | item | ours | shipped | ratio | err |
 |---|---|---|---|---|---|---|---|
-| lucor_inv_1 | ours | capacitance | A | 0.002142 | 0.002302 | 0.9306 | -6.9% |
+| lucor_inv_1 | ours | capacitance | A | 0.002143 | 0.002302 | 0.9308 | -6.9% |
 | lucor_inv_1 | ours | leakage_power | !A | 0.0002221 | 0.0001958 | 1.134 | +13.4% |
 | lucor_inv_1 | ours | leakage_power | A | 0.5044 | 0.01046 | 48.24 | +4723.6% |
 | lucor_inv_1 | kit netlist | leakage_power | !A | 0.0002221 | 0.0001958 | 1.134 | +13.4% |
 | lucor_inv_1 | kit netlist | leakage_power | A | 0.002725 | 0.01046 | 0.2606 | -73.9% |
 | lucor_inv_1 | ours, gmin 1e-12 | leakage_power | !A | 0.003462 | 0.0001958 | 17.68 | +1668.0% |
 | lucor_inv_1 | ours, gmin 1e-12 | leakage_power | A | 0.5077 | 0.01046 | 48.55 | +4754.6% |
-| lucor_nand2_1 | ours | capacitance | A | 0.002142 | 0.002315 | 0.9252 | -7.5% |
-| lucor_nand2_1 | ours | capacitance | B | 0.002102 | 0.002324 | 0.9046 | -9.5% |
+| lucor_nand2_1 | ours | capacitance | A | 0.002142 | 0.002315 | 0.9255 | -7.5% |
+| lucor_nand2_1 | ours | capacitance | B | 0.002103 | 0.002324 | 0.9049 | -9.5% |
 | lucor_nand2_1 | ours | leakage_power | !A&!B | 5.902e-05 | 3.006e-05 | 1.963 | +96.3% |
 | lucor_nand2_1 | ours | leakage_power | !A&B | 0.000222 | 0.0002796 | 0.7942 | -20.6% |
 | lucor_nand2_1 | ours | leakage_power | A&!B | 0.0002092 | 0.0002199 | 0.9514 | -4.9% |
@@ -68,7 +68,7 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 | lucor_nand2_1 | ours, gmin 1e-12 | leakage_power | !A&B | 0.003462 | 0.0002796 | 12.38 | +1138.1% |
 | lucor_nand2_1 | ours, gmin 1e-12 | leakage_power | A&!B | 0.008508 | 0.0002199 | 38.69 | +3769.0% |
 | lucor_nand2_1 | ours, gmin 1e-12 | leakage_power | A&B | 1.015 | 0.007942 | 127.8 | +12683.8% |
-| lucor_dfxtp_1 | ours | capacitance | CLK | 0.001384 | 0.001794 | 0.7715 | -22.8% |
+| lucor_dfxtp_1 | ours | capacitance | CLK | 0.001384 | 0.001794 | 0.7714 | -22.9% |
 | lucor_dfxtp_1 | ours | capacitance | D | 0.003083 | 0.001678 | 1.838 | +83.8% |
 | lucor_dfxtp_1 | ours | leakage_power | !D&!CLK&!Q | 0.9185 | 0.008052 | 114.1 | +11308.3% |
 | lucor_dfxtp_1 | ours | leakage_power | !D&!CLK&Q | 0.4303 | 0.008397 | 51.25 | +5025.0% |
