@@ -12,7 +12,7 @@ from ..cells.table import CELLS
 from ..characterise.flow import characterise, make_setup, write_cell_libraries
 from ..kit import read_corner
 from ..liberty.merge import merge
-from .offgrid import POINTS_PER_ARC, run_off_grid
+from .offgrid import POINTS_PER_ARC, fitted_summary, run_off_grid
 from .paths import run_paths
 from .tablebound import table_bound
 
@@ -133,6 +133,17 @@ def write_report(results: dict, path: Path):
                           "`t_best` > 1: no table of the header's template on this grid passes -- the miss is the "
                           "grid's; `ours_t`: the same measure for our table (SPICE's grid values).", "",
                           md_table(tb), ""]
+        fs = fitted_summary(og[og.table != "output_level"])
+        lines += [f"## {name}: fitted tables (lucor/characterise/fit.py)", "",
+                  "Worst |error| over the off-grid validation points (never trained on): SPICE's grid values "
+                  "(sampled) vs the minimax table written instead.", ""]
+        if len(fs):
+            show = fs.copy()
+            for k in ("sampled_worst", "fitted_worst"):
+                show[k] = show[k].map(lambda v: f"{100 * v:.2f}%")
+            lines += [md_table(show), ""]
+        else:
+            lines += ["(none)", ""]
         d = r["paths"][r["paths"].kind == "stage_delay"]
         lines += [f"## {name}: stage delays (reported, not a pass mark at the corners)", "",
                   f"{len(d)} stages; STA vs in-path SPICE worst {100 * d.err.abs().max():.1f}%, median "
