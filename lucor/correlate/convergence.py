@@ -292,7 +292,7 @@ def write_report(df: pd.DataFrame, path: Path, wall_s: float):
         "CI sample.", "",
         "Chosen settings:", "",
         f"- characterisation (arc, hidden power, CLK->Q, leakage op, Monte Carlo): `{nm.CHARACTERISATION.options()}`;"
-        " step: input ramp / 50 within 1..10 ps, and 1/30 of the output edge's 20-80 time across each output "
+        " step: ~1/50 of the input ramp within 0.997..9.973 ps, and 1/30 of the output edge's 20-80 time across each output "
         "edge (lucor/characterise/combinational.py)",
         f"- setup/hold edge decks: `{nm.EDGE.options()}`; step cap {seq.EDGE_TMAX_S * 1e12:g} ps "
         "(EDGE_TMAX_S, lucor/characterise/sequential.py)",
