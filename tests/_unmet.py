@@ -28,10 +28,13 @@ def listed(check: str, corner: str) -> dict:
     return {r["item"]: r for r in rows() if r["check"] == check and r["corner"] == corner}
 
 
-def assert_exactly_listed(check: str, corner: str, failing) -> dict:
-    """The items failing `check` at `corner` are exactly the listed ones."""
+def assert_exactly_listed(check: str, corner: str, failing, within=None) -> dict:
+    """The items failing `check` at `corner` are exactly the listed ones
+    (of those among `within`, the items the run checked, if given)."""
     failing = set(failing)
     have = listed(check, corner)
+    if within is not None:
+        have = {k: v for k, v in have.items() if k in set(within)}
     new = sorted(failing - set(have))
     passing = sorted(set(have) - failing)
     assert not new, f"{check} at {corner}: outside its bound and not in {UNMET.name}: {new}"

@@ -9,12 +9,20 @@ from tests._tools import opensta_read, yosys_map
 from tests._unmet import assert_exactly_listed
 
 OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
+# CI's corner sample (the full set: `make corners`, reports/corners.md): the
+# cells the checks need -- INV x1 and the flip-flop for the paths, BUF x1,
+# NAND2 and NOR2 for Yosys's ABC mapper (it needs an inverter, a buffer and
+# two more classes), the flip-flop for dfflibmap -- without the flip-flop's
+# setup/hold searches (no check here reads them; tt checks them).  The
+# NAND2/NOR2 misses at these corners are in the sample.
+CI_CELLS = ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1")
 
 
 @pytest.fixture(scope="module", params=OTHER_CORNERS)
 def corner(request, executor, tmp_path_factory):
     from lucor.correlate.corners import run_corner
-    return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor)
+    return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
+                                     cells=CI_CELLS, constraints=False)
 
 
 def test_corner_reads_its_own_header(corner):
@@ -58,7 +66,8 @@ def test_corner_tables_are_what_opensta_interpolates(corner):
     name, r = corner
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
-    assert len(vals) == 4 * POINTS_PER_ARC * vals.arc.nunique() and vals.arc.nunique() >= 21
+    n_arcs = sum(len(d.arcs) + d.cell.is_sequential for d in r["data"].values())
+    assert len(vals) == 4 * POINTS_PER_ARC * vals.arc.nunique() and vals.arc.nunique() == n_arcs
     assert vals.fidelity.max() < FIDELITY_TOL
     assert og[og.table == "output_level"].ok.all()
 
@@ -72,7 +81,8 @@ def test_corner_off_grid_within_tolerance(corner):
     vals = og[og.table != "output_level"]
     bad = vals[~vals.ok]
     record(f"{name} off-grid STA vs SPICE reference", vals.err, f"5% (1 ps < 20 ps); {len(bad)} outside")
-    assert_exactly_listed("off-grid", name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)})
+    checked = {f"{a} {t}" for a, t in zip(vals.arc, vals.table)}
+    assert_exactly_listed("off-grid", name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)}, within=checked)
 
 
 def test_corner_misses_are_the_grids_not_the_tables(corner):

@@ -46,7 +46,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, run_decks, render_template
-from .combinational import breaks_line, edge_pair, edge_step, run_refined, settle_time, step_for
+from .combinational import breaks_line, edge_pair, edge_step, run_refined, step_for
 from .common import CharacterisationError, Setup, fmt
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
@@ -273,11 +273,21 @@ class Timeline:
     tstop: float
 
 
+# Settling time of the setup/hold decks' quiet stretches: the ramp plus
+# EDGE_SETTLE_TRANSITIONS x the header's max transition (the arc decks use 4,
+# for an output at the largest load; these decks load Q with the grid's
+# centre load).  Measured at tt, clock and data 0.122 ns, 5 fF: 4 -> 2 moved
+# t_c,CQ by 0.003 / 0.04 ps (rise / fall), t_setup by 0.01 ps, t_d,CQ by
+# 0.01 ps (t_hold by 0.7 / 0.8 ps: its own conditioning, tests/unmet.toml),
+# for 35 % less ngspice time.
+EDGE_SETTLE_TRANSITIONS = 2
+
+
 def timeline(setup: Setup, clk_slew: float, data_slew: float) -> Timeline:
     c = setup.corner
     tr_c = c.driver.full_swing_time(clk_slew) * setup.t
     tr_d = c.driver.full_swing_time(data_slew) * setup.t
-    settle = settle_time(setup, max(tr_c, tr_d))
+    settle = max(tr_c, tr_d) + EDGE_SETTLE_TRANSITIONS * c.max_transition * setup.t
     td0 = max(tr_c, tr_d, 0.1e-9)
     # data may change as early as `settle` before the sampling edge
     t2 = td0 + settle + tr_d
@@ -303,7 +313,7 @@ def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: flo
     vdd, trip = c.voltage, c.trip
     tl = timeline(setup, clk_slew, data_slew)
     xs = x * setup.t
-    if not -tl.settle <= xs <= tl.settle:
+    if not abs(xs) <= tl.settle * (1 + 1e-9):        # x_settled itself, to rounding
         raise CharacterisationError(f"{cell.name} {mode} offset {x} outside +-settle "
                                     f"{tl.settle / setup.t:.4g}")
     old = 1 - new

@@ -10,39 +10,39 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 
 | corner | check | values | worst | median | outside |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | off-grid cell_fall | 210 | 7.66% | 0.75% | 2 |
+| tt_025C_1v80 | off-grid cell_fall | 210 | 7.66% | 0.76% | 2 |
 | tt_025C_1v80 | off-grid cell_rise | 210 | 4.37% | 0.38% | 0 |
 | tt_025C_1v80 | off-grid fall_transition | 210 | 5.56% | 0.39% | 0 |
 | tt_025C_1v80 | off-grid rise_transition | 210 | 3.69% | 0.20% | 0 |
 | tt_025C_1v80 | paths path_arrival | 18 | 2.36% | 1.44% | 0 |
-| tt_025C_1v80 | paths stage_delay | 126 | 8.07% | 2.59% | 0 |
-| tt_025C_1v80 | paths stage_slew | 126 | 15.58% | 7.43% | 99 |
-| ss_100C_1v60 | off-grid cell_fall | 210 | 3.61% | 1.06% | 0 |
+| tt_025C_1v80 | paths stage_delay | 126 | 8.05% | 2.56% | 0 |
+| tt_025C_1v80 | paths stage_slew | 126 | 15.58% | 7.39% | 99 |
+| ss_100C_1v60 | off-grid cell_fall | 210 | 3.60% | 1.06% | 0 |
 | ss_100C_1v60 | off-grid cell_rise | 210 | 7.94% | 1.13% | 5 |
-| ss_100C_1v60 | off-grid fall_transition | 210 | 8.26% | 0.87% | 0 |
+| ss_100C_1v60 | off-grid fall_transition | 210 | 8.24% | 0.88% | 0 |
 | ss_100C_1v60 | off-grid rise_transition | 210 | 4.62% | 0.65% | 0 |
 | ss_100C_1v60 | paths path_arrival | 18 | 7.16% | 5.51% | 0 |
-| ss_100C_1v60 | paths stage_delay | 126 | 11.72% | 8.41% | 45 |
-| ss_100C_1v60 | paths stage_slew | 126 | 12.73% | 7.51% | 99 |
-| ff_n40C_1v95 | off-grid cell_fall | 210 | 78.14% | 1.09% | 20 |
+| ss_100C_1v60 | paths stage_delay | 126 | 11.73% | 8.41% | 45 |
+| ss_100C_1v60 | paths stage_slew | 126 | 12.74% | 7.50% | 99 |
+| ff_n40C_1v95 | off-grid cell_fall | 210 | 78.14% | 1.11% | 20 |
 | ff_n40C_1v95 | off-grid cell_rise | 210 | 3.76% | 0.37% | 0 |
 | ff_n40C_1v95 | off-grid fall_transition | 210 | 3.75% | 0.79% | 0 |
 | ff_n40C_1v95 | off-grid rise_transition | 210 | 4.08% | 0.23% | 0 |
-| ff_n40C_1v95 | paths path_arrival | 18 | 2.32% | 1.17% | 0 |
-| ff_n40C_1v95 | paths stage_delay | 126 | 11.85% | 5.67% | 54 |
-| ff_n40C_1v95 | paths stage_slew | 126 | 21.15% | 4.58% | 54 |
+| ff_n40C_1v95 | paths path_arrival | 18 | 2.32% | 1.19% | 0 |
+| ff_n40C_1v95 | paths stage_delay | 126 | 11.84% | 5.71% | 54 |
+| ff_n40C_1v95 | paths stage_slew | 126 | 21.14% | 4.53% | 54 |
 
 ## tt_025C_1v80: worst off-grid |error| per cell and table
 
 | cell | cell_fall | cell_rise | fall_transition | rise_transition |
 |---|---|---|---|---|
 | lucor_aoi21_1 | 4.35% | 2.90% | 5.56% | 2.96% |
-| lucor_buf_1 | 2.25% | 2.17% | 1.75% | 1.60% |
-| lucor_dfxtp_1 | 1.39% | 1.04% | 1.15% | 0.28% |
+| lucor_buf_1 | 2.25% | 2.17% | 1.75% | 1.59% |
+| lucor_dfxtp_1 | 1.40% | 1.04% | 1.16% | 0.28% |
 | lucor_ennand_1 | 3.96% | 3.65% | 3.05% | 3.69% |
 | lucor_inv_1 | 3.00% | 3.74% | 2.86% | 3.28% |
 | lucor_inv_4 | 3.61% | 3.17% | 3.26% | 3.41% |
-| lucor_mux2_1 | 2.23% | 2.90% | 1.93% | 2.32% |
+| lucor_mux2_1 | 2.22% | 2.89% | 1.93% | 2.33% |
 | lucor_nand2_1 | 4.42% | 4.37% | 2.92% | 3.47% |
 | lucor_nor2_1 | 7.66% | 3.10% | 4.38% | 2.20% |
 
@@ -52,32 +52,32 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 
 | arc | table | slew | load | sta | spice | err | interp_err | fidelity |
 |---|---|---|---|---|---|---|---|---|
-| lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.00201 | 50.34 | 54.51 | -7.7% | -7.7% | 5.7e-06 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 1.315 | 0.002637 | 59.73 | 63.11 | -5.4% | -5.4% | 1.2e-06 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.00201 | 50.34 | 54.51 | -7.7% | -7.7% | 6.7e-06 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 1.315 | 0.002637 | 59.73 | 63.11 | -5.4% | -5.4% | 1.9e-06 |
 
 Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear lookup has the smallest worst error over SPICE points, in units of the off-grid bound: the table fit's own (grid and training set, lucor/characterise/fit.py) where it already exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded points); `at_*`: the point that binds it. `t_best` > 1: no table of the header's template on this grid passes -- the miss is the grid's; `ours_t`: the same measure for our table (SPICE's grid values).
 
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
-| lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.041 | 1.5 | 0.001386 | 0.02157 | 2.254 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.041 | 0.988 | 0.01118 | 0.1965 | 2.254 |
 
 ## tt_025C_1v80: stage delays (reported, not a pass mark at the corners)
 
-126 stages; STA vs in-path SPICE worst 8.1%, median 2.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.2%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.2%.
+126 stages; STA vs in-path SPICE worst 8.1%, median 2.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.3%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.2%.
 
 ## ss_100C_1v60: worst off-grid |error| per cell and table
 
 | cell | cell_fall | cell_rise | fall_transition | rise_transition |
 |---|---|---|---|---|
-| lucor_aoi21_1 | 3.21% | 3.34% | 8.26% | 4.00% |
-| lucor_buf_1 | 2.43% | 3.17% | 2.56% | 2.93% |
-| lucor_dfxtp_1 | 2.00% | 1.93% | 1.88% | 0.66% |
+| lucor_aoi21_1 | 3.21% | 3.34% | 8.24% | 4.01% |
+| lucor_buf_1 | 2.44% | 3.17% | 2.57% | 2.93% |
+| lucor_dfxtp_1 | 2.02% | 1.95% | 1.88% | 0.66% |
 | lucor_ennand_1 | 2.93% | 4.69% | 3.08% | 4.62% |
 | lucor_inv_1 | 3.08% | 3.70% | 2.28% | 3.14% |
 | lucor_inv_4 | 3.46% | 4.81% | 2.74% | 3.97% |
 | lucor_mux2_1 | 2.70% | 3.87% | 2.20% | 3.27% |
-| lucor_nand2_1 | 3.31% | 7.94% | 4.01% | 3.28% |
-| lucor_nor2_1 | 3.61% | 3.35% | 7.66% | 3.74% |
+| lucor_nand2_1 | 3.30% | 7.94% | 4.01% | 3.29% |
+| lucor_nor2_1 | 3.60% | 3.35% | 7.66% | 3.74% |
 
 ## ss_100C_1v60: off-grid values outside tolerance
 
@@ -85,10 +85,10 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 
 | arc | table | slew | load | sta | spice | err | interp_err | fidelity |
 |---|---|---|---|---|---|---|---|---|
-| lucor_nand2_1 A->Y when B | cell_rise | 0.516 | 0.004033 | 155.24 | 163.59 | -5.1% | -5.1% | 2.4e-06 |
+| lucor_nand2_1 A->Y when B | cell_rise | 0.516 | 0.004033 | 155.24 | 163.59 | -5.1% | -5.1% | 1.4e-07 |
 | lucor_nand2_1 A->Y when B | cell_rise | 3.33 | 0.02805 | 899.08 | 976.58 | -7.9% | -7.9% | 1.6e-07 |
-| lucor_nand2_1 A->Y when B | cell_rise | 0.1571 | 0.003677 | 91.19 | 96.47 | -5.5% | -5.5% | 4.6e-06 |
-| lucor_nand2_1 A->Y when B | cell_rise | 0.9866 | 0.0003452 | 61.37 | 64.69 | -5.1% | -5.1% | 1.5e-06 |
+| lucor_nand2_1 A->Y when B | cell_rise | 0.1571 | 0.003677 | 91.19 | 96.47 | -5.5% | -5.5% | 2.7e-06 |
+| lucor_nand2_1 A->Y when B | cell_rise | 0.9866 | 0.0003452 | 61.37 | 64.69 | -5.1% | -5.1% | 2.0e-07 |
 | lucor_nand2_1 A->Y when B | cell_rise | 0.4013 | 0.01129 | 228.26 | 244.04 | -6.5% | -6.5% | 9.6e-07 |
 
 Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear lookup has the smallest worst error over SPICE points, in units of the off-grid bound: the table fit's own (grid and training set, lucor/characterise/fit.py) where it already exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded points); `at_*`: the point that binds it. `t_best` > 1: no table of the header's template on this grid passes -- the miss is the grid's; `ours_t`: the same measure for our table (SPICE's grid values).
@@ -105,13 +105,13 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 
 | cell | cell_fall | cell_rise | fall_transition | rise_transition |
 |---|---|---|---|---|
-| lucor_aoi21_1 | 10.57% | 2.57% | 3.75% | 2.65% |
-| lucor_buf_1 | 2.01% | 1.09% | 2.42% | 1.87% |
-| lucor_dfxtp_1 | 1.46% | 0.87% | 1.22% | 0.31% |
-| lucor_ennand_1 | 45.46% | 3.43% | 2.32% | 2.86% |
+| lucor_aoi21_1 | 10.56% | 2.57% | 3.75% | 2.65% |
+| lucor_buf_1 | 2.02% | 1.09% | 2.41% | 1.86% |
+| lucor_dfxtp_1 | 1.47% | 0.87% | 1.22% | 0.31% |
+| lucor_ennand_1 | 45.44% | 3.43% | 2.33% | 2.86% |
 | lucor_inv_1 | 9.96% | 3.62% | 3.48% | 2.33% |
 | lucor_inv_4 | 8.78% | 3.01% | 2.74% | 2.61% |
-| lucor_mux2_1 | 2.46% | 3.66% | 1.93% | 2.73% |
+| lucor_mux2_1 | 2.43% | 3.67% | 1.91% | 2.72% |
 | lucor_nand2_1 | 6.57% | 3.76% | 2.77% | 3.73% |
 | lucor_nor2_1 | 78.14% | 2.71% | 2.68% | 4.08% |
 
@@ -121,43 +121,43 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 
 | arc | table | slew | load | sta | spice | err | interp_err | fidelity |
 |---|---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 0.9618 | 0.007395 | 104.66 | 110.35 | -5.2% | -5.2% | 2.6e-06 |
-| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 0.9241 | 0.001854 | 32.98 | 35.90 | -8.1% | -8.1% | 4.2e-06 |
-| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 1.292 | 0.01448 | 104.63 | 112.90 | -7.3% | -7.3% | 1.4e-06 |
-| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 0.4153 | 0.002437 | 19.03 | 21.28 | -10.6% | -10.6% | 1.4e-05 |
-| lucor_ennand_1 EN->Y when A | cell_fall | 1.178 | 0.002316 | 3.50 | 6.42 | -45.5% | -45.5% | 8.7e-05 |
-| lucor_inv_1 A->Y | cell_fall | 1.135 | 0.009276 | 59.60 | 66.20 | -10.0% | -10.0% | 1.7e-06 |
-| lucor_inv_1 A->Y | cell_fall | 0.4701 | 0.02636 | 159.35 | 168.47 | -5.4% | -5.4% | 1.4e-06 |
-| lucor_inv_1 A->Y | cell_fall | 0.7397 | 0.00491 | 30.17 | 33.30 | -9.4% | -9.4% | 1.3e-05 |
-| lucor_inv_4 A->Y | cell_fall | 1.136 | 0.00879 | -31.08 | -28.57 | 8.8% | 8.8% | 4.9e-06 |
-| lucor_inv_4 A->Y | cell_fall | 1.268 | 0.05787 | 106.98 | 113.04 | -5.4% | -5.4% | 4.3e-07 |
-| lucor_nand2_1 A->Y when B | cell_fall | 1.081 | 0.06027 | 468.67 | 493.88 | -5.1% | -5.1% | 6.2e-07 |
-| lucor_nand2_1 A->Y when B | cell_fall | 0.4053 | 0.001739 | 25.62 | 27.42 | -6.6% | -6.6% | 1.2e-05 |
-| lucor_nand2_1 B->Y when A | cell_fall | 1.027 | 0.02627 | 244.45 | 258.73 | -5.5% | -5.5% | 1.9e-06 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 0.2205 | 0.002192 | 22.78 | 24.24 | -6.0% | -6.0% | 4.2e-06 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 0.4587 | 0.001337 | 0.44 | 2.02 | -78.1% | -78.2% | 6.4e-04 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.002356 | -21.06 | -17.71 | 18.9% | 18.9% | 5.6e-06 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 1.315 | 0.003091 | -36.74 | -34.00 | 8.0% | 8.0% | 7.2e-06 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 0.2039 | 0.00191 | 20.82 | 22.08 | -5.7% | -5.7% | 5.2e-06 |
-| lucor_nor2_1 B->Y when !A | cell_fall | 0.5306 | 0.005531 | 57.19 | 60.55 | -5.6% | -5.6% | 5.2e-06 |
-| lucor_nor2_1 B->Y when !A | cell_fall | 0.9556 | 0.01201 | 101.75 | 109.75 | -7.3% | -7.3% | 3.2e-07 |
+| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 0.9618 | 0.007395 | 104.66 | 110.35 | -5.2% | -5.2% | 2.1e-06 |
+| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 0.9241 | 0.001854 | 32.98 | 35.90 | -8.1% | -8.1% | 1.1e-06 |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 1.292 | 0.01448 | 104.63 | 112.90 | -7.3% | -7.3% | 2.1e-06 |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 0.4153 | 0.002437 | 19.04 | 21.28 | -10.6% | -10.6% | 2.1e-05 |
+| lucor_ennand_1 EN->Y when A | cell_fall | 1.178 | 0.002316 | 3.50 | 6.42 | -45.4% | -45.4% | 5.3e-05 |
+| lucor_inv_1 A->Y | cell_fall | 1.135 | 0.009276 | 59.60 | 66.20 | -10.0% | -10.0% | 5.7e-06 |
+| lucor_inv_1 A->Y | cell_fall | 0.4701 | 0.02636 | 159.35 | 168.47 | -5.4% | -5.4% | 2.8e-06 |
+| lucor_inv_1 A->Y | cell_fall | 0.7397 | 0.00491 | 30.17 | 33.30 | -9.4% | -9.4% | 1.6e-05 |
+| lucor_inv_4 A->Y | cell_fall | 1.136 | 0.00879 | -31.08 | -28.57 | 8.8% | 8.8% | 4.4e-06 |
+| lucor_inv_4 A->Y | cell_fall | 1.268 | 0.05787 | 106.98 | 113.04 | -5.4% | -5.4% | 4.9e-07 |
+| lucor_nand2_1 A->Y when B | cell_fall | 1.081 | 0.06027 | 468.67 | 493.88 | -5.1% | -5.1% | 3.6e-08 |
+| lucor_nand2_1 A->Y when B | cell_fall | 0.4053 | 0.001739 | 25.62 | 27.42 | -6.6% | -6.6% | 4.2e-07 |
+| lucor_nand2_1 B->Y when A | cell_fall | 1.027 | 0.02627 | 244.45 | 258.73 | -5.5% | -5.5% | 7.3e-08 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 0.2205 | 0.002192 | 22.78 | 24.24 | -6.0% | -6.0% | 5.7e-06 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 0.4587 | 0.001337 | 0.44 | 2.02 | -78.1% | -78.1% | 3.8e-04 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.002356 | -21.06 | -17.71 | 18.9% | 18.9% | 1.4e-05 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 1.315 | 0.003091 | -36.74 | -34.00 | 8.0% | 8.0% | 1.3e-05 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 0.2039 | 0.00191 | 20.82 | 22.08 | -5.7% | -5.7% | 5.3e-06 |
+| lucor_nor2_1 B->Y when !A | cell_fall | 0.5306 | 0.005531 | 57.19 | 60.55 | -5.5% | -5.6% | 6.8e-06 |
+| lucor_nor2_1 B->Y when !A | cell_fall | 0.9556 | 0.01201 | 101.75 | 109.75 | -7.3% | -7.3% | 4.5e-06 |
 
 Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear lookup has the smallest worst error over SPICE points, in units of the off-grid bound: the table fit's own (grid and training set, lucor/characterise/fit.py) where it already exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded points); `at_*`: the point that binds it. `t_best` > 1: no table of the header's template on this grid passes -- the miss is the grid's; `ours_t`: the same measure for our table (SPICE's grid values).
 
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 91 | 1.091 | 0.2823 | 0.01974 | 0.1635 | 2.589 |
-| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 91 | 1.075 | 0.2823 | 0.01974 | 0.1551 | 2.612 |
-| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 91 | 1.548 | 0.186 | 0.013 | 0.08222 | 3.533 |
-| lucor_ennand_1 EN->Y when A | cell_fall | 91 | 1.198 | 1.5 | 0.003101 | 0.005385 | 2.934 |
-| lucor_inv_1 A->Y | cell_fall | 91 | 1.708 | 0.6507 | 0.08802 | 0.4086 | 4.637 |
-| lucor_inv_4 A->Y | cell_fall | 91 | 1.708 | 0.05313 | 0.3519 | 0.2216 | 4.636 |
-| lucor_nand2_1 A->Y when B | cell_fall | 91 | 1.147 | 0.2823 | 0.08756 | 0.4045 | 2.795 |
-| lucor_nand2_1 B->Y when A | cell_fall | 91 | 1.198 | 0.01 | 0.007149 | 0.03787 | 2.934 |
-| lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.728 | 0.6507 | 0.001624 | -0.007478 | 4.174 |
+| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 91 | 1.09 | 0.988 | 0.002447 | 0.04055 | 2.589 |
+| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 91 | 1.075 | 0.2823 | 0.01974 | 0.1551 | 2.611 |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 91 | 1.548 | 0.08067 | 0.00564 | 0.03929 | 3.533 |
+| lucor_ennand_1 EN->Y when A | cell_fall | 91 | 1.198 | 0.6507 | 0.003101 | 0.04249 | 2.933 |
+| lucor_inv_1 A->Y | cell_fall | 91 | 1.708 | 0.988 | 0.1336 | 0.6183 | 4.637 |
+| lucor_inv_4 A->Y | cell_fall | 91 | 1.707 | 0.6507 | 0.1527 | 0.2386 | 4.636 |
+| lucor_nand2_1 A->Y when B | cell_fall | 91 | 1.147 | 0.1225 | 0.2018 | 0.7586 | 2.795 |
+| lucor_nand2_1 B->Y when A | cell_fall | 91 | 1.198 | 0.01 | 0.007149 | 0.03787 | 2.933 |
+| lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.728 | 0.05313 | 0.04586 | 0.1268 | 4.174 |
 | lucor_nor2_1 B->Y when !A | cell_fall | 91 | 1.325 | 1.5 | 0.003744 | -0.006142 | 3.345 |
 
 ## ff_n40C_1v95: stage delays (reported, not a pass mark at the corners)
 
-126 stages; STA vs in-path SPICE worst 11.9%, median 5.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.3%; in-path vs isolated SPICE (the real waveform against the ramp) worst 8.8%, median 7.6%.
+126 stages; STA vs in-path SPICE worst 11.8%, median 5.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.3%; in-path vs isolated SPICE (the real waveform against the ramp) worst 8.8%, median 7.6%.
 
