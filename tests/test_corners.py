@@ -10,11 +10,11 @@ from tests._unmet import assert_exactly_listed
 
 OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
 # CI's corner sample (the full set: `make corners`, reports/corners.md): the
-# cells the checks need -- INV x1 and the flip-flop for the paths, BUF x1,
-# NAND2 and NOR2 for Yosys's ABC mapper (it needs an inverter, a buffer and
-# two more classes), the flip-flop for dfflibmap -- without the flip-flop's
-# setup/hold searches (no check here reads them; tt checks them).  The
-# NAND2/NOR2 misses at these corners are in the sample.
+# cells the checks need -- INV x1 and the flip-flop for the paths (whose
+# capture endpoint needs the flip-flop's setup tables), BUF x1, NAND2 and
+# NOR2 for Yosys's ABC mapper (it needs an inverter, a buffer and two more
+# classes), the flip-flop for dfflibmap.  The NAND2/NOR2 misses at these
+# corners are in the sample.
 CI_CELLS = ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1")
 
 
@@ -22,7 +22,7 @@ CI_CELLS = ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "luco
 def corner(request, executor, tmp_path_factory):
     from lucor.correlate.corners import run_corner
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
-                                     cells=CI_CELLS, constraints=False)
+                                     cells=CI_CELLS)
 
 
 def test_corner_reads_its_own_header(corner):
