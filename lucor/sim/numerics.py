@@ -76,6 +76,16 @@ REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "gmin stepping off", "reltol/10
 # junction at 1.8 V, 15x an off INV x1's real leakage (3.46 vs 0.225 pW,
 # measured); at 1e-16 the leakage of every state of INV/NAND2/NOR2/MUX2 is
 # within MOVE_POWER of gmin = 0 (reports/convergence.md).
+# Measured worst movement of each family's sample under any one refinement,
+# in units of its budget (reports/convergence.md, 1204 movements):
+#   characterisation: arc tables and internal power 0.75 (Gear, mux2 A0 rise
+#   transition at 0.2823 ns / 0.81 fF), CLK->Q 0.66 (Gear), hidden power 0.56
+#   (Gear), leakage 0.53 (gmin 0, NAND2 !A&!B), Monte Carlo FO4 0.02;
+#   edge: setup/hold edge decks 0.68 (Gear); the thesis search's t_hold 1.69
+#   (step/4) -- a row of tests/unmet.toml, its delays 0.3;
+#   check: reference family 0.40 (step/4), path 0.45 (step/4), ring 0.01,
+#   block leakage 0.00, dynamic power 0.01.
+# Cost of step/4 against the chosen step: x3.3 .. x4.2.
 CHARACTERISATION = Numerics("characterisation", "trap", reltol=1e-4, abstol=1e-13, vntol=1e-7, gmin=1e-16)
 # Setup/hold edge decks: reltol 1e-5 with the trapezoidal rule (and the
 # step cap EDGE_TMAX_S).  Measured (C->Q at T_D-C 0.5 ns, clock and data

@@ -61,6 +61,17 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 |---|---|---|---|---|---|---|---|
 | lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.041 | 0.988 | 0.01118 | 0.1965 | 2.254 |
 
+## tt_025C_1v80: fitted tables (lucor/characterise/fit.py)
+
+Worst |error| over the off-grid validation points (never trained on): SPICE's grid values (sampled) vs the minimax table written instead.
+
+| arc | table | points | sampled_worst | fitted_worst |
+|---|---|---|---|---|
+| lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 10 | 4.28% | 2.05% |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 10 | 4.89% | 3.97% |
+| lucor_inv_1 A->Y | cell_fall | 10 | 5.07% | 3.00% |
+| lucor_inv_4 A->Y | cell_fall | 10 | 7.04% | 3.61% |
+
 ## tt_025C_1v80: stage delays (reported, not a pass mark at the corners)
 
 126 stages; STA vs in-path SPICE worst 8.1%, median 2.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.3%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.2%.
@@ -96,6 +107,66 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
 | lucor_nand2_1 A->Y when B | cell_rise | 91 | 1.021 | 1.775 | 0.01582 | 0.5487 | 2.105 |
+
+## ss_100C_1v60: fitted tables (lucor/characterise/fit.py)
+
+Worst |error| over the off-grid validation points (never trained on): SPICE's grid values (sampled) vs the minimax table written instead.
+
+| arc | table | points | sampled_worst | fitted_worst |
+|---|---|---|---|---|
+| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 10 | 3.57% | 2.65% |
+| lucor_aoi21_1 A1->Y when A2&!B1 | cell_rise | 10 | 4.73% | 2.25% |
+| lucor_aoi21_1 A1->Y when A2&!B1 | fall_transition | 10 | 4.18% | 2.03% |
+| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 10 | 5.26% | 2.72% |
+| lucor_aoi21_1 A2->Y when A1&!B1 | cell_rise | 10 | 5.12% | 2.91% |
+| lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 10 | 5.58% | 2.98% |
+| lucor_aoi21_1 B1->Y when !A1&!A2 | cell_rise | 10 | 6.15% | 3.34% |
+| lucor_aoi21_1 B1->Y when !A1&!A2 | fall_transition | 10 | 9.70% | 8.24% |
+| lucor_aoi21_1 B1->Y when !A1&!A2 | rise_transition | 10 | 3.84% | 4.01% |
+| lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 10 | 6.12% | 3.21% |
+| lucor_aoi21_1 B1->Y when !A1&A2 | cell_rise | 10 | 6.04% | 3.04% |
+| lucor_aoi21_1 B1->Y when !A1&A2 | fall_transition | 10 | 6.57% | 6.46% |
+| lucor_aoi21_1 B1->Y when !A1&A2 | rise_transition | 10 | 4.67% | 2.93% |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 10 | 5.46% | 3.08% |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_rise | 10 | 3.98% | 2.70% |
+| lucor_aoi21_1 B1->Y when A1&!A2 | fall_transition | 10 | 3.45% | 3.32% |
+| lucor_aoi21_1 B1->Y when A1&!A2 | rise_transition | 10 | 4.05% | 3.80% |
+| lucor_buf_1 A->Y | cell_fall | 10 | 3.98% | 2.44% |
+| lucor_ennand_1 A->Y when EN | cell_fall | 10 | 3.47% | 2.93% |
+| lucor_ennand_1 A->Y when EN | fall_transition | 10 | 3.74% | 2.09% |
+| lucor_ennand_1 A->Y when EN | rise_transition | 10 | 4.81% | 4.62% |
+| lucor_ennand_1 EN->Y when A | cell_fall | 10 | 5.32% | 2.39% |
+| lucor_ennand_1 EN->Y when A | cell_rise | 10 | 6.68% | 3.80% |
+| lucor_ennand_1 EN->Y when A | rise_transition | 10 | 5.55% | 3.35% |
+| lucor_inv_1 A->Y | cell_fall | 10 | 6.40% | 3.08% |
+| lucor_inv_1 A->Y | cell_rise | 10 | 7.54% | 3.70% |
+| lucor_inv_1 A->Y | fall_transition | 10 | 4.75% | 2.28% |
+| lucor_inv_1 A->Y | rise_transition | 10 | 6.08% | 3.14% |
+| lucor_inv_4 A->Y | cell_fall | 10 | 6.53% | 3.46% |
+| lucor_inv_4 A->Y | cell_rise | 10 | 6.88% | 4.81% |
+| lucor_inv_4 A->Y | fall_transition | 10 | 3.81% | 2.74% |
+| lucor_inv_4 A->Y | rise_transition | 10 | 7.66% | 3.97% |
+| lucor_mux2_1 A0->Y when !A1&!S | cell_fall | 10 | 4.90% | 2.70% |
+| lucor_mux2_1 A0->Y when !A1&!S | fall_transition | 10 | 2.20% | 2.20% |
+| lucor_mux2_1 A0->Y when A1&!S | cell_fall | 10 | 4.25% | 1.90% |
+| lucor_mux2_1 A0->Y when A1&!S | fall_transition | 10 | 4.39% | 2.06% |
+| lucor_mux2_1 A1->Y when !A0&S | cell_fall | 10 | 3.06% | 2.29% |
+| lucor_mux2_1 A1->Y when !A0&S | fall_transition | 10 | 1.40% | 1.40% |
+| lucor_mux2_1 A1->Y when A0&S | cell_fall | 10 | 4.72% | 2.50% |
+| lucor_mux2_1 A1->Y when A0&S | fall_transition | 10 | 1.82% | 2.16% |
+| lucor_nand2_1 A->Y when B | cell_fall | 10 | 6.19% | 3.11% |
+| lucor_nand2_1 A->Y when B | fall_transition | 10 | 4.70% | 2.46% |
+| lucor_nand2_1 A->Y when B | rise_transition | 10 | 6.06% | 3.06% |
+| lucor_nand2_1 B->Y when A | cell_fall | 10 | 5.77% | 3.30% |
+| lucor_nand2_1 B->Y when A | cell_rise | 10 | 6.81% | 3.86% |
+| lucor_nand2_1 B->Y when A | rise_transition | 10 | 5.62% | 3.29% |
+| lucor_nor2_1 A->Y when !B | cell_fall | 10 | 4.82% | 3.34% |
+| lucor_nor2_1 A->Y when !B | cell_rise | 10 | 4.28% | 3.35% |
+| lucor_nor2_1 A->Y when !B | fall_transition | 10 | 7.66% | 7.66% |
+| lucor_nor2_1 A->Y when !B | rise_transition | 10 | 2.64% | 1.87% |
+| lucor_nor2_1 B->Y when !A | cell_fall | 10 | 5.18% | 3.60% |
+| lucor_nor2_1 B->Y when !A | cell_rise | 10 | 5.69% | 3.17% |
+| lucor_nor2_1 B->Y when !A | fall_transition | 10 | 4.08% | 2.49% |
 
 ## ss_100C_1v60: stage delays (reported, not a pass mark at the corners)
 
@@ -156,6 +227,15 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 | lucor_nand2_1 B->Y when A | cell_fall | 91 | 1.198 | 0.01 | 0.007149 | 0.03787 | 2.933 |
 | lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.728 | 0.05313 | 0.04586 | 0.1268 | 4.174 |
 | lucor_nor2_1 B->Y when !A | cell_fall | 91 | 1.325 | 1.5 | 0.003744 | -0.006142 | 3.345 |
+
+## ff_n40C_1v95: fitted tables (lucor/characterise/fit.py)
+
+Worst |error| over the off-grid validation points (never trained on): SPICE's grid values (sampled) vs the minimax table written instead.
+
+| arc | table | points | sampled_worst | fitted_worst |
+|---|---|---|---|---|
+| lucor_buf_1 A->Y | cell_rise | 10 | 3.25% | 1.09% |
+| lucor_mux2_1 S->Y when A0&!A1 | cell_fall | 10 | 4.20% | 2.43% |
 
 ## ff_n40C_1v95: stage delays (reported, not a pass mark at the corners)
 
