@@ -14,7 +14,8 @@ def test_characterisation_matches_the_reference_on_grid(characterised, executor)
     assert df.arc.nunique() == n_arcs
     for kind, g in (("delay", df[df.table.str.startswith("cell_")]),
                     ("transition", df[~df.table.str.startswith("cell_")])):
-        record(f"on-grid characterisation vs reference ({kind})", g.err, "0.5%" if kind == "delay" else "1%")
+        record(f"on-grid characterisation vs reference ({kind})", g.err,
+               ("0.5%" if kind == "delay" else "1%") + " (0.1 ps < 20 ps)")
     worst = df.assign(r=(df.diff_ps.abs() / df.bound_ps)).sort_values("r").tail(8)
     print(worst[["arc", "table", "slew", "load", "char", "reference", "err", "diff_ps", "bound_ps"]].to_string())
     bad = df[~df.ok]

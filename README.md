@@ -11,6 +11,11 @@ make lib     # installs missing Python packages, characterises every cell at tt,
 make test    # the tests (.ci/run calls this with a fresh, empty cache)
 ```
 
+CI time, measured (2 cores pinned with `taskset -c 0,1`, fresh cache, on an 8-core host doing
+other work): 57 min for every test but the corner tests, 25 min for the corner tests alone,
+~82 min together -- over the 60-minute mark; the setup/hold searches at three corners and the
+Monte Carlo's 100 setup searches dominate (issue 17 carries the cut).
+
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
 liberty-parser, pytest (all served by PyPI; `scripts/ensure_deps.py` installs the
