@@ -82,7 +82,7 @@ REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "gmin stepping off", "reltol/10
 #   transition at 0.2823 ns / 0.81 fF), CLK->Q 0.66 (Gear), hidden power 0.56
 #   (Gear), leakage 0.53 (gmin 0, NAND2 !A&!B), Monte Carlo FO4 0.02;
 #   edge: setup/hold edge decks 0.68 (Gear); the thesis search's t_hold 1.69
-#   (step/4) -- a row of tests/unmet.toml, its delays 0.3;
+#   (step/4) -- a row of tests/unmet.toml; its delays 0.19 (reltol/10);
 #   check: reference family 0.40 (step/4), path 0.45 (step/4), ring 0.01,
 #   block leakage 0.00, dynamic power 0.01.
 # Cost of step/4 against the chosen step: x3.3 .. x4.2.
