@@ -82,10 +82,8 @@ def constraint_load(d: "CellData") -> float:
     return d.loads[len(d.loads) // 2]
 
 
-def characterise(setup: Setup, cells, executor=None, cache=None, stats=None, constraints: bool = True):
-    """Every cell of `cells`, combinational and sequential.  `constraints`
-    False leaves out the flip-flops' setup/hold searches (and their Liberty
-    groups): CI's corner sample, where only CLK->Q is checked."""
+def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
+    """Every cell of `cells`, combinational and sequential."""
     stats = stats if stats is not None else RunStats()
     corner = setup.corner
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
@@ -109,7 +107,7 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None, con
     # go to the executor side by side
     # ... and each combinational arc's training points for the table fit
     train = [(cell, arc, training_points(corner.transition_grid, data[cell.name].loads, arc.label))
-             for cell, arc, _ in arc_jobs if not cell.is_sequential]
+             for cell, arc, _ in arc_jobs]          # combinational arcs only
     jobs = [(a, p, "7x7") for _, a, p in arc_jobs] + [(a, p, "fit training") for _, a, p in train]
     with cf.ThreadPoolExecutor(max_workers=1) as th:
         f_arcs = th.submit(run_arc_decks, setup, jobs, executor, cache, stats)
@@ -136,7 +134,7 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None, con
             d.pin_cap = pin_capacitance(setup, d)
     for d in data.values():
         if d.cell.is_sequential:
-            characterise_flipflop(setup, d, executor, cache, stats, constraints)
+            characterise_flipflop(setup, d, executor, cache, stats)
     return data
 
 
@@ -154,8 +152,7 @@ def fit_arc(setup: Setup, d: "CellData", ar, train_pts, train):
             setattr(ar, table, np.asarray(x, float))
 
 
-def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None, stats=None,
-                          constraints: bool = True):
+def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None, stats=None):
     """CLK->Q tables, leakage, pin capacitance and the setup/hold searches
     of one flip-flop.  The searches are sequential within themselves, so
     they run side by side in threads, each sending its decks to `executor`."""
@@ -163,7 +160,7 @@ def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None
     cell = d.cell
     slews = constraint_slews(setup.corner)
     load = constraint_load(d)
-    jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews] if constraints else []
+    jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
     with cf.ThreadPoolExecutor(max_workers=len(jobs) + 2) as th:
         f_clkq = th.submit(seq.clk_to_q, setup, d.loads, executor, cache, cell, stats)
         f_leak = th.submit(seq.leakage, setup, executor, cache, cell, stats)
@@ -234,7 +231,7 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             pg.attr("capacitance", cap)
             pg.attr("rise_capacitance", rc)
             pg.attr("fall_capacitance", fc)
-            if cell.is_sequential and p.name == cell.ff["next_state"] and d.extra.get("setup_hold"):
+            if cell.is_sequential and p.name == cell.ff["next_state"]:
                 constraint_groups(setup, d, pg)
             input_power_groups(setup, d, p.name, pg)
             continue

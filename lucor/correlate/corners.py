@@ -20,13 +20,13 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
-               points_per_arc: int = POINTS_PER_ARC, cells=None, constraints: bool = True) -> dict:
+               points_per_arc: int = POINTS_PER_ARC, cells=None) -> dict:
     """`points_per_arc`: off-grid points (each gives both edges); fewer is
     a fixed sample of the full set (the same seeded sequence, cut short).
-    `cells` (names; default every cell) and `constraints` (the flip-flop's
-    setup/hold searches): CI's corner sample (tests/test_corners.py)."""
+    `cells` (names; default every cell): CI's corner sample
+    (tests/test_corners.py)."""
     setup = make_setup(read_corner(corner_name), cache)
-    data = characterise(setup, [CELLS[n] for n in (cells or CELLS)], executor, cache, constraints=constraints)
+    data = characterise(setup, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
     paths = write_cell_libraries(setup, data, work / "cells")
     merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}")

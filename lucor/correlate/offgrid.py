@@ -84,8 +84,7 @@ def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=No
     fidelity = abs(sta_v - interp) / abs(interp)
     return dict(cell=name, arc=label, table=kind, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
                 err=err, interp_err=ierr, fidelity=fidelity, bound=float(bound(sp_v)), ok=within(sta_v, sp_v),
-                fitted=sampled is not None, sampled_err=(samp - sp_v) / sp_v,
-                sampled_ok=abs(samp - sp_v) <= float(bound(sp_v)))
+                fitted=sampled is not None, sampled_err=(samp - sp_v) / sp_v)
 
 
 def _one_block(blocks, edge, when=None, label=""):

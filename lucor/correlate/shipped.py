@@ -259,16 +259,20 @@ def _kit_devices(kit: str) -> list:
 DEFAULT_GMIN = 1e-12
 
 
+def _leak_row(static, cell, source, item):
+    """The leakage row of one (cell, source, state) of compare_static()."""
+    return static[(static.cell == cell) & (static.source == source) & (static.item == item)
+                  & (static.table == "leakage_power")].iloc[0]
+
+
 def _v(static, cell, source, item) -> float:
-    row = static[(static.cell == cell) & (static.source == source) & (static.item == item)
-                 & (static.table == "leakage_power")]
-    return float(row.ours.iloc[0])
+    return float(_leak_row(static, cell, source, item).ours)
 
 
 def _r(static, cell, source, item) -> float:
-    row = static[(static.cell == cell) & (static.source == source) & (static.item == item)
-                 & (static.table == "leakage_power")]
-    return float(row.ours.iloc[0] / row.shipped.iloc[0])
+    """Leakage ratio to the shipped value."""
+    row = _leak_row(static, cell, source, item)
+    return float(row.ours / row.shipped)
 
 
 def write_report(timing, static, cons, path: Path):
