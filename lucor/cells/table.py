@@ -15,6 +15,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..errors import TemplateError
+
 HERE = Path(__file__).resolve().parent
 
 
@@ -108,8 +110,13 @@ def render_netlist(cell: Cell, sizes: dict | None = None) -> str:
     the table (used to plant faults in a characterisation netlist)."""
     text = (HERE / cell.template).read_text()
     values = dict(cell.sizes, name=cell.name, **(sizes or {}))
-    out = re.sub(r"\{(\w+)\}", lambda m: str(values[m.group(1)]), text)
-    return out
+
+    def sub(m):
+        if m.group(1) not in values:
+            raise TemplateError(f"netlist template {HERE / cell.template} of {cell.name}: no value for "
+                                f"placeholder {{{m.group(1)}}} (sizes give {', '.join(sorted(values))})")
+        return str(values[m.group(1)])
+    return re.sub(r"\{(\w+)\}", sub, text)
 
 
 def instance_line(cell_name: str, inst: str, conns: dict) -> str:

@@ -33,7 +33,7 @@ from ..cells.table import CELLS
 from ..characterise import sequential as seq
 from ..characterise.common import Setup, fmt
 from ..characterise.leakage import reduce_states, states_deck
-from ..sim.runner import Deck, default_cache_dir, model_include, render_template, run_decks
+from ..sim.runner import Deck, model_file, model_include, render_template, run_decks
 
 BASE_SEED = 20261216
 # Step of the FO4 chain (tstep; ngspice caps its internal step at it), times
@@ -59,13 +59,8 @@ def sample_setup(setup: Setup, seed: int | None) -> Setup:
     if seed is None:
         return setup
     mm = model_include(f"{setup.corner.model_section}_mm")
-    path = default_cache_dir() / "models" / f"{setup.corner.model_section}_mm_seed{seed}.inc"
     text = f"* lucor: mismatch sample, seed {seed}\n.option seed={seed}\n.include {mm}\n"
-    if not path.exists() or path.read_text() != text:
-        path.parent.mkdir(parents=True, exist_ok=True)
-        tmp = path.with_suffix(f".tmp{id(text)}")
-        tmp.write_text(text)
-        tmp.replace(path)
+    path = model_file(f"{setup.corner.model_section}_mm_seed{seed}", text, mm.parent.parent)
     return replace(setup, models=str(path))
 
 

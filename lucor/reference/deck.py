@@ -30,6 +30,7 @@ import pandas as pd
 from ..cells.table import Cell, evaluate, get_cell, render_netlist
 from ..kit import Corner
 from ..sim.numerics import CHECK, Numerics
+from ..errors import TemplateError
 from ..sim.runner import Deck, SimulationError, run_decks
 
 TEMPLATES = Path(__file__).resolve().parent / "templates"
@@ -71,13 +72,13 @@ def render(name: str, **values) -> str:
     def sub(m):
         key = m.group(1)
         if key not in values:
-            raise KeyError(f"reference template {name}: no value for <%{key}%>")
+            raise TemplateError(f"reference template {TEMPLATES / name}: no value for placeholder <%{key}%>")
         used.add(key)
         return str(values[key])
 
     out = re.sub(r"<%(\w+)%>", sub, text)
     if set(values) - used:
-        raise KeyError(f"reference template {name}: values not used: {sorted(set(values) - used)}")
+        raise TemplateError(f"reference template {TEMPLATES / name}: values not used: {sorted(set(values) - used)}")
     return out
 
 

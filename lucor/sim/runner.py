@@ -29,6 +29,7 @@ from dataclasses import dataclass, field
 from functools import lru_cache
 from pathlib import Path
 
+from ..errors import TemplateError
 from ..kit import combined_models
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "decks" / "templates"
@@ -117,6 +118,19 @@ def ngspice_version() -> str:
     return m.group(0) if m else out.strip()
 
 
+class ToolError(RuntimeError):
+    """A program a command needs is not on PATH."""
+
+
+def require_tools(names, what: str = "Lucor") -> None:
+    """Fail at once, before any simulation, if a needed program is missing."""
+    known = {"ngspice": "ngspice (45 tested)", "sta": "OpenSTA (sta)", "yosys": "Yosys (yosys)"}
+    missing = [n for n in names if not shutil.which(n)]
+    if missing:
+        raise ToolError(f"{what} needs {', '.join(known.get(n, n) for n in missing)} on PATH; "
+                        f"not found in PATH={os.environ.get('PATH', '')}")
+
+
 def render_template(name: str, **values) -> str:
     """Fill `{{key}}` placeholders of a deck template file; every
     placeholder must be given and every value must be used."""
@@ -126,14 +140,46 @@ def render_template(name: str, **values) -> str:
     def sub(m):
         key = m.group(1)
         if key not in values:
-            raise KeyError(f"template {name}: no value for {{{{{key}}}}}")
+            raise TemplateError(f"deck template {TEMPLATES / name}: no value for placeholder {{{{{key}}}}}")
         used.add(key)
         return str(values[key])
 
     out = re.sub(r"\{\{(\w+)\}\}", sub, text)
     unused = set(values) - used
     if unused:
-        raise KeyError(f"template {name}: values not used: {sorted(unused)}")
+        raise TemplateError(f"deck template {TEMPLATES / name}: values not used: {sorted(unused)}")
+    return out
+
+
+# Model files Lucor writes (the per-section include, a Monte Carlo sample's
+# seed file) are content-addressed: the name carries the hash of the text,
+# with the cache's own folder written as <models> so a moved cache keeps its
+# names.  A file is written once (atomically) and never rewritten, so what a
+# deck's key covers and what ngspice reads cannot differ.
+_MODEL_NAME = re.compile(r"(\S*)/models/([\w.+-]+\.[0-9a-f]{32}\.inc)\b")
+
+
+def model_file(stem: str, text: str, cache: Path | None = None) -> Path:
+    """`<cache>/models/<stem>.<hash>.inc` holding `text`; written if absent."""
+    folder = Path(cache or default_cache_dir()) / "models"
+    logical = text.replace(str(folder), "<models>")
+    out = folder / f"{stem}.{hashlib.sha256(logical.encode()).hexdigest()[:32]}.inc"
+    if out.exists():
+        return out
+    try:
+        folder.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(dir=folder, prefix=f".{stem}.", suffix=".tmp")
+        try:
+            with os.fdopen(fd, "w") as f:
+                f.write(text)
+            os.replace(tmp, out)
+        except BaseException:
+            if os.path.exists(tmp):
+                os.unlink(tmp)
+            raise
+    except OSError as e:
+        raise SimulationError(f"models {stem}", f"cannot write the model include into the cache "
+                                                f"{folder}: {e}") from None
     return out
 
 
@@ -143,7 +189,6 @@ def model_include(section: str, cache: Path | None = None, mismatch: bool = Fals
     made absolute.  No model text is copied; ngspice reads the kit's files in
     place.  Loads in ~0.2 s where `.lib ... tt` takes ~4 s."""
     lib = combined_models()
-    cache = cache or default_cache_dir()
     lines, inside = [], False
     for raw in lib.read_text().splitlines():
         s = raw.strip()
@@ -161,13 +206,7 @@ def model_include(section: str, cache: Path | None = None, mismatch: bool = Fals
     if not inside or not lines:
         raise SimulationError(f"models {section}", f"section {section!r} not found in {lib}")
     text = f"* lucor: section {section} of {lib}, includes made absolute\n" + "\n".join(lines) + "\n"
-    out = cache / "models" / f"{section}.inc"
-    out.parent.mkdir(parents=True, exist_ok=True)
-    if not out.exists() or out.read_text() != text:
-        tmp = out.with_suffix(f".tmp{os.getpid()}")
-        tmp.write_text(text)
-        os.replace(tmp, out)
-    return out
+    return model_file(section, text, cache)
 
 
 _file_digests: dict = {}
@@ -183,32 +222,50 @@ def _file_digest(path: Path) -> str:
 
 
 _INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.I | re.M)
+_file_includes: dict = {}
+
+
+def _includes_of(path: Path) -> tuple:
+    """Files `path` includes (absolute paths only), read once per version."""
+    st = path.stat()
+    key = (str(path), st.st_mtime_ns, st.st_size)
+    if key not in _file_includes:
+        text = path.read_text(errors="replace") if st.st_size < 5_000_000 else ""
+        _file_includes[key] = tuple(Path(m.group(1)) for m in _INCLUDE_RE.finditer(text))
+    return _file_includes[key]
 
 
 def _included_files(text: str, seen=None) -> list:
     """Every file a deck includes, followed recursively."""
     seen = seen if seen is not None else []
-    for m in _INCLUDE_RE.finditer(text):
-        p = Path(m.group(1))
-        if p.is_absolute() and p.is_file() and p not in seen:
+    todo = [Path(m.group(1)) for m in _INCLUDE_RE.finditer(text)]
+    while todo:
+        p = todo.pop(0)
+        if p.is_absolute() and p not in seen and p.is_file():
             seen.append(p)
-            if p.stat().st_size < 5_000_000:
-                _included_files(p.read_text(errors="replace"), seen)
+            todo[:0] = _includes_of(p)
     return seen
+
+
+def _hash_path(p: Path) -> str:
+    """A path as it enters a key: Lucor's content-addressed model files by
+    name alone (the cache's folder left out), every other file by path."""
+    return _MODEL_NAME.sub(r"<models>/\2", str(p))
 
 
 def deck_digest(deck: Deck) -> str:
     h = hashlib.sha256()
     h.update(ngspice_version().encode())
     h.update(SPICEINIT.encode())
-    h.update(deck.text.encode())
+    h.update(_MODEL_NAME.sub(r"<models>/\2", deck.text).encode())
     h.update(deck.measure.encode())
     if deck.measure:                  # the measuring code is part of the result
         spec = importlib.util.find_spec(deck.measure.split(":")[0])
         h.update(_file_digest(Path(spec.origin)).encode())
     for p in list(_included_files(deck.text)) + [Path(x) for x in deck.includes]:
-        h.update(str(p).encode())
-        h.update(_file_digest(p).encode())
+        h.update(_hash_path(p).encode())
+        if _hash_path(p) == str(p):   # a content-addressed file's name is its content
+            h.update(_file_digest(p).encode())
     return h.hexdigest()
 
 
@@ -253,51 +310,107 @@ def _read_cache(path: Path, digest: str):
         return None
 
 
+def _cached_result(deck: Deck, digest: str, cache_dir: Path):
+    """The cached Result of `deck`, or None.  An entry is re-validated: a
+    truncated or non-finite entry (even with a good checksum) is not served."""
+    entry = cache_dir / "results" / digest[:2] / f"{digest}.json"
+    payload = _read_cache(entry, digest) if entry.exists() else None
+    if payload is None:
+        return None
+    try:
+        values = {k: [float(x) for x in v] for k, v in payload["values"].items()}
+        sim_time = float(payload["sim_time"])
+    except (TypeError, ValueError, AttributeError, KeyError):
+        return None
+    if any(not math.isfinite(x) for v in values.values() for x in v):
+        return None
+    for key, n in deck.expect:
+        if len(values.get(key, [])) != n:
+            return None
+    return Result(deck.name, values, sim_time, 0.0, True, digest)
+
+
+# What this worker is running now: the signal handler of a pool worker
+# (lucor.sim.pool) kills the ngspice process and removes the files.
+_RUNNING: dict = {"proc": None, "paths": []}
+
+
+def terminate_running(signum=None, frame=None):
+    """Kill the ngspice process this process runs, remove its partial
+    files, and exit (a pool worker's SIGTERM handler)."""
+    proc = _RUNNING.get("proc")
+    if proc is not None and proc.poll() is None:
+        try:
+            proc.kill()
+            proc.wait(timeout=2)
+        except Exception:
+            pass
+    for path in _RUNNING.get("paths", []):
+        shutil.rmtree(path, ignore_errors=True) if os.path.isdir(path) else \
+            (os.path.exists(path) and os.unlink(path))
+    os._exit(128 + (signum or 15))
+
+
+def first_error(log: str) -> tuple:
+    """(the first line of `log` that says the run failed, its context),
+    skipping the banner and echoed results; ("", "") if there is none."""
+    lines = log.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("LUCOR ") or line.startswith("**"):
+            continue
+        if any(p.search(line) for p in _FATAL):
+            return line.strip(), "\n".join(lines[max(0, i - 3):i + 12])
+    return "", ""
+
+
 def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
     """Worker: serve `deck` from the cache or run it.  Top-level so a
     process pool (or a dask/Ray executor) can pickle it."""
     cache_dir = Path(cache)
-    entry = cache_dir / "results" / digest[:2] / f"{digest}.json"
-    payload = _read_cache(entry, digest) if entry.exists() else None
-    if payload is not None:
-        values = {k: list(v) for k, v in payload["values"].items()}
-        # re-validate: a truncated entry with a good checksum cannot pass
-        for key, n in deck.expect:
-            if len(values.get(key, [])) != n:
-                payload = None
-                break
-        if payload is not None:
-            return Result(deck.name, values, payload["sim_time"], 0.0, True, digest)
+    hit = _cached_result(deck, digest, cache_dir)
+    if hit is not None:
+        return hit
     exe = shutil.which("ngspice")
     if not exe:
         raise SimulationError(deck.name, "ngspice is not on PATH")
     # a folder of its own per run: the same deck may be asked for by two
     # threads at once (e.g. two searches sharing a point); kept on failure
-    (cache_dir / "work").mkdir(parents=True, exist_ok=True)
-    work = Path(tempfile.mkdtemp(prefix=f"{digest[:16]}-", dir=cache_dir / "work"))
-    (work / ".spiceinit").write_text(SPICEINIT)
-    deck_path = work / "deck.sp"
-    deck_path.write_text(deck.text)
+    try:
+        (cache_dir / "work").mkdir(parents=True, exist_ok=True)
+        work = Path(tempfile.mkdtemp(prefix=f"{digest[:16]}-", dir=cache_dir / "work"))
+        _RUNNING["paths"] = [str(work)]
+        (work / ".spiceinit").write_text(SPICEINIT)
+        deck_path = work / "deck.sp"
+        deck_path.write_text(deck.text)
+    except OSError as e:
+        raise SimulationError(deck.name, f"cannot write into the simulation cache {cache_dir} "
+                                         f"(read-only? set LUCOR_CACHE): {e}") from None
     log_path = work / "deck.log"
     t0 = time.perf_counter()
     try:
-        proc = subprocess.run([exe, "-b", "-o", str(log_path), str(deck_path)], cwd=work,
-                              capture_output=True, text=True, timeout=deck.timeout,
-                              env=dict(os.environ, OMP_NUM_THREADS="1"))
-    except subprocess.TimeoutExpired:
-        raise SimulationError(deck.name, f"ngspice timed out after {deck.timeout} s",
-                              str(deck_path)) from None
+        proc = subprocess.Popen([exe, "-b", "-o", str(log_path), str(deck_path)], cwd=work,
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                env=dict(os.environ, OMP_NUM_THREADS="1"))
+        _RUNNING["proc"] = proc
+        try:
+            out, err = proc.communicate(timeout=deck.timeout)
+        except subprocess.TimeoutExpired:
+            proc.kill()
+            proc.communicate()
+            raise SimulationError(deck.name, f"ngspice timed out after {deck.timeout} s",
+                                  str(deck_path)) from None
+    finally:
+        _RUNNING["proc"] = None
     wall = time.perf_counter() - t0
-    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + proc.stdout + proc.stderr
+    log = (log_path.read_text(errors="replace") if log_path.exists() else "") + out + err
+    line, context = first_error(log)
     if proc.returncode != 0:
-        raise SimulationError(deck.name, f"ngspice exited with {proc.returncode}", str(deck_path), log)
-    for line in log.splitlines():
-        if line.startswith("LUCOR "):
-            continue
-        for pat in _FATAL:
-            if pat.search(line):
-                raise SimulationError(deck.name, f"ngspice reported: {line.strip()}{deck.describe(line)}",
-                                      str(deck_path), log)
+        raise SimulationError(deck.name, f"ngspice exited with {proc.returncode}"
+                                         + (f": {line}{deck.describe(line)}" if line else ""),
+                              str(deck_path), context or log)
+    if line:
+        raise SimulationError(deck.name, f"ngspice reported: {line}{deck.describe(line)}",
+                              str(deck_path), context)
     measured = None
     if deck.measure:
         mod, fn = deck.measure.split(":")
@@ -314,11 +427,22 @@ def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
     sim_time = float(times[-1]) if times else 0.0
     payload = {"digest": digest, "name": deck.name, "values": values, "sim_time": sim_time}
     payload["checksum"] = _payload_checksum(payload)
-    entry.parent.mkdir(parents=True, exist_ok=True)
-    fd, tmp = tempfile.mkstemp(dir=entry.parent, suffix=".tmp")
-    with os.fdopen(fd, "w") as f:
-        json.dump(payload, f)
-    os.replace(tmp, entry)
+    entry = cache_dir / "results" / digest[:2] / f"{digest}.json"
+    tmp = None
+    try:
+        entry.parent.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(dir=entry.parent, suffix=".tmp")
+        _RUNNING["paths"].append(tmp)
+        with os.fdopen(fd, "w") as f:
+            json.dump(payload, f)
+        os.replace(tmp, entry)
+    except OSError as e:
+        raise SimulationError(deck.name, f"cannot write its result into the simulation cache "
+                                         f"{cache_dir} (read-only? set LUCOR_CACHE): {e}") from None
+    finally:
+        if tmp and os.path.exists(tmp):
+            os.unlink(tmp)
+        _RUNNING["paths"] = []
     shutil.rmtree(work, ignore_errors=True)
     return Result(deck.name, values, sim_time, wall, False, digest)
 
@@ -332,14 +456,17 @@ _TOTALS_LOCK = threading.Lock()
 def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = None) -> list:
     """Run decks (cache first) through `executor`; results in deck order.
     With no executor, a local process pool of one worker per core is used."""
+    from . import progress
     decks = list(decks)
     cache = Path(cache or default_cache_dir())
     digests = [deck_digest(d) for d in decks]
     own = executor is None
     if own:
-        executor = cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1)
+        from .pool import DeckPool
+        executor = DeckPool()
     try:
         futures = [executor.submit(run_deck_cached, d, h, str(cache)) for d, h in zip(decks, digests)]
+        progress.track(futures)
         results = []
         for fut in futures:
             results.append(fut.result())

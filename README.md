@@ -32,7 +32,11 @@ Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make f
 Simulation results are cached outside the repository in `$LUCOR_CACHE`
 (default `~/.cache/lucor`), keyed by a SHA-256 of the deck text, the content of
 every file it includes (the kit's model files too), the ngspice version and the
-`.spiceinit` Lucor writes.
+`.spiceinit` Lucor writes; the cache's own path is not part of the key (a moved cache
+stays warm). A result that is not finite is an error and never cached.
+`--jobs N` (make: `JOBS=N`; tests: `LUCOR_JOBS`) sets the worker count; SIGINT/SIGTERM
+stop the workers and their ngspice within seconds and leave no partial file; progress
+(decks done / total, cached, time left) goes to stderr.
 
 ## Where the numbers come from
 
@@ -55,6 +59,9 @@ every file it includes (the kit's model files too), the ngspice version and the
 - **Models**: decks `.include` one per-corner file that Lucor writes from the
   combined library's own section (`.param` and `.include` lines, paths made
   absolute; no model text copied). Loads in ~0.2 s instead of ~4 s for `.lib`.
+  The file is content-addressed (`<cache>/models/<section>.<hash>.inc`, written once,
+  never rewritten), so two kits or kit versions sharing one cache cannot swap models
+  under a running deck.
 - **Numerical settings** (`lucor/sim/numerics.py`): two sets that share no value --
   characterisation (trapezoidal, reltol 1e-4, gmin 1e-16; setup/hold decks trap,
   reltol 1e-5) and checks (Gear, reltol 1e-5, abstol 1e-14, vntol 1e-8, gmin 1e-18:
