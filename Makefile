@@ -1,6 +1,8 @@
 # Lucor: characterise, merge, check.  `make lib` is the main job, `make test` the tests.
 PY      ?= python3
 CORNER  ?= tt_025C_1v80
+JOBS    ?=
+JOBSARG := $(if $(JOBS),--jobs $(JOBS))
 BUILD   := build/$(CORNER)
 CELLDIR := $(BUILD)/cells
 CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*CELLS)")
@@ -20,7 +22,7 @@ lib: deps $(MERGED)
 
 # One characterisation run writes every per-cell file (decks are cached by hash).
 $(BUILD)/.cells.stamp: $(SRC)
-	$(PY) -m lucor.cli lib --corner $(CORNER) --out $(CELLDIR) $(CELLS)
+	$(PY) -m lucor.cli lib --corner $(CORNER) $(JOBSARG) --out $(CELLDIR) $(CELLS)
 	@touch $@
 
 $(CELL_LIBS): $(BUILD)/.cells.stamp
@@ -63,7 +65,7 @@ flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md
 
 test: deps
-	$(PY) -m pytest -q -rs tests
+	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests
 
 # No release is tagged while the list of figures not yet met holds a row.
 release: deps

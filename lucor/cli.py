@@ -2,7 +2,6 @@
 from __future__ import annotations
 
 import argparse
-import concurrent.futures as cf
 import os
 import sys
 import time
@@ -10,7 +9,8 @@ from pathlib import Path
 
 
 def _executor(jobs: int | None):
-    return cf.ProcessPoolExecutor(max_workers=jobs or os.cpu_count() or 1)
+    from .sim.pool import DeckPool
+    return DeckPool(jobs)
 
 
 def cmd_lib(args):
@@ -22,8 +22,9 @@ def cmd_lib(args):
     paths = write_cell_libraries(setup, data, Path(args.out))
     for p in paths:
         print(f"wrote {p}")
-    print(f"decks {stats.decks} (cached {stats.cached}), points {stats.points}, "
-          f"ngspice analysis time {stats.sim_time:.1f} s, wall {time.perf_counter() - t0:.1f} s")
+    print(f"decks {stats.decks} (cached {stats.cached}, simulated {stats.decks - stats.cached}), "
+          f"points {stats.points}, ngspice analysis time of the simulated decks {stats.sim_time:.1f} s "
+          f"(cached decks had taken {stats.cached_time:.1f} s), wall {time.perf_counter() - t0:.1f} s")
 
 
 def _characterise(args, ex, stats=None, names=None):
@@ -32,8 +33,11 @@ def _characterise(args, ex, stats=None, names=None):
     from .characterise.flow import characterise, make_setup
     from .kit import read_corner
     setup = make_setup(read_corner(args.corner))
+    from .sim import progress
     cells = [get_cell(n) for n in names] if names else list(CELLS.values())
-    return setup, characterise(setup, cells, ex, stats=stats)
+    data = characterise(setup, cells, ex, stats=stats)
+    progress.stage(args.cmd)
+    return setup, data
 
 
 def cmd_offgrid(args):
@@ -264,6 +268,12 @@ COMMANDS = {
 }
 
 
+# Tools each command runs (checked on PATH before the first simulation).
+TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "leakage": ("ngspice", "sta"),
+         "ring": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
+         "convergence": ("ngspice", "sta"), "merge": ()}
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="lucor")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -293,7 +303,25 @@ def main(argv=None):
     p.add_argument("inputs", nargs="+")
     p.set_defaults(fn=cmd_merge)
     args = ap.parse_args(argv)
-    return args.fn(args)
+    from .sim import pool, progress
+    from .sim.runner import ToolError, require_tools
+    try:
+        require_tools(TOOLS.get(args.cmd, ("ngspice",)), f"lucor {args.cmd}")
+    except ToolError as e:
+        print(f"lucor {args.cmd}: ToolError: {e}", file=sys.stderr)
+        return 2
+    pool.install_signal_handlers()
+    progress.enable()
+    progress.stage(args.cmd)
+    try:
+        return args.fn(args)
+    except pool.Interrupted as e:
+        progress.disable()
+        print(f"lucor {args.cmd}: {e}; pending decks cancelled, ngspice and workers stopped",
+              file=sys.stderr)
+        return 128 + e.signum
+    finally:
+        progress.disable()
 
 
 if __name__ == "__main__":

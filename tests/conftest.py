@@ -3,7 +3,6 @@ the flip-flop) per test session (decks cached by hash in $LUCOR_CACHE, which .ci
 a fresh empty folder)."""
 from __future__ import annotations
 
-import concurrent.futures as cf
 import os
 import sys
 from pathlib import Path
@@ -17,7 +16,9 @@ CASES = ROOT / "tests" / "cases"
 
 @pytest.fixture(scope="session")
 def executor():
-    with cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as ex:
+    """One process pool for the session: $LUCOR_JOBS workers (default: one per core)."""
+    from lucor.sim.pool import DeckPool
+    with DeckPool(int(os.environ.get("LUCOR_JOBS") or 0) or os.cpu_count() or 1) as ex:
         yield ex
 
 

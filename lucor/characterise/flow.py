@@ -17,6 +17,7 @@ from ..cells.table import Cell
 from ..kit import Corner, read_corner
 from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
 from ..liberty.model import Group, write_liberty_file
+from ..sim import progress
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
 from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
@@ -42,7 +43,8 @@ class CellData:
 class RunStats:
     decks: int = 0
     cached: int = 0
-    sim_time: float = 0.0
+    sim_time: float = 0.0           # ngspice analysis time of the decks simulated in this run
+    cached_time: float = 0.0        # recorded analysis time of the decks served from the cache
     points: int = 0
     searches: list = field(default_factory=list)    # SetupHold of every setup/hold search
 
@@ -52,7 +54,8 @@ class RunStats:
         with self._lock:            # the flip-flop's searches report from threads
             self.decks += len(results)
             self.cached += sum(r.cached for r in results)
-            self.sim_time += sum(r.sim_time for r in results)
+            self.sim_time += sum(r.sim_time for r in results if not r.cached)
+            self.cached_time += sum(r.sim_time for r in results if r.cached)
 
 
 def make_setup(corner: Corner | None = None, cache=None, overrides=None) -> Setup:
@@ -88,6 +91,7 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
     corner = setup.corner
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
     data = {}
+    progress.stage("characterise: load grids")
     c_maxes = max_loads(setup, cells, executor, cache, stats)
     for cell in cells:
         c_max = c_maxes[cell.name]
@@ -109,6 +113,7 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
     train = [(cell, arc, training_points(corner.transition_grid, data[cell.name].loads, arc.label))
              for cell, arc, _ in arc_jobs]          # combinational arcs only
     jobs = [(a, p, "7x7") for _, a, p in arc_jobs] + [(a, p, "fit training") for _, a, p in train]
+    progress.stage("characterise: arcs, leakage, internal power")
     with cf.ThreadPoolExecutor(max_workers=1) as th:
         f_arcs = th.submit(run_arc_decks, setup, jobs, executor, cache, stats)
         results = run_decks([p[-1] for p in plan], executor, cache)
@@ -134,6 +139,7 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
             d.pin_cap = pin_capacitance(setup, d)
     for d in data.values():
         if d.cell.is_sequential:
+            progress.stage(f"characterise: {d.cell.name}")
             characterise_flipflop(setup, d, executor, cache, stats)
     return data
 

@@ -380,7 +380,7 @@ class _Evaluator:
         (res,) = run_decks([deck], self.executor, self.cache)
         self.decks += 1
         self.cached += res.cached
-        self.sim_time += res.sim_time
+        self.sim_time += 0.0 if res.cached else res.sim_time
         q0, q1, tc, cq, dq = res["edge"]
         vdd = setup.corner.voltage
         if abs(q0 / vdd - (1 - new)) > 0.1 or abs(q1 / vdd - new) > 0.1:
@@ -431,7 +431,7 @@ class SetupHold:
     setup_sims: int           # decks evaluated by the setup search (incl. the settled point)
     hold_sims: int
     cached: int
-    sim_time: float           # ngspice analysis time of those decks (s)
+    sim_time: float           # ngspice analysis time of those decks simulated in this run (s)
     trace: dict = field(default_factory=dict)   # mode -> [(x, cq, dq, captured)]
 
 
