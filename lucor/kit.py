@@ -7,13 +7,16 @@ header of the kit's own Liberty file.  Nothing here is typed in.
 """
 from __future__ import annotations
 
+import hashlib
 import os
+import pickle
 import re
+import tempfile
 from dataclasses import dataclass, field
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 
 class KitError(RuntimeError):
@@ -76,6 +79,7 @@ class Units:
     capacitance: tuple   # (1.0, "pf")
 
     @staticmethod
+    @lru_cache(maxsize=None)          # asked for by every deck line; parsed once
     def _scale(text: str, base: str) -> float:
         m = re.fullmatch(r"\s*([0-9.eE+-]*)\s*([munpfk]?)" + base + r"\s*", text, re.I)
         if not m:
@@ -115,6 +119,7 @@ class DriverWaveform:
     voltages: tuple       # index_2 (normalised)
     times: tuple          # rows per transition
 
+    @lru_cache(maxsize=None)          # the same few transitions, asked for per deck
     def full_swing_time(self, transition: float) -> float:
         """Time the ramp takes from 0 to 1 normalised, for an input
         transition of `transition` (time units), interpolated in the table."""
@@ -187,9 +192,39 @@ def transition_grid_rule(driver_index, max_transition: float, size: int) -> tupl
 
 
 def read_corner(corner: str = "tt_025C_1v80") -> Corner:
+    """The corner read from the kit's header.  Kept in the simulation cache
+    under the hash of the header's text and of this file, so a warm run
+    neither imports nor runs the Liberty parser (~0.7 s)."""
     path = kit_liberty(corner)
+    header = _header_text(path)
+    key = hashlib.sha256(header.encode() + str(path).encode() + Path(__file__).read_bytes()).hexdigest()
+    store = Path(os.environ.get("LUCOR_CACHE") or Path.home() / ".cache" / "lucor") / "corners" / f"{key}.pickle"
     try:
-        lib = parse_liberty(_header_text(path))
+        found = pickle.loads(store.read_bytes())
+        if isinstance(found, Corner) and found.header_path == str(path):
+            return found
+    except Exception:           # absent, unreadable or from another version: parse
+        pass
+    result = _parse_corner(path, header)
+    tmp = None
+    try:
+        store.parent.mkdir(parents=True, exist_ok=True)
+        fd, tmp = tempfile.mkstemp(dir=store.parent, suffix=".tmp")
+        with os.fdopen(fd, "wb") as f:
+            f.write(pickle.dumps(result))
+        os.replace(tmp, store)
+    except OSError:             # a read-only cache: parse every time
+        pass
+    finally:
+        if tmp and os.path.exists(tmp):
+            os.unlink(tmp)
+    return result
+
+
+def _parse_corner(path: Path, header: str) -> Corner:
+    from liberty.parser import parse_liberty
+    try:
+        lib = parse_liberty(header)
     except Exception as e:  # liberty-parser raises lark errors
         raise KitError(f"cannot parse header of {path}: {e}") from e
 

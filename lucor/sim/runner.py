@@ -103,7 +103,7 @@ class Result:
 
 
 def default_cache_dir() -> Path:
-    path = Path(os.environ.get("LUCOR_CACHE") or Path.home() / ".cache" / "lucor")
+    path = Path(os.environ.get("LUCOR_CACHE") or Path.home() / ".cache" / "lucor").absolute()
     path.mkdir(parents=True, exist_ok=True)
     return path
 
@@ -131,24 +131,26 @@ def require_tools(names, what: str = "Lucor") -> None:
                         f"not found in PATH={os.environ.get('PATH', '')}")
 
 
+@lru_cache(maxsize=None)
+def _template_parts(name: str) -> tuple:
+    """A template split once per process: literal, key, literal, key, ..."""
+    return tuple(re.split(r"\{\{(\w+)\}\}", (TEMPLATES / name).read_text()))
+
+
 def render_template(name: str, **values) -> str:
     """Fill `{{key}}` placeholders of a deck template file; every
     placeholder must be given and every value must be used."""
-    text = (TEMPLATES / name).read_text()
-    used = set()
-
-    def sub(m):
-        key = m.group(1)
+    parts = _template_parts(name)
+    keys = parts[1::2]
+    for key in keys:
         if key not in values:
             raise TemplateError(f"deck template {TEMPLATES / name}: no value for placeholder {{{{{key}}}}}")
-        used.add(key)
-        return str(values[key])
-
-    out = re.sub(r"\{\{(\w+)\}\}", sub, text)
-    unused = set(values) - used
+    unused = set(values) - set(keys)
     if unused:
         raise TemplateError(f"deck template {TEMPLATES / name}: values not used: {sorted(unused)}")
-    return out
+    out = list(parts)
+    out[1::2] = [str(values[k]) for k in keys]
+    return "".join(out)
 
 
 # Model files Lucor writes (the per-section include, a Monte Carlo sample's
@@ -156,7 +158,7 @@ def render_template(name: str, **values) -> str:
 # with the cache's own folder written as <models> so a moved cache keeps its
 # names.  A file is written once (atomically) and never rewritten, so what a
 # deck's key covers and what ngspice reads cannot differ.
-_MODEL_NAME = re.compile(r"(\S*)/models/([\w.+-]+\.[0-9a-f]{32}\.inc)\b")
+_MODEL_NAME = re.compile(r"/[^\s\"]*/models/([\w.+-]+\.[0-9a-f]{32}\.inc)\b")
 
 
 def model_file(stem: str, text: str, cache: Path | None = None) -> Path:
@@ -221,7 +223,18 @@ def _file_digest(path: Path) -> str:
     return _file_digests[key]
 
 
-_INCLUDE_RE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\s\"]+)", re.I | re.M)
+# `.include`/`.inc`/`.lib` (any case) and its file; only matches that begin
+# a line count (see _include_paths).  No ^ anchor: the literal lead is searched fast.
+_INCLUDE_RE = re.compile(r"\.(?:[iI][nN][cC](?:[lL][uU][dD][eE])?|[lL][iI][bB])[ \t]+\"?([^\s\"]+)")
+
+
+def _include_paths(text: str) -> list:
+    out = []
+    for m in _INCLUDE_RE.finditer(text):
+        start = text.rfind("\n", 0, m.start()) + 1
+        if not text[start:m.start()].strip():
+            out.append(Path(m.group(1)))
+    return out
 _file_includes: dict = {}
 
 
@@ -231,14 +244,14 @@ def _includes_of(path: Path) -> tuple:
     key = (str(path), st.st_mtime_ns, st.st_size)
     if key not in _file_includes:
         text = path.read_text(errors="replace") if st.st_size < 5_000_000 else ""
-        _file_includes[key] = tuple(Path(m.group(1)) for m in _INCLUDE_RE.finditer(text))
+        _file_includes[key] = tuple(_include_paths(text))
     return _file_includes[key]
 
 
 def _included_files(text: str, seen=None) -> list:
     """Every file a deck includes, followed recursively."""
     seen = seen if seen is not None else []
-    todo = [Path(m.group(1)) for m in _INCLUDE_RE.finditer(text)]
+    todo = _include_paths(text)
     while todo:
         p = todo.pop(0)
         if p.is_absolute() and p not in seen and p.is_file():
@@ -250,14 +263,14 @@ def _included_files(text: str, seen=None) -> list:
 def _hash_path(p: Path) -> str:
     """A path as it enters a key: Lucor's content-addressed model files by
     name alone (the cache's folder left out), every other file by path."""
-    return _MODEL_NAME.sub(r"<models>/\2", str(p))
+    return _MODEL_NAME.sub(r"<models>/\1", str(p))
 
 
 def deck_digest(deck: Deck) -> str:
     h = hashlib.sha256()
     h.update(ngspice_version().encode())
     h.update(SPICEINIT.encode())
-    h.update(_MODEL_NAME.sub(r"<models>/\2", deck.text).encode())
+    h.update(_MODEL_NAME.sub(r"<models>/\1", deck.text).encode())
     h.update(deck.measure.encode())
     if deck.measure:                  # the measuring code is part of the result
         spec = importlib.util.find_spec(deck.measure.split(":")[0])
@@ -363,10 +376,12 @@ def first_error(log: str) -> tuple:
     return "", ""
 
 
-def run_deck_cached(deck: Deck, digest: str, cache: str) -> Result:
+def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
     """Worker: serve `deck` from the cache or run it.  Top-level so a
-    process pool (or a dask/Ray executor) can pickle it."""
+    process pool (or a dask/Ray executor) can pickle it.  With `digest`
+    None the key is computed here, in the worker (in parallel)."""
     cache_dir = Path(cache)
+    digest = digest or deck_digest(deck)
     hit = _cached_result(deck, digest, cache_dir)
     if hit is not None:
         return hit
@@ -459,13 +474,12 @@ def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = N
     from . import progress
     decks = list(decks)
     cache = Path(cache or default_cache_dir())
-    digests = [deck_digest(d) for d in decks]
     own = executor is None
     if own:
         from .pool import DeckPool
         executor = DeckPool()
     try:
-        futures = [executor.submit(run_deck_cached, d, h, str(cache)) for d, h in zip(decks, digests)]
+        futures = [executor.submit(run_deck_cached, d, None, str(cache)) for d in decks]
         progress.track(futures)
         results = []
         for fut in futures:
