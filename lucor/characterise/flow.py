@@ -186,6 +186,7 @@ def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None
     stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values())
     stats.cached += sum(r.cached for r in sh.values())
     stats.sim_time += sum(r.sim_time for r in sh.values())
+    stats.cached_time += sum(r.cached_time for r in sh.values())
     stats.searches.extend(sh.values())
     return d
 

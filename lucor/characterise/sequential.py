@@ -370,6 +370,7 @@ class _Evaluator:
         self.decks = 0
         self.cached = 0
         self.sim_time = 0.0
+        self.cached_time = 0.0
 
     def __call__(self, x: float) -> EdgeEval:
         x = float(x)
@@ -381,6 +382,7 @@ class _Evaluator:
         self.decks += 1
         self.cached += res.cached
         self.sim_time += 0.0 if res.cached else res.sim_time
+        self.cached_time += res.sim_time if res.cached else 0.0
         q0, q1, tc, cq, dq = res["edge"]
         vdd = setup.corner.voltage
         if abs(q0 / vdd - (1 - new)) > 0.1 or abs(q1 / vdd - new) > 0.1:
@@ -433,6 +435,7 @@ class SetupHold:
     cached: int
     sim_time: float           # ngspice analysis time of those decks simulated in this run (s)
     trace: dict = field(default_factory=dict)   # mode -> [(x, cq, dq, captured)]
+    cached_time: float = 0.0  # recorded analysis time of those decks served from the cache (s)
 
 
 def find_setup(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
@@ -558,7 +561,8 @@ def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
              for m, ev in (("setup", su), ("hold", ho))}
     return SetupHold("rise" if new else "fall", clk_slew, data_slew, load, x_setup, t_hold, t_c_cq,
                      t_d_cq, t_d_dq, t_c_cq - t_hold, hold_target, su.decks, ho.decks,
-                     su.cached + ho.cached, su.sim_time + ho.sim_time, trace)
+                     su.cached + ho.cached, su.sim_time + ho.sim_time, trace,
+                     su.cached_time + ho.cached_time)
 
 
 # ----------------------------------------------------------------------------
