@@ -22,7 +22,7 @@ _STATE: dict = {"on": False}
 def enable(stream=None) -> None:
     stream = stream or sys.stderr
     _STATE.update(on=True, stream=stream, tty=bool(getattr(stream, "isatty", lambda: False)()),
-                  name="", total=0, done=0, cached=0, t0=time.perf_counter(), last=0.0, shown="")
+                  name="", total=0, done=0, cached=0, failed=0, t0=time.perf_counter(), last=0.0, shown="")
 
 
 def disable() -> None:
@@ -34,7 +34,9 @@ def _line(s: dict) -> str:
     elapsed = time.perf_counter() - s["t0"]
     simulated = s["done"] - s["cached"]
     left = s["total"] - s["done"]
-    if left == 0:
+    if s["failed"]:
+        eta = f"{s['failed']} failed or cancelled"
+    elif left == 0:
         eta = "done"
     elif simulated:
         eta = f"~{elapsed / simulated * left:.0f} s left"
@@ -69,7 +71,7 @@ def finish() -> None:
         if s["tty"]:
             s["stream"].write("\n")
             s["stream"].flush()
-        s.update(total=0, done=0, cached=0, shown="")
+        s.update(total=0, done=0, cached=0, failed=0, shown="")
 
 
 def stage(name: str) -> None:
@@ -84,7 +86,9 @@ def _done(fut) -> None:
     with _LOCK:
         s = _STATE
         s["done"] += 1
-        if not fut.cancelled() and fut.exception() is None and fut.result().cached:
+        if fut.cancelled() or fut.exception() is not None:
+            s["failed"] += 1
+        elif fut.result().cached:
             s["cached"] += 1
         _show()
 
