@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence ongrid release clean
+.PHONY: all lib deps test test-fast bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence ongrid release clean
 
 all: lib
 
@@ -64,6 +64,10 @@ flipflop: deps
 
 test: deps
 	$(PY) -m pytest -q -rs tests
+
+# Pure, error and golden tests (no characterisation; under 30 s).
+test-fast: deps
+	$(PY) -m pytest -q -m "not slow" tests
 
 # No release is tagged while the list of figures not yet met holds a row.
 release: deps

@@ -15,6 +15,15 @@ sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
 
 
+def pytest_collection_modifyitems(config, items):
+    """`slow`: every test that needs ngspice through the session's pool or
+    characterisation (`make test-fast` runs the others: pure, error and
+    golden tests)."""
+    for item in items:
+        if {"executor", "characterised"} & set(getattr(item, "fixturenames", ())):
+            item.add_marker(pytest.mark.slow)
+
+
 @pytest.fixture(scope="session")
 def executor():
     with cf.ProcessPoolExecutor(max_workers=os.cpu_count() or 1) as ex:

@@ -20,7 +20,6 @@ pointed at the full netlists before simulation.
 """
 from __future__ import annotations
 
-import json
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,6 +31,7 @@ from ..cells.table import CELLS, subckt_library
 from ..characterise.common import fmt
 from ..paths.design import Pipeline
 from ..sim.runner import Deck, render_template, run_decks
+from ..sta.checks import path_end
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import run_sta
 
@@ -122,10 +122,7 @@ def prepare(setup, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file:
                                  spef=str(spef), sdf=str(work / f"{pipe.top}.sdf")), work / "sta_sdf")
     runs = []
     for edge in EDGES:
-        checks = json.loads((work / f"checks_{edge}.json").read_text())["checks"][0]
-        end = checks["source_path"][-1]
-        if end["pin"] != "u_c/D":
-            raise RuntimeError(f"{pipe.top} {edge}: report_checks path ends at {end['pin']}")
+        end = path_end((work / f"checks_{edge}.json").read_text(), "u_c/D")
         raw = (work / f"path_{edge}_1.sp").read_text()
         st = stage_edges(pipe, edge)
         deck = path_deck(setup, pipe, edge, raw, st, cells_file, float(end["arrival"]))

@@ -1,0 +1,63 @@
+"""Capture OpenSTA output for the parsers' golden tests (tests/test_golden.py).
+
+Runs Lucor's own Tcl templates with the committed sample library and the
+two-inverter pipeline of tests/cases, and saves what OpenSTA printed into
+tests/fixtures/opensta/ (output of the installed OpenSTA, taken as it came).
+Run again only when OpenSTA's version changes: python3 scripts/capture_sta_fixtures.py"""
+from __future__ import annotations
+
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lucor.sta.runner import run_sta, write_vars  # noqa: E402
+
+OUT = ROOT / "tests" / "fixtures" / "opensta"
+LIB = ROOT / "samples" / "lucor_tt_025C_1v80.lib"
+CASES = ROOT / "tests" / "cases"
+
+
+def main():
+    OUT.mkdir(parents=True, exist_ok=True)
+    version = subprocess.run(["sta", "-version"], capture_output=True, text=True).stdout.strip()
+    work = Path(tempfile.mkdtemp(prefix="lucor-capture-"))
+    common = dict(libs=[str(LIB)], verilog=str(CASES / "pipe2.v"), top="pipe2")
+    # report_dcalc of two stages and report_checks -format json (paths.tcl's
+    # own commands, without write_path_spice)
+    tcl = work / "dcalc_checks.tcl"
+    tcl.write_text(
+        "foreach lib $libs { read_liberty $lib }\nread_verilog $verilog\nlink_design $top\n"
+        "read_spef $spef\ncreate_clock -name clk -period 5 [get_ports clk]\nset_propagated_clock [all_clocks]\n"
+        "set_input_transition 0.122 [get_ports {clk d_in}]\nset_input_delay 0 -clock clk [get_ports d_in]\n"
+        "report_checks -rise_to u_c/D -path_delay max -format json -digits 6 > $out_dir/checks_rise.json\n"
+        "foreach s {{u_l CLK Q} {u_s1 A Y}} {\n  lassign $s inst from to\n"
+        "  puts \"LUCOR_POINT rise:$inst\"\n  report_dcalc -from $inst/$from -to $inst/$to -digits 6\n"
+        "  puts \"LUCOR_END rise:$inst\"\n}\n")
+    out = _run(tcl, dict(common, spef=str(CASES / "pipe2.spef"), out_dir=str(work)), work)
+    (OUT / "report_dcalc.txt").write_text(out)
+    (OUT / "report_checks.json").write_text((work / "checks_rise.json").read_text())
+    out = run_sta("dyn_power.tcl", dict(common, period=5, slew=0.122, activity=0.5, duty=0.5,
+                                        flop_q=["u_l/Q", "u_c/Q"]), work / "power")
+    (OUT / "report_power.txt").write_text(out)
+    (OUT / "VERSION").write_text(f"OpenSTA {version}\n")
+    print(f"captured OpenSTA {version} output into {OUT}")
+
+
+def _run(tcl: Path, variables: dict, work: Path) -> str:
+    """OpenSTA on a script outside the templates folder, as run_sta does."""
+    write_vars(work / "vars.tcl", **variables)
+    driver = work / "run.tcl"
+    driver.write_text(f"source {work / 'vars.tcl'}\nsource {tcl}\nexit\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(driver)], cwd=work,
+                       capture_output=True, text=True, timeout=600)
+    if p.returncode:
+        raise SystemExit(f"OpenSTA failed on {tcl}:\n{p.stdout}{p.stderr}")
+    return p.stdout + p.stderr
+
+
+if __name__ == "__main__":
+    main()
