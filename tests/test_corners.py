@@ -54,9 +54,27 @@ def test_corner_paths_arrive_within_10_percent(corner):
     arr = p[p.kind == "path_arrival"]
     assert len(arr) == 18
     record(f"{name} path arrival (N=2..10)", arr.err, "10%")
-    # stage delays are reported at the corners (reports/corners.md), not gated
-    record(f"{name} stage delay (reported)", p[p.kind == "stage_delay"].err, "reported")
     assert arr.err.abs().max() <= PATH_TOL, arr.to_string()
+
+
+def test_corner_stages_within_bound_or_listed(corner):
+    """Stage delays (5 %, 10 % with the waveform reason) and transitions
+    (5 %) at the corner: their misses are rows of the list, strictly."""
+    from lucor.correlate.corners import stage_split
+    from tests.test_paths import STAGE_SLEW_ITEM
+    name, r = corner
+    p = r["paths"]
+    failing = set()
+    for kind, item, label in (("stage_delay", "pipeline stage delays (N=2..10, both edges)", "stage delay"),
+                              ("stage_slew", STAGE_SLEW_ITEM, "stage transition")):
+        s = p[p.kind == kind]
+        assert len(s) == sum(n + 1 for n in range(2, 11)) * 2
+        bad = s[~s.ok]
+        record(f"{name} {label}", s.err, f"5%; {len(bad)} outside (listed)")
+        print(f"{name} {label}: {stage_split(s)}")
+        if len(bad):
+            failing.add(item)
+    assert_exactly_listed("path stage", name, failing)
 
 
 def test_corner_tables_are_what_opensta_interpolates(corner):

@@ -48,3 +48,20 @@ def test_stage_delays_within_tolerance(paths):
     assert (wide.waveform.abs() > STAGE_TOL).all()
     assert wide.err.abs().max() <= WAVE_DELAY_TOL
     print(f"stage delays: worst {100 * d.err.abs().max():.2f}%, {len(wide)} under the waveform bound")
+
+
+STAGE_SLEW_ITEM = "pipeline stage transitions (N=2..10, both edges)"
+
+
+def test_stage_transitions_within_5_percent_or_listed(paths):
+    """Stage transitions against 5 % (1 ps under 20 ps): their misses are a
+    row of the list of figures not yet met, strictly."""
+    from tests._unmet import assert_exactly_listed
+    s = paths[paths.kind == "stage_slew"]
+    assert len(s) == sum(n + 1 for n in range(2, 11)) * 2
+    bad = s[~s.ok]
+    record("pipeline stage transition", s.err, f"5%; {len(bad)} outside (listed)")
+    from lucor.correlate.corners import stage_split
+    print(f"stage transitions: {stage_split(s)}")
+    assert_exactly_listed("path stage", "tt_025C_1v80", {STAGE_SLEW_ITEM} if len(bad) else set(),
+                          within={STAGE_SLEW_ITEM})

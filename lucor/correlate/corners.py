@@ -85,6 +85,17 @@ def passes(df: pd.DataFrame) -> bool:
     return bool((df.outside[marked] == 0).all())
 
 
+def stage_split(d) -> str:
+    """One line: in-path error, and its split into the NLDM model (the stage
+    alone on the header's ramp) and the waveform (in-path vs alone)."""
+    outside = int((~d.ok).sum())
+    return (f"{len(d)} stages, {outside} outside; STA vs in-path SPICE worst {100 * d.err.abs().max():.1f}%, median "
+            f"{100 * d.err.abs().median():.1f}%. Split: STA vs the same stage run alone with the header's "
+            f"ramp (the NLDM model) worst {100 * d.iso_err.abs().max():.1f}%, median "
+            f"{100 * d.iso_err.abs().median():.1f}%; in-path vs isolated SPICE (the real waveform against "
+            f"the ramp) worst {100 * d.waveform.abs().max():.1f}%, median {100 * d.waveform.abs().median():.1f}%.")
+
+
 def write_report(results: dict, path: Path):
     from .report import md_table
     df = summary(results)
@@ -103,8 +114,9 @@ def write_report(results: dict, path: Path):
              "the same name gives the models. One merged library per corner (build/<corner>/).", "", *heads, "",
              "Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference "
              "family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); "
-             "at the other corners they are counted against that bound and reported with their split below. "
-             "Stage transitions are reported, not a pass mark.", "",
+             "at the other corners they are counted against that bound, with their split below. "
+             "Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their "
+             "misses are rows of tests/unmet.toml, the list of figures not yet met.", "",
              md_table(show), ""]
     for name, r in results.items():
         og = r["offgrid"]
@@ -146,12 +158,7 @@ def write_report(results: dict, path: Path):
             lines += [md_table(show), ""]
         else:
             lines += ["(none)", ""]
-        d = r["paths"][r["paths"].kind == "stage_delay"]
-        lines += [f"## {name}: stage delays (reported, not a pass mark at the corners)", "",
-                  f"{len(d)} stages; STA vs in-path SPICE worst {100 * d.err.abs().max():.1f}%, median "
-                  f"{100 * d.err.abs().median():.1f}%. Split: STA vs the same stage run alone with the header's "
-                  f"ramp (the NLDM model) worst {100 * d.iso_err.abs().max():.1f}%, median "
-                  f"{100 * d.iso_err.abs().median():.1f}%; in-path vs isolated SPICE (the real waveform against "
-                  f"the ramp) worst {100 * d.waveform.abs().max():.1f}%, median "
-                  f"{100 * d.waveform.abs().median():.1f}%.", ""]
+        for kind, label in (("stage_delay", "stage delays"), ("stage_slew", "stage transitions")):
+            d = r["paths"][r["paths"].kind == kind]
+            lines += [f"## {name}: {label}", "", stage_split(d), ""]
     Path(path).write_text("\n".join(lines) + "\n")

@@ -47,8 +47,8 @@ STAGE_TOL = 0.05         # per-stage delay (and transition)
 # Measured here (N = 2..10, both edges, 126 stages): in-path vs isolated
 # SPICE differs by 8.2..13.7% in delay at the 45 stages whose delay error
 # exceeds 5% (worst STA error -8.7%).
-# Stage transitions are compared and reported against STAGE_TOL but are not
-# a pass mark (the pass marks are path arrival and stage delay):
+# Stage transitions are held to STAGE_TOL; their misses are a row of
+# tests/unmet.toml (the list of figures not yet met):
 # rising-output stages miss by up to -7.2% where neither the ramp model alone
 # (-3.5%) nor the waveform alone (+4%) exceeds 5%.
 WAVE_DELAY_TOL = 0.10
@@ -338,7 +338,7 @@ def write_report(df: pd.DataFrame, path: Path, slew: float, notes: str = ""):
         f"in-path SPICE delay differs by more than {100 * STAGE_TOL:.0f}% from the same stage run alone with the "
         f"header's linear-ramp driver waveform at OpenSTA's input transition (`waveform_effect`): that difference is "
         f"the shape of the real waveform, which NLDM tables on this header cannot carry. Stage transitions are "
-        f"reported against {100 * STAGE_TOL:.0f}% but are not a pass mark (see the decomposition below).", "",
+        f"held to {100 * STAGE_TOL:.0f}%; their misses are a row of tests/unmet.toml (decomposition below).", "",
         f"![histograms]({png.name})", "", md_table(summ), "",
         "## Whole paths (ps)", "", md_table(paths), "",
         "## Where the stage error comes from", "",
@@ -352,7 +352,7 @@ def write_report(df: pd.DataFrame, path: Path, slew: float, notes: str = ""):
         md_table(dec), "",
         "## Values outside tolerance", "",
         "Pass marks (path arrival, stage delay) outside: "
-        f"{int((~df.ok & df.gated).sum())}. Stage transitions outside {100 * STAGE_TOL:.0f}% (reported): "
+        f"{int((~df.ok & df.gated).sum())}. Stage transitions outside {100 * STAGE_TOL:.0f}% (listed in tests/unmet.toml): "
         f"{int((~df.ok & ~df.gated).sum())}; their decomposition is in the table above.", "",
         md_table(bad[["n", "edge", "kind", "stage", "sta", "spice", "isolated", "err"]])
         if len(bad) else "(none of the pass marks)", "",
