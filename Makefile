@@ -8,7 +8,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence ongrid release clean
+.PHONY: all lib samples deps test bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence ongrid release clean
 
 all: lib
 
@@ -16,7 +16,10 @@ deps:
 	@$(PY) scripts/ensure_deps.py
 
 lib: deps $(MERGED)
-	@cp $(MERGED) samples/lucor_$(CORNER).lib
+
+# The committed copy of the merged library: written only when asked.
+samples: lib
+	cp $(MERGED) samples/lucor_$(CORNER).lib
 
 # One characterisation run writes every per-cell file (decks are cached by hash).
 $(BUILD)/.cells.stamp: $(SRC)
@@ -25,9 +28,11 @@ $(BUILD)/.cells.stamp: $(SRC)
 
 $(CELL_LIBS): $(BUILD)/.cells.stamp
 
-# The merge is make's: the merged library depends on every per-cell file.
+# The merge is make's: the merged library depends on every per-cell file; it
+# rejects any input whose header is not $(CORNER)'s (so no other corner's cell
+# file can be mixed in), a cell twice, NaN/Inf and non-increasing indices.
 $(MERGED): $(CELL_LIBS)
-	$(PY) -m lucor.cli merge --name lucor_$(CORNER) --out $@ $^
+	$(PY) -m lucor.cli merge --corner $(CORNER) --name lucor_$(CORNER) --out $@ $^
 
 offgrid: lib
 	$(PY) -m lucor.cli offgrid --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md

@@ -19,7 +19,7 @@ def cmd_lib(args):
     stats = RunStats()
     with _executor(args.jobs) as ex:
         setup, data = _characterise(args, ex, stats, args.cells)
-    paths = write_cell_libraries(setup, data, Path(args.out))
+    paths = write_cell_libraries(setup, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
     for p in paths:
         print(f"wrote {p}")
     print(f"decks {stats.decks} (cached {stats.cached}), points {stats.points}, "
@@ -190,8 +190,37 @@ def cmd_bench(args):
 
 def cmd_merge(args):
     from .liberty.merge import merge
-    merge([Path(p) for p in args.inputs], Path(args.out), args.name)
+    from .liberty.read import LibertyError
+    try:
+        merge([Path(p) for p in args.inputs], Path(args.out), args.name, args.corner)
+    except LibertyError as e:
+        print(f"lucor merge: {e}", file=sys.stderr)
+        return 1
     print(f"wrote {args.out}")
+
+
+def cmd_check(args):
+    """Lint LIB against the corner, then every value of its cells against
+    the characterised value at its own grid point (cached flow)."""
+    from .correlate.gridcheck import GridMismatch, cells_of, compare_grid
+    from .kit import read_corner
+    from .liberty.read import LibertyError, lint
+    try:
+        lint(args.lib, read_corner(args.corner))
+        names = cells_of(args.lib)
+    except LibertyError as e:
+        print(f"lucor check: {e}", file=sys.stderr)
+        return 1
+    with _executor(args.jobs) as ex:
+        setup, data = _characterise(args, ex, None, names)
+    try:
+        n = compare_grid(setup, data, args.lib)
+    except (GridMismatch, LibertyError) as e:
+        print(f"lucor check: {e}", file=sys.stderr)
+        return 1
+    print(f"check: {args.lib}: {len(names)} cells, {n} values, each equal to its characterised value at corner "
+          f"{args.corner}")
+    return 0
 
 
 def cmd_power(args):
@@ -277,7 +306,7 @@ def main(argv=None):
             p.add_argument("--libs", nargs="+", required=True)
         p.set_defaults(fn=fn)
         if name == "lib":
-            p.add_argument("--out", default="build/tt_025C_1v80/cells")
+            p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
             p.add_argument("cells", nargs="*")
         elif name == "montecarlo":
             p.add_argument("--samples", type=int, default=100)
@@ -288,10 +317,16 @@ def main(argv=None):
         elif name == "bench":
             p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
+    p.add_argument("--corner", required=True, help="the corner every input's header must be")
     p.add_argument("--out", required=True)
     p.add_argument("--name", required=True)
     p.add_argument("inputs", nargs="+")
     p.set_defaults(fn=cmd_merge)
+    p = sub.add_parser("check", help="a Liberty's every value against the characterised value at its grid point")
+    p.add_argument("lib")
+    p.add_argument("--corner", required=True)
+    p.add_argument("--jobs", type=int, default=None)
+    p.set_defaults(fn=cmd_check)
     args = ap.parse_args(argv)
     return args.fn(args)
 

@@ -31,7 +31,7 @@ def characterised(executor, tmp_path_factory):
     data = characterise(setup, list(CELLS.values()), executor)
     out = tmp_path_factory.mktemp("lib")
     paths = write_cell_libraries(setup, data, out / "cells")
-    merged = merge(paths, out / "lucor_test.lib", "lucor_test")
+    merged = merge(paths, out / "lucor_test.lib", "lucor_test", setup.corner)
     return setup, data, paths, merged
 
 

@@ -23,7 +23,8 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     diff = np.abs(np.asarray(a.cell_rise) - np.asarray(a.cell_fall)) / np.asarray(a.cell_fall)
     assert np.median(diff) > REL_TOL
     faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_1", "A"))
-    df = run_off_grid(setup, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor)
+    df = run_off_grid(setup, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor,
+                      check_grid=False)
     bad = df[~df.ok]
     assert set(bad.arc) == {a.arc.label}, sorted(set(bad.arc))
     worst = bad.err.abs().max()
@@ -50,7 +51,8 @@ def test_aoi21_positive_unate(characterised, executor, tmp_path):
     from lucor.correlate.offgrid import run_off_grid
     setup, data, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, lambda t: set_timing_sense(t, "lucor_aoi21_1", "positive_unate"))
-    df = run_off_grid(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor)
+    df = run_off_grid(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor,
+                      check_grid=False)
     lev = df[df.table == "output_level"]
     print(lev[["arc", "sta", "spice", "err", "ok"]].to_string())
     assert len(lev) == len(data["lucor_aoi21_1"].arcs) and (~lev.ok).all()
@@ -72,7 +74,7 @@ def test_inverter_nmos_length_doubled_in_characterisation(characterised, executo
     bad = characterise(bad_setup, [inv], executor)
     (bad_lib,) = write_cell_libraries(bad_setup, bad, tmp_path / "cells")
     libs = [p for p in paths if p.name != f"{inv.name}.lib"] + [bad_lib]
-    faulty = merge(libs, tmp_path / "faulty.lib", "lucor_faulty")
+    faulty = merge(libs, tmp_path / "faulty.lib", "lucor_faulty", setup.corner)
     df = run_paths(setup, [faulty], tmp_path / "paths", executor, ns=[2, 5, 10])
     d = df[df.kind == "stage_delay"]
     out = d[~d.ok]

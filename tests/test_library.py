@@ -36,7 +36,7 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
     x1 files (ABC needs an inverter and a buffer, and three cell classes, to
     map at all), maps the adder using that cell."""
     from lucor.liberty.merge import merge
-    _, data, paths, _ = characterised
+    setup, data, paths, _ = characterised
     by = {p.stem: p for p in paths}
     for name, d in data.items():
         if d.cell.is_sequential:
@@ -46,7 +46,7 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
         support = {by["lucor_inv_1"], by["lucor_buf_1"]}
         if name in NEEDS_TWO_INPUT_GATE:
             support.add(by["lucor_nand2_1"])
-        lib = merge(sorted({by[name]} | support), tmp_path / f"{name}.lib", name)
+        lib = merge(sorted({by[name]} | support), tmp_path / f"{name}.lib", name, setup.corner)
         rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {lib}", tmp_path / f"{name}.json")
         assert rc == 0, f"{name}: {log}"
         types = set(types)

@@ -29,7 +29,7 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     data = characterise(setup, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
     paths = write_cell_libraries(setup, data, work / "cells")
-    merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}")
+    merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}", setup.corner)
     og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
     pa = run_paths(setup, [merged], work / "paths", executor, cache)
     return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,

@@ -94,12 +94,36 @@ def _one_block(blocks, edge, when=None, label=""):
     return cand[0]
 
 
+def grid_check(setup, data: dict, libs: list) -> int:
+    """Before any sampling: every library is sound for the corner (header,
+    finite numbers, increasing indices, no cell twice; lucor/liberty/read.py)
+    and every value of each cell of `data` equals the characterised value
+    at its own grid point (gridcheck.py); each cell of `data` is in one of
+    `libs`.  Raises LibertyError / GridMismatch; returns the values compared."""
+    from ..liberty.read import lint
+    from .gridcheck import GridMismatch, cells_of, compare_grid
+    n, found = 0, set()
+    for lib in libs:
+        lint(lib, setup.corner)
+        names = [c for c in cells_of(lib) if c in data]
+        n += compare_grid(setup, data, lib, names)
+        found |= set(names)
+    if set(data) - found:
+        raise GridMismatch(f"cells {sorted(set(data) - found)} are in none of {[str(x) for x in libs]}")
+    return n
+
+
 def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, cache=None,
-                 seed: int = 2026, points_per_arc: int = POINTS_PER_ARC) -> pd.DataFrame:
+                 seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
     are checked on their CLK->Q arc (data settled long before the edge).
     SPICE side: the independent reference family, every deck of every arc
-    in one batch."""
+    in one batch.  First (unless `check_grid` is False: the planted-fault
+    tests, which show the sampling catches a fault on its own) the grid
+    check: every table value of the libraries against the characterised
+    value at its own grid point (grid_check)."""
+    if check_grid:
+        grid_check(setup, data, libs)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     c = setup.corner

@@ -1,8 +1,14 @@
 """Merge per-cell Liberty files (same header) into one library.
 
-Each per-cell file is a complete library; the merge keeps the first file's
-header, checks every other header is identical, and concatenates the cell
-groups in file order.  Reads with liberty-parser to check each input."""
+Each per-cell file is a complete library.  Before anything is written every
+input is checked against the corner the merge is told (lucor/liberty/read.py
+`lint`: the header is that corner's -- nom_*, operating conditions, units,
+templates --, every number finite, every index strictly increasing) and the
+cells of all inputs together must have distinct names; each error names the
+file and line.  The merge keeps the first file's header, checks every other
+header is identical, concatenates the cell groups in file order, reads the
+result back with liberty-parser and writes it atomically (temporary file,
+then rename): a failed merge leaves the output as it was."""
 from __future__ import annotations
 
 import re
@@ -11,30 +17,46 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from .model import write_liberty_file
+from .read import CORNER_NAME, LibertyError, check_unique_cells, lint
 
 
-def _split(text: str):
+def _split(text: str, src):
     m = re.search(r"^  cell \(", text, re.M)
     if not m:
-        raise ValueError("no cell group")
+        raise LibertyError(f"{src}: no cell group (a cell group starts a line with '  cell (')")
     head, body = text[: m.start()], text[m.start():]
     body = body.rstrip()
     if not body.endswith("}"):
-        raise ValueError("library group not closed")
+        raise LibertyError(f"{src}:{text.count(chr(10)) + 1}: library group not closed")
     return head, body[:-1].rstrip() + "\n"
 
 
-def merge(inputs, out: Path, name: str) -> Path:
+def merge(inputs, out: Path, name: str, corner) -> Path:
+    """`corner`: a kit.Corner or a corner name (read from the kit)."""
+    from ..kit import read_corner
+    if isinstance(corner, str):
+        corner = read_corner(corner)
+    for m in CORNER_NAME.finditer(name):
+        if m.group(0) != corner.name:
+            raise LibertyError(f"merge: library name {name} names corner {m.group(0)}, merging {corner.name}")
+    if not inputs:
+        raise LibertyError("merge: no input files")
+    libs = [lint(p, corner) for p in inputs]
+    check_unique_cells(libs)
     heads, bodies = [], []
     for p in inputs:
         text = Path(p).read_text()
-        parse_liberty(text)   # raises on a malformed file
-        h, b = _split(text)
+        try:
+            parse_liberty(text)   # liberty-parser reads it too
+        except Exception as e:
+            raise LibertyError(f"{p}: liberty-parser cannot read it: {e}") from e
+        h, b = _split(text, p)
         h = re.sub(r"^library \([^)]*\)", "library ()", h, flags=re.M)
         heads.append(h)
         bodies.append(b)
-    if any(h != heads[0] for h in heads):
-        raise ValueError("per-cell Liberty headers differ; cannot merge")
+    for p, h in zip(inputs, heads):
+        if h != heads[0]:
+            raise LibertyError(f"{p}: header differs from the header of {inputs[0]}; cannot merge")
     text = heads[0].replace("library ()", f"library ({name})", 1) + "".join(bodies) + "}\n"
     parse_liberty(text)
     return write_liberty_file(out, text)

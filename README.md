@@ -21,8 +21,20 @@ sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
 liberty-parser, pytest (all served by PyPI; `scripts/ensure_deps.py` installs the
 missing ones).
 
-Outputs: `build/<corner>/cells/<cell>.lib` (one per cell), `build/<corner>/lucor_<corner>.lib`
-(merged by make); a copy of the merged typical library is committed in `samples/`.
+Outputs: `build/<corner>/cells/<cell>.lib` (one per cell; `python3 -m lucor.cli lib --corner X`
+writes into `build/X/cells` unless `--out` says otherwise), `build/<corner>/lucor_<corner>.lib`
+(merged by make; `make lib CORNER=X` for another corner: stamp and every build file per corner).
+`make lib` never writes `samples/`; `make samples` copies the merged library there (a copy of the
+typical one is committed).
+The merge (`lucor.cli merge --corner X`) checks every input against corner X before writing
+anything: each header is the one Lucor writes for X (nom_process / nom_voltage / nom_temperature,
+operating conditions, units, templates; a library name naming another corner is refused), no cell
+twice (`merge a.lib a.lib` too), every number finite, every index strictly increasing; each error
+names the file and line, and the output is written atomically (temporary file, then rename).
+`python3 -m lucor.cli check LIB --corner X`: the same checks, then every value of LIB's cells
+(tables, constraints, power, leakage, capacitances, timing_sense) against the value characterised at
+its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
+line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
 `make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
 `make corners`, `make convergence`, `make ongrid`; `make bench`; `make release` (refuses while
