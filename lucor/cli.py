@@ -189,11 +189,12 @@ def cmd_bench(args):
 
 
 def cmd_merge(args):
+    from .kit import KitError
     from .liberty.merge import merge
     from .liberty.read import LibertyError
     try:
         merge([Path(p) for p in args.inputs], Path(args.out), args.name, args.corner)
-    except LibertyError as e:
+    except (LibertyError, KitError) as e:
         print(f"lucor merge: {e}", file=sys.stderr)
         return 1
     print(f"wrote {args.out}")
@@ -203,12 +204,12 @@ def cmd_check(args):
     """Lint LIB against the corner, then every value of its cells against
     the characterised value at its own grid point (cached flow)."""
     from .correlate.gridcheck import GridMismatch, cells_of, compare_grid
-    from .kit import read_corner
+    from .kit import KitError, read_corner
     from .liberty.read import LibertyError, lint
     try:
         lint(args.lib, read_corner(args.corner))
         names = cells_of(args.lib)
-    except LibertyError as e:
+    except (LibertyError, KitError) as e:
         print(f"lucor check: {e}", file=sys.stderr)
         return 1
     with _executor(args.jobs) as ex:

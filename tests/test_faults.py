@@ -2,6 +2,7 @@
 tolerance on the arc it touches -- never as a simulator or tool error (the
 checks run to completion and return their tables)."""
 import numpy as np
+import pytest
 
 from tests._summary import record_fault
 
@@ -15,7 +16,8 @@ def _merged_copy(characterised, tmp_path, edit, name="faulty.lib"):
 
 def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     from lucor.correlate.faults import swap_rise_fall
-    from lucor.correlate.offgrid import REL_TOL, run_off_grid
+    from lucor.correlate.gridcheck import GridMismatch
+    from lucor.correlate.offgrid import REL_TOL, grid_check, run_off_grid
     setup, data, _, _ = characterised
     nor = data["lucor_nor2_1"]
     # the fault is visible: the A->Y rise and fall tables differ by more than the tolerance
@@ -23,6 +25,10 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     diff = np.abs(np.asarray(a.cell_rise) - np.asarray(a.cell_fall)) / np.asarray(a.cell_fall)
     assert np.median(diff) > REL_TOL
     faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_1", "A"))
+    # the grid check (off-grid's first step) names it at once ...
+    with pytest.raises(GridMismatch, match="lucor_nor2_1 / pin Y / timing A->Y / cell_rise: values"):
+        grid_check(setup, {"lucor_nor2_1": nor}, [faulty])
+    # ... and the sampled check, run past it, catches it on its own
     df = run_off_grid(setup, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor,
                       check_grid=False)
     bad = df[~df.ok]
@@ -48,9 +54,12 @@ def test_leakage_unit_off_by_1000(characterised, executor, tmp_path):
 
 def test_aoi21_positive_unate(characterised, executor, tmp_path):
     from lucor.correlate.faults import set_timing_sense
-    from lucor.correlate.offgrid import run_off_grid
+    from lucor.correlate.gridcheck import GridMismatch
+    from lucor.correlate.offgrid import grid_check, run_off_grid
     setup, data, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, lambda t: set_timing_sense(t, "lucor_aoi21_1", "positive_unate"))
+    with pytest.raises(GridMismatch, match="timing_sense: written positive_unate, characterised negative_unate"):
+        grid_check(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty])
     df = run_off_grid(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor,
                       check_grid=False)
     lev = df[df.table == "output_level"]
