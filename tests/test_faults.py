@@ -2,6 +2,7 @@
 tolerance on the arc it touches -- never as a simulator or tool error (the
 checks run to completion and return their tables)."""
 import numpy as np
+import pytest
 
 from tests._summary import record_fault
 
@@ -15,7 +16,8 @@ def _merged_copy(characterised, tmp_path, edit, name="faulty.lib"):
 
 def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     from lucor.correlate.faults import swap_rise_fall
-    from lucor.correlate.offgrid import REL_TOL, run_off_grid
+    from lucor.correlate.gridcheck import GridMismatch
+    from lucor.correlate.offgrid import REL_TOL, grid_check, run_off_grid
     setup, data, _, _ = characterised
     nor = data["lucor_nor2_1"]
     # the fault is visible: the A->Y rise and fall tables differ by more than the tolerance
@@ -23,7 +25,12 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     diff = np.abs(np.asarray(a.cell_rise) - np.asarray(a.cell_fall)) / np.asarray(a.cell_fall)
     assert np.median(diff) > REL_TOL
     faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_1", "A"))
-    df = run_off_grid(setup, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor)
+    # the grid check (off-grid's first step) names it at once ...
+    with pytest.raises(GridMismatch, match="lucor_nor2_1 / pin Y / timing A->Y / cell_rise: values"):
+        grid_check(setup, {"lucor_nor2_1": nor}, [faulty])
+    # ... and the sampled check, run past it, catches it on its own
+    df = run_off_grid(setup, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor,
+                      check_grid=False)
     bad = df[~df.ok]
     assert set(bad.arc) == {a.arc.label}, sorted(set(bad.arc))
     worst = bad.err.abs().max()
@@ -47,10 +54,14 @@ def test_leakage_unit_off_by_1000(characterised, executor, tmp_path):
 
 def test_aoi21_positive_unate(characterised, executor, tmp_path):
     from lucor.correlate.faults import set_timing_sense
-    from lucor.correlate.offgrid import run_off_grid
+    from lucor.correlate.gridcheck import GridMismatch
+    from lucor.correlate.offgrid import grid_check, run_off_grid
     setup, data, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, lambda t: set_timing_sense(t, "lucor_aoi21_1", "positive_unate"))
-    df = run_off_grid(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor)
+    with pytest.raises(GridMismatch, match="timing_sense: written positive_unate, characterised negative_unate"):
+        grid_check(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty])
+    df = run_off_grid(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor,
+                      check_grid=False)
     lev = df[df.table == "output_level"]
     print(lev[["arc", "sta", "spice", "err", "ok"]].to_string())
     assert len(lev) == len(data["lucor_aoi21_1"].arcs) and (~lev.ok).all()
@@ -72,7 +83,7 @@ def test_inverter_nmos_length_doubled_in_characterisation(characterised, executo
     bad = characterise(bad_setup, [inv], executor)
     (bad_lib,) = write_cell_libraries(bad_setup, bad, tmp_path / "cells")
     libs = [p for p in paths if p.name != f"{inv.name}.lib"] + [bad_lib]
-    faulty = merge(libs, tmp_path / "faulty.lib", "lucor_faulty")
+    faulty = merge(libs, tmp_path / "faulty.lib", "lucor_faulty", setup.corner)
     df = run_paths(setup, [faulty], tmp_path / "paths", executor, ns=[2, 5, 10])
     d = df[df.kind == "stage_delay"]
     out = d[~d.ok]
