@@ -14,6 +14,15 @@ sys.path.insert(0, str(ROOT))
 CASES = ROOT / "tests" / "cases"
 
 
+def pytest_collection_modifyitems(config, items):
+    """`slow`: every test that needs ngspice through the session's pool or
+    characterisation (`make test-fast` runs the others: pure, error and
+    golden tests)."""
+    for item in items:
+        if {"executor", "characterised"} & set(getattr(item, "fixturenames", ())):
+            item.add_marker(pytest.mark.slow)
+
+
 @pytest.fixture(scope="session")
 def executor():
     """One process pool for the session: $LUCOR_JOBS workers (default: one per core)."""
@@ -32,7 +41,7 @@ def characterised(executor, tmp_path_factory):
     data = characterise(setup, list(CELLS.values()), executor)
     out = tmp_path_factory.mktemp("lib")
     paths = write_cell_libraries(setup, data, out / "cells")
-    merged = merge(paths, out / "lucor_test.lib", "lucor_test")
+    merged = merge(paths, out / "lucor_test.lib", "lucor_test", setup.corner)
     return setup, data, paths, merged
 
 
