@@ -74,7 +74,7 @@ test: deps
 
 # Pure, error and golden tests (no characterisation; under 30 s).
 test-fast: deps
-	$(PY) -m pytest -q -m "not slow" tests
+	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -m "not slow" tests
 
 # No release is tagged while the list of figures not yet met holds a row.
 release: deps
