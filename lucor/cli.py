@@ -339,6 +339,8 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=None)
     p.set_defaults(fn=cmd_check)
     args = ap.parse_args(argv)
+    if not TOOLS.get(args.cmd, ("ngspice",)):        # runs no simulator (merge): nothing to set up
+        return args.fn(args)
     from .sim import pool, progress
     from .sim.runner import ToolError, require_tools
     try:

@@ -104,14 +104,15 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
             t50, r = edges[k - 1]
             h = edge_step(r, scale)
             n = int(math.ceil(2 * EDGE_SPAN * abs(r) / h))
-            ts = [t for t in (t50 - EDGE_SPAN * abs(r) + j * h for j in range(n + 1)) if 0 < t < tstop]
+            lo = t50 - EDGE_SPAN * abs(r)       # (the same floats as lo + j * h written out)
+            ts = [t for t in [lo + j * h for j in range(n + 1)] if 0 < t < tstop]
         per = max(1, math.ceil(len(ts) / BRK_SOURCES))
         for m in range(BRK_SOURCES):
             chunk = ts[m * per:(m + 1) * per]
             if len(chunk) + 2 > MAX_PWL_PAIRS:
                 raise ValueError(f"{len(ts)} breakpoints on one edge: more than {BRK_SOURCES} sources of "
                                  f"{MAX_PWL_PAIRS} corners, which ngspice would ignore")
-            body = " ".join(f"{t * 1e12:.4f}p 0" for t in [0.0] + chunk + [tstop])
+            body = " ".join([f"{t * 1e12:.4f}p 0" for t in [0.0] + chunk + [tstop]])
             lines.append(f"alter @vbrk{k}{m}[pwl] = [ {body} ]")
     return "\n".join(lines)
 
