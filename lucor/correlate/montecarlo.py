@@ -38,7 +38,12 @@ from ..sim.runner import Deck, model_file, model_include, render_template, run_d
 BASE_SEED = 20261216
 # Step of the FO4 chain (tstep; ngspice caps its internal step at it), times
 # setup.numerics.step_scale.  Movement under step/4: reports/convergence.md.
-FO4_STEP_S = 1e-12
+# Chosen by a step study (nominal + 12 seeds, tt): against 1 ps, the mean
+# FO4 delay moved by at most 0.010 % / 0.039 % / 0.152 % and the power by
+# 0.076 % / 0.015 % / 0.180 % at 2.493 / 4.987 / 9.973 ps, for 2.6x / 4.5x /
+# 8x less ngspice time; 4.987 ps (off the PWL lattice) keeps both within a
+# fifth of the budget (0.2 % timing, 1 % power).
+FO4_STEP_S = 4.987e-12
 N_SAMPLES = 100
 FO4_PERIOD_S = 2e-9
 FO4_STAGES = 5
