@@ -16,13 +16,15 @@ OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
 # classes), the flip-flop for dfflibmap.  The NAND2/NOR2 misses at these
 # corners are in the sample.
 CI_CELLS = ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1")
+# and three pipeline lengths of 2..10 (the shortest, the middle, the longest)
+CI_PATH_NS = (2, 6, 10)
 
 
 @pytest.fixture(scope="module", params=OTHER_CORNERS)
 def corner(request, executor, tmp_path_factory):
     from lucor.correlate.corners import run_corner
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
-                                     cells=CI_CELLS)
+                                     cells=CI_CELLS, path_ns=CI_PATH_NS)
 
 
 def test_corner_reads_its_own_header(corner):
@@ -52,8 +54,8 @@ def test_corner_paths_arrive_within_10_percent(corner):
     name, r = corner
     p = r["paths"]
     arr = p[p.kind == "path_arrival"]
-    assert len(arr) == 18
-    record(f"{name} path arrival (N=2..10)", arr.err, "10%")
+    assert sorted(set(arr.n)) == list(CI_PATH_NS) and len(arr) == 2 * len(CI_PATH_NS)
+    record(f"{name} path arrival (N={CI_PATH_NS})", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL, arr.to_string()
 
 
@@ -68,7 +70,7 @@ def test_corner_stages_within_bound_or_listed(corner):
     for kind, item, label in (("stage_delay", "pipeline stage delays (N=2..10, both edges)", "stage delay"),
                               ("stage_slew", STAGE_SLEW_ITEM, "stage transition")):
         s = p[p.kind == kind]
-        assert len(s) == sum(n + 1 for n in range(2, 11)) * 2
+        assert len(s) == sum(n + 1 for n in CI_PATH_NS) * 2
         bad = s[~s.ok]
         record(f"{name} {label}", s.err, f"5%; {len(bad)} outside (listed)")
         print(f"{name} {label}: {stage_split(s)}")

@@ -13,25 +13,25 @@ from ..characterise.flow import characterise, make_setup, write_cell_libraries
 from ..kit import read_corner
 from ..liberty.merge import merge
 from .offgrid import POINTS_PER_ARC, fitted_summary, run_off_grid
-from .paths import run_paths
+from .paths import N_RANGE, run_paths
 from .tablebound import table_bound
 
 CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
-               points_per_arc: int = POINTS_PER_ARC, cells=None) -> dict:
+               points_per_arc: int = POINTS_PER_ARC, cells=None, path_ns=N_RANGE) -> dict:
     """`points_per_arc`: off-grid points (each gives both edges); fewer is
     a fixed sample of the full set (the same seeded sequence, cut short).
-    `cells` (names; default every cell): CI's corner sample
-    (tests/test_corners.py)."""
+    `cells` (names; default every cell) and `path_ns` (pipeline lengths;
+    default 2..10): CI's corner sample (tests/test_corners.py)."""
     setup = make_setup(read_corner(corner_name), cache)
     data = characterise(setup, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
     paths = write_cell_libraries(setup, data, work / "cells")
     merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}", setup.corner)
     og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
-    pa = run_paths(setup, [merged], work / "paths", executor, cache)
+    pa = run_paths(setup, [merged], work / "paths", executor, cache, ns=path_ns)
     return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
                 table_bounds=bounds_for_misses(setup, data, og, executor, cache))
 

@@ -33,7 +33,10 @@ CYCLES = 16          # measured cycles (the activity patterns repeat within 4 or
 WARM = 2
 # Check-family step (tstep; ngspice caps its internal step at it), times
 # setup.check.step_scale.  Movement under step/4: reports/convergence.md.
-DYN_STEP_S = 1e-12
+# Chosen by a step study (all 9 period x activity decks, tt): against 1 ps
+# the block power moved by at most 0.037 % at 2.493 ps and 0.042 % at
+# 4.987 ps (budget 1 %), for 1.7x / 4.5x less ngspice time.
+DYN_STEP_S = 4.987e-12
 
 
 def data_pattern(activity: float, n: int) -> list:

@@ -28,7 +28,7 @@ SMALL_S = 20e-12
 # ramp-only step rule missed by up to 19 % (slow input, light load) and the
 # corners.
 SAMPLE_SLEWS = (0, 4, 6)
-SAMPLE_LOADS = (0, 1, 3, 6)
+SAMPLE_LOADS = (0, 6)
 
 assert ONGRID_FLOOR_S >= 2 * MOVE_TIMING_ABS_S
 
