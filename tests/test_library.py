@@ -22,6 +22,8 @@ def test_yosys_maps_with_lucor_cells_only(characterised, tmp_path):
     assert len(types) >= 10, f"too few cells mapped: {types}"
     foreign = sorted({t for t in types if not t.startswith("lucor_")})
     assert not foreign, f"non-Lucor cells mapped: {foreign}"
+    # the ring's enable NAND is dont_use: ABC maps NAND2 onto lucor_nand2_1
+    assert "lucor_ennand_1" not in types and "lucor_nand2_1" in types, sorted(set(types))
     print(f"mapped {len(types)} cells: {sorted(set(types))}")
 
 
@@ -43,6 +45,8 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
             continue                          # dfflibmap: tests/test_flipflop.py
         if len(d.cell.inputs) == 1:
             continue                          # INV/BUF alone build no logic (the merged library maps them)
+        if d.cell.dont_use:
+            continue                          # never mapped: test_yosys_maps_with_lucor_cells_only
         support = {by["lucor_inv_1"], by["lucor_buf_1"]}
         if name in NEEDS_TWO_INPUT_GATE:
             support.add(by["lucor_nand2_1"])

@@ -35,6 +35,9 @@ class Cell:
     pins: tuple
     sizes: dict = field(hash=False)
     ff: dict = field(default=None, hash=False)   # {"iq": "IQ", "next_state": "D", "clocked_on": "CLK"}
+    # a utility cell synthesis must not pick (Liberty dont_use): the ring's
+    # enable NAND, which otherwise takes every NAND2 ABC maps (issue 19)
+    dont_use: bool = False
 
     @property
     def inputs(self) -> tuple:
@@ -87,7 +90,7 @@ CELLS = {c.name: c for c in [
          (Pin("A0", "input"), Pin("A1", "input"), Pin("S", "input"),
           Pin("Y", "output", "(A0&!S)|(A1&S)")), dict(_S, wn=0.42, wp=0.65)),
     Cell("lucor_ennand_1", "ennand.spice",
-         (Pin("A", "input"), Pin("EN", "input"), Pin("Y", "output", "!(A&EN)")), dict(_S)),
+         (Pin("A", "input"), Pin("EN", "input"), Pin("Y", "output", "!(A&EN)")), dict(_S), dont_use=True),
     # Positive-edge D flip-flop: TG master and slave latches, clocked keepers
     Cell("lucor_dfxtp_1", "dff.spice",
          (Pin("D", "input"), Pin("CLK", "input", clock=True), Pin("Q", "output", "IQ")),

@@ -214,6 +214,8 @@ def cell_group(setup: Setup, d: CellData) -> Group:
     shape = (len(corner.transition_grid), len(d.loads))
     g = Group("cell", (cell.name,))
     g.attr("area", cell.area)
+    if cell.dont_use:
+        g.attr("dont_use", "true")
     leak = d.leakage
     g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])) if leak else 0.0)
     for s in leak:
