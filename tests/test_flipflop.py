@@ -1,5 +1,7 @@
 """The flip-flop: Liberty read by the tools, and the written setup and hold
 values checked by fresh ngspice runs at and around them."""
+import re
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -44,6 +46,20 @@ def test_liberty_groups(characterised):
     assert len(leak) == 8 and all(float(g["value"]) > 0 for g in leak)
     for pin in ("D", "CLK"):
         assert 0.5e-3 < float(pins[pin]["capacitance"]) < 20e-3
+
+
+def test_d_capacitance_range_by_clock_state(characterised):
+    """D loads its driver less with the master opaque (CLK high, the hold
+    window) than transparent: the Liberty ranges carry both, min for hold."""
+    _, data, _, _ = characterised
+    text = _dff_lib(characterised).read_text()
+    caps = data[DFF].pin_cap
+    for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
+        lo, hi = sorted((caps["D"][i], caps["D@CLK=1"][i]))
+        assert lo < 0.8 * hi, (kind, lo, hi)            # the states differ (measured ~x0.1..0.3)
+        got = [float(x) for x in re.search(kind + r" \(([^)]*)\)", text).group(1).split(",")]
+        assert got == pytest.approx([lo, hi], rel=1e-5), (kind, got)
+    print(f"D: CLK low {1e3 * caps['D'][0]:.3f} fF, CLK high {1e3 * caps['D@CLK=1'][0]:.3f} fF")
 
 
 def test_yosys_dfflibmap(characterised, tmp_path):

@@ -240,6 +240,15 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             pg.attr("capacitance", cap)
             pg.attr("rise_capacitance", rc)
             pg.attr("fall_capacitance", fc)
+            states = [v for k, v in d.pin_cap.items() if k.startswith(f"{p.name}@")]
+            if states:
+                # the pin's load differs by the cell's state (the flip-flop's D:
+                # master transparent or opaque): min analysis (hold) takes the
+                # smallest, max analysis (setup) the largest (OpenSTA reads the
+                # ranges), so neither check is optimistic (issue 19)
+                for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
+                    vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
+                    pg.complex(kind, min(vals), max(vals))
             if cell.is_sequential and p.name == cell.ff["next_state"]:
                 constraint_groups(setup, d, pg)
             input_power_groups(setup, d, p.name, pg)
