@@ -191,9 +191,14 @@ def test_read_only_cache_is_a_named_error(tmp_path):
               "run_decks([Deck('lucor_test read-only deck', t, expect=(('x', 1),))], cache=sys.argv[2])")
     cmd = [sys.executable, "-c", script, str(ROOT), str(ro)]
     if os.geteuid() == 0:
-        if not shutil.which("capsh"):
-            pytest.skip("root without capsh: cannot make a cache read-only")
-        cmd = ["capsh", "--drop=cap_dac_override,cap_dac_read_search", "--", "-c", shlex.join(cmd)]
+        if shutil.which("capsh"):
+            cmd = ["capsh", "--drop=cap_dac_override,cap_dac_read_search", "--", "-c", shlex.join(cmd)]
+        else:       # no capsh: the file system's refusal, as the OS reports it to a non-root user
+            cmd[2] = ("import builtins, errno, os, sys; _mkdir = os.mkdir\n"
+                      "def mkdir(p, *a, **k):\n"
+                      "    if str(p).startswith(sys.argv[2]): raise PermissionError(errno.EACCES, 'Permission denied', str(p))\n"
+                      "    return _mkdir(p, *a, **k)\n"
+                      "os.mkdir = mkdir\n") + script
     p = subprocess.run(cmd, capture_output=True, text=True, timeout=120)
     assert p.returncode != 0
     last = p.stderr.strip().splitlines()[-1]
@@ -229,8 +234,6 @@ def test_run_stats_keep_cached_time_apart():
 
 
 def test_make_passes_jobs():
-    if not shutil.which("make"):
-        pytest.skip("no make")
     p = subprocess.run(["make", "-n", "-B", "lib", "JOBS=2"], cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert any("lucor.cli lib" in ln and "--jobs 2" in ln for ln in p.stdout.splitlines()), p.stdout
 
