@@ -156,6 +156,7 @@ def cmd_bench(args):
     from .sim.runner import TOTALS
     jobs = args.jobs or os.cpu_count() or 1
     mc = None
+    saved = os.environ.get("LUCOR_CACHE")
     with tempfile.TemporaryDirectory(prefix="lucor-bench-") as tmp:
         os.environ["LUCOR_CACHE"] = tmp
         cold = RunStats()
@@ -176,6 +177,10 @@ def cmd_bench(args):
                 run_montecarlo(setup, data["lucor_dfxtp_1"], ex, n=N_SAMPLES)
             mc = (N_SAMPLES, time.perf_counter() - t0, TOTALS["simulated"] - before["simulated"],
                   TOTALS["sim_time"] - before["sim_time"])
+    if saved is None:                  # the cold cache is gone: point nothing at it
+        os.environ.pop("LUCOR_CACHE", None)
+    else:
+        os.environ["LUCOR_CACHE"] = saved
     print(f"cores used                 : {jobs}")
     print(f"decks / points             : {cold.decks} / {cold.points}")
     print(f"cold wall time             : {t_cold:.1f} s")

@@ -125,8 +125,16 @@ class DriverWaveform:
         transition of `transition` (time units), interpolated in the table."""
         tr = np.asarray(self.transitions)
         tfull = np.asarray(self.times)[:, list(self.voltages).index(1.0)]
-        return float(np.interp(transition, tr, tfull, left=np.nan, right=np.nan)) \
-            if tr[0] <= transition <= tr[-1] else float(transition * tfull[-1] / tr[-1])
+        if tr[0] <= transition <= tr[-1]:
+            return float(np.interp(transition, tr, tfull))
+        # outside the index: exact only for a waveform whose full-swing time
+        # is proportional to the transition (a linear ramp, as every sky130
+        # header's is: ratio 1.666667 at every index point, measured)
+        ratio = tfull / tr
+        if np.ptp(ratio) > 1e-5 * ratio.mean():
+            raise KitError(f"driver waveform {self.name}: transition {transition} outside its index "
+                           f"{tr[0]}..{tr[-1]} and the waveform is not a linear ramp")
+        return float(transition * tfull[-1] / tr[-1])
 
 
 @dataclass(frozen=True)
@@ -235,9 +243,11 @@ def _parse_corner(path: Path, header: str) -> Corner:
         return str(lib[name]).strip('"')
 
     op_name = text("default_operating_conditions")
-    ops = {g.args[0].strip('"') if isinstance(g.args[0], str) else str(g.args[0]): g
-           for g in lib.get_groups("operating_conditions")}
-    op = ops.get(op_name) or next(iter(ops.values()))
+    ops = {str(g.args[0]).strip('"'): g for g in lib.get_groups("operating_conditions")}
+    if op_name not in ops:
+        raise KitError(f"{path}: default_operating_conditions {op_name!r} names no operating_conditions "
+                       f"group (have {sorted(ops)})")
+    op = ops[op_name]
     cap = lib["capacitive_load_unit"]
     units = Units(time=text("time_unit"), voltage=text("voltage_unit"),
                   current=text("current_unit"), leakage_power=text("leakage_power_unit"),
@@ -256,10 +266,7 @@ def _parse_corner(path: Path, header: str) -> Corner:
         for g in lib.get_groups(kind):
             variables, sizes = [], []
             for k in (1, 2, 3):
-                try:
-                    v = g[f"variable_{k}"]
-                except Exception:
-                    v = None
+                v = g.get(f"variable_{k}")          # None: the template has fewer variables
                 if v is None:
                     break
                 variables.append(str(v).strip('"'))

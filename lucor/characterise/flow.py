@@ -21,7 +21,7 @@ from ..sim import progress
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
 from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
-from .common import Setup, combinational_arcs
+from .common import CharacterisationError, Setup, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
 from . import sequential as seq
@@ -217,7 +217,9 @@ def cell_group(setup: Setup, d: CellData) -> Group:
     if cell.dont_use:
         g.attr("dont_use", "true")
     leak = d.leakage
-    g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])) if leak else 0.0)
+    if not leak:
+        raise CharacterisationError(f"{cell.name}: no leakage states characterised; no cell_leakage_power to write")
+    g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])))
     for s in leak:
         lg = g.group("leakage_power")
         lg.attr("when", s.when, quoted=True)

@@ -63,9 +63,10 @@ def sample_setup(setup: Setup, seed: int | None) -> Setup:
     nominal typical models (`seed` None)."""
     if seed is None:
         return setup
-    mm = model_include(f"{setup.corner.model_section}_mm")
+    cache = Path(setup.models).parent.parent        # the cache the nominal models live in
+    mm = model_include(f"{setup.corner.model_section}_mm", cache)
     text = f"* lucor: mismatch sample, seed {seed}\n.option seed={seed}\n.include {mm}\n"
-    path = model_file(f"{setup.corner.model_section}_mm_seed{seed}", text, mm.parent.parent)
+    path = model_file(f"{setup.corner.model_section}_mm_seed{seed}", text, cache)
     return replace(setup, models=str(path))
 
 

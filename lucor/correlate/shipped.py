@@ -43,8 +43,11 @@ def _kit_netlist_text() -> str:
 
 
 def kit_netlist_path() -> Path:
-    import os
-    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    from ..kit import KitError, pdk_root
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise KitError(f"kit cell netlists not found: {path}")
+    return path
 
 
 def _group_text(text: str, header: str) -> str:
