@@ -56,3 +56,25 @@ def test_liberty_write_is_atomic(tmp_path):
     with pytest.raises(TypeError):
         write_liberty_file(target, 123)      # fails mid-write
     assert not target.exists() and not list(tmp_path.iterdir())
+
+
+def test_header_without_its_default_operating_conditions_is_an_error():
+    from lucor.kit import KitError, _header_text, _parse_corner, kit_liberty
+    path = kit_liberty()
+    text = _header_text(path).replace('default_operating_conditions : "tt_025C_1v80"',
+                                      'default_operating_conditions : "xx_nowhere"')
+    assert "xx_nowhere" in text
+    with pytest.raises(KitError, match="xx_nowhere"):
+        _parse_corner(path, text)
+
+
+def test_driver_waveform_outside_its_index():
+    """Scaled only when the waveform is a linear ramp (sky130's); else a
+    named error instead of an extrapolation."""
+    from lucor.kit import DriverWaveform, KitError
+    lin = DriverWaveform("lin", (0.1, 1.0), (0.0, 0.5, 1.0), ((0, 0.05, 0.1 / 0.6), (0, 0.5, 1 / 0.6)))
+    assert lin.full_swing_time(2.0) == pytest.approx(2 / 0.6)
+    bent = DriverWaveform("bent", (0.1, 1.0), (0.0, 0.5, 1.0), ((0, 0.05, 0.2), (0, 0.5, 1 / 0.6)))
+    assert bent.full_swing_time(0.5) > 0
+    with pytest.raises(KitError, match="not a linear ramp"):
+        bent.full_swing_time(2.0)
