@@ -1,9 +1,7 @@
 # Block leakage per static state: case analysis on the primary inputs and on
 # each flip-flop's Q (its stored state), then report_power.
 # vars: libs verilog top states = {{{pin value} ...} ...}
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 set i 0
 foreach st $states {
   foreach pv $st {

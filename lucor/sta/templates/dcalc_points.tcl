@@ -1,9 +1,7 @@
 # Off-grid check: OpenSTA's own delay calculation of a one-cell netlist at
 # (input transition, load) points; one report_dcalc per point.
 # vars: libs verilog top points = {{id inst from_port to_port from_pin to_pin slew load} ...}
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 foreach p $points {
   lassign $p id inst from_port to_port from_pin to_pin slew load
   set_input_transition $slew [get_ports $from_port]

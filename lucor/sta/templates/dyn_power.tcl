@@ -4,9 +4,7 @@
 # inverters.  Power per instance (internal + switching of the nets each
 # drives + leakage).
 # vars: libs verilog top period slew activity duty flop_q
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 create_clock -name clk -period $period [get_ports clk]
 set_propagated_clock [all_clocks]
 set_input_transition $slew [get_ports {clk d_in}]

@@ -2,9 +2,7 @@
 # vars: libs verilog top spef period slew edges stages endpoint out_dir
 #       shell_subckt models
 #   stages = {{inst from_pin to_pin} ...} along the data path, in order
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 read_spef $spef
 create_clock -name clk -period $period [get_ports clk]
 # the clock's transition reaches the flip-flops through the clock net (an

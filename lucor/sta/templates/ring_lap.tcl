@@ -5,9 +5,7 @@
 # transition (from the falling lap) and vice versa.  Stop when both change
 # by no more than rel_tol (relative) in one iteration.
 # vars: libs verilog top last_pin s0 rel_tol max_iter
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
+source [file join [file dirname [info script]] read_design.tcl]
 set_case_analysis 1 [get_ports en]
 set s_r $s0
 set s_f $s0
