@@ -51,6 +51,17 @@ def characterised(executor, tmp_path_factory):
 from tests._summary import FAULTS, SUMMARY, T0  # noqa: E402
 
 
+_COST: dict = {}       # test id -> ngspice analysis time of the decks it simulated afresh
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    from lucor.sim.runner import TOTALS
+    before = TOTALS["sim_time"]
+    yield
+    _COST[item.nodeid] = TOTALS["sim_time"] - before
+
+
 def pytest_terminal_summary(terminalreporter):
     import time
     from lucor.sim.runner import TOTALS
@@ -61,6 +72,11 @@ def pytest_terminal_summary(terminalreporter):
     for check, n, worst, median, bound in SUMMARY:
         tr.write_line(f"  {check:46s} {n:5d} values  worst {100 * worst:8.3f}%  median {100 * median:7.3f}%  "
                       f"bound {bound}")
+    top = sorted(_COST.items(), key=lambda kv: -kv[1])[:8]
+    if top and top[0][1] > 0:
+        tr.write_line("  ngspice time by test (set-up included; session fixtures count where first used):")
+        for nodeid, t in top:
+            tr.write_line(f"    {t:8.0f} s  {nodeid}")
     for fault, where, size in FAULTS:
         tr.write_line(f"  fault caught: {fault:38s} on {where}: {size}")
     from tests._unmet import UNMET, rows
