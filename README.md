@@ -11,6 +11,14 @@ make lib     # installs missing Python packages, characterises every cell at tt,
 make test    # the tests (.ci/run calls this with a fresh, empty cache)
 ```
 
+`make test-fast` runs the pure, error and golden tests (no characterisation, ~20 s);
+every test that needs the session's characterisation or pool is marked `slow`. The
+golden tests (`tests/test_golden.py`) compare the text Lucor writes (an arc deck, a
+Liberty header and cell group, `vars.tcl`) and what it parses (OpenSTA 3.1 output
+saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
+`tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
+rewrites them for review in the diff.
+
 CI time, measured (2 cores pinned with `taskset -c 0,1`, fresh cache, on an 8-core host doing
 other work): 57 min for every test but the corner tests, 25 min for the corner tests alone,
 ~82 min together -- over the 60-minute mark; the setup/hold searches at three corners and the
@@ -225,7 +233,8 @@ cannot pass (`tablebound.py`), a row of `tests/unmet.toml` with that figure as r
 On-grid (`lucor/correlate/ongrid.py`, `tests/test_reference.py`): characterisation vs
 the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %
 (0.1 ps under 20 ps: two families each converged to 0.04 ps), every arc at tt on a
-fixed sample of 12 grid points, a smaller sample at ss and ff.
+fixed sample of 6 grid points (3 transitions x the lightest and heaviest load), a
+smaller sample at ss and ff; the whole grid in `make ongrid`.
 
 Figures not yet met: `tests/unmet.toml` is the one list (check, corner, item,
 measured value, bound, measured reason). A test may leave a value outside its bound
@@ -236,7 +245,8 @@ Pipeline paths (`lucor/correlate/paths.py`): whole-path arrival ≤ 10 %; stage 
 ≤ 5 %, widened to 10 % only at a stage whose in-path SPICE delay differs by more than
 5 % from the same stage run alone with the header's linear ramp (the real waveform's
 shape, which NLDM on this header cannot carry); measured 45 of 126 stages, worst
-−8.7 %. Stage transitions are reported against 5 % (not a pass mark).
+−8.7 %. Stage transitions are held to 5 %; their misses (every corner), and the
+ss/ff stage delays', are rows of `tests/unmet.toml`.
 
 Flip-flop: the hold check's C->Q within 1 % of t_d,CQ; setup minimal within the
 search tolerance (1 ps) plus the curve's flatness. Block and ring leakage ≤ 5 %;
