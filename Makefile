@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths leakage ring shipped montecarlo power corners convergence ongrid release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths realpaths leakage ring shipped montecarlo power corners convergence ongrid release clean
 
 all: lib
 
@@ -41,6 +41,9 @@ offgrid: lib
 
 paths: lib
 	$(PY) -m lucor.cli paths --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
+
+realpaths: lib
+	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md
 
 leakage: lib
 	$(PY) -m lucor.cli leakage --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md

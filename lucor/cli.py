@@ -84,6 +84,20 @@ def cmd_paths(args):
     return 0 if df[df.gated].ok.all() else 1
 
 
+def cmd_realpaths(args):
+    from .characterise.flow import make_setup
+    from .correlate.realpaths import passes, run_realpaths, summary, write_report
+    from .kit import read_corner
+    setup = make_setup(read_corner(args.corner))
+    t0 = time.perf_counter()
+    with _executor(args.jobs) as ex:
+        df, runs, pl, sim_time = run_realpaths(setup, args.libs, Path("build") / args.corner / "realpaths", ex)
+    write_report(df, runs, Path(args.report), sim_time, time.perf_counter() - t0)
+    print(summary(df).to_string(index=False))
+    print(f"report {args.report}")
+    return 0 if passes(df) else 1
+
+
 def cmd_leakage(args):
     from .characterise.flow import make_setup
     from .correlate.blockleak import run_block_leakage, stack_check, write_report
@@ -285,6 +299,8 @@ COMMANDS = {
     "offgrid": (cmd_offgrid, "OpenSTA report_dcalc vs ngspice at off-grid points", "offgrid", True),
     "flipflop": (cmd_flipflop, "setup/hold/race report and the T_D-Q figure", "flipflop", False),
     "paths": (cmd_paths, "pipeline paths: OpenSTA vs its exported SPICE decks", "paths", True),
+    "realpaths": (cmd_realpaths, "real-logic designs: OpenSTA paths vs their exported SPICE decks, per stage",
+                  "realpaths", True),
     "leakage": (cmd_leakage, "block leakage: report_power vs ngspice, stack-effect order", "leakage", True),
     "ring": (cmd_ring, "ring oscillators: STA lap x 2 vs ngspice transient; disabled leakage", "ring", True),
     "shipped": (cmd_shipped, "report: our INV/NAND2/DFF vs the kit's shipped tables", "shipped", False),
@@ -299,7 +315,7 @@ COMMANDS = {
 
 
 # Tools each command runs (checked on PATH before the first simulation).
-TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "leakage": ("ngspice", "sta"),
+TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
          "ring": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
          "convergence": ("ngspice", "sta"), "merge": ()}
 
