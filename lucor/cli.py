@@ -93,6 +93,7 @@ def cmd_realpaths(args):
     with _executor(args.jobs) as ex:
         df, runs, pl, sim_time = run_realpaths(setup, args.libs, Path("build") / args.corner / "realpaths", ex)
     write_report(df, runs, Path(args.report), sim_time, time.perf_counter() - t0)
+    df.to_csv(Path("build") / args.corner / "realpaths" / "realpaths.csv", index=False)   # every value, for study
     print(summary(df).to_string(index=False))
     print(f"report {args.report}")
     return 0 if passes(df) else 1

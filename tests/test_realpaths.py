@@ -8,11 +8,15 @@ import pytest
 from tests._summary import record
 
 CORNER = "tt_025C_1v80"
-# One setup, one hold and (where a design has inputs through logic) one
-# from-port path of each kind per design: the worst of each.
-SUBSET = {f"{d}_{k}_0" for d in ("counter4", "lfsr8", "alu4", "mux4", "fsm")
-          for k in ("setup", "hold")} | {f"{d}_{k}_0" for d in ("counter4", "lfsr8", "fsm")
-                                        for k in ("port_setup", "port_hold")}
+# Every hold path of the full run (the dangerous direction: hold must
+# never be optimistic), and the worst setup and from-port setup path of each
+# design: 50 whole-path decks, 70 s of ngspice analysis (measured, the
+# decks' own ngspice time; ~35 s on 2 workers).  The per-stage decomposition runs in `make realpaths`.
+HOLD_COUNTS = {"counter4": (4, 5), "lfsr8": (8, 5), "alu4": (5, 0), "mux4": (4, 0), "fsm": (6, 5)}
+SUBSET = ({f"{d}_hold_{i}" for d, (n, _) in HOLD_COUNTS.items() for i in range(n)}
+          | {f"{d}_port_hold_{i}" for d, (_, n) in HOLD_COUNTS.items() for i in range(n)}
+          | {f"{d}_setup_0" for d in HOLD_COUNTS}
+          | {f"{d}_port_setup_0" for d, (_, n) in HOLD_COUNTS.items() if n})
 PATH_CHECK = "real paths"
 
 

@@ -42,7 +42,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..cells.table import CELLS, sensitising_states, subckt_library
+from ..cells.table import CELLS, evaluate, sensitising_states, subckt_library
 from ..characterise.common import fmt
 from ..paths.realdesign import CLOCK, DESIGNS, Netlist, synthesise
 from ..sim.runner import Deck, render_template, run_decks
@@ -465,6 +465,7 @@ class Plan:
     alone_of: dict = field(default_factory=dict)  # (pid, k) -> deck name
     merged_of: dict = field(default_factory=dict)  # (pid, k) -> in-path deck at the merged slew
     own_of: dict = field(default_factory=dict)     # (pid, k) -> in-path deck at the arc's own slew
+    reversed: list = field(default_factory=list)   # pids whose exported states cannot make the path's edges
 
 
 def prepare_design(setup, libs, top: str, workdir: Path, slew: float, count=COUNT, port_count=PORT_COUNT,
@@ -480,14 +481,43 @@ def prepare_design(setup, libs, top: str, workdir: Path, slew: float, count=COUN
     return export(setup, libs, nl, work, slew, chosen, shell)
 
 
+def _differs(st: Stage) -> bool:
+    want = dict(st.sta_state)
+    return bool(want) and want != {k: v for k, v in st.deck_state if k in want}
+
+
+def makes_path_edge(st: Stage, state) -> bool:
+    """Does the input edge of the stage, with the side inputs at `state`,
+    make the path's output edge (from the cell's function)?  A flip-flop
+    stage: yes (its D is set for the edge by write_path_spice)."""
+    cell = CELLS[st.cell]
+    if cell.is_sequential:
+        return True
+    s = dict(state)
+    if set(s) != set(cell.inputs) - {st.frm}:
+        return False
+    fn = cell.pin(st.to).function
+    before = evaluate(fn, {**s, st.frm: 0 if st.e_in == "rise" else 1})
+    after = evaluate(fn, {**s, st.frm: 1 if st.e_in == "rise" else 0})
+    return before != after and bool(after) == (st.e_out == "rise")
+
+
 def plan(setup, runs: list, cells_file: Path, decompose=True, as_exported=True, select=None) -> Plan:
     pl = Plan([], {})
 
+    by_text = {}
+
     def add(deck):
-        pl.decks.setdefault(deck.name, deck)
-        if pl.decks[deck.name].text != deck.text:
-            raise RealPathError(f"two decks named {deck.name!r} differ")
-        return deck.name
+        """One deck per text (paths share stages); names kept unique."""
+        if deck.text in by_text:
+            return by_text[deck.text]
+        name, k = deck.name, 1
+        while name in pl.decks:
+            k += 1
+            name = f"{deck.name} #{k}"
+        pl.decks[name] = Deck(name=name, text=deck.text, expect=deck.expect)
+        by_text[deck.text] = name
+        return name
 
     for run in runs:
         for p in run.paths:
@@ -497,10 +527,11 @@ def plan(setup, runs: list, cells_file: Path, decompose=True, as_exported=True, 
             pl.paths.append(p)
             pl.raw[p.pid] = raw
             pl.path_of[p.pid] = add(path_deck(setup, p, raw, cells_file))
-            if as_exported and any(st.sta_state and dict(st.sta_state) != {k: v for k, v in st.deck_state
-                                                                              if k in dict(st.sta_state)}
-                                   for st in p.stages):
-                pl.exported_of[p.pid] = add(path_deck(setup, p, raw, cells_file, as_exported=True))
+            if as_exported and any(_differs(st) for st in p.stages):
+                if all(makes_path_edge(st, st.deck_state) for st in p.stages):
+                    pl.exported_of[p.pid] = add(path_deck(setup, p, raw, cells_file, as_exported=True))
+                else:
+                    pl.reversed.append(p.pid)
             if not decompose:
                 continue
             for k, st in enumerate(p.stages):
@@ -534,8 +565,7 @@ def compare(setup, pl: Plan, res: dict) -> pd.DataFrame:
             d = (times[f"{st.inst}/{st.to}"] - times[f"{st.inst}/{st.frm}"]) * ps
             r = dict(design=p.design, kind=p.kind, pid=p.pid, what="stage", stage=st.inst, cell=st.cell,
                      arc=f"{st.frm}->{st.to} {st.e_in}/{st.e_out}", when=st.when,
-                     state_differs=bool(st.sta_state) and dict(st.sta_state) != {
-                         a: v for a, v in st.deck_state if a in dict(st.sta_state)},
+                     state_differs=_differs(st), exported_edge_ok=makes_path_edge(st, st.deck_state),
                      sta=st.sta_delay * setup.t * ps, spice=d,
                      sta_slew_in=st.input_slew * setup.t * ps,
                      own_slew_in=(st.own_slew * setup.t * ps) if st.own_slew is not None else np.nan,
@@ -586,6 +616,19 @@ def run_realpaths(setup, libs, workdir: Path, executor=None, cache=None, designs
 
 
 # ---------------------------------------------------------------- report
+# Measured once (counter4_setup_0 on the same flow with `read_spef` removed
+# from both Tcl scripts): OpenSTA writes `R1 clk u19/CLK 1.000e-04` and the
+# like on every net, and ngspice with the check settings fails the
+# operating point ("Dynamic gmin stepping failed ... source stepping failed
+# ... Transient op failed, timestep too small"), a SimulationError.  With
+# the star SPEF (20 ohm per branch) every deck here converges.
+NO_SPEF = ("Measured once on counter4_setup_0 with `read_spef` removed from both Tcl scripts: write_path_spice "
+           "joins driver and load pins by 1e-4 ohm (`R1 clk u19/CLK 1.000e-04`, ...), and ngspice with the check "
+           "settings fails the operating point (dynamic and true gmin stepping and source stepping fail, "
+           "\"Transient op failed, timestep too small\"; Lucor raises SimulationError). With the star SPEF "
+           "(20 ohm per pin branch, 1 fF per net: the pipelines' rule) every deck converges, so the SPEF is used "
+           "rather than a wire resistance.")
+
 def summary(df: pd.DataFrame) -> pd.DataFrame:
     """Per design and kind: whole-path error (worst signed, median |err|),
     hold optimism (worst (STA - SPICE) / SPICE of hold paths), outside."""
@@ -648,11 +691,14 @@ def write_report(df: pd.DataFrame, runs: list, path: Path, sim_time: float, wall
     n_diff = int(states.state_differs.sum())
     exp = p[p.get("spice_as_exported", pd.Series(np.nan, index=p.index)).notna()] \
         if "spice_as_exported" in p else p.iloc[:0]
-    exp_lines = []
+    rev = st[st.state_differs & ~st.exported_edge_ok.astype(bool)].drop_duplicates(["pid", "stage"])
+    exp_lines = [f"At {len(rev)} of those stages ({', '.join(sorted(set(rev.cell.str.replace('lucor_', ''))))}) "
+                 f"the exported state cannot make the path's output edge at all (no toggle, or the other edge); "
+                 f"{rev.pid.nunique()} paths cannot be run as exported.", ""]
     if len(exp):
         e = exp.assign(move=(exp.spice_as_exported - exp.spice) / exp.spice)
         w = e.iloc[e.move.abs().argmax()]
-        exp_lines = [f"Paths whose exported deck applies another state than OpenSTA's arc: {len(e)}; simulated "
+        exp_lines += [f"Paths whose exported deck applies another state that still makes the path's edges: {len(e)}; simulated "
                      f"both ways, the SPICE arrival moves by up to {100 * w.move:+.2f}% ({w.pid}: "
                      f"{w.spice_as_exported:.1f} ps as exported, {w.spice:.1f} ps at OpenSTA's states)."]
     table = p[["pid", "kind", "stages", "sta", "spice", "err", "ok"]].copy()
@@ -696,6 +742,7 @@ def write_report(df: pd.DataFrame, runs: list, path: Path, sim_time: float, wall
         md_table(split), "",
         f"Stages whose table part misses {100 * STAGE_TOL:.0f}%: {len(bad_tab)}.", "",
         "## Every path (ps)", "", md_table(table), "",
+        "## No SPEF", "", NO_SPEF, "",
     ]
     if notes:
         lines += [notes, ""]

@@ -36,7 +36,7 @@ names the file and line, and the output is written atomically (temporary file, t
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
-`make paths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
+`make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
 `make corners`, `make convergence`, `make ongrid`; `make bench`; `make release` (refuses while
 `tests/unmet.toml`, the one list of figures not yet met, holds a row)
 (`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
@@ -158,6 +158,29 @@ OpenSTA 3.1's `write_path_spice` takes the last token of every `X` line in a
 cell's subckt as a cell name, which our kit-device lines (`... w=.. l=..`) break,
 so it is given `.subckt`/`.ends` shells and the deck's include is pointed at
 the full netlists.
+
+## Paths through real logic (`lucor/paths/realdesign.py`, `lucor/correlate/realpaths.py`)
+
+Designs of our own (`tests/cases/realpaths/`: 4-bit counter with enable and synchronous clear,
+8-bit LFSR with load, 4-bit ALU registered in and out, 4:1 mux tree, a 1011 sequence detector)
+are synthesised by Yosys (`synth`, `dfflibmap`, `abc`, `opt_clean`) onto the merged library,
+rewritten with scalar names and given a star SPEF (the pipelines' rule). OpenSTA
+(`realpaths_list.tcl`, `realpaths_export.tcl`; clock 10 ns, propagated, inputs at the grid's
+centre transition) picks the worst path to each of the 10 worst setup and hold endpoints and the
+5 worst setup and hold paths from a data input port through a cell; each is re-timed on its own,
+`report_dcalc -max/-min` per stage, exported by `write_path_spice` and run with the check
+settings. write_path_spice sensitises each stage with the first cube of the Boolean difference,
+not the `when` OpenSTA timed (23 of 35 multi-`when` stages differ; at 5 MUX2 stages the exported
+state makes the other output edge), so Lucor sets each stage's side inputs to OpenSTA's arc (the
+group whose delay is the path's increment). The capturing flip-flop loads D with CLK low (setup)
+or high (hold). Without a SPEF, write_path_spice's 1e-4 ohm nets make ngspice's operating point
+fail (measured); the SPEF is used instead of a wire resistance. Per stage, STA - SPICE splits
+into four measured parts: table (the cell alone at OpenSTA's slew, state and Ceff: worst 3.7 %),
+receivers (real receivers and RC vs the lumped Ceff), slew merging (OpenSTA's propagated slew vs
+the path arc's own) and waveform. `make realpaths` -> `reports/realpaths.md`; at tt every whole
+path is within 8.2 %, and two alu4 hold paths are +4.3 % optimistic (receivers' pin capacitance
+over their held-input load; rows of `tests/unmet.toml`). `tests/test_realpaths.py` runs every
+hold path and each design's worst setup and from-port setup path (50 decks, ~70 s of ngspice).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
