@@ -1,4 +1,6 @@
 """The combinational library: reads clean, maps, and matches SPICE off-grid."""
+import re
+
 from liberty.parser import parse_liberty
 
 import pytest
@@ -131,3 +133,31 @@ def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):
     record("off-grid fitted tables: fitted worst", fs.fitted_worst, "5%")
     f = off_grid[off_grid.fitted.fillna(False).astype(bool)]
     assert f.ok.all(), f[~f.ok].to_string()
+
+
+def test_input_capacitance_ranges_span_held_and_switching(characterised):
+    """Every input of a multi-input gate: the range runs from its load with
+    the output held (side inputs as in the hidden-power states) to its load
+    with the output switching; min analysis (hold) takes the smaller."""
+    _, data, _, merged = characterised
+    text = merged.read_text()
+    checked = 0
+    for name, d in data.items():
+        if d.cell.is_sequential or len(d.cell.inputs) == 1:
+            continue
+        for pin in d.cell.inputs:
+            held = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@held")]
+            switching = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@switching")]
+            assert held and switching, (name, pin)
+            lo = min(v[1] for v in held + switching)
+            hi = max(v[1] for v in held + switching)
+            assert lo <= d.pin_cap[pin][1] <= hi
+            cell = text[text.index(f"cell ({name})"):]
+            pin_txt = cell[cell.index(f"pin ({pin})"):]
+            got = [float(x) for x in re.search(r"rise_capacitance_range \(([^)]*)\)", pin_txt).group(1).split(",")]
+            assert got == pytest.approx([lo, hi], rel=1e-5), (name, pin, got)
+            checked += 1
+    # measured: NAND2 A 1.50 fF held (B low) vs 2.14 switching; MUX2 A0 0.32 vs 3.12
+    nand = data["lucor_nand2_1"].pin_cap
+    assert nand["A@held !B"][0] < 0.85 * nand["A"][0]
+    assert checked >= 10

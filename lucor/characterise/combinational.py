@@ -293,7 +293,7 @@ def internal_energy(setup: Setup, points, e_rise, e_fall) -> tuple:
 # ---------------------------------------------------------------------------
 # Hidden power: an input toggling while the side inputs hold the output
 
-HIDDEN_FIELDS = ("y0", "y1", "e1", "e2")
+HIDDEN_FIELDS = ("y0", "y1", "e1", "e2", "c1", "c2")
 
 
 def hidden_states(cell) -> list:
@@ -343,18 +343,23 @@ class HiddenResult:
     slews: tuple
     rise_power: np.ndarray     # input rising, Liberty energy units
     fall_power: np.ndarray
+    rise_charge: np.ndarray = None   # input charge per slew, input rising, output held (C)
+    fall_charge: np.ndarray = None
 
 
 def reduce_hidden(setup: Setup, cell, pin: str, state: tuple, slews, result, name: str) -> HiddenResult:
     vdd = setup.corner.voltage
     level = int(evaluate(cell.pin(cell.outputs[0]).function, {**dict(state), pin: 0}))
-    e1, e2 = [], []
+    e1, e2, c1, c2 = [], [], [], []
     for i, s in enumerate(slews):
-        y0, y1, q1, q2 = result[f"p{i}"]
-        for y in (y0, y1):
+        f = dict(zip(HIDDEN_FIELDS, result[f"p{i}"]))
+        for y in (f["y0"], f["y1"]):
             if abs(y / vdd - level) > 0.1:
                 raise CharacterisationError(f"{name} point {i} (slew {s}): output moved to {y / vdd:.2f} of VDD")
-        e1.append(-vdd * q1)
-        e2.append(-vdd * q2)
+        e1.append(-vdd * f["e1"])
+        e2.append(-vdd * f["e2"])
+        c1.append(-f["c1"])
+        c2.append(f["c2"])
     unit = setup.c
-    return HiddenResult(pin, when_string(dict(state)), tuple(slews), np.array(e1) / unit, np.array(e2) / unit)
+    return HiddenResult(pin, when_string(dict(state)), tuple(slews), np.array(e1) / unit, np.array(e2) / unit,
+                        np.array(c1), np.array(c2))

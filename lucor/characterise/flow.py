@@ -204,6 +204,18 @@ def pin_capacitance(setup: Setup, d: CellData) -> dict:
         rc = np.mean([a.rise_charge[centre] for a in ars]) / setup.corner.voltage / setup.c
         fc = np.mean([a.fall_charge[centre] for a in ars]) / setup.corner.voltage / setup.c
         caps[pin] = ((rc + fc) / 2, rc, fc)
+        # per state, for the capacitance ranges (the cell cell_group writes
+        # min..max over them): each arc's (output switching) and each
+        # hidden-power state's (output held, side inputs as there)
+        held = [h for h in d.hidden if h.pin == pin and h.rise_charge is not None]
+        if held:
+            v = setup.corner.voltage * setup.c
+            for a in ars:
+                r, f = a.rise_charge[centre] / v, a.fall_charge[centre] / v
+                caps[f"{pin}@switching {a.arc.when}"] = ((r + f) / 2, r, f)
+            for h in held:
+                r, f = h.rise_charge[n // 2] / v, h.fall_charge[n // 2] / v
+                caps[f"{pin}@held {h.when}"] = ((r + f) / 2, r, f)
     return caps
 
 
@@ -245,9 +257,10 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             states = [v for k, v in d.pin_cap.items() if k.startswith(f"{p.name}@")]
             if states:
                 # the pin's load differs by the cell's state (the flip-flop's D:
-                # master transparent or opaque): min analysis (hold) takes the
-                # smallest, max analysis (setup) the largest (OpenSTA reads the
-                # ranges), so neither check is optimistic (issue 19)
+                # master transparent or opaque; a gate's input: its output
+                # switching or held): min analysis (hold) takes the smallest,
+                # max analysis (setup) the largest (OpenSTA reads the ranges),
+                # so neither check is optimistic (issue 19)
                 for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
                     vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
                     pg.complex(kind, min(vals), max(vals))
