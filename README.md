@@ -115,7 +115,14 @@ stop the workers and their ngspice within seconds and leave no partial file; pro
   by the off-grid check on points it never saw. Where no table can pass, the
   sampled table stays and the arc is a row of `tests/unmet.toml`.
 - **Pin capacitance**: input charge of each edge ÷ VDD at the grid's centre point
-  (rise/fall separately), averaged over the pin's arcs.
+  (rise/fall separately), averaged over the pin's arcs. Every input of a multi-input
+  gate also carries `rise/fall_capacitance_range` (OpenSTA 3.1 reads them: min
+  analysis takes the low end, max the high end): from its charge with the output held
+  (each hidden-power state, measured in the same decks) to its charge with the output
+  switching (each arc). Measured at tt: NAND2 A 1.50..2.14 fF, NOR2 A 1.40..2.14 fF,
+  MUX2 A0 0.32..3.12 fF (the unselected transmission gate). Without them a receiver
+  whose side inputs hold its output loads its driver less than its pin capacitance
+  says, and hold arrivals come out late in STA (optimistic; issue 19).
 - **Leakage**: one operating-point deck per cell loops over all input states (gmin
   1e-16: within 0.5 % of gmin 0);
   power = VDD × supply current (+ current into inputs held high). The same deck
@@ -148,8 +155,11 @@ mapper (`&nf`) aborts on a library without a buffer.
   0 (a rising D after the edge corrupts it), `fall_constraint` capturing a 1.
 - **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
   `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
-- **Pin capacitance**: D from its input charge with the master transparent;
-  CLK from the CLK->Q decks (both edges).
+- **Pin capacitance**: D from its input charge with the master transparent
+  (3.07 fF at tt), and `rise/fall_capacitance_range` down to its charge with the
+  master opaque (CLK high, the hold window: 0.32 fF), so hold analysis takes the small
+  load; CLK from the CLK->Q decks (both edges). `dont_use` marks the ring's enable
+  NAND, so ABC maps NAND2 onto `lucor_nand2_1`.
 
 ## Pipeline paths (`lucor/paths/design.py`, `lucor/correlate/paths.py`)
 
