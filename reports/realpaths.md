@@ -6,7 +6,7 @@ Without a SPEF OpenSTA writes 1e-4 ohm resistors between driver and load pins; n
 
 Marks: every whole path within 10%; no hold path whose STA arrival is later than SPICE's by more than 2% (hold never optimistic); the table part of each stage within 5% (1 ps under 20 ps).
 
-ngspice: 84 paths, analysis time 528 s, wall 4 s.
+ngspice: 84 paths, analysis time 549 s, wall 240 s.
 
 | design | cells | mix | paths |
 |---|---|---|---|
@@ -23,29 +23,29 @@ ngspice: 84 paths, analysis time 528 s, wall 4 s.
 | design | kind | paths | worst | median_abs | hold_optimism_worst | outside |
 |---|---|---|---|---|---|---|
 | counter4 | setup | 4 | +4.32% | +2.55% |  | 0 |
-| counter4 | hold | 4 | +1.72% | +0.68% | +1.72% | 0 |
+| counter4 | hold | 4 | -6.39% | +4.54% | -3.35% | 0 |
 | counter4 | port setup | 5 | +7.46% | +3.36% |  | 0 |
-| counter4 | port hold | 5 | +1.95% | +0.78% | +1.95% | 0 |
+| counter4 | port hold | 5 | -4.79% | +3.53% | +0.69% | 0 |
 | lfsr8 | setup | 8 | +5.57% | +4.92% |  | 0 |
-| lfsr8 | hold | 8 | -2.47% | +2.07% | -0.33% | 0 |
+| lfsr8 | hold | 8 | -9.09% | +6.89% | -6.33% | 0 |
 | lfsr8 | port setup | 5 | +7.35% | +6.28% |  | 0 |
-| lfsr8 | port hold | 5 | +0.67% | +0.67% | +0.67% | 0 |
+| lfsr8 | port hold | 5 | -6.66% | +6.43% | -6.43% | 0 |
 | alu4 | setup | 5 | +5.10% | +2.86% |  | 0 |
-| alu4 | hold | 5 | +4.33% | +1.77% | +4.33% | 2 |
-| mux4 | setup | 4 | +4.19% | +4.19% |  | 0 |
-| mux4 | hold | 4 | +0.16% | +0.16% | +0.16% | 0 |
+| alu4 | hold | 5 | -12.57% | +10.63% | -5.96% | 4 |
+| mux4 | setup | 4 | +8.66% | +8.66% |  | 0 |
+| mux4 | hold | 4 | -17.07% | +17.07% | -17.07% | 4 |
 | fsm | setup | 6 | +4.63% | +3.85% |  | 0 |
-| fsm | hold | 6 | +1.93% | +0.90% | +1.93% | 0 |
+| fsm | hold | 6 | -4.92% | +3.76% | -1.45% | 0 |
 | fsm | port setup | 5 | +8.18% | +6.69% |  | 0 |
-| fsm | port hold | 5 | -0.90% | +0.55% | +0.68% | 0 |
+| fsm | port hold | 5 | -11.66% | +6.85% | -0.88% | 1 |
 
 ## Side-input states
 
-Stages through a pin with several `when` groups: 35; at 23 of them write_path_spice's deck applied another state than the arc OpenSTA timed (it takes the first cube of the function's Boolean difference; at MUX2 S that can even reverse the output edge). Every deck here is run with OpenSTA's state (the report_dcalc group whose delay is the path's increment).
+Stages through a pin with several `when` groups: 42; at 23 of them write_path_spice's deck applied another state than the arc OpenSTA timed (it takes the first cube of the function's Boolean difference; at MUX2 S that can even reverse the output edge). Every deck here is run with OpenSTA's state (the report_dcalc group whose delay is the path's increment).
 
-At 5 of those stages (mux2_1) the exported state cannot make the path's output edge at all (no toggle, or the other edge); 5 paths cannot be run as exported.
+At 0 of those stages () the exported state cannot make the path's output edge at all (no toggle, or the other edge); 0 paths cannot be run as exported.
 
-Paths whose exported deck applies another state that still makes the path's edges: 18; simulated both ways, the SPICE arrival moves by up to -12.66% (fsm_port_setup_2: 197.6 ps as exported, 226.3 ps at OpenSTA's states).
+Paths whose exported deck applies another state that still makes the path's edges: 23; simulated both ways, the SPICE arrival moves by up to -12.66% (fsm_port_setup_2: 197.6 ps as exported, 226.3 ps at OpenSTA's states).
 
 ## Where the stage error comes from
 
@@ -53,12 +53,12 @@ Per stage, STA - SPICE(in path) = table + receivers + slew + waveform, each meas
 
 | cell | stages | err_worst | err_median | table_worst | table_median | receivers_worst | receivers_median | slew_worst | slew_median | waveform_worst | waveform_median |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| aoi21_1 | 41 | +10.34% | +0.67% | -2.08% | +0.12% | +13.50% | +2.86% | -9.94% | -0.67% | -10.16% | -1.82% |
-| dfxtp_1 | 54 | +8.26% | +1.82% | -0.69% | -0.22% | +8.85% | +1.94% | +0.00% | +0.00% | +0.10% | +0.04% |
-| inv_1 | 50 | +19.82% | +4.10% | +2.88% | -0.14% | +23.18% | +5.16% | -13.13% | -0.67% | -10.61% | -2.42% |
-| mux2_1 | 16 | -4.66% | +3.28% | -1.10% | -0.83% | +10.16% | +7.16% | -0.72% | -0.28% | -5.71% | -2.52% |
-| nand2_1 | 103 | +40.65% | +2.64% | -3.08% | -0.87% | +21.99% | +4.51% | +38.33% | -0.58% | -10.74% | -3.17% |
-| nor2_1 | 61 | +15.84% | +3.47% | -3.66% | +0.18% | +17.95% | +3.76% | -7.76% | -0.32% | -9.52% | -1.06% |
+| aoi21_1 | 43 | -36.76% | -2.74% | -1.95% | +0.17% | -31.47% | +2.86% | -12.20% | -0.57% | -17.07% | -3.84% |
+| dfxtp_1 | 54 | +11.95% | +1.02% | -0.69% | -0.24% | +11.90% | +1.16% | +0.00% | +0.00% | +0.13% | +0.04% |
+| inv_1 | 50 | +19.82% | +3.19% | +2.88% | -0.15% | +23.18% | +4.70% | -14.12% | -0.67% | -11.60% | -2.95% |
+| mux2_1 | 21 | -30.15% | -16.40% | -1.23% | -0.08% | -16.43% | +0.26% | -0.49% | -0.32% | -22.56% | -13.33% |
+| nand2_1 | 100 | +40.65% | -0.79% | -3.08% | -0.82% | +21.99% | +3.95% | +38.33% | -0.50% | -14.90% | -3.74% |
+| nor2_1 | 60 | -17.58% | +3.22% | -3.66% | +0.18% | +17.95% | +3.51% | -7.30% | -0.32% | -13.66% | -2.06% |
 
 Stages whose table part misses 5%: 0.
 
@@ -70,86 +70,86 @@ Stages whose table part misses 5%: 0.
 | counter4_setup_1 | setup | 6 | 584.5 | 580.8 | +0.64% | True |
 | counter4_setup_2 | setup | 5 | 487.9 | 467.7 | +4.32% | True |
 | counter4_setup_3 | setup | 5 | 404.6 | 391.6 | +3.32% | True |
-| counter4_hold_0 | hold | 3 | 264.8 | 260.4 | +1.72% | True |
-| counter4_hold_1 | hold | 3 | 290.7 | 291.9 | -0.40% | True |
-| counter4_hold_2 | hold | 4 | 329.6 | 326.4 | +0.96% | True |
-| counter4_hold_3 | hold | 4 | 349.6 | 349.7 | -0.03% | True |
+| counter4_hold_0 | hold | 3 | 247.9 | 260.4 | -4.78% | True |
+| counter4_hold_1 | hold | 3 | 273.2 | 291.9 | -6.39% | True |
+| counter4_hold_2 | hold | 4 | 312.4 | 326.4 | -4.31% | True |
+| counter4_hold_3 | hold | 4 | 338 | 349.7 | -3.35% | True |
 | counter4_port_setup_0 | port setup | 6 | 541.4 | 526.9 | +2.75% | True |
 | counter4_port_setup_1 | port setup | 5 | 415.9 | 410.1 | +1.42% | True |
 | counter4_port_setup_2 | port setup | 5 | 372.7 | 360.6 | +3.36% | True |
 | counter4_port_setup_3 | port setup | 4 | 319.3 | 297.2 | +7.46% | True |
 | counter4_port_setup_4 | port setup | 4 | 281.2 | 269.7 | +4.27% | True |
-| counter4_port_hold_0 | port hold | 1 | 59.4 | 58.94 | +0.78% | True |
-| counter4_port_hold_1 | port hold | 3 | 112.1 | 113.6 | -1.32% | True |
-| counter4_port_hold_2 | port hold | 3 | 113 | 112.2 | +0.64% | True |
-| counter4_port_hold_3 | port hold | 3 | 113.8 | 111.6 | +1.95% | True |
-| counter4_port_hold_4 | port hold | 3 | 160.8 | 159.9 | +0.57% | True |
+| counter4_port_hold_0 | port hold | 1 | 59.34 | 58.94 | +0.69% | True |
+| counter4_port_hold_1 | port hold | 3 | 106.2 | 111.6 | -4.79% | True |
+| counter4_port_hold_2 | port hold | 3 | 109.6 | 113.6 | -3.53% | True |
+| counter4_port_hold_3 | port hold | 3 | 111.2 | 112.2 | -0.96% | True |
+| counter4_port_hold_4 | port hold | 3 | 152.4 | 159.9 | -4.74% | True |
 | lfsr8_setup_0 | setup | 8 | 615.8 | 583.3 | +5.57% | True |
 | lfsr8_setup_1 | setup | 5 | 438.1 | 416.2 | +5.27% | True |
 | lfsr8_setup_2 | setup | 5 | 438.1 | 417.4 | +4.98% | True |
 | lfsr8_setup_3 | setup | 5 | 437.8 | 420.1 | +4.22% | True |
 | lfsr8_setup_4 | setup | 5 | 425.2 | 409 | +3.96% | True |
-| lfsr8_setup_5 | setup | 5 | 410.6 | 391.3 | +4.92% | True |
+| lfsr8_setup_5 | setup | 5 | 410.6 | 391.3 | +4.93% | True |
 | lfsr8_setup_6 | setup | 5 | 410.5 | 391.3 | +4.91% | True |
 | lfsr8_setup_7 | setup | 5 | 410.4 | 391.3 | +4.88% | True |
-| lfsr8_hold_0 | hold | 3 | 272.5 | 278.4 | -2.13% | True |
-| lfsr8_hold_1 | hold | 3 | 272.5 | 278.4 | -2.12% | True |
-| lfsr8_hold_2 | hold | 3 | 272.7 | 278.4 | -2.07% | True |
-| lfsr8_hold_3 | hold | 3 | 272.7 | 278.4 | -2.07% | True |
-| lfsr8_hold_4 | hold | 3 | 308.5 | 316.3 | -2.47% | True |
-| lfsr8_hold_5 | hold | 3 | 308.7 | 313.8 | -1.62% | True |
-| lfsr8_hold_6 | hold | 3 | 308.7 | 313.6 | -1.57% | True |
-| lfsr8_hold_7 | hold | 5 | 329 | 330 | -0.33% | True |
+| lfsr8_hold_0 | hold | 3 | 259.2 | 278.4 | -6.90% | True |
+| lfsr8_hold_1 | hold | 3 | 259.2 | 278.4 | -6.89% | True |
+| lfsr8_hold_2 | hold | 3 | 259.3 | 278.4 | -6.89% | True |
+| lfsr8_hold_3 | hold | 3 | 259.3 | 278.4 | -6.88% | True |
+| lfsr8_hold_4 | hold | 3 | 285.1 | 313.6 | -9.09% | True |
+| lfsr8_hold_5 | hold | 3 | 291.2 | 313.8 | -7.20% | True |
+| lfsr8_hold_6 | hold | 3 | 294.6 | 316.3 | -6.86% | True |
+| lfsr8_hold_7 | hold | 5 | 309.2 | 330 | -6.33% | True |
 | lfsr8_port_setup_0 | port setup | 6 | 520.6 | 484.9 | +7.35% | True |
 | lfsr8_port_setup_1 | port setup | 6 | 520.6 | 484.9 | +7.35% | True |
 | lfsr8_port_setup_2 | port setup | 5 | 499.8 | 470.3 | +6.28% | True |
 | lfsr8_port_setup_3 | port setup | 5 | 499.8 | 470.3 | +6.28% | True |
 | lfsr8_port_setup_4 | port setup | 5 | 499.8 | 470.3 | +6.28% | True |
-| lfsr8_port_hold_0 | port hold | 2 | 91.62 | 91.33 | +0.33% | True |
-| lfsr8_port_hold_1 | port hold | 2 | 91.94 | 91.33 | +0.67% | True |
-| lfsr8_port_hold_2 | port hold | 2 | 91.94 | 91.33 | +0.67% | True |
-| lfsr8_port_hold_3 | port hold | 2 | 91.94 | 91.33 | +0.67% | True |
-| lfsr8_port_hold_4 | port hold | 2 | 91.94 | 91.33 | +0.67% | True |
+| lfsr8_port_hold_0 | port hold | 2 | 85.24 | 91.33 | -6.66% | True |
+| lfsr8_port_hold_1 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
+| lfsr8_port_hold_2 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
+| lfsr8_port_hold_3 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
+| lfsr8_port_hold_4 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
 | alu4_setup_0 | setup | 9 | 762.9 | 741.7 | +2.86% | True |
 | alu4_setup_1 | setup | 9 | 748.1 | 737.4 | +1.45% | True |
 | alu4_setup_2 | setup | 8 | 681.6 | 670 | +1.72% | True |
-| alu4_setup_3 | setup | 6 | 647.5 | 616.1 | +5.10% | True |
+| alu4_setup_3 | setup | 6 | 647.6 | 616.1 | +5.10% | True |
 | alu4_setup_4 | setup | 6 | 630.1 | 603.9 | +4.34% | True |
-| alu4_hold_0 | hold | 3 | 326 | 324.5 | +0.46% | True |
-| alu4_hold_1 | hold | 3 | 367.9 | 370.6 | -0.75% | True |
-| alu4_hold_2 | hold | 5 | 395.5 | 402.6 | -1.77% | True |
-| alu4_hold_3 | hold | 3 | 409.4 | 392.4 | +4.33% | False |
-| alu4_hold_4 | hold | 3 | 409.4 | 392.4 | +4.33% | False |
-| mux4_setup_0 | setup | 3 | 516.5 | 495.7 | +4.19% | True |
-| mux4_setup_1 | setup | 3 | 516.5 | 495.7 | +4.19% | True |
-| mux4_setup_2 | setup | 3 | 516.5 | 495.7 | +4.19% | True |
-| mux4_setup_3 | setup | 3 | 516.5 | 495.7 | +4.19% | True |
-| mux4_hold_0 | hold | 2 | 317.4 | 316.9 | +0.16% | True |
-| mux4_hold_1 | hold | 2 | 317.4 | 316.9 | +0.16% | True |
-| mux4_hold_2 | hold | 2 | 317.4 | 316.9 | +0.16% | True |
-| mux4_hold_3 | hold | 2 | 317.4 | 316.9 | +0.16% | True |
+| alu4_hold_0 | hold | 3 | 305.2 | 324.5 | -5.96% | True |
+| alu4_hold_1 | hold | 4 | 326.5 | 373.4 | -12.57% | False |
+| alu4_hold_2 | hold | 3 | 350.7 | 392.4 | -10.63% | False |
+| alu4_hold_3 | hold | 3 | 350.7 | 392.4 | -10.63% | False |
+| alu4_hold_4 | hold | 3 | 350.7 | 392.4 | -10.63% | False |
+| mux4_setup_0 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
+| mux4_setup_1 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
+| mux4_setup_2 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
+| mux4_setup_3 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
+| mux4_hold_0 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
+| mux4_hold_1 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
+| mux4_hold_2 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
+| mux4_hold_3 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
 | fsm_setup_0 | setup | 5 | 477.5 | 462.4 | +3.25% | True |
 | fsm_setup_1 | setup | 4 | 466.3 | 449.1 | +3.84% | True |
 | fsm_setup_2 | setup | 3 | 394.8 | 380.1 | +3.86% | True |
 | fsm_setup_3 | setup | 3 | 394.8 | 380.1 | +3.86% | True |
 | fsm_setup_4 | setup | 3 | 295.9 | 287.2 | +3.03% | True |
 | fsm_setup_5 | setup | 3 | 296.9 | 283.8 | +4.63% | True |
-| fsm_hold_0 | hold | 3 | 263.5 | 261.2 | +0.88% | True |
-| fsm_hold_1 | hold | 3 | 277.2 | 276 | +0.45% | True |
-| fsm_hold_2 | hold | 3 | 277.2 | 272 | +1.93% | True |
-| fsm_hold_3 | hold | 3 | 277.8 | 278.2 | -0.16% | True |
-| fsm_hold_4 | hold | 3 | 293.9 | 296.6 | -0.94% | True |
-| fsm_hold_5 | hold | 5 | 375.7 | 379.1 | -0.91% | True |
+| fsm_hold_0 | hold | 3 | 257.3 | 261.2 | -1.47% | True |
+| fsm_hold_1 | hold | 3 | 266 | 278.2 | -4.39% | True |
+| fsm_hold_2 | hold | 3 | 267 | 276 | -3.25% | True |
+| fsm_hold_3 | hold | 3 | 268 | 272 | -1.45% | True |
+| fsm_hold_4 | hold | 3 | 282.1 | 296.6 | -4.92% | True |
+| fsm_hold_5 | hold | 5 | 362.9 | 379.1 | -4.27% | True |
 | fsm_port_setup_0 | port setup | 4 | 272.9 | 255.8 | +6.69% | True |
 | fsm_port_setup_1 | port setup | 3 | 245.8 | 237.9 | +3.31% | True |
 | fsm_port_setup_2 | port setup | 3 | 239.8 | 226.3 | +5.98% | True |
 | fsm_port_setup_3 | port setup | 3 | 236.9 | 221.3 | +7.07% | True |
 | fsm_port_setup_4 | port setup | 4 | 216.4 | 200 | +8.18% | True |
-| fsm_port_hold_0 | port hold | 2 | 73.8 | 74.21 | -0.55% | True |
-| fsm_port_hold_1 | port hold | 2 | 117.4 | 116.7 | +0.68% | True |
-| fsm_port_hold_2 | port hold | 2 | 135.2 | 134.9 | +0.21% | True |
-| fsm_port_hold_3 | port hold | 3 | 162.5 | 164 | -0.90% | True |
-| fsm_port_hold_4 | port hold | 3 | 163.8 | 163.7 | +0.06% | True |
+| fsm_port_hold_0 | port hold | 2 | 73.56 | 74.21 | -0.88% | True |
+| fsm_port_hold_1 | port hold | 2 | 107.6 | 116.7 | -7.73% | True |
+| fsm_port_hold_2 | port hold | 2 | 125.7 | 134.9 | -6.85% | True |
+| fsm_port_hold_3 | port hold | 3 | 144.6 | 163.7 | -11.66% | False |
+| fsm_port_hold_4 | port hold | 3 | 155.1 | 163.8 | -5.33% | True |
 
 ## No SPEF
 
