@@ -71,22 +71,52 @@ CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks (times
-# setup.edge.step_scale).  The cap is deliberately *not* a round number: a
-# quiet circuit steps at exactly the cap, so with a 10 ps cap the time
-# landed a few ulps short of a PWL corner on the 10 ps lattice (the decks'
-# times are round: settle, ramp ends), ngspice tried a ~1e-23 s step and
-# aborted with "timestep too small" (measured at ss_100C_1v60, falling hold,
-# clock 0.01 / data 5 ns and clock 5 / data 0.01 ns, at t = 45.350 and
-# 53.675 ns exactly, on node vd#branch; cured by any cap off the lattice,
-# no other setting cured them).  A prime number of fs puts no PWL corner of
-# these decks on the step lattice.
-# Value chosen by the refinement study (reports/convergence.md), C->Q and
-# D->Q at T_D-C 0.5 / 0.06 / -0.02 ns, clock and data 0.122 ns, 5 fF, against
-# the step/8 values (188.308, 189.083, 199.029, 194.182 ps C->Q): a 9.973 ps
-# cap sat +0.12 % high with trap and reltol 1e-5, and Gear at that cap
-# differed from trap by 0.33 % (over the 0.2 % budget); at 4.987 ps trap is
-# within 0.06 % and Gear within 0.19 % of step/8, for 1.6x the cost.
-EDGE_TMAX_S = 4.987e-12
+# setup.edge.step_scale).  Since issue 17 the step across every edge is set
+# by ngspice's truncation-error control, tightened with trtol 0.05 (EDGE in
+# lucor/sim/numerics.py), and this cap only bounds the quiet stretches, where
+# nothing moves (a 14 ns tt deck: ~700 points instead of ~2800 at a 4.987 ps
+# cap).  The cap is deliberately *not* a round number: a quiet circuit steps
+# at exactly the cap, and a cap on the 10 ps lattice of the decks' PWL
+# corners made ngspice land a few ulps short of a corner and abort with
+# "timestep too small" (measured at ss_100C_1v60 with the former 10 ps cap);
+# 499969 fs is prime, so no PWL corner of these decks is on its lattice.
+# Measured (issue 17; 18 searches at tt_025C_1v80 -- both data edges x
+# clock/data 0.01, 0.122, 1.5 ns -- and 10 at ss_100C_1v60 -- both edges x
+# (0.01,0.01) (0.224,0.224) (5,5) (0.01,5) (5,0.01) ns --, Q load 14.94 fF):
+#   ngspice time of the searches: tt 615 -> 145 s (x4.2), ss 865 -> 93 s
+#   (x9.3); per deck x5.9 (tt) and x11.7 (ss).
+#   Against the converged reference (the former 4.987 ps cap / default
+#   trtol at step/4, i.e. a 1.247 ps cap), worst over the searches:
+#   t_c,CQ 0.02 / 0.04 ps (tt / ss), t_d,DQ 0.03 / 0.26 ps, t_setup
+#   0.47 / 0.64 ps (tolerance 1 ps), t_d,CQ 0.46 / 0.69 ps (0.79 / 0.92 of
+#   its budget: t_d,CQ = t_d,DQ - t_setup, so it follows t_setup inside the
+#   search's 1 ps tolerance), t_hold 1.26 / 2.30 ps (tests/unmet.toml).
+#   The former setting against the same reference: t_c,CQ 0.09 / 0.24 ps,
+#   t_d,DQ 0.48 / 0.60 ps, t_setup 1.03 / 3.26 ps, t_d,CQ 0.94 / 2.70 ps,
+#   t_hold 4.13 / 5.10 ps -- the change moves results *towards* it, so
+#   against the former values they move by about the former error (tt / ss:
+#   t_c,CQ 0.09 / 0.25, t_d,DQ 0.51 / 0.69, t_setup 1.20 / 3.25, t_d,CQ
+#   0.92 / 2.56, t_hold 4.34 / 7.17 ps).
+#   One deck at fixed offsets (settled data, the setup point, the hold
+#   root, the captured point nearest the capture cliff of each search),
+#   C->Q against the reference: settled 0.01 / 0.02 ps, setup point
+#   0.03 / 0.25 ps, hold root 0.20 / 0.64 ps, next to the cliff 0.72 /
+#   1.59 ps (0.99 / 0.68 of budget; the former setting: 1.36 / 8.18 ps).
+#   Refinement study of this setting (step/4 = cap 125 ps and trtol 0.0125;
+#   reltol/10; Gear), worst over the searches, tt / ss:
+#     step/4:    t_c,CQ 0.01 / 0.02, t_d,DQ 0.02 / 0.19, t_setup 0.41 / 0.71,
+#                t_d,CQ 0.40 / 0.65, t_hold 1.07 / 2.23 ps
+#     reltol/10: t_c,CQ 0.01 / 0.03, t_d,DQ 0.02 / 0.23, t_setup 0.47 / 0.62,
+#                t_d,CQ 0.48 / 0.64, t_hold 2.49 / 2.26 ps
+#     Gear:      t_c,CQ 0.02 / 0.07, t_d,DQ 0.04 / 0.20, t_setup 0.47 / 0.98,
+#                t_d,CQ 0.54 / 0.98 (1.13 of budget, from t_setup's 0.98 ps
+#                inside its tolerance), t_hold 2.00 / 1.97 ps
+#   and per deck (C->Q at the offsets above) at most 0.81 of budget (0.59
+#   ps next to the cliff, reltol/10, tt); elsewhere <= 0.24 of budget.
+#   trtol 0.1 was x4.9 / x11.8 but moved t_setup 1.58 ps and t_d,CQ 1.42 ps
+#   (1.64 of budget) from the reference at ss; a 200 ps cap with trtol 0.1
+#   costs the same as 500 ps (the edges set the cost).
+EDGE_TMAX_S = 499.969e-12
 
 CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2", "e1", "e2")
 CHARGE_FIELDS = ("y0", "y1", "q1", "q2", "e1", "e2")

@@ -44,12 +44,17 @@ class Numerics:
     gmin: float             # S, across every junction and in Newton iterations
     step_scale: float = 1.0  # multiplies every step rule of the family (0.25 in the study)
     gminsteps: int | None = None   # None: ngspice's default (gmin stepping as a fallback)
+    # ngspice's truncation-error factor (None: its default, 7).  Where set it
+    # is part of the family's time-step rule, so step/4 divides it by 4 too
+    # (the written value is trtol * step_scale).
+    trtol: float | None = None
 
     def options(self) -> str:
         """The deck's `.option` line."""
         return (f".option method={self.method} reltol={self.reltol:g} abstol={self.abstol:g} "
                 f"vntol={self.vntol:g} gmin={self.gmin:g}"
-                + (f" gminsteps={self.gminsteps}" if self.gminsteps is not None else ""))
+                + (f" gminsteps={self.gminsteps}" if self.gminsteps is not None else "")
+                + (f" trtol={self.trtol * self.step_scale:g}" if self.trtol is not None else ""))
 
     def refined(self, what: str) -> "Numerics":
         """One setting refined on its own (the refinement study's variants)."""
@@ -81,15 +86,20 @@ REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "gmin stepping off", "reltol/10
 #   characterisation: arc tables and internal power 0.75 (Gear, mux2 A0 rise
 #   transition at 0.2823 ns / 0.81 fF), CLK->Q 0.66 (Gear), hidden power 0.56
 #   (Gear), leakage 0.53 (gmin 0, NAND2 !A&!B), Monte Carlo FO4 0.02;
-#   edge: setup/hold edge decks 0.68 (Gear); the thesis search's t_hold 1.69
-#   (step/4) -- a row of tests/unmet.toml; its delays 0.19 (reltol/10);
+#   edge (trtol 0.05, 500 ps cap): setup/hold edge decks 0.03 (Gear); the
+#   thesis search at its one point: every quantity within 0.11 (t_hold, Gear)
+#   -- over 28 search points t_hold still moves up to 2.5 ps (tests/unmet.toml);
 #   check: reference family 0.40 (step/4), path 0.45 (step/4), ring 0.01,
 #   block leakage 0.00, dynamic power 0.01.
-# Cost of step/4 against the chosen step: x3.3 .. x4.2.
+# Cost of step/4 against the chosen step: x3.3 .. x4.2 (edge decks x1.2 .. x1.7).
 CHARACTERISATION = Numerics("characterisation", "trap", reltol=1e-4, abstol=1e-13, vntol=1e-7, gmin=1e-16)
-# Setup/hold edge decks: reltol 1e-5 with the trapezoidal rule (and the
-# step cap EDGE_TMAX_S).  Measured (C->Q at T_D-C 0.5 ns, clock and data
-# 0.122 ns, 5 fF): the former Gear, reltol 1e-4, 9.973 ps cap sat 0.68 %
-# above the step/16 value (189.58 vs 188.31 ps).
-EDGE = Numerics("setup/hold edge", "trap", reltol=1e-5, abstol=1e-13, vntol=1e-7, gmin=1e-16)
+# Setup/hold edge decks: reltol 1e-5 with the trapezoidal rule, trtol 0.05
+# (ngspice's default 7 let the truncation-error control take steps that
+# moved C->Q by up to 3 ps at the hold roots once the step cap was lifted),
+# and a 500 ps step cap EDGE_TMAX_S that only bounds the quiet stretches
+# (lucor/characterise/sequential.py, where the measured movements are).
+# Measured (C->Q at T_D-C 0.5 ns, clock and data 0.122 ns, 5 fF): the
+# former Gear, reltol 1e-4, 9.973 ps cap sat 0.68 % above the step/16
+# value (189.58 vs 188.31 ps).
+EDGE = Numerics("setup/hold edge", "trap", reltol=1e-5, abstol=1e-13, vntol=1e-7, gmin=1e-16, trtol=0.05)
 CHECK = Numerics("check", "gear", reltol=1e-5, abstol=1e-14, vntol=1e-8, gmin=1e-18)

@@ -76,10 +76,11 @@ stop the workers and their ngspice within seconds and leave no partial file; pro
   under a running deck.
 - **Numerical settings** (`lucor/sim/numerics.py`): two sets that share no value --
   characterisation (trapezoidal, reltol 1e-4, gmin 1e-16; setup/hold decks trap,
-  reltol 1e-5) and checks (Gear, reltol 1e-5, abstol 1e-14, vntol 1e-8, gmin 1e-18:
+  reltol 1e-5, trtol 0.05, a 500 ps step cap for the quiet stretches) and checks
+  (Gear, reltol 1e-5, abstol 1e-14, vntol 1e-8, gmin 1e-18:
   the reference family, paths, rings, block leakage, dynamic power). Each value
   was chosen by the refinement study (`make convergence`, `reports/convergence.md`):
-  time step / 4, gmin down to 1e-18 and 0, gmin stepping off, reltol / 10, abstol and vntol / 10 and
+  time step / 4 (setup/hold decks: cap and trtol / 4), gmin down to 1e-18 and 0, gmin stepping off, reltol / 10, abstol and vntol / 10 and
   the other integration method each move every sampled quantity by less than
   0.2 % (0.04 ps under 20 ps) for timing and 1 % for leakage, energy and power;
   `tests/test_convergence.py` reruns a fixed sample in CI. ngspice's default gmin
@@ -193,10 +194,16 @@ the full netlists.
   −78 % on a 2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the
   header's grid could pass (`lucor/correlate/tablebound.py`: best possible 1.02× at ss,
   1.07..1.73× at ff); they are rows of `tests/unmet.toml`. The bound is not widened.
-- **Setup/hold decks' time step**: capped at 4.987 ps (a prime number of fs), off the
-  10 ps lattice the decks' PWL corners lie on (a cap on it made ngspice abort with
-  "timestep too small" at ss); with trap and reltol 1e-5, C->Q within 0.06 % of a
-  step/8 run and Gear within 0.19 % (`EDGE_TMAX_S` in `lucor/characterise/sequential.py`).
+- **Setup/hold decks' time step**: ngspice's truncation-error control with trtol 0.05
+  (its default is 7) sets the step across every edge, and a 499.969 ps cap (a prime number
+  of fs, off the 10 ps lattice the decks' PWL corners lie on -- a cap on it made ngspice
+  abort with "timestep too small" at ss) only bounds the quiet stretches. Against the
+  former 4.987 ps cap run at step/4 (the converged reference), over 18 searches at tt and
+  10 at ss: t_c,CQ within 0.04 ps, t_d,DQ 0.26 ps, t_setup 0.64 ps (tolerance 1 ps), t_d,CQ
+  0.69 ps (it follows t_setup); the former cap itself sat up to 0.60 ps (t_d,DQ), 3.3 ps
+  (t_setup) and 8.2 ps (C->Q next to the capture cliff) from it. ngspice time of the
+  searches x4.2 (tt) and x9.3 (ss) less (`EDGE_TMAX_S` in
+  `lucor/characterise/sequential.py`, with every measured movement).
   The former 9.973 ps / Gear / reltol 1e-4 sat 0.68 % high.
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
