@@ -79,7 +79,9 @@ def test_liberty_content(characterised):
         assert len(d.leakage) == 2 ** len(d.cell.inputs), name
         assert len(cells[name].get_groups("leakage_power")) == 2 ** len(d.cell.inputs)
         for pin, (c, rc, fc) in d.pin_cap.items():
-            assert 0.5e-3 < c < 20e-3, (name, pin, c)       # pF: sane gate capacitance
+            # pF: a sane gate capacitance; a held state's may be a transmission
+            # gate's diffusion alone (MUX2 A0 unselected: 0.32 fF, measured)
+            assert (0.1e-3 if "@held" in pin else 0.5e-3) < c < 20e-3, (name, pin, c)
 
 
 @pytest.fixture(scope="module")
@@ -151,7 +153,7 @@ def test_input_capacitance_ranges_span_held_and_switching(characterised):
             assert held and switching, (name, pin)
             lo = min(v[1] for v in held + switching)
             hi = max(v[1] for v in held + switching)
-            assert lo <= d.pin_cap[pin][1] <= hi
+            assert lo * (1 - 1e-9) <= d.pin_cap[pin][1] <= hi * (1 + 1e-9)     # the mean over arcs, to rounding
             cell = text[text.index(f"cell ({name})"):]
             pin_txt = cell[cell.index(f"pin ({pin})"):]
             got = [float(x) for x in re.search(r"rise_capacitance_range \(([^)]*)\)", pin_txt).group(1).split(",")]

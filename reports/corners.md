@@ -6,7 +6,7 @@ Every corner runs the same code with the corner as its only parameter: the kit h
 - **ss_100C_1v60**: models `ss`, 1.6 V, 100 C; transition grid 0.01..5 ns; INV x1 C_max 0.1436 pF
 - **ff_n40C_1v95**: models `ff`, 1.95 V, -40 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.2029 pF
 
-Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); at the other corners they are counted against that bound and reported with their split below. Stage transitions are reported, not a pass mark.
+Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); at the other corners they are counted against that bound, with their split below. Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their misses are rows of tests/unmet.toml, the list of figures not yet met.
 
 | corner | check | values | worst | median | outside |
 |---|---|---|---|---|---|
@@ -72,9 +72,13 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_inv_1 A->Y | cell_fall | 10 | 5.07% | 3.00% |
 | lucor_inv_4 A->Y | cell_fall | 10 | 7.04% | 3.61% |
 
-## tt_025C_1v80: stage delays (reported, not a pass mark at the corners)
+## tt_025C_1v80: stage delays
 
-126 stages; STA vs in-path SPICE worst 8.1%, median 2.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.3%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.2%.
+126 stages, 0 outside; STA vs in-path SPICE worst 8.1%, median 2.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.3%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.2%.
+
+## tt_025C_1v80: stage transitions
+
+126 stages, 99 outside; STA vs in-path SPICE worst 15.6%, median 7.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 11.1%, median 3.4%; in-path vs isolated SPICE (the real waveform against the ramp) worst 25.0%, median 4.3%.
 
 ## ss_100C_1v60: worst off-grid |error| per cell and table
 
@@ -168,9 +172,13 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_nor2_1 B->Y when !A | cell_rise | 10 | 5.69% | 3.17% |
 | lucor_nor2_1 B->Y when !A | fall_transition | 10 | 4.08% | 2.49% |
 
-## ss_100C_1v60: stage delays (reported, not a pass mark at the corners)
+## ss_100C_1v60: stage delays
 
-126 stages; STA vs in-path SPICE worst 11.7%, median 8.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 23.7%, median 6.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 21.8%, median 8.8%.
+126 stages, 45 outside; STA vs in-path SPICE worst 11.7%, median 8.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 23.7%, median 6.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 21.8%, median 8.8%.
+
+## ss_100C_1v60: stage transitions
+
+126 stages, 99 outside; STA vs in-path SPICE worst 12.7%, median 7.5%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 40.6%, median 9.2%; in-path vs isolated SPICE (the real waveform against the ramp) worst 31.5%, median 4.0%.
 
 ## ff_n40C_1v95: worst off-grid |error| per cell and table
 
@@ -237,7 +245,11 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_buf_1 A->Y | cell_rise | 10 | 3.25% | 1.09% |
 | lucor_mux2_1 S->Y when A0&!A1 | cell_fall | 10 | 4.20% | 2.43% |
 
-## ff_n40C_1v95: stage delays (reported, not a pass mark at the corners)
+## ff_n40C_1v95: stage delays
 
-126 stages; STA vs in-path SPICE worst 11.8%, median 5.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.3%; in-path vs isolated SPICE (the real waveform against the ramp) worst 8.8%, median 7.6%.
+126 stages, 54 outside; STA vs in-path SPICE worst 11.8%, median 5.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.3%; in-path vs isolated SPICE (the real waveform against the ramp) worst 8.8%, median 7.6%.
+
+## ff_n40C_1v95: stage transitions
+
+126 stages, 54 outside; STA vs in-path SPICE worst 21.1%, median 4.5%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 6.5%, median 3.8%; in-path vs isolated SPICE (the real waveform against the ramp) worst 19.6%, median 4.0%.
 

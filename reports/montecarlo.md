@@ -10,19 +10,19 @@ INV x1 stages, each driving the next plus three dummies; delay = mean of the ris
 
 | quantity | nominal | mean | sigma | spread |
 |---|---|---|---|---|
-| delay, ps | 354.36 | 354.52 | 4.99 | 5.6% |
-| power, uW | 77.338 | 77.346 | 0.074 | 0.38% |
-| delay x power, fJ | 27.406 | 27.421 | 0.371 | 5.4% |
+| delay, ps | 354.50 | 354.64 | 4.98 | 5.6% |
+| power, uW | 77.349 | 77.357 | 0.074 | 0.39% |
+| delay x power, fJ | 27.420 | 27.434 | 0.371 | 5.4% |
 
-Sample mean of the delay vs nominal: +0.05% (test bound 3%).
+Sample mean of the delay vs nominal: +0.04% (test bound 3%).
 
 ## Flip-flop: setup margin for 99% capture
 
-Rising data, clock and data transition 0.122475 ns, Q load 0.01494 pF. Each sample's setup by the thesis definition (minimum of T_D-Q; 10.9 simulations per sample on average). Nominal setup 4.79 ps; per-sample setup mean 3.87 ps, sigma 7.98 ps, range -13.21..24.68 ps.
+Rising data, clock and data transition 0.122475 ns, Q load 0.01494 pF. Each sample's setup by the thesis definition (minimum of T_D-Q; 10.9 simulations per sample on average). Nominal setup 4.79 ps; per-sample setup mean 3.89 ps, sigma 7.98 ps, range -13.21..24.67 ps.
 
-Extra setup margin for 99% capture: **19.53 ps** (7.56% of the nominal t_d,DQ 258.3 ps). Applied -- data at T_D-C = nominal setup + margin -- 100 of 100 samples capture at the sampling edge.
+Extra setup margin for 99% capture: **19.53 ps** (7.56% of the nominal t_d,DQ 258.2 ps). Applied -- data at T_D-C = nominal setup + margin -- 100 of 100 samples capture at the sampling edge.
 
-Latency (t_d,DQ at each sample's own setup): mean 258.9 ps, +-2 sigma spread 11.6%.
+Latency (t_d,DQ at each sample's own setup): mean 258.8 ps, +-2 sigma spread 11.7%.
 
 ## Thesis figures beside ours (never pass marks)
 
@@ -33,7 +33,7 @@ The thesis: 90 nm, 1.2 V, 110 C, 2500 (chain) / 1000 (flip-flop) samples, die-to
 | sec. 13.4, Fig. 13.7: +-2 sigma delay spread of a 5-stage FO4 chain | 11.0% | 5.6% |
 | sec. 13.4, Fig. 13.7: +-2 sigma PDP spread | 10.0% | 5.4% |
 | sec. 13.4, Fig. 13.7: power variation | 3.0% | 0.4% |
-| sec. 13.4, Fig. 13.8: TG-MSFF -2 sigma to +2 sigma latency | 30.0% | 11.6% |
+| sec. 13.4, Fig. 13.8: TG-MSFF -2 sigma to +2 sigma latency | 30.0% | 11.7% |
 | sec. 13.3.2, Fig. 13.6: extra setup margin for 99% capture (pulsed SDFF) | 4.0 ps | 19.5 ps |
 
 ## Leakage spread per state

@@ -6,7 +6,7 @@ Without a SPEF OpenSTA writes 1e-4 ohm resistors between driver and load pins; n
 
 Marks: every whole path within 10%; no hold path whose STA arrival is later than SPICE's by more than 2% (hold never optimistic); the table part of each stage within 5% (1 ps under 20 ps).
 
-ngspice: 84 paths, analysis time 549 s, wall 240 s.
+ngspice: 84 paths, analysis time 549 s, wall 4 s.
 
 | design | cells | mix | paths |
 |---|---|---|---|

@@ -81,44 +81,44 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 
 ## Setup and hold: both definitions on our flip-flop
 
-The shipped constraints use a push-out definition (C->Q degraded by the shipped `violation_delay_degrade_pct` = 10%); ours the thesis's (setup at the minimum of D->Q, hold where C->Q reaches t_d,CQ). Both are computed here on our flip-flop at the shipped index points, so the like-for-like comparison is push-out vs shipped: median |push-out - shipped| 80.8 ps (thesis - shipped 92.4 ps). The remaining gap is the circuit: the kit's D input is an inverter whose switching point is not at 50% of VDD, so slow data shifts its constraints far more than our transmission-gate input's.
+The shipped constraints use a push-out definition (C->Q degraded by the shipped `violation_delay_degrade_pct` = 10%); ours the thesis's (setup at the minimum of D->Q, hold where C->Q reaches t_d,CQ). Both are computed here on our flip-flop at the shipped index points, so the like-for-like comparison is push-out vs shipped: median |push-out - shipped| 80.8 ps (thesis - shipped 92.5 ps). The remaining gap is the circuit: the kit's D input is an inverter whose switching point is not at 50% of VDD, so slow data shifts its constraints far more than our transmission-gate input's.
 
 | timing_type | table | clk | data | shipped_ps | thesis_ps | pushout_ps |
 |---|---|---|---|---|---|---|
-| setup_rising | rise_constraint | 0.01 | 0.01 | 50.8 | -6.8 | -11.9 |
-| setup_rising | rise_constraint | 0.01 | 0.5 | 165.0 | 107.7 | 101.8 |
-| setup_rising | rise_constraint | 0.01 | 1.5 | 243.5 | 168.0 | 174.4 |
-| setup_rising | rise_constraint | 0.5 | 0.01 | -18.1 | -84.6 | -89.2 |
-| setup_rising | rise_constraint | 0.5 | 0.5 | 83.8 | 39.7 | 30.3 |
-| setup_rising | rise_constraint | 0.5 | 1.5 | 147.7 | 100.4 | 92.9 |
-| setup_rising | rise_constraint | 1.5 | 0.01 | -45.4 | -122.2 | -126.7 |
-| setup_rising | rise_constraint | 1.5 | 0.5 | 50.4 | 16.4 | 5.7 |
-| setup_rising | rise_constraint | 1.5 | 1.5 | 110.6 | 95.7 | 84.5 |
+| setup_rising | rise_constraint | 0.01 | 0.01 | 50.8 | -6.8 | -12.0 |
+| setup_rising | rise_constraint | 0.01 | 0.5 | 165.0 | 107.3 | 101.5 |
+| setup_rising | rise_constraint | 0.01 | 1.5 | 243.5 | 168.0 | 174.2 |
+| setup_rising | rise_constraint | 0.5 | 0.01 | -18.1 | -84.5 | -89.2 |
+| setup_rising | rise_constraint | 0.5 | 0.5 | 83.8 | 39.6 | 30.3 |
+| setup_rising | rise_constraint | 0.5 | 1.5 | 147.7 | 100.8 | 93.0 |
+| setup_rising | rise_constraint | 1.5 | 0.01 | -45.4 | -122.2 | -126.6 |
+| setup_rising | rise_constraint | 1.5 | 0.5 | 50.4 | 16.1 | 5.7 |
+| setup_rising | rise_constraint | 1.5 | 1.5 | 110.6 | 95.6 | 84.5 |
 | setup_rising | fall_constraint | 0.01 | 0.01 | 103.3 | 10.4 | 6.0 |
-| setup_rising | fall_constraint | 0.01 | 0.5 | 318.8 | 125.4 | 139.1 |
-| setup_rising | fall_constraint | 0.01 | 1.5 | 620.7 | 232.6 | 287.8 |
-| setup_rising | fall_constraint | 0.5 | 0.01 | -10.8 | -24.3 | -35.5 |
-| setup_rising | fall_constraint | 0.5 | 0.5 | 199.8 | 113.6 | 108.0 |
-| setup_rising | fall_constraint | 0.5 | 1.5 | 498.0 | 206.2 | 216.8 |
-| setup_rising | fall_constraint | 1.5 | 0.01 | -96.7 | -36.5 | -43.2 |
-| setup_rising | fall_constraint | 1.5 | 0.5 | 109.0 | 170.3 | 161.9 |
-| setup_rising | fall_constraint | 1.5 | 1.5 | 403.6 | 277.4 | 270.8 |
+| setup_rising | fall_constraint | 0.01 | 0.5 | 318.8 | 125.8 | 138.8 |
+| setup_rising | fall_constraint | 0.01 | 1.5 | 620.7 | 231.6 | 287.5 |
+| setup_rising | fall_constraint | 0.5 | 0.01 | -10.8 | -24.3 | -35.3 |
+| setup_rising | fall_constraint | 0.5 | 0.5 | 199.8 | 113.9 | 108.1 |
+| setup_rising | fall_constraint | 0.5 | 1.5 | 498.0 | 206.2 | 217.2 |
+| setup_rising | fall_constraint | 1.5 | 0.01 | -96.7 | -36.1 | -42.9 |
+| setup_rising | fall_constraint | 1.5 | 0.5 | 109.0 | 170.6 | 162.0 |
+| setup_rising | fall_constraint | 1.5 | 1.5 | 403.6 | 277.4 | 271.1 |
 | hold_rising | rise_constraint | 0.01 | 0.01 | -28.5 | 28.3 | 24.8 |
-| hold_rising | rise_constraint | 0.01 | 0.5 | -131.7 | 24.0 | 50.8 |
-| hold_rising | rise_constraint | 0.01 | 1.5 | -185.8 | 57.5 | 167.3 |
-| hold_rising | rise_constraint | 0.5 | 0.01 | 35.6 | 145.1 | 103.7 |
-| hold_rising | rise_constraint | 0.5 | 0.5 | -60.3 | 52.4 | 39.2 |
-| hold_rising | rise_constraint | 0.5 | 1.5 | -114.4 | 45.5 | 61.8 |
-| hold_rising | rise_constraint | 1.5 | 0.01 | 57.9 | 249.7 | 140.3 |
-| hold_rising | rise_constraint | 1.5 | 0.5 | -35.4 | 64.6 | 38.0 |
-| hold_rising | rise_constraint | 1.5 | 1.5 | -89.6 | 20.9 | 12.2 |
-| hold_rising | fall_constraint | 0.01 | 0.01 | -46.8 | 6.1 | 3.1 |
-| hold_rising | fall_constraint | 0.01 | 0.5 | -251.3 | 4.7 | -19.6 |
-| hold_rising | fall_constraint | 0.01 | 1.5 | -517.8 | -22.5 | -4.3 |
-| hold_rising | fall_constraint | 0.5 | 0.01 | 63.6 | 46.6 | 44.3 |
-| hold_rising | fall_constraint | 0.5 | 0.5 | -140.8 | -12.6 | -60.5 |
-| hold_rising | fall_constraint | 0.5 | 1.5 | -414.7 | -43.7 | -67.8 |
-| hold_rising | fall_constraint | 1.5 | 0.01 | 140.9 | 49.0 | 48.1 |
-| hold_rising | fall_constraint | 1.5 | 0.5 | -59.8 | -107.3 | -130.9 |
-| hold_rising | fall_constraint | 1.5 | 1.5 | -334.9 | -125.9 | -168.0 |
+| hold_rising | rise_constraint | 0.01 | 0.5 | -131.7 | 25.5 | 50.9 |
+| hold_rising | rise_constraint | 0.01 | 1.5 | -185.8 | 56.6 | 167.9 |
+| hold_rising | rise_constraint | 0.5 | 0.01 | 35.6 | 145.6 | 103.6 |
+| hold_rising | rise_constraint | 0.5 | 0.5 | -60.3 | 53.2 | 39.5 |
+| hold_rising | rise_constraint | 0.5 | 1.5 | -114.4 | 45.4 | 62.4 |
+| hold_rising | rise_constraint | 1.5 | 0.01 | 57.9 | 249.6 | 140.2 |
+| hold_rising | rise_constraint | 1.5 | 0.5 | -35.4 | 65.3 | 38.1 |
+| hold_rising | rise_constraint | 1.5 | 1.5 | -89.6 | 20.8 | 12.4 |
+| hold_rising | fall_constraint | 0.01 | 0.01 | -46.8 | 6.0 | 3.0 |
+| hold_rising | fall_constraint | 0.01 | 0.5 | -251.3 | 4.5 | -18.3 |
+| hold_rising | fall_constraint | 0.01 | 1.5 | -517.8 | -20.4 | -3.1 |
+| hold_rising | fall_constraint | 0.5 | 0.01 | 63.6 | 46.3 | 44.0 |
+| hold_rising | fall_constraint | 0.5 | 0.5 | -140.8 | -12.4 | -60.4 |
+| hold_rising | fall_constraint | 0.5 | 1.5 | -414.7 | -42.8 | -67.6 |
+| hold_rising | fall_constraint | 1.5 | 0.01 | 140.9 | 48.7 | 47.9 |
+| hold_rising | fall_constraint | 1.5 | 0.5 | -59.8 | -108.3 | -131.0 |
+| hold_rising | fall_constraint | 1.5 | 1.5 | -334.9 | -126.5 | -168.2 |
 
