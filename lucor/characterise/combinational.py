@@ -18,7 +18,7 @@ import numpy as np
 
 from ..cells.table import evaluate, get_cell, when_string
 from ..sim.runner import Deck, render_template, run_decks
-from .common import Arc, CharacterisationError, Setup, fmt, predicted_output
+from .common import Arc, CharacterisationError, Setup, fmt, off_level, predicted_output
 
 FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2", "e1", "e2", "y2", "y3")
 
@@ -196,8 +196,8 @@ def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
     for i, pt in enumerate(points):
         vals = dict(zip(FIELDS, result[f"p{i}"]))
         y0, y1, y2, y3 = (vals[k] / vdd for k in ("y0", "y1", "y2", "y3"))
-        if not (abs(y0 - (1 - out1)) < 0.1 and abs(y1 - out1) < 0.1 and abs(y2 - out1) < 0.1
-                and abs(y3 - (1 - out1)) < 0.1):
+        if (off_level(y0, 1 - out1) or off_level(y1, out1) or off_level(y2, out1)
+                or off_level(y3, 1 - out1)):
             raise CharacterisationError(
                 f"{arc.label} point {i} (slew {pt[0]}, load {pt[1]}): output went {y0:.2f}->{y1:.2f} "
                 f"(input rising) and {y2:.2f}->{y3:.2f} (falling) of VDD, function predicts "
@@ -354,7 +354,7 @@ def reduce_hidden(setup: Setup, cell, pin: str, state: tuple, slews, result, nam
     for i, s in enumerate(slews):
         f = dict(zip(HIDDEN_FIELDS, result[f"p{i}"]))
         for y in (f["y0"], f["y1"]):
-            if abs(y / vdd - level) > 0.1:
+            if off_level(y / vdd, level):
                 raise CharacterisationError(f"{name} point {i} (slew {s}): output moved to {y / vdd:.2f} of VDD")
         e1.append(-vdd * f["e1"])
         e2.append(-vdd * f["e2"])

@@ -12,6 +12,18 @@ class CharacterisationError(RuntimeError):
     """A characterisation step produced no usable value (names cell/arc/point)."""
 
 
+# A node counts as holding a logic level when it is within this fraction of
+# VDD of the rail.  Settled CMOS nodes sit within millivolts of a rail; a
+# node this far off is mid-transition or in the wrong state -- the check
+# only has to tell those apart, and 0.1 VDD is far from both.
+LOGIC_TOL = 0.1
+
+
+def off_level(v_over_vdd: float, level: float) -> bool:
+    """True if a node voltage (as a fraction of VDD) is not at `level` (0/1)."""
+    return abs(v_over_vdd - level) > LOGIC_TOL
+
+
 @dataclass(frozen=True)
 class Arc:
     cell: str

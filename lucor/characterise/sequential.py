@@ -47,7 +47,7 @@ from scipy.optimize import brentq
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, run_decks, render_template
 from .combinational import breaks_line, edge_pair, edge_step, run_refined, step_for
-from .common import CharacterisationError, Setup, fmt
+from .common import LOGIC_TOL, CharacterisationError, Setup, fmt, off_level
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
 
@@ -192,7 +192,7 @@ def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
     for i, pt in enumerate(points):
         vals = dict(zip(CLKQ_FIELDS, result[f"p{i}"]))
         for k, want in (("y0", 1 - new), ("y1", new), ("y2", new)):
-            if abs(vals[k] / vdd - want) > 0.1:
+            if off_level(vals[k] / vdd, want):
                 raise CharacterisationError(
                     f"{label} point {i} (slew {pt[0]}, load {pt[1]}): Q at {k} is "
                     f"{vals[k] / vdd:.2f} of VDD, expected {want}")
@@ -267,7 +267,7 @@ def clock_power(setup: Setup, loads, clkq: ClkQResult, executor=None, cache=None
     for d, r, new in zip(decks, res, (1, 0)):
         for i in range(len(pts)):
             y0, y1 = r[f"p{i}"][0], r[f"p{i}"][1]
-            if abs(y0 / vdd - new) > 0.1 or abs(y1 / vdd - new) > 0.1:
+            if off_level(y0 / vdd, new) or off_level(y1 / vdd, new):
                 raise CharacterisationError(f"{d.name} point {i}: Q moved ({y0:.3f} -> {y1:.3f} V)")
     quiet = [edge_energy(setup, r, len(pts), QUIET_FIELDS) for r in res]
     clk_rise = (quiet[0][0] + quiet[1][0]) / 2
@@ -327,6 +327,12 @@ def timeline(setup: Setup, clk_slew: float, data_slew: float) -> Timeline:
     # return `settle` before this edge
     t3 = max(t_fall + tr_c + settle, t_clk50 + settle + tr_d + settle + tr_d)
     return Timeline(tr_c, tr_d, settle, t_clk50, t_fall, t3, t3 + tr_c + settle)
+
+
+def captured(tl: Timeline, tc: float, cq: float) -> bool:
+    """Q's last crossing to the new value (at tc + cq, s) comes before the
+    recovery edge: the sampling edge captured the data."""
+    return tc + cq < tl.t3
 
 
 def _pwl(points) -> str:
@@ -415,11 +421,11 @@ class _Evaluator:
         self.cached_time += res.sim_time if res.cached else 0.0
         q0, q1, tc, cq, dq = res["edge"]
         vdd = setup.corner.voltage
-        if abs(q0 / vdd - (1 - new)) > 0.1 or abs(q1 / vdd - new) > 0.1:
+        if off_level(q0 / vdd, 1 - new) or off_level(q1 / vdd, new):
             raise CharacterisationError(f"{deck.name}: Q went {q0 / vdd:.2f}->{q1 / vdd:.2f} of VDD "
                                         f"around the edges, expected {1 - new}->{new}")
         tl = timeline(setup, clk_slew, data_slew)
-        ev = EdgeEval(x, cq / setup.t, dq / setup.t, tc + cq < tl.t3)
+        ev = EdgeEval(x, cq / setup.t, dq / setup.t, captured(tl, tc, cq))
         self.memo[x] = ev
         return ev
 
@@ -659,7 +665,7 @@ def reduce_leakage(setup: Setup, deck: Deck, res, cell: Cell = DFF_CELL) -> list
     out = []
     for i, st in enumerate(leakage_states(cell)):
         isup, i_d, i_clk, vq = res[f"s{i}"]
-        if abs(vq / vdd - st["IQ"]) > 0.1:
+        if off_level(vq / vdd, st["IQ"]):
             raise CharacterisationError(f"{deck.name}: state {_when(st)} did not hold, Q at "
                                         f"{vq / vdd:.2f} of VDD")
         power_w = vdd * isup + vdd * st["D"] * i_d + vdd * st["CLK"] * i_clk
@@ -732,7 +738,7 @@ def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
     caps = {}
     for i, key in enumerate(("D", "D@CLK=1")):
         y0, y1, q1, q2 = res[f"p{i}"][:4]
-        if abs(y0 - y1) / vdd > 0.1:
+        if abs(y0 - y1) / vdd > LOGIC_TOL:
             raise CharacterisationError(f"{deck.name}: Q moved ({y0:.3f} -> {y1:.3f} V) while D toggled")
         rc, fc = -q1 / vdd / c, q2 / vdd / c
         caps[key] = ((rc + fc) / 2, rc, fc)

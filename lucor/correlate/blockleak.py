@@ -18,7 +18,7 @@ from pathlib import Path
 import pandas as pd
 
 from ..cells.table import CELLS, subckt_library
-from ..characterise.common import CharacterisationError, fmt
+from ..characterise.common import CharacterisationError, fmt, off_level
 from ..characterise.sequential import MASTER_NODE, STATE_NODE
 from ..paths.block import Block, block_states, build_block
 from ..sim.runner import Deck, render_template, run_decks
@@ -111,7 +111,7 @@ def run_block_leakage(setup, libs, workdir: Path, executor=None, cache=None,
         i_in = vals[1:1 + len(block.inputs)]
         volts = vals[1 + len(block.inputs):]
         logic = block.evaluate(ins, stored)
-        wrong = [n for n, vv in zip(nets, volts) if abs(vv / vdd - logic[n]) > 0.1]
+        wrong = [n for n, vv in zip(nets, volts) if off_level(vv / vdd, logic[n])]
         if wrong:
             raise CharacterisationError(f"{deck.name}: state {k}: nets {wrong[:5]} not at their logic "
                                         f"value in the operating point")

@@ -31,7 +31,7 @@ import pandas as pd
 
 from ..cells.table import CELLS
 from ..characterise import sequential as seq
-from ..characterise.common import Setup, fmt
+from ..characterise.common import Setup, fmt, off_level
 from ..characterise.leakage import reduce_states, states_deck
 from ..sim.runner import Deck, model_file, model_include, render_template, run_decks
 
@@ -153,7 +153,7 @@ def captured_at(setup: Setup, data_ff, sample_seeds, x: float, point: tuple, exe
     out = []
     for r in res:
         q0, q1, tc, cq, dq = r["edge"]
-        out.append(bool(tc + cq < tl.t3 and abs(q1 / setup.corner.voltage - new) < 0.1))
+        out.append(bool(seq.captured(tl, tc, cq) and not off_level(q1 / setup.corner.voltage, new)))
     return out
 
 

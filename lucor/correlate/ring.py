@@ -11,7 +11,7 @@ import numpy as np
 import pandas as pd
 
 from ..cells.table import CELLS, subckt_library
-from ..characterise.common import CharacterisationError, fmt
+from ..characterise.common import CharacterisationError, fmt, off_level
 from ..paths.ring import RINGS, Ring
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.power import instance_power
@@ -149,7 +149,7 @@ def run_rings(setup, libs, workdir: Path, executor=None, cache=None, rings=RINGS
                          spread_ps=sp["spread_s"] * 1e12, std_ps=sp["std_s"] * 1e12))
         vals = orr["op"]
         logic = r.disabled_values()
-        wrong = [f"r{k}" for k, v in enumerate(vals[1:]) if abs(v / vdd - logic[f"r{k}"]) > 0.1]
+        wrong = [f"r{k}" for k, v in enumerate(vals[1:]) if off_level(v / vdd, logic[f"r{k}"])]
         if wrong:
             raise CharacterisationError(f"{od.name}: nodes {wrong[:5]} not at their disabled value")
         leak.append(dict(ring=r.name, sta_w=sta_leakage(setup, r, libs, workdir), spice_w=vdd * vals[0]))
