@@ -29,6 +29,7 @@ from ..liberty.model import group_spans
 from ..characterise.combinational import reduce_arc, run_arc_decks
 from ..characterise.common import Setup, combinational_arcs
 from ..characterise import sequential as seq
+from ..characterise.flow import CONSTRAINT_MAP
 from ..sim.runner import run_decks
 
 PAIRS = {"lucor_inv_1": "sky130_fd_sc_hd__inv_1", "lucor_nand2_1": "sky130_fd_sc_hd__nand2_1",
@@ -210,9 +211,7 @@ def compare_constraints(setup: Setup, data: dict, shipped: dict, executor=None, 
         for kind in ("rise_constraint", "fall_constraint"):
             tg = t.get_groups(kind)[0]
             i1, i2, v = tg.get_array("index_1")[0], tg.get_array("index_2")[0], tg.get_array("values")
-            what = "setup" if ttype == "setup_rising" else "hold"
-            # which captured value the table holds (see flow.CONSTRAINT_MAP)
-            new = (1 if kind == "rise_constraint" else 0) if what == "setup" else (0 if kind == "rise_constraint" else 1)
+            what, new = CONSTRAINT_MAP[(ttype, kind)]     # which captured value the table holds
             for a, clk in enumerate(i1):
                 for b, dat in enumerate(i2):
                     jobs.append((ttype, kind, what, new, float(clk), float(dat), float(v[a][b]), degrade))
