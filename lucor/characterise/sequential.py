@@ -753,6 +753,14 @@ def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
 # ----------------------------------------------------------------------------
 # The push-out definition (for comparison with shipped libraries only)
 
+# The push-out root-finder's stand-in for C->Q where the sampling edge did
+# not capture (C->Q is then undefined: Q moves only at the recovery edge):
+# this multiple of the target, i.e. "far above it" on the uncaptured side,
+# so brentq keeps a finite bracket; a root that lands on an uncaptured
+# offset raises.
+UNCAPTURED_CQ = 10
+
+
 def pushout(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float, load: float,
             degrade: float, executor=None, cache=None, cell: Cell = DFF_CELL) -> tuple:
     """The offset T_D-C at which C->Q has degraded to (1 + degrade) x t_c,CQ
@@ -772,7 +780,7 @@ def pushout(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float
 
     def g(x):
         e = ev(x)
-        return (e.cq if e.captured else 10 * target) - target
+        return (e.cq if e.captured else UNCAPTURED_CQ * target) - target
 
     x_far = sign * min(2 * t_c_cq, x_settled)
     g_far = g(x_far)
@@ -788,4 +796,6 @@ def pushout(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float
     if not (g_far < 0 < g_near):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g}")
     x = brentq(g, min(x_far, x_near), max(x_far, x_near), xtol=HOLD_XTOL_PS * 1e-12 / t)
+    if not ev(x).captured:
+        raise CharacterisationError(f"{name}: the push-out root T_D-C {x:.5g} does not capture")
     return (x if mode == "setup" else -x), ev.decks + (su.decks if ev is not su else 0)
