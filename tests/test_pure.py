@@ -78,3 +78,30 @@ def test_driver_waveform_outside_its_index():
     assert bent.full_swing_time(0.5) > 0
     with pytest.raises(KitError, match="not a linear ramp"):
         bent.full_swing_time(2.0)
+
+
+@pytest.mark.parametrize("template, fields", [
+    ("tran_point.sp", "lucor.characterise.combinational:FIELDS"),
+    ("tran_hidden_point.sp", "lucor.characterise.combinational:HIDDEN_FIELDS"),
+    ("dff_clkq_point.sp", "lucor.characterise.sequential:CLKQ_FIELDS"),
+    ("dff_charge_point.sp", "lucor.characterise.sequential:CHARGE_FIELDS"),
+    ("dff_quiet_point.sp", "lucor.characterise.sequential:QUIET_FIELDS"),
+    ("dff_edge.sp", "lucor.characterise.sequential:EDGE_FIELDS"),
+])
+def test_echo_order_is_the_reader_order(template, fields):
+    """The order of the measurements a template echoes is the order the
+    Python reader unpacks (a reordered echo would silently swap delay and
+    slew): read from the template's own echo line and `set` lines."""
+    import importlib
+    import re
+    from lucor.sim.runner import TEMPLATES
+    text = (TEMPLATES / template).read_text()
+    sets = dict(re.findall(r"^set (\w+) = \$&(\w+?)(?:_\{\{key\}\})?$", text, re.M))
+    echo = re.search(r'^echo "LUCOR \S+ (.*)"$', text, re.M).group(1).split()
+    names = []
+    for tok in echo:
+        m = re.fullmatch(r"\$&(\w+?)(?:_\{\{key\}\})?", tok) or re.fullmatch(r"\$(\w+)", tok)
+        name = m.group(1)
+        names.append(sets.get(name, name))
+    mod, attr = fields.split(":")
+    assert tuple(names) == getattr(importlib.import_module(mod), attr), (template, names)
