@@ -8,7 +8,7 @@ from tests._summary import record
 
 
 def test_cases_are_what_the_generator_writes():
-    from lucor.paths.design import Pipeline
+    from lucor.designs.design import Pipeline
     for n in range(2, 11):
         p = Pipeline(n)
         assert (CASES / f"{p.top}.v").read_text() == p.verilog(), p.top

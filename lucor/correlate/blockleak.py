@@ -20,7 +20,7 @@ import pandas as pd
 from ..cells.table import CELLS, subckt_library
 from ..characterise.common import CharacterisationError, fmt, off_level
 from ..characterise.sequential import MASTER_NODE, STATE_NODE
-from ..paths.block import Block, block_states, build_block
+from ..designs.block import Block, block_states, build_block
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.runner import run_sta
 
@@ -190,7 +190,7 @@ def write_report(df: pd.DataFrame, stack: list, path: Path, unit: str):
     lines = [
         "# Block leakage: OpenSTA report_power vs ngspice", "",
         f"Block: every Lucor cell (3 copies of each combinational cell, 4 flip-flops incl. a DFF -> 3 FO-2 "
-        f"inverters -> DFF pipeline), lucor/paths/block.py. {len(df)} static states: all zeros, all ones and "
+        f"inverters -> DFF pipeline), lucor/designs/block.py. {len(df)} static states: all zeros, all ones and "
         f"{len(df) - 2} drawn with a fixed seed (primary inputs and each flip-flop's stored Q). OpenSTA: case "
         f"analysis on the inputs and on each flip-flop's Q, `report_power` leakage. ngspice: one operating "
         f"point per state, all states in one session; every net's DC value checked against the logic.", "",

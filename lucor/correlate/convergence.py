@@ -154,7 +154,7 @@ def fam_montecarlo(setup, ex, cache):
 def fam_path(setup, ex, cache, workdir=None):
     import tempfile
     from ..cells.table import subckt_library
-    from ..paths.design import Pipeline
+    from ..designs.design import Pipeline
     from .paths import _times, prepare
     work = Path(workdir or tempfile.mkdtemp(prefix="lucor-conv-path-"))
     cells_file = (work / "cells.spice").resolve()
@@ -171,7 +171,7 @@ def fam_path(setup, ex, cache, workdir=None):
 
 
 def fam_ring(setup, ex, cache):
-    from ..paths.ring import RINGS
+    from ..designs.ring import RINGS
     from .ring import op_deck, reduce_ring, ring_deck
     ring = RINGS[0]
     deck = ring_deck(setup, ring, RING_PERIOD_GUESS_S)
@@ -187,7 +187,7 @@ RING_PERIOD_GUESS_S = 0.3e-9
 
 
 def fam_block(setup, ex, cache):
-    from ..paths.block import block_states, build_block
+    from ..designs.block import block_states, build_block
     from .blockleak import block_deck
     block = build_block()
     states = block_states(block, 4)
@@ -197,7 +197,7 @@ def fam_block(setup, ex, cache):
 
 
 def fam_dynpower(setup, ex, cache):
-    from ..paths.design import Pipeline
+    from ..designs.design import Pipeline
     from .dynpower import DYN_STAGES, power_deck
     (res,) = run_decks([power_deck(setup, Pipeline(DYN_STAGES), 2.0, 0.5)], ex, cache)
     return {"dynamic power 2 ns, activity 0.5": (res["power"][0], "power")}

@@ -20,7 +20,7 @@ import pandas as pd
 from ..cells.table import CELLS, subckt_library
 from ..characterise.common import fmt
 from ..characterise.sequential import STATE_NODE
-from ..paths.design import Pipeline
+from ..designs.design import Pipeline
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.power import instance_power
 from ..sta.runner import run_sta
@@ -119,7 +119,7 @@ def write_report(df: pd.DataFrame, path: Path):
     show["err"] = show.err.map(lambda v: f"{100 * v:+.2f}%")
     lines = [
         "# Dynamic power: OpenSTA report_power vs ngspice", "",
-        f"Block: DFF -> {DYN_STAGES} FO-2 inverters -> DFF (lucor/paths/design.py). The clock runs at each period; "
+        f"Block: DFF -> {DYN_STAGES} FO-2 inverters -> DFF (lucor/designs/design.py). The clock runs at each period; "
         f"the data input toggles at mid-cycle on a fixed pattern with exactly the stated activity (transitions per "
         f"clock cycle), duty 0.5. ngspice: average VPWR power over {CYCLES} cycles after {WARM} warm-up cycles. "
         f"OpenSTA: the same clock (propagated) and activity on the data input and both flip-flops' Q "

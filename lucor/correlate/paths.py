@@ -29,7 +29,7 @@ import pandas as pd
 
 from ..cells.table import CELLS, subckt_library
 from ..characterise.common import fmt
-from ..paths.design import Pipeline
+from ..designs.design import Pipeline
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.checks import path_end
 from ..sta.dcalc import parse_dcalc
@@ -299,7 +299,7 @@ def run_paths(setup, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE,
 def write_report(df: pd.DataFrame, path: Path, slew: float, notes: str = ""):
     from .plots import error_histograms
     from .report import md_table
-    from ..paths.design import C_NET_FF, R_PIN_OHM
+    from ..designs.design import C_NET_FF, R_PIN_OHM
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     png = path.with_suffix(".png")
@@ -329,7 +329,7 @@ def write_report(df: pd.DataFrame, path: Path, slew: float, notes: str = ""):
         f"Pipelines DFF -> N inverters (each fan-out 2: next stage + a dummy inverter) -> DFF, N = "
         f"{df.n.min()}..{df.n.max()}, both edges at the capturing D. Clock and data input transition {slew:g} ns "
         f"(the centre of the header's grid), propagated clock. SPEF: every net a star, {R_PIN_OHM:g} ohm per "
-        f"pin branch and {C_NET_FF:g} fF at the centre (lucor/paths/design.py says why). OpenSTA times the "
+        f"pin branch and {C_NET_FF:g} fF at the centre (lucor/designs/design.py says why). OpenSTA times the "
         f"path (`report_checks`, `report_dcalc` per stage) and writes it with `write_path_spice`; ngspice runs "
         f"that deck with Lucor's measurement tail. Errors are (STA - SPICE) / SPICE.", "",
         f"Tolerances: whole-path arrival {100 * PATH_TOL:.0f}%, stage delay and transition "

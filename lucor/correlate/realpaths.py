@@ -44,7 +44,7 @@ import pandas as pd
 
 from ..cells.table import CELLS, evaluate, sensitising_states, subckt_library
 from ..characterise.common import fmt
-from ..paths.realdesign import CLOCK, DESIGNS, Netlist, synthesise
+from ..designs.realdesign import CLOCK, DESIGNS, Netlist, synthesise
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
@@ -667,7 +667,7 @@ def stage_split(df: pd.DataFrame) -> pd.DataFrame:
 
 
 def write_report(df: pd.DataFrame, runs: list, path: Path, sim_time: float, wall: float, notes: str = ""):
-    from ..paths.design import C_NET_FF, R_PIN_OHM
+    from ..designs.design import C_NET_FF, R_PIN_OHM
     from .plots import error_histograms
     from .report import md_table
     path = Path(path)
@@ -708,7 +708,7 @@ def write_report(df: pd.DataFrame, runs: list, path: Path, sim_time: float, wall
         "# Paths through real logic: OpenSTA vs ngspice", "",
         "Designs written by the project (`tests/cases/realpaths/*.v`), synthesised by Yosys (`synth`, "
         "`dfflibmap -liberty`, `abc -liberty`, `opt_clean`) onto the merged library and rewritten with scalar "
-        "names (`lucor/paths/realdesign.py`); SPEF: every net a star, "
+        "names (`lucor/designs/realdesign.py`); SPEF: every net a star, "
         f"{R_PIN_OHM:g} ohm per pin branch and {C_NET_FF:g} fF at the centre (the pipelines' rule). OpenSTA: "
         f"clock period {CLOCK_PERIOD_NS:g} ns, propagated, every input transition {df.attrs.get('slew', '')} ns, "
         "input delay 0. Chosen: the worst path to each of the "

@@ -12,7 +12,7 @@ import pandas as pd
 
 from ..cells.table import CELLS, subckt_library
 from ..characterise.common import CharacterisationError, fmt, off_level
-from ..paths.ring import RINGS, Ring
+from ..designs.ring import RINGS, Ring
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.power import instance_power
 from ..sta.runner import run_sta
@@ -178,7 +178,7 @@ def write_report(df: pd.DataFrame, lk: pd.DataFrame, dead: dict, path: Path, uni
     lks["err"] = lks.err.map(lambda v: f"{100 * v:+.4f}%")
     lines = [
         "# Ring oscillators: OpenSTA lap x 2 vs ngspice transient", "",
-        "Rings: the enable NAND (A in the loop) and an even number of INV x1, closed (lucor/paths/ring.py); "
+        "Rings: the enable NAND (A in the loop) and an even number of INV x1, closed (lucor/designs/ring.py); "
         "`_fo2`: every inverter output also drives a dummy inverter.", "",
         "**OpenSTA**: the loop is cut at the net from the last inverter back to the NAND's A: that pin is driven "
         "by the port `loop_in`, the last inverter drives the port `loop_out` and `u_brk`, a second enable NAND "

@@ -2,7 +2,7 @@
 *DESIGN "pipe9"
 *DATE "lucor"
 *VENDOR "Lucor"
-*PROGRAM "lucor.paths.design"
+*PROGRAM "lucor.designs.design"
 *VERSION "1"
 *DESIGN_FLOW "PIN_CAP NONE"
 *DIVIDER /

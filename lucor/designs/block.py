@@ -45,7 +45,7 @@ class Block:
     def verilog(self) -> str:
         outs = self.outputs()
         internal = sorted({n for i in self.insts for n in i.conns.values()} - set(self.inputs) - set(outs))
-        lines = [f"// Lucor block for the leakage check: {len(self.insts)} instances (lucor.paths.block)",
+        lines = [f"// Lucor block for the leakage check: {len(self.insts)} instances (lucor.designs.block)",
                  f"module {self.name} ({', '.join(self.inputs + outs)});",
                  f"  input {', '.join(self.inputs)};", f"  output {', '.join(outs)};",
                  f"  wire {', '.join(internal)};"]

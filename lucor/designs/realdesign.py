@@ -1,7 +1,7 @@
 """Real-logic designs (tests/cases/realpaths/*.v, written by the project)
 synthesised by Yosys onto a Lucor library, rewritten as a flat structural
 netlist with scalar names, plus a SPEF of the same star rule as the
-pipelines (lucor/paths/design.py: R_PIN_OHM per pin branch, C_NET_FF at the
+pipelines (lucor/designs/design.py: R_PIN_OHM per pin branch, C_NET_FF at the
 centre).
 
 Why Lucor writes the netlist itself (from Yosys's JSON) rather than using
@@ -75,7 +75,7 @@ class Netlist:
     def verilog(self) -> str:
         nets = sorted({n for _, _, c in self.instances for _, n in c} - set(self.inputs) - set(self.outputs),
                       key=_natural)
-        lines = [f"// Lucor: {self.top} synthesised by Yosys onto a Lucor library (lucor/paths/realdesign.py)",
+        lines = [f"// Lucor: {self.top} synthesised by Yosys onto a Lucor library (lucor/designs/realdesign.py)",
                  f"module {self.top} ({', '.join(self.inputs + self.outputs)});",
                  f"  input {', '.join(self.inputs)};", f"  output {', '.join(self.outputs)};"]
         if nets:
@@ -88,7 +88,7 @@ class Netlist:
     def spef(self) -> str:
         cells = {inst: cell for cell, inst, _ in self.instances}
         lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{self.top}"', '*DATE "lucor"', '*VENDOR "Lucor"',
-                 '*PROGRAM "lucor.paths.realdesign"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
+                 '*PROGRAM "lucor.designs.realdesign"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
                  "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
                  "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "", "*PORTS"]
         lines += [f"{p} I" for p in self.inputs] + [f"{p} O" for p in self.outputs] + [""]

@@ -48,7 +48,7 @@ class Ring:
         insts = self._insts("loop_in")
         insts.append((self.nand, "u_brk", {"A": self.last, "EN": "en", "Y": "brk_y"}))
         nets = sorted({n for _, _, c in insts for n in c.values()} - {"loop_in", "en", self.last})
-        lines = [f"// Lucor ring oscillator {self.name}, loop cut at {self.last} -> u0/A (lucor.paths.ring)",
+        lines = [f"// Lucor ring oscillator {self.name}, loop cut at {self.last} -> u0/A (lucor.designs.ring)",
                  f"module {self.name} (en, loop_in, loop_out);", "  input en, loop_in;", "  output loop_out;",
                  f"  wire {self.last}, {', '.join(nets)};", f"  assign loop_out = {self.last};"]
         for cell, name, conns in insts:

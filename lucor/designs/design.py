@@ -75,7 +75,7 @@ class Pipeline:
         for k in range(1, self.n + 1):
             cells[f"u_s{k}"] = cells[f"u_d{k}"] = self.inv
         lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{self.top}"', '*DATE "lucor"', '*VENDOR "Lucor"',
-                 '*PROGRAM "lucor.paths.design"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
+                 '*PROGRAM "lucor.designs.design"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
                  "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
                  "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
                  "*PORTS", "clk I", "d_in I", "q_out O", ""]

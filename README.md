@@ -162,7 +162,7 @@ mapper (`&nf`) aborts on a library without a buffer.
   load; CLK from the CLK->Q decks (both edges). `dont_use` marks the ring's enable
   NAND, so ABC maps NAND2 onto `lucor_nand2_1`.
 
-## Pipeline paths (`lucor/paths/design.py`, `lucor/correlate/paths.py`)
+## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
 DFF -> N inverters (fan-out 2) -> DFF for N = 2..10 as Verilog + SPEF (copies
 in `tests/cases/`). OpenSTA (`lucor/sta/templates/paths.tcl`) reads the merged
@@ -178,7 +178,7 @@ cell's subckt as a cell name, which our kit-device lines (`... w=.. l=..`) break
 so it is given `.subckt`/`.ends` shells and the deck's include is pointed at
 the full netlists.
 
-## Paths through real logic (`lucor/paths/realdesign.py`, `lucor/correlate/realpaths.py`)
+## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 
 Designs of our own (`tests/cases/realpaths/`: 4-bit counter with enable and synchronous clear,
 8-bit LFSR with load, 4-bit ALU registered in and out, 4:1 mux tree, a 1011 sequence detector)
@@ -205,13 +205,13 @@ hold path and each design's worst setup and from-port setup path (50 decks, ~70 
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
-- **Block leakage** (`lucor/paths/block.py`, `lucor/correlate/blockleak.py`): a block of
+- **Block leakage** (`lucor/designs/block.py`, `lucor/correlate/blockleak.py`): a block of
   every cell (incl. a DFF -> 3 FO-2 inverters -> DFF pipeline), 52 static states; OpenSTA
   `report_power` under case analysis (inputs and each flip-flop's Q) vs one ngspice
   session of operating points, every net checked against its logic value. The NAND2/NOR2
   stack-effect order is written down in `STACK_ORDER` with its reasoning and checked
   against the Liberty.
-- **Rings** (`lucor/paths/ring.py`, `lucor/correlate/ring.py`): enable NAND + INV x1,
+- **Rings** (`lucor/designs/ring.py`, `lucor/correlate/ring.py`): enable NAND + INV x1,
   5/11/21/51 stages and an 11-stage FO-2 variant. OpenSTA sees the loop cut at the net
   back into the NAND (a stand-in NAND carries that net's load); the entering transition
   is iterated to the returning one (0.1 %); period = rise lap + fall lap. ngspice runs the
