@@ -18,8 +18,8 @@ def cmd_lib(args):
     t0 = time.perf_counter()
     stats = RunStats()
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex, stats, args.cells)
-    paths = write_cell_libraries(setup, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
+        env, data = _characterise(args, ex, stats, args.cells)
+    paths = write_cell_libraries(env, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
     for p in paths:
         print(f"wrote {p}")
     print(f"decks {stats.decks} (cached {stats.cached}, simulated {stats.decks - stats.cached}), "
@@ -32,21 +32,21 @@ def _characterise(args, ex, stats=None, names=None):
     from .cells.table import CELLS, get_cell
     from .characterise.flow import characterise, make_setup
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
+    env = make_setup(read_corner(args.corner))
     from .sim import progress
     cells = [get_cell(n) for n in names] if names else list(CELLS.values())
-    data = characterise(setup, cells, ex, stats=stats)
+    data = characterise(env, cells, ex, stats=stats)
     progress.stage(args.cmd)
-    return setup, data
+    return env, data
 
 
 def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
     from .correlate.offgrid import fit_frame, run_off_grid, write_report
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex)
-        df = run_off_grid(setup, data, args.libs, Path("build") / args.corner / "offgrid", ex)
-        bounds = bounds_for_misses(setup, data, df, ex)
+        env, data = _characterise(args, ex)
+        df = run_off_grid(env, data, args.libs, Path("build") / args.corner / "offgrid", ex)
+        bounds = bounds_for_misses(env, data, df, ex)
     write_report(df, Path(args.report), bounds, fits=fit_frame(data))
     if len(bounds):
         print(bounds.to_string(index=False))
@@ -61,9 +61,9 @@ def cmd_flipflop(args):
     from .correlate.flipflop import write_report
     names = [n for n, c in CELLS.items() if c.is_sequential]
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex, None, names)
+        env, data = _characterise(args, ex, None, names)
         for name in names:
-            df = write_report(setup, data[name], Path(args.report), ex)
+            df = write_report(env, data[name], Path(args.report), ex)
     print(f"flip-flop: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {args.report}")
 
 
@@ -71,10 +71,10 @@ def cmd_paths(args):
     from .characterise.flow import make_setup
     from .correlate.paths import run_paths, write_report
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
-    slew = setup.corner.transition_grid[len(setup.corner.transition_grid) // 2]
+    env = make_setup(read_corner(args.corner))
+    slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     with _executor(args.jobs) as ex:
-        df = run_paths(setup, args.libs, Path("build") / args.corner / "paths", ex, slew=slew)
+        df = run_paths(env, args.libs, Path("build") / args.corner / "paths", ex, slew=slew)
     write_report(df, Path(args.report), slew)
     for kind, g in df.groupby("kind"):
         w = g.assign(a=g.err.abs()).sort_values("a").iloc[-1]
@@ -88,10 +88,10 @@ def cmd_realpaths(args):
     from .characterise.flow import make_setup
     from .correlate.realpaths import passes, run_realpaths, summary, write_report
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
+    env = make_setup(read_corner(args.corner))
     t0 = time.perf_counter()
     with _executor(args.jobs) as ex:
-        df, runs, pl, sim_time = run_realpaths(setup, args.libs, Path("build") / args.corner / "realpaths", ex)
+        df, runs, pl, sim_time = run_realpaths(env, args.libs, Path("build") / args.corner / "realpaths", ex)
     write_report(df, runs, Path(args.report), sim_time, time.perf_counter() - t0)
     df.to_csv(Path("build") / args.corner / "realpaths" / "realpaths.csv", index=False)   # every value, for study
     print(summary(df).to_string(index=False))
@@ -103,12 +103,12 @@ def cmd_leakage(args):
     from .characterise.flow import make_setup
     from .correlate.blockleak import run_block_leakage, stack_check, write_report
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
+    env = make_setup(read_corner(args.corner))
     with _executor(args.jobs) as ex:
-        df = run_block_leakage(setup, args.libs, Path("build") / args.corner / "leakage", ex)
+        df = run_block_leakage(env, args.libs, Path("build") / args.corner / "leakage", ex)
     text = "".join(Path(p).read_text() for p in args.libs)
     stack = stack_check(text)
-    write_report(df, stack, Path(args.report), setup.corner.units.leakage_power)
+    write_report(df, stack, Path(args.report), env.corner.units.leakage_power)
     w = df.err.abs().max()
     print(f"block leakage: {len(df)} states, worst |err| {100 * w:.5f}%, outside {(~df.ok).sum()}; "
           f"stack order holds: {all(h for _, _, h in stack)}; report {args.report}")
@@ -119,10 +119,10 @@ def cmd_ring(args):
     from .characterise.flow import make_setup
     from .correlate.ring import run_rings, write_report
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
+    env = make_setup(read_corner(args.corner))
     with _executor(args.jobs) as ex:
-        df, lk, dead = run_rings(setup, args.libs, Path("build") / args.corner / "ring", ex)
-    u = setup.corner.units
+        df, lk, dead = run_rings(env, args.libs, Path("build") / args.corner / "ring", ex)
+    u = env.corner.units
     write_report(df, lk, dead, Path(args.report), u.leakage_w, u.leakage_power)
     print(f"rings: {len(df)}, worst period error {100 * df.err.abs().max():.2f}%, worst leakage error "
           f"{100 * lk.err.abs().max():.4f}%; enable low oscillates: {dead['oscillates']}; report {args.report}")
@@ -132,8 +132,8 @@ def cmd_ring(args):
 def cmd_shipped(args):
     from .correlate.shipped import PAIRS, SHIPPED_MEDIAN_TOL, medians, run_shipped, write_report
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex, None, list(PAIRS))
-        timing, static, cons = run_shipped(setup, data, ex)
+        env, data = _characterise(args, ex, None, list(PAIRS))
+        timing, static, cons = run_shipped(env, data, ex)
     write_report(timing, static, cons, Path(args.report))
     med = medians(timing)
     for cell, v in med.items():
@@ -147,12 +147,12 @@ def cmd_montecarlo(args):
     from .sim.runner import TOTALS
     t0 = time.perf_counter()
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex, None, ["lucor_dfxtp_1"])
+        env, data = _characterise(args, ex, None, ["lucor_dfxtp_1"])
         before = dict(TOTALS)
         t1 = time.perf_counter()
-        r = run_montecarlo(setup, data["lucor_dfxtp_1"], ex, n=args.samples)
+        r = run_montecarlo(env, data["lucor_dfxtp_1"], ex, n=args.samples)
         t_mc = time.perf_counter() - t1
-    write_report(setup, r, Path(args.report))
+    write_report(env, r, Path(args.report))
     jobs = args.jobs or os.cpu_count() or 1
     sim = TOTALS["sim_time"] - before["sim_time"]
     print(f"Monte Carlo: {args.samples} samples, {TOTALS['decks'] - before['decks']} decks "
@@ -182,14 +182,14 @@ def cmd_bench(args):
         warm = RunStats()
         t0 = time.perf_counter()
         with _executor(jobs) as ex:
-            setup, data = _characterise(args, ex, warm)
+            env, data = _characterise(args, ex, warm)
         t_warm = time.perf_counter() - t0
         if args.montecarlo:
             from .correlate.montecarlo import N_SAMPLES, run_montecarlo
             before = dict(TOTALS)
             t0 = time.perf_counter()
             with _executor(jobs) as ex:
-                run_montecarlo(setup, data["lucor_dfxtp_1"], ex, n=N_SAMPLES)
+                run_montecarlo(env, data["lucor_dfxtp_1"], ex, n=N_SAMPLES)
             mc = (N_SAMPLES, time.perf_counter() - t0, TOTALS["simulated"] - before["simulated"],
                   TOTALS["sim_time"] - before["sim_time"])
     if saved is None:                  # the cold cache is gone: point nothing at it
@@ -237,9 +237,9 @@ def cmd_check(args):
         print(f"lucor check: {e}", file=sys.stderr)
         return 1
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex, None, names)
+        env, data = _characterise(args, ex, None, names)
     try:
-        n = compare_grid(setup, data, args.lib)
+        n = compare_grid(env, data, args.lib)
     except (GridMismatch, LibertyError) as e:
         print(f"lucor check: {e}", file=sys.stderr)
         return 1
@@ -252,9 +252,9 @@ def cmd_power(args):
     from .characterise.flow import make_setup
     from .correlate.dynpower import run_dynamic_power, write_report
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
+    env = make_setup(read_corner(args.corner))
     with _executor(args.jobs) as ex:
-        df = run_dynamic_power(setup, args.libs, Path("build") / args.corner / "power", ex)
+        df = run_dynamic_power(env, args.libs, Path("build") / args.corner / "power", ex)
     write_report(df, Path(args.report))
     print(f"dynamic power: {len(df)} points, worst |err| {100 * df.err.abs().max():.2f}%, outside "
           f"{(~df.ok).sum()}; report {args.report}")
@@ -275,11 +275,11 @@ def cmd_convergence(args):
     from .characterise.flow import make_setup
     from .correlate.convergence import FAMILIES, study, write_report
     from .kit import read_corner
-    setup = make_setup(read_corner(args.corner))
+    env = make_setup(read_corner(args.corner))
     fams = [f for f in FAMILIES if (not args.only or any(o in f.name for o in args.only))]
     t0 = time.perf_counter()
     with _executor(args.jobs) as ex:
-        df = study(setup, fams, executor=ex)
+        df = study(env, fams, executor=ex)
     write_report(df, Path(args.report), time.perf_counter() - t0)
     for (fam, ref), g in df.groupby(["family", "refinement"], sort=False):
         w = g.assign(r=g.move / g.allowed).sort_values("r").iloc[-1]
@@ -291,8 +291,8 @@ def cmd_convergence(args):
 def cmd_ongrid(args):
     from .correlate.ongrid import run_on_grid, write_report
     with _executor(args.jobs) as ex:
-        setup, data = _characterise(args, ex)
-        df = run_on_grid(setup, data, ex, sample=False)
+        env, data = _characterise(args, ex)
+        df = run_on_grid(env, data, ex, sample=False)
     write_report(df, Path(args.report), args.corner)
     print(f"on-grid: {len(df)} values, worst |err| {100 * df.err.abs().max():.3f}%, outside {(~df.ok).sum()}; "
           f"report {args.report}")

@@ -37,12 +37,12 @@ def characterised(executor, tmp_path_factory):
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import characterise, make_setup, write_cell_libraries
     from lucor.liberty.merge import merge
-    setup = make_setup()
-    data = characterise(setup, list(CELLS.values()), executor)
+    env = make_setup()
+    data = characterise(env, list(CELLS.values()), executor)
     out = tmp_path_factory.mktemp("lib")
-    paths = write_cell_libraries(setup, data, out / "cells")
-    merged = merge(paths, out / "lucor_test.lib", "lucor_test", setup.corner)
-    return setup, data, paths, merged
+    paths = write_cell_libraries(env, data, out / "cells")
+    merged = merge(paths, out / "lucor_test.lib", "lucor_test", env.corner)
+    return env, data, paths, merged
 
 
 # --- the run's summary (printed at the end; .ci/run's log shows it) --------

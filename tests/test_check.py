@@ -48,8 +48,8 @@ def test_check_names_each_edited_value(characterised, tmp_path):
     moved: each named (file:line, cell, arc, table, index, written vs
     characterised); the unedited library passes."""
     from lucor.correlate.gridcheck import GridMismatch, compare_grid
-    setup, data, _, merged = characterised
-    n = compare_grid(setup, data, merged)
+    env, data, _, merged = characterised
+    n = compare_grid(env, data, merged)
     assert n > 5000, n
     text = merged.read_text()
     l1 = _table_line(merged, "lucor_nand2_1", "Y", "B", "cell_fall", 3)
@@ -63,7 +63,7 @@ def test_check_names_each_edited_value(characterised, tmp_path):
     bad = tmp_path / "edited.lib"
     bad.write_text("\n".join(lines))
     with pytest.raises(GridMismatch) as e:
-        compare_grid(setup, data, bad)
+        compare_grid(env, data, bad)
     msg = str(e.value)
     print(msg)
     assert "3 value(s) differ" in msg
@@ -77,14 +77,14 @@ def test_check_names_each_edited_value(characterised, tmp_path):
 
 def test_check_rejects_nan_entry(characterised, tmp_path):
     from lucor.liberty.read import lint
-    setup, data, _, merged = characterised
+    env, data, _, merged = characterised
     line = _table_line(merged, "lucor_inv_1", "Y", "A", "rise_transition", 2)
     text, _ = _set_entry(merged.read_text(), line, 5, "nan")
     bad = tmp_path / "nan.lib"
     bad.write_text(text)
     with pytest.raises(LibertyError, match=rf"{re.escape(str(bad))}:{line}: cell lucor_inv_1 / pin Y / timing A->Y / "
                                            r"rise_transition: values entry \[2\]\[5\] is nan"):
-        lint(bad, setup.corner)
+        lint(bad, env.corner)
 
 
 def test_offgrid_runs_the_grid_check_first(characterised, tmp_path):
@@ -92,32 +92,32 @@ def test_offgrid_runs_the_grid_check_first(characterised, tmp_path):
     deck or STA run (its work folder is never made)."""
     from lucor.correlate.gridcheck import GridMismatch
     from lucor.correlate.offgrid import run_off_grid
-    setup, data, _, merged = characterised
+    env, data, _, merged = characterised
     line = _table_line(merged, "lucor_nor2_1", "Y", "A", "cell_rise", 0)
     for value, err in (("-5", GridMismatch), ("nan", LibertyError)):
         text, _ = _set_entry(merged.read_text(), line, 0, value)
         bad = tmp_path / f"{value}.lib"
         bad.write_text(text)
         with pytest.raises(err, match=rf"{re.escape(str(bad))}:{line}: cell lucor_nor2_1 "):
-            run_off_grid(setup, {"lucor_nor2_1": data["lucor_nor2_1"]}, [bad], tmp_path / "og")
+            run_off_grid(env, {"lucor_nor2_1": data["lucor_nor2_1"]}, [bad], tmp_path / "og")
         assert not (tmp_path / "og").exists()
 
 
 def test_check_command(characterised, tmp_path):
     """`lucor check LIB --corner X` on INV x1's own file: passes as written,
     exit 1 naming the entry with one value set to -5 (served from the cache)."""
-    setup, _, paths, _ = characterised
+    env, _, paths, _ = characterised
     inv = next(p for p in paths if p.stem == "lucor_inv_1")
-    cmd = [sys.executable, "-m", "lucor.cli", "check", "--corner", setup.corner.name, "--jobs", "2"]
-    env = dict(os.environ)
-    r = subprocess.run(cmd + [str(inv)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    cmd = [sys.executable, "-m", "lucor.cli", "check", "--corner", env.corner.name, "--jobs", "2"]
+    environ = dict(os.environ)
+    r = subprocess.run(cmd + [str(inv)], cwd=ROOT, env=environ, capture_output=True, text=True, timeout=600)
     assert r.returncode == 0, r.stdout + r.stderr
     assert "each equal to its characterised value" in r.stdout
     line = _table_line(inv, "lucor_inv_1", "Y", "A", "cell_fall", 6)
     text, _ = _set_entry(inv.read_text(), line, 6, "-5")
     bad = tmp_path / "inv.lib"
     bad.write_text(text)
-    r = subprocess.run(cmd + [str(bad)], cwd=ROOT, env=env, capture_output=True, text=True, timeout=600)
+    r = subprocess.run(cmd + [str(bad)], cwd=ROOT, env=environ, capture_output=True, text=True, timeout=600)
     assert r.returncode == 1, r.stdout + r.stderr
     assert re.search(rf"{re.escape(str(bad))}:{line}: cell lucor_inv_1 / pin Y / timing A->Y / cell_fall: "
                      r"values\[6\]\[6\]: written -5", r.stderr), r.stderr

@@ -30,7 +30,7 @@ def corner(request, executor, tmp_path_factory):
 def test_corner_reads_its_own_header(corner):
     from lucor.kit import read_corner
     name, r = corner
-    c = r["setup"].corner
+    c = r["env"].corner
     hdr = read_corner(name)
     assert (c.voltage, c.temperature, c.model_section) == (hdr.voltage, hdr.temperature, hdr.model_section)
     assert c.model_section == name.split("_")[0]
@@ -125,7 +125,7 @@ def test_corner_characterisation_matches_the_reference_on_grid(corner, executor)
     delay 0.5 %, transition 1 % (0.1 ps under 20 ps)."""
     from lucor.correlate.ongrid import run_on_grid
     name, r = corner
-    df = run_on_grid(r["setup"], r["data"], executor, sample=((4, 6), (0, 3)))
+    df = run_on_grid(r["env"], r["data"], executor, sample=((4, 6), (0, 3)))
     record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")
     bad = df[~df.ok]
     assert bad.empty, bad.to_string()

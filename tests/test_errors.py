@@ -13,7 +13,7 @@ from lucor.sim.runner import Deck, SimulationError, run_decks
 
 
 @pytest.fixture()
-def setup(tmp_path):
+def env(tmp_path):
     from lucor.characterise.flow import make_setup
     return make_setup(cache=tmp_path)
 
@@ -24,8 +24,8 @@ def test_missing_kit(monkeypatch, tmp_path):
         read_corner()
 
 
-def test_missing_ngspice(monkeypatch, tmp_path, setup):
-    deck = arc_deck(setup, combinational_arcs(CELLS["lucor_inv_1"])[0], [(0.05, 0.002)], tag="no-ngspice")
+def test_missing_ngspice(monkeypatch, tmp_path, env):
+    deck = arc_deck(env, combinational_arcs(CELLS["lucor_inv_1"])[0], [(0.05, 0.002)], tag="no-ngspice")
     runner.ngspice_version.cache_clear()
     monkeypatch.setenv("PATH", str(tmp_path))
     try:
@@ -36,8 +36,8 @@ def test_missing_ngspice(monkeypatch, tmp_path, setup):
         runner.ngspice_version.cache_clear()
 
 
-def test_deck_that_does_not_converge(tmp_path, setup):
-    text = (f"* singular\n.include {setup.models}\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n"
+def test_deck_that_does_not_converge(tmp_path, env):
+    text = (f"* singular\n.include {env.models}\nV1 a 0 1\nV2 a 0 2\nR1 a 0 1k\n"
             ".control\nop\necho \"LUCOR x $&v(a)\"\n.endc\n.end\n")
     with pytest.raises(SimulationError) as e:
         run_decks([Deck("lucor_test singular deck", text, expect=(("x", 1),))], cache=tmp_path)
@@ -45,9 +45,9 @@ def test_deck_that_does_not_converge(tmp_path, setup):
     assert not list(tmp_path.glob("results/**/*.json")), "a failed deck left a cache entry"
 
 
-def test_failed_measurement_names_cell_arc_and_point(tmp_path, setup):
+def test_failed_measurement_names_cell_arc_and_point(tmp_path, env):
     arc = combinational_arcs(CELLS["lucor_nor2_1"])[0]
-    deck = arc_deck(setup, arc, [(0.05, 0.002), (0.1, 0.004)], tag="bad-meas")
+    deck = arc_deck(env, arc, [(0.05, 0.002), (0.1, 0.004)], tag="bad-meas")
     # an output threshold the output never crosses at the second point
     bad = deck.text.replace("d1_p1 trig v(in) val=0.9 cross=1 targ v(out) val=0.9",
                             "d1_p1 trig v(in) val=0.9 cross=1 targ v(out) val=5")
@@ -58,9 +58,9 @@ def test_failed_measurement_names_cell_arc_and_point(tmp_path, setup):
     assert "lucor_nor2_1 A->Y" in msg and "p1" in msg and "load 0.004" in msg
 
 
-def test_corrupt_cache_entry_is_resimulated(tmp_path, setup):
+def test_corrupt_cache_entry_is_resimulated(tmp_path, env):
     arc = combinational_arcs(CELLS["lucor_inv_1"])[0]
-    deck = arc_deck(setup, arc, [(0.05, 0.002)], tag="cache")
+    deck = arc_deck(env, arc, [(0.05, 0.002)], tag="cache")
     first = run_decks([deck], cache=tmp_path)[0]
     entry = next((tmp_path / "results").rglob("*.json"))
     payload = json.loads(entry.read_text())
@@ -74,13 +74,13 @@ def test_corrupt_cache_entry_is_resimulated(tmp_path, setup):
     assert run_decks([deck], cache=tmp_path)[0].cached
 
 
-def test_wrong_function_is_caught_by_the_dc_truth_table(tmp_path, setup):
+def test_wrong_function_is_caught_by_the_dc_truth_table(tmp_path, env):
     nand = CELLS["lucor_nand2_1"]
     liar = Cell(nand.name, nand.template, (Pin("A", "input"), Pin("B", "input"),
                                            Pin("Y", "output", "!(A|B)")), nand.sizes)
-    res = run_decks([states_deck(setup, liar)], cache=tmp_path)[0]
+    res = run_decks([states_deck(env, liar)], cache=tmp_path)[0]
     with pytest.raises(CharacterisationError, match="function"):
-        reduce_states(setup, liar, res)
+        reduce_states(env, liar, res)
 
 
 def test_no_half_written_liberty_on_failure(tmp_path, monkeypatch):
@@ -96,7 +96,7 @@ def test_no_half_written_liberty_on_failure(tmp_path, monkeypatch):
     assert not out.exists()
 
 
-def test_arc_deck_fields_land_where_reduce_reads_them(tmp_path, setup):
+def test_arc_deck_fields_land_where_reduce_reads_them(tmp_path, env):
     """The echo order of tran_point.sp against combinational.FIELDS, by
     physics: the charge into the input on its rising edge comes back on its
     falling edge; an inverter's output rises on the second (falling-input)
@@ -105,13 +105,13 @@ def test_arc_deck_fields_land_where_reduce_reads_them(tmp_path, setup):
     from lucor.characterise.combinational import FIELDS
     arc = combinational_arcs(CELLS["lucor_inv_1"])[0]
     load_pf = 0.005
-    (res,) = run_decks([arc_deck(setup, arc, [(0.122, load_pf)], tag="fields")], cache=tmp_path)
+    (res,) = run_decks([arc_deck(env, arc, [(0.122, load_pf)], tag="fields")], cache=tmp_path)
     v = dict(zip(FIELDS, res["p0"]))
-    vdd = setup.corner.voltage
+    vdd = env.corner.voltage
     assert v["y0"] == pytest.approx(vdd, abs=0.05) and abs(v["y1"]) < 0.05      # input rises, Y falls
     assert abs(v["y2"]) < 0.05 and v["y3"] == pytest.approx(vdd, abs=0.05)      # input falls, Y rises
     assert v["q1"] < 0 < v["q2"] and v["q2"] == pytest.approx(-v["q1"], rel=0.05)
-    c_load = load_pf * setup.c
+    c_load = load_pf * env.c
     assert -v["e2"] > c_load * vdd and -v["e2"] < 3 * c_load * vdd             # supply charges the load
     assert abs(v["e1"]) < 0.5 * c_load * vdd
     assert 0 < v["d1"] < 1e-9 and 0 < v["d2"] < 1e-9

@@ -18,7 +18,7 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     from lucor.correlate.faults import swap_rise_fall
     from lucor.correlate.gridcheck import GridMismatch
     from lucor.correlate.offgrid import REL_TOL, grid_check, run_off_grid
-    setup, data, _, _ = characterised
+    env, data, _, _ = characterised
     nor = data["lucor_nor2_1"]
     # the fault is visible: the A->Y rise and fall tables differ by more than the tolerance
     a = [x for x in nor.arcs if x.arc.pin == "A"][0]
@@ -27,9 +27,9 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_1", "A"))
     # the grid check (off-grid's first step) names it at once ...
     with pytest.raises(GridMismatch, match="lucor_nor2_1 / pin Y / timing A->Y / cell_rise: values"):
-        grid_check(setup, {"lucor_nor2_1": nor}, [faulty])
+        grid_check(env, {"lucor_nor2_1": nor}, [faulty])
     # ... and the sampled check, run past it, catches it on its own
-    df = run_off_grid(setup, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor,
+    df = run_off_grid(env, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor,
                       check_grid=False)
     bad = df[~df.ok]
     assert set(bad.arc) == {a.arc.label}, sorted(set(bad.arc))
@@ -43,9 +43,9 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
 def test_leakage_unit_off_by_1000(characterised, executor, tmp_path):
     from lucor.correlate.blockleak import LEAK_TOL, run_block_leakage
     from lucor.correlate.faults import scale_leakage_unit
-    setup, _, _, _ = characterised
+    env, _, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, scale_leakage_unit)
-    df = run_block_leakage(setup, [faulty], tmp_path / "w", executor)
+    df = run_block_leakage(env, [faulty], tmp_path / "w", executor)
     ratio = df.sta_w / df.spice_w
     print(f"leakage unit x1000: STA/SPICE {ratio.min():.1f}..{ratio.max():.1f} over {len(df)} states")
     assert (df.err.abs() > LEAK_TOL).all() and ratio.between(990, 1010).all()
@@ -56,11 +56,11 @@ def test_aoi21_positive_unate(characterised, executor, tmp_path):
     from lucor.correlate.faults import set_timing_sense
     from lucor.correlate.gridcheck import GridMismatch
     from lucor.correlate.offgrid import grid_check, run_off_grid
-    setup, data, _, _ = characterised
+    env, data, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, lambda t: set_timing_sense(t, "lucor_aoi21_1", "positive_unate"))
     with pytest.raises(GridMismatch, match="timing_sense: written positive_unate, characterised negative_unate"):
-        grid_check(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty])
-    df = run_off_grid(setup, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor,
+        grid_check(env, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty])
+    df = run_off_grid(env, {"lucor_aoi21_1": data["lucor_aoi21_1"]}, [faulty], tmp_path / "og", executor,
                       check_grid=False)
     lev = df[df.table == "output_level"]
     print(lev[["arc", "sta", "spice", "err", "ok"]].to_string())
@@ -77,14 +77,14 @@ def test_inverter_nmos_length_doubled_in_characterisation(characterised, executo
     from lucor.characterise.flow import characterise, make_setup, write_cell_libraries
     from lucor.correlate.paths import STAGE_TOL, run_paths
     from lucor.liberty.merge import merge
-    setup, _, paths, _ = characterised
+    env, _, paths, _ = characterised
     inv = CELLS["lucor_inv_1"]
-    bad_setup = make_setup(setup.corner, overrides={inv.name: dict(ln=2 * inv.sizes["ln"])})
+    bad_setup = make_setup(env.corner, overrides={inv.name: dict(ln=2 * inv.sizes["ln"])})
     bad = characterise(bad_setup, [inv], executor)
     (bad_lib,) = write_cell_libraries(bad_setup, bad, tmp_path / "cells")
     libs = [p for p in paths if p.name != f"{inv.name}.lib"] + [bad_lib]
-    faulty = merge(libs, tmp_path / "faulty.lib", "lucor_faulty", setup.corner)
-    df = run_paths(setup, [faulty], tmp_path / "paths", executor, ns=[2, 5, 10])
+    faulty = merge(libs, tmp_path / "faulty.lib", "lucor_faulty", env.corner)
+    df = run_paths(env, [faulty], tmp_path / "paths", executor, ns=[2, 5, 10])
     d = df[df.kind == "stage_delay"]
     out = d[~d.ok]
     print(f"INV NMOS L x2: {len(out)} of {len(d)} stage delays outside, worst {100 * out.err.abs().max():.0f}%")

@@ -71,10 +71,10 @@ def test_yosys_dfflibmap(characterised, tmp_path):
 
 def _point_grid(characterised):
     """Every (captured value, clock slew, data slew) of the written tables."""
-    setup, data, _, _ = characterised
+    env, data, _, _ = characterised
     d = data[DFF]
     _, cons = _constraints(_dff_lib(characterised))
-    return setup, d, cons
+    return env, d, cons
 
 
 # Stated here on their own, not read from the writer's flow.CONSTRAINT_MAP:
@@ -90,8 +90,8 @@ def test_setup_is_the_minimum_of_d_to_q(characterised, executor):
     from concurrent.futures import ThreadPoolExecutor
     from lucor.characterise.sequential import SETUP_XATOL_PS, _Evaluator
     from lucor.correlate.flipflop import DQ_NOISE_PS, setup_resolution_ps
-    setup, d, cons = _point_grid(characterised)
-    t_ps = setup.t / 1e-12
+    env, d, cons = _point_grid(characterised)
+    t_ps = env.t / 1e-12
     dx = 5 / t_ps
     checked = 0
     with ThreadPoolExecutor(8) as th:
@@ -101,7 +101,7 @@ def test_setup_is_the_minimum_of_d_to_q(characterised, executor):
             for i, c in enumerate(d.extra["constraint_slews"]):
                 for j, s in enumerate(d.extra["constraint_slews"]):
                     x = float(vals[i][j])
-                    ev = _Evaluator(setup, "setup", new, float(c), float(s), d.extra["constraint_load"],
+                    ev = _Evaluator(env, "setup", new, float(c), float(s), d.extra["constraint_load"],
                                     executor, None, d.cell)
                     lo, at, hi = th.map(ev, (x - dx, x, x + dx))
                     assert at.captured and lo.captured and hi.captured
@@ -121,14 +121,14 @@ def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
     within 1% of t_d,CQ."""
     from concurrent.futures import ThreadPoolExecutor
     from lucor.characterise.sequential import _Evaluator
-    setup, d, cons = _point_grid(characterised)
+    env, d, cons = _point_grid(characterised)
     jobs = []
     for new in (1, 0):
         clks, dats, vals = cons[HOLD_OF[new]]
         assert np.allclose(dats, d.extra["constraint_slews"], rtol=1e-5)
         for i, c in enumerate(d.extra["constraint_slews"]):
             for j, s in enumerate(d.extra["constraint_slews"]):
-                ev = _Evaluator(setup, "hold", new, float(c), float(s), d.extra["constraint_load"],
+                ev = _Evaluator(env, "hold", new, float(c), float(s), d.extra["constraint_load"],
                                 executor, None, d.cell)
                 jobs.append((new, float(c), float(s), ev, -float(vals[i][j])))
     with ThreadPoolExecutor(8) as th:
@@ -152,7 +152,7 @@ def test_race_margin_is_eq_3_3(characterised):
 def test_unbracketed_search_names_the_point(characterised, executor, monkeypatch):
     from lucor.characterise import sequential
     from lucor.characterise.common import CharacterisationError
-    setup, data, _, _ = characterised
+    env, data, _, _ = characterised
     monkeypatch.setattr(sequential, "MAX_EXPANSIONS", 0)
     with pytest.raises(CharacterisationError, match=r"clk 0\.01 data 0\.01 .*did not bracket"):
-        sequential.setup_hold(setup, 1, 0.01, 0.01, data[DFF].extra["constraint_load"], executor)
+        sequential.setup_hold(env, 1, 0.01, 0.01, data[DFF].extra["constraint_load"], executor)

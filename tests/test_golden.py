@@ -45,12 +45,12 @@ def check_golden(name: str, text: str):
 
 
 @pytest.fixture(scope="module")
-def setup():
+def env():
     from lucor.characterise.flow import make_setup
     return make_setup()
 
 
-def test_arc_deck_text_inv_two_points(setup):
+def test_arc_deck_text_inv_two_points(env):
     """The INV A->Y deck at two grid points (corner smallest / centre
     transition and load), first run (ramp rule) and refined run (with edge
     breakpoints)."""
@@ -58,16 +58,16 @@ def test_arc_deck_text_inv_two_points(setup):
     from lucor.characterise.combinational import arc_deck
     from lucor.characterise.common import combinational_arcs
     (arc,) = combinational_arcs(get_cell("lucor_inv_1"))
-    tg = setup.corner.transition_grid
+    tg = env.corner.transition_grid
     points = [(tg[0], 0.0005), (tg[3], 0.004)]
-    d = arc_deck(setup, arc, points)
+    d = arc_deck(env, arc, points)
     check_golden("arc_deck_inv_1", d.text)
     edges = [[(0.2e-9, 5e-12), (0.5e-9, 8e-12)], [(0.3e-9, 30e-12), (0.9e-9, 40e-12)]]
-    d2 = arc_deck(setup, arc, points, tag="refined", edges=edges)
+    d2 = arc_deck(env, arc, points, tag="refined", edges=edges)
     check_golden("arc_deck_inv_1_refined", d2.text)
 
 
-def _synthetic_inv(setup):
+def _synthetic_inv(env):
     """CellData of INV x1 with made-up, recognisable numbers (no SPICE)."""
     from lucor.cells.table import get_cell
     from lucor.characterise.combinational import ArcResult, HiddenResult
@@ -76,7 +76,7 @@ def _synthetic_inv(setup):
     from lucor.characterise.leakage import StateLeakage
     cell = get_cell("lucor_inv_1")
     (arc,) = combinational_arcs(cell)
-    tg = setup.corner.transition_grid
+    tg = env.corner.transition_grid
     loads = tuple(0.0005 * 2 ** k for k in range(7))
     pts = [(s, c) for s in tg for c in loads]
     i, j = np.meshgrid(np.arange(7), np.arange(7), indexing="ij")
@@ -88,9 +88,9 @@ def _synthetic_inv(setup):
                     hidden=[HiddenResult("A", "", tuple(tg), np.arange(7) * 1e-4, np.arange(7) * 2e-4)])
 
 
-def test_liberty_header_and_cell_group(setup):
+def test_liberty_header_and_cell_group(env):
     from lucor.characterise.flow import cell_group, library_text
-    text = library_text(setup, "lucor_golden", [cell_group(setup, _synthetic_inv(setup))])
+    text = library_text(env, "lucor_golden", [cell_group(env, _synthetic_inv(env))])
     check_golden("liberty_inv_1_synthetic", text)
     from liberty.parser import parse_liberty
     parse_liberty(text)      # and it is Liberty

@@ -10,8 +10,8 @@ import pytest
 @pytest.fixture(scope="module")
 def block(characterised, executor, tmp_path_factory):
     from lucor.correlate.blockleak import run_block_leakage
-    setup, _, _, merged = characterised
-    return run_block_leakage(setup, [merged], tmp_path_factory.mktemp("leak"), executor)
+    env, _, _, merged = characterised
+    return run_block_leakage(env, [merged], tmp_path_factory.mktemp("leak"), executor)
 
 
 def test_block_leakage_within_tolerance(block):
@@ -36,14 +36,14 @@ def test_leakage_unit_fault_is_caught(characterised, executor, tmp_path):
     """The merged library with its leakage unit read 1000x too large: the
     same block check fails on every state by ~1000x, with no simulator error."""
     from lucor.correlate.blockleak import LEAK_TOL, run_block_leakage
-    setup, _, _, merged = characterised
+    env, _, _, merged = characterised
     text = merged.read_text()
     unit = re.search(r'leakage_power_unit : "1(\w)W"', text)
     assert unit, "merged library has no 1xW leakage unit"
     bigger = {"p": "n", "n": "u", "u": "m"}[unit.group(1)]
     faulty = tmp_path / "faulty.lib"
     faulty.write_text(text.replace(unit.group(0), f'leakage_power_unit : "1{bigger}W"'))
-    df = run_block_leakage(setup, [faulty], tmp_path / "w", executor)
+    df = run_block_leakage(env, [faulty], tmp_path / "w", executor)
     ratio = (df.sta_w / df.spice_w)
     print(f"planted unit fault: STA/SPICE {ratio.min():.1f}..{ratio.max():.1f}")
     assert (df.err.abs() > LEAK_TOL).all()

@@ -40,7 +40,7 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
     x1 files (ABC needs an inverter and a buffer, and three cell classes, to
     map at all), maps the adder using that cell."""
     from lucor.liberty.merge import merge
-    setup, data, paths, _ = characterised
+    env, data, paths, _ = characterised
     by = {p.stem: p for p in paths}
     for name, d in data.items():
         if d.cell.is_sequential:
@@ -52,7 +52,7 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
         support = {by["lucor_inv_1"], by["lucor_buf_1"]}
         if name in NEEDS_TWO_INPUT_GATE:
             support.add(by["lucor_nand2_1"])
-        lib = merge(sorted({by[name]} | support), tmp_path / f"{name}.lib", name, setup.corner)
+        lib = merge(sorted({by[name]} | support), tmp_path / f"{name}.lib", name, env.corner)
         rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {lib}", tmp_path / f"{name}.json")
         assert rc == 0, f"{name}: {log}"
         types = set(types)
@@ -61,7 +61,7 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
 
 
 def test_liberty_content(characterised):
-    setup, data, paths, merged = characterised
+    env, data, paths, merged = characterised
     lib = parse_liberty(merged.read_text())
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
     assert set(cells) == set(data)
@@ -85,8 +85,8 @@ def test_liberty_content(characterised):
 @pytest.fixture(scope="module")
 def off_grid(characterised, executor, tmp_path_factory):
     from lucor.correlate.offgrid import run_off_grid
-    setup, data, _, merged = characterised
-    return run_off_grid(setup, data, [merged], tmp_path_factory.mktemp("offgrid"), executor)
+    env, data, _, merged = characterised
+    return run_off_grid(env, data, [merged], tmp_path_factory.mktemp("offgrid"), executor)
 
 
 def test_off_grid_within_tolerance(characterised, off_grid, executor):
@@ -96,7 +96,7 @@ def test_off_grid_within_tolerance(characterised, off_grid, executor):
     could pass it (its measured reason, tablebound.py)."""
     from lucor.correlate.corners import bounds_for_misses
     from lucor.correlate.offgrid import POINTS_PER_ARC
-    setup, data, _, _ = characterised
+    env, data, _, _ = characterised
     df = off_grid
     assert df.groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
     assert POINTS_PER_ARC >= 10
@@ -108,8 +108,8 @@ def test_off_grid_within_tolerance(characterised, off_grid, executor):
     record("off-grid STA vs SPICE reference (all arcs)", vals.err, "5% (1 ps < 20 ps)")
     record("off-grid output level (timing_sense)", df[df.table == "output_level"].err, "10% VDD")
     bad = vals[~vals.ok]
-    assert_exactly_listed("off-grid", setup.corner.name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)})
-    tb = bounds_for_misses(setup, data, df, executor)
+    assert_exactly_listed("off-grid", env.corner.name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)})
+    tb = bounds_for_misses(env, data, df, executor)
     assert set(zip(tb.arc, tb.table)) == set(zip(bad.arc, bad.table))
     assert (tb.t_best > 1).all(), f"a table could pass (fit it):\n{tb.to_string()}"
     assert df[df.table == "output_level"].ok.all()

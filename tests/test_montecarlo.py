@@ -10,17 +10,17 @@ from tests._summary import record
 @pytest.fixture(scope="module")
 def mc(characterised, executor):
     from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo
-    setup, data, _, _ = characterised
-    return setup, run_montecarlo(setup, data["lucor_dfxtp_1"], executor, n=N_SAMPLES)
+    env, data, _, _ = characterised
+    return env, run_montecarlo(env, data["lucor_dfxtp_1"], executor, n=N_SAMPLES)
 
 
 def test_same_seed_same_numbers(mc, executor, tmp_path):
     """A sample re-simulated into an empty cache repeats to the last digit;
     another seed does not."""
     from lucor.correlate.montecarlo import run_fo4
-    setup, r = mc
+    env, r = mc
     s = r["seeds"][7]
-    _, again = run_fo4(setup, [s, s + 10_000], executor, cache=tmp_path)
+    _, again = run_fo4(env, [s, s + 10_000], executor, cache=tmp_path)
     first = r["fo4"][r["fo4"].seed == s].iloc[0]
     assert again.iloc[0].delay_ps == first.delay_ps and again.iloc[0].power_uw == first.power_uw
     assert again.iloc[1].delay_ps != first.delay_ps
@@ -28,7 +28,7 @@ def test_same_seed_same_numbers(mc, executor, tmp_path):
 
 def test_fo4_mean_delay_near_nominal(mc):
     from lucor.correlate.montecarlo import MEAN_DELAY_TOL, spread
-    setup, r = mc
+    env, r = mc
     assert len(r["fo4"]) == 100
     rel = r["fo4"].delay_ps.mean() / r["fo4_nominal"].delay_ps - 1
     record("MC: FO4 mean delay vs nominal", [rel], "3%")
@@ -39,7 +39,7 @@ def test_fo4_mean_delay_near_nominal(mc):
 
 
 def test_margin_gives_99_percent_capture(mc):
-    setup, r = mc
+    env, r = mc
     n = sum(r["captured"])
     print(f"margin {r['margin_ps']:.2f} ps: {n}/{len(r['captured'])} capture")
     assert len(r["captured"]) == 100 and n >= 99

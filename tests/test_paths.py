@@ -18,8 +18,8 @@ def test_cases_are_what_the_generator_writes():
 @pytest.fixture(scope="module")
 def paths(characterised, executor, tmp_path_factory):
     from lucor.correlate.paths import run_paths
-    setup, _, _, merged = characterised
-    return run_paths(setup, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES)
+    env, _, _, merged = characterised
+    return run_paths(env, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES)
 
 
 def test_every_path_and_stage_was_compared(paths):

@@ -20,8 +20,8 @@ def test_internal_power_groups(characterised):
 
 def test_dynamic_power_within_10_percent(characterised, executor, tmp_path):
     from lucor.correlate.dynpower import DYN_TOL, run_dynamic_power
-    setup, _, _, merged = characterised
-    df = run_dynamic_power(setup, [merged], tmp_path, executor)
+    env, _, _, merged = characterised
+    df = run_dynamic_power(env, [merged], tmp_path, executor)
     print(df.to_string())
     record("dynamic power (report_power vs transient)", df.err, "10%")
     assert len(df) >= 9 and df.err.abs().max() <= DYN_TOL

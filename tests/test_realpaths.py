@@ -58,8 +58,8 @@ def test_side_inputs_set_to_the_arc_opensta_timed():
 @pytest.fixture(scope="module")
 def realpaths(characterised, executor, tmp_path_factory):
     from lucor.correlate.realpaths import run_realpaths
-    setup, _, _, merged = characterised
-    df, runs, pl, sim_time = run_realpaths(setup, [merged], tmp_path_factory.mktemp("realpaths"), executor,
+    env, _, _, merged = characterised
+    df, runs, pl, sim_time = run_realpaths(env, [merged], tmp_path_factory.mktemp("realpaths"), executor,
                                            select=SUBSET, decompose=False, as_exported=False)
     print(f"real paths: {len(pl.decks)} decks, ngspice analysis {sim_time:.0f} s")
     return df

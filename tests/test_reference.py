@@ -8,8 +8,8 @@ from tests._summary import record
 
 def test_characterisation_matches_the_reference_on_grid(characterised, executor):
     from lucor.correlate.ongrid import run_on_grid
-    setup, data, _, _ = characterised
-    df = run_on_grid(setup, data, executor)
+    env, data, _, _ = characterised
+    df = run_on_grid(env, data, executor)
     n_arcs = sum(len(d.arcs) for d in data.values()) + sum(d.cell.is_sequential for d in data.values())
     assert df.arc.nunique() == n_arcs
     for kind, g in (("delay", df[df.table.str.startswith("cell_")]),

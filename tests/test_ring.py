@@ -8,8 +8,8 @@ from tests._summary import record
 @pytest.fixture(scope="module")
 def rings(characterised, executor, tmp_path_factory):
     from lucor.correlate.ring import run_rings
-    setup, _, _, merged = characterised
-    return run_rings(setup, [merged], tmp_path_factory.mktemp("ring"), executor)
+    env, _, _, merged = characterised
+    return run_rings(env, [merged], tmp_path_factory.mktemp("ring"), executor)
 
 
 def test_every_length_is_timed(rings):

@@ -20,7 +20,7 @@ import pytest
 
 from lucor.cells.table import CELLS, Cell, render_netlist
 from lucor.characterise.combinational import FIELDS, arc_deck
-from lucor.characterise.common import Setup, combinational_arcs
+from lucor.characterise.common import SimEnv, combinational_arcs
 from lucor.kit import combined_models, pdk_root
 from lucor.sim import runner
 from lucor.sim.runner import Deck, Result, SimulationError, model_include, run_decks
@@ -60,7 +60,7 @@ def test_two_kits_share_one_cache_and_a_moved_cache_stays_warm(executor, tmp_pat
     cache = tmp_path / "cache"
     from lucor.characterise.flow import make_setup
     real = make_setup(cache=cache)
-    ss = Setup(real.corner, str(model_include("ss", cache)))
+    ss = SimEnv(real.corner, str(model_include("ss", cache)))
     monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path)))
     other = make_setup(cache=cache)                 # the other kit's tt: the real ss lines
     monkeypatch.undo()

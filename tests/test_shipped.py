@@ -5,8 +5,8 @@ from tests._summary import record
 
 def test_median_timing_error_vs_shipped(characterised, executor):
     from lucor.correlate.shipped import PAIRS, SHIPPED_MEDIAN_TOL, medians, run_shipped
-    setup, data, _, _ = characterised
-    timing, static, _ = run_shipped(setup, data, executor, constraints=False)
+    env, data, _, _ = characterised
+    timing, static, _ = run_shipped(env, data, executor, constraints=False)
     ours = timing[timing.source == "ours"]
     # every shipped timing table was evaluated at its own index points
     assert ours.groupby("cell").table.nunique().to_dict() == {c: 4 for c in PAIRS}

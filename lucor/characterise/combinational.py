@@ -18,15 +18,15 @@ import numpy as np
 
 from ..cells.table import evaluate, get_cell, when_string
 from ..sim.runner import Deck, render_template, run_decks
-from .common import Arc, CharacterisationError, Setup, fmt, off_level, predicted_output
+from .common import Arc, CharacterisationError, SimEnv, fmt, off_level, predicted_output
 
 FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2", "e1", "e2", "y2", "y3")
 
 
-def settle_time(setup: Setup, tramp: float) -> float:
+def settle_time(env: SimEnv, tramp: float) -> float:
     """Time allowed after a ramp for the output to settle (s): the ramp
     itself plus four maximum transitions of the header."""
-    return tramp + 4 * setup.corner.max_transition * setup.t
+    return tramp + 4 * env.corner.max_transition * env.t
 
 
 @dataclass(frozen=True)
@@ -44,7 +44,7 @@ class EdgePair:
 
 
 # Time-step rule of the characterisation decks (both limits scaled by
-# setup.numerics.step_scale, 1/4 in the refinement study):
+# env.numerics.step_scale, 1/4 in the refinement study):
 # * the input ramp: at most 1/50 of the ramp, within 1 ps .. 10 ps;
 # * the output edge: across every output edge, time points at most
 #   1/EDGE_POINTS of its 20-80 % time apart, over +-EDGE_SPAN 20-80 times
@@ -117,21 +117,21 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
     return "\n".join(lines)
 
 
-def edge_pair(setup: Setup, slew: float) -> EdgePair:
+def edge_pair(env: SimEnv, slew: float) -> EdgePair:
     """The two-edge timeline for an input transition `slew` (Liberty units)."""
-    tramp = setup.corner.driver.full_swing_time(slew) * setup.t
-    settle = settle_time(setup, tramp)
+    tramp = env.corner.driver.full_swing_time(slew) * env.t
+    settle = settle_time(env, tramp)
     td = max(tramp, 0.1e-9)
     t_after = td + tramp + settle
     return EdgePair(tramp, settle, td, t_after, t_after + tramp + settle,
-                    step_for(tramp, setup.numerics.step_scale))
+                    step_for(tramp, env.numerics.step_scale))
 
 
-def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "", edges=None) -> Deck:
+def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> Deck:
     """`points`: list of (input_transition, load) in Liberty units.
     `edges`: per point, the output edges [(t50 s, 20-80 time s), ...] to
     resolve with breakpoints (None: the ramp rule alone)."""
-    corner, cell = setup.corner, get_cell(arc.cell)
+    corner, cell = env.corner, get_cell(arc.cell)
     vdd, trip = corner.voltage, corner.trip
     out0, out1 = predicted_output(cell, arc, 0), predicted_output(cell, arc, 1)
     if out0 == out1:
@@ -140,15 +140,15 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "", edges=None) ->
     rises1 = out1 > out0
     blocks = []
     for i, (slew, load) in enumerate(points):
-        e = edge_pair(setup, slew)
+        e = edge_pair(env, slew)
         lo1, hi1 = (trip.slew_low_rise, trip.slew_high_rise) if rises1 else (trip.slew_low_fall, trip.slew_high_fall)
         lo2, hi2 = (trip.slew_low_fall, trip.slew_high_fall) if rises1 else (trip.slew_low_rise, trip.slew_high_rise)
         blocks.append(render_template(
             "tran_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load),
-            breaks1=breaks_line(e.t_after, edges[i][:1] if edges else (), setup.numerics.step_scale),
-            breaks2=breaks_line(e.t_after, edges[i][1:] if edges else (), setup.numerics.step_scale),
+            breaks1=breaks_line(e.t_after, edges[i][:1] if edges else (), env.numerics.step_scale),
+            breaks2=breaks_line(e.t_after, edges[i][1:] if edges else (), env.numerics.step_scale),
             v0=0, v1=fmt(vdd), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop),
-            cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after), t_before=fmt(e.td * 0.5),
+            cload=fmt(load * env.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after), t_before=fmt(e.td * 0.5),
             t_end=fmt(e.t_after - e.settle / 100),     # inside the run: "at=tstop" falls off its end
             th_in1=fmt(trip.input_rise * vdd), th_in2=fmt(trip.input_fall * vdd),
             th_out1=fmt((trip.output_rise if rises1 else trip.output_fall) * vdd),
@@ -158,9 +158,9 @@ def arc_deck(setup: Setup, arc: Arc, points: list, tag: str = "", edges=None) ->
                      for p in cell.ports)
     side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in arc.state) or "* (none)"
     text = render_template(
-        "tran_arc.sp", title=f"{arc.label} {tag}", section=corner.model_section, models=setup.models,
-        options=setup.numerics.options(),
-        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        "tran_arc.sp", title=f"{arc.label} {tag}", section=corner.model_section, models=env.models,
+        options=env.numerics.options(),
+        temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
     return Deck(name=f"{arc.label} {tag}".strip(), text=text,
                 expect=tuple((f"p{i}", len(FIELDS)) for i in range(len(points))),
@@ -186,9 +186,9 @@ class ArcResult:
     fits: list = field(default_factory=list)
 
 
-def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
-    corner = setup.corner
-    vdd, t = corner.voltage, setup.t
+def reduce_arc(env: SimEnv, arc: Arc, points: list, result) -> ArcResult:
+    corner = env.corner
+    vdd, t = corner.voltage, env.t
     cell = get_cell(arc.cell)
     out1 = predicted_output(cell, arc, 1)
     rows = {k: [] for k in FIELDS}
@@ -217,19 +217,19 @@ def reduce_arc(setup: Setup, arc: Arc, points: list, result) -> ArcResult:
         cr, cf, rt, ft, er, ef = d1, d2, s1, s2, e1, e2
     else:
         cr, cf, rt, ft, er, ef = d2, d1, s2, s1, e2, e1
-    rp, fp = internal_energy(setup, points, er, ef)
+    rp, fp = internal_energy(env, points, er, ef)
     return ArcResult(arc, sense, list(points), cr, cf, rt, ft,
                      -np.array(rows["q1"]), np.array(rows["q2"]), rp, fp)
 
 
-def arc_edges(setup: Setup, arc: Arc, points: list, result) -> dict:
+def arc_edges(env: SimEnv, arc: Arc, points: list, result) -> dict:
     """From a run at the ramp rule: point index -> its output edges
     [(t50, 20-80 time)] for every point whose ramp step is coarser than
     edge_step of its fastest output edge."""
-    trip, scale = setup.corner.trip, setup.numerics.step_scale
+    trip, scale = env.corner.trip, env.numerics.step_scale
     out = {}
     for i, (slew, _) in enumerate(points):
-        e = edge_pair(setup, slew)
+        e = edge_pair(env, slew)
         vals = dict(zip(FIELDS, result[f"p{i}"]))
         t1 = e.td + trip.input_rise * e.tramp + vals["d1"]
         t2 = e.td + (1 - trip.input_fall) * e.tramp + vals["d2"]
@@ -268,25 +268,25 @@ def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=No
     return list(zip(merged, (d.name for d in decks)))
 
 
-def run_arc_decks(setup: Setup, jobs: list, executor=None, cache=None, stats=None) -> list:
+def run_arc_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None) -> list:
     """jobs: [(arc, points, tag)].  Runs each arc at the ramp rule, then the
     points whose output edges ask for a finer step again with breakpoints
     across those edges; returns per job {key: values} with the refined
     points' values in place."""
-    out = run_refined(jobs, lambda a, pts, tag, edges: arc_deck(setup, a, pts, tag, edges),
-                      lambda a, pts, res: arc_edges(setup, a, pts, res), executor, cache, stats)
+    out = run_refined(jobs, lambda a, pts, tag, edges: arc_deck(env, a, pts, tag, edges),
+                      lambda a, pts, res: arc_edges(env, a, pts, res), executor, cache, stats)
     return [m for m, _ in out]
 
 
-def internal_energy(setup: Setup, points, e_rise, e_fall) -> tuple:
+def internal_energy(env: SimEnv, points, e_rise, e_fall) -> tuple:
     """Liberty internal energy per output edge from the supply energy of that
     edge: the rising output's supply energy carries C_load x VDD^2 for the
     load (half stored, half lost in the pull-up), which STA charges as
     switching power (1/2 C VDD^2 per transition, both edges); the falling
     edge draws nothing for the load.  Units: capacitance unit x 1 V^2."""
-    vdd = setup.corner.voltage
-    loads = np.array([c for _, c in points]) * setup.c
-    unit = setup.c * 1.0 ** 2
+    vdd = env.corner.voltage
+    loads = np.array([c for _, c in points]) * env.c
+    unit = env.c * 1.0 ** 2
     return (np.asarray(e_rise) - loads * vdd ** 2) / unit, np.asarray(e_fall) / unit
 
 
@@ -313,25 +313,25 @@ def hidden_states(cell) -> list:
     return out
 
 
-def hidden_deck(setup: Setup, cell, pin: str, state: tuple, slews, load: float, tag: str = "") -> Deck:
-    corner = setup.corner
+def hidden_deck(env: SimEnv, cell, pin: str, state: tuple, slews, load: float, tag: str = "") -> Deck:
+    corner = env.corner
     vdd = corner.voltage
     blocks = []
     for i, slew in enumerate(slews):
-        e = edge_pair(setup, slew)
+        e = edge_pair(env, slew)
         blocks.append(render_template(
             "tran_hidden_point.sp", key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(e.td),
             breaks=breaks_line(e.tstop),
-            tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop), cload=fmt(load * setup.c),
+            tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop), cload=fmt(load * env.c),
             tstep=fmt(e.tstep), tstop=fmt(e.tstop), t_before=fmt(e.td * 0.5), t_after=fmt(e.t_after)))
     out = cell.outputs[0]
     ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
     side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state)
     label = f"{cell.name} {pin} hidden power when {when_string(dict(state))} {tag}".strip()
     text = render_template(
-        "tran_arc.sp", title=label, section=corner.model_section, models=setup.models,
-        options=setup.numerics.options(),
-        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        "tran_arc.sp", title=label, section=corner.model_section, models=env.models,
+        options=env.numerics.options(),
+        temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
     return Deck(name=label, text=text, expect=tuple((f"p{i}", len(HIDDEN_FIELDS)) for i in range(len(slews))))
 
@@ -347,8 +347,8 @@ class HiddenResult:
     fall_charge: np.ndarray = None
 
 
-def reduce_hidden(setup: Setup, cell, pin: str, state: tuple, slews, result, name: str) -> HiddenResult:
-    vdd = setup.corner.voltage
+def reduce_hidden(env: SimEnv, cell, pin: str, state: tuple, slews, result, name: str) -> HiddenResult:
+    vdd = env.corner.voltage
     level = int(evaluate(cell.pin(cell.outputs[0]).function, {**dict(state), pin: 0}))
     e1, e2, c1, c2 = [], [], [], []
     for i, s in enumerate(slews):
@@ -360,6 +360,6 @@ def reduce_hidden(setup: Setup, cell, pin: str, state: tuple, slews, result, nam
         e2.append(-vdd * f["e2"])
         c1.append(-f["c1"])
         c2.append(f["c2"])
-    unit = setup.c
+    unit = env.c
     return HiddenResult(pin, when_string(dict(state)), tuple(slews), np.array(e1) / unit, np.array(e2) / unit,
                         np.array(c1), np.array(c2))

@@ -42,8 +42,10 @@ class Arc:
 
 
 @dataclass(frozen=True)
-class Setup:
-    """Everything a deck needs that is not the cell: corner and models."""
+class SimEnv:
+    """The simulation environment: everything a deck needs that is not the
+    cell -- corner, models, fault overrides and numerical settings (named
+    apart from setup *time*, sequential.py)."""
     corner: Corner
     models: str                       # path of the per-corner include file
     overrides: dict = field(default_factory=dict, hash=False)   # cell -> sizes (planted faults)

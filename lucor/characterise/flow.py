@@ -21,7 +21,7 @@ from ..sim import progress
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
 from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
-from .common import CharacterisationError, Setup, combinational_arcs
+from .common import CharacterisationError, SimEnv, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
 from . import sequential as seq
@@ -58,13 +58,13 @@ class RunStats:
             self.cached_time += sum(r.sim_time for r in results if r.cached)
 
 
-def make_setup(corner: Corner | None = None, cache=None, overrides=None) -> Setup:
+def make_setup(corner: Corner | None = None, cache=None, overrides=None) -> SimEnv:
     corner = corner or read_corner()
-    return Setup(corner, str(model_include(corner.model_section, cache)), dict(overrides or {}))
+    return SimEnv(corner, str(model_include(corner.model_section, cache)), dict(overrides or {}))
 
 
-def grid_points(setup: Setup, loads) -> list:
-    return [(s, c) for s in setup.corner.transition_grid for c in loads]
+def grid_points(env: SimEnv, loads) -> list:
+    return [(s, c) for s in env.corner.transition_grid for c in loads]
 
 
 def constraint_slews(corner: Corner) -> tuple:
@@ -85,28 +85,28 @@ def constraint_load(d: "CellData") -> float:
     return d.loads[len(d.loads) // 2]
 
 
-def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
+def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
     """Every cell of `cells`, combinational and sequential."""
     stats = stats if stats is not None else RunStats()
-    corner = setup.corner
+    corner = env.corner
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
     data = {}
     progress.stage("characterise: load grids")
-    c_maxes = max_loads(setup, cells, executor, cache, stats)
+    c_maxes = max_loads(env, cells, executor, cache, stats)
     for cell in cells:
         c_max = c_maxes[cell.name]
         data[cell.name] = CellData(cell, load_grid_rule(c_max, corner.transition_grid, tmpl.sizes[1]), c_max)
     arc_jobs, plan = [], []
     for cell in cells:
-        pts = grid_points(setup, data[cell.name].loads)
+        pts = grid_points(env, data[cell.name].loads)
         for arc in combinational_arcs(cell):
             arc_jobs.append((cell, arc, pts))
         if not cell.is_sequential:
-            plan.append(("op", cell, None, None, states_deck(setup, cell)))
+            plan.append(("op", cell, None, None, states_deck(env, cell)))
             load = data[cell.name].loads[len(data[cell.name].loads) // 2]
             for pin, state in hidden_states(cell):
                 plan.append(("hidden", cell, (pin, state), corner.transition_grid,
-                             hidden_deck(setup, cell, pin, state, corner.transition_grid, load)))
+                             hidden_deck(env, cell, pin, state, corner.transition_grid, load)))
     # the arcs (ramp-rule run, then edge-refined points) and the other decks
     # go to the executor side by side
     # ... and each combinational arc's training points for the table fit
@@ -115,42 +115,42 @@ def characterise(setup: Setup, cells, executor=None, cache=None, stats=None):
     jobs = [(a, p, "7x7") for _, a, p in arc_jobs] + [(a, p, "fit training") for _, a, p in train]
     progress.stage("characterise: arcs, leakage, internal power")
     with cf.ThreadPoolExecutor(max_workers=1) as th:
-        f_arcs = th.submit(run_arc_decks, setup, jobs, executor, cache, stats)
+        f_arcs = th.submit(run_arc_decks, env, jobs, executor, cache, stats)
         results = run_decks([p[-1] for p in plan], executor, cache)
         arc_results = f_arcs.result()
     stats.add(results)
     for (cell, arc, pts), res in zip(arc_jobs, arc_results):
-        data[cell.name].arcs.append(reduce_arc(setup, arc, pts, res))
+        data[cell.name].arcs.append(reduce_arc(env, arc, pts, res))
         stats.points += len(pts)
     for (cell, arc, pts), res in zip(train, arc_results[len(arc_jobs):]):
-        fit_arc(setup, data[cell.name], next(a for a in data[cell.name].arcs if a.arc == arc),
-                pts, reduce_arc(setup, arc, pts, res))
+        fit_arc(env, data[cell.name], next(a for a in data[cell.name].arcs if a.arc == arc),
+                pts, reduce_arc(env, arc, pts, res))
         stats.points += len(pts)
     for (kind, cell, arc, pts, deck), res in zip(plan, results):
         d = data[cell.name]
         if kind == "hidden":
-            d.hidden.append(reduce_hidden(setup, cell, arc[0], arc[1], pts, res, deck.name))
+            d.hidden.append(reduce_hidden(env, cell, arc[0], arc[1], pts, res, deck.name))
             stats.points += len(pts)
         else:
-            d.leakage = reduce_states(setup, cell, res)
+            d.leakage = reduce_states(env, cell, res)
             stats.points += len(d.leakage)
     for d in data.values():
         if not d.cell.is_sequential:
-            d.pin_cap = pin_capacitance(setup, d)
+            d.pin_cap = pin_capacitance(env, d)
     for d in data.values():
         if d.cell.is_sequential:
             progress.stage(f"characterise: {d.cell.name}")
-            characterise_flipflop(setup, d, executor, cache, stats)
+            characterise_flipflop(env, d, executor, cache, stats)
     return data
 
 
-def fit_arc(setup: Setup, d: "CellData", ar, train_pts, train):
+def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
     """Fit each timing table of ArcResult `ar` on the grid and the training
     set (fit.py); a fitted table replaces the sampled one, which is kept in
     ar.sampled."""
     for table in TIMING_TABLES:
         grid_v = np.asarray(getattr(ar, table), float)
-        sampled_t, t_best, fitted, x, at = fit_table(setup.corner.transition_grid, d.loads, grid_v, train_pts,
+        sampled_t, t_best, fitted, x, at = fit_table(env.corner.transition_grid, d.loads, grid_v, train_pts,
                                                      getattr(train, table))
         ar.fits.append(Fit(table, len(train_pts), sampled_t, t_best, fitted, at))
         if fitted and (table.startswith("cell_") or (x > 0).all()):    # a transition stays positive
@@ -158,26 +158,26 @@ def fit_arc(setup: Setup, d: "CellData", ar, train_pts, train):
             setattr(ar, table, np.asarray(x, float))
 
 
-def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None, stats=None):
+def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None):
     """CLK->Q tables, leakage, pin capacitance and the setup/hold searches
     of one flip-flop.  The searches are sequential within themselves, so
     they run side by side in threads, each sending its decks to `executor`."""
     stats = stats if stats is not None else RunStats()
     cell = d.cell
-    slews = constraint_slews(setup.corner)
+    slews = constraint_slews(env.corner)
     load = constraint_load(d)
     jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
     with cf.ThreadPoolExecutor(max_workers=len(jobs) + 2) as th:
-        f_clkq = th.submit(seq.clk_to_q, setup, d.loads, executor, cache, cell, stats)
-        f_leak = th.submit(seq.leakage, setup, executor, cache, cell, stats)
-        f_sh = {j: th.submit(seq.setup_hold, setup, j[0], j[1], j[2], load, executor, cache, cell)
+        f_clkq = th.submit(seq.clk_to_q, env, d.loads, executor, cache, cell, stats)
+        f_leak = th.submit(seq.leakage, env, executor, cache, cell, stats)
+        f_sh = {j: th.submit(seq.setup_hold, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
         clkq = f_clkq.result()
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}
-    d.pin_cap = seq.pin_capacitance(setup, clkq, executor, cache, cell, stats)
-    (clk_r, clk_f), (q_r, q_f) = seq.clock_power(setup, d.loads, clkq, executor, cache, cell, stats)
-    d.hidden = seq.d_power(setup, executor, cache, cell, stats)
+    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats)
+    (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
+    d.hidden = seq.d_power(env, executor, cache, cell, stats)
     d.extra["output_power"] = {cell.outputs[0]: (q_r, q_f)}
     d.extra["input_power"] = {cell.ff["clocked_on"]: (clk_r, clk_f)}
     d.extra.update(clkq=clkq, setup_hold=sh, constraint_slews=slews, constraint_load=load)
@@ -191,25 +191,25 @@ def characterise_flipflop(setup: Setup, d: "CellData", executor=None, cache=None
     return d
 
 
-def pin_capacitance(setup: Setup, d: CellData) -> dict:
+def pin_capacitance(env: SimEnv, d: CellData) -> dict:
     """Input charge of each edge / VDD at the grid's centre point, averaged
     over the pin's arcs (capacitance = mean of rise and fall)."""
-    n = len(setup.corner.transition_grid)
+    n = len(env.corner.transition_grid)
     centre = (n // 2) * len(d.loads) + len(d.loads) // 2
     caps = {}
     for pin in d.cell.inputs:
         ars = [a for a in d.arcs if a.arc.pin == pin]
         if not ars:
             continue
-        rc = np.mean([a.rise_charge[centre] for a in ars]) / setup.corner.voltage / setup.c
-        fc = np.mean([a.fall_charge[centre] for a in ars]) / setup.corner.voltage / setup.c
+        rc = np.mean([a.rise_charge[centre] for a in ars]) / env.corner.voltage / env.c
+        fc = np.mean([a.fall_charge[centre] for a in ars]) / env.corner.voltage / env.c
         caps[pin] = ((rc + fc) / 2, rc, fc)
         # per state, for the capacitance ranges (the cell cell_group writes
         # min..max over them): each arc's (output switching) and each
         # hidden-power state's (output held, side inputs as there)
         held = [h for h in d.hidden if h.pin == pin and h.rise_charge is not None]
         if held:
-            v = setup.corner.voltage * setup.c
+            v = env.corner.voltage * env.c
             for a in ars:
                 r, f = a.rise_charge[centre] / v, a.fall_charge[centre] / v
                 caps[f"{pin}@switching {a.arc.when}"] = ((r + f) / 2, r, f)
@@ -219,8 +219,8 @@ def pin_capacitance(setup: Setup, d: CellData) -> dict:
     return caps
 
 
-def cell_group(setup: Setup, d: CellData) -> Group:
-    corner = setup.corner
+def cell_group(env: SimEnv, d: CellData) -> Group:
+    corner = env.corner
     cell = d.cell
     tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(d.loads))).name
     shape = (len(corner.transition_grid), len(d.loads))
@@ -265,8 +265,8 @@ def cell_group(setup: Setup, d: CellData) -> Group:
                     vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
                     pg.complex(kind, min(vals), max(vals))
             if cell.is_sequential and p.name == cell.ff["next_state"]:
-                constraint_groups(setup, d, pg)
-            input_power_groups(setup, d, p.name, pg)
+                constraint_groups(env, d, pg)
+            input_power_groups(env, d, p.name, pg)
             continue
         pg.attr("function", p.function, quoted=True)
         pg.attr("max_transition", corner.max_transition)
@@ -280,7 +280,7 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             for kind, arr in (("cell_rise", q.cell_rise), ("rise_transition", q.rise_transition),
                               ("cell_fall", q.cell_fall), ("fall_transition", q.fall_transition)):
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
-            output_power_groups(setup, d, p.name, pg)
+            output_power_groups(env, d, p.name, pg)
             continue
         for a in d.arcs:
             if a.arc.output != p.name:
@@ -296,14 +296,14 @@ def cell_group(setup: Setup, d: CellData) -> Group:
             for kind, arr in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
                               ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
-        output_power_groups(setup, d, p.name, pg)
+        output_power_groups(env, d, p.name, pg)
     return g
 
 
-def output_power_groups(setup: Setup, d: CellData, out: str, pg: Group):
+def output_power_groups(env: SimEnv, d: CellData, out: str, pg: Group):
     """internal_power of each arc into `out` (rise_power/fall_power over the
     header's output power template), `when` as the timing groups have it."""
-    corner = setup.corner
+    corner = env.corner
     tmpl = corner.template_for(POWER_OUT_VARS, (len(corner.transition_grid), len(d.loads))).name
     shape = (len(corner.transition_grid), len(d.loads))
     for a in d.arcs:
@@ -325,10 +325,10 @@ def output_power_groups(setup: Setup, d: CellData, out: str, pg: Group):
             ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
 
 
-def input_power_groups(setup: Setup, d: CellData, pin: str, pg: Group):
+def input_power_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     """Hidden power: an input toggling while the output holds (`when` the
     side state that holds it), over the header's input power template."""
-    corner = setup.corner
+    corner = env.corner
     tmpl = corner.template_for(POWER_IN_VARS, (len(corner.transition_grid),)).name
     entries = [(h.when, h.rise_power, h.fall_power) for h in d.hidden if h.pin == pin]
     entries += [(None, r, f) for p, (r, f) in d.extra.get("input_power", {}).items() if p == pin]
@@ -359,8 +359,8 @@ CONSTRAINT_MAP = {("setup_rising", "rise_constraint"): ("setup", 1),
                   ("hold_rising", "fall_constraint"): ("hold", 1)}
 
 
-def constraint_groups(setup: Setup, d: CellData, pin_group: Group):
-    tmpl = setup.corner.template_for(CONSTRAINT_VARS, None).name
+def constraint_groups(env: SimEnv, d: CellData, pin_group: Group):
+    tmpl = env.corner.template_for(CONSTRAINT_VARS, None).name
     for ttype in ("setup_rising", "hold_rising"):
         t = pin_group.group("timing")
         t.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
@@ -371,16 +371,16 @@ def constraint_groups(setup: Setup, d: CellData, pin_group: Group):
             t.table(kind, tmpl, i1, i2, vals)
 
 
-def library_text(setup: Setup, name: str, groups) -> str:
-    lib = library_header(setup.corner, name)
+def library_text(env: SimEnv, name: str, groups) -> str:
+    lib = library_header(env.corner, name)
     for g in groups:
         lib.items.append(g)
-    return f"/* Lucor: characterised with ngspice at {setup.corner.name}; generated, do not edit */\n" + lib.text()
+    return f"/* Lucor: characterised with ngspice at {env.corner.name}; generated, do not edit */\n" + lib.text()
 
 
-def write_cell_libraries(setup: Setup, data: dict, out_dir: Path) -> list:
+def write_cell_libraries(env: SimEnv, data: dict, out_dir: Path) -> list:
     paths = []
     for name, d in data.items():
-        text = library_text(setup, f"lucor_{setup.corner.name}_{name}", [cell_group(setup, d)])
+        text = library_text(env, f"lucor_{env.corner.name}_{name}", [cell_group(env, d)])
         paths.append(write_liberty_file(Path(out_dir) / f"{name}.lib", text))
     return paths

@@ -6,11 +6,11 @@ from dataclasses import dataclass
 
 from ..cells.table import Cell, evaluate, input_states, when_string
 from ..sim.runner import Deck, render_template
-from .common import CharacterisationError, Setup, fmt
+from .common import CharacterisationError, SimEnv, fmt
 
 
-def states_deck(setup: Setup, cell: Cell, states: list | None = None, tag: str = "") -> Deck:
-    corner = setup.corner
+def states_deck(env: SimEnv, cell: Cell, states: list | None = None, tag: str = "") -> Deck:
+    corner = env.corner
     vdd = corner.voltage
     states = states if states is not None else list(input_states(cell))
     ports = " ".join({"VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"n_{p}") for p in cell.ports)
@@ -32,9 +32,9 @@ def states_deck(setup: Setup, cell: Cell, states: list | None = None, tag: str =
                                       alters="\n".join(lets),
                                       probes=" ".join(probes)))
     text = render_template("op_states.sp", title=f"{cell.name} leakage and DC truth table {tag}",
-                           section=corner.model_section, models=setup.models, temp=fmt(corner.temperature),
-                           options=setup.numerics.options(),
-                           subckt=setup.subckt(cell), vdd=fmt(vdd), sources=sources,
+                           section=corner.model_section, models=env.models, temp=fmt(corner.temperature),
+                           options=env.numerics.options(),
+                           subckt=env.subckt(cell), vdd=fmt(vdd), sources=sources,
                            ports=f"{ports} {cell.name}", extra="", states="\n".join(blocks))
     n = 1 + len(cell.inputs) + len(cell.outputs)
     return Deck(name=f"{cell.name} leakage/truth-table {tag}".strip(), text=text,
@@ -50,8 +50,8 @@ class StateLeakage:
     outputs: dict         # output -> logic value from DC
 
 
-def reduce_states(setup: Setup, cell: Cell, result, states: list | None = None) -> list:
-    corner = setup.corner
+def reduce_states(env: SimEnv, cell: Cell, result, states: list | None = None) -> list:
+    corner = env.corner
     vdd = corner.voltage
     states = states if states is not None else list(input_states(cell))
     out = []

@@ -17,7 +17,7 @@ import concurrent.futures as cf
 import numpy as np
 
 from .combinational import reduce_arc, run_arc_decks
-from .common import CharacterisationError, Setup, combinational_arcs
+from .common import CharacterisationError, SimEnv, combinational_arcs
 from .sequential import reduce_clkq, run_clkq_decks
 
 LOADGRID_RTOL = 0.01          # secant stops within 1% of default_max_transition
@@ -25,41 +25,41 @@ PROBE_LOADS_F = (2e-15, 50e-15)   # secant start points (farads); not grid value
 MAX_STEPS = 8
 
 
-def _worst_transitions(setup, requests, executor, cache, stats=None):
+def _worst_transitions(env, requests, executor, cache, stats=None):
     """requests: [(cell, [loads F])] -> per request, the worst output
     transition over every arc and both edges at each load.  All cells'
     probe decks go to the executor together."""
-    tmin = setup.corner.transition_grid[0]
+    tmin = env.corner.transition_grid[0]
     arc_jobs, ff_jobs = [], []
     for r_i, (cell, loads) in enumerate(requests):
-        pts = [(tmin, c / setup.c) for c in loads]
+        pts = [(tmin, c / env.c) for c in loads]
         if cell.is_sequential:       # CLK->Q, Q rising and Q falling
             ff_jobs += [(r_i, cell, new, pts) for new in (1, 0)]
         for a in combinational_arcs(cell):
             arc_jobs.append((r_i, a, pts))
     with cf.ThreadPoolExecutor(max_workers=len(ff_jobs) + 1) as th:     # side by side
-        f_ff = [th.submit(run_clkq_decks, setup, [(new, pts, "load-grid probe")], executor, cache, cell, stats)
+        f_ff = [th.submit(run_clkq_decks, env, [(new, pts, "load-grid probe")], executor, cache, cell, stats)
                 for _, cell, new, pts in ff_jobs]
-        arc_res = run_arc_decks(setup, [(a, pts, "load-grid probe") for _, a, pts in arc_jobs],
+        arc_res = run_arc_decks(env, [(a, pts, "load-grid probe") for _, a, pts in arc_jobs],
                                 executor, cache, stats)
         ff_res = [(f.result()[0][0], f.result()[1][0]) for f in f_ff]
     if stats is not None:
         stats.points += sum(len(j[-1]) for j in arc_jobs + ff_jobs)
     worst = [np.zeros(len(loads)) for _, loads in requests]
     for (r_i, a, pts), r in zip(arc_jobs, arc_res):
-        ar = reduce_arc(setup, a, pts, r)
+        ar = reduce_arc(env, a, pts, r)
         worst[r_i] = np.maximum(worst[r_i], np.maximum(ar.rise_transition, ar.fall_transition))
     for (r_i, _, new, pts), (r, name) in zip(ff_jobs, ff_res):
-        worst[r_i] = np.maximum(worst[r_i], reduce_clkq(setup, new, pts, r, name)[1])
+        worst[r_i] = np.maximum(worst[r_i], reduce_clkq(env, new, pts, r, name)[1])
     return worst
 
 
-def max_loads(setup: Setup, cells, executor=None, cache=None, stats=None) -> dict:
+def max_loads(env: SimEnv, cells, executor=None, cache=None, stats=None) -> dict:
     """C_max (Liberty capacitance units) per cell name; the secant steps of
     all cells run in lock-step so their decks run in parallel."""
-    target = setup.corner.max_transition
+    target = env.corner.max_transition
     cs = {c.name: list(PROBE_LOADS_F) for c in cells}
-    first = _worst_transitions(setup, [(c, cs[c.name]) for c in cells], executor, cache, stats)
+    first = _worst_transitions(env, [(c, cs[c.name]) for c in cells], executor, cache, stats)
     ts = {c.name: list(w) for c, w in zip(cells, first)}
     done = {}
     for _ in range(MAX_STEPS):
@@ -73,11 +73,11 @@ def max_loads(setup: Setup, cells, executor=None, cache=None, stats=None) -> dic
             if not np.isfinite(c_new) or c_new <= 0:
                 raise CharacterisationError(f"{cell.name}: load-grid secant left the positive loads")
             steps.append((cell, [c_new]))
-        for (cell, (c_new,)), w in zip(steps, _worst_transitions(setup, steps, executor, cache, stats)):
+        for (cell, (c_new,)), w in zip(steps, _worst_transitions(env, steps, executor, cache, stats)):
             cs[cell.name].append(c_new)
             ts[cell.name].append(w[0])
             if abs(w[0] - target) / target <= LOADGRID_RTOL:
-                done[cell.name] = c_new / setup.c
+                done[cell.name] = c_new / env.c
     missing = [c.name for c in cells if c.name not in done]
     if missing:
         raise CharacterisationError(f"{', '.join(missing)}: load-grid search did not reach "

@@ -47,7 +47,7 @@ from scipy.optimize import brentq
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, run_decks, render_template
 from .combinational import breaks_line, edge_pair, edge_step, run_refined, step_for
-from .common import LOGIC_TOL, CharacterisationError, Setup, fmt, off_level
+from .common import LOGIC_TOL, CharacterisationError, SimEnv, fmt, off_level
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
 
@@ -71,7 +71,7 @@ CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks (times
-# setup.edge.step_scale).  Since issue 17 the step across every edge is set
+# env.edge.step_scale).  Since issue 17 the step across every edge is set
 # by ngspice's truncation-error control, tightened with trtol 0.05 (EDGE in
 # lucor/sim/numerics.py), and this cap only bounds the quiet stretches, where
 # nothing moves (a 14 ns tt deck: ~700 points instead of ~2800 at a 4.987 ps
@@ -135,22 +135,22 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # ----------------------------------------------------------------------------
 # CLK->Q tables and CLK pin charge
 
-def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
+def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
               quiet: bool = False, edges=None) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
     own nodes (the clock pin's internal power)."""
-    corner = setup.corner
+    corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
     blocks = []
     for i, (slew, load) in enumerate(points):
-        e = edge_pair(setup, slew)
+        e = edge_pair(env, slew)
         tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
         common = dict(key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(td), tramp=fmt(tramp), pw=fmt(settle),
-                      per=fmt(2 * tstop), cload=fmt(load * setup.c), tstep=fmt(e.tstep), tstop=fmt(tstop),
-                      breaks=breaks_line(tstop, edges[i] if edges else (), setup.numerics.step_scale),
+                      per=fmt(2 * tstop), cload=fmt(load * env.c), tstep=fmt(e.tstep), tstop=fmt(tstop),
+                      breaks=breaks_line(tstop, edges[i] if edges else (), env.numerics.step_scale),
                       t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2))
         if quiet:
             blocks.append(render_template("dff_quiet_point.sp", **common))
@@ -163,9 +163,9 @@ def clkq_deck(setup: Setup, new: int, points: list, cell: Cell = DFF_CELL, tag: 
     label = (f"{cell.name} CLK, Q held at {new} {tag}".strip() if quiet
              else f"{cell.name} CLK->Q ({'rise' if rises else 'fall'}) {tag}".strip())
     text = render_template(
-        "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
-        options=setup.numerics.options(),
-        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        "dff_tran.sp", title=label, section=corner.model_section, models=env.models,
+        options=env.numerics.options(),
+        temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         sources=f"VD d 0 {fmt(vdd * new)}\nVIN in 0 pulse(0 {fmt(vdd)} 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "d", "CLK": "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
         ic=_ic("xdut", new if quiet else 1 - new, vdd), points="\n".join(blocks))
@@ -186,8 +186,8 @@ class ClkQResult:
     e_q_fall: np.ndarray = None   # J, ... that lowers Q
 
 
-def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
-    vdd, t = setup.corner.voltage, setup.t
+def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
+    vdd, t = env.corner.voltage, env.t
     rows = {k: [] for k in CLKQ_FIELDS}
     for i, pt in enumerate(points):
         vals = dict(zip(CLKQ_FIELDS, result[f"p{i}"]))
@@ -199,85 +199,85 @@ def reduce_clkq(setup: Setup, new: int, points: list, result, label: str):
         for k in CLKQ_FIELDS:
             rows[k].append(vals[k])
     delay = np.array(rows["d1"]) / t
-    slew = np.abs(rows["s1"]) / t / setup.corner.trip.slew_derate
+    slew = np.abs(rows["s1"]) / t / env.corner.trip.slew_derate
     return delay, slew, -np.array(rows["q1"]), np.array(rows["q2"])
 
 
-def run_clkq_decks(setup: Setup, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
+def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
                    stats=None) -> list:
     """jobs: [(new, points, tag)].  The time-step rule of the arc decks
     (lucor.characterise.combinational.run_arc_decks): a run at the ramp
     rule, then the points whose Q edge asks for a finer step again with
     breakpoints across that edge.  Returns per job {key: values} (with
     .name of its deck) with the refined points' values in place."""
-    trip, scale = setup.corner.trip, setup.numerics.step_scale
+    trip, scale = env.corner.trip, env.numerics.step_scale
 
     def edges_of(new, pts, res):
         edges = {}
         for i, (slew, _) in enumerate(pts):
-            e = edge_pair(setup, slew)
+            e = edge_pair(env, slew)
             vals = dict(zip(CLKQ_FIELDS, res[f"p{i}"]))
             r = abs(vals["s1"])
             if e.tstep > edge_step(r, scale):
                 edges[i] = [(e.td + trip.input_rise * e.tramp + vals["d1"], r)]
         return edges
 
-    out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(setup, new, pts, cell, tag, edges=edges),
+    out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges),
                       edges_of, executor, cache, stats)
     return [m for m, _ in out], [n for _, n in out]
 
 
-def clk_to_q(setup: Setup, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
+def clk_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
     """CLK->Q NLDM tables over corner.transition_grid x `loads` (Liberty
     units); arrays are flattened row-major (transition, load)."""
-    points = [(s, c) for s in setup.corner.transition_grid for c in loads]
-    tag = f"{len(setup.corner.transition_grid)}x{len(loads)}"
-    (rise, fall), names = run_clkq_decks(setup, [(1, points, tag), (0, points, tag)], executor, cache, cell, stats)
-    cr, rt, qr1, qf1 = reduce_clkq(setup, 1, points, rise, names[0])
-    cf, ft, qr0, qf0 = reduce_clkq(setup, 0, points, fall, names[1])
+    points = [(s, c) for s in env.corner.transition_grid for c in loads]
+    tag = f"{len(env.corner.transition_grid)}x{len(loads)}"
+    (rise, fall), names = run_clkq_decks(env, [(1, points, tag), (0, points, tag)], executor, cache, cell, stats)
+    cr, rt, qr1, qf1 = reduce_clkq(env, 1, points, rise, names[0])
+    cf, ft, qr0, qf0 = reduce_clkq(env, 0, points, fall, names[1])
     return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2,
-                      edge_energy(setup, rise, len(points), CLKQ_FIELDS)[0],
-                      edge_energy(setup, fall, len(points), CLKQ_FIELDS)[0])
+                      edge_energy(env, rise, len(points), CLKQ_FIELDS)[0],
+                      edge_energy(env, fall, len(points), CLKQ_FIELDS)[0])
 
 
-def edge_energy(setup: Setup, result, n: int, fields) -> tuple:
+def edge_energy(env: SimEnv, result, n: int, fields) -> tuple:
     """Supply energy (J) of each point's first and second edge."""
-    vdd = setup.corner.voltage
+    vdd = env.corner.voltage
     i1, i2 = fields.index("e1"), fields.index("e2")
     e1 = np.array([-vdd * result[f"p{i}"][i1] for i in range(n)])
     e2 = np.array([-vdd * result[f"p{i}"][i2] for i in range(n)])
     return e1, e2
 
 
-def clock_power(setup: Setup, loads, clkq: ClkQResult, executor=None, cache=None, cell: Cell = DFF_CELL,
+def clock_power(env: SimEnv, loads, clkq: ClkQResult, executor=None, cache=None, cell: Cell = DFF_CELL,
                 stats=None) -> tuple:
     """Internal energy (Liberty units) of the clock pin with Q held (rise,
     fall per transition) and of Q's switching on top of it (rise, fall per
     (transition, load)).  The CLK pin's power is spent on every clock edge;
     Q's is the extra when the edge also switches Q, less C_load VDD^2 on a
     rising Q (STA's switching power)."""
-    g = setup.corner.transition_grid
+    g = env.corner.transition_grid
     load = loads[len(loads) // 2]
     pts = [(s, load) for s in g]
-    decks = [clkq_deck(setup, new, pts, cell, tag="power", quiet=True) for new in (1, 0)]
+    decks = [clkq_deck(env, new, pts, cell, tag="power", quiet=True) for new in (1, 0)]
     res = run_decks(decks, executor, cache)
     if stats is not None:
         stats.add(res)
-    vdd = setup.corner.voltage
+    vdd = env.corner.voltage
     for d, r, new in zip(decks, res, (1, 0)):
         for i in range(len(pts)):
             y0, y1 = r[f"p{i}"][0], r[f"p{i}"][1]
             if off_level(y0 / vdd, new) or off_level(y1 / vdd, new):
                 raise CharacterisationError(f"{d.name} point {i}: Q moved ({y0:.3f} -> {y1:.3f} V)")
-    quiet = [edge_energy(setup, r, len(pts), QUIET_FIELDS) for r in res]
+    quiet = [edge_energy(env, r, len(pts), QUIET_FIELDS) for r in res]
     clk_rise = (quiet[0][0] + quiet[1][0]) / 2
     clk_fall = (quiet[0][1] + quiet[1][1]) / 2
     n_l = len(loads)
-    c_l = np.array([c for _, c in clkq.points]) * setup.c
+    c_l = np.array([c for _, c in clkq.points]) * env.c
     base = np.repeat(clk_rise, n_l)
-    q_rise = (clkq.e_q_rise - base - c_l * vdd ** 2) / setup.c
-    q_fall = (clkq.e_q_fall - base) / setup.c
-    return (clk_rise / setup.c, clk_fall / setup.c), (q_rise, q_fall)
+    q_rise = (clkq.e_q_rise - base - c_l * vdd ** 2) / env.c
+    q_fall = (clkq.e_q_fall - base) / env.c
+    return (clk_rise / env.c, clk_fall / env.c), (q_rise, q_fall)
 
 
 # ----------------------------------------------------------------------------
@@ -313,11 +313,11 @@ class Timeline:
 EDGE_SETTLE_TRANSITIONS = 2
 
 
-def timeline(setup: Setup, clk_slew: float, data_slew: float) -> Timeline:
-    c = setup.corner
-    tr_c = c.driver.full_swing_time(clk_slew) * setup.t
-    tr_d = c.driver.full_swing_time(data_slew) * setup.t
-    settle = max(tr_c, tr_d) + EDGE_SETTLE_TRANSITIONS * c.max_transition * setup.t
+def timeline(env: SimEnv, clk_slew: float, data_slew: float) -> Timeline:
+    c = env.corner
+    tr_c = c.driver.full_swing_time(clk_slew) * env.t
+    tr_d = c.driver.full_swing_time(data_slew) * env.t
+    settle = max(tr_c, tr_d) + EDGE_SETTLE_TRANSITIONS * c.max_transition * env.t
     td0 = max(tr_c, tr_d, 0.1e-9)
     # data may change as early as `settle` before the sampling edge
     t2 = td0 + settle + tr_d
@@ -339,19 +339,19 @@ def _pwl(points) -> str:
     return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points)
 
 
-def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float,
+def edge_deck(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: float,
               load: float, x: float, cell: Cell = DFF_CELL) -> Deck:
     """One offset `x` = T_D-C (Liberty units).  mode "setup": D goes old->new
     at the offset and stays.  mode "hold": D is new long before the edge and
     goes back to old at the offset (x < 0: after the edge), then new again
     before the recovery edge."""
-    c = setup.corner
+    c = env.corner
     vdd, trip = c.voltage, c.trip
-    tl = timeline(setup, clk_slew, data_slew)
-    xs = x * setup.t
+    tl = timeline(env, clk_slew, data_slew)
+    xs = x * env.t
     if not abs(xs) <= tl.settle * (1 + 1e-9):        # x_settled itself, to rounding
         raise CharacterisationError(f"{cell.name} {mode} offset {x} outside +-settle "
-                                    f"{tl.settle / setup.t:.4g}")
+                                    f"{tl.settle / env.t:.4g}")
     old = 1 - new
     clk = [(0, 0), (tl.t_clk50 - trip.input_rise * tl.tr_c, 0),
            (tl.t_clk50 + (1 - trip.input_rise) * tl.tr_c, vdd),
@@ -378,14 +378,14 @@ def edge_deck(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: flo
     d_rises = rises if mode == "setup" else not rises     # direction of the measured D edge
     label = (f"{cell.name} {mode} ({'rise' if rises else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
              f"load {fmt(load)} T_D-C {x:.6f}")
-    tstep = step_for(min(tl.tr_c, tl.tr_d), setup.edge.step_scale)
+    tstep = step_for(min(tl.tr_c, tl.tr_d), env.edge.step_scale)
     text = render_template(
-        "dff_edge.sp", title=label, section=c.model_section, models=setup.models,
-        options=setup.edge.options(),
-        temp=fmt(c.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
-        clk_pwl=_pwl(clk), d_pwl=_pwl(d), cload=fmt(load * setup.c),
+        "dff_edge.sp", title=label, section=c.model_section, models=env.models,
+        options=env.edge.options(),
+        temp=fmt(c.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
+        clk_pwl=_pwl(clk), d_pwl=_pwl(d), cload=fmt(load * env.c),
         ports=_ports(cell, {"D": "d", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
-        ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S * setup.edge.step_scale),
+        ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S * env.edge.step_scale),
         t_end=fmt(tl.t3 + tl.tr_c + tl.settle / 2),
         t_before=fmt(tl.t_clk50 - trip.input_rise * tl.tr_c),
         th_clk=fmt(trip.input_rise * vdd),
@@ -399,8 +399,8 @@ class _Evaluator:
     """Runs one deck per offset (cached by the runner and memoised here)
     and counts the simulations."""
 
-    def __init__(self, setup, mode, new, clk_slew, data_slew, load, executor, cache, cell):
-        self.args = (setup, mode, new, clk_slew, data_slew, load)
+    def __init__(self, env, mode, new, clk_slew, data_slew, load, executor, cache, cell):
+        self.args = (env, mode, new, clk_slew, data_slew, load)
         self.executor, self.cache, self.cell = executor, cache, cell
         self.memo: dict = {}
         self.decks = 0
@@ -412,20 +412,20 @@ class _Evaluator:
         x = float(x)
         if x in self.memo:
             return self.memo[x]
-        setup, mode, new, clk_slew, data_slew, load = self.args
-        deck = edge_deck(setup, mode, new, clk_slew, data_slew, load, x, self.cell)
+        env, mode, new, clk_slew, data_slew, load = self.args
+        deck = edge_deck(env, mode, new, clk_slew, data_slew, load, x, self.cell)
         (res,) = run_decks([deck], self.executor, self.cache)
         self.decks += 1
         self.cached += res.cached
         self.sim_time += 0.0 if res.cached else res.sim_time
         self.cached_time += res.sim_time if res.cached else 0.0
         q0, q1, tc, cq, dq = res["edge"]
-        vdd = setup.corner.voltage
+        vdd = env.corner.voltage
         if off_level(q0 / vdd, 1 - new) or off_level(q1 / vdd, new):
             raise CharacterisationError(f"{deck.name}: Q went {q0 / vdd:.2f}->{q1 / vdd:.2f} of VDD "
                                         f"around the edges, expected {1 - new}->{new}")
-        tl = timeline(setup, clk_slew, data_slew)
-        ev = EdgeEval(x, cq / setup.t, dq / setup.t, captured(tl, tc, cq))
+        tl = timeline(env, clk_slew, data_slew)
+        ev = EdgeEval(x, cq / env.t, dq / env.t, captured(tl, tc, cq))
         self.memo[x] = ev
         return ev
 
@@ -474,17 +474,17 @@ class SetupHold:
     cached_time: float = 0.0  # recorded analysis time of those decks served from the cache (s)
 
 
-def find_setup(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
+def find_setup(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: float,
                executor=None, cache=None, cell: Cell = DFF_CELL, start=None, step=None):
     """The thesis's setup search alone: t_c,CQ from settled data, then the
     T_D-C minimising T_D-Q (golden expansion from `start` with `step` --
     default 2 t_c,CQ and t_c,CQ -- then golden-section to SETUP_XATOL_PS).  Returns
     (x_setup, t_d_dq, t_d_cq, t_c_cq, evaluator), Liberty units."""
-    t = setup.t
-    tl = timeline(setup, clk_slew, data_slew)
+    t = env.t
+    tl = timeline(env, clk_slew, data_slew)
     x_settled = tl.settle / t
     name = f"{cell.name} {'rise' if new else 'fall'} clk {fmt(clk_slew)} data {fmt(data_slew)} load {fmt(load)}"
-    su = _Evaluator(setup, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
+    su = _Evaluator(env, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
 
     # t_c,CQ: data settled long before the edge
     settled = su(x_settled)
@@ -541,15 +541,15 @@ def find_setup(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
     return x_setup, t_d_dq, at.cq, t_c_cq, su
 
 
-def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: float,
+def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: float,
                executor=None, cache=None, cell: Cell = DFF_CELL) -> SetupHold:
     """Setup, hold, t_c,CQ, t_d,CQ, t_d,DQ and t_race for capturing `new`
     (1: rising data, 0: falling) at one clock/data slew and load."""
-    t = setup.t
-    tl = timeline(setup, clk_slew, data_slew)
+    t = env.t
+    tl = timeline(env, clk_slew, data_slew)
     x_settled = tl.settle / t
     name = f"{cell.name} {'rise' if new else 'fall'} clk {fmt(clk_slew)} data {fmt(data_slew)} load {fmt(load)}"
-    x_setup, t_d_dq, t_d_cq, t_c_cq, su = find_setup(setup, new, clk_slew, data_slew, load, executor, cache, cell)
+    x_setup, t_d_dq, t_d_cq, t_c_cq, su = find_setup(env, new, clk_slew, data_slew, load, executor, cache, cell)
 
     # The hold target is t_d,CQ, but never less than t_c,CQ + CQ_RISE_MIN_PS:
     # where C->Q barely rises (or dips) before the setup point the thesis's
@@ -558,7 +558,7 @@ def setup_hold(setup: Setup, new: int, clk_slew: float, data_slew: float, load: 
     hold_target = max(t_d_cq, t_c_cq + CQ_RISE_MIN_PS * 1e-12 / t)
 
     # --- hold: root of C->Q(x) - t_d,CQ for data leaving at offset x
-    ho = _Evaluator(setup, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
+    ho = _Evaluator(env, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
 
     def g(x):
         return ho(x).cq - hold_target
@@ -612,8 +612,8 @@ def leakage_states(cell: Cell = DFF_CELL) -> list:
     return [dict(D=d, CLK=k, IQ=q) for d in (0, 1) for k in (0, 1) for q in (0, 1)]
 
 
-def leakage_deck(setup: Setup, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
-    corner = setup.corner
+def leakage_deck(env: SimEnv, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
+    corner = env.corner
     vdd = corner.voltage
     states = leakage_states(cell)
     blocks = []
@@ -629,9 +629,9 @@ def leakage_deck(setup: Setup, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
     sources = "\n".join([".param dv=0 cv=0 sv=0 mv=0", "VD n_D 0 {dv}", "VCLK n_CLK 0 {cv}"])
     extra = (f".nodeset v(xdut.{STATE_NODE.lower()})={{sv}} v(xdut.{MASTER_NODE.lower()})={{mv}}")
     text = render_template("op_states.sp", title=f"{cell.name} leakage per (D, CLK, IQ) state {tag}",
-                           section=corner.model_section, models=setup.models, temp=fmt(corner.temperature),
-                           options=setup.numerics.options(),
-                           subckt=setup.subckt(cell), vdd=fmt(vdd), sources=sources,
+                           section=corner.model_section, models=env.models, temp=fmt(corner.temperature),
+                           options=env.numerics.options(),
+                           subckt=env.subckt(cell), vdd=fmt(vdd), sources=sources,
                            ports=_ports(cell, {"D": "n_D", "CLK": "n_CLK", "Q": "n_Q",
                                                "VPWR": "vpwr", "VGND": "vgnd"}),
                            extra=extra, states="\n".join(blocks))
@@ -652,16 +652,16 @@ class SeqLeakage:
     power: float      # Liberty leakage units
 
 
-def leakage(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
-    deck = leakage_deck(setup, cell)
+def leakage(env: SimEnv, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
+    deck = leakage_deck(env, cell)
     (res,) = run_decks([deck], executor, cache)
     if stats is not None:
         stats.add([res])
-    return reduce_leakage(setup, deck, res, cell)
+    return reduce_leakage(env, deck, res, cell)
 
 
-def reduce_leakage(setup: Setup, deck: Deck, res, cell: Cell = DFF_CELL) -> list:
-    vdd = setup.corner.voltage
+def reduce_leakage(env: SimEnv, deck: Deck, res, cell: Cell = DFF_CELL) -> list:
+    vdd = env.corner.voltage
     out = []
     for i, st in enumerate(leakage_states(cell)):
         isup, i_d, i_clk, vq = res[f"s{i}"]
@@ -671,19 +671,19 @@ def reduce_leakage(setup: Setup, deck: Deck, res, cell: Cell = DFF_CELL) -> list
         power_w = vdd * isup + vdd * st["D"] * i_d + vdd * st["CLK"] * i_clk
         if power_w <= 0:
             raise CharacterisationError(f"{deck.name}: state {_when(st)}: leakage {power_w} W <= 0")
-        out.append(SeqLeakage(st, _when(st), power_w / setup.corner.units.leakage_w))
+        out.append(SeqLeakage(st, _when(st), power_w / env.corner.units.leakage_w))
     return out
 
 
 # ----------------------------------------------------------------------------
 # Pin capacitance
 
-def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
+def d_charge_deck(env: SimEnv, slew: float, cell: Cell = DFF_CELL) -> Deck:
     """D ramps up then down with the clock static low (p0, master
     transparent) and static high (p1, master opaque)."""
-    corner = setup.corner
+    corner = env.corner
     vdd = corner.voltage
-    e = edge_pair(setup, slew)
+    e = edge_pair(env, slew)
     tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
     blocks = []
     for i, clk in enumerate((0, 1)):
@@ -694,44 +694,44 @@ def d_charge_deck(setup: Setup, slew: float, cell: Cell = DFF_CELL) -> Deck:
             tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2)))
     label = f"{cell.name} D pin charge slew {fmt(slew)}"
     text = render_template(
-        "dff_tran.sp", title=label, section=corner.model_section, models=setup.models,
-        options=setup.numerics.options(),
-        temp=fmt(corner.temperature), subckt=setup.subckt(cell), vdd=fmt(vdd),
+        "dff_tran.sp", title=label, section=corner.model_section, models=env.models,
+        options=env.numerics.options(),
+        temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         sources="VCLK clk 0 0\nVIN in 0 pulse(0 1 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "in", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
         ic=_ic("xdut", 0, vdd), points="\n".join(blocks))
     return Deck(name=label, text=text, expect=(("p0", len(CHARGE_FIELDS)), ("p1", len(CHARGE_FIELDS))))
 
 
-def d_power(setup: Setup, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
+def d_power(env: SimEnv, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
     """Hidden power of D (Q never moves): internal energy per D edge over
     the transition grid, clock held low (master transparent) and high."""
     from .combinational import HiddenResult
-    g = setup.corner.transition_grid
-    decks = [d_charge_deck(setup, s, cell) for s in g]
+    g = env.corner.transition_grid
+    decks = [d_charge_deck(env, s, cell) for s in g]
     res = run_decks(decks, executor, cache)
     if stats is not None:
         stats.add(res)
-    vdd, out = setup.corner.voltage, []
+    vdd, out = env.corner.voltage, []
     for k, when in ((0, "!CLK"), (1, "CLK")):
         i1, i2 = CHARGE_FIELDS.index("e1"), CHARGE_FIELDS.index("e2")
-        rise = np.array([-vdd * r[f"p{k}"][i1] for r in res]) / setup.c
-        fall = np.array([-vdd * r[f"p{k}"][i2] for r in res]) / setup.c
+        rise = np.array([-vdd * r[f"p{k}"][i1] for r in res]) / env.c
+        fall = np.array([-vdd * r[f"p{k}"][i2] for r in res]) / env.c
         out.append(HiddenResult("D", when, tuple(g), rise, fall))
     return out
 
 
-def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
+def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
                     cell: Cell = DFF_CELL, stats=None) -> dict:
     """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
     units, at the grid's centre transition (and centre load for CLK).
     D: the clock-low (transparent) values, the larger; the clock-high values
     are returned under "D@CLK=1"."""
-    corner = setup.corner
-    vdd, c = corner.voltage, setup.c
+    corner = env.corner
+    vdd, c = corner.voltage, env.c
     n = len(corner.transition_grid)
     slew = corner.transition_grid[n // 2]
-    deck = d_charge_deck(setup, slew, cell)
+    deck = d_charge_deck(env, slew, cell)
     (res,) = run_decks([deck], executor, cache)
     if stats is not None:
         stats.add([res])
@@ -761,21 +761,21 @@ def pin_capacitance(setup: Setup, clkq: ClkQResult, executor=None, cache=None,
 UNCAPTURED_CQ = 10
 
 
-def pushout(setup: Setup, mode: str, new: int, clk_slew: float, data_slew: float, load: float,
+def pushout(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: float, load: float,
             degrade: float, executor=None, cache=None, cell: Cell = DFF_CELL) -> tuple:
     """The offset T_D-C at which C->Q has degraded to (1 + degrade) x t_c,CQ
     (mode "setup": data arriving; "hold": data leaving after the edge),
     by brentq on the same edge decks as the thesis search.  Returns
     (setup or hold value in Liberty units, simulations)."""
-    t = setup.t
-    tl = timeline(setup, clk_slew, data_slew)
+    t = env.t
+    tl = timeline(env, clk_slew, data_slew)
     x_settled = tl.settle / t
     name = (f"{cell.name} push-out {mode} ({'rise' if new else 'fall'}) clk {fmt(clk_slew)} "
             f"data {fmt(data_slew)}")
-    su = _Evaluator(setup, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
+    su = _Evaluator(env, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
     t_c_cq = su(x_settled).cq
     target = (1 + degrade) * t_c_cq
-    ev = su if mode == "setup" else _Evaluator(setup, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
+    ev = su if mode == "setup" else _Evaluator(env, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
     sign = 1 if mode == "setup" else -1           # data moves towards the edge from this side
 
     def g(x):

@@ -28,8 +28,8 @@ LEAK_TOL = 0.05
 N_RANDOM_STATES = 50
 
 
-def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
-    c = setup.corner
+def block_deck(env, block: Block, states: list, tag: str = "") -> tuple:
+    c = env.corner
     vdd = c.voltage
     flops = block.flops
     params = [f"p_{p}=0" for p in block.inputs] + [f"s_{f.name}=0 m_{f.name}=0" for f in flops]
@@ -56,10 +56,10 @@ def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
         blocks.append(render_template("op_state.sp", key=f"s{k}", label=f"state {k}",
                                       alters="\n".join(lines), probes=" ".join(probes)))
     text = render_template("block_op.sp", title=f"{block.name} leakage, {len(states)} states {tag}".strip(),
-                           section=c.model_section, models=setup.models, temp=fmt(c.temperature),
-                           options=setup.check.options(),
+                           section=c.model_section, models=env.models, temp=fmt(c.temperature),
+                           options=env.check.options(),
                            subckts=subckt_library(sorted({CELLS[i.cell] for i in block.insts}, key=lambda x: x.name),
-                                                  setup.overrides),
+                                                  env.overrides),
                            vdd=fmt(vdd), params=" ".join(params), sources=sources,
                            instances=block.spice_instances(), nodesets=nodesets, states="\n".join(blocks))
     n = 1 + len(block.inputs) + len(nets)
@@ -67,7 +67,7 @@ def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
                 expect=tuple((f"s{k}", n) for k in range(len(states)))), nets
 
 
-def sta_leakage(setup, block: Block, states: list, libs, workdir: Path) -> list:
+def sta_leakage(env, block: Block, states: list, libs, workdir: Path) -> list:
     """Total leakage (W) per state from report_power."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -96,14 +96,14 @@ def sta_leakage(setup, block: Block, states: list, libs, workdir: Path) -> list:
     return [totals[k] for k in range(len(states))]
 
 
-def run_block_leakage(setup, libs, workdir: Path, executor=None, cache=None,
+def run_block_leakage(env, libs, workdir: Path, executor=None, cache=None,
                       n_random: int = N_RANDOM_STATES, block: Block | None = None) -> pd.DataFrame:
     block = block or build_block()
     states = block_states(block, n_random)
-    deck, nets = block_deck(setup, block, states)
+    deck, nets = block_deck(env, block, states)
     (res,) = run_decks([deck], executor, cache)
-    sta = sta_leakage(setup, block, states, libs, workdir)
-    vdd = setup.corner.voltage
+    sta = sta_leakage(env, block, states, libs, workdir)
+    vdd = env.corner.voltage
     rows = []
     for k, (ins, stored) in enumerate(states):
         vals = res[f"s{k}"]

@@ -8,7 +8,7 @@ MOVE_TIMING of the value (MOVE_TIMING_ABS_S under 20 ps) for delays,
 transitions, offsets and periods, MOVE_POWER for leakage, energy and power.
 
 A family is a function (setup, executor, cache) -> {quantity: (value, kind)}
-with kind "timing" (seconds) or "power" (any unit), plus the Setup slot its
+with kind "timing" (seconds) or "power" (any unit), plus the SimEnv slot its
 decks take their settings from ("numerics", "edge" or "check").  The
 families build their decks with the project's own builders, so what is
 studied is exactly what runs.
@@ -37,7 +37,7 @@ SAMPLE_LIB = Path(__file__).resolve().parents[2] / "samples" / "lucor_tt_025C_1v
 @dataclass(frozen=True)
 class Family:
     name: str
-    slot: str            # which Setup field holds its numerics
+    slot: str            # which SimEnv field holds its numerics
     run: object          # (setup, executor, cache) -> {quantity: (value, kind)}
     ci: bool = True      # part of the CI sample
 
@@ -52,30 +52,30 @@ ARC_SAMPLE = (("lucor_mux2_1", "A0", ((0.2823, 0.0008075), (0.01, 0.02), (1.5, 0
               ("lucor_nor2_1", "A", ((1.5, 0.0008), (0.0531, 0.005))))
 
 
-def fam_arc(setup, ex, cache):
+def fam_arc(env, ex, cache):
     jobs = []
     for cell, pin, pts in ARC_SAMPLE:
         arc = next(a for a in combinational_arcs(CELLS[cell]) if a.pin == pin)
         jobs.append((arc, list(pts), "convergence"))
     out = {}
-    for (arc, pts, _), res in zip(jobs, run_arc_decks(setup, jobs, ex, cache)):
-        ar = reduce_arc(setup, arc, pts, res)
+    for (arc, pts, _), res in zip(jobs, run_arc_decks(env, jobs, ex, cache)):
+        ar = reduce_arc(env, arc, pts, res)
         for i, (s, c) in enumerate(pts):
             at = f"{arc.label} @({s}, {c})"
             for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                out[f"{at} {k}"] = (float(getattr(ar, k)[i]) * setup.t, "timing")
+                out[f"{at} {k}"] = (float(getattr(ar, k)[i]) * env.t, "timing")
             for k in ("rise_power", "fall_power"):
                 out[f"{at} {k}"] = (float(getattr(ar, k)[i]), "power")
     return out
 
 
-def fam_hidden(setup, ex, cache):
+def fam_hidden(env, ex, cache):
     cell = CELLS["lucor_mux2_1"]
     state = (("A0", 0), ("A1", 0))
     slews = (0.01, 0.122, 1.5)
-    deck = hidden_deck(setup, cell, "S", state, slews, 0.005, tag="convergence")
+    deck = hidden_deck(env, cell, "S", state, slews, 0.005, tag="convergence")
     (res,) = run_decks([deck], ex, cache)
-    h = reduce_hidden(setup, cell, "S", state, slews, res, deck.name)
+    h = reduce_hidden(env, cell, "S", state, slews, res, deck.name)
     out = {}
     for i, s in enumerate(slews):
         out[f"mux2 S hidden @{s} rise"] = (float(h.rise_power[i]), "power")
@@ -83,37 +83,37 @@ def fam_hidden(setup, ex, cache):
     return out
 
 
-def fam_leakage(setup, ex, cache):
+def fam_leakage(env, ex, cache):
     cells = [CELLS[n] for n in ("lucor_inv_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_aoi21_1")]
-    res = run_decks([states_deck(setup, c, tag="convergence") for c in cells], ex, cache)
+    res = run_decks([states_deck(env, c, tag="convergence") for c in cells], ex, cache)
     out = {}
     for c, r in zip(cells, res):
-        for lk in reduce_states(setup, c, r):
+        for lk in reduce_states(env, c, r):
             out[f"{c.name} leakage {lk.when}"] = (lk.power, "power")
     out.update({f"lucor_dfxtp_1 leakage {lk.when}": (lk.power, "power")
-                for lk in seq.leakage(setup, ex, cache)})
+                for lk in seq.leakage(env, ex, cache)})
     return out
 
 
-def fam_clkq(setup, ex, cache):
+def fam_clkq(env, ex, cache):
     pts = [(0.01, 0.0009), (0.2823, 0.0009), (1.5, 0.05)]
-    (rise, fall), names = seq.run_clkq_decks(setup, [(1, pts, "convergence"), (0, pts, "convergence")], ex, cache)
+    (rise, fall), names = seq.run_clkq_decks(env, [(1, pts, "convergence"), (0, pts, "convergence")], ex, cache)
     out = {}
     for new, res, name in ((1, rise, names[0]), (0, fall, names[1])):
-        d, s, _, _ = seq.reduce_clkq(setup, new, pts, res, name)
+        d, s, _, _ = seq.reduce_clkq(env, new, pts, res, name)
         e = "rise" if new else "fall"
         for i, p in enumerate(pts):
-            out[f"CLK->Q @{p} cell_{e}"] = (float(d[i]) * setup.t, "timing")
-            out[f"CLK->Q @{p} {e}_transition"] = (float(s[i]) * setup.t, "timing")
+            out[f"CLK->Q @{p} cell_{e}"] = (float(d[i]) * env.t, "timing")
+            out[f"CLK->Q @{p} {e}_transition"] = (float(s[i]) * env.t, "timing")
     return out
 
 
-def fam_edge(setup, ex, cache):
+def fam_edge(env, ex, cache):
     """C->Q and D->Q of setup/hold edge decks at fixed offsets: data settled,
     near the setup point, and a hold offset (data leaving after the edge)."""
     out = {}
     for mode, new, x in (("setup", 1, 0.5), ("setup", 1, 0.06), ("setup", 0, 0.06), ("hold", 1, -0.02)):
-        deck = seq.edge_deck(setup, mode, new, 0.122, 0.122, 0.005, x)
+        deck = seq.edge_deck(env, mode, new, 0.122, 0.122, 0.005, x)
         (res,) = run_decks([deck], ex, cache)
         q0, q1, tc, cq, dq = res["edge"]
         out[f"{mode} new={new} T_D-C={x} C->Q"] = (cq, "timing")
@@ -121,25 +121,25 @@ def fam_edge(setup, ex, cache):
     return out
 
 
-def fam_setup_hold(setup, ex, cache):
+def fam_setup_hold(env, ex, cache):
     """The whole thesis search at one table point (~50 decks; not in CI).
     The delays the definitions rest on (t_c,CQ, t_d,CQ, t_d,DQ) have the
     timing budget; the offsets themselves ("offset": the setup search's
     tolerance, SETUP_XATOL_PS, as an absolute budget) are the argmin of a
     flat T_D-Q curve and the root where C->Q meets t_d,CQ, so a tiny change
     of either curve can move them by more."""
-    r = seq.setup_hold(setup, 1, 0.122, 0.122, 0.005, ex, cache)
+    r = seq.setup_hold(env, 1, 0.122, 0.122, 0.005, ex, cache)
     pt = "(rise, clock/data 0.122 ns)"
-    return {f"t_setup {pt}": (r.t_setup * setup.t, "offset"),
-            f"t_hold {pt}": (r.t_hold * setup.t, "offset"),
-            f"t_c,CQ {pt}": (r.t_c_cq * setup.t, "timing"),
-            f"t_d,CQ {pt}": (r.t_d_cq * setup.t, "timing"),
-            f"t_d,DQ {pt}": (r.t_d_dq * setup.t, "timing")}
+    return {f"t_setup {pt}": (r.t_setup * env.t, "offset"),
+            f"t_hold {pt}": (r.t_hold * env.t, "offset"),
+            f"t_c,CQ {pt}": (r.t_c_cq * env.t, "timing"),
+            f"t_d,CQ {pt}": (r.t_d_cq * env.t, "timing"),
+            f"t_d,DQ {pt}": (r.t_d_dq * env.t, "timing")}
 
 
-def fam_montecarlo(setup, ex, cache):
+def fam_montecarlo(env, ex, cache):
     from .montecarlo import BASE_SEED, fo4_deck, sample_setup
-    decks = [fo4_deck(setup, "nominal convergence"), fo4_deck(sample_setup(setup, BASE_SEED), "seed convergence")]
+    decks = [fo4_deck(env, "nominal convergence"), fo4_deck(sample_setup(env, BASE_SEED), "seed convergence")]
     out = {}
     for tag, r in zip(("nominal", f"seed {BASE_SEED}"), run_decks(decks, ex, cache)):
         dr, df_, p = r["fo4"]
@@ -151,7 +151,7 @@ def fam_montecarlo(setup, ex, cache):
 
 # --- check families ------------------------------------------------------------
 
-def fam_path(setup, ex, cache, workdir=None):
+def fam_path(env, ex, cache, workdir=None):
     import tempfile
     from ..cells.table import subckt_library
     from ..designs.design import Pipeline
@@ -160,25 +160,25 @@ def fam_path(setup, ex, cache, workdir=None):
     cells_file = (work / "cells.spice").resolve()
     cells_file.parent.mkdir(parents=True, exist_ok=True)
     cells_file.write_text(subckt_library(list(CELLS.values())))
-    runs = prepare(setup, Pipeline(2), [SAMPLE_LIB], work, setup.corner.transition_grid[3], cells_file)
+    runs = prepare(env, Pipeline(2), [SAMPLE_LIB], work, env.corner.transition_grid[3], cells_file)
     out = {}
     for r, res in zip(runs, run_decks([r.deck for r in runs], ex, cache)):
-        times, slews = _times(setup, r.nodes, res["path"])
+        times, slews = _times(env, r.nodes, res["path"])
         for node, _ in r.nodes[1:]:
             out[f"N=2 {r.edge} arrival {node}"] = (times[node] - times["clk"], "timing")
             out[f"N=2 {r.edge} slew {node}"] = (slews[node], "timing")
     return out
 
 
-def fam_ring(setup, ex, cache):
+def fam_ring(env, ex, cache):
     from ..designs.ring import RINGS
     from .ring import op_deck, reduce_ring, ring_deck
     ring = RINGS[0]
-    deck = ring_deck(setup, ring, RING_PERIOD_GUESS_S)
-    res, op = run_decks([deck, op_deck(setup, ring)], ex, cache)
-    r = reduce_ring(setup, deck, res)
+    deck = ring_deck(env, ring, RING_PERIOD_GUESS_S)
+    res, op = run_decks([deck, op_deck(env, ring)], ex, cache)
+    r = reduce_ring(env, deck, res)
     return {f"{ring.name} period": (r["period_s"], "timing"),
-            f"{ring.name} disabled leakage": (setup.corner.voltage * op["op"][0], "power")}
+            f"{ring.name} disabled leakage": (env.corner.voltage * op["op"][0], "power")}
 
 
 # The 5-stage ring's period is ~0.3 ns (reports/ring.md); the guess sets only
@@ -186,33 +186,33 @@ def fam_ring(setup, ex, cache):
 RING_PERIOD_GUESS_S = 0.3e-9
 
 
-def fam_block(setup, ex, cache):
+def fam_block(env, ex, cache):
     from ..designs.block import block_states, build_block
     from .blockleak import block_deck
     block = build_block()
     states = block_states(block, 4)
-    deck, nets = block_deck(setup, block, states, tag="convergence")
+    deck, nets = block_deck(env, block, states, tag="convergence")
     (res,) = run_decks([deck], ex, cache)
     return {f"block state {k} supply current": (res[f"s{k}"][0], "power") for k in range(len(states))}
 
 
-def fam_dynpower(setup, ex, cache):
+def fam_dynpower(env, ex, cache):
     from ..designs.design import Pipeline
     from .dynpower import DYN_STAGES, power_deck
-    (res,) = run_decks([power_deck(setup, Pipeline(DYN_STAGES), 2.0, 0.5)], ex, cache)
+    (res,) = run_decks([power_deck(env, Pipeline(DYN_STAGES), 2.0, 0.5)], ex, cache)
     return {"dynamic power 2 ns, activity 0.5": (res["power"][0], "power")}
 
 
-def fam_reference(setup, ex, cache):
+def fam_reference(env, ex, cache):
     from ..reference import reference_timing
     out = {}
     for cell, pin, pts in ARC_SAMPLE[:2]:
         arc = next(a for a in combinational_arcs(CELLS[cell]) if a.pin == pin)
-        df = reference_timing(setup.corner, setup.models, cell, pin, arc.output, arc.state, list(pts), ex, cache,
-                              numerics=setup.check)
+        df = reference_timing(env.corner, env.models, cell, pin, arc.output, arc.state, list(pts), ex, cache,
+                              numerics=env.check)
         for row in df.itertuples():
             for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                out[f"{arc.label} @({row.slew}, {row.load}) {k}"] = (getattr(row, k) * setup.t, "timing")
+                out[f"{arc.label} @({row.slew}, {row.load}) {k}"] = (getattr(row, k) * env.t, "timing")
     return out
 
 
@@ -244,22 +244,22 @@ def movement(base: float, new: float, kind: str) -> tuple:
     return (d / a if a else np.inf), MOVE_POWER
 
 
-def study(setup, families=FAMILIES, refinements=REFINEMENTS, executor=None, cache=None) -> pd.DataFrame:
+def study(env, families=FAMILIES, refinements=REFINEMENTS, executor=None, cache=None) -> pd.DataFrame:
     """One row per (family, refinement, quantity)."""
     rows = []
     for fam in families:
-        base_setup = setup
+        base_setup = env
         t0 = runner.TOTALS["sim_time_all"]
         base = fam.run(base_setup, executor, cache)
         t_base = runner.TOTALS["sim_time_all"] - t0
         for ref in refinements:
-            nums = getattr(setup, fam.slot).refined(ref)
+            nums = getattr(env, fam.slot).refined(ref)
             t0 = runner.TOTALS["sim_time_all"]
-            got = fam.run(replace(setup, **{fam.slot: nums}), executor, cache)
+            got = fam.run(replace(env, **{fam.slot: nums}), executor, cache)
             t_ref = runner.TOTALS["sim_time_all"] - t0
             for q, (v, kind) in base.items():
                 mv, allowed = movement(v, got[q][0], kind)
-                rows.append(dict(family=fam.name, slot=fam.slot, settings=getattr(setup, fam.slot).options(),
+                rows.append(dict(family=fam.name, slot=fam.slot, settings=getattr(env, fam.slot).options(),
                                  refinement=ref, quantity=q, kind=kind, base=v, refined=got[q][0],
                                  move=mv, allowed=allowed, ok=mv <= allowed, cost_base_s=t_base,
                                  cost_refined_s=t_ref))

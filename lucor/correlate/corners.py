@@ -25,18 +25,18 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     a fixed sample of the full set (the same seeded sequence, cut short).
     `cells` (names; default every cell) and `path_ns` (pipeline lengths;
     default 2..10): CI's corner sample (tests/test_corners.py)."""
-    setup = make_setup(read_corner(corner_name), cache)
-    data = characterise(setup, [CELLS[n] for n in (cells or CELLS)], executor, cache)
+    env = make_setup(read_corner(corner_name), cache)
+    data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
-    paths = write_cell_libraries(setup, data, work / "cells")
-    merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}", setup.corner)
-    og = run_off_grid(setup, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
-    pa = run_paths(setup, [merged], work / "paths", executor, cache, ns=path_ns)
-    return dict(setup=setup, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
-                table_bounds=bounds_for_misses(setup, data, og, executor, cache))
+    paths = write_cell_libraries(env, data, work / "cells")
+    merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}", env.corner)
+    og = run_off_grid(env, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
+    pa = run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns)
+    return dict(env=env, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
+                table_bounds=bounds_for_misses(env, data, og, executor, cache))
 
 
-def bounds_for_misses(setup, data, og, executor=None, cache=None) -> pd.DataFrame:
+def bounds_for_misses(env, data, og, executor=None, cache=None) -> pd.DataFrame:
     """The best-possible-table measure for every combinational (arc, table)
     with an off-grid value outside tolerance: the table fit's own linear
     program (fit.py, over the grid and its training set) where that already
@@ -53,13 +53,13 @@ def bounds_for_misses(setup, data, og, executor=None, cache=None) -> pd.DataFram
         for table in sorted(set(g.table)):
             f = fits.get(table)
             if f is not None and f.t_best > 1:
-                n = len(setup.corner.transition_grid) * len(data[cell].loads) + f.train_points
+                n = len(env.corner.transition_grid) * len(data[cell].loads) + f.train_points
                 rows.append(dict(arc=arc, table=table, points=n, t_best=f.t_best, at_slew=f.at[0],
                                  at_load=f.at[1], at_spice=f.at[2], ours_t=f.sampled_t))
             else:
                 dense.append(table)
         if dense:
-            rows += [vars(b) for b in table_bound(setup, data[cell], arc, dense, executor, cache)]
+            rows += [vars(b) for b in table_bound(env, data[cell], arc, dense, executor, cache)]
     return pd.DataFrame(rows, columns=["arc", "table", "points", "t_best", "at_slew", "at_load", "at_spice", "ours_t"])
 
 
@@ -104,7 +104,7 @@ def write_report(results: dict, path: Path):
         show[c] = show[c].map(lambda v: f"{100 * v:.2f}%")
     heads = []
     for name, r in results.items():
-        c = r["setup"].corner
+        c = r["env"].corner
         heads.append(f"- **{name}**: models `{c.model_section}`, {c.voltage:g} V, {c.temperature:g} C; "
                      f"transition grid {c.transition_grid[0]:g}..{c.transition_grid[-1]:g} ns; INV x1 C_max "
                      f"{r['data']['lucor_inv_1'].c_max:.4g} pF")
@@ -127,7 +127,7 @@ def write_report(results: dict, path: Path):
         bad = og[~og.ok]
         if len(bad):
             t = bad[["arc", "table", "slew", "load", "sta", "spice", "err", "interp_err", "fidelity"]].copy()
-            ps = r["setup"].t * 1e12                      # Liberty time unit -> ps
+            ps = r["env"].t * 1e12                      # Liberty time unit -> ps
             for c in ("sta", "spice"):
                 t[c] = (t[c] * ps).map(lambda v: f"{v:.2f}")
             for c in ("err", "interp_err"):

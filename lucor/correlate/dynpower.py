@@ -32,7 +32,7 @@ ACTIVITIES = (0.25, 0.5, 1.0)
 CYCLES = 16          # measured cycles (the activity patterns repeat within 4 or 8)
 WARM = 2
 # Check-family step (tstep; ngspice caps its internal step at it), times
-# setup.check.step_scale.  Movement under step/4: reports/convergence.md.
+# env.check.step_scale.  Movement under step/4: reports/convergence.md.
 # Chosen by a step study (all 9 period x activity decks, tt): against 1 ps
 # the block power moved by at most 0.037 % at 2.493 ps and 0.042 % at
 # 4.987 ps (budget 1 %), for 1.7x / 4.5x less ngspice time.
@@ -50,11 +50,11 @@ def data_pattern(activity: float, n: int) -> list:
     return out
 
 
-def power_deck(setup, pipe: Pipeline, period_ns: float, activity: float) -> Deck:
-    c = setup.corner
+def power_deck(env, pipe: Pipeline, period_ns: float, activity: float) -> Deck:
+    c = env.corner
     vdd = c.voltage
     slew = c.transition_grid[len(c.transition_grid) // 2]
-    tr = c.driver.full_swing_time(slew) * setup.t
+    tr = c.driver.full_swing_time(slew) * env.t
     T = period_ns * 1e-9
     n = WARM + CYCLES
     pat = data_pattern(activity, n + 1)
@@ -68,37 +68,37 @@ def power_deck(setup, pipe: Pipeline, period_ns: float, activity: float) -> Deck
     cells = [CELLS[pipe.inv], CELLS[pipe.dff]]
     ic = " ".join(f"v(xu_{w}.{STATE_NODE.lower()})={fmt(vdd * (1 - pat[0]))}" for w in ("l", "c"))
     text = render_template(
-        "dyn_power.sp", title=title, section=c.model_section, models=setup.models, temp=fmt(c.temperature),
-        options=setup.check.options(),
-        subckts=subckt_library(cells, setup.overrides), vdd=fmt(vdd), t_clk=fmt(t_clk), tr=fmt(tr),
+        "dyn_power.sp", title=title, section=c.model_section, models=env.models, temp=fmt(c.temperature),
+        options=env.check.options(),
+        subckts=subckt_library(cells, env.overrides), vdd=fmt(vdd), t_clk=fmt(t_clk), tr=fmt(tr),
         pw=fmt(T / 2 - tr), period=fmt(T), d_pwl=" ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts),
-        instances=pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(DYN_STEP_S * setup.check.step_scale),
+        instances=pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(DYN_STEP_S * env.check.step_scale),
         tstop=fmt(t_clk + n * T), t1=fmt(t_clk + WARM * T), t2=fmt(t_clk + n * T))
     return Deck(name=title, text=text, expect=(("power", 1),))
 
 
-def sta_power(setup, pipe: Pipeline, libs, workdir: Path, period_ns: float, activity: float) -> float:
+def sta_power(env, pipe: Pipeline, libs, workdir: Path, period_ns: float, activity: float) -> float:
     work = Path(workdir).resolve() / f"{pipe.top}_{period_ns:g}ns_{activity:g}"
     work.mkdir(parents=True, exist_ok=True)
     v = work / f"{pipe.top}.v"
     v.write_text(pipe.verilog())
-    c = setup.corner
+    c = env.corner
     out = run_sta("dyn_power.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=pipe.top,
-                                        period=period_ns * 1e-9 / setup.t,
+                                        period=period_ns * 1e-9 / env.t,
                                         slew=c.transition_grid[len(c.transition_grid) // 2],
                                         activity=activity, duty=0.5, flop_q=["u_l/Q", "u_c/Q"]), work / "sta")
     total = sum(p[3] for inst, p in instance_power(out).items() if inst.startswith("u_"))
     return total
 
 
-def run_dynamic_power(setup, libs, workdir: Path, executor=None, cache=None,
+def run_dynamic_power(env, libs, workdir: Path, executor=None, cache=None,
                       periods=PERIODS_NS, activities=ACTIVITIES) -> pd.DataFrame:
     pipe = Pipeline(DYN_STAGES)
     combos = [(p, a) for p in periods for a in activities]
-    res = run_decks([power_deck(setup, pipe, p, a) for p, a in combos], executor, cache)
+    res = run_decks([power_deck(env, pipe, p, a) for p, a in combos], executor, cache)
     rows = []
     for (p, a), r in zip(combos, res):
-        rows.append(dict(period_ns=p, activity=a, sta_w=sta_power(setup, pipe, libs, workdir, p, a),
+        rows.append(dict(period_ns=p, activity=a, sta_w=sta_power(env, pipe, libs, workdir, p, a),
                          spice_w=r["power"][0]))
     df = pd.DataFrame(rows)
     df["err"] = (df.sta_w - df.spice_w) / df.spice_w

@@ -5,7 +5,7 @@ the characterisation netlist) that the checks must catch as values.
 2. scale_leakage_unit: the leakage unit read 1000x too large;
 3. set_timing_sense: a wrong timing_sense on every arc of a cell;
 4. (netlist) the inverter's NMOS length doubled in the characterisation
-   netlist only -- done by Setup.overrides, see tests/test_faults.py.
+   netlist only -- done by SimEnv.overrides, see tests/test_faults.py.
 """
 from __future__ import annotations
 

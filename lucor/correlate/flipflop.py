@@ -58,8 +58,8 @@ def hold_resolution_ps(r, t_ps: float) -> float:
     return HOLD_XTOL_PS + DQ_NOISE_PS / slope
 
 
-def summary(setup, d) -> pd.DataFrame:
-    t_ps = setup.t / 1e-12
+def summary(env, d) -> pd.DataFrame:
+    t_ps = env.t / 1e-12
     rows = []
     for (new, clk, dat), r in sorted(d.extra["setup_hold"].items(), key=lambda kv: (-kv[0][0], kv[0][1], kv[0][2])):
         su_res, ho_res = setup_resolution_ps(r, t_ps), hold_resolution_ps(r, t_ps)
@@ -72,13 +72,13 @@ def summary(setup, d) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
-def sweep(setup, d, new: int, clk: float, dat: float, executor) -> tuple:
+def sweep(env, d, new: int, clk: float, dat: float, executor) -> tuple:
     """T_C-Q and T_D-Q over T_D-C (setup decks: data arrives at x and
     stays; hold decks: data leaves at x < 0), for the figure."""
     r = d.extra["setup_hold"][(new, clk, dat)]
     load = d.extra["constraint_load"]
-    su = _Evaluator(setup, "setup", new, clk, dat, load, executor, None, d.cell)
-    ho = _Evaluator(setup, "hold", new, clk, dat, load, executor, None, d.cell)
+    su = _Evaluator(env, "setup", new, clk, dat, load, executor, None, d.cell)
+    ho = _Evaluator(env, "hold", new, clk, dat, load, executor, None, d.cell)
     lo = min(r.t_setup - 2 * r.t_c_cq / 4, -r.t_hold - 0.05)
     xs = np.linspace(lo, r.t_setup + r.t_c_cq, SWEEP_POINTS)
     xh = np.linspace(-r.t_hold - 0.08, min(0.0, -r.t_hold + 0.08), SWEEP_POINTS // 2)
@@ -88,9 +88,9 @@ def sweep(setup, d, new: int, clk: float, dat: float, executor) -> tuple:
     return r, es, eh
 
 
-def figure(setup, r, es, eh, path: Path):
+def figure(env, r, es, eh, path: Path):
     from .plots import plt
-    t_ps = setup.t / 1e-12
+    t_ps = env.t / 1e-12
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
     cap = [e for e in es if e.captured]
     ax.plot([e.x * t_ps for e in cap], [e.cq * t_ps for e in cap], "-", color="#3b6ea5", label="T_C-Q (data arrives)")
@@ -122,15 +122,15 @@ def _bound(value: float, res: float) -> str:
     return f"\\|t\\| <= {res:.1f} ps (resolution {res:.1f} ps)" if abs(value) <= res else ""
 
 
-def write_report(setup, d, path: Path, executor, stats=None):
+def write_report(env, d, path: Path, executor, stats=None):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    df = summary(setup, d)
-    g = setup.corner.transition_grid
+    df = summary(env, d)
+    g = env.corner.transition_grid
     mid = d.extra["constraint_slews"][len(d.extra["constraint_slews"]) // 2]
-    r, es, eh = sweep(setup, d, 1, mid, mid, executor)
+    r, es, eh = sweep(env, d, 1, mid, mid, executor)
     png = path.with_suffix(".png")
-    figure(setup, r, es, eh, png)
+    figure(env, r, es, eh, png)
     show = df.copy()
     show["setup_bound"] = [_bound(v, res) for v, res in zip(df.t_setup, df.setup_res)]
     show["hold_bound"] = [_bound(v, res) for v, res in zip(df.t_hold, df.hold_res)]
@@ -148,7 +148,7 @@ def write_report(setup, d, path: Path, executor, stats=None):
         f"(brentq, {HOLD_XTOL_PS:g} ps). t_c,CQ = C->Q with data settled long before the edge. "
         "**t_race = t_c,CQ - t_hold** (eq. 3.3). All times in ps; every value is one ngspice run's `.meas`.", "",
         f"Clock/data transitions {', '.join(f'{s:g}' for s in slews)} ns: the header's constraint template "
-        f"({setup.corner.template_for(('related_pin_transition', 'constrained_pin_transition'), None).name}) "
+        f"({env.corner.template_for(('related_pin_transition', 'constrained_pin_transition'), None).name}) "
         f"has 3 points; they are taken from its transition grid ({g[0]:g}..{g[-1]:g} ns) at both ends and the "
         "geometric centre, so the tables cover the delay tables' range and STA never extrapolates. "
         f"Q load {d.extra['constraint_load']:g} pF (the centre of the cell's load grid).", "",

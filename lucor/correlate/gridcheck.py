@@ -105,7 +105,7 @@ def _compare_cell(src, got: LGroup, want: LGroup, bad: list) -> int:
     return n
 
 
-def compare_grid(setup, data: dict, path, cells=None) -> int:
+def compare_grid(env, data: dict, path, cells=None) -> int:
     """Compare the cells of library `path` that are in `data` (or only
     `cells`) with the cell groups written from `data`; every cell of
     `cells` must be in the library.  Returns the number of values compared;
@@ -121,11 +121,11 @@ def compare_grid(setup, data: dict, path, cells=None) -> int:
     for name in names:
         if name not in data:
             raise GridMismatch(f"{lib.where(have[name].line)}: cell {name} was not characterised")
-        want = parse("library (x) {\n" + cell_group(setup, data[name]).text() + "}\n",
+        want = parse("library (x) {\n" + cell_group(env, data[name]).text() + "}\n",
                      f"<characterised {name}>").root.groups("cell")[0]
         n += _compare_cell(lib.path, have[name], want, bad)
     if bad:
         more = f"\n  ... and {len(bad) - SHOW} more" if len(bad) > SHOW else ""
         raise GridMismatch(f"{path}: {len(bad)} value(s) differ from the characterised value at their grid point "
-                           f"(corner {setup.corner.name}):\n  " + "\n  ".join(bad[:SHOW]) + more)
+                           f"(corner {env.corner.name}):\n  " + "\n  ".join(bad[:SHOW]) + more)
     return n

@@ -31,13 +31,13 @@ import pandas as pd
 
 from ..cells.table import CELLS
 from ..characterise import sequential as seq
-from ..characterise.common import Setup, fmt, off_level
+from ..characterise.common import SimEnv, fmt, off_level
 from ..characterise.leakage import reduce_states, states_deck
 from ..sim.runner import Deck, model_file, model_include, render_template, run_decks
 
 BASE_SEED = 20261216
 # Step of the FO4 chain (tstep; ngspice caps its internal step at it), times
-# setup.numerics.step_scale.  Movement under step/4: reports/convergence.md.
+# env.numerics.step_scale.  Movement under step/4: reports/convergence.md.
 # Chosen by a step study (nominal + 12 seeds, tt): against 1 ps, the mean
 # FO4 delay moved by at most 0.010 % / 0.039 % / 0.152 % and the power by
 # 0.076 % / 0.015 % / 0.180 % at 2.493 / 4.987 / 9.973 ps, for 2.6x / 4.5x /
@@ -58,16 +58,16 @@ THESIS = {                     # thesis ch. 13 (90 nm, 1.2 V, 110 C; 2500 / 1000
 }
 
 
-def sample_setup(setup: Setup, seed: int | None) -> Setup:
+def sample_setup(env: SimEnv, seed: int | None) -> SimEnv:
     """A Setup whose model file fixes the mismatch draw (`seed`), or the
     nominal typical models (`seed` None)."""
     if seed is None:
-        return setup
-    cache = Path(setup.models).parent.parent        # the cache the nominal models live in
-    mm = model_include(f"{setup.corner.model_section}_mm", cache)
+        return env
+    cache = Path(env.models).parent.parent        # the cache the nominal models live in
+    mm = model_include(f"{env.corner.model_section}_mm", cache)
     text = f"* lucor: mismatch sample, seed {seed}\n.option seed={seed}\n.include {mm}\n"
-    path = model_file(f"{setup.corner.model_section}_mm_seed{seed}", text, cache)
-    return replace(setup, models=str(path))
+    path = model_file(f"{env.corner.model_section}_mm_seed{seed}", text, cache)
+    return replace(env, models=str(path))
 
 
 def seeds(n: int = N_SAMPLES, base: int = BASE_SEED) -> list:
@@ -76,8 +76,8 @@ def seeds(n: int = N_SAMPLES, base: int = BASE_SEED) -> list:
 
 # --- FO4 chain ---------------------------------------------------------------
 
-def fo4_deck(setup: Setup, tag: str) -> Deck:
-    c = setup.corner
+def fo4_deck(env: SimEnv, tag: str) -> Deck:
+    c = env.corner
     vdd = c.voltage
     inv = CELLS["lucor_inv_1"]
     lines = ["XDRV in a0 vpwr vgnd lucor_inv_1"] + [f"XDD{j} a0 dd{j} vpwr vgnd lucor_inv_1" for j in range(3)]
@@ -85,17 +85,17 @@ def fo4_deck(setup: Setup, tag: str) -> Deck:
         lines.append(f"XS{k} a{k - 1} a{k} vchain vgnd lucor_inv_1")
         for j in range(3 if k < FO4_STAGES else 4):
             lines.append(f"XD{k}_{j} a{k} d{k}_{j} vpwr vgnd lucor_inv_1")
-    tr = c.driver.full_swing_time(c.transition_grid[len(c.transition_grid) // 2]) * setup.t
+    tr = c.driver.full_swing_time(c.transition_grid[len(c.transition_grid) // 2]) * env.t
     text = render_template(
-        "fo4_chain.sp", title=tag, models=setup.models, options=setup.numerics.options(), temp=fmt(c.temperature), subckt=setup.subckt(inv),
+        "fo4_chain.sp", title=tag, models=env.models, options=env.numerics.options(), temp=fmt(c.temperature), subckt=env.subckt(inv),
         vdd=fmt(vdd), td=fmt(0.1e-9), tr=fmt(tr), pw=fmt(FO4_PERIOD_S / 2 - tr), period=fmt(FO4_PERIOD_S),
-        instances="\n".join(lines), tstep=fmt(FO4_STEP_S * setup.numerics.step_scale), tstop=fmt(0.1e-9 + 3 * FO4_PERIOD_S),
+        instances="\n".join(lines), tstep=fmt(FO4_STEP_S * env.numerics.step_scale), tstop=fmt(0.1e-9 + 3 * FO4_PERIOD_S),
         th=fmt(c.trip.input_rise * vdd), t1=fmt(0.1e-9 + FO4_PERIOD_S), t2=fmt(0.1e-9 + 2 * FO4_PERIOD_S))
     return Deck(name=f"FO4 chain {tag}", text=text, expect=(("fo4", 3),))
 
 
-def run_fo4(setup: Setup, sample_seeds, executor=None, cache=None) -> tuple:
-    decks = [fo4_deck(setup, "nominal")] + [fo4_deck(sample_setup(setup, s), f"seed {s}") for s in sample_seeds]
+def run_fo4(env: SimEnv, sample_seeds, executor=None, cache=None) -> tuple:
+    decks = [fo4_deck(env, "nominal")] + [fo4_deck(sample_setup(env, s), f"seed {s}") for s in sample_seeds]
     res = run_decks(decks, executor, cache)
     rows = []
     for s, r in zip([None] + list(sample_seeds), res):
@@ -116,7 +116,7 @@ def spread(x) -> float:
 
 # --- flip-flop setup ----------------------------------------------------------
 
-def run_setup_samples(setup: Setup, data_ff, sample_seeds, executor=None, cache=None, new: int = 1) -> tuple:
+def run_setup_samples(env: SimEnv, data_ff, sample_seeds, executor=None, cache=None, new: int = 1) -> tuple:
     """(nominal SetupHold at the centre slews, DataFrame of per-sample setup)."""
     slews = data_ff.extra["constraint_slews"]
     mid = slews[len(slews) // 2]
@@ -125,11 +125,11 @@ def run_setup_samples(setup: Setup, data_ff, sample_seeds, executor=None, cache=
     cell = data_ff.cell
 
     def one(s):
-        st = sample_setup(setup, s)
+        st = sample_setup(env, s)
         x, dq, dcq, ccq, ev = seq.find_setup(st, new, mid, mid, load, executor, cache, cell,
-                                             start=nominal.t_setup + 10e-12 / setup.t, step=4e-12 / setup.t)
-        return dict(seed=s, t_setup_ps=x * setup.t / 1e-12, t_d_dq_ps=dq * setup.t / 1e-12,
-                    t_c_cq_ps=ccq * setup.t / 1e-12, sims=ev.decks)
+                                             start=nominal.t_setup + 10e-12 / env.t, step=4e-12 / env.t)
+        return dict(seed=s, t_setup_ps=x * env.t / 1e-12, t_d_dq_ps=dq * env.t / 1e-12,
+                    t_c_cq_ps=ccq * env.t / 1e-12, sims=ev.decks)
 
     with cf.ThreadPoolExecutor(max_workers=16) as th:
         rows = list(th.map(one, sample_seeds))
@@ -141,29 +141,29 @@ def capture_margin_ps(nominal_setup_ps: float, sample_setups_ps) -> float:
     return max(0.0, float(np.quantile(d, CAPTURE_QUANTILE, method="inverted_cdf")))
 
 
-def captured_at(setup: Setup, data_ff, sample_seeds, x: float, point: tuple, executor=None, cache=None) -> list:
+def captured_at(env: SimEnv, data_ff, sample_seeds, x: float, point: tuple, executor=None, cache=None) -> list:
     """Per sample: does data arriving at T_D-C = x (Liberty units) get
     captured at the sampling edge (Q at the new value before the recovery
     edge)?"""
     new, mid, load = point
-    decks = [seq.edge_deck(sample_setup(setup, s), "setup", new, mid, mid, load, x, data_ff.cell)
+    decks = [seq.edge_deck(sample_setup(env, s), "setup", new, mid, mid, load, x, data_ff.cell)
              for s in sample_seeds]
     res = run_decks(decks, executor, cache)
-    tl = seq.timeline(setup, mid, mid)
+    tl = seq.timeline(env, mid, mid)
     out = []
     for r in res:
         q0, q1, tc, cq, dq = r["edge"]
-        out.append(bool(seq.captured(tl, tc, cq) and not off_level(q1 / setup.corner.voltage, new)))
+        out.append(bool(seq.captured(tl, tc, cq) and not off_level(q1 / env.corner.voltage, new)))
     return out
 
 
 # --- leakage -----------------------------------------------------------------
 
-def run_leakage(setup: Setup, sample_seeds, executor=None, cache=None) -> pd.DataFrame:
+def run_leakage(env: SimEnv, sample_seeds, executor=None, cache=None) -> pd.DataFrame:
     cells = list(CELLS.values())
     plan, decks = [], []
     for s in sample_seeds:
-        st = sample_setup(setup, s)
+        st = sample_setup(env, s)
         for cell in cells:
             if cell.is_sequential:
                 decks.append(seq.leakage_deck(st, cell, tag=f"seed {s}"))
@@ -190,28 +190,28 @@ def leakage_spread(df: pd.DataFrame) -> pd.DataFrame:
     return out
 
 
-def run_montecarlo(setup: Setup, data_ff, executor=None, cache=None, n: int = N_SAMPLES,
+def run_montecarlo(env: SimEnv, data_ff, executor=None, cache=None, n: int = N_SAMPLES,
                    base: int = BASE_SEED) -> dict:
     ss = seeds(n, base)
-    nominal_fo4, fo4 = run_fo4(setup, ss, executor, cache)
-    nominal_ff, ff, point = run_setup_samples(setup, data_ff, ss, executor, cache)
-    nom_ps = nominal_ff.t_setup * setup.t / 1e-12
+    nominal_fo4, fo4 = run_fo4(env, ss, executor, cache)
+    nominal_ff, ff, point = run_setup_samples(env, data_ff, ss, executor, cache)
+    nom_ps = nominal_ff.t_setup * env.t / 1e-12
     margin = capture_margin_ps(nom_ps, ff.t_setup_ps)
-    x = nominal_ff.t_setup + margin * 1e-12 / setup.t
-    cap = captured_at(setup, data_ff, ss, x, point, executor, cache)
-    leak = run_leakage(setup, ss, executor, cache)
+    x = nominal_ff.t_setup + margin * 1e-12 / env.t
+    cap = captured_at(env, data_ff, ss, x, point, executor, cache)
+    leak = run_leakage(env, ss, executor, cache)
     return dict(seeds=ss, fo4_nominal=nominal_fo4, fo4=fo4, ff_nominal=nominal_ff, ff=ff, point=point,
                 margin_ps=margin, captured=cap, leakage=leak, leakage_spread=leakage_spread(leak))
 
 
-def write_report(setup: Setup, r: dict, path: Path):
+def write_report(env: SimEnv, r: dict, path: Path):
     from .plots import plt
     from .report import md_table
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     png = path.with_suffix(".png")
     fo4, ff = r["fo4"], r["ff"]
-    nom_setup_ps = r["ff_nominal"].t_setup * setup.t / 1e-12
+    nom_setup_ps = r["ff_nominal"].t_setup * env.t / 1e-12
     fig, ax = plt.subplots(1, 3, figsize=(10.5, 3.0))
     ax[0].hist(fo4.delay_ps, bins=20, color="#3b6ea5")
     ax[0].axvline(r["fo4_nominal"].delay_ps, color="#c0392b", ls="--", lw=1, label="nominal")
@@ -249,11 +249,11 @@ def write_report(setup: Setup, r: dict, path: Path):
         beside.append(dict(quantity=where, thesis=fmt_(v), lucor=fmt_(ov)))
     new, mid, load = r["point"]
     n_cap = sum(r["captured"])
-    t_ddq_nom = r["ff_nominal"].t_d_dq * setup.t / 1e-12
+    t_ddq_nom = r["ff_nominal"].t_d_dq * env.t / 1e-12
     lines = [
         "# Monte Carlo: the kit's mismatch models", "",
         f"{len(r['seeds'])} samples, one deck per sample and circuit; sample i uses `.option seed={r['seeds'][0]}+i` "
-        f"in a per-sample model file that includes the kit's `{setup.corner.model_section}_mm` section (mismatch on). "
+        f"in a per-sample model file that includes the kit's `{env.corner.model_section}_mm` section (mismatch on). "
         "The same seed gives the same numbers to the last digit (a test reruns a sample and compares).", "",
         f"![Monte Carlo]({png.name})", "",
         "## 5-stage FO4 inverter chain", "",
@@ -286,7 +286,7 @@ def write_report(setup: Setup, r: dict, path: Path):
         "TG master-slave flip-flop.", "",
         md_table(pd.DataFrame(beside)), "",
         "## Leakage spread per state", "",
-        f"Every state of every cell, per sample ({setup.corner.units.leakage_power}).", "",
+        f"Every state of every cell, per sample ({env.corner.units.leakage_power}).", "",
         md_table(ls[["cell", "when", "samples", "mean", "sigma", "spread_4sigma", "min", "max", "max_over_min"]]), "",
     ]
     path.write_text("\n".join(lines) + "\n")

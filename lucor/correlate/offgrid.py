@@ -72,13 +72,13 @@ def within(sta: float, spice: float) -> bool:
     return abs(sta - spice) <= float(bound(spice))
 
 
-def _row(setup, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None) -> dict:
+def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None) -> dict:
     """One compared value; `grid_values` is the table as written (flat),
     `sampled` SPICE's grid values where a fitted table replaced them."""
-    shape = (len(setup.corner.transition_grid), len(d.loads))
+    shape = (len(env.corner.transition_grid), len(d.loads))
     sp_v = float(sp_v)
-    interp = bilinear(setup.corner.transition_grid, d.loads, np.asarray(grid_values).reshape(shape), s, c)
-    samp = interp if sampled is None else bilinear(setup.corner.transition_grid, d.loads,
+    interp = bilinear(env.corner.transition_grid, d.loads, np.asarray(grid_values).reshape(shape), s, c)
+    samp = interp if sampled is None else bilinear(env.corner.transition_grid, d.loads,
                                                     np.asarray(sampled).reshape(shape), s, c)
     err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
     fidelity = abs(sta_v - interp) / abs(interp)
@@ -94,7 +94,7 @@ def _one_block(blocks, edge, when=None, label=""):
     return cand[0]
 
 
-def grid_check(setup, data: dict, libs: list) -> int:
+def grid_check(env, data: dict, libs: list) -> int:
     """Before any sampling: every library is sound for the corner (header,
     finite numbers, increasing indices, no cell twice; lucor/liberty/read.py)
     and every value of each cell of `data` equals the characterised value
@@ -104,16 +104,16 @@ def grid_check(setup, data: dict, libs: list) -> int:
     from .gridcheck import GridMismatch, cells_of, compare_grid
     n, found = 0, set()
     for lib in libs:
-        lint(lib, setup.corner)
+        lint(lib, env.corner)
         names = [c for c in cells_of(lib) if c in data]
-        n += compare_grid(setup, data, lib, names)
+        n += compare_grid(env, data, lib, names)
         found |= set(names)
     if set(data) - found:
         raise GridMismatch(f"cells {sorted(set(data) - found)} are in none of {[str(x) for x in libs]}")
     return n
 
 
-def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, cache=None,
+def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cache=None,
                  seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
     are checked on their CLK->Q arc (data settled long before the edge).
@@ -123,10 +123,10 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
     check: every table value of the libraries against the characterised
     value at its own grid point (grid_check)."""
     if check_grid:
-        grid_check(setup, data, libs)
+        grid_check(env, data, libs)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    c = setup.corner
+    c = env.corner
     plan = []          # (cell name, grid ArcResult or None, label, points, reference decks)
 
     def points_for(d, label):      # seeded per arc: adding a cell moves no other arc's points
@@ -136,12 +136,12 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
         if d.cell.is_sequential:
             label = f"{name} CLK->Q"
             pts = points_for(d, label)
-            plan.append((name, None, label, pts, clkq_decks(c, setup.models, pts, name, setup.check)))
+            plan.append((name, None, label, pts, clkq_decks(c, env.models, pts, name, env.check)))
             continue
         for g in d.arcs:
             pts = points_for(d, g.arc.label)
-            plan.append((name, g, g.arc.label, pts, arc_decks(c, setup.models, name, g.arc.pin, g.arc.output,
-                                                                  g.arc.state, pts, setup.check)))
+            plan.append((name, g, g.arc.label, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
+                                                                  g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
     res = run_decks([rd.deck for rd in flat], executor, cache)
     by_deck = dict(zip((rd.deck.name for rd in flat), res))
@@ -166,7 +166,7 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
                 for p_i, (s, cl) in enumerate(pts):
                     b = _one_block(dc[f"0_{p_i}"], edge, label=label)
                     for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows.append(_row(setup, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                        rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
                                          getattr(grid, kind)))
             continue
         points = []
@@ -196,7 +196,7 @@ def run_off_grid(setup, data: dict, libs: list, workdir: Path, executor=None, ca
                 for edge in ("rise", "fall"):
                     b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
                     for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows.append(_row(setup, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                        rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
                                          getattr(g, kind), g.sampled.get(kind)))
     return pd.DataFrame(rows)
 

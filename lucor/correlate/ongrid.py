@@ -42,12 +42,12 @@ def _table_value(values, grid, loads, s, c) -> float:
     return float(np.asarray(values).reshape(len(grid), len(loads))[i, j])
 
 
-def run_on_grid(setup, data: dict, executor=None, cache=None, sample=True, cells=None) -> pd.DataFrame:
+def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=None) -> pd.DataFrame:
     """One row per (arc, grid point, table): characterisation's SPICE value
     at the grid point (the sampled value where a fitted table was written)
     vs the reference family's.  `sample`: True (SAMPLE_SLEWS x
     SAMPLE_LOADS), False (the whole grid) or (slew indices, load indices)."""
-    c = setup.corner
+    c = env.corner
     plan = []
     for name, d in sorted(data.items()):
         if cells and name not in cells:
@@ -59,11 +59,11 @@ def run_on_grid(setup, data: dict, executor=None, cache=None, sample=True, cells
         else:
             pts = [(s, l) for s in c.transition_grid for l in d.loads]
         if d.cell.is_sequential:
-            plan.append((name, d, None, pts, clkq_decks(c, setup.models, pts, name, setup.check)))
+            plan.append((name, d, None, pts, clkq_decks(c, env.models, pts, name, env.check)))
         else:
             for g in d.arcs:
-                plan.append((name, d, g, pts, arc_decks(c, setup.models, name, g.arc.pin, g.arc.output,
-                                                        g.arc.state, pts, setup.check)))
+                plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
+                                                        g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
     res = dict(zip((rd.deck.name for rd in flat), run_decks([rd.deck for rd in flat], executor, cache)))
     rows = []
@@ -77,10 +77,10 @@ def run_on_grid(setup, data: dict, executor=None, cache=None, sample=True, cells
                 ours = _table_value(vals, c.transition_grid, d.loads, s, l)
                 theirs = float(ref[table].iloc[k])
                 rel = DELAY_TOL if table.startswith("cell_") else TRANSITION_TOL
-                b = max(rel * abs(theirs), ONGRID_FLOOR_S / setup.t if abs(theirs) * setup.t < SMALL_S else 0.0)
+                b = max(rel * abs(theirs), ONGRID_FLOOR_S / env.t if abs(theirs) * env.t < SMALL_S else 0.0)
                 rows.append(dict(cell=name, arc=label, table=table, slew=s, load=l, char=ours, reference=theirs,
-                                 err=(ours - theirs) / theirs, diff_ps=(ours - theirs) * setup.t * 1e12,
-                                 bound_ps=b * setup.t * 1e12, ok=abs(ours - theirs) <= b))
+                                 err=(ours - theirs) / theirs, diff_ps=(ours - theirs) * env.t * 1e12,
+                                 bound_ps=b * env.t * 1e12, ok=abs(ours - theirs) <= b))
     return pd.DataFrame(rows)
 
 

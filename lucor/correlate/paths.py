@@ -54,7 +54,7 @@ STAGE_TOL = 0.05         # per-stage delay (and transition)
 WAVE_DELAY_TOL = 0.10
 GATED = ("path_arrival", "stage_delay")
 # Check-family step of the path decks (tstep; ngspice caps its internal step
-# at it), times setup.check.step_scale.  Movement under step/4:
+# at it), times env.check.step_scale.  Movement under step/4:
 # reports/convergence.md.
 PATH_STEP_S = 1e-12
 ABS_FLOOR_PS = 1.0       # per-stage values under SMALL_PS: max(5%, 1 ps) (time-step noise)
@@ -98,7 +98,7 @@ def stage_edges(pipe: Pipeline, edge: str) -> list:
     return out
 
 
-def prepare(setup, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file: Path,
+def prepare(env, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file: Path,
             cases: Path | None = None) -> list:
     """Run OpenSTA for one pipeline; returns one PathRun per edge.  With
     `cases`, the Verilog and SPEF are read from there (tests/cases)."""
@@ -114,9 +114,9 @@ def prepare(setup, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file:
     shell.write_text(shell_library([CELLS[pipe.inv], CELLS[pipe.dff]]))
     stages = [[inst, frm, to] for inst, frm, to in pipe.stages()]
     out = run_sta("paths.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=pipe.top,
-                                    spef=str(spef), period=CLOCK_PERIOD_NS * 1e-9 / setup.t, slew=slew,
+                                    spef=str(spef), period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
                                     edges=list(EDGES), stages=stages, endpoint="u_c/D", out_dir=str(work),
-                                    shell_subckt=str(shell), models=setup.models), work / "sta")
+                                    shell_subckt=str(shell), models=env.models), work / "sta")
     dcalc = parse_dcalc(out)
     run_sta("read_sdf.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=pipe.top,
                                  spef=str(spef), sdf=str(work / f"{pipe.top}.sdf")), work / "sta_sdf")
@@ -125,14 +125,14 @@ def prepare(setup, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file:
         end = path_end((work / f"checks_{edge}.json").read_text(), "u_c/D")
         raw = (work / f"path_{edge}_1.sp").read_text()
         st = stage_edges(pipe, edge)
-        deck = path_deck(setup, pipe, edge, raw, st, cells_file, float(end["arrival"]))
+        deck = path_deck(env, pipe, edge, raw, st, cells_file, float(end["arrival"]))
         nodes = [("clk", "rise")] + _nodes(st)
         iso = {}
         for k, stage in enumerate(st):
             if k == 0:
                 continue           # the flip-flop stage is driven by the clock ramp already
             b = _dcalc_block(dcalc, edge, stage, pipe.top)
-            iso[stage[0]] = isolated_stage_deck(setup, pipe, edge, raw, k, stage, cells_file, b["input_slew"])
+            iso[stage[0]] = isolated_stage_deck(env, pipe, edge, raw, k, stage, cells_file, b["input_slew"])
         runs.append(PathRun(pipe, edge, deck, nodes, st, float(end["arrival"]), dcalc, iso))
     return runs
 
@@ -145,9 +145,9 @@ def _nodes(stages) -> list:
     return nodes
 
 
-def _measure(setup, nodes) -> tuple:
+def _measure(env, nodes) -> tuple:
     """.meas lines and echo tokens: 50% crossing and 20-80 slew per node."""
-    trip, vdd = setup.corner.trip, setup.corner.voltage
+    trip, vdd = env.corner.trip, env.corner.voltage
     meas, echo = [], []
     for i, (node, e) in enumerate(nodes):
         th = (trip.input_rise if e == "rise" else trip.input_fall) * vdd
@@ -185,34 +185,34 @@ def _body(raw: str, cells_file: Path, drop_stages_before: int = 0) -> list:
     return body
 
 
-def _deck(setup, title, body, nodes, ic, tstop, extra="") -> Deck:
-    c = setup.corner
-    meas, echo = _measure(setup, nodes)
+def _deck(env, title, body, nodes, ic, tstop, extra="") -> Deck:
+    c = env.corner
+    meas, echo = _measure(env, nodes)
     tail = render_template(
         "path_tail.sp", title=title, ic=ic, extra=extra, endpoint="u_c/D", dff=CELLS["lucor_dfxtp_1"].name,
-        vdd=fmt(c.voltage), tstep=fmt(PATH_STEP_S * setup.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
-        options=setup.check.options())
+        vdd=fmt(c.voltage), tstep=fmt(PATH_STEP_S * env.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
+        options=env.check.options())
     text = f"* Lucor path deck: {title}\n" + "\n".join(body) + "\n" + tail
     return Deck(name=title, text=text, expect=(("path", 2 * len(nodes)),))
 
 
-def path_deck(setup, pipe, edge, raw: str, stages, cells_file: Path, arrival_s: float) -> Deck:
-    vdd = setup.corner.voltage
+def path_deck(env, pipe, edge, raw: str, stages, cells_file: Path, arrival_s: float) -> Deck:
+    vdd = env.corner.voltage
     nodes = [("clk", "rise")] + _nodes(stages)
     q0_old = 0 if stages[0][4] == "rise" else 1          # launching Q before the edge
     ic = f".ic v(xstage2.x{stages[0][0]}.s)={fmt(vdd * (1 - q0_old))}"
     title = f"{pipe.top} {edge} at D ({pipe.n} x {pipe.inv} FO-2)"
-    return _deck(setup, title, _body(raw, cells_file), nodes, ic, 1e-9 + 2 * arrival_s)
+    return _deck(env, title, _body(raw, cells_file), nodes, ic, 1e-9 + 2 * arrival_s)
 
 
-def isolated_stage_deck(setup, pipe, edge, raw: str, k: int, stage, cells_file: Path, input_slew: float) -> Deck:
+def isolated_stage_deck(env, pipe, edge, raw: str, k: int, stage, cells_file: Path, input_slew: float) -> Deck:
     """Stage k (>= 1, an inverter) alone: the stages before it removed and
     its input pin driven by the header's driver waveform (a linear ramp) of
     OpenSTA's input transition; everything downstream as in the path."""
-    c = setup.corner
+    c = env.corner
     vdd = c.voltage
     inst, frm, to, e_in, e_out = stage
-    tr = c.driver.full_swing_time(input_slew) * setup.t
+    tr = c.driver.full_swing_time(input_slew) * env.t
     th = c.trip.input_rise if e_in == "rise" else 1 - c.trip.input_fall
     t0 = 0.2e-9
     start = t0 - th * tr
@@ -221,7 +221,7 @@ def isolated_stage_deck(setup, pipe, edge, raw: str, k: int, stage, cells_file: 
     title = f"{pipe.top} {edge} at D, stage {inst} alone (ramp {input_slew:.6g} ns)"
     body = _body(raw, cells_file, drop_stages_before=k + 2)
     nodes = [(f"{inst}/{frm}", e_in), (f"{inst}/{to}", e_out)]
-    return _deck(setup, title, body, nodes, "", t0 + tr + 2e-9, extra=src)
+    return _deck(env, title, body, nodes, "", t0 + tr + 2e-9, extra=src)
 
 
 def _dcalc_block(dcalc, edge, stage, label):
@@ -232,18 +232,18 @@ def _dcalc_block(dcalc, edge, stage, label):
     return blocks[0]
 
 
-def _times(setup, nodes, vals):
-    derate = setup.corner.trip.slew_derate
+def _times(env, nodes, vals):
+    derate = env.corner.trip.slew_derate
     times = {n: vals[2 * i] for i, (n, _) in enumerate(nodes)}
     slews = {n: abs(vals[2 * i + 1]) / derate for i, (n, _) in enumerate(nodes)}
     return times, slews
 
 
-def compare(setup, runs: list, results: list, iso_results: dict) -> pd.DataFrame:
+def compare(env, runs: list, results: list, iso_results: dict) -> pd.DataFrame:
     rows = []
-    t = setup.t
+    t = env.t
     for r, res in zip(runs, results):
-        times, slews = _times(setup, r.nodes, res["path"])
+        times, slews = _times(env, r.nodes, res["path"])
         t_clk = times["clk"]
         sp_arr = times["u_c/D"] - t_clk
         rows.append(dict(n=r.pipe.n, edge=r.edge, kind="path_arrival", stage="u_c/D",
@@ -253,7 +253,7 @@ def compare(setup, runs: list, results: list, iso_results: dict) -> pd.DataFrame
             b = _dcalc_block(r.dcalc, r.edge, stage, r.pipe.top)
             sp_d = times[f"{inst}/{to}"] - times[f"{inst}/{frm}"]
             if inst in r.isolated:
-                it, isl = _times(setup, [(f"{inst}/{frm}", e_in), (f"{inst}/{to}", e_out)],
+                it, isl = _times(env, [(f"{inst}/{frm}", e_in), (f"{inst}/{to}", e_out)],
                                  iso_results[r.isolated[inst].name]["path"])
                 iso_d, iso_s = it[f"{inst}/{to}"] - it[f"{inst}/{frm}"], isl[f"{inst}/{to}"]
             else:
@@ -278,22 +278,22 @@ def compare(setup, runs: list, results: list, iso_results: dict) -> pd.DataFrame
     return df
 
 
-def run_paths(setup, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, slew=None,
+def run_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, slew=None,
               overrides=None, cases: Path | None = None) -> pd.DataFrame:
     """All pipelines; `overrides` plants size faults in the *simulated*
     netlists only (the Liberty stays as characterised)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    slew = slew if slew is not None else setup.corner.transition_grid[len(setup.corner.transition_grid) // 2]
+    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     cells_file = (workdir / "cells.spice").resolve()
     cells_file.write_text(subckt_library(list(CELLS.values()), overrides))
     runs = []
     for n in ns:
-        runs += prepare(setup, Pipeline(n), libs, workdir, slew, cells_file, cases)
+        runs += prepare(env, Pipeline(n), libs, workdir, slew, cells_file, cases)
     iso = [d for r in runs for d in r.isolated.values()]
     results = run_decks([r.deck for r in runs] + iso, executor, cache)
     iso_results = {d.name: res for d, res in zip(iso, results[len(runs):])}
-    return compare(setup, runs, results[:len(runs)], iso_results)
+    return compare(env, runs, results[:len(runs)], iso_results)
 
 
 def write_report(df: pd.DataFrame, path: Path, slew: float, notes: str = ""):

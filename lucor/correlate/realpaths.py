@@ -194,15 +194,15 @@ class DesignRun:
     raw: dict = field(default_factory=dict)          # pid -> exported deck text
 
 
-def _sta_vars(setup, libs, nl: Netlist, work: Path, slew: float) -> dict:
+def _sta_vars(env, libs, nl: Netlist, work: Path, slew: float) -> dict:
     return dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(work / f"{nl.top}.v"), top=nl.top,
-                spef=str(work / f"{nl.top}.spef"), clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / setup.t,
+                spef=str(work / f"{nl.top}.spef"), clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / env.t,
                 slew=slew, data_inputs=[p for p in nl.inputs if p != CLOCK])
 
 
-def list_paths(setup, libs, nl: Netlist, work: Path, slew: float, count=COUNT, port_count=PORT_COUNT) -> list:
+def list_paths(env, libs, nl: Netlist, work: Path, slew: float, count=COUNT, port_count=PORT_COUNT) -> list:
     """The paths to correlate (TimedPath without stages), by kind."""
-    out = run_sta("realpaths_list.tcl", dict(_sta_vars(setup, libs, nl, work, slew), count=count,
+    out = run_sta("realpaths_list.tcl", dict(_sta_vars(env, libs, nl, work, slew), count=count,
                                              port_search=PORT_SEARCH, out_dir=str(work)), work / "sta_list")
     if "LUCOR_DONE" not in out:
         raise StaError(f"realpaths_list.tcl for {nl.top}: no LUCOR_DONE")
@@ -231,7 +231,7 @@ def list_paths(setup, libs, nl: Netlist, work: Path, slew: float, count=COUNT, p
     return chosen
 
 
-def export(setup, libs, nl: Netlist, work: Path, slew: float, chosen: list, shell: Path) -> DesignRun:
+def export(env, libs, nl: Netlist, work: Path, slew: float, chosen: list, shell: Path) -> DesignRun:
     """Time each chosen path again on its own (-from/-to, edges), read
     report_dcalc of each stage, write the deck; check the path is the one
     listed (same pins, same arrival)."""
@@ -240,8 +240,8 @@ def export(setup, libs, nl: Netlist, work: Path, slew: float, chosen: list, shel
         from_opt = "-from" if p.start == CLOCK else f"-{p.from_edge}_from"
         st = [[i, f, t] for i, f, t, _, _ in _stage_pins(p.pins)]
         specs.append([p.pid, p.delay, from_opt, p.from_pin, f"-{p.end_edge}_to", p.endpoint, st])
-    out = run_sta("realpaths_export.tcl", dict(_sta_vars(setup, libs, nl, work, slew), paths=specs,
-                                               out_dir=str(work), shell_subckt=str(shell), models=setup.models),
+    out = run_sta("realpaths_export.tcl", dict(_sta_vars(env, libs, nl, work, slew), paths=specs,
+                                               out_dir=str(work), shell_subckt=str(shell), models=env.models),
                   work / "sta_export")
     dcalc = parse_dcalc(out)
     run = DesignRun(nl, work)
@@ -363,22 +363,22 @@ def _capture(p: TimedPath) -> str:
     return f"XCAPTURE {p.endpoint} {clk} lucor_capture_q VCAP_PWR 0 {dff}"
 
 
-def _ic(setup, raw: str, p: TimedPath, st: Stage) -> str:
+def _ic(env, raw: str, p: TimedPath, st: Stage) -> str:
     if not CELLS[st.cell].is_sequential:
         return ""
     n = _stage_index(raw)[f"{st.inst}/{st.to}"]
     q_old = 0 if st.e_out == "rise" else 1
-    return f".ic v(xstage{n}.x{st.inst}.s)={fmt(setup.corner.voltage * (1 - q_old))}"
+    return f".ic v(xstage{n}.x{st.inst}.s)={fmt(env.corner.voltage * (1 - q_old))}"
 
 
-def _tail(setup, title, nodes, ic, tstop, extra, capture) -> tuple:
-    meas, echo = _measure(setup, nodes)
+def _tail(env, title, nodes, ic, tstop, extra, capture) -> tuple:
+    meas, echo = _measure(env, nodes)
     return render_template(
-        "realpath_tail.sp", title=title, ic=ic, extra=extra, capture=capture, vdd=fmt(setup.corner.voltage),
+        "realpath_tail.sp", title=title, ic=ic, extra=extra, capture=capture, vdd=fmt(env.corner.voltage),
         # check family (lucor/sim/numerics.py CHECK) at the pipeline paths' step
         # (paths.PATH_STEP_S, whose step/4 movement is in reports/convergence.md)
-        tstep=fmt(PATH_STEP_S * setup.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
-        options=setup.check.options())
+        tstep=fmt(PATH_STEP_S * env.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
+        options=env.check.options())
 
 
 def path_nodes(p: TimedPath) -> list:
@@ -389,50 +389,50 @@ def path_nodes(p: TimedPath) -> list:
     return nodes
 
 
-def path_deck(setup, p: TimedPath, raw: str, cells_file: Path, as_exported=False) -> Deck:
-    text = raw if as_exported else set_states(raw, p.stages, setup.corner.voltage)
+def path_deck(env, p: TimedPath, raw: str, cells_file: Path, as_exported=False) -> Deck:
+    text = raw if as_exported else set_states(raw, p.stages, env.corner.voltage)
     body = _body(text, cells_file)
     title = f"{p.pid} {p.kind} {p.end_edge} at {p.endpoint}" + (" (as exported)" if as_exported else "")
-    tail = _tail(setup, title, path_nodes(p), _ic(setup, raw, p, p.stages[0]),
-                 1.5e-9 + 2 * p.arrival * setup.t, "", _capture(p))
+    tail = _tail(env, title, path_nodes(p), _ic(env, raw, p, p.stages[0]),
+                 1.5e-9 + 2 * p.arrival * env.t, "", _capture(p))
     return Deck(name=title, text=f"* Lucor real path deck: {title}\n" + "\n".join(body) + "\n" + tail,
                 expect=(("path", 2 * len(path_nodes(p))),))
 
 
-def _ramp(setup, node, edge, slew, name="VRAMP") -> tuple:
-    c = setup.corner
+def _ramp(env, node, edge, slew, name="VRAMP") -> tuple:
+    c = env.corner
     vdd = c.voltage
-    tr = c.driver.full_swing_time(slew) * setup.t
+    tr = c.driver.full_swing_time(slew) * env.t
     th = c.trip.input_rise if edge == "rise" else 1 - c.trip.input_fall
     start = T0_S - th * tr
     v0, v1 = (0, vdd) if edge == "rise" else (vdd, 0)
     return (f"{name} {node} 0 pwl(0 {fmt(v0)} {fmt(start)} {fmt(v0)} {fmt(start + tr)} {fmt(v1)})", tr)
 
 
-def in_path_deck(setup, p: TimedPath, raw: str, k: int, cells_file: Path, slew: float, tag: str) -> Deck:
+def in_path_deck(env, p: TimedPath, raw: str, k: int, cells_file: Path, slew: float, tag: str) -> Deck:
     """Stage k in the path, driven by a ramp of `slew`: stage k and the
     next kept (the real receivers), everything before removed."""
     st = p.stages[k]
     idx = _stage_index(raw)
     n = idx[f"{st.inst}/{st.to}"]
     keep = {n, n + 1}
-    text = set_states(raw, p.stages, setup.corner.voltage)
+    text = set_states(raw, p.stages, env.corner.voltage)
     body = _body(text, cells_file, keep)
-    ramp, tr = _ramp(setup, f"{st.inst}/{st.frm}", st.e_in, slew)
+    ramp, tr = _ramp(env, f"{st.inst}/{st.frm}", st.e_in, slew)
     last = k == len(p.stages) - 1 or k + 1 == len(p.stages) - 1
     nodes = [(f"{st.inst}/{st.frm}", st.e_in), (f"{st.inst}/{st.to}", st.e_out)]
     title = f"{p.pid} stage {st.inst} in path, ramp {slew:.6g} ({tag})"
-    tail = _tail(setup, title, nodes, _ic(setup, raw, p, st), T0_S + tr + 2e-9 + 3 * st.sta_delay * setup.t,
+    tail = _tail(env, title, nodes, _ic(env, raw, p, st), T0_S + tr + 2e-9 + 3 * st.sta_delay * env.t,
                  ramp, _capture(p) if last else "")
     return Deck(name=title, text=f"* Lucor real path stage deck: {title}\n" + "\n".join(body) + "\n" + tail,
                 expect=(("path", 4),))
 
 
-def alone_deck(setup, st: Stage, cells_file: Path) -> Deck:
+def alone_deck(env, st: Stage, cells_file: Path) -> Deck:
     """The cell alone: ramp of OpenSTA's input transition, side inputs at
     its arc's state, one capacitor of OpenSTA's Ceff."""
     cell = CELLS[st.cell]
-    vdd = setup.corner.voltage
+    vdd = env.corner.voltage
     inst = f"XDUT {' '.join(p for p in cell.ports[:-2])} VPWR VGND {cell.name}"
     sides, ic = [], ""
     if cell.is_sequential:
@@ -441,16 +441,16 @@ def alone_deck(setup, st: Stage, cells_file: Path) -> Deck:
         ic = f".ic v(XDUT.s)={fmt(vdd * d)}"           # Q holds the old value (s = !Q)
     for pin, v in st.sta_state:
         sides.append(f"VSIDE_{pin} {pin} 0 {fmt(vdd * v)}")
-    ramp, tr = _ramp(setup, st.frm, st.e_in, st.input_slew)
+    ramp, tr = _ramp(env, st.frm, st.e_in, st.input_slew)
     nodes = [(st.frm, st.e_in), (st.to, st.e_out)]
-    meas, echo = _measure(setup, nodes)
+    meas, echo = _measure(env, nodes)
     title = (f"{st.cell} {st.frm}->{st.to} {st.e_in}/{st.e_out} {st.when or '-'} ramp {st.input_slew:.6g} "
              f"Ceff {st.ceff:.6g}")
     text = render_template(
-        "realpath_stage.sp", title=title, models=setup.models, cells=str(cells_file), options=setup.check.options(),
+        "realpath_stage.sp", title=title, models=env.models, cells=str(cells_file), options=env.check.options(),
         vdd=fmt(vdd), instance=inst, sides="\n".join(sides), ramp=ramp, out=st.to,
-        cload=fmt(st.ceff * setup.c), ic=ic, tstep=fmt(PATH_STEP_S * setup.check.step_scale),
-        tstop=fmt(T0_S + tr + 2e-9 + 3 * st.sta_delay * setup.t), meas=meas, echo=echo)
+        cload=fmt(st.ceff * env.c), ic=ic, tstep=fmt(PATH_STEP_S * env.check.step_scale),
+        tstop=fmt(T0_S + tr + 2e-9 + 3 * st.sta_delay * env.t), meas=meas, echo=echo)
     return Deck(name=title, text=text, expect=(("path", 4),))
 
 
@@ -468,7 +468,7 @@ class Plan:
     reversed: list = field(default_factory=list)   # pids whose exported states cannot make the path's edges
 
 
-def prepare_design(setup, libs, top: str, workdir: Path, slew: float, count=COUNT, port_count=PORT_COUNT,
+def prepare_design(env, libs, top: str, workdir: Path, slew: float, count=COUNT, port_count=PORT_COUNT,
                    liberty_for_synthesis=None) -> DesignRun:
     work = Path(workdir).resolve() / top
     work.mkdir(parents=True, exist_ok=True)
@@ -477,8 +477,8 @@ def prepare_design(setup, libs, top: str, workdir: Path, slew: float, count=COUN
     (work / f"{top}.spef").write_text(nl.spef())
     shell = work / "cells_shell.spice"
     shell.write_text(shell_library(list(CELLS.values())))
-    chosen = list_paths(setup, libs, nl, work, slew, count, port_count)
-    return export(setup, libs, nl, work, slew, chosen, shell)
+    chosen = list_paths(env, libs, nl, work, slew, count, port_count)
+    return export(env, libs, nl, work, slew, chosen, shell)
 
 
 def _differs(st: Stage) -> bool:
@@ -502,7 +502,7 @@ def makes_path_edge(st: Stage, state) -> bool:
     return before != after and bool(after) == (st.e_out == "rise")
 
 
-def plan(setup, runs: list, cells_file: Path, decompose=True, as_exported=True, select=None) -> Plan:
+def plan(env, runs: list, cells_file: Path, decompose=True, as_exported=True, select=None) -> Plan:
     pl = Plan([], {})
 
     by_text = {}
@@ -526,39 +526,39 @@ def plan(setup, runs: list, cells_file: Path, decompose=True, as_exported=True, 
             raw = run.raw[p.pid]
             pl.paths.append(p)
             pl.raw[p.pid] = raw
-            pl.path_of[p.pid] = add(path_deck(setup, p, raw, cells_file))
+            pl.path_of[p.pid] = add(path_deck(env, p, raw, cells_file))
             if as_exported and any(_differs(st) for st in p.stages):
                 if all(makes_path_edge(st, st.deck_state) for st in p.stages):
-                    pl.exported_of[p.pid] = add(path_deck(setup, p, raw, cells_file, as_exported=True))
+                    pl.exported_of[p.pid] = add(path_deck(env, p, raw, cells_file, as_exported=True))
                 else:
                     pl.reversed.append(p.pid)
             if not decompose:
                 continue
             for k, st in enumerate(p.stages):
-                pl.alone_of[(p.pid, k)] = add(alone_deck(setup, st, cells_file))
-                pl.merged_of[(p.pid, k)] = add(in_path_deck(setup, p, raw, k, cells_file, st.input_slew, "merged"))
+                pl.alone_of[(p.pid, k)] = add(alone_deck(env, st, cells_file))
+                pl.merged_of[(p.pid, k)] = add(in_path_deck(env, p, raw, k, cells_file, st.input_slew, "merged"))
                 if st.own_slew is not None and abs(st.input_slew - st.own_slew) > SLEW_MERGE_MIN * st.own_slew:
-                    pl.own_of[(p.pid, k)] = add(in_path_deck(setup, p, raw, k, cells_file, st.own_slew, "own"))
+                    pl.own_of[(p.pid, k)] = add(in_path_deck(env, p, raw, k, cells_file, st.own_slew, "own"))
     return pl
 
 
-def _stage_times(setup, vals) -> tuple:
-    t, s = _times(setup, [("a", ""), ("b", "")], vals)
+def _stage_times(env, vals) -> tuple:
+    t, s = _times(env, [("a", ""), ("b", "")], vals)
     return t["b"] - t["a"], s["b"]
 
 
-def compare(setup, pl: Plan, res: dict) -> pd.DataFrame:
+def compare(env, pl: Plan, res: dict) -> pd.DataFrame:
     """One row per whole path and per stage; times in ps."""
     rows = []
     ps = 1e12
     for p in pl.paths:
         nodes = path_nodes(p)
-        times, slews = _times(setup, nodes, res[pl.path_of[p.pid]]["path"])
+        times, slews = _times(env, nodes, res[pl.path_of[p.pid]]["path"])
         sp = times[p.endpoint] - times[p.start]
         row = dict(design=p.design, kind=p.kind, pid=p.pid, what="path", stage=p.endpoint, cell="",
-                   stages=len(p.stages), sta=p.arrival * setup.t * ps, spice=sp * ps)
+                   stages=len(p.stages), sta=p.arrival * env.t * ps, spice=sp * ps)
         if p.pid in pl.exported_of:
-            et, _ = _times(setup, nodes, res[pl.exported_of[p.pid]]["path"])
+            et, _ = _times(env, nodes, res[pl.exported_of[p.pid]]["path"])
             row["spice_as_exported"] = (et[p.endpoint] - et[p.start]) * ps
         rows.append(row)
         for k, st in enumerate(p.stages):
@@ -566,14 +566,14 @@ def compare(setup, pl: Plan, res: dict) -> pd.DataFrame:
             r = dict(design=p.design, kind=p.kind, pid=p.pid, what="stage", stage=st.inst, cell=st.cell,
                      arc=f"{st.frm}->{st.to} {st.e_in}/{st.e_out}", when=st.when,
                      state_differs=_differs(st), exported_edge_ok=makes_path_edge(st, st.deck_state),
-                     sta=st.sta_delay * setup.t * ps, spice=d,
-                     sta_slew_in=st.input_slew * setup.t * ps,
-                     own_slew_in=(st.own_slew * setup.t * ps) if st.own_slew is not None else np.nan,
+                     sta=st.sta_delay * env.t * ps, spice=d,
+                     sta_slew_in=st.input_slew * env.t * ps,
+                     own_slew_in=(st.own_slew * env.t * ps) if st.own_slew is not None else np.nan,
                      spice_slew_in=slews[f"{st.inst}/{st.frm}"] * ps)
             if (p.pid, k) in pl.alone_of:
-                alone = _stage_times(setup, res[pl.alone_of[(p.pid, k)]]["path"])[0] * ps
-                merged = _stage_times(setup, res[pl.merged_of[(p.pid, k)]]["path"])[0] * ps
-                own = (_stage_times(setup, res[pl.own_of[(p.pid, k)]]["path"])[0] * ps
+                alone = _stage_times(env, res[pl.alone_of[(p.pid, k)]]["path"])[0] * ps
+                merged = _stage_times(env, res[pl.merged_of[(p.pid, k)]]["path"])[0] * ps
+                own = (_stage_times(env, res[pl.own_of[(p.pid, k)]]["path"])[0] * ps
                        if (p.pid, k) in pl.own_of else merged)
                 r.update(alone=alone, merged=merged, own=own,
                          part_table=r["sta"] - alone, part_receivers=alone - merged,
@@ -597,19 +597,19 @@ def compare(setup, pl: Plan, res: dict) -> pd.DataFrame:
     return df
 
 
-def run_realpaths(setup, libs, workdir: Path, executor=None, cache=None, designs=DESIGNS, slew=None,
+def run_realpaths(env, libs, workdir: Path, executor=None, cache=None, designs=DESIGNS, slew=None,
                   count=COUNT, port_count=PORT_COUNT, select=None, decompose=True, as_exported=True):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    slew = slew if slew is not None else setup.corner.transition_grid[len(setup.corner.transition_grid) // 2]
+    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     cells_file = (workdir / "cells.spice").resolve()
     cells_file.write_text(subckt_library(list(CELLS.values())))
-    runs = [prepare_design(setup, libs, d, workdir, slew, count, port_count) for d in designs]
-    pl = plan(setup, runs, cells_file, decompose, as_exported, select)
+    runs = [prepare_design(env, libs, d, workdir, slew, count, port_count) for d in designs]
+    pl = plan(env, runs, cells_file, decompose, as_exported, select)
     names = list(pl.decks)
     results = run_decks([pl.decks[n] for n in names], executor, cache)
     res = dict(zip(names, results))
-    df = compare(setup, pl, res)
+    df = compare(env, pl, res)
     df.attrs["slew"] = slew
     sim_time = sum(r.sim_time for r in results)
     return df, runs, pl, sim_time

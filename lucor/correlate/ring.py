@@ -26,12 +26,12 @@ COUNT_CYCLES = 10        # periods timed
 MIN_AMPLITUDE = 0.5      # fraction of VDD swing after settling that counts as oscillating
 
 
-def sta_period(setup, ring: Ring, libs, workdir: Path) -> dict:
+def sta_period(env, ring: Ring, libs, workdir: Path) -> dict:
     work = Path(workdir).resolve() / ring.name
     work.mkdir(parents=True, exist_ok=True)
     v = work / f"{ring.name}.v"
     v.write_text(ring.verilog_cut())
-    s0 = setup.corner.transition_grid[len(setup.corner.transition_grid) // 2]
+    s0 = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     out = run_sta("ring_lap.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=ring.name,
                                        last_pin=f"u{ring.stages - 1}/Y", s0=s0, rel_tol=LAP_REL_TOL,
                                        max_iter=LAP_MAX_ITER), work / "sta")
@@ -49,20 +49,20 @@ def _nodeset(ring: Ring, vdd: float) -> str:
 
 # Check-family step rule of the ring transient (no tmax: ngspice caps its
 # internal step at tstep): 1 ps, or 1/2000 of the period if smaller, times
-# setup.check.step_scale.  Movement under step/4: reports/convergence.md.
+# env.check.step_scale.  Movement under step/4: reports/convergence.md.
 RING_STEP_S = 1e-12
 RING_STEPS_PER_PERIOD = 2000
 
 
-def ring_step(setup, period_guess_s: float) -> float:
-    return min(RING_STEP_S, period_guess_s / RING_STEPS_PER_PERIOD) * setup.check.step_scale
+def ring_step(env, period_guess_s: float) -> float:
+    return min(RING_STEP_S, period_guess_s / RING_STEPS_PER_PERIOD) * env.check.step_scale
 
 
-def ring_deck(setup, ring: Ring, period_guess_s: float, enabled: bool = True) -> Deck:
-    c = setup.corner
+def ring_deck(env, ring: Ring, period_guess_s: float, enabled: bool = True) -> Deck:
+    c = env.corner
     vdd = c.voltage
     t_en = 0.1e-9
-    tr = c.driver.full_swing_time(c.transition_grid[0]) * setup.t
+    tr = c.driver.full_swing_time(c.transition_grid[0]) * env.t
     en = f"pwl(0 0 {fmt(t_en)} 0 {fmt(t_en + tr)} {fmt(vdd)})" if enabled else "0"
     node = "r0"
     t_settle = t_en + (SKIP_CYCLES + 0.5) * period_guess_s
@@ -73,19 +73,19 @@ def ring_deck(setup, ring: Ring, period_guess_s: float, enabled: bool = True) ->
     meas += [f"let d{k} = c{k} - c0" for k in range(1, COUNT_CYCLES + 1)]
     title = f"{ring.name} closed loop, enable {'rising' if enabled else 'low'}"
     text = render_template(
-        "ring_tran.sp", title=title, section=c.model_section, models=setup.models, temp=fmt(c.temperature),
-        subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], setup.overrides), vdd=fmt(vdd),
+        "ring_tran.sp", title=title, section=c.model_section, models=env.models, temp=fmt(c.temperature),
+        subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], env.overrides), vdd=fmt(vdd),
         en_source=en, instances=ring.spice_instances(), nodeset=_nodeset(ring, vdd), t_en=fmt(t_en), node=node, skip=SKIP_CYCLES,
-        count=COUNT_CYCLES + 1, tstep=fmt(ring_step(setup, period_guess_s)), tstop=fmt(tstop),
-        options=setup.check.options(),
+        count=COUNT_CYCLES + 1, tstep=fmt(ring_step(env, period_guess_s)), tstop=fmt(tstop),
+        options=env.check.options(),
         t_settle=fmt(t_settle), min_amp=fmt(MIN_AMPLITUDE * vdd), meas="\n".join(meas),
         echo="$&c0 " + " ".join(f"$&d{k}" for k in range(1, COUNT_CYCLES + 1)),
         zeros=" ".join("0" for _ in range(COUNT_CYCLES + 1)))
     return Deck(name=title, text=text, expect=(("amp", 2), ("cross", COUNT_CYCLES + 1)))
 
 
-def reduce_ring(setup, deck: Deck, res) -> dict:
-    vdd = setup.corner.voltage
+def reduce_ring(env, deck: Deck, res) -> dict:
+    vdd = env.corner.voltage
     vmax, vmin = res["amp"]
     if vmax - vmin <= MIN_AMPLITUDE * vdd:
         return dict(oscillates=False, amplitude_v=vmax - vmin, period_s=np.nan, spread_s=np.nan)
@@ -98,20 +98,20 @@ def reduce_ring(setup, deck: Deck, res) -> dict:
                 spread_s=float(per.max() - per.min()), std_s=float(per.std(ddof=1)))
 
 
-def op_deck(setup, ring: Ring) -> Deck:
-    c = setup.corner
+def op_deck(env, ring: Ring) -> Deck:
+    c = env.corner
     nodes = [f"r{k}" for k in range(ring.stages)]
     lets = "\n".join(f"let v{k} = v({n})" for k, n in enumerate(nodes))
-    text = render_template("ring_op.sp", title=ring.name, section=c.model_section, models=setup.models,
-                           temp=fmt(c.temperature), options=setup.check.options(),
-                           subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], setup.overrides),
+    text = render_template("ring_op.sp", title=ring.name, section=c.model_section, models=env.models,
+                           temp=fmt(c.temperature), options=env.check.options(),
+                           subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], env.overrides),
                            vdd=fmt(c.voltage), instances=ring.spice_instances(), lets=lets,
                            nodeset=_nodeset(ring, c.voltage),
                            probes=" ".join(f"$&v{k}" for k in range(len(nodes))))
     return Deck(name=f"{ring.name} enable low, operating point", text=text, expect=(("op", 1 + len(nodes)),))
 
 
-def sta_leakage(setup, ring: Ring, libs, workdir: Path) -> float:
+def sta_leakage(env, ring: Ring, libs, workdir: Path) -> float:
     work = Path(workdir).resolve() / ring.name
     work.mkdir(parents=True, exist_ok=True)
     v = work / f"{ring.name}.v"
@@ -128,18 +128,18 @@ def sta_leakage(setup, ring: Ring, libs, workdir: Path) -> float:
     return total
 
 
-def run_rings(setup, libs, workdir: Path, executor=None, cache=None, rings=RINGS,
+def run_rings(env, libs, workdir: Path, executor=None, cache=None, rings=RINGS,
               extra_disabled: bool = True) -> tuple:
     """(period table, leakage table, non-oscillating check)."""
-    sta = {r.name: sta_period(setup, r, libs, workdir) for r in rings}
-    decks = [ring_deck(setup, r, sta[r.name]["period_s"]) for r in rings]
-    ops = [op_deck(setup, r) for r in rings]
-    dead = ring_deck(setup, rings[0], sta[rings[0].name]["period_s"], enabled=False) if extra_disabled else None
+    sta = {r.name: sta_period(env, r, libs, workdir) for r in rings}
+    decks = [ring_deck(env, r, sta[r.name]["period_s"]) for r in rings]
+    ops = [op_deck(env, r) for r in rings]
+    dead = ring_deck(env, rings[0], sta[rings[0].name]["period_s"], enabled=False) if extra_disabled else None
     res = run_decks(decks + ops + ([dead] if dead else []), executor, cache)
     rows, leak = [], []
-    vdd = setup.corner.voltage
+    vdd = env.corner.voltage
     for r, d, rr, od, orr in zip(rings, decks, res[:len(rings)], ops, res[len(rings):2 * len(rings)]):
-        sp = reduce_ring(setup, d, rr)
+        sp = reduce_ring(env, d, rr)
         if not sp["oscillates"]:
             raise CharacterisationError(f"{d.name}: does not oscillate (swing {sp['amplitude_v']:.3f} V)")
         s = sta[r.name]
@@ -152,14 +152,14 @@ def run_rings(setup, libs, workdir: Path, executor=None, cache=None, rings=RINGS
         wrong = [f"r{k}" for k, v in enumerate(vals[1:]) if off_level(v / vdd, logic[f"r{k}"])]
         if wrong:
             raise CharacterisationError(f"{od.name}: nodes {wrong[:5]} not at their disabled value")
-        leak.append(dict(ring=r.name, sta_w=sta_leakage(setup, r, libs, workdir), spice_w=vdd * vals[0]))
+        leak.append(dict(ring=r.name, sta_w=sta_leakage(env, r, libs, workdir), spice_w=vdd * vals[0]))
     df = pd.DataFrame(rows)
     df["err"] = (df.sta_ps - df.spice_ps) / df.spice_ps
     df["ok"] = df.err.abs() <= PERIOD_TOL
     lk = pd.DataFrame(leak)
     lk["err"] = (lk.sta_w - lk.spice_w) / lk.spice_w
     lk["ok"] = lk.err.abs() <= LEAK_TOL
-    dead_result = dict(reduce_ring(setup, dead, res[-1]), ring=rings[0].name) if dead else None
+    dead_result = dict(reduce_ring(env, dead, res[-1]), ring=rings[0].name) if dead else None
     return df, lk, dead_result
 
 

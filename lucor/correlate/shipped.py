@@ -27,7 +27,7 @@ import pandas as pd
 from ..cells.table import CELLS, Cell
 from ..liberty.model import group_spans
 from ..characterise.combinational import reduce_arc, run_arc_decks
-from ..characterise.common import Setup, combinational_arcs
+from ..characterise.common import SimEnv, combinational_arcs
 from ..characterise import sequential as seq
 from ..characterise.flow import CONSTRAINT_MAP
 from ..sim.runner import run_decks
@@ -77,7 +77,7 @@ def _lits(when: str) -> frozenset:
 
 
 @dataclass(frozen=True)
-class KitSetup(Setup):
+class KitSetup(SimEnv):
     """Renders the kit's own netlist of the paired cell behind our cell's
     name and port order (the kit file is included in place)."""
 
@@ -101,7 +101,7 @@ def _tables(timing, names=TIMING_TABLES):
     return out
 
 
-def compare_timing(setup: Setup, kit_setup: Setup, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
+def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
     rows = []
     plan = []          # (cell, arc-or-new, table kind, idx1, idx2, shipped values)
     for ours, kit in PAIRS.items():
@@ -127,7 +127,7 @@ def compare_timing(setup: Setup, kit_setup: Setup, shipped: dict, executor=None,
                 meta += [(ours, src, rel, "clkq", new, pts) for new in (1, 0)]
             else:
                 meta.append((ours, src, rel, "arc", arc, pts))
-    setups = {"ours": setup, "kit netlist": kit_setup}
+    setups = {"ours": env, "kit netlist": kit_setup}
     results = {}         # index into meta -> (values, deck name)
     for src, st in setups.items():       # the time-step rule of characterisation, both netlists
         arcs = [i for i, m in enumerate(meta) if m[1] == src and m[3] == "arc"]
@@ -160,7 +160,7 @@ def compare_timing(setup: Setup, kit_setup: Setup, shipped: dict, executor=None,
     return df
 
 
-def compare_static(setup: Setup, kit_setup: Setup, data: dict, shipped: dict, executor=None,
+def compare_static(env: SimEnv, kit_setup: SimEnv, data: dict, shipped: dict, executor=None,
                    cache=None) -> pd.DataFrame:
     """Pin capacitance and leakage per state, ours (characterised) vs
     shipped; leakage of the kit's own netlist (combinational cells) beside."""
@@ -168,7 +168,7 @@ def compare_static(setup: Setup, kit_setup: Setup, data: dict, shipped: dict, ex
     rows = []
     comb = [o for o in PAIRS if not CELLS[o].is_sequential]
     # ours at ngspice's default gmin too: what the gmin current alone adds
-    old = replace(setup, numerics=replace(setup.numerics, gmin=DEFAULT_GMIN))
+    old = replace(env, numerics=replace(env.numerics, gmin=DEFAULT_GMIN))
     res = run_decks([states_deck(kit_setup, CELLS[o], tag="(kit netlist)") for o in comb]
                     + [states_deck(old, CELLS[o], tag="(gmin 1e-12)") for o in comb], executor, cache)
     kit_leak = {o: reduce_states(kit_setup, CELLS[o], r) for o, r in zip(comb, res)}
@@ -197,7 +197,7 @@ def compare_static(setup: Setup, kit_setup: Setup, data: dict, shipped: dict, ex
     return df
 
 
-def compare_constraints(setup: Setup, data: dict, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
+def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
     """The DFF's setup/hold at the shipped index points: thesis definition
     and push-out definition (the shipped degrade), vs the shipped values."""
     ours = "lucor_dfxtp_1"
@@ -219,16 +219,16 @@ def compare_constraints(setup: Setup, data: dict, shipped: dict, executor=None, 
 
     def one(j):
         ttype, kind, what, new, clk, dat, ref, degrade = j
-        sh = seq.setup_hold(setup, new, clk, dat, load, executor, cache, cell)
+        sh = seq.setup_hold(env, new, clk, dat, load, executor, cache, cell)
         thesis = sh.t_setup if what == "setup" else sh.t_hold
-        po, n = seq.pushout(setup, what, new, clk, dat, load, degrade, executor, cache, cell)
+        po, n = seq.pushout(env, what, new, clk, dat, load, degrade, executor, cache, cell)
         return dict(timing_type=ttype, table=kind, clk=clk, data=dat, shipped=ref, thesis=thesis, pushout=po,
                     degrade=degrade, sims=sh.setup_sims + sh.hold_sims + n)
 
     with cf.ThreadPoolExecutor(max_workers=len(jobs)) as th:
         rows = list(th.map(one, jobs))
     df = pd.DataFrame(rows)
-    t_ps = setup.t / 1e-12
+    t_ps = env.t / 1e-12
     for c in ("shipped", "thesis", "pushout"):
         df[f"{c}_ps"] = df[c] * t_ps
     df["pushout_minus_shipped_ps"] = df.pushout_ps - df.shipped_ps
@@ -236,12 +236,12 @@ def compare_constraints(setup: Setup, data: dict, shipped: dict, executor=None, 
     return df
 
 
-def run_shipped(setup: Setup, data: dict, executor=None, cache=None, constraints: bool = True) -> tuple:
-    shipped = shipped_cells(setup.corner)
-    kit_setup = KitSetup(setup.corner, setup.models, {}, setup.numerics, setup.edge, setup.check)
-    timing = compare_timing(setup, kit_setup, shipped, executor, cache)
-    static = compare_static(setup, kit_setup, data, shipped, executor, cache)
-    cons = compare_constraints(setup, data, shipped, executor, cache) if constraints else None
+def run_shipped(env: SimEnv, data: dict, executor=None, cache=None, constraints: bool = True) -> tuple:
+    shipped = shipped_cells(env.corner)
+    kit_setup = KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
+    timing = compare_timing(env, kit_setup, shipped, executor, cache)
+    static = compare_static(env, kit_setup, data, shipped, executor, cache)
+    cons = compare_constraints(env, data, shipped, executor, cache) if constraints else None
     return timing, static, cons
 
 

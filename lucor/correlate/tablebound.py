@@ -48,14 +48,14 @@ def dense_points(grid, loads, label: str, n_random: int = N_RANDOM, seed: int = 
     return [(float(s), float(l)) for s, l in pts]
 
 
-def table_bound(setup, d, arc_label: str, tables, executor=None, cache=None) -> list:
+def table_bound(env, d, arc_label: str, tables, executor=None, cache=None) -> list:
     """TableBound for each of `tables` (Liberty names, e.g. "cell_fall") of
     the arc `arc_label` of CellData `d`."""
     arc = next(a.arc for a in d.arcs if a.arc.label == arc_label)
-    grid = setup.corner.transition_grid
+    grid = env.corner.transition_grid
     pts = dense_points(grid, d.loads, arc_label)
-    (res,) = run_arc_decks(setup, [(arc, pts, "table-bound")], executor, cache)
-    dense = reduce_arc(setup, arc, pts, res)
+    (res,) = run_arc_decks(env, [(arc, pts, "table-bound")], executor, cache)
+    dense = reduce_arc(env, arc, pts, res)
     w = np.array([bilinear_weights(grid, d.loads, s, c) for s, c in pts])
     n_grid = len(grid) * len(d.loads)
     out = []
