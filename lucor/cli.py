@@ -14,7 +14,8 @@ def _executor(jobs: int | None):
 
 
 def cmd_lib(args):
-    from .characterise.flow import RunStats, write_cell_libraries
+    from .characterise.flow import RunStats
+    from .liberty.cells import write_cell_libraries
     t0 = time.perf_counter()
     stats = RunStats()
     with _executor(args.jobs) as ex:
@@ -30,9 +31,9 @@ def cmd_lib(args):
 def _characterise(args, ex, stats=None, names=None):
     """Characterise the named cells (default: every cell of the table)."""
     from .cells.table import CELLS, get_cell
-    from .characterise.flow import characterise, make_setup
+    from .characterise.flow import characterise, make_env
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     from .sim import progress
     cells = [get_cell(n) for n in names] if names else list(CELLS.values())
     data = characterise(env, cells, ex, stats=stats)
@@ -68,10 +69,10 @@ def cmd_flipflop(args):
 
 
 def cmd_paths(args):
-    from .characterise.flow import make_setup
+    from .characterise.flow import make_env
     from .correlate.paths import run_paths, write_report
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     with _executor(args.jobs) as ex:
         df = run_paths(env, args.libs, Path("build") / args.corner / "paths", ex, slew=slew)
@@ -85,10 +86,10 @@ def cmd_paths(args):
 
 
 def cmd_realpaths(args):
-    from .characterise.flow import make_setup
+    from .characterise.flow import make_env
     from .correlate.realpaths import passes, run_realpaths, summary, write_report
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     t0 = time.perf_counter()
     with _executor(args.jobs) as ex:
         df, runs, pl, sim_time = run_realpaths(env, args.libs, Path("build") / args.corner / "realpaths", ex)
@@ -100,10 +101,10 @@ def cmd_realpaths(args):
 
 
 def cmd_leakage(args):
-    from .characterise.flow import make_setup
+    from .characterise.flow import make_env
     from .correlate.blockleak import run_block_leakage, stack_check, write_report
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     with _executor(args.jobs) as ex:
         df = run_block_leakage(env, args.libs, Path("build") / args.corner / "leakage", ex)
     text = "".join(Path(p).read_text() for p in args.libs)
@@ -116,10 +117,10 @@ def cmd_leakage(args):
 
 
 def cmd_ring(args):
-    from .characterise.flow import make_setup
+    from .characterise.flow import make_env
     from .correlate.ring import run_rings, write_report
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     with _executor(args.jobs) as ex:
         df, lk, dead = run_rings(env, args.libs, Path("build") / args.corner / "ring", ex)
     u = env.corner.units
@@ -249,10 +250,10 @@ def cmd_check(args):
 
 
 def cmd_power(args):
-    from .characterise.flow import make_setup
+    from .characterise.flow import make_env
     from .correlate.dynpower import run_dynamic_power, write_report
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     with _executor(args.jobs) as ex:
         df = run_dynamic_power(env, args.libs, Path("build") / args.corner / "power", ex)
     write_report(df, Path(args.report))
@@ -272,10 +273,10 @@ def cmd_corners(args):
 
 
 def cmd_convergence(args):
-    from .characterise.flow import make_setup
+    from .characterise.flow import make_env
     from .correlate.convergence import FAMILIES, study, write_report
     from .kit import read_corner
-    env = make_setup(read_corner(args.corner))
+    env = make_env(read_corner(args.corner))
     fams = [f for f in FAMILIES if (not args.only or any(o in f.name for o in args.only))]
     t0 = time.perf_counter()
     with _executor(args.jobs) as ex:

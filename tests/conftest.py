@@ -35,9 +35,10 @@ def executor():
 def characterised(executor, tmp_path_factory):
     """(setup, data, per-cell Liberty paths, merged Liberty path)."""
     from lucor.cells.table import CELLS
-    from lucor.characterise.flow import characterise, make_setup, write_cell_libraries
+    from lucor.characterise.flow import characterise, make_env
+    from lucor.liberty.cells import write_cell_libraries
     from lucor.liberty.merge import merge
-    env = make_setup()
+    env = make_env()
     data = characterise(env, list(CELLS.values()), executor)
     out = tmp_path_factory.mktemp("lib")
     paths = write_cell_libraries(env, data, out / "cells")

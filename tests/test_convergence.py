@@ -5,11 +5,11 @@ from tests._summary import record
 
 
 def test_refined_settings_move_nothing_beyond_budget(executor):
-    from lucor.characterise.flow import make_setup
+    from lucor.characterise.flow import make_env
     from lucor.correlate.convergence import FAMILIES, study
     from lucor.sim.numerics import REFINEMENTS
     fams = [f for f in FAMILIES if f.ci]
-    df = study(make_setup(), fams, executor=executor)
+    df = study(make_env(), fams, executor=executor)
     assert set(df.family) == {f.name for f in fams}
     assert set(df.refinement) == set(REFINEMENTS)
     for slot in ("numerics", "edge", "check"):

@@ -14,8 +14,8 @@ from lucor.sim.runner import Deck, SimulationError, run_decks
 
 @pytest.fixture()
 def env(tmp_path):
-    from lucor.characterise.flow import make_setup
-    return make_setup(cache=tmp_path)
+    from lucor.characterise.flow import make_env
+    return make_env(cache=tmp_path)
 
 
 def test_missing_kit(monkeypatch, tmp_path):
@@ -85,14 +85,15 @@ def test_wrong_function_is_caught_by_the_dc_truth_table(tmp_path, env):
 
 def test_no_half_written_liberty_on_failure(tmp_path, monkeypatch):
     from lucor.characterise import flow
+    from lucor.liberty.cells import write_cell_libraries
     out = tmp_path / "cells"
 
     def boom(*a, **k):
         raise SimulationError("lucor_inv_1 A->Y", "planted failure")
     monkeypatch.setattr(flow, "max_loads", boom)
     with pytest.raises(SimulationError):
-        data = flow.characterise(flow.make_setup(cache=tmp_path), [CELLS["lucor_inv_1"]])
-        flow.write_cell_libraries(None, data, out)
+        data = flow.characterise(flow.make_env(cache=tmp_path), [CELLS["lucor_inv_1"]])
+        write_cell_libraries(None, data, out)
     assert not out.exists()
 
 

@@ -74,12 +74,13 @@ def test_inverter_nmos_length_doubled_in_characterisation(characterised, executo
     """Characterise INV x1 with its NMOS length doubled; time the FO-2
     pipelines with that library while SPICE runs the true netlist."""
     from lucor.cells.table import CELLS
-    from lucor.characterise.flow import characterise, make_setup, write_cell_libraries
+    from lucor.characterise.flow import characterise, make_env
+    from lucor.liberty.cells import write_cell_libraries
     from lucor.correlate.paths import STAGE_TOL, run_paths
     from lucor.liberty.merge import merge
     env, _, paths, _ = characterised
     inv = CELLS["lucor_inv_1"]
-    bad_setup = make_setup(env.corner, overrides={inv.name: dict(ln=2 * inv.sizes["ln"])})
+    bad_setup = make_env(env.corner, overrides={inv.name: dict(ln=2 * inv.sizes["ln"])})
     bad = characterise(bad_setup, [inv], executor)
     (bad_lib,) = write_cell_libraries(bad_setup, bad, tmp_path / "cells")
     libs = [p for p in paths if p.name != f"{inv.name}.lib"] + [bad_lib]

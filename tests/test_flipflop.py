@@ -77,7 +77,7 @@ def _point_grid(characterised):
     return env, d, cons
 
 
-# Stated here on their own, not read from the writer's flow.CONSTRAINT_MAP:
+# Stated here on their own, not read from the writer's liberty/cells.py CONSTRAINT_MAP:
 # a swapped map there must fail these checks, not be repeated by them.
 SETUP_OF = {1: ("setup_rising", "rise_constraint"), 0: ("setup_rising", "fall_constraint")}
 HOLD_OF = {1: ("hold_rising", "fall_constraint"), 0: ("hold_rising", "rise_constraint")}

@@ -46,8 +46,8 @@ def check_golden(name: str, text: str):
 
 @pytest.fixture(scope="module")
 def env():
-    from lucor.characterise.flow import make_setup
-    return make_setup()
+    from lucor.characterise.flow import make_env
+    return make_env()
 
 
 def test_arc_deck_text_inv_two_points(env):
@@ -89,7 +89,7 @@ def _synthetic_inv(env):
 
 
 def test_liberty_header_and_cell_group(env):
-    from lucor.characterise.flow import cell_group, library_text
+    from lucor.liberty.cells import cell_group, library_text
     text = library_text(env, "lucor_golden", [cell_group(env, _synthetic_inv(env))])
     check_golden("liberty_inv_1_synthetic", text)
     from liberty.parser import parse_liberty

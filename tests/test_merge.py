@@ -123,11 +123,11 @@ def test_non_monotone_index_rejected(tmp_path, old, new):
 def test_lib_default_out_follows_corner(tmp_path, monkeypatch):
     """`lib --corner X` without --out writes into build/X/cells."""
     from lucor import cli
-    from lucor.characterise import flow
+    from lucor.liberty import cells
     seen = []
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cli, "_characterise", lambda args, ex, stats=None, names=None: (None, {}))
-    monkeypatch.setattr(flow, "write_cell_libraries", lambda env, data, out: seen.append(str(out)) or [])
+    monkeypatch.setattr(cells, "write_cell_libraries", lambda env, data, out: seen.append(str(out)) or [])
     cli.main(["lib", "--corner", "ss_n40C_1v28", "--jobs", "1", "lucor_inv_1"])
     cli.main(["lib", "--corner", "ff_n40C_1v95", "--jobs", "1", "--out", "elsewhere", "lucor_inv_1"])
     assert seen == ["build/ss_n40C_1v28/cells", "elsewhere"]

@@ -58,11 +58,11 @@ def _fake_kit(tmp: Path) -> Path:
 
 def test_two_kits_share_one_cache_and_a_moved_cache_stays_warm(executor, tmp_path, monkeypatch):
     cache = tmp_path / "cache"
-    from lucor.characterise.flow import make_setup
-    real = make_setup(cache=cache)
+    from lucor.characterise.flow import make_env
+    real = make_env(cache=cache)
     ss = SimEnv(real.corner, str(model_include("ss", cache)))
     monkeypatch.setenv("PDK_ROOT", str(_fake_kit(tmp_path)))
-    other = make_setup(cache=cache)                 # the other kit's tt: the real ss lines
+    other = make_env(cache=cache)                 # the other kit's tt: the real ss lines
     monkeypatch.undo()
     decks = {k: arc_deck(s, INV, POINT, tag="two kits") for k, s in
              (("tt", real), ("other", other), ("ss", ss))}
@@ -82,7 +82,7 @@ def test_two_kits_share_one_cache_and_a_moved_cache_stays_warm(executor, tmp_pat
     # moved: same names in the new place, every key unchanged, nothing simulated
     moved = tmp_path / "moved"
     shutil.move(str(cache), str(moved))
-    again = make_setup(cache=moved)
+    again = make_env(cache=moved)
     assert Path(again.models).name == Path(real.models).name
     (res,) = run_decks([arc_deck(again, INV, POINT, tag="two kits")], executor, moved)
     assert res.cached and dict(zip(FIELDS, res["p0"])) == out["tt"]

@@ -1,4 +1,4 @@
-"""Characterise cells at one corner and write one Liberty file per cell.
+"""Characterise cells at one corner (the Liberty they make: lucor/liberty/cells.py).
 
 Plan every deck first (load-grid search per cell, then the 7x7 arc decks
 and the operating-point deck of every cell), run them through one executor,
@@ -9,19 +9,17 @@ from __future__ import annotations
 import concurrent.futures as cf
 import threading
 from dataclasses import dataclass, field
-from pathlib import Path
 
 import numpy as np
 
 from ..cells.table import Cell
 from ..kit import Corner, read_corner
-from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
-from ..liberty.model import Group, write_liberty_file
+from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS
 from ..sim import progress
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
 from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
-from .common import CharacterisationError, SimEnv, combinational_arcs
+from .common import SimEnv, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
 from . import sequential as seq
@@ -58,7 +56,7 @@ class RunStats:
             self.cached_time += sum(r.sim_time for r in results if r.cached)
 
 
-def make_setup(corner: Corner | None = None, cache=None, overrides=None) -> SimEnv:
+def make_env(corner: Corner | None = None, cache=None, overrides=None) -> SimEnv:
     corner = corner or read_corner()
     return SimEnv(corner, str(model_include(corner.model_section, cache)), dict(overrides or {}))
 
@@ -217,170 +215,3 @@ def pin_capacitance(env: SimEnv, d: CellData) -> dict:
                 r, f = h.rise_charge[n // 2] / v, h.fall_charge[n // 2] / v
                 caps[f"{pin}@held {h.when}"] = ((r + f) / 2, r, f)
     return caps
-
-
-def cell_group(env: SimEnv, d: CellData) -> Group:
-    corner = env.corner
-    cell = d.cell
-    tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(d.loads))).name
-    shape = (len(corner.transition_grid), len(d.loads))
-    g = Group("cell", (cell.name,))
-    g.attr("area", cell.area)
-    if cell.dont_use:
-        g.attr("dont_use", "true")
-    leak = d.leakage
-    if not leak:
-        raise CharacterisationError(f"{cell.name}: no leakage states characterised; no cell_leakage_power to write")
-    g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])))
-    for s in leak:
-        lg = g.group("leakage_power")
-        lg.attr("when", s.when, quoted=True)
-        lg.attr("value", s.power)
-        lg.attr("related_pg_pin", "VPWR", quoted=True)
-    add_pg_pins(g)
-    if cell.is_sequential:
-        ff = g.group("ff", f'"{cell.ff["iq"]}"', f'"{cell.ff["iqn"]}"')
-        ff.attr("clocked_on", cell.ff["clocked_on"], quoted=True)
-        ff.attr("next_state", cell.ff["next_state"], quoted=True)
-    for p in cell.pins:
-        pg = g.group("pin", p.name)
-        pg.attr("direction", p.direction)
-        pg.attr("related_power_pin", "VPWR", quoted=True)
-        pg.attr("related_ground_pin", "VGND", quoted=True)
-        if p.direction == "input":
-            cap, rc, fc = d.pin_cap[p.name]
-            if p.clock:
-                pg.attr("clock", "true")
-            pg.attr("capacitance", cap)
-            pg.attr("rise_capacitance", rc)
-            pg.attr("fall_capacitance", fc)
-            states = [v for k, v in d.pin_cap.items() if k.startswith(f"{p.name}@")]
-            if states:
-                # the pin's load differs by the cell's state (the flip-flop's D:
-                # master transparent or opaque; a gate's input: its output
-                # switching or held): min analysis (hold) takes the smallest,
-                # max analysis (setup) the largest (OpenSTA reads the ranges),
-                # so neither check is optimistic (issue 19)
-                for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
-                    vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
-                    pg.complex(kind, min(vals), max(vals))
-            if cell.is_sequential and p.name == cell.ff["next_state"]:
-                constraint_groups(env, d, pg)
-            input_power_groups(env, d, p.name, pg)
-            continue
-        pg.attr("function", p.function, quoted=True)
-        pg.attr("max_transition", corner.max_transition)
-        pg.attr("max_capacitance", d.loads[-1])
-        if cell.is_sequential:
-            q = d.extra["clkq"]
-            t = pg.group("timing")
-            t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
-            t.attr("timing_sense", "non_unate")
-            t.attr("timing_type", "rising_edge")
-            for kind, arr in (("cell_rise", q.cell_rise), ("rise_transition", q.rise_transition),
-                              ("cell_fall", q.cell_fall), ("fall_transition", q.fall_transition)):
-                nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
-            output_power_groups(env, d, p.name, pg)
-            continue
-        for a in d.arcs:
-            if a.arc.output != p.name:
-                continue
-            n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == p.name)
-            t = pg.group("timing")
-            t.attr("related_pin", a.arc.pin, quoted=True)
-            t.attr("timing_sense", a.sense)
-            t.attr("timing_type", "combinational")
-            if n_states > 1:
-                t.attr("when", a.arc.when, quoted=True)
-                t.attr("sdf_cond", a.arc.when.replace("!", "~").replace("&", " & "), quoted=True)
-            for kind, arr in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
-                              ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
-                nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
-        output_power_groups(env, d, p.name, pg)
-    return g
-
-
-def output_power_groups(env: SimEnv, d: CellData, out: str, pg: Group):
-    """internal_power of each arc into `out` (rise_power/fall_power over the
-    header's output power template), `when` as the timing groups have it."""
-    corner = env.corner
-    tmpl = corner.template_for(POWER_OUT_VARS, (len(corner.transition_grid), len(d.loads))).name
-    shape = (len(corner.transition_grid), len(d.loads))
-    for a in d.arcs:
-        if a.arc.output != out or a.rise_power is None:
-            continue
-        n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == out)
-        ip = pg.group("internal_power")
-        ip.attr("related_pin", a.arc.pin, quoted=True)
-        if n_states > 1:
-            ip.attr("when", a.arc.when, quoted=True)
-        for kind, arr in (("rise_power", a.rise_power), ("fall_power", a.fall_power)):
-            ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
-    for key, (rise, fall) in d.extra.get("output_power", {}).items():
-        if key != out:
-            continue
-        ip = pg.group("internal_power")
-        ip.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
-        for kind, arr in (("rise_power", rise), ("fall_power", fall)):
-            ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
-
-
-def input_power_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
-    """Hidden power: an input toggling while the output holds (`when` the
-    side state that holds it), over the header's input power template."""
-    corner = env.corner
-    tmpl = corner.template_for(POWER_IN_VARS, (len(corner.transition_grid),)).name
-    entries = [(h.when, h.rise_power, h.fall_power) for h in d.hidden if h.pin == pin]
-    entries += [(None, r, f) for p, (r, f) in d.extra.get("input_power", {}).items() if p == pin]
-    for when, rise, fall in entries:
-        ip = pg.group("internal_power")
-        if when:
-            ip.attr("when", when, quoted=True)
-        for kind, arr in (("rise_power", rise), ("fall_power", fall)):
-            ip.table(kind, tmpl, corner.transition_grid, None, np.asarray(arr).tolist())
-
-
-def constraint_table(d: CellData, kind: str, captured: int):
-    """(clock slews, data slews, values[clock][data]) of setup or hold for
-    capturing `captured`."""
-    slews = d.extra["constraint_slews"]
-    sh = d.extra["setup_hold"]
-    attr = "t_setup" if kind == "setup" else "t_hold"
-    return slews, slews, [[getattr(sh[(captured, c, s)], attr) for s in slews] for c in slews]
-
-
-# Which captured value each constraint table holds.  setup: rise_constraint is
-# the setup of a rising D (capturing 1).  hold: the D transition that arrives
-# after the edge and corrupts the capture is checked -- a rising D corrupts a
-# captured 0, so hold rise_constraint is the hold measured capturing 0.
-CONSTRAINT_MAP = {("setup_rising", "rise_constraint"): ("setup", 1),
-                  ("setup_rising", "fall_constraint"): ("setup", 0),
-                  ("hold_rising", "rise_constraint"): ("hold", 0),
-                  ("hold_rising", "fall_constraint"): ("hold", 1)}
-
-
-def constraint_groups(env: SimEnv, d: CellData, pin_group: Group):
-    tmpl = env.corner.template_for(CONSTRAINT_VARS, None).name
-    for ttype in ("setup_rising", "hold_rising"):
-        t = pin_group.group("timing")
-        t.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
-        t.attr("timing_type", ttype)
-        for kind in ("rise_constraint", "fall_constraint"):
-            what, captured = CONSTRAINT_MAP[(ttype, kind)]
-            i1, i2, vals = constraint_table(d, what, captured)
-            t.table(kind, tmpl, i1, i2, vals)
-
-
-def library_text(env: SimEnv, name: str, groups) -> str:
-    lib = library_header(env.corner, name)
-    for g in groups:
-        lib.items.append(g)
-    return f"/* Lucor: characterised with ngspice at {env.corner.name}; generated, do not edit */\n" + lib.text()
-
-
-def write_cell_libraries(env: SimEnv, data: dict, out_dir: Path) -> list:
-    paths = []
-    for name, d in data.items():
-        text = library_text(env, f"lucor_{env.corner.name}_{name}", [cell_group(env, d)])
-        paths.append(write_liberty_file(Path(out_dir) / f"{name}.lib", text))
-    return paths

@@ -9,7 +9,8 @@ from pathlib import Path
 import pandas as pd
 
 from ..cells.table import CELLS
-from ..characterise.flow import characterise, make_setup, write_cell_libraries
+from ..characterise.flow import characterise, make_env
+from ..liberty.cells import write_cell_libraries
 from ..kit import read_corner
 from ..liberty.merge import merge
 from .offgrid import POINTS_PER_ARC, fitted_summary, run_off_grid
@@ -25,7 +26,7 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     a fixed sample of the full set (the same seeded sequence, cut short).
     `cells` (names; default every cell) and `path_ns` (pipeline lengths;
     default 2..10): CI's corner sample (tests/test_corners.py)."""
-    env = make_setup(read_corner(corner_name), cache)
+    env = make_env(read_corner(corner_name), cache)
     data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
     paths = write_cell_libraries(env, data, work / "cells")

@@ -110,7 +110,7 @@ def compare_grid(env, data: dict, path, cells=None) -> int:
     `cells`) with the cell groups written from `data`; every cell of
     `cells` must be in the library.  Returns the number of values compared;
     raises GridMismatch listing every difference."""
-    from ..characterise.flow import cell_group
+    from ..liberty.cells import cell_group
     lib = read(path)
     have = {c.name: c for c in lib.cells()}
     names = list(cells) if cells is not None else [n for n in have if n in data]

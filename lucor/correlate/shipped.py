@@ -29,7 +29,7 @@ from ..liberty.model import group_spans
 from ..characterise.combinational import reduce_arc, run_arc_decks
 from ..characterise.common import SimEnv, combinational_arcs
 from ..characterise import sequential as seq
-from ..characterise.flow import CONSTRAINT_MAP
+from ..liberty.cells import CONSTRAINT_MAP
 from ..sim.runner import run_decks
 
 PAIRS = {"lucor_inv_1": "sky130_fd_sc_hd__inv_1", "lucor_nand2_1": "sky130_fd_sc_hd__nand2_1",
