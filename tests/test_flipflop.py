@@ -97,16 +97,16 @@ def test_setup_is_the_minimum_of_d_to_q(characterised, executor):
     with ThreadPoolExecutor(8) as th:
         for new in (1, 0):
             clks, dats, vals = cons[SETUP_OF[new]]
-            assert np.allclose(clks, d.extra["constraint_slews"], rtol=1e-5)
-            for i, c in enumerate(d.extra["constraint_slews"]):
-                for j, s in enumerate(d.extra["constraint_slews"]):
+            assert np.allclose(clks, d.flipflop.constraint_slews, rtol=1e-5)
+            for i, c in enumerate(d.flipflop.constraint_slews):
+                for j, s in enumerate(d.flipflop.constraint_slews):
                     x = float(vals[i][j])
-                    ev = _Evaluator(env, "setup", new, float(c), float(s), d.extra["constraint_load"],
+                    ev = _Evaluator(env, "setup", new, float(c), float(s), d.flipflop.constraint_load,
                                     executor, None, d.cell)
                     lo, at, hi = th.map(ev, (x - dx, x, x + dx))
                     assert at.captured and lo.captured and hi.captured
                     y = np.array([lo.dq, at.dq, hi.dq]) * t_ps
-                    r = d.extra["setup_hold"][(new, float(c), float(s))]
+                    r = d.flipflop.setup_hold[(new, float(c), float(s))]
                     tol = setup_resolution_ps(r, t_ps)
                     assert y[1] <= min(y[0], y[2]) + DQ_NOISE_PS, (new, c, s, y)
                     a, b, _ = np.polyfit([-5, 0, 5], y, 2)
@@ -125,26 +125,26 @@ def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
     jobs = []
     for new in (1, 0):
         clks, dats, vals = cons[HOLD_OF[new]]
-        assert np.allclose(dats, d.extra["constraint_slews"], rtol=1e-5)
-        for i, c in enumerate(d.extra["constraint_slews"]):
-            for j, s in enumerate(d.extra["constraint_slews"]):
-                ev = _Evaluator(env, "hold", new, float(c), float(s), d.extra["constraint_load"],
+        assert np.allclose(dats, d.flipflop.constraint_slews, rtol=1e-5)
+        for i, c in enumerate(d.flipflop.constraint_slews):
+            for j, s in enumerate(d.flipflop.constraint_slews):
+                ev = _Evaluator(env, "hold", new, float(c), float(s), d.flipflop.constraint_load,
                                 executor, None, d.cell)
                 jobs.append((new, float(c), float(s), ev, -float(vals[i][j])))
     with ThreadPoolExecutor(8) as th:
         evs = list(th.map(lambda j: j[3](j[4]), jobs))
-    record("hold offset: C->Q vs t_d,CQ", [(e.cq - d.extra["setup_hold"][(j[0], j[1], j[2])].t_d_cq)
-                                            / d.extra["setup_hold"][(j[0], j[1], j[2])].t_d_cq
+    record("hold offset: C->Q vs t_d,CQ", [(e.cq - d.flipflop.setup_hold[(j[0], j[1], j[2])].t_d_cq)
+                                            / d.flipflop.setup_hold[(j[0], j[1], j[2])].t_d_cq
                                             for j, e in zip(jobs, evs)], "1%")
     for (new, c, s, _, x), e in zip(jobs, evs):
-        r = d.extra["setup_hold"][(new, c, s)]
+        r = d.flipflop.setup_hold[(new, c, s)]
         assert e.captured, (new, c, s, x)
         assert abs(e.cq - r.t_d_cq) <= 0.01 * r.t_d_cq, (new, c, s, e.cq, r.t_d_cq)
 
 
 def test_race_margin_is_eq_3_3(characterised):
     _, data, _, _ = characterised
-    for r in data[DFF].extra["setup_hold"].values():
+    for r in data[DFF].flipflop.setup_hold.values():
         assert r.t_race == pytest.approx(r.t_c_cq - r.t_hold)
         assert r.t_d_cq >= r.t_c_cq - 0.002     # ns: C->Q grows as data nears the edge (within 2 ps)
 
@@ -155,4 +155,4 @@ def test_unbracketed_search_names_the_point(characterised, executor, monkeypatch
     env, data, _, _ = characterised
     monkeypatch.setattr(sequential, "MAX_EXPANSIONS", 0)
     with pytest.raises(CharacterisationError, match=r"clk 0\.01 data 0\.01 .*did not bracket"):
-        sequential.setup_hold(env, 1, 0.01, 0.01, data[DFF].extra["constraint_load"], executor)
+        sequential.setup_hold(env, 1, 0.01, 0.01, data[DFF].flipflop.constraint_load, executor)

@@ -33,8 +33,19 @@ class CellData:
     arcs: list = field(default_factory=list)        # ArcResult
     leakage: list = field(default_factory=list)     # StateLeakage
     pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
-    extra: dict = field(default_factory=dict)       # sequential data, filled elsewhere
+    flipflop: "FlipFlopResult" = None               # sequential cells only
     hidden: list = field(default_factory=list)      # HiddenResult (input internal power)
+
+
+@dataclass(frozen=True)
+class FlipFlopResult:
+    """What a flip-flop's characterisation adds to CellData (Liberty units)."""
+    clkq: object                  # sequential.ClkQResult: CLK->Q tables
+    setup_hold: dict              # (captured, clock slew, data slew) -> sequential.SetupHold
+    constraint_slews: tuple       # the constraint tables' clock/data transitions
+    constraint_load: float        # Q load of the setup/hold searches
+    output_power: dict            # Q -> (rise_power, fall_power) tables, related to the clock
+    input_power: dict             # CLK -> (rise_power, fall_power) per transition
 
 
 @dataclass
@@ -176,9 +187,8 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
     d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
     d.hidden = seq.d_power(env, executor, cache, cell, stats)
-    d.extra["output_power"] = {cell.outputs[0]: (q_r, q_f)}
-    d.extra["input_power"] = {cell.ff["clocked_on"]: (clk_r, clk_f)}
-    d.extra.update(clkq=clkq, setup_hold=sh, constraint_slews=slews, constraint_load=load)
+    d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)},
+                                {cell.ff["clocked_on"]: (clk_r, clk_f)})
     n = len(clkq.points)
     stats.points += 2 * n + len(d.leakage) + len(sh)
     stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values())

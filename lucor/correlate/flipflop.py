@@ -61,7 +61,7 @@ def hold_resolution_ps(r, t_ps: float) -> float:
 def summary(env, d) -> pd.DataFrame:
     t_ps = env.t / 1e-12
     rows = []
-    for (new, clk, dat), r in sorted(d.extra["setup_hold"].items(), key=lambda kv: (-kv[0][0], kv[0][1], kv[0][2])):
+    for (new, clk, dat), r in sorted(d.flipflop.setup_hold.items(), key=lambda kv: (-kv[0][0], kv[0][1], kv[0][2])):
         su_res, ho_res = setup_resolution_ps(r, t_ps), hold_resolution_ps(r, t_ps)
         rows.append(dict(data=r.data, clk_slew=clk, data_slew=dat,
                          t_setup=r.t_setup * t_ps, setup_res=su_res,
@@ -75,8 +75,8 @@ def summary(env, d) -> pd.DataFrame:
 def sweep(env, d, new: int, clk: float, dat: float, executor) -> tuple:
     """T_C-Q and T_D-Q over T_D-C (setup decks: data arrives at x and
     stays; hold decks: data leaves at x < 0), for the figure."""
-    r = d.extra["setup_hold"][(new, clk, dat)]
-    load = d.extra["constraint_load"]
+    r = d.flipflop.setup_hold[(new, clk, dat)]
+    load = d.flipflop.constraint_load
     su = _Evaluator(env, "setup", new, clk, dat, load, executor, None, d.cell)
     ho = _Evaluator(env, "hold", new, clk, dat, load, executor, None, d.cell)
     lo = min(r.t_setup - 2 * r.t_c_cq / 4, -r.t_hold - 0.05)
@@ -127,7 +127,7 @@ def write_report(env, d, path: Path, executor, stats=None):
     path.parent.mkdir(parents=True, exist_ok=True)
     df = summary(env, d)
     g = env.corner.transition_grid
-    mid = d.extra["constraint_slews"][len(d.extra["constraint_slews"]) // 2]
+    mid = d.flipflop.constraint_slews[len(d.flipflop.constraint_slews) // 2]
     r, es, eh = sweep(env, d, 1, mid, mid, executor)
     png = path.with_suffix(".png")
     figure(env, r, es, eh, png)
@@ -138,7 +138,7 @@ def write_report(env, d, path: Path, executor, stats=None):
     for c in ("t_setup", "t_hold", "t_cCQ", "t_dCQ", "t_dDQ", "t_race", "setup_res", "hold_res"):
         show[c] = show[c].map(lambda v: f"{v:.2f}")
     near = show[(show.setup_bound != "") | (show.hold_bound != "")]
-    slews = d.extra["constraint_slews"]
+    slews = d.flipflop.constraint_slews
     lines = [
         "# Flip-flop timing: lucor_dfxtp_1", "",
         "Definitions (thesis sec. 3.3.1, eq. 3.1-3.3): T_D-C = t(CLK 50%) - t(D 50%), positive when data comes "
@@ -151,7 +151,7 @@ def write_report(env, d, path: Path, executor, stats=None):
         f"({env.corner.template_for(('related_pin_transition', 'constrained_pin_transition'), None).name}) "
         f"has 3 points; they are taken from its transition grid ({g[0]:g}..{g[-1]:g} ns) at both ends and the "
         "geometric centre, so the tables cover the delay tables' range and STA never extrapolates. "
-        f"Q load {d.extra['constraint_load']:g} pF (the centre of the cell's load grid).", "",
+        f"Q load {d.flipflop.constraint_load:g} pF (the centre of the cell's load grid).", "",
         "`hold_floor` = yes: t_d,CQ did not exceed t_c,CQ by 1 ps (CQ_RISE_MIN_PS; at a 1.5 ns clock, C->Q with "
         "data arriving inside the clock ramp is up to 1.3 ps *faster* than t_c,CQ), so the hold root is taken "
         "at C->Q = t_c,CQ + 1 ps, the first measurable slow-down.", "",

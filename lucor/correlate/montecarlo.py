@@ -118,10 +118,10 @@ def spread(x) -> float:
 
 def run_setup_samples(env: SimEnv, data_ff, sample_seeds, executor=None, cache=None, new: int = 1) -> tuple:
     """(nominal SetupHold at the centre slews, DataFrame of per-sample setup)."""
-    slews = data_ff.extra["constraint_slews"]
+    slews = data_ff.flipflop.constraint_slews
     mid = slews[len(slews) // 2]
-    load = data_ff.extra["constraint_load"]
-    nominal = data_ff.extra["setup_hold"][(new, mid, mid)]
+    load = data_ff.flipflop.constraint_load
+    nominal = data_ff.flipflop.setup_hold[(new, mid, mid)]
     cell = data_ff.cell
 
     def one(s):

@@ -160,7 +160,7 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
             points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, cl] for p_i, (s, cl) in enumerate(pts)]
             dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
                                                               points=points), workdir / f"sta_{name}"))
-            grid = d.extra["clkq"]
+            grid = d.flipflop.clkq
             label = f"{name} {clk}->{q}"
             for edge in ("rise", "fall"):
                 for p_i, (s, cl) in enumerate(pts):

@@ -70,7 +70,7 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
     for name, d, g, pts, rds in plan:
         ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)
         label = f"{name} CLK->Q" if g is None else g.arc.label
-        src = d.extra["clkq"] if g is None else g
+        src = d.flipflop.clkq if g is None else g
         for k, (s, l) in enumerate(pts):
             for table in TIMING_TABLES:
                 vals = getattr(src, table) if g is None else g.sampled.get(table, getattr(g, table))

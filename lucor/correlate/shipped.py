@@ -203,7 +203,7 @@ def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, c
     ours = "lucor_dfxtp_1"
     g = shipped[PAIRS[ours]]
     d_pin = [p for p in g.get_groups("pin") if _name(p) == "D"][0]
-    load = data[ours].extra["constraint_load"]
+    load = data[ours].flipflop.constraint_load
     jobs = []
     for t in d_pin.get_groups("timing"):
         ttype = str(t["timing_type"]).strip('"')

@@ -66,7 +66,7 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
         pg.attr("max_transition", corner.max_transition)
         pg.attr("max_capacitance", d.loads[-1])
         if cell.is_sequential:
-            q = d.extra["clkq"]
+            q = d.flipflop.clkq
             t = pg.group("timing")
             t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
             t.attr("timing_sense", "non_unate")
@@ -110,7 +110,7 @@ def output_power_groups(env: SimEnv, d: CellData, out: str, pg: Group):
             ip.attr("when", a.arc.when, quoted=True)
         for kind, arr in (("rise_power", a.rise_power), ("fall_power", a.fall_power)):
             ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
-    for key, (rise, fall) in d.extra.get("output_power", {}).items():
+    for key, (rise, fall) in (d.flipflop.output_power if d.flipflop else {}).items():
         if key != out:
             continue
         ip = pg.group("internal_power")
@@ -125,7 +125,7 @@ def input_power_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     corner = env.corner
     tmpl = corner.template_for(POWER_IN_VARS, (len(corner.transition_grid),)).name
     entries = [(h.when, h.rise_power, h.fall_power) for h in d.hidden if h.pin == pin]
-    entries += [(None, r, f) for p, (r, f) in d.extra.get("input_power", {}).items() if p == pin]
+    entries += [(None, r, f) for p, (r, f) in (d.flipflop.input_power if d.flipflop else {}).items() if p == pin]
     for when, rise, fall in entries:
         ip = pg.group("internal_power")
         if when:
@@ -137,8 +137,8 @@ def input_power_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
 def constraint_table(d: CellData, kind: str, captured: int):
     """(clock slews, data slews, values[clock][data]) of setup or hold for
     capturing `captured`."""
-    slews = d.extra["constraint_slews"]
-    sh = d.extra["setup_hold"]
+    slews = d.flipflop.constraint_slews
+    sh = d.flipflop.setup_hold
     attr = "t_setup" if kind == "setup" else "t_hold"
     return slews, slews, [[getattr(sh[(captured, c, s)], attr) for s in slews] for c in slews]
 
