@@ -8,7 +8,7 @@ from tests._summary import record
 
 
 def test_cases_are_what_the_generator_writes():
-    from lucor.paths.design import Pipeline
+    from lucor.designs.design import Pipeline
     for n in range(2, 11):
         p = Pipeline(n)
         assert (CASES / f"{p.top}.v").read_text() == p.verilog(), p.top
@@ -18,8 +18,8 @@ def test_cases_are_what_the_generator_writes():
 @pytest.fixture(scope="module")
 def paths(characterised, executor, tmp_path_factory):
     from lucor.correlate.paths import run_paths
-    setup, _, _, merged = characterised
-    return run_paths(setup, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES)
+    env, _, _, merged = characterised
+    return run_paths(env, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES)
 
 
 def test_every_path_and_stage_was_compared(paths):

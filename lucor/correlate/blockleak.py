@@ -18,9 +18,9 @@ from pathlib import Path
 import pandas as pd
 
 from ..cells.table import CELLS, subckt_library
-from ..characterise.common import CharacterisationError, fmt
+from ..characterise.common import CharacterisationError, fmt, off_level
 from ..characterise.sequential import MASTER_NODE, STATE_NODE
-from ..paths.block import Block, block_states, build_block
+from ..designs.block import Block, block_states, build_block
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.runner import run_sta
 
@@ -28,8 +28,8 @@ LEAK_TOL = 0.05
 N_RANDOM_STATES = 50
 
 
-def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
-    c = setup.corner
+def block_deck(env, block: Block, states: list, tag: str = "") -> tuple:
+    c = env.corner
     vdd = c.voltage
     flops = block.flops
     params = [f"p_{p}=0" for p in block.inputs] + [f"s_{f.name}=0 m_{f.name}=0" for f in flops]
@@ -56,10 +56,10 @@ def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
         blocks.append(render_template("op_state.sp", key=f"s{k}", label=f"state {k}",
                                       alters="\n".join(lines), probes=" ".join(probes)))
     text = render_template("block_op.sp", title=f"{block.name} leakage, {len(states)} states {tag}".strip(),
-                           section=c.model_section, models=setup.models, temp=fmt(c.temperature),
-                           options=setup.check.options(),
+                           section=c.model_section, models=env.models, temp=fmt(c.temperature),
+                           options=env.check.options(),
                            subckts=subckt_library(sorted({CELLS[i.cell] for i in block.insts}, key=lambda x: x.name),
-                                                  setup.overrides),
+                                                  env.overrides),
                            vdd=fmt(vdd), params=" ".join(params), sources=sources,
                            instances=block.spice_instances(), nodesets=nodesets, states="\n".join(blocks))
     n = 1 + len(block.inputs) + len(nets)
@@ -67,7 +67,7 @@ def block_deck(setup, block: Block, states: list, tag: str = "") -> tuple:
                 expect=tuple((f"s{k}", n) for k in range(len(states)))), nets
 
 
-def sta_leakage(setup, block: Block, states: list, libs, workdir: Path) -> list:
+def sta_leakage(env, block: Block, states: list, libs, workdir: Path) -> list:
     """Total leakage (W) per state from report_power."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -96,14 +96,14 @@ def sta_leakage(setup, block: Block, states: list, libs, workdir: Path) -> list:
     return [totals[k] for k in range(len(states))]
 
 
-def run_block_leakage(setup, libs, workdir: Path, executor=None, cache=None,
+def run_block_leakage(env, libs, workdir: Path, executor=None, cache=None,
                       n_random: int = N_RANDOM_STATES, block: Block | None = None) -> pd.DataFrame:
     block = block or build_block()
     states = block_states(block, n_random)
-    deck, nets = block_deck(setup, block, states)
+    deck, nets = block_deck(env, block, states)
     (res,) = run_decks([deck], executor, cache)
-    sta = sta_leakage(setup, block, states, libs, workdir)
-    vdd = setup.corner.voltage
+    sta = sta_leakage(env, block, states, libs, workdir)
+    vdd = env.corner.voltage
     rows = []
     for k, (ins, stored) in enumerate(states):
         vals = res[f"s{k}"]
@@ -111,7 +111,7 @@ def run_block_leakage(setup, libs, workdir: Path, executor=None, cache=None,
         i_in = vals[1:1 + len(block.inputs)]
         volts = vals[1 + len(block.inputs):]
         logic = block.evaluate(ins, stored)
-        wrong = [n for n, vv in zip(nets, volts) if abs(vv / vdd - logic[n]) > 0.1]
+        wrong = [n for n, vv in zip(nets, volts) if off_level(vv / vdd, logic[n])]
         if wrong:
             raise CharacterisationError(f"{deck.name}: state {k}: nets {wrong[:5]} not at their logic "
                                         f"value in the operating point")
@@ -190,7 +190,7 @@ def write_report(df: pd.DataFrame, stack: list, path: Path, unit: str):
     lines = [
         "# Block leakage: OpenSTA report_power vs ngspice", "",
         f"Block: every Lucor cell (3 copies of each combinational cell, 4 flip-flops incl. a DFF -> 3 FO-2 "
-        f"inverters -> DFF pipeline), lucor/paths/block.py. {len(df)} static states: all zeros, all ones and "
+        f"inverters -> DFF pipeline), lucor/designs/block.py. {len(df)} static states: all zeros, all ones and "
         f"{len(df) - 2} drawn with a fixed seed (primary inputs and each flip-flop's stored Q). OpenSTA: case "
         f"analysis on the inputs and on each flip-flop's Q, `report_power` leakage. ngspice: one operating "
         f"point per state, all states in one session; every net's DC value checked against the logic.", "",
