@@ -1,6 +1,6 @@
 # Block leakage: OpenSTA report_power vs ngspice
 
-Block: every Lucor cell (3 copies of each combinational cell, 4 flip-flops incl. a DFF -> 3 FO-2 inverters -> DFF pipeline), lucor/paths/block.py. 52 static states: all zeros, all ones and 50 drawn with a fixed seed (primary inputs and each flip-flop's stored Q). OpenSTA: case analysis on the inputs and on each flip-flop's Q, `report_power` leakage. ngspice: one operating point per state, all states in one session; every net's DC value checked against the logic.
+Block: every Lucor cell (3 copies of each combinational cell, 4 flip-flops incl. a DFF -> 3 FO-2 inverters -> DFF pipeline), lucor/designs/block.py. 52 static states: all zeros, all ones and 50 drawn with a fixed seed (primary inputs and each flip-flop's stored Q). OpenSTA: case analysis on the inputs and on each flip-flop's Q, `report_power` leakage. ngspice: one operating point per state, all states in one session; every net's DC value checked against the logic.
 
 Tolerance 5%. Worst |error| 0.00119% (state 21, inputs 0000100011111, stored 0010); median 0.00080%. The block's leakage is the sum of its cells' because every net sits within microvolts of a rail, so per-state Liberty values add up to the block's operating point.
 

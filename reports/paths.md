@@ -1,6 +1,6 @@
 # Pipeline paths: OpenSTA vs ngspice
 
-Pipelines DFF -> N inverters (each fan-out 2: next stage + a dummy inverter) -> DFF, N = 2..10, both edges at the capturing D. Clock and data input transition 0.122475 ns (the centre of the header's grid), propagated clock. SPEF: every net a star, 20 ohm per pin branch and 1 fF at the centre (lucor/paths/design.py says why). OpenSTA times the path (`report_checks`, `report_dcalc` per stage) and writes it with `write_path_spice`; ngspice runs that deck with Lucor's measurement tail. Errors are (STA - SPICE) / SPICE.
+Pipelines DFF -> N inverters (each fan-out 2: next stage + a dummy inverter) -> DFF, N = 2..10, both edges at the capturing D. Clock and data input transition 0.122475 ns (the centre of the header's grid), propagated clock. SPEF: every net a star, 20 ohm per pin branch and 1 fF at the centre (lucor/designs/design.py says why). OpenSTA times the path (`report_checks`, `report_dcalc` per stage) and writes it with `write_path_spice`; ngspice runs that deck with Lucor's measurement tail. Errors are (STA - SPICE) / SPICE.
 
 Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps under 20 ps). Wider bound, with its measured reason: 10% for a stage delay only at a stage whose in-path SPICE delay differs by more than 5% from the same stage run alone with the header's linear-ramp driver waveform at OpenSTA's input transition (`waveform_effect`): that difference is the shape of the real waveform, which NLDM tables on this header cannot carry. Stage transitions are held to 5%; their misses are a row of tests/unmet.toml (decomposition below).
 

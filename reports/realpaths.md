@@ -1,6 +1,6 @@
 # Paths through real logic: OpenSTA vs ngspice
 
-Designs written by the project (`tests/cases/realpaths/*.v`), synthesised by Yosys (`synth`, `dfflibmap -liberty`, `abc -liberty`, `opt_clean`) onto the merged library and rewritten with scalar names (`lucor/paths/realdesign.py`); SPEF: every net a star, 20 ohm per pin branch and 1 fF at the centre (the pipelines' rule). OpenSTA: clock period 10 ns, propagated, every input transition 0.1224745 ns, input delay 0. Chosen: the worst path to each of the 10 worst setup and hold endpoints launched by a flip-flop, and the 5 worst setup and hold paths from a data input port through at least one cell. Each is exported with `write_path_spice` and run in ngspice with the check settings (`lucor/sim/numerics.py` CHECK, the pipeline paths' step `PATH_STEP_S`); the capturing flip-flop loads the endpoint with its clock low (setup) or high (hold). Arrival: clock (or input) port 50 % to D 50 %. Errors are (STA - SPICE) / SPICE.
+Designs written by the project (`tests/cases/realpaths/*.v`), synthesised by Yosys (`synth`, `dfflibmap -liberty`, `abc -liberty`, `opt_clean`) onto the merged library and rewritten with scalar names (`lucor/designs/realdesign.py`); SPEF: every net a star, 20 ohm per pin branch and 1 fF at the centre (the pipelines' rule). OpenSTA: clock period 10 ns, propagated, every input transition 0.1224745 ns, input delay 0. Chosen: the worst path to each of the 10 worst setup and hold endpoints launched by a flip-flop, and the 5 worst setup and hold paths from a data input port through at least one cell. Each is exported with `write_path_spice` and run in ngspice with the check settings (`lucor/sim/numerics.py` CHECK, the pipeline paths' step `PATH_STEP_S`); the capturing flip-flop loads the endpoint with its clock low (setup) or high (hold). Arrival: clock (or input) port 50 % to D 50 %. Errors are (STA - SPICE) / SPICE.
 
 Without a SPEF OpenSTA writes 1e-4 ohm resistors between driver and load pins; ngspice then fails (see `No SPEF` below).
 

@@ -1,6 +1,6 @@
 # Ring oscillators: OpenSTA lap x 2 vs ngspice transient
 
-Rings: the enable NAND (A in the loop) and an even number of INV x1, closed (lucor/paths/ring.py); `_fo2`: every inverter output also drives a dummy inverter.
+Rings: the enable NAND (A in the loop) and an even number of INV x1, closed (lucor/designs/ring.py); `_fo2`: every inverter output also drives a dummy inverter.
 
 **OpenSTA**: the loop is cut at the net from the last inverter back to the NAND's A: that pin is driven by the port `loop_in`, the last inverter drives the port `loop_out` and `u_brk`, a second enable NAND whose A pin is the load the net carries in the ring (its own leakage is left out of the power sum). EN is held high by case analysis. One lap = arrival from `loop_in` to `loop_out` for a rising and for a falling entry; a rising entry returns falling, so the transition entering on a rising lap is set to the rise transition coming back from the falling lap, and vice versa, iterated until both change by no more than 0.1% (`iterations`). Period = rise lap + fall lap.
 
