@@ -8,6 +8,11 @@ import time
 from pathlib import Path
 
 
+def _usable_cores() -> int:
+    from .sim.pool import usable_cores
+    return usable_cores()
+
+
 def _executor(jobs: int | None):
     from .sim.pool import DeckPool
     return DeckPool(jobs)
@@ -154,7 +159,7 @@ def cmd_montecarlo(args):
         r = run_montecarlo(env, data["lucor_dfxtp_1"], ex, n=args.samples)
         t_mc = time.perf_counter() - t1
     write_report(env, r, Path(args.report))
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or _usable_cores()
     sim = TOTALS["sim_time"] - before["sim_time"]
     print(f"Monte Carlo: {args.samples} samples, {TOTALS['decks'] - before['decks']} decks "
           f"({TOTALS['simulated'] - before['simulated']} simulated), wall {t_mc:.1f} s on {jobs} cores, "
@@ -170,7 +175,7 @@ def cmd_bench(args):
     import tempfile
     from .characterise.flow import RunStats
     from .sim.runner import TOTALS
-    jobs = args.jobs or os.cpu_count() or 1
+    jobs = args.jobs or _usable_cores()
     mc = None
     saved = os.environ.get("LUCOR_CACHE")
     with tempfile.TemporaryDirectory(prefix="lucor-bench-") as tmp:

@@ -26,8 +26,8 @@ def pytest_collection_modifyitems(config, items):
 @pytest.fixture(scope="session")
 def executor():
     """One process pool for the session: $LUCOR_JOBS workers (default: one per core)."""
-    from lucor.sim.pool import DeckPool
-    with DeckPool(int(os.environ.get("LUCOR_JOBS") or 0) or os.cpu_count() or 1) as ex:
+    from lucor.sim.pool import DeckPool, usable_cores
+    with DeckPool(int(os.environ.get("LUCOR_JOBS") or 0) or usable_cores()) as ex:
         yield ex
 
 

@@ -45,9 +45,18 @@ def _worker_init(parent: int) -> None:
         os._exit(1)
 
 
+def usable_cores() -> int:
+    """The cores this process may run on (its CPU affinity: `taskset`, a
+    container's limit), not the host's count: the default worker count."""
+    try:
+        return len(os.sched_getaffinity(0)) or 1
+    except AttributeError:          # not Linux
+        return os.cpu_count() or 1
+
+
 class DeckPool(cf.ProcessPoolExecutor):
     def __init__(self, jobs: int | None = None):
-        super().__init__(max_workers=jobs or os.cpu_count() or 1,
+        super().__init__(max_workers=jobs or usable_cores(),
                          initializer=_worker_init, initargs=(os.getpid(),))
         _LIVE.add(self)
         self.submit(int).result()       # start every worker now, from this thread
