@@ -3,14 +3,7 @@
 #       shell_subckt models
 #   paths = {{id delay from_opt from to_opt to stages} ...}; delay max|min,
 #   from_opt -from|-rise_from|-fall_from, to_opt -rise_to|-fall_to, stages = {{inst from_pin to_pin} ...}
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
-read_spef $spef
-create_clock -name clk -period $period [get_ports $clock]
-set_propagated_clock [all_clocks]
-set_input_transition $slew [all_inputs]
-set_input_delay 0 -clock clk [get_ports $data_inputs]
+source [file join [file dirname [info script]] realpaths_design.tcl]
 foreach p $paths {
   lassign $p id delay from_opt from to_opt to stages
   set args [list $from_opt $from $to_opt $to -path_delay $delay]

@@ -1,14 +1,6 @@
 # Real-logic designs: which paths to correlate (lucor/correlate/realpaths.py).
 # vars: libs verilog top spef clock period slew data_inputs count port_search out_dir
-foreach lib $libs { read_liberty $lib }
-read_verilog $verilog
-link_design $top
-read_spef $spef
-create_clock -name clk -period $period [get_ports $clock]
-# the clock's transition reaches the flip-flops through the clock net
-set_propagated_clock [all_clocks]
-set_input_transition $slew [all_inputs]
-set_input_delay 0 -clock clk [get_ports $data_inputs]
+source [file join [file dirname [info script]] realpaths_design.tcl]
 # text with each pin's edge, transition and arrival (6 digits):
 #  max, min  the worst path to each of the `count` worst setup / hold
 #            endpoints, launched by a flip-flop
