@@ -430,6 +430,25 @@ class _Evaluator:
         return ev
 
 
+def expand_bracket(f, x0: float, f0: float, step: float, direction: int, stop, limit: float):
+    """Walk from (x0, f0) in `direction` (+1 / -1), the step growing by
+    GOLDEN after each point, each point clamped to +-`limit`, until
+    `stop(f(x))` or the limit is reached (at most MAX_EXPANSIONS points).
+    Returns (x_prev, f_prev, x, f): the last point before the one that
+    ended the walk, and that one (the same point twice if the walk ran
+    out of steps).  The caller checks that the two bracket a root."""
+    xp, fp = x0, f0
+    x, fx = x0, f0
+    for _ in range(MAX_EXPANSIONS):
+        x = min(max(xp + direction * step, -limit), limit)
+        fx = f(x)
+        if stop(fx) or abs(x) >= limit:
+            return xp, fp, x, fx
+        xp, fp = x, fx
+        step *= GOLDEN
+    return x, fx, x, fx
+
+
 def _golden_min(f, a, b, c, fb, xatol, label):
     """Golden-section search inside a bracket a < b < c with f(b) <= f(a),
     f(c); stops when c - a <= xatol.  Returns (x, f(x))."""
@@ -563,27 +582,11 @@ def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
     def g(x):
         return ho(x).cq - hold_target
 
-    x_hi = 0.0
-    g_hi = g(x_hi)
-    step = t_c_cq
-    if g_hi > 0:
-        x_lo, g_lo = x_hi, g_hi
-        for _ in range(MAX_EXPANSIONS):
-            x_lo = max(x_lo - step, -x_settled)
-            g_lo = g(x_lo)
-            if g_lo < 0 or x_lo <= -x_settled:
-                break
-            x_hi, g_hi = x_lo, g_lo
-            step *= GOLDEN
+    g0 = g(0.0)
+    if g0 > 0:      # C->Q above the target with data leaving at the edge: walk earlier
+        x_hi, g_hi, x_lo, g_lo = expand_bracket(g, 0.0, g0, t_c_cq, -1, lambda v: v < 0, x_settled)
     else:
-        x_lo, g_lo = x_hi, g_hi
-        for _ in range(MAX_EXPANSIONS):
-            x_hi = min(x_hi + step, x_settled)
-            g_hi = g(x_hi)
-            if g_hi > 0 or x_hi >= x_settled:
-                break
-            x_lo, g_lo = x_hi, g_hi
-            step *= GOLDEN
+        x_lo, g_lo, x_hi, g_hi = expand_bracket(g, 0.0, g0, t_c_cq, +1, lambda v: v > 0, x_settled)
     if not (g_lo < 0 < g_hi):
         raise CharacterisationError(f"{name}: hold search did not bracket C->Q = "
                                     f"{hold_target:.5g} (g({x_lo:.5g})={g_lo:.4g}, g({x_hi:.5g})={g_hi:.4g})")
@@ -783,16 +786,7 @@ def pushout(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: float,
         return (e.cq if e.captured else UNCAPTURED_CQ * target) - target
 
     x_far = sign * min(2 * t_c_cq, x_settled)
-    g_far = g(x_far)
-    step = t_c_cq
-    x_near, g_near = x_far, g_far
-    for _ in range(MAX_EXPANSIONS):
-        x_near = x_near - sign * step
-        g_near = g(x_near)
-        if g_near > 0 or abs(x_near) > x_settled:
-            break
-        x_far, g_far = x_near, g_near
-        step *= GOLDEN
+    x_far, g_far, x_near, g_near = expand_bracket(g, x_far, g(x_far), t_c_cq, -sign, lambda v: v > 0, x_settled)
     if not (g_far < 0 < g_near):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g}")
     x = brentq(g, min(x_far, x_near), max(x_far, x_near), xtol=HOLD_XTOL_PS * 1e-12 / t)
