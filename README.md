@@ -19,10 +19,12 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 `tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
 rewrites them for review in the diff.
 
-CI time, measured (2 cores pinned with `taskset -c 0,1`, fresh cache, on an 8-core host doing
-other work): 57 min for every test but the corner tests, 25 min for the corner tests alone,
-~82 min together -- over the 60-minute mark; the setup/hold searches at three corners and the
-Monte Carlo's 100 setup searches dominate (issue 17 carries the cut).
+CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, the other six
+cores of this host running other work): 2765 s (46 min) with 8 workers, 3044 s (51 min) with
+2 workers; `.ci/run` uses 4 workers per usable core. 5301 decks, 3627 s of ngspice
+analysis (2 workers); the rest is ~0.25 s of process start and model parsing per deck
+(measured), table fitting, OpenSTA and Yosys. Under the 60-minute mark, over the
+30-minute aim (issue 17). `make test` ends with the ngspice time of its costliest tests.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
