@@ -160,10 +160,11 @@ def _measure(env, nodes) -> tuple:
     return "\n".join(meas), " ".join(echo)
 
 
-def _body(raw: str, cells_file: Path, drop_stages_before: int = 0) -> list:
-    """OpenSTA's deck without its .tran/.print/.end, the shell include
-    pointed at the full netlists, and (for an isolated stage) without the
-    stage instances before `drop_stages_before` and the clock source."""
+def exported_body(raw: str, cells_file: Path, drop=None) -> list:
+    """OpenSTA's write_path_spice deck, line by line, without its
+    .tran/.print/.end and with the shell include pointed at the full
+    netlists.  `drop(line, low)` (optional) may return True to leave a line
+    out, or "source" to leave out a source and its continuation lines."""
     body, skip = [], False
     for line in raw.splitlines():
         low = line.strip().lower()
@@ -175,14 +176,27 @@ def _body(raw: str, cells_file: Path, drop_stages_before: int = 0) -> list:
             continue
         if low.startswith(".include") and ".subckt" in low:
             line = f'.include "{cells_file}"'
-        m = re.match(r"^xstage(\d+)\s", low)
-        if drop_stages_before and m and int(m.group(1)) < drop_stages_before:
-            continue
-        if drop_stages_before and low.startswith("v1 clk "):
+        verdict = drop(line, low) if drop else None
+        if verdict == "source":
             skip = True
+            continue
+        if verdict:
             continue
         body.append(line)
     return body
+
+
+def _body(raw: str, cells_file: Path, drop_stages_before: int = 0) -> list:
+    """exported_body, and (for an isolated stage) without the stage
+    instances before `drop_stages_before` and the clock source."""
+    def drop(line, low):
+        if not drop_stages_before:
+            return None
+        m = re.match(r"^xstage(\d+)\s", low)
+        if m and int(m.group(1)) < drop_stages_before:
+            return True
+        return "source" if low.startswith("v1 clk ") else None
+    return exported_body(raw, cells_file, drop)
 
 
 def _deck(env, title, body, nodes, ic, tstop, extra="") -> Deck:

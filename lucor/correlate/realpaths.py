@@ -48,7 +48,7 @@ from ..designs.realdesign import CLOCK, DESIGNS, Netlist, synthesise
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
-from .paths import ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, shell_library
+from .paths import ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, exported_body, shell_library
 
 PATH_TOL = 0.10            # whole-path arrival (setup, hold, from ports)
 HOLD_OPTIMISM = 0.02       # hold: STA arrival may not exceed SPICE by more
@@ -328,33 +328,23 @@ def set_states(raw: str, stages, vdd: float) -> str:
 
 
 def _body(raw: str, cells_file: Path, keep: set | None = None) -> list:
-    """OpenSTA's deck without .tran/.print/.end and its input source (when
-    `keep` names the stages kept), the shell include pointed at the full
-    netlists."""
-    body, skip, in_source = [], False, False
-    for line in raw.splitlines():
-        low = line.strip().lower()
-        if skip:
-            if low.startswith("+"):
-                continue
-            skip = False
-        if low.startswith((".tran", ".print")) or low == ".end":
-            continue
-        if low.startswith(".include") and ".subckt" in low:
-            line = f'.include "{cells_file}"'
+    """paths.exported_body, and (when `keep` names the stages kept) without
+    the input source and the other stages."""
+    in_source = False
+
+    def drop(line, low):
+        nonlocal in_source
         if low.startswith("* input source"):
             in_source = True
         if low.startswith("* stage instances"):
             in_source = False
-        if keep is not None:
-            if in_source and re.match(r"^v\w*\s", low):
-                skip = True
-                continue
-            m = _STAGE_LINE.match(line)
-            if m and int(m.group(1)) not in keep:
-                continue
-        body.append(line)
-    return body
+        if keep is None:
+            return None
+        if in_source and re.match(r"^v\w*\s", low):
+            return "source"
+        m = _STAGE_LINE.match(line)
+        return True if m and int(m.group(1)) not in keep else None
+    return exported_body(raw, cells_file, drop)
 
 
 def _capture(p: TimedPath) -> str:
