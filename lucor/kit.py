@@ -229,6 +229,51 @@ def read_corner(corner: str = "tt_025C_1v80") -> Corner:
     return result
 
 
+def _units(lib, text) -> "Units":
+    cap = lib["capacitive_load_unit"]
+    return Units(time=text("time_unit"), voltage=text("voltage_unit"),
+                 current=text("current_unit"), leakage_power=text("leakage_power_unit"),
+                 resistance=text("pulling_resistance_unit"),
+                 capacitance=(float(cap[0]), str(cap[1]).strip('"')))
+
+
+def _trip_points(num) -> "TripPoints":
+    return TripPoints(
+        input_rise=num("input_threshold_pct_rise") / 100, input_fall=num("input_threshold_pct_fall") / 100,
+        output_rise=num("output_threshold_pct_rise") / 100, output_fall=num("output_threshold_pct_fall") / 100,
+        slew_low_rise=num("slew_lower_threshold_pct_rise") / 100,
+        slew_high_rise=num("slew_upper_threshold_pct_rise") / 100,
+        slew_low_fall=num("slew_lower_threshold_pct_fall") / 100,
+        slew_high_fall=num("slew_upper_threshold_pct_fall") / 100,
+        slew_derate=num("slew_derate_from_library"))
+
+
+def _templates(lib) -> dict:
+    """Every lu_table_template and power_lut_template: name -> Template."""
+    templates = {}
+    for kind in ("lu_table_template", "power_lut_template"):
+        for g in lib.get_groups(kind):
+            variables, sizes = [], []
+            for k in (1, 2, 3):
+                v = g.get(f"variable_{k}")          # None: the template has fewer variables
+                if v is None:
+                    break
+                variables.append(str(v).strip('"'))
+                sizes.append(g.get_array(f"index_{k}").size)
+            name = str(g.args[0]).strip('"')
+            templates[name] = Template(name, tuple(variables), tuple(sizes), kind)
+    return templates
+
+
+def _driver_waveform(lib) -> "DriverWaveform":
+    wf = lib.get_groups("normalized_driver_waveform")[0]
+    return DriverWaveform(
+        name=str(wf["driver_waveform_name"]).strip('"'),
+        transitions=tuple(wf.get_array("index_1").ravel().tolist()),
+        voltages=tuple(wf.get_array("index_2").ravel().tolist()),
+        times=tuple(tuple(r) for r in wf.get_array("values").tolist()))
+
+
 def _parse_corner(path: Path, header: str) -> Corner:
     from liberty.parser import parse_liberty
     try:
@@ -248,37 +293,9 @@ def _parse_corner(path: Path, header: str) -> Corner:
         raise KitError(f"{path}: default_operating_conditions {op_name!r} names no operating_conditions "
                        f"group (have {sorted(ops)})")
     op = ops[op_name]
-    cap = lib["capacitive_load_unit"]
-    units = Units(time=text("time_unit"), voltage=text("voltage_unit"),
-                  current=text("current_unit"), leakage_power=text("leakage_power_unit"),
-                  resistance=text("pulling_resistance_unit"),
-                  capacitance=(float(cap[0]), str(cap[1]).strip('"')))
-    trip = TripPoints(
-        input_rise=num("input_threshold_pct_rise") / 100, input_fall=num("input_threshold_pct_fall") / 100,
-        output_rise=num("output_threshold_pct_rise") / 100, output_fall=num("output_threshold_pct_fall") / 100,
-        slew_low_rise=num("slew_lower_threshold_pct_rise") / 100,
-        slew_high_rise=num("slew_upper_threshold_pct_rise") / 100,
-        slew_low_fall=num("slew_lower_threshold_pct_fall") / 100,
-        slew_high_fall=num("slew_upper_threshold_pct_fall") / 100,
-        slew_derate=num("slew_derate_from_library"))
-    templates = {}
-    for kind in ("lu_table_template", "power_lut_template"):
-        for g in lib.get_groups(kind):
-            variables, sizes = [], []
-            for k in (1, 2, 3):
-                v = g.get(f"variable_{k}")          # None: the template has fewer variables
-                if v is None:
-                    break
-                variables.append(str(v).strip('"'))
-                sizes.append(g.get_array(f"index_{k}").size)
-            name = str(g.args[0]).strip('"')
-            templates[name] = Template(name, tuple(variables), tuple(sizes), kind)
-    wf = lib.get_groups("normalized_driver_waveform")[0]
-    driver = DriverWaveform(
-        name=str(wf["driver_waveform_name"]).strip('"'),
-        transitions=tuple(wf.get_array("index_1").ravel().tolist()),
-        voltages=tuple(wf.get_array("index_2").ravel().tolist()),
-        times=tuple(tuple(r) for r in wf.get_array("values").tolist()))
+    units, trip = _units(lib, text), _trip_points(num)
+    templates = _templates(lib)
+    driver = _driver_waveform(lib)
     max_tr = num("default_max_transition")
     delay_t = next(t for t in templates.values()
                    if t.variables == ("input_net_transition", "total_output_net_capacitance"))

@@ -113,19 +113,9 @@ def grid_check(env, data: dict, libs: list) -> int:
     return n
 
 
-def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cache=None,
-                 seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
-    """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
-    are checked on their CLK->Q arc (data settled long before the edge).
-    SPICE side: the independent reference family, every deck of every arc
-    in one batch.  First (unless `check_grid` is False: the planted-fault
-    tests, which show the sampling catches a fault on its own) the grid
-    check: every table value of the libraries against the characterised
-    value at its own grid point (grid_check)."""
-    if check_grid:
-        grid_check(env, data, libs)
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
+def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc: int) -> list:
+    """Every arc's seeded off-grid points and its reference decks, run in one
+    batch: [(cell name, grid ArcResult or None, label, points, SPICE frame)]."""
     c = env.corner
     plan = []          # (cell name, grid ArcResult or None, label, points, reference decks)
 
@@ -145,7 +135,86 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
     flat = [rd for p in plan for rd in p[4]]
     res = run_decks([rd.deck for rd in flat], executor, cache)
     by_deck = dict(zip((rd.deck.name for rd in flat), res))
-    spice = [frame(p[4], [by_deck[rd.deck.name] for rd in p[4]], p[3], c.voltage) for p in plan]
+    return [(n, g, label, pts, frame(decks, [by_deck[rd.deck.name] for rd in decks], pts, c.voltage))
+            for n, g, label, pts, decks in plan]
+
+
+def _flipflop_rows(env, d, name: str, entry, libs: list, vpath: Path, workdir: Path) -> list:
+    """STA vs the reference on a flip-flop's CLK->Q arc."""
+    cell = d.cell
+    clk, q = cell.ff["clocked_on"], cell.outputs[0]
+    _, _, pts, sp = entry
+    points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, cl] for p_i, (s, cl) in enumerate(pts)]
+    dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
+                                                      points=points), workdir / f"sta_{name}"))
+    grid = d.flipflop.clkq
+    label = f"{name} {clk}->{q}"
+    rows = []
+    for edge in ("rise", "fall"):
+        for p_i, (s, cl) in enumerate(pts):
+            b = _one_block(dc[f"0_{p_i}"], edge, label=label)
+            for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                                 getattr(grid, kind)))
+    return rows
+
+
+def _level_row(env, cell, name: str, g, label: str, pts, dc_block) -> dict:
+    """The output level OpenSTA propagates after a rising input (its
+    timing_sense) vs the netlist's (the reference checked every instance's
+    output against the function)."""
+    vdd = env.corner.voltage
+    sta_level = vdd if dc_block["to_edge"] == "rise" else 0.0
+    sp_level = vdd * predicted_output(cell, g.arc, 1)
+    lerr = (sta_level - sp_level) / vdd
+    return dict(cell=name, arc=label, table="output_level", slew=pts[0][0], load=pts[0][1],
+                sta=sta_level, spice=sp_level, interp=np.nan, err=lerr, interp_err=np.nan,
+                fidelity=0.0, bound=LEVEL_TOL, ok=abs(lerr) <= LEVEL_TOL)
+
+
+def _arc_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir: Path) -> list:
+    """STA vs the reference on every combinational arc of one cell."""
+    cell = d.cell
+    points = []
+    for a_i, (g, _, pts, _) in enumerate(entries):
+        for p_i, (s, cl) in enumerate(pts):
+            points.append([f"{a_i}_{p_i}", "u0", g.arc.pin.lower(), g.arc.output.lower(),
+                           g.arc.pin, g.arc.output, s, cl])
+    dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
+                                                      points=points), workdir / f"sta_{name}"))
+    rows = []
+    for a_i, (g, label, pts, sp) in enumerate(entries):
+        arc = g.arc
+        n_groups = sum(1 for h, _, _, _ in entries if h.arc.pin == arc.pin and h.arc.output == arc.output)
+        rising = [b for b in dc[f"{a_i}_0"] if b["from_edge"] == "rise"
+                  and (n_groups == 1 or b["when"] == arc.when)]
+        if len(rising) != 1:
+            raise RuntimeError(f"{arc.label}: report_dcalc printed {len(rising)} rising-input arcs")
+        rows.append(_level_row(env, cell, name, g, label, pts, rising[0]))
+        for p_i, (s, cl) in enumerate(pts):
+            blocks = dc[f"{a_i}_{p_i}"]
+            for edge in ("rise", "fall"):
+                b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
+                for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                    rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                                     getattr(g, kind), g.sampled.get(kind)))
+    return rows
+
+
+def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cache=None,
+                 seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
+    """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
+    are checked on their CLK->Q arc (data settled long before the edge).
+    SPICE side: the independent reference family, every deck of every arc
+    in one batch.  First (unless `check_grid` is False: the planted-fault
+    tests, which show the sampling catches a fault on its own) the grid
+    check: every table value of the libraries against the characterised
+    value at its own grid point (grid_check)."""
+    if check_grid:
+        grid_check(env, data, libs)
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    plan = _reference_plan(env, data, executor, cache, seed, points_per_arc)
     rows = []
     libs = [str(Path(x).resolve()) for x in libs]
     for name, d in sorted(data.items()):
@@ -153,51 +222,11 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
         vpath = workdir / f"top_{name}.v"
         vpath.write_text(cell_verilog(cell))
         vpath = vpath.resolve()
-        entries = [(g, label, pts, sp) for (n, g, label, pts, _), sp in zip(plan, spice) if n == name]
+        entries = [(g, label, pts, sp) for n, g, label, pts, sp in plan if n == name]
         if cell.is_sequential:
-            clk, q = cell.ff["clocked_on"], cell.outputs[0]
-            _, _, pts, sp = entries[0]
-            points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, cl] for p_i, (s, cl) in enumerate(pts)]
-            dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
-                                                              points=points), workdir / f"sta_{name}"))
-            grid = d.flipflop.clkq
-            label = f"{name} {clk}->{q}"
-            for edge in ("rise", "fall"):
-                for p_i, (s, cl) in enumerate(pts):
-                    b = _one_block(dc[f"0_{p_i}"], edge, label=label)
-                    for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                         getattr(grid, kind)))
-            continue
-        points = []
-        for a_i, (g, _, pts, _) in enumerate(entries):
-            for p_i, (s, cl) in enumerate(pts):
-                points.append([f"{a_i}_{p_i}", "u0", g.arc.pin.lower(), g.arc.output.lower(),
-                               g.arc.pin, g.arc.output, s, cl])
-        dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
-                                                          points=points), workdir / f"sta_{name}"))
-        vdd = c.voltage
-        for a_i, (g, label, pts, sp) in enumerate(entries):
-            arc = g.arc
-            n_groups = sum(1 for h, _, _, _ in entries if h.arc.pin == arc.pin and h.arc.output == arc.output)
-            rising = [b for b in dc[f"{a_i}_0"] if b["from_edge"] == "rise"
-                      and (n_groups == 1 or b["when"] == arc.when)]
-            if len(rising) != 1:
-                raise RuntimeError(f"{arc.label}: report_dcalc printed {len(rising)} rising-input arcs")
-            sta_level = vdd if rising[0]["to_edge"] == "rise" else 0.0
-            # the reference checked every instance's output against the function
-            sp_level = vdd * predicted_output(cell, arc, 1)
-            lerr = (sta_level - sp_level) / vdd
-            rows.append(dict(cell=name, arc=label, table="output_level", slew=pts[0][0], load=pts[0][1],
-                             sta=sta_level, spice=sp_level, interp=np.nan, err=lerr, interp_err=np.nan,
-                             fidelity=0.0, bound=LEVEL_TOL, ok=abs(lerr) <= LEVEL_TOL))
-            for p_i, (s, cl) in enumerate(pts):
-                blocks = dc[f"{a_i}_{p_i}"]
-                for edge in ("rise", "fall"):
-                    b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
-                    for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                        rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                         getattr(g, kind), g.sampled.get(kind)))
+            rows += _flipflop_rows(env, d, name, entries[0], libs, vpath, workdir)
+        else:
+            rows += _arc_rows(env, d, name, entries, libs, vpath, workdir)
     return pd.DataFrame(rows)
 
 

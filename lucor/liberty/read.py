@@ -138,71 +138,90 @@ def tokenize(text: str, src: str) -> list:
     return toks
 
 
-def parse(text: str, src: str) -> Library:
-    toks = tokenize(text, src)
-    pos = 0
+class _Parser:
+    """Recursive descent over the tokens of one Liberty file; every error
+    names the file and line."""
 
-    def err(msg, tok=None):
-        ln = (tok or (toks[pos] if pos < len(toks) else (toks[-1] if toks else Tok("", "", 1)))).line
-        return LibertyError(f"{src}:{ln}: {msg}")
+    def __init__(self, toks: list, src: str):
+        self.toks, self.src, self.pos = toks, src, 0
 
-    def expect(kind):
-        nonlocal pos
-        if pos >= len(toks) or toks[pos].kind != kind:
-            got = toks[pos].text if pos < len(toks) else "end of file"
-            raise err(f"expected {kind!r}, found {got!r}")
-        pos += 1
-        return toks[pos - 1]
+    def more(self, kind: str | None = None) -> bool:
+        """A token is left (of `kind`, if given)."""
+        return self.pos < len(self.toks) and (kind is None or self.toks[self.pos].kind == kind)
 
-    def statement():
-        nonlocal pos
-        name = toks[pos]
-        if name.kind != "word":
-            raise err(f"expected an attribute or group name, found {name.text!r}")
-        pos += 1
-        if pos < len(toks) and toks[pos].kind == ":":
-            pos += 1
-            vals = []
-            while pos < len(toks) and toks[pos].kind in ("word", "str"):
-                vals.append(toks[pos])
-                pos += 1
-            if not vals:
-                raise err(f"attribute {name.text} has no value", name)
-            if pos < len(toks) and toks[pos].kind == ";":
-                pos += 1
-            elif pos < len(toks) and toks[pos].line == vals[-1].line:
-                raise err(f"attribute {name.text}: expected ';'")
-            return LAttr(name.text, vals, name.line, False)
-        expect("(")
+    def err(self, msg, tok=None):
+        toks = self.toks
+        ln = (tok or (toks[self.pos] if self.pos < len(toks) else (toks[-1] if toks else Tok("", "", 1)))).line
+        return LibertyError(f"{self.src}:{ln}: {msg}")
+
+    def expect(self, kind):
+        if not self.more(kind):
+            got = self.toks[self.pos].text if self.more() else "end of file"
+            raise self.err(f"expected {kind!r}, found {got!r}")
+        self.pos += 1
+        return self.toks[self.pos - 1]
+
+    def attribute(self, name) -> LAttr:
+        """`name : value ... ;` (the colon already taken)."""
+        vals = []
+        while self.more() and self.toks[self.pos].kind in ("word", "str"):
+            vals.append(self.toks[self.pos])
+            self.pos += 1
+        if not vals:
+            raise self.err(f"attribute {name.text} has no value", name)
+        if self.more(";"):
+            self.pos += 1
+        elif self.more() and self.toks[self.pos].line == vals[-1].line:
+            raise self.err(f"attribute {name.text}: expected ';'")
+        return LAttr(name.text, vals, name.line, False)
+
+    def arguments(self, name) -> list:
+        """`( arg, ... )` of a group or complex attribute."""
+        self.expect("(")
         args = []
-        while pos < len(toks) and toks[pos].kind != ")":
-            t = toks[pos]
+        while self.more() and self.toks[self.pos].kind != ")":
+            t = self.toks[self.pos]
             if t.kind in ("word", "str"):
                 args.append(t)
             elif t.kind != ",":
-                raise err(f"{name.text}: unexpected {t.text!r} in arguments", t)
-            pos += 1
-        expect(")")
-        if pos < len(toks) and toks[pos].kind == "{":
-            pos += 1
+                raise self.err(f"{name.text}: unexpected {t.text!r} in arguments", t)
+            self.pos += 1
+        self.expect(")")
+        return args
+
+    def statement(self):
+        name = self.toks[self.pos]
+        if name.kind != "word":
+            raise self.err(f"expected an attribute or group name, found {name.text!r}")
+        self.pos += 1
+        if self.more(":"):
+            self.pos += 1
+            return self.attribute(name)
+        args = self.arguments(name)
+        if self.more("{"):
+            self.pos += 1
             g = LGroup(name.text, args, name.line)
-            while pos < len(toks) and toks[pos].kind != "}":
-                g.items.append(statement())
-            if pos >= len(toks):
-                raise LibertyError(f"{src}:{name.line}: group {name.text} ({g.name}) not closed")
-            pos += 1
+            while self.more() and self.toks[self.pos].kind != "}":
+                g.items.append(self.statement())
+            if not self.more():
+                raise LibertyError(f"{self.src}:{name.line}: group {name.text} ({g.name}) not closed")
+            self.pos += 1
             return g
-        if pos < len(toks) and toks[pos].kind == ";":
-            pos += 1
+        if self.more(";"):
+            self.pos += 1
         return LAttr(name.text, args, name.line, True)
 
+
+def parse(text: str, src: str) -> Library:
+    toks = tokenize(text, src)
     if not toks:
         raise LibertyError(f"{src}:1: empty file")
-    root = statement()
+    parser = _Parser(toks, src)
+    root = parser.statement()
     if not isinstance(root, LGroup) or root.kind != "library":
         raise LibertyError(f"{src}:{root.line}: not a library group")
-    if pos != len(toks):
-        raise err("text after the library group")
+    if parser.more():
+        raise parser.err("text after the library group")
     return Library(src, root)
 
 

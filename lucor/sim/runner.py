@@ -376,31 +376,26 @@ def first_error(log: str) -> tuple:
     return "", ""
 
 
-def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
-    """Worker: serve `deck` from the cache or run it.  Top-level so a
-    process pool (or a dask/Ray executor) can pickle it.  With `digest`
-    None the key is computed here, in the worker (in parallel)."""
-    cache_dir = Path(cache)
-    digest = digest or deck_digest(deck)
-    hit = _cached_result(deck, digest, cache_dir)
-    if hit is not None:
-        return hit
-    exe = shutil.which("ngspice")
-    if not exe:
-        raise SimulationError(deck.name, "ngspice is not on PATH")
-    # a folder of its own per run: the same deck may be asked for by two
-    # threads at once (e.g. two searches sharing a point); kept on failure
+def _work_folder(deck: Deck, digest: str, cache_dir: Path) -> Path:
+    """A folder of its own per run, holding the deck and Lucor's .spiceinit:
+    the same deck may be asked for by two threads at once (e.g. two searches
+    sharing a point); kept on failure."""
     try:
         (cache_dir / "work").mkdir(parents=True, exist_ok=True)
         work = Path(tempfile.mkdtemp(prefix=f"{digest[:16]}-", dir=cache_dir / "work"))
         _RUNNING["paths"] = [str(work)]
         (work / ".spiceinit").write_text(SPICEINIT)
-        deck_path = work / "deck.sp"
-        deck_path.write_text(deck.text)
+        (work / "deck.sp").write_text(deck.text)
     except OSError as e:
         raise SimulationError(deck.name, f"cannot write into the simulation cache {cache_dir} "
                                          f"(read-only? set LUCOR_CACHE): {e}") from None
-    log_path = work / "deck.log"
+    return work
+
+
+def _run_ngspice(deck: Deck, exe: str, work: Path) -> tuple:
+    """Run ngspice in batch on work/deck.sp: (log text, wall seconds).  A
+    non-zero exit or a fatal line in the log raises, naming its first line."""
+    deck_path, log_path = work / "deck.sp", work / "deck.log"
     t0 = time.perf_counter()
     try:
         proc = subprocess.Popen([exe, "-b", "-o", str(log_path), str(deck_path)], cwd=work,
@@ -426,6 +421,12 @@ def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
     if line:
         raise SimulationError(deck.name, f"ngspice reported: {line}{deck.describe(line)}",
                               str(deck_path), context)
+    return log, wall
+
+
+def _measure(deck: Deck, work: Path, log: str) -> dict:
+    """The deck's values: its echoed LUCOR lines, plus what its Python
+    measurement (deck.measure, "module:function") reads from the run."""
     measured = None
     if deck.measure:
         mod, fn = deck.measure.split(":")
@@ -435,11 +436,12 @@ def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
             raise
         except Exception as exc:       # a measurement that failed names the deck
             raise SimulationError(deck.name, f"measurement {deck.measure} failed: {exc}",
-                                  str(deck_path), log) from None
-    values = parse_results(deck, log, measured)
-    # ngspice's "Total analysis time" is cumulative over the session: keep the last
-    times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
-    sim_time = float(times[-1]) if times else 0.0
+                                  str(work / "deck.sp"), log) from None
+    return parse_results(deck, log, measured)
+
+
+def _store(deck: Deck, digest: str, cache_dir: Path, values: dict, sim_time: float) -> None:
+    """Write the result entry atomically (temporary file, then rename)."""
     payload = {"digest": digest, "name": deck.name, "values": values, "sim_time": sim_time}
     payload["checksum"] = _payload_checksum(payload)
     entry = cache_dir / "results" / digest[:2] / f"{digest}.json"
@@ -458,6 +460,27 @@ def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
         if tmp and os.path.exists(tmp):
             os.unlink(tmp)
         _RUNNING["paths"] = []
+
+
+def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
+    """Worker: serve `deck` from the cache or run it.  Top-level so a
+    process pool (or a dask/Ray executor) can pickle it.  With `digest`
+    None the key is computed here, in the worker (in parallel)."""
+    cache_dir = Path(cache)
+    digest = digest or deck_digest(deck)
+    hit = _cached_result(deck, digest, cache_dir)
+    if hit is not None:
+        return hit
+    exe = shutil.which("ngspice")
+    if not exe:
+        raise SimulationError(deck.name, "ngspice is not on PATH")
+    work = _work_folder(deck, digest, cache_dir)
+    log, wall = _run_ngspice(deck, exe, work)
+    values = _measure(deck, work, log)
+    # ngspice's "Total analysis time" is cumulative over the session: keep the last
+    times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.eE+-]+)", log)
+    sim_time = float(times[-1]) if times else 0.0
+    _store(deck, digest, cache_dir, values, sim_time)
     shutil.rmtree(work, ignore_errors=True)
     return Result(deck.name, values, sim_time, wall, False, digest)
 
