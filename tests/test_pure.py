@@ -80,28 +80,39 @@ def test_driver_waveform_outside_its_index():
         bent.full_swing_time(2.0)
 
 
-@pytest.mark.parametrize("template, fields", [
-    ("tran_point.sp", "lucor.characterise.combinational:FIELDS"),
-    ("tran_hidden_point.sp", "lucor.characterise.combinational:HIDDEN_FIELDS"),
-    ("dff_clkq_point.sp", "lucor.characterise.sequential:CLKQ_FIELDS"),
-    ("dff_charge_point.sp", "lucor.characterise.sequential:CHARGE_FIELDS"),
-    ("dff_quiet_point.sp", "lucor.characterise.sequential:QUIET_FIELDS"),
-    ("dff_edge.sp", "lucor.characterise.sequential:EDGE_FIELDS"),
+@pytest.mark.parametrize("template, fields, names", [
+    ("tran_point.sp", "lucor.characterise.combinational:FIELDS", "d1 s1 d2 s2"),
+    ("tran_hidden_point.sp", "lucor.characterise.combinational:HIDDEN_FIELDS", "e1 e2 c1 c2"),
+    ("dff_clkq_point.sp", "lucor.characterise.sequential:CLKQ_FIELDS", "d1 s1 q1 e1"),
+    ("dff_charge_point.sp", "lucor.characterise.sequential:CHARGE_FIELDS", "q1 q2 e1 e2"),
+    ("dff_quiet_point.sp", "lucor.characterise.sequential:QUIET_FIELDS", "e1 e2"),
+    ("dff_edge.sp", "lucor.characterise.sequential:EDGE_FIELDS", "tc cq dq"),
 ])
-def test_echo_order_is_the_reader_order(template, fields):
-    """The order of the measurements a template echoes is the order the
-    Python reader unpacks (a reordered echo would silently swap delay and
-    slew): read from the template's own echo line and `set` lines."""
+def test_readers_take_their_order_from_the_template(template, fields, names):
+    """Each reader's field order is the template's own echo line (one list
+    for deck and reader), and it holds the measurements the reader uses."""
     import importlib
-    import re
-    from lucor.sim.runner import TEMPLATES
-    text = (TEMPLATES / template).read_text()
-    sets = dict(re.findall(r"^set (\w+) = \$&(\w+?)(?:_\{\{key\}\})?$", text, re.M))
-    echo = re.search(r'^echo "LUCOR \S+ (.*)"$', text, re.M).group(1).split()
-    names = []
-    for tok in echo:
-        m = re.fullmatch(r"\$&(\w+?)(?:_\{\{key\}\})?", tok) or re.fullmatch(r"\$(\w+)", tok)
-        name = m.group(1)
-        names.append(sets.get(name, name))
+    from lucor.sim.runner import echo_fields
     mod, attr = fields.split(":")
-    assert tuple(names) == getattr(importlib.import_module(mod), attr), (template, names)
+    got = getattr(importlib.import_module(mod), attr)
+    assert got == echo_fields(template)
+    assert set(names.split()) <= set(got)
+
+
+def test_echo_order_follows_the_template_and_bad_echoes_are_named():
+    """A reordered echo reorders the fields (the reader follows it); an
+    echoed name no meas defines, a name echoed twice, or two echo lines are
+    named TemplateErrors."""
+    from lucor.errors import TemplateError
+    from lucor.sim.runner import echo_names
+    base = ("meas tran d1_{{key}} trig v(in) val=0.9 cross=1 targ v(out) val=0.9 cross=1\n"
+            "meas tran s1_{{key}} trig v(out) val=0.36 cross=1 targ v(out) val=1.44 cross=1\n"
+            "set d1v = $&d1_{{key}}\n")
+    assert echo_names(base + 'echo "LUCOR {{key}} $d1v $&s1_{{key}}"\n', "t") == ("d1", "s1")
+    assert echo_names(base + 'echo "LUCOR {{key}} $&s1_{{key}} $d1v"\n', "t") == ("s1", "d1")
+    with pytest.raises(TemplateError, match="no meas/let defines"):
+        echo_names(base + 'echo "LUCOR {{key}} $d1v $&x9_{{key}}"\n', "t")
+    with pytest.raises(TemplateError, match="echoed twice"):
+        echo_names(base + 'echo "LUCOR {{key}} $d1v $&d1_{{key}}"\n', "t")
+    with pytest.raises(TemplateError, match="2 LUCOR echo lines"):
+        echo_names(base + 'echo "LUCOR {{key}} $d1v"\necho "LUCOR {{key}} $d1v"\n', "t")

@@ -17,10 +17,11 @@ from dataclasses import dataclass, field
 import numpy as np
 
 from ..cells.table import evaluate, get_cell, when_string
-from ..sim.runner import Deck, render_template, run_decks
+from ..sim.runner import Deck, echo_fields, render_template, run_decks
 from .common import Arc, CharacterisationError, SimEnv, fmt, off_level, predicted_output
 
-FIELDS = ("y0", "y1", "d1", "s1", "d2", "s2", "q1", "q2", "e1", "e2", "y2", "y3")
+# the measurement order of each point: the template's own echo line (runner.echo_fields)
+FIELDS = echo_fields("tran_point.sp")
 
 
 def settle_time(env: SimEnv, tramp: float) -> float:
@@ -293,7 +294,7 @@ def internal_energy(env: SimEnv, points, e_rise, e_fall) -> tuple:
 # ---------------------------------------------------------------------------
 # Hidden power: an input toggling while the side inputs hold the output
 
-HIDDEN_FIELDS = ("y0", "y1", "e1", "e2", "c1", "c2")
+HIDDEN_FIELDS = echo_fields("tran_hidden_point.sp")
 
 
 def hidden_states(cell) -> list:

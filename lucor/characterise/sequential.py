@@ -45,7 +45,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
-from ..sim.runner import Deck, run_decks, render_template
+from ..sim.runner import Deck, echo_fields, run_decks, render_template
 from .combinational import breaks_line, edge_pair, edge_step, run_refined, step_for
 from .common import LOGIC_TOL, CharacterisationError, SimEnv, fmt, off_level
 
@@ -118,10 +118,10 @@ GOLDEN = (1 + math.sqrt(5)) / 2
 #   costs the same as 500 ps (the edges set the cost).
 EDGE_TMAX_S = 499.969e-12
 
-CLKQ_FIELDS = ("y0", "y1", "y2", "d1", "s1", "q1", "q2", "e1", "e2")
-CHARGE_FIELDS = ("y0", "y1", "q1", "q2", "e1", "e2")
-QUIET_FIELDS = ("y0", "y1", "e1", "e2")
-EDGE_FIELDS = ("q0", "q1", "tc", "cq", "dq")
+CLKQ_FIELDS = echo_fields("dff_clkq_point.sp")
+CHARGE_FIELDS = echo_fields("dff_charge_point.sp")
+QUIET_FIELDS = echo_fields("dff_quiet_point.sp")
+EDGE_FIELDS = echo_fields("dff_edge.sp")
 
 
 def _ports(cell: Cell, mapping: dict) -> str:

@@ -153,6 +153,42 @@ def render_template(name: str, **values) -> str:
     return "".join(out)
 
 
+_ECHO = re.compile(r'^echo "LUCOR \S+ (.*)"$', re.M)
+_DEFINED = re.compile(r"^(?:meas \w+|let) (\w+?)(?:_\{\{key\}\})?\s", re.M)
+_SET = re.compile(r"^set (\w+) = \$&(\w+?)(?:_\{\{key\}\})?$", re.M)
+
+
+@lru_cache(maxsize=None)
+def echo_fields(name: str) -> tuple:
+    """The measurement names a deck template echoes on its `LUCOR` line, in
+    the order it echoes them: the one list both the deck and its Python
+    reader follow (readers unpack a result with dict(zip(fields, values)),
+    so a reordered echo cannot swap delay and slew)."""
+    return echo_names((TEMPLATES / name).read_text(), str(TEMPLATES / name))
+
+
+def echo_names(text: str, where: str) -> tuple:
+    """echo_fields of a template's text.  Every echoed name must be a `meas`
+    or `let` of the template (directly, or through a `set` shell variable),
+    and no name may appear twice (TemplateError naming `where`)."""
+    echoes = _ECHO.findall(text)
+    if len(echoes) != 1:
+        raise TemplateError(f"deck template {where}: {len(echoes)} LUCOR echo lines (want one)")
+    defined, sets = set(_DEFINED.findall(text)), dict(_SET.findall(text))
+    names = []
+    for tok in echoes[0].split():
+        m = re.fullmatch(r"\$&(\w+?)(?:_\{\{key\}\})?", tok) or re.fullmatch(r"\$(\w+)", tok)
+        if m is None:
+            raise TemplateError(f"deck template {where}: echoed token {tok!r} is not a measurement")
+        names.append(sets.get(m.group(1), m.group(1)))
+    missing = [n for n in names if n not in defined]
+    if missing:
+        raise TemplateError(f"deck template {where}: echoes {missing}, which no meas/let defines")
+    if len(set(names)) != len(names):
+        raise TemplateError(f"deck template {where}: a measurement echoed twice: {names}")
+    return tuple(names)
+
+
 # Model files Lucor writes (the per-section include, a Monte Carlo sample's
 # seed file) are content-addressed: the name carries the hash of the text,
 # with the cache's own folder written as <models> so a moved cache keeps its
