@@ -7,10 +7,23 @@ Liberty writer, the STA decks and the tests all read this table; nothing
 else lists cells.  Sequential cells carry an ``ff`` entry (next_state,
 clocked_on) and a clock pin; the table has room for them beside the
 combinational ones.
+
+Drive rule (the ladder, README "Cells"): drive k of a function is its x1
+cell with every device's multiplier m = k (k parallel copies of each
+transistor: k times the current into k times the input capacitance), so
+INV/NAND2/NOR2 xk are the x1 netlist at m = k.  BUF xk: the output stage is
+INV x1's devices at m = k and the input stage buf_1's at the smallest m1
+that keeps the internal fanout (output-stage over input-stage gate width)
+within BUF_STAGE_FANOUT -- buf_2: m1 = 1, buf_4: m1 = 2.  Tie cells
+(tiehi/tielo): a diode-connected device holds the gate of the output
+device on; their output is a drain, never a gate tied to a rail.
+The cell's name is lucor_<family>_<drive>; its family is its Liberty
+cell_footprint, the same at every drive, so a resizer can swap drives.
 """
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -60,29 +73,54 @@ class Cell:
         return self.ff is not None
 
     @property
+    def footprint(self) -> str:
+        """Liberty cell_footprint: the function family, lucor_<family>_<drive>
+        -> <family>, shared by every drive of the family."""
+        m = re.fullmatch(r"lucor_([a-z0-9]+)_([0-9]+)", self.name)
+        if not m:
+            raise TemplateError(f"cell name {self.name!r} is not lucor_<family>_<drive>")
+        return m.group(1)
+
+    @property
     def area(self) -> float:
-        """Area rule (um^2): total drawn gate width of the netlist times a
-        2.72 um row pitch divided by two devices per column -- a placeholder
-        for ABC's area cost, since plain netlists have no layout."""
-        text = render_netlist(self)
-        widths = [float(w) * float(m or 1) for w, m in
-                  re.findall(r"w=([0-9.]+)[^\n]*?(?:m=([0-9]+))?\s*$", text, re.M)]
-        return round(sum(widths) * 2.72 / 2, 4)
+        """Liberty area (um^2) by the placement-site rule of lucor/cells/area.py."""
+        from .area import cell_area
+        return cell_area(render_netlist(self))
 
 
 _S = dict(wn=0.65, wp=1.0, ln=0.15, lp=0.15, m=1)
+_BUF = dict(_S, wn1=0.42, wp1=0.65, m1=1)     # buf_1: a smaller input stage
+
+# BUF xk's input stage: the smallest m1 whose internal fanout (output stage
+# gate width k (wn + wp) over input stage m1 (wn1 + wp1)) is at most 4, the
+# fanout at which a stage's delay is near its optimum in a chain (logical
+# effort's stage effort of ~4; buf_1's own fanout is 1.54).  Measured on
+# the ladder (tests/test_ladder.py): BUF delay at a fixed large load falls
+# with drive, and its input capacitance rises as m1 (1, 1, 2).
+BUF_STAGE_FANOUT = 4
+
+
+def buf_sizes(k: int) -> dict:
+    """Sizes of BUF xk by the drive rule (module docstring)."""
+    out_w, in_w = _BUF["wn"] + _BUF["wp"], _BUF["wn1"] + _BUF["wp1"]
+    m1 = max(1, math.ceil(round(k * out_w / (BUF_STAGE_FANOUT * in_w), 9)))
+    return dict(_BUF, m=k, m1=m1)
+
+
+def _ladder(family: str, template: str, pins: tuple, drives=(1, 2, 4), **extra) -> list:
+    """INV/NAND2/NOR2 at each drive k: every device of x1 at m = k."""
+    return [Cell(f"lucor_{family}_{k}", template, pins, dict(_S, m=k), **extra) for k in drives]
+
+
+_NAND2 = (Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "!(A&B)"))
+_NOR2 = (Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "!(A|B)"))
 
 CELLS = {c.name: c for c in [
-    Cell("lucor_inv_1", "inv.spice",
-         (Pin("A", "input"), Pin("Y", "output", "!A")), dict(_S)),
-    Cell("lucor_inv_4", "inv.spice",
-         (Pin("A", "input"), Pin("Y", "output", "!A")), dict(_S, m=4)),
-    Cell("lucor_buf_1", "buf.spice",
-         (Pin("A", "input"), Pin("Y", "output", "A")), dict(_S, wn1=0.42, wp1=0.65)),
-    Cell("lucor_nand2_1", "nand2.spice",
-         (Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "!(A&B)")), dict(_S)),
-    Cell("lucor_nor2_1", "nor2.spice",
-         (Pin("A", "input"), Pin("B", "input"), Pin("Y", "output", "!(A|B)")), dict(_S)),
+    *_ladder("inv", "inv.spice", (Pin("A", "input"), Pin("Y", "output", "!A"))),
+    *[Cell(f"lucor_buf_{k}", "buf.spice", (Pin("A", "input"), Pin("Y", "output", "A")), buf_sizes(k))
+      for k in (1, 2, 4)],
+    *_ladder("nand2", "nand2.spice", _NAND2),
+    *_ladder("nor2", "nor2.spice", _NOR2),
     Cell("lucor_aoi21_1", "aoi21.spice",
          (Pin("A1", "input"), Pin("A2", "input"), Pin("B1", "input"),
           Pin("Y", "output", "!((A1&A2)|B1)")), dict(_S)),
@@ -91,6 +129,9 @@ CELLS = {c.name: c for c in [
           Pin("Y", "output", "(A0&!S)|(A1&S)")), dict(_S, wn=0.42, wp=0.65)),
     Cell("lucor_ennand_1", "ennand.spice",
          (Pin("A", "input"), Pin("EN", "input"), Pin("Y", "output", "!(A&EN)")), dict(_S), dont_use=True),
+    # tie cells: no inputs, a constant output (hilomap's -hicell/-locell)
+    Cell("lucor_tiehi_1", "tiehi.spice", (Pin("HI", "output", "1"),), dict(_S)),
+    Cell("lucor_tielo_1", "tielo.spice", (Pin("LO", "output", "0"),), dict(_S)),
     # Positive-edge D flip-flop: TG master and slave latches, clocked keepers
     Cell("lucor_dfxtp_1", "dff.spice",
          (Pin("D", "input"), Pin("CLK", "input", clock=True), Pin("Q", "output", "IQ")),
@@ -137,11 +178,12 @@ def subckt_library(cells=None, overrides: dict | None = None) -> str:
     return "\n".join(render_netlist(c, overrides.get(c.name)) for c in cells)
 
 
-_TOKEN = re.compile(r"\s*(!|&|\||\^|\(|\)|[A-Za-z_][A-Za-z0-9_]*|'|\*|\+)")
+_TOKEN = re.compile(r"\s*(!|&|\||\^|\(|\)|[A-Za-z_][A-Za-z0-9_]*|[01]\b|'|\*|\+)")
 
 
 def evaluate(function: str, values: dict) -> bool:
-    """Evaluate a Liberty function string (! & | ^ * + and postfix ')."""
+    """Evaluate a Liberty function string (! & | ^ * + and postfix ';
+    the constants 0 and 1 of the tie cells)."""
     tokens = [t for t in _TOKEN.findall(function) if t.strip()]
     pos = 0
 
@@ -161,6 +203,8 @@ def evaluate(function: str, values: dict) -> bool:
             v = expr()
             if take() != ")":
                 raise ValueError(f"unbalanced parenthesis in {function!r}")
+        elif t in ("0", "1"):
+            v = t == "1"
         else:
             v = bool(values[t])
         while peek() == "'":
