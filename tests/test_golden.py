@@ -23,11 +23,13 @@ STA_OUT = ROOT / "tests" / "fixtures" / "opensta"
 
 
 def _ignore(text: str) -> str:
-    """Paths and hashes that differ between machines and kits' locations."""
+    """Paths and hashes that differ between machines and kits' locations, and
+    the Lucor commit of a Liberty's provenance line."""
     pdk = os.environ.get("PDK_ROOT")
     if pdk:
         text = text.replace(str(Path(pdk).resolve()), "$PDK_ROOT").replace(pdk, "$PDK_ROOT")
     text = re.sub(r"(?<![\w$])/[^\s\"'{}]*/([^/\s\"'{}]+)", r"<path>/\1", text)
+    text = re.sub(r"(Lucor commit )\S+;", r"\1<commit>;", text)     # the provenance line
     return re.sub(r"\b[0-9a-f]{16,64}\b", "<hash>", text)
 
 

@@ -3,7 +3,8 @@
 Rule (written down in README.md): the largest load C_max is the load at
 which the cell's worst output transition, driven by the header's smallest
 input transition, reaches the header's default_max_transition (for a
-flip-flop: its CLK->Q output transition, both Q edges).  It is found
+flip-flop: its CLK->Q output transition, both Q edges; for a tie cell: the
+time it restores its output from the opposite rail, lucor/characterise/tie.py).  It is found
 by a secant search on measured transitions (two probe loads, then secant
 steps until within LOADGRID_RTOL).  The grid is geometric from
 C_max / (max/min of the header's transition grid) to C_max in as many points
@@ -18,7 +19,9 @@ import numpy as np
 
 from .combinational import reduce_arc, run_arc_decks
 from .common import CharacterisationError, SimEnv, combinational_arcs
+from ..sim.runner import run_decks
 from .sequential import reduce_clkq, run_clkq_decks
+from .tie import is_tie, reduce_restore, restore_deck
 
 LOADGRID_RTOL = 0.01          # secant stops within 1% of default_max_transition
 PROBE_LOADS_F = (2e-15, 50e-15)   # secant start points (farads); not grid values
@@ -31,6 +34,9 @@ def _worst_transitions(env, requests, executor, cache, stats=None):
     probe decks go to the executor together."""
     tmin = env.corner.transition_grid[0]
     arc_jobs, ff_jobs = [], []
+    tie_jobs = [(r_i, cell, lib, restore_deck(env, cell, lib, "load-grid probe"))
+                for r_i, (cell, loads) in enumerate(requests) if is_tie(cell)
+                for lib in [[c / env.c for c in loads]]]
     for r_i, (cell, loads) in enumerate(requests):
         pts = [(tmin, c / env.c) for c in loads]
         if cell.is_sequential:       # CLK->Q, Q rising and Q falling
@@ -40,17 +46,22 @@ def _worst_transitions(env, requests, executor, cache, stats=None):
     with cf.ThreadPoolExecutor(max_workers=len(ff_jobs) + 1) as th:     # side by side
         f_ff = [th.submit(run_clkq_decks, env, [(new, pts, "load-grid probe")], executor, cache, cell, stats)
                 for _, cell, new, pts in ff_jobs]
+        f_tie = th.submit(run_decks, [j[-1] for j in tie_jobs], executor, cache)
         arc_res = run_arc_decks(env, [(a, pts, "load-grid probe") for _, a, pts in arc_jobs],
                                 executor, cache, stats)
         ff_res = [(f.result()[0][0], f.result()[1][0]) for f in f_ff]
+        tie_res = f_tie.result()
     if stats is not None:
-        stats.points += sum(len(j[-1]) for j in arc_jobs + ff_jobs)
+        stats.add(tie_res)
+        stats.points += sum(len(j[-1]) for j in arc_jobs + ff_jobs) + sum(len(j[2]) for j in tie_jobs)
     worst = [np.zeros(len(loads)) for _, loads in requests]
     for (r_i, a, pts), r in zip(arc_jobs, arc_res):
         ar = reduce_arc(env, a, pts, r)
         worst[r_i] = np.maximum(worst[r_i], np.maximum(ar.rise_transition, ar.fall_transition))
     for (r_i, _, new, pts), (r, name) in zip(ff_jobs, ff_res):
         worst[r_i] = np.maximum(worst[r_i], reduce_clkq(env, new, pts, r, name)[1])
+    for (r_i, cell, loads, deck), r in zip(tie_jobs, tie_res):
+        worst[r_i] = np.maximum(worst[r_i], reduce_restore(env, cell, loads, r, deck.name))
     return worst
 
 

@@ -69,3 +69,30 @@ def add_pg_pins(cell: Group):
 
 def nldm(timing: Group, kind: str, template: str, index_1, index_2, values):
     timing.table(kind, template, index_1, index_2, np.asarray(values).tolist())
+
+
+def lucor_commit() -> str:
+    """The commit that last changed Lucor's sources (lucor/), with "-dirty"
+    if lucor/ has changes not committed: the same sources give the same
+    text, and a commit that changes only tests or documents changes
+    nothing in the libraries.  Outside a git checkout: "not a git checkout"."""
+    import subprocess
+    from pathlib import Path
+    root = Path(__file__).resolve().parents[2]
+
+    def git(*args):
+        r = subprocess.run(["git", "-C", str(root), *args], capture_output=True, text=True, timeout=60)
+        return r.stdout.strip() if r.returncode == 0 else None
+    head = git("log", "-1", "--format=%h", "--abbrev=12", "--", "lucor")
+    if not head:
+        return "not a git checkout"
+    return head + ("-dirty" if git("status", "--porcelain", "--", "lucor") else "")
+
+
+def provenance_comment(corner: Corner) -> str:
+    """One Liberty comment saying where the numbers came from (no date: the
+    same sources, kit and ngspice give the same bytes)."""
+    from ..kit import combined_models, pdk_root
+    from ..sim.runner import ngspice_version
+    return (f"/* Lucor commit {lucor_commit()}; kit {pdk_root()}, models {combined_models()} "
+            f"section {corner.model_section}; {ngspice_version()}; corner {corner.name} */\n")

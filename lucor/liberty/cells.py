@@ -9,8 +9,8 @@ import numpy as np
 
 from ..characterise.common import CharacterisationError, SimEnv
 from ..characterise.flow import CellData
-from .build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm
-from .model import Group, write_liberty_file
+from .build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm, provenance_comment
+from .model import DIGITS, Group, write_liberty_file
 
 
 def cell_group(env: SimEnv, d: CellData) -> Group:
@@ -20,6 +20,7 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
     shape = (len(corner.transition_grid), len(d.loads))
     g = Group("cell", (cell.name,))
     g.attr("area", cell.area)
+    g.attr("cell_footprint", cell.footprint, quoted=True)
     if cell.dont_use:
         g.attr("dont_use", "true")
     leak = d.leakage
@@ -28,7 +29,8 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
     g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])))
     for s in leak:
         lg = g.group("leakage_power")
-        lg.attr("when", s.when, quoted=True)
+        if s.when:                    # a tie cell has one state and no inputs
+            lg.attr("when", s.when, quoted=True)
         lg.attr("value", s.power)
         lg.attr("related_pg_pin", "VPWR", quoted=True)
     add_pg_pins(g)
@@ -64,7 +66,7 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
             continue
         pg.attr("function", p.function, quoted=True)
         pg.attr("max_transition", corner.max_transition)
-        pg.attr("max_capacitance", d.loads[-1])
+        pg.attr("max_capacitance", max_capacitance(env, d, p.name))
         if cell.is_sequential:
             q = d.flipflop.clkq
             t = pg.group("timing")
@@ -92,6 +94,46 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
         output_power_groups(env, d, p.name, pg)
     return g
+
+
+def transition_tables(d: CellData, out: str) -> list:
+    """Every output transition table (7x7, rows input transition, columns
+    load) of output `out`: each arc's rise and fall, the flip-flop's CLK->Q."""
+    shape = (-1, len(d.loads))
+    if d.flipflop is not None:
+        q = d.flipflop.clkq
+        return [np.asarray(q.rise_transition, float).reshape(shape), np.asarray(q.fall_transition, float).reshape(shape)]
+    return [np.asarray(getattr(a, k), float).reshape(shape) for a in d.arcs if a.arc.output == out
+            for k in ("rise_transition", "fall_transition")]
+
+
+def row_limit(loads, row, limit: float) -> float:
+    """The largest load up to which the piecewise-linear `row` (STA's
+    interpolation along the load axis) stays within `limit`."""
+    loads, row = np.asarray(loads, float), np.asarray(row, float)
+    over = np.nonzero(row > limit)[0]
+    if not len(over):
+        return float(loads[-1])
+    j = over[0]
+    if j == 0:
+        raise CharacterisationError(f"output transition {row[0]} exceeds {limit} at the grid's smallest load")
+    return float(loads[j - 1] + (limit - row[j - 1]) * (loads[j] - loads[j - 1]) / (row[j] - row[j - 1]))
+
+
+def max_capacitance(env: SimEnv, d: CellData, out: str) -> float:
+    """Output max_capacitance (README "Load grid rule"): the largest load at
+    which every output transition table of `out`, at every tabulated input
+    transition, stays within the header's default_max_transition (written as
+    the output's max_transition), so no table value inside max_capacitance
+    exceeds max_transition.  The load grid's C_max is where the smallest
+    input transition reaches it; the slowest input reaches it at a smaller
+    load (INV x1: 1.542 ns at C_max).  Rounded down to the writer's digits.
+    A tie cell has no table: its C_max (tie.py's rule) is written as is."""
+    limit = env.corner.max_transition
+    tables = transition_tables(d, out)
+    c = min([d.loads[-1]] + [row_limit(d.loads, row, limit) for tab in tables for row in tab])
+    scale = 10 ** (np.floor(np.log10(c)) - (DIGITS - 1))
+    return float(np.floor(round(c / scale, 6)) * scale)
 
 
 def output_power_groups(env: SimEnv, d: CellData, out: str, pg: Group):
@@ -169,7 +211,8 @@ def library_text(env: SimEnv, name: str, groups) -> str:
     lib = library_header(env.corner, name)
     for g in groups:
         lib.items.append(g)
-    return f"/* Lucor: characterised with ngspice at {env.corner.name}; generated, do not edit */\n" + lib.text()
+    return (f"/* Lucor: characterised with ngspice at {env.corner.name}; generated, do not edit */\n"
+            + provenance_comment(env.corner) + lib.text())
 
 
 def write_cell_libraries(env: SimEnv, data: dict, out_dir: Path) -> list:
