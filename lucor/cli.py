@@ -50,7 +50,7 @@ def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
     from .correlate.offgrid import fit_frame, run_off_grid, write_report
     with _executor(args.jobs) as ex:
-        env, data = _characterise(args, ex)
+        env, data = _characterise(args, ex, names=args.cells)
         df = run_off_grid(env, data, args.libs, Path("build") / args.corner / "offgrid", ex)
         bounds = bounds_for_misses(env, data, df, ex)
     write_report(df, Path(args.report), bounds, fits=fit_frame(data))
@@ -347,6 +347,8 @@ def main(argv=None):
         if name == "lib":
             p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
             p.add_argument("cells", nargs="*")
+        elif name == "offgrid":
+            p.add_argument("--cells", nargs="+", default=None, help="only these cells (default: every cell)")
         elif name == "montecarlo":
             p.add_argument("--samples", type=int, default=100)
         elif name == "corners":

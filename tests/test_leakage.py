@@ -27,9 +27,16 @@ def test_stack_effect_order(characterised):
     from lucor.correlate.blockleak import stack_check
     _, _, _, merged = characterised
     checks = stack_check(merged.read_text())
-    assert {c for c, _, _ in checks} == {"lucor_nand2_1", "lucor_nor2_1"}
+    assert {c for c, _, _ in checks} == {f"lucor_{f}_{k}" for f in ("nand2", "nor2") for k in (1, 2, 4)}
     for cell, seq, holds in checks:
         assert holds, f"{cell}: {seq}"
+    # drive k = x1 at m = k: every state's leakage is k x the x1 state's
+    # (measured within 0.1 %; 1 % stated)
+    by = {c: dict(seq) for c, seq, _ in checks}
+    for f in ("nand2", "nor2"):
+        for k in (2, 4):
+            for w, v in by[f"lucor_{f}_{k}"].items():
+                assert v == pytest.approx(k * by[f"lucor_{f}_1"][w], rel=0.01), (f, k, w)
 
 
 def test_leakage_unit_fault_is_caught(characterised, executor, tmp_path):

@@ -45,8 +45,9 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
     for name, d in data.items():
         if d.cell.is_sequential:
             continue                          # dfflibmap: tests/test_flipflop.py
-        if len(d.cell.inputs) == 1:
-            continue                          # INV/BUF alone build no logic (the merged library maps them)
+        if len(d.cell.inputs) <= 1:
+            continue                          # INV/BUF alone build no logic (the merged library maps them);
+                                              # tie cells: hilomap, tests/test_ladder.py
         if d.cell.dont_use:
             continue                          # never mapped: test_yosys_maps_with_lucor_cells_only
         support = {by["lucor_inv_1"], by["lucor_buf_1"]}

@@ -95,8 +95,8 @@ _BUF = dict(_S, wn1=0.42, wp1=0.65, m1=1)     # buf_1: a smaller input stage
 # gate width k (wn + wp) over input stage m1 (wn1 + wp1)) is at most 4, the
 # fanout at which a stage's delay is near its optimum in a chain (logical
 # effort's stage effort of ~4; buf_1's own fanout is 1.54).  Measured on
-# the ladder (tests/test_ladder.py): BUF delay at a fixed large load falls
-# with drive, and its input capacitance rises as m1 (1, 1, 2).
+# the ladder at tt (tests/test_ladder.py): BUF delay at buf_1's C_max falls
+# 1077 -> 596 -> 343 ps with drive, input capacitance 1.385, 1.385, 2.770 fF.
 BUF_STAGE_FANOUT = 4
 
 

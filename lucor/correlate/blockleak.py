@@ -149,10 +149,12 @@ def run_block_leakage(env, libs, workdir: Path, executor=None, cache=None,
 #   so less drain-induced barrier lowering -- next; A&B -- two off PMOS in
 #   series, the stack effect -- well below; !A&!B -- two off NMOS in
 #   parallel, the NMOS subthreshold level -- lowest.
-STACK_ORDER = {
-    "lucor_nand2_1": ("A&B", "!A&B", "A&!B", "!A&!B"),
-    "lucor_nor2_1": ("A&!B", "!A&B", "A&B", "!A&!B"),
-}
+# Drives 2 and 4 are the x1 netlist with every device at m = k (k copies in
+# parallel, each at the x1 device's node voltages), so every state's leakage
+# is k times x1's and the order is x1's.
+STACK_ORDER = {f"lucor_{family}_{k}": order for family, order in (
+    ("nand2", ("A&B", "!A&B", "A&!B", "!A&!B")),
+    ("nor2", ("A&!B", "!A&B", "A&B", "!A&!B"))) for k in (1, 2, 4)}
 
 
 def stack_check(liberty_text: str) -> list:
