@@ -116,3 +116,35 @@ def test_echo_order_follows_the_template_and_bad_echoes_are_named():
         echo_names(base + 'echo "LUCOR {{key}} $d1v $&d1_{{key}}"\n', "t")
     with pytest.raises(TemplateError, match="2 LUCOR echo lines"):
         echo_names(base + 'echo "LUCOR {{key}} $d1v"\necho "LUCOR {{key}} $d1v"\n', "t")
+
+
+def test_area_rule_counts_fingers_in_sites():
+    """sites = max(NMOS, PMOS fingers) + 1; fingers = m x ceil(w / widest)."""
+    from lucor.cells.area import cell_sites, finger_widths, row_site
+    from lucor.kit import KitError
+    wn, wp = finger_widths()["n"], finger_widths()["p"]
+    net = (f"XA y a vpwr vpwr sky130_fd_pr__pfet_01v8 w={wp} l=0.15 m=3\n"
+           f"XB y a vgnd vgnd sky130_fd_pr__nfet_01v8 w={2 * wn} l=0.15 m=1\n")
+    assert cell_sites(net) == 4
+    net2 = net + f"XC z b vgnd vgnd sky130_fd_pr__nfet_01v8 w={wn} l=0.15 m=2\n"
+    assert cell_sites(net2) == 5
+    with pytest.raises(KitError):
+        cell_sites(net + "XD z b vgnd vgnd some_other_device w=1 l=1\n")
+    assert (row_site().width, row_site().height) == (0.46, 2.72)     # the kit's unithd
+
+
+def test_constants_and_footprints():
+    assert evaluate("1", {}) is True and evaluate("0", {}) is False
+    assert list(input_states(CELLS["lucor_tiehi_1"])) == [{}]
+    assert {CELLS[f"lucor_nand2_{k}"].footprint for k in (1, 2, 4)} == {"nand2"}
+    assert [CELLS[f"lucor_buf_{k}"].sizes["m1"] for k in (1, 2, 4)] == [1, 1, 2]
+
+
+def test_row_limit_is_where_the_interpolated_row_reaches_the_limit():
+    from lucor.characterise.common import CharacterisationError
+    from lucor.liberty.cells import row_limit
+    loads = [1.0, 2.0, 4.0]
+    assert row_limit(loads, [0.5, 1.0, 2.0], 1.5) == pytest.approx(3.0)
+    assert row_limit(loads, [0.5, 1.0, 1.4], 1.5) == 4.0          # never reached: the grid's end
+    with pytest.raises(CharacterisationError):
+        row_limit(loads, [1.6, 2.0, 3.0], 1.5)

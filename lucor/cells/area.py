@@ -73,8 +73,10 @@ def cell_sites(netlist: str) -> int:
     widest = finger_widths()
     fingers = {"n": 0, "p": 0}
     devices = _DEVICE.findall(netlist)
-    if not devices:
-        raise KitError("area rule: no sky130_fd_pr__nfet/pfet_01v8 device lines in the netlist")
+    lines = [ln for ln in netlist.splitlines() if ln.startswith("X")]
+    if not devices or len(devices) != len(lines):
+        raise KitError(f"area rule: {len(lines)} device lines, {len(devices)} read as "
+                       f"sky130_fd_pr__nfet/pfet_01v8 with w, l and m")
     for kind, w, m in devices:
         fingers[kind] += int(m or 1) * math.ceil(round(float(w) / widest[kind], 9))
     return max(fingers.values()) + 1
