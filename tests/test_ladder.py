@@ -94,15 +94,25 @@ def _tables(pin):
     for t in pin.get_groups("timing"):
         for kind in ("rise_transition", "fall_transition"):
             for g in t.get_groups(kind):
-                yield (np.array(g.get_array("index_2")[0], float), np.array(g.get_array("values"), float))
+                yield (np.array(g.get_array("index_1")[0], float), np.array(g.get_array("index_2")[0], float),
+                       np.array(g.get_array("values"), float))
+
+
+def _worst_within(slews, loads, vals, mt: float, mc: float) -> float:
+    """The largest value STA can read from a table at input transitions up
+    to `mt` and loads up to `mc` (bilinear: at grid lines or the limits)."""
+    from lucor.correlate.offgrid import bilinear
+    ss = [s for s in slews if s <= mt] + ([mt] if slews[0] < mt < slews[-1] else [])
+    cs = [c for c in loads if c <= mc] + [mc]
+    return max(bilinear(slews, loads, vals, s, c) for s in ss for c in cs)
 
 
 def test_no_transition_within_max_capacitance_exceeds_max_transition(characterised):
-    """Every output: every transition table, interpolated at loads up to its
-    max_capacitance (the grid points below it and max_capacitance itself),
-    stays within its max_transition; and max_capacitance is where the
-    slowest table reaches it (within the written digits), or the load grid's
-    C_max where none does (the tie cells, which have no table)."""
+    """Every output: every transition table, read as STA interpolates it at
+    input transitions up to max_transition and loads up to max_capacitance,
+    stays within max_transition; and max_capacitance is where the slowest
+    table reaches it (within the written digits), or the load grid's C_max
+    where none does (the tie cells, which have no table)."""
     env, data, _, merged = characterised
     lib = parse_liberty(merged.read_text())
     margins, n_out = [], 0
@@ -113,17 +123,11 @@ def test_no_transition_within_max_capacitance_exceeds_max_transition(characteris
                 continue
             mt, mc = float(p["max_transition"]), float(p["max_capacitance"])
             assert mt == env.corner.max_transition
-            worst = 0.0
-            for loads, vals in _tables(p):
-                cols = [np.interp(mc, loads, row) for row in vals] + [v for row in vals for v, l in zip(row, loads)
-                                                                      if l <= mc]
-                worst = max(worst, max(cols))
-            assert worst <= mt, (name, worst, mt, mc)
-            if worst:
+            worst = max([_worst_within(s, ld, v, mt, mc) for s, ld, v in _tables(p)], default=0.0)
+            assert worst <= mt * (1 + 1e-9), (name, worst, mt, mc)
+            if mc < data[name].loads[-1] * (1 - 1e-5):
                 margins.append(worst / mt - 1)
                 assert worst >= mt * (1 - 1e-4), (name, worst, mc)     # max_capacitance is not too small
-            else:
-                assert mc == pytest.approx(data[name].loads[-1], rel=1e-5), name
             n_out += 1
     assert n_out == len(data)
     record("output transition at max_capacitance vs max_transition", margins, "<= 0")

@@ -148,3 +148,11 @@ def test_row_limit_is_where_the_interpolated_row_reaches_the_limit():
     assert row_limit(loads, [0.5, 1.0, 1.4], 1.5) == 4.0          # never reached: the grid's end
     with pytest.raises(CharacterisationError):
         row_limit(loads, [1.6, 2.0, 3.0], 1.5)
+
+
+def test_slow_rows_stop_at_the_limit_and_interpolate_it():
+    from lucor.liberty.cells import slow_rows
+    tab = np.array([[1.0, 2.0], [2.0, 4.0], [4.0, 8.0]])
+    rows = slow_rows([0.1, 1.0, 3.0], tab, 2.0)
+    assert len(rows) == 3 and rows[2].tolist() == [3.0, 6.0]         # halfway from 1.0 to 3.0
+    assert len(slow_rows([0.1, 1.0, 2.0], tab, 2.0)) == 3           # the limit is a grid point

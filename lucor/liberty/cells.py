@@ -120,18 +120,33 @@ def row_limit(loads, row, limit: float) -> float:
     return float(loads[j - 1] + (limit - row[j - 1]) * (loads[j] - loads[j - 1]) / (row[j] - row[j - 1]))
 
 
+def slow_rows(slews, table, limit: float) -> list:
+    """The rows of `table` at every input transition up to `limit`: the grid's
+    rows there and, where `limit` falls between two grid transitions (ss: 0.63
+    .. 1.77 ns), the row STA interpolates at `limit`; between rows STA is
+    linear in the transition, so these rows bound every one up to `limit`."""
+    slews, table = np.asarray(slews, float), np.asarray(table, float)
+    rows = [r for s, r in zip(slews, table) if s <= limit]
+    j = int(np.searchsorted(slews, limit))
+    if 0 < j < len(slews) and slews[j] != limit:
+        f = (limit - slews[j - 1]) / (slews[j] - slews[j - 1])
+        rows.append(table[j - 1] + f * (table[j] - table[j - 1]))
+    return rows
+
+
 def max_capacitance(env: SimEnv, d: CellData, out: str) -> float:
-    """Output max_capacitance (README "Load grid rule"): the largest load at
-    which every output transition table of `out`, at every tabulated input
-    transition, stays within the header's default_max_transition (written as
-    the output's max_transition), so no table value inside max_capacitance
-    exceeds max_transition.  The load grid's C_max is where the smallest
-    input transition reaches it; the slowest input reaches it at a smaller
-    load (INV x1: 1.542 ns at C_max).  Rounded down to the writer's digits.
-    A tie cell has no table: its C_max (tie.py's rule) is written as is."""
+    """Output max_capacitance (README "Output limits"): the largest load at
+    which every output transition table of `out`, at every input transition
+    up to the header's default_max_transition (written as the output's
+    max_transition; a slower input net already breaks its driver's), stays
+    within it, so no table value inside max_capacitance exceeds
+    max_transition.  The load grid's C_max is where the smallest input
+    transition reaches it; the slowest reaches it at a smaller load (INV x1:
+    1.542 ns at C_max).  Rounded down to the writer's digits.  A tie cell has
+    no table: its C_max (tie.py's rule) is written as is."""
     limit = env.corner.max_transition
-    tables = transition_tables(d, out)
-    c = min([d.loads[-1]] + [row_limit(d.loads, row, limit) for tab in tables for row in tab])
+    rows = [r for tab in transition_tables(d, out) for r in slow_rows(env.corner.transition_grid, tab, limit)]
+    c = min([d.loads[-1]] + [row_limit(d.loads, row, limit) for row in rows])
     scale = 10 ** (np.floor(np.log10(c)) - (DIGITS - 1))
     return float(np.floor(round(c / scale, 6)) * scale)
 
