@@ -59,7 +59,7 @@ def test_delay_falls_and_input_capacitance_rises_with_drive(characterised):
             want = _input_stage_m(d.cell) / _input_stage_m(ds[0].cell)
             caps.append(c / cin[0] / want - 1)
             assert c / cin[0] == pytest.approx(want, rel=CAP_RATIO_RTOL), (d.cell.name, c, cin[0])
-    record("drive ladder: delay(x2k)/delay(xk) at x1's C_max", np.array(ratios) - 1, f"< {DELAY_STEP}")
+    record("drive ladder: delay(x2k)/delay(xk) at x1's C_max (ratio)", ratios, f"< {DELAY_STEP:.0%}")
     record("drive ladder: input cap xk/x1 vs the input stage's m", caps, f"{CAP_RATIO_RTOL:.0%}")
 
 
