@@ -65,7 +65,8 @@ stop the workers and their ngspice within seconds and leave no partial file; pro
 ```
 lucor/
   kit.py           the kit's header: Corner (units, trip points, grids, driver waveform, templates)
-  cells/           netlists (*.spice) and the cell table (pins, function, sizes, dont_use)
+  cells/           netlists (*.spice), the cell table (pins, function, sizes, dont_use,
+                   the drive rule) and the area rule (area.py: placement sites from the kit)
   decks/templates/ SPICE deck templates (*.sp); rendered by sim/runner.py
   sim/             runner (cache by deck hash, SimulationError), numerics (the settings and
                    their refinement study), pool (DeckPool, clean SIGINT/SIGTERM), progress
@@ -277,7 +278,8 @@ hold path and each design's worst setup and from-port setup path (50 decks, ~70 
   `report_power` under case analysis (inputs and each flip-flop's Q) vs one ngspice
   session of operating points, every net checked against its logic value. The NAND2/NOR2
   stack-effect order is written down in `STACK_ORDER` with its reasoning and checked
-  against the Liberty.
+  against the Liberty; drives 2 and 4 (m = k copies) keep x1's order, every state k times
+  x1's (to the written digits; tested within 1 %).
 - **Rings** (`lucor/designs/ring.py`, `lucor/correlate/ring.py`): enable NAND + INV x1,
   5/11/21/51 stages and an 11-stage FO-2 variant. OpenSTA sees the loop cut at the net
   back into the NAND (a stand-in NAND carries that net's load); the entering transition
