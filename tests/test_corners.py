@@ -129,3 +129,22 @@ def test_corner_characterisation_matches_the_reference_on_grid(corner, executor)
     record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")
     bad = df[~df.ok]
     assert bad.empty, bad.to_string()
+
+
+def test_corner_outputs_stay_within_max_transition(corner):
+    """As at tt (tests/test_ladder.py): every transition table, read at input
+    transitions up to max_transition (ss: the grid runs to 5 ns) and loads
+    up to max_capacitance, stays within max_transition."""
+    from liberty.parser import parse_liberty
+    from tests.test_ladder import _tables, _worst_within
+    name, r = corner
+    n = 0
+    for c in parse_liberty(r["merged"].read_text()).get_groups("cell"):
+        for p in c.get_groups("pin"):
+            if str(p["direction"]) != "output":
+                continue
+            mt, mc = float(p["max_transition"]), float(p["max_capacitance"])
+            worst = max([_worst_within(s, ld, v, mt, mc) for s, ld, v in _tables(p)], default=0.0)
+            assert worst <= mt * (1 + 1e-9), (name, str(c.args[0]), worst, mt, mc)
+            n += 1
+    assert n == len(r["data"])
