@@ -10,7 +10,7 @@ import numpy as np
 from ..characterise.common import CharacterisationError, SimEnv
 from ..characterise.flow import CellData
 from .build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm, provenance_comment
-from .model import DIGITS, Group, write_liberty_file
+from .model import DIGITS, Group, num, write_liberty_file
 
 
 def cell_group(env: SimEnv, d: CellData) -> Group:
@@ -142,10 +142,14 @@ def max_capacitance(env: SimEnv, d: CellData, out: str) -> float:
     within it, so no table value inside max_capacitance exceeds
     max_transition.  The load grid's C_max is where the smallest input
     transition reaches it; the slowest reaches it at a smaller load (INV x1:
-    1.542 ns at C_max).  Rounded down to the writer's digits.  A tie cell has
+    1.542 ns at C_max).  From the tables as written (6 digits: at ss NOR2 x1
+    the unrounded values put the limit 4e-7 over), rounded down to the
+    writer's digits.  A tie cell has
     no table: its C_max (tie.py's rule) is written as is."""
     limit = env.corner.max_transition
-    rows = [r for tab in transition_tables(d, out) for r in slow_rows(env.corner.transition_grid, tab, limit)]
+    written = [np.vectorize(lambda x: float(num(x)))(tab) for tab in transition_tables(d, out)]
+    slews = [float(num(s)) for s in env.corner.transition_grid]
+    rows = [r for tab in written for r in slow_rows(slews, tab, limit)]     # the values as STA reads them
     c = min([d.loads[-1]] + [row_limit(d.loads, row, limit) for row in rows])
     scale = 10 ** (np.floor(np.log10(c)) - (DIGITS - 1))
     return float(np.floor(round(c / scale, 6)) * scale)
