@@ -174,3 +174,30 @@ def test_provenance_comment_and_byte_identical_rebuild(characterised, tmp_path):
     assert m.groups() == (lucor_commit(), str(pdk_root()), str(combined_models()), env.corner.model_section,
                           ngspice_version(), env.corner.name)
     assert re.fullmatch(r"[0-9a-f]{7,}(-dirty)?|not a git checkout", m.group(1))
+
+
+REAL = ("counter4", "lfsr8", "alu4", "mux4", "fsm")
+
+
+def test_real_designs_map_and_the_drives_picked_are_counted(characterised, tmp_path):
+    """The real-logic designs (realdesign.py's Yosys script) and the adder map
+    onto the merged library with Lucor cells only and no dont_use cell; the
+    drives ABC picks are counted (measured at tt: ABC's area-driven mapping,
+    with or without `-D`, picks x1 of every family -- sizing is a resizer's
+    job, which cell_footprint lets swap drives)."""
+    from collections import Counter
+    from lucor.designs.realdesign import CASES_DIR, yosys_script
+    _, data, _, merged = characterised
+    picked = Counter()
+    for top in REAL + ("adder4",):
+        src = (CASES_DIR / f"{top}.v") if top in REAL else CASES / "adder4.v"
+        out = tmp_path / f"{top}.json"
+        _yosys(yosys_script(src, top, merged, out))
+        types = [c["type"] for c in json.loads(out.read_text())["modules"][top]["cells"].values()]
+        assert types and set(types) <= set(data), (top, sorted(set(types)))
+        assert not [t for t in types if data[t].cell.dont_use], (top, types)
+        picked.update(types)
+    print("cells picked over the designs:", dict(sorted(picked.items())))
+    drives = Counter(name.rsplit("_", 1)[1] for name in picked.elements())
+    print("by drive:", dict(sorted(drives.items())))
+    assert sum(drives.values()) == sum(picked.values()) > 200
