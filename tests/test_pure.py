@@ -87,6 +87,7 @@ def test_driver_waveform_outside_its_index():
     ("dff_charge_point.sp", "lucor.characterise.sequential:CHARGE_FIELDS", "q1 q2 e1 e2"),
     ("dff_quiet_point.sp", "lucor.characterise.sequential:QUIET_FIELDS", "e1 e2"),
     ("dff_edge.sp", "lucor.characterise.sequential:EDGE_FIELDS", "tc cq dq"),
+    ("tie_point.sp", "lucor.characterise.tie:TIE_FIELDS", "y1 s1"),
 ])
 def test_readers_take_their_order_from_the_template(template, fields, names):
     """Each reader's field order is the template's own echo line (one list

@@ -14,7 +14,7 @@ from __future__ import annotations
 import numpy as np
 
 from ..cells.table import Cell, evaluate
-from ..sim.runner import Deck, render_template
+from ..sim.runner import Deck, echo_fields, render_template
 from .combinational import STEP_MIN_S
 from .common import CharacterisationError, SimEnv, fmt, off_level
 
@@ -24,6 +24,8 @@ from .common import CharacterisationError, SimEnv, fmt, off_level
 # moves the restoring 20-80 time at C_max (1.4999 ns) by 0.000 % and at
 # C_max / 150 (11..12 ps) by 0.053 % (tiehi) and 0.071 % (tielo), inside the
 # 0.2 % timing budget of lucor/sim/numerics.py; C_max needs only 1 %.
+# the measurement order of each point: the template's own echo line
+TIE_FIELDS = echo_fields("tie_point.sp")
 RESTORE_SPAN = 4          # transient length in default_max_transition (cf. combinational.settle_time)
 
 
@@ -53,7 +55,7 @@ def restore_deck(env: SimEnv, cell: Cell, loads, tag: str = "") -> Deck:
                            temp=fmt(corner.temperature), options=env.numerics.options(),
                            subckt=env.subckt(cell), vdd=fmt(vdd), ports=f"{ports} {cell.name}",
                            v_start=fmt(vdd * (1 - level)), points="\n".join(blocks))
-    return Deck(name=label, text=text, expect=tuple((f"p{i}", 2) for i in range(len(loads))),
+    return Deck(name=label, text=text, expect=tuple((f"p{i}", len(TIE_FIELDS)) for i in range(len(loads))),
                 labels=tuple((f"p{i}", f"load {c}") for i, c in enumerate(loads)))
 
 
@@ -63,9 +65,9 @@ def reduce_restore(env: SimEnv, cell: Cell, loads, result, name: str) -> np.ndar
     level, vdd = tie_level(cell), env.corner.voltage
     out = []
     for i, c in enumerate(loads):
-        y1, s1 = result[f"p{i}"]
-        if off_level(y1 / vdd, level):
-            raise CharacterisationError(f"{name} load {c}: output at {y1 / vdd:.2f} of VDD at the end, "
+        f = dict(zip(TIE_FIELDS, result[f"p{i}"]))
+        if off_level(f["y1"] / vdd, level):
+            raise CharacterisationError(f"{name} load {c}: output at {f['y1'] / vdd:.2f} of VDD at the end, "
                                         f"not restored to {level}")
-        out.append(s1 / env.t)
+        out.append(f["s1"] / env.t)
     return np.array(out)
