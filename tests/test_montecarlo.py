@@ -9,9 +9,11 @@ from tests._summary import record
 
 @pytest.fixture(scope="module")
 def mc(characterised, executor):
-    from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo
+    from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo, smallest_drives
     env, data, _, _ = characterised
-    return env, run_montecarlo(env, data["lucor_dfxtp_1"], executor, n=N_SAMPLES)
+    # leakage spread: one cell per footprint in CI (make montecarlo: every cell)
+    return env, run_montecarlo(env, data["lucor_dfxtp_1"], executor, n=N_SAMPLES,
+                               leakage_cells=smallest_drives())
 
 
 def test_same_seed_same_numbers(mc, executor, tmp_path):
@@ -47,8 +49,12 @@ def test_margin_gives_99_percent_capture(mc):
 
 def test_leakage_spread_for_every_state(mc):
     from lucor.cells.table import CELLS
+    from lucor.correlate.montecarlo import smallest_drives
     _, r = mc
     ls = r["leakage_spread"]
-    expected = sum(8 if c.is_sequential else 2 ** len(c.inputs) for c in CELLS.values())
+    cells = smallest_drives()
+    assert {c.footprint for c in cells} == {c.footprint for c in CELLS.values()}
+    assert set(ls.cell) == {c.name for c in cells}
+    expected = sum(8 if c.is_sequential else 2 ** len(c.inputs) for c in cells)
     assert len(ls) == expected and (ls.samples == 100).all()
     assert np.isfinite(ls.spread_4sigma).all() and (ls.spread_4sigma > 0).all()

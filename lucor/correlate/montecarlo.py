@@ -159,8 +159,10 @@ def captured_at(env: SimEnv, data_ff, sample_seeds, x: float, point: tuple, exec
 
 # --- leakage -----------------------------------------------------------------
 
-def run_leakage(env: SimEnv, sample_seeds, executor=None, cache=None) -> pd.DataFrame:
-    cells = list(CELLS.values())
+def run_leakage(env: SimEnv, sample_seeds, executor=None, cache=None, cells=None) -> pd.DataFrame:
+    """Per sample and state: leakage of every cell of `cells` (default: the
+    whole table)."""
+    cells = list(cells or CELLS.values())
     plan, decks = [], []
     for s in sample_seeds:
         st = sample_setup(env, s)
@@ -190,8 +192,17 @@ def leakage_spread(df: pd.DataFrame) -> pd.DataFrame:
     return out
 
 
+def smallest_drives() -> list:
+    """One cell per footprint, its smallest drive: CI's leakage-spread sample
+    (the x2/x4 of a family are its x1's devices at m = k)."""
+    first = {}
+    for c in CELLS.values():
+        first.setdefault(c.footprint, c)
+    return list(first.values())
+
+
 def run_montecarlo(env: SimEnv, data_ff, executor=None, cache=None, n: int = N_SAMPLES,
-                   base: int = BASE_SEED) -> dict:
+                   base: int = BASE_SEED, leakage_cells=None) -> dict:
     ss = seeds(n, base)
     nominal_fo4, fo4 = run_fo4(env, ss, executor, cache)
     nominal_ff, ff, point = run_setup_samples(env, data_ff, ss, executor, cache)
@@ -199,7 +210,7 @@ def run_montecarlo(env: SimEnv, data_ff, executor=None, cache=None, n: int = N_S
     margin = capture_margin_ps(nom_ps, ff.t_setup_ps)
     x = nominal_ff.t_setup + margin * 1e-12 / env.t
     cap = captured_at(env, data_ff, ss, x, point, executor, cache)
-    leak = run_leakage(env, ss, executor, cache)
+    leak = run_leakage(env, ss, executor, cache, leakage_cells)
     return dict(seeds=ss, fo4_nominal=nominal_fo4, fo4=fo4, ff_nominal=nominal_ff, ff=ff, point=point,
                 margin_ps=margin, captured=cap, leakage=leak, leakage_spread=leakage_spread(leak))
 

@@ -288,7 +288,9 @@ hold path and each design's worst setup and from-port setup path (50 decks, ~70 
   reported as not oscillating, never given a period.
 - **Monte Carlo** (`lucor/correlate/montecarlo.py`): sample i's decks include a model file
   with `.option seed=BASE+i` and the kit's `tt_mm` section; FO4 chain spread (4 sigma /
-  mean), per-sample thesis setup and the 99 % capture margin, leakage spread per state.
+  mean), per-sample thesis setup and the 99 % capture margin, leakage spread per state
+  (`make montecarlo`: every cell; CI: one cell per footprint, its smallest drive -- the x2/x4
+  are the x1's devices at m = k, and 100 op decks per cell cost ~0.3 s of start-up each).
 - **Power** (`lucor/characterise/combinational.py`, `sequential.py`, `lucor/correlate/dynpower.py`):
   every arc deck integrates the supply current per edge; `internal_power` = supply energy
   of the edge, less C_load·VDD² on a rising output (STA's switching power); hidden power
