@@ -80,6 +80,10 @@ class Deck:
     # function(work_dir: Path, log: str) -> {key: [floats]}.  Its values are
     # checked like echoed ones (finite, every expected key, right count).
     measure: str = ""
+    # Run with the model files as written (the kit's whole models_fet.spice)
+    # instead of the trimmed copy (lucor.sim.trim): for the proof that
+    # trimming moves no value (tests/test_trim.py, scripts/trim_audit.py).
+    full_models: bool = False
 
     def describe(self, text: str) -> str:
         """Name the point a log line or key refers to (e.g. d1_p3 -> p3 = ...)."""
@@ -202,7 +206,10 @@ def model_file(stem: str, text: str, cache: Path | None = None) -> Path:
     folder = Path(cache or default_cache_dir()) / "models"
     logical = text.replace(str(folder), "<models>")
     out = folder / f"{stem}.{hashlib.sha256(logical.encode()).hexdigest()[:32]}.inc"
-    if out.exists():
+    # A file naming other model files by path is rewritten if the cache was
+    # moved (same logical text, the folder's new path; atomically, so a
+    # reader sees the old or the new file).
+    if out.exists() and (str(folder) not in text or out.read_text() == text):
         return out
     try:
         folder.mkdir(parents=True, exist_ok=True)
@@ -502,7 +509,9 @@ def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
     """Worker: serve `deck` from the cache or run it.  Top-level so a
     process pool (or a dask/Ray executor) can pickle it.  With `digest`
     None the key is computed here, in the worker (in parallel)."""
+    from .trim import trim_deck
     cache_dir = Path(cache)
+    deck = trim_deck(deck)          # the model include line: only the device families used
     digest = digest or deck_digest(deck)
     hit = _cached_result(deck, digest, cache_dir)
     if hit is not None:
