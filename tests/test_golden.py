@@ -55,18 +55,20 @@ def env():
 def test_arc_deck_text_inv_two_points(env):
     """The INV A->Y deck at two grid points (corner smallest / centre
     transition and load), first run (ramp rule) and refined run (with edge
-    breakpoints)."""
+    breakpoints), as ngspice reads them: the runner's trimmed model include
+    (lucor/sim/trim.py) in the include line."""
     from lucor.cells.table import get_cell
     from lucor.characterise.combinational import arc_deck
     from lucor.characterise.common import combinational_arcs
+    from lucor.sim.trim import trim_deck
     (arc,) = combinational_arcs(get_cell("lucor_inv_1"))
     tg = env.corner.transition_grid
     points = [(tg[0], 0.0005), (tg[3], 0.004)]
     d = arc_deck(env, arc, points)
-    check_golden("arc_deck_inv_1", d.text)
+    check_golden("arc_deck_inv_1", trim_deck(d).text)
     edges = [[(0.2e-9, 5e-12), (0.5e-9, 8e-12)], [(0.3e-9, 30e-12), (0.9e-9, 40e-12)]]
     d2 = arc_deck(env, arc, points, tag="refined", edges=edges)
-    check_golden("arc_deck_inv_1_refined", d2.text)
+    check_golden("arc_deck_inv_1_refined", trim_deck(d2).text)
 
 
 def _synthetic_inv(env):
