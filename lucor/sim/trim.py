@@ -209,10 +209,21 @@ def needed(deck: Deck, model_files, own) -> frozenset:
     return closure(used, defs)
 
 
+_copies: dict = {}
+
+
 def trimmed_fet(src: Path, keep: frozenset, cache: Path) -> Path:
     """A content-addressed copy of the kit's models_fet.spice holding only
     the `.subckt` blocks named in `keep`, each verbatim and in the kit's
     order.  A statement outside every block is a named error."""
+    st = src.stat()
+    key = (str(src), st.st_mtime_ns, st.st_size, keep, str(cache))
+    if key not in _copies or not _copies[key].exists():
+        _copies[key] = _write_trimmed_fet(src, keep, cache)
+    return _copies[key]
+
+
+def _write_trimmed_fet(src: Path, keep: frozenset, cache: Path) -> Path:
     p = _parse_file(src)
     if p.outside:
         raise SimulationError(f"models {src}", f"line {p.outside[0] + 1} is a statement outside every "
