@@ -102,3 +102,18 @@ def test_trimmed_and_full_models_echo_identical_values(env, tmp_path):
         assert not cut.cached and not whole.cached and cut.digest != whole.digest
         assert cut.values == whole.values, d.name
         assert cut.values and all(len(v) for v in cut.values.values())
+
+
+def test_a_moved_cache_keeps_names_and_points_at_its_own_copies(tmp_path):
+    """A trimmed include names the trimmed copy by path: after the cache is
+    moved, the same names are served and the file is rewritten to point
+    into the new folder (ngspice would not find the old one)."""
+    import shutil
+    from lucor.characterise.flow import make_env
+    first = trim.trim_deck(arc_deck(make_env(cache=tmp_path / "a"), INV, POINTS[:1]))
+    shutil.move(str(tmp_path / "a"), str(tmp_path / "b"))
+    again = trim.trim_deck(arc_deck(make_env(cache=tmp_path / "b"), INV, POINTS[:1]))
+    inc = _include(again.text)
+    assert inc.name == _include(first.text).name and inc.parent == tmp_path / "b" / "models"
+    (fet,) = [Path(x.split()[1]) for x in inc.read_text().splitlines() if "models_fet" in x and x[0] == "."]
+    assert fet.parent == inc.parent and fet.is_file() and str(tmp_path / "a") not in inc.read_text()
