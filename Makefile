@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths realpaths leakage ring shipped montecarlo power corners convergence ongrid release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped montecarlo power corners convergence ongrid release clean
 
 all: lib
 
@@ -68,6 +68,9 @@ ongrid: deps
 
 convergence: deps
 	$(PY) -m lucor.cli convergence --corner $(CORNER) --report reports/convergence.md
+
+trim-audit: deps
+	$(PY) scripts/trim_audit.py $(JOBSARG) --out reports/trim-audit.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -31,6 +31,14 @@ sys.path.insert(0, str(ROOT))
 from lucor.sim.runner import run_deck_cached, run_decks  # noqa: E402
 
 LIB = ROOT / "samples" / "lucor_tt_025C_1v80.lib"
+HEAD = """# Trimmed model includes: no value moves
+
+Written by `make trim-audit` (scripts/trim_audit.py): every deck below ran twice in a fresh
+cache, with its model include trimmed (lucor/sim/trim.py, as every run does) and with the
+full model files; "values compared" counts every value the deck returned, compared for
+exact equality (the last printed digit).  Wall and ngspice times are of a shared machine.
+
+"""
 
 
 class AuditExecutor(cf.Executor):
@@ -156,7 +164,7 @@ def main(argv=None) -> int:
             run_decks(decks, ex, cache)
         flows(env, ex, cache, cache / "flows")
         rows, bad = compare(ex.pairs)
-    text = "\n".join(rows) + (f"\n\n{len(ex.pairs)} decks, each run trimmed and full in a fresh cache; "
+    text = HEAD + "\n".join(rows) + (f"\n\n{len(ex.pairs)} decks, each run trimmed and full in a fresh cache; "
                               f"{bad} with any value differing; wall {time.perf_counter() - t0:.0f} s "
                               f"on {args.jobs} workers.\n")
     print(text)
