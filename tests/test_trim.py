@@ -117,3 +117,12 @@ def test_a_moved_cache_keeps_names_and_points_at_its_own_copies(tmp_path):
     assert inc.name == _include(first.text).name and inc.parent == tmp_path / "b" / "models"
     (fet,) = [Path(x.split()[1]) for x in inc.read_text().splitlines() if "models_fet" in x and x[0] == "."]
     assert fet.parent == inc.parent and fet.is_file() and str(tmp_path / "a") not in inc.read_text()
+
+
+def test_names_are_matched_in_any_case_and_closed_over_subckts(env):
+    """ngspice matches names in any case; an RF device (a subckt of
+    another model file) brings the family it instantiates."""
+    text = (f"* case\n.include {env.models}\nXM1 d g 0 0 SKY130_FD_PR__PFET_01V8_LVT w=1 l=0.35\n"
+            "XR1 d g 0 0 sky130_fd_pr__rf_nfet_01v8_lvt_aF02W0p84L0p15\n.end\n")
+    out = trim.trim_deck(Deck("lucor_test case", text))
+    assert _fet_blocks(_include(out.text)) == ["sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"]

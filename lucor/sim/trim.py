@@ -33,7 +33,7 @@ from pathlib import Path
 from .runner import _MODEL_NAME, Deck, SimulationError, _include_paths, model_file
 
 TRIMMED = "models_fet.spice"        # the kit file trimmed (only .subckt blocks)
-_TOKEN = re.compile(r"\bsky130_fd_pr__\w+")
+_TOKEN = re.compile(r"\bsky130_fd_pr__\w+", re.I)       # names are compared in lower case
 _SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
 _ENDS = re.compile(r"^\s*\.ends\b", re.I)
 _MODEL = re.compile(r"^\s*\.model\s+(\S+)", re.I)
@@ -60,7 +60,9 @@ class Definitions:
 
 
 def _tokens(line: str) -> set:
-    return set() if _SKIP.match(line) else set(_TOKEN.findall(_INLINE_COMMENT.sub("", line)))
+    if _SKIP.match(line):
+        return set()
+    return {t.lower() for t in _TOKEN.findall(_INLINE_COMMENT.sub("", line))}
 
 
 def parse_spice(text: str) -> Parsed:
@@ -78,7 +80,7 @@ def parse_spice(text: str) -> Parsed:
             continue
         m = _SUBCKT.match(line)
         if m:
-            stack.append((m.group(1), i, set()))
+            stack.append((m.group(1).lower(), i, set()))
             continue
         if _ENDS.match(line) and stack:
             name, start, body = stack.pop()
@@ -88,7 +90,7 @@ def parse_spice(text: str) -> Parsed:
             continue
         mm = _MODEL.match(line)
         if mm:
-            models.add(re.sub(r"\.\d+$", "", mm.group(1)))
+            models.add(re.sub(r"\.\d+$", "", mm.group(1).lower()))
         found = _tokens(line)
         if stack:
             stack[-1][2].update(found)
@@ -228,6 +230,8 @@ def _write_trimmed_fet(src: Path, keep: frozenset, cache: Path) -> Path:
     if p.outside:
         raise SimulationError(f"models {src}", f"line {p.outside[0] + 1} is a statement outside every "
                                                f".subckt block; Lucor cannot trim this file")
+    if any(a[2] > b[1] for a, b in zip(p.blocks, p.blocks[1:])):
+        raise SimulationError(f"models {src}", "nested .subckt blocks; Lucor cannot trim this file")
     blocks = [b for b in p.blocks if b[0] in keep]
     head = (f"* lucor: {src} with only the .subckt blocks a deck instantiates "
             f"({', '.join(b[0] for b in blocks) or 'none'}), verbatim")
