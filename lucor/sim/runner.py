@@ -8,7 +8,10 @@ whatever `concurrent.futures.Executor` it is handed.  Results come back from
 `echo "LUCOR <key> <values...>"` lines written by the deck's control block
 after `.meas`-style measurements; any missing or non-numeric value, any
 non-zero exit, any convergence failure raises `SimulationError` naming the
-deck.  Nothing here ever substitutes a default value.
+deck.  Nothing here ever substitutes a default value.  Before a deck is
+hashed its model include line is pointed at a copy holding only the device
+families the deck uses (lucor/sim/trim.py; Deck.full_models keeps the full
+files, for the proof that no value moves).
 """
 from __future__ import annotations
 
