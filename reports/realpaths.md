@@ -6,13 +6,13 @@ Without a SPEF OpenSTA writes 1e-4 ohm resistors between driver and load pins; n
 
 Marks: every whole path within 10%; no hold path whose STA arrival is later than SPICE's by more than 2% (hold never optimistic); the table part of each stage within 5% (1 ps under 20 ps).
 
-ngspice: 84 paths, analysis time 549 s, wall 4 s.
+ngspice: 84 paths, analysis time 758 s, wall 325 s.
 
 | design | cells | mix | paths |
 |---|---|---|---|
-| counter4 | 23 | aoi21_1 2, dfxtp_1 4, inv_1 5, nand2_1 5, nor2_1 7 | 18 |
+| counter4 | 23 | aoi21_1 3, dfxtp_1 4, inv_1 5, nand2_1 4, nor2_1 7 | 18 |
 | lfsr8 | 65 | aoi21_1 9, dfxtp_1 8, inv_1 13, nand2_1 29, nor2_1 6 | 26 |
-| alu4 | 76 | aoi21_1 4, dfxtp_1 15, inv_1 13, mux2_1 4, nand2_1 29, nor2_1 11 | 10 |
+| alu4 | 74 | aoi21_1 6, dfxtp_1 15, inv_1 11, mux2_1 3, nand2_1 26, nor2_1 13 | 10 |
 | mux4 | 34 | dfxtp_1 22, mux2_1 12 | 8 |
 | fsm | 26 | aoi21_1 2, dfxtp_1 6, inv_1 7, nand2_1 4, nor2_1 7 | 22 |
 
@@ -22,16 +22,16 @@ ngspice: 84 paths, analysis time 549 s, wall 4 s.
 
 | design | kind | paths | worst | median_abs | hold_optimism_worst | outside |
 |---|---|---|---|---|---|---|
-| counter4 | setup | 4 | +4.32% | +2.55% |  | 0 |
-| counter4 | hold | 4 | -6.39% | +4.54% | -3.35% | 0 |
-| counter4 | port setup | 5 | +7.46% | +3.36% |  | 0 |
-| counter4 | port hold | 5 | -4.79% | +3.53% | +0.69% | 0 |
+| counter4 | setup | 4 | +4.18% | +2.46% |  | 0 |
+| counter4 | hold | 4 | -6.39% | +4.54% | +0.19% | 0 |
+| counter4 | port setup | 5 | +6.07% | +2.36% |  | 0 |
+| counter4 | port hold | 5 | -4.79% | +0.96% | +0.69% | 0 |
 | lfsr8 | setup | 8 | +5.57% | +4.92% |  | 0 |
 | lfsr8 | hold | 8 | -9.09% | +6.89% | -6.33% | 0 |
 | lfsr8 | port setup | 5 | +7.35% | +6.28% |  | 0 |
 | lfsr8 | port hold | 5 | -6.66% | +6.43% | -6.43% | 0 |
-| alu4 | setup | 5 | +5.10% | +2.86% |  | 0 |
-| alu4 | hold | 5 | -12.57% | +10.63% | -5.96% | 4 |
+| alu4 | setup | 5 | +8.78% | +3.64% |  | 0 |
+| alu4 | hold | 5 | -10.72% | +7.58% | -5.96% | 1 |
 | mux4 | setup | 4 | +8.66% | +8.66% |  | 0 |
 | mux4 | hold | 4 | -17.07% | +17.07% | -17.07% | 4 |
 | fsm | setup | 6 | +4.63% | +3.85% |  | 0 |
@@ -41,11 +41,11 @@ ngspice: 84 paths, analysis time 549 s, wall 4 s.
 
 ## Side-input states
 
-Stages through a pin with several `when` groups: 42; at 23 of them write_path_spice's deck applied another state than the arc OpenSTA timed (it takes the first cube of the function's Boolean difference; at MUX2 S that can even reverse the output edge). Every deck here is run with OpenSTA's state (the report_dcalc group whose delay is the path's increment).
+Stages through a pin with several `when` groups: 43; at 25 of them write_path_spice's deck applied another state than the arc OpenSTA timed (it takes the first cube of the function's Boolean difference; at MUX2 S that can even reverse the output edge). Every deck here is run with OpenSTA's state (the report_dcalc group whose delay is the path's increment).
 
 At 0 of those stages () the exported state cannot make the path's output edge at all (no toggle, or the other edge); 0 paths cannot be run as exported.
 
-Paths whose exported deck applies another state that still makes the path's edges: 23; simulated both ways, the SPICE arrival moves by up to -12.66% (fsm_port_setup_2: 197.6 ps as exported, 226.3 ps at OpenSTA's states).
+Paths whose exported deck applies another state that still makes the path's edges: 25; simulated both ways, the SPICE arrival moves by up to -12.66% (fsm_port_setup_2: 197.6 ps as exported, 226.3 ps at OpenSTA's states).
 
 ## Where the stage error comes from
 
@@ -53,12 +53,12 @@ Per stage, STA - SPICE(in path) = table + receivers + slew + waveform, each meas
 
 | cell | stages | err_worst | err_median | table_worst | table_median | receivers_worst | receivers_median | slew_worst | slew_median | waveform_worst | waveform_median |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| aoi21_1 | 43 | -36.76% | -2.74% | -1.95% | +0.17% | -31.47% | +2.86% | -12.20% | -0.57% | -17.07% | -3.84% |
-| dfxtp_1 | 54 | +11.95% | +1.02% | -0.69% | -0.24% | +11.90% | +1.16% | +0.00% | +0.00% | +0.13% | +0.04% |
-| inv_1 | 50 | +19.82% | +3.19% | +2.88% | -0.15% | +23.18% | +4.70% | -14.12% | -0.67% | -11.60% | -2.95% |
-| mux2_1 | 21 | -30.15% | -16.40% | -1.23% | -0.08% | -16.43% | +0.26% | -0.49% | -0.32% | -22.56% | -13.33% |
-| nand2_1 | 100 | +40.65% | -0.79% | -3.08% | -0.82% | +21.99% | +3.95% | +38.33% | -0.50% | -14.90% | -3.74% |
-| nor2_1 | 60 | -17.58% | +3.22% | -3.66% | +0.18% | +17.95% | +3.51% | -7.30% | -0.32% | -13.66% | -2.06% |
+| aoi21_1 | 50 | -22.96% | -1.69% | -1.95% | +0.17% | +14.23% | +2.86% | -12.20% | -0.53% | -17.07% | -3.60% |
+| dfxtp_1 | 54 | +12.52% | +1.02% | -0.69% | -0.23% | +12.61% | +1.16% | +0.00% | +0.00% | +0.13% | +0.04% |
+| inv_1 | 47 | +19.82% | +3.80% | +2.88% | -0.04% | +21.30% | +4.71% | -14.12% | +0.00% | -11.60% | -0.72% |
+| mux2_1 | 19 | -30.15% | -12.76% | -1.23% | -0.08% | -16.43% | +0.28% | -0.46% | -0.32% | -22.56% | -12.35% |
+| nand2_1 | 93 | +40.65% | -0.79% | -3.08% | -0.87% | +22.22% | +3.95% | +38.33% | -0.54% | -14.90% | -3.23% |
+| nor2_1 | 60 | -16.14% | +3.67% | -3.67% | +0.18% | +17.95% | +3.59% | -7.30% | -0.32% | -13.66% | -1.87% |
 
 Stages whose table part misses 5%: 0.
 
@@ -66,24 +66,24 @@ Stages whose table part misses 5%: 0.
 
 | pid | kind | stages | sta | spice | err | ok |
 |---|---|---|---|---|---|---|
-| counter4_setup_0 | setup | 7 | 709.9 | 697.5 | +1.77% | True |
-| counter4_setup_1 | setup | 6 | 584.5 | 580.8 | +0.64% | True |
-| counter4_setup_2 | setup | 5 | 487.9 | 467.7 | +4.32% | True |
-| counter4_setup_3 | setup | 5 | 404.6 | 391.6 | +3.32% | True |
+| counter4_setup_0 | setup | 7 | 711.9 | 702.7 | +1.31% | True |
+| counter4_setup_1 | setup | 6 | 586.5 | 585.9 | +0.10% | True |
+| counter4_setup_2 | setup | 5 | 489.9 | 472.8 | +3.60% | True |
+| counter4_setup_3 | setup | 5 | 450.2 | 432.1 | +4.18% | True |
 | counter4_hold_0 | hold | 3 | 247.9 | 260.4 | -4.78% | True |
 | counter4_hold_1 | hold | 3 | 273.2 | 291.9 | -6.39% | True |
-| counter4_hold_2 | hold | 4 | 312.4 | 326.4 | -4.31% | True |
-| counter4_hold_3 | hold | 4 | 338 | 349.7 | -3.35% | True |
-| counter4_port_setup_0 | port setup | 6 | 541.4 | 526.9 | +2.75% | True |
-| counter4_port_setup_1 | port setup | 5 | 415.9 | 410.1 | +1.42% | True |
-| counter4_port_setup_2 | port setup | 5 | 372.7 | 360.6 | +3.36% | True |
-| counter4_port_setup_3 | port setup | 4 | 319.3 | 297.2 | +7.46% | True |
-| counter4_port_setup_4 | port setup | 4 | 281.2 | 269.7 | +4.27% | True |
+| counter4_hold_2 | hold | 2 | 285.1 | 284.5 | +0.19% | True |
+| counter4_hold_3 | hold | 4 | 312.4 | 326.4 | -4.31% | True |
+| counter4_port_setup_0 | port setup | 6 | 523.7 | 514.1 | +1.87% | True |
+| counter4_port_setup_1 | port setup | 5 | 398.3 | 397.4 | +0.23% | True |
+| counter4_port_setup_2 | port setup | 5 | 353.2 | 345.1 | +2.36% | True |
+| counter4_port_setup_3 | port setup | 4 | 301.7 | 284.4 | +6.07% | True |
+| counter4_port_setup_4 | port setup | 4 | 261.9 | 254.3 | +2.99% | True |
 | counter4_port_hold_0 | port hold | 1 | 59.34 | 58.94 | +0.69% | True |
-| counter4_port_hold_1 | port hold | 3 | 106.2 | 111.6 | -4.79% | True |
-| counter4_port_hold_2 | port hold | 3 | 109.6 | 113.6 | -3.53% | True |
+| counter4_port_hold_1 | port hold | 1 | 80.03 | 79.49 | +0.68% | True |
+| counter4_port_hold_2 | port hold | 3 | 106.2 | 111.6 | -4.79% | True |
 | counter4_port_hold_3 | port hold | 3 | 111.2 | 112.2 | -0.96% | True |
-| counter4_port_hold_4 | port hold | 3 | 152.4 | 159.9 | -4.74% | True |
+| counter4_port_hold_4 | port hold | 3 | 158.8 | 162.6 | -2.36% | True |
 | lfsr8_setup_0 | setup | 8 | 615.8 | 583.3 | +5.57% | True |
 | lfsr8_setup_1 | setup | 5 | 438.1 | 416.2 | +5.27% | True |
 | lfsr8_setup_2 | setup | 5 | 438.1 | 417.4 | +4.98% | True |
@@ -110,16 +110,16 @@ Stages whose table part misses 5%: 0.
 | lfsr8_port_hold_2 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
 | lfsr8_port_hold_3 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
 | lfsr8_port_hold_4 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
-| alu4_setup_0 | setup | 9 | 762.9 | 741.7 | +2.86% | True |
-| alu4_setup_1 | setup | 9 | 748.1 | 737.4 | +1.45% | True |
-| alu4_setup_2 | setup | 8 | 681.6 | 670 | +1.72% | True |
-| alu4_setup_3 | setup | 6 | 647.6 | 616.1 | +5.10% | True |
-| alu4_setup_4 | setup | 6 | 630.1 | 603.9 | +4.34% | True |
+| alu4_setup_0 | setup | 9 | 780.5 | 766.1 | +1.87% | True |
+| alu4_setup_1 | setup | 9 | 771.1 | 744 | +3.64% | True |
+| alu4_setup_2 | setup | 8 | 653.7 | 645.1 | +1.34% | True |
+| alu4_setup_3 | setup | 6 | 630 | 590.3 | +6.72% | True |
+| alu4_setup_4 | setup | 5 | 599.1 | 550.8 | +8.78% | True |
 | alu4_hold_0 | hold | 3 | 305.2 | 324.5 | -5.96% | True |
-| alu4_hold_1 | hold | 4 | 326.5 | 373.4 | -12.57% | False |
-| alu4_hold_2 | hold | 3 | 350.7 | 392.4 | -10.63% | False |
-| alu4_hold_3 | hold | 3 | 350.7 | 392.4 | -10.63% | False |
-| alu4_hold_4 | hold | 3 | 350.7 | 392.4 | -10.63% | False |
+| alu4_hold_1 | hold | 4 | 333.6 | 359.1 | -7.10% | True |
+| alu4_hold_2 | hold | 3 | 349.2 | 391.1 | -10.72% | False |
+| alu4_hold_3 | hold | 3 | 350.7 | 379.4 | -7.58% | True |
+| alu4_hold_4 | hold | 3 | 350.7 | 379.4 | -7.58% | True |
 | mux4_setup_0 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
 | mux4_setup_1 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
 | mux4_setup_2 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
