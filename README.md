@@ -265,7 +265,7 @@ fail (measured); the SPEF is used instead of a wire resistance. Per stage, STA -
 into four measured parts: table (the cell alone at OpenSTA's slew, state and Ceff: worst 3.7 %),
 receivers (real receivers and RC vs the lumped Ceff), slew merging (OpenSTA's propagated slew vs
 the path arc's own) and waveform. `make realpaths` -> `reports/realpaths.md`; at tt every setup
-and from-port path is within 8.7 %, no hold path is optimistic by more than 0.7 % (the input
+and from-port path is within 8.8 %, no hold path is optimistic by more than 0.7 % (the input
 capacitance ranges: min analysis takes each receiver's held-output load), and 6 hold paths are
 10.7..17.1 % pessimistic for the same reason (rows of `tests/unmet.toml`; with one capacitance
 per pin they were within 10 % but two alu4 hold paths were +4.3 % optimistic). `tests/test_realpaths.py` runs every
