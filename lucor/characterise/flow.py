@@ -94,6 +94,61 @@ def constraint_load(d: "CellData") -> float:
     return d.loads[len(d.loads) // 2]
 
 
+@dataclass(frozen=True)
+class ArcJob:
+    """One combinational arc at a set of (input transition, load) points."""
+    cell: Cell
+    arc: object                 # common.Arc
+    points: list = field(hash=False)
+
+
+@dataclass(frozen=True)
+class OpJob:
+    """A cell's operating-point deck over every input state (leakage)."""
+    cell: Cell
+    deck: object                # runner.Deck
+
+
+@dataclass(frozen=True)
+class HiddenJob:
+    """Hidden power of `pin` toggling with the side inputs at `state`."""
+    cell: Cell
+    pin: str
+    state: dict = field(hash=False)
+    slews: tuple = ()
+    deck: object = None         # runner.Deck
+
+
+def _plan(env: SimEnv, cells, data: dict) -> tuple:
+    """(arc jobs, fit-training jobs, op and hidden-power jobs) of `cells`."""
+    corner = env.corner
+    arcs, other = [], []
+    for cell in cells:
+        d = data[cell.name]
+        arcs += [ArcJob(cell, arc, grid_points(env, d.loads)) for arc in combinational_arcs(cell)]
+        if not cell.is_sequential:
+            other.append(OpJob(cell, states_deck(env, cell)))
+            load = d.loads[len(d.loads) // 2]
+            other += [HiddenJob(cell, pin, state, corner.transition_grid,
+                                hidden_deck(env, cell, pin, state, corner.transition_grid, load))
+                      for pin, state in hidden_states(cell)]
+    # each combinational arc's training points for the table fit
+    train = [ArcJob(j.cell, j.arc, training_points(corner.transition_grid, data[j.cell.name].loads, j.arc.label))
+             for j in arcs]
+    return arcs, train, other
+
+
+def _reduce_other(env: SimEnv, data: dict, other: list, results: list, stats: "RunStats") -> None:
+    for job, res in zip(other, results):
+        d = data[job.cell.name]
+        if isinstance(job, HiddenJob):
+            d.hidden.append(reduce_hidden(env, job.cell, job.pin, job.state, job.slews, res, job.deck.name))
+            stats.points += len(job.slews)
+        else:
+            d.leakage = reduce_states(env, job.cell, res)
+            stats.points += len(d.leakage)
+
+
 def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
     """Every cell of `cells`, combinational and sequential."""
     stats = stats if stats is not None else RunStats()
@@ -105,44 +160,24 @@ def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
     for cell in cells:
         c_max = c_maxes[cell.name]
         data[cell.name] = CellData(cell, load_grid_rule(c_max, corner.transition_grid, tmpl.sizes[1]), c_max)
-    arc_jobs, plan = [], []
-    for cell in cells:
-        pts = grid_points(env, data[cell.name].loads)
-        for arc in combinational_arcs(cell):
-            arc_jobs.append((cell, arc, pts))
-        if not cell.is_sequential:
-            plan.append(("op", cell, None, None, states_deck(env, cell)))
-            load = data[cell.name].loads[len(data[cell.name].loads) // 2]
-            for pin, state in hidden_states(cell):
-                plan.append(("hidden", cell, (pin, state), corner.transition_grid,
-                             hidden_deck(env, cell, pin, state, corner.transition_grid, load)))
+    arc_jobs, train, other = _plan(env, cells, data)
     # the arcs (ramp-rule run, then edge-refined points) and the other decks
     # go to the executor side by side
-    # ... and each combinational arc's training points for the table fit
-    train = [(cell, arc, training_points(corner.transition_grid, data[cell.name].loads, arc.label))
-             for cell, arc, _ in arc_jobs]          # combinational arcs only
-    jobs = [(a, p, "7x7") for _, a, p in arc_jobs] + [(a, p, "fit training") for _, a, p in train]
+    jobs = [(j.arc, j.points, "7x7") for j in arc_jobs] + [(j.arc, j.points, "fit training") for j in train]
     progress.stage("characterise: arcs, leakage, internal power")
     with cf.ThreadPoolExecutor(max_workers=1) as th:
         f_arcs = th.submit(run_arc_decks, env, jobs, executor, cache, stats)
-        results = run_decks([p[-1] for p in plan], executor, cache)
+        results = run_decks([j.deck for j in other], executor, cache)
         arc_results = f_arcs.result()
     stats.add(results)
-    for (cell, arc, pts), res in zip(arc_jobs, arc_results):
-        data[cell.name].arcs.append(reduce_arc(env, arc, pts, res))
-        stats.points += len(pts)
-    for (cell, arc, pts), res in zip(train, arc_results[len(arc_jobs):]):
-        fit_arc(env, data[cell.name], next(a for a in data[cell.name].arcs if a.arc == arc),
-                pts, reduce_arc(env, arc, pts, res))
-        stats.points += len(pts)
-    for (kind, cell, arc, pts, deck), res in zip(plan, results):
-        d = data[cell.name]
-        if kind == "hidden":
-            d.hidden.append(reduce_hidden(env, cell, arc[0], arc[1], pts, res, deck.name))
-            stats.points += len(pts)
-        else:
-            d.leakage = reduce_states(env, cell, res)
-            stats.points += len(d.leakage)
+    for j, res in zip(arc_jobs, arc_results):
+        data[j.cell.name].arcs.append(reduce_arc(env, j.arc, j.points, res))
+        stats.points += len(j.points)
+    for j, res in zip(train, arc_results[len(arc_jobs):]):
+        d = data[j.cell.name]
+        fit_arc(env, d, next(a for a in d.arcs if a.arc == j.arc), j.points, reduce_arc(env, j.arc, j.points, res))
+        stats.points += len(j.points)
+    _reduce_other(env, data, other, results, stats)
     for d in data.values():
         if not d.cell.is_sequential:
             d.pin_cap = pin_capacitance(env, d)
