@@ -1,0 +1,390 @@
+"""Verilog/SDF playback against ngspice (issue 22).
+
+A design (the pipelines of lucor/designs/design.py, the real-logic designs
+of lucor/designs/realdesign.py) is simulated twice with one stimulus
+(tests/cases/playback/*.stim):
+
+* gate level in Icarus Verilog: Lucor's generated cell models
+  (lucor/verilog/models.py), OpenSTA's SDF of the design and its SPEF
+  (lucor/sta/templates/playback_sdf.tcl) annotated as lucor/verilog/sdf.py
+  states (IOPATH and INTERCONNECT by $sdf_annotate, COND by defparam),
+  every net dumped to a VCD;
+* transistor level in ngspice: every instance as Lucor's cell netlist, every
+  net as the SPEF's RC, the inputs as PWL ramps of the header's driver
+  waveform at OpenSTA's input transition (50 % at the testbench's event
+  times), the check family's numerical settings (lucor/sim/numerics.py).
+
+Every transition of every net a cell drives is compared (lucor/verilog/
+events.py): Icarus's event time against ngspice's 50 % crossing at the
+driver pin, each measured from its launching event (the clock edge or the
+input change before it) and matched edge by edge within that event's
+window.  Compared from the first launching event after which Icarus holds
+no x or z on any net (the warm-up that fills the flip-flops).
+"""
+from __future__ import annotations
+
+import json
+import re
+import shutil
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.table import CELLS, instance_line, subckt_library
+from ..characterise.common import fmt
+from ..designs.design import Pipeline
+from ..designs.realdesign import CLOCK, synthesise
+from ..sim.runner import Deck, render_template, run_decks
+from ..sta.runner import run_sta
+from ..verilog import events as ev
+from ..verilog.measure import META_TAG
+from ..verilog.models import write_library
+from ..verilog.sdf import defparam_lines, for_icarus
+
+ROOT = Path(__file__).resolve().parents[2]
+STIMULI = ROOT / "tests" / "cases" / "playback"
+TB_TEMPLATE = Path(__file__).resolve().parents[1] / "verilog" / "templates" / "playback_tb.v"
+REL_TOL = 0.10               # per transition, from its launching event (issue 22's mark)
+# Floor: under FLOOR_PS of absolute error a transition passes whatever its
+# relative error.  The two simulations' own resolution: the SDF's 6 digits
+# (1 fs), Icarus's 1 fs precision, and ngspice's crossing time, which moved
+# by at most PLAYBACK_STEP_MOVE_PS under step/4 (the refinement study below).
+FLOOR_PS = 1.0
+# ngspice's largest internal step (tmax), times env.check.step_scale.
+# Refinement study (`python3 -m lucor.cli playback --study`, pipe2 and
+# counter4): see reports/verilog.md; step/4 moved every matched crossing by
+# at most PLAYBACK_STEP_MOVE_PS.
+PLAYBACK_STEP_S = 2e-12
+PLAYBACK_STEP_MOVE_PS = None
+T_EDGE_NS = 1.0              # first clock edge's 50 % point: the DC start settles before it
+PICK = "max"                 # which value of OpenSTA's (min::max) triples Icarus takes (-Tmax)
+PIPELINES = tuple(range(2, 11))
+REAL_DESIGNS = ("counter4", "lfsr8", "alu4")
+
+
+class PlaybackError(RuntimeError):
+    """A playback step failed; names the design and the step."""
+
+
+@dataclass(frozen=True)
+class GateDesign:
+    top: str
+    inputs: tuple
+    outputs: tuple
+    instances: tuple          # ((cell, inst, ((pin, net), ...)), ...)
+    verilog: str
+    spef: str
+
+    def drivers(self) -> dict:
+        """net -> (inst, pin) of every net a cell output drives."""
+        out = {}
+        for cell, inst, conns in self.instances:
+            for pin, net in conns:
+                if CELLS[cell].pin(pin).direction == "output":
+                    out[net] = (inst, pin)
+        return out
+
+
+def pipeline_design(n: int) -> GateDesign:
+    p = Pipeline(n)
+    insts = tuple((c, i, tuple(conns.items())) for c, i, conns in p.instances())
+    return GateDesign(p.top, ("clk", "d_in"), ("q_out",), insts, p.verilog(), p.spef())
+
+
+def real_design(top: str, liberty: Path, work: Path) -> GateDesign:
+    nl = synthesise(top, liberty, work)
+    return GateDesign(nl.top, nl.inputs, nl.outputs, nl.instances, nl.verilog(), nl.spef())
+
+
+@dataclass(frozen=True)
+class Stimulus:
+    name: str
+    period_ns: float
+    ports: tuple
+    rows: tuple               # one tuple of 0/1 per clock cycle
+
+    def edge_ns(self, k: int) -> float:
+        return T_EDGE_NS + k * self.period_ns
+
+    def changes(self, port: str) -> list:
+        """[(time ns, value)] of one data port after its initial value."""
+        i = self.ports.index(port)
+        out = []
+        for k in range(1, len(self.rows)):
+            if self.rows[k][i] != self.rows[k - 1][i]:
+                out.append((self.edge_ns(k) - self.period_ns / 2, self.rows[k][i]))
+        return out
+
+    def clock(self) -> list:
+        """[(time ns, value)] of the clock after it starts low."""
+        out = []
+        for k in range(len(self.rows)):
+            out += [(self.edge_ns(k), 1), (self.edge_ns(k) + self.period_ns / 2, 0)]
+        return out
+
+    def launches(self) -> list:
+        """[(time s, 'clock'|'input')]: rising clock edges and input changes."""
+        out = [(self.edge_ns(k) * 1e-9, "clock") for k in range(len(self.rows))]
+        out += [(t * 1e-9, "input") for t in sorted({t for p in self.ports for t, _ in self.changes(p)})]
+        return sorted(out)
+
+    @property
+    def stop_ns(self) -> float:
+        return self.edge_ns(len(self.rows) - 1) + self.period_ns / 2
+
+
+def read_stimulus(path: Path) -> Stimulus:
+    period, ports, rows = None, None, []
+    for n, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        s = line.split("#")[0].split()
+        if not s:
+            continue
+        if s[0] == "period_ns":
+            period = float(s[1])
+        elif s[0] == "ports":
+            ports = tuple(s[1:])
+        else:
+            if ports is None or len(s) != len(ports) or any(x not in "01" for x in s):
+                raise PlaybackError(f"{path}:{n}: a row of {len(ports or ())} bits (0/1) expected, got {line!r}")
+            rows.append(tuple(int(x) for x in s))
+    if period is None or not ports or len(rows) < 2:
+        raise PlaybackError(f"{path}: needs period_ns, ports and at least two rows")
+    return Stimulus(Path(path).stem, period, ports, tuple(rows))
+
+
+def stimulus_for(design: GateDesign) -> Stimulus:
+    st = read_stimulus(STIMULI / ("pipe.stim" if design.top.startswith("pipe") else f"{design.top}.stim"))
+    data = set(design.inputs) - {CLOCK}
+    if set(st.ports) != data:
+        raise PlaybackError(f"{design.top}: stimulus {st.name} drives {sorted(st.ports)}, "
+                            f"the design's data inputs are {sorted(data)}")
+    return st
+
+
+# --- Icarus side -------------------------------------------------------------
+
+def sta_sdf(env, libs, design: GateDesign, st: Stimulus, work: Path, slew: float) -> Path:
+    (work / f"{design.top}.v").write_text(design.verilog)
+    (work / f"{design.top}.spef").write_text(design.spef)
+    sdf = work / f"{design.top}.sdf"
+    out = run_sta("playback_sdf.tcl", dict(
+        libs=[str(Path(x).resolve()) for x in libs], verilog=str(work / f"{design.top}.v"), top=design.top,
+        spef=str(work / f"{design.top}.spef"), clock=CLOCK, period=st.period_ns * 1e-9 / env.t, slew=slew,
+        data_inputs=list(st.ports), sdf=str(sdf)), work / "sta")
+    if "LUCOR_DONE" not in out:
+        raise PlaybackError(f"{design.top}: playback_sdf.tcl did not finish")
+    return sdf
+
+
+def testbench(design: GateDesign, st: Stimulus, sdf_name: str, defparams: str, vcd: str) -> str:
+    ports = list(design.inputs)
+    init = [f"    {CLOCK} = 1'b0;"] + [f"    {p} = 1'b{st.rows[0][st.ports.index(p)]};" for p in st.ports]
+    evs = sorted([(t, CLOCK, v) for t, v in st.clock()] +
+                 [(t, p, v) for p in st.ports for t, v in st.changes(p)])
+    lines, now = [], 0.0
+    for t, p, v in evs:
+        lines.append(f"    #{t - now:.6f} {p} = 1'b{v};" if t > now else f"    {p} = 1'b{v};")
+        now = t
+    conns = ", ".join(f".{p}({p})" if p in ports else f".{p}()" for p in design.inputs + design.outputs)
+    return render_template(str(TB_TEMPLATE), title=f"{design.top} / {st.name}", regs=", ".join(ports),
+                           top=design.top, connections=conns, defparams=defparams, sdf=sdf_name, vcd=vcd,
+                           initial="\n".join(init), events="\n".join(lines),
+                           tail=f"{st.stop_ns - now:.6f}" if st.stop_ns > now else "0")
+
+
+def run_icarus(models: Path, design_v: Path, tb_text: str, work: Path) -> str:
+    """Compile and run; returns the VCD text.  Any SDF error or warning fails."""
+    for tool in ("iverilog", "vvp"):
+        if not shutil.which(tool):
+            raise PlaybackError(f"the playback needs Icarus Verilog ({tool}) on PATH")
+    tb = work / "tb.v"
+    tb.write_text(tb_text)
+    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Tmax", "-o", "tb.vvp",
+                           str(models), str(design_v), str(tb)], cwd=work, capture_output=True, text=True,
+                          timeout=300)
+    noise = [ln for ln in (comp.stdout + comp.stderr).splitlines()
+             if ln.strip() and "Timing checks are not supported" not in ln]
+    if comp.returncode or noise:
+        raise PlaybackError(f"iverilog in {work} (rc {comp.returncode}):\n" + "\n".join(noise[-20:]))
+    run = subprocess.run(["vvp", "-n", "tb.vvp"], cwd=work, capture_output=True, text=True, timeout=600)
+    bad = [ln for ln in (run.stdout + run.stderr).splitlines() if re.search(r"SDF (ERROR|WARNING)|ERROR", ln)]
+    if run.returncode or bad:
+        raise PlaybackError(f"vvp in {work} (rc {run.returncode}):\n" + "\n".join(bad[-20:] or
+                                                                                  run.stdout.splitlines()[-20:]))
+    return (work / "tb.vcd").read_text()
+
+
+# --- ngspice side ------------------------------------------------------------
+
+def spice_node(name: str) -> str:
+    """A SPEF node ('u_s1:A', 'n3:1') or net as an ngspice node name."""
+    return re.sub(r"[:/\[\]]", "__", name).lower()
+
+
+def spef_rc(text: str) -> tuple:
+    """(elements [(kind 'R'|'C', node a, node b or '0', value in ohm/F)],
+    the set of pin nodes 'inst:pin') of a SPEF with *CAP and *RES sections."""
+    unit = {}
+    for key in ("C_UNIT", "R_UNIT"):
+        m = re.search(rf"^\*{key}\s+([0-9.eE+-]+)\s+(\w+)", text, re.M)
+        if not m:
+            raise PlaybackError(f"SPEF without *{key}")
+        unit[key] = float(m.group(1)) * {"FF": 1e-15, "PF": 1e-12, "OHM": 1.0, "KOHM": 1e3}[m.group(2).upper()]
+    elems, pins, section = [], set(), None
+    for line in text.splitlines():
+        s = line.split()
+        if not s:
+            continue
+        if s[0] in ("*CONN", "*CAP", "*RES", "*END", "*D_NET"):
+            section = s[0]
+            continue
+        if section == "*CONN" and s[0] == "*I":
+            pins.add(s[1])
+        elif section == "*CAP" and len(s) == 3:
+            elems.append(("C", s[1], "0", float(s[2]) * unit["C_UNIT"]))
+        elif section == "*CAP" and len(s) == 4:
+            elems.append(("C", s[1], s[2], float(s[3]) * unit["C_UNIT"]))
+        elif section == "*RES" and len(s) == 4:
+            elems.append(("R", s[1], s[2], float(s[3]) * unit["R_UNIT"]))
+    return elems, pins
+
+
+def _pwl(env, name: str, node: str, initial: int, changes: list, slew: float) -> str:
+    """PWL of the header's driver waveform (linear ramp of `slew`), its
+    input trip point at each change's time."""
+    c = env.corner
+    vdd, tr = c.voltage, c.driver.full_swing_time(slew) * env.t
+    pts, v = [(0.0, initial * vdd)], initial * vdd
+    for t_ns, val in changes:
+        th = c.trip.input_rise if val else 1 - c.trip.input_fall
+        start = t_ns * 1e-9 - th * tr
+        pts += [(start, v), (start + tr, val * vdd)]
+        v = val * vdd
+    return f"V{name} {node} 0 pwl(" + " ".join(f"{fmt(t)} {fmt(x)}" for t, x in pts) + ")"
+
+
+def playback_deck(env, design: GateDesign, st: Stimulus, slew: float, cells_file: Path) -> tuple:
+    """(Deck, [net in measured order])."""
+    elems, pins = spef_rc(design.spef)
+    lines = []
+    for cell, inst, conns in design.instances:
+        nodes = {p: spice_node(f"{inst}:{p}" if f"{inst}:{p}" in pins else n) for p, n in conns}
+        lines.append(instance_line(cell, inst, nodes))
+    par = [f"{k}{i} {spice_node(a)} {spice_node(b) if b != '0' else '0'} {fmt(v)}"
+           for i, (k, a, b, v) in enumerate(elems, start=1)]
+    srcs = [_pwl(env, CLOCK, spice_node(CLOCK), 0, st.clock(), slew)]
+    srcs += [_pwl(env, p, spice_node(p), st.rows[0][st.ports.index(p)], st.changes(p), slew) for p in st.ports]
+    drivers = design.drivers()
+    nets = sorted(drivers, key=lambda n: [int(x) if x.isdigit() else x for x in re.split(r"(\d+)", n)])
+    nodes = [spice_node(f"{drivers[n][0]}:{drivers[n][1]}" if f"{drivers[n][0]}:{drivers[n][1]}" in pins else n)
+             for n in nets]
+    trip = env.corner.trip
+    if trip.output_rise != trip.output_fall:
+        raise PlaybackError(f"{env.corner.name}: output trip points differ (rise {trip.output_rise}, "
+                            f"fall {trip.output_fall}); the playback measures one level")
+    title = f"{design.top} / {st.name}, slew {slew:g}, step x{env.check.step_scale:g}"
+    meta = dict(deck=title, wavefile="playback.dat", level=trip.output_rise * env.corner.voltage, nodes=nodes)
+    text = render_template(
+        "playback.sp", title=title, meta=META_TAG + json.dumps(meta), models=env.models, cells=str(cells_file),
+        temp=fmt(env.corner.temperature), options=env.check.options(), vdd=fmt(env.corner.voltage),
+        sources="\n".join(srcs), instances="\n".join(lines), parasitics="\n".join(par),
+        tstep=fmt(PLAYBACK_STEP_S * env.check.step_scale), tstop=fmt(st.stop_ns * 1e-9),
+        tmax=fmt(PLAYBACK_STEP_S * env.check.step_scale), wavefile=meta["wavefile"],
+        vectors=" ".join(f"v({n})" for n in nodes))
+    deck = Deck(name=f"playback {title}", text=text, expect=(("count", 1),), timeout=3600.0,
+                measure="lucor.verilog.measure:measure_playback")
+    return deck, nets
+
+
+def spice_events(result, nets: list) -> dict:
+    if int(result["count"][0]) != len(nets):
+        raise PlaybackError(f"{result.name}: {int(result['count'][0])} nodes measured, {len(nets)} expected")
+    return {n: [(abs(x), "rise" if x > 0 else "fall") for x in result.values.get(f"x{i}", [])]
+            for i, n in enumerate(nets)}
+
+
+# --- the comparison ----------------------------------------------------------
+
+@dataclass(frozen=True)
+class DesignPlayback:
+    top: str
+    cells: int
+    transitions: tuple          # events.Transition
+    mismatches: tuple           # events.Mismatch
+    start_s: float              # compared from this launching event on
+    sim_time: float             # ngspice analysis time of its deck (s)
+    cached: bool
+    port_interconnects: int     # INTERCONNECTs from ports Icarus cannot annotate (left out)
+    max_port_interconnect_ps: float
+
+
+@dataclass(frozen=True)
+class Prepared:
+    design: GateDesign
+    stimulus: Stimulus
+    deck: Deck
+    nets: tuple
+    verilog: dict               # net -> [(t, edge)]
+    start_s: float
+    port_ic: tuple
+
+
+def prepare(env, libs, design: GateDesign, work: Path, slew: float, models: Path, cells_file: Path) -> Prepared:
+    """OpenSTA's SDF, the Icarus run and the ngspice deck of one design."""
+    work = Path(work).resolve() / design.top
+    work.mkdir(parents=True, exist_ok=True)
+    st = stimulus_for(design)
+    sdf = sta_sdf(env, libs, design, st, work, slew)
+    split = for_icarus(sdf.read_text(), design.inputs + design.outputs, PICK, str(sdf))
+    (work / "icarus.sdf").write_text(split.text)
+    tb = testbench(design, st, "icarus.sdf", defparam_lines(split.defparams), "tb.vcd")
+    vcd = run_icarus(models, work / f"{design.top}.v", tb, work)
+    allev = ev.vcd_events(vcd, scope="dut")
+    drivers = design.drivers()
+    missing = sorted(set(drivers) - set(allev))
+    if missing:
+        raise PlaybackError(f"{design.top}: nets not in Icarus's VCD: {missing[:8]}")
+    t_x = max(ev.known_from(allev[n]) for n in drivers)
+    later = [t for t, _ in st.launches() if t > t_x]
+    if not later:
+        raise PlaybackError(f"{design.top}: Icarus holds x or z until the end ({t_x:.6g} s); "
+                            f"the stimulus {st.name} never fills every flip-flop")
+    deck, nets = playback_deck(env, design, st, slew, cells_file)
+    verilog = {n: ev.transitions(allev[n]) for n in nets}
+    return Prepared(design, st, deck, tuple(nets), verilog, later[0], split.port_interconnects)
+
+
+def compare(p: Prepared, result) -> DesignPlayback:
+    spice = spice_events(result, list(p.nets))
+    pairs, bad = ev.match(p.verilog, spice, p.stimulus.launches(), p.start_s)
+    ic = [max(r, f) * 1e3 for _, _, r, f in p.port_ic]
+    return DesignPlayback(p.design.top, len(p.design.instances), pairs, bad, p.start_s, result.sim_time,
+                          result.cached, len(ic), max(ic, default=0.0))
+
+
+def run_playback(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
+    """Prepare every design, run the decks together, compare; one
+    DesignPlayback per design, in order."""
+    slew = slew or env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    models = write_library(work / "lucor_models.v", corner=env.corner.name)
+    cells_file = work / "cells.spice"
+    cells_file.write_text(subckt_library() + "\n")
+    prepared = [prepare(env, libs, d, work, slew, models, cells_file) for d in designs]
+    results = run_decks([p.deck for p in prepared], executor)
+    return [compare(p, r) for p, r in zip(prepared, results)]
+
+
+def passes(t: ev.Transition) -> bool:
+    return abs(t.relative) <= REL_TOL or abs(t.error) <= FLOOR_PS * 1e-12
+
+
+def summary(runs) -> dict:
+    rel = np.array([t.relative for r in runs for t in r.transitions])
+    return dict(n=int(rel.size), worst=float(rel[np.argmax(np.abs(rel))]) if rel.size else float("nan"),
+                median=float(np.median(np.abs(rel))) if rel.size else float("nan"),
+                failing=sum(not passes(t) for r in runs for t in r.transitions),
+                mismatches=sum(len(r.mismatches) for r in runs))
