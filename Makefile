@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths realpaths leakage ring shipped montecarlo power corners convergence ongrid release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths realpaths leakage ring shipped montecarlo power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -68,6 +68,16 @@ ongrid: deps
 
 convergence: deps
 	$(PY) -m lucor.cli convergence --corner $(CORNER) --report reports/convergence.md
+
+# Verilog cell models from the cell table, then every pipeline and real design
+# played back in Icarus (OpenSTA's SDF) against ngspice (reports/verilog.md).
+VMODELS := $(BUILD)/lucor_$(CORNER).v
+
+$(VMODELS): lucor/cells/table.py $(wildcard lucor/verilog/*.py)
+	$(PY) -m lucor.cli verilog --corner $(CORNER) --out $@
+
+verilog: lib $(VMODELS)
+	$(PY) -m lucor.cli playback --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --study --report reports/verilog.md
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md

@@ -306,6 +306,37 @@ def cmd_ongrid(args):
 
 
 # name -> (function, help, report default or None, takes --libs)
+def cmd_verilog(args):
+    from .verilog.models import write_library
+    out = Path(args.out) if args.out else Path("build") / args.corner / f"lucor_{args.corner}.v"
+    print(f"wrote {write_library(out, corner=args.corner)}")
+    return 0
+
+
+def cmd_playback(args):
+    from .characterise.flow import make_env
+    from .correlate import playback as pb
+    from .kit import read_corner
+    env = make_env(read_corner(args.corner))
+    work = Path("build") / args.corner / "playback"
+    names = args.designs or [f"pipe{n}" for n in pb.PIPELINES] + list(pb.REAL_DESIGNS)
+    t0 = time.perf_counter()
+    with _executor(args.jobs) as ex:
+        designs = [pb.pipeline_design(int(n[4:])) if n.startswith("pipe") else
+                   pb.real_design(n, args.libs[0], work / "synth") for n in names]
+        runs = pb.run_playback(env, args.libs, designs, work, ex)
+        study = pb.step_study(env, args.libs, [designs[0], designs[-1]], work / "study", ex) if args.study else []
+    cost = dict(sim_time=sum(r.sim_time for r in runs), wall=time.perf_counter() - t0)
+    pb.write_report(runs, study, Path(args.report), cost)
+    s = pb.summary(runs)
+    print(f"playback: {s['n']} transitions, worst {100 * s['worst']:+.2f}%, median |err| {100 * s['median']:.2f}%, "
+          f"outside {s['failing']}, pulse mismatches {s['mismatches']}; ngspice {cost['sim_time']:.1f} s")
+    for x in study:
+        print(f"step study {x.design}: {x.crossings} crossings, worst movement {x.worst_move_ps:.4f} ps")
+    print(f"report {args.report}")
+    return 0
+
+
 COMMANDS = {
     "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
     "offgrid": (cmd_offgrid, "OpenSTA report_dcalc vs ngspice at off-grid points", "offgrid", True),
@@ -323,13 +354,17 @@ COMMANDS = {
     "convergence": (cmd_convergence, "refinement study of every deck family's numerical settings",
                     "convergence", False),
     "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),
+    "verilog": (cmd_verilog, "write the Verilog cell models (build/CORNER/lucor_CORNER.v)", None, False),
+    "playback": (cmd_playback, "Icarus with the models and OpenSTA's SDF vs ngspice, per transition",
+                 "verilog", True),
 }
 
 
 # Tools each command runs (checked on PATH before the first simulation).
 TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
          "ring": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
-         "convergence": ("ngspice", "sta"), "merge": ()}
+         "convergence": ("ngspice", "sta"), "merge": (), "verilog": (),
+         "playback": ("ngspice", "sta", "yosys", "iverilog", "vvp")}
 
 
 def main(argv=None):
@@ -353,6 +388,11 @@ def main(argv=None):
             p.add_argument("--corners", nargs="+", default=None)
         elif name == "convergence":
             p.add_argument("--only", nargs="+", default=None, help="families whose name contains one of these")
+        elif name == "verilog":
+            p.add_argument("--out", default=None, help="default build/CORNER/lucor_CORNER.v")
+        elif name == "playback":
+            p.add_argument("--designs", nargs="+", default=None, help="pipeN and real designs (default: all)")
+            p.add_argument("--study", action="store_true", help="also the time-step refinement study")
         elif name == "bench":
             p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")

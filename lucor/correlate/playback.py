@@ -48,18 +48,31 @@ STIMULI = ROOT / "tests" / "cases" / "playback"
 TB_TEMPLATE = Path(__file__).resolve().parents[1] / "verilog" / "templates" / "playback_tb.v"
 REL_TOL = 0.10               # per transition, from its launching event (issue 22's mark)
 # Floor: under FLOOR_PS of absolute error a transition passes whatever its
-# relative error.  The two simulations' own resolution: the SDF's 6 digits
-# (1 fs), Icarus's 1 fs precision, and ngspice's crossing time, which moved
-# by at most PLAYBACK_STEP_MOVE_PS under step/4 (the refinement study below).
+# relative error.  The two simulations' own resolution, measured: ngspice's
+# crossing times moved by at most PLAYBACK_STEP_MOVE_PS under step/4 (the
+# study below); the SDF's 6 digits and Icarus's precision are 1 fs; the
+# INTERCONNECTs from or to a port that Icarus cannot take are left out
+# (0.3 ps and under, reports/verilog.md).  1 ps is over their sum (0.36 + 0.3).
 FLOOR_PS = 1.0
-# ngspice's largest internal step (tmax), times env.check.step_scale.
-# Refinement study (`python3 -m lucor.cli playback --study`, pipe2 and
-# counter4): see reports/verilog.md; step/4 moved every matched crossing by
-# at most PLAYBACK_STEP_MOVE_PS.
-PLAYBACK_STEP_S = 2e-12
-PLAYBACK_STEP_MOVE_PS = None
+# ngspice's largest internal step (tran's tmax), times env.check.step_scale.
+# Refinement study (`python3 -m lucor.cli playback --study`: pipe2 and
+# counter4, every crossing of every measured node, step vs step/4):
+#   5 ps: worst 0.83 ps, 0.26 % of the time from launch (over MOVE_TIMING, 0.2 %)
+#   3 ps: worst 0.36 ps, 0.14 %   <- chosen; ngspice 35 s for counter4 (x3.6 at step/4)
+#   2 ps: worst 0.18 ps, 0.066 %; ngspice 65 s for counter4
+PLAYBACK_STEP_S = 3e-12
+PLAYBACK_STEP_MOVE_PS = 0.36
 T_EDGE_NS = 1.0              # first clock edge's 50 % point: the DC start settles before it
+# Data inputs change this fraction of a period before the clock edge that
+# captures them: with the clock low and settled, so every flip-flop's D pin
+# has the load OpenSTA's max view gives it (master transparent, 3.07 fF at tt;
+# with the inputs changing on the falling clock edge, a D pin's load changed
+# under the edge and the clr -> n24 fall of counter4 came 20 ps faster in
+# SPICE than the max view, 55 %).
+INPUT_LEAD = 0.25
 PICK = "max"                 # which value of OpenSTA's (min::max) triples Icarus takes (-Tmax)
+OTHER = "min"                # also run, reported beside each miss (the capacitance ranges' low end)
+VIEWS = (PICK, OTHER)
 PIPELINES = tuple(range(2, 11))
 REAL_DESIGNS = ("counter4", "lfsr8", "alu4")
 
@@ -114,7 +127,7 @@ class Stimulus:
         out = []
         for k in range(1, len(self.rows)):
             if self.rows[k][i] != self.rows[k - 1][i]:
-                out.append((self.edge_ns(k) - self.period_ns / 2, self.rows[k][i]))
+                out.append((self.edge_ns(k) - INPUT_LEAD * self.period_ns, self.rows[k][i]))
         return out
 
     def clock(self) -> list:
@@ -194,14 +207,15 @@ def testbench(design: GateDesign, st: Stimulus, sdf_name: str, defparams: str, v
                            tail=f"{st.stop_ns - now:.6f}" if st.stop_ns > now else "0")
 
 
-def run_icarus(models: Path, design_v: Path, tb_text: str, work: Path) -> str:
-    """Compile and run; returns the VCD text.  Any SDF error or warning fails."""
+def run_icarus(models: Path, design_v: Path, tb_text: str, work: Path, pick: str = PICK) -> str:
+    """Compile and run with -T<pick>; returns the VCD text.  Any SDF error or
+    warning fails."""
     for tool in ("iverilog", "vvp"):
         if not shutil.which(tool):
             raise PlaybackError(f"the playback needs Icarus Verilog ({tool}) on PATH")
-    tb = work / "tb.v"
+    tb = work / f"tb_{pick}.v"
     tb.write_text(tb_text)
-    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", "-Tmax", "-o", "tb.vvp",
+    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", "-ginterconnect", f"-T{pick}", "-o", "tb.vvp",
                            str(models), str(design_v), str(tb)], cwd=work, capture_output=True, text=True,
                           timeout=300)
     noise = [ln for ln in (comp.stdout + comp.stderr).splitlines()
@@ -213,7 +227,7 @@ def run_icarus(models: Path, design_v: Path, tb_text: str, work: Path) -> str:
     if run.returncode or bad:
         raise PlaybackError(f"vvp in {work} (rc {run.returncode}):\n" + "\n".join(bad[-20:] or
                                                                                   run.stdout.splitlines()[-20:]))
-    return (work / "tb.vcd").read_text()
+    return (work / f"tb_{pick}.vcd").read_text()
 
 
 # --- ngspice side ------------------------------------------------------------
@@ -318,6 +332,7 @@ class DesignPlayback:
     cached: bool
     port_interconnects: int     # INTERCONNECTs from ports Icarus cannot annotate (left out)
     max_port_interconnect_ps: float
+    other_view: tuple = ()      # the same transitions with OTHER's delays (reported, not gated)
 
 
 @dataclass(frozen=True)
@@ -326,7 +341,7 @@ class Prepared:
     stimulus: Stimulus
     deck: Deck
     nets: tuple
-    verilog: dict               # net -> [(t, edge)]
+    verilog: dict               # view -> net -> [(t, edge)]
     start_s: float
     port_ic: tuple
 
@@ -337,11 +352,13 @@ def prepare(env, libs, design: GateDesign, work: Path, slew: float, models: Path
     work.mkdir(parents=True, exist_ok=True)
     st = stimulus_for(design)
     sdf = sta_sdf(env, libs, design, st, work, slew)
-    split = for_icarus(sdf.read_text(), design.inputs + design.outputs, PICK, str(sdf))
-    (work / "icarus.sdf").write_text(split.text)
-    tb = testbench(design, st, "icarus.sdf", defparam_lines(split.defparams), "tb.vcd")
-    vcd = run_icarus(models, work / f"{design.top}.v", tb, work)
-    allev = ev.vcd_events(vcd, scope="dut")
+    views = {}
+    for pick in VIEWS:
+        split = for_icarus(sdf.read_text(), design.inputs + design.outputs, pick, str(sdf))
+        (work / "icarus.sdf").write_text(split.text)
+        tb = testbench(design, st, "icarus.sdf", defparam_lines(split.defparams), f"tb_{pick}.vcd")
+        views[pick] = ev.vcd_events(run_icarus(models, work / f"{design.top}.v", tb, work, pick), scope="dut")
+    allev = views[PICK]
     drivers = design.drivers()
     missing = sorted(set(drivers) - set(allev))
     if missing:
@@ -352,16 +369,17 @@ def prepare(env, libs, design: GateDesign, work: Path, slew: float, models: Path
         raise PlaybackError(f"{design.top}: Icarus holds x or z until the end ({t_x:.6g} s); "
                             f"the stimulus {st.name} never fills every flip-flop")
     deck, nets = playback_deck(env, design, st, slew, cells_file)
-    verilog = {n: ev.transitions(allev[n]) for n in nets}
+    verilog = {v: {n: ev.transitions(views[v][n]) for n in nets} for v in VIEWS}
     return Prepared(design, st, deck, tuple(nets), verilog, later[0], split.port_interconnects)
 
 
 def compare(p: Prepared, result) -> DesignPlayback:
     spice = spice_events(result, list(p.nets))
-    pairs, bad = ev.match(p.verilog, spice, p.stimulus.launches(), p.start_s)
+    pairs, bad = ev.match(p.verilog[PICK], spice, p.stimulus.launches(), p.start_s)
+    other = ev.match(p.verilog[OTHER], spice, p.stimulus.launches(), p.start_s)[0]
     ic = [max(r, f) * 1e3 for _, _, r, f in p.port_ic]
     return DesignPlayback(p.design.top, len(p.design.instances), pairs, bad, p.start_s, result.sim_time,
-                          result.cached, len(ic), max(ic, default=0.0))
+                          result.cached, len(ic), max(ic, default=0.0), other)
 
 
 def run_playback(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
@@ -388,3 +406,129 @@ def summary(runs) -> dict:
                 median=float(np.median(np.abs(rel))) if rel.size else float("nan"),
                 failing=sum(not passes(t) for r in runs for t in r.transitions),
                 mismatches=sum(len(r.mismatches) for r in runs))
+
+
+@dataclass(frozen=True)
+class StepStudy:
+    design: str
+    step_s: float
+    crossings: int
+    worst_move_ps: float        # largest |t(step) - t(step/4)| over every crossing
+    worst_move_rel: float       # largest of the same / the crossing's time from its launching event
+    sim_time: float             # ngspice time at the chosen step
+    sim_time_refined: float     # at step/4
+
+
+def step_study(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
+    """The refinement study of PLAYBACK_STEP_S: every design's deck at the
+    step and at step/4 (env.check.refined('step/4')); every crossing of
+    every measured node compared (the same count required)."""
+    from dataclasses import replace
+    slew = slew or env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    work = Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    cells_file = work / "cells.spice"
+    cells_file.write_text(subckt_library() + "\n")
+    fine = replace(env, check=env.check.refined("step/4"))
+    out = []
+    for d in designs:
+        st = stimulus_for(d)
+        (deck, nets), (deck4, _) = (playback_deck(e, d, st, slew, cells_file) for e in (env, fine))
+        r, r4 = run_decks([deck, deck4], executor)
+        a, b = spice_events(r, nets), spice_events(r4, nets)
+        moves, rel = [], []
+        launch = [t for t, _ in st.launches()]
+        for n in nets:
+            if [e for _, e in a[n]] != [e for _, e in b[n]]:
+                raise PlaybackError(f"{d.top}: net {n} crosses {len(a[n])} times at the step and "
+                                    f"{len(b[n])} times at step/4")
+            for (x, _), (y, _) in zip(a[n], b[n]):
+                moves.append(abs(x - y))
+                before = [t for t in launch if t < y]
+                if before:
+                    rel.append(abs(x - y) / (y - before[-1]))
+        out.append(StepStudy(d.top, PLAYBACK_STEP_S, len(moves), max(moves) * 1e12, max(rel), r.sim_time,
+                             r4.sim_time))
+    return out
+
+
+def _other(run: DesignPlayback, t: ev.Transition):
+    """The same transition in the other view (None if it is not there)."""
+    for o in run.other_view:
+        if (o.net, o.launch, o.edge, o.t_spice) == (t.net, t.launch, t.edge, t.t_spice):
+            return o
+    return None
+
+
+def _pulse_ps(run_events: tuple) -> str:
+    return ", ".join(e for e in run_events) or "-"
+
+
+def write_report(runs, study, path: Path, cost: dict) -> None:
+    """reports/verilog.md and its histogram (report writer: long by nature)."""
+    from .plots import error_histograms
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    png = path.with_suffix(".png")
+    groups = {}
+    for r in runs:
+        key = "pipelines" if r.top.startswith("pipe") else r.top
+        groups.setdefault(key, []).extend(t.relative for t in r.transitions)
+    error_histograms(groups, png, "Icarus (SDF) - ngspice, per transition from its launching event", REL_TOL)
+    s = summary(runs)
+    lines = ["# Verilog cell models played back against the transistor netlists", "",
+             "Generated by `make verilog` (`python3 -m lucor.cli playback`); lucor/correlate/playback.py.",
+             "Icarus Verilog with Lucor's generated models (`build/<corner>/lucor_<corner>.v`) and OpenSTA's SDF "
+             f"({PICK} view: `iverilog -T{PICK}`) against one ngspice transient of the whole netlist (cell netlists, "
+             "the SPEF's RC, the check settings), same stimulus (`tests/cases/playback/*.stim`). Every transition "
+             "of every net a cell drives, from its launching event (clock edge or input change), matched edge "
+             f"by edge. Bound: {100 * REL_TOL:g} % per transition, or {FLOOR_PS:g} ps.", "",
+             f"**{s['n']} transitions: worst {100 * s['worst']:+.2f} %, median |error| {100 * s['median']:.2f} %; "
+             f"{s['failing']} outside the bound; {s['mismatches']} windows where the two disagree on the "
+             f"transitions (pulses).**", "", f"![histogram]({png.name})", "",
+             "| design | cells | transitions | worst % | median abs % | outside | pulse mismatches | ngspice s |",
+             "|---|---|---|---|---|---|---|---|"]
+    for r in runs:
+        rel = np.array([t.relative for t in r.transitions])
+        w = rel[np.argmax(np.abs(rel))] if rel.size else float("nan")
+        lines.append(f"| {r.top} | {r.cells} | {len(r.transitions)} | {100 * w:+.2f} | "
+                     f"{100 * np.median(np.abs(rel)):.2f} | {sum(not passes(t) for t in r.transitions)} | "
+                     f"{len(r.mismatches)} | {r.sim_time:.1f} |")
+    lines += ["", "## Transitions outside the bound", "",
+              f"With the {OTHER} view's delay of the same transition beside it (OpenSTA's capacitance-range low "
+              "end: receivers whose output holds).", "",
+              "| design | net | edge | launch | launched at ns | Icarus ps | ngspice ps | error % | "
+              f"{OTHER} view % |", "|---|---|---|---|---|---|---|---|---|"]
+    for r in runs:
+        for t in sorted((t for t in r.transitions if not passes(t)), key=lambda t: -abs(t.relative)):
+            o = _other(r, t)
+            lines.append(f"| {r.top} | {t.net} | {t.edge} | {t.launch_kind} | {t.launch * 1e9:.3f} | "
+                         f"{t.since_verilog * 1e12:.2f} | {t.since_spice * 1e12:.2f} | {100 * t.relative:+.2f} | "
+                         f"{100 * o.relative:+.2f} |" if o else " - |")
+    lines += ["", "## Windows where the simulations disagree on the transitions", "",
+              "| design | net | launched at ns | Icarus | ngspice |", "|---|---|---|---|---|"]
+    for r in runs:
+        for m in r.mismatches:
+            lines.append(f"| {r.top} | {m.net} | {m.launch * 1e9:.3f} | {_pulse_ps(m.verilog)} | {_pulse_ps(m.spice)} |")
+    lines += ["", "## What Icarus annotates (Icarus 13.0, OpenSTA 3.1's SDF; lucor/verilog/sdf.py)", "",
+              "- IOPATH: annotated (edge paths of the flip-flop too); `-Tmax`/`-Tmin` picks from (min::max).",
+              "- COND: not annotated (OpenSTA's `A1 & ~A2` is a syntax error to its parser; a bare name parses but "
+              "its IOPATH is dropped, and an unconditional IOPATH sets every state-dependent path of the two pins). "
+              "Icarus does honour the models' `if (...)` paths, so each COND delay is set by `defparam` on the "
+              "model's conditional-path parameter.",
+              "- INTERCONNECT: annotated with `-ginterconnect` between instance pins; from or to a port it stops "
+              f"the annotation, so those are left out: {sum(r.port_interconnects for r in runs)} entries, the "
+              f"largest {max((r.max_port_interconnect_ps for r in runs), default=0):.3f} ps.",
+              "- TIMINGCHECK: not supported (Icarus implements no timing check); left out of its SDF.", ""]
+    if study:
+        lines += ["## Time step (refinement study)", "",
+                  f"ngspice's largest step {PLAYBACK_STEP_S * 1e12:g} ps against step/4, every crossing of every "
+                  "measured node:", "", "| design | crossings | worst movement ps | worst movement % of the time from "
+                  "launch | ngspice s (step) | ngspice s (step/4) |", "|---|---|---|---|---|---|"]
+        lines += [f"| {x.design} | {x.crossings} | {x.worst_move_ps:.4f} | {100 * x.worst_move_rel:.3f} | "
+                  f"{x.sim_time:.1f} | "
+                  f"{x.sim_time_refined:.1f} |" for x in study]
+        lines.append("")
+    lines += ["## Cost", "", f"ngspice analysis {cost.get('sim_time', 0):.1f} s over {len(runs)} decks; "
+              f"wall {cost.get('wall', 0):.1f} s (OpenSTA, Icarus twice per design, ngspice).", ""]
+    path.write_text("\n".join(lines))

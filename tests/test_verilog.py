@@ -1,0 +1,145 @@
+"""The generated Verilog models in the simulators: every module compiles in
+Icarus and lints clean in Verilator (-Wall), each cell's model against its
+Liberty function on every input state, the flip-flop (and a synthetic one
+with an asynchronous clear) against its `ff` entry, and the facts of
+Icarus's SDF annotation that lucor/verilog/sdf.py works around, measured.
+No ngspice."""
+from __future__ import annotations
+
+import itertools
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from lucor.cells.table import CELLS, evaluate
+from lucor.verilog.models import library_text, module_text
+from tests.test_verilog_pure import CLEAR_FF
+
+
+def _icarus(tmp: Path, sources: dict, top_text: str, args=()) -> str:
+    for name, text in sources.items():
+        (tmp / name).write_text(text)
+    (tmp / "tb.v").write_text(top_text)
+    comp = subprocess.run(["iverilog", "-g2012", "-gspecify", *args, "-o", "sim.vvp", *sources, "tb.v"],
+                          cwd=tmp, capture_output=True, text=True, timeout=120)
+    noise = [ln for ln in (comp.stdout + comp.stderr).splitlines()
+             if ln.strip() and "Timing checks are not supported" not in ln]
+    assert comp.returncode == 0 and not noise, "\n".join(noise)
+    run = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=tmp, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return run.stdout
+
+
+def test_library_compiles_in_icarus(tmp_path):
+    text = library_text(list(CELLS.values()) + [CLEAR_FF])
+    tb = "`timescale 1ns/1fs\nmodule tb; initial $display(\"LUCOR_OK\"); endmodule\n"
+    assert "LUCOR_OK" in _icarus(tmp_path, {"lib.v": text}, tb)
+
+
+@pytest.mark.parametrize("cell", list(CELLS.values()) + [CLEAR_FF], ids=lambda c: c.name)
+def test_verilator_lint_clean(tmp_path, cell):
+    lib = tmp_path / "lib.v"
+    lib.write_text(library_text(list(CELLS.values()) + [CLEAR_FF]))
+    p = subprocess.run(["verilator", "--lint-only", "-Wall", "-Wno-DECLFILENAME", "--top-module", cell.name,
+                        str(lib)], capture_output=True, text=True, timeout=120)
+    assert p.returncode == 0 and "%Warning" not in p.stderr and "%Error" not in p.stderr, p.stderr
+
+
+def _comb_tb(cell) -> str:
+    ins, outs = cell.inputs, cell.outputs
+    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
+             f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});", "  initial begin"]
+    for bits in itertools.product((0, 1), repeat=len(ins)):
+        lines += [f"    {p} = 1'b{b};" for p, b in zip(ins, bits)]
+        lines.append(f'    #1 $display("S {"".join(map(str, bits))} {" ".join("%b" for _ in outs)}", '
+                     f'{", ".join(outs)});')
+    lines += ["  end", "endmodule", ""]
+    return "\n".join(lines)
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS.values() if not c.is_sequential], ids=lambda c: c.name)
+def test_combinational_model_exhaustive(tmp_path, cell):
+    out = _icarus(tmp_path, {"m.v": library_text([cell])}, _comb_tb(cell))
+    seen = re.findall(r"^S (\d+) (.+)$", out, re.M)
+    assert len(seen) == 2 ** len(cell.inputs)
+    for bits, vals in seen:
+        state = dict(zip(cell.inputs, map(int, bits)))
+        want = [str(int(evaluate(cell.pin(o).function, state))) for o in cell.outputs]
+        assert vals.split() == want, (cell.name, state)
+
+
+# (D, RESET_B, action) then Q is displayed: the flip-flop's next state on every
+# (D, stored) pair, clear asynchronous (no clock), clear holding against a clock edge.
+SEQ = [(1, 1, "clk"), (0, 1, "clk"), (0, 1, "clk"), (1, 1, "clk"), (1, 1, "clk"), (1, 0, "none"),
+       (1, 0, "clk"), (1, 1, "none"), (1, 1, "clk"), (0, 1, "none")]
+
+
+def _ff_tb(cell, has_clear: bool) -> tuple:
+    pins = "D, CLK" + (", RESET_B" if has_clear else "")
+    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {pins};", "  wire Q;",
+             f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in pins.split(', '))}, .Q(Q));",
+             "  initial begin", "    CLK = 0;" + (" RESET_B = 1;" if has_clear else "")]
+    q, want = None, []
+    for d, r, act in SEQ:
+        if not has_clear and r == 0:
+            continue
+        lines.append(f"    D = {d};" + (f" RESET_B = {r};" if has_clear else "") + " #1;")
+        if act == "clk":
+            lines.append("    CLK = 1; #1 CLK = 0; #1;")
+        lines.append('    $display("Q %b", Q);')
+        if has_clear and r == 0:
+            q = 0
+        elif act == "clk":
+            q = d
+        want.append("x" if q is None else str(q))
+    lines += ["  end", "endmodule", ""]
+    return "\n".join(lines), want
+
+
+@pytest.mark.parametrize("cell, has_clear", [(CELLS["lucor_dfxtp_1"], False), (CLEAR_FF, True)],
+                         ids=["lucor_dfxtp_1", "clear"])
+def test_flip_flop_model(tmp_path, cell, has_clear):
+    tb, want = _ff_tb(cell, has_clear)
+    out = _icarus(tmp_path, {"m.v": "`timescale 1ns/1fs\n" + module_text(cell)}, tb)
+    assert re.findall(r"^Q (\w)$", out, re.M) == want
+
+
+AOI_TB = """`timescale 1ns/1fs
+module tb;
+  reg A1 = 0, A2 = 0, B1 = 0; wire Y;
+  lucor_aoi21_1 dut (.A1(A1), .A2(A2), .B1(B1), .Y(Y));
+  DEFPARAMS
+  initial begin
+    $sdf_annotate("t.sdf", dut);
+    #10 B1 = 1; #10 B1 = 0; #10 A2 = 1; #10 B1 = 1; #10 $finish;
+  end
+  always @(Y) $display("Y %0.3f %b", $realtime, Y);
+endmodule
+"""
+SDF_HEAD = '(DELAYFILE (SDFVERSION "3.0") (DESIGN "tb") (DIVIDER /) (TIMESCALE 1ns) (CELL (CELLTYPE "lucor_aoi21_1") (INSTANCE) (DELAY (ABSOLUTE '
+
+
+def _aoi(tmp, body: str, defparams: str = "") -> list:
+    (tmp / "t.sdf").write_text(SDF_HEAD + body + "))))\n")
+    out = _icarus(tmp, {"m.v": library_text([CELLS["lucor_aoi21_1"]])}, AOI_TB.replace("DEFPARAMS", defparams),
+                  ("-Tmax",))
+    return [(float(t), v) for t, v in re.findall(r"^Y ([0-9.]+) (\w)$", out, re.M)], out
+
+
+def test_icarus_sdf_facts(tmp_path):
+    """What lucor/verilog/sdf.py states of Icarus's $sdf_annotate, measured:
+    an unconditional IOPATH of B1->Y sets every state's path (the last one
+    wins); a COND with a bare name parses but its IOPATH is not annotated;
+    OpenSTA's COND expression is refused; the defparams set the state's delay."""
+    both, _ = _aoi(tmp_path, "(IOPATH B1 Y (1::2) (3::4)) (IOPATH B1 Y (5::6) (7::8))")
+    assert both[1:] == [(18.0, "0"), (26.0, "1"), (48.0, "0")]      # (!A1&!A2) and (!A1&A2) both 6/8
+    bare, _ = _aoi(tmp_path, "(COND A2 (IOPATH B1 Y (5::6) (7::8)))")
+    assert bare[1:] == [(10.0, "0"), (20.0, "1"), (40.0, "0")]     # not annotated: zero delay
+    _, out = _aoi(tmp_path, "(COND ~A1 & A2 (IOPATH B1 Y (5::6) (7::8)))")
+    assert "Invalid/malformed COND" in out
+    dp = ("defparam dut.tpd_B1_Y_A1_0_A2_0_rise = 1.5, dut.tpd_B1_Y_A1_0_A2_0_fall = 2.5, "
+          "dut.tpd_B1_Y_A1_0_A2_1_rise = 3.5, dut.tpd_B1_Y_A1_0_A2_1_fall = 4.5;")
+    cond, _ = _aoi(tmp_path, "(IOPATH A1 Y (1::1) (1::1))", dp)
+    assert cond[1:] == [(12.5, "0"), (21.5, "1"), (44.5, "0")]
