@@ -221,3 +221,17 @@ def test_golden_models_aoi21_and_flip_flop():
     cell and the flip-flop (tests/golden/verilog_models.ok)."""
     from tests.test_golden import check_golden
     check_golden("verilog_models", module_text(CELLS["lucor_aoi21_1"]) + module_text(CELLS["lucor_dfxtp_1"]))
+
+
+def test_sdf_cell_of_only_conds_is_left_out():
+    """A MUX2 has COND entries only: its emptied cell would be a syntax
+    error to Icarus ("Invalid/malformed delay type"), so it is left out."""
+    mux = SDF.replace('(CELLTYPE "lucor_aoi21_1") (INSTANCE u1)\n  (DELAY (ABSOLUTE\n    (IOPATH A1 Y (0.053950::0.089045) (0.034684::0.054874))\n', '(CELLTYPE "lucor_aoi21_1") (INSTANCE u1)\n  (DELAY (ABSOLUTE\n')
+    assert mux != SDF
+    got = for_icarus(mux, ("a", "y"))
+    from lucor.verilog.sdf import parse
+    cells = [next(g[1] for g in x if isinstance(g, list) and g[0] == "INSTANCE" and len(g) > 1)
+             for x in parse(got.text) if isinstance(x, list) and x[0] == "CELL" and
+             any(isinstance(g, list) and g[0] == "INSTANCE" and len(g) > 1 for g in x)]
+    assert cells == ["u3"] and len(got.defparams) == 4
+    assert "(ABSOLUTE)" not in got.text and "(DELAY)" not in got.text

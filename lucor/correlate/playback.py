@@ -63,13 +63,22 @@ FLOOR_PS = 1.0
 PLAYBACK_STEP_S = 3e-12
 PLAYBACK_STEP_MOVE_PS = 0.36
 T_EDGE_NS = 1.0              # first clock edge's 50 % point: the DC start settles before it
-# Data inputs change this fraction of a period before the clock edge that
-# captures them: with the clock low and settled, so every flip-flop's D pin
-# has the load OpenSTA's max view gives it (master transparent, 3.07 fF at tt;
-# with the inputs changing on the falling clock edge, a D pin's load changed
-# under the edge and the clr -> n24 fall of counter4 came 20 ps faster in
-# SPICE than the max view, 55 %).
-INPUT_LEAD = 0.25
+# Data inputs change while the clock is low and settled, one port at a time.
+# Low and settled: every flip-flop's D pin then has the load OpenSTA's max
+# view gives it (master transparent, 3.07 fF at tt); with the inputs changing
+# on the falling clock edge, counter4's clr -> n24 fall (a D pin's load
+# changing under the edge) came 20 ps faster in SPICE than the max view
+# (+55 %; +15.5 % once the clock had settled).  One at a time: two inputs of
+# one gate switching together is not a timing arc (NLDM, SDF and the
+# models time one input at a time); with lfsr8's load and seed_3 falling
+# together, NAND2 u47's rise took 45.5 ps in SPICE against its single-input
+# arc's 67.6 ps (+48.7 %).  A row's changing ports take INPUT_SLOT_NS slots in
+# port order from INPUT_START_NS after the falling edge; the last slot must
+# leave INPUT_MARGIN_NS before the capturing edge (input cones: 0.28 ns and
+# under, measured, plus setup).
+INPUT_START_NS = 0.4
+INPUT_SLOT_NS = 0.4
+INPUT_MARGIN_NS = 0.6
 PICK = "max"                 # which value of OpenSTA's (min::max) triples Icarus takes (-Tmax)
 OTHER = "min"                # also run, reported beside each miss (the capacitance ranges' low end)
 VIEWS = (PICK, OTHER)
@@ -121,13 +130,19 @@ class Stimulus:
     def edge_ns(self, k: int) -> float:
         return T_EDGE_NS + k * self.period_ns
 
+    def slots(self, k: int) -> list:
+        """Ports that change at row k, in port order (their slot order)."""
+        return [p for i, p in enumerate(self.ports) if self.rows[k][i] != self.rows[k - 1][i]]
+
     def changes(self, port: str) -> list:
         """[(time ns, value)] of one data port after its initial value."""
         i = self.ports.index(port)
         out = []
         for k in range(1, len(self.rows)):
-            if self.rows[k][i] != self.rows[k - 1][i]:
-                out.append((self.edge_ns(k) - INPUT_LEAD * self.period_ns, self.rows[k][i]))
+            slots = self.slots(k)
+            if port in slots:
+                out.append((self.edge_ns(k) - self.period_ns / 2 + INPUT_START_NS
+                            + slots.index(port) * INPUT_SLOT_NS, self.rows[k][i]))
         return out
 
     def clock(self) -> list:
@@ -164,7 +179,13 @@ def read_stimulus(path: Path) -> Stimulus:
             rows.append(tuple(int(x) for x in s))
     if period is None or not ports or len(rows) < 2:
         raise PlaybackError(f"{path}: needs period_ns, ports and at least two rows")
-    return Stimulus(Path(path).stem, period, ports, tuple(rows))
+    st = Stimulus(Path(path).stem, period, ports, tuple(rows))
+    room = int((period / 2 - INPUT_START_NS - INPUT_MARGIN_NS) // INPUT_SLOT_NS) + 1
+    for k in range(1, len(rows)):
+        if len(st.slots(k)) > room:
+            raise PlaybackError(f"{path}: row {k} changes {len(st.slots(k))} ports; a period of {period:g} ns "
+                                f"has {room} slots of {INPUT_SLOT_NS:g} ns")
+    return st
 
 
 def stimulus_for(design: GateDesign) -> Stimulus:

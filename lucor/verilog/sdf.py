@@ -125,6 +125,10 @@ def _split_cell(cell: list, pick: str, where: str, conds: list, ports: list, por
         if isinstance(x, list) and x[0] == "DELAY":
             x = [g if not (isinstance(g, list) and g[0] == "ABSOLUTE") else
                  _split_absolute(g, celltype, inst, pick, where, conds, ports, ports_in) for g in x]
+            # an emptied group is a syntax error to Icarus ("Invalid/malformed delay type")
+            x = [g for g in x if not (isinstance(g, list) and len(g) == 1)]
+            if len(x) == 1:
+                continue
         out.append(x)
     return out
 
@@ -163,6 +167,9 @@ def for_icarus(text: str, ports: tuple, pick: str = "max", name: str = "sdf") ->
     conds, port_ic = [], []
     out = [x if not (isinstance(x, list) and x[0] == "CELL") else
            _split_cell(x, pick, name, conds, port_ic, set(ports)) for x in tree]
+    # a cell left with no DELAY (every entry a COND: MUX2) is left out
+    out = [x for x in out if not (isinstance(x, list) and x[0] == "CELL" and
+                                  not any(isinstance(g, list) and g[0] == "DELAY" for g in x))]
     return IcarusSdf(write(out) + "\n", tuple(conds), tuple(port_ic))
 
 

@@ -1,0 +1,64 @@
+"""Verilog/SDF playback against ngspice (issue 22) on a CI-sized subset:
+Icarus with Lucor's generated models and OpenSTA's SDF of the session's
+merged library against one ngspice transient of the whole netlist, every
+transition of every net a cell drives, per transition from its launching
+event.  `make verilog` runs every pipeline (N = 2..10) and the real-logic
+designs (reports/verilog.md).  A transition outside the bound, or a window
+where the two simulations disagree on the transitions, may only be a row of
+tests/unmet.toml (check "verilog playback")."""
+import pytest
+
+from tests._summary import record
+
+CORNER = "tt_025C_1v80"
+CHECK = "verilog playback"
+# pipe2, pipe6 and counter4: 3 decks (measured: ngspice analysis PIPE2 + PIPE6 +
+# COUNTER4 seconds, see the module's print and reports/verilog.md)
+SUBSET = ("pipe2", "pipe6", "counter4")
+
+
+@pytest.fixture(scope="module")
+def runs(characterised, executor, tmp_path_factory):
+    from lucor.correlate import playback as pb
+    env, _, _, merged = characterised
+    work = tmp_path_factory.mktemp("playback")
+    designs = [pb.pipeline_design(int(n[4:])) if n.startswith("pipe") else pb.real_design(n, merged, work / "synth")
+               for n in SUBSET]
+    out = pb.run_playback(env, [merged], designs, work, executor)
+    print(f"playback: {len(out)} decks, ngspice analysis {sum(r.sim_time for r in out):.1f} s")
+    return out
+
+
+def item(top: str, t) -> str:
+    return f"{top} {t.net} {t.edge} launched {t.launch * 1e9:.3f} ns ({t.launch_kind})"
+
+
+def pulse_item(top: str, m) -> str:
+    return f"{top} {m.net} pulse launched {m.launch * 1e9:.3f} ns"
+
+
+def test_every_design_was_compared(runs):
+    assert [r.top for r in runs] == list(SUBSET)
+    for r in runs:
+        # every net a cell drives made transitions after the warm-up, in both simulations
+        assert len(r.transitions) >= r.cells, r.top
+        assert r.start_s > 0 and r.max_port_interconnect_ps < 1.0
+
+
+def test_every_transition_within_10_percent_or_listed(runs):
+    from lucor.correlate.playback import FLOOR_PS, REL_TOL, passes
+    from tests._unmet import assert_exactly_listed
+    failing = {item(r.top, t) for r in runs for t in r.transitions if not passes(t)}
+    failing |= {pulse_item(r.top, m) for r in runs for m in r.mismatches}
+    checked = {item(r.top, t) for r in runs for t in r.transitions} | \
+        {pulse_item(r.top, m) for r in runs for m in r.mismatches}
+    record(CHECK, [t.relative for r in runs for t in r.transitions], f"{100 * REL_TOL:g} % ({FLOOR_PS:g} ps)")
+    assert_exactly_listed(CHECK, CORNER, failing, within=checked)
+
+
+def test_pipelines_meet_the_mark_with_no_row(runs):
+    """The pipelines carry no row: every transition within the bound, no pulse."""
+    from lucor.correlate.playback import passes
+    for r in runs:
+        if r.top.startswith("pipe"):
+            assert not r.mismatches and all(passes(t) for t in r.transitions), r.top
