@@ -321,12 +321,15 @@ def cmd_playback(args):
     work = Path("build") / args.corner / "playback"
     names = args.designs or [f"pipe{n}" for n in pb.PIPELINES] + list(pb.REAL_DESIGNS)
     t0 = time.perf_counter()
+
+    def design(n):
+        return pb.pipeline_design(int(n[4:])) if n.startswith("pipe") else pb.real_design(n, args.libs[0],
+                                                                                         work / "synth")
     with _executor(args.jobs) as ex:
-        designs = [pb.pipeline_design(int(n[4:])) if n.startswith("pipe") else
-                   pb.real_design(n, args.libs[0], work / "synth") for n in names]
-        runs = pb.run_playback(env, args.libs, designs, work, ex)
-        study = pb.step_study(env, args.libs, [designs[0], designs[-1]], work / "study", ex) if args.study else []
-    cost = dict(sim_time=sum(r.sim_time for r in runs), wall=time.perf_counter() - t0)
+        runs = pb.run_playback(env, args.libs, [design(n) for n in names], work, ex)
+        cost = dict(sim_time=sum(r.sim_time for r in runs), wall=time.perf_counter() - t0)
+        study = pb.step_study(env, args.libs, [design(n) for n in pb.STUDY_DESIGNS], work / "study", ex) \
+            if args.study else []
     pb.write_report(runs, study, Path(args.report), cost)
     s = pb.summary(runs)
     print(f"playback: {s['n']} transitions, worst {100 * s['worst']:+.2f}%, median |err| {100 * s['median']:.2f}%, "

@@ -29,12 +29,15 @@ def runs(characterised, executor, tmp_path_factory):
     return out
 
 
-def item(top: str, t) -> str:
-    return f"{top} {t.net} {t.edge} launched {t.launch * 1e9:.3f} ns ({t.launch_kind})"
-
-
-def pulse_item(top: str, m) -> str:
-    return f"{top} {m.net} pulse launched {m.launch * 1e9:.3f} ns"
+def items(r) -> set:
+    """The rows a design's misses are listed under (one per kind of miss)."""
+    from lucor.correlate.playback import passes
+    out = set()
+    if any(not passes(t) for t in r.transitions):
+        out.add(f"{r.top}: transitions outside the bound")
+    if r.mismatches:
+        out.add(f"{r.top}: pulses one simulation makes and the other does not")
+    return out
 
 
 def test_every_design_was_compared(runs):
@@ -46,13 +49,16 @@ def test_every_design_was_compared(runs):
 
 
 def test_every_transition_within_10_percent_or_listed(runs):
-    from lucor.correlate.playback import FLOOR_PS, REL_TOL, passes
+    from lucor.correlate.playback import FLOOR_PS, REL_TOL, figures
     from tests._unmet import assert_exactly_listed
-    failing = {item(r.top, t) for r in runs for t in r.transitions if not passes(t)}
-    failing |= {pulse_item(r.top, m) for r in runs for m in r.mismatches}
-    checked = {item(r.top, t) for r in runs for t in r.transitions} | \
-        {pulse_item(r.top, m) for r in runs for m in r.mismatches}
+    failing = set().union(*(items(r) for r in runs))
+    checked = {f"{r.top}: {k}" for r in runs for k in ("transitions outside the bound",
+                                                        "pulses one simulation makes and the other does not")}
     record(CHECK, [t.relative for r in runs for t in r.transitions], f"{100 * REL_TOL:g} % ({FLOOR_PS:g} ps)")
+    for r in runs:
+        f = figures(r)
+        print(f"{r.top}: {f.transitions} transitions, worst {100 * f.worst:+.2f} %, outside {f.failing}, "
+              f"pulses {f.pulses}, ngspice {r.sim_time:.1f} s")
     assert_exactly_listed(CHECK, CORNER, failing, within=checked)
 
 
@@ -62,3 +68,12 @@ def test_pipelines_meet_the_mark_with_no_row(runs):
     for r in runs:
         if r.top.startswith("pipe"):
             assert not r.mismatches and all(passes(t) for t in r.transitions), r.top
+
+
+def test_no_transition_early_beyond_the_bound(runs):
+    """The max view is never optimistic: a transition outside the bound is
+    late in Icarus (the SDF's delay above SPICE's), never early."""
+    from lucor.correlate.playback import passes
+    early = [(r.top, t.net, t.launch, t.relative) for r in runs for t in r.transitions
+             if not passes(t) and t.relative < 0]
+    assert not early, early

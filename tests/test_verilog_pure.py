@@ -211,7 +211,8 @@ def test_match_pairs_in_order_and_flags_pulses():
     assert [(p.launch, p.edge) for p in pairs] == [(1.0, "rise"), (3.0, "fall")]
     assert pairs[0].relative == pytest.approx((0.2 - 0.25) / 0.25)
     assert pairs[1].since_verilog == pytest.approx(0.3) and pairs[1].launch_kind == "clock"
-    assert bad == (ev.Mismatch("n", 2.0, ("fall", "rise"), ()),)
+    assert bad == (ev.Mismatch("n", 2.0, ("fall", "rise"), (), (2.1, 2.15), ()),)
+    assert bad[0].widths[0] == pytest.approx((0.05,)) and bad[0].widths[1] == ()
     with pytest.raises(ev.EventError, match="no SPICE waveform"):
         ev.match({"m": []}, spice, launches, 0.9)
 

@@ -75,15 +75,19 @@ T_EDGE_NS = 1.0              # first clock edge's 50 % point: the DC start settl
 # arc's 67.6 ps (+48.7 %).  A row's changing ports take INPUT_SLOT_NS slots in
 # port order from INPUT_START_NS after the falling edge; the last slot must
 # leave INPUT_MARGIN_NS before the capturing edge (input cones: 0.28 ns and
-# under, measured, plus setup).
+# under, measured, plus setup).  A slot is long enough for the previous
+# port's cone to settle: with 0.4 ns slots lfsr8's en arrived while n24
+# (NOR2 of load and en, fan-out 8) was still rising from load's change, and
+# its fall came 45 ps (64 %) before the arc's, which starts from the rail.
 INPUT_START_NS = 0.4
-INPUT_SLOT_NS = 0.4
+INPUT_SLOT_NS = 0.8
 INPUT_MARGIN_NS = 0.6
 PICK = "max"                 # which value of OpenSTA's (min::max) triples Icarus takes (-Tmax)
 OTHER = "min"                # also run, reported beside each miss (the capacitance ranges' low end)
 VIEWS = (PICK, OTHER)
 PIPELINES = tuple(range(2, 11))
 REAL_DESIGNS = ("counter4", "lfsr8", "alu4")
+STUDY_DESIGNS = ("pipe2", "counter4")   # the time-step refinement study's sample
 
 
 class PlaybackError(RuntimeError):
@@ -421,6 +425,42 @@ def passes(t: ev.Transition) -> bool:
     return abs(t.relative) <= REL_TOL or abs(t.error) <= FLOOR_PS * 1e-12
 
 
+@dataclass(frozen=True)
+class DesignFigures:
+    """One design's figures for the report and tests/unmet.toml."""
+    top: str
+    transitions: int
+    failing: int
+    worst: float                # relative, signed (over every transition)
+    worst_failing: str          # the worst transition, described
+    bracketed: int              # failing transitions SPICE lies between the two views of
+    other_range: tuple          # (lowest, highest) relative error of the failing ones in OTHER's view
+    pulses: int
+    icarus_only_ps: tuple       # (narrowest, widest) pulse only Icarus makes
+    spice_only_ps: tuple        # the same, only SPICE
+
+
+def _span_ps(widths) -> tuple:
+    w = [x * 1e12 for x in widths]
+    return (min(w), max(w)) if w else ()
+
+
+def figures(r: DesignPlayback) -> DesignFigures:
+    bad = [t for t in r.transitions if not passes(t)]
+    worst = max(r.transitions, key=lambda t: abs(t.relative))
+    wb = max(bad, key=lambda t: abs(t.relative)) if bad else worst
+    others = [(t, _other(r, t)) for t in bad]
+    rel = [o.relative for _, o in others if o]
+    return DesignFigures(
+        r.top, len(r.transitions), len(bad), worst.relative,
+        f"{wb.net} {wb.edge} from the {wb.launch_kind} event at {wb.launch * 1e9:.3f} ns, "
+        f"{wb.since_verilog * 1e12:.2f} vs {wb.since_spice * 1e12:.2f} ps",
+        sum(1 for t, o in others if o and (t.relative > 0) != (o.relative > 0)),
+        (min(rel), max(rel)) if rel else (), len(r.mismatches),
+        _span_ps([w for m in r.mismatches if not m.spice for w in m.widths[0]]),
+        _span_ps([w for m in r.mismatches if not m.verilog for w in m.widths[1]]))
+
+
 def summary(runs) -> dict:
     rel = np.array([t.relative for r in runs for t in r.transitions])
     return dict(n=int(rel.size), worst=float(rel[np.argmax(np.abs(rel))]) if rel.size else float("nan"),
@@ -525,12 +565,27 @@ def write_report(runs, study, path: Path, cost: dict) -> None:
             o = _other(r, t)
             lines.append(f"| {r.top} | {t.net} | {t.edge} | {t.launch_kind} | {t.launch * 1e9:.3f} | "
                          f"{t.since_verilog * 1e12:.2f} | {t.since_spice * 1e12:.2f} | {100 * t.relative:+.2f} | "
-                         f"{100 * o.relative:+.2f} |" if o else " - |")
+                         + (f"{100 * o.relative:+.2f} |" if o else "- |"))
     lines += ["", "## Windows where the simulations disagree on the transitions", "",
-              "| design | net | launched at ns | Icarus | ngspice |", "|---|---|---|---|---|"]
+              "Pulses (s) one simulation makes and the other does not: edges, and the pulse width in ps.", "",
+              "| design | net | launched at ns | Icarus | width ps | ngspice | width ps |", "|---|---|---|---|---|---|---|"]
     for r in runs:
         for m in r.mismatches:
-            lines.append(f"| {r.top} | {m.net} | {m.launch * 1e9:.3f} | {_pulse_ps(m.verilog)} | {_pulse_ps(m.spice)} |")
+            wv, ws = (", ".join(f"{x * 1e12:.1f}" for x in w) or "-" for w in m.widths)
+            lines.append(f"| {r.top} | {m.net} | {m.launch * 1e9:.3f} | {_pulse_ps(m.verilog)} | {wv} | "
+                         f"{_pulse_ps(m.spice)} | {ws} |")
+    lines += ["", "## Per design", "",
+              f"Failing transitions that SPICE lies between OpenSTA's {PICK} and {OTHER} views of, and the "
+              f"{OTHER} view's error range over the failing ones.", "",
+              f"| design | outside | worst outside | between the views | {OTHER} view % | Icarus-only pulses ps | "
+              "SPICE-only pulses ps |", "|---|---|---|---|---|---|---|"]
+    for r in runs:
+        f = figures(r)
+        if f.failing or f.pulses:
+            rng = "{:+.2f} .. {:+.2f}".format(*[100 * x for x in f.other_range]) if f.other_range else "-"
+            pv, ps = ("{:.1f} .. {:.1f}".format(*x) if x else "-" for x in (f.icarus_only_ps, f.spice_only_ps))
+            lines.append(f"| {r.top} | {f.failing} of {f.transitions} | {100 * f.worst:+.2f} % ({f.worst_failing}) | "
+                         f"{f.bracketed} | {rng} | {pv} | {ps} |")
     lines += ["", "## What Icarus annotates (Icarus 13.0, OpenSTA 3.1's SDF; lucor/verilog/sdf.py)", "",
               "- IOPATH: annotated (edge paths of the flip-flop too); `-Tmax`/`-Tmin` picks from (min::max).",
               "- COND: not annotated (OpenSTA's `A1 & ~A2` is a syntax error to its parser; a bare name parses but "

@@ -126,6 +126,17 @@ class Mismatch:
     launch: float
     verilog: tuple              # edges in the group
     spice: tuple
+    verilog_times: tuple = ()   # s, of those edges
+    spice_times: tuple = ()
+
+    @staticmethod
+    def _widths(times) -> tuple:
+        return tuple(b - a for a, b in zip(times, times[1:]))
+
+    @property
+    def widths(self) -> tuple:
+        """Pulse widths (s) between consecutive edges: Icarus's, then SPICE's."""
+        return self._widths(self.verilog_times), self._widths(self.spice_times)
 
 
 def _groups(events: list, launches: list, start: float) -> dict:
@@ -155,7 +166,8 @@ def match(verilog: dict, spice: dict, launches: list, start: float) -> tuple:
         for k in sorted(set(gv) | set(gs)):
             a, b = gv.get(k, []), gs.get(k, [])
             if [e for _, e in a] != [e for _, e in b]:
-                bad.append(Mismatch(net, times[k], tuple(e for _, e in a), tuple(e for _, e in b)))
+                bad.append(Mismatch(net, times[k], tuple(e for _, e in a), tuple(e for _, e in b),
+                                    tuple(t for t, _ in a), tuple(t for t, _ in b)))
                 continue
             pairs += [Transition(net, e, times[k], launches[k][1], tv, ts) for (tv, e), (ts, _) in zip(a, b)]
     return tuple(pairs), tuple(bad)

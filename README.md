@@ -47,7 +47,8 @@ its own grid point (the cached flow, cheap when warm); a hand-edited library fai
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
 `make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
-`make corners`, `make convergence`, `make ongrid`; `make bench`; `make release` (refuses while
+`make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
+`build/<corner>/lucor_<corner>.v` and their playback, `reports/verilog.md`); `make bench`; `make release` (refuses while
 `tests/unmet.toml`, the one list of figures not yet met, holds a row)
 (`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
 
@@ -76,6 +77,9 @@ lucor/
                    from CellData), merge (checked against the corner), read (line-numbered)
   reference/       the independent SPICE family the checks use (own decks and measurement)
   designs/         generated test designs: pipelines, leakage block, rings, real-logic netlists
+  verilog/         Verilog cell models from the cell table (models, the Liberty-expression
+                   translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
+                   events and their matching; templates/ (the playback testbench)
   sta/             OpenSTA Tcl templates (read_design.tcl preamble), vars.tcl, output parsers
   correlate/       every comparison against SPICE: off-grid, on-grid, grid check, paths,
                    real paths, block leakage, rings, power, Monte Carlo, shipped tables,
@@ -230,6 +234,39 @@ capacitance ranges: min analysis takes each receiver's held-output load), and 9 
 10.6..17.1 % pessimistic for the same reason (rows of `tests/unmet.toml`; with one capacitance
 per pin they were within 10 % but two alu4 hold paths were +4.3 % optimistic). `tests/test_realpaths.py` runs every
 hold path and each design's worst setup and from-port setup path (50 decks, ~70 s of ngspice).
+
+## Verilog cell models and their playback (`lucor/verilog/`, `lucor/correlate/playback.py`)
+
+`make verilog` writes `build/<corner>/lucor_<corner>.v` (`python3 -m lucor.cli verilog`): one
+module per cell of the table, generated, nothing written per cell. Combinational outputs are an
+`assign` of the Liberty function (`lucor/verilog/expr.py`, a small parser checked on every cell's
+function against the table's evaluator); the flip-flop is the `always` block of its `ff` entry
+(`clocked_on`, `next_state`, and an asynchronous `clear` or `preset` when the entry has one).
+The `specify` block has one path per Liberty timing group (the characterisation's arc list:
+`+=>`/`-=>` by sense, `if (...)` for each `when` state of an input with several), the edge path
+CLK->Q, and for the flip-flop `$setuphold`, `$width` on both clock phases, and, with a clear,
+`$recrem` and `$width` of its active level (limits 0 until an SDF sets them). The models compile
+in Icarus and lint clean in Verilator `-Wall`; each combinational model is checked on every input
+state against its function, the flip-flop (and a synthetic one with `clear`) against its `ff`.
+
+Playback (`reports/verilog.md`): each pipeline (N = 2..10) and counter4, lfsr8 and alu4 are run
+twice with one stimulus (`tests/cases/playback/*.stim`; data ports change one at a time while
+the clock is low): in Icarus with the models and OpenSTA's SDF of the design and its SPEF
+(max view, `-Tmax`), and as one ngspice transient of the whole netlist (cell netlists, the SPEF's
+RC, the check settings; 3 ps step cap, chosen by its refinement study: 0.36 ps / 0.14 % under
+step/4). Every transition of every net a cell drives is compared, from its launching event (clock
+edge or input change), edge by edge. What Icarus 13 annotates, measured (`lucor/verilog/sdf.py`):
+IOPATH yes; COND no (OpenSTA's expressions are a syntax error to it and a COND's IOPATH is never
+applied), so each conditional delay is set by `defparam` on the model's conditional-path
+parameter (Icarus honours the `if` at run time); INTERCONNECT only with `-ginterconnect` and
+between instance pins (the port ones, 0.3 ps and under, are left out); TIMINGCHECK not at all.
+Bound: 10 % per transition (1 ps floor). Measured at tt: every pipeline transition within
+(worst +7.1 %, 504 transitions); in the real designs 57 of 604 transitions are outside, all but
+one (an input-launched one in lfsr8) launched where OpenSTA's max view loads each net with its
+receivers' capacitance-range high end (worst +25.8 %, alu4; the min view of the same transitions
+-12.6..+8.5 %), and 13 windows where one simulation makes a pulse the other does not (a gate
+whose two inputs move in opposite directions within its delay). These are rows of
+`tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4.
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
