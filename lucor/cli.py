@@ -370,6 +370,26 @@ TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "realpaths"
          "playback": ("ngspice", "sta", "yosys", "iverilog", "vvp")}
 
 
+def _command_options(name: str, p) -> None:
+    """The options only some commands take."""
+    if name == "lib":
+        p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
+        p.add_argument("cells", nargs="*")
+    elif name == "montecarlo":
+        p.add_argument("--samples", type=int, default=100)
+    elif name == "corners":
+        p.add_argument("--corners", nargs="+", default=None)
+    elif name == "convergence":
+        p.add_argument("--only", nargs="+", default=None, help="families whose name contains one of these")
+    elif name == "verilog":
+        p.add_argument("--out", default=None, help="default build/CORNER/lucor_CORNER.v")
+    elif name == "playback":
+        p.add_argument("--designs", nargs="+", default=None, help="pipeN and real designs (default: all)")
+        p.add_argument("--study", action="store_true", help="also the time-step refinement study")
+    elif name == "bench":
+        p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="lucor")
     sub = ap.add_subparsers(dest="cmd", required=True)
@@ -382,22 +402,7 @@ def main(argv=None):
         if libs:
             p.add_argument("--libs", nargs="+", required=True)
         p.set_defaults(fn=fn)
-        if name == "lib":
-            p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
-            p.add_argument("cells", nargs="*")
-        elif name == "montecarlo":
-            p.add_argument("--samples", type=int, default=100)
-        elif name == "corners":
-            p.add_argument("--corners", nargs="+", default=None)
-        elif name == "convergence":
-            p.add_argument("--only", nargs="+", default=None, help="families whose name contains one of these")
-        elif name == "verilog":
-            p.add_argument("--out", default=None, help="default build/CORNER/lucor_CORNER.v")
-        elif name == "playback":
-            p.add_argument("--designs", nargs="+", default=None, help="pipeN and real designs (default: all)")
-            p.add_argument("--study", action="store_true", help="also the time-step refinement study")
-        elif name == "bench":
-            p.add_argument("--montecarlo", action="store_true", help="also time the 100-sample Monte Carlo, cold")
+        _command_options(name, p)
     p = sub.add_parser("merge", help="merge per-cell Liberty files into one library")
     p.add_argument("--corner", required=True, help="the corner every input's header must be")
     p.add_argument("--out", required=True)

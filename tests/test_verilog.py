@@ -70,40 +70,49 @@ def test_combinational_model_exhaustive(tmp_path, cell):
         assert vals.split() == want, (cell.name, state)
 
 
-# (D, RESET_B, action) then Q is displayed: the flip-flop's next state on every
-# (D, stored) pair, clear asynchronous (no clock), clear holding against a clock edge.
-SEQ = [(1, 1, "clk"), (0, 1, "clk"), (0, 1, "clk"), (1, 1, "clk"), (1, 1, "clk"), (1, 0, "none"),
-       (1, 0, "clk"), (1, 1, "none"), (1, 1, "clk"), (0, 1, "none")]
+# (data, clear asserted, action) then the output is displayed: the flip-flop's
+# next state on every (data, stored) pair, the clear asynchronous (no clock
+# edge), the clear holding against a clock edge, and the release.
+SEQ = [(1, 0, "clk"), (0, 0, "clk"), (0, 0, "clk"), (1, 0, "clk"), (1, 0, "clk"), (1, 1, "none"),
+       (1, 1, "clk"), (1, 0, "none"), (1, 0, "clk"), (0, 0, "none")]
 
 
-def _ff_tb(cell, has_clear: bool) -> tuple:
-    pins = "D, CLK" + (", RESET_B" if has_clear else "")
-    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {pins};", "  wire Q;",
-             f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in pins.split(', '))}, .Q(Q));",
-             "  initial begin", "    CLK = 0;" + (" RESET_B = 1;" if has_clear else "")]
-    q, want = None, []
-    for d, r, act in SEQ:
-        if not has_clear and r == 0:
+def _ff_tb(cell) -> tuple:
+    """A testbench of a flip-flop read from its `ff` entry (data = next_state's
+    one pin, the clock edge, an optional clear) and the expected outputs."""
+    from lucor.verilog.models import async_controls, clock_edge
+    from lucor.verilog import expr
+    (d,) = expr.variables(expr.parse(cell.ff["next_state"]))
+    clk, edge = clock_edge(cell)
+    idle, active = (0, 1) if edge == "posedge" else (1, 0)
+    clear = [(p, lv) for kind, p, lv in async_controls(cell) if kind == "clear"]
+    (q,) = cell.outputs
+    ins = [p for p in cell.inputs]
+    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {', '.join(ins)};", f"  wire {q};",
+             f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in ins + [q])});", "  initial begin",
+             f"    {clk} = {idle};" + "".join(f" {p} = {1 - lv};" for p, lv in clear)]
+    state, want = None, []
+    for dv, asserted, act in SEQ:
+        if asserted and not clear:
             continue
-        lines.append(f"    D = {d};" + (f" RESET_B = {r};" if has_clear else "") + " #1;")
+        lines.append(f"    {d} = {dv};" + "".join(f" {p} = {lv if asserted else 1 - lv};" for p, lv in clear) + " #1;")
         if act == "clk":
-            lines.append("    CLK = 1; #1 CLK = 0; #1;")
-        lines.append('    $display("Q %b", Q);')
-        if has_clear and r == 0:
-            q = 0
-        elif act == "clk":
-            q = d
-        want.append("x" if q is None else str(q))
+            lines.append(f"    {clk} = {active}; #1 {clk} = {idle}; #1;")
+        lines.append(f'    $display("Q %b", {q});')
+        state = 0 if asserted else (dv if act == "clk" else state)
+        value = None if state is None else int(evaluate(cell.pin(q).function, {cell.ff["iq"]: state,
+                                                                               cell.ff.get("iqn", "IQN"): 1 - state}))
+        want.append("x" if value is None else str(value))
     lines += ["  end", "endmodule", ""]
     return "\n".join(lines), want
 
 
-@pytest.mark.parametrize("cell, has_clear", [(CELLS["lucor_dfxtp_1"], False), (CLEAR_FF, True)],
-                         ids=["lucor_dfxtp_1", "clear"])
-def test_flip_flop_model(tmp_path, cell, has_clear):
-    tb, want = _ff_tb(cell, has_clear)
+@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.is_sequential] + [CLEAR_FF], ids=lambda c: c.name)
+def test_flip_flop_model(tmp_path, cell):
+    tb, want = _ff_tb(cell)
     out = _icarus(tmp_path, {"m.v": "`timescale 1ns/1fs\n" + module_text(cell)}, tb)
     assert re.findall(r"^Q (\w)$", out, re.M) == want
+    assert len(want) >= 8
 
 
 AOI_TB = """`timescale 1ns/1fs

@@ -80,7 +80,7 @@ def test_paths_follow_the_liberty_groups():
         for p in c.get_groups("pin"):
             for t in p.get_groups("timing"):
                 ttype = str(t["timing_type"])
-                if ttype in ("combinational", "rising_edge"):
+                if ttype in ("combinational", "rising_edge", "falling_edge", "clear", "preset"):
                     when = str(t["when"]).strip('"') if t["when"] is not None else ""
                     groups.setdefault(name, set()).add((str(t["related_pin"]).strip('"'), str(p.args[0]).strip('"'),
                                                         when, str(t["timing_sense"])))

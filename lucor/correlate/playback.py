@@ -605,6 +605,7 @@ def write_report(runs, study, path: Path, cost: dict) -> None:
                   f"{x.sim_time:.1f} | "
                   f"{x.sim_time_refined:.1f} |" for x in study]
         lines.append("")
-    lines += ["## Cost", "", f"ngspice analysis {cost.get('sim_time', 0):.1f} s over {len(runs)} decks; "
-              f"wall {cost.get('wall', 0):.1f} s (OpenSTA, Icarus twice per design, ngspice).", ""]
+    lines += ["## Cost", "", f"ngspice analysis {cost.get('sim_time', 0):.1f} s over {len(runs)} decks "
+              f"({sum(r.cached for r in runs)} of them served from the cache in this run, at their recorded "
+              f"time); wall {cost.get('wall', 0):.1f} s (OpenSTA, Icarus twice per design, ngspice).", ""]
     path.write_text("\n".join(lines))

@@ -261,12 +261,14 @@ applied), so each conditional delay is set by `defparam` on the model's conditio
 parameter (Icarus honours the `if` at run time); INTERCONNECT only with `-ginterconnect` and
 between instance pins (the port ones, 0.3 ps and under, are left out); TIMINGCHECK not at all.
 Bound: 10 % per transition (1 ps floor). Measured at tt: every pipeline transition within
-(worst +7.1 %, 504 transitions); in the real designs 57 of 604 transitions are outside, all but
-one (an input-launched one in lfsr8) launched where OpenSTA's max view loads each net with its
-receivers' capacitance-range high end (worst +25.8 %, alu4; the min view of the same transitions
--12.6..+8.5 %), and 13 windows where one simulation makes a pulse the other does not (a gate
-whose two inputs move in opposite directions within its delay). These are rows of
-`tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4.
+(504 transitions, worst +7.06 %, median 0.85 %); in counter4, lfsr8 and alu4 57 of 604 transitions
+are outside, every one late: OpenSTA's max view loads each net with its receivers'
+capacitance-range high ends while most receivers hold their outputs (worst +25.8 %, alu4; the
+min view of the same transitions -12.6..+8.5 %, counter4's n24 into a flip-flop's D -26.8 %;
+SPICE between the two views at 34 of 57), and 13 windows where one simulation makes a pulse the
+other does not (a gate whose two inputs move in opposite directions within its delay). These are
+rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (53 s of ngspice,
+~45 s wall on 3 workers); `make verilog` all twelve designs (580 s of ngspice).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
