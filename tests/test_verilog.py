@@ -152,3 +152,26 @@ def test_icarus_sdf_facts(tmp_path):
           "dut.tpd_B1_Y_A1_0_A2_1_rise = 3.5, dut.tpd_B1_Y_A1_0_A2_1_fall = 4.5;")
     cond, _ = _aoi(tmp_path, "(IOPATH A1 Y (1::1) (1::1))", dp)
     assert cond[1:] == [(12.5, "0"), (21.5, "1"), (44.5, "0")]
+
+
+CLEAR_TB = """`timescale 1ns/1fs
+module tb; reg D = 1, CLK = 0, RESET_B = 1; wire Q;
+  lucor_test_dfrtp dut (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));
+  initial begin $sdf_annotate("t.sdf", dut); #1 CLK = 1; #1 CLK = 0; #2 RESET_B = 0; #2 RESET_B = 1; #2 $finish; end
+  always @(Q) $display("Q %0.3f %b", $realtime, Q);
+endmodule
+"""
+
+
+@pytest.mark.parametrize("iopath", ["(IOPATH RESET_B Q (0.3::0.3) (0.4::0.4))",
+                                    "(IOPATH (negedge RESET_B) Q (0.3::0.3) (0.4::0.4))"])
+def test_clear_path_takes_the_sdf_with_or_without_its_edge(tmp_path, iopath):
+    """The synthetic clear flip-flop's reset->Q edge path is annotated from
+    either form of the IOPATH (a level path would refuse the edge form:
+    "Unable to match ModPath negedge RESET_B -> Q")."""
+    (tmp_path / "t.sdf").write_text('(DELAYFILE (SDFVERSION "3.0") (DESIGN "tb") (DIVIDER /) (TIMESCALE 1ns) '
+                                    '(CELL (CELLTYPE "lucor_test_dfrtp") (INSTANCE) (DELAY (ABSOLUTE '
+                                    '(IOPATH (posedge CLK) Q (0.1::0.1) (0.2::0.2)) ' + iopath + '))))\n')
+    out = _icarus(tmp_path, {"m.v": library_text([CLEAR_FF])}, CLEAR_TB, ("-Tmax",))
+    assert "SDF" not in out, out
+    assert re.findall(r"^Q ([0-9.]+) (\w)$", out, re.M) == [("1.100", "1"), ("4.400", "0")]

@@ -89,7 +89,8 @@ def test_paths_follow_the_liberty_groups():
         got = set()
         for p in spec_paths(cell):
             when = "&".join(k if v else f"!{k}" for k, v in p.state)
-            got.add((p.pin, p.output, when, "non_unate" if p.edge else sense[p.sense]))
+            clock_path = p.edge and not p.data.startswith("1'b")       # an async control's path has a constant
+            got.add((p.pin, p.output, when, "non_unate" if clock_path else sense[p.sense]))
         assert got == groups[name], name
 
 
@@ -98,7 +99,7 @@ def test_clear_flip_flop_model():
     assert "always @(posedge CLK or negedge RESET_B)" in text
     assert "if (~RESET_B) IQ <= 1'b0;" in text
     assert "(posedge CLK => (Q +: D)) = (0, 0);" in text
-    assert "(RESET_B +=> Q) = (0, 0);" in text
+    assert "(negedge RESET_B => (Q +: 1'b0)) = (0, 0);" in text
     assert "$setuphold(posedge CLK, D, 0, 0, notifier);" in text
     assert "$recrem(posedge RESET_B, posedge CLK, 0, 0, notifier);" in text
     assert "$width(negedge RESET_B, 0, 0, notifier);" in text

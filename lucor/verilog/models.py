@@ -13,7 +13,8 @@ One module per cell, nothing written by hand per cell:
   arc's sense (`+=>` / `-=>`); an input with several sensitising states has
   one conditional path per state (`if (...)`, the Liberty `when`), like the
   Liberty's `when`/`sdf_cond` groups; a flip-flop has the edge path of its
-  clock to each output and a path from its asynchronous control;
+  clock to each output and the edge path of its asynchronous control's
+  asserting edge;
 * timing checks of a flip-flop: `$setuphold` of every data pin against the
   active clock edge, `$width` of both clock phases, and for an asynchronous
   control `$recrem` (its releasing edge against the clock edge) and
@@ -111,17 +112,20 @@ def clock_edge(cell: Cell) -> tuple:
 
 
 def sequential_paths(cell: Cell) -> tuple:
+    """The clock's edge path to each output, and each asynchronous control's
+    edge path (its asserting edge sets the state to 0 for clear, 1 for
+    preset): `(negedge RESET_B => (Q +: 1'b0))`.  Icarus annotates an edge
+    path from an SDF IOPATH with or without the edge, a level path only from
+    one without (measured, tests/test_verilog.py)."""
     clk, edge = clock_edge(cell)
     data = expr.to_verilog(cell.ff["next_state"])
     out = []
     for o in cell.outputs:
-        stored = _stored(cell, o)
-        out.append(SpecPath(clk, o, "+" if stored else "-", edge=edge, data=data))
+        sense = "+" if _stored(cell, o) else "-"
+        out.append(SpecPath(clk, o, sense, edge=edge, data=data))
         for kind, pin, level in async_controls(cell):
-            # asserting the control sets the state to 0 (clear) or 1 (preset);
-            # the output moves with the pin if that value reaches it with the pin's direction
-            value = (kind == "preset") == stored
-            out.append(SpecPath(pin, o, "+" if value == bool(level) else "-"))
+            out.append(SpecPath(pin, o, sense, edge="posedge" if level else "negedge",
+                                data=f"1'b{int(kind == 'preset')}"))
     return tuple(out)
 
 

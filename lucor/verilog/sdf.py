@@ -2,9 +2,10 @@
 
 What Icarus 13.0's `$sdf_annotate` does with OpenSTA 3.1's SDF (measured,
 tests/test_verilog.py):
-* IOPATH: annotated onto the specify path of the same two pins (an edge
-  path `(posedge CLK => ...)` too); with (min::max) triples `iverilog -Tmax`
-  takes the max;
+* IOPATH: annotated onto the specify path of the same two pins; an edge
+  path `(posedge CLK => ...)` takes an IOPATH with or without its edge, a
+  level path refuses one with an edge ("Unable to match ModPath"); with
+  (min::max) triples `iverilog -Tmax` takes the max;
 * COND: the expression OpenSTA writes (`A1 & ~A2`) is a syntax error to its
   parser, which then drops the rest of the file; a bare name parses, but the
   IOPATH under it is not annotated (the path keeps its delay); and an

@@ -244,7 +244,7 @@ function against the table's evaluator); the flip-flop is the `always` block of 
 (`clocked_on`, `next_state`, and an asynchronous `clear` or `preset` when the entry has one).
 The `specify` block has one path per Liberty timing group (the characterisation's arc list:
 `+=>`/`-=>` by sense, `if (...)` for each `when` state of an input with several), the edge path
-CLK->Q, and for the flip-flop `$setuphold`, `$width` on both clock phases, and, with a clear,
+CLK->Q (and an asynchronous control's asserting edge to Q), and for the flip-flop `$setuphold`, `$width` on both clock phases, and, with a clear,
 `$recrem` and `$width` of its active level (limits 0 until an SDF sets them). The models compile
 in Icarus and lint clean in Verilator `-Wall`; each combinational model is checked on every input
 state against its function, the flip-flop (and a synthetic one with `clear`) against its `ff`.
