@@ -36,7 +36,7 @@ from ..cells.table import CELLS, instance_line, subckt_library
 from ..characterise.common import fmt
 from ..designs.design import Pipeline
 from ..designs.realdesign import CLOCK, synthesise
-from ..sim.runner import Deck, render_template, run_decks
+from ..sim.runner import Deck, model_file, render_template, run_decks
 from ..sta.runner import run_sta
 from ..verilog import events as ev
 from ..verilog.measure import META_TAG
@@ -62,7 +62,7 @@ FLOOR_PS = 1.0
 #   2 ps: worst 0.18 ps, 0.066 %; ngspice 65 s for counter4
 PLAYBACK_STEP_S = 3e-12
 PLAYBACK_STEP_MOVE_PS = 0.36
-T_EDGE_NS = 1.0              # first clock edge's 50 % point: the DC start settles before it
+T_EDGE_NS = 1.0              # first clock edge's 50 % point (ns); within the warm-up, never compared
 # Data inputs change while the clock is low and settled, one port at a time.
 # Low and settled: every flip-flop's D pin then has the load OpenSTA's max
 # view gives it (master transparent, 3.07 fF at tt); with the inputs changing
@@ -407,6 +407,14 @@ def compare(p: Prepared, result) -> DesignPlayback:
                           result.cached, len(ic), max(ic, default=0.0), other)
 
 
+def cell_netlists() -> Path:
+    """Every cell's netlist in one content-addressed file of the cache
+    (runner.model_file), so a deck's text -- and its cache key -- does not
+    depend on the folder a run works in (make verilog and the tests share
+    their results)."""
+    return model_file("playback_cells", subckt_library() + "\n")
+
+
 def run_playback(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
     """Prepare every design, run the decks together, compare; one
     DesignPlayback per design, in order."""
@@ -414,8 +422,7 @@ def run_playback(env, libs, designs, work: Path, executor, slew: float | None = 
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     models = write_library(work / "lucor_models.v", corner=env.corner.name)
-    cells_file = work / "cells.spice"
-    cells_file.write_text(subckt_library() + "\n")
+    cells_file = cell_netlists()
     prepared = [prepare(env, libs, d, work, slew, models, cells_file) for d in designs]
     results = run_decks([p.deck for p in prepared], executor)
     return [compare(p, r) for p, r in zip(prepared, results)]
@@ -488,8 +495,7 @@ def step_study(env, libs, designs, work: Path, executor, slew: float | None = No
     slew = slew or env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
-    cells_file = work / "cells.spice"
-    cells_file.write_text(subckt_library() + "\n")
+    cells_file = cell_netlists()
     fine = replace(env, check=env.check.refined("step/4"))
     out = []
     for d in designs:

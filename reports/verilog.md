@@ -9,18 +9,18 @@ Icarus Verilog with Lucor's generated models (`build/<corner>/lucor_<corner>.v`)
 
 | design | cells | transitions | worst % | median abs % | outside | pulse mismatches | ngspice s |
 |---|---|---|---|---|---|---|---|
-| pipe2 | 6 | 24 | +7.06 | 1.21 | 0 | 0 | 9.7 |
-| pipe3 | 8 | 32 | +5.40 | 0.68 | 0 | 0 | 12.8 |
-| pipe4 | 10 | 40 | +3.88 | 0.68 | 0 | 0 | 14.0 |
-| pipe5 | 12 | 48 | +3.08 | 0.71 | 0 | 0 | 13.5 |
-| pipe6 | 14 | 56 | +2.33 | 0.79 | 0 | 0 | 11.9 |
-| pipe7 | 16 | 64 | +2.33 | 0.81 | 0 | 0 | 15.3 |
-| pipe8 | 18 | 72 | -2.76 | 0.82 | 0 | 0 | 17.5 |
-| pipe9 | 20 | 80 | -2.76 | 1.29 | 0 | 0 | 18.7 |
-| pipe10 | 22 | 88 | -3.14 | 1.36 | 0 | 0 | 23.0 |
-| counter4 | 23 | 119 | +15.57 | 2.14 | 4 | 5 | 85.3 |
-| lfsr8 | 65 | 311 | +16.71 | 3.56 | 21 | 6 | 164.5 |
-| alu4 | 76 | 174 | +25.77 | 2.62 | 32 | 2 | 195.9 |
+| pipe2 | 6 | 24 | +7.06 | 1.21 | 0 | 0 | 16.5 |
+| pipe3 | 8 | 32 | +5.40 | 0.68 | 0 | 0 | 18.4 |
+| pipe4 | 10 | 40 | +3.88 | 0.68 | 0 | 0 | 20.3 |
+| pipe5 | 12 | 48 | +3.08 | 0.71 | 0 | 0 | 17.8 |
+| pipe6 | 14 | 56 | +2.33 | 0.79 | 0 | 0 | 15.3 |
+| pipe7 | 16 | 64 | +2.33 | 0.81 | 0 | 0 | 19.6 |
+| pipe8 | 18 | 72 | -2.76 | 0.82 | 0 | 0 | 19.7 |
+| pipe9 | 20 | 80 | -2.76 | 1.29 | 0 | 0 | 21.8 |
+| pipe10 | 22 | 88 | -3.14 | 1.36 | 0 | 0 | 25.3 |
+| counter4 | 23 | 119 | +15.57 | 2.14 | 4 | 5 | 87.7 |
+| lfsr8 | 65 | 311 | +16.71 | 3.56 | 21 | 6 | 199.1 |
+| alu4 | 76 | 174 | +25.77 | 2.62 | 32 | 2 | 240.3 |
 
 ## Transitions outside the bound
 
@@ -129,9 +129,9 @@ ngspice's largest step 3 ps against step/4, every crossing of every measured nod
 
 | design | crossings | worst movement ps | worst movement % of the time from launch | ngspice s (step) | ngspice s (step/4) |
 |---|---|---|---|---|---|
-| pipe2 | 31 | 0.3332 | 0.133 | 5.2 | 19.6 |
-| counter4 | 121 | 0.3591 | 0.140 | 51.1 | 162.0 |
+| pipe2 | 31 | 0.3332 | 0.133 | 16.5 | 21.8 |
+| counter4 | 121 | 0.3591 | 0.140 | 87.7 | 124.0 |
 
 ## Cost
 
-ngspice analysis 582.4 s over 12 decks; wall 3.1 s (OpenSTA, Icarus twice per design, ngspice).
+ngspice analysis 701.9 s over 12 decks (0 of them served from the cache in this run, at their recorded time); wall 320.0 s (OpenSTA, Icarus twice per design, ngspice).
