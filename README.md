@@ -267,8 +267,9 @@ capacitance-range high ends while most receivers hold their outputs (worst +25.8
 min view of the same transitions -12.6..+8.5 %, counter4's n24 into a flip-flop's D -26.8 %;
 SPICE between the two views at 34 of 57), and 13 windows where one simulation makes a pulse the
 other does not (a gate whose two inputs move in opposite directions within its delay). These are
-rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (53 s of ngspice,
-~45 s wall on 3 workers); `make verilog` all twelve designs (580 s of ngspice).
+rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (3 decks: 53 s of ngspice and 42 s
+wall on 3 workers measured on a quiet host, 120 s of ngspice with the other cores busy);
+`make verilog` all twelve designs (580..700 s of ngspice, by the host's load).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
