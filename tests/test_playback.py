@@ -46,7 +46,7 @@ def test_every_design_was_compared(runs):
     for r in runs:
         # every net a cell drives made transitions after the warm-up, in both simulations
         assert len(r.transitions) >= r.cells, r.top
-        assert r.start_s > 0 and r.max_port_interconnect_ps < 1.0
+        assert r.start_s > 0
 
 
 def test_every_transition_within_10_percent_or_listed(runs):

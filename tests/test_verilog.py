@@ -175,3 +175,47 @@ def test_clear_path_takes_the_sdf_with_or_without_its_edge(tmp_path, iopath):
     out = _icarus(tmp_path, {"m.v": library_text([CLEAR_FF])}, CLEAR_TB, ("-Tmax",))
     assert "SDF" not in out, out
     assert re.findall(r"^Q ([0-9.]+) (\w)$", out, re.M) == [("1.100", "1"), ("4.400", "0")]
+
+
+TWO_TB = """`timescale 1ns/1fs
+module top (a, y);
+  input a; output y; wire w;
+  lucor_inv_1 u1 (.A(a), .Y(w));
+  lucor_inv_1 u2 (.A(w), .Y(y));
+endmodule
+module tb; reg a = 0; wire y;
+  top dut (.a(a), .y(y));
+  initial begin $sdf_annotate("t.sdf", dut); #10 a = 1; #10 a = 0; #10 $finish; end
+  always @(y) $display("Y %0.3f %b", $realtime, y);
+endmodule
+"""
+
+
+def _two(tmp, entries: str):
+    (tmp / "t.sdf").write_text('(DELAYFILE (SDFVERSION "3.0") (DESIGN "top") (DIVIDER /) (TIMESCALE 1ns) '
+                               '(CELL (CELLTYPE "top") (INSTANCE) (DELAY (ABSOLUTE ' + entries + '))) '
+                               '(CELL (CELLTYPE "lucor_inv_1") (INSTANCE u1) (DELAY (ABSOLUTE '
+                               '(IOPATH A Y (0.1::0.1) (0.2::0.2)))) '
+                               '(TIMINGCHECK (SETUP (posedge A) (posedge Y) (0.1::0.1)))))\n')
+    return _icarus(tmp, {"m.v": library_text([CELLS["lucor_inv_1"]])}, TWO_TB, ("-Tmax", "-ginterconnect"))
+
+
+def test_icarus_interconnect_and_timingcheck_facts(tmp_path):
+    """INTERCONNECT is annotated with -ginterconnect, between instance pins
+    and from a port; to an output port only when the port is connected
+    outside (the playback's testbench connects every port); TIMINGCHECK is
+    read with a warning and not applied -- what sdf.py leaves out."""
+    out = _two(tmp_path, "(INTERCONNECT u1/Y u2/A (0.5::0.5) (0.7::0.7))")
+    assert "TIMINGCHECK not supported" in out
+    # a rises: u1/Y falls after 0.2, the wire 0.7, u2 (no IOPATH) 0 -> y rises at 10.9
+    assert re.findall(r"^Y ([0-9.]+) (\w)$", out, re.M)[-2:] == [("10.900", "1"), ("20.600", "0")]
+    out = _two(tmp_path, "(INTERCONNECT a u1/A (0.5::0.5) (0.7::0.7))")    # from a port
+    assert re.findall(r"^Y ([0-9.]+) (\w)$", out, re.M)[-2:] == [("10.700", "1"), ("20.800", "0")]
+    out = _two(tmp_path, "(INTERCONNECT u2/Y y (0.5::0.5) (0.7::0.7))")
+    assert "SDF ERROR" not in out                                   # the output port is connected in tb
+    (tmp_path / "tb.v").write_text(TWO_TB.replace("top dut (.a(a), .y(y));", "top dut (.a(a), .y());"))
+    run = subprocess.run(["iverilog", "-g2012", "-gspecify", "-Tmax", "-ginterconnect", "-o", "sim.vvp", "m.v",
+                          "tb.v"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0
+    out = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120).stdout
+    assert "Could not find intermodpath" in out                     # an unconnected one stops it

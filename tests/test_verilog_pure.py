@@ -135,16 +135,15 @@ SDF = """(DELAYFILE (SDFVERSION "3.0") (DESIGN "t") (DIVIDER /) (TIMESCALE 1ns)
 
 
 def test_sdf_split_for_icarus():
-    got = for_icarus(SDF, ("a", "y"), "max")
+    got = for_icarus(SDF, "max")
     assert "COND" not in got.text and "TIMINGCHECK" not in got.text
-    assert "(INTERCONNECT u1/Y u2/A" in got.text and "INTERCONNECT a " not in got.text
+    assert "(INTERCONNECT u1/Y u2/A" in got.text and "(INTERCONNECT a u1/B1" in got.text
     assert "(IOPATH A1 Y (0.053950::0.089045) (0.034684::0.054874))" in got.text
     assert [(c.instance, c.parameter, c.value_ns) for c in got.defparams] == [
         ("u1", "tpd_B1_Y_A1_1_A2_0_rise", 0.119107), ("u1", "tpd_B1_Y_A1_1_A2_0_fall", 0.057369),
         ("u1", "tpd_B1_Y_A1_0_A2_0_rise", 0.090371), ("u1", "tpd_B1_Y_A1_0_A2_0_fall", 0.056667)]
-    assert [p[:2] for p in got.port_interconnects] == [("a", "u1/B1"), ("u2/Y", "y")]
     assert "defparam dut.u1.tpd_B1_Y_A1_1_A2_0_rise = 0.119107;" in defparam_lines(got.defparams)
-    assert for_icarus(SDF, ("a", "y"), "min").defparams[0].value_ns == 0.085586
+    assert for_icarus(SDF, "min").defparams[0].value_ns == 0.085586
     assert triple("0.1::0.3", "max") == 0.3
     with pytest.raises(SdfError, match="no typ value"):
         triple("0.1::0.3", "typ")
@@ -153,9 +152,9 @@ def test_sdf_split_for_icarus():
 def test_sdf_cond_matching_no_path_is_an_error():
     bad = SDF.replace("(COND A1 & ~A2", "(COND A1 & A2")     # a state where B1 does not switch Y
     with pytest.raises(SdfError, match="matches 0 conditional paths"):
-        for_icarus(bad, ("a", "y"))
+        for_icarus(bad)
     with pytest.raises(SdfError, match="unbalanced"):
-        for_icarus(SDF + ")", ("a", "y"))
+        for_icarus(SDF + ")")
 
 
 VCD = """$timescale 1fs $end
@@ -230,7 +229,7 @@ def test_sdf_cell_of_only_conds_is_left_out():
     error to Icarus ("Invalid/malformed delay type"), so it is left out."""
     mux = SDF.replace('(CELLTYPE "lucor_aoi21_1") (INSTANCE u1)\n  (DELAY (ABSOLUTE\n    (IOPATH A1 Y (0.053950::0.089045) (0.034684::0.054874))\n', '(CELLTYPE "lucor_aoi21_1") (INSTANCE u1)\n  (DELAY (ABSOLUTE\n')
     assert mux != SDF
-    got = for_icarus(mux, ("a", "y"))
+    got = for_icarus(mux)
     from lucor.verilog.sdf import parse
     cells = [next(g[1] for g in x if isinstance(g, list) and g[0] == "INSTANCE" and len(g) > 1)
              for x in parse(got.text) if isinstance(x, list) and x[0] == "CELL" and

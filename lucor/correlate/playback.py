@@ -51,8 +51,8 @@ REL_TOL = 0.10               # per transition, from its launching event (issue 2
 # relative error.  The two simulations' own resolution, measured: ngspice's
 # crossing times moved by at most PLAYBACK_STEP_MOVE_PS under step/4 (the
 # study below); the SDF's 6 digits and Icarus's precision are 1 fs; the
-# INTERCONNECTs from or to a port that Icarus cannot take are left out
-# (0.3 ps and under, reports/verilog.md).  1 ps is over their sum (0.36 + 0.3).
+# Lucor's star SPEF gives wire delays of 0.3 ps and under (annotated as
+# INTERCONNECT).  1 ps is over the sum of the resolutions (0.36 ps).
 FLOOR_PS = 1.0
 # ngspice's largest internal step (tran's tmax), times env.check.step_scale.
 # Refinement study (`python3 -m lucor.cli playback --study`: pipe2 and
@@ -225,8 +225,9 @@ def testbench(design: GateDesign, st: Stimulus, sdf_name: str, defparams: str, v
     for t, p, v in evs:
         lines.append(f"    #{t - now:.6f} {p} = 1'b{v};" if t > now else f"    {p} = 1'b{v};")
         now = t
-    conns = ", ".join(f".{p}({p})" if p in ports else f".{p}()" for p in design.inputs + design.outputs)
+    conns = ", ".join(f".{p}({p})" for p in design.inputs + design.outputs)
     return render_template(str(TB_TEMPLATE), title=f"{design.top} / {st.name}", regs=", ".join(ports),
+                           wires=", ".join(design.outputs),
                            top=design.top, connections=conns, defparams=defparams, sdf=sdf_name, vcd=vcd,
                            initial="\n".join(init), events="\n".join(lines),
                            tail=f"{st.stop_ns - now:.6f}" if st.stop_ns > now else "0")
@@ -355,8 +356,6 @@ class DesignPlayback:
     start_s: float              # compared from this launching event on
     sim_time: float             # ngspice analysis time of its deck (s)
     cached: bool
-    port_interconnects: int     # INTERCONNECTs from ports Icarus cannot annotate (left out)
-    max_port_interconnect_ps: float
     other_view: tuple = ()      # the same transitions with OTHER's delays (reported, not gated)
 
 
@@ -368,7 +367,6 @@ class Prepared:
     nets: tuple
     verilog: dict               # view -> net -> [(t, edge)]
     start_s: float
-    port_ic: tuple
 
 
 def prepare(env, libs, design: GateDesign, work: Path, slew: float, models: Path, cells_file: Path) -> Prepared:
@@ -379,7 +377,7 @@ def prepare(env, libs, design: GateDesign, work: Path, slew: float, models: Path
     sdf = sta_sdf(env, libs, design, st, work, slew)
     views = {}
     for pick in VIEWS:
-        split = for_icarus(sdf.read_text(), design.inputs + design.outputs, pick, str(sdf))
+        split = for_icarus(sdf.read_text(), pick, str(sdf))
         (work / "icarus.sdf").write_text(split.text)
         tb = testbench(design, st, "icarus.sdf", defparam_lines(split.defparams), f"tb_{pick}.vcd")
         views[pick] = ev.vcd_events(run_icarus(models, work / f"{design.top}.v", tb, work, pick), scope="dut")
@@ -395,16 +393,15 @@ def prepare(env, libs, design: GateDesign, work: Path, slew: float, models: Path
                             f"the stimulus {st.name} never fills every flip-flop")
     deck, nets = playback_deck(env, design, st, slew, cells_file)
     verilog = {v: {n: ev.transitions(views[v][n]) for n in nets} for v in VIEWS}
-    return Prepared(design, st, deck, tuple(nets), verilog, later[0], split.port_interconnects)
+    return Prepared(design, st, deck, tuple(nets), verilog, later[0])
 
 
 def compare(p: Prepared, result) -> DesignPlayback:
     spice = spice_events(result, list(p.nets))
     pairs, bad = ev.match(p.verilog[PICK], spice, p.stimulus.launches(), p.start_s)
     other = ev.match(p.verilog[OTHER], spice, p.stimulus.launches(), p.start_s)[0]
-    ic = [max(r, f) * 1e3 for _, _, r, f in p.port_ic]
     return DesignPlayback(p.design.top, len(p.design.instances), pairs, bad, p.start_s, result.sim_time,
-                          result.cached, len(ic), max(ic, default=0.0), other)
+                          result.cached, other)
 
 
 def cell_netlists() -> Path:
@@ -598,9 +595,9 @@ def write_report(runs, study, path: Path, cost: dict) -> None:
               "its IOPATH is dropped, and an unconditional IOPATH sets every state-dependent path of the two pins). "
               "Icarus does honour the models' `if (...)` paths, so each COND delay is set by `defparam` on the "
               "model's conditional-path parameter.",
-              "- INTERCONNECT: annotated with `-ginterconnect` between instance pins; from or to a port it stops "
-              f"the annotation, so those are left out: {sum(r.port_interconnects for r in runs)} entries, the "
-              f"largest {max((r.max_port_interconnect_ps for r in runs), default=0):.3f} ps.",
+              "- INTERCONNECT: annotated with `-ginterconnect`, from or to a port too when the port is connected "
+              "outside the design (the testbench connects every port; an unconnected output stops the "
+              "annotation).",
               "- TIMINGCHECK: not supported (Icarus implements no timing check); left out of its SDF.", ""]
     if study:
         lines += ["## Time step (refinement study)", "",

@@ -10,19 +10,19 @@ tests/test_verilog.py):
   parser, which then drops the rest of the file; a bare name parses, but the
   IOPATH under it is not annotated (the path keeps its delay); and an
   unconditional IOPATH sets every state-dependent path of the same two pins;
-* INTERCONNECT: annotated only when compiled with `-ginterconnect`, and
-  only between two instance pins (from or to a port of the annotated module
-  it stops: "Could not find handles for both ports", "Could not find
-  intermodpath");
+* INTERCONNECT: annotated only when compiled with `-ginterconnect`; from
+  or to a port of the annotated module only when the port is connected
+  outside it (an unconnected output port stops the annotation: "Could not
+  find intermodpath"; a net that is no port: "Could not find handles for
+  both ports") -- the playback's testbench connects every port;
 * TIMINGCHECK: "not supported" (a warning; Icarus implements no timing
   check, and warns of `$setuphold` & co in the models at compile time).
 
 So `for_icarus` removes every COND entry from the SDF and returns its
 delays as `defparam`s of the cell models' conditional-path parameters
 (lucor.verilog.models.cond_parameter), matched to the path whose `when`
-state satisfies the COND expression (exactly one must); removes the
-INTERCONNECTs from or to a port, returning them (the playback reports the
-largest: 0.3 ps and under on Lucor's star SPEF); and removes TIMINGCHECK.
+state satisfies the COND expression (exactly one must), and removes
+TIMINGCHECK.
 """
 from __future__ import annotations
 
@@ -102,7 +102,6 @@ class CondDelay:
 class IcarusSdf:
     text: str                       # the SDF without COND entries
     defparams: tuple                # CondDelay, one per conditional path and edge
-    port_interconnects: tuple       # (from, to, rise ns, fall ns) removed: one end is a port
 
 
 def _state_of(cell_name: str, pin: str, out: str, cond: str, where: str) -> dict:
@@ -116,7 +115,7 @@ def _state_of(cell_name: str, pin: str, out: str, cond: str, where: str) -> dict
     return hits[0]
 
 
-def _split_cell(cell: list, pick: str, where: str, conds: list, ports: list, ports_in: set) -> list:
+def _split_cell(cell: list, pick: str, where: str, conds: list) -> list:
     celltype = next(x[1].strip('"') for x in cell if isinstance(x, list) and x[0] == "CELLTYPE")
     inst = next((x[1] if len(x) > 1 else "") for x in cell if isinstance(x, list) and x[0] == "INSTANCE")
     out = []
@@ -125,7 +124,7 @@ def _split_cell(cell: list, pick: str, where: str, conds: list, ports: list, por
             continue                    # Icarus implements no timing check (it warns and ignores)
         if isinstance(x, list) and x[0] == "DELAY":
             x = [g if not (isinstance(g, list) and g[0] == "ABSOLUTE") else
-                 _split_absolute(g, celltype, inst, pick, where, conds, ports, ports_in) for g in x]
+                 _split_absolute(g, celltype, inst, pick, where, conds) for g in x]
             # an emptied group is a syntax error to Icarus ("Invalid/malformed delay type")
             x = [g for g in x if not (isinstance(g, list) and len(g) == 1)]
             if len(x) == 1:
@@ -134,7 +133,7 @@ def _split_cell(cell: list, pick: str, where: str, conds: list, ports: list, por
     return out
 
 
-def _split_absolute(group, celltype, inst, pick, where, conds, ports, ports_in) -> list:
+def _split_absolute(group, celltype, inst, pick, where, conds) -> list:
     keep = []
     for e in group:
         if isinstance(e, list) and e[0] == "COND":
@@ -147,31 +146,25 @@ def _split_absolute(group, celltype, inst, pick, where, conds, ports, ports_in) 
             for edge, v in (("rise", rise), ("fall", fall)):
                 conds.append(CondDelay(inst, cond_parameter(pin, out, state, edge), triple(v[0], pick)))
             continue
-        if isinstance(e, list) and e[0] == "INTERCONNECT" and (e[1] in ports_in or e[2] in ports_in):
-            vals = [triple(v[0], pick) for v in e[3:]]
-            ports.append((e[1], e[2], vals[0], vals[-1]))
-            continue
         keep.append(e)
     return keep
 
 
-def for_icarus(text: str, ports: tuple, pick: str = "max", name: str = "sdf") -> IcarusSdf:
-    """Split OpenSTA's SDF (see the module docstring).  `ports`: the top
-    module's port names; `pick`: which value of each triple the defparams take
-    (the same as the simulator's -T option)."""
+def for_icarus(text: str, pick: str = "max", name: str = "sdf") -> IcarusSdf:
+    """Split OpenSTA's SDF (see the module docstring).  `pick`: which value
+    of each triple the defparams take (the same as the simulator's -T option)."""
     tree = parse(text, name)
     if not tree or tree[0] != "DELAYFILE":
         raise SdfError(f"{name}: not a DELAYFILE")
     scale = next((x for x in tree if isinstance(x, list) and x[0] == "TIMESCALE"), None)
     if scale is None or "".join(scale[1:]).lower() != "1ns":
         raise SdfError(f"{name}: TIMESCALE {scale} (Lucor's models and defparams are in 1 ns)")
-    conds, port_ic = [], []
-    out = [x if not (isinstance(x, list) and x[0] == "CELL") else
-           _split_cell(x, pick, name, conds, port_ic, set(ports)) for x in tree]
+    conds = []
+    out = [x if not (isinstance(x, list) and x[0] == "CELL") else _split_cell(x, pick, name, conds) for x in tree]
     # a cell left with no DELAY (every entry a COND: MUX2) is left out
     out = [x for x in out if not (isinstance(x, list) and x[0] == "CELL" and
                                   not any(isinstance(g, list) and g[0] == "DELAY" for g in x))]
-    return IcarusSdf(write(out) + "\n", tuple(conds), tuple(port_ic))
+    return IcarusSdf(write(out) + "\n", tuple(conds))
 
 
 def defparam_lines(conds, scope: str = "dut") -> str:

@@ -8,6 +8,7 @@
 `timescale 1ns/1fs
 module lucor_playback_tb;
   reg {{regs}};
+  wire {{wires}};   // connected: an unconnected output port stops Icarus's INTERCONNECT annotation
   {{top}} dut ({{connections}});
 {{defparams}}
   initial begin

@@ -258,13 +258,13 @@ step/4). Every transition of every net a cell drives is compared, from its launc
 edge or input change), edge by edge. What Icarus 13 annotates, measured (`lucor/verilog/sdf.py`):
 IOPATH yes; COND no (OpenSTA's expressions are a syntax error to it and a COND's IOPATH is never
 applied), so each conditional delay is set by `defparam` on the model's conditional-path
-parameter (Icarus honours the `if` at run time); INTERCONNECT only with `-ginterconnect` and
-between instance pins (the port ones, 0.3 ps and under, are left out); TIMINGCHECK not at all.
+parameter (Icarus honours the `if` at run time); INTERCONNECT only with `-ginterconnect` (and to
+an output port only when the port is connected, as the testbench does); TIMINGCHECK not at all.
 Bound: 10 % per transition (1 ps floor). Measured at tt: every pipeline transition within
-(504 transitions, worst +7.06 %, median 0.85 %); in counter4, lfsr8 and alu4 57 of 604 transitions
+(504 transitions, worst +7.09 %, median 0.83 %); in counter4, lfsr8 and alu4 57 of 604 transitions
 are outside, every one late: OpenSTA's max view loads each net with its receivers'
-capacitance-range high ends while most receivers hold their outputs (worst +25.8 %, alu4; the
-min view of the same transitions -12.6..+8.5 %, counter4's n24 into a flip-flop's D -26.8 %;
+capacitance-range high ends while most receivers hold their outputs (worst +25.9 %, alu4; the
+min view of the same transitions -12.5..+8.6 %, counter4's n24 into a flip-flop's D -26.5 %;
 SPICE between the two views at 34 of 57), and 13 windows where one simulation makes a pulse the
 other does not (a gate whose two inputs move in opposite directions within its delay). These are
 rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (3 decks: 53 s of ngspice and 42 s
