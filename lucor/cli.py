@@ -328,14 +328,15 @@ def cmd_playback(args):
     with _executor(args.jobs) as ex:
         runs = pb.run_playback(env, args.libs, [design(n) for n in names], work, ex)
         cost = dict(sim_time=sum(r.sim_time for r in runs), wall=time.perf_counter() - t0)
-        study = pb.step_study(env, args.libs, [design(n) for n in pb.STUDY_DESIGNS], work / "study", ex) \
-            if args.study else []
+        study = pb.refinement_study(env, pb.prepare_all(env, args.libs, [design(n) for n in pb.STUDY_DESIGNS],
+                                                        work / "study"), ex) if args.study else []
     pb.write_report(runs, study, Path(args.report), cost)
     s = pb.summary(runs)
     print(f"playback: {s['n']} transitions, worst {100 * s['worst']:+.2f}%, median |err| {100 * s['median']:.2f}%, "
           f"outside {s['failing']}, pulse mismatches {s['mismatches']}; ngspice {cost['sim_time']:.1f} s")
     for x in study:
-        print(f"step study {x.design}: {x.crossings} crossings, worst movement {x.worst_move_ps:.4f} ps")
+        print(f"refinement {x.design} {x.refinement}: {x.crossings} crossings, worst movement "
+              f"{x.worst_move_ps:.4f} ps ({100 * x.worst_move_rel:.3f} %)")
     print(f"report {args.report}")
     return 0
 

@@ -236,3 +236,24 @@ def test_sdf_cell_of_only_conds_is_left_out():
              any(isinstance(g, list) and g[0] == "INSTANCE" and len(g) > 1 for g in x)]
     assert cells == ["u3"] and len(got.defparams) == 4
     assert "(ABSOLUTE)" not in got.text and "(DELAY)" not in got.text
+
+
+def test_stimulus_slots_and_refinement_movement(tmp_path):
+    from lucor.correlate.playback import (INPUT_SLOT_NS, INPUT_START_NS, PlaybackError, Stimulus, _movement,
+                                          read_stimulus)
+    st = Stimulus("s", 6.0, ("a", "b"), ((0, 0), (1, 1), (1, 0)))
+    assert st.slots(1) == ["a", "b"] and st.slots(2) == ["b"]
+    assert st.changes("b")[0][0] == pytest.approx(st.edge_ns(1) - 3.0 + INPUT_START_NS + INPUT_SLOT_NS)
+    assert [k for _, k in st.launches()] == ["clock", "input", "input", "clock", "input", "clock"]
+    a = {"n": [(1.2e-9, "rise"), (7.3e-9, "fall")]}
+    n, worst, rel = _movement(st, ["n"], a, {"n": [(1.2001e-9, "rise"), (7.3e-9, "fall")]}, "step/4")
+    assert n == 2 and worst == pytest.approx(1e-13, rel=1e-6) and rel == pytest.approx(1e-13 / 0.2001e-9, rel=1e-6)
+    with pytest.raises(PlaybackError, match="crosses 2 times"):
+        _movement(st, ["n"], a, {"n": [(1.2e-9, "rise")]}, "gmin 0")
+    f = tmp_path / "x.stim"
+    f.write_text("period_ns 4\nports a b c d e\n0 0 0 0 0\n1 1 1 1 1\n")
+    with pytest.raises(PlaybackError, match="changes 5 ports"):
+        read_stimulus(f)
+    f.write_text("period_ns 4\nports a\n0\n2\n")
+    with pytest.raises(PlaybackError, match="x.stim:4"):
+        read_stimulus(f)

@@ -36,6 +36,7 @@ from ..cells.table import CELLS, instance_line, subckt_library
 from ..characterise.common import fmt
 from ..designs.design import Pipeline
 from ..designs.realdesign import CLOCK, synthesise
+from ..sim.numerics import MOVE_TIMING, REFINEMENTS
 from ..sim.runner import Deck, model_file, render_template, run_decks
 from ..sta.runner import run_sta
 from ..verilog import events as ev
@@ -55,11 +56,14 @@ REL_TOL = 0.10               # per transition, from its launching event (issue 2
 # INTERCONNECT).  1 ps is over the sum of the resolutions (0.36 ps).
 FLOOR_PS = 1.0
 # ngspice's largest internal step (tran's tmax), times env.check.step_scale.
-# Refinement study (`python3 -m lucor.cli playback --study`: pipe2 and
-# counter4, every crossing of every measured node, step vs step/4):
+# Refinement study (`python3 -m lucor.cli playback --study`, STUDY_DESIGNS:
+# pipe2 and counter4, every crossing after the warm-up, reports/verilog.md):
 #   5 ps: worst 0.83 ps, 0.26 % of the time from launch (over MOVE_TIMING, 0.2 %)
-#   3 ps: worst 0.36 ps, 0.14 %   <- chosen; ngspice 35 s for counter4 (x3.6 at step/4)
-#   2 ps: worst 0.18 ps, 0.066 %; ngspice 65 s for counter4
+#   3 ps: worst 0.36 ps, 0.14 %   <- chosen (step/4 costs x1.3 .. x3.6)
+#   2 ps: worst 0.18 ps, 0.066 %
+# The check settings' other refinements at 3 ps: reltol/10 0.29 ps (0.125 %),
+# the other method (trap) 0.28 ps (0.10 %), gmin 1e-20 and 0, gmin stepping
+# off, abstol and vntol / 10: no crossing moved (0.0000 ps).
 PLAYBACK_STEP_S = 3e-12
 PLAYBACK_STEP_MOVE_PS = 0.36
 T_EDGE_NS = 1.0              # first clock edge's 50 % point (ns); within the warm-up, never compared
@@ -412,15 +416,22 @@ def cell_netlists() -> Path:
     return model_file("playback_cells", subckt_library() + "\n")
 
 
-def run_playback(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
-    """Prepare every design, run the decks together, compare; one
-    DesignPlayback per design, in order."""
-    slew = slew or env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+def default_slew(env) -> float:
+    """OpenSTA's input transition and the stimulus ramps': the grid's centre."""
+    return env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+
+
+def prepare_all(env, libs, designs, work: Path, slew: float | None = None) -> list:
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     models = write_library(work / "lucor_models.v", corner=env.corner.name)
-    cells_file = cell_netlists()
-    prepared = [prepare(env, libs, d, work, slew, models, cells_file) for d in designs]
+    return [prepare(env, libs, d, work, slew or default_slew(env), models, cell_netlists()) for d in designs]
+
+
+def run_playback(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
+    """Prepare every design, run the decks together, compare; one
+    DesignPlayback per design, in order."""
+    prepared = prepare_all(env, libs, designs, work, slew)
     results = run_decks([p.deck for p in prepared], executor)
     return [compare(p, r) for p, r in zip(prepared, results)]
 
@@ -474,45 +485,54 @@ def summary(runs) -> dict:
 
 
 @dataclass(frozen=True)
-class StepStudy:
+class Refinement:
     design: str
-    step_s: float
+    refinement: str             # one of lucor.sim.numerics.REFINEMENTS
     crossings: int
-    worst_move_ps: float        # largest |t(step) - t(step/4)| over every crossing
+    worst_move_ps: float        # largest |t(chosen) - t(refined)| over every crossing
     worst_move_rel: float       # largest of the same / the crossing's time from its launching event
-    sim_time: float             # ngspice time at the chosen step
-    sim_time_refined: float     # at step/4
+    sim_time: float             # ngspice time with the chosen settings
+    sim_time_refined: float     # with the refined one
 
 
-def step_study(env, libs, designs, work: Path, executor, slew: float | None = None) -> list:
-    """The refinement study of PLAYBACK_STEP_S: every design's deck at the
-    step and at step/4 (env.check.refined('step/4')); every crossing of
-    every measured node compared (the same count required)."""
+def _movement(st: Stimulus, nets, a: dict, b: dict, what: str, start: float = 0.0) -> tuple:
+    """(crossings, worst |move| s, worst |move| / time from launch) of two
+    runs, over the crossings after `start` (the playback's warm-up: the
+    flip-flops' DC state before it is arbitrary)."""
+    moves, rel = [], []
+    launch = [t for t, _ in st.launches()]
+    a = {n: [x for x in a[n] if x[0] > start] for n in nets}
+    b = {n: [x for x in b[n] if x[0] > start] for n in nets}
+    for n in nets:
+        if [e for _, e in a[n]] != [e for _, e in b[n]]:
+            raise PlaybackError(f"{st.name}: net {n} crosses {len(a[n])} times with the chosen settings and "
+                                f"{len(b[n])} times with {what}")
+        for (x, _), (y, _) in zip(a[n], b[n]):
+            moves.append(abs(x - y))
+            before = [t for t in launch if t < y]
+            if before:
+                rel.append(abs(x - y) / (y - before[-1]))
+    return len(moves), max(moves), max(rel)
+
+
+def refinement_study(env, prepared, executor, refinements=REFINEMENTS, slew: float | None = None) -> list:
+    """The refinement study of the playback decks: each prepared design's
+    deck (the check settings, PLAYBACK_STEP_S) and the same with each setting
+    refined on its own (env.check.refined: step/4, gmin, gmin stepping,
+    reltol/10, abstol and vntol/10, the other integration method); every
+    crossing of every measured node after the warm-up compared (the same
+    count required)."""
     from dataclasses import replace
-    slew = slew or env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    work = Path(work).resolve()
-    work.mkdir(parents=True, exist_ok=True)
     cells_file = cell_netlists()
-    fine = replace(env, check=env.check.refined("step/4"))
     out = []
-    for d in designs:
-        st = stimulus_for(d)
-        (deck, nets), (deck4, _) = (playback_deck(e, d, st, slew, cells_file) for e in (env, fine))
-        r, r4 = run_decks([deck, deck4], executor)
-        a, b = spice_events(r, nets), spice_events(r4, nets)
-        moves, rel = [], []
-        launch = [t for t, _ in st.launches()]
-        for n in nets:
-            if [e for _, e in a[n]] != [e for _, e in b[n]]:
-                raise PlaybackError(f"{d.top}: net {n} crosses {len(a[n])} times at the step and "
-                                    f"{len(b[n])} times at step/4")
-            for (x, _), (y, _) in zip(a[n], b[n]):
-                moves.append(abs(x - y))
-                before = [t for t in launch if t < y]
-                if before:
-                    rel.append(abs(x - y) / (y - before[-1]))
-        out.append(StepStudy(d.top, PLAYBACK_STEP_S, len(moves), max(moves) * 1e12, max(rel), r.sim_time,
-                             r4.sim_time))
+    for p in prepared:
+        fine = [playback_deck(replace(env, check=env.check.refined(w)), p.design, p.stimulus,
+                              slew or default_slew(env), cells_file)[0] for w in refinements]
+        results = run_decks([p.deck] + fine, executor)
+        a = spice_events(results[0], list(p.nets))
+        for w, r in zip(refinements, results[1:]):
+            n, worst, rel = _movement(p.stimulus, p.nets, a, spice_events(r, list(p.nets)), w, p.start_s)
+            out.append(Refinement(p.design.top, w, n, worst * 1e12, rel, results[0].sim_time, r.sim_time))
     return out
 
 
@@ -600,12 +620,14 @@ def write_report(runs, study, path: Path, cost: dict) -> None:
               "annotation).",
               "- TIMINGCHECK: not supported (Icarus implements no timing check); left out of its SDF.", ""]
     if study:
-        lines += ["## Time step (refinement study)", "",
-                  f"ngspice's largest step {PLAYBACK_STEP_S * 1e12:g} ps against step/4, every crossing of every "
-                  "measured node:", "", "| design | crossings | worst movement ps | worst movement % of the time from "
-                  "launch | ngspice s (step) | ngspice s (step/4) |", "|---|---|---|---|---|---|"]
-        lines += [f"| {x.design} | {x.crossings} | {x.worst_move_ps:.4f} | {100 * x.worst_move_rel:.3f} | "
-                  f"{x.sim_time:.1f} | "
+        lines += ["## Numerical settings (refinement study)", "",
+                  f"The check settings and ngspice's largest step {PLAYBACK_STEP_S * 1e12:g} ps, each refined on its "
+                  "own; every crossing of every measured node. Budget (lucor/sim/numerics.py MOVE_TIMING): "
+                  f"{100 * MOVE_TIMING:g} % of the time from launch.", "",
+                  "| design | refinement | crossings | worst movement ps | % of the time from launch | "
+                  "ngspice s (chosen) | ngspice s (refined) |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {x.design} | {x.refinement} | {x.crossings} | {x.worst_move_ps:.4f} | "
+                  f"{100 * x.worst_move_rel:.3f} | {x.sim_time:.1f} | "
                   f"{x.sim_time_refined:.1f} |" for x in study]
         lines.append("")
     lines += ["## Cost", "", f"ngspice analysis {cost.get('sim_time', 0):.1f} s over {len(runs)} decks "

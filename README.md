@@ -253,8 +253,9 @@ Playback (`reports/verilog.md`): each pipeline (N = 2..10) and counter4, lfsr8 a
 twice with one stimulus (`tests/cases/playback/*.stim`; data ports change one at a time while
 the clock is low): in Icarus with the models and OpenSTA's SDF of the design and its SPEF
 (max view, `-Tmax`), and as one ngspice transient of the whole netlist (cell netlists, the SPEF's
-RC, the check settings; 3 ps step cap, chosen by its refinement study: 0.36 ps / 0.14 % under
-step/4). Every transition of every net a cell drives is compared, from its launching event (clock
+RC, the check settings; 3 ps step cap; refinement study: step/4 moves every crossing by 0.36 ps
+(0.14 % of its time from launch) at most, reltol/10 0.29 ps, the other method 0.28 ps, gmin and
+abstol/vntol nothing). Every transition of every net a cell drives is compared, from its launching event (clock
 edge or input change), edge by edge. What Icarus 13 annotates, measured (`lucor/verilog/sdf.py`):
 IOPATH yes; COND no (OpenSTA's expressions are a syntax error to it and a COND's IOPATH is never
 applied), so each conditional delay is set by `defparam` on the model's conditional-path

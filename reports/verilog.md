@@ -123,15 +123,27 @@ Failing transitions that SPICE lies between OpenSTA's max and min views of, and 
 - INTERCONNECT: annotated with `-ginterconnect`, from or to a port too when the port is connected outside the design (the testbench connects every port; an unconnected output stops the annotation).
 - TIMINGCHECK: not supported (Icarus implements no timing check); left out of its SDF.
 
-## Time step (refinement study)
+## Numerical settings (refinement study)
 
-ngspice's largest step 3 ps against step/4, every crossing of every measured node:
+The check settings and ngspice's largest step 3 ps, each refined on its own; every crossing of every measured node. Budget (lucor/sim/numerics.py MOVE_TIMING): 0.2 % of the time from launch.
 
-| design | crossings | worst movement ps | worst movement % of the time from launch | ngspice s (step) | ngspice s (step/4) |
-|---|---|---|---|---|---|
-| pipe2 | 31 | 0.3332 | 0.133 | 16.5 | 21.8 |
-| counter4 | 121 | 0.3591 | 0.140 | 87.7 | 124.0 |
+| design | refinement | crossings | worst movement ps | % of the time from launch | ngspice s (chosen) | ngspice s (refined) |
+|---|---|---|---|---|---|---|
+| pipe2 | step/4 | 24 | 0.3332 | 0.133 | 16.5 | 21.8 |
+| pipe2 | gmin 1e-18 | 24 | 0.0000 | 0.000 | 16.5 | 10.5 |
+| pipe2 | gmin 0 | 24 | 0.0000 | 0.000 | 16.5 | 12.5 |
+| pipe2 | gmin stepping off | 24 | 0.0000 | 0.000 | 16.5 | 9.1 |
+| pipe2 | reltol/10 | 24 | 0.2516 | 0.101 | 16.5 | 8.8 |
+| pipe2 | abstol,vntol/10 | 24 | 0.0000 | 0.000 | 16.5 | 9.0 |
+| pipe2 | method | 24 | 0.2437 | 0.097 | 16.5 | 8.3 |
+| counter4 | step/4 | 119 | 0.3591 | 0.140 | 87.7 | 124.0 |
+| counter4 | gmin 1e-18 | 119 | 0.0000 | 0.000 | 87.7 | 71.1 |
+| counter4 | gmin 0 | 119 | 0.0000 | 0.000 | 87.7 | 63.9 |
+| counter4 | gmin stepping off | 119 | 0.0000 | 0.000 | 87.7 | 69.6 |
+| counter4 | reltol/10 | 119 | 0.2942 | 0.125 | 87.7 | 74.6 |
+| counter4 | abstol,vntol/10 | 119 | 0.0000 | 0.000 | 87.7 | 66.7 |
+| counter4 | method | 119 | 0.2823 | 0.101 | 87.7 | 72.4 |
 
 ## Cost
 
-ngspice analysis 701.9 s over 12 decks (12 of them served from the cache in this run, at their recorded time); wall 3.1 s (OpenSTA, Icarus twice per design, ngspice).
+ngspice analysis 701.9 s over 12 decks (12 of them served from the cache in this run, at their recorded time); wall 3.2 s (OpenSTA, Icarus twice per design, ngspice).
