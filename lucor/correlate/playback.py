@@ -40,6 +40,7 @@ from ..sim.numerics import MOVE_TIMING, REFINEMENTS
 from ..sim.runner import Deck, model_file, render_template, run_decks
 from ..sta.runner import run_sta
 from ..verilog import events as ev
+from .paths import ABS_FLOOR_PS
 from ..verilog.measure import META_TAG
 from ..verilog.models import write_library
 from ..verilog.sdf import defparam_lines, for_icarus
@@ -49,12 +50,11 @@ STIMULI = ROOT / "tests" / "cases" / "playback"
 TB_TEMPLATE = Path(__file__).resolve().parents[1] / "verilog" / "templates" / "playback_tb.v"
 REL_TOL = 0.10               # per transition, from its launching event (issue 22's mark)
 # Floor: under FLOOR_PS of absolute error a transition passes whatever its
-# relative error.  The two simulations' own resolution, measured: ngspice's
-# crossing times moved by at most PLAYBACK_STEP_MOVE_PS under step/4 (the
-# study below); the SDF's 6 digits and Icarus's precision are 1 fs; the
-# Lucor's star SPEF gives wire delays of 0.3 ps and under (annotated as
-# INTERCONNECT).  1 ps is over the sum of the resolutions (0.36 ps).
-FLOOR_PS = 1.0
+# relative error: the paths' floor (lucor/correlate/paths.py), over the two
+# simulations' own resolution, measured: ngspice's crossing times move by at
+# most PLAYBACK_STEP_MOVE_PS under any refinement of its settings (the study
+# below), and the SDF's 6 digits and Icarus's time precision are 1 fs.
+FLOOR_PS = ABS_FLOOR_PS
 # ngspice's largest internal step (tran's tmax), times env.check.step_scale.
 # Refinement study (`python3 -m lucor.cli playback --study`, STUDY_DESIGNS:
 # pipe2 and counter4, every crossing after the warm-up, reports/verilog.md):
