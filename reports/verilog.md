@@ -146,4 +146,4 @@ The check settings and ngspice's largest step 3 ps, each refined on its own; eve
 
 ## Cost
 
-ngspice analysis 701.9 s over 12 decks (12 of them served from the cache in this run, at their recorded time); wall 3.2 s (OpenSTA, Icarus twice per design, ngspice).
+ngspice analysis 701.9 s over 12 decks (12 of them served from the cache in this run, at their recorded time); wall 3.4 s (OpenSTA, Icarus twice per design, ngspice).
