@@ -12,9 +12,9 @@ from tests._summary import record
 
 CORNER = "tt_025C_1v80"
 CHECK = "verilog playback"
-# pipe2, pipe6 and counter4: 3 decks, measured 53 s of ngspice analysis
-# (6.4 + 9.4 + 37.1 s) and 42 s wall on 3 workers with the host quiet; 120 s
-# of ngspice with the other cores busy (counter4 is 3/4 of it)
+# pipe2, pipe6 and counter4: 3 decks, 40..60 s of ngspice analysis by the
+# host's load (measured: 6.4 + 9.4 s for the pipelines on a quiet host,
+# 16.5 + 15.3 + 28.7 s with the other cores busy), ~45 s wall on 3 workers
 SUBSET = ("pipe2", "pipe6", "counter4")
 
 

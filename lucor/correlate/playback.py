@@ -59,9 +59,9 @@ FLOOR_PS = ABS_FLOOR_PS
 # Refinement study (`python3 -m lucor.cli playback --study`, STUDY_DESIGNS:
 # pipe2 and counter4, every crossing after the warm-up, reports/verilog.md):
 #   5 ps: worst 0.83 ps, 0.26 % of the time from launch (over MOVE_TIMING, 0.2 %)
-#   3 ps: worst 0.36 ps, 0.14 %   <- chosen (step/4 costs x1.3 .. x3.6)
+#   3 ps: worst 0.36 ps, 0.14 %   <- chosen (step/4 costs x1.3 .. x4.1)
 #   2 ps: worst 0.18 ps, 0.066 %
-# The check settings' other refinements at 3 ps: reltol/10 0.29 ps (0.125 %),
+# The check settings' other refinements at 3 ps: reltol/10 0.28 ps (0.131 %),
 # the other method (trap) 0.28 ps (0.10 %), gmin 1e-20 and 0, gmin stepping
 # off, abstol and vntol / 10: no crossing moved (0.0000 ps).
 PLAYBACK_STEP_S = 3e-12

@@ -254,7 +254,7 @@ twice with one stimulus (`tests/cases/playback/*.stim`; data ports change one at
 the clock is low): in Icarus with the models and OpenSTA's SDF of the design and its SPEF
 (max view, `-Tmax`), and as one ngspice transient of the whole netlist (cell netlists, the SPEF's
 RC, the check settings; 3 ps step cap; refinement study: step/4 moves every crossing by 0.36 ps
-(0.14 % of its time from launch) at most, reltol/10 0.29 ps, the other method 0.28 ps, gmin and
+(0.14 % of its time from launch) at most, reltol/10 0.28 ps, the other method 0.28 ps, gmin and
 abstol/vntol nothing). Every transition of every net a cell drives is compared, from its launching event (clock
 edge or input change), edge by edge. What Icarus 13 annotates, measured (`lucor/verilog/sdf.py`):
 IOPATH yes; COND no (OpenSTA's expressions are a syntax error to it and a COND's IOPATH is never
@@ -268,9 +268,9 @@ capacitance-range high ends while most receivers hold their outputs (worst +25.9
 min view of the same transitions -12.5..+8.6 %, counter4's n24 into a flip-flop's D -26.5 %;
 SPICE between the two views at 34 of 57), and 13 windows where one simulation makes a pulse the
 other does not (a gate whose two inputs move in opposite directions within its delay). These are
-rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (3 decks: 53 s of ngspice and 42 s
-wall on 3 workers measured on a quiet host, 120 s of ngspice with the other cores busy);
-`make verilog` all twelve designs (580..700 s of ngspice, by the host's load).
+rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (3 decks, 40..60 s of ngspice by
+the host's load, ~45 s wall on 3 workers); `make verilog` all twelve designs (580..700 s of
+ngspice).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 

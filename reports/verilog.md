@@ -18,7 +18,7 @@ Icarus Verilog with Lucor's generated models (`build/<corner>/lucor_<corner>.v`)
 | pipe8 | 18 | 72 | -2.74 | 0.81 | 0 | 0 | 19.7 |
 | pipe9 | 20 | 80 | -2.75 | 1.27 | 0 | 0 | 21.8 |
 | pipe10 | 22 | 88 | -3.12 | 1.37 | 0 | 0 | 25.3 |
-| counter4 | 23 | 119 | +15.91 | 2.17 | 4 | 5 | 87.7 |
+| counter4 | 23 | 119 | +15.91 | 2.19 | 4 | 5 | 28.7 |
 | lfsr8 | 65 | 311 | +16.73 | 3.69 | 21 | 6 | 199.1 |
 | alu4 | 76 | 174 | +25.88 | 2.70 | 32 | 2 | 240.3 |
 
@@ -28,10 +28,10 @@ With the min view's delay of the same transition beside it (OpenSTA's capacitanc
 
 | design | net | edge | launch | launched at ns | Icarus ps | ngspice ps | error % | min view % |
 |---|---|---|---|---|---|---|---|---|
-| counter4 | n24 | fall | input | 64.400 | 54.89 | 47.35 | +15.91 | -26.51 |
-| counter4 | n19 | rise | clock | 61.000 | 364.61 | 321.68 | +13.35 | -2.91 |
-| counter4 | n19 | rise | clock | 31.000 | 364.61 | 321.79 | +13.31 | -2.94 |
-| counter4 | n20 | rise | clock | 31.000 | 358.75 | 319.83 | +12.17 | +4.80 |
+| counter4 | n24 | fall | input | 43.400 | 54.89 | 47.35 | +15.91 | -26.51 |
+| counter4 | n19 | rise | clock | 41.000 | 364.61 | 321.68 | +13.35 | -2.91 |
+| counter4 | n19 | rise | clock | 21.000 | 364.61 | 321.80 | +13.31 | -2.94 |
+| counter4 | n20 | rise | clock | 21.000 | 358.75 | 319.83 | +12.17 | +4.80 |
 | lfsr8 | n47 | rise | input | 11.200 | 437.78 | 375.02 | +16.73 | -1.09 |
 | lfsr8 | n37 | rise | clock | 49.000 | 291.69 | 255.18 | +14.31 | +4.96 |
 | lfsr8 | n73 | fall | input | 46.400 | 62.04 | 54.49 | +13.86 | +4.22 |
@@ -92,11 +92,11 @@ Pulses (s) one simulation makes and the other does not: edges, and the pulse wid
 
 | design | net | launched at ns | Icarus | width ps | ngspice | width ps |
 |---|---|---|---|---|---|---|
-| counter4 | n22 | 31.000 | rise, fall | 59.6 | - | - |
-| counter4 | n23 | 31.000 | fall, rise | 57.3 | - | - |
-| counter4 | n24 | 61.000 | fall, rise | 94.2 | - | - |
-| counter4 | n26 | 31.000 | rise, fall | 93.8 | - | - |
-| counter4 | n27 | 31.000 | fall, rise | 140.6 | - | - |
+| counter4 | n22 | 21.000 | rise, fall | 59.6 | - | - |
+| counter4 | n23 | 21.000 | fall, rise | 57.3 | - | - |
+| counter4 | n24 | 41.000 | fall, rise | 94.2 | - | - |
+| counter4 | n26 | 21.000 | rise, fall | 93.8 | - | - |
+| counter4 | n27 | 21.000 | fall, rise | 140.6 | - | - |
 | lfsr8 | n39 | 49.000 | - | - | fall, rise | 70.8 |
 | lfsr8 | n40 | 49.000 | - | - | fall, rise | 67.4 |
 | lfsr8 | n40 | 55.000 | - | - | fall, rise | 38.4 |
@@ -112,7 +112,7 @@ Failing transitions that SPICE lies between OpenSTA's max and min views of, and 
 
 | design | outside | worst outside | between the views | min view % | Icarus-only pulses ps | SPICE-only pulses ps |
 |---|---|---|---|---|---|---|
-| counter4 | 4 of 119 | +15.91 % (n24 fall from the input event at 64.400 ns, 54.89 vs 47.35 ps) | 3 | -26.51 .. +4.80 | 57.3 .. 140.6 | - |
+| counter4 | 4 of 119 | +15.91 % (n24 fall from the input event at 43.400 ns, 54.89 vs 47.35 ps) | 3 | -26.51 .. +4.80 | 57.3 .. 140.6 | - |
 | lfsr8 | 21 of 311 | +16.73 % (n47 rise from the input event at 11.200 ns, 437.78 vs 375.02 ps) | 9 | -7.23 .. +8.60 | 112.7 .. 117.0 | 34.5 .. 70.8 |
 | alu4 | 32 of 174 | +25.88 % (n65 fall from the clock event at 43.000 ns, 358.71 vs 284.96 ps) | 22 | -12.50 .. +6.82 | 63.7 .. 63.7 | 15.0 .. 15.0 |
 
@@ -136,14 +136,14 @@ The check settings and ngspice's largest step 3 ps, each refined on its own; eve
 | pipe2 | reltol/10 | 24 | 0.2516 | 0.101 | 16.5 | 8.8 |
 | pipe2 | abstol,vntol/10 | 24 | 0.0000 | 0.000 | 16.5 | 9.0 |
 | pipe2 | method | 24 | 0.2437 | 0.097 | 16.5 | 8.3 |
-| counter4 | step/4 | 119 | 0.3591 | 0.140 | 87.7 | 124.0 |
-| counter4 | gmin 1e-18 | 119 | 0.0000 | 0.000 | 87.7 | 71.1 |
-| counter4 | gmin 0 | 119 | 0.0000 | 0.000 | 87.7 | 63.9 |
-| counter4 | gmin stepping off | 119 | 0.0000 | 0.000 | 87.7 | 69.6 |
-| counter4 | reltol/10 | 119 | 0.2942 | 0.125 | 87.7 | 74.6 |
-| counter4 | abstol,vntol/10 | 119 | 0.0000 | 0.000 | 87.7 | 66.7 |
-| counter4 | method | 119 | 0.2823 | 0.101 | 87.7 | 72.4 |
+| counter4 | step/4 | 119 | 0.3563 | 0.139 | 28.7 | 118.7 |
+| counter4 | gmin 1e-18 | 119 | 0.0000 | 0.000 | 28.7 | 43.0 |
+| counter4 | gmin 0 | 119 | 0.0000 | 0.000 | 28.7 | 45.7 |
+| counter4 | gmin stepping off | 119 | 0.0000 | 0.000 | 28.7 | 28.3 |
+| counter4 | reltol/10 | 119 | 0.2757 | 0.131 | 28.7 | 33.4 |
+| counter4 | abstol,vntol/10 | 119 | 0.0000 | 0.000 | 28.7 | 24.5 |
+| counter4 | method | 119 | 0.2811 | 0.101 | 28.7 | 25.6 |
 
 ## Cost
 
-ngspice analysis 701.9 s over 12 decks (12 of them served from the cache in this run, at their recorded time); wall 3.4 s (OpenSTA, Icarus twice per design, ngspice).
+ngspice analysis 643.0 s over 12 decks (11 of them served from the cache in this run, at their recorded time); wall 33.3 s (OpenSTA, Icarus twice per design, ngspice).
