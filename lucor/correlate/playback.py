@@ -544,7 +544,7 @@ def _other(run: DesignPlayback, t: ev.Transition):
     return None
 
 
-def _pulse_ps(run_events: tuple) -> str:
+def _edges(run_events: tuple) -> str:
     return ", ".join(e for e in run_events) or "-"
 
 
@@ -595,8 +595,8 @@ def write_report(runs, study, path: Path, cost: dict) -> None:
     for r in runs:
         for m in r.mismatches:
             wv, ws = (", ".join(f"{x * 1e12:.1f}" for x in w) or "-" for w in m.widths)
-            lines.append(f"| {r.top} | {m.net} | {m.launch * 1e9:.3f} | {_pulse_ps(m.verilog)} | {wv} | "
-                         f"{_pulse_ps(m.spice)} | {ws} |")
+            lines.append(f"| {r.top} | {m.net} | {m.launch * 1e9:.3f} | {_edges(m.verilog)} | {wv} | "
+                         f"{_edges(m.spice)} | {ws} |")
     lines += ["", "## Per design", "",
               f"Failing transitions that SPICE lies between OpenSTA's {PICK} and {OTHER} views of, and the "
               f"{OTHER} view's error range over the failing ones.", "",
