@@ -49,7 +49,8 @@ def test_verilator_lint_clean(tmp_path, cell):
 
 def _comb_tb(cell) -> str:
     ins, outs = cell.inputs, cell.outputs
-    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {', '.join(ins)};", f"  wire {', '.join(outs)};",
+    lines = ["`timescale 1ns/1fs", "module tb;"] + ([f"  reg {', '.join(ins)};"] if ins else []) + [
+             f"  wire {', '.join(outs)};",
              f"  {cell.name} dut ({', '.join(f'.{p}({p})' for p in ins + outs)});", "  initial begin"]
     for bits in itertools.product((0, 1), repeat=len(ins)):
         lines += [f"    {p} = 1'b{b};" for p, b in zip(ins, bits)]
@@ -62,7 +63,7 @@ def _comb_tb(cell) -> str:
 @pytest.mark.parametrize("cell", [c for c in CELLS.values() if not c.is_sequential], ids=lambda c: c.name)
 def test_combinational_model_exhaustive(tmp_path, cell):
     out = _icarus(tmp_path, {"m.v": library_text([cell])}, _comb_tb(cell))
-    seen = re.findall(r"^S (\d+) (.+)$", out, re.M)
+    seen = re.findall(r"^S (\d*) (.+)$", out, re.M)       # a tie cell: no input bits
     assert len(seen) == 2 ** len(cell.inputs)
     for bits, vals in seen:
         state = dict(zip(cell.inputs, map(int, bits)))

@@ -91,7 +91,7 @@ def test_paths_follow_the_liberty_groups():
             when = "&".join(k if v else f"!{k}" for k, v in p.state)
             clock_path = p.edge and not p.data.startswith("1'b")       # an async control's path has a constant
             got.add((p.pin, p.output, when, "non_unate" if clock_path else sense[p.sense]))
-        assert got == groups[name], name
+        assert got == groups.get(name, set()), name     # a tie cell has no timing group
 
 
 def test_clear_flip_flop_model():
