@@ -6,7 +6,7 @@ uses), once with the full model files (Deck.full_models) -- and compares
 every value each deck returns (echoed LUCOR lines, and the reference
 family's Python measurement) for exact equality, i.e. to the last printed
 digit.  Families that only exist inside a correlation flow (path, ring,
-block leakage, dynamic power) run through that flow with a small sample and
+block leakage, dynamic power, playback) run through that flow with a small sample and
 an executor that runs each deck both ways.  Also prints ngspice's analysis
 time and the wall time per deck both ways.
 
@@ -16,6 +16,7 @@ Exit status 1 if any value differs."""
 from __future__ import annotations
 
 import argparse
+import os
 import concurrent.futures as cf
 import dataclasses
 import statistics
@@ -109,6 +110,7 @@ def flows(env, ex, cache, work: Path) -> None:
     from lucor.correlate.blockleak import run_block_leakage
     from lucor.correlate.dynpower import run_dynamic_power
     from lucor.correlate.paths import run_paths
+    from lucor.correlate.playback import pipeline_design, run_playback
     from lucor.correlate.ring import run_rings
     from lucor.designs.ring import RINGS
     libs = [str(LIB)]
@@ -116,7 +118,9 @@ def flows(env, ex, cache, work: Path) -> None:
              ("ring", lambda: run_rings(env, libs, work / "ring", ex, cache, rings=RINGS[:2])),
              ("block leakage op", lambda: run_block_leakage(env, libs, work / "block", ex, cache, n_random=3)),
              ("dynamic power", lambda: run_dynamic_power(env, libs, work / "power", ex, cache,
-                                                         periods=(2.0,), activities=(0.5, 1.0))))
+                                                         periods=(2.0,), activities=(0.5, 1.0))),
+             ("playback (SDF vs ngspice)", lambda: run_playback(env, libs, [pipeline_design(2)],
+                                                                work / "playback", ex)))
     for family, run in steps:
         ex.family = family
         run()
@@ -154,6 +158,7 @@ def main(argv=None) -> int:
     from lucor.kit import read_corner
     from lucor.sim.pool import DeckPool
     cache = Path(tempfile.mkdtemp(prefix="lucor-trim-audit-"))
+    os.environ["LUCOR_CACHE"] = str(cache)       # flows that run on the default cache
     env = make_env(cache=cache)
     ss, ff = (make_env(read_corner(c), cache=cache) for c in ("ss_100C_1v60", "ff_n40C_1v95"))
     t0 = time.perf_counter()

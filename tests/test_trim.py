@@ -33,7 +33,8 @@ def env(tmp_path_factory):
 
 
 def _include(text: str) -> Path:
-    (line,) = [x for x in text.splitlines() if x.startswith(".include") and "/models/" in x]
+    (line,) = [x for x in text.splitlines() if x.startswith(".include") and "/models/" in x
+               and "_cells." not in x]
     return Path(line.split()[1])
 
 
@@ -126,3 +127,15 @@ def test_names_are_matched_in_any_case_and_closed_over_subckts(env):
             "XR1 d g 0 0 sky130_fd_pr__rf_nfet_01v8_lvt_aF02W0p84L0p15\n.end\n")
     out = trim.trim_deck(Deck("lucor_test case", text))
     assert _fet_blocks(_include(out.text)) == ["sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8_lvt"]
+
+
+def test_a_cell_library_in_the_cache_is_netlist_not_models(env):
+    """A flow may write its cell library content-addressed into the cache
+    (playback's cell_netlists): its devices count, it is not trimmed."""
+    from lucor.cells.table import subckt_library
+    from lucor.sim.runner import model_file
+    cells = model_file("test_cells", subckt_library([CELLS["lucor_inv_1"]]), Path(env.models).parent.parent)
+    text = f"* cells\n.include {env.models}\n.include \"{cells}\"\nX1 a y vpwr 0 lucor_inv_1\n.end\n"
+    out = trim.trim_deck(Deck("lucor_test cells in cache", text))
+    assert f'.include "{cells}"' in out.text
+    assert _fet_blocks(_include(out.text)) == ["sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"]

@@ -177,6 +177,17 @@ def closure(names, defs: Definitions) -> frozenset:
     return frozenset(out)
 
 
+def _is_model_file(path: Path) -> bool:
+    """A Lucor model file: content-addressed in the cache and including the
+    kit's models_fet.spice, directly or through another such file (a seed
+    file).  Other content-addressed files (e.g. a cell library a flow writes
+    there) are netlist."""
+    if not _MODEL_NAME.search(str(path)):
+        return False
+    inc = [p for p in _parse_file(path).includes if p.is_absolute()]
+    return any(p.name == TRIMMED or (p.is_file() and _is_model_file(p)) for p in inc)
+
+
 def _deck_netlist(deck: Deck) -> tuple:
     """(the model files the deck includes, the deck's own Parsed texts): the
     deck text and every file it includes outside Lucor's model files."""
@@ -187,7 +198,7 @@ def _deck_netlist(deck: Deck) -> tuple:
         if not p.is_absolute() or p in seen or not p.is_file():
             continue                # ngspice names a file it cannot find itself
         seen.add(p)
-        if _MODEL_NAME.search(str(p)):
+        if _is_model_file(p):
             models.append(p)
             continue
         parsed = _parse_file(p)
