@@ -87,7 +87,7 @@ def test_a_device_no_model_defines_is_a_named_error(env, tmp_path):
     assert not list(tmp_path.glob("results/**/*.json"))
 
 
-@pytest.mark.slow          # ~12 s of ngspice on a busy machine: kept out of make test-fast
+@pytest.mark.slow          # 8 decks: 2 s wall on a quiet machine, ~12 s on a busy one (not in test-fast)
 def test_trimmed_and_full_models_echo_identical_values(env, tmp_path):
     """Arc transient (Lucor's cells), DFF leakage op, the kit's own netlist
     (pfet_01v8_hvt), a tt_mm Monte Carlo sample: every echoed value equal to
