@@ -54,7 +54,14 @@ def test_leakage_spread_for_every_state(mc):
     ls = r["leakage_spread"]
     cells = smallest_drives()
     assert {c.footprint for c in cells} == {c.footprint for c in CELLS.values()}
-    assert set(ls.cell) == {c.name for c in cells}
-    expected = sum(8 if c.is_sequential else 2 ** len(c.inputs) for c in cells)
+    # every state of every sampled cell has a spread, but those below the
+    # operating point's resolution (leakage.LEAK_FLOOR_W): the tie cells,
+    # whose every sample is then written at the floor
+    leak = r["leakage"]
+    unresolved = set(leak[~leak.resolved].cell)
+    assert unresolved == {c.name for c in cells if not c.inputs}, unresolved
+    assert (leak[leak.cell.isin(unresolved)].resolved == False).all()     # noqa: E712
+    assert set(ls.cell) == {c.name for c in cells} - unresolved
+    expected = sum(8 if c.is_sequential else 2 ** len(c.inputs) for c in cells if c.name not in unresolved)
     assert len(ls) == expected and (ls.samples == 100).all()
     assert np.isfinite(ls.spread_4sigma).all() and (ls.spread_4sigma > 0).all()

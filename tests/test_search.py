@@ -32,3 +32,30 @@ def test_walk_out_of_steps_returns_one_point_twice():
         return -1.0
     xp, fp, x, fx = expand_bracket(f, 0.0, -1.0, 1e-9, +1, lambda v: v > 0, 1.0)
     assert len(calls) == MAX_EXPANSIONS and (xp, fp) == (x, fx)
+
+
+def test_bracket_minimum_walks_downhill_to_a_rise():
+    """bracket_minimum on a parabola with its minimum at 7: from 0 (x1 = -1
+    is uphill, so the walk goes up) it ends on three points around 7; from
+    20 it walks down.  A monotone function within the limit gives None."""
+    from lucor.characterise.sequential import bracket_minimum
+
+    def f(x):
+        return (x - 7.0) ** 2
+    for x0 in (0.0, 20.0):
+        (a, b, c), fb, seen = bracket_minimum(f, x0, f(x0), x0 - 1.0, f(x0 - 1.0), 1.0, 100.0)
+        assert a < 7.0 < c and f(b) == fb and fb <= min(f(a), f(c))
+        assert seen[:2] == ([x0 - 1.0, x0] if x0 == 0.0 else [x0, x0 - 1.0])
+    assert bracket_minimum(lambda x: x, 0.0, 0.0, -1.0, -1.0, 1.0, 10.0) is None
+
+
+def test_golden_min_finds_the_vertex_to_its_tolerance():
+    from lucor.characterise.sequential import _golden_min
+    calls = []
+
+    def f(x):
+        calls.append(x)
+        return (x - 3.3) ** 2 + 1.0
+    x, fx = _golden_min(f, 0.0, 2.0, 10.0, f(2.0), 0.01, "parabola")
+    assert abs(x - 3.3) <= 0.01 and fx == pytest.approx(f(x))
+    assert len(calls) < 25                   # ~ln(10 / 0.01) / ln(golden ratio) probes

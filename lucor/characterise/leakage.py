@@ -42,12 +42,23 @@ def states_deck(env: SimEnv, cell: Cell, states: list | None = None, tag: str = 
                 labels=tuple((f"s{i}", f"state {when_string(st)}") for i, st in enumerate(states)))
 
 
+# The smallest leakage power the operating point resolves (W).  Measured
+# (tt, the 100 Monte Carlo samples): the tie cells, whose devices all sit at
+# zero bias (no path from VPWR to VGND), draw -2.5e-17 .. +8.6e-17 W -- the
+# floating-point rest of the supply current, of either sign -- while the
+# smallest real state (NAND2 !A&!B) draws 3.7e-14 W.  A state below the
+# floor is written at the floor (an upper bound, never a negative or a noise
+# value) and marked unresolved; a state at or below -floor is an error.
+LEAK_FLOOR_W = 1e-15
+
+
 @dataclass
 class StateLeakage:
     state: dict
     when: str
     power: float          # Liberty leakage units
     outputs: dict         # output -> logic value from DC
+    resolved: bool = True     # False: below LEAK_FLOOR_W, power is the floor (a bound)
 
 
 def reduce_states(env: SimEnv, cell: Cell, result, states: list | None = None) -> list:
@@ -73,7 +84,9 @@ def reduce_states(env: SimEnv, cell: Cell, result, states: list | None = None) -
                 raise CharacterisationError(
                     f"{cell.name} state {when_string(st)}: DC output {o}={logic[o]} but function "
                     f"{cell.pin(o).function!r} gives {expect}")
-        if power_w <= 0:
-            raise CharacterisationError(f"{cell.name} state {when_string(st)}: leakage {power_w} W <= 0")
-        out.append(StateLeakage(st, when_string(st), power_w / corner.units.leakage_w, logic))
+        if power_w <= -LEAK_FLOOR_W:
+            raise CharacterisationError(f"{cell.name} state {when_string(st)}: leakage {power_w} W < 0")
+        resolved = power_w >= LEAK_FLOOR_W
+        out.append(StateLeakage(st, when_string(st), max(power_w, LEAK_FLOOR_W) / corner.units.leakage_w,
+                                logic, resolved))
     return out

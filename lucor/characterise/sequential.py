@@ -493,10 +493,35 @@ class SetupHold:
     cached_time: float = 0.0  # recorded analysis time of those decks served from the cache (s)
 
 
+def bracket_minimum(f, x0: float, f0: float, x1: float, f1: float, step: float, limit: float):
+    """Three points (a, b, c), a < b < c, with f(b) below f(a) and f(c): from
+    the lower of (x0, f0) and (x1, f1) (x1 = x0 - step) walk on downhill
+    (expand_bracket, steps growing by GOLDEN from step x GOLDEN) until f
+    rises.  None if the walk ends without rising (at `limit` or out of
+    steps); the caller names the point."""
+    pts = [(x0, f0), (x1, f1)]
+    direction = -1
+    if f1 > f0:             # the minimum lies above the start: walk upwards
+        pts.reverse()
+        direction = +1
+
+    def g(x):
+        v = f(x)
+        pts.append((x, v))
+        return v
+    expand_bracket(g, pts[-1][0], pts[-1][1], step * GOLDEN, direction, lambda v: v > pts[-2][1], limit)
+    if len(pts) < 3:
+        return None
+    (xa, fa), (xb, fb), (xc, fc) = pts[-3:]
+    if not (fc > fb and fa > fb):
+        return None
+    return tuple(sorted((xa, xb, xc))), fb, [x for x, _ in pts]
+
+
 def find_setup(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: float,
                executor=None, cache=None, cell: Cell = DFF_CELL, start=None, step=None):
     """The thesis's setup search alone: t_c,CQ from settled data, then the
-    T_D-C minimising T_D-Q (golden expansion from `start` with `step` --
+    T_D-C minimising T_D-Q (bracket_minimum from `start` with `step` --
     default 2 t_c,CQ and t_c,CQ -- then golden-section to SETUP_XATOL_PS).  Returns
     (x_setup, t_d_dq, t_d_cq, t_c_cq, evaluator), Liberty units."""
     t = env.t
@@ -510,10 +535,6 @@ def find_setup(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
     if not settled.captured:
         raise CharacterisationError(f"{name}: settled data not captured at the sampling edge")
     t_c_cq = settled.cq
-
-    def dq(x):
-        return su(x).dq
-
     step = step if step is not None else t_c_cq
     x0 = min(2 * t_c_cq if start is None else start, x_settled)
     # A slow data ramp can put the start past the capture cliff (measured:
@@ -521,39 +542,15 @@ def find_setup(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
     # 1 ns captures); T_D-Q there falls as data arrives later (Q waits for
     # the recovery edge), so the search would run away from the minimum.
     # Move the start towards settled data until it captures.
-    up = step
-    for _ in range(MAX_EXPANSIONS):
-        if su(x0).captured or x0 >= x_settled:
-            break
-        x0 = min(x0 + up, x_settled)
-        up *= GOLDEN
-    xs = [x0]
-    fs = [dq(xs[0])]
-    xs.append(xs[0] - step)
-    fs.append(dq(xs[1]))
-    if fs[1] > fs[0]:
-        # minimum lies above the start: expand upwards
-        xs, fs = xs[::-1], fs[::-1]
-        direction = +1
-    else:
-        direction = -1
-    for _ in range(MAX_EXPANSIONS):
-        step *= GOLDEN
-        xn = xs[-1] + direction * step
-        if direction > 0:
-            xn = min(xn, x_settled)
-        if abs(xn) > x_settled:
-            break
-        fn = dq(xn)
-        xs.append(xn)
-        fs.append(fn)
-        if fn > fs[-2]:
-            break
-    if len(fs) < 3 or not fs[-1] > fs[-2] or not fs[-3] > fs[-2]:
+    if not su(x0).captured and x0 < x_settled:
+        _, _, x0, _ = expand_bracket(su, x0, su(x0), step, +1, lambda e: e.captured, x_settled)
+    x1 = x0 - step
+    found = bracket_minimum(lambda x: su(x).dq, x0, su(x0).dq, x1, su(x1).dq, step, x_settled)
+    if found is None:
         raise CharacterisationError(f"{name}: setup search did not bracket a minimum of T_D-Q "
-                                    f"(tried T_D-C {[round(x, 5) for x in xs]})")
-    a, b, c = sorted(xs[-3:])
-    x_setup, t_d_dq = _golden_min(dq, a, b, c, fs[-2], SETUP_XATOL_PS * 1e-12 / t, name)
+                                    f"(tried T_D-C {sorted(round(e.x, 5) for e in su.memo.values())})")
+    (a, b, c), fb, _ = found
+    x_setup, t_d_dq = _golden_min(lambda x: su(x).dq, a, b, c, fb, SETUP_XATOL_PS * 1e-12 / t, name)
     at = su(x_setup)
     if not at.captured:
         raise CharacterisationError(f"{name}: setup point T_D-C {x_setup} did not capture")
@@ -653,6 +650,7 @@ class SeqLeakage:
     state: dict
     when: str
     power: float      # Liberty leakage units
+    resolved: bool = True     # every flip-flop state leaks far above leakage.LEAK_FLOOR_W
 
 
 def leakage(env: SimEnv, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:

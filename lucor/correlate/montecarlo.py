@@ -180,11 +180,14 @@ def run_leakage(env: SimEnv, sample_seeds, executor=None, cache=None, cells=None
         else:
             leaks = reduce_states(st, cell, r)
         for lk in leaks:
-            rows.append(dict(seed=s, cell=cell.name, when=lk.when, power=lk.power))
+            rows.append(dict(seed=s, cell=cell.name, when=lk.when, power=lk.power, resolved=lk.resolved))
     return pd.DataFrame(rows)
 
 
 def leakage_spread(df: pd.DataFrame) -> pd.DataFrame:
+    # a state below the operating point's resolution (leakage.LEAK_FLOOR_W:
+    # the tie cells) has no measurable spread
+    df = df[df.groupby(["cell", "when"]).resolved.transform("all")]
     g = df.groupby(["cell", "when"]).power
     out = g.agg(samples="size", mean="mean", sigma=lambda x: x.std(ddof=1), min="min", max="max").reset_index()
     out["spread_4sigma"] = 4 * out.sigma / out["mean"]
