@@ -46,6 +46,8 @@ class FlipFlopResult:
     constraint_load: float        # Q load of the setup/hold searches
     output_power: dict            # Q -> (rise_power, fall_power) tables, related to the clock
     input_power: dict             # CLK -> (rise_power, fall_power) per transition
+    # (pulse, transition) -> (sequential.PulseWidth per data value): min_pulse_width
+    pulse_widths: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -211,25 +213,30 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
     slews = constraint_slews(env.corner)
     load = constraint_load(d)
     jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
-    with cf.ThreadPoolExecutor(max_workers=len(jobs) + 2) as th:
+    pulses = [(p, new, s) for p in seq.cell_pulses(cell) for new in seq.pulse_values(p) for s in slews]
+    with cf.ThreadPoolExecutor(max_workers=len(jobs) + len(pulses) + 2) as th:
         f_clkq = th.submit(seq.clk_to_q, env, d.loads, executor, cache, cell, stats)
         f_leak = th.submit(seq.leakage, env, executor, cache, cell, stats)
         f_sh = {j: th.submit(seq.setup_hold, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
+        f_pw = {j: th.submit(seq.min_pulse_width, env, j[0], j[1], j[2], load, executor, cache, cell)
+                for j in pulses}
         clkq = f_clkq.result()
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}
+        pw = [f.result() for f in f_pw.values()]
     d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
     d.hidden = seq.d_power(env, executor, cache, cell, stats)
     d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)},
-                                {cell.ff["clocked_on"]: (clk_r, clk_f)})
+                                {cell.ff["clocked_on"]: (clk_r, clk_f)},
+                                {(p, s): tuple(r for r in pw if (r.pulse, r.slew) == (p, s)) for p, _, s in pulses})
     n = len(clkq.points)
-    stats.points += 2 * n + len(d.leakage) + len(sh)
-    stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values())
-    stats.cached += sum(r.cached for r in sh.values())
-    stats.sim_time += sum(r.sim_time for r in sh.values())
-    stats.cached_time += sum(r.cached_time for r in sh.values())
+    stats.points += 2 * n + len(d.leakage) + len(sh) + len(pw)
+    stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values()) + sum(r.sims for r in pw)
+    stats.cached += sum(r.cached for r in sh.values()) + sum(r.cached for r in pw)
+    stats.sim_time += sum(r.sim_time for r in sh.values()) + sum(r.sim_time for r in pw)
+    stats.cached_time += sum(r.cached_time for r in sh.values()) + sum(r.cached_time for r in pw)
     stats.searches.extend(sh.values())
     return d
 

@@ -289,6 +289,7 @@ class EdgeEval:
     cq: float         # C->Q of the last Q crossing to the new value
     dq: float         # D->Q of the same crossing
     captured: bool    # True if that crossing follows the sampling edge
+    qpk: float = 0.0  # Q's highest value between the reference and the recovery edge (of VDD)
 
 
 @dataclass
@@ -339,93 +340,286 @@ def _pwl(points) -> str:
     return " ".join(f"{fmt(t)} {fmt(v)}" for t, v in points)
 
 
+def _ramp(env: SimEnv, t50: float, frm: int, to: int, tr: float) -> list:
+    """A driver-waveform ramp (linear, full swing `tr` s) whose trip point
+    (the header's input threshold of its direction) is at `t50`."""
+    trip, vdd = env.corner.trip, env.corner.voltage
+    frac = trip.input_rise if to > frm else 1 - trip.input_fall
+    start = t50 - frac * tr
+    return [(start, vdd * frm), (start + tr, vdd * to)]
+
+
+def inactive_level(cell: Cell, pin: str) -> int:
+    """The level at which an asynchronous control input (the `ff` group's
+    clear: "!RESET_B" is active low) leaves the cell alone."""
+    clear = (cell.ff or {}).get("clear", "")
+    if clear.lstrip("!") != pin:
+        raise CharacterisationError(f"{cell.name}: {pin} is not the ff group's clear pin")
+    return 1 if clear.startswith("!") else 0
+
+
+def clear_pin(cell: Cell) -> str | None:
+    """The ff group's clear pin (None: the cell has no asynchronous clear)."""
+    clear = (cell.ff or {}).get("clear")
+    return clear.lstrip("!") if clear else None
+
+
+@dataclass(frozen=True)
+class EdgeStim:
+    """One setup/hold/recovery/removal/pulse-width deck's stimulus (times in s)."""
+    waves: dict         # input pin -> PWL points [(t, v)]; other inputs held at their inactive level
+    ic: str             # .ic lines
+    ref: tuple          # (pin, "rise"|"fall"): the reference edge (C of C->Q)
+    con: tuple          # (pin, crossing number): the constrained pin's measured edge
+    con_rises: bool
+    t_before: float     # Q sampled here (old value)
+    t_end: float        # ... and here (new value, after the recovery edge)
+    t3: float           # start of the recovery edge (a crossing after it was not captured)
+    tstop: float
+    tr_min: float       # the shortest ramp (sets the output step)
+
+
+def _edge_text(env: SimEnv, cell: Cell, label: str, stim: EdgeStim, new: int, load: float) -> str:
+    c = env.corner
+    vdd, trip = c.voltage, c.trip
+    rises = bool(new)
+    lines = []
+    clk = cell.ff["clocked_on"]
+    for p in [clk] + [p for p in cell.inputs if p != clk]:
+        node = p.lower()
+        if p in stim.waves:
+            lines.append(f"V{p.upper()} {node} 0 pwl({_pwl(stim.waves[p])})")
+        else:
+            lines.append(f"V{p.upper()} {node} 0 {fmt(vdd * inactive_level(cell, p))}")
+    ref_pin, ref_dir = stim.ref
+    th_ref = trip.input_rise if ref_dir == "rise" else trip.input_fall
+    return render_template(
+        "dff_edge.sp", title=label, section=c.model_section, models=env.models,
+        options=env.edge.options(),
+        temp=fmt(c.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
+        sources="\n".join(lines), cload=fmt(load * env.c),
+        ports=_ports(cell, {**{p: p.lower() for p in cell.inputs}, cell.outputs[0]: "q",
+                            "VPWR": "vpwr", "VGND": "vgnd"}),
+        ic=stim.ic, tstep=fmt(step_for(stim.tr_min, env.edge.step_scale)), tstop=fmt(stim.tstop),
+        tmax=fmt(EDGE_TMAX_S * env.edge.step_scale),
+        t_end=fmt(stim.t_end), t_before=fmt(stim.t_before),
+        ref=ref_pin.lower(), th_ref=fmt(th_ref * vdd), ref_dir=ref_dir,
+        con=stim.con[0].lower(), con_cross=stim.con[1],
+        th_con=fmt((trip.input_rise if stim.con_rises else trip.input_fall) * vdd),
+        th_q=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
+        q_dir="rise" if rises else "fall", t_pk0=fmt(stim.t_before), t_pk1=fmt(stim.t3))
+
+
+def _clock_wave(env: SimEnv, tl: Timeline) -> list:
+    """Sampling edge, fall, recovery edge (the setup/hold decks' clock)."""
+    vdd, trip = env.corner.voltage, env.corner.trip
+    return [(0, 0), (tl.t_clk50 - trip.input_rise * tl.tr_c, 0),
+            (tl.t_clk50 + (1 - trip.input_rise) * tl.tr_c, vdd),
+            (tl.t_fall, vdd), (tl.t_fall + tl.tr_c, 0), (tl.t3, 0), (tl.t3 + tl.tr_c, vdd)]
+
+
 def edge_deck(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: float,
               load: float, x: float, cell: Cell = DFF_CELL) -> Deck:
     """One offset `x` = T_D-C (Liberty units).  mode "setup": D goes old->new
     at the offset and stays.  mode "hold": D is new long before the edge and
     goes back to old at the offset (x < 0: after the edge), then new again
-    before the recovery edge."""
-    c = env.corner
-    vdd, trip = c.voltage, c.trip
+    before the recovery edge.  mode "release" (cells with a clear pin): the
+    clear is active from the start (Q cleared, so `new` must be 1), D is new
+    throughout, and the clear is released at the offset (T_R-C; the
+    recovery and removal searches)."""
     tl = timeline(env, clk_slew, data_slew)
     xs = x * env.t
     if not abs(xs) <= tl.settle * (1 + 1e-9):        # x_settled itself, to rounding
         raise CharacterisationError(f"{cell.name} {mode} offset {x} outside +-settle "
                                     f"{tl.settle / env.t:.4g}")
     old = 1 - new
-    clk = [(0, 0), (tl.t_clk50 - trip.input_rise * tl.tr_c, 0),
-           (tl.t_clk50 + (1 - trip.input_rise) * tl.tr_c, vdd),
-           (tl.t_fall, vdd), (tl.t_fall + tl.tr_c, 0), (tl.t3, 0), (tl.t3 + tl.tr_c, vdd)]
-
-    def ramp(t50, frm, to):
-        th = trip.input_rise if to > frm else trip.input_fall
-        frac = th if to > frm else 1 - th
-        start = t50 - frac * tl.tr_d
-        return [(start, vdd * frm), (start + tl.tr_d, vdd * to)]
-
+    vdd = env.corner.voltage
+    d_pin = cell.ff["next_state"]
     t_dx = tl.t_clk50 - xs
     if mode == "setup":
-        d = [(0, vdd * old)] + ramp(t_dx, old, new)
-        d_cross = 1
+        waves = {d_pin: [(0, vdd * old)] + _ramp(env, t_dx, old, new, tl.tr_d)}
+        con, con_rises = (d_pin, 1), bool(new)
     elif mode == "hold":
         t_first = tl.t_clk50 - tl.settle - tl.tr_d           # new long before the edge
         t_back = tl.t3 - tl.settle                           # new again long before edge 3
-        d = [(0, vdd * old)] + ramp(t_first, old, new) + ramp(t_dx, new, old) + ramp(t_back, old, new)
-        d_cross = 2
+        waves = {d_pin: [(0, vdd * old)] + _ramp(env, t_first, old, new, tl.tr_d)
+                 + _ramp(env, t_dx, new, old, tl.tr_d) + _ramp(env, t_back, old, new, tl.tr_d)}
+        con, con_rises = (d_pin, 2), not new
+    elif mode == "release":
+        r_pin = clear_pin(cell)
+        if r_pin is None or new != 1:
+            raise CharacterisationError(f"{cell.name} release deck: needs a clear pin and new = 1")
+        off = inactive_level(cell, r_pin)
+        waves = {d_pin: [(0, vdd * new), (tl.tstop, vdd * new)],
+                 r_pin: [(0, vdd * (1 - off))] + _ramp(env, t_dx, 1 - off, off, tl.tr_d)}
+        con, con_rises = (r_pin, 1), bool(off)
     else:
         raise ValueError(mode)
-    rises = bool(new)
-    d_rises = rises if mode == "setup" else not rises     # direction of the measured D edge
-    label = (f"{cell.name} {mode} ({'rise' if rises else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
+    waves[cell.ff["clocked_on"]] = _clock_wave(env, tl)
+    stim = EdgeStim(waves, _ic("xdut", old, vdd), (cell.ff["clocked_on"], "rise"), con, con_rises,
+                    tl.t_clk50 - env.corner.trip.input_rise * tl.tr_c, tl.t3 + tl.tr_c + tl.settle / 2,
+                    tl.t3, tl.tstop, min(tl.tr_c, tl.tr_d))
+    label = (f"{cell.name} {mode} ({'rise' if new else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
              f"load {fmt(load)} T_D-C {x:.6f}")
-    tstep = step_for(min(tl.tr_c, tl.tr_d), env.edge.step_scale)
-    text = render_template(
-        "dff_edge.sp", title=label, section=c.model_section, models=env.models,
-        options=env.edge.options(),
-        temp=fmt(c.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
-        clk_pwl=_pwl(clk), d_pwl=_pwl(d), cload=fmt(load * env.c),
-        ports=_ports(cell, {"D": "d", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
-        ic=_ic("xdut", old, vdd), tstep=fmt(tstep), tstop=fmt(tl.tstop), tmax=fmt(EDGE_TMAX_S * env.edge.step_scale),
-        t_end=fmt(tl.t3 + tl.tr_c + tl.settle / 2),
-        t_before=fmt(tl.t_clk50 - trip.input_rise * tl.tr_c),
-        th_clk=fmt(trip.input_rise * vdd),
-        th_d=fmt((trip.input_rise if d_rises else trip.input_fall) * vdd),
-        d_cross=d_cross, th_q=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
-        q_dir="rise" if rises else "fall")
-    return Deck(name=label, text=text, expect=(("edge", len(EDGE_FIELDS)),))
+    return Deck(name=label, text=_edge_text(env, cell, label, stim, new, load),
+                expect=(("edge", len(EDGE_FIELDS)),))
+
+
+# ----------------------------------------------------------------------------
+# Pulse-width decks
+
+# The pulse-width decks' pulses: (pin kind, level) -> which input pulses.
+# "clk high": the clock rises (the sampling edge, D settled at the new value
+# long before) and falls again after the width; "clk low": the clock, high
+# with D changed to the new value while the master was opaque, falls and
+# rises again after the width (the capturing edge closes the pulse);
+# "clear low": the clear pin pulses active with Q holding 1 (D 0), and Q
+# must end cleared.  Each deck ends with a recovery clock pulse that stores
+# the new value whatever the pulse did.
+PULSES = ("clk high", "clk low", "clear low")
+
+
+def cell_pulses(cell: Cell) -> tuple:
+    """The pulses a sequential cell's min_pulse_width covers: the clock high
+    and low, and the clear's active level if it has one."""
+    return PULSES if clear_pin(cell) else PULSES[:2]
+
+
+def pulse_values(pulse: str) -> tuple:
+    """The values Q takes after the pulse that are searched (the written
+    width is the larger): both for the clock, 0 for a clear."""
+    return (0,) if pulse == "clear low" else (1, 0)
+
+
+@dataclass(frozen=True)
+class PulseTimeline:
+    tr: float           # full-swing time of every ramp (s)
+    settle: float
+    t_on50: float       # trip point of the pulse's first edge
+    t3: float           # start of the recovery clock edge
+    tstop: float
+
+
+def pulse_timeline(env: SimEnv, slew: float, width_max: float) -> PulseTimeline:
+    """`width_max` (s): the widest pulse this timeline must hold."""
+    c = env.corner
+    tr = c.driver.full_swing_time(slew) * env.t
+    settle = tr + EDGE_SETTLE_TRANSITIONS * c.max_transition * env.t
+    t_on50 = max(tr, 0.1e-9) + tr + settle + tr
+    t3 = t_on50 + width_max + 2 * (tr + settle)
+    return PulseTimeline(tr, settle, t_on50, t3, t3 + tr + settle)
+
+
+def pulse_wave(t_on50: float, width: float, tr: float, lo: float, hi: float, th_on: float,
+               th_off: float) -> list:
+    """A pulse from `lo` to `hi` and back (hi < lo: a low pulse): linear
+    ramps of full swing `tr`, the first edge's trip point (fraction th_on of
+    the swing) at t_on50 and the second's (th_off) `width` later.  When the
+    ramps overlap (a pulse narrower than its ramps) the pulse is clipped
+    where they meet and does not reach `hi`."""
+    s1 = t_on50 - th_on * tr                    # first ramp: lo -> hi over [s1, s1 + tr]
+    s2 = t_on50 + width - (1 - th_off) * tr     # second ramp: hi -> lo over [s2, s2 + tr]
+    if s2 >= s1 + tr:
+        return [(0, lo), (s1, lo), (s1 + tr, hi), (s2, hi), (s2 + tr, lo)]
+    if s2 + tr <= s1:
+        raise CharacterisationError(f"pulse of width {width:.4g} s has no top (ramps {tr:.4g} s)")
+    tm = (s1 + s2 + tr) / 2                     # where the two ramps meet
+    vm = lo + (hi - lo) * (tm - s1) / tr
+    return [(0, lo), (s1, lo), (tm, vm), (s2 + tr, lo)]
+
+
+def pulse_deck(env: SimEnv, pulse: str, new: int, slew: float, load: float, width: float,
+               cell: Cell = DFF_CELL, width_max: float = None) -> Deck:
+    """One pulse of `width` (Liberty units, trip point to trip point) on the
+    pin of `pulse` (PULSES), every ramp of transition `slew`; Q goes from
+    !new to new ("clear low": new must be 0).  C->Q is measured from the
+    pulse's capturing edge (clk high: its rising edge; clk low: its closing
+    rising edge; clear low: its falling edge) to Q's last crossing."""
+    c, vdd, trip = env.corner, env.corner.voltage, env.corner.trip
+    w, width_max = width * env.t, width_max or width
+    tl = pulse_timeline(env, slew, width_max * env.t)
+    if not 0 < width <= width_max * (1 + 1e-9):
+        raise CharacterisationError(f"{cell.name} {pulse} pulse width {width} outside (0, {width_max}]")
+    clk, d_pin = cell.ff["clocked_on"], cell.ff["next_state"]
+    old = 1 - new
+    recovery = [(tl.t3, 0), (tl.t3 + tl.tr, vdd)]
+    ic = _ic("xdut", old, vdd)
+    if pulse == "clk high":
+        waves = {d_pin: [(0, vdd * old)] + _ramp(env, tl.tr, old, new, tl.tr),
+                 clk: pulse_wave(tl.t_on50, w, tl.tr, 0, vdd, trip.input_rise, trip.input_fall) + recovery}
+        ref = (clk, "rise")
+    elif pulse == "clk low":
+        # clock high from the start (master opaque, holding old: .ic on M too)
+        ic += f"\n.ic v(xdut.{MASTER_NODE.lower()})={fmt(vdd * old)}"
+        p = pulse_wave(tl.t_on50, w, tl.tr, vdd, 0, 1 - trip.input_fall, 1 - trip.input_rise)
+        t_off = p[-1][0] + tl.settle                            # the recovery: fall, then rise at t3
+        waves = {d_pin: [(0, vdd * old)] + _ramp(env, tl.tr, old, new, tl.tr),
+                 clk: p + [(t_off, vdd), (t_off + tl.tr, 0)] + recovery}
+        ref = (clk, "rise")
+    elif pulse == "clear low":
+        r_pin = clear_pin(cell)
+        if r_pin is None or new != 0:
+            raise CharacterisationError(f"{cell.name} clear pulse: needs a clear pin and new = 0")
+        on = 1 - inactive_level(cell, r_pin)
+        hi, lo = vdd * (1 - on), vdd * on
+        waves = {d_pin: [(0, vdd), *_ramp(env, tl.tr, 1, 0, tl.tr)],
+                 r_pin: pulse_wave(tl.t_on50, w, tl.tr, hi, lo, *(
+                     (1 - trip.input_fall, 1 - trip.input_rise) if on == 0 else (trip.input_rise, trip.input_fall))),
+                 clk: [(0, 0)] + recovery}
+        ref = (r_pin, "fall" if on == 0 else "rise")
+    else:
+        raise ValueError(pulse)
+    stim = EdgeStim(waves, ic, ref, (d_pin, 1), bool(new if pulse != "clear low" else 0),
+                    tl.t_on50 - tl.tr, tl.t3 + tl.tr + tl.settle / 2, tl.t3, tl.tstop, tl.tr)
+    label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) slew {fmt(slew)} load {fmt(load)} W {width:.6f}"
+    return Deck(name=label, text=_edge_text(env, cell, label, stim, new, load),
+                expect=(("edge", len(EDGE_FIELDS)),))
 
 
 class _Evaluator:
-    """Runs one deck per offset (cached by the runner and memoised here)
-    and counts the simulations."""
+    """Runs one deck per offset (or pulse width: mode one of PULSES, x the
+    width; clk_slew the pulse's transition) -- cached by the runner and
+    memoised here -- and counts the simulations."""
 
-    def __init__(self, env, mode, new, clk_slew, data_slew, load, executor, cache, cell):
+    def __init__(self, env, mode, new, clk_slew, data_slew, load, executor, cache, cell, width_max=None):
         self.args = (env, mode, new, clk_slew, data_slew, load)
         self.executor, self.cache, self.cell = executor, cache, cell
+        self.width_max = width_max
         self.memo: dict = {}
         self.decks = 0
         self.cached = 0
         self.sim_time = 0.0
         self.cached_time = 0.0
 
+    def deck(self, x: float) -> Deck:
+        env, mode, new, clk_slew, data_slew, load = self.args
+        if mode in PULSES:
+            return pulse_deck(env, mode, new, clk_slew, load, x, self.cell, self.width_max)
+        return edge_deck(env, mode, new, clk_slew, data_slew, load, x, self.cell)
+
+    def t3(self) -> float:
+        env, mode, _, clk_slew, data_slew, _ = self.args
+        if mode in PULSES:
+            return pulse_timeline(env, clk_slew, self.width_max * env.t).t3
+        return timeline(env, clk_slew, data_slew).t3
+
     def __call__(self, x: float) -> EdgeEval:
         x = float(x)
         if x in self.memo:
             return self.memo[x]
         env, mode, new, clk_slew, data_slew, load = self.args
-        deck = edge_deck(env, mode, new, clk_slew, data_slew, load, x, self.cell)
+        deck = self.deck(x)
         (res,) = run_decks([deck], self.executor, self.cache)
         self.decks += 1
         self.cached += res.cached
         self.sim_time += 0.0 if res.cached else res.sim_time
         self.cached_time += res.sim_time if res.cached else 0.0
-        q0, q1, tc, cq, dq = res["edge"]
+        q0, q1, tc, cq, dq, qpk = res["edge"]
         vdd = env.corner.voltage
         if off_level(q0 / vdd, 1 - new) or off_level(q1 / vdd, new):
             raise CharacterisationError(f"{deck.name}: Q went {q0 / vdd:.2f}->{q1 / vdd:.2f} of VDD "
                                         f"around the edges, expected {1 - new}->{new}")
-        tl = timeline(env, clk_slew, data_slew)
-        ev = EdgeEval(x, cq / env.t, dq / env.t, captured(tl, tc, cq))
+        ev = EdgeEval(x, cq / env.t, dq / env.t, tc + cq < self.t3(), qpk / vdd)
         self.memo[x] = ev
         return ev
 
@@ -599,6 +793,85 @@ def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
                      t_d_cq, t_d_dq, t_c_cq - t_hold, hold_target, su.decks, ho.decks,
                      su.cached + ho.cached, su.sim_time + ho.sim_time, trace,
                      su.cached_time + ho.cached_time)
+
+
+# ----------------------------------------------------------------------------
+# Minimum pulse width
+
+# The pulse-width criterion: after a pulse of width W the cell holds the new
+# value and C->Q (from the pulse's capturing edge) is within PULSE_DEGRADE of
+# its value after a wide pulse -- the hold check's 1 % (README: flip-flop).
+PULSE_DEGRADE = 0.01
+# brentq absolute tolerance on the width: the written width is the passing
+# end of its last bracket, at most 2 PULSE_XTOL_PS above a failing width.
+PULSE_XTOL_PS = 0.5
+# First step of the bracket walk, in ln(width) (x1.65), growing by GOLDEN.
+PULSE_WALK_STEP = 0.5
+
+
+@dataclass(frozen=True)
+class PulseWidth:
+    pulse: str                # one of PULSES
+    data: str                 # "rise" | "fall": Q's direction after the pulse
+    slew: float
+    load: float
+    width: float              # Liberty time units: the narrowest evaluated pulse that passes
+    width_fail: float         # the widest evaluated pulse below it that fails (<= 2 PULSE_XTOL_PS below)
+    wide_cq: float            # C->Q after the widest pulse (the reference)
+    target: float             # (1 + PULSE_DEGRADE) x wide_cq
+    width_max: float          # the widest pulse (its timeline)
+    sims: int
+    cached: int
+    sim_time: float
+    cached_time: float
+    trace: tuple              # ((W, C->Q, captured), ...) by W
+
+
+def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float, executor=None,
+                    cache=None, cell: Cell = DFF_CELL, start: float | None = None) -> PulseWidth:
+    """The narrowest pulse (PULSES) after which Q holds `new` with C->Q
+    within PULSE_DEGRADE of the wide pulse's: the root of
+    g(W) = C->Q(W) - target (a pulse that does not capture has its real,
+    long C->Q through the recovery edge, so g > 0 there), bracketed by
+    expand_bracket in ln(W) from `start` (default half the wide pulse's
+    C->Q), then brentq to PULSE_XTOL_PS."""
+    t = env.t
+    width_max = pulse_timeline(env, slew, 0).settle / t
+    name = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) slew {fmt(slew)} load {fmt(load)}"
+    ev = _Evaluator(env, pulse, new, slew, slew, load, executor, cache, cell, width_max)
+    wide = ev(width_max)
+    if not wide.captured:
+        raise CharacterisationError(f"{name}: the widest pulse ({width_max:.4g}) did not store the new value")
+    target = (1 + PULSE_DEGRADE) * wide.cq
+    w_ref = start if start is not None else wide.cq / 2
+
+    def g(w):
+        return ev(w).cq - target
+
+    def gu(u):
+        return g(min(w_ref * math.exp(u), width_max))
+
+    limit = math.log(width_max / w_ref)
+    g0 = gu(0.0)
+    if g0 > 0:      # fails at the start: walk to wider pulses
+        u_a, g_a, u_b, g_b = expand_bracket(gu, 0.0, g0, PULSE_WALK_STEP, +1, lambda v: v < 0, limit)
+    else:
+        u_a, g_a, u_b, g_b = expand_bracket(gu, 0.0, g0, PULSE_WALK_STEP, -1, lambda v: v > 0, limit)
+    if not (g_a > 0) != (g_b > 0):
+        raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g} (W from "
+                                    f"{w_ref * math.exp(min(u_a, u_b)):.4g} to {w_ref * math.exp(max(u_a, u_b)):.4g})")
+    w_a, w_b = sorted(min(w_ref * math.exp(u), width_max) for u in (u_a, u_b))
+    w = brentq(g, w_a, w_b, xtol=PULSE_XTOL_PS * 1e-12 / t, rtol=4 * np.finfo(float).eps)
+    # written: the passing end of brentq's last bracket (the narrowest
+    # evaluated pulse that passes), within 2 PULSE_XTOL_PS of one that fails
+    w_pass = min(e.x for e in ev.memo.values() if e.cq < target and e.x >= w * (1 - 1e-12))
+    w_fail = max(e.x for e in ev.memo.values() if e.cq > target and e.x < w_pass)
+    if w_pass - w_fail > 2 * PULSE_XTOL_PS * 1e-12 / t * (1 + 1e-6):
+        raise CharacterisationError(f"{name}: brentq's last bracket {w_fail:.6g}..{w_pass:.6g} is wider than "
+                                    f"2 x {PULSE_XTOL_PS} ps")
+    trace = tuple((e.x, e.cq, e.captured) for e in sorted(ev.memo.values(), key=lambda e: e.x))
+    return PulseWidth(pulse, "rise" if new else "fall", slew, load, w_pass, w_fail, wide.cq, target, width_max,
+                      ev.decks, ev.cached, ev.sim_time, ev.cached_time, trace)
 
 
 # ----------------------------------------------------------------------------

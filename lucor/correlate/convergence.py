@@ -115,7 +115,7 @@ def fam_edge(env, ex, cache):
     for mode, new, x in (("setup", 1, 0.5), ("setup", 1, 0.06), ("setup", 0, 0.06), ("hold", 1, -0.02)):
         deck = seq.edge_deck(env, mode, new, 0.122, 0.122, 0.005, x)
         (res,) = run_decks([deck], ex, cache)
-        q0, q1, tc, cq, dq = res["edge"]
+        q0, q1, tc, cq, dq = res["edge"][:5]
         out[f"{mode} new={new} T_D-C={x} C->Q"] = (cq, "timing")
         out[f"{mode} new={new} T_D-C={x} D->Q"] = (dq, "timing")
     return out

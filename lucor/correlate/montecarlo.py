@@ -152,7 +152,7 @@ def captured_at(env: SimEnv, data_ff, sample_seeds, x: float, point: tuple, exec
     tl = seq.timeline(env, mid, mid)
     out = []
     for r in res:
-        q0, q1, tc, cq, dq = r["edge"]
+        q0, q1, tc, cq, dq = r["edge"][:5]
         out.append(bool(seq.captured(tl, tc, cq) and not off_level(q1 / env.corner.voltage, new)))
     return out
 

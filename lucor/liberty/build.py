@@ -10,6 +10,7 @@ DELAY_VARS = ("input_net_transition", "total_output_net_capacitance")
 CONSTRAINT_VARS = ("related_pin_transition", "constrained_pin_transition")
 POWER_OUT_VARS = ("input_transition_time", "total_output_net_capacitance")
 POWER_IN_VARS = ("input_transition_time",)
+PULSE_VARS = ("related_pin_transition",)       # min_pulse_width (the header's constraint_3_0_1)
 
 
 def library_header(corner: Corner, name: str) -> Group:
@@ -51,7 +52,7 @@ def library_header(corner: Corner, name: str) -> Group:
         if name in ("VPWR", "VGND"):
             lib.complex("voltage_map", name, v)
     for t in corner.templates.values():
-        if t.variables in (DELAY_VARS, CONSTRAINT_VARS, POWER_OUT_VARS, POWER_IN_VARS):
+        if t.variables in (DELAY_VARS, CONSTRAINT_VARS, POWER_OUT_VARS, POWER_IN_VARS, PULSE_VARS):
             g = lib.group(t.kind, t.name)
             for k, (var, n) in enumerate(zip(t.variables, t.sizes), start=1):
                 g.attr(f"variable_{k}", var)

@@ -9,7 +9,8 @@ import numpy as np
 
 from ..characterise.common import CharacterisationError, SimEnv
 from ..characterise.flow import CellData
-from .build import CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, add_pg_pins, library_header, nldm, provenance_comment
+from .build import (CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, PULSE_VARS, add_pg_pins,
+                    library_header, nldm, provenance_comment)
 from .model import DIGITS, Group, num, write_liberty_file
 
 
@@ -60,8 +61,8 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
                 for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
                     vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
                     pg.complex(kind, min(vals), max(vals))
-            if cell.is_sequential and p.name == cell.ff["next_state"]:
-                constraint_groups(env, d, pg)
+            if cell.is_sequential:
+                sequential_input_groups(env, d, p.name, pg)
             input_power_groups(env, d, p.name, pg)
             continue
         pg.attr("function", p.function, quoted=True)
@@ -224,6 +225,39 @@ def constraint_groups(env: SimEnv, d: CellData, pin_group: Group):
             what, captured = CONSTRAINT_MAP[(ttype, kind)]
             i1, i2, vals = constraint_table(d, what, captured)
             t.table(kind, tmpl, i1, i2, vals)
+
+
+def sequential_input_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
+    """A flip-flop input's constraint groups: setup/hold on the data pin,
+    min_pulse_width on the clock (and the clear)."""
+    if pin == d.cell.ff["next_state"]:
+        constraint_groups(env, d, pg)
+    pulse_width_groups(env, d, pin, pg)
+
+
+# Which pin and table each pulse's min_pulse_width goes to: rise_constraint is
+# the high pulse (opened by a rising edge), fall_constraint the low pulse.
+PULSE_MAP = {"clk high": ("clocked_on", "rise_constraint"),
+             "clk low": ("clocked_on", "fall_constraint"),
+             "clear low": ("clear", "fall_constraint")}
+
+
+def pulse_width_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
+    """`timing_type : min_pulse_width` (related to the pin itself) over the
+    header's 1-D constraint template: per transition, the widest of the
+    searched data values' narrowest pulses (lucor.characterise.sequential.min_pulse_width)."""
+    ff = d.cell.ff
+    kinds = [(pulse, kind) for pulse, (role, kind) in PULSE_MAP.items()
+             if ff.get(role, "").lstrip("!") == pin and any(k[0] == pulse for k in d.flipflop.pulse_widths)]
+    if not kinds:
+        return
+    slews = d.flipflop.constraint_slews
+    tmpl = env.corner.template_for(PULSE_VARS, (len(slews),)).name
+    t = pg.group("timing")
+    t.attr("related_pin", pin, quoted=True)
+    t.attr("timing_type", "min_pulse_width")
+    for pulse, kind in kinds:
+        t.table(kind, tmpl, slews, None, [max(r.width for r in d.flipflop.pulse_widths[(pulse, s)]) for s in slews])
 
 
 def library_text(env: SimEnv, name: str, groups) -> str:

@@ -1,9 +1,10 @@
-* Lucor transient deck (sequential cell, one data-to-clock offset): {{title}}
+* Lucor transient deck (sequential cell, one offset or pulse width): {{title}}
 * Generated from lucor/decks/templates/dff_edge.sp.  Timeline: the stored
-* state is set with .ic; the clock rises (the sampling edge), falls, and
-* rises again (a recovery edge with data long settled at the new value, so
-* Q always ends at the new value and its last crossing always exists).
-* Data is a PWL of driver-waveform ramps placed by the caller.
+* state is set with .ic; the reference edge (the sampling clock edge, or the
+* falling edge of a reset pulse), then a recovery edge with data long settled
+* at the new value, so Q always ends at the new value and its last crossing
+* always exists.  Every source is a PWL of driver-waveform ramps placed by the
+* caller (lucor/characterise/sequential.py).
 
 * --- models: the kit's combined library, section {{section}}
 .include {{models}}
@@ -19,9 +20,8 @@
 VVPWR vpwr 0 {{vdd}}
 VVGND vgnd 0 0
 
-* --- clock and data
-VCLK clk 0 pwl({{clk_pwl}})
-VD d 0 pwl({{d_pwl}})
+* --- clock, data (and the cell's other inputs)
+{{sources}}
 
 * --- device under test and its lumped output load
 XDUT {{ports}}
@@ -34,13 +34,15 @@ CLOAD q 0 {{cload}}
 tran {{tstep}} {{tstop}} 0 {{tmax}}
 meas tran q0 find v(q) at={{t_before}}
 meas tran q1 find v(q) at={{t_end}}
-meas tran tc when v(clk)={{th_clk}} rise=1
-meas tran td when v(d)={{th_d}} cross={{d_cross}}
+meas tran tc when v({{ref}})={{th_ref}} {{ref_dir}}=1
+meas tran td when v({{con}})={{th_con}} cross={{con_cross}}
 meas tran tq when v(q)={{th_q}} {{q_dir}}=LAST
+* Q's highest value between the reference edge and the recovery edge
+meas tran qpk max v(q) from={{t_pk0}} to={{t_pk1}}
 * differences taken here: echo prints 6 digits, 0.1 ps of an absolute time near 10 ns
 let cq = tq - tc
 let dq = tq - td
-echo "LUCOR edge $&q0 $&q1 $&tc $&cq $&dq"
+echo "LUCOR edge $&q0 $&q1 $&tc $&cq $&dq $&qpk"
 rusage time
 .endc
 .end

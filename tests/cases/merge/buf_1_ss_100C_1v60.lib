@@ -34,6 +34,10 @@ library (lucor_ss_100C_1v60_lucor_buf_1) {
   }
   voltage_map (VPWR, 1.6);
   voltage_map (VGND, 0);
+  lu_table_template (constraint_3_0_1) {
+    variable_1 : related_pin_transition;
+    index_1 ("1, 2, 3");
+  }
   lu_table_template (del_1_7_7) {
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;

@@ -1,0 +1,197 @@
+"""Reference decks for the flip-flops' pulse-width and reset-release checks:
+the direct transients the written min_pulse_width, recovery and removal
+values are shown against (tests/test_flipflop.py, tests/test_dfrtp.py).
+
+Independent of characterisation (lucor/characterise/sequential.py): its own
+template (templates/pulse.sp), its own waveforms (the header's driver
+waveform through `driver_times`, every other input a DC source, D settled
+from the start), one instance of the cell per pulse width or release time in
+one deck, the reference family's fixed step and the CHECK settings, and the
+waveforms measured here in Python (no `.meas`).  Per instance:
+
+* ``delay``    the reference edge's trip crossing (the pulse's capturing
+  edge, or the clock edge for a release) -> Q's LAST crossing of its trip
+  point towards the new value (time units); 0 where Q never crosses
+* ``crossed``  1.0 if Q crossed towards the new value, else 0.0
+* ``q_end``    Q at the end of the deck, V
+* ``q_peak``   Q's highest value after the reference edge, V
+"""
+from __future__ import annotations
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+
+from ..cells.table import get_cell, render_netlist
+from ..kit import Corner
+from ..sim.numerics import CHECK, Numerics
+from ..sim.runner import Deck
+from .deck import STEP_S, ReferenceDeckError, driver_times, render
+from .measure import DECK_FILE, CrossingError, MeasureError, crossing, read_meta, read_wrdata
+
+WAVEFILE = "pulse_waves.txt"
+MEASURE = "lucor.reference.pulse:measure_pulse_deck"
+FIELDS = ("delay", "crossed", "q_end", "q_peak")
+# Start of the first pulse edge and the quiet time after the last edge (s):
+# the operating point holds until the first; Q settles within the second
+# (C->Q at the slowest clock is ~0.4 ns; 3 ns leaves Q within millivolts).
+START_S = 0.2e-9
+SETTLE_S = 3e-9
+
+
+def _num(x: float) -> str:
+    return f"{x:.12g}"
+
+
+def edge_points(corner: Corner, transition: float, t_trip: float, rising: bool) -> list:
+    """(t s, v/VDD) of one driver-waveform edge whose trip point is at t_trip."""
+    tu, tr = corner.units.time_s, corner.trip
+    pts = driver_times(corner, transition)
+    level = tr.input_rise if rising else 1 - tr.input_fall
+    vs = [v for v, _ in pts]
+    t_at = float(np.interp(level, vs, [t for _, t in pts])) * tu
+    return [(t_trip - t_at + t * tu, v if rising else 1 - v) for v, t in pts]
+
+
+def pulse_points(corner: Corner, transition: float, t_on: float, width: float, high: bool) -> list:
+    """(t, v/VDD) of a pulse (high: 0 -> 1 -> 0) whose trip points are
+    `width` s apart; where the edges overlap the lower (high pulse) or higher
+    (low pulse) of the two is taken, sampled at both edges' corners and
+    where they cross."""
+    e1 = edge_points(corner, transition, t_on, high)
+    e2 = edge_points(corner, transition, t_on + width, not high)
+
+    def at(e, t):
+        return float(np.interp(t, [p[0] for p in e], [p[1] for p in e]))
+    pick = min if high else max
+    ts = sorted({p[0] for p in e1 + e2})
+    out = [(t, pick(at(e1, t), at(e2, t))) for t in ts]
+    # where the two edges cross between two corners, add the crossing
+    extra = []
+    for (ta, _), (tb, _) in zip(out, out[1:]):
+        da, db = at(e1, ta) - at(e2, ta), at(e1, tb) - at(e2, tb)
+        if da * db < 0:
+            tc = ta + (tb - ta) * da / (da - db)
+            extra.append((tc, at(e1, tc)))
+    pts = sorted(out + extra)
+    lead = 0.0 if high else 1.0
+    if pts[0][0] <= 0:
+        raise ReferenceDeckError(f"pulse starts at {pts[0][0]:.4g} s: move t_on later")
+    return [(0.0, lead)] + pts
+
+
+def release_points(corner: Corner, transition: float, t_trip: float, rising: bool) -> list:
+    return [(0.0, 0.0 if rising else 1.0)] + edge_points(corner, transition, t_trip, rising)
+
+
+def _pwl(points, vdd: float) -> str:
+    return "PWL(" + " ".join(f"{_num(t)} {_num(v * vdd)}" for t, v in points) + ")"
+
+
+def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int, load: float,
+               instances: list, ref: tuple, tstop: float, numerics: Numerics = CHECK) -> Deck:
+    """`instances`: [(label, {pin: PWL points (t, v/VDD) or a level 0/1}, q_old, extra .ic)];
+    ref = (pin, rising) of the reference edge; `new`: Q's new value."""
+    cell = get_cell(cell_name)
+    vdd = corner.voltage
+    q = cell.outputs[0]
+    lines, initial, vectors, meta_inst = [], [], [], []
+    for k, (label, waves, q_old, ic) in enumerate(instances):
+        n = f"i{k}"
+        lines += [f"* {n}: {label}", f"V{n}_vpwr {n}_vpwr 0 {_num(vdd)}", f"V{n}_vgnd {n}_vgnd 0 0"]
+        for pin in cell.inputs:
+            w = waves[pin]
+            lines.append(f"V{n}_{pin.lower()} {n}_{pin.lower()} 0 "
+                         + (_pwl(w, vdd) if isinstance(w, list) else _num(w * vdd)))
+        ports = [{"VPWR": f"{n}_vpwr", "VGND": f"{n}_vgnd"}.get(p) or f"{n}_{p.lower()}" for p in cell.ports]
+        lines.append(f"X{n} {' '.join(ports)} {cell.name}")
+        lines.append(f"C{n}_load {n}_{q.lower()} 0 {_num(load * corner.units.cap_f)}")
+        initial.append(f".ic v(x{n}.s)={_num(vdd * (1 - q_old))}" + "".join(
+            f" v(x{n}.{node})={_num(vdd * v)}" for node, v in ic))
+        vin, vout = f"v({n}_{ref[0].lower()})", f"v({n}_{q.lower()})"
+        vectors += [vin, vout]
+        meta_inst.append({"name": n, "label": label, "in": vin, "out": vout})
+    tr = corner.trip
+    meta = {"deck": title, "vdd": vdd, "time_s": corner.units.time_s, "wavefile": WAVEFILE, "new": new,
+            "ref_rising": ref[1], "th_in": tr.input_rise if ref[1] else tr.input_fall,
+            "th_out": tr.output_rise if new else tr.output_fall, "instances": meta_inst}
+    text = render("pulse.sp", title=title, meta=json.dumps(meta, separators=(",", ":")), models=models,
+                  temp=_num(corner.temperature), options=numerics.options(),
+                  subckt=render_netlist(cell).strip(), instances="\n".join(lines),
+                  initial="\n".join(initial), tmax=_num(STEP_S * numerics.step_scale),
+                  tstop=_num(math.ceil(tstop / 1e-12) * 1e-12), wavefile=WAVEFILE, vectors=" ".join(vectors))
+    return Deck(name=title, text=text, measure=MEASURE, expect=tuple((k, len(instances)) for k in FIELDS))
+
+
+def measure_pulse_deck(work_dir: Path, log: str) -> dict:
+    """Runner hook: the FIELDS of every instance of a pulse deck."""
+    work_dir = Path(work_dir)
+    try:
+        meta = read_meta((work_dir / DECK_FILE).read_text())
+        names, data = read_wrdata(work_dir / meta["wavefile"])
+    except (OSError, ValueError, CrossingError) as e:
+        raise MeasureError(f"pulse deck in {work_dir}", str(e), str(work_dir / DECK_FILE), log) from None
+    cols = {n: i for i, n in enumerate(names)}
+    t = data[:, cols["time"]]
+    vdd, new = float(meta["vdd"]), int(meta["new"])
+    out = {k: [] for k in FIELDS}
+    for inst in meta["instances"]:
+        vin, vout = data[:, cols[inst["in"]]], data[:, cols[inst["out"]]]
+        try:
+            t_ref = crossing(t, vin, meta["th_in"] * vdd, meta["ref_rising"], f"{inst['label']} reference edge")
+        except CrossingError as e:
+            raise MeasureError(meta["deck"], str(e)) from None
+        try:
+            t_q = crossing(t, vout, meta["th_out"] * vdd, bool(new), f"{inst['label']} Q")
+            crossed = 1.0 if t_q > t_ref else 0.0
+        except CrossingError:
+            crossed, t_q = 0.0, t_ref
+        out["delay"].append((t_q - t_ref) / float(meta["time_s"]) if crossed else 0.0)
+        out["crossed"].append(crossed)
+        out["q_end"].append(float(vout[-1]))
+        out["q_peak"].append(float(vout[t >= t_ref].max()))
+    return out
+
+
+def _statics(cell) -> dict:
+    """Every input at its resting level: the clear inactive, the rest 0."""
+    clear = cell.ff.get("clear", "")
+    return {p: (1 if clear == f"!{p}" else 0) for p in cell.inputs}
+
+
+def pulse_instance(corner: Corner, cell_name: str, pulse: str, new: int, slew: float, width: float,
+                   t_on: float) -> tuple:
+    """One instance (label, waves, q_old, extra .ic) of a pulse check:
+    "clk high" / "clk low" (D settled at `new`, Q holding !new) or
+    "clear low" (Q holding 1, D 0, the clock low); `width` in time units."""
+    cell = get_cell(cell_name)
+    ff, tu = cell.ff, corner.units.time_s
+    waves = _statics(cell)
+    w = width * tu
+    label = f"{pulse} W {width:.6g} new {new}"
+    if pulse in ("clk high", "clk low"):
+        waves[ff["next_state"]] = new
+        waves[ff["clocked_on"]] = pulse_points(corner, slew, t_on, w, pulse == "clk high")
+        # a low pulse starts from the clock high: the master holds !new too
+        return label, waves, 1 - new, ([("m", 1 - new)] if pulse == "clk low" else [])
+    if pulse == "clear low" and new == 0 and ff.get("clear", "").startswith("!"):
+        waves[ff["clear"][1:]] = pulse_points(corner, slew, t_on, w, False)
+        return label, waves, 1, []
+    raise ReferenceDeckError(f"{cell_name}: no pulse check {pulse!r} capturing {new}")
+
+
+def pulse_check_deck(corner: Corner, models: str, cell_name: str, pulse: str, new: int, slew: float,
+                     load: float, widths: list, numerics: Numerics = CHECK) -> Deck:
+    """One deck, one instance per width of `widths` (time units)."""
+    cell = get_cell(cell_name)
+    tu = corner.units.time_s
+    full = max(t for _, t in driver_times(corner, slew)) * tu
+    t_on = START_S + full
+    insts = [pulse_instance(corner, cell_name, pulse, new, slew, w, t_on) for w in widths]
+    ref = (cell.ff["clear"][1:], False) if pulse == "clear low" else (cell.ff["clocked_on"], True)
+    title = (f"ref {cell_name} {pulse} pulse new {new} slew {slew:g} load {load:g} "
+             f"widths {','.join(f'{w:.6g}' for w in widths)}")
+    return pulse_deck(corner, models, cell_name, title, new, load, insts, ref,
+                      t_on + max(widths) * tu + full + SETTLE_S, numerics)

@@ -1,0 +1,123 @@
+"""min_pulse_width of every sequential cell's clock (and clear): written to
+Liberty as searched, reported by OpenSTA, and shown against a direct
+transient of the independent reference family (lucor/reference/pulse.py:
+own template, waveforms, CHECK settings and Python measurement)."""
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from tests._summary import record
+
+# Stated here on their own, not read from the writer's liberty/cells.py PULSE_MAP.
+PULSE_TABLE = {"clk high": "rise_constraint", "clk low": "fall_constraint", "clear low": "fall_constraint"}
+DEGRADE = 0.01          # the criterion: C->Q within 1 % of the wide pulse's (the hold check's)
+
+
+def _sequential(characterised):
+    env, data, paths, merged = characterised
+    return env, [(d, next(p for p in paths if p.name == f"{n}.lib")) for n, d in data.items() if d.cell.is_sequential]
+
+
+def _pin_of(cell, pulse):
+    return cell.ff["clear"].lstrip("!") if pulse == "clear low" else cell.ff["clocked_on"]
+
+
+def _written(path, pin):
+    """kind -> (index, values) of the pin's min_pulse_width group."""
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    pg = [p for p in cell.get_groups("pin") if str(p.args[0]).strip('"') == pin][0]
+    (t,) = [t for t in pg.get_groups("timing") if str(t["timing_type"]) == "min_pulse_width"]
+    assert str(t["related_pin"]).strip('"') == pin
+    return {k: (g.get_array("index_1")[0], g.get_array("values")[0])
+            for k in ("rise_constraint", "fall_constraint") for g in t.get_groups(k)}
+
+
+def test_min_pulse_width_written_as_searched(characterised):
+    from lucor.characterise.sequential import PULSE_XTOL_PS, cell_pulses
+    env, cells = _sequential(characterised)
+    assert cells
+    for d, path in cells:
+        ff = d.flipflop
+        for pulse in cell_pulses(d.cell):
+            idx, vals = _written(path, _pin_of(d.cell, pulse))[PULSE_TABLE[pulse]]
+            assert np.allclose(idx, ff.constraint_slews, rtol=1e-5)
+            for s, v in zip(ff.constraint_slews, vals):
+                rs = ff.pulse_widths[(pulse, s)]
+                assert v == pytest.approx(max(r.width for r in rs), rel=1e-5)
+                for r in rs:      # the bracket brentq ended on
+                    assert 0 < r.width - r.width_fail <= 2 * PULSE_XTOL_PS * 1e-3 * (1 + 1e-6)
+                    assert r.target == pytest.approx((1 + DEGRADE) * r.wide_cq)
+
+
+def test_opensta_reports_min_pulse_width(characterised, tmp_path):
+    """report_check_types -min_pulse_width: the required high and low widths
+    at the clock pin are the written values at the pin's transition."""
+    import subprocess
+    env, cells = _sequential(characterised)
+    for d, path in cells:
+        cell = d.cell
+        mid = d.flipflop.constraint_slews[1]
+        written = _written(path, cell.ff["clocked_on"])
+        pins = ", ".join(f".{p}({p.lower()})" for p in cell.inputs + cell.outputs)
+        v = tmp_path / f"{cell.name}.v"
+        v.write_text(f"module top ({', '.join(p.lower() for p in cell.inputs + cell.outputs)});\n"
+                     + "".join(f"  input {p.lower()};\n" for p in cell.inputs)
+                     + "".join(f"  output {p.lower()};\n" for p in cell.outputs)
+                     + f"  {cell.name} u0 ({pins});\nendmodule\n")
+        for level, wf, kind in (("high", "0 1", "rise_constraint"), ("low", "0 9", "fall_constraint")):
+            tcl = tmp_path / f"{cell.name}_{level}.tcl"
+            tcl.write_text(f"read_liberty {path}\nread_verilog {v}\nlink_design top\n"
+                           f"create_clock -name clk -period 10 -waveform {{{wf}}} [get_ports clk]\n"
+                           f"set_propagated_clock [all_clocks]\nset_input_transition {mid} [get_ports clk]\n"
+                           "report_check_types -min_pulse_width -verbose -digits 6\n")
+            p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
+                               text=True, timeout=120)
+            got = [float(ln.split()[0]) for ln in p.stdout.splitlines() if f"required pulse width ({level})" in ln]
+            assert got, p.stdout + p.stderr
+            assert got[0] == pytest.approx(float(written[kind][1][1]), abs=2e-6), (cell.name, level, got)
+
+
+def _passes(res, j, wide_delay, new, vdd):
+    return (res["crossed"][j] == 1.0 and abs(res["q_end"][j] / vdd - new) < 0.1
+            and res["delay"][j] <= (1 + DEGRADE) * wide_delay)
+
+
+def test_min_pulse_width_against_direct_transient(characterised, executor):
+    """Per cell, pulse, transition and searched data value, one reference
+    deck: a wide pulse (the C->Q reference), the written width +
+    PULSE_XTOL_PS (stores the new value, C->Q within 1 % of the wide
+    pulse's) and, for the data value that set the written width, the
+    written width - 3 PULSE_XTOL_PS (its last bracket, <= 2 tolerances,
+    plus one: fails -- the value is lost or C->Q misses the 1 %)."""
+    from lucor.characterise.sequential import PULSE_XTOL_PS, cell_pulses
+    from lucor.reference.pulse import pulse_check_deck
+    from lucor.sim.runner import run_decks
+    env, cells = _sequential(characterised)
+    tol = PULSE_XTOL_PS * 1e-12 / env.t
+    plan = []
+    for d, _ in cells:
+        for pulse in cell_pulses(d.cell):
+            for s in d.flipflop.constraint_slews:
+                rs = d.flipflop.pulse_widths[(pulse, s)]
+                w = max(r.width for r in rs)
+                for r in rs:
+                    widths = [r.width_max, w + tol] + ([w - 3 * tol] if r.width == w else [])
+                    plan.append((d.cell.name, pulse, s, r, widths, pulse_check_deck(
+                        env.corner, env.models, d.cell.name, pulse, 1 if r.data == "rise" else 0, s,
+                        r.load, widths, env.check)))
+    results = run_decks([p[-1] for p in plan], executor)
+    vdd = env.corner.voltage
+    ratios = []
+    for (name, pulse, s, r, widths, deck), res in zip(plan, results):
+        new = 1 if r.data == "rise" else 0
+        wide = res["delay"][0]
+        assert _passes(res, 0, wide, new, vdd), (deck.name, res.values)
+        assert _passes(res, 1, wide, new, vdd), (deck.name, res.values)
+        ratios.append(res["delay"][1] / wide - 1)
+        if len(widths) == 3:
+            assert not _passes(res, 2, wide, new, vdd), (deck.name, res.values)
+    # the criterion is a slow-down (the hold check's); after a narrow low
+    # pulse C->Q is faster than after a wide one (the local clock pair has
+    # not settled), which the criterion allows and the report states
+    record("min_pulse_width: C->Q slow-down at W+tol", [max(r, 0.0) for r in ratios], "1% (one-sided)")
+    print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} %")

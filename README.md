@@ -263,6 +263,27 @@ mapper (`&nf`) aborts on a library without a buffer.
   points are taken from the transition grid (ends and geometric centre: 0.01,
   0.122, 1.5 ns). `hold_rising rise_constraint` is the hold measured capturing a
   0 (a rising D after the edge corrupts it), `fall_constraint` capturing a 1.
+- **min_pulse_width** (`min_pulse_width`, `timing_type : min_pulse_width` on the clock pin,
+  `rise_constraint` = high pulse, `fall_constraint` = low pulse, over the header's 1-D
+  `constraint_3_0_1` at the constraint tables' 3 clock transitions): the narrowest pulse (width
+  between the header's input trip points) after which Q holds the new value and C->Q from the
+  pulse's capturing edge is at most 1 % (`PULSE_DEGRADE`, the hold check's) above its value after
+  a wide pulse. High pulse: D settled, the clock rises and falls after W; low pulse: D changed
+  while the clock was high, the clock falls and rises (the capturing edge) after W. Each deck
+  ends with a recovery clock pulse, so a lost value has a real, long C->Q. Search: the tested
+  bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q), then brentq to 0.5 ps
+  (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket (at most
+  1 ps above a failing width), the larger of the two data values. At tt: high 142 / 154 / 400 ps,
+  low 79 / 130 / 389 ps at clock 0.01 / 0.122 / 1.5 ns (9..19 decks per search). The criterion is
+  a slow-down: after a narrow low pulse C->Q is up to 20 % *faster* than after a wide one (the
+  local clock pair has not settled; measured in the direct transient), which it allows.
+  Refinement (step/4, reltol/10, Gear) moves every width by at most 0.17 ps (reltol/10, high
+  pulse at 1.5 ns; 0.33 of the tolerance). Checked (`tests/test_pulse_width.py`) by OpenSTA's
+  `report_check_types -min_pulse_width` (required high/low = the written values) and by a direct
+  transient of the reference family (`lucor/reference/pulse.py`: own template, driver-waveform
+  pulses, Gear and the check settings, Python measurement): at the written width + 0.5 ps the
+  value is stored with C->Q within 1 % of the wide pulse's (worst 0.999 %), at the written width
+  - 1.5 ps it is lost or C->Q misses the 1 %.
 - **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
   `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
 - **Pin capacitance**: D from its input charge with the master transparent
