@@ -47,7 +47,8 @@ class Cell:
     template: str           # file name under lucor/cells/
     pins: tuple
     sizes: dict = field(hash=False)
-    ff: dict = field(default=None, hash=False)   # {"iq": "IQ", "next_state": "D", "clocked_on": "CLK"}
+    # {"iq": "IQ", "next_state": "D", "clocked_on": "CLK"} (+ "clear": "!RESET_B" for an async reset)
+    ff: dict = field(default=None, hash=False)
     # a utility cell synthesis must not pick (Liberty dont_use): the ring's
     # enable NAND, which otherwise takes every NAND2 ABC maps (issue 19)
     dont_use: bool = False
@@ -139,6 +140,13 @@ CELLS = {c.name: c for c in [
               wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,      # clocked keepers
               wno=0.65, wpo=1.0),                          # output inverter
          ff={"iq": "IQ", "iqn": "IQN", "next_state": "D", "clocked_on": "CLK"}),
+    # ... with an active-low asynchronous reset (lucor/cells/dfrtp.spice: a
+    # NAND in the master loop, a reset p-device on the slave node)
+    Cell("lucor_dfrtp_1", "dfrtp.spice",
+         (Pin("D", "input"), Pin("CLK", "input", clock=True), Pin("RESET_B", "input"), Pin("Q", "output", "IQ")),
+         dict(wn=0.42, wp=0.65, ln=0.15, lp=0.15, wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,
+              wno=0.65, wpo=1.0, wnr=0.84, wpr=0.65),
+         ff={"iq": "IQ", "iqn": "IQN", "next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}),
 ]}
 
 

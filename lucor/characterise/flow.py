@@ -48,6 +48,8 @@ class FlipFlopResult:
     input_power: dict             # CLK -> (rise_power, fall_power) per transition
     # (pulse, transition) -> (sequential.PulseWidth per data value): min_pulse_width
     pulse_widths: dict = field(default_factory=dict)
+    clear: object = None          # sequential.ClearResult: the clear pin -> Q arc (reset flip-flops)
+    releases: dict = field(default_factory=dict)   # (clock slew, clear slew) -> sequential.ResetRelease
 
 
 @dataclass
@@ -205,39 +207,51 @@ def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
 
 
 def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None):
-    """CLK->Q tables, leakage, pin capacitance and the setup/hold searches
-    of one flip-flop.  The searches are sequential within themselves, so
-    they run side by side in threads, each sending its decks to `executor`."""
+    """CLK->Q tables, leakage, pin capacitance, the setup/hold and pulse-width
+    searches of one flip-flop (and its clear's arc, recovery and removal).
+    The searches are sequential within themselves, so they run side by side
+    in threads, each sending its decks to `executor`."""
     stats = stats if stats is not None else RunStats()
     cell = d.cell
     slews = constraint_slews(env.corner)
     load = constraint_load(d)
     jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
     pulses = [(p, new, s) for p in seq.cell_pulses(cell) for new in seq.pulse_values(p) for s in slews]
-    with cf.ThreadPoolExecutor(max_workers=len(jobs) + len(pulses) + 2) as th:
+    releases = [(c, s) for c in slews for s in slews] if seq.clear_pin(cell) else []
+    with cf.ThreadPoolExecutor(max_workers=len(jobs) + len(pulses) + len(releases) + 3) as th:
         f_clkq = th.submit(seq.clk_to_q, env, d.loads, executor, cache, cell, stats)
+        f_clear = th.submit(seq.clear_to_q, env, d.loads, executor, cache, cell, stats) if releases else None
         f_leak = th.submit(seq.leakage, env, executor, cache, cell, stats)
         f_sh = {j: th.submit(seq.setup_hold, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
         f_pw = {j: th.submit(seq.min_pulse_width, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in pulses}
+        f_rel = {j: th.submit(seq.reset_release, env, j[0], j[1], load, executor, cache, cell) for j in releases}
         clkq = f_clkq.result()
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}
         pw = [f.result() for f in f_pw.values()]
-    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats)
+        rel = {j: f.result() for j, f in f_rel.items()}
+        clear = f_clear.result() if f_clear else None
+    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
     d.hidden = seq.d_power(env, executor, cache, cell, stats)
     d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)},
                                 {cell.ff["clocked_on"]: (clk_r, clk_f)},
-                                {(p, s): tuple(r for r in pw if (r.pulse, r.slew) == (p, s)) for p, _, s in pulses})
-    n = len(clkq.points)
-    stats.points += 2 * n + len(d.leakage) + len(sh) + len(pw)
-    stats.decks += sum(r.setup_sims + r.hold_sims for r in sh.values()) + sum(r.sims for r in pw)
-    stats.cached += sum(r.cached for r in sh.values()) + sum(r.cached for r in pw)
-    stats.sim_time += sum(r.sim_time for r in sh.values()) + sum(r.sim_time for r in pw)
-    stats.cached_time += sum(r.cached_time for r in sh.values()) + sum(r.cached_time for r in pw)
-    stats.searches.extend(sh.values())
+                                {(p, s): tuple(r for r in pw if (r.pulse, r.slew) == (p, s)) for p, _, s in pulses},
+                                clear, rel)
+    searches = list(sh.values())
+    stats.points += 2 * len(clkq.points) + len(d.leakage) + len(sh) + len(pw) + len(rel)
+    for r in pw + list(rel.values()):
+        stats.decks += r.sims
+        stats.cached += r.cached
+        stats.sim_time += r.sim_time
+        stats.cached_time += r.cached_time
+    stats.decks += sum(r.setup_sims + r.hold_sims for r in searches)
+    stats.cached += sum(r.cached for r in searches)
+    stats.sim_time += sum(r.sim_time for r in searches)
+    stats.cached_time += sum(r.cached_time for r in searches)
+    stats.searches.extend(searches)
     return d
 
 

@@ -38,6 +38,7 @@ What is measured, all from the kit header's trip points, units and grids:
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass, field
 
@@ -125,7 +126,15 @@ EDGE_FIELDS = echo_fields("dff_edge.sp")
 
 
 def _ports(cell: Cell, mapping: dict) -> str:
-    return " ".join(mapping[p] for p in cell.ports) + f" {cell.name}"
+    """The instance's nets in port order; an input `mapping` leaves out (the
+    clear pin of a reset flip-flop) is tied to the rail of its inactive level."""
+    def net(p):
+        if p in mapping:
+            return mapping[p]
+        if p in cell.inputs and p == clear_pin(cell):
+            return "vpwr" if inactive_level(cell, p) else "vgnd"
+        raise KeyError(f"{cell.name}: no net for port {p}")
+    return " ".join(net(p) for p in cell.ports) + f" {cell.name}"
 
 
 def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
@@ -136,14 +145,20 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # CLK->Q tables and CLK pin charge
 
 def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
-              quiet: bool = False, edges=None) -> Deck:
+              quiet: bool = False, edges=None, clear: bool = False) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
-    own nodes (the clock pin's internal power)."""
+    own nodes (the clock pin's internal power).  `clear`: the clear pin's
+    arc instead (new = 0; the clear pulses active then inactive with the
+    clock low and D 1, Q holding 1 before), the points' transitions the
+    clear's."""
     corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
+    if clear and (new or quiet):
+        raise CharacterisationError(f"{cell.name} clear arc: Q falls (new = 0), never quiet")
+    v0, v1 = (fmt(vdd), "0") if clear else ("0", fmt(vdd))
     blocks = []
     for i, (slew, load) in enumerate(points):
         e = edge_pair(env, slew)
@@ -156,18 +171,22 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             blocks.append(render_template("dff_quiet_point.sp", **common))
             continue
         blocks.append(render_template(
-            "dff_clkq_point.sp", load=fmt(load), th_in=fmt(trip.input_rise * vdd),
+            "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1, in_dir="fall" if clear else "rise",
+            th_in=fmt((trip.input_fall if clear else trip.input_rise) * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
             sl_hi=fmt((trip.slew_high_rise if rises else trip.slew_high_fall) * vdd), **common))
-    label = (f"{cell.name} CLK, Q held at {new} {tag}".strip() if quiet
-             else f"{cell.name} CLK->Q ({'rise' if rises else 'fall'}) {tag}".strip())
+    pin = clear_pin(cell) if clear else cell.ff["clocked_on"]
+    label = (f"{cell.name} {pin}, Q held at {new} {tag}".strip() if quiet
+             else f"{cell.name} {pin}->Q ({'rise' if rises else 'fall'}) {tag}".strip())
+    static = (f"VD d 0 {fmt(vdd)}\nVCLK clk 0 0" if clear else f"VD d 0 {fmt(vdd * new)}")
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=env.models,
         options=env.numerics.options(),
         temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
-        sources=f"VD d 0 {fmt(vdd * new)}\nVIN in 0 pulse(0 {fmt(vdd)} 1n 1n 1n 1n 10n)",
-        ports=_ports(cell, {"D": "d", "CLK": "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
+        sources=f"{static}\nVIN in 0 pulse({v0} {v1} 1n 1n 1n 1n 10n)",
+        ports=_ports(cell, {"D": "d", "CLK": "clk" if clear else "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd",
+                            **({pin: "in"} if clear else {})}),
         ic=_ic("xdut", new if quiet else 1 - new, vdd), points="\n".join(blocks))
     n = len(QUIET_FIELDS if quiet else CLKQ_FIELDS)
     return Deck(name=label, text=text, expect=tuple((f"p{i}", n) for i in range(len(points))))
@@ -204,7 +223,7 @@ def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
 
 
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
-                   stats=None) -> list:
+                   stats=None, clear: bool = False) -> list:
     """jobs: [(new, points, tag)].  The time-step rule of the arc decks
     (lucor.characterise.combinational.run_arc_decks): a run at the ramp
     rule, then the points whose Q edge asks for a finer step again with
@@ -219,10 +238,11 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
             vals = dict(zip(CLKQ_FIELDS, res[f"p{i}"]))
             r = abs(vals["s1"])
             if e.tstep > edge_step(r, scale):
-                edges[i] = [(e.td + trip.input_rise * e.tramp + vals["d1"], r)]
+                edges[i] = [(e.td + (1 - trip.input_fall if clear else trip.input_rise) * e.tramp + vals["d1"], r)]
         return edges
 
-    out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges),
+    out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
+                                                                    clear=clear),
                       edges_of, executor, cache, stats)
     return [m for m, _ in out], [n for _, n in out]
 
@@ -875,41 +895,160 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
 
 
 # ----------------------------------------------------------------------------
+# Asynchronous clear: the clear arc, recovery and removal
+
+@dataclass(frozen=True)
+class ClearResult:
+    """The clear pin -> Q arc (Q falls) over (clear transition, load)."""
+    points: tuple
+    cell_fall: np.ndarray           # Liberty time units, per point
+    fall_transition: np.ndarray
+    rise_charge: np.ndarray         # C, the clear pin's rising (release) edge
+    fall_charge: np.ndarray         # C, its falling (asserting) edge
+
+
+def clear_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClearResult:
+    """The clear arc's NLDM tables over corner.transition_grid x `loads`
+    (the CLK->Q decks' time-step rule; the clock low, D 1, Q holding 1)."""
+    points = [(s, c) for s in env.corner.transition_grid for c in loads]
+    tag = f"{len(env.corner.transition_grid)}x{len(loads)}"
+    (res,), names = run_clkq_decks(env, [(0, points, tag)], executor, cache, cell, stats, clear=True)
+    delay, slew, neg_q1, q2 = reduce_clkq(env, 0, points, res, names[0])
+    return ClearResult(tuple(points), delay, slew, -q2, -neg_q1)
+
+
+# The recovery criterion: the clear released T_R-C before the clock edge,
+# the edge still stores D with C->Q at most RELEASE_DEGRADE above its value
+# with the clear released long before (the hold check's 1 %, as the pulse
+# width's).  The removal criterion: released -T_R-C after the edge, Q stays
+# below REMOVAL_Q_MAX x VDD until the next edge (the clear still wins; the
+# logic-level tolerance LOGIC_TOL).
+RELEASE_DEGRADE = 0.01
+REMOVAL_Q_MAX = LOGIC_TOL
+RELEASE_XTOL_PS = 0.5         # brentq's tolerance on T_R-C (both searches)
+
+
+@dataclass(frozen=True)
+class ResetRelease:
+    clk_slew: float
+    rst_slew: float
+    load: float
+    recovery: float           # Liberty time units (recovery_rising)
+    removal: float            # (removal_rising)
+    t_c_cq: float             # C->Q with the clear released long before
+    sims: int
+    cached: int
+    sim_time: float
+    cached_time: float
+    trace: tuple              # ((T_R-C, C->Q, captured, Q peak / VDD), ...) by T_R-C
+
+
+def _root_end(ev, f, lo: float, hi: float, good, name: str) -> float:
+    """brentq of f on [lo, hi] to RELEASE_XTOL_PS, then the evaluated offset
+    on the `good` side of the root nearest to it (the written value: the
+    end of brentq's last bracket that passes)."""
+    x = brentq(f, lo, hi, xtol=RELEASE_XTOL_PS * 1e-12 / ev.args[0].t, rtol=4 * np.finfo(float).eps)
+    ok = [e.x for e in ev.memo.values() if good(f(e.x))]
+    bad = [e.x for e in ev.memo.values() if not good(f(e.x))]
+    near = min(ok, key=lambda v: abs(v - x))
+    gap = min(abs(near - b) for b in bad)
+    if gap > 2 * RELEASE_XTOL_PS * 1e-12 / ev.args[0].t * (1 + 1e-6):
+        raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {gap:.4g} wide (> 2 x "
+                                    f"{RELEASE_XTOL_PS} ps)")
+    return near
+
+
+def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,
+                  cell: Cell = DFF_CELL) -> ResetRelease:
+    """Recovery and removal of the clear against the rising clock edge, D 1
+    (release decks, edge_deck mode "release").  Recovery: the root of
+    C->Q(x) - (1 + RELEASE_DEGRADE) t_c,CQ walking (expand_bracket) from
+    2 t_c,CQ towards the edge (away from it if that start already fails); removal: the root of Q peak(x) - REMOVAL_Q_MAX
+    between the recovery and the walk's failing end (or walking on from
+    there to later releases); brentq to RELEASE_XTOL_PS."""
+    t = env.t
+    x_set = timeline(env, clk_slew, rst_slew).settle / t
+    name = f"{cell.name} reset release clk {fmt(clk_slew)} reset {fmt(rst_slew)} load {fmt(load)}"
+    ev = _Evaluator(env, "release", 1, clk_slew, rst_slew, load, executor, cache, cell)
+    settled = ev(x_set)
+    if not settled.captured:
+        raise CharacterisationError(f"{name}: released long before, the edge did not store D")
+    t_c = settled.cq
+    target = (1 + RELEASE_DEGRADE) * t_c
+
+    def g(x):           # > 0: not stored, or C->Q more than 1 % slow
+        return ev(x).cq - target
+
+    def h(x):           # > 0: Q rose above REMOVAL_Q_MAX before the next edge
+        return ev(x).qpk - REMOVAL_Q_MAX
+
+    x0 = min(2 * t_c, x_set)
+    g0 = g(x0)
+    if g0 > 0:          # a slow clear ramp still rising at the edge: walk to earlier releases
+        x_near, g_near, x_far, g_far = expand_bracket(g, x0, g0, t_c / 2, +1, lambda v: v < 0, x_set)
+    else:
+        x_far, g_far, x_near, g_near = expand_bracket(g, x0, g0, t_c / 2, -1, lambda v: v > 0, x_set)
+    if not g_far < 0 < g_near:
+        raise CharacterisationError(f"{name}: recovery search did not bracket C->Q = {target:.5g}")
+    x_rec = _root_end(ev, g, x_near, x_far, lambda v: v < 0, f"{name} recovery")
+    if h(x_near) < 0:       # the recovery walk's failing end already keeps Q cleared
+        x_a, h_a, x_b, h_b = x_rec, h(x_rec), x_near, h(x_near)
+    else:
+        x_a, h_a, x_b, h_b = expand_bracket(h, x_near, h(x_near), t_c / 4, -1, lambda v: v < 0, x_set)
+    if not h_a > 0 > h_b:
+        raise CharacterisationError(f"{name}: removal search did not bracket Q peak = {REMOVAL_Q_MAX} VDD "
+                                    f"(h({x_a:.5g})={h_a:.3g}, h({x_b:.5g})={h_b:.3g})")
+    x_rem = _root_end(ev, h, x_b, x_a, lambda v: v < 0, f"{name} removal")
+    trace = tuple((e.x, e.cq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x))
+    return ResetRelease(clk_slew, rst_slew, load, x_rec, -x_rem, t_c, ev.decks, ev.cached, ev.sim_time,
+                        ev.cached_time, trace)
+
+
+# ----------------------------------------------------------------------------
 # Leakage
 
 LEAK_INPUTS = ("D", "CLK")
 
 
 def leakage_states(cell: Cell = DFF_CELL) -> list:
-    """(D, CLK, stored IQ) in binary order."""
-    return [dict(D=d, CLK=k, IQ=q) for d in (0, 1) for k in (0, 1) for q in (0, 1)]
+    """(inputs..., stored IQ) in binary order of the table's inputs then IQ;
+    with the clear active only IQ = 0 (the state the clear forces)."""
+    clear = clear_pin(cell)
+    out = []
+    for bits in itertools.product((0, 1), repeat=len(cell.inputs) + 1):
+        st = dict(zip(cell.inputs + ("IQ",), bits))
+        if clear and st[clear] != inactive_level(cell, clear) and st["IQ"]:
+            continue
+        out.append(st)
+    return out
 
 
 def leakage_deck(env: SimEnv, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
     corner = env.corner
     vdd = corner.voltage
     states = leakage_states(cell)
+    pins = cell.inputs
     blocks = []
     for i, st in enumerate(states):
-        # master holds IQ while CLK high, follows D while CLK low
-        m = st["IQ"] if st["CLK"] else st["D"]
-        lets = [f"alterparam dv={fmt(vdd * st['D'])}", f"alterparam cv={fmt(vdd * st['CLK'])}",
-                f"alterparam sv={fmt(vdd * (1 - st['IQ']))}", f"alterparam mv={fmt(vdd * m)}",
-                "reset", "op", "let isup = -i(vvpwr)", "let i_D = -i(VD)", "let i_CLK = -i(VCLK)",
-                "let v_Q = v(n_Q)"]
-        blocks.append(render_template("op_state.sp", key=f"s{i}", label=_when(st),
-                                      alters="\n".join(lets), probes="$&isup $&i_D $&i_CLK $&v_Q"))
-    sources = "\n".join([".param dv=0 cv=0 sv=0 mv=0", "VD n_D 0 {dv}", "VCLK n_CLK 0 {cv}"])
+        # master holds IQ while CLK high (0 under the clear), follows D while CLK low
+        m = st["IQ"] if st[cell.ff["clocked_on"]] else st[cell.ff["next_state"]]
+        lets = ([f"alterparam v_{p.lower()}={fmt(vdd * st[p])}" for p in pins]
+                + [f"alterparam sv={fmt(vdd * (1 - st['IQ']))}", f"alterparam mv={fmt(vdd * m)}", "reset", "op",
+                   "let isup = -i(vvpwr)"] + [f"let i_{p} = -i(V{p})" for p in pins] + ["let v_Q = v(n_Q)"])
+        blocks.append(render_template("op_state.sp", key=f"s{i}", label=_when(st), alters="\n".join(lets),
+                                      probes=" ".join(["$&isup"] + [f"$&i_{p}" for p in pins] + ["$&v_Q"])))
+    sources = "\n".join([".param " + " ".join(f"v_{p.lower()}=0" for p in pins) + " sv=0 mv=0"]
+                        + [f"V{p} n_{p} 0 {{v_{p.lower()}}}" for p in pins])
     extra = (f".nodeset v(xdut.{STATE_NODE.lower()})={{sv}} v(xdut.{MASTER_NODE.lower()})={{mv}}")
-    text = render_template("op_states.sp", title=f"{cell.name} leakage per (D, CLK, IQ) state {tag}",
+    text = render_template("op_states.sp", title=f"{cell.name} leakage per ({', '.join(pins)}, IQ) state {tag}",
                            section=corner.model_section, models=env.models, temp=fmt(corner.temperature),
                            options=env.numerics.options(),
                            subckt=env.subckt(cell), vdd=fmt(vdd), sources=sources,
-                           ports=_ports(cell, {"D": "n_D", "CLK": "n_CLK", "Q": "n_Q",
+                           ports=_ports(cell, {**{p: f"n_{p}" for p in pins}, "Q": "n_Q",
                                                "VPWR": "vpwr", "VGND": "vgnd"}),
                            extra=extra, states="\n".join(blocks))
     return Deck(name=f"{cell.name} leakage states {tag}".strip(), text=text,
-                expect=tuple((f"s{i}", 4) for i in range(len(states))))
+                expect=tuple((f"s{i}", len(pins) + 2) for i in range(len(states))))
 
 
 def _when(st: dict) -> str:
@@ -938,11 +1077,11 @@ def reduce_leakage(env: SimEnv, deck: Deck, res, cell: Cell = DFF_CELL) -> list:
     vdd = env.corner.voltage
     out = []
     for i, st in enumerate(leakage_states(cell)):
-        isup, i_d, i_clk, vq = res[f"s{i}"]
+        isup, *i_in, vq = res[f"s{i}"]
         if off_level(vq / vdd, st["IQ"]):
             raise CharacterisationError(f"{deck.name}: state {_when(st)} did not hold, Q at "
                                         f"{vq / vdd:.2f} of VDD")
-        power_w = vdd * isup + vdd * st["D"] * i_d + vdd * st["CLK"] * i_clk
+        power_w = vdd * isup + sum(vdd * st[p] * i for p, i in zip(cell.inputs, i_in))
         if power_w <= 0:
             raise CharacterisationError(f"{deck.name}: state {_when(st)}: leakage {power_w} W <= 0")
         out.append(SeqLeakage(st, _when(st), power_w / env.corner.units.leakage_w))
@@ -996,7 +1135,7 @@ def d_power(env: SimEnv, executor=None, cache=None, cell: Cell = DFF_CELL, stats
 
 
 def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
-                    cell: Cell = DFF_CELL, stats=None) -> dict:
+                    cell: Cell = DFF_CELL, stats=None, clear: "ClearResult" = None) -> dict:
     """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
     units, at the grid's centre transition (and centre load for CLK).
     D: the clock-low (transparent) values, the larger; the clock-high values
@@ -1021,6 +1160,9 @@ def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
     rc = clkq.clk_rise_charge[centre] / vdd / c
     fc = clkq.clk_fall_charge[centre] / vdd / c
     caps["CLK"] = ((rc + fc) / 2, rc, fc)
+    if clear is not None:       # the clear pin: from its arc's decks, both edges
+        rc, fc = clear.rise_charge[centre] / vdd / c, clear.fall_charge[centre] / vdd / c
+        caps[clear_pin(cell)] = ((rc + fc) / 2, rc, fc)
     return caps
 
 

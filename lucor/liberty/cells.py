@@ -36,9 +36,7 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
         lg.attr("related_pg_pin", "VPWR", quoted=True)
     add_pg_pins(g)
     if cell.is_sequential:
-        ff = g.group("ff", f'"{cell.ff["iq"]}"', f'"{cell.ff["iqn"]}"')
-        ff.attr("clocked_on", cell.ff["clocked_on"], quoted=True)
-        ff.attr("next_state", cell.ff["next_state"], quoted=True)
+        ff_group(cell, g)
     for p in cell.pins:
         pg = g.group("pin", p.name)
         pg.attr("direction", p.direction)
@@ -77,6 +75,7 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
             for kind, arr in (("cell_rise", q.cell_rise), ("rise_transition", q.rise_transition),
                               ("cell_fall", q.cell_fall), ("fall_transition", q.fall_transition)):
                 nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+            clear_timing_group(env, d, pg, tmpl, shape)
             output_power_groups(env, d, p.name, pg)
             continue
         for a in d.arcs:
@@ -232,7 +231,46 @@ def sequential_input_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     min_pulse_width on the clock (and the clear)."""
     if pin == d.cell.ff["next_state"]:
         constraint_groups(env, d, pg)
+    if pin == d.cell.ff.get("clear", "").lstrip("!"):
+        release_groups(env, d, pin, pg)
     pulse_width_groups(env, d, pin, pg)
+
+
+def ff_group(cell, g: Group):
+    ff = g.group("ff", f'"{cell.ff["iq"]}"', f'"{cell.ff["iqn"]}"')
+    ff.attr("clocked_on", cell.ff["clocked_on"], quoted=True)
+    ff.attr("next_state", cell.ff["next_state"], quoted=True)
+    if cell.ff.get("clear"):
+        ff.attr("clear", cell.ff["clear"], quoted=True)
+
+
+def clear_timing_group(env: SimEnv, d: CellData, pg: Group, tmpl: str, shape: tuple):
+    """The clear arc (timing_type clear): Q falls as the clear asserts --
+    positive_unate for an active-low clear (its pin falls too)."""
+    cl = d.flipflop.clear
+    if cl is None:
+        return
+    pin = d.cell.ff["clear"]
+    t = pg.group("timing")
+    t.attr("related_pin", pin.lstrip("!"), quoted=True)
+    t.attr("timing_sense", "positive_unate" if pin.startswith("!") else "negative_unate")
+    t.attr("timing_type", "clear")
+    for kind, arr in (("cell_fall", cl.cell_fall), ("fall_transition", cl.fall_transition)):
+        nldm(t, kind, tmpl, env.corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+
+
+def release_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
+    """recovery_rising / removal_rising of the clear's release (its rising
+    edge: rise_constraint) against the clock, over the setup/hold template
+    (related_pin = the clock's transition, constrained = the clear's)."""
+    tmpl = env.corner.template_for(CONSTRAINT_VARS, None).name
+    slews = d.flipflop.constraint_slews
+    for ttype, attr in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
+        t = pg.group("timing")
+        t.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
+        t.attr("timing_type", ttype)
+        t.table("rise_constraint", tmpl, slews, slews,
+                [[getattr(d.flipflop.releases[(c, s)], attr) for s in slews] for c in slews])
 
 
 # Which pin and table each pulse's min_pulse_width goes to: rise_constraint is

@@ -1,12 +1,12 @@
-* --- point {{key}}: clock transition {{slew}}, load {{load}}
-alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
+* --- point {{key}}: input transition {{slew}}, load {{load}}, swing {{v0}} -> {{v1}} of VDD {{vdd}}
+alter @vin[pulse] = [ {{v0}} {{v1}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
 alter cload {{cload}}
 {{breaks}}
 tran {{tstep}} {{tstop}}
 meas tran y0_{{key}} find v(q) at={{t_before}}
 meas tran y1_{{key}} find v(q) at={{t_after}}
 meas tran y2_{{key}} find v(q) at={{t_end}}
-meas tran d1_{{key}} trig v(in) val={{th_in}} rise=1 targ v(q) val={{th_out}} cross=1
+meas tran d1_{{key}} trig v(in) val={{th_in}} {{in_dir}}=1 targ v(q) val={{th_out}} cross=1
 meas tran s1_{{key}} trig v(q) val={{sl_lo}} cross=1 targ v(q) val={{sl_hi}} cross=1
 meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}
 meas tran q2_{{key}} integ i(vin) from={{t_after}} to={{tstop}}
