@@ -10,11 +10,14 @@ from tests._summary import record
 from tests._tools import yosys_map
 
 DFF = "lucor_dfxtp_1"
+# the setup/hold checks run on every flip-flop of the table (the reset one's
+# clear held inactive); the rest of this file is the plain one's
+SEQUENTIAL = ("lucor_dfxtp_1", "lucor_dfrtp_1")
 
 
-def _dff_lib(characterised):
+def _dff_lib(characterised, name=DFF):
     _, _, paths, _ = characterised
-    return next(p for p in paths if p.name == f"{DFF}.lib")
+    return next(p for p in paths if p.name == f"{name}.lib")
 
 
 def _constraints(path):
@@ -69,11 +72,11 @@ def test_yosys_dfflibmap(characterised, tmp_path):
     assert types == [DFF], types
 
 
-def _point_grid(characterised):
+def _point_grid(characterised, name=DFF):
     """Every (captured value, clock slew, data slew) of the written tables."""
     env, data, _, _ = characterised
-    d = data[DFF]
-    _, cons = _constraints(_dff_lib(characterised))
+    d = data[name]
+    _, cons = _constraints(_dff_lib(characterised, name))
     return env, d, cons
 
 
@@ -83,14 +86,15 @@ SETUP_OF = {1: ("setup_rising", "rise_constraint"), 0: ("setup_rising", "fall_co
 HOLD_OF = {1: ("hold_rising", "fall_constraint"), 0: ("hold_rising", "rise_constraint")}
 
 
-def test_setup_is_the_minimum_of_d_to_q(characterised, executor):
+@pytest.mark.parametrize("name", SEQUENTIAL)
+def test_setup_is_the_minimum_of_d_to_q(characterised, executor, name):
     """T_D-Q at the written setup offset is no larger than 5 ps earlier or
     later, and the parabola through the three has its vertex within the
     search's tolerance plus the curve's flatness of the written point."""
     from concurrent.futures import ThreadPoolExecutor
     from lucor.characterise.sequential import SETUP_XATOL_PS, _Evaluator
     from lucor.correlate.flipflop import DQ_NOISE_PS, setup_resolution_ps
-    env, d, cons = _point_grid(characterised)
+    env, d, cons = _point_grid(characterised, name)
     t_ps = env.t / 1e-12
     dx = 5 / t_ps
     checked = 0
@@ -116,12 +120,13 @@ def test_setup_is_the_minimum_of_d_to_q(characterised, executor):
     assert checked == 18
 
 
-def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
+@pytest.mark.parametrize("name", SEQUENTIAL)
+def test_hold_offset_keeps_q_and_c_to_q(characterised, executor, name):
     """Data leaving at the written hold offset: Q still captures and C->Q is
     within 1% of t_d,CQ."""
     from concurrent.futures import ThreadPoolExecutor
     from lucor.characterise.sequential import _Evaluator
-    env, d, cons = _point_grid(characterised)
+    env, d, cons = _point_grid(characterised, name)
     jobs = []
     for new in (1, 0):
         clks, dats, vals = cons[HOLD_OF[new]]
@@ -133,7 +138,7 @@ def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
                 jobs.append((new, float(c), float(s), ev, -float(vals[i][j])))
     with ThreadPoolExecutor(8) as th:
         evs = list(th.map(lambda j: j[3](j[4]), jobs))
-    record("hold offset: C->Q vs t_d,CQ", [(e.cq - d.flipflop.setup_hold[(j[0], j[1], j[2])].t_d_cq)
+    record(f"{name} hold offset: C->Q vs t_d,CQ", [(e.cq - d.flipflop.setup_hold[(j[0], j[1], j[2])].t_d_cq)
                                             / d.flipflop.setup_hold[(j[0], j[1], j[2])].t_d_cq
                                             for j, e in zip(jobs, evs)], "1%")
     for (new, c, s, _, x), e in zip(jobs, evs):
@@ -142,9 +147,10 @@ def test_hold_offset_keeps_q_and_c_to_q(characterised, executor):
         assert abs(e.cq - r.t_d_cq) <= 0.01 * r.t_d_cq, (new, c, s, e.cq, r.t_d_cq)
 
 
-def test_race_margin_is_eq_3_3(characterised):
+@pytest.mark.parametrize("name", SEQUENTIAL)
+def test_race_margin_is_eq_3_3(characterised, name):
     _, data, _, _ = characterised
-    for r in data[DFF].flipflop.setup_hold.values():
+    for r in data[name].flipflop.setup_hold.values():
         assert r.t_race == pytest.approx(r.t_c_cq - r.t_hold)
         assert r.t_d_cq >= r.t_c_cq - 0.002     # ns: C->Q grows as data nears the edge (within 2 ps)
 

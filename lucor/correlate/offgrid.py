@@ -21,7 +21,7 @@ import pandas as pd
 from ..cells.table import get_cell
 from ..characterise.common import predicted_output
 from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
-from ..reference.deck import arc_decks, clkq_decks, frame
+from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import run_sta
@@ -127,6 +127,10 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
             label = f"{name} CLK->Q"
             pts = points_for(d, label)
             plan.append((name, None, label, pts, clkq_decks(c, env.models, pts, name, env.check)))
+            if d.flipflop.clear is not None:
+                label = f"{name} {d.cell.ff['clear'].lstrip('!')}->Q"
+                pts = points_for(d, label)
+                plan.append((name, None, label, pts, clear_decks(c, env.models, pts, name, env.check)))
             continue
         for g in d.arcs:
             pts = points_for(d, g.arc.label)
@@ -139,23 +143,28 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
             for n, g, label, pts, decks in plan]
 
 
-def _flipflop_rows(env, d, name: str, entry, libs: list, vpath: Path, workdir: Path) -> list:
-    """STA vs the reference on a flip-flop's CLK->Q arc."""
+def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir: Path) -> list:
+    """STA vs the reference on a flip-flop's CLK->Q arc (both Q edges) and
+    its clear arc (Q falls), if it has one."""
     cell = d.cell
-    clk, q = cell.ff["clocked_on"], cell.outputs[0]
-    _, _, pts, sp = entry
-    points = [[f"0_{p_i}", "u0", clk.lower(), q.lower(), clk, q, s, cl] for p_i, (s, cl) in enumerate(pts)]
+    q = cell.outputs[0]
+    clear = cell.ff.get("clear", "").lstrip("!")
+    arcs = [(cell.ff["clocked_on"], ("rise", "fall"), d.flipflop.clkq)]
+    arcs += [(clear, ("fall",), d.flipflop.clear)] if clear else []
+    points = [[f"{a_i}_{p_i}", "u0", pin.lower(), q.lower(), pin, q, s, cl]
+              for a_i, ((pin, _, _), (_, _, pts, _)) in enumerate(zip(arcs, entries))
+              for p_i, (s, cl) in enumerate(pts)]
     dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
                                                       points=points), workdir / f"sta_{name}"))
-    grid = d.flipflop.clkq
-    label = f"{name} {clk}->{q}"
     rows = []
-    for edge in ("rise", "fall"):
-        for p_i, (s, cl) in enumerate(pts):
-            b = _one_block(dc[f"0_{p_i}"], edge, label=label)
-            for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
-                rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                 getattr(grid, kind)))
+    for a_i, ((pin, edges, grid), (_, _, pts, sp)) in enumerate(zip(arcs, entries)):
+        label = f"{name} {pin}->{q}"
+        for edge in edges:
+            for p_i, (s, cl) in enumerate(pts):
+                b = _one_block(dc[f"{a_i}_{p_i}"], edge, label=label)
+                for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
+                    rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
+                                     getattr(grid, kind)))
     return rows
 
 
@@ -204,7 +213,8 @@ def _arc_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir
 def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cache=None,
                  seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
-    are checked on their CLK->Q arc (data settled long before the edge).
+    are checked on their CLK->Q arc (data settled long before the edge) and
+    their clear arc.
     SPICE side: the independent reference family, every deck of every arc
     in one batch.  First (unless `check_grid` is False: the planted-fault
     tests, which show the sampling catches a fault on its own) the grid
@@ -224,7 +234,7 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
         vpath = vpath.resolve()
         entries = [(g, label, pts, sp) for n, g, label, pts, sp in plan if n == name]
         if cell.is_sequential:
-            rows += _flipflop_rows(env, d, name, entries[0], libs, vpath, workdir)
+            rows += _flipflop_rows(env, d, name, entries, libs, vpath, workdir)
         else:
             rows += _arc_rows(env, d, name, entries, libs, vpath, workdir)
     return pd.DataFrame(rows)

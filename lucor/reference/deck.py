@@ -274,11 +274,51 @@ def clkq_decks(corner: Corner, models: str, points, cell_name: str = "lucor_dfxt
             for q_new in (1, 0):
                 inst = Instance(f"i{k}", load, True)
                 k += 1
-                conns = {clk: "in", d: d.lower(), q: "out"}
+                conns = {clk: "in", d: d.lower(), q: "out", **{r: r.lower() for r in _clears(cell)}}
                 ic = [f".ic v(x{inst.name}.s)={_num(corner.voltage * q_new)}"]
-                # v(S) = VDD x !Q_old and Q_old = !q_new
-                insts.append((inst, conns, {d.lower(): corner.voltage * q_new}, ic, (1 - q_new, q_new)))
+                # v(S) = VDD x !Q_old and Q_old = !q_new; a clear held inactive
+                statics = {d.lower(): corner.voltage * q_new, **_clears(cell, corner.voltage)}
+                insts.append((inst, conns, statics, ic, (1 - q_new, q_new)))
         title = f"ref {cell_name} {clk}->{q} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
+        text, _ = _build(corner, models, cell, title, slew, insts, numerics)
+        out.append(RefDeck(_deck(title, text, len(insts)), slew,
+                           tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
+    return out
+
+
+def _clears(cell: Cell, vdd: float = None) -> dict:
+    """The flip-flop's clear pin (the ff group's `clear`) -> its inactive
+    level in volts (or its name, with vdd None); empty without a clear."""
+    clear = (cell.ff or {}).get("clear", "")
+    if not clear:
+        return {}
+    pin = clear.lstrip("!")
+    if vdd is None:
+        return {pin: pin}
+    return {pin.lower(): vdd if clear.startswith("!") else 0.0}
+
+
+def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: Numerics = CHECK) -> list:
+    """RefDecks of a flip-flop's clear arc: per slew, one deck with an
+    instance per load: the clear asserts (driver waveform ramp), Q holds 1
+    before (.ic on S), the clock low and D high as DC sources."""
+    cell = get_cell(cell_name)
+    clears = _clears(cell)
+    if not clears:
+        raise ReferenceDeckError(f"{cell_name} has no clear pin")
+    (r,) = clears
+    active_low = cell.ff["clear"].startswith("!")
+    clk, d = cell.ff["clocked_on"], cell.ff["next_state"]
+    q = next(p for p in cell.outputs if cell.pin(p).function == cell.ff["iq"])
+    out = []
+    for slew, loads in _group(points).items():
+        insts = []
+        for k, load in enumerate(loads):
+            inst = Instance(f"i{k}", load, not active_low)
+            conns = {r: "in", clk: clk.lower(), d: d.lower(), q: "out"}
+            ic = [f".ic v(x{inst.name}.s)=0"]            # Q holds 1
+            insts.append((inst, conns, {clk.lower(): 0.0, d.lower(): corner.voltage}, ic, (1, 0)))
+        title = f"ref {cell_name} {r}->{q} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
         text, _ = _build(corner, models, cell, title, slew, insts, numerics)
         out.append(RefDeck(_deck(title, text, len(insts)), slew,
                            tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
@@ -317,7 +357,8 @@ def frame(refdecks: list, results: list, points, vdd: float) -> pd.DataFrame:
     rows = []
     for slew, load in points:
         row = table[(float(slew), float(load))]
-        rows.append({"slew": float(slew), "load": float(load), **{k: row[k] for k in (
+        # an arc with one output edge (a clear) leaves the other edge's columns NaN
+        rows.append({"slew": float(slew), "load": float(load), **{k: row.get(k, np.nan) for k in (
             "cell_rise", "cell_fall", "rise_transition", "fall_transition")}})
     df = pd.DataFrame(rows, columns=["slew", "load", "cell_rise", "cell_fall",
                                      "rise_transition", "fall_transition"])

@@ -28,7 +28,7 @@ from ..cells.table import get_cell, render_netlist
 from ..kit import Corner
 from ..sim.numerics import CHECK, Numerics
 from ..sim.runner import Deck
-from .deck import STEP_S, ReferenceDeckError, driver_times, render
+from .deck import ReferenceDeckError, driver_times, render
 from .measure import DECK_FILE, CrossingError, MeasureError, crossing, read_meta, read_wrdata
 
 WAVEFILE = "pulse_waves.txt"
@@ -36,9 +36,22 @@ MEASURE = "lucor.reference.pulse:measure_pulse_deck"
 FIELDS = ("delay", "crossed", "q_end", "q_peak")
 # Start of the first pulse edge and the quiet time after the last edge (s):
 # the operating point holds until the first; Q settles within the second
-# (C->Q at the slowest clock is ~0.4 ns; 3 ns leaves Q within millivolts).
+# (C->Q at the slowest clock is ~0.4 ns at tt; Q's last crossing and end
+# value are read after it).
 START_S = 0.2e-9
-SETTLE_S = 3e-9
+SETTLE_S = 1.5e-9
+# Time-step cap of these decks (tran tmax, x numerics.step_scale), fixed
+# like the reference family's STEP_S and, as it, a prime number of fs off
+# the PWL corners' lattice.  Refinement (step/4 = the reference family's
+# 0.499 ps; the 36 decks of tests/test_pulse_width.py and tests/test_dfrtp.py
+# at tt): every instance's crossed/not crossed the same; C->Q of the
+# instances the checks time (wide pulse, written width + tolerance, the
+# release instances that store D) moves <= 0.073 ps, the clear pulse's
+# RESET_B->Q (~300 ps) <= 0.45 ps (0.15 %); the checked ratio (C->Q at the
+# written value + tolerance over the wide pulse's) by <= 0.045 % points;
+# Q's peak <= 0.32 mV; the late rise of the removal instance that the clear
+# loses (only its peak is read) up to 2.0 ps.  ngspice 110 s vs 379 s.
+STEP_S = 1.999e-12
 
 
 def _num(x: float) -> str:
@@ -195,3 +208,32 @@ def pulse_check_deck(corner: Corner, models: str, cell_name: str, pulse: str, ne
              f"widths {','.join(f'{w:.6g}' for w in widths)}")
     return pulse_deck(corner, models, cell_name, title, new, load, insts, ref,
                       t_on + max(widths) * tu + full + SETTLE_S, numerics)
+
+
+def release_check_deck(corner: Corner, models: str, cell_name: str, clk_slew: float, rst_slew: float,
+                       load: float, offsets: list, numerics: Numerics = CHECK) -> Deck:
+    """One deck, one instance per offset T_R-C of `offsets` (time units,
+    positive: the clear released before the clock edge): the clear active
+    from the start (Q 0), D 1, the clock rises once; Q's delay from the
+    clock edge, its peak and its end value tell whether the edge stored D
+    (recovery) or the clear still won (removal)."""
+    cell = get_cell(cell_name)
+    clear = cell.ff.get("clear", "")
+    if not clear.startswith("!"):
+        raise ReferenceDeckError(f"{cell_name}: release checks need an active-low clear")
+    tu = corner.units.time_s
+    full_c = max(t for _, t in driver_times(corner, clk_slew)) * tu
+    full_r = max(t for _, t in driver_times(corner, rst_slew)) * tu
+    t_clk = START_S + full_r + full_c + max(max(offsets), 0) * tu
+    insts = []
+    for x in offsets:
+        waves = _statics(cell)
+        waves[cell.ff["next_state"]] = 1
+        waves[cell.ff["clocked_on"]] = release_points(corner, clk_slew, t_clk, True)
+        waves[clear[1:]] = release_points(corner, rst_slew, t_clk - x * tu, True)
+        insts.append((f"release T_R-C {x:.6g}", waves, 0, []))
+    title = (f"ref {cell_name} release clk {clk_slew:g} reset {rst_slew:g} load {load:g} "
+             f"offsets {','.join(f'{x:.6g}' for x in offsets)}")
+    tstop = t_clk + max(-min(offsets), 0) * tu + full_r + SETTLE_S
+    return pulse_deck(corner, models, cell_name, title, 1, load, insts, (cell.ff["clocked_on"], True),
+                      tstop, numerics)

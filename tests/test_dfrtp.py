@@ -1,0 +1,128 @@
+"""lucor_dfrtp_1, the flip-flop with an active-low asynchronous reset:
+its Liberty (ff clear, the clear arc, recovery/removal, leakage per state)
+read by OpenSTA and mapped by Yosys's dfflibmap, and the written recovery
+and removal shown against direct transients of the independent reference
+family (lucor/reference/pulse.py: CHECK settings, own template and
+waveforms, Python measurement).  Setup/hold and min_pulse_width are checked
+with the other flip-flop's (tests/test_flipflop.py, tests/test_pulse_width.py),
+the CLK->Q and RESET_B->Q tables off-grid in tests/test_library.py."""
+import numpy as np
+import pytest
+from liberty.parser import parse_liberty
+
+from tests._summary import record
+from tests._tools import opensta_read, yosys_map
+
+DFR = "lucor_dfrtp_1"
+DEGRADE = 0.01          # recovery: C->Q within 1 % of the clear released long before
+Q_CLEARED = 0.1         # removal: Q stays below 10 % of VDD
+
+
+def _lib(characterised):
+    _, _, paths, _ = characterised
+    return next(p for p in paths if p.name == f"{DFR}.lib")
+
+
+def _pins(path):
+    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
+    return cell, {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+
+
+def _timing(pin, ttype):
+    return [t for t in pin.get_groups("timing") if str(t["timing_type"]) == ttype]
+
+
+def test_liberty_groups(characterised):
+    _, data, _, _ = characterised
+    d = data[DFR]
+    cell, pins = _pins(_lib(characterised))
+    ff = cell.get_groups("ff")[0]
+    assert {k: str(ff[k]).strip('"') for k in ("clocked_on", "next_state", "clear")} == \
+        {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    (edge,) = _timing(pins["Q"], "rising_edge")
+    assert edge.get_groups("cell_rise")[0].get_array("values").shape == (7, 7)
+    (clr,) = _timing(pins["Q"], "clear")
+    assert str(clr["related_pin"]).strip('"') == "RESET_B" and str(clr["timing_sense"]) == "positive_unate"
+    assert not clr.get_groups("cell_rise")
+    for kind, want in (("cell_fall", d.flipflop.clear.cell_fall), ("fall_transition", d.flipflop.clear.fall_transition)):
+        got = clr.get_groups(kind)[0].get_array("values")
+        assert got.shape == (7, 7) and np.allclose(got.ravel(), want, rtol=1e-5)
+    slews = d.flipflop.constraint_slews
+    for ttype, attr in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
+        (t,) = _timing(pins["RESET_B"], ttype)
+        assert str(t["related_pin"]).strip('"') == "CLK" and not t.get_groups("fall_constraint")
+        got = t.get_groups("rise_constraint")[0].get_array("values")
+        want = [[getattr(d.flipflop.releases[(c, s)], attr) for s in slews] for c in slews]
+        assert np.allclose(got, want, rtol=1e-5)
+    assert {str(t["timing_type"]) for t in pins["D"].get_groups("timing")} == {"setup_rising", "hold_rising"}
+    (mpw,) = _timing(pins["RESET_B"], "min_pulse_width")
+    assert mpw.get_groups("fall_constraint") and not mpw.get_groups("rise_constraint")
+    for pin in ("D", "CLK", "RESET_B"):
+        assert 0.5e-3 < float(pins[pin]["capacitance"]) < 20e-3, (pin, pins[pin]["capacitance"])
+
+
+def test_leakage_per_state(characterised):
+    """12 states: (D, CLK, RESET_B, Q) with RESET_B high, and Q = 0 only
+    under the reset; each measured with Q read back at its level
+    (sequential.reduce_leakage) and written as its own leakage_power."""
+    _, data, _, _ = characterised
+    leak = data[DFR].leakage
+    cell, _ = _pins(_lib(characterised))
+    assert len(leak) == 12 and len({s.when for s in leak}) == 12
+    assert all(s.state["IQ"] == 0 for s in leak if s.state["RESET_B"] == 0)
+    assert sum(1 for s in leak if s.state["RESET_B"] == 0) == 4
+    written = {str(g["when"]).strip('"'): float(g["value"]) for g in cell.get_groups("leakage_power")}
+    assert set(written) == {s.when for s in leak}
+    for s in leak:
+        assert s.power > 0 and written[s.when] == pytest.approx(s.power, rel=1e-5), s.when
+    p = sorted(s.power for s in leak)
+    print(f"{DFR} leakage per state: {p[0]:.4g} .. {p[-1]:.4g} (leakage units)")
+
+
+def test_reads_clean_and_dfflibmap_maps_async_reset(characterised, tmp_path):
+    """OpenSTA reads the cell's file silently; Yosys maps a design with an
+    asynchronous active-low reset ($_DFF_PN0_) onto lucor_dfrtp_1 and the
+    plain flip-flop still onto lucor_dfxtp_1 (the merged library)."""
+    _, _, _, merged = characterised
+    rc, printed = opensta_read(_lib(characterised), tmp_path)
+    assert rc == 0 and printed == "", printed
+    for design, top, want in (("dffr.v", "dffr_top", ["lucor_dfrtp_1"]), ("dff.v", "dff_top", ["lucor_dfxtp_1"])):
+        rc, log, types = yosys_map(design, top, f"dfflibmap -liberty {merged}", tmp_path / f"{top}.json")
+        assert rc == 0, log
+        assert types == want, (design, types)
+
+
+def test_recovery_removal_against_direct_transient(characterised, executor):
+    """Per (clock, clear) transition, one reference deck: the clear released
+    long before the edge (the C->Q reference); at the written recovery +
+    RELEASE_XTOL_PS the edge stores D with C->Q within 1 %, at recovery -
+    3 tolerances it does not; released the written removal + the tolerance
+    after the edge Q stays below 10 % VDD, at removal - 3 tolerances it rises
+    above (the searches' last brackets are <= 2 tolerances wide)."""
+    from lucor.characterise.sequential import RELEASE_XTOL_PS
+    from lucor.reference.pulse import release_check_deck
+    from lucor.sim.runner import run_decks
+    env, data, _, _ = characterised
+    d = data[DFR]
+    tol = RELEASE_XTOL_PS * 1e-12 / env.t
+    plan = []
+    for (c, s), r in sorted(d.flipflop.releases.items()):
+        offsets = [r.recovery + 1.0, r.recovery + tol, r.recovery - 3 * tol, -(r.removal + tol), -(r.removal - 3 * tol)]
+        plan.append((r, release_check_deck(env.corner, env.models, DFR, c, s, r.load, offsets, env.check)))
+    assert len(plan) == 9
+    results = run_decks([p[1] for p in plan], executor)
+    vdd = env.corner.voltage
+    slow = []
+    for (r, deck), res in zip(plan, results):
+        ok = [res["crossed"][j] == 1.0 and res["q_end"][j] > 0.9 * vdd for j in range(5)]
+        wide = res["delay"][0]
+        assert ok[0] and ok[1], (deck.name, res.values)
+        slow.append(res["delay"][1] / wide - 1)
+        assert res["delay"][1] <= (1 + DEGRADE) * wide, (deck.name, res.values)
+        assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck.name, res.values)
+        assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck.name, res.values)
+        assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck.name, res.values)
+    record("recovery: C->Q slow-down at recovery+tol", [max(v, 0.0) for v in slow], "1% (one-sided)")
+    rec = [r.recovery * 1e3 for r, _ in plan]
+    rem = [r.removal * 1e3 for r, _ in plan]
+    print(f"recovery {min(rec):.1f} .. {max(rec):.1f} ps, removal {min(rem):.1f} .. {max(rem):.1f} ps")
