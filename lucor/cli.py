@@ -68,9 +68,11 @@ def cmd_flipflop(args):
     names = [n for n, c in CELLS.items() if c.is_sequential]
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, names)
-        for name in names:
-            df = write_report(env, data[name], Path(args.report), ex)
-    print(f"flip-flop: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {args.report}")
+        for i, name in enumerate(names):      # the first at --report, the others beside it
+            path = Path(args.report) if i == 0 else Path(args.report).with_name(
+                f"{Path(args.report).stem}_{name.split('_')[1]}.md")
+            df = write_report(env, data[name], path, ex)
+            print(f"{name}: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {path}")
 
 
 def cmd_paths(args):

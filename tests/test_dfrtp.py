@@ -6,6 +6,8 @@ family (lucor/reference/pulse.py: CHECK settings, own template and
 waveforms, Python measurement).  Setup/hold and min_pulse_width are checked
 with the other flip-flop's (tests/test_flipflop.py, tests/test_pulse_width.py),
 the CLK->Q and RESET_B->Q tables off-grid in tests/test_library.py."""
+from concurrent.futures import ThreadPoolExecutor
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
@@ -99,30 +101,63 @@ def test_recovery_removal_against_direct_transient(characterised, executor):
     3 tolerances it does not; released the written removal + the tolerance
     after the edge Q stays below 10 % VDD, at removal - 3 tolerances it rises
     above (the searches' last brackets are <= 2 tolerances wide)."""
+    env, data, _, _ = characterised
+    d = data[DFR]
+    assert len(d.flipflop.releases) == 9
+    vdd = env.corner.voltage
+    slow = []
+    plan = sorted(d.flipflop.releases.items())
+    with ThreadPoolExecutor(9) as th:
+        checked = list(th.map(lambda kv: _release_check(env, executor, kv[1]), plan))
+    for deck, res in checked:
+        slow.append(_assert_release(deck, res, vdd))
+    record("recovery: C->Q slow-down at recovery+tol", [max(v, 0.0) for v in slow], "1% (one-sided)")
+    rec = [r.recovery * 1e3 for _, r in plan]
+    rem = [r.removal * 1e3 for _, r in plan]
+    print(f"recovery {min(rec):.1f} .. {max(rec):.1f} ps, removal {min(rem):.1f} .. {max(rem):.1f} ps")
+
+
+def _assert_release(deck, res, vdd) -> float:
+    """The five instances of a release check deck (see the test above);
+    returns C->Q's slow-down at the written recovery + tolerance."""
+    ok = [res["crossed"][j] == 1.0 and res["q_end"][j] > 0.9 * vdd for j in range(5)]
+    wide = res["delay"][0]
+    assert ok[0] and ok[1], (deck.name, res.values)
+    assert res["delay"][1] <= (1 + DEGRADE) * wide, (deck.name, res.values)
+    assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck.name, res.values)
+    assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck.name, res.values)
+    assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck.name, res.values)
+    return res["delay"][1] / wide - 1
+
+
+def _release_check(env, executor, r):
+    """The release check deck of one ResetRelease: (deck, results)."""
     from lucor.characterise.sequential import RELEASE_XTOL_PS
     from lucor.reference.pulse import release_check_deck
     from lucor.sim.runner import run_decks
-    env, data, _, _ = characterised
-    d = data[DFR]
     tol = RELEASE_XTOL_PS * 1e-12 / env.t
-    plan = []
-    for (c, s), r in sorted(d.flipflop.releases.items()):
-        offsets = [r.recovery + 1.0, r.recovery + tol, r.recovery - 3 * tol, -(r.removal + tol), -(r.removal - 3 * tol)]
-        plan.append((r, release_check_deck(env.corner, env.models, DFR, c, s, r.load, offsets, env.check)))
-    assert len(plan) == 9
-    results = run_decks([p[1] for p in plan], executor)
-    vdd = env.corner.voltage
-    slow = []
-    for (r, deck), res in zip(plan, results):
-        ok = [res["crossed"][j] == 1.0 and res["q_end"][j] > 0.9 * vdd for j in range(5)]
-        wide = res["delay"][0]
-        assert ok[0] and ok[1], (deck.name, res.values)
-        slow.append(res["delay"][1] / wide - 1)
-        assert res["delay"][1] <= (1 + DEGRADE) * wide, (deck.name, res.values)
-        assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck.name, res.values)
-        assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck.name, res.values)
-        assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck.name, res.values)
-    record("recovery: C->Q slow-down at recovery+tol", [max(v, 0.0) for v in slow], "1% (one-sided)")
-    rec = [r.recovery * 1e3 for r, _ in plan]
-    rem = [r.removal * 1e3 for r, _ in plan]
-    print(f"recovery {min(rec):.1f} .. {max(rec):.1f} ps, removal {min(rem):.1f} .. {max(rem):.1f} ps")
+    offsets = [r.recovery + 1.0, r.recovery + tol, r.recovery - 3 * tol, -(r.removal + tol), -(r.removal - 3 * tol)]
+    deck = release_check_deck(env.corner, env.models, DFR, r.clk_slew, r.rst_slew, r.load, offsets, env.check)
+    (res,) = run_decks([deck], executor)
+    return deck, res
+
+
+@pytest.mark.parametrize("corner_name", ("ss_100C_1v60", "ff_n40C_1v95"))
+def test_recovery_removal_at_other_corners(executor, corner_name):
+    """CI's corner sample of the release searches (the full tables: `make
+    corners`, reports/flipflop_dfrtp.md): at ss and ff, the clock and clear
+    at the constraint grid's centre transition, Q loaded with the tt centre
+    load, recovery and removal searched and shown against the direct
+    transient as at tt."""
+    from lucor.characterise.flow import constraint_slews, make_env
+    from lucor.characterise.sequential import reset_release
+    from lucor.cells.table import CELLS
+    from lucor.kit import read_corner
+    env = make_env(read_corner(corner_name))
+    mid = constraint_slews(env.corner)[1]
+    r = reset_release(env, mid, mid, 0.01494, executor, None, CELLS[DFR])
+    deck, res = _release_check(env, executor, r)
+    slow = _assert_release(deck, res, env.corner.voltage)
+    record(f"{corner_name} recovery: C->Q slow-down at recovery+tol", [max(slow, 0.0)], "1% (one-sided)")
+    print(f"{corner_name}: recovery {r.recovery / 1e-12 * env.t:.1f} ps, removal {r.removal / 1e-12 * env.t:.1f} ps "
+          f"({r.sims} decks)")

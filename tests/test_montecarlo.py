@@ -52,6 +52,7 @@ def test_leakage_spread_for_every_state(mc):
     from lucor.correlate.montecarlo import smallest_drives
     _, r = mc
     ls = r["leakage_spread"]
+    from lucor.characterise.sequential import leakage_states
     cells = smallest_drives()
     assert {c.footprint for c in cells} == {c.footprint for c in CELLS.values()}
     # every state of every sampled cell has a spread, but those below the
@@ -62,6 +63,6 @@ def test_leakage_spread_for_every_state(mc):
     assert unresolved == {c.name for c in cells if not c.inputs}, unresolved
     assert (leak[leak.cell.isin(unresolved)].resolved == False).all()     # noqa: E712
     assert set(ls.cell) == {c.name for c in cells} - unresolved
-    expected = sum(8 if c.is_sequential else 2 ** len(c.inputs) for c in cells if c.name not in unresolved)
+    expected = sum(len(leakage_states(c)) if c.is_sequential else 2 ** len(c.inputs) for c in cells if c.name not in unresolved)
     assert len(ls) == expected and (ls.samples == 100).all()
     assert np.isfinite(ls.spread_4sigma).all() and (ls.spread_4sigma > 0).all()

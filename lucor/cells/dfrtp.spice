@@ -6,7 +6,10 @@
 *     which the (clock-high) master keeper turns into M = 0 and the
 *     (clock-high) slave gate passes on to S;
 *   - a p-device from VPWR to S gated by RESET_B forces S = 1 (Q = 0) in
-*     either clock phase; the slave keeper then holds it after release.
+*     either clock phase, and an n-device gated by RESET_B in series with the
+*     slave keeper's pull-down stack cuts the keeper's hold on S = 0 while
+*     RESET_B is low, so the reset never fights it; the keeper holds S = 1
+*     after release.
 *
 * Internal nodes (reach them from a deck as v(<instance>.<node>)):
 *   CLKB, CLKBB  local clock pair (!CLK, CLK)
@@ -15,13 +18,15 @@
 *   S      slave storage node, S = !IQ: the stored state (.ic / .nodeset:
 *          v(S) = VDD for Q = 0, v(S) = 0 for Q = 1)
 *   SB     !S = IQ; drives the slave keeper only
-*   NM1    the NAND's stack mid-node; KM1 KM2 KS1 KS2 the keepers' stack nodes
+*   NM1    the NAND's stack mid-node; KM1 KM2 KS1 KS2 KS3 the keepers' stack nodes
 * Sizing rule: every device as in dff.spice; the NAND's two series n-devices
 * are twice the inverter's n-width (wnr = 2 wn, the series stack's rule), its
-* RESET_B p-device the inverter's p-width; the reset p-device on S (wpr) must
-* overpower the slave keeper's two series n-devices (wnk each) holding S low
-* while RESET_B falls with CLK low: at the inverter's p-width it does (the
-* RESET_B->Q decks and the min_pulse_width search of the clear show it).
+* RESET_B p-device the inverter's p-width, the reset p-device on S (wpr) the
+* inverter's p-width, the keeper's RESET_B n-device the keeper's width.
+* Without the keeper's RESET_B n-device the reset p-device had to overpower
+* the keeper (two series wnk n-devices holding S low with CLK low): it did at
+* tt (RESET_B->Q 310 ps at 0.01 ns / 1.22 fF) and ss, but not at ff_n40C_1v95,
+* where a reset pulse of 3 ns left Q at 1 (measured).
 .subckt {name} D CLK RESET_B Q VPWR VGND
 * local clock pair
 XMPC1 CLKB CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w={wp} l={lp}
@@ -53,7 +58,8 @@ XMNS SB S VGND VGND sky130_fd_pr__nfet_01v8 w={wn} l={ln}
 XMPKS1 KS1 SB VPWR VPWR sky130_fd_pr__pfet_01v8 w={wpk} l={lpk}
 XMPKS2 S CLKBB KS1 VPWR sky130_fd_pr__pfet_01v8 w={wpk} l={lpk}
 XMNKS2 S CLKB KS2 VGND sky130_fd_pr__nfet_01v8 w={wnk} l={lnk}
-XMNKS1 KS2 SB VGND VGND sky130_fd_pr__nfet_01v8 w={wnk} l={lnk}
+XMNKS1 KS2 SB KS3 VGND sky130_fd_pr__nfet_01v8 w={wnk} l={lnk}
+XMNKSR KS3 RESET_B VGND VGND sky130_fd_pr__nfet_01v8 w={wnk} l={lnk}
 * output inverter S -> Q
 XMPO Q S VPWR VPWR sky130_fd_pr__pfet_01v8 w={wpo} l={lp}
 XMNO Q S VGND VGND sky130_fd_pr__nfet_01v8 w={wno} l={ln}

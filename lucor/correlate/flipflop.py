@@ -88,7 +88,7 @@ def sweep(env, d, new: int, clk: float, dat: float, executor) -> tuple:
     return r, es, eh
 
 
-def figure(env, r, es, eh, path: Path):
+def figure(env, r, es, eh, path: Path, cell_name: str = "lucor_dfxtp_1"):
     from .plots import plt
     t_ps = env.t / 1e-12
     fig, ax = plt.subplots(figsize=(6.4, 3.6))
@@ -109,7 +109,7 @@ def figure(env, r, es, eh, path: Path):
     ax.set_ylim(lo, max(r.t_d_dq, r.t_d_cq) * t_ps * 1.6)
     ax.set_xlabel("T_D-C: data-to-clock offset, ps (positive: data before the edge)", fontsize=8)
     ax.set_ylabel("delay, ps", fontsize=8)
-    ax.set_title(f"lucor_dfxtp_1, {r.data} data, clock {r.clk_slew} ns, data {r.data_slew} ns, "
+    ax.set_title(f"{cell_name}, {r.data} data, clock {r.clk_slew} ns, data {r.data_slew} ns, "
                  f"load {r.load} pF", fontsize=9)
     ax.legend(fontsize=7)
     ax.tick_params(labelsize=7)
@@ -130,7 +130,7 @@ def write_report(env, d, path: Path, executor, stats=None):
     mid = d.flipflop.constraint_slews[len(d.flipflop.constraint_slews) // 2]
     r, es, eh = sweep(env, d, 1, mid, mid, executor)
     png = path.with_suffix(".png")
-    figure(env, r, es, eh, png)
+    figure(env, r, es, eh, png, d.cell.name)
     show = df.copy()
     show["setup_bound"] = [_bound(v, res) for v, res in zip(df.t_setup, df.setup_res)]
     show["hold_bound"] = [_bound(v, res) for v, res in zip(df.t_hold, df.hold_res)]
@@ -140,7 +140,7 @@ def write_report(env, d, path: Path, executor, stats=None):
     near = show[(show.setup_bound != "") | (show.hold_bound != "")]
     slews = d.flipflop.constraint_slews
     lines = [
-        "# Flip-flop timing: lucor_dfxtp_1", "",
+        f"# Flip-flop timing: {d.cell.name}", "",
         "Definitions (thesis sec. 3.3.1, eq. 3.1-3.3): T_D-C = t(CLK 50%) - t(D 50%), positive when data comes "
         "before the edge; T_D-Q = T_D-C + T_C-Q. **Setup** = the T_D-C that minimises T_D-Q "
         f"(golden-section search, bracket {SETUP_XATOL_PS:g} ps); t_d,CQ = C->Q there, t_d,DQ = T_D-Q there. "
@@ -169,6 +169,64 @@ def write_report(env, d, path: Path, executor, stats=None):
         "## Search cost", "",
         f"Simulations per table point (setup + hold searches, one deck each): median {df.sims.median():.0f}, "
         f"max {df.sims.max()}, total {df.sims.sum()} for {len(df)} points.", "",
-    ]
+    ] + pulse_section(env, d) + release_section(env, d)
     path.write_text("\n".join(lines) + "\n")
     return df
+
+
+def pulse_section(env, d) -> list:
+    """min_pulse_width per pulse, transition and searched data value."""
+    from ..characterise.sequential import PULSE_DEGRADE, PULSE_XTOL_PS
+    t_ps = env.t / 1e-12
+    rows = [dict(pulse=r.pulse, slew=s, data=r.data, width=f"{r.width * t_ps:.2f}",
+                 failing=f"{r.width_fail * t_ps:.2f}", wide_CQ=f"{r.wide_cq * t_ps:.2f}",
+                 written="yes" if r.width == max(x.width for x in rs) else "", sims=r.sims)
+            for (p, s), rs in sorted(d.flipflop.pulse_widths.items()) for r in rs]
+    return ["## Minimum pulse width", "",
+            "The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from "
+            f"the pulse's capturing edge at most {100 * PULSE_DEGRADE:g} % above its value after a wide pulse "
+            f"(`wide_CQ`); brentq to {PULSE_XTOL_PS:g} ps, the written width is the passing end of its last "
+            "bracket (`failing`: the widest evaluated pulse below it that fails). Liberty takes the larger of "
+            "the two data values (`written`). ps.", "", md_table(pd.DataFrame(rows)), ""]
+
+
+def release_resolution_ps(r, t_ps: float, kind: str) -> float:
+    """Bracket (the written offset to the nearest evaluated one on the other
+    side of the criterion) + DQ_NOISE_PS / the criterion's slope there."""
+    x0 = r.recovery if kind == "recovery" else -r.removal
+    target = (1 + 0.01) * r.t_c_cq
+    fails = [e for e in r.trace if ((e[1] > target) if kind == "recovery" else (e[3] >= 0.1))]
+    other = min(fails, key=lambda e: abs(e[0] - x0))
+    here = min(r.trace, key=lambda e: abs(e[0] - x0))
+    gap = abs(other[0] - x0) * t_ps
+    if kind == "recovery":
+        slope = abs(other[1] - here[1]) / max(gap / t_ps, 1e-12)
+        return gap + DQ_NOISE_PS / max(slope, 1e-9)
+    return gap
+
+
+def release_section(env, d) -> list:
+    """Recovery and removal of the clear, with near-zero bounds."""
+    from ..characterise.sequential import RELEASE_DEGRADE, RELEASE_XTOL_PS, REMOVAL_Q_MAX
+    if not d.flipflop.releases:
+        return []
+    t_ps = env.t / 1e-12
+    rows = []
+    for (c, s), r in sorted(d.flipflop.releases.items()):
+        rr, rm = release_resolution_ps(r, t_ps, "recovery"), release_resolution_ps(r, t_ps, "removal")
+        rec, rem = r.recovery * t_ps, r.removal * t_ps
+        rows.append(dict(clk_slew=c, reset_slew=s, recovery=f"{rec:.2f}", rec_res=f"{rr:.2f}",
+                         rec_bound=_bound(rec, rr), removal=f"{rem:.2f}", rem_res=f"{rm:.2f}",
+                         rem_bound=_bound(rem, rm), t_cCQ=f"{r.t_c_cq * t_ps:.2f}", sims=r.sims))
+    return ["## Recovery and removal of the clear", "",
+            "T_R-C = t(CLK 50%) - t(clear release 50%), positive when the clear is released before the edge; D "
+            "is 1 and Q cleared before. **Recovery** (`recovery_rising`) = the latest release before the edge at "
+            f"which the edge still stores D with C->Q at most {100 * RELEASE_DEGRADE:g} % above t_c,CQ (the clear "
+            "released long before): the root of C->Q(T_R-C) - 1.01 t_c,CQ; negative = the release may come after "
+            "the edge. **Removal** (`removal_rising`) = minus the earliest release after the edge at which the "
+            f"clear still wins: Q stays below {REMOVAL_Q_MAX:g} VDD until the next edge. Both by brentq to "
+            f"{RELEASE_XTOL_PS:g} ps inside a bracket from the tested walk (expand_bracket); the written value is "
+            "the passing end of the last bracket. Resolution = that bracket + "
+            f"{DQ_NOISE_PS} ps / the slope of C->Q there (recovery). A value within its resolution of zero is "
+            "written as measured and bounded here (`*_bound`). ps.", "",
+            md_table(pd.DataFrame(rows)), ""]

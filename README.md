@@ -218,7 +218,8 @@ sizes); netlists are `lucor/cells/*.spice` on `sky130_fd_pr__nfet_01v8` /
 transmission-gate MUX2, the enable NAND of the ring oscillator (`dont_use`), the tie cells
 TIEHI/TIELO, and `lucor_dfxtp_1`, a transmission-gate
 master-slave positive-edge D flip-flop with clocked (interrupted) keepers and a
-local clock inverter pair (`lucor/cells/dff.spice`). BUF x1 is there because Yosys's ABC
+local clock inverter pair (`lucor/cells/dff.spice`), and `lucor_dfrtp_1`, the same with an
+active-low asynchronous reset (`lucor/cells/dfrtp.spice`, below). BUF x1 is there because Yosys's ABC
 mapper (`&nf`) aborts on a library without a buffer.
 
 - **Drive rule**: drive k is the x1 cell with every device at multiplier m = k (INV, NAND2,
@@ -291,6 +292,46 @@ mapper (`&nf`) aborts on a library without a buffer.
   master opaque (CLK high, the hold window: 0.32 fF), so hold analysis takes the small
   load; CLK from the CLK->Q decks (both edges). `dont_use` marks the ring's enable
   NAND, so ABC maps NAND2 onto `lucor_nand2_1`.
+
+## The reset flip-flop (`lucor_dfrtp_1`, `lucor/cells/dfrtp.spice`)
+
+A positive-edge D flip-flop with an active-low asynchronous reset `RESET_B`: the TG master-slave
+of `lucor_dfxtp_1` with the master inverter replaced by NAND2(M, RESET_B) (reset forces MB = 1;
+the clock-high master keeper then clears M) and a p-device from VPWR to the slave node S gated
+by RESET_B (S = 1, Q = 0, in either clock phase; the slave keeper holds it after release).
+Sizing rule: the NAND's series n-devices twice the inverter's n-width, every other device as in
+dfxtp. Liberty: `ff` with `clear : "!RESET_B"`; CLK->Q `rising_edge` 7x7; the clear arc
+(`timing_type : clear`, `positive_unate`, `cell_fall`/`fall_transition` 7x7 over RESET_B's
+transition x the load grid, from decks of the CLK->Q kind with RESET_B pulsing and the clock low,
+D 1, Q holding 1); setup/hold of D as for dfxtp (the same searches, the clear held inactive);
+`min_pulse_width` on CLK (high and low) and on RESET_B (`fall_constraint`: the reset pulse,
+after which Q must be cleared with RESET_B->Q within 1 % of a wide pulse's); leakage per
+(D, CLK, RESET_B, Q) state (12: Q = 0 only under the reset); pin capacitance of RESET_B from the
+clear-arc decks. Yosys's `dfflibmap` maps `$_DFF_PN0_` onto it (`tests/cases/dffr.v`), the
+plain `$_DFF_P_` still onto dfxtp.
+
+- **Recovery / removal** (`recovery_rising` / `removal_rising`, `rise_constraint` of RESET_B
+  against CLK on `vio_3_3_1`), thesis-style on one deck kind (`edge_deck` mode `release`: RESET_B
+  low from the start, D 1, RESET_B released at T_R-C = t(CLK 50 %) - t(RESET_B 50 %)):
+  *recovery* = the latest release before the edge at which the edge still stores D with C->Q at
+  most 1 % above t_c,CQ (released long before) -- the root of C->Q(T_R-C) - 1.01 t_c,CQ, the
+  hold check's criterion; negative when the release may come after the edge. *removal* = minus
+  the earliest release after the edge at which the reset still wins: Q stays below 0.1 VDD
+  (`LOGIC_TOL`) until the next edge -- the root of Q's peak - 0.1 VDD. Both: the tested bracket
+  walk (`expand_bracket`) then brentq to 0.5 ps (`RELEASE_XTOL_PS`); the written value is the
+  passing end of brentq's last bracket (<= 1 ps from a failing offset). At tt (ps, clock x reset
+  transition 0.01/0.122/1.5 ns): recovery -4.6 / 18.7 / 822.5, -42.1 / -20.1 / 743.8,
+  -136.9 / -118.1 / 529.5; removal 51.1 / 34.6 / 4.9, 87.0 / 70.2 / 39.8, 190.0 / 171.9 / 139.8
+  (~25 decks per point). A slow reset ramp still rising at the edge slows C->Q by more than
+  1 %, hence the large recovery at 1.5 ns.
+- **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
+  `tests/test_library.py`): Liberty groups as written from the searches; OpenSTA reads it
+  silently; dfflibmap; setup minimal and hold criterion as for dfxtp; off-grid CLK->Q (worst
+  1.3 %) and RESET_B->Q (worst 3.3 %) against the reference family (`clear_decks`); recovery
+  and removal against direct transients of the reference family (`lucor/reference/pulse.py`):
+  released at recovery + 0.5 ps the edge stores D with C->Q within 1 %, at recovery - 1.5 ps
+  it does not; released removal + 0.5 ps after the edge Q stays below 0.1 VDD, at removal -
+  1.5 ps it rises above.
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
