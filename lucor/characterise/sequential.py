@@ -926,6 +926,11 @@ def clear_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_C
 RELEASE_DEGRADE = 0.01
 REMOVAL_Q_MAX = LOGIC_TOL
 RELEASE_XTOL_PS = 0.5         # brentq's tolerance on T_R-C (both searches)
+# The recovery walk starts RELEASE_START x t_c,CQ before the edge (as the
+# setup search) with a first step of RELEASE_STEP x t_c,CQ; the removal walk,
+# where it is needed, steps REMOVAL_STEP x t_c,CQ.  Search parameters only:
+# they set the number of decks (~25 per point at tt), not the values.
+RELEASE_START, RELEASE_STEP, REMOVAL_STEP = 2.0, 0.5, 0.25
 
 
 @dataclass(frozen=True)
@@ -982,19 +987,19 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
     def h(x):           # > 0: Q rose above REMOVAL_Q_MAX before the next edge
         return ev(x).qpk - REMOVAL_Q_MAX
 
-    x0 = min(2 * t_c, x_set)
+    x0 = min(RELEASE_START * t_c, x_set)
     g0 = g(x0)
     if g0 > 0:          # a slow clear ramp still rising at the edge: walk to earlier releases
-        x_near, g_near, x_far, g_far = expand_bracket(g, x0, g0, t_c / 2, +1, lambda v: v < 0, x_set)
+        x_near, g_near, x_far, g_far = expand_bracket(g, x0, g0, RELEASE_STEP * t_c, +1, lambda v: v < 0, x_set)
     else:
-        x_far, g_far, x_near, g_near = expand_bracket(g, x0, g0, t_c / 2, -1, lambda v: v > 0, x_set)
+        x_far, g_far, x_near, g_near = expand_bracket(g, x0, g0, RELEASE_STEP * t_c, -1, lambda v: v > 0, x_set)
     if not g_far < 0 < g_near:
         raise CharacterisationError(f"{name}: recovery search did not bracket C->Q = {target:.5g}")
     x_rec = _root_end(ev, g, x_near, x_far, lambda v: v < 0, f"{name} recovery")
     if h(x_near) < 0:       # the recovery walk's failing end already keeps Q cleared
         x_a, h_a, x_b, h_b = x_rec, h(x_rec), x_near, h(x_near)
     else:
-        x_a, h_a, x_b, h_b = expand_bracket(h, x_near, h(x_near), t_c / 4, -1, lambda v: v < 0, x_set)
+        x_a, h_a, x_b, h_b = expand_bracket(h, x_near, h(x_near), REMOVAL_STEP * t_c, -1, lambda v: v < 0, x_set)
     if not h_a > 0 > h_b:
         raise CharacterisationError(f"{name}: removal search did not bracket Q peak = {REMOVAL_Q_MAX} VDD "
                                     f"(h({x_a:.5g})={h_a:.3g}, h({x_b:.5g})={h_b:.3g})")
