@@ -96,11 +96,13 @@ def test_reads_clean_and_dfflibmap_maps_async_reset(characterised, tmp_path):
 
 def test_recovery_removal_against_direct_transient(characterised, executor):
     """Per (clock, clear) transition, one reference deck: the clear released
-    long before the edge (the C->Q reference); at the written recovery +
-    RELEASE_XTOL_PS the edge stores D with C->Q within 1 %, at recovery -
-    3 tolerances it does not; released the written removal + the tolerance
-    after the edge Q stays below 10 % VDD, at removal - 3 tolerances it rises
-    above (the searches' last brackets are <= 2 tolerances wide)."""
+    long before the edge (the C->Q reference); released the written recovery
+    + its resolution before the edge, the edge stores D with C->Q within 1 %;
+    at recovery - (resolution + 2 RELEASE_XTOL_PS) it does not; released
+    removal + its resolution after the edge Q stays below 10 % VDD, at
+    removal - (resolution + 2 tolerances) it rises above.  Resolution: the
+    search's last bracket (<= 2 tolerances) + the delay repeatability over
+    the criterion's slope (lucor.correlate.flipflop.release_resolution_ps)."""
     env, data, _, _ = characterised
     d = data[DFR]
     assert len(d.flipflop.releases) == 9
@@ -111,7 +113,7 @@ def test_recovery_removal_against_direct_transient(characterised, executor):
         checked = list(th.map(lambda kv: _release_check(env, executor, kv[1]), plan))
     for deck, res in checked:
         slow.append(_assert_release(deck, res, vdd))
-    record("recovery: C->Q slow-down at recovery+tol", [max(v, 0.0) for v in slow], "1% (one-sided)")
+    record("recovery: C->Q slow-down at recovery+resolution", [max(v, 0.0) for v in slow], "1% (one-sided)")
     rec = [r.recovery * 1e3 for _, r in plan]
     rem = [r.removal * 1e3 for _, r in plan]
     print(f"recovery {min(rec):.1f} .. {max(rec):.1f} ps, removal {min(rem):.1f} .. {max(rem):.1f} ps")
@@ -133,10 +135,14 @@ def _assert_release(deck, res, vdd) -> float:
 def _release_check(env, executor, r):
     """The release check deck of one ResetRelease: (deck, results)."""
     from lucor.characterise.sequential import RELEASE_XTOL_PS
+    from lucor.correlate.flipflop import release_resolution_ps
     from lucor.reference.pulse import release_check_deck
     from lucor.sim.runner import run_decks
-    tol = RELEASE_XTOL_PS * 1e-12 / env.t
-    offsets = [r.recovery + 1.0, r.recovery + tol, r.recovery - 3 * tol, -(r.removal + tol), -(r.removal - 3 * tol)]
+    t_ps = env.t / 1e-12
+    tol = RELEASE_XTOL_PS / t_ps
+    rec, rem = (release_resolution_ps(r, t_ps, k) / t_ps for k in ("recovery", "removal"))
+    offsets = [r.recovery + 1.0, r.recovery + rec, r.recovery - rec - 2 * tol, -(r.removal + rem),
+               -(r.removal - rem - 2 * tol)]
     deck = release_check_deck(env.corner, env.models, DFR, r.clk_slew, r.rst_slew, r.load, offsets, env.check)
     (res,) = run_decks([deck], executor)
     return deck, res
@@ -158,6 +164,6 @@ def test_recovery_removal_at_other_corners(executor, corner_name):
     r = reset_release(env, mid, mid, 0.01494, executor, None, CELLS[DFR])
     deck, res = _release_check(env, executor, r)
     slow = _assert_release(deck, res, env.corner.voltage)
-    record(f"{corner_name} recovery: C->Q slow-down at recovery+tol", [max(slow, 0.0)], "1% (one-sided)")
+    record(f"{corner_name} recovery: C->Q slow-down at recovery+resolution", [max(slow, 0.0)], "1% (one-sided)")
     print(f"{corner_name}: recovery {r.recovery / 1e-12 * env.t:.1f} ps, removal {r.removal / 1e-12 * env.t:.1f} ps "
           f"({r.sims} decks)")

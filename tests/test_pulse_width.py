@@ -84,16 +84,20 @@ def _passes(res, j, wide_delay, new, vdd):
 
 def test_min_pulse_width_against_direct_transient(characterised, executor):
     """Per cell, pulse, transition and searched data value, one reference
-    deck: a wide pulse (the C->Q reference), the written width +
-    PULSE_XTOL_PS (stores the new value, C->Q within 1 % of the wide
-    pulse's) and, for the data value that set the written width, the
-    written width - 3 PULSE_XTOL_PS (its last bracket, <= 2 tolerances,
-    plus one: fails -- the value is lost or C->Q misses the 1 %)."""
+    deck: a wide pulse (the C->Q reference), the written width + its
+    resolution (the search's last bracket, <= 2 PULSE_XTOL_PS, + the delay
+    repeatability over C->Q's slope there: lucor.correlate.flipflop.
+    pulse_resolution_ps) stores the new value with C->Q within 1 % of the
+    wide pulse's and, for the data value that set the written width, the
+    written width - (resolution + 2 PULSE_XTOL_PS) fails -- the value is
+    lost or C->Q misses the 1 %."""
     from lucor.characterise.sequential import PULSE_XTOL_PS, cell_pulses
+    from lucor.correlate.flipflop import pulse_resolution_ps
     from lucor.reference.pulse import pulse_check_deck
     from lucor.sim.runner import run_decks
     env, cells = _sequential(characterised)
-    tol = PULSE_XTOL_PS * 1e-12 / env.t
+    t_ps = env.t / 1e-12
+    tol = PULSE_XTOL_PS / t_ps
     plan = []
     for d, _ in cells:
         for pulse in cell_pulses(d.cell):
@@ -101,7 +105,8 @@ def test_min_pulse_width_against_direct_transient(characterised, executor):
                 rs = d.flipflop.pulse_widths[(pulse, s)]
                 w = max(r.width for r in rs)
                 for r in rs:
-                    widths = [r.width_max, w + tol] + ([w - 3 * tol] if r.width == w else [])
+                    res = pulse_resolution_ps(r, t_ps) / t_ps
+                    widths = [r.width_max, w + res] + ([w - res - 2 * tol] if r.width == w else [])
                     plan.append((d.cell.name, pulse, s, r, widths, pulse_check_deck(
                         env.corner, env.models, d.cell.name, pulse, 1 if r.data == "rise" else 0, s,
                         r.load, widths, env.check)))
@@ -119,5 +124,5 @@ def test_min_pulse_width_against_direct_transient(characterised, executor):
     # the criterion is a slow-down (the hold check's); after a narrow low
     # pulse C->Q is faster than after a wide one (the local clock pair has
     # not settled), which the criterion allows and the report states
-    record("min_pulse_width: C->Q slow-down at W+tol", [max(r, 0.0) for r in ratios], "1% (one-sided)")
+    record("min_pulse_width: C->Q slow-down at W+resolution", [max(r, 0.0) for r in ratios], "1% (one-sided)")
     print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} %")

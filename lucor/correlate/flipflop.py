@@ -179,30 +179,49 @@ def pulse_section(env, d) -> list:
     from ..characterise.sequential import PULSE_DEGRADE, PULSE_XTOL_PS
     t_ps = env.t / 1e-12
     rows = [dict(pulse=r.pulse, slew=s, data=r.data, width=f"{r.width * t_ps:.2f}",
-                 failing=f"{r.width_fail * t_ps:.2f}", wide_CQ=f"{r.wide_cq * t_ps:.2f}",
+                 failing=f"{r.width_fail * t_ps:.2f}", resolution=f"{pulse_resolution_ps(r, t_ps):.2f}",
+                 wide_CQ=f"{r.wide_cq * t_ps:.2f}",
                  written="yes" if r.width == max(x.width for x in rs) else "", sims=r.sims)
             for (p, s), rs in sorted(d.flipflop.pulse_widths.items()) for r in rs]
     return ["## Minimum pulse width", "",
             "The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from "
             f"the pulse's capturing edge at most {100 * PULSE_DEGRADE:g} % above its value after a wide pulse "
             f"(`wide_CQ`); brentq to {PULSE_XTOL_PS:g} ps, the written width is the passing end of its last "
-            "bracket (`failing`: the widest evaluated pulse below it that fails). Liberty takes the larger of "
-            "the two data values (`written`). ps.", "", md_table(pd.DataFrame(rows)), ""]
+            "bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket "
+            f"+ {DQ_NOISE_PS} ps / the slope of C->Q there. Liberty takes the larger of the two data values "
+            "(`written`). ps.", "", md_table(pd.DataFrame(rows)), ""]
+
+
+def criterion_resolution_ps(x_w: float, y_w: float, x_o: float, y_o: float, t_ps: float) -> float:
+    """How well a written boundary (offset or width x_w, its criterion value
+    y_w, Liberty units) is known: the bracket to the nearest evaluated point
+    on the other side (x_o, y_o) plus DQ_NOISE_PS over the criterion's slope
+    between them (a flat C->Q curve near the 1 % point: the repeatability of
+    one delay moves its root by DQ_NOISE_PS / slope)."""
+    gap = abs(x_o - x_w)
+    slope = abs(y_o - y_w) / max(gap, 1e-15)
+    return gap * t_ps + DQ_NOISE_PS / max(slope, 1e-9)
 
 
 def release_resolution_ps(r, t_ps: float, kind: str) -> float:
-    """Bracket (the written offset to the nearest evaluated one on the other
-    side of the criterion) + DQ_NOISE_PS / the criterion's slope there."""
+    """The resolution (criterion_resolution_ps) of a ResetRelease's
+    recovery (criterion C->Q) or removal (criterion Q's peak: steep, the
+    bracket alone)."""
+    from ..characterise.sequential import RELEASE_DEGRADE, REMOVAL_Q_MAX
     x0 = r.recovery if kind == "recovery" else -r.removal
-    target = (1 + 0.01) * r.t_c_cq
-    fails = [e for e in r.trace if ((e[1] > target) if kind == "recovery" else (e[3] >= 0.1))]
+    target = (1 + RELEASE_DEGRADE) * r.t_c_cq
+    fails = [e for e in r.trace if ((e[1] > target) if kind == "recovery" else (e[3] >= REMOVAL_Q_MAX))]
     other = min(fails, key=lambda e: abs(e[0] - x0))
     here = min(r.trace, key=lambda e: abs(e[0] - x0))
-    gap = abs(other[0] - x0) * t_ps
     if kind == "recovery":
-        slope = abs(other[1] - here[1]) / max(gap / t_ps, 1e-12)
-        return gap + DQ_NOISE_PS / max(slope, 1e-9)
-    return gap
+        return criterion_resolution_ps(x0, here[1], other[0], other[1], t_ps)
+    return abs(other[0] - x0) * t_ps
+
+
+def pulse_resolution_ps(r, t_ps: float) -> float:
+    """The resolution of a PulseWidth (criterion C->Q; its last bracket)."""
+    cq = {w: c for w, c, _ in r.trace}
+    return criterion_resolution_ps(r.width, cq[r.width], r.width_fail, cq[r.width_fail], t_ps)
 
 
 def release_section(env, d) -> list:

@@ -297,8 +297,10 @@ mapper (`&nf`) aborts on a library without a buffer.
 
 A positive-edge D flip-flop with an active-low asynchronous reset `RESET_B`: the TG master-slave
 of `lucor_dfxtp_1` with the master inverter replaced by NAND2(M, RESET_B) (reset forces MB = 1;
-the clock-high master keeper then clears M) and a p-device from VPWR to the slave node S gated
-by RESET_B (S = 1, Q = 0, in either clock phase; the slave keeper holds it after release).
+the clock-high master keeper then clears M), a p-device from VPWR to the slave node S gated
+by RESET_B (S = 1, Q = 0, in either clock phase) and an n-device gated by RESET_B in series with
+the slave keeper's pull-down, so the reset never fights the keeper (without it a 3 ns reset
+pulse left Q at 1 at ff_n40C_1v95, measured; the keeper holds S = 1 after release).
 Sizing rule: the NAND's series n-devices twice the inverter's n-width, every other device as in
 dfxtp. Liberty: `ff` with `clear : "!RESET_B"`; CLK->Q `rising_edge` 7x7; the clear arc
 (`timing_type : clear`, `positive_unate`, `cell_fall`/`fall_transition` 7x7 over RESET_B's
@@ -320,9 +322,10 @@ plain `$_DFF_P_` still onto dfxtp.
   (`LOGIC_TOL`) until the next edge -- the root of Q's peak - 0.1 VDD. Both: the tested bracket
   walk (`expand_bracket`) then brentq to 0.5 ps (`RELEASE_XTOL_PS`); the written value is the
   passing end of brentq's last bracket (<= 1 ps from a failing offset). At tt (ps, clock x reset
-  transition 0.01/0.122/1.5 ns): recovery -4.6 / 18.7 / 822.5, -42.1 / -20.1 / 743.8,
-  -136.9 / -118.1 / 529.5; removal 51.1 / 34.6 / 4.9, 87.0 / 70.2 / 39.8, 190.0 / 171.9 / 139.8
-  (~25 decks per point). A slow reset ramp still rising at the edge slows C->Q by more than
+  transition 0.01/0.122/1.5 ns): recovery -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2,
+  -136.8 / -118.1 / 529.0; removal 51.1 / 34.6 / 4.9, 86.9 / 70.2 / 39.8, 190.0 / 172.1 / 139.8
+  (~25 decks per point). RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
   `tests/test_library.py`): Liberty groups as written from the searches; OpenSTA reads it
