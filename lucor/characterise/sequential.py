@@ -827,6 +827,13 @@ PULSE_DEGRADE = 0.01
 PULSE_XTOL_PS = 0.5
 # First step of the bracket walk, in ln(width) (x1.65), growing by GOLDEN.
 PULSE_WALK_STEP = 0.5
+# Numerical settings of the pulse decks: the edge decks' (EDGE, EDGE_TMAX_S),
+# on the same template.  Refinement study (step/4 = 125 ps cap and trtol
+# 0.0125; reltol/10; Gear), every search at tt: lucor_dfxtp_1's 12 clock
+# searches move the written width by <= 0.17 ps (reltol/10, high pulse at
+# 1.5 ns; else <= 0.014 ps), lucor_dfrtp_1's clear pulse (3 transitions) by
+# <= 0.14 ps (step/4 and reltol/10 at 1.5 ns) -- 0.34 and 0.28 of
+# PULSE_XTOL_PS.
 
 
 @dataclass(frozen=True)
@@ -897,6 +904,12 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
 # ----------------------------------------------------------------------------
 # Asynchronous clear: the clear arc, recovery and removal
 
+# The clear arc's decks are CLK->Q decks (dff_clkq_point.sp, the
+# characterisation settings and its step rule) with the clear pulsing.
+# Refinement study at tt (3 transitions x 1.22 / 183 fF): step/4 moves
+# cell_fall <= 0.015 % (0.022 ps) and fall_transition <= 0.009 %; Gear
+# 0.038 % (0.030 ps) / 0.009 %; reltol/10 and gmin 0 <= 0.001 % -- under
+# MOVE_TIMING (0.2 %).
 @dataclass(frozen=True)
 class ClearResult:
     """The clear pin -> Q arc (Q falls) over (clear transition, load)."""
@@ -926,6 +939,12 @@ def clear_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_C
 RELEASE_DEGRADE = 0.01
 REMOVAL_Q_MAX = LOGIC_TOL
 RELEASE_XTOL_PS = 0.5         # brentq's tolerance on T_R-C (both searches)
+# Numerical settings of the release decks: the edge decks' (EDGE, EDGE_TMAX_S).
+# Refinement study (step/4, reltol/10, Gear) at tt on 5 points (clock x reset
+# 0.01/0.01, 0.122/0.122, 1.5/1.5, 0.01/1.5, 1.5/0.01): removal moves <= 0.19 ps
+# (Gear, 0.01/0.01), recovery <= 0.42 ps (reltol/10, 0.01/0.01) and 0.52 ps at
+# 0.01/1.5, where C->Q rises 0.008 ps per ps near the 1 % point (its resolution
+# there, bracket + repeatability / slope, is 3.0 ps: reports/flipflop_dfrtp.md).
 # The recovery walk starts RELEASE_START x t_c,CQ before the edge (as the
 # setup search) with a first step of RELEASE_STEP x t_c,CQ; the removal walk,
 # where it is needed, steps REMOVAL_STEP x t_c,CQ.  Search parameters only:

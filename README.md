@@ -282,9 +282,11 @@ mapper (`&nf`) aborts on a library without a buffer.
   pulse at 1.5 ns; 0.33 of the tolerance). Checked (`tests/test_pulse_width.py`) by OpenSTA's
   `report_check_types -min_pulse_width` (required high/low = the written values) and by a direct
   transient of the reference family (`lucor/reference/pulse.py`: own template, driver-waveform
-  pulses, Gear and the check settings, Python measurement): at the written width + 0.5 ps the
+  pulses, Gear and the check settings, a 1.999 ps step cap with its own study, Python
+  measurement): at the written width + its resolution (the last bracket, <= 1 ps, + 0.02 ps
+  delay repeatability / C->Q's slope there: `pulse_resolution_ps`, as the near-zero bounds) the
   value is stored with C->Q within 1 % of the wide pulse's (worst 0.999 %), at the written width
-  - 1.5 ps it is lost or C->Q misses the 1 %.
+  - (resolution + 1 ps) it is lost or C->Q misses the 1 %.
 - **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
   `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
 - **Pin capacitance**: D from its input charge with the master transparent
@@ -332,9 +334,12 @@ plain `$_DFF_P_` still onto dfxtp.
   silently; dfflibmap; setup minimal and hold criterion as for dfxtp; off-grid CLK->Q (worst
   1.3 %) and RESET_B->Q (worst 3.3 %) against the reference family (`clear_decks`); recovery
   and removal against direct transients of the reference family (`lucor/reference/pulse.py`):
-  released at recovery + 0.5 ps the edge stores D with C->Q within 1 %, at recovery - 1.5 ps
-  it does not; released removal + 0.5 ps after the edge Q stays below 0.1 VDD, at removal -
-  1.5 ps it rises above.
+  released at recovery + its resolution the edge stores D with C->Q within 1 %, at recovery -
+  (resolution + 1 ps) it does not; released removal + its resolution after the edge Q stays
+  below 0.1 VDD, at removal - (resolution + 1 ps) it rises above (resolution: the last bracket
+  + 0.02 ps / C->Q's slope; at clock 0.01 / reset 1.5 ns C->Q rises only 0.008 ps per ps near
+  the 1 % point, so the recovery there is known to 3.0 ps). The same at the grid's centre at
+  ss and ff (CI's corner sample; the full ss/ff tables come from `make corners`).
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
