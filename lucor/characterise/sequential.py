@@ -944,7 +944,7 @@ RELEASE_XTOL_PS = 0.5         # brentq's tolerance on T_R-C (both searches)
 # 0.01/0.01, 0.122/0.122, 1.5/1.5, 0.01/1.5, 1.5/0.01): removal moves <= 0.19 ps
 # (Gear, 0.01/0.01), recovery <= 0.42 ps (reltol/10, 0.01/0.01) and 0.52 ps at
 # 0.01/1.5, where C->Q rises 0.008 ps per ps near the 1 % point (its resolution
-# there, bracket + repeatability / slope, is 3.0 ps: reports/flipflop_dfrtp.md).
+# there, bracket + repeatability / slope, is 1.39 ps: reports/flipflop_dfrtp.md).
 # The recovery walk starts RELEASE_START x t_c,CQ before the edge (as the
 # setup search) with a first step of RELEASE_STEP x t_c,CQ; the removal walk,
 # where it is needed, steps REMOVAL_STEP x t_c,CQ.  Search parameters only:

@@ -45,12 +45,13 @@ SETTLE_S = 1.5e-9
 # the PWL corners' lattice.  Refinement (step/4 = the reference family's
 # 0.499 ps; the 36 decks of tests/test_pulse_width.py and tests/test_dfrtp.py
 # at tt): every instance's crossed/not crossed the same; C->Q of the
-# instances the checks time (wide pulse, written width + tolerance, the
-# release instances that store D) moves <= 0.073 ps, the clear pulse's
-# RESET_B->Q (~300 ps) <= 0.45 ps (0.15 %); the checked ratio (C->Q at the
-# written value + tolerance over the wide pulse's) by <= 0.045 % points;
-# Q's peak <= 0.32 mV; the late rise of the removal instance that the clear
-# loses (only its peak is read) up to 2.0 ps.  ngspice 110 s vs 379 s.
+# instances the checks time (wide pulse, the written value + a margin, the
+# release instances that store D) moves <= 0.073 ps (clock pulses), <=
+# 0.058 ps (releases), <= 0.115 ps (the clear pulse's RESET_B->Q, ~142 ps:
+# 0.08 %); the checked ratio (C->Q there over the wide pulse's) by <= 0.022
+# % points; Q's peak <= 0.37 mV; the late rise of the removal instance that
+# the clear loses (only its peak is read) up to 2.0 ps.  ngspice 63 s vs
+# 431 s.
 STEP_S = 1.999e-12
 
 

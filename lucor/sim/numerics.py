@@ -104,6 +104,6 @@ CHARACTERISATION = Numerics("characterisation", "trap", reltol=1e-4, abstol=1e-1
 # The min_pulse_width and reset-release (recovery/removal) decks use EDGE on
 # the same template; their refinement study is beside PULSE_XTOL_PS and
 # RELEASE_XTOL_PS (lucor/characterise/sequential.py): widths move <= 0.17 ps,
-# removal <= 0.19 ps, recovery <= 0.42 ps (0.52 ps where its resolution is 3 ps).
+# removal <= 0.19 ps, recovery <= 0.42 ps (0.52 ps where its resolution is 1.4 ps).
 EDGE = Numerics("setup/hold edge", "trap", reltol=1e-5, abstol=1e-13, vntol=1e-7, gmin=1e-16, trtol=0.05)
 CHECK = Numerics("check", "gear", reltol=1e-5, abstol=1e-14, vntol=1e-8, gmin=1e-18)

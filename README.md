@@ -338,7 +338,7 @@ plain `$_DFF_P_` still onto dfxtp.
   (resolution + 1 ps) it does not; released removal + its resolution after the edge Q stays
   below 0.1 VDD, at removal - (resolution + 1 ps) it rises above (resolution: the last bracket
   + 0.02 ps / C->Q's slope; at clock 0.01 / reset 1.5 ns C->Q rises only 0.008 ps per ps near
-  the 1 % point, so the recovery there is known to 3.0 ps). The same at the grid's centre at
+  the 1 % point, so the recovery there is known to 1.4 ps). The same at the grid's centre at
   ss and ff (CI's corner sample; the full ss/ff tables come from `make corners`).
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)

@@ -41,3 +41,22 @@ Resolution = search tolerance + flatness (setup: half-width where T_D-Q stays wi
 
 Simulations per table point (setup + hold searches, one deck each): median 28, max 35, total 516 for 18 points.
 
+## Minimum pulse width
+
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). ps.
+
+| pulse | slew | data | width | failing | resolution | wide_CQ | written | sims |
+|---|---|---|---|---|---|---|---|---|
+| clk high | 0.01 | rise | 77.73 | 77.48 | 0.31 | 210.49 |  | 9 |
+| clk high | 0.01 | fall | 142.04 | 141.79 | 0.28 | 210.88 | yes | 10 |
+| clk high | 0.1225 | rise | 123.79 | 123.54 | 0.35 | 247.07 |  | 5 |
+| clk high | 0.1225 | fall | 154.08 | 153.83 | 0.28 | 247.34 | yes | 11 |
+| clk high | 1.5 | rise | 310.28 | 310.03 | 0.42 | 353.59 |  | 10 |
+| clk high | 1.5 | fall | 400.09 | 399.84 | 0.50 | 364.64 | yes | 11 |
+| clk low | 0.01 | rise | 73.05 | 72.80 | 0.27 | 210.53 |  | 10 |
+| clk low | 0.01 | fall | 79.17 | 78.92 | 0.31 | 210.86 | yes | 9 |
+| clk low | 0.1225 | rise | 130.05 | 129.74 | 0.31 | 247.13 | yes | 13 |
+| clk low | 0.1225 | fall | 129.68 | 129.43 | 0.25 | 247.32 |  | 12 |
+| clk low | 1.5 | rise | 389.00 | 388.57 | 0.43 | 353.63 | yes | 17 |
+| clk low | 1.5 | fall | 388.00 | 387.66 | 0.34 | 364.54 |  | 19 |
+

@@ -1,0 +1,83 @@
+# Flip-flop timing: lucor_dfrtp_1
+
+Definitions (thesis sec. 3.3.1, eq. 3.1-3.3): T_D-C = t(CLK 50%) - t(D 50%), positive when data comes before the edge; T_D-Q = T_D-C + T_C-Q. **Setup** = the T_D-C that minimises T_D-Q (golden-section search, bracket 1 ps); t_d,CQ = C->Q there, t_d,DQ = T_D-Q there. **Hold** = minus the offset (data leaving after the edge) at which C->Q reaches t_d,CQ (brentq, 0.1 ps). t_c,CQ = C->Q with data settled long before the edge. **t_race = t_c,CQ - t_hold** (eq. 3.3). All times in ps; every value is one ngspice run's `.meas`.
+
+Clock/data transitions 0.01, 0.122475, 1.5 ns: the header's constraint template (vio_3_3_1) has 3 points; they are taken from its transition grid (0.01..1.5 ns) at both ends and the geometric centre, so the tables cover the delay tables' range and STA never extrapolates. Q load 0.01494 pF (the centre of the cell's load grid).
+
+`hold_floor` = yes: t_d,CQ did not exceed t_c,CQ by 1 ps (CQ_RISE_MIN_PS; at a 1.5 ns clock, C->Q with data arriving inside the clock ramp is up to 1.3 ps *faster* than t_c,CQ), so the hold root is taken at C->Q = t_c,CQ + 1 ps, the first measurable slow-down.
+
+![T_C-Q and T_D-Q against T_D-C](flipflop_dfrtp.png)
+
+Figure: rising data, clock and data 0.122475 ns; 41 setup decks and 20 hold decks.
+
+| data | clk_slew | data_slew | t_setup | setup_res | t_hold | hold_res | t_cCQ | t_dCQ | t_dDQ | t_race | hold_floor | sims |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| rise | 0.01 | 0.01 | -5.90 | 1.44 | 0.14 | 0.11 | 209.01 | 218.10 | 212.20 | 208.86 |  | 24 |
+| rise | 0.01 | 0.1225 | 35.59 | 1.53 | -18.54 | 0.13 | 209.01 | 216.59 | 252.18 | 227.54 |  | 29 |
+| rise | 0.01 | 1.5 | 116.48 | 1.83 | -116.41 | 0.14 | 209.02 | 236.67 | 353.15 | 325.43 |  | 27 |
+| rise | 0.1225 | 0.01 | -38.29 | 1.46 | 18.98 | 0.11 | 245.53 | 256.76 | 218.47 | 226.54 |  | 31 |
+| rise | 0.1225 | 0.1225 | 3.52 | 1.48 | -14.75 | 0.13 | 245.53 | 252.72 | 256.24 | 260.27 |  | 28 |
+| rise | 0.1225 | 1.5 | 87.32 | 1.78 | -102.35 | 0.13 | 245.53 | 272.09 | 359.42 | 347.88 |  | 28 |
+| rise | 1.5 | 0.01 | -118.95 | 1.33 | 34.97 | 0.10 | 351.71 | 371.85 | 252.92 | 316.73 |  | 35 |
+| rise | 1.5 | 0.1225 | -77.99 | 1.38 | -18.22 | 0.10 | 351.72 | 370.55 | 292.55 | 369.94 |  | 33 |
+| rise | 1.5 | 1.5 | 79.09 | 1.61 | -252.64 | 0.15 | 351.78 | 364.39 | 443.49 | 604.42 |  | 32 |
+| fall | 0.01 | 0.01 | 17.16 | 1.54 | 25.53 | 0.11 | 214.20 | 227.93 | 245.09 | 188.67 |  | 28 |
+| fall | 0.01 | 0.1225 | 63.99 | 1.77 | 25.51 | 0.14 | 214.19 | 230.54 | 294.52 | 188.68 |  | 27 |
+| fall | 0.01 | 1.5 | 290.31 | 1.89 | 92.31 | 0.14 | 214.15 | 260.13 | 550.47 | 121.84 |  | 26 |
+| fall | 0.1225 | 0.01 | 0.78 | 1.45 | 64.86 | 0.12 | 250.80 | 258.22 | 259.00 | 185.95 |  | 28 |
+| fall | 0.1225 | 0.1225 | 44.75 | 1.64 | 72.82 | 0.21 | 250.80 | 260.59 | 305.34 | 177.98 |  | 27 |
+| fall | 0.1225 | 1.5 | 265.99 | 1.89 | 91.83 | 0.13 | 250.76 | 297.23 | 563.19 | 158.93 |  | 29 |
+| fall | 1.5 | 0.01 | -21.90 | 1.57 | 246.33 | 0.81 | 367.60 | 368.71 | 346.83 | 121.27 |  | 28 |
+| fall | 1.5 | 0.1225 | 33.15 | 1.64 | 219.24 | 0.39 | 367.61 | 370.74 | 403.87 | 148.37 |  | 29 |
+| fall | 1.5 | 1.5 | 340.45 | 1.62 | 37.68 | 0.12 | 367.62 | 395.67 | 736.07 | 329.94 |  | 30 |
+
+## Near-zero values
+
+Resolution = search tolerance + flatness (setup: half-width where T_D-Q stays within 0.02 ps of its minimum; hold: 0.02 ps / slope of C->Q at the root; 0.02 ps is the measured repeatability of one delay). A value inside its resolution is written to Liberty as measured and bounded here:
+
+| data | clk_slew | data_slew | t_setup | setup_res | setup_bound | t_hold | hold_res | hold_bound |
+|---|---|---|---|---|---|---|---|---|
+| fall | 0.1225 | 0.01 | 0.78 | 1.45 | \|t\| <= 1.5 ps (resolution 1.5 ps) | 64.86 | 0.12 |  |
+
+## Search cost
+
+Simulations per table point (setup + hold searches, one deck each): median 28, max 35, total 519 for 18 points.
+
+## Minimum pulse width
+
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). ps.
+
+| pulse | slew | data | width | failing | resolution | wide_CQ | written | sims |
+|---|---|---|---|---|---|---|---|---|
+| clear low | 0.01 | fall | 106.83 | 106.58 | 0.30 | 142.10 | yes | 9 |
+| clear low | 0.1225 | fall | 215.82 | 215.39 | 0.54 | 187.18 | yes | 11 |
+| clear low | 1.5 | fall | 679.19 | 678.94 | 0.50 | 444.64 | yes | 11 |
+| clk high | 0.01 | rise | 93.60 | 93.35 | 0.38 | 209.00 |  | 8 |
+| clk high | 0.01 | fall | 146.23 | 145.98 | 0.28 | 214.19 | yes | 10 |
+| clk high | 0.1225 | rise | 127.04 | 126.79 | 0.38 | 245.53 |  | 8 |
+| clk high | 0.1225 | fall | 157.91 | 157.66 | 0.29 | 250.80 | yes | 10 |
+| clk high | 1.5 | rise | 311.45 | 311.20 | 0.42 | 351.78 |  | 10 |
+| clk high | 1.5 | fall | 401.65 | 401.40 | 0.42 | 367.68 | yes | 11 |
+| clk low | 0.01 | rise | 74.51 | 74.26 | 0.27 | 209.04 |  | 9 |
+| clk low | 0.01 | fall | 101.12 | 100.87 | 0.37 | 214.18 | yes | 7 |
+| clk low | 0.1225 | rise | 130.75 | 130.43 | 0.32 | 245.57 |  | 13 |
+| clk low | 0.1225 | fall | 135.86 | 135.52 | 0.34 | 250.78 | yes | 9 |
+| clk low | 1.5 | rise | 390.07 | 389.82 | 0.25 | 351.82 |  | 17 |
+| clk low | 1.5 | fall | 398.54 | 398.06 | 0.48 | 367.58 | yes | 16 |
+
+## Recovery and removal of the clear
+
+T_R-C = t(CLK 50%) - t(clear release 50%), positive when the clear is released before the edge; D is 1 and Q cleared before. **Recovery** (`recovery_rising`) = the latest release before the edge at which the edge still stores D with C->Q at most 1 % above t_c,CQ (the clear released long before): the root of C->Q(T_R-C) - 1.01 t_c,CQ; negative = the release may come after the edge. **Removal** (`removal_rising`) = minus the earliest release after the edge at which the clear still wins: Q stays below 0.1 VDD until the next edge. Both by brentq to 0.5 ps inside a bracket from the tested walk (expand_bracket); the written value is the passing end of the last bracket. Resolution = that bracket + 0.02 ps / the slope of C->Q there (recovery). A value within its resolution of zero is written as measured and bounded here (`*_bound`). ps.
+
+| clk_slew | reset_slew | recovery | rec_res | rec_bound | removal | rem_res | rem_bound | t_cCQ | sims |
+|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -4.62 | 0.56 |  | 51.07 | 0.27 |  | 209.01 | 22 |
+| 0.01 | 0.1225 | 18.68 | 0.39 |  | 34.56 | 0.25 |  | 209.01 | 26 |
+| 0.01 | 1.5 | 822.00 | 1.39 |  | 4.95 | 0.25 |  | 209.02 | 28 |
+| 0.1225 | 0.01 | -41.95 | 0.35 |  | 86.92 | 0.38 |  | 245.52 | 27 |
+| 0.1225 | 0.1225 | -20.07 | 0.35 |  | 70.20 | 0.43 |  | 245.52 | 27 |
+| 0.1225 | 1.5 | 744.24 | 1.49 |  | 39.82 | 0.25 |  | 245.53 | 26 |
+| 1.5 | 0.01 | -136.83 | 0.37 |  | 189.97 | 0.46 |  | 351.70 | 24 |
+| 1.5 | 0.1225 | -118.07 | 0.33 |  | 172.09 | 0.25 |  | 351.71 | 25 |
+| 1.5 | 1.5 | 528.95 | 0.75 |  | 139.78 | 0.41 |  | 351.78 | 23 |
+
