@@ -341,6 +341,12 @@ plain `$_DFF_P_` still onto dfxtp.
   the 1 % point, so the recovery there is known to 1.4 ps). The same at the grid's centre at
   ss and ff (CI's corner sample; the full ss/ff tables come from `make corners`).
 
+Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s characterisation
+929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
+recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage, power);
+dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
+checks' decks: ~50 s (pulse widths), ~25 s (releases at tt), ~5 s each at ss and ff.
+
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
 DFF -> N inverters (fan-out 2) -> DFF for N = 2..10 as Verilog + SPEF (copies
