@@ -332,7 +332,7 @@ plain `$_DFF_P_` still onto dfxtp.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
   `tests/test_library.py`): Liberty groups as written from the searches; OpenSTA reads it
   silently; dfflibmap; setup minimal and hold criterion as for dfxtp; off-grid CLK->Q (worst
-  1.3 %) and RESET_B->Q (worst 3.3 %) against the reference family (`clear_decks`); recovery
+  1.3 %) and RESET_B->Q (worst 0.8 % delay, 1.7 % transition) against the reference family (`clear_decks`); recovery
   and removal against direct transients of the reference family (`lucor/reference/pulse.py`):
   released at recovery + its resolution the edge stores D with C->Q within 1 %, at recovery -
   (resolution + 1 ps) it does not; released removal + its resolution after the edge Q stays
@@ -345,7 +345,8 @@ Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s char
 929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
 recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage, power);
 dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
-checks' decks: ~50 s (pulse widths), ~25 s (releases at tt), ~5 s each at ss and ff.
+checks' decks (measured in `make test`'s summary): 43 s (pulse widths, both flip-flops), 26 s (releases
+at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp).
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
