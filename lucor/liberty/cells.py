@@ -15,25 +15,13 @@ from .model import DIGITS, Group, num, write_liberty_file
 
 
 def cell_group(env: SimEnv, d: CellData) -> Group:
-    corner = env.corner
     cell = d.cell
-    tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(d.loads))).name
-    shape = (len(corner.transition_grid), len(d.loads))
     g = Group("cell", (cell.name,))
     g.attr("area", cell.area)
     g.attr("cell_footprint", cell.footprint, quoted=True)
     if cell.dont_use:
         g.attr("dont_use", "true")
-    leak = d.leakage
-    if not leak:
-        raise CharacterisationError(f"{cell.name}: no leakage states characterised; no cell_leakage_power to write")
-    g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])))
-    for s in leak:
-        lg = g.group("leakage_power")
-        if s.when:                    # a tie cell has one state and no inputs
-            lg.attr("when", s.when, quoted=True)
-        lg.attr("value", s.power)
-        lg.attr("related_pg_pin", "VPWR", quoted=True)
+    leakage_groups(d, g)
     add_pg_pins(g)
     if cell.is_sequential:
         ff_group(cell, g)
@@ -43,57 +31,88 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
         pg.attr("related_power_pin", "VPWR", quoted=True)
         pg.attr("related_ground_pin", "VGND", quoted=True)
         if p.direction == "input":
-            cap, rc, fc = d.pin_cap[p.name]
-            if p.clock:
-                pg.attr("clock", "true")
-            pg.attr("capacitance", cap)
-            pg.attr("rise_capacitance", rc)
-            pg.attr("fall_capacitance", fc)
-            states = [v for k, v in d.pin_cap.items() if k.startswith(f"{p.name}@")]
-            if states:
-                # the pin's load differs by the cell's state (the flip-flop's D:
-                # master transparent or opaque; a gate's input: its output
-                # switching or held): min analysis (hold) takes the smallest,
-                # max analysis (setup) the largest (OpenSTA reads the ranges),
-                # so neither check is optimistic (issue 19)
-                for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
-                    vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
-                    pg.complex(kind, min(vals), max(vals))
-            if cell.is_sequential:
-                sequential_input_groups(env, d, p.name, pg)
-            input_power_groups(env, d, p.name, pg)
-            continue
-        pg.attr("function", p.function, quoted=True)
-        pg.attr("max_transition", corner.max_transition)
-        pg.attr("max_capacitance", max_capacitance(env, d, p.name))
-        if cell.is_sequential:
-            q = d.flipflop.clkq
-            t = pg.group("timing")
-            t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
-            t.attr("timing_sense", "non_unate")
-            t.attr("timing_type", "rising_edge")
-            for kind, arr in (("cell_rise", q.cell_rise), ("rise_transition", q.rise_transition),
-                              ("cell_fall", q.cell_fall), ("fall_transition", q.fall_transition)):
-                nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
-            clear_timing_group(env, d, pg, tmpl, shape)
-            output_power_groups(env, d, p.name, pg)
-            continue
-        for a in d.arcs:
-            if a.arc.output != p.name:
-                continue
-            n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == p.name)
-            t = pg.group("timing")
-            t.attr("related_pin", a.arc.pin, quoted=True)
-            t.attr("timing_sense", a.sense)
-            t.attr("timing_type", "combinational")
-            if n_states > 1:
-                t.attr("when", a.arc.when, quoted=True)
-                t.attr("sdf_cond", a.arc.when.replace("!", "~").replace("&", " & "), quoted=True)
-            for kind, arr in (("cell_rise", a.cell_rise), ("rise_transition", a.rise_transition),
-                              ("cell_fall", a.cell_fall), ("fall_transition", a.fall_transition)):
-                nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
-        output_power_groups(env, d, p.name, pg)
+            input_pin_groups(env, d, p, pg)
+        else:
+            output_pin_groups(env, d, p, pg)
     return g
+
+
+def leakage_groups(d: CellData, g: Group):
+    """cell_leakage_power (the mean over the states) and one leakage_power
+    group per state."""
+    leak = d.leakage
+    if not leak:
+        raise CharacterisationError(f"{d.cell.name}: no leakage states characterised; no cell_leakage_power to write")
+    g.attr("cell_leakage_power", float(np.mean([s.power for s in leak])))
+    for s in leak:
+        lg = g.group("leakage_power")
+        if s.when:                    # a tie cell has one state and no inputs
+            lg.attr("when", s.when, quoted=True)
+        lg.attr("value", s.power)
+        lg.attr("related_pg_pin", "VPWR", quoted=True)
+
+
+def input_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
+    """An input pin: its capacitances (and ranges), constraints, power."""
+    cap, rc, fc = d.pin_cap[p.name]
+    if p.clock:
+        pg.attr("clock", "true")
+    pg.attr("capacitance", cap)
+    pg.attr("rise_capacitance", rc)
+    pg.attr("fall_capacitance", fc)
+    states = [v for k, v in d.pin_cap.items() if k.startswith(f"{p.name}@")]
+    if states:
+        # the pin's load differs by the cell's state (the flip-flop's D:
+        # master transparent or opaque; a gate's input: its output
+        # switching or held): min analysis (hold) takes the smallest,
+        # max analysis (setup) the largest (OpenSTA reads the ranges),
+        # so neither check is optimistic (issue 19)
+        for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
+            vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
+            pg.complex(kind, min(vals), max(vals))
+    if d.cell.is_sequential:
+        sequential_input_groups(env, d, p.name, pg)
+    input_power_groups(env, d, p.name, pg)
+
+
+def _nldm_tables(env: SimEnv, d: CellData, t: Group, result):
+    """The four NLDM tables of `result` (an arc's or CLK->Q's) into timing group `t`."""
+    corner = env.corner
+    shape = (len(corner.transition_grid), len(d.loads))
+    tmpl = corner.template_for(DELAY_VARS, shape).name
+    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+        nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(getattr(result, kind)).reshape(shape))
+
+
+def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
+    """An output pin: function, limits, its timing groups and power."""
+    corner, cell = env.corner, d.cell
+    pg.attr("function", p.function, quoted=True)
+    pg.attr("max_transition", corner.max_transition)
+    pg.attr("max_capacitance", max_capacitance(env, d, p.name))
+    if cell.is_sequential:
+        t = pg.group("timing")
+        t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
+        t.attr("timing_sense", "non_unate")
+        t.attr("timing_type", "rising_edge")
+        _nldm_tables(env, d, t, d.flipflop.clkq)
+        shape = (len(corner.transition_grid), len(d.loads))
+        clear_timing_group(env, d, pg, corner.template_for(DELAY_VARS, shape).name, shape)
+        output_power_groups(env, d, p.name, pg)
+        return
+    for a in d.arcs:
+        if a.arc.output != p.name:
+            continue
+        n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == p.name)
+        t = pg.group("timing")
+        t.attr("related_pin", a.arc.pin, quoted=True)
+        t.attr("timing_sense", a.sense)
+        t.attr("timing_type", "combinational")
+        if n_states > 1:
+            t.attr("when", a.arc.when, quoted=True)
+            t.attr("sdf_cond", a.arc.when.replace("!", "~").replace("&", " & "), quoted=True)
+        _nldm_tables(env, d, t, a)
+    output_power_groups(env, d, p.name, pg)
 
 
 def transition_tables(d: CellData, out: str) -> list:
