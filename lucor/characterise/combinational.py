@@ -16,7 +16,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from ..cells.table import evaluate, get_cell, when_string
+from ..cells.table import evaluate, when_string
 from ..sim.runner import Deck, render_template, run_decks
 from .common import Arc, CharacterisationError, SimEnv, fmt, off_level, predicted_output
 
@@ -131,7 +131,7 @@ def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> 
     """`points`: list of (input_transition, load) in Liberty units.
     `edges`: per point, the output edges [(t50 s, 20-80 time s), ...] to
     resolve with breakpoints (None: the ramp rule alone)."""
-    corner, cell = env.corner, get_cell(arc.cell)
+    corner, cell = env.corner, env.cell(arc.cell)
     vdd, trip = corner.voltage, corner.trip
     out0, out1 = predicted_output(cell, arc, 0), predicted_output(cell, arc, 1)
     if out0 == out1:
@@ -189,7 +189,7 @@ class ArcResult:
 def reduce_arc(env: SimEnv, arc: Arc, points: list, result) -> ArcResult:
     corner = env.corner
     vdd, t = corner.voltage, env.t
-    cell = get_cell(arc.cell)
+    cell = env.cell(arc.cell)
     out1 = predicted_output(cell, arc, 1)
     rows = {k: [] for k in FIELDS}
     senses = set()

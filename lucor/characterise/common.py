@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cells.table import Cell, evaluate, render_netlist, sensitising_states, when_string
+from ..cells.table import Cell, evaluate, get_cell, render_netlist, sensitising_states, when_string
 from ..kit import Corner
 from ..sim.numerics import CHARACTERISATION, CHECK, EDGE, Numerics
 
@@ -65,6 +65,11 @@ class SimEnv:
 
     def subckt(self, cell: Cell) -> str:
         return render_netlist(cell, self.overrides.get(cell.name))
+
+    def cell(self, name: str) -> Cell:
+        """The cell an arc names (an environment of netlists not ours --
+        lucor/extract/netlist.py -- knows cells beyond the cell table)."""
+        return get_cell(name)
 
 
 def combinational_arcs(cell: Cell) -> list:

@@ -58,12 +58,13 @@ def _group_text(text: str, header: str) -> str:
     return text[spans[0][0]:spans[0][1]]
 
 
-def shipped_cells(corner) -> dict:
-    """kit cell name -> liberty-parser group, from the kit's own file."""
+def shipped_cells(corner, names=None) -> dict:
+    """kit cell name -> liberty-parser group, from the kit's own file (the
+    cells of PAIRS unless `names` are given)."""
     from liberty.parser import parse_liberty
     text = Path(corner.header_path).read_text()
     head = text[: re.search(r"^\s*cell\s*\(", text, re.M).start()]
-    body = "\n".join(_group_text(text, rf'cell \("{re.escape(k)}"\)') for k in PAIRS.values())
+    body = "\n".join(_group_text(text, rf'cell \("{re.escape(k)}"\)') for k in (names or PAIRS.values()))
     lib = parse_liberty(head + body + "\n}\n")
     return {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
 

@@ -1,0 +1,107 @@
+"""Extract a kit cell's layout with Magic (templates/extract.tcl).
+
+Magic runs with the kit's own magicrc (libs.tech/magic/sky130A.magicrc,
+which loads the kit's tech file and puts the kit's .mag libraries on its
+path), so the layout is read in place; everything Magic writes goes into a
+work folder under the output directory (build/extract by default), never
+into the repository.  Three netlists per cell (see the template): devices
+only (for LVS), devices + capacitances, devices + capacitances +
+resistances.
+"""
+from __future__ import annotations
+
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..kit import KitError, pdk_root
+from ..sta.runner import write_vars
+
+TEMPLATE = Path(__file__).resolve().parent / "templates" / "extract.tcl"
+
+# Every parasitic capacitance is kept (threshold 0 fF): the smallest the
+# extractor writes on these cells is ~0.1 aF, and a threshold would be a
+# choice that needs a study; 0 drops nothing.
+CTHRESH_FF = 0
+# A Magic run is ~0.5 s per cell (measured: inv_1 0.53 s, dfxtp_1 ~1 s with
+# extresist); anything near this is a hung interpreter.
+MAGIC_TIMEOUT_S = 120
+# The three netlists of one extraction, by the name the rest of Lucor uses.
+KINDS = ("lvs", "c", "rc")
+
+
+class ExtractionError(RuntimeError):
+    """Magic did not produce a netlist for a cell (names the cell and the log)."""
+
+
+@dataclass(frozen=True)
+class Extraction:
+    cell: str                  # kit cell name, e.g. sky130_fd_sc_hd__inv_1
+    lvs: Path                  # devices only
+    c: Path                    # devices + parasitic capacitances
+    rc: Path                   # devices + capacitances + resistances
+    seconds: float             # Magic's wall time
+
+    def path(self, kind: str) -> Path:
+        if kind not in KINDS:
+            raise ValueError(f"unknown extraction kind {kind!r} (one of {', '.join(KINDS)})")
+        return getattr(self, kind)
+
+
+def magicrc() -> Path:
+    path = pdk_root() / "libs.tech" / "magic" / "sky130A.magicrc"
+    if not path.is_file():
+        raise KitError(f"the kit's Magic start-up file is missing: {path}")
+    return path
+
+
+def kit_layout(cell: str) -> Path:
+    path = pdk_root() / "libs.ref" / "sky130_fd_sc_hd" / "mag" / f"{cell}.mag"
+    if not path.is_file():
+        raise ExtractionError(f"{cell}: no layout in the kit ({path})")
+    return path
+
+
+def extract_cell(cell: str, out_dir: Path, layout_dir: Path | None = None) -> Extraction:
+    """Run Magic on `cell` (a kit cell, or with `layout_dir` a cell whose
+    .mag lies there: Lucor's own once it has layouts); netlists are written
+    to out_dir/<cell>/{lvs,c,rc}.spice."""
+    exe = shutil.which("magic")
+    if not exe:
+        raise ExtractionError("Magic (magic) is not on PATH")
+    if layout_dir is None:
+        kit_layout(cell)
+    elif not (Path(layout_dir) / f"{cell}.mag").is_file():
+        raise ExtractionError(f"{cell}: no layout {Path(layout_dir) / (cell + '.mag')}")
+    work = (Path(out_dir) / cell).resolve()
+    if work.exists():
+        shutil.rmtree(work)              # nothing of an earlier run is read back
+    work.mkdir(parents=True)
+    outs = {k: work / f"{k}.spice" for k in KINDS}
+    vars_path = write_vars(work / "vars.tcl", cell=cell, work=str(work), cthresh=CTHRESH_FF,
+                           **{f"{k}_out": str(p) for k, p in outs.items()})
+    driver = work / "run.tcl"
+    path_line = f"addpath {Path(layout_dir).resolve()}\n" if layout_dir else ""
+    driver.write_text(f"{path_line}if {{[catch {{source {vars_path}; source {TEMPLATE}}} err]}} "
+                      "{puts \"LUCOR_ERROR $err\"}\nquit -noprompt\n")
+    t0 = time.perf_counter()
+    try:
+        proc = subprocess.run([exe, "-dnull", "-noconsole", "-rcfile", str(magicrc()), str(driver)],
+                              cwd=work, stdin=subprocess.DEVNULL, capture_output=True, text=True,
+                              timeout=MAGIC_TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        raise ExtractionError(f"{cell}: Magic did not finish in {MAGIC_TIMEOUT_S} s (work folder {work})") from None
+    seconds = time.perf_counter() - t0
+    log = proc.stdout + proc.stderr
+    (work / "magic.log").write_text(log)
+    err = re.search(r"^LUCOR_ERROR (.*)$", log, re.M)
+    missing = [str(p) for p in outs.values() if not p.is_file() or f".subckt {cell}" not in p.read_text()]
+    if proc.returncode != 0 or err or f"LUCOR_EXTRACTED {cell}" not in log or missing:
+        why = err.group(1) if err else (f"no subcircuit in {', '.join(missing)}" if missing
+                                        else f"exit code {proc.returncode}")
+        raise ExtractionError(f"{cell}: Magic extraction failed: {why}\n(log {work / 'magic.log'}; tail:\n"
+                              + "\n".join(log.splitlines()[-10:]) + ")")
+    return Extraction(cell, outs["lvs"], outs["c"], outs["rc"], seconds)

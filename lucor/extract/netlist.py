@@ -1,0 +1,144 @@
+"""Netlists not written by Lucor -- Magic's extractions and the kit's
+schematic netlists -- read and rendered as a Lucor cell subcircuit.
+
+Both come in the kit's port form (`.subckt NAME A VGND VNB VPB VPWR Y`,
+body and well ties VNB/VPB as their own ports).  Rendered for a deck, the
+subcircuit takes the cell's name and Lucor's port order (pins, VPWR,
+VGND), the wells are tied to the rails (VNB to VGND, VPB to VPWR, as in
+every placed row), and a capacitor the tie leaves with both plates on one
+rail is dropped.  Devices, parameters and parasitics are kept as written:
+Magic's device names are the kit's (sky130_fd_pr__nfet_01v8,
+..._pfet_01v8_hvt, ..._special_nfet_01v8; checked by LVS), its W/L are in
+um and AD/AS/PD/PS in um^2/um, the units the combined models read under
+their own `.option scale=1.0u`, so nothing is mapped.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+
+from ..cells.table import Cell, get_cell
+from ..characterise.common import SimEnv
+
+WELL_TIES = {"VNB": "VGND", "VPB": "VPWR"}
+_SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+           "a": 1e-18}
+_NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$", re.I)
+
+
+class NetlistError(ValueError):
+    """A netlist (extracted or the kit's) cannot be read or rendered."""
+
+
+def spice_number(text: str) -> float:
+    m = _NUMBER.match(text)
+    if not m:
+        raise NetlistError(f"not a SPICE number: {text!r}")
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+def subckt_text(text: str, name: str) -> str:
+    """The `.subckt name ... .ends` block of `text`, continuation lines joined."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text, re.M | re.S | re.I)
+    if not m:
+        raise NetlistError(f"no subcircuit {name} in the netlist")
+    return re.sub(r"\n\+", " ", m.group(0))
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    nodes: tuple
+    model: str
+    w: float          # um, as the kit's models read it (scale 1u)
+    l: float
+
+
+def _split(line: str) -> tuple:
+    """(element letter, nodes, model or None, params) of one element line."""
+    tokens = line.split()
+    params = dict(t.split("=", 1) for t in tokens if "=" in t)
+    plain = [t for t in tokens if "=" not in t]
+    kind = plain[0][0].upper()
+    if kind == "X":
+        return kind, tuple(plain[1:-1]), plain[-1], params
+    if kind in "RC":
+        return kind, tuple(plain[1:3]), None, params
+    raise NetlistError(f"element kind {kind!r} not expected in a cell netlist: {line!r}")
+
+
+def devices(subckt: str) -> list:
+    """The transistors (X lines) of one subcircuit; W and L in um (the
+    kit's `650000u` form and Magic's `0.65` both read as 0.65)."""
+    out = []
+    for line in subckt.splitlines()[1:]:
+        if line[:1].upper() != "X":
+            continue
+        _, nodes, model, p = _split(line)
+        if "w" not in p or "l" not in p:
+            raise NetlistError(f"device without w/l: {line!r}")
+        w, l = (spice_number(p[k]) for k in ("w", "l"))
+        # the kit's schematic writes 650000u (= 0.65, read under scale 1u)
+        out.append(Device(line.split()[0], nodes, model, round(w, 6), round(l, 6)))
+    return out
+
+
+def _base(node: str) -> str:
+    """A net's name without Magic's '#' and extresist's .tN / .nN sub-node tag."""
+    return re.sub(r"\.[tn]\d+$", "", node).rstrip("#")
+
+
+def _pick(nodes: set, base: str, cell: str) -> str:
+    """The node of net `base` to name: the net itself when it is one node,
+    else (split by extresist) its first sub-node -- resistively joined to
+    the others, so an .ic or .nodeset on it sets the whole net."""
+    exact = [n for n in nodes if n in (base, base + "#")]
+    split = sorted(n for n in nodes if _base(n) == base)
+    if not (exact or split):
+        raise NetlistError(f"{cell}: no net {base} in the netlist to name")
+    return (exact or split)[0]
+
+
+def render(text: str, kit_name: str, cell: Cell, names: dict | None = None) -> str:
+    """Subcircuit `kit_name` of `text` as Lucor cell `cell`: its name, Lucor's
+    port order, wells on the rails; `names` {lucor node: net base name}
+    gives internal nets the names Lucor's decks use (the flip-flop's S, M)."""
+    lines = subckt_text(text, kit_name).splitlines()
+    ports = lines[0].split()[2:]
+    if set(ports) - set(WELL_TIES) != set(cell.ports):
+        raise NetlistError(f"{kit_name}: ports {ports} do not match cell {cell.name}'s "
+                           f"{list(cell.ports)} (+ wells {list(WELL_TIES)})")
+    body = [ln for ln in lines[1:-1] if ln.strip() and not ln.startswith("*")]
+    nodes = {n for ln in body for n in _split(ln)[1]}
+    rename = dict(WELL_TIES)
+    for new, base in (names or {}).items():
+        if any(n.lower() == new.lower() for n in nodes):
+            raise NetlistError(f"{kit_name}: already has a node {new}; cannot name net {base} so")
+        rename[_pick(nodes, base, kit_name)] = new
+    out = [f"* {kit_name} as {cell.name}", f".subckt {cell.name} {' '.join(cell.ports)}"]
+    for ln in body:
+        kind, nn, _, _ = _split(ln)
+        mapped = tuple(rename.get(n, n) for n in nn)
+        if kind == "C" and mapped[0] == mapped[1]:
+            continue                      # a well-to-rail capacitance, now on one node
+        toks = ln.split()
+        out.append(" ".join([toks[0], *mapped, *toks[1 + len(nn):]]))
+    out.append(f".ends {cell.name}")
+    return "\n".join(out) + "\n"
+
+
+@dataclass(frozen=True)
+class NetlistEnv(SimEnv):
+    """A SimEnv whose cells are rendered from given subcircuit texts (an
+    extraction, the kit's schematic) and looked up among `cells` first."""
+    netlists: dict = field(default_factory=dict, hash=False)    # cell name -> rendered subcircuit
+    cells: dict = field(default_factory=dict, hash=False)       # cell name -> Cell
+
+    def subckt(self, cell: Cell) -> str:
+        try:
+            return self.netlists[cell.name]
+        except KeyError:
+            raise NetlistError(f"no netlist given for {cell.name} (have {', '.join(self.netlists)})") from None
+
+    def cell(self, name: str) -> Cell:
+        return self.cells[name] if name in self.cells else get_cell(name)
