@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths realpaths leakage ring shipped montecarlo power corners convergence ongrid release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid release clean
 
 all: lib
 
@@ -53,6 +53,15 @@ ring: lib
 
 shipped: deps
 	$(PY) -m lucor.cli shipped --corner $(CORNER) --report reports/shipped.md
+
+# The kit's layouts extracted by Magic (devices, +C, +RC) and checked by Netgen
+# LVS against the kit's schematics; netlists under build/extract, never committed.
+extract: deps
+	$(PY) -m lucor.cli extract --out build/extract
+
+# Those extractions characterised at tt, ss and ff vs the shipped tables.
+extracted: deps
+	$(PY) -m lucor.cli extracted $(JOBSARG) --out build/extract --report reports/extracted.md
 
 montecarlo: deps
 	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md

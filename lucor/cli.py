@@ -148,6 +148,31 @@ def cmd_shipped(args):
     return 0 if (med <= SHIPPED_MEDIAN_TOL).all() else 1
 
 
+def cmd_extract(args):
+    from .extract.flow import extract_all
+    t0 = time.perf_counter()
+    rows = extract_all(args.cells, Path(args.out), Path(args.layouts) if args.layouts else None,
+                       Path(args.schematic) if args.schematic else None)
+    for ext, res in rows:
+        print(f"{ext.cell:28s} Magic {ext.seconds:4.2f} s, LVS match ({res.devices} devices, Netgen "
+              f"{res.seconds:4.2f} s): {ext.c.parent}")
+    print(f"extracted {len(rows)} cells, wall {time.perf_counter() - t0:.1f} s")
+    return 0
+
+
+def cmd_extracted(args):
+    from .correlate.extracted import run_corners, write_report
+    from .extract.flow import extract_all
+    from .extract.kitcells import CELLS as KIT_CELLS
+    names = args.cells or list(KIT_CELLS)
+    exts = {e.cell: e for e, _ in extract_all(names, Path(args.out))}
+    with _executor(args.jobs) as ex:
+        res = run_corners(args.corners, names, exts, ex, constraints=not args.no_constraints)
+    ok = write_report(res, Path(args.report))
+    print(f"report {args.report}")
+    return 0 if ok else 1
+
+
 def cmd_montecarlo(args):
     from .correlate.montecarlo import run_montecarlo, write_report
     from .sim.runner import TOTALS
@@ -316,6 +341,8 @@ COMMANDS = {
     "leakage": (cmd_leakage, "block leakage: report_power vs ngspice, stack-effect order", "leakage", True),
     "ring": (cmd_ring, "ring oscillators: STA lap x 2 vs ngspice transient; disabled leakage", "ring", True),
     "shipped": (cmd_shipped, "report: our INV/NAND2/DFF vs the kit's shipped tables", "shipped", False),
+    "extracted": (cmd_extracted, "the kit's layouts extracted (Magic, Netgen LVS), characterised, vs the "
+                  "shipped tables beside the kit's schematic netlists", "extracted", False),
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
     "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
     "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
@@ -329,7 +356,8 @@ COMMANDS = {
 # Tools each command runs (checked on PATH before the first simulation).
 TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
          "ring": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
-         "convergence": ("ngspice", "sta"), "merge": ()}
+         "convergence": ("ngspice", "sta"), "merge": (), "extract": (),
+         "extracted": ("ngspice", "magic", "netgen")}
 
 
 def main(argv=None):
@@ -347,6 +375,11 @@ def main(argv=None):
         if name == "lib":
             p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
             p.add_argument("cells", nargs="*")
+        elif name == "extracted":
+            p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+            p.add_argument("--out", default="build/extract", help="folder of the extracted netlists")
+            p.add_argument("--no-constraints", action="store_true", help="leave out the flip-flop's setup/hold")
+            p.add_argument("cells", nargs="*")
         elif name == "montecarlo":
             p.add_argument("--samples", type=int, default=100)
         elif name == "corners":
@@ -361,6 +394,12 @@ def main(argv=None):
     p.add_argument("--name", required=True)
     p.add_argument("inputs", nargs="+")
     p.set_defaults(fn=cmd_merge)
+    p = sub.add_parser("extract", help="extract the kit's layouts with Magic and check each by LVS (Netgen)")
+    p.add_argument("--out", default="build/extract", help="folder of the extracted netlists")
+    p.add_argument("--layouts", default=None, help="folder of .mag files of cells not in the kit (Lucor's own)")
+    p.add_argument("--schematic", default=None, help="SPICE file of those cells' schematics (for LVS)")
+    p.add_argument("cells", nargs="*")
+    p.set_defaults(fn=cmd_extract)
     p = sub.add_parser("check", help="a Liberty's every value against the characterised value at its grid point")
     p.add_argument("lib")
     p.add_argument("--corner", required=True)

@@ -198,13 +198,11 @@ def compare_static(env: SimEnv, kit_setup: SimEnv, data: dict, shipped: dict, ex
     return df
 
 
-def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
-    """The DFF's setup/hold at the shipped index points: thesis definition
-    and push-out definition (the shipped degrade), vs the shipped values."""
-    ours = "lucor_dfxtp_1"
-    g = shipped[PAIRS[ours]]
-    d_pin = [p for p in g.get_groups("pin") if _name(p) == "D"][0]
-    load = data[ours].flipflop.constraint_load
+def constraint_jobs(g, data_pin: str = "D") -> list:
+    """(timing_type, table, setup|hold, captured value, clock slew, data
+    slew, shipped value, degrade) at every shipped constraint index point
+    of flip-flop group `g`."""
+    d_pin = [p for p in g.get_groups("pin") if _name(p) == data_pin][0]
     jobs = []
     for t in d_pin.get_groups("timing"):
         ttype = str(t["timing_type"]).strip('"')
@@ -216,6 +214,15 @@ def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, c
             for a, clk in enumerate(i1):
                 for b, dat in enumerate(i2):
                     jobs.append((ttype, kind, what, new, float(clk), float(dat), float(v[a][b]), degrade))
+    return jobs
+
+
+def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
+    """The DFF's setup/hold at the shipped index points: thesis definition
+    and push-out definition (the shipped degrade), vs the shipped values."""
+    ours = "lucor_dfxtp_1"
+    jobs = constraint_jobs(shipped[PAIRS[ours]])
+    load = data[ours].flipflop.constraint_load
     cell = CELLS[ours]
 
     def one(j):

@@ -4,9 +4,10 @@ Magic runs with the kit's own magicrc (libs.tech/magic/sky130A.magicrc,
 which loads the kit's tech file and puts the kit's .mag libraries on its
 path), so the layout is read in place; everything Magic writes goes into a
 work folder under the output directory (build/extract by default), never
-into the repository.  Three netlists per cell (see the template): devices
-only (for LVS), devices + capacitances, devices + capacitances +
-resistances.
+into the repository.  Three netlists per cell from Magic (see the template):
+devices only (for LVS), devices + capacitances, devices + capacitances +
+resistances; and the last with its capacitances corrected
+(netlist.rc_capacitances).
 """
 from __future__ import annotations
 
@@ -19,6 +20,7 @@ from pathlib import Path
 
 from ..kit import KitError, pdk_root
 from ..sta.runner import write_vars
+from .netlist import rc_capacitances
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "extract.tcl"
 
@@ -29,8 +31,12 @@ CTHRESH_FF = 0
 # A Magic run is ~0.5 s per cell (measured: inv_1 0.53 s, dfxtp_1 ~1 s with
 # extresist); anything near this is a hung interpreter.
 MAGIC_TIMEOUT_S = 120
-# The three netlists of one extraction, by the name the rest of Lucor uses.
-KINDS = ("lvs", "c", "rc")
+# The netlists of one extraction, by the name the rest of Lucor uses: Magic
+# writes lvs, c and rc_magic (templates/extract.tcl); rc is rc_magic with
+# each net's capacitance made the C extraction's (netlist.rc_capacitances:
+# extresist double-counts or grounds coupling capacitance).
+KINDS = ("lvs", "c", "rc", "rc_magic")
+MAGIC_KINDS = ("lvs", "c", "rc_magic")
 
 
 class ExtractionError(RuntimeError):
@@ -42,7 +48,8 @@ class Extraction:
     cell: str                  # kit cell name, e.g. sky130_fd_sc_hd__inv_1
     lvs: Path                  # devices only
     c: Path                    # devices + parasitic capacitances
-    rc: Path                   # devices + capacitances + resistances
+    rc: Path                   # devices + capacitances + resistances (capacitances as in c)
+    rc_magic: Path             # the same as extresist wrote it
     seconds: float             # Magic's wall time
 
     def path(self, kind: str) -> Path:
@@ -80,7 +87,7 @@ def extract_cell(cell: str, out_dir: Path, layout_dir: Path | None = None) -> Ex
     if work.exists():
         shutil.rmtree(work)              # nothing of an earlier run is read back
     work.mkdir(parents=True)
-    outs = {k: work / f"{k}.spice" for k in KINDS}
+    outs = {k: work / f"{k}.spice" for k in MAGIC_KINDS}
     vars_path = write_vars(work / "vars.tcl", cell=cell, work=str(work), cthresh=CTHRESH_FF,
                            **{f"{k}_out": str(p) for k, p in outs.items()})
     driver = work / "run.tcl"
@@ -104,4 +111,6 @@ def extract_cell(cell: str, out_dir: Path, layout_dir: Path | None = None) -> Ex
                                         else f"exit code {proc.returncode}")
         raise ExtractionError(f"{cell}: Magic extraction failed: {why}\n(log {work / 'magic.log'}; tail:\n"
                               + "\n".join(log.splitlines()[-10:]) + ")")
-    return Extraction(cell, outs["lvs"], outs["c"], outs["rc"], seconds)
+    rc = work / "rc.spice"
+    rc.write_text(rc_capacitances(outs["rc_magic"].read_text(), outs["c"].read_text(), cell))
+    return Extraction(cell, outs["lvs"], outs["c"], rc, outs["rc_magic"], seconds)

@@ -142,3 +142,110 @@ class NetlistEnv(SimEnv):
 
     def cell(self, name: str) -> Cell:
         return self.cells[name] if name in self.cells else get_cell(name)
+
+
+@dataclass(frozen=True)
+class Parasitics:
+    capacitors: int
+    total_cap_ff: float        # sum of every capacitor (ground, well and coupling), fF
+    resistors: int
+    total_res_ohm: float
+
+
+def parasitics(text: str, name: str) -> Parasitics:
+    """Count and sum the C and R elements of one subcircuit."""
+    c, r = [], []
+    for line in subckt_text(text, name).splitlines()[1:]:
+        kind = line[:1].upper()
+        if kind in "RC":
+            toks = [t for t in line.split() if "=" not in t]
+            (c if kind == "C" else r).append(spice_number(toks[3]))
+    return Parasitics(len(c), sum(c) / 1e-15, len(r), sum(r))
+
+
+# Magic's substrate node in these cells' extractions (the p-substrate under
+# the cell is labelled VNB in every sky130_fd_sc_hd layout).
+SUBSTRATE = "VNB"
+
+
+def _caps(subckt: str) -> list:
+    """[(node a, node b, farads)] of a subcircuit's C lines."""
+    out = []
+    for line in subckt.splitlines()[1:]:
+        if line[:1].upper() == "C":
+            toks = [t for t in line.split() if "=" not in t]
+            out.append((toks[1], toks[2], spice_number(toks[3])))
+    return out
+
+
+def _ground_caps(caps, base=lambda n: n) -> dict:
+    """net -> its summed capacitance to the substrate."""
+    g = {}
+    for a, b, v in caps:
+        if SUBSTRATE in (a, b) and a != b:
+            n = base(b if a == SUBSTRATE else a)
+            g[n] = g.get(n, 0.0) + v
+    return g
+
+
+def _coupling(caps) -> dict:
+    """(net, net) -> summed coupling capacitance, by net base name."""
+    out = {}
+    for a, b, v in caps:
+        if SUBSTRATE not in (a, b):
+            k = tuple(sorted((_base(a), _base(b))))
+            out[k] = out.get(k, 0.0) + v
+    return out
+
+
+def _net_totals(caps) -> dict:
+    tot = {}
+    for a, b, v in caps:
+        for n in {_base(a), _base(b)} - {SUBSTRATE}:
+            tot[n] = tot.get(n, 0.0) + v
+    return tot
+
+
+def rc_capacitances(rc_text: str, c_text: str, name: str) -> str:
+    """Magic's extresist netlist with each net's capacitance made the C
+    extraction's.  extresist moves every coupling capacitance of a net it
+    splits into resistor nodes onto that net's substrate capacitance
+    (magic issue #550); where a resistor node keeps the net's own name (the
+    ports) ext2spice keeps the coupling capacitors as well, so they count
+    twice, and elsewhere the coupling becomes a capacitance to ground.
+    Measured: inv_1's Y -- the substrate capacitances of its four resistor
+    nodes sum to 0.3889 fF = its 0.0961 fF to the substrate + 0.2928 fF of
+    coupling in the C extraction, and the 0.2928 fF of coupling capacitors
+    are in the RC netlist too; dfxtp_1 -- the RC netlist keeps 0.75 of the
+    C extraction's 7.14 fF of coupling.  Here each net's substrate
+    capacitors are scaled to its substrate capacitance in the C extraction
+    (extresist's split along the resistors is kept) and every coupling
+    capacitor extresist dropped is put back between the two nets' first
+    resistor nodes; each net's total is checked against the C extraction."""
+    rc_sub, c_sub = subckt_text(rc_text, name), subckt_text(c_text, name)
+    rc_caps, c_caps = _caps(rc_sub), _caps(c_sub)
+    want, have = _ground_caps(c_caps, _base), _ground_caps(rc_caps, _base)
+    kept, coupling = _coupling(rc_caps), _coupling(c_caps)
+    extra = [k for k in kept if abs(kept[k] - coupling.get(k, 0.0)) > 1e-6 * coupling.get(k, 1.0)]
+    if extra or set(want) - set(have):
+        raise NetlistError(f"{name}: RC and C extractions disagree (coupling {extra}, ground "
+                           f"{sorted(set(want) - set(have))})")
+    lines = rc_sub.splitlines()
+    nodes = {n for ln in lines[1:-1] if ln.strip() and not ln.startswith("*") for n in _split(ln)[1]}
+    out = []
+    for line in lines[:-1]:
+        toks = line.split()
+        if line[:1].upper() == "C" and SUBSTRATE in toks[1:3] and toks[1] != toks[2]:
+            net = _base(toks[2] if toks[1] == SUBSTRATE else toks[1])
+            toks[3] = f"{spice_number(toks[3]) * want.get(net, 0.0) / have[net] / 1e-15:.6g}f"
+            line = " ".join(toks)
+        out.append(line)
+    for i, (a, b) in enumerate(k for k in sorted(coupling) if k not in kept):
+        out.append(f"Ccoupling{i} {_pick(nodes, a, name)} {_pick(nodes, b, name)} {coupling[(a, b)] / 1e-15:.6g}f")
+    out.append(lines[-1])
+    text = "\n".join(out) + "\n"
+    got, ref = _net_totals(_caps(text)), _net_totals(c_caps)
+    bad = [n for n in ref if abs(got.get(n, 0.0) - ref[n]) > 1e-5 * ref[n]]
+    if bad:
+        raise NetlistError(f"{name}: RC capacitance per net differs from the C extraction's on {bad}")
+    return text

@@ -1,0 +1,122 @@
+"""Extraction of the kit's layouts (Magic) and LVS against the kit's
+schematics (Netgen): inv_1 and the multi-input a21oi_1 and nand2_1 in CI
+(Magic ~0.5 s and Netgen ~0.5 s a cell, no ngspice); the extracted netlists'
+median timing error vs the shipped tables at tt for inv_1 and nand2_1
+(`slow`); the whole set is `make extracted`."""
+from pathlib import Path
+
+import pytest
+
+from tests._summary import record
+from tests._unmet import assert_exactly_listed
+
+CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1")
+
+
+@pytest.fixture(scope="module")
+def extracted(tmp_path_factory):
+    from lucor.extract.flow import extract_all
+    return {e.cell: (e, r) for e, r in extract_all(CI_CELLS, tmp_path_factory.mktemp("extract"))}
+
+
+def test_extraction_passes_lvs_with_the_kits_devices(extracted):
+    from lucor.extract.netlist import devices, parasitics, subckt_text
+    want = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__nand2_1": 4, "sky130_fd_sc_hd__a21oi_1": 6}
+    for cell, (ext, res) in extracted.items():
+        assert res.devices == want[cell]
+        assert res.report.is_file() and "Circuits match uniquely." in res.report.read_text()
+        for kind in ("c", "rc"):
+            text = ext.path(kind).read_text()
+            ds = devices(subckt_text(text, cell))
+            assert {d.model for d in ds} == {"sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8_hvt"}
+            assert all(d.l == 0.15 for d in ds)
+        c = parasitics(ext.c.read_text(), cell)
+        rc = parasitics(ext.rc.read_text(), cell)
+        assert c.capacitors > 0 and c.resistors == 0 and rc.resistors > 0
+        # rc_capacitances makes every net's capacitance the C extraction's
+        assert rc.total_cap_ff == pytest.approx(c.total_cap_ff, rel=1e-5)
+
+
+def test_magic_rc_double_counts_coupling(extracted):
+    """The defect the RC correction exists for, measured on inv_1: in
+    extresist's netlist the output's substrate capacitances alone equal its
+    whole capacitance (substrate + coupling) in the C extraction, while its
+    coupling capacitors are kept too."""
+    from lucor.extract.netlist import SUBSTRATE, _base, _caps, subckt_text
+    ext, _ = extracted["sky130_fd_sc_hd__inv_1"]
+    cell = ext.cell
+    raw = _caps(subckt_text(ext.rc_magic.read_text(), cell))
+    c = _caps(subckt_text(ext.c.read_text(), cell))
+    sub_raw = sum(v for a, b, v in raw if SUBSTRATE in (a, b) and "Y" in (_base(a), _base(b)))
+    total_c = sum(v for a, b, v in c if "Y" in (a, b))
+    coupling_raw = sum(v for a, b, v in raw if SUBSTRATE not in (a, b) and "Y" in (_base(a), _base(b)))
+    assert sub_raw == pytest.approx(total_c, rel=1e-3)      # 0.3889 fF both
+    assert coupling_raw == pytest.approx(total_c - sum(v for a, b, v in c if {a, b} == {"Y", SUBSTRATE}),
+                                         rel=1e-3)          # 0.2928 fF counted again
+
+
+def test_lvs_failure_is_a_named_error(extracted, tmp_path):
+    """A device's width changed in the layout netlist, then a device
+    dropped: each is an LvsError naming the cell."""
+    import re
+    from lucor.extract.lvs import LvsError, lvs
+    from lucor.extract.magic import Extraction
+    ext, _ = extracted["sky130_fd_sc_hd__nand2_1"]
+    for i, change in enumerate((lambda t: t.replace("w=0.65", "w=0.55", 1),
+                                lambda t: re.sub(r"^X0 .*\n", "", t, count=1, flags=re.M))):
+        bad = tmp_path / f"bad{i}.spice"
+        bad.write_text(change(ext.lvs.read_text()))
+        with pytest.raises(LvsError, match="sky130_fd_sc_hd__nand2_1"):
+            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_magic, 0.0))
+
+
+def test_extraction_errors_are_named(tmp_path):
+    from lucor.extract.magic import ExtractionError, extract_cell
+    with pytest.raises(ExtractionError, match="no layout"):
+        extract_cell("sky130_fd_sc_hd__no_such_cell", tmp_path)
+    with pytest.raises(ExtractionError, match="no layout"):
+        extract_cell("lucor_inv_1", tmp_path, layout_dir=tmp_path)
+
+
+def test_render_as_lucor_cell():
+    """The kit's port form rendered in Lucor's: name, port order, wells on
+    the rails, a capacitance left on one rail dropped, state nets named."""
+    from lucor.cells.table import Cell, Pin
+    from lucor.extract.netlist import NetlistError, render, spice_number
+    text = (".subckt k A VGND VNB VPB VPWR Y\nX0 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\n"
+            "X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\nR0 Y Y.t0 10\nC0 VGND VNB 0.2f\n"
+            "C1 Y.t0 VNB 0.1f\n.ends\n")
+    cell = Cell("c", "", (Pin("A", "input"), Pin("Y", "output", "!A")), {})
+    out = render(text, "k", cell, {"S": "Y"})
+    assert out.splitlines()[1] == ".subckt c A Y VPWR VGND"
+    assert "X0 S A VGND VGND sky130_fd_pr__nfet_01v8" in out and "C0 " not in out and "C1 Y.t0 VGND 0.1f" in out
+    assert spice_number("650000u") == pytest.approx(0.65) and spice_number("0.1f") == pytest.approx(1e-16)
+    with pytest.raises(NetlistError, match="ports"):
+        render(text.replace(" Y\n", "\n", 1), "k", cell)
+    with pytest.raises(NetlistError, match="no net Q"):
+        render(text, "k", cell, {"S": "Q"})
+
+
+def test_extracted_median_timing_vs_shipped(extracted, executor):
+    """inv_1 and nand2_1 at tt, the kit's schematic and the extracted RC
+    netlist at the shipped index points: median |timing error| <= 10 % for
+    the extracted netlist, or exactly the rows of tests/unmet.toml."""
+    from lucor.characterise.flow import make_env
+    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_MEDIAN_TOL, medians, run_extracted
+    names = CI_CELLS[:2]
+    res = run_extracted(make_env(), names, {n: extracted[n][0] for n in names}, executor,
+                        sources=("schematic", BOUND_SOURCE))
+    t = res.timing[res.timing.kind.isin(("delay", "transition"))]
+    assert (t.groupby(["cell", "source", "table"]).size() >= 49).all()
+    assert set(t.source) == {"schematic", BOUND_SOURCE}
+    med = medians(res.timing)
+    ext = med[med.source == BOUND_SOURCE].set_index("cell").median_abs
+    for cell in names:
+        record(f"extracted vs shipped: {cell} timing", t[(t.cell == cell) & (t.source == BOUND_SOURCE)].err,
+               "median 10%")
+    failing = [f"{c} median timing error" for c, v in ext.items() if v > EXTRACTED_MEDIAN_TOL]
+    assert_exactly_listed("extracted vs shipped", "tt_025C_1v80", failing,
+                          within=[f"{c} median timing error" for c in names])
+    # pin capacitance of every input and leakage of every state, both netlists
+    st = res.static
+    assert len(st[st.table == "capacitance"]) == 2 * 3 and len(st[st.table == "leakage_power"]) == 2 * 6
