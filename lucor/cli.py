@@ -165,10 +165,13 @@ def cmd_extracted(args):
     from .extract.flow import extract_all
     from .extract.kitcells import CELLS as KIT_CELLS
     names = args.cells or list(KIT_CELLS)
-    exts = {e.cell: e for e, _ in extract_all(names, Path(args.out))}
+    rows = extract_all(names, Path(args.out))
     with _executor(args.jobs) as ex:
-        res = run_corners(args.corners, names, exts, ex, constraints=not args.no_constraints)
-    ok = write_report(res, Path(args.report))
+        res = run_corners(args.corners, names, {e.cell: e for e, _ in rows}, ex,
+                          constraints=not args.no_constraints)
+    ok = write_report(res, rows, Path(args.report))
+    for r in res:
+        print(f"{r.corner}: {r.decks} decks, {r.sim_s:.0f} s of ngspice simulated")
     print(f"report {args.report}")
     return 0 if ok else 1
 

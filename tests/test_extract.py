@@ -67,7 +67,7 @@ def test_lvs_failure_is_a_named_error(extracted, tmp_path):
         bad = tmp_path / f"bad{i}.spice"
         bad.write_text(change(ext.lvs.read_text()))
         with pytest.raises(LvsError, match="sky130_fd_sc_hd__nand2_1"):
-            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_magic, 0.0))
+            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_twice, ext.rc_magic, 0.0))
 
 
 def test_extraction_errors_are_named(tmp_path):
@@ -120,3 +120,27 @@ def test_extracted_median_timing_vs_shipped(extracted, executor):
     # pin capacitance of every input and leakage of every state, both netlists
     st = res.static
     assert len(st[st.table == "capacitance"]) == 2 * 3 and len(st[st.table == "leakage_power"]) == 2 * 6
+
+
+def test_own_cell_input_path(tmp_path):
+    """The input path for Lucor's own cells once they have layouts, walked
+    with a stand-in: the kit's inv_1 layout copied (at run time, outside
+    the repository) as lucor_inv_1.mag, and its schematic under that name;
+    extracted, LVS-checked and rendered as Lucor's lucor_inv_1."""
+    from lucor.cells.table import CELLS
+    from lucor.characterise.flow import make_env
+    from lucor.correlate.shipped import kit_netlist_path
+    from lucor.extract.flow import extract_all, extracted_env
+    from lucor.extract.magic import kit_layout
+    from lucor.extract.netlist import subckt_text
+    layouts = tmp_path / "mag"
+    layouts.mkdir()
+    (layouts / "lucor_inv_1.mag").write_text(kit_layout("sky130_fd_sc_hd__inv_1").read_text())
+    schematic = tmp_path / "ours.spice"
+    schematic.write_text(subckt_text(kit_netlist_path().read_text(), "sky130_fd_sc_hd__inv_1")
+                         .replace("sky130_fd_sc_hd__inv_1", "lucor_inv_1") + "\n")
+    ((ext, res),) = extract_all(["lucor_inv_1"], tmp_path / "out", layouts, schematic)
+    assert res.devices == 2
+    env = extracted_env(make_env(), [CELLS["lucor_inv_1"]], {"lucor_inv_1": ext})
+    text = env.subckt(CELLS["lucor_inv_1"])
+    assert ".subckt lucor_inv_1 A Y VPWR VGND" in text and "\nR0 " in text

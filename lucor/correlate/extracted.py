@@ -10,10 +10,14 @@ the kit's Liberty cell group, no table taken from it):
                    and every parasitic capacitance, ground and coupling;
 * "extracted RC":  the same and extresist's wire resistances, each net's
                    capacitance as in "extracted C" (extresist's own
-                   double-counts coupling: lucor/extract/netlist.py) -- the
-                   extracted netlist the mission's 10 % bound is about;
-* "RC as Magic wrote it" (tt only): extresist's netlist as written, which
-                   measures what that double count alone does.
+                   double-counts coupling) and the models' own source/drain
+                   diffusion resistance off (extresist extracts it;
+                   lucor/extract/netlist.py) -- the extracted netlist the
+                   mission's 10 % bound is about;
+* "RC, diffusion R twice" (tt only): the same with the models' diffusion
+                   resistance left on;
+* "RC as Magic wrote it" (tt only): extresist's netlist as written.
+The tt-only sources measure what each of the two corrections does.
 
 Every value is simulated at the shipped table's own index points (as
 lucor/correlate/shipped.py does); nothing is interpolated.  A shipped
@@ -41,12 +45,13 @@ from ..sim.runner import run_decks
 from .shipped import TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells
 
 EXTRACTED_MEDIAN_TOL = 0.10      # the mission's bound for extracted netlists (median |timing error|)
-SOURCES = ("schematic", "extracted C", "extracted RC", "RC as Magic wrote it")
+SOURCES = ("schematic", "extracted C", "extracted RC", "RC, diffusion R twice", "RC as Magic wrote it")
 BOUND_SOURCE = "extracted RC"
 # The netlist file of each extracted source (lucor.extract.magic.Extraction)
-EXTRACTED_KIND = {"extracted C": "c", "extracted RC": "rc", "RC as Magic wrote it": "rc_magic"}
-# Magic's own RC netlist is simulated at tt only: the measurement of what
-# its capacitance double count does (the other corners repeat it).
+EXTRACTED_KIND = {"extracted C": "c", "extracted RC": "rc", "RC, diffusion R twice": "rc_twice",
+                  "RC as Magic wrote it": "rc_magic"}
+# The uncorrected RC netlists are simulated at tt only: the measurement of
+# what each correction does (the other corners would repeat it).
 MAGIC_RC_CORNERS = ("tt_025C_1v80",)
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -324,16 +329,19 @@ def split(timing: pd.DataFrame) -> pd.DataFrame:
     w = t.pivot_table(index=key, columns="source", values="ours", aggfunc="first")
     ref = t.groupby(key).shipped.first()
     best = t[t.source == BOUND_SOURCE].set_index(key).best_state
-    parts = pd.DataFrame({
-        "device": (w["schematic"] - ref) / ref, "capacitance": (w["extracted C"] - w["schematic"]) / ref,
-        "resistance": (w["extracted RC"] - w["extracted C"]) / ref, "total": (w[BOUND_SOURCE] - ref) / ref,
-        "state": (w[BOUND_SOURCE] - best) / ref}).reset_index()
+    cols = {"device": (w["schematic"] - ref) / ref, "capacitance": (w["extracted C"] - w["schematic"]) / ref,
+            "resistance": (w["extracted RC"] - w["extracted C"]) / ref, "total": (w[BOUND_SOURCE] - ref) / ref,
+            "state": (w[BOUND_SOURCE] - best) / ref}
+    if "RC, diffusion R twice" in w:      # what each correction of Magic's RC netlist moves
+        cols["diffusion R twice"] = (w["RC, diffusion R twice"] - w[BOUND_SOURCE]) / ref
+    if "RC as Magic wrote it" in w:
+        cols["coupling C twice"] = (w["RC as Magic wrote it"] - w["RC, diffusion R twice"]) / ref
+    parts = pd.DataFrame(cols).reset_index()
     last = parts.groupby(["cell", "related", "sense", "table"]).point.transform("max")
     n = np.sqrt(last + 1).astype(int)                     # square tables: n x n points
     heavy = parts.point == n - 1                          # fastest input, heaviest load
-    agg = parts.groupby(["cell", "table"]).agg(
-        total=("total", "median"), device=("device", "median"), capacitance=("capacitance", "median"),
-        resistance=("resistance", "median"), state=("state", "median"))
+    agg = parts.groupby(["cell", "table"])[[c for c in parts.columns if c in cols]].median()
+    agg = agg[[c for c in cols]]
     agg["device_at_heavy_load"] = parts[heavy].groupby(["cell", "table"]).device.median()
     agg["total_at_heavy_load"] = parts[heavy].groupby(["cell", "table"]).total.median()
     return agg.reset_index()
@@ -351,3 +359,194 @@ def shipped_load_energy(timing: pd.DataFrame, vdd: float) -> pd.DataFrame:
         slope = np.polyfit(g.load, g.shipped, 1)[0]
         rows.append(dict(cell=cell, table=table, slope_over_vdd2=slope / vdd ** 2))
     return pd.DataFrame(rows)
+
+
+# ---------------------------------------------------------------------------
+# Report
+
+def _pct(v) -> str:
+    return "" if v is None or (isinstance(v, float) and np.isnan(v)) else f"{100 * v:.1f}%"
+
+
+def _spct(v) -> str:
+    return "" if v is None or (isinstance(v, float) and np.isnan(v)) else f"{100 * v:+.1f}%"
+
+
+def kind_frame(r: CornerResult) -> pd.DataFrame:
+    """Median and worst |error| per cell, table kind and source at one corner:
+    delay, transition, internal power (as Lucor writes it, and with the
+    shipped tables' 1/2 C VDD^2 per edge added), pin capacitance, leakage,
+    and the flip-flop's constraints (push-out, where run)."""
+    t = r.timing.copy()
+    p = t[t.kind == "internal_power"].copy()
+    vdd = _vdd(r.corner)
+    p["ours"] = p.ours + 0.5 * p.load * vdd ** 2        # energy unit = capacitance unit x 1 V^2
+    p["err"] = (p.ours - p.shipped) / p.shipped
+    p["kind"] = "internal_power + CV2/2"
+    s = r.static.rename(columns={"table": "kind"})
+    parts = [t[["cell", "source", "kind", "err"]], p[["cell", "source", "kind", "err"]],
+             s[["cell", "source", "kind", "err"]]]
+    if r.constraints is not None:
+        parts.append(r.constraints.assign(kind="constraint (push-out)")[["cell", "source", "kind", "err"]])
+    a = pd.concat(parts, ignore_index=True)
+    return (a.assign(a=a.err.abs()).groupby(["cell", "kind", "source"]).a.agg(["median", "max", "size"])
+            .reset_index())
+
+
+def _vdd(corner: str) -> float:
+    from ..kit import read_corner
+    return read_corner(corner).voltage
+
+
+def _side_by_side(kf: pd.DataFrame, sources) -> pd.DataFrame:
+    rows = []
+    for (cell, kind), g in kf.groupby(["cell", "kind"], sort=False):
+        row = {"cell": cell.replace("sky130_fd_sc_hd__", ""), "kind": kind}
+        for s in sources:
+            x = g[g.source == s]
+            row[s] = (f"{_pct(x['median'].iloc[0])} / {_pct(x['max'].iloc[0])}" if len(x) else "")
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def _headline(tt: CornerResult) -> pd.DataFrame:
+    m = medians(tt.timing)
+    rows = []
+    for cell, g in m.groupby("cell"):
+        row = {"cell": cell.replace("sky130_fd_sc_hd__", "")}
+        for s in SOURCES:
+            x = g[g.source == s]
+            row[s] = f"{_pct(x.median_abs.iloc[0])} ({_pct(x.worst.iloc[0])})" if len(x) else ""
+        v = float(g[g.source == BOUND_SOURCE].median_abs.iloc[0])
+        row["bound 10 %"] = "met" if v <= EXTRACTED_MEDIAN_TOL else "NOT met (tests/unmet.toml)"
+        rows.append(row)
+    return pd.DataFrame(rows)
+
+
+def _extraction_table(extractions) -> pd.DataFrame:
+    from ..extract.netlist import parasitics
+    rows = []
+    for ext, res in extractions:
+        c = parasitics(ext.c.read_text(), ext.cell)
+        rc = parasitics(ext.rc.read_text(), ext.cell)
+        raw = parasitics(ext.rc_magic.read_text(), ext.cell)
+        rows.append({"cell": ext.cell.replace("sky130_fd_sc_hd__", ""), "devices (LVS match)": res.devices,
+                     "C: capacitors": c.capacitors, "C: total fF": f"{c.total_cap_ff:.3g}",
+                     "RC: resistors": rc.resistors, "RC: total ohm": f"{rc.total_res_ohm:.0f}",
+                     "Magic's RC: total fF": f"{raw.total_cap_ff:.3g}",
+                     "Magic s": f"{ext.seconds:.2f}", "Netgen s": f"{res.seconds:.2f}"})
+    return pd.DataFrame(rows)
+
+
+def _split_table(tt: CornerResult) -> pd.DataFrame:
+    s = split(tt.timing)
+    s["cell"] = s.cell.str.replace("sky130_fd_sc_hd__", "")
+    for c in s.columns[2:]:
+        s[c] = s[c].map(_spct)
+    return s
+
+
+def _split_text(tt: CornerResult) -> list:
+    """The measured reading of the split (numbers from the frame)."""
+    s = split(tt.timing)
+    rise = s[s.table.isin(("cell_rise", "rise_transition"))]
+    fall = s[s.table.isin(("cell_fall", "fall_transition"))]
+    magic = ""
+    if "coupling C twice" in s:
+        magic = (f" Left uncorrected, the models' diffusion resistance on top of extresist's would add "
+                 f"{_spct(s['diffusion R twice'].median())} (median over cells and tables), and extresist's "
+                 f"capacitances as written (coupling counted twice on port nets) another "
+                 f"{_spct(s['coupling C twice'].median())}.")
+    return [
+        "**Reading the split.** `device` is the kit's schematic netlist against the shipped table: the kit's "
+        "devices and models with no layout, plus whatever the shipped characterisation did differently. "
+        "At the load-dominated point (fastest input, heaviest load) the edge is the output device's current into "
+        "a load 50..90x the cell's own parasitics, so the layout weighs least there: the pull-up "
+        f"(`cell_rise`, `rise_transition`) sits at median {_spct(rise.device_at_heavy_load.median())} "
+        f"(cells {_spct(rise.device_at_heavy_load.min())}..{_spct(rise.device_at_heavy_load.max())}), the "
+        f"pull-down at {_spct(fall.device_at_heavy_load.median())} "
+        f"({_spct(fall.device_at_heavy_load.min())}..{_spct(fall.device_at_heavy_load.max())}). The kit's "
+        "`pfet_01v8_hvt` (every pull-up here) drives less current than the shipped tables' characterisation "
+        "saw; the shipped tables are older than this kit's device models, which Lucor cannot run to "
+        "split further. `capacitance` (extracted C - schematic) is the layout's capacitance including the "
+        f"junction areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median "
+        f"{_spct(s.capacitance.median())} over cells and tables; `resistance` (extracted RC - extracted C): "
+        f"{_spct(s.resistance.median())}.{magic} `state`: how much slower the worst sensitising state is than "
+        "the best for groups the shipped library writes without `when` (a21oi B1, mux2). The index points "
+        "contribute nothing: every value is simulated at the shipped table's own point, not interpolated."]
+
+
+def write_report(results: list, extractions: list, path: Path) -> bool:
+    """reports/extracted.md (+ PNG).  True if every cell's extracted-RC
+    median timing error at tt is within the bound."""
+    from .plots import error_histograms
+    from .report import md_table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tt = next(r for r in results if r.corner.startswith("tt"))
+    t = tt.timing[(tt.timing.kind.isin(("delay", "transition"))) & (tt.timing.source == BOUND_SOURCE)]
+    error_histograms({c.replace("sky130_fd_sc_hd__", ""): t[t.cell == c].err for c in t.cell.unique()},
+                     path.with_suffix(".png"), "Extracted (RC) kit cells vs shipped tables at tt: timing values",
+                     EXTRACTED_MEDIAN_TOL)
+    lines = [
+        "# The kit's laid-out cells: extracted, characterised by Lucor, vs the shipped tables", "",
+        "Each cell's layout (`libs.ref/sky130_fd_sc_hd/mag`, read in place) is extracted by Magic with the kit's "
+        "tech file (`lucor/extract/templates/extract.tcl`) and checked by Netgen against the kit's schematic "
+        "netlist with the kit's setup (a failed LVS stops the run). Lucor's engine then characterises the "
+        "kit's schematic netlist and the extractions -- pins and functions from the kit's Liberty cell groups, "
+        "no table taken from it -- at the shipped tables' own index points, and every value is compared with "
+        "the shipped table (read in place, not copied). `make extract` writes the netlists (build/extract); "
+        "`make extracted` this report.", "",
+        "Sources: `schematic` (the kit's netlist, no parasitics), `extracted C` (Magic's devices with junction "
+        "areas, every capacitance to ground and between nets), `extracted RC` (the same with extresist's "
+        "resistances; each net's capacitance as in `extracted C`, and the models' own source/drain diffusion "
+        "resistance off, `nrd=0 nrs=0`, since extresist extracts the diffusion from contact to channel), "
+        "`RC, diffusion R twice` (tt only: the models' diffusion resistance left on as well; it lowers the "
+        "on-current 5.4 % for nfet_01v8 w=0.65 and 6.5 % for pfet_01v8_hvt w=1, measured), `RC as Magic wrote "
+        "it` (tt only: extresist's capacitances as written too, which count a port net's coupling twice and "
+        "ground the others' -- magic issue #550; measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + "
+        "0.2928 fF coupling, and the 0.2928 fF coupling kept too).", "",
+        f"Bound: median |timing error| (delay and transition values) <= {100 * EXTRACTED_MEDIAN_TOL:.0f} % per "
+        "cell for the extracted netlist (`extracted RC`) at tt. Groups the shipped library writes without "
+        "`when` that several side states sensitise are compared with the worst state at each point.", "",
+        f"## Median |timing error| at tt, per cell (worst in brackets)", "", md_table(_headline(tt)), "",
+        "![histograms](extracted.png)", "",
+        "## Extraction and LVS", "", md_table(_extraction_table(extractions)), "",
+        "## Where the differences come from (tt, medians over each table's points, relative to the shipped "
+        "value)", "", md_table(_split_table(tt)), "", *_split_text(tt), "",
+    ]
+    for r in results:
+        sources = [s for s in SOURCES if s in set(r.timing.source)]
+        lines += [f"## Every table kind at {r.corner}: median / worst |error|", "",
+                  f"{r.decks} decks, {r.sim_s:.0f} s of ngspice simulated in this run (the rest from the cache).", "",
+                  md_table(_side_by_side(kind_frame(r), sources)), ""]
+    lines += _power_text(tt) + _constraint_text(tt)
+    path.write_text("\n".join(lines) + "\n")
+    m = medians(tt.timing)
+    return bool((m[m.source == BOUND_SOURCE].median_abs <= EXTRACTED_MEDIAN_TOL).all())
+
+
+def _power_text(tt: CornerResult) -> list:
+    sl = shipped_load_energy(tt.timing, _vdd(tt.corner))
+    return ["## Internal power: the shipped tables' convention, measured", "",
+            "Lucor's `internal_power` is the supply energy of the edge less the load's C VDD^2 on a rising output "
+            "(STA adds 1/2 C VDD^2 per transition as switching power). The shipped tables grow with the load: the "
+            "least-squares slope of the shipped energy on the load at the fastest input, in units of VDD^2, is "
+            f"median {sl.slope_over_vdd2.median():.3f} ({sl.slope_over_vdd2.min():.3f}..{sl.slope_over_vdd2.max():.3f} "
+            "over cells and edges) -- half the load's C VDD^2 on each edge. The rows `internal_power + CV2/2` "
+            "above add that half to ours before comparing.", ""]
+
+
+def _constraint_text(tt: CornerResult) -> list:
+    if tt.constraints is None:
+        return []
+    c = tt.constraints.copy()
+    med = c.assign(a=c.diff_ps.abs()).groupby("source").a.median()
+    show = c[["source", "timing_type", "table", "clk", "data", "shipped", "ours", "diff_ps"]].rename(
+        columns={"shipped": "shipped (ns)", "ours": "ours (ns)", "clk": "clock slew", "data": "data slew"})
+    show["diff_ps"] = show.diff_ps.map(lambda v: f"{v:+.1f}")
+    return ["## dfxtp_1 setup and hold at tt (push-out definition, the shipped tables' own)", "",
+            "Setup and hold by the shipped definition: the data offset at which C->Q has degraded by the shipped "
+            "`violation_delay_degrade_pct` (lucor.characterise.sequential.pushout), at the shipped index points. "
+            "Median |ours - shipped|: " + ", ".join(f"{s} {v:.1f} ps" for s, v in med.items()) + ".", "",
+            md_table(show), ""]

@@ -26,3 +26,18 @@ def extract_all(names, out_dir: Path, layout_dir: Path | None = None, schematic:
         ext = extract_cell(name, out_dir, layout_dir)
         out.append((ext, lvs(ext, schematic)))
     return out
+
+
+def extracted_env(env, cells, extractions: dict, kind: str = "rc"):
+    """A SimEnv (NetlistEnv) in which each of `cells` (Lucor Cells) is
+    simulated from its extraction (`extractions`: cell name -> Extraction,
+    the extracted subcircuit named as the cell's layout): the input path of
+    Lucor's own cells once they have layouts -- `characterise(extracted_env(
+    ...), cells)` then writes their Liberty from the laid-out netlists.  The
+    flip-flop's decks need its storage nets named S and M in the layout
+    (labels), as in lucor/cells/dff.spice."""
+    from .netlist import NetlistEnv, render
+    texts = {c.name: render(extractions[c.name].path(kind).read_text(), extractions[c.name].cell, c)
+             for c in cells}
+    return NetlistEnv(env.corner, env.models, {}, env.numerics, env.edge, env.check, netlists=texts,
+                      cells={c.name: c for c in cells})

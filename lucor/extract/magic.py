@@ -20,7 +20,7 @@ from pathlib import Path
 
 from ..kit import KitError, pdk_root
 from ..sta.runner import write_vars
-from .netlist import rc_capacitances
+from .netlist import diffusion_once, rc_capacitances
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "extract.tcl"
 
@@ -32,10 +32,12 @@ CTHRESH_FF = 0
 # extresist); anything near this is a hung interpreter.
 MAGIC_TIMEOUT_S = 120
 # The netlists of one extraction, by the name the rest of Lucor uses: Magic
-# writes lvs, c and rc_magic (templates/extract.tcl); rc is rc_magic with
-# each net's capacitance made the C extraction's (netlist.rc_capacitances:
-# extresist double-counts or grounds coupling capacitance).
-KINDS = ("lvs", "c", "rc", "rc_magic")
+# writes lvs, c and rc_magic (templates/extract.tcl); rc_twice is rc_magic
+# with each net's capacitance made the C extraction's (netlist.rc_capacitances:
+# extresist double-counts or grounds coupling capacitance); rc is rc_twice
+# with the models' own source/drain diffusion resistance off, since
+# extresist extracts it (netlist.diffusion_once): the extracted netlist.
+KINDS = ("lvs", "c", "rc", "rc_twice", "rc_magic")
 MAGIC_KINDS = ("lvs", "c", "rc_magic")
 
 
@@ -48,8 +50,9 @@ class Extraction:
     cell: str                  # kit cell name, e.g. sky130_fd_sc_hd__inv_1
     lvs: Path                  # devices only
     c: Path                    # devices + parasitic capacitances
-    rc: Path                   # devices + capacitances + resistances (capacitances as in c)
-    rc_magic: Path             # the same as extresist wrote it
+    rc: Path                   # devices + capacitances (as in c) + resistances, diffusion R once
+    rc_twice: Path             # the same with the models' diffusion resistance too
+    rc_magic: Path             # capacitances and resistances as extresist wrote them
     seconds: float             # Magic's wall time
 
     def path(self, kind: str) -> Path:
@@ -111,6 +114,7 @@ def extract_cell(cell: str, out_dir: Path, layout_dir: Path | None = None) -> Ex
                                         else f"exit code {proc.returncode}")
         raise ExtractionError(f"{cell}: Magic extraction failed: {why}\n(log {work / 'magic.log'}; tail:\n"
                               + "\n".join(log.splitlines()[-10:]) + ")")
-    rc = work / "rc.spice"
-    rc.write_text(rc_capacitances(outs["rc_magic"].read_text(), outs["c"].read_text(), cell))
-    return Extraction(cell, outs["lvs"], outs["c"], rc, outs["rc_magic"], seconds)
+    twice, rc = work / "rc_twice.spice", work / "rc.spice"
+    twice.write_text(rc_capacitances(outs["rc_magic"].read_text(), outs["c"].read_text(), cell))
+    rc.write_text(diffusion_once(twice.read_text(), cell))
+    return Extraction(cell, outs["lvs"], outs["c"], rc, twice, outs["rc_magic"], seconds)

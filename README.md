@@ -46,7 +46,7 @@ names the file and line, and the output is written atomically (temporary file, t
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
-`make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make montecarlo`, `make power`,
+`make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted`, `make montecarlo`, `make power`,
 `make corners`, `make convergence`, `make ongrid`; `make bench`; `make release` (refuses while
 `tests/unmet.toml`, the one list of figures not yet met, holds a row)
 (`python3 -m lucor.cli bench --montecarlo` also times the 100-sample Monte Carlo cold).
@@ -77,6 +77,8 @@ lucor/
   reference/       the independent SPICE family the checks use (own decks and measurement)
   designs/         generated test designs: pipelines, leakage block, rings, real-logic netlists
   sta/             OpenSTA Tcl templates (read_design.tcl preamble), vars.tcl, output parsers
+  extract/         the kit's layouts extracted by Magic (Tcl template), LVS by Netgen, extracted
+                   netlists rendered as cells (make extract)
   correlate/       every comparison against SPICE: off-grid, on-grid, grid check, paths,
                    real paths, block leakage, rings, power, Monte Carlo, shipped tables,
                    corners, convergence, planted faults; reports and plots
@@ -279,6 +281,50 @@ hold path and each design's worst setup and from-port setup path (50 decks, ~70 
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
+
+## Extracted cells (`lucor/extract/`, `lucor/correlate/extracted.py`)
+
+`make extract` extracts the kit's layouts of sky130_fd_sc_hd inv_1, inv_4, nand2_1, nor2_1,
+a21oi_1, mux2_1, buf_1 and dfxtp_1 with Magic (the kit's magicrc and tech file; the `.mag`
+read in place; the Tcl template `lucor/extract/templates/extract.tcl` plus a generated
+`vars.tcl`) into `build/extract/<cell>/` (never committed): `lvs.spice` (devices only),
+`c.spice` (devices with their junction areas, every capacitance to ground and between nets),
+`rc_magic.spice` (extresist's resistances and capacitances as written) and the two Lucor
+writes from them: `rc_twice.spice` (each net's capacitance made the C extraction's:
+extresist counts a port net's coupling twice and grounds the others' -- magic issue #550,
+measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, the coupling
+kept as well) and `rc.spice`, the extracted netlist (the same with `nrd=0 nrs=0` on every
+device: extresist extracts the source/drain diffusion, which the kit's models otherwise add
+again -- 5.4 % / 6.5 % of the on-current of nfet_01v8 w=0.65 / pfet_01v8_hvt w=1, measured).
+Magic's device names and units are the kit's (W/L in um, AD/AS in um^2, read under the
+models' `.option scale=1.0u`), so nothing is mapped. Each extraction is checked by Netgen,
+called directly with the kit's `libs.tech/netgen/sky130A_setup.tcl`, against the cell's
+subcircuit in `libs.ref/sky130_fd_sc_hd/spice` (unique match, no property error), and the
+device list (model, W, L) of every extracted netlist must equal the schematic's; a mismatch is
+an `LvsError` naming the cell. ~0.5 s of Magic and ~0.5 s of Netgen a cell.
+
+`make extracted` (`reports/extracted.md`) runs Lucor's engine on the kit's schematic netlist
+and the extractions -- each rendered as a Lucor cell (`lucor/extract/netlist.py`: port order,
+wells VNB/VPB on the rails; pins, functions and the flip-flop from the kit's Liberty cell
+group, `lucor/extract/kitcells.py`; dfxtp_1's storage nets named from its schematic) -- at the
+shipped tables' own index points at tt, ss and ff, and compares delay, transition, internal
+power, pin capacitance, leakage and (dfxtp_1, tt) setup/hold by the shipped push-out
+definition with the shipped tables, sources side by side, with each difference split into
+measured parts (device/model, capacitance, resistance, state; the index points contribute
+nothing). Bound: median |timing error| <= 10 % per cell for the extracted netlist at tt; a
+cell outside is a row of `tests/unmet.toml`. `tests/test_extract.py` extracts and LVS-checks
+inv_1, nand2_1 and a21oi_1 (no ngspice) and runs inv_1 and nand2_1 against the shipped tables
+at tt (schematic and extracted RC).
+
+**Lucor's own cells, once they have layouts:** put `<cell>.mag` (drawn on the kit's sky130A
+tech, pins labelled as the cell table's, wells VNB/VPB if labelled) in a folder and each
+cell's schematic subcircuit, under the cell's name and with the layout's ports, in one SPICE
+file; `python3 -m lucor.cli extract --layouts DIR --schematic FILE lucor_inv_1 ...` extracts
+and LVS-checks them into `build/extract`, and `lucor.extract.flow.extracted_env(env, cells,
+extractions)` is a SimEnv in which `characterise()` (and so the Liberty writer and every check)
+runs them from the extracted netlists. The flip-flop's decks need its storage nets labelled
+`S` and `M` (as in `lucor/cells/dff.spice`). `tests/test_extract.py::test_own_cell_input_path`
+walks this path with the kit's inv_1 layout copied at run time as `lucor_inv_1.mag`.
 
 ## Planted faults (`tests/test_faults.py`, `lucor/correlate/faults.py`)
 
