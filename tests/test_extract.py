@@ -144,3 +144,22 @@ def test_own_cell_input_path(tmp_path):
     env = extracted_env(make_env(), [CELLS["lucor_inv_1"]], {"lucor_inv_1": ext})
     text = env.subckt(CELLS["lucor_inv_1"])
     assert ".subckt lucor_inv_1 A Y VPWR VGND" in text and "\nR0 " in text
+
+
+def test_split_takes_the_difference_apart():
+    """split() on a made-up 2x2 table: shipped 100 everywhere, schematic 90,
+    extracted C 100, extracted RC 110 (worst state; best 105): device -10 %,
+    capacitance +10 %, resistance +10 %, total +10 %, state +5 %; the
+    heavy-load point is the fastest input's heaviest load (point 1)."""
+    import pandas as pd
+    from lucor.correlate.extracted import split
+    rows = []
+    for src, v in (("schematic", 90.0), ("extracted C", 100.0), ("extracted RC", 110.0)):
+        for i in range(4):
+            ours = v + (20.0 if (src == "schematic" and i == 1) else 0.0)
+            rows.append(dict(cell="k", related="A", sense="negative_unate", table="cell_rise", kind="delay",
+                             point=i, ours=ours, best_state=105.0, shipped=100.0, source=src))
+    s = split(pd.DataFrame(rows)).iloc[0]
+    assert (s.device, s.capacitance, s.resistance, s.total, s.state) == pytest.approx(
+        (-0.1, 0.1, 0.1, 0.1, 0.05))
+    assert s.device_at_heavy_load == pytest.approx(0.1) and s.total_at_heavy_load == pytest.approx(0.1)

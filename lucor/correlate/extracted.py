@@ -334,7 +334,7 @@ def split(timing: pd.DataFrame) -> pd.DataFrame:
             "state": (w[BOUND_SOURCE] - best) / ref}
     if "RC, diffusion R twice" in w:      # what each correction of Magic's RC netlist moves
         cols["diffusion R twice"] = (w["RC, diffusion R twice"] - w[BOUND_SOURCE]) / ref
-    if "RC as Magic wrote it" in w:
+    if "RC as Magic wrote it" in w and "RC, diffusion R twice" in w:
         cols["coupling C twice"] = (w["RC as Magic wrote it"] - w["RC, diffusion R twice"]) / ref
     parts = pd.DataFrame(cols).reset_index()
     last = parts.groupby(["cell", "related", "sense", "table"]).point.transform("max")
@@ -380,9 +380,13 @@ def kind_frame(r: CornerResult) -> pd.DataFrame:
     t = r.timing.copy()
     p = t[t.kind == "internal_power"].copy()
     vdd = _vdd(r.corner)
-    p["ours"] = p.ours + 0.5 * p.load * vdd ** 2        # energy unit = capacitance unit x 1 V^2
+    # the shipped convention (measured, shipped_load_energy): half the load's
+    # C VDD^2 moved from the rising output's energy to the falling one's;
+    # energy unit = capacitance unit x 1 V^2
+    half = 0.5 * p.load * vdd ** 2
+    p["ours"] = p.ours + np.where(p.table == "rise_power", half, -half)
     p["err"] = (p.ours - p.shipped) / p.shipped
-    p["kind"] = "internal_power + CV2/2"
+    p["kind"] = "internal_power, shipped convention"
     s = r.static.rename(columns={"table": "kind"})
     parts = [t[["cell", "source", "kind", "err"]], p[["cell", "source", "kind", "err"]],
              s[["cell", "source", "kind", "err"]]]
@@ -528,13 +532,17 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
 
 def _power_text(tt: CornerResult) -> list:
     sl = shipped_load_energy(tt.timing, _vdd(tt.corner))
+    r, f = (sl[sl.table == k].slope_over_vdd2 for k in POWER_TABLES)
     return ["## Internal power: the shipped tables' convention, measured", "",
             "Lucor's `internal_power` is the supply energy of the edge less the load's C VDD^2 on a rising output "
-            "(STA adds 1/2 C VDD^2 per transition as switching power). The shipped tables grow with the load: the "
-            "least-squares slope of the shipped energy on the load at the fastest input, in units of VDD^2, is "
-            f"median {sl.slope_over_vdd2.median():.3f} ({sl.slope_over_vdd2.min():.3f}..{sl.slope_over_vdd2.max():.3f} "
-            "over cells and edges) -- half the load's C VDD^2 on each edge. The rows `internal_power + CV2/2` "
-            "above add that half to ours before comparing.", ""]
+            "and the supply energy on a falling one (STA adds 1/2 C VDD^2 per transition as switching power). "
+            "The shipped tables move with the load: the least-squares slope of the shipped energy on the load at "
+            f"the fastest input, in units of VDD^2, is {r.median():+.3f} ({r.min():+.3f}..{r.max():+.3f} over the "
+            f"cells' arcs) for `rise_power` and {f.median():+.3f} ({f.min():+.3f}..{f.max():+.3f}) for "
+            "`fall_power`: the shipped tables take half the load's C VDD^2 off each edge, so the rising output "
+            "keeps +1/2 C VDD^2 that Lucor's does not and the falling one carries -1/2 C VDD^2 (the sum over a "
+            "rise and a fall is the same in both conventions). The rows `internal_power, shipped convention` "
+            "above move ours by that half before comparing.", ""]
 
 
 def _constraint_text(tt: CornerResult) -> list:
