@@ -166,12 +166,14 @@ def cmd_extracted(args):
     from .extract.kitcells import CELLS as KIT_CELLS
     names = args.cells or list(KIT_CELLS)
     rows = extract_all(names, Path(args.out))
+    res = []
     with _executor(args.jobs) as ex:
-        res = run_corners(args.corners, names, {e.cell: e for e, _ in rows}, ex,
-                          constraints=not args.no_constraints)
-    ok = write_report(res, rows, Path(args.report))
-    for r in res:
-        print(f"{r.corner}: {r.decks} decks, {r.sim_s:.0f} s of ngspice simulated")
+        for corner in args.corners:      # the report is rewritten after each corner
+            res += run_corners([corner], names, {e.cell: e for e, _ in rows}, ex,
+                               constraints=not args.no_constraints)
+            ok = write_report(res, rows, Path(args.report))
+            print(f"{corner}: {res[-1].decks} decks, {res[-1].sim_s:.0f} s of ngspice simulated; "
+                  f"report {args.report}")
     print(f"report {args.report}")
     return 0 if ok else 1
 

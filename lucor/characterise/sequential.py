@@ -786,7 +786,15 @@ def pushout(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: float,
         return (e.cq if e.captured else UNCAPTURED_CQ * target) - target
 
     x_far = sign * min(2 * t_c_cq, x_settled)
-    x_far, g_far, x_near, g_near = expand_bracket(g, x_far, g(x_far), t_c_cq, -sign, lambda v: v > 0, x_settled)
+    g_far = g(x_far)
+    if g_far >= 0:
+        # slow data whose push-out reaches past 2 t_c,CQ (the kit's dfxtp_1,
+        # D through an inverter: setup, data falling, clock 0.01 / data 1.5 ns,
+        # shipped 0.62 ns against t_c,CQ 0.19 ns): walk from settled data,
+        # where C->Q is t_c,CQ itself (g < 0, the deck already run)
+        x_far = sign * x_settled
+        g_far = g(x_far)
+    x_far, g_far, x_near, g_near = expand_bracket(g, x_far, g_far, t_c_cq, -sign, lambda v: v > 0, x_settled)
     if not (g_far < 0 < g_near):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g}")
     x = brentq(g, min(x_far, x_near), max(x_far, x_near), xtol=HOLD_XTOL_PS * 1e-12 / t)

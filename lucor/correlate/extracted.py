@@ -14,6 +14,7 @@ the kit's Liberty cell group, no table taken from it):
                    diffusion resistance off (extresist extracts it;
                    lucor/extract/netlist.py) -- the extracted netlist the
                    mission's 10 % bound is about;
+("extracted C" at tt only)
 * "RC, diffusion R twice" (tt only): the same with the models' diffusion
                    resistance left on;
 * "RC as Magic wrote it" (tt only): extresist's netlist as written.
@@ -50,9 +51,11 @@ BOUND_SOURCE = "extracted RC"
 # The netlist file of each extracted source (lucor.extract.magic.Extraction)
 EXTRACTED_KIND = {"extracted C": "c", "extracted RC": "rc", "RC, diffusion R twice": "rc_twice",
                   "RC as Magic wrote it": "rc_magic"}
-# The uncorrected RC netlists are simulated at tt only: the measurement of
-# what each correction does (the other corners would repeat it).
+# The C-only and the uncorrected RC netlists are simulated at tt only: the
+# measurement of what the capacitance, the resistance and each correction
+# does; ss and ff put the extracted netlist beside the schematic.
 MAGIC_RC_CORNERS = ("tt_025C_1v80",)
+OTHER_CORNER_SOURCES = ("schematic", BOUND_SOURCE)
 POWER_TABLES = ("rise_power", "fall_power")
 
 
@@ -307,7 +310,7 @@ def run_corners(corners, names, extractions: dict, executor=None, cache=None, co
     from ..kit import read_corner
     return [run_extracted(make_env(read_corner(c), cache), names, extractions, executor, cache,
                           constraints and c in CONSTRAINT_CORNERS,
-                          SOURCES if c in MAGIC_RC_CORNERS else SOURCES[:3]) for c in corners]
+                          SOURCES if c in MAGIC_RC_CORNERS else OTHER_CORNER_SOURCES) for c in corners]
 
 
 # ---------------------------------------------------------------------------

@@ -20,7 +20,7 @@ from pathlib import Path
 
 from ..kit import KitError, pdk_root
 from ..sta.runner import write_vars
-from .netlist import diffusion_once, rc_capacitances
+from .netlist import canonical, diffusion_once, rc_capacitances
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "extract.tcl"
 
@@ -114,6 +114,8 @@ def extract_cell(cell: str, out_dir: Path, layout_dir: Path | None = None) -> Ex
                                         else f"exit code {proc.returncode}")
         raise ExtractionError(f"{cell}: Magic extraction failed: {why}\n(log {work / 'magic.log'}; tail:\n"
                               + "\n".join(log.splitlines()[-10:]) + ")")
+    for p in outs.values():               # one fixed form: Magic's element order varies by run
+        p.write_text(canonical(p.read_text(), cell))
     twice, rc = work / "rc_twice.spice", work / "rc.spice"
     twice.write_text(rc_capacitances(outs["rc_magic"].read_text(), outs["c"].read_text(), cell))
     rc.write_text(diffusion_once(twice.read_text(), cell))

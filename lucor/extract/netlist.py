@@ -274,3 +274,34 @@ def diffusion_once(text: str, name: str) -> str:
             line = f"{line} {DIFFUSION_ONCE}"
         out.append(line)
     return "\n".join(out) + "\n"
+
+
+_KIND_ORDER = {"X": 0, "R": 1, "C": 2}
+
+
+def canonical(text: str, name: str) -> str:
+    """Subcircuit `name` of a Magic netlist in one fixed form: element lines
+    sorted (devices, resistors, capacitors; each capacitor's plates in name
+    order), renamed X0.., R0.., C0...  Magic writes the same elements in a
+    different order from run to run (measured: two extractions of a21oi_1
+    differ line by line and are equal as sets), which would change every
+    deck's text -- and so its cache key -- at each `make extract`."""
+    lines = subckt_text(text, name).splitlines()
+    body = []
+    for ln in lines[1:-1]:
+        if not ln.strip() or ln.startswith("*"):
+            continue
+        toks = ln.split()
+        kind = toks[0][0].upper()
+        if kind not in _KIND_ORDER:
+            raise NetlistError(f"{name}: element kind {kind!r} not expected: {ln!r}")
+        if kind == "C":
+            toks[1:3] = sorted(toks[1:3])
+        body.append((_KIND_ORDER[kind], toks[1:], kind))
+    body.sort()
+    count = {k: 0 for k in _KIND_ORDER}
+    out = [lines[0]]
+    for _, rest, kind in body:
+        out.append(" ".join([f"{kind}{count[kind]}", *rest]))
+        count[kind] += 1
+    return "\n".join(out + [lines[-1]]) + "\n"
