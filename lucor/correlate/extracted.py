@@ -30,7 +30,7 @@ states at each point -- what OpenSTA times from Lucor's own `when` groups
 from __future__ import annotations
 
 import concurrent.futures as cf
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import numpy as np
@@ -43,6 +43,7 @@ from ..characterise.leakage import reduce_states, states_deck
 from ..extract.kitcells import STATE_NETS, kit_cell
 from ..extract.netlist import NetlistEnv, render
 from ..sim.runner import run_decks
+from .report import md_table
 from .shipped import TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells
 
 EXTRACTED_MEDIAN_TOL = 0.10      # the mission's bound for extracted netlists (median |timing error|)
@@ -76,9 +77,17 @@ def kit_envs(env: SimEnv, cells: dict, extractions: dict, sources=SOURCES) -> di
     lucor.extract.magic.Extraction (without them only the schematic)."""
     schematic = kit_netlist_path().read_text()
     texts = {"schematic": {n: schematic for n in cells}}
+    # The decks' settling window is 4 x the header's max_transition after
+    # each ramp (combinational.settle_time).  The shipped ss tables drive
+    # outputs up to their grid's 5 ns, past the ss header's 1.5 ns: measured,
+    # inv_1 extracted at 0.41 pF / 0.01 ns input sat at 1.09 V of 1.6 V at the
+    # window's end and its 20-80 % measurement failed.  So the window is set
+    # by the larger of max_transition and the grid's last point (the header's
+    # driver-waveform index): tt and ff unchanged (1.5 ns both), ss 5 ns.
+    corner = replace(env.corner, max_transition=max(env.corner.max_transition, max(env.corner.transition_grid)))
     for src in (s for s in sources if s in EXTRACTED_KIND and extractions):
         texts[src] = {n: extractions[n].path(EXTRACTED_KIND[src]).read_text() for n in cells}
-    return {src: NetlistEnv(env.corner, env.models, {}, env.numerics, env.edge, env.check,
+    return {src: NetlistEnv(corner, env.models, {}, env.numerics, env.edge, env.check,
                             netlists={n: render(t[n], n, cells[n], STATE_NETS.get(n)) for n in cells},
                             cells=dict(cells))
             for src, t in texts.items()}
@@ -277,6 +286,8 @@ class CornerResult:
     constraints: object = field(default=None, hash=False)    # DataFrame (flip-flop, tt) or None
     decks: int = 0
     sim_s: float = 0.0            # ngspice seconds of the decks simulated (not cached) in this run
+    outputs: dict = field(default_factory=dict, hash=False)    # cell -> its output pin
+    sim_all_s: float = 0.0        # ngspice seconds of every deck the corner needs (cached: as recorded)
 
 
 def run_extracted(env: SimEnv, names, extractions: dict, executor=None, cache=None,
@@ -297,7 +308,9 @@ def run_extracted(env: SimEnv, names, extractions: dict, executor=None, cache=No
         both = {s: envs[s] for s in ("schematic", BOUND_SOURCE) if s in envs}
         cons = constraint_frame(both, cells[n], shipped[n], pts[len(pts) // 2][1], executor, cache)
     return CornerResult(env.corner.name, timing_frame(runs, jobs), static_frame(runs, cells, shipped), cons,
-                        TOTALS["decks"] - before["decks"], TOTALS["sim_time"] - before["sim_time"])
+                        TOTALS["decks"] - before["decks"], TOTALS["sim_time"] - before["sim_time"],
+                        {n: c.outputs[0] for n, c in cells.items()},
+                        TOTALS["sim_time_all"] - before["sim_time_all"])
 
 
 # The flip-flop's setup/hold searches (36 per source) are run at tt only:
@@ -453,9 +466,27 @@ def _split_table(tt: CornerResult) -> pd.DataFrame:
     return s
 
 
-def _split_text(tt: CornerResult) -> list:
+def _load_ratio(tt: CornerResult, extractions) -> tuple:
+    """(smallest, largest) over cells of the heaviest shipped load over the
+    output net's own extracted capacitance."""
+    from ..extract.netlist import net_capacitance
+    unit = _cap_unit(tt.corner)          # the frame's loads are in Liberty capacitance units
+    ratios = []
+    for ext, _ in extractions:
+        c = net_capacitance(ext.c.read_text(), ext.cell, tt.outputs[ext.cell])
+        ratios.append(tt.timing[tt.timing.cell == ext.cell].load.max() * unit / c)
+    return min(ratios), max(ratios)
+
+
+def _cap_unit(corner: str) -> float:
+    from ..kit import read_corner
+    return read_corner(corner).units.cap_f
+
+
+def _split_text(tt: CornerResult, extractions) -> list:
     """The measured reading of the split (numbers from the frame)."""
     s = split(tt.timing)
+    lo, hi = _load_ratio(tt, extractions)
     rise = s[s.table.isin(("cell_rise", "rise_transition"))]
     fall = s[s.table.isin(("cell_fall", "fall_transition"))]
     magic = ""
@@ -468,14 +499,15 @@ def _split_text(tt: CornerResult) -> list:
         "**Reading the split.** `device` is the kit's schematic netlist against the shipped table: the kit's "
         "devices and models with no layout, plus whatever the shipped characterisation did differently. "
         "At the load-dominated point (fastest input, heaviest load) the edge is the output device's current into "
-        "a load 50..90x the cell's own parasitics, so the layout weighs least there: the pull-up "
+        f"a load {lo:.0f}..{hi:.0f}x the output net's own extracted capacitance, so the layout weighs least "
+        "there: the pull-up "
         f"(`cell_rise`, `rise_transition`) sits at median {_spct(rise.device_at_heavy_load.median())} "
         f"(cells {_spct(rise.device_at_heavy_load.min())}..{_spct(rise.device_at_heavy_load.max())}), the "
         f"pull-down at {_spct(fall.device_at_heavy_load.median())} "
         f"({_spct(fall.device_at_heavy_load.min())}..{_spct(fall.device_at_heavy_load.max())}). The kit's "
-        "`pfet_01v8_hvt` (every pull-up here) drives less current than the shipped tables' characterisation "
-        "saw; the shipped tables are older than this kit's device models, which Lucor cannot run to "
-        "split further. `capacitance` (extracted C - schematic) is the layout's capacitance including the "
+        "`pfet_01v8_hvt` (every pull-up here), as this kit models it, drives less current into the load than "
+        "the shipped tables show; with one model set in the kit Lucor cannot split that further into the "
+        "device model and the shipped characterisation's method. `capacitance` (extracted C - schematic) is the layout's capacitance including the "
         f"junction areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median "
         f"{_spct(s.capacitance.median())} over cells and tables; `resistance` (extracted RC - extracted C): "
         f"{_spct(s.resistance.median())}.{magic} `state`: how much slower the worst sensitising state is than "
@@ -487,7 +519,6 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
     """reports/extracted.md (+ PNG).  True if every cell's extracted-RC
     median timing error at tt is within the bound."""
     from .plots import error_histograms
-    from .report import md_table
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tt = next(r for r in results if r.corner.startswith("tt"))
@@ -520,12 +551,13 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
         "![histograms](extracted.png)", "",
         "## Extraction and LVS", "", md_table(_extraction_table(extractions)), "",
         "## Where the differences come from (tt, medians over each table's points, relative to the shipped "
-        "value)", "", md_table(_split_table(tt)), "", *_split_text(tt), "",
+        "value)", "", md_table(_split_table(tt)), "", *_split_text(tt, extractions), "",
     ]
     for r in results:
         sources = [s for s in SOURCES if s in set(r.timing.source)]
         lines += [f"## Every table kind at {r.corner}: median / worst |error|", "",
-                  f"{r.decks} decks, {r.sim_s:.0f} s of ngspice simulated in this run (the rest from the cache).", "",
+                  f"{r.decks} decks, {r.sim_all_s:.0f} s of ngspice analysis in all ({r.sim_s:.0f} s simulated "
+                  "in the run that wrote this report, the rest from the cache).", "",
                   md_table(_side_by_side(kind_frame(r), sources)), ""]
     lines += _power_text(tt) + _constraint_text(tt)
     path.write_text("\n".join(lines) + "\n")

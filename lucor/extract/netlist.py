@@ -305,3 +305,8 @@ def canonical(text: str, name: str) -> str:
         out.append(" ".join([f"{kind}{count[kind]}", *rest]))
         count[kind] += 1
     return "\n".join(out + [lines[-1]]) + "\n"
+
+
+def net_capacitance(text: str, name: str, net: str) -> float:
+    """Every capacitance touching `net` (its resistor nodes included), F."""
+    return _net_totals(_caps(subckt_text(text, name))).get(net, 0.0)
