@@ -312,9 +312,18 @@ power, pin capacitance, leakage and (dfxtp_1, tt) setup/hold by the shipped push
 definition with the shipped tables, sources side by side, with each difference split into
 measured parts (device/model, capacitance, resistance, state; the index points contribute
 nothing). Bound: median |timing error| <= 10 % per cell for the extracted netlist at tt; a
-cell outside is a row of `tests/unmet.toml`. `tests/test_extract.py` extracts and LVS-checks
-inv_1, nand2_1 and a21oi_1 (no ngspice) and runs inv_1 and nand2_1 against the shipped tables
-at tt (schematic and extracted RC).
+cell outside is a row of `tests/unmet.toml`. Measured at tt (extracted RC; the kit's schematic
+netlist in brackets): a21oi_1 7.1 % (6.5), buf_1 11.1 % (12.1, a row), dfxtp_1 8.7 % (24.8),
+inv_1 8.8 % (12.9), inv_4 6.0 % (8.2), mux2_1 8.4 % (18.5), nand2_1 8.2 % (7.9), nor2_1 7.2 %
+(10.4). Split over cells and tables (medians): layout capacitance +8.8 %, resistance +1.0 %;
+at the load-dominated point the schematic's pull-up (pfet_01v8_hvt) is +17 % slow against the
+shipped tables, its pull-down -3.5 %. Left uncorrected, the models' diffusion resistance on top
+of extresist's adds +6.7 % and extresist's capacitances as written +2.3 % (then 11..20 %).
+The shipped internal power moves 1/2 C VDD^2 from the rising output's energy to the falling
+one's (measured slopes +0.50 / -0.50 VDD^2); compared in that convention. `tests/test_extract.py` extracts and LVS-checks
+inv_1, nand2_1 and a21oi_1 (no ngspice; ~6 s of Magic and Netgen) and runs inv_1 and nand2_1
+against the shipped tables at tt (schematic and extracted RC: 16 decks, 92 s of ngspice analysis
+as recorded on this shared host). `make extracted` exits non-zero while a cell misses the bound.
 
 **Lucor's own cells, once they have layouts:** put `<cell>.mag` (drawn on the kit's sky130A
 tech, pins labelled as the cell table's, wells VNB/VPB if labelled) in a folder and each
