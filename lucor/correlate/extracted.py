@@ -555,7 +555,10 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
     ]
     for r in results:
         sources = [s for s in SOURCES if s in set(r.timing.source)]
+        m = medians(r.timing).assign(cell=lambda d: d.cell.str.replace("sky130_fd_sc_hd__", ""))
+        med = m.pivot(index="cell", columns="source", values="median_abs")[sources].map(_pct).reset_index()
         lines += [f"## Every table kind at {r.corner}: median / worst |error|", "",
+                  "Median |timing error| (delay and transition values) per cell:", "", md_table(med), "",
                   f"{r.decks} decks, {r.sim_all_s:.0f} s of ngspice analysis in all ({r.sim_s:.0f} s simulated "
                   "in the run that wrote this report, the rest from the cache).", "",
                   md_table(_side_by_side(kind_frame(r), sources)), ""]
