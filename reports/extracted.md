@@ -25,14 +25,14 @@ Bound: median |timing error| (delay and transition values) <= 10 % per cell for 
 
 | cell | devices (LVS match) | C: capacitors | C: total fF | RC: resistors | RC: total ohm | Magic's RC: total fF | Magic s | Netgen s |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 2 | 15 | 1.56 | 11 | 3335 | 2.66 | 0.38 | 0.45 |
-| inv_4 | 8 | 15 | 3 | 74 | 11581 | 5.94 | 0.43 | 0.48 |
-| nand2_1 | 4 | 24 | 1.97 | 22 | 4913 | 3.73 | 0.45 | 0.51 |
-| nor2_1 | 4 | 24 | 1.92 | 22 | 5364 | 3.55 | 0.33 | 0.46 |
-| a21oi_1 | 6 | 40 | 2.59 | 31 | 8396 | 4.7 | 0.50 | 0.43 |
-| mux2_1 | 12 | 57 | 5.9 | 84 | 21757 | 10.7 | 0.44 | 0.51 |
-| buf_1 | 4 | 21 | 2.03 | 28 | 5883 | 3.11 | 0.44 | 0.48 |
-| dfxtp_1 | 24 | 90 | 11.5 | 193 | 43633 | 18.4 | 0.50 | 0.50 |
+| inv_1 | 2 | 15 | 1.56 | 11 | 3335 | 2.66 | 0.31 | 0.36 |
+| inv_4 | 8 | 15 | 3 | 74 | 11581 | 5.94 | 0.28 | 0.35 |
+| nand2_1 | 4 | 24 | 1.97 | 22 | 4913 | 3.73 | 0.29 | 0.33 |
+| nor2_1 | 4 | 24 | 1.92 | 22 | 5364 | 3.55 | 0.27 | 0.34 |
+| a21oi_1 | 6 | 40 | 2.59 | 31 | 8396 | 4.7 | 0.27 | 0.35 |
+| mux2_1 | 12 | 57 | 5.9 | 84 | 21757 | 10.7 | 0.31 | 0.37 |
+| buf_1 | 4 | 21 | 2.03 | 28 | 5883 | 3.11 | 0.27 | 0.33 |
+| dfxtp_1 | 24 | 90 | 11.5 | 193 | 43633 | 18.4 | 0.28 | 0.34 |
 
 ## Where the differences come from (tt, medians over each table's points, relative to the shipped value)
 
@@ -71,9 +71,22 @@ Bound: median |timing error| (delay and transition values) <= 10 % per cell for 
 | nor2_1 | fall_transition | -6.0% | +5.5% | +1.8% | +2.3% | +0.0% | +5.0% | +2.5% | -1.0% | +2.5% |
 | nor2_1 | rise_transition | +7.5% | +10.9% | -5.3% | +19.1% | +0.0% | +10.1% | +4.9% | +22.8% | +18.8% |
 
-**Reading the split.** `device` is the kit's schematic netlist against the shipped table: the kit's devices and models with no layout, plus whatever the shipped characterisation did differently. At the load-dominated point (fastest input, heaviest load) the edge is the output device's current into a load 159..519x the output net's own extracted capacitance, so the layout weighs least there: the pull-up (`cell_rise`, `rise_transition`) sits at median +17.1% (cells -0.3%..+30.1%), the pull-down at -3.5% (-16.9%..+5.9%). The kit's `pfet_01v8_hvt` (every pull-up here) drives less current than the shipped tables' characterisation saw; the shipped tables are older than this kit's device models, which Lucor cannot run to split further. `capacitance` (extracted C - schematic) is the layout's capacitance including the junction areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median +8.8% over cells and tables; `resistance` (extracted RC - extracted C): +1.0%. Left uncorrected, the models' diffusion resistance on top of extresist's would add +6.7% (median over cells and tables), and extresist's capacitances as written (coupling counted twice on port nets) another +2.3%. `state`: how much slower the worst sensitising state is than the best for groups the shipped library writes without `when` (a21oi B1, mux2). The index points contribute nothing: every value is simulated at the shipped table's own point, not interpolated.
+**Reading the split.** `device` is the kit's schematic netlist against the shipped table: the kit's devices and models with no layout, plus whatever the shipped characterisation did differently. At the load-dominated point (fastest input, heaviest load) the edge is the output device's current into a load 159..519x the output net's own extracted capacitance, so the layout weighs least there: the pull-up (`cell_rise`, `rise_transition`) sits at median +17.1% (cells -0.3%..+30.1%), the pull-down at -3.5% (-16.9%..+5.9%). The kit's `pfet_01v8_hvt` (every pull-up here), as this kit models it, drives less current into the load than the shipped tables show; with one model set in the kit Lucor cannot split that further into the device model and the shipped characterisation's method. `capacitance` (extracted C - schematic) is the layout's capacitance including the junction areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median +8.8% over cells and tables; `resistance` (extracted RC - extracted C): +1.0%. Left uncorrected, the models' diffusion resistance on top of extresist's would add +6.7% (median over cells and tables), and extresist's capacitances as written (coupling counted twice on port nets) another +2.3%. `state`: how much slower the worst sensitising state is than the best for groups the shipped library writes without `when` (a21oi B1, mux2). The index points contribute nothing: every value is simulated at the shipped table's own point, not interpolated.
 
 ## Every table kind at tt_025C_1v80: median / worst |error|
+
+Median |timing error| (delay and transition values) per cell:
+
+| cell | schematic | extracted C | extracted RC | RC, diffusion R twice | RC as Magic wrote it |
+|---|---|---|---|---|---|
+| a21oi_1 | 6.5% | 6.1% | 7.1% | 14.7% | 17.9% |
+| buf_1 | 12.1% | 10.0% | 11.1% | 16.5% | 13.5% |
+| dfxtp_1 | 24.8% | 5.4% | 8.7% | 14.9% | 9.2% |
+| inv_1 | 12.9% | 8.7% | 8.8% | 11.3% | 15.8% |
+| inv_4 | 8.2% | 2.2% | 6.0% | 9.7% | 14.7% |
+| mux2_1 | 18.5% | 9.4% | 8.4% | 15.5% | 13.8% |
+| nand2_1 | 7.9% | 8.9% | 8.2% | 13.9% | 20.1% |
+| nor2_1 | 10.4% | 8.9% | 7.2% | 11.6% | 17.4% |
 
 1365 decks, 4329 s of ngspice analysis in all (0 s simulated in the run that wrote this report, the rest from the cache).
 
@@ -126,6 +139,72 @@ Bound: median |timing error| (delay and transition values) <= 10 % per cell for 
 | nor2_1 | internal_power, shipped convention | 9.4% / 7819.7% | 19.1% / 6018.2% | 19.1% / 6010.6% | 19.0% / 6022.5% | 27.0% / 6064.4% |
 | nor2_1 | leakage_power | 64.9% / 797.5% | 65.9% / 790.2% | 65.9% / 790.3% | 65.9% / 790.3% | 65.9% / 790.2% |
 | nor2_1 | transition | 9.5% / 37.5% | 5.7% / 31.0% | 5.4% / 25.6% | 11.0% / 37.0% | 16.8% / 59.6% |
+
+## Every table kind at ss_100C_1v60: median / worst |error|
+
+Median |timing error| (delay and transition values) per cell:
+
+| cell | schematic | extracted RC |
+|---|---|---|
+| a21oi_1 | 19.0% | 5.2% |
+| buf_1 | 21.2% | 6.4% |
+| dfxtp_1 | 35.5% | 9.2% |
+| inv_1 | 19.2% | 18.8% |
+| inv_4 | 18.1% | 5.9% |
+| mux2_1 | 26.3% | 7.9% |
+| nand2_1 | 18.3% | 10.0% |
+| nor2_1 | 16.6% | 6.0% |
+
+98 decks, 2593 s of ngspice analysis in all (0 s simulated in the run that wrote this report, the rest from the cache).
+
+| cell | kind | schematic | extracted RC |
+|---|---|---|---|
+| a21oi_1 | capacitance | 16.0% / 16.6% | 7.7% / 8.6% |
+| a21oi_1 | delay | 20.7% / 122.6% | 13.0% / 93.0% |
+| a21oi_1 | internal_power | 90.3% / 8692.9% | 87.0% / 53859.8% |
+| a21oi_1 | internal_power, shipped convention | 7.9% / 103580.3% | 18.5% / 57358.1% |
+| a21oi_1 | leakage_power | 99.9% / 100.0% | 99.5% / 99.9% |
+| a21oi_1 | transition | 16.4% / 49.4% | 4.2% / 20.9% |
+| buf_1 | capacitance | 22.7% / 22.7% | 6.2% / 6.2% |
+| buf_1 | delay | 20.3% / 70.1% | 7.1% / 44.3% |
+| buf_1 | internal_power | 90.3% / 285.3% | 93.2% / 357.9% |
+| buf_1 | internal_power, shipped convention | 10.8% / 83.1% | 1.9% / 17.4% |
+| buf_1 | leakage_power | 99.9% / 99.9% | 99.8% / 99.8% |
+| buf_1 | transition | 22.2% / 50.2% | 4.1% / 19.8% |
+| dfxtp_1 | capacitance | 28.1% / 33.8% | 16.6% / 20.3% |
+| dfxtp_1 | delay | 43.7% / 56.2% | 12.8% / 24.4% |
+| dfxtp_1 | leakage_power | 99.9% / 99.9% | 99.8% / 99.8% |
+| dfxtp_1 | transition | 24.4% / 49.6% | 3.4% / 20.2% |
+| inv_1 | capacitance | 10.5% / 10.5% | 5.9% / 5.9% |
+| inv_1 | delay | 20.7% / 129.3% | 19.7% / 180.3% |
+| inv_1 | internal_power | 93.0% / 349.7% | 96.0% / 440.6% |
+| inv_1 | internal_power, shipped convention | 2.7% / 61.6% | 1.3% / 152.5% |
+| inv_1 | leakage_power | 99.4% / 100.0% | 99.2% / 100.0% |
+| inv_1 | transition | 18.0% / 58.0% | 17.7% / 22.0% |
+| inv_4 | capacitance | 10.7% / 10.7% | 4.7% / 4.7% |
+| inv_4 | delay | 19.9% / 192.3% | 12.4% / 149.0% |
+| inv_4 | internal_power | 85.6% / 2504.5% | 84.6% / 2560.8% |
+| inv_4 | internal_power, shipped convention | 3.1% / 1812.9% | 2.9% / 1869.2% |
+| inv_4 | leakage_power | 99.7% / 100.0% | 99.6% / 99.9% |
+| inv_4 | transition | 17.0% / 51.2% | 5.2% / 15.1% |
+| mux2_1 | capacitance | 38.8% / 42.9% | 16.6% / 17.2% |
+| mux2_1 | delay | 28.5% / 60.0% | 11.2% / 30.5% |
+| mux2_1 | internal_power | 92.5% / 303.2% | 96.0% / 454.7% |
+| mux2_1 | internal_power, shipped convention | 11.7% / 90.6% | 6.9% / 239.3% |
+| mux2_1 | leakage_power | 99.9% / 100.0% | 99.8% / 99.9% |
+| mux2_1 | transition | 23.1% / 51.1% | 6.2% / 20.6% |
+| nand2_1 | capacitance | 14.5% / 15.5% | 3.4% / 5.0% |
+| nand2_1 | delay | 21.6% / 107.7% | 19.4% / 82.3% |
+| nand2_1 | internal_power | 95.6% / 2134.2% | 96.2% / 622.5% |
+| nand2_1 | internal_power, shipped convention | 12.5% / 5619.3% | 18.4% / 4107.6% |
+| nand2_1 | leakage_power | 99.2% / 100.0% | 98.6% / 100.0% |
+| nand2_1 | transition | 15.2% / 49.1% | 5.9% / 24.8% |
+| nor2_1 | capacitance | 15.7% / 16.6% | 2.6% / 4.2% |
+| nor2_1 | delay | 18.4% / 124.3% | 15.3% / 96.2% |
+| nor2_1 | internal_power | 92.8% / 1346.2% | 90.8% / 387.8% |
+| nor2_1 | internal_power, shipped convention | 6.3% / 1973.0% | 12.5% / 938.0% |
+| nor2_1 | leakage_power | 99.9% / 100.0% | 99.5% / 99.9% |
+| nor2_1 | transition | 13.3% / 50.7% | 4.6% / 19.7% |
 
 ## Internal power: the shipped tables' convention, measured
 
