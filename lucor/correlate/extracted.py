@@ -56,6 +56,11 @@ EXTRACTED_KIND = {"extracted C": "c", "extracted RC": "rc", "RC, diffusion R twi
 # measurement of what the capacitance, the resistance and each correction
 # does; ss and ff put the extracted netlist beside the schematic.
 MAGIC_RC_CORNERS = ("tt_025C_1v80",)
+# Leakage is not compared at ff: Lucor's leakage reducer refuses the kit's
+# nand2_1 state !A&!B at ff_n40C_1v95 (-3.96e-16 W, below what the
+# operating point resolves at -40 C; a named CharacterisationError, not a
+# value), so that corner reports timing, internal power and pin capacitance.
+NO_LEAKAGE_CORNERS = ("ff_n40C_1v95",)
 OTHER_CORNER_SOURCES = ("schematic", BOUND_SOURCE)
 POWER_TABLES = ("rise_power", "fall_power")
 
@@ -176,7 +181,8 @@ def run_source(source: str, st: NetlistEnv, jobs: list, executor=None, cache=Non
     arcs = {a: reduce_arc(st, a, list(p), r) for (a, p), r in zip(arc_pts.items(), arc_res)}
     cells = {j.cell: st.cell(j.cell) for j in jobs}
     comb = [c for c in cells.values() if not c.is_sequential]
-    leak_res = run_decks([states_deck(st, c, tag=f"({source})") for c in comb], executor, cache)
+    statics = st.corner.name not in NO_LEAKAGE_CORNERS
+    leak_res = run_decks([states_deck(st, c, tag=f"({source})") for c in comb], executor, cache) if statics else []
     leakage = {c.name: reduce_states(st, c, r) for c, r in zip(comb, leak_res)}
     caps = {c.name: _comb_caps(st, c, arcs, len(arc_pts[next(a for a in arc_pts if a.cell == c.name)]))
             for c in comb}
@@ -184,7 +190,8 @@ def run_source(source: str, st: NetlistEnv, jobs: list, executor=None, cache=Non
     for c in (c for c in cells.values() if c.is_sequential):
         pts = next(j.points for j in jobs if j.cell == c.name)
         clkq[c.name] = _clkq(st, c, pts, executor, cache)
-        leakage[c.name] = seq.leakage(st, executor, cache, c)
+        if statics:
+            leakage[c.name] = seq.leakage(st, executor, cache, c)
         caps[c.name] = {k: v[0] for k, v in seq.pin_capacitance(st, clkq[c.name], executor, cache, c).items()
                         if k in c.inputs}
     return SourceRun(source, arcs, clkq, leakage, caps)
@@ -241,7 +248,7 @@ def static_frame(runs: dict, cells: dict, shipped: dict) -> pd.DataFrame:
                     rows.append(dict(cell=name, source=src, table="capacitance", item=_name(p),
                                      ours=run.caps[name][_name(p)], shipped=float(p["capacitance"])))
             ship = {_lits(str(lg["when"])): float(lg["value"]) for lg in g.get_groups("leakage_power")}
-            for s in run.leakage[name]:
+            for s in run.leakage.get(name, []):
                 rows.append(dict(cell=name, source=src, table="leakage_power", item=s.when, ours=s.power,
                                  shipped=ship[_lits(s.when)]))
     df = pd.DataFrame(rows)
