@@ -25,14 +25,14 @@ Bound: median |timing error| (delay and transition values) <= 10 % per cell for 
 
 | cell | devices (LVS match) | C: capacitors | C: total fF | RC: resistors | RC: total ohm | Magic's RC: total fF | Magic s | Netgen s |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 2 | 15 | 1.56 | 11 | 3335 | 2.66 | 0.31 | 0.36 |
-| inv_4 | 8 | 15 | 3 | 74 | 11581 | 5.94 | 0.28 | 0.35 |
-| nand2_1 | 4 | 24 | 1.97 | 22 | 4913 | 3.73 | 0.29 | 0.33 |
-| nor2_1 | 4 | 24 | 1.92 | 22 | 5364 | 3.55 | 0.27 | 0.34 |
-| a21oi_1 | 6 | 40 | 2.59 | 31 | 8396 | 4.7 | 0.27 | 0.35 |
-| mux2_1 | 12 | 57 | 5.9 | 84 | 21757 | 10.7 | 0.31 | 0.37 |
-| buf_1 | 4 | 21 | 2.03 | 28 | 5883 | 3.11 | 0.27 | 0.33 |
-| dfxtp_1 | 24 | 90 | 11.5 | 193 | 43633 | 18.4 | 0.28 | 0.34 |
+| inv_1 | 2 | 15 | 1.56 | 11 | 3335 | 2.66 | 0.33 | 0.34 |
+| inv_4 | 8 | 15 | 3 | 74 | 11581 | 5.94 | 0.30 | 0.34 |
+| nand2_1 | 4 | 24 | 1.97 | 22 | 4913 | 3.73 | 0.29 | 0.34 |
+| nor2_1 | 4 | 24 | 1.92 | 22 | 5364 | 3.55 | 0.32 | 0.34 |
+| a21oi_1 | 6 | 40 | 2.59 | 31 | 8396 | 4.7 | 0.31 | 0.35 |
+| mux2_1 | 12 | 57 | 5.9 | 84 | 21757 | 10.7 | 0.31 | 0.34 |
+| buf_1 | 4 | 21 | 2.03 | 28 | 5883 | 3.11 | 0.28 | 0.34 |
+| dfxtp_1 | 24 | 90 | 11.5 | 193 | 43633 | 18.4 | 0.31 | 0.35 |
 
 ## Where the differences come from (tt, medians over each table's points, relative to the shipped value)
 
@@ -205,6 +205,64 @@ Median |timing error| (delay and transition values) per cell:
 | nor2_1 | internal_power, shipped convention | 6.3% / 1973.0% | 12.5% / 938.0% |
 | nor2_1 | leakage_power | 99.9% / 100.0% | 99.5% / 99.9% |
 | nor2_1 | transition | 13.3% / 50.7% | 4.6% / 19.7% |
+
+## Every table kind at ff_n40C_1v95: median / worst |error|
+
+Median |timing error| (delay and transition values) per cell:
+
+| cell | schematic | extracted RC |
+|---|---|---|
+| a21oi_1 | 11.6% | 22.6% |
+| buf_1 | 10.9% | 22.7% |
+| dfxtp_1 | 25.3% | 19.6% |
+| inv_1 | 11.8% | 22.9% |
+| inv_4 | 10.3% | 13.6% |
+| mux2_1 | 15.0% | 18.7% |
+| nand2_1 | 13.5% | 19.6% |
+| nor2_1 | 12.1% | 21.1% |
+
+82 decks, 1026 s of ngspice analysis in all (0 s simulated in the run that wrote this report, the rest from the cache).
+
+| cell | kind | schematic | extracted RC |
+|---|---|---|---|
+| a21oi_1 | capacitance | 12.3% / 12.4% | 10.0% / 12.4% |
+| a21oi_1 | delay | 12.3% / 5673.0% | 24.3% / 10738.5% |
+| a21oi_1 | internal_power | 88.5% / 1726.5% | 82.7% / 1025.2% |
+| a21oi_1 | internal_power, shipped convention | 15.0% / 3293.3% | 24.5% / 2036.3% |
+| a21oi_1 | transition | 10.6% / 69.5% | 18.1% / 160.2% |
+| buf_1 | capacitance | 22.6% / 22.6% | 4.9% / 4.9% |
+| buf_1 | delay | 8.2% / 368.9% | 24.0% / 813.0% |
+| buf_1 | internal_power | 86.8% / 29180.6% | 89.2% / 40725.6% |
+| buf_1 | internal_power, shipped convention | 17.5% / 18184.7% | 5.3% / 6639.7% |
+| buf_1 | transition | 13.4% / 29.4% | 19.8% / 36.9% |
+| dfxtp_1 | capacitance | 31.3% / 36.1% | 8.6% / 11.5% |
+| dfxtp_1 | delay | 27.9% / 57.8% | 17.9% / 36.6% |
+| dfxtp_1 | transition | 19.7% / 35.8% | 30.7% / 40.6% |
+| inv_1 | capacitance | 9.0% / 9.0% | 6.9% / 6.9% |
+| inv_1 | delay | 14.3% / 1190.4% | 26.1% / 1697.8% |
+| inv_1 | internal_power | 90.3% / 430.4% | 87.6% / 190.2% |
+| inv_1 | internal_power, shipped convention | 7.5% / 704.8% | 1.7% / 464.5% |
+| inv_1 | transition | 11.0% / 53.9% | 8.2% / 65.7% |
+| inv_4 | capacitance | 7.3% / 7.3% | 8.0% / 8.0% |
+| inv_4 | delay | 12.4% / 13052.1% | 15.8% / 20015.7% |
+| inv_4 | internal_power | 79.8% / 2063.2% | 80.1% / 2439.3% |
+| inv_4 | internal_power, shipped convention | 5.8% / 34772.6% | 1.7% / 35148.7% |
+| inv_4 | transition | 9.9% / 27.2% | 9.1% / 37.7% |
+| mux2_1 | capacitance | 39.3% / 43.1% | 12.4% / 12.4% |
+| mux2_1 | delay | 11.6% / 119.9% | 18.1% / 660.5% |
+| mux2_1 | internal_power | 90.1% / 667.8% | 97.6% / 958.0% |
+| mux2_1 | internal_power, shipped convention | 14.8% / 159.2% | 10.4% / 439.0% |
+| mux2_1 | transition | 18.0% / 45.9% | 19.4% / 47.5% |
+| nand2_1 | capacitance | 10.6% / 11.4% | 7.4% / 8.6% |
+| nand2_1 | delay | 13.7% / 202.6% | 22.2% / 381.6% |
+| nand2_1 | internal_power | 93.3% / 1001.3% | 96.6% / 419.8% |
+| nand2_1 | internal_power, shipped convention | 11.8% / 2269.3% | 19.0% / 1689.6% |
+| nand2_1 | transition | 12.6% / 43.3% | 17.6% / 61.8% |
+| nor2_1 | capacitance | 12.0% / 12.7% | 6.3% / 7.6% |
+| nor2_1 | delay | 14.0% / 237.1% | 24.7% / 668.1% |
+| nor2_1 | internal_power | 90.1% / 5735.7% | 88.0% / 2091.5% |
+| nor2_1 | internal_power, shipped convention | 8.6% / 8782.6% | 15.7% / 6617.8% |
+| nor2_1 | transition | 10.6% / 43.9% | 12.1% / 45.8% |
 
 ## Internal power: the shipped tables' convention, measured
 
