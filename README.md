@@ -320,7 +320,11 @@ at the load-dominated point the schematic's pull-up (pfet_01v8_hvt) is +17 % slo
 shipped tables, its pull-down -3.5 %. Left uncorrected, the models' diffusion resistance on top
 of extresist's adds +6.7 % and extresist's capacitances as written +2.3 % (then 11..20 %).
 The shipped internal power moves 1/2 C VDD^2 from the rising output's energy to the falling
-one's (measured slopes +0.50 / -0.50 VDD^2); compared in that convention. `tests/test_extract.py` extracts and LVS-checks
+one's (measured slopes +0.50 / -0.50 VDD^2); compared in that convention. Reported (no bound):
+ss 5.2..10.0 % for every cell but inv_1 18.8 % (schematic 16.6..35.5 %), ff 13.6..22.9 %
+(schematic 10.3..25.3 %); leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
+-3.96e-16 W at -40 C and Lucor's leakage reducer refuses it). dfxtp_1 setup/hold at tt by the
+shipped push-out definition: median |ours - shipped| 14.0 ps extracted, 42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks
 inv_1, nand2_1 and a21oi_1 (no ngspice; ~6 s of Magic and Netgen) and runs inv_1 and nand2_1
 against the shipped tables at tt (schematic and extracted RC: 16 decks, 92 s of ngspice analysis
 as recorded on this shared host). `make extracted` exits non-zero while a cell misses the bound.
