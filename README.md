@@ -448,6 +448,10 @@ ngspice).
   mean), per-sample thesis setup and the 99 % capture margin, leakage spread per state
   (`make montecarlo`: every cell; CI: one cell per footprint, its smallest drive -- the x2/x4
   are the x1's devices at m = k, and 100 op decks per cell cost ~0.3 s of start-up each).
+  Measured: every x2/x4 state's relative spread equals its x1's to the printed digit (INV `!A`
+  385.4 % at x1, x2 and x4): an instance with m = k takes one mismatch draw, scaled by k. A laid-out
+  x4 with four independently varying fingers would average towards half that spread, so the
+  netlists as written overstate the larger drives' leakage spread.
 - **Power** (`lucor/characterise/combinational.py`, `sequential.py`, `lucor/correlate/dynpower.py`):
   every arc deck integrates the supply current per edge; `internal_power` = supply energy
   of the edge, less C_load·VDD² on a rising output (STA's switching power); hidden power
