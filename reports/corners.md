@@ -10,24 +10,24 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 
 | corner | check | values | worst | median | outside |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | off-grid cell_fall | 210 | 7.66% | 0.76% | 2 |
-| tt_025C_1v80 | off-grid cell_rise | 210 | 4.37% | 0.38% | 0 |
-| tt_025C_1v80 | off-grid fall_transition | 210 | 5.56% | 0.39% | 0 |
-| tt_025C_1v80 | off-grid rise_transition | 210 | 3.69% | 0.20% | 0 |
+| tt_025C_1v80 | off-grid cell_fall | 340 | 7.66% | 0.66% | 3 |
+| tt_025C_1v80 | off-grid cell_rise | 330 | 4.37% | 0.27% | 0 |
+| tt_025C_1v80 | off-grid fall_transition | 340 | 5.56% | 0.63% | 0 |
+| tt_025C_1v80 | off-grid rise_transition | 330 | 3.69% | 0.25% | 0 |
 | tt_025C_1v80 | paths path_arrival | 18 | 2.36% | 1.44% | 0 |
 | tt_025C_1v80 | paths stage_delay | 126 | 8.05% | 2.56% | 0 |
 | tt_025C_1v80 | paths stage_slew | 126 | 15.58% | 7.39% | 99 |
-| ss_100C_1v60 | off-grid cell_fall | 210 | 3.60% | 1.06% | 0 |
-| ss_100C_1v60 | off-grid cell_rise | 210 | 7.94% | 1.13% | 5 |
-| ss_100C_1v60 | off-grid fall_transition | 210 | 8.24% | 0.88% | 0 |
-| ss_100C_1v60 | off-grid rise_transition | 210 | 4.62% | 0.65% | 0 |
+| ss_100C_1v60 | off-grid cell_fall | 340 | 4.24% | 1.05% | 0 |
+| ss_100C_1v60 | off-grid cell_rise | 330 | 9.75% | 1.11% | 14 |
+| ss_100C_1v60 | off-grid fall_transition | 340 | 8.24% | 0.92% | 0 |
+| ss_100C_1v60 | off-grid rise_transition | 330 | 4.62% | 0.66% | 0 |
 | ss_100C_1v60 | paths path_arrival | 18 | 7.16% | 5.51% | 0 |
 | ss_100C_1v60 | paths stage_delay | 126 | 11.73% | 8.41% | 45 |
 | ss_100C_1v60 | paths stage_slew | 126 | 12.74% | 7.50% | 99 |
-| ff_n40C_1v95 | off-grid cell_fall | 210 | 78.14% | 1.11% | 20 |
-| ff_n40C_1v95 | off-grid cell_rise | 210 | 3.76% | 0.37% | 0 |
-| ff_n40C_1v95 | off-grid fall_transition | 210 | 3.75% | 0.79% | 0 |
-| ff_n40C_1v95 | off-grid rise_transition | 210 | 4.08% | 0.23% | 0 |
+| ff_n40C_1v95 | off-grid cell_fall | 340 | 78.14% | 1.02% | 39 |
+| ff_n40C_1v95 | off-grid cell_rise | 330 | 3.76% | 0.36% | 0 |
+| ff_n40C_1v95 | off-grid fall_transition | 340 | 3.75% | 0.89% | 0 |
+| ff_n40C_1v95 | off-grid rise_transition | 330 | 4.08% | 0.29% | 0 |
 | ff_n40C_1v95 | paths path_arrival | 18 | 2.32% | 1.19% | 0 |
 | ff_n40C_1v95 | paths stage_delay | 126 | 11.84% | 5.71% | 54 |
 | ff_n40C_1v95 | paths stage_slew | 126 | 21.14% | 4.53% | 54 |
@@ -38,13 +38,21 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 |---|---|---|---|---|
 | lucor_aoi21_1 | 4.35% | 2.90% | 5.56% | 2.96% |
 | lucor_buf_1 | 2.25% | 2.17% | 1.75% | 1.59% |
+| lucor_buf_2 | 1.84% | 1.51% | 0.96% | 1.06% |
+| lucor_buf_4 | 2.16% | 2.01% | 1.52% | 1.78% |
+| lucor_dfrtp_1 | 1.07% | 0.84% | 1.69% | 0.23% |
 | lucor_dfxtp_1 | 1.40% | 1.04% | 1.16% | 0.28% |
 | lucor_ennand_1 | 3.96% | 3.65% | 3.05% | 3.69% |
 | lucor_inv_1 | 3.00% | 3.74% | 2.86% | 3.28% |
+| lucor_inv_2 | 3.90% | 3.44% | 2.58% | 3.43% |
 | lucor_inv_4 | 3.61% | 3.17% | 3.26% | 3.41% |
 | lucor_mux2_1 | 2.22% | 2.89% | 1.93% | 2.33% |
 | lucor_nand2_1 | 4.42% | 4.37% | 2.92% | 3.47% |
+| lucor_nand2_2 | 4.22% | 3.72% | 2.58% | 3.29% |
+| lucor_nand2_4 | 4.25% | 3.72% | 3.17% | 3.58% |
 | lucor_nor2_1 | 7.66% | 3.10% | 4.38% | 2.20% |
+| lucor_nor2_2 | 4.99% | 2.88% | 3.06% | 2.49% |
+| lucor_nor2_4 | 5.08% | 3.01% | 3.25% | 2.71% |
 
 ## tt_025C_1v80: off-grid values outside tolerance
 
@@ -54,12 +62,14 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 |---|---|---|---|---|---|---|---|---|
 | lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.00201 | 50.34 | 54.51 | -7.7% | -7.7% | 6.7e-06 |
 | lucor_nor2_1 A->Y when !B | cell_fall | 1.315 | 0.002637 | 59.73 | 63.11 | -5.4% | -5.4% | 1.9e-06 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 0.4123 | 0.00839 | 54.04 | 56.94 | -5.1% | -5.1% | 7.0e-07 |
 
 Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear lookup has the smallest worst error over SPICE points, in units of the off-grid bound: the table fit's own (grid and training set, lucor/characterise/fit.py) where it already exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded points); `at_*`: the point that binds it. `t_best` > 1: no table of the header's template on this grid passes -- the miss is the grid's; `ours_t`: the same measure for our table (SPICE's grid values).
 
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
 | lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.041 | 0.988 | 0.01118 | 0.1965 | 2.254 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 91 | 1.041 | 0.1225 | 0.02942 | 0.07283 | 2.255 |
 
 ## tt_025C_1v80: fitted tables (lucor/characterise/fit.py)
 
@@ -70,6 +80,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 10 | 4.28% | 2.05% |
 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 10 | 4.89% | 3.97% |
 | lucor_inv_1 A->Y | cell_fall | 10 | 5.07% | 3.00% |
+| lucor_inv_2 A->Y | cell_fall | 10 | 7.32% | 3.90% |
 | lucor_inv_4 A->Y | cell_fall | 10 | 7.04% | 3.61% |
 
 ## tt_025C_1v80: stage delays
@@ -86,13 +97,21 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 |---|---|---|---|---|
 | lucor_aoi21_1 | 3.21% | 3.34% | 8.24% | 4.01% |
 | lucor_buf_1 | 2.44% | 3.17% | 2.57% | 2.93% |
+| lucor_buf_2 | 4.24% | 2.99% | 2.44% | 2.29% |
+| lucor_buf_4 | 4.17% | 3.36% | 4.01% | 1.98% |
+| lucor_dfrtp_1 | 2.20% | 1.98% | 2.19% | 0.64% |
 | lucor_dfxtp_1 | 2.02% | 1.95% | 1.88% | 0.66% |
 | lucor_ennand_1 | 2.93% | 4.69% | 3.08% | 4.62% |
 | lucor_inv_1 | 3.08% | 3.70% | 2.28% | 3.14% |
+| lucor_inv_2 | 3.08% | 4.39% | 3.47% | 3.08% |
 | lucor_inv_4 | 3.46% | 4.81% | 2.74% | 3.97% |
 | lucor_mux2_1 | 2.70% | 3.87% | 2.20% | 3.27% |
 | lucor_nand2_1 | 3.30% | 7.94% | 4.01% | 3.29% |
+| lucor_nand2_2 | 2.97% | 9.75% | 2.62% | 3.26% |
+| lucor_nand2_4 | 3.26% | 8.27% | 3.82% | 4.00% |
 | lucor_nor2_1 | 3.60% | 3.35% | 7.66% | 3.74% |
+| lucor_nor2_2 | 3.83% | 3.49% | 3.12% | 2.79% |
+| lucor_nor2_4 | 3.65% | 3.74% | 2.66% | 3.89% |
 
 ## ss_100C_1v60: off-grid values outside tolerance
 
@@ -105,12 +124,23 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 | lucor_nand2_1 A->Y when B | cell_rise | 0.1571 | 0.003677 | 91.19 | 96.47 | -5.5% | -5.5% | 2.7e-06 |
 | lucor_nand2_1 A->Y when B | cell_rise | 0.9866 | 0.0003452 | 61.37 | 64.69 | -5.1% | -5.1% | 2.0e-07 |
 | lucor_nand2_1 A->Y when B | cell_rise | 0.4013 | 0.01129 | 228.26 | 244.04 | -6.5% | -6.5% | 9.6e-07 |
+| lucor_nand2_2 A->Y when B | cell_rise | 3.072 | 0.001082 | 49.08 | 54.39 | -9.7% | -9.8% | 3.9e-06 |
+| lucor_nand2_2 A->Y when B | cell_rise | 0.2858 | 0.01504 | 163.59 | 172.51 | -5.2% | -5.2% | 7.2e-07 |
+| lucor_nand2_2 A->Y when B | cell_rise | 3.712 | 0.007989 | 246.03 | 265.16 | -7.2% | -7.2% | 8.9e-07 |
+| lucor_nand2_2 A->Y when B | cell_rise | 1.238 | 0.002267 | 100.08 | 106.41 | -5.9% | -5.9% | 4.4e-06 |
+| lucor_nand2_2 A->Y when B | cell_rise | 1.142 | 0.005019 | 151.94 | 161.67 | -6.0% | -6.0% | 4.9e-07 |
+| lucor_nand2_4 A->Y when B | cell_rise | 3.518 | 0.276 | 1548.30 | 1672.84 | -7.4% | -7.4% | 3.9e-07 |
+| lucor_nand2_4 A->Y when B | cell_rise | 0.3332 | 0.01216 | 113.65 | 121.42 | -6.4% | -6.4% | 1.8e-06 |
+| lucor_nand2_4 A->Y when B | cell_rise | 2.623 | 0.001827 | 50.58 | 55.14 | -8.3% | -8.3% | 7.9e-06 |
+| lucor_nand2_4 A->Y when B | cell_rise | 0.1309 | 0.005054 | 57.11 | 60.36 | -5.4% | -5.4% | 4.6e-07 |
 
 Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear lookup has the smallest worst error over SPICE points, in units of the off-grid bound: the table fit's own (grid and training set, lucor/characterise/fit.py) where it already exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded points); `at_*`: the point that binds it. `t_best` > 1: no table of the header's template on this grid passes -- the miss is the grid's; `ours_t`: the same measure for our table (SPICE's grid values).
 
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
 | lucor_nand2_1 A->Y when B | cell_rise | 91 | 1.021 | 1.775 | 0.01582 | 0.5487 | 2.105 |
+| lucor_nand2_2 A->Y when B | cell_rise | 91 | 1.02 | 5 | 0.001424 | 0.03206 | 2.102 |
+| lucor_nand2_4 A->Y when B | cell_rise | 91 | 1.021 | 5 | 0.1782 | 1.506 | 2.105 |
 
 ## ss_100C_1v60: fitted tables (lucor/characterise/fit.py)
 
@@ -136,6 +166,8 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_aoi21_1 B1->Y when A1&!A2 | fall_transition | 10 | 3.45% | 3.32% |
 | lucor_aoi21_1 B1->Y when A1&!A2 | rise_transition | 10 | 4.05% | 3.80% |
 | lucor_buf_1 A->Y | cell_fall | 10 | 3.98% | 2.44% |
+| lucor_buf_2 A->Y | rise_transition | 10 | 2.50% | 2.29% |
+| lucor_buf_4 A->Y | rise_transition | 10 | 4.19% | 1.98% |
 | lucor_ennand_1 A->Y when EN | cell_fall | 10 | 3.47% | 2.93% |
 | lucor_ennand_1 A->Y when EN | fall_transition | 10 | 3.74% | 2.09% |
 | lucor_ennand_1 A->Y when EN | rise_transition | 10 | 4.81% | 4.62% |
@@ -146,6 +178,10 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_inv_1 A->Y | cell_rise | 10 | 7.54% | 3.70% |
 | lucor_inv_1 A->Y | fall_transition | 10 | 4.75% | 2.28% |
 | lucor_inv_1 A->Y | rise_transition | 10 | 6.08% | 3.14% |
+| lucor_inv_2 A->Y | cell_fall | 10 | 5.40% | 3.08% |
+| lucor_inv_2 A->Y | cell_rise | 10 | 6.92% | 4.39% |
+| lucor_inv_2 A->Y | fall_transition | 10 | 5.85% | 3.47% |
+| lucor_inv_2 A->Y | rise_transition | 10 | 5.24% | 3.08% |
 | lucor_inv_4 A->Y | cell_fall | 10 | 6.53% | 3.46% |
 | lucor_inv_4 A->Y | cell_rise | 10 | 6.88% | 4.81% |
 | lucor_inv_4 A->Y | fall_transition | 10 | 3.81% | 2.74% |
@@ -164,6 +200,18 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_nand2_1 B->Y when A | cell_fall | 10 | 5.77% | 3.30% |
 | lucor_nand2_1 B->Y when A | cell_rise | 10 | 6.81% | 3.86% |
 | lucor_nand2_1 B->Y when A | rise_transition | 10 | 5.62% | 3.29% |
+| lucor_nand2_2 A->Y when B | cell_fall | 10 | 4.30% | 2.97% |
+| lucor_nand2_2 A->Y when B | fall_transition | 10 | 4.66% | 2.16% |
+| lucor_nand2_2 A->Y when B | rise_transition | 10 | 5.48% | 3.26% |
+| lucor_nand2_2 B->Y when A | cell_fall | 10 | 4.93% | 2.50% |
+| lucor_nand2_2 B->Y when A | cell_rise | 10 | 6.13% | 3.47% |
+| lucor_nand2_2 B->Y when A | rise_transition | 10 | 5.34% | 2.62% |
+| lucor_nand2_4 A->Y when B | cell_fall | 10 | 5.88% | 3.26% |
+| lucor_nand2_4 A->Y when B | fall_transition | 10 | 3.90% | 2.82% |
+| lucor_nand2_4 A->Y when B | rise_transition | 10 | 5.40% | 4.00% |
+| lucor_nand2_4 B->Y when A | cell_fall | 10 | 5.95% | 3.03% |
+| lucor_nand2_4 B->Y when A | cell_rise | 10 | 7.57% | 3.89% |
+| lucor_nand2_4 B->Y when A | rise_transition | 10 | 6.33% | 3.68% |
 | lucor_nor2_1 A->Y when !B | cell_fall | 10 | 4.82% | 3.34% |
 | lucor_nor2_1 A->Y when !B | cell_rise | 10 | 4.28% | 3.35% |
 | lucor_nor2_1 A->Y when !B | fall_transition | 10 | 7.66% | 7.66% |
@@ -171,6 +219,21 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_nor2_1 B->Y when !A | cell_fall | 10 | 5.18% | 3.60% |
 | lucor_nor2_1 B->Y when !A | cell_rise | 10 | 5.69% | 3.17% |
 | lucor_nor2_1 B->Y when !A | fall_transition | 10 | 4.08% | 2.49% |
+| lucor_nor2_2 A->Y when !B | cell_fall | 10 | 6.55% | 3.83% |
+| lucor_nor2_2 A->Y when !B | cell_rise | 10 | 6.44% | 3.49% |
+| lucor_nor2_2 A->Y when !B | fall_transition | 10 | 4.76% | 3.12% |
+| lucor_nor2_2 A->Y when !B | rise_transition | 10 | 4.23% | 2.79% |
+| lucor_nor2_2 B->Y when !A | cell_fall | 10 | 5.72% | 3.06% |
+| lucor_nor2_2 B->Y when !A | cell_rise | 10 | 4.45% | 2.91% |
+| lucor_nor2_2 B->Y when !A | fall_transition | 10 | 4.43% | 2.16% |
+| lucor_nor2_2 B->Y when !A | rise_transition | 10 | 4.42% | 2.08% |
+| lucor_nor2_4 A->Y when !B | cell_fall | 10 | 5.07% | 3.65% |
+| lucor_nor2_4 A->Y when !B | cell_rise | 10 | 4.99% | 3.74% |
+| lucor_nor2_4 A->Y when !B | fall_transition | 10 | 3.59% | 2.51% |
+| lucor_nor2_4 A->Y when !B | rise_transition | 10 | 4.26% | 2.44% |
+| lucor_nor2_4 B->Y when !A | cell_fall | 10 | 5.32% | 3.10% |
+| lucor_nor2_4 B->Y when !A | cell_rise | 10 | 5.33% | 3.25% |
+| lucor_nor2_4 B->Y when !A | fall_transition | 10 | 4.35% | 2.66% |
 
 ## ss_100C_1v60: stage delays
 
@@ -186,13 +249,21 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 |---|---|---|---|---|
 | lucor_aoi21_1 | 10.56% | 2.57% | 3.75% | 2.65% |
 | lucor_buf_1 | 2.02% | 1.09% | 2.41% | 1.86% |
+| lucor_buf_2 | 1.86% | 1.36% | 1.00% | 0.71% |
+| lucor_buf_4 | 1.73% | 2.40% | 2.16% | 1.77% |
+| lucor_dfrtp_1 | 1.26% | 0.85% | 1.76% | 0.23% |
 | lucor_dfxtp_1 | 1.47% | 0.87% | 1.22% | 0.31% |
 | lucor_ennand_1 | 45.44% | 3.43% | 2.33% | 2.86% |
 | lucor_inv_1 | 9.96% | 3.62% | 3.48% | 2.33% |
+| lucor_inv_2 | 9.57% | 3.35% | 3.36% | 2.66% |
 | lucor_inv_4 | 8.78% | 3.01% | 2.74% | 2.61% |
 | lucor_mux2_1 | 2.43% | 3.67% | 1.91% | 2.72% |
 | lucor_nand2_1 | 6.57% | 3.76% | 2.77% | 3.73% |
+| lucor_nand2_2 | 18.08% | 3.10% | 2.69% | 3.09% |
+| lucor_nand2_4 | 16.82% | 3.62% | 3.35% | 3.30% |
 | lucor_nor2_1 | 78.14% | 2.71% | 2.68% | 4.08% |
+| lucor_nor2_2 | 22.90% | 2.88% | 3.09% | 2.35% |
+| lucor_nor2_4 | 23.92% | 2.94% | 3.18% | 2.19% |
 
 ## ff_n40C_1v95: off-grid values outside tolerance
 
@@ -208,11 +279,19 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 | lucor_inv_1 A->Y | cell_fall | 1.135 | 0.009276 | 59.60 | 66.20 | -10.0% | -10.0% | 5.7e-06 |
 | lucor_inv_1 A->Y | cell_fall | 0.4701 | 0.02636 | 159.35 | 168.47 | -5.4% | -5.4% | 2.8e-06 |
 | lucor_inv_1 A->Y | cell_fall | 0.7397 | 0.00491 | 30.17 | 33.30 | -9.4% | -9.4% | 1.6e-05 |
+| lucor_inv_2 A->Y | cell_fall | 0.4135 | 0.007897 | 31.53 | 34.21 | -7.9% | -7.9% | 1.1e-05 |
+| lucor_inv_2 A->Y | cell_fall | 1.071 | 0.004158 | -28.75 | -26.24 | 9.6% | 9.6% | 3.2e-06 |
 | lucor_inv_4 A->Y | cell_fall | 1.136 | 0.00879 | -31.08 | -28.57 | 8.8% | 8.8% | 4.4e-06 |
 | lucor_inv_4 A->Y | cell_fall | 1.268 | 0.05787 | 106.98 | 113.04 | -5.4% | -5.4% | 4.9e-07 |
 | lucor_nand2_1 A->Y when B | cell_fall | 1.081 | 0.06027 | 468.67 | 493.88 | -5.1% | -5.1% | 3.6e-08 |
 | lucor_nand2_1 A->Y when B | cell_fall | 0.4053 | 0.001739 | 25.62 | 27.42 | -6.6% | -6.6% | 4.2e-07 |
 | lucor_nand2_1 B->Y when A | cell_fall | 1.027 | 0.02627 | 244.45 | 258.73 | -5.5% | -5.5% | 7.3e-08 |
+| lucor_nand2_2 A->Y when B | cell_fall | 1.013 | 0.004968 | 13.27 | 16.20 | -18.1% | -18.1% | 3.2e-06 |
+| lucor_nand2_2 A->Y when B | cell_fall | 1.18 | 0.02491 | 141.65 | 150.15 | -5.7% | -5.7% | 2.5e-06 |
+| lucor_nand2_2 A->Y when B | cell_fall | 0.4868 | 0.00902 | 57.92 | 61.44 | -5.7% | -5.7% | 4.0e-06 |
+| lucor_nand2_2 B->Y when A | cell_fall | 0.7585 | 0.00533 | 30.40 | 32.25 | -5.7% | -5.7% | 2.6e-06 |
+| lucor_nand2_4 A->Y when B | cell_fall | 0.8916 | 0.00871 | 13.28 | 15.97 | -16.8% | -16.8% | 2.6e-05 |
+| lucor_nand2_4 B->Y when A | cell_fall | 0.4188 | 0.0197 | 62.82 | 66.50 | -5.5% | -5.5% | 8.0e-06 |
 | lucor_nor2_1 A->Y when !B | cell_fall | 0.2205 | 0.002192 | 22.78 | 24.24 | -6.0% | -6.0% | 5.7e-06 |
 | lucor_nor2_1 A->Y when !B | cell_fall | 0.4587 | 0.001337 | 0.44 | 2.02 | -78.1% | -78.1% | 3.8e-04 |
 | lucor_nor2_1 A->Y when !B | cell_fall | 0.9455 | 0.002356 | -21.06 | -17.71 | 18.9% | 18.9% | 1.4e-05 |
@@ -220,6 +299,17 @@ Delays in ps. `interp_err`: the bilinear interpolation of the written table at t
 | lucor_nor2_1 A->Y when !B | cell_fall | 0.2039 | 0.00191 | 20.82 | 22.08 | -5.7% | -5.7% | 5.3e-06 |
 | lucor_nor2_1 B->Y when !A | cell_fall | 0.5306 | 0.005531 | 57.19 | 60.55 | -5.5% | -5.6% | 6.8e-06 |
 | lucor_nor2_1 B->Y when !A | cell_fall | 0.9556 | 0.01201 | 101.75 | 109.75 | -7.3% | -7.3% | 4.5e-06 |
+| lucor_nor2_2 A->Y when !B | cell_fall | 0.439 | 0.001602 | -6.40 | -5.21 | 22.9% | 22.9% | 6.6e-05 |
+| lucor_nor2_2 A->Y when !B | cell_fall | 0.1957 | 0.01191 | 47.47 | 50.22 | -5.5% | -5.5% | 2.3e-06 |
+| lucor_nor2_2 A->Y when !B | cell_fall | 0.3332 | 0.004607 | 19.93 | 21.55 | -7.5% | -7.5% | 1.9e-05 |
+| lucor_nor2_2 A->Y when !B | cell_fall | 0.4018 | 0.06337 | 173.05 | 182.74 | -5.3% | -5.3% | 2.9e-06 |
+| lucor_nor2_2 B->Y when !A | cell_fall | 0.4911 | 0.005743 | 34.49 | 36.89 | -6.5% | -6.5% | 6.9e-06 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 0.5242 | 0.008279 | 6.32 | 8.30 | -23.9% | -23.9% | 6.1e-05 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 0.4123 | 0.009836 | 17.25 | 19.66 | -12.3% | -12.3% | 2.5e-05 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 0.1892 | 0.004001 | 12.62 | 13.63 | -7.4% | -7.4% | 1.4e-05 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 0.1901 | 0.02039 | 42.56 | 45.01 | -5.4% | -5.4% | 2.1e-06 |
+| lucor_nor2_4 B->Y when !A | cell_fall | 0.3592 | 0.004039 | 20.46 | 21.74 | -5.9% | -5.9% | 1.9e-05 |
+| lucor_nor2_4 B->Y when !A | cell_fall | 0.4287 | 0.05006 | 100.62 | 106.42 | -5.4% | -5.4% | 1.1e-06 |
 
 Could any table on this grid pass? A linear program finds the 7x7 table whose bilinear lookup has the smallest worst error over SPICE points, in units of the off-grid bound: the table fit's own (grid and training set, lucor/characterise/fit.py) where it already exceeds 1, else `lucor/correlate/tablebound.py` (grid, every cell's centre and 60 seeded points); `at_*`: the point that binds it. `t_best` > 1: no table of the header's template on this grid passes -- the miss is the grid's; `ours_t`: the same measure for our table (SPICE's grid values).
 
@@ -230,11 +320,20 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 91 | 1.548 | 0.08067 | 0.00564 | 0.03929 | 3.533 |
 | lucor_ennand_1 EN->Y when A | cell_fall | 91 | 1.198 | 0.6507 | 0.003101 | 0.04249 | 2.933 |
 | lucor_inv_1 A->Y | cell_fall | 91 | 1.708 | 0.988 | 0.1336 | 0.6183 | 4.637 |
+| lucor_inv_2 A->Y | cell_fall | 91 | 1.708 | 0.01 | 0.002705 | 0.00994 | 4.636 |
 | lucor_inv_4 A->Y | cell_fall | 91 | 1.707 | 0.6507 | 0.1527 | 0.2386 | 4.636 |
 | lucor_nand2_1 A->Y when B | cell_fall | 91 | 1.147 | 0.1225 | 0.2018 | 0.7586 | 2.795 |
 | lucor_nand2_1 B->Y when A | cell_fall | 91 | 1.198 | 0.01 | 0.007149 | 0.03787 | 2.933 |
+| lucor_nand2_2 A->Y when B | cell_fall | 91 | 1.147 | 0.05313 | 0.175 | 0.3331 | 2.795 |
+| lucor_nand2_2 B->Y when A | cell_fall | 91 | 1.198 | 0.02305 | 0.4034 | 0.7297 | 2.934 |
+| lucor_nand2_4 A->Y when B | cell_fall | 91 | 1.146 | 0.1225 | 0.02856 | 0.06439 | 2.793 |
+| lucor_nand2_4 B->Y when A | cell_fall | 91 | 1.198 | 0.02305 | 0.06582 | 0.07454 | 2.932 |
 | lucor_nor2_1 A->Y when !B | cell_fall | 91 | 1.728 | 0.05313 | 0.04586 | 0.1268 | 4.174 |
 | lucor_nor2_1 B->Y when !A | cell_fall | 91 | 1.325 | 1.5 | 0.003744 | -0.006142 | 3.345 |
+| lucor_nor2_2 A->Y when !B | cell_fall | 91 | 1.729 | 1.5 | 0.01725 | 0.03684 | 4.177 |
+| lucor_nor2_2 B->Y when !A | cell_fall | 91 | 1.325 | 1.5 | 0.007485 | -0.006166 | 3.344 |
+| lucor_nor2_4 A->Y when !B | cell_fall | 91 | 1.73 | 0.1225 | 0.07949 | 0.09022 | 4.183 |
+| lucor_nor2_4 B->Y when !A | cell_fall | 91 | 1.325 | 0.6507 | 0.1832 | 0.2768 | 3.343 |
 
 ## ff_n40C_1v95: fitted tables (lucor/characterise/fit.py)
 
