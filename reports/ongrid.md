@@ -2,7 +2,7 @@
 
 Every timing table value of every arc (the flip-flop's CLK->Q included) at the table's own grid points: characterisation's SPICE value (lucor/characterise/, the sampled value where a fitted table was written) against the reference family (lucor/reference/), which shares no deck builder, template, step rule, measurement or numerical setting with it. 
 
-Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 4116 values; delay worst 2.517 %, median 0.0044 %; transition worst 0.301 %, median 0.0045 %; outside: 0.
+Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6468 values; delay worst 2.517 %, median 0.0041 %; transition worst 0.301 %, median 0.0043 %; outside: 0.
 
 | cell | table | points | worst | median | worst_of_bound | outside |
 |---|---|---|---|---|---|---|
@@ -14,6 +14,18 @@ Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 4116 values; delay wor
 | lucor_buf_1 | cell_rise | 49 | 0.043% | 0.006% | 0.09 | 0 |
 | lucor_buf_1 | fall_transition | 49 | 0.088% | 0.005% | 0.09 | 0 |
 | lucor_buf_1 | rise_transition | 49 | 0.034% | 0.005% | 0.03 | 0 |
+| lucor_buf_2 | cell_fall | 49 | 0.012% | 0.003% | 0.02 | 0 |
+| lucor_buf_2 | cell_rise | 49 | 0.028% | 0.005% | 0.06 | 0 |
+| lucor_buf_2 | fall_transition | 49 | 0.046% | 0.005% | 0.05 | 0 |
+| lucor_buf_2 | rise_transition | 49 | 0.042% | 0.004% | 0.04 | 0 |
+| lucor_buf_4 | cell_fall | 49 | 0.012% | 0.003% | 0.02 | 0 |
+| lucor_buf_4 | cell_rise | 49 | 0.028% | 0.005% | 0.06 | 0 |
+| lucor_buf_4 | fall_transition | 49 | 0.046% | 0.005% | 0.05 | 0 |
+| lucor_buf_4 | rise_transition | 49 | 0.043% | 0.004% | 0.04 | 0 |
+| lucor_dfrtp_1 | cell_fall | 49 | 0.044% | 0.005% | 0.09 | 0 |
+| lucor_dfrtp_1 | cell_rise | 49 | 0.081% | 0.005% | 0.16 | 0 |
+| lucor_dfrtp_1 | fall_transition | 49 | 0.024% | 0.005% | 0.02 | 0 |
+| lucor_dfrtp_1 | rise_transition | 49 | 0.025% | 0.002% | 0.02 | 0 |
 | lucor_dfxtp_1 | cell_fall | 49 | 0.044% | 0.005% | 0.09 | 0 |
 | lucor_dfxtp_1 | cell_rise | 49 | 0.082% | 0.005% | 0.16 | 0 |
 | lucor_dfxtp_1 | fall_transition | 49 | 0.033% | 0.005% | 0.03 | 0 |
@@ -26,6 +38,10 @@ Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 4116 values; delay wor
 | lucor_inv_1 | cell_rise | 49 | 0.023% | 0.003% | 0.04 | 0 |
 | lucor_inv_1 | fall_transition | 49 | 0.192% | 0.005% | 0.17 | 0 |
 | lucor_inv_1 | rise_transition | 49 | 0.037% | 0.005% | 0.04 | 0 |
+| lucor_inv_2 | cell_fall | 49 | 0.019% | 0.004% | 0.04 | 0 |
+| lucor_inv_2 | cell_rise | 49 | 0.027% | 0.003% | 0.05 | 0 |
+| lucor_inv_2 | fall_transition | 49 | 0.198% | 0.004% | 0.18 | 0 |
+| lucor_inv_2 | rise_transition | 49 | 0.036% | 0.004% | 0.04 | 0 |
 | lucor_inv_4 | cell_fall | 49 | 0.020% | 0.004% | 0.04 | 0 |
 | lucor_inv_4 | cell_rise | 49 | 0.021% | 0.003% | 0.04 | 0 |
 | lucor_inv_4 | fall_transition | 49 | 0.184% | 0.004% | 0.17 | 0 |
@@ -38,20 +54,36 @@ Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 4116 values; delay wor
 | lucor_nand2_1 | cell_rise | 98 | 0.025% | 0.002% | 0.05 | 0 |
 | lucor_nand2_1 | fall_transition | 98 | 0.045% | 0.003% | 0.04 | 0 |
 | lucor_nand2_1 | rise_transition | 98 | 0.035% | 0.004% | 0.04 | 0 |
+| lucor_nand2_2 | cell_fall | 98 | 0.014% | 0.003% | 0.03 | 0 |
+| lucor_nand2_2 | cell_rise | 98 | 0.026% | 0.003% | 0.05 | 0 |
+| lucor_nand2_2 | fall_transition | 98 | 0.046% | 0.003% | 0.05 | 0 |
+| lucor_nand2_2 | rise_transition | 98 | 0.036% | 0.004% | 0.04 | 0 |
+| lucor_nand2_4 | cell_fall | 98 | 0.015% | 0.002% | 0.03 | 0 |
+| lucor_nand2_4 | cell_rise | 98 | 0.027% | 0.002% | 0.05 | 0 |
+| lucor_nand2_4 | fall_transition | 98 | 0.046% | 0.003% | 0.05 | 0 |
+| lucor_nand2_4 | rise_transition | 98 | 0.036% | 0.004% | 0.04 | 0 |
 | lucor_nor2_1 | cell_fall | 98 | 0.055% | 0.005% | 0.08 | 0 |
 | lucor_nor2_1 | cell_rise | 98 | 0.014% | 0.003% | 0.03 | 0 |
 | lucor_nor2_1 | fall_transition | 98 | 0.274% | 0.007% | 0.16 | 0 |
 | lucor_nor2_1 | rise_transition | 98 | 0.016% | 0.003% | 0.02 | 0 |
+| lucor_nor2_2 | cell_fall | 98 | 0.055% | 0.005% | 0.08 | 0 |
+| lucor_nor2_2 | cell_rise | 98 | 0.014% | 0.003% | 0.03 | 0 |
+| lucor_nor2_2 | fall_transition | 98 | 0.246% | 0.006% | 0.16 | 0 |
+| lucor_nor2_2 | rise_transition | 98 | 0.016% | 0.003% | 0.02 | 0 |
+| lucor_nor2_4 | cell_fall | 98 | 0.053% | 0.005% | 0.08 | 0 |
+| lucor_nor2_4 | cell_rise | 98 | 0.016% | 0.003% | 0.03 | 0 |
+| lucor_nor2_4 | fall_transition | 98 | 0.255% | 0.007% | 0.18 | 0 |
+| lucor_nor2_4 | rise_transition | 98 | 0.014% | 0.003% | 0.01 | 0 |
 
 Closest to their bound:
 
 | arc | table | slew | load | char | reference | err | diff_ps | bound_ps |
 |---|---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 B1->Y when !A1&!A2 | fall_transition | 0.01 | 0.000596 | 0.005828 | 0.005844 | -0.279% | -0.01629 | 0.1 |
-| lucor_dfxtp_1 CLK->Q | cell_rise | 0.2823 | 0.03443 | 0.3846 | 0.3843 | +0.082% | 0.3147 | 1.922 |
 | lucor_inv_4 A->Y | fall_transition | 0.02305 | 0.004881 | 0.00905 | 0.009067 | -0.184% | -0.01668 | 0.1 |
 | lucor_inv_1 A->Y | fall_transition | 0.02305 | 0.001221 | 0.009052 | 0.00907 | -0.192% | -0.01738 | 0.1 |
 | lucor_aoi21_1 B1->Y when !A1&A2 | fall_transition | 0.01 | 0.000596 | 0.005832 | 0.005849 | -0.301% | -0.01762 | 0.1 |
+| lucor_nor2_4 B->Y when !A | fall_transition | 0.02305 | 0.002402 | 0.01017 | 0.01019 | -0.179% | -0.01825 | 0.1019 |
+| lucor_inv_2 A->Y | fall_transition | 0.02305 | 0.002441 | 0.009051 | 0.009069 | -0.198% | -0.01797 | 0.1 |
 | lucor_aoi21_1 B1->Y when !A1&!A2 | fall_transition | 0.02305 | 0.000596 | 0.00779 | 0.007809 | -0.231% | -0.01804 | 0.1 |
 | lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 0.6507 | 0.05255 | 0.577 | 0.5765 | +0.092% | 0.5295 | 2.883 |
 | lucor_mux2_1 S->Y when A0&!A1 | cell_fall | 0.2823 | 0.0008075 | 0.1049 | 0.105 | -0.098% | -0.1025 | 0.5248 |
