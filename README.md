@@ -11,7 +11,7 @@ make lib     # installs missing Python packages, characterises every cell at tt,
 make test    # the tests (.ci/run calls this with a fresh, empty cache)
 ```
 
-`make test-fast` runs the pure, error and golden tests (no characterisation, ~20 s);
+`make test-fast` runs the pure, error and golden tests (no characterisation, 14-20 s);
 every test that needs the session's characterisation or pool is marked `slow`. The
 golden tests (`tests/test_golden.py`) compare the text Lucor writes (an arc deck, a
 Liberty header and cell group, `vars.tcl`) and what it parses (OpenSTA 3.1 output
@@ -19,12 +19,14 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 `tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
 rewrites them for review in the diff.
 
-CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, the other six
-cores of this host running other work): 2765 s (46 min) with 8 workers, 3044 s (51 min) with
-2 workers; `.ci/run` uses 4 workers per usable core. 5301 decks, 3627 s of ngspice
-analysis (2 workers); the rest is ~0.25 s of process start and model parsing per deck
-(measured), table fitting, OpenSTA and Yosys. Under the 60-minute mark, over the
-30-minute aim (issue 17). `make test` ends with the ngspice time of its costliest tests.
+CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
+other six cores of this host running other work): 2565 s (43 min) for 298 tests and 7127 decks
+simulated afresh, with the drive ladder, tie cells, the reset flip-flop, pulse widths,
+recovery/removal, the Verilog playback and the extraction tests (before them: 2557 s for 152
+tests and 5175 decks; the trimmed model includes and the Monte Carlo leakage sample paid for most
+of the growth). `.ci/run` uses 4 workers per usable core (measured earlier on 2 pinned cores:
+2 workers 3044 s, 8 workers 2765 s). Under the 60-minute mark, over the 30-minute aim (issue
+17). `make test` ends with the ngspice time of its costliest tests.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
