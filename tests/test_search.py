@@ -59,3 +59,16 @@ def test_golden_min_finds_the_vertex_to_its_tolerance():
     x, fx = _golden_min(f, 0.0, 2.0, 10.0, f(2.0), 0.01, "parabola")
     assert abs(x - 3.3) <= 0.01 and fx == pytest.approx(f(x))
     assert len(calls) < 25                   # ~ln(10 / 0.01) / ln(golden ratio) probes
+
+
+def test_sign_bracket_walks_towards_the_sign_change():
+    """sign_bracket: from a positive start it walks in `direction`, from a
+    non-positive one the other way; it returns the negative side first."""
+    from lucor.characterise.sequential import sign_bracket
+
+    def f(x):
+        return 5.0 - x          # positive below 5, negative above
+    x_neg, f_neg, x_pos, f_pos = sign_bracket(f, 0.0, f(0.0), 1.0, +1, 100.0)
+    assert f_neg < 0 < f_pos and x_pos < 5.0 < x_neg
+    x_neg, f_neg, x_pos, f_pos = sign_bracket(f, 9.0, f(9.0), 1.0, +1, 100.0)
+    assert f_neg < 0 < f_pos and x_pos < 5.0 < x_neg <= 9.0          # walked down from 9

@@ -663,6 +663,18 @@ def expand_bracket(f, x0: float, f0: float, step: float, direction: int, stop, l
     return x, fx, x, fx
 
 
+def sign_bracket(f, x0: float, f0: float, step: float, direction: int, limit: float):
+    """Walk from (x0, f0) to a sign change of f (expand_bracket): in
+    `direction` while f > 0 at the start, the other way otherwise.  Returns
+    (x_neg, f_neg, x_pos, f_pos): the walk's point on the negative side and
+    the one on the positive side; the caller checks that they bracket."""
+    if f0 > 0:
+        x_pos, f_pos, x_neg, f_neg = expand_bracket(f, x0, f0, step, direction, lambda v: v < 0, limit)
+    else:
+        x_neg, f_neg, x_pos, f_pos = expand_bracket(f, x0, f0, step, -direction, lambda v: v > 0, limit)
+    return x_neg, f_neg, x_pos, f_pos
+
+
 def _golden_min(f, a, b, c, fb, xatol, label):
     """Golden-section search inside a bracket a < b < c with f(b) <= f(a),
     f(c); stops when c - a <= xatol.  Returns (x, f(x))."""
@@ -793,11 +805,8 @@ def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
     def g(x):
         return ho(x).cq - hold_target
 
-    g0 = g(0.0)
-    if g0 > 0:      # C->Q above the target with data leaving at the edge: walk earlier
-        x_hi, g_hi, x_lo, g_lo = expand_bracket(g, 0.0, g0, t_c_cq, -1, lambda v: v < 0, x_settled)
-    else:
-        x_lo, g_lo, x_hi, g_hi = expand_bracket(g, 0.0, g0, t_c_cq, +1, lambda v: v > 0, x_settled)
+    # C->Q above the target with data leaving at the edge: walk earlier
+    x_lo, g_lo, x_hi, g_hi = sign_bracket(g, 0.0, g(0.0), t_c_cq, -1, x_settled)
     if not (g_lo < 0 < g_hi):
         raise CharacterisationError(f"{name}: hold search did not bracket C->Q = "
                                     f"{hold_target:.5g} (g({x_lo:.5g})={g_lo:.4g}, g({x_hi:.5g})={g_hi:.4g})")
@@ -879,23 +888,15 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
         return g(min(w_ref * math.exp(u), width_max))
 
     limit = math.log(width_max / w_ref)
-    g0 = gu(0.0)
-    if g0 > 0:      # fails at the start: walk to wider pulses
-        u_a, g_a, u_b, g_b = expand_bracket(gu, 0.0, g0, PULSE_WALK_STEP, +1, lambda v: v < 0, limit)
-    else:
-        u_a, g_a, u_b, g_b = expand_bracket(gu, 0.0, g0, PULSE_WALK_STEP, -1, lambda v: v > 0, limit)
+    # fails at the start: walk to wider pulses
+    u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), PULSE_WALK_STEP, +1, limit)
     if not (g_a > 0) != (g_b > 0):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g} (W from "
                                     f"{w_ref * math.exp(min(u_a, u_b)):.4g} to {w_ref * math.exp(max(u_a, u_b)):.4g})")
     w_a, w_b = sorted(min(w_ref * math.exp(u), width_max) for u in (u_a, u_b))
-    w = brentq(g, w_a, w_b, xtol=PULSE_XTOL_PS * 1e-12 / t, rtol=4 * np.finfo(float).eps)
     # written: the passing end of brentq's last bracket (the narrowest
     # evaluated pulse that passes), within 2 PULSE_XTOL_PS of one that fails
-    w_pass = min(e.x for e in ev.memo.values() if e.cq < target and e.x >= w * (1 - 1e-12))
-    w_fail = max(e.x for e in ev.memo.values() if e.cq > target and e.x < w_pass)
-    if w_pass - w_fail > 2 * PULSE_XTOL_PS * 1e-12 / t * (1 + 1e-6):
-        raise CharacterisationError(f"{name}: brentq's last bracket {w_fail:.6g}..{w_pass:.6g} is wider than "
-                                    f"2 x {PULSE_XTOL_PS} ps")
+    w_pass, w_fail = _root_end(ev, g, w_a, w_b, lambda v: v < 0, name, PULSE_XTOL_PS)
     trace = tuple((e.x, e.cq, e.captured) for e in sorted(ev.memo.values(), key=lambda e: e.x))
     return PulseWidth(pulse, "rise" if new else "fall", slew, load, w_pass, w_fail, wide.cq, target, width_max,
                       ev.decks, ev.cached, ev.sim_time, ev.cached_time, trace)
@@ -967,19 +968,21 @@ class ResetRelease:
     trace: tuple              # ((T_R-C, C->Q, captured, Q peak / VDD), ...) by T_R-C
 
 
-def _root_end(ev, f, lo: float, hi: float, good, name: str) -> float:
-    """brentq of f on [lo, hi] to RELEASE_XTOL_PS, then the evaluated offset
-    on the `good` side of the root nearest to it (the written value: the
-    end of brentq's last bracket that passes)."""
-    x = brentq(f, lo, hi, xtol=RELEASE_XTOL_PS * 1e-12 / ev.args[0].t, rtol=4 * np.finfo(float).eps)
+def _root_end(ev, f, lo: float, hi: float, good, name: str, xtol_ps: float) -> tuple:
+    """brentq of f on [lo, hi] to `xtol_ps`, then (the evaluated point on
+    the `good` side of the root nearest to it -- the written value, the end
+    of brentq's last bracket that passes -- and the failing point nearest to
+    that one); the two within 2 xtol_ps, else a named error."""
+    xtol = xtol_ps * 1e-12 / ev.args[0].t
+    x = brentq(f, lo, hi, xtol=xtol, rtol=4 * np.finfo(float).eps)
     ok = [e.x for e in ev.memo.values() if good(f(e.x))]
     bad = [e.x for e in ev.memo.values() if not good(f(e.x))]
     near = min(ok, key=lambda v: abs(v - x))
-    gap = min(abs(near - b) for b in bad)
-    if gap > 2 * RELEASE_XTOL_PS * 1e-12 / ev.args[0].t * (1 + 1e-6):
-        raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {gap:.4g} wide (> 2 x "
-                                    f"{RELEASE_XTOL_PS} ps)")
-    return near
+    fail = min(bad, key=lambda b: abs(near - b))
+    if abs(near - fail) > 2 * xtol * (1 + 1e-6):
+        raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {abs(near - fail):.4g} wide "
+                                    f"(> 2 x {xtol_ps} ps)")
+    return near, fail
 
 
 def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,
@@ -1007,14 +1010,11 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
         return ev(x).qpk - REMOVAL_Q_MAX
 
     x0 = min(RELEASE_START * t_c, x_set)
-    g0 = g(x0)
-    if g0 > 0:          # a slow clear ramp still rising at the edge: walk to earlier releases
-        x_near, g_near, x_far, g_far = expand_bracket(g, x0, g0, RELEASE_STEP * t_c, +1, lambda v: v < 0, x_set)
-    else:
-        x_far, g_far, x_near, g_near = expand_bracket(g, x0, g0, RELEASE_STEP * t_c, -1, lambda v: v > 0, x_set)
+    # a slow clear ramp still rising at the edge: walk to earlier releases
+    x_far, g_far, x_near, g_near = sign_bracket(g, x0, g(x0), RELEASE_STEP * t_c, +1, x_set)
     if not g_far < 0 < g_near:
         raise CharacterisationError(f"{name}: recovery search did not bracket C->Q = {target:.5g}")
-    x_rec = _root_end(ev, g, x_near, x_far, lambda v: v < 0, f"{name} recovery")
+    x_rec, _ = _root_end(ev, g, x_near, x_far, lambda v: v < 0, f"{name} recovery", RELEASE_XTOL_PS)
     if h(x_near) < 0:       # the recovery walk's failing end already keeps Q cleared
         x_a, h_a, x_b, h_b = x_rec, h(x_rec), x_near, h(x_near)
     else:
@@ -1022,7 +1022,7 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
     if not h_a > 0 > h_b:
         raise CharacterisationError(f"{name}: removal search did not bracket Q peak = {REMOVAL_Q_MAX} VDD "
                                     f"(h({x_a:.5g})={h_a:.3g}, h({x_b:.5g})={h_b:.3g})")
-    x_rem = _root_end(ev, h, x_b, x_a, lambda v: v < 0, f"{name} removal")
+    x_rem, _ = _root_end(ev, h, x_b, x_a, lambda v: v < 0, f"{name} removal", RELEASE_XTOL_PS)
     trace = tuple((e.x, e.cq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x))
     return ResetRelease(clk_slew, rst_slew, load, x_rec, -x_rem, t_c, ev.decks, ev.cached, ev.sim_time,
                         ev.cached_time, trace)
