@@ -75,12 +75,13 @@ def input_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
     input_power_groups(env, d, p.name, pg)
 
 
-def _nldm_tables(env: SimEnv, d: CellData, t: Group, result):
-    """The four NLDM tables of `result` (an arc's or CLK->Q's) into timing group `t`."""
+def _nldm_tables(env: SimEnv, d: CellData, t: Group, result,
+                 kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
+    """NLDM tables `kinds` of `result` (an arc's, CLK->Q's, the clear's) into timing group `t`."""
     corner = env.corner
     shape = (len(corner.transition_grid), len(d.loads))
     tmpl = corner.template_for(DELAY_VARS, shape).name
-    for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+    for kind in kinds:
         nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(getattr(result, kind)).reshape(shape))
 
 
@@ -96,8 +97,7 @@ def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
         t.attr("timing_sense", "non_unate")
         t.attr("timing_type", "rising_edge")
         _nldm_tables(env, d, t, d.flipflop.clkq)
-        shape = (len(corner.transition_grid), len(d.loads))
-        clear_timing_group(env, d, pg, corner.template_for(DELAY_VARS, shape).name, shape)
+        clear_timing_group(env, d, pg)
         output_power_groups(env, d, p.name, pg)
         return
     for a in d.arcs:
@@ -263,7 +263,7 @@ def ff_group(cell, g: Group):
         ff.attr("clear", cell.ff["clear"], quoted=True)
 
 
-def clear_timing_group(env: SimEnv, d: CellData, pg: Group, tmpl: str, shape: tuple):
+def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
     """The clear arc (timing_type clear): Q falls as the clear asserts --
     positive_unate for an active-low clear (its pin falls too)."""
     cl = d.flipflop.clear
@@ -274,8 +274,7 @@ def clear_timing_group(env: SimEnv, d: CellData, pg: Group, tmpl: str, shape: tu
     t.attr("related_pin", pin.lstrip("!"), quoted=True)
     t.attr("timing_sense", "positive_unate" if pin.startswith("!") else "negative_unate")
     t.attr("timing_type", "clear")
-    for kind, arr in (("cell_fall", cl.cell_fall), ("fall_transition", cl.fall_transition)):
-        nldm(t, kind, tmpl, env.corner.transition_grid, d.loads, np.asarray(arr).reshape(shape))
+    _nldm_tables(env, d, t, cl, ("cell_fall", "fall_transition"))
 
 
 def release_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
