@@ -1031,9 +1031,6 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
 # ----------------------------------------------------------------------------
 # Leakage
 
-LEAK_INPUTS = ("D", "CLK")
-
-
 def leakage_states(cell: Cell = DFF_CELL) -> list:
     """(inputs..., stored IQ) in binary order of the table's inputs then IQ;
     with the clear active only IQ = 0 (the state the clear forces)."""

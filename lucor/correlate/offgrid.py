@@ -21,6 +21,7 @@ import pandas as pd
 from ..cells.table import get_cell
 from ..characterise.common import predicted_output
 from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
+from ..characterise.sequential import clear_pin
 from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
@@ -128,7 +129,7 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
             pts = points_for(d, label)
             plan.append((name, None, label, pts, clkq_decks(c, env.models, pts, name, env.check)))
             if d.flipflop.clear is not None:
-                label = f"{name} {d.cell.ff['clear'].lstrip('!')}->Q"
+                label = f"{name} {clear_pin(d.cell)}->Q"
                 pts = points_for(d, label)
                 plan.append((name, None, label, pts, clear_decks(c, env.models, pts, name, env.check)))
             continue
@@ -148,7 +149,7 @@ def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, wo
     its clear arc (Q falls), if it has one."""
     cell = d.cell
     q = cell.outputs[0]
-    clear = cell.ff.get("clear", "").lstrip("!")
+    clear = clear_pin(cell)
     arcs = [(cell.ff["clocked_on"], ("rise", "fall"), d.flipflop.clkq)]
     arcs += [(clear, ("fall",), d.flipflop.clear)] if clear else []
     points = [[f"{a_i}_{p_i}", "u0", pin.lower(), q.lower(), pin, q, s, cl]

@@ -9,6 +9,7 @@ import numpy as np
 
 from ..characterise.common import CharacterisationError, SimEnv
 from ..characterise.flow import CellData
+from ..characterise.sequential import clear_pin, inactive_level
 from .build import (CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, PULSE_VARS, add_pg_pins,
                     library_header, nldm, provenance_comment)
 from .model import DIGITS, Group, num, write_liberty_file
@@ -250,7 +251,7 @@ def sequential_input_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     min_pulse_width on the clock (and the clear)."""
     if pin == d.cell.ff["next_state"]:
         constraint_groups(env, d, pg)
-    if pin == d.cell.ff.get("clear", "").lstrip("!"):
+    if pin == clear_pin(d.cell):
         release_groups(env, d, pin, pg)
     pulse_width_groups(env, d, pin, pg)
 
@@ -269,10 +270,10 @@ def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
     cl = d.flipflop.clear
     if cl is None:
         return
-    pin = d.cell.ff["clear"]
+    pin = clear_pin(d.cell)
     t = pg.group("timing")
-    t.attr("related_pin", pin.lstrip("!"), quoted=True)
-    t.attr("timing_sense", "positive_unate" if pin.startswith("!") else "negative_unate")
+    t.attr("related_pin", pin, quoted=True)
+    t.attr("timing_sense", "positive_unate" if inactive_level(d.cell, pin) else "negative_unate")
     t.attr("timing_type", "clear")
     _nldm_tables(env, d, t, cl, ("cell_fall", "fall_transition"))
 
