@@ -147,11 +147,12 @@ def read_wrdata(path: Path) -> tuple:
     return names, data
 
 
-def read_meta(deck_text: str) -> dict:
+def read_meta(deck_text: str, tag: str = META_TAG) -> dict:
+    """The JSON a deck carries on its `tag` comment line."""
     for line in deck_text.splitlines():
-        if line.startswith(META_TAG):
-            return json.loads(line[len(META_TAG):])
-    raise CrossingError(f"deck has no '{META_TAG.strip()}' line")
+        if line.startswith(tag):
+            return json.loads(line[len(tag):])
+    raise CrossingError(f"deck has no '{tag.strip()}' line")
 
 
 def measure_waveforms(meta: dict, names: list, data) -> dict:

@@ -11,20 +11,18 @@ so that the cached results depend on this code only.
 """
 from __future__ import annotations
 
-import json
 from pathlib import Path
 
 import numpy as np
 
-from ..reference.measure import read_wrdata
+from ..reference.measure import read_meta, read_wrdata
 from .events import crossings
 
 META_TAG = "*@lucor-playback "
 
 
 def measure_playback(work_dir: Path, log: str) -> dict:
-    text = (Path(work_dir) / "deck.sp").read_text()
-    meta = next(json.loads(ln[len(META_TAG):]) for ln in text.splitlines() if ln.startswith(META_TAG))
+    meta = read_meta((Path(work_dir) / "deck.sp").read_text(), META_TAG)
     names, data = read_wrdata(Path(work_dir) / meta["wavefile"])
     cols = {n: i for i, n in enumerate(names)}
     t = data[:, cols["time"]]
