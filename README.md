@@ -21,7 +21,8 @@ rewrites them for review in the diff.
 
 CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
 other six cores of this host running other work): 2565 s (43 min) for 298 tests and 7127 decks
-simulated afresh, with the drive ladder, tie cells, the reset flip-flop, pulse widths,
+simulated afresh (a second run of the same code, the host's other cores idle, 3101 s: the host's
+own load moves it by ~20 %), with the drive ladder, tie cells, the reset flip-flop, pulse widths,
 recovery/removal, the Verilog playback and the extraction tests (before them: 2557 s for 152
 tests and 5175 decks; the trimmed model includes and the Monte Carlo leakage sample paid for most
 of the growth). `.ci/run` uses 4 workers per usable core (measured earlier on 2 pinned cores:
