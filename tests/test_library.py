@@ -163,7 +163,7 @@ def test_input_capacitance_ranges_span_held_and_switching(characterised):
             got = [float(x) for x in re.search(r"rise_capacitance_range \(([^)]*)\)", pin_txt).group(1).split(",")]
             assert got == pytest.approx([lo, hi], rel=1e-5), (name, pin, got)
             checked += 1
-    # measured: NAND2 A 1.50 fF held (B low) vs 2.14 switching; MUX2 A0 0.32 vs 3.12
+    # measured: NAND2 A 1.50 fF held (B low) vs 2.14 switching; MUX2 S 1.92 vs 2.77
     nand = data["lucor_nand2_1"].pin_cap
     assert nand["A@held !B"][0] < 0.85 * nand["A"][0]
     assert checked >= 10

@@ -127,7 +127,7 @@ CELLS = {c.name: c for c in [
           Pin("Y", "output", "!((A1&A2)|B1)")), dict(_S)),
     Cell("lucor_mux2_1", "mux2.spice",
          (Pin("A0", "input"), Pin("A1", "input"), Pin("S", "input"),
-          Pin("Y", "output", "(A0&!S)|(A1&S)")), dict(_S, wn=0.42, wp=0.65)),
+          Pin("Y", "output", "(A0&!S)|(A1&S)")), dict(_S, wn=0.42, wp=0.65, wno=0.65, wpo=1.0)),
     Cell("lucor_ennand_1", "ennand.spice",
          (Pin("A", "input"), Pin("EN", "input"), Pin("Y", "output", "!(A&EN)")), dict(_S), dont_use=True),
     # tie cells: no inputs, a constant output (hilomap's -hicell/-locell)

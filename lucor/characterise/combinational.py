@@ -53,14 +53,16 @@ class EdgePair:
 #   known after a first run at the ramp rule (crossing time, 20-80 time); a
 #   point whose ramp step is coarser than its edge asks for is run again with
 #   the breakpoints (run_arc_decks).
-# Measured reason (mux2 A0->Y fall at 0.2823 ns, 0.8075 fF): the ramp rule
+# Measured reason (the earlier TG-input MUX2, whose data input drove the
+# transmission gate, A0->Y fall at 0.2823 ns, 0.8075 fF): the ramp rule
 # alone steps 9.4 ps across a 16 ps edge and gives a fall transition of
 # 17.84 ps; capped at 2 / 1 / 0.2 ps the same point gives 15.79 / 15.74 /
 # 15.72 ps (delay 133.97 -> 134.11 ps).  Points and span, by the trap-vs-
 # Gear movement of the sample's worst quantity (mux2 A0 rise transition /
 # cell_fall, in units of the 0.2 % budget): 30 points over +-2 20-80 times
-# 1.01, 40 over +-1.5 1.16, 30 over +-3 0.75 (step/4: 0.30).  Movements:
-# reports/convergence.md.
+# 1.01, 40 over +-1.5 1.16, 30 over +-3 0.75 (step/4: 0.30); with the
+# gate-input MUX2 (its data inputs into inverters) 30 over +-3: Gear 0.40,
+# step/4 0.12.  Movements: reports/convergence.md.
 # The limits are deliberately off round numbers (prime numbers of fs, and a
 # ramp fraction that is not 1/integer): a quiet circuit steps at exactly the
 # cap, and a cap whose lattice holds a PULSE corner made ngspice abort with

@@ -83,9 +83,9 @@ REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "gmin stepping off", "reltol/10
 # within MOVE_POWER of gmin = 0 (reports/convergence.md).
 # Measured worst movement of each family's sample under any one refinement,
 # in units of its budget (reports/convergence.md, 1204 movements):
-#   characterisation: arc tables and internal power 0.75 (Gear, mux2 A0 rise
-#   transition at 0.2823 ns / 0.81 fF), CLK->Q 0.66 (Gear), hidden power 0.56
-#   (Gear), leakage 0.53 (gmin 0, NAND2 !A&!B), Monte Carlo FO4 0.02;
+#   characterisation: arc tables and internal power 0.40 (Gear, mux2 A0
+#   cell_rise at 0.2823 ns / 0.81 fF; 0.75 with the earlier TG-input MUX2),
+#   CLK->Q 0.66 (Gear), hidden power 0.59 (Gear and step/4, mux2 S), leakage 0.53 (gmin 0, NAND2 !A&!B), Monte Carlo FO4 0.02;
 #   edge (trtol 0.05, 500 ps cap): setup/hold edge decks 0.03 (Gear); the
 #   thesis search at its one point: every quantity within 0.11 (t_hold, Gear)
 #   -- over 28 search points t_hold still moves up to 2.5 ps (tests/unmet.toml);

@@ -2,7 +2,7 @@
 
 1340 values (34 arcs x 5 points x 4 tables), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). 
 
-Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.45%; outside tolerance: 3.
+Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.53%; outside tolerance: 3.
 
 OpenSTA vs the bilinear interpolation of the written table (table fidelity): worst 0.0052%.
 
@@ -50,10 +50,10 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_inv_4 | cell_rise | 10 | 3.17% | 0.44% | 0 |
 | lucor_inv_4 | fall_transition | 10 | 3.26% | 1.49% | 0 |
 | lucor_inv_4 | rise_transition | 10 | 3.41% | 0.99% | 0 |
-| lucor_mux2_1 | cell_fall | 60 | 2.22% | 0.61% | 0 |
-| lucor_mux2_1 | cell_rise | 60 | 2.89% | 0.49% | 0 |
-| lucor_mux2_1 | fall_transition | 60 | 1.93% | 0.13% | 0 |
-| lucor_mux2_1 | rise_transition | 60 | 2.33% | 0.03% | 0 |
+| lucor_mux2_1 | cell_fall | 60 | 1.99% | 0.65% | 0 |
+| lucor_mux2_1 | cell_rise | 60 | 2.47% | 0.51% | 0 |
+| lucor_mux2_1 | fall_transition | 60 | 1.63% | 0.42% | 0 |
+| lucor_mux2_1 | rise_transition | 60 | 1.58% | 0.13% | 0 |
 | lucor_nand2_1 | cell_fall | 20 | 4.42% | 1.76% | 0 |
 | lucor_nand2_1 | cell_rise | 20 | 4.37% | 1.69% | 0 |
 | lucor_nand2_1 | fall_transition | 20 | 2.92% | 1.17% | 0 |

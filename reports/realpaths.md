@@ -6,13 +6,13 @@ Without a SPEF OpenSTA writes 1e-4 ohm resistors between driver and load pins; n
 
 Marks: every whole path within 10%; no hold path whose STA arrival is later than SPICE's by more than 2% (hold never optimistic); the table part of each stage within 5% (1 ps under 20 ps).
 
-ngspice: 84 paths, analysis time 758 s, wall 325 s.
+ngspice: 84 paths, analysis time 2299 s, wall 860 s.
 
 | design | cells | mix | paths |
 |---|---|---|---|
 | counter4 | 23 | aoi21_1 3, dfxtp_1 4, inv_1 5, nand2_1 4, nor2_1 7 | 18 |
 | lfsr8 | 65 | aoi21_1 9, dfxtp_1 8, inv_1 13, nand2_1 29, nor2_1 6 | 26 |
-| alu4 | 74 | aoi21_1 6, dfxtp_1 15, inv_1 11, mux2_1 3, nand2_1 26, nor2_1 13 | 10 |
+| alu4 | 75 | aoi21_1 9, dfxtp_1 15, inv_1 10, nand2_1 24, nor2_1 17 | 10 |
 | mux4 | 34 | dfxtp_1 22, mux2_1 12 | 8 |
 | fsm | 26 | aoi21_1 2, dfxtp_1 6, inv_1 7, nand2_1 4, nor2_1 7 | 22 |
 
@@ -30,10 +30,10 @@ ngspice: 84 paths, analysis time 758 s, wall 325 s.
 | lfsr8 | hold | 8 | -9.09% | +6.89% | -6.33% | 0 |
 | lfsr8 | port setup | 5 | +7.35% | +6.28% |  | 0 |
 | lfsr8 | port hold | 5 | -6.66% | +6.43% | -6.43% | 0 |
-| alu4 | setup | 5 | +8.78% | +3.64% |  | 0 |
-| alu4 | hold | 5 | -10.72% | +7.58% | -5.96% | 1 |
-| mux4 | setup | 4 | +8.66% | +8.66% |  | 0 |
-| mux4 | hold | 4 | -17.07% | +17.07% | -17.07% | 4 |
+| alu4 | setup | 5 | +5.48% | +3.63% |  | 0 |
+| alu4 | hold | 5 | -11.40% | +7.06% | -5.95% | 1 |
+| mux4 | setup | 4 | +3.73% | +3.73% |  | 0 |
+| mux4 | hold | 4 | -7.64% | +7.64% | -7.64% | 0 |
 | fsm | setup | 6 | +4.63% | +3.85% |  | 0 |
 | fsm | hold | 6 | -4.92% | +3.76% | -1.45% | 0 |
 | fsm | port setup | 5 | +8.18% | +6.69% |  | 0 |
@@ -41,11 +41,11 @@ ngspice: 84 paths, analysis time 758 s, wall 325 s.
 
 ## Side-input states
 
-Stages through a pin with several `when` groups: 43; at 25 of them write_path_spice's deck applied another state than the arc OpenSTA timed (it takes the first cube of the function's Boolean difference; at MUX2 S that can even reverse the output edge). Every deck here is run with OpenSTA's state (the report_dcalc group whose delay is the path's increment).
+Stages through a pin with several `when` groups: 38; at 28 of them write_path_spice's deck applied another state than the arc OpenSTA timed (it takes the first cube of the function's Boolean difference; at MUX2 S that can even reverse the output edge). Every deck here is run with OpenSTA's state (the report_dcalc group whose delay is the path's increment).
 
-At 0 of those stages () the exported state cannot make the path's output edge at all (no toggle, or the other edge); 0 paths cannot be run as exported.
+At 4 of those stages (mux2_1) the exported state cannot make the path's output edge at all (no toggle, or the other edge); 4 paths cannot be run as exported.
 
-Paths whose exported deck applies another state that still makes the path's edges: 25; simulated both ways, the SPICE arrival moves by up to -12.66% (fsm_port_setup_2: 197.6 ps as exported, 226.3 ps at OpenSTA's states).
+Paths whose exported deck applies another state that still makes the path's edges: 20; simulated both ways, the SPICE arrival moves by up to -12.66% (fsm_port_setup_2: 197.6 ps as exported, 226.3 ps at OpenSTA's states).
 
 ## Where the stage error comes from
 
@@ -53,12 +53,12 @@ Per stage, STA - SPICE(in path) = table + receivers + slew + waveform, each meas
 
 | cell | stages | err_worst | err_median | table_worst | table_median | receivers_worst | receivers_median | slew_worst | slew_median | waveform_worst | waveform_median |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| aoi21_1 | 50 | -22.96% | -1.69% | -1.95% | +0.17% | +14.23% | +2.86% | -12.20% | -0.53% | -17.07% | -3.60% |
-| dfxtp_1 | 54 | +12.52% | +1.02% | -0.69% | -0.23% | +12.61% | +1.16% | +0.00% | +0.00% | +0.13% | +0.04% |
-| inv_1 | 47 | +19.82% | +3.80% | +2.88% | -0.04% | +21.30% | +4.71% | -14.12% | +0.00% | -11.60% | -0.72% |
-| mux2_1 | 19 | -30.15% | -12.76% | -1.23% | -0.08% | -16.43% | +0.28% | -0.46% | -0.32% | -22.56% | -12.35% |
-| nand2_1 | 93 | +40.65% | -0.79% | -3.08% | -0.87% | +22.22% | +3.95% | +38.33% | -0.54% | -14.90% | -3.23% |
-| nor2_1 | 60 | -16.14% | +3.67% | -3.67% | +0.18% | +17.95% | +3.59% | -7.30% | -0.32% | -13.66% | -1.87% |
+| aoi21_1 | 52 | -23.73% | -0.70% | -2.47% | +0.19% | +14.23% | +2.86% | -12.20% | -0.37% | -17.07% | -3.60% |
+| dfxtp_1 | 54 | +6.39% | +1.02% | -0.69% | -0.24% | +7.04% | +1.16% | +0.00% | +0.00% | +0.10% | +0.04% |
+| inv_1 | 47 | +19.82% | +3.80% | +2.88% | +0.00% | +21.30% | +4.80% | -14.12% | +0.00% | -11.60% | -0.72% |
+| mux2_1 | 12 | -13.20% | -2.53% | -1.75% | -1.31% | +7.77% | +1.02% | -0.59% | -0.27% | -11.41% | -1.53% |
+| nand2_1 | 99 | +40.65% | -1.44% | -3.08% | -0.87% | +21.92% | +3.95% | +38.33% | -0.56% | -15.68% | -4.07% |
+| nor2_1 | 61 | -16.14% | +3.67% | -4.45% | +0.17% | +18.22% | +3.50% | -7.30% | -0.32% | -13.66% | -2.25% |
 
 Stages whose table part misses 5%: 0.
 
@@ -111,23 +111,23 @@ Stages whose table part misses 5%: 0.
 | lfsr8_port_hold_3 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
 | lfsr8_port_hold_4 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
 | alu4_setup_0 | setup | 9 | 780.5 | 766.1 | +1.87% | True |
-| alu4_setup_1 | setup | 9 | 771.1 | 744 | +3.64% | True |
-| alu4_setup_2 | setup | 8 | 653.7 | 645.1 | +1.34% | True |
-| alu4_setup_3 | setup | 6 | 630 | 590.3 | +6.72% | True |
-| alu4_setup_4 | setup | 5 | 599.1 | 550.8 | +8.78% | True |
-| alu4_hold_0 | hold | 3 | 305.2 | 324.5 | -5.96% | True |
-| alu4_hold_1 | hold | 4 | 333.6 | 359.1 | -7.10% | True |
-| alu4_hold_2 | hold | 3 | 349.2 | 391.1 | -10.72% | False |
-| alu4_hold_3 | hold | 3 | 350.7 | 379.4 | -7.58% | True |
-| alu4_hold_4 | hold | 3 | 350.7 | 379.4 | -7.58% | True |
-| mux4_setup_0 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
-| mux4_setup_1 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
-| mux4_setup_2 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
-| mux4_setup_3 | setup | 3 | 538.6 | 495.7 | +8.66% | True |
-| mux4_hold_0 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
-| mux4_hold_1 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
-| mux4_hold_2 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
-| mux4_hold_3 | hold | 3 | 288.7 | 348.1 | -17.07% | False |
+| alu4_setup_1 | setup | 9 | 771.1 | 744 | +3.63% | True |
+| alu4_setup_2 | setup | 8 | 668.6 | 656.3 | +1.87% | True |
+| alu4_setup_3 | setup | 6 | 628.5 | 599.4 | +4.86% | True |
+| alu4_setup_4 | setup | 5 | 582.1 | 551.9 | +5.48% | True |
+| alu4_hold_0 | hold | 3 | 320.2 | 340.4 | -5.95% | True |
+| alu4_hold_1 | hold | 4 | 331.8 | 360.4 | -7.94% | True |
+| alu4_hold_2 | hold | 5 | 351.9 | 397.2 | -11.40% | False |
+| alu4_hold_3 | hold | 5 | 397.6 | 427.8 | -7.06% | True |
+| alu4_hold_4 | hold | 5 | 397.6 | 427.8 | -7.06% | True |
+| mux4_setup_0 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
+| mux4_setup_1 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
+| mux4_setup_2 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
+| mux4_setup_3 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
+| mux4_hold_0 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
+| mux4_hold_1 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
+| mux4_hold_2 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
+| mux4_hold_3 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
 | fsm_setup_0 | setup | 5 | 477.5 | 462.4 | +3.25% | True |
 | fsm_setup_1 | setup | 4 | 466.3 | 449.1 | +3.84% | True |
 | fsm_setup_2 | setup | 3 | 394.8 | 380.1 | +3.86% | True |
