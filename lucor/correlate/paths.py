@@ -29,6 +29,7 @@ import pandas as pd
 
 from ..cells.table import CELLS, subckt_library
 from ..characterise.common import fmt
+from ..characterise.sequential import clear_pin, inactive_level
 from ..designs.design import Pipeline
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.checks import path_end
@@ -87,6 +88,12 @@ class PathRun:
     sta_arrival: float        # s
     dcalc: dict               # "edge:inst" -> blocks
     isolated: dict            # inst -> Deck of that stage alone (inverter stages)
+    point: str = ""           # report_dcalc's point prefix, if not the edge ("clear": the clear path)
+
+    @property
+    def launch(self) -> str:
+        """The launching flip-flop's input pin (the path's first stage)."""
+        return self.stages[0][1]
 
 
 def stage_edges(pipe: Pipeline, edge: str) -> list:
@@ -111,7 +118,7 @@ def prepare(env, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file: P
         v.write_text(pipe.verilog())
         spef.write_text(pipe.spef())
     shell = work / "cells_shell.spice"
-    shell.write_text(shell_library([CELLS[pipe.inv], CELLS[pipe.dff]]))
+    shell.write_text(shell_library([CELLS[c] for c in dict.fromkeys(c for c, _, _ in pipe.instances())]))
     stages = [[inst, frm, to] for inst, frm, to in pipe.stages()]
     out = run_sta("paths.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=pipe.top,
                                     spef=str(spef), period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
@@ -199,11 +206,24 @@ def _body(raw: str, cells_file: Path, drop_stages_before: int = 0) -> list:
     return exported_body(raw, cells_file, drop)
 
 
-def _deck(env, title, body, nodes, ic, tstop, extra="") -> Deck:
+def capture_line(dff: str, endpoint: str, clk: str = "0") -> str:
+    """The capturing flip-flop as the endpoint's load: D on the endpoint, the
+    clock held at `clk`, a clear pin (if any) at its inactive level, Q on a
+    node of its own, supplies VCAP_PWR / 0."""
+    cell = CELLS[dff]
+    clear = clear_pin(cell)
+    nets = {cell.ff["next_state"]: endpoint, cell.ff["clocked_on"]: clk, cell.outputs[0]: "lucor_capture_q",
+            "VPWR": "VCAP_PWR", "VGND": "0"}
+    if clear:
+        nets[clear] = "VCAP_PWR" if inactive_level(cell, clear) else "0"
+    return f"XCAPTURE {' '.join(nets[p] for p in cell.ports)} {cell.name}"
+
+
+def _deck(env, title, body, nodes, ic, tstop, extra="", dff="lucor_dfxtp_1") -> Deck:
     c = env.corner
     meas, echo = _measure(env, nodes)
     tail = render_template(
-        "path_tail.sp", title=title, ic=ic, extra=extra, endpoint="u_c/D", dff=CELLS["lucor_dfxtp_1"].name,
+        "path_tail.sp", title=title, ic=ic, extra=extra, capture=capture_line(dff, "u_c/D"),
         vdd=fmt(c.voltage), tstep=fmt(PATH_STEP_S * env.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
         options=env.check.options())
     text = f"* Lucor path deck: {title}\n" + "\n".join(body) + "\n" + tail
@@ -216,7 +236,7 @@ def path_deck(env, pipe, edge, raw: str, stages, cells_file: Path, arrival_s: fl
     q0_old = 0 if stages[0][4] == "rise" else 1          # launching Q before the edge
     ic = f".ic v(xstage2.x{stages[0][0]}.s)={fmt(vdd * (1 - q0_old))}"
     title = f"{pipe.top} {edge} at D ({pipe.n} x {pipe.inv} FO-2)"
-    return _deck(env, title, _body(raw, cells_file), nodes, ic, 1e-9 + 2 * arrival_s)
+    return _deck(env, title, _body(raw, cells_file), nodes, ic, 1e-9 + 2 * arrival_s, dff=pipe.dff)
 
 
 def isolated_stage_deck(env, pipe, edge, raw: str, k: int, stage, cells_file: Path, input_slew: float) -> Deck:
@@ -235,12 +255,12 @@ def isolated_stage_deck(env, pipe, edge, raw: str, k: int, stage, cells_file: Pa
     title = f"{pipe.top} {edge} at D, stage {inst} alone (ramp {input_slew:.6g} ns)"
     body = _body(raw, cells_file, drop_stages_before=k + 2)
     nodes = [(f"{inst}/{frm}", e_in), (f"{inst}/{to}", e_out)]
-    return _deck(env, title, body, nodes, "", t0 + tr + 2e-9, extra=src)
+    return _deck(env, title, body, nodes, "", t0 + tr + 2e-9, extra=src, dff=pipe.dff)
 
 
-def _dcalc_block(dcalc, edge, stage, label):
+def _dcalc_block(dcalc, point, stage, label):
     inst, frm, to, e_in, e_out = stage
-    blocks = [b for b in dcalc[f"{edge}:{inst}"] if b["to_edge"] == e_out and b["from_edge"] == e_in]
+    blocks = [b for b in dcalc[f"{point}:{inst}"] if b["to_edge"] == e_out and b["from_edge"] == e_in]
     if len(blocks) != 1:
         raise RuntimeError(f"{label} {edge}: report_dcalc gave {len(blocks)} arcs for {inst} {e_in}->{e_out}")
     return blocks[0]
@@ -258,13 +278,12 @@ def compare(env, runs: list, results: list, iso_results: dict) -> pd.DataFrame:
     t = env.t
     for r, res in zip(runs, results):
         times, slews = _times(env, r.nodes, res["path"])
-        t_clk = times["clk"]
-        sp_arr = times["u_c/D"] - t_clk
-        rows.append(dict(n=r.pipe.n, edge=r.edge, kind="path_arrival", stage="u_c/D",
-                         sta=r.sta_arrival * 1e12, spice=sp_arr * 1e12))
+        sp_arr = times["u_c/D"] - times[r.nodes[0][0]]       # from the start port's trip point
+        key = dict(top=r.pipe.top, n=r.pipe.n, edge=r.edge, launch=r.launch)
+        rows.append(dict(key, kind="path_arrival", stage="u_c/D", sta=r.sta_arrival * 1e12, spice=sp_arr * 1e12))
         for stage in r.stages:
             inst, frm, to, e_in, e_out = stage
-            b = _dcalc_block(r.dcalc, r.edge, stage, r.pipe.top)
+            b = _dcalc_block(r.dcalc, r.point or r.edge, stage, r.pipe.top)
             sp_d = times[f"{inst}/{to}"] - times[f"{inst}/{frm}"]
             if inst in r.isolated:
                 it, isl = _times(env, [(f"{inst}/{frm}", e_in), (f"{inst}/{to}", e_out)],
@@ -272,9 +291,9 @@ def compare(env, runs: list, results: list, iso_results: dict) -> pd.DataFrame:
                 iso_d, iso_s = it[f"{inst}/{to}"] - it[f"{inst}/{frm}"], isl[f"{inst}/{to}"]
             else:
                 iso_d, iso_s = sp_d, slews[f"{inst}/{to}"]
-            rows.append(dict(n=r.pipe.n, edge=r.edge, kind="stage_delay", stage=inst,
+            rows.append(dict(key, kind="stage_delay", stage=inst,
                              sta=b["delay"] * t * 1e12, spice=sp_d * 1e12, isolated=iso_d * 1e12))
-            rows.append(dict(n=r.pipe.n, edge=r.edge, kind="stage_slew", stage=inst,
+            rows.append(dict(key, kind="stage_slew", stage=inst,
                              sta=b["slew"] * t * 1e12, spice=slews[f"{inst}/{to}"] * 1e12,
                              isolated=iso_s * 1e12))
     df = pd.DataFrame(rows)
@@ -293,17 +312,18 @@ def compare(env, runs: list, results: list, iso_results: dict) -> pd.DataFrame:
 
 
 def run_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, slew=None,
-              overrides=None, cases: Path | None = None) -> pd.DataFrame:
-    """All pipelines; `overrides` plants size faults in the *simulated*
-    netlists only (the Liberty stays as characterised)."""
+              overrides=None, cases: Path | None = None, pipes=None) -> pd.DataFrame:
+    """All pipelines (`pipes`, default Pipeline(n) for n in `ns`); `overrides`
+    plants size faults in the *simulated* netlists only (the Liberty stays as
+    characterised)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     cells_file = (workdir / "cells.spice").resolve()
     cells_file.write_text(subckt_library(list(CELLS.values()), overrides))
     runs = []
-    for n in ns:
-        runs += prepare(env, Pipeline(n), libs, workdir, slew, cells_file, cases)
+    for pipe in (pipes if pipes is not None else [Pipeline(n) for n in ns]):
+        runs += prepare(env, pipe, libs, workdir, slew, cells_file, cases)
     iso = [d for r in runs for d in r.isolated.values()]
     results = run_decks([r.deck for r in runs] + iso, executor, cache)
     iso_results = {d.name: res for d, res in zip(iso, results[len(runs):])}

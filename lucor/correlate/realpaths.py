@@ -48,7 +48,7 @@ from ..designs.realdesign import CLOCK, DESIGNS, Netlist, synthesise
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
-from .paths import ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, exported_body, shell_library
+from .paths import ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, capture_line, exported_body, shell_library
 
 PATH_TOL = 0.10            # whole-path arrival (setup, hold, from ports)
 HOLD_OPTIMISM = 0.02       # hold: STA arrival may not exceed SPICE by more
@@ -348,9 +348,7 @@ def _body(raw: str, cells_file: Path, keep: set | None = None) -> list:
 
 
 def _capture(p: TimedPath) -> str:
-    dff = CELLS["lucor_dfxtp_1"].name
-    clk = "0" if p.delay == "max" else "VCAP_PWR"
-    return f"XCAPTURE {p.endpoint} {clk} lucor_capture_q VCAP_PWR 0 {dff}"
+    return capture_line("lucor_dfxtp_1", p.endpoint, "0" if p.delay == "max" else "VCAP_PWR")
 
 
 def _ic(env, raw: str, p: TimedPath, st: Stage) -> str:

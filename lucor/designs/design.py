@@ -2,6 +2,13 @@
 loaded fan-out-of-2 (the next stage plus one dummy inverter) -> capturing
 DFF, one clock; and a SPEF with a small RC star on every net.
 
+With the reset flip-flop (dff = lucor_dfrtp_1) both flip-flops' RESET_B
+share one net `rst_n`: driven by a TIEHI (reset = "tie", top rpipe<N>: the
+clear never asserts, as Yosys's hilomap would tie it) or by an input port
+(reset = "port", top rstpipe<N>: OpenSTA times the clear arc RESET_B->Q
+of the launching flip-flop into the path and the recovery/removal checks
+of both flip-flops' RESET_B).
+
 Wire parasitics (SPEF): every net is a star -- driver pin, R_PIN_OHM to one
 centre node carrying C_NET_FF, R_PIN_OHM from it to each load pin.  Values:
 a fan-out-of-2 net between neighbouring hd cells runs ~5-10 um on li1/met1;
@@ -14,10 +21,17 @@ from __future__ import annotations
 
 from dataclasses import dataclass
 
-from ..cells.table import instance_line
+from ..cells.table import get_cell, instance_line
+from ..characterise.sequential import clear_pin
 
 C_NET_FF = 1.0
 R_PIN_OHM = 20.0
+
+
+RESET_KINDS = (None, "tie", "port")
+RESET_NET = "rst_n"
+TIE_CELL = "lucor_tiehi_1"
+RESET_TOPS = {None: "pipe", "tie": "rpipe", "port": "rstpipe"}
 
 
 @dataclass(frozen=True)
@@ -25,10 +39,26 @@ class Pipeline:
     n: int                       # inverters between the flip-flops
     inv: str = "lucor_inv_1"
     dff: str = "lucor_dfxtp_1"
+    reset: str | None = None     # RESET_KINDS: how the flip-flops' clear pin is driven
+
+    def __post_init__(self):
+        clear = clear_pin(get_cell(self.dff))
+        if self.reset not in RESET_KINDS or (self.reset is None) != (clear is None):
+            raise ValueError(f"pipeline of {self.dff}: reset {self.reset!r} (its clear pin: {clear}); "
+                             f"a cell with a clear needs one of {RESET_KINDS[1:]}, one without none")
 
     @property
     def top(self) -> str:
-        return f"pipe{self.n}"
+        return f"{RESET_TOPS[self.reset]}{self.n}"
+
+    @property
+    def clear(self) -> str | None:
+        """The flip-flops' clear pin (None: no reset)."""
+        return clear_pin(get_cell(self.dff))
+
+    def ports(self) -> tuple:
+        """(inputs, outputs)."""
+        return ("clk", "d_in") + ((RESET_NET,) if self.reset == "port" else ()), ("q_out",)
 
     def stages(self) -> list:
         """Instances on the data path in order, with (input pin, output pin)."""
@@ -39,6 +69,9 @@ class Pipeline:
     def nets(self) -> dict:
         """net -> (driver 'inst:pin', [load 'inst:pin', ...]); primary ports as 'port'."""
         nets = {"clk": ("clk", ["u_l:CLK", "u_c:CLK"]), "d_in": ("d_in", ["u_l:D"])}
+        if self.reset:
+            drv = RESET_NET if self.reset == "port" else "u_t:HI"
+            nets[RESET_NET] = (drv, [f"u_l:{self.clear}", f"u_c:{self.clear}"])
         nets["n0"] = ("u_l:Q", ["u_s1:A"])
         for k in range(1, self.n + 1):
             nxt = f"u_s{k + 1}:A" if k < self.n else "u_c:D"
@@ -48,11 +81,13 @@ class Pipeline:
 
     def instances(self) -> list:
         """(cell, instance, {pin: net}) in netlist order."""
-        out = [(self.dff, "u_l", {"D": "d_in", "CLK": "clk", "Q": "n0"})]
+        rst = {self.clear: RESET_NET} if self.reset else {}
+        out = [(TIE_CELL, "u_t", {"HI": RESET_NET})] if self.reset == "tie" else []
+        out.append((self.dff, "u_l", {"D": "d_in", "CLK": "clk", **rst, "Q": "n0"}))
         for k in range(1, self.n + 1):
             out.append((self.inv, f"u_s{k}", {"A": f"n{k - 1}", "Y": f"n{k}"}))
             out.append((self.inv, f"u_d{k}", {"A": f"n{k}", "Y": f"dm{k}"}))
-        out.append((self.dff, "u_c", {"D": f"n{self.n}", "CLK": "clk", "Q": "q_out"}))
+        out.append((self.dff, "u_c", {"D": f"n{self.n}", "CLK": "clk", **rst, "Q": "q_out"}))
         return out
 
     def spice_instances(self) -> str:
@@ -60,9 +95,13 @@ class Pipeline:
 
     def verilog(self) -> str:
         wires = [f"n{k}" for k in range(self.n + 1)] + [f"dm{k}" for k in range(1, self.n + 1)]
-        lines = [f"// Lucor pipeline: {self.dff} -> {self.n} x {self.inv} (fan-out 2) -> {self.dff}",
-                 f"module {self.top} (clk, d_in, q_out);",
-                 "  input clk, d_in;", "  output q_out;",
+        wires += [RESET_NET] if self.reset == "tie" else []
+        ins, outs = self.ports()
+        reset = {"tie": f", {RESET_NET} tied high by {TIE_CELL}", "port": f", {RESET_NET} from a port"}
+        lines = [f"// Lucor pipeline: {self.dff} -> {self.n} x {self.inv} (fan-out 2) -> {self.dff}"
+                 + reset.get(self.reset, ""),
+                 f"module {self.top} ({', '.join(ins + outs)});",
+                 f"  input {', '.join(ins)};", f"  output {', '.join(outs)};",
                  f"  wire {', '.join(wires)};"]
         for cell, name, conns in self.instances():
             dummy = "     // dummy load" if name.startswith("u_d") else ""
@@ -71,14 +110,12 @@ class Pipeline:
         return "\n".join(lines)
 
     def spef(self) -> str:
-        cells = {"u_l": self.dff, "u_c": self.dff}
-        for k in range(1, self.n + 1):
-            cells[f"u_s{k}"] = cells[f"u_d{k}"] = self.inv
+        cells = {inst: cell for cell, inst, _ in self.instances()}
         lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{self.top}"', '*DATE "lucor"', '*VENDOR "Lucor"',
                  '*PROGRAM "lucor.designs.design"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
                  "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
                  "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
-                 "*PORTS", "clk I", "d_in I", "q_out O", ""]
+                 "*PORTS"] + [f"{p} I" for p in self.ports()[0]] + [f"{p} O" for p in self.ports()[1]] + [""]
 
         def conn(p, drives):
             if ":" not in p:

@@ -10,7 +10,7 @@
 {{options}}
 {{ic}}
 {{extra}}
-XCAPTURE {{endpoint}} 0 lucor_capture_q VCAP_PWR 0 {{dff}}
+{{capture}}
 VCAP_PWR VCAP_PWR 0 {{vdd}}
 
 .control
