@@ -43,12 +43,18 @@ def test_liberty_groups(characterised):
         {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
     (edge,) = _timing(pins["Q"], "rising_edge")
     assert edge.get_groups("cell_rise")[0].get_array("values").shape == (7, 7)
-    (clr,) = _timing(pins["Q"], "clear")
-    assert str(clr["related_pin"]).strip('"') == "RESET_B" and str(clr["timing_sense"]) == "positive_unate"
-    assert not clr.get_groups("cell_rise")
-    for kind, want in (("cell_fall", d.flipflop.clear.cell_fall), ("fall_transition", d.flipflop.clear.fall_transition)):
-        got = clr.get_groups(kind)[0].get_array("values")
-        assert got.shape == (7, 7) and np.allclose(got.ravel(), want, rtol=1e-5)
+    # the clear arc, one group per clock level (they differ beyond the
+    # table tolerance: test_clear_arc_clock_level)
+    clrs = {str(t["when"]).strip('"'): t for t in _timing(pins["Q"], "clear")}
+    assert set(clrs) == {"!CLK", "CLK"}
+    for when, res in (("!CLK", d.flipflop.clear), ("CLK", d.flipflop.clear_high)):
+        clr = clrs[when]
+        assert str(clr["related_pin"]).strip('"') == "RESET_B" and str(clr["timing_sense"]) == "positive_unate"
+        assert str(clr["sdf_cond"]).strip('"') == when.replace("!", "~")
+        assert not clr.get_groups("cell_rise")
+        for kind in ("cell_fall", "fall_transition"):
+            got = clr.get_groups(kind)[0].get_array("values")
+            assert got.shape == (7, 7) and np.allclose(got.ravel(), getattr(res, kind), rtol=1e-5), (when, kind)
     slews = d.flipflop.constraint_slews
     for ttype, attr in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
         (t,) = _timing(pins["RESET_B"], ttype)
@@ -61,6 +67,55 @@ def test_liberty_groups(characterised):
     assert mpw.get_groups("fall_constraint") and not mpw.get_groups("rise_constraint")
     for pin in ("D", "CLK", "RESET_B"):
         assert 0.5e-3 < float(pins[pin]["capacitance"]) < 20e-3, (pin, pins[pin]["capacitance"])
+
+
+def test_clear_arc_clock_level(characterised):
+    """RESET_B->Q with the clock high (the slave transparent: the master's
+    NAND clears S through the slave gate as well as the reset p-device)
+    against the clock low, at every grid point of both tables: where it
+    differs beyond the table tolerance (the off-grid bound) anywhere, the
+    Liberty carries one clear group per clock level (when / sdf_cond; both
+    checked off-grid in tests/test_library.py), else one."""
+    from lucor.characterise.fit import bound
+    from lucor.liberty.cells import clear_states, clear_states_differ
+    _, data, _, _ = characterised
+    d = data[DFR]
+    lo, hi = d.flipflop.clear, d.flipflop.clear_high
+    assert hi is not None and hi.points == lo.points
+    outside = 0
+    for kind in ("cell_fall", "fall_transition"):
+        a, b = np.asarray(getattr(lo, kind)), np.asarray(getattr(hi, kind))
+        assert (b > 0).all()
+        rel = (b - a) / a
+        outside += int((np.abs(b - a) > bound(a)).sum())
+        record(f"{DFR} RESET_B->Q {kind}: CLK high vs low", rel, "5% (else when groups)")
+        print(f"{kind}: CLK high vs low {100 * rel.min():+.2f} .. {100 * rel.max():+.2f} %")
+    assert clear_states_differ(d) == (outside > 0)
+    assert len(clear_states(d)) == (2 if outside else 1)
+    print(f"{outside} of 98 grid values differ beyond the table tolerance")
+
+
+def test_clear_internal_power(characterised):
+    """RESET_B's internal power: its pin's rise_power (the release) and
+    fall_power (an assert with Q already 0) per transition from the quiet
+    clear decks, and Q's fall_power related to RESET_B (the clear arc's
+    supply energy less the quiet assert's) per (transition, load), as
+    written; every value finite, the pin's positive."""
+    _, data, _, _ = characterised
+    d = data[DFR]
+    _, pins = _pins(_lib(characterised))
+    (rel_r, ass_f) = d.flipflop.input_power["RESET_B"]
+    (ip,) = pins["RESET_B"].get_groups("internal_power")
+    for kind, want in (("rise_power", rel_r), ("fall_power", ass_f)):
+        got = ip.get_groups(kind)[0].get_array("values").ravel()
+        assert np.allclose(got, want, rtol=1e-5) and (got > 0).all(), kind
+    qp = [g for g in pins["Q"].get_groups("internal_power") if str(g["related_pin"]).strip('"') == "RESET_B"]
+    assert len(qp) == 1 and not qp[0].get_groups("rise_power")
+    got = qp[0].get_groups("fall_power")[0].get_array("values")
+    assert got.shape == (7, 7) and np.allclose(got.ravel(), d.flipflop.clear_power, rtol=1e-5)
+    assert np.isfinite(got).all()
+    print(f"RESET_B release {np.min(rel_r):.4g}..{np.max(rel_r):.4g}, quiet assert {np.min(ass_f):.4g}.."
+          f"{np.max(ass_f):.4g}; Q fall (RESET_B) {got.min():.4g}..{got.max():.4g} (energy units)")
 
 
 def test_leakage_per_state(characterised):

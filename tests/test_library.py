@@ -101,12 +101,15 @@ def test_off_grid_within_tolerance(characterised, off_grid, executor):
     from lucor.correlate.offgrid import POINTS_PER_ARC
     env, data, _, _ = characterised
     df = off_grid
-    clear_arc = "lucor_dfrtp_1 RESET_B->Q"          # Q falls only: 2 tables
-    assert df[df.arc != clear_arc].groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
+    # the clear arc (Q falls only: 2 tables), one per clock level (it differs
+    # beyond the table tolerance at tt: tests/test_dfrtp.py)
+    clear_arcs = ["lucor_dfrtp_1 RESET_B->Q when !CLK", "lucor_dfrtp_1 RESET_B->Q when CLK"]
+    assert df[~df.arc.isin(clear_arcs)].groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
     assert POINTS_PER_ARC >= 10
     assert (df.arc == "lucor_dfxtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
     assert (df.arc == "lucor_dfrtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
-    assert (df.arc == clear_arc).sum() == 2 * POINTS_PER_ARC
+    for arc in clear_arcs:
+        assert (df.arc == arc).sum() == 2 * POINTS_PER_ARC, arc
     summary = df.assign(abs_err=df.err.abs()).groupby(["cell", "table"]).abs_err.max()
     print("\nworst |error| per cell and table (off-grid, STA vs SPICE reference):")
     print(summary.map(lambda v: f"{100 * v:.2f}%").to_string())

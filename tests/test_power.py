@@ -13,8 +13,11 @@ def test_internal_power_groups(characterised):
         name = str(c.args[0]).strip('"')
         groups = [ip for p in c.get_groups("pin") for ip in p.get_groups("internal_power")]
         d = data[name]
-        n_out = len(d.arcs) + (1 if d.cell.is_sequential else 0)
-        n_in = len(d.hidden) + (1 if d.cell.is_sequential else 0)
+        ff = d.flipflop
+        # a flip-flop: Q related to the clock (and to the clear, if any); the
+        # clock's (and the clear's) pin power
+        n_out = len(d.arcs) + (1 + (ff.clear_power is not None) if ff else 0)
+        n_in = len(d.hidden) + (len(ff.input_power) if ff else 0)
         assert len(groups) == n_out + n_in, name
 
 

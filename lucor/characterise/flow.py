@@ -48,8 +48,10 @@ class FlipFlopResult:
     input_power: dict             # CLK -> (rise_power, fall_power) per transition
     # (pulse, transition) -> (sequential.PulseWidth per data value): min_pulse_width
     pulse_widths: dict = field(default_factory=dict)
-    clear: object = None          # sequential.ClearResult: the clear pin -> Q arc (reset flip-flops)
+    clear: object = None          # sequential.ClearResult: the clear pin -> Q arc (reset flip-flops), clock low
     releases: dict = field(default_factory=dict)   # (clock slew, clear slew) -> sequential.ResetRelease
+    clear_high: object = None     # sequential.ClearResult: the same arc with the clock high
+    clear_power: object = None    # Q's internal energy of the clear's asserting edge (fall, per point)
 
 
 @dataclass
@@ -221,6 +223,8 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
     with cf.ThreadPoolExecutor(max_workers=len(jobs) + len(pulses) + len(releases) + 3) as th:
         f_clkq = th.submit(seq.clk_to_q, env, d.loads, executor, cache, cell, stats)
         f_clear = th.submit(seq.clear_to_q, env, d.loads, executor, cache, cell, stats) if releases else None
+        f_high = (th.submit(seq.clear_to_q, env, d.loads, executor, cache, cell, stats, clock=1)
+                  if releases else None)
         f_leak = th.submit(seq.leakage, env, executor, cache, cell, stats)
         f_sh = {j: th.submit(seq.setup_hold, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
@@ -233,13 +237,17 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         pw = [f.result() for f in f_pw.values()]
         rel = {j: f.result() for j, f in f_rel.items()}
         clear = f_clear.result() if f_clear else None
+        clear_high = f_high.result() if f_high else None
     d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
+    inputs = {cell.ff["clocked_on"]: (clk_r, clk_f)}
+    clear_q = None
+    if clear is not None:
+        inputs[seq.clear_pin(cell)], clear_q = seq.clear_power(env, d.loads, clear, executor, cache, cell, stats)
     d.hidden = seq.d_power(env, executor, cache, cell, stats)
-    d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)},
-                                {cell.ff["clocked_on"]: (clk_r, clk_f)},
+    d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)}, inputs,
                                 {(p, s): tuple(r for r in pw if (r.pulse, r.slew) == (p, s)) for p, _, s in pulses},
-                                clear, rel)
+                                clear, rel, clear_high, clear_q)
     searches = list(sh.values())
     stats.points += 2 * len(clkq.points) + len(d.leakage) + len(sh) + len(pw) + len(rel)
     for r in pw + list(rel.values()):

@@ -145,19 +145,20 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # CLK->Q tables and CLK pin charge
 
 def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
-              quiet: bool = False, edges=None, clear: bool = False) -> Deck:
+              quiet: bool = False, edges=None, clear: bool = False, clock: int = 0) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
     own nodes (the clock pin's internal power).  `clear`: the clear pin's
     arc instead (new = 0; the clear pulses active then inactive with the
-    clock low and D 1, Q holding 1 before), the points' transitions the
-    clear's."""
+    clock static at `clock` and D 1, Q holding 1 before -- with the clock
+    high the master holds 1 too, .ic on its node), the points' transitions
+    the clear's."""
     corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
-    if clear and (new or quiet):
-        raise CharacterisationError(f"{cell.name} clear arc: Q falls (new = 0), never quiet")
+    if clear and new:
+        raise CharacterisationError(f"{cell.name} clear decks: Q falls or holds 0 (new = 0)")
     v0, v1 = (fmt(vdd), "0") if clear else ("0", fmt(vdd))
     blocks = []
     for i, (slew, load) in enumerate(points):
@@ -168,7 +169,8 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
                       breaks=breaks_line(tstop, edges[i] if edges else (), env.numerics.step_scale),
                       t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2))
         if quiet:
-            blocks.append(render_template("dff_quiet_point.sp", **common))
+            blocks.append(render_template("dff_quiet_point.sp", v0=v0, v1=v1,
+                                          **{k: v for k, v in common.items() if k != "vdd"}))
             continue
         blocks.append(render_template(
             "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1, in_dir="fall" if clear else "rise",
@@ -177,9 +179,13 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
             sl_hi=fmt((trip.slew_high_rise if rises else trip.slew_high_fall) * vdd), **common))
     pin = clear_pin(cell) if clear else cell.ff["clocked_on"]
+    high = " CLK high" if clear and clock else ""
     label = (f"{cell.name} {pin}, Q held at {new} {tag}".strip() if quiet
-             else f"{cell.name} {pin}->Q ({'rise' if rises else 'fall'}) {tag}".strip())
-    static = (f"VD d 0 {fmt(vdd)}\nVCLK clk 0 0" if clear else f"VD d 0 {fmt(vdd * new)}")
+             else f"{cell.name} {pin}->Q ({'rise' if rises else 'fall'}){high} {tag}".strip())
+    static = (f"VD d 0 {fmt(vdd)}\nVCLK clk 0 {fmt(vdd) if clock else 0}" if clear else f"VD d 0 {fmt(vdd * new)}")
+    ic = _ic("xdut", new if quiet else 1 - new, vdd)
+    if clear and clock:
+        ic += f"\n.ic v(xdut.{MASTER_NODE.lower()})={fmt(vdd)}"
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=env.models,
         options=env.numerics.options(),
@@ -187,7 +193,7 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
         sources=f"{static}\nVIN in 0 pulse({v0} {v1} 1n 1n 1n 1n 10n)",
         ports=_ports(cell, {"D": "d", "CLK": "clk" if clear else "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd",
                             **({pin: "in"} if clear else {})}),
-        ic=_ic("xdut", new if quiet else 1 - new, vdd), points="\n".join(blocks))
+        ic=ic, points="\n".join(blocks))
     n = len(QUIET_FIELDS if quiet else CLKQ_FIELDS)
     return Deck(name=label, text=text, expect=tuple((f"p{i}", n) for i in range(len(points))))
 
@@ -223,7 +229,7 @@ def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
 
 
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
-                   stats=None, clear: bool = False) -> list:
+                   stats=None, clear: bool = False, clock: int = 0) -> list:
     """jobs: [(new, points, tag)].  The time-step rule of the arc decks
     (lucor.characterise.combinational.run_arc_decks): a run at the ramp
     rule, then the points whose Q edge asks for a finer step again with
@@ -242,7 +248,7 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
         return edges
 
     out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
-                                                                    clear=clear),
+                                                                    clear=clear, clock=clock),
                       edges_of, executor, cache, stats)
     return [m for m, _ in out], [n for _, n in out]
 
@@ -919,16 +925,43 @@ class ClearResult:
     fall_transition: np.ndarray
     rise_charge: np.ndarray         # C, the clear pin's rising (release) edge
     fall_charge: np.ndarray         # C, its falling (asserting) edge
+    e_assert: np.ndarray = None     # J, supply energy of the asserting edge (Q falls)
 
 
-def clear_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClearResult:
+def clear_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None,
+               clock: int = 0, points=None) -> ClearResult:
     """The clear arc's NLDM tables over corner.transition_grid x `loads`
-    (the CLK->Q decks' time-step rule; the clock low, D 1, Q holding 1)."""
-    points = [(s, c) for s in env.corner.transition_grid for c in loads]
-    tag = f"{len(env.corner.transition_grid)}x{len(loads)}"
-    (res,), names = run_clkq_decks(env, [(0, points, tag)], executor, cache, cell, stats, clear=True)
+    (the CLK->Q decks' time-step rule; the clock static at `clock`, D 1, Q
+    holding 1); `points` (clear transition, load) instead of the grid."""
+    tag = f"{len(env.corner.transition_grid)}x{len(loads)}" if points is None else f"{len(points)} points"
+    points = points or [(s, c) for s in env.corner.transition_grid for c in loads]
+    (res,), names = run_clkq_decks(env, [(0, points, tag)], executor, cache, cell, stats, clear=True, clock=clock)
     delay, slew, neg_q1, q2 = reduce_clkq(env, 0, points, res, names[0])
-    return ClearResult(tuple(points), delay, slew, -q2, -neg_q1)
+    return ClearResult(tuple(points), delay, slew, -q2, -neg_q1, edge_energy(env, res, len(points), CLKQ_FIELDS)[0])
+
+
+def clear_power(env: SimEnv, loads, clear: ClearResult, executor=None, cache=None, cell: Cell = DFF_CELL,
+                stats=None) -> tuple:
+    """Internal energy (Liberty units) of the clear pin with Q held at 0
+    ((release, assert) per transition: quiet decks, the clear pulsing with Q
+    already cleared, the clock low) and of Q's fall on top of it when the
+    clear asserts (per (transition, load): the clear arc's supply energy
+    less the quiet assert's; Q falls, so no C_load VDD^2 comes off), the
+    clock pin's scheme (clock_power)."""
+    g = env.corner.transition_grid
+    pts = [(s, loads[len(loads) // 2]) for s in g]
+    deck = clkq_deck(env, 0, pts, cell, tag="power", quiet=True, clear=True)
+    (res,) = run_decks([deck], executor, cache)
+    if stats is not None:
+        stats.add([res])
+    vdd = env.corner.voltage
+    for i in range(len(pts)):
+        y0, y1 = res[f"p{i}"][0], res[f"p{i}"][1]
+        if off_level(y0 / vdd, 0) or off_level(y1 / vdd, 0):
+            raise CharacterisationError(f"{deck.name} point {i}: Q moved ({y0:.3f} -> {y1:.3f} V)")
+    assert_q, release_q = edge_energy(env, res, len(pts), QUIET_FIELDS)
+    q_fall = (clear.e_assert - np.repeat(assert_q, len(loads))) / env.c
+    return (release_q / env.c, assert_q / env.c), q_fall
 
 
 # The recovery criterion: the clear released T_R-C before the clock edge,

@@ -27,7 +27,7 @@ from ..characterise.combinational import hidden_deck, reduce_arc, reduce_hidden,
 from ..characterise.common import combinational_arcs
 from ..characterise.leakage import reduce_states, states_deck
 from ..sim import runner
-from ..sim.numerics import MOVE_POWER, MOVE_TIMING, MOVE_TIMING_ABS_S, REFINEMENTS
+from ..sim.numerics import MOVE_LEVEL, MOVE_POWER, MOVE_TIMING, MOVE_TIMING_ABS_S, REFINEMENTS
 from ..sim.runner import run_decks
 
 SMALL_S = 20e-12
@@ -149,7 +149,126 @@ def fam_montecarlo(env, ex, cache):
     return out
 
 
+# The new deck kinds of the flip-flops (issue 22): pulse-width, release
+# (recovery/removal) and clear-arc decks, and their independent reference
+# decks.  Points: the constraint grid's centre (0.122 ns) and, for the
+# clear arc, the grid's corners; offsets and widths where the searches' roots
+# lie at tt (reports/flipflop*.md): near the written value and settled.
+DFR = "lucor_dfrtp_1"
+MID = 0.122475            # the constraint grid's centre transition (ns)
+LOAD = 0.01494            # the constraint searches' Q load (pF, lucor_dfrtp_1's grid centre)
+PULSE_SAMPLE = (("lucor_dfxtp_1", "clk high", 1, (0.16, 3.0)), ("lucor_dfxtp_1", "clk low", 0, (0.14, 3.0)),
+                (DFR, "clear low", 0, (0.23, 3.0)))
+RELEASE_SAMPLE = (2.0, 0.05, -0.012)     # T_R-C (ns): settled, before the edge, after it (still stored)
+REMOVAL_SAMPLE = (-0.05, -0.2)           # T_R-C (ns) where the clear still wins (Q's peak read)
+
+
+def fam_pulse(env, ex, cache):
+    """C->Q of pulse-width decks at a width near the written min_pulse_width
+    and a wide one (the search's reference)."""
+    decks, keys = [], []
+    for cell, pulse, new, widths in PULSE_SAMPLE:
+        wmax = seq.pulse_timeline(env, MID, 0).settle / env.t
+        for w in widths:
+            decks.append(seq.pulse_deck(env, pulse, new, MID, LOAD, w, CELLS[cell], wmax))
+            keys.append(f"{cell} {pulse} W {w} C->Q")
+    return {k: (r["edge"][3], "timing") for k, r in zip(keys, run_decks(decks, ex, cache))}
+
+
+def fam_release(env, ex, cache):
+    """C->Q of release decks (edge_deck mode "release") where the edge
+    stores D, and Q's peak (of VDD) where the clear still wins."""
+    offs = RELEASE_SAMPLE + REMOVAL_SAMPLE
+    decks = [seq.edge_deck(env, "release", 1, MID, MID, LOAD, x, CELLS[DFR]) for x in offs]
+    out = {}
+    for x, r in zip(offs, run_decks(decks, ex, cache)):
+        if x in RELEASE_SAMPLE:
+            out[f"release T_R-C {x} C->Q"] = (r["edge"][3], "timing")
+        else:
+            out[f"release T_R-C {x} Q peak"] = (r["edge"][5] / env.corner.voltage, "level")
+    return out
+
+
+def fam_clear(env, ex, cache):
+    """The clear arc's decks (clock low and high) at the grid's corners and
+    centre, their assert energy, and the quiet clear deck's energies."""
+    pts = [(0.01, 0.00122), (MID, LOAD), (1.5, 0.183)]
+    out = {}
+    for clock in (0, 1):
+        r = seq.clear_to_q(env, None, ex, cache, CELLS[DFR], clock=clock, points=pts)
+        for i, p in enumerate(pts):
+            at = f"RESET_B->Q CLK={clock} @{p}"
+            out[f"{at} cell_fall"] = (float(r.cell_fall[i]) * env.t, "timing")
+            out[f"{at} fall_transition"] = (float(r.fall_transition[i]) * env.t, "timing")
+            out[f"{at} assert energy"] = (float(r.e_assert[i]), "power")
+    deck = seq.clkq_deck(env, 0, [(s, LOAD) for s, _ in pts], CELLS[DFR], tag="convergence", quiet=True, clear=True)
+    (res,) = run_decks([deck], ex, cache)
+    e1, e2 = seq.edge_energy(env, res, len(pts), seq.QUIET_FIELDS)
+    for i, (s, _) in enumerate(pts):
+        out[f"RESET_B quiet @{s} assert energy"] = (float(e1[i]), "power")
+        out[f"RESET_B quiet @{s} release energy"] = (float(e2[i]), "power")
+    return out
+
+
 # --- check families ------------------------------------------------------------
+
+def fam_pulse_reference(env, ex, cache):
+    """The reference family's pulse and release decks (lucor/reference/pulse.py)."""
+    from ..reference.pulse import pulse_check_deck, release_check_deck
+    c = env.corner
+    decks = [pulse_check_deck(c, env.models, cell, pulse, new, MID, LOAD, list(w), env.check)
+             for cell, pulse, new, w in PULSE_SAMPLE]
+    decks.append(release_check_deck(c, env.models, DFR, MID, MID, LOAD, list(RELEASE_SAMPLE + REMOVAL_SAMPLE),
+                                    env.check))
+    out = {}
+    names = [f"{cell} {pulse} W {w}" for cell, pulse, _, ws in PULSE_SAMPLE for w in ws]
+    names += [f"release T_R-C {x}" for x in RELEASE_SAMPLE + REMOVAL_SAMPLE]
+    vals = {k: [] for k in ("delay", "q_peak")}
+    for r in run_decks(decks, ex, cache):
+        for k in vals:
+            vals[k] += list(r[k])
+    for i, name in enumerate(names):
+        if name.startswith("release") and float(name.split()[-1]) in REMOVAL_SAMPLE:
+            out[f"{name} Q peak"] = (vals["q_peak"][i] / env.corner.voltage, "level")
+        else:
+            out[f"{name} C->Q"] = (vals["delay"][i] * env.t, "timing")
+    return out
+
+
+def fam_clear_reference(env, ex, cache):
+    """The reference family's clear-arc decks, the clock low and high."""
+    from ..reference.deck import clear_decks, frame
+    pts = [(0.01, 0.00122), (MID, LOAD), (1.5, 0.183)]
+    out = {}
+    for clock in (0, 1):
+        decks = clear_decks(env.corner, env.models, pts, DFR, env.check, clock=clock)
+        df = frame(decks, run_decks([d.deck for d in decks], ex, cache), pts, env.corner.voltage)
+        for row in df.itertuples():
+            for k in ("cell_fall", "fall_transition"):
+                out[f"RESET_B->Q CLK={clock} @({row.slew}, {row.load}) {k}"] = (getattr(row, k) * env.t, "timing")
+    return out
+
+
+def fam_reset_paths(env, ex, cache, workdir=None):
+    """Lucor's whole-design clear-path deck of rstpipe2 (design_path.sp)."""
+    import tempfile
+    from ..cells.table import subckt_library
+    from .paths import _times
+    from .resetpaths import prepare_reset, reset_pipes
+    work = Path(workdir or tempfile.mkdtemp(prefix="lucor-conv-rstpath-"))
+    cells_file = (work / "cells.spice").resolve()
+    cells_file.parent.mkdir(parents=True, exist_ok=True)
+    cells_file.write_text(subckt_library(list(CELLS.values())))
+    d = prepare_reset(env, reset_pipes([2], "port")[0], [SAMPLE_LIB], work, MID, cells_file)
+    r = d.clear_run
+    (res,) = run_decks([r.deck], ex, cache)
+    times, slews = _times(env, r.nodes, res["path"])
+    out = {}
+    for node, _ in r.nodes[1:]:
+        out[f"rstpipe2 clear arrival {node}"] = (times[node] - times[r.nodes[0][0]], "timing")
+        out[f"rstpipe2 clear slew {node}"] = (slews[node], "timing")
+    return out
+
 
 def fam_path(env, ex, cache, workdir=None):
     import tempfile
@@ -229,6 +348,12 @@ FAMILIES = (
     Family("ring (5 stages)", "check", fam_ring),
     Family("block leakage operating points", "check", fam_block),
     Family("dynamic power", "check", fam_dynpower, ci=False),
+    Family("pulse-width decks", "edge", fam_pulse, ci=False),
+    Family("release (recovery/removal) decks", "edge", fam_release, ci=False),
+    Family("clear-arc decks (CLK low/high, power)", "numerics", fam_clear),
+    Family("reference pulse and release decks", "check", fam_pulse_reference, ci=False),
+    Family("reference clear-arc decks (CLK low/high)", "check", fam_clear_reference),
+    Family("reset pipeline clear path (rstpipe2)", "check", fam_reset_paths),
 )
 
 
@@ -241,6 +366,11 @@ def movement(base: float, new: float, kind: str) -> tuple:
     if kind == "timing":
         allowed = max(MOVE_TIMING, MOVE_TIMING_ABS_S / a) if a < SMALL_S else MOVE_TIMING
         return (d / a if a else np.inf), allowed
+    if kind == "level":
+        # a voltage as a fraction of VDD (Q's peak where the clear wins,
+        # read against REMOVAL_Q_MAX): its movement in units of VDD, against
+        # 1/25 of that threshold
+        return d, MOVE_LEVEL
     return (d / a if a else np.inf), MOVE_POWER
 
 

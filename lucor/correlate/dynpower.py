@@ -50,31 +50,44 @@ def data_pattern(activity: float, n: int) -> list:
     return out
 
 
-def power_deck(env, pipe: Pipeline, period_ns: float, activity: float) -> Deck:
+def pattern_pwl(pattern: list, t_clk: float, T: float, tr: float, vdd: float) -> list:
+    """PWL points of a port taking pattern[k] in cycle k, changing at mid-cycle."""
+    pts = [(0.0, vdd * pattern[0])]
+    for k in range(1, len(pattern)):
+        if pattern[k] != pattern[k - 1]:
+            t = t_clk + (k - 1) * T + T / 2
+            pts += [(t, vdd * pattern[k - 1]), (t + tr, vdd * pattern[k])]
+    return pts
+
+
+def _deck(env, pipe: Pipeline, title: str, period_ns: float, d_pattern: list, q0: int, extra: str = "") -> Deck:
+    """The block's power deck: d_in on `d_pattern`, both flip-flops storing
+    `q0` at the start; `extra` (more sources) goes before the instances."""
     c = env.corner
     vdd = c.voltage
     slew = c.transition_grid[len(c.transition_grid) // 2]
     tr = c.driver.full_swing_time(slew) * env.t
     T = period_ns * 1e-9
     n = WARM + CYCLES
-    pat = data_pattern(activity, n + 1)
     t_clk = T / 2                         # first rising clock edge (its ramp start)
-    pts = [(0.0, vdd * pat[0])]
-    for k in range(1, n + 1):
-        if pat[k] != pat[k - 1]:
-            t = t_clk + (k - 1) * T + T / 2
-            pts += [(t, vdd * pat[k - 1]), (t + tr, vdd * pat[k])]
-    title = f"{pipe.top} dynamic power, period {period_ns:g} ns, activity {activity:g}"
-    cells = [CELLS[pipe.inv], CELLS[pipe.dff]]
-    ic = " ".join(f"v(xu_{w}.{STATE_NODE.lower()})={fmt(vdd * (1 - pat[0]))}" for w in ("l", "c"))
+    pts = pattern_pwl(d_pattern, t_clk, T, tr, vdd)
+    cells = [CELLS[x] for x in dict.fromkeys([pipe.inv, pipe.dff] + [cell for cell, _, _ in pipe.instances()])]
+    ic = " ".join(f"v(xu_{w}.{STATE_NODE.lower()})={fmt(vdd * (1 - q0))}" for w in ("l", "c"))
     text = render_template(
         "dyn_power.sp", title=title, section=c.model_section, models=env.models, temp=fmt(c.temperature),
         options=env.check.options(),
         subckts=subckt_library(cells, env.overrides), vdd=fmt(vdd), t_clk=fmt(t_clk), tr=fmt(tr),
         pw=fmt(T / 2 - tr), period=fmt(T), d_pwl=" ".join(f"{fmt(t)} {fmt(v)}" for t, v in pts),
-        instances=pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM, tstep=fmt(DYN_STEP_S * env.check.step_scale),
+        instances=(extra + "\n" if extra else "") + pipe.spice_instances(), ic=ic, cycles=CYCLES, warm=WARM,
+        tstep=fmt(DYN_STEP_S * env.check.step_scale),
         tstop=fmt(t_clk + n * T), t1=fmt(t_clk + WARM * T), t2=fmt(t_clk + n * T))
     return Deck(name=title, text=text, expect=(("power", 1),))
+
+
+def power_deck(env, pipe: Pipeline, period_ns: float, activity: float) -> Deck:
+    pat = data_pattern(activity, WARM + CYCLES + 1)
+    title = f"{pipe.top} dynamic power, period {period_ns:g} ns, activity {activity:g}"
+    return _deck(env, pipe, title, period_ns, pat, pat[0])
 
 
 def sta_power(env, pipe: Pipeline, libs, workdir: Path, period_ns: float, activity: float) -> float:
@@ -135,3 +148,66 @@ def write_report(df: pd.DataFrame, path: Path):
         "on a rising output (which STA charges as switching power).", "",
     ]
     path.write_text("\n".join(lines) + "\n")
+
+
+# --- the clear's internal power in the block ------------------------------------
+
+# The reset pipeline (rstpipe<DYN_STAGES>, lucor_dfrtp_1): d_in held at 1, the
+# clear asserted for one cycle (mid-cycle to mid-cycle, so it spans one clock
+# edge) every R cycles of RESET_EVERY; each reset clears both flip-flops and
+# the next edges store the 1 again, so every Q falls once through the clear
+# arc and rises once through CLK->Q per reset.
+RESET_EVERY = (4, 8)
+RESET_PERIODS_NS = (2.0,)
+
+
+def reset_pattern(every: int, n: int) -> list:
+    """rst_n per cycle: 0 in the last cycle of every `every`, else 1."""
+    return [0 if k % every == every - 1 else 1 for k in range(n)]
+
+
+def reset_power_deck(env, pipe: Pipeline, period_ns: float, every: int) -> Deck:
+    from ..designs.design import RESET_NET
+    c = env.corner
+    tr = c.driver.full_swing_time(c.transition_grid[len(c.transition_grid) // 2]) * env.t
+    T = period_ns * 1e-9
+    rst = pattern_pwl(reset_pattern(every, WARM + CYCLES + 1), T / 2, T, tr, c.voltage)
+    src = f"VRST {RESET_NET} 0 pwl(" + " ".join(f"{fmt(t)} {fmt(v)}" for t, v in rst) + ")"
+    title = f"{pipe.top} dynamic power, period {period_ns:g} ns, clear every {every} cycles"
+    return _deck(env, pipe, title, period_ns, [1] * (WARM + CYCLES + 1), 1, extra=src)
+
+
+def reset_activities(pipe: Pipeline, every: int) -> list:
+    """OpenSTA's activities of the reset scenario: rst_n two transitions per
+    reset, low one cycle of `every`; each Q two transitions per reset, low
+    from the assert to the edge that stores the 1 again (u_l: 1.5 cycles,
+    u_c one cycle later: 2.5)."""
+    from ..designs.design import RESET_NET
+    a = 2 / every
+    return [["port", RESET_NET, a, 1 - 1 / every], ["port", "d_in", 0, 1],
+            ["pin", "u_l/Q", a, 1 - 1.5 / every], ["pin", "u_c/Q", a, 1 - 2.5 / every]]
+
+
+def run_reset_power(env, libs, workdir: Path, executor=None, cache=None, periods=RESET_PERIODS_NS,
+                    every=RESET_EVERY) -> pd.DataFrame:
+    """report_power of rstpipe<DYN_STAGES> against its transient, per
+    (period, reset interval)."""
+    pipe = Pipeline(DYN_STAGES, dff="lucor_dfrtp_1", reset="port")
+    combos = [(p, e) for p in periods for e in every]
+    res = run_decks([reset_power_deck(env, pipe, p, e) for p, e in combos], executor, cache)
+    c = env.corner
+    rows = []
+    for (p, e), r in zip(combos, res):
+        work = Path(workdir).resolve() / f"{pipe.top}_{p:g}ns_every{e}"
+        work.mkdir(parents=True, exist_ok=True)
+        v = work / f"{pipe.top}.v"
+        v.write_text(pipe.verilog())
+        out = run_sta("dyn_power_reset.tcl", dict(
+            libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=pipe.top, period=p * 1e-9 / env.t,
+            slew=c.transition_grid[len(c.transition_grid) // 2], activities=reset_activities(pipe, e)), work / "sta")
+        sta = sum(x[3] for inst, x in instance_power(out).items() if inst.startswith("u_"))
+        rows.append(dict(period_ns=p, reset_every=e, sta_w=sta, spice_w=r["power"][0]))
+    df = pd.DataFrame(rows)
+    df["err"] = (df.sta_w - df.spice_w) / df.spice_w
+    df["ok"] = df.err.abs() <= DYN_TOL
+    return df

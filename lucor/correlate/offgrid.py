@@ -22,6 +22,7 @@ from ..cells.table import get_cell
 from ..characterise.common import predicted_output
 from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
 from ..characterise.sequential import clear_pin
+from ..liberty.cells import clear_states
 from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
@@ -128,10 +129,11 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
             label = f"{name} CLK->Q"
             pts = points_for(d, label)
             plan.append((name, None, label, pts, clkq_decks(c, env.models, pts, name, env.check)))
-            if d.flipflop.clear is not None:
-                label = f"{name} {clear_pin(d.cell)}->Q"
-                pts = points_for(d, label)
-                plan.append((name, None, label, pts, clear_decks(c, env.models, pts, name, env.check)))
+            for when, _, _ in clear_states(d):
+                label = f"{name} {clear_pin(d.cell)}->Q" + (f" when {when}" if when and not when.startswith("!") else "")
+                pts = points_for(d, label)      # the clock-low arc keeps its seed when the arc splits
+                plan.append((name, None, label, pts, clear_decks(c, env.models, pts, name, env.check,
+                                                                  clock=int(bool(when) and not when.startswith("!")))))
             continue
         for g in d.arcs:
             pts = points_for(d, g.arc.label)
@@ -150,19 +152,19 @@ def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, wo
     cell = d.cell
     q = cell.outputs[0]
     clear = clear_pin(cell)
-    arcs = [(cell.ff["clocked_on"], ("rise", "fall"), d.flipflop.clkq)]
-    arcs += [(clear, ("fall",), d.flipflop.clear)] if clear else []
+    arcs = [(cell.ff["clocked_on"], ("rise", "fall"), d.flipflop.clkq, None)]
+    arcs += [(clear, ("fall",), result, when) for when, _, result in clear_states(d)]
     points = [[f"{a_i}_{p_i}", "u0", pin.lower(), q.lower(), pin, q, s, cl]
-              for a_i, ((pin, _, _), (_, _, pts, _)) in enumerate(zip(arcs, entries))
+              for a_i, ((pin, _, _, _), (_, _, pts, _)) in enumerate(zip(arcs, entries))
               for p_i, (s, cl) in enumerate(pts)]
     dc = parse_dcalc(run_sta("dcalc_points.tcl", dict(libs=libs, verilog=str(vpath), top=f"top_{name}",
                                                       points=points), workdir / f"sta_{name}"))
     rows = []
-    for a_i, ((pin, edges, grid), (_, _, pts, sp)) in enumerate(zip(arcs, entries)):
-        label = f"{name} {pin}->{q}"
+    for a_i, ((pin, edges, grid, when), (_, _, pts, sp)) in enumerate(zip(arcs, entries)):
+        label = f"{name} {pin}->{q}" + (f" when {when}" if when else "")
         for edge in edges:
             for p_i, (s, cl) in enumerate(pts):
-                b = _one_block(dc[f"{a_i}_{p_i}"], edge, label=label)
+                b = _one_block(dc[f"{a_i}_{p_i}"], edge, when, label=label)
                 for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                     rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
                                      getattr(grid, kind)))

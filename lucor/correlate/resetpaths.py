@@ -68,9 +68,9 @@ def run_tied_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RAN
 
 # --- the whole-design deck ----------------------------------------------------
 
-def pin_node(name: str, pins: set) -> str:
-    """A SPEF node as the exported decks name it: pins 'inst/PIN', the rest as written."""
-    return name.replace(":", "/") if name in pins else name
+def pin_node(name: str, pins: set, sep: str = "/") -> str:
+    """A SPEF node as the exported decks name it: pins 'inst/PIN' (`sep`), the rest as written."""
+    return name.replace(":", sep) if name in pins else name
 
 
 def ramp(env, node: str, t50: float, rising: bool, slew: float, name: str) -> str:
@@ -83,14 +83,14 @@ def ramp(env, node: str, t50: float, rising: bool, slew: float, name: str) -> st
     return f"V{name} {node} 0 pwl(0 {fmt(v0)} {fmt(start)} {fmt(v0)} {fmt(start + tr)} {fmt(v1)})"
 
 
-def design_netlist(pipe: Pipeline, suffix: str = "", cut: str | None = None) -> tuple:
+def design_netlist(pipe: Pipeline, suffix: str = "", cut: str | None = None, sep: str = "/") -> tuple:
     """(instance lines, parasitic lines, pin set) of the whole design, every
     node and instance name ending in `suffix`; `cut` (a SPEF pin 'inst:PIN')
     is left unconnected from its net (a ramp drives it instead)."""
     elems, pins = spef_rc(pipe.spef())
 
     def node(n):
-        return "0" if n == "0" else pin_node(n, pins) + suffix
+        return "0" if n == "0" else (pin_node(n, pins, sep) + suffix).replace(":", "_")
     lines = []
     for cell, inst, conns in pipe.instances():
         lines.append(instance_line(cell, inst + suffix,
@@ -257,3 +257,124 @@ def run_clear_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RA
     m["bound_ps"] = PATH_TOL * m.spice.abs()
     m["ok"] = (m.sta - m.spice).abs() <= m.bound_ps
     return pd.concat([df, m], ignore_index=True), designs
+
+
+# --- recovery and removal against a direct transient of the design ------------
+
+# Offsets of the copies' releases from OpenSTA's zero-slack release (ps;
+# positive: later), besides a reference copy released long before the edge.
+# They set where SPICE's limit is interpolated, not a bound.
+RELEASE_OFFSETS_PS = (-8, -4, -2, -1, 0, 1, 2, 4, 8)
+# The release long before the edge (s, before the clock's trip point): the
+# C->Q reference of the recovery criterion (the characterisation's settled
+# release is 2 max transitions plus the ramp; this is longer).
+REFERENCE_LEAD_S = 5e-9
+
+
+def release_times(check: ReleaseCheck, t_edge: float, offsets_s) -> list:
+    """Port trip times (s) of the clear's release: OpenSTA's zero-slack
+    release relative to the checking clock edge at `t_edge`, plus each offset."""
+    t0 = t_edge - check.clock_edge + check.zero_slack_delay
+    return [t0 + x for x in offsets_s]
+
+
+def release_design_deck(env, pipe: Pipeline, check: ReleaseCheck, slew: float, offsets_s: list,
+                        cells_file: Path) -> Deck:
+    """One transient, one copy of the whole design per release time (plus a
+    first copy released REFERENCE_LEAD_S before the edge): D 1, the clear
+    asserted from the start (Q 0), the clock rising once at t_edge; the
+    launching flip-flop's Q measured from its clock pin's trip point by the
+    reference family (lucor/reference/pulse.py)."""
+    from ..reference.deck import render
+    c = env.corner
+    vdd, tr = c.voltage, c.driver.full_swing_time(slew) * env.t
+    t_edge = T_START_S + 2 * tr + REFERENCE_LEAD_S + max(0.0, -min(offsets_s))
+    rels = [t_edge - REFERENCE_LEAD_S] + release_times(check, t_edge, offsets_s)
+    lines, insts, vectors = [f"VPWR vpwr 0 {fmt(vdd)}", "VGND vgnd 0 0"], [], []
+    for k, t_rel in enumerate(rels):
+        sfx = f"_k{k}"
+        inst, par, _ = design_netlist(pipe, sfx, sep="__")
+        lines += [f"* copy {k}: release at {t_rel:.6e} s", ramp(env, f"clk{sfx}", t_edge, True, slew, f"CLK{sfx}"),
+                  f"VDIN{sfx} d_in{sfx} 0 {fmt(vdd)}", ramp(env, f"{RESET_NET}{sfx}", t_rel, True, slew, f"RST{sfx}")]
+        lines += inst + par
+        vin, vout = f"v({LAUNCH}__clk{sfx})", f"v({LAUNCH}__q{sfx})"
+        vectors += [vin, vout]
+        insts.append({"name": f"k{k}", "label": f"release {t_rel - t_edge:+.6e} s from the edge", "in": vin,
+                      "out": vout})
+    title = (f"{pipe.top} {check.kind} of {check.pin}: release copies at OpenSTA's zero slack "
+             f"{', '.join(f'{1e12 * x:+.4g}' for x in offsets_s)} ps, slew {slew:g}")
+    meta = {"deck": title, "vdd": vdd, "time_s": env.t, "wavefile": WAVEFILE, "new": 1, "ref_rising": True,
+            "th_in": c.trip.input_rise, "th_out": c.trip.output_rise, "instances": insts}
+    from ..reference.pulse import STEP_S
+    tstop = max(rels + [t_edge]) + tr + 1.5e-9
+    text = render("pulse.sp", title=title, meta=json.dumps(meta, separators=(",", ":")), models=env.models,
+                  temp=fmt(c.temperature), options=env.check.options(), subckt=f'.include "{cells_file}"',
+                  instances="\n".join(lines), initial="\n".join(f".ic v(x{LAUNCH}_k{k}.s)={fmt(vdd)}"
+                                                                 for k in range(len(rels))),
+                  tmax=fmt(STEP_S * env.check.step_scale), tstop=fmt(tstop), wavefile=WAVEFILE,
+                  vectors=" ".join(vectors))
+    return Deck(name=title, text=text, measure=RELEASE_MEASURE,
+                expect=tuple((f, len(rels)) for f in RELEASE_FIELDS))
+
+
+def release_pass(kind: str, res, k: int, vdd: float) -> tuple:
+    """(passes, criterion value) of copy k: recovery -- stored with C->Q
+    within RELEASE_DEGRADE of the reference copy's (criterion: C->Q / the
+    reference's - 1 - RELEASE_DEGRADE); removal -- Q stays below LOGIC_TOL VDD
+    (criterion: Q's peak / VDD - LOGIC_TOL).  Negative criterion: passes."""
+    if kind == "recovery":
+        ok = res["crossed"][k] == 1.0 and res["q_end"][k] > (1 - LOGIC_TOL) * vdd
+        g = res["delay"][k] / res["delay"][0] - 1 - RELEASE_DEGRADE if ok else np.inf
+    else:
+        g = res["q_peak"][k] / vdd - LOGIC_TOL
+    return g < 0, g
+
+
+def spice_limit(kind: str, offsets_s: list, res, vdd: float) -> float:
+    """The release offset (s, from OpenSTA's zero-slack release) at which
+    SPICE's criterion crosses, interpolated between the neighbouring copies
+    that pass and fail.  Positive: SPICE allows a release that much later
+    (recovery) or demands it that much later (removal)."""
+    g = [release_pass(kind, res, k + 1, vdd)[1] for k in range(len(offsets_s))]
+    for i in range(len(g) - 1):
+        a, b = g[i], g[i + 1]
+        if (a < 0) != (b < 0):
+            if not (np.isfinite(a) and np.isfinite(b)):
+                return offsets_s[i] if a < 0 else offsets_s[i + 1]
+            return offsets_s[i] + (offsets_s[i + 1] - offsets_s[i]) * a / (a - b)
+    raise StaError(f"{kind}: no pass/fail boundary among the copies at {offsets_s} s ({g})")
+
+
+def release_margin_ps(r, t_ps: float, kind: str) -> float:
+    """The characterised value's own uncertainty: its resolution (the
+    search's last bracket + repeatability over the criterion's slope) plus
+    the search's two tolerances (the test_dfrtp check's margin)."""
+    from ..characterise.sequential import RELEASE_XTOL_PS
+    from .flipflop import release_resolution_ps
+    return release_resolution_ps(r, t_ps, kind) + 2 * RELEASE_XTOL_PS
+
+
+def run_release_checks(env, design: ResetDesign, release, slew: float, workdir: Path, executor=None,
+                       cache=None, offsets_ps=RELEASE_OFFSETS_PS) -> pd.DataFrame:
+    """OpenSTA's recovery and removal of `design` against the direct
+    transient; `release` is the characterised ResetRelease at the pins'
+    transitions (for the margin).  One row per check."""
+    cells_file = (Path(workdir).resolve() / "cells_release.spice")
+    cells_file.parent.mkdir(parents=True, exist_ok=True)
+    cells_file.write_text(subckt_library(list(CELLS.values())))
+    offs = [x * 1e-12 for x in offsets_ps]
+    checks = (design.recovery, design.removal)
+    decks = [release_design_deck(env, design.pipe, c, slew, offs, cells_file) for c in checks]
+    rows, vdd, t_ps = [], env.corner.voltage, env.t / 1e-12
+    for c, d, res in zip(checks, decks, run_decks(decks, executor, cache)):
+        at0 = offs.index(0.0) + 1
+        ok0, g0 = release_pass(c.kind, res, at0, vdd)
+        lim = spice_limit(c.kind, offs, res, vdd)
+        m = release_margin_ps(release, t_ps, c.kind)
+        rows.append(dict(top=design.pipe.top, kind=c.kind, pin=c.pin, sta_slack_ps=c.slack * 1e12,
+                         zero_slack_delay_ps=c.zero_slack_delay * 1e12, passes_at_sta_limit=ok0,
+                         cq_slowdown_at_sta_limit=(res["delay"][at0] / res["delay"][0] - 1) if c.kind == "recovery"
+                         else np.nan, cq_reference_ps=res["delay"][0] * t_ps,
+                         q_peak_at_sta_limit=res["q_peak"][at0] / vdd, spice_limit_ps=lim * 1e12, margin_ps=m,
+                         ok=abs(lim * 1e12) <= m, deck=d.name))
+    return pd.DataFrame(rows)

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from ..characterise.common import CharacterisationError, SimEnv
+from ..characterise.fit import bound
 from ..characterise.flow import CellData
 from ..characterise.sequential import clear_pin, inactive_level
 from .build import (CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, PULSE_VARS, add_pg_pins,
@@ -198,6 +199,12 @@ def output_power_groups(env: SimEnv, d: CellData, out: str, pg: Group):
         ip.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
         for kind, arr in (("rise_power", rise), ("fall_power", fall)):
             ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
+    if d.flipflop is not None and d.flipflop.clear_power is not None:
+        # the clear's asserting edge makes Q fall (never rise): fall_power only
+        ip = pg.group("internal_power")
+        ip.attr("related_pin", clear_pin(d.cell), quoted=True)
+        ip.table("fall_power", tmpl, corner.transition_grid, d.loads,
+                 np.asarray(d.flipflop.clear_power).reshape(shape).tolist())
 
 
 def input_power_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
@@ -264,18 +271,49 @@ def ff_group(cell, g: Group):
         ff.attr("clear", cell.ff["clear"], quoted=True)
 
 
-def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
-    """The clear arc (timing_type clear): Q falls as the clear asserts --
-    positive_unate for an active-low clear (its pin falls too)."""
+CLEAR_TABLES = ("cell_fall", "fall_transition")
+
+
+def clear_states_differ(d: CellData) -> bool:
+    """The clear arc with the clock high differs from the clock-low one by
+    more than the table tolerance (the off-grid bound, fit.bound) at some
+    grid point: then each clock state gets a timing group of its own."""
+    lo, hi = d.flipflop.clear, d.flipflop.clear_high
+    if lo is None or hi is None:
+        return False
+    return any((np.abs(np.asarray(getattr(hi, k)) - np.asarray(getattr(lo, k))) > bound(getattr(lo, k))).any()
+               for k in CLEAR_TABLES)
+
+
+def clear_states(d: CellData) -> list:
+    """[(when, sdf_cond, sequential.ClearResult)] of the clear arc's timing
+    groups: one per clock level where they differ (clear_states_differ),
+    else the clock-low one alone with no condition; [] without a clear."""
     cl = d.flipflop.clear
     if cl is None:
-        return
+        return []
+    clk = d.cell.ff["clocked_on"]
+    if clear_states_differ(d):
+        return [(f"!{clk}", f"~{clk}", cl), (clk, clk, d.flipflop.clear_high)]
+    return [(None, None, cl)]
+
+
+def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
+    """The clear arc (timing_type clear): Q falls as the clear asserts --
+    positive_unate for an active-low clear (its pin falls too).  Where the
+    clock's level moves it beyond the table tolerance (clear_states_differ),
+    one group per clock level (`when` / `sdf_cond`), as a multi-state
+    combinational arc: OpenSTA times the worst of them with no condition set."""
     pin = clear_pin(d.cell)
-    t = pg.group("timing")
-    t.attr("related_pin", pin, quoted=True)
-    t.attr("timing_sense", "positive_unate" if inactive_level(d.cell, pin) else "negative_unate")
-    t.attr("timing_type", "clear")
-    _nldm_tables(env, d, t, cl, ("cell_fall", "fall_transition"))
+    for when, sdf, result in clear_states(d):
+        t = pg.group("timing")
+        t.attr("related_pin", pin, quoted=True)
+        t.attr("timing_sense", "positive_unate" if inactive_level(d.cell, pin) else "negative_unate")
+        t.attr("timing_type", "clear")
+        if when:
+            t.attr("when", when, quoted=True)
+            t.attr("sdf_cond", sdf, quoted=True)
+        _nldm_tables(env, d, t, result, CLEAR_TABLES)
 
 
 def release_groups(env: SimEnv, d: CellData, pin: str, pg: Group):

@@ -298,10 +298,12 @@ def _clears(cell: Cell, vdd: float = None) -> dict:
     return {pin.lower(): vdd if clear.startswith("!") else 0.0}
 
 
-def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: Numerics = CHECK) -> list:
+def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: Numerics = CHECK,
+                clock: int = 0) -> list:
     """RefDecks of a flip-flop's clear arc: per slew, one deck with an
     instance per load: the clear asserts (driver waveform ramp), Q holds 1
-    before (.ic on S), the clock low and D high as DC sources."""
+    before (.ic on S; with the clock high the master holds 1 too, .ic on M),
+    the clock at `clock` and D high as DC sources."""
     cell = get_cell(cell_name)
     clears = _clears(cell)
     if not clears:
@@ -316,9 +318,10 @@ def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: N
         for k, load in enumerate(loads):
             inst = Instance(f"i{k}", load, not active_low)
             conns = {r: "in", clk: clk.lower(), d: d.lower(), q: "out"}
-            ic = [f".ic v(x{inst.name}.s)=0"]            # Q holds 1
-            insts.append((inst, conns, {clk.lower(): 0.0, d.lower(): corner.voltage}, ic, (1, 0)))
-        title = f"ref {cell_name} {r}->{q} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
+            ic = [f".ic v(x{inst.name}.s)=0"] + ([f".ic v(x{inst.name}.m)={corner.voltage}"] if clock else [])
+            insts.append((inst, conns, {clk.lower(): corner.voltage * clock, d.lower(): corner.voltage}, ic, (1, 0)))
+        high = f" {clk} high" if clock else ""
+        title = f"ref {cell_name} {r}->{q}{high} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
         text, _ = _build(corner, models, cell, title, slew, insts, numerics)
         out.append(RefDeck(_deck(title, text, len(insts)), slew,
                            tuple(i[0] for i in insts), tuple(i[4] for i in insts)))

@@ -32,6 +32,9 @@ from dataclasses import dataclass, replace
 MOVE_TIMING = 0.002
 MOVE_TIMING_ABS_S = 0.04e-12
 MOVE_POWER = 0.01
+# A level read against a threshold (Q's peak where a removal's clear still
+# wins, against REMOVAL_Q_MAX = 0.1 VDD): 1/25 of that threshold, in VDD.
+MOVE_LEVEL = 0.004
 
 
 @dataclass(frozen=True)

@@ -1,5 +1,5 @@
 * --- point {{key}}: clock transition {{slew}}, Q held (D equals the stored value)
-alter @vin[pulse] = [ 0 {{vdd}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
+alter @vin[pulse] = [ {{v0}} {{v1}} {{td}} {{tramp}} {{tramp}} {{pw}} {{per}} ]
 alter cload {{cload}}
 {{breaks}}
 tran {{tstep}} {{tstop}}

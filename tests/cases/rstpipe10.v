@@ -1,0 +1,28 @@
+// Lucor pipeline: lucor_dfrtp_1 -> 10 x lucor_inv_1 (fan-out 2) -> lucor_dfrtp_1, rst_n from a port
+module rstpipe10 (clk, d_in, rst_n, q_out);
+  input clk, d_in, rst_n;
+  output q_out;
+  wire n0, n1, n2, n3, n4, n5, n6, n7, n8, n9, n10, dm1, dm2, dm3, dm4, dm5, dm6, dm7, dm8, dm9, dm10;
+  lucor_dfrtp_1 u_l (.D(d_in), .CLK(clk), .RESET_B(rst_n), .Q(n0));
+  lucor_inv_1 u_s1 (.A(n0), .Y(n1));
+  lucor_inv_1 u_d1 (.A(n1), .Y(dm1));     // dummy load
+  lucor_inv_1 u_s2 (.A(n1), .Y(n2));
+  lucor_inv_1 u_d2 (.A(n2), .Y(dm2));     // dummy load
+  lucor_inv_1 u_s3 (.A(n2), .Y(n3));
+  lucor_inv_1 u_d3 (.A(n3), .Y(dm3));     // dummy load
+  lucor_inv_1 u_s4 (.A(n3), .Y(n4));
+  lucor_inv_1 u_d4 (.A(n4), .Y(dm4));     // dummy load
+  lucor_inv_1 u_s5 (.A(n4), .Y(n5));
+  lucor_inv_1 u_d5 (.A(n5), .Y(dm5));     // dummy load
+  lucor_inv_1 u_s6 (.A(n5), .Y(n6));
+  lucor_inv_1 u_d6 (.A(n6), .Y(dm6));     // dummy load
+  lucor_inv_1 u_s7 (.A(n6), .Y(n7));
+  lucor_inv_1 u_d7 (.A(n7), .Y(dm7));     // dummy load
+  lucor_inv_1 u_s8 (.A(n7), .Y(n8));
+  lucor_inv_1 u_d8 (.A(n8), .Y(dm8));     // dummy load
+  lucor_inv_1 u_s9 (.A(n8), .Y(n9));
+  lucor_inv_1 u_d9 (.A(n9), .Y(dm9));     // dummy load
+  lucor_inv_1 u_s10 (.A(n9), .Y(n10));
+  lucor_inv_1 u_d10 (.A(n10), .Y(dm10));     // dummy load
+  lucor_dfrtp_1 u_c (.D(n10), .CLK(clk), .RESET_B(rst_n), .Q(q_out));
+endmodule
