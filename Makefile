@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths resetpaths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -41,6 +41,9 @@ offgrid: lib
 
 paths: lib
 	$(PY) -m lucor.cli paths --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
+
+resetpaths: lib
+	$(PY) -m lucor.cli resetpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/resetpaths.md
 
 realpaths: lib
 	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md

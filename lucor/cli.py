@@ -288,15 +288,41 @@ def cmd_check(args):
 
 def cmd_power(args):
     from .characterise.flow import make_env
-    from .correlate.dynpower import run_dynamic_power, write_report
+    from .correlate.dynpower import run_dynamic_power, run_reset_power, write_report
     from .kit import read_corner
     env = make_env(read_corner(args.corner))
     with _executor(args.jobs) as ex:
         df = run_dynamic_power(env, args.libs, Path("build") / args.corner / "power", ex)
-    write_report(df, Path(args.report))
-    print(f"dynamic power: {len(df)} points, worst |err| {100 * df.err.abs().max():.2f}%, outside "
-          f"{(~df.ok).sum()}; report {args.report}")
-    return 0 if df.ok.all() else 1
+        reset = run_reset_power(env, args.libs, Path("build") / args.corner / "power", ex)
+    write_report(df, Path(args.report), reset)
+    for name, d in (("dynamic power", df), ("reset pipeline power", reset)):
+        print(f"{name}: {len(d)} points, worst |err| {100 * d.err.abs().max():.2f}%, outside {(~d.ok).sum()}")
+    print(f"report {args.report}")
+    return 0 if df.ok.all() and reset.ok.all() else 1
+
+
+def cmd_resetpaths(args):
+    from .cells.table import CELLS
+    from .characterise.flow import characterise, make_env
+    from .correlate.resetpaths import run_clear_paths, run_release_checks, run_tied_paths, write_report
+    from .kit import read_corner
+    env = make_env(read_corner(args.corner))
+    work = Path("build") / args.corner / "resetpaths"
+    with _executor(args.jobs) as ex:
+        tied = run_tied_paths(env, args.libs, work, ex)
+        clear, designs = run_clear_paths(env, args.libs, work, ex)
+        ff = characterise(env, [CELLS["lucor_dfrtp_1"]], ex)["lucor_dfrtp_1"].flipflop     # cached
+        mid = ff.constraint_slews[len(ff.constraint_slews) // 2]
+        rel = run_release_checks(env, designs["rstpipe2"], ff.releases[(mid, mid)], mid, work, ex)
+    write_report(tied, clear, rel, Path(args.report))
+    for name, d in (("rpipe", tied), ("rstpipe", clear)):
+        for kind, g in d.groupby("kind"):
+            print(f"{name} {kind:20s}: {len(g)} values, worst {100 * g.err.abs().max():.2f}%, median "
+                  f"{100 * g.err.abs().median():.2f}%, outside {(~g.ok).sum()}")
+    print(rel.drop(columns=["deck"]).to_string(index=False))
+    print(f"report {args.report}")
+    gated = ("path_arrival", "path_arrival_merged", "stage_delay")
+    return 0 if all(d[d.kind.isin(gated)].ok.all() for d in (tied, clear)) and rel.ok.all() else 1
 
 
 def cmd_corners(args):
@@ -378,6 +404,8 @@ COMMANDS = {
     "offgrid": (cmd_offgrid, "OpenSTA report_dcalc vs ngspice at off-grid points", "offgrid", True),
     "flipflop": (cmd_flipflop, "setup/hold/race report and the T_D-Q figure", "flipflop", False),
     "paths": (cmd_paths, "pipeline paths: OpenSTA vs its exported SPICE decks", "paths", True),
+    "resetpaths": (cmd_resetpaths, "lucor_dfrtp_1 pipelines: CLK and clear paths, recovery/removal slack vs SPICE",
+                   "resetpaths", True),
     "realpaths": (cmd_realpaths, "real-logic designs: OpenSTA paths vs their exported SPICE decks, per stage",
                   "realpaths", True),
     "leakage": (cmd_leakage, "block leakage: report_power vs ngspice, stack-effect order", "leakage", True),
@@ -399,7 +427,7 @@ COMMANDS = {
 
 
 # Tools each command runs (checked on PATH before the first simulation).
-TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
+TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "resetpaths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
          "ring": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
          "convergence": ("ngspice", "sta"), "merge": (), "verilog": (),
          "playback": ("ngspice", "sta", "yosys", "iverilog", "vvp"), "extract": (),

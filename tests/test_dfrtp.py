@@ -100,7 +100,9 @@ def test_clear_internal_power(characterised):
     fall_power (an assert with Q already 0) per transition from the quiet
     clear decks, and Q's fall_power related to RESET_B (the clear arc's
     supply energy less the quiet assert's) per (transition, load), as
-    written; every value finite, the pin's positive."""
+    written; every value finite, the asserts' positive (the release with Q
+    held is a small net, negative at fast transitions: VPWR takes charge
+    back, measured -1.2 fJ against the assert's 12.5 fJ)."""
     _, data, _, _ = characterised
     d = data[DFR]
     _, pins = _pins(_lib(characterised))
@@ -108,12 +110,13 @@ def test_clear_internal_power(characterised):
     (ip,) = pins["RESET_B"].get_groups("internal_power")
     for kind, want in (("rise_power", rel_r), ("fall_power", ass_f)):
         got = ip.get_groups(kind)[0].get_array("values").ravel()
-        assert np.allclose(got, want, rtol=1e-5) and (got > 0).all(), kind
+        assert np.allclose(got, want, rtol=1e-5) and np.isfinite(got).all(), kind
+    assert (np.asarray(ass_f) > 0).all() and (np.abs(rel_r) < np.asarray(ass_f)).all()
     qp = [g for g in pins["Q"].get_groups("internal_power") if str(g["related_pin"]).strip('"') == "RESET_B"]
     assert len(qp) == 1 and not qp[0].get_groups("rise_power")
     got = qp[0].get_groups("fall_power")[0].get_array("values")
     assert got.shape == (7, 7) and np.allclose(got.ravel(), d.flipflop.clear_power, rtol=1e-5)
-    assert np.isfinite(got).all()
+    assert np.isfinite(got).all() and (got > 0).all()
     print(f"RESET_B release {np.min(rel_r):.4g}..{np.max(rel_r):.4g}, quiet assert {np.min(ass_f):.4g}.."
           f"{np.max(ass_f):.4g}; Q fall (RESET_B) {got.min():.4g}..{got.max():.4g} (energy units)")
 

@@ -28,3 +28,16 @@ def test_dynamic_power_within_10_percent(characterised, executor, tmp_path):
     print(df.to_string())
     record("dynamic power (report_power vs transient)", df.err, "10%")
     assert len(df) >= 9 and df.err.abs().max() <= DYN_TOL
+
+
+def test_reset_pipeline_power_within_10_percent(characterised, executor, tmp_path):
+    """The clear's internal power where it applies: report_power of the reset
+    pipeline (rstpipe4, lucor_dfrtp_1) with rst_n pulsing every 4 and 8
+    cycles (each reset makes every Q fall through the clear arc) against
+    its transient, with the same activities."""
+    from lucor.correlate.dynpower import DYN_TOL, RESET_EVERY, run_reset_power
+    env, _, _, merged = characterised
+    df = run_reset_power(env, [merged], tmp_path, executor)
+    print(df.to_string())
+    record("reset pipeline power (report_power vs transient)", df.err, "10%")
+    assert sorted(df.reset_every) == sorted(RESET_EVERY) and df.err.abs().max() <= DYN_TOL

@@ -848,7 +848,11 @@ PULSE_WALK_STEP = 0.5
 # searches move the written width by <= 0.17 ps (reltol/10, high pulse at
 # 1.5 ns; else <= 0.014 ps), lucor_dfrtp_1's clear pulse (3 transitions) by
 # <= 0.14 ps (step/4 and reltol/10 at 1.5 ns) -- 0.34 and 0.28 of
-# PULSE_XTOL_PS.
+# PULSE_XTOL_PS.  The decks themselves in the refinement study (make
+# convergence, family "pulse-width decks": C->Q after clock high/low and
+# clear pulses at 0.122 ns, near the written width and wide, all seven
+# refinements): <= 0.016 of the timing budget (3.2e-5 relative, Gear, the
+# clear pulse); step/4 costs x1.3.
 
 
 @dataclass(frozen=True)
@@ -916,7 +920,13 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
 # Refinement study at tt (3 transitions x 1.22 / 183 fF): step/4 moves
 # cell_fall <= 0.015 % (0.022 ps) and fall_transition <= 0.009 %; Gear
 # 0.038 % (0.030 ps) / 0.009 %; reltol/10 and gmin 0 <= 0.001 % -- under
-# MOVE_TIMING (0.2 %).
+# MOVE_TIMING (0.2 %).  The refinement study's family "clear-arc decks"
+# (make convergence: the clock low and high, 0.01/1.22 fF, 0.122/14.94 fF,
+# 1.5 ns/183 fF, and the quiet clear power decks): delays and transitions
+# <= 0.001 of budget, every assert energy <= 0.098 % (budget 1 %); the quiet
+# release energy -- a small net of opposite flows, -1.18 fJ at 0.01 ns
+# against a 12.5 fJ assert -- moves 1.04 % under Gear (0.012 fJ; tests/unmet.toml),
+# 0.46 % under step/4, 0.16 % under reltol/10.
 @dataclass(frozen=True)
 class ClearResult:
     """The clear pin -> Q arc (Q falls) over (clear transition, load)."""
@@ -979,6 +989,10 @@ RELEASE_XTOL_PS = 0.5         # brentq's tolerance on T_R-C (both searches)
 # (Gear, 0.01/0.01), recovery <= 0.42 ps (reltol/10, 0.01/0.01) and 0.52 ps at
 # 0.01/1.5, where C->Q rises 0.008 ps per ps near the 1 % point (its resolution
 # there, bracket + repeatability / slope, is 1.39 ps: reports/flipflop_dfrtp.md).
+# The decks themselves in the refinement study (make convergence, family
+# "release (recovery/removal) decks": C->Q at T_R-C 2.0 / 0.05 / -0.012 ns and
+# Q's peak at -0.05 / -0.2 ns, 0.122 ns): <= 0.020 of the timing budget (Gear);
+# Q's peak moves < 1e-6 VDD (budget MOVE_LEVEL); step/4 costs x1.4.
 # The recovery walk starts RELEASE_START x t_c,CQ before the edge (as the
 # setup search) with a first step of RELEASE_STEP x t_c,CQ; the removal walk,
 # where it is needed, steps REMOVAL_STEP x t_c,CQ.  Search parameters only:

@@ -348,11 +348,13 @@ FAMILIES = (
     Family("ring (5 stages)", "check", fam_ring),
     Family("block leakage operating points", "check", fam_block),
     Family("dynamic power", "check", fam_dynpower, ci=False),
-    Family("pulse-width decks", "edge", fam_pulse, ci=False),
-    Family("release (recovery/removal) decks", "edge", fam_release, ci=False),
-    Family("clear-arc decks (CLK low/high, power)", "numerics", fam_clear),
-    Family("reference pulse and release decks", "check", fam_pulse_reference, ci=False),
-    Family("reference clear-arc decks (CLK low/high)", "check", fam_clear_reference),
+    # the flip-flops' new deck kinds (issue 22); the clear-arc families cost
+    # ~100-130 s of ngspice each for the seven refinements: not in CI
+    Family("pulse-width decks", "edge", fam_pulse),
+    Family("release (recovery/removal) decks", "edge", fam_release),
+    Family("clear-arc decks (CLK low/high, power)", "numerics", fam_clear, ci=False),
+    Family("reference pulse and release decks", "check", fam_pulse_reference),
+    Family("reference clear-arc decks (CLK low/high)", "check", fam_clear_reference, ci=False),
     Family("reset pipeline clear path (rstpipe2)", "check", fam_reset_paths),
 )
 

@@ -119,7 +119,7 @@ def run_dynamic_power(env, libs, workdir: Path, executor=None, cache=None,
     return df
 
 
-def write_report(df: pd.DataFrame, path: Path):
+def write_report(df: pd.DataFrame, path: Path, reset: pd.DataFrame | None = None):
     from .plots import error_histograms
     from .report import md_table
     path = Path(path)
@@ -147,6 +147,19 @@ def write_report(df: pd.DataFrame, path: Path):
         "inverters' switching; the internal energy tables count the supply energy of each edge less C_load VDD^2 "
         "on a rising output (which STA charges as switching power).", "",
     ]
+    if reset is not None:
+        r = reset.copy()
+        r["sta_uW"], r["spice_uW"] = r.sta_w * 1e6, r.spice_w * 1e6
+        r["err"] = r.err.map(lambda v: f"{100 * v:+.2f}%")
+        lines += [
+            "## The clear's internal power (the reset pipeline)", "",
+            f"Block: rstpipe{DYN_STAGES} (lucor_dfrtp_1 -> {DYN_STAGES} FO-2 inverters -> lucor_dfrtp_1, RESET_B of both "
+            "from the port rst_n). d_in holds 1; rst_n is low for one cycle (mid-cycle to mid-cycle) every "
+            "`reset_every` cycles, so each reset makes every Q fall through the clear arc and rise again through "
+            "CLK->Q. OpenSTA gets the same activities (rst_n and both Q: 2 per reset; d_in 0) and times the "
+            "RESET_B pin's internal power (release and quiet assert) and Q's fall_power related to RESET_B "
+            f"(lucor/characterise/sequential.py clear_power). Tolerance {100 * DYN_TOL:.0f}%.", "",
+            md_table(r[["period_ns", "reset_every", "sta_uW", "spice_uW", "err"]]), ""]
     path.write_text("\n".join(lines) + "\n")
 
 

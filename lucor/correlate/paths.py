@@ -262,7 +262,7 @@ def _dcalc_block(dcalc, point, stage, label):
     inst, frm, to, e_in, e_out = stage
     blocks = [b for b in dcalc[f"{point}:{inst}"] if b["to_edge"] == e_out and b["from_edge"] == e_in]
     if len(blocks) != 1:
-        raise RuntimeError(f"{label} {edge}: report_dcalc gave {len(blocks)} arcs for {inst} {e_in}->{e_out}")
+        raise RuntimeError(f"{label} {point}: report_dcalc gave {len(blocks)} arcs for {inst} {e_in}->{e_out}")
     return blocks[0]
 
 

@@ -51,7 +51,12 @@ SETTLE_S = 1.5e-9
 # 0.08 %); the checked ratio (C->Q there over the wide pulse's) by <= 0.022
 # % points; Q's peak <= 0.37 mV; the late rise of the removal instance that
 # the clear loses (only its peak is read) up to 2.0 ps.  ngspice 63 s vs
-# 431 s.
+# 431 s.  In the refinement study (make convergence, family "reference pulse
+# and release decks": clock and clear pulses near the written width and wide,
+# releases at T_R-C 2.0 / 0.05 / -0.012 / -0.05 / -0.2 ns at 0.122 ns, all
+# seven refinements): <= 0.12 of the timing budget (step/4, 0.023 ps of the
+# settled release's C->Q), Q's peak < 1e-6 VDD; the clear-arc reference decks
+# (clock low and high, lucor/reference/deck.py's step): <= 0.22 (step/4).
 STEP_S = 1.999e-12
 
 

@@ -27,6 +27,9 @@ report_checks {*}$path -format json -digits 6 > $out_dir/checks_clear_own.json
 foreach s $stages {
   lassign $s inst from to
   puts "LUCOR_POINT clear:$inst"
+  foreach e [get_timing_edges -from $inst/$from -to $inst/$to] {
+    puts "LUCOR_COND [$e cond]"
+  }
   report_dcalc -from $inst/$from -to $inst/$to -digits 6
   puts "LUCOR_END clear:$inst"
 }
