@@ -251,14 +251,9 @@ def fam_clear_reference(env, ex, cache):
 
 def fam_reset_paths(env, ex, cache, workdir=None):
     """Lucor's whole-design clear-path deck of rstpipe2 (design_path.sp)."""
-    import tempfile
-    from ..cells.table import subckt_library
     from .paths import _times
     from .resetpaths import prepare_reset, reset_pipes
-    work = Path(workdir or tempfile.mkdtemp(prefix="lucor-conv-rstpath-"))
-    cells_file = (work / "cells.spice").resolve()
-    cells_file.parent.mkdir(parents=True, exist_ok=True)
-    cells_file.write_text(subckt_library(list(CELLS.values())))
+    work, cells_file = _path_work(workdir, "lucor-conv-rstpath-")
     d = prepare_reset(env, reset_pipes([2], "port")[0], [SAMPLE_LIB], work, MID, cells_file)
     r = d.clear_run
     (res,) = run_decks([r.deck], ex, cache)
@@ -270,15 +265,21 @@ def fam_reset_paths(env, ex, cache, workdir=None):
     return out
 
 
-def fam_path(env, ex, cache, workdir=None):
+def _path_work(workdir, prefix: str) -> tuple:
+    """(work folder, the cells' netlist file in it) of a path family."""
     import tempfile
     from ..cells.table import subckt_library
-    from ..designs.design import Pipeline
-    from .paths import _times, prepare
-    work = Path(workdir or tempfile.mkdtemp(prefix="lucor-conv-path-"))
+    work = Path(workdir or tempfile.mkdtemp(prefix=prefix))
     cells_file = (work / "cells.spice").resolve()
     cells_file.parent.mkdir(parents=True, exist_ok=True)
     cells_file.write_text(subckt_library(list(CELLS.values())))
+    return work, cells_file
+
+
+def fam_path(env, ex, cache, workdir=None):
+    from ..designs.design import Pipeline
+    from .paths import _times, prepare
+    work, cells_file = _path_work(workdir, "lucor-conv-path-")
     runs = prepare(env, Pipeline(2), [SAMPLE_LIB], work, env.corner.transition_grid[3], cells_file)
     out = {}
     for r, res in zip(runs, run_decks([r.deck for r in runs], ex, cache)):

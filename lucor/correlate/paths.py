@@ -105,18 +105,24 @@ def stage_edges(pipe: Pipeline, edge: str) -> list:
     return out
 
 
+def design_files(pipe: Pipeline, workdir: Path, cases: Path | None = None) -> tuple:
+    """(work folder, Verilog, SPEF) of one pipeline: read from `cases`
+    (tests/cases) if given, else written into its work folder."""
+    work = Path(workdir).resolve() / pipe.top
+    work.mkdir(parents=True, exist_ok=True)
+    if cases is not None:
+        return work, Path(cases).resolve() / f"{pipe.top}.v", Path(cases).resolve() / f"{pipe.top}.spef"
+    v, spef = work / f"{pipe.top}.v", work / f"{pipe.top}.spef"
+    v.write_text(pipe.verilog())
+    spef.write_text(pipe.spef())
+    return work, v, spef
+
+
 def prepare(env, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file: Path,
             cases: Path | None = None) -> list:
     """Run OpenSTA for one pipeline; returns one PathRun per edge.  With
     `cases`, the Verilog and SPEF are read from there (tests/cases)."""
-    work = Path(workdir).resolve() / pipe.top
-    work.mkdir(parents=True, exist_ok=True)
-    if cases is not None:
-        v, spef = Path(cases).resolve() / f"{pipe.top}.v", Path(cases).resolve() / f"{pipe.top}.spef"
-    else:
-        v, spef = work / f"{pipe.top}.v", work / f"{pipe.top}.spef"
-        v.write_text(pipe.verilog())
-        spef.write_text(pipe.spef())
+    work, v, spef = design_files(pipe, workdir, cases)
     shell = work / "cells_shell.spice"
     shell.write_text(shell_library([CELLS[c] for c in dict.fromkeys(c for c, _, _ in pipe.instances())]))
     stages = [[inst, frm, to] for inst, frm, to in pipe.stages()]

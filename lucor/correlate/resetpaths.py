@@ -47,7 +47,8 @@ from ..sim.runner import Deck, render_template, run_decks
 from ..sta.checks import path_end
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
-from .paths import PATH_STEP_S, PATH_TOL, PathRun, _dcalc_block, _measure, _nodes, compare, flip, run_paths, shell_library
+from .paths import (PATH_STEP_S, PATH_TOL, PathRun, _dcalc_block, _measure, _nodes, compare, design_files, flip,
+                    run_paths)
 from .playback import spef_rc
 
 N_RANGE = range(2, 11)
@@ -206,14 +207,7 @@ class ResetDesign:
 def prepare_reset(env, pipe: Pipeline, libs, workdir: Path, slew: float, cells_file: Path,
                   cases: Path | None = None, period_ns: float = 10.0) -> ResetDesign:
     """OpenSTA over rstpipe<N>: the clear path and the release checks."""
-    work = Path(workdir).resolve() / pipe.top
-    work.mkdir(parents=True, exist_ok=True)
-    if cases is not None:
-        v, spef = Path(cases).resolve() / f"{pipe.top}.v", Path(cases).resolve() / f"{pipe.top}.spef"
-    else:
-        v, spef = work / f"{pipe.top}.v", work / f"{pipe.top}.spef"
-        v.write_text(pipe.verilog())
-        spef.write_text(pipe.spef())
+    work, v, spef = design_files(pipe, workdir, cases)
     stages = clear_stages(pipe)
     edge = stages[-1][4]
     out = run_sta("rstpaths.tcl", dict(

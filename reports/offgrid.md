@@ -1,8 +1,8 @@
 # Off-grid check: OpenSTA vs an independent SPICE reference
 
-1340 values (34 arcs x 5 points x 4 tables), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). 
+1360 values (35 arcs x 5 points x 4 tables), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). 
 
-Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.45%; outside tolerance: 3.
+Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.46%; outside tolerance: 3.
 
 OpenSTA vs the bilinear interpolation of the written table (table fidelity): worst 0.0052%.
 
@@ -26,9 +26,9 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_buf_4 | cell_rise | 10 | 2.01% | 0.27% | 0 |
 | lucor_buf_4 | fall_transition | 10 | 1.52% | 0.46% | 0 |
 | lucor_buf_4 | rise_transition | 10 | 1.78% | 0.11% | 0 |
-| lucor_dfrtp_1 | cell_fall | 20 | 1.07% | 0.41% | 0 |
+| lucor_dfrtp_1 | cell_fall | 30 | 2.41% | 0.46% | 0 |
 | lucor_dfrtp_1 | cell_rise | 10 | 0.84% | 0.26% | 0 |
-| lucor_dfrtp_1 | fall_transition | 20 | 1.69% | 0.69% | 0 |
+| lucor_dfrtp_1 | fall_transition | 30 | 2.81% | 0.57% | 0 |
 | lucor_dfrtp_1 | rise_transition | 10 | 0.23% | 0.08% | 0 |
 | lucor_dfxtp_1 | cell_fall | 10 | 1.40% | 0.45% | 0 |
 | lucor_dfxtp_1 | cell_rise | 10 | 1.04% | 0.25% | 0 |

@@ -20,3 +20,12 @@ Tolerance 10%. Worst |error| 3.95%, median 2.93%.
 
 Power here is mostly the flip-flops' clock pins (internal power with Q held, on every clock edge) and the inverters' switching; the internal energy tables count the supply energy of each edge less C_load VDD^2 on a rising output (which STA charges as switching power).
 
+## The clear's internal power (the reset pipeline)
+
+Block: rstpipe4 (lucor_dfrtp_1 -> 4 FO-2 inverters -> lucor_dfrtp_1, RESET_B of both from the port rst_n). d_in holds 1; rst_n is low for one cycle (mid-cycle to mid-cycle) every `reset_every` cycles, so each reset makes every Q fall through the clear arc and rise again through CLK->Q. OpenSTA gets the same activities (rst_n and both Q: 2 per reset; d_in 0) and times the RESET_B pin's internal power (release and quiet assert) and Q's fall_power related to RESET_B (lucor/characterise/sequential.py clear_power). Tolerance 10%.
+
+| period_ns | reset_every | sta_uW | spice_uW | err |
+|---|---|---|---|---|
+| 2 | 4 | 38.86 | 39.26 | -1.02% |
+| 2 | 8 | 29 | 28.94 | +0.18% |
+
