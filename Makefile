@@ -37,10 +37,10 @@ $(MERGED): $(CELL_LIBS)
 	$(PY) -m lucor.cli merge --corner $(CORNER) --name lucor_$(CORNER) --out $@ $^
 
 offgrid: lib
-	$(PY) -m lucor.cli offgrid --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
+	$(PY) -m lucor.cli offgrid $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
 
 paths: lib
-	$(PY) -m lucor.cli paths --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
+	$(PY) -m lucor.cli paths $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
 
 resetpaths: lib
 	$(PY) -m lucor.cli resetpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/resetpaths.md
@@ -49,13 +49,13 @@ realpaths: lib
 	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md
 
 leakage: lib
-	$(PY) -m lucor.cli leakage --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md
+	$(PY) -m lucor.cli leakage $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md
 
 ring: lib
-	$(PY) -m lucor.cli ring --corner $(CORNER) --libs $(MERGED) --report reports/ring.md
+	$(PY) -m lucor.cli ring $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/ring.md
 
 shipped: deps
-	$(PY) -m lucor.cli shipped --corner $(CORNER) --report reports/shipped.md
+	$(PY) -m lucor.cli shipped $(JOBSARG) --corner $(CORNER) --report reports/shipped.md
 
 # The kit's layouts extracted by Magic (devices, +C, +RC) and checked by Netgen
 # LVS against the kit's schematics; netlists under build/extract, never committed.
@@ -67,19 +67,19 @@ extracted: deps
 	$(PY) -m lucor.cli extracted $(JOBSARG) --out build/extract --report reports/extracted.md
 
 montecarlo: deps
-	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md
+	$(PY) -m lucor.cli montecarlo $(JOBSARG) --corner $(CORNER) --report reports/montecarlo.md
 
 power: lib
-	$(PY) -m lucor.cli power --corner $(CORNER) --libs $(MERGED) --report reports/power.md
+	$(PY) -m lucor.cli power $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/power.md
 
 corners: deps
-	$(PY) -m lucor.cli corners --report reports/corners.md
+	$(PY) -m lucor.cli corners $(JOBSARG) --report reports/corners.md
 
 ongrid: deps
-	$(PY) -m lucor.cli ongrid --corner $(CORNER) --report reports/ongrid.md
+	$(PY) -m lucor.cli ongrid $(JOBSARG) --corner $(CORNER) --report reports/ongrid.md
 
 convergence: deps
-	$(PY) -m lucor.cli convergence --corner $(CORNER) --report reports/convergence.md
+	$(PY) -m lucor.cli convergence $(JOBSARG) --corner $(CORNER) --report reports/convergence.md
 
 trim-audit: deps
 	$(PY) scripts/trim_audit.py $(JOBSARG) --out reports/trim-audit.md
@@ -95,7 +95,7 @@ verilog: lib $(VMODELS)
 	$(PY) -m lucor.cli playback --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --study --report reports/verilog.md
 
 flipflop: deps
-	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md
+	$(PY) -m lucor.cli flipflop $(JOBSARG) --corner $(CORNER) --report reports/flipflop.md
 
 test: deps
 	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests
