@@ -328,7 +328,9 @@ plain `$_DFF_P_` still onto dfxtp.
   transparent, so the master's NAND clears S through the slave gate besides the reset p-device;
   `.ic` on M too). Measured at tt over the whole 7x7 grid against the clock-low arc: RESET_B->Q
   -16.8 .. -2.3 % (median -10.0 %), fall transition -16.8 .. +10.2 %; 55 of 98 values differ by
-  more than the table tolerance (the off-grid bound, 5 % / 1 ps). So the clear arc is written the
+  more than the table tolerance (the off-grid bound, 5 % / 1 ps). At ss_100C_1v60 -15.1 .. -1.3 % and
+  -17.1 .. +15.1 % (66 of 98 beyond), at ff_n40C_1v95 -18.4 .. -2.4 % and -16.8 .. +17.9 % (56 of 98)
+  (each corner's own load grid; the ss/ff off-grid check of both groups is `make corners`'s). So the clear arc is written the
   Liberty way, as a multi-state combinational arc is: one `timing_type : clear` group per clock
   level, `when : "!CLK"` / `sdf_cond : "~CLK"` (the clock-low tables) and `when : "CLK"` /
   `sdf_cond : "CLK"` (`lucor/liberty/cells.py clear_states`: two groups only where the levels
@@ -378,7 +380,9 @@ plain `$_DFF_P_` still onto dfxtp.
 
 Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s characterisation
 929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
-recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage, power);
+recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage, power), and
+since the clear arc with the clock high and RESET_B's power 3 decks more (68 s, recorded on a
+shared host);
 dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
 checks' decks (measured in `make test`'s summary): 43 s (pulse widths, both flip-flops), 26 s (releases
 at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp).
