@@ -73,9 +73,10 @@ def test_clear_arc_clock_level(characterised):
     """RESET_B->Q with the clock high (the slave transparent: the master's
     NAND clears S through the slave gate as well as the reset p-device)
     against the clock low, at every grid point of both tables: where it
-    differs beyond the table tolerance (the off-grid bound) anywhere, the
-    Liberty carries one clear group per clock level (when / sdf_cond; both
-    checked off-grid in tests/test_library.py), else one."""
+    differs beyond the table tolerance (the off-grid bound) anywhere, one
+    clear group per clock level (when / sdf_cond; both checked off-grid in
+    tests/test_library.py) is warranted, which the Liberty writer and the
+    Verilog models write for every cell with a clear."""
     from lucor.characterise.fit import bound
     from lucor.liberty.cells import clear_states, clear_states_differ
     _, data, _, _ = characterised
@@ -90,8 +91,10 @@ def test_clear_arc_clock_level(characterised):
         outside += int((np.abs(b - a) > bound(a)).sum())
         record(f"{DFR} RESET_B->Q {kind}: CLK high vs low", rel, "5% (else when groups)")
         print(f"{kind}: CLK high vs low {100 * rel.min():+.2f} .. {100 * rel.max():+.2f} %")
-    assert clear_states_differ(d) == (outside > 0)
-    assert len(clear_states(d)) == (2 if outside else 1)
+    # the Liberty (and the Verilog model) carry a group per clock level: it
+    # must be warranted by the measurement
+    assert outside > 0 and clear_states_differ(d)
+    assert [w for w, _, _ in clear_states(d)] == ["!CLK", "CLK"]
     print(f"{outside} of 98 grid values differ beyond the table tolerance")
 
 

@@ -220,3 +220,30 @@ def test_icarus_interconnect_and_timingcheck_facts(tmp_path):
     assert run.returncode == 0
     out = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120).stdout
     assert "Could not find intermodpath" in out                     # an unconnected one stops it
+
+
+CLEAR_LEVEL_TB = """`timescale 1ns/1fs
+module tb; reg D = 1, CLK = 0, RESET_B = 1; wire Q;
+  lucor_dfrtp_1 u_l (.D(D), .CLK(CLK), .RESET_B(RESET_B), .Q(Q));
+%s
+  initial begin $sdf_annotate("t.sdf", tb);
+    #1 CLK = 1; #1 RESET_B = 0; #1 RESET_B = 1; #1 CLK = 0; #1 CLK = 1; #1 CLK = 0; #1 RESET_B = 0; #2 $finish; end
+  always @(Q) $display("Q %%0.3f %%b", $realtime, Q);
+endmodule
+"""
+
+
+def test_clear_delay_per_clock_level(tmp_path):
+    """OpenSTA's SDF carries the clear arc per clock level (COND CLK / COND
+    ~CLK, no rise delay); split for Icarus, each level's delay reaches the
+    model's conditional clear path: the clear asserted with the clock high
+    takes its 0.055 ns, with the clock low its 0.067 ns."""
+    from lucor.verilog.sdf import defparam_lines, for_icarus
+    from tests.test_verilog_pure import CLEAR_SDF
+    sdf = for_icarus(CLEAR_SDF.replace('(DESIGN "t")', '(DESIGN "tb")'), "max")
+    (tmp_path / "t.sdf").write_text(sdf.text)
+    tb = CLEAR_LEVEL_TB % defparam_lines(sdf.defparams, scope="tb")
+    out = _icarus(tmp_path, {"m.v": library_text([CELLS["lucor_dfrtp_1"]])}, tb, ("-Tmax",))
+    assert "SDF" not in out, out
+    assert re.findall(r"^Q ([0-9.]+) (\w)$", out, re.M) == [("1.110", "1"), ("2.055", "0"), ("5.110", "1"),
+                                                            ("7.067", "0")], out

@@ -99,7 +99,10 @@ def test_clear_flip_flop_model():
     assert "always @(posedge CLK or negedge RESET_B)" in text
     assert "if (~RESET_B) IQ <= 1'b0;" in text
     assert "(posedge CLK => (Q +: D)) = (0, 0);" in text
-    assert "(negedge RESET_B => (Q +: 1'b0)) = (0, 0);" in text
+    # the clear's path once per clock level (the Liberty's two clear groups)
+    for cond, lvl in (("~CLK", 0), ("CLK", 1)):
+        assert (f"if ({cond}) (negedge RESET_B => (Q +: 1'b0)) = (tpd_RESET_B_Q_CLK_{lvl}_rise, "
+                f"tpd_RESET_B_Q_CLK_{lvl}_fall);") in text, text
     assert "$setuphold(posedge CLK, D, 0, 0, notifier);" in text
     assert "$recrem(posedge RESET_B, posedge CLK, 0, 0, notifier);" in text
     assert "$width(negedge RESET_B, 0, 0, notifier);" in text
@@ -132,6 +135,27 @@ SDF = """(DELAYFILE (SDFVERSION "3.0") (DESIGN "t") (DIVIDER /) (TIMESCALE 1ns)
   (DELAY (ABSOLUTE (IOPATH CLK Q (0.158530::0.158530) (0.168349::0.168349))))
   (TIMINGCHECK (SETUP (posedge D) (posedge CLK) (-0.030443::-0.021834))))
 )"""
+
+
+CLEAR_SDF = """(DELAYFILE (SDFVERSION "3.0") (DESIGN "t") (DIVIDER /) (TIMESCALE 1ns)
+ (CELL (CELLTYPE "lucor_dfrtp_1") (INSTANCE u_l)
+  (DELAY (ABSOLUTE
+    (IOPATH CLK Q (0.110::0.110) (0.121::0.121))
+    (COND CLK
+     (IOPATH RESET_B Q () (0.055::0.055)))
+    (COND ~CLK
+     (IOPATH RESET_B Q () (0.067::0.067))))))
+)"""
+
+
+def test_sdf_clear_conditions_for_icarus():
+    """OpenSTA writes the clear arc per clock level under COND, with no rise
+    delay (a clear never raises Q): each level's fall delay goes to its
+    conditional path's parameter, no rise parameter is set."""
+    got = for_icarus(CLEAR_SDF, "max")
+    assert "COND" not in got.text and "(IOPATH CLK Q" in got.text
+    assert {(c.parameter, round(c.value_ns, 6)) for c in got.defparams} == {
+        ("tpd_RESET_B_Q_CLK_1_fall", 0.055), ("tpd_RESET_B_Q_CLK_0_fall", 0.067)}
 
 
 def test_sdf_split_for_icarus():

@@ -287,22 +287,24 @@ def clear_states_differ(d: CellData) -> bool:
 
 def clear_states(d: CellData) -> list:
     """[(when, sdf_cond, sequential.ClearResult)] of the clear arc's timing
-    groups: one per clock level where they differ (clear_states_differ),
-    else the clock-low one alone with no condition; [] without a clear."""
+    groups: one per clock level, the arc being characterised at both (the
+    cell's Verilog model has a conditional path for each, lucor/verilog/
+    models.py); [] without a clear.  Written so because the levels differ
+    beyond the table tolerance (clear_states_differ: at tt, ss and ff,
+    measured; tests/test_dfrtp.py fails if they stop differing)."""
     cl = d.flipflop.clear
     if cl is None:
         return []
     clk = d.cell.ff["clocked_on"]
-    if clear_states_differ(d):
-        return [(f"!{clk}", f"~{clk}", cl), (clk, clk, d.flipflop.clear_high)]
-    return [(None, None, cl)]
+    if d.flipflop.clear_high is None:
+        raise CharacterisationError(f"{d.cell.name}: the clear arc was not characterised with {clk} high")
+    return [(f"!{clk}", f"~{clk}", cl), (clk, clk, d.flipflop.clear_high)]
 
 
 def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
     """The clear arc (timing_type clear): Q falls as the clear asserts --
-    positive_unate for an active-low clear (its pin falls too).  Where the
-    clock's level moves it beyond the table tolerance (clear_states_differ),
-    one group per clock level (`when` / `sdf_cond`), as a multi-state
+    positive_unate for an active-low clear (its pin falls too); one group per
+    clock level (`when` / `sdf_cond`, clear_states), as a multi-state
     combinational arc: OpenSTA times the worst of them with no condition set."""
     pin = clear_pin(d.cell)
     for when, sdf, result in clear_states(d):

@@ -14,7 +14,8 @@ One module per cell, nothing written by hand per cell:
   one conditional path per state (`if (...)`, the Liberty `when`), like the
   Liberty's `when`/`sdf_cond` groups; a flip-flop has the edge path of its
   clock to each output and the edge path of its asynchronous control's
-  asserting edge;
+  asserting edge (a clear's once per clock level, conditional, as the
+  Liberty's clear groups);
 * timing checks of a flip-flop: `$setuphold` of every data pin against the
   active clock edge, `$width` of both clock phases, and for an asynchronous
   control `$recrem` (its releasing edge against the clock edge) and
@@ -124,8 +125,11 @@ def sequential_paths(cell: Cell) -> tuple:
         sense = "+" if _stored(cell, o) else "-"
         out.append(SpecPath(clk, o, sense, edge=edge, data=data))
         for kind, pin, level in async_controls(cell):
-            out.append(SpecPath(pin, o, sense, edge="posedge" if level else "negedge",
-                                data=f"1'b{int(kind == 'preset')}"))
+            # a clear's arc has one Liberty group per clock level
+            # (lucor/liberty/cells.py clear_states): one conditional path each
+            states = [((clk, 0),), ((clk, 1),)] if kind == "clear" else [()]
+            out += [SpecPath(pin, o, sense, st, edge="posedge" if level else "negedge",
+                             data=f"1'b{int(kind == 'preset')}") for st in states]
     return tuple(out)
 
 
@@ -134,9 +138,8 @@ def spec_paths(cell: Cell) -> tuple:
 
 
 def _path_line(p: SpecPath) -> str:
-    if p.edge:
-        return f"    ({p.edge} {p.pin} => ({p.output} {p.sense}: {p.data})) = (0, 0);"
-    head = f"({p.pin} {p.sense}=> {p.output})"
+    head = (f"({p.edge} {p.pin} => ({p.output} {p.sense}: {p.data}))" if p.edge
+            else f"({p.pin} {p.sense}=> {p.output})")
     if not p.state:
         return f"    {head} = (0, 0);"
     s = dict(p.state)

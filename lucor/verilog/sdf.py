@@ -144,7 +144,8 @@ def _split_absolute(group, celltype, inst, pick, where, conds) -> list:
             _, pin, out, rise, fall = io
             state = _state_of(celltype, pin, out, cond, f"{where} {inst}")
             for edge, v in (("rise", rise), ("fall", fall)):
-                conds.append(CondDelay(inst, cond_parameter(pin, out, state, edge), triple(v[0], pick)))
+                if v:           # "()": no delay for that edge (a clear never raises Q)
+                    conds.append(CondDelay(inst, cond_parameter(pin, out, state, edge), triple(v[0], pick)))
             continue
         keep.append(e)
     return keep

@@ -488,10 +488,12 @@ CLK->Q (and an asynchronous control's asserting edge to Q), and for the flip-flo
 `$recrem` and `$width` of its active level (limits 0 until an SDF sets them). The models compile
 in Icarus and lint clean in Verilator `-Wall`; each combinational model is checked on every input
 state against its function, the flip-flop (and a synthetic one with `clear`) against its `ff`.
-Not yet: the clear arc's two Liberty groups (one per clock level, above) have one unconditional
-edge path in the model, so an SDF of a design with `lucor_dfrtp_1` (whose clear IOPATHs OpenSTA
-writes under `COND CLK` / `COND ~CLK`, and as 0 unless `sta_preset_clear_arcs_enabled` is set)
-is refused by `lucor.verilog.sdf` (no conditional path matches); no played-back design has one.
+A clear's path is written once per clock level (`if (CLK)` / `if (~CLK)`, delays from parameters),
+as the Liberty's two clear groups; OpenSTA writes them under `COND CLK` / `COND ~CLK` with no rise
+delay, and as 0 unless `sta_preset_clear_arcs_enabled` is set (`playback_sdf.tcl` sets it;
+measured). `tests/test_verilog.py::test_clear_delay_per_clock_level` shows each level's delay
+reaching Icarus (0.055 ns with the clock high, 0.067 ns low). No played-back design has a reset
+flip-flop yet.
 
 Playback (`reports/verilog.md`): each pipeline (N = 2..10) and counter4, lfsr8 and alu4 are run
 twice with one stimulus (`tests/cases/playback/*.stim`; data ports change one at a time while
