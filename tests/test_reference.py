@@ -10,7 +10,9 @@ def test_characterisation_matches_the_reference_on_grid(characterised, executor)
     from lucor.correlate.ongrid import run_on_grid
     env, data, _, _ = characterised
     df = run_on_grid(env, data, executor)
+    from lucor.liberty.cells import clear_states
     n_arcs = sum(len(d.arcs) for d in data.values()) + sum(d.cell.is_sequential for d in data.values())
+    n_arcs += sum(len(clear_states(d)) for d in data.values() if d.flipflop)      # the clear arcs
     assert df.arc.nunique() == n_arcs
     for kind, g in (("delay", df[df.table.str.startswith("cell_")]),
                     ("transition", df[~df.table.str.startswith("cell_")])):

@@ -15,7 +15,9 @@ import numpy as np
 import pandas as pd
 
 from ..characterise.fit import TIMING_TABLES
-from ..reference.deck import arc_decks, clkq_decks, frame
+from ..characterise.sequential import clear_pin
+from ..liberty.cells import CLEAR_TABLES, clear_states
+from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame
 from ..sim.numerics import MOVE_TIMING_ABS_S
 from ..sim.runner import run_decks
 
@@ -60,6 +62,10 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
             pts = [(s, l) for s in c.transition_grid for l in d.loads]
         if d.cell.is_sequential:
             plan.append((name, d, None, pts, clkq_decks(c, env.models, pts, name, env.check)))
+            # the clear arc (Q falls) at each clock level it is written for
+            plan += [(name, d, (when, result), pts,
+                      clear_decks(c, env.models, pts, name, env.check, clock=int(not when.startswith("!"))))
+                     for when, _, result in clear_states(d)]
         else:
             for g in d.arcs:
                 plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
@@ -69,11 +75,13 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
     rows = []
     for name, d, g, pts, rds in plan:
         ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)
-        label = f"{name} CLK->Q" if g is None else g.arc.label
-        src = d.flipflop.clkq if g is None else g
+        clear = isinstance(g, tuple)
+        label = (f"{name} CLK->Q" if g is None else f"{name} {clear_pin(d.cell)}->Q when {g[0]}" if clear
+                 else g.arc.label)
+        src = d.flipflop.clkq if g is None else g[1] if clear else g
         for k, (s, l) in enumerate(pts):
-            for table in TIMING_TABLES:
-                vals = getattr(src, table) if g is None else g.sampled.get(table, getattr(g, table))
+            for table in (CLEAR_TABLES if clear else TIMING_TABLES):
+                vals = getattr(src, table) if g is None or clear else g.sampled.get(table, getattr(g, table))
                 ours = _table_value(vals, c.transition_grid, d.loads, s, l)
                 theirs = float(ref[table].iloc[k])
                 rel = DELAY_TOL if table.startswith("cell_") else TRANSITION_TOL
@@ -102,7 +110,8 @@ def write_report(df: pd.DataFrame, path, corner: str, note: str = ""):
     delay, trans = d[d.table.str.startswith("cell_")], d[~d.table.str.startswith("cell_")]
     lines = [
         f"# On-grid: characterisation vs the independent reference family ({corner})", "",
-        "Every timing table value of every arc (the flip-flop's CLK->Q included) at the table's own grid points: "
+        "Every timing table value of every arc (the flip-flops' CLK->Q and clear arcs included) at the table's own "
+        "grid points: "
         "characterisation's SPICE value (lucor/characterise/, the sampled value where a fitted table was written) "
         "against the reference family (lucor/reference/), which shares no deck builder, template, step rule, "
         f"measurement or numerical setting with it. {note}", "",

@@ -338,7 +338,8 @@ plain `$_DFF_P_` still onto dfxtp.
   them (the clock-low, slower one for max paths; the faster for min). Both are checked off-grid
   against the reference family (`clear_decks`, the clock at either level), 10 points each: clock low
   delay worst 0.79 % (median 0.22 %), transition 1.69 % (0.95 %); clock high 2.41 % (0.75 %) and 2.81 %
-  (0.50 %) (bound 5 %).
+  (0.50 %) (bound 5 %); and on-grid (characterisation vs the reference at the CI sample's 6 grid
+  points, `tests/test_reference.py`): both levels within 0.052 % (0.05 of the bound).
 - **RESET_B internal power**: quiet clear decks (the clear pulses with Q already 0, the clock
   low) give the pin's own `internal_power` per transition -- `fall_power` the assert
   (12.1..18.6 fJ at tt), `rise_power` the release (-1.5..+3.7 fJ: a small net, VPWR takes charge
