@@ -448,8 +448,8 @@ D) and the release checks. Same bounds as the pipelines.
   characterisation the clear arc with the clock high (49 points, 2 decks: 63.5 s) and the quiet
   clear power deck (4.8 s); rpipe2/3 (14 decks, 12.8 s) and rstpipe2/3 (7 decks, 10.3 s) paths;
   the two release decks (82.7 s); the reset pipeline's power (2 decks, 13.2 s); off-grid of the
-  clock-high clear arc (10 decks, 25.7 s); the new convergence families of the CI sample
-  (128 decks, 99.1 s): 312 s in all.
+  clock-high clear arc (10 decks, 25.7 s); on-grid of both clear arcs (6 decks, 30 s); the new
+  convergence families of the CI sample (128 decks, 99.1 s): 342 s in all.
 
 ## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 
