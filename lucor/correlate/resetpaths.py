@@ -22,7 +22,7 @@ instance, the SPEF's RC, the check settings), measured with the same
 
 Recovery and removal: OpenSTA's slack of the launching flip-flop's RESET_B
 (the release, rising) against the clock, at the input delay that makes it
-zero, against one transient of RELEASE_COPIES copies of the whole design
+zero, against one transient of copies of the whole design (RELEASE_OFFSETS_PS)
 (reference family's measurement, lucor/reference/pulse.py), each released
 at that time plus an offset: the copy released at OpenSTA's limit must
 meet the characterisation's criterion (recovery: the edge stores D with
