@@ -31,12 +31,12 @@ def test_cases_are_what_the_generator_writes():
 
 def test_pipeline_reset_kinds_are_checked():
     """A reset flip-flop needs a reset kind, a plain one none."""
-    from lucor.designs.design import Pipeline
-    with pytest.raises(ValueError):
+    from lucor.designs.design import DesignError, Pipeline
+    with pytest.raises(DesignError, match="lucor_dfrtp_1: reset None"):
         Pipeline(2, dff="lucor_dfrtp_1")
-    with pytest.raises(ValueError):
+    with pytest.raises(DesignError, match="lucor_dfxtp_1: reset 'tie'"):
         Pipeline(2, reset="tie")
-    with pytest.raises(ValueError):
+    with pytest.raises(DesignError, match="reset 'wire'"):
         Pipeline(2, dff="lucor_dfrtp_1", reset="wire")
 
 

@@ -28,6 +28,10 @@ C_NET_FF = 1.0
 R_PIN_OHM = 20.0
 
 
+class DesignError(ValueError):
+    """A generated design asked for with parts that do not fit; names them."""
+
+
 RESET_KINDS = (None, "tie", "port")
 RESET_NET = "rst_n"
 TIE_CELL = "lucor_tiehi_1"
@@ -44,7 +48,7 @@ class Pipeline:
     def __post_init__(self):
         clear = clear_pin(get_cell(self.dff))
         if self.reset not in RESET_KINDS or (self.reset is None) != (clear is None):
-            raise ValueError(f"pipeline of {self.dff}: reset {self.reset!r} (its clear pin: {clear}); "
+            raise DesignError(f"pipeline of {self.dff}: reset {self.reset!r} (its clear pin: {clear}); "
                              f"a cell with a clear needs one of {RESET_KINDS[1:]}, one without none")
 
     @property
