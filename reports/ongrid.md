@@ -1,8 +1,8 @@
 # On-grid: characterisation vs the independent reference family (tt_025C_1v80)
 
-Every timing table value of every arc (the flip-flop's CLK->Q included) at the table's own grid points: characterisation's SPICE value (lucor/characterise/, the sampled value where a fitted table was written) against the reference family (lucor/reference/), which shares no deck builder, template, step rule, measurement or numerical setting with it. 
+Every timing table value of every arc (the flip-flops' CLK->Q and clear arcs included) at the table's own grid points: characterisation's SPICE value (lucor/characterise/, the sampled value where a fitted table was written) against the reference family (lucor/reference/), which shares no deck builder, template, step rule, measurement or numerical setting with it. 
 
-Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6468 values; delay worst 2.517 %, median 0.0041 %; transition worst 0.301 %, median 0.0043 %; outside: 0.
+Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6664 values; delay worst 2.517 %, median 0.0041 %; transition worst 0.301 %, median 0.0043 %; outside: 0.
 
 | cell | table | points | worst | median | worst_of_bound | outside |
 |---|---|---|---|---|---|---|
@@ -22,9 +22,9 @@ Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6468 values; delay wor
 | lucor_buf_4 | cell_rise | 49 | 0.028% | 0.005% | 0.06 | 0 |
 | lucor_buf_4 | fall_transition | 49 | 0.046% | 0.005% | 0.05 | 0 |
 | lucor_buf_4 | rise_transition | 49 | 0.043% | 0.004% | 0.04 | 0 |
-| lucor_dfrtp_1 | cell_fall | 49 | 0.044% | 0.005% | 0.09 | 0 |
+| lucor_dfrtp_1 | cell_fall | 147 | 0.044% | 0.004% | 0.09 | 0 |
 | lucor_dfrtp_1 | cell_rise | 49 | 0.081% | 0.005% | 0.16 | 0 |
-| lucor_dfrtp_1 | fall_transition | 49 | 0.024% | 0.005% | 0.02 | 0 |
+| lucor_dfrtp_1 | fall_transition | 147 | 0.054% | 0.005% | 0.05 | 0 |
 | lucor_dfrtp_1 | rise_transition | 49 | 0.025% | 0.002% | 0.02 | 0 |
 | lucor_dfxtp_1 | cell_fall | 49 | 0.044% | 0.005% | 0.09 | 0 |
 | lucor_dfxtp_1 | cell_rise | 49 | 0.082% | 0.005% | 0.16 | 0 |
