@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths resetpaths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -37,22 +37,25 @@ $(MERGED): $(CELL_LIBS)
 	$(PY) -m lucor.cli merge --corner $(CORNER) --name lucor_$(CORNER) --out $@ $^
 
 offgrid: lib
-	$(PY) -m lucor.cli offgrid --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
+	$(PY) -m lucor.cli offgrid $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
 
 paths: lib
-	$(PY) -m lucor.cli paths --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
+	$(PY) -m lucor.cli paths $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
+
+resetpaths: lib
+	$(PY) -m lucor.cli resetpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/resetpaths.md
 
 realpaths: lib
 	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md
 
 leakage: lib
-	$(PY) -m lucor.cli leakage --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md
+	$(PY) -m lucor.cli leakage $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md
 
 ring: lib
-	$(PY) -m lucor.cli ring --corner $(CORNER) --libs $(MERGED) --report reports/ring.md
+	$(PY) -m lucor.cli ring $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/ring.md
 
 shipped: deps
-	$(PY) -m lucor.cli shipped --corner $(CORNER) --report reports/shipped.md
+	$(PY) -m lucor.cli shipped $(JOBSARG) --corner $(CORNER) --report reports/shipped.md
 
 # The kit's layouts extracted by Magic (devices, +C, +RC) and checked by Netgen
 # LVS against the kit's schematics; netlists under build/extract, never committed.
@@ -64,19 +67,19 @@ extracted: deps
 	$(PY) -m lucor.cli extracted $(JOBSARG) --out build/extract --report reports/extracted.md
 
 montecarlo: deps
-	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md
+	$(PY) -m lucor.cli montecarlo $(JOBSARG) --corner $(CORNER) --report reports/montecarlo.md
 
 power: lib
-	$(PY) -m lucor.cli power --corner $(CORNER) --libs $(MERGED) --report reports/power.md
+	$(PY) -m lucor.cli power $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/power.md
 
 corners: deps
-	$(PY) -m lucor.cli corners --report reports/corners.md
+	$(PY) -m lucor.cli corners $(JOBSARG) --report reports/corners.md
 
 ongrid: deps
-	$(PY) -m lucor.cli ongrid --corner $(CORNER) --report reports/ongrid.md
+	$(PY) -m lucor.cli ongrid $(JOBSARG) --corner $(CORNER) --report reports/ongrid.md
 
 convergence: deps
-	$(PY) -m lucor.cli convergence --corner $(CORNER) --report reports/convergence.md
+	$(PY) -m lucor.cli convergence $(JOBSARG) --corner $(CORNER) --report reports/convergence.md
 
 trim-audit: deps
 	$(PY) scripts/trim_audit.py $(JOBSARG) --out reports/trim-audit.md
@@ -92,7 +95,7 @@ verilog: lib $(VMODELS)
 	$(PY) -m lucor.cli playback --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --study --report reports/verilog.md
 
 flipflop: deps
-	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md
+	$(PY) -m lucor.cli flipflop $(JOBSARG) --corner $(CORNER) --report reports/flipflop.md
 
 test: deps
 	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests
