@@ -5,8 +5,8 @@ with their directions, the Liberty function of each output and the device
 sizes (um) substituted into the template.  The characterisation flow, the
 Liberty writer, the STA decks and the tests all read this table; nothing
 else lists cells.  Sequential cells carry an ``ff`` entry (next_state,
-clocked_on) and a clock pin; the table has room for them beside the
-combinational ones.
+clocked_on) or a ``latch`` entry (data_in, enable) and a clock pin; the
+table has room for them beside the combinational ones.
 
 Drive rule (the ladder, README "Cells"): drive k of a function is its x1
 cell with every device's multiplier m = k (k parallel copies of each
@@ -17,6 +17,13 @@ that keeps the internal fanout (output-stage over input-stage gate width)
 within BUF_STAGE_FANOUT -- buf_2: m1 = 1, buf_4: m1 = 2.  Tie cells
 (tiehi/tielo): a diode-connected device holds the gate of the output
 device on; their output is a drain, never a gate tied to a rail.
+Sequential sizing rule: every device of a storage loop (the local clock
+pair, the transmission gates, the loop inverters) at wn/wp = 0.42/0.65 um,
+the clocked keepers' four devices at 0.42 um, the output inverter INV x1's
+devices (0.65/1.0 um), all at the kit's minimum length 0.15 um; the latch
+(dlxtp.spice) is the flip-flop's master latch (its clock pair, gate,
+inverter and keeper, devices as in dff.spice) with the gate's enable
+inverted and dff.spice's output inverter, so it has the same sizes.
 The cell's name is lucor_<family>_<drive>; its family is its Liberty
 cell_footprint, the same at every drive, so a resizer can swap drives.
 """
@@ -49,6 +56,8 @@ class Cell:
     sizes: dict = field(hash=False)
     # {"iq": "IQ", "next_state": "D", "clocked_on": "CLK"} (+ "clear": "!RESET_B" for an async reset)
     ff: dict = field(default=None, hash=False)
+    # {"iq": "IQ", "iqn": "IQN", "data_in": "D", "enable": "GATE"}: a level-sensitive latch
+    latch: dict = field(default=None, hash=False)
     # a utility cell synthesis must not pick (Liberty dont_use): the ring's
     # enable NAND, which otherwise takes every NAND2 ABC maps (issue 19)
     dont_use: bool = False
@@ -71,7 +80,26 @@ class Cell:
 
     @property
     def is_sequential(self) -> bool:
-        return self.ff is not None
+        return self.ff is not None or self.latch is not None
+
+    @property
+    def is_latch(self) -> bool:
+        return self.latch is not None
+
+    @property
+    def storage(self) -> dict:
+        """The ff or latch entry (iq, iqn and the roles below)."""
+        return self.ff if self.ff is not None else self.latch
+
+    @property
+    def clock_pin(self) -> str:
+        """The flip-flop's clocked_on or the latch's enable pin."""
+        return self.ff["clocked_on"] if self.ff is not None else self.latch["enable"]
+
+    @property
+    def data_pin(self) -> str:
+        """The flip-flop's next_state or the latch's data_in pin."""
+        return self.ff["next_state"] if self.ff is not None else self.latch["data_in"]
 
     @property
     def footprint(self) -> str:
@@ -147,6 +175,13 @@ CELLS = {c.name: c for c in [
          dict(wn=0.42, wp=0.65, ln=0.15, lp=0.15, wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,
               wno=0.65, wpo=1.0, wnr=0.84, wpr=0.65),
          ff={"iq": "IQ", "iqn": "IQN", "next_state": "D", "clocked_on": "CLK", "clear": "!RESET_B"}),
+    # Positive-level D latch (transparent while GATE is high): the flip-flop's
+    # master latch with the enable inverted, and its output inverter
+    Cell("lucor_dlxtp_1", "dlxtp.spice",
+         (Pin("D", "input"), Pin("GATE", "input", clock=True), Pin("Q", "output", "IQ")),
+         dict(wn=0.42, wp=0.65, ln=0.15, lp=0.15, wnk=0.42, wpk=0.42, lnk=0.15, lpk=0.15,
+              wno=0.65, wpo=1.0),
+         latch={"iq": "IQ", "iqn": "IQN", "data_in": "D", "enable": "GATE"}),
 ]}
 
 

@@ -176,7 +176,7 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
             sl_hi=fmt((trip.slew_high_rise if rises else trip.slew_high_fall) * vdd), **common))
-    pin = clear_pin(cell) if clear else cell.ff["clocked_on"]
+    pin = clear_pin(cell) if clear else cell.clock_pin
     label = (f"{cell.name} {pin}, Q held at {new} {tag}".strip() if quiet
              else f"{cell.name} {pin}->Q ({'rise' if rises else 'fall'}) {tag}".strip())
     static = (f"VD d 0 {fmt(vdd)}\nVCLK clk 0 0" if clear else f"VD d 0 {fmt(vdd * new)}")
@@ -185,8 +185,8 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
         options=env.numerics.options(),
         temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         sources=f"{static}\nVIN in 0 pulse({v0} {v1} 1n 1n 1n 1n 10n)",
-        ports=_ports(cell, {"D": "d", "CLK": "clk" if clear else "in", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd",
-                            **({pin: "in"} if clear else {})}),
+        ports=_ports(cell, {cell.data_pin: "d", cell.clock_pin: "clk" if clear else "in", "Q": "q",
+                            "VPWR": "vpwr", "VGND": "vgnd", **({pin: "in"} if clear else {})}),
         ic=_ic("xdut", new if quiet else 1 - new, vdd), points="\n".join(blocks))
     n = len(QUIET_FIELDS if quiet else CLKQ_FIELDS)
     return Deck(name=label, text=text, expect=tuple((f"p{i}", n) for i in range(len(points))))
@@ -397,6 +397,8 @@ class EdgeStim:
     t3: float           # start of the recovery edge (a crossing after it was not captured)
     tstop: float
     tr_min: float       # the shortest ramp (sets the output step)
+    t_pk0: float = None  # start of Q's peak window (default t_before)
+    pk: str = "max"      # Q's peak: its highest ("max") or lowest ("min") value in the window
 
 
 def _edge_text(env: SimEnv, cell: Cell, label: str, stim: EdgeStim, new: int, load: float) -> str:
@@ -404,7 +406,7 @@ def _edge_text(env: SimEnv, cell: Cell, label: str, stim: EdgeStim, new: int, lo
     vdd, trip = c.voltage, c.trip
     rises = bool(new)
     lines = []
-    clk = cell.ff["clocked_on"]
+    clk = cell.clock_pin
     for p in [clk] + [p for p in cell.inputs if p != clk]:
         node = p.lower()
         if p in stim.waves:
@@ -427,7 +429,8 @@ def _edge_text(env: SimEnv, cell: Cell, label: str, stim: EdgeStim, new: int, lo
         con=stim.con[0].lower(), con_cross=stim.con[1],
         th_con=fmt((trip.input_rise if stim.con_rises else trip.input_fall) * vdd),
         th_q=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
-        q_dir="rise" if rises else "fall", t_pk0=fmt(stim.t_before), t_pk1=fmt(stim.t3))
+        q_dir="rise" if rises else "fall", pk=stim.pk,
+        t_pk0=fmt(stim.t_before if stim.t_pk0 is None else stim.t_pk0), t_pk1=fmt(stim.t3))
 
 
 def _clock_wave(env: SimEnv, tl: Timeline) -> list:
@@ -446,7 +449,9 @@ def edge_deck(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: floa
     before the recovery edge.  mode "release" (cells with a clear pin): the
     clear is active from the start (Q cleared, so `new` must be 1), D is new
     throughout, and the clear is released at the offset (T_R-C; the
-    recovery and removal searches)."""
+    recovery and removal searches).  A latch (setup and hold): the edge is
+    the enable's closing (falling) edge, the enable high (transparent) from
+    the start, and the recovery edge opens it again (_latch_stim)."""
     tl = timeline(env, clk_slew, data_slew)
     xs = x * env.t
     if not abs(xs) <= tl.settle * (1 + 1e-9):        # x_settled itself, to rounding
@@ -454,17 +459,10 @@ def edge_deck(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: floa
                                     f"{tl.settle / env.t:.4g}")
     old = 1 - new
     vdd = env.corner.voltage
-    d_pin = cell.ff["next_state"]
+    d_pin = cell.data_pin
     t_dx = tl.t_clk50 - xs
-    if mode == "setup":
-        waves = {d_pin: [(0, vdd * old)] + _ramp(env, t_dx, old, new, tl.tr_d)}
-        con, con_rises = (d_pin, 1), bool(new)
-    elif mode == "hold":
-        t_first = tl.t_clk50 - tl.settle - tl.tr_d           # new long before the edge
-        t_back = tl.t3 - tl.settle                           # new again long before edge 3
-        waves = {d_pin: [(0, vdd * old)] + _ramp(env, t_first, old, new, tl.tr_d)
-                 + _ramp(env, t_dx, new, old, tl.tr_d) + _ramp(env, t_back, old, new, tl.tr_d)}
-        con, con_rises = (d_pin, 2), not new
+    if mode in ("setup", "hold"):
+        waves, con, con_rises = _data_waves(env, tl, mode, d_pin, new, t_dx)
     elif mode == "release":
         r_pin = clear_pin(cell)
         if r_pin is None or new != 1:
@@ -475,14 +473,53 @@ def edge_deck(env: SimEnv, mode: str, new: int, clk_slew: float, data_slew: floa
         con, con_rises = (r_pin, 1), bool(off)
     else:
         raise ValueError(mode)
-    waves[cell.ff["clocked_on"]] = _clock_wave(env, tl)
-    stim = EdgeStim(waves, _ic("xdut", old, vdd), (cell.ff["clocked_on"], "rise"), con, con_rises,
-                    tl.t_clk50 - env.corner.trip.input_rise * tl.tr_c, tl.t3 + tl.tr_c + tl.settle / 2,
-                    tl.t3, tl.tstop, min(tl.tr_c, tl.tr_d))
+    t_end = tl.t3 + tl.tr_c + tl.settle / 2
+    if cell.is_latch:
+        stim = _latch_stim(env, tl, cell, mode, new, waves, con, con_rises, t_end)
+    else:
+        waves[cell.clock_pin] = _clock_wave(env, tl)
+        stim = EdgeStim(waves, _ic("xdut", old, vdd), (cell.clock_pin, "rise"), con, con_rises,
+                        tl.t_clk50 - env.corner.trip.input_rise * tl.tr_c, t_end,
+                        tl.t3, tl.tstop, min(tl.tr_c, tl.tr_d))
     label = (f"{cell.name} {mode} ({'rise' if new else 'fall'}) clk {fmt(clk_slew)} data {fmt(data_slew)} "
              f"load {fmt(load)} T_D-C {x:.6f}")
     return Deck(name=label, text=_edge_text(env, cell, label, stim, new, load),
                 expect=(("edge", len(EDGE_FIELDS)),))
+
+
+def _data_waves(env: SimEnv, tl: Timeline, mode: str, d_pin: str, new: int, t_dx: float) -> tuple:
+    """D's PWL of a setup or hold deck, its measured crossing and direction
+    (edge_deck): setup: old->new at t_dx; hold: new long before the edge,
+    old at t_dx, new again long before the recovery edge."""
+    vdd, old = env.corner.voltage, 1 - new
+    if mode == "setup":
+        return {d_pin: [(0, vdd * old)] + _ramp(env, t_dx, old, new, tl.tr_d)}, (d_pin, 1), bool(new)
+    t_first = tl.t_clk50 - tl.settle - tl.tr_d           # new long before the edge
+    t_back = tl.t3 - tl.settle                           # new again long before edge 3
+    return ({d_pin: [(0, vdd * old)] + _ramp(env, t_first, old, new, tl.tr_d)
+             + _ramp(env, t_dx, new, old, tl.tr_d) + _ramp(env, t_back, old, new, tl.tr_d)},
+            (d_pin, 2), not new)
+
+
+def _latch_stim(env: SimEnv, tl: Timeline, cell: Cell, mode: str, new: int, waves: dict, con, con_rises,
+                t_end: float) -> EdgeStim:
+    """A latch's setup/hold stimulus: the enable high from the start (Q
+    follows D: old, .ic on S), its closing edge's trip point at t_clk50 (the
+    reference edge of T_D-C), low, then the recovery edge opening it at t3.
+    Q is sampled (old) at half the time before D first moves.  The hold
+    deck's Q holds new from D's first arrival on, so its peak window starts
+    at the closing ramp and takes Q's excursion towards old (max for new 0,
+    min for new 1: the hold search's criterion)."""
+    if mode not in ("setup", "hold"):
+        raise CharacterisationError(f"{cell.name}: a latch has no {mode} deck")
+    vdd = env.corner.voltage
+    close = _ramp(env, tl.t_clk50, 1, 0, tl.tr_c)
+    waves[cell.clock_pin] = [(0, vdd)] + close + [(tl.t3, 0), (tl.t3 + tl.tr_c, vdd)]
+    t_move = waves[cell.data_pin][1][0]              # D's first ramp starts here
+    return EdgeStim(waves, _ic("xdut", 1 - new, vdd), (cell.clock_pin, "fall"), con, con_rises,
+                    t_move / 2, t_end, tl.t3, tl.tstop, min(tl.tr_c, tl.tr_d),
+                    t_pk0=close[0][0] if mode == "hold" else None,
+                    pk="min" if (mode == "hold" and new) else "max")
 
 
 # ----------------------------------------------------------------------------
@@ -501,7 +538,10 @@ PULSES = ("clk high", "clk low", "clear low")
 
 def cell_pulses(cell: Cell) -> tuple:
     """The pulses a sequential cell's min_pulse_width covers: the clock high
-    and low, and the clear's active level if it has one."""
+    and low, and the clear's active level if it has one; a latch's enable
+    high (the pulse that opens it and must store D)."""
+    if cell.is_latch:
+        return PULSES[:1]
     return PULSES if clear_pin(cell) else PULSES[:2]
 
 
@@ -560,7 +600,7 @@ def pulse_deck(env: SimEnv, pulse: str, new: int, slew: float, load: float, widt
     tl = pulse_timeline(env, slew, width_max * env.t)
     if not 0 < width <= width_max * (1 + 1e-9):
         raise CharacterisationError(f"{cell.name} {pulse} pulse width {width} outside (0, {width_max}]")
-    clk, d_pin = cell.ff["clocked_on"], cell.ff["next_state"]
+    clk, d_pin = cell.clock_pin, cell.data_pin
     old = 1 - new
     recovery = [(tl.t3, 0), (tl.t3 + tl.tr, vdd)]
     ic = _ic("xdut", old, vdd)
@@ -786,7 +826,10 @@ def find_setup(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
 def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: float,
                executor=None, cache=None, cell: Cell = DFF_CELL) -> SetupHold:
     """Setup, hold, t_c,CQ, t_d,CQ, t_d,DQ and t_race for capturing `new`
-    (1: rising data, 0: falling) at one clock/data slew and load."""
+    (1: rising data, 0: falling) at one clock/data slew and load (a latch:
+    latch_setup_hold)."""
+    if cell.is_latch:
+        return latch_setup_hold(env, new, clk_slew, data_slew, load, executor, cache, cell)
     t = env.t
     tl = timeline(env, clk_slew, data_slew)
     x_settled = tl.settle / t
@@ -822,6 +865,86 @@ def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
                      t_d_cq, t_d_dq, t_c_cq - t_hold, hold_target, su.decks, ho.decks,
                      su.cached + ho.cached, su.sim_time + ho.sim_time, trace,
                      su.cached_time + ho.cached_time)
+
+
+# The latch (setup_falling / hold_falling against the enable's closing edge;
+# README "The latch"), T_D-C = t(enable 50 %, falling) - t(D 50 %).
+# Setup: a latch's T_D-Q is its transparent D->Q (t_DQ, data settled long
+# before the closing edge) for every early arrival, and rises as the data
+# nears the edge until it is no longer stored; the thesis's minimum latency
+# is that plateau.  Near the edge the closing enable's feedthrough makes a
+# dip of at most a few tenths of a ps (measured at tt: 0.45 ps at enable/data
+# 0.122 ns rising, 0.08 ps falling, 0.10 ps at 0.01/0.01 ns falling, none
+# found by the minimum walk there), 4..20 x the 0.02 ps repeatability of one
+# delay, too shallow for the minimum's position to be a measurement.  So the
+# setup is the latest arrival that still gives the minimum latency within
+# the hold check's 1 % (LATCH_SETUP_DEGRADE): the root of T_D-Q(x) -
+# 1.01 t_DQ, walked (sign_bracket) from LATCH_SETUP_START x t_DQ before the
+# edge in steps of LATCH_STEP x t_DQ, then brentq to LATCH_XTOL_PS.
+# Hold: the data, settled at the new value (Q holding it), leaves at
+# T_D-C = x <= 0 after the edge.  Q does not move at a latch's closing edge,
+# so the flip-flop's C->Q slow-down has no counterpart; the departing data's
+# effect is Q's excursion towards the old value: hold = -x at the root of
+# that excursion - LATCH_HOLD_Q_MAX (the removal criterion's LOGIC_TOL x
+# VDD), walked from the edge in steps of LATCH_STEP x t_DQ, brentq to
+# LATCH_XTOL_PS.  Both written values are the passing end of brentq's last
+# bracket (_root_end, within 2 LATCH_XTOL_PS of a failing offset).
+# LATCH_SETUP_START and LATCH_STEP are search parameters: they set the
+# number of decks, not the values.
+LATCH_SETUP_DEGRADE = 0.01
+LATCH_HOLD_Q_MAX = LOGIC_TOL
+LATCH_SETUP_START, LATCH_STEP = 1.0, 0.25
+LATCH_XTOL_PS = 0.5
+
+
+def latch_setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: float,
+                     executor=None, cache=None, cell: Cell = DFF_CELL) -> SetupHold:
+    """A latch's setup and hold for storing `new` at the closing edge (the
+    definitions above).  Fields as the flip-flop's, for a latch: t_c_cq = the
+    transparent D->Q t_DQ, t_d_cq = closing edge -> Q at the setup point,
+    t_d_dq = T_D-Q there, hold_target = the excursion bound (of VDD),
+    t_race = t_DQ - t_hold (a latch driving this one through no logic)."""
+    t = env.t
+    x_set = timeline(env, clk_slew, data_slew).settle / t
+    name = f"{cell.name} {'rise' if new else 'fall'} enable {fmt(clk_slew)} data {fmt(data_slew)} load {fmt(load)}"
+    su = _Evaluator(env, "setup", new, clk_slew, data_slew, load, executor, cache, cell)
+    ho = _Evaluator(env, "hold", new, clk_slew, data_slew, load, executor, cache, cell)
+    settled = su(x_set)
+    if not settled.captured:
+        raise CharacterisationError(f"{name}: settled data not stored at the closing edge")
+    t_dq = settled.dq
+
+    def g(x):           # > 0: T_D-Q more than 1 % above t_DQ (a lost value: through the recovery edge)
+        return su(x).dq - (1 + LATCH_SETUP_DEGRADE) * t_dq
+
+    def h(x):           # > 0: Q moved more than LATCH_HOLD_Q_MAX towards the old value, or lost it
+        e = ho(x)
+        return (abs(e.qpk - new) if e.captured else 1.0) - LATCH_HOLD_Q_MAX
+
+    x0 = min(LATCH_SETUP_START * t_dq, x_set)
+    x_setup = _bracketed_root(su, g, x0, +1, LATCH_STEP * t_dq, x_set, f"{name} setup")
+    x_hold = _bracketed_root(ho, h, 0.0, -1, LATCH_STEP * t_dq, x_set, f"{name} hold")
+    at = su(x_setup)
+    trace = {m: [(e.x, e.cq, e.dq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x)]
+             for m, ev in (("setup", su), ("hold", ho))}
+    return SetupHold("rise" if new else "fall", clk_slew, data_slew, load, x_setup, -x_hold, t_dq,
+                     at.cq, at.dq, t_dq + x_hold, LATCH_HOLD_Q_MAX, su.decks, ho.decks,
+                     su.cached + ho.cached, su.sim_time + ho.sim_time, trace,
+                     su.cached_time + ho.cached_time)
+
+
+def _bracketed_root(ev, f, x0: float, passing_side: int, step: float, limit: float, name: str) -> float:
+    """The passing end (f < 0) of brentq's last bracket on the root of `f`
+    (> 0: fails), walking from x0 (sign_bracket) towards the failing side
+    while it passes, away from it otherwise; `passing_side` is the sign of
+    the offsets that pass (+1: earlier data)."""
+    f0 = f(x0)
+    x_a, f_a, x_b, f_b = sign_bracket(f, x0, f0, step, passing_side, limit)
+    if not f_a < 0 < f_b:
+        raise CharacterisationError(f"{name}: search did not bracket the criterion "
+                                    f"(f({x_a:.5g})={f_a:.3g}, f({x_b:.5g})={f_b:.3g})")
+    x, _ = _root_end(ev, f, min(x_a, x_b), max(x_a, x_b), lambda v: v < 0, name, LATCH_XTOL_PS)
+    return x
 
 
 # ----------------------------------------------------------------------------
@@ -1033,12 +1156,15 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
 
 def leakage_states(cell: Cell = DFF_CELL) -> list:
     """(inputs..., stored IQ) in binary order of the table's inputs then IQ;
-    with the clear active only IQ = 0 (the state the clear forces)."""
+    with the clear active only IQ = 0 (the state the clear forces); a latch
+    with its enable high only IQ = D (transparent)."""
     clear = clear_pin(cell)
     out = []
     for bits in itertools.product((0, 1), repeat=len(cell.inputs) + 1):
         st = dict(zip(cell.inputs + ("IQ",), bits))
         if clear and st[clear] != inactive_level(cell, clear) and st["IQ"]:
+            continue
+        if cell.is_latch and st[cell.clock_pin] and st["IQ"] != st[cell.data_pin]:
             continue
         out.append(st)
     return out
@@ -1051,8 +1177,7 @@ def leakage_deck(env: SimEnv, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
     pins = cell.inputs
     blocks = []
     for i, st in enumerate(states):
-        # master holds IQ while CLK high (0 under the clear), follows D while CLK low
-        m = st["IQ"] if st[cell.ff["clocked_on"]] else st[cell.ff["next_state"]]
+        m = _master_level(cell, st)
         lets = ([f"alterparam v_{p.lower()}={fmt(vdd * st[p])}" for p in pins]
                 + [f"alterparam sv={fmt(vdd * (1 - st['IQ']))}", f"alterparam mv={fmt(vdd * m)}", "reset", "op",
                    "let isup = -i(vvpwr)"] + [f"let i_{p} = -i(V{p})" for p in pins] + ["let v_Q = v(n_Q)"])
@@ -1070,6 +1195,15 @@ def leakage_deck(env: SimEnv, cell: Cell = DFF_CELL, tag: str = "") -> Deck:
                            extra=extra, states="\n".join(blocks))
     return Deck(name=f"{cell.name} leakage states {tag}".strip(), text=text,
                 expect=tuple((f"s{i}", len(pins) + 2) for i in range(len(states))))
+
+
+def _master_level(cell: Cell, st: dict) -> int:
+    """The level of node M in a leakage state: a flip-flop's master holds IQ
+    while CLK is high (0 under the clear) and follows D while CLK is low; a
+    latch's storage node is IQ itself (= D while transparent)."""
+    if cell.is_latch:
+        return st["IQ"]
+    return st["IQ"] if st[cell.clock_pin] else st[cell.data_pin]
 
 
 def _when(st: dict) -> str:
@@ -1112,34 +1246,43 @@ def reduce_leakage(env: SimEnv, deck: Deck, res, cell: Cell = DFF_CELL) -> list:
 # ----------------------------------------------------------------------------
 # Pin capacitance
 
+def held_levels(cell: Cell) -> tuple:
+    """The clock levels at which D toggles without moving Q (D's hidden
+    power and its charge): both for a flip-flop; for a latch only the
+    enable low (opaque) -- transparent, D drives Q (its D->Q arc)."""
+    return (0,) if cell.is_latch else (0, 1)
+
+
 def d_charge_deck(env: SimEnv, slew: float, cell: Cell = DFF_CELL) -> Deck:
-    """D ramps up then down with the clock static low (p0, master
-    transparent) and static high (p1, master opaque)."""
+    """D ramps up then down with the clock static at each held_levels:
+    a flip-flop's low (p0, master transparent) and high (p1, master
+    opaque); a latch's enable low (p0, opaque)."""
     corner = env.corner
     vdd = corner.voltage
     e = edge_pair(env, slew)
     tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
     blocks = []
-    for i, clk in enumerate((0, 1)):
+    levels = held_levels(cell)
+    for i, clk in enumerate(levels):
         blocks.append(f"alter vclk {fmt(vdd * clk)}\n" + render_template(
-            "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"CLK={clk}", vdd=fmt(vdd),
+            "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"{cell.clock_pin}={clk}", vdd=fmt(vdd),
             td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(e.tstep),
             breaks=breaks_line(tstop),
             tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2)))
-    label = f"{cell.name} D pin charge slew {fmt(slew)}"
+    label = f"{cell.name} {cell.data_pin} pin charge slew {fmt(slew)}"
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=env.models,
         options=env.numerics.options(),
         temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         sources="VCLK clk 0 0\nVIN in 0 pulse(0 1 1n 1n 1n 1n 10n)",
-        ports=_ports(cell, {"D": "in", "CLK": "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
+        ports=_ports(cell, {cell.data_pin: "in", cell.clock_pin: "clk", "Q": "q", "VPWR": "vpwr", "VGND": "vgnd"}),
         ic=_ic("xdut", 0, vdd), points="\n".join(blocks))
-    return Deck(name=label, text=text, expect=(("p0", len(CHARGE_FIELDS)), ("p1", len(CHARGE_FIELDS))))
+    return Deck(name=label, text=text, expect=tuple((f"p{i}", len(CHARGE_FIELDS)) for i in range(len(levels))))
 
 
 def d_power(env: SimEnv, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> list:
     """Hidden power of D (Q never moves): internal energy per D edge over
-    the transition grid, clock held low (master transparent) and high."""
+    the transition grid, the clock held at each of held_levels."""
     from .combinational import HiddenResult
     g = env.corner.transition_grid
     decks = [d_charge_deck(env, s, cell) for s in g]
@@ -1147,20 +1290,31 @@ def d_power(env: SimEnv, executor=None, cache=None, cell: Cell = DFF_CELL, stats
     if stats is not None:
         stats.add(res)
     vdd, out = env.corner.voltage, []
-    for k, when in ((0, "!CLK"), (1, "CLK")):
+    clk = cell.clock_pin
+    for k, level in enumerate(held_levels(cell)):
         i1, i2 = CHARGE_FIELDS.index("e1"), CHARGE_FIELDS.index("e2")
         rise = np.array([-vdd * r[f"p{k}"][i1] for r in res]) / env.c
         fall = np.array([-vdd * r[f"p{k}"][i2] for r in res]) / env.c
-        out.append(HiddenResult("D", when, tuple(g), rise, fall))
+        out.append(HiddenResult(cell.data_pin, clk if level else f"!{clk}", tuple(g), rise, fall))
     return out
 
 
+def _charge_keys(cell: Cell) -> tuple:
+    """The pin_capacitance keys of the charge deck's points: a flip-flop's
+    D (clock low) and "D@CLK=1"; a latch's "D@GATE=0" (its D is the arc's)."""
+    d, clk = cell.data_pin, cell.clock_pin
+    if cell.is_latch:
+        return (f"{d}@{clk}=0",)
+    return (d, f"{d}@{clk}=1")
+
+
 def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
-                    cell: Cell = DFF_CELL, stats=None, clear: "ClearResult" = None) -> dict:
+                    cell: Cell = DFF_CELL, stats=None, clear: "ClearResult" = None, arcs=()) -> dict:
     """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
     units, at the grid's centre transition (and centre load for CLK).
-    D: the clock-low (transparent) values, the larger; the clock-high values
-    are returned under "D@CLK=1"."""
+    A flip-flop's D: the clock-low (transparent) values, the larger; the
+    clock-high values are returned under "D@CLK=1".  A latch's D: from its
+    D->Q arc (`arcs`, transparent), the enable-low values under "D@GATE=0"."""
     corner = env.corner
     vdd, c = corner.voltage, env.c
     n = len(corner.transition_grid)
@@ -1170,7 +1324,7 @@ def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
     if stats is not None:
         stats.add([res])
     caps = {}
-    for i, key in enumerate(("D", "D@CLK=1")):
+    for i, key in enumerate(_charge_keys(cell)):
         y0, y1, q1, q2 = res[f"p{i}"][:4]
         if abs(y0 - y1) / vdd > LOGIC_TOL:
             raise CharacterisationError(f"{deck.name}: Q moved ({y0:.3f} -> {y1:.3f} V) while D toggled")
@@ -1178,9 +1332,12 @@ def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
         caps[key] = ((rc + fc) / 2, rc, fc)
     n_loads = len(clkq.points) // n
     centre = (n // 2) * n_loads + n_loads // 2
+    for a in arcs:              # a latch's D, transparent: its arc's decks (one arc)
+        rc, fc = a.rise_charge[centre] / vdd / c, a.fall_charge[centre] / vdd / c
+        caps[a.arc.pin] = ((rc + fc) / 2, rc, fc)
     rc = clkq.clk_rise_charge[centre] / vdd / c
     fc = clkq.clk_fall_charge[centre] / vdd / c
-    caps["CLK"] = ((rc + fc) / 2, rc, fc)
+    caps[cell.clock_pin] = ((rc + fc) / 2, rc, fc)
     if clear is not None:       # the clear pin: from its arc's decks, both edges
         rc, fc = clear.rise_charge[centre] / vdd / c, clear.fall_charge[centre] / vdd / c
         caps[clear_pin(cell)] = ((rc + fc) / 2, rc, fc)
