@@ -73,9 +73,12 @@ class SimEnv:
 
 
 def combinational_arcs(cell: Cell) -> list:
-    """Combinational arcs (sequential cells have none: their CLK->Q arc and
-    constraints are characterised by lucor.characterise.sequential)."""
+    """Combinational arcs (flip-flops have none: their CLK->Q arc and
+    constraints are characterised by lucor.characterise.sequential; a latch
+    has its transparent D->Q arc, the enable held at its active level)."""
     arcs = []
+    if cell.is_latch:
+        return [Arc(cell.name, cell.data_pin, out, ((cell.clock_pin, 1),)) for out in cell.outputs]
     if cell.is_sequential:
         return arcs
     for out in cell.outputs:
@@ -88,7 +91,13 @@ def combinational_arcs(cell: Cell) -> list:
 
 
 def predicted_output(cell: Cell, arc: Arc, pin_value: int) -> int:
-    return int(evaluate(cell.pin(arc.output).function, {**dict(arc.state), arc.pin: pin_value}))
+    values = {**dict(arc.state), arc.pin: pin_value}
+    if cell.is_latch:           # transparent (the arc's state): IQ = D
+        if not values[cell.clock_pin]:
+            raise CharacterisationError(f"{arc.label}: the latch is opaque in this state")
+        st = cell.storage
+        values.update({st["iq"]: values[cell.data_pin], st["iqn"]: 1 - values[cell.data_pin]})
+    return int(evaluate(cell.pin(arc.output).function, values))
 
 
 def fmt(x: float) -> str:

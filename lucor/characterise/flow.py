@@ -33,13 +33,16 @@ class CellData:
     arcs: list = field(default_factory=list)        # ArcResult
     leakage: list = field(default_factory=list)     # StateLeakage
     pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
-    flipflop: "FlipFlopResult" = None               # sequential cells only
+    flipflop: "FlipFlopResult" = None               # sequential cells only (flip-flops and the latch)
     hidden: list = field(default_factory=list)      # HiddenResult (input internal power)
 
 
 @dataclass(frozen=True)
 class FlipFlopResult:
-    """What a flip-flop's characterisation adds to CellData (Liberty units)."""
+    """What a flip-flop's (or a latch's: its enable is the clock, the
+    constraints are against its closing edge) characterisation adds to
+    CellData (Liberty units).  A latch's D->Q arc is a combinational arc of
+    CellData.arcs (common.combinational_arcs)."""
     clkq: object                  # sequential.ClkQResult: CLK->Q tables
     setup_hold: dict              # (captured, clock slew, data slew) -> sequential.SetupHold
     constraint_slews: tuple       # the constraint tables' clock/data transitions
@@ -208,7 +211,8 @@ def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
 
 def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None):
     """CLK->Q tables, leakage, pin capacitance, the setup/hold and pulse-width
-    searches of one flip-flop (and its clear's arc, recovery and removal).
+    searches of one flip-flop (and its clear's arc, recovery and removal) or
+    latch (its D->Q arc already in d.arcs).
     The searches are sequential within themselves, so they run side by side
     in threads, each sending its decks to `executor`."""
     stats = stats if stats is not None else RunStats()
@@ -233,11 +237,11 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         pw = [f.result() for f in f_pw.values()]
         rel = {j: f.result() for j, f in f_rel.items()}
         clear = f_clear.result() if f_clear else None
-    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear)
+    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear, d.arcs)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
     d.hidden = seq.d_power(env, executor, cache, cell, stats)
     d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)},
-                                {cell.ff["clocked_on"]: (clk_r, clk_f)},
+                                {cell.clock_pin: (clk_r, clk_f)},
                                 {(p, s): tuple(r for r in pw if (r.pulse, r.slew) == (p, s)) for p, _, s in pulses},
                                 clear, rel)
     searches = list(sh.values())

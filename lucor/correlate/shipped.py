@@ -210,7 +210,7 @@ def constraint_jobs(g, data_pin: str = "D") -> list:
         for kind in ("rise_constraint", "fall_constraint"):
             tg = t.get_groups(kind)[0]
             i1, i2, v = tg.get_array("index_1")[0], tg.get_array("index_2")[0], tg.get_array("values")
-            what, new = CONSTRAINT_MAP[(ttype, kind)]     # which captured value the table holds
+            what, new = CONSTRAINT_MAP[(ttype.split("_")[0], kind)]     # which captured value the table holds
             for a, clk in enumerate(i1):
                 for b, dat in enumerate(i2):
                     jobs.append((ttype, kind, what, new, float(clk), float(dat), float(v[a][b]), degrade))

@@ -25,7 +25,7 @@ def cell_group(env: SimEnv, d: CellData) -> Group:
     leakage_groups(d, g)
     add_pg_pins(g)
     if cell.is_sequential:
-        ff_group(cell, g)
+        storage_group(cell, g)
     for p in cell.pins:
         pg = g.group("pin", p.name)
         pg.attr("direction", p.direction)
@@ -92,16 +92,14 @@ def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
     pg.attr("function", p.function, quoted=True)
     pg.attr("max_transition", corner.max_transition)
     pg.attr("max_capacitance", max_capacitance(env, d, p.name))
-    if cell.is_sequential:
+    if cell.is_sequential:      # the clock's (a latch's opening enable's) edge arc
         t = pg.group("timing")
-        t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
+        t.attr("related_pin", cell.clock_pin, quoted=True)
         t.attr("timing_sense", "non_unate")
         t.attr("timing_type", "rising_edge")
         _nldm_tables(env, d, t, d.flipflop.clkq)
         clear_timing_group(env, d, pg)
-        output_power_groups(env, d, p.name, pg)
-        return
-    for a in d.arcs:
+    for a in d.arcs:            # combinational arcs (a latch's transparent D->Q)
         if a.arc.output != p.name:
             continue
         n_states = sum(1 for b in d.arcs if b.arc.pin == a.arc.pin and b.arc.output == p.name)
@@ -118,13 +116,14 @@ def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
 
 def transition_tables(d: CellData, out: str) -> list:
     """Every output transition table (7x7, rows input transition, columns
-    load) of output `out`: each arc's rise and fall, the flip-flop's CLK->Q."""
+    load) of output `out`: a sequential cell's CLK->Q, each arc's rise and fall."""
     shape = (-1, len(d.loads))
+    edge = []
     if d.flipflop is not None:
         q = d.flipflop.clkq
-        return [np.asarray(q.rise_transition, float).reshape(shape), np.asarray(q.fall_transition, float).reshape(shape)]
-    return [np.asarray(getattr(a, k), float).reshape(shape) for a in d.arcs if a.arc.output == out
-            for k in ("rise_transition", "fall_transition")]
+        edge = [np.asarray(q.rise_transition, float).reshape(shape), np.asarray(q.fall_transition, float).reshape(shape)]
+    return edge + [np.asarray(getattr(a, k), float).reshape(shape) for a in d.arcs if a.arc.output == out
+                   for k in ("rise_transition", "fall_transition")]
 
 
 def row_limit(loads, row, limit: float) -> float:
@@ -195,7 +194,7 @@ def output_power_groups(env: SimEnv, d: CellData, out: str, pg: Group):
         if key != out:
             continue
         ip = pg.group("internal_power")
-        ip.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
+        ip.attr("related_pin", d.cell.clock_pin, quoted=True)
         for kind, arr in (("rise_power", rise), ("fall_power", fall)):
             ip.table(kind, tmpl, corner.transition_grid, d.loads, np.asarray(arr).reshape(shape).tolist())
 
@@ -228,20 +227,28 @@ def constraint_table(d: CellData, kind: str, captured: int):
 # the setup of a rising D (capturing 1).  hold: the D transition that arrives
 # after the edge and corrupts the capture is checked -- a rising D corrupts a
 # captured 0, so hold rise_constraint is the hold measured capturing 0.
-CONSTRAINT_MAP = {("setup_rising", "rise_constraint"): ("setup", 1),
-                  ("setup_rising", "fall_constraint"): ("setup", 0),
-                  ("hold_rising", "rise_constraint"): ("hold", 0),
-                  ("hold_rising", "fall_constraint"): ("hold", 1)}
+# A latch's tables are the same against its closing edge (setup_falling,
+# hold_falling: constraint_edge).
+CONSTRAINT_MAP = {("setup", "rise_constraint"): ("setup", 1),
+                  ("setup", "fall_constraint"): ("setup", 0),
+                  ("hold", "rise_constraint"): ("hold", 0),
+                  ("hold", "fall_constraint"): ("hold", 1)}
+
+
+def constraint_edge(cell) -> str:
+    """The clock edge the data is constrained against: a flip-flop's
+    sampling edge (rising), a positive latch's closing edge (falling)."""
+    return "falling" if cell.is_latch else "rising"
 
 
 def constraint_groups(env: SimEnv, d: CellData, pin_group: Group):
     tmpl = env.corner.template_for(CONSTRAINT_VARS, None).name
-    for ttype in ("setup_rising", "hold_rising"):
+    for check in ("setup", "hold"):
         t = pin_group.group("timing")
-        t.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
-        t.attr("timing_type", ttype)
+        t.attr("related_pin", d.cell.clock_pin, quoted=True)
+        t.attr("timing_type", f"{check}_{constraint_edge(d.cell)}")
         for kind in ("rise_constraint", "fall_constraint"):
-            what, captured = CONSTRAINT_MAP[(ttype, kind)]
+            what, captured = CONSTRAINT_MAP[(check, kind)]
             i1, i2, vals = constraint_table(d, what, captured)
             t.table(kind, tmpl, i1, i2, vals)
 
@@ -249,14 +256,21 @@ def constraint_groups(env: SimEnv, d: CellData, pin_group: Group):
 def sequential_input_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     """A flip-flop input's constraint groups: setup/hold on the data pin,
     min_pulse_width on the clock (and the clear)."""
-    if pin == d.cell.ff["next_state"]:
+    if pin == d.cell.data_pin:
         constraint_groups(env, d, pg)
     if pin == clear_pin(d.cell):
         release_groups(env, d, pin, pg)
     pulse_width_groups(env, d, pin, pg)
 
 
-def ff_group(cell, g: Group):
+def storage_group(cell, g: Group):
+    """The `ff` group of a flip-flop (clocked_on, next_state, clear) or the
+    `latch` group of a latch (enable, data_in)."""
+    if cell.is_latch:
+        lt = g.group("latch", f'"{cell.latch["iq"]}"', f'"{cell.latch["iqn"]}"')
+        lt.attr("enable", cell.latch["enable"], quoted=True)
+        lt.attr("data_in", cell.latch["data_in"], quoted=True)
+        return
     ff = g.group("ff", f'"{cell.ff["iq"]}"', f'"{cell.ff["iqn"]}"')
     ff.attr("clocked_on", cell.ff["clocked_on"], quoted=True)
     ff.attr("next_state", cell.ff["next_state"], quoted=True)
@@ -286,7 +300,7 @@ def release_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     slews = d.flipflop.constraint_slews
     for ttype, attr in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
         t = pg.group("timing")
-        t.attr("related_pin", d.cell.ff["clocked_on"], quoted=True)
+        t.attr("related_pin", d.cell.clock_pin, quoted=True)
         t.attr("timing_type", ttype)
         t.table("rise_constraint", tmpl, slews, slews,
                 [[getattr(d.flipflop.releases[(c, s)], attr) for s in slews] for c in slews])
@@ -303,9 +317,9 @@ def pulse_width_groups(env: SimEnv, d: CellData, pin: str, pg: Group):
     """`timing_type : min_pulse_width` (related to the pin itself) over the
     header's 1-D constraint template: per transition, the widest of the
     searched data values' narrowest pulses (lucor.characterise.sequential.min_pulse_width)."""
-    ff = d.cell.ff
+    roles = {"clocked_on": d.cell.clock_pin, "clear": clear_pin(d.cell)}
     kinds = [(pulse, kind) for pulse, (role, kind) in PULSE_MAP.items()
-             if ff.get(role, "").lstrip("!") == pin and any(k[0] == pulse for k in d.flipflop.pulse_widths)]
+             if roles[role] == pin and any(k[0] == pulse for k in d.flipflop.pulse_widths)]
     if not kinds:
         return
     slews = d.flipflop.constraint_slews
