@@ -283,6 +283,19 @@ def evaluate(function: str, values: dict) -> bool:
     return result
 
 
+def output_value(cell: Cell, output: str, values: dict) -> int:
+    """`output`'s level for input `values` from its Liberty function; a
+    latch's IQ (IQN) is its data input while the enable is active (the
+    transparent state; an opaque latch's output is its stored state, not a
+    function of the inputs: a ValueError)."""
+    if cell.is_latch:
+        if not values[cell.clock_pin]:
+            raise ValueError(f"{cell.name}: opaque with {cell.clock_pin} low, {output} is its stored state")
+        d = int(values[cell.data_pin])
+        values = {**values, cell.latch["iq"]: d, cell.latch["iqn"]: 1 - d}
+    return int(evaluate(cell.pin(output).function, values))
+
+
 def input_states(cell: Cell):
     """Every input state as a dict, in binary order of the table's inputs."""
     for bits in itertools.product((0, 1), repeat=len(cell.inputs)):

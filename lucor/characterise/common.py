@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cells.table import Cell, evaluate, get_cell, render_netlist, sensitising_states, when_string
+from ..cells.table import Cell, get_cell, output_value, render_netlist, sensitising_states, when_string
 from ..kit import Corner
 from ..sim.numerics import CHARACTERISATION, CHECK, EDGE, Numerics
 
@@ -91,13 +91,10 @@ def combinational_arcs(cell: Cell) -> list:
 
 
 def predicted_output(cell: Cell, arc: Arc, pin_value: int) -> int:
-    values = {**dict(arc.state), arc.pin: pin_value}
-    if cell.is_latch:           # transparent (the arc's state): IQ = D
-        if not values[cell.clock_pin]:
-            raise CharacterisationError(f"{arc.label}: the latch is opaque in this state")
-        st = cell.storage
-        values.update({st["iq"]: values[cell.data_pin], st["iqn"]: 1 - values[cell.data_pin]})
-    return int(evaluate(cell.pin(arc.output).function, values))
+    try:
+        return output_value(cell, arc.output, {**dict(arc.state), arc.pin: pin_value})
+    except ValueError as e:
+        raise CharacterisationError(f"{arc.label}: {e}") from None
 
 
 def fmt(x: float) -> str:

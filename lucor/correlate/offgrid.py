@@ -125,15 +125,14 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
 
     for name, d in sorted(data.items()):
         if d.cell.is_sequential:
-            label = f"{name} CLK->Q"
+            label = f"{name} {d.cell.clock_pin}->Q"
             pts = points_for(d, label)
             plan.append((name, None, label, pts, clkq_decks(c, env.models, pts, name, env.check)))
             if d.flipflop.clear is not None:
                 label = f"{name} {clear_pin(d.cell)}->Q"
                 pts = points_for(d, label)
                 plan.append((name, None, label, pts, clear_decks(c, env.models, pts, name, env.check)))
-            continue
-        for g in d.arcs:
+        for g in d.arcs:            # combinational arcs (a latch's transparent D->Q)
             pts = points_for(d, g.arc.label)
             plan.append((name, g, g.arc.label, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
                                                                   g.arc.state, pts, env.check)))
@@ -150,7 +149,7 @@ def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, wo
     cell = d.cell
     q = cell.outputs[0]
     clear = clear_pin(cell)
-    arcs = [(cell.ff["clocked_on"], ("rise", "fall"), d.flipflop.clkq)]
+    arcs = [(cell.clock_pin, ("rise", "fall"), d.flipflop.clkq)]
     arcs += [(clear, ("fall",), d.flipflop.clear)] if clear else []
     points = [[f"{a_i}_{p_i}", "u0", pin.lower(), q.lower(), pin, q, s, cl]
               for a_i, ((pin, _, _), (_, _, pts, _)) in enumerate(zip(arcs, entries))
@@ -215,7 +214,7 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
                  seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
     are checked on their CLK->Q arc (data settled long before the edge) and
-    their clear arc.
+    their clear arc, a latch on its GATE->Q arc and its transparent D->Q.
     SPICE side: the independent reference family, every deck of every arc
     in one batch.  First (unless `check_grid` is False: the planted-fault
     tests, which show the sampling catches a fault on its own) the grid
@@ -235,9 +234,10 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
         vpath = vpath.resolve()
         entries = [(g, label, pts, sp) for n, g, label, pts, sp in plan if n == name]
         if cell.is_sequential:
-            rows += _flipflop_rows(env, d, name, entries, libs, vpath, workdir)
-        else:
-            rows += _arc_rows(env, d, name, entries, libs, vpath, workdir)
+            rows += _flipflop_rows(env, d, name, [e for e in entries if e[0] is None], libs, vpath, workdir)
+        arcs = [e for e in entries if e[0] is not None]
+        if arcs:
+            rows += _arc_rows(env, d, name, arcs, libs, vpath, workdir / ("arcs" if cell.is_sequential else ""))
     return pd.DataFrame(rows)
 
 

@@ -27,7 +27,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..cells.table import Cell, evaluate, get_cell, render_netlist
+from ..cells.table import Cell, get_cell, output_value, render_netlist
 from ..kit import Corner
 from ..sim.numerics import CHECK, Numerics
 from ..errors import TemplateError
@@ -228,12 +228,14 @@ def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str
     """RefDecks of one combinational arc: one per distinct slew of `points`,
     each holding an instance per (distinct load, input edge)."""
     cell = get_cell(cell_name)
-    if cell.is_sequential:
-        raise ReferenceDeckError(f"{cell_name} is sequential: use clkq_decks")
+    if cell.is_sequential and not cell.is_latch:
+        raise ReferenceDeckError(f"{cell_name} is a flip-flop: use clkq_decks")
     state = _normalise_state(cell, pin, output, state)
     arc = _arc_label(cell_name, pin, output, state)
-    fn = cell.pin(output).function
-    lo, hi = (int(evaluate(fn, {**dict(state), pin: b})) for b in (0, 1))
+    try:        # a latch: its transparent state (the enable active)
+        lo, hi = (output_value(cell, output, {**dict(state), pin: b}) for b in (0, 1))
+    except ValueError as e:
+        raise ReferenceDeckError(f"{arc}: {e}") from None
     if lo == hi:
         raise ReferenceDeckError(f"{arc}: state does not sensitise the arc (output stays {lo})")
     out = []
@@ -258,15 +260,16 @@ def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str
 
 def clkq_decks(corner: Corner, models: str, points, cell_name: str = "lucor_dfxtp_1",
                numerics: Numerics = CHECK) -> list:
-    """RefDecks of a flip-flop's CLK->Q: per slew, one deck with an instance
+    """RefDecks of a flip-flop's CLK->Q (a latch's GATE->Q, its enable
+    opening): per slew, one deck with an instance
     per (load, Q edge): the clock rises (driver waveform ramp), D is a DC
     source, the stored state is set by `.ic` on the slave node S (v(S) =
     VDD x !Q): Q rising = D 1 with Q 0 before; Q falling = D 0 with Q 1."""
     cell = get_cell(cell_name)
     if not cell.is_sequential:
         raise ReferenceDeckError(f"{cell_name} is not sequential")
-    clk, d = cell.ff["clocked_on"], cell.ff["next_state"]
-    q = next(p for p in cell.outputs if cell.pin(p).function == cell.ff["iq"])
+    clk, d = cell.clock_pin, cell.data_pin
+    q = next(p for p in cell.outputs if cell.pin(p).function == cell.storage["iq"])
     out = []
     for slew, loads in _group(points).items():
         insts, k = [], 0
