@@ -108,12 +108,35 @@ def _ff_tb(cell) -> tuple:
     return "\n".join(lines), want
 
 
-@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.is_sequential] + [CLEAR_FF], ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.ff is not None] + [CLEAR_FF], ids=lambda c: c.name)
 def test_flip_flop_model(tmp_path, cell):
     tb, want = _ff_tb(cell)
     out = _icarus(tmp_path, {"m.v": "`timescale 1ns/1fs\n" + module_text(cell)}, tb)
     assert re.findall(r"^Q (\w)$", out, re.M) == want
     assert len(want) >= 8
+
+
+# (GATE, D) then Q is displayed: transparent (Q follows D both ways), opaque
+# (Q holds against D's changes), opened again (Q takes D), closed on a 0.
+LATCH_SEQ = [(1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (0, 0)]
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.is_latch], ids=lambda c: c.name)
+def test_latch_model(tmp_path, cell):
+    """The latch's model against its `latch` entry: IQ = data_in while the
+    enable is high, held while it is low (Q = the function of IQ)."""
+    d, g = cell.data_pin, cell.clock_pin
+    (q,) = cell.outputs
+    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {d}, {g};", f"  wire {q};",
+             f"  {cell.name} dut (.{d}({d}), .{g}({g}), .{q}({q}));", "  initial begin"]
+    state, want = None, []
+    for gv, dv in LATCH_SEQ:
+        lines += [f"    {g} = {gv}; {d} = {dv}; #1;", f'    $display("Q %b", {q});']
+        state = dv if gv else state
+        want.append("x" if state is None else str(int(evaluate(cell.pin(q).function, {"IQ": state, "IQN": 1 - state}))))
+    out = _icarus(tmp_path, {"m.v": "`timescale 1ns/1fs\n" + module_text(cell)}, "\n".join(lines + ["  end", "endmodule", ""]))
+    assert re.findall(r"^Q (\w)$", out, re.M) == want
+    assert want.count("1") >= 3 and want.count("0") >= 3
 
 
 AOI_TB = """`timescale 1ns/1fs

@@ -257,3 +257,21 @@ def test_stimulus_slots_and_refinement_movement(tmp_path):
     f.write_text("period_ns 4\nports a\n0\n2\n")
     with pytest.raises(PlaybackError, match="x.stim:4"):
         read_stimulus(f)
+
+
+def test_latch_model_paths_and_checks():
+    """The latch's specify block from its cell-table entry: the transparent
+    data path (D +=> Q, the Liberty's combinational D->Q), the enable's
+    opening edge path, $setuphold against the closing edge (the Liberty's
+    setup_falling/hold_falling) and $width of the transparent phase (its
+    min_pulse_width high)."""
+    latch = CELLS["lucor_dlxtp_1"]
+    paths = spec_paths(latch)
+    assert [(p.pin, p.output, p.sense, p.edge) for p in paths] == [("D", "Q", "+", ""), ("GATE", "Q", "+", "posedge")]
+    text = module_text(latch)
+    for line in ("always @(D or GATE)", "if (GATE) IQ <= D;", "(D +=> Q) = (0, 0);",
+                 "(posedge GATE => (Q +: D)) = (0, 0);", "$setuphold(negedge GATE, D, 0, 0, notifier);",
+                 "$width(posedge GATE, 0, 0, notifier);"):
+        assert line in text, line
+    assert "negedge GATE, 0" not in text        # no low-phase width: the Liberty has min_pulse_width high only
+

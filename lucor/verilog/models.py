@@ -6,7 +6,8 @@ One module per cell, nothing written by hand per cell:
   lucor.verilog.expr;
 * sequential cells: the flip-flop of the cell's `ff` entry (`clocked_on`,
   `next_state`, an optional asynchronous `clear` or `preset`, each a single
-  pin or its inverse) as an `always` block Icarus and Verilator accept;
+  pin or its inverse) as an `always` block Icarus and Verilator accept; a
+  latch's `latch` entry (`enable`, `data_in`) as a level-sensitive one;
 * a `specify` block with one path per timing arc of the Liberty Lucor
   writes: the combinational arcs of lucor.characterise.common.
   combinational_arcs (the arc list the characterisation runs), with the
@@ -14,11 +15,14 @@ One module per cell, nothing written by hand per cell:
   one conditional path per state (`if (...)`, the Liberty `when`), like the
   Liberty's `when`/`sdf_cond` groups; a flip-flop has the edge path of its
   clock to each output and the edge path of its asynchronous control's
-  asserting edge;
+  asserting edge; a latch its transparent data path (a combinational arc)
+  and its enable's opening edge path;
 * timing checks of a flip-flop: `$setuphold` of every data pin against the
   active clock edge, `$width` of both clock phases, and for an asynchronous
   control `$recrem` (its releasing edge against the clock edge) and
-  `$width` of its active level.  Limits are 0 until an SDF sets them.
+  `$width` of its active level; of a latch: `$setuphold` of its data against
+  the closing edge and `$width` of its active level (the Liberty's
+  min_pulse_width).  Limits are 0 until an SDF sets them.
 
 Why conditional paths take their delays from parameters: Icarus Verilog
 (13.0) reads an SDF `COND` but does not annotate the IOPATH under it (its
@@ -83,7 +87,7 @@ def combinational_paths(cell: Cell) -> tuple:
 
 def _stored(cell: Cell, output: str) -> bool:
     """True if `output` follows the stored state (function of IQ/IQN is IQ)."""
-    ff = cell.ff
+    ff = cell.storage
     return evaluate(cell.pin(output).function, {ff["iq"]: 1, ff.get("iqn", "IQN"): 0})
 
 
@@ -91,7 +95,7 @@ def async_controls(cell: Cell) -> tuple:
     """((kind, pin, active level), ...) of the ff's clear / preset."""
     out = []
     for kind in ("clear", "preset"):
-        if cell.ff.get(kind):
+        if (cell.ff or {}).get(kind):
             try:
                 out.append((kind,) + expr.literal(cell.ff[kind]))
             except expr.ExpressionError as e:
@@ -103,12 +107,18 @@ def async_controls(cell: Cell) -> tuple:
 
 
 def clock_edge(cell: Cell) -> tuple:
-    """(pin, 'posedge'|'negedge') of the ff's clocked_on."""
+    """(pin, 'posedge'|'negedge') of the ff's clocked_on, or of a latch's
+    enable becoming active (its opening edge)."""
+    kind, role = ("latch", "enable") if cell.is_latch else ("ff", "clocked_on")
     try:
-        pin, level = expr.literal(cell.ff["clocked_on"])
+        pin, level = expr.literal(cell.storage[role])
     except expr.ExpressionError as e:
-        raise ModelError(f"{cell.name}: ff clocked_on {cell.ff['clocked_on']!r}: {e}") from None
+        raise ModelError(f"{cell.name}: {kind} {role} {cell.storage[role]!r}: {e}") from None
     return pin, "posedge" if level else "negedge"
+
+
+def _closing(edge: str) -> str:
+    return "negedge" if edge == "posedge" else "posedge"
 
 
 def sequential_paths(cell: Cell) -> tuple:
@@ -118,8 +128,8 @@ def sequential_paths(cell: Cell) -> tuple:
     path from an SDF IOPATH with or without the edge, a level path only from
     one without (measured, tests/test_verilog.py)."""
     clk, edge = clock_edge(cell)
-    data = expr.to_verilog(cell.ff["next_state"])
-    out = []
+    data = expr.to_verilog(cell.storage["data_in" if cell.is_latch else "next_state"])
+    out = list(combinational_paths(cell)) if cell.is_latch else []     # a latch's transparent data path
     for o in cell.outputs:
         sense = "+" if _stored(cell, o) else "-"
         out.append(SpecPath(clk, o, sense, edge=edge, data=data))
@@ -147,7 +157,10 @@ def _path_line(p: SpecPath) -> str:
 def timing_checks(cell: Cell) -> list:
     clk, edge = clock_edge(cell)
     controls = async_controls(cell)
-    data = [v for v in expr.variables(expr.parse(cell.ff["next_state"]))]
+    data = [v for v in expr.variables(expr.parse(cell.storage["data_in" if cell.is_latch else "next_state"]))]
+    if cell.is_latch:           # against the closing edge; the width of the transparent phase
+        return ([f"    $setuphold({_closing(edge)} {clk}, {d}, 0, 0, notifier);" for d in data]
+                + [f"    $width({edge} {clk}, 0, 0, notifier);"])
     out = [f"    $setuphold({edge} {clk}, {d}, 0, 0, notifier);" for d in data]
     out += [f"    $width(posedge {clk}, 0, 0, notifier);", f"    $width(negedge {clk}, 0, 0, notifier);"]
     for _, pin, level in controls:
@@ -158,6 +171,8 @@ def timing_checks(cell: Cell) -> list:
 
 
 def _ff_body(cell: Cell) -> list:
+    if cell.is_latch:
+        return _latch_body(cell)
     ff = cell.ff
     clk, edge = clock_edge(cell)
     iq, iqn = ff["iq"], ff.get("iqn", "IQN")
@@ -173,6 +188,22 @@ def _ff_body(cell: Cell) -> list:
                   "    else"]
     lines.append(f"    {iq} <= {expr.to_verilog(ff['next_state'])};")
     return lines
+
+
+def _latch_body(cell: Cell) -> list:
+    """The latch: IQ follows data_in while the enable is active (a level-
+    sensitive `always` with non-blocking assignment: Verilator -Wall accepts
+    it; a blocking one is its LATCH warning, `always_latch` with `<=` its
+    COMBDLY, measured)."""
+    lt = cell.latch
+    clk, edge = clock_edge(cell)
+    data = expr.to_verilog(lt["data_in"])
+    iq = lt["iq"]
+    active = clk if edge == "posedge" else f"~{clk}"
+    sens = sorted({clk} | set(expr.variables(expr.parse(lt["data_in"]))))
+    return [f"  reg {iq};", "  // verilator lint_off UNUSEDSIGNAL",
+            "  reg notifier;   // timing checks' notifier (no model effect)", "  // verilator lint_on UNUSEDSIGNAL",
+            f"  always @({' or '.join(sens)})", f"    if ({active}) {iq} <= {data};"]
 
 
 def module_text(cell: Cell) -> str:
