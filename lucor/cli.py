@@ -65,7 +65,7 @@ def cmd_offgrid(args):
 def cmd_flipflop(args):
     from .cells.table import CELLS
     from .correlate.flipflop import write_report
-    names = [n for n, c in CELLS.items() if c.is_sequential]
+    names = [n for n, c in CELLS.items() if c.ff is not None]      # the latch: tests/test_latch.py
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, names)
         for i, name in enumerate(names):      # the first at --report, the others beside it

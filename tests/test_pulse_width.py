@@ -1,4 +1,5 @@
-"""min_pulse_width of every sequential cell's clock (and clear): written to
+"""min_pulse_width of every sequential cell's clock (a latch's enable; and
+the clear): written to
 Liberty as searched, reported by OpenSTA, and shown against a direct
 transient of the independent reference family (lucor/reference/pulse.py:
 own template, waveforms, CHECK settings and Python measurement)."""
@@ -19,7 +20,7 @@ def _sequential(characterised):
 
 
 def _pin_of(cell, pulse):
-    return cell.ff["clear"].lstrip("!") if pulse == "clear low" else cell.ff["clocked_on"]
+    return cell.ff["clear"].lstrip("!") if pulse == "clear low" else cell.clock_pin
 
 
 def _written(path, pin):
@@ -51,24 +52,28 @@ def test_min_pulse_width_written_as_searched(characterised):
 
 def test_opensta_reports_min_pulse_width(characterised, tmp_path):
     """report_check_types -min_pulse_width: the required high and low widths
-    at the clock pin are the written values at the pin's transition."""
+    at the clock pin (a latch: high only) are the written values at the
+    pin's transition."""
     import subprocess
     env, cells = _sequential(characterised)
     for d, path in cells:
         cell = d.cell
         mid = d.flipflop.constraint_slews[1]
-        written = _written(path, cell.ff["clocked_on"])
+        clk = cell.clock_pin
+        written = _written(path, clk)
+        assert set(written) == ({"rise_constraint"} if cell.is_latch else {"rise_constraint", "fall_constraint"})
         pins = ", ".join(f".{p}({p.lower()})" for p in cell.inputs + cell.outputs)
         v = tmp_path / f"{cell.name}.v"
         v.write_text(f"module top ({', '.join(p.lower() for p in cell.inputs + cell.outputs)});\n"
                      + "".join(f"  input {p.lower()};\n" for p in cell.inputs)
                      + "".join(f"  output {p.lower()};\n" for p in cell.outputs)
                      + f"  {cell.name} u0 ({pins});\nendmodule\n")
-        for level, wf, kind in (("high", "0 1", "rise_constraint"), ("low", "0 9", "fall_constraint")):
+        for level, wf, kind in [w for w in (("high", "0 1", "rise_constraint"), ("low", "0 9", "fall_constraint"))
+                                if w[2] in written]:
             tcl = tmp_path / f"{cell.name}_{level}.tcl"
             tcl.write_text(f"read_liberty {path}\nread_verilog {v}\nlink_design top\n"
-                           f"create_clock -name clk -period 10 -waveform {{{wf}}} [get_ports clk]\n"
-                           f"set_propagated_clock [all_clocks]\nset_input_transition {mid} [get_ports clk]\n"
+                           f"create_clock -name clk -period 10 -waveform {{{wf}}} [get_ports {clk.lower()}]\n"
+                           f"set_propagated_clock [all_clocks]\nset_input_transition {mid} [get_ports {clk.lower()}]\n"
                            "report_check_types -min_pulse_width -verbose -digits 6\n")
             p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True,
                                text=True, timeout=120)

@@ -429,7 +429,7 @@ def _edge_text(env: SimEnv, cell: Cell, label: str, stim: EdgeStim, new: int, lo
         con=stim.con[0].lower(), con_cross=stim.con[1],
         th_con=fmt((trip.input_rise if stim.con_rises else trip.input_fall) * vdd),
         th_q=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
-        q_dir="rise" if rises else "fall", pk=stim.pk,
+        q_dir="rise" if rises else "fall", pk=stim.pk, pk_what={"max": "highest", "min": "lowest"}[stim.pk],
         t_pk0=fmt(stim.t_before if stim.t_pk0 is None else stim.t_pk0), t_pk1=fmt(stim.t3))
 
 

@@ -46,9 +46,9 @@ def bounds_for_misses(env, data, og, executor=None, cache=None) -> pd.DataFrame:
     bad = og[~og.ok & (og.table != "output_level")]
     rows = []
     for (cell, arc), g in bad.groupby(["cell", "arc"]):
-        if data[cell].cell.is_sequential:
+        ar = next((a for a in data[cell].arcs if a.arc.label == arc), None)
+        if ar is None:          # a sequential cell's clock or clear arc (no fitted table)
             continue
-        ar = next(a for a in data[cell].arcs if a.arc.label == arc)
         fits = {f.table: f for f in ar.fits}
         dense = []
         for table in sorted(set(g.table)):

@@ -218,6 +218,26 @@ def release_resolution_ps(r, t_ps: float, kind: str) -> float:
     return abs(other[0] - x0) * t_ps
 
 
+def latch_resolution_ps(r, t_ps: float, kind: str) -> float:
+    """The resolution of a latch's setup (criterion T_D-Q, within 1 % of
+    the transparent D->Q: criterion_resolution_ps) or hold (criterion Q's
+    excursion: steep, the bracket alone), from its search's trace
+    (x, C->Q, T_D-Q, captured, Q's peak or low)."""
+    from ..characterise.sequential import LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE
+    new = 1 if r.data == "rise" else 0
+    if kind == "setup":
+        x0, trace = r.t_setup, r.trace["setup"]
+        fails = [e for e in trace if not e[3] or e[2] > (1 + LATCH_SETUP_DEGRADE) * r.t_c_cq]
+    else:
+        x0, trace = -r.t_hold, r.trace["hold"]
+        fails = [e for e in trace if not e[3] or abs(e[4] - new) >= LATCH_HOLD_Q_MAX]
+    other = min(fails, key=lambda e: abs(e[0] - x0))
+    if kind == "hold":
+        return abs(other[0] - x0) * t_ps
+    here = min(trace, key=lambda e: abs(e[0] - x0))
+    return criterion_resolution_ps(x0, here[2], other[0], other[2], t_ps)
+
+
 def pulse_resolution_ps(r, t_ps: float) -> float:
     """The resolution of a PulseWidth (criterion C->Q; its last bracket)."""
     cq = {w: c for w, c, _ in r.trace}

@@ -60,16 +60,15 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
             pts = [(s, l) for s in c.transition_grid for l in d.loads]
         if d.cell.is_sequential:
             plan.append((name, d, None, pts, clkq_decks(c, env.models, pts, name, env.check)))
-        else:
-            for g in d.arcs:
-                plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
-                                                        g.arc.state, pts, env.check)))
+        for g in d.arcs:            # combinational arcs (a latch's transparent D->Q)
+            plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
+                                                    g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
     res = dict(zip((rd.deck.name for rd in flat), run_decks([rd.deck for rd in flat], executor, cache)))
     rows = []
     for name, d, g, pts, rds in plan:
         ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)
-        label = f"{name} CLK->Q" if g is None else g.arc.label
+        label = f"{name} {d.cell.clock_pin}->Q" if g is None else g.arc.label
         src = d.flipflop.clkq if g is None else g
         for k, (s, l) in enumerate(pts):
             for table in TIMING_TABLES:

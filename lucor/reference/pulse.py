@@ -105,9 +105,11 @@ def _pwl(points, vdd: float) -> str:
 
 
 def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int, load: float,
-               instances: list, ref: tuple, tstop: float, numerics: Numerics = CHECK) -> Deck:
+               instances: list, ref: tuple, tstop: float, numerics: Numerics = CHECK,
+               measure: tuple = (MEASURE, FIELDS)) -> Deck:
     """`instances`: [(label, {pin: PWL points (t, v/VDD) or a level 0/1}, q_old, extra .ic)];
-    ref = (pin, rising) of the reference edge; `new`: Q's new value."""
+    ref = (pin, rising) of the reference edge; `new`: Q's new value;
+    `measure`: the runner hook and its fields."""
     cell = get_cell(cell_name)
     vdd = corner.voltage
     q = cell.outputs[0]
@@ -136,11 +138,12 @@ def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int
                   subckt=render_netlist(cell).strip(), instances="\n".join(lines),
                   initial="\n".join(initial), tmax=_num(STEP_S * numerics.step_scale),
                   tstop=_num(math.ceil(tstop / 1e-12) * 1e-12), wavefile=WAVEFILE, vectors=" ".join(vectors))
-    return Deck(name=title, text=text, measure=MEASURE, expect=tuple((k, len(instances)) for k in FIELDS))
+    return Deck(name=title, text=text, measure=measure[0], expect=tuple((k, len(instances)) for k in measure[1]))
 
 
-def measure_pulse_deck(work_dir: Path, log: str) -> dict:
-    """Runner hook: the FIELDS of every instance of a pulse deck."""
+def _instance_waves(work_dir: Path, log: str):
+    """(meta, instance, t, v(reference pin), v(Q)) of every instance of a
+    pulse or latch deck."""
     work_dir = Path(work_dir)
     try:
         meta = read_meta((work_dir / DECK_FILE).read_text())
@@ -149,20 +152,32 @@ def measure_pulse_deck(work_dir: Path, log: str) -> dict:
         raise MeasureError(f"pulse deck in {work_dir}", str(e), str(work_dir / DECK_FILE), log) from None
     cols = {n: i for i, n in enumerate(names)}
     t = data[:, cols["time"]]
-    vdd, new = float(meta["vdd"]), int(meta["new"])
-    out = {k: [] for k in FIELDS}
     for inst in meta["instances"]:
-        vin, vout = data[:, cols[inst["in"]]], data[:, cols[inst["out"]]]
-        try:
-            t_ref = crossing(t, vin, meta["th_in"] * vdd, meta["ref_rising"], f"{inst['label']} reference edge")
-        except CrossingError as e:
-            raise MeasureError(meta["deck"], str(e)) from None
-        try:
-            t_q = crossing(t, vout, meta["th_out"] * vdd, bool(new), f"{inst['label']} Q")
-            crossed = 1.0 if t_q > t_ref else 0.0
-        except CrossingError:
-            crossed, t_q = 0.0, t_ref
-        out["delay"].append((t_q - t_ref) / float(meta["time_s"]) if crossed else 0.0)
+        yield meta, inst, t, data[:, cols[inst["in"]]], data[:, cols[inst["out"]]]
+
+
+def _crossing_delay(meta: dict, inst: dict, t, vin, vout) -> tuple:
+    """(t_ref s, delay in time units or 0, crossed 1.0/0.0): the reference
+    edge's trip crossing -> Q's LAST crossing towards the new value."""
+    vdd, new = float(meta["vdd"]), int(meta["new"])
+    try:
+        t_ref = crossing(t, vin, meta["th_in"] * vdd, meta["ref_rising"], f"{inst['label']} reference edge")
+    except CrossingError as e:
+        raise MeasureError(meta["deck"], str(e)) from None
+    try:
+        t_q = crossing(t, vout, meta["th_out"] * vdd, bool(new), f"{inst['label']} Q")
+        crossed = 1.0 if t_q > t_ref else 0.0
+    except CrossingError:
+        crossed, t_q = 0.0, t_ref
+    return t_ref, (t_q - t_ref) / float(meta["time_s"]) if crossed else 0.0, crossed
+
+
+def measure_pulse_deck(work_dir: Path, log: str) -> dict:
+    """Runner hook: the FIELDS of every instance of a pulse deck."""
+    out = {k: [] for k in FIELDS}
+    for meta, inst, t, vin, vout in _instance_waves(work_dir, log):
+        t_ref, delay, crossed = _crossing_delay(meta, inst, t, vin, vout)
+        out["delay"].append(delay)
         out["crossed"].append(crossed)
         out["q_end"].append(float(vout[-1]))
         out["q_peak"].append(float(vout[t >= t_ref].max()))
@@ -171,7 +186,7 @@ def measure_pulse_deck(work_dir: Path, log: str) -> dict:
 
 def _statics(cell) -> dict:
     """Every input at its resting level: the clear inactive, the rest 0."""
-    clear = cell.ff.get("clear", "")
+    clear = (cell.ff or {}).get("clear", "")
     return {p: (1 if clear == f"!{p}" else 0) for p in cell.inputs}
 
 
@@ -181,13 +196,13 @@ def pulse_instance(corner: Corner, cell_name: str, pulse: str, new: int, slew: f
     "clk high" / "clk low" (D settled at `new`, Q holding !new) or
     "clear low" (Q holding 1, D 0, the clock low); `width` in time units."""
     cell = get_cell(cell_name)
-    ff, tu = cell.ff, corner.units.time_s
+    ff, tu = cell.ff or {}, corner.units.time_s
     waves = _statics(cell)
     w = width * tu
     label = f"{pulse} W {width:.6g} new {new}"
-    if pulse in ("clk high", "clk low"):
-        waves[ff["next_state"]] = new
-        waves[ff["clocked_on"]] = pulse_points(corner, slew, t_on, w, pulse == "clk high")
+    if pulse == "clk high" or (pulse == "clk low" and not cell.is_latch):
+        waves[cell.data_pin] = new
+        waves[cell.clock_pin] = pulse_points(corner, slew, t_on, w, pulse == "clk high")
         # a low pulse starts from the clock high: the master holds !new too
         return label, waves, 1 - new, ([("m", 1 - new)] if pulse == "clk low" else [])
     if pulse == "clear low" and new == 0 and ff.get("clear", "").startswith("!"):
@@ -204,7 +219,7 @@ def pulse_check_deck(corner: Corner, models: str, cell_name: str, pulse: str, ne
     full = max(t for _, t in driver_times(corner, slew)) * tu
     t_on = START_S + full
     insts = [pulse_instance(corner, cell_name, pulse, new, slew, w, t_on) for w in widths]
-    ref = (cell.ff["clear"][1:], False) if pulse == "clear low" else (cell.ff["clocked_on"], True)
+    ref = (cell.ff["clear"][1:], False) if pulse == "clear low" else (cell.clock_pin, True)
     title = (f"ref {cell_name} {pulse} pulse new {new} slew {slew:g} load {load:g} "
              f"widths {','.join(f'{w:.6g}' for w in widths)}")
     return pulse_deck(corner, models, cell_name, title, new, load, insts, ref,
@@ -238,3 +253,56 @@ def release_check_deck(corner: Corner, models: str, cell_name: str, clk_slew: fl
     tstop = t_clk + max(-min(offsets), 0) * tu + full_r + SETTLE_S
     return pulse_deck(corner, models, cell_name, title, 1, load, insts, (cell.ff["clocked_on"], True),
                       tstop, numerics)
+
+
+# ----------------------------------------------------------------------------
+# The latch's setup and hold against its closing edge
+
+LATCH_MEASURE = "lucor.reference.pulse:measure_latch_deck"
+LATCH_FIELDS = ("delay", "crossed", "q_end", "q_far")
+
+
+def measure_latch_deck(work_dir: Path, log: str) -> dict:
+    """Runner hook of a latch check deck: per instance, D's trip crossing ->
+    Q's LAST crossing towards the new value (T_D-Q, time units; 0 where Q
+    never crosses), whether it crossed, Q's end value (V) and Q's largest
+    distance from the new value after D's crossing (V)."""
+    out = {k: [] for k in LATCH_FIELDS}
+    for meta, inst, t, vin, vout in _instance_waves(work_dir, log):
+        t_ref, delay, crossed = _crossing_delay(meta, inst, t, vin, vout)
+        out["delay"].append(delay)
+        out["crossed"].append(crossed)
+        out["q_end"].append(float(vout[-1]))
+        out["q_far"].append(float(np.abs(vout[t >= t_ref] - int(meta["new"]) * float(meta["vdd"])).max()))
+    return out
+
+
+def latch_check_deck(corner: Corner, models: str, cell_name: str, mode: str, new: int, clk_slew: float,
+                     data_slew: float, load: float, offsets: list, numerics: Numerics = CHECK) -> Deck:
+    """One deck, one instance per offset T_D-C of `offsets` (time units,
+    positive: D's edge before the enable's closing edge): the enable high
+    from the start (transparent), closing once, never reopened.  mode
+    "setup": D goes old -> new at the offset (Q old before); "hold": D and Q
+    hold new from the start and D leaves (new -> old) at the offset.  The
+    reference edge is D's, so `delay` is T_D-Q and `q_far` Q's excursion
+    from the new value after D moved."""
+    cell = get_cell(cell_name)
+    if not cell.is_latch or mode not in ("setup", "hold"):
+        raise ReferenceDeckError(f"{cell_name}: no latch {mode!r} check")
+    tu = corner.units.time_s
+    full_c = max(t for _, t in driver_times(corner, clk_slew)) * tu
+    full_d = max(t for _, t in driver_times(corner, data_slew)) * tu
+    t_close = START_S + full_c + full_d + max(max(offsets), 0) * tu
+    rising = bool(new) if mode == "setup" else not new
+    q_old = 1 - new if mode == "setup" else new
+    insts = []
+    for x in offsets:
+        waves = {cell.clock_pin: [(0.0, 1.0)] + edge_points(corner, clk_slew, t_close, False),
+                 cell.data_pin: release_points(corner, data_slew, t_close - x * tu, rising)}
+        insts.append((f"{mode} T_D-C {x:.6g}", waves, q_old, [("m", q_old)]))
+    title = (f"ref {cell_name} {mode} new {new} enable {clk_slew:g} data {data_slew:g} load {load:g} "
+             f"offsets {','.join(f'{x:.6g}' for x in offsets)}")
+    tstop = t_close + max(-min(offsets), 0) * tu + full_d + full_c + SETTLE_S
+    return pulse_deck(corner, models, cell_name, title, new, load, insts, (cell.data_pin, rising), tstop,
+                      numerics, (LATCH_MEASURE, LATCH_FIELDS))
+

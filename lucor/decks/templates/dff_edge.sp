@@ -37,7 +37,7 @@ meas tran q1 find v(q) at={{t_end}}
 meas tran tc when v({{ref}})={{th_ref}} {{ref_dir}}=1
 meas tran td when v({{con}})={{th_con}} cross={{con_cross}}
 meas tran tq when v(q)={{th_q}} {{q_dir}}=LAST
-* Q's highest value between the reference edge and the recovery edge
+* Q's {{pk_what}} value between the reference edge and the recovery edge
 meas tran qpk {{pk}} v(q) from={{t_pk0}} to={{t_pk1}}
 * differences taken here: echo prints 6 digits, 0.1 ps of an absolute time near 10 ns
 let cq = tq - tc
