@@ -170,41 +170,54 @@ def _check_decks(env, r):
                              env.check) for mode, xs in (("setup", setup), ("hold", hold))]
 
 
-def _assert_setup_hold(decks, results, new: int, vdd: float) -> tuple:
+def _setup_hold_misses(decks, results, r, vdd: float) -> tuple:
     """Setup: the settled instance and the one at setup + resolution store
     the new value, the latter with T_D-Q within 1 % of the settled one's;
     at setup - (resolution + 2 tol) not.  Hold: leaving long after and at
     hold + resolution Q moves less than 10 % VDD and keeps the value; at
-    hold - (resolution + 2 tol) it moves more.  Returns (T_D-Q slow-down at
-    setup + resolution, Q's excursion at hold + resolution / VDD)."""
+    hold - (resolution + 2 tol) it moves more.  Returns (the items that
+    miss, T_D-Q's slow-down at setup + resolution, Q's excursion at hold +
+    resolution / VDD)."""
     (sd, ss), (hd, hs) = zip(decks, results)
+    new = 1 if r.data == "rise" else 0
+    where = f"{LATCH} {r.data} enable {r.clk_slew:g} data {r.data_slew:g}"
 
     def stored(res, j):
         return res["crossed"][j] == 1.0 and abs(res["q_end"][j] / vdd - new) < Q_MOVED
     t_dq = ss["delay"][0]
-    assert stored(ss, 0) and stored(ss, 1), (sd.name, ss.values)
-    assert ss["delay"][1] <= (1 + DEGRADE) * t_dq, (sd.name, ss.values)
-    assert not (stored(ss, 2) and ss["delay"][2] <= (1 + DEGRADE) * t_dq), (sd.name, ss.values)
-    for j in (0, 1):
-        assert hs["q_far"][j] < Q_MOVED * vdd and abs(hs["q_end"][j] / vdd - new) < Q_MOVED, (hd.name, hs.values)
-    assert hs["q_far"][2] >= Q_MOVED * vdd, (hd.name, hs.values)
-    return ss["delay"][1] / t_dq - 1, hs["q_far"][1] / vdd
+    assert stored(ss, 0), (sd.name, ss.values)
+    assert hs["q_far"][0] < Q_MOVED * vdd and abs(hs["q_end"][0] / vdd - new) < Q_MOVED, (hd.name, hs.values)
+    checks = {f"{where} setup: T_D-Q within 1 % at setup + resolution":
+              stored(ss, 1) and ss["delay"][1] <= (1 + DEGRADE) * t_dq,
+              f"{where} setup: T_D-Q beyond 1 % at setup - (resolution + 2 tol)":
+              not (stored(ss, 2) and ss["delay"][2] <= (1 + DEGRADE) * t_dq),
+              f"{where} hold: Q within 0.1 VDD at hold + resolution":
+              hs["q_far"][1] < Q_MOVED * vdd and abs(hs["q_end"][1] / vdd - new) < Q_MOVED,
+              f"{where} hold: Q beyond 0.1 VDD at hold - (resolution + 2 tol)": hs["q_far"][2] >= Q_MOVED * vdd}
+    for item, ok in checks.items():
+        print(f"{'ok  ' if ok else 'MISS'} {item}: T_D-Q/t_DQ - 1 = {ss['delay'][1] / t_dq - 1:+.4%}, "
+              f"{ss['delay'][2] / t_dq - 1 if stored(ss, 2) else float('nan'):+.4%}; Q excursion "
+              f"{hs['q_far'][1] / vdd:.3f}, {hs['q_far'][2] / vdd:.3f} VDD")
+    return [k for k, ok in checks.items() if not ok], ss["delay"][1] / t_dq - 1, hs["q_far"][1] / vdd
 
 
 def test_setup_hold_against_direct_transient(characterised, executor):
     """Every (data edge, enable, data transition) of the written tables:
     the setup and hold criteria hold at the written value + its resolution
     and fail at the written value - (resolution + 2 LATCH_XTOL_PS), in the
-    reference family's direct transients."""
+    reference family's direct transients; a miss only through its row of
+    tests/unmet.toml."""
     from lucor.sim.runner import run_decks
+    from tests._unmet import assert_exactly_listed
     env, data, _, _ = characterised
     d = data[LATCH]
     assert len(d.flipflop.setup_hold) == 18
     plan = [(key, r, _check_decks(env, r)) for key, r in sorted(d.flipflop.setup_hold.items())]
     res = run_decks([dk for _, _, ds in plan for dk in ds], executor)
-    slow, moved = [], []
+    slow, moved, misses = [], [], []
     for k, (key, r, decks) in enumerate(plan):
-        s, m = _assert_setup_hold(decks, res[2 * k:2 * k + 2], key[0], env.corner.voltage)
+        miss, s, m = _setup_hold_misses(decks, res[2 * k:2 * k + 2], r, env.corner.voltage)
+        misses += miss
         slow.append(max(s, 0.0))
         moved.append(m)
     record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution", slow, "1% (one-sided)")
@@ -212,6 +225,7 @@ def test_setup_hold_against_direct_transient(characterised, executor):
     su = [r.t_setup * 1e3 for r in d.flipflop.setup_hold.values()]
     ho = [r.t_hold * 1e3 for r in d.flipflop.setup_hold.values()]
     print(f"setup {min(su):.1f} .. {max(su):.1f} ps, hold {min(ho):.1f} .. {max(ho):.1f} ps")
+    assert_exactly_listed("latch setup/hold vs direct transient", env.corner.name, misses)
 
 
 @pytest.mark.parametrize("corner_name", OTHER_CORNERS)
@@ -226,6 +240,7 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     from lucor.characterise.sequential import min_pulse_width, setup_hold
     from lucor.kit import read_corner
     from lucor.sim.runner import run_decks
+    from tests._unmet import assert_exactly_listed
     env = make_env(read_corner(corner_name))
     mid = constraint_slews(env.corner)[1]
     cell = CELLS[LATCH]
@@ -235,11 +250,13 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
                           (1, 0)))
     decks = [dk for r in shs for dk in _check_decks(env, r)]
     res = run_decks(decks, executor)
+    misses = []
     for k, r in enumerate(shs):
-        s, m = _assert_setup_hold(decks[2 * k:2 * k + 2], res[2 * k:2 * k + 2], 1 if r.data == "rise" else 0,
-                                  env.corner.voltage)
+        miss, s, m = _setup_hold_misses(decks[2 * k:2 * k + 2], res[2 * k:2 * k + 2], r, env.corner.voltage)
+        misses += miss
         record(f"{corner_name} {LATCH} setup slow-down / hold excursion ({r.data})", [max(s, 0.0), m],
                "1% / 0.1 VDD")
+    assert_exactly_listed("latch setup/hold vs direct transient", corner_name, misses)
     _pulse_checks(env, pws, executor)
     print(f"{corner_name}: " + ", ".join(f"{r.data} setup {r.t_setup * 1e3:.1f} hold {r.t_hold * 1e3:.1f} ps"
                                          for r in shs)

@@ -281,28 +281,36 @@ def latch_check_deck(corner: Corner, models: str, cell_name: str, mode: str, new
                      data_slew: float, load: float, offsets: list, numerics: Numerics = CHECK) -> Deck:
     """One deck, one instance per offset T_D-C of `offsets` (time units,
     positive: D's edge before the enable's closing edge): the enable high
-    from the start (transparent), closing once, never reopened.  mode
-    "setup": D goes old -> new at the offset (Q old before); "hold": D and Q
-    hold new from the start and D leaves (new -> old) at the offset.  The
-    reference edge is D's, so `delay` is T_D-Q and `q_far` Q's excursion
-    from the new value after D moved."""
+    from the start (transparent), closing once, never reopened; Q (and D)
+    old at the start.  mode "setup": D goes old -> new at the offset; "hold":
+    D is written (old -> new) SETTLE_S before the closing edge and leaves
+    (new -> old) at the offset.  The write matters: while the latch is
+    transparent its keeper's stack mid-node floats, and a latch written ns
+    before the edge holds that node at another charge than the operating
+    point's leakage balance (measured at tt, enable and data 0.122 ns, D
+    leaving 25 ps after the edge: the local enable inverter switches 0.2 ps
+    later and the value is lost, where from the operating point it is kept
+    with Q within 1.5 % of VDD).  The reference edge is D's last, so `delay`
+    is T_D-Q and `q_far` Q's excursion from the new value after D moved."""
     cell = get_cell(cell_name)
     if not cell.is_latch or mode not in ("setup", "hold"):
         raise ReferenceDeckError(f"{cell_name}: no latch {mode!r} check")
     tu = corner.units.time_s
     full_c = max(t for _, t in driver_times(corner, clk_slew)) * tu
     full_d = max(t for _, t in driver_times(corner, data_slew)) * tu
-    t_close = START_S + full_c + full_d + max(max(offsets), 0) * tu
+    t_write = START_S + full_d
+    t_close = t_write + (SETTLE_S + full_d if mode == "hold" else 0.0) + full_c + max(max(offsets), 0) * tu
     rising = bool(new) if mode == "setup" else not new
-    q_old = 1 - new if mode == "setup" else new
     insts = []
     for x in offsets:
+        d = edge_points(corner, data_slew, t_close - x * tu, rising)
+        if mode == "hold":
+            d = edge_points(corner, data_slew, t_write, bool(new)) + d
         waves = {cell.clock_pin: [(0.0, 1.0)] + edge_points(corner, clk_slew, t_close, False),
-                 cell.data_pin: release_points(corner, data_slew, t_close - x * tu, rising)}
-        insts.append((f"{mode} T_D-C {x:.6g}", waves, q_old, [("m", q_old)]))
+                 cell.data_pin: [(0.0, float(1 - new))] + d}
+        insts.append((f"{mode} T_D-C {x:.6g}", waves, 1 - new, [("m", 1 - new)]))
     title = (f"ref {cell_name} {mode} new {new} enable {clk_slew:g} data {data_slew:g} load {load:g} "
              f"offsets {','.join(f'{x:.6g}' for x in offsets)}")
     tstop = t_close + max(-min(offsets), 0) * tu + full_d + full_c + SETTLE_S
     return pulse_deck(corner, models, cell_name, title, new, load, insts, (cell.data_pin, rising), tstop,
                       numerics, (LATCH_MEASURE, LATCH_FIELDS))
-
