@@ -254,8 +254,8 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     for k, r in enumerate(shs):
         miss, s, m = _setup_hold_misses(decks[2 * k:2 * k + 2], res[2 * k:2 * k + 2], r, env.corner.voltage)
         misses += miss
-        record(f"{corner_name} {LATCH} setup slow-down / hold excursion ({r.data})", [max(s, 0.0), m],
-               "1% / 0.1 VDD")
+        record(f"{corner_name} {LATCH} setup: T_D-Q slow-down ({r.data})", [max(s, 0.0)], "1% (one-sided)")
+        record(f"{corner_name} {LATCH} hold: Q excursion (of VDD, {r.data})", [m], "0.1 VDD")
     assert_exactly_listed("latch setup/hold vs direct transient", corner_name, misses)
     _pulse_checks(env, pws, executor)
     print(f"{corner_name}: " + ", ".join(f"{r.data} setup {r.t_setup * 1e3:.1f} hold {r.t_hold * 1e3:.1f} ps"
