@@ -9,6 +9,7 @@ leakage per state against its independent operating points
 off-grid check of its two arcs runs with every cell's (tests/test_library.py),
 its min_pulse_width with the flip-flops' (tests/test_pulse_width.py)."""
 from concurrent.futures import ThreadPoolExecutor
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -18,8 +19,6 @@ from tests._summary import record
 from tests._tools import opensta_read, yosys_map
 
 LATCH = "lucor_dlxtp_1"
-DEGRADE = 0.01          # setup: T_D-Q within 1 % of the transparent D->Q
-Q_MOVED = 0.1           # hold: Q moves less than 10 % of VDD when D leaves
 LEAK_TOL = 0.05         # the leakage checks' bound (lucor/correlate/blockleak.py LEAK_TOL)
 OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
 # Stated here on their own, not read from the writer's CONSTRAINT_MAP: setup
@@ -151,81 +150,24 @@ def test_leakage_per_state_at_other_corners(executor, corner_name):
     assert max(abs(e) for e in errs) <= LEAK_TOL, errs
 
 
-def _check_decks(env, r):
-    """The two reference decks of one SetupHold: setup (data settled long
-    before the closing edge, at setup + resolution, at setup - (resolution +
-    2 LATCH_XTOL_PS)) and hold (leaving long after, at hold + resolution, at
-    hold - (resolution + 2 tolerances) after the edge)."""
-    from lucor.characterise.sequential import LATCH_XTOL_PS
-    from lucor.correlate.flipflop import latch_resolution_ps
-    from lucor.reference.pulse import SETTLE_S, latch_check_deck
-    t_ps = env.t / 1e-12
-    tol = LATCH_XTOL_PS / t_ps
-    su, ho = (latch_resolution_ps(r, t_ps, k) / t_ps for k in ("setup", "hold"))
-    far = SETTLE_S / env.t
-    new = 1 if r.data == "rise" else 0
-    setup = [far, r.t_setup + su, r.t_setup - su - 2 * tol]
-    hold = [-far, -(r.t_hold + ho), -(r.t_hold - ho - 2 * tol)]
-    return [latch_check_deck(env.corner, env.models, LATCH, mode, new, r.clk_slew, r.data_slew, r.load, xs,
-                             env.check) for mode, xs in (("setup", setup), ("hold", hold))]
-
-
-def _setup_hold_misses(decks, results, r, vdd: float) -> tuple:
-    """Setup: the settled instance and the one at setup + resolution store
-    the new value, the latter with T_D-Q within 1 % of the settled one's;
-    at setup - (resolution + 2 tol) not.  Hold: leaving long after and at
-    hold + resolution Q moves less than 10 % VDD and keeps the value; at
-    hold - (resolution + 2 tol) it moves more.  Returns (the items that
-    miss, T_D-Q's slow-down at setup + resolution, Q's excursion at hold +
-    resolution / VDD)."""
-    (sd, ss), (hd, hs) = zip(decks, results)
-    new = 1 if r.data == "rise" else 0
-    where = f"{LATCH} {r.data} enable {r.clk_slew:g} data {r.data_slew:g}"
-
-    def stored(res, j):
-        return res["crossed"][j] == 1.0 and abs(res["q_end"][j] / vdd - new) < Q_MOVED
-    t_dq = ss["delay"][0]
-    assert stored(ss, 0), (sd.name, ss.values)
-    assert hs["q_far"][0] < Q_MOVED * vdd and abs(hs["q_end"][0] / vdd - new) < Q_MOVED, (hd.name, hs.values)
-    checks = {f"{where} setup: T_D-Q within 1 % at setup + resolution":
-              stored(ss, 1) and ss["delay"][1] <= (1 + DEGRADE) * t_dq,
-              f"{where} setup: T_D-Q beyond 1 % at setup - (resolution + 2 tol)":
-              not (stored(ss, 2) and ss["delay"][2] <= (1 + DEGRADE) * t_dq),
-              f"{where} hold: Q within 0.1 VDD at hold + resolution":
-              hs["q_far"][1] < Q_MOVED * vdd and abs(hs["q_end"][1] / vdd - new) < Q_MOVED,
-              f"{where} hold: Q beyond 0.1 VDD at hold - (resolution + 2 tol)": hs["q_far"][2] >= Q_MOVED * vdd}
-    for item, ok in checks.items():
-        print(f"{'ok  ' if ok else 'MISS'} {item}: T_D-Q/t_DQ - 1 = {ss['delay'][1] / t_dq - 1:+.4%}, "
-              f"{ss['delay'][2] / t_dq - 1 if stored(ss, 2) else float('nan'):+.4%}; Q excursion "
-              f"{hs['q_far'][1] / vdd:.3f}, {hs['q_far'][2] / vdd:.3f} VDD")
-    return [k for k, ok in checks.items() if not ok], ss["delay"][1] / t_dq - 1, hs["q_far"][1] / vdd
-
-
 def test_setup_hold_against_direct_transient(characterised, executor):
     """Every (data edge, enable, data transition) of the written tables:
     the setup and hold criteria hold at the written value + its resolution
     and fail at the written value - (resolution + 2 LATCH_XTOL_PS), in the
-    reference family's direct transients; a miss only through its row of
-    tests/unmet.toml."""
-    from lucor.sim.runner import run_decks
+    reference family's direct transients (lucor.correlate.latch.run_checks);
+    a miss only through its row of tests/unmet.toml."""
+    from lucor.correlate.latch import run_checks
     from tests._unmet import assert_exactly_listed
     env, data, _, _ = characterised
     d = data[LATCH]
     assert len(d.flipflop.setup_hold) == 18
-    plan = [(key, r, _check_decks(env, r)) for key, r in sorted(d.flipflop.setup_hold.items())]
-    res = run_decks([dk for _, _, ds in plan for dk in ds], executor)
-    slow, moved, misses = [], [], []
-    for k, (key, r, decks) in enumerate(plan):
-        miss, s, m = _setup_hold_misses(decks, res[2 * k:2 * k + 2], r, env.corner.voltage)
-        misses += miss
-        slow.append(max(s, 0.0))
-        moved.append(m)
-    record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution", slow, "1% (one-sided)")
-    record(f"{LATCH} hold: Q excursion at hold+resolution (of VDD)", moved, "0.1 VDD")
-    su = [r.t_setup * 1e3 for r in d.flipflop.setup_hold.values()]
-    ho = [r.t_hold * 1e3 for r in d.flipflop.setup_hold.values()]
-    print(f"setup {min(su):.1f} .. {max(su):.1f} ps, hold {min(ho):.1f} .. {max(ho):.1f} ps")
-    assert_exactly_listed("latch setup/hold vs direct transient", env.corner.name, misses)
+    df = run_checks(env, d, executor)
+    print(df.drop(columns=["misses"]).to_string())
+    record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution", df.slow_pass.clip(lower=0), "1% (one-sided)")
+    record(f"{LATCH} hold: Q excursion at hold+resolution (of VDD)", df.moved_pass, "0.1 VDD")
+    print(f"setup {df.t_setup.min():.1f} .. {df.t_setup.max():.1f} ps, hold {df.t_hold.min():.1f} .. "
+          f"{df.t_hold.max():.1f} ps")
+    assert_exactly_listed("latch setup/hold vs direct transient", env.corner.name, [m for ms in df.misses for m in ms])
 
 
 @pytest.mark.parametrize("corner_name", OTHER_CORNERS)
@@ -238,8 +180,8 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import constraint_slews, make_env
     from lucor.characterise.sequential import min_pulse_width, setup_hold
+    from lucor.correlate.latch import pulse_checks, run_checks
     from lucor.kit import read_corner
-    from lucor.sim.runner import run_decks
     from tests._unmet import assert_exactly_listed
     env = make_env(read_corner(corner_name))
     mid = constraint_slews(env.corner)[1]
@@ -248,43 +190,35 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
         shs = list(th.map(lambda new: setup_hold(env, new, mid, mid, 0.01494, executor, None, cell), (1, 0)))
         pws = list(th.map(lambda new: min_pulse_width(env, "clk high", new, mid, 0.01494, executor, None, cell),
                           (1, 0)))
-    decks = [dk for r in shs for dk in _check_decks(env, r)]
-    res = run_decks(decks, executor)
-    misses = []
-    for k, r in enumerate(shs):
-        miss, s, m = _setup_hold_misses(decks[2 * k:2 * k + 2], res[2 * k:2 * k + 2], r, env.corner.voltage)
-        misses += miss
-        record(f"{corner_name} {LATCH} setup: T_D-Q slow-down ({r.data})", [max(s, 0.0)], "1% (one-sided)")
-        record(f"{corner_name} {LATCH} hold: Q excursion (of VDD, {r.data})", [m], "0.1 VDD")
-    assert_exactly_listed("latch setup/hold vs direct transient", corner_name, misses)
-    _pulse_checks(env, pws, executor)
+    d = SimpleNamespace(cell=cell, flipflop=SimpleNamespace(
+        setup_hold={(1 if r.data == "rise" else 0, mid, mid): r for r in shs}, constraint_slews=(mid,),
+        pulse_widths={("clk high", mid): tuple(pws)}))
+    df = run_checks(env, d, executor)
+    for _, row in df.iterrows():
+        record(f"{corner_name} {LATCH} setup: T_D-Q slow-down ({row.data})", [max(row.slow_pass, 0.0)],
+               "1% (one-sided)")
+        record(f"{corner_name} {LATCH} hold: Q excursion (of VDD, {row.data})", [row.moved_pass], "0.1 VDD")
+    assert_exactly_listed("latch setup/hold vs direct transient", corner_name, [m for ms in df.misses for m in ms])
+    slow = _assert_pulse_checks(pulse_checks(env, d, executor), env.corner.voltage)
+    record(f"{corner_name} {LATCH} min_pulse_width: GATE->Q slow-down at W+resolution", slow, "1% (one-sided)")
     print(f"{corner_name}: " + ", ".join(f"{r.data} setup {r.t_setup * 1e3:.1f} hold {r.t_hold * 1e3:.1f} ps"
                                          for r in shs)
           + "; min_pulse_width " + ", ".join(f"{r.width * 1e3:.1f}" for r in pws) + " ps")
 
 
-def _pulse_checks(env, pws, executor):
-    """The flip-flops' direct-transient pulse check (tests/test_pulse_width.py)
-    on the latch's searched widths: the written (larger) width + resolution
-    stores with GATE->Q within 1 % of the wide pulse's; the width that set
-    it, minus (resolution + 2 PULSE_XTOL_PS), does not."""
-    from lucor.characterise.sequential import PULSE_XTOL_PS
-    from lucor.correlate.flipflop import pulse_resolution_ps
-    from lucor.reference.pulse import pulse_check_deck
-    from lucor.sim.runner import run_decks
+def _assert_pulse_checks(checked, vdd: float) -> list:
+    """The flip-flops' pulse criteria (tests/test_pulse_width.py _passes) on
+    lucor.correlate.latch.pulse_checks: the wide pulse and the written width
+    + resolution store with GATE->Q within 1 % of the wide pulse's; the width
+    that set the written one, minus (resolution + 2 PULSE_XTOL_PS), does not.
+    Returns the slow-downs at the written width + resolution."""
     from tests.test_pulse_width import _passes
-    t_ps = env.t / 1e-12
-    w = max(r.width for r in pws)
-    plan = []
-    for r in pws:
-        res = pulse_resolution_ps(r, t_ps) / t_ps
-        widths = [r.width_max, w + res] + ([w - res - 2 * PULSE_XTOL_PS / t_ps] if r.width == w else [])
-        plan.append((r, widths, pulse_check_deck(env.corner, env.models, LATCH, "clk high",
-                                                 1 if r.data == "rise" else 0, r.slew, r.load, widths, env.check)))
-    vdd = env.corner.voltage
-    for (r, widths, deck), res in zip(plan, run_decks([p[-1] for p in plan], executor)):
+    slow = []
+    for r, deck, res in checked:
         new = 1 if r.data == "rise" else 0
-        assert _passes(res, 0, res["delay"][0], new, vdd) and _passes(res, 1, res["delay"][0], new, vdd), \
-            (deck.name, res.values)
-        if len(widths) == 3:
-            assert not _passes(res, 2, res["delay"][0], new, vdd), (deck.name, res.values)
+        wide = res["delay"][0]
+        assert _passes(res, 0, wide, new, vdd) and _passes(res, 1, wide, new, vdd), (deck.name, res.values)
+        if len(res["delay"]) == 3:
+            assert not _passes(res, 2, wide, new, vdd), (deck.name, res.values)
+        slow.append(max(res["delay"][1] / wide - 1, 0.0))
+    return slow
