@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop latch trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -93,6 +93,9 @@ verilog: lib $(VMODELS)
 
 flipflop: deps
 	$(PY) -m lucor.cli flipflop --corner $(CORNER) --report reports/flipflop.md
+
+latch: deps
+	$(PY) -m lucor.cli latch --corner $(CORNER) $(JOBSARG) --report reports/latch.md
 
 test: deps
 	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests

@@ -75,6 +75,18 @@ def cmd_flipflop(args):
             print(f"{name}: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {path}")
 
 
+def cmd_latch(args):
+    from .cells.table import CELLS
+    from .correlate.latch import write_report
+    (name,) = [n for n, c in CELLS.items() if c.is_latch]
+    with _executor(args.jobs) as ex:
+        env, data = _characterise(args, ex, None, [name])
+        df = write_report(env, data[name], Path(args.report), ex)
+    misses = [m for ms in df.misses for m in ms]
+    print(f"{name}: {len(df)} setup/hold points against direct transients, {len(misses)} misses; report {args.report}")
+    return 0
+
+
 def cmd_paths(args):
     from .characterise.flow import make_env
     from .correlate.paths import run_paths, write_report
@@ -377,6 +389,7 @@ COMMANDS = {
     "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
     "offgrid": (cmd_offgrid, "OpenSTA report_dcalc vs ngspice at off-grid points", "offgrid", True),
     "flipflop": (cmd_flipflop, "setup/hold/race report and the T_D-Q figure", "flipflop", False),
+    "latch": (cmd_latch, "the latch's setup/hold against direct transients, pulse widths, leakage", "latch", False),
     "paths": (cmd_paths, "pipeline paths: OpenSTA vs its exported SPICE decks", "paths", True),
     "realpaths": (cmd_realpaths, "real-logic designs: OpenSTA paths vs their exported SPICE decks, per stage",
                   "realpaths", True),

@@ -130,8 +130,8 @@ def write_report(env, d, path: Path, executor) -> pd.DataFrame:
         f"bracket. Resolution: that bracket (+ {DQ_NOISE_PS} ps / T_D-Q's slope, setup). t_dCQ = closing edge "
         "-> Q at the setup point. ps.", "",
         "Checked against direct transients of the reference family (own template, waveforms, CHECK settings, "
-        "Python measurement; the hold instances written 1.5 ns before the edge, as the characterisation's "
-        "are): `slow_pass` = T_D-Q's slow-down at setup + resolution (must be <= 1 %), `slow_fail` at setup - "
+        "Python measurement; the hold instances' data written 1.5 ns + a ramp before the edge, as the "
+        "characterisation's is written >= 3 ns before it: the keeper's floating stack node keeps that history): `slow_pass` = T_D-Q's slow-down at setup + resolution (must be <= 1 %), `slow_fail` at setup - "
         "(resolution + 1 ps) (must be > 1 %); `moved_pass` / `moved_fail` = Q's excursion at hold + "
         "resolution (< 0.1 VDD) and hold - (resolution + 1 ps) (>= 0.1).", "",
         md_table(show), "",

@@ -1,0 +1,60 @@
+# Latch timing: lucor_dlxtp_1
+
+T_D-C = t(GATE 50 %, falling: the closing edge) - t(D 50 %), positive when the data comes before the edge; T_D-Q from D's trip point to Q's last crossing. **Setup** (`setup_falling`) = the latest arrival whose T_D-Q is within 1 % of the transparent D->Q t_DQ (data settled long before): the thesis's minimum latency is that plateau (the closing enable's feedthrough dips it by at most a few tenths of a ps, too shallow to place a minimum). **Hold** (`hold_falling`) = minus the earliest departure after the edge at which Q moves less than 0.1 VDD towards the old value (the removal criterion). Walks from 1 t_DQ (setup) and the edge (hold) in steps of 0.25 t_DQ, brentq to 0.5 ps; written: the passing end of its last bracket. Resolution: that bracket (+ 0.02 ps / T_D-Q's slope, setup). t_dCQ = closing edge -> Q at the setup point. ps.
+
+Checked against direct transients of the reference family (own template, waveforms, CHECK settings, Python measurement; the hold instances' data written 1.5 ns + a ramp before the edge, as the characterisation's is written >= 3 ns before it: the keeper's floating stack node keeps that history): `slow_pass` = T_D-Q's slow-down at setup + resolution (must be <= 1 %), `slow_fail` at setup - (resolution + 1 ps) (must be > 1 %); `moved_pass` / `moved_fail` = Q's excursion at hold + resolution (< 0.1 VDD) and hold - (resolution + 1 ps) (>= 0.1).
+
+| data | clk_slew | data_slew | t_setup | setup_res | t_hold | hold_res | t_DQ | t_dCQ | slow_pass | slow_fail | moved_pass | moved_fail | sims |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| fall | 0.01 | 0.01 | 22.21 | 0.58 | -5.15 | 0.25 | 129.10 | 108.17 | +0.996% | +1.055% | 0.017 | 1.000 | 21 |
+| fall | 0.01 | 0.1225 | 58.17 | 0.43 | -43.36 | 0.25 | 172.25 | 115.79 | +0.968% | +1.089% | 0.037 | 1.000 | 15 |
+| fall | 0.01 | 1.5 | 195.02 | 0.25 | -136.22 | 0.25 | 408.77 | 217.80 | +0.940% | +2.720% | 0.084 | 1.000 | 31 |
+| fall | 0.1225 | 0.01 | -21.46 | 0.46 | 15.93 | 0.28 | 129.10 | 151.84 | +0.972% | +1.090% | 0.033 | 1.000 | 22 |
+| fall | 0.1225 | 0.1225 | 12.98 | 0.38 | -23.37 | 0.27 | 172.25 | 160.99 | +0.964% | +1.126% | 0.045 | 1.000 | 24 |
+| fall | 0.1225 | 1.5 | 157.64 | 0.25 | -98.57 | 0.25 | 408.77 | 254.23 | +0.592% | +2.134% | 0.093 | 1.000 | 24 |
+| fall | 1.5 | 0.01 | -58.19 | 1.25 | 106.63 | 0.47 | 129.10 | 188.56 | +0.999% | +1.029% | 0.047 | 1.000 | 24 |
+| fall | 1.5 | 0.1225 | -44.12 | 1.25 | 55.62 | 0.29 | 172.25 | 218.10 | +0.984% | +1.025% | 0.055 | 1.000 | 23 |
+| fall | 1.5 | 1.5 | 27.40 | 0.26 | -18.74 | 0.25 | 408.77 | 385.13 | +0.793% | +1.540% | 0.099 | 0.105 | 23 |
+| rise | 0.01 | 0.01 | 12.36 | 0.27 | 23.36 | 0.48 | 148.35 | 137.19 | +0.681% | +2.187% | 0.014 | 1.000 | 27 |
+| rise | 0.01 | 0.1225 | 58.39 | 0.30 | -13.83 | 0.49 | 191.78 | 135.11 | +0.831% | +1.516% | 0.015 | 1.000 | 26 |
+| rise | 0.01 | 1.5 | 144.74 | 0.43 | -178.44 | 0.45 | 347.50 | 204.93 | +0.497% | +2.402% | 0.036 | 1.000 | 28 |
+| rise | 0.1225 | 0.01 | 18.97 | 0.59 | 63.33 | 0.26 | 148.34 | 130.81 | +0.940% | +1.090% | 0.015 | 1.000 | 22 |
+| rise | 0.1225 | 0.1225 | 45.53 | 0.32 | 25.52 | 0.42 | 191.77 | 148.12 | +0.933% | +1.214% | 0.016 | 1.000 | 26 |
+| rise | 0.1225 | 1.5 | 108.36 | 0.26 | -140.97 | 0.32 | 347.50 | 242.62 | +0.835% | +2.033% | 0.045 | 1.000 | 28 |
+| rise | 1.5 | 0.01 | 267.41 | 1.30 | 215.04 | 0.31 | 148.35 | -117.60 | +1.028% | +1.002% | 0.015 | 1.000 | 26 |
+| rise | 1.5 | 0.1225 | 218.70 | 1.47 | 179.61 | 0.31 | 191.78 | -24.99 | +0.985% | +1.021% | 0.015 | 1.000 | 18 |
+| rise | 1.5 | 1.5 | 350.08 | 0.75 | -8.44 | 0.45 | 347.50 | 0.87 | +0.988% | +1.013% | 0.034 | 1.000 | 15 |
+
+Misses: 1
+- lucor_dlxtp_1 rise enable 1.5 data 0.01 setup: T_D-Q within 1 % at setup + resolution
+
+## Minimum pulse width
+
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). ps.
+
+| pulse | slew | data | width | failing | resolution | wide_CQ | written | sims |
+|---|---|---|---|---|---|---|---|---|
+| clk high | 0.01 | rise | 50.72 | 50.47 | 0.26 | 186.54 |  | 11 |
+| clk high | 0.01 | fall | 65.30 | 64.82 | 0.67 | 173.82 | yes | 6 |
+| clk high | 0.1225 | rise | 115.06 | 114.81 | 0.33 | 221.20 | yes | 8 |
+| clk high | 0.1225 | fall | 105.66 | 105.41 | 0.34 | 207.11 |  | 7 |
+| clk high | 1.5 | rise | 278.77 | 278.52 | 0.42 | 314.74 | yes | 10 |
+| clk high | 1.5 | fall | 221.05 | 220.80 | 0.42 | 283.12 |  | 8 |
+
+## Leakage per state (leakage units) and pin capacitance
+
+| state | leakage |
+|---|---|
+| !D&!GATE&!Q | 0.729551 |
+| !D&!GATE&Q | 0.613921 |
+| !D&GATE&!Q | 0.713932 |
+| D&!GATE&!Q | 0.92959 |
+| D&!GATE&Q | 0.4094 |
+| D&GATE&Q | 0.409344 |
+
+| pin | capacitance |
+|---|---|
+| D@GATE=0 | 0.316 fF |
+| D | 3.081 fF |
+| GATE | 1.384 fF |
+
