@@ -48,7 +48,7 @@ names the file and line, and the output is written atomically (temporary file, t
 (tables, constraints, power, leakage, capacitances, timing_sense) against the value characterised at
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
-Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
+Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`, `make latch`,
 `make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
 `build/<corner>/lucor_<corner>.v` and their playback, `reports/verilog.md`), `make trim-audit`; `make bench`;
@@ -80,7 +80,8 @@ lucor/
                    flow.py (plans and runs a corner: CellData, FlipFlopResult)
   liberty/         model (groups, deterministic writer), build (header), cells (cell groups
                    from CellData), merge (checked against the corner), read (line-numbered)
-  reference/       the independent SPICE family the checks use (own decks and measurement)
+  reference/       the independent SPICE family the checks use (own decks and measurement; pulse.py:
+                   pulse, release and latch transients; op.py: a latch's operating points per state)
   designs/         generated test designs: pipelines, leakage block, rings, real-logic netlists
   verilog/         Verilog cell models from the cell table (models, the Liberty-expression
                    translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
@@ -223,8 +224,9 @@ sizes); netlists are `lucor/cells/*.spice` on `sky130_fd_pr__nfet_01v8` /
 transmission-gate MUX2, the enable NAND of the ring oscillator (`dont_use`), the tie cells
 TIEHI/TIELO, and `lucor_dfxtp_1`, a transmission-gate
 master-slave positive-edge D flip-flop with clocked (interrupted) keepers and a
-local clock inverter pair (`lucor/cells/dff.spice`), and `lucor_dfrtp_1`, the same with an
-active-low asynchronous reset (`lucor/cells/dfrtp.spice`, below). BUF x1 is there because Yosys's ABC
+local clock inverter pair (`lucor/cells/dff.spice`), `lucor_dfrtp_1`, the same with an
+active-low asynchronous reset (`lucor/cells/dfrtp.spice`, below), and `lucor_dlxtp_1`, a positive-level
+D latch (`lucor/cells/dlxtp.spice`, below). BUF x1 is there because Yosys's ABC
 mapper (`&nf`) aborts on a library without a buffer.
 
 - **Drive rule**: drive k is the x1 cell with every device at multiplier m = k (INV, NAND2,
@@ -245,9 +247,9 @@ mapper (`&nf`) aborts on a library without a buffer.
   sites x site width x site height. The site (`unithd`, 0.46 x 2.72 um: one gate column per
   site) is read from the kit's tech LEF and the widest fingers (NMOS 0.65, PMOS 1.0 um) from
   the kit's hd netlists. INV x1/x2/x4 2/3/5 sites (the kit's hd cells: 3/3/5), NAND2 and NOR2
-  3/5/9 (kit 3/5/9), BUF 3/4/7 (kit 3/4/6), AOI21 4, MUX2 6, DFF 12, tie cells 2.
+  3/5/9 (kit 3/5/9), BUF 3/4/7 (kit 3/4/6), AOI21 4, MUX2 6, DFF 12, latch 8, tie cells 2.
 - **cell_footprint**: the function family (`inv`, `buf`, `nand2`, `nor2`, `aoi21`, `mux2`,
-  `ennand`, `tiehi`, `tielo`, `dfxtp`), the same at every drive, so a footprint-matched
+  `ennand`, `tiehi`, `tielo`, `dfxtp`, `dfrtp`, `dlxtp`), the same at every drive, so a footprint-matched
   resizer can swap drives.
 - **Provenance**: every written Liberty's second line names the Lucor commit (the last
   commit that changed `lucor/`, `-dirty` if `lucor/` has uncommitted changes), the kit's path,
@@ -352,6 +354,89 @@ recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage
 dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
 checks' decks (measured in `make test`'s summary): 43 s (pulse widths, both flip-flops), 26 s (releases
 at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp).
+
+## The latch (`lucor_dlxtp_1`, `lucor/cells/dlxtp.spice`)
+
+A positive-level D latch: transparent while `GATE` is high (Q follows D), holding the value D had
+when `GATE` fell. The flip-flop's master latch with its local clock pair driven by `GATE` (the
+transmission gate on while the enable is high), its interrupted keeper (a clocked tri-state inverter
+S -> M, off while transparent, so no write contends) and dff.spice's output inverter from S, so Q's
+load is not on the keeper loop. Storage nodes M = IQ and S = !IQ (decks set S as for the
+flip-flops). Sizing rule (the cell table's docstring): every device as in dff.spice -- the loop
+(enable pair, gate, inverter) 0.42/0.65 um, the keeper's four devices 0.42 um, the output inverter
+INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("IQ","IQN") { enable :
+"GATE"; data_in : "D"; }`, Q `function : "IQ"`.
+
+- **Arcs**: D->Q (`combinational`, `positive_unate`, related_pin D), the transparent arc, measured
+  with GATE high by the combinational arc decks (`common.combinational_arcs` gives a latch its arc in
+  the enable's active state; the function is read with IQ = D there, `cells.table.output_value`),
+  with the fit and training points of every combinational arc; GATE->Q (`rising_edge`,
+  `non_unate`), the enable opening with D settled, by the flip-flops' CLK->Q decks. Both 7x7 over the
+  load grid from the C_max rule over both arcs (C_max 183.8 fF at tt).
+- **Setup / hold** (`setup_falling` / `hold_falling`, related_pin GATE, `vio_3_3_1` as the
+  flip-flops'), against the closing edge: T_D-C = t(GATE 50 %, falling) - t(D 50 %), the flip-flops'
+  edge decks with the enable high from the start, closing, and opening again for the recovery edge.
+  The thesis's rule adapted to the closing edge: T_D-Q(T_D-C) of a latch is its transparent D->Q
+  t_DQ for every early arrival and rises as the data nears the edge until it is not stored; the
+  minimum latency is that plateau (the closing enable's feedthrough dips it by 0.45 ps at most,
+  measured: 0.08..0.45 ps at 0.01..0.122 ns, none at all where the flip-flops' minimum walk was tried
+  on it -- too shallow, against 0.02 ps repeatability, to place the thesis's minimum). **Setup** =
+  the latest arrival that still gives that latency within the hold check's 1 %
+  (`LATCH_SETUP_DEGRADE`): the root of T_D-Q(x) - 1.01 t_DQ. **Hold**: a latch's Q does not move at
+  its closing edge, so the flip-flop's C->Q slow-down has no counterpart; data that leaves too early
+  moves Q back towards the old value. Hold = minus the earliest departure after the edge at which Q
+  moves less than 0.1 VDD (`LATCH_HOLD_Q_MAX` = the removal criterion's `LOGIC_TOL`), D written at
+  the new value >= 3 ns before. Both: the tested walk (`sign_bracket`, steps of 0.25 t_DQ, setup
+  from t_DQ before the edge, hold from the edge), brentq to 0.5 ps (`LATCH_XTOL_PS`); the written
+  value is the passing end of brentq's last bracket (`_root_end`). At tt (ps; enable x data
+  0.01/0.122/1.5 ns): setup -58.2 .. 350.1, hold -178.4 .. 215.0; at 0.122/0.122 setup 45.5 / 13.0,
+  hold 25.5 / -23.4 (rise / fall data), 15..31 decks per point, 45 s of ngspice for all 18.
+  **The keeper's floating node**: while the latch is transparent the keeper stack's mid-node floats;
+  its charge depends on when the latch was last written. From the operating point (no write) the
+  local enable inverter switched 0.2 ps earlier and a value the written latch loses (D leaving 25 ps
+  after the edge, 0.122 ns) was kept, a 1.8 ps shift of the hold; the characterisation's and the
+  reference's hold decks both write D before the edge.
+- **min_pulse_width** (`timing_type : min_pulse_width`, `rise_constraint` only: the high pulse on
+  GATE) by the flip-flops' pulse search ("clk high": D settled, GATE pulses, GATE->Q within 1 % of a
+  wide pulse's): 65.3 / 115.1 / 278.8 ps at 0.01 / 0.122 / 1.5 ns.
+- **Leakage** per (D, GATE, Q) state, 6 states (Q = D while GATE is high), from the flip-flops' op deck
+  with `.nodeset` on S and M (M = IQ): 0.409 .. 0.930 nW at tt. **Pin capacitance**: D 3.081 fF from
+  the D->Q arc's decks (transparent) with `rise/fall_capacitance_range` down to 0.316 fF (GATE low,
+  opaque: the gate's diffusion); GATE 1.384 fF. **Internal power** as the flip-flops': GATE with Q
+  held, Q's switching related to GATE and (from the arc decks) to D, D's hidden power with GATE low.
+- **Checks** (`tests/test_latch.py`, `tests/test_pulse_width.py`, `tests/test_library.py`, `make
+  latch` -> `reports/latch.md`): the Liberty groups as characterised; OpenSTA reads the cell file and
+  the merged library silently; Yosys 0.69 infers `$_DLATCH_P_` from `tests/cases/dlatch.v` and
+  `dfflibmap` maps it onto `lucor_dlxtp_1` (`dff.v` still onto dfxtp). Off-grid at tt (10 points per
+  arc and edge, the reference family's `clkq_decks` and `arc_decks` in the transparent state):
+  D->Q worst 1.80 % / median 0.26 %, GATE->Q worst 1.63 % / median 0.22 %, none outside; on-grid worst
+  0.27 % (bound 0.5 %). Leakage per state against the reference family's own operating points
+  (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
+  worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
+  against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
+  own template and waveforms, CHECK settings, Python measurement): at the written value + its
+  resolution (the last bracket, + 0.02 ps over T_D-Q's slope for the setup) the criterion holds, at
+  the written value - (resolution + 1 ps) it fails -- at 17 of 18 points; T_D-Q's slow-down at setup +
+  resolution median 0.95 %, Q's excursion at hold + resolution worst 0.099 VDD. The miss (enable 1.5
+  ns, rising data: 1.028 % at setup + resolution) is a row of `tests/unmet.toml`: T_D-Q rises only
+  ~0.005 ps per ps there while the two families differ by 0.03..0.05 ps, so their 1 % roots are ~10 ps
+  apart. min_pulse_width against the flip-flops' direct pulse transient: GATE->Q within 1 % at the
+  written width + resolution, lost or slower below. At ss and ff (CI's corner sample: enable and data
+  0.224 / 0.122 ns, both data edges) setup, hold and min_pulse_width are searched and shown against
+  the direct transients the same way, and the leakage per state against the operating points; the
+  full ss/ff tables and their off-grid check come from `make corners`.
+- **Verilog model** (`lucor/verilog/models.py`, from the `latch` entry): `always @(D or GATE) if
+  (GATE) IQ <= D;` (Verilator `-Wall` clean; a blocking assignment is its LATCH warning and
+  `always_latch` with `<=` its COMBDLY, measured), paths `(D +=> Q)` and `(posedge GATE => (Q +: D))`,
+  `$setuphold(negedge GATE, D, ...)` and `$width(posedge GATE, ...)`; compiles in Icarus, checked on a
+  transparent/opaque sequence against the `latch` entry (`tests/test_verilog.py`).
+
+Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 501 decks,
+298 s (CLK->Q tables 91 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
+load grid, power, pulse widths); the checks CI runs on it 155 s (off-grid 36 s, on-grid 41 s,
+setup/hold transients 68 s, pulse transients 10 s, Monte Carlo leakage 100 op decks ~0.2 s of
+analysis, ~30 s of start-up), and ~25 s for the ss/ff sample: ~480 s added to `make test`'s ngspice
+time on a fresh cache.
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
