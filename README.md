@@ -20,7 +20,8 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 rewrites them for review in the diff.
 
 CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
-other six cores of this host running other work): 2565 s (43 min) for 298 tests and 7127 decks
+other six cores of this host running other work; measured before the latch, which adds ~480 s of
+ngspice analysis on a fresh cache, its section): 2565 s (43 min) for 298 tests and 7127 decks
 simulated afresh (a second run of the same code, the host's other cores idle, 3101 s: the host's
 own load moves it by ~20 %), with the drive ladder, tie cells, the reset flip-flop, pulse widths,
 recovery/removal, the Verilog playback and the extraction tests (before them: 2557 s for 152
@@ -378,9 +379,10 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   edge decks with the enable high from the start, closing, and opening again for the recovery edge.
   The thesis's rule adapted to the closing edge: T_D-Q(T_D-C) of a latch is its transparent D->Q
   t_DQ for every early arrival and rises as the data nears the edge until it is not stored; the
-  minimum latency is that plateau (the closing enable's feedthrough dips it by 0.45 ps at most,
-  measured: 0.08..0.45 ps at 0.01..0.122 ns, none at all where the flip-flops' minimum walk was tried
-  on it -- too shallow, against 0.02 ps repeatability, to place the thesis's minimum). **Setup** =
+  minimum latency is that plateau (the closing enable's feedthrough dips it near the edge by
+  0.08..0.45 ps where measured, 0.01..0.122 ns -- too shallow, against the 0.02 ps repeatability of
+  one delay, to place the thesis's minimum: the flip-flops' minimum walk, started as for them, ran
+  off to the settled data at 0.01/0.01 ns falling and failed). **Setup** =
   the latest arrival that still gives that latency within the hold check's 1 %
   (`LATCH_SETUP_DEGRADE`): the root of T_D-Q(x) - 1.01 t_DQ. **Hold**: a latch's Q does not move at
   its closing edge, so the flip-flop's C->Q slow-down has no counterpart; data that leaves too early
@@ -485,7 +487,8 @@ hold path and each design's worst setup and from-port setup path (50 decks, ~70 
 module per cell of the table, generated, nothing written per cell. Combinational outputs are an
 `assign` of the Liberty function (`lucor/verilog/expr.py`, a small parser checked on every cell's
 function against the table's evaluator); the flip-flop is the `always` block of its `ff` entry
-(`clocked_on`, `next_state`, and an asynchronous `clear` or `preset` when the entry has one).
+(`clocked_on`, `next_state`, and an asynchronous `clear` or `preset` when the entry has one), the
+latch the level-sensitive one of its `latch` entry (`enable`, `data_in`; its own section).
 The `specify` block has one path per Liberty timing group (the characterisation's arc list:
 `+=>`/`-=>` by sense, `if (...)` for each `when` state of an input with several), the edge path
 CLK->Q (and an asynchronous control's asserting edge to Q), and for the flip-flop `$setuphold`, `$width` on both clock phases, and, with a clear,
