@@ -33,14 +33,12 @@ def main() -> int:
     from lucor.characterise import sequential as seq
     from lucor.sim.pool import DeckPool
     from lucor.sim.runner import run_decks
+    from lucor.correlate.flipflop import pulse_checks
     from lucor.correlate.latch import check_decks
     from lucor.reference.deck import arc_decks, clkq_decks
     from lucor.correlate.offgrid import off_grid_points, POINTS_PER_ARC
     from lucor.correlate.ongrid import grid_sample
-    from lucor.reference.pulse import pulse_check_deck
     from lucor.reference.op import leakage_deck
-    from lucor.correlate.flipflop import pulse_resolution_ps
-    from lucor.characterise.sequential import PULSE_XTOL_PS, cell_pulses
     import zlib
     rows = {}
     env = make_env()
@@ -64,18 +62,7 @@ def main() -> int:
         sh = [dk for r in d.flipflop.setup_hold.values() for dk in check_decks(env, LATCH, r)]
         rows["setup/hold direct transients (tt)"] = _cost(run_decks(sh, ex))
         rows["leakage reference op (tt)"] = _cost(run_decks([leakage_deck(c, env.models, LATCH, env.check)], ex))
-        t_ps = env.t / 1e-12
-        pw = []
-        for pulse in cell_pulses(d.cell):
-            for s in d.flipflop.constraint_slews:
-                rs = d.flipflop.pulse_widths[(pulse, s)]
-                w = max(r.width for r in rs)
-                for r in rs:
-                    res = pulse_resolution_ps(r, t_ps) / t_ps
-                    widths = [r.width_max, w + res] + ([w - res - 2 * PULSE_XTOL_PS / t_ps] if r.width == w else [])
-                    pw.append(pulse_check_deck(c, env.models, LATCH, pulse, 1 if r.data == "rise" else 0, s,
-                                               r.load, widths, env.check))
-        rows["min_pulse_width direct transients (tt)"] = _cost(run_decks(pw, ex))
+        rows["min_pulse_width direct transients (tt)"] = _cost([res for _, _, res in pulse_checks(env, d, ex)])
         mc = [seq.leakage_deck(sample_setup(env, s), CELLS[LATCH], tag=f"seed {s}") for s in seeds(N_SAMPLES, BASE_SEED)]
         rows["Monte Carlo leakage (100 seeds)"] = _cost(run_decks(mc, ex))
     total = sum(t for _, t in rows.values())

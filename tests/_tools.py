@@ -1,5 +1,6 @@
-"""The two tool calls the library tests share: OpenSTA reading a Liberty
-file, Yosys synthesising a case and mapping it with one command."""
+"""What the library tests share: OpenSTA reading a Liberty file, Yosys
+synthesising a case and mapping it with one command, and a cell's own
+Liberty file read back (its pins and timing groups)."""
 from __future__ import annotations
 
 import json
@@ -29,3 +30,22 @@ def yosys_map(design: str, top: str, command: str, out: Path) -> tuple:
         return p.returncode, p.stdout + p.stderr, []
     cells = json.loads(Path(out).read_text())["modules"][top]["cells"].values()
     return 0, p.stdout + p.stderr, [c["type"] for c in cells]
+
+
+def cell_lib(characterised, name: str) -> Path:
+    """The session's per-cell Liberty file of `name`."""
+    _, _, paths, _ = characterised
+    return next(p for p in paths if p.name == f"{name}.lib")
+
+
+def cell_pins(path: Path) -> tuple:
+    """(the cell group, pin name -> pin group) of a one-cell Liberty file."""
+    from liberty.parser import parse_liberty
+    cell = parse_liberty(Path(path).read_text()).get_groups("cell")[0]
+    return cell, {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
+
+
+def timing_groups(pin, ttype: str) -> list:
+    """A pin group's timing groups of one timing_type."""
+    return [t for t in pin.get_groups("timing") if str(t["timing_type"]) == ttype]
+

@@ -10,10 +10,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
 from tests._summary import record
-from tests._tools import opensta_read, yosys_map
+from tests._tools import cell_lib, cell_pins, opensta_read, timing_groups, yosys_map
 
 DFR = "lucor_dfrtp_1"
 DEGRADE = 0.01          # recovery: C->Q within 1 % of the clear released long before
@@ -21,29 +20,19 @@ Q_CLEARED = 0.1         # removal: Q stays below 10 % of VDD
 
 
 def _lib(characterised):
-    _, _, paths, _ = characterised
-    return next(p for p in paths if p.name == f"{DFR}.lib")
-
-
-def _pins(path):
-    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
-    return cell, {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
-
-
-def _timing(pin, ttype):
-    return [t for t in pin.get_groups("timing") if str(t["timing_type"]) == ttype]
+    return cell_lib(characterised, DFR)
 
 
 def test_liberty_groups(characterised):
     _, data, _, _ = characterised
     d = data[DFR]
-    cell, pins = _pins(_lib(characterised))
+    cell, pins = cell_pins(_lib(characterised))
     ff = cell.get_groups("ff")[0]
     assert {k: str(ff[k]).strip('"') for k in ("clocked_on", "next_state", "clear")} == \
         {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
-    (edge,) = _timing(pins["Q"], "rising_edge")
+    (edge,) = timing_groups(pins["Q"], "rising_edge")
     assert edge.get_groups("cell_rise")[0].get_array("values").shape == (7, 7)
-    (clr,) = _timing(pins["Q"], "clear")
+    (clr,) = timing_groups(pins["Q"], "clear")
     assert str(clr["related_pin"]).strip('"') == "RESET_B" and str(clr["timing_sense"]) == "positive_unate"
     assert not clr.get_groups("cell_rise")
     for kind, want in (("cell_fall", d.flipflop.clear.cell_fall), ("fall_transition", d.flipflop.clear.fall_transition)):
@@ -51,13 +40,13 @@ def test_liberty_groups(characterised):
         assert got.shape == (7, 7) and np.allclose(got.ravel(), want, rtol=1e-5)
     slews = d.flipflop.constraint_slews
     for ttype, attr in (("recovery_rising", "recovery"), ("removal_rising", "removal")):
-        (t,) = _timing(pins["RESET_B"], ttype)
+        (t,) = timing_groups(pins["RESET_B"], ttype)
         assert str(t["related_pin"]).strip('"') == "CLK" and not t.get_groups("fall_constraint")
         got = t.get_groups("rise_constraint")[0].get_array("values")
         want = [[getattr(d.flipflop.releases[(c, s)], attr) for s in slews] for c in slews]
         assert np.allclose(got, want, rtol=1e-5)
     assert {str(t["timing_type"]) for t in pins["D"].get_groups("timing")} == {"setup_rising", "hold_rising"}
-    (mpw,) = _timing(pins["RESET_B"], "min_pulse_width")
+    (mpw,) = timing_groups(pins["RESET_B"], "min_pulse_width")
     assert mpw.get_groups("fall_constraint") and not mpw.get_groups("rise_constraint")
     for pin in ("D", "CLK", "RESET_B"):
         assert 0.5e-3 < float(pins[pin]["capacitance"]) < 20e-3, (pin, pins[pin]["capacitance"])
@@ -69,7 +58,7 @@ def test_leakage_per_state(characterised):
     (sequential.reduce_leakage) and written as its own leakage_power."""
     _, data, _, _ = characterised
     leak = data[DFR].leakage
-    cell, _ = _pins(_lib(characterised))
+    cell, _ = cell_pins(_lib(characterised))
     assert len(leak) == 12 and len({s.when for s in leak}) == 12
     assert all(s.state["IQ"] == 0 for s in leak if s.state["RESET_B"] == 0)
     assert sum(1 for s in leak if s.state["RESET_B"] == 0) == 4

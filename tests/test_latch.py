@@ -13,10 +13,9 @@ from types import SimpleNamespace
 
 import numpy as np
 import pytest
-from liberty.parser import parse_liberty
 
 from tests._summary import record
-from tests._tools import opensta_read, yosys_map
+from tests._tools import cell_lib, cell_pins, opensta_read, timing_groups, yosys_map
 
 LATCH = "lucor_dlxtp_1"
 LEAK_TOL = 0.05         # the leakage checks' bound (lucor/correlate/blockleak.py LEAK_TOL)
@@ -29,32 +28,22 @@ HOLD_OF = {1: "fall_constraint", 0: "rise_constraint"}
 
 
 def _lib(characterised):
-    _, _, paths, _ = characterised
-    return next(p for p in paths if p.name == f"{LATCH}.lib")
-
-
-def _pins(path):
-    cell = parse_liberty(path.read_text()).get_groups("cell")[0]
-    return cell, {str(p.args[0]).strip('"'): p for p in cell.get_groups("pin")}
-
-
-def _timing(pin, ttype):
-    return [t for t in pin.get_groups("timing") if str(t["timing_type"]) == ttype]
+    return cell_lib(characterised, LATCH)
 
 
 def test_liberty_groups(characterised):
     """The latch group and every timing group as characterised."""
     _, data, _, _ = characterised
     d = data[LATCH]
-    cell, pins = _pins(_lib(characterised))
+    cell, pins = cell_pins(_lib(characterised))
     (lt,) = cell.get_groups("latch")
     assert [str(a).strip('"') for a in lt.args] == ["IQ", "IQN"]
     assert {k: str(lt[k]).strip('"') for k in ("enable", "data_in")} == {"enable": "GATE", "data_in": "D"}
     assert not cell.get_groups("ff")
     assert str(pins["GATE"]["clock"]) == "true" and str(pins["Q"]["function"]).strip('"') == "IQ"
-    (edge,) = _timing(pins["Q"], "rising_edge")
+    (edge,) = timing_groups(pins["Q"], "rising_edge")
     assert str(edge["related_pin"]).strip('"') == "GATE" and str(edge["timing_sense"]) == "non_unate"
-    (dq,) = _timing(pins["Q"], "combinational")
+    (dq,) = timing_groups(pins["Q"], "combinational")
     assert str(dq["related_pin"]).strip('"') == "D" and str(dq["timing_sense"]) == "positive_unate"
     (arc,) = d.arcs
     for t, src in ((edge, d.flipflop.clkq), (dq, arc)):
@@ -63,14 +52,14 @@ def test_liberty_groups(characterised):
             assert got.shape == (7, 7) and np.allclose(got.ravel(), getattr(src, kind), rtol=1e-5), kind
     slews = d.flipflop.constraint_slews
     for ttype, attr, of in (("setup_falling", "t_setup", SETUP_OF), ("hold_falling", "t_hold", HOLD_OF)):
-        (t,) = _timing(pins["D"], ttype)
+        (t,) = timing_groups(pins["D"], ttype)
         assert str(t["related_pin"]).strip('"') == "GATE"
         for new, kind in of.items():
             got = t.get_groups(kind)[0].get_array("values")
             want = [[getattr(d.flipflop.setup_hold[(new, c, s)], attr) for s in slews] for c in slews]
             assert np.allclose(got, want, rtol=1e-5), (ttype, kind)
     assert {str(t["timing_type"]) for t in pins["D"].get_groups("timing")} == {"setup_falling", "hold_falling"}
-    (mpw,) = _timing(pins["GATE"], "min_pulse_width")
+    (mpw,) = timing_groups(pins["GATE"], "min_pulse_width")
     assert mpw.get_groups("rise_constraint") and not mpw.get_groups("fall_constraint")
     for pin in ("D", "GATE"):
         assert 0.5e-3 < float(pins[pin]["capacitance"]) < 20e-3, (pin, pins[pin]["capacitance"])
@@ -128,7 +117,7 @@ def test_leakage_per_state_against_reference(characterised, executor):
     own leakage_power and within LEAK_TOL of the reference operating point."""
     env, data, _, _ = characterised
     leak = data[LATCH].leakage
-    cell, _ = _pins(_lib(characterised))
+    cell, _ = cell_pins(_lib(characterised))
     written = {str(g["when"]).strip('"'): float(g["value"]) for g in cell.get_groups("leakage_power")}
     assert len(leak) == 6 and set(written) == {s.when for s in leak}
     for s in leak:
@@ -180,8 +169,10 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import constraint_slews, make_env
     from lucor.characterise.sequential import min_pulse_width, setup_hold
-    from lucor.correlate.latch import pulse_checks, run_checks
+    from lucor.correlate.flipflop import pulse_checks
+    from lucor.correlate.latch import run_checks
     from lucor.kit import read_corner
+    from tests.test_pulse_width import assert_pulse_checks
     from tests._unmet import assert_exactly_listed
     env = make_env(read_corner(corner_name))
     mid = constraint_slews(env.corner)[1]
@@ -199,26 +190,9 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
                "1% (one-sided)")
         record(f"{corner_name} {LATCH} hold: Q excursion (of VDD, {row.data})", [row.moved_pass], "0.1 VDD")
     assert_exactly_listed("latch setup/hold vs direct transient", corner_name, [m for ms in df.misses for m in ms])
-    slow = _assert_pulse_checks(pulse_checks(env, d, executor), env.corner.voltage)
-    record(f"{corner_name} {LATCH} min_pulse_width: GATE->Q slow-down at W+resolution", slow, "1% (one-sided)")
+    slow = assert_pulse_checks(pulse_checks(env, d, executor), env.corner.voltage)
+    record(f"{corner_name} {LATCH} min_pulse_width: GATE->Q slow-down at W+resolution",
+           [max(v, 0.0) for v in slow], "1% (one-sided)")
     print(f"{corner_name}: " + ", ".join(f"{r.data} setup {r.t_setup * 1e3:.1f} hold {r.t_hold * 1e3:.1f} ps"
                                          for r in shs)
           + "; min_pulse_width " + ", ".join(f"{r.width * 1e3:.1f}" for r in pws) + " ps")
-
-
-def _assert_pulse_checks(checked, vdd: float) -> list:
-    """The flip-flops' pulse criteria (tests/test_pulse_width.py _passes) on
-    lucor.correlate.latch.pulse_checks: the wide pulse and the written width
-    + resolution store with GATE->Q within 1 % of the wide pulse's; the width
-    that set the written one, minus (resolution + 2 PULSE_XTOL_PS), does not.
-    Returns the slow-downs at the written width + resolution."""
-    from tests.test_pulse_width import _passes
-    slow = []
-    for r, deck, res in checked:
-        new = 1 if r.data == "rise" else 0
-        wide = res["delay"][0]
-        assert _passes(res, 0, wide, new, vdd) and _passes(res, 1, wide, new, vdd), (deck.name, res.values)
-        if len(res["delay"]) == 3:
-            assert not _passes(res, 2, wide, new, vdd), (deck.name, res.values)
-        slow.append(max(res["delay"][1] / wide - 1, 0.0))
-    return slow

@@ -87,45 +87,39 @@ def _passes(res, j, wide_delay, new, vdd):
             and res["delay"][j] <= (1 + DEGRADE) * wide_delay)
 
 
-def test_min_pulse_width_against_direct_transient(characterised, executor):
-    """Per cell, pulse, transition and searched data value, one reference
-    deck: a wide pulse (the C->Q reference), the written width + its
-    resolution (the search's last bracket, <= 2 PULSE_XTOL_PS, + the delay
-    repeatability over C->Q's slope there: lucor.correlate.flipflop.
-    pulse_resolution_ps) stores the new value with C->Q within 1 % of the
-    wide pulse's and, for the data value that set the written width, the
-    written width - (resolution + 2 PULSE_XTOL_PS) fails -- the value is
-    lost or C->Q misses the 1 %."""
-    from lucor.characterise.sequential import PULSE_XTOL_PS, cell_pulses
-    from lucor.correlate.flipflop import pulse_resolution_ps
-    from lucor.reference.pulse import pulse_check_deck
-    from lucor.sim.runner import run_decks
-    env, cells = _sequential(characterised)
-    t_ps = env.t / 1e-12
-    tol = PULSE_XTOL_PS / t_ps
-    plan = []
-    for d, _ in cells:
-        for pulse in cell_pulses(d.cell):
-            for s in d.flipflop.constraint_slews:
-                rs = d.flipflop.pulse_widths[(pulse, s)]
-                w = max(r.width for r in rs)
-                for r in rs:
-                    res = pulse_resolution_ps(r, t_ps) / t_ps
-                    widths = [r.width_max, w + res] + ([w - res - 2 * tol] if r.width == w else [])
-                    plan.append((d.cell.name, pulse, s, r, widths, pulse_check_deck(
-                        env.corner, env.models, d.cell.name, pulse, 1 if r.data == "rise" else 0, s,
-                        r.load, widths, env.check)))
-    results = run_decks([p[-1] for p in plan], executor)
-    vdd = env.corner.voltage
+def assert_pulse_checks(checked, vdd: float) -> list:
+    """lucor.correlate.flipflop.pulse_checks judged: the wide pulse and the
+    written width + resolution store with C->Q within 1 % of the wide
+    pulse's; the width that set the written one, minus (resolution + 2
+    PULSE_XTOL_PS), does not.  Returns C->Q's slow-downs at the written
+    width + resolution."""
     ratios = []
-    for (name, pulse, s, r, widths, deck), res in zip(plan, results):
+    for r, deck, res in checked:
         new = 1 if r.data == "rise" else 0
         wide = res["delay"][0]
         assert _passes(res, 0, wide, new, vdd), (deck.name, res.values)
         assert _passes(res, 1, wide, new, vdd), (deck.name, res.values)
         ratios.append(res["delay"][1] / wide - 1)
-        if len(widths) == 3:
+        if len(res["delay"]) == 3:
             assert not _passes(res, 2, wide, new, vdd), (deck.name, res.values)
+    return ratios
+
+
+def test_min_pulse_width_against_direct_transient(characterised, executor):
+    """Per cell, pulse, transition and searched data value, one reference
+    deck (lucor.correlate.flipflop.pulse_checks): a wide pulse (the C->Q
+    reference), the written width + its resolution (the search's last
+    bracket, <= 2 PULSE_XTOL_PS, + the delay repeatability over C->Q's slope
+    there: pulse_resolution_ps) stores the new value with C->Q within 1 % of
+    the wide pulse's and, for the data value that set the written width, the
+    written width - (resolution + 2 PULSE_XTOL_PS) fails -- the value is
+    lost or C->Q misses the 1 %."""
+    from concurrent.futures import ThreadPoolExecutor
+    from lucor.correlate.flipflop import pulse_checks
+    env, cells = _sequential(characterised)
+    with ThreadPoolExecutor(len(cells)) as th:
+        checked = [c for cs in th.map(lambda dp: pulse_checks(env, dp[0], executor), cells) for c in cs]
+    ratios = assert_pulse_checks(checked, env.corner.voltage)
     # the criterion is a slow-down (the hold check's); after a narrow low
     # pulse C->Q is faster than after a wide one (the local clock pair has
     # not settled), which the criterion allows and the report states

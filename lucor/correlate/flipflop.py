@@ -174,6 +174,31 @@ def write_report(env, d, path: Path, executor, stats=None):
     return df
 
 
+def pulse_checks(env, d, executor) -> list:
+    """The direct-transient pulse check of a sequential cell's written
+    min_pulse_width (tests/test_pulse_width.py judges them): per pulse,
+    transition and searched data value one reference deck
+    (lucor/reference/pulse.py) with a wide pulse, the written width + the
+    search's resolution and, for the data value that set the written
+    width, the written width - (resolution + 2 PULSE_XTOL_PS).  Returns
+    [(PulseWidth, deck, result)]."""
+    from ..characterise.sequential import PULSE_XTOL_PS, cell_pulses
+    from ..reference.pulse import pulse_check_deck
+    from ..sim.runner import run_decks
+    t_ps = env.t / 1e-12
+    plan = []
+    for pulse in cell_pulses(d.cell):
+        for s in d.flipflop.constraint_slews:
+            rs = d.flipflop.pulse_widths[(pulse, s)]
+            w = max(r.width for r in rs)
+            for r in rs:
+                res = pulse_resolution_ps(r, t_ps) / t_ps
+                widths = [r.width_max, w + res] + ([w - res - 2 * PULSE_XTOL_PS / t_ps] if r.width == w else [])
+                plan.append((r, pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
+                                                 1 if r.data == "rise" else 0, s, r.load, widths, env.check)))
+    return [(r, deck, res) for (r, deck), res in zip(plan, run_decks([p[1] for p in plan], executor))]
+
+
 def pulse_section(env, d) -> list:
     """min_pulse_width per pulse, transition and searched data value."""
     from ..characterise.sequential import PULSE_DEGRADE, PULSE_XTOL_PS

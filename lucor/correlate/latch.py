@@ -16,11 +16,10 @@ from pathlib import Path
 
 import pandas as pd
 
-from ..characterise.sequential import (LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE, LATCH_XTOL_PS, PULSE_XTOL_PS,
-                                       cell_pulses)
-from ..reference.pulse import SETTLE_S, latch_check_deck, pulse_check_deck
+from ..characterise.sequential import LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE, LATCH_XTOL_PS
+from ..reference.pulse import SETTLE_S, latch_check_deck
 from ..sim.runner import run_decks
-from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_resolution_ps, pulse_section
+from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_section
 from .report import md_table
 
 
@@ -81,25 +80,6 @@ def run_checks(env, d, executor, keys=None) -> pd.DataFrame:
                          moved_pass=a["moved"][0], moved_fail=a["moved"][1],
                          misses=[item for item, ok in a["ok"].items() if not ok], sims=r.setup_sims + r.hold_sims))
     return pd.DataFrame(rows)
-
-
-def pulse_checks(env, d, executor) -> list:
-    """The flip-flops' direct-transient pulse check on the latch's enable:
-    per (transition, data value) (the reference's C->Q at the wide pulse,
-    at the written width + resolution, at the width that set it - (resolution
-    + 2 PULSE_XTOL_PS)); the test and report judge them."""
-    t_ps = env.t / 1e-12
-    plan = []
-    for pulse in cell_pulses(d.cell):
-        for s in d.flipflop.constraint_slews:
-            rs = d.flipflop.pulse_widths[(pulse, s)]
-            w = max(r.width for r in rs)
-            for r in rs:
-                res = pulse_resolution_ps(r, t_ps) / t_ps
-                widths = [r.width_max, w + res] + ([w - res - 2 * PULSE_XTOL_PS / t_ps] if r.width == w else [])
-                plan.append((r, pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
-                                                 1 if r.data == "rise" else 0, s, r.load, widths, env.check)))
-    return [(r, deck, res) for (r, deck), res in zip(plan, run_decks([p[1] for p in plan], executor))]
 
 
 def write_report(env, d, path: Path, executor) -> pd.DataFrame:

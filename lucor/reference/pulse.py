@@ -174,13 +174,19 @@ def _crossing_delay(meta: dict, inst: dict, t, vin, vout) -> tuple:
 
 def measure_pulse_deck(work_dir: Path, log: str) -> dict:
     """Runner hook: the FIELDS of every instance of a pulse deck."""
-    out = {k: [] for k in FIELDS}
+    return _measure(work_dir, log, FIELDS, lambda meta, t_after, v_after: float(v_after.max()))
+
+
+def _measure(work_dir: Path, log: str, fields: tuple, last) -> dict:
+    """delay, crossed, q_end and last(meta, t, v(Q)) -- t and Q from the
+    reference edge on -- of every instance of a pulse or latch deck."""
+    out = {k: [] for k in fields}
     for meta, inst, t, vin, vout in _instance_waves(work_dir, log):
         t_ref, delay, crossed = _crossing_delay(meta, inst, t, vin, vout)
         out["delay"].append(delay)
         out["crossed"].append(crossed)
         out["q_end"].append(float(vout[-1]))
-        out["q_peak"].append(float(vout[t >= t_ref].max()))
+        out[fields[-1]].append(last(meta, t[t >= t_ref], vout[t >= t_ref]))
     return out
 
 
@@ -267,14 +273,8 @@ def measure_latch_deck(work_dir: Path, log: str) -> dict:
     Q's LAST crossing towards the new value (T_D-Q, time units; 0 where Q
     never crosses), whether it crossed, Q's end value (V) and Q's largest
     distance from the new value after D's crossing (V)."""
-    out = {k: [] for k in LATCH_FIELDS}
-    for meta, inst, t, vin, vout in _instance_waves(work_dir, log):
-        t_ref, delay, crossed = _crossing_delay(meta, inst, t, vin, vout)
-        out["delay"].append(delay)
-        out["crossed"].append(crossed)
-        out["q_end"].append(float(vout[-1]))
-        out["q_far"].append(float(np.abs(vout[t >= t_ref] - int(meta["new"]) * float(meta["vdd"])).max()))
-    return out
+    return _measure(work_dir, log, LATCH_FIELDS, lambda meta, t_after, v_after:
+                    float(np.abs(v_after - int(meta["new"]) * float(meta["vdd"])).max()))
 
 
 def latch_check_deck(corner: Corner, models: str, cell_name: str, mode: str, new: int, clk_slew: float,
