@@ -11,6 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lucor.cells.table import CELLS, evaluate
@@ -243,3 +244,38 @@ def test_icarus_interconnect_and_timingcheck_facts(tmp_path):
     assert run.returncode == 0
     out = subprocess.run(["vvp", "-n", "sim.vvp"], cwd=tmp_path, capture_output=True, text=True, timeout=120).stdout
     assert "Could not find intermodpath" in out                     # an unconnected one stops it
+
+
+LATCH_TB = """`timescale 1ns/1fs
+module tb; reg d = 1, g = 0; wire q;
+  top dut (.d(d), .g(g), .q(q));
+  initial begin $sdf_annotate("top.sdf", dut); #1 g = 1; #2 d = 0; #2 d = 1; #2 g = 0; #1 d = 0; #2 $finish; end
+  always @(q) $display("Q %0.3f %b", $realtime, q);
+endmodule
+"""
+
+
+def test_latch_model_takes_openstas_sdf(tmp_path):
+    """OpenSTA's SDF of one latch (the committed sample library) annotates
+    the latch model in Icarus: Q rises at the enable's opening + IOPATH
+    GATE Q (the edge path takes the edge-less IOPATH), follows D while
+    transparent with IOPATH D Q, and holds once the enable is low."""
+    from lucor.verilog.sdf import triple
+    lib = Path(__file__).resolve().parent.parent / "samples" / "lucor_tt_025C_1v80.lib"
+    (tmp_path / "top.v").write_text("module top (d, g, q);\n  input d; input g; output q;\n"
+                                    "  lucor_dlxtp_1 u0 (.D(d), .GATE(g), .Q(q));\nendmodule\n")
+    (tmp_path / "s.tcl").write_text(f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+                                    "set_load 0.01 [get_ports q]\nset_input_transition 0.1 [all_inputs]\n"
+                                    "write_sdf -no_timestamp top.sdf\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "s.tcl"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120)
+    sdf = (tmp_path / "top.sdf").read_text()
+    assert p.returncode == 0 and "(IOPATH GATE Q" in sdf, p.stdout + p.stderr
+    iopath = {k: [triple(x, "max") for x in re.search(rf"\(IOPATH {k} Q \(([^)]*)\) \(([^)]*)\)\)", sdf).groups()]
+              for k in ("D", "GATE")}
+    out = _icarus(tmp_path, {"m.v": library_text([CELLS["lucor_dlxtp_1"]]), "top.v": (tmp_path / "top.v").read_text()},
+                  LATCH_TB, ("-Tmax", "-ginterconnect"))
+    got = [(float(t), v) for t, v in re.findall(r"^Q ([0-9.]+) (\w)$", out, re.M)]
+    want = [(1 + iopath["GATE"][0], "1"), (3 + iopath["D"][1], "0"), (5 + iopath["D"][0], "1")]
+    assert [v for _, v in got] == [v for _, v in want], out
+    assert np.allclose([t for t, _ in got], [t for t, _ in want], atol=1e-3), (got, want)

@@ -431,7 +431,11 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   (GATE) IQ <= D;` (Verilator `-Wall` clean; a blocking assignment is its LATCH warning and
   `always_latch` with `<=` its COMBDLY, measured), paths `(D +=> Q)` and `(posedge GATE => (Q +: D))`,
   `$setuphold(negedge GATE, D, ...)` and `$width(posedge GATE, ...)`; compiles in Icarus, checked on a
-  transparent/opaque sequence against the `latch` entry (`tests/test_verilog.py`).
+  transparent/opaque sequence against the `latch` entry, and annotated by OpenSTA's SDF of a one-latch
+  design (`IOPATH D Q`, `IOPATH GATE Q` onto the edge path; OpenSTA writes SETUP/HOLD against `negedge
+  GATE` and WIDTH `posedge GATE`, which Icarus does not annotate): Q's events at the IOPATH delays to
+  1 fs (`tests/test_verilog.py`, no ngspice). The latch sits on no pipeline or real design, so the
+  playback against ngspice does not cover it.
 
 Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 501 decks,
 298 s (CLK->Q tables 91 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
