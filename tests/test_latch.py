@@ -140,20 +140,25 @@ def test_leakage_per_state_at_other_corners(executor, corner_name):
 
 
 def test_setup_hold_against_direct_transient(characterised, executor):
-    """Every (data edge, enable, data transition) of the written tables:
-    the setup and hold criteria hold at the written value + its resolution
-    and fail at the written value - (resolution + 2 LATCH_XTOL_PS), in the
-    reference family's direct transients (lucor.correlate.latch.run_checks);
-    a miss only through its row of tests/unmet.toml."""
+    """CI's sample of the written tables (`make latch`: all 18 points,
+    reports/latch.md): both data edges at equal enable and data transitions
+    (0.01, 0.122, 1.5 ns) -- the setup and hold criteria hold at the written
+    value + its resolution and fail at the written value - (resolution + 2
+    LATCH_XTOL_PS), in the reference family's direct transients
+    (lucor.correlate.latch.run_checks); a miss only through its row of
+    tests/unmet.toml."""
     from lucor.correlate.latch import run_checks
     from tests._unmet import assert_exactly_listed
     env, data, _, _ = characterised
     d = data[LATCH]
     assert len(d.flipflop.setup_hold) == 18
-    df = run_checks(env, d, executor)
+    sample = [k for k in d.flipflop.setup_hold if k[1] == k[2]]
+    assert len(sample) == 6
+    df = run_checks(env, d, executor, keys=sample)
     print(df.drop(columns=["misses"]).to_string())
-    record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution", df.slow_pass.clip(lower=0), "1% (one-sided)")
-    record(f"{LATCH} hold: Q excursion at hold+resolution (of VDD)", df.moved_pass, "0.1 VDD")
+    record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution (6 of 18)", df.slow_pass.clip(lower=0),
+           "1% (one-sided)")
+    record(f"{LATCH} hold: Q excursion at hold+resolution (of VDD, 6 of 18)", df.moved_pass, "0.1 VDD")
     print(f"setup {df.t_setup.min():.1f} .. {df.t_setup.max():.1f} ps, hold {df.t_hold.min():.1f} .. "
           f"{df.t_hold.max():.1f} ps")
     assert_exactly_listed("latch setup/hold vs direct transient", env.corner.name, [m for ms in df.misses for m in ms])

@@ -53,6 +53,17 @@ SETTLE_S = 1.5e-9
 # the clear loses (only its peak is read) up to 2.0 ps.  ngspice 63 s vs
 # 431 s.
 STEP_S = 1.999e-12
+# The latch's setup/hold decks (latch_check_deck) step at a quarter of it:
+# their criterion is T_D-Q's slow-down against 1 % (0.5 .. 4 ps of a 150 ..
+# 410 ps delay) and Q's excursion against 0.1 VDD.  Refinement over the 18
+# check decks of the tt tables (the written value +- its resolution):
+# STEP_S itself against STEP_S / 4 moved the slow-down by up to 0.18 %
+# points (enable 0.01 / data 1.5 ns, rising data) and changed a verdict
+# (enable 1.5 / data 0.01 ns: 1.028 % -> 0.996 %), reltol/10 up to 0.11 %
+# points; LATCH_STEP_S against LATCH_STEP_S / 2 moves it by <= 0.010 %
+# points (0.013 one step below the setup), the excursion by <= 0.0003 VDD,
+# no verdict.  ngspice time x4 (36 decks: 68 -> ~270 s).
+LATCH_STEP_S = 0.49975e-12
 
 
 def _num(x: float) -> str:
@@ -106,10 +117,10 @@ def _pwl(points, vdd: float) -> str:
 
 def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int, load: float,
                instances: list, ref: tuple, tstop: float, numerics: Numerics = CHECK,
-               measure: tuple = (MEASURE, FIELDS)) -> Deck:
+               measure: tuple = (MEASURE, FIELDS), step_s: float = STEP_S) -> Deck:
     """`instances`: [(label, {pin: PWL points (t, v/VDD) or a level 0/1}, q_old, extra .ic)];
     ref = (pin, rising) of the reference edge; `new`: Q's new value;
-    `measure`: the runner hook and its fields."""
+    `measure`: the runner hook and its fields; `step_s` the step cap."""
     cell = get_cell(cell_name)
     vdd = corner.voltage
     q = cell.outputs[0]
@@ -136,7 +147,7 @@ def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int
     text = render("pulse.sp", title=title, meta=json.dumps(meta, separators=(",", ":")), models=models,
                   temp=_num(corner.temperature), options=numerics.options(),
                   subckt=render_netlist(cell).strip(), instances="\n".join(lines),
-                  initial="\n".join(initial), tmax=_num(STEP_S * numerics.step_scale),
+                  initial="\n".join(initial), tmax=_num(step_s * numerics.step_scale),
                   tstop=_num(math.ceil(tstop / 1e-12) * 1e-12), wavefile=WAVEFILE, vectors=" ".join(vectors))
     return Deck(name=title, text=text, measure=measure[0], expect=tuple((k, len(instances)) for k in measure[1]))
 
@@ -313,4 +324,4 @@ def latch_check_deck(corner: Corner, models: str, cell_name: str, mode: str, new
              f"offsets {','.join(f'{x:.6g}' for x in offsets)}")
     tstop = t_close + max(-min(offsets), 0) * tu + full_d + full_c + SETTLE_S
     return pulse_deck(corner, models, cell_name, title, new, load, insts, (cell.data_pin, rising), tstop,
-                      numerics, (LATCH_MEASURE, LATCH_FIELDS))
+                      numerics, (LATCH_MEASURE, LATCH_FIELDS), LATCH_STEP_S)
