@@ -959,6 +959,14 @@ PULSE_DEGRADE = 0.01
 PULSE_XTOL_PS = 0.5
 # First step of the bracket walk, in ln(width) (x1.65), growing by GOLDEN.
 PULSE_WALK_STEP = 0.5
+# The narrowest pulse the walk tries (between the trip points).  A slow
+# enough pulse stores whatever its width: at ff_n40C_1v95, 1.5 ns, falling
+# data, lucor_dlxtp_1's enable pulse stored with GATE->Q within 1 % down to
+# 0.7 ps (its local inverter switches well below the 50 % trip point, so the
+# ramps alone hold the gate open for hundreds of ps); the width written
+# there is this floor, a bound (width_fail 0), PULSE_XTOL_PS: the search's
+# own resolution.
+PULSE_FLOOR_PS = PULSE_XTOL_PS
 # Numerical settings of the pulse decks: the edge decks' (EDGE, EDGE_TMAX_S),
 # on the same template.  Refinement study (step/4 = 125 ps cap and trtol
 # 0.0125; reltol/10; Gear), every search at tt: lucor_dfxtp_1's 12 clock
@@ -993,7 +1001,9 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
     g(W) = C->Q(W) - target (a pulse that does not capture has its real,
     long C->Q through the recovery edge, so g > 0 there), bracketed by
     expand_bracket in ln(W) from `start` (default half the wide pulse's
-    C->Q), then brentq to PULSE_XTOL_PS."""
+    C->Q), then brentq to PULSE_XTOL_PS.  Pulses narrower than
+    PULSE_FLOOR_PS are not tried: if that one passes, it is written as the
+    width (width_fail 0: no narrower pulse fails within the search)."""
     t = env.t
     width_max = pulse_timeline(env, slew, 0).settle / t
     name = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) slew {fmt(slew)} load {fmt(load)}"
@@ -1007,12 +1017,16 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
     def g(w):
         return ev(w).cq - target
 
+    floor = PULSE_FLOOR_PS * 1e-12 / t
+
     def gu(u):
-        return g(min(w_ref * math.exp(u), width_max))
+        return g(min(max(w_ref * math.exp(u), floor), width_max))
 
     limit = math.log(width_max / w_ref)
     # fails at the start: walk to wider pulses
     u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), PULSE_WALK_STEP, +1, limit)
+    if g_a < 0 and g_b < 0 and g(floor) < 0:      # every pulse down to the floor stores
+        return _pulse_result(ev, pulse, new, slew, load, floor, 0.0, wide.cq, target, width_max)
     if not (g_a > 0) != (g_b > 0):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g} (W from "
                                     f"{w_ref * math.exp(min(u_a, u_b)):.4g} to {w_ref * math.exp(max(u_a, u_b)):.4g})")
@@ -1020,8 +1034,12 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
     # written: the passing end of brentq's last bracket (the narrowest
     # evaluated pulse that passes), within 2 PULSE_XTOL_PS of one that fails
     w_pass, w_fail = _root_end(ev, g, w_a, w_b, lambda v: v < 0, name, PULSE_XTOL_PS)
+    return _pulse_result(ev, pulse, new, slew, load, w_pass, w_fail, wide.cq, target, width_max)
+
+
+def _pulse_result(ev, pulse, new, slew, load, w_pass, w_fail, wide_cq, target, width_max) -> PulseWidth:
     trace = tuple((e.x, e.cq, e.captured) for e in sorted(ev.memo.values(), key=lambda e: e.x))
-    return PulseWidth(pulse, "rise" if new else "fall", slew, load, w_pass, w_fail, wide.cq, target, width_max,
+    return PulseWidth(pulse, "rise" if new else "fall", slew, load, w_pass, w_fail, wide_cq, target, width_max,
                       ev.decks, ev.cached, ev.sim_time, ev.cached_time, trace)
 
 

@@ -193,7 +193,8 @@ def pulse_checks(env, d, executor) -> list:
             w = max(r.width for r in rs)
             for r in rs:
                 res = pulse_resolution_ps(r, t_ps) / t_ps
-                widths = [r.width_max, w + res] + ([w - res - 2 * PULSE_XTOL_PS / t_ps] if r.width == w else [])
+                below = w - res - 2 * PULSE_XTOL_PS / t_ps
+                widths = [r.width_max, w + res] + ([below] if r.width == w and below > 0 else [])
                 plan.append((r, pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
                                                  1 if r.data == "rise" else 0, s, r.load, widths, env.check)))
     return [(r, deck, res) for (r, deck), res in zip(plan, run_decks([p[1] for p in plan], executor))]
@@ -264,7 +265,10 @@ def latch_resolution_ps(r, t_ps: float, kind: str) -> float:
 
 
 def pulse_resolution_ps(r, t_ps: float) -> float:
-    """The resolution of a PulseWidth (criterion C->Q; its last bracket)."""
+    """The resolution of a PulseWidth (criterion C->Q; its last bracket);
+    a width at the search's floor (width_fail 0) is known to the floor."""
+    if r.width_fail == 0:
+        return r.width * t_ps
     cq = {w: c for w, c, _ in r.trace}
     return criterion_resolution_ps(r.width, cq[r.width], r.width_fail, cq[r.width_fail], t_ps)
 
