@@ -59,8 +59,8 @@ def main() -> int:
         on = [rd.deck for rd in clkq_decks(c, env.models, pts, LATCH, env.check)]
         on += [rd.deck for rd in arc_decks(c, env.models, LATCH, "D", "Q", d.arcs[0].arc.state, pts, env.check)]
         rows["on-grid reference decks"] = _cost(run_decks(on, ex))
-        sh = [dk for r in d.flipflop.setup_hold.values() for dk in check_decks(env, LATCH, r)]
-        rows["setup/hold direct transients (tt)"] = _cost(run_decks(sh, ex))
+        sh = [dk for k, r in d.flipflop.setup_hold.items() if k[1] == k[2] for dk in check_decks(env, LATCH, r)]
+        rows["setup/hold direct transients (tt, CI's 6 of 18)"] = _cost(run_decks(sh, ex))
         rows["leakage reference op (tt)"] = _cost(run_decks([leakage_deck(c, env.models, LATCH, env.check)], ex))
         rows["min_pulse_width direct transients (tt)"] = _cost([res for _, _, res in pulse_checks(env, d, ex)])
         mc = [seq.leakage_deck(sample_setup(env, s), CELLS[LATCH], tag=f"seed {s}") for s in seeds(N_SAMPLES, BASE_SEED)]

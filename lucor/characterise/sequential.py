@@ -891,6 +891,11 @@ def setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, load: f
 # bracket (_root_end, within 2 LATCH_XTOL_PS of a failing offset).
 # LATCH_SETUP_START and LATCH_STEP are search parameters: they set the
 # number of decks, not the values.
+# Numerical settings: the edge decks' (EDGE, EDGE_TMAX_S).  Refinement study
+# over the 18 searches at tt (step/4 = 125 ps cap and trtol 0.0125;
+# reltol/10; Gear): t_setup moves <= 0.40 ps (reltol/10), t_hold <= 0.48 ps
+# (Gear), t_DQ <= 0.019 ps -- inside the written values' bracket (<= 2
+# LATCH_XTOL_PS).
 LATCH_SETUP_DEGRADE = 0.01
 LATCH_HOLD_Q_MAX = LOGIC_TOL
 LATCH_SETUP_START, LATCH_STEP = 1.0, 0.25

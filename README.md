@@ -20,7 +20,7 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 rewrites them for review in the diff.
 
 CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
-other six cores of this host running other work; measured before the latch, which adds ~480 s of
+other six cores of this host running other work; measured before the latch, which adds ~490 s of
 ngspice analysis on a fresh cache, its section): 2565 s (43 min) for 298 tests and 7127 decks
 simulated afresh (a second run of the same code, the host's other cores idle, 3101 s: the host's
 own load moves it by ~20 %), with the drive ladder, tie cells, the reset flip-flop, pulse widths,
@@ -393,14 +393,21 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   value is the passing end of brentq's last bracket (`_root_end`). At tt (ps; enable x data
   0.01/0.122/1.5 ns): setup -58.2 .. 350.1, hold -178.4 .. 215.0; at 0.122/0.122 setup 45.5 / 13.0,
   hold 25.5 / -23.4 (rise / fall data), 15..31 decks per point, 45 s of ngspice for all 18.
+  Refinement (step/4, reltol/10, Gear on the edge decks' settings) moves t_setup <= 0.40 ps, t_hold
+  <= 0.48 ps, t_DQ <= 0.019 ps over the 18 searches, inside the written values' 1 ps bracket.
   **The keeper's floating node**: while the latch is transparent the keeper stack's mid-node floats;
   its charge depends on when the latch was last written. From the operating point (no write) the
   local enable inverter switched 0.2 ps earlier and a value the written latch loses (D leaving 25 ps
   after the edge, 0.122 ns) was kept, a 1.8 ps shift of the hold; the characterisation's and the
-  reference's hold decks both write D before the edge.
+  reference's hold decks both write D before the edge (>= 3 ns and 1.5 ns + a ramp; the two then
+  agree on Q's excursion to 0.002 VDD at the hold).
 - **min_pulse_width** (`timing_type : min_pulse_width`, `rise_constraint` only: the high pulse on
   GATE) by the flip-flops' pulse search ("clk high": D settled, GATE pulses, GATE->Q within 1 % of a
-  wide pulse's): 65.3 / 115.1 / 278.8 ps at 0.01 / 0.122 / 1.5 ns.
+  wide pulse's): 65.3 / 115.1 / 278.8 ps at 0.01 / 0.122 / 1.5 ns. The search's walk stops at
+  `PULSE_FLOOR_PS` (0.5 ps): at ff_n40C_1v95 and 1.5 ns the enable pulse stored the falling data
+  with GATE->Q within 1 % down to 0.7 ps between the trip points (the local inverter switches well
+  below 50 %, so the slow ramps alone hold the gate open) and the search raised; such a width is
+  written at the floor, a bound (no narrower pulse is tried).
 - **Leakage** per (D, GATE, Q) state, 6 states (Q = D while GATE is high), from the flip-flops' op deck
   with `.nodeset` on S and M (M = IQ): 0.409 .. 0.930 nW at tt. **Pin capacitance**: D 3.081 fF from
   the D->Q arc's decks (transparent) with `rise/fall_capacitance_range` down to 0.316 fF (GATE low,
@@ -412,21 +419,26 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   `dfflibmap` maps it onto `lucor_dlxtp_1` (`dff.v` still onto dfxtp). Off-grid at tt (10 points per
   arc and edge, the reference family's `clkq_decks` and `arc_decks` in the transparent state):
   D->Q worst 1.80 % / median 0.26 %, GATE->Q worst 1.63 % / median 0.22 %, none outside; on-grid worst
-  0.27 % (bound 0.5 %). Leakage per state against the reference family's own operating points
+  0.27 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
+  and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
+  outside, on-grid worst 0.11 %; ff: FF_OFFGRID. Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
   against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
-  own template and waveforms, CHECK settings, Python measurement): at the written value + its
-  resolution (the last bracket, + 0.02 ps over T_D-Q's slope for the setup) the criterion holds, at
-  the written value - (resolution + 1 ps) it fails -- at 17 of 18 points; T_D-Q's slow-down at setup +
-  resolution median 0.95 %, Q's excursion at hold + resolution worst 0.099 VDD. The miss (enable 1.5
-  ns, rising data: 1.028 % at setup + resolution) is a row of `tests/unmet.toml`: T_D-Q rises only
-  ~0.005 ps per ps there while the two families differ by 0.03..0.05 ps, so their 1 % roots are ~10 ps
-  apart. min_pulse_width against the flip-flops' direct pulse transient: GATE->Q within 1 % at the
-  written width + resolution, lost or slower below. At ss and ff (CI's corner sample: enable and data
-  0.224 / 0.122 ns, both data edges) setup, hold and min_pulse_width are searched and shown against
-  the direct transients the same way, and the leakage per state against the operating points; the
-  full ss/ff tables and their off-grid check come from `make corners`.
+  own template and waveforms, CHECK settings, Python measurement; a 0.49975 ps step cap,
+  `LATCH_STEP_S`, by its own study: the family's 1.999 ps moved T_D-Q's slow-down by up to 0.18 %
+  points and turned one verdict, this step against half of it moves it <= 0.010 % points): at the
+  written value + its resolution (the last bracket, + 0.02 ps over T_D-Q's slope for the setup) the
+  criterion holds, at the written value - (resolution + 1 ps) it fails -- at all 18 points (`make
+  latch`, `reports/latch.md`; CI checks the 6 with equal enable and data transitions); T_D-Q's
+  slow-down at setup + resolution worst 0.996 %, Q's excursion at hold + resolution worst 0.099 VDD.
+  min_pulse_width against the flip-flops' direct pulse transient: GATE->Q within 1 % at the written
+  width + resolution (worst 0.999 % over every sequential cell), lost or slower below. At ss and ff
+  (CI's corner sample: enable and data 0.224 / 0.122 ns, both data edges) setup, hold and
+  min_pulse_width are searched and shown against the direct transients the same way (T_D-Q's
+  slow-down <= 0.962 %, Q's excursion <= 0.059 VDD, GATE->Q <= 0.973 %), and the leakage per state
+  against the operating points; the full ss/ff tables and their off-grid check come from `make
+  corners`.
 - **Verilog model** (`lucor/verilog/models.py`, from the `latch` entry): `always @(D or GATE) if
   (GATE) IQ <= D;` (Verilator `-Wall` clean; a blocking assignment is its LATCH warning and
   `always_latch` with `<=` its COMBDLY, measured), paths `(D +=> Q)` and `(posedge GATE => (Q +: D))`,
@@ -439,10 +451,10 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
 
 Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 501 decks,
 298 s (CLK->Q tables 91 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
-load grid, power, pulse widths); the checks CI runs on it 155 s (off-grid 36 s, on-grid 41 s,
-setup/hold transients 68 s, pulse transients 10 s, Monte Carlo leakage 100 op decks ~0.2 s of
-analysis, ~30 s of start-up), and ~25 s for the ss/ff sample: ~480 s added to `make test`'s ngspice
-time on a fresh cache.
+load grid, power, pulse widths); the checks CI runs on it 139 s (off-grid 36 s, on-grid 41 s,
+setup/hold transients of 6 points 51 s -- all 18 would be ~200 s -- pulse transients 11 s, Monte Carlo
+leakage 100 op decks ~0.2 s of analysis, ~30 s of start-up), and ~50 s for the ss/ff sample: ~490 s
+added to `make test`'s ngspice time on a fresh cache (~4 min of wall on CI's 2 cores).
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
