@@ -421,7 +421,11 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   D->Q worst 1.80 % / median 0.26 %, GATE->Q worst 1.63 % / median 0.22 %, none outside; on-grid worst
   0.27 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
   and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
-  outside, on-grid worst 0.11 %; ff: FF_OFFGRID. Leakage per state against the reference family's own operating points
+  outside, on-grid worst 0.11 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.61 % / 0.26 %, none outside;
+  on-grid at ff one value 0.02 ps over its bound (GATE->Q `cell_fall` at 1.5 ns / 1.36 fF: 80.91 ps
+  against the reference's 81.33 ps, -0.52 %, bound 0.5 % = 0.41 ps; not in CI's corner sample, not
+  investigated). min_pulse_width at ff 42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling
+  data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
   against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
