@@ -280,7 +280,8 @@ mapper (`&nf`) aborts on a library without a buffer.
   a wide pulse. High pulse: D settled, the clock rises and falls after W; low pulse: D changed
   while the clock was high, the clock falls and rises (the capturing edge) after W. Each deck
   ends with a recovery clock pulse, so a lost value has a real, long C->Q. Search: the tested
-  bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q), then brentq to 0.5 ps
+  bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q, not below
+  `PULSE_FLOOR_PS` = 0.5 ps: a pulse that stores there is written at it -- the latch, below), then brentq to 0.5 ps
   (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket (at most
   1 ps above a failing width), the larger of the two data values. At tt: high 142 / 154 / 400 ps,
   low 79 / 130 / 389 ps at clock 0.01 / 0.122 / 1.5 ns (9..19 decks per search). The criterion is
