@@ -222,13 +222,29 @@ def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
     return delay, slew, -np.array(rows["q1"]), np.array(rows["q2"])
 
 
+# A latch opens while its enable ramps (its local inverters and gate switch
+# inside the ramp, before Q's edge), so its GATE->Q decks also get the
+# output-edge step rule across the enable's ramp, as if it were an edge of
+# 20-80 time LATCH_RAMP_SPAN x the ramp: points every 0.2 % of the ramp over
+# its middle 36 %, where the ramp rule's step (capped at 9.97 ps) is coarser.
+# Measured (lucor_dlxtp_1, GATE->Q cell_fall, 1.5 ns, 1.36 fF): without it
+# step/4 moved the delay +0.53 % and Gear -1.16 % at ff_n40C_1v95 (Gear
+# -0.25 % at tt); with it (80.91 -> 81.32 ps at ff, the reference family
+# 81.33 ps) step/4 moves it +0.007 %, Gear -0.09 %; a span of 0.03 gave the
+# same value.  Over 9 points (0.122 / 0.651 / 1.5 ns x 1.36 / 15.0 /
+# 183.8 fF), both Q edges: step/4 <= 0.068 % (tt) / 0.102 % (ff), Gear
+# <= 0.105 % / 0.136 % (MOVE_TIMING 0.2 %).
+LATCH_RAMP_SPAN = 0.06
+
+
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
                    stats=None, clear: bool = False) -> list:
     """jobs: [(new, points, tag)].  The time-step rule of the arc decks
     (lucor.characterise.combinational.run_arc_decks): a run at the ramp
     rule, then the points whose Q edge asks for a finer step again with
-    breakpoints across that edge.  Returns per job {key: values} (with
-    .name of its deck) with the refined points' values in place."""
+    breakpoints across that edge (and, for a latch, across the enable's
+    ramp: LATCH_RAMP_SPAN).  Returns per job {key: values} (with .name of
+    its deck) with the refined points' values in place."""
     trip, scale = env.corner.trip, env.numerics.step_scale
 
     def edges_of(new, pts, res):
@@ -237,8 +253,13 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
             e = edge_pair(env, slew)
             vals = dict(zip(CLKQ_FIELDS, res[f"p{i}"]))
             r = abs(vals["s1"])
-            if e.tstep > edge_step(r, scale):
-                edges[i] = [(e.td + (1 - trip.input_fall if clear else trip.input_rise) * e.tramp + vals["d1"], r)]
+            t_in = e.td + (1 - trip.input_fall if clear else trip.input_rise) * e.tramp
+            found = [(t_in + vals["d1"], r)] if e.tstep > edge_step(r, scale) else []
+            ramp = LATCH_RAMP_SPAN * e.tramp
+            if cell.is_latch and e.tstep > edge_step(ramp, scale):
+                found.append((t_in, ramp))          # the enable's ramp, where the latch opens
+            if found:
+                edges[i] = found
         return edges
 
     out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
