@@ -20,7 +20,7 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 rewrites them for review in the diff.
 
 CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
-other six cores of this host running other work; measured before the latch, which adds ~490 s of
+other six cores of this host running other work; measured before the latch, which adds ~510 s of
 ngspice analysis on a fresh cache, its section): 2565 s (43 min) for 298 tests and 7127 decks
 simulated afresh (a second run of the same code, the host's other cores idle, 3101 s: the host's
 own load moves it by ~20 %), with the drive ladder, tie cells, the reset flip-flop, pulse widths,
@@ -373,8 +373,11 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   with GATE high by the combinational arc decks (`common.combinational_arcs` gives a latch its arc in
   the enable's active state; the function is read with IQ = D there, `cells.table.output_value`),
   with the fit and training points of every combinational arc; GATE->Q (`rising_edge`,
-  `non_unate`), the enable opening with D settled, by the flip-flops' CLK->Q decks. Both 7x7 over the
-  load grid from the C_max rule over both arcs (C_max 183.8 fF at tt).
+  `non_unate`), the enable opening with D settled, by the flip-flops' CLK->Q decks with their
+  output-edge step rule applied across the enable's ramp as well (`LATCH_RAMP_SPAN`: the latch opens
+  inside a slow ramp; without it step/4 moved GATE->Q `cell_fall` by +0.53 % and Gear by -1.16 % at
+  ff, 1.5 ns, and Gear by -0.25 % at tt; with it <= 0.14 % at tt and ff). Both 7x7 over the load grid
+  from the C_max rule over both arcs (C_max 183.8 fF at tt).
 - **Setup / hold** (`setup_falling` / `hold_falling`, related_pin GATE, `vio_3_3_1` as the
   flip-flops'), against the closing edge: T_D-C = t(GATE 50 %, falling) - t(D 50 %), the flip-flops'
   edge decks with the enable high from the start, closing, and opening again for the recovery edge.
@@ -419,14 +422,12 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   the merged library silently; Yosys 0.69 infers `$_DLATCH_P_` from `tests/cases/dlatch.v` and
   `dfflibmap` maps it onto `lucor_dlxtp_1` (`dff.v` still onto dfxtp). Off-grid at tt (10 points per
   arc and edge, the reference family's `clkq_decks` and `arc_decks` in the transparent state):
-  D->Q worst 1.80 % / median 0.26 %, GATE->Q worst 1.63 % / median 0.22 %, none outside; on-grid worst
-  0.27 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
+  D->Q worst 1.80 % / median 0.26 %, GATE->Q worst 1.61 % / median 0.22 %, none outside; on-grid worst
+  0.08 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
   and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
-  outside, on-grid worst 0.11 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.61 % / 0.26 %, none outside;
-  on-grid at ff one value 0.02 ps over its bound (GATE->Q `cell_fall` at 1.5 ns / 1.36 fF: 80.91 ps
-  against the reference's 81.33 ps, -0.52 %, bound 0.5 % = 0.41 ps; not in CI's corner sample, not
-  investigated). min_pulse_width at ff 42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling
-  data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
+  outside, on-grid worst 0.13 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.51 % / 0.25 %, none outside,
+  on-grid worst 0.08 %. min_pulse_width at ss 109.1 / 240.9 / 1191.4 ps (0.01 / 0.224 / 5 ns), at ff
+  42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
   against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
@@ -454,12 +455,12 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   1 fs (`tests/test_verilog.py`, no ngspice). The latch sits on no pipeline or real design, so the
   playback against ngspice does not cover it.
 
-Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 501 decks,
-298 s (CLK->Q tables 91 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
+Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 503 decks,
+319 s (GATE->Q tables ~110 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
 load grid, power, pulse widths); the checks CI runs on it 139 s (off-grid 36 s, on-grid 41 s,
 setup/hold transients of 6 points 51 s -- all 18 would be ~200 s -- pulse transients 11 s, Monte Carlo
-leakage 100 op decks ~0.2 s of analysis, ~30 s of start-up), and ~50 s for the ss/ff sample: ~490 s
-added to `make test`'s ngspice time on a fresh cache (~4 min of wall on CI's 2 cores).
+leakage 100 op decks ~0.2 s of analysis, ~30 s of start-up), and ~50 s for the ss/ff sample: ~510 s
+added to `make test`'s ngspice time on a fresh cache (~4-5 min of wall on CI's 2 cores).
 
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
