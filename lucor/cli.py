@@ -65,7 +65,7 @@ def cmd_offgrid(args):
 def cmd_flipflop(args):
     from .cells.table import CELLS
     from .correlate.flipflop import write_report
-    names = [n for n, c in CELLS.items() if c.is_sequential]
+    names = [n for n, c in CELLS.items() if c.ff is not None]      # the latch: tests/test_latch.py
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, names)
         for i, name in enumerate(names):      # the first at --report, the others beside it
@@ -73,6 +73,18 @@ def cmd_flipflop(args):
                 f"{Path(args.report).stem}_{name.split('_')[1]}.md")
             df = write_report(env, data[name], path, ex)
             print(f"{name}: {len(df)} setup/hold points, {df.sims.sum()} searched decks; report {path}")
+
+
+def cmd_latch(args):
+    from .cells.table import CELLS
+    from .correlate.latch import write_report
+    (name,) = [n for n, c in CELLS.items() if c.is_latch]
+    with _executor(args.jobs) as ex:
+        env, data = _characterise(args, ex, None, [name])
+        df = write_report(env, data[name], Path(args.report), ex)
+    misses = [m for ms in df.misses for m in ms]
+    print(f"{name}: {len(df)} setup/hold points against direct transients, {len(misses)} misses; report {args.report}")
+    return 0
 
 
 def cmd_paths(args):
@@ -403,6 +415,7 @@ COMMANDS = {
     "lib": (cmd_lib, "characterise cells, one Liberty file per cell", None, False),
     "offgrid": (cmd_offgrid, "OpenSTA report_dcalc vs ngspice at off-grid points", "offgrid", True),
     "flipflop": (cmd_flipflop, "setup/hold/race report and the T_D-Q figure", "flipflop", False),
+    "latch": (cmd_latch, "the latch's setup/hold against direct transients, pulse widths, leakage", "latch", False),
     "paths": (cmd_paths, "pipeline paths: OpenSTA vs its exported SPICE decks", "paths", True),
     "resetpaths": (cmd_resetpaths, "lucor_dfrtp_1 pipelines: CLK and clear paths, recovery/removal slack vs SPICE",
                    "resetpaths", True),

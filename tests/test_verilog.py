@@ -11,6 +11,7 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from lucor.cells.table import CELLS, evaluate
@@ -108,12 +109,35 @@ def _ff_tb(cell) -> tuple:
     return "\n".join(lines), want
 
 
-@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.is_sequential] + [CLEAR_FF], ids=lambda c: c.name)
+@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.ff is not None] + [CLEAR_FF], ids=lambda c: c.name)
 def test_flip_flop_model(tmp_path, cell):
     tb, want = _ff_tb(cell)
     out = _icarus(tmp_path, {"m.v": "`timescale 1ns/1fs\n" + module_text(cell)}, tb)
     assert re.findall(r"^Q (\w)$", out, re.M) == want
     assert len(want) >= 8
+
+
+# (GATE, D) then Q is displayed: transparent (Q follows D both ways), opaque
+# (Q holds against D's changes), opened again (Q takes D), closed on a 0.
+LATCH_SEQ = [(1, 1), (1, 0), (1, 1), (0, 1), (0, 0), (0, 1), (0, 0), (1, 0), (0, 0), (0, 1), (1, 1), (0, 0)]
+
+
+@pytest.mark.parametrize("cell", [c for c in CELLS.values() if c.is_latch], ids=lambda c: c.name)
+def test_latch_model(tmp_path, cell):
+    """The latch's model against its `latch` entry: IQ = data_in while the
+    enable is high, held while it is low (Q = the function of IQ)."""
+    d, g = cell.data_pin, cell.clock_pin
+    (q,) = cell.outputs
+    lines = ["`timescale 1ns/1fs", "module tb;", f"  reg {d}, {g};", f"  wire {q};",
+             f"  {cell.name} dut (.{d}({d}), .{g}({g}), .{q}({q}));", "  initial begin"]
+    state, want = None, []
+    for gv, dv in LATCH_SEQ:
+        lines += [f"    {g} = {gv}; {d} = {dv}; #1;", f'    $display("Q %b", {q});']
+        state = dv if gv else state
+        want.append("x" if state is None else str(int(evaluate(cell.pin(q).function, {"IQ": state, "IQN": 1 - state}))))
+    out = _icarus(tmp_path, {"m.v": "`timescale 1ns/1fs\n" + module_text(cell)}, "\n".join(lines + ["  end", "endmodule", ""]))
+    assert re.findall(r"^Q (\w)$", out, re.M) == want
+    assert want.count("1") >= 3 and want.count("0") >= 3
 
 
 AOI_TB = """`timescale 1ns/1fs
@@ -231,6 +255,13 @@ module tb; reg D = 1, CLK = 0, RESET_B = 1; wire Q;
   always @(Q) $display("Q %%0.3f %%b", $realtime, Q);
 endmodule
 """
+LATCH_TB = """`timescale 1ns/1fs
+module tb; reg d = 1, g = 0; wire q;
+  top dut (.d(d), .g(g), .q(q));
+  initial begin $sdf_annotate("top.sdf", dut); #1 g = 1; #2 d = 0; #2 d = 1; #2 g = 0; #1 d = 0; #2 $finish; end
+  always @(q) $display("Q %0.3f %b", $realtime, q);
+endmodule
+"""
 
 
 def test_clear_delay_per_clock_level(tmp_path):
@@ -247,3 +278,29 @@ def test_clear_delay_per_clock_level(tmp_path):
     assert "SDF" not in out, out
     assert re.findall(r"^Q ([0-9.]+) (\w)$", out, re.M) == [("1.110", "1"), ("2.055", "0"), ("5.110", "1"),
                                                             ("7.067", "0")], out
+
+
+def test_latch_model_takes_openstas_sdf(tmp_path):
+    """OpenSTA's SDF of one latch (the committed sample library) annotates
+    the latch model in Icarus: Q rises at the enable's opening + IOPATH
+    GATE Q (the edge path takes the edge-less IOPATH), follows D while
+    transparent with IOPATH D Q, and holds once the enable is low."""
+    from lucor.verilog.sdf import triple
+    lib = Path(__file__).resolve().parent.parent / "samples" / "lucor_tt_025C_1v80.lib"
+    (tmp_path / "top.v").write_text("module top (d, g, q);\n  input d; input g; output q;\n"
+                                    "  lucor_dlxtp_1 u0 (.D(d), .GATE(g), .Q(q));\nendmodule\n")
+    (tmp_path / "s.tcl").write_text(f"read_liberty {lib}\nread_verilog top.v\nlink_design top\n"
+                                    "set_load 0.01 [get_ports q]\nset_input_transition 0.1 [all_inputs]\n"
+                                    "write_sdf -no_timestamp top.sdf\n")
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "s.tcl"], cwd=tmp_path, capture_output=True,
+                       text=True, timeout=120)
+    sdf = (tmp_path / "top.sdf").read_text()
+    assert p.returncode == 0 and "(IOPATH GATE Q" in sdf, p.stdout + p.stderr
+    iopath = {k: [triple(x, "max") for x in re.search(rf"\(IOPATH {k} Q \(([^)]*)\) \(([^)]*)\)\)", sdf).groups()]
+              for k in ("D", "GATE")}
+    out = _icarus(tmp_path, {"m.v": library_text([CELLS["lucor_dlxtp_1"]]), "top.v": (tmp_path / "top.v").read_text()},
+                  LATCH_TB, ("-Tmax", "-ginterconnect"))
+    got = [(float(t), v) for t, v in re.findall(r"^Q ([0-9.]+) (\w)$", out, re.M)]
+    want = [(1 + iopath["GATE"][0], "1"), (3 + iopath["D"][1], "0"), (5 + iopath["D"][0], "1")]
+    assert [v for _, v in got] == [v for _, v in want], out
+    assert np.allclose([t for t, _ in got], [t for t, _ in want], atol=1e-3), (got, want)

@@ -3,7 +3,7 @@ from __future__ import annotations
 
 from dataclasses import dataclass, field
 
-from ..cells.table import Cell, evaluate, get_cell, render_netlist, sensitising_states, when_string
+from ..cells.table import Cell, get_cell, output_value, render_netlist, sensitising_states, when_string
 from ..kit import Corner
 from ..sim.numerics import CHARACTERISATION, CHECK, EDGE, Numerics
 
@@ -73,9 +73,12 @@ class SimEnv:
 
 
 def combinational_arcs(cell: Cell) -> list:
-    """Combinational arcs (sequential cells have none: their CLK->Q arc and
-    constraints are characterised by lucor.characterise.sequential)."""
+    """Combinational arcs (flip-flops have none: their CLK->Q arc and
+    constraints are characterised by lucor.characterise.sequential; a latch
+    has its transparent D->Q arc, the enable held at its active level)."""
     arcs = []
+    if cell.is_latch:
+        return [Arc(cell.name, cell.data_pin, out, ((cell.clock_pin, 1),)) for out in cell.outputs]
     if cell.is_sequential:
         return arcs
     for out in cell.outputs:
@@ -88,7 +91,10 @@ def combinational_arcs(cell: Cell) -> list:
 
 
 def predicted_output(cell: Cell, arc: Arc, pin_value: int) -> int:
-    return int(evaluate(cell.pin(arc.output).function, {**dict(arc.state), arc.pin: pin_value}))
+    try:
+        return output_value(cell, arc.output, {**dict(arc.state), arc.pin: pin_value})
+    except ValueError as e:
+        raise CharacterisationError(f"{arc.label}: {e}") from None
 
 
 def fmt(x: float) -> str:

@@ -174,6 +174,32 @@ def write_report(env, d, path: Path, executor, stats=None):
     return df
 
 
+def pulse_checks(env, d, executor) -> list:
+    """The direct-transient pulse check of a sequential cell's written
+    min_pulse_width (tests/test_pulse_width.py judges them): per pulse,
+    transition and searched data value one reference deck
+    (lucor/reference/pulse.py) with a wide pulse, the written width + the
+    search's resolution and, for the data value that set the written
+    width, the written width - (resolution + 2 PULSE_XTOL_PS).  Returns
+    [(PulseWidth, deck, result)]."""
+    from ..characterise.sequential import PULSE_XTOL_PS, cell_pulses
+    from ..reference.pulse import pulse_check_deck
+    from ..sim.runner import run_decks
+    t_ps = env.t / 1e-12
+    plan = []
+    for pulse in cell_pulses(d.cell):
+        for s in d.flipflop.constraint_slews:
+            rs = d.flipflop.pulse_widths[(pulse, s)]
+            w = max(r.width for r in rs)
+            for r in rs:
+                res = pulse_resolution_ps(r, t_ps) / t_ps
+                below = w - res - 2 * PULSE_XTOL_PS / t_ps
+                widths = [r.width_max, w + res] + ([below] if r.width == w and below > 0 else [])
+                plan.append((r, pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
+                                                 1 if r.data == "rise" else 0, s, r.load, widths, env.check)))
+    return [(r, deck, res) for (r, deck), res in zip(plan, run_decks([p[1] for p in plan], executor))]
+
+
 def pulse_section(env, d) -> list:
     """min_pulse_width per pulse, transition and searched data value."""
     from ..characterise.sequential import PULSE_DEGRADE, PULSE_XTOL_PS
@@ -218,8 +244,31 @@ def release_resolution_ps(r, t_ps: float, kind: str) -> float:
     return abs(other[0] - x0) * t_ps
 
 
+def latch_resolution_ps(r, t_ps: float, kind: str) -> float:
+    """The resolution of a latch's setup (criterion T_D-Q, within 1 % of
+    the transparent D->Q: criterion_resolution_ps) or hold (criterion Q's
+    excursion: steep, the bracket alone), from its search's trace
+    (x, C->Q, T_D-Q, captured, Q's peak or low)."""
+    from ..characterise.sequential import LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE
+    new = 1 if r.data == "rise" else 0
+    if kind == "setup":
+        x0, trace = r.t_setup, r.trace["setup"]
+        fails = [e for e in trace if not e[3] or e[2] > (1 + LATCH_SETUP_DEGRADE) * r.t_c_cq]
+    else:
+        x0, trace = -r.t_hold, r.trace["hold"]
+        fails = [e for e in trace if not e[3] or abs(e[4] - new) >= LATCH_HOLD_Q_MAX]
+    other = min(fails, key=lambda e: abs(e[0] - x0))
+    if kind == "hold":
+        return abs(other[0] - x0) * t_ps
+    here = min(trace, key=lambda e: abs(e[0] - x0))
+    return criterion_resolution_ps(x0, here[2], other[0], other[2], t_ps)
+
+
 def pulse_resolution_ps(r, t_ps: float) -> float:
-    """The resolution of a PulseWidth (criterion C->Q; its last bracket)."""
+    """The resolution of a PulseWidth (criterion C->Q; its last bracket);
+    a width at the search's floor (width_fail 0) is known to the floor."""
+    if r.width_fail == 0:
+        return r.width * t_ps
     cq = {w: c for w, c, _ in r.trace}
     return criterion_resolution_ps(r.width, cq[r.width], r.width_fail, cq[r.width_fail], t_ps)
 

@@ -66,18 +66,17 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
             plan += [(name, d, (when, result), pts,
                       clear_decks(c, env.models, pts, name, env.check, clock=int(not when.startswith("!"))))
                      for when, _, result in clear_states(d)]
-        else:
-            for g in d.arcs:
-                plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
-                                                        g.arc.state, pts, env.check)))
+        for g in d.arcs:            # combinational arcs (a latch's transparent D->Q)
+            plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
+                                                    g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
     res = dict(zip((rd.deck.name for rd in flat), run_decks([rd.deck for rd in flat], executor, cache)))
     rows = []
     for name, d, g, pts, rds in plan:
         ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)
         clear = isinstance(g, tuple)
-        label = (f"{name} CLK->Q" if g is None else f"{name} {clear_pin(d.cell)}->Q when {g[0]}" if clear
-                 else g.arc.label)
+        label = (f"{name} {d.cell.clock_pin}->Q" if g is None else f"{name} {clear_pin(d.cell)}->Q when {g[0]}"
+                 if clear else g.arc.label)
         src = d.flipflop.clkq if g is None else g[1] if clear else g
         for k, (s, l) in enumerate(pts):
             for table in (CLEAR_TABLES if clear else TIMING_TABLES):

@@ -58,6 +58,17 @@ SETTLE_S = 1.5e-9
 # settled release's C->Q), Q's peak < 1e-6 VDD; the clear-arc reference decks
 # (clock low and high, lucor/reference/deck.py's step): <= 0.22 (step/4).
 STEP_S = 1.999e-12
+# The latch's setup/hold decks (latch_check_deck) step at a quarter of it:
+# their criterion is T_D-Q's slow-down against 1 % (0.5 .. 4 ps of a 150 ..
+# 410 ps delay) and Q's excursion against 0.1 VDD.  Refinement over the 18
+# check decks of the tt tables (the written value +- its resolution):
+# STEP_S itself against STEP_S / 4 moved the slow-down by up to 0.18 %
+# points (enable 0.01 / data 1.5 ns, rising data) and changed a verdict
+# (enable 1.5 / data 0.01 ns: 1.028 % -> 0.996 %), reltol/10 up to 0.11 %
+# points; LATCH_STEP_S against LATCH_STEP_S / 2 moves it by <= 0.010 %
+# points (0.013 one step below the setup), the excursion by <= 0.0003 VDD,
+# no verdict.  ngspice time x4 (36 decks: 68 -> ~270 s).
+LATCH_STEP_S = 0.49975e-12
 
 
 def _num(x: float) -> str:
@@ -110,9 +121,11 @@ def _pwl(points, vdd: float) -> str:
 
 
 def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int, load: float,
-               instances: list, ref: tuple, tstop: float, numerics: Numerics = CHECK) -> Deck:
+               instances: list, ref: tuple, tstop: float, numerics: Numerics = CHECK,
+               measure: tuple = (MEASURE, FIELDS), step_s: float = STEP_S) -> Deck:
     """`instances`: [(label, {pin: PWL points (t, v/VDD) or a level 0/1}, q_old, extra .ic)];
-    ref = (pin, rising) of the reference edge; `new`: Q's new value."""
+    ref = (pin, rising) of the reference edge; `new`: Q's new value;
+    `measure`: the runner hook and its fields; `step_s` the step cap."""
     cell = get_cell(cell_name)
     vdd = corner.voltage
     q = cell.outputs[0]
@@ -139,13 +152,14 @@ def pulse_deck(corner: Corner, models: str, cell_name: str, title: str, new: int
     text = render("pulse.sp", title=title, meta=json.dumps(meta, separators=(",", ":")), models=models,
                   temp=_num(corner.temperature), options=numerics.options(),
                   subckt=render_netlist(cell).strip(), instances="\n".join(lines),
-                  initial="\n".join(initial), tmax=_num(STEP_S * numerics.step_scale),
+                  initial="\n".join(initial), tmax=_num(step_s * numerics.step_scale),
                   tstop=_num(math.ceil(tstop / 1e-12) * 1e-12), wavefile=WAVEFILE, vectors=" ".join(vectors))
-    return Deck(name=title, text=text, measure=MEASURE, expect=tuple((k, len(instances)) for k in FIELDS))
+    return Deck(name=title, text=text, measure=measure[0], expect=tuple((k, len(instances)) for k in measure[1]))
 
 
-def measure_pulse_deck(work_dir: Path, log: str) -> dict:
-    """Runner hook: the FIELDS of every instance of a pulse deck."""
+def _instance_waves(work_dir: Path, log: str):
+    """(meta, instance, t, v(reference pin), v(Q)) of every instance of a
+    pulse or latch deck."""
     work_dir = Path(work_dir)
     try:
         meta = read_meta((work_dir / DECK_FILE).read_text())
@@ -154,29 +168,47 @@ def measure_pulse_deck(work_dir: Path, log: str) -> dict:
         raise MeasureError(f"pulse deck in {work_dir}", str(e), str(work_dir / DECK_FILE), log) from None
     cols = {n: i for i, n in enumerate(names)}
     t = data[:, cols["time"]]
-    vdd, new = float(meta["vdd"]), int(meta["new"])
-    out = {k: [] for k in FIELDS}
     for inst in meta["instances"]:
-        vin, vout = data[:, cols[inst["in"]]], data[:, cols[inst["out"]]]
-        try:
-            t_ref = crossing(t, vin, meta["th_in"] * vdd, meta["ref_rising"], f"{inst['label']} reference edge")
-        except CrossingError as e:
-            raise MeasureError(meta["deck"], str(e)) from None
-        try:
-            t_q = crossing(t, vout, meta["th_out"] * vdd, bool(new), f"{inst['label']} Q")
-            crossed = 1.0 if t_q > t_ref else 0.0
-        except CrossingError:
-            crossed, t_q = 0.0, t_ref
-        out["delay"].append((t_q - t_ref) / float(meta["time_s"]) if crossed else 0.0)
+        yield meta, inst, t, data[:, cols[inst["in"]]], data[:, cols[inst["out"]]]
+
+
+def _crossing_delay(meta: dict, inst: dict, t, vin, vout) -> tuple:
+    """(t_ref s, delay in time units or 0, crossed 1.0/0.0): the reference
+    edge's trip crossing -> Q's LAST crossing towards the new value."""
+    vdd, new = float(meta["vdd"]), int(meta["new"])
+    try:
+        t_ref = crossing(t, vin, meta["th_in"] * vdd, meta["ref_rising"], f"{inst['label']} reference edge")
+    except CrossingError as e:
+        raise MeasureError(meta["deck"], str(e)) from None
+    try:
+        t_q = crossing(t, vout, meta["th_out"] * vdd, bool(new), f"{inst['label']} Q")
+        crossed = 1.0 if t_q > t_ref else 0.0
+    except CrossingError:
+        crossed, t_q = 0.0, t_ref
+    return t_ref, (t_q - t_ref) / float(meta["time_s"]) if crossed else 0.0, crossed
+
+
+def measure_pulse_deck(work_dir: Path, log: str) -> dict:
+    """Runner hook: the FIELDS of every instance of a pulse deck."""
+    return _measure(work_dir, log, FIELDS, lambda meta, t_after, v_after: float(v_after.max()))
+
+
+def _measure(work_dir: Path, log: str, fields: tuple, last) -> dict:
+    """delay, crossed, q_end and last(meta, t, v(Q)) -- t and Q from the
+    reference edge on -- of every instance of a pulse or latch deck."""
+    out = {k: [] for k in fields}
+    for meta, inst, t, vin, vout in _instance_waves(work_dir, log):
+        t_ref, delay, crossed = _crossing_delay(meta, inst, t, vin, vout)
+        out["delay"].append(delay)
         out["crossed"].append(crossed)
         out["q_end"].append(float(vout[-1]))
-        out["q_peak"].append(float(vout[t >= t_ref].max()))
+        out[fields[-1]].append(last(meta, t[t >= t_ref], vout[t >= t_ref]))
     return out
 
 
 def _statics(cell) -> dict:
     """Every input at its resting level: the clear inactive, the rest 0."""
-    clear = cell.ff.get("clear", "")
+    clear = (cell.ff or {}).get("clear", "")
     return {p: (1 if clear == f"!{p}" else 0) for p in cell.inputs}
 
 
@@ -186,13 +218,13 @@ def pulse_instance(corner: Corner, cell_name: str, pulse: str, new: int, slew: f
     "clk high" / "clk low" (D settled at `new`, Q holding !new) or
     "clear low" (Q holding 1, D 0, the clock low); `width` in time units."""
     cell = get_cell(cell_name)
-    ff, tu = cell.ff, corner.units.time_s
+    ff, tu = cell.ff or {}, corner.units.time_s
     waves = _statics(cell)
     w = width * tu
     label = f"{pulse} W {width:.6g} new {new}"
-    if pulse in ("clk high", "clk low"):
-        waves[ff["next_state"]] = new
-        waves[ff["clocked_on"]] = pulse_points(corner, slew, t_on, w, pulse == "clk high")
+    if pulse == "clk high" or (pulse == "clk low" and not cell.is_latch):
+        waves[cell.data_pin] = new
+        waves[cell.clock_pin] = pulse_points(corner, slew, t_on, w, pulse == "clk high")
         # a low pulse starts from the clock high: the master holds !new too
         return label, waves, 1 - new, ([("m", 1 - new)] if pulse == "clk low" else [])
     if pulse == "clear low" and new == 0 and ff.get("clear", "").startswith("!"):
@@ -209,7 +241,7 @@ def pulse_check_deck(corner: Corner, models: str, cell_name: str, pulse: str, ne
     full = max(t for _, t in driver_times(corner, slew)) * tu
     t_on = START_S + full
     insts = [pulse_instance(corner, cell_name, pulse, new, slew, w, t_on) for w in widths]
-    ref = (cell.ff["clear"][1:], False) if pulse == "clear low" else (cell.ff["clocked_on"], True)
+    ref = (cell.ff["clear"][1:], False) if pulse == "clear low" else (cell.clock_pin, True)
     title = (f"ref {cell_name} {pulse} pulse new {new} slew {slew:g} load {load:g} "
              f"widths {','.join(f'{w:.6g}' for w in widths)}")
     return pulse_deck(corner, models, cell_name, title, new, load, insts, ref,
@@ -243,3 +275,58 @@ def release_check_deck(corner: Corner, models: str, cell_name: str, clk_slew: fl
     tstop = t_clk + max(-min(offsets), 0) * tu + full_r + SETTLE_S
     return pulse_deck(corner, models, cell_name, title, 1, load, insts, (cell.ff["clocked_on"], True),
                       tstop, numerics)
+
+
+# ----------------------------------------------------------------------------
+# The latch's setup and hold against its closing edge
+
+LATCH_MEASURE = "lucor.reference.pulse:measure_latch_deck"
+LATCH_FIELDS = ("delay", "crossed", "q_end", "q_far")
+
+
+def measure_latch_deck(work_dir: Path, log: str) -> dict:
+    """Runner hook of a latch check deck: per instance, D's trip crossing ->
+    Q's LAST crossing towards the new value (T_D-Q, time units; 0 where Q
+    never crosses), whether it crossed, Q's end value (V) and Q's largest
+    distance from the new value after D's crossing (V)."""
+    return _measure(work_dir, log, LATCH_FIELDS, lambda meta, t_after, v_after:
+                    float(np.abs(v_after - int(meta["new"]) * float(meta["vdd"])).max()))
+
+
+def latch_check_deck(corner: Corner, models: str, cell_name: str, mode: str, new: int, clk_slew: float,
+                     data_slew: float, load: float, offsets: list, numerics: Numerics = CHECK) -> Deck:
+    """One deck, one instance per offset T_D-C of `offsets` (time units,
+    positive: D's edge before the enable's closing edge): the enable high
+    from the start (transparent), closing once, never reopened; Q (and D)
+    old at the start.  mode "setup": D goes old -> new at the offset; "hold":
+    D is written (old -> new) SETTLE_S before the closing edge and leaves
+    (new -> old) at the offset.  The write matters: while the latch is
+    transparent its keeper's stack mid-node floats, and a latch written ns
+    before the edge holds that node at another charge than the operating
+    point's leakage balance (measured at tt, enable and data 0.122 ns, D
+    leaving 25 ps after the edge: the local enable inverter switches 0.2 ps
+    later and the value is lost, where from the operating point it is kept
+    with Q within 1.5 % of VDD).  The reference edge is D's last, so `delay`
+    is T_D-Q and `q_far` Q's excursion from the new value after D moved."""
+    cell = get_cell(cell_name)
+    if not cell.is_latch or mode not in ("setup", "hold"):
+        raise ReferenceDeckError(f"{cell_name}: no latch {mode!r} check")
+    tu = corner.units.time_s
+    full_c = max(t for _, t in driver_times(corner, clk_slew)) * tu
+    full_d = max(t for _, t in driver_times(corner, data_slew)) * tu
+    t_write = START_S + full_d
+    t_close = t_write + (SETTLE_S + full_d if mode == "hold" else 0.0) + full_c + max(max(offsets), 0) * tu
+    rising = bool(new) if mode == "setup" else not new
+    insts = []
+    for x in offsets:
+        d = edge_points(corner, data_slew, t_close - x * tu, rising)
+        if mode == "hold":
+            d = edge_points(corner, data_slew, t_write, bool(new)) + d
+        waves = {cell.clock_pin: [(0.0, 1.0)] + edge_points(corner, clk_slew, t_close, False),
+                 cell.data_pin: [(0.0, float(1 - new))] + d}
+        insts.append((f"{mode} T_D-C {x:.6g}", waves, 1 - new, [("m", 1 - new)]))
+    title = (f"ref {cell_name} {mode} new {new} enable {clk_slew:g} data {data_slew:g} load {load:g} "
+             f"offsets {','.join(f'{x:.6g}' for x in offsets)}")
+    tstop = t_close + max(-min(offsets), 0) * tu + full_d + full_c + SETTLE_S
+    return pulse_deck(corner, models, cell_name, title, new, load, insts, (cell.data_pin, rising), tstop,
+                      numerics, (LATCH_MEASURE, LATCH_FIELDS), LATCH_STEP_S)

@@ -20,7 +20,8 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 rewrites them for review in the diff.
 
 CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
-other six cores of this host running other work): 2565 s (43 min) for 298 tests and 7127 decks
+other six cores of this host running other work; measured before the latch, which adds ~510 s of
+ngspice analysis on a fresh cache, its section): 2565 s (43 min) for 298 tests and 7127 decks
 simulated afresh (a second run of the same code, the host's other cores idle, 3101 s: the host's
 own load moves it by ~20 %), with the drive ladder, tie cells, the reset flip-flop, pulse widths,
 recovery/removal, the Verilog playback and the extraction tests (before them: 2557 s for 152
@@ -48,7 +49,7 @@ names the file and line, and the output is written atomically (temporary file, t
 (tables, constraints, power, leakage, capacitances, timing_sense) against the value characterised at
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
-Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
+Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`, `make latch`,
 `make paths`, `make resetpaths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
 `build/<corner>/lucor_<corner>.v` and their playback, `reports/verilog.md`), `make trim-audit`; `make bench`;
@@ -80,7 +81,8 @@ lucor/
                    flow.py (plans and runs a corner: CellData, FlipFlopResult)
   liberty/         model (groups, deterministic writer), build (header), cells (cell groups
                    from CellData), merge (checked against the corner), read (line-numbered)
-  reference/       the independent SPICE family the checks use (own decks and measurement)
+  reference/       the independent SPICE family the checks use (own decks and measurement; pulse.py:
+                   pulse, release and latch transients; op.py: a latch's operating points per state)
   designs/         generated test designs: pipelines, leakage block, rings, real-logic netlists
   verilog/         Verilog cell models from the cell table (models, the Liberty-expression
                    translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
@@ -231,8 +233,9 @@ on a ramp carries -- the mux2 stages' waveform part was -12.4 % median and the m
 -17.1 % in `make realpaths`; now -1.5 % and -7.6 %), the enable NAND of the ring oscillator (`dont_use`), the tie cells
 TIEHI/TIELO, and `lucor_dfxtp_1`, a transmission-gate
 master-slave positive-edge D flip-flop with clocked (interrupted) keepers and a
-local clock inverter pair (`lucor/cells/dff.spice`), and `lucor_dfrtp_1`, the same with an
-active-low asynchronous reset (`lucor/cells/dfrtp.spice`, below). BUF x1 is there because Yosys's ABC
+local clock inverter pair (`lucor/cells/dff.spice`), `lucor_dfrtp_1`, the same with an
+active-low asynchronous reset (`lucor/cells/dfrtp.spice`, below), and `lucor_dlxtp_1`, a positive-level
+D latch (`lucor/cells/dlxtp.spice`, below). BUF x1 is there because Yosys's ABC
 mapper (`&nf`) aborts on a library without a buffer.
 
 - **Drive rule**: drive k is the x1 cell with every device at multiplier m = k (INV, NAND2,
@@ -253,9 +256,9 @@ mapper (`&nf`) aborts on a library without a buffer.
   sites x site width x site height. The site (`unithd`, 0.46 x 2.72 um: one gate column per
   site) is read from the kit's tech LEF and the widest fingers (NMOS 0.65, PMOS 1.0 um) from
   the kit's hd netlists. INV x1/x2/x4 2/3/5 sites (the kit's hd cells: 3/3/5), NAND2 and NOR2
-  3/5/9 (kit 3/5/9), BUF 3/4/7 (kit 3/4/6), AOI21 4, MUX2 7, DFF 12, tie cells 2.
+  3/5/9 (kit 3/5/9), BUF 3/4/7 (kit 3/4/6), AOI21 4, MUX2 7, DFF 12, latch 8, tie cells 2.
 - **cell_footprint**: the function family (`inv`, `buf`, `nand2`, `nor2`, `aoi21`, `mux2`,
-  `ennand`, `tiehi`, `tielo`, `dfxtp`), the same at every drive, so a footprint-matched
+  `ennand`, `tiehi`, `tielo`, `dfxtp`, `dfrtp`, `dlxtp`), the same at every drive, so a footprint-matched
   resizer can swap drives.
 - **Provenance**: every written Liberty's second line names the Lucor commit (the last
   commit that changed `lucor/`, `-dirty` if `lucor/` has uncommitted changes), the kit's path,
@@ -285,7 +288,8 @@ mapper (`&nf`) aborts on a library without a buffer.
   a wide pulse. High pulse: D settled, the clock rises and falls after W; low pulse: D changed
   while the clock was high, the clock falls and rises (the capturing edge) after W. Each deck
   ends with a recovery clock pulse, so a lost value has a real, long C->Q. Search: the tested
-  bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q), then brentq to 0.5 ps
+  bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q, not below
+  `PULSE_FLOOR_PS` = 0.5 ps: a pulse that stores there is written at it -- the latch, below), then brentq to 0.5 ps
   (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket (at most
   1 ps above a failing width), the larger of the two data values. At tt: high 142 / 154 / 400 ps,
   low 79 / 130 / 389 ps at clock 0.01 / 0.122 / 1.5 ns (9..19 decks per search). The criterion is
@@ -391,6 +395,111 @@ dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s 
 checks' decks (measured in `make test`'s summary): 43 s (pulse widths, both flip-flops), 26 s (releases
 at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp).
 
+## The latch (`lucor_dlxtp_1`, `lucor/cells/dlxtp.spice`)
+
+A positive-level D latch: transparent while `GATE` is high (Q follows D), holding the value D had
+when `GATE` fell. The flip-flop's master latch with its local clock pair driven by `GATE` (the
+transmission gate on while the enable is high), its interrupted keeper (a clocked tri-state inverter
+S -> M, off while transparent, so no write contends) and dff.spice's output inverter from S, so Q's
+load is not on the keeper loop. Storage nodes M = IQ and S = !IQ (decks set S as for the
+flip-flops). Sizing rule (the cell table's docstring): every device as in dff.spice -- the loop
+(enable pair, gate, inverter) 0.42/0.65 um, the keeper's four devices 0.42 um, the output inverter
+INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("IQ","IQN") { enable :
+"GATE"; data_in : "D"; }`, Q `function : "IQ"`.
+
+- **Arcs**: D->Q (`combinational`, `positive_unate`, related_pin D), the transparent arc, measured
+  with GATE high by the combinational arc decks (`common.combinational_arcs` gives a latch its arc in
+  the enable's active state; the function is read with IQ = D there, `cells.table.output_value`),
+  with the fit and training points of every combinational arc; GATE->Q (`rising_edge`,
+  `non_unate`), the enable opening with D settled, by the flip-flops' CLK->Q decks with their
+  output-edge step rule applied across the enable's ramp as well (`LATCH_RAMP_SPAN`: the latch opens
+  inside a slow ramp; without it step/4 moved GATE->Q `cell_fall` by +0.53 % and Gear by -1.16 % at
+  ff, 1.5 ns, and Gear by -0.25 % at tt; with it <= 0.14 % at tt and ff). Both 7x7 over the load grid
+  from the C_max rule over both arcs (C_max 183.8 fF at tt).
+- **Setup / hold** (`setup_falling` / `hold_falling`, related_pin GATE, `vio_3_3_1` as the
+  flip-flops'), against the closing edge: T_D-C = t(GATE 50 %, falling) - t(D 50 %), the flip-flops'
+  edge decks with the enable high from the start, closing, and opening again for the recovery edge.
+  The thesis's rule adapted to the closing edge: T_D-Q(T_D-C) of a latch is its transparent D->Q
+  t_DQ for every early arrival and rises as the data nears the edge until it is not stored; the
+  minimum latency is that plateau (the closing enable's feedthrough dips it near the edge by
+  0.08..0.45 ps where measured, 0.01..0.122 ns -- too shallow, against the 0.02 ps repeatability of
+  one delay, to place the thesis's minimum: the flip-flops' minimum walk, started as for them, ran
+  off to the settled data at 0.01/0.01 ns falling and failed). **Setup** =
+  the latest arrival that still gives that latency within the hold check's 1 %
+  (`LATCH_SETUP_DEGRADE`): the root of T_D-Q(x) - 1.01 t_DQ. **Hold**: a latch's Q does not move at
+  its closing edge, so the flip-flop's C->Q slow-down has no counterpart; data that leaves too early
+  moves Q back towards the old value. Hold = minus the earliest departure after the edge at which Q
+  moves less than 0.1 VDD (`LATCH_HOLD_Q_MAX` = the removal criterion's `LOGIC_TOL`), D written at
+  the new value >= 3 ns before. Both: the tested walk (`sign_bracket`, steps of 0.25 t_DQ, setup
+  from t_DQ before the edge, hold from the edge), brentq to 0.5 ps (`LATCH_XTOL_PS`); the written
+  value is the passing end of brentq's last bracket (`_root_end`). At tt (ps; enable x data
+  0.01/0.122/1.5 ns): setup -58.2 .. 350.1, hold -178.4 .. 215.0; at 0.122/0.122 setup 45.5 / 13.0,
+  hold 25.5 / -23.4 (rise / fall data), 15..31 decks per point, 45 s of ngspice for all 18.
+  Refinement (step/4, reltol/10, Gear on the edge decks' settings) moves t_setup <= 0.40 ps, t_hold
+  <= 0.48 ps, t_DQ <= 0.019 ps over the 18 searches, inside the written values' 1 ps bracket.
+  **The keeper's floating node**: while the latch is transparent the keeper stack's mid-node floats;
+  its charge depends on when the latch was last written. From the operating point (no write) the
+  local enable inverter switched 0.2 ps earlier and a value the written latch loses (D leaving 25 ps
+  after the edge, 0.122 ns) was kept, a 1.8 ps shift of the hold; the characterisation's and the
+  reference's hold decks both write D before the edge (>= 3 ns and 1.5 ns + a ramp; the two then
+  agree on Q's excursion to 0.002 VDD at the hold).
+- **min_pulse_width** (`timing_type : min_pulse_width`, `rise_constraint` only: the high pulse on
+  GATE) by the flip-flops' pulse search ("clk high": D settled, GATE pulses, GATE->Q within 1 % of a
+  wide pulse's): 65.3 / 115.1 / 278.8 ps at 0.01 / 0.122 / 1.5 ns. The search's walk stops at
+  `PULSE_FLOOR_PS` (0.5 ps): at ff_n40C_1v95 and 1.5 ns the enable pulse stored the falling data
+  with GATE->Q within 1 % down to 0.7 ps between the trip points (the local inverter switches well
+  below 50 %, so the slow ramps alone hold the gate open) and the search raised; such a width is
+  written at the floor, a bound (no narrower pulse is tried).
+- **Leakage** per (D, GATE, Q) state, 6 states (Q = D while GATE is high), from the flip-flops' op deck
+  with `.nodeset` on S and M (M = IQ): 0.409 .. 0.930 nW at tt. **Pin capacitance**: D 3.081 fF from
+  the D->Q arc's decks (transparent) with `rise/fall_capacitance_range` down to 0.316 fF (GATE low,
+  opaque: the gate's diffusion); GATE 1.384 fF. **Internal power** as the flip-flops': GATE with Q
+  held, Q's switching related to GATE and (from the arc decks) to D, D's hidden power with GATE low.
+- **Checks** (`tests/test_latch.py`, `tests/test_pulse_width.py`, `tests/test_library.py`, `make
+  latch` -> `reports/latch.md`): the Liberty groups as characterised; OpenSTA reads the cell file and
+  the merged library silently; Yosys 0.69 infers `$_DLATCH_P_` from `tests/cases/dlatch.v` and
+  `dfflibmap` maps it onto `lucor_dlxtp_1` (`dff.v` still onto dfxtp). Off-grid at tt (10 points per
+  arc and edge, the reference family's `clkq_decks` and `arc_decks` in the transparent state):
+  D->Q worst 1.80 % / median 0.26 %, GATE->Q worst 1.61 % / median 0.22 %, none outside; on-grid worst
+  0.08 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
+  and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
+  outside, on-grid worst 0.13 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.51 % / 0.25 %, none outside,
+  on-grid worst 0.08 %. min_pulse_width at ss 109.1 / 240.9 / 1191.4 ps (0.01 / 0.224 / 5 ns), at ff
+  42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
+  (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
+  worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
+  against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
+  own template and waveforms, CHECK settings, Python measurement; a 0.49975 ps step cap,
+  `LATCH_STEP_S`, by its own study: the family's 1.999 ps moved T_D-Q's slow-down by up to 0.18 %
+  points and turned one verdict, this step against half of it moves it <= 0.010 % points): at the
+  written value + its resolution (the last bracket, + 0.02 ps over T_D-Q's slope for the setup) the
+  criterion holds, at the written value - (resolution + 1 ps) it fails -- at all 18 points (`make
+  latch`, `reports/latch.md`; CI checks the 6 with equal enable and data transitions); T_D-Q's
+  slow-down at setup + resolution worst 0.996 %, Q's excursion at hold + resolution worst 0.099 VDD.
+  min_pulse_width against the flip-flops' direct pulse transient: GATE->Q within 1 % at the written
+  width + resolution (worst 0.999 % over every sequential cell), lost or slower below. At ss and ff
+  (CI's corner sample: enable and data 0.224 / 0.122 ns, both data edges) setup, hold and
+  min_pulse_width are searched and shown against the direct transients the same way (T_D-Q's
+  slow-down <= 0.962 %, Q's excursion <= 0.059 VDD, GATE->Q <= 0.973 %), and the leakage per state
+  against the operating points; the full ss/ff tables and their off-grid check come from `make
+  corners`.
+- **Verilog model** (`lucor/verilog/models.py`, from the `latch` entry): `always @(D or GATE) if
+  (GATE) IQ <= D;` (Verilator `-Wall` clean; a blocking assignment is its LATCH warning and
+  `always_latch` with `<=` its COMBDLY, measured), paths `(D +=> Q)` and `(posedge GATE => (Q +: D))`,
+  `$setuphold(negedge GATE, D, ...)` and `$width(posedge GATE, ...)`; compiles in Icarus, checked on a
+  transparent/opaque sequence against the `latch` entry, and annotated by OpenSTA's SDF of a one-latch
+  design (`IOPATH D Q`, `IOPATH GATE Q` onto the edge path; OpenSTA writes SETUP/HOLD against `negedge
+  GATE` and WIDTH `posedge GATE`, which Icarus does not annotate): Q's events at the IOPATH delays to
+  1 fs (`tests/test_verilog.py`, no ngspice). The latch sits on no pipeline or real design, so the
+  playback against ngspice does not cover it.
+
+Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 503 decks,
+319 s (GATE->Q tables ~110 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
+load grid, power, pulse widths); the checks CI runs on it 139 s (off-grid 36 s, on-grid 41 s,
+setup/hold transients of 6 points 51 s -- all 18 would be ~200 s -- pulse transients 11 s, Monte Carlo
+leakage 100 op decks ~0.2 s of analysis, ~30 s of start-up), and ~50 s for the ss/ff sample: ~510 s
+added to `make test`'s ngspice time on a fresh cache (~4-5 min of wall on CI's 2 cores).
+
 ## Pipeline paths (`lucor/designs/design.py`, `lucor/correlate/paths.py`)
 
 DFF -> N inverters (fan-out 2) -> DFF for N = 2..10 as Verilog + SPEF (copies
@@ -487,7 +596,8 @@ hold path and each design's worst setup and from-port setup path (50 decks, ~70 
 module per cell of the table, generated, nothing written per cell. Combinational outputs are an
 `assign` of the Liberty function (`lucor/verilog/expr.py`, a small parser checked on every cell's
 function against the table's evaluator); the flip-flop is the `always` block of its `ff` entry
-(`clocked_on`, `next_state`, and an asynchronous `clear` or `preset` when the entry has one).
+(`clocked_on`, `next_state`, and an asynchronous `clear` or `preset` when the entry has one), the
+latch the level-sensitive one of its `latch` entry (`enable`, `data_in`; its own section).
 The `specify` block has one path per Liberty timing group (the characterisation's arc list:
 `+=>`/`-=>` by sense, `if (...)` for each `when` state of an input with several), the edge path
 CLK->Q (and an asynchronous control's asserting edge to Q), and for the flip-flop `$setuphold`, `$width` on both clock phases, and, with a clear,
