@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
+.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -62,6 +62,13 @@ extract: deps
 # Those extractions characterised at tt, ss and ff vs the shipped tables.
 extracted: deps
 	$(PY) -m lucor.cli extracted $(JOBSARG) --out build/extract --report reports/extracted.md
+
+# The LVF proof (issue 20): OpenSTA's statistical arrival (normal and skew_normal) over a library with LVF
+# against a Monte Carlo of the pipeline paths and rings (200 samples; reports/lvf.md).  LVF_LIB: the library
+# checked (default the merged one; it must carry ocv_sigma_* / ocv_std_dev_* tables).
+LVF_LIB ?= $(MERGED)
+lvf-check: $(if $(filter $(MERGED),$(LVF_LIB)),lib,deps)
+	$(PY) -m lucor.cli lvfcheck --corner $(CORNER) $(JOBSARG) --libs $(LVF_LIB) --report reports/lvf.md
 
 montecarlo: deps
 	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md

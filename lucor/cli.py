@@ -201,6 +201,36 @@ def cmd_montecarlo(args):
           f"report {args.report}; total {time.perf_counter() - t0:.1f} s")
 
 
+def cmd_lvfcheck(args):
+    from .characterise.flow import make_env
+    from .correlate import lvfcheck, lvfreport
+    from .kit import read_corner
+    from .sim.runner import TOTALS
+    provenance = lvfcheck.require_lvf(args.libs)
+    env = make_env(read_corner(args.corner))
+    work = Path("build") / args.corner / "lvf"
+    t0, before = time.perf_counter(), dict(TOTALS)
+    with _executor(args.jobs) as ex:
+        truth = lvfcheck.run_truth(env, args.libs, work, ex, n=args.samples)
+    t_mc, sim = time.perf_counter() - t0, TOTALS["sim_time"] - before["sim_time"]
+    t1 = time.perf_counter()
+    sta = lvfcheck.sta_side(env, args.libs, work / "sta", range(2, 11), truth["rings"])
+    cmp = lvfcheck.compare(truth["summary"], sta)
+    timing = {"decks": TOTALS["decks"] - before["decks"], "simulated afresh": TOTALS["simulated"] - before["simulated"],
+              "ngspice analysis of those": f"{sim:.0f} s",
+              "ngspice analysis of every deck (cached ones as recorded)":
+                  f"{TOTALS['sim_time_all'] - before['sim_time_all']:.0f} s",
+              "Monte Carlo wall": f"{t_mc:.0f} s", "OpenSTA wall": f"{time.perf_counter() - t1:.0f} s"}
+    truth["samples"].to_csv(work / "samples.csv", index=False)        # every sample, for study
+    cmp.to_csv(work / "comparison.csv", index=False)
+    lvfreport.write_report(Path(args.report), env, truth, cmp, provenance, timing)
+    bad = cmp[~cmp.ok_mean | ~cmp.ok_sigma]
+    print(f"LVF check: {len(cmp)} comparisons, outside the pass marks {len(bad)}; worst |err| mean "
+          f"{100 * cmp.err_mean.abs().max():.2f}%, sigma {100 * cmp.err_sigma.abs().max():.2f}%; "
+          + ", ".join(f"{k} {v}" for k, v in timing.items()) + f"; report {args.report}")
+    return 0 if bad.empty else 1
+
+
 def cmd_bench(args):
     """Cold run into an empty cache, then a warm (all cached) re-run; with
     --montecarlo the 100-sample Monte Carlo too, cold, in the same cache."""
@@ -391,6 +421,8 @@ COMMANDS = {
     "ongrid": (cmd_ongrid, "characterisation vs the independent reference at every grid point", "ongrid", False),
     "convergence": (cmd_convergence, "refinement study of every deck family's numerical settings",
                     "convergence", False),
+    "lvfcheck": (cmd_lvfcheck, "LVF proof: OpenSTA's statistical arrival vs Monte Carlo of paths and rings",
+                 "lvf", True),
     "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),
     "verilog": (cmd_verilog, "write the Verilog cell models (build/CORNER/lucor_CORNER.v)", None, False),
     "playback": (cmd_playback, "Icarus with the models and OpenSTA's SDF vs ngspice, per transition",
@@ -400,7 +432,7 @@ COMMANDS = {
 
 # Tools each command runs (checked on PATH before the first simulation).
 TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
-         "ring": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
+         "ring": ("ngspice", "sta"), "lvfcheck": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
          "convergence": ("ngspice", "sta"), "merge": (), "verilog": (),
          "playback": ("ngspice", "sta", "yosys", "iverilog", "vvp"), "extract": (),
          "extracted": ("ngspice", "magic", "netgen")}
@@ -420,6 +452,9 @@ def _command_options(name: str, p) -> None:
         p.add_argument("cells", nargs="*")
     elif name == "montecarlo":
         p.add_argument("--samples", type=int, default=100)
+    elif name == "lvfcheck":
+        from .correlate.mcpaths import MC_SAMPLES
+        p.add_argument("--samples", type=int, default=MC_SAMPLES)
     elif name == "corners":
         p.add_argument("--corners", nargs="+", default=None)
     elif name == "convergence":

@@ -3,7 +3,8 @@
 Runs Lucor's own Tcl templates with the committed sample library and the
 two-inverter pipeline of tests/cases, and saves what OpenSTA printed into
 tests/fixtures/opensta/ (output of the installed OpenSTA, taken as it came).
-Run again only when OpenSTA's version changes: python3 scripts/capture_sta_fixtures.py"""
+Run again only when OpenSTA's version changes: python3 scripts/capture_sta_fixtures.py
+(--pocv-only: the statistical-mode fixtures alone)."""
 from __future__ import annotations
 
 import subprocess
@@ -47,6 +48,25 @@ def main():
     print(f"captured OpenSTA {version} output into {OUT}")
 
 
+def capture_pocv():
+    """OpenSTA's statistical mode (lucor/sta/pocv.py's templates) over the
+    SYNTHETIC LVF test library: pipe2 with its SPEF and the 5-stage ring, in
+    both modes."""
+    from lucor.characterise.flow import make_env
+    from lucor.designs.design import Pipeline
+    from lucor.designs.ring import Ring
+    from lucor.sta import pocv
+    env = make_env()
+    lib = [CASES / "synthetic_lvf_tt.lib"]
+    work = Path(tempfile.mkdtemp(prefix="lucor-capture-pocv-"))
+    for mode in pocv.MODES:
+        _, out = pocv.sta_paths(env, Pipeline(2), lib, work, mode, CASES)
+        (OUT / f"pocv_pipe2_{mode}.txt").write_text(out)
+        _, out = pocv.sta_ring(env, Ring(5), lib, work, mode)
+        (OUT / f"pocv_ring5_{mode}.txt").write_text(out)
+    print(f"captured OpenSTA's statistical-mode output into {OUT}")
+
+
 def _run(tcl: Path, variables: dict, work: Path) -> str:
     """OpenSTA on a script outside the templates folder, as run_sta does."""
     write_vars(work / "vars.tcl", **variables)
@@ -60,4 +80,8 @@ def _run(tcl: Path, variables: dict, work: Path) -> str:
 
 
 if __name__ == "__main__":
-    main()
+    if "--pocv-only" in sys.argv:        # the statistical-mode fixtures alone
+        capture_pocv()
+    else:
+        main()
+        capture_pocv()

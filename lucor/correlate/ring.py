@@ -58,30 +58,33 @@ def ring_step(env, period_guess_s: float) -> float:
     return min(RING_STEP_S, period_guess_s / RING_STEPS_PER_PERIOD) * env.check.step_scale
 
 
-def ring_deck(env, ring: Ring, period_guess_s: float, enabled: bool = True) -> Deck:
+def ring_deck(env, ring: Ring, period_guess_s: float, enabled: bool = True, skip: int = SKIP_CYCLES,
+              count: int = COUNT_CYCLES) -> Deck:
+    """The closed loop; `skip` rising crossings let pass, `count` periods
+    timed (the Monte Carlo truth times fewer: lucor/correlate/mcpaths.py)."""
     c = env.corner
     vdd = c.voltage
     t_en = 0.1e-9
     tr = c.driver.full_swing_time(c.transition_grid[0]) * env.t
     en = f"pwl(0 0 {fmt(t_en)} 0 {fmt(t_en + tr)} {fmt(vdd)})" if enabled else "0"
     node = "r0"
-    t_settle = t_en + (SKIP_CYCLES + 0.5) * period_guess_s
-    tstop = t_en + (SKIP_CYCLES + COUNT_CYCLES + 3) * period_guess_s * 1.3
+    t_settle = t_en + (skip + 0.5) * period_guess_s
+    tstop = t_en + (skip + count + 3) * period_guess_s * 1.3
     th = c.trip.input_rise * vdd
-    meas = [f"meas tran c{k} when v({node})={fmt(th)} rise={SKIP_CYCLES + 1 + k}" for k in range(COUNT_CYCLES + 1)]
+    meas = [f"meas tran c{k} when v({node})={fmt(th)} rise={skip + 1 + k}" for k in range(count + 1)]
     # times after the first timed crossing, taken inside ngspice (echo keeps 6 digits)
-    meas += [f"let d{k} = c{k} - c0" for k in range(1, COUNT_CYCLES + 1)]
+    meas += [f"let d{k} = c{k} - c0" for k in range(1, count + 1)]
     title = f"{ring.name} closed loop, enable {'rising' if enabled else 'low'}"
     text = render_template(
         "ring_tran.sp", title=title, section=c.model_section, models=env.models, temp=fmt(c.temperature),
         subckts=subckt_library([CELLS[ring.inv], CELLS[ring.nand]], env.overrides), vdd=fmt(vdd),
-        en_source=en, instances=ring.spice_instances(), nodeset=_nodeset(ring, vdd), t_en=fmt(t_en), node=node, skip=SKIP_CYCLES,
-        count=COUNT_CYCLES + 1, tstep=fmt(ring_step(env, period_guess_s)), tstop=fmt(tstop),
+        en_source=en, instances=ring.spice_instances(), nodeset=_nodeset(ring, vdd), t_en=fmt(t_en), node=node, skip=skip,
+        count=count + 1, tstep=fmt(ring_step(env, period_guess_s)), tstop=fmt(tstop),
         options=env.check.options(),
         t_settle=fmt(t_settle), min_amp=fmt(MIN_AMPLITUDE * vdd), meas="\n".join(meas),
-        echo="$&c0 " + " ".join(f"$&d{k}" for k in range(1, COUNT_CYCLES + 1)),
-        zeros=" ".join("0" for _ in range(COUNT_CYCLES + 1)))
-    return Deck(name=title, text=text, expect=(("amp", 2), ("cross", COUNT_CYCLES + 1)))
+        echo="$&c0 " + " ".join(f"$&d{k}" for k in range(1, count + 1)),
+        zeros=" ".join("0" for _ in range(count + 1)))
+    return Deck(name=title, text=text, expect=(("amp", 2), ("cross", count + 1)))
 
 
 def reduce_ring(env, deck: Deck, res) -> dict:

@@ -1,0 +1,114 @@
+"""The LVF proof on whole paths and rings (issue 20): OpenSTA's statistical
+arrival (lucor/sta/pocv.py, `normal` and `skew_normal` mode, a library
+carrying LVF) against the Monte Carlo truth of the same path or ring in
+ngspice (lucor/correlate/mcpaths.py).
+
+Per pipeline path (N = 2..10, both edges at the capturing D) and ring
+(5/11/21 stages, the period): error of the mean, of sigma and of the
+3-sigma arrival (mean + 3 sigma), each beside the Monte Carlo's own 95 %
+interval.  Pass marks (issue 20): mean within MEAN_TOL of the Monte Carlo
+mean; sigma within SIGMA_TOL of the Monte Carlo sigma *or* inside the Monte
+Carlo's 95 % interval of sigma (percentile bootstrap), whichever is wider.
+"""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..designs.design import Pipeline
+from ..sta import pocv
+from . import mcpaths as mc
+
+MEAN_TOL = 0.02
+SIGMA_TOL = 0.10
+LVF_GROUP = re.compile(r"^\s*ocv_(sigma|std_dev)_(cell_rise|cell_fall)\b", re.M)
+
+
+class LvfLibraryError(ValueError):
+    """The library handed to the LVF check carries no variation tables."""
+
+
+def require_lvf(libs) -> str:
+    """Every library must carry ocv_sigma_* or ocv_std_dev_* delay tables;
+    returns the first library's first line (its provenance)."""
+    first = ""
+    for lib in libs:
+        text = Path(lib).read_text()
+        if not LVF_GROUP.search(text):
+            raise LvfLibraryError(f"{lib}: no ocv_sigma_cell_* / ocv_std_dev_cell_* table: not an LVF library")
+        first = first or text.splitlines()[0]
+    return first
+
+
+def sta_side(env, libs, workdir: Path, ns, rings, modes=pocv.MODES, cases: Path | None = None) -> pd.DataFrame:
+    """OpenSTA's arrival per design, edge, mode and parasitics (ps)."""
+    rows = []
+    for mode in modes:
+        for n in ns:
+            for spef in (True, False):
+                arr, _ = pocv.sta_paths(env, Pipeline(n), libs, workdir, mode, cases, spef)
+                rows += [_row(f"pipe{n}", e, mode, spef, a) for e, a in arr.items()]
+        for r in rings:
+            res, _ = pocv.sta_ring(env, r, libs, workdir, mode)
+            rows.append(_row(r.name, "period", mode, False, res["period"]))
+    return pd.DataFrame(rows)
+
+
+def _row(design, edge, mode, spef, a: pocv.Arrival) -> dict:
+    return dict(design=design, edge=edge, mode=mode, spef=spef, sta_mean=a.mean * 1e12, sta_sigma=a.sigma * 1e12,
+                sta_q3=a.q3 * 1e12, sta_skew=a.skewness, sta_misfit_ps=a.misfit * 1e12)
+
+
+def compare(mc_summary: pd.DataFrame, sta: pd.DataFrame) -> pd.DataFrame:
+    """One row per design, edge, mode and parasitics: errors (STA - MC) / MC
+    and the pass marks."""
+    df = sta.merge(mc_summary, on=["design", "edge"], how="inner")
+    if len(df) != len(sta):
+        missing = sorted(set(zip(sta.design, sta.edge)) - set(zip(mc_summary.design, mc_summary.edge)))
+        raise ValueError(f"no Monte Carlo truth for {missing}")
+    df["err_mean"] = (df.sta_mean - df["mean"]) / df["mean"]
+    df["err_sigma"] = (df.sta_sigma - df.sigma) / df.sigma
+    df["err_q3"] = (df.sta_q3 - df.q3) / df.q3
+    df["ok_mean"] = df.err_mean.abs() <= MEAN_TOL
+    inside = (df.sta_sigma >= df.sigma_lo) & (df.sta_sigma <= df.sigma_hi)
+    df["sigma_in_ci"] = inside
+    df["ok_sigma"] = (df.err_sigma.abs() <= SIGMA_TOL) | inside
+    return df
+
+
+def run_truth(env, libs, workdir: Path, executor=None, n: int = mc.MC_SAMPLES, ns=range(2, 11),
+              rings=mc.MC_RINGS, cases: Path | None = None) -> dict:
+    """Every Monte Carlo sample of the paths and rings, the independence
+    measurement and the ring cycle-count study."""
+    workdir = Path(workdir)
+    ss = mc.seeds(n)
+    out = dict(seeds=ss, rings=tuple(rings))
+    out["independence"] = mc.independence(env, ss, executor)
+    parts = []
+    if rings:
+        nominal = mc.nominal_ring_periods(env, libs, workdir / "ring", rings, executor)
+        out["ring_cycles"] = mc.ring_cycle_study(env, nominal, mc.seeds(min(8, n)), rings, executor)
+        parts.append(mc.run_ring_samples(env, nominal, ss, rings, executor))
+    if ns:
+        cases_ = mc.path_cases(env, libs, workdir / "paths", ns, cases)
+        parts.append(mc.run_path_samples(env, cases_, ss, executor))
+    out["samples"] = pd.concat(parts, ignore_index=True)
+    out["summary"] = mc.summarise(out["samples"])
+    return out
+
+
+def sample_count_study(samples: pd.DataFrame, counts=(50, 100, 200)) -> pd.DataFrame:
+    """Width of the sigma's 95 % interval (bootstrap) on the first k samples
+    of each population, relative to sigma: what more samples would buy."""
+    rows = []
+    for (design, edge), g in samples[samples.seed != -1].groupby(["design", "edge"], sort=False):
+        x = g.value_ps.to_numpy()
+        for k in counts:
+            if k <= len(x):
+                s = mc.stats(x[:k])
+                rows.append(dict(design=design, edge=edge, samples=k, sigma=s["sigma"],
+                                 ci_rel=(s["sigma_hi"] - s["sigma_lo"]) / 2 / s["sigma"]))
+    return pd.DataFrame(rows)

@@ -1,0 +1,76 @@
+"""Write tests/cases/synthetic_lvf_tt.lib: a SYNTHETIC test input for the
+statistical-STA runner (lucor/sta/pocv.py), never a result.
+
+It is the committed typical sample library (samples/) cut to the three cells
+the pipelines and rings use (INV x1, the ring's enable NAND, the flip-flop),
+with LVF groups added beside every delay and transition table whose values
+are a fixed fraction of the nominal table -- invented numbers, chosen only so
+that a test can predict what OpenSTA must print:
+  ocv_sigma_*     = SIGMA_FRAC x nominal            (normal mode)
+  ocv_std_dev_*   = SIGMA_FRAC x nominal            (skew_normal mode)
+  ocv_mean_shift_* = SHIFT_FRAC x nominal
+  ocv_skewness_*  = SKEWNESS (a constant)
+Run: python3 scripts/make_synthetic_lvf.py (rewrites the file).
+"""
+from __future__ import annotations
+
+import re
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SRC = ROOT / "samples" / "lucor_tt_025C_1v80.lib"
+OUT = ROOT / "tests" / "cases" / "synthetic_lvf_tt.lib"
+CELLS = ("lucor_inv_1", "lucor_ennand_1", "lucor_dfxtp_1")
+SIGMA_FRAC = 0.05
+SHIFT_FRAC = 0.01
+SKEWNESS = 0.5
+TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+_BLOCK = re.compile(r"^( *)(" + "|".join(TABLES) + r") \((\w+)\) \{\n(.*?)^\1\}\n", re.M | re.S)
+
+
+def cell_blocks(text: str) -> tuple:
+    """(header up to the first cell, {cell: its block})."""
+    starts = [(m.start(), m.group(1)) for m in re.finditer(r"^  cell \((\w+)\) \{$", text, re.M)]
+    header = text[:starts[0][0]]
+    blocks = {}
+    for i, (pos, name) in enumerate(starts):
+        end = starts[i + 1][0] if i + 1 < len(starts) else text.rindex("}")
+        blocks[name] = text[pos:end]
+    return header, blocks
+
+
+def _scaled(body: str, f) -> str:
+    head, _, vals = body.partition("values (")
+    nums = re.sub(r"-?\d[\d.]*(?:e[-+]?\d+)?", lambda m: f"{f(float(m.group(0))):.6g}", vals)
+    return head + "values (" + nums
+
+
+def add_lvf(block: str) -> str:
+    def one(m):
+        ind, table, tmpl, body = m.groups()
+        groups = [("ocv_sigma_", lambda v: SIGMA_FRAC * v), ("ocv_std_dev_", lambda v: SIGMA_FRAC * v),
+                  ("ocv_mean_shift_", lambda v: SHIFT_FRAC * v), ("ocv_skewness_", lambda v: SKEWNESS)]
+        out = m.group(0)
+        for prefix, f in groups:
+            sig = f"{ind}  sigma_type : early_and_late;\n" if prefix == "ocv_sigma_" else ""
+            out += f"{ind}{prefix}{table} ({tmpl}) {{\n{sig}{_scaled(body, f)}{ind}}}\n"
+        return out
+    return _BLOCK.sub(one, block)
+
+
+def main() -> int:
+    header, blocks = cell_blocks(SRC.read_text())
+    header = header.replace("library (lucor_tt_025C_1v80)", "library (synthetic_lvf_tt)")
+    lines = header.splitlines(keepends=True)
+    lines[0] = ("/* SYNTHETIC TEST INPUT (scripts/make_synthetic_lvf.py): the sample library's INV x1, enable NAND "
+                f"and flip-flop with invented LVF tables (sigma = {SIGMA_FRAC:g} x nominal, mean shift = "
+                f"{SHIFT_FRAC:g} x nominal, skewness {SKEWNESS:g}); not a measurement */\n")
+    text = "".join(lines) + "".join(add_lvf(blocks[c]) for c in CELLS) + "}\n"
+    OUT.write_text(text)
+    print(f"wrote {OUT} ({len(text)} bytes)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

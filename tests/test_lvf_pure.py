@@ -1,0 +1,149 @@
+"""The LVF proof's pure parts (no ngspice): OpenSTA's statistical-mode
+output parsed (golden, on output saved from OpenSTA 3.1 over the SYNTHETIC
+LVF test library), the arrival readings on analytic quantiles, the Monte
+Carlo statistics and their intervals, the pass marks, and named errors."""
+from __future__ import annotations
+
+import numpy as np
+import pandas as pd
+import pytest
+
+from tests.test_golden import STA_OUT, check_golden
+
+ROOT = STA_OUT.parent.parent.parent
+SYNTH = ROOT / "tests" / "cases" / "synthetic_lvf_tt.lib"
+
+
+def _fmt(a) -> str:
+    return (f"{a.mode}: mean {a.mean * 1e12:.4f} ps sigma {a.sigma * 1e12:.4f} ps q3 {a.q3 * 1e12:.4f} ps "
+            f"skewness {a.skewness:.4f} misfit {a.misfit * 1e12:.2e} ps")
+
+
+def test_parse_pocv_paths_golden():
+    from lucor.sta import pocv
+    lines = []
+    for mode in pocv.MODES:
+        text = (STA_OUT / f"pocv_pipe2_{mode}.txt").read_text()
+        for edge, qs in sorted(pocv.parse_path_quantiles(text).items()):
+            lines.append(f"pipe2 {edge} " + _fmt(pocv.arrival(mode, qs)))
+            for st in pocv.parse_stage_variation(text, edge):
+                lines.append("  " + " ".join(f"{k}={v}" for k, v in st.items()))
+    check_golden("parse_pocv_paths", "\n".join(lines) + "\n")
+
+
+def test_parse_pocv_ring_golden():
+    from lucor.sta import pocv
+    lines = []
+    for mode in pocv.MODES:
+        laps = pocv.parse_laps((STA_OUT / f"pocv_ring5_{mode}.txt").read_text())
+        for q, (r, f) in sorted(laps.items()):
+            lines.append(f"ring5 {mode} q={q:g} rise lap {r * 1e12:.4f} ps fall lap {f * 1e12:.4f} ps")
+    check_golden("parse_pocv_ring", "\n".join(lines) + "\n")
+
+
+def test_synthetic_stage_sigmas_are_what_the_library_says():
+    """The stage sigmas OpenSTA prints are the synthetic library's 5 % of
+    each stage's delay (the runner reads the right groups)."""
+    from lucor.sta import pocv
+    from scripts.make_synthetic_lvf import SIGMA_FRAC, SKEWNESS
+    text = (STA_OUT / "pocv_pipe2_skew_normal.txt").read_text()
+    for st in pocv.parse_stage_variation(text, "rise"):
+        assert st["std_dev"] == pytest.approx(SIGMA_FRAC * st["mean"], abs=1.5e-6)
+        assert st["skewness"] == SKEWNESS
+
+
+def test_normal_arrival_reads_a_line():
+    from lucor.sta.pocv import normal_arrival
+    a = normal_arrival([(q, 100e-12 + q * 7e-12) for q in (0, 1, 2, 3)])
+    assert a.mean == pytest.approx(100e-12) and a.sigma == pytest.approx(7e-12)
+    assert a.q3 == pytest.approx(121e-12) and a.misfit < 1e-20
+
+
+def test_skew_normal_arrival_reads_cornish_fisher():
+    from lucor.sta.pocv import skew_normal_arrival
+    mean, sigma, g = 200e-12, 10e-12, 0.4
+    qs = [(q, mean + sigma * (q + g / 6 * (q * q - 1))) for q in (0, 1, 2, 3)]
+    a = skew_normal_arrival(qs)
+    assert a.mean == pytest.approx(mean) and a.sigma == pytest.approx(sigma) and a.skewness == pytest.approx(g)
+    assert a.misfit < 1e-20
+
+
+def test_pocv_errors_are_named():
+    from lucor.sta.pocv import PocvError, arrival, parse_laps, parse_path_quantiles
+    with pytest.raises(PocvError, match="quantiles"):
+        arrival("normal", [(0, 1e-10), (1, 1.1e-10)])
+    with pytest.raises(PocvError, match="unknown pocv mode"):
+        arrival("lognormal", [(q, 1e-10) for q in (0, 1, 2, 3)])
+    with pytest.raises(PocvError, match="LUCOR_POCV"):
+        parse_path_quantiles("nothing\n")
+    with pytest.raises(PocvError, match="LUCOR_LAP"):
+        parse_laps("")
+
+
+def test_stats_intervals_cover_a_known_population():
+    """Normal population, sigma 5: every interval holds the estimate, the
+    chi-square interval of sigma has the width the formula gives, and the
+    bootstrap's is close to it; a repeated call is identical (fixed seed)."""
+    from lucor.correlate.mcpaths import stats
+    x = np.random.default_rng(1).normal(100.0, 5.0, 200)
+    s = stats(x)
+    for k in ("mean", "sigma", "q3", "skew"):
+        assert s[f"{k}_lo"] <= s[k] <= s[f"{k}_hi"], k
+    assert s["sigma_chi2_lo"] < s["sigma"] < s["sigma_chi2_hi"]
+    assert (s["sigma_chi2_hi"] - s["sigma_chi2_lo"]) / 2 / s["sigma"] == pytest.approx(0.098, abs=0.004)
+    assert (s["sigma_hi"] - s["sigma_lo"]) / 2 / s["sigma"] == pytest.approx(0.098, abs=0.03)
+    assert stats(x) == s
+    with pytest.raises(ValueError):
+        stats([1.0, 2.0])
+
+
+def test_pass_marks():
+    """Mean 2 %; sigma 10 % or inside the interval, whichever is wider."""
+    from lucor.correlate.lvfcheck import compare
+    mcs = pd.DataFrame(dict(design=["a", "b", "c"], edge=["rise"] * 3, mean=[100.0] * 3, sigma=[10.0] * 3,
+                            sigma_lo=[9.0, 8.0, 9.5], sigma_hi=[11.0, 12.5, 10.5], q3=[130.0] * 3))
+    sta = pd.DataFrame(dict(design=["a", "b", "c"], edge=["rise"] * 3, sta_mean=[101.9, 97.9, 100.0],
+                            sta_sigma=[10.9, 12.2, 11.2], sta_q3=[133.0] * 3))
+    c = compare(mcs, sta).set_index("design")
+    assert list(c.ok_mean) == [True, False, True]
+    assert list(c.ok_sigma) == [True, True, False]        # b: +22 % but inside its interval; c: outside both
+    with pytest.raises(ValueError, match="no Monte Carlo truth"):
+        compare(mcs, pd.concat([sta, sta.assign(design="z")]))
+
+
+def test_a_library_without_lvf_is_refused():
+    from lucor.correlate.lvfcheck import LvfLibraryError, require_lvf
+    with pytest.raises(LvfLibraryError, match="not an LVF library"):
+        require_lvf([ROOT / "samples" / "lucor_tt_025C_1v80.lib"])
+    assert "SYNTHETIC" in require_lvf([SYNTH])
+
+
+def test_synthetic_library_is_what_its_script_writes(tmp_path, monkeypatch):
+    import scripts.make_synthetic_lvf as mk
+    monkeypatch.setattr(mk, "OUT", tmp_path / "s.lib")
+    mk.main()
+    assert (tmp_path / "s.lib").read_text() == SYNTH.read_text()
+
+
+def test_round_sig():
+    from lucor.correlate.mcpaths import round_sig
+    assert round_sig(2.40953e-10) == 2.4e-10 and round_sig(9.4857e-10) == 9.5e-10
+
+
+def test_statistical_mode_reads_the_lvf_library_silently(tmp_path):
+    """OpenSTA in both modes over the synthetic LVF library: no warning (the
+    runner fails on any), and the same arrivals as the saved output."""
+    from lucor.characterise.flow import make_env
+    from lucor.designs.design import Pipeline
+    from lucor.designs.ring import Ring
+    from lucor.sta import pocv
+    env = make_env()
+    cases = ROOT / "tests" / "cases"
+    for mode in pocv.MODES:
+        arr, _ = pocv.sta_paths(env, Pipeline(2), [SYNTH], tmp_path, mode, cases)
+        saved = pocv.parse_path_quantiles((STA_OUT / f"pocv_pipe2_{mode}.txt").read_text())
+        for edge, a in arr.items():
+            assert a == pocv.arrival(mode, saved[edge])
+        ring, _ = pocv.sta_ring(env, Ring(5), [SYNTH], tmp_path, mode)
+        assert ring["period"].mean == pytest.approx(ring["lap_rise"].mean + ring["lap_fall"].mean)
+        assert ring["period"].sigma == pytest.approx(np.hypot(ring["lap_rise"].sigma, ring["lap_fall"].sigma))
