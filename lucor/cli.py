@@ -214,7 +214,7 @@ def cmd_lvfcheck(args):
         truth = lvfcheck.run_truth(env, args.libs, work, ex, n=args.samples)
     t_mc, sim = time.perf_counter() - t0, TOTALS["sim_time"] - before["sim_time"]
     t1 = time.perf_counter()
-    sta = lvfcheck.sta_side(env, args.libs, work / "sta", range(2, 11), truth["rings"])
+    sta = lvfcheck.sta_side(env, args.libs, work / "sta", range(2, 11), truth["rings"], truth["real"])
     cmp = lvfcheck.compare(truth["summary"], sta)
     timing = {"decks": TOTALS["decks"] - before["decks"], "simulated afresh": TOTALS["simulated"] - before["simulated"],
               "ngspice analysis of those": f"{sim:.0f} s",

@@ -10,7 +10,8 @@ that a test can predict what OpenSTA must print:
   ocv_std_dev_*   = SIGMA_FRAC x nominal            (skew_normal mode)
   ocv_mean_shift_* = SHIFT_FRAC x nominal
   ocv_skewness_*  = SKEWNESS (a constant)
-Run: python3 scripts/make_synthetic_lvf.py (rewrites the file).
+Run: python3 scripts/make_synthetic_lvf.py (rewrites the file; --all-cells OUT
+writes every cell of the sample library to OUT instead).
 """
 from __future__ import annotations
 
@@ -59,18 +60,23 @@ def add_lvf(block: str) -> str:
     return _BLOCK.sub(one, block)
 
 
-def main() -> int:
+def main(argv=()) -> int:
+    """`--all-cells OUT`: every cell of the sample library, written to OUT
+    (not committed: for trying the real-logic paths, which need every cell)."""
+    out, cells = OUT, CELLS
     header, blocks = cell_blocks(SRC.read_text())
+    if "--all-cells" in argv:
+        out, cells = Path(argv[list(argv).index("--all-cells") + 1]), tuple(blocks)
     header = header.replace("library (lucor_tt_025C_1v80)", "library (synthetic_lvf_tt)")
     lines = header.splitlines(keepends=True)
     lines[0] = ("/* SYNTHETIC TEST INPUT (scripts/make_synthetic_lvf.py): the sample library's INV x1, enable NAND "
                 f"and flip-flop with invented LVF tables (sigma = {SIGMA_FRAC:g} x nominal, mean shift = "
                 f"{SHIFT_FRAC:g} x nominal, skewness {SKEWNESS:g}); not a measurement */\n")
-    text = "".join(lines) + "".join(add_lvf(blocks[c]) for c in CELLS) + "}\n"
-    OUT.write_text(text)
-    print(f"wrote {OUT} ({len(text)} bytes)")
+    text = "".join(lines) + "".join(add_lvf(blocks[c]) for c in cells) + "}\n"
+    out.write_text(text)
+    print(f"wrote {out} ({len(text)} bytes)")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

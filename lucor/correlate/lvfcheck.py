@@ -43,10 +43,27 @@ def require_lvf(libs) -> str:
     return first
 
 
-def sta_side(env, libs, workdir: Path, ns, rings, modes=pocv.MODES, cases: Path | None = None) -> pd.DataFrame:
-    """OpenSTA's arrival per design, edge, mode and parasitics (ps)."""
+def has_every_cell(libs) -> bool:
+    """Do the libraries define every cell of the table (the real-logic
+    designs are synthesised onto all of them)?"""
+    from ..cells.table import CELLS
+    text = "".join(Path(x).read_text() for x in libs)
+    return all(re.search(rf"^\s*cell \({c}\)", text, re.M) for c in CELLS)
+
+
+SAMPLE_LIB = Path(__file__).resolve().parents[2] / "samples" / "lucor_tt_025C_1v80.lib"
+
+
+def sta_side(env, libs, workdir: Path, ns, rings, real=(), modes=pocv.MODES, cases: Path | None = None) -> pd.DataFrame:
+    """OpenSTA's arrival per design, edge, mode and parasitics (ps); the
+    real-logic paths `real` (mcpaths.RealCase) only where the libraries
+    carry every cell."""
     rows = []
+    real = real if has_every_cell(libs) else ()
     for mode in modes:
+        for c in real:
+            a = pocv.sta_realpaths(env, libs, c.run.netlist, c.run.work, [c.path], mode)[c.path.pid]
+            rows.append(_row(c.path.pid, c.path.end_edge, mode, True, a))
         for n in ns:
             for spef in (True, False):
                 arr, _ = pocv.sta_paths(env, Pipeline(n), libs, workdir, mode, cases, spef)
@@ -80,12 +97,15 @@ def compare(mc_summary: pd.DataFrame, sta: pd.DataFrame) -> pd.DataFrame:
 
 
 def run_truth(env, libs, workdir: Path, executor=None, n: int = mc.MC_SAMPLES, ns=range(2, 11),
-              rings=mc.MC_RINGS, cases: Path | None = None) -> dict:
-    """Every Monte Carlo sample of the paths and rings, the independence
-    measurement and the ring cycle-count study."""
+              rings=mc.MC_RINGS, real_designs=mc.REAL_DESIGNS, cases: Path | None = None) -> dict:
+    """Every Monte Carlo sample of the paths, real-logic paths and rings,
+    the independence measurement and the ring cycle-count study.  The
+    real-logic designs are synthesised onto `libs` if they carry every
+    cell, else onto the committed sample library (samples/)."""
     workdir = Path(workdir)
     ss = mc.seeds(n)
-    out = dict(seeds=ss, rings=tuple(rings))
+    real_libs = list(libs) if has_every_cell(libs) else [SAMPLE_LIB]
+    out = dict(seeds=ss, rings=tuple(rings), real_libs=real_libs, real=[])
     out["independence"] = mc.independence(env, ss, executor)
     parts = []
     if rings:
@@ -95,6 +115,9 @@ def run_truth(env, libs, workdir: Path, executor=None, n: int = mc.MC_SAMPLES, n
     if ns:
         cases_ = mc.path_cases(env, libs, workdir / "paths", ns, cases)
         parts.append(mc.run_path_samples(env, cases_, ss, executor))
+    if real_designs:
+        out["real"] = mc.real_cases(env, real_libs, workdir / "real", real_designs)
+        parts.append(mc.run_real_samples(env, out["real"], ss, executor))
     out["samples"] = pd.concat(parts, ignore_index=True)
     out["summary"] = mc.summarise(out["samples"])
     return out

@@ -111,6 +111,12 @@ def _method_lines(truth: dict, env) -> list:
         f"{mc.INDEP_COPIES * (mc.INDEP_COPIES - 1) // 2} pairs (for independent copies |r| has a standard error "
         f"of {1 / np.sqrt(len(ind['delays_ps']) - 1):.3f}). A repeated seed gives identical values: "
         f"{ind['repeat_identical']}. So every device draws its own mismatch in a deck, and seeds draw anew.", ""]
+    if truth.get("real"):
+        lines += ["### Real-logic paths", "",
+                  "The worst setup path into the flip-flops of " + ", ".join(sorted({c.run.netlist.top for c in truth["real"]}))
+                  + " (lucor/correlate/realpaths.py chooses, exports and sets OpenSTA's arc states), synthesised by "
+                  f"Yosys onto `{Path(truth['real_libs'][0]).name}`; the whole-path deck of the real-path check with "
+                  "each sample's models. OpenSTA's side is run only where the checked library carries every cell.", ""]
     return lines
 
 

@@ -142,6 +142,57 @@ def run_path_samples(env, cases: list, sample_seeds, executor=None, cache=None) 
     return pd.DataFrame(rows)
 
 
+# --- real-logic paths ---------------------------------------------------------
+
+# A handful of real-logic paths: the worst setup path into each design's
+# flip-flops (lucor/correlate/realpaths.py chooses and exports them).
+REAL_DESIGNS = ("counter4", "lfsr8", "alu4", "fsm")
+
+
+@dataclass(frozen=True)
+class RealCase:
+    path: object              # realpaths.TimedPath
+    raw: str
+    run: object               # realpaths.DesignRun (netlist, work folder)
+
+
+def real_cases(env, libs, workdir: Path, designs=REAL_DESIGNS) -> list:
+    from . import realpaths as rp
+    slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    out = []
+    for d in designs:
+        run = rp.prepare_design(env, libs, d, workdir, slew, count=1, port_count=0)
+        out += [RealCase(p, run.raw[p.pid], run) for p in run.paths if p.kind == "setup"]
+    return out
+
+
+def real_deck(env, case: RealCase, seed: int | None) -> Deck:
+    """The real-path check's whole-path deck (OpenSTA's arc states set), with
+    a sample's models (`seed` None: nominal)."""
+    from . import realpaths as rp
+    raw = case.raw
+    if seed is not None:
+        old = f'.include "{env.models}"'
+        if raw.count(old) != 1:
+            raise CharacterisationError(f"{case.path.pid}: exported deck does not include {env.models} once")
+        raw = raw.replace(old, f'.include "{sample_setup(env, seed).models}"')
+    deck = rp.path_deck(env, case.path, raw, cells_include())
+    return replace(deck, name=f"{deck.name} {'seed ' + str(seed) if seed is not None else 'nominal'}")
+
+
+def run_real_samples(env, cases: list, sample_seeds, executor=None, cache=None) -> pd.DataFrame:
+    from . import realpaths as rp
+    plan = [(c, s) for c in cases for s in [None] + list(sample_seeds)]
+    res = run_decks([real_deck(env, c, s) for c, s in plan], executor, cache)
+    rows = []
+    for (c, s), r in zip(plan, res):
+        n = len(rp.path_nodes(c.path))
+        v = r["path"]
+        rows.append(dict(design=c.path.pid, n=len(c.path.stages), edge=c.path.end_edge,
+                         seed=-1 if s is None else s, value_ps=(v[2 * (n - 1)] - v[0]) * 1e12, sim_s=r.sim_time))
+    return pd.DataFrame(rows)
+
+
 # --- rings --------------------------------------------------------------------
 
 def sample_ring_deck(env, ring: Ring, seed: int | None, period_s: float, skip=RING_MC_SKIP,

@@ -26,15 +26,19 @@ COUNT_CYCLES = 10        # periods timed
 MIN_AMPLITUDE = 0.5      # fraction of VDD swing after settling that counts as oscillating
 
 
-def sta_period(env, ring: Ring, libs, workdir: Path) -> dict:
-    work = Path(workdir).resolve() / ring.name
+def lap_vars(env, ring: Ring, libs, work: Path) -> dict:
+    """The cut ring's Verilog written into `work`; the lap script's variables."""
     work.mkdir(parents=True, exist_ok=True)
     v = work / f"{ring.name}.v"
     v.write_text(ring.verilog_cut())
     s0 = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    out = run_sta("ring_lap.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=ring.name,
-                                       last_pin=f"u{ring.stages - 1}/Y", s0=s0, rel_tol=LAP_REL_TOL,
-                                       max_iter=LAP_MAX_ITER), work / "sta")
+    return dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=ring.name,
+                last_pin=f"u{ring.stages - 1}/Y", s0=s0, rel_tol=LAP_REL_TOL, max_iter=LAP_MAX_ITER)
+
+
+def sta_period(env, ring: Ring, libs, workdir: Path) -> dict:
+    work = Path(workdir).resolve() / ring.name
+    out = run_sta("ring_lap.tcl", lap_vars(env, ring, libs, work), work / "sta")
     iters = [ln.split()[1:] for ln in out.splitlines() if ln.startswith("LUCOR_ITER")]
     if not any(ln.startswith("LUCOR_CONVERGED") for ln in out.splitlines()):
         raise RuntimeError(f"{ring.name}: lap transition did not converge in {LAP_MAX_ITER} iterations")

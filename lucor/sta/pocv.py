@@ -87,12 +87,12 @@ def arrival(mode: str, quantiles) -> Arrival:
     raise PocvError(f"unknown pocv mode {mode!r} (one of {MODES})")
 
 
-_POCV = re.compile(r"^LUCOR_POCV (\w+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
+_POCV = re.compile(r"^LUCOR_POCV (\S+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
 _LAP = re.compile(r"^LUCOR_LAP ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
 
 
 def parse_path_quantiles(text: str) -> dict:
-    """{edge: ((q, arrival_s), ...)} from pocv_paths.tcl's LUCOR_POCV lines."""
+    """{edge or path id: ((q, arrival_s), ...)} from the LUCOR_POCV lines."""
     out: dict = {}
     for edge, q, a in _POCV.findall(text):
         out.setdefault(edge, []).append((float(q), float(a)))
@@ -157,15 +157,9 @@ def sta_ring(env, ring, libs, workdir: Path, mode: str) -> tuple:
     its sigma treats the two laps as independent (a rising output edge is
     set by the p-devices, a falling one by the n-devices, each drawn on its
     own), i.e. the laps' quantile offsets add in quadrature."""
-    from ..correlate.ring import LAP_MAX_ITER, LAP_REL_TOL
+    from ..correlate.ring import LAP_MAX_ITER, lap_vars
     work = Path(workdir).resolve() / f"{ring.name}_{mode}"
-    work.mkdir(parents=True, exist_ok=True)
-    v = work / f"{ring.name}.v"
-    v.write_text(ring.verilog_cut())
-    s0 = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    out = run_sta("pocv_ring.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(v), top=ring.name,
-                                        last_pin=f"u{ring.stages - 1}/Y", s0=s0, rel_tol=LAP_REL_TOL,
-                                        max_iter=LAP_MAX_ITER, mode=mode, quantiles=list(QUANTILES)), work)
+    out = run_sta("pocv_ring.tcl", dict(lap_vars(env, ring, libs, work), mode=mode, quantiles=list(QUANTILES)), work)
     if not any(ln.startswith("LUCOR_CONVERGED") for ln in out.splitlines()):
         raise StaError(f"{ring.name} ({mode}): lap transition did not converge in {LAP_MAX_ITER} iterations")
     laps = parse_laps(out)
@@ -174,3 +168,20 @@ def sta_ring(env, ring, libs, workdir: Path, mode: str) -> tuple:
     fall = arrival(mode, [(q, f) for q, (r, f) in laps.items()])
     period = [(q, r0 + f0 + np.hypot(r - r0, f - f0)) for q, (r, f) in laps.items()]
     return dict(lap_rise=rise, lap_fall=fall, period=arrival(mode, period)), out
+
+
+def sta_realpaths(env, libs, netlist, work: Path, paths, mode: str) -> dict:
+    """{pid: Arrival} of real-logic paths (lucor.correlate.realpaths
+    TimedPath, max delay) in design `netlist` (its Verilog and SPEF in `work`)."""
+    from ..correlate.realpaths import CLOCK_PERIOD_NS
+    from ..designs.realdesign import CLOCK
+    specs = [[p.pid, p.delay, "-from" if p.start == CLOCK else f"-{p.from_edge}_from", p.from_pin,
+              f"-{p.end_edge}_to", p.endpoint] for p in paths]
+    slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    out = run_sta("pocv_realpaths.tcl", dict(
+        libs=[str(Path(x).resolve()) for x in libs], verilog=str(work / f"{netlist.top}.v"), top=netlist.top,
+        spef=str(work / f"{netlist.top}.spef"), clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
+        data_inputs=[x for x in netlist.inputs if x != CLOCK], mode=mode, quantiles=list(QUANTILES), paths=specs),
+        Path(work) / f"sta_pocv_{mode}")
+    qs = parse_path_quantiles(out)
+    return {p.pid: arrival(mode, qs[p.pid]) for p in paths}

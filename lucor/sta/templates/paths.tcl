@@ -2,14 +2,7 @@
 # vars: libs verilog top spef period slew edges stages endpoint out_dir
 #       shell_subckt models
 #   stages = {{inst from_pin to_pin} ...} along the data path, in order
-source [file join [file dirname [info script]] read_design.tcl]
-read_spef $spef
-create_clock -name clk -period $period [get_ports clk]
-# the clock's transition reaches the flip-flops through the clock net (an
-# ideal clock would give the CLK pins zero transition)
-set_propagated_clock [all_clocks]
-set_input_transition $slew [get_ports {clk d_in}]
-set_input_delay 0 -clock clk [get_ports d_in]
+source [file join [file dirname [info script]] pipe_design.tcl]
 foreach edge $edges {
   set to_opt [expr {$edge eq "rise" ? "-rise_to" : "-fall_to"}]
   # machine-readable path (arrival and slew per pin)

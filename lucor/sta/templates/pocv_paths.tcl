@@ -6,12 +6,7 @@
 #   spef = the parasitics ("" for none)
 #   quantiles = the sta_pocv_quantile values at which the arrival is printed
 sta::set_pocv_mode $mode
-source [file join [file dirname [info script]] read_design.tcl]
-if {$spef ne ""} { read_spef $spef }
-create_clock -name clk -period $period [get_ports clk]
-set_propagated_clock [all_clocks]
-set_input_transition $slew [get_ports {clk d_in}]
-set_input_delay 0 -clock clk [get_ports d_in]
+source [file join [file dirname [info script]] pipe_design.tcl]
 foreach edge $edges {
   set to_opt [expr {$edge eq "rise" ? "-rise_to" : "-fall_to"}]
   foreach q $quantiles {
