@@ -74,7 +74,7 @@ def test_pipe2_statistics_have_their_intervals(pipe2):
     from lucor.correlate import mcpaths as mc
     env, cases, df = pipe2
     s = mc.summarise(df)
-    assert sorted(s.edge) == ["fall", "rise"] and (s.n == CI_SAMPLES).all()
+    assert sorted(s.edge) == ["fall", "rise"] and (s.samples == CI_SAMPLES).all()
     for _, r in s.iterrows():
         for k in mc.STATS:
             assert r[f"{k}_lo"] <= r[k] <= r[f"{k}_hi"], (r.edge, k)

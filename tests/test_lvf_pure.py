@@ -147,3 +147,16 @@ def test_statistical_mode_reads_the_lvf_library_silently(tmp_path):
         ring, _ = pocv.sta_ring(env, Ring(5), [SYNTH], tmp_path, mode)
         assert ring["period"].mean == pytest.approx(ring["lap_rise"].mean + ring["lap_fall"].mean)
         assert ring["period"].sigma == pytest.approx(np.hypot(ring["lap_rise"].sigma, ring["lap_fall"].sigma))
+
+
+def test_opensta_doubles_the_variance_behind_a_parasitic_net():
+    """What the report says of OpenSTA 3.1's normal mode, on the saved output
+    (pipe2 with its SPEF): the arrival's variance is twice the sum of the
+    stage variances report_checks prints.  Should a new OpenSTA stop doing
+    this, this fails and reports/lvf.md's note is out of date."""
+    from lucor.sta import pocv
+    text = (STA_OUT / "pocv_pipe2_normal.txt").read_text()
+    for edge, qs in pocv.parse_path_quantiles(text).items():
+        a = pocv.arrival("normal", qs)
+        stage_var = sum((s["sigma"] * 1e-9) ** 2 for s in pocv.parse_stage_variation(text, edge))
+        assert a.sigma ** 2 / stage_var == pytest.approx(2.0, abs=0.002), edge

@@ -310,7 +310,7 @@ def stats(values, boot: int = BOOT, seed: int = BOOT_SEED) -> dict:
     rng = np.random.default_rng(seed)
     b = _moments(x[rng.integers(0, n, size=(boot, n))])
     lo, hi = np.percentile(b, [2.5, 97.5], axis=0)
-    out = {"n": n}
+    out = {"samples": n}
     for i, k in enumerate(STATS):
         out[k], out[f"{k}_lo"], out[f"{k}_hi"] = float(est[i]), float(lo[i]), float(hi[i])
     s = est[1]

@@ -17,6 +17,13 @@ What OpenSTA gives (measured on tests/cases/synthetic_lvf_tt.lib):
   mean + sigma (q + g/6 (q^2 - 1)) of a distribution of mean, sigma and
   skewness g; they are read off a parabola fitted to A(0..3) (`misfit`, its
   largest miss, is part of the result), and sigma equals normal mode's.
+* Groups read: `normal` takes ocv_std_dev_* where an arc has it and
+  ocv_sigma_* otherwise; `skew_normal` ignores ocv_sigma_* (each group
+  zeroed in turn on the synthetic library).
+* With the pipelines' SPEF read, `normal` mode's arrival variance behind a
+  net is twice the sum of the stage variances report_checks prints (pipe2
+  rise: 8.771, 1.835, 2.619 ps -> 13.202 ps); without parasitics it is the
+  sum.  sta_paths(spef=False) gives the second reading.
 """
 from __future__ import annotations
 

@@ -49,7 +49,7 @@ names the file and line, and the output is written atomically (temporary file, t
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
-`make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make power`,
+`make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make lvf-check` (LVF_LIB=...), `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
 `build/<corner>/lucor_<corner>.v` and their playback, `reports/verilog.md`), `make trim-audit`; `make bench`;
 `make release` (refuses while
@@ -486,6 +486,54 @@ ngspice).
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
+
+## LVF proof on paths and rings (issue 20; `lucor/correlate/mcpaths.py`, `lucor/sta/pocv.py`, `lucor/correlate/lvfcheck.py`)
+
+`make lvf-check LVF_LIB=<library with LVF>` (default the merged library; one without
+`ocv_sigma_*`/`ocv_std_dev_*` delay tables is refused by name) writes `reports/lvf.md` (+ PNG:
+histograms, a QQ plot). Two sides that share nothing but the netlists:
+
+- **Monte Carlo truth** (`mcpaths.py`): ngspice with the kit's `tt_mm` section, one deck per
+  sample: a per-sample model file with `.option seed=20270101+i` (the FO4 study's file maker),
+  cached by seed, 200 samples. The decks are the checks' own, never the characterisation's:
+  the pipeline path check's (OpenSTA's `write_path_spice` export + `path_tail.sp`, FO-2 pipelines
+  N = 2..10, both edges at the capturing D; value: clock port 50 % -> u_c/D 50 %, OpenSTA's
+  arrival), the real-path check's whole-path deck (the worst setup path of counter4, lfsr8,
+  alu4, fsm) and the ring check's closed loop (5/11/21 stages; value: the period), all with the
+  check settings. Their run length comes from the nominal SPICE run rounded to 2 digits, so a
+  sample's deck does not change with the library checked. Measured: every device of a deck
+  draws its own mismatch (`mc_copies.sp`: 16 INV x1 copies, 200 seeds: within-deck sigma
+  3.962 ps, across-deck sigma of one copy 3.962 ps, mean correlation between copies -0.003),
+  and a seed simulated again gives the same values to the last digit. The ring decks time 2
+  periods after 2 (the ring check: 10 after 5): over nominal + 8 seeds per ring the period
+  moved by at most 4e-6 of itself, for ~2.5x less ngspice time. Per path/ring: mean, sigma,
+  mean + 3 sigma and skewness with 95 % intervals by percentile bootstrap (2000 resamples,
+  fixed generator seed), sigma also by chi-square.
+- **OpenSTA 3.1 statistical mode** (`pocv.py`, templates `pocv_paths.tcl`, `pocv_ring.tcl`,
+  `pocv_realpaths.tcl`): `sta::set_pocv_mode normal|skew_normal` is set before anything is
+  timed (switching it after a report crashed OpenSTA 3.1, measured), the arrival is read with
+  `sta::set_pocv_quantile q` at q = 0..3 (`data_arrival_time` is the arrival at that quantile;
+  `report_checks -format json` prints the mean). Measured on the synthetic library: in `normal`
+  mode A(q) = mean + q sigma exactly; in `skew_normal` A(q) is a parabola in q (the
+  Cornish-Fisher form mean + sigma (q + g/6 (q^2 - 1))), read back to mean, sigma and skewness.
+  Rings: the ring check's loop cut and lap iteration; period = rise lap + fall lap, sigma the
+  laps' in quadrature. Which groups it reads (measured on the synthetic library, each group
+  zeroed in turn): `normal` takes `ocv_std_dev_*` where the arc has it (zeroing `ocv_sigma_*`
+  beside it moved nothing) and `ocv_sigma_*` otherwise; `skew_normal` ignores `ocv_sigma_*`
+  (sigma 0 without the `ocv_std_dev_*` groups). And with the pipelines' SPEF read, normal mode's arrival variance at a pin
+  behind a net is twice the sum of the stage variances it prints (pipe2 rise: stage sigmas
+  8.771, 1.835, 2.619 ps, arrival sigma 13.202 ps = sqrt(2 x 87.16)); without parasitics it
+  is the sum (8.83 ps). The report therefore shows paths with and without their SPEF.
+- **Pass marks** (issue 20): mean within 2 % of the Monte Carlo mean; sigma within 10 % of the
+  Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is wider; the 3-sigma
+  arrival and skewness reported beside them.
+- Until the LVF tables land, the STA side is tried on `tests/cases/synthetic_lvf_tt.lib`, a
+  SYNTHETIC test input (`scripts/make_synthetic_lvf.py`: the sample library's INV x1, enable
+  NAND and flip-flop with invented sigma = 5 % of each delay); its numbers in reports/lvf.md are
+  marked as such and are no result. CI (`tests/test_lvf.py`, slow): pipe2 at 20 seeds and the
+  independence deck (reproducible seed, new draws per seed, independent devices);
+  `tests/test_lvf_pure.py`: golden parses of saved statistical-mode output, the readings, the
+  intervals and the pass marks.
 
 ## Extracted cells (`lucor/extract/`, `lucor/correlate/extracted.py`)
 
