@@ -14,7 +14,7 @@ HIST_PANELS = (("pipe2", "rise"), ("pipe6", "rise"), ("pipe10", "rise"), ("pipe1
                ("ring5", "period"), ("ring11", "period"), ("ring21", "period"))
 
 
-def plot(samples: pd.DataFrame, cmp: pd.DataFrame | None, png: Path):
+def plot(samples: pd.DataFrame, cmp: pd.DataFrame | None, png: Path, sta_label: str = "OpenSTA normal mode"):
     """Histograms of the sample values with the Monte Carlo's normal fit and
     OpenSTA's normal-mode mean and mean + 3 sigma; a normal QQ plot."""
     from scipy.stats import norm
@@ -50,7 +50,7 @@ def plot(samples: pd.DataFrame, cmp: pd.DataFrame | None, png: Path):
     ax.tick_params(labelsize=6)
     for a in axes[len(panels):-1]:
         a.axis("off")
-    fig.suptitle("Monte Carlo (kit mismatch models) -- histogram, its normal fit (dashed); OpenSTA normal mode: "
+    fig.suptitle(f"Monte Carlo (kit mismatch models) -- histogram, its normal fit (dashed); {sta_label}: "
                  "mean (red), mean + 3 sigma (dotted)", fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=72)
@@ -69,7 +69,7 @@ def truth_table(summary: pd.DataFrame) -> pd.DataFrame:
         sigma_ps=[_ci(*r) for r in zip(s.sigma, s.sigma_lo, s.sigma_hi)],
         sigma_chi2=[f"[{a:.2f}, {b:.2f}]" for a, b in zip(s.sigma_chi2_lo, s.sigma_chi2_hi)],
         mean_plus_3sigma_ps=[_ci(*r) for r in zip(s.q3, s.q3_lo, s.q3_hi)],
-        skewness=[_ci(*r) for r in zip(s.skew, s.skew_lo, s.skew_hi)],
+        skewness=[_ci(*r) for r in zip(s["skew"], s.skew_lo, s.skew_hi)],
         mean_vs_nominal=[f"{100 * (m / n - 1):+.2f}%" for m, n in zip(s["mean"], s.nominal)]))
 
 
@@ -151,8 +151,8 @@ def write_report(path: Path, env, truth: dict, cmp: pd.DataFrame | None, provena
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     png = path.with_suffix(".png")
-    plot(truth["samples"], cmp, png)
     synthetic = "SYNTHETIC" in provenance
+    plot(truth["samples"], cmp, png, "OpenSTA normal mode" + (" over the SYNTHETIC test library" if synthetic else ""))
     lines = ["# LVF: OpenSTA's statistical arrival vs Monte Carlo of whole paths and rings", ""]
     if synthetic:
         lines += ["> **The library checked here is a SYNTHETIC TEST INPUT** (tests/cases/synthetic_lvf_tt.lib: "
@@ -181,7 +181,12 @@ def _comparison_lines(cmp: pd.DataFrame) -> list:
              "`sta::set_pocv_mode` set before anything is timed; the arrival at the capturing D read at "
              "`sta_pocv_quantile` 0, 1, 2, 3 (lucor/sta/pocv.py says how mean, sigma and skewness are read from "
              "them). Rings: the ring check's loop cut and lap iteration, period = rise lap + fall lap, its sigma "
-             "the two laps' in quadrature.", ""]
+             "the two laps' in quadrature.", "",
+             "Measured on OpenSTA 3.1 (tests/test_lvf_pure.py keeps it on saved output): with the pipelines' SPEF "
+             "read, the arrival's variance behind a net is twice the sum of the stage variances `report_checks "
+             "-fields variation` prints (without parasitics: the sum), so the paths are also timed without their "
+             "SPEF below -- a diagnostic of sigma only: without the nets' capacitance the means are not the "
+             "path's.", ""]
     for mode in ("normal", "skew_normal"):
         m = cmp[cmp["mode"] == mode]
         ring = m.edge == "period"

@@ -40,9 +40,12 @@ from .montecarlo import sample_setup
 # Sample count.  Issue 20 asks for >= 200.  The sigma's own 95 % interval
 # at n samples is about +-1.96 / sqrt(2 (n - 1)) of sigma for a normal
 # population: +-19.7 % at 50, +-13.9 % at 100, +-9.8 % at 200, +-6.9 % at
-# 400 (chi-square); measured on these populations (bootstrap, reports/lvf.md
-# "sample count"): see the table there.  200 makes the interval about as
-# wide as the 10 % pass mark, so the pass mark, not the sampling, decides.
+# 400 (chi-square).  Measured on the 21 path and ring populations
+# (bootstrap half-width on the first n samples, reports/lvf.md "sample
+# count"): +-14.9..23.2 % at 50, +-10.7..17.6 % at 100, +-8.2..11.2 % at 200.
+# 200 makes the interval about as wide as the 10 % pass mark, so the pass
+# mark, not the sampling, decides; 400 would halve nothing but the cost
+# (path and ring samples: 5670 s of ngspice at 200, measured).
 MC_SAMPLES = 200
 MC_BASE_SEED = 20270101          # sample i: seed MC_BASE_SEED + i (the FO4 study uses its own base)
 BOOT = 2000                      # bootstrap resamples
@@ -57,6 +60,8 @@ RING_MC_SKIP = 2
 RING_MC_COUNT = 2
 # Independence deck: INDEP_COPIES copies of INV x1 in one deck (template
 # mc_copies.sp), each behind its own resistor, loading its own capacitor.
+# Step (tstep, check settings): step/4 moved every copy's delay by at most
+# 0.005 ps (0.009 %; 5 seeds x 16 copies) against a spread of 3.9 ps.
 INDEP_COPIES = 16
 INDEP_R_OHM = 100.0
 INDEP_C_F = 5e-15
