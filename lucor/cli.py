@@ -223,7 +223,7 @@ def cmd_lvfcheck(args):
               "Monte Carlo wall": f"{t_mc:.0f} s", "OpenSTA wall": f"{time.perf_counter() - t1:.0f} s"}
     truth["samples"].to_csv(work / "samples.csv", index=False)        # every sample, for study
     cmp.to_csv(work / "comparison.csv", index=False)
-    lvfreport.write_report(Path(args.report), env, truth, cmp, provenance, timing)
+    lvfreport.write_report(Path(args.report), env, truth, cmp, provenance, timing, args.libs)
     bad = cmp[~cmp.ok_mean | ~cmp.ok_sigma]
     print(f"LVF check: {len(cmp)} comparisons, outside the pass marks {len(bad)}; worst |err| mean "
           f"{100 * cmp.err_mean.abs().max():.2f}%, sigma {100 * cmp.err_sigma.abs().max():.2f}%; "

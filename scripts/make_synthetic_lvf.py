@@ -69,8 +69,9 @@ def main(argv=()) -> int:
         out, cells = Path(argv[list(argv).index("--all-cells") + 1]), tuple(blocks)
     header = header.replace("library (lucor_tt_025C_1v80)", "library (synthetic_lvf_tt)")
     lines = header.splitlines(keepends=True)
-    lines[0] = ("/* SYNTHETIC TEST INPUT (scripts/make_synthetic_lvf.py): the sample library's INV x1, enable NAND "
-                f"and flip-flop with invented LVF tables (sigma = {SIGMA_FRAC:g} x nominal, mean shift = "
+    which = "every cell" if cells != CELLS else "INV x1, enable NAND and flip-flop"
+    lines[0] = (f"/* SYNTHETIC TEST INPUT (scripts/make_synthetic_lvf.py): the sample library's {which} "
+                f"with invented LVF tables (sigma = {SIGMA_FRAC:g} x nominal, mean shift = "
                 f"{SHIFT_FRAC:g} x nominal, skewness {SKEWNESS:g}); not a measurement */\n")
     text = "".join(lines) + "".join(add_lvf(blocks[c]) for c in cells) + "}\n"
     out.write_text(text)

@@ -146,7 +146,7 @@ def _study_lines(truth: dict) -> list:
     return lines
 
 
-def write_report(path: Path, env, truth: dict, cmp: pd.DataFrame | None, provenance: str, timing: dict):
+def write_report(path: Path, env, truth: dict, cmp: pd.DataFrame | None, provenance: str, timing: dict, libs=()):
     from .report import md_table
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -155,11 +155,13 @@ def write_report(path: Path, env, truth: dict, cmp: pd.DataFrame | None, provena
     plot(truth["samples"], cmp, png, "OpenSTA normal mode" + (" over the SYNTHETIC test library" if synthetic else ""))
     lines = ["# LVF: OpenSTA's statistical arrival vs Monte Carlo of whole paths and rings", ""]
     if synthetic:
-        lines += ["> **The library checked here is a SYNTHETIC TEST INPUT** (tests/cases/synthetic_lvf_tt.lib: "
-                  "invented sigma = 5 % of each delay). Every OpenSTA column below shows only that the statistical "
+        lines += ["> **The library checked here is a SYNTHETIC TEST INPUT** (scripts/make_synthetic_lvf.py: the "
+                  "sample library with invented LVF, sigma = 5 % of each delay; this report: `python3 "
+                  "scripts/make_synthetic_lvf.py --all-cells build/synthetic_lvf_all.lib && make lvf-check "
+                  "LVF_LIB=build/synthetic_lvf_all.lib`). Every OpenSTA column below shows only that the statistical "
                   "runner works; none is a result. The Monte Carlo truth is real. `make lvf-check LVF_LIB=<a library "
                   "with characterised LVF>` gives the proof.", ""]
-    lines += [f"Library: `{provenance}`", "",
+    lines += [f"Library: {', '.join(f'`{Path(x).name}`' for x in libs)} -- `{provenance}`", "",
               f"Pass marks (issue 20): mean within {100 * MEAN_TOL:.0f} % of the Monte Carlo mean; sigma within "
               f"{100 * SIGMA_TOL:.0f} % of the Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is "
               "wider. Errors are (STA - MC) / MC.", "",
