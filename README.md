@@ -530,8 +530,13 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
 - Until the LVF tables land, the STA side is tried on `tests/cases/synthetic_lvf_tt.lib`, a
   SYNTHETIC test input (`scripts/make_synthetic_lvf.py`: the sample library's INV x1, enable
   NAND and flip-flop with invented sigma = 5 % of each delay); its numbers in reports/lvf.md are
-  marked as such and are no result. CI (`tests/test_lvf.py`, slow): pipe2 at 20 seeds and the
-  independence deck (reproducible seed, new draws per seed, independent devices);
+  marked as such and are no result. Truth measured (reports/lvf.md, 200 samples, 95 % bootstrap
+  intervals): pipeline arrival sigma 7.84 [7.13, 8.52] ps (pipe2 rise) .. 10.21 [9.29, 11.11] ps
+  (pipe10 fall) -- the launching flip-flop's CLK->Q carries most of it --, the real-logic paths
+  9.45..11.56 ps, ring periods 2.63 / 4.41 / 5.46 ps (5/11/21 stages); sample means 0.08..0.50 %
+  above nominal; skewness within [-0.62, 0.60]. The whole truth: 5283 decks, 9074 s of ngspice.
+  CI (`tests/test_lvf.py`, slow; 64 decks, 26 s of ngspice on a fresh cache): pipe2 at 20 seeds
+  and the independence deck (reproducible seed, new draws per seed, independent devices);
   `tests/test_lvf_pure.py`: golden parses of saved statistical-mode output, the readings, the
   intervals and the pass marks.
 
