@@ -534,7 +534,8 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
   intervals): pipeline arrival sigma 7.84 [7.13, 8.52] ps (pipe2 rise) .. 10.21 [9.29, 11.11] ps
   (pipe10 fall) -- the launching flip-flop's CLK->Q carries most of it --, the real-logic paths
   9.45..11.56 ps, ring periods 2.63 / 4.41 / 5.46 ps (5/11/21 stages); sample means 0.08..0.50 %
-  above nominal; skewness within [-0.62, 0.60]. The whole truth: 5283 decks, 9074 s of ngspice.
+  above nominal; skewness -0.29..+0.38, its interval excluding 0 only for ring21 (+0.38 [0.15,
+  0.60]). The whole truth: 5283 decks, 9074 s of ngspice.
   CI (`tests/test_lvf.py`, slow; 64 decks, 26 s of ngspice on a fresh cache): pipe2 at 20 seeds
   and the independence deck (reproducible seed, new draws per seed, independent devices);
   `tests/test_lvf_pure.py`: golden parses of saved statistical-mode output, the readings, the
