@@ -67,7 +67,7 @@ def test_lvs_failure_is_a_named_error(extracted, tmp_path):
         bad = tmp_path / f"bad{i}.spice"
         bad.write_text(change(ext.lvs.read_text()))
         with pytest.raises(LvsError, match="sky130_fd_sc_hd__nand2_1"):
-            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_twice, ext.rc_magic, 0.0))
+            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_twice, ext.rc_magic, 0.0, ext.rc_nolod))
 
 
 def test_extraction_errors_are_named(tmp_path):
@@ -163,3 +163,63 @@ def test_split_takes_the_difference_apart():
     assert (s.device, s.capacitance, s.resistance, s.total, s.state) == pytest.approx(
         (-0.1, 0.1, 0.1, 0.1, 0.05))
     assert s.device_at_heavy_load == pytest.approx(0.1) and s.total_at_heavy_load == pytest.approx(0.1)
+
+
+def test_lod_from_the_layout(extracted):
+    """Each transistor of the RC netlist carries sa/sb measured on the kit's
+    layout, and nothing else differs from the netlist without them.  inv_1
+    by hand from its .mag (internal unit 0.005 um): the nfet gate spans
+    x 120..150, its ndiff 68..202 -> sa = sb = 52 units = 0.26 um; the pfet
+    the same.  a21oi_1: six devices on two shared diffusions, three gates
+    each -> the outer gates 0.265/1.14 um, the middle 0.695/0.71 um."""
+    import re
+    from lucor.extract.netlist import subckt_text
+    want = {"sky130_fd_sc_hd__inv_1": [(0.26, 0.26)] * 2,
+            "sky130_fd_sc_hd__a21oi_1": sorted([(0.265, 1.14), (1.14, 0.265), (0.695, 0.71)] * 2)}
+    for cell, lods in want.items():
+        ext, _ = extracted[cell]
+        rc = subckt_text(ext.rc.read_text(), cell)
+        got = sorted((float(a), float(b)) for a, b in re.findall(r" sa=(\S+) sb=(\S+)$", rc, re.M))
+        assert [v for p in got for v in p] == pytest.approx([v for p in sorted(lods) for v in p])
+        assert re.sub(r" sa=\S+ sb=\S+$", "", rc, flags=re.M) == subckt_text(ext.rc_nolod.read_text(), cell)
+        assert " sa=" not in ext.c.read_text() and " sa=" not in ext.rc_twice.read_text()
+
+
+def test_lod_geometry_rule():
+    """gate_lod on drawn rects (unit 0.01 um, L = 0.2 um): a plain
+    diffusion, one whose right side is longer over half the width (BSIM4's
+    1/(SA+L/2) average), a channel along y, a shared diffusion across a
+    neighbouring gate, and a gate with no side L (a named error)."""
+    from lucor.extract.lod import LodError, Rect, gate_lod
+    g = Rect(100, 0, 120, 100)
+    plain = [Rect(60, 0, 100, 100), g, Rect(120, 0, 150, 100)]
+    assert (gate_lod(g, plain, 20, 0.01).sa, gate_lod(g, plain, 20, 0.01).sb) == pytest.approx((0.4, 0.3))
+    jog = plain + [Rect(150, 50, 250, 100)]
+    sb = 1 / (0.5 / (0.3 + 0.1) + 0.5 / (1.3 + 0.1)) - 0.1
+    assert gate_lod(g, jog, 20, 0.01).sb == pytest.approx(sb, abs=1e-4)
+    turned = [Rect(r.y1, r.x1, r.y2, r.x2) for r in plain]
+    got = gate_lod(Rect(0, 100, 100, 120), turned, 20, 0.01)
+    assert (got.sa, got.sb) == pytest.approx((0.4, 0.3))
+    shared = plain + [Rect(150, 0, 170, 100), Rect(170, 0, 200, 100)]
+    assert gate_lod(g, shared, 20, 0.01).sb == pytest.approx(0.8)
+    with pytest.raises(LodError, match="no side"):
+        gate_lod(Rect(100, 0, 125, 100), plain, 20, 0.01)
+
+
+def test_lod_errors_are_named(extracted, tmp_path):
+    """A netlist transistor no Magic device matches (its width changed), a
+    layout without the device's gate rect, and a netlist already carrying
+    sa/sb: each an LodError naming the cell."""
+    from lucor.extract.lod import LodError, with_lod
+    from lucor.extract.magic import kit_layout
+    ext, _ = extracted["sky130_fd_sc_hd__nand2_1"]
+    cell, work = ext.cell, ext.c.parent
+    e = (work / f"{cell}.ext").read_text()
+    with pytest.raises(LodError, match=f"{cell}: no Magic device"):
+        with_lod(ext.c.read_text().replace("w=0.65", "w=0.64", 1), e, kit_layout(cell), cell)
+    bare = tmp_path / "bare.mag"
+    bare.write_text("\n".join(ln for ln in kit_layout(cell).read_text().splitlines() if not ln.startswith("rect")))
+    with pytest.raises(LodError, match=f"{cell}: no transistor rect"):
+        with_lod(ext.c.read_text(), e, bare, cell)
+    with pytest.raises(LodError, match="already carries"):
+        with_lod(ext.rc.read_text(), e, kit_layout(cell), cell, (work / f"{cell}.res.ext").read_text())

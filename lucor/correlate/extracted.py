@@ -47,11 +47,12 @@ from .report import md_table
 from .shipped import TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells
 
 EXTRACTED_MEDIAN_TOL = 0.10      # the mission's bound for extracted netlists (median |timing error|)
-SOURCES = ("schematic", "extracted C", "extracted RC", "RC, diffusion R twice", "RC as Magic wrote it")
+SOURCES = ("schematic", "extracted C", "RC without LOD", "extracted RC", "RC, diffusion R twice",
+           "RC as Magic wrote it")
 BOUND_SOURCE = "extracted RC"
 # The netlist file of each extracted source (lucor.extract.magic.Extraction)
-EXTRACTED_KIND = {"extracted C": "c", "extracted RC": "rc", "RC, diffusion R twice": "rc_twice",
-                  "RC as Magic wrote it": "rc_magic"}
+EXTRACTED_KIND = {"extracted C": "c", "RC without LOD": "rc_nolod", "extracted RC": "rc",
+                  "RC, diffusion R twice": "rc_twice", "RC as Magic wrote it": "rc_magic"}
 # The C-only and the uncorrected RC netlists are simulated at tt only: the
 # measurement of what the capacitance, the resistance and each correction
 # does; ss and ff put the extracted netlist beside the schematic.
@@ -61,7 +62,7 @@ MAGIC_RC_CORNERS = ("tt_025C_1v80",)
 # operating point resolves at -40 C; a named CharacterisationError, not a
 # value), so that corner reports timing, internal power and pin capacitance.
 NO_LEAKAGE_CORNERS = ("ff_n40C_1v95",)
-OTHER_CORNER_SOURCES = ("schematic", BOUND_SOURCE)
+OTHER_CORNER_SOURCES = ("schematic", "RC without LOD", BOUND_SOURCE)
 POWER_TABLES = ("rise_power", "fall_power")
 
 

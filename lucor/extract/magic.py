@@ -7,7 +7,9 @@ work folder under the output directory (build/extract by default), never
 into the repository.  Three netlists per cell from Magic (see the template):
 devices only (for LVS), devices + capacitances, devices + capacitances +
 resistances; and the last with its capacitances corrected
-(netlist.rc_capacitances).
+(netlist.rc_capacitances), the models' diffusion resistance off
+(netlist.diffusion_once) and each transistor's length of diffusion
+measured on the layout (lod.py).
 """
 from __future__ import annotations
 
@@ -20,6 +22,7 @@ from pathlib import Path
 
 from ..kit import KitError, pdk_root
 from ..sta.runner import write_vars
+from .lod import with_lod
 from .netlist import canonical, diffusion_once, rc_capacitances
 
 TEMPLATE = Path(__file__).resolve().parent / "templates" / "extract.tcl"
@@ -34,10 +37,12 @@ MAGIC_TIMEOUT_S = 120
 # The netlists of one extraction, by the name the rest of Lucor uses: Magic
 # writes lvs, c and rc_magic (templates/extract.tcl); rc_twice is rc_magic
 # with each net's capacitance made the C extraction's (netlist.rc_capacitances:
-# extresist double-counts or grounds coupling capacitance); rc is rc_twice
-# with the models' own source/drain diffusion resistance off, since
-# extresist extracts it (netlist.diffusion_once): the extracted netlist.
-KINDS = ("lvs", "c", "rc", "rc_twice", "rc_magic")
+# extresist double-counts or grounds coupling capacitance); rc_nolod is
+# rc_twice with the models' own source/drain diffusion resistance off, since
+# extresist extracts it (netlist.diffusion_once); rc is rc_nolod with each
+# transistor's length of diffusion (sa, sb) measured on the layout (lod.py):
+# the extracted netlist.
+KINDS = ("lvs", "c", "rc", "rc_nolod", "rc_twice", "rc_magic")
 MAGIC_KINDS = ("lvs", "c", "rc_magic")
 
 
@@ -50,10 +55,11 @@ class Extraction:
     cell: str                  # kit cell name, e.g. sky130_fd_sc_hd__inv_1
     lvs: Path                  # devices only
     c: Path                    # devices + parasitic capacitances
-    rc: Path                   # devices + capacitances (as in c) + resistances, diffusion R once
+    rc: Path                   # devices + capacitances (as in c) + resistances, diffusion R once, LOD
     rc_twice: Path             # the same with the models' diffusion resistance too
     rc_magic: Path             # capacitances and resistances as extresist wrote them
     seconds: float             # Magic's wall time
+    rc_nolod: Path             # rc without the devices' sa/sb (the models' LOD effect off)
 
     def path(self, kind: str) -> Path:
         if kind not in KINDS:
@@ -116,7 +122,10 @@ def extract_cell(cell: str, out_dir: Path, layout_dir: Path | None = None) -> Ex
                               + "\n".join(log.splitlines()[-10:]) + ")")
     for p in outs.values():               # one fixed form: Magic's element order varies by run
         p.write_text(canonical(p.read_text(), cell))
-    twice, rc = work / "rc_twice.spice", work / "rc.spice"
+    twice, nolod, rc = (work / f"{k}.spice" for k in ("rc_twice", "rc_nolod", "rc"))
     twice.write_text(rc_capacitances(outs["rc_magic"].read_text(), outs["c"].read_text(), cell))
-    rc.write_text(diffusion_once(twice.read_text(), cell))
-    return Extraction(cell, outs["lvs"], outs["c"], rc, twice, outs["rc_magic"], seconds)
+    nolod.write_text(diffusion_once(twice.read_text(), cell))
+    layout = Path(layout_dir) / f"{cell}.mag" if layout_dir else kit_layout(cell)
+    rc.write_text(with_lod(nolod.read_text(), (work / f"{cell}.ext").read_text(), layout, cell,
+                           (work / f"{cell}.res.ext").read_text()))
+    return Extraction(cell, outs["lvs"], outs["c"], rc, twice, outs["rc_magic"], seconds, nolod)
