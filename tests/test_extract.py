@@ -144,25 +144,33 @@ def test_own_cell_input_path(tmp_path):
     env = extracted_env(make_env(), [CELLS["lucor_inv_1"]], {"lucor_inv_1": ext})
     text = env.subckt(CELLS["lucor_inv_1"])
     assert ".subckt lucor_inv_1 A Y VPWR VGND" in text and "\nR0 " in text
+    assert text.count(" sa=0.26 sb=0.26") == 2          # LOD measured on the layout given
 
 
 def test_split_takes_the_difference_apart():
-    """split() on a made-up 2x2 table: shipped 100 everywhere, schematic 90,
-    extracted C 100, extracted RC 110 (worst state; best 105): device -10 %,
-    capacitance +10 %, resistance +10 %, total +10 %, state +5 %; the
-    heavy-load point is the fastest input's heaviest load (point 1)."""
+    """split() on a made-up 2x2 table: shipped 100 everywhere, schematic 90
+    (110 at point 1), extracted C 100, RC without LOD 110, extracted RC 105
+    (worst state; best 102): device -10 %, capacitance +10 %, resistance
+    +10 %, LOD -5 %, total +5 %, state +3 %; the heavy-load point is the
+    fastest input's heaviest load (point 1), the light-load one point 0.
+    Without extracted C (ss, ff) capacitance and resistance come as one."""
     import pandas as pd
     from lucor.correlate.extracted import split
     rows = []
-    for src, v in (("schematic", 90.0), ("extracted C", 100.0), ("extracted RC", 110.0)):
+    for src, v in (("schematic", 90.0), ("extracted C", 100.0), ("RC without LOD", 110.0),
+                   ("extracted RC", 105.0)):
         for i in range(4):
             ours = v + (20.0 if (src == "schematic" and i == 1) else 0.0)
             rows.append(dict(cell="k", related="A", sense="negative_unate", table="cell_rise", kind="delay",
-                             point=i, ours=ours, best_state=105.0, shipped=100.0, source=src))
-    s = split(pd.DataFrame(rows)).iloc[0]
-    assert (s.device, s.capacitance, s.resistance, s.total, s.state) == pytest.approx(
-        (-0.1, 0.1, 0.1, 0.1, 0.05))
-    assert s.device_at_heavy_load == pytest.approx(0.1) and s.total_at_heavy_load == pytest.approx(0.1)
+                             point=i, ours=ours, best_state=102.0, shipped=100.0, source=src))
+    df = pd.DataFrame(rows)
+    s = split(df).iloc[0]
+    assert (s.device, s.capacitance, s.resistance, s.LOD, s.total, s.state) == pytest.approx(
+        (-0.1, 0.1, 0.1, -0.05, 0.05, 0.03))
+    assert (s.device_at_heavy_load, s.total_at_heavy_load, s.total_at_light_load) == pytest.approx(
+        (0.1, 0.05, 0.05))
+    s2 = split(df[df.source != "extracted C"]).iloc[0]
+    assert s2["capacitance + resistance"] == pytest.approx(0.2) and "capacitance" not in s2
 
 
 def test_lod_from_the_layout(extracted):

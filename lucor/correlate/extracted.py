@@ -50,12 +50,14 @@ EXTRACTED_MEDIAN_TOL = 0.10      # the mission's bound for extracted netlists (m
 SOURCES = ("schematic", "extracted C", "RC without LOD", "extracted RC", "RC, diffusion R twice",
            "RC as Magic wrote it")
 BOUND_SOURCE = "extracted RC"
+NOLOD = "RC without LOD"       # the extracted netlist without the devices' sa/sb
 # The netlist file of each extracted source (lucor.extract.magic.Extraction)
 EXTRACTED_KIND = {"extracted C": "c", "RC without LOD": "rc_nolod", "extracted RC": "rc",
                   "RC, diffusion R twice": "rc_twice", "RC as Magic wrote it": "rc_magic"}
 # The C-only and the uncorrected RC netlists are simulated at tt only: the
 # measurement of what the capacitance, the resistance and each correction
-# does; ss and ff put the extracted netlist beside the schematic.
+# does; ss and ff put the extracted netlist, with and without the devices'
+# length of diffusion, beside the schematic.
 MAGIC_RC_CORNERS = ("tt_025C_1v80",)
 # Leakage is not compared at ff: Lucor's leakage reducer refuses the kit's
 # nand2_1 state !A&!B at ff_n40C_1v95 (-3.96e-16 W, below what the
@@ -339,36 +341,78 @@ def run_corners(corners, names, extractions: dict, executor=None, cache=None, co
 
 def split(timing: pd.DataFrame) -> pd.DataFrame:
     """Per cell and timing table at one corner, the error against the shipped
-    table taken apart at every point (values relative to the shipped one):
+    table taken apart at every point (values relative to the shipped one),
+    each part the step between two sources:
     device = schematic - shipped (the kit's devices and models without
     layout, and the shipped characterisation's method); capacitance =
-    extracted C - schematic; resistance = extracted RC - extracted C;
-    state = worst - best sensitising state (groups without `when`); and the
-    load-dominated point (fastest input, heaviest load), where the output
-    edge is the device's drive into the load and parasitics weigh least.
-    Index points contribute nothing: every value is simulated at the shipped
-    table's own index point."""
+    extracted C - schematic and resistance = RC without LOD - extracted C
+    (where extracted C was run; else their sum, `capacitance + resistance`);
+    LOD = extracted RC - RC without LOD (the devices' length of diffusion);
+    the parts add up to total = extracted RC - shipped.  state = worst - best
+    sensitising state (groups without `when`); the two corrections of
+    Magic's RC netlist where run; and the fastest input's heaviest load
+    (where the output edge is the device's drive into the load and the
+    parasitics weigh least) and lightest load.  Index points contribute
+    nothing: every value is simulated at the shipped table's own point."""
     t = timing[timing.kind.isin(("delay", "transition"))]
     key = ["cell", "related", "sense", "table", "point"]
     w = t.pivot_table(index=key, columns="source", values="ours", aggfunc="first")
     ref = t.groupby(key).shipped.first()
     best = t[t.source == BOUND_SOURCE].set_index(key).best_state
-    cols = {"device": (w["schematic"] - ref) / ref, "capacitance": (w["extracted C"] - w["schematic"]) / ref,
-            "resistance": (w["extracted RC"] - w["extracted C"]) / ref, "total": (w[BOUND_SOURCE] - ref) / ref,
-            "state": (w[BOUND_SOURCE] - best) / ref}
+    step = lambda a, b: (w[a] - (ref if b is None else w[b])) / ref      # noqa: E731
+    cols = {"device": step("schematic", None)}
+    if "extracted C" in w:
+        cols.update({"capacitance": step("extracted C", "schematic"), "resistance": step(NOLOD, "extracted C")})
+    else:
+        cols["capacitance + resistance"] = step(NOLOD, "schematic")
+    cols.update({"LOD": step(BOUND_SOURCE, NOLOD), "total": step(BOUND_SOURCE, None),
+                 "state": (w[BOUND_SOURCE] - best) / ref})
     if "RC, diffusion R twice" in w:      # what each correction of Magic's RC netlist moves
-        cols["diffusion R twice"] = (w["RC, diffusion R twice"] - w[BOUND_SOURCE]) / ref
+        cols["diffusion R twice"] = step("RC, diffusion R twice", NOLOD)
     if "RC as Magic wrote it" in w and "RC, diffusion R twice" in w:
-        cols["coupling C twice"] = (w["RC as Magic wrote it"] - w["RC, diffusion R twice"]) / ref
+        cols["coupling C twice"] = step("RC as Magic wrote it", "RC, diffusion R twice")
     parts = pd.DataFrame(cols).reset_index()
     last = parts.groupby(["cell", "related", "sense", "table"]).point.transform("max")
     n = np.sqrt(last + 1).astype(int)                     # square tables: n x n points
-    heavy = parts.point == n - 1                          # fastest input, heaviest load
-    agg = parts.groupby(["cell", "table"])[[c for c in parts.columns if c in cols]].median()
-    agg = agg[[c for c in cols]]
-    agg["device_at_heavy_load"] = parts[heavy].groupby(["cell", "table"]).device.median()
-    agg["total_at_heavy_load"] = parts[heavy].groupby(["cell", "table"]).total.median()
+    heavy, light = parts.point == n - 1, parts.point == 0     # fastest input: heaviest, lightest load
+    agg = parts.groupby(["cell", "table"])[list(cols)].median()
+    for name, at in (("device_at_heavy_load", heavy), ("total_at_heavy_load", heavy),
+                     ("total_at_light_load", light)):
+        agg[name] = parts[at].groupby(["cell", "table"])[name.split("_at_")[0]].median()
     return agg.reset_index()
+
+
+# The pair of the same gate at two drive strengths, same transistors per
+# finger (the kit's schematics: nfet_01v8 w=0.65 and pfet_01v8_hvt w=1 in
+# both), the larger m times the smaller: how the shipped tables scale.
+DRIVE_PAIR = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4")
+
+
+def drive_ratio(timing: pd.DataFrame, small: str, big: str, m: float) -> pd.DataFrame:
+    """small's value over big's at m times the load (big's table read at
+    that load by log-log interpolation), at the fastest input and the
+    heaviest load of small's index whose m-fold lies in big's index; per
+    source and for the shipped tables.  Equal transistors and m times as
+    many: a ratio of 1 is what the devices alone give, the layout (wiring,
+    junctions, length of diffusion per finger) moves it."""
+    from scipy.interpolate import RegularGridInterpolator
+    t = timing[timing.kind.isin(("delay", "transition"))]
+    rows = []
+    for src in t.source.unique():
+        for table in TIMING_TABLES:
+            a, b = (t[(t.cell == c) & (t.source == src) & (t.table == table)] for c in (small, big))
+            if a.empty or b.empty:
+                continue
+            for col, name in (("ours", src), ("shipped", "shipped")):
+                if name == "shipped" and any(r["source"] == "shipped" and r["table"] == table for r in rows):
+                    continue
+                g = b.pivot_table(index="slew", columns="load", values=col, aggfunc="first")
+                f = RegularGridInterpolator((np.log(g.index.values), np.log(g.columns.values)), g.values)
+                ok = a[(a.slew == a.slew.min()) & (a.load * m <= g.columns.max())]
+                pt = ok[ok.load == ok.load.max()].iloc[0]
+                rows.append(dict(source=name, table=table, slew=pt.slew, load=pt.load,
+                                 ratio=pt[col] / float(f([[np.log(pt.slew), np.log(m * pt.load)]])[0])))
+    return pd.DataFrame(rows)
 
 
 def shipped_load_energy(timing: pd.DataFrame, vdd: float) -> pd.DataFrame:
@@ -491,36 +535,80 @@ def _cap_unit(corner: str) -> float:
     return read_corner(corner).units.cap_f
 
 
+def _drive_text(r: CornerResult) -> list:
+    """The shipped tables across drive strengths (DRIVE_PAIR) against ours."""
+    from ..extract.netlist import devices, subckt_text
+    small, big = DRIVE_PAIR
+    if not {small, big} <= set(r.timing.cell):
+        return []
+    text = kit_netlist_path().read_text()
+    m = len(devices(subckt_text(text, big))) / len(devices(subckt_text(text, small)))
+    d = drive_ratio(r.timing, small, big, m)
+    tab = d.pivot(index="source", columns="table", values="ratio")
+    order = [s for s in ["shipped", *SOURCES] if s in tab.index]
+    tab = tab.loc[order, list(TIMING_TABLES)].map(lambda v: f"{v:.3f}").reset_index()
+    pt = d.iloc[0]
+    ns = lambda c: c.replace("sky130_fd_sc_hd__", "")      # noqa: E731
+    return [f"**Across drive strengths ({r.corner}).** {ns(big)} is {m:.0f} x {ns(small)}'s transistors "
+            f"(the same nfet and pfet per finger in the kit's schematics), so the devices alone make {ns(small)} "
+            f"at a load C as fast as {ns(big)} at {m:.0f} C (ratio 1). The ratio {ns(small)} / {ns(big)} at "
+            f"the fastest input ({pt.slew:g} ns) and {ns(small)}'s heaviest load whose {m:.0f}-fold lies in "
+            f"{ns(big)}'s index ({pt.load:g} pF), {ns(big)} read at {m:.0f}x by log-log interpolation:", "",
+            md_table(tab), ""]
+
+
 def _split_text(tt: CornerResult, extractions) -> list:
-    """The measured reading of the split (numbers from the frame)."""
+    """The measured reading of the split at tt (numbers from the frame)."""
     s = split(tt.timing)
     lo, hi = _load_ratio(tt, extractions)
     rise = s[s.table.isin(("cell_rise", "rise_transition"))]
     fall = s[s.table.isin(("cell_fall", "fall_transition"))]
+    both = lambda x: _spct((x.device_at_heavy_load).median())      # noqa: E731
     magic = ""
     if "coupling C twice" in s:
         magic = (f" Left uncorrected, the models' diffusion resistance on top of extresist's would add "
                  f"{_spct(s['diffusion R twice'].median())} (median over cells and tables), and extresist's "
                  f"capacitances as written (coupling counted twice on port nets) another "
-                 f"{_spct(s['coupling C twice'].median())}.")
+                 f"{_spct(s['coupling C twice'].median())} (both measured on the netlists without LOD).")
     return [
         "**Reading the split.** `device` is the kit's schematic netlist against the shipped table: the kit's "
-        "devices and models with no layout, plus whatever the shipped characterisation did differently. "
-        "At the load-dominated point (fastest input, heaviest load) the edge is the output device's current into "
-        f"a load {lo:.0f}..{hi:.0f}x the output net's own extracted capacitance, so the layout weighs least "
-        "there: the pull-up "
-        f"(`cell_rise`, `rise_transition`) sits at median {_spct(rise.device_at_heavy_load.median())} "
+        "devices and models with no layout -- no parasitics and no length of diffusion, so the models' stress "
+        "effect sits at its reference (1.1..3 um of diffusion) -- plus whatever the shipped characterisation "
+        "did differently. At the load-dominated point (fastest input, heaviest load) the edge is the output "
+        f"device's current into a load {lo:.0f}..{hi:.0f}x the output net's own extracted capacitance, so the "
+        f"wiring weighs least there: the pull-up (`cell_rise`, `rise_transition`) sits at median {both(rise)} "
         f"(cells {_spct(rise.device_at_heavy_load.min())}..{_spct(rise.device_at_heavy_load.max())}), the "
-        f"pull-down at {_spct(fall.device_at_heavy_load.median())} "
-        f"({_spct(fall.device_at_heavy_load.min())}..{_spct(fall.device_at_heavy_load.max())}). The kit's "
-        "`pfet_01v8_hvt` (every pull-up here), as this kit models it, drives less current into the load than "
-        "the shipped tables show; with one model set in the kit Lucor cannot split that further into the "
-        "device model and the shipped characterisation's method. `capacitance` (extracted C - schematic) is the layout's capacitance including the "
-        f"junction areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median "
-        f"{_spct(s.capacitance.median())} over cells and tables; `resistance` (extracted RC - extracted C): "
-        f"{_spct(s.resistance.median())}.{magic} `state`: how much slower the worst sensitising state is than "
-        "the best for groups the shipped library writes without `when` (a21oi B1, mux2). The index points "
-        "contribute nothing: every value is simulated at the shipped table's own point, not interpolated."]
+        f"pull-down at {both(fall)} ({_spct(fall.device_at_heavy_load.min())}.."
+        f"{_spct(fall.device_at_heavy_load.max())}). `LOD` (extracted RC - RC without LOD) is the devices' "
+        "length of diffusion measured on the layout (lucor/extract/lod.py): a standard cell's diffusion ends "
+        "0.26 um beside a single gate, which speeds the pfet_01v8_hvt and slows the nfet_01v8 (op, tt: +15.7 % "
+        f"and -5.9 % drive at sa = sb = 0.265 um); median {_spct(rise.LOD.median())} on the rising tables, "
+        f"{_spct(fall.LOD.median())} on the falling ones, which takes back most of the pull-up's `device` "
+        f"part. `capacitance` (extracted C - schematic) is the layout's capacitance including the junction "
+        f"areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median {_spct(s.capacitance.median())} "
+        f"over cells and tables; `resistance` (RC without LOD - extracted C): {_spct(s.resistance.median())}."
+        f"{magic} `state`: how much slower the worst sensitising state is than the best for groups the shipped "
+        "library writes without `when` (a21oi B1, mux2). The index points contribute nothing: every value is "
+        "simulated at the shipped table's own point, not interpolated.", "", *_drive_text(tt)]
+
+
+def _corner_text(r: CornerResult) -> list:
+    """What the split says at a corner other than tt (numbers from the frame)."""
+    s = split(r.timing)
+    m = medians(r.timing).pivot(index="cell", columns="source", values="median_abs")
+    rise = s[s.table.isin(("cell_rise", "rise_transition"))]
+    fall = s[s.table.isin(("cell_fall", "fall_transition"))]
+    sign = lambda x: _spct(x.median())      # noqa: E731
+    cells = ", ".join(f"{c.replace('sky130_fd_sc_hd__', '')} {_pct(m.loc[c, NOLOD])} -> {_pct(m.loc[c, BOUND_SOURCE])}"
+                      for c in m.index)
+    return [f"Median signed parts over cells (rising / falling tables): device {sign(rise.device)} / "
+            f"{sign(fall.device)}, capacitance + resistance {sign(rise['capacitance + resistance'])} / "
+            f"{sign(fall['capacitance + resistance'])}, LOD {sign(rise.LOD)} / {sign(fall.LOD)}, total "
+            f"{sign(rise.total)} / {sign(fall.total)}; at the fastest input, heaviest load: device "
+            f"{sign(rise.device_at_heavy_load)} / {sign(fall.device_at_heavy_load)}, total "
+            f"{sign(rise.total_at_heavy_load)} / {sign(fall.total_at_heavy_load)}; lightest load: total "
+            f"{sign(rise.total_at_light_load)} / {sign(fall.total_at_light_load)}. Median |timing error| "
+            f"without -> with LOD: {cells}.", "", *_drive_text(r)]
 
 
 def write_report(results: list, extractions: list, path: Path) -> bool:
@@ -544,14 +632,17 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
         "the shipped table (read in place, not copied). `make extract` writes the netlists (build/extract); "
         "`make extracted` this report.", "",
         "Sources: `schematic` (the kit's netlist, no parasitics), `extracted C` (Magic's devices with junction "
-        "areas, every capacitance to ground and between nets), `extracted RC` (the same with extresist's "
+        "areas, every capacitance to ground and between nets), `RC without LOD` (the same with extresist's "
         "resistances; each net's capacitance as in `extracted C`, and the models' own source/drain diffusion "
         "resistance off, `nrd=0 nrs=0`, since extresist extracts the diffusion from contact to channel), "
-        "`RC, diffusion R twice` (tt only: the models' diffusion resistance left on as well; it lowers the "
-        "on-current 5.4 % for nfet_01v8 w=0.65 and 6.5 % for pfet_01v8_hvt w=1, measured), `RC as Magic wrote "
-        "it` (tt only: extresist's capacitances as written too, which count a port net's coupling twice and "
-        "ground the others' -- magic issue #550; measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + "
-        "0.2928 fF coupling, and the 0.2928 fF coupling kept too).", "",
+        "`extracted RC` (the same with each transistor's length of diffusion, `sa`/`sb`, measured on the layout: "
+        "the models' stress effect, off at sa = sb = 0 in every netlist Magic or the kit writes; "
+        "lucor/extract/lod.py), `RC, diffusion R twice` (tt only: `RC without LOD` with the models' diffusion "
+        "resistance left on as well; it lowers the on-current 5.4 % for nfet_01v8 w=0.65 and 6.5 % for "
+        "pfet_01v8_hvt w=1, measured), `RC as Magic wrote it` (tt only: extresist's capacitances as written "
+        "too, which count a port net's coupling twice and ground the others' -- magic issue #550; measured on "
+        "inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, and the 0.2928 fF coupling kept "
+        "too). ss and ff run `schematic`, `RC without LOD` and `extracted RC`.", "",
         f"Bound: median |timing error| (delay and transition values) <= {100 * EXTRACTED_MEDIAN_TOL:.0f} % per "
         "cell for the extracted netlist (`extracted RC`) at tt. Groups the shipped library writes without "
         "`when` that several side states sensitise are compared with the worst state at each point.", "",
@@ -570,6 +661,9 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
                   f"{r.decks} decks, {r.sim_all_s:.0f} s of ngspice analysis in all ({r.sim_s:.0f} s simulated "
                   "in the run that wrote this report, the rest from the cache).", "",
                   md_table(_side_by_side(kind_frame(r), sources)), ""]
+        if r is not tt:
+            lines += [f"### What the difference is made of at {r.corner} (medians over each table's points, "
+                      "relative to the shipped value)", "", md_table(_split_table(r)), "", *_corner_text(r), ""]
     lines += _power_text(tt) + _constraint_text(tt)
     path.write_text("\n".join(lines) + "\n")
     m = medians(tt.timing)

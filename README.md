@@ -498,9 +498,17 @@ read in place; the Tcl template `lucor/extract/templates/extract.tcl` plus a gen
 writes from them: `rc_twice.spice` (each net's capacitance made the C extraction's:
 extresist counts a port net's coupling twice and grounds the others' -- magic issue #550,
 measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, the coupling
-kept as well) and `rc.spice`, the extracted netlist (the same with `nrd=0 nrs=0` on every
-device: extresist extracts the source/drain diffusion, which the kit's models otherwise add
-again -- 5.4 % / 6.5 % of the on-current of nfet_01v8 w=0.65 / pfet_01v8_hvt w=1, measured).
+kept as well), `rc_nolod.spice` (the same with `nrd=0 nrs=0` on every device: extresist
+extracts the source/drain diffusion, which the kit's models otherwise add again -- 5.4 % / 6.5 %
+of the on-current of nfet_01v8 w=0.65 / pfet_01v8_hvt w=1, measured) and `rc.spice`, the
+extracted netlist: the same with each transistor's length of diffusion `sa`/`sb` measured on
+the `.mag` (`lucor/extract/lod.py`; matched to Magic's devices through its `.ext`/`.res.ext`
+by model, gate, source/drain nodes and junction areas; BSIM4's effective value where the
+diffusion's length varies along the gate). The kit's models carry BSIM4's stress effect
+(`saref`/`sbref` 1.1..3 um, `ku0`, `kvth0`), which neither Magic nor the kit's schematic
+switches on (sa = sb = 0); a standard cell's diffusion ends 0.26 um beside a lone gate
+(measured op at tt, sa = sb = 0.265 um: pfet_01v8_hvt w=1 +15.7 % drive, nfet_01v8 w=0.65
+-5.9 %; `.option scale=1.0u` applies to sa/sb).
 Magic's device names and units are the kit's (W/L in um, AD/AS in um^2, read under the
 models' `.option scale=1.0u`), so nothing is mapped. Each extraction is checked by Netgen,
 called directly with the kit's `libs.tech/netgen/sky130A_setup.tcl`, against the cell's
