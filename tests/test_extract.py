@@ -231,3 +231,26 @@ def test_lod_errors_are_named(extracted, tmp_path):
         with_lod(ext.c.read_text(), e, bare, cell)
     with pytest.raises(LodError, match="already carries"):
         with_lod(ext.rc.read_text(), e, kit_layout(cell), cell, (work / f"{cell}.res.ext").read_text())
+
+
+def test_drive_ratio_reads_the_larger_cell_at_m_times_the_load():
+    """drive_ratio on made-up affine tables: the small cell 10 + 2 C, the
+    large one 10 + 2 C / 4 (four times the drive), shipped 5 % slower on the
+    small one -> ours 1.000 at every table, shipped 1.05; the point is the
+    fastest input's heaviest small-cell load whose 4-fold lies in the large
+    cell's index."""
+    import pandas as pd
+    from lucor.correlate.extracted import drive_ratio
+    rows = []
+    for cell, loads, div in (("s", (1.0, 2.0, 3.0), 1.0), ("b", (4.0, 8.0, 10.0), 4.0)):
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for slew in (0.1, 0.2):
+                for c in loads:
+                    v = 10 + 2 * c / div
+                    rows.append(dict(cell=cell, source="x", table=table, slew=slew, load=c, ours=v,
+                                     shipped=v * (1.05 if cell == "s" else 1.0),
+                                     kind="delay" if table.startswith("cell") else "transition"))
+    d = drive_ratio(pd.DataFrame(rows), "s", "b", 4)
+    assert set(d.load) == {2.0} and set(d.slew) == {0.1}
+    assert list(d[d.source == "x"].ratio) == pytest.approx([1.0] * 4)
+    assert list(d[d.source == "shipped"].ratio) == pytest.approx([1.05] * 4)

@@ -390,7 +390,9 @@ DRIVE_PAIR = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4")
 
 def drive_ratio(timing: pd.DataFrame, small: str, big: str, m: float) -> pd.DataFrame:
     """small's value over big's at m times the load (big's table read at
-    that load by log-log interpolation), at the fastest input and the
+    that load by bilinear interpolation, as STA reads it: at the heavy loads
+    used here a delay or transition is affine in the load, so a linear read
+    is exact there), at the fastest input and the
     heaviest load of small's index whose m-fold lies in big's index; per
     source and for the shipped tables.  Equal transistors and m times as
     many: a ratio of 1 is what the devices alone give, the layout (wiring,
@@ -407,11 +409,11 @@ def drive_ratio(timing: pd.DataFrame, small: str, big: str, m: float) -> pd.Data
                 if name == "shipped" and any(r["source"] == "shipped" and r["table"] == table for r in rows):
                     continue
                 g = b.pivot_table(index="slew", columns="load", values=col, aggfunc="first")
-                f = RegularGridInterpolator((np.log(g.index.values), np.log(g.columns.values)), g.values)
+                f = RegularGridInterpolator((g.index.values, g.columns.values), g.values)
                 ok = a[(a.slew == a.slew.min()) & (a.load * m <= g.columns.max())]
                 pt = ok[ok.load == ok.load.max()].iloc[0]
                 rows.append(dict(source=name, table=table, slew=pt.slew, load=pt.load,
-                                 ratio=pt[col] / float(f([[np.log(pt.slew), np.log(m * pt.load)]])[0])))
+                                 ratio=pt[col] / float(f([[pt.slew, m * pt.load]])[0])))
     return pd.DataFrame(rows)
 
 
@@ -553,7 +555,8 @@ def _drive_text(r: CornerResult) -> list:
             f"(the same nfet and pfet per finger in the kit's schematics), so the devices alone make {ns(small)} "
             f"at a load C as fast as {ns(big)} at {m:.0f} C (ratio 1). The ratio {ns(small)} / {ns(big)} at "
             f"the fastest input ({pt.slew:g} ns) and {ns(small)}'s heaviest load whose {m:.0f}-fold lies in "
-            f"{ns(big)}'s index ({pt.load:g} pF), {ns(big)} read at {m:.0f}x by log-log interpolation:", "",
+            f"{ns(big)}'s index ({pt.load:g} pF), {ns(big)} read at {m:.0f}x by bilinear interpolation (as STA reads "
+            "a table):", "",
             md_table(tab), ""]
 
 
@@ -583,8 +586,14 @@ def _split_text(tt: CornerResult, extractions) -> list:
         "length of diffusion measured on the layout (lucor/extract/lod.py): a standard cell's diffusion ends "
         "0.26 um beside a single gate, which speeds the pfet_01v8_hvt and slows the nfet_01v8 (op, tt: +15.7 % "
         f"and -5.9 % drive at sa = sb = 0.265 um); median {_spct(rise.LOD.median())} on the rising tables, "
-        f"{_spct(fall.LOD.median())} on the falling ones, which takes back most of the pull-up's `device` "
-        f"part. `capacitance` (extracted C - schematic) is the layout's capacitance including the junction "
+        f"{_spct(fall.LOD.median())} on the falling ones. With it the extracted netlist at the load-dominated "
+        f"point is {_spct(rise.total_at_heavy_load.median())} on the rise "
+        f"({_spct(rise.total_at_heavy_load.min())}..{_spct(rise.total_at_heavy_load.max())}) and "
+        f"{_spct(fall.total_at_heavy_load.median())} on the fall "
+        f"({_spct(fall.total_at_heavy_load.min())}..{_spct(fall.total_at_heavy_load.max())}): what is left of "
+        "the devices against the shipped tables, the same sign on both edges and every cell; with one model "
+        "set in the kit Lucor cannot split it further into the model and the shipped characterisation's "
+        "method. `capacitance` (extracted C - schematic) is the layout's capacitance including the junction "
         f"areas Magic writes (AD/AS/PD/PS; the kit's schematic has none): median {_spct(s.capacitance.median())} "
         f"over cells and tables; `resistance` (RC without LOD - extracted C): {_spct(s.resistance.median())}."
         f"{magic} `state`: how much slower the worst sensitising state is than the best for groups the shipped "
