@@ -10,7 +10,8 @@ import pytest
 from tests._summary import record
 from tests._unmet import assert_exactly_listed
 
-CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1")
+CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1",
+            "sky130_fd_sc_hd__buf_1")
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +22,8 @@ def extracted(tmp_path_factory):
 
 def test_extraction_passes_lvs_with_the_kits_devices(extracted):
     from lucor.extract.netlist import devices, parasitics, subckt_text
-    want = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__nand2_1": 4, "sky130_fd_sc_hd__a21oi_1": 6}
+    want = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__nand2_1": 4, "sky130_fd_sc_hd__a21oi_1": 6,
+            "sky130_fd_sc_hd__buf_1": 4}
     for cell, (ext, res) in extracted.items():
         assert res.devices == want[cell]
         assert res.report.is_file() and "Circuits match uniquely." in res.report.read_text()
@@ -98,28 +100,40 @@ def test_render_as_lucor_cell():
 
 
 def test_extracted_median_timing_vs_shipped(extracted, executor):
-    """inv_1 and nand2_1 at tt, the kit's schematic and the extracted RC
-    netlist at the shipped index points: median |timing error| <= 10 % for
-    the extracted netlist, or exactly the rows of tests/unmet.toml."""
+    """inv_1, nand2_1 and buf_1 at tt, the extracted RC netlist (beside the
+    kit's schematic, which always runs) at the shipped index points: median |timing error| <= 10 % per cell, or exactly
+    the rows of tests/unmet.toml.  And the length of diffusion measured: on
+    inv_1 (one gate on each diffusion, sa = sb = 0.26 um) it makes the rise
+    faster by more than 10 % of the shipped value (median over cell_rise's
+    points; reports/extracted.md: -15.9 %; the op measurement: the pfet's
+    drive +15.7 %), the fall slower."""
     from lucor.characterise.flow import make_env
-    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_MEDIAN_TOL, medians, run_extracted
-    names = CI_CELLS[:2]
-    res = run_extracted(make_env(), names, {n: extracted[n][0] for n in names}, executor,
-                        sources=("schematic", BOUND_SOURCE))
+    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_MEDIAN_TOL, NOLOD, medians, run_extracted
+    names = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1")
+    env = make_env()
+    res = run_extracted(env, names, {n: extracted[n][0] for n in names}, executor, sources=(BOUND_SOURCE,))
     t = res.timing[res.timing.kind.isin(("delay", "transition"))]
     assert (t.groupby(["cell", "source", "table"]).size() >= 49).all()
-    assert set(t.source) == {"schematic", BOUND_SOURCE}
+    assert set(t.source) == {"schematic", BOUND_SOURCE}            # the schematic always runs beside
     med = medians(res.timing)
-    ext = med[med.source == BOUND_SOURCE].set_index("cell").median_abs
+    med = med[med.source == BOUND_SOURCE].set_index("cell").median_abs
     for cell in names:
         record(f"extracted vs shipped: {cell} timing", t[(t.cell == cell) & (t.source == BOUND_SOURCE)].err,
                "median 10%")
-    failing = [f"{c} median timing error" for c, v in ext.items() if v > EXTRACTED_MEDIAN_TOL]
+    failing = [f"{c} median timing error" for c, v in med.items() if v > EXTRACTED_MEDIAN_TOL]
     assert_exactly_listed("extracted vs shipped", "tt_025C_1v80", failing,
                           within=[f"{c} median timing error" for c in names])
     # pin capacitance of every input and leakage of every state, both netlists
     st = res.static
-    assert len(st[st.table == "capacitance"]) == 2 * 3 and len(st[st.table == "leakage_power"]) == 2 * 6
+    assert len(st[st.table == "capacitance"]) == 2 * 4 and len(st[st.table == "leakage_power"]) == 2 * 8
+    inv = names[0]
+    nolod = run_extracted(env, [inv], {inv: extracted[inv][0]}, executor, sources=(NOLOD,))
+    key = ["table", "point"]
+    with_lod = t[(t.cell == inv) & (t.source == BOUND_SOURCE)]
+    without = nolod.timing[nolod.timing.kind.isin(("delay", "transition")) & (nolod.timing.source == NOLOD)]
+    a, b = (x.set_index(key).sort_index() for x in (with_lod, without))
+    lod = ((a.ours - b.ours) / a.shipped).groupby("table").median()
+    assert lod["cell_rise"] < -0.10 and lod["cell_fall"] > 0
 
 
 def test_own_cell_input_path(tmp_path):
