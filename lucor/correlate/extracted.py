@@ -64,7 +64,14 @@ MAGIC_RC_CORNERS = ("tt_025C_1v80",)
 # operating point resolves at -40 C; a named CharacterisationError, not a
 # value), so that corner reports timing, internal power and pin capacitance.
 NO_LEAKAGE_CORNERS = ("ff_n40C_1v95",)
-OTHER_CORNER_SOURCES = ("schematic", "RC without LOD", BOUND_SOURCE)
+# ss and ff: the extracted netlist beside the schematic; at ff also without
+# LOD (what the length of diffusion moves there).  At ss that third source
+# is left out for its cost: an ss deck (inputs to 5 ns, loads to 0.41 pF)
+# took ~1 min of this shared host against ~10 s at tt, and 3 sources at ss
+# were on course for ~2 h; the ss netlist without LOD is the one the report
+# before LOD ran (its ss extracted RC: 5.2..10.0 % per cell, inv_1 18.8 %).
+OTHER_CORNER_SOURCES = {"ss_100C_1v60": ("schematic", BOUND_SOURCE),
+                        "ff_n40C_1v95": ("schematic", "RC without LOD", BOUND_SOURCE)}
 POWER_TABLES = ("rise_power", "fall_power")
 
 
@@ -333,7 +340,8 @@ def run_corners(corners, names, extractions: dict, executor=None, cache=None, co
     from ..kit import read_corner
     return [run_extracted(make_env(read_corner(c), cache), names, extractions, executor, cache,
                           constraints and c in CONSTRAINT_CORNERS,
-                          SOURCES if c in MAGIC_RC_CORNERS else OTHER_CORNER_SOURCES) for c in corners]
+                          SOURCES if c in MAGIC_RC_CORNERS else OTHER_CORNER_SOURCES.get(c, ("schematic", BOUND_SOURCE)))
+            for c in corners]
 
 
 # ---------------------------------------------------------------------------
@@ -363,10 +371,13 @@ def split(timing: pd.DataFrame) -> pd.DataFrame:
     cols = {"device": step("schematic", None)}
     if "extracted C" in w:
         cols.update({"capacitance": step("extracted C", "schematic"), "resistance": step(NOLOD, "extracted C")})
-    else:
+    elif NOLOD in w:
         cols["capacitance + resistance"] = step(NOLOD, "schematic")
-    cols.update({"LOD": step(BOUND_SOURCE, NOLOD), "total": step(BOUND_SOURCE, None),
-                 "state": (w[BOUND_SOURCE] - best) / ref})
+    else:
+        cols["layout (C, R, LOD)"] = step(BOUND_SOURCE, "schematic")
+    if NOLOD in w:
+        cols["LOD"] = step(BOUND_SOURCE, NOLOD)
+    cols.update({"total": step(BOUND_SOURCE, None), "state": (w[BOUND_SOURCE] - best) / ref})
     if "RC, diffusion R twice" in w:      # what each correction of Magic's RC netlist moves
         cols["diffusion R twice"] = step("RC, diffusion R twice", NOLOD)
     if "RC as Magic wrote it" in w and "RC, diffusion R twice" in w:
@@ -607,17 +618,17 @@ def _corner_text(r: CornerResult) -> list:
     m = medians(r.timing).pivot(index="cell", columns="source", values="median_abs")
     rise = s[s.table.isin(("cell_rise", "rise_transition"))]
     fall = s[s.table.isin(("cell_fall", "fall_transition"))]
-    sign = lambda x: _spct(x.median())      # noqa: E731
-    cells = ", ".join(f"{c.replace('sky130_fd_sc_hd__', '')} {_pct(m.loc[c, NOLOD])} -> {_pct(m.loc[c, BOUND_SOURCE])}"
-                      for c in m.index)
-    return [f"Median signed parts over cells (rising / falling tables): device {sign(rise.device)} / "
-            f"{sign(fall.device)}, capacitance + resistance {sign(rise['capacitance + resistance'])} / "
-            f"{sign(fall['capacitance + resistance'])}, LOD {sign(rise.LOD)} / {sign(fall.LOD)}, total "
-            f"{sign(rise.total)} / {sign(fall.total)}; at the fastest input, heaviest load: device "
-            f"{sign(rise.device_at_heavy_load)} / {sign(fall.device_at_heavy_load)}, total "
-            f"{sign(rise.total_at_heavy_load)} / {sign(fall.total_at_heavy_load)}; lightest load: total "
-            f"{sign(rise.total_at_light_load)} / {sign(fall.total_at_light_load)}. Median |timing error| "
-            f"without -> with LOD: {cells}.", "", *_drive_text(r)]
+    pair = lambda col: f"{_spct(rise[col].median())} / {_spct(fall[col].median())}"      # noqa: E731
+    parts = [c for c in ("device", "capacitance + resistance", "layout (C, R, LOD)", "LOD", "total") if c in s]
+    text = (f"Median signed parts over cells and tables (rising / falling tables): "
+            + ", ".join(f"{c} {pair(c)}" for c in parts)
+            + f"; at the fastest input, heaviest load: device {pair('device_at_heavy_load')}, total "
+            f"{pair('total_at_heavy_load')}; lightest load: total {pair('total_at_light_load')}.")
+    if NOLOD in m:
+        text += " Median |timing error| without -> with LOD: " + ", ".join(
+            f"{c.replace('sky130_fd_sc_hd__', '')} {_pct(m.loc[c, NOLOD])} -> {_pct(m.loc[c, BOUND_SOURCE])}"
+            for c in m.index) + "."
+    return [text, "", *_drive_text(r)]
 
 
 def write_report(results: list, extractions: list, path: Path) -> bool:

@@ -86,8 +86,9 @@ lucor/
                    translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
                    events and their matching; templates/ (the playback testbench)
   sta/             OpenSTA Tcl templates (read_design.tcl preamble), vars.tcl, output parsers
-  extract/         the kit's layouts extracted by Magic (Tcl template), LVS by Netgen, extracted
-                   netlists rendered as cells (make extract)
+  extract/         the kit's layouts extracted by Magic (Tcl template), LVS by Netgen, each
+                   transistor's length of diffusion from the layout (lod.py), extracted netlists
+                   rendered as cells (make extract)
   correlate/       every comparison against SPICE: off-grid, on-grid, grid check, paths,
                    real paths, block leakage, rings, power, Monte Carlo, shipped tables,
                    corners, convergence, planted faults; reports and plots
@@ -525,28 +526,43 @@ power, pin capacitance, leakage and (dfxtp_1, tt) setup/hold by the shipped push
 definition with the shipped tables, sources side by side, with each difference split into
 measured parts (device/model, capacitance, resistance, state; the index points contribute
 nothing). Bound: median |timing error| <= 10 % per cell for the extracted netlist at tt; a
-cell outside is a row of `tests/unmet.toml`. Measured at tt (extracted RC; the kit's schematic
-netlist in brackets): a21oi_1 7.1 % (6.5), buf_1 11.1 % (12.1, a row), dfxtp_1 8.7 % (24.8),
-inv_1 8.8 % (12.9), inv_4 6.0 % (8.2), mux2_1 8.4 % (18.5), nand2_1 8.2 % (7.9), nor2_1 7.2 %
-(10.4). Split over cells and tables (medians): layout capacitance +8.8 %, resistance +1.0 %;
-at the load-dominated point the schematic's pull-up (pfet_01v8_hvt) is +17 % slow against the
-shipped tables, its pull-down -3.5 %. Left uncorrected, the models' diffusion resistance on top
-of extresist's adds +6.7 % and extresist's capacitances as written +2.3 % (then 11..20 %).
+cell outside is a row of `tests/unmet.toml`. Measured at tt (extracted RC; without LOD; the
+kit's schematic netlist): a21oi_1 6.4 % (7.1; 6.5), buf_1 7.6 % (11.1; 12.1), dfxtp_1 6.2 % (8.7;
+24.8), inv_1 6.8 % (8.8; 12.9), inv_4 5.3 % (6.0; 8.2), mux2_1 5.9 % (8.4; 18.5), nand2_1 8.1 %
+(8.2; 7.9), nor2_1 6.6 % (7.2; 10.4): every cell within 10 %, none worse than without LOD.
+Where buf_1's 11.1 % came from (measured, reports/extracted.md): the rising tables at the
+load-dominated point (+16 %: the output pull-up, pfet_01v8_hvt w=0.79) and cell_fall at light
+loads (+16 %: the first stage's pull-up charging the internal node a_27_47); the falling
+transition, nfet-driven, was within 4 %. The pull-ups were slow because no netlist carried the
+length of diffusion: LOD moves buf_1's cell_rise -3.3 %, rise_transition -8.7 %, cell_fall -3.5 %
+(medians), inv_1's rising tables -15.9 %. The shipped tables confirm it across drive strengths:
+inv_4 is four inv_1 transistor pairs, so the devices alone make inv_1 at a load C exactly as fast
+as inv_4 at 4 C (the schematic: 1.000); the shipped tables make inv_1 0.778x on the rise and
+0.979x on the fall, the extracted netlist 0.833x / 0.959x (without LOD 0.927x / 0.921x: inv_4's
+wiring resistance only). LOD over cells: median -9.0 % on the rising tables, +2.4 % on the
+falling ones. What is left at the load-dominated point -- rise +8.1 % (+4.8..+13.5 %), fall
++6.3 % (+4.1..+9.3 %), the same sign on every cell and edge -- is the kit's devices against the
+shipped tables. Split over cells and tables (medians): layout capacitance +8.8 %, resistance
++1.0 %; left uncorrected, the models' diffusion resistance on top of extresist's adds +6.7 % and
+extresist's capacitances as written +2.3 %.
 The shipped internal power moves 1/2 C VDD^2 from the rising output's energy to the falling
 one's (measured slopes +0.50 / -0.50 VDD^2); compared in that convention. Reported (no bound):
-ss 5.2..10.0 % for every cell but inv_1 18.8 % (schematic 16.6..35.5 %), ff 13.6..22.9 %
-(schematic 10.3..25.3 %); leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
+SS_FF_PLACEHOLDER
+Leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
 -3.96e-16 W at -40 C and Lucor's leakage reducer refuses it). dfxtp_1 setup/hold at tt by the
-shipped push-out definition: median |ours - shipped| 14.0 ps extracted, 42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks
-inv_1, nand2_1 and a21oi_1 (no ngspice; ~6 s of Magic and Netgen) and runs inv_1 and nand2_1
-against the shipped tables at tt (schematic and extracted RC: 16 decks, 92 s of ngspice analysis
-as recorded on this shared host). `make extracted` exits non-zero while a cell misses the bound.
+shipped push-out definition: median |ours - shipped| 5.6 ps extracted (14.0 ps without LOD),
+42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks inv_1, nand2_1, a21oi_1 and
+buf_1 (no ngspice; ~8 s of Magic and Netgen), checks the LOD on them (by hand from the layout)
+and on made-up rects, and runs inv_1, nand2_1 and buf_1 against the shipped tables at tt
+(extracted RC beside the schematic, and inv_1 without LOD: LOD must move its cell_rise by more
+than -10 %; NGSPICE_COST_PLACEHOLDER). `make extracted` exits non-zero while a cell misses the bound.
 
 **Lucor's own cells, once they have layouts:** put `<cell>.mag` (drawn on the kit's sky130A
 tech, pins labelled as the cell table's, wells VNB/VPB if labelled) in a folder and each
 cell's schematic subcircuit, under the cell's name and with the layout's ports, in one SPICE
 file; `python3 -m lucor.cli extract --layouts DIR --schematic FILE lucor_inv_1 ...` extracts
-and LVS-checks them into `build/extract`, and `lucor.extract.flow.extracted_env(env, cells,
+and LVS-checks them into `build/extract` (each transistor's sa/sb measured on the given `.mag`,
+which must be flat), and `lucor.extract.flow.extracted_env(env, cells,
 extractions)` is a SimEnv in which `characterise()` (and so the Liberty writer and every check)
 runs them from the extracted netlists. The flip-flop's decks need its storage nets labelled
 `S` and `M` (as in `lucor/cells/dff.spice`). `tests/test_extract.py::test_own_cell_input_path`
