@@ -268,3 +268,24 @@ def test_drive_ratio_reads_the_larger_cell_at_m_times_the_load():
     assert set(d.load) == {2.0} and set(d.slew) == {0.1}
     assert list(d[d.source == "x"].ratio) == pytest.approx([1.0] * 4)
     assert list(d[d.source == "shipped"].ratio) == pytest.approx([1.05] * 4)
+
+
+def test_corner_movement_compares_each_corners_move():
+    """corner_movement on made-up tables on different grids: the shipped
+    values 1.5x at the other corner, ours 1.2x (both sources) -> ratio 0.8
+    at the heavy and the light point, read where both grids overlap."""
+    import pandas as pd
+    from lucor.correlate.extracted import BOUND_SOURCE, corner_movement
+    frames = []
+    for grid, ship, ours in (((1.0, 2.0, 4.0), 1.0, 1.0), ((0.5, 2.0, 3.0), 1.5, 1.2)):
+        rows = []
+        for src in ("schematic", BOUND_SOURCE):
+            for slew in (0.1, 0.3):
+                for c in grid:
+                    v = 10 + 2 * c + slew
+                    rows.append(dict(cell="k", table="cell_rise", kind="delay", source=src, slew=slew, load=c,
+                                     ours=ours * v, shipped=ship * v))
+        frames.append(pd.DataFrame(rows))
+    mv = corner_movement(*frames)
+    assert len(mv) == 4 and set(mv["at"]) == {"heavy", "light"}
+    assert list(mv.ratio) == pytest.approx([0.8] * 4) and list(mv.shipped_move) == pytest.approx([1.5] * 4)

@@ -428,6 +428,37 @@ def drive_ratio(timing: pd.DataFrame, small: str, big: str, m: float) -> pd.Data
     return pd.DataFrame(rows)
 
 
+def _read(df: pd.DataFrame, col: str, slew: float, load: float) -> float:
+    """One table (rows of one cell, source and table) read bilinearly."""
+    from scipy.interpolate import RegularGridInterpolator
+    g = df.pivot_table(index="slew", columns="load", values=col, aggfunc="max")
+    return float(RegularGridInterpolator((g.index.values, g.columns.values), g.values)([[slew, load]])[0])
+
+
+def corner_movement(tt: pd.DataFrame, other: pd.DataFrame) -> pd.DataFrame:
+    """How far each table moves from tt to another corner, shipped and ours:
+    value at the corner / value at tt, both read bilinearly at the same
+    point -- the fastest input both grids hold, and the heaviest (lightest)
+    load both hold -- per cell, table and source (schematic, extracted RC).
+    `ratio` = ours' move / the shipped move: 1 when our corner moves as the
+    shipped one does, whatever the layout or the method at tt."""
+    rows = []
+    timing = lambda d: d[d.kind.isin(("delay", "transition"))]      # noqa: E731
+    a_all, b_all = timing(tt), timing(other)
+    for (cell, table), a in a_all.groupby(["cell", "table"]):
+        b = b_all[(b_all.cell == cell) & (b_all.table == table)]
+        slew = max(a.slew.min(), b.slew.min())
+        for at, load in (("heavy", min(a.load.max(), b.load.max())), ("light", max(a.load.min(), b.load.min()))):
+            pick = lambda d, src: d[d.source == src]      # noqa: E731
+            shipped = (_read(pick(b, "schematic"), "shipped", slew, load)
+                       / _read(pick(a, "schematic"), "shipped", slew, load))
+            for src in ("schematic", BOUND_SOURCE):
+                ours = _read(pick(b, src), "ours", slew, load) / _read(pick(a, src), "ours", slew, load)
+                rows.append(dict(cell=cell, table=table, at=at, source=src, shipped_move=shipped, our_move=ours,
+                                 ratio=ours / shipped))
+    return pd.DataFrame(rows)
+
+
 def shipped_load_energy(timing: pd.DataFrame, vdd: float) -> pd.DataFrame:
     """How the shipped internal power grows with the load, per cell and edge:
     the least-squares slope of the shipped energy on the load at the fastest
@@ -612,7 +643,7 @@ def _split_text(tt: CornerResult, extractions) -> list:
         "simulated at the shipped table's own point, not interpolated.", "", *_drive_text(tt)]
 
 
-def _corner_text(r: CornerResult) -> list:
+def _corner_text(r: CornerResult, tt: CornerResult) -> list:
     """What the split says at a corner other than tt (numbers from the frame)."""
     s = split(r.timing)
     m = medians(r.timing).pivot(index="cell", columns="source", values="median_abs")
@@ -628,7 +659,22 @@ def _corner_text(r: CornerResult) -> list:
         text += " Median |timing error| without -> with LOD: " + ", ".join(
             f"{c.replace('sky130_fd_sc_hd__', '')} {_pct(m.loc[c, NOLOD])} -> {_pct(m.loc[c, BOUND_SOURCE])}"
             for c in m.index) + "."
-    return [text, "", *_drive_text(r)]
+    return [text, "", *_movement_text(tt, r), *_drive_text(r)]
+
+
+def _movement_text(tt: CornerResult, r: CornerResult) -> list:
+    """The corner's move from tt, shipped against ours (corner_movement)."""
+    mv = corner_movement(tt.timing, r.timing)
+    edge = np.where(mv.table.isin(("cell_rise", "rise_transition")), "rising", "falling")
+    tab = (mv.assign(edge=edge).groupby(["edge", "at", "source"])[["shipped_move", "our_move", "ratio"]]
+           .median().reset_index())
+    for c in ("shipped_move", "our_move", "ratio"):
+        tab[c] = tab[c].map(lambda v: f"{v:.3f}")
+    return [f"**From tt to {r.corner}** (medians over cells and tables; each table read at the fastest input "
+            "both grids hold and the heaviest / lightest load both hold): the shipped value's move "
+            f"({r.corner} / tt), ours, and ours over the shipped one. A ratio the schematic and the extracted "
+            "netlist share is the device corner's, not the layout's (the layout is the same at both corners).",
+            "", md_table(tab), ""]
 
 
 def write_report(results: list, extractions: list, path: Path) -> bool:
@@ -683,7 +729,7 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
                   md_table(_side_by_side(kind_frame(r), sources)), ""]
         if r is not tt:
             lines += [f"### What the difference is made of at {r.corner} (medians over each table's points, "
-                      "relative to the shipped value)", "", md_table(_split_table(r)), "", *_corner_text(r), ""]
+                      "relative to the shipped value)", "", md_table(_split_table(r)), "", *_corner_text(r, tt), ""]
     lines += _power_text(tt) + _constraint_text(tt)
     path.write_text("\n".join(lines) + "\n")
     m = medians(tt.timing)
