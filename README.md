@@ -547,7 +547,32 @@ shipped tables. Split over cells and tables (medians): layout capacitance +8.8 %
 extresist's capacitances as written +2.3 %.
 The shipped internal power moves 1/2 C VDD^2 from the rising output's energy to the falling
 one's (measured slopes +0.50 / -0.50 VDD^2); compared in that convention. Reported (no bound):
-SS_FF_PLACEHOLDER
+ss (extracted RC; before LOD, the previous report's netlist; schematic): a21oi_1 8.4 % (5.2;
+19.0), buf_1 9.0 % (6.4; 21.2), dfxtp_1 10.8 % (9.2; 35.5), inv_1 6.2 % (18.8; 19.2), inv_4 9.0 %
+(5.9; 18.1), mux2_1 9.2 % (7.9; 26.3), nand2_1 6.8 % (10.0; 18.3), nor2_1 7.0 % (6.0; 16.6). ff
+(extracted RC; RC without LOD; schematic): a21oi_1 19.1 % (22.6; 11.6), buf_1 19.2 % (22.7;
+10.9), dfxtp_1 19.2 % (19.6; 25.3), inv_1 16.1 % (22.9; 11.8), inv_4 13.2 % (13.6; 10.3),
+mux2_1 17.5 % (18.7; 15.0), nand2_1 17.5 % (19.6; 13.5), nor2_1 16.4 % (21.1; 12.1). What they
+are made of, measured (`corner_movement`: each table read at the fastest input and the heaviest
+and lightest load both corners' grids hold, the corner's value over tt's, shipped against ours):
+the decks take voltage and temperature from the corner's own header (ss 1.60 V / 100 C, ff
+1.95 V / -40 C, the shipped library's operating conditions) and the models from the kit's
+`ss`/`ff` sections, and the shipped tables move from tt further than the kit's devices do --
+ss: rising x1.600 shipped against x1.374 ours, falling x1.911 against x1.550 (ours / shipped
+0.859 and 0.808 at the heavy point), ff: rising x0.748 against x0.884 (1.184), falling x0.685
+against x0.706 (1.029). The schematic moves exactly as the extracted netlist (0.867 / 0.806 at
+ss, 1.185 / 1.029 at ff), so it is the device corner, not the layout: the shipped ss tables come
+from slower devices than the kit's ss section (nfet most), the shipped ff tables from a faster
+pfet than the kit's ff section. Each corner's error is tt's times that move: at the heavy point
+ss rising -7.1 % (tt +8.1 % x 0.859), falling -15.5 % (tt +6.3 % x 0.808), ff rising +26.3 %
+(+8.1 % x 1.184), falling +9.1 % (+6.3 % x 1.029). inv_1's 18.8 % at ss was the missing LOD
+(the two runs differ in sa/sb only; inv_1's two gates each sit alone on their diffusion, sa = sb
+= 0.26 um, the strongest LOD of the set; its schematic at ss: cell_rise +14.9 %, the falling
+tables -25.1 / -22.7 %); LOD moves other cells' ss medians up (dfxtp_1 9.2 -> 10.8 %, the one
+over 10 %, no bound at ss): the falling tables' device corner (median over cells -25.5 % at ss)
+is no longer partly cancelled by pull-ups made too slow. The schematic
+is nearer the shipped ff tables than the extraction for the same reason: its missing layout
+(+10..13 %) cancels part of the ff device corner (+19 % rising).
 Leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
 -3.96e-16 W at -40 C and Lucor's leakage reducer refuses it). dfxtp_1 setup/hold at tt by the
 shipped push-out definition: median |ours - shipped| 5.6 ps extracted (14.0 ps without LOD),
