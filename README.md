@@ -563,9 +563,10 @@ ss: rising x1.600 shipped against x1.374 ours, falling x1.911 against x1.550 (ou
 against x0.706 (1.029). The schematic moves exactly as the extracted netlist (0.867 / 0.806 at
 ss, 1.185 / 1.029 at ff), so it is the device corner, not the layout: the shipped ss tables come
 from slower devices than the kit's ss section (nfet most), the shipped ff tables from a faster
-pfet than the kit's ff section. Each corner's error is tt's times that move: at the heavy point
-ss rising -7.1 % (tt +8.1 % x 0.859), falling -15.5 % (tt +6.3 % x 0.808), ff rising +26.3 %
-(+8.1 % x 1.184), falling +9.1 % (+6.3 % x 1.029). inv_1's 18.8 % at ss was the missing LOD
+pfet than the kit's ff section. Each corner's error is, within 2 points, tt's times that move:
+at the heavy point ss rising -7.1 % (tt +8.1 % x 0.859 gives -7.1 %), falling -15.5 % (+6.3 % x
+0.808: -14.1 %), ff rising +26.3 % (+8.1 % x 1.184: +28.0 %), falling +9.1 % (+6.3 % x 1.029:
++9.4 %). inv_1's 18.8 % at ss was the missing LOD
 (the two runs differ in sa/sb only; inv_1's two gates each sit alone on their diffusion, sa = sb
 = 0.26 um, the strongest LOD of the set; its schematic at ss: cell_rise +14.9 %, the falling
 tables -25.1 / -22.7 %); LOD moves other cells' ss medians up (dfxtp_1 9.2 -> 10.8 %, the one
@@ -577,10 +578,10 @@ Leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
 -3.96e-16 W at -40 C and Lucor's leakage reducer refuses it). dfxtp_1 setup/hold at tt by the
 shipped push-out definition: median |ours - shipped| 5.6 ps extracted (14.0 ps without LOD),
 42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks inv_1, nand2_1, a21oi_1 and
-buf_1 (no ngspice; ~8 s of Magic and Netgen), checks the LOD on them (by hand from the layout)
+buf_1 (no ngspice; ~8-10 s of Magic and Netgen on this host), checks the LOD on them (by hand from the layout)
 and on made-up rects, and runs inv_1, nand2_1 and buf_1 against the shipped tables at tt
 (extracted RC beside the schematic, and inv_1 without LOD: LOD must move its cell_rise by more
-than -10 %; NGSPICE_COST_PLACEHOLDER). `make extracted` exits non-zero while a cell misses the bound.
+than -10 %; 25 decks, 121 s of ngspice analysis on a fresh cache, 83 s wall with 2 workers on this shared host; before: 16 decks, 92 s). `make extracted` exits non-zero while a cell misses the bound.
 
 **Lucor's own cells, once they have layouts:** put `<cell>.mag` (drawn on the kit's sky130A
 tech, pins labelled as the cell table's, wells VNB/VPB if labelled) in a folder and each
