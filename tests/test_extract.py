@@ -10,7 +10,8 @@ import pytest
 from tests._summary import record
 from tests._unmet import assert_exactly_listed
 
-CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1")
+CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1",
+            "sky130_fd_sc_hd__buf_1")
 
 
 @pytest.fixture(scope="module")
@@ -21,7 +22,8 @@ def extracted(tmp_path_factory):
 
 def test_extraction_passes_lvs_with_the_kits_devices(extracted):
     from lucor.extract.netlist import devices, parasitics, subckt_text
-    want = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__nand2_1": 4, "sky130_fd_sc_hd__a21oi_1": 6}
+    want = {"sky130_fd_sc_hd__inv_1": 2, "sky130_fd_sc_hd__nand2_1": 4, "sky130_fd_sc_hd__a21oi_1": 6,
+            "sky130_fd_sc_hd__buf_1": 4}
     for cell, (ext, res) in extracted.items():
         assert res.devices == want[cell]
         assert res.report.is_file() and "Circuits match uniquely." in res.report.read_text()
@@ -67,7 +69,7 @@ def test_lvs_failure_is_a_named_error(extracted, tmp_path):
         bad = tmp_path / f"bad{i}.spice"
         bad.write_text(change(ext.lvs.read_text()))
         with pytest.raises(LvsError, match="sky130_fd_sc_hd__nand2_1"):
-            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_twice, ext.rc_magic, 0.0))
+            lvs(Extraction(ext.cell, bad, ext.c, ext.rc, ext.rc_twice, ext.rc_magic, 0.0, ext.rc_nolod))
 
 
 def test_extraction_errors_are_named(tmp_path):
@@ -98,28 +100,40 @@ def test_render_as_lucor_cell():
 
 
 def test_extracted_median_timing_vs_shipped(extracted, executor):
-    """inv_1 and nand2_1 at tt, the kit's schematic and the extracted RC
-    netlist at the shipped index points: median |timing error| <= 10 % for
-    the extracted netlist, or exactly the rows of tests/unmet.toml."""
+    """inv_1, nand2_1 and buf_1 at tt, the extracted RC netlist (beside the
+    kit's schematic, which always runs) at the shipped index points: median |timing error| <= 10 % per cell, or exactly
+    the rows of tests/unmet.toml.  And the length of diffusion measured: on
+    inv_1 (one gate on each diffusion, sa = sb = 0.26 um) it makes the rise
+    faster by more than 10 % of the shipped value (median over cell_rise's
+    points; reports/extracted.md: -15.9 %; the op measurement: the pfet's
+    drive +15.7 %), the fall slower."""
     from lucor.characterise.flow import make_env
-    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_MEDIAN_TOL, medians, run_extracted
-    names = CI_CELLS[:2]
-    res = run_extracted(make_env(), names, {n: extracted[n][0] for n in names}, executor,
-                        sources=("schematic", BOUND_SOURCE))
+    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_MEDIAN_TOL, NOLOD, medians, run_extracted
+    names = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1")
+    env = make_env()
+    res = run_extracted(env, names, {n: extracted[n][0] for n in names}, executor, sources=(BOUND_SOURCE,))
     t = res.timing[res.timing.kind.isin(("delay", "transition"))]
     assert (t.groupby(["cell", "source", "table"]).size() >= 49).all()
-    assert set(t.source) == {"schematic", BOUND_SOURCE}
+    assert set(t.source) == {"schematic", BOUND_SOURCE}            # the schematic always runs beside
     med = medians(res.timing)
-    ext = med[med.source == BOUND_SOURCE].set_index("cell").median_abs
+    med = med[med.source == BOUND_SOURCE].set_index("cell").median_abs
     for cell in names:
         record(f"extracted vs shipped: {cell} timing", t[(t.cell == cell) & (t.source == BOUND_SOURCE)].err,
                "median 10%")
-    failing = [f"{c} median timing error" for c, v in ext.items() if v > EXTRACTED_MEDIAN_TOL]
+    failing = [f"{c} median timing error" for c, v in med.items() if v > EXTRACTED_MEDIAN_TOL]
     assert_exactly_listed("extracted vs shipped", "tt_025C_1v80", failing,
                           within=[f"{c} median timing error" for c in names])
     # pin capacitance of every input and leakage of every state, both netlists
     st = res.static
-    assert len(st[st.table == "capacitance"]) == 2 * 3 and len(st[st.table == "leakage_power"]) == 2 * 6
+    assert len(st[st.table == "capacitance"]) == 2 * 4 and len(st[st.table == "leakage_power"]) == 2 * 8
+    inv = names[0]
+    nolod = run_extracted(env, [inv], {inv: extracted[inv][0]}, executor, sources=(NOLOD,))
+    key = ["table", "point"]
+    with_lod = t[(t.cell == inv) & (t.source == BOUND_SOURCE)]
+    without = nolod.timing[nolod.timing.kind.isin(("delay", "transition")) & (nolod.timing.source == NOLOD)]
+    a, b = (x.set_index(key).sort_index() for x in (with_lod, without))
+    lod = ((a.ours - b.ours) / a.shipped).groupby("table").median()
+    assert lod["cell_rise"] < -0.10 and lod["cell_fall"] > 0
 
 
 def test_own_cell_input_path(tmp_path):
@@ -144,22 +158,134 @@ def test_own_cell_input_path(tmp_path):
     env = extracted_env(make_env(), [CELLS["lucor_inv_1"]], {"lucor_inv_1": ext})
     text = env.subckt(CELLS["lucor_inv_1"])
     assert ".subckt lucor_inv_1 A Y VPWR VGND" in text and "\nR0 " in text
+    assert text.count(" sa=0.26 sb=0.26") == 2          # LOD measured on the layout given
 
 
 def test_split_takes_the_difference_apart():
-    """split() on a made-up 2x2 table: shipped 100 everywhere, schematic 90,
-    extracted C 100, extracted RC 110 (worst state; best 105): device -10 %,
-    capacitance +10 %, resistance +10 %, total +10 %, state +5 %; the
-    heavy-load point is the fastest input's heaviest load (point 1)."""
+    """split() on a made-up 2x2 table: shipped 100 everywhere, schematic 90
+    (110 at point 1), extracted C 100, RC without LOD 110, extracted RC 105
+    (worst state; best 102): device -10 %, capacitance +10 %, resistance
+    +10 %, LOD -5 %, total +5 %, state +3 %; the heavy-load point is the
+    fastest input's heaviest load (point 1), the light-load one point 0.
+    Without extracted C (ss, ff) capacitance and resistance come as one."""
     import pandas as pd
     from lucor.correlate.extracted import split
     rows = []
-    for src, v in (("schematic", 90.0), ("extracted C", 100.0), ("extracted RC", 110.0)):
+    for src, v in (("schematic", 90.0), ("extracted C", 100.0), ("RC without LOD", 110.0),
+                   ("extracted RC", 105.0)):
         for i in range(4):
             ours = v + (20.0 if (src == "schematic" and i == 1) else 0.0)
             rows.append(dict(cell="k", related="A", sense="negative_unate", table="cell_rise", kind="delay",
-                             point=i, ours=ours, best_state=105.0, shipped=100.0, source=src))
-    s = split(pd.DataFrame(rows)).iloc[0]
-    assert (s.device, s.capacitance, s.resistance, s.total, s.state) == pytest.approx(
-        (-0.1, 0.1, 0.1, 0.1, 0.05))
-    assert s.device_at_heavy_load == pytest.approx(0.1) and s.total_at_heavy_load == pytest.approx(0.1)
+                             point=i, ours=ours, best_state=102.0, shipped=100.0, source=src))
+    df = pd.DataFrame(rows)
+    s = split(df).iloc[0]
+    assert (s.device, s.capacitance, s.resistance, s.LOD, s.total, s.state) == pytest.approx(
+        (-0.1, 0.1, 0.1, -0.05, 0.05, 0.03))
+    assert (s.device_at_heavy_load, s.total_at_heavy_load, s.total_at_light_load) == pytest.approx(
+        (0.1, 0.05, 0.05))
+    s2 = split(df[df.source != "extracted C"]).iloc[0]
+    assert s2["capacitance + resistance"] == pytest.approx(0.2) and "capacitance" not in s2
+
+
+def test_lod_from_the_layout(extracted):
+    """Each transistor of the RC netlist carries sa/sb measured on the kit's
+    layout, and nothing else differs from the netlist without them.  inv_1
+    by hand from its .mag (internal unit 0.005 um): the nfet gate spans
+    x 120..150, its ndiff 68..202 -> sa = sb = 52 units = 0.26 um; the pfet
+    the same.  a21oi_1: six devices on two shared diffusions, three gates
+    each -> the outer gates 0.265/1.14 um, the middle 0.695/0.71 um."""
+    import re
+    from lucor.extract.netlist import subckt_text
+    want = {"sky130_fd_sc_hd__inv_1": [(0.26, 0.26)] * 2,
+            "sky130_fd_sc_hd__a21oi_1": sorted([(0.265, 1.14), (1.14, 0.265), (0.695, 0.71)] * 2)}
+    for cell, lods in want.items():
+        ext, _ = extracted[cell]
+        rc = subckt_text(ext.rc.read_text(), cell)
+        got = sorted((float(a), float(b)) for a, b in re.findall(r" sa=(\S+) sb=(\S+)$", rc, re.M))
+        assert [v for p in got for v in p] == pytest.approx([v for p in sorted(lods) for v in p])
+        assert re.sub(r" sa=\S+ sb=\S+$", "", rc, flags=re.M) == subckt_text(ext.rc_nolod.read_text(), cell)
+        assert " sa=" not in ext.c.read_text() and " sa=" not in ext.rc_twice.read_text()
+
+
+def test_lod_geometry_rule():
+    """gate_lod on drawn rects (unit 0.01 um, L = 0.2 um): a plain
+    diffusion, one whose right side is longer over half the width (BSIM4's
+    1/(SA+L/2) average), a channel along y, a shared diffusion across a
+    neighbouring gate, and a gate with no side L (a named error)."""
+    from lucor.extract.lod import LodError, Rect, gate_lod
+    g = Rect(100, 0, 120, 100)
+    plain = [Rect(60, 0, 100, 100), g, Rect(120, 0, 150, 100)]
+    assert (gate_lod(g, plain, 20, 0.01).sa, gate_lod(g, plain, 20, 0.01).sb) == pytest.approx((0.4, 0.3))
+    jog = plain + [Rect(150, 50, 250, 100)]
+    sb = 1 / (0.5 / (0.3 + 0.1) + 0.5 / (1.3 + 0.1)) - 0.1
+    assert gate_lod(g, jog, 20, 0.01).sb == pytest.approx(sb, abs=1e-4)
+    turned = [Rect(r.y1, r.x1, r.y2, r.x2) for r in plain]
+    got = gate_lod(Rect(0, 100, 100, 120), turned, 20, 0.01)
+    assert (got.sa, got.sb) == pytest.approx((0.4, 0.3))
+    shared = plain + [Rect(150, 0, 170, 100), Rect(170, 0, 200, 100)]
+    assert gate_lod(g, shared, 20, 0.01).sb == pytest.approx(0.8)
+    with pytest.raises(LodError, match="no side"):
+        gate_lod(Rect(100, 0, 125, 100), plain, 20, 0.01)
+
+
+def test_lod_errors_are_named(extracted, tmp_path):
+    """A netlist transistor no Magic device matches (its width changed), a
+    layout without the device's gate rect, and a netlist already carrying
+    sa/sb: each an LodError naming the cell."""
+    from lucor.extract.lod import LodError, with_lod
+    from lucor.extract.magic import kit_layout
+    ext, _ = extracted["sky130_fd_sc_hd__nand2_1"]
+    cell, work = ext.cell, ext.c.parent
+    e = (work / f"{cell}.ext").read_text()
+    with pytest.raises(LodError, match=f"{cell}: no Magic device"):
+        with_lod(ext.c.read_text().replace("w=0.65", "w=0.64", 1), e, kit_layout(cell), cell)
+    bare = tmp_path / "bare.mag"
+    bare.write_text("\n".join(ln for ln in kit_layout(cell).read_text().splitlines() if not ln.startswith("rect")))
+    with pytest.raises(LodError, match=f"{cell}: no transistor rect"):
+        with_lod(ext.c.read_text(), e, bare, cell)
+    with pytest.raises(LodError, match="already carries"):
+        with_lod(ext.rc.read_text(), e, kit_layout(cell), cell, (work / f"{cell}.res.ext").read_text())
+
+
+def test_drive_ratio_reads_the_larger_cell_at_m_times_the_load():
+    """drive_ratio on made-up affine tables: the small cell 10 + 2 C, the
+    large one 10 + 2 C / 4 (four times the drive), shipped 5 % slower on the
+    small one -> ours 1.000 at every table, shipped 1.05; the point is the
+    fastest input's heaviest small-cell load whose 4-fold lies in the large
+    cell's index."""
+    import pandas as pd
+    from lucor.correlate.extracted import drive_ratio
+    rows = []
+    for cell, loads, div in (("s", (1.0, 2.0, 3.0), 1.0), ("b", (4.0, 8.0, 10.0), 4.0)):
+        for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            for slew in (0.1, 0.2):
+                for c in loads:
+                    v = 10 + 2 * c / div
+                    rows.append(dict(cell=cell, source="x", table=table, slew=slew, load=c, ours=v,
+                                     shipped=v * (1.05 if cell == "s" else 1.0),
+                                     kind="delay" if table.startswith("cell") else "transition"))
+    d = drive_ratio(pd.DataFrame(rows), "s", "b", 4)
+    assert set(d.load) == {2.0} and set(d.slew) == {0.1}
+    assert list(d[d.source == "x"].ratio) == pytest.approx([1.0] * 4)
+    assert list(d[d.source == "shipped"].ratio) == pytest.approx([1.05] * 4)
+
+
+def test_corner_movement_compares_each_corners_move():
+    """corner_movement on made-up tables on different grids: the shipped
+    values 1.5x at the other corner, ours 1.2x (both sources) -> ratio 0.8
+    at the heavy and the light point, read where both grids overlap."""
+    import pandas as pd
+    from lucor.correlate.extracted import BOUND_SOURCE, corner_movement
+    frames = []
+    for grid, ship, ours in (((1.0, 2.0, 4.0), 1.0, 1.0), ((0.5, 2.0, 3.0), 1.5, 1.2)):
+        rows = []
+        for src in ("schematic", BOUND_SOURCE):
+            for slew in (0.1, 0.3):
+                for c in grid:
+                    v = 10 + 2 * c + slew
+                    rows.append(dict(cell="k", table="cell_rise", kind="delay", source=src, slew=slew, load=c,
+                                     ours=ours * v, shipped=ship * v))
+        frames.append(pd.DataFrame(rows))
+    mv = corner_movement(*frames)
+    assert len(mv) == 4 and set(mv["at"]) == {"heavy", "light"}
+    assert list(mv.ratio) == pytest.approx([0.8] * 4) and list(mv.shipped_move) == pytest.approx([1.5] * 4)

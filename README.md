@@ -88,8 +88,9 @@ lucor/
                    translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
                    events and their matching; templates/ (the playback testbench)
   sta/             OpenSTA Tcl templates (read_design.tcl preamble), vars.tcl, output parsers
-  extract/         the kit's layouts extracted by Magic (Tcl template), LVS by Netgen, extracted
-                   netlists rendered as cells (make extract)
+  extract/         the kit's layouts extracted by Magic (Tcl template), LVS by Netgen, each
+                   transistor's length of diffusion from the layout (lod.py), extracted netlists
+                   rendered as cells (make extract)
   correlate/       every comparison against SPICE: off-grid, on-grid, grid check, paths,
                    real paths, block leakage, rings, power, Monte Carlo, shipped tables,
                    corners, convergence, planted faults; reports and plots
@@ -755,9 +756,17 @@ read in place; the Tcl template `lucor/extract/templates/extract.tcl` plus a gen
 writes from them: `rc_twice.spice` (each net's capacitance made the C extraction's:
 extresist counts a port net's coupling twice and grounds the others' -- magic issue #550,
 measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, the coupling
-kept as well) and `rc.spice`, the extracted netlist (the same with `nrd=0 nrs=0` on every
-device: extresist extracts the source/drain diffusion, which the kit's models otherwise add
-again -- 5.4 % / 6.5 % of the on-current of nfet_01v8 w=0.65 / pfet_01v8_hvt w=1, measured).
+kept as well), `rc_nolod.spice` (the same with `nrd=0 nrs=0` on every device: extresist
+extracts the source/drain diffusion, which the kit's models otherwise add again -- 5.4 % / 6.5 %
+of the on-current of nfet_01v8 w=0.65 / pfet_01v8_hvt w=1, measured) and `rc.spice`, the
+extracted netlist: the same with each transistor's length of diffusion `sa`/`sb` measured on
+the `.mag` (`lucor/extract/lod.py`; matched to Magic's devices through its `.ext`/`.res.ext`
+by model, gate, source/drain nodes and junction areas; BSIM4's effective value where the
+diffusion's length varies along the gate). The kit's models carry BSIM4's stress effect
+(`saref`/`sbref` 1.1..3 um, `ku0`, `kvth0`), which neither Magic nor the kit's schematic
+switches on (sa = sb = 0); a standard cell's diffusion ends 0.26 um beside a lone gate
+(measured op at tt, sa = sb = 0.265 um: pfet_01v8_hvt w=1 +15.7 % drive, nfet_01v8 w=0.65
+-5.9 %; `.option scale=1.0u` applies to sa/sb).
 Magic's device names and units are the kit's (W/L in um, AD/AS in um^2, read under the
 models' `.option scale=1.0u`), so nothing is mapped. Each extraction is checked by Netgen,
 called directly with the kit's `libs.tech/netgen/sky130A_setup.tcl`, against the cell's
@@ -774,28 +783,69 @@ power, pin capacitance, leakage and (dfxtp_1, tt) setup/hold by the shipped push
 definition with the shipped tables, sources side by side, with each difference split into
 measured parts (device/model, capacitance, resistance, state; the index points contribute
 nothing). Bound: median |timing error| <= 10 % per cell for the extracted netlist at tt; a
-cell outside is a row of `tests/unmet.toml`. Measured at tt (extracted RC; the kit's schematic
-netlist in brackets): a21oi_1 7.1 % (6.5), buf_1 11.1 % (12.1, a row), dfxtp_1 8.7 % (24.8),
-inv_1 8.8 % (12.9), inv_4 6.0 % (8.2), mux2_1 8.4 % (18.5), nand2_1 8.2 % (7.9), nor2_1 7.2 %
-(10.4). Split over cells and tables (medians): layout capacitance +8.8 %, resistance +1.0 %;
-at the load-dominated point the schematic's pull-up (pfet_01v8_hvt) is +17 % slow against the
-shipped tables, its pull-down -3.5 %. Left uncorrected, the models' diffusion resistance on top
-of extresist's adds +6.7 % and extresist's capacitances as written +2.3 % (then 11..20 %).
+cell outside is a row of `tests/unmet.toml`. Measured at tt (extracted RC; without LOD; the
+kit's schematic netlist): a21oi_1 6.4 % (7.1; 6.5), buf_1 7.6 % (11.1; 12.1), dfxtp_1 6.2 % (8.7;
+24.8), inv_1 6.8 % (8.8; 12.9), inv_4 5.3 % (6.0; 8.2), mux2_1 5.9 % (8.4; 18.5), nand2_1 8.1 %
+(8.2; 7.9), nor2_1 6.6 % (7.2; 10.4): every cell within 10 %, none worse than without LOD.
+Where buf_1's 11.1 % came from (measured, reports/extracted.md): the rising tables at the
+load-dominated point (+16 %: the output pull-up, pfet_01v8_hvt w=0.79) and cell_fall at light
+loads (+16 %: the first stage's pull-up charging the internal node a_27_47); the falling
+transition, nfet-driven, was within 4 %. The pull-ups were slow because no netlist carried the
+length of diffusion: LOD moves buf_1's cell_rise -3.3 %, rise_transition -8.7 %, cell_fall -3.5 %
+(medians), inv_1's rising tables -15.9 %. The shipped tables confirm it across drive strengths:
+inv_4 is four inv_1 transistor pairs, so the devices alone make inv_1 at a load C exactly as fast
+as inv_4 at 4 C (the schematic: 1.000); the shipped tables make inv_1 0.778x on the rise and
+0.979x on the fall, the extracted netlist 0.833x / 0.959x (without LOD 0.927x / 0.921x: inv_4's
+wiring resistance only). LOD over cells: median -9.0 % on the rising tables, +2.4 % on the
+falling ones. What is left at the load-dominated point -- rise +8.1 % (+4.8..+13.5 %), fall
++6.3 % (+4.1..+9.3 %), the same sign on every cell and edge -- is the kit's devices against the
+shipped tables. Split over cells and tables (medians): layout capacitance +8.8 %, resistance
++1.0 %; left uncorrected, the models' diffusion resistance on top of extresist's adds +6.7 % and
+extresist's capacitances as written +2.3 %.
 The shipped internal power moves 1/2 C VDD^2 from the rising output's energy to the falling
 one's (measured slopes +0.50 / -0.50 VDD^2); compared in that convention. Reported (no bound):
-ss 5.2..10.0 % for every cell but inv_1 18.8 % (schematic 16.6..35.5 %), ff 13.6..22.9 %
-(schematic 10.3..25.3 %); leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
+ss (extracted RC; before LOD, the previous report's netlist; schematic): a21oi_1 8.4 % (5.2;
+19.0), buf_1 9.0 % (6.4; 21.2), dfxtp_1 10.8 % (9.2; 35.5), inv_1 6.2 % (18.8; 19.2), inv_4 9.0 %
+(5.9; 18.1), mux2_1 9.2 % (7.9; 26.3), nand2_1 6.8 % (10.0; 18.3), nor2_1 7.0 % (6.0; 16.6). ff
+(extracted RC; RC without LOD; schematic): a21oi_1 19.1 % (22.6; 11.6), buf_1 19.2 % (22.7;
+10.9), dfxtp_1 19.2 % (19.6; 25.3), inv_1 16.1 % (22.9; 11.8), inv_4 13.2 % (13.6; 10.3),
+mux2_1 17.5 % (18.7; 15.0), nand2_1 17.5 % (19.6; 13.5), nor2_1 16.4 % (21.1; 12.1). What they
+are made of, measured (`corner_movement`: each table read at the fastest input and the heaviest
+and lightest load both corners' grids hold, the corner's value over tt's, shipped against ours):
+the decks take voltage and temperature from the corner's own header (ss 1.60 V / 100 C, ff
+1.95 V / -40 C, the shipped library's operating conditions) and the models from the kit's
+`ss`/`ff` sections, and the shipped tables move from tt further than the kit's devices do --
+ss: rising x1.600 shipped against x1.374 ours, falling x1.911 against x1.550 (ours / shipped
+0.859 and 0.808 at the heavy point), ff: rising x0.748 against x0.884 (1.184), falling x0.685
+against x0.706 (1.029). The schematic moves exactly as the extracted netlist (0.867 / 0.806 at
+ss, 1.185 / 1.029 at ff), so it is the device corner, not the layout: the shipped ss tables come
+from slower devices than the kit's ss section (nfet most), the shipped ff tables from a faster
+pfet than the kit's ff section. Each corner's error is, within 2 points, tt's times that move:
+at the heavy point ss rising -7.1 % (tt +8.1 % x 0.859 gives -7.1 %), falling -15.5 % (+6.3 % x
+0.808: -14.1 %), ff rising +26.3 % (+8.1 % x 1.184: +28.0 %), falling +9.1 % (+6.3 % x 1.029:
++9.4 %). inv_1's 18.8 % at ss was the missing LOD
+(the two runs differ in sa/sb only; inv_1's two gates each sit alone on their diffusion, sa = sb
+= 0.26 um, the strongest LOD of the set; its schematic at ss: cell_rise +14.9 %, the falling
+tables -25.1 / -22.7 %); LOD moves other cells' ss medians up (dfxtp_1 9.2 -> 10.8 %, the one
+over 10 %, no bound at ss): the falling tables' device corner (median over cells -25.5 % at ss)
+is no longer partly cancelled by pull-ups made too slow. The schematic
+is nearer the shipped ff tables than the extraction for the same reason: its missing layout
+(+10..13 %) cancels part of the ff device corner (+19 % rising).
+Leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
 -3.96e-16 W at -40 C and Lucor's leakage reducer refuses it). dfxtp_1 setup/hold at tt by the
-shipped push-out definition: median |ours - shipped| 14.0 ps extracted, 42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks
-inv_1, nand2_1 and a21oi_1 (no ngspice; ~6 s of Magic and Netgen) and runs inv_1 and nand2_1
-against the shipped tables at tt (schematic and extracted RC: 16 decks, 92 s of ngspice analysis
-as recorded on this shared host). `make extracted` exits non-zero while a cell misses the bound.
+shipped push-out definition: median |ours - shipped| 5.6 ps extracted (14.0 ps without LOD),
+42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks inv_1, nand2_1, a21oi_1 and
+buf_1 (no ngspice; ~8-10 s of Magic and Netgen on this host), checks the LOD on them (by hand from the layout)
+and on made-up rects, and runs inv_1, nand2_1 and buf_1 against the shipped tables at tt
+(extracted RC beside the schematic, and inv_1 without LOD: LOD must move its cell_rise by more
+than -10 %; 25 decks, 121 s of ngspice analysis on a fresh cache, 83 s wall with 2 workers on this shared host; before: 16 decks, 92 s). `make extracted` exits non-zero while a cell misses the bound.
 
 **Lucor's own cells, once they have layouts:** put `<cell>.mag` (drawn on the kit's sky130A
 tech, pins labelled as the cell table's, wells VNB/VPB if labelled) in a folder and each
 cell's schematic subcircuit, under the cell's name and with the layout's ports, in one SPICE
 file; `python3 -m lucor.cli extract --layouts DIR --schematic FILE lucor_inv_1 ...` extracts
-and LVS-checks them into `build/extract`, and `lucor.extract.flow.extracted_env(env, cells,
+and LVS-checks them into `build/extract` (each transistor's sa/sb measured on the given `.mag`,
+which must be flat), and `lucor.extract.flow.extracted_env(env, cells,
 extractions)` is a SimEnv in which `characterise()` (and so the Liberty writer and every check)
 runs them from the extracted netlists. The flip-flop's decks need its storage nets labelled
 `S` and `M` (as in `lucor/cells/dff.spice`). `tests/test_extract.py::test_own_cell_input_path`
