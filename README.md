@@ -625,11 +625,11 @@ applied), so each conditional delay is set by `defparam` on the model's conditio
 parameter (Icarus honours the `if` at run time); INTERCONNECT only with `-ginterconnect` (and to
 an output port only when the port is connected, as the testbench does); TIMINGCHECK not at all.
 Bound: 10 % per transition (1 ps floor). Measured at tt: every pipeline transition within
-(504 transitions, worst +7.09 %, median 0.83 %); in counter4, lfsr8 and alu4 57 of 580 transitions
+(504 transitions, worst +7.09 %, median 0.83 %); in counter4, lfsr8 and alu4 35 of 580 transitions
 are outside, every one late: OpenSTA's max view loads each net with its receivers'
-capacitance-range high ends while most receivers hold their outputs (worst +25.9 %, alu4; the
-min view of the same transitions -11.5..+8.6 %, counter4's n24 into a flip-flop's D -26.5 %;
-SPICE between the two views at 33 of 57), and 12 windows where one simulation makes a pulse the
+capacitance-range high ends while most receivers hold their outputs (worst +16.7 %, lfsr8; with
+the earlier TG-input MUX2 alu4 had 27 outside, worst +25.9 %, now 5, +16.6 %; the min view of
+the same transitions -11.5..+8.6 %, counter4's n24 into a flip-flop's D -26.5 %), and 12 windows where one simulation makes a pulse the
 other does not (a gate whose two inputs move in opposite directions within its delay). These are
 rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (3 decks, 40..60 s of ngspice by
 the host's load, ~45 s wall on 3 workers); `make verilog` all twelve designs (580..700 s of

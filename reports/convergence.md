@@ -8,38 +8,38 @@ Chosen settings:
 - setup/hold edge decks: `.option method=trap reltol=1e-05 abstol=1e-13 vntol=1e-07 gmin=1e-16 trtol=0.05`; step cap 499.969 ps (EDGE_TMAX_S, lucor/characterise/sequential.py)
 - checks (reference family, paths, rings, block leakage, dynamic power): `.option method=gear reltol=1e-05 abstol=1e-14 vntol=1e-08 gmin=1e-18`; fixed steps (lucor/reference/deck.py, PATH_STEP_S, RING_STEP_S, DYN_STEP_S)
 
-1708 movements measured, 1 over budget; study wall time 240 s. Cost = ngspice analysis time of the refined run / the chosen settings' run.
+1708 movements measured, 1 over budget; study wall time 132 s. Cost = ngspice analysis time of the refined run / the chosen settings' run.
 
 | family | refinement | worst_move | allowed | of_budget | quantity | cost | ok |
 |---|---|---|---|---|---|---|---|
 | CLK->Q | abstol,vntol/10 | 0.001% | 0.20% | 0.01 | CLK->Q @(0.2823, 0.0009) cell_fall | x1.2 | True |
-| CLK->Q | gmin 0 | 0.000% | 0.20% | 0.00 | CLK->Q @(0.2823, 0.0009) fall_transition | x1.1 | True |
-| CLK->Q | gmin 1e-18 | 0.000% | 0.20% | 0.00 | CLK->Q @(0.2823, 0.0009) cell_rise | x1.1 | True |
-| CLK->Q | gmin stepping off | 0.000% | 0.20% | 0.00 | CLK->Q @(1.5, 0.05) cell_fall | x0.9 | True |
+| CLK->Q | gmin 0 | 0.000% | 0.20% | 0.00 | CLK->Q @(1.5, 0.05) cell_fall | x1.1 | True |
+| CLK->Q | gmin 1e-18 | 0.000% | 0.20% | 0.00 | CLK->Q @(1.5, 0.05) rise_transition | x1.1 | True |
+| CLK->Q | gmin stepping off | 0.000% | 0.20% | 0.00 | CLK->Q @(1.5, 0.05) fall_transition | x0.9 | True |
 | CLK->Q | method | 0.131% | 0.20% | 0.66 | CLK->Q @(0.2823, 0.0009) cell_rise | x0.8 | True |
 | CLK->Q | reltol/10 | 0.012% | 0.20% | 0.06 | CLK->Q @(1.5, 0.05) cell_rise | x1.9 | True |
 | CLK->Q | step/4 | 0.034% | 0.20% | 0.17 | CLK->Q @(1.5, 0.05) cell_rise | x3.8 | True |
 | Monte Carlo FO4 chain | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | FO4 seed 20261216 fall | x1.9 | True |
-| Monte Carlo FO4 chain | gmin 0 | 0.000% | 0.20% | 0.00 | FO4 nominal rise | x1.5 | True |
-| Monte Carlo FO4 chain | gmin 1e-18 | 0.000% | 1.00% | 0.00 | FO4 seed 20261216 power | x1.4 | True |
+| Monte Carlo FO4 chain | gmin 0 | 0.000% | 0.20% | 0.00 | FO4 nominal fall | x1.5 | True |
+| Monte Carlo FO4 chain | gmin 1e-18 | 0.000% | 0.20% | 0.00 | FO4 nominal rise | x1.4 | True |
 | Monte Carlo FO4 chain | gmin stepping off | 0.000% | 1.00% | 0.00 | FO4 seed 20261216 power | x1.2 | True |
 | Monte Carlo FO4 chain | method | 0.098% | 0.20% | 0.49 | FO4 nominal rise | x1.1 | True |
 | Monte Carlo FO4 chain | reltol/10 | 0.180% | 1.00% | 0.18 | FO4 seed 20261216 power | x1.2 | True |
 | Monte Carlo FO4 chain | step/4 | 0.061% | 0.20% | 0.30 | FO4 nominal rise | x4.1 | True |
-| arc (7x7 tables, internal power) | abstol,vntol/10 | 0.001% | 0.24% | 0.00 | lucor_inv_1 A->Y @(0.01, 0.001) cell_rise | x1.9 | True |
-| arc (7x7 tables, internal power) | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_nor2_1 A->Y when !B @(0.0531, 0.005) rise_transition | x1.9 | True |
-| arc (7x7 tables, internal power) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_nor2_1 A->Y when !B @(1.5, 0.0008) fall_transition | x2.0 | True |
-| arc (7x7 tables, internal power) | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_inv_1 A->Y @(0.651, 0.01) cell_rise | x2.4 | True |
-| arc (7x7 tables, internal power) | method | 0.151% | 0.20% | 0.75 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) cell_fall | x2.1 | True |
-| arc (7x7 tables, internal power) | reltol/10 | 0.081% | 1.00% | 0.08 | lucor_mux2_1 A0->Y when !A1&!S @(0.01, 0.02) rise_power | x1.7 | True |
-| arc (7x7 tables, internal power) | step/4 | 0.060% | 0.20% | 0.30 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) rise_transition | x10.7 | True |
-| block leakage operating points | abstol,vntol/10 | 0.000% | 1.00% | 0.00 | block state 0 supply current | x0.9 | True |
-| block leakage operating points | gmin 0 | 0.000% | 1.00% | 0.00 | block state 0 supply current | x0.8 | True |
-| block leakage operating points | gmin 1e-18 | 0.000% | 1.00% | 0.00 | block state 0 supply current | x1.5 | True |
-| block leakage operating points | gmin stepping off | 0.000% | 1.00% | 0.00 | block state 1 supply current | x0.9 | True |
-| block leakage operating points | method | 0.000% | 1.00% | 0.00 | block state 2 supply current | x1.0 | True |
+| arc (7x7 tables, internal power) | abstol,vntol/10 | 0.001% | 0.24% | 0.00 | lucor_inv_1 A->Y @(0.01, 0.001) cell_rise | x2.3 | True |
+| arc (7x7 tables, internal power) | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_nor2_1 A->Y when !B @(0.0531, 0.005) rise_transition | x2.4 | True |
+| arc (7x7 tables, internal power) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_nor2_1 A->Y when !B @(1.5, 0.0008) fall_transition | x2.6 | True |
+| arc (7x7 tables, internal power) | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_inv_1 A->Y @(0.651, 0.01) cell_rise | x2.8 | True |
+| arc (7x7 tables, internal power) | method | 0.080% | 0.20% | 0.40 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) cell_rise | x3.1 | True |
+| arc (7x7 tables, internal power) | reltol/10 | 0.027% | 1.00% | 0.03 | lucor_inv_1 A->Y @(0.01, 0.001) fall_power | x2.2 | True |
+| arc (7x7 tables, internal power) | step/4 | 0.023% | 0.20% | 0.12 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) rise_transition | x10.2 | True |
+| block leakage operating points | abstol,vntol/10 | 0.000% | 1.00% | 0.00 | block state 2 supply current | x1.2 | True |
+| block leakage operating points | gmin 0 | 0.000% | 1.00% | 0.00 | block state 1 supply current | x1.1 | True |
+| block leakage operating points | gmin 1e-18 | 0.000% | 1.00% | 0.00 | block state 0 supply current | x1.1 | True |
+| block leakage operating points | gmin stepping off | 0.000% | 1.00% | 0.00 | block state 3 supply current | x1.0 | True |
+| block leakage operating points | method | 0.000% | 1.00% | 0.00 | block state 4 supply current | x1.0 | True |
 | block leakage operating points | reltol/10 | 0.000% | 1.00% | 0.00 | block state 0 supply current | x1.3 | True |
-| block leakage operating points | step/4 | 0.000% | 1.00% | 0.00 | block state 4 supply current | x1.0 | True |
+| block leakage operating points | step/4 | 0.000% | 1.00% | 0.00 | block state 0 supply current | x1.0 | True |
 | clear-arc decks (CLK low/high, power) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | RESET_B->Q CLK=1 @(0.122475, 0.01494) fall_transition | x1.0 | True |
 | clear-arc decks (CLK low/high, power) | gmin 0 | 0.000% | 0.20% | 0.00 | RESET_B->Q CLK=1 @(0.122475, 0.01494) fall_transition | x1.0 | True |
 | clear-arc decks (CLK low/high, power) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | RESET_B->Q CLK=1 @(0.122475, 0.01494) fall_transition | x0.9 | True |
@@ -54,55 +54,55 @@ Chosen settings:
 | dynamic power | method | 0.004% | 1.00% | 0.00 | dynamic power 2 ns, activity 0.5 | x0.5 | True |
 | dynamic power | reltol/10 | 0.062% | 1.00% | 0.06 | dynamic power 2 ns, activity 0.5 | x1.0 | True |
 | dynamic power | step/4 | 0.031% | 1.00% | 0.03 | dynamic power 2 ns, activity 0.5 | x1.8 | True |
-| hidden power | abstol,vntol/10 | 0.001% | 1.00% | 0.00 | mux2 S hidden @0.01 rise | x1.3 | True |
-| hidden power | gmin 0 | 0.000% | 1.00% | 0.00 | mux2 S hidden @1.5 rise | x1.2 | True |
-| hidden power | gmin 1e-18 | 0.000% | 1.00% | 0.00 | mux2 S hidden @0.122 fall | x1.0 | True |
-| hidden power | gmin stepping off | 0.000% | 1.00% | 0.00 | mux2 S hidden @0.01 rise | x1.1 | True |
-| hidden power | method | 0.559% | 1.00% | 0.56 | mux2 S hidden @0.01 rise | x1.1 | True |
-| hidden power | reltol/10 | 0.023% | 1.00% | 0.02 | mux2 S hidden @0.01 fall | x1.4 | True |
-| hidden power | step/4 | 0.446% | 1.00% | 0.45 | mux2 S hidden @0.01 rise | x4.2 | True |
-| leakage operating points | abstol,vntol/10 | 0.000% | 1.00% | 0.00 | lucor_inv_1 leakage A | x0.7 | True |
+| hidden power | abstol,vntol/10 | 0.001% | 1.00% | 0.00 | mux2 S hidden @0.01 rise | x0.9 | True |
+| hidden power | gmin 0 | 0.000% | 1.00% | 0.00 | mux2 S hidden @0.01 rise | x0.6 | True |
+| hidden power | gmin 1e-18 | 0.000% | 1.00% | 0.00 | mux2 S hidden @1.5 rise | x0.6 | True |
+| hidden power | gmin stepping off | 0.000% | 1.00% | 0.00 | mux2 S hidden @1.5 fall | x0.6 | True |
+| hidden power | method | 0.591% | 1.00% | 0.59 | mux2 S hidden @0.01 rise | x0.8 | True |
+| hidden power | reltol/10 | 0.042% | 1.00% | 0.04 | mux2 S hidden @0.01 fall | x0.7 | True |
+| hidden power | step/4 | 0.587% | 1.00% | 0.59 | mux2 S hidden @0.01 rise | x2.1 | True |
+| leakage operating points | abstol,vntol/10 | 0.000% | 1.00% | 0.00 | lucor_aoi21_1 leakage A1&!A2&B1 | x0.7 | True |
 | leakage operating points | gmin 0 | 0.526% | 1.00% | 0.53 | lucor_nand2_1 leakage !A&!B | x5.1 | True |
 | leakage operating points | gmin 1e-18 | 0.513% | 1.00% | 0.51 | lucor_nand2_1 leakage !A&!B | x0.4 | True |
-| leakage operating points | gmin stepping off | 0.000% | 1.00% | 0.00 | lucor_aoi21_1 leakage !A1&!A2&!B1 | x0.7 | True |
-| leakage operating points | method | 0.000% | 1.00% | 0.00 | lucor_aoi21_1 leakage !A1&A2&B1 | x0.4 | True |
+| leakage operating points | gmin stepping off | 0.000% | 1.00% | 0.00 | lucor_dfxtp_1 leakage D&CLK&Q | x0.7 | True |
+| leakage operating points | method | 0.000% | 1.00% | 0.00 | lucor_aoi21_1 leakage A1&A2&B1 | x0.4 | True |
 | leakage operating points | reltol/10 | 0.004% | 1.00% | 0.00 | lucor_inv_1 leakage !A | x0.9 | True |
 | leakage operating points | step/4 | 0.000% | 1.00% | 0.00 | lucor_aoi21_1 leakage A1&A2&B1 | x1.0 | True |
-| pipeline path (N=2) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | N=2 rise slew u_s2/A | x1.7 | True |
-| pipeline path (N=2) | gmin 0 | 0.000% | 0.20% | 0.00 | N=2 fall slew u_c/D | x1.1 | True |
-| pipeline path (N=2) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | N=2 fall arrival u_s1/Y | x1.4 | True |
-| pipeline path (N=2) | gmin stepping off | 0.000% | 0.20% | 0.00 | N=2 rise slew u_l/Q | x1.7 | True |
-| pipeline path (N=2) | method | 0.048% | 0.20% | 0.24 | N=2 rise slew u_s1/Y | x1.2 | True |
-| pipeline path (N=2) | reltol/10 | 0.019% | 0.20% | 0.09 | N=2 fall slew u_c/D | x1.9 | True |
-| pipeline path (N=2) | step/4 | 0.089% | 0.20% | 0.45 | N=2 rise slew u_s1/Y | x4.5 | True |
+| pipeline path (N=2) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | N=2 rise slew u_s2/A | x1.0 | True |
+| pipeline path (N=2) | gmin 0 | 0.000% | 0.20% | 0.00 | N=2 fall slew u_c/D | x1.0 | True |
+| pipeline path (N=2) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | N=2 fall arrival u_s2/A | x1.0 | True |
+| pipeline path (N=2) | gmin stepping off | 0.000% | 0.20% | 0.00 | N=2 rise arrival u_l/Q | x1.0 | True |
+| pipeline path (N=2) | method | 0.048% | 0.20% | 0.24 | N=2 rise slew u_s1/Y | x1.0 | True |
+| pipeline path (N=2) | reltol/10 | 0.019% | 0.20% | 0.09 | N=2 fall slew u_c/D | x1.0 | True |
+| pipeline path (N=2) | step/4 | 0.089% | 0.20% | 0.45 | N=2 rise slew u_s1/Y | x3.8 | True |
 | pulse-width decks | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk high W 0.16 C->Q | x0.7 | True |
 | pulse-width decks | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk low W 0.14 C->Q | x0.8 | True |
 | pulse-width decks | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk low W 0.14 C->Q | x0.7 | True |
-| pulse-width decks | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk high W 3.0 C->Q | x1.0 | True |
+| pulse-width decks | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_dfrtp_1 clear low W 0.23 C->Q | x1.0 | True |
 | pulse-width decks | method | 0.003% | 0.20% | 0.02 | lucor_dfrtp_1 clear low W 0.23 C->Q | x0.9 | True |
 | pulse-width decks | reltol/10 | 0.003% | 0.20% | 0.01 | lucor_dfrtp_1 clear low W 3.0 C->Q | x1.4 | True |
 | pulse-width decks | step/4 | 0.002% | 0.20% | 0.01 | lucor_dfxtp_1 clk low W 3.0 C->Q | x1.3 | True |
-| reference (independent check family) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) rise_transition | x1.2 | True |
-| reference (independent check family) | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) rise_transition | x1.1 | True |
-| reference (independent check family) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) rise_transition | x1.2 | True |
-| reference (independent check family) | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_inv_1 A->Y @(0.651, 0.01) rise_transition | x1.3 | True |
-| reference (independent check family) | method | 0.187% | 0.62% | 0.30 | lucor_inv_1 A->Y @(0.01, 0.001) fall_transition | x1.3 | True |
-| reference (independent check family) | reltol/10 | 0.094% | 0.62% | 0.15 | lucor_inv_1 A->Y @(0.01, 0.001) fall_transition | x1.0 | True |
-| reference (independent check family) | step/4 | 0.245% | 0.62% | 0.40 | lucor_inv_1 A->Y @(0.01, 0.001) fall_transition | x4.3 | True |
+| reference (independent check family) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) fall_transition | x1.1 | True |
+| reference (independent check family) | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) fall_transition | x1.0 | True |
+| reference (independent check family) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_mux2_1 A0->Y when !A1&!S @(0.2823, 0.0008075) fall_transition | x1.1 | True |
+| reference (independent check family) | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_inv_1 A->Y @(1.5, 0.05) cell_fall | x1.0 | True |
+| reference (independent check family) | method | 0.187% | 0.62% | 0.30 | lucor_inv_1 A->Y @(0.01, 0.001) fall_transition | x1.1 | True |
+| reference (independent check family) | reltol/10 | 0.094% | 0.62% | 0.15 | lucor_inv_1 A->Y @(0.01, 0.001) fall_transition | x1.1 | True |
+| reference (independent check family) | step/4 | 0.245% | 0.62% | 0.40 | lucor_inv_1 A->Y @(0.01, 0.001) fall_transition | x4.1 | True |
 | reference clear-arc decks (CLK low/high) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | RESET_B->Q CLK=0 @(0.01, 0.00122) cell_fall | x1.0 | True |
 | reference clear-arc decks (CLK low/high) | gmin 0 | 0.000% | 0.24% | 0.00 | RESET_B->Q CLK=1 @(0.01, 0.00122) fall_transition | x1.1 | True |
 | reference clear-arc decks (CLK low/high) | gmin 1e-18 | 0.000% | 0.24% | 0.00 | RESET_B->Q CLK=1 @(0.01, 0.00122) fall_transition | x1.3 | True |
-| reference clear-arc decks (CLK low/high) | gmin stepping off | 0.000% | 0.20% | 0.00 | RESET_B->Q CLK=0 @(0.01, 0.00122) fall_transition | x1.0 | True |
+| reference clear-arc decks (CLK low/high) | gmin stepping off | 0.000% | 0.20% | 0.00 | RESET_B->Q CLK=0 @(0.122475, 0.01494) cell_fall | x1.0 | True |
 | reference clear-arc decks (CLK low/high) | method | 0.025% | 0.24% | 0.11 | RESET_B->Q CLK=1 @(0.01, 0.00122) fall_transition | x1.0 | True |
 | reference clear-arc decks (CLK low/high) | reltol/10 | 0.001% | 0.20% | 0.00 | RESET_B->Q CLK=0 @(0.01, 0.00122) fall_transition | x0.9 | True |
 | reference clear-arc decks (CLK low/high) | step/4 | 0.054% | 0.24% | 0.22 | RESET_B->Q CLK=1 @(0.01, 0.00122) fall_transition | x3.8 | True |
-| reference pulse and release decks | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk high W 0.16 C->Q | x0.8 | True |
-| reference pulse and release decks | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk low W 0.14 C->Q | x0.8 | True |
-| reference pulse and release decks | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk low W 0.14 C->Q | x0.9 | True |
-| reference pulse and release decks | gmin stepping off | 0.000% | 0.40% | 0.00 | release T_R-C -0.05 Q peak | x0.8 | True |
+| reference pulse and release decks | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk high W 0.16 C->Q | x0.7 | True |
+| reference pulse and release decks | gmin 0 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk low W 0.14 C->Q | x0.7 | True |
+| reference pulse and release decks | gmin 1e-18 | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk low W 0.14 C->Q | x0.6 | True |
+| reference pulse and release decks | gmin stepping off | 0.000% | 0.20% | 0.00 | lucor_dfxtp_1 clk high W 0.16 C->Q | x0.8 | True |
 | reference pulse and release decks | method | 0.018% | 0.20% | 0.09 | release T_R-C 2.0 C->Q | x0.8 | True |
-| reference pulse and release decks | reltol/10 | 0.007% | 0.20% | 0.03 | lucor_dfrtp_1 clear low W 0.23 C->Q | x1.0 | True |
-| reference pulse and release decks | step/4 | 0.023% | 0.20% | 0.12 | release T_R-C 2.0 C->Q | x3.1 | True |
+| reference pulse and release decks | reltol/10 | 0.007% | 0.20% | 0.03 | lucor_dfrtp_1 clear low W 0.23 C->Q | x0.8 | True |
+| reference pulse and release decks | step/4 | 0.023% | 0.20% | 0.12 | release T_R-C 2.0 C->Q | x4.2 | True |
 | release (recovery/removal) decks | abstol,vntol/10 | 0.001% | 0.20% | 0.00 | release T_R-C -0.012 C->Q | x1.0 | True |
 | release (recovery/removal) decks | gmin 0 | 0.001% | 0.20% | 0.01 | release T_R-C 0.05 C->Q | x0.9 | True |
 | release (recovery/removal) decks | gmin 1e-18 | 0.001% | 0.20% | 0.00 | release T_R-C 2.0 C->Q | x1.2 | True |
@@ -110,17 +110,17 @@ Chosen settings:
 | release (recovery/removal) decks | method | 0.004% | 0.20% | 0.02 | release T_R-C 0.05 C->Q | x1.3 | True |
 | release (recovery/removal) decks | reltol/10 | 0.003% | 0.20% | 0.01 | release T_R-C 0.05 C->Q | x2.2 | True |
 | release (recovery/removal) decks | step/4 | 0.003% | 0.20% | 0.01 | release T_R-C 0.05 C->Q | x1.4 | True |
-| reset pipeline clear path (rstpipe2) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | rstpipe2 clear slew u_c/D | x1.2 | True |
-| reset pipeline clear path (rstpipe2) | gmin 0 | 0.000% | 0.20% | 0.00 | rstpipe2 clear slew u_l/Q | x1.4 | True |
-| reset pipeline clear path (rstpipe2) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | rstpipe2 clear arrival u_s2/A | x1.1 | True |
-| reset pipeline clear path (rstpipe2) | gmin stepping off | 0.000% | 0.20% | 0.00 | rstpipe2 clear slew u_s2/Y | x1.1 | True |
-| reset pipeline clear path (rstpipe2) | method | 0.032% | 0.20% | 0.16 | rstpipe2 clear slew u_s1/A | x1.2 | True |
-| reset pipeline clear path (rstpipe2) | reltol/10 | 0.014% | 0.20% | 0.07 | rstpipe2 clear slew u_s1/A | x1.4 | True |
-| reset pipeline clear path (rstpipe2) | step/4 | 0.072% | 0.20% | 0.36 | rstpipe2 clear slew u_s2/Y | x4.4 | True |
+| reset pipeline clear path (rstpipe2) | abstol,vntol/10 | 0.000% | 0.20% | 0.00 | rstpipe2 clear slew u_c/D | x1.1 | True |
+| reset pipeline clear path (rstpipe2) | gmin 0 | 0.000% | 0.20% | 0.00 | rstpipe2 clear slew u_l/Q | x1.0 | True |
+| reset pipeline clear path (rstpipe2) | gmin 1e-18 | 0.000% | 0.20% | 0.00 | rstpipe2 clear arrival u_s2/A | x1.0 | True |
+| reset pipeline clear path (rstpipe2) | gmin stepping off | 0.000% | 0.20% | 0.00 | rstpipe2 clear arrival u_s2/A | x1.0 | True |
+| reset pipeline clear path (rstpipe2) | method | 0.032% | 0.20% | 0.16 | rstpipe2 clear slew u_s1/A | x1.0 | True |
+| reset pipeline clear path (rstpipe2) | reltol/10 | 0.014% | 0.20% | 0.07 | rstpipe2 clear slew u_s1/A | x1.0 | True |
+| reset pipeline clear path (rstpipe2) | step/4 | 0.072% | 0.20% | 0.36 | rstpipe2 clear slew u_s2/Y | x3.9 | True |
 | ring (5 stages) | abstol,vntol/10 | 0.000% | 1.00% | 0.00 | ring5 disabled leakage | x1.0 | True |
-| ring (5 stages) | gmin 0 | 0.000% | 0.20% | 0.00 | ring5 period | x1.0 | True |
+| ring (5 stages) | gmin 0 | 0.000% | 1.00% | 0.00 | ring5 disabled leakage | x1.0 | True |
 | ring (5 stages) | gmin 1e-18 | 0.000% | 1.00% | 0.00 | ring5 disabled leakage | x0.9 | True |
-| ring (5 stages) | gmin stepping off | 0.000% | 1.00% | 0.00 | ring5 disabled leakage | x0.9 | True |
+| ring (5 stages) | gmin stepping off | 0.000% | 0.20% | 0.00 | ring5 period | x0.9 | True |
 | ring (5 stages) | method | 0.001% | 0.20% | 0.00 | ring5 period | x1.0 | True |
 | ring (5 stages) | reltol/10 | 0.000% | 1.00% | 0.00 | ring5 disabled leakage | x1.0 | True |
 | ring (5 stages) | step/4 | 0.001% | 0.20% | 0.01 | ring5 period | x3.8 | True |

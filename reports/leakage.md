@@ -2,24 +2,24 @@
 
 Block: every Lucor cell (3 copies of each combinational cell, 4 flip-flops incl. a DFF -> 3 FO-2 inverters -> DFF pipeline), lucor/designs/block.py. 52 static states: all zeros, all ones and 50 drawn with a fixed seed (primary inputs and each flip-flop's stored Q). OpenSTA: case analysis on the inputs and on each flip-flop's Q, `report_power` leakage. ngspice: one operating point per state, all states in one session; every net's DC value checked against the logic.
 
-Tolerance 5%. Worst |error| 0.00079% (state 24, inputs 1011010011001, stored 0010); median 0.00043%. The block's leakage is the sum of its cells' because every net sits within microvolts of a rail, so per-state Liberty values add up to the block's operating point.
+Tolerance 5%. Worst |error| 0.00078% (state 0, inputs 0000000000000, stored 0000); median 0.00030%. The block's leakage is the sum of its cells' because every net sits within microvolts of a rail, so per-state Liberty values add up to the block's operating point.
 
 ![histogram](leakage.png)
 
 | state | inputs | stored | sta_nW | spice_nW | err |
 |---|---|---|---|---|---|
-| 0 | 0000000000000 | 0000 | 23.78 | 23.78 | -0.00029% |
-| 1 | 1111111111111 | 1111 | 29.96 | 29.96 | -0.00048% |
-| 2 | 0100110101011 | 0110 | 27.13 | 27.13 | -0.00051% |
-| 3 | 1110011011101 | 1100 | 34.07 | 34.07 | -0.00032% |
-| 4 | 0111011100100 | 1010 | 32.2 | 32.2 | -0.00057% |
-| 5 | 0001000011000 | 0111 | 22.64 | 22.64 | -0.00019% |
-| 6 | 1110110110011 | 0010 | 32.95 | 32.95 | -0.00035% |
-| 7 | 0011101101111 | 0100 | 32.86 | 32.86 | -0.00039% |
-| 8 | 1010011011011 | 1100 | 26.63 | 26.63 | -0.00018% |
-| 9 | 0011001000101 | 1100 | 22.63 | 22.63 | -0.00046% |
-| 10 | 1100110000111 | 0000 | 27.14 | 27.14 | -0.00053% |
-| 11 | 1100100100010 | 0010 | 34.65 | 34.65 | +0.00003% |
+| 0 | 0000000000000 | 0000 | 24.49 | 24.49 | -0.00078% |
+| 1 | 1111111111111 | 1111 | 30.17 | 30.17 | -0.00017% |
+| 2 | 0100110101011 | 0110 | 28.14 | 28.14 | -0.00046% |
+| 3 | 1110011011101 | 1100 | 34.58 | 34.58 | -0.00038% |
+| 4 | 0111011100100 | 1010 | 32.41 | 32.41 | -0.00025% |
+| 5 | 0001000011000 | 0111 | 23.36 | 23.36 | -0.00047% |
+| 6 | 1110110110011 | 0010 | 34.17 | 34.17 | -0.00041% |
+| 7 | 0011101101111 | 0100 | 33.87 | 33.87 | -0.00035% |
+| 8 | 1010011011011 | 1100 | 27.64 | 27.64 | -0.00014% |
+| 9 | 0011001000101 | 1100 | 23.35 | 23.35 | -0.00069% |
+| 10 | 1100110000111 | 0000 | 27.85 | 27.85 | -0.00075% |
+| 11 | 1100100100010 | 0010 | 35.15 | 35.15 | -0.00009% |
 
 (first 12 of 52 states)
 

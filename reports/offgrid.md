@@ -1,8 +1,8 @@
 # Off-grid check: OpenSTA vs an independent SPICE reference
 
-1360 values (35 arcs x 5 points x 4 tables), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). 
+1440 values (37 arcs x 5 points x 4 tables), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). 
 
-Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.46%; outside tolerance: 3.
+Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 7.66%, median 0.48%; outside tolerance: 3.
 
 OpenSTA vs the bilinear interpolation of the written table (table fidelity): worst 0.0052%.
 
@@ -34,6 +34,10 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_dfxtp_1 | cell_rise | 10 | 1.04% | 0.25% | 0 |
 | lucor_dfxtp_1 | fall_transition | 10 | 1.16% | 0.49% | 0 |
 | lucor_dfxtp_1 | rise_transition | 10 | 0.28% | 0.11% | 0 |
+| lucor_dlxtp_1 | cell_fall | 20 | 1.80% | 0.43% | 0 |
+| lucor_dlxtp_1 | cell_rise | 20 | 1.66% | 0.32% | 0 |
+| lucor_dlxtp_1 | fall_transition | 20 | 0.55% | 0.22% | 0 |
+| lucor_dlxtp_1 | rise_transition | 20 | 1.12% | 0.14% | 0 |
 | lucor_ennand_1 | cell_fall | 20 | 3.96% | 0.19% | 0 |
 | lucor_ennand_1 | cell_rise | 20 | 3.65% | 0.04% | 0 |
 | lucor_ennand_1 | fall_transition | 20 | 3.05% | 0.06% | 0 |
@@ -50,10 +54,10 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_inv_4 | cell_rise | 10 | 3.17% | 0.44% | 0 |
 | lucor_inv_4 | fall_transition | 10 | 3.26% | 1.49% | 0 |
 | lucor_inv_4 | rise_transition | 10 | 3.41% | 0.99% | 0 |
-| lucor_mux2_1 | cell_fall | 60 | 2.22% | 0.61% | 0 |
-| lucor_mux2_1 | cell_rise | 60 | 2.89% | 0.49% | 0 |
-| lucor_mux2_1 | fall_transition | 60 | 1.93% | 0.13% | 0 |
-| lucor_mux2_1 | rise_transition | 60 | 2.33% | 0.03% | 0 |
+| lucor_mux2_1 | cell_fall | 60 | 1.99% | 0.65% | 0 |
+| lucor_mux2_1 | cell_rise | 60 | 2.47% | 0.51% | 0 |
+| lucor_mux2_1 | fall_transition | 60 | 1.63% | 0.42% | 0 |
+| lucor_mux2_1 | rise_transition | 60 | 1.58% | 0.13% | 0 |
 | lucor_nand2_1 | cell_fall | 20 | 4.42% | 1.76% | 0 |
 | lucor_nand2_1 | cell_rise | 20 | 4.37% | 1.69% | 0 |
 | lucor_nand2_1 | fall_transition | 20 | 2.92% | 1.17% | 0 |
@@ -79,7 +83,7 @@ OpenSTA vs the bilinear interpolation of the written table (table fidelity): wor
 | lucor_nor2_4 | fall_transition | 20 | 3.25% | 1.73% | 0 |
 | lucor_nor2_4 | rise_transition | 20 | 2.71% | 0.48% | 0 |
 
-Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist in SPICE): 31 arcs, 0 wrong.
+Output level after a rising input (the Liberty's timing_sense as OpenSTA propagates it vs the netlist in SPICE): 32 arcs, 0 wrong.
 
 ## Fitted tables
 
@@ -93,7 +97,7 @@ Tables whose SPICE grid values missed the fit's training set (every grid cell's 
 | lucor_inv_2 A->Y | cell_fall | 10 | 7.32% | 3.90% |
 | lucor_inv_4 A->Y | cell_fall | 10 | 7.04% | 3.61% |
 
-Training: 124 tables, 9 missed a training point (sampled t > 1), 5 fitted; t = worst |error| / bound over the grid and training points:
+Training: 128 tables, 9 missed a training point (sampled t > 1), 5 fitted; t = worst |error| / bound over the grid and training points:
 
 | arc | table | train_points | sampled_t | t_best | fitted |
 |---|---|---|---|---|---|

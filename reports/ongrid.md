@@ -2,7 +2,7 @@
 
 Every timing table value of every arc (the flip-flops' CLK->Q and clear arcs included) at the table's own grid points: characterisation's SPICE value (lucor/characterise/, the sampled value where a fitted table was written) against the reference family (lucor/reference/), which shares no deck builder, template, step rule, measurement or numerical setting with it. 
 
-Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6664 values; delay worst 2.517 %, median 0.0041 %; transition worst 0.301 %, median 0.0043 %; outside: 0.
+Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 7056 values; delay worst 2.517 %, median 0.0037 %; transition worst 0.301 %, median 0.0041 %; outside: 0.
 
 | cell | table | points | worst | median | worst_of_bound | outside |
 |---|---|---|---|---|---|---|
@@ -30,6 +30,10 @@ Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6664 values; delay wor
 | lucor_dfxtp_1 | cell_rise | 49 | 0.082% | 0.005% | 0.16 | 0 |
 | lucor_dfxtp_1 | fall_transition | 49 | 0.033% | 0.005% | 0.03 | 0 |
 | lucor_dfxtp_1 | rise_transition | 49 | 0.024% | 0.003% | 0.02 | 0 |
+| lucor_dlxtp_1 | cell_fall | 98 | 0.153% | 0.004% | 0.31 | 0 |
+| lucor_dlxtp_1 | cell_rise | 98 | 0.131% | 0.004% | 0.26 | 0 |
+| lucor_dlxtp_1 | fall_transition | 98 | 0.071% | 0.006% | 0.07 | 0 |
+| lucor_dlxtp_1 | rise_transition | 98 | 0.047% | 0.003% | 0.05 | 0 |
 | lucor_ennand_1 | cell_fall | 98 | 0.013% | 0.003% | 0.03 | 0 |
 | lucor_ennand_1 | cell_rise | 98 | 0.025% | 0.002% | 0.05 | 0 |
 | lucor_ennand_1 | fall_transition | 98 | 0.045% | 0.003% | 0.04 | 0 |
@@ -46,10 +50,10 @@ Bounds: delay 0.5 %, transition 1 % (0.1 ps under 20 ps). 6664 values; delay wor
 | lucor_inv_4 | cell_rise | 49 | 0.021% | 0.003% | 0.04 | 0 |
 | lucor_inv_4 | fall_transition | 49 | 0.184% | 0.004% | 0.17 | 0 |
 | lucor_inv_4 | rise_transition | 49 | 0.044% | 0.004% | 0.04 | 0 |
-| lucor_mux2_1 | cell_fall | 294 | 0.098% | 0.006% | 0.20 | 0 |
-| lucor_mux2_1 | cell_rise | 294 | 0.128% | 0.006% | 0.26 | 0 |
-| lucor_mux2_1 | fall_transition | 294 | 0.120% | 0.006% | 0.12 | 0 |
-| lucor_mux2_1 | rise_transition | 294 | 0.041% | 0.004% | 0.04 | 0 |
+| lucor_mux2_1 | cell_fall | 294 | 0.043% | 0.003% | 0.09 | 0 |
+| lucor_mux2_1 | cell_rise | 294 | 0.036% | 0.005% | 0.07 | 0 |
+| lucor_mux2_1 | fall_transition | 294 | 0.030% | 0.005% | 0.03 | 0 |
+| lucor_mux2_1 | rise_transition | 294 | 0.033% | 0.003% | 0.03 | 0 |
 | lucor_nand2_1 | cell_fall | 98 | 0.013% | 0.003% | 0.03 | 0 |
 | lucor_nand2_1 | cell_rise | 98 | 0.025% | 0.002% | 0.05 | 0 |
 | lucor_nand2_1 | fall_transition | 98 | 0.045% | 0.003% | 0.04 | 0 |
@@ -85,8 +89,8 @@ Closest to their bound:
 | lucor_nor2_4 B->Y when !A | fall_transition | 0.02305 | 0.002402 | 0.01017 | 0.01019 | -0.179% | -0.01825 | 0.1019 |
 | lucor_inv_2 A->Y | fall_transition | 0.02305 | 0.002441 | 0.009051 | 0.009069 | -0.198% | -0.01797 | 0.1 |
 | lucor_aoi21_1 B1->Y when !A1&!A2 | fall_transition | 0.02305 | 0.000596 | 0.00779 | 0.007809 | -0.231% | -0.01804 | 0.1 |
-| lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 0.6507 | 0.05255 | 0.577 | 0.5765 | +0.092% | 0.5295 | 2.883 |
-| lucor_mux2_1 S->Y when A0&!A1 | cell_fall | 0.2823 | 0.0008075 | 0.1049 | 0.105 | -0.098% | -0.1025 | 0.5248 |
 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 1.5 | 0.000596 | -0.0007919 | -0.0008124 | -2.517% | 0.02045 | 0.1 |
-| lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 0.2823 | 0.05255 | 0.5554 | 0.5547 | +0.128% | 0.7115 | 2.773 |
+| lucor_dlxtp_1 GATE->Q | cell_fall | 0.2823 | 0.07974 | 0.4403 | 0.4398 | +0.130% | 0.5734 | 2.199 |
+| lucor_dlxtp_1 GATE->Q | cell_rise | 0.2823 | 0.0346 | 0.3565 | 0.3561 | +0.131% | 0.4652 | 1.78 |
+| lucor_dlxtp_1 GATE->Q | cell_fall | 0.2823 | 0.002825 | 0.1856 | 0.1853 | +0.153% | 0.2841 | 0.9267 |
 
