@@ -10,24 +10,24 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 
 | corner | check | values | worst | median | outside |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | off-grid cell_fall | 340 | 7.66% | 0.66% | 3 |
-| tt_025C_1v80 | off-grid cell_rise | 330 | 4.37% | 0.27% | 0 |
-| tt_025C_1v80 | off-grid fall_transition | 340 | 5.56% | 0.63% | 0 |
-| tt_025C_1v80 | off-grid rise_transition | 330 | 3.69% | 0.25% | 0 |
+| tt_025C_1v80 | off-grid cell_fall | 370 | 7.66% | 0.65% | 3 |
+| tt_025C_1v80 | off-grid cell_rise | 350 | 4.37% | 0.33% | 0 |
+| tt_025C_1v80 | off-grid fall_transition | 370 | 5.56% | 0.63% | 0 |
+| tt_025C_1v80 | off-grid rise_transition | 350 | 3.69% | 0.28% | 0 |
 | tt_025C_1v80 | paths path_arrival | 18 | 2.36% | 1.44% | 0 |
 | tt_025C_1v80 | paths stage_delay | 126 | 8.05% | 2.56% | 0 |
 | tt_025C_1v80 | paths stage_slew | 126 | 15.58% | 7.39% | 99 |
-| ss_100C_1v60 | off-grid cell_fall | 340 | 4.24% | 1.05% | 0 |
-| ss_100C_1v60 | off-grid cell_rise | 330 | 9.75% | 1.11% | 14 |
-| ss_100C_1v60 | off-grid fall_transition | 340 | 8.24% | 0.92% | 0 |
-| ss_100C_1v60 | off-grid rise_transition | 330 | 4.62% | 0.66% | 0 |
+| ss_100C_1v60 | off-grid cell_fall | 370 | 4.45% | 1.05% | 0 |
+| ss_100C_1v60 | off-grid cell_rise | 350 | 9.75% | 1.03% | 14 |
+| ss_100C_1v60 | off-grid fall_transition | 370 | 8.24% | 0.97% | 0 |
+| ss_100C_1v60 | off-grid rise_transition | 350 | 4.62% | 0.64% | 0 |
 | ss_100C_1v60 | paths path_arrival | 18 | 7.16% | 5.51% | 0 |
 | ss_100C_1v60 | paths stage_delay | 126 | 11.73% | 8.41% | 45 |
 | ss_100C_1v60 | paths stage_slew | 126 | 12.74% | 7.50% | 99 |
-| ff_n40C_1v95 | off-grid cell_fall | 340 | 78.14% | 1.02% | 39 |
-| ff_n40C_1v95 | off-grid cell_rise | 330 | 3.76% | 0.36% | 0 |
-| ff_n40C_1v95 | off-grid fall_transition | 340 | 3.75% | 0.89% | 0 |
-| ff_n40C_1v95 | off-grid rise_transition | 330 | 4.08% | 0.29% | 0 |
+| ff_n40C_1v95 | off-grid cell_fall | 370 | 78.14% | 1.00% | 39 |
+| ff_n40C_1v95 | off-grid cell_rise | 350 | 3.76% | 0.34% | 0 |
+| ff_n40C_1v95 | off-grid fall_transition | 370 | 3.75% | 0.82% | 0 |
+| ff_n40C_1v95 | off-grid rise_transition | 350 | 4.08% | 0.27% | 0 |
 | ff_n40C_1v95 | paths path_arrival | 18 | 2.32% | 1.19% | 0 |
 | ff_n40C_1v95 | paths stage_delay | 126 | 11.84% | 5.71% | 54 |
 | ff_n40C_1v95 | paths stage_slew | 126 | 21.14% | 4.53% | 54 |
@@ -40,13 +40,14 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 | lucor_buf_1 | 2.25% | 2.17% | 1.75% | 1.59% |
 | lucor_buf_2 | 1.84% | 1.51% | 0.96% | 1.06% |
 | lucor_buf_4 | 2.16% | 2.01% | 1.52% | 1.78% |
-| lucor_dfrtp_1 | 1.07% | 0.84% | 1.69% | 0.23% |
+| lucor_dfrtp_1 | 2.41% | 0.84% | 2.81% | 0.23% |
 | lucor_dfxtp_1 | 1.40% | 1.04% | 1.16% | 0.28% |
+| lucor_dlxtp_1 | 1.80% | 1.66% | 0.55% | 1.12% |
 | lucor_ennand_1 | 3.96% | 3.65% | 3.05% | 3.69% |
 | lucor_inv_1 | 3.00% | 3.74% | 2.86% | 3.28% |
 | lucor_inv_2 | 3.90% | 3.44% | 2.58% | 3.43% |
 | lucor_inv_4 | 3.61% | 3.17% | 3.26% | 3.41% |
-| lucor_mux2_1 | 2.22% | 2.89% | 1.93% | 2.33% |
+| lucor_mux2_1 | 1.99% | 2.47% | 1.63% | 1.58% |
 | lucor_nand2_1 | 4.42% | 4.37% | 2.92% | 3.47% |
 | lucor_nand2_2 | 4.22% | 3.72% | 2.58% | 3.29% |
 | lucor_nand2_4 | 4.25% | 3.72% | 3.17% | 3.58% |
@@ -99,13 +100,14 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_buf_1 | 2.44% | 3.17% | 2.57% | 2.93% |
 | lucor_buf_2 | 4.24% | 2.99% | 2.44% | 2.29% |
 | lucor_buf_4 | 4.17% | 3.36% | 4.01% | 1.98% |
-| lucor_dfrtp_1 | 2.20% | 1.98% | 2.19% | 0.64% |
+| lucor_dfrtp_1 | 4.45% | 1.98% | 3.64% | 0.64% |
 | lucor_dfxtp_1 | 2.02% | 1.95% | 1.88% | 0.66% |
+| lucor_dlxtp_1 | 2.90% | 2.77% | 1.90% | 1.72% |
 | lucor_ennand_1 | 2.93% | 4.69% | 3.08% | 4.62% |
 | lucor_inv_1 | 3.08% | 3.70% | 2.28% | 3.14% |
 | lucor_inv_2 | 3.08% | 4.39% | 3.47% | 3.08% |
 | lucor_inv_4 | 3.46% | 4.81% | 2.74% | 3.97% |
-| lucor_mux2_1 | 2.70% | 3.87% | 2.20% | 3.27% |
+| lucor_mux2_1 | 3.90% | 3.64% | 2.59% | 2.79% |
 | lucor_nand2_1 | 3.30% | 7.94% | 4.01% | 3.29% |
 | lucor_nand2_2 | 2.97% | 9.75% | 2.62% | 3.26% |
 | lucor_nand2_4 | 3.26% | 8.27% | 3.82% | 4.00% |
@@ -168,6 +170,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_buf_1 A->Y | cell_fall | 10 | 3.98% | 2.44% |
 | lucor_buf_2 A->Y | rise_transition | 10 | 2.50% | 2.29% |
 | lucor_buf_4 A->Y | rise_transition | 10 | 4.19% | 1.98% |
+| lucor_dlxtp_1 D->Q when GATE | cell_fall | 10 | 3.57% | 2.90% |
 | lucor_ennand_1 A->Y when EN | cell_fall | 10 | 3.47% | 2.93% |
 | lucor_ennand_1 A->Y when EN | fall_transition | 10 | 3.74% | 2.09% |
 | lucor_ennand_1 A->Y when EN | rise_transition | 10 | 4.81% | 4.62% |
@@ -186,14 +189,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_inv_4 A->Y | cell_rise | 10 | 6.88% | 4.81% |
 | lucor_inv_4 A->Y | fall_transition | 10 | 3.81% | 2.74% |
 | lucor_inv_4 A->Y | rise_transition | 10 | 7.66% | 3.97% |
-| lucor_mux2_1 A0->Y when !A1&!S | cell_fall | 10 | 4.90% | 2.70% |
-| lucor_mux2_1 A0->Y when !A1&!S | fall_transition | 10 | 2.20% | 2.20% |
-| lucor_mux2_1 A0->Y when A1&!S | cell_fall | 10 | 4.25% | 1.90% |
-| lucor_mux2_1 A0->Y when A1&!S | fall_transition | 10 | 4.39% | 2.06% |
-| lucor_mux2_1 A1->Y when !A0&S | cell_fall | 10 | 3.06% | 2.29% |
-| lucor_mux2_1 A1->Y when !A0&S | fall_transition | 10 | 1.40% | 1.40% |
-| lucor_mux2_1 A1->Y when A0&S | cell_fall | 10 | 4.72% | 2.50% |
-| lucor_mux2_1 A1->Y when A0&S | fall_transition | 10 | 1.82% | 2.16% |
+| lucor_mux2_1 S->Y when !A0&A1 | rise_transition | 10 | 3.04% | 2.61% |
 | lucor_nand2_1 A->Y when B | cell_fall | 10 | 6.19% | 3.11% |
 | lucor_nand2_1 A->Y when B | fall_transition | 10 | 4.70% | 2.46% |
 | lucor_nand2_1 A->Y when B | rise_transition | 10 | 6.06% | 3.06% |
@@ -251,13 +247,14 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_buf_1 | 2.02% | 1.09% | 2.41% | 1.86% |
 | lucor_buf_2 | 1.86% | 1.36% | 1.00% | 0.71% |
 | lucor_buf_4 | 1.73% | 2.40% | 2.16% | 1.77% |
-| lucor_dfrtp_1 | 1.26% | 0.85% | 1.76% | 0.23% |
+| lucor_dfrtp_1 | 1.99% | 0.85% | 2.94% | 0.23% |
 | lucor_dfxtp_1 | 1.47% | 0.87% | 1.22% | 0.31% |
+| lucor_dlxtp_1 | 2.51% | 2.21% | 1.10% | 1.02% |
 | lucor_ennand_1 | 45.44% | 3.43% | 2.33% | 2.86% |
 | lucor_inv_1 | 9.96% | 3.62% | 3.48% | 2.33% |
 | lucor_inv_2 | 9.57% | 3.35% | 3.36% | 2.66% |
 | lucor_inv_4 | 8.78% | 3.01% | 2.74% | 2.61% |
-| lucor_mux2_1 | 2.43% | 3.67% | 1.91% | 2.72% |
+| lucor_mux2_1 | 2.90% | 3.55% | 1.75% | 2.09% |
 | lucor_nand2_1 | 6.57% | 3.76% | 2.77% | 3.73% |
 | lucor_nand2_2 | 18.08% | 3.10% | 2.69% | 3.09% |
 | lucor_nand2_4 | 16.82% | 3.62% | 3.35% | 3.30% |
@@ -342,7 +339,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | arc | table | points | sampled_worst | fitted_worst |
 |---|---|---|---|---|
 | lucor_buf_1 A->Y | cell_rise | 10 | 3.25% | 1.09% |
-| lucor_mux2_1 S->Y when A0&!A1 | cell_fall | 10 | 4.20% | 2.43% |
+| lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 10 | 2.12% | 2.12% |
 
 ## ff_n40C_1v95: stage delays
 
