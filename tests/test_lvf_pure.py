@@ -160,3 +160,25 @@ def test_opensta_doubles_the_variance_behind_a_parasitic_net():
         a = pocv.arrival("normal", qs)
         stage_var = sum((s["sigma"] * 1e-9) ** 2 for s in pocv.parse_stage_variation(text, edge))
         assert a.sigma ** 2 / stage_var == pytest.approx(2.0, abs=0.002), edge
+
+
+def test_lumped_nets_sum_the_stage_variances(tmp_path):
+    """The reading the pass marks take: each net's SPEF capacitance as a
+    lumped load (pocv.spef_loads).  OpenSTA's arrival variance is then the
+    sum of the stage variances it prints (with the SPEF read: twice, the test
+    above), and the mean stays within 0.5 % of the SPEF reading (measured
+    0.14 %: the star's 20 ohm branches are all it leaves out)."""
+    from lucor.characterise.flow import make_env
+    from lucor.designs.design import Pipeline
+    from lucor.sta import pocv
+    env = make_env()
+    cases = ROOT / "tests" / "cases"
+    assert pocv.spef_loads((cases / "pipe2.spef").read_text(), env.c)[:2] == ["clk", "0.001"]   # 1 fF, pF units
+    spef, _ = pocv.sta_paths(env, Pipeline(2), [SYNTH], tmp_path, "normal", cases, spef=True)
+    lumped, text = pocv.sta_paths(env, Pipeline(2), [SYNTH], tmp_path, "normal", cases, spef=False)
+    for edge, a in lumped.items():
+        stage_var = sum((s["sigma"] * 1e-9) ** 2 for s in pocv.parse_stage_variation(text, edge))
+        assert a.sigma ** 2 / stage_var == pytest.approx(1.0, abs=0.01), edge
+        assert a.mean == pytest.approx(spef[edge].mean, rel=0.005), edge
+    with pytest.raises(pocv.PocvError, match="C_UNIT"):
+        pocv.spef_loads("*D_NET a 1\n", env.c)

@@ -62,8 +62,9 @@ def sta_side(env, libs, workdir: Path, ns, rings, real=(), modes=pocv.MODES, cas
     real = real if has_every_cell(libs) else ()
     for mode in modes:
         for c in real:
-            a = pocv.sta_realpaths(env, libs, c.run.netlist, c.run.work, [c.path], mode)[c.path.pid]
-            rows.append(_row(c.path.pid, c.path.end_edge, mode, True, a))
+            for spef in (True, False):
+                a = pocv.sta_realpaths(env, libs, c.run.netlist, c.run.work, [c.path], mode, spef)[c.path.pid]
+                rows.append(_row(c.path.pid, c.path.end_edge, mode, spef, a))
         for n in ns:
             for spef in (True, False):
                 arr, _ = pocv.sta_paths(env, Pipeline(n), libs, workdir, mode, cases, spef)

@@ -29,7 +29,7 @@ def plot(samples: pd.DataFrame, cmp: pd.DataFrame | None, png: Path, sta_label: 
         ax.plot(t, norm.pdf(t, x.mean(), x.std(ddof=1)), color="black", lw=1, ls="--")
         if cmp is not None:
             s = cmp[(cmp.design == design) & (cmp.edge == edge) & (cmp["mode"] == "normal")]
-            s = s[s.spef] if s.spef.any() else s
+            s = s[~s.spef] if (~s.spef).any() else s      # the pass-mark reading (lumped nets)
             if len(s):
                 ax.axvline(s.sta_mean.iloc[0], color="#c0392b", lw=1)
                 ax.axvline(s.sta_q3.iloc[0], color="#c0392b", lw=1, ls=":")
@@ -186,16 +186,18 @@ def _comparison_lines(cmp: pd.DataFrame) -> list:
              "the two laps' in quadrature.", "",
              "Measured on OpenSTA 3.1 (tests/test_lvf_pure.py keeps it on saved output): with the pipelines' SPEF "
              "read, the arrival's variance behind a net is twice the sum of the stage variances `report_checks "
-             "-fields variation` prints (without parasitics: the sum), so the paths are also timed without their "
-             "SPEF below -- a diagnostic of sigma only: without the nets' capacitance the means are not the "
-             "path's.", ""]
+             "-fields variation` prints (without parasitics: the sum). With each net's SPEF capacitance as a "
+             "lumped load instead (`set_load`, lucor/sta/pocv.py spef_loads) the variance is the sum and the mean "
+             "moves 0.14 % (pipe2; the star's 20 ohm branches are what it leaves out), so the pass marks take the "
+             "paths with lumped nets; the SPEF reading is shown beside them.", ""]
     for mode in ("normal", "skew_normal"):
         m = cmp[cmp["mode"] == mode]
         ring = m.edge == "period"
-        for spef, c in ((True, m[m.spef | ring]), (False, m[~m.spef & ~ring])):
+        for spef, c in ((False, m[~m.spef]), (True, m[m.spef & ~ring])):
             if not len(c):
                 continue
-            what = "paths with their SPEF, and the rings" if spef else "paths without parasitics (a diagnostic)"
+            what = ("paths with their SPEF (OpenSTA's doubled variance, beside)" if spef
+                    else "paths with each net's capacitance lumped, and the rings (the pass marks)")
             lines += [f"### `{mode}`, {what}", "",
                       f"Outside the pass marks: mean {int((~c.ok_mean).sum())}, sigma {int((~c.ok_sigma).sum())} of "
                       f"{len(c)}; worst |error| mean {100 * c.err_mean.abs().max():.2f} %, sigma "

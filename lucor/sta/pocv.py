@@ -23,7 +23,12 @@ What OpenSTA gives (measured on tests/cases/synthetic_lvf_tt.lib):
 * With the pipelines' SPEF read, `normal` mode's arrival variance behind a
   net is twice the sum of the stage variances report_checks prints (pipe2
   rise: 8.771, 1.835, 2.619 ps -> 13.202 ps); without parasitics it is the
-  sum.  sta_paths(spef=False) gives the second reading.
+  sum.  With each net's SPEF capacitance as a lumped load instead
+  (`set_load`, spef_loads) it is the sum as well (pipe2 rise, synthetic
+  library: 9.34 ps against sqrt(8.8^2 + 1.9^2 + 2.6^2) = 9.37 ps printed),
+  and the mean moves 0.14 % from the SPEF reading (265.37 vs 265.01 ps: the
+  star's 20 ohm branches are all it leaves out).  sta_paths(spef=False) and
+  sta_realpaths(spef=False) give that reading ("lumped").
 """
 from __future__ import annotations
 
@@ -94,6 +99,26 @@ def arrival(mode: str, quantiles) -> Arrival:
     raise PocvError(f"unknown pocv mode {mode!r} (one of {MODES})")
 
 
+_D_NET = re.compile(r"^\*D_NET\s+(\S+)\s+([-0-9.eE+]+)", re.M)
+_C_UNIT = re.compile(r"^\*C_UNIT\s+([0-9.eE+-]+)\s+(FF|PF|F)\b", re.M | re.I)
+_C_SCALE = {"FF": 1e-15, "PF": 1e-12, "F": 1.0}
+
+
+def spef_loads(text: str, lib_cap_f: float) -> list:
+    """[net, capacitance, ...] (library units, `lib_cap_f` farads each): each
+    *D_NET's total capacitance, for set_load where the SPEF is not read."""
+    unit = _C_UNIT.search(text)
+    if not unit:
+        raise PocvError("SPEF without a *C_UNIT line")
+    scale = float(unit.group(1)) * _C_SCALE[unit.group(2).upper()] / lib_cap_f
+    out = []
+    for net, cap in _D_NET.findall(text):
+        out += [net, f"{float(cap) * scale:.9g}"]
+    if not out:
+        raise PocvError("SPEF without a *D_NET")
+    return out
+
+
 _POCV = re.compile(r"^LUCOR_POCV (\S+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
 _LAP = re.compile(r"^LUCOR_LAP ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
 
@@ -141,19 +166,22 @@ def parse_laps(text: str) -> dict:
 
 def sta_paths(env, pipe, libs, workdir: Path, mode: str, cases: Path | None = None, spef: bool = True) -> tuple:
     """{edge: Arrival} (s) of pipeline `pipe` at the capturing D, and the raw
-    output; with `spef` False the nets' parasitics are not read."""
+    output; with `spef` False the SPEF is not read and each net's SPEF
+    capacitance is a lumped load instead (module docstring)."""
     from ..correlate.paths import CLOCK_PERIOD_NS, EDGES
-    work = Path(workdir).resolve() / f"{pipe.top}_{mode}{'' if spef else '_nospef'}"
+    work = Path(workdir).resolve() / f"{pipe.top}_{mode}{'' if spef else '_lumped'}"
     work.mkdir(parents=True, exist_ok=True)
     src = Path(cases).resolve() if cases is not None else work
     if cases is None:
         (work / f"{pipe.top}.v").write_text(pipe.verilog())
         (work / f"{pipe.top}.spef").write_text(pipe.spef())
     slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    spef_path = src / f"{pipe.top}.spef"
+    extra = {} if spef else dict(loads=spef_loads(spef_path.read_text(), env.c))
     out = run_sta("pocv_paths.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(src / f"{pipe.top}.v"),
-                                         top=pipe.top, spef=str(src / f"{pipe.top}.spef") if spef else "",
+                                         top=pipe.top, spef=str(spef_path) if spef else "",
                                          period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew, edges=list(EDGES),
-                                         endpoint="u_c/D", mode=mode, quantiles=list(QUANTILES)), work)
+                                         endpoint="u_c/D", mode=mode, quantiles=list(QUANTILES), **extra), work)
     qs = parse_path_quantiles(out)
     return {e: arrival(mode, qs[e]) for e in EDGES}, out
 
@@ -177,18 +205,21 @@ def sta_ring(env, ring, libs, workdir: Path, mode: str) -> tuple:
     return dict(lap_rise=rise, lap_fall=fall, period=arrival(mode, period)), out
 
 
-def sta_realpaths(env, libs, netlist, work: Path, paths, mode: str) -> dict:
+def sta_realpaths(env, libs, netlist, work: Path, paths, mode: str, spef: bool = True) -> dict:
     """{pid: Arrival} of real-logic paths (lucor.correlate.realpaths
-    TimedPath, max delay) in design `netlist` (its Verilog and SPEF in `work`)."""
+    TimedPath, max delay) in design `netlist` (its Verilog and SPEF in
+    `work`); with `spef` False each net's SPEF capacitance lumped (sta_paths)."""
     from ..correlate.realpaths import CLOCK_PERIOD_NS
     from ..designs.realdesign import CLOCK
     specs = [[p.pid, p.delay, "-from" if p.start == CLOCK else f"-{p.from_edge}_from", p.from_pin,
               f"-{p.end_edge}_to", p.endpoint] for p in paths]
     slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    spef_path = Path(work) / f"{netlist.top}.spef"
+    extra = {} if spef else dict(loads=spef_loads(spef_path.read_text(), env.c))
     out = run_sta("pocv_realpaths.tcl", dict(
         libs=[str(Path(x).resolve()) for x in libs], verilog=str(work / f"{netlist.top}.v"), top=netlist.top,
-        spef=str(work / f"{netlist.top}.spef"), clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
-        data_inputs=[x for x in netlist.inputs if x != CLOCK], mode=mode, quantiles=list(QUANTILES), paths=specs),
-        Path(work) / f"sta_pocv_{mode}")
+        spef=str(spef_path) if spef else "", clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
+        data_inputs=[x for x in netlist.inputs if x != CLOCK], mode=mode, quantiles=list(QUANTILES), paths=specs,
+        **extra), Path(work) / f"sta_pocv_{mode}{'' if spef else '_lumped'}")
     qs = parse_path_quantiles(out)
     return {p.pid: arrival(mode, qs[p.pid]) for p in paths}
