@@ -97,7 +97,7 @@ def test_clear_internal_power(characterised):
     back, measured -1.2 fJ against the assert's 12.5 fJ)."""
     _, data, _, _ = characterised
     d = data[DFR]
-    _, pins = _pins(_lib(characterised))
+    _, pins = cell_pins(_lib(characterised))
     (rel_r, ass_f) = d.flipflop.input_power["RESET_B"]
     (ip,) = pins["RESET_B"].get_groups("internal_power")
     for kind, want in (("rise_power", rel_r), ("fall_power", ass_f)):
