@@ -23,14 +23,26 @@ def cmd_lib(args):
     from .liberty.cells import write_cell_libraries
     t0 = time.perf_counter()
     stats = RunStats()
+    lvf = RunStats()
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, stats, args.cells)
+        if not args.no_lvf:
+            from .characterise.lvf import characterise_lvf
+            from .sim import progress
+            progress.stage("lib: variation (LVF)")
+            characterise_lvf(env, data, ex, stats=lvf)
     paths = write_cell_libraries(env, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
     for p in paths:
         print(f"wrote {p}")
-    print(f"decks {stats.decks} (cached {stats.cached}, simulated {stats.decks - stats.cached}), "
-          f"points {stats.points}, ngspice analysis time of the simulated decks {stats.sim_time:.1f} s "
-          f"(cached decks had taken {stats.cached_time:.1f} s), wall {time.perf_counter() - t0:.1f} s")
+    for what, st in (("nominal", stats), ("variation (LVF)", lvf)):
+        if st.decks:
+            print(f"{what}: decks {st.decks} (cached {st.cached}, simulated {st.decks - st.cached}), "
+                  f"ngspice analysis time of the simulated decks {st.sim_time:.1f} s "
+                  f"(cached decks had taken {st.cached_time:.1f} s)")
+    if lvf.decks:
+        print(f"variation / nominal ngspice time (all decks, as recorded): "
+              f"{(lvf.sim_time + lvf.cached_time) / (stats.sim_time + stats.cached_time):.2f}")
+    print(f"wall {time.perf_counter() - t0:.1f} s")
 
 
 def _characterise(args, ex, stats=None, names=None):
@@ -410,6 +422,7 @@ def _command_options(name: str, p) -> None:
     """The options only some commands take."""
     if name == "lib":
         p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
+        p.add_argument("--no-lvf", action="store_true", help="leave out the variation (LVF) tables")
         p.add_argument("cells", nargs="*")
     elif name == "offgrid":
         p.add_argument("--cells", nargs="+", default=None, help="only these cells (default: every cell)")

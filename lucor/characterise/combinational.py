@@ -12,6 +12,7 @@ from __future__ import annotations
 
 import itertools
 import math
+import re
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -98,20 +99,28 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
     `edges`, none elsewhere.  Times in ps to 4 decimals (0.1 fs)."""
     if len(edges) > 2:
         raise ValueError("at most two output edges per point")
+    windows = []
+    for t50, r in edges:
+        h = edge_step(r, scale)
+        windows.append((t50 - EDGE_SPAN * abs(r), int(math.ceil(2 * EDGE_SPAN * abs(r) / h)), h))
+    return window_breaks_line(tstop, windows, 2)
+
+
+def window_breaks_line(tstop: float, windows, n_windows: int) -> str:
+    """`alter` lines of n_windows x BRK_SOURCES breakpoint sources (named
+    vbrk<k><m>): window k's corners at lo + j h, j = 0..n, for (lo, n, h) of
+    `windows` (none for the windows not given or None)."""
     lines = []
-    for k in (1, 2):
+    for k in range(1, n_windows + 1):
         ts = []
-        if k <= len(edges):
-            t50, r = edges[k - 1]
-            h = edge_step(r, scale)
-            n = int(math.ceil(2 * EDGE_SPAN * abs(r) / h))
-            lo = t50 - EDGE_SPAN * abs(r)       # (the same floats as lo + j * h written out)
+        if k <= len(windows) and windows[k - 1] is not None:
+            lo, n, h = windows[k - 1]       # (the same floats as lo + j * h written out)
             ts = [t for t in [lo + j * h for j in range(n + 1)] if 0 < t < tstop]
         per = max(1, math.ceil(len(ts) / BRK_SOURCES))
         for m in range(BRK_SOURCES):
             chunk = ts[m * per:(m + 1) * per]
             if len(chunk) + 2 > MAX_PWL_PAIRS:
-                raise ValueError(f"{len(ts)} breakpoints on one edge: more than {BRK_SOURCES} sources of "
+                raise ValueError(f"{len(ts)} breakpoints in one window: more than {BRK_SOURCES} sources of "
                                  f"{MAX_PWL_PAIRS} corners, which ngspice would ignore")
             body = " ".join([f"{t * 1e12:.4f}p 0" for t in [0.0] + chunk + [tstop]])
             lines.append(f"alter @vbrk{k}{m}[pwl] = [ {body} ]")
@@ -240,18 +249,20 @@ def arc_edges(env: SimEnv, arc: Arc, points: list, result) -> dict:
     return out
 
 
-def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=None) -> list:
+def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=None, times=None) -> list:
     """The two-run step rule for any deck family.  jobs: [(what, points,
     tag)]; build(what, points, tag, edges) -> Deck; edges_of(what, points,
     result) -> {point index: [(t50, 20-80 time)]} for the points whose
     output edges ask for a finer step than the ramp rule gave.  Returns per
     job ({key: values} with the refined points' values in place, the first
-    deck's name)."""
+    deck's name); `times` (a list), if given, receives per job the ngspice
+    time of its decks (as recorded, cached or not)."""
     decks = [build(w, pts, tag, None) for w, pts, tag in jobs]
     first = run_decks(decks, executor, cache)
     if stats is not None:
         stats.add(first)
     merged = [dict(r.values) for r in first]
+    spent = [r.sim_time for r in first]
     second, where = [], []
     for j, ((w, pts, tag), res) in enumerate(zip(jobs, first)):
         edges = edges_of(w, pts, res)
@@ -264,8 +275,13 @@ def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=No
         if stats is not None:
             stats.add(res2)
         for (j, idx), r in zip(where, res2):
-            for k, i in enumerate(idx):
-                merged[j][f"p{i}"] = r[f"p{k}"]
+            spent[j] += r.sim_time
+            for key, vals in r.values.items():
+                # a point's keys: p<k>, or p<k> and a suffix that starts with a non-digit (p<k>e1n0)
+                m = re.fullmatch(r"p(\d+)(\D.*)?", key)
+                merged[j][f"p{idx[int(m.group(1))]}{m.group(2) or ''}"] = vals
+    if times is not None:
+        times.extend(spent)
     return list(zip(merged, (d.name for d in decks)))
 
 

@@ -1,7 +1,8 @@
 """Shared pieces of deck planning: arcs, unit conversion, ramps."""
 from __future__ import annotations
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 from ..cells.table import Cell, evaluate, get_cell, render_netlist, sensitising_states, when_string
 from ..kit import Corner
@@ -70,6 +71,20 @@ class SimEnv:
         """The cell an arc names (an environment of netlists not ours --
         lucor/extract/netlist.py -- knows cells beyond the cell table)."""
         return get_cell(name)
+
+
+def mismatch_env(env: SimEnv, seed: int | None) -> SimEnv:
+    """The environment whose model file fixes the mismatch draw (`seed`):
+    `.option seed=<seed>`, then the kit's `<section>_mm` section (mismatch
+    on); `seed` None: `env` itself (the nominal models)."""
+    from ..sim.runner import model_file, model_include
+    if seed is None:
+        return env
+    cache = Path(env.models).parent.parent        # the cache the nominal models live in
+    mm = model_include(f"{env.corner.model_section}_mm", cache)
+    text = f"* lucor: mismatch sample, seed {seed}\n.option seed={seed}\n.include {mm}\n"
+    path = model_file(f"{env.corner.model_section}_mm_seed{seed}", text, cache)
+    return replace(env, models=str(path))
 
 
 def combinational_arcs(cell: Cell) -> list:

@@ -35,6 +35,10 @@ class CellData:
     pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
     flipflop: "FlipFlopResult" = None               # sequential cells only
     hidden: list = field(default_factory=list)      # HiddenResult (input internal power)
+    # variation (LVF, lucor/characterise/lvf.py): timing group -> {quantity:
+    # lvf.LvfTable}; the group is a combinational arc (common.Arc), "clkq" or
+    # "clear"; empty when the library is written without variation
+    lvf: dict = field(default_factory=dict)
 
 
 @dataclass(frozen=True)

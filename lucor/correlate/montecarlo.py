@@ -23,7 +23,6 @@ to the last digit.
 from __future__ import annotations
 
 import concurrent.futures as cf
-from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -31,9 +30,9 @@ import pandas as pd
 
 from ..cells.table import CELLS
 from ..characterise import sequential as seq
-from ..characterise.common import SimEnv, fmt, off_level
+from ..characterise.common import SimEnv, fmt, mismatch_env as sample_setup, off_level
 from ..characterise.leakage import reduce_states, states_deck
-from ..sim.runner import Deck, model_file, model_include, render_template, run_decks
+from ..sim.runner import Deck, render_template, run_decks
 
 BASE_SEED = 20261216
 # Step of the FO4 chain (tstep; ngspice caps its internal step at it), times
@@ -56,18 +55,6 @@ THESIS = {                     # thesis ch. 13 (90 nm, 1.2 V, 110 C; 2500 / 1000
     "tgmsff_latency_spread": (0.30, "sec. 13.4, Fig. 13.8: TG-MSFF -2 sigma to +2 sigma latency"),
     "sdff_setup_margin_ps": (4.0, "sec. 13.3.2, Fig. 13.6: extra setup margin for 99% capture (pulsed SDFF)"),
 }
-
-
-def sample_setup(env: SimEnv, seed: int | None) -> SimEnv:
-    """A Setup whose model file fixes the mismatch draw (`seed`), or the
-    nominal typical models (`seed` None)."""
-    if seed is None:
-        return env
-    cache = Path(env.models).parent.parent        # the cache the nominal models live in
-    mm = model_include(f"{env.corner.model_section}_mm", cache)
-    text = f"* lucor: mismatch sample, seed {seed}\n.option seed={seed}\n.include {mm}\n"
-    path = model_file(f"{env.corner.model_section}_mm_seed{seed}", text, cache)
-    return replace(env, models=str(path))
 
 
 def seeds(n: int = N_SAMPLES, base: int = BASE_SEED) -> list:

@@ -12,7 +12,7 @@ from ..characterise.flow import CellData
 from ..characterise.sequential import clear_pin, inactive_level
 from .build import (CONSTRAINT_VARS, DELAY_VARS, POWER_IN_VARS, POWER_OUT_VARS, PULSE_VARS, add_pg_pins,
                     library_header, nldm, provenance_comment)
-from .model import DIGITS, Group, num, write_liberty_file
+from .model import DIGITS, Attr, Group, num, write_liberty_file
 
 
 def cell_group(env: SimEnv, d: CellData) -> Group:
@@ -77,13 +77,37 @@ def input_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
 
 
 def _nldm_tables(env: SimEnv, d: CellData, t: Group, result,
-                 kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition")):
-    """NLDM tables `kinds` of `result` (an arc's, CLK->Q's, the clear's) into timing group `t`."""
+                 kinds=("cell_rise", "rise_transition", "cell_fall", "fall_transition"), lvf_key=None):
+    """NLDM tables `kinds` of `result` (an arc's, CLK->Q's, the clear's) into
+    timing group `t`, and their variation tables where d.lvf holds `lvf_key`."""
     corner = env.corner
     shape = (len(corner.transition_grid), len(d.loads))
     tmpl = corner.template_for(DELAY_VARS, shape).name
     for kind in kinds:
         nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(getattr(result, kind)).reshape(shape))
+    var = d.lvf.get(lvf_key) if lvf_key is not None else None
+    if var:
+        for kind in kinds:
+            lvf_tables(t, kind, tmpl, corner.transition_grid, d.loads, var[kind])
+
+
+# LVF table names by NLDM table: cell_rise -> ocv_sigma_cell_rise, ...,
+# rise_transition -> ocv_sigma_rise_transition (the names OpenSTA 3.1 reads).
+LVF_MOMENTS = (("ocv_sigma", "sigma"), ("ocv_std_dev", "sigma"), ("ocv_mean_shift", "mean_shift"),
+               ("ocv_skewness", "skewness"))
+
+
+def lvf_tables(t: Group, kind: str, tmpl: str, index_1, index_2, var):
+    """The variation of NLDM table `kind` (an lvf.LvfTable): ocv_sigma_<kind>
+    (sigma_type early_and_late: one sigma for both sides; `set_pocv_mode
+    normal`), and the skew-normal description ocv_std_dev_ / ocv_mean_shift_ /
+    ocv_skewness_<kind> (`skew_normal`), all on the NLDM table's own template
+    and index."""
+    shape = (len(index_1), len(index_2))
+    for name, attr in LVF_MOMENTS:
+        g = t.table(f"{name}_{kind}", tmpl, index_1, index_2, np.asarray(getattr(var, attr)).reshape(shape).tolist())
+        if name == "ocv_sigma":
+            g.items.insert(0, Attr("sigma_type", "early_and_late"))
 
 
 def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
@@ -97,7 +121,7 @@ def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
         t.attr("related_pin", cell.ff["clocked_on"], quoted=True)
         t.attr("timing_sense", "non_unate")
         t.attr("timing_type", "rising_edge")
-        _nldm_tables(env, d, t, d.flipflop.clkq)
+        _nldm_tables(env, d, t, d.flipflop.clkq, lvf_key="clkq")
         clear_timing_group(env, d, pg)
         output_power_groups(env, d, p.name, pg)
         return
@@ -112,7 +136,7 @@ def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
         if n_states > 1:
             t.attr("when", a.arc.when, quoted=True)
             t.attr("sdf_cond", a.arc.when.replace("!", "~").replace("&", " & "), quoted=True)
-        _nldm_tables(env, d, t, a)
+        _nldm_tables(env, d, t, a, lvf_key=a.arc)
     output_power_groups(env, d, p.name, pg)
 
 
@@ -275,7 +299,7 @@ def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
     t.attr("related_pin", pin, quoted=True)
     t.attr("timing_sense", "positive_unate" if inactive_level(d.cell, pin) else "negative_unate")
     t.attr("timing_type", "clear")
-    _nldm_tables(env, d, t, cl, ("cell_fall", "fall_transition"))
+    _nldm_tables(env, d, t, cl, ("cell_fall", "fall_transition"), lvf_key="clear")
 
 
 def release_groups(env: SimEnv, d: CellData, pin: str, pg: Group):

@@ -167,9 +167,9 @@ def _arc_label(cell_name, pin, output, state) -> str:
 
 
 def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
-           instances: list, numerics: Numerics) -> tuple:
+           instances: list, numerics: Numerics, subckt: str | None = None) -> tuple:
     """instances: [(Instance, {port: net-or-None}, {net: volts}, [initial lines], expected)]
-    -> (deck text, meta)."""
+    -> (deck text, meta).  subckt: the cell's netlist (default: render_netlist)."""
     vdd = corner.voltage
     lines, initial, vectors, meta_inst = [], [], [], []
     for inst, conns, statics, ic, _exp in instances:
@@ -205,7 +205,7 @@ def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
             "instances": meta_inst}
     text = render("arc.sp", title=title, meta=json.dumps(meta, separators=(",", ":")),
                   models=models, temp=_num(corner.temperature), options=numerics.options(),
-                  subckt=render_netlist(cell).strip(), instances="\n".join(lines),
+                  subckt=(subckt or render_netlist(cell)).strip(), instances="\n".join(lines),
                   initial="\n".join(initial), tmax=_num(STEP_S * numerics.step_scale),
                   tstop=_num(tstop), wavefile=WAVEFILE, vectors=" ".join(vectors))
     return text, meta
@@ -323,6 +323,52 @@ def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: N
         out.append(RefDeck(_deck(title, text, len(insts)), slew,
                            tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
     return out
+
+
+def mc_arc_deck(corner: Corner, models: str, cell_name: str, pin: str, output: str, state, slew: float,
+                load: float, copies: int, numerics: Numerics = CHECK) -> RefDeck:
+    """A Monte Carlo sample of one combinational arc at one point (slew,
+    load), the check of the LVF tables: `copies` copies of the cell per input
+    edge, each with its own sources and load as every reference instance
+    (so each its own mismatch draw; `models` is a mismatch seed file), every
+    device multiplier written out as separate instances (k fingers, k draws:
+    lucor.characterise.lvf.unroll_multipliers)."""
+    from ..characterise.lvf import unroll_multipliers
+    cell = get_cell(cell_name)
+    state = _normalise_state(cell, pin, output, state)
+    arc = _arc_label(cell_name, pin, output, state)
+    fn = cell.pin(output).function
+    lo, hi = (int(evaluate(fn, {**dict(state), pin: b})) for b in (0, 1))
+    if lo == hi:
+        raise ReferenceDeckError(f"{arc}: state does not sensitise the arc (output stays {lo})")
+    insts = []
+    for k in range(2 * copies):
+        rising = k < copies
+        conns = {p: p.lower() for p in cell.inputs}
+        conns.update({pin: "in", output: "out"})
+        insts.append((Instance(f"i{k}", float(load), rising), conns, {p.lower(): corner.voltage * v for p, v in state},
+                      [], (lo, hi) if rising else (hi, lo)))
+    title = f"ref MC {arc} slew {slew:g} load {load:g} x{copies} models {Path(models).name}"
+    text, _ = _build(corner, models, cell, title, float(slew), insts, numerics,
+                     unroll_multipliers(render_netlist(cell)))
+    return RefDeck(_deck(title, text, len(insts)), float(slew), tuple(i[0] for i in insts),
+                   tuple(i[4] for i in insts))
+
+
+def mc_samples(rd: RefDeck, res, vdd: float) -> dict:
+    """{cell_rise, cell_fall, rise_transition, fall_transition: samples}
+    of an mc_arc_deck run (rise/fall = OUTPUT edge); each instance's output
+    direction is checked against the function."""
+    out = {k: [] for k in ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+    for j, (inst, (before, after)) in enumerate(zip(rd.instances, rd.expected)):
+        s0, s1 = res["out_start"][j] > vdd / 2, res["out_end"][j] > vdd / 2
+        if (int(s0), int(s1)) != (before, after) or (res["out_rise"][j] == 1.0) != bool(after):
+            raise SimulationError(rd.deck.name, f"instance {inst.name}: output went {res['out_start'][j]:.3g} -> "
+                                  f"{res['out_end'][j]:.3g} V, the function says {before} -> {after}")
+        edge = "rise" if after else "fall"
+        out[f"cell_{edge}"].append(res["delay"][j])
+        out[f"{edge}_transition"].append(res["transition"][j])
+    return {k: np.asarray(v) for k, v in out.items()}
 
 
 def _deck(title: str, text: str, n: int) -> Deck:

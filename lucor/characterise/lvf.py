@@ -1,0 +1,547 @@
+"""Liberty Variation Format (LVF) from Monte Carlo with the kit's mismatch models.
+
+A deck holds `n` copies of the cell side by side on one ideal input ramp
+(lucor/decks/templates/lvf_arc.sp), each copy its own output node and load.
+The kit's `*_mm` sections draw the threshold mismatch (`AGAUSS` in each
+device subcircuit's parameters) per subcircuit instance when ngspice
+expands the netlist, so one deck gives `n` independent samples, and the
+per-sample model file (`.option seed`, common.mismatch_env) fixes the draw:
+the same seed gives the same numbers.  tests/test_lvf.py measures both
+(the copies' delays are uncorrelated; a seed repeats to the last digit).
+
+A device written with a multiplier m = k (the drive ladder's xk cells) is
+one instance to ngspice: one draw, scaled by 1/sqrt(l w mult) with the
+subcircuit's own mult = 1, so its spread would be x1's (measured:
+tests/test_lvf.py, `multiplier_study`).  The LVF decks therefore write
+every m = k device out as k instances of m = 1 (`unroll_multipliers`),
+each its own draw: k fingers, k draws, as on silicon.
+
+Each point (input transition, load) runs as the nominal arc decks do: the
+input rises in one transient from its DC operating point, then falls in
+another; the step rule is the nominal one (combinational.step_for), and a
+point whose ramp step is coarser than its copies' fastest output edge asks
+for is run again with breakpoints across the window holding every copy's
+edge (the two-run rule of combinational.run_refined).
+"""
+from __future__ import annotations
+
+import math
+import re
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from ..sim.runner import Deck, echo_fields, render_template
+from .combinational import EDGE_SPAN, edge_pair, edge_step, run_refined, window_breaks_line
+from .sequential import STATE_NODE
+from .common import Arc, CharacterisationError, SimEnv, fmt, mismatch_env, off_level, predicted_output
+
+MEAS_FIELDS = echo_fields("lvf_meas.sp")      # y0 y1 d s, per copy and edge
+
+# Seeds: the LVF tables' samples use LVF_SEED + k (k = 0, 1, ...: one deck of
+# `n` copies per seed); the check's fresh Monte Carlo (lucor/correlate/
+# lvfcheck.py) uses CHECK_SEED + k.  Apart from each other and from the
+# Monte Carlo report's 20261216 + i (i < 100).
+LVF_SEED = 20270101
+CHECK_SEED = 20280101
+
+_MULT = re.compile(r"\bm=(\d+)\b")
+
+
+def unroll_multipliers(subckt: str) -> str:
+    """Every device line `X<name> ... m=k` (k > 1) written out as k lines
+    `X<name>_u<i> ... m=1`: k instances, k mismatch draws."""
+    out = []
+    for line in subckt.splitlines():
+        m = _MULT.search(line)
+        if line.startswith("X") and m and int(m.group(1)) > 1:
+            name, rest = line.split(None, 1)
+            body = _MULT.sub("m=1", rest)
+            out += [f"{name}_u{i} {body}" for i in range(int(m.group(1)))]
+        else:
+            out.append(line)
+    return "\n".join(out) + ("\n" if subckt.endswith("\n") else "")
+
+
+@dataclass(frozen=True)
+class Copies:
+    """How a deck's copies are made: `n` of them; `unroll` writes multipliers
+    out (False only for the multiplier study)."""
+    n: int
+    unroll: bool = True
+
+
+def _instances(cell, arc: Arc, n: int, ic: float | None = None, vdd: float = 0.0) -> str:
+    lines = []
+    for j in range(n):
+        ports = " ".join({arc.pin: "in", arc.output: f"o{j}", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}")
+                         for p in cell.ports)
+        lines += [f"X{j} {ports} {cell.name}", f"C{j} o{j} 0 1f"]
+        if ic is not None:
+            lines.append(f".ic v(x{j}.{STATE_NODE.lower()})={fmt(vdd * ic)}")
+    return "\n".join(lines)
+
+
+# Transient length of an LVF edge (the nominal decks run 4 maximum
+# transitions past the ramp, for the internal-power integrals): the ramp's
+# end plus SETTLE_DELAYS nominal delays and SETTLE_EDGES nominal 20-80 times
+# of the point's output edge -- mismatch moves a copy's edge by a few % of
+# its delay, and every copy's output must be back within LOGIC_TOL of a rail
+# at the end (checked: reduce_lvf); its y1 is read SETTLE_READ 20-80 times
+# before the end.  Measured against the nominal length (tests/test_lvf.py).
+SETTLE_DELAYS = 2.0
+SETTLE_EDGES = 6.0
+SETTLE_READ = 0.5
+
+
+def edge_stop(env: SimEnv, slew: float, delay_s: float, r2080_s: float) -> tuple:
+    """(tstop, time y1 is read) of an LVF edge of input transition `slew`
+    (Liberty units) whose nominal delay and 20-80 time are given (s)."""
+    e = edge_pair(env, slew)
+    tstop = e.td + e.tramp + SETTLE_DELAYS * abs(delay_s) + SETTLE_EDGES * abs(r2080_s)
+    # on a whole ps: the breakpoint sources' last corner is written to 0.1 fs,
+    # and a stop 0.1 fs from it made ngspice abort with "timestep too small"
+    # at the stop itself (measured: INV x1, 0.0531 ns, 1.22 fF)
+    tstop = math.ceil(round(tstop / 1e-12, 6)) * 1e-12
+    return tstop, tstop - SETTLE_READ * abs(r2080_s)
+
+
+def _edge_block(env: SimEnv, job: "LvfJob", i: int, edge: int, window) -> str:
+    """Edge `edge` (1: input rises, 2: input falls) of point i."""
+    corner, n = env.corner, job.copies.n
+    vdd, trip = corner.voltage, corner.trip
+    slew, load = job.points[i]
+    e = edge_pair(env, slew)
+    tstop, t_end = edge_stop(env, slew, *job.nominal[i][job.edges.index(edge)])
+    before, after = job.out_levels(env, edge)
+    rises = after > before
+    lo, hi = (trip.slew_low_rise, trip.slew_high_rise) if rises else (trip.slew_low_fall, trip.slew_high_fall)
+    v0, v1 = (0, vdd) if edge == 1 else (vdd, 0)
+    meas = [render_template(
+        "lvf_meas.sp", key=f"p{i}e{edge}n{j}", out=f"o{j}", t_before=fmt(e.td * 0.5), t_end=fmt(t_end),
+        th_in=fmt((trip.input_rise if edge == 1 else trip.input_fall) * vdd),
+        th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
+        sl_lo=fmt(lo * vdd), sl_hi=fmt(hi * vdd)) for j in range(n)]
+    # the step rule (module docstring): the ramp rule across the input ramp
+    # (breakpoints from half a step past its start), the edge rule across
+    # `window`, and elsewhere the coarser of the two
+    ramp = (e.td + e.tstep / 2, int(e.tramp / e.tstep), e.tstep)
+    quiet = max(e.tstep, edge_step(job.nominal[i][job.edges.index(edge)][1], env.numerics.step_scale))
+    return render_template(
+        "lvf_edge.sp", point=f"p{i}", edge=edge, slew=fmt(slew), load=fmt(load),
+        alters="\n".join(f"alter c{j} {fmt(load * env.c)}" for j in range(n)),
+        breaks=window_breaks_line(tstop, [window, ramp], 2),
+        v0=fmt(v0), v1=fmt(v1), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(tstop), per=fmt(4 * tstop),
+        tstep=fmt(quiet), tstop=fmt(tstop), measures="\n".join(meas))
+
+
+@dataclass(frozen=True)
+class LvfJob:
+    """One arc's Monte Carlo at `points` [(input transition, load)] with one
+    seed's copies (seed None: the kit's nominal models).  nominal: per point,
+    per edge of `edges`, the nominal (delay, 20-80 time) in s, which set the
+    transient's length.  edges: 1 the input rises, 2 it falls (a
+    combinational arc: both, each its own transient).  The arc's state holds
+    every static input (a combinational arc's side inputs; a flip-flop's D
+    and inactive clear).  levels: per edge, the output (before, after); None:
+    from the cell's function.  ic: the stored state of a flip-flop copy,
+    `.ic` on its state node (S, VDD x !Q), as "v(S) in units of VDD"."""
+    arc: Arc
+    points: tuple
+    nominal: tuple
+    copies: Copies
+    seed: int | None
+    edges: tuple = (1, 2)
+    levels: tuple | None = None
+    ic: float | None = None
+
+    def out_levels(self, env: SimEnv, edge: int) -> tuple:
+        if self.levels is not None:
+            return self.levels[self.edges.index(edge)]
+        cell = env.cell(self.arc.cell)
+        return (predicted_output(cell, self.arc, 0 if edge == 1 else 1),
+                predicted_output(cell, self.arc, 1 if edge == 1 else 0))
+
+
+def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
+    """`job.copies.n` mismatched copies of the arc's cell at the job's
+    points, sample file of `job.seed`.  windows: per point, per edge (1, 2),
+    the breakpoint window (lo, n, h), or None (the ramp rule alone)."""
+    corner, arc, copies = env.corner, job.arc, job.copies
+    cell = env.cell(arc.cell)
+    mm = mismatch_env(env, job.seed)
+    subckt = mm.subckt(cell)
+    if copies.unroll:
+        subckt = unroll_multipliers(subckt)
+    blocks = [_edge_block(mm, job, i, edge, windows[i][k] if windows else nominal_window(mm, job, i, edge))
+              for i in range(len(job.points)) for k, edge in enumerate(job.edges)]
+    n = copies.n
+    side = "\n".join(f"V{p} s_{p} 0 {fmt(corner.voltage * v)}" for p, v in arc.state) or "* (no side inputs)"
+    label = f"{arc.label} LVF seed {job.seed} x{n}{'' if copies.unroll else ' multipliers kept'} {tag}".strip()
+    text = render_template(
+        "lvf_arc.sp", title=label, n=n, section=corner.model_section, models=mm.models,
+        options=env.numerics.options(), temp=fmt(corner.temperature), subckt=subckt, vdd=fmt(corner.voltage),
+        side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage), points="\n".join(blocks))
+    keys = [f"p{i}e{e}n{j}" for i in range(len(job.points)) for e in job.edges for j in range(n)]
+    return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys),
+                labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(job.points)))
+
+
+# The output window of an edge's first run, from the nominal edge: its 50 %
+# crossing +- (EDGE_SPAN 20-80 times + WINDOW_DELAYS |delay| + WINDOW_RAMP x
+# the input ramp), room for every copy's edge (mismatch moves a copy's
+# crossing by up to ~20 % of the delay where the input ramp is slow and the
+# load small: INV x1 at 1.5 ns, 1.2 fF, sigma 27 ps of 134 ps), its points
+# WINDOW_STEP x edge_step(nominal 20-80 time) apart (room for copies whose
+# edge is up to 20 % faster: a transition's sigma is at most ~5 % of it); a
+# point with a copy outside it, or faster, runs again with the window its
+# copies ask for (_escaped).
+WINDOW_DELAYS = 0.4
+WINDOW_RAMP = 0.1
+WINDOW_STEP = 0.8
+
+
+def _input_crossing(env: SimEnv, e, edge: int) -> float:
+    trip = env.corner.trip
+    return e.td + (trip.input_rise if edge == 1 else 1 - trip.input_fall) * e.tramp
+
+
+def nominal_window(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
+    """(lo, n, h): breakpoints edge_step(nominal 20-80 time) apart across
+    where the copies' output edges are expected."""
+    e = edge_pair(env, job.points[i][0])
+    d, r = job.nominal[i][job.edges.index(edge)]
+    t50 = _input_crossing(env, e, edge) + d
+    half = EDGE_SPAN * abs(r) + WINDOW_DELAYS * abs(d) + WINDOW_RAMP * e.tramp
+    h = WINDOW_STEP * edge_step(r, env.numerics.step_scale)
+    return (t50 - half, int(math.ceil(2 * half / h)), h)
+
+
+def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tuple:
+    """(lo, hi, h) the copies' measured edges ask for: from the earliest 50 %
+    crossing less EDGE_SPAN 20-80 times to the latest's plus as much, points
+    edge_step(fastest copy) apart."""
+    e = edge_pair(env, job.points[i][0])
+    vals = [dict(zip(MEAS_FIELDS, result[f"p{i}e{edge}n{j}"])) for j in range(job.copies.n)]
+    t50 = [_input_crossing(env, e, edge) + v["d"] for v in vals]
+    r = [abs(v["s"]) for v in vals]
+    return (min(t50) - EDGE_SPAN * max(r), max(t50) + EDGE_SPAN * max(r),
+            edge_step(min(r), env.numerics.step_scale))
+
+
+def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
+    """Point index -> [(lo, n, h) per edge] for every point where a copy's
+    edge (as _copies_window spans it) left its nominal window or asks for a
+    finer step: those run again with their copies' windows."""
+    out = {}
+    for i in range(len(job.points)):
+        ws, again = [], False
+        for edge in job.edges:
+            lo, hi, h = _copies_window(env, job, i, edge, result)
+            n_lo, n_n, n_h = nominal_window(env, job, i, edge)
+            again |= lo < n_lo or hi > n_lo + n_n * n_h or h < n_h
+            ws.append((lo, int(math.ceil((hi - lo) / h)), h))
+        if again:
+            out[i] = ws
+    return out
+
+
+def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None) -> list:
+    """jobs: [LvfJob].  Returns per job its result {key: values} (refined
+    points in place); `times` receives per job its decks' ngspice time."""
+    def build(k, pts, tag, windows):
+        return lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
+
+    def edges_of(k, pts, res):
+        return _escaped(env, _subset(jobs[k], pts), res)
+
+    out = run_refined([(k, list(j.points), "") for k, j in enumerate(jobs)], build, edges_of, executor, cache, stats,
+                      times)
+    return [m for m, _ in out]
+
+
+def _subset(job: LvfJob, pts) -> LvfJob:
+    """The job at `pts`, a subset of its points (the refined run)."""
+    idx = [list(job.points).index(p) for p in pts]
+    return replace(job, points=tuple(pts), nominal=tuple(job.nominal[i] for i in idx))
+
+
+QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def reduce_lvf(env: SimEnv, job: LvfJob, result, name: str = "") -> dict:
+    """{quantity: array (points, copies)} of every quantity the job's edges
+    make (Liberty time units); a copy whose output did not make the edge
+    the arc predicts is an error naming the deck, point, copy and edge."""
+    vdd, t, derate = env.corner.voltage, env.t, env.corner.trip.slew_derate
+    n, out = job.copies.n, {}
+    for e in job.edges:
+        before, after = job.out_levels(env, e)
+        edge = "rise" if after > before else "fall"
+        d = np.zeros((len(job.points), n))
+        s = np.zeros((len(job.points), n))
+        for i, pt in enumerate(job.points):
+            for j in range(n):
+                v = dict(zip(MEAS_FIELDS, result[f"p{i}e{e}n{j}"]))
+                if off_level(v["y0"] / vdd, before) or off_level(v["y1"] / vdd, after):
+                    raise CharacterisationError(
+                        f"{name or job.arc.label} seed {job.seed} point {i} (slew {pt[0]}, load {pt[1]}) copy {j} "
+                        f"edge {e}: output went {v['y0'] / vdd:.2f}->{v['y1'] / vdd:.2f} of VDD, the arc predicts "
+                        f"{before}->{after}")
+                d[i, j] = v["d"] / t
+                s[i, j] = abs(v["s"]) / t / derate
+        out[f"cell_{edge}"], out[f"{edge}_transition"] = d, s
+    return out
+
+
+def nominal_edges(env: SimEnv, res, points, edge_tables) -> tuple:
+    """Per point of `points` (grid points of the result `res`: an ArcResult,
+    ClkQResult or ClearResult), per edge, the nominal (delay, 20-80 time) in
+    s of that edge's tables `edge_tables` [(cell_x, x_transition)] --
+    SPICE's grid values (res.sampled where a fitted table replaced them)."""
+    t, derate = env.t, env.corner.trip.slew_derate
+    sampled = getattr(res, "sampled", {})
+    out = []
+    for p in points:
+        i = [tuple(x) for x in res.points].index(tuple(p))
+        out.append(tuple((float(np.asarray(sampled.get(c, getattr(res, c)))[i]) * t,
+                          float(np.asarray(sampled.get(tr, getattr(res, tr)))[i]) * t * derate)
+                         for c, tr in edge_tables))
+    return tuple(out)
+
+
+def arc_edge_tables(ar) -> tuple:
+    """A combinational arc's tables per edge (input rising, falling)."""
+    r, f = ("cell_rise", "rise_transition"), ("cell_fall", "fall_transition")
+    return (r, f) if ar.sense == "positive_unate" else (f, r)
+
+
+# --- tables: every grid point from the sampled ones ---------------------------
+
+def interpolate_copies(slews, loads, rows, cols, rel: np.ndarray, order: int) -> np.ndarray:
+    """Each copy's relative deviation from nominal, known at the sampled
+    grid points (rows x cols of the grid, row-major, shape (len(rows) *
+    len(cols), n)), carried to every grid point (shape (len(slews) *
+    len(loads), n)) by a spline of `order` in log(input transition) and
+    log(load) through the sampled points.  A copy's deviation is its
+    devices' mismatch times smooth sensitivities, so it interpolates where
+    a sigma (a root of a sum of squares, with dips where sensitivities
+    cancel) does not."""
+    from scipy.interpolate import RectBivariateSpline
+    x, y = np.log(np.asarray(slews, float)), np.log(np.asarray(loads, float))
+    xs, ys = x[list(rows)], y[list(cols)]
+    kx, ky = min(order, len(rows) - 1), min(order, len(cols) - 1)
+    out = np.empty((len(x) * len(y), rel.shape[1]))
+    for j in range(rel.shape[1]):
+        z = rel[:, j].reshape(len(rows), len(cols))
+        out[:, j] = RectBivariateSpline(xs, ys, z, kx=kx, ky=ky, s=0)(x, y).ravel()
+    return out
+
+
+def skewness(v: np.ndarray, axis: int = -1) -> np.ndarray:
+    """Sample skewness, bias-corrected (G1 = g1 sqrt(n (n-1)) / (n-2))."""
+    v = np.asarray(v, float)
+    n = v.shape[axis]
+    c = v - v.mean(axis=axis, keepdims=True)
+    m2, m3 = (c ** 2).mean(axis=axis), (c ** 3).mean(axis=axis)
+    return m3 / m2 ** 1.5 * math.sqrt(n * (n - 1)) / (n - 2)
+
+
+def sigma_interval(sigma, n: int, level: float = 0.95) -> tuple:
+    """The chi-square confidence interval of a standard deviation estimated
+    from n samples: (low, high) factors times `sigma`."""
+    from scipy.stats import chi2
+    a = (1 - level) / 2
+    return (np.asarray(sigma) * math.sqrt((n - 1) / chi2.ppf(1 - a, n - 1)),
+            np.asarray(sigma) * math.sqrt((n - 1) / chi2.ppf(a, n - 1)))
+
+
+def skewness_se(n: int) -> float:
+    """Standard error of the sample skewness of n normal samples."""
+    return math.sqrt(6 * n * (n - 1) / ((n - 2) * (n + 1) * (n + 3)))
+
+
+@dataclass(frozen=True)
+class LvfTable:
+    """The variation of one NLDM table (its quantity: cell_rise, ...) at
+    every point of its grid (flattened row-major like ArcResult's tables),
+    Liberty time units: sigma (the sample standard deviation), mean_shift
+    (sample mean - nominal), skewness (bias-corrected sample skewness)."""
+    quantity: str
+    sigma: tuple
+    mean_shift: tuple
+    skewness: tuple
+
+
+# --- the plan: which grid points, how many samples ---------------------------
+
+@dataclass(frozen=True)
+class LvfPlan:
+    """Grid indices sampled (input transition rows x load columns), copies
+    per deck, decks (seeds) per arc, and the spline order that carries each
+    copy to the other grid points.  Chosen by the measured study
+    (reports/lvf-tables.md)."""
+    rows: tuple
+    cols: tuple
+    copies: int
+    seeds: int
+    order: int = 3
+
+    @property
+    def samples(self) -> int:
+        return self.copies * self.seeds
+
+
+# The plan (reports/lvf-tables.md, "Choosing the plan"): every other grid
+# point of each axis (the ends and the centre among them), 2 decks of 50
+# copies each (100 samples per point), a cubic spline per copy.
+LVF_PLAN = LvfPlan(rows=(0, 2, 4, 6), cols=(0, 2, 4, 6), copies=50, seeds=2, order=3)
+# The flip-flops' CLK->Q and clear arcs: the same points, one deck of 50
+# copies (a flip-flop copy costs ~13x an inverter's: 24 devices, measured
+# 0.6 s of ngspice per copy and point against 0.04 s for INV x1).
+FF_PLAN = LvfPlan(rows=(0, 2, 4, 6), cols=(0, 2, 4, 6), copies=50, seeds=1, order=3)
+
+
+def seed_base(cell_name: str, base: int = LVF_SEED) -> int:
+    """The first seed of a cell's decks: base + 100 x its place in the cell
+    table, so no two cells share a draw sequence (a path through several
+    cells averages their tables' sampling errors instead of repeating one);
+    every arc of one cell uses the same copies, as one cell on silicon."""
+    from ..cells.table import CELLS
+    return base + 100 * list(CELLS).index(cell_name)
+
+
+def grid_subset(env: SimEnv, loads, plan: LvfPlan) -> tuple:
+    g = env.corner.transition_grid
+    return tuple((g[r], loads[c]) for r in plan.rows for c in plan.cols)
+
+
+def arc_jobs(env: SimEnv, ar, loads, plan: LvfPlan, seed0: int) -> list:
+    """The Monte Carlo decks of one arc (ArcResult `ar`): one per seed at
+    the plan's grid points, and one nominal copy (the kit's nominal models,
+    seed None) at the same points in the same deck family -- each copy's
+    deviation is taken from it, so the deck family's own small difference
+    from the nominal decks never enters the mean shift."""
+    pts = grid_subset(env, loads, plan)
+    nom = nominal_edges(env, ar, pts, arc_edge_tables(ar))
+    return ([LvfJob(ar.arc, pts, nom, Copies(1), None)]
+            + [LvfJob(ar.arc, pts, nom, Copies(plan.copies), seed0 + k) for k in range(plan.seeds)])
+
+
+def flipflop_jobs(env: SimEnv, d, plan: LvfPlan, seed0: int) -> dict:
+    """A flip-flop's Monte Carlo decks: {"clkq": [...], "clear": [...]}.
+    CLK->Q: per captured value (Q rising: D 1, Q 0 before; Q falling) the
+    clock rises on copies holding the old value (.ic on S); the clear arc
+    (reset flip-flops): the clear asserts with the clock low, D 1, Q 1
+    before.  Each: the nominal copy, then one deck per seed."""
+    from .sequential import clear_pin, inactive_level
+    cell, ff = d.cell, d.flipflop
+    pts = grid_subset(env, d.loads, plan)
+    clear = clear_pin(cell)
+    hold = ((clear, inactive_level(cell, clear)),) if clear else ()
+    out = {"clkq": []}
+    for new, tables in ((1, ("cell_rise", "rise_transition")), (0, ("cell_fall", "fall_transition"))):
+        arc = Arc(cell.name, cell.ff["clocked_on"], cell.outputs[0], ((cell.ff["next_state"], new),) + hold)
+        nom = nominal_edges(env, ff.clkq, pts, (tables,))
+        out["clkq"] += [LvfJob(arc, pts, nom, Copies(c), sd, (1,), ((1 - new, new),), float(new))
+                        for c, sd in [(1, None)] + [(plan.copies, seed0 + k) for k in range(plan.seeds)]]
+    if ff.clear is not None:
+        arc = Arc(cell.name, clear, cell.outputs[0], ((cell.ff["next_state"], 1), (cell.ff["clocked_on"], 0)))
+        nom = nominal_edges(env, ff.clear, pts, (("cell_fall", "fall_transition"),))
+        out["clear"] = [LvfJob(arc, pts, nom, Copies(c), sd, (2,), ((1, 0),), 0.0)
+                        for c, sd in [(1, None)] + [(plan.copies, seed0 + k) for k in range(plan.seeds)]]
+    return out
+
+
+def deviation_scale(env: SimEnv, quantity: str, nominal, slews) -> np.ndarray:
+    """What a copy's deviation is divided by before it is carried across the
+    grid: a transition's nominal value; a delay's |nominal| plus the input
+    transition (a delay can be near zero -- the output crossing before the
+    input's, slow ramps and small loads -- while its spread, set there by the
+    copies' switching thresholds along the ramp, is not: NOR2 x1 A->Y fall at
+    1.5 ns / 1.2 fF, nominal -7.8 ps, sigma 36 ps)."""
+    nominal = np.abs(np.asarray(nominal, float))
+    return nominal + (np.asarray(slews, float) if quantity.startswith("cell_") else 0.0)
+
+
+def arc_tables(env: SimEnv, res, loads, plan: LvfPlan, samples: list) -> dict:
+    """{quantity: LvfTable} of a timing group (its nominal result `res`) from
+    its jobs' samples (the nominal copy first, then one per seed): each
+    copy's deviation from the nominal copy at the sampled points, scaled
+    (deviation_scale), carried to every grid point (interpolate_copies) and
+    added to SPICE's nominal grid value there."""
+    g = env.corner.transition_grid
+    slews_all = np.repeat(np.asarray(g, float), len(loads))
+    sub = [r * len(loads) + c for r in plan.rows for c in plan.cols]
+    nominal, mc = samples[0], samples[1:]
+    out = {}
+    for q in [q for q in QUANTITIES if q in nominal]:
+        base = nominal[q][:, 0]
+        v = np.concatenate([s[q] for s in mc], axis=1)
+        grid = np.asarray(getattr(res, "sampled", {}).get(q, getattr(res, q)), float)
+        scale = deviation_scale(env, q, grid, slews_all)
+        x = (v - base[:, None]) / scale[sub][:, None]
+        vals = grid[:, None] + interpolate_copies(g, loads, plan.rows, plan.cols, x, plan.order) * scale[:, None]
+        out[q] = LvfTable(q, tuple(vals.std(axis=1, ddof=1)), tuple(vals.mean(axis=1) - grid),
+                          tuple(skewness(vals, 1)))
+    return out
+
+
+@dataclass
+class LvfRecord:
+    """What the report states of one timing group's variation."""
+    cell: str
+    group: str                 # the arc's label, "CLK->Q" or the clear arc
+    points: int                # grid points simulated
+    samples: int               # copies per point
+    seeds: tuple
+    sim_time: float            # ngspice s of its decks (as recorded, cached or not)
+    tables: dict               # quantity -> LvfTable
+    nominal: dict              # quantity -> SPICE's nominal grid values
+
+
+def _plan_all(env: SimEnv, data: dict, plan: LvfPlan, ff_plan: LvfPlan) -> list:
+    """[(CellData, group key, result, plan, [jobs] per part)]: a
+    combinational arc has one part (both edges in its decks), CLK->Q two (Q
+    rising, falling)."""
+    out = []
+    for d in data.values():
+        seed0 = seed_base(d.cell.name)
+        if d.flipflop is not None:
+            parts = flipflop_jobs(env, d, ff_plan, seed0)
+            k = 1 + ff_plan.seeds
+            out.append((d, "clkq", d.flipflop.clkq, ff_plan, [parts["clkq"][:k], parts["clkq"][k:]]))
+            if "clear" in parts:
+                out.append((d, "clear", d.flipflop.clear, ff_plan, [parts["clear"]]))
+        else:
+            out += [(d, ar.arc, ar, plan, [arc_jobs(env, ar, d.loads, plan, seed0)]) for ar in d.arcs]
+    return out
+
+
+def characterise_lvf(env: SimEnv, data: dict, executor=None, cache=None, stats=None,
+                     plan: "LvfPlan" = None, ff_plan: "LvfPlan" = None) -> list:
+    """Every timing group's variation tables into CellData.lvf of every cell
+    of `data` (characterised at env's corner); returns [LvfRecord]."""
+    groups = _plan_all(env, data, plan or LVF_PLAN, ff_plan or plan or FF_PLAN)
+    jobs = [j for *_, parts in groups for part in parts for j in part]
+    times = []
+    results = run_lvf_decks(env, jobs, executor, cache, stats, times)
+    it = iter(zip(jobs, results, times))
+    records = []
+    for d, key, res, plan, parts in groups:
+        merged, t_sim = None, 0.0
+        for part in parts:
+            reduced = []
+            for job in part:
+                j, r, t = next(it)
+                reduced.append(reduce_lvf(env, j, r, f"{d.cell.name} {key}"))
+                t_sim += t
+            merged = reduced if merged is None else [{**a, **b} for a, b in zip(merged, reduced)]
+        tables = arc_tables(env, res, d.loads, plan, merged)
+        d.lvf[key] = tables
+        label = key.label if hasattr(key, "label") else f"{d.cell.name} {key}"
+        records.append(LvfRecord(d.cell.name, label, len(plan.rows) * len(plan.cols), plan.samples,
+                                 tuple(seed_base(d.cell.name) + k for k in range(plan.seeds)), t_sim, tables,
+                                 {q: np.asarray(getattr(res, "sampled", {}).get(q, getattr(res, q)), float)
+                                  for q in tables}))
+    return records

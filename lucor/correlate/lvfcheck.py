@@ -1,0 +1,79 @@
+"""The check of the LVF tables: sigma at grid points the tables' Monte Carlo
+never simulated (held out of the plan's sampled rows and columns) against a
+fresh Monte Carlo of the independent reference family (lucor/reference/deck.py
+mc_arc_deck: its own template, a separate copy of the cell per sample with
+its own sources, a fixed 0.499 ps step, Gear and the check tolerances,
+waveforms measured in Python) with seeds of its own (lvf.CHECK_SEED + k,
+never the tables' LVF_SEED + k).
+
+A table's sigma passes where it lies within the fresh Monte Carlo's own
+95 % chi-square interval.  Beside it: the F interval of the ratio of the two
+sigmas (both sides are samples), and the mean shift against the fresh
+Monte Carlo's mean less the written nominal.
+"""
+from __future__ import annotations
+
+import numpy as np
+import pandas as pd
+
+from ..characterise.common import SimEnv, mismatch_env
+from ..characterise.lvf import CHECK_SEED, QUANTITIES, sigma_interval
+from ..reference.deck import mc_arc_deck, mc_samples
+from ..sim.runner import run_decks
+
+
+def held_out(plan, n_rows: int, n_cols: int) -> list:
+    """(row, column) grid indices neither of whose index the plan sampled."""
+    return [(r, c) for r in range(n_rows) if r not in plan.rows for c in range(n_cols) if c not in plan.cols]
+
+
+def f_interval(n1: int, n2: int, level: float = 0.95) -> tuple:
+    """The interval of sigma_1 / sigma_2 two equal-sigma samples of n1 and n2
+    give (F distribution), as (low, high)."""
+    from scipy.stats import f
+    a = (1 - level) / 2
+    return float(np.sqrt(f.ppf(a, n1 - 1, n2 - 1))), float(np.sqrt(f.ppf(1 - a, n1 - 1, n2 - 1)))
+
+
+def run_check(env: SimEnv, d, key, points: list, copies: int, seeds: int, executor=None, cache=None,
+              n_table: int = None) -> pd.DataFrame:
+    """One combinational arc (CellData d, d.lvf[key]) at grid `points`
+    [(row, column)]: per point and quantity the table's sigma, the fresh
+    Monte Carlo's (copies x seeds samples per output edge), its interval."""
+    ar = next(a for a in d.arcs if a.arc == key)
+    g, corner = env.corner.transition_grid, env.corner
+    decks, where = [], []
+    for r, c in points:
+        for k in range(seeds):
+            models = mismatch_env(env, CHECK_SEED + k).models
+            decks.append(mc_arc_deck(corner, models, key.cell, key.pin, key.output, key.state, g[r], d.loads[c],
+                                     copies))
+            where.append((r, c))
+    results = run_decks([rd.deck for rd in decks], executor, cache)
+    pooled = {}
+    for rd, res, rc in zip(decks, results, where):
+        s = mc_samples(rd, res, corner.voltage)
+        for q in QUANTITIES:
+            pooled.setdefault((rc, q), []).append(s[q])
+    rows = []
+    n_cols = len(d.loads)
+    for (rc, q), parts in pooled.items():
+        v = np.concatenate(parts)
+        i = rc[0] * n_cols + rc[1]
+        sig = float(v.std(ddof=1))
+        lo, hi = sigma_interval(sig, len(v))
+        tab = d.lvf[key][q]
+        nominal = float(np.asarray(ar.sampled.get(q, getattr(ar, q)))[i])
+        row = dict(cell=key.cell, arc=key.label, quantity=q, slew=g[rc[0]], load=d.loads[rc[1]],
+                   n_check=len(v), sigma_table=tab.sigma[i], sigma_check=sig, ci_low=float(lo), ci_high=float(hi),
+                   mean_shift_table=tab.mean_shift[i], mean_shift_check=float(v.mean() - nominal),
+                   skew_table=tab.skewness[i], nominal=nominal)
+        row["within"] = bool(lo <= row["sigma_table"] <= hi)
+        row["ratio"] = row["sigma_table"] / sig
+        if n_table:
+            f_lo, f_hi = f_interval(n_table, len(v))
+            row.update(f_low=f_lo, f_high=f_hi, within_f=bool(f_lo <= row["ratio"] <= f_hi))
+        rows.append(row)
+    out = pd.DataFrame(rows)
+    out.attrs["sim_time"] = sum(r.sim_time for r in results)
+    return out
