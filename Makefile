@@ -10,7 +10,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
+.PHONY: all lib lvf samples deps test test-fast bench offgrid flipflop trim-audit paths realpaths leakage ring shipped extract extracted montecarlo power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -23,7 +23,8 @@ lib: deps $(MERGED)
 samples: lib
 	cp $(MERGED) samples/lucor_$(CORNER).lib
 
-# One characterisation run writes every per-cell file (decks are cached by hash).
+# One characterisation run writes every per-cell file (decks are cached by hash),
+# each timing arc with its variation (LVF) tables (`--no-lvf` leaves them out).
 $(BUILD)/.cells.stamp: $(SRC)
 	$(PY) -m lucor.cli lib --corner $(CORNER) $(JOBSARG) --out $(CELLDIR) $(CELLS)
 	@touch $@
@@ -62,6 +63,14 @@ extract: deps
 # Those extractions characterised at tt, ss and ff vs the shipped tables.
 extracted: deps
 	$(PY) -m lucor.cli extracted $(JOBSARG) --out build/extract --report reports/extracted.md
+
+# The variation tables at every corner (make lib at each), their interpolation
+# study and check against a fresh Monte Carlo (tt), reports/lvf-tables.md.
+LVF_CORNERS := tt_025C_1v80 ss_100C_1v60 ff_n40C_1v95
+
+lvf: deps
+	for c in $(LVF_CORNERS); do $(MAKE) lib CORNER=$$c JOBS=$(JOBS) || exit 1; done
+	$(PY) -m lucor.cli lvf $(JOBSARG) --corners $(LVF_CORNERS) --report reports/lvf-tables.md
 
 montecarlo: deps
 	$(PY) -m lucor.cli montecarlo --corner $(CORNER) --report reports/montecarlo.md

@@ -262,6 +262,58 @@ def cmd_bench(args):
               f"wall x cores / ngspice {t_mc * jobs / sim:.2f}")
 
 
+def cmd_lvf(args):
+    """The variation tables at each corner (cached when `make lib` wrote
+    them), the plan's interpolation study and the check against a fresh
+    Monte Carlo (--check-corners), reports/lvf-tables.md."""
+    from .characterise.flow import RunStats
+    from .characterise.lvf import CHECK_SEED, characterise_lvf
+    from .correlate import lvfcheck, lvfreport
+    from .sim import progress
+    out = []
+    with _executor(args.jobs) as ex:
+        for corner in args.corners:
+            args.corner = corner
+            nom, var = RunStats(), RunStats()
+            env, data = _characterise(args, ex, nom)
+            progress.stage(f"lvf {corner}: tables")
+            records = characterise_lvf(env, data, ex, stats=var)
+            c = dict(env=env, records=records, nominal_s=nom.sim_time + nom.cached_time,
+                     lvf_s=var.sim_time + var.cached_time, study=None, check=None)
+            if corner in args.check_corners:
+                progress.stage(f"lvf {corner}: interpolation study")
+                c["study"] = pd_concat([lvfcheck.fit_study(env, data[n], lvfreport._arc(data[n], pin),
+                                                           lvfreport.LVF_PLAN, ex) for n, pin in lvfreport.STUDY_ARCS])
+                progress.stage(f"lvf {corner}: check")
+                c["check"] = lvfreport_check(env, data, ex)
+                c["check_seeds"] = f"{CHECK_SEED}..{CHECK_SEED + lvfreport.CHECK_SEEDS - 1}"
+            out.append(c)
+            print(f"lvf {corner}: {len(records)} timing groups, variation {c['lvf_s']:.0f} s / nominal "
+                  f"{c['nominal_s']:.0f} s of ngspice = x{c['lvf_s'] / c['nominal_s']:.2f}")
+    lvfreport.write_report(Path(args.report), out)
+    print(f"wrote {args.report}")
+
+
+def pd_concat(frames):
+    import pandas as pd
+    return pd.concat(frames, ignore_index=True)
+
+
+def lvfreport_check(env, data, ex):
+    """The check of reports/lvf-tables.md: every CHECK_ARCS arc at CHECK_POINTS."""
+    from .characterise.lvf import LVF_PLAN
+    from .correlate import lvfcheck, lvfreport
+    frames = []
+    for name, pin in lvfreport.CHECK_ARCS:
+        d = data[name]
+        key = lvfreport._arc(d, pin).arc
+        frames.append(lvfcheck.run_check(env, d, key, list(lvfreport.CHECK_POINTS), lvfreport.CHECK_COPIES,
+                                         lvfreport.CHECK_SEEDS, ex, n_table=LVF_PLAN.samples))
+    df = pd_concat(frames)
+    df.attrs["sim_time"] = sum(f.attrs["sim_time"] for f in frames)
+    return df
+
+
 def cmd_merge(args):
     from .kit import KitError
     from .liberty.merge import merge
@@ -288,6 +340,9 @@ def cmd_check(args):
         return 1
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, names)
+        if "ocv_sigma_" in Path(args.lib).read_text():      # written with variation: its tables too (cached)
+            from .characterise.lvf import characterise_lvf
+            characterise_lvf(env, data, ex)
     try:
         n = compare_grid(env, data, args.lib)
     except (GridMismatch, LibertyError) as e:
@@ -397,6 +452,7 @@ COMMANDS = {
     "shipped": (cmd_shipped, "report: our INV/NAND2/DFF vs the kit's shipped tables", "shipped", False),
     "extracted": (cmd_extracted, "the kit's layouts extracted (Magic, Netgen LVS), characterised, vs the "
                   "shipped tables beside the kit's schematic netlists", "extracted", False),
+    "lvf": (cmd_lvf, "variation (LVF) tables: study, check against a fresh Monte Carlo, report", "lvf-tables", False),
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
     "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
     "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
@@ -433,6 +489,10 @@ def _command_options(name: str, p) -> None:
         p.add_argument("cells", nargs="*")
     elif name == "montecarlo":
         p.add_argument("--samples", type=int, default=100)
+    elif name == "lvf":
+        p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+        p.add_argument("--check-corners", nargs="*", default=["tt_025C_1v80"],
+                       help="corners whose tables get the interpolation study and the fresh-Monte-Carlo check")
     elif name == "corners":
         p.add_argument("--corners", nargs="+", default=None)
     elif name == "convergence":

@@ -106,8 +106,8 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
     return window_breaks_line(tstop, windows, 2)
 
 
-def window_breaks_line(tstop: float, windows, n_windows: int) -> str:
-    """`alter` lines of n_windows x BRK_SOURCES breakpoint sources (named
+def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK_SOURCES) -> str:
+    """`alter` lines of n_windows x `sources` breakpoint sources (named
     vbrk<k><m>): window k's corners at lo + j h, j = 0..n, for (lo, n, h) of
     `windows` (none for the windows not given or None)."""
     lines = []
@@ -116,11 +116,11 @@ def window_breaks_line(tstop: float, windows, n_windows: int) -> str:
         if k <= len(windows) and windows[k - 1] is not None:
             lo, n, h = windows[k - 1]       # (the same floats as lo + j * h written out)
             ts = [t for t in [lo + j * h for j in range(n + 1)] if 0 < t < tstop]
-        per = max(1, math.ceil(len(ts) / BRK_SOURCES))
-        for m in range(BRK_SOURCES):
+        per = max(1, math.ceil(len(ts) / sources))
+        for m in range(sources):
             chunk = ts[m * per:(m + 1) * per]
             if len(chunk) + 2 > MAX_PWL_PAIRS:
-                raise ValueError(f"{len(ts)} breakpoints in one window: more than {BRK_SOURCES} sources of "
+                raise ValueError(f"{len(ts)} breakpoints in one window: more than {sources} sources of "
                                  f"{MAX_PWL_PAIRS} corners, which ngspice would ignore")
             body = " ".join([f"{t * 1e12:.4f}p 0" for t in [0.0] + chunk + [tstop]])
             lines.append(f"alter @vbrk{k}{m}[pwl] = [ {body} ]")

@@ -32,7 +32,7 @@ from dataclasses import dataclass, replace
 import numpy as np
 
 from ..sim.runner import Deck, echo_fields, render_template
-from .combinational import EDGE_SPAN, edge_pair, edge_step, run_refined, window_breaks_line
+from .combinational import EDGE_SPAN, MAX_PWL_PAIRS, edge_pair, edge_step, run_refined, window_breaks_line
 from .sequential import STATE_NODE
 from .common import Arc, CharacterisationError, SimEnv, fmt, mismatch_env, off_level, predicted_output
 
@@ -130,7 +130,7 @@ def _edge_block(env: SimEnv, job: "LvfJob", i: int, edge: int, window) -> str:
     return render_template(
         "lvf_edge.sp", point=f"p{i}", edge=edge, slew=fmt(slew), load=fmt(load),
         alters="\n".join(f"alter c{j} {fmt(load * env.c)}" for j in range(n)),
-        breaks=window_breaks_line(tstop, [window, ramp], 2),
+        breaks=window_breaks_line(tstop, [window, ramp], 2, BRK_SOURCES_LVF),
         v0=fmt(v0), v1=fmt(v1), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(tstop), per=fmt(4 * tstop),
         tstep=fmt(quiet), tstop=fmt(tstop), measures="\n".join(meas))
 
@@ -199,6 +199,10 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
 WINDOW_DELAYS = 0.4
 WINDOW_RAMP = 0.1
 WINDOW_STEP = 0.8
+# breakpoint sources per window in an LVF deck (lvf_arc.sp), each of at most
+# MAX_PWL_PAIRS corners; a nominal window that needs more is left out of the
+# first run (its copies' own window, in the second, is usually far smaller)
+BRK_SOURCES_LVF = 6
 
 
 def _input_crossing(env: SimEnv, e, edge: int) -> float:
@@ -214,7 +218,8 @@ def nominal_window(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
     t50 = _input_crossing(env, e, edge) + d
     half = EDGE_SPAN * abs(r) + WINDOW_DELAYS * abs(d) + WINDOW_RAMP * e.tramp
     h = WINDOW_STEP * edge_step(r, env.numerics.step_scale)
-    return (t50 - half, int(math.ceil(2 * half / h)), h)
+    n = int(math.ceil(2 * half / h))
+    return (t50 - half, n, h) if n < BRK_SOURCES_LVF * (MAX_PWL_PAIRS - 2) else None
 
 
 def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tuple:
@@ -232,14 +237,18 @@ def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tup
 def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
     """Point index -> [(lo, n, h) per edge] for every point where a copy's
     edge (as _copies_window spans it) left its nominal window or asks for a
-    finer step: those run again with their copies' windows."""
+    finer step: those run again with their copies' windows (where the
+    copies spread wider than the sources' corners at the edge rule, the
+    corners spread evenly over it)."""
     out = {}
     for i in range(len(job.points)):
         ws, again = [], False
         for edge in job.edges:
             lo, hi, h = _copies_window(env, job, i, edge, result)
-            n_lo, n_n, n_h = nominal_window(env, job, i, edge)
-            again |= lo < n_lo or hi > n_lo + n_n * n_h or h < n_h
+            nw = nominal_window(env, job, i, edge)
+            again |= nw is None or lo < nw[0] or hi > nw[0] + nw[1] * nw[2] or h < nw[2]
+            cap = BRK_SOURCES_LVF * (MAX_PWL_PAIRS - 2) - 1
+            h = max(h, (hi - lo) / cap)     # a spread wider than the sources hold: evenly over it
             ws.append((lo, int(math.ceil((hi - lo) / h)), h))
         if again:
             out[i] = ws

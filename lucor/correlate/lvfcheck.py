@@ -77,3 +77,34 @@ def run_check(env: SimEnv, d, key, points: list, copies: int, seeds: int, execut
     out = pd.DataFrame(rows)
     out.attrs["sim_time"] = sum(r.sim_time for r in results)
     return out
+
+
+# --- the plan's own study: interpolation error at the points it skipped -------
+
+def fit_study(env: SimEnv, d, ar, plan, executor=None, cache=None, stats=None) -> pd.DataFrame:
+    """The arc's copies at EVERY grid point (the tables' own seeds and deck
+    family: the same physical copies the tables sampled at the plan's
+    points) against the table carried there from the plan's points: per
+    held-out point and quantity the sigma both ways.  The sampling is common
+    to both, so the difference is the interpolation's alone."""
+    from ..characterise.flow import grid_points
+    from ..characterise.lvf import (Copies, LvfJob, arc_edge_tables, nominal_edges, reduce_lvf, run_lvf_decks,
+                                    seed_base)
+    pts = tuple(grid_points(env, d.loads))
+    nom = nominal_edges(env, ar, pts, arc_edge_tables(ar))
+    seed0 = seed_base(ar.arc.cell)
+    jobs = [LvfJob(ar.arc, pts, nom, Copies(plan.copies), seed0 + k) for k in range(plan.seeds)]
+    res = run_lvf_decks(env, jobs, executor, cache, stats)
+    dense = [reduce_lvf(env, j, r) for j, r in zip(jobs, res)]
+    tables = d.lvf[ar.arc]
+    sub = {r * len(d.loads) + c for r in plan.rows for c in plan.cols}
+    rows = []
+    for q in QUANTITIES:
+        v = np.concatenate([x[q] for x in dense], axis=1)
+        nominal = np.asarray(ar.sampled.get(q, getattr(ar, q)), float)
+        for i in range(len(pts)):
+            mc, tab = float(v[i].std(ddof=1)), tables[q].sigma[i]
+            rows.append(dict(cell=ar.arc.cell, arc=ar.arc.label, quantity=q, point=(i // len(d.loads), i % len(d.loads)),
+                             sampled=i in sub, nominal=nominal[i], sigma_mc=mc, sigma_table=tab,
+                             err_sigma=tab / mc - 1, err_nominal=(tab - mc) / abs(nominal[i])))
+    return pd.DataFrame(rows)

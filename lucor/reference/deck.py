@@ -223,10 +223,10 @@ def _group(points) -> "OrderedDict":
     return groups
 
 
-def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str, state,
-              points, numerics: Numerics = CHECK) -> list:
-    """RefDecks of one combinational arc: one per distinct slew of `points`,
-    each holding an instance per (distinct load, input edge)."""
+def _sensitised(cell_name: str, pin: str, output: str, state) -> tuple:
+    """(cell, normalised state, arc label, output with the pin at 0, at 1)
+    of a combinational arc; a sequential cell or a state that does not
+    sensitise the pin is a ReferenceDeckError."""
     cell = get_cell(cell_name)
     if cell.is_sequential:
         raise ReferenceDeckError(f"{cell_name} is sequential: use clkq_decks")
@@ -236,6 +236,14 @@ def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str
     lo, hi = (int(evaluate(fn, {**dict(state), pin: b})) for b in (0, 1))
     if lo == hi:
         raise ReferenceDeckError(f"{arc}: state does not sensitise the arc (output stays {lo})")
+    return cell, state, arc, lo, hi
+
+
+def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str, state,
+              points, numerics: Numerics = CHECK) -> list:
+    """RefDecks of one combinational arc: one per distinct slew of `points`,
+    each holding an instance per (distinct load, input edge)."""
+    cell, state, arc, lo, hi = _sensitised(cell_name, pin, output, state)
     out = []
     for slew, loads in _group(points).items():
         insts, k = [], 0
@@ -334,13 +342,7 @@ def mc_arc_deck(corner: Corner, models: str, cell_name: str, pin: str, output: s
     device multiplier written out as separate instances (k fingers, k draws:
     lucor.characterise.lvf.unroll_multipliers)."""
     from ..characterise.lvf import unroll_multipliers
-    cell = get_cell(cell_name)
-    state = _normalise_state(cell, pin, output, state)
-    arc = _arc_label(cell_name, pin, output, state)
-    fn = cell.pin(output).function
-    lo, hi = (int(evaluate(fn, {**dict(state), pin: b})) for b in (0, 1))
-    if lo == hi:
-        raise ReferenceDeckError(f"{arc}: state does not sensitise the arc (output stays {lo})")
+    cell, state, arc, lo, hi = _sensitised(cell_name, pin, output, state)
     insts = []
     for k in range(2 * copies):
         rising = k < copies

@@ -22,20 +22,32 @@ VIN in 0 pulse(0 {{vdd}} 1n 1n 1n 1n 10n)
 
 * --- breakpoint sources: their PWL corners, altered per edge, force time
 * --- points across the window where the copies' output edges lie (vbrk1*)
-* --- and across the input ramp (vbrk2*); three each (ngspice ignores an
+* --- and across the input ramp (vbrk2*); six each (ngspice ignores an
 * --- alter of more than ~1000 values)
 VBRK10 brk10 0 pwl(0 0 1 0)
-VBRK11 brk11 0 pwl(0 0 1 0)
-VBRK12 brk12 0 pwl(0 0 1 0)
-VBRK20 brk20 0 pwl(0 0 1 0)
-VBRK21 brk21 0 pwl(0 0 1 0)
-VBRK22 brk22 0 pwl(0 0 1 0)
 RBRK10 brk10 0 1e9
+VBRK11 brk11 0 pwl(0 0 1 0)
 RBRK11 brk11 0 1e9
+VBRK12 brk12 0 pwl(0 0 1 0)
 RBRK12 brk12 0 1e9
+VBRK13 brk13 0 pwl(0 0 1 0)
+RBRK13 brk13 0 1e9
+VBRK14 brk14 0 pwl(0 0 1 0)
+RBRK14 brk14 0 1e9
+VBRK15 brk15 0 pwl(0 0 1 0)
+RBRK15 brk15 0 1e9
+VBRK20 brk20 0 pwl(0 0 1 0)
 RBRK20 brk20 0 1e9
+VBRK21 brk21 0 pwl(0 0 1 0)
 RBRK21 brk21 0 1e9
+VBRK22 brk22 0 pwl(0 0 1 0)
 RBRK22 brk22 0 1e9
+VBRK23 brk23 0 pwl(0 0 1 0)
+RBRK23 brk23 0 1e9
+VBRK24 brk24 0 pwl(0 0 1 0)
+RBRK24 brk24 0 1e9
+VBRK25 brk25 0 pwl(0 0 1 0)
+RBRK25 brk25 0 1e9
 
 .control
 {{points}}

@@ -1,0 +1,142 @@
+"""reports/lvf-tables.md: the variation tables of every corner run, the
+plan's interpolation study, the check against a fresh Monte Carlo, costs."""
+from __future__ import annotations
+
+from pathlib import Path
+
+import numpy as np
+import pandas as pd
+
+from ..characterise.lvf import FF_PLAN, LVF_PLAN, QUANTITIES, sigma_interval, skewness_se
+
+# The check: these arcs (cell, input pin, the first sensitising state) at
+# the grid points the plan held out, COPIES copies per deck and output edge,
+# SEEDS decks (fresh seeds): COPIES x SEEDS samples per point and quantity.
+CHECK_ARCS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"), ("lucor_inv_4", "A"),
+              ("lucor_aoi21_1", "B1"), ("lucor_mux2_1", "S"), ("lucor_buf_2", "A"))
+CHECK_POINTS = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))
+CHECK_COPIES, CHECK_SEEDS = 25, 4
+STUDY_ARCS = (("lucor_inv_1", "A"), ("lucor_nor2_1", "A"))
+
+
+def _arc(d, pin):
+    return next(a for a in d.arcs if a.arc.pin == pin)
+
+
+def summary_rows(env, records) -> pd.DataFrame:
+    """Per timing group and quantity: sigma and sigma/nominal ranges, mean
+    shift and skewness ranges, samples, the sigma's 95 % interval factors."""
+    rows = []
+    for r in records:
+        lo, hi = sigma_interval(1.0, r.samples)
+        for q, t in r.tables.items():
+            s = np.asarray(t.sigma) * env.t / 1e-12
+            nom = np.asarray(r.nominal[q])
+            rel = np.asarray(t.sigma) / np.abs(nom)
+            rows.append(dict(cell=r.cell, group=r.group.replace(f"{r.cell} ", ""), quantity=q,
+                             sigma_ps=f"{s.min():.3g}..{s.max():.3g}",
+                             sigma_over_nominal=f"{100 * np.median(rel):.2f}% ({100 * rel.min():.2f}..{100 * rel.max():.1f}%)",
+                             mean_shift_ps=f"{np.min(t.mean_shift) * env.t / 1e-12:+.2f}..{np.max(t.mean_shift) * env.t / 1e-12:+.2f}",
+                             skewness=f"{np.min(t.skewness):+.2f}..{np.max(t.skewness):+.2f}",
+                             samples=r.samples, ci95=f"x{lo:.3f}..x{hi:.3f}", points=r.points,
+                             seeds=",".join(str(x) for x in r.seeds), ngspice_s=f"{r.sim_time:.0f}"))
+    return pd.DataFrame(rows)
+
+
+def study_rows(study: pd.DataFrame) -> pd.DataFrame:
+    """Held-out points of the interpolation study: worst and median error of
+    the carried sigma against the copies' own sigma there."""
+    held = study[~study.sampled]
+    out = []
+    for (arc, q), g in held.groupby(["arc", "quantity"], sort=False):
+        e, en = g.err_sigma.abs(), g.err_nominal.abs()
+        w = g.loc[e.idxmax()]
+        out.append(dict(arc=arc, quantity=q, held_out=len(g), worst_of_sigma=f"{100 * e.max():.1f}% at {w.point}",
+                        median_of_sigma=f"{100 * e.median():.1f}%",
+                        worst_of_nominal=f"{100 * en.max():.2f}%", median_of_nominal=f"{100 * en.median():.2f}%"))
+    return pd.DataFrame(out)
+
+
+def check_rows(env, check: pd.DataFrame) -> pd.DataFrame:
+    t = env.t / 1e-12
+    out = check.assign(
+        point=[f"{s:g} / {c:g}" for s, c in zip(check.slew, check.load)],
+        table_ps=(check.sigma_table * t).map(lambda v: f"{v:.3f}"),
+        check_ps=(check.sigma_check * t).map(lambda v: f"{v:.3f}"),
+        ci95_ps=[f"{a * t:.3f}..{b * t:.3f}" for a, b in zip(check.ci_low, check.ci_high)],
+        ratio=check.ratio.map(lambda v: f"{v:.3f}"),
+        f_band=[f"{a:.2f}..{b:.2f}" for a, b in zip(check.f_low, check.f_high)],
+        shift_table_ps=(check.mean_shift_table * t).map(lambda v: f"{v:+.2f}"),
+        shift_check_ps=(check.mean_shift_check * t).map(lambda v: f"{v:+.2f}"))
+    return out[["arc", "quantity", "point", "n_check", "table_ps", "check_ps", "ci95_ps", "within", "ratio", "f_band",
+                "within_f", "shift_table_ps", "shift_check_ps"]]
+
+
+def write_report(path: Path, corners: list):
+    """corners: [dict(env, records, nominal_s, lvf_s, study, check)]."""
+    from .report import md_table
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    p, f = LVF_PLAN, FF_PLAN
+    lo, hi = sigma_interval(1.0, p.samples)
+    flo, fhi = sigma_interval(1.0, f.samples)
+    lines = [
+        "# LVF tables: variation from the kit's mismatch models", "",
+        "Every timing arc of every cell carries `ocv_sigma_cell_rise/fall`, `ocv_sigma_rise/fall_transition` "
+        "(`sigma_type : early_and_late`) and the skew-normal description `ocv_std_dev_*`, `ocv_mean_shift_*`, "
+        "`ocv_skewness_*` on its own 7x7 index (lucor/characterise/lvf.py, written by lucor/liberty/cells.py).", "",
+        "## How", "",
+        "* **Samples**: decks of the LVF family (`lucor/decks/templates/lvf_arc.sp`): 50 copies of the cell side by "
+        "side on one ideal input ramp, each its own output and load; the kit's `*_mm` section draws the threshold "
+        "mismatch per subcircuit instance, so a deck gives 50 independent samples (tests/test_lvf.py: one-way ANOVA "
+        "between decks, neighbouring copies uncorrelated); the sample file's `.option seed` fixes the draw (a deck of "
+        "10 copies repeats the first 10 of a deck of 25 to 1e-4).",
+        "* **Drive multipliers**: a device at m = k is one instance to ngspice and draws ONCE, with the sigma of "
+        "1/sqrt(l w mult) at the subcircuit's own mult = 1: INV x4 kept at m = 4 equals INV x1 at a quarter of the "
+        "load copy for copy (tests/test_lvf.py), i.e. its spread would be INV x1's (overstated by sqrt(4)). The LVF "
+        "decks write every m = k device out as k instances (k fingers, k draws): INV x4's sigma is then about half of "
+        "INV x1's (measured ratio in the test).",
+        f"* **Plan**: combinational arcs: the grid points at rows x columns {p.rows} x {p.cols} (16 of 49), "
+        f"{p.seeds} decks x {p.copies} copies = {p.samples} samples per point; CLK->Q and the clear arc: the same "
+        f"points, {f.samples} samples. Sigma's own 95 % interval (chi-square): x{lo:.3f}..x{hi:.3f} at {p.samples} "
+        f"samples, x{flo:.3f}..x{fhi:.3f} at {f.samples}; skewness' standard error {skewness_se(p.samples):.2f} "
+        f"({skewness_se(f.samples):.2f}).",
+        "* **Carrying to the other 33 points**: every copy is the same physical sample at every point of its deck, "
+        "and its deviation from the nominal copy (the same deck family with the kit's nominal models, so the family's "
+        "own small offset never enters the mean shift) is its devices' mismatch times smooth sensitivities; each "
+        "copy's deviation, scaled by the nominal value (a delay's by |nominal| + input transition: delays cross zero "
+        "at slow ramps and light loads, their spread does not), is carried to every grid point by a cubic spline in "
+        "log(input transition) and log(load), and added to SPICE's nominal grid value there. Sigma, mean shift and "
+        "skewness are then those of the carried samples.",
+        "* **Step rule** (characterisation numerics): the ramp rule across the input ramp (breakpoints), the edge rule "
+        "(20-80 time / 30, x0.8) across the window holding every copy's output edge, the coarser of the two elsewhere; "
+        "the transient ends 2 delays + 6 20-80 times past the ramp. Against the nominal decks' rule (ramp rule "
+        "everywhere) on INV x1's 49 points x 50 copies, the same copies: delays move by at most 0.012 %, transitions "
+        "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %.",
+        "",
+    ]
+    for c in corners:
+        env = c["env"]
+        lines += [f"## {env.corner.name}", "",
+                  f"Cost: variation {c['lvf_s']:.0f} s of ngspice against the nominal characterisation's "
+                  f"{c['nominal_s']:.0f} s: **x{c['lvf_s'] / c['nominal_s']:.2f}** (all decks as recorded).", "",
+                  md_table(summary_rows(env, c["records"])), ""]
+        if c.get("study") is not None:
+            lines += ["### Interpolation study (held-out grid points, the same copies)", "",
+                      "Each arc's copies simulated at all 49 points (the tables' own seeds and decks); at the 33 "
+                      "points the plan skipped, the carried sigma against the copies' own. Errors relative to "
+                      "sigma, and to the nominal value.", "",
+                      md_table(study_rows(c["study"])), ""]
+        if c.get("check") is not None:
+            ch = c["check"]
+            lines += ["### Check: fresh Monte Carlo, independent deck family, other seeds", "",
+                      f"Reference family (lucor/reference/deck.py `mc_arc_deck`), seeds {c['check_seeds']}, "
+                      f"{CHECK_COPIES} x {CHECK_SEEDS} samples per output edge, at held-out points (row, column) "
+                      f"{list(CHECK_POINTS)}. `within`: the table's sigma inside the fresh Monte Carlo's 95 % "
+                      f"interval; `f_band`: the 95 % band of sigma_table / sigma_check for two samples of the same "
+                      f"sigma ({p.samples} and {CHECK_COPIES * CHECK_SEEDS}). ngspice {ch.attrs.get('sim_time', 0):.0f} s.",
+                      "", f"Within the check's interval: {int(ch.within.sum())} of {len(ch)}; within the F band: "
+                      f"{int(ch.within_f.sum())} of {len(ch)}; ratio median {ch.ratio.median():.3f}, "
+                      f"worst {ch.ratio.iloc[(ch.ratio - 1).abs().argmax()]:.3f}.", "",
+                      md_table(check_rows(env, ch)), ""]
+    path.write_text("\n".join(lines) + "\n")

@@ -1,0 +1,253 @@
+"""Variation (LVF) tables: how the kit's mismatch models draw, the LVF deck
+family, one cell's tables on a small plan, the Liberty they make (OpenSTA in
+both pocv modes, Yosys) and their check against a fresh Monte Carlo of the
+independent reference family.  The full set: `make lvf` (reports/lvf-tables.md)."""
+from __future__ import annotations
+
+import math
+import subprocess
+
+import numpy as np
+import pytest
+
+from lucor.characterise import lvf
+from lucor.characterise.lvf import Copies, LvfJob, LvfPlan
+
+CENTRE = 3          # the grid's centre index (7 points)
+
+
+# --- pure ---------------------------------------------------------------------
+
+def test_unroll_multipliers_writes_k_instances():
+    text = (".subckt c A Y VPWR VGND\n"
+            "XMP Y A VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=4\n"
+            "XMN Y A VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=1\n.ends c\n")
+    out = lvf.unroll_multipliers(text).splitlines()
+    assert [x.split()[0] for x in out if x.startswith("X")] == ["XMP_u0", "XMP_u1", "XMP_u2", "XMP_u3", "XMN"]
+    assert all(x.endswith("m=1") for x in out if x.startswith("X"))
+    assert lvf.unroll_multipliers(text.replace("m=4", "m=1")) == text.replace("m=4", "m=1")
+
+
+def test_moments_match_scipy():
+    from scipy.stats import chi2, skew
+    rng = np.random.default_rng(5)
+    v = rng.gamma(4.0, size=(3, 200))
+    assert np.allclose(lvf.skewness(v, 1), skew(v, axis=1, bias=False), rtol=1e-12)
+    lo, hi = lvf.sigma_interval(2.0, 101)
+    assert math.isclose(lo, 2.0 * math.sqrt(100 / chi2.ppf(0.975, 100)), rel_tol=1e-12)
+    assert math.isclose(hi, 2.0 * math.sqrt(100 / chi2.ppf(0.025, 100)), rel_tol=1e-12)
+    assert 0.87 < lo / 2 < 0.88 and 1.16 < hi / 2 < 1.17
+
+
+def test_interpolate_copies_through_points_and_exact_on_cubics():
+    slews = np.geomspace(0.01, 1.5, 7)
+    loads = np.geomspace(0.001, 0.18, 7)
+    x, y = np.meshgrid(np.log(slews), np.log(loads), indexing="ij")
+    f = np.stack([(0.3 * x ** 3 - x * y + 2 * y ** 2 + k).ravel() for k in range(3)], axis=1)
+    rows = cols = (0, 2, 4, 6)
+    sub = [r * 7 + c for r in rows for c in cols]
+    out = lvf.interpolate_copies(slews, loads, rows, cols, f[sub], 3)
+    assert np.allclose(out[sub], f[sub], atol=1e-12)
+    assert np.allclose(out, f, atol=1e-9)
+
+
+def test_edge_stop_on_whole_ps():
+    from lucor.characterise.flow import make_env
+    env = make_env()
+    tstop, t_end = lvf.edge_stop(env, 0.0531329, 23.7e-12, 11.3e-12)
+    assert abs(tstop / 1e-12 - round(tstop / 1e-12)) < 1e-9 and t_end < tstop
+
+
+# --- the kit's mismatch models: how they draw ----------------------------------
+
+def _nominal(env, cell_name, point, executor):
+    """One arc's nominal (delay, 20-80) per edge at `point`, from the nominal deck."""
+    from lucor.cells.table import CELLS
+    from lucor.characterise.combinational import reduce_arc, run_arc_decks
+    from lucor.characterise.common import combinational_arcs
+    arc = combinational_arcs(CELLS[cell_name])[0]
+    ar = reduce_arc(env, arc, [point], run_arc_decks(env, [(arc, [point], "lvf test")], executor)[0])
+    return arc, lvf.nominal_edges(env, ar, [point], lvf.arc_edge_tables(ar))
+
+
+def test_copies_in_one_deck_draw_independently(executor):
+    """INV x1 at the grid's centre: 4 decks (seeds) x 25 copies.  The copies
+    of one deck are independent samples (no deck-wide draw: the spread within
+    a deck is the spread between decks, one-way ANOVA; neighbouring copies
+    uncorrelated), and a seed fixes every copy's draw (a deck of 10 copies
+    repeats the first 10 of the deck of 25)."""
+    from scipy.stats import f_oneway, pearsonr
+    from lucor.characterise.flow import make_env
+    env = make_env()
+    g = env.corner.transition_grid
+    point = (g[CENTRE], 0.01495)
+    arc, nom = _nominal(env, "lucor_inv_1", point, executor)
+    jobs = [LvfJob(arc, (point,), nom, Copies(25), lvf.CHECK_SEED + 900 + k) for k in range(4)]
+    jobs.append(LvfJob(arc, (point,), nom, Copies(10), lvf.CHECK_SEED + 900))
+    res = lvf.run_lvf_decks(env, jobs, executor)
+    v = [lvf.reduce_lvf(env, j, r)["cell_rise"][0] for j, r in zip(jobs, res)]
+    p_anova = f_oneway(*v[:4]).pvalue
+    a = np.concatenate([x[:-1] for x in v[:4]])
+    b = np.concatenate([x[1:] for x in v[:4]])
+    r = pearsonr(a, b).statistic
+    rel = np.abs(v[4] / v[0][:10] - 1).max()
+    within = np.mean([x.std(ddof=1) for x in v[:4]])
+    print(f"ANOVA p {p_anova:.3f}, neighbour correlation {r:+.3f} (n {len(a)}), sigma within a deck "
+          f"{within * 1e3:.3f} ps of {v[0].mean() * 1e3:.2f} ps, same seed 10 vs 25 copies: worst {100 * rel:.4f} %")
+    assert p_anova > 0.01                       # no deck-wide component
+    assert abs(r) < 2.6 / math.sqrt(len(a))     # 99 % band of a zero correlation
+    assert within > 0.005 * v[0].mean()         # the copies do differ (mismatch is on)
+    assert rel < 1e-4                           # the seed fixes the draw; only the step moves it
+
+
+def test_multiplier_is_one_draw_fingers_are_k(executor):
+    """INV x4 is INV x1 with m = 4 on both devices.  Kept as m = 4, a copy
+    draws once with INV x1's sigma (its delay at 4 x load equals INV x1's
+    copy for copy: the same draws); written out as 4 instances per device
+    (the LVF decks) its sigma is about half of INV x1's (1/sqrt(4))."""
+    from lucor.characterise.flow import make_env
+    env = make_env()
+    g = env.corner.transition_grid
+    p1, p4 = (g[CENTRE], 0.01495), (g[CENTRE], 4 * 0.01495)
+    arc1, nom1 = _nominal(env, "lucor_inv_1", p1, executor)
+    arc4, nom4 = _nominal(env, "lucor_inv_4", p4, executor)
+    seed = lvf.CHECK_SEED + 950
+    jobs = [LvfJob(arc1, (p1,), nom1, Copies(50), seed), LvfJob(arc4, (p4,), nom4, Copies(50, unroll=False), seed)]
+    jobs += [LvfJob(arc4, (p4,), nom4, Copies(50), seed + k) for k in (0, 1)]
+    res = lvf.run_lvf_decks(env, jobs, executor)
+    x1, kept, *unrolled = [lvf.reduce_lvf(env, j, r)["cell_fall"][0] for j, r in zip(jobs, res)]
+    unrolled = np.concatenate(unrolled)
+    same = np.abs(kept / x1 - 1).max()
+    ratio = unrolled.std(ddof=1) / x1.std(ddof=1)
+    from lucor.correlate.lvfcheck import f_interval
+    lo, hi = f_interval(len(unrolled), len(x1))
+    print(f"m=4 kept vs INV x1 at 1/4 load: copy for copy within {100 * same:.3f} %; sigma x1 "
+          f"{x1.std(ddof=1) * 1e3:.3f} ps, m=4 kept {kept.std(ddof=1) * 1e3:.3f} ps, written out "
+          f"{unrolled.std(ddof=1) * 1e3:.3f} ps: ratio {ratio:.3f} (1/2 expected, F band x{lo:.2f}..{hi:.2f})")
+    assert same < 0.002                               # one draw per m = 4 device: INV x1's copies
+    assert lo * 0.5 <= ratio <= hi * 0.5              # 4 draws per device: sigma / 2
+    assert ratio < lo                                 # and not INV x1's (ratio 1 rejected)
+
+
+# --- one cell's tables on a small plan, the Liberty, the check ------------------
+
+CI_PLAN = LvfPlan(rows=(0, 2, 4, 6), cols=(0, 2, 4, 6), copies=25, seeds=1)
+CI_CHECK_COPIES, CI_CHECK_SEEDS = 25, 2
+
+
+@pytest.fixture(scope="module")
+def inv_lvf(characterised, executor, tmp_path_factory):
+    """INV x1's variation tables on CI_PLAN (16 points x 25 copies), written
+    with the session's other cells' files into a merged library."""
+    from dataclasses import replace
+    from lucor.liberty.cells import write_cell_libraries
+    from lucor.liberty.merge import merge
+    env, data, paths, _ = characterised
+    d = replace(data["lucor_inv_1"], lvf={})        # the session's data stays without variation
+    records = lvf.characterise_lvf(env, {"lucor_inv_1": d}, executor, plan=CI_PLAN)
+    out = tmp_path_factory.mktemp("lvf")
+    (inv,) = write_cell_libraries(env, {"lucor_inv_1": d}, out / "cells")
+    others = [p for p in paths if p.stem != "lucor_inv_1"]
+    merged = merge(sorted(others + [inv]), out / "lucor_lvf.lib", "lucor_lvf", env.corner)
+    return env, d, records, inv, merged
+
+
+def test_lvf_deck_family_reproduces_the_nominal_tables(inv_lvf, executor):
+    """The nominal copy (the LVF decks with the kit's nominal models) against
+    the nominal characterisation at the plan's points: within the numerical
+    settings' budget (MOVE_TIMING of the value, numerics.py)."""
+    from lucor.sim.numerics import MOVE_TIMING
+    env, d, *_ = inv_lvf
+    ar = d.arcs[0]
+    job = lvf.arc_jobs(env, ar, d.loads, CI_PLAN, lvf.seed_base("lucor_inv_1"))[0]
+    got = lvf.reduce_lvf(env, job, lvf.run_lvf_decks(env, [job], executor)[0])
+    sub = [r * 7 + c for r in CI_PLAN.rows for c in CI_PLAN.cols]
+    worst = max(np.abs(got[q][:, 0] / np.asarray(ar.sampled.get(q, getattr(ar, q)))[sub] - 1).max()
+                for q in lvf.QUANTITIES)
+    print(f"nominal copy vs nominal tables: worst {100 * worst:.4f} % (budget {100 * MOVE_TIMING:.1f} %)")
+    assert worst < MOVE_TIMING
+
+
+def test_lvf_tables_cover_every_point(inv_lvf):
+    env, d, records, *_ = inv_lvf
+    (rec,) = records
+    tabs = d.lvf[d.arcs[0].arc]
+    assert set(tabs) == set(lvf.QUANTITIES) and rec.samples == CI_PLAN.samples
+    for q, t in tabs.items():
+        nom = np.asarray(d.arcs[0].sampled.get(q, getattr(d.arcs[0], q)))
+        rel = np.asarray(t.sigma) / nom
+        assert len(t.sigma) == 49 and np.all(np.isfinite(t.sigma)) and np.all(np.asarray(t.sigma) > 0), q
+        # mismatch spreads every delay and transition by ~0.1 .. 30 % (reports/lvf-tables.md)
+        assert 1e-4 < rel.min() and rel.max() < 0.5, (q, rel.min(), rel.max())
+        assert np.all(np.isfinite(t.mean_shift)) and np.all(np.isfinite(t.skewness)), q
+
+
+def _sta(tcl: str, tmp) -> tuple:
+    f = tmp / "t.tcl"
+    f.write_text(tcl)
+    p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(f)], capture_output=True, text=True,
+                       timeout=120)
+    return p.returncode, (p.stdout + p.stderr).strip()
+
+
+POCV_TCL = """sta::set_pocv_mode {mode}
+read_liberty {lib}
+read_verilog {v}
+link_design top
+create_clock -name clk -period 10
+set_input_delay 0 -clock clk [get_ports a]
+set_output_delay 0 -clock clk [get_ports y]
+set_input_transition 0.1 [get_ports a]
+set_load 0.01 [get_ports y]
+report_checks -digits 6 -format json
+"""
+
+
+def _arrival(text: str) -> float:
+    import json
+    return json.loads(text[text.index("{"):])["checks"][0]["data_arrival_time"]
+
+
+@pytest.mark.parametrize("mode", ["normal", "skew_normal"])
+def test_opensta_reads_lvf_silently_and_uses_it(inv_lvf, characterised, tmp_path, mode):
+    """OpenSTA 3.1 reads the library with the variation groups without a
+    word in both pocv modes, and uses them: the arrival at its pocv quantile
+    through two INV x1 is later with them than without."""
+    env, d, records, inv, merged = inv_lvf
+    v = tmp_path / "top.v"
+    v.write_text("module top (a, y);\n  input a; output y;\n  wire n1;\n"
+                 "  lucor_inv_1 u1 (.A(a), .Y(n1));\n  lucor_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    rc, printed = _sta(f"sta::set_pocv_mode {mode}\nread_liberty {merged}\n", tmp_path)
+    assert rc == 0 and printed == "", printed
+    rc, with_lvf = _sta(POCV_TCL.format(mode=mode, lib=merged, v=v), tmp_path)
+    assert rc == 0, with_lvf
+    rc, without = _sta(POCV_TCL.format(mode=mode, lib=characterised[3], v=v), tmp_path)
+    assert rc == 0, without
+    a1, a0 = _arrival(with_lvf), _arrival(without)
+    print(f"{mode}: arrival {a0:.6g} without variation, {a1:.6g} with")
+    assert a1 > a0 * 1.005
+
+
+def test_yosys_reads_and_maps_with_lvf(inv_lvf, tmp_path):
+    from tests._tools import yosys_map
+    *_, merged = inv_lvf
+    rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {merged}", tmp_path / "mapped.json")
+    assert rc == 0, log
+    assert "lucor_inv_1" in types, sorted(set(types))
+
+
+def test_lvf_sigma_against_fresh_monte_carlo(inv_lvf, executor):
+    """INV x1 at the grid's centre (held out of the plan): the table's sigma
+    against a fresh Monte Carlo of the reference family (other seeds, own
+    deck text, Gear and the check tolerances): within the 95 % band of the
+    ratio of two samples' sigmas (F; the table's 25 and the check's 50 per
+    output edge).  The full check (100 vs 100, five points of seven arcs):
+    make lvf."""
+    from lucor.correlate.lvfcheck import run_check
+    env, d, *_ = inv_lvf
+    df = run_check(env, d, d.arcs[0].arc, [(CENTRE, CENTRE)], CI_CHECK_COPIES, CI_CHECK_SEEDS, executor,
+                   n_table=CI_PLAN.samples)
+    for _, r in df.iterrows():
+        print(f"{r.quantity}: table {r.sigma_table * 1e3:.3f} ps, check {r.sigma_check * 1e3:.3f} ps "
+              f"[{r.ci_low * 1e3:.3f}, {r.ci_high * 1e3:.3f}], ratio {r.ratio:.3f} (band {r.f_low:.2f}..{r.f_high:.2f})")
+    assert df.within_f.all(), df[["quantity", "ratio", "f_low", "f_high"]]
