@@ -173,12 +173,14 @@ def test_lvf_tables_cover_every_point(inv_lvf):
     (rec,) = records
     tabs = d.lvf[d.arcs[0].arc]
     assert set(tabs) == set(lvf.QUANTITIES) and rec.samples == CI_PLAN.samples
+    slews = np.repeat(env.corner.transition_grid, len(d.loads))
     for q, t in tabs.items():
         nom = np.asarray(d.arcs[0].sampled.get(q, getattr(d.arcs[0], q)))
-        rel = np.asarray(t.sigma) / nom
+        rel = np.asarray(t.sigma) / lvf.deviation_scale(env, q, nom, slews)
         assert len(t.sigma) == 49 and np.all(np.isfinite(t.sigma)) and np.all(np.asarray(t.sigma) > 0), q
-        # mismatch spreads every delay and transition by ~0.1 .. 30 % (reports/lvf-tables.md)
-        assert 1e-4 < rel.min() and rel.max() < 0.5, (q, rel.min(), rel.max())
+        # mismatch spreads every delay and transition by ~0.1 .. 30 % of its scale (a delay's: |nominal| +
+        # input transition, as a delay crosses zero at slow ramps and light loads; reports/lvf-tables.md)
+        assert 1e-4 < rel.min() and rel.max() < 0.3, (q, rel.min(), rel.max())
         assert np.all(np.isfinite(t.mean_shift)) and np.all(np.isfinite(t.skewness)), q
 
 
@@ -199,13 +201,15 @@ set_input_delay 0 -clock clk [get_ports a]
 set_output_delay 0 -clock clk [get_ports y]
 set_input_transition 0.1 [get_ports a]
 set_load 0.01 [get_ports y]
-report_checks -digits 6 -format json
+report_checks -digits 6
 """
 
 
 def _arrival(text: str) -> float:
-    import json
-    return json.loads(text[text.index("{"):])["checks"][0]["data_arrival_time"]
+    """The data arrival time of report_checks' text (in pocv mode: at the
+    pocv quantile; its json gives the mean)."""
+    import re
+    return float(re.search(r"^\s*([-0-9.]+)\s+data arrival time", text, re.M).group(1))
 
 
 @pytest.mark.parametrize("mode", ["normal", "skew_normal"])
