@@ -275,11 +275,15 @@ def cmd_lvf(args):
         for corner in args.corners:
             args.corner = corner
             nom, var = RunStats(), RunStats()
-            env, data = _characterise(args, ex, nom)
+            only = dict(x.split(":", 1) for x in args.only_at or [])
+            env, data = _characterise(args, ex, nom, only[corner].split(",") if corner in only else None)
             progress.stage(f"lvf {corner}: tables")
             records = characterise_lvf(env, data, ex, stats=var)
             c = dict(env=env, records=records, nominal_s=nom.sim_time + nom.cached_time,
                      lvf_s=var.sim_time + var.cached_time, study=None, check=None)
+            lib = Path("build") / corner / f"lucor_{corner}.lib"
+            if lib.exists():
+                c.update(lib=str(lib), readers=lvfreport.readers(lib))
             if corner in args.check_corners:
                 progress.stage(f"lvf {corner}: interpolation study")
                 c["study"] = pd_concat([lvfcheck.fit_study(env, data[n], lvfreport._arc(data[n], pin),
@@ -481,7 +485,8 @@ def _command_options(name: str, p) -> None:
         p.add_argument("--no-lvf", action="store_true", help="leave out the variation (LVF) tables")
         p.add_argument("cells", nargs="*")
     elif name == "offgrid":
-        p.add_argument("--cells", nargs="+", default=None, help="only these cells (default: every cell)")
+        p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
+                       help="at CORNER only these cells (default: every cell at every corner)")
     elif name == "extracted":
         p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
         p.add_argument("--out", default="build/extract", help="folder of the extracted netlists")
@@ -493,6 +498,8 @@ def _command_options(name: str, p) -> None:
         p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
         p.add_argument("--check-corners", nargs="*", default=["tt_025C_1v80"],
                        help="corners whose tables get the interpolation study and the fresh-Monte-Carlo check")
+        p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
+                       help="at CORNER only these cells (default: every cell at every corner)")
     elif name == "corners":
         p.add_argument("--corners", nargs="+", default=None)
     elif name == "convergence":

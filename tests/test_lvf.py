@@ -51,6 +51,24 @@ def test_interpolate_copies_through_points_and_exact_on_cubics():
     assert np.allclose(out, f, atol=1e-9)
 
 
+def test_liberty_variation_groups():
+    """The writer's groups for one NLDM table: the names OpenSTA 3.1 reads,
+    the table's template and index, sigma twice (ocv_sigma with its
+    sigma_type, ocv_std_dev), the mean shift and the skewness."""
+    from lucor.liberty.cells import lvf_tables
+    from lucor.liberty.model import Group
+    t = Group("timing")
+    var = lvf.LvfTable("cell_rise", (1e-3, 2e-3, 3e-3, 4e-3), (1e-4, -1e-4, 0.0, 2e-4), (0.1, 0.2, -0.1, 0.0))
+    lvf_tables(t, "cell_rise", "del_2_2", [0.01, 0.1], [0.001, 0.01], var)
+    text = t.text()
+    names = [g.kind for g in t.items]
+    assert names == ["ocv_sigma_cell_rise", "ocv_std_dev_cell_rise", "ocv_mean_shift_cell_rise",
+                     "ocv_skewness_cell_rise"]
+    assert all(g.args == ("del_2_2",) for g in t.items)
+    assert text.count("sigma_type : early_and_late;") == 1
+    assert '"0.001, 0.002"' in text and '"0.0001, -0.0001"' in text and '"-0.1, 0"' in text
+
+
 def test_edge_stop_on_whole_ps():
     from lucor.characterise.flow import make_env
     env = make_env()
@@ -255,3 +273,32 @@ def test_lvf_sigma_against_fresh_monte_carlo(inv_lvf, executor):
         print(f"{r.quantity}: table {r.sigma_table * 1e3:.3f} ps, check {r.sigma_check * 1e3:.3f} ps "
               f"[{r.ci_low * 1e3:.3f}, {r.ci_high * 1e3:.3f}], ratio {r.ratio:.3f} (band {r.f_low:.2f}..{r.f_high:.2f})")
     assert df.within_f.all(), df[["quantity", "ratio", "f_low", "f_high"]]
+
+
+def test_lvf_step_rule_refined(characterised, executor):
+    """The LVF decks' step rule (lvf.py: the ramp rule across the input ramp,
+    the edge rule across the copies' output window, the coarser elsewhere;
+    the transient's length) refined on its own -- step/4, and Gear -- on 10
+    copies of NAND2 x1 at four corner points of the plan: every copy's delay
+    and transition moves by less than the numerical settings' budget
+    (MOVE_TIMING of the value, MOVE_TIMING_ABS_S under it), the budget the
+    nominal decks are held to."""
+    from dataclasses import replace
+    from lucor.sim.numerics import MOVE_TIMING, MOVE_TIMING_ABS_S
+    env, data, *_ = characterised
+    d = data["lucor_nand2_1"]
+    ar = d.arcs[0]
+    g = env.corner.transition_grid
+    pts = tuple((g[r], d.loads[c]) for r in (0, 6) for c in (0, 6))
+    nom = lvf.nominal_edges(env, ar, pts, lvf.arc_edge_tables(ar))
+    job = LvfJob(ar.arc, pts, nom, Copies(10), lvf.CHECK_SEED + 970)
+    base = lvf.reduce_lvf(env, job, lvf.run_lvf_decks(env, [job], executor)[0])
+    for what in ("step/4", "method"):
+        e2 = replace(env, numerics=env.numerics.refined(what))
+        got = lvf.reduce_lvf(e2, job, lvf.run_lvf_decks(e2, [job], executor)[0])
+        worst = 0.0
+        for q in lvf.QUANTITIES:
+            budget = np.maximum(MOVE_TIMING * np.abs(base[q]), MOVE_TIMING_ABS_S / env.t)
+            worst = max(worst, float((np.abs(got[q] - base[q]) / budget).max()))
+        print(f"{what}: worst movement {worst:.2f} of the budget")
+        assert worst < 1.0, what

@@ -23,6 +23,27 @@ def _arc(d, pin):
     return next(a for a in d.arcs if a.arc.pin == pin)
 
 
+def readers(lib: Path) -> list:
+    """[(tool, mode, what it printed)] of OpenSTA reading `lib` under
+    `sta::set_pocv_mode normal` and `skew_normal`, and Yosys' read_liberty."""
+    import subprocess
+    import tempfile
+    out = []
+    with tempfile.TemporaryDirectory() as tmp:
+        for mode in ("normal", "skew_normal"):
+            tcl = Path(tmp) / "read.tcl"
+            tcl.write_text(f"sta::set_pocv_mode {mode}\nread_liberty {lib}\n")
+            r = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                               timeout=300)
+            out.append(("OpenSTA", mode, (r.stdout + r.stderr).strip() or ("(nothing)" if r.returncode == 0 else
+                                                                          f"exit {r.returncode}")))
+        r = subprocess.run(["yosys", "-q", "-p", f"read_liberty -lib {lib}"], capture_output=True, text=True,
+                           timeout=300)
+        out.append(("Yosys", "read_liberty -lib", (r.stdout + r.stderr).strip() or
+                    ("(nothing)" if r.returncode == 0 else f"exit {r.returncode}")))
+    return out
+
+
 def summary_rows(env, records) -> pd.DataFrame:
     """Per timing group and quantity: sigma and sigma/nominal ranges, mean
     shift and skewness ranges, samples, the sigma's 95 % interval factors."""
@@ -108,6 +129,17 @@ def write_report(path: Path, corners: list):
         "at slow ramps and light loads, their spread does not), is carried to every grid point by a cubic spline in "
         "log(input transition) and log(load), and added to SPICE's nominal grid value there. Sigma, mean shift and "
         "skewness are then those of the carried samples.",
+        "* **Choosing the plan** (measured while building it; INV x1 A->Y and NOR2 x1 A->Y, 100 copies at all 49 "
+        "points, the carried sigma against the copies' own at the points a plan skips, so only the interpolation "
+        "differs): with the scaled deviations and a cubic spline, 3x3 points (0, 3, 6) miss sigma by 8.8 % "
+        "median (all four tables), delays' by 32 % worst; 4x4 (0, 2, 4, 6) 5.3 % / 19 %; 5x5 (0, 1, 3, 5, 6) 2.8 % / 18 %; bilinear instead of "
+        "cubic on 4x4 4.0 % / 26 %; unscaled deviations up to 184 %, deviations relative to the nominal up to 516 % "
+        "(delays near zero). Transitions miss by up to 2-3x their own sigma where that sigma is 0.1-0.5 % of the "
+        "value (slow input, light load: the output follows the input ramp), 0.2-1.2 ps. Cost: a copy costs ngspice "
+        "time in proportion to its devices, 0.04 s per point (both edges) for INV x1's two on this host; 16 points "
+        "x 50 copies of every arc and flip-flop arc is what fits ~1 h of ngspice per corner, and 50 copies' sigma "
+        "has the interval x0.835..x1.245 (measured: INV x1/x2/x4, two seeds' 50 copies each at the 16 points: "
+        "192 ratios of sigma, 95 % of them in 0.79..1.30, the F band 0.75..1.33).",
         "* **Step rule** (characterisation numerics): the ramp rule across the input ramp (breakpoints), the edge rule "
         "(20-80 time / 30, x0.8) across the window holding every copy's output edge, the coarser of the two elsewhere; "
         "the transient ends 2 delays + 6 20-80 times past the ramp. Against the nominal decks' rule (ramp rule "
@@ -117,10 +149,13 @@ def write_report(path: Path, corners: list):
     ]
     for c in corners:
         env = c["env"]
-        lines += [f"## {env.corner.name}", "",
+        cells = sorted({r.cell for r in c["records"]})
+        lines += [f"## {env.corner.name}", "", f"Cells with timing arcs: {len(cells)} ({', '.join(cells)}).", "",
                   f"Cost: variation {c['lvf_s']:.0f} s of ngspice against the nominal characterisation's "
                   f"{c['nominal_s']:.0f} s: **x{c['lvf_s'] / c['nominal_s']:.2f}** (all decks as recorded).", "",
                   md_table(summary_rows(env, c["records"])), ""]
+        if c.get("readers"):
+            lines += [f"Readers of `{c['lib']}`: " + "; ".join(f"{t} ({m}): {w}" for t, m, w in c["readers"]), ""]
         if c.get("study") is not None:
             lines += ["### Interpolation study (held-out grid points, the same copies)", "",
                       "Each arc's copies simulated at all 49 points (the tables' own seeds and decks); at the 33 "

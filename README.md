@@ -48,6 +48,7 @@ names the file and line, and the output is written atomically (temporary file, t
 (tables, constraints, power, leakage, capacitances, timing_sense) against the value characterised at
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
+`make lvf`: the libraries with their variation tables at tt, ss and ff and reports/lvf-tables.md.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`,
 `make paths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
@@ -486,6 +487,57 @@ ngspice).
 - **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
+
+## Variation tables (LVF: `lucor/characterise/lvf.py`, `make lvf`, reports/lvf-tables.md)
+
+`make lib` writes every timing arc (combinational arcs, CLK->Q, the clear arc) with its
+variation: `ocv_sigma_cell_rise/fall` and `ocv_sigma_rise/fall_transition` (`sigma_type :
+early_and_late`; OpenSTA `sta::set_pocv_mode normal`) and `ocv_std_dev_*`, `ocv_mean_shift_*`,
+`ocv_skewness_*` (`skew_normal`), on the arc's own 7x7 template and index (`lucor lib --no-lvf`
+leaves them out; the tests' session libraries are written without them). `make lvf` runs
+`make lib` at tt, ss and ff and writes reports/lvf-tables.md (the interpolation study and the
+check at tt). OpenSTA 3.1 reads the written libraries without a word in both modes and uses
+them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
+
+- **Samples**: the LVF deck family (`lvf_arc.sp`, `lvf_edge.sp`, `lvf_meas.sp`): 50 copies of
+  the cell in one deck on one ideal input ramp, each its own output and load, a per-sample
+  model file (`.option seed`, the kit's `*_mm` section). The kit draws the threshold mismatch
+  per subcircuit instance at netlist expansion: measured (`tests/test_lvf.py`, INV x1, 4 decks x
+  25 copies): one-way ANOVA between decks p = 0.25, neighbouring copies' correlation +0.08
+  (n 96; 99 % band +-0.27), so a deck is 50 independent samples; a seed fixes every copy (10
+  copies repeat the first 10 of 25 to 1e-6). Seeds: 20270101 + 100 x the cell's place in the
+  cell table (+ k per deck), so no two cells share a draw sequence.
+- **Drive multipliers**: a device at m = k is one instance and draws once, with the sigma of
+  the subcircuit's own mult = 1. Measured: INV x4 (m = 4) at 4x load equals INV x1 copy for copy
+  (0.000 %), sigma 4.217 ps both; the LVF decks write every m = k device out as k instances
+  (`unroll_multipliers`: k fingers, k draws), and INV x4's sigma is then 1.907 ps, 0.45 of INV x1's
+  (1/sqrt(4) expected; F band 0.40..0.65). The Monte Carlo leakage report above still uses the
+  netlists as written.
+- **Plan** (`LVF_PLAN`, `FF_PLAN`): the grid points at rows x columns (0, 2, 4, 6) x (0, 2, 4, 6)
+  (16 of 49; both ends and the centre of each axis), 50 copies each (sigma's 95 % chi-square
+  interval x0.835..x1.245). The other 33 points: each copy's deviation from the nominal copy
+  (the same deck family with the nominal models: it reproduces the nominal tables within
+  0.015 %, so the family's own offset never enters the mean shift), scaled by the nominal value
+  (a delay's by |nominal| + input transition: delays cross zero at slow ramps and light loads,
+  their spread does not), carried by a cubic spline in log(transition) and log(load) -- a copy's
+  deviation is its devices' mismatch times smooth sensitivities, where a sigma (a root of a sum of
+  squares, with dips where sensitivities cancel) is not smooth -- and added to SPICE's nominal
+  grid value. Measured against every grid point's own Monte Carlo (the same copies, so only the
+  interpolation differs): reports/lvf-tables.md.
+- **Step rule**: the ramp rule across the input ramp (breakpoints), the edge rule (20-80 time / 30)
+  across the window that holds every copy's output edge (from the nominal edge; a point with a
+  copy outside it runs again with its copies' window), the coarser of the two elsewhere; the
+  transient ends 2 delays + 6 20-80 times past the ramp (on a whole ps). Against the nominal
+  decks' rule, the same 50 copies of INV x1 at all 49 points: delays within 0.012 %,
+  transitions 0.19 ps, sigma 0.12 %; step/4 and Gear: `tests/test_lvf.py`.
+- **Check** (`lucor/correlate/lvfcheck.py`): sigma at held-out grid points against a fresh Monte
+  Carlo of the reference family (`mc_arc_deck`: its own template, one copy per sample with its
+  own sources, 0.499 ps step, Gear and the check tolerances, waveforms measured in Python; seeds
+  20280101..), reported with the fresh Monte Carlo's 95 % interval and the F band of the ratio.
+- **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
+  own search (~11 decks of the flip-flop per sample and point). OpenSTA 3.1 would not read them
+  either: its reader looks them up as `ocv_sigma_rise_constraiint` (sic; liberty/LibertyReader.cc),
+  so standard-named constraint tables are silently ignored.
 
 ## Extracted cells (`lucor/extract/`, `lucor/correlate/extracted.py`)
 
