@@ -106,16 +106,20 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
     return window_breaks_line(tstop, windows, 2)
 
 
-def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK_SOURCES) -> str:
+def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK_SOURCES, clear_of=()) -> str:
     """`alter` lines of n_windows x `sources` breakpoint sources (named
     vbrk<k><m>): window k's corners at lo + j h, j = 0..n, for (lo, n, h) of
-    `windows` (none for the windows not given or None)."""
+    `windows` (none for the windows not given or None), leaving out those
+    within h/4 of a time of `clear_of` (other sources' corners: two
+    breakpoints 0.5 fs apart made ngspice abort with "timestep too small",
+    measured on an LVF deck at a PULSE corner)."""
     lines = []
     for k in range(1, n_windows + 1):
         ts = []
         if k <= len(windows) and windows[k - 1] is not None:
             lo, n, h = windows[k - 1]       # (the same floats as lo + j * h written out)
-            ts = [t for t in [lo + j * h for j in range(n + 1)] if 0 < t < tstop]
+            ts = [t for t in [lo + j * h for j in range(n + 1)]
+                  if 0 < t < tstop and all(abs(t - c) > h / 4 for c in clear_of)]
         per = max(1, math.ceil(len(ts) / sources))
         for m in range(sources):
             chunk = ts[m * per:(m + 1) * per]

@@ -130,7 +130,7 @@ def _edge_block(env: SimEnv, job: "LvfJob", i: int, edge: int, window) -> str:
     return render_template(
         "lvf_edge.sp", point=f"p{i}", edge=edge, slew=fmt(slew), load=fmt(load),
         alters="\n".join(f"alter c{j} {fmt(load * env.c)}" for j in range(n)),
-        breaks=window_breaks_line(tstop, [window, ramp], 2, BRK_SOURCES_LVF),
+        breaks=window_breaks_line(tstop, [window, ramp], 2, BRK_SOURCES_LVF, (e.td, e.td + e.tramp, tstop)),
         v0=fmt(v0), v1=fmt(v1), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(tstop), per=fmt(4 * tstop),
         tstep=fmt(quiet), tstop=fmt(tstop), measures="\n".join(meas))
 
