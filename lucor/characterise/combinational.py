@@ -91,7 +91,7 @@ def edge_step(r2080: float, scale: float = 1.0) -> float:
 # most MAX_PWL_PAIRS corners each.
 MAX_PWL_PAIRS = 480
 BRK_SOURCES = 3
-CLEAR_GAP = 0.01         # window_breaks_line: a corner this close (x its spacing) to another source's is dropped
+CLEAR_GAP_S = 2e-15      # window_breaks_line: a corner this close to another source's is dropped
 
 
 def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
@@ -111,7 +111,7 @@ def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK
     """`alter` lines of n_windows x `sources` breakpoint sources (named
     vbrk<k><m>): window k's corners at lo + j h, j = 0..n, for (lo, n, h) of
     `windows` (none for the windows not given or None), leaving out those
-    within CLEAR_GAP x h of a time of `clear_of` (other sources' corners:
+    within CLEAR_GAP_S of a time of `clear_of` (other sources' corners:
     two breakpoints 0.5 fs apart made ngspice abort with "timestep too
     small", measured on an LVF deck at a PULSE corner, h = 0.56 ps)."""
     lines = []
@@ -120,7 +120,7 @@ def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK
         if k <= len(windows) and windows[k - 1] is not None:
             lo, n, h = windows[k - 1]       # (the same floats as lo + j * h written out)
             ts = [t for t in [lo + j * h for j in range(n + 1)]
-                  if 0 < t < tstop and all(abs(t - c) > CLEAR_GAP * h for c in clear_of)]
+                  if 0 < t < tstop and all(abs(t - c) > CLEAR_GAP_S for c in clear_of)]
         per = max(1, math.ceil(len(ts) / sources))
         for m in range(sources):
             chunk = ts[m * per:(m + 1) * per]
