@@ -12,16 +12,24 @@ the same seed gives the same numbers.  tests/test_lvf.py measures both
 A device written with a multiplier m = k (the drive ladder's xk cells) is
 one instance to ngspice: one draw, scaled by 1/sqrt(l w mult) with the
 subcircuit's own mult = 1, so its spread would be x1's (measured:
-tests/test_lvf.py, `multiplier_study`).  The LVF decks therefore write
+tests/test_lvf.py test_multiplier_is_one_draw_fingers_are_k).  The LVF decks therefore write
 every m = k device out as k instances of m = 1 (`unroll_multipliers`),
 each its own draw: k fingers, k draws, as on silicon.
 
 Each point (input transition, load) runs as the nominal arc decks do: the
 input rises in one transient from its DC operating point, then falls in
-another; the step rule is the nominal one (combinational.step_for), and a
-point whose ramp step is coarser than its copies' fastest output edge asks
-for is run again with breakpoints across the window holding every copy's
-edge (the two-run rule of combinational.run_refined).
+another.  Step rule: the nominal ramp rule (combinational.step_for) across
+the input ramp and the nominal edge rule (combinational.edge_step) across a
+window around the nominal output edge wide enough for every copy's
+(nominal_window), the coarser of the two elsewhere; a point where a copy's
+edge falls outside that window, or is faster than it allows, runs again
+with its copies' own window (the two-run rule of combinational.run_refined).
+The transient ends SETTLE_DELAYS delays and SETTLE_EDGES 20-80 times past
+the ramp (edge_stop), not four maximum transitions as the nominal decks
+(which integrate the edge's energy).  Against the nominal decks' rule on the
+same 50 copies of INV x1 at all 49 points: delays within 0.012 %,
+transitions within 0.19 ps, sigma within 0.12 %; step/4 and Gear:
+tests/test_lvf.py.
 """
 from __future__ import annotations
 
@@ -402,12 +410,15 @@ class LvfPlan:
 
 
 # The plan (reports/lvf-tables.md, "Choosing the plan"): every other grid
-# point of each axis (the ends and the centre among them), 2 decks of 50
-# copies each (100 samples per point), a cubic spline per copy.
+# point of each axis (the ends and the centre among them), one deck of 50
+# copies (sigma's 95 % interval x0.835..x1.245), a cubic spline per copy.
+# Measured cost: a copy costs in proportion to its devices, ~0.04 s of
+# ngspice per point (both edges) for INV x1's two on this host (37 s per
+# device for the 16 points), so 16 points x 50 copies of every arc is about
+# an hour of ngspice per corner; 100 copies (x0.878..x1.161) would be two.
 LVF_PLAN = LvfPlan(rows=(0, 2, 4, 6), cols=(0, 2, 4, 6), copies=50, seeds=1, order=3)
-# The flip-flops' CLK->Q and clear arcs: the same points, one deck of 50
-# copies (a flip-flop copy costs ~13x an inverter's: 24 devices, measured
-# 0.6 s of ngspice per copy and point against 0.04 s for INV x1).
+# The flip-flops' CLK->Q and clear arcs: the same points and copies (a
+# flip-flop copy has 24 / 29 devices: ~0.6 s per copy and point).
 FF_PLAN = LvfPlan(rows=(0, 2, 4, 6), cols=(0, 2, 4, 6), copies=50, seeds=1, order=3)
 
 

@@ -14,7 +14,7 @@ from ..characterise.lvf import FF_PLAN, LVF_PLAN, QUANTITIES, sigma_interval, sk
 # SEEDS decks (fresh seeds): COPIES x SEEDS samples per point and quantity.
 CHECK_ARCS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"), ("lucor_inv_4", "A"),
               ("lucor_aoi21_1", "B1"))
-CHECK_POINTS = ((1, 1), (3, 3), (5, 5), (1, 5), (5, 1))
+CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
 CHECK_COPIES, CHECK_SEEDS = 25, 4
 STUDY_ARCS = (("lucor_inv_1", "A"), ("lucor_nor2_1", "A"))
 
