@@ -254,16 +254,18 @@ def arc_edges(env: SimEnv, arc: Arc, points: list, result) -> dict:
     return out
 
 
-def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=None, times=None) -> list:
+def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=None, times=None,
+                run=run_decks) -> list:
     """The two-run step rule for any deck family.  jobs: [(what, points,
     tag)]; build(what, points, tag, edges) -> Deck; edges_of(what, points,
     result) -> {point index: [(t50, 20-80 time)]} for the points whose
     output edges ask for a finer step than the ramp rule gave.  Returns per
     job ({key: values} with the refined points' values in place, the first
     deck's name); `times` (a list), if given, receives per job the ngspice
-    time of its decks (as recorded, cached or not)."""
+    time of its decks (as recorded, cached or not); `run(decks, executor,
+    cache)` runs them (default run_decks)."""
     decks = [build(w, pts, tag, None) for w, pts, tag in jobs]
-    first = run_decks(decks, executor, cache)
+    first = run(decks, executor, cache)
     if stats is not None:
         stats.add(first)
     merged = [dict(r.values) for r in first]
@@ -276,7 +278,7 @@ def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=No
             second.append(build(w, [pts[i] for i in idx], f"{tag} edge-refined".strip(), [edges[i] for i in idx]))
             where.append((j, idx))
     if second:
-        res2 = run_decks(second, executor, cache)
+        res2 = run(second, executor, cache)
         if stats is not None:
             stats.add(res2)
         for (j, idx), r in zip(where, res2):

@@ -162,6 +162,7 @@ class LvfJob:
     edges: tuple = (1, 2)
     levels: tuple | None = None
     ic: float | None = None
+    clip: bool = False            # output windows start at the input ramp (_run_retrying)
 
     def out_levels(self, env: SimEnv, edge: int) -> tuple:
         if self.levels is not None:
@@ -185,7 +186,8 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
               for i in range(len(job.points)) for k, edge in enumerate(job.edges)]
     n = copies.n
     side = "\n".join(f"V{p} s_{p} 0 {fmt(corner.voltage * v)}" for p, v in arc.state) or "* (no side inputs)"
-    label = f"{arc.label} LVF seed {job.seed} x{n}{'' if copies.unroll else ' multipliers kept'} {tag}".strip()
+    label = (f"{arc.label} LVF seed {job.seed} x{n}{'' if copies.unroll else ' multipliers kept'}"
+             f"{' windows from the ramp' if job.clip else ''} {tag}").strip()
     text = render_template(
         "lvf_arc.sp", title=label, n=n, section=corner.model_section, models=mm.models,
         options=env.numerics.options(), temp=fmt(corner.temperature), subckt=subckt, vdd=fmt(corner.voltage),
@@ -226,8 +228,9 @@ def nominal_window(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
     t50 = _input_crossing(env, e, edge) + d
     half = EDGE_SPAN * abs(r) + WINDOW_DELAYS * abs(d) + WINDOW_RAMP * e.tramp
     h = WINDOW_STEP * edge_step(r, env.numerics.step_scale)
-    n = int(math.ceil(2 * half / h))
-    return (t50 - half, n, h) if n < BRK_SOURCES_LVF * (MAX_PWL_PAIRS - 2) else None
+    lo = max(t50 - half, e.td) if job.clip else t50 - half
+    n = int(math.ceil((t50 + half - lo) / h))
+    return (lo, n, h) if n < BRK_SOURCES_LVF * (MAX_PWL_PAIRS - 2) else None
 
 
 def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tuple:
@@ -238,8 +241,8 @@ def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tup
     vals = [dict(zip(MEAS_FIELDS, result[f"p{i}e{edge}n{j}"])) for j in range(job.copies.n)]
     t50 = [_input_crossing(env, e, edge) + v["d"] for v in vals]
     r = [abs(v["s"]) for v in vals]
-    return (min(t50) - EDGE_SPAN * max(r), max(t50) + EDGE_SPAN * max(r),
-            edge_step(min(r), env.numerics.step_scale))
+    lo = min(t50) - EDGE_SPAN * max(r)
+    return (max(lo, e.td) if job.clip else lo, max(t50) + EDGE_SPAN * max(r), edge_step(min(r), env.numerics.step_scale))
 
 
 def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
@@ -266,15 +269,44 @@ def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
 def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None) -> list:
     """jobs: [LvfJob].  Returns per job its result {key: values} (refined
     points in place); `times` receives per job its decks' ngspice time."""
+    made = {}
+
     def build(k, pts, tag, windows):
-        return lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
+        deck = lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
+        made[deck.name] = (k, pts, tag, windows)
+        return deck
+
+    def rebuild(name):
+        k, pts, tag, windows = made[name]
+        return lvf_arc_deck(env, replace(_subset(jobs[k], pts), clip=True), tag, windows)
 
     def edges_of(k, pts, res):
         return _escaped(env, _subset(jobs[k], pts), res)
 
     out = run_refined([(k, list(j.points), "") for k, j in enumerate(jobs)], build, edges_of, executor, cache, stats,
-                      times)
+                      times, lambda decks, ex, ca: _run_retrying(decks, rebuild, ex, ca))
     return [m for m, _ in out]
+
+
+def _run_retrying(decks, rebuild, executor=None, cache=None) -> list:
+    """run_decks, deck by deck (threads sending to `executor`): a deck that
+    ngspice aborts with "timestep too small" runs once more as rebuild(name)
+    -- its output windows starting at the input ramp, not before it (a lone
+    window corner in the quiet stretch before the ramp made ngspice abort
+    there: AOI21 B1, 0.053 ns, 3.2 fF, the corner at 46.698 ps, 1.383 ps
+    from the next, the ramp at 100 ps).  Any other failure raises."""
+    import concurrent.futures as cf
+    from ..sim.runner import SimulationError, run_decks
+
+    def one(deck):
+        try:
+            return run_decks([deck], executor, cache)[0]
+        except SimulationError as e:
+            if "timestep too small" not in str(e).lower():
+                raise
+            return run_decks([rebuild(deck.name)], executor, cache)[0]
+    with cf.ThreadPoolExecutor(max_workers=max(1, len(decks))) as th:
+        return list(th.map(one, decks))
 
 
 def _subset(job: LvfJob, pts) -> LvfJob:
