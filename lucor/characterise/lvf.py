@@ -36,6 +36,7 @@ from __future__ import annotations
 import math
 import re
 from dataclasses import dataclass, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -296,15 +297,23 @@ def _run_retrying(decks, rebuild, executor=None, cache=None) -> list:
     there: AOI21 B1, 0.053 ns, 3.2 fF, the corner at 46.698 ps, 1.383 ps
     from the next, the ramp at 100 ps).  Any other failure raises."""
     import concurrent.futures as cf
-    from ..sim.runner import SimulationError, run_decks
+    from ..sim.runner import SimulationError, deck_digest, default_cache_dir, run_decks
+    from ..sim.trim import trim_deck
+    folder = Path(cache or default_cache_dir()) / "results"
 
     def one(deck):
-        try:
-            return run_decks([deck], executor, cache)[0]
-        except SimulationError as e:
-            if "timestep too small" not in str(e).lower():
-                raise
-            return run_decks([rebuild(deck.name)], executor, cache)[0]
+        # the abort is remembered beside the results (the deck's key), so a
+        # warm run goes straight to the rebuilt deck
+        mark = folder / "aborted" / f"{deck_digest(trim_deck(deck))}.timestep"
+        if not mark.exists():
+            try:
+                return run_decks([deck], executor, cache)[0]
+            except SimulationError as e:
+                if "timestep too small" not in str(e).lower():
+                    raise
+                mark.parent.mkdir(parents=True, exist_ok=True)
+                mark.write_text(f"{deck.name}: {e.message}\n")
+        return run_decks([rebuild(deck.name)], executor, cache)[0]
     with cf.ThreadPoolExecutor(max_workers=max(1, len(decks))) as th:
         return list(th.map(one, decks))
 

@@ -529,11 +529,38 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   copy outside it runs again with its copies' window), the coarser of the two elsewhere; the
   transient ends 2 delays + 6 20-80 times past the ramp (on a whole ps). Against the nominal
   decks' rule, the same 50 copies of INV x1 at all 49 points: delays within 0.012 %,
-  transitions 0.19 ps, sigma 0.12 %; step/4 and Gear: `tests/test_lvf.py`.
+  transitions 0.19 ps, sigma 0.12 %; step/4 moves every copy's value by at most 0.04 of the
+  numerical budget (0.2 %, 0.04 ps), Gear by 0.06 (NAND2 x1, 10 copies at the grid's corners).
 - **Check** (`lucor/correlate/lvfcheck.py`): sigma at held-out grid points against a fresh Monte
   Carlo of the reference family (`mc_arc_deck`: its own template, one copy per sample with its
   own sources, 0.499 ps step, Gear and the check tolerances, waveforms measured in Python; seeds
   20280101..), reported with the fresh Monte Carlo's 95 % interval and the F band of the ratio.
+  At tt (5 arcs x 3 held-out points x 4 tables, 100 fresh samples each): 37 of 60 table sigmas
+  inside the fresh Monte Carlo's own 95 % interval, 52 of 60 inside the F band of two samples
+  (50 vs 100); every delay inside the F band (ratios 0.79..1.23); the 8 outside are transitions
+  whose sigma is 0.05..0.6 ps (0.2..1 % of the value: slow input, light load, where the output
+  follows the input ramp and the per-copy spline misses a kink), ratios 0.29..2.40, and INV x4's
+  fall transition at the smallest point (0.71). The interpolation study (the same copies at all
+  49 points): delays' sigma carried to the 33 skipped points within 2.8..4.5 % median, 18.4 %
+  worst (INV x1, NOR2 x1); transitions 7..32 % median, up to 4.7x where their sigma is tiny
+  (at most 2 % of the nominal value).
+- **Decks ngspice aborts**: two of the first run's decks stopped with "timestep too small" at a
+  lone output-window corner in the quiet stretch before the input ramp (NAND2 x4 A at 0.5 fs from
+  the ramp's start; AOI21 B1 at 46.7 ps); such a deck runs once more with its windows starting at
+  the ramp (`_run_retrying`), and window corners within 2 fs of another source's corner are left out.
+- **CI** (`tests/test_lvf.py`): the draw and multiplier measurements above, the LVF family against
+  the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
+  library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
+  Yosys maps with it), the step rule refined (step/4, Gear) and the centre point against a fresh
+  reference Monte Carlo (F band); ~2 min of ngspice on a fresh cache.
+- **Cost** (tt, all decks as recorded; this host shared with other work): the combinational
+  cells' variation 8820 s of ngspice against their nominal characterisation's 2027 s (x4.35);
+  a copy costs in proportion to its devices (NAND2 x4, 16 devices written out: ~13 min per deck).
+- **Run so far** (reports/lvf-tables.md): tt, every combinational arc. The flip-flops' CLK->Q and
+  clear tables (FF_PLAN, `flipflop_jobs`) were run on a 5-copy plan (lucor_dfrtp_1: CLK->Q and
+  clear, ~117 + 42 s) but not on the full plan at tt (~45 min of ngspice on this host, not
+  available in the session), and ss and ff were not run: `make lvf` (or `make lib CORNER=...`)
+  does all three.
 - **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
   own search (~11 decks of the flip-flop per sample and point). OpenSTA 3.1 would not read them
   either: its reader looks them up as `ocv_sigma_rise_constraiint` (sic; liberty/LibertyReader.cc),
