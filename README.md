@@ -553,14 +553,13 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
   Yosys maps with it), the step rule refined (step/4, Gear) and the centre point against a fresh
   reference Monte Carlo (F band); ~2 min of ngspice on a fresh cache.
-- **Cost** (tt, all decks as recorded; this host shared with other work): the combinational
-  cells' variation 8820 s of ngspice against their nominal characterisation's 2027 s (x4.35);
-  a copy costs in proportion to its devices (NAND2 x4, 16 devices written out: ~13 min per deck).
-- **Run so far** (reports/lvf-tables.md): tt, every combinational arc. The flip-flops' CLK->Q and
-  clear tables (FF_PLAN, `flipflop_jobs`) were run on a 5-copy plan (lucor_dfrtp_1: CLK->Q and
-  clear, ~117 + 42 s) but not on the full plan at tt (~45 min of ngspice on this host, not
-  available in the session), and ss and ff were not run: `make lvf` (or `make lib CORNER=...`)
-  does all three.
+- **Cost** (tt, all decks as recorded; this host shared with other work): the variation of every
+  timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
+  combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
+  devices written out: ~13 min per deck). A warm `make lib` simulates nothing (92 decks cached, 5 s).
+- **Run so far** (reports/lvf-tables.md): tt, every timing arc (31 combinational, CLK->Q of both
+  flip-flops, the clear arc). ss and ff were not run (time): `make lvf` (or `make lib CORNER=...`)
+  does them.
 - **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
   own search (~11 decks of the flip-flop per sample and point). OpenSTA 3.1 would not read them
   either: its reader looks them up as `ocv_sigma_rise_constraiint` (sic; liberty/LibertyReader.cc),

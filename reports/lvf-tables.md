@@ -13,9 +13,9 @@ Every timing arc of every cell carries `ocv_sigma_cell_rise/fall`, `ocv_sigma_ri
 
 ## tt_025C_1v80
 
-Cells with timing arcs: 15 (lucor_aoi21_1, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_ennand_1, lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_mux2_1, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4).
+Cells with timing arcs: 17 (lucor_aoi21_1, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_dfrtp_1, lucor_dfxtp_1, lucor_ennand_1, lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_mux2_1, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4).
 
-Cost: variation 8820 s of ngspice against the nominal characterisation's 2027 s: **x4.35** (all decks as recorded).
+Cost: variation 11473 s of ngspice against the nominal characterisation's 3579 s: **x3.21** (all decks as recorded).
 
 | cell | group | quantity | sigma_ps | sigma_over_nominal | mean_shift_ps | skewness | samples | ci95 | points | seeds | ngspice_s |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -143,6 +143,16 @@ Cost: variation 8820 s of ngspice against the nominal characterisation's 2027 s:
 | lucor_ennand_1 | EN->Y when A | cell_fall | 0.862..62.7 | 4.38% (3.61..50.5%) | -7.09..-0.11 | -0.11..+0.11 | 50 | x0.835..x1.246 | 16 | 20271501 | 95 |
 | lucor_ennand_1 | EN->Y when A | rise_transition | 0.28..26.7 | 1.76% (0.77..3.1%) | -0.55..+0.61 | -0.38..+0.47 | 50 | x0.835..x1.246 | 16 | 20271501 | 95 |
 | lucor_ennand_1 | EN->Y when A | fall_transition | 0.0331..54.2 | 3.64% (0.12..4.5%) | -8.60..+0.46 | -0.16..+1.24 | 50 | x0.835..x1.246 | 16 | 20271501 | 95 |
+| lucor_dfxtp_1 | clkq | cell_rise | 4.04..69.6 | 3.34% (1.51..25.5%) | -3.47..+0.38 | +0.12..+0.40 | 50 | x0.835..x1.246 | 16 | 20271801 | 934 |
+| lucor_dfxtp_1 | clkq | cell_fall | 4.87..74 | 3.83% (2.89..24.1%) | -7.38..-0.82 | -0.02..+0.38 | 50 | x0.835..x1.246 | 16 | 20271801 | 934 |
+| lucor_dfxtp_1 | clkq | rise_transition | 0.647..26.7 | 1.78% (1.47..2.6%) | -1.15..+0.10 | +0.05..+0.30 | 50 | x0.835..x1.246 | 16 | 20271801 | 934 |
+| lucor_dfxtp_1 | clkq | fall_transition | 0.51..32.1 | 2.84% (1.78..4.1%) | -4.08..-0.08 | -0.12..+0.32 | 50 | x0.835..x1.246 | 16 | 20271801 | 934 |
+| lucor_dfrtp_1 | clkq | cell_rise | 4.37..80 | 3.64% (1.89..29.5%) | +1.49..+12.75 | -0.15..+0.81 | 50 | x0.835..x1.246 | 16 | 20271901 | 1085 |
+| lucor_dfrtp_1 | clkq | cell_fall | 4.73..83.9 | 3.82% (2.66..27.3%) | +1.04..+11.15 | -0.16..+0.22 | 50 | x0.835..x1.246 | 16 | 20271901 | 1085 |
+| lucor_dfrtp_1 | clkq | rise_transition | 0.618..31.6 | 2.08% (1.83..2.6%) | +0.24..+5.65 | -0.21..+0.83 | 50 | x0.835..x1.246 | 16 | 20271901 | 1085 |
+| lucor_dfrtp_1 | clkq | fall_transition | 0.472..29.3 | 2.49% (1.57..3.8%) | +0.01..+4.32 | -0.32..-0.17 | 50 | x0.835..x1.246 | 16 | 20271901 | 1085 |
+| lucor_dfrtp_1 | clear | cell_fall | 2.4..36.3 | 2.67% (2.09..9.1%) | -0.23..+3.50 | -0.16..+0.40 | 50 | x0.835..x1.246 | 16 | 20271901 | 634 |
+| lucor_dfrtp_1 | clear | fall_transition | 0.388..29.3 | 3.53% (1.53..11.3%) | -1.24..+4.26 | -1.39..+0.39 | 50 | x0.835..x1.246 | 16 | 20271901 | 634 |
 
 Readers of `build/tt_025C_1v80/lucor_tt_025C_1v80.lib`: OpenSTA (normal): (nothing); OpenSTA (skew_normal): (nothing); Yosys (read_liberty -lib): (nothing)
 
