@@ -23,14 +23,26 @@ def cmd_lib(args):
     from .liberty.cells import write_cell_libraries
     t0 = time.perf_counter()
     stats = RunStats()
+    lvf = RunStats()
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, stats, args.cells)
+        if not args.no_lvf:
+            from .characterise.lvf import characterise_lvf
+            from .sim import progress
+            progress.stage("lib: variation (LVF)")
+            characterise_lvf(env, data, ex, stats=lvf)
     paths = write_cell_libraries(env, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
     for p in paths:
         print(f"wrote {p}")
-    print(f"decks {stats.decks} (cached {stats.cached}, simulated {stats.decks - stats.cached}), "
-          f"points {stats.points}, ngspice analysis time of the simulated decks {stats.sim_time:.1f} s "
-          f"(cached decks had taken {stats.cached_time:.1f} s), wall {time.perf_counter() - t0:.1f} s")
+    for what, st in (("nominal", stats), ("variation (LVF)", lvf)):
+        if st.decks:
+            print(f"{what}: decks {st.decks} (cached {st.cached}, simulated {st.decks - st.cached}), "
+                  f"ngspice analysis time of the simulated decks {st.sim_time:.1f} s "
+                  f"(cached decks had taken {st.cached_time:.1f} s)")
+    if lvf.decks:
+        print(f"variation / nominal ngspice time (all decks, as recorded): "
+              f"{(lvf.sim_time + lvf.cached_time) / (stats.sim_time + stats.cached_time):.2f}")
+    print(f"wall {time.perf_counter() - t0:.1f} s")
 
 
 def _characterise(args, ex, stats=None, names=None):
@@ -292,6 +304,62 @@ def cmd_bench(args):
               f"wall x cores / ngspice {t_mc * jobs / sim:.2f}")
 
 
+def cmd_lvf(args):
+    """The variation tables at each corner (cached when `make lib` wrote
+    them), the plan's interpolation study and the check against a fresh
+    Monte Carlo (--check-corners), reports/lvf-tables.md."""
+    from .characterise.flow import RunStats
+    from .characterise.lvf import CHECK_SEED, characterise_lvf
+    from .correlate import lvftables, lvftablesreport
+    from .sim import progress
+    out = []
+    with _executor(args.jobs) as ex:
+        for corner in args.corners:
+            args.corner = corner
+            nom, var = RunStats(), RunStats()
+            only = dict(x.split(":", 1) for x in args.only_at or [])
+            env, data = _characterise(args, ex, nom, only[corner].split(",") if corner in only else None)
+            progress.stage(f"lvf {corner}: tables")
+            records = characterise_lvf(env, data, ex, stats=var)
+            c = dict(env=env, records=records, nominal_s=nom.sim_time + nom.cached_time,
+                     lvf_s=var.sim_time + var.cached_time, study=None, check=None)
+            lib = Path("build") / corner / f"lucor_{corner}.lib"
+            if lib.exists():
+                c.update(lib=str(lib), readers=lvftablesreport.readers(lib))
+            if corner in args.check_corners:
+                progress.stage(f"lvf {corner}: interpolation study")
+                c["study"] = pd_concat([lvftables.fit_study(env, data[n], lvftablesreport._arc(data[n], pin),
+                                                           lvftablesreport.LVF_PLAN, ex) for n, pin in lvftablesreport.STUDY_ARCS])
+                progress.stage(f"lvf {corner}: check")
+                c["check"] = lvfreport_check(env, data, ex)
+                c["check_seeds"] = f"{CHECK_SEED}..{CHECK_SEED + lvftablesreport.CHECK_SEEDS - 1}"
+            out.append(c)
+            print(f"lvf {corner}: {len(records)} timing groups, variation {c['lvf_s']:.0f} s / nominal "
+                  f"{c['nominal_s']:.0f} s of ngspice = x{c['lvf_s'] / c['nominal_s']:.2f}")
+    lvftablesreport.write_report(Path(args.report), out)
+    print(f"wrote {args.report}")
+
+
+def pd_concat(frames):
+    import pandas as pd
+    return pd.concat(frames, ignore_index=True)
+
+
+def lvfreport_check(env, data, ex):
+    """The check of reports/lvf-tables.md: every CHECK_ARCS arc at CHECK_POINTS."""
+    from .characterise.lvf import LVF_PLAN
+    from .correlate import lvftables, lvftablesreport
+    frames = []
+    for name, pin in lvftablesreport.CHECK_ARCS:
+        d = data[name]
+        key = lvftablesreport._arc(d, pin).arc
+        frames.append(lvftables.run_check(env, d, key, list(lvftablesreport.CHECK_POINTS), lvftablesreport.CHECK_COPIES,
+                                         lvftablesreport.CHECK_SEEDS, ex, n_table=LVF_PLAN.samples))
+    df = pd_concat(frames)
+    df.attrs["sim_time"] = sum(f.attrs["sim_time"] for f in frames)
+    return df
+
+
 def cmd_merge(args):
     from .kit import KitError
     from .liberty.merge import merge
@@ -318,6 +386,9 @@ def cmd_check(args):
         return 1
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, names)
+        if "ocv_sigma_" in Path(args.lib).read_text():      # written with variation: its tables too (cached)
+            from .characterise.lvf import characterise_lvf
+            characterise_lvf(env, data, ex)
     try:
         n = compare_grid(env, data, args.lib)
     except (GridMismatch, LibertyError) as e:
@@ -456,6 +527,7 @@ COMMANDS = {
     "shipped": (cmd_shipped, "report: our INV/NAND2/DFF vs the kit's shipped tables", "shipped", False),
     "extracted": (cmd_extracted, "the kit's layouts extracted (Magic, Netgen LVS), characterised, vs the "
                   "shipped tables beside the kit's schematic netlists", "extracted", False),
+    "lvf": (cmd_lvf, "variation (LVF) tables: study, check against a fresh Monte Carlo, report", "lvf-tables", False),
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
     "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
     "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
@@ -483,9 +555,11 @@ def _command_options(name: str, p) -> None:
     """The options only some commands take."""
     if name == "lib":
         p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
+        p.add_argument("--no-lvf", action="store_true", help="leave out the variation (LVF) tables")
         p.add_argument("cells", nargs="*")
     elif name == "offgrid":
-        p.add_argument("--cells", nargs="+", default=None, help="only these cells (default: every cell)")
+        p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
+                       help="at CORNER only these cells (default: every cell at every corner)")
     elif name == "extracted":
         p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
         p.add_argument("--out", default="build/extract", help="folder of the extracted netlists")
@@ -496,6 +570,12 @@ def _command_options(name: str, p) -> None:
     elif name == "lvfcheck":
         from .correlate.mcpaths import MC_SAMPLES
         p.add_argument("--samples", type=int, default=MC_SAMPLES)
+    elif name == "lvf":
+        p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
+        p.add_argument("--check-corners", nargs="*", default=["tt_025C_1v80"],
+                       help="corners whose tables get the interpolation study and the fresh-Monte-Carlo check")
+        p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
+                       help="at CORNER only these cells (default: every cell at every corner)")
     elif name == "corners":
         p.add_argument("--corners", nargs="+", default=None)
     elif name == "convergence":

@@ -49,6 +49,7 @@ names the file and line, and the output is written atomically (temporary file, t
 (tables, constraints, power, leakage, capacitances, timing_sense) against the value characterised at
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
+`make lvf`: the libraries with their variation tables at tt, ss and ff and reports/lvf-tables.md.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`, `make latch`,
 `make paths`, `make resetpaths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make lvf-check` (LVF_LIB=...), `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
@@ -744,6 +745,83 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
   and the independence deck (reproducible seed, new draws per seed, independent devices);
   `tests/test_lvf_pure.py`: golden parses of saved statistical-mode output, the readings, the
   intervals and the pass marks.
+
+## Variation tables (LVF: `lucor/characterise/lvf.py`, `make lvf`, reports/lvf-tables.md)
+
+`make lib` writes every timing arc (combinational arcs, CLK->Q, the clear arc) with its
+variation: `ocv_sigma_cell_rise/fall` and `ocv_sigma_rise/fall_transition` (`sigma_type :
+early_and_late`; OpenSTA `sta::set_pocv_mode normal`) and `ocv_std_dev_*`, `ocv_mean_shift_*`,
+`ocv_skewness_*` (`skew_normal`), on the arc's own 7x7 template and index (`lucor lib --no-lvf`
+leaves them out; the tests' session libraries are written without them). `make lvf` runs
+`make lib` at tt, ss and ff and writes reports/lvf-tables.md (the interpolation study and the
+check at tt). OpenSTA 3.1 reads the written libraries without a word in both modes and uses
+them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
+
+- **Samples**: the LVF deck family (`lvf_arc.sp`, `lvf_edge.sp`, `lvf_meas.sp`): 50 copies of
+  the cell in one deck on one ideal input ramp, each its own output and load, a per-sample
+  model file (`.option seed`, the kit's `*_mm` section). The kit draws the threshold mismatch
+  per subcircuit instance at netlist expansion: measured (`tests/test_lvf.py`, INV x1, 4 decks x
+  25 copies): one-way ANOVA between decks p = 0.25, neighbouring copies' correlation +0.08
+  (n 96; 99 % band +-0.27), so a deck is 50 independent samples; a seed fixes every copy (10
+  copies repeat the first 10 of 25 to 1e-6). Seeds: 20270101 + 100 x the cell's place in the
+  cell table (+ k per deck), so no two cells share a draw sequence.
+- **Drive multipliers**: a device at m = k is one instance and draws once, with the sigma of
+  the subcircuit's own mult = 1. Measured: INV x4 (m = 4) at 4x load equals INV x1 copy for copy
+  (0.000 %), sigma 4.217 ps both; the LVF decks write every m = k device out as k instances
+  (`unroll_multipliers`: k fingers, k draws), and INV x4's sigma is then 1.907 ps, 0.45 of INV x1's
+  (1/sqrt(4) expected; F band 0.40..0.65). The Monte Carlo leakage report above still uses the
+  netlists as written.
+- **Plan** (`LVF_PLAN`, `FF_PLAN`): the grid points at rows x columns (0, 2, 4, 6) x (0, 2, 4, 6)
+  (16 of 49; both ends and the centre of each axis), 50 copies each (sigma's 95 % chi-square
+  interval x0.835..x1.245). The other 33 points: each copy's deviation from the nominal copy
+  (the same deck family with the nominal models: it reproduces the nominal tables within
+  0.015 %, so the family's own offset never enters the mean shift), scaled by the nominal value
+  (a delay's by |nominal| + input transition: delays cross zero at slow ramps and light loads,
+  their spread does not), carried by a cubic spline in log(transition) and log(load) -- a copy's
+  deviation is its devices' mismatch times smooth sensitivities, where a sigma (a root of a sum of
+  squares, with dips where sensitivities cancel) is not smooth -- and added to SPICE's nominal
+  grid value. Measured against every grid point's own Monte Carlo (the same copies, so only the
+  interpolation differs): reports/lvf-tables.md.
+- **Step rule**: the ramp rule across the input ramp (breakpoints), the edge rule (20-80 time / 30)
+  across the window that holds every copy's output edge (from the nominal edge; a point with a
+  copy outside it runs again with its copies' window), the coarser of the two elsewhere; the
+  transient ends 2 delays + 6 20-80 times past the ramp (on a whole ps). Against the nominal
+  decks' rule, the same 50 copies of INV x1 at all 49 points: delays within 0.012 %,
+  transitions 0.19 ps, sigma 0.12 %; step/4 moves every copy's value by at most 0.04 of the
+  numerical budget (0.2 %, 0.04 ps), Gear by 0.06 (NAND2 x1, 10 copies at the grid's corners).
+- **Check** (`lucor/correlate/lvftables.py`): sigma at held-out grid points against a fresh Monte
+  Carlo of the reference family (`mc_arc_deck`: its own template, one copy per sample with its
+  own sources, 0.499 ps step, Gear and the check tolerances, waveforms measured in Python; seeds
+  20280101..), reported with the fresh Monte Carlo's 95 % interval and the F band of the ratio.
+  At tt (5 arcs x 3 held-out points x 4 tables, 100 fresh samples each): 37 of 60 table sigmas
+  inside the fresh Monte Carlo's own 95 % interval, 52 of 60 inside the F band of two samples
+  (50 vs 100); every delay inside the F band (ratios 0.79..1.23); the 8 outside are transitions
+  whose sigma is 0.05..0.6 ps (0.2..1 % of the value: slow input, light load, where the output
+  follows the input ramp and the per-copy spline misses a kink), ratios 0.29..2.40, and INV x4's
+  fall transition at the smallest point (0.71). The interpolation study (the same copies at all
+  49 points): delays' sigma carried to the 33 skipped points within 2.8..4.5 % median, 18.4 %
+  worst (INV x1, NOR2 x1); transitions 7..32 % median, up to 4.7x where their sigma is tiny
+  (at most 2 % of the nominal value).
+- **Decks ngspice aborts**: two of the first run's decks stopped with "timestep too small" at a
+  lone output-window corner in the quiet stretch before the input ramp (NAND2 x4 A at 0.5 fs from
+  the ramp's start; AOI21 B1 at 46.7 ps); such a deck runs once more with its windows starting at
+  the ramp (`_run_retrying`), and window corners within 2 fs of another source's corner are left out.
+- **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
+  the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
+  library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
+  Yosys maps with it), the step rule refined (step/4, Gear) and the centre point against a fresh
+  reference Monte Carlo (F band); ~2 min of ngspice on a fresh cache.
+- **Cost** (tt, all decks as recorded; this host shared with other work): the variation of every
+  timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
+  combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
+  devices written out: ~13 min per deck). A warm `make lib` simulates nothing (92 decks cached, 5 s).
+- **Run so far** (reports/lvf-tables.md): tt, every timing arc (31 combinational, CLK->Q of both
+  flip-flops, the clear arc). ss and ff were not run (time): `make lvf` (or `make lib CORNER=...`)
+  does them.
+- **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
+  own search (~11 decks of the flip-flop per sample and point). OpenSTA 3.1 would not read them
+  either: its reader looks them up as `ocv_sigma_rise_constraiint` (sic; liberty/LibertyReader.cc),
+  so standard-named constraint tables are silently ignored.
 
 ## Extracted cells (`lucor/extract/`, `lucor/correlate/extracted.py`)
 
