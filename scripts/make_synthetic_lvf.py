@@ -47,7 +47,15 @@ def _scaled(body: str, f) -> str:
     return head + "values (" + nums
 
 
+_OCV = re.compile(r"^( *)ocv_\w+ \(\w+\) \{\n.*?^\1\}\n", re.M | re.S)
+
+
 def add_lvf(block: str) -> str:
+    """The block's NLDM delay and transition tables each followed by invented
+    LVF groups (any variation groups the sample carries are removed first:
+    the synthetic numbers replace them)."""
+    block = _OCV.sub("", block)
+
     def one(m):
         ind, table, tmpl, body = m.groups()
         groups = [("ocv_sigma_", lambda v: SIGMA_FRAC * v), ("ocv_std_dev_", lambda v: SIGMA_FRAC * v),

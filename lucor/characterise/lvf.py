@@ -568,14 +568,15 @@ def _plan_all(env: SimEnv, data: dict, plan: LvfPlan, ff_plan: LvfPlan) -> list:
     out = []
     for d in data.values():
         seed0 = seed_base(d.cell.name)
-        if d.flipflop is not None:
+        if d.flipflop is not None and d.cell.ff is not None:
             parts = flipflop_jobs(env, d, ff_plan, seed0)
             k = 1 + ff_plan.seeds
             out.append((d, "clkq", d.flipflop.clkq, ff_plan, [parts["clkq"][:k], parts["clkq"][k:]]))
             if "clear" in parts:
                 out.append((d, "clear", d.flipflop.clear, ff_plan, [parts["clear"]]))
-        else:
-            out += [(d, ar.arc, ar, plan, [arc_jobs(env, ar, d.loads, plan, seed0)]) for ar in d.arcs]
+        # combinational arcs (a latch's transparent D->Q among them; the
+        # latch's GATE->Q has no Monte Carlo deck family yet: no variation)
+        out += [(d, ar.arc, ar, plan, [arc_jobs(env, ar, d.loads, plan, seed0)]) for ar in d.arcs]
     return out
 
 
