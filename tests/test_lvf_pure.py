@@ -111,10 +111,17 @@ def test_pass_marks():
         compare(mcs, pd.concat([sta, sta.assign(design="z")]))
 
 
-def test_a_library_without_lvf_is_refused():
+def test_a_library_without_lvf_is_refused(tmp_path):
+    """The sample library carries LVF; the same with its variation groups
+    removed is refused by name."""
+    import scripts.make_synthetic_lvf as mk
     from lucor.correlate.lvfcheck import LvfLibraryError, require_lvf
+    sample = ROOT / "samples" / "lucor_tt_025C_1v80.lib"
+    assert require_lvf([sample]).startswith("/* Lucor")
+    bare = tmp_path / "bare.lib"
+    bare.write_text(mk._OCV.sub("", sample.read_text()))
     with pytest.raises(LvfLibraryError, match="not an LVF library"):
-        require_lvf([ROOT / "samples" / "lucor_tt_025C_1v80.lib"])
+        require_lvf([bare])
     assert "SYNTHETIC" in require_lvf([SYNTH])
 
 

@@ -728,14 +728,23 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
   (sigma 0 without the `ocv_std_dev_*` groups). And with the pipelines' SPEF read, normal mode's arrival variance at a pin
   behind a net is twice the sum of the stage variances it prints (pipe2 rise: stage sigmas
   8.771, 1.835, 2.619 ps, arrival sigma 13.202 ps = sqrt(2 x 87.16)); without parasitics it
-  is the sum (8.83 ps). The report therefore shows paths with and without their SPEF.
+  is the sum (8.83 ps). With each net's SPEF capacitance as a lumped load instead (`set_load`,
+  `pocv.spef_loads`) the variance is the sum too and the mean moves 0.14 % from the SPEF reading
+  (pipe2: the star's 20 ohm branches are what it leaves out), so the pass marks take the paths
+  with lumped nets, the SPEF reading beside them.
 - **Pass marks** (issue 20): mean within 2 % of the Monte Carlo mean; sigma within 10 % of the
   Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is wider; the 3-sigma
   arrival and skewness reported beside them.
-- Until the LVF tables land, the STA side is tried on `tests/cases/synthetic_lvf_tt.lib`, a
-  SYNTHETIC test input (`scripts/make_synthetic_lvf.py`: the sample library's INV x1, enable
-  NAND and flip-flop with invented sigma = 5 % of each delay); its numbers in reports/lvf.md are
-  marked as such and are no result. Truth measured (reports/lvf.md, 200 samples, 95 % bootstrap
+- **Result at tt** (`make lvf-check` on the merged library with its variation tables,
+  reports/lvf.md; 25 paths/rings x 2 modes with nets lumped): sigma within 10 % (or the Monte
+  Carlo's interval) at 48 of 50 -- every pipeline edge -3.2..+9.3 %, the real-logic paths
+  -7.9..+6.8 %, ring5 -3.0 %, ring21 -9.8 %; ring11 -17.8 % (a row); median |sigma error| 2.3 %.
+  Mean within 2 % at 43 of 50 (median 1.5 %): the misses are the paths' nominal NLDM error
+  (lfsr8 +5.9 %, fsm +3.3 %, alu4 +2.2 %, pipe9/pipe10 -2.2 %; rows), not the variation. With the
+  SPEF read OpenSTA's sigma is +29..+64 % (the doubled variance above). The STA side's tests
+  run on `tests/cases/synthetic_lvf_tt.lib`, a SYNTHETIC test input
+  (`scripts/make_synthetic_lvf.py`: the sample library's INV x1, enable NAND and flip-flop with
+  invented sigma = 5 % of each delay, its own variation groups removed). Truth measured (reports/lvf.md, 200 samples, 95 % bootstrap
   intervals): pipeline arrival sigma 7.84 [7.13, 8.52] ps (pipe2 rise) .. 10.21 [9.29, 11.11] ps
   (pipe10 fall) -- the launching flip-flop's CLK->Q carries most of it --, the real-logic paths
   9.45..11.56 ps, ring periods 2.63 / 4.41 / 5.46 ps (5/11/21 stages); sample means 0.08..0.50 %
