@@ -7,11 +7,14 @@ point — how far those timing views are from SPICE.
 ## Set-up on a fresh machine (two commands)
 
 ```sh
-make lib     # installs missing Python packages, characterises every cell at tt, writes one Liberty per cell, merges
+make lib     # installs missing Python packages, characterises every cell at tt (with its variation, LVF), writes one Liberty per cell, merges
 make test    # the tests (.ci/run calls this with a fresh, empty cache)
 ```
 
-`make test-fast` runs the pure, error and golden tests (no characterisation, 14-20 s);
+(`python3 -m lucor.cli lib --no-lvf` leaves the variation out: the Monte Carlo decks cost x3.2 the
+nominal characterisation's ngspice time.)
+
+`make test-fast` runs the pure, error and golden tests (no characterisation, 16-30 s by host load);
 every test that needs the session's characterisation or pool is marked `slow`. The
 golden tests (`tests/test_golden.py`) compare the text Lucor writes (an arc deck, a
 Liberty header and cell group, `vars.tcl`) and what it parses (OpenSTA 3.1 output
