@@ -22,16 +22,15 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 `tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
 rewrites them for review in the diff.
 
-CI time, measured (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8 workers, the
-other six cores of this host running other work; measured before the latch, which adds ~510 s of
-ngspice analysis on a fresh cache, its section): 2565 s (43 min) for 298 tests and 7127 decks
-simulated afresh (a second run of the same code, the host's other cores idle, 3101 s: the host's
-own load moves it by ~20 %), with the drive ladder, tie cells, the reset flip-flop, pulse widths,
-recovery/removal, the Verilog playback and the extraction tests (before them: 2557 s for 152
-tests and 5175 decks; the trimmed model includes and the Monte Carlo leakage sample paid for most
-of the growth). `.ci/run` uses 4 workers per usable core (measured earlier on 2 pinned cores:
-2 workers 3044 s, 8 workers 2765 s). Under the 60-minute mark, over the 30-minute aim (issue
-17). `make test` ends with the ngspice time of its costliest tests.
+CI time, measured (`.ci/run`'s command, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8
+workers, the host's other six cores running other work): 2546 s (42 min, CPU 184 %) for 359 tests
+and 8181 decks simulated afresh (2832c69: the latch, reset pipelines, clear arc per clock level,
+LVF tables and their Monte Carlo checks, the path Monte Carlo machinery); 2827 s for 299 tests
+on 5cd2692 and 3252 s on 2f2f585 under heavier host load (the host's own load moves it by
+~20-30 %). A warm rerun (5cd2692, every deck cached) takes 214 s: 92 % of CI is ngspice, of which process
+start-up and model parsing are ~0.12 s of CPU a deck (~17 %). `.ci/run` uses 4 workers per
+usable core (measured earlier on 2 pinned cores: 2 workers 3044 s, 8 workers 2765 s). Under the
+60-minute mark, over the 30-minute aim (issue 17). `make test` ends with the ngspice time of its costliest tests.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
