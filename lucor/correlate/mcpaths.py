@@ -306,7 +306,7 @@ STATS = ("mean", "sigma", "q3", "skew")
 def stats(values, boot: int = BOOT, seed: int = BOOT_SEED) -> dict:
     """Each statistic with its percentile-bootstrap 95 % interval (lo, hi);
     sigma also with the chi-square interval."""
-    from scipy.stats import chi2
+    from ..characterise.lvf import sigma_interval
     x = np.asarray(values, dtype=float)
     n = len(x)
     if n < 3:
@@ -318,9 +318,7 @@ def stats(values, boot: int = BOOT, seed: int = BOOT_SEED) -> dict:
     out = {"samples": n}
     for i, k in enumerate(STATS):
         out[k], out[f"{k}_lo"], out[f"{k}_hi"] = float(est[i]), float(lo[i]), float(hi[i])
-    s = est[1]
-    out["sigma_chi2_lo"] = float(s * np.sqrt((n - 1) / chi2.ppf(0.975, n - 1)))
-    out["sigma_chi2_hi"] = float(s * np.sqrt((n - 1) / chi2.ppf(0.025, n - 1)))
+    out["sigma_chi2_lo"], out["sigma_chi2_hi"] = (float(v) for v in sigma_interval(est[1], n))
     return out
 
 

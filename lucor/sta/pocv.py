@@ -119,6 +119,14 @@ def spef_loads(text: str, lib_cap_f: float) -> list:
     return out
 
 
+def parasitics(spef_path: Path, spef: bool, lib_cap_f: float) -> dict:
+    """The statistical scripts' parasitic variables: the SPEF read (`spef`
+    True), or no SPEF and each net's SPEF capacitance lumped (spef_loads)."""
+    if spef:
+        return dict(spef=str(spef_path))
+    return dict(spef="", loads=spef_loads(Path(spef_path).read_text(), lib_cap_f))
+
+
 _POCV = re.compile(r"^LUCOR_POCV (\S+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
 _LAP = re.compile(r"^LUCOR_LAP ([-0-9.eE+]+) ([-0-9.eE+]+) ([-0-9.eE+]+)\s*$", re.M)
 
@@ -176,12 +184,10 @@ def sta_paths(env, pipe, libs, workdir: Path, mode: str, cases: Path | None = No
         (work / f"{pipe.top}.v").write_text(pipe.verilog())
         (work / f"{pipe.top}.spef").write_text(pipe.spef())
     slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    spef_path = src / f"{pipe.top}.spef"
-    extra = {} if spef else dict(loads=spef_loads(spef_path.read_text(), env.c))
     out = run_sta("pocv_paths.tcl", dict(libs=[str(Path(x).resolve()) for x in libs], verilog=str(src / f"{pipe.top}.v"),
-                                         top=pipe.top, spef=str(spef_path) if spef else "",
-                                         period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew, edges=list(EDGES),
-                                         endpoint="u_c/D", mode=mode, quantiles=list(QUANTILES), **extra), work)
+                                         top=pipe.top, period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
+                                         edges=list(EDGES), endpoint="u_c/D", mode=mode, quantiles=list(QUANTILES),
+                                         **parasitics(src / f"{pipe.top}.spef", spef, env.c)), work)
     qs = parse_path_quantiles(out)
     return {e: arrival(mode, qs[e]) for e in EDGES}, out
 
@@ -214,12 +220,11 @@ def sta_realpaths(env, libs, netlist, work: Path, paths, mode: str, spef: bool =
     specs = [[p.pid, p.delay, "-from" if p.start == CLOCK else f"-{p.from_edge}_from", p.from_pin,
               f"-{p.end_edge}_to", p.endpoint] for p in paths]
     slew = env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    spef_path = Path(work) / f"{netlist.top}.spef"
-    extra = {} if spef else dict(loads=spef_loads(spef_path.read_text(), env.c))
     out = run_sta("pocv_realpaths.tcl", dict(
         libs=[str(Path(x).resolve()) for x in libs], verilog=str(work / f"{netlist.top}.v"), top=netlist.top,
-        spef=str(spef_path) if spef else "", clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
+        clock=CLOCK, period=CLOCK_PERIOD_NS * 1e-9 / env.t, slew=slew,
         data_inputs=[x for x in netlist.inputs if x != CLOCK], mode=mode, quantiles=list(QUANTILES), paths=specs,
-        **extra), Path(work) / f"sta_pocv_{mode}{'' if spef else '_lumped'}")
+        **parasitics(Path(work) / f"{netlist.top}.spef", spef, env.c)),
+        Path(work) / f"sta_pocv_{mode}{'' if spef else '_lumped'}")
     qs = parse_path_quantiles(out)
     return {p.pid: arrival(mode, qs[p.pid]) for p in paths}
