@@ -35,9 +35,10 @@ def pipe2(executor, tmp_path_factory):
     return env, cases, mc.run_path_samples(env, cases, mc.seeds(CI_SAMPLES), executor)
 
 
-def test_a_seed_gives_the_same_arrival_again(pipe2, executor):
-    """One sample's deck simulated afresh (a comment changes its key) gives
-    the same arrival to the last digit; other seeds give other arrivals."""
+def test_a_seed_gives_the_same_arrival_again(pipe2, executor, tmp_path):
+    """One sample's deck simulated afresh (a comment changes its key; an empty
+    cache of its own, so a warm developer cache cannot serve it) gives the
+    same arrival to the last digit; other seeds give other arrivals."""
     from lucor.correlate import mcpaths as mc
     from lucor.sim.runner import run_decks
     env, cases, df = pipe2
@@ -46,7 +47,7 @@ def test_a_seed_gives_the_same_arrival_again(pipe2, executor):
     deck = mc.sample_path_deck(env, case, seed, mc.round_sig(df[(df.seed == -1) & (df.edge == case.edge)]
                                                              .value_ps.iloc[0] * 1e-12))
     again = replace(deck, text=deck.text.replace("* Lucor path deck", "* (again) Lucor path deck", 1))
-    res = run_decks([again], executor)[0]
+    res = run_decks([again], executor, str(tmp_path / "cache"))[0]
     assert not res.cached
     first = df[(df.seed == seed) & (df.edge == case.edge)].value_ps.iloc[0]
     assert mc.arrival_of(case, res) * 1e12 == first
