@@ -954,8 +954,8 @@ def latch_setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, l
         return (abs(e.qpk - new) if e.captured else 1.0) - LATCH_HOLD_Q_MAX
 
     x0 = min(LATCH_SETUP_START * t_dq, x_set)
-    x_setup = _bracketed_root(su, g, x0, +1, LATCH_STEP * t_dq, x_set, f"{name} setup")
-    x_hold = _bracketed_root(ho, h, 0.0, -1, LATCH_STEP * t_dq, x_set, f"{name} hold")
+    x_setup, _ = _bracketed_root(su, g, x0, +1, LATCH_STEP * t_dq, x_set, f"{name} setup", LATCH_XTOL_PS)
+    x_hold, _ = _bracketed_root(ho, h, 0.0, -1, LATCH_STEP * t_dq, x_set, f"{name} hold", LATCH_XTOL_PS)
     at = su(x_setup)
     trace = {m: [(e.x, e.cq, e.dq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x)]
              for m, ev in (("setup", su), ("hold", ho))}
@@ -965,18 +965,20 @@ def latch_setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, l
                      su.cached_time + ho.cached_time)
 
 
-def _bracketed_root(ev, f, x0: float, passing_side: int, step: float, limit: float, name: str) -> float:
-    """The passing end (f < 0) of brentq's last bracket on the root of `f`
-    (> 0: fails), walking from x0 (sign_bracket) towards the failing side
-    while it passes, away from it otherwise; `passing_side` is the sign of
-    the offsets that pass (+1: earlier data)."""
+def _bracketed_root(ev, f, x0: float, passing_side: int, step: float, limit: float, name: str,
+                    xtol_ps: float) -> tuple:
+    """(the passing end (f < 0) of brentq's last bracket on the root of `f`
+    (> 0: fails), to `xtol_ps`; the walk's failing end), walking from x0
+    (sign_bracket) towards the failing side while it passes, away from it
+    otherwise; `passing_side` is the sign of the offsets that pass (+1:
+    earlier data or release)."""
     f0 = f(x0)
     x_a, f_a, x_b, f_b = sign_bracket(f, x0, f0, step, passing_side, limit)
     if not f_a < 0 < f_b:
         raise CharacterisationError(f"{name}: search did not bracket the criterion "
                                     f"(f({x_a:.5g})={f_a:.3g}, f({x_b:.5g})={f_b:.3g})")
-    x, _ = _root_end(ev, f, min(x_a, x_b), max(x_a, x_b), lambda v: v < 0, name, LATCH_XTOL_PS)
-    return x
+    x, _ = _root_end(ev, f, min(x_a, x_b), max(x_a, x_b), lambda v: v < 0, name, xtol_ps)
+    return x, x_b
 
 
 # ----------------------------------------------------------------------------
@@ -1225,10 +1227,8 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
 
     x0 = min(RELEASE_START * t_c, x_set)
     # a slow clear ramp still rising at the edge: walk to earlier releases
-    x_far, g_far, x_near, g_near = sign_bracket(g, x0, g(x0), RELEASE_STEP * t_c, +1, x_set)
-    if not g_far < 0 < g_near:
-        raise CharacterisationError(f"{name}: recovery search did not bracket C->Q = {target:.5g}")
-    x_rec, _ = _root_end(ev, g, x_near, x_far, lambda v: v < 0, f"{name} recovery", RELEASE_XTOL_PS)
+    x_rec, x_near = _bracketed_root(ev, g, x0, +1, RELEASE_STEP * t_c, x_set, f"{name} recovery (C->Q = "
+                                    f"{target:.5g})", RELEASE_XTOL_PS)
     if h(x_near) < 0:       # the recovery walk's failing end already keeps Q cleared
         x_a, h_a, x_b, h_b = x_rec, h(x_rec), x_near, h(x_near)
     else:
