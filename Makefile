@@ -3,7 +3,11 @@ PY      ?= python3
 CORNER  ?= tt_025C_1v80
 JOBS    ?=
 JOBSARG := $(if $(JOBS),--jobs $(JOBS))
-BUILD   := build/$(CORNER)
+# LVF=0: the library without its variation tables (nominal decks only), built in a
+# folder of its own so it never stands in for the library with them.
+LVF     ?= 1
+LVFARG  := $(if $(filter 0,$(LVF)),--no-lvf)
+BUILD   := build/$(CORNER)$(if $(filter 0,$(LVF)),-nolvf)
 CELLDIR := $(BUILD)/cells
 CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*CELLS)")
 CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
@@ -26,7 +30,7 @@ samples: lib
 # One characterisation run writes every per-cell file (decks are cached by hash),
 # each timing arc with its variation (LVF) tables (`--no-lvf` leaves them out).
 $(BUILD)/.cells.stamp: $(SRC)
-	$(PY) -m lucor.cli lib --corner $(CORNER) $(JOBSARG) --out $(CELLDIR) $(CELLS)
+	$(PY) -m lucor.cli lib --corner $(CORNER) $(JOBSARG) $(LVFARG) --out $(CELLDIR) $(CELLS)
 	@touch $@
 
 $(CELL_LIBS): $(BUILD)/.cells.stamp
