@@ -389,3 +389,90 @@ def reduce_hidden(env: SimEnv, cell, pin: str, state: tuple, slews, result, name
     unit = env.c
     return HiddenResult(pin, when_string(dict(state)), tuple(slews), np.array(e1) / unit, np.array(e2) / unit,
                         np.array(c1), np.array(c2))
+
+
+# ---------------------------------------------------------------------------
+# Pin charge: every input in every state of its side inputs (output switching
+# or held), both edges, at one point
+
+PIN_CHARGE_FIELDS = echo_fields("tran_charge_point.sp")
+
+
+def charge_states(cell) -> list:
+    """(pin, side state, switching) of every input and every state of the
+    others: the pin's load on its driver in each situation a receiver can be
+    in (its output switching with the pin, or held by the side inputs)."""
+    out = []
+    fn = cell.pin(cell.outputs[0]).function
+    for pin in cell.inputs:
+        side = [p for p in cell.inputs if p != pin]
+        for bits in itertools.product((0, 1), repeat=len(side)):
+            st = tuple(zip(side, bits))
+            switching = evaluate(fn, {**dict(st), pin: 0}) != evaluate(fn, {**dict(st), pin: 1})
+            out.append((pin, st, switching))
+    return out
+
+
+def charge_deck(env: SimEnv, cell, pin: str, state: tuple, slew: float, load: float) -> Deck:
+    """One point of `pin` with the side inputs at `state`: the rising and
+    the falling ramp of input transition `slew` into an output loaded by
+    `load` (Liberty units)."""
+    corner = env.corner
+    vdd, trip = corner.voltage, corner.trip
+    e = edge_pair(env, slew)
+    block = render_template(
+        "tran_charge_point.sp", key="p0", slew=fmt(slew), load=fmt(load), breaks=breaks_line(e.t_after),
+        vdd=fmt(vdd), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop),
+        cload=fmt(load * env.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after), t_before=fmt(e.td * 0.5),
+        t_end=fmt(e.t_after - e.settle / 100),
+        # the linear ramp crosses the delay threshold at td + th x tramp (rising)
+        # and td + (1 - th) x tramp (falling from VDD)
+        t_th1=fmt(e.td + trip.input_rise * e.tramp), t_th2=fmt(e.td + (1 - trip.input_fall) * e.tramp))
+    out = cell.outputs[0]
+    ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
+    side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state) or "* (none)"
+    label = f"{cell.name} {pin} input charge when {when_string(dict(state)) or '-'}"
+    text = render_template(
+        "tran_arc.sp", title=label, section=corner.model_section, models=env.models,
+        options=env.numerics.options(), temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
+        side_sources=side, ports=f"{ports} {cell.name}", points=block)
+    return Deck(name=label, text=text, expect=(("p0", len(PIN_CHARGE_FIELDS)),))
+
+
+@dataclass(frozen=True)
+class PinCharge:
+    """A pin's input charge in one state (C, positive: charge into the pin
+    on its rising edge, out of it on its falling edge)."""
+    pin: str
+    when: str
+    switching: bool            # the output switches with the pin (an arc); else held
+    rise_th: float             # rising edge, up to the delay threshold
+    fall_th: float
+    rise_all: float            # rising edge, the whole edge
+    fall_all: float
+
+    def capacitance(self, env: SimEnv) -> tuple:
+        """(rise, fall) capacitance, Liberty units: the charge up to the
+        delay threshold over the voltage the pin has moved by then (the
+        lumped capacitor that gives its driver the same delay)."""
+        trip, vdd = env.corner.trip, env.corner.voltage
+        return (self.rise_th / (trip.input_rise * vdd) / env.c, self.fall_th / ((1 - trip.input_fall) * vdd) / env.c)
+
+    def whole_edge(self, env: SimEnv) -> tuple:
+        """(rise, fall) capacitance from the whole edge's charge / VDD."""
+        v = env.corner.voltage * env.c
+        return self.rise_all / v, self.fall_all / v
+
+
+def reduce_charge(env: SimEnv, cell, pin: str, state: tuple, switching: bool, result, name: str) -> PinCharge:
+    vdd = env.corner.voltage
+    f = dict(zip(PIN_CHARGE_FIELDS, result["p0"]))
+    fn = cell.pin(cell.outputs[0]).function
+    for (a, b), v in (((f["y0"], f["y1"]), 0), ((f["y2"], f["y3"]), 1)):
+        start = int(evaluate(fn, {**dict(state), pin: v}))
+        end = int(evaluate(fn, {**dict(state), pin: 1 - v}))
+        if off_level(a / vdd, start) or off_level(b / vdd, end):
+            raise CharacterisationError(f"{name}: output {a / vdd:.2f} -> {b / vdd:.2f} of VDD, "
+                                        f"the function gives {start} -> {end}")
+    # i(vin) is the source's current (into its + node): -charge into the pin
+    return PinCharge(pin, when_string(dict(state)), switching, -f["h1"], f["h2"], -f["q1"], f["q2"])
