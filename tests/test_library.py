@@ -145,9 +145,10 @@ def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):
 
 
 def test_input_capacitance_ranges_span_held_and_switching(characterised):
-    """Every input of a multi-input gate: the range runs from its load with
-    the output held (side inputs as in the hidden-power states) to its load
-    with the output switching; min analysis (hold) takes the smaller."""
+    """Every input of a multi-input gate: the range runs over its load in
+    every state of its side inputs, output held or switching (min analysis,
+    hold, takes the smallest; max analysis the largest); the plain value is
+    the mean over the switching states (the arcs)."""
     _, data, _, merged = characterised
     text = merged.read_text()
     checked = 0
@@ -166,7 +167,28 @@ def test_input_capacitance_ranges_span_held_and_switching(characterised):
             got = [float(x) for x in re.search(r"rise_capacitance_range \(([^)]*)\)", pin_txt).group(1).split(",")]
             assert got == pytest.approx([lo, hi], rel=1e-5), (name, pin, got)
             checked += 1
-    # measured: NAND2 A 1.50 fF held (B low) vs 2.14 switching; MUX2 S 1.92 vs 2.77
+    # measured (charge up to the delay threshold): NAND2 A held (B low) 1.82 fF rising,
+    # 1.28 falling; switching (B high) 1.93, 1.86
     nand = data["lucor_nand2_1"].pin_cap
     assert nand["A@held !B"][0] < 0.85 * nand["A"][0]
     assert checked >= 10
+
+
+def test_pin_capacitance_is_the_load_a_real_driver_sees(characterised, executor, tmp_path):
+    """The pin capacitance (input charge up to the delay threshold / the
+    voltage moved by then) against a real driver: lucor_inv_1 into the
+    receiver's pin (held and switching states, both edges) and into lumped
+    capacitors, check settings; the capacitor with the same 50 % delay is
+    within 5 % of the Liberty's per-state value, where the whole edge's
+    charge / VDD (the earlier definition) was 10..20 % off (measured at tt:
+    within -2.0..+1.6 %; whole edge -17.0..+19.7 %)."""
+    from lucor.correlate.pincap import TOL, run_pincap_check
+    env, data, _, _ = characterised
+    df = run_pincap_check(env, data, tmp_path, executor)
+    print(df.to_string())
+    record("pin capacitance vs a real driver's lumped equivalent", df.err_th, "5%")
+    assert len(df) == 10
+    assert (df.err_th.abs() < TOL).all(), df.to_string()
+    assert df.err_whole.abs().median() > 2 * df.err_th.abs().max()
+    for key in ("A@held !B", "A@switching B"):
+        assert key in data["lucor_nand2_1"].pin_cap
