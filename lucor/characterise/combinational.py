@@ -427,7 +427,10 @@ def charge_deck(env: SimEnv, cell, pin: str, state: tuple, slew: float, load: fl
         t_end=fmt(e.t_after - e.settle / 100),
         # the linear ramp crosses the delay threshold at td + th x tramp (rising)
         # and td + (1 - th) x tramp (falling from VDD)
-        t_th1=fmt(e.td + trip.input_rise * e.tramp), t_th2=fmt(e.td + (1 - trip.input_fall) * e.tramp))
+        t_th1=fmt(e.td + trip.input_rise * e.tramp), t_th2=fmt(e.td + (1 - trip.input_fall) * e.tramp),
+        # and the slew thresholds (rising: low then high; falling from VDD: high then low)
+        t_lo1=fmt(e.td + trip.slew_low_rise * e.tramp), t_hi1=fmt(e.td + trip.slew_high_rise * e.tramp),
+        t_lo2=fmt(e.td + (1 - trip.slew_high_fall) * e.tramp), t_hi2=fmt(e.td + (1 - trip.slew_low_fall) * e.tramp))
     out = cell.outputs[0]
     ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
     side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state) or "* (none)"
@@ -448,6 +451,8 @@ class PinCharge:
     switching: bool            # the output switches with the pin (an arc); else held
     rise_th: float             # rising edge, up to the delay threshold
     fall_th: float
+    rise_slew: float           # rising edge, between the slew thresholds
+    fall_slew: float
     rise_all: float            # rising edge, the whole edge
     fall_all: float
 
@@ -457,6 +462,14 @@ class PinCharge:
         lumped capacitor that gives its driver the same delay)."""
         trip, vdd = env.corner.trip, env.corner.voltage
         return (self.rise_th / (trip.input_rise * vdd) / env.c, self.fall_th / ((1 - trip.input_fall) * vdd) / env.c)
+
+    def slew_window(self, env: SimEnv) -> tuple:
+        """(rise, fall) capacitance, Liberty units: the charge between the
+        ramp's slew-threshold crossings over the voltage between them (the
+        lumped capacitor that gives the driver the same transition)."""
+        trip, vdd = env.corner.trip, env.corner.voltage
+        return (self.rise_slew / ((trip.slew_high_rise - trip.slew_low_rise) * vdd) / env.c,
+                self.fall_slew / ((trip.slew_high_fall - trip.slew_low_fall) * vdd) / env.c)
 
     def whole_edge(self, env: SimEnv) -> tuple:
         """(rise, fall) capacitance from the whole edge's charge / VDD."""
@@ -475,4 +488,4 @@ def reduce_charge(env: SimEnv, cell, pin: str, state: tuple, switching: bool, re
             raise CharacterisationError(f"{name}: output {a / vdd:.2f} -> {b / vdd:.2f} of VDD, "
                                         f"the function gives {start} -> {end}")
     # i(vin) is the source's current (into its + node): -charge into the pin
-    return PinCharge(pin, when_string(dict(state)), switching, -f["h1"], f["h2"], -f["q1"], f["q2"])
+    return PinCharge(pin, when_string(dict(state)), switching, -f["h1"], f["h2"], -f["w1"], f["w2"], -f["q1"], f["q2"])

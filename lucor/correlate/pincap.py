@@ -96,23 +96,27 @@ def run_pincap_check(env, data: dict, work: Path, executor=None, cache=None, cas
     decks = list(lumped.values()) + list(rcv.values())
     res = dict(zip([dk.name for dk in decks], run_decks(decks, executor, cache)))
 
-    def delay(deck):
-        t_in, _, t_net, _ = res[deck.name]["path"]
-        return t_net - t_in
+    def measured(deck, which):          # the net's 50 % delay from the driver's input, or its 20-80 time
+        t_in, _, t_net, s_net = res[deck.name]["path"]
+        return t_net - t_in if which == "delay" else s_net
+
+    def equivalent(k, deck, which):
+        x = np.array(LUMPED_FF) * 1e-15 / env.c
+        y = np.array([measured(lumped[(k.edge, cf)], which) for cf in LUMPED_FF])
+        if not (np.diff(y) > 0).all():
+            raise RuntimeError(f"{DRIVER}: {which} not increasing with the lumped load ({k.edge}): {y}")
+        v = measured(deck, which)
+        if not y[0] <= v <= y[-1]:
+            raise RuntimeError(f"{deck.name}: {which} {v:.4g} s outside the lumped sweep {y[0]:.4g}..{y[-1]:.4g} s")
+        return float(np.interp(v, y, x))
     rows = []
     for k, deck in rcv.items():
-        x = np.array(LUMPED_FF) * 1e-15 / env.c
-        y = np.array([delay(lumped[(k.edge, cf)]) for cf in LUMPED_FF])
-        if not (np.diff(y) > 0).all():
-            raise RuntimeError(f"{DRIVER}: delay not increasing with the lumped load ({k.edge}): {y}")
-        dly = delay(deck)
-        if not y[0] <= dly <= y[-1]:
-            raise RuntimeError(f"{deck.name}: delay {dly:.4g} s outside the lumped sweep {y[0]:.4g}..{y[-1]:.4g} s")
-        c_eq = float(np.interp(dly, y, x))
+        c_eq, c_eq_slew = equivalent(k, deck, "delay"), equivalent(k, deck, "slew")
         ch = _charge(data[k.cell], k)
         i = 0 if k.edge == "rise" else 1
-        c_th, c_whole = ch.capacitance(env)[i], ch.whole_edge(env)[i]
+        c_th, c_sw, c_whole = ch.capacitance(env)[i], ch.slew_window(env)[i], ch.whole_edge(env)[i]
         rows.append(dict(cell=k.cell, pin=k.pin, when=ch.when, state="switching" if ch.switching else "held",
-                         edge=k.edge, c_eq=c_eq, c_th=c_th, c_whole=c_whole,
-                         err_th=(c_th - c_eq) / c_eq, err_whole=(c_whole - c_eq) / c_eq))
+                         edge=k.edge, c_eq=c_eq, c_th=c_th, c_whole=c_whole, c_eq_slew=c_eq_slew, c_slew=c_sw,
+                         err_th=(c_th - c_eq) / c_eq, err_whole=(c_whole - c_eq) / c_eq,
+                         err_slew=(c_sw - c_eq_slew) / c_eq_slew, err_whole_slew=(c_whole - c_eq_slew) / c_eq_slew))
     return pd.DataFrame(rows)
