@@ -14,7 +14,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib lvf samples deps test test-fast bench offgrid flipflop latch trim-audit paths resetpaths realpaths leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
+.PHONY: all lib lvf samples deps test test-fast bench offgrid flipflop latch trim-audit paths resetpaths realpaths pincap leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -52,6 +52,10 @@ resetpaths: lib
 
 realpaths: lib
 	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md
+
+# input pins' load on a real driver, state by state, against their charge measures (reports/pincap.md)
+pincap:
+	$(PY) -m lucor.cli pincap --corner $(CORNER) $(JOBSARG) --report reports/pincap.md
 
 leakage: lib
 	$(PY) -m lucor.cli leakage $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/leakage.md

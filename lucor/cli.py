@@ -477,6 +477,20 @@ def cmd_ongrid(args):
 
 
 # name -> (function, help, report default or None, takes --libs)
+def cmd_pincap(args):
+    from .correlate.pincap import STUDY_PINS, run_pincap_check, write_report
+    from .sim.runner import TOTALS
+    names = sorted({c for c, _ in STUDY_PINS})
+    with _executor(args.jobs) as ex:
+        env, data = _characterise(args, ex, None, names)
+        t0 = TOTALS["sim_time_all"]
+        df = run_pincap_check(env, data, Path("build") / args.corner / "pincap", ex, pins=STUDY_PINS)
+        write_report(df, Path(args.report), TOTALS["sim_time_all"] - t0)
+    print(f"pin capacitance: {len(df)} cases; c_th vs the driver's delay: worst {100 * df.err_th.abs().max():.2f} %, "
+          f"c_whole {100 * df.err_whole.abs().max():.2f} %; report {args.report}")
+    return 0
+
+
 def cmd_verilog(args):
     from .verilog.models import write_library
     out = Path(args.out) if args.out else Path("build") / args.corner / f"lucor_{args.corner}.v"
@@ -537,6 +551,8 @@ COMMANDS = {
     "lvfcheck": (cmd_lvfcheck, "LVF proof: OpenSTA's statistical arrival vs Monte Carlo of paths and rings",
                  "lvf", True),
     "bench": (cmd_bench, "cold vs warm wall time against ngspice's own time", None, False),
+    "pincap": (cmd_pincap, "input pins' load on a real driver, state by state, against their charge measures",
+               "pincap", False),
     "verilog": (cmd_verilog, "write the Verilog cell models (build/CORNER/lucor_CORNER.v)", None, False),
     "playback": (cmd_playback, "Icarus with the models and OpenSTA's SDF vs ngspice, per transition",
                  "verilog", True),

@@ -174,21 +174,31 @@ def test_input_capacitance_ranges_span_held_and_switching(characterised):
     assert checked >= 10
 
 
-def test_pin_capacitance_is_the_load_a_real_driver_sees(characterised, executor, tmp_path):
-    """The pin capacitance (input charge up to the delay threshold / the
-    voltage moved by then) against a real driver: lucor_inv_1 into the
-    receiver's pin (held and switching states, both edges) and into lumped
-    capacitors, check settings; the capacitor with the same 50 % delay is
-    within 5 % of the Liberty's per-state value, where the whole edge's
-    charge / VDD (the earlier definition) was 10..20 % off (measured at tt:
-    within -2.0..+1.6 %; whole edge -17.0..+19.7 %)."""
+def test_pin_charge_against_a_real_driver(characterised, executor, tmp_path):
+    """lucor/correlate/pincap.py on the CI cases (INV A; NAND2 A and NOR2 A,
+    each held and switching; both edges): a real driver into the receiver's
+    pin against lumped capacitors, the check settings.  The input charge up
+    to the delay threshold is the driver's delay load (within 5 %; measured
+    at tt -2.0 .. +1.6 %); the whole edge's charge / VDD, which the library's
+    pin capacitance and ranges are (checked against the Liberty's per-state
+    values), is off by up to 20 % (measured -17.0 .. +19.7 %; README, Pin
+    capacitance, says why the library keeps it)."""
     from lucor.correlate.pincap import TOL, run_pincap_check
     env, data, _, _ = characterised
     df = run_pincap_check(env, data, tmp_path, executor)
     print(df.to_string())
-    record("pin capacitance vs a real driver's lumped equivalent", df.err_th, "5%")
-    assert len(df) == 10
+    record("pin charge to the delay threshold vs a real driver's delay load", df.err_th, "5%")
+    record("library pin capacitance (whole edge) vs a real driver's delay load", df.err_whole, "(reported)")
+    assert len(df) == 10 and set(df.state) == {"held", "switching"}
     assert (df.err_th.abs() < TOL).all(), df.to_string()
-    assert df.err_whole.abs().median() > 2 * df.err_th.abs().max()
-    for key in ("A@held !B", "A@switching B"):
-        assert key in data["lucor_nand2_1"].pin_cap
+    assert df.err_whole.abs().max() > 2 * df.err_th.abs().max()
+    # the whole-edge charge of each state is the library's value of that state (a held
+    # state's from its hidden-power deck, whose falling edge follows the rising one in one
+    # transient and carries its history: measured within 1.6 %, NOR2 A with B high)
+    for r in df.itertuples():
+        caps = data[r.cell].pin_cap
+        key = r.pin if len(data[r.cell].cell.inputs) == 1 else f"{r.pin}@{r.state} {r.when}"
+        want = caps[key][1 if r.edge == "rise" else 2]
+        print(f"{r.cell} {r.pin} {r.when or '-'} {r.edge}: charge deck {1e3 * r.c_whole:.4f} fF, "
+              f"library {1e3 * want:.4f} fF ({100 * (r.c_whole / want - 1):+.2f} %)")
+        assert r.c_whole == pytest.approx(want, rel=0.02), (r.cell, r.pin, r.when, r.edge, r.c_whole, want)

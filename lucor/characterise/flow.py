@@ -18,8 +18,7 @@ from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS
 from ..sim import progress
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
-from .combinational import (charge_deck, charge_states, hidden_deck, hidden_states, reduce_arc, reduce_charge,
-                            reduce_hidden, run_arc_decks)
+from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
 from .common import SimEnv, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
@@ -36,7 +35,6 @@ class CellData:
     pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
     flipflop: "FlipFlopResult" = None               # sequential cells only (flip-flops and the latch)
     hidden: list = field(default_factory=list)      # HiddenResult (input internal power)
-    charges: list = field(default_factory=list)     # PinCharge: each input in each side state
     # variation (LVF, lucor/characterise/lvf.py): timing group -> {quantity:
     # lvf.LvfTable}; the group is a combinational arc (common.Arc), "clkq" or
     # "clear"; empty when the library is written without variation
@@ -134,17 +132,6 @@ class HiddenJob:
     deck: object = None         # runner.Deck
 
 
-@dataclass(frozen=True)
-class ChargeJob:
-    """The input charge of `pin` with the side inputs at `state` (the
-    output switching with it or held), at the grid's centre point."""
-    cell: Cell
-    pin: str
-    state: tuple
-    switching: bool
-    deck: object = None         # runner.Deck
-
-
 def _plan(env: SimEnv, cells, data: dict) -> tuple:
     """(arc jobs, fit-training jobs, op and hidden-power jobs) of `cells`."""
     corner = env.corner
@@ -158,9 +145,6 @@ def _plan(env: SimEnv, cells, data: dict) -> tuple:
             other += [HiddenJob(cell, pin, state, corner.transition_grid,
                                 hidden_deck(env, cell, pin, state, corner.transition_grid, load))
                       for pin, state in hidden_states(cell)]
-            slew = corner.transition_grid[len(corner.transition_grid) // 2]
-            other += [ChargeJob(cell, pin, state, sw, charge_deck(env, cell, pin, state, slew, load))
-                      for pin, state, sw in charge_states(cell)]
     # each combinational arc's training points for the table fit
     train = [ArcJob(j.cell, j.arc, training_points(corner.transition_grid, data[j.cell.name].loads, j.arc.label))
              for j in arcs]
@@ -173,9 +157,6 @@ def _reduce_other(env: SimEnv, data: dict, other: list, results: list, stats: "R
         if isinstance(job, HiddenJob):
             d.hidden.append(reduce_hidden(env, job.cell, job.pin, job.state, job.slews, res, job.deck.name))
             stats.points += len(job.slews)
-        elif isinstance(job, ChargeJob):
-            d.charges.append(reduce_charge(env, job.cell, job.pin, job.state, job.switching, res, job.deck.name))
-            stats.points += 1
         else:
             d.leakage = reduce_states(env, job.cell, res)
             stats.points += len(d.leakage)
@@ -291,23 +272,28 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
 
 
 def pin_capacitance(env: SimEnv, d: CellData) -> dict:
-    """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
-    units, from the input charge up to the delay threshold (PinCharge.
-    capacitance: the lumped capacitor that gives the pin's driver the same
-    delay) at the grid's centre point: the mean over the states whose output
-    switches with the pin (the arcs).  Each state's values also go in under
-    "<pin>@switching <when>" / "<pin>@held <when>", for the capacitance
-    ranges (cells.py writes min..max over them)."""
+    """Input charge of each edge / VDD at the grid's centre point, averaged
+    over the pin's arcs (capacitance = mean of rise and fall)."""
+    n = len(env.corner.transition_grid)
+    centre = (n // 2) * len(d.loads) + len(d.loads) // 2
     caps = {}
     for pin in d.cell.inputs:
-        ch = [c for c in d.charges if c.pin == pin]
-        sw = [c for c in ch if c.switching]
-        if not sw:
+        ars = [a for a in d.arcs if a.arc.pin == pin]
+        if not ars:
             continue
-        rc, fc = np.mean([c.capacitance(env) for c in sw], axis=0)
+        rc = np.mean([a.rise_charge[centre] for a in ars]) / env.corner.voltage / env.c
+        fc = np.mean([a.fall_charge[centre] for a in ars]) / env.corner.voltage / env.c
         caps[pin] = ((rc + fc) / 2, rc, fc)
-        if len(ch) > 1:
-            for c in ch:
-                r, f = c.capacitance(env)
-                caps[f"{pin}@{'switching' if c.switching else 'held'} {c.when}"] = ((r + f) / 2, r, f)
+        # per state, for the capacitance ranges (the cell cell_group writes
+        # min..max over them): each arc's (output switching) and each
+        # hidden-power state's (output held, side inputs as there)
+        held = [h for h in d.hidden if h.pin == pin and h.rise_charge is not None]
+        if held:
+            v = env.corner.voltage * env.c
+            for a in ars:
+                r, f = a.rise_charge[centre] / v, a.fall_charge[centre] / v
+                caps[f"{pin}@switching {a.arc.when}"] = ((r + f) / 2, r, f)
+            for h in held:
+                r, f = h.rise_charge[n // 2] / v, h.fall_charge[n // 2] / v
+                caps[f"{pin}@held {h.when}"] = ((r + f) / 2, r, f)
     return caps

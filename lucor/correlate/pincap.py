@@ -1,15 +1,19 @@
 """Pin capacitance against a real driver (issue 19).
 
-Lucor's pin capacitance of a combinational input is the input charge up to
-the time its ramp crosses the delay threshold over the voltage it has moved
-by then (lucor/characterise/combinational.py PinCharge.capacitance): the
-lumped capacitor that gives the pin's driver the same delay.  This check
-measures that claim with the check family's settings: a library cell
-(DRIVER, input ramp of the grid's centre transition) drives the receiver's
-pin, side inputs held in one state, output loaded by its centre load; the
-same driver drives lumped capacitors (LUMPED_FF); the capacitor with the
-same 50 % delay (interpolated) is compared with the Liberty's per-state
-value and with the whole-edge charge / VDD (the definition it replaced)."""
+What load does an input pin put on its driver, state by state?  Each case
+(a receiver's input pin with its side inputs held in one state: its output
+switching with the pin or held) is measured two ways at tt:
+  * the receiver alone (combinational.charge_deck: the characterisation's
+    numerics, ramp of the grid's centre transition, output at the cell's
+    centre load): its input charge up to the ramp's delay-threshold crossing
+    over the voltage moved by then (c_th), between the slew-threshold
+    crossings (c_slew), and over the whole edge / VDD (c_whole: the
+    definition the library's pin capacitance and ranges use);
+  * a real driver (DRIVER, input ramp of the centre transition, the check
+    settings, own template pincap_check.sp) into the receiver's pin and into
+    lumped capacitors (LUMPED_FF): the capacitor with the driver's same 50 %
+    delay (c_eq) and the same 20-80 % transition (c_eq_slew), interpolated.
+`make pincap` -> reports/pincap.md."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -19,20 +23,25 @@ import numpy as np
 import pandas as pd
 
 from ..cells.table import CELLS, when_string
+from ..characterise.combinational import PinCharge, charge_deck, charge_states, reduce_charge
 from ..characterise.common import fmt
 from ..sim.runner import Deck, render_template, run_decks
 from .paths import PATH_STEP_S, _measure
 
 DRIVER = "lucor_inv_1"
-# receivers (cell, pin, side state): the pins whose held and switching loads
-# differ most (NAND2 A, NOR2 A) in both states, and an inverter
-CASES = (("lucor_inv_1", "A", ()),
-         ("lucor_nand2_1", "A", (("B", 0),)), ("lucor_nand2_1", "A", (("B", 1),)),
-         ("lucor_nor2_1", "A", (("B", 0),)), ("lucor_nor2_1", "A", (("B", 1),)))
-LUMPED_FF = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0)     # spans every case's load (measured 1.2..2.0 fF)
+# receivers (cell, pin): every side-input state of each.  CI_CASES: the
+# inverter and the pins whose held and switching loads differ most (NAND2 A,
+# NOR2 A); STUDY_PINS (make pincap): every input of the x1 gates the
+# real-logic designs map onto.
+CI_PINS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "A"), ("lucor_nor2_1", "A"))
+STUDY_PINS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"),
+              ("lucor_nor2_1", "B"), ("lucor_aoi21_1", "A1"), ("lucor_aoi21_1", "A2"), ("lucor_aoi21_1", "B1"),
+              ("lucor_mux2_1", "A0"), ("lucor_mux2_1", "S"))
+# spans every case's load (measured 1.2 .. 3.0 fF: NOR2 A held rising to MUX2 S switching)
+LUMPED_FF = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
 T0_S = 0.2e-9          # the driver's input ramp starts here
 TSTOP_S = 1.2e-9
-TOL = 0.05             # Liberty value vs the lumped equivalent
+TOL = 0.05             # c_th vs c_eq: the charge to the delay threshold is the delay's load
 
 
 @dataclass(frozen=True)
@@ -70,31 +79,35 @@ def _deck(env, cells_file: Path, edge: str, case: Case | None = None, cload: flo
     return Deck(name=title, text=text, expect=(("path", 4),))
 
 
-def _charge(d, case: Case):
-    """The receiver's PinCharge of `case` (its characterised state)."""
-    when = when_string(dict(case.state))
-    (ch,) = [c for c in d.charges if c.pin == case.pin and c.when == when]
-    return ch
-
-
-def run_pincap_check(env, data: dict, work: Path, executor=None, cache=None, cases=CASES) -> pd.DataFrame:
-    """One row per (case, edge): the lumped capacitor with the driver's same
-    delay (c_eq), the Liberty's value of that state (c_th) and the whole
-    edge's charge / VDD (c_whole), capacitance units, and their errors."""
+def run_pincap_check(env, data: dict, work: Path, executor=None, cache=None, pins=CI_PINS) -> pd.DataFrame:
+    """One row per (pin, side state, edge) of `pins` (every state of each):
+    the driver's equivalents c_eq (delay) and c_eq_slew (transition), the
+    receiver's charges c_th, c_slew and c_whole, capacitance units, and
+    their relative errors.  `data`: CellData of the receivers (their load
+    grids: the charge decks' and the receiver's output load is the centre)."""
     from ..cells.table import subckt_library
     work.mkdir(parents=True, exist_ok=True)
-    cells_file = work / "pincap_cells.spice"
-    cells_file.write_text(subckt_library([CELLS[DRIVER]] + [CELLS[c] for c in sorted({k[0] for k in cases})]))
+    cells_file = (work / "pincap_cells.spice").resolve()
+    cells_file.write_text(subckt_library([CELLS[DRIVER]] + [CELLS[c] for c in sorted({c for c, _ in pins})]))
+    corner = env.corner
+    slew = corner.transition_grid[len(corner.transition_grid) // 2]
     edges = ("rise", "fall")
     lumped = {(e, cf): _deck(env, cells_file, e, cload=cf * 1e-15) for e in edges for cf in LUMPED_FF}
-    rcv = {}
-    for cell, pin, state in cases:
+    rcv, alone = {}, {}
+    for cell, pin in pins:
         d = data[cell]
-        for e in edges:
-            k = Case(cell, pin, state, e)
-            rcv[k] = _deck(env, cells_file, e, k, rcv_load=d.loads[len(d.loads) // 2] * env.c)
-    decks = list(lumped.values()) + list(rcv.values())
+        load = d.loads[len(d.loads) // 2]
+        for p, state, sw in charge_states(CELLS[cell]):
+            if p != pin:
+                continue
+            alone[(cell, pin, state)] = (sw, charge_deck(env, CELLS[cell], pin, state, slew, load))
+            for e in edges:
+                k = Case(cell, pin, state, e)
+                rcv[k] = _deck(env, cells_file, e, k, rcv_load=load * env.c)
+    decks = list(lumped.values()) + list(rcv.values()) + [dk for _, dk in alone.values()]
     res = dict(zip([dk.name for dk in decks], run_decks(decks, executor, cache)))
+    charges = {key: reduce_charge(env, CELLS[key[0]], key[1], key[2], sw, res[dk.name], dk.name)
+               for key, (sw, dk) in alone.items()}
 
     def measured(deck, which):          # the net's 50 % delay from the driver's input, or its 20-80 time
         t_in, _, t_net, s_net = res[deck.name]["path"]
@@ -112,7 +125,7 @@ def run_pincap_check(env, data: dict, work: Path, executor=None, cache=None, cas
     rows = []
     for k, deck in rcv.items():
         c_eq, c_eq_slew = equivalent(k, deck, "delay"), equivalent(k, deck, "slew")
-        ch = _charge(data[k.cell], k)
+        ch: PinCharge = charges[(k.cell, k.pin, k.state)]
         i = 0 if k.edge == "rise" else 1
         c_th, c_sw, c_whole = ch.capacitance(env)[i], ch.slew_window(env)[i], ch.whole_edge(env)[i]
         rows.append(dict(cell=k.cell, pin=k.pin, when=ch.when, state="switching" if ch.switching else "held",
@@ -120,3 +133,45 @@ def run_pincap_check(env, data: dict, work: Path, executor=None, cache=None, cas
                          err_th=(c_th - c_eq) / c_eq, err_whole=(c_whole - c_eq) / c_eq,
                          err_slew=(c_sw - c_eq_slew) / c_eq_slew, err_whole_slew=(c_whole - c_eq_slew) / c_eq_slew))
     return pd.DataFrame(rows)
+
+
+def summary(df: pd.DataFrame) -> pd.DataFrame:
+    """Worst and median |error| of each measure against the driver's
+    equivalent, by the receiver's state (switching / held)."""
+    rows = []
+    for meas, err, eq in (("c_th (to the delay threshold)", "err_th", "delay"),
+                          ("c_whole (whole edge, the library's)", "err_whole", "delay"),
+                          ("c_slew (between the slew thresholds)", "err_slew", "transition"),
+                          ("c_whole (whole edge, the library's)", "err_whole_slew", "transition")):
+        for state, g in df.groupby("state"):
+            e = g[err]
+            rows.append(dict(measure=meas, against=eq, state=state, cases=len(g), worst=e.iloc[e.abs().argmax()],
+                             median_abs=e.abs().median()))
+    return pd.DataFrame(rows)
+
+
+def write_report(df: pd.DataFrame, path: Path, sim_time: float) -> None:
+    def pct(v):
+        return f"{100 * v:+.2f}%"
+    lines = ["# Pin capacitance against a real driver", "",
+             "Generated by `make pincap` (lucor/correlate/pincap.py). Each receiver input in each state of its side "
+             "inputs (output switching with the pin, or held), both edges, at tt. The receiver alone "
+             "(characterisation numerics, ramp of the grid's centre transition, output at the cell's centre load): "
+             "its input charge up to the ramp's delay-threshold crossing over the voltage moved by then (`c_th`), "
+             "between the slew-threshold crossings over the voltage between them (`c_slew`), and over the whole "
+             f"edge / VDD (`c_whole`, the definition of the library's pin capacitance and ranges). A real driver "
+             f"({DRIVER}, input ramp of the centre transition, check settings) into the receiver's pin and into "
+             f"lumped capacitors ({', '.join(f'{c:g}' for c in LUMPED_FF)} fF): the capacitor with the driver's same "
+             "50 % delay (`c_eq`) and the same 20-80 % transition (`c_eq_slew`). Errors are (measure - equivalent) "
+             "/ equivalent.", "", f"ngspice: {len(df)} cases, analysis time {sim_time:.0f} s.", "",
+             "| measure | against the driver's | state | cases | worst | median abs |", "|---|---|---|---|---|---|"]
+    for r in summary(df).itertuples():
+        lines.append(f"| {r.measure} | {r.against} | {r.state} | {r.cases} | {pct(r.worst)} | {100 * r.median_abs:.2f}% |")
+    lines += ["", "## Every case (fF)", "",
+              "| cell | pin | when | state | edge | c_eq | c_th | c_whole | c_eq_slew | c_slew | c_th err | c_whole err "
+              "| c_slew err | c_whole err (transition) |", "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
+    for r in df.itertuples():
+        f = [f"{1e3 * v:.3f}" for v in (r.c_eq, r.c_th, r.c_whole, r.c_eq_slew, r.c_slew)]
+        lines.append(f"| {r.cell} | {r.pin} | {r.when or '-'} | {r.state} | {r.edge} | {' | '.join(f)} | "
+                     f"{pct(r.err_th)} | {pct(r.err_whole)} | {pct(r.err_slew)} | {pct(r.err_whole_slew)} |")
+    path.write_text("\n".join(lines) + "\n")

@@ -8,32 +8,32 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 
 | kind | values | worst | median | wider_bound | outside |
 |---|---|---|---|---|---|
-| path_arrival | 18 | 7.72% | 5.86% | 0 | 0 |
-| stage_delay | 126 | 15.06% | 8.85% | 99 | 36 |
-| stage_slew | 126 | 22.51% | 13.58% | 0 | 108 |
+| path_arrival | 18 | 2.36% | 1.44% | 0 | 0 |
+| stage_delay | 126 | 8.05% | 2.56% | 45 | 0 |
+| stage_slew | 126 | 15.58% | 7.39% | 0 | 99 |
 
 ## Whole paths (ps)
 
 | n | edge | sta | spice | err |
 |---|---|---|---|---|
-| 2 | rise | 255.3 | 260.5 | -2.01% |
-| 2 | fall | 272.2 | 276.6 | -1.59% |
-| 3 | rise | 317.4 | 327 | -2.94% |
-| 3 | fall | 291.6 | 302.5 | -3.61% |
-| 4 | rise | 336.8 | 352.9 | -4.56% |
-| 4 | fall | 353.7 | 369 | -4.14% |
-| 5 | rise | 398.9 | 419.4 | -4.88% |
-| 5 | fall | 373.1 | 394.9 | -5.51% |
-| 6 | rise | 418.3 | 445.2 | -6.05% |
-| 6 | fall | 435.2 | 461.3 | -5.66% |
-| 7 | rise | 480.4 | 511.7 | -6.12% |
-| 7 | fall | 454.6 | 487.2 | -6.69% |
-| 8 | rise | 499.8 | 537.6 | -7.03% |
-| 8 | fall | 516.7 | 553.7 | -6.67% |
-| 9 | rise | 561.9 | 604 | -6.98% |
-| 9 | fall | 536.1 | 579.5 | -7.50% |
-| 10 | rise | 581.3 | 629.9 | -7.72% |
-| 10 | fall | 598.2 | 646 | -7.40% |
+| 2 | rise | 265 | 260.5 | +1.71% |
+| 2 | fall | 281.3 | 276.6 | +1.70% |
+| 3 | rise | 330.9 | 327 | +1.19% |
+| 3 | fall | 303 | 302.5 | +0.16% |
+| 4 | rise | 352.6 | 352.9 | -0.09% |
+| 4 | fall | 368.9 | 369 | -0.02% |
+| 5 | rise | 418.5 | 419.4 | -0.21% |
+| 5 | fall | 390.7 | 394.9 | -1.05% |
+| 6 | rise | 440.3 | 445.2 | -1.11% |
+| 6 | fall | 456.6 | 461.3 | -1.02% |
+| 7 | rise | 506.2 | 511.7 | -1.07% |
+| 7 | fall | 478.3 | 487.2 | -1.83% |
+| 8 | rise | 527.9 | 537.6 | -1.80% |
+| 8 | fall | 544.2 | 553.7 | -1.71% |
+| 9 | rise | 593.8 | 604 | -1.70% |
+| 9 | fall | 565.9 | 579.5 | -2.36% |
+| 10 | rise | 615.5 | 629.9 | -2.29% |
+| 10 | fall | 631.8 | 646 | -2.20% |
 
 ## Where the stage error comes from
 
@@ -41,53 +41,16 @@ Tolerances: whole-path arrival 10%, stage delay and transition 5% (floor 1 ps un
 
 | kind | position | stages | in_path_worst | isolated_worst | waveform_effect_worst |
 |---|---|---|---|---|---|
-| stage_delay | inner inverter (FO-2) | 90 | 15.06% | 1.60% | 17.31% |
-| stage_delay | last inverter (drives DFF D) | 18 | 9.85% | 6.76% | 18.42% |
-| stage_delay | launch DFF CLK->Q | 18 | 0.16% | 0.16% | 0.00% |
-| stage_slew | inner inverter (FO-2) | 90 | 22.51% | 10.03% | 25.32% |
-| stage_slew | last inverter (drives DFF D) | 18 | 22.06% | 9.54% | 27.57% |
-| stage_slew | launch DFF CLK->Q | 18 | 2.78% | 2.78% | 0.00% |
+| stage_delay | inner inverter (FO-2) | 90 | 8.05% | 6.41% | 13.72% |
+| stage_delay | last inverter (drives DFF D) | 18 | 7.17% | 16.26% | 14.61% |
+| stage_delay | launch DFF CLK->Q | 18 | 0.99% | 0.99% | 0.00% |
+| stage_slew | inner inverter (FO-2) | 90 | 15.58% | 5.34% | 22.49% |
+| stage_slew | last inverter (drives DFF D) | 18 | 11.16% | 11.07% | 25.00% |
+| stage_slew | launch DFF CLK->Q | 18 | 1.54% | 1.54% | 0.00% |
 
 ## Values outside tolerance
 
-Pass marks (path arrival, stage delay) outside: 36. Stage transitions outside 5% (listed in tests/unmet.toml): 108; their decomposition is in the table above.
+Pass marks (path arrival, stage delay) outside: 0. Stage transitions outside 5% (listed in tests/unmet.toml): 99; their decomposition is in the table above.
 
-| n | edge | kind | stage | sta | spice | isolated | err |
-|---|---|---|---|---|---|---|---|
-| 3 | rise | stage_delay | u_s2 | 37.03 | 43.33 | 37.18 | -14.55% |
-| 4 | rise | stage_delay | u_s3 | 36.79 | 43.31 | 36.92 | -15.06% |
-| 4 | fall | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 5 | rise | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 5 | rise | stage_delay | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% |
-| 5 | fall | stage_delay | u_s3 | 36.79 | 43.3 | 36.92 | -15.04% |
-| 6 | rise | stage_delay | u_s3 | 36.79 | 43.3 | 36.92 | -15.04% |
-| 6 | rise | stage_delay | u_s5 | 36.81 | 43.31 | 36.94 | -15.02% |
-| 6 | fall | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 6 | fall | stage_delay | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% |
-| 7 | rise | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 7 | rise | stage_delay | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% |
-| 7 | rise | stage_delay | u_s6 | 36.81 | 43.31 | 36.94 | -15.02% |
-| 7 | fall | stage_delay | u_s3 | 36.79 | 43.3 | 36.92 | -15.04% |
-| 7 | fall | stage_delay | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 8 | rise | stage_delay | u_s3 | 36.79 | 43.3 | 36.92 | -15.04% |
-| 8 | rise | stage_delay | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 8 | rise | stage_delay | u_s7 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 8 | fall | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 8 | fall | stage_delay | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% |
-| 8 | fall | stage_delay | u_s6 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 9 | rise | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 9 | rise | stage_delay | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% |
-| 9 | rise | stage_delay | u_s6 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 9 | rise | stage_delay | u_s8 | 36.81 | 43.31 | 36.94 | -15.02% |
-| 9 | fall | stage_delay | u_s3 | 36.79 | 43.3 | 36.92 | -15.04% |
-| 9 | fall | stage_delay | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 9 | fall | stage_delay | u_s7 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 10 | rise | stage_delay | u_s3 | 36.79 | 43.3 | 36.92 | -15.04% |
-| 10 | rise | stage_delay | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 10 | rise | stage_delay | u_s7 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 10 | rise | stage_delay | u_s9 | 36.81 | 43.31 | 36.94 | -15.02% |
-| 10 | fall | stage_delay | u_s2 | 37.03 | 43.32 | 37.18 | -14.53% |
-| 10 | fall | stage_delay | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% |
-| 10 | fall | stage_delay | u_s6 | 36.81 | 43.3 | 36.94 | -15.00% |
-| 10 | fall | stage_delay | u_s8 | 36.81 | 43.3 | 36.94 | -15.00% |
+(none of the pass marks)
 

@@ -8,71 +8,44 @@ Through the pipeline path correlation unchanged: OpenSTA's `write_path_spice` de
 
 | kind | values | worst | median | outside |
 |---|---|---|---|---|
-| path_arrival | 18 | 7.68% | 5.73% | 0 |
-| stage_delay | 126 | 15.08% | 8.80% | 36 |
-| stage_slew | 126 | 22.50% | 13.58% | 108 |
+| path_arrival | 18 | 2.58% | 1.33% | 0 |
+| stage_delay | 126 | 11.74% | 3.57% | 9 |
+| stage_slew | 126 | 15.57% | 7.39% | 108 |
 
 | top | edge | kind | sta | spice | err |
 |---|---|---|---|---|---|
-| rpipe2 | rise | path_arrival | 255.6 | 260.6 | -1.91% |
-| rpipe2 | fall | path_arrival | 276 | 279.7 | -1.34% |
-| rpipe3 | rise | path_arrival | 321.6 | 330.8 | -2.78% |
-| rpipe3 | fall | path_arrival | 291.5 | 301.9 | -3.43% |
-| rpipe4 | rise | path_arrival | 337.1 | 352.9 | -4.49% |
-| rpipe4 | fall | path_arrival | 357.5 | 372.1 | -3.92% |
-| rpipe5 | rise | path_arrival | 403.1 | 423.2 | -4.74% |
-| rpipe5 | fall | path_arrival | 373 | 394.2 | -5.38% |
-| rpipe6 | rise | path_arrival | 418.6 | 445.3 | -5.99% |
-| rpipe6 | fall | path_arrival | 439 | 464.4 | -5.48% |
-| rpipe7 | rise | path_arrival | 484.6 | 515.5 | -5.99% |
-| rpipe7 | fall | path_arrival | 454.5 | 486.6 | -6.59% |
-| rpipe8 | rise | path_arrival | 500.1 | 537.6 | -6.98% |
-| rpipe8 | fall | path_arrival | 520.5 | 556.8 | -6.52% |
-| rpipe9 | rise | path_arrival | 566.1 | 607.8 | -6.87% |
-| rpipe9 | fall | path_arrival | 536 | 578.9 | -7.41% |
-| rpipe10 | rise | path_arrival | 581.6 | 630 | -7.68% |
-| rpipe10 | fall | path_arrival | 602 | 649.1 | -7.26% |
+| rpipe2 | rise | path_arrival | 267.3 | 260.6 | +2.58% |
+| rpipe2 | fall | path_arrival | 286.1 | 279.7 | +2.27% |
+| rpipe3 | rise | path_arrival | 337.2 | 330.8 | +1.93% |
+| rpipe3 | fall | path_arrival | 303.9 | 301.9 | +0.68% |
+| rpipe4 | rise | path_arrival | 354.9 | 352.9 | +0.56% |
+| rpipe4 | fall | path_arrival | 373.8 | 372.1 | +0.46% |
+| rpipe5 | rise | path_arrival | 424.8 | 423.2 | +0.39% |
+| rpipe5 | fall | path_arrival | 391.6 | 394.2 | -0.66% |
+| rpipe6 | rise | path_arrival | 442.6 | 445.3 | -0.60% |
+| rpipe6 | fall | path_arrival | 461.4 | 464.4 | -0.65% |
+| rpipe7 | rise | path_arrival | 512.4 | 515.5 | -0.60% |
+| rpipe7 | fall | path_arrival | 479.2 | 486.6 | -1.51% |
+| rpipe8 | rise | path_arrival | 530.2 | 537.6 | -1.38% |
+| rpipe8 | fall | path_arrival | 549.1 | 556.8 | -1.38% |
+| rpipe9 | rise | path_arrival | 600.1 | 607.8 | -1.27% |
+| rpipe9 | fall | path_arrival | 566.8 | 578.9 | -2.09% |
+| rpipe10 | rise | path_arrival | 617.8 | 630 | -1.93% |
+| rpipe10 | fall | path_arrival | 636.7 | 649.1 | -1.91% |
 
 Stage delays outside their bound:
 
 | top | edge | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|
-| rpipe3 | rise | u_s2 | 37.04 | 43.33 | 37.2 | -14.51% | +16.49% |
-| rpipe4 | rise | u_s3 | 36.79 | 43.32 | 36.92 | -15.08% | +17.33% |
-| rpipe4 | fall | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe5 | rise | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe5 | rise | u_s4 | 36.81 | 43.31 | 36.94 | -15.01% | +17.23% |
-| rpipe5 | fall | u_s3 | 36.79 | 43.31 | 36.91 | -15.06% | +17.32% |
-| rpipe6 | rise | u_s3 | 36.79 | 43.31 | 36.91 | -15.06% | +17.32% |
-| rpipe6 | rise | u_s5 | 36.81 | 43.31 | 36.94 | -15.02% | +17.24% |
-| rpipe6 | fall | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe6 | fall | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% | +17.22% |
-| rpipe7 | rise | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe7 | rise | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% | +17.22% |
-| rpipe7 | rise | u_s6 | 36.81 | 43.31 | 36.94 | -15.02% | +17.24% |
-| rpipe7 | fall | u_s3 | 36.79 | 43.31 | 36.91 | -15.06% | +17.32% |
-| rpipe7 | fall | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
-| rpipe8 | rise | u_s3 | 36.79 | 43.31 | 36.91 | -15.06% | +17.32% |
-| rpipe8 | rise | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
-| rpipe8 | rise | u_s7 | 36.81 | 43.31 | 36.94 | -15.02% | +17.24% |
-| rpipe8 | fall | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe8 | fall | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% | +17.22% |
-| rpipe8 | fall | u_s6 | 36.81 | 43.31 | 36.94 | -15.02% | +17.25% |
-| rpipe9 | rise | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe9 | rise | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% | +17.22% |
-| rpipe9 | rise | u_s6 | 36.81 | 43.31 | 36.94 | -15.02% | +17.25% |
-| rpipe9 | rise | u_s8 | 36.81 | 43.31 | 36.94 | -15.02% | +17.24% |
-| rpipe9 | fall | u_s3 | 36.79 | 43.31 | 36.91 | -15.06% | +17.32% |
-| rpipe9 | fall | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
-| rpipe9 | fall | u_s7 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
-| rpipe10 | rise | u_s3 | 36.79 | 43.31 | 36.91 | -15.06% | +17.32% |
-| rpipe10 | rise | u_s5 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
-| rpipe10 | rise | u_s7 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
-| rpipe10 | rise | u_s9 | 36.81 | 43.31 | 36.94 | -15.02% | +17.24% |
-| rpipe10 | fall | u_s2 | 37.04 | 43.32 | 37.19 | -14.49% | +16.48% |
-| rpipe10 | fall | u_s4 | 36.81 | 43.3 | 36.94 | -14.99% | +17.22% |
-| rpipe10 | fall | u_s6 | 36.81 | 43.31 | 36.94 | -15.02% | +17.25% |
-| rpipe10 | fall | u_s8 | 36.81 | 43.3 | 36.94 | -15.00% | +17.23% |
+| rpipe2 | rise | u_s2 | 55.89 | 50.02 | 46.15 | +11.74% | +8.38% |
+| rpipe3 | rise | u_s3 | 56.32 | 50.8 | 46.57 | +10.87% | +9.07% |
+| rpipe4 | rise | u_s4 | 56.3 | 50.8 | 46.55 | +10.82% | +9.13% |
+| rpipe5 | rise | u_s5 | 56.3 | 50.8 | 46.55 | +10.83% | +9.12% |
+| rpipe6 | rise | u_s6 | 56.3 | 50.8 | 46.55 | +10.83% | +9.12% |
+| rpipe7 | rise | u_s7 | 56.3 | 50.8 | 46.55 | +10.83% | +9.12% |
+| rpipe8 | rise | u_s8 | 56.3 | 50.8 | 46.55 | +10.83% | +9.12% |
+| rpipe9 | rise | u_s9 | 56.3 | 50.8 | 46.55 | +10.83% | +9.12% |
+| rpipe10 | rise | u_s10 | 56.3 | 50.8 | 46.55 | +10.83% | +9.12% |
 
 ## rstpipe<N>: RESET_B from the port rst_n, the clear path
 
@@ -80,56 +53,40 @@ rst_n falls -> the launching flip-flop's clear arc (RESET_B->Q, Q falls) -> N in
 
 | kind | values | worst | median | outside |
 |---|---|---|---|---|
-| path_arrival | 9 | 7.83% | 6.09% | 0 |
-| path_arrival_merged | 9 | 7.30% | 5.31% | 0 |
-| stage_delay | 63 | 14.89% | 8.92% | 20 |
-| stage_slew | 63 | 22.27% | 13.59% | 54 |
+| path_arrival | 9 | 2.64% | 1.52% | 0 |
+| path_arrival_merged | 9 | 4.05% | 1.15% | 0 |
+| stage_delay | 63 | 10.70% | 4.45% | 4 |
+| stage_slew | 63 | 15.32% | 7.41% | 49 |
 
 | top | edge | kind | sta | spice | err |
 |---|---|---|---|---|---|
-| rstpipe2 | fall | path_arrival | 222.7 | 226.4 | -1.65% |
-| rstpipe3 | rise | path_arrival | 268.3 | 277.7 | -3.40% |
-| rstpipe4 | fall | path_arrival | 304.2 | 318.4 | -4.46% |
-| rstpipe5 | rise | path_arrival | 349.8 | 370.1 | -5.47% |
-| rstpipe6 | fall | path_arrival | 385.7 | 410.7 | -6.09% |
-| rstpipe7 | rise | path_arrival | 431.3 | 462.4 | -6.72% |
-| rstpipe8 | fall | path_arrival | 467.2 | 503 | -7.12% |
-| rstpipe9 | rise | path_arrival | 512.8 | 554.7 | -7.56% |
-| rstpipe10 | fall | path_arrival | 548.7 | 595.3 | -7.83% |
-| rstpipe2 | fall | path_arrival_merged | 225.9 | 226.4 | -0.23% |
-| rstpipe3 | rise | path_arrival_merged | 271.5 | 277.7 | -2.24% |
-| rstpipe4 | fall | path_arrival_merged | 307.4 | 318.4 | -3.45% |
-| rstpipe5 | rise | path_arrival_merged | 353 | 370.1 | -4.61% |
-| rstpipe6 | fall | path_arrival_merged | 388.9 | 410.7 | -5.31% |
-| rstpipe7 | rise | path_arrival_merged | 434.5 | 462.4 | -6.03% |
-| rstpipe8 | fall | path_arrival_merged | 470.4 | 503 | -6.48% |
-| rstpipe9 | rise | path_arrival_merged | 516 | 554.7 | -6.98% |
-| rstpipe10 | fall | path_arrival_merged | 551.9 | 595.3 | -7.30% |
+| rstpipe2 | fall | path_arrival | 232.4 | 226.4 | +2.64% |
+| rstpipe3 | rise | path_arrival | 283.4 | 277.7 | +2.04% |
+| rstpipe4 | fall | path_arrival | 320 | 318.4 | +0.50% |
+| rstpipe5 | rise | path_arrival | 371 | 370.1 | +0.25% |
+| rstpipe6 | fall | path_arrival | 407.6 | 410.7 | -0.75% |
+| rstpipe7 | rise | path_arrival | 458.6 | 462.4 | -0.82% |
+| rstpipe8 | fall | path_arrival | 495.3 | 503 | -1.53% |
+| rstpipe9 | rise | path_arrival | 546.3 | 554.7 | -1.52% |
+| rstpipe10 | fall | path_arrival | 582.9 | 595.3 | -2.09% |
+| rstpipe2 | fall | path_arrival_merged | 235.6 | 226.4 | +4.05% |
+| rstpipe3 | rise | path_arrival_merged | 286.7 | 277.7 | +3.23% |
+| rstpipe4 | fall | path_arrival_merged | 323.3 | 318.4 | +1.54% |
+| rstpipe5 | rise | path_arrival_merged | 374.3 | 370.1 | +1.15% |
+| rstpipe6 | fall | path_arrival_merged | 410.9 | 410.7 | +0.05% |
+| rstpipe7 | rise | path_arrival_merged | 461.9 | 462.4 | -0.11% |
+| rstpipe8 | fall | path_arrival_merged | 498.6 | 503 | -0.88% |
+| rstpipe9 | rise | path_arrival_merged | 549.6 | 554.7 | -0.92% |
+| rstpipe10 | fall | path_arrival_merged | 586.2 | 595.3 | -1.53% |
 
 Stage delays outside their bound:
 
 | top | edge | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|
-| rstpipe3 | rise | u_s2 | 36.87 | 43.24 | 36.95 | -14.73% | +17.02% |
-| rstpipe4 | fall | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe5 | rise | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe5 | rise | u_s4 | 36.81 | 43.24 | 36.88 | -14.89% | +17.25% |
-| rstpipe6 | fall | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe6 | fall | u_s4 | 36.81 | 43.24 | 36.88 | -14.87% | +17.25% |
-| rstpipe7 | rise | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe7 | rise | u_s4 | 36.81 | 43.24 | 36.88 | -14.87% | +17.25% |
-| rstpipe7 | rise | u_s6 | 36.81 | 43.24 | 36.88 | -14.88% | +17.24% |
-| rstpipe8 | fall | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe8 | fall | u_s4 | 36.81 | 43.24 | 36.88 | -14.87% | +17.25% |
-| rstpipe8 | fall | u_s6 | 36.81 | 43.23 | 36.88 | -14.87% | +17.24% |
-| rstpipe9 | rise | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe9 | rise | u_s4 | 36.81 | 43.24 | 36.88 | -14.87% | +17.25% |
-| rstpipe9 | rise | u_s6 | 36.81 | 43.23 | 36.88 | -14.87% | +17.24% |
-| rstpipe9 | rise | u_s8 | 36.81 | 43.24 | 36.88 | -14.88% | +17.24% |
-| rstpipe10 | fall | u_s2 | 36.87 | 43.23 | 36.95 | -14.72% | +17.02% |
-| rstpipe10 | fall | u_s4 | 36.81 | 43.24 | 36.88 | -14.87% | +17.25% |
-| rstpipe10 | fall | u_s6 | 36.81 | 43.23 | 36.88 | -14.87% | +17.24% |
-| rstpipe10 | fall | u_s8 | 36.81 | 43.24 | 36.88 | -14.87% | +17.25% |
+| rstpipe3 | rise | u_s3 | 56.31 | 50.86 | 46.66 | +10.70% | +9.00% |
+| rstpipe5 | rise | u_s5 | 56.3 | 50.87 | 46.66 | +10.68% | +9.02% |
+| rstpipe7 | rise | u_s7 | 56.3 | 50.87 | 46.66 | +10.68% | +9.02% |
+| rstpipe9 | rise | u_s9 | 56.3 | 50.87 | 46.66 | +10.68% | +9.02% |
 
 ## Recovery and removal: OpenSTA's slack vs a direct transient
 
