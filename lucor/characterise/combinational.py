@@ -339,6 +339,21 @@ def hidden_states(cell) -> list:
     return out
 
 
+def pin_deck_text(env: SimEnv, cell, pin: str, state: tuple, label: str, points: str) -> str:
+    """tran_arc.sp with `pin` on the ramp source, the output on the load and
+    the other inputs held at `state`, running the rendered `points`."""
+    corner = env.corner
+    vdd = corner.voltage
+    out = cell.outputs[0]
+    ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
+    side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state) or "* (none)"
+    return render_template(
+        "tran_arc.sp", title=label, section=corner.model_section, models=env.models,
+        options=env.numerics.options(),
+        temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
+        side_sources=side, ports=f"{ports} {cell.name}", points=points)
+
+
 def hidden_deck(env: SimEnv, cell, pin: str, state: tuple, slews, load: float, tag: str = "") -> Deck:
     corner = env.corner
     vdd = corner.voltage
@@ -350,15 +365,8 @@ def hidden_deck(env: SimEnv, cell, pin: str, state: tuple, slews, load: float, t
             breaks=breaks_line(e.tstop),
             tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop), cload=fmt(load * env.c),
             tstep=fmt(e.tstep), tstop=fmt(e.tstop), t_before=fmt(e.td * 0.5), t_after=fmt(e.t_after)))
-    out = cell.outputs[0]
-    ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
-    side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state)
     label = f"{cell.name} {pin} hidden power when {when_string(dict(state))} {tag}".strip()
-    text = render_template(
-        "tran_arc.sp", title=label, section=corner.model_section, models=env.models,
-        options=env.numerics.options(),
-        temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
-        side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
+    text = pin_deck_text(env, cell, pin, state, label, "\n".join(blocks))
     return Deck(name=label, text=text, expect=tuple((f"p{i}", len(HIDDEN_FIELDS)) for i in range(len(slews))))
 
 
@@ -431,14 +439,8 @@ def charge_deck(env: SimEnv, cell, pin: str, state: tuple, slew: float, load: fl
         # and the slew thresholds (rising: low then high; falling from VDD: high then low)
         t_lo1=fmt(e.td + trip.slew_low_rise * e.tramp), t_hi1=fmt(e.td + trip.slew_high_rise * e.tramp),
         t_lo2=fmt(e.td + (1 - trip.slew_high_fall) * e.tramp), t_hi2=fmt(e.td + (1 - trip.slew_low_fall) * e.tramp))
-    out = cell.outputs[0]
-    ports = " ".join({pin: "in", out: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}") for p in cell.ports)
-    side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in state) or "* (none)"
     label = f"{cell.name} {pin} input charge when {when_string(dict(state)) or '-'}"
-    text = render_template(
-        "tran_arc.sp", title=label, section=corner.model_section, models=env.models,
-        options=env.numerics.options(), temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
-        side_sources=side, ports=f"{ports} {cell.name}", points=block)
+    text = pin_deck_text(env, cell, pin, state, label, block)
     return Deck(name=label, text=text, expect=(("p0", len(PIN_CHARGE_FIELDS)),))
 
 
