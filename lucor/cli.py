@@ -478,16 +478,20 @@ def cmd_ongrid(args):
 
 # name -> (function, help, report default or None, takes --libs)
 def cmd_pincap(args):
-    from .correlate.pincap import STUDY_PINS, run_pincap_check, write_report
+    from .correlate.pincap import STUDY_PINS, run_fanout_check, run_pincap_check, write_report
     from .sim.runner import TOTALS
     names = sorted({c for c, _ in STUDY_PINS})
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, names)
         t0 = TOTALS["sim_time_all"]
-        df = run_pincap_check(env, data, Path("build") / args.corner / "pincap", ex, pins=STUDY_PINS)
-        write_report(df, Path(args.report), TOTALS["sim_time_all"] - t0)
+        work = Path("build") / args.corner / "pincap"
+        df = run_pincap_check(env, data, work, ex, pins=STUDY_PINS)
+        fan = run_fanout_check(env, data, work, ex)
+        write_report(df, fan, Path(args.report), TOTALS["sim_time_all"] - t0)
     print(f"pin capacitance: {len(df)} cases; c_th vs the driver's delay: worst {100 * df.err_th.abs().max():.2f} %, "
-          f"c_whole {100 * df.err_whole.abs().max():.2f} %; report {args.report}")
+          f"c_whole {100 * df.err_whole.abs().max():.2f} %; min analysis on a net: library low end worst "
+          f"{100 * fan.err_library.max():+.2f} %, delay-threshold low end {100 * fan.err_th.max():+.2f} %; "
+          f"report {args.report}")
     return 0
 
 

@@ -52,10 +52,21 @@ class Case:
     edge: str            # the net's (the receiver pin's) edge
 
 
+def _receiver(k: int, cell: str, pin: str, state: tuple, rcv_load: float, vdd: float) -> list:
+    """Netlist lines of receiver k on the net (through probe VPROBE<k>), its
+    side inputs at `state`, its output loaded by `rcv_load` (F)."""
+    c = CELLS[cell]
+    ports = {pin: f"rcv{k}", c.outputs[0]: f"rcv{k}_out", "VPWR": "VPWR", "VGND": "VGND"}
+    conns = " ".join(ports.get(p, f"side{k}_{p}") for p in c.ports)
+    return [f"VPROBE{k} net rcv{k} 0", f"XRCV{k} {conns} {c.name}",
+            *(f"VSIDE{k}_{p} side{k}_{p} 0 {fmt(vdd * v)}" for p, v in state), f"CRCV{k} rcv{k}_out 0 {fmt(rcv_load)}"]
+
+
 def _deck(env, cells_file: Path, edge: str, case: Case | None = None, cload: float = 0.0,
-          rcv_load: float = 0.0) -> Deck:
+          rcv_load: float = 0.0, held: tuple = (), n_held: int = 0) -> Deck:
     """The driver into one lumped capacitor `cload` (F), or into `case`'s
-    receiver, its output loaded by `rcv_load` (F)."""
+    receiver, its output loaded by `rcv_load` (F), and `n_held` more of the
+    same pin with the side inputs at `held`."""
     c = env.corner
     vdd = c.voltage
     tr = c.driver.full_swing_time(c.transition_grid[len(c.transition_grid) // 2]) * env.t
@@ -64,13 +75,13 @@ def _deck(env, cells_file: Path, edge: str, case: Case | None = None, cload: flo
     if case is None:
         load, title = f"CNET net 0 {fmt(cload)}", f"{DRIVER} into {cload * 1e15:.3g} fF, net {edge}"
     else:
-        cell = CELLS[case.cell]
-        ports = {case.pin: "rcv", cell.outputs[0]: "rcv_out", "VPWR": "VPWR", "VGND": "VGND"}
-        conns = " ".join(ports.get(p, f"side_{p}") for p in cell.ports)
-        load = "\n".join(["VPROBE net rcv 0", f"XRCV {conns} {cell.name}",
-                          *(f"VSIDE_{p} side_{p} 0 {fmt(vdd * v)}" for p, v in case.state),
-                          f"CRCV rcv_out 0 {fmt(rcv_load)}"])
+        lines = _receiver(0, case.cell, case.pin, case.state, rcv_load, vdd)
+        for k in range(1, n_held + 1):
+            lines += _receiver(k, case.cell, case.pin, held, rcv_load, vdd)
+        load = "\n".join(lines)
         title = f"{DRIVER} into {case.cell} {case.pin} when {when_string(dict(case.state)) or '-'}, net {edge}"
+        if n_held:
+            title += f", and {n_held} more when {when_string(dict(held))}"
     meas, echo = _measure(env, [("in", "fall" if edge == "rise" else "rise"), ("net", edge)])
     text = render_template("pincap_check.sp", title=title, models=env.models, cells=str(cells_file),
                            options=env.check.options(), vdd=fmt(vdd), ramp=ramp, driver=f"XDRV in net VPWR VGND {DRIVER}",
@@ -150,7 +161,7 @@ def summary(df: pd.DataFrame) -> pd.DataFrame:
     return pd.DataFrame(rows)
 
 
-def write_report(df: pd.DataFrame, path: Path, sim_time: float) -> None:
+def write_report(df: pd.DataFrame, fan: pd.DataFrame, path: Path, sim_time: float) -> None:
     def pct(v):
         return f"{100 * v:+.2f}%"
     lines = ["# Pin capacitance against a real driver", "",
@@ -174,4 +185,77 @@ def write_report(df: pd.DataFrame, path: Path, sim_time: float) -> None:
         f = [f"{1e3 * v:.3f}" for v in (r.c_eq, r.c_th, r.c_whole, r.c_eq_slew, r.c_slew)]
         lines.append(f"| {r.cell} | {r.pin} | {r.when or '-'} | {r.state} | {r.edge} | {' | '.join(f)} | "
                      f"{pct(r.err_th)} | {pct(r.err_whole)} | {pct(r.err_slew)} | {pct(r.err_whole_slew)} |")
+    lines += ["", "## The min analysis on a net", "",
+              f"{DRIVER} into one receiver on the path (its output switching) and `held` more of the same pin whose side "
+              "inputs hold their outputs, against the same driver into (held + 1) x the pin's capacitance-range low end: "
+              "the library's (the whole edge's charge, min over the states) and the charge to the delay threshold's (min "
+              "over the states). Errors are the driver's delay, (lumped - real) / real: positive is STA's min-analysis "
+              "delay later than the net's (optimistic for hold).", "",
+              "| cell | pin | edge | held | real delay ps | library low end | delay-threshold low end |",
+              "|---|---|---|---|---|---|---|"]
+    for r in fan.itertuples():
+        lines.append(f"| {r.cell} | {r.pin} | {r.edge} | {r.held} | {r.delay_ps:.2f} | {pct(r.err_library)} | "
+                     f"{pct(r.err_th)} |")
     path.write_text("\n".join(lines) + "\n")
+
+
+# The min analysis on a net: one receiver on the path (switching) and n_held
+# more of the same pin whose side inputs hold their outputs (the pins whose
+# held and switching loads differ most); STA's lumped load is (n + 1) x the
+# pin's capacitance-range low end.
+FANOUT = (("lucor_nand2_1", "A", (("B", 1),), (("B", 0),)), ("lucor_nor2_1", "A", (("B", 0),), (("B", 1),)))
+FANOUT_HELD = (0, 1, 3, 7)
+
+
+def run_fanout_check(env, data: dict, work: Path, executor=None, cache=None, cases=FANOUT,
+                     counts=FANOUT_HELD) -> pd.DataFrame:
+    """One row per (pin, edge, held receivers): the driver's delay into the
+    real receivers and into (n + 1) x each low end -- the library's
+    (`low_library`: the range's low end, the whole edge's charge) and the
+    charge to the delay threshold's (`low_th`) -- and their errors (positive:
+    STA's min-analysis delay later than the net's, optimistic for hold)."""
+    from ..cells.table import subckt_library
+    work.mkdir(parents=True, exist_ok=True)
+    cells_file = (work / "pincap_cells.spice").resolve()
+    cells_file.write_text(subckt_library([CELLS[DRIVER]] + [CELLS[c] for c in sorted({c[0] for c in cases})]))
+    corner = env.corner
+    slew = corner.transition_grid[len(corner.transition_grid) // 2]
+    vdd = corner.voltage
+    plan, decks = [], {}
+    for cell, pin, on, held in cases:
+        d = data[cell]
+        load = d.loads[len(d.loads) // 2]
+        states = [(st, sw) for p, st, sw in charge_states(CELLS[cell]) if p == pin]
+        alone = {st: charge_deck(env, CELLS[cell], pin, st, slew, load) for st, _ in states}
+        decks.update({dk.name: dk for dk in alone.values()})
+        for i, edge in enumerate(("rise", "fall")):
+            lib_low = min(v[1 + i] for k, v in d.pin_cap.items() if k == pin or k.startswith(f"{pin}@"))
+            for n in counts:
+                real = _deck(env, cells_file, edge, Case(cell, pin, on, edge), rcv_load=load * env.c, held=held,
+                             n_held=n)
+                lib = _deck(env, cells_file, edge, cload=(n + 1) * lib_low * env.c)
+                decks.update({real.name: real, lib.name: lib})
+                plan.append((cell, pin, edge, i, n, real.name, lib.name, alone, states))
+    res = dict(zip(decks, run_decks(list(decks.values()), executor, cache)))
+
+    def delay(name):
+        t_in, _, t_net, _ = res[name]["path"]
+        return t_net - t_in
+    th_low, th_decks = {}, {}
+    for cell, pin, edge, i, n, real, lib, alone, states in plan:
+        key = (cell, pin, i)
+        if key not in th_low:
+            th_low[key] = min(reduce_charge(env, CELLS[cell], pin, st, sw, res[alone[st].name], alone[st].name)
+                              .capacitance(env)[i] for st, sw in states)
+    extra = {}
+    for cell, pin, edge, i, n, real, lib, alone, states in plan:
+        dk = _deck(env, cells_file, edge, cload=(n + 1) * th_low[(cell, pin, i)] * env.c)
+        extra[dk.name] = dk
+    res.update(zip(extra, run_decks(list(extra.values()), executor, cache)))
+    rows = []
+    for cell, pin, edge, i, n, real, lib, alone, states in plan:
+        th = _deck(env, cells_file, edge, cload=(n + 1) * th_low[(cell, pin, i)] * env.c).name
+        d_real = delay(real)
+        rows.append(dict(cell=cell, pin=pin, edge=edge, held=n, delay_ps=d_real * 1e12,
+                         err_library=delay(lib) / d_real - 1, err_th=delay(th) / d_real - 1))
+    return pd.DataFrame(rows)
