@@ -18,7 +18,8 @@ from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS
 from ..sim import progress
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
-from .combinational import hidden_deck, hidden_states, reduce_arc, reduce_hidden, run_arc_decks
+from .combinational import (charge_deck, charge_states, hidden_deck, hidden_states, reduce_arc, reduce_charge,
+                            reduce_hidden, run_arc_decks)
 from .common import SimEnv, combinational_arcs
 from .leakage import reduce_states, states_deck
 from .loadgrid import load_grid_rule, max_loads
@@ -35,6 +36,11 @@ class CellData:
     pin_cap: dict = field(default_factory=dict)     # pin -> (cap, rise_cap, fall_cap)
     flipflop: "FlipFlopResult" = None               # sequential cells only (flip-flops and the latch)
     hidden: list = field(default_factory=list)      # HiddenResult (input internal power)
+    # input -> (rise, fall): its smallest delay load over its side-input (or
+    # clock) states, the charge up to the delay threshold (combinational.
+    # PinCharge.capacitance): the capacitance ranges' low end
+    delay_load: dict = field(default_factory=dict)
+    charges: list = field(default_factory=list)     # PinCharge: each combinational input in each state
     # variation (LVF, lucor/characterise/lvf.py): timing group -> {quantity:
     # lvf.LvfTable}; the group is a combinational arc (common.Arc), "clkq" or
     # "clear"; empty when the library is written without variation
@@ -132,6 +138,17 @@ class HiddenJob:
     deck: object = None         # runner.Deck
 
 
+@dataclass(frozen=True)
+class ChargeJob:
+    """The input charge of `pin` with the side inputs at `state` (the
+    output switching with it or held), at the grid's centre point."""
+    cell: Cell
+    pin: str
+    state: tuple
+    switching: bool
+    deck: object = None         # runner.Deck
+
+
 def _plan(env: SimEnv, cells, data: dict) -> tuple:
     """(arc jobs, fit-training jobs, op and hidden-power jobs) of `cells`."""
     corner = env.corner
@@ -145,6 +162,9 @@ def _plan(env: SimEnv, cells, data: dict) -> tuple:
             other += [HiddenJob(cell, pin, state, corner.transition_grid,
                                 hidden_deck(env, cell, pin, state, corner.transition_grid, load))
                       for pin, state in hidden_states(cell)]
+            slew = corner.transition_grid[len(corner.transition_grid) // 2]
+            other += [ChargeJob(cell, pin, state, sw, charge_deck(env, cell, pin, state, slew, load))
+                      for pin, state, sw in charge_states(cell)]
     # each combinational arc's training points for the table fit
     train = [ArcJob(j.cell, j.arc, training_points(corner.transition_grid, data[j.cell.name].loads, j.arc.label))
              for j in arcs]
@@ -157,6 +177,9 @@ def _reduce_other(env: SimEnv, data: dict, other: list, results: list, stats: "R
         if isinstance(job, HiddenJob):
             d.hidden.append(reduce_hidden(env, job.cell, job.pin, job.state, job.slews, res, job.deck.name))
             stats.points += len(job.slews)
+        elif isinstance(job, ChargeJob):
+            d.charges.append(reduce_charge(env, job.cell, job.pin, job.state, job.switching, res, job.deck.name))
+            stats.points += 1
         else:
             d.leakage = reduce_states(env, job.cell, res)
             stats.points += len(d.leakage)
@@ -194,6 +217,7 @@ def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
     for d in data.values():
         if not d.cell.is_sequential:
             d.pin_cap = pin_capacitance(env, d)
+            d.delay_load = delay_loads(env, d)
     for d in data.values():
         if d.cell.is_sequential:
             progress.stage(f"characterise: {d.cell.name}")
@@ -246,7 +270,7 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         rel = {j: f.result() for j, f in f_rel.items()}
         clear = f_clear.result() if f_clear else None
         clear_high = f_high.result() if f_high else None
-    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear, d.arcs)
+    d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear, d.arcs, d.delay_load)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
     inputs = {cell.clock_pin: (clk_r, clk_f)}
     clear_q = None
@@ -297,3 +321,15 @@ def pin_capacitance(env: SimEnv, d: CellData) -> dict:
                 r, f = h.rise_charge[n // 2] / v, h.fall_charge[n // 2] / v
                 caps[f"{pin}@held {h.when}"] = ((r + f) / 2, r, f)
     return caps
+
+
+def delay_loads(env: SimEnv, d: CellData) -> dict:
+    """pin -> (rise, fall), Liberty units: the smallest charge-to-threshold
+    capacitance over the pin's side-input states (d.charges), the load no
+    state of the receiver puts below on its driver's delay (min analysis)."""
+    out = {}
+    for pin in d.cell.inputs:
+        caps = [c.capacitance(env) for c in d.charges if c.pin == pin]
+        if caps:
+            out[pin] = (min(r for r, _ in caps), min(f for _, f in caps))
+    return out

@@ -1359,7 +1359,9 @@ def d_charge_deck(env: SimEnv, slew: float, cell: Cell = DFF_CELL) -> Deck:
             "dff_charge_point.sp", key=f"p{i}", slew=fmt(slew), label=f"{cell.clock_pin}={clk}", vdd=fmt(vdd),
             td=fmt(td), tramp=fmt(tramp), pw=fmt(settle), per=fmt(2 * tstop), tstep=fmt(e.tstep),
             breaks=breaks_line(tstop),
-            tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2)))
+            tstop=fmt(tstop), t_before=fmt(td * 0.5), t_after=fmt(t_after), t_end=fmt(tstop - settle / 2),
+            # the linear ramps cross the delay threshold (combinational.charge_deck's rule)
+            t_th1=fmt(td + corner.trip.input_rise * tramp), t_th2=fmt(t_after + (1 - corner.trip.input_fall) * tramp)))
     label = f"{cell.name} {cell.data_pin} pin charge slew {fmt(slew)}"
     text = render_template(
         "dff_tran.sp", title=label, section=corner.model_section, models=env.models,
@@ -1400,12 +1402,15 @@ def _charge_keys(cell: Cell) -> tuple:
 
 
 def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
-                    cell: Cell = DFF_CELL, stats=None, clear: "ClearResult" = None, arcs=()) -> dict:
+                    cell: Cell = DFF_CELL, stats=None, clear: "ClearResult" = None, arcs=(),
+                    delay_load: dict | None = None) -> dict:
     """pin -> (capacitance, rise_capacitance, fall_capacitance), Liberty
     units, at the grid's centre transition (and centre load for CLK).
     A flip-flop's D: the clock-low (transparent) values, the larger; the
     clock-high values are returned under "D@CLK=1".  A latch's D: from its
-    D->Q arc (`arcs`, transparent), the enable-low values under "D@GATE=0"."""
+    D->Q arc (`arcs`, transparent), the enable-low values under "D@GATE=0".
+    `delay_load` (if given) receives D's smallest delay load over the clock
+    states of the charge deck (rise, fall): the capacitance ranges' low end."""
     corner = env.corner
     vdd, c = corner.voltage, env.c
     n = len(corner.transition_grid)
@@ -1414,13 +1419,18 @@ def pin_capacitance(env: SimEnv, clkq: ClkQResult, executor=None, cache=None,
     (res,) = run_decks([deck], executor, cache)
     if stats is not None:
         stats.add([res])
-    caps = {}
+    caps, trip, lows = {}, corner.trip, []
     for i, key in enumerate(_charge_keys(cell)):
-        y0, y1, q1, q2 = res[f"p{i}"][:4]
-        if abs(y0 - y1) / vdd > LOGIC_TOL:
-            raise CharacterisationError(f"{deck.name}: Q moved ({y0:.3f} -> {y1:.3f} V) while D toggled")
-        rc, fc = -q1 / vdd / c, q2 / vdd / c
+        f = dict(zip(CHARGE_FIELDS, res[f"p{i}"]))
+        if abs(f["y0"] - f["y1"]) / vdd > LOGIC_TOL:
+            raise CharacterisationError(f"{deck.name}: Q moved ({f['y0']:.3f} -> {f['y1']:.3f} V) while D toggled")
+        rc, fc = -f["q1"] / vdd / c, f["q2"] / vdd / c
         caps[key] = ((rc + fc) / 2, rc, fc)
+        # D's delay load in this clock state: the charge up to the delay threshold
+        # over the voltage moved by then (combinational.PinCharge.capacitance)
+        lows.append((-f["h1"] / (trip.input_rise * vdd) / c, f["h2"] / ((1 - trip.input_fall) * vdd) / c))
+    if delay_load is not None:      # the smallest over the clock states: the range's low end
+        delay_load[cell.data_pin] = tuple(min(v[i] for v in lows) for i in (0, 1))
     n_loads = len(clkq.points) // n
     centre = (n // 2) * n_loads + n_loads // 2
     for a in arcs:              # a latch's D, transparent: its arc's decks (one arc)

@@ -63,15 +63,19 @@ def input_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
     pg.attr("rise_capacitance", rc)
     pg.attr("fall_capacitance", fc)
     states = [v for k, v in d.pin_cap.items() if k.startswith(f"{p.name}@")]
-    if states:
+    low = d.delay_load.get(p.name)
+    if states or low:
         # the pin's load differs by the cell's state (the flip-flop's D:
         # master transparent or opaque; a gate's input: its output
-        # switching or held): min analysis (hold) takes the smallest,
-        # max analysis (setup) the largest (OpenSTA reads the ranges),
+        # switching or held) and by what of it the driver waits for: min
+        # analysis (hold) takes the smallest delay load over the states
+        # (the charge up to the delay threshold: below every state's,
+        # measured against a real driver, reports/pincap.md), max analysis
+        # (setup) the largest whole-edge charge (OpenSTA reads the ranges),
         # so neither check is optimistic (issue 19)
         for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
             vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
-            pg.complex(kind, min(vals), max(vals))
+            pg.complex(kind, low[i - 1] if low else min(vals), max(vals))
     if d.cell.is_sequential:
         sequential_input_groups(env, d, p.name, pg)
     input_power_groups(env, d, p.name, pg)

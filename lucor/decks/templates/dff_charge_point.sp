@@ -8,6 +8,11 @@ meas tran q1_{{key}} integ i(vin) from={{td}} to={{t_after}}
 meas tran q2_{{key}} integ i(vin) from={{t_after}} to={{tstop}}
 meas tran e1_{{key}} integ i(vvpwr) from={{td}} to={{t_after}}
 meas tran e2_{{key}} integ i(vvpwr) from={{t_after}} to={{tstop}}
-echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&q1_{{key}} $&q2_{{key}} $&e1_{{key}} $&e2_{{key}}"
+* D's charge up to the time its ramp crosses the delay threshold (the
+* lumped capacitor that gives D's driver the same delay; combinational
+* inputs: tran_charge_point.sp)
+meas tran h1_{{key}} integ i(vin) from={{td}} to={{t_th1}}
+meas tran h2_{{key}} integ i(vin) from={{t_after}} to={{t_th2}}
+echo "LUCOR {{key}} $&y0_{{key}} $&y1_{{key}} $&q1_{{key}} $&q2_{{key}} $&e1_{{key}} $&e2_{{key}} $&h1_{{key}} $&h2_{{key}}"
 rusage time
 destroy all
