@@ -490,7 +490,7 @@ def cmd_pincap(args):
         write_report(df, fan, Path(args.report), TOTALS["sim_time_all"] - t0)
     print(f"pin capacitance: {len(df)} cases; c_th vs the driver's delay: worst {100 * df.err_th.abs().max():.2f} %, "
           f"c_whole {100 * df.err_whole.abs().max():.2f} %; min analysis on a net: library low end worst "
-          f"{100 * fan.err_library.max():+.2f} %, delay-threshold low end {100 * fan.err_th.max():+.2f} %; "
+          f"{100 * fan.err_th.max():+.2f} %, whole-edge low end {100 * fan.err_whole.max():+.2f} %; "
           f"report {args.report}")
     return 0
 

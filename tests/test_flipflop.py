@@ -53,16 +53,23 @@ def test_liberty_groups(characterised):
 
 def test_d_capacitance_range_by_clock_state(characterised):
     """D loads its driver less with the master opaque (CLK high, the hold
-    window) than transparent: the Liberty ranges carry both, min for hold."""
+    window) than transparent: the Liberty ranges carry both, min for hold
+    (D's smallest delay load: the charge up to the delay threshold with the
+    clock high), max the whole edge's charge with the clock low."""
     _, data, _, _ = characterised
     text = _dff_lib(characterised).read_text()
-    caps = data[DFF].pin_cap
+    d = data[DFF]
+    caps = d.pin_cap
     for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
-        lo, hi = sorted((caps["D"][i], caps["D@CLK=1"][i]))
-        assert lo < 0.8 * hi, (kind, lo, hi)            # the states differ (measured ~x0.1..0.3)
+        lo, hi = d.delay_load["D"][i - 1], max(caps["D"][i], caps["D@CLK=1"][i])
+        assert lo < 0.2 * hi, (kind, lo, hi)                       # the states differ (measured ~x0.1)
+        # master opaque: D sees the input gate's diffusion, a near-linear load whose
+        # charge to the threshold and over the whole edge agree (measured within 3 %)
+        assert lo == pytest.approx(caps["D@CLK=1"][i], rel=0.1), (kind, lo, caps["D@CLK=1"][i])
         got = [float(x) for x in re.search(kind + r" \(([^)]*)\)", text).group(1).split(",")]
         assert got == pytest.approx([lo, hi], rel=1e-5), (kind, got)
-    print(f"D: CLK low {1e3 * caps['D'][0]:.3f} fF, CLK high {1e3 * caps['D@CLK=1'][0]:.3f} fF")
+    print(f"D: CLK low {1e3 * caps['D'][0]:.3f} fF, CLK high {1e3 * caps['D@CLK=1'][0]:.3f} fF, "
+          f"delay load low end {1e3 * d.delay_load['D'][0]:.3f} / {1e3 * d.delay_load['D'][1]:.3f} fF")
 
 
 def test_yosys_dfflibmap(characterised, tmp_path):

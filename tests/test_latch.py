@@ -68,16 +68,20 @@ def test_liberty_groups(characterised):
 def test_d_capacitance_range_by_enable(characterised):
     """D loads its driver through the transparent gate (the D->Q arc's
     charge) and only the gate's diffusion while opaque: the range carries
-    both, min analysis takes the opaque one."""
+    both, min analysis takes the opaque one's delay load (the charge up to
+    the delay threshold)."""
     _, data, _, _ = characterised
-    caps = data[LATCH].pin_cap
+    d = data[LATCH]
+    caps = d.pin_cap
     assert caps["D@GATE=0"][0] < 0.3 * caps["D"][0], caps
     text = _lib(characterised).read_text()
     for i, kind in ((1, "rise_capacitance_range"), (2, "fall_capacitance_range")):
-        want = sorted((caps["D"][i], caps["D@GATE=0"][i]))
+        want = [d.delay_load["D"][i - 1], max(caps["D"][i], caps["D@GATE=0"][i])]
+        assert want[0] < 0.3 * want[1]
         got = [float(x) for x in text.split(kind + " (")[1].split(")")[0].split(",")]
         assert got == pytest.approx(want, rel=1e-5), kind
-    print(f"D: transparent {1e3 * caps['D'][0]:.3f} fF, opaque {1e3 * caps['D@GATE=0'][0]:.3f} fF")
+    print(f"D: transparent {1e3 * caps['D'][0]:.3f} fF, opaque {1e3 * caps['D@GATE=0'][0]:.3f} fF, "
+          f"delay load low end {1e3 * d.delay_load['D'][0]:.3f} fF")
 
 
 def test_reads_clean_and_dfflibmap_maps_the_latch(characterised, tmp_path):

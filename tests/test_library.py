@@ -144,34 +144,42 @@ def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):
     assert f.ok.all(), f[~f.ok].to_string()
 
 
-def test_input_capacitance_ranges_span_held_and_switching(characterised):
-    """Every input of a multi-input gate: the range runs over its load in
-    every state of its side inputs, output held or switching (min analysis,
-    hold, takes the smallest; max analysis the largest); the plain value is
-    the mean over the switching states (the arcs)."""
+def test_input_capacitance_ranges_span_the_states(characterised):
+    """Every input of a combinational cell carries a range: its low end is
+    the pin's smallest delay load over its side-input states (the charge up
+    to the delay threshold; min analysis, hold), its high end the largest
+    whole-edge charge (output held or switching; max analysis); the plain
+    value, the mean over the switching states, lies between."""
     _, data, _, merged = characterised
     text = merged.read_text()
     checked = 0
     for name, d in data.items():
-        if d.cell.is_sequential or len(d.cell.inputs) == 1:
+        if d.cell.is_sequential or not d.cell.inputs:
             continue
         for pin in d.cell.inputs:
-            held = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@held")]
-            switching = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@switching")]
-            assert held and switching, (name, pin)
-            lo = min(v[1] for v in held + switching)
-            hi = max(v[1] for v in held + switching)
-            assert lo * (1 - 1e-9) <= d.pin_cap[pin][1] <= hi * (1 + 1e-9)     # the mean over arcs, to rounding
+            states = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@")]
+            if len(d.cell.inputs) > 1:
+                held = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@held")]
+                switching = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@switching")]
+                assert held and switching, (name, pin)
+            charges = [c for c in d.charges if c.pin == pin]
+            assert len(charges) == 2 ** (len(d.cell.inputs) - 1), (name, pin)
             cell = text[text.index(f"cell ({name})"):]
             pin_txt = cell[cell.index(f"pin ({pin})"):]
-            got = [float(x) for x in re.search(r"rise_capacitance_range \(([^)]*)\)", pin_txt).group(1).split(",")]
-            assert got == pytest.approx([lo, hi], rel=1e-5), (name, pin, got)
+            for i, kind in ((1, "rise_capacitance_range"), (2, "fall_capacitance_range")):
+                lo = min(c.capacitance(characterised[0])[i - 1] for c in charges)
+                hi = max(v[i] for v in [d.pin_cap[pin]] + states)
+                assert lo == pytest.approx(d.delay_load[pin][i - 1], rel=1e-12)
+                assert lo < d.pin_cap[pin][i] <= hi * (1 + 1e-9), (name, pin, kind)
+                got = [float(x) for x in re.search(kind + r" \(([^)]*)\)", pin_txt).group(1).split(",")]
+                assert got == pytest.approx([lo, hi], rel=1e-5), (name, pin, kind, got)
             checked += 1
-    # measured (charge up to the delay threshold): NAND2 A held (B low) 1.82 fF rising,
-    # 1.28 falling; switching (B high) 1.93, 1.86
-    nand = data["lucor_nand2_1"].pin_cap
-    assert nand["A@held !B"][0] < 0.85 * nand["A"][0]
-    assert checked >= 10
+    # measured (whole edge): NAND2 A 1.50 fF held (B low) vs 2.14 switching; delay loads
+    # (to the threshold): held 1.82 rising, 1.28 falling
+    nand = data["lucor_nand2_1"]
+    assert nand.pin_cap["A@held !B"][0] < 0.85 * nand.pin_cap["A"][0]
+    assert nand.delay_load["A"][1] < 0.7 * nand.pin_cap["A"][2]
+    assert checked >= 20
 
 
 def test_pin_charge_against_a_real_driver(characterised, executor, tmp_path):
@@ -202,3 +210,21 @@ def test_pin_charge_against_a_real_driver(characterised, executor, tmp_path):
         print(f"{r.cell} {r.pin} {r.when or '-'} {r.edge}: charge deck {1e3 * r.c_whole:.4f} fF, "
               f"library {1e3 * want:.4f} fF ({100 * (r.c_whole / want - 1):+.2f} %)")
         assert r.c_whole == pytest.approx(want, rel=0.02), (r.cell, r.pin, r.when, r.edge, r.c_whole, want)
+
+
+def test_min_analysis_low_end_never_above_a_real_net(characterised, executor, tmp_path):
+    """The capacitance range's low end is what min analysis (hold) loads a
+    net with.  lucor_inv_1 into one receiver on the path (NAND2 A, NOR2 A
+    switching) and 0, 1, 3, 7 more of the same pin whose side inputs hold
+    their outputs, against the same driver into (n + 1) x the low end: the
+    library's (the smallest delay load) never gives a later delay than the
+    real net (measured at tt: worst -0.50 %); the smallest whole-edge charge
+    (Lucor's earlier low end) did, by up to +6.86 % (NAND2 A falling, 7 held)."""
+    from lucor.correlate.pincap import run_fanout_check
+    env, data, _, _ = characterised
+    fan = run_fanout_check(env, data, tmp_path, executor)
+    print(fan.to_string())
+    record("min-analysis low end vs a real net (driver delay)", fan.err_th, "<= 0 (hold never optimistic)")
+    assert len(fan) == 16
+    assert (fan.err_th <= 0).all(), fan.to_string()
+    assert fan.err_whole.max() > 0.03         # the earlier low end: optimistic on a fanned-out net

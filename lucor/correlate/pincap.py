@@ -151,9 +151,9 @@ def summary(df: pd.DataFrame) -> pd.DataFrame:
     equivalent, by the receiver's state (switching / held)."""
     rows = []
     for meas, err, eq in (("c_th (to the delay threshold)", "err_th", "delay"),
-                          ("c_whole (whole edge, the library's)", "err_whole", "delay"),
+                          ("c_whole (whole edge)", "err_whole", "delay"),
                           ("c_slew (between the slew thresholds)", "err_slew", "transition"),
-                          ("c_whole (whole edge, the library's)", "err_whole_slew", "transition")):
+                          ("c_whole (whole edge)", "err_whole_slew", "transition")):
         for state, g in df.groupby("state"):
             e = g[err]
             rows.append(dict(measure=meas, against=eq, state=state, cases=len(g), worst=e.iloc[e.abs().argmax()],
@@ -187,15 +187,16 @@ def write_report(df: pd.DataFrame, fan: pd.DataFrame, path: Path, sim_time: floa
                      f"{pct(r.err_th)} | {pct(r.err_whole)} | {pct(r.err_slew)} | {pct(r.err_whole_slew)} |")
     lines += ["", "## The min analysis on a net", "",
               f"{DRIVER} into one receiver on the path (its output switching) and `held` more of the same pin whose side "
-              "inputs hold their outputs, against the same driver into (held + 1) x the pin's capacitance-range low end: "
-              "the library's (the whole edge's charge, min over the states) and the charge to the delay threshold's (min "
-              "over the states). Errors are the driver's delay, (lumped - real) / real: positive is STA's min-analysis "
-              "delay later than the net's (optimistic for hold).", "",
-              "| cell | pin | edge | held | real delay ps | library low end | delay-threshold low end |",
-              "|---|---|---|---|---|---|---|"]
+              "inputs hold their outputs, against the same driver into (held + 1) x a capacitance-range low end: the "
+              "library's (the smallest charge up to the delay threshold over the states) and the smallest whole-edge "
+              "charge (Lucor's earlier low end), and the smallest delay load over the switching states only (the path's "
+              "own receiver's). Errors are the driver's delay, (lumped - real) / real: positive is "
+              "STA's min-analysis delay later than the net's (optimistic for hold).", "",
+              "| cell | pin | edge | held | real delay ps | library low end (delay threshold) | whole-edge low end | "
+              "switching states' low end |", "|---|---|---|---|---|---|---|---|"]
     for r in fan.itertuples():
-        lines.append(f"| {r.cell} | {r.pin} | {r.edge} | {r.held} | {r.delay_ps:.2f} | {pct(r.err_library)} | "
-                     f"{pct(r.err_th)} |")
+        lines.append(f"| {r.cell} | {r.pin} | {r.edge} | {r.held} | {r.delay_ps:.2f} | {pct(r.err_th)} | "
+                     f"{pct(r.err_whole)} | {pct(r.err_switching)} |")
     path.write_text("\n".join(lines) + "\n")
 
 
@@ -210,52 +211,39 @@ FANOUT_HELD = (0, 1, 3, 7)
 def run_fanout_check(env, data: dict, work: Path, executor=None, cache=None, cases=FANOUT,
                      counts=FANOUT_HELD) -> pd.DataFrame:
     """One row per (pin, edge, held receivers): the driver's delay into the
-    real receivers and into (n + 1) x each low end -- the library's
-    (`low_library`: the range's low end, the whole edge's charge) and the
-    charge to the delay threshold's (`low_th`) -- and their errors (positive:
-    STA's min-analysis delay later than the net's, optimistic for hold)."""
+    real receivers and into (n + 1) x each low end -- the library's range
+    low end (`err_th`: the smallest delay load, CellData.delay_load), the
+    smallest whole-edge charge over the states (`err_whole`: the low end
+    Lucor wrote before) and the smallest delay load over the switching states
+    (`err_switching`: the path's own receiver's) -- as errors (positive: STA's min-analysis delay
+    later than the net's, optimistic for hold)."""
     from ..cells.table import subckt_library
     work.mkdir(parents=True, exist_ok=True)
     cells_file = (work / "pincap_cells.spice").resolve()
     cells_file.write_text(subckt_library([CELLS[DRIVER]] + [CELLS[c] for c in sorted({c[0] for c in cases})]))
-    corner = env.corner
-    slew = corner.transition_grid[len(corner.transition_grid) // 2]
-    vdd = corner.voltage
     plan, decks = [], {}
     for cell, pin, on, held in cases:
         d = data[cell]
         load = d.loads[len(d.loads) // 2]
-        states = [(st, sw) for p, st, sw in charge_states(CELLS[cell]) if p == pin]
-        alone = {st: charge_deck(env, CELLS[cell], pin, st, slew, load) for st, _ in states}
-        decks.update({dk.name: dk for dk in alone.values()})
         for i, edge in enumerate(("rise", "fall")):
-            lib_low = min(v[1 + i] for k, v in d.pin_cap.items() if k == pin or k.startswith(f"{pin}@"))
+            lows = {"th": d.delay_load[pin][i],
+                    "whole": min(v[1 + i] for k, v in d.pin_cap.items() if k == pin or k.startswith(f"{pin}@")),
+                    "switching": min(c.capacitance(env)[i] for c in d.charges if c.pin == pin and c.switching)}
             for n in counts:
                 real = _deck(env, cells_file, edge, Case(cell, pin, on, edge), rcv_load=load * env.c, held=held,
                              n_held=n)
-                lib = _deck(env, cells_file, edge, cload=(n + 1) * lib_low * env.c)
-                decks.update({real.name: real, lib.name: lib})
-                plan.append((cell, pin, edge, i, n, real.name, lib.name, alone, states))
+                lumped = {k: _deck(env, cells_file, edge, cload=(n + 1) * c * env.c) for k, c in lows.items()}
+                decks.update({real.name: real, **{dk.name: dk for dk in lumped.values()}})
+                plan.append((cell, pin, edge, n, real.name, {k: dk.name for k, dk in lumped.items()}))
     res = dict(zip(decks, run_decks(list(decks.values()), executor, cache)))
 
     def delay(name):
         t_in, _, t_net, _ = res[name]["path"]
         return t_net - t_in
-    th_low, th_decks = {}, {}
-    for cell, pin, edge, i, n, real, lib, alone, states in plan:
-        key = (cell, pin, i)
-        if key not in th_low:
-            th_low[key] = min(reduce_charge(env, CELLS[cell], pin, st, sw, res[alone[st].name], alone[st].name)
-                              .capacitance(env)[i] for st, sw in states)
-    extra = {}
-    for cell, pin, edge, i, n, real, lib, alone, states in plan:
-        dk = _deck(env, cells_file, edge, cload=(n + 1) * th_low[(cell, pin, i)] * env.c)
-        extra[dk.name] = dk
-    res.update(zip(extra, run_decks(list(extra.values()), executor, cache)))
     rows = []
-    for cell, pin, edge, i, n, real, lib, alone, states in plan:
-        th = _deck(env, cells_file, edge, cload=(n + 1) * th_low[(cell, pin, i)] * env.c).name
+    for cell, pin, edge, n, real, lumped in plan:
         d_real = delay(real)
         rows.append(dict(cell=cell, pin=pin, edge=edge, held=n, delay_ps=d_real * 1e12,
-                         err_library=delay(lib) / d_real - 1, err_th=delay(th) / d_real - 1))
+                         err_th=delay(lumped["th"]) / d_real - 1, err_whole=delay(lumped["whole"]) / d_real - 1,
+                         err_switching=delay(lumped["switching"]) / d_real - 1))
     return pd.DataFrame(rows)

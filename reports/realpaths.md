@@ -6,7 +6,7 @@ Without a SPEF OpenSTA writes 1e-4 ohm resistors between driver and load pins; n
 
 Marks: every whole path within 10%; no hold path whose STA arrival is later than SPICE's by more than 2% (hold never optimistic); the table part of each stage within 5% (1 ps under 20 ps).
 
-ngspice: 84 paths, analysis time 2299 s, wall 860 s.
+ngspice: 84 paths, analysis time 775 s, wall 5 s.
 
 | design | cells | mix | paths |
 |---|---|---|---|
@@ -23,21 +23,21 @@ ngspice: 84 paths, analysis time 2299 s, wall 860 s.
 | design | kind | paths | worst | median_abs | hold_optimism_worst | outside |
 |---|---|---|---|---|---|---|
 | counter4 | setup | 4 | +4.18% | +2.46% |  | 0 |
-| counter4 | hold | 4 | -6.39% | +4.54% | +0.19% | 0 |
+| counter4 | hold | 4 | -6.82% | +4.30% | -0.64% | 0 |
 | counter4 | port setup | 5 | +6.07% | +2.36% |  | 0 |
-| counter4 | port hold | 5 | -4.79% | +0.96% | +0.69% | 0 |
+| counter4 | port hold | 5 | -7.40% | +3.11% | +0.47% | 0 |
 | lfsr8 | setup | 8 | +5.57% | +4.92% |  | 0 |
-| lfsr8 | hold | 8 | -9.09% | +6.89% | -6.33% | 0 |
+| lfsr8 | hold | 8 | -7.37% | +5.28% | -5.05% | 0 |
 | lfsr8 | port setup | 5 | +7.35% | +6.28% |  | 0 |
-| lfsr8 | port hold | 5 | -6.66% | +6.43% | -6.43% | 0 |
+| lfsr8 | port hold | 5 | -10.49% | +10.23% | -10.23% | 5 |
 | alu4 | setup | 5 | +5.48% | +3.63% |  | 0 |
-| alu4 | hold | 5 | -11.40% | +7.06% | -5.95% | 1 |
+| alu4 | hold | 5 | -11.07% | +7.74% | -6.85% | 1 |
 | mux4 | setup | 4 | +3.73% | +3.73% |  | 0 |
-| mux4 | hold | 4 | -7.64% | +7.64% | -7.64% | 0 |
+| mux4 | hold | 4 | -6.74% | +6.74% | -6.74% | 0 |
 | fsm | setup | 6 | +4.63% | +3.85% |  | 0 |
-| fsm | hold | 6 | -4.92% | +3.76% | -1.45% | 0 |
+| fsm | hold | 6 | -5.75% | +4.38% | -1.44% | 0 |
 | fsm | port setup | 5 | +8.18% | +6.69% |  | 0 |
-| fsm | port hold | 5 | -11.66% | +6.85% | -0.88% | 1 |
+| fsm | port hold | 5 | -9.59% | +6.05% | -3.79% | 0 |
 
 ## Side-input states
 
@@ -53,12 +53,12 @@ Per stage, STA - SPICE(in path) = table + receivers + slew + waveform, each meas
 
 | cell | stages | err_worst | err_median | table_worst | table_median | receivers_worst | receivers_median | slew_worst | slew_median | waveform_worst | waveform_median |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| aoi21_1 | 52 | -23.73% | -0.70% | -2.47% | +0.19% | +14.23% | +2.86% | -12.20% | -0.37% | -17.07% | -3.60% |
-| dfxtp_1 | 54 | +6.39% | +1.02% | -0.69% | -0.24% | +7.04% | +1.16% | +0.00% | +0.00% | +0.10% | +0.04% |
-| inv_1 | 47 | +19.82% | +3.80% | +2.88% | +0.00% | +21.30% | +4.80% | -14.12% | +0.00% | -11.60% | -0.72% |
-| mux2_1 | 12 | -13.20% | -2.53% | -1.75% | -1.31% | +7.77% | +1.02% | -0.59% | -0.27% | -11.41% | -1.53% |
-| nand2_1 | 99 | +40.65% | -1.44% | -3.08% | -0.87% | +21.92% | +3.95% | +38.33% | -0.56% | -15.68% | -4.07% |
-| nor2_1 | 61 | -16.14% | +3.67% | -4.45% | +0.17% | +18.22% | +3.50% | -7.30% | -0.32% | -13.66% | -2.25% |
+| aoi21_1 | 52 | -21.60% | -1.06% | -2.18% | +0.19% | +14.23% | +2.57% | -11.95% | -0.41% | -19.01% | -3.63% |
+| dfxtp_1 | 54 | +6.39% | +0.57% | -0.69% | -0.25% | +7.04% | +0.73% | +0.00% | +0.00% | +0.10% | +0.04% |
+| inv_1 | 47 | -21.65% | +3.80% | +2.88% | +0.00% | +21.30% | +4.80% | -13.71% | +0.00% | -13.71% | -1.35% |
+| mux2_1 | 12 | -12.42% | -2.53% | -1.75% | -1.34% | +7.77% | +1.02% | -0.57% | -0.27% | -10.53% | -1.53% |
+| nand2_1 | 99 | +40.65% | -1.91% | -3.08% | -0.98% | +21.92% | +3.93% | +38.33% | -0.56% | -15.91% | -3.56% |
+| nor2_1 | 61 | -17.26% | +3.09% | -4.45% | +0.17% | +18.22% | +3.47% | -7.19% | -0.32% | -14.89% | -2.25% |
 
 Stages whose table part misses 5%: 0.
 
@@ -70,20 +70,20 @@ Stages whose table part misses 5%: 0.
 | counter4_setup_1 | setup | 6 | 586.5 | 585.9 | +0.10% | True |
 | counter4_setup_2 | setup | 5 | 489.9 | 472.8 | +3.60% | True |
 | counter4_setup_3 | setup | 5 | 450.2 | 432.1 | +4.18% | True |
-| counter4_hold_0 | hold | 3 | 247.9 | 260.4 | -4.78% | True |
-| counter4_hold_1 | hold | 3 | 273.2 | 291.9 | -6.39% | True |
-| counter4_hold_2 | hold | 2 | 285.1 | 284.5 | +0.19% | True |
-| counter4_hold_3 | hold | 4 | 312.4 | 326.4 | -4.31% | True |
+| counter4_hold_0 | hold | 3 | 250.2 | 260.4 | -3.90% | True |
+| counter4_hold_1 | hold | 3 | 272 | 291.9 | -6.82% | True |
+| counter4_hold_2 | hold | 2 | 282.7 | 284.5 | -0.64% | True |
+| counter4_hold_3 | hold | 4 | 311.1 | 326.4 | -4.70% | True |
 | counter4_port_setup_0 | port setup | 6 | 523.7 | 514.1 | +1.87% | True |
 | counter4_port_setup_1 | port setup | 5 | 398.3 | 397.4 | +0.23% | True |
 | counter4_port_setup_2 | port setup | 5 | 353.2 | 345.1 | +2.36% | True |
 | counter4_port_setup_3 | port setup | 4 | 301.7 | 284.4 | +6.07% | True |
 | counter4_port_setup_4 | port setup | 4 | 261.9 | 254.3 | +2.99% | True |
-| counter4_port_hold_0 | port hold | 1 | 59.34 | 58.94 | +0.69% | True |
-| counter4_port_hold_1 | port hold | 1 | 80.03 | 79.49 | +0.68% | True |
-| counter4_port_hold_2 | port hold | 3 | 106.2 | 111.6 | -4.79% | True |
-| counter4_port_hold_3 | port hold | 3 | 111.2 | 112.2 | -0.96% | True |
-| counter4_port_hold_4 | port hold | 3 | 158.8 | 162.6 | -2.36% | True |
+| counter4_port_hold_0 | port hold | 1 | 59.2 | 58.94 | +0.44% | True |
+| counter4_port_hold_1 | port hold | 1 | 79.86 | 79.49 | +0.47% | True |
+| counter4_port_hold_2 | port hold | 3 | 103.3 | 111.6 | -7.40% | True |
+| counter4_port_hold_3 | port hold | 3 | 108.8 | 112.2 | -3.11% | True |
+| counter4_port_hold_4 | port hold | 3 | 157.3 | 162.6 | -3.25% | True |
 | lfsr8_setup_0 | setup | 8 | 615.8 | 583.3 | +5.57% | True |
 | lfsr8_setup_1 | setup | 5 | 438.1 | 416.2 | +5.27% | True |
 | lfsr8_setup_2 | setup | 5 | 438.1 | 417.4 | +4.98% | True |
@@ -92,64 +92,64 @@ Stages whose table part misses 5%: 0.
 | lfsr8_setup_5 | setup | 5 | 410.6 | 391.3 | +4.93% | True |
 | lfsr8_setup_6 | setup | 5 | 410.5 | 391.3 | +4.91% | True |
 | lfsr8_setup_7 | setup | 5 | 410.4 | 391.3 | +4.88% | True |
-| lfsr8_hold_0 | hold | 3 | 259.2 | 278.4 | -6.90% | True |
-| lfsr8_hold_1 | hold | 3 | 259.2 | 278.4 | -6.89% | True |
-| lfsr8_hold_2 | hold | 3 | 259.3 | 278.4 | -6.89% | True |
-| lfsr8_hold_3 | hold | 3 | 259.3 | 278.4 | -6.88% | True |
-| lfsr8_hold_4 | hold | 3 | 285.1 | 313.6 | -9.09% | True |
-| lfsr8_hold_5 | hold | 3 | 291.2 | 313.8 | -7.20% | True |
-| lfsr8_hold_6 | hold | 3 | 294.6 | 316.3 | -6.86% | True |
-| lfsr8_hold_7 | hold | 5 | 309.2 | 330 | -6.33% | True |
+| lfsr8_hold_0 | hold | 3 | 264.3 | 278.4 | -5.06% | True |
+| lfsr8_hold_1 | hold | 3 | 264.3 | 278.4 | -5.07% | True |
+| lfsr8_hold_2 | hold | 3 | 264.4 | 278.4 | -5.06% | True |
+| lfsr8_hold_3 | hold | 3 | 264.4 | 278.4 | -5.05% | True |
+| lfsr8_hold_4 | hold | 3 | 290.5 | 313.6 | -7.37% | True |
+| lfsr8_hold_5 | hold | 3 | 296.5 | 313.8 | -5.50% | True |
+| lfsr8_hold_6 | hold | 3 | 297.6 | 316.3 | -5.93% | True |
+| lfsr8_hold_7 | hold | 5 | 310.7 | 330 | -5.86% | True |
 | lfsr8_port_setup_0 | port setup | 6 | 520.6 | 484.9 | +7.35% | True |
 | lfsr8_port_setup_1 | port setup | 6 | 520.6 | 484.9 | +7.35% | True |
 | lfsr8_port_setup_2 | port setup | 5 | 499.8 | 470.3 | +6.28% | True |
 | lfsr8_port_setup_3 | port setup | 5 | 499.8 | 470.3 | +6.28% | True |
 | lfsr8_port_setup_4 | port setup | 5 | 499.8 | 470.3 | +6.28% | True |
-| lfsr8_port_hold_0 | port hold | 2 | 85.24 | 91.33 | -6.66% | True |
-| lfsr8_port_hold_1 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
-| lfsr8_port_hold_2 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
-| lfsr8_port_hold_3 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
-| lfsr8_port_hold_4 | port hold | 2 | 85.46 | 91.33 | -6.43% | True |
+| lfsr8_port_hold_0 | port hold | 2 | 81.75 | 91.33 | -10.49% | False |
+| lfsr8_port_hold_1 | port hold | 2 | 81.99 | 91.33 | -10.23% | False |
+| lfsr8_port_hold_2 | port hold | 2 | 81.99 | 91.33 | -10.23% | False |
+| lfsr8_port_hold_3 | port hold | 2 | 81.99 | 91.33 | -10.23% | False |
+| lfsr8_port_hold_4 | port hold | 2 | 81.99 | 91.33 | -10.23% | False |
 | alu4_setup_0 | setup | 9 | 780.5 | 766.1 | +1.87% | True |
 | alu4_setup_1 | setup | 9 | 771.1 | 744 | +3.63% | True |
 | alu4_setup_2 | setup | 8 | 668.6 | 656.3 | +1.87% | True |
 | alu4_setup_3 | setup | 6 | 628.5 | 599.4 | +4.86% | True |
 | alu4_setup_4 | setup | 5 | 582.1 | 551.9 | +5.48% | True |
-| alu4_hold_0 | hold | 3 | 320.2 | 340.4 | -5.95% | True |
-| alu4_hold_1 | hold | 4 | 331.8 | 360.4 | -7.94% | True |
-| alu4_hold_2 | hold | 5 | 351.9 | 397.2 | -11.40% | False |
-| alu4_hold_3 | hold | 5 | 397.6 | 427.8 | -7.06% | True |
-| alu4_hold_4 | hold | 5 | 397.6 | 427.8 | -7.06% | True |
+| alu4_hold_0 | hold | 3 | 314.1 | 340.4 | -7.74% | True |
+| alu4_hold_1 | hold | 4 | 331 | 360.4 | -8.17% | True |
+| alu4_hold_2 | hold | 5 | 353.2 | 397.2 | -11.07% | False |
+| alu4_hold_3 | hold | 5 | 398.5 | 427.8 | -6.85% | True |
+| alu4_hold_4 | hold | 5 | 398.5 | 427.8 | -6.85% | True |
 | mux4_setup_0 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
 | mux4_setup_1 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
 | mux4_setup_2 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
 | mux4_setup_3 | setup | 3 | 533.1 | 513.9 | +3.73% | True |
-| mux4_hold_0 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
-| mux4_hold_1 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
-| mux4_hold_2 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
-| mux4_hold_3 | hold | 2 | 289.9 | 313.9 | -7.64% | True |
+| mux4_hold_0 | hold | 2 | 292.7 | 313.9 | -6.74% | True |
+| mux4_hold_1 | hold | 2 | 292.7 | 313.9 | -6.74% | True |
+| mux4_hold_2 | hold | 2 | 292.7 | 313.9 | -6.74% | True |
+| mux4_hold_3 | hold | 2 | 292.7 | 313.9 | -6.74% | True |
 | fsm_setup_0 | setup | 5 | 477.5 | 462.4 | +3.25% | True |
 | fsm_setup_1 | setup | 4 | 466.3 | 449.1 | +3.84% | True |
 | fsm_setup_2 | setup | 3 | 394.8 | 380.1 | +3.86% | True |
 | fsm_setup_3 | setup | 3 | 394.8 | 380.1 | +3.86% | True |
 | fsm_setup_4 | setup | 3 | 295.9 | 287.2 | +3.03% | True |
 | fsm_setup_5 | setup | 3 | 296.9 | 283.8 | +4.63% | True |
-| fsm_hold_0 | hold | 3 | 257.3 | 261.2 | -1.47% | True |
-| fsm_hold_1 | hold | 3 | 266 | 278.2 | -4.39% | True |
-| fsm_hold_2 | hold | 3 | 267 | 276 | -3.25% | True |
-| fsm_hold_3 | hold | 3 | 268 | 272 | -1.45% | True |
-| fsm_hold_4 | hold | 3 | 282.1 | 296.6 | -4.92% | True |
-| fsm_hold_5 | hold | 5 | 362.9 | 379.1 | -4.27% | True |
+| fsm_hold_0 | hold | 3 | 257.4 | 261.2 | -1.44% | True |
+| fsm_hold_1 | hold | 3 | 261.5 | 276 | -5.25% | True |
+| fsm_hold_2 | hold | 3 | 267.2 | 272 | -1.77% | True |
+| fsm_hold_3 | hold | 3 | 266.8 | 278.2 | -4.10% | True |
+| fsm_hold_4 | hold | 3 | 282.8 | 296.6 | -4.66% | True |
+| fsm_hold_5 | hold | 5 | 357.3 | 379.1 | -5.75% | True |
 | fsm_port_setup_0 | port setup | 4 | 272.9 | 255.8 | +6.69% | True |
 | fsm_port_setup_1 | port setup | 3 | 245.8 | 237.9 | +3.31% | True |
 | fsm_port_setup_2 | port setup | 3 | 239.8 | 226.3 | +5.98% | True |
 | fsm_port_setup_3 | port setup | 3 | 236.9 | 221.3 | +7.07% | True |
 | fsm_port_setup_4 | port setup | 4 | 216.4 | 200 | +8.18% | True |
-| fsm_port_hold_0 | port hold | 2 | 73.56 | 74.21 | -0.88% | True |
-| fsm_port_hold_1 | port hold | 2 | 107.6 | 116.7 | -7.73% | True |
-| fsm_port_hold_2 | port hold | 2 | 125.7 | 134.9 | -6.85% | True |
-| fsm_port_hold_3 | port hold | 3 | 144.6 | 163.7 | -11.66% | False |
-| fsm_port_hold_4 | port hold | 3 | 155.1 | 163.8 | -5.33% | True |
+| fsm_port_hold_0 | port hold | 2 | 71.05 | 74.21 | -4.25% | True |
+| fsm_port_hold_1 | port hold | 2 | 108.8 | 116.7 | -6.75% | True |
+| fsm_port_hold_2 | port hold | 2 | 126.8 | 134.9 | -6.05% | True |
+| fsm_port_hold_3 | port hold | 3 | 148 | 163.7 | -9.59% | True |
+| fsm_port_hold_4 | port hold | 3 | 157.6 | 163.8 | -3.79% | True |
 
 ## No SPEF
 

@@ -9,18 +9,18 @@ Icarus Verilog with Lucor's generated models (`build/<corner>/lucor_<corner>.v`)
 
 | design | cells | transitions | worst % | median abs % | outside | pulse mismatches | ngspice s |
 |---|---|---|---|---|---|---|---|
-| pipe2 | 6 | 24 | +7.09 | 1.24 | 0 | 0 | 13.6 |
-| pipe3 | 8 | 32 | +5.42 | 0.71 | 0 | 0 | 14.8 |
-| pipe4 | 10 | 40 | +3.90 | 0.71 | 0 | 0 | 16.1 |
-| pipe5 | 12 | 48 | +3.10 | 0.71 | 0 | 0 | 15.7 |
-| pipe6 | 14 | 56 | +2.36 | 0.77 | 0 | 0 | 19.0 |
-| pipe7 | 16 | 64 | +2.36 | 0.80 | 0 | 0 | 20.2 |
-| pipe8 | 18 | 72 | -2.74 | 0.81 | 0 | 0 | 22.7 |
-| pipe9 | 20 | 80 | -2.75 | 1.27 | 0 | 0 | 22.9 |
-| pipe10 | 22 | 88 | -3.12 | 1.37 | 0 | 0 | 26.5 |
-| counter4 | 23 | 109 | +15.91 | 2.43 | 9 | 5 | 58.9 |
-| lfsr8 | 65 | 311 | +16.73 | 3.69 | 21 | 6 | 163.8 |
-| alu4 | 75 | 160 | +16.57 | 2.23 | 5 | 1 | 211.4 |
+| pipe2 | 6 | 24 | +7.09 | 1.24 | 0 | 0 | 10.7 |
+| pipe3 | 8 | 32 | +5.42 | 0.71 | 0 | 0 | 11.0 |
+| pipe4 | 10 | 40 | +3.90 | 0.71 | 0 | 0 | 13.2 |
+| pipe5 | 12 | 48 | +3.10 | 0.71 | 0 | 0 | 14.4 |
+| pipe6 | 14 | 56 | +2.36 | 0.77 | 0 | 0 | 15.4 |
+| pipe7 | 16 | 64 | +2.36 | 0.80 | 0 | 0 | 19.8 |
+| pipe8 | 18 | 72 | -2.74 | 0.81 | 0 | 0 | 21.5 |
+| pipe9 | 20 | 80 | -2.75 | 1.27 | 0 | 0 | 26.3 |
+| pipe10 | 22 | 88 | -3.12 | 1.37 | 0 | 0 | 30.6 |
+| counter4 | 23 | 109 | +15.91 | 2.43 | 9 | 5 | 84.8 |
+| lfsr8 | 65 | 311 | +16.73 | 3.69 | 21 | 6 | 245.8 |
+| alu4 | 75 | 160 | +16.57 | 2.23 | 5 | 1 | 274.7 |
 
 ## Transitions outside the bound
 
@@ -28,41 +28,41 @@ With the min view's delay of the same transition beside it (OpenSTA's capacitanc
 
 | design | net | edge | launch | launched at ns | Icarus ps | ngspice ps | error % | min view % |
 |---|---|---|---|---|---|---|---|---|
-| counter4 | n24 | fall | input | 43.400 | 54.89 | 47.35 | +15.91 | -26.51 |
-| counter4 | n19 | rise | clock | 41.000 | 363.97 | 321.98 | +13.04 | -3.00 |
-| counter4 | n19 | rise | clock | 21.000 | 363.97 | 322.09 | +13.00 | -3.03 |
-| counter4 | n15 | rise | clock | 53.000 | 321.36 | 284.55 | +12.94 | +0.17 |
-| counter4 | n15 | rise | clock | 13.000 | 321.36 | 284.55 | +12.94 | +0.17 |
-| counter4 | n15 | rise | clock | 33.000 | 321.36 | 284.55 | +12.94 | +0.17 |
-| counter4 | n15 | rise | clock | 21.000 | 321.36 | 284.59 | +12.92 | +0.15 |
-| counter4 | n15 | rise | clock | 41.000 | 321.36 | 284.59 | +12.92 | +0.15 |
-| counter4 | n20 | rise | clock | 21.000 | 357.92 | 320.27 | +11.76 | +4.66 |
-| lfsr8 | n47 | rise | input | 11.200 | 437.78 | 375.02 | +16.73 | -1.09 |
-| lfsr8 | n37 | rise | clock | 49.000 | 291.69 | 255.18 | +14.31 | +4.96 |
-| lfsr8 | n73 | fall | input | 46.400 | 62.04 | 54.49 | +13.86 | +4.22 |
-| lfsr8 | n30 | rise | clock | 73.000 | 375.56 | 330.17 | +13.75 | -6.37 |
-| lfsr8 | n30 | rise | clock | 37.000 | 375.56 | 330.21 | +13.73 | -6.39 |
-| lfsr8 | n77 | rise | clock | 13.000 | 375.39 | 331.98 | +13.08 | -6.88 |
-| lfsr8 | n53 | fall | input | 46.400 | 62.57 | 55.34 | +13.07 | +4.85 |
-| lfsr8 | n77 | rise | clock | 79.000 | 375.39 | 332.50 | +12.90 | -7.03 |
-| lfsr8 | n77 | rise | clock | 43.000 | 375.39 | 333.21 | +12.66 | -7.23 |
-| lfsr8 | n34 | fall | clock | 19.000 | 312.96 | 278.75 | +12.27 | +8.60 |
-| lfsr8 | n34 | fall | clock | 43.000 | 312.96 | 278.79 | +12.26 | +8.58 |
-| lfsr8 | n34 | fall | clock | 67.000 | 312.96 | 278.82 | +12.25 | +8.57 |
-| lfsr8 | n36 | fall | clock | 67.000 | 325.51 | 290.94 | +11.88 | +7.20 |
-| lfsr8 | n36 | fall | clock | 43.000 | 325.51 | 290.95 | +11.88 | +7.20 |
-| lfsr8 | n36 | fall | clock | 19.000 | 325.51 | 291.49 | +11.67 | +7.00 |
-| lfsr8 | n33 | rise | clock | 19.000 | 278.27 | 251.07 | +10.84 | +7.79 |
-| lfsr8 | n33 | rise | clock | 43.000 | 278.27 | 251.09 | +10.83 | +7.78 |
-| lfsr8 | n33 | rise | clock | 67.000 | 278.27 | 251.10 | +10.82 | +7.78 |
-| lfsr8 | n52 | rise | clock | 79.000 | 306.68 | 278.36 | +10.18 | -6.87 |
-| lfsr8 | n52 | rise | clock | 43.000 | 306.68 | 278.45 | +10.14 | -6.90 |
-| lfsr8 | n52 | rise | clock | 25.000 | 306.68 | 278.47 | +10.13 | -6.91 |
-| alu4 | n49 | fall | clock | 37.000 | 381.87 | 327.59 | +16.57 | +4.73 |
-| alu4 | n48 | rise | clock | 37.000 | 335.70 | 290.57 | +15.53 | +6.33 |
-| alu4 | n56 | rise | clock | 37.000 | 432.80 | 375.09 | +15.39 | +2.74 |
-| alu4 | n34 | rise | clock | 37.000 | 278.15 | 249.25 | +11.59 | +4.53 |
-| alu4 | n86 | rise | clock | 31.000 | 418.94 | 379.92 | +10.27 | -7.14 |
+| counter4 | n24 | fall | input | 43.400 | 54.89 | 47.35 | +15.91 | -26.39 |
+| counter4 | n19 | rise | clock | 41.000 | 363.97 | 321.98 | +13.04 | -3.39 |
+| counter4 | n19 | rise | clock | 21.000 | 363.97 | 322.09 | +13.00 | -3.43 |
+| counter4 | n15 | rise | clock | 53.000 | 321.36 | 284.55 | +12.94 | -0.67 |
+| counter4 | n15 | rise | clock | 13.000 | 321.36 | 284.55 | +12.94 | -0.67 |
+| counter4 | n15 | rise | clock | 33.000 | 321.36 | 284.55 | +12.94 | -0.67 |
+| counter4 | n15 | rise | clock | 21.000 | 321.36 | 284.59 | +12.92 | -0.68 |
+| counter4 | n15 | rise | clock | 41.000 | 321.36 | 284.59 | +12.92 | -0.68 |
+| counter4 | n20 | rise | clock | 21.000 | 357.92 | 320.27 | +11.76 | +4.43 |
+| lfsr8 | n47 | rise | input | 11.200 | 437.78 | 375.02 | +16.73 | -0.97 |
+| lfsr8 | n37 | rise | clock | 49.000 | 291.69 | 255.18 | +14.31 | +3.77 |
+| lfsr8 | n73 | fall | input | 46.400 | 62.04 | 54.49 | +13.86 | -0.97 |
+| lfsr8 | n30 | rise | clock | 73.000 | 375.56 | 330.17 | +13.75 | -5.90 |
+| lfsr8 | n30 | rise | clock | 37.000 | 375.56 | 330.21 | +13.73 | -5.91 |
+| lfsr8 | n77 | rise | clock | 13.000 | 375.39 | 331.98 | +13.08 | -6.42 |
+| lfsr8 | n53 | fall | input | 46.400 | 62.57 | 55.34 | +13.07 | +0.60 |
+| lfsr8 | n77 | rise | clock | 79.000 | 375.39 | 332.50 | +12.90 | -6.56 |
+| lfsr8 | n77 | rise | clock | 43.000 | 375.39 | 333.21 | +12.66 | -6.76 |
+| lfsr8 | n34 | fall | clock | 19.000 | 312.96 | 278.75 | +12.27 | +6.51 |
+| lfsr8 | n34 | fall | clock | 43.000 | 312.96 | 278.79 | +12.26 | +6.50 |
+| lfsr8 | n34 | fall | clock | 67.000 | 312.96 | 278.82 | +12.25 | +6.49 |
+| lfsr8 | n36 | fall | clock | 67.000 | 325.51 | 290.94 | +11.88 | +5.95 |
+| lfsr8 | n36 | fall | clock | 43.000 | 325.51 | 290.95 | +11.88 | +5.94 |
+| lfsr8 | n36 | fall | clock | 19.000 | 325.51 | 291.49 | +11.67 | +5.75 |
+| lfsr8 | n33 | rise | clock | 19.000 | 278.27 | 251.07 | +10.84 | +5.93 |
+| lfsr8 | n33 | rise | clock | 43.000 | 278.27 | 251.09 | +10.83 | +5.92 |
+| lfsr8 | n33 | rise | clock | 67.000 | 278.27 | 251.10 | +10.82 | +5.91 |
+| lfsr8 | n52 | rise | clock | 79.000 | 306.68 | 278.36 | +10.18 | -5.04 |
+| lfsr8 | n52 | rise | clock | 43.000 | 306.68 | 278.45 | +10.14 | -5.07 |
+| lfsr8 | n52 | rise | clock | 25.000 | 306.68 | 278.47 | +10.13 | -5.07 |
+| alu4 | n49 | fall | clock | 37.000 | 381.87 | 327.59 | +16.57 | +2.83 |
+| alu4 | n48 | rise | clock | 37.000 | 335.70 | 290.57 | +15.53 | +4.75 |
+| alu4 | n56 | rise | clock | 37.000 | 432.80 | 375.09 | +15.39 | +1.53 |
+| alu4 | n34 | rise | clock | 37.000 | 278.15 | 249.25 | +11.59 | +2.83 |
+| alu4 | n86 | rise | clock | 31.000 | 418.94 | 379.92 | +10.27 | -6.51 |
 
 ## Windows where the simulations disagree on the transitions
 
@@ -89,9 +89,9 @@ Failing transitions that SPICE lies between OpenSTA's max and min views of, and 
 
 | design | outside | worst outside | between the views | min view % | Icarus-only pulses ps | SPICE-only pulses ps |
 |---|---|---|---|---|---|---|
-| counter4 | 9 of 109 | +15.91 % (n24 fall from the input event at 43.400 ns, 54.89 vs 47.35 ps) | 3 | -26.51 .. +4.66 | 56.5 .. 139.8 | - |
-| lfsr8 | 21 of 311 | +16.73 % (n47 rise from the input event at 11.200 ns, 437.78 vs 375.02 ps) | 9 | -7.23 .. +8.60 | 112.7 .. 117.0 | 34.5 .. 70.8 |
-| alu4 | 5 of 160 | +16.57 % (n49 fall from the clock event at 37.000 ns, 381.87 vs 327.59 ps) | 1 | -7.14 .. +6.33 | - | 47.7 .. 47.7 |
+| counter4 | 9 of 109 | +15.91 % (n24 fall from the input event at 43.400 ns, 54.89 vs 47.35 ps) | 8 | -26.39 .. +4.43 | 56.5 .. 139.8 | - |
+| lfsr8 | 21 of 311 | +16.73 % (n47 rise from the input event at 11.200 ns, 437.78 vs 375.02 ps) | 10 | -6.76 .. +6.51 | 112.7 .. 117.0 | 34.5 .. 70.8 |
+| alu4 | 5 of 160 | +16.57 % (n49 fall from the clock event at 37.000 ns, 381.87 vs 327.59 ps) | 1 | -6.51 .. +4.75 | - | 47.7 .. 47.7 |
 
 ## What Icarus annotates (Icarus 13.0, OpenSTA 3.1's SDF; lucor/verilog/sdf.py)
 
@@ -106,21 +106,21 @@ The check settings and ngspice's largest step 3 ps, each refined on its own; eve
 
 | design | refinement | crossings | worst movement ps | % of the time from launch | ngspice s (chosen) | ngspice s (refined) |
 |---|---|---|---|---|---|---|
-| pipe2 | step/4 | 24 | 0.3332 | 0.133 | 13.6 | 26.0 |
-| pipe2 | gmin 1e-18 | 24 | 0.0000 | 0.000 | 13.6 | 9.0 |
-| pipe2 | gmin 0 | 24 | 0.0000 | 0.000 | 13.6 | 8.7 |
-| pipe2 | gmin stepping off | 24 | 0.0000 | 0.000 | 13.6 | 9.4 |
-| pipe2 | reltol/10 | 24 | 0.2516 | 0.101 | 13.6 | 7.9 |
-| pipe2 | abstol,vntol/10 | 24 | 0.0000 | 0.000 | 13.6 | 7.2 |
-| pipe2 | method | 24 | 0.2437 | 0.097 | 13.6 | 7.7 |
-| counter4 | step/4 | 109 | 0.3637 | 0.160 | 58.9 | 144.9 |
-| counter4 | gmin 1e-18 | 109 | 0.0000 | 0.000 | 58.9 | 45.8 |
-| counter4 | gmin 0 | 109 | 0.0511 | 0.027 | 58.9 | 46.1 |
-| counter4 | gmin stepping off | 109 | 0.0000 | 0.000 | 58.9 | 45.4 |
-| counter4 | reltol/10 | 109 | 0.2991 | 0.138 | 58.9 | 47.3 |
-| counter4 | abstol,vntol/10 | 109 | 0.0000 | 0.000 | 58.9 | 44.7 |
-| counter4 | method | 109 | 0.2794 | 0.101 | 58.9 | 42.5 |
+| pipe2 | step/4 | 24 | 0.3332 | 0.133 | 10.7 | 33.5 |
+| pipe2 | gmin 1e-18 | 24 | 0.0000 | 0.000 | 10.7 | 10.6 |
+| pipe2 | gmin 0 | 24 | 0.0000 | 0.000 | 10.7 | 9.2 |
+| pipe2 | gmin stepping off | 24 | 0.0000 | 0.000 | 10.7 | 8.4 |
+| pipe2 | reltol/10 | 24 | 0.2516 | 0.101 | 10.7 | 10.8 |
+| pipe2 | abstol,vntol/10 | 24 | 0.0000 | 0.000 | 10.7 | 10.2 |
+| pipe2 | method | 24 | 0.2437 | 0.097 | 10.7 | 8.4 |
+| counter4 | step/4 | 109 | 0.3637 | 0.160 | 84.8 | 151.7 |
+| counter4 | gmin 1e-18 | 109 | 0.0000 | 0.000 | 84.8 | 36.7 |
+| counter4 | gmin 0 | 109 | 0.0511 | 0.027 | 84.8 | 38.0 |
+| counter4 | gmin stepping off | 109 | 0.0000 | 0.000 | 84.8 | 45.6 |
+| counter4 | reltol/10 | 109 | 0.2991 | 0.138 | 84.8 | 51.1 |
+| counter4 | abstol,vntol/10 | 109 | 0.0000 | 0.000 | 84.8 | 47.8 |
+| counter4 | method | 109 | 0.2794 | 0.101 | 84.8 | 48.8 |
 
 ## Cost
 
-ngspice analysis 605.5 s over 12 decks (0 of them served from the cache in this run, at their recorded time); wall 261.7 s (OpenSTA, Icarus twice per design, ngspice).
+ngspice analysis 768.3 s over 12 decks (12 of them served from the cache in this run, at their recorded time); wall 4.7 s (OpenSTA, Icarus twice per design, ngspice).
