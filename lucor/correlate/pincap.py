@@ -40,7 +40,14 @@ STUDY_PINS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "A"), ("lucor_nand2_1", "B
 # spans every case's load (measured 1.2 .. 3.0 fF: NOR2 A held rising to MUX2 S switching)
 LUMPED_FF = (0.5, 1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
 T0_S = 0.2e-9          # the driver's input ramp starts here
-TSTOP_S = 1.2e-9
+TSTOP_S = 1.2e-9       # the slowest net (8 receivers) settles by ~0.6 ns
+# Numerics: the check settings at the paths' step (paths.PATH_STEP_S) for the
+# driver decks, the characterisation's for the charge decks.  Refinement
+# study on the 58 cases (measured at tt, worst relative movement of c_eq /
+# c_th / c_whole / c_eq_slew): step/4 0.039 / 0.111 / 0.084 / 0.078 %;
+# the other method 0.026 / 0.132 / 0.077 / 0.084 %; reltol/10 0.016 / 0.001 /
+# 0.001 / 0.081 %; gmin 1e-18 and 0, gmin stepping off, abstol and vntol / 10
+# at most 0.001 % -- every one within the 0.2 % timing budget.
 TOL = 0.05             # c_th vs c_eq: the charge to the delay threshold is the delay's load
 
 
