@@ -20,8 +20,8 @@ Each point (input transition, load) runs as the nominal arc decks do: the
 input rises in one transient from its DC operating point, then falls in
 another.  Step rule: the nominal ramp rule (combinational.step_for) across
 the input ramp and the nominal edge rule (combinational.edge_step) across a
-window around the nominal output edge wide enough for every copy's
-(nominal_window), the coarser of the two elsewhere; a point where a copy's
+window around the nominal output edge wide enough for every copy's, from
+the input ramp's start on (nominal_window), the coarser of the two elsewhere; a point where a copy's
 edge falls outside that window, or is faster than it allows, runs again
 with its copies' own window (the two-run rule of combinational.run_refined).
 The transient ends SETTLE_DELAYS delays and SETTLE_EDGES 20-80 times past
@@ -163,7 +163,6 @@ class LvfJob:
     edges: tuple = (1, 2)
     levels: tuple | None = None
     ic: float | None = None
-    clip: bool = False            # output windows start at the input ramp (_run_retrying)
 
     def out_levels(self, env: SimEnv, edge: int) -> tuple:
         if self.levels is not None:
@@ -187,14 +186,13 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
               for i in range(len(job.points)) for k, edge in enumerate(job.edges)]
     n = copies.n
     side = "\n".join(f"V{p} s_{p} 0 {fmt(corner.voltage * v)}" for p, v in arc.state) or "* (no side inputs)"
-    label = (f"{arc.label} LVF seed {job.seed} x{n}{'' if copies.unroll else ' multipliers kept'}"
-             f"{' windows from the ramp' if job.clip else ''} {tag}").strip()
+    label = f"{arc.label} LVF seed {job.seed} x{n}{'' if copies.unroll else ' multipliers kept'} {tag}".strip()
     text = render_template(
         "lvf_arc.sp", title=label, n=n, section=corner.model_section, models=mm.models,
         options=env.numerics.options(), temp=fmt(corner.temperature), subckt=subckt, vdd=fmt(corner.voltage),
         side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage), points="\n".join(blocks))
     keys = [f"p{i}e{e}n{j}" for i in range(len(job.points)) for e in job.edges for j in range(n)]
-    return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys),
+    return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys), timeout=DECK_TIMEOUT_S,
                 labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(job.points)))
 
 
@@ -210,6 +208,25 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
 WINDOW_DELAYS = 0.4
 WINDOW_RAMP = 0.1
 WINDOW_STEP = 0.8
+# Every output window (the first run's and the copies' own) starts no
+# earlier than the input ramp's start: no copy's output moves
+# before its input does, so corners in the quiet stretch before the ramp
+# resolve nothing, and one a few fs after t = 0 is fatal -- ngspice's first
+# step is a hundredth of the gap to the next breakpoint, and at the first
+# time point the DC solution's residual charge over that step is a current
+# Newton cannot settle ("timestep too small; initial timepoint: trouble with
+# node vin#branch").  Measured at ss_100C_1v60 (AOI21 B1 when !A1&A2, input
+# transition 0.01 ns, 1.08 fF, input falling, the wide nominal window of
+# the slow rising output starting 6.9 fs after 0): aborts at t = 6.9e-17 s;
+# the same deck with that corner at 20 fs, 69 fs, 0.2, 0.69 or 2 ps, or
+# left out, runs (a corner 0.5 fs past the ramp's start mid-run is
+# harmless: measured too).  What the rule moves on decks that converged
+# without it: README, "Variation tables", Step rule.
+# DECK_TIMEOUT_S: a deck of 16 points x 50 copies (NAND2 x4 at tt: ~13 min
+# of ngspice alone on a core; ss's 5 ns ramps are longer) runs several
+# times longer on a shared host: with 8 cores under a load of ~40 the
+# runner's 900 s default killed converging AOI21 decks at ss (measured).
+DECK_TIMEOUT_S = 4 * 3600.0
 # breakpoint sources per window in an LVF deck (lvf_arc.sp), each of at most
 # MAX_PWL_PAIRS corners; a nominal window that needs more is left out of the
 # first run (its copies' own window, in the second, is usually far smaller)
@@ -229,7 +246,7 @@ def nominal_window(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
     t50 = _input_crossing(env, e, edge) + d
     half = EDGE_SPAN * abs(r) + WINDOW_DELAYS * abs(d) + WINDOW_RAMP * e.tramp
     h = WINDOW_STEP * edge_step(r, env.numerics.step_scale)
-    lo = max(t50 - half, e.td) if job.clip else t50 - half
+    lo = max(t50 - half, e.td)
     n = int(math.ceil((t50 + half - lo) / h))
     return (lo, n, h) if n < BRK_SOURCES_LVF * (MAX_PWL_PAIRS - 2) else None
 
@@ -243,7 +260,7 @@ def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tup
     t50 = [_input_crossing(env, e, edge) + v["d"] for v in vals]
     r = [abs(v["s"]) for v in vals]
     lo = min(t50) - EDGE_SPAN * max(r)
-    return (max(lo, e.td) if job.clip else lo, max(t50) + EDGE_SPAN * max(r), edge_step(min(r), env.numerics.step_scale))
+    return max(lo, e.td), max(t50) + EDGE_SPAN * max(r), edge_step(min(r), env.numerics.step_scale)
 
 
 def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
@@ -270,52 +287,15 @@ def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
 def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None) -> list:
     """jobs: [LvfJob].  Returns per job its result {key: values} (refined
     points in place); `times` receives per job its decks' ngspice time."""
-    made = {}
-
     def build(k, pts, tag, windows):
-        deck = lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
-        made[deck.name] = (k, pts, tag, windows)
-        return deck
-
-    def rebuild(name):
-        k, pts, tag, windows = made[name]
-        return lvf_arc_deck(env, replace(_subset(jobs[k], pts), clip=True), tag, windows)
+        return lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
 
     def edges_of(k, pts, res):
         return _escaped(env, _subset(jobs[k], pts), res)
 
     out = run_refined([(k, list(j.points), "") for k, j in enumerate(jobs)], build, edges_of, executor, cache, stats,
-                      times, lambda decks, ex, ca: _run_retrying(decks, rebuild, ex, ca))
+                      times)
     return [m for m, _ in out]
-
-
-def _run_retrying(decks, rebuild, executor=None, cache=None) -> list:
-    """run_decks, deck by deck (threads sending to `executor`): a deck that
-    ngspice aborts with "timestep too small" runs once more as rebuild(name)
-    -- its output windows starting at the input ramp, not before it (a lone
-    window corner in the quiet stretch before the ramp made ngspice abort
-    there: AOI21 B1, 0.053 ns, 3.2 fF, the corner at 46.698 ps, 1.383 ps
-    from the next, the ramp at 100 ps).  Any other failure raises."""
-    import concurrent.futures as cf
-    from ..sim.runner import SimulationError, deck_digest, default_cache_dir, run_decks
-    from ..sim.trim import trim_deck
-    folder = Path(cache or default_cache_dir()) / "results"
-
-    def one(deck):
-        # the abort is remembered beside the results (the deck's key), so a
-        # warm run goes straight to the rebuilt deck
-        mark = folder / "aborted" / f"{deck_digest(trim_deck(deck))}.timestep"
-        if not mark.exists():
-            try:
-                return run_decks([deck], executor, cache)[0]
-            except SimulationError as e:
-                if "timestep too small" not in str(e).lower():
-                    raise
-                mark.parent.mkdir(parents=True, exist_ok=True)
-                mark.write_text(f"{deck.name}: {e.message}\n")
-        return run_decks([rebuild(deck.name)], executor, cache)[0]
-    with cf.ThreadPoolExecutor(max_workers=max(1, len(decks))) as th:
-        return list(th.map(one, decks))
 
 
 def _subset(job: LvfJob, pts) -> LvfJob:
