@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -248,6 +249,41 @@ def test_opensta_reads_lvf_silently_and_uses_it(inv_lvf, characterised, tmp_path
     a1, a0 = _arrival(with_lvf), _arrival(without)
     print(f"{mode}: arrival {a0:.6g} without variation, {a1:.6g} with")
     assert a1 > a0 * 1.005
+
+
+SAMPLES = sorted((Path(__file__).resolve().parent.parent / "samples").glob("lucor_*.lib"))
+
+
+def _with_lvf(lib: Path) -> bool:
+    return "ocv_sigma_cell_rise" in lib.read_text()
+
+
+@pytest.mark.parametrize("lib", [p for p in SAMPLES if _with_lvf(p)], ids=lambda p: p.stem)
+@pytest.mark.parametrize("mode", ["normal", "skew_normal"])
+def test_sample_library_with_lvf_read_in_pocv_mode(lib, mode, tmp_path):
+    """Each committed library with variation tables (samples/, one per corner
+    `make lib` ran with LVF): OpenSTA 3.1 reads it without a word in both
+    pocv modes and uses the tables -- through two INV x1 the arrival at
+    quantile 3 is later than at quantile 0 (the mean) -- and Yosys maps
+    with it."""
+    v = tmp_path / "top.v"
+    v.write_text("module top (a, y);\n  input a; output y;\n  wire n1;\n"
+                 "  lucor_inv_1 u1 (.A(a), .Y(n1));\n  lucor_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    rc, printed = _sta(f"sta::set_pocv_mode {mode}\nread_liberty {lib}\n", tmp_path)
+    assert rc == 0 and printed == "", printed
+    arrivals = []
+    for q in (0, 3):
+        rc, out = _sta(POCV_TCL.format(mode=mode, lib=lib, v=v).replace(
+            "report_checks", f"sta::set_pocv_quantile {q}\nreport_checks"), tmp_path)
+        assert rc == 0, out
+        arrivals.append(_arrival(out))
+    print(f"{lib.stem} {mode}: arrival {arrivals[0]:.6g} at the mean, {arrivals[1]:.6g} at 3 sigma")
+    assert arrivals[1] > arrivals[0] * 1.005
+    if mode == "normal":
+        from tests._tools import yosys_map
+        rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {lib}", tmp_path / "mapped.json")
+        assert rc == 0, log
+        assert "lucor_inv_1" in types or "lucor_nand2_1" in types, sorted(set(types))
 
 
 def test_yosys_reads_and_maps_with_lvf(inv_lvf, tmp_path):
