@@ -326,13 +326,18 @@ def cmd_lvf(args):
             lib = Path("build") / corner / f"lucor_{corner}.lib"
             if lib.exists():
                 c.update(lib=str(lib), readers=lvftablesreport.readers(lib))
-            if corner in args.check_corners:
+            study = args.study_corners if args.study_corners is not None else args.check_corners
+            if corner in study:
                 progress.stage(f"lvf {corner}: interpolation study")
                 c["study"] = pd_concat([lvftables.fit_study(env, data[n], lvftablesreport._arc(data[n], pin),
                                                            lvftablesreport.LVF_PLAN, ex) for n, pin in lvftablesreport.STUDY_ARCS])
+            if corner in args.check_corners:
+                points = [tuple(int(x) for x in p.split(",")) for p in args.check_points] if args.check_points \
+                    else list(lvftablesreport.CHECK_POINTS)
                 progress.stage(f"lvf {corner}: check")
-                c["check"] = lvfreport_check(env, data, ex)
+                c["check"] = lvfreport_check(env, data, ex, points)
                 c["check_seeds"] = f"{CHECK_SEED}..{CHECK_SEED + lvftablesreport.CHECK_SEEDS - 1}"
+                c["check_points"] = points
             out.append(c)
             print(f"lvf {corner}: {len(records)} timing groups, variation {c['lvf_s']:.0f} s / nominal "
                   f"{c['nominal_s']:.0f} s of ngspice = x{c['lvf_s'] / c['nominal_s']:.2f}")
@@ -345,15 +350,16 @@ def pd_concat(frames):
     return pd.concat(frames, ignore_index=True)
 
 
-def lvfreport_check(env, data, ex):
-    """The check of reports/lvf-tables.md: every CHECK_ARCS arc at CHECK_POINTS."""
+def lvfreport_check(env, data, ex, points):
+    """The check of reports/lvf-tables.md: every CHECK_ARCS arc at `points`
+    [(row, column)] of the grid (CHECK_POINTS: held out of the plan)."""
     from .characterise.lvf import LVF_PLAN
     from .correlate import lvftables, lvftablesreport
     frames = []
     for name, pin in lvftablesreport.CHECK_ARCS:
         d = data[name]
         key = lvftablesreport._arc(d, pin).arc
-        frames.append(lvftables.run_check(env, d, key, list(lvftablesreport.CHECK_POINTS), lvftablesreport.CHECK_COPIES,
+        frames.append(lvftables.run_check(env, d, key, points, lvftablesreport.CHECK_COPIES,
                                          lvftablesreport.CHECK_SEEDS, ex, n_table=LVF_PLAN.samples))
     df = pd_concat(frames)
     df.attrs["sim_time"] = sum(f.attrs["sim_time"] for f in frames)
@@ -573,7 +579,11 @@ def _command_options(name: str, p) -> None:
     elif name == "lvf":
         p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
         p.add_argument("--check-corners", nargs="*", default=["tt_025C_1v80"],
-                       help="corners whose tables get the interpolation study and the fresh-Monte-Carlo check")
+                       help="corners whose tables get the fresh-Monte-Carlo check (and the interpolation study)")
+        p.add_argument("--study-corners", nargs="*", default=None,
+                       help="corners whose tables get the interpolation study (default: the check corners)")
+        p.add_argument("--check-points", nargs="+", default=None, metavar="ROW,COL",
+                       help="grid points of the check (default: lvftablesreport.CHECK_POINTS)")
         p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
                        help="at CORNER only these cells (default: every cell at every corner)")
     elif name == "corners":

@@ -147,6 +147,7 @@ def write_report(path: Path, corners: list):
         "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %.",
         "",
     ]
+    lines += kept_sections(path, [c["env"].corner.name for c in corners])
     for c in corners:
         env = c["env"]
         cells = sorted({r.cell for r in c["records"]})
@@ -167,7 +168,7 @@ def write_report(path: Path, corners: list):
             lines += ["### Check: fresh Monte Carlo, independent deck family, other seeds", "",
                       f"Reference family (lucor/reference/deck.py `mc_arc_deck`), seeds {c['check_seeds']}, "
                       f"{CHECK_COPIES} x {CHECK_SEEDS} samples per output edge, at held-out points (row, column) "
-                      f"{list(CHECK_POINTS)}. `within`: the table's sigma inside the fresh Monte Carlo's 95 % "
+                      f"{c.get('check_points', list(CHECK_POINTS))}. `within`: the table's sigma inside the fresh Monte Carlo's 95 % "
                       f"interval; `f_band`: the 95 % band of sigma_table / sigma_check for two samples of the same "
                       f"sigma ({p.samples} and {CHECK_COPIES * CHECK_SEEDS}). ngspice {ch.attrs.get('sim_time', 0):.0f} s.",
                       "", f"Within the check's interval: {int(ch.within.sum())} of {len(ch)}; within the F band: "
@@ -175,3 +176,19 @@ def write_report(path: Path, corners: list):
                       f"worst {ch.ratio.iloc[(ch.ratio - 1).abs().argmax()]:.3f}.", "",
                       md_table(check_rows(env, ch)), ""]
     path.write_text("\n".join(lines) + "\n")
+
+
+def kept_sections(path: Path, run: list) -> list:
+    """The lines of the corner sections (`## <corner>` to the next `## `) of
+    the report already at `path` for corners not in `run`: a run at some
+    corners leaves the others' tables, study and check as last written."""
+    if not Path(path).exists():
+        return []
+    out, keep = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("## "):
+            name = line[3:].strip()
+            keep = name not in run and name != "How"
+        if keep:
+            out.append(line)
+    return out
