@@ -794,8 +794,8 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   grid value. Measured against every grid point's own Monte Carlo (the same copies, so only the
   interpolation differs): reports/lvf-tables.md.
 - **Step rule**: the ramp rule across the input ramp (breakpoints), the edge rule (20-80 time / 30)
-  across the window that holds every copy's output edge (from the nominal edge; a point with a
-  copy outside it runs again with its copies' window), the coarser of the two elsewhere; the
+  across the window that holds every copy's output edge (from the nominal edge, never starting
+  before the input ramp: below; a point with a copy outside it runs again with its copies' window), the coarser of the two elsewhere; the
   transient ends 2 delays + 6 20-80 times past the ramp (on a whole ps). Against the nominal
   decks' rule, the same 50 copies of INV x1 at all 49 points: delays within 0.012 %,
   transitions 0.19 ps, sigma 0.12 %; step/4 moves every copy's value by at most 0.04 of the
@@ -813,10 +813,27 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   49 points): delays' sigma carried to the 33 skipped points within 2.8..4.5 % median, 18.4 %
   worst (INV x1, NOR2 x1); transitions 7..32 % median, up to 4.7x where their sigma is tiny
   (at most 2 % of the nominal value).
-- **Decks ngspice aborts**: two of the first run's decks stopped with "timestep too small" at a
-  lone output-window corner in the quiet stretch before the input ramp (NAND2 x4 A at 0.5 fs from
-  the ramp's start; AOI21 B1 at 46.7 ps); such a deck runs once more with its windows starting at
-  the ramp (`_run_retrying`), and window corners within 2 fs of another source's corner are left out.
+- **Decks ngspice aborts** (measured at ss_100C_1v60, where the last session's `make lvf` stopped):
+  every output window starts no earlier than the input ramp's start (`nominal_window`,
+  `_copies_window`). Before, a window was the nominal edge's 50 % crossing less its half-width,
+  wherever that fell; for a slow output edge after a fast input it fell in the quiet stretch before
+  the ramp, and at AOI21 B1 (input transition 0.01 ns, 1.08 fF, input falling) its first corner
+  fell 6.9 fs (when !A1&A2) and 0.2 fs (when A1&!A2) after t = 0. ngspice (XSPICE build: breakpoints
+  are never merged, and the step after one is a tenth of the gap to the next, a hundredth at the
+  first time point) then takes a first step of ~7e-17 s, over which the DC solution's residual
+  charge is a current Newton cannot settle: "timestep too small; initial timepoint: trouble with
+  node vin#branch", reproduced on that point alone; with the corner at 20 fs, 69 fs, 0.2, 0.69 or
+  2 ps, or left out, the same deck runs, and a corner 0.5 fs after the ramp's start mid-run is
+  harmless (measured). No copy's output moves before its input does, so the corners before the
+  ramp resolved nothing. What the rule moves on decks that converged without it
+  (`scripts/lvf_window_study.py`: every plan point whose window used to start before the ramp,
+  10 copies, the window as it was and as it is, the same copies; budget 0.2 % / 0.04 ps):
+  ss (AOI21, MUX2: 100 of 176 arc points, 99 converged old decks, 396 tables) worst 0.234 of the
+  budget (MUX2 A0 cell_rise at 0.01 ns / 0.143 pF, 0.53 ps of ~1.13 ns), median 0.006, sigma moved
+  at most 0.38 %; tt: TT_STUDY. The retry that reran an aborted deck with such windows
+  (`_run_retrying`) is gone: a deck ngspice aborts raises, naming the deck. LVF decks have a
+  4 h timeout (`DECK_TIMEOUT_S`): on this 8-core host under a load of ~40 the runner's 900 s
+  default killed converging AOI21 decks at ss.
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
