@@ -77,6 +77,36 @@ def test_edge_stop_on_whole_ps():
     assert abs(tstop / 1e-12 - round(tstop / 1e-12)) < 1e-9 and t_end < tstop
 
 
+def test_output_window_starts_at_the_input_ramp():
+    """The edge that made ngspice abort at ss (AOI21 B1 when A1&!A2, input
+    transition 0.01 ns, 1.08 fF, input falling: nominal delay 62.27 ps,
+    20-80 time 61.03 ps): its window, as wide as the copies need, used to
+    start 0.2 fs after t = 0 ("timestep too small; initial timepoint");
+    it starts at the input ramp, and no breakpoint of the deck's block lies
+    in the quiet stretch before the ramp."""
+    import re
+    from lucor.cells.table import CELLS
+    from lucor.characterise.combinational import edge_pair
+    from lucor.characterise.common import Arc
+    from lucor.characterise.flow import make_env
+    from lucor.kit import read_corner
+    env = make_env(read_corner("ss_100C_1v60"))
+    arc = Arc("lucor_aoi21_1", "B1", "Y", (("A1", 1), ("A2", 0)))
+    point = (0.01, 0.00108)
+    job = LvfJob(arc, (point,), (((19.7907e-12, 16.658e-12), (62.2703e-12, 61.0291e-12)),), Copies(2), None)
+    e = edge_pair(env, point[0])
+    for edge in (1, 2):
+        lo, n, h = lvf.nominal_window(env, job, 0, edge)
+        assert lo >= e.td and n > 0 and h > 0, (edge, lo, e.td)
+    lo2 = lvf.nominal_window(env, job, 0, 2)[0]
+    assert lo2 == e.td                  # the nominal window would have begun before the ramp
+    deck = lvf.lvf_arc_deck(env, job)
+    assert CELLS["lucor_aoi21_1"].name in deck.text and deck.timeout >= 3600
+    corners = [float(t) * 1e-12 for line in re.findall(r"alter @vbrk\d+\[pwl\] = \[ (.*?) \]", deck.text)
+               for t in line.split()[0::2][1:-1] for t in [t.rstrip("p")]]
+    assert corners and min(corners) >= e.td * (1 - 1e-9), min(corners)
+
+
 # --- the kit's mismatch models: how they draw ----------------------------------
 
 def _nominal(env, cell_name, point, executor):
