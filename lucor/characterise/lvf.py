@@ -293,9 +293,24 @@ def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None
     def edges_of(k, pts, res):
         return _escaped(env, _subset(jobs[k], pts), res)
 
-    out = run_refined([(k, list(j.points), "") for k, j in enumerate(jobs)], build, edges_of, executor, cache, stats,
-                      times)
-    return [m for m, _ in out]
+    # the costliest decks go to the executor first (the run's length is the
+    # longest worker's queue; the cell table puts the flip-flops last)
+    order = sorted(range(len(jobs)), key=lambda k: -deck_cost(env, jobs[k]))
+    mine = [] if times is not None else None
+    out = run_refined([(k, list(jobs[k].points), "") for k in order], build, edges_of, executor, cache, stats, mine)
+    back = {k: i for i, k in enumerate(order)}
+    if times is not None:
+        times.extend(mine[back[k]] for k in range(len(jobs)))
+    return [out[back[k]][0] for k in range(len(jobs))]
+
+
+def deck_cost(env: SimEnv, job: LvfJob) -> int:
+    """A job's ngspice cost in proportion: devices x copies x points x edges
+    (a copy costs in proportion to its devices, multipliers written out)."""
+    sub = env.subckt(env.cell(job.arc.cell))
+    devices = sum(1 for line in (unroll_multipliers(sub) if job.copies.unroll else sub).splitlines()
+                  if line.startswith("X"))
+    return devices * job.copies.n * len(job.points) * len(job.edges)
 
 
 def _subset(job: LvfJob, pts) -> LvfJob:
