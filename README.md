@@ -830,7 +830,8 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   10 copies, the window as it was and as it is, the same copies; budget 0.2 % / 0.04 ps):
   ss (AOI21, MUX2: 100 of 176 arc points, 99 converged old decks, 396 tables) worst 0.234 of the
   budget (MUX2 A0 cell_rise at 0.01 ns / 0.143 pF, 0.53 ps of ~1.13 ns), median 0.006, sigma moved
-  at most 0.38 %; tt: TT_STUDY. The retry that reran an aborted deck with such windows
+  at most 0.38 %; tt (INV x1, NOR2 x1, AOI21, MUX2: 164 of 224 arc points, all converged, 656 tables) worst 0.258 (MUX2 S->Y
+  cell_fall at 0.01 ns / 0.185 pF, 0.36 ps), median 0.007, sigma at most 0.36 %. The retry that reran an aborted deck with such windows
   (`_run_retrying`) is gone: a deck ngspice aborts raises, naming the deck. LVF decks have a
   4 h timeout (`DECK_TIMEOUT_S`): on this 8-core host under a load of ~40 the runner's 900 s
   default killed converging AOI21 decks at ss.
