@@ -144,7 +144,13 @@ def write_report(path: Path, corners: list):
         "(20-80 time / 30, x0.8) across the window holding every copy's output edge, the coarser of the two elsewhere; "
         "the transient ends 2 delays + 6 20-80 times past the ramp. Against the nominal decks' rule (ramp rule "
         "everywhere) on INV x1's 49 points x 50 copies, the same copies: delays move by at most 0.012 %, transitions "
-        "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %.",
+        "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %. "
+        "Every output window starts no earlier than the input ramp: a window that began in the quiet stretch "
+        "before it put a breakpoint 0.2 / 6.9 fs after t = 0 at ss (AOI21 B1, 0.01 ns, 1.08 fF), and ngspice "
+        "aborted its first time step (\"timestep too small\"); starting at the ramp moves the values of decks that "
+        "converged either way by at most 0.258 of the numerical budget (0.2 %, 0.04 ps; median 0.007; sigma by at "
+        "most 0.38 %: `scripts/lvf_window_study.py`, 264 plan points of AOI21, MUX2, INV x1, NOR2 x1 at ss and tt, "
+        "10 copies).",
         "",
     ]
     lines += kept_sections(path, [c["env"].corner.name for c in corners])
