@@ -839,7 +839,13 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
   Yosys maps with it), the step rule refined (step/4, Gear) and the centre point against a fresh
-  reference Monte Carlo (F band); ~2 min of ngspice on a fresh cache.
+  reference Monte Carlo (F band); ~2 min of ngspice on a fresh cache. Without ngspice: the edge that
+  aborted at ss gets its window from the input ramp, and every committed sample library with
+  variation tables (samples/, one per corner) is read silently by OpenSTA in both pocv modes, its
+  3-sigma arrival through two INV x1 later than the mean, and Yosys maps with it. No ss/ff Monte
+  Carlo sample runs in CI: INV x1 on 16 points x 25 copies costs 88.6 s of ngspice at ss and
+  54.6 s at ff on a fresh cache (measured; the nominal INV x1 beside it 54.0 / 43.7 s), over the
+  60 s allowed; the full sets are `make lvf`'s.
 - **Cost** (tt, all decks as recorded; this host shared with other work): the variation of every
   timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
