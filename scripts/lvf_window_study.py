@@ -15,7 +15,6 @@ ngspice aborted (those are the failure the rule removes, not a movement).
 from __future__ import annotations
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -25,7 +24,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from lucor.cells.table import get_cell  # noqa: E402
 from lucor.characterise import lvf  # noqa: E402
-from lucor.characterise.combinational import EDGE_SPAN, edge_pair, edge_step  # noqa: E402
+from lucor.characterise.combinational import edge_pair  # noqa: E402
 from lucor.characterise.flow import characterise, make_env  # noqa: E402
 from lucor.kit import read_corner  # noqa: E402
 from lucor.sim.numerics import MOVE_TIMING, MOVE_TIMING_ABS_S  # noqa: E402
@@ -37,15 +36,10 @@ SEED = lvf.CHECK_SEED + 980
 
 
 def old_window(env, job, i, edge):
-    """The window before the change: nominal_window without the ramp floor."""
-    e = edge_pair(env, job.points[i][0])
-    d, r = job.nominal[i][job.edges.index(edge)]
-    t50 = lvf._input_crossing(env, e, edge) + d
-    half = EDGE_SPAN * abs(r) + lvf.WINDOW_DELAYS * abs(d) + lvf.WINDOW_RAMP * e.tramp
-    h = lvf.WINDOW_STEP * edge_step(r, env.numerics.step_scale)
-    lo = t50 - half
-    n = int(math.ceil((t50 + half - lo) / h))
-    return ((lo, n, h) if n < lvf.BRK_SOURCES_LVF * (lvf.MAX_PWL_PAIRS - 2) else None), lo < e.td
+    """The window before the change (its span wherever it fell), and
+    whether it started before the input ramp."""
+    lo, hi, h = lvf.nominal_span(env, job, i, edge)
+    return lvf.span_window(lo, hi, h), lo < edge_pair(env, job.points[i][0]).td
 
 
 def main(argv=None):

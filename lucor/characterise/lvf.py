@@ -238,17 +238,30 @@ def _input_crossing(env: SimEnv, e, edge: int) -> float:
     return e.td + (trip.input_rise if edge == 1 else 1 - trip.input_fall) * e.tramp
 
 
-def nominal_window(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
-    """(lo, n, h): breakpoints edge_step(nominal 20-80 time) apart across
-    where the copies' output edges are expected."""
+def nominal_span(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
+    """(lo, hi, h): where the copies' output edges are expected (the
+    nominal 50 % crossing +- the half-width above, wherever that falls),
+    and the spacing of its breakpoints."""
     e = edge_pair(env, job.points[i][0])
     d, r = job.nominal[i][job.edges.index(edge)]
     t50 = _input_crossing(env, e, edge) + d
     half = EDGE_SPAN * abs(r) + WINDOW_DELAYS * abs(d) + WINDOW_RAMP * e.tramp
-    h = WINDOW_STEP * edge_step(r, env.numerics.step_scale)
-    lo = max(t50 - half, e.td)
-    n = int(math.ceil((t50 + half - lo) / h))
+    return t50 - half, t50 + half, WINDOW_STEP * edge_step(r, env.numerics.step_scale)
+
+
+def span_window(lo: float, hi: float, h: float) -> tuple | None:
+    """(lo, n, h) of breakpoints h apart over lo..hi, None where more than
+    an LVF deck's sources hold."""
+    n = int(math.ceil((hi - lo) / h))
     return (lo, n, h) if n < BRK_SOURCES_LVF * (MAX_PWL_PAIRS - 2) else None
+
+
+def nominal_window(env: SimEnv, job: "LvfJob", i: int, edge: int) -> tuple:
+    """(lo, n, h): breakpoints edge_step(nominal 20-80 time) apart across
+    where the copies' output edges are expected, from the input ramp's
+    start on."""
+    lo, hi, h = nominal_span(env, job, i, edge)
+    return span_window(max(lo, edge_pair(env, job.points[i][0]).td), hi, h)
 
 
 def _copies_window(env: SimEnv, job: "LvfJob", i: int, edge: int, result) -> tuple:
