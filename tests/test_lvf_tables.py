@@ -6,6 +6,7 @@ from __future__ import annotations
 
 import math
 import subprocess
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -74,6 +75,36 @@ def test_edge_stop_on_whole_ps():
     env = make_env()
     tstop, t_end = lvf.edge_stop(env, 0.0531329, 23.7e-12, 11.3e-12)
     assert abs(tstop / 1e-12 - round(tstop / 1e-12)) < 1e-9 and t_end < tstop
+
+
+def test_output_window_starts_at_the_input_ramp():
+    """The edge that made ngspice abort at ss (AOI21 B1 when A1&!A2, input
+    transition 0.01 ns, 1.08 fF, input falling: nominal delay 62.27 ps,
+    20-80 time 61.03 ps): its window, as wide as the copies need, used to
+    start 0.2 fs after t = 0 ("timestep too small; initial timepoint");
+    it starts at the input ramp, and no breakpoint of the deck's block lies
+    in the quiet stretch before the ramp."""
+    import re
+    from lucor.cells.table import CELLS
+    from lucor.characterise.combinational import edge_pair
+    from lucor.characterise.common import Arc
+    from lucor.characterise.flow import make_env
+    from lucor.kit import read_corner
+    env = make_env(read_corner("ss_100C_1v60"))
+    arc = Arc("lucor_aoi21_1", "B1", "Y", (("A1", 1), ("A2", 0)))
+    point = (0.01, 0.00108)
+    job = LvfJob(arc, (point,), (((19.7907e-12, 16.658e-12), (62.2703e-12, 61.0291e-12)),), Copies(2), None)
+    e = edge_pair(env, point[0])
+    for edge in (1, 2):
+        lo, n, h = lvf.nominal_window(env, job, 0, edge)
+        assert lo >= e.td and n > 0 and h > 0, (edge, lo, e.td)
+    lo2 = lvf.nominal_window(env, job, 0, 2)[0]
+    assert lo2 == e.td                  # the nominal window would have begun before the ramp
+    deck = lvf.lvf_arc_deck(env, job)
+    assert CELLS["lucor_aoi21_1"].name in deck.text and deck.timeout >= 3600
+    corners = [float(t) * 1e-12 for line in re.findall(r"alter @vbrk\d+\[pwl\] = \[ (.*?) \]", deck.text)
+               for t in line.split()[0::2][1:-1] for t in [t.rstrip("p")]]
+    assert corners and min(corners) >= e.td * (1 - 1e-9), min(corners)
 
 
 # --- the kit's mismatch models: how they draw ----------------------------------
@@ -248,6 +279,41 @@ def test_opensta_reads_lvf_silently_and_uses_it(inv_lvf, characterised, tmp_path
     a1, a0 = _arrival(with_lvf), _arrival(without)
     print(f"{mode}: arrival {a0:.6g} without variation, {a1:.6g} with")
     assert a1 > a0 * 1.005
+
+
+SAMPLES = sorted((Path(__file__).resolve().parent.parent / "samples").glob("lucor_*.lib"))
+
+
+def _with_lvf(lib: Path) -> bool:
+    return "ocv_sigma_cell_rise" in lib.read_text()
+
+
+@pytest.mark.parametrize("lib", [p for p in SAMPLES if _with_lvf(p)], ids=lambda p: p.stem)
+@pytest.mark.parametrize("mode", ["normal", "skew_normal"])
+def test_sample_library_with_lvf_read_in_pocv_mode(lib, mode, tmp_path):
+    """Each committed library with variation tables (samples/, one per corner
+    `make lib` ran with LVF): OpenSTA 3.1 reads it without a word in both
+    pocv modes and uses the tables -- through two INV x1 the arrival at
+    quantile 3 is later than at quantile 0 (the mean) -- and Yosys maps
+    with it."""
+    v = tmp_path / "top.v"
+    v.write_text("module top (a, y);\n  input a; output y;\n  wire n1;\n"
+                 "  lucor_inv_1 u1 (.A(a), .Y(n1));\n  lucor_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    rc, printed = _sta(f"sta::set_pocv_mode {mode}\nread_liberty {lib}\n", tmp_path)
+    assert rc == 0 and printed == "", printed
+    arrivals = []
+    for q in (0, 3):
+        rc, out = _sta(POCV_TCL.format(mode=mode, lib=lib, v=v).replace(
+            "report_checks", f"sta::set_pocv_quantile {q}\nreport_checks"), tmp_path)
+        assert rc == 0, out
+        arrivals.append(_arrival(out))
+    print(f"{lib.stem} {mode}: arrival {arrivals[0]:.6g} at the mean, {arrivals[1]:.6g} at 3 sigma")
+    assert arrivals[1] > arrivals[0] * 1.005
+    if mode == "normal":
+        from tests._tools import yosys_map
+        rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {lib}", tmp_path / "mapped.json")
+        assert rc == 0, log
+        assert "lucor_inv_1" in types or "lucor_nand2_1" in types, sorted(set(types))
 
 
 def test_yosys_reads_and_maps_with_lvf(inv_lvf, tmp_path):

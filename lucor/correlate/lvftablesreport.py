@@ -144,9 +144,16 @@ def write_report(path: Path, corners: list):
         "(20-80 time / 30, x0.8) across the window holding every copy's output edge, the coarser of the two elsewhere; "
         "the transient ends 2 delays + 6 20-80 times past the ramp. Against the nominal decks' rule (ramp rule "
         "everywhere) on INV x1's 49 points x 50 copies, the same copies: delays move by at most 0.012 %, transitions "
-        "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %.",
+        "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %. "
+        "Every output window starts no earlier than the input ramp: a window that began in the quiet stretch "
+        "before it put a breakpoint 0.2 / 6.9 fs after t = 0 at ss (AOI21 B1, 0.01 ns, 1.08 fF), and ngspice "
+        "aborted its first time step (\"timestep too small\"); starting at the ramp moves the values of decks that "
+        "converged either way by at most 0.258 of the numerical budget (0.2 %, 0.04 ps; median 0.007; sigma by at "
+        "most 0.38 %: `scripts/lvf_window_study.py`, 264 plan points of AOI21, MUX2, INV x1, NOR2 x1 at ss and tt, "
+        "10 copies).",
         "",
     ]
+    lines += kept_sections(path, [c["env"].corner.name for c in corners])
     for c in corners:
         env = c["env"]
         cells = sorted({r.cell for r in c["records"]})
@@ -167,7 +174,7 @@ def write_report(path: Path, corners: list):
             lines += ["### Check: fresh Monte Carlo, independent deck family, other seeds", "",
                       f"Reference family (lucor/reference/deck.py `mc_arc_deck`), seeds {c['check_seeds']}, "
                       f"{CHECK_COPIES} x {CHECK_SEEDS} samples per output edge, at held-out points (row, column) "
-                      f"{list(CHECK_POINTS)}. `within`: the table's sigma inside the fresh Monte Carlo's 95 % "
+                      f"{c.get('check_points', list(CHECK_POINTS))}. `within`: the table's sigma inside the fresh Monte Carlo's 95 % "
                       f"interval; `f_band`: the 95 % band of sigma_table / sigma_check for two samples of the same "
                       f"sigma ({p.samples} and {CHECK_COPIES * CHECK_SEEDS}). ngspice {ch.attrs.get('sim_time', 0):.0f} s.",
                       "", f"Within the check's interval: {int(ch.within.sum())} of {len(ch)}; within the F band: "
@@ -175,3 +182,19 @@ def write_report(path: Path, corners: list):
                       f"worst {ch.ratio.iloc[(ch.ratio - 1).abs().argmax()]:.3f}.", "",
                       md_table(check_rows(env, ch)), ""]
     path.write_text("\n".join(lines) + "\n")
+
+
+def kept_sections(path: Path, run: list) -> list:
+    """The lines of the corner sections (`## <corner>` to the next `## `) of
+    the report already at `path` for corners not in `run`: a run at some
+    corners leaves the others' tables, study and check as last written."""
+    if not Path(path).exists():
+        return []
+    out, keep = [], False
+    for line in Path(path).read_text().splitlines():
+        if line.startswith("## "):
+            name = line[3:].strip()
+            keep = name not in run and name != "How"
+        if keep:
+            out.append(line)
+    return out
