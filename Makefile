@@ -14,7 +14,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib lvf samples deps test test-fast bench offgrid flipflop latch trim-audit paths resetpaths realpaths leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
+.PHONY: all lib lvf samples deps test test-fast bench offgrid flipflop latch trim-audit paths resetpaths latchpaths realpaths leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -49,6 +49,13 @@ paths: lib
 
 resetpaths: lib
 	$(PY) -m lucor.cli resetpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/resetpaths.md
+
+# The latch on paths (lucor_dlxtp_1 in latch pipelines): reports/latchpaths.md at tt,
+# reports/latchpaths_<corner>.md elsewhere.
+LATCHREPORT := reports/latchpaths$(if $(filter tt_025C_1v80,$(CORNER)),,_$(CORNER)).md
+
+latchpaths: lib
+	$(PY) -m lucor.cli latchpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report $(LATCHREPORT)
 
 realpaths: lib
 	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md

@@ -438,6 +438,20 @@ def cmd_resetpaths(args):
     return 0 if all(d[d.kind.isin(gated)].ok.all() for d in (tied, clear)) and rel.ok.all() else 1
 
 
+def cmd_latchpaths(args):
+    from .characterise.flow import make_env
+    from .correlate.latchpaths import run_latch_paths, summary, write_report
+    from .kit import read_corner
+    env = make_env(read_corner(args.corner))
+    with _executor(args.jobs) as ex:
+        df = run_latch_paths(env, args.libs, Path("build") / args.corner / "latchpaths", ex)
+    write_report(df, Path(args.report), args.corner)
+    df.to_csv(Path("build") / args.corner / "latchpaths" / "latchpaths.csv", index=False)   # every value
+    print(summary(df).to_string(index=False))
+    print(f"report {args.report}")
+    return 0 if df[df.gated].ok.all() else 1
+
+
 def cmd_corners(args):
     from .correlate.corners import CORNERS, passes, summary, run_corner, write_report
     with _executor(args.jobs) as ex:
@@ -520,6 +534,8 @@ COMMANDS = {
     "paths": (cmd_paths, "pipeline paths: OpenSTA vs its exported SPICE decks", "paths", True),
     "resetpaths": (cmd_resetpaths, "lucor_dfrtp_1 pipelines: CLK and clear paths, recovery/removal slack vs SPICE",
                    "resetpaths", True),
+    "latchpaths": (cmd_latchpaths, "latch pipelines: GATE->Q and time-borrowing D->Q paths vs a whole-design "
+                   "SPICE deck", "latchpaths", True),
     "realpaths": (cmd_realpaths, "real-logic designs: OpenSTA paths vs their exported SPICE decks, per stage",
                   "realpaths", True),
     "leakage": (cmd_leakage, "block leakage: report_power vs ngspice, stack-effect order", "leakage", True),
@@ -544,7 +560,7 @@ COMMANDS = {
 
 
 # Tools each command runs (checked on PATH before the first simulation).
-TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "resetpaths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
+TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "resetpaths": ("ngspice", "sta"), "latchpaths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
          "ring": ("ngspice", "sta"), "lvfcheck": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
          "convergence": ("ngspice", "sta"), "merge": (), "verilog": (),
          "playback": ("ngspice", "sta", "yosys", "iverilog", "vvp"), "extract": (),

@@ -114,24 +114,31 @@ class Pipeline:
         return "\n".join(lines)
 
     def spef(self) -> str:
-        cells = {inst: cell for cell, inst, _ in self.instances()}
-        lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{self.top}"', '*DATE "lucor"', '*VENDOR "Lucor"',
-                 '*PROGRAM "lucor.designs.design"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
-                 "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
-                 "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
-                 "*PORTS"] + [f"{p} I" for p in self.ports()[0]] + [f"{p} O" for p in self.ports()[1]] + [""]
+        return star_spef(self.top, "lucor.designs.design", self.ports(), self.nets(),
+                         {inst: cell for cell, inst, _ in self.instances()})
 
-        def conn(p, drives):
-            if ":" not in p:
-                return f"*P {p} {'I' if drives else 'O'}"
-            inst = p.split(":")[0]
-            return f"*I {p} {'O' if drives else 'I'} *D {cells[inst]}"
 
-        # wire cap of the unloaded dummy outputs is left out: they drive nothing
-        for net, (drv, loads) in self.nets().items():
-            total = C_NET_FF
-            lines += [f"*D_NET {net} {total:g}", "*CONN", conn(drv, True)] + [conn(p, False) for p in loads]
-            lines += ["*CAP", f"1 {net}:1 {C_NET_FF:g}", "*RES", f"1 {drv} {net}:1 {R_PIN_OHM:g}"]
-            lines += [f"{i} {net}:1 {p} {R_PIN_OHM:g}" for i, p in enumerate(loads, start=2)]
-            lines += ["*END", ""]
-        return "\n".join(lines)
+def star_spef(top: str, program: str, ports: tuple, nets: dict, cells: dict) -> str:
+    """The SPEF of a generated design: every net of `nets` (net -> (driver,
+    [loads]), pins 'inst:PIN', ports by name) a star of R_PIN_OHM branches
+    around C_NET_FF; `cells` inst -> cell; `ports` (inputs, outputs)."""
+    lines = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{top}"', '*DATE "lucor"', '*VENDOR "Lucor"',
+             f'*PROGRAM "{program}"', '*VERSION "1"', '*DESIGN_FLOW "PIN_CAP NONE"',
+             "*DIVIDER /", "*DELIMITER :", "*BUS_DELIMITER [ ]",
+             "*T_UNIT 1 NS", "*C_UNIT 1 FF", "*R_UNIT 1 OHM", "*L_UNIT 1 HENRY", "",
+             "*PORTS"] + [f"{p} I" for p in ports[0]] + [f"{p} O" for p in ports[1]] + [""]
+
+    def conn(p, drives):
+        if ":" not in p:
+            return f"*P {p} {'I' if drives else 'O'}"
+        inst = p.split(":")[0]
+        return f"*I {p} {'O' if drives else 'I'} *D {cells[inst]}"
+
+    # wire cap of the unloaded dummy outputs is left out: they drive nothing
+    for net, (drv, loads) in nets.items():
+        total = C_NET_FF
+        lines += [f"*D_NET {net} {total:g}", "*CONN", conn(drv, True)] + [conn(p, False) for p in loads]
+        lines += ["*CAP", f"1 {net}:1 {C_NET_FF:g}", "*RES", f"1 {drv} {net}:1 {R_PIN_OHM:g}"]
+        lines += [f"{i} {net}:1 {p} {R_PIN_OHM:g}" for i, p in enumerate(loads, start=2)]
+        lines += ["*END", ""]
+    return "\n".join(lines)
