@@ -4,7 +4,7 @@ Runs Lucor's own Tcl templates with the committed sample library and the
 two-inverter pipeline of tests/cases, and saves what OpenSTA printed into
 tests/fixtures/opensta/ (output of the installed OpenSTA, taken as it came).
 Run again only when OpenSTA's version changes: python3 scripts/capture_sta_fixtures.py
-(--pocv-only: the statistical-mode fixtures alone)."""
+(--pocv-only: the statistical-mode fixtures alone; --latch-only: the latch path reports)."""
 from __future__ import annotations
 
 import subprocess
@@ -67,6 +67,27 @@ def capture_pocv():
     print(f"captured OpenSTA's statistical-mode output into {OUT}")
 
 
+def capture_latch():
+    """The latch pipeline lpipe5_5 (tests/cases) through latchpaths.tcl over
+    the sample library: the launch and borrow kinds' reports of each edge at
+    the capturing D and at the latch's D."""
+    from lucor.cells.table import subckt_library
+    from lucor.characterise.flow import make_env
+    from lucor.correlate import latchpaths as lp
+    from lucor.designs.latchpipe import LatchPipeline
+    env = make_env()
+    work = Path(tempfile.mkdtemp(prefix="lucor-capture-latch-"))
+    cells = work / "cells.spice"
+    cells.write_text(subckt_library())
+    pipe = LatchPipeline(5, 5)
+    lp.prepare(env, pipe, [LIB], work, 0.1224745, cells, CASES)
+    for kind in lp.KINDS:
+        for name in ("to_latch", "checks"):
+            for e in lp.EDGES:
+                (OUT / f"latch_{kind}_{name}_{e}.txt").write_text((work / pipe.top / kind / f"{name}_{e}.txt").read_text())
+    print(f"captured OpenSTA's latch path reports into {OUT}")
+
+
 def _run(tcl: Path, variables: dict, work: Path) -> str:
     """OpenSTA on a script outside the templates folder, as run_sta does."""
     write_vars(work / "vars.tcl", **variables)
@@ -82,6 +103,9 @@ def _run(tcl: Path, variables: dict, work: Path) -> str:
 if __name__ == "__main__":
     if "--pocv-only" in sys.argv:        # the statistical-mode fixtures alone
         capture_pocv()
+    elif "--latch-only" in sys.argv:     # the latch path reports alone
+        capture_latch()
     else:
         main()
         capture_pocv()
+        capture_latch()

@@ -46,7 +46,7 @@ from ..designs.latchpipe import LatchPipeline
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
-from .paths import PathRun, _dcalc_block, _nodes, compare, design_files, flip
+from .paths import PathRun, _dcalc_block, _nodes, _times, compare, design_files, flip
 from .playback import _pwl
 from .resetpaths import T_START_S, design_deck, ramp
 
@@ -201,13 +201,15 @@ class Probe:
     opening_delay: float
     gate_q: float
 
-    def high(self, kind: str) -> float:
+    def high(self, kind: str, factor: float | None = None) -> float:
         """The clock's high phase W (time units) of a kind: the latch opens
         (GATE 50 %) SETTLE x GATE->Q after the later D edge (launch) or LEAD
-        x GATE->Q before the earlier one (borrow)."""
+        x GATE->Q before the earlier one (borrow); `factor` replaces
+        SETTLE / LEAD (the study)."""
         if kind == "launch":
-            return max(self.d_arrival.values()) + SETTLE * self.gate_q - self.opening_delay
-        return min(self.d_arrival.values()) - LEAD * self.gate_q - self.opening_delay
+            return max(self.d_arrival.values()) + (SETTLE if factor is None else factor) * self.gate_q \
+                - self.opening_delay
+        return min(self.d_arrival.values()) - (LEAD if factor is None else factor) * self.gate_q - self.opening_delay
 
 
 def probe(env, pipe, libs, work, v, spef, slew) -> Probe:
@@ -284,24 +286,32 @@ def path_deck(env, pipe, pl: Plan, high_s: float, slew: float, cells_file: Path,
                        cells_file)
 
 
-def isolated_deck(env, pipe, pl: Plan, k: int, cells_file: Path, input_slew: float):
+def isolated_deck(env, pipe, pl: Plan, k: int, cells_file: Path, input_slew: float, hold_d: bool = False):
     """Stage k alone: its input pin cut from its net and driven by the
     header's ramp at OpenSTA's input transition; the clock held low (the
     latch transparent, the capturing flip-flop's master too, as in the
     path), the launching flip-flop holding the new value; where the cut pin
     is on the enable's side (the clock inverter, GATE) the latch is opaque
-    until the ramp and holds the old value."""
+    until the ramp and holds the old value.  `hold_d` (the latch's GATE
+    stage): its D pin cut too and held at the new value by an ideal source,
+    as the GATE->Q arc was characterised."""
     c = env.corner
     inst, frm, to, e_in, e_out = pl.stages[k]
     node = f"{inst}/{frm}"
     t50 = T_START_S + c.driver.full_swing_time(input_slew) * env.t
     src = ["VCLK clk 0 0", f"VDIN d_in 0 {fmt(c.voltage * pl.launch_q_new)}",
            ramp(env, node, t50, e_in == "rise", input_slew, "STAGE")]
+    cut = [f"{inst}:{frm}"]
+    if hold_d:
+        d_pin = pipe.borrow_stages()[pipe.before + 1][1]
+        src.append(f"VHOLD {inst}/{d_pin} 0 {fmt(c.voltage * pl.latch_new)}")
+        cut.append(f"{inst}:{d_pin}")
     opaque = pl.kind == "launch" and k <= 1
-    title = f"{pipe.top} {pl.kind} {pl.edge}, stage {inst} {frm}->{to} alone (ramp {input_slew:.6g} ns)"
+    title = (f"{pipe.top} {pl.kind} {pl.edge}, stage {inst} {frm}->{to} alone (ramp {input_slew:.6g} ns"
+             + (", D held)" if hold_d else ")"))
     tstop = t50 + c.driver.full_swing_time(input_slew) * env.t + 2e-9
     return design_deck(env, pipe, title, src, [(node, e_in), (f"{inst}/{to}", e_out)],
-                       _ic(env, pipe, pl, opaque, pl.launch_q_new), tstop, cells_file, cut=f"{inst}:{frm}")
+                       _ic(env, pipe, pl, opaque, pl.launch_q_new), tstop, cells_file, cut=tuple(cut))
 
 
 # --- running ---------------------------------------------------------------------
@@ -312,52 +322,71 @@ class LatchRun:
     plan: Plan
     high: float               # s
     borrowed: float           # s, OpenSTA's time borrowed at the latch (borrow) / 0
-    probe: Probe
+    probe: Probe | None
+    held_d: object = None     # launch: the latch's GATE stage alone with its D held by an ideal source (Deck)
+
+
+def timed(env, pipe, libs, work, v, spef, slew, kind: str, high: float, cells_file: Path, isolate=None) -> list:
+    """OpenSTA at one high phase (time units) and the decks of one kind:
+    one LatchRun per edge at the capturing D, with the stages named in
+    `isolate` (None: every stage) also alone."""
+    if high <= 0:
+        raise DesignError(f"{pipe.top} {kind}: the clock's high phase would be {high:.4g}; more inverters "
+                          "before the latch")
+    plans = [path_plan(pipe, kind, e) for e in EDGES]
+    stages = list(dict.fromkeys(s[:3] for s in plans[0].stages))
+    dcalc, reps = _sta(env, pipe, libs, work, v, spef, slew, high, kind, stages)
+    out = []
+    for pl in plans:
+        to_latch, rep = reps[pl.latch_d_edge][0], reps[pl.edge][1]
+        check_report(pipe, pl, rep, to_latch)
+        # the path out of the latch is launched at the opening clock edge
+        # (the high phase); a borrowed one's time given makes its arrival
+        # the whole path's from the rising edge (time 0), where the path
+        # into the latch's D was launched
+        if abs(rep.source_edge - high) > 1e-6 or (kind == "borrow" and abs(to_latch.source_edge) > 1e-6):
+            raise LatchPathError(f"{pipe.top} {kind} {pl.edge}: launched at {rep.source_edge} / "
+                                 f"{to_latch.source_edge}, not {high} / 0")
+        arrival = (rep.arrival - (high if kind == "launch" else 0.0)) * env.t
+        deck = path_deck(env, pipe, pl, high * env.t, slew, cells_file, arrival)
+        iso = {}
+        for k, st in enumerate(pl.stages):
+            if (isolate is not None and st[0] not in isolate) or (kind == "borrow" and k == 0):
+                continue          # not asked for; CLK->Q: driven by the clock ramp already
+            b = _dcalc_block(dcalc, kind, st, pipe.top)
+            iso[st[0]] = isolated_deck(env, pipe, pl, k, cells_file, b["input_slew"])
+        start = ("clk", "fall" if kind == "launch" else "rise")
+        run = PathRun(pipe, pl.edge, deck, [start] + _nodes(pl.stages), list(pl.stages), arrival, dcalc, iso,
+                      point=kind)
+        held = None
+        if (isolate is None or LATCH in isolate) and kind == "launch":
+            b = _dcalc_block(dcalc, kind, pl.stages[1], pipe.top)
+            held = isolated_deck(env, pipe, pl, 1, cells_file, b["input_slew"], hold_d=True)
+        out.append(LatchRun(run, pl, high * env.t, to_latch.borrowed * env.t if kind == "borrow" else 0.0, None,
+                            held))
+    return out
 
 
 def prepare(env, pipe: LatchPipeline, libs, workdir: Path, slew: float, cells_file: Path,
-            cases: Path | None = None) -> list:
+            cases: Path | None = None, kinds=KINDS, isolate=None) -> list:
     """OpenSTA over one latch pipeline: one LatchRun per kind and edge."""
     work, v, spef = design_files(pipe, workdir, cases)
     pr = probe(env, pipe, libs, work, v, spef, slew)
     runs = []
-    for kind in KINDS:
-        high = pr.high(kind)
-        if high <= 0:
-            raise DesignError(f"{pipe.top} {kind}: the clock's high phase would be {high:.4g} (the data reaches "
-                              f"the latch at {pr.d_arrival}); more inverters before the latch")
-        plans = [path_plan(pipe, kind, e) for e in EDGES]
-        stages = list(dict.fromkeys(s[:3] for s in plans[0].stages))
-        dcalc, reps = _sta(env, pipe, libs, work, v, spef, slew, high, kind, stages)
-        for pl in plans:
-            to_latch, rep = reps[pl.latch_d_edge][0], reps[pl.edge][1]
-            check_report(pipe, pl, rep, to_latch)
-            # the path out of the latch is launched at the opening clock edge
-            # (the high phase); a borrowed one's time given makes its arrival
-            # the whole path's from the rising edge (time 0), where the path
-            # into the latch's D was launched
-            if abs(rep.source_edge - high) > 1e-6 or (kind == "borrow" and abs(to_latch.source_edge) > 1e-6):
-                raise LatchPathError(f"{pipe.top} {kind} {pl.edge}: launched at {rep.source_edge} / "
-                                     f"{to_latch.source_edge}, not {high} / 0")
-            arrival = (rep.arrival - (high if kind == "launch" else 0.0)) * env.t
-            deck = path_deck(env, pipe, pl, high * env.t, slew, cells_file, arrival)
-            iso = {}
-            for k, st in enumerate(pl.stages):
-                if kind == "borrow" and k == 0:
-                    continue      # CLK->Q: driven by the clock ramp already
-                b = _dcalc_block(dcalc, kind, st, pipe.top)
-                iso[st[0]] = isolated_deck(env, pipe, pl, k, cells_file, b["input_slew"])
-            start = ("clk", "fall" if kind == "launch" else "rise")
-            run = PathRun(pipe, pl.edge, deck, [start] + _nodes(pl.stages), list(pl.stages), arrival, dcalc, iso,
-                          point=kind)
-            runs.append(LatchRun(run, pl, high * env.t, to_latch.borrowed * env.t if kind == "borrow" else 0.0, pr))
+    for kind in kinds:
+        for r in timed(env, pipe, libs, work, v, spef, slew, kind, pr.high(kind), cells_file, isolate):
+            r.probe = pr
+            runs.append(r)
     return runs
 
 
 def run_latch_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, cases=None, slew=None,
-                    pipes=None) -> pd.DataFrame:
+                    pipes=None, kinds=KINDS, isolate=None) -> pd.DataFrame:
     """paths.compare's frame of every latch path (column `path`: launch or
-    borrow, `high_ps` the clock's high phase, `borrowed_ps` OpenSTA's)."""
+    borrow, `high_ps` the clock's high phase, `borrowed_ps` OpenSTA's;
+    `held_d`, `table_err`, `d_driver`: the latch's GATE stage alone with its D
+    held ideal).  `isolate`: the instances also run alone (None: every
+    stage; a stage not run alone has no waveform split, so the 5 % bound)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
@@ -365,16 +394,29 @@ def run_latch_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RA
     cells_file.write_text(subckt_library(list(CELLS.values())))
     lr = []
     for p in (pipes if pipes is not None else [LatchPipeline(n, n) for n in ns]):
-        lr += prepare(env, p, libs, workdir, slew, cells_file, cases)
+        lr += prepare(env, p, libs, workdir, slew, cells_file, cases, kinds, isolate)
     runs = [x.run for x in lr]
     iso = [d for r in runs for d in r.isolated.values()]
-    results = run_decks([r.deck for r in runs] + iso, executor, cache)
-    iso_results = {d.name: res for d, res in zip(iso, results[len(runs):])}
-    df = compare(env, runs, results[:len(runs)], iso_results)
+    held = [x.held_d for x in lr if x.held_d is not None]
+    results = run_decks([r.deck for r in runs] + iso + held, executor, cache)
+    res = {d.name: r for d, r in zip([r.deck for r in runs] + iso + held, results)}
+    df = compare(env, runs, [res[r.deck.name] for r in runs], res)
     info = {(x.run.pipe.top, x.run.edge, x.run.launch): x for x in lr}
-    df["path"] = [info[k].plan.kind for k in zip(df.top, df.edge, df.launch)]
-    df["high_ps"] = [info[k].high * 1e12 for k in zip(df.top, df.edge, df.launch)]
-    df["borrowed_ps"] = [info[k].borrowed * 1e12 for k in zip(df.top, df.edge, df.launch)]
+    keys = list(zip(df.top, df.edge, df.launch))
+    df["path"] = [info[k].plan.kind for k in keys]
+    df["high_ps"] = [info[k].high * 1e12 for k in keys]
+    df["borrowed_ps"] = [info[k].borrowed * 1e12 for k in keys]
+    df["latch_q"] = ["rise" if info[k].plan.latch_new else "fall" for k in keys]
+    # the latch's GATE stage alone with D held ideal: `table` = STA vs that,
+    # `d_driver` = held vs driven by its real driver (both alone)
+    df["held_d"] = np.nan
+    for i, (k, stage, kind) in enumerate(zip(keys, df.stage, df.kind)):
+        x = info[k]
+        if x.held_d is not None and stage == LATCH and kind == "stage_delay":
+            t, _ = _times(env, [("a", ""), ("b", "")], res[x.held_d.name]["path"])
+            df.loc[df.index[i], "held_d"] = (t["b"] - t["a"]) * 1e12
+    df["table_err"] = (df.sta - df.held_d) / df.held_d
+    df["d_driver"] = (df.isolated - df.held_d) / df.held_d
     df.attrs["slew"] = slew
     df.attrs["sim_time"] = sum(r.sim_time for r in results)
     return df
@@ -451,3 +493,37 @@ def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "") -> 
     if notes:
         lines += [notes, ""]
     path.write_text("\n".join(lines) + "\n")
+
+
+# --- the opening's margin -----------------------------------------------------------
+
+STUDY_FACTORS = (0.25, 0.5, 1.0, 1.5, 2.0, 2.5)
+STUDY_DESIGN = LatchPipeline(10, 10)
+
+
+def opening_study(env, libs, workdir: Path, executor=None, pipe=STUDY_DESIGN, factors=STUDY_FACTORS,
+                  slew=None) -> pd.DataFrame:
+    """The latch's stage delay (SPICE, in the whole-design deck) and the
+    whole path's STA error against SETTLE / LEAD (the opening's distance
+    from the data, in GATE->Q delays): the factor chosen is where the
+    latch's delay has settled, i.e. the latch is fully closed-then-opened
+    (launch) or fully open (borrow) as its arcs were characterised."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
+    cells_file = (workdir / "cells.spice").resolve()
+    cells_file.write_text(subckt_library(list(CELLS.values())))
+    work, v, spef = design_files(pipe, workdir)
+    pr = probe(env, pipe, libs, work, v, spef, slew)
+    runs = []
+    for kind in KINDS:
+        for f in factors:
+            sub = work / f"{kind}_{f:g}"
+            sub.mkdir(parents=True, exist_ok=True)
+            for r in timed(env, pipe, libs, sub, v, spef, slew, kind, pr.high(kind, f), cells_file, isolate=()):
+                runs.append((kind, f, r))
+    results = run_decks([r.run.deck for _, _, r in runs], executor)
+    df = pd.concat([compare(env, [r.run], [res], {}).assign(path=k, factor=f)
+                    for (k, f, r), res in zip(runs, results)], ignore_index=True)
+    df.attrs["gate_q_ps"] = pr.gate_q * env.t * 1e12
+    return df

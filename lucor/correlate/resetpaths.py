@@ -87,11 +87,13 @@ def ramp(env, node: str, t50: float, rising: bool, slew: float, name: str) -> st
     return f"V{name} {node} 0 pwl(0 {fmt(v0)} {fmt(start)} {fmt(v0)} {fmt(start + tr)} {fmt(v1)})"
 
 
-def design_netlist(pipe: Pipeline, suffix: str = "", cut: str | None = None, sep: str = "/") -> tuple:
+def design_netlist(pipe: Pipeline, suffix: str = "", cut=None, sep: str = "/") -> tuple:
     """(instance lines, parasitic lines, pin set) of the whole design, every
-    node and instance name ending in `suffix`; `cut` (a SPEF pin 'inst:PIN')
-    is left unconnected from its net (a ramp drives it instead)."""
+    node and instance name ending in `suffix`; `cut` (a SPEF pin 'inst:PIN',
+    or a tuple of them) is left unconnected from its net (a source drives it
+    instead)."""
     elems, pins = spef_rc(pipe.spef())
+    cuts = {cut} if isinstance(cut, str) else set(cut or ())
 
     def node(n):
         return "0" if n == "0" else (pin_node(n, pins, sep) + suffix).replace(":", "_")
@@ -100,12 +102,12 @@ def design_netlist(pipe: Pipeline, suffix: str = "", cut: str | None = None, sep
         lines.append(instance_line(cell, inst + suffix,
                                    {p: node(f"{inst}:{p}" if f"{inst}:{p}" in pins else net) for p, net in conns.items()}))
     par = [f"{k}{i}{suffix} {node(a)} {node(b)} {fmt(v)}" for i, (k, a, b, v) in enumerate(elems, start=1)
-           if not (k == "R" and cut in (a, b))]
+           if not (k == "R" and cuts & {a, b})]
     return lines, par, pins
 
 
 def design_deck(env, pipe: Pipeline, title: str, sources: list, nodes: list, ic: str, tstop: float,
-                cells_file: Path, cut: str | None = None) -> Deck:
+                cells_file: Path, cut=None) -> Deck:
     inst, par, _ = design_netlist(pipe, cut=cut)
     meas, echo = _measure(env, nodes)
     c = env.corner
