@@ -504,12 +504,11 @@ def cmd_playback(args):
     from .kit import read_corner
     env = make_env(read_corner(args.corner))
     work = Path("build") / args.corner / "playback"
-    names = args.designs or [f"pipe{n}" for n in pb.PIPELINES] + list(pb.REAL_DESIGNS)
+    names = args.designs or [f"pipe{n}" for n in pb.PIPELINES] + list(pb.REAL_DESIGNS) + list(pb.LATCH_PIPELINES) + list(pb.LATCH_DESIGNS)
     t0 = time.perf_counter()
 
     def design(n):
-        return pb.pipeline_design(int(n[4:])) if n.startswith("pipe") else pb.real_design(n, args.libs[0],
-                                                                                         work / "synth")
+        return pb.named_design(n, args.libs[0], work / "synth")
     with _executor(args.jobs) as ex:
         runs = pb.run_playback(env, args.libs, [design(n) for n in names], work, ex)
         cost = dict(sim_time=sum(r.sim_time for r in runs), wall=time.perf_counter() - t0)

@@ -91,6 +91,8 @@ OTHER = "min"                # also run, reported beside each miss (the capacita
 VIEWS = (PICK, OTHER)
 PIPELINES = tuple(range(2, 11))
 REAL_DESIGNS = ("counter4", "lfsr8", "alu4")
+LATCH_PIPELINES = ("lpipe5_5",)   # lucor/designs/latchpipe.py: the latch opens at the falling edge
+LATCH_DESIGNS = ("lacc4",)         # real logic with a latch stage (tests/cases/realpaths/lacc4.v)
 STUDY_DESIGNS = ("pipe2", "counter4")   # the time-step refinement study's sample
 
 
@@ -123,6 +125,23 @@ def pipeline_design(n: int) -> GateDesign:
     return GateDesign(p.top, ("clk", "d_in"), ("q_out",), insts, p.verilog(), p.spef())
 
 
+def latch_pipeline_design(before: int, after: int) -> GateDesign:
+    from ..designs.latchpipe import LatchPipeline
+    p = LatchPipeline(before, after)
+    insts = tuple((c, i, tuple(conns.items())) for c, i, conns in p.instances())
+    return GateDesign(p.top, ("clk", "d_in"), ("q_out",), insts, p.verilog(), p.spef())
+
+
+def named_design(name: str, liberty: Path, work: Path) -> GateDesign:
+    """pipe<N>, lpipe<B>_<A> (latch pipelines) or a real design synthesised onto `liberty`."""
+    m = re.fullmatch(r"lpipe(\d+)_(\d+)", name)
+    if m:
+        return latch_pipeline_design(int(m.group(1)), int(m.group(2)))
+    if re.fullmatch(r"pipe\d+", name):
+        return pipeline_design(int(name[4:]))
+    return real_design(name, liberty, work)
+
+
 def real_design(top: str, liberty: Path, work: Path) -> GateDesign:
     nl = synthesise(top, liberty, work)
     return GateDesign(nl.top, nl.inputs, nl.outputs, nl.instances, nl.verilog(), nl.spef())
@@ -134,6 +153,15 @@ class Stimulus:
     period_ns: float
     ports: tuple
     rows: tuple               # one tuple of 0/1 per clock cycle
+    # the clock's high phase (None: half the period); a design with a latch
+    # whose enable is the inverted clock opens it at the falling edge, which
+    # is then a launching event too (`falling_launch`)
+    high_ns: float | None = None
+    falling_launch: bool = False
+
+    @property
+    def high(self) -> float:
+        return self.period_ns / 2 if self.high_ns is None else self.high_ns
 
     def edge_ns(self, k: int) -> float:
         return T_EDGE_NS + k * self.period_ns
@@ -157,12 +185,15 @@ class Stimulus:
         """[(time ns, value)] of the clock after it starts low."""
         out = []
         for k in range(len(self.rows)):
-            out += [(self.edge_ns(k), 1), (self.edge_ns(k) + self.period_ns / 2, 0)]
+            out += [(self.edge_ns(k), 1), (self.edge_ns(k) + self.high, 0)]
         return out
 
     def launches(self) -> list:
-        """[(time s, 'clock'|'input')]: rising clock edges and input changes."""
+        """[(time s, 'clock'|'input'|'falling clock')]: rising clock edges,
+        input changes (and falling clock edges with `falling_launch`)."""
         out = [(self.edge_ns(k) * 1e-9, "clock") for k in range(len(self.rows))]
+        if self.falling_launch:
+            out += [((self.edge_ns(k) + self.high) * 1e-9, "falling clock") for k in range(len(self.rows))]
         out += [(t * 1e-9, "input") for t in sorted({t for p in self.ports for t, _ in self.changes(p)})]
         return sorted(out)
 
@@ -172,7 +203,7 @@ class Stimulus:
 
 
 def read_stimulus(path: Path) -> Stimulus:
-    period, ports, rows = None, None, []
+    period, ports, rows, high, falling = None, None, [], None, False
     for n, line in enumerate(Path(path).read_text().splitlines(), start=1):
         s = line.split("#")[0].split()
         if not s:
@@ -181,13 +212,20 @@ def read_stimulus(path: Path) -> Stimulus:
             period = float(s[1])
         elif s[0] == "ports":
             ports = tuple(s[1:])
+        elif s[0] == "high_ns":
+            high = float(s[1])
+        elif s[0] == "falling_launch":
+            falling = s[1:] == ["1"]
         else:
             if ports is None or len(s) != len(ports) or any(x not in "01" for x in s):
                 raise PlaybackError(f"{path}:{n}: a row of {len(ports or ())} bits (0/1) expected, got {line!r}")
             rows.append(tuple(int(x) for x in s))
     if period is None or not ports or len(rows) < 2:
         raise PlaybackError(f"{path}: needs period_ns, ports and at least two rows")
-    st = Stimulus(Path(path).stem, period, ports, tuple(rows))
+    st = Stimulus(Path(path).stem, period, ports, tuple(rows), high, falling)
+    if high is not None and not 0 < high <= period / 2:
+        raise PlaybackError(f"{path}: high_ns {high:g} outside (0, {period / 2:g}]: the data inputs change while "
+                            f"the clock is low, from {INPUT_START_NS:g} ns after half the period")
     room = int((period / 2 - INPUT_START_NS - INPUT_MARGIN_NS) // INPUT_SLOT_NS) + 1
     for k in range(1, len(rows)):
         if len(st.slots(k)) > room:
