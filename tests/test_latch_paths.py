@@ -127,3 +127,47 @@ def test_latch_gate_table_against_held_d(latch):
     record("latch GATE->Q in situ, D held: STA vs SPICE", g.table_err, "5%")
     assert g.table_err.abs().max() <= STAGE_TOL
     assert (g.d_driver > 0).all()        # a real driver only slows the latch's write
+
+
+def test_playback_stimulus_with_a_high_phase(tmp_path):
+    """The latch designs' playback stimuli: the clock falls `high_ns` after
+    each rising edge and that edge is a launching event; inputs still change
+    while the clock is low; a high phase past half the period is refused."""
+    from lucor.correlate.playback import STIMULI, PlaybackError, read_stimulus
+    st = read_stimulus(STIMULI / "lpipe5_5.stim")
+    assert st.high == 2.0 and st.falling_launch
+    clk = st.clock()
+    assert [t for t, v in clk if v == 0][:2] == [st.edge_ns(0) + 2.0, st.edge_ns(1) + 2.0]
+    falls = [t for t, k in st.launches() if k == "falling clock"]
+    assert falls == [(st.edge_ns(k) + 2.0) * 1e-9 for k in range(len(st.rows))]
+    for t, _ in st.changes("d_in"):           # after the falling edge, before the next rising one
+        k = max(i for i in range(len(st.rows)) if st.edge_ns(i) < t)
+        assert st.edge_ns(k) + st.high < t < st.edge_ns(k + 1)
+    assert not read_stimulus(STIMULI / "pipe.stim").falling_launch
+    bad = tmp_path / "bad.stim"
+    bad.write_text("period_ns 6\nhigh_ns 4\nports d_in\n0\n1\n")
+    with pytest.raises(PlaybackError, match="high_ns 4 outside"):
+        read_stimulus(bad)
+
+
+@pytest.fixture(scope="module")
+def playback(characterised, executor, tmp_path_factory):
+    from lucor.correlate import playback as pb
+    env, _, _, merged = characterised
+    return pb.run_playback(env, [merged], [pb.latch_pipeline_design(5, 5)], tmp_path_factory.mktemp("lplay"),
+                           executor)
+
+
+def test_latch_pipeline_playback_within_10_percent(playback):
+    """lpipe5_5 played back (Icarus, OpenSTA's SDF) against ngspice: every
+    transition within 10 % of SPICE from its launching event -- the latch's Q
+    and the inverters after it from the falling clock edge (GATE->Q) -- and
+    no pulse either simulation alone makes."""
+    from lucor.correlate.playback import FLOOR_PS, REL_TOL, figures, passes
+    (r,) = playback
+    f = figures(r)
+    print(f"{r.top}: {f.transitions} transitions, worst {100 * f.worst:+.2f} %, ngspice {r.sim_time:.1f} s")
+    kinds = {t.launch_kind for t in r.transitions if t.net == "m"}
+    assert kinds == {"falling clock"}, kinds
+    record("verilog playback lpipe5_5", [t.relative for t in r.transitions], f"{100 * REL_TOL:g} % ({FLOOR_PS:g} ps)")
+    assert not r.mismatches and all(passes(t) for t in r.transitions)
