@@ -440,12 +440,13 @@ def cmd_resetpaths(args):
 
 def cmd_latchpaths(args):
     from .characterise.flow import make_env
-    from .correlate.latchpaths import run_latch_paths, summary, write_report
+    from .correlate.latchpaths import opening_study, run_latch_paths, summary, write_report
     from .kit import read_corner
     env = make_env(read_corner(args.corner))
     with _executor(args.jobs) as ex:
         df = run_latch_paths(env, args.libs, Path("build") / args.corner / "latchpaths", ex)
-    write_report(df, Path(args.report), args.corner)
+        study = opening_study(env, args.libs, Path("build") / args.corner / "latchpaths" / "study", ex)
+    write_report(df, Path(args.report), args.corner, study=study)
     df.to_csv(Path("build") / args.corner / "latchpaths" / "latchpaths.csv", index=False)   # every value
     print(summary(df).to_string(index=False))
     print(f"report {args.report}")

@@ -436,7 +436,22 @@ def _pct(v) -> str:
     return "" if pd.isna(v) else f"{100 * v:+.2f}%"
 
 
-def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "") -> None:
+def study_table(st: pd.DataFrame) -> pd.DataFrame:
+    """The opening study per kind, edge and factor: the latch's stage delay
+    in SPICE and its move from the largest factor's, and the arrival error."""
+    lat = st[(st.kind == "stage_delay") & (st.stage == LATCH)]
+    arr = st[st.kind == "path_arrival"].set_index(["path", "edge", "factor"])
+    rows = []
+    for (kind, edge), g in lat.groupby(["path", "edge"], sort=False):
+        ref = g.sort_values("factor").spice.iloc[-1]
+        for r in g.sort_values("factor").itertuples():
+            rows.append(dict(path=kind, edge=edge, factor=r.factor, latch_spice_ps=r.spice,
+                             move_ps=r.spice - ref, latch_err=_pct(r.err),
+                             arrival_err=_pct(arr.loc[(kind, edge, r.factor), "err"])))
+    return pd.DataFrame(rows)
+
+
+def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "", study=None) -> None:
     from .paths import PATH_TOL, STAGE_TOL, WAVE_DELAY_TOL
     from .report import md_table
     path = Path(path)
@@ -446,10 +461,12 @@ def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "") -> 
         summ[c] = summ[c].map(lambda v: f"{100 * v:.2f}%")
     arr = df[df.kind == "path_arrival"][["top", "path", "edge", "high_ps", "borrowed_ps", "sta", "spice", "err"]]
     arr = arr.assign(err=arr.err.map(_pct))
-    lat = df[(df.stage == LATCH) & (df.kind != "path_arrival")][
-        ["top", "path", "edge", "kind", "sta", "spice", "isolated", "err", "iso_err", "waveform"]].copy()
-    for c in ("err", "iso_err", "waveform"):
+    lat = df[(df.stage == LATCH) & (df.kind == "stage_delay")][
+        ["top", "path", "latch_q", "sta", "spice", "isolated", "held_d", "err", "iso_err", "waveform", "table_err",
+         "d_driver"]].copy()
+    for c in ("err", "iso_err", "waveform", "table_err", "d_driver"):
         lat[c] = lat[c].map(_pct)
+    lat_slew = df[(df.stage == LATCH) & (df.kind == "stage_slew")]
     bad = df[~df.ok & df.gated][["top", "path", "edge", "kind", "stage", "sta", "spice", "isolated", "err",
                                  "waveform"]].copy()
     for c in ("err", "waveform"):
@@ -484,12 +501,30 @@ def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "") -> 
         "tests/unmet.toml, as the pipelines').", "",
         md_table(summ), "",
         "## Whole paths (ps)", "", md_table(arr), "",
-        "## The latch's stage (GATE->Q on launch paths, D->Q on borrow paths)", "", md_table(lat), "",
+        "## The latch's stage (GATE->Q on launch paths, D->Q on borrow paths)", "",
+        "Stage delay (ps), `latch_q` the latch's output edge. `isolated`: the latch alone in the design, its input "
+        "pin (GATE or D) on the header's ramp at OpenSTA's transition; `held_d` (GATE only): the same with its D "
+        "pin cut from its net and held by an ideal source at the new value, as the GATE->Q arc was characterised. "
+        "`table_err` = STA vs held_d (the table's own error in situ), `d_driver` = isolated vs held_d: what the real "
+        "D driver adds when the opening enable connects it, through the input transmission gate, to the storage "
+        "node holding the old value -- a load on D's driver that no NLDM arc or pin capacitance carries.", "",
+        md_table(lat), "",
+        f"The latch's output transition: worst {100 * lat_slew.err.abs().max():.2f} % over {len(lat_slew)} "
+        f"(in path), {100 * lat_slew.iso_err.abs().max():.2f} % alone.", "",
         "## Stage delays and arrivals outside their bound", "",
         md_table(bad) if len(bad) else "(none)", "",
         f"Stage transitions outside {100 * STAGE_TOL:.0f} %: {int((~slews.ok).sum())} of {len(slews)}.", "",
         f"ngspice analysis: {df.attrs.get('sim_time', 0):.0f} s.", "",
     ]
+    if study is not None:
+        lines += [
+            f"## When the latch opens (SETTLE = {SETTLE:g}, LEAD = {LEAD:g})", "",
+            f"{STUDY_DESIGN.top}, the clock's high phase set with other factors (in units of OpenSTA's GATE->Q "
+            f"delay, {study.attrs.get('gate_q_ps', float('nan')):.1f} ps): the latch's stage delay in SPICE "
+            "(`move_ps` from the largest factor's) and OpenSTA's errors. The factor used is where the latch's delay "
+            "has settled: the latch wholly open before the data (borrow) as D->Q was characterised, the data "
+            "settled before the opening (launch).", "",
+            md_table(study_table(study)), ""]
     if notes:
         lines += [notes, ""]
     path.write_text("\n".join(lines) + "\n")

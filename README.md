@@ -53,7 +53,7 @@ its own grid point (the cached flow, cheap when warm); a hand-edited library fai
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
 `make lvf`: the libraries with their variation tables at tt, ss and ff and reports/lvf-tables.md.
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`, `make latch`,
-`make paths`, `make resetpaths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make lvf-check` (LVF_LIB=...), `make power`,
+`make paths`, `make resetpaths`, `make latchpaths`, `make realpaths`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make lvf-check` (LVF_LIB=...), `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
 `build/<corner>/lucor_<corner>.v` and their playback, `reports/verilog.md`), `make trim-audit`; `make bench`;
 `make release` (refuses while
@@ -494,8 +494,7 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   transparent/opaque sequence against the `latch` entry, and annotated by OpenSTA's SDF of a one-latch
   design (`IOPATH D Q`, `IOPATH GATE Q` onto the edge path; OpenSTA writes SETUP/HOLD against `negedge
   GATE` and WIDTH `posedge GATE`, which Icarus does not annotate): Q's events at the IOPATH delays to
-  1 fs (`tests/test_verilog.py`, no ngspice). The latch sits on no pipeline or real design, so the
-  playback against ngspice does not cover it.
+  1 fs (`tests/test_verilog.py`, no ngspice). On paths and in the playback: its own section below.
 
 Cost (tt, fresh cache, `scripts/latch_ci_cost.py`, ngspice analysis time): characterisation 503 decks,
 319 s (GATE->Q tables ~110 s, D->Q 7x7 61 s and its fit training 57 s, setup/hold 45 s, the rest
@@ -567,6 +566,57 @@ D) and the release checks. Same bounds as the pipelines.
   clock-high clear arc (10 decks, 25.7 s); on-grid of both clear arcs (6 decks, 30 s); the new
   convergence families of the CI sample (128 decks, 99.1 s): 342 s in all.
 
+## The latch on paths (`lucor/designs/latchpipe.py`, `lucor/correlate/latchpaths.py`)
+
+Latch pipelines `lpipe<N>_<N>` (N = 5..10; Verilog + SPEF in `tests/cases/`, generated; the
+pipelines' SPEF rule, `design.star_spef`): DFF -> N FO-2 inverters -> `lucor_dlxtp_1` -> N FO-2
+inverters -> DFF, one clock, the latch's enable the clock through an INV x1 (`clkb`: transparent
+while the clock is low -- the positive-level latch used as a negative one, as Yosys's dfflibmap maps
+`$_DLATCH_N_`). The clock's high phase W (period 10 ns) sets when the latch opens against the data the
+launching flip-flop sends at the rising edge, from OpenSTA's own arrivals at a probe run
+(`latchpaths.tcl`): **launch** -- the latch opens `SETTLE` = 1 x its GATE->Q delay after the later D
+edge has arrived, so it launches the path (clock falling -> clock inverter -> GATE->Q -> N inverters
+-> D; OpenSTA: startpoint the latch, clock `clk'`); **borrow** -- it opens `LEAD` = 1 x GATE->Q before
+the earlier D edge, so the data passes through the open latch (clock rising -> CLK->Q -> N inverters
+-> D->Q -> N inverters -> D): OpenSTA's latch check borrows the time at D ("time borrowed from
+endpoint", 141.7 / 158.0 / 169.6 ps here) and gives it to the path out of the latch ("time given to
+startpoint"), whose arrival is then the whole path's from the rising edge (checked: continuous with
+the path into D to 1e-6 ns, and launched at the opening edge). Each high phase passes OpenSTA's
+`report_check_types -min_pulse_width` (the run fails otherwise: N = 3 gave 103 ps against the
+flip-flops' 150 ps at tt). SETTLE and LEAD by a measured study (lpipe10_10, 0.25..2.5 x GATE->Q,
+`reports/latchpaths.md`): the latch's SPICE delay settles by 1 x (borrow: D->Q +17.1 / +3.2 ps at
+0.25 x, +1.03 / +0.10 at 0.5 x, <= 0.02 ps from 1 x on; launch: GATE->Q <= 0.37 ps at 0.25 x, <= 0.02
+ps from 1 x on).
+
+- **SPICE side**: OpenSTA 3.1's `write_path_spice` cannot export either path (measured on
+  lpipe4_2): on the borrow path it crashes (SIGSEGV, an empty deck); on the launch path its deck's
+  clock starts low (the latch transparent at the operating point) and the latch's D is a constant at
+  the new value, so Q holds the new value from the start and never makes the edge. Lucor's
+  whole-design deck (`design_path.sp`, as the reset pipelines' clear path: every instance, the SPEF's
+  RC, the check settings, the same `.meas` lines): clock low at the operating point (the latch
+  transparent, holding the old value through its D), rising then falling W later, the flip-flops'
+  slave nodes set by `.ic`; each stage also alone (its input pin cut from its net, the header's ramp
+  at OpenSTA's transition, clock held low; for the clock inverter and GATE the latch opaque, `.ic` on
+  its S). Refinement study (`make convergence`, family "latch pipeline paths (lpipe5_5)", not in
+  the CI sample; run on its own here): 1120 movements under the seven refinements, worst 0.78 of the
+  budget (step/4, a slew at u_b1/A, 0.157 %), every arrival <= 0.10 (0.020 %), none over.
+- **Measured at tt** (`make latchpaths`, `reports/latchpaths.md`; 6 designs x 2 kinds x 2 edges,
+  366 decks, 1359 s of ngspice): whole-path arrival worst -4.94 %, median 3.99 % (launch) and
+  -3.35 % / 2.74 % (borrow), bound 10 %, every one STA-early; stage delays: every inverter within its
+  bound (5 %, 10 % with the waveform reason), the latch's D->Q -6.0 / -8.1 % (alone on the ramp +1.56 /
+  +1.44 %: the waveform, +8.0 / +10.3 %, in the 10 % bound), GATE->Q with Q falling -4.66 %, with Q
+  rising **-10.17 %** (outside its 5 % bound, a row of `tests/unmet.toml`). The split: with the
+  latch's D pin held by an ideal source (as the arc was characterised) GATE->Q in situ is within
+  +1.07 / +0.82 % of the table; with D driven by its real INV x1 it is +11.7 % (Q rising) / +5.1 %
+  slower: the opening enable connects D's driver, through the input transmission gate, to the storage
+  node holding the old value, and the driver must flip it -- a load on D's driver no NLDM arc or pin
+  capacitance carries. The cause is the cell's unbuffered D (the kit's dlxtp buffers D before the
+  gate); the latch's stage transitions within 2.1 %; inverter stage transitions as the pipelines'
+  (252 of 318 outside 5 %, a row).
+- `tests/test_latch_paths.py` (CI): lpipe5_5, both kinds and both edges, the latch stage alone and
+  with D held (14 decks), the pure checks (generator, path plans, OpenSTA's latch reports in
+  `tests/fixtures/opensta/latch_*`) and lpipe5_5's playback (one deck).
+
 ## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 
 Designs of our own (`tests/cases/realpaths/`: 4-bit counter with enable and synchronous clear,
@@ -637,6 +687,22 @@ other does not (a gate whose two inputs move in opposite directions within its d
 rows of `tests/unmet.toml`. `tests/test_playback.py` runs pipe2, pipe6 and counter4 (3 decks, 40..60 s of ngspice by
 the host's load, ~45 s wall on 3 workers); `make verilog` all twelve designs (580..700 s of
 ngspice).
+
+With the latch (`make verilog` adds them): **lpipe5_5** (the latch pipeline, `lucor/designs/latchpipe.py`)
+and **lacc4** (`tests/cases/realpaths/lacc4.v`: a 4-bit register plus a 4-bit input into four latches
+transparent while the clock is low -- Yosys's `$_DLATCH_N_`, mapped by dfflibmap onto `lucor_dlxtp_1`
+with an INV x1 on each enable -- XORed with itself rotated back into the register; 63 cells). A latch
+whose enable is the inverted clock opens at the falling edge, so their stimuli set the clock's high phase
+(`high_ns 2` of a 6 ns period: the rising edge's data settles at the latches' D before they open) and make
+the falling edge a launching event (`falling_launch 1`; a high phase past half the period is refused: the
+data inputs change while the clock is low, 1.4 ns after the falling edge here); in lacc4 the inputs then
+change while the latches are transparent (D->Q). Measured at tt: lpipe5_5 105 transitions, worst
+-7.00 %, median 1.66 %, none outside (its latch output `m` launched by the falling edge); lacc4 543
+transitions, median 2.74 %, 22 outside, every one late (+10.2..+19.6 %) and none a latch's output: the
+max view's capacitance-range high ends as in the other real designs (the min view of the same
+transitions -20.9..+8.2 %, SPICE between the views at 16), and 3 Icarus-only pulses (97.8..154.8 ps on
+n57..n59, an XOR's two inputs moving within its delay) -- rows. `tests/test_latch_paths.py` plays
+lpipe5_5 back in CI (one deck, ~10 s of ngspice).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
