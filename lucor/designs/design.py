@@ -102,20 +102,26 @@ class Pipeline:
         wires += [RESET_NET] if self.reset == "tie" else []
         ins, outs = self.ports()
         reset = {"tie": f", {RESET_NET} tied high by {TIE_CELL}", "port": f", {RESET_NET} from a port"}
-        lines = [f"// Lucor pipeline: {self.dff} -> {self.n} x {self.inv} (fan-out 2) -> {self.dff}"
-                 + reset.get(self.reset, ""),
-                 f"module {self.top} ({', '.join(ins + outs)});",
-                 f"  input {', '.join(ins)};", f"  output {', '.join(outs)};",
-                 f"  wire {', '.join(wires)};"]
-        for cell, name, conns in self.instances():
-            dummy = "     // dummy load" if name.startswith("u_d") else ""
-            lines.append(f"  {cell} {name} ({', '.join(f'.{p}({n})' for p, n in conns.items())});{dummy}")
-        lines += ["endmodule", ""]
-        return "\n".join(lines)
+        return structural_verilog(f"Lucor pipeline: {self.dff} -> {self.n} x {self.inv} (fan-out 2) -> {self.dff}"
+                                  + reset.get(self.reset, ""), self.top, (ins, outs), wires, self.instances())
 
     def spef(self) -> str:
         return star_spef(self.top, "lucor.designs.design", self.ports(), self.nets(),
                          {inst: cell for cell, inst, _ in self.instances()})
+
+
+def structural_verilog(comment: str, top: str, ports: tuple, wires: list, instances: list) -> str:
+    """The Verilog netlist of a generated design: `ports` (inputs, outputs),
+    `instances` [(cell, inst, {pin: net})]; a `u_d*` instance is marked a
+    dummy load."""
+    ins, outs = ports
+    lines = [f"// {comment}", f"module {top} ({', '.join(ins + outs)});",
+             f"  input {', '.join(ins)};", f"  output {', '.join(outs)};", f"  wire {', '.join(wires)};"]
+    for cell, name, conns in instances:
+        dummy = "     // dummy load" if name.startswith("u_d") else ""
+        lines.append(f"  {cell} {name} ({', '.join(f'.{p}({n})' for p, n in conns.items())});{dummy}")
+    lines += ["endmodule", ""]
+    return "\n".join(lines)
 
 
 def star_spef(top: str, program: str, ports: tuple, nets: dict, cells: dict) -> str:

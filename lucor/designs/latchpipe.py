@@ -17,7 +17,7 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 from ..cells.table import get_cell, instance_line
-from .design import DesignError, star_spef
+from .design import DesignError, star_spef, structural_verilog
 
 LATCH = "lucor_dlxtp_1"
 CLOCK_INV = "lucor_inv_1"
@@ -109,17 +109,10 @@ class LatchPipeline:
         wires = (["clkb", "n0"] + [f"a{k}" for k in range(1, self.before + 1)] + ["m"]
                  + [f"b{k}" for k in range(1, self.after + 1)]
                  + [f"dma{k}" for k in range(1, self.before + 1)] + [f"dmb{k}" for k in range(1, self.after + 1)])
-        ins, outs = self.ports()
-        lines = [f"// Lucor latch pipeline: {self.dff} -> {self.before} x {self.inv} (fan-out 2) -> {self.latch} "
-                 f"(enable: the clock inverted by {CLOCK_INV}) -> {self.after} x {self.inv} (fan-out 2) -> {self.dff}",
-                 f"module {self.top} ({', '.join(ins + outs)});",
-                 f"  input {', '.join(ins)};", f"  output {', '.join(outs)};",
-                 f"  wire {', '.join(wires)};"]
-        for cell, name, conns in self.instances():
-            dummy = "     // dummy load" if name.startswith("u_d") else ""
-            lines.append(f"  {cell} {name} ({', '.join(f'.{p}({n})' for p, n in conns.items())});{dummy}")
-        lines += ["endmodule", ""]
-        return "\n".join(lines)
+        return structural_verilog(
+            f"Lucor latch pipeline: {self.dff} -> {self.before} x {self.inv} (fan-out 2) -> {self.latch} (enable: "
+            f"the clock inverted by {CLOCK_INV}) -> {self.after} x {self.inv} (fan-out 2) -> {self.dff}",
+            self.top, self.ports(), wires, self.instances())
 
     def spef(self) -> str:
         return star_spef(self.top, "lucor.designs.latchpipe", self.ports(), self.nets(),
