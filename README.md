@@ -614,8 +614,9 @@ ps from 1 x on).
   gate); the latch's stage transitions within 2.1 %; inverter stage transitions as the pipelines'
   (252 of 318 outside 5 %, a row).
 - `tests/test_latch_paths.py` (CI): lpipe5_5, both kinds and both edges, the latch stage alone and
-  with D held (14 decks), the pure checks (generator, path plans, OpenSTA's latch reports in
-  `tests/fixtures/opensta/latch_*`) and lpipe5_5's playback (one deck).
+  with D held (10 decks, 34.1 s of ngspice on a fresh cache), lpipe5_5's playback (one deck, 11.2 s),
+  and the pure checks (generator, path plans, OpenSTA's latch reports in
+  `tests/fixtures/opensta/latch_*`, the playback stimulus with a high phase): ~45 s added to `make test`.
 
 ## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 
@@ -702,7 +703,7 @@ transitions, median 2.74 %, 22 outside, every one late (+10.2..+19.6 %) and none
 max view's capacitance-range high ends as in the other real designs (the min view of the same
 transitions -20.9..+8.2 %, SPICE between the views at 16), and 3 Icarus-only pulses (97.8..154.8 ps on
 n57..n59, an XOR's two inputs moving within its delay) -- rows. `tests/test_latch_paths.py` plays
-lpipe5_5 back in CI (one deck, ~10 s of ngspice).
+lpipe5_5 back in CI (one deck, 11.2 s of ngspice on a fresh cache).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
