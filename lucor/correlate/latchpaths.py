@@ -19,11 +19,12 @@ launching flip-flop sends at the rising edge:
   from the rising edge.
 
 Both edges at the capturing D.  OpenSTA 3.1's write_path_spice cannot
-export either (measured, lpipe4_2 over the tt library): on the borrow path
+export either (measured, lpipe5_5 over the tt library): on the borrow path
 it crashes (SIGSEGV, an empty deck); on the launch path it writes a deck
 whose clock starts low (the latch transparent from the operating point) and
 whose latch D is a constant at the new value, so Q holds the new value
-from the start and never makes the path's edge.  The SPICE side is Lucor's
+from the start and never makes the path's edge (ngspice, 12 ns, both
+edges: Q within 1.6 mV of D's rail).  The SPICE side is Lucor's
 deck of the whole design (templates/design_path.sp, as the reset pipelines'
 clear path: every instance, the SPEF's RC, the check settings), with the
 same `.meas` lines and bounds (paths.compare); each inverter stage and the
@@ -487,10 +488,11 @@ def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "", stu
         "borrowed from endpoint`, column `borrowed_ps`) and gives it to the path out of it (`time given to "
         "startpoint`), whose arrival is then the whole path's from the rising edge. OpenSTA's min_pulse_width "
         "check of every clock pin passes at every high phase used (it fails the run otherwise).", "",
-        "OpenSTA 3.1's `write_path_spice` cannot export these paths (measured on lpipe4_2): on the borrow path it "
-        "crashes (SIGSEGV, an empty deck); on the launch path it writes a deck whose clock starts low, so the latch "
-        "is transparent at the operating point, with the latch's D a constant at the new value: Q holds the new "
-        "value from the start and never makes the path's edge. The SPICE side is Lucor's deck of the whole design "
+        "OpenSTA 3.1's `write_path_spice` cannot export these paths (measured on lpipe5_5 at tt): on the borrow path "
+        "it crashes (SIGSEGV, an empty deck); on the launch path it writes a deck whose clock starts low, so the "
+        "latch is transparent at the operating point, with the latch's D a constant at the new value: Q holds the "
+        "new value from the start and never makes the path's edge (run in ngspice for 12 ns, both edges: Q within "
+        "1.6 mV of D's rail). The SPICE side is Lucor's deck of the whole design "
         "(`templates/design_path.sp`, as the reset pipelines' clear path: every instance, the SPEF's RC, the check "
         "settings), the same `.meas` lines; each stage also alone (`isolated`: its input pin cut from its net, the "
         "header's ramp at OpenSTA's input transition; for the clock inverter and GATE the latch opaque until the "

@@ -589,9 +589,10 @@ flip-flops' 150 ps at tt). SETTLE and LEAD by a measured study (lpipe10_10, 0.25
 ps from 1 x on).
 
 - **SPICE side**: OpenSTA 3.1's `write_path_spice` cannot export either path (measured on
-  lpipe4_2): on the borrow path it crashes (SIGSEGV, an empty deck); on the launch path its deck's
-  clock starts low (the latch transparent at the operating point) and the latch's D is a constant at
-  the new value, so Q holds the new value from the start and never makes the edge. Lucor's
+  lpipe5_5 over the tt library): on the borrow path it crashes (SIGSEGV, an empty deck); on the launch
+  path its deck's clock starts low (the latch transparent at the operating point) and the latch's D is
+  a constant at the new value, so Q holds the new value from the start (run in ngspice for 12 ns, both
+  edges: Q within 1.6 mV of D's rail, the capturing D never moves). Lucor's
   whole-design deck (`design_path.sp`, as the reset pipelines' clear path: every instance, the SPEF's
   RC, the check settings, the same `.meas` lines): clock low at the operating point (the latch
   transparent, holding the old value through its D), rising then falling W later, the flip-flops'
