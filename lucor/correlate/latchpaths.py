@@ -527,6 +527,14 @@ def write_report(df: pd.DataFrame, path: Path, corner: str, notes: str = "", stu
             "has settled: the latch wholly open before the data (borrow) as D->Q was characterised, the data "
             "settled before the opening (launch).", "",
             md_table(study_table(study)), ""]
+        for kind, f, msg in study.attrs.get("not_borrowed", []):
+            why = ("the clock's high phase falls under the flip-flops' min_pulse_width" if "min_pulse_width" in msg
+                   else "OpenSTA's worst path to the capturing D is not the borrowed one: with the data that close "
+                        "behind the opening, the path the latch launches (GATE->Q from the opening) arrives later "
+                        "than D->Q, and OpenSTA times the later of the two")
+            lines += [f"- {kind} at {f:g} x: not run -- {why} (`{msg}`)."]
+        if study.attrs.get("not_borrowed"):
+            lines.append("")
     if notes:
         lines += [notes, ""]
     path.write_text("\n".join(lines) + "\n")
@@ -552,15 +560,24 @@ def opening_study(env, libs, workdir: Path, executor=None, pipe=STUDY_DESIGN, fa
     cells_file.write_text(subckt_library(list(CELLS.values())))
     work, v, spef = design_files(pipe, workdir)
     pr = probe(env, pipe, libs, work, v, spef, slew)
-    runs = []
+    runs, not_borrowed = [], []
     for kind in KINDS:
         for f in factors:
             sub = work / f"{kind}_{f:g}"
             sub.mkdir(parents=True, exist_ok=True)
-            for r in timed(env, pipe, libs, sub, v, spef, slew, kind, pr.high(kind, f), cells_file, isolate=()):
-                runs.append((kind, f, r))
+            try:
+                got = timed(env, pipe, libs, sub, v, spef, slew, kind, pr.high(kind, f), cells_file, isolate=())
+            except (LatchPathError, DesignError) as e:
+                # the data so close behind the opening that OpenSTA's worst path
+                # to the capturing D is the one the latch launches (GATE->Q), not
+                # the borrowed one; or a high phase under the flip-flops'
+                # min_pulse_width: recorded, not run
+                not_borrowed.append((kind, f, str(e).splitlines()[0]))
+                continue
+            runs += [(kind, f, r) for r in got]
     results = run_decks([r.run.deck for _, _, r in runs], executor)
     df = pd.concat([compare(env, [r.run], [res], {}).assign(path=k, factor=f)
                     for (k, f, r), res in zip(runs, results)], ignore_index=True)
     df.attrs["gate_q_ps"] = pr.gate_q * env.t * 1e12
+    df.attrs["not_borrowed"] = not_borrowed
     return df
