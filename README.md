@@ -614,6 +614,13 @@ ps from 1 x on).
   capacitance carries. The cause is the cell's unbuffered D (the kit's dlxtp buffers D before the
   gate); the latch's stage transitions within 2.1 %; inverter stage transitions as the pipelines'
   (252 of 318 outside 5 %, a row).
+- **At ss_100C_1v60** (`reports/latchpaths_ss_100C_1v60.md`, the grid's centre 0.224 ns; SETTLE/LEAD's
+  plateau holds from 1 x there too): arrival worst -6.30 % / median 5.13 % (launch), -5.54 % / 4.82 %
+  (borrow), bound 10 %. Stage delays 129 of 318 outside their bound (a row with its split): the FO-2
+  inverters -10.6..-11.0 % (alone on the ramp +5.4 %, the real waveform +18 %: the pipelines' at ss),
+  the clock inverter +7.0 % (its table +3.8 % against it alone with OpenSTA's Ceff, the GATE pin as
+  receiver +3.1 %), GATE->Q -10.23 / -5.06 % (D held: +0.80 / +0.69 %; the D driver +11.9 / +5.9 %),
+  D->Q with Q rising -11.37 % (alone +1.20 %, the waveform +14.2 %).
 - `tests/test_latch_paths.py` (CI): lpipe5_5, both kinds and both edges, the latch stage alone and
   with D held (10 decks, 34.1 s of ngspice on a fresh cache), lpipe5_5's playback (one deck, 11.2 s),
   and the pure checks (generator, path plans, OpenSTA's latch reports in
