@@ -86,7 +86,7 @@ lucor/
                    from CellData), merge (checked against the corner), read (line-numbered)
   reference/       the independent SPICE family the checks use (own decks and measurement; pulse.py:
                    pulse, release and latch transients; op.py: a latch's operating points per state)
-  designs/         generated test designs: pipelines, leakage block, rings, real-logic netlists
+  designs/         generated test designs: pipelines, latch pipelines, leakage block, rings, real-logic netlists
   verilog/         Verilog cell models from the cell table (models, the Liberty-expression
                    translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
                    events and their matching; templates/ (the playback testbench)
@@ -711,7 +711,12 @@ transitions, median 2.74 %, 22 outside, every one late (+10.2..+19.6 %) and none
 max view's capacitance-range high ends as in the other real designs (the min view of the same
 transitions -20.9..+8.2 %, SPICE between the views at 16), and 3 Icarus-only pulses (97.8..154.8 ps on
 n57..n59, an XOR's two inputs moving within its delay) -- rows. `tests/test_latch_paths.py` plays
-lpipe5_5 back in CI (one deck, 11.2 s of ngspice on a fresh cache).
+lpipe5_5 back in CI (one deck, 11.2 s of ngspice on a fresh cache). At ss_100C_1v60 (run once, not in
+`make verilog`: `lucor.cli playback --corner ss_100C_1v60 --designs lpipe5_5 lacc4`): lpipe5_5 105
+transitions, worst +6.97 %, none outside; lacc4 15 of 543 outside, one of them early (-42.6 %: n53 falls
+7.1 ps after an input change in Icarus, 12.3 ps in SPICE -- at ss the input cone is longer than the
+stimulus's 0.8 ns slot, so that transition belongs to the input change before; the stimulus is sized
+for tt).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
