@@ -713,10 +713,10 @@ transitions -20.9..+8.2 %, SPICE between the views at 16), and 3 Icarus-only pul
 n57..n59, an XOR's two inputs moving within its delay) -- rows. `tests/test_latch_paths.py` plays
 lpipe5_5 back in CI (one deck, 11.2 s of ngspice on a fresh cache). At ss_100C_1v60 (run once, not in
 `make verilog`: `lucor.cli playback --corner ss_100C_1v60 --designs lpipe5_5 lacc4`): lpipe5_5 105
-transitions, worst +6.97 %, none outside; lacc4 15 of 543 outside, one of them early (-42.6 %: n53 falls
-7.1 ps after an input change in Icarus, 12.3 ps in SPICE -- at ss the input cone is longer than the
-stimulus's 0.8 ns slot, so that transition belongs to the input change before; the stimulus is sized
-for tt).
+transitions, worst +6.97 %, none outside; lacc4 15 of 543 outside, one of them early (-42.6 %: n53, a
+NOR2 of two latch outputs, falls 7.1 ps after an input change in Icarus and 12.3 ps in SPICE, while any
+input reaches it only through the adder and D->Q: at ss the input cone outlasts the stimulus's 0.8 ns
+slot, so the transition is the previous input change's; the stimulus is sized for tt).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
