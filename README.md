@@ -721,7 +721,9 @@ lpipe5_5 back in CI (one deck, 11.2 s of ngspice on a fresh cache). At ss_100C_1
 transitions, worst +6.97 %, none outside; lacc4 15 of 543 outside, one of them early (-42.6 %: n53, a
 NOR2 of two latch outputs, falls 7.1 ps after an input change in Icarus and 12.3 ps in SPICE, while any
 input reaches it only through the adder and D->Q: at ss the input cone outlasts the stimulus's 0.8 ns
-slot, so the transition is the previous input change's; the stimulus is sized for tt).
+slot, so the transition is the previous input change's; the stimulus is sized for tt). At ff_n40C_1v95:
+lpipe5_5 worst -5.95 %, none outside; lacc4 25 of 541 outside, every one late (+10.0..+24.2 %), and 4
+pulse windows (rows).
 
 ## Block leakage, rings, Monte Carlo, shipped tables
 
