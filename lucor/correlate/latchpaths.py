@@ -61,7 +61,10 @@ CLOCK_PERIOD_NS = 10.0           # the capturing edge is never reached in the de
 # When the latch opens (its GATE pin's 50 % point, OpenSTA's arrival) against
 # the data's arrival at its D, in units of the latch's GATE->Q delay (OpenSTA's,
 # at the probe): launch -- SETTLE after the later D edge; borrow -- LEAD before
-# the earlier.  Measured (lpipe4 at tt, the whole-design deck): see LEAD_STUDY.
+# the earlier.  Measured (opening_study: lpipe10_10, 0.25..2.5 x, the whole-design
+# deck; reports/latchpaths*.md): the latch's SPICE delay has settled from 1 x on
+# -- within 0.03 ps of 2.5 x's at tt, ss and ff, while at 0.25 x the borrowed D->Q
+# is 17.1 ps (tt) slower, the latch not yet wholly open.
 SETTLE = 1.0
 LEAD = 1.0
 LATCH = "u_m"

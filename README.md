@@ -621,7 +621,7 @@ ps from 1 x on).
   the clock inverter +7.0 % (its table +3.8 % against it alone with OpenSTA's Ceff, the GATE pin as
   receiver +3.1 %), GATE->Q -10.23 / -5.06 % (D held: +0.80 / +0.69 %; the D driver +11.9 / +5.9 %),
   D->Q with Q rising -11.37 % (alone +1.20 %, the waveform +14.2 %).
-- **At ff_n40C_1v95** (`reports/latchpaths_ff_n40C_1v95.md`): arrival worst -3.41 % / median 2.52 %
+- **At ff_n40C_1v95** (`reports/latchpaths_ff_n40C_1v95.md`; the plateau from 1 x too): arrival worst -3.41 % / median 2.52 %
   (launch), -1.64 % / 1.22 % (borrow). Stage delays 24 of 318 outside (a row): the last inverter rising
   into a flip-flop's or the latch's D +6.4..+8.6 % (its table exact against it alone with OpenSTA's Ceff,
   45.869 vs 45.875 ps; the real D pins load a 22 ps edge like -10.4 %), GATE->Q with Q rising -8.79 %
