@@ -611,8 +611,9 @@ ps from 1 x on).
   +1.07 / +0.82 % of the table; with D driven by its real INV x1 it is +11.7 % (Q rising) / +5.1 %
   slower: the opening enable connects D's driver, through the input transmission gate, to the storage
   node holding the old value, and the driver must flip it -- a load on D's driver no NLDM arc or pin
-  capacitance carries. The cause is the cell's unbuffered D (the kit's dlxtp buffers D before the
-  gate); the latch's stage transitions within 2.1 %; inverter stage transitions as the pipelines'
+  capacitance carries. The cause is the cell's unbuffered D (the kit's `sky130_fd_sc_hd__dlxtp_1`
+  writes its storage node through a clocked inverter fed by an inverter of D, so its D drives only
+  transistor gates); the latch's stage transitions within 2.1 %; inverter stage transitions as the pipelines'
   (252 of 318 outside 5 %, a row).
 - **At ss_100C_1v60** (`reports/latchpaths_ss_100C_1v60.md`, the grid's centre 0.224 ns; SETTLE/LEAD's
   plateau holds from 1 x there too): arrival worst -6.30 % / median 5.13 % (launch), -5.54 % / 4.82 %
