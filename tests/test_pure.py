@@ -157,3 +157,26 @@ def test_slow_rows_stop_at_the_limit_and_interpolate_it():
     rows = slow_rows([0.1, 1.0, 3.0], tab, 2.0)
     assert len(rows) == 3 and rows[2].tolist() == [3.0, 6.0]         # halfway from 1.0 to 3.0
     assert len(slow_rows([0.1, 1.0, 2.0], tab, 2.0)) == 3           # the limit is a grid point
+
+
+def test_every_whole_deck_sets_the_corners_temperature():
+    """A deck with no `.temp` runs at ngspice's 27 C at every corner (the path,
+    real-path, stage and pin-charge decks did: pipe2's SPICE arrival moved
+    2.7-4.5 % at ss_100C_1v60 and 0.8-1.1 % at ff_n40C_1v95 once set).  Every
+    template that loads the models, and every tail appended to OpenSTA's
+    exported deck (which sets none), takes the corner's temperature."""
+    from lucor.sim.runner import TEMPLATES
+    whole = [p for p in sorted(TEMPLATES.glob("*.sp"))
+             if ".include" in p.read_text() or p.name.endswith("_tail.sp")]
+    assert {"path_tail.sp", "realpath_tail.sp", "realpath_stage.sp", "tran_arc.sp"} <= {p.name for p in whole}
+    missing = [p.name for p in whole if ".temp {{temp}}" not in p.read_text()]
+    assert not missing, f"deck templates without the corner's .temp: {missing}"
+
+
+def test_path_tail_renders_the_corner_temperature():
+    from lucor.characterise.common import SimEnv
+    from lucor.correlate.paths import _deck
+    from lucor.kit import read_corner
+    env = SimEnv(read_corner("ss_100C_1v60"), "models.inc")
+    deck = _deck(env, "t", ["* body"], [("clk", "rise")], "", 1e-9)
+    assert "\n.temp 100\n" in deck.text

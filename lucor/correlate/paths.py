@@ -229,7 +229,7 @@ def _deck(env, title, body, nodes, ic, tstop, extra="", dff="lucor_dfxtp_1") -> 
     c = env.corner
     meas, echo = _measure(env, nodes)
     tail = render_template(
-        "path_tail.sp", title=title, ic=ic, extra=extra, capture=capture_line(dff, "u_c/D"),
+        "path_tail.sp", title=title, ic=ic, extra=extra, capture=capture_line(dff, "u_c/D"), temp=fmt(c.temperature),
         vdd=fmt(c.voltage), tstep=fmt(PATH_STEP_S * env.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
         options=env.check.options())
     text = f"* Lucor path deck: {title}\n" + "\n".join(body) + "\n" + tail

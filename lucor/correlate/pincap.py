@@ -91,6 +91,7 @@ def _deck(env, cells_file: Path, edge: str, case: Case | None = None, cload: flo
             title += f", and {n_held} more when {when_string(dict(held))}"
     meas, echo = _measure(env, [("in", "fall" if edge == "rise" else "rise"), ("net", edge)])
     text = render_template("pincap_check.sp", title=title, models=env.models, cells=str(cells_file),
+                           temp=fmt(env.corner.temperature),
                            options=env.check.options(), vdd=fmt(vdd), ramp=ramp, driver=f"XDRV in net VPWR VGND {DRIVER}",
                            load=load, tstep=fmt(PATH_STEP_S * env.check.step_scale), tstop=fmt(TSTOP_S), meas=meas,
                            echo=echo)

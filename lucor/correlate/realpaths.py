@@ -363,6 +363,7 @@ def _tail(env, title, nodes, ic, tstop, extra, capture) -> tuple:
     meas, echo = _measure(env, nodes)
     return render_template(
         "realpath_tail.sp", title=title, ic=ic, extra=extra, capture=capture, vdd=fmt(env.corner.voltage),
+        temp=fmt(env.corner.temperature),
         # check family (lucor/sim/numerics.py CHECK) at the pipeline paths' step
         # (paths.PATH_STEP_S, whose step/4 movement is in reports/convergence.md)
         tstep=fmt(PATH_STEP_S * env.check.step_scale), tstop=fmt(tstop), meas=meas, echo=echo,
@@ -436,6 +437,7 @@ def alone_deck(env, st: Stage, cells_file: Path) -> Deck:
              f"Ceff {st.ceff:.6g}")
     text = render_template(
         "realpath_stage.sp", title=title, models=env.models, cells=str(cells_file), options=env.check.options(),
+        temp=fmt(env.corner.temperature),
         vdd=fmt(vdd), instance=inst, sides="\n".join(sides), ramp=ramp, out=st.to,
         cload=fmt(st.ceff * env.c), ic=ic, tstep=fmt(PATH_STEP_S * env.check.step_scale),
         tstop=fmt(T0_S + tr + 2e-9 + 3 * st.sta_delay * env.t), meas=meas, echo=echo)

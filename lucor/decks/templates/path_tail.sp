@@ -7,6 +7,9 @@
 * held low: the state in which a setup-critical arrival finds it (just
 * before its capturing edge, master transparent) and in which its D pin
 * capacitance was characterised.
+* the corner's temperature (OpenSTA's exported deck sets none: ngspice's
+* default, 27 C, would stand for every corner)
+.temp {{temp}}
 {{options}}
 {{ic}}
 {{extra}}

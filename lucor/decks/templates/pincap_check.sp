@@ -7,6 +7,7 @@
 * the driver sees it, against which the Liberty pin capacitance is checked.
 .include "{{models}}"
 .include "{{cells}}"
+.temp {{temp}}
 {{options}}
 
 * supplies

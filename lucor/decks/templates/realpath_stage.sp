@@ -6,6 +6,7 @@
 * effective capacitance OpenSTA's delay calculation looked the table up at.
 .include "{{models}}"
 .include "{{cells}}"
+.temp {{temp}}
 {{options}}
 
 * supplies

@@ -9,6 +9,9 @@
 * endpoint, its clock held in the state the endpoint's check finds it in:
 * low for setup (master transparent, just before the capturing edge),
 * high for hold (just after the launching edge, master closed).
+* the corner's temperature (OpenSTA's exported deck sets none: ngspice's
+* default, 27 C, would stand for every corner)
+.temp {{temp}}
 {{options}}
 {{ic}}
 {{extra}}
