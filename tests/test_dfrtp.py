@@ -174,46 +174,53 @@ def _assert_release(deck, res, vdd) -> float:
     returns C->Q's slow-down at the written recovery + tolerance."""
     ok = [res["crossed"][j] == 1.0 and res["q_end"][j] > 0.9 * vdd for j in range(5)]
     wide = res["delay"][0]
-    assert ok[0] and ok[1], (deck.name, res.values)
-    assert res["delay"][1] <= (1 + DEGRADE) * wide, (deck.name, res.values)
-    assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck.name, res.values)
-    assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck.name, res.values)
-    assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck.name, res.values)
+    assert ok[0] and ok[1], (deck, res)
+    assert res["delay"][1] <= (1 + DEGRADE) * wide, (deck, res)
+    assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck, res)
+    assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck, res)
+    assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck, res)
     return res["delay"][1] / wide - 1
 
 
 def _release_check(env, executor, r):
-    """The release check deck of one ResetRelease: (deck, results)."""
+    """The release check of one ReleaseOverLoads: (deck name, results of
+    the five instances) -- the recovery's three at the load the written
+    recovery comes from, the removal's two at the smallest load (one
+    deck where they are the same)."""
     from lucor.characterise.sequential import RELEASE_XTOL_PS
     from lucor.correlate.flipflop import release_resolution_ps
-    from lucor.reference.pulse import release_check_deck
+    from lucor.reference.pulse import FIELDS, release_check_deck
     from lucor.sim.runner import run_decks
     t_ps = env.t / 1e-12
     tol = RELEASE_XTOL_PS / t_ps
     rec, rem = (release_resolution_ps(r, t_ps, k) / t_ps for k in ("recovery", "removal"))
-    offsets = [r.recovery + 1.0, r.recovery + rec, r.recovery - rec - 2 * tol, -(r.removal + rem),
-               -(r.removal - rem - 2 * tol)]
-    deck = release_check_deck(env.corner, env.models, DFR, r.clk_slew, r.rst_slew, r.load, offsets, env.check)
-    (res,) = run_decks([deck], executor)
-    return deck, res
+    parts = [(r.at_recovery.load, [r.recovery + 1.0, r.recovery + rec, r.recovery - rec - 2 * tol]),
+             (r.at_removal.load, [-(r.removal + rem), -(r.removal - rem - 2 * tol)])]
+    if parts[0][0] == parts[1][0]:
+        parts = [(parts[0][0], parts[0][1] + parts[1][1])]
+    decks = [release_check_deck(env.corner, env.models, DFR, r.clk_slew, r.rst_slew, load, offs, env.check)
+             for load, offs in parts]
+    results = run_decks(decks, executor)
+    return " + ".join(d.name for d in decks), {f: [v for x in results for v in x[f]] for f in FIELDS}
 
 
 @pytest.mark.parametrize("corner_name", ("ss_100C_1v60", "ff_n40C_1v95"))
 def test_recovery_removal_at_other_corners(executor, corner_name):
     """CI's corner sample of the release searches (the full tables: `make
     corners`, reports/flipflop_dfrtp.md): at ss and ff, the clock and clear
-    at the constraint grid's centre transition, Q loaded with the tt centre
-    load, recovery and removal searched and shown against the direct
-    transient as at tt."""
-    from lucor.characterise.flow import constraint_slews, make_env
-    from lucor.characterise.sequential import reset_release
+    at the constraint grid's centre transition, over the corner's load grid
+    of Q (release_over_loads), recovery and removal searched and shown
+    against the direct transient as at tt."""
+    from lucor.characterise.flow import constraint_slews, load_grids, make_env
+    from lucor.characterise.sequential import release_over_loads
     from lucor.cells.table import CELLS
     from lucor.kit import read_corner
     env = make_env(read_corner(corner_name))
     mid = constraint_slews(env.corner)[1]
-    r = reset_release(env, mid, mid, 0.01494, executor, None, CELLS[DFR])
+    loads, _ = load_grids(env, [CELLS[DFR]], executor)[DFR]
+    r = release_over_loads(env, mid, mid, loads, executor, None, CELLS[DFR])
     deck, res = _release_check(env, executor, r)
     slow = _assert_release(deck, res, env.corner.voltage)
     record(f"{corner_name} recovery: C->Q slow-down at recovery+resolution", [max(slow, 0.0)], "1% (one-sided)")
-    print(f"{corner_name}: recovery {r.recovery / 1e-12 * env.t:.1f} ps, removal {r.removal / 1e-12 * env.t:.1f} ps "
-          f"({r.sims} decks)")
+    print(f"{corner_name}: recovery {r.recovery / 1e-12 * env.t:.1f} ps (at {r.at_recovery.load:.4g} pF), "
+          f"removal {r.removal / 1e-12 * env.t:.1f} ps ({r.sims} decks)")

@@ -72,3 +72,26 @@ def test_sign_bracket_walks_towards_the_sign_change():
     assert f_neg < 0 < f_pos and x_pos < 5.0 < x_neg
     x_neg, f_neg, x_pos, f_pos = sign_bracket(f, 9.0, f(9.0), 1.0, +1, 100.0)
     assert f_neg < 0 < f_pos and x_pos < 5.0 < x_neg <= 9.0          # walked down from 9
+
+
+def test_max_over_loads_walks_up_the_grid_then_refines_inside():
+    """max_over_loads (the written recovery over Q's load grid): a function
+    falling with load is evaluated at the two smallest loads only; one
+    peaking inside the grid (a parabola in ln(load)) is found to within the
+    ln(load) tolerance by golden section between the grid's neighbours of
+    its largest value; one still rising at the grid's end takes the end."""
+    import math
+    from lucor.characterise.sequential import max_over_loads
+    grid = [1.22 * 2.3 ** k for k in range(7)]
+    best, seen = max_over_loads(lambda c: -c, grid, 0.2, "falling")
+    assert best == grid[0] and sorted(seen) == grid[:2]
+    peak = 8.5
+
+    def hill(c):
+        return 540.0 - 27.0 * math.log(c / peak) ** 2
+    best, seen = max_over_loads(hill, grid, 0.2, "hill")
+    assert abs(math.log(best / peak)) <= 0.1
+    assert hill(best) == max(seen.values()) and hill(best) > max(hill(c) for c in grid)
+    assert set(grid[:4]) <= set(seen) and grid[4] not in seen          # the walk stopped past the peak
+    best, seen = max_over_loads(lambda c: c, grid, 0.2, "rising")
+    assert best == grid[-1] and sorted(seen) == grid

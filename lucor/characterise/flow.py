@@ -56,7 +56,8 @@ class FlipFlopResult:
     # (pulse, transition) -> (sequential.PulseWidth per data value): min_pulse_width
     pulse_widths: dict = field(default_factory=dict)
     clear: object = None          # sequential.ClearResult: the clear pin -> Q arc (reset flip-flops), clock low
-    releases: dict = field(default_factory=dict)   # (clock slew, clear slew) -> sequential.ResetRelease
+    # (clock slew, clear slew) -> sequential.ReleaseOverLoads: recovery/removal over Q's load grid
+    releases: dict = field(default_factory=dict)
     clear_high: object = None     # sequential.ClearResult: the same arc with the clock high
     clear_power: object = None    # Q's internal energy of the clear's asserting edge (fall, per point)
 
@@ -162,17 +163,21 @@ def _reduce_other(env: SimEnv, data: dict, other: list, results: list, stats: "R
             stats.points += len(d.leakage)
 
 
+def load_grids(env: SimEnv, cells, executor=None, cache=None, stats=None) -> dict:
+    """cell name -> (its output's load grid, C_max) (lucor/characterise/loadgrid.py)."""
+    corner = env.corner
+    tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
+    c_maxes = max_loads(env, cells, executor, cache, stats)
+    return {c.name: (load_grid_rule(c_maxes[c.name], corner.transition_grid, tmpl.sizes[1]), c_maxes[c.name])
+            for c in cells}
+
+
 def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
     """Every cell of `cells`, combinational and sequential."""
     stats = stats if stats is not None else RunStats()
-    corner = env.corner
-    tmpl = corner.template_for(DELAY_VARS, (len(corner.transition_grid), len(corner.transition_grid)))
-    data = {}
     progress.stage("characterise: load grids")
-    c_maxes = max_loads(env, cells, executor, cache, stats)
-    for cell in cells:
-        c_max = c_maxes[cell.name]
-        data[cell.name] = CellData(cell, load_grid_rule(c_max, corner.transition_grid, tmpl.sizes[1]), c_max)
+    grids = load_grids(env, cells, executor, cache, stats)
+    data = {c.name: CellData(c, *grids[c.name]) for c in cells}
     arc_jobs, train, other = _plan(env, cells, data)
     # the arcs (ramp-rule run, then edge-refined points) and the other decks
     # go to the executor side by side
@@ -238,7 +243,8 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
                 for j in jobs}
         f_pw = {j: th.submit(seq.min_pulse_width, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in pulses}
-        f_rel = {j: th.submit(seq.reset_release, env, j[0], j[1], load, executor, cache, cell) for j in releases}
+        f_rel = {j: th.submit(seq.release_over_loads, env, j[0], j[1], d.loads, executor, cache, cell)
+                 for j in releases}
         clkq = f_clkq.result()
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}

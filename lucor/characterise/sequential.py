@@ -1175,7 +1175,7 @@ class ResetRelease:
     rst_slew: float
     load: float
     recovery: float           # Liberty time units (recovery_rising)
-    removal: float            # (removal_rising)
+    removal: float | None     # (removal_rising); None: not searched (a warm-started recovery)
     t_c_cq: float             # C->Q with the clear released long before
     sims: int
     cached: int
@@ -1202,13 +1202,16 @@ def _root_end(ev, f, lo: float, hi: float, good, name: str, xtol_ps: float) -> t
 
 
 def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,
-                  cell: Cell = DFF_CELL) -> ResetRelease:
+                  cell: Cell = DFF_CELL, near: float | None = None) -> ResetRelease:
     """Recovery and removal of the clear against the rising clock edge, D 1
     (release decks, edge_deck mode "release").  Recovery: the root of
     C->Q(x) - (1 + RELEASE_DEGRADE) t_c,CQ walking (expand_bracket) from
     2 t_c,CQ towards the edge (away from it if that start already fails); removal: the root of Q peak(x) - REMOVAL_Q_MAX
     between the recovery and the walk's failing end (or walking on from
-    there to later releases); brentq to RELEASE_XTOL_PS."""
+    there to later releases); brentq to RELEASE_XTOL_PS.  `near`: a
+    recovery (Liberty units) already searched at a neighbouring load -- the
+    recovery walk starts there with steps of RELEASE_NEAR_STEP_PS and the
+    removal is not searched (None; release_over_loads)."""
     t = env.t
     x_set = timeline(env, clk_slew, rst_slew).settle / t
     name = f"{cell.name} reset release clk {fmt(clk_slew)} reset {fmt(rst_slew)} load {fmt(load)}"
@@ -1225,10 +1228,14 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
     def h(x):           # > 0: Q rose above REMOVAL_Q_MAX before the next edge
         return ev(x).qpk - REMOVAL_Q_MAX
 
-    x0 = min(RELEASE_START * t_c, x_set)
+    x0 = min(RELEASE_START * t_c, x_set) if near is None else near
+    step = RELEASE_STEP * t_c if near is None else RELEASE_NEAR_STEP_PS * 1e-12 / t
     # a slow clear ramp still rising at the edge: walk to earlier releases
-    x_rec, x_near = _bracketed_root(ev, g, x0, +1, RELEASE_STEP * t_c, x_set, f"{name} recovery (C->Q = "
+    x_rec, x_near = _bracketed_root(ev, g, x0, +1, step, x_set, f"{name} recovery (C->Q = "
                                     f"{target:.5g})", RELEASE_XTOL_PS)
+    if near is not None:
+        return ResetRelease(clk_slew, rst_slew, load, x_rec, None, t_c, ev.decks, ev.cached, ev.sim_time,
+                            ev.cached_time, _release_trace(ev))
     if h(x_near) < 0:       # the recovery walk's failing end already keeps Q cleared
         x_a, h_a, x_b, h_b = x_rec, h(x_rec), x_near, h(x_near)
     else:
@@ -1237,9 +1244,111 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
         raise CharacterisationError(f"{name}: removal search did not bracket Q peak = {REMOVAL_Q_MAX} VDD "
                                     f"(h({x_a:.5g})={h_a:.3g}, h({x_b:.5g})={h_b:.3g})")
     x_rem, _ = _root_end(ev, h, x_b, x_a, lambda v: v < 0, f"{name} removal", RELEASE_XTOL_PS)
-    trace = tuple((e.x, e.cq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x))
     return ResetRelease(clk_slew, rst_slew, load, x_rec, -x_rem, t_c, ev.decks, ev.cached, ev.sim_time,
-                        ev.cached_time, trace)
+                        ev.cached_time, _release_trace(ev))
+
+
+def _release_trace(ev) -> tuple:
+    return tuple((e.x, e.cq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x))
+
+
+# A constraint table has no load axis, while the recovery criterion is
+# relative (C->Q within 1 % of t_c,CQ, which grows with Q's load) and the
+# late release's slow-down is not proportional to C->Q: the recovery depends
+# on the load Q drives.  Measured at tt over the 9 table points x 7 grid
+# loads (reports/flipflop_dfrtp.md, "Recovery over Q's load"): with a fast
+# clear ramp (0.01, 0.122 ns) it falls as the load grows (0.122/0.122 ns:
+# -16.3 ps at 1.22 fF, -20.1 at 14.94, -32.8 at 79.4: the slow-down, 2.2 ps
+# near the root, barely moves while 1 % of C->Q grows from 1.6 to 6.0 ps);
+# with the 1.5 ns clear ramp (still rising at the edge, the slow-down grows
+# with the load) it rises to a peak near 6.5 fF and falls beyond (clock 0.01:
+# 842 / 856 / 858 / 822 / 727 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 fF).
+# So the written recovery is the largest over the load range the cell may
+# drive (the output's grid, as its delay tables): walked up the grid from the
+# smallest load while it grows (each search warm-started at the last load's
+# recovery: RELEASE_NEAR_STEP_PS), and where the largest lies inside the
+# grid, maximised between its neighbours by golden section in ln(load) to
+# RELEASE_LOAD_XTOL.  The removal (Q's peak under 0.1 VDD) moves by <= 0.4 ps
+# over the grid at tt (no trend; inside its 1 ps bracket), so it is searched
+# once, at the smallest load.
+RELEASE_NEAR_STEP_PS = 2.0
+# Golden section's bracket in ln(load): the written recovery sits at most
+# |f''| / 2 x (RELEASE_LOAD_XTOL / 2)^2 below the peak -- 0.27 ps with the
+# largest curvature measured at tt (55 ps per ln(load)^2, clock 0.01 /
+# clear 1.5 ns).
+RELEASE_LOAD_XTOL = 0.2
+
+
+@dataclass(frozen=True)
+class ReleaseOverLoads:
+    """The written recovery and removal of one (clock, clear) transition
+    pair and the searches they come from (release_over_loads)."""
+    clk_slew: float
+    rst_slew: float
+    recovery: float           # Liberty time units: the largest over the loads searched
+    removal: float            # at the grid's smallest load
+    at_recovery: ResetRelease  # the search the recovery comes from
+    at_removal: ResetRelease   # the full search (recovery and removal) at the smallest load
+    searched: tuple            # every ResetRelease, by load
+
+    @property
+    def sims(self) -> int:
+        return sum(r.sims for r in self.searched)
+
+    @property
+    def cached(self) -> int:
+        return sum(r.cached for r in self.searched)
+
+    @property
+    def sim_time(self) -> float:
+        return sum(r.sim_time for r in self.searched)
+
+    @property
+    def cached_time(self) -> float:
+        return sum(r.cached_time for r in self.searched)
+
+
+def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
+    """The largest of f over [loads[0], loads[-1]] (loads increasing), f
+    unimodal: f at each load from the smallest while it grows; where the
+    largest is inside the grid, golden section in ln(load) between its
+    neighbours to `xtol`.  Returns (the load of the largest evaluated value,
+    {load: f(load)} of every evaluation)."""
+    seen = {}
+
+    def at(c):
+        if c not in seen:
+            seen[c] = f(c)
+        return seen[c]
+
+    k = 0
+    while k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
+        k += 1
+    if 0 < k < len(loads) - 1:        # the walk stopped at loads[k + 1]: the largest is inside
+        u = np.log(np.asarray(loads, float))
+        _golden_min(lambda v: -at(float(np.exp(v))), u[k - 1], u[k], u[k + 1], -at(loads[k]), xtol, label)
+    best = max(seen, key=seen.get)
+    return best, seen
+
+
+def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
+                       cell: Cell = DFF_CELL) -> ReleaseOverLoads:
+    """The written recovery (the largest over the load grid `loads`,
+    max_over_loads; each search after the first warm-started at the nearest
+    load already searched) and removal (the smallest load's)."""
+    first = reset_release(env, clk_slew, rst_slew, loads[0], executor, cache, cell)
+    runs = {loads[0]: first}
+
+    def rec(c):
+        if c not in runs:
+            near = min(runs, key=lambda k: abs(math.log(k / c)))
+            runs[c] = reset_release(env, clk_slew, rst_slew, c, executor, cache, cell, near=runs[near].recovery)
+        return runs[c].recovery
+
+    best, _ = max_over_loads(rec, list(loads), RELEASE_LOAD_XTOL,
+                             f"{cell.name} recovery over Q load, clk {fmt(clk_slew)} reset {fmt(rst_slew)}")
+    return ReleaseOverLoads(clk_slew, rst_slew, runs[best].recovery, first.removal, runs[best], first,
+                            tuple(runs[c] for c in sorted(runs)))
 
 
 # ----------------------------------------------------------------------------

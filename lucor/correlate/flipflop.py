@@ -232,8 +232,9 @@ def criterion_resolution_ps(x_w: float, y_w: float, x_o: float, y_o: float, t_ps
 def release_resolution_ps(r, t_ps: float, kind: str) -> float:
     """The resolution (criterion_resolution_ps) of a ResetRelease's
     recovery (criterion C->Q) or removal (criterion Q's peak: steep, the
-    bracket alone)."""
+    bracket alone); of a ReleaseOverLoads, the search its value comes from."""
     from ..characterise.sequential import RELEASE_DEGRADE, REMOVAL_Q_MAX
+    r = getattr(r, f"at_{kind}", r)
     x0 = r.recovery if kind == "recovery" else -r.removal
     target = (1 + RELEASE_DEGRADE) * r.t_c_cq
     fails = [e for e in r.trace if ((e[1] > target) if kind == "recovery" else (e[3] >= REMOVAL_Q_MAX))]
@@ -275,17 +276,20 @@ def pulse_resolution_ps(r, t_ps: float) -> float:
 
 def release_section(env, d) -> list:
     """Recovery and removal of the clear, with near-zero bounds."""
-    from ..characterise.sequential import RELEASE_DEGRADE, RELEASE_XTOL_PS, REMOVAL_Q_MAX
+    from ..characterise.sequential import RELEASE_DEGRADE, RELEASE_LOAD_XTOL, RELEASE_XTOL_PS, REMOVAL_Q_MAX
     if not d.flipflop.releases:
         return []
     t_ps = env.t / 1e-12
     rows = []
+    loads = []
     for (c, s), r in sorted(d.flipflop.releases.items()):
         rr, rm = release_resolution_ps(r, t_ps, "recovery"), release_resolution_ps(r, t_ps, "removal")
         rec, rem = r.recovery * t_ps, r.removal * t_ps
-        rows.append(dict(clk_slew=c, reset_slew=s, recovery=f"{rec:.2f}", rec_res=f"{rr:.2f}",
-                         rec_bound=_bound(rec, rr), removal=f"{rem:.2f}", rem_res=f"{rm:.2f}",
-                         rem_bound=_bound(rem, rm), t_cCQ=f"{r.t_c_cq * t_ps:.2f}", sims=r.sims))
+        rows.append(dict(clk_slew=c, reset_slew=s, recovery=f"{rec:.2f}", rec_load=f"{r.at_recovery.load:.4g}",
+                         rec_res=f"{rr:.2f}", rec_bound=_bound(rec, rr), removal=f"{rem:.2f}", rem_res=f"{rm:.2f}",
+                         rem_bound=_bound(rem, rm), t_cCQ=f"{r.at_recovery.t_c_cq * t_ps:.2f}", sims=r.sims))
+        loads += [dict(clk_slew=c, reset_slew=s, load=x.load, recovery=f"{x.recovery * t_ps:.2f}",
+                       t_cCQ=f"{x.t_c_cq * t_ps:.2f}", sims=x.sims) for x in r.searched]
     return ["## Recovery and removal of the clear", "",
             "T_R-C = t(CLK 50%) - t(clear release 50%), positive when the clear is released before the edge; D "
             "is 1 and Q cleared before. **Recovery** (`recovery_rising`) = the latest release before the edge at "
@@ -296,5 +300,12 @@ def release_section(env, d) -> list:
             f"{RELEASE_XTOL_PS:g} ps inside a bracket from the tested walk (expand_bracket); the written value is "
             "the passing end of the last bracket. Resolution = that bracket + "
             f"{DQ_NOISE_PS} ps / the slope of C->Q there (recovery). A value within its resolution of zero is "
-            "written as measured and bounded here (`*_bound`). ps.", "",
-            md_table(pd.DataFrame(rows)), ""]
+            "written as measured and bounded here (`*_bound`). The constraint table has no load axis and the "
+            "recovery depends on Q's load, so the written recovery is the largest over the output's load grid "
+            "(`rec_load`: the load it comes from; sequential.release_over_loads: walked up the grid from the "
+            "smallest load while it grows, then golden section in ln(load) between the largest's neighbours to "
+            f"{RELEASE_LOAD_XTOL:g}); the removal is searched at the smallest load. ps, loads pF.", "",
+            md_table(pd.DataFrame(rows)), "",
+            "Every recovery search behind the written values (the first at the smallest load cold, with the "
+            "removal; the others warm-started at the nearest load's recovery):", "",
+            md_table(pd.DataFrame(loads)), ""]
