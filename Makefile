@@ -47,8 +47,11 @@ offgrid: lib
 paths: lib
 	$(PY) -m lucor.cli paths $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/paths.md
 
+# Reports of the targets run at every corner: tt's under the plain name, another corner's with it appended.
+CREPORT = reports/$(1)$(if $(filter tt_025C_1v80,$(CORNER)),,_$(CORNER)).md
+
 resetpaths: lib
-	$(PY) -m lucor.cli resetpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/resetpaths.md
+	$(PY) -m lucor.cli resetpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report $(call CREPORT,resetpaths)
 
 realpaths: lib
 	$(PY) -m lucor.cli realpaths --corner $(CORNER) $(JOBSARG) --libs $(MERGED) --report reports/realpaths.md
@@ -90,7 +93,7 @@ montecarlo: deps
 	$(PY) -m lucor.cli montecarlo $(JOBSARG) --corner $(CORNER) --report reports/montecarlo.md
 
 power: lib
-	$(PY) -m lucor.cli power $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/power.md
+	$(PY) -m lucor.cli power $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report $(call CREPORT,power)
 
 corners: deps
 	$(PY) -m lucor.cli corners $(JOBSARG) --report reports/corners.md

@@ -407,7 +407,7 @@ def cmd_power(args):
     with _executor(args.jobs) as ex:
         df = run_dynamic_power(env, args.libs, Path("build") / args.corner / "power", ex)
         reset = run_reset_power(env, args.libs, Path("build") / args.corner / "power", ex)
-    write_report(df, Path(args.report), reset)
+    write_report(df, Path(args.report), reset, env.corner.name)
     for name, d in (("dynamic power", df), ("reset pipeline power", reset)):
         print(f"{name}: {len(d)} points, worst |err| {100 * d.err.abs().max():.2f}%, outside {(~d.ok).sum()}")
     print(f"report {args.report}")
@@ -427,7 +427,7 @@ def cmd_resetpaths(args):
         ff = characterise(env, [CELLS["lucor_dfrtp_1"]], ex)["lucor_dfrtp_1"].flipflop     # cached
         mid = ff.constraint_slews[len(ff.constraint_slews) // 2]
         rel = run_release_checks(env, designs["rstpipe2"], ff.releases[(mid, mid)], mid, work, ex)
-    write_report(tied, clear, rel, Path(args.report))
+    write_report(tied, clear, rel, Path(args.report), env.corner.name)
     for name, d in (("rpipe", tied), ("rstpipe", clear)):
         for kind, g in d.groupby("kind"):
             print(f"{name} {kind:20s}: {len(g)} values, worst {100 * g.err.abs().max():.2f}%, median "

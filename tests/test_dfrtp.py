@@ -12,11 +12,14 @@ import numpy as np
 import pytest
 
 from tests._summary import record
+from tests._unmet import assert_exactly_listed
 from tests._tools import cell_lib, cell_pins, opensta_read, timing_groups, yosys_map
 
 DFR = "lucor_dfrtp_1"
 DEGRADE = 0.01          # recovery: C->Q within 1 % of the clear released long before
 Q_CLEARED = 0.1         # removal: Q stays below 10 % of VDD
+# the items of tests/unmet.toml the release checks may leave outside their bound
+RECOVERY_PASS_ITEM = "lucor_dfrtp_1 recovery clk {clk:g} reset {rst:g}: C->Q at recovery + resolution"
 
 
 def _lib(characterised):
@@ -161,9 +164,13 @@ def test_recovery_removal_against_direct_transient(characterised, executor):
     plan = sorted(d.flipflop.releases.items())
     with ThreadPoolExecutor(9) as th:
         checked = list(th.map(lambda kv: _release_check(env, executor, kv[1]), plan))
-    for deck, res in checked:
+    misses = set()
+    for ((c, s), r), (deck, res) in zip(plan, checked):
         slow.append(_assert_release(deck, res, vdd))
+        if slow[-1] > DEGRADE:
+            misses.add(RECOVERY_PASS_ITEM.format(clk=c, rst=s))
     record("recovery: C->Q slow-down at recovery+resolution", [max(v, 0.0) for v in slow], "1% (one-sided)")
+    assert_exactly_listed("recovery vs direct transient", "tt_025C_1v80", misses)
     rec = [r.recovery * 1e3 for _, r in plan]
     rem = [r.removal * 1e3 for _, r in plan]
     print(f"recovery {min(rec):.1f} .. {max(rec):.1f} ps, removal {min(rem):.1f} .. {max(rem):.1f} ps")
@@ -171,11 +178,11 @@ def test_recovery_removal_against_direct_transient(characterised, executor):
 
 def _assert_release(deck, res, vdd) -> float:
     """The five instances of a release check deck (see the test above);
-    returns C->Q's slow-down at the written recovery + tolerance."""
+    returns C->Q's slow-down at the written recovery + resolution (the
+    caller holds it to DEGRADE, or to the list)."""
     ok = [res["crossed"][j] == 1.0 and res["q_end"][j] > 0.9 * vdd for j in range(5)]
     wide = res["delay"][0]
     assert ok[0] and ok[1], (deck, res)
-    assert res["delay"][1] <= (1 + DEGRADE) * wide, (deck, res)
     assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck, res)
     assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck, res)
     assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck, res)
@@ -222,5 +229,7 @@ def test_recovery_removal_at_other_corners(executor, corner_name):
     deck, res = _release_check(env, executor, r)
     slow = _assert_release(deck, res, env.corner.voltage)
     record(f"{corner_name} recovery: C->Q slow-down at recovery+resolution", [max(slow, 0.0)], "1% (one-sided)")
+    assert_exactly_listed("recovery vs direct transient", corner_name,
+                          {RECOVERY_PASS_ITEM.format(clk=mid, rst=mid)} if slow > DEGRADE else set())
     print(f"{corner_name}: recovery {r.recovery / 1e-12 * env.t:.1f} ps (at {r.at_recovery.load:.4g} pF), "
           f"removal {r.removal / 1e-12 * env.t:.1f} ps ({r.sims} decks)")

@@ -40,6 +40,37 @@ def test_pipeline_reset_kinds_are_checked():
         Pipeline(2, dff="lucor_dfrtp_1", reset="wire")
 
 
+def _check_json(path, margin, slack, clk=7.144e-14, arrival=1.465e-13):
+    import json
+    path.write_text(json.dumps({"checks": [{
+        "source_path": [{"pin": "rst_n", "arrival": 0.0}, {"pin": "u_l/RESET_B", "arrival": arrival}],
+        "target_clock_path": [{"pin": "clk", "arrival": 0.0}, {"pin": "u_l/CLK", "arrival": clk}],
+        "data_arrival_time": arrival, "crpr": 0.0, "margin": margin, "slack": slack}]}))
+    return path
+
+
+def test_release_slack_from_margin_not_the_rounded_slack(tmp_path):
+    """OpenSTA's json writes 4 significant digits: a recovery slack near the
+    10 ns period comes rounded to 10 ps (measured: 1.002e-08 for
+    10016.02 ps), so the slack is recomputed from the margin and the
+    arrivals (as OpenSTA's report printed them, rstpipe2 at tt) and checked
+    against the rounded one; removal as a hold-like check."""
+    from lucor.correlate.resetpaths import _release_check
+    from lucor.sta.runner import StaError
+    rec = _release_check(_check_json(tmp_path / "r.json", -1.610e-11, 1.002e-08), "recovery", "u_l/RESET_B",
+                         0.0, 10e-9)
+    assert rec.slack == pytest.approx(10e-9 + 7.144e-14 + 1.610e-11 - 1.465e-13, abs=1e-18)
+    assert rec.zero_slack_delay == pytest.approx(10016.02494e-12, abs=1e-18) and rec.clock_edge == 10e-9
+    rem = _release_check(_check_json(tmp_path / "m.json", 7.006e-11, -6.998e-11), "removal", "u_l/RESET_B",
+                         0.0, 10e-9)
+    assert rem.slack == pytest.approx(1.465e-13 - 7.144e-14 - 7.006e-11, abs=1e-18) and rem.clock_edge == 0.0
+    with pytest.raises(StaError, match="disagrees"):
+        _release_check(_check_json(tmp_path / "x.json", -1.610e-11, 1.003e-08), "recovery", "u_l/RESET_B", 0.0,
+                       10e-9)
+    with pytest.raises(StaError, match="ends at u_l/RESET_B, not u_c/RESET_B"):
+        _release_check(tmp_path / "r.json", "recovery", "u_c/RESET_B", 0.0, 10e-9)
+
+
 @pytest.fixture(scope="module")
 def tied(characterised, executor, tmp_path_factory):
     from lucor.correlate.resetpaths import run_tied_paths

@@ -119,7 +119,7 @@ def run_dynamic_power(env, libs, workdir: Path, executor=None, cache=None,
     return df
 
 
-def write_report(df: pd.DataFrame, path: Path, reset: pd.DataFrame | None = None):
+def write_report(df: pd.DataFrame, path: Path, reset: pd.DataFrame | None, corner: str):
     from .plots import error_histograms
     from .report import md_table
     path = Path(path)
@@ -131,7 +131,7 @@ def write_report(df: pd.DataFrame, path: Path, reset: pd.DataFrame | None = None
     show["spice_uW"] = show.spice_w * 1e6
     show["err"] = show.err.map(lambda v: f"{100 * v:+.2f}%")
     lines = [
-        "# Dynamic power: OpenSTA report_power vs ngspice", "",
+        f"# Dynamic power at {corner}: OpenSTA report_power vs ngspice", "",
         f"Block: DFF -> {DYN_STAGES} FO-2 inverters -> DFF (lucor/designs/design.py). The clock runs at each period; "
         f"the data input toggles at mid-cycle on a fixed pattern with exactly the stated activity (transitions per "
         f"clock cycle), duty 0.5. ngspice: average VPWR power over {CYCLES} cycles after {WARM} warm-up cycles. "
