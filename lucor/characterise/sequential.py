@@ -1276,6 +1276,14 @@ RELEASE_NEAR_STEP_PS = 2.0
 # |f''| / 2 x (RELEASE_LOAD_XTOL / 2)^2 below the peak -- 0.27 ps with the
 # largest curvature measured at tt (55 ps per ln(load)^2, clock 0.01 /
 # clear 1.5 ns).
+# Refinement of the written values (release_over_loads under the edge
+# settings refined: step/4, reltol/10, Gear) at tt on the 5 points of the
+# release study above: recovery moves <= 1.19 ps (step/4 at clock 0.01 /
+# clear 1.5 ns, 859.76 -> 860.95 ps, where C->Q's flat slope makes its
+# resolution 1.4 ps; reltol/10 0.92, Gear 0.71 ps there) and <= 0.25 ps at
+# the 4 others (Gear, 1.5/0.01), removal <= 0.012 ps; the load the largest
+# comes from is the same but for Gear at 1.5/1.5 (7.9 instead of 8.9 fF,
+# 0.22 ps lower).
 RELEASE_LOAD_XTOL = 0.2
 
 

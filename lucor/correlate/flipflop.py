@@ -169,9 +169,56 @@ def write_report(env, d, path: Path, executor, stats=None):
         "## Search cost", "",
         f"Simulations per table point (setup + hold searches, one deck each): median {df.sims.median():.0f}, "
         f"max {df.sims.max()}, total {df.sims.sum()} for {len(df)} points.", "",
-    ] + pulse_section(env, d) + release_section(env, d)
+    ] + pulse_section(env, d) + release_section(env, d) + release_load_section(env, d, executor)
     path.write_text("\n".join(lines) + "\n")
     return df
+
+
+def release_load_study(env, d, executor) -> pd.DataFrame:
+    """The recovery at every load of Q's grid for each written point: the
+    searches behind the written value, and a recovery-only search
+    (warm-started at the nearest load's, as release_over_loads) at each grid
+    load the rule did not visit -- the evidence that the rule's walk finds
+    the largest.  Rows (clock, clear, load, recovery ps, searched by the rule)."""
+    from ..characterise.sequential import reset_release
+    t_ps = env.t / 1e-12
+
+    def one(item):
+        (c, s), r = item
+        runs = {x.load: x for x in r.searched}
+        rule = set(runs)
+        for load in d.loads:
+            if load not in runs:
+                near = min(runs, key=lambda k: abs(np.log(k / load)))
+                runs[load] = reset_release(env, c, s, load, executor, None, d.cell, near=runs[near].recovery)
+        return [dict(clk_slew=c, reset_slew=s, load=x, recovery=runs[x].recovery * t_ps, rule=x in rule)
+                for x in sorted(runs)]
+
+    items = sorted(d.flipflop.releases.items())
+    with cf.ThreadPoolExecutor(max(1, len(items))) as th:
+        return pd.DataFrame([row for rows in th.map(one, items) for row in rows])
+
+
+def release_load_section(env, d, executor) -> list:
+    """Recovery against Q's load over the whole grid (release_load_study)."""
+    if not d.flipflop.releases:
+        return []
+    df = release_load_study(env, d, executor)
+    grid = df[df.load.isin(d.loads)]
+    tab = grid.pivot_table(index=["clk_slew", "reset_slew"], columns="load", values="recovery").round(2)
+    tab.columns = [f"{c * 1e3:.4g} fF" for c in tab.columns]
+    tab["written"] = [round(d.flipflop.releases[k].recovery * env.t / 1e-12, 2) for k in tab.index]
+    top = grid.sort_values("recovery").groupby(["clk_slew", "reset_slew"]).load.last()
+    tab["grid max at"] = [f"{top[k] * 1e3:.4g} fF" for k in tab.index]
+    tab = tab.reset_index()
+    return ["## Recovery over Q's load", "",
+            "The recovery (ps) at every load of the output's grid: the rule's own searches where it visited "
+            "the load, a recovery-only search (warm-started at the nearest load's) elsewhere; `written` = "
+            "the table's value, the largest over the grid and the golden-section points between (the rule "
+            "stops walking up the grid at the first load whose recovery is smaller than the last). With a fast "
+            "clear ramp the recovery falls as the load grows (1 % of a longer C->Q allows more slow-down); "
+            "with the slowest clear ramp it peaks inside the grid.", "",
+            md_table(tab), ""]
 
 
 def pulse_checks(env, d, executor) -> list:

@@ -372,10 +372,34 @@ plain `$_DFF_P_` still onto dfxtp.
   the earliest release after the edge at which the reset still wins: Q stays below 0.1 VDD
   (`LOGIC_TOL`) until the next edge -- the root of Q's peak - 0.1 VDD. Both: the tested bracket
   walk (`expand_bracket`) then brentq to 0.5 ps (`RELEASE_XTOL_PS`); the written value is the
-  passing end of brentq's last bracket (<= 1 ps from a failing offset). At tt (ps, clock x reset
-  transition 0.01/0.122/1.5 ns): recovery -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2,
-  -136.8 / -118.1 / 529.0; removal 51.1 / 34.6 / 4.9, 86.9 / 70.2 / 39.8, 190.0 / 172.1 / 139.8
-  (~25 decks per point). RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  passing end of brentq's last bracket (<= 1 ps from a failing offset).
+  **Over Q's load** (`release_over_loads`): a constraint table has no load axis, but the recovery
+  criterion is relative (1 % of t_c,CQ, which grows with the load) while the late release's
+  slow-down is not proportional to C->Q, so the recovery depends on the load Q drives. Measured
+  at tt, 9 points x the 7 grid loads (cold searches, `reports/flipflop_dfrtp.md`): with a fast
+  clear ramp it falls as the load grows (0.122/0.122 ns: -16.3 / -16.5 / -17.7 / -20.1 / -24.7 /
+  -32.8 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4 fF: a release at a given offset slows
+  C->Q by nearly the same ps at every load, while 1 % of C->Q grows from 1.6 to 6.0 ps); with the 1.5 ns clear ramp, still rising
+  at the edge, it peaks inside the grid (clock 0.01: 842 / 856 / 858 / 822 / 727 / 570 ps). So the
+  written recovery is the largest over the output's load grid (the range its delay tables
+  cover): walked up the grid from the smallest load while it grows (each search after the first
+  warm-started at the nearest searched load's recovery, steps of 2 ps), then, where the largest
+  lies inside, golden section in ln(load) between its grid neighbours to 0.2 (the peak missed by
+  <= 0.27 ps at the largest curvature measured, 55 ps per ln(load)^2). The removal (Q's peak)
+  moves <= 0.4 ps over 1.22..79 fF with no trend (inside its 1 ps bracket): searched once, at the
+  smallest load. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery -0.1 / 24.0 /
+  859.8, -38.4 / -16.3 / 769.4, -133.7 / -115.8 / 538.1 (the three 1.5 ns-clear values from 4.7,
+  5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
+  to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
+  removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. 410 decks for the 9
+  points (25-32 for the full search at 1.22 fF, 4-12 per warm-started load; was 228). The other
+  constraints, measured at 1.22 / 14.94 / 79.4 fF (both flip-flops, 3 transitions, both data
+  edges): setup moves <= 0.35 ps and hold <= 0.82 ps above the written (centre-load) values
+  (dfxtp rising data at 0.122 ns: hold 14.4 / 21.0 / 21.8 ps), within the hold's listed
+  reproducibility; **min_pulse_width is exposed** and not yet treated: the clock-high width at
+  0.01 ns needs 95 / 142 / 220 ps (dfxtp) and the clear pulse 73 / 107 / 119 ps, the clock-low
+  pulse 81.5 / 79.2 / 74.1 ps (dfxtp) and 105.6 / 101.1 / 91.3 ps (dfrtp) -- the written value is
+  the centre load's. RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
@@ -387,8 +411,12 @@ plain `$_DFF_P_` still onto dfxtp.
   (resolution + 1 ps) it does not; released removal + its resolution after the edge Q stays
   below 0.1 VDD, at removal - (resolution + 1 ps) it rises above (resolution: the last bracket
   + 0.02 ps / C->Q's slope; at clock 0.01 / reset 1.5 ns C->Q rises only 0.008 ps per ps near
-  the 1 % point, so the recovery there is known to 1.4 ps). The same at the grid's centre at
-  ss and ff (CI's corner sample; the full ss/ff tables come from `make corners`).
+  the 1 % point, so the recovery there is known to 1.4 ps), each at the load its value comes
+  from: C->Q at recovery + resolution 0.948..0.999 % at 8 points; at clock 1.5 / reset 0.01 ns
+  (1.22 fF) 1.0076 %, a row: the two families' slow-down differs by 0.09 ps there (3 % of the
+  2.66 ps that 1 % allows), both unmoved by refinement. The same at the grid's centre
+  transition at ss and ff over each corner's load grid (CI's corner sample: 0.965 % and
+  0.954 %; the full ss/ff tables come from `make corners`).
 
 Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s characterisation
 929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
@@ -554,12 +582,16 @@ D) and the release checks. Same bounds as the pipelines.
   check of rstpipe2's launching flip-flop (RESET_B against CLK; its D the port, held at 1), at
   the rst_n input delay that makes each slack zero, against one transient of ten copies of the
   whole design released there, -8..+8 ps from it, and 5 ns before the edge (the reference
-  family's measurement), with the characterisation's criteria. Removal: SPICE's limit 0.09 ps
-  from OpenSTA's (bound: the characterised value's margin, 1.43 ps). Recovery: SPICE's limit
-  3.28 ps earlier than OpenSTA's (margin 1.35 ps): released at OpenSTA's limit C->Q is 1.30 %
-  slow, not 1 % -- a row: a constraint table has no load axis; recovery was characterised with Q
-  at the grid's centre load (14.94 fF, t_c,CQ 245.5 ps, 1 % = 2.46 ps), while here Q drives
-  ~3.1 fF (C->Q 172.9 ps) and the late release's slow-down (2.24 ps) is nearly load-independent.
+  family's measurement), with the characterisation's criteria. The zero-slack delay is taken
+  from the check's margin and arrivals: OpenSTA's json writes 4 significant digits, so a
+  recovery slack near the 10 ns period comes rounded to 10 ps (10016.02 ps as 1.002e-08).
+  At tt: removal: SPICE's limit 0.09 ps from OpenSTA's (bound: the characterised value's
+  margin, 1.25 ps). Recovery: SPICE's limit 0.70 ps later than OpenSTA's (OpenSTA pessimistic;
+  margin 1.54 ps), C->Q 0.94 % slow at OpenSTA's limit. With recovery characterised at the
+  grid's centre load (14.94 fF) it was 3.28 ps earlier (C->Q 1.30 % slow: the row this replaced;
+  Q drives ~3.1 fF here, 1 % of its 172.9 ps C->Q is less than 1 % of 245.5 ps); the recovery
+  written as the largest over Q's load grid (the reset flip-flop above) comes from 1.22 fF at
+  this transition.
 - Cost added to `make test` (ngspice analysis as recorded on this shared host, tt): in the
   characterisation the clear arc with the clock high (49 points, 2 decks: 63.5 s) and the quiet
   clear power deck (4.8 s); rpipe2/3 (14 decks, 12.8 s) and rstpipe2/3 (7 decks, 10.3 s) paths;
