@@ -67,17 +67,75 @@ The narrowest pulse (trip point to trip point) after which Q holds the new value
 
 ## Recovery and removal of the clear
 
-T_R-C = t(CLK 50%) - t(clear release 50%), positive when the clear is released before the edge; D is 1 and Q cleared before. **Recovery** (`recovery_rising`) = the latest release before the edge at which the edge still stores D with C->Q at most 1 % above t_c,CQ (the clear released long before): the root of C->Q(T_R-C) - 1.01 t_c,CQ; negative = the release may come after the edge. **Removal** (`removal_rising`) = minus the earliest release after the edge at which the clear still wins: Q stays below 0.1 VDD until the next edge. Both by brentq to 0.5 ps inside a bracket from the tested walk (expand_bracket); the written value is the passing end of the last bracket. Resolution = that bracket + 0.02 ps / the slope of C->Q there (recovery). A value within its resolution of zero is written as measured and bounded here (`*_bound`). ps.
+T_R-C = t(CLK 50%) - t(clear release 50%), positive when the clear is released before the edge; D is 1 and Q cleared before. **Recovery** (`recovery_rising`) = the latest release before the edge at which the edge still stores D with C->Q at most 1 % above t_c,CQ (the clear released long before): the root of C->Q(T_R-C) - 1.01 t_c,CQ; negative = the release may come after the edge. **Removal** (`removal_rising`) = minus the earliest release after the edge at which the clear still wins: Q stays below 0.1 VDD until the next edge. Both by brentq to 0.5 ps inside a bracket from the tested walk (expand_bracket); the written value is the passing end of the last bracket. Resolution = that bracket + 0.02 ps / the slope of C->Q there (recovery). A value within its resolution of zero is written as measured and bounded here (`*_bound`). The constraint table has no load axis and the recovery depends on Q's load, so the written recovery is the largest over the output's load grid (`rec_load`: the load it comes from; sequential.release_over_loads: walked up the grid from the smallest load while it grows, then golden section in ln(load) between the largest's neighbours to 0.2); the removal is searched at the smallest load. ps, loads pF.
 
-| clk_slew | reset_slew | recovery | rec_res | rec_bound | removal | rem_res | rem_bound | t_cCQ | sims |
-|---|---|---|---|---|---|---|---|---|---|
-| 0.01 | 0.01 | -4.62 | 0.56 |  | 51.07 | 0.27 |  | 209.01 | 22 |
-| 0.01 | 0.1225 | 18.68 | 0.39 |  | 34.56 | 0.25 |  | 209.01 | 26 |
-| 0.01 | 1.5 | 822.00 | 1.39 |  | 4.95 | 0.25 |  | 209.02 | 28 |
-| 0.1225 | 0.01 | -41.95 | 0.35 |  | 86.92 | 0.38 |  | 245.52 | 27 |
-| 0.1225 | 0.1225 | -20.07 | 0.35 |  | 70.20 | 0.43 |  | 245.52 | 27 |
-| 0.1225 | 1.5 | 744.24 | 1.49 |  | 39.82 | 0.25 |  | 245.53 | 26 |
-| 1.5 | 0.01 | -136.83 | 0.37 |  | 189.97 | 0.46 |  | 351.70 | 24 |
-| 1.5 | 0.1225 | -118.07 | 0.33 |  | 172.09 | 0.25 |  | 351.71 | 25 |
-| 1.5 | 1.5 | 528.95 | 0.75 |  | 139.78 | 0.41 |  | 351.78 | 23 |
+| clk_slew | reset_slew | recovery | rec_load | rec_res | rec_bound | removal | rem_res | rem_bound | t_cCQ | sims |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.05 | 0.00122 | 0.52 | \|t\| <= 0.5 ps (resolution 0.5 ps) | 51.11 | 0.31 |  | 122.95 | 27 |
+| 0.01 | 0.1225 | 23.96 | 0.00122 | 0.44 |  | 34.64 | 0.25 |  | 122.95 | 30 |
+| 0.01 | 1.5 | 859.76 | 0.004711 | 1.02 |  | 4.84 | 0.25 |  | 148.68 | 79 |
+| 0.1225 | 0.01 | -38.36 | 0.00122 | 0.45 |  | 86.89 | 0.32 |  | 159.45 | 29 |
+| 0.1225 | 0.1225 | -16.26 | 0.00122 | 0.54 |  | 70.05 | 0.25 |  | 159.45 | 25 |
+| 0.1225 | 1.5 | 769.44 | 0.005737 | 0.75 |  | 39.95 | 0.32 |  | 191.77 | 82 |
+| 1.5 | 0.01 | -133.66 | 0.00122 | 0.47 |  | 190.12 | 0.44 |  | 265.57 | 28 |
+| 1.5 | 0.1225 | -115.80 | 0.00122 | 0.36 |  | 172.03 | 0.42 |  | 265.58 | 28 |
+| 1.5 | 1.5 | 538.14 | 0.008916 | 0.75 |  | 139.65 | 0.25 |  | 317.30 | 82 |
+
+Every recovery search behind the written values (the first at the smallest load cold, with the removal; the others warm-started at the nearest load's recovery):
+
+| clk_slew | reset_slew | load | recovery | t_cCQ | sims |
+|---|---|---|---|---|---|
+| 0.01 | 0.01 | 0.00122 | -0.05 | 122.95 | 22 |
+| 0.01 | 0.01 | 0.002811 | -0.66 | 135.68 | 5 |
+| 0.01 | 0.1225 | 0.00122 | 23.96 | 122.95 | 25 |
+| 0.01 | 0.1225 | 0.002811 | 23.19 | 135.68 | 5 |
+| 0.01 | 1.5 | 0.00122 | 842.13 | 122.98 | 32 |
+| 0.01 | 1.5 | 0.002811 | 856.10 | 135.70 | 9 |
+| 0.01 | 1.5 | 0.003868 | 858.64 | 143.08 | 6 |
+| 0.01 | 1.5 | 0.004369 | 859.76 | 146.43 | 4 |
+| 0.01 | 1.5 | 0.004711 | 859.76 | 148.68 | 6 |
+| 0.01 | 1.5 | 0.005321 | 859.14 | 152.62 | 6 |
+| 0.01 | 1.5 | 0.006481 | 858.10 | 159.90 | 6 |
+| 0.01 | 1.5 | 0.01494 | 821.92 | 209.02 | 10 |
+| 0.1225 | 0.01 | 0.00122 | -38.36 | 159.45 | 24 |
+| 0.1225 | 0.01 | 0.002811 | -38.82 | 172.18 | 5 |
+| 0.1225 | 0.1225 | 0.00122 | -16.26 | 159.45 | 20 |
+| 0.1225 | 0.1225 | 0.002811 | -16.72 | 172.18 | 5 |
+| 0.1225 | 1.5 | 0.00122 | 736.78 | 159.47 | 28 |
+| 0.1225 | 1.5 | 0.002811 | 759.73 | 172.19 | 11 |
+| 0.1225 | 1.5 | 0.004711 | 768.29 | 185.18 | 7 |
+| 0.1225 | 1.5 | 0.005321 | 769.44 | 189.12 | 4 |
+| 0.1225 | 1.5 | 0.005737 | 769.44 | 191.77 | 4 |
+| 0.1225 | 1.5 | 0.006481 | 769.19 | 196.41 | 10 |
+| 0.1225 | 1.5 | 0.008916 | 765.22 | 211.06 | 8 |
+| 0.1225 | 1.5 | 0.01494 | 743.93 | 245.53 | 10 |
+| 1.5 | 0.01 | 0.00122 | -133.66 | 265.57 | 23 |
+| 1.5 | 0.01 | 0.002811 | -134.00 | 278.32 | 5 |
+| 1.5 | 0.1225 | 0.00122 | -115.80 | 265.58 | 23 |
+| 1.5 | 0.1225 | 0.002811 | -116.10 | 278.32 | 5 |
+| 1.5 | 1.5 | 0.00122 | 470.87 | 265.65 | 20 |
+| 1.5 | 1.5 | 0.002811 | 506.68 | 278.39 | 12 |
+| 1.5 | 1.5 | 0.004711 | 526.87 | 291.39 | 9 |
+| 1.5 | 1.5 | 0.006481 | 535.39 | 302.63 | 11 |
+| 1.5 | 1.5 | 0.007893 | 537.89 | 311.22 | 6 |
+| 1.5 | 1.5 | 0.008916 | 538.14 | 317.30 | 6 |
+| 1.5 | 1.5 | 0.009614 | 538.14 | 321.39 | 4 |
+| 1.5 | 1.5 | 0.01086 | 537.07 | 328.61 | 5 |
+| 1.5 | 1.5 | 0.01494 | 529.10 | 351.78 | 9 |
+
+## Recovery over Q's load
+
+The recovery (ps) at every load of the output's grid: the rule's own searches where it visited the load, a recovery-only search (warm-started at the nearest load's) elsewhere; `written` = the table's value, the largest over the grid and the golden-section points between (the rule stops walking up the grid at the first load whose recovery is smaller than the last). With a fast clear ramp the recovery falls as the load grows (1 % of a longer C->Q allows more slow-down); with the slowest clear ramp it peaks inside the grid.
+
+| clk_slew | reset_slew | 1.22 fF | 2.811 fF | 6.481 fF | 14.94 fF | 34.43 fF | 79.37 fF | 183 fF | written | grid max at |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.01 | 0.01 | -0.05 | -0.66 | -1.92 | -4.62 | -9.85 | -18.11 | -29.09 | -0.05 | 1.22 fF |
+| 0.01 | 0.1225 | 23.96 | 23.19 | 21.71 | 18.72 | 13.06 | 4.33 | -6.95 | 23.96 | 1.22 fF |
+| 0.01 | 1.5 | 842.1 | 856.1 | 858.1 | 821.9 | 727.2 | 569.9 | 373.9 | 859.8 | 6.481 fF |
+| 0.1225 | 0.01 | -38.36 | -38.82 | -39.86 | -42.13 | -46.82 | -54.6 | -65.07 | -38.36 | 1.22 fF |
+| 0.1225 | 0.1225 | -16.26 | -16.72 | -17.77 | -20.15 | -24.87 | -32.69 | -43.16 | -16.26 | 1.22 fF |
+| 0.1225 | 1.5 | 736.8 | 759.7 | 769.2 | 743.9 | 660.1 | 511.7 | 329.9 | 769.4 | 6.481 fF |
+| 1.5 | 0.01 | -133.7 | -134 | -134.9 | -136.9 | -141.7 | -150.9 | -164.3 | -133.7 | 1.22 fF |
+| 1.5 | 0.1225 | -115.8 | -116.1 | -116.6 | -117.9 | -121.9 | -129.7 | -142.3 | -115.8 | 1.22 fF |
+| 1.5 | 1.5 | 470.9 | 506.7 | 535.4 | 529.1 | 465.9 | 346 | 184.5 | 538.1 | 6.481 fF |
 
