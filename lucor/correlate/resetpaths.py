@@ -424,6 +424,11 @@ def write_report(tied: pd.DataFrame, clear: pd.DataFrame, releases: pd.DataFrame
             b[c] = b[c].map(lambda v: f"{100 * v:+.2f}%")
         return md_table(b) if len(b) else "(none)"
 
+    def splits(df):
+        from .corners import stage_split
+        return [f"- {kind.replace('_', ' ')}s: {stage_split(df[df.kind == kind])}" for kind in ("stage_delay", "stage_slew")
+                ] + [""]
+
     rel = releases.drop(columns=["deck"]).copy()
     lines = [
         f"# lucor_dfrtp_1 on paths at {corner}: OpenSTA vs ngspice", "",
@@ -436,7 +441,7 @@ def write_report(tied: pd.DataFrame, clear: pd.DataFrame, releases: pd.DataFrame
         "## rpipe<N>: RESET_B tied high by a TIEHI, CLK-launched paths", "",
         "Through the pipeline path correlation unchanged: OpenSTA's `write_path_spice` deck (the TIEHI's constant "
         "puts RESET_B at VDD in it) with the capturing lucor_dfrtp_1 (its RESET_B inactive) as the endpoint's load.",
-        "", md_table(_summary(tied)), "", paths_table(tied), "", "Stage delays outside their bound:", "",
+        "", md_table(_summary(tied)), "", *splits(tied), paths_table(tied), "", "Stage delays outside their bound:", "",
         outside(tied), "",
         "## rstpipe<N>: RESET_B from the port rst_n, the clear path", "",
         "rst_n falls -> the launching flip-flop's clear arc (RESET_B->Q, Q falls) -> N inverters -> the capturing D. "
@@ -447,7 +452,7 @@ def write_report(tied: pd.DataFrame, clear: pd.DataFrame, releases: pd.DataFrame
         "stages: OpenSTA with the launching flip-flop's CLK->Q arc disabled, so the slew at Q is the clear arc's own; "
         "`path_arrival_merged`: as OpenSTA times it by default, the slew at Q the worst over CLK->Q and the clear "
         "(slew merging: the first inverter then +10.9 % slow, the whole path still inside 10 %).", "",
-        md_table(_summary(clear)), "", paths_table(clear), "", "Stage delays outside their bound:", "",
+        md_table(_summary(clear)), "", *splits(clear), paths_table(clear), "", "Stage delays outside their bound:", "",
         outside(clear), "",
         "## Recovery and removal: OpenSTA's slack vs a direct transient", "",
         "OpenSTA's recovery (max) and removal (min) check of rstpipe2's launching flip-flop (RESET_B against CLK; "
