@@ -1,4 +1,4 @@
-# Dynamic power: OpenSTA report_power vs ngspice
+# Dynamic power at tt_025C_1v80: OpenSTA report_power vs ngspice
 
 Block: DFF -> 4 FO-2 inverters -> DFF (lucor/designs/design.py). The clock runs at each period; the data input toggles at mid-cycle on a fixed pattern with exactly the stated activity (transitions per clock cycle), duty 0.5. ngspice: average VPWR power over 16 cycles after 2 warm-up cycles. OpenSTA: the same clock (propagated) and activity on the data input and both flip-flops' Q (`set_power_activity`), `report_power` summed over the instances (internal + switching of the nets they drive + leakage). The ports' nets (clock, data) are charged by ideal sources in SPICE and left out of both sums.
 

@@ -12,6 +12,9 @@ Through the pipeline path correlation unchanged: OpenSTA's `write_path_spice` de
 | stage_delay | 126 | 11.74% | 3.57% | 9 |
 | stage_slew | 126 | 15.57% | 7.39% | 108 |
 
+- stage delays: 126 stages, 9 outside; STA vs in-path SPICE worst 11.7%, median 3.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 21.1%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 15.0%, median 9.1%.
+- stage slews: 126 stages, 108 outside; STA vs in-path SPICE worst 15.6%, median 7.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 15.5%, median 3.4%; in-path vs isolated SPICE (the real waveform against the ramp) worst 25.3%, median 4.3%.
+
 | top | edge | kind | sta | spice | err |
 |---|---|---|---|---|---|
 | rpipe2 | rise | path_arrival | 267.3 | 260.6 | +2.58% |
@@ -57,6 +60,9 @@ rst_n falls -> the launching flip-flop's clear arc (RESET_B->Q, Q falls) -> N in
 | path_arrival_merged | 9 | 4.05% | 1.15% | 0 |
 | stage_delay | 63 | 10.70% | 4.45% | 4 |
 | stage_slew | 63 | 15.32% | 7.41% | 49 |
+
+- stage delays: 63 stages, 4 outside; STA vs in-path SPICE worst 10.7%, median 4.5%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 20.9%, median 6.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.3%, median 9.0%.
+- stage slews: 63 stages, 49 outside; STA vs in-path SPICE worst 15.3%, median 7.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.0%, median 3.5%; in-path vs isolated SPICE (the real waveform against the ramp) worst 22.5%, median 4.3%.
 
 | top | edge | kind | sta | spice | err |
 |---|---|---|---|---|---|
