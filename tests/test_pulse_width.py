@@ -8,6 +8,7 @@ import pytest
 from liberty.parser import parse_liberty
 
 from tests._summary import record
+from tests._unmet import assert_exactly_listed
 
 # Stated here on their own, not read from the writer's liberty/cells.py PULSE_MAP.
 PULSE_TABLE = {"clk high": "rise_constraint", "clk low": "fall_constraint", "clear low": "fall_constraint"}
@@ -125,3 +126,55 @@ def test_min_pulse_width_against_direct_transient(characterised, executor):
     # not settled), which the criterion allows and the report states
     record("min_pulse_width: C->Q slow-down at W+resolution", [max(r, 0.0) for r in ratios], "1% (one-sided)")
     print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} %")
+
+
+# the items of tests/unmet.toml the load-end check may leave outside its bound
+PULSE_LOAD_ITEM = "{cell} min_pulse_width {pulse} at {slew:g} ns: written width + resolution at the grid's {end} load"
+
+
+def test_min_pulse_width_at_the_load_grid_ends(characterised, executor):
+    """A constraint table has no load axis and the widths are searched with Q
+    at the load grid's centre; the criterion (C->Q within 1 % of the wide
+    pulse's) is relative, so the width depends on the load (measured at tt,
+    README "The reset flip-flop": the clock-high width at 0.01 ns grows from
+    95 to 220 ps over 1.22..79 fF, the clock-low one shrinks).  The
+    flip-flops' clock pulses at the smallest constraint transition, where
+    that was largest, against the direct transient at the grid's smallest
+    and largest-but-one load: the written width + its resolution stores with C->Q
+    within 1 % of the wide pulse's at that load, or the miss is a row."""
+    from lucor.characterise.sequential import PULSE_XTOL_PS
+    from lucor.correlate.flipflop import pulse_resolution_ps
+    from lucor.reference.pulse import pulse_check_deck
+    from lucor.sim.runner import run_decks
+    env, cells = _sequential(characterised)
+    t_ps = env.t / 1e-12
+    plan = []
+    for d, _ in cells:
+        if d.cell.is_latch:
+            continue
+        s = d.flipflop.constraint_slews[0]
+        for pulse in ("clk high", "clk low"):
+            rs = d.flipflop.pulse_widths[(pulse, s)]
+            w = max(r.width for r in rs)
+            # the largest but one: at the largest (183 fF) Q of the wide pulse does
+            # not settle within the reference deck's SETTLE_S (measured: 1.17 V
+            # at the end, C->Q 1.14 ns)
+            for end, load in (("smallest", d.loads[0]), ("largest but one", d.loads[-2])):
+                for r in rs:
+                    widths = [r.width_max, w + pulse_resolution_ps(r, t_ps) / t_ps]
+                    plan.append((PULSE_LOAD_ITEM.format(cell=d.cell.name, pulse=pulse, slew=s, end=end), r,
+                                 pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
+                                                  1 if r.data == "rise" else 0, s, load, widths, env.check)))
+    assert len(plan) == 16 and PULSE_XTOL_PS > 0
+    vdd = env.corner.voltage
+    failing, slow = set(), []
+    for (item, r, deck), res in zip(plan, run_decks([p[2] for p in plan], executor)):
+        new = 1 if r.data == "rise" else 0
+        assert _passes(res, 0, res["delay"][0], new, vdd), (deck.name, res.values)
+        slow.append(res["delay"][1] / res["delay"][0] - 1 if res["crossed"][1] == 1.0 else np.inf)
+        print(f"{deck.name}: C->Q at W+res {100 * slow[-1]:+.3f} % of the wide pulse's")
+        if not _passes(res, 1, res["delay"][0], new, vdd):
+            failing.add(item)
+    record("min_pulse_width at the load grid's ends: C->Q slow-down at W+resolution",
+           [min(max(v, 0.0), 1.0) for v in slow], "1% (one-sided; misses listed)")
+    assert_exactly_listed("min_pulse_width over Q's load", env.corner.name, failing)

@@ -420,7 +420,9 @@ plain `$_DFF_P_` still onto dfxtp.
 
 Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s characterisation
 929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
-recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage, power), and
+recovery/removal 228 decks / 38 s -- over Q's load grid 410 decks, measured against the centre-load
+searches on one fresh cache on this shared host (3 workers): 144.1 s against 77.1 s, x1.87 --, the
+rest CLK->Q and clear-arc tables, leakage, power), and
 since the clear arc with the clock high and RESET_B's power 3 decks more (68 s, recorded on a
 shared host);
 dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
@@ -554,7 +556,8 @@ the full netlists.
 capturing, RESET_B of both on one net `rst_n`: **rpipe<N>** with `rst_n` driven by a TIEHI (the
 clear never asserts; as Yosys's `hilomap` ties it) and **rstpipe<N>** with `rst_n` from a port
 (Verilog + SPEF in `tests/cases/`, generated; the pipelines' SPEF rule). `make resetpaths`
-(`reports/resetpaths.md`, N = 2..10); `tests/test_dfrtp_paths.py` runs N = 2 and 3 (both edges at
+(`reports/resetpaths.md`, N = 2..10; with `CORNER=ss_100C_1v60` / `ff_n40C_1v95`,
+`reports/resetpaths_<corner>.md`: below); `tests/test_dfrtp_paths.py` runs N = 2 and 3 (both edges at
 D) and the release checks. Same bounds as the pipelines.
 
 - **rpipe, CLK-launched paths**: the pipeline path correlation unchanged (`write_path_spice`: the
