@@ -1339,6 +1339,17 @@ def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
     return best, seen
 
 
+def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, runs: dict, executor=None,
+                  cache=None, cell: Cell = DFF_CELL) -> ResetRelease:
+    """runs[load] (load -> ResetRelease), searched first if absent: the
+    recovery alone, warm-started at the recovery of the nearest load in
+    `runs` (in ln(load))."""
+    if load not in runs:
+        near = min(runs, key=lambda k: abs(math.log(k / load)))
+        runs[load] = reset_release(env, clk_slew, rst_slew, load, executor, cache, cell, near=runs[near].recovery)
+    return runs[load]
+
+
 def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
                        cell: Cell = DFF_CELL) -> ReleaseOverLoads:
     """The written recovery (the largest over the load grid `loads`,
@@ -1348,10 +1359,7 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
     runs = {loads[0]: first}
 
     def rec(c):
-        if c not in runs:
-            near = min(runs, key=lambda k: abs(math.log(k / c)))
-            runs[c] = reset_release(env, clk_slew, rst_slew, c, executor, cache, cell, near=runs[near].recovery)
-        return runs[c].recovery
+        return recovery_near(env, clk_slew, rst_slew, c, runs, executor, cache, cell).recovery
 
     best, _ = max_over_loads(rec, list(loads), RELEASE_LOAD_XTOL,
                              f"{cell.name} recovery over Q load, clk {fmt(clk_slew)} reset {fmt(rst_slew)}")

@@ -180,7 +180,7 @@ def release_load_study(env, d, executor) -> pd.DataFrame:
     (warm-started at the nearest load's, as release_over_loads) at each grid
     load the rule did not visit -- the evidence that the rule's walk finds
     the largest.  Rows (clock, clear, load, recovery ps, searched by the rule)."""
-    from ..characterise.sequential import reset_release
+    from ..characterise.sequential import recovery_near
     t_ps = env.t / 1e-12
 
     def one(item):
@@ -188,9 +188,7 @@ def release_load_study(env, d, executor) -> pd.DataFrame:
         runs = {x.load: x for x in r.searched}
         rule = set(runs)
         for load in d.loads:
-            if load not in runs:
-                near = min(runs, key=lambda k: abs(np.log(k / load)))
-                runs[load] = reset_release(env, c, s, load, executor, None, d.cell, near=runs[near].recovery)
+            recovery_near(env, c, s, load, runs, executor, None, d.cell)
         return [dict(clk_slew=c, reset_slew=s, load=x, recovery=runs[x].recovery * t_ps, rule=x in rule)
                 for x in sorted(runs)]
 

@@ -399,7 +399,10 @@ plain `$_DFF_P_` still onto dfxtp.
   reproducibility; **min_pulse_width is exposed** and not yet treated: the clock-high width at
   0.01 ns needs 95 / 142 / 220 ps (dfxtp) and the clear pulse 73 / 107 / 119 ps, the clock-low
   pulse 81.5 / 79.2 / 74.1 ps (dfxtp) and 105.6 / 101.1 / 91.3 ps (dfrtp) -- the written value is
-  the centre load's. RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  the centre load's. Against the direct transient at the grid's ends (`tests/test_pulse_width.py`,
+  0.01 ns, 16 decks) the written clock-high width + resolution leaves C->Q +6.5 % (dfxtp) and
+  +6.6 % (dfrtp) slow at 79.4 fF, the clock-low +1.36 % / +1.41 % at 1.22 fF: 4 rows of
+  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet). RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
