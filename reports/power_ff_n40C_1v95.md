@@ -1,0 +1,31 @@
+# Dynamic power at ff_n40C_1v95: OpenSTA report_power vs ngspice
+
+Block: DFF -> 4 FO-2 inverters -> DFF (lucor/designs/design.py). The clock runs at each period; the data input toggles at mid-cycle on a fixed pattern with exactly the stated activity (transitions per clock cycle), duty 0.5. ngspice: average VPWR power over 16 cycles after 2 warm-up cycles. OpenSTA: the same clock (propagated) and activity on the data input and both flip-flops' Q (`set_power_activity`), `report_power` summed over the instances (internal + switching of the nets they drive + leakage). The ports' nets (clock, data) are charged by ideal sources in SPICE and left out of both sums.
+
+Tolerance 10%. Worst |error| 3.86%, median 2.88%.
+
+![histogram](power_ff_n40C_1v95.png)
+
+| period_ns | activity | sta_uW | spice_uW | err |
+|---|---|---|---|---|
+| 1 | 0.25 | 66.24 | 67.53 | -1.91% |
+| 1 | 0.5 | 86.8 | 89.36 | -2.86% |
+| 1 | 1 | 127.9 | 133 | -3.80% |
+| 2 | 0.25 | 33.12 | 33.77 | -1.91% |
+| 2 | 0.5 | 43.4 | 44.69 | -2.88% |
+| 2 | 1 | 63.97 | 66.52 | -3.84% |
+| 5 | 0.25 | 13.25 | 13.51 | -1.90% |
+| 5 | 0.5 | 17.36 | 17.88 | -2.89% |
+| 5 | 1 | 25.59 | 26.62 | -3.86% |
+
+Power here is mostly the flip-flops' clock pins (internal power with Q held, on every clock edge) and the inverters' switching; the internal energy tables count the supply energy of each edge less C_load VDD^2 on a rising output (which STA charges as switching power).
+
+## The clear's internal power (the reset pipeline)
+
+Block: rstpipe4 (lucor_dfrtp_1 -> 4 FO-2 inverters -> lucor_dfrtp_1, RESET_B of both from the port rst_n). d_in holds 1; rst_n is low for one cycle (mid-cycle to mid-cycle) every `reset_every` cycles, so each reset makes every Q fall through the clear arc and rise again through CLK->Q. OpenSTA gets the same activities (rst_n and both Q: 2 per reset; d_in 0) and times the RESET_B pin's internal power (release and quiet assert) and Q's fall_power related to RESET_B (lucor/characterise/sequential.py clear_power). Tolerance 10%.
+
+| period_ns | reset_every | sta_uW | spice_uW | err |
+|---|---|---|---|---|
+| 2 | 4 | 46.18 | 47.08 | -1.93% |
+| 2 | 8 | 34.67 | 34.84 | -0.49% |
+
