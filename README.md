@@ -361,7 +361,9 @@ plain `$_DFF_P_` still onto dfxtp.
   run_reset_power`, `tests/test_power.py`): the reset pipeline rstpipe4 with rst_n low one cycle
   in every 4 or 8 (each reset: every Q falls through the clear arc and rises through CLK->Q),
   report_power vs the transient at 2 ns: -1.02 % and +0.18 % (bound 10 %); with the library
-  before these groups -6.48 % and -3.93 %.
+  before these groups -6.48 % and -3.93 %. At ss_100C_1v60 -1.21 % and +0.25 %, at ff_n40C_1v95
+  -1.93 % and -0.49 % (`make power CORNER=<corner> LVF=0`, `reports/power_<corner>.md`; the
+  plain pipeline's dynamic power there worst 3.69 % and 3.86 %, median 2.63 % and 2.88 %).
 
 - **Recovery / removal** (`recovery_rising` / `removal_rising`, `rise_constraint` of RESET_B
   against CLK on `vio_3_3_1`), thesis-style on one deck kind (`edge_deck` mode `release`: RESET_B
@@ -598,6 +600,21 @@ D) and the release checks. Same bounds as the pipelines.
   Q drives ~3.1 fF here, 1 % of its 172.9 ps C->Q is less than 1 % of 245.5 ps); the recovery
   written as the largest over Q's load grid (the reset flip-flop above) comes from 1.22 fF at
   this transition.
+- **At ss_100C_1v60 and ff_n40C_1v95** (`make resetpaths CORNER=<corner> LVF=0`,
+  `reports/resetpaths_<corner>.md`; the same code, the corner its only parameter). Arrival
+  worst / median: rpipe ss 6.95 / 5.15 %, ff 2.51 / 1.09 %; rstpipe (clear path) ss 4.24 / 2.61 %,
+  ff 3.15 / 0.58 % (merged slew at Q: 3.74 / 1.96 %, 4.25 / 1.14 %) (bound 10 %). Recovery at
+  OpenSTA's zero slack: SPICE's limit +1.34 ps at ss (margin 1.41 ps), +0.57 ps at ff (1.43 ps),
+  C->Q 0.94 / 0.95 % slow there; removal -0.09 / -0.08 ps (margins 1.33 / 1.35 ps). Stage delays
+  outside their bound: ss 45 of 126 (rpipe, worst -11.8 %) and 24 of 63 (rstpipe, worst
+  -11.0 %), ff 54 of 126 (worst +15.5 %, the last inverter rising into the capturing D) and 9 of
+  63 (+11.7 %, the same stage) -- as the plain pipelines' at these corners (45 and 54 of 126
+  there): the NLDM model on the ramp and the real waveform err in opposite directions (the
+  report's split lines), and the last inverter carries the tt row's D-capacitance reason; stage
+  transitions ss 108 / 49, ff 63 / 53 outside. 4 rows of `tests/unmet.toml` (delays and
+  transitions per corner). Not in CI: a sample needs `lucor_dfrtp_1` characterised at the
+  corner (985 decks at ss, several hundred seconds of ngspice), far beyond the ~60 s a CI sample
+  may cost; the full set stays in the make target.
 - Cost added to `make test` (ngspice analysis as recorded on this shared host, tt): in the
   characterisation the clear arc with the clock high (49 points, 2 decks: 63.5 s) and the quiet
   clear power deck (4.8 s); rpipe2/3 (14 decks, 12.8 s) and rstpipe2/3 (7 decks, 10.3 s) paths;
@@ -717,6 +734,9 @@ ngspice).
   −78 % on a 2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the
   header's grid could pass (`lucor/correlate/tablebound.py`: best possible 1.02× at ss,
   1.07..1.73× at ff); they are rows of `tests/unmet.toml`. The bound is not widened.
+  The reset flip-flop's paths, recovery/removal slack and RESET_B power run at ss and ff
+  through their own targets with `CORNER=` (`reports/resetpaths_<corner>.md`,
+  `reports/power_<corner>.md`; figures under "The reset flip-flop on paths").
 - **Setup/hold decks' time step**: ngspice's truncation-error control with trtol 0.05
   (its default is 7) sets the step across every edge, and a 499.969 ps cap (a prime number
   of fs, off the 10 ps lattice the decks' PWL corners lie on -- a cap on it made ngspice
