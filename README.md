@@ -393,7 +393,10 @@ plain `$_DFF_P_` still onto dfxtp.
   859.8, -38.4 / -16.3 / 769.4, -133.7 / -115.8 / 538.1 (the three 1.5 ns-clear values from 4.7,
   5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
   to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
-  removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. 410 decks for the 9
+  removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. At ss and ff the slowest
+  clear ramp's recovery rises most over the centre load's: ss (5 ns clear) 3245.2 -> 3246.3,
+  2953.1 -> 2958.4, 1486.1 -> 1575.7 ps; ff (1.5 ns clear) 697.5 -> 784.3, 629.7 -> 697.7,
+  624.8 -> 694.1 ps (peaks at 3.3..17 fF); every other value rises by at most 6.9 ps. 410 decks for the 9
   points (25-32 for the full search at 1.22 fF, 4-12 per warm-started load; was 228). The other
   constraints, measured at 1.22 / 14.94 / 79.4 fF (both flip-flops, 3 transitions, both data
   edges): setup moves <= 0.35 ps and hold <= 0.82 ps above the written (centre-load) values
