@@ -435,7 +435,12 @@ since the clear arc with the clock high and RESET_B's power 3 decks more (68 s, 
 shared host);
 dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
 checks' decks (measured in `make test`'s summary): 43 s (pulse widths, both flip-flops), 26 s (releases
-at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp).
+at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp). With the recovery over
+Q's load (fresh caches, this shared host, 3 workers): the releases at ss and ff first find
+dfrtp's load grid at the corner, +11.9 s and +14.4 s (the searches themselves 30 / 29 decks,
+3.5 / 3.7 s, against 25 / 27 decks, 3.2 / 3.5 s at the fixed load); the tt check 12 decks (was 9:
+the recovery's and the removal's instances at their own loads where they differ); the pulse
+widths at the load grid's ends 16 decks (23 s recorded under load).
 
 ## The latch (`lucor_dlxtp_1`, `lucor/cells/dlxtp.spice`)
 
