@@ -1258,8 +1258,9 @@ def _release_trace(ev) -> tuple:
 # on the load Q drives.  Measured at tt over the 9 table points x 7 grid
 # loads (reports/flipflop_dfrtp.md, "Recovery over Q's load"): with a fast
 # clear ramp (0.01, 0.122 ns) it falls as the load grows (0.122/0.122 ns:
-# -16.3 ps at 1.22 fF, -20.1 at 14.94, -32.8 at 79.4: the slow-down, 2.2 ps
-# near the root, barely moves while 1 % of C->Q grows from 1.6 to 6.0 ps);
+# -16.3 ps at 1.22 fF, -20.1 at 14.94, -32.8 at 79.4: a release at a given
+# offset slows C->Q by nearly the same ps at every load, while 1 % of C->Q
+# grows from 1.6 to 6.0 ps);
 # with the 1.5 ns clear ramp (still rising at the edge, the slow-down grows
 # with the load) it rises to a peak near 6.5 fF and falls beyond (clock 0.01:
 # 842 / 856 / 858 / 822 / 727 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 fF).
@@ -1269,8 +1270,9 @@ def _release_trace(ev) -> tuple:
 # recovery: RELEASE_NEAR_STEP_PS), and where the largest lies inside the
 # grid, maximised between its neighbours by golden section in ln(load) to
 # RELEASE_LOAD_XTOL.  The removal (Q's peak under 0.1 VDD) moves by <= 0.4 ps
-# over the grid at tt (no trend; inside its 1 ps bracket), so it is searched
-# once, at the smallest load.
+# over 1.22..79.4 fF at tt (no trend; inside its 1 ps bracket), and by
+# <= 0.15 / 0.35 / 0.34 ps between the smallest and the centre load at tt /
+# ss / ff, so it is searched once, at the smallest load.
 RELEASE_NEAR_STEP_PS = 2.0
 # Golden section's bracket in ln(load): the written recovery sits at most
 # |f''| / 2 x (RELEASE_LOAD_XTOL / 2)^2 below the peak -- 0.27 ps with the
