@@ -378,26 +378,31 @@ plain `$_DFF_P_` still onto dfxtp.
   **Over Q's load** (`release_over_loads`): a constraint table has no load axis, but the recovery
   criterion is relative (1 % of t_c,CQ, which grows with the load) while the late release's
   slow-down is not proportional to C->Q, so the recovery depends on the load Q drives. Measured
-  at tt, 9 points x the 7 grid loads (cold searches, `reports/flipflop_dfrtp.md`): with a fast
-  clear ramp it falls as the load grows (0.122/0.122 ns: -16.3 / -16.5 / -17.7 / -20.1 / -24.7 /
-  -32.8 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4 fF: a release at a given offset slows
-  C->Q by nearly the same ps at every load, while 1 % of C->Q grows from 1.6 to 6.0 ps); with the 1.5 ns clear ramp, still rising
-  at the edge, it peaks inside the grid (clock 0.01: 842 / 856 / 858 / 822 / 727 / 570 ps). So the
+  at tt, 9 points x the 7 grid loads (`reports/flipflop_dfrtp.md`, "Recovery over Q's load"):
+  with a fast clear ramp it falls as the load grows (0.122/0.122 ns: -16.3 / -16.7 / -17.8 /
+  -20.2 / -24.9 / -32.7 / -43.2 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4 / 183 fF: a
+  release at a given offset slows C->Q by nearly the same ps at every load, while 1 % of C->Q
+  grows from 1.6 to 6.0 ps over 1.22..79.4 fF); with the 1.5 ns clear ramp, still rising at the
+  edge, it peaks inside the grid (clock 0.01: 842 / 856 / 858 / 822 / 727 / 570 / 374 ps). So the
   written recovery is the largest over the output's load grid (the range its delay tables
   cover): walked up the grid from the smallest load while it grows (each search after the first
   warm-started at the nearest searched load's recovery, steps of 2 ps), then, where the largest
   lies inside, golden section in ln(load) between its grid neighbours to 0.2 (the peak missed by
   <= 0.27 ps at the largest curvature measured, 55 ps per ln(load)^2). The removal (Q's peak)
-  moves <= 0.4 ps over 1.22..79 fF with no trend (inside its 1 ps bracket): searched once, at the
-  smallest load. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery -0.1 / 24.0 /
+  moves <= 0.4 ps over 1.22..79 fF at tt with no trend (5 loads; inside its 1 ps bracket), and
+  <= 0.35 ps between the smallest and the centre load at ss and ff: searched once, at the
+  smallest load. Refinement of the written values (step/4, reltol/10, Gear; 5 points at tt):
+  recovery <= 1.19 ps where its resolution is 1.4 ps (0.01 / 1.5 ns), <= 0.25 ps elsewhere;
+  removal <= 0.012 ps. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery -0.1 / 24.0 /
   859.8, -38.4 / -16.3 / 769.4, -133.7 / -115.8 / 538.1 (the three 1.5 ns-clear values from 4.7,
   5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
   to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
   removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. At ss and ff the slowest
   clear ramp's recovery rises most over the centre load's: ss (5 ns clear) 3245.2 -> 3246.3,
   2953.1 -> 2958.4, 1486.1 -> 1575.7 ps; ff (1.5 ns clear) 697.5 -> 784.3, 629.7 -> 697.7,
-  624.8 -> 694.1 ps (peaks at 3.3..17 fF); every other value rises by at most 6.9 ps. 410 decks for the 9
-  points (25-32 for the full search at 1.22 fF, 4-12 per warm-started load; was 228). The other
+  624.8 -> 694.1 ps (peaks at 3.3..17 fF); every other value rises by at most 6.9 ps. 410 decks
+  for the 9 points at tt (20-32 for the full search at 1.22 fF, 4-12 per warm-started load; was
+  228). The other
   constraints, measured at 1.22 / 14.94 / 79.4 fF (both flip-flops, 3 transitions, both data
   edges): setup moves <= 0.35 ps and hold <= 0.82 ps above the written (centre-load) values
   (dfxtp rising data at 0.122 ns: hold 14.4 / 21.0 / 21.8 ps), within the hold's listed
@@ -407,7 +412,8 @@ plain `$_DFF_P_` still onto dfxtp.
   the centre load's. Against the direct transient at the grid's ends (`tests/test_pulse_width.py`,
   0.01 ns, 16 decks) the written clock-high width + resolution leaves C->Q +6.5 % (dfxtp) and
   +6.6 % (dfrtp) slow at 79.4 fF, the clock-low +1.36 % / +1.41 % at 1.22 fF: 4 rows of
-  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet). RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet).
+  RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
