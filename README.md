@@ -412,7 +412,12 @@ plain `$_DFF_P_` still onto dfxtp.
   the centre load's. Against the direct transient at the grid's ends (`tests/test_pulse_width.py`,
   0.01 ns, 16 decks) the written clock-high width + resolution leaves C->Q +6.5 % (dfxtp) and
   +6.6 % (dfrtp) slow at 79.4 fF, the clock-low +1.36 % / +1.41 % at 1.22 fF: 4 rows of
-  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet).
+  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet). Over the whole grid
+  (dfxtp, 0.01 ns, 1.22 .. 183 fF, cold searches) the widths are unimodal, so `max_over_loads`
+  would serve: clock high 95.1 / 104.6 / 120.9 / 142.0 / 177.5 / 219.8 / 211.9 ps (the larger
+  data value's), clock low 81.5 / 81.0 / 80.2 / 79.2 / 77.3 / 74.1 / 69.7 ps; at 183 fF the
+  rising-data pulse decks do not settle (Q at 0.65 VDD at the deck's end: a named error), so the
+  pulse timeline would need Q's slew at the largest load first.
   RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
