@@ -401,7 +401,9 @@ plain `$_DFF_P_` still onto dfxtp.
   run_reset_power`, `tests/test_power.py`): the reset pipeline rstpipe4 with rst_n low one cycle
   in every 4 or 8 (each reset: every Q falls through the clear arc and rises through CLK->Q),
   report_power vs the transient at 2 ns: -1.02 % and +0.18 % (bound 10 %); with the library
-  before these groups -6.48 % and -3.93 %.
+  before these groups -6.48 % and -3.93 %. At ss_100C_1v60 -1.21 % and +0.25 %, at ff_n40C_1v95
+  -1.93 % and -0.49 % (`make power CORNER=<corner> LVF=0`, `reports/power_<corner>.md`; the
+  plain pipeline's dynamic power there worst 3.69 % and 3.86 %, median 2.63 % and 2.88 %).
 
 - **Recovery / removal** (`recovery_rising` / `removal_rising`, `rise_constraint` of RESET_B
   against CLK on `vio_3_3_1`), thesis-style on one deck kind (`edge_deck` mode `release`: RESET_B
@@ -412,10 +414,51 @@ plain `$_DFF_P_` still onto dfxtp.
   the earliest release after the edge at which the reset still wins: Q stays below 0.1 VDD
   (`LOGIC_TOL`) until the next edge -- the root of Q's peak - 0.1 VDD. Both: the tested bracket
   walk (`expand_bracket`) then brentq to 0.5 ps (`RELEASE_XTOL_PS`); the written value is the
-  passing end of brentq's last bracket (<= 1 ps from a failing offset). At tt (ps, clock x reset
-  transition 0.01/0.122/1.5 ns): recovery -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2,
-  -136.8 / -118.1 / 529.0; removal 51.1 / 34.6 / 4.9, 86.9 / 70.2 / 39.8, 190.0 / 172.1 / 139.8
-  (~25 decks per point). RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  passing end of brentq's last bracket (<= 1 ps from a failing offset).
+  **Over Q's load** (`release_over_loads`): a constraint table has no load axis, but the recovery
+  criterion is relative (1 % of t_c,CQ, which grows with the load) while the late release's
+  slow-down is not proportional to C->Q, so the recovery depends on the load Q drives. Measured
+  at tt, 9 points x the 7 grid loads (`reports/flipflop_dfrtp.md`, "Recovery over Q's load"):
+  with a fast clear ramp it falls as the load grows (0.122/0.122 ns: -16.3 / -16.7 / -17.8 /
+  -20.2 / -24.9 / -32.7 / -43.2 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4 / 183 fF: a
+  release at a given offset slows C->Q by nearly the same ps at every load, while 1 % of C->Q
+  grows from 1.6 to 6.0 ps over 1.22..79.4 fF); with the 1.5 ns clear ramp, still rising at the
+  edge, it peaks inside the grid (clock 0.01: 842 / 856 / 858 / 822 / 727 / 570 / 374 ps). So the
+  written recovery is the largest over the output's load grid (the range its delay tables
+  cover): walked up the grid from the smallest load while it grows (each search after the first
+  warm-started at the nearest searched load's recovery, steps of 2 ps), then, where the largest
+  lies inside, golden section in ln(load) between its grid neighbours to 0.2 (the peak missed by
+  <= 0.27 ps at the largest curvature measured, 55 ps per ln(load)^2). The removal (Q's peak)
+  moves <= 0.4 ps over 1.22..79 fF at tt with no trend (5 loads; inside its 1 ps bracket), and
+  <= 0.35 ps between the smallest and the centre load at ss and ff: searched once, at the
+  smallest load. Refinement of the written values (step/4, reltol/10, Gear; 5 points at tt):
+  recovery <= 1.19 ps where its resolution is 1.4 ps (0.01 / 1.5 ns), <= 0.25 ps elsewhere;
+  removal <= 0.012 ps. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery -0.1 / 24.0 /
+  859.8, -38.4 / -16.3 / 769.4, -133.7 / -115.8 / 538.1 (the three 1.5 ns-clear values from 4.7,
+  5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
+  to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
+  removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. At ss and ff the slowest
+  clear ramp's recovery rises most over the centre load's: ss (5 ns clear) 3245.2 -> 3246.3,
+  2953.1 -> 2958.4, 1486.1 -> 1575.7 ps; ff (1.5 ns clear) 697.5 -> 784.3, 629.7 -> 697.7,
+  624.8 -> 694.1 ps (peaks at 3.3..17 fF); every other value rises by at most 6.9 ps. 410 decks
+  for the 9 points at tt (20-32 for the full search at 1.22 fF, 4-12 per warm-started load; was
+  228). The other
+  constraints, measured at 1.22 / 14.94 / 79.4 fF (both flip-flops, 3 transitions, both data
+  edges): setup moves <= 0.35 ps and hold <= 0.82 ps above the written (centre-load) values
+  (dfxtp rising data at 0.122 ns: hold 14.4 / 21.0 / 21.8 ps), within the hold's listed
+  reproducibility; **min_pulse_width is exposed** and not yet treated: the clock-high width at
+  0.01 ns needs 95 / 142 / 220 ps (dfxtp) and the clear pulse 73 / 107 / 119 ps, the clock-low
+  pulse 81.5 / 79.2 / 74.1 ps (dfxtp) and 105.6 / 101.1 / 91.3 ps (dfrtp) -- the written value is
+  the centre load's. Against the direct transient at the grid's ends (`tests/test_pulse_width.py`,
+  0.01 ns, 16 decks) the written clock-high width + resolution leaves C->Q +6.5 % (dfxtp) and
+  +6.6 % (dfrtp) slow at 79.4 fF, the clock-low +1.36 % / +1.41 % at 1.22 fF: 4 rows of
+  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet). Over the whole grid
+  (dfxtp, 0.01 ns, 1.22 .. 183 fF, cold searches) the widths are unimodal, so `max_over_loads`
+  would serve: clock high 95.1 / 104.6 / 120.9 / 142.0 / 177.5 / 219.8 / 211.9 ps (the larger
+  data value's), clock low 81.5 / 81.0 / 80.2 / 79.2 / 77.3 / 74.1 / 69.7 ps; at 183 fF the
+  rising-data pulse decks do not settle (Q at 0.65 VDD at the deck's end: a named error), so the
+  pulse timeline would need Q's slew at the largest load first.
+  RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
@@ -427,17 +470,28 @@ plain `$_DFF_P_` still onto dfxtp.
   (resolution + 1 ps) it does not; released removal + its resolution after the edge Q stays
   below 0.1 VDD, at removal - (resolution + 1 ps) it rises above (resolution: the last bracket
   + 0.02 ps / C->Q's slope; at clock 0.01 / reset 1.5 ns C->Q rises only 0.008 ps per ps near
-  the 1 % point, so the recovery there is known to 1.4 ps). The same at the grid's centre at
-  ss and ff (CI's corner sample; the full ss/ff tables come from `make corners`).
+  the 1 % point, so the recovery there is known to 1.4 ps), each at the load its value comes
+  from: C->Q at recovery + resolution 0.948..0.999 % at 8 points; at clock 1.5 / reset 0.01 ns
+  (1.22 fF) 1.0076 %, a row: the two families' slow-down differs by 0.09 ps there (3 % of the
+  2.66 ps that 1 % allows), both unmoved by refinement. The same at the grid's centre
+  transition at ss and ff over each corner's load grid (CI's corner sample: 0.965 % and
+  0.954 %; the full ss/ff tables come from `make corners`).
 
 Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s characterisation
 929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
-recovery/removal 228 decks / 38 s, the rest CLK->Q and clear-arc tables, leakage, power), and
+recovery/removal 228 decks / 38 s -- over Q's load grid 410 decks, measured against the centre-load
+searches on one fresh cache on this shared host (3 workers): 144.1 s against 77.1 s, x1.87 --, the
+rest CLK->Q and clear-arc tables, leakage, power), and
 since the clear arc with the clock high and RESET_B's power 3 decks more (68 s, recorded on a
 shared host);
 dfxtp's min_pulse_width 136 decks / 27 s (dfxtp in all: 673 decks, 275 s, 265 s wall). The
 checks' decks (measured in `make test`'s summary): 43 s (pulse widths, both flip-flops), 26 s (releases
-at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp).
+at tt), 7 s and 6 s (releases at ss and ff), 7 s (setup check of dfrtp). With the recovery over
+Q's load (fresh caches, this shared host, 3 workers): the releases at ss and ff first find
+dfrtp's load grid at the corner, +11.9 s and +14.4 s (the searches themselves 30 / 29 decks,
+3.5 / 3.7 s, against 25 / 27 decks, 3.2 / 3.5 s at the fixed load); the tt check 12 decks (was 9:
+the recovery's and the removal's instances at their own loads where they differ); the pulse
+widths at the load grid's ends 16 decks (23 s recorded under load).
 
 ## The latch (`lucor_dlxtp_1`, `lucor/cells/dlxtp.spice`)
 
@@ -565,7 +619,8 @@ the full netlists.
 capturing, RESET_B of both on one net `rst_n`: **rpipe<N>** with `rst_n` driven by a TIEHI (the
 clear never asserts; as Yosys's `hilomap` ties it) and **rstpipe<N>** with `rst_n` from a port
 (Verilog + SPEF in `tests/cases/`, generated; the pipelines' SPEF rule). `make resetpaths`
-(`reports/resetpaths.md`, N = 2..10); `tests/test_dfrtp_paths.py` runs N = 2 and 3 (both edges at
+(`reports/resetpaths.md`, N = 2..10; with `CORNER=ss_100C_1v60` / `ff_n40C_1v95`,
+`reports/resetpaths_<corner>.md`: below); `tests/test_dfrtp_paths.py` runs N = 2 and 3 (both edges at
 D) and the release checks. Same bounds as the pipelines.
 
 - **rpipe, CLK-launched paths**: the pipeline path correlation unchanged (`write_path_spice`: the
@@ -593,12 +648,31 @@ D) and the release checks. Same bounds as the pipelines.
   check of rstpipe2's launching flip-flop (RESET_B against CLK; its D the port, held at 1), at
   the rst_n input delay that makes each slack zero, against one transient of ten copies of the
   whole design released there, -8..+8 ps from it, and 5 ns before the edge (the reference
-  family's measurement), with the characterisation's criteria. Removal: SPICE's limit 0.09 ps
-  from OpenSTA's (bound: the characterised value's margin, 1.43 ps). Recovery: SPICE's limit
-  3.28 ps earlier than OpenSTA's (margin 1.35 ps): released at OpenSTA's limit C->Q is 1.30 %
-  slow, not 1 % -- a row: a constraint table has no load axis; recovery was characterised with Q
-  at the grid's centre load (14.94 fF, t_c,CQ 245.5 ps, 1 % = 2.46 ps), while here Q drives
-  ~3.1 fF (C->Q 172.9 ps) and the late release's slow-down (2.24 ps) is nearly load-independent.
+  family's measurement), with the characterisation's criteria. The zero-slack delay is taken
+  from the check's margin and arrivals: OpenSTA's json writes 4 significant digits, so a
+  recovery slack near the 10 ns period comes rounded to 10 ps (10016.02 ps as 1.002e-08).
+  At tt: removal: SPICE's limit 0.09 ps from OpenSTA's (bound: the characterised value's
+  margin, 1.25 ps). Recovery: SPICE's limit 0.70 ps later than OpenSTA's (OpenSTA pessimistic;
+  margin 1.54 ps), C->Q 0.94 % slow at OpenSTA's limit. With recovery characterised at the
+  grid's centre load (14.94 fF) it was 3.28 ps earlier (C->Q 1.30 % slow: the row this replaced;
+  Q drives ~3.1 fF here, 1 % of its 172.9 ps C->Q is less than 1 % of 245.5 ps); the recovery
+  written as the largest over Q's load grid (the reset flip-flop above) comes from 1.22 fF at
+  this transition.
+- **At ss_100C_1v60 and ff_n40C_1v95** (`make resetpaths CORNER=<corner> LVF=0`,
+  `reports/resetpaths_<corner>.md`; the same code, the corner its only parameter). Arrival
+  worst / median: rpipe ss 6.95 / 5.15 %, ff 2.51 / 1.09 %; rstpipe (clear path) ss 4.24 / 2.61 %,
+  ff 3.15 / 0.58 % (merged slew at Q: 3.74 / 1.96 %, 4.25 / 1.14 %) (bound 10 %). Recovery at
+  OpenSTA's zero slack: SPICE's limit +1.34 ps at ss (margin 1.41 ps), +0.57 ps at ff (1.43 ps),
+  C->Q 0.94 / 0.95 % slow there; removal -0.09 / -0.08 ps (margins 1.33 / 1.35 ps). Stage delays
+  outside their bound: ss 45 of 126 (rpipe, worst -11.8 %) and 24 of 63 (rstpipe, worst
+  -11.0 %), ff 54 of 126 (worst +15.5 %, the last inverter rising into the capturing D) and 9 of
+  63 (+11.7 %, the same stage) -- as the plain pipelines' at these corners (45 and 54 of 126
+  there): the NLDM model on the ramp and the real waveform err in opposite directions (the
+  report's split lines), and the last inverter carries the tt row's D-capacitance reason; stage
+  transitions ss 108 / 49, ff 63 / 53 outside. 4 rows of `tests/unmet.toml` (delays and
+  transitions per corner). Not in CI: a sample needs `lucor_dfrtp_1` characterised at the
+  corner (985 decks at ss, several hundred seconds of ngspice), far beyond the ~60 s a CI sample
+  may cost; the full set stays in the make target.
 - Cost added to `make test` (ngspice analysis as recorded on this shared host, tt): in the
   characterisation the clear arc with the clock high (49 points, 2 decks: 63.5 s) and the quiet
   clear power deck (4.8 s); rpipe2/3 (14 decks, 12.8 s) and rstpipe2/3 (7 decks, 10.3 s) paths;
@@ -830,6 +904,9 @@ pulse windows (rows).
   −78 % on a 2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the
   header's grid could pass (`lucor/correlate/tablebound.py`: best possible 1.02× at ss,
   1.07..1.73× at ff); they are rows of `tests/unmet.toml`. The bound is not widened.
+  The reset flip-flop's paths, recovery/removal slack and RESET_B power run at ss and ff
+  through their own targets with `CORNER=` (`reports/resetpaths_<corner>.md`,
+  `reports/power_<corner>.md`; figures under "The reset flip-flop on paths").
 - **Setup/hold decks' time step**: ngspice's truncation-error control with trtol 0.05
   (its default is 7) sets the step across every edge, and a 499.969 ps cap (a prime number
   of fs, off the 10 ps lattice the decks' PWL corners lie on -- a cap on it made ngspice
