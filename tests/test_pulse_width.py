@@ -49,6 +49,20 @@ def test_min_pulse_width_written_as_searched(characterised):
                 for r in rs:      # the bracket brentq ended on
                     assert 0 < r.width - r.width_fail <= 2 * PULSE_XTOL_PS * 1e-3 * (1 + 1e-6)
                     assert r.target == pytest.approx((1 + DEGRADE) * r.wide_cq)
+                    _assert_largest_over_loads(r, d.loads)
+
+
+def _assert_largest_over_loads(r, grid):
+    """A written width is the largest of the searches behind it (at Q's
+    loads), which start at the grid's smallest load, stay inside the grid
+    and walk up it until a grid load's width is smaller than the last
+    (or the grid ends)."""
+    widths = {x.load: x.width for x in r.searched}
+    assert r.width == max(widths.values()) and r.load in widths
+    assert min(widths) == grid[0] and max(widths) <= grid[-1]
+    walked = [c for c in grid if c in widths]
+    assert walked == list(grid[:len(walked)])
+    assert len(walked) == len(grid) or widths[walked[-1]] <= widths[walked[-2]]
 
 
 def test_opensta_reports_min_pulse_width(characterised, tmp_path):
@@ -128,21 +142,23 @@ def test_min_pulse_width_against_direct_transient(characterised, executor):
     print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} %")
 
 
-# the items of tests/unmet.toml the load-end check may leave outside its bound
+# the items of tests/unmet.toml the check over Q's load may leave outside its bound
 PULSE_LOAD_ITEM = "{cell} min_pulse_width {pulse} at {slew:g} ns: written width + resolution at the grid's {end} load"
 
 
-def test_min_pulse_width_at_the_load_grid_ends(characterised, executor):
-    """A constraint table has no load axis and the widths are searched with Q
-    at the load grid's centre; the criterion (C->Q within 1 % of the wide
-    pulse's) is relative, so the width depends on the load (measured at tt,
-    README "The reset flip-flop": the clock-high width at 0.01 ns grows from
-    95 to 220 ps over 1.22..79 fF, the clock-low one shrinks).  The
-    flip-flops' clock pulses at the smallest constraint transition, where
-    that was largest, against the direct transient at the grid's smallest
-    and largest-but-one load: the written width + its resolution stores with C->Q
-    within 1 % of the wide pulse's at that load, or the miss is a row."""
-    from lucor.characterise.sequential import PULSE_XTOL_PS
+def test_min_pulse_width_over_q_load(characterised, executor):
+    """A constraint table has no load axis, and the criterion (C->Q within
+    1 % of the wide pulse's) is relative, so the width depends on Q's load
+    (README "The flip-flop": the clock-high width at 0.01 ns grows from 95
+    to 225 ps over 1.22..109 fF, the clock-low one shrinks); the written
+    width is the largest over the output's load grid.  Every pulse of every
+    sequential cell at the smallest constraint transition, where the width
+    moves most with the load, against the direct transient at the grid's
+    smallest, centre and largest-but-one load: the written width + its
+    resolution stores with C->Q within 1 % of the wide pulse's at that load
+    (the load the width comes from is the direct-transient test's above),
+    or the miss is a row."""
+    from lucor.characterise.sequential import cell_pulses
     from lucor.correlate.flipflop import pulse_resolution_ps
     from lucor.reference.pulse import pulse_check_deck
     from lucor.sim.runner import run_decks
@@ -150,22 +166,22 @@ def test_min_pulse_width_at_the_load_grid_ends(characterised, executor):
     t_ps = env.t / 1e-12
     plan = []
     for d, _ in cells:
-        if d.cell.is_latch:
-            continue
         s = d.flipflop.constraint_slews[0]
-        for pulse in ("clk high", "clk low"):
+        # the largest but one: at the largest (183 fF) Q of the wide pulse does
+        # not settle within the reference deck's SETTLE_S (measured: 1.17 V
+        # at the end, C->Q 1.14 ns)
+        ends = (("smallest", d.loads[0]), ("centre", d.loads[len(d.loads) // 2]), ("largest but one", d.loads[-2]))
+        for pulse in cell_pulses(d.cell):
             rs = d.flipflop.pulse_widths[(pulse, s)]
             w = max(r.width for r in rs)
-            # the largest but one: at the largest (183 fF) Q of the wide pulse does
-            # not settle within the reference deck's SETTLE_S (measured: 1.17 V
-            # at the end, C->Q 1.14 ns)
-            for end, load in (("smallest", d.loads[0]), ("largest but one", d.loads[-2])):
+            for end, load in ends:
                 for r in rs:
                     widths = [r.width_max, w + pulse_resolution_ps(r, t_ps) / t_ps]
                     plan.append((PULSE_LOAD_ITEM.format(cell=d.cell.name, pulse=pulse, slew=s, end=end), r,
                                  pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
                                                   1 if r.data == "rise" else 0, s, load, widths, env.check)))
-    assert len(plan) == 16 and PULSE_XTOL_PS > 0
+    assert len(plan) == 3 * sum(len(d.flipflop.pulse_widths[(p, d.flipflop.constraint_slews[0])])
+                                for d, _ in cells for p in cell_pulses(d.cell))
     vdd = env.corner.voltage
     failing, slow = set(), []
     for (item, r, deck), res in zip(plan, run_decks([p[2] for p in plan], executor)):
@@ -175,6 +191,6 @@ def test_min_pulse_width_at_the_load_grid_ends(characterised, executor):
         print(f"{deck.name}: C->Q at W+res {100 * slow[-1]:+.3f} % of the wide pulse's")
         if not _passes(res, 1, res["delay"][0], new, vdd):
             failing.add(item)
-    record("min_pulse_width at the load grid's ends: C->Q slow-down at W+resolution",
+    record("min_pulse_width over Q's load: C->Q slow-down at W+resolution",
            [min(max(v, 0.0), 1.0) for v in slow], "1% (one-sided; misses listed)")
     assert_exactly_listed("min_pulse_width over Q's load", env.corner.name, failing)

@@ -59,7 +59,7 @@ class FlipFlopResult:
     constraint_load: float        # Q load of the setup/hold searches
     output_power: dict            # Q -> (rise_power, fall_power) tables, related to the clock
     input_power: dict             # CLK -> (rise_power, fall_power) per transition
-    # (pulse, transition) -> (sequential.PulseWidth per data value): min_pulse_width
+    # (pulse, transition) -> (sequential.PulseOverLoads per data value): min_pulse_width
     pulse_widths: dict = field(default_factory=dict)
     clear: object = None          # sequential.ClearResult: the clear pin -> Q arc (reset flip-flops), clock low
     # (clock slew, clear slew) -> sequential.ReleaseOverLoads: recovery/removal over Q's load grid
@@ -265,7 +265,7 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         f_leak = th.submit(seq.leakage, env, executor, cache, cell, stats)
         f_sh = {j: th.submit(seq.setup_hold, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
-        f_pw = {j: th.submit(seq.min_pulse_width, env, j[0], j[1], j[2], load, executor, cache, cell)
+        f_pw = {j: th.submit(seq.pulse_over_loads, env, j[0], j[1], j[2], d.loads, executor, cache, cell)
                 for j in pulses}
         f_rel = {j: th.submit(seq.release_over_loads, env, j[0], j[1], d.loads, executor, cache, cell)
                  for j in releases}

@@ -584,9 +584,23 @@ class PulseTimeline:
     settle: float
     t_on50: float       # trip point of the pulse's first edge
     t3: float           # start of the recovery clock edge
+    t_end: float        # Q read (the new value) after the recovery edge
     tstop: float
 
 
+# Q is read a whole `settle` after the recovery edge's ramp (the setup/hold
+# decks read it after half of one, at the grid's centre load), because the
+# pulse widths are searched over the output's whole load grid
+# (pulse_over_loads) and a pulse that does not store leaves Q to the
+# recovery edge.  Measured at the grid's largest load, clock transition
+# 0.01 ns (t_end was t3 + 1.525 ns): Q reached 0.9 VDD rising 2.55 / 2.64 /
+# 2.60 ns after the recovery edge at tt / ss / ff (C->Q 1.15 / 1.23 / 1.19
+# ns, then Q's slow rise into 183 / 143 / 203 fF) and 0.1 VDD falling 1.41 /
+# 1.76 / 1.08 ns -- so at 183 fF the rising-data decks of every narrow pulse
+# ended with Q at 0.65 VDD (a named error), at ss the falling ones too.  Now
+# 3.03 ns (0.39 ns after the slowest, ss rising); at 1.5 ns (tt) / 5 ns (ss)
+# the tail is 5.5 / 11.3 ns against 3.94 / 7.45 ns needed.  Nothing before
+# t3 changes (the transient up to there is the same deck).
 def pulse_timeline(env: SimEnv, slew: float, width_max: float) -> PulseTimeline:
     """`width_max` (s): the widest pulse this timeline must hold."""
     c = env.corner
@@ -594,7 +608,8 @@ def pulse_timeline(env: SimEnv, slew: float, width_max: float) -> PulseTimeline:
     settle = tr + EDGE_SETTLE_TRANSITIONS * c.max_transition * env.t
     t_on50 = max(tr, 0.1e-9) + tr + settle + tr
     t3 = t_on50 + width_max + 2 * (tr + settle)
-    return PulseTimeline(tr, settle, t_on50, t3, t3 + tr + settle)
+    t_end = t3 + tr + settle
+    return PulseTimeline(tr, settle, t_on50, t3, t_end, t_end + tr)
 
 
 def pulse_wave(t_on50: float, width: float, tr: float, lo: float, hi: float, th_on: float,
@@ -657,7 +672,7 @@ def pulse_deck(env: SimEnv, pulse: str, new: int, slew: float, load: float, widt
     else:
         raise ValueError(pulse)
     stim = EdgeStim(waves, ic, ref, (d_pin, 1), bool(new if pulse != "clear low" else 0),
-                    tl.t_on50 - tl.tr, tl.t3 + tl.tr + tl.settle / 2, tl.t3, tl.tstop, tl.tr)
+                    tl.t_on50 - tl.tr, tl.t_end, tl.t3, tl.tstop, tl.tr)
     label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) slew {fmt(slew)} load {fmt(load)} W {width:.6f}"
     return Deck(name=label, text=_edge_text(env, cell, label, stim, new, load),
                 expect=(("edge", len(EDGE_FIELDS)),))
@@ -1033,13 +1048,14 @@ class PulseWidth:
 
 
 def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float, executor=None,
-                    cache=None, cell: Cell = DFF_CELL, start: float | None = None) -> PulseWidth:
+                    cache=None, cell: Cell = DFF_CELL, start: float | None = None,
+                    step: float = PULSE_WALK_STEP) -> PulseWidth:
     """The narrowest pulse (PULSES) after which Q holds `new` with C->Q
     within PULSE_DEGRADE of the wide pulse's: the root of
     g(W) = C->Q(W) - target (a pulse that does not capture has its real,
     long C->Q through the recovery edge, so g > 0 there), bracketed by
     expand_bracket in ln(W) from `start` (default half the wide pulse's
-    C->Q), then brentq to PULSE_XTOL_PS.  Pulses narrower than
+    C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS.  Pulses narrower than
     PULSE_FLOOR_PS are not tried: if that one passes, it is written as the
     width (width_fail 0: no narrower pulse fails within the search)."""
     t = env.t
@@ -1062,7 +1078,7 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
 
     limit = math.log(width_max / w_ref)
     # fails at the start: walk to wider pulses
-    u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), PULSE_WALK_STEP, +1, limit)
+    u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), step, +1, limit)
     if g_a < 0 and g_b < 0 and g(floor) < 0:      # every pulse down to the floor stores
         return _pulse_result(ev, pulse, new, slew, load, floor, 0.0, wide.cq, target, width_max)
     if not (g_a > 0) != (g_b > 0):
@@ -1289,17 +1305,10 @@ RELEASE_NEAR_STEP_PS = 2.0
 RELEASE_LOAD_XTOL = 0.2
 
 
-@dataclass(frozen=True)
-class ReleaseOverLoads:
-    """The written recovery and removal of one (clock, clear) transition
-    pair and the searches they come from (release_over_loads)."""
-    clk_slew: float
-    rst_slew: float
-    recovery: float           # Liberty time units: the largest over the loads searched
-    removal: float            # at the grid's smallest load
-    at_recovery: ResetRelease  # the search the recovery comes from
-    at_removal: ResetRelease   # the full search (recovery and removal) at the smallest load
-    searched: tuple            # every ResetRelease, by load
+class _OverLoadsCost:
+    """The decks and ngspice time of a value written as the largest over
+    Q's load grid: the sums over `searched`, every search behind it."""
+    searched: tuple
 
     @property
     def sims(self) -> int:
@@ -1316,6 +1325,19 @@ class ReleaseOverLoads:
     @property
     def cached_time(self) -> float:
         return sum(r.cached_time for r in self.searched)
+
+
+@dataclass(frozen=True)
+class ReleaseOverLoads(_OverLoadsCost):
+    """The written recovery and removal of one (clock, clear) transition
+    pair and the searches they come from (release_over_loads)."""
+    clk_slew: float
+    rst_slew: float
+    recovery: float           # Liberty time units: the largest over the loads searched
+    removal: float            # at the grid's smallest load
+    at_recovery: ResetRelease  # the search the recovery comes from
+    at_removal: ResetRelease   # the full search (recovery and removal) at the smallest load
+    searched: tuple            # every ResetRelease, by load
 
 
 def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
@@ -1341,15 +1363,23 @@ def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
     return best, seen
 
 
+def searched_near(runs: dict, load: float, search):
+    """runs[load] (load -> a search's result), searched first if absent:
+    search(load, the result at the nearest load in `runs`, in ln(load); None
+    if there is none) -- a search warm-started at its neighbour's value."""
+    if load not in runs:
+        near = min(runs, key=lambda k: abs(math.log(k / load)), default=None)
+        runs[load] = search(load, None if near is None else runs[near])
+    return runs[load]
+
+
 def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, runs: dict, executor=None,
                   cache=None, cell: Cell = DFF_CELL) -> ResetRelease:
     """runs[load] (load -> ResetRelease), searched first if absent: the
     recovery alone, warm-started at the recovery of the nearest load in
     `runs` (in ln(load))."""
-    if load not in runs:
-        near = min(runs, key=lambda k: abs(math.log(k / load)))
-        runs[load] = reset_release(env, clk_slew, rst_slew, load, executor, cache, cell, near=runs[near].recovery)
-    return runs[load]
+    return searched_near(runs, load, lambda c, near: reset_release(env, clk_slew, rst_slew, c, executor, cache,
+                                                                   cell, near=near.recovery))
 
 
 def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
@@ -1367,6 +1397,61 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
                              f"{cell.name} recovery over Q load, clk {fmt(clk_slew)} reset {fmt(rst_slew)}")
     return ReleaseOverLoads(clk_slew, rst_slew, runs[best].recovery, first.removal, runs[best], first,
                             tuple(runs[c] for c in sorted(runs)))
+
+
+# min_pulse_width over Q's load.  The pulse criterion is relative (C->Q
+# within 1 % of the wide pulse's, which grows with Q's load) while a narrow
+# pulse's slow-down of C->Q does not scale with it, so the width depends on
+# the load (README "The flip-flop"; measured at tt, reports/flipflop*.md
+# "min_pulse_width over Q's load"): the written width is the largest over
+# the output's load grid by the recovery's rule (max_over_loads: walked up
+# the grid while it grows, golden section in ln(load) inside), each search
+# after the first warm-started at the nearest searched load's width with a
+# first step of PULSE_NEAR_STEP in ln(W) (x1.05; a search parameter: it
+# sets the number of decks, not the width).
+PULSE_NEAR_STEP = 0.05
+PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
+
+
+@dataclass(frozen=True)
+class PulseOverLoads(_OverLoadsCost):
+    """The written min_pulse_width of one (pulse, data value, transition):
+    the largest over the loads searched; its other fields (`width_fail`,
+    `wide_cq`, `trace`, `load`, ...) are those of the search it comes from."""
+    at_width: PulseWidth      # the search the width comes from
+    searched: tuple           # every PulseWidth, by load
+
+    def __getattr__(self, name):
+        if name.startswith("__") or name in ("at_width", "searched"):
+            raise AttributeError(name)
+        return getattr(self.at_width, name)
+
+
+def pulse_near(env: SimEnv, pulse: str, new: int, slew: float, load: float, runs: dict, executor=None,
+               cache=None, cell: Cell = DFF_CELL) -> PulseWidth:
+    """runs[load] (load -> PulseWidth), searched first if absent: cold if
+    `runs` is empty, else warm-started at the nearest load's width."""
+    def search(c, near):
+        start, step = (None, PULSE_WALK_STEP) if near is None else (near.width, PULSE_NEAR_STEP)
+        return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, start, step)
+    return searched_near(runs, load, search)
+
+
+def pulse_over_loads(env: SimEnv, pulse: str, new: int, slew: float, loads, executor=None, cache=None,
+                     cell: Cell = DFF_CELL) -> PulseOverLoads:
+    """The written min_pulse_width (PULSES) for `new` at `slew`: the largest
+    over the load grid `loads` (max_over_loads), each search after the first
+    warm-started at the nearest load's width (searched_near)."""
+    runs = {}
+
+    def width(c):
+        return pulse_near(env, pulse, new, slew, c, runs, executor, cache, cell).width
+
+    width(loads[0])         # the cold search at the smallest load (the walk's start)
+    best, _ = max_over_loads(width, list(loads), PULSE_LOAD_XTOL,
+                             f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) over Q load, "
+                             f"slew {fmt(slew)}")
+    return PulseOverLoads(runs[best], tuple(runs[c] for c in sorted(runs)))
 
 
 # ----------------------------------------------------------------------------

@@ -169,7 +169,8 @@ def write_report(env, d, path: Path, executor, stats=None):
         "## Search cost", "",
         f"Simulations per table point (setup + hold searches, one deck each): median {df.sims.median():.0f}, "
         f"max {df.sims.max()}, total {df.sims.sum()} for {len(df)} points.", "",
-    ] + pulse_section(env, d) + release_section(env, d) + release_load_section(env, d, executor)
+    ] + pulse_section(env, d) + pulse_load_section(env, d, executor) + release_section(env, d) \
+      + release_load_section(env, d, executor)
     path.write_text("\n".join(lines) + "\n")
     return df
 
@@ -197,18 +198,24 @@ def release_load_study(env, d, executor) -> pd.DataFrame:
         return pd.DataFrame([row for rows in th.map(one, items) for row in rows])
 
 
+def over_load_table(df: pd.DataFrame, loads, index: list, value: str, written) -> pd.DataFrame:
+    """The value at every grid load (columns), per `index` row, with the
+    written value (written(row key), ps) and the grid load of the largest."""
+    grid = df[df.load.isin(loads)]
+    tab = grid.pivot_table(index=index, columns="load", values=value).round(2)
+    tab.columns = [f"{c * 1e3:.4g} fF" for c in tab.columns]
+    tab["written"] = [round(written(k), 2) for k in tab.index]
+    top = grid.sort_values(value).groupby(index).load.last()
+    tab["grid max at"] = [f"{top[k] * 1e3:.4g} fF" for k in tab.index]
+    return tab.reset_index()
+
+
 def release_load_section(env, d, executor) -> list:
     """Recovery against Q's load over the whole grid (release_load_study)."""
     if not d.flipflop.releases:
         return []
-    df = release_load_study(env, d, executor)
-    grid = df[df.load.isin(d.loads)]
-    tab = grid.pivot_table(index=["clk_slew", "reset_slew"], columns="load", values="recovery").round(2)
-    tab.columns = [f"{c * 1e3:.4g} fF" for c in tab.columns]
-    tab["written"] = [round(d.flipflop.releases[k].recovery * env.t / 1e-12, 2) for k in tab.index]
-    top = grid.sort_values("recovery").groupby(["clk_slew", "reset_slew"]).load.last()
-    tab["grid max at"] = [f"{top[k] * 1e3:.4g} fF" for k in tab.index]
-    tab = tab.reset_index()
+    tab = over_load_table(release_load_study(env, d, executor), d.loads, ["clk_slew", "reset_slew"], "recovery",
+                          lambda k: d.flipflop.releases[k].recovery * env.t / 1e-12)
     return ["## Recovery over Q's load", "",
             "The recovery (ps) at every load of the output's grid: the rule's own searches where it visited "
             "the load, a recovery-only search (warm-started at the nearest load's) elsewhere; `written` = "
@@ -217,6 +224,44 @@ def release_load_section(env, d, executor) -> list:
             "clear ramp the recovery falls as the load grows (1 % of a longer C->Q allows more slow-down); "
             "with the slowest clear ramp it peaks inside the grid.", "",
             md_table(tab), ""]
+
+
+def pulse_load_study(env, d, executor) -> pd.DataFrame:
+    """min_pulse_width at every load of Q's grid for each searched pulse,
+    transition and data value: the searches behind the written width and a
+    warm-started search (sequential.pulse_near, as pulse_over_loads) at each
+    grid load the rule did not visit.  Rows (pulse, slew, data, load, width
+    ps, searched by the rule)."""
+    from ..characterise.sequential import pulse_near
+    t_ps = env.t / 1e-12
+
+    def one(item):
+        (p, s), r = item
+        runs = {x.load: x for x in getattr(r, "searched", (r,))}
+        rule = set(runs)
+        for load in d.loads:
+            pulse_near(env, p, 1 if r.data == "rise" else 0, s, load, runs, executor, None, d.cell)
+        return [dict(pulse=p, slew=s, data=r.data, load=x, width=runs[x].width * t_ps, rule=x in rule)
+                for x in sorted(runs)]
+
+    items = [(k, r) for k, rs in sorted(d.flipflop.pulse_widths.items()) for r in rs]
+    with cf.ThreadPoolExecutor(max(1, len(items))) as th:
+        return pd.DataFrame([row for rows in th.map(one, items) for row in rows])
+
+
+def pulse_load_section(env, d, executor) -> list:
+    """min_pulse_width against Q's load over the whole grid (pulse_load_study)."""
+    written = {(r.pulse, r.slew, r.data): r.width * env.t / 1e-12 for rs in d.flipflop.pulse_widths.values()
+               for r in rs}
+    tab = over_load_table(pulse_load_study(env, d, executor), d.loads, ["pulse", "slew", "data"], "width",
+                          written.get)
+    return ["## min_pulse_width over Q's load", "",
+            "The width (ps) per searched data value at every load of the output's grid: the rule's own searches "
+            "where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = "
+            "the data value's largest over the grid and the golden-section points between "
+            "(sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative "
+            "to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not "
+            "scale with it.", "", md_table(tab), ""]
 
 
 def pulse_checks(env, d, executor) -> list:
@@ -249,7 +294,7 @@ def pulse_section(env, d) -> list:
     """min_pulse_width per pulse, transition and searched data value."""
     from ..characterise.sequential import PULSE_DEGRADE, PULSE_XTOL_PS
     t_ps = env.t / 1e-12
-    rows = [dict(pulse=r.pulse, slew=s, data=r.data, width=f"{r.width * t_ps:.2f}",
+    rows = [dict(pulse=r.pulse, slew=s, data=r.data, width=f"{r.width * t_ps:.2f}", load=f"{r.load:.4g}",
                  failing=f"{r.width_fail * t_ps:.2f}", resolution=f"{pulse_resolution_ps(r, t_ps):.2f}",
                  wide_CQ=f"{r.wide_cq * t_ps:.2f}",
                  written="yes" if r.width == max(x.width for x in rs) else "", sims=r.sims)
@@ -260,7 +305,10 @@ def pulse_section(env, d) -> list:
             f"(`wide_CQ`); brentq to {PULSE_XTOL_PS:g} ps, the written width is the passing end of its last "
             "bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket "
             f"+ {DQ_NOISE_PS} ps / the slope of C->Q there. Liberty takes the larger of the two data values "
-            "(`written`). ps.", "", md_table(pd.DataFrame(rows)), ""]
+            "(`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; "
+            "sequential.pulse_over_loads: walked up the grid from the smallest load while it grows, then golden "
+            "section in ln(load) between the largest's neighbours); `sims`: the decks of every search behind "
+            "it. ps.", "", md_table(pd.DataFrame(rows)), ""]
 
 
 def criterion_resolution_ps(x_w: float, y_w: float, x_o: float, y_o: float, t_ps: float) -> float:

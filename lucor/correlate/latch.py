@@ -19,7 +19,7 @@ import pandas as pd
 from ..characterise.sequential import LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE, LATCH_XTOL_PS
 from ..reference.pulse import SETTLE_S, latch_check_deck
 from ..sim.runner import run_decks
-from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_section
+from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_load_section, pulse_section
 from .report import md_table
 
 
@@ -116,7 +116,7 @@ def write_report(env, d, path: Path, executor) -> pd.DataFrame:
         "resolution (< 0.1 VDD) and hold - (resolution + 1 ps) (>= 0.1).", "",
         md_table(show), "",
         f"Misses: {len(misses)}" + ("".join(f"\n- {m}" for m in misses) if misses else "") + "", "",
-    ] + pulse_section(env, d) + [
+    ] + pulse_section(env, d) + pulse_load_section(env, d, executor) + [
         "## Leakage per state (leakage units) and pin capacitance", "", md_table(leak), "", md_table(caps), ""]
     path.write_text("\n".join(lines) + "\n")
     return df
