@@ -1073,18 +1073,25 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
 
     floor = PULSE_FLOOR_PS * 1e-12 / t
 
-    def gu(u):
-        return g(min(max(w_ref * math.exp(u), floor), width_max))
+    def w_of(u):
+        return min(max(w_ref * math.exp(u), floor), width_max)
 
-    limit = math.log(width_max / w_ref)
+    def gu(u):
+        return g(w_of(u))
+
+    # the walk reaches the floor below and the widest pulse above (a limit of
+    # ln(width_max / w_ref) both ways stopped a cold walk down at
+    # w_ref^2 / width_max: 107 ps at 183 fF, tt, where the clock-high pulse
+    # of rising data still stored -- a named error, measured)
+    limit = max(math.log(width_max / w_ref), math.log(w_ref / floor))
     # fails at the start: walk to wider pulses
     u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), step, +1, limit)
     if g_a < 0 and g_b < 0 and g(floor) < 0:      # every pulse down to the floor stores
         return _pulse_result(ev, pulse, new, slew, load, floor, 0.0, wide.cq, target, width_max)
     if not (g_a > 0) != (g_b > 0):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g} (W from "
-                                    f"{w_ref * math.exp(min(u_a, u_b)):.4g} to {w_ref * math.exp(max(u_a, u_b)):.4g})")
-    w_a, w_b = sorted(min(w_ref * math.exp(u), width_max) for u in (u_a, u_b))
+                                    f"{w_of(min(u_a, u_b)):.4g} to {w_of(max(u_a, u_b)):.4g})")
+    w_a, w_b = sorted(w_of(u) for u in (u_a, u_b))
     # written: the passing end of brentq's last bracket (the narrowest
     # evaluated pulse that passes), within 2 PULSE_XTOL_PS of one that fails
     w_pass, w_fail = _root_end(ev, g, w_a, w_b, lambda v: v < 0, name, PULSE_XTOL_PS)
