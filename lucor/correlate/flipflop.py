@@ -201,7 +201,7 @@ def release_load_study(env, d, executor) -> pd.DataFrame:
 def over_load_table(df: pd.DataFrame, loads, index: list, value: str, written) -> pd.DataFrame:
     """The value at every grid load (columns), per `index` row, with the
     written value (written(row key), ps) and the grid load of the largest."""
-    grid = df[df.load.isin(loads)]
+    grid = df[df.load.isin(loads)].dropna(subset=[value])
     tab = grid.pivot_table(index=index, columns="load", values=value).round(2)
     tab.columns = [f"{c * 1e3:.4g} fF" for c in tab.columns]
     tab["written"] = [round(written(k), 2) for k in tab.index]
@@ -232,17 +232,21 @@ def pulse_load_study(env, d, executor) -> pd.DataFrame:
     warm-started search (sequential.pulse_near, as pulse_over_loads) at each
     grid load the rule did not visit.  Rows (pulse, slew, data, load, width
     ps, searched by the rule)."""
+    from ..characterise.common import CharacterisationError
     from ..characterise.sequential import pulse_near
     t_ps = env.t / 1e-12
 
     def one(item):
         (p, s), r = item
         runs = {x.load: x for x in getattr(r, "searched", (r,))}
-        rule = set(runs)
+        rule, failed = set(runs), []
         for load in d.loads:
-            pulse_near(env, p, 1 if r.data == "rise" else 0, s, load, runs, executor, None, d.cell)
-        return [dict(pulse=p, slew=s, data=r.data, load=x, width=runs[x].width * t_ps, rule=x in rule)
-                for x in sorted(runs)]
+            try:
+                pulse_near(env, p, 1 if r.data == "rise" else 0, s, load, runs, executor, None, d.cell)
+            except CharacterisationError as e:      # shown as such (no value), the error named below the table
+                failed.append(dict(pulse=p, slew=s, data=r.data, load=load, width=np.nan, rule=False, error=str(e)))
+        return [dict(pulse=p, slew=s, data=r.data, load=x, width=runs[x].width * t_ps, rule=x in rule, error="")
+                for x in sorted(runs)] + failed
 
     items = [(k, r) for k, rs in sorted(d.flipflop.pulse_widths.items()) for r in rs]
     with cf.ThreadPoolExecutor(max(1, len(items))) as th:
@@ -253,15 +257,17 @@ def pulse_load_section(env, d, executor) -> list:
     """min_pulse_width against Q's load over the whole grid (pulse_load_study)."""
     written = {(r.pulse, r.slew, r.data): r.width * env.t / 1e-12 for rs in d.flipflop.pulse_widths.values()
                for r in rs}
-    tab = over_load_table(pulse_load_study(env, d, executor), d.loads, ["pulse", "slew", "data"], "width",
-                          written.get)
+    df = pulse_load_study(env, d, executor)
+    tab = over_load_table(df, d.loads, ["pulse", "slew", "data"], "width", written.get)
+    errors = [f"- {e}" for e in df.error if e]
     return ["## min_pulse_width over Q's load", "",
             "The width (ps) per searched data value at every load of the output's grid: the rule's own searches "
             "where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = "
             "the data value's largest over the grid and the golden-section points between "
             "(sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative "
             "to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not "
-            "scale with it.", "", md_table(tab), ""]
+            "scale with it.", "", md_table(tab), ""] + (
+        ["Searches that ended in a named error (no value in the table):", ""] + errors + [""] if errors else [])
 
 
 def pulse_checks(env, d, executor) -> list:

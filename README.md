@@ -334,19 +334,50 @@ mapper (`&nf`) aborts on a library without a buffer.
   bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q, not below
   `PULSE_FLOOR_PS` = 0.5 ps: a pulse that stores there is written at it -- the latch, below), then brentq to 0.5 ps
   (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket (at most
-  1 ps above a failing width), the larger of the two data values. At tt: high 142 / 154 / 400 ps,
-  low 79 / 130 / 389 ps at clock 0.01 / 0.122 / 1.5 ns (9..19 decks per search). The criterion is
-  a slow-down: after a narrow low pulse C->Q is up to 20 % *faster* than after a wide one (the
-  local clock pair has not settled; measured in the direct transient), which it allows.
-  Refinement (step/4, reltol/10, Gear) moves every width by at most 0.17 ps (reltol/10, high
+  1 ps above a failing width), the larger of the two data values. **Over Q's load**
+  (`pulse_over_loads`): a constraint table has no load axis, but the criterion is relative (1 % of
+  the wide pulse's C->Q, which grows with the load) while a narrow pulse's slow-down does not scale
+  with it, so the width depends on the load Q drives (at tt, 0.01 ns: the clock-high width of
+  falling data 95 / 105 / 121 / 142 / 178 / 220 / 212 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4
+  / 183 fF, the clock-low one 81.5 .. 69.7 ps, falling). So each data value's width is the largest
+  over the output's load grid by the recovery's rule (`max_over_loads`, README "The reset
+  flip-flop"): a cold search at the smallest load, then each grid load upwards while the width
+  grows, each search warm-started at the nearest searched load's width (first step 5 % in ln W,
+  `PULSE_NEAR_STEP`; 4..10 decks against 7..19 cold), and where the largest lies inside the grid
+  golden section in ln(load) to 0.2 (the peak missed by <= 0.71 ps at the largest curvature measured,
+  143 ps per ln(load)^2, clock high, falling data, 0.01 ns). At tt (ps; clock 0.01 / 0.122 / 1.5
+  ns): high 225.3 / 237.1 / 401.0 (from 109 / 109 / 8.9 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
+  1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
+  Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
+  the width at every grid load). The pulse decks read Q a whole settle after the recovery edge
+  (it was half of one, the setup/hold decks' rule at the centre load): at the largest load Q
+  reached 0.9 VDD rising 2.55 / 2.64 / 2.60 ns after the recovery edge at tt / ss / ff (C->Q 1.15
+  / 1.23 / 1.19 ns, then Q's slow rise into 183 / 143 / 203 fF) against the 1.525 ns the deck
+  allowed at 0.01 ns, so every pulse too narrow to store left the rising-data decks at 183 fF with
+  Q at 0.65 VDD (a named error; at ss the falling ones too, 0.1 VDD at 1.76 ns) -- the run length,
+  not the recovery pulse (it stores: Q's last crossing 1.15 ns after it) nor the criterion; now
+  3.03 ns (0.39 ns after the slowest). The transient before the recovery edge is the same deck:
+  C->Q of 7 decks (3 pulses, 0.01 .. 1.5 ns) unchanged to the 6 printed digits. The walk to
+  narrower pulses now reaches `PULSE_FLOOR_PS` (its limit was ln(width_max / W_start) both ways: a
+  cold search at 183 fF stopped at 107 ps, still storing, a named error; no written width moved).
+  Refinement (step/4, reltol/10, Gear) of 8 searches at the loads the widths come from and at 183
+  fF (both flip-flops, the clear pulse, the latch; 0.01 .. 1.5 ns): <= 0.31 ps (step/4, clock high,
+  falling data, 1.5 ns at 183 fF; 0.62 of `PULSE_XTOL_PS`), <= 0.21 ps at the others. The
+  former centre-load searches: refinement moved every width by at most 0.17 ps (reltol/10, high
   pulse at 1.5 ns; 0.33 of the tolerance). Checked (`tests/test_pulse_width.py`) by OpenSTA's
   `report_check_types -min_pulse_width` (required high/low = the written values) and by a direct
   transient of the reference family (`lucor/reference/pulse.py`: own template, driver-waveform
   pulses, Gear and the check settings, a 1.999 ps step cap with its own study, Python
   measurement): at the written width + its resolution (the last bracket, <= 1 ps, + 0.02 ps
   delay repeatability / C->Q's slope there: `pulse_resolution_ps`, as the near-zero bounds) the
-  value is stored with C->Q within 1 % of the wide pulse's (worst 0.999 %), at the written width
-  - (resolution + 1 ps) it is lost or C->Q misses the 1 %.
+  value is stored with C->Q within 1 % of the wide pulse's at the load the width comes from (worst
+  0.997 %, 33 values over the three sequential cells), at the written width - (resolution + 1 ps)
+  it is lost or C->Q misses the 1 %; and over Q's load (`test_min_pulse_width_over_q_load`: every
+  pulse of every sequential cell at 0.01 ns, where the width moves most with the load, at the
+  grid's smallest, centre and largest-but-one load -- the largest's wide pulse does not settle
+  within the reference deck's 1.5 ns): worst 0.946 %, median 0 (33 values; bound 1 %). With the
+  centre-load widths this check left C->Q +6.50 % (dfxtp) / +6.62 % (dfrtp) slow at 79.4 fF (clock
+  high) and +1.36 % / +1.41 % at 1.22 fF (clock low): those four rows are gone.
 - **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
   `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
 - **Pin capacitance**: D from its input charge with the master transparent
@@ -446,19 +477,26 @@ plain `$_DFF_P_` still onto dfxtp.
   constraints, measured at 1.22 / 14.94 / 79.4 fF (both flip-flops, 3 transitions, both data
   edges): setup moves <= 0.35 ps and hold <= 0.82 ps above the written (centre-load) values
   (dfxtp rising data at 0.122 ns: hold 14.4 / 21.0 / 21.8 ps), within the hold's listed
-  reproducibility; **min_pulse_width is exposed** and not yet treated: the clock-high width at
-  0.01 ns needs 95 / 142 / 220 ps (dfxtp) and the clear pulse 73 / 107 / 119 ps, the clock-low
-  pulse 81.5 / 79.2 / 74.1 ps (dfxtp) and 105.6 / 101.1 / 91.3 ps (dfrtp) -- the written value is
-  the centre load's. Against the direct transient at the grid's ends (`tests/test_pulse_width.py`,
-  0.01 ns, 16 decks) the written clock-high width + resolution leaves C->Q +6.5 % (dfxtp) and
-  +6.6 % (dfrtp) slow at 79.4 fF, the clock-low +1.36 % / +1.41 % at 1.22 fF: 4 rows of
-  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet). Over the whole grid
-  (dfxtp, 0.01 ns, 1.22 .. 183 fF, cold searches) the widths are unimodal, so `max_over_loads`
-  would serve: clock high 95.1 / 104.6 / 120.9 / 142.0 / 177.5 / 219.8 / 211.9 ps (the larger
-  data value's), clock low 81.5 / 81.0 / 80.2 / 79.2 / 77.3 / 74.1 / 69.7 ps; at 183 fF the
-  rising-data pulse decks do not settle (Q at 0.65 VDD at the deck's end: a named error), so the
-  pulse timeline would need Q's slew at the largest load first.
-  RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  reproducibility. **min_pulse_width** had the same exposure (the written width was the centre
+  load's) and is now written as the largest over Q's load grid by the same rule (`max_over_loads`,
+  `pulse_over_loads`, README "The flip-flop"), for both flip-flops' clock pulses, the latch's GATE
+  and RESET_B's pulse, which grows with the load as the clock-high width does (measured at tt:
+  72.8 / 82.3 / 94.9 / 107.1 / 115.9 / 118.8 / 115.0 ps over 1.22 .. 183 fF at 0.01 ns, 195.5 ..
+  217.5 ps at 0.122, 602.9 .. 695.0 ps at 1.5 ns). dfrtp at tt (ps; 0.01 / 0.122 / 1.5 ns): clock
+  high 238.9 / 250.3 / 402.3 (from 109 / 118 / 6.5 fF; 146.2 / 157.9 / 401.7 at the centre load),
+  low 105.6 / 135.9 / 398.3 (1.22 / 2.81 / 2.81 fF), RESET_B 118.8 / 217.5 / 695.0 (79.4 / 25.0 /
+  38.9 fF; was 106.8 / 215.8 / 679.2). Over the whole grid (`reports/flipflop*.md`, "min_pulse_width
+  over Q's load") the widths at 0.01 and 0.122 ns have a single peak (or fall, or are flat to
+  within their 1 ps bracket); at 1.5 ns the clock-high width of falling data does not: it peaks
+  near 6.5..8.9 fF (dfxtp 400.5, dfrtp 402.3 ps), falls to 373 ps at 79.4 fF and rises again at
+  183 fF, to 403.5 (dfxtp) and 406.6 ps (dfrtp) -- 2.5 / 4.3 ps (0.6 / 1.1 %) above the written
+  401.0 / 402.3, which the walk (stopping at 14.94 fF) does not see; not checked by a direct
+  transient (the reference deck's wide pulse does not settle at 183 fF). Always searching the
+  grid's largest load too would cost ~5 decks per written value (~60 s at tt); not done. A
+  warm-started search of dfxtp at 79.4 fF there ends in a named error (C->Q rises 0.23 ps per ps
+  of width near the 1 % point, so its last bracket was 1.14 ps wide); the rule does not visit
+  that load.
+  RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
@@ -543,7 +581,9 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   agree on Q's excursion to 0.002 VDD at the hold).
 - **min_pulse_width** (`timing_type : min_pulse_width`, `rise_constraint` only: the high pulse on
   GATE) by the flip-flops' pulse search ("clk high": D settled, GATE pulses, GATE->Q within 1 % of a
-  wide pulse's): 65.3 / 115.1 / 278.8 ps at 0.01 / 0.122 / 1.5 ns. The search's walk stops at
+  wide pulse's), the largest over Q's load grid as the flip-flops' (`pulse_over_loads`): 68.9 /
+  119.0 / 285.6 ps at 0.01 / 0.122 / 1.5 ns (from 2.8 / 1.2 / 1.2 fF; 65.3 / 115.1 / 278.8 at the
+  centre load; `reports/latch.md`, "min_pulse_width over Q's load"). The search's walk stops at
   `PULSE_FLOOR_PS` (0.5 ps): at ff_n40C_1v95 and 1.5 ns the enable pulse stored the falling data
   with GATE->Q within 1 % down to 0.7 ps between the trip points (the local inverter switches well
   below 50 %, so the slow ramps alone hold the gate open) and the search raised; such a width is

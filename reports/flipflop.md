@@ -43,20 +43,43 @@ Simulations per table point (setup + hold searches, one deck each): median 28, m
 
 ## Minimum pulse width
 
-The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). ps.
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; sequential.pulse_over_loads: walked up the grid from the smallest load while it grows, then golden section in ln(load) between the largest's neighbours); `sims`: the decks of every search behind it. ps.
 
-| pulse | slew | data | width | failing | resolution | wide_CQ | written | sims |
-|---|---|---|---|---|---|---|---|---|
-| clk high | 0.01 | rise | 77.73 | 77.48 | 0.31 | 210.49 |  | 9 |
-| clk high | 0.01 | fall | 142.04 | 141.79 | 0.28 | 210.88 | yes | 10 |
-| clk high | 0.1225 | rise | 123.79 | 123.54 | 0.35 | 247.07 |  | 5 |
-| clk high | 0.1225 | fall | 154.08 | 153.83 | 0.28 | 247.34 | yes | 11 |
-| clk high | 1.5 | rise | 310.28 | 310.03 | 0.42 | 353.59 |  | 10 |
-| clk high | 1.5 | fall | 400.09 | 399.84 | 0.50 | 364.64 | yes | 11 |
-| clk low | 0.01 | rise | 73.05 | 72.80 | 0.27 | 210.53 |  | 10 |
-| clk low | 0.01 | fall | 79.17 | 78.92 | 0.31 | 210.86 | yes | 9 |
-| clk low | 0.1225 | rise | 130.05 | 129.74 | 0.31 | 247.13 | yes | 13 |
-| clk low | 0.1225 | fall | 129.68 | 129.43 | 0.25 | 247.32 |  | 12 |
-| clk low | 1.5 | rise | 389.00 | 388.57 | 0.43 | 353.63 | yes | 17 |
-| clk low | 1.5 | fall | 388.00 | 387.66 | 0.34 | 364.54 |  | 19 |
+| pulse | slew | data | width | load | failing | resolution | wide_CQ | written | sims |
+|---|---|---|---|---|---|---|---|---|---|
+| clk high | 0.01 | rise | 77.66 | 0.01494 | 77.41 | 0.31 | 210.49 |  | 53 |
+| clk high | 0.01 | fall | 225.30 | 0.1092 | 224.96 | 0.50 | 524.64 | yes | 85 |
+| clk high | 0.1225 | rise | 128.62 | 0.002811 | 128.37 | 0.35 | 173.41 |  | 10 |
+| clk high | 0.1225 | fall | 237.06 | 0.1092 | 236.81 | 0.44 | 561.13 | yes | 73 |
+| clk high | 1.5 | rise | 320.19 | 0.00122 | 319.94 | 0.50 | 266.90 |  | 16 |
+| clk high | 1.5 | fall | 400.98 | 0.008915 | 400.73 | 0.42 | 338.05 | yes | 46 |
+| clk low | 0.01 | rise | 73.36 | 0.002811 | 73.11 | 0.27 | 136.88 |  | 39 |
+| clk low | 0.01 | fall | 81.54 | 0.00122 | 81.29 | 0.32 | 134.14 | yes | 14 |
+| clk low | 0.1225 | rise | 130.07 | 0.002811 | 129.82 | 0.25 | 173.46 | yes | 19 |
+| clk low | 0.1225 | fall | 129.62 | 0.002811 | 129.37 | 0.25 | 184.69 |  | 17 |
+| clk low | 1.5 | rise | 389.31 | 0.00122 | 388.90 | 0.42 | 266.93 | yes | 25 |
+| clk low | 1.5 | fall | 387.87 | 0.002811 | 387.62 | 0.25 | 301.59 |  | 21 |
+
+## min_pulse_width over Q's load
+
+The width (ps) per searched data value at every load of the output's grid: the rule's own searches where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = the data value's largest over the grid and the golden-section points between (sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not scale with it.
+
+| pulse | slew | data | 1.22 fF | 2.811 fF | 6.48 fF | 14.94 fF | 34.43 fF | 79.37 fF | 182.9 fF | written | grid max at |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| clk high | 0.01 | fall | 95.09 | 104.6 | 120.7 | 142.2 | 177.7 | 219.9 | 211.9 | 225.3 | 79.37 fF |
+| clk high | 0.01 | rise | 61.38 | 67.04 | 74.49 | 77.66 | 75.82 | 71.22 | 65.03 | 77.66 | 14.94 fF |
+| clk high | 0.1225 | fall | 139 | 140.1 | 143.9 | 154.3 | 182.2 | 228 | 224.2 | 237.1 | 79.37 fF |
+| clk high | 0.1225 | rise | 128.6 | 128.6 | 128.9 | 123.8 | 123 | 116.5 | 108.8 | 128.6 | 6.48 fF |
+| clk high | 1.5 | fall | 395.8 | 398.6 | 400.5 | 399.9 | 393.2 | nan | 403.5 | 401 | 182.9 fF |
+| clk high | 1.5 | rise | 320.2 | 318.3 | 314.7 | 310.4 | 304.2 | 290.5 | 265.6 | 320.2 | 1.22 fF |
+| clk low | 0.01 | fall | 81.54 | 81.01 | 80.32 | 79.13 | 77.11 | 73.71 | 69.86 | 81.54 | 1.22 fF |
+| clk low | 0.01 | rise | 73.11 | 73.36 | 73.36 | 73.11 | 72.52 | 71.36 | 70.31 | 73.36 | 6.48 fF |
+| clk low | 0.1225 | fall | 129.6 | 129.6 | 129.6 | 129.6 | 129.6 | 129.4 | 129.1 | 129.6 | 1.22 fF |
+| clk low | 0.1225 | rise | 130.1 | 130.1 | 130.1 | 130.1 | 130.1 | 130.1 | 130.1 | 130.1 | 6.48 fF |
+| clk low | 1.5 | fall | 387.9 | 387.9 | 387.9 | 387.9 | 387.9 | 387.9 | 387.9 | 387.9 | 14.94 fF |
+| clk low | 1.5 | rise | 389.3 | 389.1 | 389.1 | 389.1 | 389.1 | 389.1 | 389.1 | 389.3 | 1.22 fF |
+
+Searches that ended in a named error (no value in the table):
+
+- lucor_dfxtp_1 clk high pulse (fall) slew 1.5 load 0.07937: the last bracket at 0.371494 is 0.001138 wide (> 2 x 0.5 ps)
 

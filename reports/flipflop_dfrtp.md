@@ -45,25 +45,47 @@ Simulations per table point (setup + hold searches, one deck each): median 28, m
 
 ## Minimum pulse width
 
-The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). ps.
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; sequential.pulse_over_loads: walked up the grid from the smallest load while it grows, then golden section in ln(load) between the largest's neighbours); `sims`: the decks of every search behind it. ps.
 
-| pulse | slew | data | width | failing | resolution | wide_CQ | written | sims |
-|---|---|---|---|---|---|---|---|---|
-| clear low | 0.01 | fall | 106.83 | 106.58 | 0.30 | 142.10 | yes | 9 |
-| clear low | 0.1225 | fall | 215.82 | 215.39 | 0.54 | 187.18 | yes | 11 |
-| clear low | 1.5 | fall | 679.19 | 678.94 | 0.50 | 444.64 | yes | 11 |
-| clk high | 0.01 | rise | 93.60 | 93.35 | 0.38 | 209.00 |  | 8 |
-| clk high | 0.01 | fall | 146.23 | 145.98 | 0.28 | 214.19 | yes | 10 |
-| clk high | 0.1225 | rise | 127.04 | 126.79 | 0.38 | 245.53 |  | 8 |
-| clk high | 0.1225 | fall | 157.91 | 157.66 | 0.29 | 250.80 | yes | 10 |
-| clk high | 1.5 | rise | 311.45 | 311.20 | 0.42 | 351.78 |  | 10 |
-| clk high | 1.5 | fall | 401.65 | 401.40 | 0.42 | 367.68 | yes | 11 |
-| clk low | 0.01 | rise | 74.51 | 74.26 | 0.27 | 209.04 |  | 9 |
-| clk low | 0.01 | fall | 101.12 | 100.87 | 0.37 | 214.18 | yes | 7 |
-| clk low | 0.1225 | rise | 130.75 | 130.43 | 0.32 | 245.57 |  | 13 |
-| clk low | 0.1225 | fall | 135.86 | 135.52 | 0.34 | 250.78 | yes | 9 |
-| clk low | 1.5 | rise | 390.07 | 389.82 | 0.25 | 351.82 |  | 17 |
-| clk low | 1.5 | fall | 398.54 | 398.06 | 0.48 | 367.58 | yes | 16 |
+| pulse | slew | data | width | load | failing | resolution | wide_CQ | written | sims |
+|---|---|---|---|---|---|---|---|---|---|
+| clear low | 0.01 | fall | 118.83 | 0.07937 | 118.58 | 0.29 | 350.51 | yes | 72 |
+| clear low | 0.1225 | fall | 217.47 | 0.02503 | 217.22 | 0.35 | 220.68 | yes | 64 |
+| clear low | 1.5 | fall | 694.99 | 0.03889 | 694.74 | 0.50 | 525.77 | yes | 64 |
+| clk high | 0.01 | rise | 102.64 | 0.02827 | 102.39 | 0.42 | 283.12 |  | 71 |
+| clk high | 0.01 | fall | 238.90 | 0.1092 | 238.65 | 0.46 | 529.43 | yes | 80 |
+| clk high | 0.1225 | rise | 128.56 | 0.002811 | 128.31 | 0.35 | 172.19 |  | 10 |
+| clk high | 0.1225 | fall | 250.33 | 0.1177 | 250.08 | 0.41 | 593.50 | yes | 66 |
+| clk high | 1.5 | rise | 321.39 | 0.00122 | 321.14 | 0.75 | 265.66 |  | 17 |
+| clk high | 1.5 | fall | 402.31 | 0.006481 | 402.00 | 0.52 | 327.88 | yes | 50 |
+| clk low | 0.01 | rise | 74.59 | 0.006481 | 74.34 | 0.28 | 159.93 |  | 44 |
+| clk low | 0.01 | fall | 105.64 | 0.00122 | 105.39 | 0.42 | 136.12 | yes | 13 |
+| clk low | 0.1225 | rise | 130.48 | 0.002811 | 130.23 | 0.25 | 172.23 |  | 14 |
+| clk low | 0.1225 | fall | 135.89 | 0.002811 | 135.64 | 0.25 | 187.06 | yes | 15 |
+| clk low | 1.5 | rise | 389.84 | 0.002811 | 389.59 | 0.25 | 278.43 |  | 21 |
+| clk low | 1.5 | fall | 398.27 | 0.002811 | 398.02 | 0.25 | 303.66 | yes | 21 |
+
+## min_pulse_width over Q's load
+
+The width (ps) per searched data value at every load of the output's grid: the rule's own searches where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = the data value's largest over the grid and the golden-section points between (sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not scale with it.
+
+| pulse | slew | data | 1.22 fF | 2.811 fF | 6.481 fF | 14.94 fF | 34.43 fF | 79.37 fF | 183 fF | written | grid max at |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| clear low | 0.01 | fall | 72.8 | 82.55 | 94.85 | 107.1 | 115.9 | 118.8 | 115 | 118.8 | 79.37 fF |
+| clear low | 0.1225 | fall | 195.4 | 202.7 | 210.1 | 216 | 216.6 | 212.6 | 207.7 | 217.5 | 34.43 fF |
+| clear low | 1.5 | fall | 603 | 630.5 | 654 | 679.2 | 694.4 | 682.6 | 646.2 | 695 | 34.43 fF |
+| clk high | 0.01 | fall | 97.26 | 107.2 | 123.9 | 146.4 | 183.8 | 231 | 225 | 238.9 | 79.37 fF |
+| clk high | 0.01 | rise | 62.31 | 67.86 | 80.06 | 93.43 | 101.5 | 86.8 | 73.68 | 102.6 | 34.43 fF |
+| clk high | 0.1225 | fall | 139.7 | 141.3 | 146 | 158.2 | 187.9 | 238.2 | 237.2 | 250.3 | 79.37 fF |
+| clk high | 0.1225 | rise | 128.6 | 128.6 | 129 | 127.1 | 129.1 | 121.4 | 112.1 | 128.6 | 34.43 fF |
+| clk high | 1.5 | fall | 397.9 | 400.5 | 402.3 | 401.6 | 395 | 373.3 | 406.6 | 402.3 | 183 fF |
+| clk high | 1.5 | rise | 321.4 | 319.3 | 316.4 | 311.6 | 305.1 | 295.4 | 273.2 | 321.4 | 1.22 fF |
+| clk low | 0.01 | fall | 105.6 | 104.8 | 103.4 | 101.1 | 97.28 | 91.57 | 83.46 | 105.6 | 1.22 fF |
+| clk low | 0.01 | rise | 73.98 | 74.34 | 74.59 | 74.34 | 73.67 | 72.15 | 70.69 | 74.59 | 6.481 fF |
+| clk low | 0.1225 | fall | 135.9 | 135.9 | 135.9 | 135.9 | 135.9 | 135.6 | 135.1 | 135.9 | 14.94 fF |
+| clk low | 0.1225 | rise | 130.5 | 130.5 | 130.5 | 130.5 | 130.5 | 130.5 | 130.5 | 130.5 | 183 fF |
+| clk low | 1.5 | fall | 398.3 | 398.3 | 398.3 | 398.3 | 398.3 | 398.3 | 398.3 | 398.3 | 79.37 fF |
+| clk low | 1.5 | rise | 389.8 | 389.8 | 389.8 | 389.8 | 389.8 | 389.8 | 389.8 | 389.8 | 6.481 fF |
 
 ## Recovery and removal of the clear
 
