@@ -602,7 +602,8 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   0.08 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
   and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
   outside, on-grid worst 0.13 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.51 % / 0.25 %, none outside,
-  on-grid worst 0.08 %. min_pulse_width at ss 109.1 / 240.9 / 1191.4 ps (0.01 / 0.224 / 5 ns), at ff
+  on-grid worst 0.08 %. min_pulse_width (at the centre load, before the over-load rule; not
+  re-measured on branch mpw) at ss 109.1 / 240.9 / 1191.4 ps (0.01 / 0.224 / 5 ns), at ff
   42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
@@ -785,6 +786,15 @@ ps from 1 x on).
   with D held (10 decks, 34.1 s of ngspice on a fresh cache), lpipe5_5's playback (one deck, 11.2 s),
   and the pure checks (generator, path plans, OpenSTA's latch reports in
   `tests/fixtures/opensta/latch_*`, the playback stimulus with a high phase): ~45 s added to `make test`.
+- **Open (min_pulse_width over Q's load, branch mpw)**: with the flip-flops' clock-high
+  min_pulse_width written as the largest over Q's load grid (dfxtp 225.3 / 237.1 ps at 0.01 / 0.122
+  ns, README "The flip-flop"), lpipe5_5's borrow high phase (190.7 ps) fails OpenSTA's check
+  (`u_c/CLK`, `u_l/CLK` high: required 0.24, actual 0.19 ns), so `run_latch_paths` raises its
+  named error for lpipe5_5 (CI's `tests/test_latch_paths.py` fixture) and `make latchpaths` for it;
+  lpipe6_6 (240.2 ps) is at the margin, lpipe7_7 (278.3 ps) and up pass. The pipelines' flip-flops
+  drive a few fF, where the clock-high width is 95..155 ps, but a constraint table has no load axis.
+  Not changed here (moving CI's design and `N_RANGE` to 7.. regenerates the latch-path reports at
+  three corners).
 
 ## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 

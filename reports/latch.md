@@ -29,16 +29,29 @@ Misses: 0
 
 ## Minimum pulse width
 
-The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). ps.
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; sequential.pulse_over_loads: walked up the grid from the smallest load while it grows, then golden section in ln(load) between the largest's neighbours); `sims`: the decks of every search behind it. ps.
 
-| pulse | slew | data | width | failing | resolution | wide_CQ | written | sims |
-|---|---|---|---|---|---|---|---|---|
-| clk high | 0.01 | rise | 50.72 | 50.47 | 0.26 | 186.54 |  | 11 |
-| clk high | 0.01 | fall | 65.30 | 64.82 | 0.67 | 173.82 | yes | 6 |
-| clk high | 0.1225 | rise | 115.06 | 114.81 | 0.33 | 221.20 | yes | 8 |
-| clk high | 0.1225 | fall | 105.66 | 105.41 | 0.34 | 207.11 |  | 7 |
-| clk high | 1.5 | rise | 278.77 | 278.52 | 0.42 | 314.74 | yes | 10 |
-| clk high | 1.5 | fall | 221.05 | 220.80 | 0.42 | 283.12 |  | 8 |
+| pulse | slew | data | width | load | failing | resolution | wide_CQ | written | sims |
+|---|---|---|---|---|---|---|---|---|---|
+| clk high | 0.01 | rise | 50.70 | 0.006511 | 50.28 | 0.43 | 139.04 |  | 45 |
+| clk high | 0.01 | fall | 68.89 | 0.002825 | 68.64 | 0.46 | 128.20 | yes | 38 |
+| clk high | 0.1225 | rise | 119.04 | 0.001225 | 118.79 | 0.37 | 141.89 | yes | 14 |
+| clk high | 0.1225 | fall | 106.79 | 0.001225 | 106.54 | 0.35 | 152.44 |  | 14 |
+| clk high | 1.5 | rise | 285.60 | 0.001225 | 285.35 | 0.42 | 235.43 | yes | 17 |
+| clk high | 1.5 | fall | 226.25 | 0.001225 | 226.00 | 0.50 | 228.45 |  | 16 |
+
+## min_pulse_width over Q's load
+
+The width (ps) per searched data value at every load of the output's grid: the rule's own searches where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = the data value's largest over the grid and the golden-section points between (sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not scale with it.
+
+| pulse | slew | data | 1.225 fF | 2.825 fF | 6.511 fF | 15.01 fF | 34.6 fF | 79.74 fF | 183.8 fF | written | grid max at |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| clk high | 0.01 | fall | 68.02 | 68.89 | 66.94 | 65.3 | 60.95 | 44.99 | 40.23 | 68.89 | 2.825 fF |
+| clk high | 0.01 | rise | 49.56 | 50.28 | 50.7 | 50.7 | 50.21 | 49.14 | 47.42 | 50.7 | 15.01 fF |
+| clk high | 0.1225 | fall | 106.8 | 106.4 | 105.8 | 105.8 | 103.6 | 99.14 | 92.77 | 106.8 | 1.225 fF |
+| clk high | 0.1225 | rise | 119 | 118.6 | 117.8 | 115.5 | 112.7 | 106.9 | 99.85 | 119 | 1.225 fF |
+| clk high | 1.5 | fall | 226.2 | 225.5 | 224 | 221 | 215.9 | 207 | 191 | 226.2 | 1.225 fF |
+| clk high | 1.5 | rise | 285.6 | 285 | 283 | 278.8 | 270.6 | 256.7 | 234.6 | 285.6 | 1.225 fF |
 
 ## Leakage per state (leakage units) and pin capacitance
 
