@@ -1416,6 +1416,18 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
 # after the first warm-started at the nearest searched load's width with a
 # first step of PULSE_NEAR_STEP in ln(W) (x1.05; a search parameter: it
 # sets the number of decks, not the width).
+# (0.02 measured: no fewer decks.)  Golden section's bracket in ln(load), the
+# recovery's: the written width sits at most |f''| / 2 x (0.1)^2 below the
+# peak -- 0.71 ps at the largest curvature measured at tt (143 ps per
+# ln(load)^2, dfxtp clock high, falling data, 0.01 ns, near 109 fF), inside
+# the width's own bracket (<= 2 PULSE_XTOL_PS).  Measured over the whole grid
+# (reports/flipflop*.md): single peaks at 0.01 and 0.122 ns; at 1.5 ns the
+# clock-high width of falling data peaks near 7 fF, dips to 373 ps at 79 fF
+# and rises to 403.5 / 406.6 ps (dfxtp / dfrtp) at 183 fF, 2.5 / 4.3 ps above
+# the written value, which the walk does not reach (README: open).
+# Refinement (step/4, reltol/10, Gear) of 8 searches at the loads the
+# widths come from and at 183 fF: <= 0.31 ps (step/4, clock high 1.5 ns,
+# falling data, 183 fF), <= 0.21 ps elsewhere.
 PULSE_NEAR_STEP = 0.05
 PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
 
