@@ -53,16 +53,15 @@ def test_min_pulse_width_written_as_searched(characterised):
 
 
 def _assert_largest_over_loads(r, grid):
-    """A written width is the largest of the searches behind it (at Q's
-    loads), which start at the grid's smallest load, stay inside the grid
-    and walk up it until a grid load's width is smaller than the last
-    (or the grid ends)."""
+    """A written width is the largest of the searches behind it, which
+    cover every load of Q's grid (and golden-section loads inside it, next
+    to the largest grid value)."""
     widths = {x.load: x.width for x in r.searched}
     assert r.width == max(widths.values()) and r.load in widths
-    assert min(widths) == grid[0] and max(widths) <= grid[-1]
-    walked = [c for c in grid if c in widths]
-    assert walked == list(grid[:len(walked)])
-    assert len(walked) == len(grid) or widths[walked[-1]] <= widths[walked[-2]]
+    assert set(grid) <= set(widths) and min(widths) == grid[0] and max(widths) == grid[-1]
+    k = max(range(len(grid)), key=lambda i: widths[grid[i]])
+    inside = [c for c in widths if c not in grid]
+    assert all(grid[max(k - 1, 0)] < c < grid[min(k + 1, len(grid) - 1)] for c in inside)
 
 
 def test_opensta_reports_min_pulse_width(characterised, tmp_path):
@@ -151,7 +150,7 @@ def test_min_pulse_width_over_q_load(characterised, executor):
     1 % of the wide pulse's) is relative, so the width depends on Q's load
     (README "The flip-flop": the clock-high width at 0.01 ns grows from 95
     to 225 ps over 1.22..109 fF, the clock-low one shrinks); the written
-    width is the largest over the output's load grid.  Every pulse of every
+    width is the largest over the output's load grid (scanned).  Every pulse of every
     sequential cell at the smallest constraint transition, where the width
     moves most with the load, against the direct transient at the grid's
     smallest, centre and largest-but-one load: the written width + its

@@ -95,3 +95,25 @@ def test_max_over_loads_walks_up_the_grid_then_refines_inside():
     assert set(grid[:4]) <= set(seen) and grid[4] not in seen          # the walk stopped past the peak
     best, seen = max_over_loads(lambda c: c, grid, 0.2, "rising")
     assert best == grid[-1] and sorted(seen) == grid
+
+
+def test_max_over_loads_scan_sees_a_dip_before_the_rise():
+    """max_over_loads with `scan` (the written min_pulse_width): every grid
+    load is evaluated, so a shallow dip before a rise (ss_100C_1v60, dfxtp
+    clock high, falling data, 0.01 ns: 154.3 / 152.5 / 158.7 / ... / 312.9
+    ps) does not stop it at the second load as the walk does; a peak inside
+    is refined between the neighbours of the largest grid value."""
+    import math
+    from lucor.characterise.sequential import max_over_loads
+    grid = [1.22 * 2.3 ** k for k in range(7)]
+    widths = dict(zip(grid, (154.3, 152.5, 158.7, 184.0, 224.0, 292.2, 312.9)))
+    best, seen = max_over_loads(widths.get, grid, 0.2, "walk")
+    assert best == grid[0] and sorted(seen) == grid[:2]                  # the walk's miss
+    best, seen = max_over_loads(widths.get, grid, 0.2, "scan", scan=True)
+    assert best == grid[-1] and sorted(seen) == grid
+    peak = 8.5
+
+    def dip_then_hill(c):
+        return 540.0 - 27.0 * math.log(c / peak) ** 2 + (8.0 if c < 2.0 else 0.0) - (5.0 if 2.0 < c < 4.0 else 0.0)
+    best, seen = max_over_loads(dip_then_hill, grid, 0.2, "scan", scan=True)
+    assert abs(math.log(best / peak)) <= 0.1 and set(grid) <= set(seen)

@@ -1347,12 +1347,14 @@ class ReleaseOverLoads(_OverLoadsCost):
     searched: tuple            # every ResetRelease, by load
 
 
-def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
-    """The largest of f over [loads[0], loads[-1]] (loads increasing), f
-    unimodal: f at each load from the smallest while it grows; where the
-    largest is inside the grid, golden section in ln(load) between its
-    neighbours to `xtol`.  Returns (the load of the largest evaluated value,
-    {load: f(load)} of every evaluation)."""
+def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False) -> tuple:
+    """The largest of f over [loads[0], loads[-1]] (loads increasing): f at
+    each load from the smallest while it grows (f unimodal) -- or, `scan`,
+    at every load of the grid, the largest of them taken (f with a single
+    peak only near its largest grid value); where the largest is inside the
+    grid, golden section in ln(load) between its neighbours to `xtol`.
+    Returns (the load of the largest evaluated value, {load: f(load)} of
+    every evaluation)."""
     seen = {}
 
     def at(c):
@@ -1361,9 +1363,11 @@ def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
         return seen[c]
 
     k = 0
-    while k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
+    if scan:
+        k = max(range(len(loads)), key=lambda i: at(loads[i]))
+    while not scan and k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
         k += 1
-    if 0 < k < len(loads) - 1:        # the walk stopped at loads[k + 1]: the largest is inside
+    if 0 < k < len(loads) - 1:        # the largest grid value is inside: refine between its neighbours
         u = np.log(np.asarray(loads, float))
         _golden_min(lambda v: -at(float(np.exp(v))), u[k - 1], u[k], u[k + 1], -at(loads[k]), xtol, label)
     best = max(seen, key=seen.get)
@@ -1411,9 +1415,14 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
 # pulse's slow-down of C->Q does not scale with it, so the width depends on
 # the load (README "The flip-flop"; measured at tt, reports/flipflop*.md
 # "min_pulse_width over Q's load"): the written width is the largest over
-# the output's load grid by the recovery's rule (max_over_loads: walked up
-# the grid while it grows, golden section in ln(load) inside), each search
-# after the first warm-started at the nearest searched load's width with a
+# the output's load grid by the recovery's rule (max_over_loads) with the
+# whole grid scanned, then golden section in ln(load) around the largest
+# grid value where it is inside: the walk "while it grows" is not enough for
+# pulse widths -- at ss_100C_1v60, 0.01 ns, dfxtp's clock-high width of
+# falling data is 154.3 / 152.5 / 158.7 / 184.0 / 224.0 / 292.2 / 312.9 ps
+# over 0.29 .. 143 fF, so the walk stopped at the second load and wrote
+# 154.3 ps (the centre load's search had written 184.2).  Each search after
+# the first is warm-started at the nearest searched load's width with a
 # first step of PULSE_NEAR_STEP in ln(W) (x1.05; a search parameter: it
 # sets the number of decks, not the width).
 # (0.02 measured: no fewer decks.)  Golden section's bracket in ln(load), the
@@ -1466,10 +1475,9 @@ def pulse_over_loads(env: SimEnv, pulse: str, new: int, slew: float, loads, exec
     def width(c):
         return pulse_near(env, pulse, new, slew, c, runs, executor, cache, cell).width
 
-    width(loads[0])         # the cold search at the smallest load (the walk's start)
-    best, _ = max_over_loads(width, list(loads), PULSE_LOAD_XTOL,
-                             f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) over Q load, "
-                             f"slew {fmt(slew)}")
+    width(loads[0])         # the cold search at the smallest load (the scan's start)
+    label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) over Q load, slew {fmt(slew)}"
+    best, _ = max_over_loads(width, list(loads), PULSE_LOAD_XTOL, label, scan=True)
     return PulseOverLoads(runs[best], tuple(runs[c] for c in sorted(runs)))
 
 
