@@ -1214,14 +1214,21 @@ def _root_end(ev, f, lo: float, hi: float, good, name: str, xtol_ps: float) -> t
     that one); the two within 2 xtol_ps, else a named error."""
     xtol = xtol_ps * 1e-12 / ev.args[0].t
     x = brentq(f, lo, hi, xtol=xtol, rtol=4 * np.finfo(float).eps)
-    ok = [e.x for e in ev.memo.values() if good(f(e.x))]
-    bad = [e.x for e in ev.memo.values() if not good(f(e.x))]
-    near = min(ok, key=lambda v: abs(v - x))
-    fail = min(bad, key=lambda b: abs(near - b))
-    if abs(near - fail) > 2 * xtol * (1 + 1e-6):
-        raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {abs(near - fail):.4g} wide "
-                                    f"(> 2 x {xtol_ps} ps)")
-    return near, fail
+    # brentq stops at once on an exact zero of the (printed to 0.01 ps)
+    # criterion -- measured: a clock-high pulse at 1.5 ns, 79 fF, C->Q equal
+    # to the 1 % target at 370.35 ps, the nearest passing width 1.14 ps away --
+    # so the pair around the root is bisected until it is 2 xtol wide
+    for _ in range(MAX_EXPANSIONS):
+        ok = [e.x for e in ev.memo.values() if good(f(e.x))]
+        bad = [e.x for e in ev.memo.values() if not good(f(e.x))]
+        near = min(ok, key=lambda v: abs(v - x))
+        fail = min(bad, key=lambda b: abs(near - b))
+        if abs(near - fail) <= 2 * xtol * (1 + 1e-6):
+            return near, fail
+        x = (near + fail) / 2
+        f(x)
+    raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {abs(near - fail):.4g} wide "
+                                f"(> 2 x {xtol_ps} ps)")
 
 
 def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,

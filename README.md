@@ -341,11 +341,15 @@ mapper (`&nf`) aborts on a library without a buffer.
   falling data 95 / 105 / 121 / 142 / 178 / 220 / 212 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4
   / 183 fF, the clock-low one 81.5 .. 69.7 ps, falling). So each data value's width is the largest
   over the output's load grid by the recovery's rule (`max_over_loads`, README "The reset
-  flip-flop"): a cold search at the smallest load, then each grid load upwards while the width
-  grows, each search warm-started at the nearest searched load's width (first step 5 % in ln W,
-  `PULSE_NEAR_STEP`; 4..10 decks against 7..19 cold), and where the largest lies inside the grid
-  golden section in ln(load) to 0.2 (the peak missed by <= 0.71 ps at the largest curvature measured,
-  143 ps per ln(load)^2, clock high, falling data, 0.01 ns). At tt (ps; clock 0.01 / 0.122 / 1.5
+  flip-flop") with the whole grid scanned (`scan`): a cold search at the smallest load, then every
+  grid load upwards, each search warm-started at the nearest searched load's width (first step 5 %
+  in ln W, `PULSE_NEAR_STEP`; 4..10 decks against 7..19 cold), and where the largest grid value lies
+  inside the grid golden section in ln(load) between its neighbours to 0.2 (the peak missed by <=
+  0.71 ps at the largest curvature measured, 143 ps per ln(load)^2, clock high, falling data, 0.01
+  ns). The recovery's walk (up the grid while the value grows) is not enough here: at ss_100C_1v60,
+  0.01 ns, dfxtp's clock-high width of falling data is 154.3 / 152.5 / 158.7 / 184.0 / 224.0 /
+  292.2 / 312.9 ps over 0.29 .. 143 fF, so the walk stopped at the second load and wrote 154.3 ps,
+  less than the centre load's 184.2. At tt (ps; clock 0.01 / 0.122 / 1.5
   ns): high 225.3 / 237.1 / 401.0 (from 109 / 109 / 8.9 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
   1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
   Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
