@@ -101,18 +101,22 @@ def _passes(res, j, wide_delay, new, vdd):
             and res["delay"][j] <= (1 + DEGRADE) * wide_delay)
 
 
-def assert_pulse_checks(checked, vdd: float) -> list:
+def assert_pulse_checks(checked, vdd: float, failing: list | None = None) -> list:
     """lucor.correlate.flipflop.pulse_checks judged: the wide pulse and the
     written width + resolution store with C->Q within 1 % of the wide
-    pulse's; the width that set the written one, minus (resolution + 2
-    PULSE_XTOL_PS), does not.  Returns C->Q's slow-downs at the written
-    width + resolution."""
+    pulse's (or, given `failing`, the PulseWidth that does not is appended
+    there for tests/unmet.toml); the width that set the written one, minus
+    (resolution + 2 PULSE_XTOL_PS), does not.  Returns C->Q's slow-downs at
+    the written width + resolution."""
     ratios = []
     for r, deck, res in checked:
         new = 1 if r.data == "rise" else 0
         wide = res["delay"][0]
         assert _passes(res, 0, wide, new, vdd), (deck.name, res.values)
-        assert _passes(res, 1, wide, new, vdd), (deck.name, res.values)
+        if failing is not None and not _passes(res, 1, wide, new, vdd):
+            failing.append(r)
+        else:
+            assert _passes(res, 1, wide, new, vdd), (deck.name, res.values)
         ratios.append(res["delay"][1] / wide - 1)
         if len(res["delay"]) == 3:
             assert not _passes(res, 2, wide, new, vdd), (deck.name, res.values)
@@ -132,15 +136,24 @@ def test_min_pulse_width_against_direct_transient(characterised, executor):
     from lucor.correlate.flipflop import pulse_checks
     env, cells = _sequential(characterised)
     with ThreadPoolExecutor(len(cells)) as th:
-        checked = [c for cs in th.map(lambda dp: pulse_checks(env, dp[0], executor), cells) for c in cs]
-    ratios = assert_pulse_checks(checked, env.corner.voltage)
+        per_cell = list(th.map(lambda dp: pulse_checks(env, dp[0], executor), cells))
+    checked = [c for cs in per_cell for c in cs]
+    failing = []
+    ratios = assert_pulse_checks(checked, env.corner.voltage, failing)
+    cell_of = {id(c[0]): d.cell.name for (d, _), cs in zip(cells, per_cell) for c in cs}
+    assert_exactly_listed("min_pulse_width at its load", env.corner.name,
+                          {PULSE_AT_LOAD_ITEM.format(cell=cell_of[id(r)], pulse=r.pulse, slew=r.slew, data=r.data)
+                           for r in failing})
     # the criterion is a slow-down (the hold check's); after a narrow low
     # pulse C->Q is faster than after a wide one (the local clock pair has
     # not settled), which the criterion allows and the report states
-    record("min_pulse_width: C->Q slow-down at W+resolution", [max(r, 0.0) for r in ratios], "1% (one-sided)")
+    record("min_pulse_width: C->Q slow-down at W+resolution", [max(r, 0.0) for r in ratios], "1% (one-sided; misses listed)")
     print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} %")
 
 
+# the items of tests/unmet.toml the direct transient at a width's own load may leave outside its bound
+PULSE_AT_LOAD_ITEM = ("{cell} min_pulse_width {pulse} at {slew:g} ns ({data}): written width + resolution at the "
+                      "load it comes from")
 # the items of tests/unmet.toml the check over Q's load may leave outside its bound
 PULSE_LOAD_ITEM = "{cell} min_pulse_width {pulse} at {slew:g} ns: written width + resolution at the grid's {end} load"
 

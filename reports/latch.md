@@ -33,12 +33,12 @@ The narrowest pulse (trip point to trip point) after which Q holds the new value
 
 | pulse | slew | data | width | load | failing | resolution | wide_CQ | written | sims |
 |---|---|---|---|---|---|---|---|---|---|
-| clk high | 0.01 | rise | 50.70 | 0.006511 | 50.28 | 0.43 | 139.04 |  | 45 |
-| clk high | 0.01 | fall | 68.89 | 0.002825 | 68.64 | 0.46 | 128.20 | yes | 38 |
-| clk high | 0.1225 | rise | 119.04 | 0.001225 | 118.79 | 0.37 | 141.89 | yes | 14 |
-| clk high | 0.1225 | fall | 106.79 | 0.001225 | 106.54 | 0.35 | 152.44 |  | 14 |
-| clk high | 1.5 | rise | 285.60 | 0.001225 | 285.35 | 0.42 | 235.43 | yes | 17 |
-| clk high | 1.5 | fall | 226.25 | 0.001225 | 226.00 | 0.50 | 228.45 |  | 16 |
+| clk high | 0.01 | rise | 50.70 | 0.006511 | 50.28 | 0.43 | 139.04 |  | 61 |
+| clk high | 0.01 | fall | 68.89 | 0.002825 | 68.64 | 0.46 | 128.20 | yes | 65 |
+| clk high | 0.1225 | rise | 119.04 | 0.001225 | 118.79 | 0.37 | 141.89 | yes | 42 |
+| clk high | 0.1225 | fall | 106.79 | 0.001225 | 106.54 | 0.35 | 152.44 |  | 40 |
+| clk high | 1.5 | rise | 285.60 | 0.001225 | 285.35 | 0.42 | 235.43 | yes | 48 |
+| clk high | 1.5 | fall | 226.25 | 0.001225 | 226.00 | 0.50 | 228.45 |  | 44 |
 
 ## min_pulse_width over Q's load
 
