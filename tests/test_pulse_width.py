@@ -148,7 +148,8 @@ def test_min_pulse_width_against_direct_transient(characterised, executor):
     # pulse C->Q is faster than after a wide one (the local clock pair has
     # not settled), which the criterion allows and the report states
     record("min_pulse_width: C->Q slow-down at W+resolution", [max(r, 0.0) for r in ratios], "1% (one-sided; misses listed)")
-    print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} %")
+    print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} % "
+          f"(largest three {', '.join(f'{100 * v:+.4f}' for v in sorted(ratios)[-3:])} %)")
 
 
 # the items of tests/unmet.toml the direct transient at a width's own load may leave outside its bound

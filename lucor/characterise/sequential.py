@@ -1439,8 +1439,8 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
 # the width's own bracket (<= 2 PULSE_XTOL_PS).  Measured over the whole grid
 # (reports/flipflop*.md): single peaks at 0.01 and 0.122 ns; at 1.5 ns the
 # clock-high width of falling data peaks near 7 fF, dips to 373 ps at 79 fF
-# and rises to 403.5 / 406.6 ps (dfxtp / dfrtp) at 183 fF, 2.5 / 4.3 ps above
-# the written value, which the walk does not reach (README: open).
+# and rises to 403.7 / 406.6 ps (dfxtp / dfrtp) at 183 fF, the written value
+# (a walk up the grid stopped at 14.94 fF and wrote 401.0 / 402.3).
 # Refinement (step/4, reltol/10, Gear) of 8 searches at the loads the
 # widths come from and at 183 fF: <= 0.31 ps (step/4, clock high 1.5 ns,
 # falling data, 183 fF), <= 0.21 ps elsewhere.

@@ -261,10 +261,10 @@ def pulse_load_section(env, d, executor) -> list:
     tab = over_load_table(df, d.loads, ["pulse", "slew", "data"], "width", written.get)
     errors = [f"- {e}" for e in df.error if e]
     return ["## min_pulse_width over Q's load", "",
-            "The width (ps) per searched data value at every load of the output's grid: the rule's own searches "
-            "where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = "
-            "the data value's largest over the grid and the golden-section points between "
-            "(sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative "
+            "The width (ps) per searched data value at every load of the output's grid (the rule's own "
+            "searches, each warm-started at the nearest searched load's width); `written` = the data value's "
+            "largest over the grid and the golden-section points between (sequential.pulse_over_loads; "
+            "Liberty takes the larger data value's). The criterion is relative "
             "to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not "
             "scale with it.", "", md_table(tab), ""] + (
         ["Searches that ended in a named error (no value in the table):", ""] + errors + [""] if errors else [])
@@ -312,9 +312,9 @@ def pulse_section(env, d) -> list:
             "bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket "
             f"+ {DQ_NOISE_PS} ps / the slope of C->Q there. Liberty takes the larger of the two data values "
             "(`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; "
-            "sequential.pulse_over_loads: walked up the grid from the smallest load while it grows, then golden "
-            "section in ln(load) between the largest's neighbours); `sims`: the decks of every search behind "
-            "it. ps.", "", md_table(pd.DataFrame(rows)), ""]
+            "sequential.pulse_over_loads: every grid load searched, then golden section in ln(load) between the "
+            "neighbours of the largest grid value where it is inside); `sims`: the decks of every search "
+            "behind it. ps.", "", md_table(pd.DataFrame(rows)), ""]
 
 
 def criterion_resolution_ps(x_w: float, y_w: float, x_o: float, y_o: float, t_ps: float) -> float:

@@ -350,7 +350,7 @@ mapper (`&nf`) aborts on a library without a buffer.
   0.01 ns, dfxtp's clock-high width of falling data is 154.3 / 152.5 / 158.7 / 184.0 / 224.0 /
   292.2 / 312.9 ps over 0.29 .. 143 fF, so the walk stopped at the second load and wrote 154.3 ps,
   less than the centre load's 184.2. At tt (ps; clock 0.01 / 0.122 / 1.5
-  ns): high 225.3 / 237.1 / 401.0 (from 109 / 109 / 8.9 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
+  ns): high 225.3 / 237.1 / 403.7 (from 109 / 109 / 183 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
   1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
   Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
   the width at every grid load). The pulse decks read Q a whole settle after the recovery edge
@@ -374,8 +374,9 @@ mapper (`&nf`) aborts on a library without a buffer.
   pulses, Gear and the check settings, a 1.999 ps step cap with its own study, Python
   measurement): at the written width + its resolution (the last bracket, <= 1 ps, + 0.02 ps
   delay repeatability / C->Q's slope there: `pulse_resolution_ps`, as the near-zero bounds) the
-  value is stored with C->Q within 1 % of the wide pulse's at the load the width comes from (worst
-  0.997 %, 33 values over the three sequential cells), at the written width - (resolution + 1 ps)
+  value is stored with C->Q within 1 % of the wide pulse's at the load the width comes from (32 of
+  33 values over the three sequential cells, worst 0.998 %, median 0.26 %; dfrtp's 1.5 ns clock-high
+  width at 183 fF +1.0019 %, a row: README "The reset flip-flop"), at the written width - (resolution + 1 ps)
   it is lost or C->Q misses the 1 %; and over Q's load (`test_min_pulse_width_over_q_load`: every
   pulse of every sequential cell at 0.01 ns, where the width moves most with the load, at the
   grid's smallest, centre and largest-but-one load -- the largest's wide pulse does not settle
@@ -487,19 +488,21 @@ plain `$_DFF_P_` still onto dfxtp.
   and RESET_B's pulse, which grows with the load as the clock-high width does (measured at tt:
   72.8 / 82.3 / 94.9 / 107.1 / 115.9 / 118.8 / 115.0 ps over 1.22 .. 183 fF at 0.01 ns, 195.5 ..
   217.5 ps at 0.122, 602.9 .. 695.0 ps at 1.5 ns). dfrtp at tt (ps; 0.01 / 0.122 / 1.5 ns): clock
-  high 238.9 / 250.3 / 402.3 (from 109 / 118 / 6.5 fF; 146.2 / 157.9 / 401.7 at the centre load),
+  high 238.9 / 250.3 / 406.6 (from 109 / 118 / 183 fF; 146.2 / 157.9 / 401.7 at the centre load),
   low 105.6 / 135.9 / 398.3 (1.22 / 2.81 / 2.81 fF), RESET_B 118.8 / 217.5 / 695.0 (79.4 / 25.0 /
   38.9 fF; was 106.8 / 215.8 / 679.2). Over the whole grid (`reports/flipflop*.md`, "min_pulse_width
   over Q's load") the widths at 0.01 and 0.122 ns have a single peak (or fall, or are flat to
   within their 1 ps bracket); at 1.5 ns the clock-high width of falling data does not: it peaks
   near 6.5..8.9 fF (dfxtp 400.5, dfrtp 402.3 ps), falls to 373 ps at 79.4 fF and rises again at
-  183 fF, to 403.5 (dfxtp) and 406.6 ps (dfrtp) -- 2.5 / 4.3 ps (0.6 / 1.1 %) above the written
-  401.0 / 402.3, which the walk (stopping at 14.94 fF) does not see; not checked by a direct
-  transient (the reference deck's wide pulse does not settle at 183 fF). Always searching the
-  grid's largest load too would cost ~5 decks per written value (~60 s at tt); not done. A
-  warm-started search of dfxtp at 79.4 fF there ends in a named error (C->Q rises 0.23 ps per ps
-  of width near the 1 % point, so its last bracket was 1.14 ps wide); the rule does not visit
-  that load.
+  183 fF, to 403.7 (dfxtp) and 406.6 ps (dfrtp) -- the written values, which the scan finds and a
+  walk up the grid (stopping at 14.94 fF, 401.0 / 402.3 ps) did not. Shown against the direct
+  transient at 183 fF (falling Q settles in the reference deck): dfxtp within 1 %, dfrtp +1.0018 %
+  (a row of `tests/unmet.toml`: the characterisation family gives +0.9918 % at the same width,
+  the families 0.010 % points -- 0.09 ps of 920 ps -- apart where C->Q falls only 0.15 ps per ps of
+  width, as the recovery row at clock 1.5 / reset 0.01 ns). The search at 79.4 fF there ended in a
+  named error: brentq stopped on an exact zero of the criterion (C->Q equal to the 1 % target at
+  the printed 0.01 ps, 370.35 ps) with the nearest passing width 1.14 ps away; `_root_end` now
+  bisects that pair to the 1 ps bracket (no other value moved).
   RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
