@@ -496,7 +496,7 @@ plain `$_DFF_P_` still onto dfxtp.
   near 6.5..8.9 fF (dfxtp 400.5, dfrtp 402.3 ps), falls to 373 ps at 79.4 fF and rises again at
   183 fF, to 403.7 (dfxtp) and 406.6 ps (dfrtp) -- the written values, which the scan finds and a
   walk up the grid (stopping at 14.94 fF, 401.0 / 402.3 ps) did not. Shown against the direct
-  transient at 183 fF (falling Q settles in the reference deck): dfxtp within 1 %, dfrtp +1.0018 %
+  transient at 183 fF (falling Q settles in the reference deck): dfxtp within 1 %, dfrtp +1.0019 %
   (a row of `tests/unmet.toml`: the characterisation family gives +0.9918 % at the same width,
   the families 0.010 % points -- 0.09 ps of 920 ps -- apart where C->Q falls only 0.15 ps per ps of
   width, as the recovery row at clock 1.5 / reset 0.01 ns). The search at 79.4 fF there ended in a
