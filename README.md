@@ -538,18 +538,18 @@ dfrtp's load grid at the corner, +11.9 s and +14.4 s (the searches themselves 30
 the recovery's and the removal's instances at their own loads where they differ); the pulse
 widths at the load grid's ends 16 decks (23 s recorded under load).
 **min_pulse_width over Q's load** (every pulse search of the three sequential cells at tt, one fresh
-cache each, this shared host, 3 workers): 1184 decks, 239.4 s of ngspice, against 345 decks, 58.6 s
-for the centre-load searches -- +839 decks, **+181 s, twice the ~90 s aim**. Where it goes (by the
-searches' loads, recorded times scaled to the fresh run): the cold search at the smallest load 359
-decks / ~73 s (the former cost), the second grid load (the least the walk needs to stop) 171 / ~35 s,
-further grid loads 317 / ~66 s (the clock-high widths of falling data at 0.01 / 0.122 ns and the
-clear pulse walk up to 79..183 fF), golden section 337 / ~66 s, of which 111 decks / ~22 s for
-data values that do not set the written width (a bound on how far a smaller data value's inside
-peak could rise would save those); by cell dfxtp 418 decks / 84 s, dfrtp 622 / 139 s, the latch
-144 / 16 s. A warm start's first step of 2 % instead of 5 % saved nothing (4..10 decks either
-way). The checks: the direct transient at the load each width comes from 70 s (33 decks, was 43 +
-11 s at the centre load), the check over Q's load 28 s (33 decks at three loads, was 16 at two,
-23 s), recorded under load: ~+21 s.
+cache each, this shared host, 3 workers): 1795 decks, 310.2 s of ngspice, against 345 decks, 58.6 s
+for the centre-load searches -- +1450 decks, **+252 s, almost three times the ~90 s aim**. Where it
+goes (by the searches' loads, recorded times scaled to the fresh run): the cold search at the
+smallest load 359 decks / ~69 s (the former cost), the second grid load 171 / ~33 s, the other five
+grid loads 926 / ~149 s (the scan: a walk up the grid while the width grows took 317 decks / ~66 s
+but missed ss's dip before the rise and tt's second rise at 1.5 ns, above), golden section 339 /
+~59 s, of which 154 decks / ~26 s for data values that do not set the written width (a bound on how
+far a smaller data value's peak could rise would save those, and most of their grid scan); by cell
+dfxtp 640 decks / 109 s, dfrtp 855 / 175 s, the latch 300 / 26 s. A warm start's first step of 2 %
+instead of 5 % saved nothing (4..10 decks either way). The checks: the direct transient at the load
+each width comes from 70 s (33 decks, was 43 + 11 s at the centre load), the check over Q's load
+28 s (33 decks at three loads, was 16 at two, 23 s), recorded under load: ~+21 s.
 
 ## The latch (`lucor_dlxtp_1`, `lucor/cells/dlxtp.spice`)
 
