@@ -1475,8 +1475,9 @@ def pulse_near(env: SimEnv, pulse: str, new: int, slew: float, load: float, runs
 def pulse_over_loads(env: SimEnv, pulse: str, new: int, slew: float, loads, executor=None, cache=None,
                      cell: Cell = DFF_CELL) -> PulseOverLoads:
     """The written min_pulse_width (PULSES) for `new` at `slew`: the largest
-    over the load grid `loads` (max_over_loads), each search after the first
-    warm-started at the nearest load's width (searched_near)."""
+    over the load grid `loads` (max_over_loads, every grid load scanned),
+    each search after the first warm-started at the nearest load's width
+    (pulse_near)."""
     runs = {}
 
     def width(c):
