@@ -349,7 +349,10 @@ mapper (`&nf`) aborts on a library without a buffer.
   ns). The recovery's walk (up the grid while the value grows) is not enough here: at ss_100C_1v60,
   0.01 ns, dfxtp's clock-high width of falling data is 154.3 / 152.5 / 158.7 / 184.0 / 224.0 /
   292.2 / 312.9 ps over 0.29 .. 143 fF, so the walk stopped at the second load and wrote 154.3 ps,
-  less than the centre load's 184.2. At tt (ps; clock 0.01 / 0.122 / 1.5
+  less than the centre load's 184.2. At ss (`make lib LVF=0 CORNER=ss_100C_1v60`; 0.01 / 0.224 / 5
+  ns) dfxtp high 312.9 / 360.7 / 1488.0 ps (184.2 / 270.3 / 1472.0 at the centre load), low 128.8 /
+  207.3 / 398.9; dfrtp high 334.2 / 380.2 / 1496.1 (189.7 / 271.7 / 1479.0), low 164.9 / 216.6 /
+  416.3, RESET_B 163.0 / 365.3 / 1065.7 (130.7 / 354.1 / 1013.8). At tt (ps; clock 0.01 / 0.122 / 1.5
   ns): high 225.3 / 237.1 / 403.7 (from 109 / 109 / 183 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
   1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
   Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
@@ -622,8 +625,8 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   0.08 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
   and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
   outside, on-grid worst 0.13 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.51 % / 0.25 %, none outside,
-  on-grid worst 0.08 %. min_pulse_width (at the centre load, before the over-load rule; not
-  re-measured on branch mpw) at ss 109.1 / 240.9 / 1191.4 ps (0.01 / 0.224 / 5 ns), at ff
+  on-grid worst 0.08 %. min_pulse_width at ss 111.1 / 243.6 / 1192.5 ps (0.01 / 0.224 / 5 ns; over
+  Q's load, `make lib LVF=0 CORNER=ss_100C_1v60`; 109.1 / 240.9 / 1191.4 at the centre load), at ff
   42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
