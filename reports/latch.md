@@ -29,7 +29,7 @@ Misses: 0
 
 ## Minimum pulse width
 
-The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; sequential.pulse_over_loads: walked up the grid from the smallest load while it grows, then golden section in ln(load) between the largest's neighbours); `sims`: the decks of every search behind it. ps.
+The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from the pulse's capturing edge at most 1 % above its value after a wide pulse (`wide_CQ`); brentq to 0.5 ps, the written width is the passing end of its last bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket + 0.02 ps / the slope of C->Q there. Liberty takes the larger of the two data values (`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; sequential.pulse_over_loads: every grid load searched, then golden section in ln(load) between the neighbours of the largest grid value where it is inside); `sims`: the decks of every search behind it. ps.
 
 | pulse | slew | data | width | load | failing | resolution | wide_CQ | written | sims |
 |---|---|---|---|---|---|---|---|---|---|
@@ -42,7 +42,7 @@ The narrowest pulse (trip point to trip point) after which Q holds the new value
 
 ## min_pulse_width over Q's load
 
-The width (ps) per searched data value at every load of the output's grid: the rule's own searches where it visited the load, a search warm-started at the nearest load's width elsewhere; `written` = the data value's largest over the grid and the golden-section points between (sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not scale with it.
+The width (ps) per searched data value at every load of the output's grid (the rule's own searches, each warm-started at the nearest searched load's width); `written` = the data value's largest over the grid and the golden-section points between (sequential.pulse_over_loads; Liberty takes the larger data value's). The criterion is relative to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not scale with it.
 
 | pulse | slew | data | 1.225 fF | 2.825 fF | 6.511 fF | 15.01 fF | 34.6 fF | 79.74 fF | 183.8 fF | written | grid max at |
 |---|---|---|---|---|---|---|---|---|---|---|---|
