@@ -352,7 +352,11 @@ mapper (`&nf`) aborts on a library without a buffer.
   less than the centre load's 184.2. At ss (`make lib LVF=0 CORNER=ss_100C_1v60`; 0.01 / 0.224 / 5
   ns) dfxtp high 312.9 / 360.7 / 1488.0 ps (184.2 / 270.3 / 1472.0 at the centre load), low 128.8 /
   207.3 / 398.9; dfrtp high 334.2 / 380.2 / 1496.1 (189.7 / 271.7 / 1479.0), low 164.9 / 216.6 /
-  416.3, RESET_B 163.0 / 365.3 / 1065.7 (130.7 / 354.1 / 1013.8). At tt (ps; clock 0.01 / 0.122 / 1.5
+  416.3, RESET_B 163.0 / 365.3 / 1065.7 (130.7 / 354.1 / 1013.8); at ff (0.01 / 0.122 / 1.5 ns)
+  dfxtp high 167.4 / 171.7 / 172.6 (102.4 / 109.0 / 162.3), low 55.9 / 107.8 / 404.5; dfrtp high
+  176.2 / 179.9 / 175.3 (105.0 / 111.4 / 164.4), low 71.9 / 112.4 / 411.4, RESET_B 92.3 / 190.5 /
+  590.0 (82.5 / 189.5 / 574.3). Those libraries are built, not checked against the direct transient
+  over the grid (CI's ss/ff sample searches at one load). At tt (ps; clock 0.01 / 0.122 / 1.5
   ns): high 225.3 / 237.1 / 403.7 (from 109 / 109 / 183 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
   1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
   Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
@@ -627,7 +631,8 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   outside, on-grid worst 0.13 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.51 % / 0.25 %, none outside,
   on-grid worst 0.08 %. min_pulse_width at ss 111.1 / 243.6 / 1192.5 ps (0.01 / 0.224 / 5 ns; over
   Q's load, `make lib LVF=0 CORNER=ss_100C_1v60`; 109.1 / 240.9 / 1191.4 at the centre load), at ff
-  42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
+  46.5 / 81.7 / 56.4 ps over Q's load (0.01 / 0.122 / 1.5 ns; at the centre load 42.5 / 77.7 / 45.7
+  ps, the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
   against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
