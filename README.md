@@ -904,6 +904,14 @@ pulse windows (rows).
   −78 % on a 2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the
   header's grid could pass (`lucor/correlate/tablebound.py`: best possible 1.02× at ss,
   1.07..1.73× at ff); they are rows of `tests/unmet.toml`. The bound is not widened.
+  Pipelines (N = 2..10, both edges; `make corners`, reports/corners.md): arrival worst 4.08 %
+  (median 2.52 %) at ss, 2.08 % (0.70 %) at ff; stage delays outside their bound 36 of 126 at
+  ss (worst 11.0 %), 9 of 126 at ff (6.7 %); stage transitions 99 and 91 of 126 (rows).
+  *Temperature*: the path, real-path, stage and pin-charge decks set no `.temp` until this
+  was found (OpenSTA's exported deck sets none), so they ran at ngspice's 27 C at every corner;
+  with the corner's own temperature the ss arrival worst went from 7.16 % to 4.08 %, its stage
+  delays outside from 45 to 36, ff's from 54 to 9 (tt: 0.03 %). `tests/test_pure.py` holds
+  every whole-deck template and appended tail to `.temp {{temp}}`.
   The reset flip-flop's paths, recovery/removal slack and RESET_B power run at ss and ff
   through their own targets with `CORNER=` (`reports/resetpaths_<corner>.md`,
   `reports/power_<corner>.md`; figures under "The reset flip-flop on paths").

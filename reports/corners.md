@@ -14,23 +14,23 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 | tt_025C_1v80 | off-grid cell_rise | 350 | 4.37% | 0.33% | 0 |
 | tt_025C_1v80 | off-grid fall_transition | 370 | 5.56% | 0.63% | 0 |
 | tt_025C_1v80 | off-grid rise_transition | 350 | 3.69% | 0.28% | 0 |
-| tt_025C_1v80 | paths path_arrival | 18 | 2.36% | 1.44% | 0 |
-| tt_025C_1v80 | paths stage_delay | 126 | 8.05% | 2.56% | 0 |
-| tt_025C_1v80 | paths stage_slew | 126 | 15.58% | 7.39% | 99 |
+| tt_025C_1v80 | paths path_arrival | 18 | 2.33% | 1.41% | 0 |
+| tt_025C_1v80 | paths stage_delay | 126 | 7.90% | 2.66% | 0 |
+| tt_025C_1v80 | paths stage_slew | 126 | 15.32% | 7.41% | 99 |
 | ss_100C_1v60 | off-grid cell_fall | 370 | 4.45% | 1.05% | 0 |
 | ss_100C_1v60 | off-grid cell_rise | 350 | 9.75% | 1.03% | 14 |
 | ss_100C_1v60 | off-grid fall_transition | 370 | 8.24% | 0.97% | 0 |
 | ss_100C_1v60 | off-grid rise_transition | 350 | 4.62% | 0.64% | 0 |
-| ss_100C_1v60 | paths path_arrival | 18 | 7.16% | 5.51% | 0 |
-| ss_100C_1v60 | paths stage_delay | 126 | 11.73% | 8.41% | 45 |
-| ss_100C_1v60 | paths stage_slew | 126 | 12.74% | 7.50% | 99 |
+| ss_100C_1v60 | paths path_arrival | 18 | 4.08% | 2.52% | 0 |
+| ss_100C_1v60 | paths stage_delay | 126 | 10.96% | 5.15% | 36 |
+| ss_100C_1v60 | paths stage_slew | 126 | 16.80% | 9.93% | 99 |
 | ff_n40C_1v95 | off-grid cell_fall | 370 | 78.14% | 1.00% | 39 |
 | ff_n40C_1v95 | off-grid cell_rise | 350 | 3.76% | 0.34% | 0 |
 | ff_n40C_1v95 | off-grid fall_transition | 370 | 3.75% | 0.82% | 0 |
 | ff_n40C_1v95 | off-grid rise_transition | 350 | 4.08% | 0.27% | 0 |
-| ff_n40C_1v95 | paths path_arrival | 18 | 2.32% | 1.19% | 0 |
-| ff_n40C_1v95 | paths stage_delay | 126 | 11.84% | 5.71% | 54 |
-| ff_n40C_1v95 | paths stage_slew | 126 | 21.14% | 4.53% | 54 |
+| ff_n40C_1v95 | paths path_arrival | 18 | 2.08% | 0.70% | 0 |
+| ff_n40C_1v95 | paths stage_delay | 126 | 6.68% | 2.37% | 9 |
+| ff_n40C_1v95 | paths stage_slew | 126 | 13.06% | 6.37% | 91 |
 
 ## tt_025C_1v80: worst off-grid |error| per cell and table
 
@@ -86,11 +86,11 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 
 ## tt_025C_1v80: stage delays
 
-126 stages, 0 outside; STA vs in-path SPICE worst 8.1%, median 2.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.3%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.2%.
+126 stages, 0 outside; STA vs in-path SPICE worst 7.9%, median 2.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 16.1%, median 5.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 14.6%, median 9.1%.
 
 ## tt_025C_1v80: stage transitions
 
-126 stages, 99 outside; STA vs in-path SPICE worst 15.6%, median 7.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 11.1%, median 3.4%; in-path vs isolated SPICE (the real waveform against the ramp) worst 25.0%, median 4.3%.
+126 stages, 99 outside; STA vs in-path SPICE worst 15.3%, median 7.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 11.6%, median 3.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 25.0%, median 4.3%.
 
 ## ss_100C_1v60: worst off-grid |error| per cell and table
 
@@ -233,11 +233,11 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 
 ## ss_100C_1v60: stage delays
 
-126 stages, 45 outside; STA vs in-path SPICE worst 11.7%, median 8.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 23.7%, median 6.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 21.8%, median 8.8%.
+126 stages, 36 outside; STA vs in-path SPICE worst 11.0%, median 5.2%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.8%; in-path vs isolated SPICE (the real waveform against the ramp) worst 19.9%, median 12.4%.
 
 ## ss_100C_1v60: stage transitions
 
-126 stages, 99 outside; STA vs in-path SPICE worst 12.7%, median 7.5%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 40.6%, median 9.2%; in-path vs isolated SPICE (the real waveform against the ramp) worst 31.5%, median 4.0%.
+126 stages, 99 outside; STA vs in-path SPICE worst 16.8%, median 9.9%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 15.7%, median 4.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 26.0%, median 6.6%.
 
 ## ff_n40C_1v95: worst off-grid |error| per cell and table
 
@@ -343,9 +343,9 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 
 ## ff_n40C_1v95: stage delays
 
-126 stages, 54 outside; STA vs in-path SPICE worst 11.8%, median 5.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.3%; in-path vs isolated SPICE (the real waveform against the ramp) worst 8.8%, median 7.6%.
+126 stages, 9 outside; STA vs in-path SPICE worst 6.7%, median 2.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 14.5%, median 3.2%; in-path vs isolated SPICE (the real waveform against the ramp) worst 9.1%, median 5.0%.
 
 ## ff_n40C_1v95: stage transitions
 
-126 stages, 54 outside; STA vs in-path SPICE worst 21.1%, median 4.5%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 6.5%, median 3.8%; in-path vs isolated SPICE (the real waveform against the ramp) worst 19.6%, median 4.0%.
+126 stages, 91 outside; STA vs in-path SPICE worst 13.1%, median 6.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 5.6%, median 2.5%; in-path vs isolated SPICE (the real waveform against the ramp) worst 19.9%, median 2.4%.
 
