@@ -660,16 +660,18 @@ D) and the release checks. Same bounds as the pipelines.
   this transition.
 - **At ss_100C_1v60 and ff_n40C_1v95** (`make resetpaths CORNER=<corner> LVF=0`,
   `reports/resetpaths_<corner>.md`; the same code, the corner its only parameter). Arrival
-  worst / median: rpipe ss 6.95 / 5.15 %, ff 2.51 / 1.09 %; rstpipe (clear path) ss 4.24 / 2.61 %,
+  worst / median (decks at the corner's temperature): rpipe ss 3.83 / 2.11 %, ff 2.85 / 0.66 %;
+  rstpipe (clear path) ss 4.24 / 2.61 %,
   ff 3.15 / 0.58 % (merged slew at Q: 3.74 / 1.96 %, 4.25 / 1.14 %) (bound 10 %). Recovery at
   OpenSTA's zero slack: SPICE's limit +1.34 ps at ss (margin 1.41 ps), +0.57 ps at ff (1.43 ps),
   C->Q 0.94 / 0.95 % slow there; removal -0.09 / -0.08 ps (margins 1.33 / 1.35 ps). Stage delays
-  outside their bound: ss 45 of 126 (rpipe, worst -11.8 %) and 24 of 63 (rstpipe, worst
-  -11.0 %), ff 54 of 126 (worst +15.5 %, the last inverter rising into the capturing D) and 9 of
-  63 (+11.7 %, the same stage) -- as the plain pipelines' at these corners (45 and 54 of 126
-  there): the NLDM model on the ramp and the real waveform err in opposite directions (the
-  report's split lines), and the last inverter carries the tt row's D-capacitance reason; stage
-  transitions ss 108 / 49, ff 63 / 53 outside. 4 rows of `tests/unmet.toml` (delays and
+  outside their bound: ss 45 of 126 (rpipe, worst 11.4 %) and 24 of 63 (rstpipe, worst
+  11.0 %), ff 18 of 126 (worst 11.1 %) and 9 of 63 (11.7 %, the last inverter into the capturing
+  D) -- as the plain pipelines' at these corners (36 and 9 of 126 there): the NLDM model on the
+  ramp and the real waveform err in opposite directions (the report's split lines), and the last
+  inverter carries the tt row's D-capacitance reason; stage transitions ss 99 / 49, ff 99 / 53
+  outside. (The first run of rpipe, with its decks at ngspice's 27 C, gave ss arrivals 6.95 % and
+  ff 54 of 126 stage delays outside: the temperature, Corners below.) 4 rows of `tests/unmet.toml` (delays and
   transitions per corner). Not in CI: a sample needs `lucor_dfrtp_1` characterised at the
   corner (985 decks at ss, several hundred seconds of ngspice), far beyond the ~60 s a CI sample
   may cost; the full set stays in the make target.

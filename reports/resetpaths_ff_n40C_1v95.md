@@ -8,92 +8,56 @@ Through the pipeline path correlation unchanged: OpenSTA's `write_path_spice` de
 
 | kind | values | worst | median | outside |
 |---|---|---|---|---|
-| path_arrival | 18 | 2.51% | 1.09% | 0 |
-| stage_delay | 126 | 15.48% | 5.70% | 54 |
-| stage_slew | 126 | 19.47% | 4.83% | 63 |
+| path_arrival | 18 | 2.85% | 0.66% | 0 |
+| stage_delay | 126 | 11.08% | 2.44% | 18 |
+| stage_slew | 126 | 13.05% | 6.36% | 99 |
 
-- stage delays: 126 stages, 54 outside; STA vs in-path SPICE worst 15.5%, median 5.7%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 24.3%, median 7.7%; in-path vs isolated SPICE (the real waveform against the ramp) worst 9.1%, median 7.6%.
-- stage slews: 126 stages, 63 outside; STA vs in-path SPICE worst 19.5%, median 4.8%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 8.2%, median 3.7%; in-path vs isolated SPICE (the real waveform against the ramp) worst 20.2%, median 4.0%.
+- stage delays: 126 stages, 18 outside; STA vs in-path SPICE worst 11.1%, median 2.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 20.2%, median 3.2%; in-path vs isolated SPICE (the real waveform against the ramp) worst 9.3%, median 5.0%.
+- stage slews: 126 stages, 99 outside; STA vs in-path SPICE worst 13.1%, median 6.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 9.2%, median 3.2%; in-path vs isolated SPICE (the real waveform against the ramp) worst 20.7%, median 2.4%.
 
 | top | edge | kind | sta | spice | err |
 |---|---|---|---|---|---|
-| rpipe2 | rise | path_arrival | 200.6 | 197.2 | +1.71% |
-| rpipe2 | fall | path_arrival | 208 | 204 | +1.95% |
-| rpipe3 | rise | path_arrival | 253 | 246.8 | +2.51% |
-| rpipe3 | fall | path_arrival | 225.7 | 227.1 | -0.60% |
-| rpipe4 | rise | path_arrival | 270.6 | 269.8 | +0.28% |
-| rpipe4 | fall | path_arrival | 278.1 | 276.6 | +0.53% |
-| rpipe5 | rise | path_arrival | 323 | 319.4 | +1.13% |
-| rpipe5 | fall | path_arrival | 295.8 | 299.7 | -1.29% |
-| rpipe6 | rise | path_arrival | 340.7 | 342.4 | -0.51% |
-| rpipe6 | fall | path_arrival | 348.1 | 349.2 | -0.32% |
-| rpipe7 | rise | path_arrival | 393 | 392 | +0.26% |
-| rpipe7 | fall | path_arrival | 365.8 | 372.3 | -1.74% |
-| rpipe8 | rise | path_arrival | 410.7 | 415 | -1.05% |
-| rpipe8 | fall | path_arrival | 418.1 | 421.8 | -0.88% |
-| rpipe9 | rise | path_arrival | 463 | 464.6 | -0.34% |
-| rpipe9 | fall | path_arrival | 435.8 | 444.9 | -2.04% |
-| rpipe10 | rise | path_arrival | 480.7 | 487.6 | -1.42% |
-| rpipe10 | fall | path_arrival | 488.1 | 494.4 | -1.28% |
+| rpipe2 | rise | path_arrival | 200.6 | 195 | +2.85% |
+| rpipe2 | fall | path_arrival | 208 | 202.3 | +2.80% |
+| rpipe3 | rise | path_arrival | 253 | 247.2 | +2.33% |
+| rpipe3 | fall | path_arrival | 225.7 | 222.4 | +1.49% |
+| rpipe4 | rise | path_arrival | 270.6 | 267.3 | +1.24% |
+| rpipe4 | fall | path_arrival | 278.1 | 274.6 | +1.29% |
+| rpipe5 | rise | path_arrival | 323 | 319.5 | +1.11% |
+| rpipe5 | fall | path_arrival | 295.8 | 294.6 | +0.40% |
+| rpipe6 | rise | path_arrival | 340.7 | 339.5 | +0.35% |
+| rpipe6 | fall | path_arrival | 348.1 | 346.8 | +0.37% |
+| rpipe7 | rise | path_arrival | 393 | 391.7 | +0.33% |
+| rpipe7 | fall | path_arrival | 365.8 | 366.9 | -0.29% |
+| rpipe8 | rise | path_arrival | 410.7 | 411.7 | -0.25% |
+| rpipe8 | fall | path_arrival | 418.1 | 419 | -0.22% |
+| rpipe9 | rise | path_arrival | 463 | 463.9 | -0.20% |
+| rpipe9 | fall | path_arrival | 435.8 | 439.1 | -0.75% |
+| rpipe10 | rise | path_arrival | 480.7 | 484 | -0.67% |
+| rpipe10 | fall | path_arrival | 488.1 | 491.3 | -0.64% |
 
 Stage delays outside their bound:
 
 | top | edge | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|
-| rpipe2 | rise | u_s2 | 48.48 | 41.98 | 39 | +15.48% | +7.64% |
-| rpipe2 | fall | u_s1 | 43.4 | 40.09 | 39.18 | +8.26% | +2.33% |
-| rpipe3 | rise | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe3 | rise | u_s2 | 28.45 | 32.18 | 29.82 | -11.58% | +7.93% |
-| rpipe3 | rise | u_s3 | 49.24 | 42.65 | 39.75 | +15.45% | +7.30% |
-| rpipe4 | rise | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.20% |
-| rpipe4 | rise | u_s4 | 49.21 | 42.64 | 39.72 | +15.41% | +7.35% |
-| rpipe4 | fall | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe4 | fall | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe5 | rise | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe5 | rise | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe5 | rise | u_s4 | 28.34 | 32.14 | 29.71 | -11.81% | +8.17% |
-| rpipe5 | rise | u_s5 | 49.21 | 42.65 | 39.72 | +15.38% | +7.37% |
-| rpipe5 | fall | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.21% |
-| rpipe6 | rise | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.21% |
-| rpipe6 | rise | u_s5 | 28.34 | 32.14 | 29.71 | -11.81% | +8.17% |
-| rpipe6 | rise | u_s6 | 49.21 | 42.65 | 39.72 | +15.38% | +7.37% |
-| rpipe6 | fall | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe6 | fall | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe6 | fall | u_s4 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe7 | rise | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe7 | rise | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe7 | rise | u_s4 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe7 | rise | u_s6 | 28.34 | 32.15 | 29.71 | -11.84% | +8.20% |
-| rpipe7 | rise | u_s7 | 49.21 | 42.65 | 39.72 | +15.38% | +7.37% |
-| rpipe7 | fall | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.21% |
-| rpipe7 | fall | u_s5 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe8 | rise | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.21% |
-| rpipe8 | rise | u_s5 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe8 | rise | u_s7 | 28.34 | 32.15 | 29.71 | -11.84% | +8.20% |
-| rpipe8 | rise | u_s8 | 49.21 | 42.66 | 39.72 | +15.36% | +7.40% |
-| rpipe8 | fall | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe8 | fall | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe8 | fall | u_s4 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe8 | fall | u_s6 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe9 | rise | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe9 | rise | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe9 | rise | u_s4 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe9 | rise | u_s6 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe9 | rise | u_s8 | 28.34 | 32.15 | 29.71 | -11.84% | +8.20% |
-| rpipe9 | rise | u_s9 | 49.21 | 42.65 | 39.72 | +15.38% | +7.37% |
-| rpipe9 | fall | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.21% |
-| rpipe9 | fall | u_s5 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe9 | fall | u_s7 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe10 | rise | u_s3 | 28.35 | 32.15 | 29.71 | -11.83% | +8.21% |
-| rpipe10 | rise | u_s5 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe10 | rise | u_s7 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe10 | rise | u_s9 | 28.34 | 32.15 | 29.71 | -11.84% | +8.20% |
-| rpipe10 | rise | u_s10 | 49.21 | 42.65 | 39.72 | +15.38% | +7.37% |
-| rpipe10 | fall | u_s1 | 43.4 | 40.02 | 39.11 | +8.45% | +2.32% |
-| rpipe10 | fall | u_s2 | 28.45 | 32.17 | 29.81 | -11.56% | +7.91% |
-| rpipe10 | fall | u_s4 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe10 | fall | u_s6 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
-| rpipe10 | fall | u_s8 | 28.34 | 32.14 | 29.71 | -11.81% | +8.18% |
+| rpipe2 | rise | u_s2 | 48.48 | 43.64 | 41.64 | +11.08% | +4.80% |
+| rpipe2 | fall | u_s2 | 32.93 | 29.85 | 27.39 | +10.31% | +8.97% |
+| rpipe3 | rise | u_s3 | 49.24 | 44.44 | 42.46 | +10.80% | +4.67% |
+| rpipe3 | fall | u_s3 | 32.8 | 29.82 | 27.29 | +10.01% | +9.28% |
+| rpipe4 | rise | u_s4 | 49.21 | 44.44 | 42.43 | +10.74% | +4.74% |
+| rpipe4 | fall | u_s4 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
+| rpipe5 | rise | u_s5 | 49.21 | 44.45 | 42.43 | +10.71% | +4.76% |
+| rpipe5 | fall | u_s5 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
+| rpipe6 | rise | u_s6 | 49.21 | 44.44 | 42.43 | +10.74% | +4.74% |
+| rpipe6 | fall | u_s6 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
+| rpipe7 | rise | u_s7 | 49.21 | 44.45 | 42.43 | +10.71% | +4.76% |
+| rpipe7 | fall | u_s7 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
+| rpipe8 | rise | u_s8 | 49.21 | 44.44 | 42.43 | +10.74% | +4.74% |
+| rpipe8 | fall | u_s8 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
+| rpipe9 | rise | u_s9 | 49.21 | 44.45 | 42.43 | +10.71% | +4.76% |
+| rpipe9 | fall | u_s9 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
+| rpipe10 | rise | u_s10 | 49.21 | 44.44 | 42.43 | +10.74% | +4.74% |
+| rpipe10 | fall | u_s10 | 32.8 | 29.82 | 27.29 | +10.00% | +9.29% |
 
 ## rstpipe<N>: RESET_B from the port rst_n, the clear path
 

@@ -8,83 +8,83 @@ Through the pipeline path correlation unchanged: OpenSTA's `write_path_spice` de
 
 | kind | values | worst | median | outside |
 |---|---|---|---|---|
-| path_arrival | 18 | 6.95% | 5.15% | 0 |
-| stage_delay | 126 | 11.76% | 8.41% | 45 |
-| stage_slew | 126 | 12.74% | 7.57% | 108 |
+| path_arrival | 18 | 3.83% | 2.11% | 0 |
+| stage_delay | 126 | 11.38% | 5.15% | 45 |
+| stage_slew | 126 | 16.79% | 9.93% | 99 |
 
-- stage delays: 126 stages, 45 outside; STA vs in-path SPICE worst 11.8%, median 8.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 29.2%, median 7.5%; in-path vs isolated SPICE (the real waveform against the ramp) worst 22.3%, median 8.8%.
-- stage slews: 126 stages, 108 outside; STA vs in-path SPICE worst 12.7%, median 7.6%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 47.6%, median 10.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 31.5%, median 4.0%.
+- stage delays: 126 stages, 45 outside; STA vs in-path SPICE worst 11.4%, median 5.2%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 24.7%, median 5.8%; in-path vs isolated SPICE (the real waveform against the ramp) worst 20.4%, median 12.4%.
+- stage slews: 126 stages, 99 outside; STA vs in-path SPICE worst 16.8%, median 9.9%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 20.4%, median 4.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 25.7%, median 6.6%.
 
 | top | edge | kind | sta | spice | err |
 |---|---|---|---|---|---|
-| rpipe2 | rise | path_arrival | 425.2 | 429 | -0.89% |
-| rpipe2 | fall | path_arrival | 450.9 | 466.4 | -3.33% |
-| rpipe3 | rise | path_arrival | 517.1 | 539.5 | -4.15% |
-| rpipe3 | fall | path_arrival | 480.7 | 491.3 | -2.16% |
-| rpipe4 | rise | path_arrival | 546.9 | 564.4 | -3.09% |
-| rpipe4 | fall | path_arrival | 572.6 | 601.8 | -4.85% |
-| rpipe5 | rise | path_arrival | 638.8 | 674.8 | -5.33% |
-| rpipe5 | fall | path_arrival | 602.4 | 626.6 | -3.87% |
-| rpipe6 | rise | path_arrival | 668.6 | 699.7 | -4.44% |
-| rpipe6 | fall | path_arrival | 694.3 | 737.1 | -5.81% |
-| rpipe7 | rise | path_arrival | 760.4 | 810.1 | -6.14% |
-| rpipe7 | fall | path_arrival | 724.1 | 762 | -4.97% |
-| rpipe8 | rise | path_arrival | 790.3 | 835 | -5.35% |
-| rpipe8 | fall | path_arrival | 816 | 872.4 | -6.47% |
-| rpipe9 | rise | path_arrival | 882.1 | 945.4 | -6.70% |
-| rpipe9 | fall | path_arrival | 845.8 | 897.3 | -5.74% |
-| rpipe10 | rise | path_arrival | 911.9 | 970.3 | -6.02% |
-| rpipe10 | fall | path_arrival | 937.7 | 1008 | -6.95% |
+| rpipe2 | rise | path_arrival | 425.2 | 417.4 | +1.86% |
+| rpipe2 | fall | path_arrival | 450.9 | 445.6 | +1.18% |
+| rpipe3 | rise | path_arrival | 517.1 | 512.7 | +0.85% |
+| rpipe3 | fall | path_arrival | 480.7 | 482.6 | -0.40% |
+| rpipe4 | rise | path_arrival | 546.9 | 549.7 | -0.51% |
+| rpipe4 | fall | path_arrival | 572.6 | 577.9 | -0.92% |
+| rpipe5 | rise | path_arrival | 638.8 | 645 | -0.96% |
+| rpipe5 | fall | path_arrival | 602.4 | 614.9 | -2.04% |
+| rpipe6 | rise | path_arrival | 668.6 | 682 | -1.97% |
+| rpipe6 | fall | path_arrival | 694.3 | 710.2 | -2.24% |
+| rpipe7 | rise | path_arrival | 760.4 | 777.3 | -2.17% |
+| rpipe7 | fall | path_arrival | 724.1 | 747.2 | -3.09% |
+| rpipe8 | rise | path_arrival | 790.3 | 814.3 | -2.95% |
+| rpipe8 | fall | path_arrival | 816 | 842.5 | -3.14% |
+| rpipe9 | rise | path_arrival | 882.1 | 909.6 | -3.02% |
+| rpipe9 | fall | path_arrival | 845.8 | 879.5 | -3.83% |
+| rpipe10 | rise | path_arrival | 911.9 | 946.6 | -3.66% |
+| rpipe10 | fall | path_arrival | 937.7 | 974.8 | -3.80% |
 
 Stage delays outside their bound:
 
 | top | edge | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|
-| rpipe2 | fall | u_s1 | 68.14 | 72.53 | 71.51 | -6.05% | +1.43% |
-| rpipe3 | rise | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe3 | fall | u_s2 | 62.69 | 70.16 | 65.27 | -10.65% | +7.49% |
-| rpipe4 | rise | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe4 | fall | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe4 | fall | u_s3 | 62.91 | 71.29 | 65.52 | -11.75% | +8.80% |
-| rpipe5 | rise | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe5 | rise | u_s3 | 62.91 | 71.2 | 65.43 | -11.64% | +8.81% |
-| rpipe5 | fall | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe5 | fall | u_s4 | 62.89 | 71.27 | 65.5 | -11.75% | +8.81% |
-| rpipe6 | rise | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe6 | rise | u_s4 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe6 | fall | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe6 | fall | u_s3 | 62.91 | 71.2 | 65.43 | -11.64% | +8.81% |
-| rpipe6 | fall | u_s5 | 62.89 | 71.27 | 65.5 | -11.75% | +8.81% |
-| rpipe7 | rise | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe7 | rise | u_s3 | 62.91 | 71.2 | 65.43 | -11.64% | +8.81% |
-| rpipe7 | rise | u_s5 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe7 | fall | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe7 | fall | u_s4 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe7 | fall | u_s6 | 62.89 | 71.27 | 65.5 | -11.75% | +8.81% |
-| rpipe8 | rise | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe8 | rise | u_s4 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe8 | rise | u_s6 | 62.89 | 71.18 | 65.41 | -11.64% | +8.82% |
-| rpipe8 | fall | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe8 | fall | u_s3 | 62.91 | 71.2 | 65.43 | -11.64% | +8.81% |
-| rpipe8 | fall | u_s5 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe8 | fall | u_s7 | 62.89 | 71.27 | 65.5 | -11.75% | +8.81% |
-| rpipe9 | rise | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe9 | rise | u_s3 | 62.91 | 71.2 | 65.43 | -11.64% | +8.81% |
-| rpipe9 | rise | u_s5 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe9 | rise | u_s7 | 62.89 | 71.18 | 65.41 | -11.64% | +8.82% |
-| rpipe9 | fall | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe9 | fall | u_s4 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe9 | fall | u_s6 | 62.89 | 71.18 | 65.41 | -11.64% | +8.82% |
-| rpipe9 | fall | u_s8 | 62.89 | 71.28 | 65.5 | -11.76% | +8.82% |
-| rpipe10 | rise | u_s2 | 62.69 | 70.07 | 65.18 | -10.54% | +7.51% |
-| rpipe10 | rise | u_s4 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe10 | rise | u_s6 | 62.89 | 71.18 | 65.41 | -11.64% | +8.82% |
-| rpipe10 | rise | u_s8 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe10 | fall | u_s1 | 68.14 | 72.44 | 71.42 | -5.94% | +1.42% |
-| rpipe10 | fall | u_s3 | 62.91 | 71.2 | 65.43 | -11.64% | +8.81% |
-| rpipe10 | fall | u_s5 | 62.89 | 71.19 | 65.41 | -11.65% | +8.84% |
-| rpipe10 | fall | u_s7 | 62.89 | 71.18 | 65.41 | -11.64% | +8.82% |
-| rpipe10 | fall | u_s9 | 62.89 | 71.28 | 65.5 | -11.76% | +8.82% |
+| rpipe2 | rise | u_s2 | 74.23 | 66.65 | 59.54 | +11.38% | +11.95% |
+| rpipe3 | rise | u_s2 | 58.72 | 65.68 | 55.76 | -10.59% | +17.79% |
+| rpipe3 | rise | u_s3 | 74.46 | 67.47 | 59.76 | +10.36% | +12.90% |
+| rpipe4 | rise | u_s3 | 58.49 | 65.69 | 55.52 | -10.96% | +18.31% |
+| rpipe4 | rise | u_s4 | 74.44 | 67.44 | 59.75 | +10.38% | +12.88% |
+| rpipe4 | fall | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe5 | rise | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe5 | rise | u_s4 | 58.5 | 65.7 | 55.53 | -10.96% | +18.31% |
+| rpipe5 | rise | u_s5 | 74.44 | 67.44 | 59.75 | +10.38% | +12.88% |
+| rpipe5 | fall | u_s3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
+| rpipe6 | rise | u_s3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
+| rpipe6 | rise | u_s5 | 58.5 | 65.7 | 55.53 | -10.96% | +18.31% |
+| rpipe6 | rise | u_s6 | 74.44 | 67.44 | 59.75 | +10.38% | +12.88% |
+| rpipe6 | fall | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe6 | fall | u_s4 | 58.5 | 65.69 | 55.52 | -10.94% | +18.31% |
+| rpipe7 | rise | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe7 | rise | u_s4 | 58.5 | 65.69 | 55.52 | -10.94% | +18.31% |
+| rpipe7 | rise | u_s6 | 58.5 | 65.7 | 55.53 | -10.96% | +18.31% |
+| rpipe7 | rise | u_s7 | 74.44 | 67.43 | 59.75 | +10.40% | +12.86% |
+| rpipe7 | fall | u_s3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
+| rpipe7 | fall | u_s5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
+| rpipe8 | rise | u_s3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
+| rpipe8 | rise | u_s5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
+| rpipe8 | rise | u_s7 | 58.5 | 65.7 | 55.53 | -10.96% | +18.31% |
+| rpipe8 | rise | u_s8 | 74.44 | 67.44 | 59.75 | +10.38% | +12.88% |
+| rpipe8 | fall | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe8 | fall | u_s4 | 58.5 | 65.69 | 55.52 | -10.94% | +18.31% |
+| rpipe8 | fall | u_s6 | 58.5 | 65.68 | 55.52 | -10.93% | +18.30% |
+| rpipe9 | rise | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe9 | rise | u_s4 | 58.5 | 65.69 | 55.52 | -10.94% | +18.31% |
+| rpipe9 | rise | u_s6 | 58.5 | 65.68 | 55.52 | -10.93% | +18.30% |
+| rpipe9 | rise | u_s8 | 58.5 | 65.7 | 55.53 | -10.96% | +18.31% |
+| rpipe9 | rise | u_s9 | 74.44 | 67.44 | 59.75 | +10.38% | +12.88% |
+| rpipe9 | fall | u_s3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
+| rpipe9 | fall | u_s5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
+| rpipe9 | fall | u_s7 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
+| rpipe10 | rise | u_s3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
+| rpipe10 | rise | u_s5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
+| rpipe10 | rise | u_s7 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
+| rpipe10 | rise | u_s9 | 58.5 | 65.7 | 55.53 | -10.96% | +18.31% |
+| rpipe10 | rise | u_s10 | 74.44 | 67.44 | 59.75 | +10.38% | +12.88% |
+| rpipe10 | fall | u_s2 | 58.72 | 65.66 | 55.75 | -10.56% | +17.77% |
+| rpipe10 | fall | u_s4 | 58.5 | 65.69 | 55.52 | -10.94% | +18.31% |
+| rpipe10 | fall | u_s6 | 58.5 | 65.68 | 55.52 | -10.93% | +18.30% |
+| rpipe10 | fall | u_s8 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
 
 ## rstpipe<N>: RESET_B from the port rst_n, the clear path
 
