@@ -30,63 +30,63 @@ With the min view's delay of the same transition beside it (OpenSTA's capacitanc
 
 | design | net | edge | launch | launched at ns | Icarus ps | ngspice ps | error % | min view % |
 |---|---|---|---|---|---|---|---|---|
-| counter4 | n24 | fall | input | 43.400 | 54.89 | 47.35 | +15.91 | -26.51 |
-| counter4 | n19 | rise | clock | 41.000 | 363.97 | 321.98 | +13.04 | -3.00 |
-| counter4 | n19 | rise | clock | 21.000 | 363.97 | 322.09 | +13.00 | -3.03 |
-| counter4 | n15 | rise | clock | 53.000 | 321.36 | 284.55 | +12.94 | +0.17 |
-| counter4 | n15 | rise | clock | 13.000 | 321.36 | 284.55 | +12.94 | +0.17 |
-| counter4 | n15 | rise | clock | 33.000 | 321.36 | 284.55 | +12.94 | +0.17 |
-| counter4 | n15 | rise | clock | 21.000 | 321.36 | 284.59 | +12.92 | +0.15 |
-| counter4 | n15 | rise | clock | 41.000 | 321.36 | 284.59 | +12.92 | +0.15 |
-| counter4 | n20 | rise | clock | 21.000 | 357.92 | 320.27 | +11.76 | +4.66 |
-| lfsr8 | n47 | rise | input | 11.200 | 437.78 | 375.02 | +16.73 | -1.09 |
-| lfsr8 | n37 | rise | clock | 49.000 | 291.69 | 255.18 | +14.31 | +4.96 |
-| lfsr8 | n73 | fall | input | 46.400 | 62.04 | 54.49 | +13.86 | +4.22 |
-| lfsr8 | n30 | rise | clock | 73.000 | 375.56 | 330.17 | +13.75 | -6.37 |
-| lfsr8 | n30 | rise | clock | 37.000 | 375.56 | 330.21 | +13.73 | -6.39 |
-| lfsr8 | n77 | rise | clock | 13.000 | 375.39 | 331.98 | +13.08 | -6.88 |
-| lfsr8 | n53 | fall | input | 46.400 | 62.57 | 55.34 | +13.07 | +4.85 |
-| lfsr8 | n77 | rise | clock | 79.000 | 375.39 | 332.50 | +12.90 | -7.03 |
-| lfsr8 | n77 | rise | clock | 43.000 | 375.39 | 333.21 | +12.66 | -7.23 |
-| lfsr8 | n34 | fall | clock | 19.000 | 312.96 | 278.75 | +12.27 | +8.60 |
-| lfsr8 | n34 | fall | clock | 43.000 | 312.96 | 278.79 | +12.26 | +8.58 |
-| lfsr8 | n34 | fall | clock | 67.000 | 312.96 | 278.82 | +12.25 | +8.57 |
-| lfsr8 | n36 | fall | clock | 67.000 | 325.51 | 290.94 | +11.88 | +7.20 |
-| lfsr8 | n36 | fall | clock | 43.000 | 325.51 | 290.95 | +11.88 | +7.20 |
-| lfsr8 | n36 | fall | clock | 19.000 | 325.51 | 291.49 | +11.67 | +7.00 |
-| lfsr8 | n33 | rise | clock | 19.000 | 278.27 | 251.07 | +10.84 | +7.79 |
-| lfsr8 | n33 | rise | clock | 43.000 | 278.27 | 251.09 | +10.83 | +7.78 |
-| lfsr8 | n33 | rise | clock | 67.000 | 278.27 | 251.10 | +10.82 | +7.78 |
-| lfsr8 | n52 | rise | clock | 79.000 | 306.68 | 278.36 | +10.18 | -6.87 |
-| lfsr8 | n52 | rise | clock | 43.000 | 306.68 | 278.45 | +10.14 | -6.90 |
-| lfsr8 | n52 | rise | clock | 25.000 | 306.68 | 278.47 | +10.13 | -6.91 |
-| alu4 | n49 | fall | clock | 37.000 | 381.87 | 327.59 | +16.57 | +4.73 |
-| alu4 | n48 | rise | clock | 37.000 | 335.70 | 290.57 | +15.53 | +6.33 |
-| alu4 | n56 | rise | clock | 37.000 | 432.80 | 375.09 | +15.39 | +2.74 |
-| alu4 | n34 | rise | clock | 37.000 | 278.15 | 249.25 | +11.59 | +4.53 |
-| alu4 | n86 | rise | clock | 31.000 | 418.94 | 379.92 | +10.27 | -7.14 |
-| lacc4 | n18 | fall | input | 35.200 | 48.24 | 40.34 | +19.58 | +8.15 |
-| lacc4 | n25 | rise | input | 16.400 | 138.37 | 120.15 | +15.17 | -5.37 |
-| lacc4 | n12 | rise | input | 34.400 | 65.56 | 57.18 | +14.67 | +2.09 |
-| lacc4 | n15 | rise | input | 65.200 | 65.57 | 57.18 | +14.67 | +2.09 |
-| lacc4 | n15 | rise | input | 22.400 | 65.57 | 57.25 | +14.51 | +1.95 |
-| lacc4 | n56 | fall | input | 40.400 | 518.53 | 458.60 | +13.07 | -11.52 |
-| lacc4 | n63 | rise | falling clock | 33.000 | 331.82 | 293.86 | +12.92 | -5.52 |
-| lacc4 | n63 | rise | falling clock | 75.000 | 331.82 | 293.94 | +12.89 | -5.55 |
-| lacc4 | n51 | rise | clock | 25.000 | 317.45 | 281.22 | +12.89 | -1.11 |
-| lacc4 | n51 | rise | clock | 67.000 | 317.45 | 281.24 | +12.87 | -1.12 |
-| lacc4 | n51 | rise | clock | 37.000 | 317.45 | 281.41 | +12.81 | -1.17 |
-| lacc4 | n49 | rise | clock | 13.000 | 482.77 | 430.68 | +12.09 | +0.34 |
-| lacc4 | n51 | rise | clock | 43.000 | 377.82 | 337.40 | +11.98 | -2.71 |
-| lacc4 | n51 | rise | clock | 19.000 | 377.82 | 339.68 | +11.23 | -3.36 |
-| lacc4 | n51 | rise | clock | 55.000 | 377.82 | 340.66 | +10.91 | -3.64 |
-| lacc4 | n51 | fall | clock | 49.000 | 431.96 | 389.66 | +10.85 | -4.63 |
-| lacc4 | n12 | fall | input | 52.400 | 48.24 | 43.57 | +10.73 | -3.39 |
-| lacc4 | n15 | fall | input | 4.400 | 48.24 | 43.57 | +10.72 | -3.39 |
-| lacc4 | n23 | fall | input | 70.400 | 91.90 | 83.08 | +10.61 | +2.29 |
-| lacc4 | n51 | fall | input | 40.400 | 248.99 | 225.30 | +10.52 | -18.22 |
-| lacc4 | n29 | fall | input | 16.400 | 194.18 | 175.72 | +10.51 | -8.11 |
-| lacc4 | n51 | rise | input | 4.400 | 136.14 | 123.57 | +10.18 | -20.88 |
+| counter4 | n24 | fall | input | 43.400 | 54.89 | 47.35 | +15.91 | -26.39 |
+| counter4 | n19 | rise | clock | 41.000 | 363.97 | 321.98 | +13.04 | -3.39 |
+| counter4 | n19 | rise | clock | 21.000 | 363.97 | 322.09 | +13.00 | -3.43 |
+| counter4 | n15 | rise | clock | 53.000 | 321.36 | 284.55 | +12.94 | -0.67 |
+| counter4 | n15 | rise | clock | 13.000 | 321.36 | 284.55 | +12.94 | -0.67 |
+| counter4 | n15 | rise | clock | 33.000 | 321.36 | 284.55 | +12.94 | -0.67 |
+| counter4 | n15 | rise | clock | 21.000 | 321.36 | 284.59 | +12.92 | -0.68 |
+| counter4 | n15 | rise | clock | 41.000 | 321.36 | 284.59 | +12.92 | -0.68 |
+| counter4 | n20 | rise | clock | 21.000 | 357.92 | 320.27 | +11.76 | +4.43 |
+| lfsr8 | n47 | rise | input | 11.200 | 437.78 | 375.02 | +16.73 | -0.97 |
+| lfsr8 | n37 | rise | clock | 49.000 | 291.69 | 255.18 | +14.31 | +3.77 |
+| lfsr8 | n73 | fall | input | 46.400 | 62.04 | 54.49 | +13.86 | -0.97 |
+| lfsr8 | n30 | rise | clock | 73.000 | 375.56 | 330.17 | +13.75 | -5.90 |
+| lfsr8 | n30 | rise | clock | 37.000 | 375.56 | 330.21 | +13.73 | -5.91 |
+| lfsr8 | n77 | rise | clock | 13.000 | 375.39 | 331.98 | +13.08 | -6.42 |
+| lfsr8 | n53 | fall | input | 46.400 | 62.57 | 55.34 | +13.07 | +0.60 |
+| lfsr8 | n77 | rise | clock | 79.000 | 375.39 | 332.50 | +12.90 | -6.56 |
+| lfsr8 | n77 | rise | clock | 43.000 | 375.39 | 333.21 | +12.66 | -6.76 |
+| lfsr8 | n34 | fall | clock | 19.000 | 312.96 | 278.75 | +12.27 | +6.51 |
+| lfsr8 | n34 | fall | clock | 43.000 | 312.96 | 278.79 | +12.26 | +6.50 |
+| lfsr8 | n34 | fall | clock | 67.000 | 312.96 | 278.82 | +12.25 | +6.49 |
+| lfsr8 | n36 | fall | clock | 67.000 | 325.51 | 290.94 | +11.88 | +5.95 |
+| lfsr8 | n36 | fall | clock | 43.000 | 325.51 | 290.95 | +11.88 | +5.94 |
+| lfsr8 | n36 | fall | clock | 19.000 | 325.51 | 291.49 | +11.67 | +5.75 |
+| lfsr8 | n33 | rise | clock | 19.000 | 278.27 | 251.07 | +10.84 | +5.93 |
+| lfsr8 | n33 | rise | clock | 43.000 | 278.27 | 251.09 | +10.83 | +5.92 |
+| lfsr8 | n33 | rise | clock | 67.000 | 278.27 | 251.10 | +10.82 | +5.91 |
+| lfsr8 | n52 | rise | clock | 79.000 | 306.68 | 278.36 | +10.18 | -5.04 |
+| lfsr8 | n52 | rise | clock | 43.000 | 306.68 | 278.45 | +10.14 | -5.07 |
+| lfsr8 | n52 | rise | clock | 25.000 | 306.68 | 278.47 | +10.13 | -5.07 |
+| alu4 | n49 | fall | clock | 37.000 | 381.87 | 327.59 | +16.57 | +2.83 |
+| alu4 | n48 | rise | clock | 37.000 | 335.70 | 290.57 | +15.53 | +4.75 |
+| alu4 | n56 | rise | clock | 37.000 | 432.80 | 375.09 | +15.39 | +1.53 |
+| alu4 | n34 | rise | clock | 37.000 | 278.15 | 249.25 | +11.59 | +2.83 |
+| alu4 | n86 | rise | clock | 31.000 | 418.94 | 379.92 | +10.27 | -6.51 |
+| lacc4 | n18 | fall | input | 35.200 | 48.24 | 40.34 | +19.58 | +1.51 |
+| lacc4 | n25 | rise | input | 16.400 | 138.37 | 120.15 | +15.17 | -6.89 |
+| lacc4 | n12 | rise | input | 34.400 | 65.56 | 57.18 | +14.67 | -1.61 |
+| lacc4 | n15 | rise | input | 65.200 | 65.57 | 57.18 | +14.67 | -1.61 |
+| lacc4 | n15 | rise | input | 22.400 | 65.57 | 57.25 | +14.51 | -1.74 |
+| lacc4 | n56 | fall | input | 40.400 | 518.53 | 458.60 | +13.07 | -10.42 |
+| lacc4 | n63 | rise | falling clock | 33.000 | 331.82 | 293.86 | +12.92 | -6.06 |
+| lacc4 | n63 | rise | falling clock | 75.000 | 331.82 | 293.94 | +12.89 | -6.09 |
+| lacc4 | n51 | rise | clock | 25.000 | 317.45 | 281.22 | +12.89 | -1.94 |
+| lacc4 | n51 | rise | clock | 67.000 | 317.45 | 281.24 | +12.87 | -1.95 |
+| lacc4 | n51 | rise | clock | 37.000 | 317.45 | 281.41 | +12.81 | -2.01 |
+| lacc4 | n49 | rise | clock | 13.000 | 482.77 | 430.68 | +12.09 | -0.46 |
+| lacc4 | n51 | rise | clock | 43.000 | 377.82 | 337.40 | +11.98 | -3.85 |
+| lacc4 | n51 | rise | clock | 19.000 | 377.82 | 339.68 | +11.23 | -4.50 |
+| lacc4 | n51 | rise | clock | 55.000 | 377.82 | 340.66 | +10.91 | -4.78 |
+| lacc4 | n51 | fall | clock | 49.000 | 431.96 | 389.66 | +10.85 | -4.40 |
+| lacc4 | n12 | fall | input | 52.400 | 48.24 | 43.57 | +10.73 | +1.87 |
+| lacc4 | n15 | fall | input | 4.400 | 48.24 | 43.57 | +10.72 | +1.87 |
+| lacc4 | n23 | fall | input | 70.400 | 91.90 | 83.08 | +10.61 | -5.13 |
+| lacc4 | n51 | fall | input | 40.400 | 248.99 | 225.30 | +10.52 | -15.63 |
+| lacc4 | n29 | fall | input | 16.400 | 194.18 | 175.72 | +10.51 | -10.49 |
+| lacc4 | n51 | rise | input | 4.400 | 136.14 | 123.57 | +10.18 | -22.03 |
 
 ## Windows where the simulations disagree on the transitions
 
@@ -116,10 +116,10 @@ Failing transitions that SPICE lies between OpenSTA's max and min views of, and 
 
 | design | outside | worst outside | between the views | min view % | Icarus-only pulses ps | SPICE-only pulses ps |
 |---|---|---|---|---|---|---|
-| counter4 | 9 of 109 | +15.91 % (n24 fall from the input event at 43.400 ns, 54.89 vs 47.35 ps) | 3 | -26.51 .. +4.66 | 56.5 .. 139.8 | - |
-| lfsr8 | 21 of 311 | +16.73 % (n47 rise from the input event at 11.200 ns, 437.78 vs 375.02 ps) | 9 | -7.23 .. +8.60 | 112.7 .. 117.0 | 34.5 .. 70.8 |
-| alu4 | 5 of 160 | +16.57 % (n49 fall from the clock event at 37.000 ns, 381.87 vs 327.59 ps) | 1 | -7.14 .. +6.33 | - | 47.7 .. 47.7 |
-| lacc4 | 22 of 543 | +19.58 % (n18 fall from the input event at 35.200 ns, 48.24 vs 40.34 ps) | 16 | -20.88 .. +8.15 | 97.8 .. 154.8 | - |
+| counter4 | 9 of 109 | +15.91 % (n24 fall from the input event at 43.400 ns, 54.89 vs 47.35 ps) | 8 | -26.39 .. +4.43 | 56.5 .. 139.8 | - |
+| lfsr8 | 21 of 311 | +16.73 % (n47 rise from the input event at 11.200 ns, 437.78 vs 375.02 ps) | 10 | -6.76 .. +6.51 | 112.7 .. 117.0 | 34.5 .. 70.8 |
+| alu4 | 5 of 160 | +16.57 % (n49 fall from the clock event at 37.000 ns, 381.87 vs 327.59 ps) | 1 | -6.51 .. +4.75 | - | 47.7 .. 47.7 |
+| lacc4 | 22 of 543 | +19.58 % (n18 fall from the input event at 35.200 ns, 48.24 vs 40.34 ps) | 19 | -22.03 .. +1.87 | 97.8 .. 154.8 | - |
 
 ## What Icarus annotates (Icarus 13.0, OpenSTA 3.1's SDF; lucor/verilog/sdf.py)
 
@@ -151,4 +151,4 @@ The check settings and ngspice's largest step 3 ps, each refined on its own; eve
 
 ## Cost
 
-ngspice analysis 848.9 s over 14 decks (2 of them served from the cache in this run, at their recorded time); wall 353.1 s (OpenSTA, Icarus twice per design, ngspice).
+ngspice analysis 848.9 s over 14 decks (14 of them served from the cache in this run, at their recorded time); wall 6.4 s (OpenSTA, Icarus twice per design, ngspice).
