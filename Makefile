@@ -75,8 +75,11 @@ extracted: deps
 # against a Monte Carlo of the pipeline paths and rings (200 samples; reports/lvf.md).  LVF_LIB: the library
 # checked (default the merged one; it must carry ocv_sigma_* / ocv_std_dev_* tables).
 LVF_LIB ?= $(MERGED)
+# LVF_DESIGNS: a subset (e.g. "ring5 ring11 ring21"), reported into LVF_REPORT
+LVF_DESIGNS ?=
+LVF_REPORT ?= reports/lvf.md
 lvf-check: $(if $(filter $(MERGED),$(LVF_LIB)),lib,deps)
-	$(PY) -m lucor.cli lvfcheck --corner $(CORNER) $(JOBSARG) --libs $(LVF_LIB) --report reports/lvf.md
+	$(PY) -m lucor.cli lvfcheck --corner $(CORNER) $(JOBSARG) --libs $(LVF_LIB) $(if $(LVF_DESIGNS),--designs $(LVF_DESIGNS)) --report $(LVF_REPORT)
 
 # The variation tables at every corner (make lib at each), their interpolation
 # study and check against a fresh Monte Carlo (tt), reports/lvf-tables.md.

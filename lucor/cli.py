@@ -234,12 +234,17 @@ def cmd_lvfcheck(args):
     env = make_env(read_corner(args.corner))
     work = Path("build") / args.corner / "lvf"
     t0, before = time.perf_counter(), dict(TOTALS)
+    ns, rings, real = lvfcheck.select(args.designs)
     with _executor(args.jobs) as ex:
-        truth = lvfcheck.run_truth(env, args.libs, work, ex, n=args.samples)
+        truth = lvfcheck.run_truth(env, args.libs, work, ex, n=args.samples, ns=ns, rings=rings, real_designs=real)
     t_mc, sim = time.perf_counter() - t0, TOTALS["sim_time"] - before["sim_time"]
     t1 = time.perf_counter()
-    sta = lvfcheck.sta_side(env, args.libs, work / "sta", range(2, 11), truth["rings"], truth["real"])
+    sta = lvfcheck.sta_side(env, args.libs, work / "sta", ns, truth["rings"], truth["real"])
     cmp = lvfcheck.compare(truth["summary"], sta)
+    if truth["rings"]:             # where a ring period's sigma comes from (reports/lvf.md)
+        truth["ring_sources"] = lvfcheck.ring_sigma_sources(env, truth, args.libs, work / "sta")
+        with _executor(args.jobs) as ex:
+            truth["ring_ramp"] = lvfcheck.ring_inverter_on_a_ramp(env, truth["rings"][0], args.libs, work / "ramp", ex)
     timing = {"decks": TOTALS["decks"] - before["decks"], "simulated afresh": TOTALS["simulated"] - before["simulated"],
               "ngspice analysis of those": f"{sim:.0f} s",
               "ngspice analysis of every deck (cached ones as recorded)":
@@ -328,8 +333,9 @@ def cmd_lvf(args):
                 c.update(lib=str(lib), readers=lvftablesreport.readers(lib))
             if corner in args.check_corners:
                 progress.stage(f"lvf {corner}: interpolation study")
-                c["study"] = pd_concat([lvftables.fit_study(env, data[n], lvftablesreport._arc(data[n], pin),
-                                                           lvftablesreport.LVF_PLAN, ex) for n, pin in lvftablesreport.STUDY_ARCS])
+                study = [lvftables.fit_study(env, data[n], lvftablesreport._arc(data[n], pin), lvftablesreport.LVF_PLAN,
+                                             ex) for n, pin in lvftablesreport.STUDY_ARCS if n in data]
+                c["study"] = pd_concat(study) if study else None
                 progress.stage(f"lvf {corner}: check")
                 c["check"] = lvfreport_check(env, data, ex)
                 c["check_seeds"] = f"{CHECK_SEED}..{CHECK_SEED + lvftablesreport.CHECK_SEEDS - 1}"
@@ -346,15 +352,14 @@ def pd_concat(frames):
 
 
 def lvfreport_check(env, data, ex):
-    """The check of reports/lvf-tables.md: every CHECK_ARCS arc at CHECK_POINTS."""
-    from .characterise.lvf import LVF_PLAN
-    from .correlate import lvftables, lvftablesreport
-    frames = []
-    for name, pin in lvftablesreport.CHECK_ARCS:
-        d = data[name]
-        key = lvftablesreport._arc(d, pin).arc
-        frames.append(lvftables.run_check(env, d, key, list(lvftablesreport.CHECK_POINTS), lvftablesreport.CHECK_COPIES,
-                                         lvftablesreport.CHECK_SEEDS, ex, n_table=LVF_PLAN.samples))
+    """The check of reports/lvf-tables.md: every CHECK_ARCS arc and
+    CHECK_GROUPS sequential group of the cells characterised, at CHECK_POINTS."""
+    from .characterise.lvf import FF_PLAN, LVF_PLAN
+    from .correlate import lvftables, lvftablesreport as rep
+    groups = ([(data[n], rep._arc(data[n], pin).arc, LVF_PLAN) for n, pin in rep.CHECK_ARCS if n in data]
+              + [(data[n], key, FF_PLAN) for n, key in rep.CHECK_GROUPS if n in data])
+    frames = [lvftables.run_check(env, d, key, list(rep.CHECK_POINTS), rep.CHECK_COPIES, rep.CHECK_SEEDS, ex,
+                                  n_table=plan.samples) for d, key, plan in groups]
     df = pd_concat(frames)
     df.attrs["sim_time"] = sum(f.attrs["sim_time"] for f in frames)
     return df
@@ -570,6 +575,8 @@ def _command_options(name: str, p) -> None:
     elif name == "lvfcheck":
         from .correlate.mcpaths import MC_SAMPLES
         p.add_argument("--samples", type=int, default=MC_SAMPLES)
+        p.add_argument("--designs", nargs="+", default=None,
+                       help="pipeN, ringN and real designs (default: all; e.g. --designs ring5 ring11 ring21)")
     elif name == "lvf":
         p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
         p.add_argument("--check-corners", nargs="*", default=["tt_025C_1v80"],

@@ -189,3 +189,50 @@ def test_lumped_nets_sum_the_stage_variances(tmp_path):
         assert a.mean == pytest.approx(spef[edge].mean, rel=0.005), edge
     with pytest.raises(pocv.PocvError, match="C_UNIT"):
         pocv.spef_loads("*D_NET a 1\n", env.c)
+
+
+def test_coupled_pairs_follow_the_edges_round_the_ring():
+    """The pairs of stage delays (wave 1's n, then wave 2's) that share an
+    edge or a stage: 2n consecutive pairs round the loop in time order and n
+    same-stage pairs."""
+    from lucor.correlate.mcpaths import coupled_pairs
+    p = coupled_pairs(5)
+    assert len(p) == 15 and len(set(p)) == 15
+    # wave 1: stages 1..4, then the NAND (r0 falls), then wave 2's stage 1; wave 2's NAND, then wave 1's stage 1
+    for a, b in ((1, 2), (3, 4), (0, 4), (0, 6), (5, 9), (1, 5), (2, 7)):
+        assert (a, b) in p
+    assert (1, 3) not in p and (0, 2) not in p
+
+
+def test_ring_breakdown_splits_the_period_variance():
+    """On synthetic stage delays where only consecutive edges correlate (each
+    delay carries 0.3 of the one before it round the loop): the period's
+    variance is the stages' own + the coupled pairs' + the rest exactly, the
+    rest is near zero, the laps add up to the period and the consecutive
+    correlation is read back."""
+    from lucor.correlate.mcpaths import RingStages, ring_breakdown
+    n, m = 5, 40000
+    rng = np.random.default_rng(11)
+    e = rng.normal(size=(m, 2 * n))
+    order = [w * n + k for w in (0, 1) for k in list(range(1, n)) + [0]]
+    x = np.empty_like(e)
+    for i, k in enumerate(order):
+        x[:, k] = 20 + e[:, k] + 0.3 * e[:, order[i - 1]]
+    st = RingStages("ringx", tuple(range(m)), x[:, :n], x[:, n:])
+    b = ring_breakdown(st)
+    assert np.allclose(st.lap_rise + st.lap_fall, st.period)
+    assert b["var_own"] + b["var_coupled"] + b["var_rest"] == pytest.approx(b["sigma_period"] ** 2)
+    assert abs(b["var_rest"]) < 0.03 * b["sigma_period"] ** 2
+    assert b["corr_next_median"] == pytest.approx(0.3 / np.sqrt(1.09), abs=0.02)
+    assert abs(b["corr_same_median"]) < 0.02
+    # the truth: 2n stages of variance 1.09, 2n consecutive covariances of 0.3
+    assert b["sigma_physical"] ** 2 == pytest.approx(2 * n * 1.09 + 2 * 2 * n * 0.3, rel=0.03)
+
+
+def test_lvf_check_design_selection():
+    from lucor.correlate import lvfcheck
+    ns, rings, real = lvfcheck.select(["ring11", "pipe3", "fsm"])
+    assert ns == (3,) and [r.name for r in rings] == ["ring11"] and real == ("fsm",)
+    assert lvfcheck.select(None)[0] == lvfcheck.PIPES
+    with pytest.raises(ValueError, match="ring7"):
+        lvfcheck.select(["ring7"])

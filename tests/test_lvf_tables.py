@@ -302,3 +302,60 @@ def test_lvf_step_rule_refined(characterised, executor):
             worst = max(worst, float((np.abs(got[q] - base[q]) / budget).max()))
         print(f"{what}: worst movement {worst:.2f} of the budget")
         assert worst < 1.0, what
+
+
+# --- the sequential cells' edge groups: the latch's GATE->Q, the clear with the clock high
+
+def test_every_edge_group_of_the_sequential_cells_has_its_decks(characterised):
+    """lvf.flipflop_jobs gives the latch its GATE->Q decks (the enable
+    rising on copies holding !D, .ic on S, the enable's ramp at the nominal
+    decks' finer latch rule) and the reset flip-flop its clear decks at both
+    clock levels (the clock high: .ic on the master node M too), each as
+    the nominal copy and the plan's seeds.  No ngspice."""
+    from lucor.characterise.combinational import edge_pair, edge_step
+    from lucor.characterise.sequential import LATCH_RAMP_SPAN
+    env, data, *_ = characterised
+    latch = lvf.flipflop_jobs(env, data["lucor_dlxtp_1"], CI_PLAN, 1)
+    assert set(latch) == {"clkq"} and len(latch["clkq"]) == 2 * (1 + CI_PLAN.seeds)
+    for j in latch["clkq"]:
+        new = dict(j.arc.state)["D"]
+        assert j.arc.pin == "GATE" and j.edges == (1,) and j.levels == ((1 - new, new),) and j.ic == new
+    slow = env.corner.transition_grid[-1]
+    job = latch["clkq"][0]
+    e = edge_pair(env, slow)
+    lo, n, h = lvf.ramp_window(env, job, e, 1)
+    assert h == pytest.approx(edge_step(LATCH_RAMP_SPAN * e.tramp, env.numerics.step_scale)) and h < e.tstep
+    assert n * h == pytest.approx(e.tramp, rel=1e-3)
+    ff = lvf.flipflop_jobs(env, data["lucor_dfrtp_1"], CI_PLAN, 1)
+    assert set(ff) == {"clkq", "clear", "clear_high"}
+    for key, clock in (("clear", 0), ("clear_high", 1)):
+        j = ff[key][1]
+        assert dict(j.arc.state) == {"D": 1, "CLK": clock} and j.arc.pin == "RESET_B" and j.edges == (2,)
+        text = lvf.lvf_arc_deck(env, j).text
+        assert (".ic v(x0.m)=" in text) == bool(clock), key
+    # a flip-flop's clock ramp keeps the ramp rule
+    j = lvf.flipflop_jobs(env, data["lucor_dfxtp_1"], CI_PLAN, 1)["clkq"][0]
+    assert lvf.ramp_window(env, j, e, 1)[2] == e.tstep
+
+
+def test_sequential_lvf_deck_family_reproduces_the_nominal_tables(characterised, executor):
+    """The nominal copy of the latch's GATE->Q decks and of the clear-with-
+    the-clock-high decks (the LVF family with the kit's nominal models)
+    against the nominal characterisation at the plan's corner points: within
+    the numerical settings' budget (MOVE_TIMING of the value)."""
+    from lucor.sim.numerics import MOVE_TIMING
+    env, data, *_ = characterised
+    g = env.corner.transition_grid
+    for name, key, res in (("lucor_dlxtp_1", "clkq", data["lucor_dlxtp_1"].flipflop.clkq),
+                           ("lucor_dfrtp_1", "clear_high", data["lucor_dfrtp_1"].flipflop.clear_high)):
+        d = data[name]
+        pts = tuple((g[r], d.loads[c]) for r in (0, 6) for c in (0, 6))
+        idx = [r * len(d.loads) + c for r in (0, 6) for c in (0, 6)]
+        jobs = [lvf._subset(j, pts) for j in lvf.flipflop_jobs(env, d, CI_PLAN, 1)[key] if j.seed is None]
+        got = {}
+        for j, r in zip(jobs, lvf.run_lvf_decks(env, jobs, executor)):
+            got.update(lvf.reduce_lvf(env, j, r))
+        worst = max(np.abs(got[q][:, 0] / np.asarray(getattr(res, q))[idx] - 1).max() for q in got)
+        print(f"{name} {key}: nominal copy vs nominal tables, worst {100 * worst:.4f} % "
+              f"(budget {100 * MOVE_TIMING:.1f} %)")
+        assert worst < MOVE_TIMING, (name, key)

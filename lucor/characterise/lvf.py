@@ -42,7 +42,7 @@ import numpy as np
 
 from ..sim.runner import Deck, echo_fields, render_template
 from .combinational import EDGE_SPAN, MAX_PWL_PAIRS, edge_pair, edge_step, run_refined, window_breaks_line
-from .sequential import STATE_NODE
+from .sequential import LATCH_RAMP_SPAN, MASTER_NODE, STATE_NODE
 from .common import Arc, CharacterisationError, SimEnv, fmt, mismatch_env, off_level, predicted_output
 
 MEAS_FIELDS = echo_fields("lvf_meas.sp")      # y0 y1 d s, per copy and edge
@@ -80,7 +80,8 @@ class Copies:
     unroll: bool = True
 
 
-def _instances(cell, arc: Arc, n: int, ic: float | None = None, vdd: float = 0.0) -> str:
+def _instances(cell, arc: Arc, n: int, ic: float | None = None, vdd: float = 0.0,
+               master_ic: float | None = None) -> str:
     lines = []
     for j in range(n):
         ports = " ".join({arc.pin: "in", arc.output: f"o{j}", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}")
@@ -88,6 +89,8 @@ def _instances(cell, arc: Arc, n: int, ic: float | None = None, vdd: float = 0.0
         lines += [f"X{j} {ports} {cell.name}", f"C{j} o{j} 0 1f"]
         if ic is not None:
             lines.append(f".ic v(x{j}.{STATE_NODE.lower()})={fmt(vdd * ic)}")
+        if master_ic is not None:
+            lines.append(f".ic v(x{j}.{MASTER_NODE.lower()})={fmt(vdd * master_ic)}")
     return "\n".join(lines)
 
 
@@ -134,7 +137,7 @@ def _edge_block(env: SimEnv, job: "LvfJob", i: int, edge: int, window) -> str:
     # the step rule (module docstring): the ramp rule across the input ramp
     # (breakpoints from half a step past its start), the edge rule across
     # `window`, and elsewhere the coarser of the two
-    ramp = (e.td + e.tstep / 2, int(e.tramp / e.tstep), e.tstep)
+    ramp = ramp_window(env, job, e, edge)
     quiet = max(e.tstep, edge_step(job.nominal[i][job.edges.index(edge)][1], env.numerics.step_scale))
     return render_template(
         "lvf_edge.sp", point=f"p{i}", edge=edge, slew=fmt(slew), load=fmt(load),
@@ -142,6 +145,20 @@ def _edge_block(env: SimEnv, job: "LvfJob", i: int, edge: int, window) -> str:
         breaks=window_breaks_line(tstop, [window, ramp], 2, BRK_SOURCES_LVF, (e.td, e.td + e.tramp, tstop)),
         v0=fmt(v0), v1=fmt(v1), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(tstop), per=fmt(4 * tstop),
         tstep=fmt(quiet), tstop=fmt(tstop), measures="\n".join(meas))
+
+
+def ramp_window(env: SimEnv, job: "LvfJob", e, edge: int) -> tuple:
+    """(lo, n, h) of the breakpoints across the input ramp: the ramp rule
+    (combinational.step_for) from half a step past its start; a latch's
+    enable opening (GATE->Q), where the latch switches inside the ramp, at
+    the nominal decks' finer rule for it (sequential.LATCH_RAMP_SPAN: the
+    output-edge rule of a 20-80 time LATCH_RAMP_SPAN x the ramp) wherever
+    that is finer -- over the whole ramp, since a copy's mismatch moves the
+    point in the ramp where it opens."""
+    h = e.tstep
+    if env.cell(job.arc.cell).is_latch and edge == 1 and job.arc.pin == env.cell(job.arc.cell).clock_pin:
+        h = min(h, edge_step(LATCH_RAMP_SPAN * e.tramp, env.numerics.step_scale))
+    return (e.td + h / 2, int(e.tramp / h), h)
 
 
 @dataclass(frozen=True)
@@ -154,7 +171,9 @@ class LvfJob:
     every static input (a combinational arc's side inputs; a flip-flop's D
     and inactive clear).  levels: per edge, the output (before, after); None:
     from the cell's function.  ic: the stored state of a flip-flop copy,
-    `.ic` on its state node (S, VDD x !Q), as "v(S) in units of VDD"."""
+    `.ic` on its state node (S, VDD x !Q), as "v(S) in units of VDD";
+    master_ic: `.ic` on the master node M as well (the clear arc with the
+    clock high, as the nominal decks: sequential.clkq_deck)."""
     arc: Arc
     points: tuple
     nominal: tuple
@@ -164,6 +183,7 @@ class LvfJob:
     levels: tuple | None = None
     ic: float | None = None
     clip: bool = False            # output windows start at the input ramp (_run_retrying)
+    master_ic: float | None = None  # the clear with the clock high: the master node M holds this too (v/VDD)
 
     def out_levels(self, env: SimEnv, edge: int) -> tuple:
         if self.levels is not None:
@@ -192,7 +212,7 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
     text = render_template(
         "lvf_arc.sp", title=label, n=n, section=corner.model_section, models=mm.models,
         options=env.numerics.options(), temp=fmt(corner.temperature), subckt=subckt, vdd=fmt(corner.voltage),
-        side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage), points="\n".join(blocks))
+        side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage, job.master_ic), points="\n".join(blocks))
     keys = [f"p{i}e{e}n{j}" for i in range(len(job.points)) for e in job.edges for j in range(n)]
     return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys),
                 labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(job.points)))
@@ -490,27 +510,33 @@ def arc_jobs(env: SimEnv, ar, loads, plan: LvfPlan, seed0: int) -> list:
 
 
 def flipflop_jobs(env: SimEnv, d, plan: LvfPlan, seed0: int) -> dict:
-    """A flip-flop's Monte Carlo decks: {"clkq": [...], "clear": [...]}.
-    CLK->Q: per captured value (Q rising: D 1, Q 0 before; Q falling) the
-    clock rises on copies holding the old value (.ic on S); the clear arc
-    (reset flip-flops): the clear asserts with the clock low, D 1, Q 1
-    before.  Each: the nominal copy, then one deck per seed."""
+    """A flip-flop's (or latch's) Monte Carlo decks: {"clkq": [...],
+    "clear": [...], "clear_high": [...]}.  CLK->Q (a latch's GATE->Q, the
+    enable opening): per captured value (Q rising: D 1, Q 0 before; Q
+    falling) the clock rises on copies holding the old value (.ic on S);
+    the clear arc (reset flip-flops): the clear asserts with D 1, Q 1 before,
+    the clock low ("clear") and high ("clear_high": the master holds 1 too,
+    .ic on M), as the nominal decks (sequential.clkq_deck).  Each: the
+    nominal copy, then one deck per seed."""
     from .sequential import clear_pin, inactive_level
     cell, ff = d.cell, d.flipflop
     pts = grid_subset(env, d.loads, plan)
     clear = clear_pin(cell)
     hold = ((clear, inactive_level(cell, clear)),) if clear else ()
+    samples = [(1, None)] + [(plan.copies, seed0 + k) for k in range(plan.seeds)]
     out = {"clkq": []}
     for new, tables in ((1, ("cell_rise", "rise_transition")), (0, ("cell_fall", "fall_transition"))):
-        arc = Arc(cell.name, cell.ff["clocked_on"], cell.outputs[0], ((cell.ff["next_state"], new),) + hold)
+        arc = Arc(cell.name, cell.clock_pin, cell.outputs[0], ((cell.data_pin, new),) + hold)
         nom = nominal_edges(env, ff.clkq, pts, (tables,))
         out["clkq"] += [LvfJob(arc, pts, nom, Copies(c), sd, (1,), ((1 - new, new),), float(new))
-                        for c, sd in [(1, None)] + [(plan.copies, seed0 + k) for k in range(plan.seeds)]]
-    if ff.clear is not None:
-        arc = Arc(cell.name, clear, cell.outputs[0], ((cell.ff["next_state"], 1), (cell.ff["clocked_on"], 0)))
-        nom = nominal_edges(env, ff.clear, pts, (("cell_fall", "fall_transition"),))
-        out["clear"] = [LvfJob(arc, pts, nom, Copies(c), sd, (2,), ((1, 0),), 0.0)
-                        for c, sd in [(1, None)] + [(plan.copies, seed0 + k) for k in range(plan.seeds)]]
+                        for c, sd in samples]
+    for key, res, clock in (("clear", ff.clear, 0), ("clear_high", ff.clear_high, 1)):
+        if res is None:
+            continue
+        arc = Arc(cell.name, clear, cell.outputs[0], ((cell.data_pin, 1), (cell.clock_pin, clock)))
+        nom = nominal_edges(env, res, pts, (("cell_fall", "fall_transition"),))
+        out[key] = [LvfJob(arc, pts, nom, Copies(c), sd, (2,), ((1, 0),), 0.0, master_ic=1.0 if clock else None)
+                    for c, sd in samples]
     return out
 
 
@@ -568,14 +594,14 @@ def _plan_all(env: SimEnv, data: dict, plan: LvfPlan, ff_plan: LvfPlan) -> list:
     out = []
     for d in data.values():
         seed0 = seed_base(d.cell.name)
-        if d.flipflop is not None and d.cell.ff is not None:
+        if d.flipflop is not None:          # flip-flops and the latch
             parts = flipflop_jobs(env, d, ff_plan, seed0)
             k = 1 + ff_plan.seeds
             out.append((d, "clkq", d.flipflop.clkq, ff_plan, [parts["clkq"][:k], parts["clkq"][k:]]))
-            if "clear" in parts:
-                out.append((d, "clear", d.flipflop.clear, ff_plan, [parts["clear"]]))
-        # combinational arcs (a latch's transparent D->Q among them; the
-        # latch's GATE->Q has no Monte Carlo deck family yet: no variation)
+            for key, res in (("clear", d.flipflop.clear), ("clear_high", d.flipflop.clear_high)):
+                if key in parts:
+                    out.append((d, key, res, ff_plan, [parts[key]]))
+        # combinational arcs (a latch's transparent D->Q among them)
         out += [(d, ar.arc, ar, plan, [arc_jobs(env, ar, d.loads, plan, seed0)]) for ar in d.arcs]
     return out
 

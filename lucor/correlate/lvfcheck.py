@@ -19,6 +19,7 @@ import numpy as np
 import pandas as pd
 
 from ..designs.design import Pipeline
+from ..characterise.lvf import CHECK_SEED
 from ..sta import pocv
 from . import mcpaths as mc
 
@@ -97,7 +98,24 @@ def compare(mc_summary: pd.DataFrame, sta: pd.DataFrame) -> pd.DataFrame:
     return df
 
 
-def run_truth(env, libs, workdir: Path, executor=None, n: int = mc.MC_SAMPLES, ns=range(2, 11),
+PIPES = tuple(range(2, 11))
+
+
+def select(designs=None) -> tuple:
+    """(pipeline lengths, rings, real designs) of the check named by
+    `designs` (pipeN, ringN, a real design's name; None: all of them); an
+    unknown name is a ValueError naming the ones there are."""
+    every = ([f"pipe{n}" for n in PIPES] + [r.name for r in mc.MC_RINGS] + list(mc.REAL_DESIGNS))
+    if designs is None:
+        return PIPES, mc.MC_RINGS, mc.REAL_DESIGNS
+    unknown = [d for d in designs if d not in every]
+    if unknown:
+        raise ValueError(f"lvf-check designs {unknown}: not among {every}")
+    return (tuple(n for n in PIPES if f"pipe{n}" in designs), tuple(r for r in mc.MC_RINGS if r.name in designs),
+            tuple(d for d in mc.REAL_DESIGNS if d in designs))
+
+
+def run_truth(env, libs, workdir: Path, executor=None, n: int = mc.MC_SAMPLES, ns=PIPES,
               rings=mc.MC_RINGS, real_designs=mc.REAL_DESIGNS, cases: Path | None = None) -> dict:
     """Every Monte Carlo sample of the paths, real-logic paths and rings,
     the independence measurement and the ring cycle-count study.  The
@@ -112,7 +130,8 @@ def run_truth(env, libs, workdir: Path, executor=None, n: int = mc.MC_SAMPLES, n
     if rings:
         nominal = mc.nominal_ring_periods(env, libs, workdir / "ring", rings, executor)
         out["ring_cycles"] = mc.ring_cycle_study(env, nominal, mc.seeds(min(8, n)), rings, executor)
-        parts.append(mc.run_ring_samples(env, nominal, ss, rings, executor))
+        ring_samples, out["ring_stages"] = mc.run_ring_samples(env, nominal, ss, rings, executor)
+        parts.append(ring_samples)
     if ns:
         cases_ = mc.path_cases(env, libs, workdir / "paths", ns, cases)
         parts.append(mc.run_path_samples(env, cases_, ss, executor))
@@ -135,4 +154,77 @@ def sample_count_study(samples: pd.DataFrame, counts=(50, 100, 200)) -> pd.DataF
                 s = mc.stats(x[:k])
                 rows.append(dict(design=design, edge=edge, samples=k, sigma=s["sigma"],
                                  ci_rel=(s["sigma_hi"] - s["sigma_lo"]) / 2 / s["sigma"]))
+    return pd.DataFrame(rows)
+
+
+# The ring inverter's own spread on an ideal ramp (the tables' conditions) at
+# the ring's point: a fresh reference Monte Carlo (lucor/reference/deck.py
+# mc_arc_deck), RING_STAGE_DECKS decks of RING_STAGE_COPIES copies per input
+# edge, seeds of its own (the LVF check's are CHECK_SEED + 0..3).
+RING_STAGE_SEED = CHECK_SEED + 300
+RING_STAGE_DECKS, RING_STAGE_COPIES = 8, 25
+
+
+def pin_capacitance(libs, cell: str, pin: str) -> float:
+    """The `capacitance` of `cell`'s input `pin` in the first library that
+    has the cell (library units)."""
+    for lib in libs:
+        text = Path(lib).read_text()
+        m = re.search(rf"^  cell \({cell}\) {{(.*?)^  }}", text, re.M | re.S)
+        if m:
+            p = re.search(rf"pin \({pin}\) {{.*?capacitance : ([0-9.eE+-]+);", m.group(1), re.S)
+            if p:
+                return float(p.group(1))
+    raise LvfLibraryError(f"no pin {cell}/{pin} with a capacitance in {list(libs)}")
+
+
+def ring_inverter_on_a_ramp(env, ring, libs, workdir: Path, executor=None) -> dict:
+    """The ring's inverter (INV x1 driving INV x1's input capacitance) on an
+    ideal ramp of the transitions its input sees in the ring (OpenSTA's
+    converged laps: the inverters' own output transitions): delay sigma of
+    each output edge with its chi-square 95 % interval (ps), from a fresh
+    reference Monte Carlo, against the table's sigma OpenSTA reads there."""
+    from ..characterise.common import mismatch_env
+    from ..characterise.lvf import sigma_interval
+    from ..reference.deck import mc_arc_deck, mc_samples
+    from ..sim.runner import run_decks
+    from .ring import sta_period
+    lap = sta_period(env, ring, libs, workdir)
+    load = pin_capacitance(libs, ring.inv, "A")
+    # a falling output follows a rising input (the inverters' rise transition), and vice versa
+    plan = [(q, s, k) for q, s in (("cell_fall", lap["slew_rise"]), ("cell_rise", lap["slew_fall"]))
+            for k in range(RING_STAGE_DECKS)]
+    decks = [mc_arc_deck(env.corner, mismatch_env(env, RING_STAGE_SEED + k).models, ring.inv, "A", "Y", (), s, load,
+                         RING_STAGE_COPIES) for _, s, k in plan]
+    res = run_decks([d.deck for d in decks], executor)
+    out = {"load": load, "sim_s": float(sum(r.sim_time for r in res))}
+    for q, s in (("cell_fall", lap["slew_rise"]), ("cell_rise", lap["slew_fall"])):
+        v = np.concatenate([mc_samples(d, r, env.corner.voltage)[q] for (qq, _, _), d, r in zip(plan, decks, res)
+                            if qq == q]) * env.t * 1e12
+        sig = float(v.std(ddof=1))
+        lo, hi = sigma_interval(sig, len(v))
+        out[q] = dict(slew=s, samples=len(v), sigma=sig, lo=float(lo), hi=float(hi))
+    return out
+
+
+def ring_sigma_sources(env, truth: dict, libs, workdir: Path) -> pd.DataFrame:
+    """Per ring: where the Monte Carlo period's variance comes from
+    (mcpaths.ring_breakdown of its stage delays) beside OpenSTA's normal-mode
+    stage sigmas along its laps (ps): each kind of stage (the enable NAND's
+    rising and falling output, the inverters' -- the median over the ring's
+    inverters) and the period."""
+    rows = []
+    for r in truth.get("rings", ()):
+        b = mc.ring_breakdown(truth["ring_stages"][r.name])
+        res, out = pocv.sta_ring(env, r, libs, workdir, "normal")
+        sig = {k: v * env.t * 1e12 for k, v in pocv.ring_stage_sigmas(out).items()}
+        # the rise lap enters the NAND's A rising: its output falls, then the inverters alternate
+        out_rises = {(lap, inst): (lap == "fall") == (int(inst[1:]) % 2 == 0) for lap, inst in sig}
+        inv = [k for k in sig if k[1] != "u0"]
+        b.update(sta_nand_fall=sig[("rise", "u0")], sta_nand_rise=sig[("fall", "u0")],
+                 sta_inv_rise=float(np.median([sig[k] for k in inv if out_rises[k]])),
+                 sta_inv_fall=float(np.median([sig[k] for k in inv if not out_rises[k]])),
+                 sta_period=res["period"].sigma * 1e12, sta_lap_rise=res["lap_rise"].sigma * 1e12,
+                 sta_lap_fall=res["lap_fall"].sigma * 1e12)
+        rows.append(b)
     return pd.DataFrame(rows)

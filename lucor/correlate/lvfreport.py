@@ -8,7 +8,7 @@ import numpy as np
 import pandas as pd
 
 from . import mcpaths as mc
-from .lvfcheck import MEAN_TOL, SIGMA_TOL
+from .lvfcheck import MEAN_TOL, RING_STAGE_SEED, SIGMA_TOL
 
 HIST_PANELS = (("pipe2", "rise"), ("pipe6", "rise"), ("pipe10", "rise"), ("pipe10", "fall"),
                ("ring5", "period"), ("ring11", "period"), ("ring21", "period"))
@@ -173,6 +173,8 @@ def write_report(path: Path, env, truth: dict, cmp: pd.DataFrame | None, provena
               md_table(truth_table(truth["summary"])), ""]
     if cmp is not None:
         lines += _comparison_lines(cmp)
+    if truth.get("ring_sources") is not None:
+        lines += _ring_source_lines(truth)
     lines += ["## Cost", "", ", ".join(f"{k}: {v}" for k, v in timing.items()), ""]
     path.write_text("\n".join(lines) + "\n")
 
@@ -204,4 +206,55 @@ def _comparison_lines(cmp: pd.DataFrame) -> list:
                       f"{100 * c.err_sigma.abs().max():.2f} %, 3-sigma arrival {100 * c.err_q3.abs().max():.2f} %; "
                       f"median sigma error {100 * c.err_sigma.abs().median():.2f} %.", "",
                       md_table(comparison_table(c)), ""]
+    return lines
+
+
+def _ring_source_lines(truth: dict) -> list:
+    """Where a ring period's sigma comes from: the Monte Carlo's stage delays
+    (mcpaths.ring_breakdown) beside OpenSTA's stage sigmas, and the ring's
+    inverter on an ideal ramp (lvfcheck.ring_inverter_on_a_ramp)."""
+    from .report import md_table
+    b = truth["ring_sources"]
+    f = lambda v: f"{v:.3f}"        # noqa: E731
+    pct = lambda a, c: f"{100 * (a / c - 1):+.1f}%"     # noqa: E731
+    var = pd.DataFrame(dict(
+        ring=b.ring, mc_sigma=b.sigma_period.map(f), stages_alone=b.sigma_own.map(f),
+        plus_coupled=b.sigma_physical.map(f), uncoupled_pairs_ps2=b.var_rest.map(lambda v: f"{v:+.2f}"),
+        sta_sigma=b.sta_period.map(f), sta_vs_mc=[pct(a, c) for a, c in zip(b.sta_period, b.sigma_period)],
+        sta_vs_stages_alone=[pct(a, c) for a, c in zip(b.sta_period, b.sigma_own)],
+        sta_vs_plus_coupled=[pct(a, c) for a, c in zip(b.sta_period, b.sigma_physical)],
+        corr_next=b.corr_next_median.map(lambda v: f"{v:+.3f}"), corr_same=b.corr_same_median.map(lambda v: f"{v:+.3f}"),
+        corr_laps=b.corr_laps.map(lambda v: f"{v:+.3f}")))
+    st = pd.DataFrame(dict(
+        ring=b.ring, inv_fall_mc=b.sigma_inv_fall.map(f), inv_fall_sta=b.sta_inv_fall.map(f),
+        inv_rise_mc=b.sigma_inv_rise.map(f), inv_rise_sta=b.sta_inv_rise.map(f),
+        nand_fall_mc=b.sigma_nand_fall.map(f), nand_fall_sta=b.sta_nand_fall.map(f),
+        nand_rise_mc=b.sigma_nand_rise.map(f), nand_rise_sta=b.sta_nand_rise.map(f)))
+    lines = ["## Ring periods: where the sigma comes from (measured)", "",
+             "Every ring sample's deck also times each node's two crossings in its first timed period "
+             "(lucor/correlate/ring.py `stage_measures`), so each sample gives 2 x stages stage delays (50 % -> 50 %) "
+             "that add up to its period. Their covariance splits the period's variance (mcpaths.ring_breakdown): "
+             "`stages_alone` -- the stages' own variances summed, what OpenSTA's model does; `plus_coupled` -- with the "
+             "covariance of the pairs that share a device or an edge (consecutive stages: one's output edge is the "
+             "next one's input; a stage's two delays); `uncoupled_pairs_ps2` -- what every other pair adds, pairs with "
+             "nothing in common, whose true covariance is zero: the sampling error of these 200 samples. "
+             "`corr_next` / `corr_same`: median correlation of consecutive stages / of one stage's two delays; "
+             "`corr_laps`: of OpenSTA's two laps (the NAND of one wave with the inverters of the other).", "",
+             md_table(var), "",
+             "Per stage (ps): the Monte Carlo's sigma of each kind of stage in the ring (inverters: the root mean "
+             "square over the ring's inverters) against the sigma OpenSTA read from the tables for that stage "
+             "(`report_checks -fields variation` along the laps; inverters: the median).", "",
+             md_table(st), ""]
+    r = truth.get("ring_ramp")
+    if r:
+        rows = [dict(edge=q, input_transition=f"{r[q]['slew']:.5g}", load=f"{r['load']:.5g}", samples=r[q]["samples"],
+                     sigma_ps=f"{r[q]['sigma']:.3f} [{r[q]['lo']:.3f}, {r[q]['hi']:.3f}]",
+                     table_ps=f"{(b.sta_inv_fall if q == 'cell_fall' else b.sta_inv_rise).median():.3f}",
+                     in_ring_ps=f"{(b.sigma_inv_fall if q == 'cell_fall' else b.sigma_inv_rise).median():.3f}")
+                for q in ("cell_fall", "cell_rise")]
+        lines += [f"The ring's inverter alone on an ideal ramp of the transition its input sees in the ring, into "
+                  f"INV x1's input capacitance (a fresh Monte Carlo of the reference family, lucor/reference/deck.py "
+                  f"`mc_arc_deck`, seeds {RING_STAGE_SEED}.., chi-square 95 % interval; ngspice {r['sim_s']:.0f} s): "
+                  f"the table's conditions, where the tables' sigma is to be judged.", "",
+                  md_table(pd.DataFrame(rows)), ""]
     return lines

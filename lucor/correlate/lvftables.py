@@ -18,7 +18,7 @@ import pandas as pd
 
 from ..characterise.common import SimEnv, mismatch_env
 from ..characterise.lvf import CHECK_SEED, QUANTITIES, sigma_interval
-from ..reference.deck import mc_arc_deck, mc_samples
+from ..reference.deck import mc_arc_deck, mc_samples, mc_seq_deck
 from ..sim.runner import run_decks
 
 
@@ -35,25 +35,42 @@ def f_interval(n1: int, n2: int, level: float = 0.95) -> tuple:
     return float(np.sqrt(f.ppf(a, n1 - 1, n2 - 1))), float(np.sqrt(f.ppf(1 - a, n1 - 1, n2 - 1)))
 
 
+SEQ_GROUPS = ("clkq", "clear", "clear_high")
+
+
+def group_of(d, key) -> tuple:
+    """(nominal result, label, maker(corner, models, slew, load, copies) of
+    one fresh Monte Carlo deck of the reference family) of timing group
+    `key` of CellData d: a combinational arc (common.Arc) or a sequential
+    cell's "clkq" / "clear" / "clear_high" (lvf.flipflop_jobs)."""
+    if key in SEQ_GROUPS:
+        res = getattr(d.flipflop, key)
+        return res, f"{d.cell.name} {key}", lambda corner, models, s, c, n: mc_seq_deck(
+            corner, models, d.cell.name, key, s, c, n)
+    ar = next(a for a in d.arcs if a.arc == key)
+    return ar, key.label, lambda corner, models, s, c, n: mc_arc_deck(
+        corner, models, key.cell, key.pin, key.output, key.state, s, c, n)
+
+
 def run_check(env: SimEnv, d, key, points: list, copies: int, seeds: int, executor=None, cache=None,
               n_table: int = None) -> pd.DataFrame:
-    """One combinational arc (CellData d, d.lvf[key]) at grid `points`
-    [(row, column)]: per point and quantity the table's sigma, the fresh
-    Monte Carlo's (copies x seeds samples per output edge), its interval."""
-    ar = next(a for a in d.arcs if a.arc == key)
+    """One timing group (CellData d, d.lvf[key]: a combinational arc, or
+    group_of's sequential groups) at grid `points` [(row, column)]: per
+    point and quantity the table's sigma, the fresh Monte Carlo's (copies x
+    seeds samples per output edge), its interval."""
+    ar, label, make = group_of(d, key)
     g, corner = env.corner.transition_grid, env.corner
     decks, where = [], []
     for r, c in points:
         for k in range(seeds):
             models = mismatch_env(env, CHECK_SEED + k).models
-            decks.append(mc_arc_deck(corner, models, key.cell, key.pin, key.output, key.state, g[r], d.loads[c],
-                                     copies))
+            decks.append(make(corner, models, g[r], d.loads[c], copies))
             where.append((r, c))
     results = run_decks([rd.deck for rd in decks], executor, cache)
     pooled = {}
     for rd, res, rc in zip(decks, results, where):
         s = mc_samples(rd, res, corner.voltage)
-        for q in QUANTITIES:
+        for q in [q for q in QUANTITIES if q in d.lvf[key]]:
             pooled.setdefault((rc, q), []).append(s[q])
     rows = []
     n_cols = len(d.loads)
@@ -63,8 +80,8 @@ def run_check(env: SimEnv, d, key, points: list, copies: int, seeds: int, execut
         sig = float(v.std(ddof=1))
         lo, hi = sigma_interval(sig, len(v))
         tab = d.lvf[key][q]
-        nominal = float(np.asarray(ar.sampled.get(q, getattr(ar, q)))[i])
-        row = dict(cell=key.cell, arc=key.label, quantity=q, slew=g[rc[0]], load=d.loads[rc[1]],
+        nominal = float(np.asarray(getattr(ar, "sampled", {}).get(q, getattr(ar, q)))[i])
+        row = dict(cell=d.cell.name, arc=label, quantity=q, slew=g[rc[0]], load=d.loads[rc[1]],
                    n_check=len(v), sigma_table=tab.sigma[i], sigma_check=sig, ci_low=float(lo), ci_high=float(hi),
                    mean_shift_table=tab.mean_shift[i], mean_shift_check=float(v.mean() - nominal),
                    skew_table=tab.skewness[i], nominal=nominal)

@@ -14,6 +14,10 @@ from ..characterise.lvf import FF_PLAN, LVF_PLAN, QUANTITIES, sigma_interval, sk
 # SEEDS decks (fresh seeds): COPIES x SEEDS samples per point and quantity.
 CHECK_ARCS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"), ("lucor_inv_4", "A"),
               ("lucor_aoi21_1", "B1"))
+# The sequential cells' edge groups (lvf.flipflop_jobs) checked the same way
+# (lucor/reference/deck.py mc_seq_deck): the latch's GATE->Q and the reset
+# flip-flop's clear with the clock high.
+CHECK_GROUPS = (("lucor_dlxtp_1", "clkq"), ("lucor_dfrtp_1", "clear_high"))
 CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
 CHECK_COPIES, CHECK_SEEDS = 25, 4
 STUDY_ARCS = (("lucor_inv_1", "A"), ("lucor_nor2_1", "A"))
@@ -165,7 +169,8 @@ def write_report(path: Path, corners: list):
         if c.get("check") is not None:
             ch = c["check"]
             lines += ["### Check: fresh Monte Carlo, independent deck family, other seeds", "",
-                      f"Reference family (lucor/reference/deck.py `mc_arc_deck`), seeds {c['check_seeds']}, "
+                      f"Reference family (lucor/reference/deck.py `mc_arc_deck`, `mc_seq_deck` for a sequential "
+                      f"cell's clock and clear groups), seeds {c['check_seeds']}, "
                       f"{CHECK_COPIES} x {CHECK_SEEDS} samples per output edge, at held-out points (row, column) "
                       f"{list(CHECK_POINTS)}. `within`: the table's sigma inside the fresh Monte Carlo's 95 % "
                       f"interval; `f_band`: the 95 % band of sigma_table / sigma_check for two samples of the same "

@@ -201,9 +201,12 @@ def run_real_samples(env, cases: list, sample_seeds, executor=None, cache=None) 
 # --- rings --------------------------------------------------------------------
 
 def sample_ring_deck(env, ring: Ring, seed: int | None, period_s: float, skip=RING_MC_SKIP,
-                     count=RING_MC_COUNT) -> Deck:
+                     count=RING_MC_COUNT, stages: bool = False) -> Deck:
+    """The ring check's closed loop with sample `seed`'s models (None: the
+    kit's nominal ones); `stages`: every node's crossings in the first timed
+    period too (ring.stage_measures)."""
     st = sample_setup(env, seed)
-    deck = ringcheck.ring_deck(st, ring, period_s, skip=skip, count=count)
+    deck = ringcheck.ring_deck(st, ring, period_s, skip=skip, count=count, stages=stages)
     return replace(deck, name=f"{deck.name} {'seed ' + str(seed) if seed is not None else 'nominal'} "
                               f"({skip}+{count} cycles)")
 
@@ -223,14 +226,65 @@ def nominal_ring_periods(env, libs, workdir: Path, rings=MC_RINGS, executor=None
     return {r.name: ring_period(env, d, x) for r, d, x in zip(rings, decks, res)}
 
 
-def run_ring_samples(env, nominal: dict, sample_seeds, rings=MC_RINGS, executor=None, cache=None) -> pd.DataFrame:
+def run_ring_samples(env, nominal: dict, sample_seeds, rings=MC_RINGS, executor=None, cache=None) -> tuple:
+    """(the period of every sample and the nominal run, one row each; per
+    ring the stage delays of every sample, RingStages)."""
     plan = [(r, s) for r in rings for s in [None] + list(sample_seeds)]
-    decks = [sample_ring_deck(env, r, s, round_sig(nominal[r.name])) for r, s in plan]
+    decks = [sample_ring_deck(env, r, s, round_sig(nominal[r.name]), stages=True) for r, s in plan]
     res = run_decks(decks, executor, cache)
     rows = [dict(design=r.name, n=r.stages, edge="period", seed=-1 if s is None else s,
                  value_ps=ring_period(env, d, x) * 1e12, sim_s=x.sim_time)
             for (r, s), d, x in zip(plan, decks, res)]
-    return pd.DataFrame(rows)
+    stages = {}
+    for r in rings:
+        got = [(s, x) for (q, s), x in zip(plan, res) if q == r and s is not None]
+        stages[r.name] = ring_stages(r, [s for s, _ in got], [x for _, x in got])
+    return pd.DataFrame(rows), stages
+
+
+@dataclass(frozen=True)
+class RingStages:
+    """Per sample (rows) and stage (columns; 0 = the enable NAND) the stage
+    delays (ps, 50 % -> 50 %) of one ring period: wave 1 carries r0's rising
+    edge round (the NAND's column: r0 falling at its end), wave 2 its
+    falling one.  OpenSTA's laps start at the cut (the NAND's A): its rise
+    lap is the NAND of wave 1 and the inverters of wave 2, its fall lap the
+    other half."""
+    ring: str
+    seeds: tuple
+    wave1: np.ndarray
+    wave2: np.ndarray
+
+    @property
+    def lap_rise(self) -> np.ndarray:
+        return self.wave1[:, 0] + self.wave2[:, 1:].sum(axis=1)
+
+    @property
+    def lap_fall(self) -> np.ndarray:
+        return self.wave2[:, 0] + self.wave1[:, 1:].sum(axis=1)
+
+    @property
+    def period(self) -> np.ndarray:
+        return self.wave1.sum(axis=1) + self.wave2.sum(axis=1)
+
+
+def ring_stages(ring: Ring, sample_seeds, results) -> RingStages:
+    """RingStages from the stage-measuring ring decks' results (fields of
+    ring.stage_measures: e0f, e1r, e1f, ... relative to c0; cross[1] = the
+    period c1 - c0)."""
+    n = ring.stages
+    w1, w2 = np.zeros((len(results), n)), np.zeros((len(results), n))
+    for i, res in enumerate(results):
+        v = list(res["stages"])
+        e = {"0f": v[0], **{f"{k}{d}": v[1 + 2 * (k - 1) + j] for k in range(1, n) for j, d in enumerate("rf")}}
+        p1 = res["cross"][1]
+        t1 = [0.0] + [e[f"{k}{'f' if k % 2 else 'r'}"] for k in range(1, n)]
+        t2 = [e["0f"]] + [e[f"{k}{'r' if k % 2 else 'f'}"] for k in range(1, n)]
+        w1[i] = [e["0f"] - t1[-1]] + list(np.diff(t1))
+        w2[i] = [p1 - t2[-1]] + list(np.diff(t2))
+    if (w1 <= 0).any() or (w2 <= 0).any():
+        raise CharacterisationError(f"{ring.name}: a stage delay <= 0: crossings out of order")
+    return RingStages(ring.name, tuple(sample_seeds), w1 * 1e12, w2 * 1e12)
 
 
 def ring_cycle_study(env, nominal: dict, sample_seeds, rings=MC_RINGS, executor=None, cache=None) -> pd.DataFrame:
@@ -331,3 +385,51 @@ def summarise(samples: pd.DataFrame) -> pd.DataFrame:
         rows.append(dict(design=design, n=int(g.n.iloc[0]), edge=edge,
                          nominal=float(nom.iloc[0]) if len(nom) else np.nan, **stats(smp.to_numpy())))
     return pd.DataFrame(rows)
+
+
+# --- where a ring period's sigma comes from ----------------------------------
+
+def coupled_pairs(n: int) -> list:
+    """Index pairs (into the 2n stage delays: wave 1's n, then wave 2's) of
+    delays that share a device or an edge: consecutive stages of the loop
+    (each stage's output edge is the next one's input: its slew, set by the
+    first stage's devices, moves the second's delay; wave 1's NAND is
+    followed by wave 2's first inverter, and wave 2's NAND by the next
+    period's wave 1, whose stage 1 has the same devices as this one's),
+    and the two delays of one stage (its devices drive one edge and load the
+    other)."""
+    order = [w * n + k for w in (0, 1) for k in list(range(1, n)) + [0]]     # the edges in time order
+    pairs = {tuple(sorted((a, b))) for a, b in zip(order, order[1:] + order[:1])}
+    pairs |= {(k, n + k) for k in range(n)}
+    return sorted(pairs)
+
+
+def ring_breakdown(st: RingStages) -> dict:
+    """A ring period's variance from its 2n stage delays (ps^2): the stages'
+    own variances, the covariance of the pairs that physically share
+    something (coupled_pairs), and the rest -- pairs of stages with no device
+    or edge in common, whose true covariance is zero, so what they add is the
+    sampling error of this set of samples.  With the laps (OpenSTA's cut) and
+    their correlation, and each kind of stage's own sigma (ps)."""
+    n = st.wave1.shape[1]
+    x = np.concatenate([st.wave1, st.wave2], axis=1)
+    c = np.cov(x, rowvar=False)
+    own = float(np.trace(c))
+    pairs = coupled_pairs(n)
+    coupled = float(2 * sum(c[i, j] for i, j in pairs))
+    total = float(x.sum(axis=1).var(ddof=1))
+    inv = list(range(1, n)) + list(range(n + 1, 2 * n))
+    rising = [i for i in inv if (i < n) == (i % n % 2 == 0)]         # wave 1: even stages rise
+    falling = [i for i in inv if i not in rising]
+    corr_next = [np.corrcoef(x[:, i], x[:, j])[0, 1] for i, j in pairs if j != i + n]
+    corr_same = [np.corrcoef(x[:, k], x[:, n + k])[0, 1] for k in range(n)]
+    return dict(ring=st.ring, samples=len(x), sigma_period=float(np.sqrt(total)), var_own=own, var_coupled=coupled,
+                var_rest=total - own - coupled, sigma_own=float(np.sqrt(own)),
+                sigma_physical=float(np.sqrt(own + coupled)),
+                sigma_lap_rise=float(st.lap_rise.std(ddof=1)), sigma_lap_fall=float(st.lap_fall.std(ddof=1)),
+                corr_laps=float(np.corrcoef(st.lap_rise, st.lap_fall)[0, 1]),
+                corr_next_median=float(np.median(corr_next)), corr_same_median=float(np.median(corr_same)),
+                sigma_nand_rise=float(x[:, n].std(ddof=1)), sigma_nand_fall=float(x[:, 0].std(ddof=1)),
+                sigma_inv_rise=float(np.sqrt(np.mean([c[i, i] for i in rising]))),
+                sigma_inv_fall=float(np.sqrt(np.mean([c[i, i] for i in falling]))),
+                mean_inv_rise=float(x[:, rising].mean()), mean_inv_fall=float(x[:, falling].mean()))

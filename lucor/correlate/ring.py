@@ -62,10 +62,26 @@ def ring_step(env, period_guess_s: float) -> float:
     return min(RING_STEP_S, period_guess_s / RING_STEPS_PER_PERIOD) * env.check.step_scale
 
 
+def stage_measures(ring: Ring, th: float, node: str = "r0") -> tuple:
+    """(meas lines, echo fields) of every node's two crossings (at `th`) in
+    the first timed period, relative to its start c0 (the rising crossing
+    of `node` that opens it): each node crosses once each way between c0 and
+    c1, so per stage the delay of either wave follows (stage_delays)."""
+    meas, echo = [], []
+    for k in range(ring.stages):
+        for d in ("rise", "fall") if k else ("fall",):
+            m = f"x{k}{d[0]}"
+            meas += [f"meas tran {m} when v(r{k})={fmt(th)} {d}=1 td=$&c0", f"let e{k}{d[0]} = {m} - c0"]
+            echo.append(f"$&e{k}{d[0]}")
+    return meas, echo
+
+
 def ring_deck(env, ring: Ring, period_guess_s: float, enabled: bool = True, skip: int = SKIP_CYCLES,
-              count: int = COUNT_CYCLES) -> Deck:
+              count: int = COUNT_CYCLES, stages: bool = False) -> Deck:
     """The closed loop; `skip` rising crossings let pass, `count` periods
-    timed (the Monte Carlo truth times fewer: lucor/correlate/mcpaths.py)."""
+    timed (the Monte Carlo truth times fewer: lucor/correlate/mcpaths.py).
+    `stages`: every node's crossings in the first timed period too
+    (stage_measures; result key "stages")."""
     c = env.corner
     vdd = c.voltage
     t_en = 0.1e-9
@@ -78,6 +94,11 @@ def ring_deck(env, ring: Ring, period_guess_s: float, enabled: bool = True, skip
     meas = [f"meas tran c{k} when v({node})={fmt(th)} rise={skip + 1 + k}" for k in range(count + 1)]
     # times after the first timed crossing, taken inside ngspice (echo keeps 6 digits)
     meas += [f"let d{k} = c{k} - c0" for k in range(1, count + 1)]
+    expect = (("amp", 2), ("cross", count + 1))
+    if stages:
+        lines, fields = stage_measures(ring, th, node)
+        meas += lines + [f'echo "LUCOR stages {" ".join(fields)}"']
+        expect += (("stages", len(fields)),)
     title = f"{ring.name} closed loop, enable {'rising' if enabled else 'low'}"
     text = render_template(
         "ring_tran.sp", title=title, section=c.model_section, models=env.models, temp=fmt(c.temperature),
@@ -88,7 +109,7 @@ def ring_deck(env, ring: Ring, period_guess_s: float, enabled: bool = True, skip
         t_settle=fmt(t_settle), min_amp=fmt(MIN_AMPLITUDE * vdd), meas="\n".join(meas),
         echo="$&c0 " + " ".join(f"$&d{k}" for k in range(1, count + 1)),
         zeros=" ".join("0" for _ in range(count + 1)))
-    return Deck(name=title, text=text, expect=(("amp", 2), ("cross", count + 1)))
+    return Deck(name=title, text=text, expect=expect)
 
 
 def reduce_ring(env, deck: Deck, res) -> dict:

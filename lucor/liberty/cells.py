@@ -353,9 +353,9 @@ def clear_timing_group(env: SimEnv, d: CellData, pg: Group):
         if when:
             t.attr("when", when, quoted=True)
             t.attr("sdf_cond", sdf, quoted=True)
-        # variation: the clear arc was Monte Carlo-ed with the clock low (lvf.py)
+        # variation: each clock level's own Monte Carlo (lvf.flipflop_jobs)
         _nldm_tables(env, d, t, result, CLEAR_TABLES,
-                     lvf_key="clear" if not when or when.startswith("!") else None)
+                     lvf_key="clear" if not when or when.startswith("!") else "clear_high")
 
 
 def release_groups(env: SimEnv, d: CellData, pin: str, pg: Group):

@@ -276,25 +276,43 @@ def clkq_decks(corner: Corner, models: str, points, cell_name: str = "lucor_dfxt
     cell = get_cell(cell_name)
     if not cell.is_sequential:
         raise ReferenceDeckError(f"{cell_name} is not sequential")
-    clk, d = cell.clock_pin, cell.data_pin
-    q = next(p for p in cell.outputs if cell.pin(p).function == cell.storage["iq"])
     out = []
     for slew, loads in _group(points).items():
-        insts, k = [], 0
-        for load in loads:
-            for q_new in (1, 0):
-                inst = Instance(f"i{k}", load, True)
-                k += 1
-                conns = {clk: "in", d: d.lower(), q: "out", **{r: r.lower() for r in _clears(cell)}}
-                ic = [f".ic v(x{inst.name}.s)={_num(corner.voltage * q_new)}"]
-                # v(S) = VDD x !Q_old and Q_old = !q_new; a clear held inactive
-                statics = {d.lower(): corner.voltage * q_new, **_clears(cell, corner.voltage)}
-                insts.append((inst, conns, statics, ic, (1 - q_new, q_new)))
-        title = f"ref {cell_name} {clk}->{q} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
+        insts = [_clkq_instance(corner, cell, f"i{2 * j + k}", load, q_new)
+                 for j, load in enumerate(loads) for k, q_new in enumerate((1, 0))]
+        title = (f"ref {cell_name} {cell.clock_pin}->{_q_pin(cell)} slew {slew:g} "
+                 f"loads {','.join(f'{x:g}' for x in loads)}")
         text, _ = _build(corner, models, cell, title, slew, insts, numerics)
         out.append(RefDeck(_deck(title, text, len(insts)), slew,
                            tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
     return out
+
+
+def _q_pin(cell: Cell) -> str:
+    return next(p for p in cell.outputs if cell.pin(p).function == cell.storage["iq"])
+
+
+def _clkq_instance(corner: Corner, cell: Cell, name: str, load: float, q_new: int) -> tuple:
+    """One clkq_decks instance: the clock (a latch's enable) rises, D a DC
+    source at q_new, Q holding !q_new (.ic on S), a clear held inactive."""
+    clk, d = cell.clock_pin, cell.data_pin
+    conns = {clk: "in", d: d.lower(), _q_pin(cell): "out", **{r: r.lower() for r in _clears(cell)}}
+    # v(S) = VDD x !Q_old and Q_old = !q_new
+    ic = [f".ic v(x{name}.s)={_num(corner.voltage * q_new)}"]
+    statics = {d.lower(): corner.voltage * q_new, **_clears(cell, corner.voltage)}
+    return (Instance(name, load, True), conns, statics, ic, (1 - q_new, q_new))
+
+
+def _clear_instance(corner: Corner, cell: Cell, name: str, load: float, clock: int) -> tuple:
+    """One clear_decks instance: the clear asserts, Q holding 1 (.ic on S;
+    with the clock high the master holds 1 too, .ic on M), the clock at
+    `clock` and D high as DC sources."""
+    (r,) = _clears(cell)
+    clk, d = cell.ff["clocked_on"], cell.ff["next_state"]
+    conns = {r: "in", clk: clk.lower(), d: d.lower(), _q_pin(cell): "out"}
+    ic = [f".ic v(x{name}.s)=0"] + ([f".ic v(x{name}.m)={corner.voltage}"] if clock else [])
+    return (Instance(name, load, not cell.ff["clear"].startswith("!")), conns,
+            {clk.lower(): corner.voltage * clock, d.lower(): corner.voltage}, ic, (1, 0))
 
 
 def _clears(cell: Cell, vdd: float = None) -> dict:
@@ -320,19 +338,12 @@ def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: N
     if not clears:
         raise ReferenceDeckError(f"{cell_name} has no clear pin")
     (r,) = clears
-    active_low = cell.ff["clear"].startswith("!")
-    clk, d = cell.ff["clocked_on"], cell.ff["next_state"]
-    q = next(p for p in cell.outputs if cell.pin(p).function == cell.ff["iq"])
     out = []
     for slew, loads in _group(points).items():
-        insts = []
-        for k, load in enumerate(loads):
-            inst = Instance(f"i{k}", load, not active_low)
-            conns = {r: "in", clk: clk.lower(), d: d.lower(), q: "out"}
-            ic = [f".ic v(x{inst.name}.s)=0"] + ([f".ic v(x{inst.name}.m)={corner.voltage}"] if clock else [])
-            insts.append((inst, conns, {clk.lower(): corner.voltage * clock, d.lower(): corner.voltage}, ic, (1, 0)))
-        high = f" {clk} high" if clock else ""
-        title = f"ref {cell_name} {r}->{q}{high} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
+        insts = [_clear_instance(corner, cell, f"i{k}", load, clock) for k, load in enumerate(loads)]
+        high = f" {cell.clock_pin} high" if clock else ""
+        title = (f"ref {cell_name} {r}->{_q_pin(cell)}{high} slew {slew:g} "
+                 f"loads {','.join(f'{x:g}' for x in loads)}")
         text, _ = _build(corner, models, cell, title, slew, insts, numerics)
         out.append(RefDeck(_deck(title, text, len(insts)), slew,
                            tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
@@ -357,6 +368,36 @@ def mc_arc_deck(corner: Corner, models: str, cell_name: str, pin: str, output: s
         insts.append((Instance(f"i{k}", float(load), rising), conns, {p.lower(): corner.voltage * v for p, v in state},
                       [], (lo, hi) if rising else (hi, lo)))
     title = f"ref MC {arc} slew {slew:g} load {load:g} x{copies} models {Path(models).name}"
+    text, _ = _build(corner, models, cell, title, float(slew), insts, numerics,
+                     unroll_multipliers(render_netlist(cell)))
+    return RefDeck(_deck(title, text, len(insts)), float(slew), tuple(i[0] for i in insts),
+                   tuple(i[4] for i in insts))
+
+
+def mc_seq_deck(corner: Corner, models: str, cell_name: str, group: str, slew: float, load: float, copies: int,
+                numerics: Numerics = CHECK) -> RefDeck:
+    """A Monte Carlo sample of a sequential cell's edge arc at one point, the
+    check of its LVF tables (as mc_arc_deck): `group` "clkq" (the clock's --
+    a latch's enable's -- rising edge: `copies` instances per Q edge, as
+    clkq_decks), "clear" or "clear_high" (the clear asserting with the clock
+    low or high: `copies` instances, as clear_decks); every instance its own
+    sources and mismatch draw, multipliers written out."""
+    from ..characterise.lvf import unroll_multipliers
+    cell = get_cell(cell_name)
+    if group == "clkq":
+        if not cell.is_sequential:
+            raise ReferenceDeckError(f"{cell_name} is not sequential")
+        insts = [_clkq_instance(corner, cell, f"i{k}", float(load), 1 if k < copies else 0) for k in range(2 * copies)]
+        arc = f"{cell.clock_pin}->{_q_pin(cell)}"
+    elif group in ("clear", "clear_high"):
+        if not _clears(cell):
+            raise ReferenceDeckError(f"{cell_name} has no clear pin")
+        clock = int(group == "clear_high")
+        insts = [_clear_instance(corner, cell, f"i{k}", float(load), clock) for k in range(copies)]
+        arc = f"{next(iter(_clears(cell)))}->{_q_pin(cell)}{' ' + cell.clock_pin + ' high' if clock else ''}"
+    else:
+        raise ReferenceDeckError(f"{cell_name}: no Monte Carlo deck for group {group!r} (clkq, clear, clear_high)")
+    title = f"ref MC {cell_name} {arc} slew {slew:g} load {load:g} x{copies} models {Path(models).name}"
     text, _ = _build(corner, models, cell, title, float(slew), insts, numerics,
                      unroll_multipliers(render_netlist(cell)))
     return RefDeck(_deck(title, text, len(insts)), float(slew), tuple(i[0] for i in insts),

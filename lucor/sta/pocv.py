@@ -211,6 +211,14 @@ def sta_ring(env, ring, libs, workdir: Path, mode: str) -> tuple:
     return dict(lap_rise=rise, lap_fall=fall, period=arrival(mode, period)), out
 
 
+def ring_stage_sigmas(out: str) -> dict:
+    """{("rise" | "fall" lap, instance): the stage's sigma (library time
+    units)} from pocv_ring.tcl's normal-mode reports (report_checks
+    -fields variation along each lap)."""
+    return {(lap, st["pin"].split("/")[0]): st["sigma"] for lap in ("rise", "fall")
+            for st in parse_stage_variation(out, lap)}
+
+
 def sta_realpaths(env, libs, netlist, work: Path, paths, mode: str, spef: bool = True) -> dict:
     """{pid: Arrival} of real-logic paths (lucor.correlate.realpaths
     TimedPath, max delay) in design `netlist` (its Verilog and SPEF in

@@ -11,4 +11,10 @@ foreach q $quantiles {
   set lap_f [[find_timing_paths -unconstrained -fall_from [get_ports loop_in] -to [get_ports loop_out]] data_arrival_time]
   puts "LUCOR_LAP $q $lap_r $lap_f"
 }
+# each lap's stages with their variation (the sigma of every arc, as read)
+foreach {edge from_opt} {rise -rise_from fall -fall_from} {
+  puts "LUCOR_REPORT $edge"
+  report_checks -unconstrained $from_opt [get_ports loop_in] -to [get_ports loop_out] -digits 6 -fields {slew variation}
+  puts "LUCOR_END $edge"
+}
 puts "LUCOR_DONE"
