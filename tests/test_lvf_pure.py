@@ -236,3 +236,50 @@ def test_lvf_check_design_selection():
     assert lvfcheck.select(None)[0] == lvfcheck.PIPES
     with pytest.raises(ValueError, match="ring7"):
         lvfcheck.select(["ring7"])
+
+
+CONSTRAINT_SIGMA_NS = 0.05       # an invented setup sigma, large enough to see (the SYNTHETIC library)
+
+
+@pytest.mark.parametrize("mode", ["normal", "skew_normal"])
+def test_opensta_reads_constraint_sigma_only_under_its_misspelt_name(tmp_path, mode):
+    """What OpenSTA 3.1 does with setup sigma (measured here on the SYNTHETIC
+    library's flip-flop, an invented 0.05 ns in its setup_rising group):
+    under the Liberty names `ocv_sigma_rise/fall_constraint` it says nothing
+    and uses nothing (the library setup time at quantile 3 is the one without
+    them); under the names its reader looks up, `ocv_sigma_rise/fall_
+    constraiint` (sic: liberty/LibertyReader.cc), the setup requirement grows
+    by 3 sigma at `sta_pocv_quantile` 3 (in normal mode; skew_normal mode
+    reads no ocv_sigma_* group at all)."""
+    import re
+    import subprocess
+    anchor = "        timing_type : setup_rising;\n"
+    src = SYNTH.read_text()
+    assert src.count(anchor) == 1
+
+    def setup_time(names) -> tuple:
+        groups = "".join(f"        {n} (vio_3_3_1) {{\n          sigma_type : early_and_late;\n"
+                         f'          index_1 ("0.01, 0.122475, 1.5");\n          index_2 ("0.01, 0.122475, 1.5");\n'
+                         f'          values ("{", ".join([str(CONSTRAINT_SIGMA_NS)] * 3)}", '
+                         f'"{", ".join([str(CONSTRAINT_SIGMA_NS)] * 3)}", "{", ".join([str(CONSTRAINT_SIGMA_NS)] * 3)}");\n'
+                         "        }\n" for n in names)
+        lib = tmp_path / f"lib{len(names)}{names[0][-5:] if names else ''}.lib"
+        lib.write_text(src.replace(anchor, anchor + groups))
+        tcl = tmp_path / "t.tcl"
+        tcl.write_text(f"sta::set_pocv_mode {mode}\nread_liberty {lib}\nread_verilog {ROOT / 'tests/cases/pipe2.v'}\n"
+                       "link_design pipe2\ncreate_clock -name clk -period 2 [get_ports clk]\n"
+                       "set_input_transition 0.1 [all_inputs]\nreport_checks -path_delay max -digits 6\n")
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                           timeout=120)
+        assert p.returncode == 0, p.stderr
+        printed = p.stdout + p.stderr
+        return float(re.search(r"^\s*([-0-9.]+)\s+[-0-9.]+\s+library setup time", printed, re.M).group(1)), \
+            "Warning" in printed
+    none, w0 = setup_time(())
+    std, w1 = setup_time(("ocv_sigma_rise_constraint", "ocv_sigma_fall_constraint"))
+    sic, w2 = setup_time(("ocv_sigma_rise_constraiint", "ocv_sigma_fall_constraiint"))
+    print(f"{mode}: library setup time {none} ns without, {std} with the Liberty names, {sic} with the misspelt ones")
+    assert not (w0 or w1 or w2)
+    assert std == none
+    # OpenSTA prints the setup time as the required time's offset (negative: later required)
+    assert sic == pytest.approx(none - (3 * CONSTRAINT_SIGMA_NS if mode == "normal" else 0.0), abs=1e-6)
