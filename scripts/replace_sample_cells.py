@@ -40,7 +40,9 @@ def cells_of(text: str) -> dict:
 
 
 def header_of(text: str) -> str:
-    return text[: CELL.search(text).start()]
+    """The library's text before its first cell, the library's name left
+    out (each per-cell file names its own; the merge names the result)."""
+    return re.sub(r"^library \([^)]*\)", "library ()", text[: CELL.search(text).start()], flags=re.M)
 
 
 def main(argv=None):

@@ -214,8 +214,19 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
         options=env.numerics.options(), temp=fmt(corner.temperature), subckt=subckt, vdd=fmt(corner.voltage),
         side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage, job.master_ic), points="\n".join(blocks))
     keys = [f"p{i}e{e}n{j}" for i in range(len(job.points)) for e in job.edges for j in range(n)]
-    return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys),
+    return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys), timeout=LVF_TIMEOUT_S,
                 labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(job.points)))
+
+
+# Wall-clock limit of one LVF deck (the runner's default, 900 s, is for decks
+# of one copy).  A 50-copy deck of a sequential cell at 16 points is ~7-10 min
+# of ngspice analysis on a quiet host (dfxtp CLK->Q: 934 s for its two decks
+# and their nominal copies; NAND2 x4's, 16 devices a copy written out, ~13
+# min); on this host shared 4x over, the latch's GATE->Q and D->Q decks ran
+# past 900 s of wall with 650 of their 800 and 1400 of their 1600
+# measurements done and were killed (measured 2026-12-17).  Not part of a
+# deck's cache key.
+LVF_TIMEOUT_S = 4 * 3600.0
 
 
 # The output window of an edge's first run, from the nominal edge: its 50 %

@@ -14,11 +14,13 @@ from ..characterise.lvf import FF_PLAN, LVF_PLAN, QUANTITIES, sigma_interval, sk
 # SEEDS decks (fresh seeds): COPIES x SEEDS samples per point and quantity.
 CHECK_ARCS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"), ("lucor_inv_4", "A"),
               ("lucor_aoi21_1", "B1"))
+CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
 # The sequential cells' edge groups (lvf.flipflop_jobs) checked the same way
 # (lucor/reference/deck.py mc_seq_deck): the latch's GATE->Q and the reset
-# flip-flop's clear with the clock high.
+# flip-flop's clear with the clock high.  A reference deck of 25 latch
+# copies per Q edge (or 25 reset flip-flops) at the family's fixed 0.499 ps
+# step is ~100 s of ngspice (measured: 86..108 s at the centre point).
 CHECK_GROUPS = (("lucor_dlxtp_1", "clkq"), ("lucor_dfrtp_1", "clear_high"))
-CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
 CHECK_COPIES, CHECK_SEEDS = 25, 4
 STUDY_ARCS = (("lucor_inv_1", "A"), ("lucor_nor2_1", "A"))
 
@@ -122,7 +124,8 @@ def write_report(path: Path, corners: list):
         "decks write every m = k device out as k instances (k fingers, k draws): INV x4's sigma is then about half of "
         "INV x1's (measured ratio in the test).",
         f"* **Plan**: combinational arcs: the grid points at rows x columns {p.rows} x {p.cols} (16 of 49), "
-        f"{p.seeds} decks x {p.copies} copies = {p.samples} samples per point; CLK->Q and the clear arc: the same "
+        f"{p.seeds} decks x {p.copies} copies = {p.samples} samples per point; CLK->Q (the latch's GATE->Q, its "
+        f"enable opening) and the clear arc (with the clock low and, in its own decks, high): the same "
         f"points, {f.samples} samples. Sigma's own 95 % interval (chi-square): x{lo:.3f}..x{hi:.3f} at {p.samples} "
         f"samples, x{flo:.3f}..x{fhi:.3f} at {f.samples}; skewness' standard error {skewness_se(p.samples):.2f} "
         f"({skewness_se(f.samples):.2f}).",
@@ -146,7 +149,9 @@ def write_report(path: Path, corners: list):
         "192 ratios of sigma, 95 % of them in 0.79..1.30, the F band 0.75..1.33).",
         "* **Step rule** (characterisation numerics): the ramp rule across the input ramp (breakpoints), the edge rule "
         "(20-80 time / 30, x0.8) across the window holding every copy's output edge, the coarser of the two elsewhere; "
-        "the transient ends 2 delays + 6 20-80 times past the ramp. Against the nominal decks' rule (ramp rule "
+        "the transient ends 2 delays + 6 20-80 times past the ramp; a latch's opening enable ramp at the nominal "
+        "decks' finer latch rule (sequential.LATCH_RAMP_SPAN: the latch switches inside the ramp) over the whole "
+        "ramp, as mismatch moves where each copy opens. Against the nominal decks' rule (ramp rule "
         "everywhere) on INV x1's 49 points x 50 copies, the same copies: delays move by at most 0.012 %, transitions "
         "by 0.19 ps, sigma by at most 0.12 %. The nominal copy reproduces the nominal tables within 0.08 %.",
         "",

@@ -752,6 +752,32 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
   9.45..11.56 ps, ring periods 2.63 / 4.41 / 5.46 ps (5/11/21 stages); sample means 0.08..0.50 %
   above nominal; skewness -0.29..+0.38, its interval excluding 0 only for ring21 (+0.38 [0.15,
   0.60]). The whole truth: 5283 decks, 9074 s of ngspice.
+- **Where a ring period's sigma comes from** (measured; `make lvf-check LVF_DESIGNS="ring5 ring11
+  ring21" LVF_REPORT=reports/lvf-rings.md`, ~4200 s of ngspice: `--designs` picks pipeN, ringN and
+  real designs, the full truth is ~9000 s). Every ring sample's deck also times each node's two
+  crossings in its first timed period (`ring.stage_measures`; the period is the same value to the
+  last digit: ring11 4.413 ps again), so each sample gives its 2 x stages stage delays, and their
+  covariance splits the period's variance (`mcpaths.ring_breakdown`). ring5 / ring11 / ring21, ps:
+  the stages' own variances summed (what OpenSTA's model does) 2.60 / 3.87 / 5.21; with the
+  covariance of consecutive stages and of a stage's two delays 2.80 / 4.25 / 5.70 (consecutive
+  stages correlate +0.16 median, a stage's two delays -0.01, OpenSTA's two laps -0.03..-0.14, so the
+  laps' quadrature is right and `pocv.sta_ring` keeps it); every other pair -- stages with no device
+  or edge in common, whose true covariance is 0 -- adds -0.93 / +1.39 / -2.68 ps^2, the sampling
+  error of these 200 samples: it takes ring11's sigma from 4.25 to 4.41 (+3.8 %) and ring5's and
+  ring21's down (-6.1 %, -4.2 %). Against the coupled truth OpenSTA (2.55 / 3.63 / 4.92) is -9.0 /
+  -14.7 / -13.6 %: ring11's -17.8 % is -6.2 % (each stage's sigma in the ring above the tables:
+  inverter falling 1.05-1.07 in the ring, 0.966 in the tables; rising 0.44-0.45 vs 0.419; the
+  NAND 1.17 / 0.43 vs 1.197 / 0.48), -9.1 % (the consecutive stages' covariance) and -3.6 %
+  (sampling). On an ideal ramp of the ring's own transitions into INV x1's input capacitance (a
+  fresh reference Monte Carlo, 200 samples per edge) the inverter's fall sigma is RAMP_FALL and its
+  rise RAMP_RISE: the table's 0.966 / 0.419 are within their own 50-sample interval of it, and
+  the ring's stages spread more than the cell alone -- a stage's mismatch moves its output edge,
+  and with it the next stage's delay, and a stage's input capacitance loads the stage before.
+  OpenSTA 3.1 carries neither: its stages are independent and it does not propagate transition
+  variation (measured: every `ocv_sigma_*_transition` and `ocv_std_dev_*_transition` table of the
+  sample library zeroed -- 138 tables -- moves no ring's mean or sigma, in either mode). The
+  cause is OpenSTA's model, not the tables, the pocv reading or the laps' combination; the row
+  stays, with these figures (ring5 and ring21 pass the mark only by their samples' luck).
   CI (`tests/test_lvf.py`, slow; 64 decks, 26 s of ngspice on a fresh cache): pipe2 at 20 seeds
   and the independence deck (reproducible seed, new draws per seed, independent devices);
   `tests/test_lvf_pure.py`: golden parses of saved statistical-mode output, the readings, the
@@ -759,8 +785,8 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
 
 ## Variation tables (LVF: `lucor/characterise/lvf.py`, `make lvf`, reports/lvf-tables.md)
 
-`make lib` writes every timing arc (combinational arcs, CLK->Q, the clear arc) with its
-variation: `ocv_sigma_cell_rise/fall` and `ocv_sigma_rise/fall_transition` (`sigma_type :
+`make lib` writes every timing arc (combinational arcs, CLK->Q, the latch's GATE->Q, the clear
+arc with the clock low and with it high) with its variation: `ocv_sigma_cell_rise/fall` and `ocv_sigma_rise/fall_transition` (`sigma_type :
 early_and_late`; OpenSTA `sta::set_pocv_mode normal`) and `ocv_std_dev_*`, `ocv_mean_shift_*`,
 `ocv_skewness_*` (`skew_normal`), on the arc's own 7x7 template and index (`lucor lib --no-lvf`
 leaves them out; the tests' session libraries are written without them). `make lvf` runs
@@ -826,13 +852,36 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
   devices written out: ~13 min per deck). A warm `make lib` simulates nothing (92 decks cached, 5 s).
-- **Run so far** (reports/lvf-tables.md): tt, every timing arc (31 combinational, CLK->Q of both
-  flip-flops, the clear arc). ss and ff were not run (time): `make lvf` (or `make lib CORNER=...`)
-  does them.
+- **The sequential cells' edge groups** (`lvf.flipflop_jobs`): CLK->Q of both flip-flops, the
+  latch's GATE->Q (its enable opening on copies holding !D, `.ic` on S, as the nominal decks;
+  the enable's ramp at the nominal decks' finer latch rule, `LATCH_RAMP_SPAN`, over the whole
+  ramp, since mismatch moves where each copy opens: `lvf.ramp_window`), and the clear arc at
+  each clock level in its own decks (the clock high: `.ic` on the master node M too), each
+  with the plan, seeds and step rule of every arc. The nominal copy reproduces the nominal
+  tables at the plan's corner points within NOMCOPY (`tests/test_lvf_tables.py`). Check against
+  the reference family's fresh Monte Carlo (`mc_seq_deck`: clkq_decks' and clear_decks'
+  instances, one per sample, multipliers written out; seeds 20280101..2, 50 samples per Q edge
+  at the grid's centre, held out): SEQCHECK. Cost SEQCOST.
+  A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on this host
+  shared 4x over (the latch's, killed at 650 of 800 measurements): LVF decks have
+  `LVF_TIMEOUT_S` = 4 h, not part of their cache key.
+- **Run so far** (reports/lvf-tables.md; the two groups above: reports/lvf-tables-seq.md, `python3 -m
+  lucor.cli lvf --corners tt_025C_1v80 --only-at tt_025C_1v80:lucor_dlxtp_1,lucor_dfrtp_1 --report
+  reports/lvf-tables-seq.md`): tt, every timing arc (31 combinational, CLK->Q of both flip-flops, the
+  latch's GATE->Q, the clear arc at both clock levels). The committed sample carries them: the
+  latch's and the reset flip-flop's files of this run put into it by `scripts/replace_sample_cells.py`
+  (the other cells cut out of the sample as they were, everything through the merge's checks).
+  ss and ff were not run (time): `make lvf` (or `make lib CORNER=...`) does them.
 - **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
-  own search (~11 decks of the flip-flop per sample and point). OpenSTA 3.1 would not read them
-  either: its reader looks them up as `ocv_sigma_rise_constraiint` (sic; liberty/LibertyReader.cc),
-  so standard-named constraint tables are silently ignored.
+  own search (~11 decks of the flip-flop per sample and point; the planned way, one deck of many
+  independently mismatched copies per search step, each at its own offset, was not built for
+  time). What OpenSTA 3.1 would do with them, measured (`tests/test_lvf_pure.py`, an invented
+  0.05 ns sigma in the SYNTHETIC library's setup_rising group): under the Liberty names
+  `ocv_sigma_rise/fall_constraint` it says nothing and uses nothing (the library setup time at
+  quantile 3 stays -0.018437 ns, both modes); under the names its reader looks up,
+  `ocv_sigma_rise/fall_constraiint` (sic; the binary's string `ocv_sigma_{}_constraiint`), it
+  adds 3 sigma at `sta_pocv_quantile` 3 in normal mode (-0.168437 ns) and nothing in
+  skew_normal.
 
 ## Extracted cells (`lucor/extract/`, `lucor/correlate/extracted.py`)
 
