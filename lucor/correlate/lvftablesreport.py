@@ -17,10 +17,10 @@ CHECK_ARCS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"
 CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
 # The sequential cells' edge groups (lvf.flipflop_jobs) checked the same way
 # (lucor/reference/deck.py mc_seq_deck): the latch's GATE->Q and the reset
-# flip-flop's clear with the clock high.  A reference deck of 25 latch
+# flip-flop's clear at either clock level.  A reference deck of 25 latch
 # copies per Q edge (or 25 reset flip-flops) at the family's fixed 0.499 ps
-# step is ~100 s of ngspice (measured: 86..108 s at the centre point).
-CHECK_GROUPS = (("lucor_dlxtp_1", "clkq"), ("lucor_dfrtp_1", "clear_high"))
+# step is ~100 s of ngspice (measured: 51..108 s).
+CHECK_GROUPS = (("lucor_dlxtp_1", "clkq"), ("lucor_dfrtp_1", "clear"), ("lucor_dfrtp_1", "clear_high"))
 CHECK_COPIES, CHECK_SEEDS = 25, 4
 STUDY_ARCS = (("lucor_inv_1", "A"), ("lucor_nor2_1", "A"))
 
