@@ -283,3 +283,23 @@ def test_opensta_reads_constraint_sigma_only_under_its_misspelt_name(tmp_path, m
     assert std == none
     # OpenSTA prints the setup time as the required time's offset (negative: later required)
     assert sic == pytest.approx(none - (3 * CONSTRAINT_SIGMA_NS if mode == "normal" else 0.0), abs=1e-6)
+
+
+def test_every_timing_arc_of_the_sample_carries_its_variation():
+    """The committed tt sample: every timing group with a delay table (every
+    combinational arc, CLK->Q, the latch's GATE->Q, the clear arc at both
+    clock levels) carries ocv_sigma_* and ocv_std_dev_* / ocv_mean_shift_* /
+    ocv_skewness_* of each of its NLDM tables."""
+    import re
+    text = (ROOT / "samples" / "lucor_tt_025C_1v80.lib").read_text()
+    groups = re.findall(r"^      timing \(\) \{\n(.*?)^      \}", text, re.S | re.M)
+    timed = [g for g in groups if re.search(r"^        cell_(rise|fall) \(", g, re.M)]
+    assert len(timed) >= 30, len(timed)
+    missing = []
+    for g in timed:
+        what = re.search(r'related_pin : "(\w+)"', g).group(1), re.search(r"timing_type : (\w+)", g).group(1)
+        for kind in re.findall(r"^        ((?:cell|rise|fall)_(?:rise|fall|transition)) \(", g, re.M):
+            for moment in ("ocv_sigma", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"):
+                if f"        {moment}_{kind} (" not in g:
+                    missing.append((what, f"{moment}_{kind}"))
+    assert not missing, missing[:5]

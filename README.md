@@ -346,7 +346,8 @@ plain `$_DFF_P_` still onto dfxtp.
   level, `when : "!CLK"` / `sdf_cond : "~CLK"` (the clock-low tables) and `when : "CLK"` /
   `sdf_cond : "CLK"` (`lucor/liberty/cells.py clear_states`: two groups only where the levels
   differ beyond the tolerance at some grid point). OpenSTA with no condition set times the worst of
-  them (the clock-low, slower one for max paths; the faster for min). Both are checked off-grid
+  them (the clock-low, slower one for max paths; the faster for min). Each carries its own
+  variation (LVF) at tt, from its own Monte Carlo decks ("Variation tables" below). Both are checked off-grid
   against the reference family (`clear_decks`, the clock at either level), 10 points each: clock low
   delay worst 0.79 % (median 0.22 %), transition 1.69 % (0.95 %); clock high 2.41 % (0.75 %) and 2.81 %
   (0.50 %) (bound 5 %); and on-grid (characterisation vs the reference at the CI sample's 6 grid
@@ -419,7 +420,8 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   output-edge step rule applied across the enable's ramp as well (`LATCH_RAMP_SPAN`: the latch opens
   inside a slow ramp; without it step/4 moved GATE->Q `cell_fall` by +0.53 % and Gear by -1.16 % at
   ff, 1.5 ns, and Gear by -0.25 % at tt; with it <= 0.14 % at tt and ff). Both 7x7 over the load grid
-  from the C_max rule over both arcs (C_max 183.8 fF at tt).
+  from the C_max rule over both arcs (C_max 183.8 fF at tt). Both carry their variation (LVF) at tt,
+  GATE->Q since this change ("Variation tables" below).
 - **Setup / hold** (`setup_falling` / `hold_falling`, related_pin GATE, `vio_3_3_1` as the
   flip-flops'), against the closing edge: T_D-C = t(GATE 50 %, falling) - t(D 50 %), the flip-flops'
   edge decks with the enable high from the start, closing, and opening again for the recovery edge.
@@ -769,9 +771,9 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
   inverter falling 1.05-1.07 in the ring, 0.966 in the tables; rising 0.44-0.45 vs 0.419; the
   NAND 1.17 / 0.43 vs 1.197 / 0.48), -9.1 % (the consecutive stages' covariance) and -3.6 %
   (sampling). On an ideal ramp of the ring's own transitions into INV x1's input capacitance (a
-  fresh reference Monte Carlo, 200 samples per edge) the inverter's fall sigma is RAMP_FALL and its
-  rise RAMP_RISE: the table's 0.966 / 0.419 are within their own 50-sample interval of it, and
-  the ring's stages spread more than the cell alone -- a stage's mismatch moves its output edge,
+  fresh reference Monte Carlo, 200 samples per edge) the inverter's fall sigma is 0.800 [0.729,
+  0.888] ps and its rise 0.405 [0.368, 0.449] ps: the table's 0.966 / 0.419 lie within their own
+  50-sample interval (x0.835..x1.245) of it, and the ring's stages spread more than the cell alone -- a stage's mismatch moves its output edge,
   and with it the next stage's delay, and a stage's input capacitance loads the stage before.
   OpenSTA 3.1 carries neither: its stages are independent and it does not propagate transition
   variation (measured: every `ocv_sigma_*_transition` and `ocv_std_dev_*_transition` table of the
@@ -858,10 +860,21 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   ramp, since mismatch moves where each copy opens: `lvf.ramp_window`), and the clear arc at
   each clock level in its own decks (the clock high: `.ic` on the master node M too), each
   with the plan, seeds and step rule of every arc. The nominal copy reproduces the nominal
-  tables at the plan's corner points within NOMCOPY (`tests/test_lvf_tables.py`). Check against
+  tables at the plan's corner points within 0.112 % (latch) and 0.013 % (clear, clock high) of the
+  value (budget 0.2 %; `tests/test_lvf_tables.py`, 5 s of ngspice in CI). Check against
   the reference family's fresh Monte Carlo (`mc_seq_deck`: clkq_decks' and clear_decks'
-  instances, one per sample, multipliers written out; seeds 20280101..2, 50 samples per Q edge
-  at the grid's centre, held out): SEQCHECK. Cost SEQCOST.
+  instances, one per sample, multipliers written out; seeds 20280101..4, 100 samples per Q edge
+  at the held-out points (1, 1), (3, 3), (5, 5); reports/lvf-tables-seq.md): the latch's GATE->Q
+  12 of 12 table sigmas inside the fresh Monte Carlo's 95 % interval (ratios 0.89..1.08, mean
+  shifts alike). The clear arc is not: with the clock high 5 of its 6 sigmas lie below the F band
+  (ratios 0.65..0.82), and the clock-low clear's tables (the previous session's, checked here for
+  the first time, `lvftables.run_check(..., "clear", ...)`) alike (0.65, 0.78, 0.76, 0.65, 0.66,
+  1.02); the tables' mean shift is +0.3..+2.9 ps where the fresh Monte Carlo's is 0 +- 0.3 ps
+  (a row of tests/unmet.toml: measured, not explained; not a device drawing once per deck -- nfet
+  and pfet of w 0.42..1.0 each draw their own in one deck, measured on 6 copies x 2 seeds -- and
+  the nominal copy reproduces the nominal tables). Cost (as recorded, the host shared):
+  GATE->Q 2159 s, clear with the clock high 844 s of ngspice; the two cells' variation x3.14 their
+  nominal characterisation; the check's 24 reference decks 51..108 s each.
   A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on this host
   shared 4x over (the latch's, killed at 650 of 800 measurements): LVF decks have
   `LVF_TIMEOUT_S` = 4 h, not part of their cache key.
