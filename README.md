@@ -854,6 +854,8 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
   devices written out: ~13 min per deck). A warm `make lib` simulates nothing (92 decks cached, 5 s).
+  The two groups added since (the latch's GATE->Q, the clear with the clock high): 2159 s and 844 s
+  more as recorded (on a host shared 4x over, where recorded analysis times run high).
 - **The sequential cells' edge groups** (`lvf.flipflop_jobs`): CLK->Q of both flip-flops, the
   latch's GATE->Q (its enable opening on copies holding !D, `.ic` on S, as the nominal decks;
   the enable's ramp at the nominal decks' finer latch rule, `LATCH_RAMP_SPAN`, over the whole
@@ -870,9 +872,13 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   (ratios 0.65..0.82), and the clock-low clear's tables (the previous session's, checked here for
   the first time, `lvftables.run_check(..., "clear", ...)`) alike (0.65, 0.78, 0.76, 0.65, 0.66,
   1.02); the tables' mean shift is +0.3..+2.9 ps where the fresh Monte Carlo's is 0 +- 0.3 ps
-  (a row of tests/unmet.toml: measured, not explained; not a device drawing once per deck -- nfet
-  and pfet of w 0.42..1.0 each draw their own in one deck, measured on 6 copies x 2 seeds -- and
-  the nominal copy reproduces the nominal tables). Cost (as recorded, the host shared):
+  (a row of tests/unmet.toml). Measured why: the plan's sampling. The table's 50 copies (one
+  seed, the same copies at every point and both clock levels) simulated at the check points
+  themselves spread 2.77 / 3.71 / 14.02 ps (clock low) and 1.88 / 3.25 / 12.65 ps (high); a second
+  seed's 50 copies in the same LVF decks 3.43 / 4.66 / 17.22 and 2.40 / 4.12 / 15.16 ps (x1.20..1.28),
+  inside the F band of the fresh reference Monte Carlo (0.85..0.91). Not a device drawing once per
+  deck (nfet and pfet of w 0.42..1.0 each draw their own in one deck, 6 copies x 2 seeds), not the
+  interpolation, not the nominal copy (0.013 %). 100 copies (x0.878..x1.161) would narrow it. Cost (as recorded, the host shared):
   GATE->Q 2159 s, clear with the clock high 844 s of ngspice; the two cells' variation x3.14 their
   nominal characterisation; the check's 24 reference decks 51..108 s each.
   A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on this host
