@@ -880,7 +880,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   deck (nfet and pfet of w 0.42..1.0 each draw their own in one deck, 6 copies x 2 seeds), not the
   interpolation, not the nominal copy (0.013 %). 100 copies (x0.878..x1.161) would narrow it. Cost (as recorded, the host shared):
   GATE->Q 2159 s, clear with the clock high 844 s of ngspice; the two cells' variation x3.14 their
-  nominal characterisation; the check's 24 reference decks 51..108 s each.
+  nominal characterisation; the check's 36 reference decks (12 per group) ~50..110 s each.
   A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on this host
   shared 4x over (the latch's, killed at 650 of 800 measurements): LVF decks have
   `LVF_TIMEOUT_S` = 4 h, not part of their cache key.
