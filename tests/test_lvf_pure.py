@@ -189,3 +189,117 @@ def test_lumped_nets_sum_the_stage_variances(tmp_path):
         assert a.mean == pytest.approx(spef[edge].mean, rel=0.005), edge
     with pytest.raises(pocv.PocvError, match="C_UNIT"):
         pocv.spef_loads("*D_NET a 1\n", env.c)
+
+
+def test_coupled_pairs_follow_the_edges_round_the_ring():
+    """The pairs of stage delays (wave 1's n, then wave 2's) that share an
+    edge or a stage: 2n consecutive pairs round the loop in time order and n
+    same-stage pairs."""
+    from lucor.correlate.mcpaths import coupled_pairs
+    p = coupled_pairs(5)
+    assert len(p) == 15 and len(set(p)) == 15
+    # wave 1: stages 1..4, then the NAND (r0 falls), then wave 2's stage 1; wave 2's NAND, then wave 1's stage 1
+    for a, b in ((1, 2), (3, 4), (0, 4), (0, 6), (5, 9), (1, 5), (2, 7)):
+        assert (a, b) in p
+    assert (1, 3) not in p and (0, 2) not in p
+
+
+def test_ring_breakdown_splits_the_period_variance():
+    """On synthetic stage delays where only consecutive edges correlate (each
+    delay carries 0.3 of the one before it round the loop): the period's
+    variance is the stages' own + the coupled pairs' + the rest exactly, the
+    rest is near zero, the laps add up to the period and the consecutive
+    correlation is read back."""
+    from lucor.correlate.mcpaths import RingStages, ring_breakdown
+    n, m = 5, 40000
+    rng = np.random.default_rng(11)
+    e = rng.normal(size=(m, 2 * n))
+    order = [w * n + k for w in (0, 1) for k in list(range(1, n)) + [0]]
+    x = np.empty_like(e)
+    for i, k in enumerate(order):
+        x[:, k] = 20 + e[:, k] + 0.3 * e[:, order[i - 1]]
+    st = RingStages("ringx", tuple(range(m)), x[:, :n], x[:, n:])
+    b = ring_breakdown(st)
+    assert np.allclose(st.lap_rise + st.lap_fall, st.period)
+    assert b["var_own"] + b["var_coupled"] + b["var_rest"] == pytest.approx(b["sigma_period"] ** 2)
+    assert abs(b["var_rest"]) < 0.03 * b["sigma_period"] ** 2
+    assert b["corr_next_median"] == pytest.approx(0.3 / np.sqrt(1.09), abs=0.02)
+    assert abs(b["corr_same_median"]) < 0.02
+    # the truth: 2n stages of variance 1.09, 2n consecutive covariances of 0.3
+    assert b["sigma_physical"] ** 2 == pytest.approx(2 * n * 1.09 + 2 * 2 * n * 0.3, rel=0.03)
+
+
+def test_lvf_check_design_selection():
+    from lucor.correlate import lvfcheck
+    ns, rings, real = lvfcheck.select(["ring11", "pipe3", "fsm"])
+    assert ns == (3,) and [r.name for r in rings] == ["ring11"] and real == ("fsm",)
+    assert lvfcheck.select(None)[0] == lvfcheck.PIPES
+    with pytest.raises(ValueError, match="ring7"):
+        lvfcheck.select(["ring7"])
+
+
+CONSTRAINT_SIGMA_NS = 0.05       # an invented setup sigma, large enough to see (the SYNTHETIC library)
+
+
+@pytest.mark.parametrize("mode", ["normal", "skew_normal"])
+def test_opensta_reads_constraint_sigma_only_under_its_misspelt_name(tmp_path, mode):
+    """What OpenSTA 3.1 does with setup sigma (measured here on the SYNTHETIC
+    library's flip-flop, an invented 0.05 ns in its setup_rising group):
+    under the Liberty names `ocv_sigma_rise/fall_constraint` it says nothing
+    and uses nothing (the library setup time at quantile 3 is the one without
+    them); under the names its reader looks up, `ocv_sigma_rise/fall_
+    constraiint` (sic: liberty/LibertyReader.cc), the setup requirement grows
+    by 3 sigma at `sta_pocv_quantile` 3 (in normal mode; skew_normal mode
+    reads no ocv_sigma_* group at all)."""
+    import re
+    import subprocess
+    anchor = "        timing_type : setup_rising;\n"
+    src = SYNTH.read_text()
+    assert src.count(anchor) == 1
+
+    def setup_time(names) -> tuple:
+        groups = "".join(f"        {n} (vio_3_3_1) {{\n          sigma_type : early_and_late;\n"
+                         f'          index_1 ("0.01, 0.122475, 1.5");\n          index_2 ("0.01, 0.122475, 1.5");\n'
+                         f'          values ("{", ".join([str(CONSTRAINT_SIGMA_NS)] * 3)}", '
+                         f'"{", ".join([str(CONSTRAINT_SIGMA_NS)] * 3)}", "{", ".join([str(CONSTRAINT_SIGMA_NS)] * 3)}");\n'
+                         "        }\n" for n in names)
+        lib = tmp_path / f"lib{len(names)}{names[0][-5:] if names else ''}.lib"
+        lib.write_text(src.replace(anchor, anchor + groups))
+        tcl = tmp_path / "t.tcl"
+        tcl.write_text(f"sta::set_pocv_mode {mode}\nread_liberty {lib}\nread_verilog {ROOT / 'tests/cases/pipe2.v'}\n"
+                       "link_design pipe2\ncreate_clock -name clk -period 2 [get_ports clk]\n"
+                       "set_input_transition 0.1 [all_inputs]\nreport_checks -path_delay max -digits 6\n")
+        p = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                           timeout=120)
+        assert p.returncode == 0, p.stderr
+        printed = p.stdout + p.stderr
+        return float(re.search(r"^\s*([-0-9.]+)\s+[-0-9.]+\s+library setup time", printed, re.M).group(1)), \
+            "Warning" in printed
+    none, w0 = setup_time(())
+    std, w1 = setup_time(("ocv_sigma_rise_constraint", "ocv_sigma_fall_constraint"))
+    sic, w2 = setup_time(("ocv_sigma_rise_constraiint", "ocv_sigma_fall_constraiint"))
+    print(f"{mode}: library setup time {none} ns without, {std} with the Liberty names, {sic} with the misspelt ones")
+    assert not (w0 or w1 or w2)
+    assert std == none
+    # OpenSTA prints the setup time as the required time's offset (negative: later required)
+    assert sic == pytest.approx(none - (3 * CONSTRAINT_SIGMA_NS if mode == "normal" else 0.0), abs=1e-6)
+
+
+def test_every_timing_arc_of_the_sample_carries_its_variation():
+    """The committed tt sample: every timing group with a delay table (every
+    combinational arc, CLK->Q, the latch's GATE->Q, the clear arc at both
+    clock levels) carries ocv_sigma_* and ocv_std_dev_* / ocv_mean_shift_* /
+    ocv_skewness_* of each of its NLDM tables."""
+    import re
+    text = (ROOT / "samples" / "lucor_tt_025C_1v80.lib").read_text()
+    groups = re.findall(r"^      timing \(\) \{\n(.*?)^      \}", text, re.S | re.M)
+    timed = [g for g in groups if re.search(r"^        cell_(rise|fall) \(", g, re.M)]
+    assert len(timed) >= 30, len(timed)
+    missing = []
+    for g in timed:
+        what = re.search(r'related_pin : "(\w+)"', g).group(1), re.search(r"timing_type : (\w+)", g).group(1)
+        for kind in re.findall(r"^        ((?:cell|rise|fall)_(?:rise|fall|transition)) \(", g, re.M):
+            for moment in ("ocv_sigma", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"):
+                if f"        {moment}_{kind} (" not in g:
+                    missing.append((what, f"{moment}_{kind}"))
+    assert not missing, missing[:5]
