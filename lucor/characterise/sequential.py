@@ -584,9 +584,23 @@ class PulseTimeline:
     settle: float
     t_on50: float       # trip point of the pulse's first edge
     t3: float           # start of the recovery clock edge
+    t_end: float        # Q read (the new value) after the recovery edge
     tstop: float
 
 
+# Q is read a whole `settle` after the recovery edge's ramp (the setup/hold
+# decks read it after half of one, at the grid's centre load), because the
+# pulse widths are searched over the output's whole load grid
+# (pulse_over_loads) and a pulse that does not store leaves Q to the
+# recovery edge.  Measured at the grid's largest load, clock transition
+# 0.01 ns (t_end was t3 + 1.525 ns): Q reached 0.9 VDD rising 2.55 / 2.64 /
+# 2.60 ns after the recovery edge at tt / ss / ff (C->Q 1.15 / 1.23 / 1.19
+# ns, then Q's slow rise into 183 / 143 / 203 fF) and 0.1 VDD falling 1.41 /
+# 1.76 / 1.08 ns -- so at 183 fF the rising-data decks of every narrow pulse
+# ended with Q at 0.65 VDD (a named error), at ss the falling ones too.  Now
+# 3.03 ns (0.39 ns after the slowest, ss rising); at 1.5 ns (tt) / 5 ns (ss)
+# the tail is 5.5 / 11.3 ns against 3.94 / 7.45 ns needed.  Nothing before
+# t3 changes (the transient up to there is the same deck).
 def pulse_timeline(env: SimEnv, slew: float, width_max: float) -> PulseTimeline:
     """`width_max` (s): the widest pulse this timeline must hold."""
     c = env.corner
@@ -594,7 +608,8 @@ def pulse_timeline(env: SimEnv, slew: float, width_max: float) -> PulseTimeline:
     settle = tr + EDGE_SETTLE_TRANSITIONS * c.max_transition * env.t
     t_on50 = max(tr, 0.1e-9) + tr + settle + tr
     t3 = t_on50 + width_max + 2 * (tr + settle)
-    return PulseTimeline(tr, settle, t_on50, t3, t3 + tr + settle)
+    t_end = t3 + tr + settle
+    return PulseTimeline(tr, settle, t_on50, t3, t_end, t_end + tr)
 
 
 def pulse_wave(t_on50: float, width: float, tr: float, lo: float, hi: float, th_on: float,
@@ -657,7 +672,7 @@ def pulse_deck(env: SimEnv, pulse: str, new: int, slew: float, load: float, widt
     else:
         raise ValueError(pulse)
     stim = EdgeStim(waves, ic, ref, (d_pin, 1), bool(new if pulse != "clear low" else 0),
-                    tl.t_on50 - tl.tr, tl.t3 + tl.tr + tl.settle / 2, tl.t3, tl.tstop, tl.tr)
+                    tl.t_on50 - tl.tr, tl.t_end, tl.t3, tl.tstop, tl.tr)
     label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) slew {fmt(slew)} load {fmt(load)} W {width:.6f}"
     return Deck(name=label, text=_edge_text(env, cell, label, stim, new, load),
                 expect=(("edge", len(EDGE_FIELDS)),))
@@ -1033,13 +1048,14 @@ class PulseWidth:
 
 
 def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float, executor=None,
-                    cache=None, cell: Cell = DFF_CELL, start: float | None = None) -> PulseWidth:
+                    cache=None, cell: Cell = DFF_CELL, start: float | None = None,
+                    step: float = PULSE_WALK_STEP) -> PulseWidth:
     """The narrowest pulse (PULSES) after which Q holds `new` with C->Q
     within PULSE_DEGRADE of the wide pulse's: the root of
     g(W) = C->Q(W) - target (a pulse that does not capture has its real,
     long C->Q through the recovery edge, so g > 0 there), bracketed by
     expand_bracket in ln(W) from `start` (default half the wide pulse's
-    C->Q), then brentq to PULSE_XTOL_PS.  Pulses narrower than
+    C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS.  Pulses narrower than
     PULSE_FLOOR_PS are not tried: if that one passes, it is written as the
     width (width_fail 0: no narrower pulse fails within the search)."""
     t = env.t
@@ -1057,18 +1073,25 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
 
     floor = PULSE_FLOOR_PS * 1e-12 / t
 
-    def gu(u):
-        return g(min(max(w_ref * math.exp(u), floor), width_max))
+    def w_of(u):
+        return min(max(w_ref * math.exp(u), floor), width_max)
 
-    limit = math.log(width_max / w_ref)
+    def gu(u):
+        return g(w_of(u))
+
+    # the walk reaches the floor below and the widest pulse above (a limit of
+    # ln(width_max / w_ref) both ways stopped a cold walk down at
+    # w_ref^2 / width_max: 107 ps at 183 fF, tt, where the clock-high pulse
+    # of rising data still stored -- a named error, measured)
+    limit = max(math.log(width_max / w_ref), math.log(w_ref / floor))
     # fails at the start: walk to wider pulses
-    u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), PULSE_WALK_STEP, +1, limit)
+    u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), step, +1, limit)
     if g_a < 0 and g_b < 0 and g(floor) < 0:      # every pulse down to the floor stores
         return _pulse_result(ev, pulse, new, slew, load, floor, 0.0, wide.cq, target, width_max)
     if not (g_a > 0) != (g_b > 0):
         raise CharacterisationError(f"{name}: did not bracket C->Q = {target:.5g} (W from "
-                                    f"{w_ref * math.exp(min(u_a, u_b)):.4g} to {w_ref * math.exp(max(u_a, u_b)):.4g})")
-    w_a, w_b = sorted(min(w_ref * math.exp(u), width_max) for u in (u_a, u_b))
+                                    f"{w_of(min(u_a, u_b)):.4g} to {w_of(max(u_a, u_b)):.4g})")
+    w_a, w_b = sorted(w_of(u) for u in (u_a, u_b))
     # written: the passing end of brentq's last bracket (the narrowest
     # evaluated pulse that passes), within 2 PULSE_XTOL_PS of one that fails
     w_pass, w_fail = _root_end(ev, g, w_a, w_b, lambda v: v < 0, name, PULSE_XTOL_PS)
@@ -1191,14 +1214,21 @@ def _root_end(ev, f, lo: float, hi: float, good, name: str, xtol_ps: float) -> t
     that one); the two within 2 xtol_ps, else a named error."""
     xtol = xtol_ps * 1e-12 / ev.args[0].t
     x = brentq(f, lo, hi, xtol=xtol, rtol=4 * np.finfo(float).eps)
-    ok = [e.x for e in ev.memo.values() if good(f(e.x))]
-    bad = [e.x for e in ev.memo.values() if not good(f(e.x))]
-    near = min(ok, key=lambda v: abs(v - x))
-    fail = min(bad, key=lambda b: abs(near - b))
-    if abs(near - fail) > 2 * xtol * (1 + 1e-6):
-        raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {abs(near - fail):.4g} wide "
-                                    f"(> 2 x {xtol_ps} ps)")
-    return near, fail
+    # brentq stops at once on an exact zero of the (printed to 0.01 ps)
+    # criterion -- measured: a clock-high pulse at 1.5 ns, 79 fF, C->Q equal
+    # to the 1 % target at 370.35 ps, the nearest passing width 1.14 ps away --
+    # so the pair around the root is bisected until it is 2 xtol wide
+    for _ in range(MAX_EXPANSIONS):
+        ok = [e.x for e in ev.memo.values() if good(f(e.x))]
+        bad = [e.x for e in ev.memo.values() if not good(f(e.x))]
+        near = min(ok, key=lambda v: abs(v - x))
+        fail = min(bad, key=lambda b: abs(near - b))
+        if abs(near - fail) <= 2 * xtol * (1 + 1e-6):
+            return near, fail
+        x = (near + fail) / 2
+        f(x)
+    raise CharacterisationError(f"{name}: the last bracket at {near:.6g} is {abs(near - fail):.4g} wide "
+                                f"(> 2 x {xtol_ps} ps)")
 
 
 def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,
@@ -1289,17 +1319,10 @@ RELEASE_NEAR_STEP_PS = 2.0
 RELEASE_LOAD_XTOL = 0.2
 
 
-@dataclass(frozen=True)
-class ReleaseOverLoads:
-    """The written recovery and removal of one (clock, clear) transition
-    pair and the searches they come from (release_over_loads)."""
-    clk_slew: float
-    rst_slew: float
-    recovery: float           # Liberty time units: the largest over the loads searched
-    removal: float            # at the grid's smallest load
-    at_recovery: ResetRelease  # the search the recovery comes from
-    at_removal: ResetRelease   # the full search (recovery and removal) at the smallest load
-    searched: tuple            # every ResetRelease, by load
+class _OverLoadsCost:
+    """The decks and ngspice time of a value written as the largest over
+    Q's load grid: the sums over `searched`, every search behind it."""
+    searched: tuple
 
     @property
     def sims(self) -> int:
@@ -1318,12 +1341,27 @@ class ReleaseOverLoads:
         return sum(r.cached_time for r in self.searched)
 
 
-def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
-    """The largest of f over [loads[0], loads[-1]] (loads increasing), f
-    unimodal: f at each load from the smallest while it grows; where the
-    largest is inside the grid, golden section in ln(load) between its
-    neighbours to `xtol`.  Returns (the load of the largest evaluated value,
-    {load: f(load)} of every evaluation)."""
+@dataclass(frozen=True)
+class ReleaseOverLoads(_OverLoadsCost):
+    """The written recovery and removal of one (clock, clear) transition
+    pair and the searches they come from (release_over_loads)."""
+    clk_slew: float
+    rst_slew: float
+    recovery: float           # Liberty time units: the largest over the loads searched
+    removal: float            # at the grid's smallest load
+    at_recovery: ResetRelease  # the search the recovery comes from
+    at_removal: ResetRelease   # the full search (recovery and removal) at the smallest load
+    searched: tuple            # every ResetRelease, by load
+
+
+def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False) -> tuple:
+    """The largest of f over [loads[0], loads[-1]] (loads increasing): f at
+    each load from the smallest while it grows (f unimodal) -- or, `scan`,
+    at every load of the grid, the largest of them taken (f with a single
+    peak only near its largest grid value); where the largest is inside the
+    grid, golden section in ln(load) between its neighbours to `xtol`.
+    Returns (the load of the largest evaluated value, {load: f(load)} of
+    every evaluation)."""
     seen = {}
 
     def at(c):
@@ -1332,13 +1370,25 @@ def max_over_loads(f, loads, xtol: float, label: str) -> tuple:
         return seen[c]
 
     k = 0
-    while k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
+    if scan:
+        k = max(range(len(loads)), key=lambda i: at(loads[i]))
+    while not scan and k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
         k += 1
-    if 0 < k < len(loads) - 1:        # the walk stopped at loads[k + 1]: the largest is inside
+    if 0 < k < len(loads) - 1:        # the largest grid value is inside: refine between its neighbours
         u = np.log(np.asarray(loads, float))
         _golden_min(lambda v: -at(float(np.exp(v))), u[k - 1], u[k], u[k + 1], -at(loads[k]), xtol, label)
     best = max(seen, key=seen.get)
     return best, seen
+
+
+def searched_near(runs: dict, load: float, search):
+    """runs[load] (load -> a search's result), searched first if absent:
+    search(load, the result at the nearest load in `runs`, in ln(load); None
+    if there is none) -- a search warm-started at its neighbour's value."""
+    if load not in runs:
+        near = min(runs, key=lambda k: abs(math.log(k / load)), default=None)
+        runs[load] = search(load, None if near is None else runs[near])
+    return runs[load]
 
 
 def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, runs: dict, executor=None,
@@ -1346,10 +1396,8 @@ def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ru
     """runs[load] (load -> ResetRelease), searched first if absent: the
     recovery alone, warm-started at the recovery of the nearest load in
     `runs` (in ln(load))."""
-    if load not in runs:
-        near = min(runs, key=lambda k: abs(math.log(k / load)))
-        runs[load] = reset_release(env, clk_slew, rst_slew, load, executor, cache, cell, near=runs[near].recovery)
-    return runs[load]
+    return searched_near(runs, load, lambda c, near: reset_release(env, clk_slew, rst_slew, c, executor, cache,
+                                                                   cell, near=near.recovery))
 
 
 def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
@@ -1367,6 +1415,78 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
                              f"{cell.name} recovery over Q load, clk {fmt(clk_slew)} reset {fmt(rst_slew)}")
     return ReleaseOverLoads(clk_slew, rst_slew, runs[best].recovery, first.removal, runs[best], first,
                             tuple(runs[c] for c in sorted(runs)))
+
+
+# min_pulse_width over Q's load.  The pulse criterion is relative (C->Q
+# within 1 % of the wide pulse's, which grows with Q's load) while a narrow
+# pulse's slow-down of C->Q does not scale with it, so the width depends on
+# the load (README "The flip-flop"; measured at tt, reports/flipflop*.md
+# "min_pulse_width over Q's load"): the written width is the largest over
+# the output's load grid by the recovery's rule (max_over_loads) with the
+# whole grid scanned, then golden section in ln(load) around the largest
+# grid value where it is inside: the walk "while it grows" is not enough for
+# pulse widths -- at ss_100C_1v60, 0.01 ns, dfxtp's clock-high width of
+# falling data is 154.3 / 152.5 / 158.7 / 184.0 / 224.0 / 292.2 / 312.9 ps
+# over 0.29 .. 143 fF, so the walk stopped at the second load and wrote
+# 154.3 ps (the centre load's search had written 184.2).  Each search after
+# the first is warm-started at the nearest searched load's width with a
+# first step of PULSE_NEAR_STEP in ln(W) (x1.05; a search parameter: it
+# sets the number of decks, not the width).
+# (0.02 measured: no fewer decks.)  Golden section's bracket in ln(load), the
+# recovery's: the written width sits at most |f''| / 2 x (0.1)^2 below the
+# peak -- 0.71 ps at the largest curvature measured at tt (143 ps per
+# ln(load)^2, dfxtp clock high, falling data, 0.01 ns, near 109 fF), inside
+# the width's own bracket (<= 2 PULSE_XTOL_PS).  Measured over the whole grid
+# (reports/flipflop*.md): single peaks at 0.01 and 0.122 ns; at 1.5 ns the
+# clock-high width of falling data peaks near 7 fF, dips to 373 ps at 79 fF
+# and rises to 403.7 / 406.6 ps (dfxtp / dfrtp) at 183 fF, the written value
+# (a walk up the grid stopped at 14.94 fF and wrote 401.0 / 402.3).
+# Refinement (step/4, reltol/10, Gear) of 8 searches at the loads the
+# widths come from and at 183 fF: <= 0.31 ps (step/4, clock high 1.5 ns,
+# falling data, 183 fF), <= 0.21 ps elsewhere.
+PULSE_NEAR_STEP = 0.05
+PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
+
+
+@dataclass(frozen=True)
+class PulseOverLoads(_OverLoadsCost):
+    """The written min_pulse_width of one (pulse, data value, transition):
+    the largest over the loads searched; its other fields (`width_fail`,
+    `wide_cq`, `trace`, `load`, ...) are those of the search it comes from."""
+    at_width: PulseWidth      # the search the width comes from
+    searched: tuple           # every PulseWidth, by load
+
+    def __getattr__(self, name):
+        if name.startswith("__") or name in ("at_width", "searched"):
+            raise AttributeError(name)
+        return getattr(self.at_width, name)
+
+
+def pulse_near(env: SimEnv, pulse: str, new: int, slew: float, load: float, runs: dict, executor=None,
+               cache=None, cell: Cell = DFF_CELL) -> PulseWidth:
+    """runs[load] (load -> PulseWidth), searched first if absent: cold if
+    `runs` is empty, else warm-started at the nearest load's width."""
+    def search(c, near):
+        start, step = (None, PULSE_WALK_STEP) if near is None else (near.width, PULSE_NEAR_STEP)
+        return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, start, step)
+    return searched_near(runs, load, search)
+
+
+def pulse_over_loads(env: SimEnv, pulse: str, new: int, slew: float, loads, executor=None, cache=None,
+                     cell: Cell = DFF_CELL) -> PulseOverLoads:
+    """The written min_pulse_width (PULSES) for `new` at `slew`: the largest
+    over the load grid `loads` (max_over_loads, every grid load scanned),
+    each search after the first warm-started at the nearest load's width
+    (pulse_near)."""
+    runs = {}
+
+    def width(c):
+        return pulse_near(env, pulse, new, slew, c, runs, executor, cache, cell).width
+
+    width(loads[0])         # the cold search at the smallest load (the scan's start)
+    label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) over Q load, slew {fmt(slew)}"
+    best, _ = max_over_loads(width, list(loads), PULSE_LOAD_XTOL, label, scan=True)
+    return PulseOverLoads(runs[best], tuple(runs[c] for c in sorted(runs)))
 
 
 # ----------------------------------------------------------------------------

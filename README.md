@@ -334,19 +334,62 @@ mapper (`&nf`) aborts on a library without a buffer.
   bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q, not below
   `PULSE_FLOOR_PS` = 0.5 ps: a pulse that stores there is written at it -- the latch, below), then brentq to 0.5 ps
   (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket (at most
-  1 ps above a failing width), the larger of the two data values. At tt: high 142 / 154 / 400 ps,
-  low 79 / 130 / 389 ps at clock 0.01 / 0.122 / 1.5 ns (9..19 decks per search). The criterion is
-  a slow-down: after a narrow low pulse C->Q is up to 20 % *faster* than after a wide one (the
-  local clock pair has not settled; measured in the direct transient), which it allows.
-  Refinement (step/4, reltol/10, Gear) moves every width by at most 0.17 ps (reltol/10, high
+  1 ps above a failing width), the larger of the two data values. **Over Q's load**
+  (`pulse_over_loads`): a constraint table has no load axis, but the criterion is relative (1 % of
+  the wide pulse's C->Q, which grows with the load) while a narrow pulse's slow-down does not scale
+  with it, so the width depends on the load Q drives (at tt, 0.01 ns: the clock-high width of
+  falling data 95 / 105 / 121 / 142 / 178 / 220 / 212 ps at 1.22 / 2.81 / 6.48 / 14.94 / 34.4 / 79.4
+  / 183 fF, the clock-low one 81.5 .. 69.7 ps, falling). So each data value's width is the largest
+  over the output's load grid by the recovery's rule (`max_over_loads`, README "The reset
+  flip-flop") with the whole grid scanned (`scan`): a cold search at the smallest load, then every
+  grid load upwards, each search warm-started at the nearest searched load's width (first step 5 %
+  in ln W, `PULSE_NEAR_STEP`; 4..10 decks against 7..19 cold), and where the largest grid value lies
+  inside the grid golden section in ln(load) between its neighbours to 0.2 (the peak missed by <=
+  0.71 ps at the largest curvature measured, 143 ps per ln(load)^2, clock high, falling data, 0.01
+  ns). The recovery's walk (up the grid while the value grows) is not enough here: at ss_100C_1v60,
+  0.01 ns, dfxtp's clock-high width of falling data is 154.3 / 152.5 / 158.7 / 184.0 / 224.0 /
+  292.2 / 312.9 ps over 0.29 .. 143 fF, so the walk stopped at the second load and wrote 154.3 ps,
+  less than the centre load's 184.2. At ss (`make lib LVF=0 CORNER=ss_100C_1v60`; 0.01 / 0.224 / 5
+  ns) dfxtp high 312.9 / 360.7 / 1488.0 ps (184.2 / 270.3 / 1472.0 at the centre load), low 128.8 /
+  207.3 / 398.9; dfrtp high 334.2 / 380.2 / 1496.1 (189.7 / 271.7 / 1479.0), low 164.9 / 216.6 /
+  416.3, RESET_B 163.0 / 365.3 / 1065.7 (130.7 / 354.1 / 1013.8); at ff (0.01 / 0.122 / 1.5 ns)
+  dfxtp high 167.4 / 171.7 / 172.6 (102.4 / 109.0 / 162.3), low 55.9 / 107.8 / 404.5; dfrtp high
+  176.2 / 179.9 / 175.3 (105.0 / 111.4 / 164.4), low 71.9 / 112.4 / 411.4, RESET_B 92.3 / 190.5 /
+  590.0 (82.5 / 189.5 / 574.3). Those libraries are built, not checked against the direct transient
+  over the grid (CI's ss/ff sample searches at one load). At tt (ps; clock 0.01 / 0.122 / 1.5
+  ns): high 225.3 / 237.1 / 403.7 (from 109 / 109 / 183 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
+  1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
+  Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
+  the width at every grid load). The pulse decks read Q a whole settle after the recovery edge
+  (it was half of one, the setup/hold decks' rule at the centre load): at the largest load Q
+  reached 0.9 VDD rising 2.55 / 2.64 / 2.60 ns after the recovery edge at tt / ss / ff (C->Q 1.15
+  / 1.23 / 1.19 ns, then Q's slow rise into 183 / 143 / 203 fF) against the 1.525 ns the deck
+  allowed at 0.01 ns, so every pulse too narrow to store left the rising-data decks at 183 fF with
+  Q at 0.65 VDD (a named error; at ss the falling ones too, 0.1 VDD at 1.76 ns) -- the run length,
+  not the recovery pulse (it stores: Q's last crossing 1.15 ns after it) nor the criterion; now
+  3.03 ns (0.39 ns after the slowest). The transient before the recovery edge is the same deck:
+  C->Q of 7 decks (3 pulses, 0.01 .. 1.5 ns) unchanged to the 6 printed digits. The walk to
+  narrower pulses now reaches `PULSE_FLOOR_PS` (its limit was ln(width_max / W_start) both ways: a
+  cold search at 183 fF stopped at 107 ps, still storing, a named error; no written width moved).
+  Refinement (step/4, reltol/10, Gear) of 8 searches at the loads the widths come from and at 183
+  fF (both flip-flops, the clear pulse, the latch; 0.01 .. 1.5 ns): <= 0.31 ps (step/4, clock high,
+  falling data, 1.5 ns at 183 fF; 0.62 of `PULSE_XTOL_PS`), <= 0.21 ps at the others. The
+  former centre-load searches: refinement moved every width by at most 0.17 ps (reltol/10, high
   pulse at 1.5 ns; 0.33 of the tolerance). Checked (`tests/test_pulse_width.py`) by OpenSTA's
   `report_check_types -min_pulse_width` (required high/low = the written values) and by a direct
   transient of the reference family (`lucor/reference/pulse.py`: own template, driver-waveform
   pulses, Gear and the check settings, a 1.999 ps step cap with its own study, Python
   measurement): at the written width + its resolution (the last bracket, <= 1 ps, + 0.02 ps
   delay repeatability / C->Q's slope there: `pulse_resolution_ps`, as the near-zero bounds) the
-  value is stored with C->Q within 1 % of the wide pulse's (worst 0.999 %), at the written width
-  - (resolution + 1 ps) it is lost or C->Q misses the 1 %.
+  value is stored with C->Q within 1 % of the wide pulse's at the load the width comes from (32 of
+  33 values over the three sequential cells, worst 0.998 %, median 0.26 %; dfrtp's 1.5 ns clock-high
+  width at 183 fF +1.0019 %, a row: README "The reset flip-flop"), at the written width - (resolution + 1 ps)
+  it is lost or C->Q misses the 1 %; and over Q's load (`test_min_pulse_width_over_q_load`: every
+  pulse of every sequential cell at 0.01 ns, where the width moves most with the load, at the
+  grid's smallest, centre and largest-but-one load -- the largest's wide pulse does not settle
+  within the reference deck's 1.5 ns): worst 0.946 %, median 0 (33 values; bound 1 %). With the
+  centre-load widths this check left C->Q +6.50 % (dfxtp) / +6.62 % (dfrtp) slow at 79.4 fF (clock
+  high) and +1.36 % / +1.41 % at 1.22 fF (clock low): those four rows are gone.
 - **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
   `.nodeset` on the master/slave nodes; each state's Q is checked to hold.
 - **Pin capacitance**: D from its input charge with the master transparent
@@ -447,19 +490,28 @@ plain `$_DFF_P_` still onto dfxtp.
   constraints, measured at 1.22 / 14.94 / 79.4 fF (both flip-flops, 3 transitions, both data
   edges): setup moves <= 0.35 ps and hold <= 0.82 ps above the written (centre-load) values
   (dfxtp rising data at 0.122 ns: hold 14.4 / 21.0 / 21.8 ps), within the hold's listed
-  reproducibility; **min_pulse_width is exposed** and not yet treated: the clock-high width at
-  0.01 ns needs 95 / 142 / 220 ps (dfxtp) and the clear pulse 73 / 107 / 119 ps, the clock-low
-  pulse 81.5 / 79.2 / 74.1 ps (dfxtp) and 105.6 / 101.1 / 91.3 ps (dfrtp) -- the written value is
-  the centre load's. Against the direct transient at the grid's ends (`tests/test_pulse_width.py`,
-  0.01 ns, 16 decks) the written clock-high width + resolution leaves C->Q +6.5 % (dfxtp) and
-  +6.6 % (dfrtp) slow at 79.4 fF, the clock-low +1.36 % / +1.41 % at 1.22 fF: 4 rows of
-  `tests/unmet.toml` (the over-load rule is not applied to pulse widths yet). Over the whole grid
-  (dfxtp, 0.01 ns, 1.22 .. 183 fF, cold searches) the widths are unimodal, so `max_over_loads`
-  would serve: clock high 95.1 / 104.6 / 120.9 / 142.0 / 177.5 / 219.8 / 211.9 ps (the larger
-  data value's), clock low 81.5 / 81.0 / 80.2 / 79.2 / 77.3 / 74.1 / 69.7 ps; at 183 fF the
-  rising-data pulse decks do not settle (Q at 0.65 VDD at the deck's end: a named error), so the
-  pulse timeline would need Q's slew at the largest load first.
-  RESET_B min_pulse_width 107 / 216 / 679 ps; RESET_B->Q 80 ps at
+  reproducibility. **min_pulse_width** had the same exposure (the written width was the centre
+  load's) and is now written as the largest over Q's load grid by the same rule (`max_over_loads`,
+  `pulse_over_loads`, README "The flip-flop"), for both flip-flops' clock pulses, the latch's GATE
+  and RESET_B's pulse, which grows with the load as the clock-high width does (measured at tt:
+  72.8 / 82.3 / 94.9 / 107.1 / 115.9 / 118.8 / 115.0 ps over 1.22 .. 183 fF at 0.01 ns, 195.5 ..
+  217.5 ps at 0.122, 602.9 .. 695.0 ps at 1.5 ns). dfrtp at tt (ps; 0.01 / 0.122 / 1.5 ns): clock
+  high 238.9 / 250.3 / 406.6 (from 109 / 118 / 183 fF; 146.2 / 157.9 / 401.7 at the centre load),
+  low 105.6 / 135.9 / 398.3 (1.22 / 2.81 / 2.81 fF), RESET_B 118.8 / 217.5 / 695.0 (79.4 / 25.0 /
+  38.9 fF; was 106.8 / 215.8 / 679.2). Over the whole grid (`reports/flipflop*.md`, "min_pulse_width
+  over Q's load") the widths at 0.01 and 0.122 ns have a single peak (or fall, or are flat to
+  within their 1 ps bracket); at 1.5 ns the clock-high width of falling data does not: it peaks
+  near 6.5..8.9 fF (dfxtp 400.5, dfrtp 402.3 ps), falls to 373 ps at 79.4 fF and rises again at
+  183 fF, to 403.7 (dfxtp) and 406.6 ps (dfrtp) -- the written values, which the scan finds and a
+  walk up the grid (stopping at 14.94 fF, 401.0 / 402.3 ps) did not. Shown against the direct
+  transient at 183 fF (falling Q settles in the reference deck): dfxtp within 1 %, dfrtp +1.0019 %
+  (a row of `tests/unmet.toml`: the characterisation family gives +0.9918 % at the same width,
+  the families 0.010 % points -- 0.09 ps of 920 ps -- apart where C->Q falls only 0.15 ps per ps of
+  width, as the recovery row at clock 1.5 / reset 0.01 ns). The search at 79.4 fF there ended in a
+  named error: brentq stopped on an exact zero of the criterion (C->Q equal to the 1 % target at
+  the printed 0.01 ps, 370.35 ps) with the nearest passing width 1.14 ps away; `_root_end` now
+  bisects that pair to the 1 ps bracket (no other value moved).
+  RESET_B->Q 80 ps at
   0.01 ns / 1.22 fF. A slow reset ramp still rising at the edge slows C->Q by more than
   1 %, hence the large recovery at 1.5 ns.
 - **Checks** (`tests/test_dfrtp.py`, `tests/test_pulse_width.py`, `tests/test_flipflop.py`,
@@ -493,6 +545,19 @@ dfrtp's load grid at the corner, +11.9 s and +14.4 s (the searches themselves 30
 3.5 / 3.7 s, against 25 / 27 decks, 3.2 / 3.5 s at the fixed load); the tt check 12 decks (was 9:
 the recovery's and the removal's instances at their own loads where they differ); the pulse
 widths at the load grid's ends 16 decks (23 s recorded under load).
+**min_pulse_width over Q's load** (every pulse search of the three sequential cells at tt, one fresh
+cache each, this shared host, 3 workers): 1795 decks, 310.2 s of ngspice, against 345 decks, 58.6 s
+for the centre-load searches -- +1450 decks, **+252 s, almost three times the ~90 s aim**. Where it
+goes (by the searches' loads, recorded times scaled to the fresh run): the cold search at the
+smallest load 359 decks / ~69 s (the former cost), the second grid load 171 / ~33 s, the other five
+grid loads 926 / ~149 s (the scan: a walk up the grid while the width grows took 317 decks / ~66 s
+but missed ss's dip before the rise and tt's second rise at 1.5 ns, above), golden section 339 /
+~59 s, of which 154 decks / ~26 s for data values that do not set the written width (a bound on how
+far a smaller data value's peak could rise would save those, and most of their grid scan); by cell
+dfxtp 640 decks / 109 s, dfrtp 855 / 175 s, the latch 300 / 26 s. A warm start's first step of 2 %
+instead of 5 % saved nothing (4..10 decks either way). The checks: the direct transient at the load
+each width comes from 70 s (33 decks, was 43 + 11 s at the centre load), the check over Q's load
+28 s (33 decks at three loads, was 16 at two, 23 s), recorded under load: ~+21 s.
 
 ## The latch (`lucor_dlxtp_1`, `lucor/cells/dlxtp.spice`)
 
@@ -545,7 +610,9 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   agree on Q's excursion to 0.002 VDD at the hold).
 - **min_pulse_width** (`timing_type : min_pulse_width`, `rise_constraint` only: the high pulse on
   GATE) by the flip-flops' pulse search ("clk high": D settled, GATE pulses, GATE->Q within 1 % of a
-  wide pulse's): 65.3 / 115.1 / 278.8 ps at 0.01 / 0.122 / 1.5 ns. The search's walk stops at
+  wide pulse's), the largest over Q's load grid as the flip-flops' (`pulse_over_loads`): 68.9 /
+  119.0 / 285.6 ps at 0.01 / 0.122 / 1.5 ns (from 2.8 / 1.2 / 1.2 fF; 65.3 / 115.1 / 278.8 at the
+  centre load; `reports/latch.md`, "min_pulse_width over Q's load"). The search's walk stops at
   `PULSE_FLOOR_PS` (0.5 ps): at ff_n40C_1v95 and 1.5 ns the enable pulse stored the falling data
   with GATE->Q within 1 % down to 0.7 ps between the trip points (the local inverter switches well
   below 50 %, so the slow ramps alone hold the gate open) and the search raised; such a width is
@@ -564,8 +631,10 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   0.08 % (bound 0.5 %). At ss (the latch characterised alone, its library read silently by OpenSTA
   and mapped by dfflibmap): D->Q worst 2.90 % / median 0.55 %, GATE->Q 2.05 % / 0.36 %, none
   outside, on-grid worst 0.13 %; ff: D->Q 1.83 % / 0.26 %, GATE->Q 2.51 % / 0.25 %, none outside,
-  on-grid worst 0.08 %. min_pulse_width at ss 109.1 / 240.9 / 1191.4 ps (0.01 / 0.224 / 5 ns), at ff
-  42.5 / 77.7 / 45.7 ps (0.01 / 0.122 / 1.5 ns; the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
+  on-grid worst 0.08 %. min_pulse_width at ss 111.1 / 243.6 / 1192.5 ps (0.01 / 0.224 / 5 ns; over
+  Q's load, `make lib LVF=0 CORNER=ss_100C_1v60`; 109.1 / 240.9 / 1191.4 at the centre load), at ff
+  46.5 / 81.7 / 56.4 ps over Q's load (0.01 / 0.122 / 1.5 ns; at the centre load 42.5 / 77.7 / 45.7
+  ps, the falling data's 1.5 ns pulse at the floor). Leakage per state against the reference family's own operating points
   (`lucor/reference/op.py`: one instance per state in one deck, CHECK settings, Python reduction):
   worst 0.001 % at tt, 0.000 % at ss, 0.004 % at ff (bound 5 %, the leakage checks'). Setup and hold
   against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
@@ -749,6 +818,15 @@ ps from 1 x on).
   with D held (10 decks, 34.1 s of ngspice on a fresh cache), lpipe5_5's playback (one deck, 11.2 s),
   and the pure checks (generator, path plans, OpenSTA's latch reports in
   `tests/fixtures/opensta/latch_*`, the playback stimulus with a high phase): ~45 s added to `make test`.
+- **Open (min_pulse_width over Q's load, branch mpw)**: with the flip-flops' clock-high
+  min_pulse_width written as the largest over Q's load grid (dfxtp 225.3 / 237.1 ps at 0.01 / 0.122
+  ns, README "The flip-flop"), lpipe5_5's borrow high phase (190.7 ps) fails OpenSTA's check
+  (`u_c/CLK`, `u_l/CLK` high: required 0.24, actual 0.19 ns), so `run_latch_paths` raises its
+  named error for lpipe5_5 (CI's `tests/test_latch_paths.py` fixture) and `make latchpaths` for it;
+  lpipe6_6 (240.2 ps) is at the margin, lpipe7_7 (278.3 ps) and up pass. The pipelines' flip-flops
+  drive a few fF, where the clock-high width is 95..155 ps, but a constraint table has no load axis.
+  Not changed here (moving CI's design and `N_RANGE` to 7.. regenerates the latch-path reports at
+  three corners).
 
 ## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 
