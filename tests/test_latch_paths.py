@@ -4,7 +4,7 @@ session's merged library against Lucor's whole-design deck: the path the
 latch launches (clock falling -> clock inverter -> GATE->Q -> inverters ->
 D) and the path through the open latch (CLK->Q -> inverters -> D->Q ->
 inverters -> D, OpenSTA's time borrowing), both edges at the capturing D.
-Same bounds as the pipelines (paths.py).  CI runs lpipe5_5 with the latch's
+Same bounds as the pipelines (paths.py).  CI runs lpipe7_7 with the latch's
 stage alone (and with its D held, for the GATE stage); `make latchpaths`
 every design with every stage alone."""
 import pytest
@@ -20,8 +20,10 @@ FIXTURES = ROOT / "tests" / "fixtures" / "opensta"
 
 def test_cases_are_what_the_generator_writes():
     from lucor.correlate.latchpaths import N_RANGE
+    from lucor.correlate.playback import LATCH_PIPELINES
     from lucor.designs.latchpipe import LatchPipeline
-    for n in N_RANGE:
+    played = {int(t.split("_")[1]) for t in LATCH_PIPELINES}      # lpipeN_N
+    for n in sorted(set(N_RANGE) | played):
         p = LatchPipeline(n, n)
         assert (CASES / f"{p.top}.v").read_text() == p.verilog(), p.top
         assert (CASES / f"{p.top}.spef").read_text() == p.spef(), p.top
@@ -82,7 +84,7 @@ def latch(characterised, executor, tmp_path_factory):
     from lucor.designs.latchpipe import LatchPipeline
     env, _, _, merged = characterised
     df = run_latch_paths(env, [merged], tmp_path_factory.mktemp("lpipe"), executor, cases=CASES,
-                         pipes=[LatchPipeline(5, 5)], isolate={"u_m"})
+                         pipes=[LatchPipeline(7, 7)], isolate={"u_m"})
     print(f"latch paths: ngspice analysis {df.attrs['sim_time']:.1f} s")
     return df
 
@@ -106,7 +108,7 @@ def test_latch_paths_within_bounds(latch):
     assert sorted(zip(arr.path, arr.edge)) == [(k, e) for k in ("borrow", "launch") for e in ("fall", "rise")]
     assert (arr[arr.path == "borrow"].borrowed_ps > 0).all() and (arr[arr.path == "launch"].borrowed_ps == 0).all()
     print(arr[["top", "path", "edge", "high_ps", "borrowed_ps", "sta", "spice", "err"]].to_string())
-    record("latch pipeline path arrival (lpipe5_5)", arr.err, "10%")
+    record("latch pipeline path arrival (lpipe7_7)", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL
     st = latch[(latch.kind == "stage_delay") & (latch.stage == "u_m")]
     assert len(st) == 4 and st.isolated.notna().all()

@@ -266,20 +266,20 @@ def fam_reset_paths(env, ex, cache, workdir=None):
 
 
 def fam_latch_paths(env, ex, cache, workdir=None):
-    """Lucor's whole-design decks of the latch pipeline lpipe5_5
+    """Lucor's whole-design decks of the latch pipeline lpipe7_7
     (latchpaths.py): the launch (GATE->Q) and borrow (D->Q) kinds, both edges."""
     from ..designs.latchpipe import LatchPipeline
     from .latchpaths import prepare
     from .paths import _times
     work, cells_file = _path_work(workdir, "lucor-conv-latchpath-")
-    runs = [x.run for x in prepare(env, LatchPipeline(5, 5), [SAMPLE_LIB], work, MID, cells_file, isolate=())]
+    runs = [x.run for x in prepare(env, LatchPipeline(7, 7), [SAMPLE_LIB], work, MID, cells_file, isolate=())]
     out = {}
     for r, res in zip(runs, run_decks([r.deck for r in runs], ex, cache)):
         times, slews = _times(env, r.nodes, res["path"])
         kind = r.point
         for node, _ in r.nodes[1:]:
-            out[f"lpipe5_5 {kind} {r.edge} arrival {node}"] = (times[node] - times[r.nodes[0][0]], "timing")
-            out[f"lpipe5_5 {kind} {r.edge} slew {node}"] = (slews[node], "timing")
+            out[f"lpipe7_7 {kind} {r.edge} arrival {node}"] = (times[node] - times[r.nodes[0][0]], "timing")
+            out[f"lpipe7_7 {kind} {r.edge} slew {node}"] = (slews[node], "timing")
     return out
 
 
@@ -375,7 +375,7 @@ FAMILIES = (
     Family("reference pulse and release decks", "check", fam_pulse_reference),
     Family("reference clear-arc decks (CLK low/high)", "check", fam_clear_reference, ci=False),
     Family("reset pipeline clear path (rstpipe2)", "check", fam_reset_paths),
-    Family("latch pipeline paths (lpipe5_5)", "check", fam_latch_paths, ci=False),
+    Family("latch pipeline paths (lpipe7_7)", "check", fam_latch_paths, ci=False),
 )
 
 

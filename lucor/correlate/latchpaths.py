@@ -51,10 +51,12 @@ from .paths import PathRun, _dcalc_block, _nodes, _times, compare, design_files,
 from .playback import _pwl
 from .resetpaths import T_START_S, design_deck, ramp
 
-# Inverters before and after the latch.  Fewer than 5: the borrow kind's
-# high phase falls under the flip-flops' min_pulse_width (lpipe3_3 at tt:
-# 103 ps against 150 ps, OpenSTA's check; lpipe4_4 152.6 ps).
-N_RANGE = range(5, 11)
+# Inverters before and after the latch.  Fewer than 7: the borrow kind's
+# high phase falls under the flip-flops' min_pulse_width, written since as the
+# largest over Q's load grid (sequential.pulse_over_loads; 0.24 ns at the
+# clock pins here): lpipe5_5 190.7 ps, lpipe6_6 240.2 ps at tt (OpenSTA's
+# check; with the width at the grid's centre load, 150 ps, N = 5 had passed).
+N_RANGE = range(7, 11)
 KINDS = ("launch", "borrow")
 EDGES = ("rise", "fall")
 CLOCK_PERIOD_NS = 10.0           # the capturing edge is never reached in the decks
