@@ -8,25 +8,17 @@ Bounds (the pipelines', lucor/correlate/paths.py): whole path 10 %, stage delay 
 
 | path | kind | values | worst | median | outside |
 |---|---|---|---|---|---|
-| launch | path_arrival | 12 | 4.94% | 3.99% | 0 |
-| launch | stage_delay | 114 | 10.18% | 3.74% | 6 |
-| launch | stage_slew | 114 | 15.32% | 7.41% | 84 |
-| borrow | path_arrival | 12 | 3.35% | 2.74% | 0 |
-| borrow | stage_delay | 204 | 8.07% | 3.75% | 0 |
-| borrow | stage_slew | 204 | 15.35% | 7.41% | 168 |
+| launch | path_arrival | 8 | 4.94% | 4.03% | 0 |
+| launch | stage_delay | 84 | 10.18% | 3.74% | 4 |
+| launch | stage_slew | 84 | 15.32% | 7.41% | 64 |
+| borrow | path_arrival | 8 | 3.35% | 2.99% | 0 |
+| borrow | stage_delay | 152 | 8.07% | 3.75% | 0 |
+| borrow | stage_slew | 152 | 15.35% | 7.41% | 128 |
 
 ## Whole paths (ps)
 
 | top | path | edge | high_ps | borrowed_ps | sta | spice | err |
 |---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | rise | 502 | 0 | 426.4 | 436 | -2.19% |
-| lpipe5_5 | launch | fall | 502 | 0 | 402.3 | 422.9 | -4.87% |
-| lpipe5_5 | borrow | rise | 190.7 | 141.7 | 708.7 | 722.1 | -1.85% |
-| lpipe5_5 | borrow | fall | 190.7 | 169.6 | 729.6 | 745.5 | -2.13% |
-| lpipe6_6 | launch | rise | 540 | 0 | 451.8 | 473.3 | -4.54% |
-| lpipe6_6 | launch | fall | 540 | 0 | 464.5 | 477.8 | -2.80% |
-| lpipe6_6 | borrow | rise | 240.2 | 141.7 | 800.9 | 821.8 | -2.54% |
-| lpipe6_6 | borrow | fall | 240.2 | 158 | 812.7 | 830.7 | -2.17% |
 | lpipe7_7 | launch | rise | 589.6 | 0 | 514.1 | 528.3 | -2.69% |
 | lpipe7_7 | launch | fall | 589.6 | 0 | 489.9 | 515.2 | -4.92% |
 | lpipe7_7 | borrow | rise | 278.3 | 141.7 | 884 | 906.9 | -2.52% |
@@ -36,11 +28,11 @@ Bounds (the pipelines', lucor/correlate/paths.py): whole path 10 %, stage delay 
 | lpipe8_8 | borrow | rise | 327.9 | 141.7 | 976.2 | 1007 | -3.02% |
 | lpipe8_8 | borrow | fall | 327.9 | 158 | 988 | 1015 | -2.71% |
 | lpipe9_9 | launch | rise | 677.2 | 0 | 601.7 | 620.6 | -3.05% |
-| lpipe9_9 | launch | fall | 677.2 | 0 | 577.5 | 607.6 | -4.94% |
+| lpipe9_9 | launch | fall | 677.2 | 0 | 577.5 | 607.5 | -4.94% |
 | lpipe9_9 | borrow | rise | 365.9 | 141.7 | 1059 | 1092 | -2.96% |
 | lpipe9_9 | borrow | fall | 365.9 | 169.6 | 1080 | 1115 | -3.15% |
 | lpipe10_10 | launch | rise | 715.3 | 0 | 627.1 | 658 | -4.70% |
-| lpipe10_10 | launch | fall | 715.3 | 0 | 639.7 | 662.5 | -3.44% |
+| lpipe10_10 | launch | fall | 715.3 | 0 | 639.8 | 662.5 | -3.43% |
 | lpipe10_10 | borrow | rise | 415.5 | 141.7 | 1151 | 1191 | -3.35% |
 | lpipe10_10 | borrow | fall | 415.5 | 158 | 1163 | 1200 | -3.07% |
 
@@ -50,47 +42,37 @@ Stage delay (ps), `latch_q` the latch's output edge. `isolated`: the latch alone
 
 | top | path | latch_q | sta | spice | isolated | held_d | err | iso_err | waveform | table_err | d_driver |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | fall | 141.7 | 148.6 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
-| lpipe5_5 | launch | rise | 131.6 | 146.4 | 145.3 | 130.2 | -10.17% | -9.49% | +0.75% | +1.07% | +11.67% |
-| lpipe5_5 | borrow | fall | 91.66 | 97.5 | 90.25 | nan | -5.99% | +1.56% | +8.03% |  |  |
-| lpipe5_5 | borrow | rise | 98.67 | 107.3 | 97.27 | nan | -8.06% | +1.44% | +10.33% |  |  |
-| lpipe6_6 | launch | rise | 131.6 | 146.4 | 145.3 | 130.2 | -10.17% | -9.49% | +0.75% | +1.07% | +11.67% |
-| lpipe6_6 | launch | fall | 141.7 | 148.7 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
-| lpipe6_6 | borrow | rise | 98.67 | 107.3 | 97.27 | nan | -8.06% | +1.44% | +10.33% |  |  |
-| lpipe6_6 | borrow | fall | 91.66 | 97.5 | 90.25 | nan | -6.00% | +1.56% | +8.04% |  |  |
-| lpipe7_7 | launch | fall | 141.7 | 148.7 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
+| lpipe7_7 | launch | fall | 141.7 | 148.6 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
 | lpipe7_7 | launch | rise | 131.6 | 146.5 | 145.3 | 130.2 | -10.17% | -9.49% | +0.76% | +1.07% | +11.67% |
 | lpipe7_7 | borrow | fall | 91.66 | 97.51 | 90.25 | nan | -6.00% | +1.56% | +8.04% |  |  |
 | lpipe7_7 | borrow | rise | 98.67 | 107.3 | 97.27 | nan | -8.06% | +1.44% | +10.33% |  |  |
 | lpipe8_8 | launch | rise | 131.6 | 146.5 | 145.3 | 130.2 | -10.17% | -9.49% | +0.76% | +1.07% | +11.67% |
-| lpipe8_8 | launch | fall | 141.7 | 148.7 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
+| lpipe8_8 | launch | fall | 141.7 | 148.6 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
 | lpipe8_8 | borrow | rise | 98.67 | 107.3 | 97.27 | nan | -8.07% | +1.44% | +10.34% |  |  |
 | lpipe8_8 | borrow | fall | 91.66 | 97.51 | 90.25 | nan | -6.01% | +1.56% | +8.05% |  |  |
-| lpipe9_9 | launch | fall | 141.7 | 148.6 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
+| lpipe9_9 | launch | fall | 141.7 | 148.7 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
 | lpipe9_9 | launch | rise | 131.6 | 146.5 | 145.3 | 130.2 | -10.18% | -9.49% | +0.77% | +1.07% | +11.67% |
 | lpipe9_9 | borrow | fall | 91.66 | 97.51 | 90.25 | nan | -6.01% | +1.56% | +8.05% |  |  |
 | lpipe9_9 | borrow | rise | 98.67 | 107.3 | 97.27 | nan | -8.07% | +1.44% | +10.34% |  |  |
 | lpipe10_10 | launch | rise | 131.6 | 146.5 | 145.3 | 130.2 | -10.18% | -9.49% | +0.77% | +1.07% | +11.67% |
-| lpipe10_10 | launch | fall | 141.7 | 148.6 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
+| lpipe10_10 | launch | fall | 141.7 | 148.7 | 147.8 | 140.6 | -4.66% | -4.11% | +0.58% | +0.82% | +5.14% |
 | lpipe10_10 | borrow | rise | 98.67 | 107.3 | 97.27 | nan | -8.06% | +1.44% | +10.33% |  |  |
 | lpipe10_10 | borrow | fall | 91.66 | 97.52 | 90.25 | nan | -6.01% | +1.56% | +8.06% |  |  |
 
-The latch's output transition: worst 2.09 % over 24 (in path), 3.00 % alone.
+The latch's output transition: worst 2.08 % over 16 (in path), 3.00 % alone.
 
 ## Stage delays and arrivals outside their bound
 
 | top | path | edge | kind | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | fall | stage_delay | u_m | 131.6 | 146.4 | 145.3 | -10.17% | +0.75% |
-| lpipe6_6 | launch | rise | stage_delay | u_m | 131.6 | 146.4 | 145.3 | -10.17% | +0.75% |
 | lpipe7_7 | launch | fall | stage_delay | u_m | 131.6 | 146.5 | 145.3 | -10.17% | +0.76% |
 | lpipe8_8 | launch | rise | stage_delay | u_m | 131.6 | 146.5 | 145.3 | -10.17% | +0.76% |
 | lpipe9_9 | launch | fall | stage_delay | u_m | 131.6 | 146.5 | 145.3 | -10.18% | +0.77% |
 | lpipe10_10 | launch | rise | stage_delay | u_m | 131.6 | 146.5 | 145.3 | -10.18% | +0.77% |
 
-Stage transitions outside 5 %: 252 of 318.
+Stage transitions outside 5 %: 192 of 236.
 
-ngspice analysis: 1359 s.
+ngspice analysis: 1083 s.
 
 ## When the latch opens (SETTLE = 1, LEAD = 1)
 
@@ -98,28 +80,28 @@ lpipe10_10, the clock's high phase set with other factors (in units of OpenSTA's
 
 | path | edge | factor | latch_spice_ps | move_ps | latch_err | arrival_err |
 |---|---|---|---|---|---|---|
-| launch | rise | 0.25 | 146.9 | 0.37 | -10.42% | -4.75% |
-| launch | rise | 0.5 | 146.5 | 0.03 | -10.21% | -4.71% |
+| launch | rise | 0.25 | 146.8 | 0.37 | -10.42% | -4.75% |
+| launch | rise | 0.5 | 146.5 | 0.04 | -10.22% | -4.71% |
 | launch | rise | 1 | 146.5 | -0.02 | -10.18% | -4.70% |
 | launch | rise | 1.5 | 146.5 | -0.01 | -10.19% | -4.70% |
 | launch | rise | 2 | 146.5 | 0 | -10.19% | -4.70% |
 | launch | rise | 2.5 | 146.5 | 0 | -10.19% | -4.70% |
 | launch | fall | 0.25 | 148.5 | -0.14 | -4.57% | -3.42% |
 | launch | fall | 0.5 | 148.6 | -0.01 | -4.65% | -3.43% |
-| launch | fall | 1 | 148.6 | 0 | -4.66% | -3.44% |
-| launch | fall | 1.5 | 148.7 | 0.01 | -4.67% | -3.43% |
+| launch | fall | 1 | 148.7 | 0 | -4.66% | -3.43% |
+| launch | fall | 1.5 | 148.6 | -1.99e-13 | -4.66% | -3.44% |
 | launch | fall | 2 | 148.7 | 0.01 | -4.67% | -3.43% |
-| launch | fall | 2.5 | 148.6 | 0 | -4.66% | -3.44% |
+| launch | fall | 2.5 | 148.7 | 0 | -4.66% | -3.44% |
 | borrow | rise | 0.25 | 124.4 | 17.08 | -20.68% | -3.90% |
 | borrow | rise | 0.5 | 108.3 | 1.03 | -8.93% | -3.14% |
 | borrow | rise | 1 | 107.3 | 0 | -8.06% | -3.35% |
 | borrow | rise | 1.5 | 107.3 | 0.01 | -8.07% | -3.36% |
 | borrow | rise | 2 | 107.3 | 0 | -8.06% | -3.36% |
-| borrow | rise | 2.5 | 107.3 | 0 | -8.06% | -3.36% |
-| borrow | fall | 0.25 | 100.7 | 3.2 | -8.98% | -3.13% |
-| borrow | fall | 0.5 | 97.6 | 0.1 | -6.09% | -3.06% |
-| borrow | fall | 1 | 97.52 | 0.02 | -6.01% | -3.07% |
-| borrow | fall | 1.5 | 97.52 | 0.02 | -6.01% | -3.07% |
-| borrow | fall | 2 | 97.51 | 0.01 | -6.00% | -3.07% |
-| borrow | fall | 2.5 | 97.5 | 0 | -5.99% | -3.05% |
+| borrow | fall | 0.25 | 100.7 | 3.19 | -8.98% | -3.13% |
+| borrow | fall | 0.5 | 97.6 | 0.09 | -6.09% | -3.06% |
+| borrow | fall | 1 | 97.52 | 0.01 | -6.01% | -3.07% |
+| borrow | fall | 1.5 | 97.52 | 0.01 | -6.01% | -3.07% |
+| borrow | fall | 2 | 97.51 | 0 | -6.00% | -3.07% |
+
+- borrow at 2.5 x: not run -- the clock's high phase falls under the flip-flops' min_pulse_width (`lpipe10_10 (borrow, clock high phase 0.202943): OpenSTA's min_pulse_width check fails:`).
 
