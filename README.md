@@ -835,6 +835,21 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   (`_run_retrying`) is gone: a deck ngspice aborts raises, naming the deck. LVF decks have a
   4 h timeout (`DECK_TIMEOUT_S`): on this 8-core host under a load of ~40 the runner's 900 s
   default killed converging AOI21 decks at ss.
+- **Not solved: MUX2 A0->Y when !A1&!S at ss** (seed 20271401, 50 copies; the last session's
+  other abort): with the windows from the ramp its deck still stops, at point p12 (input
+  transition 5 ns, 0.136 fF, input rising) at t = 14.478 ns, mid-ramp, on a regular 2.035 ps
+  window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
+  "trouble with node vin#branch". The same transient as a deck of its own runs through (trap,
+  and Gear, and reltol 1e-5) -- but a deck's draws depend on its whole text, not on the seed
+  and netlist alone (measured on this deck: its first transient alone, or with the second,
+  gives identical values; inside the 32-transient deck the same transient's copies are other
+  samples, delays up to 29 % apart, copy 0 within 0.17 %; with `.option method=gear` instead
+  of trap the first two transients' copies differ as much), so the point alone is other
+  copies, not a rerun of the aborted ones, and no per-point retry can stand in for it. Every
+  copy within one deck is still the same sample at every point of that deck (one netlist
+  expansion), which is what the tables need. Open: which copy and why (a copy's model
+  discontinuity is the likely cause: smaller steps did not help); `make lib CORNER=ss_100C_1v60`
+  stops on this deck.
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
