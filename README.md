@@ -848,7 +848,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   copies, not a rerun of the aborted ones, and no per-point retry can stand in for it. Every
   copy within one deck is still the same sample at every point of that deck (one netlist
   expansion), which is what the tables need. Open: which copy and why (a copy's model
-  discontinuity is the likely cause: smaller steps did not help); `make lib CORNER=ss_100C_1v60`
+  discontinuity is the likely cause: ngspice cut its step to 1.2e-23 s without settling it); `make lib CORNER=ss_100C_1v60`
   stops on this deck.
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
