@@ -840,16 +840,16 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   transition 5 ns, 0.136 fF, input rising) at t = 14.478 ns, mid-ramp, on a regular 2.035 ps
   window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
   "trouble with node vin#branch". The same transient as a deck of its own runs through (trap,
-  and Gear, and reltol 1e-5) -- but a deck's draws depend on its whole text, not on the seed
-  and netlist alone (measured on this deck: its first transient alone, or with the second,
-  gives identical values; inside the 32-transient deck the same transient's copies are other
-  samples, delays up to 29 % apart, copy 0 within 0.17 %; with `.option method=gear` instead
-  of trap the first two transients' copies differ as much), so the point alone is other
-  copies, not a rerun of the aborted ones, and no per-point retry can stand in for it. Every
-  copy within one deck is still the same sample at every point of that deck (one netlist
-  expansion), which is what the tables need. Open: which copy and why (a copy's model
-  discontinuity is the likely cause: ngspice cut its step to 1.2e-23 s without settling it); `make lib CORNER=ss_100C_1v60`
-  stops on this deck.
+  and Gear, and reltol 1e-5), but that is not a rerun of the same copies: **this deck's mismatch
+  draws do not repeat** -- the same 32-transient deck text run twice gives other copies (its
+  first two transients: delays up to 22.5 % apart, measured), while its first transient as a
+  deck of its own repeats to the last digit run after run, and equals that transient inside a
+  two-transient deck. So the seed fixes the draw of small decks (as tests/test_lvf.py measures)
+  but not of a full-plan deck, whose copies are then one unrepeatable sample of the kit's
+  mismatch: the tables stay samples of the right distribution, the recorded seeds do not
+  reproduce them, and a cached deck is the only record of its copies. Not found yet: why
+  (a draw order that varies with the netlist's size is one candidate) and which copy makes
+  this transient abort; `make lib CORNER=ss_100C_1v60` stops on this deck.
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
