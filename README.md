@@ -848,7 +848,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   but not of a full-plan deck, whose copies are then one unrepeatable sample of the kit's
   mismatch: the tables stay samples of the right distribution, the recorded seeds do not
   reproduce them, and a cached deck is the only record of its copies. Not found yet: why
-  (a draw order that varies with the netlist's size is one candidate) and which copy makes
+  (a draw order that varies with the deck's size or memory layout is one candidate) and which copy makes
   this transient abort; `make lib CORNER=ss_100C_1v60` stops on this deck.
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
