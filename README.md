@@ -866,8 +866,19 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
   devices written out: ~13 min per deck). A warm `make lib` simulates nothing (92 decks cached, 5 s).
 - **Run so far** (reports/lvf-tables.md): tt, every timing arc (31 combinational, CLK->Q of both
-  flip-flops, the clear arc). ss and ff were not run (time): `make lvf` (or `make lib CORNER=...`)
-  does them.
+  flip-flops, the clear arc): the committed sample, made with the windows as they were (the
+  window rule moves such values by at most 0.258 of the budget, above). ss: `make lib
+  CORNER=ss_100C_1v60` with the window rule (this host, 5 workers beside four other sessions,
+  load ~20-40 on 8 cores): after 1 h 25 min, 22 of its 74 first-run decks cached (AOI21 all 10,
+  MUX2 8 of 12, NAND2 x4 and NOR2 x4 2 of 4 each), 29141 s of ngspice as ngspice records it --
+  its "analysis time" is wall-clock, so it grows with the host's load (one deck here: 546 s of
+  it for 206 s of CPU); the ratio to the nominal characterisation (7361 s at ss, recorded the
+  same way at another load) is therefore not stated. The run stops on the MUX2 deck above, so
+  no ss library with variation tables is written yet; the decks it completes stay cached. ff:
+  not started (its nominal decks are cached). The ss/ff check against a fresh Monte Carlo at
+  the centre point: `lucor lvf --corners ss_100C_1v60 ff_n40C_1v95 --check-corners
+  ss_100C_1v60 ff_n40C_1v95 --study-corners --check-points 3,3` once the libraries exist
+  (the report keeps tt's section).
 - **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
   own search (~11 decks of the flip-flop per sample and point). OpenSTA 3.1 would not read them
   either: its reader looks them up as `ocv_sigma_rise_constraiint` (sic; liberty/LibertyReader.cc),
