@@ -12,8 +12,9 @@ decks of one or a few points.  A full-plan deck (16 points, 32 transients,
 50 copies) does NOT repeat its draw: the MUX2 A0 deck at ss run twice gave
 other copies (first two transients: delays up to 22.5 % apart), while its
 first transient as a deck of its own repeats exactly (README, Variation
-tables); within one session the copies stay the same at every point (one
-netlist expansion; the same transient twice in a session repeats exactly).
+tables).  Within one session the copies stay the same from point to point
+(one netlist expansion; measured on a small deck: the same transient twice
+in one session repeats exactly).
 
 A device written with a multiplier m = k (the drive ladder's xk cells) is
 one instance to ngspice: one draw, scaled by 1/sqrt(l w mult) with the
