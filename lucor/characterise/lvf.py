@@ -7,14 +7,12 @@ device subcircuit's parameters) per subcircuit instance when ngspice
 expands the netlist, so one deck gives `n` independent samples, and the
 per-sample model file (`.option seed`, common.mismatch_env) fixes the draw:
 the same seed gives the same numbers.  tests/test_lvf.py measures both
-(the copies' delays are uncorrelated; a seed repeats to the last digit) on
-decks of one or a few points.  A full-plan deck (16 points, 32 transients,
-50 copies) does NOT repeat its draw: the MUX2 A0 deck at ss run twice gave
-other copies (first two transients: delays up to 22.5 % apart), while its
-first transient as a deck of its own repeats exactly (README, Variation
-tables).  Within one session the copies stay the same from point to point
-(one netlist expansion; measured on a small deck: the same transient twice
-in one session repeats exactly).
+(the copies' delays are uncorrelated; a seed repeats to the last digit).
+The draw does not depend on the control section: a full-plan deck with all
+but its first transient commented out gives that transient's values to the
+last digit (MUX2 A0 at ss, measured) -- when run with the runner's
+.spiceinit (`set ngbehavior=hsa`); without it the same deck gives other
+values.
 
 A device written with a multiplier m = k (the drive ladder's xk cells) is
 one instance to ngspice: one draw, scaled by 1/sqrt(l w mult) with the

@@ -839,17 +839,13 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   other abort): with the windows from the ramp its deck still stops, at point p12 (input
   transition 5 ns, 0.136 fF, input rising) at t = 14.478 ns, mid-ramp, on a regular 2.035 ps
   window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
-  "trouble with node vin#branch". The same transient as a deck of its own runs through (trap,
-  and Gear, and reltol 1e-5), but that is not a rerun of the same copies: **this deck's mismatch
-  draws do not repeat** -- the same 32-transient deck text run twice gives other copies (its
-  first two transients: delays up to 22.5 % apart, measured), while its first transient as a
-  deck of its own repeats to the last digit run after run, and equals that transient inside a
-  two-transient deck. So the seed fixes the draw of small decks (as tests/test_lvf.py measures)
-  but not of a full-plan deck, whose copies are then one unrepeatable sample of the kit's
-  mismatch: the tables stay samples of the right distribution, the recorded seeds do not
-  reproduce them, and a cached deck is the only record of its copies. Not found yet: why
-  (a draw order that varies with the deck's size or memory layout is one candidate) and which copy makes
-  this transient abort; `make lib CORNER=ss_100C_1v60` stops on this deck.
+  "trouble with node vin#branch". Open: which copy, and why ngspice cannot settle it there;
+  `make lib CORNER=ss_100C_1v60` stops on this deck. Measured beside it: the deck with its other
+  31 transients commented out gives its first transient's values to the last digit, so the draw
+  does not depend on the control section. A manual rerun of a deck must use the runner's
+  `.spiceinit` (`set ngbehavior=hsa`): without it the same deck gives other values (delays up to
+  29 % apart at that point) -- the AOI21 measurements above were repeated with it (the 6.9 fs
+  corner aborts; at 20 fs, and 0.5 fs past the ramp's start, the deck runs).
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
