@@ -223,9 +223,9 @@ WINDOW_STEP = 0.8
 # node vin#branch").  Measured at ss_100C_1v60 (AOI21 B1 when !A1&A2, input
 # transition 0.01 ns, 1.08 fF, input falling, the wide nominal window of
 # the slow rising output starting 6.9 fs after 0): aborts at t = 6.9e-17 s;
-# the same deck with that corner at 20 fs, 69 fs, 0.2, 0.69 or 2 ps, or
-# left out, runs (a corner 0.5 fs past the ramp's start mid-run is
-# harmless: measured too).  What the rule moves on decks that converged
+# the same deck with that corner at 20 fs runs (a corner 0.5 fs past the
+# ramp's start mid-run is harmless: measured too; with the runner's
+# .spiceinit, as every measurement here).  What the rule moves on decks that converged
 # without it: README, "Variation tables", Step rule.
 # DECK_TIMEOUT_S: a deck of 16 points x 50 copies (NAND2 x4 at tt: ~13 min
 # of ngspice alone on a core; ss's 5 ns ramps are longer) runs several

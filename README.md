@@ -822,9 +822,9 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   are never merged, and the step after one is a tenth of the gap to the next, a hundredth at the
   first time point) then takes a first step of ~7e-17 s, over which the DC solution's residual
   charge is a current Newton cannot settle: "timestep too small; initial timepoint: trouble with
-  node vin#branch", reproduced on that point alone; with the corner at 20 fs, 69 fs, 0.2, 0.69 or
-  2 ps, or left out, the same deck runs, and a corner 0.5 fs after the ramp's start mid-run is
-  harmless (measured). No copy's output moves before its input does, so the corners before the
+  node vin#branch", reproduced on that point alone; with the corner at 20 fs the same deck runs,
+  and a corner 0.5 fs after the ramp's start mid-run is harmless (measured with the runner's
+  `.spiceinit`; without it, i.e. other copies, also at 69 fs, 0.2, 0.69, 2 ps and left out). No copy's output moves before its input does, so the corners before the
   ramp resolved nothing. What the rule moves on decks that converged without it
   (`scripts/lvf_window_study.py`: every plan point whose window used to start before the ramp,
   10 copies, the window as it was and as it is, the same copies; budget 0.2 % / 0.04 ps):
@@ -839,7 +839,11 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   other abort): with the windows from the ramp its deck still stops, at point p12 (input
   transition 5 ns, 0.136 fF, input rising) at t = 14.478 ns, mid-ramp, on a regular 2.035 ps
   window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
-  "trouble with node vin#branch". Open: which copy, and why ngspice cannot settle it there;
+  "trouble with node vin#branch". That transient as a deck of its own aborts at the same time
+  with the same step (measured): it is that point's, with these copies, not the session's, so
+  no rerun of the point (or of the deck) can stand in for it. Open: which copy, and why ngspice
+  cannot settle it there (the step cut 8-fold down to 1.2e-23 s without converging: a copy's
+  model discontinuity is a candidate); a principled fix needs that first.
   `make lib CORNER=ss_100C_1v60` stops on this deck. Measured beside it: the deck with its other
   31 transients commented out gives its first transient's values to the last digit, so the draw
   does not depend on the control section. A manual rerun of a deck must use the runner's
