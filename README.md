@@ -845,10 +845,11 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   cannot settle it there (the step cut 8-fold down to 1.2e-23 s without converging: a copy's
   model discontinuity is a candidate); a principled fix needs that first.
   `make lib CORNER=ss_100C_1v60` stops on this deck. Measured beside it: the deck with its other
-  31 transients commented out gives its first transient's values to the last digit, so the draw
-  does not depend on the control section. A manual rerun of a deck must use the runner's
+  31 transients commented out gives its first transient's values to the last digit, and its
+  point p11 (input falling) as a deck of its own gives its in-deck values to the last digit: the
+  draw does not depend on the control section. A manual rerun of a deck must use the runner's
   `.spiceinit` (`set ngbehavior=hsa`): without it the same deck gives other values (delays up to
-  29 % apart at that point) -- the AOI21 measurements above were repeated with it (the 6.9 fs
+  29 % apart at its first point) -- the AOI21 measurements above were repeated with it (the 6.9 fs
   corner aborts; at 20 fs, and 0.5 fs past the ramp's start, the deck runs).
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
