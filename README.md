@@ -841,9 +841,15 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
   "trouble with node vin#branch". That transient as a deck of its own aborts at the same time
   with the same step (measured): it is that point's, with these copies, not the session's, so
-  no rerun of the point (or of the deck) can stand in for it. Open: which copy, and why ngspice
-  cannot settle it there (the step cut 8-fold down to 1.2e-23 s without converging: a copy's
-  model discontinuity is a candidate); a principled fix needs that first.
+  no rerun of the point (or of the deck) can stand in for it. It is not one copy's: that
+  transient with only its first k copies (the draws of a prefix repeat: 25 vs 37 copies equal
+  to the last digit) runs at k = 12, 25, 37, 38, 39, 42 and aborts at k = 40, 41, 43, 50 --
+  every abort at t = 14.4782 ns, which is one of the output window's corners (14478.1509 ps;
+  the next 2.035 ps on, no other breakpoint within 3.5 ps). So it is the shared step sequence
+  meeting that corner, with copies 39/40 among those whose edge is then in progress. Open: why
+  ngspice cannot settle the step after that corner (it cut the step 8-fold down to 1.2e-23 s);
+  a fix that moves or drops such corners is a change of the step rule and needs its own
+  refinement study.
   `make lib CORNER=ss_100C_1v60` stops on this deck. Measured beside it: the deck with its other
   31 transients commented out gives its first transient's values to the last digit, and its
   point p11 (input falling) as a deck of its own gives its in-deck values to the last digit: the
