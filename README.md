@@ -876,9 +876,9 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   flip-flops, the clear arc): the committed sample, made with the windows as they were (the
   window rule moves such values by at most 0.258 of the budget, above). ss: `make lib
   CORNER=ss_100C_1v60` with the window rule (this host, 5 workers beside four other sessions,
-  load ~20-40 on 8 cores): after 1 h 35 min, 23 of its 74 first-run decks cached (AOI21 all 10,
-  MUX2 8 of 12, NAND2 x4 and NOR2 x4 2 of 4 each, the latch's D->Q 1 of 2; none of the other
-  14 cells yet), 34321 s of ngspice as ngspice records it --
+  load ~20-40 on 8 cores): by 05:33 UTC, 27 of its 74 first-run decks cached (AOI21 all 10,
+  MUX2 11 of 12 -- all but the deck below --, NAND2 x4 and NOR2 x4 2 of 4 each, BUF x4 and the
+  latch's D->Q 1 of 2; none of the other 12 cells yet), 45397 s of ngspice as ngspice records it --
   its "analysis time" is wall-clock, so it grows with the host's load (one deck here: 546 s of
   it for 206 s of CPU); the ratio to the nominal characterisation (7361 s at ss, recorded the
   same way at another load) is therefore not stated. The run stops on the MUX2 deck above, so
