@@ -8,6 +8,11 @@ expands the netlist, so one deck gives `n` independent samples, and the
 per-sample model file (`.option seed`, common.mismatch_env) fixes the draw:
 the same seed gives the same numbers.  tests/test_lvf.py measures both
 (the copies' delays are uncorrelated; a seed repeats to the last digit).
+The draw does not depend on the control section: a full-plan deck with all
+but its first transient commented out gives that transient's values to the
+last digit (MUX2 A0 at ss, measured) -- when run with the runner's
+.spiceinit (`set ngbehavior=hsa`); without it the same deck gives other
+values.
 
 A device written with a multiplier m = k (the drive ladder's xk cells) is
 one instance to ngspice: one draw, scaled by 1/sqrt(l w mult) with the
@@ -247,9 +252,9 @@ WINDOW_STEP = 0.8
 # node vin#branch").  Measured at ss_100C_1v60 (AOI21 B1 when !A1&A2, input
 # transition 0.01 ns, 1.08 fF, input falling, the wide nominal window of
 # the slow rising output starting 6.9 fs after 0): aborts at t = 6.9e-17 s;
-# the same deck with that corner at 20 fs, 69 fs, 0.2, 0.69 or 2 ps, or
-# left out, runs (a corner 0.5 fs past the ramp's start mid-run is
-# harmless: measured too).  What the rule moves on decks that converged
+# the same deck with that corner at 20 fs runs (a corner 0.5 fs past the
+# ramp's start mid-run is harmless: measured too; with the runner's
+# .spiceinit, as every measurement here).  What the rule moves on decks that converged
 # without it: README, "Variation tables", Step rule.
 # DECK_TIMEOUT_S: a deck of 16 points x 50 copies (NAND2 x4 at tt: ~13 min
 # of ngspice alone on a core; ss's 5 ns ramps are longer) runs several

@@ -1166,9 +1166,9 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   are never merged, and the step after one is a tenth of the gap to the next, a hundredth at the
   first time point) then takes a first step of ~7e-17 s, over which the DC solution's residual
   charge is a current Newton cannot settle: "timestep too small; initial timepoint: trouble with
-  node vin#branch", reproduced on that point alone; with the corner at 20 fs, 69 fs, 0.2, 0.69 or
-  2 ps, or left out, the same deck runs, and a corner 0.5 fs after the ramp's start mid-run is
-  harmless (measured). No copy's output moves before its input does, so the corners before the
+  node vin#branch", reproduced on that point alone; with the corner at 20 fs the same deck runs,
+  and a corner 0.5 fs after the ramp's start mid-run is harmless (measured with the runner's
+  `.spiceinit`; without it, i.e. other copies, also at 69 fs, 0.2, 0.69, 2 ps and left out). No copy's output moves before its input does, so the corners before the
   ramp resolved nothing. What the rule moves on decks that converged without it
   (`scripts/lvf_window_study.py`: every plan point whose window used to start before the ramp,
   10 copies, the window as it was and as it is, the same copies; budget 0.2 % / 0.04 ps):
@@ -1179,6 +1179,28 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   (`_run_retrying`) is gone: a deck ngspice aborts raises, naming the deck. LVF decks have a
   4 h timeout (`DECK_TIMEOUT_S`): on this 8-core host under a load of ~40 the runner's 900 s
   default killed converging AOI21 decks at ss.
+- **Not solved: MUX2 A0->Y when !A1&!S at ss** (seed 20271401, 50 copies; the last session's
+  other abort): with the windows from the ramp its deck still stops, at point p12 (input
+  transition 5 ns, 0.136 fF, input rising) at t = 14.478 ns, mid-ramp, on a regular 2.035 ps
+  window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
+  "trouble with node vin#branch". That transient as a deck of its own aborts at the same time
+  with the same step (measured): it is that point's, with these copies, not the session's, so
+  no rerun of the point (or of the deck) can stand in for it. It is not one copy's: that
+  transient with only its first k copies (the draws of a prefix repeat: 25 vs 37 copies equal
+  to the last digit) runs at k = 12, 25, 37, 38, 39, 42 and aborts at k = 40, 41, 43, 50 --
+  every abort at t = 14.4782 ns, which is one of the output window's corners (14478.1509 ps;
+  the next 2.035 ps on, no other breakpoint within 3.5 ps). So it is the shared step sequence
+  meeting that corner, with copies 39/40 among those whose edge is then in progress. Open: why
+  ngspice cannot settle the step after that corner (it cut the step 8-fold down to 1.2e-23 s);
+  a fix that moves or drops such corners is a change of the step rule and needs its own
+  refinement study.
+  `make lib CORNER=ss_100C_1v60` stops on this deck. Measured beside it: the deck with its other
+  31 transients commented out gives its first transient's values to the last digit, and its
+  point p11 (input falling) as a deck of its own gives its in-deck values to the last digit: the
+  draw does not depend on the control section. A manual rerun of a deck must use the runner's
+  `.spiceinit` (`set ngbehavior=hsa`): without it the same deck gives other values (delays up to
+  29 % apart at its first point) -- the AOI21 measurements above were repeated with it (the 6.9 fs
+  corner aborts; at 20 fs, and 0.5 fs past the ramp's start, the deck runs).
 - **CI** (`tests/test_lvf_tables.py`): the draw and multiplier measurements above, the LVF family against
   the nominal tables (0.015 %), INV x1's tables on 16 points x 25 copies written with the session's
   library (OpenSTA silent in both modes, its pocv arrival later with the tables than without;
@@ -1223,14 +1245,27 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   nominal characterisation; the check's 36 reference decks (12 per group) ~50..110 s each.
   A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on this host
   shared 4x over (the latch's, killed at 650 of 800 measurements): LVF decks have
-  `LVF_TIMEOUT_S` = 4 h, not part of their cache key.
+  `DECK_TIMEOUT_S` = 4 h (lvf.py), not part of their cache key.
 - **Run so far** (reports/lvf-tables.md; the two groups above: reports/lvf-tables-seq.md, `python3 -m
   lucor.cli lvf --corners tt_025C_1v80 --only-at tt_025C_1v80:lucor_dlxtp_1,lucor_dfrtp_1 --report
   reports/lvf-tables-seq.md`): tt, every timing arc (31 combinational, CLK->Q of both flip-flops, the
   latch's GATE->Q, the clear arc at both clock levels). The committed sample carries them: the
   latch's and the reset flip-flop's files of this run put into it by `scripts/replace_sample_cells.py`
   (the other cells cut out of the sample as they were, everything through the merge's checks).
-  ss and ff were not run (time): `make lvf` (or `make lib CORNER=...`) does them.
+  The committed sample's other groups were made with the windows as they were (the window rule
+  moves such values by at most 0.258 of the budget, above). ss: `make lib
+  CORNER=ss_100C_1v60` with the window rule (this host, 5 workers beside four other sessions,
+  load ~20-40 on 8 cores): by 05:33 UTC, 27 of its 74 first-run decks cached (AOI21 all 10,
+  MUX2 11 of 12 -- all but the deck below --, NAND2 x4 and NOR2 x4 2 of 4 each, BUF x4 and the
+  latch's D->Q 1 of 2; none of the other 12 cells yet), 45397 s of ngspice as ngspice records it --
+  its "analysis time" is wall-clock, so it grows with the host's load (one deck here: 546 s of
+  it for 206 s of CPU); the ratio to the nominal characterisation (7361 s at ss, recorded the
+  same way at another load) is therefore not stated. The run stops on the MUX2 deck above, so
+  no ss library with variation tables is written yet; the decks it completes stay cached. ff:
+  not started (its nominal decks are cached). The ss/ff check against a fresh Monte Carlo at
+  the centre point: `lucor lvf --corners ss_100C_1v60 ff_n40C_1v95 --check-corners
+  ss_100C_1v60 ff_n40C_1v95 --study-corners --check-points 3,3` once the libraries exist
+  (the report keeps tt's section).
 - **Not built**: sigma of setup/hold (`ocv_sigma_rise/fall_constraint`): each sample needs its
   own search (~11 decks of the flip-flop per sample and point; the planned way, one deck of many
   independently mismatched copies per search step, each at its own offset, was not built for
