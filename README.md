@@ -755,7 +755,7 @@ D) and the release checks. Same bounds as the pipelines.
 
 ## The latch on paths (`lucor/designs/latchpipe.py`, `lucor/correlate/latchpaths.py`)
 
-Latch pipelines `lpipe<N>_<N>` (N = 5..10; Verilog + SPEF in `tests/cases/`, generated; the
+Latch pipelines `lpipe<N>_<N>` (N = 7..10; lpipe5_5 for the playback; Verilog + SPEF in `tests/cases/`, generated; the
 pipelines' SPEF rule, `design.star_spef`): DFF -> N FO-2 inverters -> `lucor_dlxtp_1` -> N FO-2
 inverters -> DFF, one clock, the latch's enable the clock through an INV x1 (`clkb`: transparent
 while the clock is low -- the positive-level latch used as a negative one, as Yosys's dfflibmap maps
@@ -769,8 +769,10 @@ the earlier D edge, so the data passes through the open latch (clock rising -> C
 endpoint", 141.7 / 158.0 / 169.6 ps here) and gives it to the path out of the latch ("time given to
 startpoint"), whose arrival is then the whole path's from the rising edge (checked: continuous with
 the path into D to 1e-6 ns, and launched at the opening edge). Each high phase passes OpenSTA's
-`report_check_types -min_pulse_width` (the run fails otherwise: N = 3 gave 103 ps against the
-flip-flops' 150 ps at tt). SETTLE and LEAD by a measured study (lpipe10_10, 0.25..2.5 x GATE->Q,
+`report_check_types -min_pulse_width` (the run fails otherwise: with the flip-flops' clock-high
+min_pulse_width the largest over Q's load grid, 0.24 ns at these clock pins, lpipe5_5's borrow high
+phase of 190.7 ps and lpipe6_6's 240.2 ps fall under it, so the designs start at N = 7; with the
+width at the grid's centre load, 150 ps, N = 5 had passed and N = 3 not, 103 ps). SETTLE and LEAD by a measured study (lpipe10_10, 0.25..2.5 x GATE->Q,
 `reports/latchpaths.md`): the latch's SPICE delay settles by 1 x (borrow: D->Q +17.1 / +3.2 ps at
 0.25 x, +1.03 / +0.10 at 0.5 x, <= 0.02 ps from 1 x on; launch: GATE->Q <= 0.37 ps at 0.25 x, <= 0.02
 ps from 1 x on).
@@ -785,12 +787,12 @@ ps from 1 x on).
   transparent, holding the old value through its D), rising then falling W later, the flip-flops'
   slave nodes set by `.ic`; each stage also alone (its input pin cut from its net, the header's ramp
   at OpenSTA's transition, clock held low; for the clock inverter and GATE the latch opaque, `.ic` on
-  its S). Refinement study (`make convergence`, family "latch pipeline paths (lpipe5_5)", not in
-  the CI sample; run on its own here): 1120 movements under the seven refinements, worst 0.78 of the
+  its S). Refinement study (`make convergence`, family "latch pipeline paths", lpipe5_5 then -- lpipe7_7
+  since --, not in the CI sample; run on its own here): 1120 movements under the seven refinements, worst 0.78 of the
   budget (step/4, a slew at u_b1/A, 0.157 %), every arrival <= 0.10 (0.020 %), none over.
-- **Measured at tt** (`make latchpaths`, `reports/latchpaths.md`; 6 designs x 2 kinds x 2 edges,
-  366 decks, 1359 s of ngspice): whole-path arrival worst -4.94 %, median 3.99 % (launch) and
-  -3.35 % / 2.74 % (borrow), bound 10 %, every one STA-early; stage delays: every inverter within its
+- **Measured at tt** (`make latchpaths`, `reports/latchpaths.md`; 4 designs x 2 kinds x 2 edges,
+  274 decks, 1083 s of ngspice): whole-path arrival worst -4.94 %, median 4.03 % (launch) and
+  -3.35 % / 2.99 % (borrow), bound 10 %, every one STA-early; stage delays: every inverter within its
   bound (5 %, 10 % with the waveform reason), the latch's D->Q -6.0 / -8.1 % (alone on the ramp +1.56 /
   +1.44 %: the waveform, +8.0 / +10.3 %, in the 10 % bound), GATE->Q with Q falling -4.66 %, with Q
   rising **-10.17 %** (outside its 5 % bound, a row of `tests/unmet.toml`). The split: with the
@@ -801,32 +803,23 @@ ps from 1 x on).
   capacitance carries. The cause is the cell's unbuffered D (the kit's `sky130_fd_sc_hd__dlxtp_1`
   writes its storage node through a clocked inverter fed by an inverter of D, so its D drives only
   transistor gates); the latch's stage transitions within 2.1 %; inverter stage transitions as the pipelines'
-  (252 of 318 outside 5 %, a row).
+  (192 of 236 outside 5 %, a row).
 - **At ss_100C_1v60** (`reports/latchpaths_ss_100C_1v60.md`, the grid's centre 0.224 ns; SETTLE/LEAD's
-  plateau holds from 1 x there too): arrival worst -6.30 % / median 5.13 % (launch), -5.54 % / 4.82 %
-  (borrow), bound 10 %. Stage delays 129 of 318 outside their bound (a row with its split): the FO-2
+  plateau holds from 1 x there too): arrival worst -6.30 % / median 5.34 % (launch), -5.54 % / 5.04 %
+  (borrow), bound 10 %. Stage delays 98 of 236 outside their bound (a row with its split): the FO-2
   inverters -10.6..-11.0 % (alone on the ramp +5.4 %, the real waveform +18 %: the pipelines' at ss),
   the clock inverter +7.0 % (its table +3.8 % against it alone with OpenSTA's Ceff, the GATE pin as
   receiver +3.1 %), GATE->Q -10.23 / -5.06 % (D held: +0.80 / +0.69 %; the D driver +11.9 / +5.9 %),
   D->Q with Q rising -11.37 % (alone +1.20 %, the waveform +14.2 %).
-- **At ff_n40C_1v95** (`reports/latchpaths_ff_n40C_1v95.md`; the plateau from 1 x too): arrival worst -3.41 % / median 2.52 %
-  (launch), -1.64 % / 1.22 % (borrow). Stage delays 24 of 318 outside (a row): the last inverter rising
+- **At ff_n40C_1v95** (`reports/latchpaths_ff_n40C_1v95.md`; the plateau from 1 x too): arrival worst -3.35 % / median 2.52 %
+  (launch), -1.64 % / 1.42 % (borrow). Stage delays 16 of 236 outside (a row): the last inverter rising
   into a flip-flop's or the latch's D +6.4..+8.6 % (its table exact against it alone with OpenSTA's Ceff,
   45.869 vs 45.875 ps; the real D pins load a 22 ps edge like -10.4 %), GATE->Q with Q rising -8.79 %
   (D held +0.89 %, the D driver +10.4 %); D->Q -4.4 / -4.2 % within.
-- `tests/test_latch_paths.py` (CI): lpipe5_5, both kinds and both edges, the latch stage alone and
-  with D held (10 decks, 34.1 s of ngspice on a fresh cache), lpipe5_5's playback (one deck, 11.2 s),
+- `tests/test_latch_paths.py` (CI): lpipe7_7, both kinds and both edges, the latch stage alone and
+  with D held (10 decks; lpipe5_5's took 34.1 s of ngspice on a fresh cache), lpipe5_5's playback (one deck, 11.2 s),
   and the pure checks (generator, path plans, OpenSTA's latch reports in
   `tests/fixtures/opensta/latch_*`, the playback stimulus with a high phase): ~45 s added to `make test`.
-- **Open (min_pulse_width over Q's load, branch mpw)**: with the flip-flops' clock-high
-  min_pulse_width written as the largest over Q's load grid (dfxtp 225.3 / 237.1 ps at 0.01 / 0.122
-  ns, README "The flip-flop"), lpipe5_5's borrow high phase (190.7 ps) fails OpenSTA's check
-  (`u_c/CLK`, `u_l/CLK` high: required 0.24, actual 0.19 ns), so `run_latch_paths` raises its
-  named error for lpipe5_5 (CI's `tests/test_latch_paths.py` fixture) and `make latchpaths` for it;
-  lpipe6_6 (240.2 ps) is at the margin, lpipe7_7 (278.3 ps) and up pass. The pipelines' flip-flops
-  drive a few fF, where the clock-high width is 95..155 ps, but a constraint table has no load axis.
-  Not changed here (moving CI's design and `N_RANGE` to 7.. regenerates the latch-path reports at
-  three corners).
 
 ## Paths through real logic (`lucor/designs/realdesign.py`, `lucor/correlate/realpaths.py`)
 

@@ -8,31 +8,23 @@ Bounds (the pipelines', lucor/correlate/paths.py): whole path 10 %, stage delay 
 
 | path | kind | values | worst | median | outside |
 |---|---|---|---|---|---|
-| launch | path_arrival | 12 | 3.41% | 2.52% | 0 |
-| launch | stage_delay | 114 | 8.79% | 3.50% | 12 |
-| launch | stage_slew | 114 | 13.06% | 6.37% | 84 |
-| borrow | path_arrival | 12 | 1.64% | 1.22% | 0 |
-| borrow | stage_delay | 204 | 8.56% | 3.80% | 12 |
-| borrow | stage_slew | 204 | 13.08% | 6.40% | 162 |
+| launch | path_arrival | 8 | 3.35% | 2.52% | 0 |
+| launch | stage_delay | 84 | 8.79% | 3.48% | 8 |
+| launch | stage_slew | 84 | 13.06% | 6.37% | 64 |
+| borrow | path_arrival | 8 | 1.64% | 1.42% | 0 |
+| borrow | stage_delay | 152 | 8.16% | 3.76% | 8 |
+| borrow | stage_slew | 152 | 13.07% | 6.40% | 124 |
 
 ## Whole paths (ps)
 
 | top | path | edge | high_ps | borrowed_ps | sta | spice | err |
 |---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | rise | 368.6 | 0 | 338 | 341.8 | -1.10% |
-| lpipe5_5 | launch | fall | 368.6 | 0 | 315.9 | 327 | -3.41% |
-| lpipe5_5 | borrow | rise | 141.4 | 102 | 545.7 | 549.3 | -0.66% |
-| lpipe5_5 | borrow | fall | 141.4 | 125.2 | 558.5 | 562.2 | -0.65% |
-| lpipe6_6 | launch | rise | 395.1 | 0 | 359.3 | 371 | -3.14% |
-| lpipe6_6 | launch | fall | 395.1 | 0 | 364.6 | 370 | -1.47% |
-| lpipe6_6 | borrow | rise | 184.8 | 102 | 622.2 | 628.1 | -0.94% |
-| lpipe6_6 | borrow | fall | 184.8 | 108.3 | 622 | 627.2 | -0.82% |
 | lpipe7_7 | launch | rise | 438.6 | 0 | 408 | 414 | -1.44% |
 | lpipe7_7 | launch | fall | 438.6 | 0 | 385.9 | 399.2 | -3.35% |
 | lpipe7_7 | borrow | rise | 211.4 | 102 | 685.7 | 693.7 | -1.16% |
 | lpipe7_7 | borrow | fall | 211.4 | 125.2 | 698.6 | 706.9 | -1.18% |
-| lpipe8_8 | launch | rise | 465.1 | 0 | 429.3 | 443.2 | -3.13% |
-| lpipe8_8 | launch | fall | 465.1 | 0 | 434.6 | 442.3 | -1.73% |
+| lpipe8_8 | launch | rise | 465.2 | 0 | 429.3 | 443.2 | -3.13% |
+| lpipe8_8 | launch | fall | 465.2 | 0 | 434.6 | 442.3 | -1.73% |
 | lpipe8_8 | borrow | rise | 254.9 | 102 | 762.3 | 772.8 | -1.36% |
 | lpipe8_8 | borrow | fall | 254.9 | 108.3 | 762 | 771.7 | -1.25% |
 | lpipe9_9 | launch | rise | 508.6 | 0 | 478.1 | 486.2 | -1.68% |
@@ -50,19 +42,11 @@ Stage delay (ps), `latch_q` the latch's output edge. `isolated`: the latch alone
 
 | top | path | latch_q | sta | spice | isolated | held_d | err | iso_err | waveform | table_err | d_driver |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | fall | 102 | 105.9 | 105.9 | 101.5 | -3.68% | -3.71% | -0.03% | +0.46% | +4.34% |
-| lpipe5_5 | launch | rise | 97.86 | 107.3 | 107.1 | 97 | -8.78% | -8.65% | +0.14% | +0.89% | +10.44% |
-| lpipe5_5 | borrow | fall | 66.25 | 69.33 | 65.26 | nan | -4.44% | +1.52% | +6.24% |  |  |
-| lpipe5_5 | borrow | rise | 73.95 | 77.22 | 72.83 | nan | -4.24% | +1.54% | +6.03% |  |  |
-| lpipe6_6 | launch | rise | 97.86 | 107.3 | 107.1 | 97 | -8.78% | -8.65% | +0.14% | +0.89% | +10.44% |
-| lpipe6_6 | launch | fall | 102 | 105.9 | 105.9 | 101.5 | -3.68% | -3.71% | -0.03% | +0.46% | +4.34% |
-| lpipe6_6 | borrow | rise | 73.95 | 77.22 | 72.83 | nan | -4.23% | +1.54% | +6.03% |  |  |
-| lpipe6_6 | borrow | fall | 66.25 | 69.34 | 65.26 | nan | -4.45% | +1.52% | +6.25% |  |  |
 | lpipe7_7 | launch | fall | 102 | 105.9 | 105.9 | 101.5 | -3.68% | -3.71% | -0.03% | +0.46% | +4.34% |
-| lpipe7_7 | launch | rise | 97.86 | 107.3 | 107.1 | 97 | -8.78% | -8.65% | +0.15% | +0.89% | +10.44% |
+| lpipe7_7 | launch | rise | 97.86 | 107.3 | 107.1 | 97 | -8.79% | -8.65% | +0.15% | +0.89% | +10.44% |
 | lpipe7_7 | borrow | fall | 66.25 | 69.34 | 65.26 | nan | -4.46% | +1.52% | +6.25% |  |  |
 | lpipe7_7 | borrow | rise | 73.95 | 77.22 | 72.83 | nan | -4.24% | +1.54% | +6.03% |  |  |
-| lpipe8_8 | launch | rise | 97.86 | 107.3 | 107.1 | 97 | -8.79% | -8.65% | +0.15% | +0.89% | +10.44% |
+| lpipe8_8 | launch | rise | 97.86 | 107.3 | 107.1 | 97 | -8.78% | -8.65% | +0.14% | +0.89% | +10.44% |
 | lpipe8_8 | launch | fall | 102 | 105.9 | 105.9 | 101.5 | -3.68% | -3.71% | -0.03% | +0.46% | +4.34% |
 | lpipe8_8 | borrow | rise | 73.95 | 77.22 | 72.83 | nan | -4.24% | +1.54% | +6.03% |  |  |
 | lpipe8_8 | borrow | fall | 66.25 | 69.35 | 65.26 | nan | -4.46% | +1.52% | +6.26% |  |  |
@@ -75,29 +59,21 @@ Stage delay (ps), `latch_q` the latch's output edge. `isolated`: the latch alone
 | lpipe10_10 | borrow | rise | 73.95 | 77.22 | 72.83 | nan | -4.24% | +1.54% | +6.03% |  |  |
 | lpipe10_10 | borrow | fall | 66.25 | 69.36 | 65.26 | nan | -4.47% | +1.52% | +6.27% |  |  |
 
-The latch's output transition: worst 1.39 % over 24 (in path), 2.37 % alone.
+The latch's output transition: worst 1.38 % over 16 (in path), 2.37 % alone.
 
 ## Stage delays and arrivals outside their bound
 
 | top | path | edge | kind | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | rise | stage_delay | u_b5 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
-| lpipe5_5 | launch | fall | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.78% | +0.14% |
-| lpipe5_5 | borrow | rise | stage_delay | u_b5 | 45.87 | 43.11 | 41.11 | +6.39% | +4.87% |
-| lpipe5_5 | borrow | fall | stage_delay | u_a5 | 45.87 | 43.04 | 41.18 | +6.58% | +4.52% |
-| lpipe6_6 | launch | rise | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.78% | +0.14% |
-| lpipe6_6 | launch | rise | stage_delay | u_b6 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
-| lpipe6_6 | borrow | rise | stage_delay | u_a6 | 45.87 | 42.25 | 41.18 | +8.56% | +2.62% |
-| lpipe6_6 | borrow | rise | stage_delay | u_b6 | 45.87 | 43.11 | 41.11 | +6.39% | +4.87% |
 | lpipe7_7 | launch | rise | stage_delay | u_b7 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
-| lpipe7_7 | launch | fall | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.78% | +0.15% |
+| lpipe7_7 | launch | fall | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.79% | +0.15% |
 | lpipe7_7 | borrow | rise | stage_delay | u_b7 | 45.87 | 43.12 | 41.11 | +6.38% | +4.89% |
 | lpipe7_7 | borrow | fall | stage_delay | u_a7 | 45.87 | 43.07 | 41.18 | +6.51% | +4.59% |
-| lpipe8_8 | launch | rise | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.79% | +0.15% |
-| lpipe8_8 | launch | rise | stage_delay | u_b8 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
+| lpipe8_8 | launch | rise | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.78% | +0.14% |
+| lpipe8_8 | launch | rise | stage_delay | u_b8 | 45.87 | 43.12 | 41.11 | +6.38% | +4.89% |
 | lpipe8_8 | borrow | rise | stage_delay | u_a8 | 45.87 | 42.41 | 41.18 | +8.16% | +2.99% |
 | lpipe8_8 | borrow | rise | stage_delay | u_b8 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
-| lpipe9_9 | launch | rise | stage_delay | u_b9 | 45.87 | 43.12 | 41.11 | +6.38% | +4.89% |
+| lpipe9_9 | launch | rise | stage_delay | u_b9 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
 | lpipe9_9 | launch | fall | stage_delay | u_m | 97.86 | 107.3 | 107.1 | -8.79% | +0.15% |
 | lpipe9_9 | borrow | rise | stage_delay | u_b9 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
 | lpipe9_9 | borrow | fall | stage_delay | u_a9 | 45.87 | 43.09 | 41.18 | +6.45% | +4.64% |
@@ -106,9 +82,9 @@ The latch's output transition: worst 1.39 % over 24 (in path), 2.37 % alone.
 | lpipe10_10 | borrow | rise | stage_delay | u_a10 | 45.87 | 42.54 | 41.18 | +7.82% | +3.32% |
 | lpipe10_10 | borrow | rise | stage_delay | u_b10 | 45.87 | 43.11 | 41.11 | +6.40% | +4.86% |
 
-Stage transitions outside 5 %: 246 of 318.
+Stage transitions outside 5 %: 188 of 236.
 
-ngspice analysis: 1210 s.
+ngspice analysis: 409 s.
 
 ## When the latch opens (SETTLE = 1, LEAD = 1)
 
@@ -116,28 +92,28 @@ lpipe10_10, the clock's high phase set with other factors (in units of OpenSTA's
 
 | path | edge | factor | latch_spice_ps | move_ps | latch_err | arrival_err |
 |---|---|---|---|---|---|---|
-| launch | rise | 0.25 | 107.7 | 0.425 | -9.15% | -3.20% |
-| launch | rise | 0.5 | 107.4 | 0.063 | -8.85% | -3.14% |
+| launch | rise | 0.25 | 107.7 | 0.427 | -9.15% | -3.20% |
+| launch | rise | 0.5 | 107.4 | 0.065 | -8.85% | -3.14% |
 | launch | rise | 1 | 107.3 | -0.001 | -8.79% | -3.12% |
 | launch | rise | 1.5 | 107.3 | 0 | -8.79% | -3.12% |
-| launch | rise | 2 | 107.3 | 0 | -8.79% | -3.12% |
+| launch | rise | 2 | 107.3 | 1.99e-13 | -8.79% | -3.12% |
 | launch | rise | 2.5 | 107.3 | 0 | -8.79% | -3.12% |
-| launch | fall | 0.25 | 105.8 | -0.095 | -3.61% | -1.91% |
-| launch | fall | 0.5 | 105.9 | -0.012 | -3.68% | -1.91% |
-| launch | fall | 1 | 105.9 | -0.01 | -3.68% | -1.92% |
-| launch | fall | 1.5 | 105.9 | 0 | -3.69% | -1.92% |
-| launch | fall | 2 | 105.9 | 2.132e-13 | -3.69% | -1.92% |
+| launch | fall | 0.25 | 105.8 | -0.093 | -3.61% | -1.91% |
+| launch | fall | 0.5 | 105.9 | -0.01 | -3.68% | -1.91% |
+| launch | fall | 1 | 105.9 | -0.009 | -3.68% | -1.92% |
+| launch | fall | 1.5 | 105.9 | 2.132e-13 | -3.69% | -1.92% |
+| launch | fall | 2 | 105.9 | 0 | -3.69% | -1.92% |
 | launch | fall | 2.5 | 105.9 | 0 | -3.69% | -1.92% |
-| borrow | rise | 0.5 | 80.82 | 3.595 | -8.51% | -1.60% |
+| borrow | rise | 0.5 | 80.83 | 3.6 | -8.51% | -1.60% |
 | borrow | rise | 1 | 77.22 | -0.007 | -4.24% | -1.64% |
 | borrow | rise | 1.5 | 77.23 | 0.002 | -4.25% | -1.70% |
 | borrow | rise | 2 | 77.23 | 0.001 | -4.25% | -1.71% |
 | borrow | rise | 2.5 | 77.23 | 0 | -4.25% | -1.71% |
-| borrow | fall | 0.5 | 69.78 | 0.438 | -5.05% | -1.51% |
+| borrow | fall | 0.5 | 69.78 | 0.439 | -5.05% | -1.51% |
 | borrow | fall | 1 | 69.36 | 0.013 | -4.47% | -1.54% |
 | borrow | fall | 1.5 | 69.35 | 0.01 | -4.47% | -1.54% |
 | borrow | fall | 2 | 69.35 | 0.005 | -4.46% | -1.54% |
 | borrow | fall | 2.5 | 69.34 | 0 | -4.45% | -1.53% |
 
-- borrow at 0.25 x: not run -- OpenSTA's worst path to the capturing D is not the borrowed one: with the data that close behind the opening, the path the latch launches (GATE->Q from the opening) arrives later than D->Q, and OpenSTA times the later of the two (`lpipe10_10 borrow fall: no time borrowed (0.031813) / given (0.0) at the latch`).
+- borrow at 0.25 x: not run -- OpenSTA's worst path to the capturing D is not the borrowed one: with the data that close behind the opening, the path the latch launches (GATE->Q from the opening) arrives later than D->Q, and OpenSTA times the later of the two (`lpipe10_10 borrow fall: no time borrowed (0.031814) / given (0.0) at the latch`).
 

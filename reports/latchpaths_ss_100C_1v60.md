@@ -8,25 +8,17 @@ Bounds (the pipelines', lucor/correlate/paths.py): whole path 10 %, stage delay 
 
 | path | kind | values | worst | median | outside |
 |---|---|---|---|---|---|
-| launch | path_arrival | 12 | 6.30% | 5.13% | 0 |
-| launch | stage_delay | 114 | 10.96% | 5.43% | 57 |
-| launch | stage_slew | 114 | 16.80% | 9.93% | 84 |
-| borrow | path_arrival | 12 | 5.54% | 4.82% | 0 |
-| borrow | stage_delay | 204 | 11.37% | 5.17% | 72 |
-| borrow | stage_slew | 204 | 16.82% | 9.93% | 168 |
+| launch | path_arrival | 8 | 6.30% | 5.34% | 0 |
+| launch | stage_delay | 84 | 10.96% | 5.43% | 42 |
+| launch | stage_slew | 84 | 16.79% | 9.93% | 64 |
+| borrow | path_arrival | 8 | 5.54% | 5.04% | 0 |
+| borrow | stage_delay | 152 | 11.37% | 5.17% | 56 |
+| borrow | stage_slew | 152 | 16.82% | 9.93% | 128 |
 
 ## Whole paths (ps)
 
 | top | path | edge | high_ps | borrowed_ps | sta | spice | err |
 |---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | rise | 757.7 | 0 | 625.3 | 643.5 | -2.84% |
-| lpipe5_5 | launch | fall | 757.7 | 0 | 600.1 | 635.5 | -5.58% |
-| lpipe5_5 | borrow | rise | 288.4 | 221.1 | 1051 | 1089 | -3.45% |
-| lpipe5_5 | borrow | fall | 288.4 | 248.2 | 1077 | 1123 | -4.06% |
-| lpipe6_6 | launch | rise | 814.5 | 0 | 664.9 | 702.2 | -5.31% |
-| lpipe6_6 | launch | fall | 814.5 | 0 | 682.1 | 709.1 | -3.81% |
-| lpipe6_6 | borrow | rise | 353.3 | 221.1 | 1180 | 1235 | -4.46% |
-| lpipe6_6 | borrow | fall | 353.3 | 240.1 | 1192 | 1242 | -4.03% |
 | lpipe7_7 | launch | rise | 879.4 | 0 | 747 | 775.8 | -3.72% |
 | lpipe7_7 | launch | fall | 879.4 | 0 | 721.8 | 767.8 | -6.00% |
 | lpipe7_7 | borrow | rise | 410.1 | 221.1 | 1294 | 1354 | -4.38% |
@@ -50,14 +42,6 @@ Stage delay (ps), `latch_q` the latch's output edge. `isolated`: the latch alone
 
 | top | path | latch_q | sta | spice | isolated | held_d | err | iso_err | waveform | table_err | d_driver |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | fall | 221.1 | 232.9 | 232.4 | 219.6 | -5.06% | -4.88% | +0.19% | +0.69% | +5.86% |
-| lpipe5_5 | launch | rise | 207.2 | 230.8 | 230 | 205.6 | -10.21% | -9.92% | +0.32% | +0.80% | +11.90% |
-| lpipe5_5 | borrow | fall | 137.4 | 148 | 135 | nan | -7.20% | +1.77% | +9.66% |  |  |
-| lpipe5_5 | borrow | rise | 147.7 | 166.6 | 145.9 | nan | -11.36% | +1.20% | +14.17% |  |  |
-| lpipe6_6 | launch | rise | 207.2 | 230.8 | 230 | 205.6 | -10.21% | -9.92% | +0.32% | +0.80% | +11.90% |
-| lpipe6_6 | launch | fall | 221.1 | 232.9 | 232.4 | 219.6 | -5.06% | -4.88% | +0.19% | +0.69% | +5.86% |
-| lpipe6_6 | borrow | rise | 147.7 | 166.6 | 145.9 | nan | -11.36% | +1.20% | +14.16% |  |  |
-| lpipe6_6 | borrow | fall | 137.4 | 148 | 135 | nan | -7.21% | +1.77% | +9.68% |  |  |
 | lpipe7_7 | launch | fall | 221.1 | 232.9 | 232.4 | 219.6 | -5.06% | -4.88% | +0.19% | +0.69% | +5.86% |
 | lpipe7_7 | launch | rise | 207.2 | 230.8 | 230 | 205.6 | -10.21% | -9.92% | +0.32% | +0.80% | +11.90% |
 | lpipe7_7 | borrow | fall | 137.4 | 148 | 135 | nan | -7.21% | +1.77% | +9.68% |  |  |
@@ -75,43 +59,12 @@ Stage delay (ps), `latch_q` the latch's output edge. `isolated`: the latch alone
 | lpipe10_10 | borrow | rise | 147.7 | 166.6 | 145.9 | nan | -11.37% | +1.20% | +14.18% |  |  |
 | lpipe10_10 | borrow | fall | 137.4 | 148.1 | 135 | nan | -7.23% | +1.77% | +9.70% |  |  |
 
-The latch's output transition: worst 2.83 % over 24 (in path), 3.16 % alone.
+The latch's output transition: worst 2.82 % over 16 (in path), 3.16 % alone.
 
 ## Stage delays and arrivals outside their bound
 
 | top | path | edge | kind | stage | sta | spice | isolated | err | waveform |
 |---|---|---|---|---|---|---|---|---|---|
-| lpipe5_5 | launch | rise | stage_delay | u_ck | 92.88 | 86.8 | 86.83 | +7.01% | -0.04% |
-| lpipe5_5 | launch | rise | stage_delay | u_m | 221.1 | 232.9 | 232.4 | -5.06% | +0.19% |
-| lpipe5_5 | launch | rise | stage_delay | u_b2 | 58.39 | 65.55 | 55.41 | -10.92% | +18.30% |
-| lpipe5_5 | launch | rise | stage_delay | u_b4 | 58.5 | 65.7 | 55.53 | -10.96% | +18.32% |
-| lpipe5_5 | launch | fall | stage_delay | u_ck | 92.88 | 86.85 | 86.88 | +6.94% | -0.03% |
-| lpipe5_5 | launch | fall | stage_delay | u_m | 207.2 | 230.8 | 230 | -10.21% | +0.32% |
-| lpipe5_5 | launch | fall | stage_delay | u_b3 | 58.48 | 65.67 | 55.49 | -10.95% | +18.34% |
-| lpipe5_5 | borrow | rise | stage_delay | u_a3 | 58.49 | 65.69 | 55.51 | -10.95% | +18.32% |
-| lpipe5_5 | borrow | rise | stage_delay | u_b2 | 58.39 | 65.55 | 55.41 | -10.92% | +18.30% |
-| lpipe5_5 | borrow | rise | stage_delay | u_b4 | 58.5 | 65.7 | 55.53 | -10.96% | +18.32% |
-| lpipe5_5 | borrow | fall | stage_delay | u_a2 | 58.71 | 65.65 | 55.73 | -10.58% | +17.79% |
-| lpipe5_5 | borrow | fall | stage_delay | u_a4 | 58.5 | 65.67 | 55.53 | -10.92% | +18.26% |
-| lpipe5_5 | borrow | fall | stage_delay | u_m | 147.7 | 166.6 | 145.9 | -11.36% | +14.17% |
-| lpipe5_5 | borrow | fall | stage_delay | u_b3 | 58.48 | 65.67 | 55.49 | -10.95% | +18.34% |
-| lpipe6_6 | launch | rise | stage_delay | u_ck | 92.88 | 86.85 | 86.88 | +6.94% | -0.03% |
-| lpipe6_6 | launch | rise | stage_delay | u_m | 207.2 | 230.8 | 230 | -10.21% | +0.32% |
-| lpipe6_6 | launch | rise | stage_delay | u_b3 | 58.48 | 65.67 | 55.49 | -10.95% | +18.34% |
-| lpipe6_6 | launch | rise | stage_delay | u_b5 | 58.5 | 65.69 | 55.53 | -10.94% | +18.30% |
-| lpipe6_6 | launch | fall | stage_delay | u_ck | 92.88 | 86.8 | 86.83 | +7.01% | -0.04% |
-| lpipe6_6 | launch | fall | stage_delay | u_m | 221.1 | 232.9 | 232.4 | -5.06% | +0.19% |
-| lpipe6_6 | launch | fall | stage_delay | u_b2 | 58.39 | 65.54 | 55.41 | -10.90% | +18.28% |
-| lpipe6_6 | launch | fall | stage_delay | u_b4 | 58.5 | 65.69 | 55.52 | -10.95% | +18.32% |
-| lpipe6_6 | borrow | rise | stage_delay | u_a3 | 58.49 | 65.68 | 55.51 | -10.94% | +18.31% |
-| lpipe6_6 | borrow | rise | stage_delay | u_a5 | 58.5 | 65.68 | 55.53 | -10.93% | +18.28% |
-| lpipe6_6 | borrow | rise | stage_delay | u_m | 147.7 | 166.6 | 145.9 | -11.36% | +14.16% |
-| lpipe6_6 | borrow | rise | stage_delay | u_b3 | 58.48 | 65.67 | 55.49 | -10.95% | +18.34% |
-| lpipe6_6 | borrow | rise | stage_delay | u_b5 | 58.5 | 65.7 | 55.53 | -10.96% | +18.32% |
-| lpipe6_6 | borrow | fall | stage_delay | u_a2 | 58.71 | 65.67 | 55.73 | -10.60% | +17.83% |
-| lpipe6_6 | borrow | fall | stage_delay | u_a4 | 58.5 | 65.7 | 55.52 | -10.96% | +18.33% |
-| lpipe6_6 | borrow | fall | stage_delay | u_b2 | 58.39 | 65.54 | 55.41 | -10.90% | +18.28% |
-| lpipe6_6 | borrow | fall | stage_delay | u_b4 | 58.5 | 65.69 | 55.52 | -10.95% | +18.32% |
 | lpipe7_7 | launch | rise | stage_delay | u_ck | 92.88 | 86.8 | 86.83 | +7.01% | -0.04% |
 | lpipe7_7 | launch | rise | stage_delay | u_m | 221.1 | 232.9 | 232.4 | -5.06% | +0.19% |
 | lpipe7_7 | launch | rise | stage_delay | u_b2 | 58.39 | 65.54 | 55.41 | -10.90% | +18.28% |
@@ -119,7 +72,7 @@ The latch's output transition: worst 2.83 % over 24 (in path), 3.16 % alone.
 | lpipe7_7 | launch | rise | stage_delay | u_b6 | 58.5 | 65.7 | 55.53 | -10.96% | +18.32% |
 | lpipe7_7 | launch | fall | stage_delay | u_ck | 92.88 | 86.85 | 86.88 | +6.94% | -0.03% |
 | lpipe7_7 | launch | fall | stage_delay | u_m | 207.2 | 230.8 | 230 | -10.21% | +0.32% |
-| lpipe7_7 | launch | fall | stage_delay | u_b3 | 58.48 | 65.67 | 55.49 | -10.95% | +18.34% |
+| lpipe7_7 | launch | fall | stage_delay | u_b3 | 58.48 | 65.66 | 55.49 | -10.94% | +18.32% |
 | lpipe7_7 | launch | fall | stage_delay | u_b5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
 | lpipe7_7 | borrow | rise | stage_delay | u_a3 | 58.49 | 65.67 | 55.51 | -10.93% | +18.30% |
 | lpipe7_7 | borrow | rise | stage_delay | u_a5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
@@ -139,9 +92,9 @@ The latch's output transition: worst 2.83 % over 24 (in path), 3.16 % alone.
 | lpipe8_8 | launch | rise | stage_delay | u_b7 | 58.5 | 65.7 | 55.53 | -10.96% | +18.32% |
 | lpipe8_8 | launch | fall | stage_delay | u_ck | 92.88 | 86.79 | 86.83 | +7.02% | -0.05% |
 | lpipe8_8 | launch | fall | stage_delay | u_m | 221.1 | 232.9 | 232.4 | -5.06% | +0.19% |
-| lpipe8_8 | launch | fall | stage_delay | u_b2 | 58.39 | 65.54 | 55.41 | -10.90% | +18.28% |
+| lpipe8_8 | launch | fall | stage_delay | u_b2 | 58.39 | 65.55 | 55.41 | -10.92% | +18.30% |
 | lpipe8_8 | launch | fall | stage_delay | u_b4 | 58.5 | 65.69 | 55.52 | -10.95% | +18.32% |
-| lpipe8_8 | launch | fall | stage_delay | u_b6 | 58.5 | 65.68 | 55.52 | -10.93% | +18.30% |
+| lpipe8_8 | launch | fall | stage_delay | u_b6 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
 | lpipe8_8 | borrow | rise | stage_delay | u_a3 | 58.49 | 65.68 | 55.51 | -10.94% | +18.31% |
 | lpipe8_8 | borrow | rise | stage_delay | u_a5 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
 | lpipe8_8 | borrow | rise | stage_delay | u_a7 | 58.5 | 65.66 | 55.53 | -10.90% | +18.25% |
@@ -211,9 +164,9 @@ The latch's output transition: worst 2.83 % over 24 (in path), 3.16 % alone.
 | lpipe10_10 | borrow | fall | stage_delay | u_b6 | 58.5 | 65.68 | 55.52 | -10.93% | +18.30% |
 | lpipe10_10 | borrow | fall | stage_delay | u_b8 | 58.5 | 65.69 | 55.52 | -10.94% | +18.32% |
 
-Stage transitions outside 5 %: 252 of 318.
+Stage transitions outside 5 %: 192 of 236.
 
-ngspice analysis: 1777 s.
+ngspice analysis: 600 s.
 
 ## When the latch opens (SETTLE = 1, LEAD = 1)
 
@@ -221,17 +174,17 @@ lpipe10_10, the clock's high phase set with other factors (in units of OpenSTA's
 
 | path | edge | factor | latch_spice_ps | move_ps | latch_err | arrival_err |
 |---|---|---|---|---|---|---|
-| launch | rise | 0.25 | 231.7 | 0.87 | -10.58% | -6.13% |
+| launch | rise | 0.25 | 231.7 | 0.86 | -10.57% | -6.13% |
 | launch | rise | 0.5 | 230.9 | 0.08 | -10.27% | -6.06% |
 | launch | rise | 1 | 230.8 | -0.03 | -10.23% | -6.05% |
 | launch | rise | 1.5 | 230.8 | -0.02 | -10.23% | -6.05% |
 | launch | rise | 2 | 230.8 | -0.01 | -10.23% | -6.05% |
 | launch | rise | 2.5 | 230.8 | 0 | -10.24% | -6.05% |
-| launch | fall | 0.25 | 232.5 | -0.41 | -4.90% | -4.93% |
-| launch | fall | 0.5 | 232.8 | -0.06 | -5.04% | -4.94% |
-| launch | fall | 1 | 232.9 | -0.01 | -5.06% | -4.95% |
-| launch | fall | 1.5 | 232.9 | -0.01 | -5.06% | -4.95% |
-| launch | fall | 2 | 232.9 | -0.01 | -5.06% | -4.95% |
+| launch | fall | 0.25 | 232.5 | -0.4 | -4.90% | -4.92% |
+| launch | fall | 0.5 | 232.8 | -0.05 | -5.04% | -4.94% |
+| launch | fall | 1 | 232.9 | 0 | -5.06% | -4.95% |
+| launch | fall | 1.5 | 232.9 | 0 | -5.06% | -4.95% |
+| launch | fall | 2 | 232.9 | 0 | -5.06% | -4.95% |
 | launch | fall | 2.5 | 232.9 | 0 | -5.06% | -4.95% |
 | borrow | rise | 0.5 | 166.9 | 0.26 | -11.50% | -5.36% |
 | borrow | rise | 1 | 166.6 | 0.01 | -11.37% | -5.54% |
@@ -242,6 +195,6 @@ lpipe10_10, the clock's high phase set with other factors (in units of OpenSTA's
 | borrow | fall | 1.5 | 148 | 0.01 | -7.22% | -5.24% |
 | borrow | fall | 2 | 148 | 0 | -7.21% | -5.22% |
 
-- borrow at 0.25 x: not run -- OpenSTA's worst path to the capturing D is not the borrowed one: with the data that close behind the opening, the path the latch launches (GATE->Q from the opening) arrives later than D->Q, and OpenSTA times the later of the two (`lpipe10_10 borrow rise: no time borrowed (0.055277) / given (0.0) at the latch`).
-- borrow at 2.5 x: not run -- the clock's high phase falls under the flip-flops' min_pulse_width (`lpipe10_10 (borrow, clock high phase 0.265003): OpenSTA's min_pulse_width check fails:`).
+- borrow at 0.25 x: not run -- OpenSTA's worst path to the capturing D is not the borrowed one: with the data that close behind the opening, the path the latch launches (GATE->Q from the opening) arrives later than D->Q, and OpenSTA times the later of the two (`lpipe10_10 borrow rise: no time borrowed (0.055278) / given (0.0) at the latch`).
+- borrow at 2.5 x: not run -- the clock's high phase falls under the flip-flops' min_pulse_width (`lpipe10_10 (borrow, clock high phase 0.265013): OpenSTA's min_pulse_width check fails:`).
 
