@@ -22,8 +22,12 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 `tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
 rewrites them for review in the diff.
 
-CI time, measured (`.ci/run`'s command, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8
-workers, the host's other six cores running other work): 2546 s (42 min, CPU 184 %) for 359 tests
+CI time, measured on the current code (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8
+workers, the host's other cores idle): 3520 s (58.7 min) for 386 tests and 11077 decks simulated afresh
+(13717 s of ngspice as it records it). The 2896 decks more than before are mostly the min_pulse_width
+searches over Q's load grid (`pulse_over_loads`), at tt and in the ss/ff corner sample's flip-flop
+(test_corners: 1444 / 1469 s of ngspice against 1302 / 1258 s). The same command on the previous code
+with the host's other six cores busy: 3066 s for 359 tests. Earlier, with other work beside it: 2546 s (42 min, CPU 184 %) for 359 tests
 and 8181 decks simulated afresh (2832c69: the latch, reset pipelines, clear arc per clock level,
 LVF tables and their Monte Carlo checks, the path Monte Carlo machinery); 2827 s for 299 tests
 on 5cd2692 and 3252 s on 2f2f585 under heavier host load (the host's own load moves it by
