@@ -40,14 +40,13 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..cells.table import CELLS, subckt_library
 from ..characterise.common import fmt
 from ..designs.design import DesignError
 from ..designs.latchpipe import LatchPipeline
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
-from .paths import PathRun, _dcalc_block, _nodes, _times, compare, design_files, flip
+from .paths import PathRun, _dcalc_block, _nodes, _times, compare, design_files, flip, path_workdir
 from .playback import _pwl
 from .resetpaths import T_START_S, design_deck, ramp
 
@@ -393,11 +392,7 @@ def run_latch_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RA
     `held_d`, `table_err`, `d_driver`: the latch's GATE stage alone with its D
     held ideal).  `isolate`: the instances also run alone (None: every
     stage; a stage not run alone has no waveform split, so the 5 % bound)."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    cells_file = (workdir / "cells.spice").resolve()
-    cells_file.write_text(subckt_library(list(CELLS.values())))
+    workdir, slew, cells_file = path_workdir(env, workdir, slew)
     lr = []
     for p in (pipes if pipes is not None else [LatchPipeline(n, n) for n in ns]):
         lr += prepare(env, p, libs, workdir, slew, cells_file, cases, kinds, isolate)
@@ -558,11 +553,7 @@ def opening_study(env, libs, workdir: Path, executor=None, pipe=STUDY_DESIGN, fa
     from the data, in GATE->Q delays): the factor chosen is where the
     latch's delay has settled, i.e. the latch is fully closed-then-opened
     (launch) or fully open (borrow) as its arcs were characterised."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    cells_file = (workdir / "cells.spice").resolve()
-    cells_file.write_text(subckt_library(list(CELLS.values())))
+    workdir, slew, cells_file = path_workdir(env, workdir, slew)
     work, v, spef = design_files(pipe, workdir)
     pr = probe(env, pipe, libs, work, v, spef, slew)
     runs, not_borrowed = [], []

@@ -317,16 +317,25 @@ def compare(env, runs: list, results: list, iso_results: dict) -> pd.DataFrame:
     return df
 
 
-def run_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, slew=None,
-              overrides=None, cases: Path | None = None, pipes=None) -> pd.DataFrame:
-    """All pipelines (`pipes`, default Pipeline(n) for n in `ns`); `overrides`
-    plants size faults in the *simulated* netlists only (the Liberty stays as
-    characterised)."""
+def path_workdir(env, workdir: Path, slew=None, overrides=None) -> tuple:
+    """(workdir, slew, cells_file) of a path run: the folder made, the input
+    transition (default the grid's centre) and every cell's netlist written
+    to workdir/cells.spice (`overrides`: planted size faults, simulated
+    netlists only)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
     cells_file = (workdir / "cells.spice").resolve()
     cells_file.write_text(subckt_library(list(CELLS.values()), overrides))
+    return workdir, slew, cells_file
+
+
+def run_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, slew=None,
+              overrides=None, cases: Path | None = None, pipes=None) -> pd.DataFrame:
+    """All pipelines (`pipes`, default Pipeline(n) for n in `ns`); `overrides`
+    plants size faults in the *simulated* netlists only (the Liberty stays as
+    characterised)."""
+    workdir, slew, cells_file = path_workdir(env, workdir, slew, overrides)
     runs = []
     for pipe in (pipes if pipes is not None else [Pipeline(n) for n in ns]):
         runs += prepare(env, pipe, libs, workdir, slew, cells_file, cases)

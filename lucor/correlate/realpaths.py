@@ -42,13 +42,14 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..cells.table import CELLS, evaluate, sensitising_states, subckt_library
+from ..cells.table import CELLS, evaluate, sensitising_states
 from ..characterise.common import fmt
 from ..designs.realdesign import CLOCK, DESIGNS, Netlist, synthesise
 from ..sim.runner import Deck, render_template, run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
-from .paths import ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, capture_line, exported_body, shell_library
+from .paths import (ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, capture_line, exported_body, path_workdir,
+                    shell_library)
 
 PATH_TOL = 0.10            # whole-path arrival (setup, hold, from ports)
 HOLD_OPTIMISM = 0.02       # hold: STA arrival may not exceed SPICE by more
@@ -589,11 +590,7 @@ def compare(env, pl: Plan, res: dict) -> pd.DataFrame:
 
 def run_realpaths(env, libs, workdir: Path, executor=None, cache=None, designs=DESIGNS, slew=None,
                   count=COUNT, port_count=PORT_COUNT, select=None, decompose=True, as_exported=True):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    cells_file = (workdir / "cells.spice").resolve()
-    cells_file.write_text(subckt_library(list(CELLS.values())))
+    workdir, slew, cells_file = path_workdir(env, workdir, slew)
     runs = [prepare_design(env, libs, d, workdir, slew, count, port_count) for d in designs]
     pl = plan(env, runs, cells_file, decompose, as_exported, select)
     names = list(pl.decks)

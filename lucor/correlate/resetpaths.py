@@ -48,7 +48,7 @@ from ..sta.checks import path_end
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import StaError, run_sta
 from .paths import (PATH_STEP_S, PATH_TOL, PathRun, _dcalc_block, _measure, _nodes, compare, design_files, flip,
-                    run_paths)
+                    run_paths, path_workdir)
 from .playback import spef_rc
 
 N_RANGE = range(2, 11)
@@ -256,11 +256,7 @@ def prepare_reset(env, pipe: Pipeline, libs, workdir: Path, slew: float, cells_f
 def run_clear_paths(env, libs, workdir: Path, executor=None, cache=None, ns=N_RANGE, cases=None,
                     slew=None) -> tuple:
     """(paths.compare's frame of every clear path, {top: ResetDesign})."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    slew = slew if slew is not None else env.corner.transition_grid[len(env.corner.transition_grid) // 2]
-    cells_file = (workdir / "cells.spice").resolve()
-    cells_file.write_text(subckt_library(list(CELLS.values())))
+    workdir, slew, cells_file = path_workdir(env, workdir, slew)
     designs = {p.top: prepare_reset(env, p, libs, workdir, slew, cells_file, cases) for p in reset_pipes(ns, "port")}
     runs = [d.clear_run for d in designs.values()]
     iso = [d for r in runs for d in r.isolated.values()]
