@@ -261,15 +261,21 @@ def _arrival(text: str) -> float:
     return float(re.search(r"^\s*([-0-9.]+)\s+data arrival time", text, re.M).group(1))
 
 
+def _two_inverters(tmp_path: Path) -> Path:
+    """The pocv checks' design: two INV x1 in a row (Verilog)."""
+    v = tmp_path / "top.v"
+    v.write_text("module top (a, y);\n  input a; output y;\n  wire n1;\n"
+                 "  lucor_inv_1 u1 (.A(a), .Y(n1));\n  lucor_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    return v
+
+
 @pytest.mark.parametrize("mode", ["normal", "skew_normal"])
 def test_opensta_reads_lvf_silently_and_uses_it(inv_lvf, characterised, tmp_path, mode):
     """OpenSTA 3.1 reads the library with the variation groups without a
     word in both pocv modes, and uses them: the arrival at its pocv quantile
     through two INV x1 is later with them than without."""
     env, d, records, inv, merged = inv_lvf
-    v = tmp_path / "top.v"
-    v.write_text("module top (a, y);\n  input a; output y;\n  wire n1;\n"
-                 "  lucor_inv_1 u1 (.A(a), .Y(n1));\n  lucor_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    v = _two_inverters(tmp_path)
     rc, printed = _sta(f"sta::set_pocv_mode {mode}\nread_liberty {merged}\n", tmp_path)
     assert rc == 0 and printed == "", printed
     rc, with_lvf = _sta(POCV_TCL.format(mode=mode, lib=merged, v=v), tmp_path)
@@ -296,9 +302,7 @@ def test_sample_library_with_lvf_read_in_pocv_mode(lib, mode, tmp_path):
     pocv modes and uses the tables -- through two INV x1 the arrival at
     quantile 3 is later than at quantile 0 (the mean) -- and Yosys maps
     with it."""
-    v = tmp_path / "top.v"
-    v.write_text("module top (a, y);\n  input a; output y;\n  wire n1;\n"
-                 "  lucor_inv_1 u1 (.A(a), .Y(n1));\n  lucor_inv_1 u2 (.A(n1), .Y(y));\nendmodule\n")
+    v = _two_inverters(tmp_path)
     rc, printed = _sta(f"sta::set_pocv_mode {mode}\nread_liberty {lib}\n", tmp_path)
     assert rc == 0 and printed == "", printed
     arrivals = []
