@@ -53,14 +53,27 @@ from tests._summary import FAULTS, SUMMARY, T0  # noqa: E402
 
 
 _COST: dict = {}       # test id -> ngspice analysis time of the decks it simulated afresh
+_DETAIL: dict = {}     # test id -> (ngspice s, decks simulated afresh, wall s)
 
 
 @pytest.hookimpl(hookwrapper=True)
 def pytest_runtest_protocol(item, nextitem):
+    import time
     from lucor.sim.runner import TOTALS
-    before = TOTALS["sim_time"]
+    before, n_before, t0 = TOTALS["sim_time"], TOTALS["simulated"], time.perf_counter()
     yield
     _COST[item.nodeid] = TOTALS["sim_time"] - before
+    _DETAIL[item.nodeid] = (round(_COST[item.nodeid], 1), TOTALS["simulated"] - n_before,
+                            round(time.perf_counter() - t0, 1))
+
+
+def _write_costs() -> None:
+    """Every test's cost (ngspice s, decks simulated afresh, wall s) into
+    build/test-costs.json: the figures behind the CI sample's choice."""
+    import json
+    out = ROOT / "build" / "test-costs.json"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(json.dumps(_DETAIL, indent=1, sort_keys=True) + "\n")
 
 
 def pytest_terminal_summary(terminalreporter):
@@ -73,6 +86,7 @@ def pytest_terminal_summary(terminalreporter):
     for check, n, worst, median, bound in SUMMARY:
         tr.write_line(f"  {check:46s} {n:5d} values  worst {100 * worst:8.3f}%  median {100 * median:7.3f}%  "
                       f"bound {bound}")
+    _write_costs()
     top = sorted(_COST.items(), key=lambda kv: -kv[1])[:8]
     if top and top[0][1] > 0:
         tr.write_line("  ngspice time by test (set-up included; session fixtures count where first used):")
