@@ -31,15 +31,27 @@ def executor():
         yield ex
 
 
+def pytest_sessionstart(session):
+    """What this run covers, printed first (even under -q): CI's fixed, named
+    sample or make check-all's whole set (lucor/spec.py)."""
+    from lucor.spec import describe
+    tr = session.config.pluginmanager.get_plugin("terminalreporter")
+    for line in describe():
+        (tr.write_line if tr is not None else print)(line)
+
+
 @pytest.fixture(scope="session")
 def characterised(executor, tmp_path_factory):
-    """(setup, data, per-cell Liberty paths, merged Liberty path)."""
+    """(setup, data, per-cell Liberty paths, merged Liberty path) of the
+    scope's tt cells (lucor/spec.py: CI's sample, or every cell)."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import characterise, make_env
     from lucor.liberty.cells import write_cell_libraries
     from lucor.liberty.merge import merge
+    from lucor.spec import TT, cell_names
     env = make_env()
-    data = characterise(env, list(CELLS.values()), executor)
+    assert env.corner.name == TT, env.corner.name
+    data = characterise(env, [CELLS[n] for n in cell_names(TT)], executor)
     out = tmp_path_factory.mktemp("lib")
     paths = write_cell_libraries(env, data, out / "cells")
     merged = merge(paths, out / "lucor_test.lib", "lucor_test", env.corner)

@@ -4,27 +4,20 @@ Yosys (logic and the flip-flop), its off-grid values match SPICE and its
 pipeline paths arrive within 10% of their SPICE decks."""
 import pytest
 
+from lucor.spec import OTHER_CORNERS, cell_names, scope
 from tests._summary import record
 from tests._tools import opensta_read, yosys_map
 from tests._unmet import assert_exactly_listed
 
-OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
-# CI's corner sample (the full set: `make corners`, reports/corners.md): the
-# cells the checks need -- INV x1 and the flip-flop for the paths (whose
-# capture endpoint needs the flip-flop's setup tables), BUF x1, NAND2 and
-# NOR2 for Yosys's ABC mapper (it needs an inverter, a buffer and two more
-# classes), the flip-flop for dfflibmap.  The NAND2/NOR2 misses at these
-# corners are in the sample.
-CI_CELLS = ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1")
-# and three pipeline lengths of 2..10 (the shortest, the middle, the longest)
-CI_PATH_NS = (2, 6, 10)
-
 
 @pytest.fixture(scope="module", params=OTHER_CORNERS)
 def corner(request, executor, tmp_path_factory):
+    """The corner's cells and pipeline lengths of the scope (lucor/spec.py:
+    CI's corner sample, or every cell and N = 2..10 -- make check-all;
+    `make corners` writes reports/corners.md)."""
     from lucor.correlate.corners import run_corner
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
-                                     cells=CI_CELLS, path_ns=CI_PATH_NS)
+                                     cells=cell_names(request.param), path_ns=scope().corner_pipelines)
 
 
 def test_corner_reads_its_own_header(corner):
@@ -54,8 +47,9 @@ def test_corner_paths_arrive_within_10_percent(corner):
     name, r = corner
     p = r["paths"]
     arr = p[p.kind == "path_arrival"]
-    assert sorted(set(arr.n)) == list(CI_PATH_NS) and len(arr) == 2 * len(CI_PATH_NS)
-    record(f"{name} path arrival (N={CI_PATH_NS})", arr.err, "10%")
+    ns = scope().corner_pipelines
+    assert sorted(set(arr.n)) == list(ns) and len(arr) == 2 * len(ns)
+    record(f"{name} path arrival (N={ns})", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL, arr.to_string()
 
 
@@ -70,7 +64,7 @@ def test_corner_stages_within_bound_or_listed(corner):
     for kind, item, label in (("stage_delay", "pipeline stage delays (N=2..10, both edges)", "stage delay"),
                               ("stage_slew", STAGE_SLEW_ITEM, "stage transition")):
         s = p[p.kind == kind]
-        assert len(s) == sum(n + 1 for n in CI_PATH_NS) * 2
+        assert len(s) == sum(n + 1 for n in scope().corner_pipelines) * 2
         bad = s[~s.ok]
         record(f"{name} {label}", s.err, f"5%; {len(bad)} outside (listed)")
         print(f"{name} {label}: {stage_split(s)}")
@@ -125,7 +119,8 @@ def test_corner_characterisation_matches_the_reference_on_grid(corner, executor)
     delay 0.5 %, transition 1 % (0.1 ps under 20 ps)."""
     from lucor.correlate.ongrid import run_on_grid
     name, r = corner
-    df = run_on_grid(r["env"], r["data"], executor, sample=((4, 6), (0, 3)))
+    sample = scope().ongrid_corners
+    df = run_on_grid(r["env"], r["data"], executor, sample=sample if sample is not None else False)
     record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")
     bad = df[~df.ok]
     assert bad.empty, bad.to_string()

@@ -6,14 +6,16 @@ tied by a TIEHI) through the pipeline path correlation, the clear path of
 rstpipe<N> (rst_n -> RESET_B->Q -> inverters -> D) through Lucor's
 whole-design deck, and OpenSTA's recovery/removal of RESET_B against a
 direct transient of the design.  Same bounds as the pipelines (paths.py).
-CI runs N = 2, 3 (both parities, so both edges at D); `make resetpaths` N = 2..10."""
+The scope's N (lucor/spec.py): CI's 2, 3 (both parities, so both edges at
+D); make check-all's and `make resetpaths`' 2..10."""
 import pytest
 
+from lucor.spec import scope
 from tests.conftest import CASES
 from tests._summary import record
 from tests._unmet import assert_exactly_listed
 
-CI_NS = (2, 3)
+NS = scope().reset_pipelines
 CORNER = "tt_025C_1v80"
 # the rows of tests/unmet.toml these tests may leave outside their bounds
 LAST_STAGE_ITEM = "last inverter rising into lucor_dfrtp_1 D (stage delay, rpipe and rstpipe)"
@@ -75,14 +77,14 @@ def test_release_slack_from_margin_not_the_rounded_slack(tmp_path):
 def tied(characterised, executor, tmp_path_factory):
     from lucor.correlate.resetpaths import run_tied_paths
     env, _, _, merged = characterised
-    return run_tied_paths(env, [merged], tmp_path_factory.mktemp("rpipe"), executor, ns=CI_NS, cases=CASES)
+    return run_tied_paths(env, [merged], tmp_path_factory.mktemp("rpipe"), executor, ns=NS, cases=CASES)
 
 
 @pytest.fixture(scope="module")
 def clear(characterised, executor, tmp_path_factory):
     from lucor.correlate.resetpaths import run_clear_paths
     env, _, _, merged = characterised
-    return run_clear_paths(env, [merged], tmp_path_factory.mktemp("rstpipe"), executor, ns=CI_NS, cases=CASES)
+    return run_clear_paths(env, [merged], tmp_path_factory.mktemp("rstpipe"), executor, ns=NS, cases=CASES)
 
 
 def _stage_items(df) -> set:
@@ -101,13 +103,13 @@ def test_tied_paths_within_bounds(tied):
     waveform effect exceeds 5 %) or the listed last stage."""
     from lucor.correlate.paths import PATH_TOL
     arr = tied[tied.kind == "path_arrival"]
-    assert sorted(set(zip(arr.n, arr.edge))) == [(n, e) for n in CI_NS for e in ("fall", "rise")]
+    assert sorted(set(zip(arr.n, arr.edge))) == [(n, e) for n in NS for e in ("fall", "rise")]
     assert set(tied.launch) == {"CLK"}
     print(arr[["top", "edge", "sta", "spice", "err"]].to_string())
     record("dfrtp pipeline (rpipe) path arrival", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL
     d = tied[tied.kind == "stage_delay"]
-    assert len(d) == sum(n + 1 for n in CI_NS) * 2
+    assert len(d) == sum(n + 1 for n in NS) * 2
     record("dfrtp pipeline (rpipe) stage delay", d.err, "5% (10% waveform reason)")
     assert_exactly_listed("reset path stage", CORNER, _stage_items(tied), within={LAST_STAGE_ITEM})
 
@@ -119,10 +121,10 @@ def test_clear_paths_within_bounds(clear):
     stage as for the pipelines."""
     from lucor.correlate.paths import PATH_TOL
     df, designs = clear
-    assert set(designs) == {f"rstpipe{n}" for n in CI_NS}
+    assert set(designs) == {f"rstpipe{n}" for n in NS}
     for kind in ("path_arrival", "path_arrival_merged"):
         arr = df[df.kind == kind]
-        assert len(arr) == len(CI_NS) and set(arr.launch) == {"RESET_B"}
+        assert len(arr) == len(NS) and set(arr.launch) == {"RESET_B"}
         print(arr[["top", "edge", "sta", "spice", "err"]].to_string())
         record(f"dfrtp clear path ({kind.replace('path_arrival', 'arrival')})", arr.err, "10%")
         assert arr.err.abs().max() <= PATH_TOL, kind

@@ -16,11 +16,16 @@ from liberty.parser import parse_liberty
 from tests._summary import record
 from tests._tools import CASES
 
-LADDER = {"inv": (1, 2, 4), "buf": (1, 2, 4), "nand2": (1, 2, 4), "nor2": (1, 2, 4)}
-# Each doubling of drive: delay at x1's C_max and the centre transition at
-# most this fraction of the lower drive's (measured at tt: 0.527..0.577, INV
-# x1->x2 the smallest, BUF x2->x4 the largest; an ideal m = k cell would halve
-# it, less its own output capacitance's share).
+from lucor.spec import scope
+
+# The scope's ladder (lucor/spec.py): CI's pair INV x1/x4, make check-all's
+# x1/x2/x4 of INV, BUF, NAND2 and NOR2.
+LADDER = scope().ladder
+# Each step up the ladder (x k -> x k'): delay at x1's C_max and the centre
+# transition at most DELAY_STEP ** log2(k'/k) of the lower drive's (measured
+# at tt for each doubling: 0.527..0.577, INV x1->x2 the smallest, BUF x2->x4
+# the largest; an ideal m = k cell would halve it, less its own output
+# capacitance's share).
 DELAY_STEP = 0.6
 # Input capacitance xk / x1 against the input stage's multiplier (k; BUF: m1):
 # measured equal to 0.01 % (m = k copies of the same gate)
@@ -52,14 +57,14 @@ def test_delay_falls_and_input_capacitance_rises_with_drive(characterised):
         cin = [np.mean([d.pin_cap[p][0] for p in d.cell.inputs]) for d in ds]
         print(f"{fam}: delay at {load:.4g} pF " + " ".join(f"x{k} {1e3 * v:.1f} ps" for k, v in zip(drives, delays))
               + "; input cap " + " ".join(f"x{k} {1e3 * c:.3f} fF" for k, c in zip(drives, cin)))
-        for a, b in zip(delays, delays[1:]):
-            ratios.append(b / a)
-            assert b < DELAY_STEP * a, (fam, delays)
+        for (ka, a), (kb, b) in zip(zip(drives, delays), list(zip(drives, delays))[1:]):
+            ratios.append((b / a) ** (1 / np.log2(kb / ka)))          # per doubling
+            assert b < DELAY_STEP ** np.log2(kb / ka) * a, (fam, delays)
         for d, c in zip(ds, cin):
             want = _input_stage_m(d.cell) / _input_stage_m(ds[0].cell)
             caps.append(c / cin[0] / want - 1)
             assert c / cin[0] == pytest.approx(want, rel=CAP_RATIO_RTOL), (d.cell.name, c, cin[0])
-    record("drive ladder: delay(x2k)/delay(xk) at x1's C_max (ratio)", ratios, f"< {DELAY_STEP:.0%}")
+    record("drive ladder: delay ratio per doubling of drive at x1's C_max", ratios, f"< {DELAY_STEP:.0%}")
     record("drive ladder: input cap xk/x1 vs the input stage's m", caps, f"{CAP_RATIO_RTOL:.0%}")
 
 

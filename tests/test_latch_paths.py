@@ -4,11 +4,13 @@ session's merged library against Lucor's whole-design deck: the path the
 latch launches (clock falling -> clock inverter -> GATE->Q -> inverters ->
 D) and the path through the open latch (CLK->Q -> inverters -> D->Q ->
 inverters -> D, OpenSTA's time borrowing), both edges at the capturing D.
-Same bounds as the pipelines (paths.py).  CI runs lpipe7_7 with the latch's
-stage alone (and with its D held, for the GATE stage); `make latchpaths`
-every design with every stage alone."""
+Same bounds as the pipelines (paths.py).  The scope's designs
+(lucor/spec.py: CI's lpipe7_7, make check-all's lpipe7_7..10_10) with the
+latch's stage alone (and with its D held, for the GATE stage); `make
+latchpaths` every design with every stage alone."""
 import pytest
 
+from lucor.spec import scope
 from tests.conftest import CASES, ROOT
 from tests._summary import record
 from tests._unmet import assert_exactly_listed
@@ -16,6 +18,7 @@ from tests._unmet import assert_exactly_listed
 CORNER = "tt_025C_1v80"
 CHECK = "latch path stage"
 FIXTURES = ROOT / "tests" / "fixtures" / "opensta"
+NS = scope().latch_pipelines
 
 
 def test_cases_are_what_the_generator_writes():
@@ -84,7 +87,7 @@ def latch(characterised, executor, tmp_path_factory):
     from lucor.designs.latchpipe import LatchPipeline
     env, _, _, merged = characterised
     df = run_latch_paths(env, [merged], tmp_path_factory.mktemp("lpipe"), executor, cases=CASES,
-                         pipes=[LatchPipeline(7, 7)], isolate={"u_m"})
+                         pipes=[LatchPipeline(n, n) for n in NS], isolate={"u_m"})
     print(f"latch paths: ngspice analysis {df.attrs['sim_time']:.1f} s")
     return df
 
@@ -105,13 +108,14 @@ def test_latch_paths_within_bounds(latch):
     stage within the stage bound or listed with its measured reason."""
     from lucor.correlate.paths import PATH_TOL
     arr = latch[latch.kind == "path_arrival"]
-    assert sorted(zip(arr.path, arr.edge)) == [(k, e) for k in ("borrow", "launch") for e in ("fall", "rise")]
+    assert sorted(zip(arr.path, arr.edge, arr.top)) == sorted(
+        (k, e, f"lpipe{n}_{n}") for k in ("borrow", "launch") for e in ("fall", "rise") for n in NS)
     assert (arr[arr.path == "borrow"].borrowed_ps > 0).all() and (arr[arr.path == "launch"].borrowed_ps == 0).all()
     print(arr[["top", "path", "edge", "high_ps", "borrowed_ps", "sta", "spice", "err"]].to_string())
-    record("latch pipeline path arrival (lpipe7_7)", arr.err, "10%")
+    record(f"latch pipeline path arrival ({', '.join(f'lpipe{n}_{n}' for n in NS)})", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL
     st = latch[(latch.kind == "stage_delay") & (latch.stage == "u_m")]
-    assert len(st) == 4 and st.isolated.notna().all()
+    assert len(st) == 4 * len(NS) and st.isolated.notna().all()
     print(st[["path", "edge", "sta", "spice", "isolated", "held_d", "err", "table_err", "d_driver"]].to_string())
     record("latch stage delay in pipelines (GATE->Q, D->Q)", st.err, "5% (10% waveform reason)")
     assert_exactly_listed(CHECK, CORNER, latch_items(st),
@@ -125,7 +129,7 @@ def test_latch_gate_table_against_held_d(latch):
     inverter, against held) is the part no NLDM arc carries."""
     from lucor.correlate.paths import STAGE_TOL
     g = latch[(latch.kind == "stage_delay") & (latch.path == "launch") & (latch.stage == "u_m")]
-    assert len(g) == 2 and g.held_d.notna().all()
+    assert len(g) == 2 * len(NS) and g.held_d.notna().all()
     record("latch GATE->Q in situ, D held: STA vs SPICE", g.table_err, "5%")
     assert g.table_err.abs().max() <= STAGE_TOL
     assert (g.d_driver > 0).all()        # a real driver only slows the latch's write

@@ -9,11 +9,19 @@ from tests._summary import record
 
 @pytest.fixture(scope="module")
 def mc(characterised, executor):
-    from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo, smallest_drives
+    from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo
     env, data, _, _ = characterised
-    # leakage spread: one cell per footprint in CI (make montecarlo: every cell)
     return env, run_montecarlo(env, data["lucor_dfxtp_1"], executor, n=N_SAMPLES,
-                               leakage_cells=smallest_drives())
+                               leakage_cells=_leakage_cells())
+
+
+def _leakage_cells() -> list:
+    """The leakage spread's cells (lucor/spec.py): one cell per footprint, its
+    smallest drive (CI), or every cell (make check-all, make montecarlo)."""
+    from lucor.cells.table import CELLS
+    from lucor.correlate.montecarlo import smallest_drives
+    from lucor.spec import scope
+    return smallest_drives() if scope().montecarlo_leakage == "smallest drives" else list(CELLS.values())
 
 
 def test_same_seed_same_numbers(mc, executor, tmp_path):
@@ -49,11 +57,10 @@ def test_margin_gives_99_percent_capture(mc):
 
 def test_leakage_spread_for_every_state(mc):
     from lucor.cells.table import CELLS
-    from lucor.correlate.montecarlo import smallest_drives
     _, r = mc
     ls = r["leakage_spread"]
     from lucor.characterise.sequential import leakage_states
-    cells = smallest_drives()
+    cells = _leakage_cells()
     assert {c.footprint for c in cells} == {c.footprint for c in CELLS.values()}
     # every state of every sampled cell has a spread, but those below the
     # operating point's resolution (leakage.LEAK_FLOOR_W): the tie cells,

@@ -1,7 +1,10 @@
 """Pipeline paths DFF -> N FO-2 inverters -> DFF: OpenSTA (over the
 session's merged library and the SPEF in tests/cases) against ngspice runs
-of the decks write_path_spice exports."""
+of the decks write_path_spice exports, for the scope's lengths N
+(lucor/spec.py: CI's 2, 5, 10; make check-all's 2..10)."""
 import pytest
+
+from lucor.spec import scope
 
 from tests.conftest import CASES
 from tests._summary import record
@@ -19,21 +22,23 @@ def test_cases_are_what_the_generator_writes():
 def paths(characterised, executor, tmp_path_factory):
     from lucor.correlate.paths import run_paths
     env, _, _, merged = characterised
-    return run_paths(env, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES)
+    return run_paths(env, [merged], tmp_path_factory.mktemp("paths"), executor, cases=CASES,
+                     ns=scope().tt_pipelines)
 
 
 def test_every_path_and_stage_was_compared(paths):
+    ns = scope().tt_pipelines
     arr = paths[paths.kind == "path_arrival"]
-    assert sorted(set(zip(arr.n, arr.edge))) == [(n, e) for n in range(2, 11) for e in ("fall", "rise")]
+    assert sorted(set(zip(arr.n, arr.edge))) == [(n, e) for n in ns for e in ("fall", "rise")]
     delays = paths[paths.kind == "stage_delay"]
-    assert len(delays) == sum(n + 1 for n in range(2, 11)) * 2
+    assert len(delays) == sum(n + 1 for n in ns) * 2
 
 
 def test_path_arrival_within_10_percent(paths):
     from lucor.correlate.paths import PATH_TOL
     arr = paths[paths.kind == "path_arrival"]
     print(arr[["n", "edge", "sta", "spice", "err"]].to_string())
-    record("pipeline path arrival (N=2..10)", arr.err, "10%")
+    record(f"pipeline path arrival (N={', '.join(map(str, scope().tt_pipelines))})", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL
 
 
@@ -58,7 +63,7 @@ def test_stage_transitions_within_5_percent_or_listed(paths):
     row of the list of figures not yet met, strictly."""
     from tests._unmet import assert_exactly_listed
     s = paths[paths.kind == "stage_slew"]
-    assert len(s) == sum(n + 1 for n in range(2, 11)) * 2
+    assert len(s) == sum(n + 1 for n in scope().tt_pipelines) * 2
     bad = s[~s.ok]
     record("pipeline stage transition", s.err, f"5%; {len(bad)} outside (listed)")
     from lucor.correlate.corners import stage_split

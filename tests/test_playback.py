@@ -1,4 +1,4 @@
-"""Verilog/SDF playback against ngspice (issue 22) on a CI-sized subset:
+"""Verilog/SDF playback against ngspice on the scope's designs (lucor/spec.py):
 Icarus with Lucor's generated models and OpenSTA's SDF of the session's
 merged library against one ngspice transient of the whole netlist, every
 transition of every net a cell drives, per transition from its launching
@@ -8,14 +8,16 @@ where the two simulations disagree on the transitions, may only be a row of
 tests/unmet.toml (check "verilog playback")."""
 import pytest
 
+from lucor.spec import scope
 from tests._summary import record
 
 CORNER = "tt_025C_1v80"
 CHECK = "verilog playback"
-# pipe2, pipe6 and counter4: 3 decks, 40..60 s of ngspice analysis by the
-# host's load (measured: 6.4 + 9.4 s for the pipelines on a quiet host,
-# 16.5 + 15.3 + 28.7 s with the other cores busy), ~45 s wall on 3 workers
-SUBSET = ("pipe2", "pipe6", "counter4")
+# CI's pipe2, pipe6 and counter4: 3 decks, 40..60 s of ngspice analysis by
+# the host's load (measured: 6.4 + 9.4 s for the pipelines on a quiet host,
+# 16.5 + 15.3 + 28.7 s with the other cores busy), ~45 s wall on 3 workers;
+# make check-all: every design of `make verilog`
+SUBSET = scope().playback
 
 
 @pytest.fixture(scope="module")
@@ -23,8 +25,7 @@ def runs(characterised, executor, tmp_path_factory):
     from lucor.correlate import playback as pb
     env, _, _, merged = characterised
     work = tmp_path_factory.mktemp("playback")
-    designs = [pb.pipeline_design(int(n[4:])) if n.startswith("pipe") else pb.real_design(n, merged, work / "synth")
-               for n in SUBSET]
+    designs = [pb.named_design(n, merged, work / "synth") for n in SUBSET]
     out = pb.run_playback(env, [merged], designs, work, executor)
     print(f"playback: {len(out)} decks, ngspice analysis {sum(r.sim_time for r in out):.1f} s")
     return out
@@ -67,7 +68,7 @@ def test_pipelines_meet_the_mark_with_no_row(runs):
     """The pipelines carry no row: every transition within the bound, no pulse."""
     from lucor.correlate.playback import passes
     for r in runs:
-        if r.top.startswith("pipe"):
+        if r.top.startswith("pipe"):       # pipe<N> (not the latch pipelines, whose rows are their own)
             assert not r.mismatches and all(passes(t) for t in r.transitions), r.top
 
 

@@ -1,22 +1,21 @@
 """Paths through real logic (issue 19): designs of our own synthesised by
 Yosys onto the session's merged library, timed in OpenSTA, exported with
 write_path_spice and run in ngspice with each stage at the side-input state
-of the arc OpenSTA timed.  CI runs a fixed subset (SUBSET); `make
+of the arc OpenSTA timed.  The scope's paths (SUBSET, lucor/spec.py); `make
 realpaths` runs every chosen path and the per-stage decomposition."""
 import pytest
 
+from lucor.spec import scope
 from tests._summary import record
 
 CORNER = "tt_025C_1v80"
-# Every hold path of the full run (the dangerous direction: hold must
-# never be optimistic), and the worst setup and from-port setup path of each
-# design: 50 whole-path decks, 70 s of ngspice analysis (measured, the
-# decks' own ngspice time; ~35 s on 2 workers).  The per-stage decomposition runs in `make realpaths`.
-HOLD_COUNTS = {"counter4": (4, 5), "lfsr8": (8, 5), "alu4": (5, 0), "mux4": (4, 0), "fsm": (6, 5)}
-SUBSET = ({f"{d}_hold_{i}" for d, (n, _) in HOLD_COUNTS.items() for i in range(n)}
-          | {f"{d}_port_hold_{i}" for d, (_, n) in HOLD_COUNTS.items() for i in range(n)}
-          | {f"{d}_setup_0" for d in HOLD_COUNTS}
-          | {f"{d}_port_setup_0" for d, (_, n) in HOLD_COUNTS.items() if n})
+# The scope's paths (lucor/spec.py): CI's fixed subset -- every hold path of
+# the full run (the dangerous direction: hold must never be optimistic), and
+# the worst setup and from-port setup path of each design: 50 whole-path
+# decks, 70 s of ngspice analysis (measured, the decks' own ngspice time;
+# ~35 s on 2 workers) -- or every chosen path (make check-all).  The
+# per-stage decomposition runs in `make realpaths`.
+SUBSET = scope().realpaths
 PATH_CHECK = "real paths"
 
 
@@ -67,7 +66,11 @@ def realpaths(characterised, executor, tmp_path_factory):
 
 def test_the_subset_was_compared(realpaths):
     p = realpaths[realpaths.what == "path"]
-    assert set(p.pid) == SUBSET
+    if SUBSET is not None:
+        assert set(p.pid) == SUBSET
+    else:                   # every chosen path: every design has its holds and setups
+        from lucor.spec import REAL_HOLD_COUNTS
+        assert {pid.split("_")[0] for pid in p.pid} == set(REAL_HOLD_COUNTS)
     assert (p.stages >= 1).all()
 
 
@@ -80,9 +83,9 @@ def test_whole_paths_within_10_percent_and_hold_never_optimistic(realpaths):
     from lucor.correlate.realpaths import HOLD_OPTIMISM, PATH_TOL
     p = realpaths[realpaths.what == "path"]
     print(p[["pid", "kind", "stages", "sta", "spice", "err"]].to_string())
-    record("real-logic path arrival (CI subset)", p.err, "10%")
+    record(f"real-logic path arrival ({scope().name} scope)", p.err, "10%")
     hold = p[p.kind.str.endswith("hold")]
-    record("real-logic hold optimism (CI subset)", hold.hold_optimism, "STA <= SPICE + 2%")
+    record(f"real-logic hold optimism ({scope().name} scope)", hold.hold_optimism, "STA <= SPICE + 2%")
     within = {f"{r.pid} ({r.kind})" for r in p.itertuples()}
     bad = p[(p.err.abs() > PATH_TOL) | (p.kind.str.endswith("hold") & (p.hold_optimism > HOLD_OPTIMISM))]
     assert_exactly_listed(PATH_CHECK, CORNER, _failing(p, bad), within=within)

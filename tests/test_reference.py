@@ -1,15 +1,17 @@
 """Characterisation against the independent SPICE reference family on the
 tables' own grid points (lucor/correlate/ongrid.py): delay within 0.5 %,
 transition within 1 % (0.1 ps under 20 ps) for every cell and arc at tt, on
-a fixed sample of grid points; the slow and fast corners in
-tests/test_corners.py."""
+the scope's grid points (lucor/spec.py: CI's fixed sample, make check-all's
+whole grid); the slow and fast corners in tests/test_corners.py."""
 from tests._summary import record
 
 
 def test_characterisation_matches_the_reference_on_grid(characterised, executor):
     from lucor.correlate.ongrid import run_on_grid
     env, data, _, _ = characterised
-    df = run_on_grid(env, data, executor)
+    from lucor.spec import scope
+    sample = scope().ongrid_tt
+    df = run_on_grid(env, data, executor, sample=sample if sample is not None else False)
     from lucor.liberty.cells import clear_states
     n_arcs = sum(len(d.arcs) for d in data.values()) + sum(d.cell.is_sequential for d in data.values())
     n_arcs += sum(len(clear_states(d)) for d in data.values() if d.flipflop)      # the clear arcs

@@ -1,0 +1,164 @@
+"""What the checks run on: CI's fixed, named sample and `make check-all`'s whole set.
+
+CI (`make test`, `.ci/run`) runs every check the specification asks of CI
+-- fresh ngspice runs writing the models afresh, OpenSTA reading every
+Liberty, SPEF and SDF written, Yosys mapping with every library written,
+playback, off-grid, on-grid and constraints against transients, whole
+paths, the ring, block leakage, dynamic power, Monte Carlo and LVF samples,
+the shipped-table and extracted medians, the planted faults -- on the
+sample `CI` names below.  `make check-all` runs the same tests on `ALL`:
+every cell at every corner the checks cover, every pipeline length, every
+chosen real path and every playback design.  The sample is chosen by name,
+never by a commit's hash or count, and `make test` prints it first.
+
+The scope a run takes comes from $LUCOR_SCOPE ("ci", the default, or
+"all"); any other value is an error, never a fallback.
+"""
+from __future__ import annotations
+
+import os
+from dataclasses import dataclass, field
+
+TT, SS, FF = "tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"
+CORNERS = (TT, SS, FF)
+OTHER_CORNERS = (SS, FF)
+SCOPE_ENV = "LUCOR_SCOPE"
+
+
+class ScopeError(ValueError):
+    """$LUCOR_SCOPE names no scope."""
+
+
+@dataclass(frozen=True)
+class Scope:
+    """One scope's choices.  Cell tuples name cells of the cell table
+    (lucor/cells/table.py); None means every cell of it."""
+    name: str
+    # cells characterised at tt (the session's library: every tt check runs on it)
+    tt_cells: tuple | None
+    # the drive ladder checked (family -> drives; each in tt_cells)
+    ladder: dict = field(hash=False)
+    # cells characterised at ss and ff (their libraries, off-grid, on-grid, paths)
+    corner_cells: tuple | None = None
+    # pipeline lengths N (DFF -> N FO-2 INV -> DFF) at tt and at ss/ff
+    tt_pipelines: tuple = ()
+    corner_pipelines: tuple = ()
+    # reset pipelines (rpipe<N>, rstpipe<N>) at tt
+    reset_pipelines: tuple = ()
+    # latch pipelines lpipe<N>_<N> at tt
+    latch_pipelines: tuple = ()
+    # real-logic paths at tt: None means every chosen path (lucor/correlate/realpaths.py)
+    realpaths: frozenset | None = None
+    # designs played back in Icarus against ngspice at tt
+    playback: tuple = ()
+    # on-grid check: (transition rows, load columns) of every arc at tt; None: the whole grid
+    ongrid_tt: tuple | None = None
+    # on-grid check at ss/ff
+    ongrid_corners: tuple | None = None
+    # the Monte Carlo leakage spread: "smallest drives" (one cell per footprint) or "every cell"
+    montecarlo_leakage: str = "smallest drives"
+
+    def cells(self, corner: str) -> tuple | None:
+        return self.tt_cells if corner == TT else self.corner_cells
+
+
+# Real-logic paths: every hold path of the full run (the dangerous
+# direction: hold must never be optimistic), and the worst setup and
+# from-port setup path of each design (design -> (hold paths, port hold paths)).
+REAL_HOLD_COUNTS = {"counter4": (4, 5), "lfsr8": (8, 5), "alu4": (5, 0), "mux4": (4, 0), "fsm": (6, 5)}
+CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.items() for i in range(n)}
+                         | {f"{d}_port_hold_{i}" for d, (_, n) in REAL_HOLD_COUNTS.items() for i in range(n)}
+                         | {f"{d}_setup_0" for d in REAL_HOLD_COUNTS}
+                         | {f"{d}_port_setup_0" for d, (_, n) in REAL_HOLD_COUNTS.items() if n})
+
+# CI's sample.  tt: one cell of each kind at one drive -- INV, BUF, NAND2,
+# NOR2, AOI21, MUX2, the tie cells (hilomap needs both), the ring's enable
+# NAND, the flip-flop, the reset flip-flop, the latch -- plus the drive-ladder
+# pair INV x1/x4.  Yosys's ABC picks x1 of every family on the real designs
+# (tests/test_ladder.py), so the real-logic netlists of the sample's library
+# are those of the whole one.  ss and ff: INV x1 and the flip-flop for the
+# paths (the capture endpoint needs the flip-flop's setup tables), BUF x1,
+# NAND2 and NOR2 for ABC (an inverter, a buffer and two more classes), the
+# flip-flop for dfflibmap.
+CI = Scope(
+    name="ci",
+    tt_cells=("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_aoi21_1",
+              "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
+              "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1"),
+    ladder={"inv": (1, 4)},
+    corner_cells=("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1"),
+    tt_pipelines=(2, 5, 10),
+    corner_pipelines=(2, 10),
+    reset_pipelines=(2, 3),
+    latch_pipelines=(7,),
+    realpaths=CI_REALPATHS,
+    playback=("pipe2", "pipe6", "counter4"),
+    ongrid_tt=((0, 4, 6), (0, 6)),      # lucor/correlate/ongrid.py SAMPLE_SLEWS x SAMPLE_LOADS
+    ongrid_corners=((4, 6), (0, 3)),
+    montecarlo_leakage="smallest drives",
+)
+
+ALL = Scope(
+    name="all",
+    tt_cells=None,
+    ladder={"inv": (1, 2, 4), "buf": (1, 2, 4), "nand2": (1, 2, 4), "nor2": (1, 2, 4)},
+    corner_cells=None,
+    tt_pipelines=tuple(range(2, 11)),
+    corner_pipelines=tuple(range(2, 11)),
+    reset_pipelines=tuple(range(2, 11)),
+    latch_pipelines=tuple(range(7, 11)),
+    realpaths=None,
+    # lucor/correlate/playback.py: `make verilog`'s designs
+    playback=tuple(f"pipe{n}" for n in range(2, 11)) + ("counter4", "lfsr8", "alu4", "lpipe5_5", "lacc4"),
+    ongrid_tt=None,
+    ongrid_corners=((4, 6), (0, 3)),
+    montecarlo_leakage="every cell",
+)
+
+SCOPES = {s.name: s for s in (CI, ALL)}
+
+
+def scope(environ=None) -> Scope:
+    """The scope $LUCOR_SCOPE names (unset or empty: CI's sample)."""
+    name = (os.environ if environ is None else environ).get(SCOPE_ENV, "") or CI.name
+    try:
+        return SCOPES[name]
+    except KeyError:
+        raise ScopeError(f"{SCOPE_ENV}={name!r} names no scope (one of {', '.join(SCOPES)})") from None
+
+
+def cell_names(corner: str, sc: Scope | None = None) -> tuple:
+    """The cells characterised at `corner` in scope `sc` (default: $LUCOR_SCOPE's)."""
+    from .cells.table import CELLS
+    sc = sc or scope()
+    names = sc.cells(corner)
+    if names is None:
+        return tuple(CELLS)
+    unknown = [n for n in names if n not in CELLS]
+    if unknown:
+        raise ScopeError(f"scope {sc.name!r} names cells the cell table lacks: {unknown}")
+    return tuple(n for n in CELLS if n in names)         # the cell table's order
+
+
+def describe(sc: Scope | None = None) -> list:
+    """The lines `make test` prints first: what this run covers."""
+    sc = sc or scope()
+    from .cells.table import CELLS
+
+    def cells(names):
+        return f"every cell ({len(CELLS)})" if names is None else f"{len(names)}: " + " ".join(
+            n.removeprefix("lucor_") for n in names)
+    rp = "every chosen path" if sc.realpaths is None else f"{len(sc.realpaths)} paths (every hold, worst setups)"
+    og = ("the whole grid" if sc.ongrid_tt is None
+          else f"transition rows {sc.ongrid_tt[0]} x load columns {sc.ongrid_tt[1]}")
+    return [
+        f"scope {sc.name!r} ({SCOPE_ENV}; 'ci' is CI's fixed sample, 'all' is make check-all)",
+        f"  tt cells {cells(sc.tt_cells)}",
+        "  drive ladder " + ", ".join(f + " x" + "/x".join(map(str, d)) for f, d in sc.ladder.items()),
+        f"  ss/ff cells {cells(sc.corner_cells)}",
+        f"  pipelines N = {', '.join(map(str, sc.tt_pipelines))} (tt), "
+        f"{', '.join(map(str, sc.corner_pipelines))} (ss, ff); reset pipelines N = "
+        f"{', '.join(map(str, sc.reset_pipelines))}; latch pipelines N = {', '.join(map(str, sc.latch_pipelines))}",
+        f"  real-logic paths: {rp}; playback: {', '.join(sc.playback)}",
+        f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}",
+    ]
