@@ -14,7 +14,7 @@ CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib lvf samples deps test test-fast bench offgrid flipflop latch trim-audit paths resetpaths latchpaths realpaths pincap leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
+.PHONY: all lib lvf samples deps test test-fast check-all bench offgrid flipflop latch trim-audit paths resetpaths latchpaths realpaths pincap leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
 
 all: lib
 
@@ -137,19 +137,26 @@ flipflop: deps
 latch: deps
 	$(PY) -m lucor.cli latch --corner $(CORNER) $(JOBSARG) --report reports/latch.md
 
+# The tests on CI's fixed, named sample (lucor/spec.py; printed first).
 test: deps
-	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests
+	LUCOR_SCOPE=ci LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests
 
 # Pure, error and golden tests (no characterisation; under 30 s).
 test-fast: deps
-	LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -m "not slow" tests
+	LUCOR_SCOPE=ci LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -m "not slow" tests
 
-# No release is tagged while the list of figures not yet met holds a row.
+# Every check on every cell, design and corner the checks cover (lucor/spec.py ALL).
+check-all: deps
+	LUCOR_SCOPE=all LUCOR_JOBS=$(JOBS) $(PY) -m pytest -q -rs tests
+
+# No release is tagged while the list of figures not yet met holds a row;
+# with none, every check on everything (check-all) must pass.
 release: deps
 	@$(PY) -c "import sys; sys.path.insert(0, '.'); from tests._unmet import rows; r = rows(); \
 	[print(f'not met: [{x[\"check\"]} @ {x[\"corner\"]}] {x[\"item\"]}') for x in r]; \
 	sys.exit(f'release refused: {len(r)} figures not yet met (tests/unmet.toml)' if r else 0)"
-	@echo "release: no figure outstanding"
+	$(MAKE) check-all JOBS=$(JOBS)
+	@echo "release: no figure outstanding, every check passed on every cell, design and corner"
 
 bench: deps
 	$(PY) -m lucor.cli bench --corner $(CORNER)
