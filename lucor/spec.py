@@ -57,6 +57,9 @@ class Scope:
     ongrid_corners: tuple | None = None
     # the Monte Carlo leakage spread: "smallest drives" (one cell per footprint) or "every cell"
     montecarlo_leakage: str = "smallest drives"
+    # the refinement study's deck families: those marked for CI, or every one
+    # (lucor/correlate/convergence.py FAMILIES)
+    convergence_every_family: bool = False
 
     def cells(self, corner: str) -> tuple | None:
         return self.tt_cells if corner == TT else self.corner_cells
@@ -113,6 +116,7 @@ ALL = Scope(
     ongrid_tt=None,
     ongrid_corners=((4, 6), (0, 3)),
     montecarlo_leakage="every cell",
+    convergence_every_family=True,
 )
 
 SCOPES = {s.name: s for s in (CI, ALL)}
@@ -160,5 +164,6 @@ def describe(sc: Scope | None = None) -> list:
         f"{', '.join(map(str, sc.corner_pipelines))} (ss, ff); reset pipelines N = "
         f"{', '.join(map(str, sc.reset_pipelines))}; latch pipelines N = {', '.join(map(str, sc.latch_pipelines))}",
         f"  real-logic paths: {rp}; playback: {', '.join(sc.playback)}",
-        f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}",
+        f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}; refinement study: "
+        + ("every deck family" if sc.convergence_every_family else "CI's deck families"),
     ]

@@ -8,13 +8,14 @@ def test_refined_settings_move_nothing_beyond_budget(executor):
     from lucor.characterise.flow import make_env
     from lucor.correlate.convergence import FAMILIES, study
     from lucor.sim.numerics import REFINEMENTS
-    fams = [f for f in FAMILIES if f.ci]
+    from lucor.spec import scope
+    fams = [f for f in FAMILIES if f.ci or scope().convergence_every_family]
     df = study(make_env(), fams, executor=executor)
     assert set(df.family) == {f.name for f in fams}
     assert set(df.refinement) == set(REFINEMENTS)
     for slot in ("numerics", "edge", "check"):
         assert slot in set(df.slot), f"no family of the {slot} settings in the CI sample"
-    record("convergence: movement / budget (CI sample)", df.move / df.allowed, "1.0 (of budget)")
+    record(f"convergence: movement / budget ({scope().name} scope)", df.move / df.allowed, "1.0 (of budget)")
     worst = df.assign(r=df.move / df.allowed).sort_values("r").tail(5)
     print(worst[["family", "refinement", "quantity", "base", "refined", "move", "allowed"]].to_string())
     bad = df[~df.ok]

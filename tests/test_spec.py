@@ -43,6 +43,7 @@ def test_check_all_covers_every_cell_and_every_design():
     assert spec.cell_names(spec.TT, a) == spec.cell_names(spec.SS, a) == tuple(CELLS)
     assert a.tt_pipelines == a.corner_pipelines == a.reset_pipelines == tuple(range(2, 11))
     assert a.latch_pipelines == (7, 8, 9, 10) and a.realpaths is None and a.ongrid_tt is None
+    assert a.convergence_every_family and not spec.CI.convergence_every_family
     assert a.ladder == {f: (1, 2, 4) for f in ("inv", "buf", "nand2", "nor2")}
     for f in ("tt_pipelines", "corner_pipelines", "reset_pipelines", "latch_pipelines", "playback"):
         assert set(getattr(spec.CI, f)) <= set(getattr(a, f)), f
