@@ -73,6 +73,38 @@ stays warm). A result that is not finite is an error and never cached.
 stop the workers and their ngspice within seconds and leave no partial file; progress
 (decks done / total, cached, time left) goes to stderr.
 
+## What CI runs and what `make check-all` runs (`lucor/spec.py`)
+
+`make test` (and `.ci/run`, which calls it with a fresh, empty cache) runs every check the
+specification asks of CI on a fixed sample chosen by name in `lucor/spec.py` (`CI`), never by a
+commit's hash or count; it prints the sample first. `make check-all` runs the same tests on
+everything (`ALL`: every cell at tt, ss and ff, every pipeline length, every chosen real path,
+every playback design, the whole on-grid grid at tt, every deck family of the refinement study);
+`make release` refuses while `tests/unmet.toml` holds a row and otherwise runs `make check-all`.
+The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
+
+| check (tests) | CI's sample (`make test`) | `make check-all` |
+|---|---|---|
+| fresh characterisation, Liberty per cell and merged (conftest `characterised`) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (13 of 20) | every cell |
+| OpenSTA reads every Liberty written, silently (test_library, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | every file of the sample's libraries (tt, ss, ff, LVF) | every file |
+| OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
+| Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
+| drive ladder (test_ladder) | INV x1/x4 | INV, BUF, NAND2, NOR2 x1/x2/x4 |
+| off-grid, 10 seeded points per arc and edge (test_library, test_corners) | every arc of the sample's cells at tt, ss and ff | every arc of every cell at tt, ss and ff |
+| on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
+| constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; the corner samples at ss/ff | the same |
+| pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt; N = 2, 10 at ss and ff | N = 2..10 at tt, ss, ff |
+| reset pipelines (test_dfrtp_paths) | N = 2, 3 | N = 2..10 |
+| latch pipelines (test_latch_paths) | lpipe7_7 | lpipe7_7..10_10 |
+| real-logic paths (test_realpaths) | 50 paths: every hold, the worst setup and port setup of each design | every chosen path |
+| playback of a model neither tool reads: Icarus with OpenSTA's SDF vs ngspice (test_playback, test_latch_paths) | pipe2, pipe6, counter4; lpipe5_5 | pipe2..10, counter4, lfsr8, alu4, lpipe5_5, lacc4 |
+| ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | every ring, the block, the pipelines' power | the same |
+| Monte Carlo (test_montecarlo) | 100 samples of the FO4 chain and the flip-flop; leakage spread of one cell per footprint | leakage spread of every cell |
+| LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, pipe2 at 20 seeds, the sequential deck family | the same |
+| shipped-table and extracted medians (test_shipped, test_extract) | INV x1, NAND2 x1, DFF vs the shipped tables; inv_1, nand2_1, buf_1 extracted (a21oi_1 LVS) | the same |
+| refinement study (test_convergence) | the families marked for CI | every family |
+| planted faults (test_faults) | all four, on the sample's library | the same |
+
 ## Layout
 
 ```
