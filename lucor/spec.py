@@ -38,11 +38,12 @@ class Scope:
     tt_cells: tuple | None
     # the drive ladder checked (family -> drives; each in tt_cells)
     ladder: dict = field(hash=False)
-    # cells characterised at ss and ff (their libraries, off-grid, on-grid, paths)
-    corner_cells: tuple | None = None
-    # pipeline lengths N (DFF -> N FO-2 INV -> DFF) at tt and at ss/ff
+    # cells characterised at ss and ff (their libraries, off-grid, on-grid,
+    # paths): corner -> names (None: every cell)
+    corner_cells: dict = field(default_factory=dict, hash=False)
+    # pipeline lengths N (DFF -> N FO-2 INV -> DFF) at tt, and at ss/ff (corner -> lengths)
     tt_pipelines: tuple = ()
-    corner_pipelines: tuple = ()
+    corner_pipelines: dict = field(default_factory=dict, hash=False)
     # reset pipelines (rpipe<N>, rstpipe<N>) at tt
     reset_pipelines: tuple = ()
     # latch pipelines lpipe<N>_<N> at tt
@@ -62,7 +63,11 @@ class Scope:
     convergence_every_family: bool = False
 
     def cells(self, corner: str) -> tuple | None:
-        return self.tt_cells if corner == TT else self.corner_cells
+        return self.tt_cells if corner == TT else self.corner_cells[corner]
+
+    def path_corners(self) -> tuple:
+        """The other corners whose pipelines this scope times."""
+        return tuple(c for c in OTHER_CORNERS if self.corner_pipelines[c])
 
 
 # Real-logic paths: every hold path of the full run (the dangerous
@@ -79,19 +84,25 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # NAND, the flip-flop, the reset flip-flop, the latch -- plus the drive-ladder
 # pair INV x1/x4.  Yosys's ABC picks x1 of every family on the real designs
 # (tests/test_ladder.py), so the real-logic netlists of the sample's library
-# are those of the whole one.  ss and ff: INV x1 and the flip-flop for the
-# paths (the capture endpoint needs the flip-flop's setup tables), BUF x1,
-# NAND2 and NOR2 for ABC (an inverter, a buffer and two more classes), the
-# flip-flop for dfflibmap.
+# are those of the whole one.  ss and ff: INV x1, BUF x1, NAND2 and NOR2 (ABC
+# needs an inverter, a buffer and two more classes; the NAND2/NOR2 misses at
+# these corners are in the sample); at ss also the flip-flop, for the
+# pipelines (the capture endpoint needs its setup tables) and dfflibmap --
+# the slow corner, where the paths are longest.  The flip-flop at ff and the
+# pipelines there are make check-all's (a corner's flip-flop is ~1000 s of
+# ngspice, the largest part of its sample); the sequential cells' constraints
+# at ff (the latch's setup, hold and pulse width, the reset flip-flop's
+# recovery and removal, each at the constraint grid's centre) stay in CI.
 CI = Scope(
     name="ci",
     tt_cells=("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_aoi21_1",
               "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
               "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1"),
     ladder={"inv": (1, 4)},
-    corner_cells=("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1"),
+    corner_cells={SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1"),
+                  FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")},
     tt_pipelines=(2, 5, 10),
-    corner_pipelines=(2, 10),
+    corner_pipelines={SS: (2, 10), FF: ()},
     reset_pipelines=(2, 3),
     latch_pipelines=(7,),
     realpaths=CI_REALPATHS,
@@ -105,9 +116,9 @@ ALL = Scope(
     name="all",
     tt_cells=None,
     ladder={"inv": (1, 2, 4), "buf": (1, 2, 4), "nand2": (1, 2, 4), "nor2": (1, 2, 4)},
-    corner_cells=None,
+    corner_cells={SS: None, FF: None},
     tt_pipelines=tuple(range(2, 11)),
-    corner_pipelines=tuple(range(2, 11)),
+    corner_pipelines={SS: tuple(range(2, 11)), FF: tuple(range(2, 11))},
     reset_pipelines=tuple(range(2, 11)),
     latch_pipelines=tuple(range(7, 11)),
     realpaths=None,
@@ -159,10 +170,11 @@ def describe(sc: Scope | None = None) -> list:
         f"scope {sc.name!r} ({SCOPE_ENV}; 'ci' is CI's fixed sample, 'all' is make check-all)",
         f"  tt cells {cells(sc.tt_cells)}",
         "  drive ladder " + ", ".join(f + " x" + "/x".join(map(str, d)) for f, d in sc.ladder.items()),
-        f"  ss/ff cells {cells(sc.corner_cells)}",
-        f"  pipelines N = {', '.join(map(str, sc.tt_pipelines))} (tt), "
-        f"{', '.join(map(str, sc.corner_pipelines))} (ss, ff); reset pipelines N = "
-        f"{', '.join(map(str, sc.reset_pipelines))}; latch pipelines N = {', '.join(map(str, sc.latch_pipelines))}",
+        *(f"  {c[:2]} cells {cells(sc.corner_cells[c])}" for c in OTHER_CORNERS),
+        f"  pipelines N = {', '.join(map(str, sc.tt_pipelines))} (tt)"
+        + "".join(f", {', '.join(map(str, sc.corner_pipelines[c])) or 'none'} ({c[:2]})" for c in OTHER_CORNERS)
+        + "; reset pipelines N = "
+        + f"{', '.join(map(str, sc.reset_pipelines))}; latch pipelines N = {', '.join(map(str, sc.latch_pipelines))}",
         f"  real-logic paths: {rp}; playback: {', '.join(sc.playback)}",
         f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}; refinement study: "
         + ("every deck family" if sc.convergence_every_family else "CI's deck families"),

@@ -17,7 +17,12 @@ def corner(request, executor, tmp_path_factory):
     `make corners` writes reports/corners.md)."""
     from lucor.correlate.corners import run_corner
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
-                                     cells=cell_names(request.param), path_ns=scope().corner_pipelines)
+                                     cells=cell_names(request.param),
+                                     path_ns=scope().corner_pipelines[request.param])
+
+
+# the corners whose pipelines the scope times (CI: ss; make check-all: ss and ff)
+PATH_CORNERS = scope().path_corners()
 
 
 def test_corner_reads_its_own_header(corner):
@@ -35,24 +40,38 @@ def test_corner_library_reads_clean_and_maps(corner, tmp_path):
     for lib in list(r["libs"]) + [r["merged"]]:
         rc, printed = opensta_read(lib, tmp_path)
         assert rc == 0 and printed == "", f"{name} {lib.name}: OpenSTA printed:\n{printed}"
-    for design, top, cmd in (("adder4.v", "adder4", f"abc -liberty {r['merged']}"),
-                             ("dff.v", "dff_top", f"dfflibmap -liberty {r['merged']}")):
+    maps = [("adder4.v", "adder4", f"abc -liberty {r['merged']}")]
+    if any(d.cell.ff for d in r["data"].values()):       # a flip-flop in the corner's sample
+        maps.append(("dff.v", "dff_top", f"dfflibmap -liberty {r['merged']}"))
+    for design, top, cmd in maps:
         rc, log, types = yosys_map(design, top, cmd, tmp_path / f"{top}.json")
         assert rc == 0, f"{name} {design}: {log}"
         assert types and all(t.startswith("lucor_") for t in types), (name, design, types)
 
 
+def test_corner_without_pipelines_timed_none(corner):
+    """A corner whose pipelines the scope does not time ran none (and its
+    sample holds no flip-flop); the others' are timed below."""
+    name, r = corner
+    if name in PATH_CORNERS:
+        assert len(r["paths"]) and any(d.cell.ff for d in r["data"].values())
+    else:
+        assert r["paths"].empty and not scope().corner_pipelines[name]
+
+
+@pytest.mark.parametrize("corner", PATH_CORNERS, indirect=True)
 def test_corner_paths_arrive_within_10_percent(corner):
     from lucor.correlate.paths import PATH_TOL
     name, r = corner
     p = r["paths"]
     arr = p[p.kind == "path_arrival"]
-    ns = scope().corner_pipelines
+    ns = scope().corner_pipelines[name]
     assert sorted(set(arr.n)) == list(ns) and len(arr) == 2 * len(ns)
     record(f"{name} path arrival (N={ns})", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL, arr.to_string()
 
 
+@pytest.mark.parametrize("corner", PATH_CORNERS, indirect=True)
 def test_corner_stages_within_bound_or_listed(corner):
     """Stage delays (5 %, 10 % with the waveform reason) and transitions
     (5 %) at the corner: their misses are rows of the list, strictly."""
@@ -64,7 +83,7 @@ def test_corner_stages_within_bound_or_listed(corner):
     for kind, item, label in (("stage_delay", "pipeline stage delays (N=2..10, both edges)", "stage delay"),
                               ("stage_slew", STAGE_SLEW_ITEM, "stage transition")):
         s = p[p.kind == kind]
-        assert len(s) == sum(n + 1 for n in scope().corner_pipelines) * 2
+        assert len(s) == sum(n + 1 for n in scope().corner_pipelines[name]) * 2
         bad = s[~s.ok]
         record(f"{name} {label}", s.err, f"5%; {len(bad)} outside (listed)")
         print(f"{name} {label}: {stage_split(s)}")

@@ -20,9 +20,12 @@ def test_the_ci_sample_is_the_specifications():
                            "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
                            "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1")
     assert ci.ladder == {"inv": (1, 4)}
-    assert ci.corner_cells == ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1")
+    assert ci.corner_cells == {
+        spec.SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1"),
+        spec.FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")}
     assert (ci.tt_pipelines, ci.corner_pipelines, ci.reset_pipelines, ci.latch_pipelines) == (
-        (2, 5, 10), (2, 10), (2, 3), (7,))
+        (2, 5, 10), {spec.SS: (2, 10), spec.FF: ()}, (2, 3), (7,))
+    assert ci.path_corners() == (spec.SS,)
     assert ci.playback == ("pipe2", "pipe6", "counter4")
     assert ci.ongrid_tt == ((0, 4, 6), (0, 6)) and ci.ongrid_corners == ((4, 6), (0, 3))
     assert len(ci.realpaths) == 50 and {p for p in ci.realpaths if "hold" in p} == {
@@ -35,18 +38,22 @@ def test_the_ci_sample_is_the_specifications():
     assert set(smallest.values()) <= set(ci.tt_cells)
     # each ladder drive is a sample cell; each corner cell is a tt sample cell
     assert {f"lucor_{f}_{k}" for f, ds in ci.ladder.items() for k in ds} <= set(ci.tt_cells)
-    assert set(ci.corner_cells) <= set(ci.tt_cells)
+    assert all(set(v) <= set(ci.tt_cells) for v in ci.corner_cells.values())
 
 
 def test_check_all_covers_every_cell_and_every_design():
     a = spec.ALL
     assert spec.cell_names(spec.TT, a) == spec.cell_names(spec.SS, a) == tuple(CELLS)
-    assert a.tt_pipelines == a.corner_pipelines == a.reset_pipelines == tuple(range(2, 11))
+    assert a.tt_pipelines == a.reset_pipelines == tuple(range(2, 11))
+    assert a.corner_pipelines == {spec.SS: tuple(range(2, 11)), spec.FF: tuple(range(2, 11))}
+    assert a.path_corners() == spec.OTHER_CORNERS
     assert a.latch_pipelines == (7, 8, 9, 10) and a.realpaths is None and a.ongrid_tt is None
     assert a.convergence_every_family and not spec.CI.convergence_every_family
     assert a.ladder == {f: (1, 2, 4) for f in ("inv", "buf", "nand2", "nor2")}
-    for f in ("tt_pipelines", "corner_pipelines", "reset_pipelines", "latch_pipelines", "playback"):
+    for f in ("tt_pipelines", "reset_pipelines", "latch_pipelines", "playback"):
         assert set(getattr(spec.CI, f)) <= set(getattr(a, f)), f
+    for c in spec.OTHER_CORNERS:
+        assert set(spec.CI.corner_pipelines[c]) <= set(a.corner_pipelines[c])
     assert set(spec.CI.ladder["inv"]) <= set(a.ladder["inv"])
 
 
