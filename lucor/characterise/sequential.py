@@ -47,7 +47,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, echo_fields, run_decks, render_template
-from .combinational import breaks_line, edge_pair, edge_step, run_refined, step_for
+from .combinational import EDGE_SPAN, breaks_line, edge_pair, edge_step, run_refined, step_for
 from .common import LOGIC_TOL, CharacterisationError, SimEnv, fmt, off_level
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
@@ -120,6 +120,7 @@ GOLDEN = (1 + math.sqrt(5)) / 2
 EDGE_TMAX_S = 499.969e-12
 
 CLKQ_FIELDS = echo_fields("dff_clkq_point.sp")
+EDGE1_FIELDS = echo_fields("dff_clkq_edge1.sp")
 CHARGE_FIELDS = echo_fields("dff_charge_point.sp")
 QUIET_FIELDS = echo_fields("dff_quiet_point.sp")
 EDGE_FIELDS = echo_fields("dff_edge.sp")
@@ -145,7 +146,8 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # CLK->Q tables and CLK pin charge
 
 def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
-              quiet: bool = False, edges=None, clear: bool = False, clock: int = 0) -> Deck:
+              quiet: bool = False, edges=None, clear: bool = False, clock: int = 0,
+              first_edge: bool = False) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
@@ -153,7 +155,9 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
     arc instead (new = 0; the clear pulses active then inactive with the
     clock static at `clock` and D 1, Q holding 1 before -- with the clock
     high the master holds 1 too, .ic on its node), the points' transitions
-    the clear's."""
+    the clear's.  `first_edge`: each point's transient stops
+    FIRST_EDGE_TAIL_STEPS steps after the first edge's window
+    (dff_clkq_edge1.sp, keys p<i>h, EDGE1_FIELDS; run_clkq_decks)."""
     corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
@@ -172,8 +176,18 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             blocks.append(render_template("dff_quiet_point.sp", v0=v0, v1=v1,
                                           **{k: v for k, v in common.items() if k != "vdd"}))
             continue
+        if first_edge:
+            t1 = t_after + FIRST_EDGE_TAIL_STEPS * e.tstep
+            late = [t50 for t50, r in (edges[i] if edges else ()) if t50 + EDGE_SPAN * abs(r) >= t_after]
+            if late:
+                raise CharacterisationError(f"{cell.name} point {i} (slew {slew}, load {load}): an edge window "
+                                            f"ends after the first edge's settle ({late[0]:.4g} s)")
+            common.pop("t_end")
+            common.update(key=f"p{i}h", tstop=fmt(t1), t_margin=fmt(t1 - t_after),
+                          breaks=breaks_line(t1, edges[i] if edges else (), env.numerics.step_scale))
         blocks.append(render_template(
-            "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1, in_dir="fall" if clear else "rise",
+            "dff_clkq_edge1.sp" if first_edge else "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1,
+            in_dir="fall" if clear else "rise",
             th_in=fmt((trip.input_fall if clear else trip.input_rise) * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
@@ -194,8 +208,9 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
         ports=_ports(cell, {cell.data_pin: "d", cell.clock_pin: "clk" if clear else "in", "Q": "q",
                             "VPWR": "vpwr", "VGND": "vgnd", **({pin: "in"} if clear else {})}),
         ic=ic, points="\n".join(blocks))
-    n = len(QUIET_FIELDS if quiet else CLKQ_FIELDS)
-    return Deck(name=label, text=text, expect=tuple((f"p{i}", n) for i in range(len(points))))
+    n = len(QUIET_FIELDS if quiet else EDGE1_FIELDS if first_edge else CLKQ_FIELDS)
+    suffix = "h" if first_edge else ""
+    return Deck(name=label, text=text, expect=tuple((f"p{i}{suffix}", n) for i in range(len(points))))
 
 
 @dataclass
@@ -241,6 +256,26 @@ def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
 # 183.8 fF), both Q edges: step/4 <= 0.068 % (tt) / 0.102 % (ff), Gear
 # <= 0.105 % / 0.136 % (MOVE_TIMING 0.2 %).
 LATCH_RAMP_SPAN = 0.06
+# The edge-refined run (run_clkq_decks) simulates each point's first edge
+# alone: the second edge (the clock falling with Q held; a clear's release)
+# has no output edge, so the step rule asks nothing new of it, and its
+# fields (y2: Q still held; q2: the pin's charge; e2) stay the ramp-rule
+# run's.  The transient stops FIRST_EDGE_TAIL_STEPS ramp-rule steps after
+# the first edge's settle (its last measurement, at t_after): ngspice's
+# steps up to there do not depend on the stop time (its largest step is
+# the ramp rule's step, not tstop/50, at every grid transition).
+# Measured at tt_025C_1v80 (the three sequential cells' 7x7 CLK->Q, GATE->Q
+# and both clear-arc decks, 8 edge-refined decks of 17..29 points, rerun
+# against the whole-transient rerun on a copy of one cache): every
+# first-edge field (y0 y1 d1 s1 q1 e1) identical to the printed digit at
+# every refined point; the second edge's fields now the ramp-rule run's
+# (q2 within 1.6e-3 relative at the refined points; of them only the grid's
+# centre point is written -- a pin's charge -- where CLK's is unchanged and
+# RESET_B's release charge moves 3.3e-5 relative); the edge-refined decks'
+# ngspice time dfxtp 85.5 -> 36.5 s, dfrtp 241.0 -> 111.7 s, the latch's
+# GATE->Q 161.7 -> 83.2 s (analysis time as recorded, 6 workers on a shared
+# 8-core host).
+FIRST_EDGE_TAIL_STEPS = 20
 
 
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
@@ -269,9 +304,23 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
         return edges
 
     out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
-                                                                    clear=clear, clock=clock),
+                                                                    clear=clear, clock=clock,
+                                                                    first_edge=edges is not None),
                       edges_of, executor, cache, stats)
-    return [m for m, _ in out], [n for _, n in out]
+    return [merge_first_edge(m) for m, _ in out], [n for _, n in out]
+
+
+def merge_first_edge(values: dict) -> dict:
+    """A CLK->Q run's {key: values} with each edge-refined point's first
+    edge (keys p<i>h, EDGE1_FIELDS) in place of the ramp-rule run's; the
+    second edge's fields (y2, q2, e2) stay the ramp-rule run's."""
+    out = {k: list(v) for k, v in values.items() if not k.endswith("h")}
+    for k, v in values.items():
+        if k.endswith("h"):
+            row = out[k[:-1]]
+            for name, x in zip(EDGE1_FIELDS, v):
+                row[CLKQ_FIELDS.index(name)] = x
+    return out
 
 
 def clk_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
