@@ -255,7 +255,7 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
     slews = constraint_slews(env.corner)
     load = constraint_load(d)
     jobs = [(new, c, s) for new in (1, 0) for c in slews for s in slews]
-    pulses = [(p, new, s) for p in seq.cell_pulses(cell) for new in seq.pulse_values(p) for s in slews]
+    pulses = [(p, s) for p in seq.cell_pulses(cell) for s in slews]
     releases = [(c, s) for c in slews for s in slews] if seq.clear_pin(cell) else []
     with cf.ThreadPoolExecutor(max_workers=len(jobs) + len(pulses) + len(releases) + 3) as th:
         f_clkq = th.submit(seq.clk_to_q, env, d.loads, executor, cache, cell, stats)
@@ -265,14 +265,15 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         f_leak = th.submit(seq.leakage, env, executor, cache, cell, stats)
         f_sh = {j: th.submit(seq.setup_hold, env, j[0], j[1], j[2], load, executor, cache, cell)
                 for j in jobs}
-        f_pw = {j: th.submit(seq.pulse_over_loads, env, j[0], j[1], j[2], d.loads, executor, cache, cell)
+        f_pw = {j: th.submit(seq.pulses_over_loads, env, j[0], j[1], d.loads, executor, cache, cell)
                 for j in pulses}
         f_rel = {j: th.submit(seq.release_over_loads, env, j[0], j[1], d.loads, executor, cache, cell)
                  for j in releases}
         clkq = f_clkq.result()
         d.leakage = f_leak.result()
         sh = {j: f.result() for j, f in f_sh.items()}
-        pw = [f.result() for f in f_pw.values()]
+        pw_by = {j: f.result() for j, f in f_pw.items()}
+        pw = [r for rs in pw_by.values() for r in rs]
         rel = {j: f.result() for j, f in f_rel.items()}
         clear = f_clear.result() if f_clear else None
         clear_high = f_high.result() if f_high else None
@@ -284,7 +285,7 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         inputs[seq.clear_pin(cell)], clear_q = seq.clear_power(env, d.loads, clear, executor, cache, cell, stats)
     d.hidden = seq.d_power(env, executor, cache, cell, stats)
     d.flipflop = FlipFlopResult(clkq, sh, slews, load, {cell.outputs[0]: (q_r, q_f)}, inputs,
-                                {(p, s): tuple(r for r in pw if (r.pulse, r.slew) == (p, s)) for p, _, s in pulses},
+                                pw_by,
                                 clear, rel, clear_high, clear_q)
     searches = list(sh.values())
     stats.points += 2 * len(clkq.points) + len(d.leakage) + len(sh) + len(pw) + len(rel)

@@ -70,6 +70,13 @@ HOLD_XTOL_PS = 0.1
 # exist; 1 ps is above that scatter and 0.3% of C->Q.
 CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
+# near_bracket's closing points (aimed into a bracket before brentq takes
+# over) and the range, as a factor either way, in which a secant is taken
+# for the neighbour's slope (outside it: a cliff, e.g. a pulse too narrow to
+# store next to one that stores).  Search parameters: they set the number
+# of decks, not the criterion or its tolerance.
+NEAR_CLOSING = 2
+NEAR_SLOPE_RANGE = 4.0
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks (times
 # env.edge.step_scale).  Since issue 17 the step across every edge is set
@@ -806,6 +813,93 @@ def sign_bracket(f, x0: float, f0: float, step: float, direction: int, limit: fl
     return x_neg, f_neg, x_pos, f_pos
 
 
+def near_bracket(f, x0: float, slope: float, width: float, cap: float, lo: float, hi: float):
+    """A bracket of a root of f near a predicted one (a search warm-started
+    from a neighbouring search's result).  f(x0), then points aimed
+    0.45 `width` past the root a Newton step from the newest point predicts
+    -- with `slope`, a neighbouring search's df/dx near its root, or the
+    secant of the newest two points where it agrees in sign and is within
+    a factor NEAR_SLOPE_RANGE of it -- each at most `cap` from the newest
+    point (cap growing by GOLDEN) until f changes sign; then at most
+    NEAR_CLOSING points aimed the same way from the bracket's end nearer the
+    root (the bracket's midpoint where the secant across it is outside that
+    range: a cliff).  All points within [lo, hi].  Returns the narrowest
+    pair of opposite signs found (x_neg, f_neg, x_pos, f_pos) as soon as it
+    is within `width` (brentq to xtol >= width then returns at once), else
+    after the closing points, for brentq to finish; None if f did not
+    change sign within MAX_EXPANSIONS points."""
+    margin = 0.45 * width
+    pts = [(x0, f(x0))]
+
+    def agrees(v):
+        return v * slope > 0 and 1 / NEAR_SLOPE_RANGE <= v / slope <= NEAR_SLOPE_RANGE
+
+    s, closing = slope, 0
+    for _ in range(MAX_EXPANSIONS):
+        neg = [p for p in pts if p[1] < 0]
+        pos = [p for p in pts if p[1] >= 0]
+        if neg and pos:
+            (xn, fn), (xp, fp) = min(((a, b) for a in neg for b in pos), key=lambda ab: abs(ab[0][0] - ab[1][0]))
+            if abs(xp - xn) <= width or closing == NEAR_CLOSING or fp == 0:
+                return xn, fn, xp, fp
+            closing += 1
+            a, b = sorted((xn, xp))
+            sec = (fp - fn) / (xp - xn)
+            if agrees(sec):
+                x, fx = min(((xn, fn), (xp, fp)), key=lambda q: abs(q[1]))
+                est = x - fx / sec
+                aim = min(max(est + math.copysign(margin, est - x), a + margin), b - margin)
+            else:
+                aim = (a + b) / 2
+        else:
+            x, fx = pts[-1]
+            if len(pts) > 1:
+                (x1, f1) = pts[-2]
+                if agrees((fx - f1) / (x - x1)) and abs(x - x1) >= width:
+                    s = (fx - f1) / (x - x1)
+            est = x - fx / s
+            aim = x + math.copysign(min(abs(est - x) + margin, cap), est - x)
+            cap *= GOLDEN
+        aim = min(max(aim, lo), hi)
+        if any(aim == q[0] for q in pts):
+            break
+        pts.append((aim, f(aim)))
+    neg = [p for p in pts if p[1] < 0]
+    pos = [p for p in pts if p[1] >= 0]
+    if not (neg and pos):
+        return None
+    (xn, fn), (xp, fp) = min(((a, b) for a in neg for b in pos), key=lambda ab: abs(ab[0][0] - ab[1][0]))
+    return xn, fn, xp, fp
+
+def warm_start(runs: dict, load: float, value) -> float:
+    """value(result) predicted at `load` from the searches in `runs` (load
+    -> result): linear in ln(load) through the two nearest loads (in
+    ln(load); interpolated or extrapolated), the nearest's alone if there
+    is one."""
+    near = sorted(runs, key=lambda k: abs(math.log(k / load)))[:2]
+    if len(near) == 1:
+        return value(runs[near[0]])
+    (c1, c2), u = near, math.log(load)
+    v1, v2 = value(runs[c1]), value(runs[c2])
+    return v1 + (v2 - v1) * (u - math.log(c1)) / (math.log(c2) - math.log(c1))
+
+
+def trace_slope(trace, x_root: float, gap: float, span: float) -> float | None:
+    """dC->Q/dx of a finished search near its root: the secant from its
+    trace's point at x_root ((x, C->Q, captured, ...) by x) to the captured
+    point within `span` of it nearest to `gap` away -- the nearest at least
+    `gap` away, else the farthest (a delay's repeatability, 0.02 ps, over too
+    short a step would set the slope); None if there is none."""
+    at = [e for e in trace if e[0] == x_root and e[2]]
+    other = [e for e in trace if e[2] and 0 < abs(e[0] - x_root) <= span]
+    if not at or not other:
+        return None
+    far = [e for e in other if abs(e[0] - x_root) >= gap]
+    b = (min(far, key=lambda e: abs(e[0] - x_root)) if far
+         else max(other, key=lambda e: abs(e[0] - x_root)))
+    return (b[1] - at[0][1]) / (b[0] - x_root)
+
+
 def _golden_min(f, a, b, c, fb, xatol, label):
     """Golden-section search inside a bracket a < b < c with f(b) <= f(a),
     f(c); stops when c - a <= xatol.  Returns (x, f(x))."""
@@ -1098,13 +1192,19 @@ class PulseWidth:
 
 def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float, executor=None,
                     cache=None, cell: Cell = DFF_CELL, start: float | None = None,
-                    step: float = PULSE_WALK_STEP) -> PulseWidth:
+                    step: float = PULSE_WALK_STEP, slope: float | None = None,
+                    near_width: float | None = None) -> PulseWidth:
     """The narrowest pulse (PULSES) after which Q holds `new` with C->Q
     within PULSE_DEGRADE of the wide pulse's: the root of
     g(W) = C->Q(W) - target (a pulse that does not capture has its real,
     long C->Q through the recovery edge, so g > 0 there), bracketed by
     expand_bracket in ln(W) from `start` (default half the wide pulse's
-    C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS.  Pulses narrower than
+    C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS; with
+    `slope` (dC->Q/dW near a neighbouring load's root, pulse_near) the
+    bracket is near_bracket's from `start` instead, its first step at most
+    twice the distance from the nearest load's width `near_width` (>= 2
+    PULSE_XTOL_PS, <= PULSE_NEAR_STEP; the walk where it finds no sign
+    change).  Pulses narrower than
     PULSE_FLOOR_PS are not tried: if that one passes, it is written as the
     width (width_fail 0: no narrower pulse fails within the search)."""
     t = env.t
@@ -1133,6 +1233,15 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
     # w_ref^2 / width_max: 107 ps at 183 fF, tt, where the clock-high pulse
     # of rising data still stored -- a named error, measured)
     limit = max(math.log(width_max / w_ref), math.log(w_ref / floor))
+    if slope is not None:
+        xtol = PULSE_XTOL_PS * 1e-12 / t
+        cap = min(max(2 * abs(w_ref - near_width), 4 * xtol), PULSE_NEAR_STEP * w_ref)
+        found = near_bracket(g, min(max(w_ref, floor), width_max), slope, PULSE_NEAR_WIDTH * xtol, cap,
+                             floor, width_max)
+        if found is not None:
+            w_pass, w_fail = _root_end(ev, g, min(found[0], found[2]), max(found[0], found[2]), lambda v: v < 0,
+                                       name, PULSE_XTOL_PS)
+            return _pulse_result(ev, pulse, new, slew, load, w_pass, w_fail, wide.cq, target, width_max)
     # fails at the start: walk to wider pulses
     u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), step, +1, limit)
     if g_a < 0 and g_b < 0 and g(floor) < 0:      # every pulse down to the floor stores
@@ -1403,14 +1512,14 @@ class ReleaseOverLoads(_OverLoadsCost):
     searched: tuple            # every ResetRelease, by load
 
 
-def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False) -> tuple:
+def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False, refine: bool = True) -> tuple:
     """The largest of f over [loads[0], loads[-1]] (loads increasing): f at
     each load from the smallest while it grows (f unimodal) -- or, `scan`,
     at every load of the grid, the largest of them taken (f with a single
     peak only near its largest grid value); where the largest is inside the
-    grid, golden section in ln(load) between its neighbours to `xtol`.
-    Returns (the load of the largest evaluated value, {load: f(load)} of
-    every evaluation)."""
+    grid (and `refine`), golden section in ln(load) between its neighbours
+    to `xtol`.  Returns (the load of the largest evaluated value, {load:
+    f(load)} of every evaluation)."""
     seen = {}
 
     def at(c):
@@ -1423,7 +1532,7 @@ def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False) -> tup
         k = max(range(len(loads)), key=lambda i: at(loads[i]))
     while not scan and k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
         k += 1
-    if 0 < k < len(loads) - 1:        # the largest grid value is inside: refine between its neighbours
+    if refine and 0 < k < len(loads) - 1:    # the largest grid value is inside: refine between its neighbours
         u = np.log(np.asarray(loads, float))
         _golden_min(lambda v: -at(float(np.exp(v))), u[k - 1], u[k], u[k + 1], -at(loads[k]), xtol, label)
     best = max(seen, key=seen.get)
@@ -1494,7 +1603,25 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
 # widths come from and at 183 fF: <= 0.31 ps (step/4, clock high 1.5 ns,
 # falling data, 183 fF), <= 0.21 ps elsewhere.
 PULSE_NEAR_STEP = 0.05
+# The warm-started searches' bracket (near_bracket): from the width
+# predicted by the two nearest searched loads (warm_start), points aimed
+# past the root a Newton step predicts, the slope dC->Q/dW taken from the
+# nearest load's search (trace_slope: its passing end and the captured
+# pulse within PULSE_NEAR_STEP of it nearest to PULSE_SLOPE_GAP_PS away),
+# until a pass and a fail lie within PULSE_NEAR_WIDTH x PULSE_XTOL_PS
+# (brentq to PULSE_XTOL_PS then returns at once: the same stop); the first
+# step at most PULSE_NEAR_STEP (the walk's).  Search parameters: they set
+# the number of decks, not the criterion or its tolerance.
+PULSE_NEAR_WIDTH = 0.9
+PULSE_SLOPE_GAP_PS = 1.0
 PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
+# The largest curvature of a width over ln(load) measured (ps per
+# ln(load)^2; tt, dfxtp clock high, falling data, 0.01 ns, near 109 fF: the
+# golden section's own accuracy bound above rests on it): pulses_over_loads
+# leaves out the golden section of a data value whose grid widths stay more
+# than peak_bound (12.4 ps on the 7-load grid, x2.3 per step) + 2
+# PULSE_XTOL_PS below the other's.
+PULSE_LOAD_CURVATURE = 143.0
 
 
 @dataclass(frozen=True)
@@ -1516,9 +1643,69 @@ def pulse_near(env: SimEnv, pulse: str, new: int, slew: float, load: float, runs
     """runs[load] (load -> PulseWidth), searched first if absent: cold if
     `runs` is empty, else warm-started at the nearest load's width."""
     def search(c, near):
-        start, step = (None, PULSE_WALK_STEP) if near is None else (near.width, PULSE_NEAR_STEP)
-        return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, start, step)
+        if near is None:
+            return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, None, PULSE_WALK_STEP)
+        slope = trace_slope(near.trace, near.width, PULSE_SLOPE_GAP_PS * 1e-12 / env.t, PULSE_NEAR_STEP * near.width)
+        if slope is None or not slope < 0:       # no usable slope: the walk from the nearest width
+            return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, near.width, PULSE_NEAR_STEP)
+        start = warm_start(runs, c, lambda r: r.width)
+        return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, start, PULSE_NEAR_STEP, slope,
+                               near.width)
     return searched_near(runs, load, search)
+
+
+def peak_bound(loads, grids, curvature: float) -> float:
+    """How far above its largest grid value a function of ln(load) can
+    peak between grid loads (Liberty units): |f''| / 2 x (the widest grid
+    step / 2)^2 -- a peak has f' = 0, and the nearest grid load is at most
+    half a step away -- with |f''| the larger of `curvature` and the
+    largest second divided difference of any of `grids` (each: the values
+    at `loads`)."""
+    u = np.log(np.asarray(loads, float))
+    k = curvature
+    for g in grids:
+        g = np.asarray(g, float)
+        d1 = np.diff(g) / np.diff(u)
+        if len(d1) > 1:
+            k = max(k, float(np.max(np.abs(2 * np.diff(d1) / (u[2:] - u[:-2])))))
+    return k / 2 * (float(np.max(np.diff(u))) / 2) ** 2
+
+
+def needs_refining(grid_max: dict, bound: float) -> dict:
+    """value -> whether its largest over the loads can set the written
+    (largest) one: its largest grid value + `bound` (peak_bound plus the
+    values' own resolution) reaches the largest grid value of all; one that
+    does not is written by no refinement between grid loads."""
+    top = max(grid_max.values())
+    return {k: v + bound >= top for k, v in grid_max.items()}
+
+
+def pulses_over_loads(env: SimEnv, pulse: str, slew: float, loads, executor=None, cache=None,
+                      cell: Cell = DFF_CELL) -> tuple:
+    """pulse_over_loads of every data value of `pulse` (pulse_values; the
+    written width is their largest), the golden section between grid loads
+    left out for a data value whose largest grid width + peak_bound (with
+    PULSE_LOAD_CURVATURE) + 2 PULSE_XTOL_PS stays below another's largest grid
+    width: its width, wherever it peaks, cannot set the written one."""
+    import concurrent.futures as cf
+    values = pulse_values(pulse)
+    runs = {new: {} for new in values}
+
+    def width(new, c):
+        return pulse_near(env, pulse, new, slew, c, runs[new], executor, cache, cell).width
+
+    with cf.ThreadPoolExecutor(len(values)) as th:
+        grids = dict(zip(values, th.map(lambda new: [width(new, c) for c in loads], values)))
+        ps = 1e-12 / env.t
+        bound = peak_bound(loads, grids.values(), PULSE_LOAD_CURVATURE * ps) + 2 * PULSE_XTOL_PS * ps
+        refine = needs_refining({new: max(g) for new, g in grids.items()}, bound)
+
+        def finish(new):
+            label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) over Q load, slew {fmt(slew)}"
+            best, _ = max_over_loads(lambda c: width(new, c), list(loads), PULSE_LOAD_XTOL, label, scan=True,
+                                     refine=refine[new])
+            return PulseOverLoads(runs[new][best], tuple(runs[new][c] for c in sorted(runs[new])))
+        return tuple(th.map(finish, values))
 
 
 def pulse_over_loads(env: SimEnv, pulse: str, new: int, slew: float, loads, executor=None, cache=None,
