@@ -1390,7 +1390,8 @@ def _root_end(ev, f, lo: float, hi: float, good, name: str, xtol_ps: float) -> t
 
 
 def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,
-                  cell: Cell = DFF_CELL, near: float | None = None) -> ResetRelease:
+                  cell: Cell = DFF_CELL, near: float | None = None, slope: float | None = None,
+                  near_value: float | None = None) -> ResetRelease:
     """Recovery and removal of the clear against the rising clock edge, D 1
     (release decks, edge_deck mode "release").  Recovery: the root of
     C->Q(x) - (1 + RELEASE_DEGRADE) t_c,CQ walking (expand_bracket) from
@@ -1399,7 +1400,11 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
     there to later releases); brentq to RELEASE_XTOL_PS.  `near`: a
     recovery (Liberty units) already searched at a neighbouring load -- the
     recovery walk starts there with steps of RELEASE_NEAR_STEP_PS and the
-    removal is not searched (None; release_over_loads)."""
+    removal is not searched (None; release_over_loads); with `slope`
+    (dC->Q/dT_R-C near that search's recovery) the bracket is near_bracket's
+    from `near` (then a prediction), its first step at most twice the
+    distance from the neighbour's recovery `near_value` (>=
+    RELEASE_NEAR_STEP_PS; the walk where it finds no sign change)."""
     t = env.t
     x_set = timeline(env, clk_slew, rst_slew).settle / t
     name = f"{cell.name} reset release clk {fmt(clk_slew)} reset {fmt(rst_slew)} load {fmt(load)}"
@@ -1417,6 +1422,16 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
         return ev(x).qpk - REMOVAL_Q_MAX
 
     x0 = min(RELEASE_START * t_c, x_set) if near is None else near
+    if near is not None and slope is not None:
+        xtol = RELEASE_XTOL_PS * 1e-12 / t
+        cap = max(2 * abs(near - near_value), RELEASE_NEAR_STEP_PS * 1e-12 / t)
+        found = near_bracket(g, min(max(near, -x_set), x_set), slope, RELEASE_NEAR_WIDTH * xtol, cap, -x_set, x_set)
+        if found is not None:
+            x_rec, _ = _root_end(ev, g, min(found[0], found[2]), max(found[0], found[2]), lambda v: v < 0,
+                                 f"{name} recovery (C->Q = {target:.5g})", RELEASE_XTOL_PS)
+            return ResetRelease(clk_slew, rst_slew, load, x_rec, None, t_c, ev.decks, ev.cached, ev.sim_time,
+                                ev.cached_time, _release_trace(ev))
+        x0 = near_value
     step = RELEASE_STEP * t_c if near is None else RELEASE_NEAR_STEP_PS * 1e-12 / t
     # a slow clear ramp still rising at the edge: walk to earlier releases
     x_rec, x_near = _bracketed_root(ev, g, x0, +1, step, x_set, f"{name} recovery (C->Q = "
@@ -1462,6 +1477,15 @@ def _release_trace(ev) -> tuple:
 # <= 0.15 / 0.35 / 0.34 ps between the smallest and the centre load at tt /
 # ss / ff, so it is searched once, at the smallest load.
 RELEASE_NEAR_STEP_PS = 2.0
+# The warm-started recovery searches' bracket: near_bracket as the pulse
+# widths' (PULSE_NEAR_WIDTH), from the recovery predicted by the two
+# nearest searched loads (warm_start) with the slope dC->Q/dT_R-C of the
+# nearest load's search (trace_slope: its recovery and the captured release
+# within RELEASE_SLOPE_SPAN_PS nearest to RELEASE_SLOPE_GAP_PS away).
+# Search parameters: they set the number of decks, not the criterion or its
+# tolerance.
+RELEASE_NEAR_WIDTH = 0.9
+RELEASE_SLOPE_GAP_PS, RELEASE_SLOPE_SPAN_PS = 1.0, 20.0
 # Golden section's bracket in ln(load): the written recovery sits at most
 # |f''| / 2 x (RELEASE_LOAD_XTOL / 2)^2 below the peak -- 0.27 ps with the
 # largest curvature measured at tt (55 ps per ln(load)^2, clock 0.01 /
@@ -1554,8 +1578,14 @@ def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ru
     """runs[load] (load -> ResetRelease), searched first if absent: the
     recovery alone, warm-started at the recovery of the nearest load in
     `runs` (in ln(load))."""
-    return searched_near(runs, load, lambda c, near: reset_release(env, clk_slew, rst_slew, c, executor, cache,
-                                                                   cell, near=near.recovery))
+    def search(c, near):
+        ps = 1e-12 / env.t
+        slope = trace_slope(near.trace, near.recovery, RELEASE_SLOPE_GAP_PS * ps, RELEASE_SLOPE_SPAN_PS * ps)
+        if slope is None or not slope < 0:      # no usable slope: the walk from the nearest recovery
+            return reset_release(env, clk_slew, rst_slew, c, executor, cache, cell, near=near.recovery)
+        return reset_release(env, clk_slew, rst_slew, c, executor, cache, cell,
+                             near=warm_start(runs, c, lambda r: r.recovery), slope=slope, near_value=near.recovery)
+    return searched_near(runs, load, search)
 
 
 def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
