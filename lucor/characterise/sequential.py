@@ -1483,7 +1483,10 @@ RELEASE_NEAR_STEP_PS = 2.0
 # nearest load's search (trace_slope: its recovery and the captured release
 # within RELEASE_SLOPE_SPAN_PS nearest to RELEASE_SLOPE_GAP_PS away).
 # Search parameters: they set the number of decks, not the criterion or its
-# tolerance.
+# tolerance.  Measured at tt (the run of PULSE_NEAR_WIDTH's note): the 9
+# points' searches 410 -> 378 decks (the warm-started ones 193 -> 161, 6.9
+# -> 5.8 on average); every recovery within 0.05 ps of the former (538.14
+# -> 538.19 ps at clock / clear 1.5 / 1.5 ns), the removals unchanged.
 RELEASE_NEAR_WIDTH = 0.9
 RELEASE_SLOPE_GAP_PS, RELEASE_SLOPE_SPAN_PS = 1.0, 20.0
 # Golden section's bracket in ln(load): the written recovery sits at most
@@ -1642,6 +1645,18 @@ PULSE_NEAR_STEP = 0.05
 # (brentq to PULSE_XTOL_PS then returns at once: the same stop); the first
 # step at most PULSE_NEAR_STEP (the walk's).  Search parameters: they set
 # the number of decks, not the criterion or its tolerance.
+# Measured at tt_025C_1v80 (python3 -m lucor.cli lib --no-lvf --jobs 6 of
+# lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1, a fresh cache each, before
+# and after; with the data-value rule of pulses_over_loads below): every
+# pulse search of the three cells 1795 -> 1496 decks (the warm-started grid
+# searches 1097 -> 975, 5.3 -> 4.7 decks on average; golden-section loads
+# 71 searches / 339 decks -> 42 / 162; the cold ones unchanged, 359); every
+# written min_pulse_width within 0.24 ps of the former (dfxtp's clock-high
+# width at 1.5 ns, 403.71 -> 403.47 ps), inside the 1 ps of 2 PULSE_XTOL_PS.
+# A data value's own width (not written) moves by <= 0.27 ps where it is
+# still refined; one that is no longer refined is its largest grid width
+# (<= 1.22 ps below the former: dfrtp's clock-high width of rising data at
+# 0.01 ns, 101.42 against 102.64 ps, under the written 238.85).
 PULSE_NEAR_WIDTH = 0.9
 PULSE_SLOPE_GAP_PS = 1.0
 PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
@@ -1650,7 +1665,12 @@ PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
 # golden section's own accuracy bound above rests on it): pulses_over_loads
 # leaves out the golden section of a data value whose grid widths stay more
 # than peak_bound (12.4 ps on the 7-load grid, x2.3 per step) + 2
-# PULSE_XTOL_PS below the other's.
+# PULSE_XTOL_PS below the other's.  Measured at tt (the run of
+# PULSE_NEAR_WIDTH's note): 6 of the 33 data values are left unrefined
+# (both flip-flops' rising data under clock-high pulses at 0.01 and 0.122
+# ns, dfrtp's clock-low rising data at 0.01 ns, the latch's rising data at
+# 0.01 ns; 18.3..147.3 ps below the written width), 29 golden-section
+# searches fewer; the former study's 154 decks / ~26 s for such values.
 PULSE_LOAD_CURVATURE = 143.0
 
 
