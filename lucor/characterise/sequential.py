@@ -1202,7 +1202,7 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
     C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS; with
     `slope` (dC->Q/dW near a neighbouring load's root, pulse_near) the
     bracket is near_bracket's from `start` instead, its first step at most
-    twice the distance from the nearest load's width `near_width` (>= 2
+    twice the distance from the nearest load's width `near_width` (>= 4
     PULSE_XTOL_PS, <= PULSE_NEAR_STEP; the walk where it finds no sign
     change).  Pulses narrower than
     PULSE_FLOOR_PS are not tried: if that one passes, it is written as the
