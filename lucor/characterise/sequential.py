@@ -47,7 +47,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, echo_fields, run_decks, render_template
-from .combinational import breaks_line, edge_pair, edge_step, run_refined, step_for
+from .combinational import EDGE_SPAN, breaks_line, edge_pair, edge_step, run_refined, step_for
 from .common import LOGIC_TOL, CharacterisationError, SimEnv, fmt, off_level
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
@@ -70,6 +70,13 @@ HOLD_XTOL_PS = 0.1
 # exist; 1 ps is above that scatter and 0.3% of C->Q.
 CQ_RISE_MIN_PS = 1.0
 MAX_EXPANSIONS = 12       # bracket expansion steps before giving up
+# near_bracket's closing points (aimed into a bracket before brentq takes
+# over) and the range, as a factor either way, in which a secant is taken
+# for the neighbour's slope (outside it: a cliff, e.g. a pulse too narrow to
+# store next to one that stores).  Search parameters: they set the number
+# of decks, not the criterion or its tolerance.
+NEAR_CLOSING = 2
+NEAR_SLOPE_RANGE = 4.0
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks (times
 # env.edge.step_scale).  Since issue 17 the step across every edge is set
@@ -120,6 +127,7 @@ GOLDEN = (1 + math.sqrt(5)) / 2
 EDGE_TMAX_S = 499.969e-12
 
 CLKQ_FIELDS = echo_fields("dff_clkq_point.sp")
+EDGE1_FIELDS = echo_fields("dff_clkq_edge1.sp")
 CHARGE_FIELDS = echo_fields("dff_charge_point.sp")
 QUIET_FIELDS = echo_fields("dff_quiet_point.sp")
 EDGE_FIELDS = echo_fields("dff_edge.sp")
@@ -145,7 +153,8 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 # CLK->Q tables and CLK pin charge
 
 def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
-              quiet: bool = False, edges=None, clear: bool = False, clock: int = 0) -> Deck:
+              quiet: bool = False, edges=None, clear: bool = False, clock: int = 0,
+              first_edge: bool = False) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
@@ -153,7 +162,9 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
     arc instead (new = 0; the clear pulses active then inactive with the
     clock static at `clock` and D 1, Q holding 1 before -- with the clock
     high the master holds 1 too, .ic on its node), the points' transitions
-    the clear's."""
+    the clear's.  `first_edge`: each point's transient stops
+    FIRST_EDGE_TAIL_STEPS steps after the first edge's window
+    (dff_clkq_edge1.sp, keys p<i>h, EDGE1_FIELDS; run_clkq_decks)."""
     corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
@@ -172,8 +183,18 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             blocks.append(render_template("dff_quiet_point.sp", v0=v0, v1=v1,
                                           **{k: v for k, v in common.items() if k != "vdd"}))
             continue
+        if first_edge:
+            t1 = t_after + FIRST_EDGE_TAIL_STEPS * e.tstep
+            late = [t50 for t50, r in (edges[i] if edges else ()) if t50 + EDGE_SPAN * abs(r) >= t_after]
+            if late:
+                raise CharacterisationError(f"{cell.name} point {i} (slew {slew}, load {load}): an edge window "
+                                            f"ends after the first edge's settle ({late[0]:.4g} s)")
+            common.pop("t_end")
+            common.update(key=f"p{i}h", tstop=fmt(t1), t_margin=fmt(t1 - t_after),
+                          breaks=breaks_line(t1, edges[i] if edges else (), env.numerics.step_scale))
         blocks.append(render_template(
-            "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1, in_dir="fall" if clear else "rise",
+            "dff_clkq_edge1.sp" if first_edge else "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1,
+            in_dir="fall" if clear else "rise",
             th_in=fmt((trip.input_fall if clear else trip.input_rise) * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
             sl_lo=fmt((trip.slew_low_rise if rises else trip.slew_low_fall) * vdd),
@@ -194,8 +215,9 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
         ports=_ports(cell, {cell.data_pin: "d", cell.clock_pin: "clk" if clear else "in", "Q": "q",
                             "VPWR": "vpwr", "VGND": "vgnd", **({pin: "in"} if clear else {})}),
         ic=ic, points="\n".join(blocks))
-    n = len(QUIET_FIELDS if quiet else CLKQ_FIELDS)
-    return Deck(name=label, text=text, expect=tuple((f"p{i}", n) for i in range(len(points))))
+    n = len(QUIET_FIELDS if quiet else EDGE1_FIELDS if first_edge else CLKQ_FIELDS)
+    suffix = "h" if first_edge else ""
+    return Deck(name=label, text=text, expect=tuple((f"p{i}{suffix}", n) for i in range(len(points))))
 
 
 @dataclass
@@ -241,6 +263,26 @@ def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
 # 183.8 fF), both Q edges: step/4 <= 0.068 % (tt) / 0.102 % (ff), Gear
 # <= 0.105 % / 0.136 % (MOVE_TIMING 0.2 %).
 LATCH_RAMP_SPAN = 0.06
+# The edge-refined run (run_clkq_decks) simulates each point's first edge
+# alone: the second edge (the clock falling with Q held; a clear's release)
+# has no output edge, so the step rule asks nothing new of it, and its
+# fields (y2: Q still held; q2: the pin's charge; e2) stay the ramp-rule
+# run's.  The transient stops FIRST_EDGE_TAIL_STEPS ramp-rule steps after
+# the first edge's settle (its last measurement, at t_after): ngspice's
+# steps up to there do not depend on the stop time (its largest step is
+# the ramp rule's step, not tstop/50, at every grid transition).
+# Measured at tt_025C_1v80 (the three sequential cells' 7x7 CLK->Q, GATE->Q
+# and both clear-arc decks, 8 edge-refined decks of 17..29 points, rerun
+# against the whole-transient rerun on a copy of one cache): every
+# first-edge field (y0 y1 d1 s1 q1 e1) identical to the printed digit at
+# every refined point; the second edge's fields now the ramp-rule run's
+# (q2 within 1.6e-3 relative at the refined points; of them only the grid's
+# centre point is written -- a pin's charge -- where CLK's is unchanged and
+# RESET_B's release charge moves 3.3e-5 relative); the edge-refined decks'
+# ngspice time dfxtp 85.5 -> 36.5 s, dfrtp 241.0 -> 111.7 s, the latch's
+# GATE->Q 161.7 -> 83.2 s (analysis time as recorded, 6 workers on a shared
+# 8-core host).
+FIRST_EDGE_TAIL_STEPS = 20
 
 
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
@@ -269,9 +311,23 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
         return edges
 
     out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
-                                                                    clear=clear, clock=clock),
+                                                                    clear=clear, clock=clock,
+                                                                    first_edge=edges is not None),
                       edges_of, executor, cache, stats)
-    return [m for m, _ in out], [n for _, n in out]
+    return [merge_first_edge(m) for m, _ in out], [n for _, n in out]
+
+
+def merge_first_edge(values: dict) -> dict:
+    """A CLK->Q run's {key: values} with each edge-refined point's first
+    edge (keys p<i>h, EDGE1_FIELDS) in place of the ramp-rule run's; the
+    second edge's fields (y2, q2, e2) stay the ramp-rule run's."""
+    out = {k: list(v) for k, v in values.items() if not k.endswith("h")}
+    for k, v in values.items():
+        if k.endswith("h"):
+            row = out[k[:-1]]
+            for name, x in zip(EDGE1_FIELDS, v):
+                row[CLKQ_FIELDS.index(name)] = x
+    return out
 
 
 def clk_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
@@ -757,6 +813,93 @@ def sign_bracket(f, x0: float, f0: float, step: float, direction: int, limit: fl
     return x_neg, f_neg, x_pos, f_pos
 
 
+def near_bracket(f, x0: float, slope: float, width: float, cap: float, lo: float, hi: float):
+    """A bracket of a root of f near a predicted one (a search warm-started
+    from a neighbouring search's result).  f(x0), then points aimed
+    0.45 `width` past the root a Newton step from the newest point predicts
+    -- with `slope`, a neighbouring search's df/dx near its root, or the
+    secant of the newest two points where it agrees in sign and is within
+    a factor NEAR_SLOPE_RANGE of it -- each at most `cap` from the newest
+    point (cap growing by GOLDEN) until f changes sign; then at most
+    NEAR_CLOSING points aimed the same way from the bracket's end nearer the
+    root (the bracket's midpoint where the secant across it is outside that
+    range: a cliff).  All points within [lo, hi].  Returns the narrowest
+    pair of opposite signs found (x_neg, f_neg, x_pos, f_pos) as soon as it
+    is within `width` (brentq to xtol >= width then returns at once), else
+    after the closing points, for brentq to finish; None if f did not
+    change sign within MAX_EXPANSIONS points."""
+    margin = 0.45 * width
+    pts = [(x0, f(x0))]
+
+    def agrees(v):
+        return v * slope > 0 and 1 / NEAR_SLOPE_RANGE <= v / slope <= NEAR_SLOPE_RANGE
+
+    s, closing = slope, 0
+    for _ in range(MAX_EXPANSIONS):
+        neg = [p for p in pts if p[1] < 0]
+        pos = [p for p in pts if p[1] >= 0]
+        if neg and pos:
+            (xn, fn), (xp, fp) = min(((a, b) for a in neg for b in pos), key=lambda ab: abs(ab[0][0] - ab[1][0]))
+            if abs(xp - xn) <= width or closing == NEAR_CLOSING or fp == 0:
+                return xn, fn, xp, fp
+            closing += 1
+            a, b = sorted((xn, xp))
+            sec = (fp - fn) / (xp - xn)
+            if agrees(sec):
+                x, fx = min(((xn, fn), (xp, fp)), key=lambda q: abs(q[1]))
+                est = x - fx / sec
+                aim = min(max(est + math.copysign(margin, est - x), a + margin), b - margin)
+            else:
+                aim = (a + b) / 2
+        else:
+            x, fx = pts[-1]
+            if len(pts) > 1:
+                (x1, f1) = pts[-2]
+                if agrees((fx - f1) / (x - x1)) and abs(x - x1) >= width:
+                    s = (fx - f1) / (x - x1)
+            est = x - fx / s
+            aim = x + math.copysign(min(abs(est - x) + margin, cap), est - x)
+            cap *= GOLDEN
+        aim = min(max(aim, lo), hi)
+        if any(aim == q[0] for q in pts):
+            break
+        pts.append((aim, f(aim)))
+    neg = [p for p in pts if p[1] < 0]
+    pos = [p for p in pts if p[1] >= 0]
+    if not (neg and pos):
+        return None
+    (xn, fn), (xp, fp) = min(((a, b) for a in neg for b in pos), key=lambda ab: abs(ab[0][0] - ab[1][0]))
+    return xn, fn, xp, fp
+
+def warm_start(runs: dict, load: float, value) -> float:
+    """value(result) predicted at `load` from the searches in `runs` (load
+    -> result): linear in ln(load) through the two nearest loads (in
+    ln(load); interpolated or extrapolated), the nearest's alone if there
+    is one."""
+    near = sorted(runs, key=lambda k: abs(math.log(k / load)))[:2]
+    if len(near) == 1:
+        return value(runs[near[0]])
+    (c1, c2), u = near, math.log(load)
+    v1, v2 = value(runs[c1]), value(runs[c2])
+    return v1 + (v2 - v1) * (u - math.log(c1)) / (math.log(c2) - math.log(c1))
+
+
+def trace_slope(trace, x_root: float, gap: float, span: float) -> float | None:
+    """dC->Q/dx of a finished search near its root: the secant from its
+    trace's point at x_root ((x, C->Q, captured, ...) by x) to the captured
+    point within `span` of it nearest to `gap` away -- the nearest at least
+    `gap` away, else the farthest (a delay's repeatability, 0.02 ps, over too
+    short a step would set the slope); None if there is none."""
+    at = [e for e in trace if e[0] == x_root and e[2]]
+    other = [e for e in trace if e[2] and 0 < abs(e[0] - x_root) <= span]
+    if not at or not other:
+        return None
+    far = [e for e in other if abs(e[0] - x_root) >= gap]
+    b = (min(far, key=lambda e: abs(e[0] - x_root)) if far
+         else max(other, key=lambda e: abs(e[0] - x_root)))
+    return (b[1] - at[0][1]) / (b[0] - x_root)
+
+
 def _golden_min(f, a, b, c, fb, xatol, label):
     """Golden-section search inside a bracket a < b < c with f(b) <= f(a),
     f(c); stops when c - a <= xatol.  Returns (x, f(x))."""
@@ -1049,13 +1192,19 @@ class PulseWidth:
 
 def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float, executor=None,
                     cache=None, cell: Cell = DFF_CELL, start: float | None = None,
-                    step: float = PULSE_WALK_STEP) -> PulseWidth:
+                    step: float = PULSE_WALK_STEP, slope: float | None = None,
+                    near_width: float | None = None) -> PulseWidth:
     """The narrowest pulse (PULSES) after which Q holds `new` with C->Q
     within PULSE_DEGRADE of the wide pulse's: the root of
     g(W) = C->Q(W) - target (a pulse that does not capture has its real,
     long C->Q through the recovery edge, so g > 0 there), bracketed by
     expand_bracket in ln(W) from `start` (default half the wide pulse's
-    C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS.  Pulses narrower than
+    C->Q) with a first step `step`, then brentq to PULSE_XTOL_PS; with
+    `slope` (dC->Q/dW near a neighbouring load's root, pulse_near) the
+    bracket is near_bracket's from `start` instead, its first step at most
+    twice the distance from the nearest load's width `near_width` (>= 4
+    PULSE_XTOL_PS, <= PULSE_NEAR_STEP; the walk where it finds no sign
+    change).  Pulses narrower than
     PULSE_FLOOR_PS are not tried: if that one passes, it is written as the
     width (width_fail 0: no narrower pulse fails within the search)."""
     t = env.t
@@ -1084,6 +1233,15 @@ def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float,
     # w_ref^2 / width_max: 107 ps at 183 fF, tt, where the clock-high pulse
     # of rising data still stored -- a named error, measured)
     limit = max(math.log(width_max / w_ref), math.log(w_ref / floor))
+    if slope is not None:
+        xtol = PULSE_XTOL_PS * 1e-12 / t
+        cap = min(max(2 * abs(w_ref - near_width), 4 * xtol), PULSE_NEAR_STEP * w_ref)
+        found = near_bracket(g, min(max(w_ref, floor), width_max), slope, PULSE_NEAR_WIDTH * xtol, cap,
+                             floor, width_max)
+        if found is not None:
+            w_pass, w_fail = _root_end(ev, g, min(found[0], found[2]), max(found[0], found[2]), lambda v: v < 0,
+                                       name, PULSE_XTOL_PS)
+            return _pulse_result(ev, pulse, new, slew, load, w_pass, w_fail, wide.cq, target, width_max)
     # fails at the start: walk to wider pulses
     u_a, g_a, u_b, g_b = sign_bracket(gu, 0.0, gu(0.0), step, +1, limit)
     if g_a < 0 and g_b < 0 and g(floor) < 0:      # every pulse down to the floor stores
@@ -1232,7 +1390,8 @@ def _root_end(ev, f, lo: float, hi: float, good, name: str, xtol_ps: float) -> t
 
 
 def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, executor=None, cache=None,
-                  cell: Cell = DFF_CELL, near: float | None = None) -> ResetRelease:
+                  cell: Cell = DFF_CELL, near: float | None = None, slope: float | None = None,
+                  near_value: float | None = None) -> ResetRelease:
     """Recovery and removal of the clear against the rising clock edge, D 1
     (release decks, edge_deck mode "release").  Recovery: the root of
     C->Q(x) - (1 + RELEASE_DEGRADE) t_c,CQ walking (expand_bracket) from
@@ -1241,7 +1400,11 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
     there to later releases); brentq to RELEASE_XTOL_PS.  `near`: a
     recovery (Liberty units) already searched at a neighbouring load -- the
     recovery walk starts there with steps of RELEASE_NEAR_STEP_PS and the
-    removal is not searched (None; release_over_loads)."""
+    removal is not searched (None; release_over_loads); with `slope`
+    (dC->Q/dT_R-C near that search's recovery) the bracket is near_bracket's
+    from `near` (then a prediction), its first step at most twice the
+    distance from the neighbour's recovery `near_value` (>=
+    RELEASE_NEAR_STEP_PS; the walk where it finds no sign change)."""
     t = env.t
     x_set = timeline(env, clk_slew, rst_slew).settle / t
     name = f"{cell.name} reset release clk {fmt(clk_slew)} reset {fmt(rst_slew)} load {fmt(load)}"
@@ -1259,6 +1422,16 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
         return ev(x).qpk - REMOVAL_Q_MAX
 
     x0 = min(RELEASE_START * t_c, x_set) if near is None else near
+    if near is not None and slope is not None:
+        xtol = RELEASE_XTOL_PS * 1e-12 / t
+        cap = max(2 * abs(near - near_value), RELEASE_NEAR_STEP_PS * 1e-12 / t)
+        found = near_bracket(g, min(max(near, -x_set), x_set), slope, RELEASE_NEAR_WIDTH * xtol, cap, -x_set, x_set)
+        if found is not None:
+            x_rec, _ = _root_end(ev, g, min(found[0], found[2]), max(found[0], found[2]), lambda v: v < 0,
+                                 f"{name} recovery (C->Q = {target:.5g})", RELEASE_XTOL_PS)
+            return ResetRelease(clk_slew, rst_slew, load, x_rec, None, t_c, ev.decks, ev.cached, ev.sim_time,
+                                ev.cached_time, _release_trace(ev))
+        x0 = near_value
     step = RELEASE_STEP * t_c if near is None else RELEASE_NEAR_STEP_PS * 1e-12 / t
     # a slow clear ramp still rising at the edge: walk to earlier releases
     x_rec, x_near = _bracketed_root(ev, g, x0, +1, step, x_set, f"{name} recovery (C->Q = "
@@ -1304,6 +1477,18 @@ def _release_trace(ev) -> tuple:
 # <= 0.15 / 0.35 / 0.34 ps between the smallest and the centre load at tt /
 # ss / ff, so it is searched once, at the smallest load.
 RELEASE_NEAR_STEP_PS = 2.0
+# The warm-started recovery searches' bracket: near_bracket as the pulse
+# widths' (PULSE_NEAR_WIDTH), from the recovery predicted by the two
+# nearest searched loads (warm_start) with the slope dC->Q/dT_R-C of the
+# nearest load's search (trace_slope: its recovery and the captured release
+# within RELEASE_SLOPE_SPAN_PS nearest to RELEASE_SLOPE_GAP_PS away).
+# Search parameters: they set the number of decks, not the criterion or its
+# tolerance.  Measured at tt (the run of PULSE_NEAR_WIDTH's note): the 9
+# points' searches 410 -> 378 decks (the warm-started ones 193 -> 161, 6.9
+# -> 5.8 on average); every recovery within 0.05 ps of the former (538.14
+# -> 538.19 ps at clock / clear 1.5 / 1.5 ns), the removals unchanged.
+RELEASE_NEAR_WIDTH = 0.9
+RELEASE_SLOPE_GAP_PS, RELEASE_SLOPE_SPAN_PS = 1.0, 20.0
 # Golden section's bracket in ln(load): the written recovery sits at most
 # |f''| / 2 x (RELEASE_LOAD_XTOL / 2)^2 below the peak -- 0.27 ps with the
 # largest curvature measured at tt (55 ps per ln(load)^2, clock 0.01 /
@@ -1354,14 +1539,14 @@ class ReleaseOverLoads(_OverLoadsCost):
     searched: tuple            # every ResetRelease, by load
 
 
-def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False) -> tuple:
+def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False, refine: bool = True) -> tuple:
     """The largest of f over [loads[0], loads[-1]] (loads increasing): f at
     each load from the smallest while it grows (f unimodal) -- or, `scan`,
     at every load of the grid, the largest of them taken (f with a single
     peak only near its largest grid value); where the largest is inside the
-    grid, golden section in ln(load) between its neighbours to `xtol`.
-    Returns (the load of the largest evaluated value, {load: f(load)} of
-    every evaluation)."""
+    grid (and `refine`), golden section in ln(load) between its neighbours
+    to `xtol`.  Returns (the load of the largest evaluated value, {load:
+    f(load)} of every evaluation)."""
     seen = {}
 
     def at(c):
@@ -1374,7 +1559,7 @@ def max_over_loads(f, loads, xtol: float, label: str, scan: bool = False) -> tup
         k = max(range(len(loads)), key=lambda i: at(loads[i]))
     while not scan and k + 1 < len(loads) and at(loads[k + 1]) > at(loads[k]):
         k += 1
-    if 0 < k < len(loads) - 1:        # the largest grid value is inside: refine between its neighbours
+    if refine and 0 < k < len(loads) - 1:    # the largest grid value is inside: refine between its neighbours
         u = np.log(np.asarray(loads, float))
         _golden_min(lambda v: -at(float(np.exp(v))), u[k - 1], u[k], u[k + 1], -at(loads[k]), xtol, label)
     best = max(seen, key=seen.get)
@@ -1396,8 +1581,14 @@ def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ru
     """runs[load] (load -> ResetRelease), searched first if absent: the
     recovery alone, warm-started at the recovery of the nearest load in
     `runs` (in ln(load))."""
-    return searched_near(runs, load, lambda c, near: reset_release(env, clk_slew, rst_slew, c, executor, cache,
-                                                                   cell, near=near.recovery))
+    def search(c, near):
+        ps = 1e-12 / env.t
+        slope = trace_slope(near.trace, near.recovery, RELEASE_SLOPE_GAP_PS * ps, RELEASE_SLOPE_SPAN_PS * ps)
+        if slope is None or not slope < 0:      # no usable slope: the walk from the nearest recovery
+            return reset_release(env, clk_slew, rst_slew, c, executor, cache, cell, near=near.recovery)
+        return reset_release(env, clk_slew, rst_slew, c, executor, cache, cell,
+                             near=warm_start(runs, c, lambda r: r.recovery), slope=slope, near_value=near.recovery)
+    return searched_near(runs, load, search)
 
 
 def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
@@ -1445,7 +1636,42 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
 # widths come from and at 183 fF: <= 0.31 ps (step/4, clock high 1.5 ns,
 # falling data, 183 fF), <= 0.21 ps elsewhere.
 PULSE_NEAR_STEP = 0.05
+# The warm-started searches' bracket (near_bracket): from the width
+# predicted by the two nearest searched loads (warm_start), points aimed
+# past the root a Newton step predicts, the slope dC->Q/dW taken from the
+# nearest load's search (trace_slope: its passing end and the captured
+# pulse within PULSE_NEAR_STEP of it nearest to PULSE_SLOPE_GAP_PS away),
+# until a pass and a fail lie within PULSE_NEAR_WIDTH x PULSE_XTOL_PS
+# (brentq to PULSE_XTOL_PS then returns at once: the same stop); the first
+# step at most PULSE_NEAR_STEP (the walk's).  Search parameters: they set
+# the number of decks, not the criterion or its tolerance.
+# Measured at tt_025C_1v80 (python3 -m lucor.cli lib --no-lvf --jobs 6 of
+# lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1, a fresh cache each, before
+# and after; with the data-value rule of pulses_over_loads below): every
+# pulse search of the three cells 1795 -> 1496 decks (the warm-started grid
+# searches 1097 -> 975, 5.3 -> 4.7 decks on average; golden-section loads
+# 71 searches / 339 decks -> 42 / 162; the cold ones unchanged, 359); every
+# written min_pulse_width within 0.24 ps of the former (dfxtp's clock-high
+# width at 1.5 ns, 403.71 -> 403.47 ps), inside the 1 ps of 2 PULSE_XTOL_PS.
+# A data value's own width (not written) moves by <= 0.27 ps where it is
+# still refined; one that is no longer refined is its largest grid width
+# (<= 1.22 ps below the former: dfrtp's clock-high width of rising data at
+# 0.01 ns, 101.42 against 102.64 ps, under the written 238.85).
+PULSE_NEAR_WIDTH = 0.9
+PULSE_SLOPE_GAP_PS = 1.0
 PULSE_LOAD_XTOL = RELEASE_LOAD_XTOL
+# The largest curvature of a width over ln(load) measured (ps per
+# ln(load)^2; tt, dfxtp clock high, falling data, 0.01 ns, near 109 fF: the
+# golden section's own accuracy bound above rests on it): pulses_over_loads
+# leaves out the golden section of a data value whose grid widths stay more
+# than peak_bound (12.4 ps on the 7-load grid, x2.3 per step) + 2
+# PULSE_XTOL_PS below the other's.  Measured at tt (the run of
+# PULSE_NEAR_WIDTH's note): 6 of the 33 data values are left unrefined
+# (both flip-flops' rising data under clock-high pulses at 0.01 and 0.122
+# ns, dfrtp's clock-low rising data at 0.01 ns, the latch's rising data at
+# 0.01 ns; 18.3..147.3 ps below the written width), 29 golden-section
+# searches fewer; the former study's 154 decks / ~26 s for such values.
+PULSE_LOAD_CURVATURE = 143.0
 
 
 @dataclass(frozen=True)
@@ -1467,9 +1693,69 @@ def pulse_near(env: SimEnv, pulse: str, new: int, slew: float, load: float, runs
     """runs[load] (load -> PulseWidth), searched first if absent: cold if
     `runs` is empty, else warm-started at the nearest load's width."""
     def search(c, near):
-        start, step = (None, PULSE_WALK_STEP) if near is None else (near.width, PULSE_NEAR_STEP)
-        return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, start, step)
+        if near is None:
+            return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, None, PULSE_WALK_STEP)
+        slope = trace_slope(near.trace, near.width, PULSE_SLOPE_GAP_PS * 1e-12 / env.t, PULSE_NEAR_STEP * near.width)
+        if slope is None or not slope < 0:       # no usable slope: the walk from the nearest width
+            return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, near.width, PULSE_NEAR_STEP)
+        start = warm_start(runs, c, lambda r: r.width)
+        return min_pulse_width(env, pulse, new, slew, c, executor, cache, cell, start, PULSE_NEAR_STEP, slope,
+                               near.width)
     return searched_near(runs, load, search)
+
+
+def peak_bound(loads, grids, curvature: float) -> float:
+    """How far above its largest grid value a function of ln(load) can
+    peak between grid loads (Liberty units): |f''| / 2 x (the widest grid
+    step / 2)^2 -- a peak has f' = 0, and the nearest grid load is at most
+    half a step away -- with |f''| the larger of `curvature` and the
+    largest second divided difference of any of `grids` (each: the values
+    at `loads`)."""
+    u = np.log(np.asarray(loads, float))
+    k = curvature
+    for g in grids:
+        g = np.asarray(g, float)
+        d1 = np.diff(g) / np.diff(u)
+        if len(d1) > 1:
+            k = max(k, float(np.max(np.abs(2 * np.diff(d1) / (u[2:] - u[:-2])))))
+    return k / 2 * (float(np.max(np.diff(u))) / 2) ** 2
+
+
+def needs_refining(grid_max: dict, bound: float) -> dict:
+    """value -> whether its largest over the loads can set the written
+    (largest) one: its largest grid value + `bound` (peak_bound plus the
+    values' own resolution) reaches the largest grid value of all; one that
+    does not is written by no refinement between grid loads."""
+    top = max(grid_max.values())
+    return {k: v + bound >= top for k, v in grid_max.items()}
+
+
+def pulses_over_loads(env: SimEnv, pulse: str, slew: float, loads, executor=None, cache=None,
+                      cell: Cell = DFF_CELL) -> tuple:
+    """pulse_over_loads of every data value of `pulse` (pulse_values; the
+    written width is their largest), the golden section between grid loads
+    left out for a data value whose largest grid width + peak_bound (with
+    PULSE_LOAD_CURVATURE) + 2 PULSE_XTOL_PS stays below another's largest grid
+    width: its width, wherever it peaks, cannot set the written one."""
+    import concurrent.futures as cf
+    values = pulse_values(pulse)
+    runs = {new: {} for new in values}
+
+    def width(new, c):
+        return pulse_near(env, pulse, new, slew, c, runs[new], executor, cache, cell).width
+
+    with cf.ThreadPoolExecutor(len(values)) as th:
+        grids = dict(zip(values, th.map(lambda new: [width(new, c) for c in loads], values)))
+        ps = 1e-12 / env.t
+        bound = peak_bound(loads, grids.values(), PULSE_LOAD_CURVATURE * ps) + 2 * PULSE_XTOL_PS * ps
+        refine = needs_refining({new: max(g) for new, g in grids.items()}, bound)
+
+        def finish(new):
+            label = f"{cell.name} {pulse} pulse ({'rise' if new else 'fall'}) over Q load, slew {fmt(slew)}"
+            best, _ = max_over_loads(lambda c: width(new, c), list(loads), PULSE_LOAD_XTOL, label, scan=True,
+                                     refine=refine[new])
+            return PulseOverLoads(runs[new][best], tuple(runs[new][c] for c in sorted(runs[new])))
+        return tuple(th.map(finish, values))
 
 
 def pulse_over_loads(env: SimEnv, pulse: str, new: int, slew: float, loads, executor=None, cache=None,
