@@ -24,25 +24,39 @@ def cmd_lib(args):
     t0 = time.perf_counter()
     stats = RunStats()
     lvf = RunStats()
+    walls = {}
     with _executor(args.jobs) as ex:
+        workers = ex._max_workers
         env, data = _characterise(args, ex, stats, args.cells)
+        walls["nominal"] = time.perf_counter() - t0
         if not args.no_lvf:
             from .characterise.lvf import characterise_lvf
             from .sim import progress
             progress.stage("lib: variation (LVF)")
+            t1 = time.perf_counter()
             characterise_lvf(env, data, ex, stats=lvf)
+            walls["variation (LVF)"] = time.perf_counter() - t1
     paths = write_cell_libraries(env, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
     for p in paths:
         print(f"wrote {p}")
     for what, st in (("nominal", stats), ("variation (LVF)", lvf)):
-        if st.decks:
-            print(f"{what}: decks {st.decks} (cached {st.cached}, simulated {st.decks - st.cached}), "
-                  f"ngspice analysis time of the simulated decks {st.sim_time:.1f} s "
-                  f"(cached decks had taken {st.cached_time:.1f} s)")
+        if what in walls:
+            print(stage_figures(what, walls[what], st, workers))
     if lvf.decks:
         print(f"variation / nominal ngspice time (all decks, as recorded): "
               f"{(lvf.sim_time + lvf.cached_time) / (stats.sim_time + stats.cached_time):.2f}")
     print(f"wall {time.perf_counter() - t0:.1f} s")
+
+
+def stage_figures(what: str, wall: float, st, workers: int) -> str:
+    """One stage of `lib` in figures: its wall, its decks, the ngspice
+    analysis time of the decks it simulated and wall x workers / that time
+    (1.0: every worker ran ngspice analysis all the stage long; only
+    meaningful on a cold cache)."""
+    ratio = f"{wall * workers / st.sim_time:.2f}" if st.sim_time > 0 else "n/a (nothing simulated)"
+    return (f"{what}: wall {wall:.1f} s, decks {st.decks} (cached {st.cached}, simulated {st.decks - st.cached}), "
+            f"ngspice analysis time of the simulated decks {st.sim_time:.1f} s (cached decks had taken "
+            f"{st.cached_time:.1f} s), wall x {workers} workers / ngspice {ratio}")
 
 
 def _characterise(args, ex, stats=None, names=None):

@@ -4,6 +4,8 @@ LVF test library), the arrival readings on analytic quantiles, the Monte
 Carlo statistics and their intervals, the pass marks, and named errors."""
 from __future__ import annotations
 
+from pathlib import Path
+
 import numpy as np
 import pandas as pd
 import pytest
@@ -303,3 +305,97 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
                 if f"        {moment}_{kind} (" not in g:
                     missing.append((what, f"{moment}_{kind}"))
     assert not missing, missing[:5]
+
+
+def _lvf_env(cache: Path | None = None):
+    """tt with its models named in `cache` (a mismatch sample's file is
+    written beside them: lucor.characterise.common.mismatch_env)."""
+    from lucor.characterise.common import SimEnv
+    from lucor.kit import read_corner
+    return SimEnv(read_corner("tt_025C_1v80"), str((cache or Path("unused")) / "models" / "tt.inc"), {})
+
+
+def _job(cell: str, copies: int = 50, edges=(1, 2), points: int = 16):
+    from lucor.cells.table import CELLS
+    from lucor.characterise.common import Arc
+    from lucor.characterise.lvf import Copies, LvfJob
+    from lucor.characterise.common import combinational_arcs
+    c = CELLS[cell]
+    arc = Arc(cell, c.clock_pin, c.outputs[0], ((c.data_pin, 1),)) if c.is_sequential else combinational_arcs(c)[0]
+    pts = tuple((0.01 * (1 + i // 4), 0.001 * (1 + i % 4)) for i in range(points))
+    nom = tuple(tuple((20e-12 + i * 1e-12, 10e-12 + e * 1e-12) for e in edges) for i in range(points))
+    if c.is_sequential:                 # CLK->Q, Q rising from a stored 0 (as lvf.flipflop_jobs)
+        return LvfJob(arc, pts, nom, Copies(copies), 1, tuple(edges), tuple((0, 1) for _ in edges), 1.0)
+    return LvfJob(arc, pts, nom, Copies(copies), 1, tuple(edges))
+
+
+@pytest.mark.parametrize("cell,edges", [("lucor_inv_1", (1, 2)), ("lucor_nand2_4", (1, 2)),
+                                        ("lucor_mux2_1", (1, 2)), ("lucor_dfrtp_1", (1,)), ("lucor_dfxtp_1", (2,))])
+def test_lvf_job_parts_cover_every_point_once_within_the_limit(cell, edges):
+    from lucor.characterise import lvf
+    env = _lvf_env()
+    job = _job(cell, edges=edges)
+    parts = lvf.job_parts(env, job)
+    got = sorted((i, e) for pts, es in parts for i in pts for e in es)
+    assert got == sorted((i, e) for i in range(16) for e in edges)         # every (point, edge) once
+    for pts, es in parts:
+        sub = lvf._subset(job, [job.points[i] for i in pts], es)
+        assert lvf.deck_cost(env, sub) * lvf.LVF_SECONDS_PER_UNIT <= lvf.LVF_DECK_SECONDS or len(pts) == len(es) == 1
+    sizes = {len(p) for p, _ in parts}
+    assert max(sizes) - min(sizes) <= 1                                     # dealt out evenly
+    assert lvf.job_parts(env, job, seconds=float("inf")) == [(tuple(range(16)), tuple(edges))]
+    tiny = _job(cell, copies=1, edges=edges)                                 # the nominal copy: one deck
+    assert lvf.job_parts(env, tiny) == [(tuple(range(16)), tuple(edges))]
+    huge = lvf.job_parts(env, _job(cell, copies=5000, edges=edges))         # one (point, edge) per deck
+    assert len(huge) == 16 * len(edges) and all(len(p) == len(e) == 1 for p, e in huge)
+
+
+def test_lvf_split_decks_come_back_under_the_job_s_own_keys(tmp_path, monkeypatch):
+    """run_lvf_decks with a stand-in executor (no ngspice): every value comes
+    back under the job's own point index, whatever part ran it; the decks go
+    out costliest first; seconds=inf runs each job as one deck."""
+    import concurrent.futures as cf
+    import re
+    from lucor.characterise import lvf
+    from lucor.sim.runner import Result
+    monkeypatch.setenv("LUCOR_CACHE", str(tmp_path))
+    env = _lvf_env(tmp_path)
+    jobs = [_job("lucor_inv_1", copies=3), _job("lucor_nand2_4"), _job("lucor_dfxtp_1", edges=(1,))]
+
+    class Stand:
+        _max_workers = 4
+
+        def __init__(self):
+            self.decks = []
+
+        def submit(self, fn, deck, *args):
+            self.decks.append(deck)
+            where = {k: tuple(float(x) for x in re.findall(r"[\d.e-]+", lbl)) for k, lbl in deck.labels}
+            job = next(j for j in jobs if j.arc.label in deck.name and f"x{j.copies.n} " in deck.name + " ")
+            vals = {}
+            for key, _ in deck.expect:
+                p, e, n = re.fullmatch(r"(p\d+)e(\d)n(\d+)", key).groups()
+                i = job.points.index(where[p])
+                d, r = job.nominal[i][job.edges.index(int(e))]
+                late = 10 * d if (i, int(n)) == (5, 1) else 0.0     # a copy outside its window: rerun
+                vals[key] = [where[p][0], where[p][1] + int(n), d + late, r / env.corner.trip.slew_derate]
+            f = cf.Future()
+            f.set_result(Result(deck.name, vals, deck.cost, deck.cost, False))
+            return f
+
+    for seconds, n_decks in ((None, sum(len(lvf.job_parts(env, j)) for j in jobs)), (float("inf"), len(jobs))):
+        ex = Stand()
+        times = []
+        out = lvf.run_lvf_decks(env, jobs, ex, times=times, seconds=seconds)
+        refined = [d for d in ex.decks if "edge-refined" in d.name]
+        assert len(ex.decks) == n_decks + len(refined) and len(refined) == len(jobs)   # p5 copy 1 of each job
+        assert all(len(d.labels) == 1 for d in refined)
+        costs = [d.cost for d in ex.decks if d not in refined]
+        assert costs == sorted(costs, reverse=True) and all(c > 0 for c in costs)
+        for job, res in zip(jobs, out):
+            assert len(res) == len(job.points) * len(job.edges) * job.copies.n
+            for i, (slew, load) in enumerate(job.points):
+                for e in job.edges:
+                    for n in range(job.copies.n):
+                        assert res[f"p{i}e{e}n{n}"][:2] == [slew, load + n]
+        assert sum(times) == pytest.approx(sum(d.cost for d in ex.decks))

@@ -271,3 +271,107 @@ def test_progress_shows_done_total_cached_and_time_left(tty):
     assert "lib: arcs: 2/4 decks, 1 cached" in mid and "s left" in mid
     assert "lib: arcs: 4/4 decks, 1 cached" in s.getvalue()
     assert ("\r" in s.getvalue()) is tty
+
+
+class _Clock:
+    """A clock the test moves by hand (progress.enable(clock=...))."""
+    def __init__(self):
+        self.t = 1000.0
+
+    def __call__(self):
+        return self.t
+
+
+def test_progress_heartbeat_prints_at_least_every_minute_while_decks_are_out():
+    from lucor.sim import progress
+    s, clock = io.StringIO(), _Clock()
+    progress.enable(s, clock=clock, beat=False)
+    try:
+        progress.stage("lib: variation (LVF)")
+        pairs = _futures([False, False])
+        progress.track([f for f, _ in pairs])
+        clock.t += progress.HEARTBEAT_S - 1
+        assert not progress.heartbeat() and s.getvalue() == ""
+        clock.t += 1
+        assert progress.heartbeat()
+        assert s.getvalue().splitlines() == ["lib: variation (LVF): 0/2 decks, 0 cached, 60 s, time left unknown"]
+        clock.t += progress.HEARTBEAT_S / 2
+        assert not progress.heartbeat()             # the last line is 30 s old
+        clock.t += progress.HEARTBEAT_S / 2
+        assert progress.heartbeat()
+        clock.t += 20
+        pairs[0][0].set_result(pairs[0][1])        # a deck finishes: its line (15 s rule) resets the beat
+        assert s.getvalue().splitlines()[-1].startswith("lib: variation (LVF): 1/2 decks")
+        clock.t += progress.HEARTBEAT_S - 1
+        assert not progress.heartbeat()
+        clock.t += 1
+        assert progress.heartbeat()
+        pairs[1][0].set_result(pairs[1][1])
+        clock.t += 10 * progress.HEARTBEAT_S
+        n = len(s.getvalue().splitlines())
+        assert not progress.heartbeat()             # nothing outstanding: quiet
+        assert len(s.getvalue().splitlines()) == n
+    finally:
+        progress.disable()
+
+
+def test_progress_time_left_weighs_decks_by_their_cost():
+    """Decks with a predicted cost (LVF): the prediction spread over the
+    workers, never less than the longest deck still out, scaled by what the
+    finished decks took per predicted second; without costs, the count
+    rule (elapsed / simulated x left)."""
+    from lucor.sim import progress
+    s, clock = io.StringIO(), _Clock()
+    progress.enable(s, clock=clock, beat=False)
+    try:
+        progress.stage("lvf")
+        fs = [cf.Future() for _ in range(4)]
+        progress.track(fs, costs=[100.0, 100.0, 40.0, 20.0], workers=2)
+        progress._show(force=True)
+        assert s.getvalue().splitlines()[-1].endswith("~130 s left")     # (100+100+40+20) / 2
+        clock.t += 400
+        fs[0].set_result(Result("d", {}, 190.0, 200.0, False))           # took x2 its prediction
+        progress._show(force=True)
+        assert s.getvalue().splitlines()[-1].endswith("~200 s left")     # max(160 / 2, 100) x 2
+        fs[1].set_result(Result("d", {}, 190.0, 200.0, False))
+        fs[2].set_result(Result("d", {}, 0.0, 0.0, True))                # cached: no rate from it
+        progress._show(force=True)
+        assert s.getvalue().splitlines()[-1].endswith("~40 s left")      # the last deck, 20 x 2
+    finally:
+        progress.disable()
+    st = dict(total=10, done=4, cached=2, pending={i: 0.0 for i in range(6)}, spent=0.0, priced_done=0.0,
+              workers=8)
+    assert progress.time_left(st, 100.0) == 300.0                       # 100 s / 2 simulated x 6 left
+    st["pending"][0] = 5.0                                               # a deck without a cost: count rule
+    assert progress.time_left(st, 100.0) == 300.0
+    assert progress.time_left(dict(st, done=2, cached=2), 100.0) is None
+
+
+def _stamp_when(path: str = "") -> int:
+    """Pool worker: wait until `path` exists (if given), then say when it ran."""
+    while path and not os.path.exists(path):
+        time.sleep(0.01)
+    return time.monotonic_ns()
+
+
+def test_pool_hands_urgent_work_out_before_queued_bulk_work(tmp_path):
+    """A DeckPool of one worker busy with a first item: of what is queued
+    meanwhile, the URGENT items run first (first come first served among
+    them), then the BULK ones in order; a view is an executor of its own,
+    and a cancelled queued item never runs."""
+    from lucor.sim.pool import DeckPool, urgent
+    gate = tmp_path / "gate"
+    with DeckPool(1) as pool:
+        first = pool.submit(_stamp_when, str(gate))
+        while not first.running():              # handed to the worker (it waits for the gate)
+            time.sleep(0.001)
+        bulk = [pool.submit(_stamp_when) for _ in range(3)]
+        dropped = pool.submit(_stamp_when)
+        hot = urgent(pool)
+        assert urgent(hot)._max_workers == hot._max_workers == 1 and urgent(None) is None
+        fast = [hot.submit(_stamp_when) for _ in range(2)]
+        assert dropped.cancel()
+        gate.touch()
+        stamps = [f.result(timeout=60) for f in [first] + fast + bulk]
+    assert stamps == sorted(stamps), stamps
+    assert dropped.cancelled()

@@ -299,9 +299,15 @@ def run_arc_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None
     points whose output edges ask for a finer step again with breakpoints
     across those edges; returns per job {key: values} with the refined
     points' values in place."""
-    out = run_refined(jobs, lambda a, pts, tag, edges: arc_deck(env, a, pts, tag, edges),
+    # the costliest decks go to the executor first (a pool's run ends with
+    # its longest queue): devices x points, the order only
+    devices = {a.cell: sum(line.startswith("X") for line in env.subckt(env.cell(a.cell)).splitlines())
+               for a, _, _ in jobs}
+    order = sorted(range(len(jobs)), key=lambda k: -devices[jobs[k][0].cell] * len(jobs[k][1]))
+    out = run_refined([jobs[k] for k in order], lambda a, pts, tag, edges: arc_deck(env, a, pts, tag, edges),
                       lambda a, pts, res: arc_edges(env, a, pts, res), executor, cache, stats)
-    return [m for m, _ in out]
+    back = {k: i for i, k in enumerate(order)}
+    return [out[back[k]][0] for k in range(len(jobs))]
 
 
 def internal_energy(env: SimEnv, points, e_rise, e_fall) -> tuple:

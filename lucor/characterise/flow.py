@@ -16,6 +16,7 @@ from ..cells.table import Cell
 from ..kit import Corner, read_corner
 from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS
 from ..sim import progress
+from ..sim.pool import urgent
 from ..sim.runner import model_include, run_decks
 from .fit import TIMING_TABLES, Fit, fit_table, training_points
 from .combinational import (charge_deck, charge_states, hidden_deck, hidden_states, reduce_arc, reduce_charge,
@@ -78,6 +79,17 @@ class RunStats:
     searches: list = field(default_factory=list)    # SetupHold of every setup/hold search
 
     _lock: threading.Lock = field(default_factory=threading.Lock, repr=False, compare=False)
+
+    def merge(self, other: "RunStats") -> None:
+        """Add another run's counts (a flip-flop's, kept apart while its
+        thread ran) to these."""
+        with self._lock:
+            self.decks += other.decks
+            self.cached += other.cached
+            self.sim_time += other.sim_time
+            self.cached_time += other.cached_time
+            self.points += other.points
+            self.searches.extend(other.searches)
 
     def add(self, results, points_per_deck=None):
         with self._lock:            # the flip-flop's searches report from threads
@@ -202,31 +214,40 @@ def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
     grids = load_grids(env, cells, executor, cache, stats)
     data = {c.name: CellData(c, *grids[c.name]) for c in cells}
     arc_jobs, train, other = _plan(env, cells, data)
-    # the arcs (ramp-rule run, then edge-refined points) and the other decks
-    # go to the executor side by side
+    # the arcs (ramp-rule run, then edge-refined points), the other decks and
+    # every sequential cell's searches go to the executor side by side: the
+    # searches (chains, each deck asking for the next) at the urgent level,
+    # so the independent decks fill the workers they leave idle
     jobs = [(j.arc, j.points, "7x7") for j in arc_jobs] + [(j.arc, j.points, "fit training") for j in train]
-    progress.stage("characterise: arcs, leakage, internal power")
-    with cf.ThreadPoolExecutor(max_workers=1) as th:
-        f_arcs = th.submit(run_arc_decks, env, jobs, executor, cache, stats)
-        results = run_decks([j.deck for j in other], executor, cache)
-        arc_results = f_arcs.result()
-    stats.add(results)
-    for j, res in zip(arc_jobs, arc_results):
-        data[j.cell.name].arcs.append(reduce_arc(env, j.arc, j.points, res))
-        stats.points += len(j.points)
-    for j, res in zip(train, arc_results[len(arc_jobs):]):
-        d = data[j.cell.name]
-        fit_arc(env, d, next(a for a in d.arcs if a.arc == j.arc), j.points, reduce_arc(env, j.arc, j.points, res))
-        stats.points += len(j.points)
-    _reduce_other(env, data, other, results, stats)
-    for d in data.values():
-        if not d.cell.is_sequential:
-            d.pin_cap = pin_capacitance(env, d)
-            d.delay_load = delay_loads(env, d)
-    for d in data.values():
-        if d.cell.is_sequential:
-            progress.stage(f"characterise: {d.cell.name}")
-            characterise_flipflop(env, d, executor, cache, stats)
+    progress.stage("characterise: arcs, leakage, internal power, sequential cells")
+    seq_cells = [d for d in data.values() if d.cell.is_sequential]
+    arcs_ready = threading.Event()      # a latch's pin capacitance reads its D->Q arc
+    with cf.ThreadPoolExecutor(max_workers=1 + len(seq_cells)) as th:
+        ff_stats = [RunStats() for _ in seq_cells]     # each thread its own counts, merged in cell order
+        f_ff = [th.submit(characterise_flipflop, env, d, urgent(executor), cache, st, arcs_ready)
+                for d, st in zip(seq_cells, ff_stats)]
+        try:
+            f_arcs = th.submit(run_arc_decks, env, jobs, executor, cache, stats)
+            results = run_decks([j.deck for j in other], executor, cache)
+            arc_results = f_arcs.result()
+            stats.add(results)
+            for j, res in zip(arc_jobs, arc_results):
+                data[j.cell.name].arcs.append(reduce_arc(env, j.arc, j.points, res))
+                stats.points += len(j.points)
+        finally:
+            arcs_ready.set()
+        for j, res in zip(train, arc_results[len(arc_jobs):]):
+            d = data[j.cell.name]
+            fit_arc(env, d, next(a for a in d.arcs if a.arc == j.arc), j.points, reduce_arc(env, j.arc, j.points, res))
+            stats.points += len(j.points)
+        _reduce_other(env, data, other, results, stats)
+        for d in data.values():
+            if not d.cell.is_sequential:
+                d.pin_cap = pin_capacitance(env, d)
+                d.delay_load = delay_loads(env, d)
+        for f, st in zip(f_ff, ff_stats):
+            f.result()
+            stats.merge(st)
     return data
 
 
@@ -244,10 +265,11 @@ def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
             setattr(ar, table, np.asarray(x, float))
 
 
-def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None):
+def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None,
+                          arcs_ready: threading.Event | None = None):
     """CLK->Q tables, leakage, pin capacitance, the setup/hold and pulse-width
     searches of one flip-flop (and its clear's arc, recovery and removal) or
-    latch (its D->Q arc already in d.arcs).
+    latch (its D->Q arc in d.arcs: once `arcs_ready` is set, if given).
     The searches are sequential within themselves, so they run side by side
     in threads, each sending its decks to `executor`."""
     stats = stats if stats is not None else RunStats()
@@ -276,6 +298,8 @@ def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None,
         rel = {j: f.result() for j, f in f_rel.items()}
         clear = f_clear.result() if f_clear else None
         clear_high = f_high.result() if f_high else None
+    if arcs_ready is not None:
+        arcs_ready.wait()
     d.pin_cap = seq.pin_capacitance(env, clkq, executor, cache, cell, stats, clear, d.arcs, d.delay_load)
     (clk_r, clk_f), (q_r, q_f) = seq.clock_power(env, d.loads, clkq, executor, cache, cell, stats)
     inputs = {cell.clock_pin: (clk_r, clk_f)}

@@ -218,6 +218,7 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
         side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage, job.master_ic), points="\n".join(blocks))
     keys = [f"p{i}e{e}n{j}" for i in range(len(job.points)) for e in job.edges for j in range(n)]
     return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys), timeout=DECK_TIMEOUT_S,
+                cost=deck_cost(env, job) * LVF_SECONDS_PER_UNIT,
                 labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(job.points)))
 
 
@@ -331,39 +332,121 @@ def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
     return out
 
 
-def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None) -> list:
-    """jobs: [LvfJob].  Returns per job its result {key: values} (refined
-    points in place); `times` receives per job its decks' ngspice time."""
-    def build(k, pts, tag, windows):
-        return lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
+# Deck sizing.  A job (an arc's 16 points x 50 copies) as one deck was
+# 1329-2578 s of ngspice on this host under load (make lib at tt, 8 workers):
+# 80 such decks on 8 workers leave the run as long as its longest queue, and
+# print nothing for ~20 min.  run_lvf_decks therefore splits a job's points
+# across decks (job_parts): the same netlist, seed and copies, each deck a
+# subset of the points.  The mismatch draw is made when the netlist is
+# expanded and does not depend on the control section, and each point's
+# transient sets every source and load it uses (lvf_edge.sp: alters, then
+# tran, then `destroy all`), so a point's values do not depend on which
+# other points share its deck.  Measured (scripts/lvf_split_study.py, every
+# echoed value y0, y1, d, s of every copy, point and edge, refined reruns
+# included): SEE README "Variation tables", Deck sizing.
+#
+# Cost model: deck_cost (devices x copies x points x edges) times
+# LVF_SECONDS_PER_UNIT, measured: SEE README "Variation tables", Deck sizing.
+# A deck is planned at no more than LVF_DECK_SECONDS of that prediction
+# (well under two minutes of ngspice on one core, so 8 workers pack the
+# stage to within about one deck's length); a job whose one point (both
+# edges) is over it runs each edge of each point as its own deck.
+LVF_SECONDS_PER_UNIT = 0.03
+LVF_DECK_SECONDS = 60.0
 
-    def edges_of(k, pts, res):
-        return _escaped(env, _subset(jobs[k], pts), res)
 
-    # the costliest decks go to the executor first (the run's length is the
-    # longest worker's queue; the cell table puts the flip-flops last)
-    order = sorted(range(len(jobs)), key=lambda k: -deck_cost(env, jobs[k]))
-    mine = [] if times is not None else None
-    out = run_refined([(k, list(jobs[k].points), "") for k in order], build, edges_of, executor, cache, stats, mine)
-    back = {k: i for i, k in enumerate(order)}
-    if times is not None:
-        times.extend(mine[back[k]] for k in range(len(jobs)))
-    return [out[back[k]][0] for k in range(len(jobs))]
+def _devices(env: SimEnv, job: LvfJob) -> int:
+    sub = env.subckt(env.cell(job.arc.cell))
+    return sum(1 for line in (unroll_multipliers(sub) if job.copies.unroll else sub).splitlines()
+               if line.startswith("X"))
 
 
 def deck_cost(env: SimEnv, job: LvfJob) -> int:
     """A job's ngspice cost in proportion: devices x copies x points x edges
-    (a copy costs in proportion to its devices, multipliers written out)."""
-    sub = env.subckt(env.cell(job.arc.cell))
-    devices = sum(1 for line in (unroll_multipliers(sub) if job.copies.unroll else sub).splitlines()
-                  if line.startswith("X"))
-    return devices * job.copies.n * len(job.points) * len(job.edges)
+    (a copy costs in proportion to its devices, multipliers written out);
+    x LVF_SECONDS_PER_UNIT: predicted seconds of ngspice on one core."""
+    return _devices(env, job) * job.copies.n * len(job.points) * len(job.edges)
 
 
-def _subset(job: LvfJob, pts) -> LvfJob:
-    """The job at `pts`, a subset of its points (the refined run)."""
+def job_parts(env: SimEnv, job: LvfJob, seconds: float | None = None) -> list:
+    """[(point indices, edges)]: the decks `job` runs as, each predicted at
+    no more than `seconds` (default LVF_DECK_SECONDS) of ngspice.  The
+    points are dealt out in turn (part c: points c, c + k, ...), so every
+    part holds fast and slow input transitions alike; one part if the whole
+    job fits.  A job whose one point is over the limit runs each (point,
+    edge) as its own part."""
+    limit = (LVF_DECK_SECONDS if seconds is None else seconds) / LVF_SECONDS_PER_UNIT
+    n, edges = len(job.points), tuple(job.edges)
+    unit = _devices(env, job) * job.copies.n            # one point, one edge
+    if unit * n * len(edges) <= limit:
+        return [(tuple(range(n)), edges)]
+    per = int(limit // (unit * len(edges)))              # points per deck
+    if per >= 1:
+        k = math.ceil(n / per)
+        return [(tuple(range(c, n, k)), edges) for c in range(k)]
+    return [((i,), (e,)) for i in range(n) for e in edges]
+
+
+_POINT_KEY = re.compile(r"p(\d+)(\D.*)?")
+
+
+@dataclass(frozen=True)
+class LvfPart:
+    """One deck of a job: jobs[job] at its point indices `points` and
+    `edges`; tag names the part in the deck's title ("" for a whole job)."""
+    job: int
+    points: tuple
+    edges: tuple
+    tag: str
+
+
+def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None,
+                  seconds: float | None = None) -> list:
+    """jobs: [LvfJob].  Returns per job its result {key: values} (refined
+    points in place, keys of the job's own point indices); `times` receives
+    per job its decks' ngspice time.  Each job runs as the decks of
+    job_parts(..., seconds) (seconds: math.inf keeps every job one deck)."""
+    parts = []
+    for k, job in enumerate(jobs):
+        ps = job_parts(env, job, seconds)
+        parts += [LvfPart(k, idx, edges, f"part {c + 1}/{len(ps)}" if len(ps) > 1 else "")
+                  for c, (idx, edges) in enumerate(ps)]
+
+    def part_job(part: LvfPart, pts) -> LvfJob:
+        return _subset(jobs[part.job], pts, part.edges)
+
+    def build(part, pts, tag, windows):
+        return lvf_arc_deck(env, part_job(part, pts), tag, windows)
+
+    def edges_of(part, pts, res):
+        return _escaped(env, part_job(part, pts), res)
+
+    # the costliest decks go to the executor first (the run's length is the
+    # longest worker's queue; the cell table puts the flip-flops last); a
+    # point's refined rerun is no costlier than its part
+    runs = sorted(((part, [jobs[part.job].points[i] for i in part.points]) for part in parts),
+                  key=lambda r: -deck_cost(env, part_job(*r)))
+    mine = []
+    out = run_refined([(part, pts, part.tag) for part, pts in runs], build, edges_of, executor, cache, stats, mine)
+    results, spent = [{} for _ in jobs], [0.0] * len(jobs)
+    for (part, _), (vals, _), t in zip(runs, out, mine):
+        spent[part.job] += t
+        for key, v in vals.items():     # the part's point p<i> is the job's p<part.points[i]>
+            m = _POINT_KEY.fullmatch(key)
+            results[part.job][f"p{part.points[int(m.group(1))]}{m.group(2) or ''}"] = v
+    if times is not None:
+        times.extend(spent)
+    return results
+
+
+def _subset(job: LvfJob, pts, edges=None) -> LvfJob:
+    """The job at `pts`, a subset of its points (a part of the job, the
+    refined run), and at `edges`, a subset of its edges (default: all)."""
     idx = [list(job.points).index(p) for p in pts]
-    return replace(job, points=tuple(pts), nominal=tuple(job.nominal[i] for i in idx))
+    edges = tuple(edges or job.edges)
+    k = [job.edges.index(e) for e in edges]
+    return replace(job, points=tuple(pts), nominal=tuple(tuple(job.nominal[i][m] for m in k) for i in idx),
+                   edges=edges, levels=None if job.levels is None else tuple(job.levels[m] for m in k))
 
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")

@@ -87,6 +87,9 @@ class Deck:
     # instead of the trimmed copy (lucor.sim.trim): for the proof that
     # trimming moves no value (tests/test_trim.py, scripts/trim_audit.py).
     full_models: bool = False
+    # Predicted ngspice seconds on one core (0: no prediction): the progress
+    # line's time left weighs decks by it.  Not part of the cache key.
+    cost: float = 0.0
 
     def describe(self, text: str) -> str:
         """Name the point a log line or key refers to (e.g. d1_p3 -> p3 = ...)."""
@@ -551,7 +554,7 @@ def run_decks(decks, executor: cf.Executor | None = None, cache: Path | None = N
         executor = DeckPool()
     try:
         futures = [executor.submit(run_deck_cached, d, None, str(cache)) for d in decks]
-        progress.track(futures)
+        progress.track(futures, [d.cost for d in decks], getattr(executor, "_max_workers", 1))
         results = []
         for fut in futures:
             results.append(fut.result())
