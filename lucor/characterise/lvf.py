@@ -334,23 +334,26 @@ def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
 
 # Deck sizing.  A job (an arc's 16 points x 50 copies) as one deck was
 # 1329-2578 s of ngspice on this host under load (make lib at tt, 8 workers):
-# 80 such decks on 8 workers leave the run as long as its longest queue, and
+# 80 such decks on 8 workers leave the run as long as its longest queue and
 # print nothing for ~20 min.  run_lvf_decks therefore splits a job's points
-# across decks (job_parts): the same netlist, seed and copies, each deck a
-# subset of the points.  The mismatch draw is made when the netlist is
-# expanded and does not depend on the control section, and each point's
-# transient sets every source and load it uses (lvf_edge.sp: alters, then
-# tran, then `destroy all`), so a point's values do not depend on which
-# other points share its deck.  Measured (scripts/lvf_split_study.py, every
-# echoed value y0, y1, d, s of every copy, point and edge, refined reruns
-# included): SEE README "Variation tables", Deck sizing.
+# (and, for a point over the limit, its edges) across decks (job_parts):
+# the same netlist, seed and copies, each deck a subset of the transients.
+# The mismatch draw is made when the netlist is expanded and does not
+# depend on the control section, and each transient sets every source and
+# load it uses (lvf_edge.sp: alters, then tran, then `destroy all`), so a
+# point's values do not depend on which other points share its deck.
+# Measured (scripts/lvf_split_study.py): README "Variation tables", Deck
+# sizing.
 #
-# Cost model: deck_cost (devices x copies x points x edges) times
-# LVF_SECONDS_PER_UNIT, measured: SEE README "Variation tables", Deck sizing.
-# A deck is planned at no more than LVF_DECK_SECONDS of that prediction
-# (well under two minutes of ngspice on one core, so 8 workers pack the
-# stage to within about one deck's length); a job whose one point (both
-# edges) is over it runs each edge of each point as its own deck.
+# Cost model: deck_cost (devices x copies x the transients' time points /
+# 1000) times LVF_SECONDS_PER_UNIT, predicted ngspice seconds.  The time
+# points are the step rule's own (time_points); measured against ngspice
+# on one NAND2 x4 arc's 16 single-point decks, they bring the spread of
+# seconds per unit from x3.6 (devices x copies x points x edges) to x2.0.
+# LVF_SECONDS_PER_UNIT: the recorded ngspice time of the last full set of
+# tables at tt (14476 s, README "Cost") over its jobs' units.  A deck is
+# planned at no more than LVF_DECK_SECONDS of it (well under two minutes
+# on one core: 8 workers then pack the stage to within about one deck).
 LVF_SECONDS_PER_UNIT = 0.03
 LVF_DECK_SECONDS = 60.0
 
@@ -361,30 +364,49 @@ def _devices(env: SimEnv, job: LvfJob) -> int:
                if line.startswith("X"))
 
 
-def deck_cost(env: SimEnv, job: LvfJob) -> int:
-    """A job's ngspice cost in proportion: devices x copies x points x edges
-    (a copy costs in proportion to its devices, multipliers written out);
-    x LVF_SECONDS_PER_UNIT: predicted seconds of ngspice on one core."""
-    return _devices(env, job) * job.copies.n * len(job.points) * len(job.edges)
+def time_points(env: SimEnv, job: LvfJob, i: int, edge: int) -> float:
+    """The time points the deck's step rule asks for on edge `edge` of point
+    i (_edge_block): the transient at the quiet step, plus the ramp's and
+    the output window's breakpoints.  A slow input ramp's transient is
+    long and its window wide: NAND2 x4's points at 1.5 ns ask for ~2.5x
+    the points at 0.01 ns, and took ~3x the time (measured: README,
+    "Variation tables", Deck sizing)."""
+    slew = job.points[i][0]
+    e = edge_pair(env, slew)
+    d, r = job.nominal[i][job.edges.index(edge)]
+    tstop, _ = edge_stop(env, slew, d, r)
+    quiet = max(e.tstep, edge_step(r, env.numerics.step_scale))
+    window = nominal_window(env, job, i, edge)
+    return tstop / quiet + ramp_window(env, job, e, edge)[1] + (window[1] if window else 0)
+
+
+def deck_cost(env: SimEnv, job: LvfJob) -> float:
+    """A job's ngspice cost in proportion: devices x copies x the time
+    points of its transients / 1000 (a copy costs in proportion to its
+    devices, multipliers written out; a transient in proportion to its time
+    points); x LVF_SECONDS_PER_UNIT: predicted seconds of ngspice."""
+    steps = sum(time_points(env, job, i, e) for i in range(len(job.points)) for e in job.edges)
+    return _devices(env, job) * job.copies.n * steps / 1000
 
 
 def job_parts(env: SimEnv, job: LvfJob, seconds: float | None = None) -> list:
     """[(point indices, edges)]: the decks `job` runs as, each predicted at
-    no more than `seconds` (default LVF_DECK_SECONDS) of ngspice.  The
-    points are dealt out in turn (part c: points c, c + k, ...), so every
-    part holds fast and slow input transitions alike; one part if the whole
-    job fits.  A job whose one point is over the limit runs each (point,
-    edge) as its own part."""
+    no more than `seconds` (default LVF_DECK_SECONDS) of ngspice where one
+    (point, edge) allows it.  A point over the limit runs each edge as a
+    deck of its own; the others are dealt out in turn (part c: the c-th,
+    (c + k)-th, ... of them: fast and slow input transitions alike) into the
+    fewest parts that keep each within the limit -- one part if the whole
+    job fits."""
     limit = (LVF_DECK_SECONDS if seconds is None else seconds) / LVF_SECONDS_PER_UNIT
-    n, edges = len(job.points), tuple(job.edges)
-    unit = _devices(env, job) * job.copies.n            # one point, one edge
-    if unit * n * len(edges) <= limit:
-        return [(tuple(range(n)), edges)]
-    per = int(limit // (unit * len(edges)))              # points per deck
-    if per >= 1:
-        k = math.ceil(n / per)
-        return [(tuple(range(c, n, k)), edges) for c in range(k)]
-    return [((i,), (e,)) for i in range(n) for e in edges]
+    edges = tuple(job.edges)
+    cost = [deck_cost(env, _subset(job, [p])) for p in job.points]
+    if sum(cost) <= limit:
+        return [(tuple(range(len(job.points))), edges)]
+    big = [i for i, c in enumerate(cost) if c > limit]
+    rest = [i for i, c in enumerate(cost) if c <= limit]
+    k = next((k for k in range(1, len(rest) + 1) if all(sum(cost[i] for i in rest[c::k]) <= limit
+                                                       for c in range(k))), 0)
+    return [(tuple(rest[c::k]), edges) for c in range(k)] + [((i,), (e,)) for i in big for e in edges]
 
 
 _POINT_KEY = re.compile(r"p(\d+)(\D.*)?")
