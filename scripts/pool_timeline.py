@@ -46,21 +46,30 @@ def record(out: Path, argv: list) -> int:
             f.write(json.dumps(row) + "\n")
             f.flush()
 
-    class TimedPool(pool.DeckPool):
-        def submit(self, fn, *args, **kw):
-            if fn is int:
-                return super().submit(fn, *args, **kw)
-            t_sub = time.time()
-            fut = super().submit(timed, fn, *args, **kw)
+    def stamped(submit, fn, args, kw):
+        if fn is int:
+            return submit(fn, *args, **kw)
+        t_sub = time.time()
+        fut = submit(timed, fn, *args, **kw)
 
-            def done(fu):
-                if fu.cancelled() or fu.exception() is not None:
-                    return
-                r = fu.result()
-                write({"deck": r.name, "submit": t_sub, "start": r.t_start, "end": r.t_end, "pid": r.pid,
-                       "sim": r.sim_time, "wall": r.wall_time, "cached": r.cached})
-            fut.add_done_callback(done)
-            return fut
+        def done(fu):
+            if fu.cancelled() or fu.exception() is not None:
+                return
+            r = fu.result()
+            write({"deck": r.name, "submit": t_sub, "start": r.t_start, "end": r.t_end, "pid": r.pid,
+                   "sim": r.sim_time, "wall": r.wall_time, "cached": r.cached})
+        fut.add_done_callback(done)
+        return fut
+
+    class TimedPool(pool.DeckPool):
+        # every deck, at every level, goes through submit_at (a pool without
+        # levels: through submit)
+        if hasattr(pool.DeckPool, "submit_at"):
+            def submit_at(self, level, fn, /, *args, **kw):
+                return stamped(lambda *a, **k: super(TimedPool, self).submit_at(level, *a, **k), fn, args, kw)
+        else:
+            def submit(self, fn, /, *args, **kw):
+                return stamped(super().submit, fn, args, kw)
 
     stage = progress.stage
 

@@ -128,7 +128,8 @@ def finish() -> None:
         s = _STATE
         if not s["on"] or not s["total"]:
             return
-        _show(force=True)
+        if _line(s) != s["shown"]:      # not the line just printed once more
+            _show(force=True)
         if s["tty"]:
             s["stream"].write("\n")
             s["stream"].flush()
