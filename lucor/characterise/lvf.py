@@ -218,6 +218,7 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
         side_sources=side, instances=_instances(cell, arc, n, job.ic, corner.voltage, job.master_ic), points="\n".join(blocks))
     keys = [f"p{i}e{e}n{j}" for i in range(len(job.points)) for e in job.edges for j in range(n)]
     return Deck(name=label, text=text, expect=tuple((k, len(MEAS_FIELDS)) for k in keys), timeout=DECK_TIMEOUT_S,
+                cost=deck_cost(env, job) * LVF_SECONDS_PER_UNIT,
                 labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(job.points)))
 
 
@@ -331,39 +332,143 @@ def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
     return out
 
 
-def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None) -> list:
-    """jobs: [LvfJob].  Returns per job its result {key: values} (refined
-    points in place); `times` receives per job its decks' ngspice time."""
-    def build(k, pts, tag, windows):
-        return lvf_arc_deck(env, _subset(jobs[k], pts), tag, windows)
+# Deck sizing.  A job (an arc's 16 points x 50 copies) as one deck was
+# 1329-2578 s of ngspice on this host under load (make lib at tt, 8 workers):
+# 80 such decks on 8 workers leave the run as long as its longest queue and
+# print nothing for ~20 min.  run_lvf_decks therefore splits a job's points
+# (and, for a point over the limit, its edges) across decks (job_parts):
+# the same netlist, seed and copies, each deck a subset of the transients.
+# The mismatch draw is made when the netlist is expanded and does not
+# depend on the control section, and each transient sets every source and
+# load it uses (lvf_edge.sp: alters, then tran, then `destroy all`), so a
+# point's values do not depend on which other points share its deck.
+# Measured (scripts/lvf_split_study.py): README "Variation tables", Deck
+# sizing.
+#
+# Cost model: deck_cost (devices x copies x the transients' time points /
+# 1000) times LVF_SECONDS_PER_UNIT, predicted ngspice seconds.  The time
+# points are the step rule's own (time_points); measured against ngspice
+# on one NAND2 x4 arc's 16 single-point decks, they bring the spread of
+# seconds per unit from x3.6 (devices x copies x points x edges) to x2.0.
+# LVF_SECONDS_PER_UNIT: the recorded ngspice time of the last full set of
+# tables at tt (14476 s, README "Cost") over its jobs' units.  A deck is
+# planned at no more than LVF_DECK_SECONDS of it (well under two minutes
+# on one core: 8 workers then pack the stage to within about one deck).
+LVF_SECONDS_PER_UNIT = 0.03
+LVF_DECK_SECONDS = 60.0
 
-    def edges_of(k, pts, res):
-        return _escaped(env, _subset(jobs[k], pts), res)
+
+def _devices(env: SimEnv, job: LvfJob) -> int:
+    sub = env.subckt(env.cell(job.arc.cell))
+    return sum(1 for line in (unroll_multipliers(sub) if job.copies.unroll else sub).splitlines()
+               if line.startswith("X"))
+
+
+def time_points(env: SimEnv, job: LvfJob, i: int, edge: int) -> float:
+    """The time points the deck's step rule asks for on edge `edge` of point
+    i (_edge_block): the transient at the quiet step, plus the ramp's and
+    the output window's breakpoints.  A slow input ramp's transient is
+    long and its window wide: NAND2 x4's points at 1.5 ns ask for ~2.5x
+    the points at 0.01 ns, and took ~3x the time (measured: README,
+    "Variation tables", Deck sizing)."""
+    slew = job.points[i][0]
+    e = edge_pair(env, slew)
+    d, r = job.nominal[i][job.edges.index(edge)]
+    tstop, _ = edge_stop(env, slew, d, r)
+    quiet = max(e.tstep, edge_step(r, env.numerics.step_scale))
+    window = nominal_window(env, job, i, edge)
+    return tstop / quiet + ramp_window(env, job, e, edge)[1] + (window[1] if window else 0)
+
+
+def deck_cost(env: SimEnv, job: LvfJob) -> float:
+    """A job's ngspice cost in proportion: devices x copies x the time
+    points of its transients / 1000 (a copy costs in proportion to its
+    devices, multipliers written out; a transient in proportion to its time
+    points); x LVF_SECONDS_PER_UNIT: predicted seconds of ngspice."""
+    steps = sum(time_points(env, job, i, e) for i in range(len(job.points)) for e in job.edges)
+    return _devices(env, job) * job.copies.n * steps / 1000
+
+
+def job_parts(env: SimEnv, job: LvfJob, seconds: float | None = None) -> list:
+    """[(point indices, edges)]: the decks `job` runs as, each predicted at
+    no more than `seconds` (default LVF_DECK_SECONDS) of ngspice where one
+    (point, edge) allows it.  A point over the limit runs each edge as a
+    deck of its own; the others are dealt out in turn (part c: the c-th,
+    (c + k)-th, ... of them: fast and slow input transitions alike) into the
+    fewest parts that keep each within the limit -- one part if the whole
+    job fits."""
+    limit = (LVF_DECK_SECONDS if seconds is None else seconds) / LVF_SECONDS_PER_UNIT
+    edges = tuple(job.edges)
+    cost = [deck_cost(env, _subset(job, [p])) for p in job.points]
+    if sum(cost) <= limit:
+        return [(tuple(range(len(job.points))), edges)]
+    big = [i for i, c in enumerate(cost) if c > limit]
+    rest = [i for i, c in enumerate(cost) if c <= limit]
+    k = next((k for k in range(1, len(rest) + 1) if all(sum(cost[i] for i in rest[c::k]) <= limit
+                                                       for c in range(k))), 0)
+    return [(tuple(rest[c::k]), edges) for c in range(k)] + [((i,), (e,)) for i in big for e in edges]
+
+
+_POINT_KEY = re.compile(r"p(\d+)(\D.*)?")
+
+
+@dataclass(frozen=True)
+class LvfPart:
+    """One deck of a job: jobs[job] at its point indices `points` and
+    `edges`; tag names the part in the deck's title ("" for a whole job)."""
+    job: int
+    points: tuple
+    edges: tuple
+    tag: str
+
+
+def run_lvf_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, times=None,
+                  seconds: float | None = None) -> list:
+    """jobs: [LvfJob].  Returns per job its result {key: values} (refined
+    points in place, keys of the job's own point indices); `times` receives
+    per job its decks' ngspice time.  Each job runs as the decks of
+    job_parts(..., seconds) (seconds: math.inf keeps every job one deck)."""
+    parts = []
+    for k, job in enumerate(jobs):
+        ps = job_parts(env, job, seconds)
+        parts += [LvfPart(k, idx, edges, f"part {c + 1}/{len(ps)}" if len(ps) > 1 else "")
+                  for c, (idx, edges) in enumerate(ps)]
+
+    def part_job(part: LvfPart, pts) -> LvfJob:
+        return _subset(jobs[part.job], pts, part.edges)
+
+    def build(part, pts, tag, windows):
+        return lvf_arc_deck(env, part_job(part, pts), tag, windows)
+
+    def edges_of(part, pts, res):
+        return _escaped(env, part_job(part, pts), res)
 
     # the costliest decks go to the executor first (the run's length is the
-    # longest worker's queue; the cell table puts the flip-flops last)
-    order = sorted(range(len(jobs)), key=lambda k: -deck_cost(env, jobs[k]))
-    mine = [] if times is not None else None
-    out = run_refined([(k, list(jobs[k].points), "") for k in order], build, edges_of, executor, cache, stats, mine)
-    back = {k: i for i, k in enumerate(order)}
+    # longest worker's queue; the cell table puts the flip-flops last); a
+    # point's refined rerun is no costlier than its part
+    runs = sorted(((part, [jobs[part.job].points[i] for i in part.points]) for part in parts),
+                  key=lambda r: -deck_cost(env, part_job(*r)))
+    mine = []
+    out = run_refined([(part, pts, part.tag) for part, pts in runs], build, edges_of, executor, cache, stats, mine)
+    results, spent = [{} for _ in jobs], [0.0] * len(jobs)
+    for (part, _), (vals, _), t in zip(runs, out, mine):
+        spent[part.job] += t
+        for key, v in vals.items():     # the part's point p<i> is the job's p<part.points[i]>
+            m = _POINT_KEY.fullmatch(key)
+            results[part.job][f"p{part.points[int(m.group(1))]}{m.group(2) or ''}"] = v
     if times is not None:
-        times.extend(mine[back[k]] for k in range(len(jobs)))
-    return [out[back[k]][0] for k in range(len(jobs))]
+        times.extend(spent)
+    return results
 
 
-def deck_cost(env: SimEnv, job: LvfJob) -> int:
-    """A job's ngspice cost in proportion: devices x copies x points x edges
-    (a copy costs in proportion to its devices, multipliers written out)."""
-    sub = env.subckt(env.cell(job.arc.cell))
-    devices = sum(1 for line in (unroll_multipliers(sub) if job.copies.unroll else sub).splitlines()
-                  if line.startswith("X"))
-    return devices * job.copies.n * len(job.points) * len(job.edges)
-
-
-def _subset(job: LvfJob, pts) -> LvfJob:
-    """The job at `pts`, a subset of its points (the refined run)."""
+def _subset(job: LvfJob, pts, edges=None) -> LvfJob:
+    """The job at `pts`, a subset of its points (a part of the job, the
+    refined run), and at `edges`, a subset of its edges (default: all)."""
     idx = [list(job.points).index(p) for p in pts]
-    return replace(job, points=tuple(pts), nominal=tuple(job.nominal[i] for i in idx))
+    edges = tuple(edges or job.edges)
+    k = [job.edges.index(e) for e in edges]
+    return replace(job, points=tuple(pts), nominal=tuple(tuple(job.nominal[i][m] for m in k) for i in idx),
+                   edges=edges, levels=None if job.levels is None else tuple(job.levels[m] for m in k))
 
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
