@@ -10,8 +10,8 @@ after `.meas`-style measurements; any missing or non-numeric value, any
 non-zero exit, any convergence failure raises `SimulationError` naming the
 deck.  Nothing here ever substitutes a default value.  Before a deck is
 hashed its model include line is pointed at a copy holding only the device
-families the deck uses (lucor/sim/trim.py; Deck.full_models keeps the full
-files, for the proof that no value moves).
+families, bins and kit files the deck uses (lucor/sim/trim.py;
+Deck.full_models keeps the full files, for the proof that no value moves).
 """
 from __future__ import annotations
 
@@ -514,7 +514,7 @@ def run_deck_cached(deck: Deck, digest: str | None, cache: str) -> Result:
     None the key is computed here, in the worker (in parallel)."""
     from .trim import trim_deck
     cache_dir = Path(cache)
-    deck = trim_deck(deck)          # the model include line: only the device families used
+    deck = trim_deck(deck)          # the model include line: only the families, bins and files used
     digest = digest or deck_digest(deck)
     hit = _cached_result(deck, digest, cache_dir)
     if hit is not None:

@@ -1,27 +1,44 @@
-"""Trimmed model includes: ngspice parses only the device families a deck uses.
+"""Trimmed model includes: ngspice parses only the model text a deck can use.
 
 Every deck Lucor writes includes a content-addressed model file of the cache
 (runner.model_include: a section of the kit's combined library as its own
 `.param` and `.include` lines; a Monte Carlo seed file including the `_mm`
-section's).  Of the ~0.25 s ngspice spends reading it per deck, most goes to
-the kit's `continuous/models_fet.spice` (2 MB): 22 `.subckt ... .ends`
+section's).  Read whole, that section costs ngspice ~0.2 s of CPU per deck:
+the kit's `continuous/models_fet.spice` (2 MB: 22 `.subckt ... .ends`
 blocks, one per device family with its binned `.model`s, and no statement
-outside them (checked on every read).  A Lucor deck instantiates two or
-three of those families.
+outside them, checked on every read) and a dozen other kit files, the
+legacy discrete models (`corners/<corner>.spice`: ~50 files) the largest.
 
 `trim_deck` rewrites the deck's model include line -- and nothing else of
-the deck -- to a copy of that model file whose `models_fet.spice` line points
-at a generated copy of the kit file holding only the blocks the deck needs:
-every `sky130_fd_pr__*` name of the deck's netlist (its text and every file
-it includes, transitively, outside the model files), closed over what the
-model files' `.subckt` definitions instantiate in turn.  Every other line of
-the section (parameters, corner files, `.option scale`, mismatch switches)
-is kept as it is.  A name the deck uses that no `.subckt`/`.model` of its
-model files (or of its own netlist) defines is a named SimulationError before
-ngspice runs.  The copies are content-addressed in `<cache>/models` like the
-model files themselves, so a deck's cache key still covers every byte
-ngspice reads.  Proof that no echoed value moves: tests/test_trim.py, and
-scripts/trim_audit.py on every deck family (README, "Trimmed model includes").
+the deck -- to a copy of that model file, in two stages:
+
+1. Families: its `models_fet.spice` line points at a generated copy of the
+   kit file holding only the blocks the deck needs: every `sky130_fd_pr__*`
+   name of the deck's netlist (its text and every file it includes,
+   transitively, outside the model files), closed over what the model
+   files' `.subckt` definitions instantiate in turn.
+2. Bins and files: of each kept family only the binned `.model` cards some
+   device of the deck can take (BIN_EDGE: ngspice's own selection, both
+   bounds counted in within 1 nm), the sizes found by walking the deck's
+   hierarchy from its top level through its own and the model files'
+   subcircuits with their parameters (`.option scale`, w / nf; a size that
+   is not a number Lucor can evaluate keeps every bin); and of the
+   section's other kit files only those that define a name the deck or a
+   kept file uses (parameters, functions, models, subcircuits; closed over
+   what the kept files' top-level statements and called blocks use), set
+   an option to a value the kept lines do not, or draw a random number at
+   load (the parameter files: a Monte Carlo sample's draws stay in order).
+   A dropped file's line becomes a comment naming it.
+
+Every other line of the section (parameters, `.option scale`, mismatch
+switches, a seed) is kept as it is.  A name the deck uses that no
+`.subckt`/`.model` of its model files (or of its own netlist), or no kept
+file, defines, and a device size no bin holds, are named SimulationErrors
+before ngspice runs.  The copies are content-addressed in `<cache>/models`
+like the model files themselves, so a deck's cache key still covers every
+byte ngspice reads.  Proof that no echoed value moves: tests/test_trim.py,
+and scripts/trim_audit.py on every deck family (README, "Trimmed model
+includes").  `trim_families` is the first stage alone.
 """
 from __future__ import annotations
 
@@ -222,38 +239,578 @@ def needed(deck: Deck, model_files, own) -> frozenset:
     return closure(used, defs)
 
 
+# --- second stage: the bins of each kept family, and the section's other files ---------
+
+# ngspice takes a binned `.model` card for a device (inpgmod.c, INPgetModBin
+# and in_range) when lmin <= l <= lmax and wmin <= w <= wmax, each bound
+# counted in within 1e-9 (absolute, in metres: 1 nm), l and w being the
+# instance's times `.option scale` (w divided by nf when nf is on the
+# instance line and wnflag is 1, which ngbehavior=hsa makes the default); the
+# first card of its model list that holds both wins.  A card is kept when it
+# holds a size the deck uses within twice that tolerance, so every card
+# ngspice could take stays, in the kit's order, and the first of them is the
+# card it takes from the full file too.
+BIN_EDGE = 2e-9
+# Past this depth of nested subcircuit calls the sizes are not followed
+# (every bin of every family kept).
+MAX_DEPTH = 64
+
+_IDENT = re.compile(r"[A-Za-z_]\w*")
+_RANDOM = re.compile(r"\b(?:a?gauss|a?unif|limit)\s*\(", re.I)
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[afpnumkgt])?[a-z]*$", re.I)
+_SUFFIX = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6,
+           "g": 1e9, "t": 1e12, "mil": 25.4e-6}
+_STATEMENTS = (".param", ".model", ".option", ".options", ".func", ".include", ".inc")
+
+
+@dataclass(frozen=True)
+class Card:
+    """One statement: its lines joined (`+` continuations), inline comments
+    removed, and the span of lines it takes (first, last inclusive)."""
+    text: str
+    first: int
+    last: int
+
+
+@dataclass(frozen=True)
+class Sub:
+    name: str
+    header: Card           # the `.subckt` card
+    cards: tuple           # its own statements (not those of a nested block)
+    start: int             # its `.subckt` line
+    end: int               # its `.ends` line + 1
+
+
+@dataclass(frozen=True)
+class Structure:
+    """A SPICE text as statements: those outside every block, and each block's."""
+    top: tuple
+    subs: dict             # lower-case name -> Sub
+
+
+def _cards(lines, keep) -> tuple:
+    """Statements of `lines` whose index `keep` admits; comments, blank lines
+    and `.control` blocks skipped."""
+    out, control = [], False
+    for i, line in enumerate(lines):
+        s = line.strip()
+        low = s.lower()
+        if low.startswith(".control") or low.startswith(".endc"):
+            control = low.startswith(".control")
+            continue
+        if control or not s or s[0] in "*$;" or not keep(i):
+            continue
+        s = _INLINE_COMMENT.sub("", s)
+        if s.startswith("+"):
+            if out:
+                out[-1] = Card(out[-1].text + " " + s[1:].strip(), out[-1].first, i)
+            continue
+        out.append(Card(s, i, i))
+    return tuple(out)
+
+
+def structure(parsed: Parsed) -> Structure:
+    owner = [None] * len(parsed.lines)          # the innermost block of each line
+    for b in sorted(parsed.blocks, key=lambda b: b[2] - b[1], reverse=True):
+        for i in range(b[1], b[2]):
+            owner[i] = b
+    top = _cards(parsed.lines, lambda i: owner[i] is None)
+    subs = {}
+    for b in parsed.blocks:
+        cards = _cards(parsed.lines, lambda i, b=b: owner[i] is b and i < b[2] - 1)
+        subs.setdefault(b[0], Sub(b[0], cards[0], cards[1:], b[1], b[2]))
+    return Structure(top, subs)
+
+
+_structures: dict = {}
+
+
+def _structure_of(path: Path) -> Structure:
+    st = path.stat()
+    key = (str(path), st.st_mtime_ns, st.st_size)
+    if key not in _structures:
+        _structures[key] = structure(_parse_file(path))
+    return _structures[key]
+
+
+def _split(text: str) -> list:
+    """Tokens of a statement: `name = value` joined into `name=value`,
+    nothing split inside {...}, (...) or '...'."""
+    text = re.sub(r"\s*=\s*", "=", text)
+    out, cur, depth, quote = [], [], 0, False
+    for ch in text:
+        if ch == "'":
+            quote = not quote
+        elif not quote and ch in "{(":
+            depth += 1
+        elif not quote and ch in "})":
+            depth = max(0, depth - 1)
+        if ch.isspace() and depth == 0 and not quote:
+            if cur:
+                out.append("".join(cur))
+                cur = []
+        else:
+            cur.append(ch)
+    if cur:
+        out.append("".join(cur))
+    return out
+
+
+def _assignments(tokens) -> list:
+    """[(lower-case name, value text)] of the `name=value` tokens."""
+    out = []
+    for t in tokens:
+        if "=" in t and not t.startswith("="):
+            name, value = t.split("=", 1)
+            out.append((name.lower(), value))
+    return out
+
+
+def _instance(text: str) -> tuple:
+    """(lower-case name of the model or subcircuit, {param: value text}) of
+    an X or M statement: the name is the token before its first parameter."""
+    tokens = [t for t in _split(text) if t.lower() != "params:"]
+    k = next((i for i, t in enumerate(tokens) if "=" in t), len(tokens))
+    return (tokens[k - 1].lower() if k >= 2 else ""), dict(_assignments(tokens[k:]))
+
+
+def number(text: str):
+    """A SPICE number (`0.15`, `420000u`, `1.0u`, `1meg`) as a float, else None."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        return None
+    return float(m.group(1)) * _SUFFIX.get((m.group(2) or "").lower(), 1.0)
+
+
+_ARITH = re.compile(r"\s*(?:(?P<num>(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?(?:meg|mil|[afpnumkgt])?)(?![\w.])"
+                    r"|(?P<name>[A-Za-z_]\w*)|(?P<op>[-+*/()]))", re.I)
+
+
+def evaluate(text: str, scope: dict):
+    """The value of a parameter expression made of numbers, names of `scope`
+    and + - * / ( ); None for anything else (a function, an unknown name)."""
+    s = text.strip()
+    if len(s) >= 2 and (s[0], s[-1]) in (("{", "}"), ("'", "'")):
+        s = s[1:-1].strip()
+    n = number(s)
+    if n is not None:
+        return n
+    out, pos = [], 0
+    while pos < len(s):
+        m = _ARITH.match(s, pos)
+        if not m or m.end() == pos:
+            return None if s[pos:].strip() else _arith("".join(out))
+        if m.group("num"):
+            out.append(repr(number(m.group("num"))))
+        elif m.group("name"):
+            v = scope.get(m.group("name").lower())
+            if v is None:
+                return None
+            out.append(f"({v!r})")
+        else:
+            out.append(m.group("op"))
+        pos = m.end()
+    return _arith("".join(out))
+
+
+def _arith(expr: str):
+    import ast
+    import operator
+    ops = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
+           ast.USub: operator.neg, ast.UAdd: operator.pos}
+
+    def ev(node):
+        if isinstance(node, ast.Expression):
+            return ev(node.body)
+        if isinstance(node, ast.Constant) and isinstance(node.value, float):
+            return node.value
+        if isinstance(node, ast.BinOp) and type(node.op) in ops:
+            return ops[type(node.op)](ev(node.left), ev(node.right))
+        if isinstance(node, ast.UnaryOp) and type(node.op) in ops:
+            return ops[type(node.op)](ev(node.operand))
+        raise ValueError(expr)
+    try:
+        v = ev(ast.parse(expr, mode="eval"))
+    except (SyntaxError, ValueError, ZeroDivisionError, TypeError):
+        return None
+    return v if isinstance(v, float) and v == v and abs(v) != float("inf") else None
+
+
+def _scope(sub: Sub, given: dict, outer: dict) -> dict:
+    """The parameters a call of `sub` sees: `outer` (the deck's), the
+    `.subckt` line's defaults and the body's `.param` lines in order, each
+    overridden by the value given on the call (ngspice: a `.param` of the
+    body with the name of a call parameter is its default)."""
+    scope = dict(outer)
+    scope.update(given)
+    header = _assignments([t for t in _split(sub.header.text) if t.lower() != "params:"][2:])
+    params = [a for c in sub.cards if c.text.lower().startswith(".param") for a in _assignments(_split(c.text)[1:])]
+    for name, value in header + params:
+        if name not in given:
+            scope[name] = evaluate(value, scope)
+    return scope
+
+
+_subs: dict = {}
+
+
+def _model_subs(files: tuple) -> dict:
+    """name -> the blocks of that name in `files`, once per set of versions."""
+    key = tuple((str(f), f.stat().st_mtime_ns, f.stat().st_size) for f in files)
+    if key not in _subs:
+        out: dict = {}
+        for f in files:
+            for name, sub in _structure_of(f).subs.items():
+                out.setdefault(name, []).append(sub)
+        _subs[key] = {k: tuple(v) for k, v in out.items()}
+    return _subs[key]
+
+
+_own: dict = {}
+
+
+def _structure_own(parsed: Parsed) -> Structure:
+    """structure() of a deck's netlist text; an included file's (the same
+    Parsed object, kept by _parse_file) once per process."""
+    hit = _own.get(id(parsed))
+    if hit is not None and hit[0] is parsed:
+        return hit[1]
+    out = structure(parsed)
+    if len(parsed.lines) > 200:            # an included netlist, read again by the next deck
+        _own[id(parsed)] = (parsed, out)
+    return out
+
+
+@dataclass(frozen=True)
+class Sizes:
+    """Every binned device the deck elaborates: (family, model) -> set of
+    (l, w, nf) as written (before `.option scale`), None where a value is
+    not a number Lucor can evaluate."""
+    found: dict
+    reached: frozenset     # the names of every subcircuit called
+    complete: bool         # False: a call too deep to follow (every bin kept, every block counted)
+
+
+def device_sizes(own, model_trees, families) -> Sizes:
+    """Walk the deck's hierarchy from its top-level statements (its text and
+    its own included netlists), into subcircuits of its own netlist and of
+    its model files (`own`: the Structures of its netlist texts); record
+    each M statement inside a block named in
+    `families` (the kit's fet families) with the l, w, nf its call gives."""
+    subs = {k: list(v) for k, v in _model_subs(tuple(model_trees)).items()}
+    for st in own:
+        for name, sub in st.subs.items():
+            subs.setdefault(name, []).insert(0, sub)
+    outer: dict = {}
+    for st in own:
+        for c in st.top:
+            if c.text.lower().startswith(".param"):
+                for name, value in _assignments(_split(c.text)[1:]):
+                    outer[name] = evaluate(value, outer)
+    found: dict = {}
+    seen: set = set()
+    complete = True
+
+    def visit(cards, scope, family, depth, sized=True):
+        nonlocal complete
+        for c in cards:
+            kind = c.text[:1].lower()
+            if kind == "m" and family:
+                model, given = _instance(c.text)
+                size = tuple(evaluate(given[k], scope) if k in given and sized else d
+                             for k, d in (("l", None), ("w", None), ("nf", 1.0)))
+                found.setdefault((family, model), set()).add(size)
+            elif kind == "x":
+                name, given = _instance(c.text)
+                values = tuple(sorted((k, evaluate(v, scope)) for k, v in given.items()))
+                if (name, values) in seen:
+                    continue
+                seen.add((name, values))
+                if depth >= MAX_DEPTH:
+                    complete = False
+                    continue
+                # a family called without l or w: its own default (every bin kept)
+                sized = name not in families or {"l", "w"} <= set(given)
+                for sub in subs.get(name, ()):
+                    visit(sub.cards, _scope(sub, dict(values), outer), name if name in families else family,
+                          depth + 1, sized)
+
+    for st in own:
+        visit(st.top, outer, None, 0)
+    return Sizes(found, frozenset(name for name, _ in seen), complete)
+
+
+@dataclass(frozen=True)
+class Bin:
+    name: str              # lower case, e.g. nshort_model.12
+    base: str              # nshort_model
+    first: int             # its lines in the kit file
+    last: int
+    bounds: tuple          # (lmin, lmax, wmin, wmax), None where not a number
+    random: bool           # a random function in its card
+
+
+_BIN_HEAD = re.compile(r"(?i)^\.model\s+(\S+\.\d+)\s")
+
+
+def _bins(sub: Sub) -> tuple:
+    """The binned `.model` cards (`name.N`) of a block."""
+    out = []
+    for c in sub.cards:
+        m = _BIN_HEAD.match(c.text)
+        if not m:
+            continue
+        bounds = []
+        for k in ("lmin", "lmax", "wmin", "wmax"):
+            v = re.search(rf"(?i)(?:^|\s){k}\s*=\s*([^\s{{}}']+)(?=\s|$)", c.text)
+            bounds.append(number(v.group(1)) if v else None)
+        out.append(Bin(m.group(1).lower(), re.sub(r"\.\d+$", "", m.group(1).lower()), c.first, c.last,
+                       tuple(bounds), bool(_RANDOM.search(c.text))))
+    return tuple(out)
+
+
+@dataclass(frozen=True)
+class Family:
+    """A fet family (a block of models_fet.spice) as the second stage reads it."""
+    bins: tuple
+    names: tuple           # per statement of the block: (bin name or "", names it uses)
+
+
+_families: dict = {}
+
+
+def family(src: Path, name: str) -> Family:
+    st = src.stat()
+    key = (str(src), st.st_mtime_ns, st.st_size, name)
+    if key not in _families:
+        sub = _structure_of(src).subs[name]
+        _families[key] = Family(_bins(sub), tuple(
+            ((m.group(1).lower() if (m := _BIN_HEAD.match(c.text)) else ""), frozenset(_names(c.text)))
+            for c in (sub.header,) + sub.cards))
+    return _families[key]
+
+
+def _holds(lo, hi, value: float) -> bool:
+    return lo - BIN_EDGE <= value <= hi + BIN_EDGE
+
+
+def bins_to_keep(src: Path, families, sizes: Sizes, scales, deck_name: str) -> dict:
+    """family -> frozenset of the bin names to keep, or None (every bin).
+    Every bin is kept of a family the walk did not reach, of a model no
+    device of known size uses, and where a size or a bound is not a number;
+    a device of known size that no bin holds is a named error."""
+    st = _structure_of(src)
+    out = {}
+    for fam in sorted(families):
+        bins = family(src, fam).bins if fam in st.subs else ()
+        used = {m: s for (f, m), s in sizes.found.items() if f == fam}
+        if not bins or not used or not sizes.complete or any(b.random for b in bins):
+            out[fam] = None
+            continue
+        keep = set()
+        for base in {b.base for b in bins}:
+            mine = [b for b in bins if b.base == base]
+            devices = used.get(base)
+            if devices is None or any(l is None or w is None or nf is None or nf <= 0 for l, w, nf in devices):
+                keep.update(b.name for b in mine)
+                continue
+            for b in mine:
+                if None in b.bounds:
+                    keep.add(b.name)
+            for l, w, nf in sorted(devices):
+                held = [b.name for b in mine if None not in b.bounds and any(
+                    _holds(b.bounds[0], b.bounds[1], l * s)
+                    and (_holds(b.bounds[2], b.bounds[3], w * s) or _holds(b.bounds[2], b.bounds[3], w / nf * s))
+                    for s in scales)]
+                if not held and not any(None in b.bounds for b in mine):
+                    raise SimulationError(deck_name, f"a {fam} device with l={l:g} w={w:g} nf={nf:g} (.option "
+                                                     f"scale {', '.join(f'{s:g}' for s in sorted(scales))}) lies "
+                                                     f"in none of the {len(mine)} bins of {base} in {src}")
+                keep.update(held)
+        out[fam] = frozenset(keep) if len(keep) < len(bins) else None
+    return out
+
+
+_file_scales: dict = {}
+
+
+def _scales_of_file(path: Path) -> frozenset:
+    st = path.stat()
+    key = (str(path), st.st_mtime_ns, st.st_size)
+    if key not in _file_scales:
+        _file_scales[key] = _scales_in(["\n".join(_parse_file(path).lines)])
+    return _file_scales[key]
+
+
+def _scales(texts, files) -> frozenset:
+    """Every value `.option scale` takes in `texts` and `files` (1 if none)."""
+    found = _scales_in(texts).union(*(_scales_of_file(f) for f in files))
+    return frozenset(found or {1.0})
+
+
+def _scales_in(texts) -> frozenset:
+    found = set()
+    for t in texts:
+        for m in re.finditer(r"(?im)^\s*\.options?\b[^\n]*?\bscale\s*=\s*(\S+)", t):
+            v = number(m.group(1))
+            if v is None:
+                raise SimulationError("models", f".option scale={m.group(1)} is not a number Lucor reads")
+            found.add(v)
+    return frozenset(found)
+
+
+# --- the section's files ---------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Unit:
+    """What a kit file of the section (with every file it includes) defines
+    and needs, seen from outside."""
+    defines: frozenset     # names of its top-level `.param`, `.func`, `.model` and its `.subckt`s
+    uses: frozenset        # names in its top-level statements (read whether used or not)
+    bodies: dict           # subckt name -> names its body uses
+    options: frozenset     # (name, value) of its `.option` lines
+    pinned: str            # why it is kept whatever the deck uses ("" if not pinned)
+
+
+def _names(text: str) -> set:
+    return {t.lower() for t in _IDENT.findall(text)}
+
+
+def _options(card: str) -> set:
+    return {(a.lower(), b.lower()) for a, b in ((t.split("=", 1) + [""])[:2] for t in _split(card)[1:])}
+
+
+_units: dict = {}
+
+
+def unit(root: Path) -> Unit:
+    tree = _model_tree(root)
+    key = tuple((str(f), f.stat().st_mtime_ns, f.stat().st_size) for f in tree)
+    if key not in _units:
+        _units[key] = _unit_of(tree)
+    return _units[key]
+
+
+def _unit_of(tree) -> Unit:
+    defines, uses, bodies, options, pinned = set(), set(), {}, set(), ""
+    for f in tree:
+        st = _structure_of(f)
+        for name, sub in st.subs.items():
+            defines.add(name)
+            bodies.setdefault(name, set()).update(*(_names(c.text) for c in sub.cards), _names(sub.header.text))
+        for c in st.top:
+            low = c.text.lower()
+            word = low.split()[0]
+            if word not in _STATEMENTS:
+                pinned = pinned or f"{f}: line {c.first + 1} is not a .param/.model/.option/.func statement"
+                continue
+            if _RANDOM.search(c.text):
+                pinned = pinned or f"{f}: line {c.first + 1} draws a random number at load"
+            if word in (".include", ".inc"):
+                continue
+            if word.startswith(".option"):
+                options |= _options(c.text)
+                continue
+            tokens = _split(c.text)
+            uses |= _names(c.text)
+            if word == ".param":
+                defines.update(re.sub(r"\(.*", "", n) for n, _ in _assignments(tokens[1:]))
+            elif len(tokens) > 1:                       # .model, .func: the name
+                name = re.sub(r"\(.*", "", tokens[1]).lower()
+                defines.update({name, re.sub(r"\.\d+$", "", name)})
+    return Unit(frozenset(defines), frozenset(uses), {k: frozenset(v) for k, v in bodies.items()},
+                frozenset(options), pinned)
+
+
+def _covered(mine: frozenset, options: set) -> bool:
+    """Every option of `mine` is set by the kept lines to that value alone
+    (so dropping `mine` leaves every option's value as it was)."""
+    return all({v for n, v in options if n == name} == {value} for name, value in mine)
+
+
+def files_to_keep(units: dict, used: set, options: set) -> frozenset:
+    """The kit files (keys of `units`) to keep: closed over names -- a file
+    is kept if it defines a name the deck or a kept file uses (its top-level
+    statements, and the bodies of its subckts that are used), if it sets an
+    option the kept lines do not set to that one value, or if it is pinned
+    (a random draw at load, a statement of another kind)."""
+    used, options, kept = set(used), set(options), set()
+    changed = True
+    while changed:
+        changed = False
+        for path, u in units.items():
+            if path not in kept and (u.pinned or u.defines & used or not _covered(u.options, options)):
+                kept.add(path)
+                used |= u.uses
+                options |= u.options
+                changed = True
+            if path in kept:
+                for name, body in u.bodies.items():
+                    if name in used and not body <= used:
+                        used |= body
+                        changed = True
+    return frozenset(kept)
+
+
+# --- writing the copies -----------------------------------------------------------------
+
 _copies: dict = {}
 
 
-def trimmed_fet(src: Path, keep: frozenset, cache: Path) -> Path:
+def trimmed_fet(src: Path, keep: frozenset, cache: Path, bins: dict | None = None) -> Path:
     """A content-addressed copy of the kit's models_fet.spice holding only
     the `.subckt` blocks named in `keep`, each verbatim and in the kit's
-    order.  A statement outside every block is a named error."""
+    order but for the binned `.model` cards `bins` leaves out (family ->
+    names kept, None for all).  A statement outside every block is a named
+    error."""
     st = src.stat()
-    key = (str(src), st.st_mtime_ns, st.st_size, keep, str(cache))
+    frozen = tuple(sorted((k, v) for k, v in (bins or {}).items() if v is not None))
+    key = (str(src), st.st_mtime_ns, st.st_size, keep, frozen, str(cache))
     if key not in _copies or not _copies[key].exists():
-        _copies[key] = _write_trimmed_fet(src, keep, cache)
+        _copies[key] = _write_trimmed_fet(src, keep, cache, dict(frozen))
     return _copies[key]
 
 
-def _write_trimmed_fet(src: Path, keep: frozenset, cache: Path) -> Path:
+def _write_trimmed_fet(src: Path, keep: frozenset, cache: Path, bins: dict) -> Path:
     p = _parse_file(src)
     if p.outside:
         raise SimulationError(f"models {src}", f"line {p.outside[0] + 1} is a statement outside every "
                                                f".subckt block; Lucor cannot trim this file")
     if any(a[2] > b[1] for a, b in zip(p.blocks, p.blocks[1:])):
         raise SimulationError(f"models {src}", "nested .subckt blocks; Lucor cannot trim this file")
+    st = _structure_of(src)
     blocks = [b for b in p.blocks if b[0] in keep]
+    body, said = [], []
+    for name, start, end, _ in blocks:
+        all_bins = family(src, name).bins
+        kept = bins.get(name)
+        drop = set()
+        if kept is not None:
+            for b in all_bins:
+                if b.name not in kept:
+                    drop.update(range(b.first, b.last + 1))
+        said.append(f"{name}" + (f" ({len(all_bins) - sum(1 for b in all_bins if b.first in drop)} of "
+                                 f"{len(all_bins)} bins)" if drop else ""))
+        body.append("\n".join(p.lines[i] for i in range(start, end) if i not in drop))
     head = (f"* lucor: {src} with only the .subckt blocks a deck instantiates "
-            f"({', '.join(b[0] for b in blocks) or 'none'}), verbatim")
-    body = ["\n".join(p.lines[b[1]:b[2]]) for b in blocks]
+            f"({', '.join(said) or 'none'}), verbatim but for the binned .model cards no device "
+            f"of the deck can take")
     return model_file("models_fet", "\n".join([head] + body) + "\n", cache)
 
 
-def trimmed_model_file(inc: Path, keep: frozenset) -> Path:
+@dataclass(frozen=True)
+class Plan:
+    """What a deck's model include keeps."""
+    families: frozenset    # the fet families (.subckt blocks of models_fet.spice)
+    bins: dict             # family -> frozenset of bin names kept, None for all
+    files: frozenset       # the section's kit files kept (models_fet.spice always)
+
+
+def trimmed_model_file(inc: Path, plan: Plan) -> Path:
     """`inc` (a Lucor model file) with its models_fet.spice line, and that
-    of any Lucor model file it includes, pointing at the trimmed copy; every
-    other line unchanged.  `inc` itself if nothing is to trim."""
+    of any Lucor model file it includes, pointing at the trimmed copy, and
+    the lines of kit files the plan drops turned into comments; every other
+    line unchanged.  `inc` itself if nothing is to trim."""
     cache = inc.parent.parent
     lines, changed = [], False
     for line in inc.read_text().splitlines():
@@ -261,9 +818,13 @@ def trimmed_model_file(inc: Path, keep: frozenset) -> Path:
         if paths and paths[0].is_absolute():
             target = paths[0]
             if target.name == TRIMMED:
-                new = trimmed_fet(target, keep, cache)
+                new = trimmed_fet(target, plan.families, cache, plan.bins)
             elif _MODEL_NAME.search(str(target)):
-                new = trimmed_model_file(target, keep)
+                new = trimmed_model_file(target, plan)
+            elif plan.files is not None and target not in plan.files:
+                lines.append(f"* lucor: dropped (defines nothing the deck uses): {line.strip()}")
+                changed = True
+                continue
             else:
                 new = target
             if new != target:
@@ -272,21 +833,101 @@ def trimmed_model_file(inc: Path, keep: frozenset) -> Path:
     if not changed:
         return inc
     stem = _MODEL_NAME.search(str(inc)).group(1).rsplit(".", 2)[0]
-    head = f"* lucor: {inc.name} with {TRIMMED} trimmed to the device families a deck uses"
+    head = (f"* lucor: {inc.name} with {TRIMMED} trimmed to the device families"
+            + (" and bins a deck uses, and the kit files it does not use dropped" if plan.files is not None
+               else " a deck uses"))
     return model_file(f"{stem}.trim", "\n".join([head] + lines) + "\n", cache)
+
+
+def _kit_lines(models) -> tuple:
+    """(kit files the Lucor model files include directly, the other lines of
+    those model files), followed through nested Lucor model files."""
+    kit, other, todo, seen = [], [], list(models), set()
+    while todo:
+        m = todo.pop(0)
+        if m in seen:
+            continue
+        seen.add(m)
+        for line in m.read_text().splitlines():
+            paths = _include_paths(line)
+            if paths and paths[0].is_absolute():
+                if _MODEL_NAME.search(str(paths[0])):
+                    todo.append(paths[0])
+                elif paths[0] not in kit:
+                    kit.append(paths[0])
+            elif line.strip() and not line.lstrip().startswith("*"):
+                other.append(line)
+    return tuple(kit), tuple(other)
+
+
+def plan(deck: Deck, models, own) -> Plan:
+    """The families, bins and kit files a deck's model include keeps (see
+    the module's doc)."""
+    families = needed(deck, models, own)
+    trees = [f for m in models for f in _model_tree(m)]
+    kit, other = _kit_lines(models)
+    fets = [k for k in kit if k.name == TRIMMED]
+    mine = [_structure_own(p) for p in own]
+    scales = _scales(["\n".join(p.lines) for p in own] + ["\n".join(other)], trees)
+    sizes = device_sizes(mine, trees, {n for f in fets for n in _structure_of(f).subs})
+    bins: dict = {}
+    for f in fets:
+        bins.update(bins_to_keep(f, families & set(_structure_of(f).subs), sizes, scales, deck.name))
+    # the names the deck (its top level and the blocks it calls) and the
+    # kept model text use, the options they set
+    own_cards = [c for st in mine for c in st.top + tuple(x for name, s in st.subs.items() for x in (s.header,) + s.cards
+                                                          if name in sizes.reached or not sizes.complete)]
+    used = set().union(*(_names(c.text) for c in own_cards if not c.text.lower().startswith((".inc", ".lib"))),
+                       *(_names(x) for x in other))
+    for f in fets:
+        for fam in families & set(_structure_of(f).subs):
+            keep = bins.get(fam)
+            used |= set().union(*(names for b, names in family(f, fam).names
+                                  if keep is None or not b or b in keep))
+    options = set().union(*(_options(x) for x in (c.text for c in own_cards) if x.lower().startswith(".option")),
+                          *(_options(x) for x in other if x.lower().lstrip().startswith(".option")))
+    units = {k: unit(k) for k in kit if k.name != TRIMMED}
+    files = files_to_keep(units, used, options) | frozenset(fets)
+    out = Plan(families, bins, files)
+    _check_defined(deck, own, out, units)
+    return out
+
+
+def _check_defined(deck: Deck, own, plan_: Plan, units: dict) -> None:
+    """Every sky130_fd_pr__ name the deck's netlist uses is defined by its
+    own netlist, a kept family or a kept kit file (a named error, before
+    ngspice runs, if not)."""
+    used = set().union(*(p.tokens for p in own), *(b[3] for p in own for b in p.blocks))
+    local = set().union(*({b[0] for b in p.blocks} | p.models for p in own))
+    kept = set(plan_.families).union(*(u.defines for k, u in units.items() if k in plan_.files))
+    missing = sorted(used - local - kept)
+    if missing:
+        raise SimulationError(deck.name, f"uses {', '.join(missing)}, which no kept model file defines "
+                                         f"(kept: {', '.join(sorted(str(f) for f in plan_.files))})")
 
 
 def trim_deck(deck: Deck) -> Deck:
     """The deck with each Lucor model include line pointing at its trimmed
     copy (see the module's doc); the deck itself if it includes none or
     asks for the full models (Deck.full_models)."""
+    return _trim(deck, second=True)
+
+
+def trim_families(deck: Deck) -> Deck:
+    """The first stage alone: models_fet.spice cut to the families the deck
+    uses, every bin of them and every other kit file kept (to measure what
+    the second stage saves: scripts/trim_startup.py)."""
+    return _trim(deck, second=False)
+
+
+def _trim(deck: Deck, second: bool) -> Deck:
     if deck.full_models:
         return deck
     models, own = _deck_netlist(deck)
     if not models:
         return deck
-    keep = needed(deck, models, own)
-    new = {inc: trimmed_model_file(inc, keep) for inc in models}
+    plan_ = plan(deck, models, own) if second else Plan(needed(deck, models, own), {}, None)
+    new = {inc: trimmed_model_file(inc, plan_) for inc in models}
     lines = deck.text.split("\n")
     for i, line in enumerate(lines):
         paths = _include_paths(line)
