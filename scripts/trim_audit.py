@@ -1,16 +1,19 @@
 """Wide proof that trimmed model includes (lucor/sim/trim.py) move no value.
 
 Runs a sample of every deck family twice in a fresh cache -- once as the
-runner runs it (models_fet.spice trimmed to the device families the deck
-uses), once with the full model files (Deck.full_models) -- and compares
+runner runs it (of models_fet.spice only the device families the deck uses
+and of those only the bins its devices can take; of the section's other kit
+files only those defining something the deck or a kept file uses), once with
+the full model files (Deck.full_models) -- and compares
 every value each deck returns (echoed LUCOR lines, and the reference
 family's Python measurement) for exact equality, i.e. to the last printed
 digit.  Families that only exist inside a correlation flow (path, ring,
 block leakage, dynamic power, playback) run through that flow with a small sample and
-an executor that runs each deck both ways.  Also prints ngspice's analysis
+an executor that runs each deck both ways.  Also prints what the trimmed
+include kept (fet bins and kit files, median per deck), ngspice's analysis
 time and the wall time per deck both ways.
 
-    taskset -c 2-7 python3 scripts/trim_audit.py [--jobs 3] [--out FILE.md]
+    taskset -c 2-5 python3 scripts/trim_audit.py [--jobs 4] [--out FILE.md]
 
 Exit status 1 if any value differs."""
 from __future__ import annotations
@@ -19,6 +22,7 @@ import argparse
 import os
 import concurrent.futures as cf
 import dataclasses
+import re
 import statistics
 import sys
 import tempfile
@@ -30,14 +34,17 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lucor.sim.runner import run_deck_cached, run_decks  # noqa: E402
+from lucor.sim.trim import trim_deck  # noqa: E402
 
 LIB = ROOT / "samples" / "lucor_tt_025C_1v80.lib"
 HEAD = """# Trimmed model includes: no value moves
 
 Written by `make trim-audit` (scripts/trim_audit.py): every deck below ran twice in a fresh
-cache, with its model include trimmed (lucor/sim/trim.py, as every run does) and with the
-full model files; "values compared" counts every value the deck returned, compared for
-exact equality (the last printed digit).  Wall and ngspice times are of a shared machine.
+cache, with its model include trimmed (lucor/sim/trim.py, as every run does: the fet families
+the deck uses, of them the bins its devices can take, and the section's kit files it or a kept
+file uses) and with the full model files (96..384 bins of the families it uses, 12 kit files
+of the section); "values compared" counts every value the deck returned, compared for exact
+equality (the last printed digit).  Wall and ngspice times are of a shared machine.
 
 """
 
@@ -57,11 +64,31 @@ class AuditExecutor(cf.Executor):
         cut = self.inner.submit(run_deck_cached, deck, None, cache)
         full = self.inner.submit(run_deck_cached, dataclasses.replace(deck, full_models=True), None, cache)
         with self._lock:
-            self.pairs.append((self.family, deck.name, cut, full))
+            self.pairs.append((self.family, deck.name, cut, full, kept(deck)))
         return cut
 
     def shutdown(self, wait=True, *, cancel_futures=False):
         pass
+
+
+def kept(deck) -> tuple:
+    """(fet bins, kit files) the deck's trimmed include holds, followed
+    through a seed file into its section."""
+    todo = re.findall(r"(?m)^\.include \"?(\S+/models/[^\s\"]+\.inc)", trim_deck(deck).text)
+    bins = files = 0
+    while todo:
+        text = Path(todo.pop()).read_text()
+        for line in text.splitlines():
+            if not line.startswith(".include"):
+                continue
+            path = line.split()[1].strip('"')
+            if "/models/models_fet." in path:
+                bins += len(re.findall(r"(?m)^\.model\s+\S+\.\d+\s", Path(path).read_text()))
+            elif "/models/" in path:
+                todo.append(path)
+            else:
+                files += 1
+    return bins, files
 
 
 def direct_decks(env, ss, ff) -> dict:
@@ -72,6 +99,7 @@ def direct_decks(env, ss, ff) -> dict:
     from lucor.characterise.common import combinational_arcs
     from lucor.characterise.leakage import states_deck
     from lucor.characterise.tie import restore_deck
+    from lucor.correlate.mcpaths import copies_deck
     from lucor.correlate.montecarlo import fo4_deck, sample_setup
     from lucor.correlate.shipped import KitSetup
     from lucor.reference.deck import arc_decks, clkq_decks
@@ -97,7 +125,14 @@ def direct_decks(env, ss, ff) -> dict:
            "Monte Carlo FO4 (tt_mm, seeds)": [fo4_deck(sample_setup(env, s), f"audit seed {s}")
                                               for s in (20261216, 20261217)],
            "Monte Carlo setup edge (tt_mm)": [seq.edge_deck(sample_setup(env, 20261216), "setup", 1,
-                                                            tg[3], tg[3], 0.005, 0.06)]}
+                                                            tg[3], tg[3], 0.005, 0.06)],
+           "Monte Carlo FO4 and setup edge (ss_mm)": [fo4_deck(sample_setup(ss, 20261216), "audit ss seed"),
+                                                      seq.edge_deck(sample_setup(ss, 20261216), "setup", 1,
+                                                                    tg[3], tg[3], 0.005, 0.06)],
+           "Monte Carlo copies (mc_copies.sp; tt_mm, ff_mm)": [copies_deck(e, 20261218, 8) for e in (env, ff)],
+           "latch D->Q, reset flip-flop clear (CLK->Q decks)": [
+               arc_deck(env, combinational_arcs(CELLS["lucor_dlxtp_1"])[0], pts[:2], tag="audit"),
+               seq.clkq_deck(env, 0, pts[:2], cell=CELLS["lucor_dfrtp_1"], tag="audit", clear=True)]}
     kit = KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
     out["shipped: kit netlist (pfet_01v8_hvt)"] = [
         arc_deck(kit, a, pts, tag="audit kit") for a in combinational_arcs(CELLS["lucor_inv_1"])
@@ -129,29 +164,32 @@ def flows(env, ex, cache, work: Path) -> None:
 def compare(pairs) -> tuple:
     """(markdown rows, number of decks whose values differ)."""
     fams: dict = {}
-    for family, name, cut, full in pairs:
+    for family, name, cut, full, keep in pairs:
         a, b = cut.result(), full.result()
-        f = fams.setdefault(family, dict(decks=0, values=0, differ=[], wall=[], sim=[]))
+        f = fams.setdefault(family, dict(decks=0, values=0, differ=[], wall=[], sim=[], kept=[]))
+        f["kept"].append(keep)
         f["decks"] += 1
         f["values"] += sum(len(v) for v in a.values.values())
         if a.values != b.values or a.cached or b.cached:
             f["differ"].append(name)
         f["wall"].append((a.wall_time, b.wall_time))
         f["sim"].append((a.sim_time, b.sim_time))
-    rows = ["| family | decks | values compared | decks differing | median wall per deck, trimmed / full (s) "
-            "| ngspice analysis, trimmed / full (s) |", "|---|---:|---:|---:|---|---|"]
+    rows = ["| family | decks | values compared | decks differing | kept: fet bins, kit files (median) "
+            "| median wall per deck, trimmed / full (s) | ngspice analysis, trimmed / full (s) |",
+            "|---|---:|---:|---:|---:|---|---|"]
     for family, f in fams.items():
         rows.append(f"| {family} | {f['decks']} | {f['values']} | {len(f['differ'])} "
+                    f"| {statistics.median(k[0] for k in f['kept']):g}, {statistics.median(k[1] for k in f['kept']):g} "
                     f"| {statistics.median(w[0] for w in f['wall']):.2f} / "
                     f"{statistics.median(w[1] for w in f['wall']):.2f} "
                     f"| {sum(s[0] for s in f['sim']):.1f} / {sum(s[1] for s in f['sim']):.1f} |")
-        rows += [f"|   differs: {n} | | | | | |" for n in f["differ"]]
+        rows += [f"|   differs: {n} | | | | | | |" for n in f["differ"]]
     return rows, sum(len(f["differ"]) for f in fams.values())
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--jobs", type=int, default=3)
+    ap.add_argument("--jobs", type=int, default=4)
     ap.add_argument("--out", help="write the table (markdown) here too")
     args = ap.parse_args(argv)
     from lucor.characterise.flow import make_env

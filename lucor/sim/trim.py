@@ -288,38 +288,49 @@ class Structure:
     subs: dict             # lower-case name -> Sub
 
 
-def _cards(lines, keep) -> tuple:
-    """Statements of `lines` whose index `keep` admits; comments, blank lines
-    and `.control` blocks skipped."""
-    out, control = [], False
+def _cards(lines, owner=None) -> dict:
+    """Statements of `lines`, grouped by `owner[i]` of their first line
+    (None for all when `owner` is not given); comments, blank lines and
+    `.control` blocks skipped, the `.ends` line of a block left out."""
+    out: dict = {}
+    last, control = None, False
     for i, line in enumerate(lines):
         s = line.strip()
-        low = s.lower()
-        if low.startswith(".control") or low.startswith(".endc"):
-            control = low.startswith(".control")
+        if not s or s[0] in "*$;":
             continue
-        if control or not s or s[0] in "*$;" or not keep(i):
+        low = s[:7].lower()
+        if low.startswith(".control") or low.startswith(".endc"):
+            control = low.startswith(".contro")
+            continue
+        if control:
             continue
         s = _INLINE_COMMENT.sub("", s)
         if s.startswith("+"):
-            if out:
-                out[-1] = Card(out[-1].text + " " + s[1:].strip(), out[-1].first, i)
+            if last is not None:
+                group, k = last
+                c = out[group][k]
+                out[group][k] = Card(c.text + " " + s[1:].strip(), c.first, i)
             continue
-        out.append(Card(s, i, i))
-    return tuple(out)
+        group = owner[i] if owner else None
+        if owner and group is not None and _ENDS.match(s):
+            last = None
+            continue
+        out.setdefault(group, []).append(Card(s, i, i))
+        last = (group, len(out[group]) - 1)
+    return out
 
 
 def structure(parsed: Parsed) -> Structure:
     owner = [None] * len(parsed.lines)          # the innermost block of each line
-    for b in sorted(parsed.blocks, key=lambda b: b[2] - b[1], reverse=True):
-        for i in range(b[1], b[2]):
-            owner[i] = b
-    top = _cards(parsed.lines, lambda i: owner[i] is None)
+    for k, b in sorted(enumerate(parsed.blocks), key=lambda kb: kb[1][2] - kb[1][1], reverse=True):
+        owner[b[1]:b[2]] = [k] * (b[2] - b[1])
+    cards = _cards(parsed.lines, owner)
     subs = {}
-    for b in parsed.blocks:
-        cards = _cards(parsed.lines, lambda i, b=b: owner[i] is b and i < b[2] - 1)
-        subs.setdefault(b[0], Sub(b[0], cards[0], cards[1:], b[1], b[2]))
-    return Structure(top, subs)
+    for k, b in enumerate(parsed.blocks):
+        mine = cards.get(k, [])
+        if mine and b[0] not in subs:
+            subs[b[0]] = Sub(b[0], mine[0], tuple(mine[1:]), b[1], b[2])
+    return Structure(tuple(cards.get(None, ())), subs)
 
 
 _structures: dict = {}
