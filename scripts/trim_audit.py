@@ -42,7 +42,7 @@ HEAD = """# Trimmed model includes: no value moves
 Written by `make trim-audit` (scripts/trim_audit.py): every deck below ran twice in a fresh
 cache, with its model include trimmed (lucor/sim/trim.py, as every run does: the fet families
 the deck uses, of them the bins its devices can take, and the section's kit files it or a kept
-file uses) and with the full model files (96..384 bins of the families it uses, 12 kit files
+file uses) and with the full model files (48 bins in each fet family it uses, 12 kit files
 of the section); "values compared" counts every value the deck returned, compared for exact
 equality (the last printed digit).  Wall and ngspice times are of a shared machine.
 

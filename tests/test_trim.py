@@ -261,7 +261,7 @@ def _kept_bins(tmp_path, netlist: str, scales=frozenset({1e-6})):
     src = tmp_path / "fam.spice"
     src.write_text(FAMILY)
     own = [trim.structure(trim.parse_spice(netlist))]
-    sizes = trim.device_sizes(own, [src], {"fam"})
+    sizes = trim.device_sizes(own, [src], {"fam"}, netlist)
     keep = trim.bins_to_keep(src, {"fam"}, sizes, scales, "lucor_test bins")["fam"]
     return sorted(keep) if keep is not None else None
 
@@ -296,6 +296,11 @@ def test_sizes_come_through_subcircuit_parameters_and_only_called_blocks_count(t
                "XC1 a b cell wn={wtop*2}\nXC2 a b cell\n.end\n")
     assert _kept_bins(tmp_path, netlist) == ["nm.1", "nm.2"]           # w 0.6 and 0.5; not 0.9 l 0.2
     assert _kept_bins(tmp_path, netlist, frozenset({1e-6, 1.0})) == ["nm.1", "nm.2"]
+    # a parameter the control block alters (then `reset`), or a size it alters: every bin
+    control = ".control\nalterparam wtop=0.45\nreset\nop\n.endc\n"
+    assert _kept_bins(tmp_path, netlist.replace(".end\n", control + ".end\n")) is None
+    control = ".control\nalter @m.xc1.xa.m1[w]=0.4\nop\n.endc\n"
+    assert _kept_bins(tmp_path, netlist.replace(".end\n", control + ".end\n")) is None
 
 
 def test_a_device_size_no_bin_holds_is_a_named_error(tmp_path):

@@ -447,18 +447,19 @@ def _arith(expr: str):
     return v if isinstance(v, float) and v == v and abs(v) != float("inf") else None
 
 
-def _scope(sub: Sub, given: dict, outer: dict) -> dict:
+def _scope(sub: Sub, given: dict, outer: dict, unknown=frozenset()) -> dict:
     """The parameters a call of `sub` sees: `outer` (the deck's), the
     `.subckt` line's defaults and the body's `.param` lines in order, each
     overridden by the value given on the call (ngspice: a `.param` of the
-    body with the name of a call parameter is its default)."""
+    body with the name of a call parameter is its default); a name of
+    `unknown` (one the deck's control block alters) is not a number."""
     scope = dict(outer)
     scope.update(given)
     header = _assignments([t for t in _split(sub.header.text) if t.lower() != "params:"][2:])
     params = [a for c in sub.cards if c.text.lower().startswith(".param") for a in _assignments(_split(c.text)[1:])]
     for name, value in header + params:
         if name not in given:
-            scope[name] = evaluate(value, scope)
+            scope[name] = None if name in unknown else evaluate(value, scope)
     return scope
 
 
@@ -480,15 +481,14 @@ def _model_subs(files: tuple) -> dict:
 _own: dict = {}
 
 
-def _structure_own(parsed: Parsed) -> Structure:
-    """structure() of a deck's netlist text; an included file's (the same
-    Parsed object, kept by _parse_file) once per process."""
+def _structure_included(parsed: Parsed) -> Structure:
+    """structure() of a file a deck includes (its Parsed kept by _parse_file,
+    the same object for the next deck that includes it), once per process."""
     hit = _own.get(id(parsed))
     if hit is not None and hit[0] is parsed:
         return hit[1]
     out = structure(parsed)
-    if len(parsed.lines) > 200:            # an included netlist, read again by the next deck
-        _own[id(parsed)] = (parsed, out)
+    _own[id(parsed)] = (parsed, out)
     return out
 
 
@@ -502,12 +502,20 @@ class Sizes:
     complete: bool         # False: a call too deep to follow (every bin kept, every block counted)
 
 
-def device_sizes(own, model_trees, families) -> Sizes:
+_ALTERPARAM = re.compile(r"(?im)^\s*alterparam\s+(?:\w+\s+)?(\w+)\s*=")
+_ALTER_SIZE = re.compile(r"(?im)^\s*(?:altermod\b|alter\b.*\[\s*(?:w|l|nf)\s*\])")
+
+
+def device_sizes(own, model_trees, families, control: str = "") -> Sizes:
     """Walk the deck's hierarchy from its top-level statements (its text and
     its own included netlists), into subcircuits of its own netlist and of
     its model files (`own`: the Structures of its netlist texts); record
     each M statement inside a block named in
-    `families` (the kit's fet families) with the l, w, nf its call gives."""
+    `families` (the kit's fet families) with the l, w, nf its call gives.
+    `control`: the deck's text, whose `alterparam` names are not numbers
+    (a `reset` re-reads the netlist with them) and whose `altermod` or
+    `alter` of a device's w, l or nf leaves the sizes incomplete."""
+    unknown = frozenset(n.lower() for n in _ALTERPARAM.findall(control))
     subs = {k: list(v) for k, v in _model_subs(tuple(model_trees)).items()}
     for st in own:
         for name, sub in st.subs.items():
@@ -517,10 +525,10 @@ def device_sizes(own, model_trees, families) -> Sizes:
         for c in st.top:
             if c.text.lower().startswith(".param"):
                 for name, value in _assignments(_split(c.text)[1:]):
-                    outer[name] = evaluate(value, outer)
+                    outer[name] = None if name in unknown else evaluate(value, outer)
     found: dict = {}
     seen: set = set()
-    complete = True
+    complete = not _ALTER_SIZE.search(control)
 
     def visit(cards, scope, family, depth, sized=True):
         nonlocal complete
@@ -543,7 +551,7 @@ def device_sizes(own, model_trees, families) -> Sizes:
                 # a family called without l or w: its own default (every bin kept)
                 sized = name not in families or {"l", "w"} <= set(given)
                 for sub in subs.get(name, ()):
-                    visit(sub.cards, _scope(sub, dict(values), outer), name if name in families else family,
+                    visit(sub.cards, _scope(sub, dict(values), outer, unknown), name if name in families else family,
                           depth + 1, sized)
 
     for st in own:
@@ -878,9 +886,9 @@ def plan(deck: Deck, models, own) -> Plan:
     trees = [f for m in models for f in _model_tree(m)]
     kit, other = _kit_lines(models)
     fets = [k for k in kit if k.name == TRIMMED]
-    mine = [_structure_own(p) for p in own]
+    mine = [structure(own[0])] + [_structure_included(p) for p in own[1:]]   # the deck's text, its files
     scales = _scales(["\n".join(p.lines) for p in own] + ["\n".join(other)], trees)
-    sizes = device_sizes(mine, trees, {n for f in fets for n in _structure_of(f).subs})
+    sizes = device_sizes(mine, trees, {n for f in fets for n in _structure_of(f).subs}, deck.text)
     bins: dict = {}
     for f in fets:
         bins.update(bins_to_keep(f, families & set(_structure_of(f).subs), sizes, scales, deck.name))
