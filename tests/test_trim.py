@@ -348,3 +348,32 @@ def test_the_kits_section_files_as_the_second_stage_reads_them():
     assert "random" in params.pinned and not legacy.pinned and not glob.pinned
     assert legacy.options == glob.options == {("scale", "1.0u"), ("parser", "")}
     assert "sky130_fd_pr__special_nfet_01v8" in legacy.defines and "sw_func_tox_lv_ratio" in glob.defines
+
+
+def test_option_scale_is_read_from_every_text_and_file_the_deck_reads(tmp_path):
+    (tmp_path / "k.spice").write_text(".options parser scale=1.0u\n")
+    assert trim._scales(["* deck\n.option scale=2u\n"], [tmp_path / "k.spice"]) == {2e-6, 1e-6}
+    assert trim._scales(["* deck\n"], []) == {1.0}
+    with pytest.raises(SimulationError):
+        trim._scales(["* deck\n.option scale={s}\n"], [])
+
+
+def test_a_name_the_deck_uses_that_no_kept_file_defines_is_a_named_error(env):
+    """The kit's special_nfet_01v8 lives in the legacy discrete models
+    (corners/tt.spice): the plan keeps that file; a plan without it is a
+    named error before ngspice runs, never a silent default."""
+    text = (f"* special\n.include {env.models}\nXM1 d g 0 0 sky130_fd_pr__special_nfet_01v8 w=0.42 l=0.15\n"
+            "XM2 d g 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.end\n")
+    deck = Deck("lucor_test special device", text)
+    models, own = trim._deck_netlist(deck)
+    plan = trim.plan(deck, models, own)
+    legacy = [f for f in plan.files if f.name == "tt.spice"]
+    assert legacy and "tt.spice" in _kit_files(_include(trim.trim_deck(deck).text))
+    kit = trim._kit_lines(models)[0]
+    units = {k: trim.unit(k) for k in kit if k.name != trim.TRIMMED}
+    fets = [k for k in kit if k.name == trim.TRIMMED]
+    cards = trim.structure(own[0]).top
+    trim._check_defined(deck, cards, own, plan, units, fets)               # as planned: no error
+    with pytest.raises(SimulationError) as e:
+        trim._check_defined(deck, cards, own, dataclasses.replace(plan, files=plan.files - set(legacy)), units, fets)
+    assert "lucor_test special device" in str(e.value) and "sky130_fd_pr__special_nfet_01v8" in str(e.value)

@@ -481,6 +481,19 @@ def _model_subs(files: tuple) -> dict:
 _own: dict = {}
 
 
+def _scales_included(parsed: Parsed) -> frozenset:
+    """The `.option scale` values of a file a deck includes, once per process."""
+    hit = _own_scales.get(id(parsed))
+    if hit is not None and hit[0] is parsed:
+        return hit[1]
+    out = _scales_in(["\n".join(parsed.lines)])
+    _own_scales[id(parsed)] = (parsed, out)
+    return out
+
+
+_own_scales: dict = {}
+
+
 def _structure_included(parsed: Parsed) -> Structure:
     """structure() of a file a deck includes (its Parsed kept by _parse_file,
     the same object for the next deck that includes it), once per process."""
@@ -516,10 +529,10 @@ def device_sizes(own, model_trees, families, control: str = "") -> Sizes:
     (a `reset` re-reads the netlist with them) and whose `altermod` or
     `alter` of a device's w, l or nf leaves the sizes incomplete."""
     unknown = frozenset(n.lower() for n in _ALTERPARAM.findall(control))
-    subs = {k: list(v) for k, v in _model_subs(tuple(model_trees)).items()}
-    for st in own:
-        for name, sub in st.subs.items():
-            subs.setdefault(name, []).insert(0, sub)
+    models = _model_subs(tuple(model_trees))
+
+    def blocks(name):                   # the deck's own first, then the model files'
+        return [st.subs[name] for st in own if name in st.subs] + list(models.get(name, ()))
     outer: dict = {}
     for st in own:
         for c in st.top:
@@ -550,7 +563,7 @@ def device_sizes(own, model_trees, families, control: str = "") -> Sizes:
                     continue
                 # a family called without l or w: its own default (every bin kept)
                 sized = name not in families or {"l", "w"} <= set(given)
-                for sub in subs.get(name, ()):
+                for sub in blocks(name):
                     visit(sub.cards, _scope(sub, dict(values), outer, unknown), name if name in families else family,
                           depth + 1, sized)
 
@@ -661,9 +674,9 @@ def _scales_of_file(path: Path) -> frozenset:
     return _file_scales[key]
 
 
-def _scales(texts, files) -> frozenset:
-    """Every value `.option scale` takes in `texts` and `files` (1 if none)."""
-    found = _scales_in(texts).union(*(_scales_of_file(f) for f in files))
+def _scales(texts, files, more=frozenset()) -> frozenset:
+    """Every value `.option scale` takes in `texts`, `files` and `more` (1 if none)."""
+    found = _scales_in(texts).union(more, *(_scales_of_file(f) for f in files))
     return frozenset(found or {1.0})
 
 
@@ -887,7 +900,8 @@ def plan(deck: Deck, models, own) -> Plan:
     kit, other = _kit_lines(models)
     fets = [k for k in kit if k.name == TRIMMED]
     mine = [structure(own[0])] + [_structure_included(p) for p in own[1:]]   # the deck's text, its files
-    scales = _scales(["\n".join(p.lines) for p in own] + ["\n".join(other)], trees)
+    scales = _scales(["\n".join(own[0].lines), "\n".join(other)], trees,
+                     frozenset().union(*(_scales_included(p) for p in own[1:])))
     sizes = device_sizes(mine, trees, {n for f in fets for n in _structure_of(f).subs}, deck.text)
     bins: dict = {}
     for f in fets:
@@ -908,17 +922,19 @@ def plan(deck: Deck, models, own) -> Plan:
     units = {k: unit(k) for k in kit if k.name != TRIMMED}
     files = files_to_keep(units, used, options) | frozenset(fets)
     out = Plan(families, bins, files)
-    _check_defined(deck, own, out, units)
+    _check_defined(deck, own_cards, own, out, units, fets)
     return out
 
 
-def _check_defined(deck: Deck, own, plan_: Plan, units: dict) -> None:
-    """Every sky130_fd_pr__ name the deck's netlist uses is defined by its
-    own netlist, a kept family or a kept kit file (a named error, before
-    ngspice runs, if not)."""
-    used = set().union(*(p.tokens for p in own), *(b[3] for p in own for b in p.blocks))
+def _check_defined(deck: Deck, own_cards, own, plan_: Plan, units: dict, fets) -> None:
+    """Every sky130_fd_pr__ name of the deck's top level and of the blocks
+    it calls (`own_cards`) is defined by its own netlist, a kept family of
+    `fets` (the models_fet.spice files) or a kept kit file (a named error,
+    before ngspice runs, if not)."""
+    used = {t.lower() for c in own_cards for t in _TOKEN.findall(c.text)}
     local = set().union(*({b[0] for b in p.blocks} | p.models for p in own))
-    kept = set(plan_.families).union(*(u.defines for k, u in units.items() if k in plan_.files))
+    kept = {n for f in fets for n in _structure_of(f).subs if n in plan_.families}
+    kept = kept.union(*(u.defines for k, u in units.items() if k in plan_.files))
     missing = sorted(used - local - kept)
     if missing:
         raise SimulationError(deck.name, f"uses {', '.join(missing)}, which no kept model file defines "
