@@ -42,7 +42,9 @@ includes").  `trim_families` is the first stage alone.
 """
 from __future__ import annotations
 
+import ast
 import dataclasses
+import operator
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -425,8 +427,7 @@ def evaluate(text: str, scope: dict):
 
 
 def _arith(expr: str):
-    import ast
-    import operator
+    """`expr` (floats and + - * / ( ) only) evaluated; None if it is not that."""
     ops = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv,
            ast.USub: operator.neg, ast.UAdd: operator.pos}
 
@@ -555,21 +556,21 @@ def device_sizes(own, model_trees, families, control: str = "") -> Sizes:
             elif kind == "x":
                 name, given = _instance(c.text)
                 values = tuple(sorted((k, evaluate(v, scope)) for k, v in given.items()))
-                if (name, values) in seen:
+                # a family called without l or w: its own default (every bin kept)
+                sized = name not in families or {"l", "w"} <= set(given)
+                if (name, values, family, sized) in seen:
                     continue
-                seen.add((name, values))
+                seen.add((name, values, family, sized))
                 if depth >= MAX_DEPTH:
                     complete = False
                     continue
-                # a family called without l or w: its own default (every bin kept)
-                sized = name not in families or {"l", "w"} <= set(given)
                 for sub in blocks(name):
                     visit(sub.cards, _scope(sub, dict(values), outer, unknown), name if name in families else family,
                           depth + 1, sized)
 
     for st in own:
         visit(st.top, outer, None, 0)
-    return Sizes(found, frozenset(name for name, _ in seen), complete)
+    return Sizes(found, frozenset(k[0] for k in seen), complete)
 
 
 @dataclass(frozen=True)
