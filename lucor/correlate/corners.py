@@ -25,14 +25,16 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     """`points_per_arc`: off-grid points (each gives both edges); fewer is
     a fixed sample of the full set (the same seeded sequence, cut short).
     `cells` (names; default every cell) and `path_ns` (pipeline lengths;
-    default 2..10): CI's corner sample (tests/test_corners.py)."""
+    default 2..10; empty: no pipeline at this corner): CI's corner sample
+    (lucor/spec.py, tests/test_corners.py)."""
     env = make_env(read_corner(corner_name), cache)
     data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
     paths = write_cell_libraries(env, data, work / "cells")
     merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}", env.corner)
     og = run_off_grid(env, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
-    pa = run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns)
+    # no pipeline lengths: none timed at this corner (its sample holds no flip-flop)
+    pa = run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns) if path_ns else pd.DataFrame()
     return dict(env=env, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
                 table_bounds=bounds_for_misses(env, data, og, executor, cache))
 
