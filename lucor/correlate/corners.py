@@ -73,7 +73,7 @@ def summary(results: dict) -> pd.DataFrame:
         for table, g in og.groupby("table"):
             rows.append(dict(corner=name, check=f"off-grid {table}", values=len(g),
                              worst=g.err.abs().max(), median=g.err.abs().median(), outside=int((~g.ok).sum())))
-        for kind, g in r["paths"].groupby("kind"):
+        for kind, g in (r["paths"].groupby("kind") if len(r["paths"]) else ()):
             rows.append(dict(corner=name, check=f"paths {kind}", values=len(g), worst=g.err.abs().max(),
                              median=g.err.abs().median(),
                              outside=int((~g.ok & g.gated).sum()) if kind != "stage_slew" else int((~g.ok).sum())))
