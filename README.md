@@ -592,8 +592,16 @@ hold unchanged (the same searches), every other value identical. Decks (ngspice 
 recorded, s): dfxtp 1176 -> 1079, dfrtp 1809 -> 1617, the latch 752 -> 710 (pulse searches 1795 ->
 1496, recovery 410 -> 378); ngspice analysis time as recorded in those two runs, 3319 -> 1936 s
 (dfxtp 849 -> 609, dfrtp 1860 -> 983, the latch 611 -> 343 s; wall 1071 -> 684 s), but the host's
-load moved between them (the unchanged setup decks: dfrtp 178.0 -> 107.5 s for the same 330 decks),
-so the time saved is measured below with both codes side by side.
+load moved between them (the unchanged setup decks: dfrtp 178.0 -> 107.5 s for the same 330 decks).
+Side by side (both codes at once, `--jobs 3` each, fresh caches, this host under others' load; the
+after-code reached the latch while the former was still in dfrtp, so the latch's times are not
+compared): ngspice 3488 -> 3223 s (-7.6 %), CPU of every process 2311 -> 2121 s (-8.2 %), wall 2196
+-> 2093 s; dfxtp 948 -> 884 s, dfrtp 1983 -> 1760 s; the edge-refined decks 507 -> 325 s (dfxtp 79
+-> 49, dfrtp 229 -> 116, the latch's 199 -> 159), the pulse searches 805 -> 763 s (the flip-flops'
+1495 -> 1238 decks, 764 -> 704 s: the probes left out are mostly far from the root, where a pulse
+clearly stores or not and the transient is quicker -- 0.51 -> 0.57 s a deck), recovery 264 -> 245 s.
+The 331 decks fewer also save their start-up (~0.12 s of CPU each, not in the analysis time). Each
+code wrote the same Liberty in both of its runs.
 Not changed: the setup search (its golden section's path sets t_d,CQ, the hold target: a setup moved
 within its 1 ps moves t_d,CQ by as much -- C->Q falls 1 ps per ps at the minimum -- and the hold root
 by that over C->Q's slope there -- 0.16 ps per ps in dfxtp's search at 0.122 / 0.122 ns, rising
