@@ -43,9 +43,10 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
 def test_leakage_unit_off_by_1000(characterised, executor, tmp_path):
     from lucor.correlate.blockleak import LEAK_TOL, run_block_leakage
     from lucor.correlate.faults import scale_leakage_unit
-    env, _, _, _ = characterised
+    from tests.test_leakage import block_of
+    env, data, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, scale_leakage_unit)
-    df = run_block_leakage(env, [faulty], tmp_path / "w", executor)
+    df = run_block_leakage(env, [faulty], tmp_path / "w", executor, block=block_of(data))
     ratio = df.sta_w / df.spice_w
     print(f"leakage unit x1000: STA/SPICE {ratio.min():.1f}..{ratio.max():.1f} over {len(df)} states")
     assert (df.err.abs() > LEAK_TOL).all() and ratio.between(990, 1010).all()

@@ -10,8 +10,15 @@ import pytest
 @pytest.fixture(scope="module")
 def block(characterised, executor, tmp_path_factory):
     from lucor.correlate.blockleak import run_block_leakage
-    env, _, _, merged = characterised
-    return run_block_leakage(env, [merged], tmp_path_factory.mktemp("leak"), executor)
+    env, data, _, merged = characterised
+    return run_block_leakage(env, [merged], tmp_path_factory.mktemp("leak"), executor, block=block_of(data))
+
+
+def block_of(data):
+    """The leakage block over the session library's combinational cells
+    (the scope's: CI's sample or every cell, lucor/spec.py)."""
+    from lucor.designs.block import build_block
+    return build_block(cells={n for n, d in data.items() if not d.cell.is_sequential})
 
 
 def test_block_leakage_within_tolerance(block):
@@ -25,16 +32,19 @@ def test_block_leakage_within_tolerance(block):
 
 def test_stack_effect_order(characterised):
     from lucor.correlate.blockleak import stack_check
-    _, _, _, merged = characterised
+    _, data, _, merged = characterised
     checks = stack_check(merged.read_text())
-    assert {c for c, _, _ in checks} == {f"lucor_{f}_{k}" for f in ("nand2", "nor2") for k in (1, 2, 4)}
+    # the scope's drives of NAND2 and NOR2 (CI: x1; make check-all: x1/x2/x4)
+    drives = {f: sorted(k for k in (1, 2, 4) if f"lucor_{f}_{k}" in data) for f in ("nand2", "nor2")}
+    assert all(ds and ds[0] == 1 for ds in drives.values()), drives
+    assert {c for c, _, _ in checks} == {f"lucor_{f}_{k}" for f, ds in drives.items() for k in ds}
     for cell, seq, holds in checks:
         assert holds, f"{cell}: {seq}"
     # drive k = x1 at m = k: every state's leakage is k x the x1 state's
     # (measured within 0.1 %; 1 % stated)
     by = {c: dict(seq) for c, seq, _ in checks}
     for f in ("nand2", "nor2"):
-        for k in (2, 4):
+        for k in drives[f][1:]:
             for w, v in by[f"lucor_{f}_{k}"].items():
                 assert v == pytest.approx(k * by[f"lucor_{f}_1"][w], rel=0.01), (f, k, w)
 
@@ -43,14 +53,14 @@ def test_leakage_unit_fault_is_caught(characterised, executor, tmp_path):
     """The merged library with its leakage unit read 1000x too large: the
     same block check fails on every state by ~1000x, with no simulator error."""
     from lucor.correlate.blockleak import LEAK_TOL, run_block_leakage
-    env, _, _, merged = characterised
+    env, data, _, merged = characterised
     text = merged.read_text()
     unit = re.search(r'leakage_power_unit : "1(\w)W"', text)
     assert unit, "merged library has no 1xW leakage unit"
     bigger = {"p": "n", "n": "u", "u": "m"}[unit.group(1)]
     faulty = tmp_path / "faulty.lib"
     faulty.write_text(text.replace(unit.group(0), f'leakage_power_unit : "1{bigger}W"'))
-    df = run_block_leakage(env, [faulty], tmp_path / "w", executor)
+    df = run_block_leakage(env, [faulty], tmp_path / "w", executor, block=block_of(data))
     ratio = (df.sta_w / df.spice_w)
     print(f"planted unit fault: STA/SPICE {ratio.min():.1f}..{ratio.max():.1f}")
     assert (df.err.abs() > LEAK_TOL).all()

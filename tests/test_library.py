@@ -179,7 +179,7 @@ def test_input_capacitance_ranges_span_the_states(characterised):
     nand = data["lucor_nand2_1"]
     assert nand.pin_cap["A@held !B"][0] < 0.85 * nand.pin_cap["A"][0]
     assert nand.delay_load["A"][1] < 0.7 * nand.pin_cap["A"][2]
-    assert checked >= 20
+    assert checked == sum(len(d.cell.inputs) for d in data.values() if not d.cell.is_sequential) >= 15
 
 
 def test_pin_charge_against_a_real_driver(characterised, executor, tmp_path):

@@ -74,7 +74,10 @@ class Block:
         return nets
 
 
-def build_block(seed: int = SEED) -> Block:
+def build_block(seed: int = SEED, cells=None) -> Block:
+    """`cells`: the names of the combinational cells the block instantiates
+    (default every combinational cell of the table; a library of a sample
+    of them: its own)."""
     rng = random.Random(seed)
     b = Block(inputs=[f"i{k}" for k in range(N_INPUTS)] + ["clk"])
     sources = list(b.inputs[:-1])          # nets a data input may take
@@ -89,7 +92,7 @@ def build_block(seed: int = SEED) -> Block:
     # flip-flops first, so their Q nets feed the logic (D is connected last)
     flops = [add("lucor_dfxtp_1", {"D": None, "CLK": "clk", "Q": f"q{j}"}) for j in range(2)]
     sources += [f"q{j}" for j in range(2)]
-    comb = [c for c in CELLS.values() if not c.is_sequential]
+    comb = [c for c in CELLS.values() if not c.is_sequential and (cells is None or c.name in cells)]
     for copy in range(BLOCK_COPIES):
         for cell in comb:
             conns = {p: rng.choice(sources) for p in cell.inputs}
