@@ -117,7 +117,9 @@ def test_off_grid_within_tolerance(characterised, off_grid, executor):
     record("off-grid STA vs SPICE reference (all arcs)", vals.err, "5% (1 ps < 20 ps)")
     record("off-grid output level (timing_sense)", df[df.table == "output_level"].err, "10% VDD")
     bad = vals[~vals.ok]
-    assert_exactly_listed("off-grid", env.corner.name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)})
+    # the rows of the scope's arcs (CI's sample: those of its cells)
+    assert_exactly_listed("off-grid", env.corner.name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)},
+                          within={f"{a} {t}" for a, t in zip(vals.arc, vals.table)})
     tb = bounds_for_misses(env, data, df, executor)
     assert set(zip(tb.arc, tb.table)) == set(zip(bad.arc, bad.table))
     assert (tb.t_best > 1).all(), f"a table could pass (fit it):\n{tb.to_string()}"
