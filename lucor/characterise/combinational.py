@@ -146,8 +146,12 @@ def edge_pair(env: SimEnv, slew: float) -> EdgePair:
 
 def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> Deck:
     """`points`: list of (input_transition, load) in Liberty units.
-    `edges`: per point, the output edges [(t50 s, 20-80 time s), ...] to
-    resolve with breakpoints (None: the ramp rule alone)."""
+    `edges`: per point, its two output edges [(t50 s, 20-80 time s) or None,
+    ...] (input rising, input falling) to resolve with breakpoints (None: the
+    ramp rule alone, both edges).  A point with both edges given runs both
+    (tran_point.sp, key p<i>); with one given and the other None, that edge
+    alone (tran_edge.sp, key p<i>r for the input rising, p<i>f falling;
+    EDGE_FIELDS, merged by merge_edges)."""
     corner, cell = env.corner, env.cell(arc.cell)
     vdd, trip = corner.voltage, corner.trip
     out0, out1 = predicted_output(cell, arc, 0), predicted_output(cell, arc, 1)
@@ -155,22 +159,43 @@ def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> 
         raise CharacterisationError(f"{arc.label}: side state does not sensitise the pin")
     # first edge: input rises; output goes out0 -> out1
     rises1 = out1 > out0
-    blocks = []
+    lo1, hi1 = (trip.slew_low_rise, trip.slew_high_rise) if rises1 else (trip.slew_low_fall, trip.slew_high_fall)
+    lo2, hi2 = (trip.slew_low_fall, trip.slew_high_fall) if rises1 else (trip.slew_low_rise, trip.slew_high_rise)
+    th_in = (trip.input_rise * vdd, trip.input_fall * vdd)
+    th_out = ((trip.output_rise if rises1 else trip.output_fall) * vdd,
+              (trip.output_fall if rises1 else trip.output_rise) * vdd)
+    blocks, expect, labels = [], [], []
     for i, (slew, load) in enumerate(points):
         e = edge_pair(env, slew)
-        lo1, hi1 = (trip.slew_low_rise, trip.slew_high_rise) if rises1 else (trip.slew_low_fall, trip.slew_high_fall)
-        lo2, hi2 = (trip.slew_low_fall, trip.slew_high_fall) if rises1 else (trip.slew_low_rise, trip.slew_high_rise)
+        pe = list(edges[i]) if edges else [None, None]
+        if len(pe) != 2:
+            raise ValueError(f"{arc.label} point {i}: edges are (input rising, input falling), got {len(pe)}")
+        common = dict(slew=fmt(slew), load=fmt(load), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle),
+                      per=fmt(2 * e.tstop), cload=fmt(load * env.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after),
+                      t_before=fmt(e.td * 0.5),
+                      t_end=fmt(e.t_after - e.settle / 100))     # inside the run: "at=tstop" falls off its end
+        what = f"input transition {slew}, load {load}"
+        if (pe[0] is None) == (pe[1] is None):      # both edges (the first run, or both refined)
+            blocks.append(render_template(
+                "tran_point.sp", key=f"p{i}",
+                breaks1=breaks_line(e.t_after, pe[:1] if pe[0] else (), env.numerics.step_scale),
+                breaks2=breaks_line(e.t_after, pe[1:] if pe[1] else (), env.numerics.step_scale),
+                v0=0, v1=fmt(vdd), th_in1=fmt(th_in[0]), th_in2=fmt(th_in[1]),
+                th_out1=fmt(th_out[0]), th_out2=fmt(th_out[1]),
+                sl_lo1=fmt(lo1 * vdd), sl_hi1=fmt(hi1 * vdd), sl_lo2=fmt(lo2 * vdd), sl_hi2=fmt(hi2 * vdd),
+                **common))
+            expect.append((f"p{i}", len(FIELDS)))
+            labels.append((f"p{i}", what))
+            continue
+        k = 0 if pe[0] is not None else 1           # the one edge that asks for a finer step
+        lo, hi = (lo1, hi1) if k == 0 else (lo2, hi2)
+        key = f"p{i}{EDGE_SUFFIX[k]}"
         blocks.append(render_template(
-            "tran_point.sp", key=f"p{i}", slew=fmt(slew), load=fmt(load),
-            breaks1=breaks_line(e.t_after, edges[i][:1] if edges else (), env.numerics.step_scale),
-            breaks2=breaks_line(e.t_after, edges[i][1:] if edges else (), env.numerics.step_scale),
-            v0=0, v1=fmt(vdd), td=fmt(e.td), tramp=fmt(e.tramp), pw=fmt(e.settle), per=fmt(2 * e.tstop),
-            cload=fmt(load * env.c), tstep=fmt(e.tstep), tstop=fmt(e.t_after), t_before=fmt(e.td * 0.5),
-            t_end=fmt(e.t_after - e.settle / 100),     # inside the run: "at=tstop" falls off its end
-            th_in1=fmt(trip.input_rise * vdd), th_in2=fmt(trip.input_fall * vdd),
-            th_out1=fmt((trip.output_rise if rises1 else trip.output_fall) * vdd),
-            th_out2=fmt((trip.output_fall if rises1 else trip.output_rise) * vdd),
-            sl_lo1=fmt(lo1 * vdd), sl_hi1=fmt(hi1 * vdd), sl_lo2=fmt(lo2 * vdd), sl_hi2=fmt(hi2 * vdd)))
+            "tran_edge.sp", key=key, breaks=breaks_line(e.t_after, [pe[k]], env.numerics.step_scale),
+            v0=fmt(vdd) if k else 0, v1=0 if k else fmt(vdd), th_in=fmt(th_in[k]), th_out=fmt(th_out[k]),
+            sl_lo=fmt(lo * vdd), sl_hi=fmt(hi * vdd), **common))
+        expect.append((key, len(EDGE_FIELDS)))
+        labels.append((key, f"{what}, input {'falling' if k else 'rising'} alone"))
     ports = " ".join({arc.pin: "in", arc.output: "out", "VPWR": "vpwr", "VGND": "vgnd"}.get(p, f"s_{p}")
                      for p in cell.ports)
     side = "\n".join(f"V{p} s_{p} 0 {fmt(vdd * v)}" for p, v in arc.state) or "* (none)"
@@ -179,9 +204,27 @@ def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> 
         options=env.numerics.options(),
         temp=fmt(corner.temperature), subckt=env.subckt(cell), vdd=fmt(vdd),
         side_sources=side, ports=f"{ports} {cell.name}", points="\n".join(blocks))
-    return Deck(name=f"{arc.label} {tag}".strip(), text=text,
-                expect=tuple((f"p{i}", len(FIELDS)) for i in range(len(points))),
-                labels=tuple((f"p{i}", f"input transition {s}, load {c}") for i, (s, c) in enumerate(points)))
+    return Deck(name=f"{arc.label} {tag}".strip(), text=text, expect=tuple(expect), labels=tuple(labels))
+
+
+# An edge-refined point's one-edge run (tran_edge.sp): its key suffix and
+# the tran_point.sp fields its values take, per edge (input rising, falling)
+EDGE_FIELDS = echo_fields("tran_edge.sp")
+EDGE_SUFFIX = ("r", "f")
+EDGE_OF = (("y0", "y1", "d1", "s1", "q1", "e1"), ("y2", "y3", "d2", "s2", "q2", "e2"))
+
+
+def merge_edges(values: dict) -> dict:
+    """An arc run's {key: values} with each one-edge rerun (keys p<i>r,
+    p<i>f; EDGE_FIELDS) in place of that edge's fields of point p<i>; the
+    other edge's fields stay the ramp-rule run's."""
+    out = {k: list(v) for k, v in values.items() if k[-1] not in EDGE_SUFFIX}
+    for key, v in values.items():
+        if key[-1] in EDGE_SUFFIX:
+            row = out[key[:-1]]
+            for name, x in zip(EDGE_OF[EDGE_SUFFIX.index(key[-1])], v):
+                row[FIELDS.index(name)] = x
+    return out
 
 
 @dataclass
@@ -241,8 +284,10 @@ def reduce_arc(env: SimEnv, arc: Arc, points: list, result) -> ArcResult:
 
 def arc_edges(env: SimEnv, arc: Arc, points: list, result) -> dict:
     """From a run at the ramp rule: point index -> its output edges
-    [(t50, 20-80 time)] for every point whose ramp step is coarser than
-    edge_step of its fastest output edge."""
+    [(t50, 20-80 time) or None, (...) or None] (input rising, input falling)
+    for every point whose ramp step is coarser than edge_step of one of its
+    output edges; an edge the ramp step already resolves is None (it is not
+    run again: its fields stay the ramp-rule run's)."""
     trip, scale = env.corner.trip, env.numerics.step_scale
     out = {}
     for i, (slew, _) in enumerate(points):
@@ -250,8 +295,9 @@ def arc_edges(env: SimEnv, arc: Arc, points: list, result) -> dict:
         vals = dict(zip(FIELDS, result[f"p{i}"]))
         t1 = e.td + trip.input_rise * e.tramp + vals["d1"]
         t2 = e.td + (1 - trip.input_fall) * e.tramp + vals["d2"]
-        edges = [(t1, abs(vals["s1"])), (t2, abs(vals["s2"]))]
-        if e.tstep > min(edge_step(r, scale) for _, r in edges):
+        edges = [(t, abs(r)) if e.tstep > edge_step(r, scale) else None
+                 for t, r in ((t1, vals["s1"]), (t2, vals["s2"]))]
+        if any(edges):
             out[i] = edges
     return out
 
@@ -307,7 +353,7 @@ def run_arc_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None
     out = run_refined([jobs[k] for k in order], lambda a, pts, tag, edges: arc_deck(env, a, pts, tag, edges),
                       lambda a, pts, res: arc_edges(env, a, pts, res), executor, cache, stats)
     back = {k: i for i, k in enumerate(order)}
-    return [out[back[k]][0] for k in range(len(jobs))]
+    return [merge_edges(out[back[k]][0]) for k in range(len(jobs))]
 
 
 def internal_energy(env: SimEnv, points, e_rise, e_fall) -> tuple:
