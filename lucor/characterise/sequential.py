@@ -154,7 +154,7 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 
 def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
               quiet: bool = False, edges=None, clear: bool = False, clock: int = 0,
-              first_edge: bool = False) -> Deck:
+              first_edge: bool = False, second=None) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
@@ -164,7 +164,10 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
     high the master holds 1 too, .ic on its node), the points' transitions
     the clear's.  `first_edge`: each point's transient stops
     FIRST_EDGE_TAIL_STEPS steps after the first edge's window
-    (dff_clkq_edge1.sp, keys p<i>h, EDGE1_FIELDS; run_clkq_decks)."""
+    (dff_clkq_edge1.sp, keys p<i>h, EDGE1_FIELDS; run_clkq_decks).
+    `second` (not quiet, not first_edge): the indices of the points that
+    run both edges; the others run their first edge alone, as first_edge
+    (None: every point runs both)."""
     corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
@@ -183,7 +186,8 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             blocks.append(render_template("dff_quiet_point.sp", v0=v0, v1=v1,
                                           **{k: v for k, v in common.items() if k != "vdd"}))
             continue
-        if first_edge:
+        alone = first_edge or (second is not None and i not in second)
+        if alone:
             t1 = t_after + FIRST_EDGE_TAIL_STEPS * e.tstep
             late = [t50 for t50, r in (edges[i] if edges else ()) if t50 + EDGE_SPAN * abs(r) >= t_after]
             if late:
@@ -193,7 +197,7 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
             common.update(key=f"p{i}h", tstop=fmt(t1), t_margin=fmt(t1 - t_after),
                           breaks=breaks_line(t1, edges[i] if edges else (), env.numerics.step_scale))
         blocks.append(render_template(
-            "dff_clkq_edge1.sp" if first_edge else "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1,
+            "dff_clkq_edge1.sp" if alone else "dff_clkq_point.sp", load=fmt(load), v0=v0, v1=v1,
             in_dir="fall" if clear else "rise",
             th_in=fmt((trip.input_fall if clear else trip.input_rise) * vdd),
             th_out=fmt((trip.output_rise if rises else trip.output_fall) * vdd),
@@ -215,9 +219,12 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
         ports=_ports(cell, {cell.data_pin: "d", cell.clock_pin: "clk" if clear else "in", "Q": "q",
                             "VPWR": "vpwr", "VGND": "vgnd", **({pin: "in"} if clear else {})}),
         ic=ic, points="\n".join(blocks))
-    n = len(QUIET_FIELDS if quiet else EDGE1_FIELDS if first_edge else CLKQ_FIELDS)
-    suffix = "h" if first_edge else ""
-    return Deck(name=label, text=text, expect=tuple((f"p{i}{suffix}", n) for i in range(len(points))))
+    if quiet:
+        expect = tuple((f"p{i}", len(QUIET_FIELDS)) for i in range(len(points)))
+    else:
+        expect = tuple((f"p{i}h", len(EDGE1_FIELDS)) if first_edge or (second is not None and i not in second)
+                       else (f"p{i}", len(CLKQ_FIELDS)) for i in range(len(points)))
+    return Deck(name=label, text=text, expect=expect)
 
 
 @dataclass
@@ -228,26 +235,35 @@ class ClkQResult:
     rise_transition: np.ndarray
     fall_transition: np.ndarray
     clk_rise_charge: np.ndarray   # C, clock rising edge (mean of both decks)
-    clk_fall_charge: np.ndarray
+    clk_fall_charge: dict         # point index -> C, clock falling edge: the points whose second edge ran
     e_q_rise: np.ndarray = None   # J, supply energy of the clock edge that raises Q
     e_q_fall: np.ndarray = None   # J, ... that lowers Q
 
 
-def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str):
+def reduce_clkq(env: SimEnv, new: int, points: list, result, label: str, second=None):
+    """(delay, transition, first edge's input charge -q1 per point, {point
+    index: second edge's input charge q2}) of a run_clkq_decks result
+    ({p<i>: {field: value}}); Q is checked before (y0) and after (y1) the
+    first edge at every point and after the second (y2) at every point
+    whose second edge ran, which must include `second` (None: every point)."""
     vdd, t = env.corner.voltage, env.t
-    rows = {k: [] for k in CLKQ_FIELDS}
+    want_second = range(len(points)) if second is None else second
+    delay, slew, q1, q2 = [], [], [], {}
     for i, pt in enumerate(points):
-        vals = dict(zip(CLKQ_FIELDS, result[f"p{i}"]))
+        vals = result[f"p{i}"]
+        if i in want_second and "y2" not in vals:
+            raise CharacterisationError(f"{label} point {i} (slew {pt[0]}, load {pt[1]}): its second edge did not run")
         for k, want in (("y0", 1 - new), ("y1", new), ("y2", new)):
-            if off_level(vals[k] / vdd, want):
+            if k in vals and off_level(vals[k] / vdd, want):
                 raise CharacterisationError(
                     f"{label} point {i} (slew {pt[0]}, load {pt[1]}): Q at {k} is "
                     f"{vals[k] / vdd:.2f} of VDD, expected {want}")
-        for k in CLKQ_FIELDS:
-            rows[k].append(vals[k])
-    delay = np.array(rows["d1"]) / t
-    slew = np.abs(rows["s1"]) / t / env.corner.trip.slew_derate
-    return delay, slew, -np.array(rows["q1"]), np.array(rows["q2"])
+        delay.append(vals["d1"])
+        slew.append(vals["s1"])
+        q1.append(vals["q1"])
+        if "q2" in vals:
+            q2[i] = vals["q2"]
+    return (np.array(delay) / t, np.abs(slew) / t / env.corner.trip.slew_derate, -np.array(q1), q2)
 
 
 # A latch opens while its enable ramps (its local inverters and gate switch
@@ -286,20 +302,25 @@ FIRST_EDGE_TAIL_STEPS = 20
 
 
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
-                   stats=None, clear: bool = False, clock: int = 0) -> list:
+                   stats=None, clear: bool = False, clock: int = 0, second=None) -> list:
     """jobs: [(new, points, tag)].  The time-step rule of the arc decks
     (lucor.characterise.combinational.run_arc_decks): a run at the ramp
     rule, then the points whose Q edge asks for a finer step again with
     breakpoints across that edge (and, for a latch, across the enable's
-    ramp: LATCH_RAMP_SPAN).  Returns per job {key: values} (with .name of
-    its deck) with the refined points' values in place."""
+    ramp: LATCH_RAMP_SPAN).  `second`: the indices of the points whose
+    second edge runs (None: every point; the others run their first edge
+    alone in the ramp-rule run too, SECOND_EDGE_SAMPLE).  Returns per job
+    {p<i>: {field: value}} (CLKQ_FIELDS; a point whose second edge did not
+    run has only EDGE1_FIELDS) with the refined points' values in place,
+    and the decks' names."""
     trip, scale = env.corner.trip, env.numerics.step_scale
 
     def edges_of(new, pts, res):
         edges = {}
         for i, (slew, _) in enumerate(pts):
             e = edge_pair(env, slew)
-            vals = dict(zip(CLKQ_FIELDS, res[f"p{i}"]))
+            vals = (dict(zip(CLKQ_FIELDS, res[f"p{i}"])) if f"p{i}" in res
+                    else dict(zip(EDGE1_FIELDS, res[f"p{i}h"])))
             r = abs(vals["s1"])
             t_in = e.td + (1 - trip.input_fall if clear else trip.input_rise) * e.tramp
             found = [(t_in + vals["d1"], r)] if e.tstep > edge_step(r, scale) else []
@@ -312,22 +333,48 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
 
     out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
                                                                     clear=clear, clock=clock,
-                                                                    first_edge=edges is not None),
+                                                                    first_edge=edges is not None,
+                                                                    second=second),
                       edges_of, executor, cache, stats)
     return [merge_first_edge(m) for m, _ in out], [n for _, n in out]
 
 
 def merge_first_edge(values: dict) -> dict:
-    """A CLK->Q run's {key: values} with each edge-refined point's first
-    edge (keys p<i>h, EDGE1_FIELDS) in place of the ramp-rule run's; the
-    second edge's fields (y2, q2, e2) stay the ramp-rule run's."""
-    out = {k: list(v) for k, v in values.items() if not k.endswith("h")}
+    """A CLK->Q run's {key: values} as {p<i>: {field: value}}: each point's
+    both-edge run (key p<i>, CLKQ_FIELDS) with its first-edge-alone run (key
+    p<i>h, EDGE1_FIELDS: the edge-refined run's, or the ramp-rule run's of a
+    point whose second edge was not run) in place of its first edge's
+    fields; the second edge's fields (y2, q2, e2) are the ramp-rule run's."""
+    out = {k: dict(zip(CLKQ_FIELDS, v)) for k, v in values.items() if not k.endswith("h")}
     for k, v in values.items():
         if k.endswith("h"):
-            row = out[k[:-1]]
-            for name, x in zip(EDGE1_FIELDS, v):
-                row[CLKQ_FIELDS.index(name)] = x
+            out.setdefault(k[:-1], {}).update(zip(EDGE1_FIELDS, v))
     return out
+
+
+# The 7x7 CLK->Q, GATE->Q and clear-arc decks run each point's second edge
+# (the clock falling with Q held; the clear's release) only at the load
+# grid's centre load, every transition (second_edge_sample); the other
+# points run their first edge alone (dff_clkq_edge1.sp), in the ramp-rule
+# run as in the edge-refined one.  What the second edge's fields feed:
+# q2 -- the pin's charge on that edge, written only at the grid's centre
+# point (CLK's fall_capacitance, RESET_B's rise_capacitance: pin_capacitance);
+# e2 -- nothing (the clock pin's and the clear's own energy come from the
+# quiet decks, clock_power / clear_power); y2 -- the check that Q stays held
+# through the second edge, kept at every transition at the centre load (the
+# quiet decks check the same edge at the same points for the clock and the
+# clock-low clear: Q already holding D, no history of the first edge; Q's
+# load is outside the storage loop, behind the output inverter, so the
+# other loads add no state the check can see).
+def second_edge_sample(points: list, loads) -> set:
+    """Indices of `points` (transition, load) at the load grid's centre load."""
+    centre = loads[len(loads) // 2]
+    return {i for i, (_, c) in enumerate(points) if c == centre}
+
+
+def first_edge_energy(env: SimEnv, result, n: int) -> np.ndarray:
+    """Supply energy (J) of each point's first edge, of a run_clkq_decks result."""
+    return np.array([-env.corner.voltage * result[f"p{i}"]["e1"] for i in range(n)])
 
 
 def clk_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CELL, stats=None) -> ClkQResult:
@@ -335,12 +382,13 @@ def clk_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_CEL
     units); arrays are flattened row-major (transition, load)."""
     points = [(s, c) for s in env.corner.transition_grid for c in loads]
     tag = f"{len(env.corner.transition_grid)}x{len(loads)}"
-    (rise, fall), names = run_clkq_decks(env, [(1, points, tag), (0, points, tag)], executor, cache, cell, stats)
-    cr, rt, qr1, qf1 = reduce_clkq(env, 1, points, rise, names[0])
-    cf, ft, qr0, qf0 = reduce_clkq(env, 0, points, fall, names[1])
-    return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2,
-                      edge_energy(env, rise, len(points), CLKQ_FIELDS)[0],
-                      edge_energy(env, fall, len(points), CLKQ_FIELDS)[0])
+    second = second_edge_sample(points, loads)
+    (rise, fall), names = run_clkq_decks(env, [(1, points, tag), (0, points, tag)], executor, cache, cell, stats,
+                                         second=second)
+    cr, rt, qr1, qf1 = reduce_clkq(env, 1, points, rise, names[0], second)
+    cf, ft, qr0, qf0 = reduce_clkq(env, 0, points, fall, names[1], second)
+    return ClkQResult(points, cr, cf, rt, ft, (qr1 + qr0) / 2, {i: (qf1[i] + qf0[i]) / 2 for i in sorted(second)},
+                      first_edge_energy(env, rise, len(points)), first_edge_energy(env, fall, len(points)))
 
 
 def edge_energy(env: SimEnv, result, n: int, fields) -> tuple:
@@ -1283,7 +1331,7 @@ class ClearResult:
     points: tuple
     cell_fall: np.ndarray           # Liberty time units, per point
     fall_transition: np.ndarray
-    rise_charge: np.ndarray         # C, the clear pin's rising (release) edge
+    rise_charge: dict               # point index -> C, the clear pin's rising (release) edge, where it ran
     fall_charge: np.ndarray         # C, its falling (asserting) edge
     e_assert: np.ndarray = None     # J, supply energy of the asserting edge (Q falls)
 
@@ -1294,10 +1342,13 @@ def clear_to_q(env: SimEnv, loads, executor=None, cache=None, cell: Cell = DFF_C
     (the CLK->Q decks' time-step rule; the clock static at `clock`, D 1, Q
     holding 1); `points` (clear transition, load) instead of the grid."""
     tag = f"{len(env.corner.transition_grid)}x{len(loads)}" if points is None else f"{len(points)} points"
+    second = None if points else second_edge_sample([(s, c) for s in env.corner.transition_grid for c in loads], loads)
     points = points or [(s, c) for s in env.corner.transition_grid for c in loads]
-    (res,), names = run_clkq_decks(env, [(0, points, tag)], executor, cache, cell, stats, clear=True, clock=clock)
-    delay, slew, neg_q1, q2 = reduce_clkq(env, 0, points, res, names[0])
-    return ClearResult(tuple(points), delay, slew, -q2, -neg_q1, edge_energy(env, res, len(points), CLKQ_FIELDS)[0])
+    (res,), names = run_clkq_decks(env, [(0, points, tag)], executor, cache, cell, stats, clear=True, clock=clock,
+                                   second=second)
+    delay, slew, neg_q1, q2 = reduce_clkq(env, 0, points, res, names[0], second)
+    return ClearResult(tuple(points), delay, slew, {i: -v for i, v in q2.items()}, -neg_q1,
+                       first_edge_energy(env, res, len(points)))
 
 
 def clear_power(env: SimEnv, loads, clear: ClearResult, executor=None, cache=None, cell: Cell = DFF_CELL,

@@ -170,7 +170,7 @@ def _clkq(st: NetlistEnv, cell, pts, executor, cache):
     (rise, fall), names = seq.run_clkq_decks(st, [(1, list(pts), tag), (0, list(pts), tag)], executor, cache, cell)
     cr, rt, qr1, qf1 = seq.reduce_clkq(st, 1, list(pts), rise, names[0])
     cf_, ft, qr0, qf0 = seq.reduce_clkq(st, 0, list(pts), fall, names[1])
-    return seq.ClkQResult(list(pts), cr, cf_, rt, ft, (qr1 + qr0) / 2, (qf1 + qf0) / 2)
+    return seq.ClkQResult(list(pts), cr, cf_, rt, ft, (qr1 + qr0) / 2, {i: (qf1[i] + qf0[i]) / 2 for i in qf1})
 
 
 def _comb_caps(st: NetlistEnv, cell, arcs: dict, n_points: int) -> dict:
