@@ -319,7 +319,7 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
         edges = {}
         for i, (slew, _) in enumerate(pts):
             e = edge_pair(env, slew)
-            vals = (dict(zip(CLKQ_FIELDS, res[f"p{i}"])) if f"p{i}" in res
+            vals = (dict(zip(CLKQ_FIELDS, res[f"p{i}"])) if f"p{i}" in res.values
                     else dict(zip(EDGE1_FIELDS, res[f"p{i}h"])))
             r = abs(vals["s1"])
             t_in = e.td + (1 - trip.input_fall if clear else trip.input_rise) * e.tramp
