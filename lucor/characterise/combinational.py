@@ -70,6 +70,23 @@ class EdgePair:
 # "timestep too small" (measured: ss_100C_1v60, ENNAND EN->Y, input
 # transition 3.3 ns, 10 ps cap, at the ramp's end, t = 11.055 ns; the same
 # cause as EDGE_TMAX_S in sequential.py).
+# Only an edge that asks is run again: a point whose ramp step resolves one
+# of its two output edges but not the other reruns that edge alone
+# (tran_edge.sp: the same load, breakpoints, source and stop time it has in
+# tran_point.sp), and the other edge's fields stay the ramp-rule run's, as
+# for a point that asked for nothing (both edges ran again before, the
+# resolved one with breakpoints it did not ask for).  Measured at
+# tt_025C_1v80 (`python3 -m lucor.cli lib --no-lvf --corner tt_025C_1v80
+# --jobs 1 lucor_mux2_1 lucor_aoi21_1 lucor_nor2_1`, 7e738e1 and f836832 at
+# once, a fresh cache each, an 8-core host shared with other work, load
+# average 21-25): of the edge-refined points 57 of 294 (MUX2), 118 of 288
+# (AOI21) and 57 of 124 (NOR2) rerun one edge; every written value (fitted
+# tables included) within 0.073 % of the former (MUX2 S->Y cell_rise when
+# A0&!A1, 0.338452 -> 0.338699 ns: 0.37 of the refinement budget, 0.2 %),
+# internal power within 0.18 %, pin capacitances within 0.052 % (budget
+# 1 %), the load grids unchanged; the same 137 decks, ngspice analysis time
+# 826.2 -> 769.1 s (MUX2 490.9 -> 483.1, AOI21 255.9 -> 218.6, NOR2 79.3 ->
+# 67.4 s; the edge-refined decks 292.4 -> 236.0 s).
 STEP_RAMP_FRACTION = 1 / 50.13
 STEP_MIN_S, STEP_MAX_S = 0.997e-12, 9.973e-12
 EDGE_POINTS = 30

@@ -365,7 +365,20 @@ def merge_first_edge(values: dict) -> dict:
 # quiet decks check the same edge at the same points for the clock and the
 # clock-low clear: Q already holding D, no history of the first edge; Q's
 # load is outside the storage loop, behind the output inverter, so the
-# other loads add no state the check can see).
+# other loads add no state the check can see).  Measured at tt_025C_1v80
+# (`PYTHONPATH=. python3 scripts/second_edge_compare.py <7e738e1's
+# sequential.py> <out> 1 lucor_dfxtp_1 lucor_dfrtp_1 lucor_dlxtp_1` on
+# 53e033c: both versions at once on one deck pool of one worker, a fresh
+# cache each, the same load grids, an 8-core host shared with other work,
+# load average 21-25): every value the decks feed identical (the CLK->Q,
+# GATE->Q and both clear-arc tables, the clock's and the clear's first-edge
+# charges and energies, Q's and the clear's internal power, every pin
+# capacitance; CLK's fall and RESET_B's rise charge at the 7 points they
+# still run); the same 16 decks, ngspice analysis time 490.7 -> 343.1 s
+# (dfxtp 108.6 -> 80.1, dfrtp 279.3 -> 193.8, the latch 102.8 -> 69.2 s;
+# the ramp-rule runs 381.2 -> 230.0 s, the edge-refined runs, unchanged,
+# 109.5 -> 112.9 s), the unchanged decks beside them (quiet, charge) 46.5 ->
+# 43.8 s.
 def second_edge_sample(points: list, loads) -> set:
     """Indices of `points` (transition, load) at the load grid's centre load."""
     centre = loads[len(loads) // 2]
