@@ -357,8 +357,12 @@ def test_lvf_split_decks_come_back_under_the_job_s_own_keys(tmp_path, monkeypatc
     import concurrent.futures as cf
     import re
     from lucor.characterise import lvf
-    from lucor.sim.runner import Result
+    from lucor.sim.runner import Result, TOTALS
     monkeypatch.setenv("LUCOR_CACHE", str(tmp_path))
+    # The stand-in's results carry made-up analysis times: the session's totals
+    # (printed by make test) get their values back when the test ends.
+    for k, v in list(TOTALS.items()):
+        monkeypatch.setitem(TOTALS, k, v)
     env = _lvf_env(tmp_path)
     jobs = [_job("lucor_inv_1", copies=3), _job("lucor_nand2_4"), _job("lucor_dfxtp_1", edges=(1,))]
 
