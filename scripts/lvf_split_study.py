@@ -60,6 +60,8 @@ def main() -> int:
     ap.add_argument("--jobs", type=int, default=None)
     ap.add_argument("--corner", default="tt_025C_1v80")
     ap.add_argument("--arcs", nargs="+", default=list(ARCS))
+    ap.add_argument("--whole-only", action="store_true",
+                    help="only run (and cache) each job as one deck; a later run compares")
     args = ap.parse_args()
     env = make_env(read_corner(args.corner))
     names = sorted({ARCS[a][0] for a in args.arcs}, key=list(CELLS).index)
@@ -78,6 +80,9 @@ def main() -> int:
             jobs.append(job)
             labels.append(f"{name} {group}")
         rec = Recording(pool)
+        if args.whole_only:
+            lvf.run_lvf_decks(env, jobs, rec, seconds=math.inf)
+            return 0
         with cf.ThreadPoolExecutor(2) as th:       # both ways side by side on the pool
             f_whole = th.submit(lvf.run_lvf_decks, env, jobs, rec, seconds=math.inf)
             f_split = th.submit(lvf.run_lvf_decks, env, jobs, rec)

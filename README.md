@@ -71,7 +71,44 @@ every file it includes (the kit's model files too), the ngspice version and the
 stays warm). A result that is not finite is an error and never cached.
 `--jobs N` (make: `JOBS=N`; tests: `LUCOR_JOBS`) sets the worker count; SIGINT/SIGTERM
 stop the workers and their ngspice within seconds and leave no partial file; progress
-(decks done / total, cached, time left) goes to stderr.
+(decks done / total, cached, time left) goes to stderr: a line when decks finish (at most every
+15 s) and at least every 60 s while any deck is out (`lucor/sim/progress.py`, `HEARTBEAT_S`). Time
+left: where every deck still out has a predicted cost (the LVF decks, `Deck.cost`), their predicted
+ngspice seconds over the workers -- never less than the longest of them -- times what the finished
+ones took per predicted second; otherwise the rate of the decks simulated so far. Both assume the
+queued decks get the whole pool. The pool (`lucor/sim/pool.py`) hands the processes no more decks
+than it has workers and queues the rest by level: the flip-flops' setup/hold, pulse-width and
+recovery/removal searches (chains: each deck asks for the next) are urgent and start together with
+the combinational arcs, whose decks go out costliest first and fill the workers the chains leave
+idle. `lib` ends with each stage's wall, decks, ngspice analysis time and wall x workers / ngspice.
+
+*`make lib` cold at tt on 8 workers* (this 8-core host, shared: other test suites ran beside it;
+each run in a fresh `LUCOR_CACHE` under /tmp, under `scripts/pool_timeline.py`, which records every
+deck's interval on the pool, running `python3 -m lucor.cli lib --corner tt_025C_1v80 --jobs 8 --out
+... <the 20 cells>`, the command `make lib` runs; ngspice's analysis time is wall-clock, so it grows
+with the host's load):
+
+| stage | code | wall | ngspice analysis | wall x 8 / ngspice | decks | host load (1 min) at start / end |
+|---|---|---|---|---|---|---|
+| nominal | 5027475 (`--no-lvf`) | 936.3 s | 4631.0 s | 1.62 | 4065 (4062 simulated) | 6.66 / 7.58 (up to ~15 between) |
+| nominal | NOMCOMMIT | NOMWALL s | NOMSIM s | NOMRATIO | NOMDECKS | NOMLOAD |
+| variation (LVF) | 5027475 | not re-measured: 80 decks of 16 points x 50 copies, 1329-2578 s of ngspice each on this host; nothing printed for 22 min, a first time left of 106744 s, unfinished after 58 min | | | 80 | |
+| variation (LVF) | NOMCOMMIT | LVFWALL s | LVFSIM s | LVFRATIO | LVFDECKS | LVFLOAD |
+
+Where the nominal stage's wall went (the timeline): before, the workers ran ngspice processes for
+6778 s against 4631 s of analysis -- 0.51 s a deck outside the analysis, ngspice's start-up and
+model parsing (~0.15 s of CPU a deck on a quiet host: Trimmed model includes, below), inflated by
+the load -- and stood idle 721 worker-s (0.16 of the analysis time): the three sequential cells ran
+one after another after the combinational arcs, each a stage of short search decks ending in a tail
+of a few searches still walking (their stages alone: wall x 8 / ngspice 2.23, 1.85, 2.76; 116 s of
+wall with at most 4 workers busy). After: the searches start with the arcs at the urgent level,
+idle NOMIDLE worker-s (NOMIDLEF of the analysis time); the processes' NOMBUSY s against NOMSIM s of
+analysis are NOMOVER s a deck outside it (the host's load was higher than before). The ratio is
+now that start-up's: wall x 8 / the workers' busy time 1.105 before, NOMPACK after. Under 1.2 it
+would need ~60 % less start-up a deck; the legacy discrete models of the section
+(`corners/<corner>.spice`, ~55-86 ms of the ~0.2 s) are read as they are (not done). The per-cell
+Liberty files of the two nominal runs (`--no-lvf`; after: the run's own results, written again
+warm) are byte-identical, from the same 4065 decks.
 
 ## Layout
 
@@ -1209,10 +1246,32 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   Carlo sample runs in CI: INV x1 on 16 points x 25 copies costs 88.6 s of ngspice at ss and
   54.6 s at ff on a fresh cache (measured; the nominal INV x1 beside it 54.0 / 43.7 s), over the
   60 s allowed; the full sets are `make lvf`'s.
+- **Deck sizing** (`lvf.job_parts`, `run_lvf_decks`): a job (an arc's 16 points x 50 copies) as one
+  deck was 1329-2578 s of ngspice on this host (80 such decks at tt: the table in the set-up part). A
+  job is now split: a point predicted over `LVF_DECK_SECONDS` (60 s) runs each edge as a deck of its
+  own, the others are dealt out in turn into the fewest decks predicted within it -- the same netlist,
+  seed and copies, so the same draws. *The values do not move* (`scripts/lvf_split_study.py`: each job
+  as one deck and as its parts, refined reruns included, every echoed y0, y1, d and s compared):
+  EQUIV. *Cost model*: `deck_cost` = devices x copies x the step rule's time points / 1000
+  (`time_points`: the transient at its quiet step, plus the input ramp's and the output window's
+  breakpoints) x `LVF_SECONDS_PER_UNIT` = 0.03 s (the last full set of tables' recorded 14476 s over
+  its units). Points differ: NAND2 x4 A->Y's 16 points as decks of their own (recorded under a load
+  of ~20) took 118-431 s, x3.6 apart per point and x2.0 per unit of the time points. CPU seconds of
+  single decks run alone by `ngspice -b` with Lucor's `.spiceinit` (the host at a load of 22-33, so
+  ngspice's recorded analysis time, wall-clock, ran x5.1-5.4 the CPU): BUF x1 part 1/3 57.0 s for
+  55.0 s predicted, NAND2 x2 A->Y part 1/5 83.1 / 59.5 s, MUX2 A1->Y at (1.5 ns, 1.23 fF), both
+  edges, 137.5 / 59.4 s, lucor_dfrtp_1 CLK->Q, Q rising at (1.5 ns clock, 1.22 fF), 268.1 / 84.0 s:
+  where the copies' edges spread over a wide window (a slow ramp into a light load) the model is low
+  by up to x3.2. The flip-flops' are single (point, edge) decks already: a smaller one needs fewer
+  copies per deck, i.e. another draw for every point of the arc (each copy is carried across the
+  points), not done -- so the longest decks stay at ~4.5 min of one core. The costliest go out first; the
+  refined reruns (a part's points whose copies left their window) run after the first runs, each no
+  costlier than its part. LVFRUN
 - **Cost** (tt, all decks as recorded; this host shared with other work): the variation of every
   timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
-  devices written out: ~13 min per deck). A warm `make lib` simulates nothing (92 decks cached, 5 s).
+  devices written out: ~13 min per arc, now in 17 decks: Deck sizing). A warm `make lib` simulates
+  nothing (WARM).
   The two groups added since (the latch's GATE->Q, the clear with the clock high): 2159 s and 844 s
   more as recorded (on a host shared 4x over, where recorded analysis times run high).
 - **The sequential cells' edge groups** (`lvf.flipflop_jobs`): CLK->Q of both flip-flops, the
