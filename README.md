@@ -1376,7 +1376,13 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   own, the others are dealt out in turn into the fewest decks predicted within it -- the same netlist,
   seed and copies, so the same draws. *The values do not move* (`scripts/lvf_split_study.py`: each job
   as one deck and as its parts, refined reruns included, every echoed y0, y1, d and s compared):
-  EQUIV. *Cost model*: `deck_cost` = devices x copies x the step rule's time points / 1000
+  INV x1 A->Y (1 deck against 2), NAND2 x4 A->Y when B (against 17), MUX2 S->Y when A0&!A1
+  (against 16) and lucor_dfxtp_1 CLK->Q when D (against 15): 22400 of 22400 values equal to the
+  last digit ngspice printed (`LUCOR_CACHE=<fresh> taskset -c 2-7 python3
+  scripts/lvf_split_study.py --jobs 6` on b8af644, this 8-core host, a CI run pinned to the other
+  two cores, load average 13-14). Its 60 decks gave 0.0402 s of ngspice per unit (median;
+  0.0117..0.0711), the whole-job decks 577-738 s, the longest part 127.8 s (dfxtp CLK->Q part 15/15,
+  predicted 70 s). *Cost model*: `deck_cost` = devices x copies x the step rule's time points / 1000
   (`time_points`: the transient at its quiet step, plus the input ramp's and the output window's
   breakpoints) x `LVF_SECONDS_PER_UNIT` = 0.03 s (the last full set of tables' recorded 14476 s over
   its units). Points differ: NAND2 x4 A->Y's 16 points as decks of their own (recorded under a load
