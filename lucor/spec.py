@@ -86,23 +86,22 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # (tests/test_ladder.py), so the real-logic netlists of the sample's library
 # are those of the whole one.  ss and ff: INV x1, BUF x1, NAND2 and NOR2 (ABC
 # needs an inverter, a buffer and two more classes; the NAND2/NOR2 misses at
-# these corners are in the sample); at ss also the flip-flop, for the
-# pipelines (the capture endpoint needs its setup tables) and dfflibmap --
-# the slow corner, where the paths are longest.  The flip-flop at ff and the
-# pipelines there are make check-all's (a corner's flip-flop is ~1000 s of
-# ngspice, the largest part of its sample); the sequential cells' constraints
-# at ff (the latch's setup, hold and pulse width, the reset flip-flop's
-# recovery and removal, each at the constraint grid's centre) stay in CI.
+# these corners are in the sample).  A corner's flip-flop and the pipelines
+# it ends are make check-all's: at ss it was ~2/3 of the corner's ngspice
+# time in CI (1400 of 2167 s as recorded on 2 cores).  The sequential cells'
+# constraints at ss and ff (the latch's setup, hold and pulse width, the reset
+# flip-flop's recovery and removal, each at the constraint grid's centre)
+# stay in CI; whole paths run at tt.
 CI = Scope(
     name="ci",
     tt_cells=("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_aoi21_1",
               "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
               "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1"),
     ladder={"inv": (1, 4)},
-    corner_cells={SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1"),
+    corner_cells={SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1"),
                   FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")},
     tt_pipelines=(2, 5, 10),
-    corner_pipelines={SS: (2, 10), FF: ()},
+    corner_pipelines={SS: (), FF: ()},
     reset_pipelines=(2, 3),
     latch_pipelines=(7,),
     realpaths=CI_REALPATHS,

@@ -21,7 +21,8 @@ def corner(request, executor, tmp_path_factory):
                                      path_ns=scope().corner_pipelines[request.param])
 
 
-# the corners whose pipelines the scope times (CI: ss; make check-all: ss and ff)
+# the corners whose pipelines the scope times (CI: none, its paths run at tt;
+# make check-all: ss and ff)
 PATH_CORNERS = scope().path_corners()
 
 
@@ -49,36 +50,35 @@ def test_corner_library_reads_clean_and_maps(corner, tmp_path):
         assert types and all(t.startswith("lucor_") for t in types), (name, design, types)
 
 
-def test_corner_without_pipelines_timed_none(corner):
-    """A corner whose pipelines the scope does not time ran none (and its
-    sample holds no flip-flop); the others' are timed below."""
-    name, r = corner
-    if name in PATH_CORNERS:
-        assert len(r["paths"]) and any(d.cell.ff for d in r["data"].values())
-    else:
-        assert r["paths"].empty and not scope().corner_pipelines[name]
-
-
-@pytest.mark.parametrize("corner", PATH_CORNERS, indirect=True)
 def test_corner_paths_arrive_within_10_percent(corner):
+    """The pipelines the scope times at this corner arrive within 10 % of
+    their SPICE decks; a corner whose pipelines the scope leaves to make
+    check-all ran none (and its sample holds no flip-flop)."""
     from lucor.correlate.paths import PATH_TOL
     name, r = corner
     p = r["paths"]
-    arr = p[p.kind == "path_arrival"]
     ns = scope().corner_pipelines[name]
+    if name not in PATH_CORNERS:
+        assert p.empty and not ns and not any(d.cell.ff for d in r["data"].values()), name
+        return
+    arr = p[p.kind == "path_arrival"]
     assert sorted(set(arr.n)) == list(ns) and len(arr) == 2 * len(ns)
     record(f"{name} path arrival (N={ns})", arr.err, "10%")
     assert arr.err.abs().max() <= PATH_TOL, arr.to_string()
 
 
-@pytest.mark.parametrize("corner", PATH_CORNERS, indirect=True)
 def test_corner_stages_within_bound_or_listed(corner):
     """Stage delays (5 %, 10 % with the waveform reason) and transitions
-    (5 %) at the corner: their misses are rows of the list, strictly."""
+    (5 %) at the corner: their misses are rows of the list, strictly (a
+    corner without timed pipelines: none checked, its rows are make
+    check-all's)."""
     from lucor.correlate.corners import stage_split
     from tests.test_paths import STAGE_SLEW_ITEM
     name, r = corner
     p = r["paths"]
+    if name not in PATH_CORNERS:
+        assert p.empty, name
+        return
     failing = set()
     for kind, item, label in (("stage_delay", "pipeline stage delays (N=2..10, both edges)", "stage delay"),
                               ("stage_slew", STAGE_SLEW_ITEM, "stage transition")):

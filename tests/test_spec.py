@@ -21,11 +21,11 @@ def test_the_ci_sample_is_the_specifications():
                            "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1")
     assert ci.ladder == {"inv": (1, 4)}
     assert ci.corner_cells == {
-        spec.SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_dfxtp_1"),
+        spec.SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1"),
         spec.FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")}
     assert (ci.tt_pipelines, ci.corner_pipelines, ci.reset_pipelines, ci.latch_pipelines) == (
-        (2, 5, 10), {spec.SS: (2, 10), spec.FF: ()}, (2, 3), (7,))
-    assert ci.path_corners() == (spec.SS,)
+        (2, 5, 10), {spec.SS: (), spec.FF: ()}, (2, 3), (7,))
+    assert ci.path_corners() == ()
     assert ci.playback == ("pipe2", "pipe6", "counter4")
     assert ci.ongrid_tt == ((0, 4, 6), (0, 6)) and ci.ongrid_corners == ((4, 6), (0, 3))
     assert len(ci.realpaths) == 50 and {p for p in ci.realpaths if "hold" in p} == {

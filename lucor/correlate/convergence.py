@@ -15,6 +15,7 @@ studied is exactly what runs.
 """
 from __future__ import annotations
 
+import concurrent.futures as cf
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -26,7 +27,6 @@ from ..characterise import sequential as seq
 from ..characterise.combinational import hidden_deck, reduce_arc, reduce_hidden, run_arc_decks
 from ..characterise.common import combinational_arcs
 from ..characterise.leakage import reduce_states, states_deck
-from ..sim import runner
 from ..sim.numerics import MOVE_LEVEL, MOVE_POWER, MOVE_TIMING, MOVE_TIMING_ABS_S, REFINEMENTS
 from ..sim.runner import run_decks
 
@@ -396,25 +396,64 @@ def movement(base: float, new: float, kind: str) -> tuple:
     return (d / a if a else np.inf), MOVE_POWER
 
 
-def study(env, families=FAMILIES, refinements=REFINEMENTS, executor=None, cache=None) -> pd.DataFrame:
-    """One row per (family, refinement, quantity)."""
+class _Costed(cf.Executor):
+    """An executor view that keeps the futures it hands out, so that one
+    family call's ngspice analysis time (cached or not: the decks' cost as
+    recorded) is the sum over its own results, whatever runs beside it."""
+
+    def __init__(self, executor: cf.Executor):
+        self._ex, self._futures = executor, []
+        self._max_workers = getattr(executor, "_max_workers", 1)
+
+    def submit(self, fn, /, *args, **kwargs):
+        fut = self._ex.submit(fn, *args, **kwargs)
+        self._futures.append(fut)
+        return fut
+
+    def sim_time(self) -> float:
+        return sum(f.result().sim_time for f in self._futures
+                   if f.done() and not f.cancelled() and f.exception() is None
+                   and hasattr(f.result(), "sim_time"))
+
+    def shutdown(self, wait: bool = True, *, cancel_futures: bool = False) -> None:
+        pass
+
+
+def _family_rows(env, fam, refinements, executor, cache) -> list:
+    """One family: its base run, then each refinement on its own, in turn."""
+    ex = _Costed(executor)
+    base = fam.run(env, ex, cache)
+    t_base = ex.sim_time()
     rows = []
-    for fam in families:
-        base_setup = env
-        t0 = runner.TOTALS["sim_time_all"]
-        base = fam.run(base_setup, executor, cache)
-        t_base = runner.TOTALS["sim_time_all"] - t0
-        for ref in refinements:
-            nums = getattr(env, fam.slot).refined(ref)
-            t0 = runner.TOTALS["sim_time_all"]
-            got = fam.run(replace(env, **{fam.slot: nums}), executor, cache)
-            t_ref = runner.TOTALS["sim_time_all"] - t0
-            for q, (v, kind) in base.items():
-                mv, allowed = movement(v, got[q][0], kind)
-                rows.append(dict(family=fam.name, slot=fam.slot, settings=getattr(env, fam.slot).options(),
-                                 refinement=ref, quantity=q, kind=kind, base=v, refined=got[q][0],
-                                 move=mv, allowed=allowed, ok=mv <= allowed, cost_base_s=t_base,
-                                 cost_refined_s=t_ref))
+    for ref in refinements:
+        nums = getattr(env, fam.slot).refined(ref)
+        ex = _Costed(executor)
+        got = fam.run(replace(env, **{fam.slot: nums}), ex, cache)
+        t_ref = ex.sim_time()
+        for q, (v, kind) in base.items():
+            mv, allowed = movement(v, got[q][0], kind)
+            rows.append(dict(family=fam.name, slot=fam.slot, settings=getattr(env, fam.slot).options(),
+                             refinement=ref, quantity=q, kind=kind, base=v, refined=got[q][0],
+                             move=mv, allowed=allowed, ok=mv <= allowed, cost_base_s=t_base,
+                             cost_refined_s=t_ref))
+    return rows
+
+
+def study(env, families=FAMILIES, refinements=REFINEMENTS, executor=None, cache=None) -> pd.DataFrame:
+    """One row per (family, refinement, quantity).  The families run side by
+    side on one pool (each its base and refinements in turn), so the pool is
+    never left with one family's few decks; rows in the families' order."""
+    from ..sim.pool import DeckPool
+    own = executor is None
+    if own:
+        executor = DeckPool()
+    try:
+        with cf.ThreadPoolExecutor(max(1, len(families))) as th:
+            parts = [th.submit(_family_rows, env, fam, refinements, executor, cache) for fam in families]
+            rows = [row for part in parts for row in part.result()]
+    finally:
+        if own:
+            executor.shutdown(wait=True, cancel_futures=True)
     return pd.DataFrame(rows)
 
 

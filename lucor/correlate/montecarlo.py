@@ -194,13 +194,16 @@ def smallest_drives() -> list:
 def run_montecarlo(env: SimEnv, data_ff, executor=None, cache=None, n: int = N_SAMPLES,
                    base: int = BASE_SEED, leakage_cells=None) -> dict:
     ss = seeds(n, base)
-    nominal_fo4, fo4 = run_fo4(env, ss, executor, cache)
-    nominal_ff, ff, point = run_setup_samples(env, data_ff, ss, executor, cache)
-    nom_ps = nominal_ff.t_setup * env.t / 1e-12
-    margin = capture_margin_ps(nom_ps, ff.t_setup_ps)
-    x = nominal_ff.t_setup + margin * 1e-12 / env.t
-    cap = captured_at(env, data_ff, ss, x, point, executor, cache)
-    leak = run_leakage(env, ss, executor, cache, leakage_cells)
+    with cf.ThreadPoolExecutor(3) as th:     # the three independent samples on the pool at once
+        f_fo4 = th.submit(run_fo4, env, ss, executor, cache)
+        f_leak = th.submit(run_leakage, env, ss, executor, cache, leakage_cells)
+        nominal_ff, ff, point = run_setup_samples(env, data_ff, ss, executor, cache)
+        nom_ps = nominal_ff.t_setup * env.t / 1e-12
+        margin = capture_margin_ps(nom_ps, ff.t_setup_ps)
+        x = nominal_ff.t_setup + margin * 1e-12 / env.t
+        cap = captured_at(env, data_ff, ss, x, point, executor, cache)
+        nominal_fo4, fo4 = f_fo4.result()
+        leak = f_leak.result()
     return dict(seeds=ss, fo4_nominal=nominal_fo4, fo4=fo4, ff_nominal=nominal_ff, ff=ff, point=point,
                 margin_ps=margin, captured=cap, leakage=leak, leakage_spread=leakage_spread(leak))
 

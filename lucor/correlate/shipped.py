@@ -130,15 +130,24 @@ def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None,
                 meta.append((ours, src, rel, "arc", arc, pts))
     setups = {"ours": env, "kit netlist": kit_setup}
     results = {}         # index into meta -> (values, deck name)
+    groups = []          # (function, its arguments, meta indices); all on the pool at once
     for src, st in setups.items():       # the time-step rule of characterisation, both netlists
         arcs = [i for i, m in enumerate(meta) if m[1] == src and m[3] == "arc"]
-        jobs = [(meta[i][4], meta[i][5], f"shipped points ({src})") for i in arcs]
-        for i, res in zip(arcs, run_arc_decks(st, jobs, executor, cache)):
-            results[i] = (res, meta[i][0])
+        if arcs:
+            jobs = [(meta[i][4], meta[i][5], f"shipped points ({src})") for i in arcs]
+            groups.append((run_arc_decks, (st, jobs, executor, cache), arcs))
         for i in (i for i, m in enumerate(meta) if m[1] == src and m[3] == "clkq"):
-            (res,), (name,) = seq.run_clkq_decks(st, [(meta[i][4], meta[i][5], f"shipped points ({src})")],
-                                                 executor, cache, CELLS[meta[i][0]])
-            results[i] = (res, name)
+            groups.append((seq.run_clkq_decks, (st, [(meta[i][4], meta[i][5], f"shipped points ({src})")],
+                                                executor, cache, CELLS[meta[i][0]]), [i]))
+    with cf.ThreadPoolExecutor(max(1, len(groups))) as th:
+        futs = [(th.submit(fn, *args), fn, idx) for fn, args, idx in groups]
+        for fut, fn, idx in futs:
+            if fn is run_arc_decks:
+                for i, res in zip(idx, fut.result()):
+                    results[i] = (res, meta[i][0])
+            else:
+                (res,), (name,) = fut.result()
+                results[idx[0]] = (res, name)
     vals = {}
     for i, (ours, src, rel, kind, what, pts) in enumerate(meta):
         st, (res, name) = setups[src], results[i]
@@ -247,10 +256,11 @@ def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, c
 def run_shipped(env: SimEnv, data: dict, executor=None, cache=None, constraints: bool = True) -> tuple:
     shipped = shipped_cells(env.corner)
     kit_setup = KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
-    timing = compare_timing(env, kit_setup, shipped, executor, cache)
-    static = compare_static(env, kit_setup, data, shipped, executor, cache)
-    cons = compare_constraints(env, data, shipped, executor, cache) if constraints else None
-    return timing, static, cons
+    with cf.ThreadPoolExecutor(3) as th:     # the three comparisons' decks on the pool at once
+        f_timing = th.submit(compare_timing, env, kit_setup, shipped, executor, cache)
+        f_static = th.submit(compare_static, env, kit_setup, data, shipped, executor, cache)
+        f_cons = th.submit(compare_constraints, env, data, shipped, executor, cache) if constraints else None
+        return f_timing.result(), f_static.result(), (f_cons.result() if f_cons else None)
 
 
 def medians(timing: pd.DataFrame) -> pd.Series:

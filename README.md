@@ -127,10 +127,10 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
 | Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
 | drive ladder (test_ladder) | INV x1/x4 | INV, BUF, NAND2, NOR2 x1/x2/x4 |
-| off-grid, 10 seeded points per arc and edge (test_library, test_corners) | every arc of the sample's cells at tt, ss and ff (ss: INV x1, BUF x1, NAND2, NOR2, DFF; ff: the same without the DFF) | every arc of every cell at tt, ss and ff |
+| off-grid, 10 seeded points per arc and edge (test_library, test_corners) | every arc of the sample's cells at tt, ss and ff (ss and ff: INV x1, BUF x1, NAND2 x1, NOR2 x1) | every arc of every cell at tt, ss and ff |
 | on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
 | constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; at ss and ff the latch's setup, hold and pulse width and the reset flip-flop's recovery and removal at the constraint grid's centre | the same |
-| pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt; N = 2, 10 at ss (the flip-flop at ff, ~1000 s of ngspice, and the ff pipelines are check-all's) | N = 2..10 at tt, ss, ff |
+| pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt (a corner's flip-flop -- at ss 1400 of the corner's 2167 s of ngspice in CI -- and the ss and ff pipelines are check-all's) | N = 2..10 at tt, ss, ff |
 | reset pipelines (test_dfrtp_paths) | N = 2, 3 | N = 2..10 |
 | latch pipelines (test_latch_paths) | lpipe7_7 | lpipe7_7..10_10 |
 | real-logic paths (test_realpaths) | 50 paths: every hold, the worst setup and port setup of each design | every chosen path |
