@@ -85,7 +85,7 @@ extract: deps
 extracted: deps
 	$(PY) -m lucor.cli extracted $(JOBSARG) --out build/extract --report reports/extracted.md
 
-# The LVF proof (issue 20): OpenSTA's statistical arrival (normal and skew_normal) over a library with LVF
+# The LVF proof: OpenSTA's statistical arrival (normal and skew_normal) over a library with LVF
 # against a Monte Carlo of the pipeline paths and rings (200 samples; reports/lvf.md).  LVF_LIB: the library
 # checked (default the merged one; it must carry ocv_sigma_* / ocv_std_dev_* tables).
 LVF_LIB ?= $(MERGED)

@@ -1,4 +1,4 @@
-"""`lucor check` and the off-grid check's first step (issue 16): every value
+"""`lucor check` and the off-grid check's first step: every value
 of a library against the characterised value at its own grid point, so a
 hand-edited library fails with a named error.  Uses the session's
 characterisation (no deck of its own; the CLI run is served from the cache)."""

@@ -1,4 +1,4 @@
-"""The slow and fast corners (issue 10): the same flow with the corner as its
+"""The slow and fast corners: the same flow with the corner as its
 only parameter.  Each corner's merged library reads clean in OpenSTA, maps in
 Yosys (logic and the flip-flop), its off-grid values match SPICE and its
 pipeline paths arrive within 10% of their SPICE decks."""

@@ -1,4 +1,4 @@
-"""The drive ladder, the tie cells and the library attributes (issue 22):
+"""The drive ladder, the tie cells and the library attributes:
 delay falls and input capacitance rises with drive by the drive rule, Yosys's
 hilomap maps constants onto the tie cells, every output's tables stay within
 its max_transition up to its max_capacitance, the footprint is shared by a

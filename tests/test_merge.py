@@ -1,4 +1,4 @@
-"""The merge checks what it merges (issue 16); `lib` writes where its corner
+"""The merge checks what it merges; `lib` writes where its corner
 says.  Pure: synthetic per-cell files from tests/cases/merge/, no ngspice.
 
 Each probe: a bad input is rejected with a LibertyError naming the file and

@@ -1,4 +1,4 @@
-"""Paths through real logic (issue 19): designs of our own synthesised by
+"""Paths through real logic: designs of our own synthesised by
 Yosys onto the session's merged library, timed in OpenSTA, exported with
 write_path_spice and run in ngspice with each stage at the side-input state
 of the arc OpenSTA timed.  The scope's paths (SUBSET, lucor/spec.py); `make

@@ -1,4 +1,4 @@
-"""No silent wrong result (issue 16): content-addressed model includes,
+"""No silent wrong result: content-addressed model includes,
 non-finite measurements, a clean stop on SIGINT/SIGTERM, errors that name
 their cause, statistics, progress."""
 from __future__ import annotations

@@ -59,7 +59,7 @@ class Cell:
     # {"iq": "IQ", "iqn": "IQN", "data_in": "D", "enable": "GATE"}: a level-sensitive latch
     latch: dict = field(default=None, hash=False)
     # a utility cell synthesis must not pick (Liberty dont_use): the ring's
-    # enable NAND, which otherwise takes every NAND2 ABC maps (issue 19)
+    # enable NAND, which otherwise takes every NAND2 ABC maps
     dont_use: bool = False
 
     @property

@@ -79,7 +79,7 @@ NEAR_CLOSING = 2
 NEAR_SLOPE_RANGE = 4.0
 GOLDEN = (1 + math.sqrt(5)) / 2
 # Largest internal time step of the setup/hold decks (times
-# env.edge.step_scale).  Since issue 17 the step across every edge is set
+# env.edge.step_scale).  The step across every edge is set
 # by ngspice's truncation-error control, tightened with trtol 0.05 (EDGE in
 # lucor/sim/numerics.py), and this cap only bounds the quiet stretches, where
 # nothing moves (a 14 ns tt deck: ~700 points instead of ~2800 at a 4.987 ps
@@ -88,7 +88,7 @@ GOLDEN = (1 + math.sqrt(5)) / 2
 # corners made ngspice land a few ulps short of a corner and abort with
 # "timestep too small" (measured at ss_100C_1v60 with the former 10 ps cap);
 # 499969 fs is prime, so no PWL corner of these decks is on its lattice.
-# Measured (issue 17; 18 searches at tt_025C_1v80 -- both data edges x
+# Measured (18 searches at tt_025C_1v80 -- both data edges x
 # clock/data 0.01, 0.122, 1.5 ns -- and 10 at ss_100C_1v60 -- both edges x
 # (0.01,0.01) (0.224,0.224) (5,5) (0.01,5) (5,0.01) ns --, Q load 14.94 fF):
 #   ngspice time of the searches: tt 615 -> 145 s (x4.2), ss 865 -> 93 s

@@ -149,7 +149,7 @@ def fam_montecarlo(env, ex, cache):
     return out
 
 
-# The new deck kinds of the flip-flops (issue 22): pulse-width, release
+# The new deck kinds of the flip-flops: pulse-width, release
 # (recovery/removal) and clear-arc decks, and their independent reference
 # decks.  Points: the constraint grid's centre (0.122 ns) and, for the
 # clear arc, the grid's corners; offsets and widths where the searches' roots
@@ -367,7 +367,7 @@ FAMILIES = (
     Family("ring (5 stages)", "check", fam_ring),
     Family("block leakage operating points", "check", fam_block),
     Family("dynamic power", "check", fam_dynpower, ci=False),
-    # the flip-flops' new deck kinds (issue 22); the clear-arc families cost
+    # the flip-flops' new deck kinds; the clear-arc families cost
     # ~100-130 s of ngspice each for the seven refinements: not in CI
     Family("pulse-width decks", "edge", fam_pulse),
     Family("release (recovery/removal) decks", "edge", fam_release),

@@ -82,7 +82,7 @@ def summary(results: dict) -> pd.DataFrame:
 
 def passes(df: pd.DataFrame) -> bool:
     """The pass marks over a summary(): off-grid and path arrival at every
-    corner; stage delays at tt only (issue 4; reported elsewhere)."""
+    corner; stage delays at tt only (reported elsewhere)."""
     marked = df.check.str.startswith("off-grid") | (df.check == "paths path_arrival") | (
         (df.check == "paths stage_delay") & df.corner.str.startswith("tt"))
     return bool((df.outside[marked] == 0).all())
@@ -116,7 +116,7 @@ def write_report(results: dict, path: Path):
              "gives operating conditions, trip points, units and grids; the combined model library's section of "
              "the same name gives the models. One merged library per corner (build/<corner>/).", "", *heads, "",
              "Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference "
-             "family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); "
+             "family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt; "
              "at the other corners they are counted against that bound, with their split below. "
              "Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their "
              "misses are rows of tests/unmet.toml, the list of figures not yet met.", "",

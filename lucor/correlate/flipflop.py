@@ -17,7 +17,7 @@ not larger than its resolution,
 DQ_NOISE_PS is the measured repeatability of one delay: C->Q with data
 leaving 0.3..3 ns after the edge (clock and data 0.122 ns, rising data),
 where no physical effect remains, spreads 0.02 ps (time-step placement).
-With the setup/hold decks' trtol 0.05 and 500 ps cap (issue 17) the same
+With the setup/hold decks' trtol 0.05 and 500 ps cap the same
 19 offsets (0.3..3 ns, 14.94 fF) spread 0.005 ps, so 0.02 ps stays a bound.
 """
 from __future__ import annotations

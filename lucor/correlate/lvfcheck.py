@@ -1,4 +1,4 @@
-"""The LVF proof on whole paths and rings (issue 20): OpenSTA's statistical
+"""The LVF proof on whole paths and rings: OpenSTA's statistical
 arrival (lucor/sta/pocv.py, `normal` and `skew_normal` mode, a library
 carrying LVF) against the Monte Carlo truth of the same path or ring in
 ngspice (lucor/correlate/mcpaths.py).
@@ -6,7 +6,7 @@ ngspice (lucor/correlate/mcpaths.py).
 Per pipeline path (N = 2..10, both edges at the capturing D) and ring
 (5/11/21 stages, the period): error of the mean, of sigma and of the
 3-sigma arrival (mean + 3 sigma), each beside the Monte Carlo's own 95 %
-interval.  Pass marks (issue 20): mean within MEAN_TOL of the Monte Carlo
+interval.  Pass marks: mean within MEAN_TOL of the Monte Carlo
 mean; sigma within SIGMA_TOL of the Monte Carlo sigma *or* inside the Monte
 Carlo's 95 % interval of sigma (percentile bootstrap), whichever is wider.
 """

@@ -162,7 +162,7 @@ def write_report(path: Path, env, truth: dict, cmp: pd.DataFrame | None, provena
                   "runner works; none is a result. The Monte Carlo truth is real. `make lvf-check LVF_LIB=<a library "
                   "with characterised LVF>` gives the proof.", ""]
     lines += [f"Library: {', '.join(f'`{Path(x).name}`' for x in libs)} -- `{provenance}`", "",
-              f"Pass marks (issue 20): mean within {100 * MEAN_TOL:.0f} % of the Monte Carlo mean; sigma within "
+              f"Pass marks: mean within {100 * MEAN_TOL:.0f} % of the Monte Carlo mean; sigma within "
               f"{100 * SIGMA_TOL:.0f} % of the Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is "
               "wider. Errors are (STA - MC) / MC.", "",
               f"![Monte Carlo histograms and QQ plot]({png.name})", ""]

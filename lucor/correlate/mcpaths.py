@@ -1,4 +1,4 @@
-"""Monte Carlo truth of whole paths and rings (issue 20, the SPICE side of
+"""Monte Carlo truth of whole paths and rings (the SPICE side of
 the LVF proof): ngspice with the kit's mismatch models, one deck per sample.
 
 * Pipelines DFF -> N FO-2 INV -> DFF (N = 2..10, both edges at the
@@ -37,7 +37,7 @@ from . import paths as pathcheck
 from . import ring as ringcheck
 from .montecarlo import sample_setup
 
-# Sample count.  Issue 20 asks for >= 200.  The sigma's own 95 % interval
+# Sample count.  The LVF proof asks for >= 200.  The sigma's own 95 % interval
 # at n samples is about +-1.96 / sqrt(2 (n - 1)) of sigma for a normal
 # population: +-19.7 % at 50, +-13.9 % at 100, +-9.8 % at 200, +-6.9 % at
 # 400 (chi-square).  Measured on the 21 path and ring populations

@@ -1,4 +1,4 @@
-"""Pin capacitance against a real driver (issue 19).
+"""Pin capacitance against a real driver.
 
 What load does an input pin put on its driver, state by state?  Each case
 (a receiver's input pin with its side inputs held in one state: its output

@@ -1,4 +1,4 @@
-"""Verilog/SDF playback against ngspice (issue 22).
+"""Verilog/SDF playback against ngspice.
 
 A design (the pipelines of lucor/designs/design.py, the real-logic designs
 of lucor/designs/realdesign.py) is simulated twice with one stimulus
@@ -48,7 +48,7 @@ from ..verilog.sdf import defparam_lines, for_icarus
 ROOT = Path(__file__).resolve().parents[2]
 STIMULI = ROOT / "tests" / "cases" / "playback"
 TB_TEMPLATE = Path(__file__).resolve().parents[1] / "verilog" / "templates" / "playback_tb.v"
-REL_TOL = 0.10               # per transition, from its launching event (issue 22's mark)
+REL_TOL = 0.10               # per transition, from its launching event (the playback check's mark)
 # Floor: under FLOOR_PS of absolute error a transition passes whatever its
 # relative error: the paths' floor (lucor/correlate/paths.py), over the two
 # simulations' own resolution, measured: ngspice's crossing times move by at

@@ -1,4 +1,4 @@
-"""Paths through real logic (issue 19): designs of our own
+"""Paths through real logic: designs of our own
 (tests/cases/realpaths/*.v) synthesised by Yosys onto the merged library,
 timed in OpenSTA with a set clock, the chosen paths exported with
 write_path_spice and simulated in ngspice with the check settings.
@@ -53,7 +53,7 @@ from .paths import (ABS_FLOOR_PS, PATH_STEP_S, SMALL_PS, _measure, _times, captu
 
 PATH_TOL = 0.10            # whole-path arrival (setup, hold, from ports)
 HOLD_OPTIMISM = 0.02       # hold: STA arrival may not exceed SPICE by more
-STAGE_TOL = 0.05           # the table part of a stage (issue 19's mark)
+STAGE_TOL = 0.05           # the table part of a stage (the real-path check's mark)
 COUNT = 10                 # worst setup / hold endpoints
 PORT_COUNT = 5             # worst from-port paths, max and min each
 PORT_SEARCH = 60           # from-port paths asked for before the no-cell ones are dropped

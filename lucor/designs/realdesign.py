@@ -12,8 +12,8 @@ way in Verilog, SPEF and the SPICE deck.  Ports are scalarised (`q[1]` ->
 
 Why a SPEF at all: without parasitics OpenSTA's write_path_spice joins
 driver and load pins by 1e-4 ohm resistors, and ngspice's operating point
-then fails on the launching flip-flop ("timestep too small", issue 19,
-measured again here: NO_SPEF in lucor/correlate/realpaths.py); the star RC gives every net a
+then fails on the launching flip-flop ("timestep too small", measured:
+NO_SPEF in lucor/correlate/realpaths.py); the star RC gives every net a
 real resistance and exercises OpenSTA's parasitic path as the pipelines do.
 """
 from __future__ import annotations

@@ -10,7 +10,7 @@ from __future__ import annotations
 
 from ..cells.table import Cell, Pin
 
-# The cells issue 21 characterises from their layouts.
+# The kit's cells Lucor characterises from their layouts (make extracted).
 CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_4", "sky130_fd_sc_hd__nand2_1",
          "sky130_fd_sc_hd__nor2_1", "sky130_fd_sc_hd__a21oi_1", "sky130_fd_sc_hd__mux2_1",
          "sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__dfxtp_1")

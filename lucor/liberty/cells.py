@@ -72,7 +72,7 @@ def input_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
         # (the charge up to the delay threshold: below every state's,
         # measured against a real driver, reports/pincap.md), max analysis
         # (setup) the largest whole-edge charge (OpenSTA reads the ranges),
-        # so neither check is optimistic (issue 19)
+        # so neither check is optimistic
         for kind, i in (("rise_capacitance_range", 1), ("fall_capacitance_range", 2)):
             vals = [d.pin_cap[p.name][i]] + [v[i] for v in states]
             pg.complex(kind, low[i - 1] if low else min(vals), max(vals))

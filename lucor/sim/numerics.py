@@ -94,7 +94,7 @@ REFINEMENTS = ("step/4", "gmin 1e-18", "gmin 0", "gmin stepping off", "reltol/10
 #   -- over 28 search points t_hold still moves up to 2.5 ps (tests/unmet.toml);
 #   check: reference family 0.40 (step/4), path 0.45 (step/4), ring 0.01,
 #   block leakage 0.00, dynamic power 0.01.
-#   The flip-flops' new deck kinds (issue 22): pulse-width decks 0.02 and
+#   The flip-flops' new deck kinds: pulse-width decks 0.02 and
 #   release decks 0.02 (edge, Gear); clear-arc decks (characterisation, clock
 #   low and high) 0.001 for timing, assert energies 0.10, the quiet clear
 #   release energy (-1.18 fJ, a small net) 1.04 under Gear (tests/unmet.toml);

@@ -34,7 +34,7 @@ on 5cd2692 and 3252 s on 2f2f585 under heavier host load (the host's own load mo
 ~20-30 %). A warm rerun (5cd2692, every deck cached) takes 214 s: 92 % of CI is ngspice, of which process
 start-up and model parsing are ~0.12 s of CPU a deck (~17 %). `.ci/run` uses 4 workers per
 usable core (measured earlier on 2 pinned cores: 2 workers 3044 s, 8 workers 2765 s). Under the
-60-minute mark, over the 30-minute aim (issue 17). `make test` ends with the ngspice time of its costliest tests.
+60-minute mark, over the 30-minute aim. `make test` ends with the ngspice time of its costliest tests.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
@@ -1170,7 +1170,7 @@ pulse windows (rows).
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
 
-## LVF proof on paths and rings (issue 20; `lucor/correlate/mcpaths.py`, `lucor/sta/pocv.py`, `lucor/correlate/lvfcheck.py`)
+## LVF proof on paths and rings (`lucor/correlate/mcpaths.py`, `lucor/sta/pocv.py`, `lucor/correlate/lvfcheck.py`)
 
 `make lvf-check LVF_LIB=<library with LVF>` (default the merged library; one without
 `ocv_sigma_*`/`ocv_std_dev_*` delay tables is refused by name) writes `reports/lvf.md` (+ PNG:
@@ -1210,7 +1210,7 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
   `pocv.spef_loads`) the variance is the sum too and the mean moves 0.14 % from the SPEF reading
   (pipe2: the star's 20 ohm branches are what it leaves out), so the pass marks take the paths
   with lumped nets, the SPEF reading beside them.
-- **Pass marks** (issue 20): mean within 2 % of the Monte Carlo mean; sigma within 10 % of the
+- **Pass marks**: mean within 2 % of the Monte Carlo mean; sigma within 10 % of the
   Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is wider; the 3-sigma
   arrival and skewness reported beside them.
 - **Result at tt** (`make lvf-check` on the merged library with its variation tables,
@@ -1315,7 +1315,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   49 points): delays' sigma carried to the 33 skipped points within 2.8..4.5 % median, 18.4 %
   worst (INV x1, NOR2 x1); transitions 7..32 % median, up to 4.7x where their sigma is tiny
   (at most 2 % of the nominal value).
-- **Decks ngspice aborts** (measured at ss_100C_1v60, where the last session's `make lvf` stopped):
+- **Decks ngspice aborts** (measured at ss_100C_1v60, where an earlier `make lvf` run stopped):
   every output window starts no earlier than the input ramp's start (`nominal_window`,
   `_copies_window`). Before, a window was the nominal edge's 50 % crossing less its half-width,
   wherever that fell; for a slow output edge after a fast input it fell in the quiet stretch before
@@ -1337,12 +1337,12 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   (`_run_retrying`) is gone: a deck ngspice aborts raises, naming the deck. LVF decks have a
   4 h timeout (`DECK_TIMEOUT_S`): on this 8-core host under a load of ~40 the runner's 900 s
   default killed converging AOI21 decks at ss.
-- **Not solved: MUX2 A0->Y when !A1&!S at ss** (seed 20271401, 50 copies; the last session's
+- **Not solved: MUX2 A0->Y when !A1&!S at ss** (seed 20271401, 50 copies; that run's
   other abort): with the windows from the ramp its deck still stops, at point p12 (input
   transition 5 ns, 0.136 fF, input rising) at t = 14.478 ns, mid-ramp, on a regular 2.035 ps
   window corner (no two breakpoints of that transient closer than 2.8 fs), time step 1.2e-23 s,
   "trouble with node vin#branch". That transient as a deck of its own aborts at the same time
-  with the same step (measured): it is that point's, with these copies, not the session's, so
+  with the same step (measured): it is that point's, with these copies, not the ngspice session's, so
   no rerun of the point (or of the deck) can stand in for it. It is not one copy's: that
   transient with only its first k copies (the draws of a prefix repeat: 25 vs 37 copies equal
   to the last digit) runs at k = 12, 25, 37, 38, 39, 42 and aborts at k = 40, 41, 43, 50 --
@@ -1417,7 +1417,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   at the held-out points (1, 1), (3, 3), (5, 5); reports/lvf-tables-seq.md): the latch's GATE->Q
   12 of 12 table sigmas inside the fresh Monte Carlo's 95 % interval (ratios 0.89..1.08, mean
   shifts alike). The clear arc is not: with the clock high 5 of its 6 sigmas lie below the F band
-  (ratios 0.65..0.82), and the clock-low clear's tables (the previous session's, checked here for
+  (ratios 0.65..0.82), and the clock-low clear's tables (an earlier run's, checked here for
   the first time, `lvftables.run_check(..., "clear", ...)`) alike (0.65, 0.78, 0.76, 0.65, 0.66,
   1.02); the tables' mean shift is +0.3..+2.9 ps where the fresh Monte Carlo's is 0 +- 0.3 ps
   (a row of tests/unmet.toml). Measured why: the plan's sampling. The table's 50 copies (one
@@ -1440,7 +1440,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   (the other cells cut out of the sample as they were, everything through the merge's checks).
   The committed sample's other groups were made with the windows as they were (the window rule
   moves such values by at most 0.258 of the budget, above). ss: `make lib
-  CORNER=ss_100C_1v60` with the window rule (this host, 5 workers beside four other sessions,
+  CORNER=ss_100C_1v60` with the window rule (this host, 5 workers beside four other workloads,
   load ~20-40 on 8 cores): by 05:33 UTC, 27 of its 74 first-run decks cached (AOI21 all 10,
   MUX2 11 of 12 -- all but the deck below --, NAND2 x4 and NOR2 x4 2 of 4 each, BUF x4 and the
   latch's D->Q 1 of 2; none of the other 12 cells yet), 45397 s of ngspice as ngspice records it --

@@ -6,7 +6,7 @@ Every corner runs the same code with the corner as its only parameter: the kit h
 - **ss_100C_1v60**: models `ss`, 1.6 V, 100 C; transition grid 0.01..5 ns; INV x1 C_max 0.1436 pF
 - **ff_n40C_1v95**: models `ff`, 1.95 V, -40 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.2029 pF
 
-Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt (issue 4); at the other corners they are counted against that bound, with their split below. Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their misses are rows of tests/unmet.toml, the list of figures not yet met.
+Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt; at the other corners they are counted against that bound, with their split below. Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their misses are rows of tests/unmet.toml, the list of figures not yet met.
 
 | corner | check | values | worst | median | outside |
 |---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 Library: `lucor_tt_025C_1v80.lib` -- `/* Lucor: characterised with ngspice at tt_025C_1v80; generated, do not edit */`
 
-Pass marks (issue 20): mean within 2 % of the Monte Carlo mean; sigma within 10 % of the Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is wider. Errors are (STA - MC) / MC.
+Pass marks: mean within 2 % of the Monte Carlo mean; sigma within 10 % of the Monte Carlo sigma or inside its 95 % bootstrap interval, whichever is wider. Errors are (STA - MC) / MC.
 
 ![Monte Carlo histograms and QQ plot](lvf-rings.png)
 
