@@ -5,9 +5,9 @@
 * driver sees a gate (a capacitance), never a transmission gate and the
 * node behind it: an unbuffered TG input passes its driver's waveform and
 * loads it through a resistance, which an NLDM table on a ramp into a
-* lumped capacitor cannot express (measured in reports/realpaths.md,
-* issue 19: the mux2 stages' waveform part, median -12.4 %, and the mux4
-* hold paths at -17 %).  The kit's mux2_1 isolates its data inputs too.
+* lumped capacitor cannot express (measured in reports/realpaths.md:
+* the mux2 stages' waveform part, median -12.4 %, and the mux4 hold
+* paths at -17 %).  The kit's mux2_1 isolates its data inputs too.
 .subckt {name} A0 A1 S Y VPWR VGND
 * select inverter: SB = !S
 XMPS SB S VPWR VPWR sky130_fd_pr__pfet_01v8 w={wp} l={lp}
