@@ -100,7 +100,13 @@ def test_corner_tables_are_what_opensta_interpolates(corner):
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
     n_arcs = sum(len(d.arcs) + d.cell.is_sequential for d in r["data"].values())
-    assert len(vals) == 4 * POINTS_PER_ARC * vals.arc.nunique() and vals.arc.nunique() == n_arcs
+    per_arc = vals.groupby("arc").size()
+    # the reset flip-flop's clear arc, one per clock level: Q falls only (2 tables)
+    clear = [a for a in per_arc.index if "RESET_B->Q" in a]
+    assert (per_arc.drop(clear) == 4 * POINTS_PER_ARC).all(), per_arc.to_string()
+    assert (per_arc[clear] == 2 * POINTS_PER_ARC).all(), per_arc[clear].to_string()
+    assert len(clear) == 2 * sum(d.cell.name == "lucor_dfrtp_1" for d in r["data"].values())
+    assert per_arc.size == n_arcs + len(clear), (per_arc.size, n_arcs, clear)
     assert vals.fidelity.max() < FIDELITY_TOL
     assert og[og.table == "output_level"].ok.all()
 
