@@ -61,6 +61,9 @@ class Scope:
     # the refinement study's deck families: those marked for CI, or every one
     # (lucor/correlate/convergence.py FAMILIES)
     convergence_every_family: bool = False
+    # our cells compared with the kit's shipped tables (lucor/correlate/shipped.py
+    # PAIRS): names, or None for every pair
+    shipped: tuple | None = None
 
     def cells(self, corner: str) -> tuple | None:
         return self.tt_cells if corner == TT else self.corner_cells[corner]
@@ -109,6 +112,9 @@ CI = Scope(
     ongrid_tt=((0, 4, 6), (0, 6)),      # lucor/correlate/ongrid.py SAMPLE_SLEWS x SAMPLE_LOADS
     ongrid_corners=((4, 6), (0, 3)),
     montecarlo_leakage="smallest drives",
+    # the flip-flop's comparison (its two CLK->Q decks at the shipped points,
+    # ~2/3 of the comparison's ngspice time) is make check-all's
+    shipped=("lucor_inv_1", "lucor_nand2_1"),
 )
 
 ALL = Scope(
@@ -177,4 +183,6 @@ def describe(sc: Scope | None = None) -> list:
         f"  real-logic paths: {rp}; playback: {', '.join(sc.playback)}",
         f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}; refinement study: "
         + ("every deck family" if sc.convergence_every_family else "CI's deck families"),
+        "  vs the shipped tables: " + ("every pair" if sc.shipped is None
+                                       else " ".join(n.removeprefix("lucor_") for n in sc.shipped)),
     ]

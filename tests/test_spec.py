@@ -27,6 +27,7 @@ def test_the_ci_sample_is_the_specifications():
         (2, 5, 10), {spec.SS: (), spec.FF: ()}, (2, 3), (7,))
     assert ci.path_corners() == ()
     assert ci.playback == ("pipe2", "pipe6", "counter4")
+    assert ci.shipped == ("lucor_inv_1", "lucor_nand2_1") and spec.ALL.shipped is None
     assert ci.ongrid_tt == ((0, 4, 6), (0, 6)) and ci.ongrid_corners == ((4, 6), (0, 3))
     assert len(ci.realpaths) == 50 and {p for p in ci.realpaths if "hold" in p} == {
         f"{d}_{k}hold_{i}" for d, (n, m) in spec.REAL_HOLD_COUNTS.items()

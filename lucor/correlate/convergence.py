@@ -358,13 +358,16 @@ FAMILIES = (
     Family("arc (7x7 tables, internal power)", "numerics", fam_arc),
     Family("hidden power", "numerics", fam_hidden),
     Family("leakage operating points", "numerics", fam_leakage),
-    Family("CLK->Q", "numerics", fam_clkq),
+    # CLK->Q, the reference family and the ring cost 77, 66 and 48 s of the CI
+    # families' ~290 s of ngspice (base and seven refinements, as recorded on 6
+    # cores): make check-all's
+    Family("CLK->Q", "numerics", fam_clkq, ci=False),
     Family("setup/hold edge decks", "edge", fam_edge),
     Family("setup/hold search (one point)", "edge", fam_setup_hold, ci=False),
     Family("Monte Carlo FO4 chain", "numerics", fam_montecarlo),
-    Family("reference (independent check family)", "check", fam_reference),
+    Family("reference (independent check family)", "check", fam_reference, ci=False),
     Family("pipeline path (N=2)", "check", fam_path),
-    Family("ring (5 stages)", "check", fam_ring),
+    Family("ring (5 stages)", "check", fam_ring, ci=False),
     Family("block leakage operating points", "check", fam_block),
     Family("dynamic power", "check", fam_dynpower, ci=False),
     # the flip-flops' new deck kinds; the clear-arc families cost
@@ -439,11 +442,23 @@ def _family_rows(env, fam, refinements, executor, cache) -> list:
     return rows
 
 
+# The modules the families import when they first run.  Threads importing
+# modules that import each other at once can deadlock on Python's import
+# locks (seen: fam_reset_paths and fam_path both importing .paths), so study()
+# imports them all before the families start.
+FAMILY_MODULES = ("..cells.table", "..designs.block", "..designs.design", "..designs.latchpipe",
+                  "..designs.ring", "..reference", "..reference.deck", "..reference.pulse", ".blockleak",
+                  ".dynpower", ".latchpaths", ".montecarlo", ".paths", ".resetpaths", ".ring")
+
+
 def study(env, families=FAMILIES, refinements=REFINEMENTS, executor=None, cache=None) -> pd.DataFrame:
     """One row per (family, refinement, quantity).  The families run side by
     side on one pool (each its base and refinements in turn), so the pool is
     never left with one family's few decks; rows in the families' order."""
+    import importlib
     from ..sim.pool import DeckPool
+    for mod in FAMILY_MODULES:
+        importlib.import_module(mod, __package__)
     own = executor is None
     if own:
         executor = DeckPool()

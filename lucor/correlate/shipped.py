@@ -102,10 +102,11 @@ def _tables(timing, names=TIMING_TABLES):
     return out
 
 
-def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None, cache=None) -> pd.DataFrame:
+def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None, cache=None,
+                   pairs: dict = PAIRS) -> pd.DataFrame:
     rows = []
     plan = []          # (cell, arc-or-new, table kind, idx1, idx2, shipped values)
-    for ours, kit in PAIRS.items():
+    for ours, kit in pairs.items():
         cell = CELLS[ours]
         g = shipped[kit]
         out_pin = [p for p in g.get_groups("pin") if _name(p) == cell.outputs[0]][0]
@@ -171,19 +172,19 @@ def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None,
 
 
 def compare_static(env: SimEnv, kit_setup: SimEnv, data: dict, shipped: dict, executor=None,
-                   cache=None) -> pd.DataFrame:
+                   cache=None, pairs: dict = PAIRS) -> pd.DataFrame:
     """Pin capacitance and leakage per state, ours (characterised) vs
     shipped; leakage of the kit's own netlist (combinational cells) beside."""
     from ..characterise.leakage import reduce_states, states_deck
     rows = []
-    comb = [o for o in PAIRS if not CELLS[o].is_sequential]
+    comb = [o for o in pairs if not CELLS[o].is_sequential]
     # ours at ngspice's default gmin too: what the gmin current alone adds
     old = replace(env, numerics=replace(env.numerics, gmin=DEFAULT_GMIN))
     res = run_decks([states_deck(kit_setup, CELLS[o], tag="(kit netlist)") for o in comb]
                     + [states_deck(old, CELLS[o], tag="(gmin 1e-12)") for o in comb], executor, cache)
     kit_leak = {o: reduce_states(kit_setup, CELLS[o], r) for o, r in zip(comb, res)}
     old_leak = {o: reduce_states(old, CELLS[o], r) for o, r in zip(comb, res[len(comb):])}
-    for ours, kit in PAIRS.items():
+    for ours, kit in pairs.items():
         d, g = data[ours], shipped[kit]
         for p in g.get_groups("pin"):
             name = _name(p)
@@ -253,12 +254,16 @@ def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, c
     return df
 
 
-def run_shipped(env: SimEnv, data: dict, executor=None, cache=None, constraints: bool = True) -> tuple:
+def run_shipped(env: SimEnv, data: dict, executor=None, cache=None, constraints: bool = True,
+                pairs: dict = PAIRS) -> tuple:
+    """Ours against the shipped tables for `pairs` (ours -> the kit's cell;
+    default every pair): (timing, static, constraints or None)."""
     shipped = shipped_cells(env.corner)
     kit_setup = KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
+    from ..characterise import leakage  # noqa: F401  (compare_static's import, done before the threads)
     with cf.ThreadPoolExecutor(3) as th:     # the three comparisons' decks on the pool at once
-        f_timing = th.submit(compare_timing, env, kit_setup, shipped, executor, cache)
-        f_static = th.submit(compare_static, env, kit_setup, data, shipped, executor, cache)
+        f_timing = th.submit(compare_timing, env, kit_setup, shipped, executor, cache, pairs)
+        f_static = th.submit(compare_static, env, kit_setup, data, shipped, executor, cache, pairs)
         f_cons = th.submit(compare_constraints, env, data, shipped, executor, cache) if constraints else None
         return f_timing.result(), f_static.result(), (f_cons.result() if f_cons else None)
 

@@ -138,8 +138,8 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | every ring, the block, the pipelines' power | the same |
 | Monte Carlo (test_montecarlo) | 100 samples of the FO4 chain and the flip-flop; leakage spread of one cell per footprint | leakage spread of every cell |
 | LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, pipe2 at 20 seeds, the sequential deck family | the same |
-| shipped-table and extracted medians (test_shipped, test_extract) | INV x1, NAND2 x1, DFF vs the shipped tables; inv_1, nand2_1, buf_1 extracted (a21oi_1 LVS) | the same |
-| refinement study (test_convergence) | the families marked for CI | every family |
+| shipped-table and extracted medians (test_shipped, test_extract) | INV x1, NAND2 x1 vs the shipped tables; inv_1, nand2_1, buf_1 extracted (a21oi_1 LVS) | the DFF vs its shipped tables too; the extracted as CI |
+| refinement study (test_convergence) | the families marked for CI (`Family.ci`: every family of each settings slot but CLK->Q, the reference family, the ring, dynamic power, the one-point setup/hold search, the clear-arc and latch-path families) | every family |
 | planted faults (test_faults) | all four, on the sample's library | the same |
 
 ## Layout
