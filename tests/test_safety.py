@@ -284,6 +284,8 @@ class _Clock:
 
 def test_progress_heartbeat_prints_at_least_every_minute_while_decks_are_out():
     from lucor.sim import progress
+    # the heartbeat thread polls every HEARTBEAT_POLL_S: a line within a minute
+    assert progress.HEARTBEAT_S + progress.HEARTBEAT_POLL_S <= 60 and progress.HEARTBEAT_S == 30
     s, clock = io.StringIO(), _Clock()
     progress.enable(s, clock=clock, beat=False)
     try:
@@ -294,9 +296,9 @@ def test_progress_heartbeat_prints_at_least_every_minute_while_decks_are_out():
         assert not progress.heartbeat() and s.getvalue() == ""
         clock.t += 1
         assert progress.heartbeat()
-        assert s.getvalue().splitlines() == ["lib: variation (LVF): 0/2 decks, 0 cached, 60 s, time left unknown"]
+        assert s.getvalue().splitlines() == ["lib: variation (LVF): 0/2 decks, 0 cached, 30 s, time left unknown"]
         clock.t += progress.HEARTBEAT_S / 2
-        assert not progress.heartbeat()             # the last line is 30 s old
+        assert not progress.heartbeat()             # the last line is 15 s old
         clock.t += progress.HEARTBEAT_S / 2
         assert progress.heartbeat()
         clock.t += 20

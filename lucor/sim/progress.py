@@ -28,8 +28,9 @@ import threading
 import time
 
 # a line at least this often while a stage has decks outstanding (s of the
-# clock; what it prints is counts, it limits no work)
-HEARTBEAT_S = 60.0
+# clock; what it prints is counts, it limits no work); with the poll below,
+# never more than 35 s without one
+HEARTBEAT_S = 30.0
 HEARTBEAT_POLL_S = 5.0
 
 _LOCK = threading.Lock()

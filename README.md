@@ -72,7 +72,8 @@ stays warm). A result that is not finite is an error and never cached.
 `--jobs N` (make: `JOBS=N`; tests: `LUCOR_JOBS`) sets the worker count; SIGINT/SIGTERM
 stop the workers and their ngspice within seconds and leave no partial file; progress
 (decks done / total, cached, time left) goes to stderr: a line when decks finish (at most every
-15 s) and at least every 60 s while any deck is out (`lucor/sim/progress.py`, `HEARTBEAT_S`). Time
+15 s) and at least every 30 s while any deck is out (`lucor/sim/progress.py`, `HEARTBEAT_S`; the
+heartbeat polls every 5 s, so never 35 s without a line). Time
 left: where every deck still out has a predicted cost (the LVF decks, `Deck.cost`), their predicted
 ngspice seconds over the workers -- never less than the longest of them -- times what the finished
 ones took per predicted second; otherwise the rate of the decks simulated so far. Both assume the
