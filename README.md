@@ -22,19 +22,21 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 `tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
 rewrites them for review in the diff.
 
-CI time, measured on the current code (`.ci/run`, 2 cores pinned with `taskset -c 0,1`, fresh cache, 8
-workers, the host's other cores idle): 3520 s (58.7 min) for 386 tests and 11077 decks simulated afresh
-(13717 s of ngspice as it records it). The 2896 decks more than before are mostly the min_pulse_width
-searches over Q's load grid (`pulse_over_loads`), at tt and in the ss/ff corner sample's flip-flop
-(test_corners: 1444 / 1469 s of ngspice against 1302 / 1258 s). The same command on the previous code
-with the host's other six cores busy: 3066 s for 359 tests. Earlier, with other work beside it: 2546 s (42 min, CPU 184 %) for 359 tests
-and 8181 decks simulated afresh (2832c69: the latch, reset pipelines, clear arc per clock level,
-LVF tables and their Monte Carlo checks, the path Monte Carlo machinery); 2827 s for 299 tests
-on 5cd2692 and 3252 s on 2f2f585 under heavier host load (the host's own load moves it by
-~20-30 %). A warm rerun (5cd2692, every deck cached) takes 214 s: 92 % of CI is ngspice, of which process
-start-up and model parsing are ~0.12 s of CPU a deck (~17 %). `.ci/run` uses 4 workers per
-usable core (measured earlier on 2 pinned cores: 2 workers 3044 s, 8 workers 2765 s). Under the
-60-minute mark, over the 30-minute aim. `make test` ends with the ngspice time of its costliest tests.
+CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
+8 workers, this 8-core host. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
+`make check-all` runs every check on everything. CIRUNS On cb0993b (the sample with the ss flip-flop
+already out, the refinement study, shipped comparison and Monte Carlo not yet side by side) 2290 s,
+the other six cores running `make check-all` for the first 15 min and idle after: the sample's tt
+characterisation 912 s of it (6209 s of ngspice as recorded: 8 workers on 2 cores, so about 4x its
+CPU), the ss and ff corners 182 s, Monte Carlo 181 s, the refinement study 179 s, off-grid 128 s,
+on-grid 86 s, the shipped comparison 71 s (`build/test-costs.json` has every test's). Before the
+sample (5027475, every cell and corner): 3520 s on a quiet host and 7068.7 s with the host's other
+six cores busy. Over the 30-minute aim: what is left is ngspice's CPU, most of it the sample's tt
+characterisation, 1697 s of ngspice analysis (its 13 cells' decks in 0c382ab's cold `make
+lib` on a quiet host; the other 7 cells add 243 s), so >= 850 s on 2 cores: the three sequential
+cells 1004 s of it (the min_pulse_width scans over Q's load, the setup/hold and recovery searches,
+the CLK->Q and clear-arc tables), MUX2 340 s (its arcs and their fits), AOI21 168 s.
+`.ci/run` uses 4 workers per usable core. `make test` ends with the ngspice time of its costliest tests.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
@@ -83,33 +85,36 @@ recovery/removal searches (chains: each deck asks for the next) are urgent and s
 the combinational arcs, whose decks go out costliest first and fill the workers the chains leave
 idle. `lib` ends with each stage's wall, decks, ngspice analysis time and wall x workers / ngspice.
 
-*`make lib` cold at tt on 8 workers* (this 8-core host, shared: other test suites ran beside it;
-each run in a fresh `LUCOR_CACHE` under /tmp, under `scripts/pool_timeline.py`, which records every
-deck's interval on the pool, running `python3 -m lucor.cli lib --corner tt_025C_1v80 --jobs 8 --out
-... <the 20 cells>`, the command `make lib` runs; ngspice's analysis time is wall-clock, so it grows
-with the host's load):
+*`make lib` cold at tt on 8 workers*, `python3 -m lucor.cli lib --corner tt_025C_1v80 --jobs 8 --out
+... <the 20 cells>` (the command `make lib` runs), each in a fresh `LUCOR_CACHE` on this 8-core host
+(ngspice's analysis time is wall-clock, so it grows with the host's load):
 
-| stage | code | wall | ngspice analysis | wall x 8 / ngspice | decks | host load (1 min) at start / end |
+| stage | code | wall | ngspice analysis | wall x 8 / ngspice | decks | host |
 |---|---|---|---|---|---|---|
-| nominal | 5027475 (`--no-lvf`) | 936.3 s | 4631.0 s | 1.62 | 4065 (4062 simulated) | 6.66 / 7.58 (up to ~15 between) |
-| nominal | NOMCOMMIT | NOMWALL s | NOMSIM s | NOMRATIO | NOMDECKS | NOMLOAD |
-| variation (LVF) | 5027475 | not re-measured: 80 decks of 16 points x 50 copies, 1329-2578 s of ngspice each on this host; nothing printed for 22 min, a first time left of 106744 s, unfinished after 58 min | | | 80 | |
-| variation (LVF) | NOMCOMMIT | LVFWALL s | LVFSIM s | LVFRATIO | LVFDECKS | LVFLOAD |
+| nominal | 5027475, 8 idle cores | 596 s | 2738 s | 1.74 | 4062 simulated | idle |
+| nominal | 5027475 (`--no-lvf`, under `scripts/pool_timeline.py`) | 936.3 s | 4631.0 s | 1.62 | 4065 (4062 simulated) | shared: load 6.66 / 7.58 at start / end, up to ~15 between |
+| nominal | 0c382ab (`make lib JOBS=8`, fresh clone) | 303.8 s | 1939.6 s | 1.25 | 3734 (3731 simulated) | quiet: load 1.11 at start |
+| variation (LVF) | 5027475 | unfinished after 58 min: 80 decks of 16 points x 50 copies, 1329-2578 s of ngspice each; nothing printed for 22 min, a first time left of 106744 s | | | 80 | 6 shared cores |
+| variation (LVF) | 0c382ab (the same run) | 1346.9 s | 10225.1 s | 1.05 | 482 simulated | quiet; 7.05 at the end |
 
-Where the nominal stage's wall went (the timeline): before, the workers ran ngspice processes for
-6778 s against 4631 s of analysis -- 0.51 s a deck outside the analysis, ngspice's start-up and
+The 0c382ab run (`make lib JOBS=8` on a clean clone, every stderr line stamped): 1651 s in all
+(1656 s with the merge); its LVF decks took 0.9-107.9 s of ngspice each (median 19.3 s, 90th
+percentile 39.4 s; the longest, `lucor_dfrtp_1` CLK->Q part 16/16, 107.9 s), none over two minutes,
+the nominal ones at most 32.5 s; its longest silence 61 s, from the LVF stage's start to the first
+heartbeat at 60 s (the heartbeat is 30 s since), every other gap <= 31 s. The two stages' decks differ from 5027475's by the cheaper
+decks below (Cheaper decks, the one-edge reruns), so their Liberty is not byte-identical to it.
+
+Where the nominal stage's wall went on 5027475 (the timeline): the workers ran ngspice processes
+for 6778 s against 4631 s of analysis -- 0.51 s a deck outside the analysis, ngspice's start-up and
 model parsing (~0.15 s of CPU a deck on a quiet host: Trimmed model includes, below), inflated by
 the load -- and stood idle 721 worker-s (0.16 of the analysis time): the three sequential cells ran
 one after another after the combinational arcs, each a stage of short search decks ending in a tail
 of a few searches still walking (their stages alone: wall x 8 / ngspice 2.23, 1.85, 2.76; 116 s of
-wall with at most 4 workers busy). After: the searches start with the arcs at the urgent level,
-idle NOMIDLE worker-s (NOMIDLEF of the analysis time); the processes' NOMBUSY s against NOMSIM s of
-analysis are NOMOVER s a deck outside it (the host's load was higher than before). The ratio is
-now that start-up's: wall x 8 / the workers' busy time 1.105 before, NOMPACK after. Under 1.2 it
-would need ~60 % less start-up a deck; the legacy discrete models of the section
-(`corners/<corner>.spice`, ~55-86 ms of the ~0.2 s) are read as they are (not done). The per-cell
-Liberty files of the two nominal runs (`--no-lvf`; after: the run's own results, written again
-warm) are byte-identical, from the same 4065 decks.
+wall with at most 4 workers busy). Since, the searches start with the arcs at the urgent level and
+the trimmed model includes cut ngspice's start-up to ~0.02 s of CPU a deck; what is left of 1.25 is
+not measured deck by deck (the 0c382ab run was not recorded under `scripts/pool_timeline.py`): the
+parent's fits and Liberty writing, the workers' ~15-30 ms of Python a deck (trimming) and the
+searches' tail are its candidates.
 
 ## What CI runs and what `make check-all` runs (`lucor/spec.py`)
 
@@ -1395,14 +1400,16 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   where the copies' edges spread over a wide window (a slow ramp into a light load) the model is low
   by up to x3.2. The flip-flops' are single (point, edge) decks already: a smaller one needs fewer
   copies per deck, i.e. another draw for every point of the arc (each copy is carried across the
-  points), not done -- so the longest decks stay at ~4.5 min of one core. The costliest go out first; the
-  refined reruns (a part's points whose copies left their window) run after the first runs, each no
-  costlier than its part. LVFRUN
+  points), not done: under that load of 22-33 the longest were ~4.5 min of one core; on a quiet
+  host (the cold `make lib` of 0c382ab in the set-up part) 107.9 s, none over two minutes. The
+  costliest go out first; the refined reruns (a part's points whose copies left their window) run
+  after the first runs, each no costlier than its part.
 - **Cost** (tt, all decks as recorded; this host shared with other work): the variation of every
   timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
   devices written out: ~13 min per arc, now in 17 decks: Deck sizing). A warm `make lib` simulates
-  nothing (WARM).
+  nothing (0c382ab, the cold run's cache: 4216 decks cached, 24.2 s with `make check-all` on the
+  host's 8 cores beside it; every per-cell Liberty byte-identical to the cold run's).
   The two groups added since (the latch's GATE->Q, the clear with the clock high): 2159 s and 844 s
   more as recorded (on a host shared 4x over, where recorded analysis times run high).
 - **The sequential cells' edge groups** (`lvf.flipflop_jobs`): CLK->Q of both flip-flops, the
