@@ -24,7 +24,11 @@ rewrites them for review in the diff.
 
 CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
 8 workers, this 8-core host. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
-`make check-all` runs every check on everything. CIRUNS On cb0993b (the sample with the ss flip-flop
+`make check-all` runs every check on everything. On 251b98a: 430 passed in 2462 s (41.0 min; 8006
+decks asked, 7836 simulated afresh), the other six cores idle (load average 0.23 at the start, 4-8
+during: CI's own workers). The host's speed moves it: the same decks took ~12 % more ngspice time
+than in the run below. `make check-all` on fe012d1 with 8 workers on the 8 cores (fresh cache, the
+host otherwise idle): 430 passed in 2217 s (18307 decks simulated afresh). On cb0993b (the sample with the ss flip-flop
 already out, the refinement study, shipped comparison and Monte Carlo not yet side by side) 2290 s,
 the other six cores running `make check-all` for the first 15 min and idle after: the sample's tt
 characterisation 912 s of it (6209 s of ngspice as recorded: 8 workers on 2 cores, so about 4x its
