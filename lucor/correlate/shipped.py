@@ -28,6 +28,7 @@ from ..cells.table import CELLS, Cell
 from ..liberty.model import group_spans
 from ..characterise.combinational import reduce_arc, run_arc_decks
 from ..characterise.common import SimEnv, combinational_arcs
+from ..characterise.leakage import reduce_states, states_deck
 from ..characterise import sequential as seq
 from ..liberty.cells import CONSTRAINT_MAP
 from ..sim.runner import run_decks
@@ -175,7 +176,6 @@ def compare_static(env: SimEnv, kit_setup: SimEnv, data: dict, shipped: dict, ex
                    cache=None, pairs: dict = PAIRS) -> pd.DataFrame:
     """Pin capacitance and leakage per state, ours (characterised) vs
     shipped; leakage of the kit's own netlist (combinational cells) beside."""
-    from ..characterise.leakage import reduce_states, states_deck
     rows = []
     comb = [o for o in pairs if not CELLS[o].is_sequential]
     # ours at ngspice's default gmin too: what the gmin current alone adds
@@ -260,7 +260,6 @@ def run_shipped(env: SimEnv, data: dict, executor=None, cache=None, constraints:
     default every pair): (timing, static, constraints or None)."""
     shipped = shipped_cells(env.corner)
     kit_setup = KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
-    from ..characterise import leakage  # noqa: F401  (compare_static's import, done before the threads)
     with cf.ThreadPoolExecutor(3) as th:     # the three comparisons' decks on the pool at once
         f_timing = th.submit(compare_timing, env, kit_setup, shipped, executor, cache, pairs)
         f_static = th.submit(compare_static, env, kit_setup, data, shipped, executor, cache, pairs)
