@@ -23,7 +23,7 @@ saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 rewrites them for review in the diff.
 
 CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
-8 workers, this 8-core host. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
+8 workers, the 8-core development machine. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
 `make check-all` runs every check on everything. On 251b98a: 430 passed in 2462 s (41.0 min; 8006
 decks asked, 7836 simulated afresh), the other six cores idle (load average 0.23 at the start, 4-8
 during: CI's own workers). The host's speed moves it: the same decks took ~12 % more ngspice time
@@ -90,7 +90,7 @@ the combinational arcs, whose decks go out costliest first and fill the workers 
 idle. `lib` ends with each stage's wall, decks, ngspice analysis time and wall x workers / ngspice.
 
 *`make lib` cold at tt on 8 workers*, `python3 -m lucor.cli lib --corner tt_025C_1v80 --jobs 8 --out
-... <the 20 cells>` (the command `make lib` runs), each in a fresh `LUCOR_CACHE` on this 8-core host
+... <the 20 cells>` (the command `make lib` runs), each in a fresh `LUCOR_CACHE` on the 8-core development machine
 (ngspice's analysis time is wall-clock, so it grows with the host's load):
 
 | stage | code | wall | ngspice analysis | wall x 8 / ngspice | decks | host |
@@ -719,7 +719,7 @@ recorded, s): dfxtp 1176 -> 1079, dfrtp 1809 -> 1617, the latch 752 -> 710 (puls
 1496, recovery 410 -> 378); ngspice analysis time as recorded in those two runs, 3319 -> 1936 s
 (dfxtp 849 -> 609, dfrtp 1860 -> 983, the latch 611 -> 343 s; wall 1071 -> 684 s), but the host's
 load moved between them (the unchanged setup decks: dfrtp 178.0 -> 107.5 s for the same 330 decks).
-Side by side (both codes at once, `--jobs 3` each, fresh caches, this host under others' load; the
+Side by side (both codes at once, `--jobs 3` each, fresh caches, the development machine under others' load; the
 after-code reached the latch while the former was still in dfrtp, so the latch's times are not
 compared): ngspice 3488 -> 3223 s (-7.6 %), CPU of every process 2311 -> 2121 s (-8.2 %), wall 2196
 -> 2093 s; dfxtp 948 -> 884 s, dfrtp 1983 -> 1760 s; the edge-refined decks 507 -> 325 s (dfxtp 79
@@ -1345,7 +1345,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   at most 0.38 %; tt (INV x1, NOR2 x1, AOI21, MUX2: 164 of 224 arc points, all converged, 656 tables) worst 0.258 (MUX2 S->Y
   cell_fall at 0.01 ns / 0.185 pF, 0.36 ps), median 0.007, sigma at most 0.36 %. The retry that reran an aborted deck with such windows
   (`_run_retrying`) is gone: a deck ngspice aborts raises, naming the deck. LVF decks have a
-  4 h timeout (`DECK_TIMEOUT_S`): on this 8-core host under a load of ~40 the runner's 900 s
+  4 h timeout (`DECK_TIMEOUT_S`): on the 8-core development machine under a load of ~40 the runner's 900 s
   default killed converging AOI21 decks at ss.
 - **Not solved: MUX2 A0->Y when !A1&!S at ss** (seed 20271401, 50 copies; that run's
   other abort): with the windows from the ramp its deck still stops, at point p12 (input
@@ -1381,7 +1381,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   54.6 s at ff on a fresh cache (measured; the nominal INV x1 beside it 54.0 / 43.7 s), over the
   60 s allowed; the full sets are `make lvf`'s.
 - **Deck sizing** (`lvf.job_parts`, `run_lvf_decks`): a job (an arc's 16 points x 50 copies) as one
-  deck was 1329-2578 s of ngspice on this host (80 such decks at tt: the table in the set-up part). A
+  deck was 1329-2578 s of ngspice on the development machine (80 such decks at tt: the table in the set-up part). A
   job is now split: a point predicted over `LVF_DECK_SECONDS` (60 s) runs each edge as a deck of its
   own, the others are dealt out in turn into the fewest decks predicted within it -- the same netlist,
   seed and copies, so the same draws. *The values do not move* (`scripts/lvf_split_study.py`: each job
@@ -1389,7 +1389,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   INV x1 A->Y (1 deck against 2), NAND2 x4 A->Y when B (against 17), MUX2 S->Y when A0&!A1
   (against 16) and lucor_dfxtp_1 CLK->Q when D (against 15): 22400 of 22400 values equal to the
   last digit ngspice printed (`LUCOR_CACHE=<fresh> taskset -c 2-7 python3
-  scripts/lvf_split_study.py --jobs 6` on b8af644, this 8-core host, a CI run pinned to the other
+  scripts/lvf_split_study.py --jobs 6` on b8af644, the 8-core development machine, a CI run pinned to the other
   two cores, load average 13-14). Its 60 decks gave 0.0402 s of ngspice per unit (median;
   0.0117..0.0711), the whole-job decks 577-738 s, the longest part 127.8 s (dfxtp CLK->Q part 15/15,
   predicted 70 s). *Cost model*: `deck_cost` = devices x copies x the step rule's time points / 1000
@@ -1408,7 +1408,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   host (the cold `make lib` of 0c382ab in the set-up part) 107.9 s, none over two minutes. The
   costliest go out first; the refined reruns (a part's points whose copies left their window) run
   after the first runs, each no costlier than its part.
-- **Cost** (tt, all decks as recorded; this host shared with other work): the variation of every
+- **Cost** (tt, all decks as recorded; the development machine shared with other work): the variation of every
   timing arc 11473 s of ngspice against the nominal characterisation's 3579 s (x3.21; the
   combinational cells alone x4.35); a copy costs in proportion to its devices (NAND2 x4, 16
   devices written out: ~13 min per arc, now in 17 decks: Deck sizing). A warm `make lib` simulates
@@ -1441,7 +1441,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   interpolation, not the nominal copy (0.013 %). 100 copies (x0.878..x1.161) would narrow it. Cost (as recorded, the host shared):
   GATE->Q 2159 s, clear with the clock high 844 s of ngspice; the two cells' variation x3.14 their
   nominal characterisation; the check's 36 reference decks (12 per group) ~50..110 s each.
-  A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on this host
+  A 50-copy deck of a sequential cell outlived the runner's 900 s wall limit on the development machine
   shared 4x over (the latch's, killed at 650 of 800 measurements): LVF decks have
   `DECK_TIMEOUT_S` = 4 h (lvf.py), not part of their cache key.
 - **Run so far** (reports/lvf-tables.md; the two groups above: reports/lvf-tables-seq.md, `python3 -m
@@ -1452,7 +1452,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   (the other cells cut out of the sample as they were, everything through the merge's checks).
   The committed sample's other groups were made with the windows as they were (the window rule
   moves such values by at most 0.258 of the budget, above). ss: `make lib
-  CORNER=ss_100C_1v60` with the window rule (this host, 5 workers beside four other workloads,
+  CORNER=ss_100C_1v60` with the window rule (the development machine, 5 workers beside four other workloads,
   load ~20-40 on 8 cores): by 05:33 UTC, 27 of its 74 first-run decks cached (AOI21 all 10,
   MUX2 11 of 12 -- all but the deck below --, NAND2 x4 and NOR2 x4 2 of 4 each, BUF x4 and the
   latch's D->Q 1 of 2; none of the other 12 cells yet), 45397 s of ngspice as ngspice records it --
@@ -1565,7 +1565,7 @@ Leakage is not compared at ff (the kit's nand2_1 `!A&!B` reads
 -3.96e-16 W at -40 C and Lucor's leakage reducer refuses it). dfxtp_1 setup/hold at tt by the
 shipped push-out definition: median |ours - shipped| 5.6 ps extracted (14.0 ps without LOD),
 42.2 ps schematic. `tests/test_extract.py` extracts and LVS-checks inv_1, nand2_1, a21oi_1 and
-buf_1 (no ngspice; ~8-10 s of Magic and Netgen on this host), checks the LOD on them (by hand from the layout)
+buf_1 (no ngspice; ~8-10 s of Magic and Netgen on the development machine), checks the LOD on them (by hand from the layout)
 and on made-up rects, and runs inv_1, nand2_1 and buf_1 against the shipped tables at tt
 (extracted RC beside the schematic, and inv_1 without LOD: LOD must move its cell_rise by more
 than -10 %; 25 decks, 121 s of ngspice analysis on a fresh cache, 83 s wall with 2 workers on this shared host; before: 16 decks, 92 s). `make extracted` exits non-zero while a cell misses the bound.
