@@ -25,10 +25,68 @@ from .common import Arc, CharacterisationError, SimEnv, fmt, off_level, predicte
 FIELDS = echo_fields("tran_point.sp")
 
 
-def settle_time(env: SimEnv, tramp: float) -> float:
+def settle_time(env: SimEnv, tramp: float, share: float = 1.0) -> float:
     """Time allowed after a ramp for the output to settle (s): the ramp
-    itself plus four maximum transitions of the header."""
-    return tramp + 4 * env.corner.max_transition * env.t
+    itself plus four maximum transitions of the header, times `share`
+    (load_share: a point's load against its deck's largest; 1 for every
+    deck whose loads are not a table's grid, e.g. the load-grid probes)."""
+    return tramp + SETTLE_TRANSITIONS * env.corner.max_transition * env.t * share
+
+
+# Settle windows scaled to the load.  Each point of an arc or CLK->Q deck is
+# a transient of its own whose step is capped by the ramp rule (1 .. 10 ps)
+# over its whole length, so the quiet stretch after the output has settled
+# costs as much per ns as the edge: at 0.01 ns, four max transitions (6 ns
+# at tt) are ~6000 steps, most of a fast point's ngspice time.  The window
+# is sized for the largest load of a table (the output's transition reaches
+# max_transition near C_max) and an output's RC tail shrinks with its load,
+# so each point of a table deck waits SETTLE_TRANSITIONS max transitions x
+# SETTLE_GAIN x its load / the deck's largest load (load_share), never less
+# than SETTLE_FLOOR of them (the cell's intrinsic delay and transition at
+# the smallest loads) nor more than all of them.  SETTLE_GAIN: a rising
+# output's internal energy is its supply energy less C_load x VDD^2, a
+# small difference of large numbers at the larger loads, so the charge
+# still flowing at the window's end counts many times over (measured on
+# lucor_mux2_1 A0->Y when !A1&!S at tt, 7x7: a gain of 1 left 2.5 % of the
+# internal energy at 0.01 ns / 80 fF outside the window, 2 left 0.033 %).  A point so shortened must end within SETTLED_TOL x VDD
+# of its rail (reduce_arc, reduce_clkq: a named error, never a value from an
+# unsettled edge).  Up to its stop time a transient does not depend on the
+# stop time (its largest step is the ramp rule's step, not tstop/50, at
+# every grid transition: FIRST_EDGE_TAIL_STEPS in sequential.py), so every
+# delay and transition is the same to the printed digit; the energy and
+# input-charge integrals lose the leakage of the cut stretch.  Measured:
+# README "Settle windows scaled to the load".
+SETTLE_TRANSITIONS = 4
+SETTLE_GAIN = 2.0
+SETTLE_FLOOR = 1 / 4
+SETTLED_TOL = 0.01
+
+
+def load_share(load: float, c_ref: float | None) -> float:
+    """A point's share of the full settle window (settle_time): SETTLE_GAIN x
+    its load over its deck's largest `c_ref`, within SETTLE_FLOOR .. 1 (1
+    with no `c_ref`)."""
+    if c_ref is None:
+        return 1.0
+    if not (c_ref > 0 and load > 0):
+        raise CharacterisationError(f"load share of load {load!r} against {c_ref!r}: both must be positive")
+    return min(1.0, max(SETTLE_FLOOR, SETTLE_GAIN * load / c_ref))
+
+
+def largest_load(points) -> float:
+    """The largest load of a deck's (transition, load) points: the c_ref of
+    its settle windows (load_share)."""
+    return max(float(c) for _, c in points)
+
+
+def check_settled(label: str, share: float, level: float, target: int) -> None:
+    """A point whose settle window was shortened (share < 1) must end with
+    its output within SETTLED_TOL x VDD of `target`'s rail (`level`: the
+    output at the end, as a fraction of VDD)."""
+    if share < 1 and abs(level - target) > SETTLED_TOL:
+        raise CharacterisationError(
+            f"{label}: output at {level:.4f} of VDD at the end of its settle window ({share:.3g} of the "
+            f"full window), not within {SETTLED_TOL} of {target}: not settled")
 
 
 @dataclass(frozen=True)
@@ -151,24 +209,26 @@ def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK
     return "\n".join(lines)
 
 
-def edge_pair(env: SimEnv, slew: float) -> EdgePair:
-    """The two-edge timeline for an input transition `slew` (Liberty units)."""
+def edge_pair(env: SimEnv, slew: float, share: float = 1.0) -> EdgePair:
+    """The two-edge timeline for an input transition `slew` (Liberty units),
+    its settle windows `share` of the full one (load_share)."""
     tramp = env.corner.driver.full_swing_time(slew) * env.t
-    settle = settle_time(env, tramp)
+    settle = settle_time(env, tramp, share)
     td = max(tramp, 0.1e-9)
     t_after = td + tramp + settle
     return EdgePair(tramp, settle, td, t_after, t_after + tramp + settle,
                     step_for(tramp, env.numerics.step_scale))
 
 
-def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> Deck:
+def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None, c_ref: float | None = None) -> Deck:
     """`points`: list of (input_transition, load) in Liberty units.
     `edges`: per point, its two output edges [(t50 s, 20-80 time s) or None,
     ...] (input rising, input falling) to resolve with breakpoints (None: the
     ramp rule alone, both edges).  A point with both edges given runs both
     (tran_point.sp, key p<i>); with one given and the other None, that edge
     alone (tran_edge.sp, key p<i>r for the input rising, p<i>f falling;
-    EDGE_FIELDS, merged by merge_edges)."""
+    EDGE_FIELDS, merged by merge_edges).  `c_ref`: the load each point's
+    settle window is scaled against (load_share; None: the full window)."""
     corner, cell = env.corner, env.cell(arc.cell)
     vdd, trip = corner.voltage, corner.trip
     out0, out1 = predicted_output(cell, arc, 0), predicted_output(cell, arc, 1)
@@ -183,7 +243,7 @@ def arc_deck(env: SimEnv, arc: Arc, points: list, tag: str = "", edges=None) -> 
               (trip.output_fall if rises1 else trip.output_rise) * vdd)
     blocks, expect, labels = [], [], []
     for i, (slew, load) in enumerate(points):
-        e = edge_pair(env, slew)
+        e = edge_pair(env, slew, load_share(load, c_ref))
         pe = list(edges[i]) if edges else [None, None]
         if len(pe) != 2:
             raise ValueError(f"{arc.label} point {i}: edges are (input rising, input falling), got {len(pe)}")
@@ -357,20 +417,36 @@ def run_refined(jobs: list, build, edges_of, executor=None, cache=None, stats=No
     return list(zip(merged, (d.name for d in decks)))
 
 
-def run_arc_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None) -> list:
+def run_arc_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None, scaled: bool = True) -> list:
     """jobs: [(arc, points, tag)].  Runs each arc at the ramp rule, then the
     points whose output edges ask for a finer step again with breakpoints
     across those edges; returns per job {key: values} with the refined
-    points' values in place."""
+    points' values in place.  `scaled`: each point's settle window scaled
+    to its load against the job's largest (load_share), every shortened
+    point checked settled (check_settled); False: the full window (the
+    load-grid probes, whose loads are searched, not a table's)."""
     # the costliest decks go to the executor first (a pool's run ends with
     # its longest queue): devices x points, the order only
     devices = {a.cell: sum(line.startswith("X") for line in env.subckt(env.cell(a.cell)).splitlines())
                for a, _, _ in jobs}
     order = sorted(range(len(jobs)), key=lambda k: -devices[jobs[k][0].cell] * len(jobs[k][1]))
-    out = run_refined([jobs[k] for k in order], lambda a, pts, tag, edges: arc_deck(env, a, pts, tag, edges),
-                      lambda a, pts, res: arc_edges(env, a, pts, res), executor, cache, stats)
+    # what each deck is: (arc, c_ref), c_ref the whole job's largest load (the
+    # edge-refined rerun of a few of its points keeps their windows)
+    c_refs = [largest_load(pts) if scaled else None for _, pts, _ in jobs]
+    out = run_refined([((jobs[k][0], c_refs[k]), jobs[k][1], jobs[k][2]) for k in order],
+                      lambda w, pts, tag, edges: arc_deck(env, w[0], pts, tag, edges, w[1]),
+                      lambda w, pts, res: arc_edges(env, w[0], pts, res), executor, cache, stats)
     back = {k: i for i, k in enumerate(order)}
-    return [merge_edges(out[back[k]][0]) for k in range(len(jobs))]
+    merged = [merge_edges(out[back[k]][0]) for k in range(len(jobs))]
+    for (arc, pts, tag), c_ref, values, (_, name) in zip(jobs, c_refs, merged, (out[back[k]] for k in range(len(jobs)))):
+        out0, out1 = predicted_output(env.cell(arc.cell), arc, 0), predicted_output(env.cell(arc.cell), arc, 1)
+        for i, (slew, load) in enumerate(pts):
+            share = load_share(load, c_ref)
+            f = dict(zip(FIELDS, values[f"p{i}"]))
+            for key, target in (("y1", out1), ("y3", out0)):
+                check_settled(f"{name} point {i} (slew {slew}, load {load}) {key}", share,
+                              f[key] / env.corner.voltage, target)
+    return merged
 
 
 def internal_energy(env: SimEnv, points, e_rise, e_fall) -> tuple:

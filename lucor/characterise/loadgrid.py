@@ -44,11 +44,13 @@ def _worst_transitions(env, requests, executor, cache, stats=None):
         for a in combinational_arcs(cell):
             arc_jobs.append((r_i, a, pts))
     with cf.ThreadPoolExecutor(max_workers=len(ff_jobs) + 1) as th:     # side by side
-        f_ff = [th.submit(run_clkq_decks, env, [(new, pts, "load-grid probe")], executor, cache, cell, stats)
+        # the probes' loads are searched, not a table's: the full settle window (scaled=False)
+        f_ff = [th.submit(run_clkq_decks, env, [(new, pts, "load-grid probe")], executor, cache, cell, stats,
+                          scaled=False)
                 for _, cell, new, pts in ff_jobs]
         f_tie = th.submit(run_decks, [j[-1] for j in tie_jobs], executor, cache)
         arc_res = run_arc_decks(env, [(a, pts, "load-grid probe") for _, a, pts in arc_jobs],
-                                executor, cache, stats)
+                                executor, cache, stats, scaled=False)
         ff_res = [(f.result()[0][0], f.result()[1][0]) for f in f_ff]
         tie_res = f_tie.result()
     if stats is not None:

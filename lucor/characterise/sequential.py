@@ -47,7 +47,8 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, echo_fields, run_decks, render_template
-from .combinational import EDGE_SPAN, breaks_line, edge_pair, edge_step, run_refined, step_for
+from .combinational import (EDGE_SPAN, breaks_line, check_settled, edge_pair, edge_step, largest_load,
+                            load_share, run_refined, step_for)
 from .common import LOGIC_TOL, CharacterisationError, SimEnv, fmt, off_level
 
 DFF_CELL = CELLS["lucor_dfxtp_1"]
@@ -154,7 +155,7 @@ def _ic(cell_instance: str, q_old: int, vdd: float) -> str:
 
 def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: str = "",
               quiet: bool = False, edges=None, clear: bool = False, clock: int = 0,
-              first_edge: bool = False, second=None) -> Deck:
+              first_edge: bool = False, second=None, c_ref: float | None = None) -> Deck:
     """One deck per captured value `new` (1: Q rises, 0: Q falls); `points`
     is a list of (clock transition, load) in Liberty units.  `quiet`: Q
     already holds `new`, so the clock edges switch nothing but the clock's
@@ -167,7 +168,9 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
     (dff_clkq_edge1.sp, keys p<i>h, EDGE1_FIELDS; run_clkq_decks).
     `second` (not quiet, not first_edge): the indices of the points that
     run both edges; the others run their first edge alone, as first_edge
-    (None: every point runs both)."""
+    (None: every point runs both).  `c_ref`: the load each point's settle
+    windows are scaled against (combinational.load_share; None: the full
+    windows)."""
     corner = env.corner
     vdd, trip = corner.voltage, corner.trip
     rises = bool(new)
@@ -176,7 +179,7 @@ def clkq_deck(env: SimEnv, new: int, points: list, cell: Cell = DFF_CELL, tag: s
     v0, v1 = (fmt(vdd), "0") if clear else ("0", fmt(vdd))
     blocks = []
     for i, (slew, load) in enumerate(points):
-        e = edge_pair(env, slew)
+        e = edge_pair(env, slew, load_share(load, c_ref))
         tramp, settle, td, t_after, tstop = e.tramp, e.settle, e.td, e.t_after, e.tstop
         common = dict(key=f"p{i}", slew=fmt(slew), vdd=fmt(vdd), td=fmt(td), tramp=fmt(tramp), pw=fmt(settle),
                       per=fmt(2 * tstop), cload=fmt(load * env.c), tstep=fmt(e.tstep), tstop=fmt(tstop),
@@ -302,7 +305,7 @@ FIRST_EDGE_TAIL_STEPS = 20
 
 
 def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cell = DFF_CELL,
-                   stats=None, clear: bool = False, clock: int = 0, second=None) -> list:
+                   stats=None, clear: bool = False, clock: int = 0, second=None, scaled: bool = True) -> list:
     """jobs: [(new, points, tag)].  The time-step rule of the arc decks
     (lucor.characterise.combinational.run_arc_decks): a run at the ramp
     rule, then the points whose Q edge asks for a finer step again with
@@ -312,7 +315,10 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
     alone in the ramp-rule run too, SECOND_EDGE_SAMPLE).  Returns per job
     {p<i>: {field: value}} (CLKQ_FIELDS; a point whose second edge did not
     run has only EDGE1_FIELDS) with the refined points' values in place,
-    and the decks' names."""
+    and the decks' names.  `scaled`: each point's settle windows scaled to
+    its load against the job's largest (combinational.load_share), Q checked
+    settled at the end of every shortened window (check_settled); False:
+    the full windows (the load-grid probes)."""
     trip, scale = env.corner.trip, env.numerics.step_scale
 
     def edges_of(new, pts, res):
@@ -331,12 +337,24 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
                 edges[i] = found
         return edges
 
-    out = run_refined(jobs, lambda new, pts, tag, edges: clkq_deck(env, new, pts, cell, tag, edges=edges,
-                                                                    clear=clear, clock=clock,
-                                                                    first_edge=edges is not None,
-                                                                    second=second),
-                      edges_of, executor, cache, stats)
-    return [merge_first_edge(m) for m, _ in out], [n for _, n in out]
+    # what each deck is: (new, c_ref), c_ref the whole job's largest load (the
+    # edge-refined rerun of a few of its points keeps their windows)
+    c_refs = [largest_load(pts) if scaled else None for _, pts, _ in jobs]
+    out = run_refined([((new, c), pts, tag) for (new, pts, tag), c in zip(jobs, c_refs)],
+                      lambda w, pts, tag, edges: clkq_deck(env, w[0], pts, cell, tag, edges=edges,
+                                                           clear=clear, clock=clock,
+                                                           first_edge=edges is not None,
+                                                           second=second, c_ref=w[1]),
+                      lambda w, pts, res: edges_of(w[0], pts, res), executor, cache, stats)
+    merged = [merge_first_edge(m) for m, _ in out]
+    for (new, pts, _), c_ref, values, (_, name) in zip(jobs, c_refs, merged, out):
+        for i, (slew, load) in enumerate(pts):
+            share = load_share(load, c_ref)
+            for key in ("y1", "y2"):            # Q after the first edge and after the second
+                if key in values[f"p{i}"]:
+                    check_settled(f"{name} point {i} (slew {slew}, load {load}) {key}", share,
+                                  values[f"p{i}"][key] / env.corner.voltage, new)
+    return merged, [n for _, n in out]
 
 
 def merge_first_edge(values: dict) -> dict:

@@ -237,12 +237,12 @@ def fam_pulse_reference(env, ex, cache):
 
 def fam_clear_reference(env, ex, cache):
     """The reference family's clear-arc decks, the clock low and high."""
-    from ..reference.deck import clear_decks, frame
+    from ..reference.deck import clear_decks, frame, run_refdecks
     pts = [(0.01, 0.00122), (MID, LOAD), (1.5, 0.183)]
     out = {}
     for clock in (0, 1):
         decks = clear_decks(env.corner, env.models, pts, DFR, env.check, clock=clock)
-        df = frame(decks, run_decks([d.deck for d in decks], ex, cache), pts, env.corner.voltage)
+        df = frame(decks, run_refdecks(decks, ex, cache), pts, env.corner.voltage)
         for row in df.itertuples():
             for k in ("cell_fall", "fall_transition"):
                 out[f"RESET_B->Q CLK={clock} @({row.slew}, {row.load}) {k}"] = (getattr(row, k) * env.t, "timing")

@@ -186,7 +186,7 @@ def ring_inverter_on_a_ramp(env, ring, libs, workdir: Path, executor=None) -> di
     reference Monte Carlo, against the table's sigma OpenSTA reads there."""
     from ..characterise.common import mismatch_env
     from ..characterise.lvf import sigma_interval
-    from ..reference.deck import mc_arc_deck, mc_samples
+    from ..reference.deck import mc_arc_deck, mc_samples, run_refdecks
     from ..sim.runner import run_decks
     from .ring import sta_period
     lap = sta_period(env, ring, libs, workdir)
@@ -196,7 +196,7 @@ def ring_inverter_on_a_ramp(env, ring, libs, workdir: Path, executor=None) -> di
             for k in range(RING_STAGE_DECKS)]
     decks = [mc_arc_deck(env.corner, mismatch_env(env, RING_STAGE_SEED + k).models, ring.inv, "A", "Y", (), s, load,
                          RING_STAGE_COPIES) for _, s, k in plan]
-    res = run_decks([d.deck for d in decks], executor)
+    res = run_refdecks(decks, executor)
     out = {"load": load, "sim_s": float(sum(r.sim_time for r in res))}
     for q, s in (("cell_fall", lap["slew_rise"]), ("cell_rise", lap["slew_fall"])):
         v = np.concatenate([mc_samples(d, r, env.corner.voltage)[q] for (qq, _, _), d, r in zip(plan, decks, res)

@@ -18,7 +18,7 @@ import pandas as pd
 
 from ..characterise.common import SimEnv, mismatch_env
 from ..characterise.lvf import CHECK_SEED, QUANTITIES, sigma_interval
-from ..reference.deck import mc_arc_deck, mc_samples, mc_seq_deck
+from ..reference.deck import mc_arc_deck, mc_samples, mc_seq_deck, run_refdecks
 from ..sim.runner import run_decks
 
 
@@ -66,7 +66,7 @@ def run_check(env: SimEnv, d, key, points: list, copies: int, seeds: int, execut
             models = mismatch_env(env, CHECK_SEED + k).models
             decks.append(make(corner, models, g[r], d.loads[c], copies))
             where.append((r, c))
-    results = run_decks([rd.deck for rd in decks], executor, cache)
+    results = run_refdecks(decks, executor, cache)
     pooled = {}
     for rd, res, rc in zip(decks, results, where):
         s = mc_samples(rd, res, corner.voltage)

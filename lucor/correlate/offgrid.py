@@ -23,7 +23,7 @@ from ..characterise.common import predicted_output
 from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
 from ..characterise.sequential import clear_pin
 from ..liberty.cells import clear_states
-from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame
+from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame, run_refdecks
 from ..sim.runner import run_decks
 from ..sta.dcalc import parse_dcalc
 from ..sta.runner import run_sta
@@ -139,7 +139,7 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
             plan.append((name, g, g.arc.label, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
                                                                   g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
-    res = run_decks([rd.deck for rd in flat], executor, cache)
+    res = run_refdecks(flat, executor, cache)
     by_deck = dict(zip((rd.deck.name for rd in flat), res))
     return [(n, g, label, pts, frame(decks, [by_deck[rd.deck.name] for rd in decks], pts, c.voltage))
             for n, g, label, pts, decks in plan]

@@ -17,7 +17,7 @@ import pandas as pd
 from ..characterise.fit import TIMING_TABLES
 from ..characterise.sequential import clear_pin
 from ..liberty.cells import CLEAR_TABLES, clear_states
-from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame
+from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame, run_refdecks
 from ..sim.numerics import MOVE_TIMING_ABS_S
 from ..sim.runner import run_decks
 
@@ -70,7 +70,7 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
             plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
                                                     g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
-    res = dict(zip((rd.deck.name for rd in flat), run_decks([rd.deck for rd in flat], executor, cache)))
+    res = dict(zip((rd.deck.name for rd in flat), run_refdecks(flat, executor, cache)))
     rows = []
     for name, d, g, pts, rds in plan:
         ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)

@@ -55,6 +55,26 @@ RAMP_START_S = 0.05e-9
 # rail.  Measured: worst 1.22 % VDD at the end over the study's decks (C_max loads).
 SETTLE_S = 4e-9
 SETTLE_FRACTION = 0.10
+# The first pass: every deck whose largest load is under SETTLE_S /
+# SETTLE_PER_F runs first with a shorter settle -- SETTLE_PER_F x that load,
+# at least SETTLE_MIN_S -- and stands if every instance's output ends within
+# SETTLE_FRACTION x VDD of a rail with its crossings found (measure.py);
+# otherwise the deck runs again with SETTLE_S, and that run stands
+# (run_refdecks).  Up to its stop time a transient does not depend on the
+# stop time (the step cap, not tstop/50, bounds every step), and every
+# crossing the family measures lies before an output that ends that close
+# to its rail, so a first pass that stands gives the same numbers as the
+# SETTLE_S run to the last digit: the waveforms agree sample for sample up
+# to the shorter stop (measured: README "Reference decks: the first pass").
+# At 180 fF -- an x1 cell's largest table load at tt, where SETTLE_S was
+# measured -- the rule gives SETTLE_S itself.
+SETTLE_MIN_S = 0.5e-9
+SETTLE_PER_F = 4e-9 / 180e-15
+
+
+def first_settle(loads_f) -> float:
+    """The first pass's settle (s) of a deck whose loads are `loads_f` (F)."""
+    return min(SETTLE_S, max(SETTLE_MIN_S, SETTLE_PER_F * max(loads_f)))
 
 
 class ReferenceDeckError(RuntimeError):
@@ -146,6 +166,9 @@ class RefDeck:
     slew: float
     instances: tuple   # of Instance, in measurement order
     expected: tuple    # (out_before, out_after) per instance, from the function
+    # the deck with the full settle (SETTLE_S) when `deck` is a first pass
+    # with a shorter one (run_refdecks runs it where the first pass did not settle)
+    full: Deck | None = None
 
 
 def _normalise_state(cell: Cell, pin: str, output: str, state) -> tuple:
@@ -166,10 +189,54 @@ def _arc_label(cell_name, pin, output, state) -> str:
     return f"{cell_name} {pin}->{output} ({cond})"
 
 
+def _refdeck(corner: Corner, models: str, cell: Cell, title: str, slew: float, instances: list,
+             numerics: Numerics, subckt: str | None = None) -> RefDeck:
+    """The RefDeck of `instances` (as _build): the deck with the full settle,
+    and before it a first pass with first_settle's where that is shorter."""
+    full = _deck(title, _build(corner, models, cell, title, slew, instances, numerics, subckt)[0], len(instances))
+    settle = first_settle([i[0].load * corner.units.cap_f for i in instances])
+    first = None
+    if settle < SETTLE_S:
+        name = f"{title} (first pass, settle {settle * 1e9:.4g} ns)"
+        first = Deck(name=name, text=_build(corner, models, cell, name, slew, instances, numerics, subckt,
+                                            settle)[0],
+                     measure=MEASURE, expect=(("unsettled", 1),), labels=())
+    return RefDeck(first or full, float(slew), tuple(i[0] for i in instances), tuple(i[4] for i in instances),
+                   full if first else None)
+
+
+def run_refdecks(rds, executor=None, cache=None) -> list:
+    """Run RefDecks: each deck (a first pass where there is one), then the
+    full-settle deck of every first pass that did not settle.  Returns one
+    result per RefDeck: the first pass's where it settled (checked to hold
+    every value the full deck's would), else the full deck's."""
+    rds = list(rds)
+    results = list(run_decks([rd.deck for rd in rds], executor=executor, cache=cache))
+    redo = []
+    for i, (rd, r) in enumerate(zip(rds, results)):
+        if rd.full is None:
+            continue
+        flag = r.values.get("unsettled")
+        if flag not in ([0.0], [1.0]):
+            raise SimulationError(rd.deck.name, f"first pass: 'unsettled' is {flag!r}, not [0.0] or [1.0]")
+        if flag == [1.0]:
+            redo.append(i)
+            continue
+        for key, n in rd.full.expect:
+            got = r.values.get(key)
+            if got is None or len(got) != n:
+                raise SimulationError(rd.deck.name, f"first pass settled but measurement {key} has "
+                                      f"{0 if got is None else len(got)} of {n} values")
+    for i, r in zip(redo, run_decks([rds[i].full for i in redo], executor=executor, cache=cache)):
+        results[i] = r
+    return results
+
+
 def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
-           instances: list, numerics: Numerics, subckt: str | None = None) -> tuple:
+           instances: list, numerics: Numerics, subckt: str | None = None, settle: float = SETTLE_S) -> tuple:
     """instances: [(Instance, {port: net-or-None}, {net: volts}, [initial lines], expected)]
-    -> (deck text, meta).  subckt: the cell's netlist (default: render_netlist)."""
+    -> (deck text, meta).  subckt: the cell's netlist (default: render_netlist).
+    `settle` (s) shorter than SETTLE_S: a first pass (run_refdecks)."""
     vdd = corner.voltage
     lines, initial, vectors, meta_inst = [], [], [], []
     for inst, conns, statics, ic, _exp in instances:
@@ -195,10 +262,10 @@ def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
     # made ngspice abort with "timestep too small" at the stop time itself
     # (measured: INV x1, slew 0.01, abstol 1e-15 in the refinement study);
     # 4.067 ns ran.
-    tstop = math.ceil((RAMP_START_S + t_full + SETTLE_S) / 1e-12) * 1e-12
+    tstop = math.ceil((RAMP_START_S + t_full + settle) / 1e-12) * 1e-12
     tr = corner.trip
     meta = {"deck": title, "vdd": vdd, "time_s": corner.units.time_s, "wavefile": WAVEFILE,
-            "settle_fraction": SETTLE_FRACTION,
+            "settle_fraction": SETTLE_FRACTION, **({"first_pass": True} if settle < SETTLE_S else {}),
             "trip": {k: getattr(tr, k) for k in (
                 "input_rise", "input_fall", "output_rise", "output_fall", "slew_low_rise",
                 "slew_high_rise", "slew_low_fall", "slew_high_fall", "slew_derate")},
@@ -260,9 +327,7 @@ def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str
                 exp = (lo, hi) if rising else (hi, lo)
                 insts.append((inst, conns, statics, [], exp))
         title = f"ref {arc} slew {slew:g} loads {','.join(f'{x:g}' for x in loads)}"
-        text, _ = _build(corner, models, cell, title, slew, insts, numerics)
-        out.append(RefDeck(_deck(title, text, len(insts)), slew,
-                           tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
+        out.append(_refdeck(corner, models, cell, title, slew, insts, numerics))
     return out
 
 
@@ -282,9 +347,7 @@ def clkq_decks(corner: Corner, models: str, points, cell_name: str = "lucor_dfxt
                  for j, load in enumerate(loads) for k, q_new in enumerate((1, 0))]
         title = (f"ref {cell_name} {cell.clock_pin}->{_q_pin(cell)} slew {slew:g} "
                  f"loads {','.join(f'{x:g}' for x in loads)}")
-        text, _ = _build(corner, models, cell, title, slew, insts, numerics)
-        out.append(RefDeck(_deck(title, text, len(insts)), slew,
-                           tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
+        out.append(_refdeck(corner, models, cell, title, slew, insts, numerics))
     return out
 
 
@@ -344,9 +407,7 @@ def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: N
         high = f" {cell.clock_pin} high" if clock else ""
         title = (f"ref {cell_name} {r}->{_q_pin(cell)}{high} slew {slew:g} "
                  f"loads {','.join(f'{x:g}' for x in loads)}")
-        text, _ = _build(corner, models, cell, title, slew, insts, numerics)
-        out.append(RefDeck(_deck(title, text, len(insts)), slew,
-                           tuple(i[0] for i in insts), tuple(i[4] for i in insts)))
+        out.append(_refdeck(corner, models, cell, title, slew, insts, numerics))
     return out
 
 
@@ -368,10 +429,7 @@ def mc_arc_deck(corner: Corner, models: str, cell_name: str, pin: str, output: s
         insts.append((Instance(f"i{k}", float(load), rising), conns, {p.lower(): corner.voltage * v for p, v in state},
                       [], (lo, hi) if rising else (hi, lo)))
     title = f"ref MC {arc} slew {slew:g} load {load:g} x{copies} models {Path(models).name}"
-    text, _ = _build(corner, models, cell, title, float(slew), insts, numerics,
-                     unroll_multipliers(render_netlist(cell)))
-    return RefDeck(_deck(title, text, len(insts)), float(slew), tuple(i[0] for i in insts),
-                   tuple(i[4] for i in insts))
+    return _refdeck(corner, models, cell, title, float(slew), insts, numerics, unroll_multipliers(render_netlist(cell)))
 
 
 def mc_seq_deck(corner: Corner, models: str, cell_name: str, group: str, slew: float, load: float, copies: int,
@@ -398,10 +456,7 @@ def mc_seq_deck(corner: Corner, models: str, cell_name: str, group: str, slew: f
     else:
         raise ReferenceDeckError(f"{cell_name}: no Monte Carlo deck for group {group!r} (clkq, clear, clear_high)")
     title = f"ref MC {cell_name} {arc} slew {slew:g} load {load:g} x{copies} models {Path(models).name}"
-    text, _ = _build(corner, models, cell, title, float(slew), insts, numerics,
-                     unroll_multipliers(render_netlist(cell)))
-    return RefDeck(_deck(title, text, len(insts)), float(slew), tuple(i[0] for i in insts),
-                   tuple(i[4] for i in insts))
+    return _refdeck(corner, models, cell, title, float(slew), insts, numerics, unroll_multipliers(render_netlist(cell)))
 
 
 def mc_samples(rd: RefDeck, res, vdd: float) -> dict:
@@ -474,7 +529,7 @@ def reference_timing(corner: Corner, models: str, cell_name: str, pin: str, outp
     output edge.  Points are grouped by slew into decks."""
     points = [(float(s), float(c)) for s, c in points]
     rds = arc_decks(corner, models, cell_name, pin, output, state, points, numerics)
-    results = run_decks([r.deck for r in rds], executor=executor, cache=cache)
+    results = run_refdecks(rds, executor=executor, cache=cache)
     return frame(rds, results, points, corner.voltage)
 
 
@@ -484,5 +539,5 @@ def reference_clkq(corner: Corner, models: str, points, cell_name: str = "lucor_
     same columns as reference_timing (cell_rise = Q rising)."""
     points = [(float(s), float(c)) for s, c in points]
     rds = clkq_decks(corner, models, points, cell_name, numerics)
-    results = run_decks([r.deck for r in rds], executor=executor, cache=cache)
+    results = run_refdecks(rds, executor=executor, cache=cache)
     return frame(rds, results, points, corner.voltage)

@@ -14,7 +14,12 @@ returns, per instance (in the deck's instance order):
 * ``out_rise``    1.0 if the output rose, 0.0 if it fell
 
 Every failure raises `MeasureError`, a `SimulationError` naming the deck,
-the instance and the point.  Nothing here returns a default.
+the instance and the point.  Nothing here returns a default.  A first pass
+(its description says ``first_pass``: a deck stopped earlier than the
+family's settle, lucor/reference/deck.py run_refdecks) also returns
+``unsettled``: [1.0] and nothing else where an instance's waveform fails a
+check (the deck then runs again with the full settle, and that run's
+checks raise), else [0.0] with the values.
 """
 from __future__ import annotations
 
@@ -157,6 +162,15 @@ def read_meta(deck_text: str, tag: str = META_TAG) -> dict:
 
 def measure_waveforms(meta: dict, names: list, data) -> dict:
     """The deck's numbers from its waveforms (see the module docstring)."""
+    if meta.get("first_pass"):
+        try:
+            return {**_measure_waveforms(meta, names, data), "unsettled": [0.0]}
+        except MeasureError:
+            return {"unsettled": [1.0]}
+    return _measure_waveforms(meta, names, data)
+
+
+def _measure_waveforms(meta: dict, names: list, data) -> dict:
     deck = meta["deck"]
     cols = {n: i for i, n in enumerate(names)}
     if "time" not in cols:
