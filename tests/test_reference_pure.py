@@ -182,11 +182,12 @@ def test_pwl_rising_and_falling():
 def test_arc_deck_has_independent_instances_and_the_family_step():
     c = fake_corner()
     rds = D.arc_decks(c, "/models.inc", "lucor_nand2_1", "A", "Y", (("B", 1),),
-                      [(0.1, 0.001), (0.1, 0.01), (1.0, 0.001)])
-    assert [r.slew for r in rds] == [0.1, 1.0]
+                      [(0.1, 0.001), (0.1, 0.01), (1.0, 0.001), (0.1, 0.001)])
+    # one deck per distinct (slew, load), in the points' order; its instances are the input edges
+    assert [(r.slew, r.instances[0].load) for r in rds] == [(0.1, 0.001), (0.1, 0.01), (1.0, 0.001)]
+    assert [[i.rising for i in r.instances] for r in rds] == [[True, False]] * 3
     text = rds[0].deck.text
-    assert len(rds[0].instances) == 4 and len(rds[1].instances) == 2
-    for k in range(4):          # own input, side, supply, ground and load sources
+    for k in range(2):          # own input, side, supply, ground and load sources
         for src in (f"Vi{k}_in ", f"Vi{k}_b ", f"Vi{k}_vpwr ", f"Vi{k}_vgnd ", f"Ci{k}_load "):
             assert sum(line.startswith(src) for line in text.splitlines()) == 1, src
     tran = re.search(r"^tran (\S+) (\S+) 0 (\S+)", text, re.M)
@@ -196,7 +197,7 @@ def test_arc_deck_has_independent_instances_and_the_family_step():
     assert "wrdata ref_waves.txt" in text
     assert rds[0].deck.measure == "lucor.reference.measure:measure_deck"
     meta = M.read_meta(text)
-    assert meta["deck"] == rds[0].deck.name and len(meta["instances"]) == 4
+    assert meta["deck"] == rds[0].deck.name and len(meta["instances"]) == 2
     assert "Ci0_load i0_out 0 1e-15" in text
 
 

@@ -377,3 +377,25 @@ def test_a_name_the_deck_uses_that_no_kept_file_defines_is_a_named_error(env):
     with pytest.raises(SimulationError) as e:
         trim._check_defined(deck, cards, own, dataclasses.replace(plan, files=plan.files - set(legacy)), units, fets)
     assert "lucor_test special device" in str(e.value) and "sky130_fd_pr__special_nfet_01v8" in str(e.value)
+
+
+def test_file_versions_are_read_once_only_for_files_that_cannot_change(tmp_path, monkeypatch):
+    """A kit file's (under $PDK_ROOT) and a content-addressed model file's
+    version is read once per process; any other file's on every call, so
+    an edited file is parsed anew."""
+    kit = tmp_path / "kit"
+    (kit / "lib").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(kit))
+    monkeypatch.setattr(trim, "_versions", {})
+    fixed, free = kit / "lib" / "a.spice", tmp_path / "b.spice"
+    named = tmp_path / "models" / f"tt.{'0' * 32}.inc"
+    named.parent.mkdir()
+    for f in (fixed, free, named):
+        f.write_text("* one\n")
+    first = {f: trim._version(f) for f in (fixed, free, named)}
+    for f in (fixed, free, named):
+        f.write_text("* two, longer\n")
+    assert trim._version(fixed) == first[fixed] and trim._version(named) == first[named]
+    assert trim._version(free) != first[free]
+    assert set(trim._versions) == {str(fixed), str(named)}
+    assert not trim._fixed(tmp_path / "kitten" / "c.spice")      # a sibling folder is not the kit

@@ -20,7 +20,6 @@ from __future__ import annotations
 import json
 import math
 import re
-from collections import OrderedDict
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -278,16 +277,21 @@ def _build(corner: Corner, models: str, cell: Cell, title: str, slew: float,
     return text, meta
 
 
-def _group(points) -> "OrderedDict":
-    groups: OrderedDict = OrderedDict()
+def _group(points) -> list:
+    """[(slew, [load])]: one deck per distinct (slew, load) of `points`, in
+    their order.  A deck holds one load (its instances are that load's input
+    edges) so that each deck's first pass takes that load's settle
+    (first_settle): a deck holding a table's smallest and largest loads ran
+    the whole SETTLE_S for both."""
+    out, seen = [], set()
     for slew, load in points:
         slew, load = float(slew), float(load)
         if not (np.isfinite(load) and load > 0):
             raise ReferenceDeckError(f"load {load!r} must be positive")
-        loads = groups.setdefault(slew, [])
-        if load not in loads:
-            loads.append(load)
-    return groups
+        if (slew, load) not in seen:
+            seen.add((slew, load))
+            out.append((slew, [load]))
+    return out
 
 
 def _sensitised(cell_name: str, pin: str, output: str, state) -> tuple:
@@ -310,11 +314,11 @@ def _sensitised(cell_name: str, pin: str, output: str, state) -> tuple:
 
 def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str, state,
               points, numerics: Numerics = CHECK) -> list:
-    """RefDecks of one combinational arc: one per distinct slew of `points`,
-    each holding an instance per (distinct load, input edge)."""
+    """RefDecks of one combinational arc: one per distinct (slew, load) of
+    `points` (_group), each holding an instance per input edge."""
     cell, state, arc, lo, hi = _sensitised(cell_name, pin, output, state)
     out = []
-    for slew, loads in _group(points).items():
+    for slew, loads in _group(points):
         insts, k = [], 0
         for load in loads:
             for rising in (True, False):
@@ -334,15 +338,15 @@ def arc_decks(corner: Corner, models: str, cell_name: str, pin: str, output: str
 def clkq_decks(corner: Corner, models: str, points, cell_name: str = "lucor_dfxtp_1",
                numerics: Numerics = CHECK) -> list:
     """RefDecks of a flip-flop's CLK->Q (a latch's GATE->Q, its enable
-    opening): per slew, one deck with an instance
-    per (load, Q edge): the clock rises (driver waveform ramp), D is a DC
+    opening): per (slew, load) of `points`, one deck with an instance
+    per Q edge: the clock rises (driver waveform ramp), D is a DC
     source, the stored state is set by `.ic` on the slave node S (v(S) =
     VDD x !Q): Q rising = D 1 with Q 0 before; Q falling = D 0 with Q 1."""
     cell = get_cell(cell_name)
     if not cell.is_sequential:
         raise ReferenceDeckError(f"{cell_name} is not sequential")
     out = []
-    for slew, loads in _group(points).items():
+    for slew, loads in _group(points):
         insts = [_clkq_instance(corner, cell, f"i{2 * j + k}", load, q_new)
                  for j, load in enumerate(loads) for k, q_new in enumerate((1, 0))]
         title = (f"ref {cell_name} {cell.clock_pin}->{_q_pin(cell)} slew {slew:g} "
@@ -392,8 +396,8 @@ def _clears(cell: Cell, vdd: float = None) -> dict:
 
 def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: Numerics = CHECK,
                 clock: int = 0) -> list:
-    """RefDecks of a flip-flop's clear arc: per slew, one deck with an
-    instance per load: the clear asserts (driver waveform ramp), Q holds 1
+    """RefDecks of a flip-flop's clear arc: per (slew, load), one deck with
+    one instance: the clear asserts (driver waveform ramp), Q holds 1
     before (.ic on S; with the clock high the master holds 1 too, .ic on M),
     the clock at `clock` and D high as DC sources."""
     cell = get_cell(cell_name)
@@ -402,7 +406,7 @@ def clear_decks(corner: Corner, models: str, points, cell_name: str, numerics: N
         raise ReferenceDeckError(f"{cell_name} has no clear pin")
     (r,) = clears
     out = []
-    for slew, loads in _group(points).items():
+    for slew, loads in _group(points):
         insts = [_clear_instance(corner, cell, f"i{k}", load, clock) for k, load in enumerate(loads)]
         high = f" {cell.clock_pin} high" if clock else ""
         title = (f"ref {cell_name} {r}->{_q_pin(cell)}{high} slew {slew:g} "
@@ -526,7 +530,7 @@ def reference_timing(corner: Corner, models: str, cell_name: str, pin: str, outp
     str(lucor.sim.runner.model_include(corner.model_section)).  Returns a
     DataFrame (slew, load, cell_rise, cell_fall, rise_transition,
     fall_transition), one row per point, in time units; rise/fall is the
-    output edge.  Points are grouped by slew into decks."""
+    output edge.  Each (slew, load) is a deck of its own (_group)."""
     points = [(float(s), float(c)) for s, c in points]
     rds = arc_decks(corner, models, cell_name, pin, output, state, points, numerics)
     results = run_refdecks(rds, executor=executor, cache=cache)

@@ -45,6 +45,7 @@ from __future__ import annotations
 import ast
 import dataclasses
 import operator
+import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -58,6 +59,30 @@ _ENDS = re.compile(r"^\s*\.ends\b", re.I)
 _MODEL = re.compile(r"^\s*\.model\s+(\S+)", re.I)
 _SKIP = re.compile(r"^\s*(\*|\.inc|\.lib|$)", re.I)      # comments, includes, blank lines
 _INLINE_COMMENT = re.compile(r"\s[$;].*$")
+
+
+# A file's version (path, mtime, size): the key of every parse above.  The
+# kit's files (under $PDK_ROOT) and Lucor's content-addressed model files
+# (runner._MODEL_NAME: named by the hash of their text) never change while a
+# process runs, so theirs is read once per process; any other file's on
+# every call.  (~850 stat calls a deck were a quarter of its trim time.)
+_versions: dict = {}
+
+
+def _fixed(path: Path) -> bool:
+    root = os.environ.get("PDK_ROOT")
+    return bool(_MODEL_NAME.search(str(path))) or bool(root) and str(path).startswith(root.rstrip("/") + "/")
+
+
+def _version(path: Path) -> tuple:
+    key = str(path)
+    got = _versions.get(key)
+    if got is None:
+        st = path.stat()
+        got = (key, st.st_mtime_ns, st.st_size)
+        if _fixed(path):
+            _versions[key] = got
+    return got
 
 
 @dataclass(frozen=True)
@@ -126,8 +151,7 @@ _parsed: dict = {}
 
 def _parse_file(path: Path) -> Parsed:
     """parse_spice of a file, once per version of it."""
-    st = path.stat()
-    key = (str(path), st.st_mtime_ns, st.st_size)
+    key = _version(path)
     if key not in _parsed:
         _parsed[key] = parse_spice(path.read_text(errors="replace"))
     return _parsed[key]
@@ -167,7 +191,7 @@ _definitions: dict = {}
 
 def definitions(files) -> Definitions:
     """Every `.subckt` (with the names its body uses) and `.model` of `files`."""
-    key = tuple((str(f), f.stat().st_mtime_ns, f.stat().st_size) for f in files)
+    key = tuple(_version(f) for f in files)
     if key not in _definitions:
         _definitions[key] = _definitions_of(files)
     return _definitions[key]
@@ -339,8 +363,7 @@ _structures: dict = {}
 
 
 def _structure_of(path: Path) -> Structure:
-    st = path.stat()
-    key = (str(path), st.st_mtime_ns, st.st_size)
+    key = _version(path)
     if key not in _structures:
         _structures[key] = structure(_parse_file(path))
     return _structures[key]
@@ -469,7 +492,7 @@ _subs: dict = {}
 
 def _model_subs(files: tuple) -> dict:
     """name -> the blocks of that name in `files`, once per set of versions."""
-    key = tuple((str(f), f.stat().st_mtime_ns, f.stat().st_size) for f in files)
+    key = tuple(_version(f) for f in files)
     if key not in _subs:
         out: dict = {}
         for f in files:
@@ -613,8 +636,7 @@ _families: dict = {}
 
 
 def family(src: Path, name: str) -> Family:
-    st = src.stat()
-    key = (str(src), st.st_mtime_ns, st.st_size, name)
+    key = _version(src) + (name,)
     if key not in _families:
         sub = _structure_of(src).subs[name]
         _families[key] = Family(_bins(sub), tuple(
@@ -668,8 +690,7 @@ _file_scales: dict = {}
 
 
 def _scales_of_file(path: Path) -> frozenset:
-    st = path.stat()
-    key = (str(path), st.st_mtime_ns, st.st_size)
+    key = _version(path)
     if key not in _file_scales:
         _file_scales[key] = _scales_in(["\n".join(_parse_file(path).lines)])
     return _file_scales[key]
@@ -718,7 +739,7 @@ _units: dict = {}
 
 def unit(root: Path) -> Unit:
     tree = _model_tree(root)
-    key = tuple((str(f), f.stat().st_mtime_ns, f.stat().st_size) for f in tree)
+    key = tuple(_version(f) for f in tree)
     if key not in _units:
         _units[key] = _unit_of(tree)
     return _units[key]
@@ -796,9 +817,8 @@ def trimmed_fet(src: Path, keep: frozenset, cache: Path, bins: dict | None = Non
     order but for the binned `.model` cards `bins` leaves out (family ->
     names kept, None for all).  A statement outside every block is a named
     error."""
-    st = src.stat()
     frozen = tuple(sorted((k, v) for k, v in (bins or {}).items() if v is not None))
-    key = (str(src), st.st_mtime_ns, st.st_size, keep, frozen, str(cache))
+    key = _version(src) + (keep, frozen, str(cache))
     if key not in _copies or not _copies[key].exists():
         _copies[key] = _write_trimmed_fet(src, keep, cache, dict(frozen))
     return _copies[key]

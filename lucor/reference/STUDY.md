@@ -62,3 +62,22 @@ or the deck raises an error that names the deck and the instance. Over the sampl
 Decks hold 2 instances (one load) or 6 instances (three loads × two edges). The flip-flop
 CLK->Q decks have 6 instances each and took 8.9, 11.2 and 19.6 s. The whole 80-deck sample
 took 38 s of wall time on 8 cores.
+
+## One load a deck, and a first pass with a shorter settle
+
+Every deck now holds one load: its instances are that load's input edges (a flip-flop's
+CLK->Q deck: its two Q edges). A deck whose load is under 180 fF first runs with a settle of
+`SETTLE_PER_F` x that load (4 ns at 180 fF, an x1 cell's largest table load at tt, where
+`SETTLE_S` was measured), at least `SETTLE_MIN_S` = 0.5 ns. That first pass stands when every
+output ends within `SETTLE_FRACTION` x VDD of a rail with every crossing found; otherwise the
+deck runs again with `SETTLE_S` and that run stands (`run_refdecks`).
+
+Up to the shorter stop the two runs take the same time points: the step cap (0.499 ps), not
+tstop/50, bounds every step, and ngspice's first step is tstep/10 in both. Measured on a MUX2
+deck (0.01 ns, 1.23 and 184.6 fF): the first 1151 of the 1154 samples written by a run with a
+0.5 ns settle equal those of the 4 ns run bit for bit, and `tests/test_settle.py` checks it on
+every run: a first pass that stands gives the same numbers as the full deck to the last digit,
+and one made too short (2 ps) runs again in full and gives the full deck's numbers.
+
+Splitting decks by load changes which instances share time points, so the reference values
+move within the family's own step resolution. REFSPLIT_RESULTS
