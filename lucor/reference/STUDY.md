@@ -80,4 +80,11 @@ every run: a first pass that stands gives the same numbers as the full deck to t
 and one made too short (2 ps) runs again in full and gives the full deck's numbers.
 
 Splitting decks by load changes which instances share time points, so the reference values
-move within the family's own step resolution. REFSPLIT_RESULTS
+move within the family's own step resolution. Measured on CI's tt sample (11 cells: every
+arc's 6 on-grid sample points -- transitions 0, 4, 6 x the lightest and heaviest load -- and 10
+off-grid points, the CLK->Q arcs' too; 1536 values), c204df0 against 4e864ba on the 8-core
+development machine: 962 values identical (the off-grid points, each already a deck of its
+own), the others within 0.0008 ps (delays) and 0.0060 ps (transitions: INV x4's 7.4 ps fall
+at 0.01 ns and its lightest load, 0.081 %), under step/2's movement above and far under the
+on-grid check's 0.1 ps floor. Their ngspice time, each side on a fresh cache on 3 cores
+shared with other work: 708.7 s (312 decks) -> 370.4 s (384 decks).
