@@ -60,11 +60,12 @@ SETTLE_FRACTION = 0.10
 # SETTLE_FRACTION x VDD of a rail with its crossings found (measure.py);
 # otherwise the deck runs again with SETTLE_S, and that run stands
 # (run_refdecks).  Up to its stop time a transient does not depend on the
-# stop time (the step cap, not tstop/50, bounds every step), and every
-# crossing the family measures lies before an output that ends that close
-# to its rail, so a first pass that stands gives the same numbers as the
-# SETTLE_S run to the last digit: the waveforms agree sample for sample up
-# to the shorter stop (measured: README "Reference decks: the first pass").
+# stop time (the step cap, not tstop/50, bounds every step): the full run's
+# waveforms agree with the first pass's sample for sample up to the shorter
+# stop, so it finds the same crossings unless an output that has settled
+# within SETTLE_FRACTION of its rail leaves it again later (the family takes
+# the last crossing) -- never seen where both were run (STUDY.md, "One load a
+# deck, and a first pass with a shorter settle"; tests/test_settle.py).
 # At 180 fF -- an x1 cell's largest table load at tt, where SETTLE_S was
 # measured -- the rule gives SETTLE_S itself.
 SETTLE_MIN_S = 0.5e-9
