@@ -64,6 +64,8 @@ class Scope:
     # our cells compared with the kit's shipped tables (lucor/correlate/shipped.py
     # PAIRS): names, or None for every pair
     shipped: tuple | None = None
+    # the ring oscillators timed (lucor/designs/ring.py RINGS, by name); None: every ring
+    rings: tuple | None = None
 
     def cells(self, corner: str) -> tuple | None:
         return self.tt_cells if corner == TT else self.corner_cells[corner]
@@ -115,6 +117,9 @@ CI = Scope(
     # the flip-flop's comparison (its two CLK->Q decks at the shipped points,
     # ~2/3 of the comparison's ngspice time) is make check-all's
     shipped=("lucor_inv_1", "lucor_nand2_1"),
+    # the 51-stage ring's closed-loop transient is the rings' longest deck
+    # (51 of their 173 s of ngspice as recorded on 2 cores): make check-all's
+    rings=("ring5", "ring11", "ring21", "ring11_fo2"),
 )
 
 ALL = Scope(
@@ -145,6 +150,19 @@ def scope(environ=None) -> Scope:
         return SCOPES[name]
     except KeyError:
         raise ScopeError(f"{SCOPE_ENV}={name!r} names no scope (one of {', '.join(SCOPES)})") from None
+
+
+def ring_names(sc: Scope | None = None) -> tuple:
+    """The rings timed in scope `sc` (default: $LUCOR_SCOPE's), in RINGS' order."""
+    from .designs.ring import RINGS
+    sc = sc or scope()
+    names = [r.name for r in RINGS]
+    if sc.rings is None:
+        return tuple(names)
+    unknown = [n for n in sc.rings if n not in names]
+    if unknown:
+        raise ScopeError(f"scope {sc.name!r} names rings lucor/designs/ring.py lacks: {unknown}")
+    return tuple(n for n in names if n in sc.rings)
 
 
 def cell_names(corner: str, sc: Scope | None = None) -> tuple:
@@ -184,5 +202,6 @@ def describe(sc: Scope | None = None) -> list:
         f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}; refinement study: "
         + ("every deck family" if sc.convergence_every_family else "CI's deck families"),
         "  vs the shipped tables: " + ("every pair" if sc.shipped is None
-                                       else " ".join(n.removeprefix("lucor_") for n in sc.shipped)),
+                                       else " ".join(n.removeprefix("lucor_") for n in sc.shipped))
+        + "; rings: " + ("every ring" if sc.rings is None else ", ".join(sc.rings)),
     ]

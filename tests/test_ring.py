@@ -8,13 +8,20 @@ from tests._summary import record
 @pytest.fixture(scope="module")
 def rings(characterised, executor, tmp_path_factory):
     from lucor.correlate.ring import run_rings
+    from lucor.designs.ring import RINGS
+    from lucor.spec import ring_names
     env, _, _, merged = characterised
-    return run_rings(env, [merged], tmp_path_factory.mktemp("ring"), executor)
+    chosen = tuple(r for r in RINGS if r.name in ring_names())
+    return run_rings(env, [merged], tmp_path_factory.mktemp("ring"), executor, rings=chosen)
 
 
 def test_every_length_is_timed(rings):
+    """Every ring of the scope (lucor/spec.py): CI's 5, 11 and 21 stages and
+    the FO-2 ring; make check-all's every ring, the 51 stages too."""
+    from lucor.spec import ring_names
     df, _, _ = rings
-    assert {5, 11, 21, 51} <= set(df.stages) and (df.fanout == 2).any()
+    assert tuple(df.ring) == ring_names()
+    assert {5, 11, 21} <= set(df.stages) and (df.fanout == 2).any()
     assert (df.iterations <= 30).all()
 
 

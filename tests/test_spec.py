@@ -28,6 +28,8 @@ def test_the_ci_sample_is_the_specifications():
     assert ci.path_corners() == ()
     assert ci.playback == ("pipe2", "pipe6", "counter4")
     assert ci.shipped == ("lucor_inv_1", "lucor_nand2_1") and spec.ALL.shipped is None
+    assert spec.ring_names(ci) == ("ring5", "ring11", "ring21", "ring11_fo2")
+    assert spec.ALL.rings is None and spec.ring_names(spec.ALL) == ("ring5", "ring11", "ring21", "ring51", "ring11_fo2")
     assert ci.ongrid_tt == ((0, 4, 6), (0, 6)) and ci.ongrid_corners == ((4, 6), (0, 3))
     assert len(ci.realpaths) == 50 and {p for p in ci.realpaths if "hold" in p} == {
         f"{d}_{k}hold_{i}" for d, (n, m) in spec.REAL_HOLD_COUNTS.items()
@@ -72,12 +74,17 @@ def test_cells_in_the_cell_tables_order_and_unknown_names_refused():
     bad = replace(spec.CI, tt_cells=("lucor_inv_1", "lucor_nokit_1"))
     with pytest.raises(spec.ScopeError, match="lucor_nokit_1"):
         spec.cell_names(spec.TT, bad)
+    # rings likewise: in RINGS' order whatever the scope's, an unknown name refused
+    assert spec.ring_names(replace(spec.CI, rings=("ring21", "ring5"))) == ("ring5", "ring21")
+    with pytest.raises(spec.ScopeError, match="ring7"):
+        spec.ring_names(replace(spec.CI, rings=("ring5", "ring7")))
 
 
 def test_the_sample_is_printed_first():
     lines = spec.describe(spec.CI)
     assert lines[0].startswith("scope 'ci'") and "inv_4" in lines[1] and "dlxtp_1" in lines[1]
     assert "N = 2, 5, 10 (tt)" in "\n".join(lines)
+    assert "rings: ring5, ring11, ring21, ring11_fo2" in lines[-1] and "every ring" in spec.describe(spec.ALL)[-1]
     assert spec.describe(spec.ALL)[1].endswith(f"every cell ({len(CELLS)})")
 
 

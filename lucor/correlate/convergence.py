@@ -355,29 +355,33 @@ def fam_reference(env, ex, cache):
 
 
 FAMILIES = (
+    # CI's families (`ci`): two of each settings slot -- numerics: the arc
+    # tables and the leakage operating points; edge: the setup/hold edge and
+    # the pulse-width decks; check: the block's operating points and the
+    # reference pulse and release decks.  Every other family is make
+    # check-all's: CLK->Q, the reference family and the ring cost 77, 66 and
+    # 48 s of the CI families' ~290 s of ngspice (base and seven refinements,
+    # as recorded on 6 cores), the clear-arc families ~100-130 s each; the
+    # hidden power, Monte Carlo FO4, pipeline, release and reset-path families
+    # a further third of the study's time in CI (2 cores).
     Family("arc (7x7 tables, internal power)", "numerics", fam_arc),
-    Family("hidden power", "numerics", fam_hidden),
+    Family("hidden power", "numerics", fam_hidden, ci=False),
     Family("leakage operating points", "numerics", fam_leakage),
-    # CLK->Q, the reference family and the ring cost 77, 66 and 48 s of the CI
-    # families' ~290 s of ngspice (base and seven refinements, as recorded on 6
-    # cores): make check-all's
     Family("CLK->Q", "numerics", fam_clkq, ci=False),
     Family("setup/hold edge decks", "edge", fam_edge),
     Family("setup/hold search (one point)", "edge", fam_setup_hold, ci=False),
-    Family("Monte Carlo FO4 chain", "numerics", fam_montecarlo),
+    Family("Monte Carlo FO4 chain", "numerics", fam_montecarlo, ci=False),
     Family("reference (independent check family)", "check", fam_reference, ci=False),
-    Family("pipeline path (N=2)", "check", fam_path),
+    Family("pipeline path (N=2)", "check", fam_path, ci=False),
     Family("ring (5 stages)", "check", fam_ring, ci=False),
     Family("block leakage operating points", "check", fam_block),
     Family("dynamic power", "check", fam_dynpower, ci=False),
-    # the flip-flops' new deck kinds; the clear-arc families cost
-    # ~100-130 s of ngspice each for the seven refinements: not in CI
     Family("pulse-width decks", "edge", fam_pulse),
-    Family("release (recovery/removal) decks", "edge", fam_release),
+    Family("release (recovery/removal) decks", "edge", fam_release, ci=False),
     Family("clear-arc decks (CLK low/high, power)", "numerics", fam_clear, ci=False),
     Family("reference pulse and release decks", "check", fam_pulse_reference),
     Family("reference clear-arc decks (CLK low/high)", "check", fam_clear_reference, ci=False),
-    Family("reset pipeline clear path (rstpipe2)", "check", fam_reset_paths),
+    Family("reset pipeline clear path (rstpipe2)", "check", fam_reset_paths, ci=False),
     Family("latch pipeline paths (lpipe7_7)", "check", fam_latch_paths, ci=False),
 )
 

@@ -24,22 +24,24 @@ rewrites them for review in the diff.
 
 CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
 8 workers, the 8-core development machine. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
-`make check-all` runs every check on everything. On 251b98a: 430 passed in 2462 s (41.0 min; 8006
-decks asked, 7836 simulated afresh), the other six cores idle (load average 0.23 at the start, 4-8
-during: CI's own workers). The host's speed moves it: the same decks took ~12 % more ngspice time
-than in the run below. `make check-all` on fe012d1 with 8 workers on the 8 cores (fresh cache, the
-host otherwise idle): 430 passed in 2217 s (18307 decks simulated afresh). On cb0993b (the sample with the ss flip-flop
-already out, the refinement study, shipped comparison and Monte Carlo not yet side by side) 2290 s,
-the other six cores running `make check-all` for the first 15 min and idle after: the sample's tt
-characterisation 912 s of it (6209 s of ngspice as recorded: 8 workers on 2 cores, so about 4x its
-CPU), the ss and ff corners 182 s, Monte Carlo 181 s, the refinement study 179 s, off-grid 128 s,
-on-grid 86 s, the shipped comparison 71 s (`build/test-costs.json` has every test's). Before the
-sample (5027475, every cell and corner): 3520 s on a quiet host and 7068.7 s with the host's other
-six cores busy. Over the 30-minute aim: what is left is ngspice's CPU, most of it the sample's tt
-characterisation, 1697 s of ngspice analysis (its 13 cells' decks in 0c382ab's cold `make
-lib` on a quiet host; the other 7 cells add 243 s), so >= 850 s on 2 cores: the three sequential
-cells 1004 s of it (the min_pulse_width scans over Q's load, the setup/hold and recovery searches,
-the CLK->Q and clear-arc tables), MUX2 340 s (its arcs and their fits), AOI21 168 s.
+`make check-all` runs every check on everything. The same command on the same machine moves by a
+fifth with the host's other work, so a figure stands with its run: on c204df0, 430 passed in 1834 s
+(7836 decks simulated afresh; 3161 s of ngspice CPU, 3466 s of CPU in all: both cores busy 94 %
+of the time); on 360a638 (settle windows scaled to the load, the reference family's first pass,
+one load a reference deck), 446 passed in 1788 s (7974 decks; 3027 s of ngspice CPU) on a slower
+hour: the tests whose decks did not change took 9-50 % longer than in the c204df0 run (Monte
+Carlo 151.8 -> 186.5 s, the direct pulse-width checks 22.5 -> 33.7 s), those whose decks did
+took less (the sample's tt characterisation 726.6 -> 647.7 s, off-grid 99.6 -> 49.3 s, the ss and
+ff corners 140.0 -> 102.9 s, on-grid 88.8 -> 70.5 s). Both runs: `/usr/bin/time` over `make test
+JOBS=8` under `taskset -c 0,1` with ngspice's CPU logged per process (a fresh cache each); the
+other six cores ran short single-core runs during the 360a638 run, and two characterisation runs
+on 3 cores each for ~8 of the c204df0 run's 30 minutes. Earlier: 2462 s on 251b98a; before the sample (5027475, every cell
+and corner) 3520 s on a quiet host and 7068.7 s with the host's other six cores busy.
+`make check-all` on fe012d1 with 8 workers on the 8 cores (fresh cache, the host otherwise idle):
+430 passed in 2217 s (18307 decks simulated afresh). What is left is ngspice's CPU (90 %), the
+sample's tt characterisation a third of it: the flip-flops' setup/hold, pulse-width and recovery
+searches, the 7x7 and training decks, the reference family's decks, Monte Carlo's 100 setup
+searches. `build/test-costs.json` has every test's ngspice and wall time.
 `.ci/run` uses 4 workers per usable core. `make test` ends with the ngspice time of its costliest tests.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
@@ -145,11 +147,11 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | latch pipelines (test_latch_paths) | lpipe7_7 | lpipe7_7..10_10 |
 | real-logic paths (test_realpaths) | 50 paths: every hold, the worst setup and port setup of each design | every chosen path |
 | playback of a model neither tool reads: Icarus with OpenSTA's SDF vs ngspice (test_playback, test_latch_paths) | pipe2, pipe6, counter4; lpipe5_5 | pipe2..10, counter4, lfsr8, alu4, lpipe5_5, lacc4 |
-| ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | every ring, the block, the pipelines' power | the same |
+| ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | the 5-, 11- and 21-stage rings and the FO-2 ring, the block, the pipelines' power | every ring (the 51-stage one too), the block, the pipelines' power |
 | Monte Carlo (test_montecarlo) | 100 samples of the FO4 chain and the flip-flop; leakage spread of one cell per footprint | leakage spread of every cell |
 | LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, pipe2 at 20 seeds, the sequential deck family | the same |
 | shipped-table and extracted medians (test_shipped, test_extract) | INV x1, NAND2 x1 vs the shipped tables; inv_1, nand2_1, buf_1 extracted (a21oi_1 LVS) | the DFF vs its shipped tables too; the extracted as CI |
-| refinement study (test_convergence) | the families marked for CI (`Family.ci`: every family of each settings slot but CLK->Q, the reference family, the ring, dynamic power, the one-point setup/hold search, the clear-arc and latch-path families) | every family |
+| refinement study (test_convergence) | the families marked for CI (`Family.ci`: two of each settings slot -- the arc tables and leakage operating points; the setup/hold edge and pulse-width decks; the block's operating points and the reference pulse and release decks) | every family |
 | planted faults (test_faults) | all four, on the sample's library | the same |
 
 ## Layout
