@@ -66,6 +66,12 @@ class Scope:
     shipped: tuple | None = None
     # the ring oscillators timed (lucor/designs/ring.py RINGS, by name); None: every ring
     rings: tuple | None = None
+    # Monte Carlo samples (seeds) of the FO4 chain, the flip-flop's setup and
+    # the leakage spread (lucor/correlate/montecarlo.py; `make montecarlo`: 100)
+    montecarlo_samples: int = 100
+    # the other corners at which the reset flip-flop's recovery/removal and the
+    # latch's setup, hold and pulse width are checked at the constraint grid's centre
+    constraint_corners: tuple = (SS, FF)
 
     def cells(self, corner: str) -> tuple | None:
         return self.tt_cells if corner == TT else self.corner_cells[corner]
@@ -120,6 +126,14 @@ CI = Scope(
     # the 51-stage ring's closed-loop transient is the rings' longest deck
     # (51 of their 173 s of ngspice as recorded on 2 cores): make check-all's
     rings=("ring5", "ring11", "ring21", "ring11_fo2"),
+    # Monte Carlo: 50 seeds (make check-all and make montecarlo: 100) -- its
+    # 100 setup searches, FO4 chains and leakage decks were CI's second
+    # costliest test (186.5 s of 1788 s on 360a638, 2 cores); the LVF sample
+    # is likewise smaller than the library's (25 copies against 50)
+    montecarlo_samples=50,
+    # the corner constraint checks at ss, the slow corner (ff: make check-all;
+    # 33 s of CI on 20a6e6e)
+    constraint_corners=(SS,),
 )
 
 ALL = Scope(
@@ -204,4 +218,6 @@ def describe(sc: Scope | None = None) -> list:
         "  vs the shipped tables: " + ("every pair" if sc.shipped is None
                                        else " ".join(n.removeprefix("lucor_") for n in sc.shipped))
         + "; rings: " + ("every ring" if sc.rings is None else ", ".join(sc.rings)),
+        f"  Monte Carlo: {sc.montecarlo_samples} samples; constraint checks at "
+        + ", ".join(c[:2] for c in sc.constraint_corners) + " (beside tt)",
     ]

@@ -11,6 +11,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 import pytest
 
+from lucor.spec import scope
+
 from tests._summary import record
 from tests._unmet import assert_exactly_listed
 from tests._tools import cell_lib, cell_pins, opensta_read, timing_groups, yosys_map
@@ -211,10 +213,11 @@ def _release_check(env, executor, r):
     return " + ".join(d.name for d in decks), {f: [v for x in results for v in x[f]] for f in FIELDS}
 
 
-@pytest.mark.parametrize("corner_name", ("ss_100C_1v60", "ff_n40C_1v95"))
+@pytest.mark.parametrize("corner_name", scope().constraint_corners)
 def test_recovery_removal_at_other_corners(executor, corner_name):
     """CI's corner sample of the release searches (the full tables: `make
-    corners`, reports/flipflop_dfrtp.md): at ss and ff, the clock and clear
+    corners`, reports/flipflop_dfrtp.md): at the scope's constraint corners
+    (lucor/spec.py: CI ss; make check-all ss and ff), the clock and clear
     at the constraint grid's centre transition, over the corner's load grid
     of Q (release_over_loads), recovery and removal searched and shown
     against the direct transient as at tt."""

@@ -14,6 +14,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from lucor.spec import scope
 from tests._summary import record
 from tests._tools import cell_lib, cell_pins, opensta_read, timing_groups, yosys_map
 
@@ -168,9 +169,10 @@ def test_setup_hold_against_direct_transient(characterised, executor):
     assert_exactly_listed("latch setup/hold vs direct transient", env.corner.name, [m for ms in df.misses for m in ms])
 
 
-@pytest.mark.parametrize("corner_name", OTHER_CORNERS)
+@pytest.mark.parametrize("corner_name", scope().constraint_corners)
 def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
-    """CI's corner sample (the full tables: `make corners`): at ss and ff,
+    """CI's corner sample (the full tables: `make corners`): at the scope's
+    constraint corners (lucor/spec.py: CI ss; make check-all ss and ff),
     the enable and data at the constraint grid's centre transition, Q loaded
     with the tt centre load, both data edges: setup and hold searched and
     shown against the direct transient as at tt, and the enable's

@@ -7,11 +7,17 @@ import pytest
 from tests._summary import record
 
 
+def _samples() -> int:
+    """The scope's Monte Carlo samples (lucor/spec.py: CI 50, make check-all 100)."""
+    from lucor.spec import scope
+    return scope().montecarlo_samples
+
+
 @pytest.fixture(scope="module")
 def mc(characterised, executor):
-    from lucor.correlate.montecarlo import N_SAMPLES, run_montecarlo
+    from lucor.correlate.montecarlo import run_montecarlo
     env, data, _, _ = characterised
-    return env, run_montecarlo(env, data["lucor_dfxtp_1"], executor, n=N_SAMPLES,
+    return env, run_montecarlo(env, data["lucor_dfxtp_1"], executor, n=_samples(),
                                leakage_cells=_leakage_cells())
 
 
@@ -39,7 +45,7 @@ def test_same_seed_same_numbers(mc, executor, tmp_path):
 def test_fo4_mean_delay_near_nominal(mc):
     from lucor.correlate.montecarlo import MEAN_DELAY_TOL, spread
     env, r = mc
-    assert len(r["fo4"]) == 100
+    assert len(r["fo4"]) == _samples()
     rel = r["fo4"].delay_ps.mean() / r["fo4_nominal"].delay_ps - 1
     record("MC: FO4 mean delay vs nominal", [rel], "3%")
     print(f"FO4: nominal {r['fo4_nominal'].delay_ps:.2f} ps, mean {r['fo4'].delay_ps.mean():.2f} ps, "
@@ -49,10 +55,13 @@ def test_fo4_mean_delay_near_nominal(mc):
 
 
 def test_margin_gives_99_percent_capture(mc):
+    """>= 99 % of the samples capture with the margin (99 of 100; all of 50)."""
+    import math
+    from lucor.correlate.montecarlo import CAPTURE_QUANTILE
     env, r = mc
     n = sum(r["captured"])
     print(f"margin {r['margin_ps']:.2f} ps: {n}/{len(r['captured'])} capture")
-    assert len(r["captured"]) == 100 and n >= 99
+    assert len(r["captured"]) == _samples() and n >= math.ceil(CAPTURE_QUANTILE * _samples() - 1e-9)
 
 
 def test_leakage_spread_for_every_state(mc):
@@ -71,5 +80,5 @@ def test_leakage_spread_for_every_state(mc):
     assert (leak[leak.cell.isin(unresolved)].resolved == False).all()     # noqa: E712
     assert set(ls.cell) == {c.name for c in cells} - unresolved
     expected = sum(len(leakage_states(c)) if c.is_sequential else 2 ** len(c.inputs) for c in cells if c.name not in unresolved)
-    assert len(ls) == expected and (ls.samples == 100).all()
+    assert len(ls) == expected and (ls.samples == _samples()).all()
     assert np.isfinite(ls.spread_4sigma).all() and (ls.spread_4sigma > 0).all()

@@ -29,6 +29,8 @@ def test_the_ci_sample_is_the_specifications():
     assert ci.playback == ("pipe2", "pipe6", "counter4")
     assert ci.shipped == ("lucor_inv_1", "lucor_nand2_1") and spec.ALL.shipped is None
     assert spec.ring_names(ci) == ("ring5", "ring11", "ring21", "ring11_fo2")
+    assert ci.montecarlo_samples == 50 and spec.ALL.montecarlo_samples == 100
+    assert ci.constraint_corners == (spec.SS,) and spec.ALL.constraint_corners == (spec.SS, spec.FF)
     assert spec.ALL.rings is None and spec.ring_names(spec.ALL) == ("ring5", "ring11", "ring21", "ring51", "ring11_fo2")
     assert ci.ongrid_tt == ((0, 4, 6), (0, 6)) and ci.ongrid_corners == ((4, 6), (0, 3))
     assert len(ci.realpaths) == 50 and {p for p in ci.realpaths if "hold" in p} == {
@@ -84,7 +86,9 @@ def test_the_sample_is_printed_first():
     lines = spec.describe(spec.CI)
     assert lines[0].startswith("scope 'ci'") and "inv_4" in lines[1] and "dlxtp_1" in lines[1]
     assert "N = 2, 5, 10 (tt)" in "\n".join(lines)
-    assert "rings: ring5, ring11, ring21, ring11_fo2" in lines[-1] and "every ring" in spec.describe(spec.ALL)[-1]
+    assert "rings: ring5, ring11, ring21, ring11_fo2" in lines[-2] and "every ring" in spec.describe(spec.ALL)[-2]
+    assert lines[-1] == "  Monte Carlo: 50 samples; constraint checks at ss (beside tt)"
+    assert spec.describe(spec.ALL)[-1] == "  Monte Carlo: 100 samples; constraint checks at ss, ff (beside tt)"
     assert spec.describe(spec.ALL)[1].endswith(f"every cell ({len(CELLS)})")
 
 

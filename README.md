@@ -141,14 +141,14 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | drive ladder (test_ladder) | INV x1/x4 | INV, BUF, NAND2, NOR2 x1/x2/x4 |
 | off-grid, 10 seeded points per arc and edge (test_library, test_corners) | every arc of the sample's cells at tt, ss and ff (ss and ff: INV x1, BUF x1, NAND2 x1, NOR2 x1) | every arc of every cell at tt, ss and ff |
 | on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
-| constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; at ss and ff the latch's setup, hold and pulse width and the reset flip-flop's recovery and removal at the constraint grid's centre | the same |
+| constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; at ss the latch's setup, hold and pulse width and the reset flip-flop's recovery and removal at the constraint grid's centre | the same, at ss and ff |
 | pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt (a corner's flip-flop -- at ss 1400 of the corner's 2167 s of ngspice in CI -- and the ss and ff pipelines are check-all's) | N = 2..10 at tt, ss, ff |
 | reset pipelines (test_dfrtp_paths) | N = 2, 3 | N = 2..10 |
 | latch pipelines (test_latch_paths) | lpipe7_7 | lpipe7_7..10_10 |
 | real-logic paths (test_realpaths) | 50 paths: every hold, the worst setup and port setup of each design | every chosen path |
 | playback of a model neither tool reads: Icarus with OpenSTA's SDF vs ngspice (test_playback, test_latch_paths) | pipe2, pipe6, counter4; lpipe5_5 | pipe2..10, counter4, lfsr8, alu4, lpipe5_5, lacc4 |
 | ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | the 5-, 11- and 21-stage rings and the FO-2 ring, the block, the pipelines' power | every ring (the 51-stage one too), the block, the pipelines' power |
-| Monte Carlo (test_montecarlo) | 100 samples of the FO4 chain and the flip-flop; leakage spread of one cell per footprint | leakage spread of every cell |
+| Monte Carlo (test_montecarlo) | 50 samples (the first 50 seeds of `make montecarlo`'s 100) of the FO4 chain, the flip-flop's setup (>= 99 % capture: all 50) and the leakage spread of one cell per footprint | 100 samples; leakage spread of every cell |
 | LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, pipe2 at 20 seeds, the sequential deck family | the same |
 | shipped-table and extracted medians (test_shipped, test_extract) | INV x1, NAND2 x1 vs the shipped tables; inv_1, nand2_1, buf_1 extracted (a21oi_1 LVS) | the DFF vs its shipped tables too; the extracted as CI |
 | refinement study (test_convergence) | the families marked for CI (`Family.ci`: two of each settings slot -- the arc tables and leakage operating points; the setup/hold edge and pulse-width decks; the block's operating points and the reference pulse and release decks) | every family |
@@ -1655,4 +1655,4 @@ ss/ff stage delays', are rows of `tests/unmet.toml`.
 Flip-flop: the hold check's C->Q within 1 % of t_d,CQ; setup minimal within the
 search tolerance (1 ps) plus the curve's flatness. Block and ring leakage ≤ 5 %;
 ring period ≤ 10 %; kit's shipped tables: median ≤ 25 % per cell; Monte Carlo FO4
-mean delay within 3 % of nominal, ≥ 99 of 100 samples capture with the margin.
+mean delay within 3 % of nominal, ≥ 99 % of the samples capture with the margin (99 of `make montecarlo`'s 100; CI, 50 samples: all).
