@@ -166,30 +166,29 @@ def scope(environ=None) -> Scope:
         raise ScopeError(f"{SCOPE_ENV}={name!r} names no scope (one of {', '.join(SCOPES)})") from None
 
 
+def _chosen(sc: Scope, wanted, every, what: str) -> tuple:
+    """The names of `every` (in its order) that `wanted` names, all of them
+    for None; a name `every` lacks is a ScopeError."""
+    if wanted is None:
+        return tuple(every)
+    unknown = [n for n in wanted if n not in every]
+    if unknown:
+        raise ScopeError(f"scope {sc.name!r} names {what} lacks: {unknown}")
+    return tuple(n for n in every if n in wanted)
+
+
 def ring_names(sc: Scope | None = None) -> tuple:
     """The rings timed in scope `sc` (default: $LUCOR_SCOPE's), in RINGS' order."""
     from .designs.ring import RINGS
     sc = sc or scope()
-    names = [r.name for r in RINGS]
-    if sc.rings is None:
-        return tuple(names)
-    unknown = [n for n in sc.rings if n not in names]
-    if unknown:
-        raise ScopeError(f"scope {sc.name!r} names rings lucor/designs/ring.py lacks: {unknown}")
-    return tuple(n for n in names if n in sc.rings)
+    return _chosen(sc, sc.rings, [r.name for r in RINGS], "rings lucor/designs/ring.py")
 
 
 def cell_names(corner: str, sc: Scope | None = None) -> tuple:
     """The cells characterised at `corner` in scope `sc` (default: $LUCOR_SCOPE's)."""
     from .cells.table import CELLS
     sc = sc or scope()
-    names = sc.cells(corner)
-    if names is None:
-        return tuple(CELLS)
-    unknown = [n for n in names if n not in CELLS]
-    if unknown:
-        raise ScopeError(f"scope {sc.name!r} names cells the cell table lacks: {unknown}")
-    return tuple(n for n in CELLS if n in names)         # the cell table's order
+    return _chosen(sc, sc.cells(corner), list(CELLS), "cells the cell table")   # the cell table's order
 
 
 def describe(sc: Scope | None = None) -> list:

@@ -73,6 +73,21 @@ def test_check_settled_fails_just_past_its_tolerance_each_rail(target):
         comb.check_settled("p", 0.5, 1 - target, target)     # the wrong rail
 
 
+def test_check_windows_checks_only_the_shortened_points():
+    pts = [(0.01, 0.001), (0.01, 0.2)]          # the smallest load shortened, the largest whole
+    seen = []
+
+    def ends(i):
+        seen.append(i)
+        return [("y1", 0.5, 1)]                 # half-way: never settled
+    with pytest.raises(CharacterisationError, match=r"deck point 0 \(slew 0.01, load 0.001\) y1"):
+        comb.check_windows("deck", pts, 0.2, ends)
+    assert seen == [0]
+    comb.check_windows("deck", pts[1:], 0.2, ends)              # the whole window: not read at all
+    comb.check_windows("deck", pts, None, ends)                 # no scaling: nothing checked
+    assert seen == [0]
+
+
 # ------------------------------------------------------------- reference first pass
 
 def test_first_settle_grows_with_the_largest_load_within_its_limits():

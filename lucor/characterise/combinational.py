@@ -48,14 +48,17 @@ def settle_time(env: SimEnv, tramp: float, share: float = 1.0) -> float:
 # small difference of large numbers at the larger loads, so the charge
 # still flowing at the window's end counts many times over (measured on
 # lucor_mux2_1 A0->Y when !A1&!S at tt, 7x7: a gain of 1 left 2.5 % of the
-# internal energy at 0.01 ns / 80 fF outside the window, 2 left 0.033 %).  A point so shortened must end within SETTLED_TOL x VDD
-# of its rail (reduce_arc, reduce_clkq: a named error, never a value from an
-# unsettled edge).  Up to its stop time a transient does not depend on the
-# stop time (its largest step is the ramp rule's step, not tstop/50, at
-# every grid transition: FIRST_EDGE_TAIL_STEPS in sequential.py), so every
-# delay and transition is the same to the printed digit; the energy and
-# input-charge integrals lose the leakage of the cut stretch.  Measured:
-# README "Settle windows scaled to the load".
+# internal energy at 0.01 ns / 80 fF outside the window, 2 left 0.033 %).
+# A point so shortened must end within SETTLED_TOL x VDD of its rail
+# (check_windows, run by run_arc_decks and sequential.run_clkq_decks: a
+# named error, never a value from an unsettled edge).  Up to its stop time a
+# transient does not depend on the stop time (its largest step is the ramp
+# rule's step, not tstop/50, at every grid transition:
+# FIRST_EDGE_TAIL_STEPS in sequential.py), so every delay and transition is
+# the same to the printed digit; the energy and input-charge integrals lose
+# what flows in the cut stretch, a stack node's subthreshold tail that grows
+# with the window without end.  Measured: README "Settle windows scaled to
+# the load".
 SETTLE_TRANSITIONS = 4
 SETTLE_GAIN = 2.0
 SETTLE_FLOOR = 1 / 4
@@ -77,6 +80,17 @@ def largest_load(points) -> float:
     """The largest load of a deck's (transition, load) points: the c_ref of
     its settle windows (load_share)."""
     return max(float(c) for _, c in points)
+
+
+def check_windows(name: str, points, c_ref: float | None, ends) -> None:
+    """check_settled at every point of a deck's `points` whose window
+    load_share shortened: `ends(i)` gives point i's [(key, output at a
+    window's end as a fraction of VDD, the rail it must be at)]."""
+    for i, (slew, load) in enumerate(points):
+        share = load_share(load, c_ref)
+        if share < 1:
+            for key, level, target in ends(i):
+                check_settled(f"{name} point {i} (slew {slew}, load {load}) {key}", share, level, target)
 
 
 def check_settled(label: str, share: float, level: float, target: int) -> None:
@@ -437,15 +451,16 @@ def run_arc_decks(env: SimEnv, jobs: list, executor=None, cache=None, stats=None
                       lambda w, pts, tag, edges: arc_deck(env, w[0], pts, tag, edges, w[1]),
                       lambda w, pts, res: arc_edges(env, w[0], pts, res), executor, cache, stats)
     back = {k: i for i, k in enumerate(order)}
-    merged = [merge_edges(out[back[k]][0]) for k in range(len(jobs))]
-    for (arc, pts, tag), c_ref, values, (_, name) in zip(jobs, c_refs, merged, (out[back[k]] for k in range(len(jobs)))):
-        out0, out1 = predicted_output(env.cell(arc.cell), arc, 0), predicted_output(env.cell(arc.cell), arc, 1)
-        for i, (slew, load) in enumerate(pts):
-            share = load_share(load, c_ref)
-            f = dict(zip(FIELDS, values[f"p{i}"]))
-            for key, target in (("y1", out1), ("y3", out0)):
-                check_settled(f"{name} point {i} (slew {slew}, load {load}) {key}", share,
-                              f[key] / env.corner.voltage, target)
+    merged = []
+    for (arc, pts, _), c_ref, k in zip(jobs, c_refs, range(len(jobs))):
+        values, name = out[back[k]]
+        values = merge_edges(values)
+        # the output after each edge: edge 1 (input rising) ends at out1, edge 2 at out0
+        cell, vdd = env.cell(arc.cell), env.corner.voltage
+        targets = (("y1", predicted_output(cell, arc, 1)), ("y3", predicted_output(cell, arc, 0)))
+        check_windows(name, pts, c_ref, lambda i: [(key, values[f"p{i}"][FIELDS.index(key)] / vdd, t)
+                                                    for key, t in targets])
+        merged.append(values)
     return merged
 
 

@@ -47,7 +47,7 @@ from scipy.optimize import brentq
 
 from ..cells.table import CELLS, Cell, when_string
 from ..sim.runner import Deck, echo_fields, run_decks, render_template
-from .combinational import (EDGE_SPAN, breaks_line, check_settled, edge_pair, edge_step, largest_load,
+from .combinational import (EDGE_SPAN, breaks_line, check_windows, edge_pair, edge_step, largest_load,
                             load_share, run_refined, step_for)
 from .common import LOGIC_TOL, CharacterisationError, SimEnv, fmt, off_level
 
@@ -347,13 +347,11 @@ def run_clkq_decks(env: SimEnv, jobs: list, executor=None, cache=None, cell: Cel
                                                            second=second, c_ref=w[1]),
                       lambda w, pts, res: edges_of(w[0], pts, res), executor, cache, stats)
     merged = [merge_first_edge(m) for m, _ in out]
+    vdd = env.corner.voltage
     for (new, pts, _), c_ref, values, (_, name) in zip(jobs, c_refs, merged, out):
-        for i, (slew, load) in enumerate(pts):
-            share = load_share(load, c_ref)
-            for key in ("y1", "y2"):            # Q after the first edge and after the second
-                if key in values[f"p{i}"]:
-                    check_settled(f"{name} point {i} (slew {slew}, load {load}) {key}", share,
-                                  values[f"p{i}"][key] / env.corner.voltage, new)
+        # Q after the first edge and, where it ran, after the second: at `new` both times
+        check_windows(name, pts, c_ref, lambda i: [(key, values[f"p{i}"][key] / vdd, new) for key in ("y1", "y2")
+                                                    if key in values[f"p{i}"]])
     return merged, [n for _, n in out]
 
 
