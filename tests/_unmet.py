@@ -41,3 +41,46 @@ def assert_exactly_listed(check: str, corner: str, failing, within=None) -> dict
     assert not passing, (f"{check} at {corner}: listed in {UNMET.name} but now within its bound "
                          f"(remove the row): {passing}")
     return have
+
+
+# Cells a corner's library leaves out (lucor/liberty/gates.py): one row per
+# missed item, check "left out: <gate>", naming its cell.  A gate's miss on a
+# written cell has no row: it fails the run.
+LEFT_OUT = "left out: {gate}"
+
+
+def left_out_rows(corner: str, gate: str | None = None) -> dict:
+    """item -> row of the left-out rows at `corner` (of one gate, if given)."""
+    out = {}
+    for r in rows():
+        if r["corner"] != corner or not r["check"].startswith("left out: "):
+            continue
+        if gate is not None and r["check"] != LEFT_OUT.format(gate=gate):
+            continue
+        if not str(r.get("cell", "")).strip():
+            raise ValueError(f"{UNMET.name}: left-out row {r['item']!r} names no cell")
+        out[r["item"]] = r
+    return out
+
+
+def assert_gate_listed(gate: str, corner: str, items, cells=None) -> dict:
+    """`items` (GateItem) of one gate at `corner`: its misses are exactly the
+    rows "left out: <gate>" of the cells judged (`cells`, default the items'
+    own), each row naming the item's cell.  Returns cell -> missed items."""
+    items = list(items)
+    assert items, f"{gate} at {corner}: no item judged"
+    judged = set(cells) if cells is not None else {i.cell for i in items}
+    failing = {i.item: i for i in items if not i.ok}
+    have = {k: r for k, r in left_out_rows(corner, gate).items() if r["cell"] in judged}
+    new = sorted(set(failing) - set(have))
+    passing = sorted(set(have) - set(failing))
+    assert not new, (f"{gate} at {corner}: missed on a cell that would be written, and not a left-out row of "
+                     f"{UNMET.name}: " + "; ".join(f"{k} ({failing[k].measured})" for k in new))
+    assert not passing, (f"{gate} at {corner}: left out in {UNMET.name} but now within its bound "
+                         f"(write the cell again: remove the row): {passing}")
+    wrong = sorted(k for k, i in failing.items() if have[k]["cell"] != i.cell)
+    assert not wrong, f"{gate} at {corner}: rows naming another cell than the item's: {wrong}"
+    out: dict = {}
+    for i in failing.values():
+        out.setdefault(i.cell, []).append(i)
+    return out

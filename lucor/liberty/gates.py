@@ -1,0 +1,133 @@
+"""What a corner's library may hold: the cell-level accuracy gates' verdict.
+
+Building a corner's library runs the cell-level gates at that corner on
+their fixed seeded points -- off-grid against the reference family, the
+on-grid sample, each sequential constraint against its direct transient,
+each checked variation (LVF) table's sigma against its fresh Monte Carlo --
+and writes only the cells whose every arc and table passes.  Per cell, not
+per arc, for nominal timing: a cell with one arc missing is left out whole
+(a missing arc makes STA treat the path through it as unconstrained).  A
+variation table that misses leaves its arc's nominal tables in and drops
+that timing group's ocv_* groups.  Where a left-out cell is one the checks'
+designs are built from (DESIGN_CELLS), the corner as a whole is left out:
+its library is not offered and its design-level checks are not run.
+"""
+from __future__ import annotations
+
+import json
+from dataclasses import asdict, dataclass, field
+from pathlib import Path
+
+# The gates (GateItem.gate).  LVF is the variation gate: it drops ocv_*
+# groups, never a cell.
+OFF_GRID = "off-grid"
+ON_GRID = "on-grid"
+CONSTRAINT = "constraint vs direct transient"
+LVF = "LVF sigma vs fresh Monte Carlo"
+KIT_TABLES = "kit's tables"
+NOMINAL_GATES = (OFF_GRID, ON_GRID, CONSTRAINT, KIT_TABLES)
+GATES = NOMINAL_GATES + (LVF,)
+
+# The cells the checks' designs are built from by name (lucor/designs:
+# the pipelines' launching and capturing flip-flop and FO-2 inverters, the
+# rings' inverters and enable NAND, the reset and latch pipelines' sequential
+# cells).  One of them left out at a corner leaves the corner out whole.
+DESIGN_CELLS = ("lucor_inv_1", "lucor_dfxtp_1", "lucor_ennand_1", "lucor_dfrtp_1", "lucor_dlxtp_1")
+
+
+class GateError(RuntimeError):
+    """A gate could not decide (an item without a verdict, an unknown gate)."""
+
+
+@dataclass(frozen=True)
+class GateItem:
+    """One judged item of one gate: an arc's table (off-grid, on-grid), a
+    constraint at one point, a variation group's sigma.  `group`: the LVF
+    timing group the item belongs to (LVF gate only: an arc label, "clkq",
+    "clear" or "clear_high")."""
+    gate: str
+    cell: str
+    item: str
+    ok: bool
+    measured: str          # the figure: worst error and where
+    error: float           # the signed worst error (relative), or the ratio judged
+    bound: str
+    group: str = ""
+
+    def __post_init__(self):
+        if self.gate not in GATES:
+            raise GateError(f"{self.item}: unknown gate {self.gate!r}")
+        if not isinstance(self.ok, bool):
+            raise GateError(f"{self.item}: verdict {self.ok!r} is not a pass or a miss")
+
+
+@dataclass
+class Verdict:
+    """The gates' items at one corner over the cells checked."""
+    corner: str
+    checked: tuple                          # cell names the gates ran on
+    items: list = field(default_factory=list)
+
+    def add(self, items) -> None:
+        for it in items:
+            if it.cell not in self.checked:
+                raise GateError(f"{it.gate}: {it.item} judges {it.cell}, which was not checked")
+            self.items.append(it)
+
+    def misses(self, gates=GATES) -> list:
+        return [i for i in self.items if not i.ok and i.gate in gates]
+
+    def left_out(self) -> dict:
+        """cell -> its nominal gates' misses (the cells not written)."""
+        out: dict = {}
+        for i in self.misses(NOMINAL_GATES):
+            out.setdefault(i.cell, []).append(i)
+        return out
+
+    def written(self) -> tuple:
+        out = self.left_out()
+        return tuple(c for c in self.checked if c not in out)
+
+    def lvf_dropped(self) -> dict:
+        """cell -> {LVF timing group}: groups whose ocv_* tables are not
+        written (a missed sigma) in cells that are written."""
+        out: dict = {}
+        left = self.left_out()
+        for i in self.misses((LVF,)):
+            if i.cell not in left:
+                out.setdefault(i.cell, set()).add(i.group)
+        return out
+
+    def corner_left_out(self) -> list:
+        """The design cells left out (empty: the corner's library is offered)."""
+        left = self.left_out()
+        return [c for c in DESIGN_CELLS if c in left]
+
+    def header_lines(self) -> list:
+        """The merged library's header comment: every cell left out at the
+        corner, and every dropped variation group, with why."""
+        lines = [f"Gates at {self.corner}: {', '.join(GATES)} on {len(self.checked)} cells; "
+                 f"written {len(self.written())}, left out {len(self.left_out())}."]
+        for cell, ms in sorted(self.left_out().items()):
+            w = max(ms, key=lambda m: abs(m.error))
+            lines.append(f"Left out: {cell}: {len(ms)} item(s) miss; worst {w.gate} {w.item}: {w.measured} "
+                         f"(bound {w.bound}).")
+        for cell, groups in sorted(self.lvf_dropped().items()):
+            lines.append(f"No ocv_* groups: {cell} {', '.join(sorted(groups))}: sigma outside the fresh "
+                         f"Monte Carlo's band.")
+        return lines
+
+    def to_json(self, path: Path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(json.dumps(dict(corner=self.corner, checked=list(self.checked),
+                                        items=[asdict(i) for i in self.items]), indent=1) + "\n")
+        return path
+
+    @classmethod
+    def from_json(cls, path: Path) -> "Verdict":
+        try:
+            d = json.loads(Path(path).read_text())
+            return cls(d["corner"], tuple(d["checked"]), [GateItem(**i) for i in d["items"]])
+        except (OSError, KeyError, TypeError, ValueError) as e:
+            raise GateError(f"{path}: not a gates verdict ({e})") from e
