@@ -10,7 +10,6 @@ LVFARG  := $(if $(filter 0,$(LVF)),--no-lvf)
 BUILD   := build/$(CORNER)$(if $(filter 0,$(LVF)),-nolvf)
 CELLDIR := $(BUILD)/cells
 CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*CELLS)")
-CELL_LIBS := $(CELLS:%=$(CELLDIR)/%.lib)
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
@@ -29,17 +28,21 @@ samples: lib
 
 # One characterisation run writes every per-cell file (decks are cached by hash),
 # each timing arc with its variation (LVF) tables (`--no-lvf` leaves them out).
-$(BUILD)/.cells.stamp: $(SRC)
-	$(PY) -m lucor.cli lib --corner $(CORNER) $(JOBSARG) $(LVFARG) --out $(CELLDIR) $(CELLS)
+# The run ends with the cell-level gates at the corner (lucor/liberty/gates.py):
+# only the cells whose every arc and table passes are written, the verdict goes
+# to $(BUILD)/gates.json, and the run fails unless its misses are exactly the
+# left-out rows of tests/unmet.toml at the corner.
+$(BUILD)/.cells.stamp: $(SRC) tests/unmet.toml
+	$(PY) -m lucor.cli lib --corner $(CORNER) $(JOBSARG) $(LVFARG) --listed tests/unmet.toml --out $(CELLDIR) $(CELLS)
 	@touch $@
 
-$(CELL_LIBS): $(BUILD)/.cells.stamp
-
-# The merge is make's: the merged library depends on every per-cell file; it
-# rejects any input whose header is not $(CORNER)'s (so no other corner's cell
-# file can be mixed in), a cell twice, NaN/Inf and non-increasing indices.
-$(MERGED): $(CELL_LIBS)
-	$(PY) -m lucor.cli merge --corner $(CORNER) --name lucor_$(CORNER) --out $@ $^
+# The merge is make's: the cells the verdict lets through (it rejects any other
+# set), any input whose header is not $(CORNER)'s (so no other corner's cell
+# file can be mixed in), a cell twice, NaN/Inf and non-increasing indices; the
+# verdict's left-out cells in the header.  A corner left out whole (a cell its
+# checks' designs are built from is left out) gets no library.
+$(MERGED): $(BUILD)/.cells.stamp
+	$(PY) -m lucor.cli merge --corner $(CORNER) --name lucor_$(CORNER) --gates $(BUILD)/gates.json --out $@ $(wildcard $(CELLDIR)/*.lib)
 
 offgrid: lib
 	$(PY) -m lucor.cli offgrid $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md

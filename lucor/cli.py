@@ -19,33 +19,71 @@ def _executor(jobs: int | None):
 
 
 def cmd_lib(args):
+    """Characterise, run the cell-level gates (lucor/correlate/admission.py)
+    and write the cells they let through (the merge is make's); the verdict
+    goes to gates.json beside the cells' folder.  With --listed, the run
+    fails unless every miss is a left-out row of that list and every such
+    row of the cells run still misses."""
     from .characterise.flow import RunStats
-    from .liberty.cells import write_cell_libraries
+    from .correlate.admission import run_gates, write_library
+    from .liberty.gates import against_list, listed_left_out
+    from .sim import progress
     t0 = time.perf_counter()
     stats = RunStats()
     lvf = RunStats()
     walls = {}
+    out = Path(args.out) if args.out else Path("build") / args.corner / "cells"
     with _executor(args.jobs) as ex:
         workers = ex._max_workers
         env, data = _characterise(args, ex, stats, args.cells)
         walls["nominal"] = time.perf_counter() - t0
-        if not args.no_lvf:
+        progress.stage("lib: gates")
+        t2 = time.perf_counter()
+        gated = run_gates(env, data, ex, out.parent / "gates", ongrid=None, kit=True, lvf=False)
+        walls["gates"] = time.perf_counter() - t2
+        # variation tables for the cells the nominal gates write (none where
+        # the corner is left out whole), then their gate
+        written = {n: data[n] for n in gated.verdict.written()}
+        if not args.no_lvf and written and not gated.verdict.corner_left_out():
             from .characterise.lvf import characterise_lvf
-            from .sim import progress
+            from .correlate.admission import gate_variation
             progress.stage("lib: variation (LVF)")
             t1 = time.perf_counter()
-            characterise_lvf(env, data, ex, stats=lvf)
+            characterise_lvf(env, written, ex, stats=lvf)
             walls["variation (LVF)"] = time.perf_counter() - t1
-    paths = write_cell_libraries(env, data, Path(args.out) if args.out else Path("build") / args.corner / "cells")
+            progress.stage("lib: variation gate")
+            t3 = time.perf_counter()
+            gate_variation(env, data, gated, ex)
+            walls["gates"] += time.perf_counter() - t3
+    verdict = gated.verdict
+    vpath = verdict.to_json(out.parent / "gates.json")
+    paths, _ = write_library(env, data, verdict, out, None)
     for p in paths:
         print(f"wrote {p}")
+    for line in verdict.header_lines():
+        print(line)
+    if verdict.corner_left_out():
+        print(f"corner {env.corner.name} left out whole: the checks' designs need {', '.join(verdict.corner_left_out())}"
+              f"; no library written")
+    print(f"verdict {vpath}")
     for what, st in (("nominal", stats), ("variation (LVF)", lvf)):
         if what in walls:
             print(stage_figures(what, walls[what], st, workers))
+    print(f"gates: wall {walls['gates']:.1f} s (nominal and variation)")
     if lvf.decks:
         print(f"variation / nominal ngspice time (all decks, as recorded): "
               f"{(lvf.sim_time + lvf.cached_time) / (stats.sim_time + stats.cached_time):.2f}")
     print(f"wall {time.perf_counter() - t0:.1f} s")
+    if args.listed:
+        new, stale = against_list(verdict, listed_left_out(Path(args.listed), env.corner.name))
+        for gate, item in new:
+            print(f"lucor lib: {gate} miss without a left-out row in {args.listed}: {item}", file=sys.stderr)
+        for gate, item in stale:
+            print(f"lucor lib: left out in {args.listed} but passes now (write it again: remove the row): "
+                  f"{gate} {item}", file=sys.stderr)
+        if new or stale:
+            return 1
+    return 0
 
 
 def stage_figures(what: str, wall: float, st, workers: int) -> str:
@@ -75,8 +113,10 @@ def _characterise(args, ex, stats=None, names=None):
 def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
     from .correlate.offgrid import fit_frame, run_off_grid, write_report
+    from .correlate.gridcheck import cells_of
+    held = [n for p in args.libs for n in cells_of(p)]       # the cells the libraries hold (their gates let through)
     with _executor(args.jobs) as ex:
-        env, data = _characterise(args, ex, names=args.cells)
+        env, data = _characterise(args, ex, names=[n for n in (getattr(args, "cells", None) or held) if n in held])
         df = run_off_grid(env, data, args.libs, Path("build") / args.corner / "offgrid", ex)
         bounds = bounds_for_misses(env, data, df, ex)
     write_report(df, Path(args.report), bounds, fits=fit_frame(data))
@@ -386,11 +426,37 @@ def lvfreport_check(env, data, ex, points):
 
 
 def cmd_merge(args):
+    """Merge per-cell files.  With --gates (the verdict `lib` wrote): the
+    inputs must be exactly the cells it lets through, and its lines go into
+    the header; a corner left out whole gets no library (any old one is
+    removed)."""
     from .kit import KitError
+    from .liberty.gates import GateError, Verdict
     from .liberty.merge import merge
     from .liberty.read import LibertyError
+    notes = ()
+    if args.gates:
+        try:
+            verdict = Verdict.from_json(Path(args.gates))
+        except GateError as e:
+            print(f"lucor merge: {e}", file=sys.stderr)
+            return 1
+        if verdict.corner != args.corner:
+            print(f"lucor merge: {args.gates} is the verdict at {verdict.corner}, merging {args.corner}", file=sys.stderr)
+            return 1
+        if verdict.corner_left_out():
+            Path(args.out).unlink(missing_ok=True)
+            print(f"corner {args.corner} left out whole (its designs need {', '.join(verdict.corner_left_out())}): "
+                  f"no library written")
+            return 0
+        got = sorted(Path(p).stem for p in args.inputs)
+        if got != sorted(verdict.written()):
+            print(f"lucor merge: inputs {got} are not the cells {args.gates} lets through "
+                  f"{sorted(verdict.written())}", file=sys.stderr)
+            return 1
+        notes = verdict.header_lines()
     try:
-        merge([Path(p) for p in args.inputs], Path(args.out), args.name, args.corner)
+        merge([Path(p) for p in args.inputs], Path(args.out), args.name, args.corner, notes=notes)
     except (LibertyError, KitError) as e:
         print(f"lucor merge: {e}", file=sys.stderr)
         return 1
@@ -617,6 +683,9 @@ def _command_options(name: str, p) -> None:
     if name == "lib":
         p.add_argument("--out", default=None, help="folder of the per-cell files (default build/CORNER/cells)")
         p.add_argument("--no-lvf", action="store_true", help="leave out the variation (LVF) tables")
+        p.add_argument("--listed", default=None,
+                       help="the list of figures not yet met (tests/unmet.toml): fail unless the gates' misses "
+                            "are exactly its left-out rows at the corner")
         p.add_argument("cells", nargs="*")
     elif name == "offgrid":
         p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
@@ -673,7 +742,8 @@ def main(argv=None):
     p.add_argument("--corner", required=True, help="the corner every input's header must be")
     p.add_argument("--out", required=True)
     p.add_argument("--name", required=True)
-    p.add_argument("inputs", nargs="+")
+    p.add_argument("--gates", default=None, help="the verdict `lib` wrote (gates.json): merge exactly its cells")
+    p.add_argument("inputs", nargs="*")
     p.set_defaults(fn=cmd_merge)
     p = sub.add_parser("extract", help="extract the kit's layouts with Magic and check each by LVS (Netgen)")
     p.add_argument("--out", default="build/extract", help="folder of the extracted netlists")

@@ -35,7 +35,9 @@ def yosys_map(design: str, top: str, command: str, out: Path) -> tuple:
 def cell_lib(characterised, name: str) -> Path:
     """The session's per-cell Liberty file of `name`."""
     _, _, paths, _ = characterised
-    return next(p for p in paths if p.name == f"{name}.lib")
+    got = [p for p in paths if p.name == f"{name}.lib"]
+    assert got, f"{name}: not written into the session's library (left out by its gates: tests/test_gates.py)"
+    return got[0]
 
 
 def cell_pins(path: Path) -> tuple:

@@ -71,7 +71,7 @@ def assert_gate_listed(gate: str, corner: str, items, cells=None) -> dict:
     assert items, f"{gate} at {corner}: no item judged"
     judged = set(cells) if cells is not None else {i.cell for i in items}
     failing = {i.item: i for i in items if not i.ok}
-    have = {k: r for k, r in left_out_rows(corner, gate).items() if r["cell"] in judged}
+    have = {k: r for k, r in left_out_rows(corner, gate).items() if r["cell"] in judged or k in failing}
     new = sorted(set(failing) - set(have))
     passing = sorted(set(have) - set(failing))
     assert not new, (f"{gate} at {corner}: missed on a cell that would be written, and not a left-out row of "

@@ -41,20 +41,37 @@ def pytest_sessionstart(session):
 
 
 @pytest.fixture(scope="session")
-def characterised(executor, tmp_path_factory):
-    """(setup, data, per-cell Liberty paths, merged Liberty path) of the
-    scope's tt cells (lucor/spec.py: CI's sample, or every cell)."""
+def gated(executor, tmp_path_factory):
+    """The scope's tt cells (lucor/spec.py: CI's sample, or every cell)
+    characterised, run through the cell-level gates (lucor/correlate/
+    admission.py: off-grid, the scope's on-grid sample, the sequential
+    constraints against their direct transients, the scope's shipped-table
+    pairs) and written as the library a corner build writes: the cells the
+    verdict lets through.  (data, Gated, per-cell paths, merged path or None
+    where the corner is left out whole)."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import characterise, make_env
-    from lucor.liberty.cells import write_cell_libraries
-    from lucor.liberty.merge import merge
-    from lucor.spec import TT, cell_names
+    from lucor.correlate.admission import run_gates, write_library
+    from lucor.spec import TT, cell_names, scope
     env = make_env()
     assert env.corner.name == TT, env.corner.name
     data = characterise(env, [CELLS[n] for n in cell_names(TT)], executor)
     out = tmp_path_factory.mktemp("lib")
-    paths = write_cell_libraries(env, data, out / "cells")
-    merged = merge(paths, out / "lucor_test.lib", "lucor_test", env.corner)
+    sc = scope()
+    g = run_gates(env, data, executor, out / "gates", ongrid=sc.ongrid_tt,
+                  kit=sc.shipped if sc.shipped is not None else True, lvf=False)
+    paths, merged = write_library(env, data, g.verdict, out / "cells", out / "lucor_test.lib")
+    return env, data, g, paths, merged
+
+
+@pytest.fixture(scope="session")
+def characterised(gated):
+    """(setup, data, per-cell Liberty paths, merged Liberty path): every
+    characterised cell's data, the files of the cells the gates let through
+    (tests/test_gates.py shows which are left out, and why)."""
+    env, data, g, paths, merged = gated
+    assert merged is not None, (f"corner {env.corner.name} left out whole: "
+                                f"{g.verdict.corner_left_out()} miss their gates")
     return env, data, paths, merged
 
 

@@ -7,7 +7,11 @@ import pytest
 from lucor.spec import OTHER_CORNERS, cell_names, scope
 from tests._summary import record
 from tests._tools import opensta_read, yosys_map
-from tests._unmet import assert_exactly_listed
+from tests._unmet import assert_exactly_listed, assert_gate_listed, rows
+
+# The list's row of a corner left out whole (lucor/liberty/gates.py
+# DESIGN_CELLS): its library is not offered, its design-level checks not run.
+CORNER_CHECK = "corner left out"
 
 
 @pytest.fixture(scope="module", params=OTHER_CORNERS)
@@ -16,9 +20,36 @@ def corner(request, executor, tmp_path_factory):
     CI's corner sample, or every cell and N = 2..10 -- make check-all;
     `make corners` writes reports/corners.md)."""
     from lucor.correlate.corners import run_corner
+    sc = scope()
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
                                      cells=cell_names(request.param),
-                                     path_ns=scope().corner_pipelines[request.param])
+                                     path_ns=sc.corner_pipelines[request.param], ongrid=sc.ongrid_corners,
+                                     kit=sc.shipped if sc.shipped is not None else True)
+
+
+def offered(name: str, r: dict) -> bool:
+    """Whether the corner's library is offered.  A corner left out whole (a
+    cell its checks' designs are built from misses its gates) is the list's
+    row, strictly: one row while it is left out, none once it is offered;
+    its design-level checks are not run."""
+    listed = [x for x in rows() if x["check"] == CORNER_CHECK and x["corner"] == name]
+    need = r["verdict"].corner_left_out()
+    if need:
+        assert len(listed) == 1, f"{name} left out whole (its designs need {need}), not one row of the list"
+        assert r["merged"] is None and not r["libs"], name
+        for c in need:
+            assert c in listed[0]["item"], (name, c, listed[0]["item"])
+        return False
+    assert not listed, f"{name}: its library is offered now; remove the list's row '{CORNER_CHECK}'"
+    assert r["merged"] is not None, name
+    return True
+
+
+def test_corner_left_out_whole_or_offered(corner):
+    """The corner's verdict: offered, or left out whole and listed so."""
+    name, r = corner
+    print(f"{name}: written {r['verdict'].written()}; left out {sorted(r['verdict'].left_out())}; "
+          f"offered {offered(name, r)}")
 
 
 # the corners whose pipelines the scope times (CI: none, its paths run at tt;
@@ -33,11 +64,14 @@ def test_corner_reads_its_own_header(corner):
     hdr = read_corner(name)
     assert (c.voltage, c.temperature, c.model_section) == (hdr.voltage, hdr.temperature, hdr.model_section)
     assert c.model_section == name.split("_")[0]
-    assert r["merged"].read_text().count(f"nom_voltage : {c.voltage:g}") == 1
+    if offered(name, r):
+        assert r["merged"].read_text().count(f"nom_voltage : {c.voltage:g}") == 1
 
 
 def test_corner_library_reads_clean_and_maps(corner, tmp_path):
     name, r = corner
+    if not offered(name, r):
+        return                              # no library: the list's row says so
     for lib in list(r["libs"]) + [r["merged"]]:
         rc, printed = opensta_read(lib, tmp_path)
         assert rc == 0 and printed == "", f"{name} {lib.name}: OpenSTA printed:\n{printed}"
@@ -58,6 +92,9 @@ def test_corner_paths_arrive_within_10_percent(corner):
     name, r = corner
     p = r["paths"]
     ns = scope().corner_pipelines[name]
+    if not offered(name, r):
+        assert p.empty, name
+        return                              # not run: the list's row says so
     if name not in PATH_CORNERS:
         assert p.empty and not ns and not any(d.cell.ff for d in r["data"].values()), name
         return
@@ -76,7 +113,7 @@ def test_corner_stages_within_bound_or_listed(corner):
     from tests.test_paths import STAGE_SLEW_ITEM
     name, r = corner
     p = r["paths"]
-    if name not in PATH_CORNERS:
+    if name not in PATH_CORNERS or not offered(name, r):
         assert p.empty, name
         return
     failing = set()
@@ -113,15 +150,16 @@ def test_corner_tables_are_what_opensta_interpolates(corner):
 
 def test_corner_off_grid_within_tolerance(corner):
     """>= 10 seeded points per arc and edge against the SPICE reference:
-    within 5 % (1 ps under 20 ps), or the (arc, table) is a row of the list
-    of figures not yet met."""
+    within 5 % (1 ps under 20 ps), or the cell is left out of the corner's
+    library (a left-out row of the list, with its measured figure)."""
+    from lucor.liberty.gates import OFF_GRID
     name, r = corner
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
     bad = vals[~vals.ok]
     record(f"{name} off-grid STA vs SPICE reference", vals.err, f"5% (1 ps < 20 ps); {len(bad)} outside")
-    checked = {f"{a} {t}" for a, t in zip(vals.arc, vals.table)}
-    assert_exactly_listed("off-grid", name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)}, within=checked)
+    left = assert_gate_listed(OFF_GRID, name, [i for i in r["verdict"].items if i.gate == OFF_GRID], cells=r["data"])
+    assert not set(left) & {p.stem for p in r["libs"]}, sorted(left)
 
 
 def test_corner_misses_are_the_grids_not_the_tables(corner):
@@ -142,13 +180,12 @@ def test_corner_characterisation_matches_the_reference_on_grid(corner, executor)
     """A fixed sample of grid points (slow and centre-slow input, lightest
     and centre load) of every arc: characterisation vs the reference family,
     delay 0.5 %, transition 1 % (0.1 ps under 20 ps)."""
-    from lucor.correlate.ongrid import run_on_grid
+    from lucor.liberty.gates import ON_GRID
     name, r = corner
-    sample = scope().ongrid_corners
-    df = run_on_grid(r["env"], r["data"], executor, sample=sample if sample is not None else False)
+    df = r["gated"].frames[ON_GRID]
     record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")
-    bad = df[~df.ok]
-    assert bad.empty, bad.to_string()
+    left = assert_gate_listed(ON_GRID, name, [i for i in r["verdict"].items if i.gate == ON_GRID], cells=r["data"])
+    assert not set(left) & {p.stem for p in r["libs"]}, sorted(left)
 
 
 def test_corner_outputs_stay_within_max_transition(corner):
@@ -158,8 +195,10 @@ def test_corner_outputs_stay_within_max_transition(corner):
     from liberty.parser import parse_liberty
     from tests.test_ladder import _tables, _worst_within
     name, r = corner
+    # a corner left out whole: the candidate library the gates read (every cell)
+    lib, cells = (r["merged"], r["libs"]) if offered(name, r) else (r["gated"].candidate, r["data"])
     n = 0
-    for c in parse_liberty(r["merged"].read_text()).get_groups("cell"):
+    for c in parse_liberty(lib.read_text()).get_groups("cell"):
         for p in c.get_groups("pin"):
             if str(p["direction"]) != "output":
                 continue
@@ -167,4 +206,4 @@ def test_corner_outputs_stay_within_max_transition(corner):
             worst = max([_worst_within(s, ld, v, mt, mc) for s, ld, v in _tables(p)], default=0.0)
             assert worst <= mt * (1 + 1e-9), (name, str(c.args[0]), worst, mt, mc)
             n += 1
-    assert n == len(r["data"])
+    assert n == len(cells)

@@ -118,7 +118,7 @@ def test_no_transition_within_max_capacitance_exceeds_max_transition(characteris
     stays within max_transition; and max_capacitance is where the slowest
     table reaches it (within the written digits), or the load grid's C_max
     where none does (the tie cells, which have no table)."""
-    env, data, _, merged = characterised
+    env, data, paths, merged = characterised
     lib = parse_liberty(merged.read_text())
     margins, n_out = [], 0
     for c in lib.get_groups("cell"):
@@ -134,7 +134,7 @@ def test_no_transition_within_max_capacitance_exceeds_max_transition(characteris
                 margins.append(worst / mt - 1)
                 assert worst >= mt * (1 - 1e-4), (name, worst, mc)     # max_capacitance is not too small
             n_out += 1
-    assert n_out == len(data)
+    assert n_out == len(paths)           # one output a written cell
     record("output transition at max_capacitance vs max_transition", margins, "<= 0")
 
 
@@ -151,11 +151,14 @@ def test_footprint_area_and_dont_use(characterised):
         if str(c["dont_use"] or "") == "true":
             dont.add(name)
     assert dont == {"lucor_ennand_1"}
-    for fam, drives in LADDER.items():
+    # the ladder's drives the library holds (a drive its gates leave out is not written)
+    ladder = {fam: [k for k in drives if f"lucor_{fam}_{k}" in foot] for fam, drives in LADDER.items()}
+    for fam, drives in ladder.items():
+        assert drives, fam
         assert {foot[f"lucor_{fam}_{k}"] for k in drives} == {fam}
         a = [area[f"lucor_{fam}_{k}"] for k in drives]
         assert a == sorted(a) and len(set(a)) == len(a), (fam, a)
-    assert len(set(foot.values())) == len(foot) - sum(len(v) - 1 for v in LADDER.values())
+    assert len(set(foot.values())) == len(foot) - sum(len(v) - 1 for v in ladder.values())
     for name, a in area.items():
         sites = a / (site.width * site.height)
         assert sites == pytest.approx(round(sites), abs=1e-3) and round(sites) >= 2, (name, a)
@@ -170,7 +173,7 @@ def test_provenance_comment_and_byte_identical_rebuild(characterised, tmp_path):
     from lucor.liberty.cells import write_cell_libraries
     from lucor.sim.runner import ngspice_version
     env, data, paths, merged = characterised
-    again = write_cell_libraries(env, data, tmp_path / "again")
+    again = write_cell_libraries(env, {p.stem: data[p.stem] for p in paths}, tmp_path / "again")
     for a, b in zip(paths, again):
         assert a.read_bytes() == b.read_bytes(), a.name
     head = "\n".join(merged.read_text().splitlines()[:3])

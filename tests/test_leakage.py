@@ -11,14 +11,16 @@ import pytest
 def block(characterised, executor, tmp_path_factory):
     from lucor.correlate.blockleak import run_block_leakage
     env, data, _, merged = characterised
-    return run_block_leakage(env, [merged], tmp_path_factory.mktemp("leak"), executor, block=block_of(data))
+    return run_block_leakage(env, [merged], tmp_path_factory.mktemp("leak"), executor, block=block_of(characterised))
 
 
-def block_of(data):
-    """The leakage block over the session library's combinational cells
-    (the scope's: CI's sample or every cell, lucor/spec.py)."""
+def block_of(characterised):
+    """The leakage block over the session library's combinational cells (the
+    scope's, lucor/spec.py: CI's sample or every cell; those its gates write)."""
     from lucor.designs.block import build_block
-    return build_block(cells={n for n, d in data.items() if not d.cell.is_sequential})
+    _, data, paths, _ = characterised
+    written = {p.stem for p in paths}
+    return build_block(cells={n for n, d in data.items() if not d.cell.is_sequential and n in written})
 
 
 def test_block_leakage_within_tolerance(block):
@@ -34,19 +36,23 @@ def test_stack_effect_order(characterised):
     from lucor.correlate.blockleak import stack_check
     _, data, _, merged = characterised
     checks = stack_check(merged.read_text())
-    # the scope's drives of NAND2 and NOR2 (CI: x1; make check-all: x1/x2/x4)
-    drives = {f: sorted(k for k in (1, 2, 4) if f"lucor_{f}_{k}" in data) for f in ("nand2", "nor2")}
-    assert all(ds and ds[0] == 1 for ds in drives.values()), drives
+    # the drives of NAND2 and NOR2 the session's library holds (the scope's,
+    # lucor/spec.py, that its gates write: at tt NOR2 x1 and x4 are left out)
+    written = {p.stem for p in characterised[2]}
+    drives = {f: sorted(k for k in (1, 2, 4) if f"lucor_{f}_{k}" in data and f"lucor_{f}_{k}" in written)
+              for f in ("nand2", "nor2")}
+    assert all(drives.values()), drives
     assert {c for c, _, _ in checks} == {f"lucor_{f}_{k}" for f, ds in drives.items() for k in ds}
     for cell, seq, holds in checks:
         assert holds, f"{cell}: {seq}"
-    # drive k = x1 at m = k: every state's leakage is k x the x1 state's
-    # (measured within 0.1 %; 1 % stated)
+    # drive k = m copies of the x1 transistors: every state's leakage is
+    # k / k0 x the smallest written drive k0's (measured within 0.1 %; 1 % stated)
     by = {c: dict(seq) for c, seq, _ in checks}
     for f in ("nand2", "nor2"):
+        k0 = drives[f][0]
         for k in drives[f][1:]:
             for w, v in by[f"lucor_{f}_{k}"].items():
-                assert v == pytest.approx(k * by[f"lucor_{f}_1"][w], rel=0.01), (f, k, w)
+                assert v == pytest.approx(k / k0 * by[f"lucor_{f}_{k0}"][w], rel=0.01), (f, k, w)
 
 
 def test_leakage_unit_fault_is_caught(characterised, executor, tmp_path):
@@ -60,7 +66,7 @@ def test_leakage_unit_fault_is_caught(characterised, executor, tmp_path):
     bigger = {"p": "n", "n": "u", "u": "m"}[unit.group(1)]
     faulty = tmp_path / "faulty.lib"
     faulty.write_text(text.replace(unit.group(0), f'leakage_power_unit : "1{bigger}W"'))
-    df = run_block_leakage(env, [faulty], tmp_path / "w", executor, block=block_of(data))
+    df = run_block_leakage(env, [faulty], tmp_path / "w", executor, block=block_of(characterised))
     ratio = (df.sta_w / df.spice_w)
     print(f"planted unit fault: STA/SPICE {ratio.min():.1f}..{ratio.max():.1f}")
     assert (df.err.abs() > LEAK_TOL).all()

@@ -7,7 +7,7 @@ import pytest
 
 from tests._summary import record
 from tests._tools import opensta_read, yosys_map
-from tests._unmet import assert_exactly_listed
+from tests._unmet import assert_gate_listed
 
 
 def test_opensta_reads_every_file_silently(characterised, tmp_path):
@@ -43,6 +43,8 @@ def test_yosys_maps_each_cell_file(characterised, tmp_path):
     env, data, paths, _ = characterised
     by = {p.stem: p for p in paths}
     for name, d in data.items():
+        if name not in by:
+            continue                          # left out by its gates: tests/test_gates.py
         if d.cell.is_sequential:
             continue                          # dfflibmap: tests/test_flipflop.py
         if len(d.cell.inputs) <= 1:
@@ -65,8 +67,8 @@ def test_liberty_content(characterised):
     env, data, paths, merged = characterised
     lib = parse_liberty(merged.read_text())
     cells = {str(c.args[0]).strip('"'): c for c in lib.get_groups("cell")}
-    assert set(cells) == set(data)
-    nor = cells["lucor_nor2_1"]
+    assert set(cells) == {p.stem for p in paths} <= set(data)
+    nor = cells[next(n for n in sorted(cells) if n.startswith("lucor_nor2_"))]
     y = [p for p in nor.get_groups("pin") if str(p.args[0]).strip('"') == "Y"][0]
     senses = {str(t["related_pin"]).strip('"'): str(t["timing_sense"]) for t in y.get_groups("timing")}
     assert senses == {"A": "negative_unate", "B": "negative_unate"}
@@ -75,7 +77,7 @@ def test_liberty_content(characterised):
     s_arcs = [t for t in y.get_groups("timing") if str(t["related_pin"]).strip('"') == "S"]
     assert sorted(str(t["timing_sense"]) for t in s_arcs) == ["negative_unate", "positive_unate"]
     for name, d in data.items():
-        if d.cell.is_sequential:      # 8 (D, CLK, Q) states: tests/test_flipflop.py
+        if d.cell.is_sequential or name not in cells:      # flip-flops' 8 (D, CLK, Q) states: tests/test_flipflop.py
             continue
         assert len(d.leakage) == 2 ** len(d.cell.inputs), name
         assert len(cells[name].get_groups("leakage_power")) == 2 ** len(d.cell.inputs)
@@ -86,17 +88,21 @@ def test_liberty_content(characterised):
 
 
 @pytest.fixture(scope="module")
-def off_grid(characterised, executor, tmp_path_factory):
-    from lucor.correlate.offgrid import run_off_grid
-    env, data, _, merged = characterised
-    return run_off_grid(env, data, [merged], tmp_path_factory.mktemp("offgrid"), executor)
+def off_grid(gated):
+    """The off-grid gate's frame: every characterised cell, through OpenSTA
+    on the candidate library (every cell; the written ones' tables are the
+    same)."""
+    from lucor.liberty.gates import OFF_GRID
+    return gated[2].frames[OFF_GRID]
 
 
-def test_off_grid_within_tolerance(characterised, off_grid, executor):
+def test_off_grid_within_tolerance(characterised, gated, off_grid, executor):
     """Every arc, >= 10 seeded points per edge, against the independent
-    SPICE reference: within 5 % (1 ps under 20 ps), or the (arc, table) is
-    on the list of figures not yet met and no 7x7 table on the header's grid
-    could pass it (its measured reason, tablebound.py)."""
+    SPICE reference: within 5 % (1 ps under 20 ps), or its cell is left out
+    of the library (a left-out row of the list, with its measured figure)
+    and no 7x7 table on the header's grid could pass it (its measured
+    reason, tablebound.py)."""
+    from lucor.liberty.gates import OFF_GRID
     from lucor.correlate.corners import bounds_for_misses
     from lucor.correlate.offgrid import POINTS_PER_ARC
     env, data, _, _ = characterised
@@ -117,9 +123,12 @@ def test_off_grid_within_tolerance(characterised, off_grid, executor):
     record("off-grid STA vs SPICE reference (all arcs)", vals.err, "5% (1 ps < 20 ps)")
     record("off-grid output level (timing_sense)", df[df.table == "output_level"].err, "10% VDD")
     bad = vals[~vals.ok]
-    # the rows of the scope's arcs (CI's sample: those of its cells)
-    assert_exactly_listed("off-grid", env.corner.name, {f"{a} {t}" for a, t in zip(bad.arc, bad.table)},
-                          within={f"{a} {t}" for a, t in zip(vals.arc, vals.table)})
+    verdict = gated[2].verdict
+    items = [i for i in verdict.items if i.gate == OFF_GRID]
+    assert {i.item for i in items if not i.ok} == {f"{a} {t}" for a, t in zip(df[~df.ok].arc, df[~df.ok].table)}
+    left = assert_gate_listed(OFF_GRID, env.corner.name, items, cells=data)
+    written = {p.stem for p in characterised[2]}
+    assert not set(left) & written, f"written though an off-grid item missed: {sorted(set(left) & written)}"
     tb = bounds_for_misses(env, data, df, executor)
     assert set(zip(tb.arc, tb.table)) == set(zip(bad.arc, bad.table))
     assert (tb.t_best > 1).all(), f"a table could pass (fit it):\n{tb.to_string()}"

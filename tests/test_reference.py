@@ -6,12 +6,13 @@ whole grid); the slow and fast corners in tests/test_corners.py."""
 from tests._summary import record
 
 
-def test_characterisation_matches_the_reference_on_grid(characterised, executor):
-    from lucor.correlate.ongrid import run_on_grid
-    env, data, _, _ = characterised
-    from lucor.spec import scope
-    sample = scope().ongrid_tt
-    df = run_on_grid(env, data, executor, sample=sample if sample is not None else False)
+def test_characterisation_matches_the_reference_on_grid(gated):
+    """The on-grid gate's frame (the session's gate run, on the scope's
+    sample): a miss leaves its cell out of the library, a left-out row."""
+    from lucor.liberty.gates import ON_GRID
+    from tests._unmet import assert_gate_listed
+    env, data, g, paths, _ = gated
+    df = g.frames[ON_GRID]
     from lucor.liberty.cells import clear_states
     n_arcs = sum(len(d.arcs) for d in data.values()) + sum(d.cell.is_sequential for d in data.values())
     n_arcs += sum(len(clear_states(d)) for d in data.values() if d.flipflop)      # the clear arcs
@@ -22,5 +23,5 @@ def test_characterisation_matches_the_reference_on_grid(characterised, executor)
                ("0.5%" if kind == "delay" else "1%") + " (0.1 ps < 20 ps)")
     worst = df.assign(r=(df.diff_ps.abs() / df.bound_ps)).sort_values("r").tail(8)
     print(worst[["arc", "table", "slew", "load", "char", "reference", "err", "diff_ps", "bound_ps"]].to_string())
-    bad = df[~df.ok]
-    assert bad.empty, bad.to_string()
+    left = assert_gate_listed(ON_GRID, env.corner.name, [i for i in g.verdict.items if i.gate == ON_GRID], cells=data)
+    assert not set(left) & {p.stem for p in paths}, sorted(left)

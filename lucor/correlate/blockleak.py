@@ -98,7 +98,13 @@ def sta_leakage(env, block: Block, states: list, libs, workdir: Path) -> list:
 
 def run_block_leakage(env, libs, workdir: Path, executor=None, cache=None,
                       n_random: int = N_RANDOM_STATES, block: Block | None = None) -> pd.DataFrame:
-    block = block or build_block()
+    """`block`: default the block of the libraries' combinational cells
+    (a corner's library holds the cells its gates let through)."""
+    if block is None:
+        from ..cells.table import CELLS
+        from .gridcheck import cells_of
+        held = {n for p in libs for n in cells_of(p)}
+        block = build_block(cells={n for n in held if not CELLS[n].is_sequential})
     states = block_states(block, n_random)
     deck, nets = block_deck(env, block, states)
     (res,) = run_decks([deck], executor, cache)

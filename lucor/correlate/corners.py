@@ -21,21 +21,27 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
-               points_per_arc: int = POINTS_PER_ARC, cells=None, path_ns=N_RANGE) -> dict:
+               points_per_arc: int = POINTS_PER_ARC, cells=None, path_ns=N_RANGE, ongrid=None, kit=True) -> dict:
     """`points_per_arc`: off-grid points (each gives both edges); fewer is
     a fixed sample of the full set (the same seeded sequence, cut short).
     `cells` (names; default every cell) and `path_ns` (pipeline lengths;
     default 2..10; empty: no pipeline at this corner): CI's corner sample
-    (lucor/spec.py, tests/test_corners.py)."""
+    (lucor/spec.py, tests/test_corners.py); `ongrid`, `kit`: the on-grid
+    sample and the shipped-table pairs of the gates (admission.run_gates).
+    The cells go through the corner's gates; the library holds those they
+    let through, and where the corner is left out whole there is no library
+    ("merged" None) and no pipeline is timed."""
+    from .admission import run_gates, write_library
     env = make_env(read_corner(corner_name), cache)
     data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
-    paths = write_cell_libraries(env, data, work / "cells")
-    merged = merge(paths, work / f"lucor_{corner_name}.lib", f"lucor_{corner_name}", env.corner)
-    og = run_off_grid(env, data, [merged], work / "offgrid", executor, cache, points_per_arc=points_per_arc)
+    g = run_gates(env, data, executor, work / "gates", ongrid=ongrid, kit=kit, lvf=False)
+    paths, merged = write_library(env, data, g.verdict, work / "cells", work / f"lucor_{corner_name}.lib")
+    og = g.frames["off-grid"]
     # no pipeline lengths: none timed at this corner (its sample holds no flip-flop)
-    pa = run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns) if path_ns else pd.DataFrame()
-    return dict(env=env, data=data, libs=paths, merged=merged, offgrid=og, paths=pa,
+    pa = (run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns) if path_ns and merged is not None
+          else pd.DataFrame())
+    return dict(env=env, data=data, libs=paths, merged=merged, offgrid=og, paths=pa, gated=g, verdict=g.verdict,
                 table_bounds=bounds_for_misses(env, data, og, executor, cache))
 
 
@@ -125,6 +131,18 @@ def write_report(results: dict, path: Path):
         og = r["offgrid"]
         vals = og[og.table != "output_level"]
         piv = vals.assign(e=vals.err.abs()).pivot_table(index="cell", columns="table", values="e", aggfunc="max")
+        v = r["verdict"]
+        lines += [f"## {name}: cells written and left out", "",
+                  ("The corner is left out whole: no library is offered (the checks' designs are built from "
+                   f"{', '.join(v.corner_left_out())}, which miss their gates); its design-level checks are not run."
+                   if v.corner_left_out() else f"Library `lucor_{name}.lib`: {len(v.written())} cells written."), "",
+                  f"Written: {', '.join(v.written()) or '(none)'}.", ""]
+        left = v.left_out()
+        if left:
+            lines += ["| cell | gate | item | measured | bound |", "|---|---|---|---|---|"]
+            lines += [f"| {c} | {i.gate} | {i.item} | {i.measured} | {i.bound} |"
+                      for c, ms in sorted(left.items()) for i in ms]
+            lines += [""]
         lines += [f"## {name}: worst off-grid |error| per cell and table", "",
                   md_table(piv.map(lambda v: f"{100 * v:.2f}%").reset_index()), ""]
         bad = og[~og.ok]

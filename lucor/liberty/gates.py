@@ -106,7 +106,8 @@ class Verdict:
     def header_lines(self) -> list:
         """The merged library's header comment: every cell left out at the
         corner, and every dropped variation group, with why."""
-        lines = [f"Gates at {self.corner}: {', '.join(GATES)} on {len(self.checked)} cells; "
+        ran = [g for g in GATES if any(i.gate == g for i in self.items)]
+        lines = [f"Gates at {self.corner}: {', '.join(ran) or 'none'} on {len(self.checked)} cells; "
                  f"written {len(self.written())}, left out {len(self.left_out())}."]
         for cell, ms in sorted(self.left_out().items()):
             w = max(ms, key=lambda m: abs(m.error))
@@ -131,3 +132,33 @@ class Verdict:
             return cls(d["corner"], tuple(d["checked"]), [GateItem(**i) for i in d["items"]])
         except (OSError, KeyError, TypeError, ValueError) as e:
             raise GateError(f"{path}: not a gates verdict ({e})") from e
+
+
+def listed_left_out(path: Path, corner: str) -> dict:
+    """(gate, item) -> row: the left-out rows of the list of figures not yet
+    met (tests/unmet.toml: check "left out: <gate>", naming its cell) at
+    `corner`."""
+    import tomllib
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("row", [])
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise GateError(f"{path}: cannot read the list ({e})") from e
+    out = {}
+    for r in rows:
+        check = str(r.get("check", ""))
+        if r.get("corner") != corner or not check.startswith("left out: "):
+            continue
+        gate = check[len("left out: "):]
+        if gate not in GATES or not str(r.get("cell", "")).strip():
+            raise GateError(f"{path}: left-out row {r.get('item')!r}: unknown gate {gate!r} or no cell")
+        out[(gate, r["item"])] = r
+    return out
+
+
+def against_list(verdict: Verdict, rows: dict) -> tuple:
+    """(missed items without a row, rows of checked cells whose item now
+    passes or was not judged): both empty when the verdict is exactly the
+    list's, as `make lib` demands."""
+    missed = {(i.gate, i.item): i for i in verdict.misses()}
+    mine = {k: r for k, r in rows.items() if r["cell"] in verdict.checked}
+    return sorted(set(missed) - set(mine)), sorted(set(mine) - set(missed))

@@ -31,8 +31,10 @@ def _split(text: str, src):
     return head, body[:-1].rstrip() + "\n"
 
 
-def merge(inputs, out: Path, name: str, corner) -> Path:
-    """`corner`: a kit.Corner or a corner name (read from the kit)."""
+def merge(inputs, out: Path, name: str, corner, notes=()) -> Path:
+    """`corner`: a kit.Corner or a corner name (read from the kit).
+    `notes`: lines of a comment written before the library group (the
+    gates' verdict: lucor/liberty/gates.py header_lines)."""
     from ..kit import read_corner
     if isinstance(corner, str):
         corner = read_corner(corner)
@@ -57,6 +59,12 @@ def merge(inputs, out: Path, name: str, corner) -> Path:
     for p, h in zip(inputs, heads):
         if h != heads[0]:
             raise LibertyError(f"{p}: header differs from the header of {inputs[0]}; cannot merge")
-    text = heads[0].replace("library ()", f"library ({name})", 1) + "".join(bodies) + "}\n"
+    head = heads[0].replace("library ()", f"library ({name})", 1)
+    if notes:
+        if any("*/" in n for n in notes):
+            raise LibertyError("merge: a note holds '*/' (it would close the comment)")
+        at = head.index(f"library ({name})")
+        head = head[:at] + "/*\n" + "".join(f" * {n}\n" for n in notes) + " */\n" + head[at:]
+    text = head + "".join(bodies) + "}\n"
     parse_liberty(text)
     return write_liberty_file(out, text)
