@@ -13,7 +13,7 @@ CELLS   := $(shell $(PY) -c "from lucor.cells.table import CELLS; print(*CELLS)"
 MERGED  := $(BUILD)/lucor_$(CORNER).lib
 SRC     := $(shell find lucor -name '*.py' -o -name '*.sp' -o -name '*.spice' -o -name '*.tcl')
 
-.PHONY: all lib lvf samples deps test test-fast check-all bench offgrid flipflop latch trim-audit paths resetpaths latchpaths realpaths pincap leakage ring shipped extract extracted montecarlo lvf-check power corners convergence ongrid verilog release clean
+.PHONY: all lib lvf samples deps test test-fast check-all bench offgrid flipflop latch trim-audit paths resetpaths latchpaths realpaths pincap leakage ring shipped extract extracted montecarlo lvf-check power corners libraries convergence ongrid verilog release clean
 
 all: lib
 
@@ -114,6 +114,11 @@ power: lib
 
 corners: deps
 	$(PY) -m lucor.cli corners $(JOBSARG) --report reports/corners.md
+
+# What each corner's library holds, from the verdicts of `make lib CORNER=X` at
+# every corner (build/X/gates.json), into reports/corners.md.
+libraries: deps
+	$(PY) -m lucor.cli libraries --corners $(LVF_CORNERS) --report reports/corners.md
 
 ongrid: deps
 	$(PY) -m lucor.cli ongrid $(JOBSARG) --corner $(CORNER) --report reports/ongrid.md

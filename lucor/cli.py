@@ -544,6 +544,35 @@ def cmd_latchpaths(args):
     return 0 if df[df.gated].ok.all() else 1
 
 
+def cmd_libraries(args):
+    """reports/corners.md's block of what each corner's library holds, from
+    the verdicts `make lib CORNER=X` wrote (build/X/gates.json); a corner
+    without one is an error, never left blank."""
+    import socket
+    from .correlate.corners import libraries_block, put_libraries_block
+    from .liberty.build import lucor_commit
+    from .liberty.gates import GateError, Verdict
+    verdicts = {}
+    for c in args.corners:
+        path = Path("build") / c / "gates.json"
+        if not path.exists():
+            print(f"lucor libraries: {path} missing: run make lib CORNER={c} first", file=sys.stderr)
+            return 1
+        try:
+            verdicts[c] = Verdict.from_json(path)
+        except GateError as e:
+            print(f"lucor libraries: {e}", file=sys.stderr)
+            return 1
+    run = (f"Run: `make lib CORNER=X` at each corner, then `make libraries`, on commit {lucor_commit()}, "
+           f"host {socket.gethostname()}.")
+    put_libraries_block(Path(args.report), libraries_block(verdicts, run))
+    for c, v in verdicts.items():
+        print(f"{c}: written {len(v.written())}, left out {sorted(v.left_out())}"
+              + (f"; corner left out whole ({', '.join(v.corner_left_out())})" if v.corner_left_out() else ""))
+    print(f"wrote {args.report}")
+    return 0
+
+
 def cmd_corners(args):
     from .correlate.corners import CORNERS, passes, summary, run_corner, write_report
     with _executor(args.jobs) as ex:
@@ -656,6 +685,8 @@ COMMANDS = {
     "montecarlo": (cmd_montecarlo, "Monte Carlo with the kit's mismatch models", "montecarlo", False),
     "power": (cmd_power, "dynamic power: report_power vs an ngspice transient", "power", True),
     "corners": (cmd_corners, "every corner: characterise, merge, off-grid and paths", "corners", False),
+    "libraries": (cmd_libraries, "what each corner's library holds (its make lib verdict) into the corners report",
+                  "corners", False),
     "ongrid": (cmd_ongrid, "characterisation vs the independent reference at every grid point", "ongrid", False),
     "convergence": (cmd_convergence, "refinement study of every deck family's numerical settings",
                     "convergence", False),
@@ -673,7 +704,7 @@ COMMANDS = {
 # Tools each command runs (checked on PATH before the first simulation).
 TOOLS = {"offgrid": ("ngspice", "sta"), "paths": ("ngspice", "sta"), "resetpaths": ("ngspice", "sta"), "latchpaths": ("ngspice", "sta"), "realpaths": ("ngspice", "sta", "yosys"), "leakage": ("ngspice", "sta"),
          "ring": ("ngspice", "sta"), "lvfcheck": ("ngspice", "sta"), "power": ("ngspice", "sta"), "corners": ("ngspice", "sta"),
-         "convergence": ("ngspice", "sta"), "merge": (), "verilog": (),
+         "convergence": ("ngspice", "sta"), "merge": (), "verilog": (), "libraries": (),
          "playback": ("ngspice", "sta", "yosys", "iverilog", "vvp"), "extract": (),
          "extracted": ("ngspice", "magic", "netgen")}
 
@@ -712,8 +743,9 @@ def _command_options(name: str, p) -> None:
                        help="grid points of the check (default: lvftablesreport.CHECK_POINTS)")
         p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
                        help="at CORNER only these cells (default: every cell at every corner)")
-    elif name == "corners":
-        p.add_argument("--corners", nargs="+", default=None)
+    elif name in ("corners", "libraries"):
+        p.add_argument("--corners", nargs="+", default=None if name == "corners" else
+                       ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
     elif name == "convergence":
         p.add_argument("--only", nargs="+", default=None, help="families whose name contains one of these")
     elif name == "verilog":

@@ -429,3 +429,22 @@ def test_sequential_lvf_deck_family_reproduces_the_nominal_tables(characterised,
         print(f"{name} {key}: nominal copy vs nominal tables, worst {100 * worst:.4f} % "
               f"(budget {100 * MOVE_TIMING:.1f} %)")
         assert worst < MOVE_TIMING, (name, key)
+
+
+@pytest.mark.parametrize("passes", [True, False])
+def test_a_missed_variation_group_loses_only_its_ocv_tables(inv_lvf, tmp_path, passes):
+    """The variation gate's verdict (lucor/liberty/gates.py): a group whose
+    sigma misses its fresh Monte Carlo keeps its nominal tables and loses its
+    ocv_* groups, named in the merged header; one that passes keeps them."""
+    from lucor.correlate.admission import write_library
+    from lucor.liberty import gates as G
+    env, d, *_ = inv_lvf
+    label = d.arcs[0].arc.label
+    item = G.GateItem(G.LVF, "lucor_inv_1", f"{label} cell_rise sigma", passes, "ratio", 0.3, "F band", group=label)
+    v = G.Verdict(env.corner.name, ("lucor_inv_1",), [item])
+    (path,), merged = write_library(env, {"lucor_inv_1": d}, v, tmp_path / "cells", tmp_path / "lucor_v.lib")
+    text = path.read_text()
+    assert "cell_rise (" in text and "fall_transition (" in text
+    assert ("ocv_sigma_cell_rise" in text) == passes and ("ocv_std_dev_fall_transition" in text) == passes
+    assert (f"No ocv_* groups: lucor_inv_1 {label}" in merged.read_text()) != passes
+    assert d.lvf, "the characterised data keeps its tables (the written copy drops them)"

@@ -105,6 +105,63 @@ def stage_split(d) -> str:
             f"the ramp) worst {100 * d.waveform.abs().max():.1f}%, median {100 * d.waveform.abs().median():.1f}%.")
 
 
+LIB_BEGIN = "<!-- libraries: written by `make libraries` from build/<corner>/gates.json -->"
+LIB_END = "<!-- /libraries -->"
+
+
+def verdict_lines(v, title: str) -> list:
+    """One corner's verdict as report lines: written cells, left-out cells
+    with each missed item's figure, dropped variation groups."""
+    lines = [title, "",
+             ("The corner is left out whole: no library is offered (the checks' designs are built from "
+              f"{', '.join(v.corner_left_out())}, which miss their gates); its design-level checks are not run."
+              if v.corner_left_out() else f"`lucor_{v.corner}.lib`: {len(v.written())} of {len(v.checked)} "
+                                           f"cells written."), "",
+             f"Written: {', '.join(v.written()) or '(none)'}.", ""]
+    left = v.left_out()
+    if left:
+        lines += ["Left out:", "", "| cell | gate | item | measured | bound |", "|---|---|---|---|---|"]
+        lines += [f"| {c} | {i.gate} | {i.item} | {i.measured} | {i.bound} |"
+                  for c, ms in sorted(left.items()) for i in ms]
+        lines += [""]
+    dropped = [i for i in v.misses() if i.gate == "LVF sigma vs fresh Monte Carlo" and i.cell not in left]
+    if dropped:
+        lines += ["Written without these variation groups' ocv_* tables:", "",
+                  "| cell | item | measured | bound |", "|---|---|---|---|"]
+        lines += [f"| {i.cell} | {i.item} | {i.measured} | {i.bound} |" for i in dropped]
+        lines += [""]
+    return lines
+
+
+def libraries_block(verdicts: dict, run: str) -> str:
+    """The marked block of reports/corners.md: per corner (name -> Verdict
+    of `make lib`), what its library holds."""
+    lines = [LIB_BEGIN, "", "## What each corner's library holds", "",
+             "`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the "
+             "whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped "
+             "tables, the checked variation groups against a fresh Monte Carlo) and writes only the cells whose "
+             f"every item passes (lucor/liberty/gates.py). {run}", ""]
+    for name, v in verdicts.items():
+        gates = sorted({i.gate for i in v.items})
+        lines += verdict_lines(v, f"### {name} ({len(v.items)} items judged: {', '.join(gates)})")
+    lines += [LIB_END]
+    return "\n".join(lines) + "\n"
+
+
+def put_libraries_block(path: Path, block: str) -> None:
+    """Write `block` into the report at `path`, replacing the marked block
+    or, the first time, after the title line."""
+    path = Path(path)
+    text = path.read_text() if path.exists() else "# Corners\n"
+    if LIB_BEGIN in text:
+        a, b = text.index(LIB_BEGIN), text.index(LIB_END) + len(LIB_END) + 1
+        text = text[:a] + block + text[b:]
+    else:
+        first = text.index("\n") + 1
+        text = text[:first] + "\n" + block + text[first:]
+    path.write_text(text)
+
+
 def write_report(results: dict, path: Path):
     from .report import md_table
     df = summary(results)
@@ -131,18 +188,8 @@ def write_report(results: dict, path: Path):
         og = r["offgrid"]
         vals = og[og.table != "output_level"]
         piv = vals.assign(e=vals.err.abs()).pivot_table(index="cell", columns="table", values="e", aggfunc="max")
-        v = r["verdict"]
-        lines += [f"## {name}: cells written and left out", "",
-                  ("The corner is left out whole: no library is offered (the checks' designs are built from "
-                   f"{', '.join(v.corner_left_out())}, which miss their gates); its design-level checks are not run."
-                   if v.corner_left_out() else f"Library `lucor_{name}.lib`: {len(v.written())} cells written."), "",
-                  f"Written: {', '.join(v.written()) or '(none)'}.", ""]
-        left = v.left_out()
-        if left:
-            lines += ["| cell | gate | item | measured | bound |", "|---|---|---|---|---|"]
-            lines += [f"| {c} | {i.gate} | {i.item} | {i.measured} | {i.bound} |"
-                      for c, ms in sorted(left.items()) for i in ms]
-            lines += [""]
+        lines += verdict_lines(r["verdict"], f"## {name}: cells written and left out (this run's gates: no "
+                                             f"variation tables)")
         lines += [f"## {name}: worst off-grid |error| per cell and table", "",
                   md_table(piv.map(lambda v: f"{100 * v:.2f}%").reset_index()), ""]
         bad = og[~og.ok]
@@ -182,4 +229,7 @@ def write_report(results: dict, path: Path):
         for kind, label in (("stage_delay", "stage delays"), ("stage_slew", "stage transitions")):
             d = r["paths"][r["paths"].kind == kind]
             lines += [f"## {name}: {label}", "", stage_split(d), ""]
+    old = Path(path).read_text() if Path(path).exists() else ""
     Path(path).write_text("\n".join(lines) + "\n")
+    if LIB_BEGIN in old:            # `make libraries`' block stays
+        put_libraries_block(path, old[old.index(LIB_BEGIN):old.index(LIB_END) + len(LIB_END)] + "\n")
