@@ -3,10 +3,10 @@ its Liberty (ff clear, the clear arc, recovery/removal, leakage per state)
 read by OpenSTA and mapped by Yosys's dfflibmap, and the written recovery
 and removal shown against direct transients of the independent reference
 family (lucor/reference/pulse.py: CHECK settings, own template and
-waveforms, Python measurement).  Setup/hold and min_pulse_width are checked
+waveforms, Python measurement), judged as the library's gate judges them
+(lucor/correlate/constraintgate.py).  Setup/hold and min_pulse_width are checked
 with the other flip-flop's (tests/test_flipflop.py, tests/test_pulse_width.py),
 the CLK->Q and RESET_B->Q tables off-grid in tests/test_library.py."""
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 import pytest
@@ -14,14 +14,9 @@ import pytest
 from lucor.spec import scope
 
 from tests._summary import record
-from tests._unmet import assert_exactly_listed
 from tests._tools import cell_lib, cell_pins, opensta_read, timing_groups, yosys_map
 
 DFR = "lucor_dfrtp_1"
-DEGRADE = 0.01          # recovery: C->Q within 1 % of the clear released long before
-Q_CLEARED = 0.1         # removal: Q stays below 10 % of VDD
-# the items of tests/unmet.toml the release checks may leave outside their bound
-RECOVERY_PASS_ITEM = "lucor_dfrtp_1 recovery clk {clk:g} reset {rst:g}: C->Q at recovery + resolution"
 
 
 def _lib(characterised):
@@ -149,68 +144,64 @@ def test_reads_clean_and_dfflibmap_maps_async_reset(characterised, tmp_path):
         assert types == want, (design, types)
 
 
+def release_physics(items, keys) -> list:
+    """The release check's items (constraintgate.release_items) at the
+    (clock, clear) points `keys`, and the physics they must show whatever
+    the list holds: released at the written recovery + resolution the edge
+    stores D (how slow C->Q is there is the gate's: within 1 % or a
+    left-out row); at recovery - (resolution + 2 RELEASE_XTOL_PS) it does
+    not, or C->Q misses the 1 %; released removal + resolution after the
+    edge Q stays below 10 % VDD, at removal - (resolution + 2 tolerances) it
+    rises above.  (Released long before -- flipflop.settled_offset -- the
+    reference instance must store: else constraintgate raises.)  Returns C->Q's
+    slow-downs at recovery + resolution, in the order of `keys`."""
+    from lucor.correlate.constraintgate import (RECOVERY_FAIL_ITEM, RECOVERY_PASS_ITEM, REMOVAL_FAIL_ITEM,
+                                                REMOVAL_PASS_ITEM)
+    by = {i.item: i for i in items}
+    assert len(by) == len(items) == 4 * len(keys)
+    bad, slow = [], []
+    for c, s in keys:
+        f = dict(cell=DFR, clk=c, rst=s)
+        rec = by[RECOVERY_PASS_ITEM.format(**f)]
+        slow.append(rec.error)
+        bad += [f"{i.item}: {i.measured}" for i in [by[form.format(**f)] for form in
+                                                    (RECOVERY_FAIL_ITEM, REMOVAL_PASS_ITEM, REMOVAL_FAIL_ITEM)]
+                if not i.ok]
+        bad += [f"{rec.item}: {rec.measured}"] if not np.isfinite(rec.error) else []
+    assert not bad, bad
+    return slow
+
+
 def test_recovery_removal_against_direct_transient(characterised, executor):
-    """Per (clock, clear) transition, one reference deck: the clear released
-    long before the edge (the C->Q reference); released the written recovery
-    + its resolution before the edge, the edge stores D with C->Q within 1 %;
-    at recovery - (resolution + 2 RELEASE_XTOL_PS) it does not; released
-    removal + its resolution after the edge Q stays below 10 % VDD, at
-    removal - (resolution + 2 tolerances) it rises above.  Resolution: the
-    search's last bracket (<= 2 tolerances) + the delay repeatability over
-    the criterion's slope (lucor.correlate.flipflop.release_resolution_ps)."""
+    """Per (clock, clear) transition, one reference deck (two where the
+    recovery's load is not the smallest; constraintgate.release_items): the
+    clear released long before (flipflop.settled_offset: both ramps
+    SETTLE_S apart, and at least 1 ns before the recovery; the C->Q reference);
+    released the written recovery + its resolution before the edge, the
+    edge stores D with C->Q within 1 %; at recovery - (resolution + 2
+    RELEASE_XTOL_PS) it does not; released removal + its resolution after
+    the edge Q stays below 10 % VDD, at removal - (resolution + 2
+    tolerances) it rises above.  Resolution: the search's last bracket (<= 2
+    tolerances) + the delay repeatability over the criterion's slope
+    (lucor.correlate.flipflop.release_resolution_ps).  The written recovery
+    is its search's passing end one bracket earlier (sequential.guarded)."""
+    from lucor.correlate.constraintgate import RELEASE, constraint_items
+    from tests.test_pulse_width import judge_constraint_items
     env, data, _, _ = characterised
     d = data[DFR]
     assert len(d.flipflop.releases) == 9
-    vdd = env.corner.voltage
-    slow = []
-    plan = sorted(d.flipflop.releases.items())
-    with ThreadPoolExecutor(9) as th:
-        checked = list(th.map(lambda kv: _release_check(env, executor, kv[1]), plan))
-    misses = set()
-    for ((c, s), r), (deck, res) in zip(plan, checked):
-        slow.append(_assert_release(deck, res, vdd))
-        if slow[-1] > DEGRADE:
-            misses.add(RECOVERY_PASS_ITEM.format(clk=c, rst=s))
+    for r in d.flipflop.releases.values():
+        at = r.at_recovery
+        assert r.recovery == pytest.approx(at.recovery + (at.recovery - at.recovery_fail), rel=1e-12)
+    items = constraint_items(env, {DFR: d}, executor, kinds=(RELEASE,))
+    slow = release_physics(items, sorted(d.flipflop.releases))
+    for i in items:
+        print(f"{i.item}: {i.measured}")
     record("recovery: C->Q slow-down at recovery+resolution", [max(v, 0.0) for v in slow], "1% (one-sided)")
-    assert_exactly_listed("recovery vs direct transient", "tt_025C_1v80", misses)
-    rec = [r.recovery * 1e3 for _, r in plan]
-    rem = [r.removal * 1e3 for _, r in plan]
+    judge_constraint_items(env.corner.name, items)
+    rec = [r.recovery * 1e3 for r in d.flipflop.releases.values()]
+    rem = [r.removal * 1e3 for r in d.flipflop.releases.values()]
     print(f"recovery {min(rec):.1f} .. {max(rec):.1f} ps, removal {min(rem):.1f} .. {max(rem):.1f} ps")
-
-
-def _assert_release(deck, res, vdd) -> float:
-    """The five instances of a release check deck (see the test above);
-    returns C->Q's slow-down at the written recovery + resolution (the
-    caller holds it to DEGRADE, or to the list)."""
-    ok = [res["crossed"][j] == 1.0 and res["q_end"][j] > 0.9 * vdd for j in range(5)]
-    wide = res["delay"][0]
-    assert ok[0] and ok[1], (deck, res)
-    assert not (ok[2] and res["delay"][2] <= (1 + DEGRADE) * wide), (deck, res)
-    assert res["q_peak"][3] < Q_CLEARED * vdd and res["q_end"][3] < Q_CLEARED * vdd, (deck, res)
-    assert res["q_peak"][4] >= Q_CLEARED * vdd, (deck, res)
-    return res["delay"][1] / wide - 1
-
-
-def _release_check(env, executor, r):
-    """The release check of one ReleaseOverLoads: (deck name, results of
-    the five instances) -- the recovery's three at the load the written
-    recovery comes from, the removal's two at the smallest load (one
-    deck where they are the same)."""
-    from lucor.characterise.sequential import RELEASE_XTOL_PS
-    from lucor.correlate.flipflop import release_resolution_ps
-    from lucor.reference.pulse import FIELDS, release_check_deck
-    from lucor.sim.runner import run_decks
-    t_ps = env.t / 1e-12
-    tol = RELEASE_XTOL_PS / t_ps
-    rec, rem = (release_resolution_ps(r, t_ps, k) / t_ps for k in ("recovery", "removal"))
-    parts = [(r.at_recovery.load, [r.recovery + 1.0, r.recovery + rec, r.recovery - rec - 2 * tol]),
-             (r.at_removal.load, [-(r.removal + rem), -(r.removal - rem - 2 * tol)])]
-    if parts[0][0] == parts[1][0]:
-        parts = [(parts[0][0], parts[0][1] + parts[1][1])]
-    decks = [release_check_deck(env.corner, env.models, DFR, r.clk_slew, r.rst_slew, load, offs, env.check)
-             for load, offs in parts]
-    results = run_decks(decks, executor)
-    return " + ".join(d.name for d in decks), {f: [v for x in results for v in x[f]] for f in FIELDS}
 
 
 @pytest.mark.parametrize("corner_name", scope().constraint_corners)
@@ -220,19 +211,25 @@ def test_recovery_removal_at_other_corners(executor, corner_name):
     (lucor/spec.py: CI ss; make check-all ss and ff), the clock and clear
     at the constraint grid's centre transition, over the corner's load grid
     of Q (release_over_loads), recovery and removal searched and shown
-    against the direct transient as at tt."""
+    against the direct transient as at tt (constraintgate.release_items,
+    judged as the gate judges them)."""
+    from types import SimpleNamespace
     from lucor.characterise.flow import constraint_slews, load_grids, make_env
     from lucor.characterise.sequential import release_over_loads
     from lucor.cells.table import CELLS
+    from lucor.correlate.constraintgate import release_items
     from lucor.kit import read_corner
+    from tests.test_pulse_width import judge_constraint_items
     env = make_env(read_corner(corner_name))
     mid = constraint_slews(env.corner)[1]
     loads, _ = load_grids(env, [CELLS[DFR]], executor)[DFR]
     r = release_over_loads(env, mid, mid, loads, executor, None, CELLS[DFR])
-    deck, res = _release_check(env, executor, r)
-    slow = _assert_release(deck, res, env.corner.voltage)
+    d = SimpleNamespace(cell=CELLS[DFR], flipflop=SimpleNamespace(releases={(mid, mid): r}))
+    items = release_items(env, d, executor)
+    (slow,) = release_physics(items, [(mid, mid)])
+    for i in items:
+        print(f"{i.item}: {i.measured}")
     record(f"{corner_name} recovery: C->Q slow-down at recovery+resolution", [max(slow, 0.0)], "1% (one-sided)")
-    assert_exactly_listed("recovery vs direct transient", corner_name,
-                          {RECOVERY_PASS_ITEM.format(clk=mid, rst=mid)} if slow > DEGRADE else set())
+    judge_constraint_items(corner_name, items)
     print(f"{corner_name}: recovery {r.recovery / 1e-12 * env.t:.1f} ps (at {r.at_recovery.load:.4g} pF), "
           f"removal {r.removal / 1e-12 * env.t:.1f} ps ({r.sims} decks)")

@@ -144,29 +144,43 @@ def test_leakage_per_state_at_other_corners(executor, corner_name):
     assert max(abs(e) for e in errs) <= LEAK_TOL, errs
 
 
+def _latch_figures(items) -> tuple:
+    """([(data edge, T_D-Q's slow-down at setup + resolution)], [(data edge,
+    Q's excursion at hold + resolution, of VDD)]) of constraintgate.latch_items'
+    items (named "<cell> <data> enable ...")."""
+    su = [(i.item.split()[1], i.error) for i in items
+          if i.item.endswith("setup: T_D-Q within 1 % at setup + resolution")]
+    ho = [(i.item.split()[1], i.error) for i in items if i.item.endswith("hold: Q within 0.1 VDD at hold + resolution")]
+    assert len(su) == len(ho) == len(items) // 4
+    return su, ho
+
+
 def test_setup_hold_against_direct_transient(characterised, executor):
     """CI's sample of the written tables (`make latch`: all 18 points,
     reports/latch.md): both data edges at equal enable and data transitions
-    (0.01, 0.122, 1.5 ns) -- the setup and hold criteria hold at the written
-    value + its resolution and fail at the written value - (resolution + 2
-    LATCH_XTOL_PS), in the reference family's direct transients
-    (lucor.correlate.latch.run_checks); a miss only through its row of
-    tests/unmet.toml."""
-    from lucor.correlate.latch import run_checks
-    from tests._unmet import assert_exactly_listed
+    (0.01, 0.122, 1.5 ns; constraintgate.latch_sample) -- the setup and hold
+    criteria hold at the written value + its resolution and fail at the
+    written value - (resolution + 2 LATCH_XTOL_PS), in the reference
+    family's direct transients (constraintgate.latch_items: latch.py's
+    check_decks and assess); a miss only as a left-out row."""
+    from lucor.correlate.constraintgate import LATCH_SETUP_HOLD, constraint_items, latch_sample
+    from tests.test_pulse_width import judge_constraint_items
     env, data, _, _ = characterised
     d = data[LATCH]
     assert len(d.flipflop.setup_hold) == 18
-    sample = [k for k in d.flipflop.setup_hold if k[1] == k[2]]
-    assert len(sample) == 6
-    df = run_checks(env, d, executor, keys=sample)
-    print(df.drop(columns=["misses"]).to_string())
-    record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution (6 of 18)", df.slow_pass.clip(lower=0),
+    assert len(latch_sample(d.flipflop.setup_hold)) == 6
+    items = constraint_items(env, {LATCH: d}, executor, kinds=(LATCH_SETUP_HOLD,))
+    assert len(items) == 4 * 6
+    for i in items:
+        print(f"{i.item}: {i.measured}")
+    su, ho = _latch_figures(items)
+    record(f"{LATCH} setup: T_D-Q slow-down at setup+resolution (6 of 18)", [max(v, 0.0) for _, v in su],
            "1% (one-sided)")
-    record(f"{LATCH} hold: Q excursion at hold+resolution (of VDD, 6 of 18)", df.moved_pass, "0.1 VDD")
-    print(f"setup {df.t_setup.min():.1f} .. {df.t_setup.max():.1f} ps, hold {df.t_hold.min():.1f} .. "
-          f"{df.t_hold.max():.1f} ps")
-    assert_exactly_listed("latch setup/hold vs direct transient", env.corner.name, [m for ms in df.misses for m in ms])
+    record(f"{LATCH} hold: Q excursion at hold+resolution (of VDD, 6 of 18)", [v for _, v in ho], "0.1 VDD")
+    sh = d.flipflop.setup_hold.values()
+    print(f"setup {min(r.t_setup for r in sh) * 1e3:.1f} .. {max(r.t_setup for r in sh) * 1e3:.1f} ps, "
+          f"hold {min(r.t_hold for r in sh) * 1e3:.1f} .. {max(r.t_hold for r in sh) * 1e3:.1f} ps")
+    judge_constraint_items(env.corner.name, items)
 
 
 @pytest.mark.parametrize("corner_name", scope().constraint_corners)
@@ -176,15 +190,14 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     the enable and data at the constraint grid's centre transition, Q loaded
     with the tt centre load, both data edges: setup and hold searched and
     shown against the direct transient as at tt, and the enable's
-    min_pulse_width searched and shown the same way."""
+    min_pulse_width searched and shown the same way (constraintgate's
+    latch_items and pulse_items, judged as the gate judges them)."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import constraint_slews, make_env
     from lucor.characterise.sequential import min_pulse_width, setup_hold
-    from lucor.correlate.flipflop import pulse_checks
-    from lucor.correlate.latch import run_checks
+    from lucor.correlate.constraintgate import latch_items, pulse_items
     from lucor.kit import read_corner
-    from tests.test_pulse_width import assert_pulse_checks
-    from tests._unmet import assert_exactly_listed
+    from tests.test_pulse_width import judge_constraint_items, pulse_physics
     env = make_env(read_corner(corner_name))
     mid = constraint_slews(env.corner)[1]
     cell = CELLS[LATCH]
@@ -195,15 +208,18 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     d = SimpleNamespace(cell=cell, flipflop=SimpleNamespace(
         setup_hold={(1 if r.data == "rise" else 0, mid, mid): r for r in shs}, constraint_slews=(mid,),
         pulse_widths={("clk high", mid): tuple(pws)}))
-    df = run_checks(env, d, executor)
-    for _, row in df.iterrows():
-        record(f"{corner_name} {LATCH} setup: T_D-Q slow-down ({row.data})", [max(row.slow_pass, 0.0)],
-               "1% (one-sided)")
-        record(f"{corner_name} {LATCH} hold: Q excursion (of VDD, {row.data})", [row.moved_pass], "0.1 VDD")
-    assert_exactly_listed("latch setup/hold vs direct transient", corner_name, [m for ms in df.misses for m in ms])
-    slow = assert_pulse_checks(pulse_checks(env, d, executor), env.corner.voltage)
+    items = latch_items(env, d, executor)
+    su, ho = _latch_figures(items)
+    for (data, v), (_, m) in zip(su, ho):
+        record(f"{corner_name} {LATCH} setup: T_D-Q slow-down ({data})", [max(v, 0.0)], "1% (one-sided)")
+        record(f"{corner_name} {LATCH} hold: Q excursion (of VDD, {data})", [m], "0.1 VDD")
+    pitems = pulse_items(env, d, executor)
+    slow = pulse_physics(env, pitems, {LATCH: d})
     record(f"{corner_name} {LATCH} min_pulse_width: GATE->Q slow-down at W+resolution",
            [max(v, 0.0) for v in slow], "1% (one-sided)")
+    for i in items + pitems:
+        print(f"{i.item}: {i.measured}")
+    judge_constraint_items(corner_name, items + pitems)
     print(f"{corner_name}: " + ", ".join(f"{r.data} setup {r.t_setup * 1e3:.1f} hold {r.t_hold * 1e3:.1f} ps"
                                          for r in shs)
-          + "; min_pulse_width " + ", ".join(f"{r.width * 1e3:.1f}" for r in pws) + " ps")
+          + "; min_pulse_width " + ", ".join(f"{r.written * 1e3:.1f}" for r in pws) + " ps")

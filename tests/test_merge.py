@@ -123,11 +123,14 @@ def test_non_monotone_index_rejected(tmp_path, old, new):
 def test_lib_default_out_follows_corner(tmp_path, monkeypatch):
     """`lib --corner X` without --out writes into build/X/cells."""
     from lucor import cli
-    from lucor.liberty import cells
+    from lucor.correlate import admission
+    from lucor.liberty import gates
     seen = []
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cli, "_characterise", lambda args, ex, stats=None, names=None: (None, {}))
-    monkeypatch.setattr(cells, "write_cell_libraries", lambda env, data, out: seen.append(str(out)) or [])
+    monkeypatch.setattr(admission, "run_gates", lambda env, data, ex, work, **kw: admission.Gated(
+        gates.Verdict(kw.get("corner", "x"), ())))
+    monkeypatch.setattr(admission, "write_library", lambda env, data, v, out, merged: (seen.append(str(out)) or [], None))
     cli.main(["lib", "--corner", "ss_n40C_1v28", "--jobs", "1", "lucor_inv_1"])
     cli.main(["lib", "--corner", "ff_n40C_1v95", "--jobs", "1", "--out", "elsewhere", "lucor_inv_1"])
     assert seen == ["build/ss_n40C_1v28/cells", "elsewhere"]

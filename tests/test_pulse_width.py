@@ -2,13 +2,18 @@
 the clear): written to
 Liberty as searched, reported by OpenSTA, and shown against a direct
 transient of the independent reference family (lucor/reference/pulse.py:
-own template, waveforms, CHECK settings and Python measurement)."""
+own template, waveforms, CHECK settings and Python measurement), judged as
+the library's gate judges it (lucor/correlate/constraintgate.py)."""
+import math
+
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
+from lucor.correlate.constraintgate import PULSE_AT_LOAD_FAIL_ITEM, PULSE_AT_LOAD_ITEM, PULSE_LOAD_ITEM
+from lucor.liberty import gates as G
 from tests._summary import record
-from tests._unmet import assert_exactly_listed
+from tests._unmet import assert_gate_listed, left_out_rows
 
 # Stated here on their own, not read from the writer's liberty/cells.py PULSE_MAP.
 PULSE_TABLE = {"clk high": "rise_constraint", "clk low": "fall_constraint", "clear low": "fall_constraint"}
@@ -18,6 +23,24 @@ DEGRADE = 0.01          # the criterion: C->Q within 1 % of the wide pulse's (th
 def _sequential(characterised):
     env, data, paths, merged = characterised
     return env, [(d, next(p for p in paths if p.name == f"{n}.lib")) for n, d in data.items() if d.cell.is_sequential]
+
+
+def _sequential_data(characterised) -> dict:
+    _, data, _, _ = characterised
+    return {n: d for n, d in data.items() if d.cell.is_sequential}
+
+
+def judge_constraint_items(corner: str, items) -> list:
+    """The gate's items of one check (a subset of what the library build
+    judges) through the list: every miss is a left-out row naming its cell
+    (assert_gate_listed, no cell judged whole), and no left-out row of an
+    item judged here now passes.  Returns the items."""
+    items = list(items)
+    assert_gate_listed(G.CONSTRAINT, corner, items, cells=())
+    rows = left_out_rows(corner, G.CONSTRAINT)
+    stale = sorted(i.item for i in items if i.ok and i.item in rows)
+    assert not stale, f"{G.CONSTRAINT} at {corner}: left out but now within its bound (remove the row): {stale}"
+    return items
 
 
 def _pin_of(cell, pulse):
@@ -35,7 +58,12 @@ def _written(path, pin):
 
 
 def test_min_pulse_width_written_as_searched(characterised):
-    from lucor.characterise.sequential import PULSE_XTOL_PS, cell_pulses
+    """The written width of each transition is the largest of its data
+    values' written widths; each is its search's passing end (the largest
+    over Q's load) one bracket wider (sequential.guarded), the bracket
+    brentq ended on <= 2 PULSE_XTOL_PS, a width at the search's floor
+    written as it is."""
+    from lucor.characterise.sequential import PULSE_FLOOR_PS, PULSE_XTOL_PS, cell_pulses
     env, cells = _sequential(characterised)
     assert cells
     for d, path in cells:
@@ -46,18 +74,24 @@ def test_min_pulse_width_written_as_searched(characterised):
             for s, v in zip(ff.constraint_slews, vals):
                 rs = ff.pulse_widths[(pulse, s)]
                 assert v == pytest.approx(max(r.width for r in rs), rel=1e-5)
-                for r in rs:      # the bracket brentq ended on
-                    assert 0 < r.width - r.width_fail <= 2 * PULSE_XTOL_PS * 1e-3 * (1 + 1e-6)
+                for r in rs:
+                    at = r.at_width
+                    if r.width_fail == 0:           # at the floor: no failing pulse, no bracket
+                        assert r.width == at.width == pytest.approx(PULSE_FLOOR_PS * 1e-12 / env.t)
+                    else:                           # the bracket brentq ended on, and the guard
+                        bracket = at.width - r.width_fail
+                        assert 0 < bracket <= 2 * PULSE_XTOL_PS * 1e-12 / env.t * (1 + 1e-6)
+                        assert r.width == pytest.approx(at.width + bracket, rel=1e-12)
                     assert r.target == pytest.approx((1 + DEGRADE) * r.wide_cq)
                     _assert_largest_over_loads(r, d.loads)
 
 
 def _assert_largest_over_loads(r, grid):
-    """A written width is the largest of the searches behind it, which
-    cover every load of Q's grid (and golden-section loads inside it, next
-    to the largest grid value)."""
+    """A written width comes from the largest passing end of the searches
+    behind it, which cover every load of Q's grid (and golden-section loads
+    inside it, next to the largest grid value)."""
     widths = {x.load: x.width for x in r.searched}
-    assert r.width == max(widths.values()) and r.load in widths
+    assert r.at_width.width == max(widths.values()) and r.load in widths
     assert set(grid) <= set(widths) and min(widths) == grid[0] and max(widths) == grid[-1]
     k = max(range(len(grid)), key=lambda i: widths[grid[i]])
     inside = [c for c in widths if c not in grid]
@@ -96,67 +130,60 @@ def test_opensta_reports_min_pulse_width(characterised, tmp_path):
             assert got[0] == pytest.approx(float(written[kind][1][1]), abs=2e-6), (cell.name, level, got)
 
 
-def _passes(res, j, wide_delay, new, vdd):
-    return (res["crossed"][j] == 1.0 and abs(res["q_end"][j] / vdd - new) < 0.1
-            and res["delay"][j] <= (1 + DEGRADE) * wide_delay)
-
-
-def assert_pulse_checks(checked, vdd: float, failing: list | None = None) -> list:
-    """lucor.correlate.flipflop.pulse_checks judged: the wide pulse and the
-    written width + resolution store with C->Q within 1 % of the wide
-    pulse's (or, given `failing`, the PulseWidth that does not is appended
-    there for tests/unmet.toml); the width that set the written one, minus
-    (resolution + 2 PULSE_XTOL_PS), does not.  Returns C->Q's slow-downs at
-    the written width + resolution."""
-    ratios = []
-    for r, deck, res in checked:
-        new = 1 if r.data == "rise" else 0
-        wide = res["delay"][0]
-        assert _passes(res, 0, wide, new, vdd), (deck.name, res.values)
-        if failing is not None and not _passes(res, 1, wide, new, vdd):
-            failing.append(r)
-        else:
-            assert _passes(res, 1, wide, new, vdd), (deck.name, res.values)
-        ratios.append(res["delay"][1] / wide - 1)
-        if len(res["delay"]) == 3:
-            assert not _passes(res, 2, wide, new, vdd), (deck.name, res.values)
-    return ratios
+def pulse_physics(env, items, data: dict) -> list:
+    """The pulse check's items (constraintgate.pulse_items) of the cells of
+    `data`: one per searched data value at the written width + resolution,
+    and the physics they must show whatever the list holds -- each data
+    value that sets a written width fails at the written width -
+    (resolution + 2 PULSE_XTOL_PS) (lost, or C->Q more than 1 % slow).  (A
+    wide pulse that does not store raises in constraintgate: the check
+    cannot run.)  Returns C->Q's slow-downs at the written width +
+    resolution, one per searched data value."""
+    from lucor.characterise.sequential import PULSE_XTOL_PS
+    from lucor.correlate.flipflop import pulse_resolution_ps
+    by = {i.item: i for i in items}
+    assert len(by) == len(items)
+    passing, failing = [], []
+    t_ps = env.t / 1e-12
+    for name, d in data.items():
+        for (pulse, s), rs in d.flipflop.pulse_widths.items():
+            w = max(r.written for r in rs)
+            for r in rs:
+                f = dict(cell=name, pulse=pulse, slew=s, data=r.data)
+                passing.append(by[PULSE_AT_LOAD_ITEM.format(**f)])
+                below = w * t_ps - pulse_resolution_ps(r, t_ps) - 2 * PULSE_XTOL_PS
+                if r.written == w and below > 0:    # a width near the floor has no failing side to show
+                    failing.append(by[PULSE_AT_LOAD_FAIL_ITEM.format(**f)])
+    assert len(passing) + len(failing) == len(items)
+    bad = [f"{i.item}: {i.measured}" for i in failing if not i.ok]
+    assert not bad, bad
+    return [i.error for i in passing]
 
 
 def test_min_pulse_width_against_direct_transient(characterised, executor):
     """Per cell, pulse, transition and searched data value, one reference
-    deck (lucor.correlate.flipflop.pulse_checks): a wide pulse (the C->Q
-    reference), the written width + its resolution (the search's last
-    bracket, <= 2 PULSE_XTOL_PS, + the delay repeatability over C->Q's slope
-    there: pulse_resolution_ps) stores the new value with C->Q within 1 % of
-    the wide pulse's and, for the data value that set the written width, the
+    deck (lucor.correlate.flipflop.pulse_checks, judged by
+    constraintgate.pulse_items): a wide pulse (the C->Q reference), the
+    written width + its resolution (the search's last bracket, <= 2
+    PULSE_XTOL_PS, + the delay repeatability over C->Q's slope there:
+    pulse_resolution_ps) stores the new value with C->Q within 1 % of the
+    wide pulse's and, for the data value that set the written width, the
     written width - (resolution + 2 PULSE_XTOL_PS) fails -- the value is
     lost or C->Q misses the 1 %."""
-    from concurrent.futures import ThreadPoolExecutor
-    from lucor.correlate.flipflop import pulse_checks
-    env, cells = _sequential(characterised)
-    with ThreadPoolExecutor(len(cells)) as th:
-        per_cell = list(th.map(lambda dp: pulse_checks(env, dp[0], executor), cells))
-    checked = [c for cs in per_cell for c in cs]
-    failing = []
-    ratios = assert_pulse_checks(checked, env.corner.voltage, failing)
-    cell_of = {id(c[0]): d.cell.name for (d, _), cs in zip(cells, per_cell) for c in cs}
-    assert_exactly_listed("min_pulse_width at its load", env.corner.name,
-                          {PULSE_AT_LOAD_ITEM.format(cell=cell_of[id(r)], pulse=r.pulse, slew=r.slew, data=r.data)
-                           for r in failing})
+    from lucor.correlate.constraintgate import PULSE_AT_LOAD, constraint_items
+    env = characterised[0]
+    data = _sequential_data(characterised)
+    items = constraint_items(env, data, executor, kinds=(PULSE_AT_LOAD,))
+    ratios = pulse_physics(env, items, data)
+    judge_constraint_items(env.corner.name, items)
     # the criterion is a slow-down (the hold check's); after a narrow low
     # pulse C->Q is faster than after a wide one (the local clock pair has
     # not settled), which the criterion allows and the report states
-    record("min_pulse_width: C->Q slow-down at W+resolution", [max(r, 0.0) for r in ratios], "1% (one-sided; misses listed)")
-    print(f"C->Q at W+tol vs the wide pulse: {100 * min(ratios):+.2f} .. {100 * max(ratios):+.2f} % "
+    record("min_pulse_width: C->Q slow-down at W+resolution", [min(max(r, 0.0), 1.0) for r in ratios],
+           "1% (one-sided; misses left out)")
+    fin = [r for r in ratios if not math.isinf(r)]
+    print(f"C->Q at W+tol vs the wide pulse: {100 * min(fin):+.2f} .. {100 * max(ratios):+.2f} % "
           f"(largest three {', '.join(f'{100 * v:+.4f}' for v in sorted(ratios)[-3:])} %)")
-
-
-# the items of tests/unmet.toml the direct transient at a width's own load may leave outside its bound
-PULSE_AT_LOAD_ITEM = ("{cell} min_pulse_width {pulse} at {slew:g} ns ({data}): written width + resolution at the "
-                      "load it comes from")
-# the items of tests/unmet.toml the check over Q's load may leave outside its bound
-PULSE_LOAD_ITEM = "{cell} min_pulse_width {pulse} at {slew:g} ns: written width + resolution at the grid's {end} load"
 
 
 def test_min_pulse_width_over_q_load(characterised, executor):
@@ -167,43 +194,20 @@ def test_min_pulse_width_over_q_load(characterised, executor):
     width is the largest over the output's load grid (scanned).  Every pulse of every
     sequential cell at the smallest constraint transition, where the width
     moves most with the load, against the direct transient at the grid's
-    smallest, centre and largest-but-one load: the written width + its
-    resolution stores with C->Q within 1 % of the wide pulse's at that load
-    (the load the width comes from is the direct-transient test's above),
-    or the miss is a row."""
+    smallest, centre and largest-but-one load (constraintgate.pulse_load_items):
+    the written width + its resolution stores with C->Q within 1 % of the
+    wide pulse's at that load (the load the width comes from is the
+    direct-transient test's above), or the miss is a left-out row."""
     from lucor.characterise.sequential import cell_pulses
-    from lucor.correlate.flipflop import pulse_resolution_ps
-    from lucor.reference.pulse import pulse_check_deck
-    from lucor.sim.runner import run_decks
-    env, cells = _sequential(characterised)
-    t_ps = env.t / 1e-12
-    plan = []
-    for d, _ in cells:
-        s = d.flipflop.constraint_slews[0]
-        # the largest but one: at the largest (183 fF) Q of the wide pulse does
-        # not settle within the reference deck's SETTLE_S (measured: 1.17 V
-        # at the end, C->Q 1.14 ns)
-        ends = (("smallest", d.loads[0]), ("centre", d.loads[len(d.loads) // 2]), ("largest but one", d.loads[-2]))
-        for pulse in cell_pulses(d.cell):
-            rs = d.flipflop.pulse_widths[(pulse, s)]
-            w = max(r.width for r in rs)
-            for end, load in ends:
-                for r in rs:
-                    widths = [r.width_max, w + pulse_resolution_ps(r, t_ps) / t_ps]
-                    plan.append((PULSE_LOAD_ITEM.format(cell=d.cell.name, pulse=pulse, slew=s, end=end), r,
-                                 pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
-                                                  1 if r.data == "rise" else 0, s, load, widths, env.check)))
-    assert len(plan) == 3 * sum(len(d.flipflop.pulse_widths[(p, d.flipflop.constraint_slews[0])])
-                                for d, _ in cells for p in cell_pulses(d.cell))
-    vdd = env.corner.voltage
-    failing, slow = set(), []
-    for (item, r, deck), res in zip(plan, run_decks([p[2] for p in plan], executor)):
-        new = 1 if r.data == "rise" else 0
-        assert _passes(res, 0, res["delay"][0], new, vdd), (deck.name, res.values)
-        slow.append(res["delay"][1] / res["delay"][0] - 1 if res["crossed"][1] == 1.0 else np.inf)
-        print(f"{deck.name}: C->Q at W+res {100 * slow[-1]:+.3f} % of the wide pulse's")
-        if not _passes(res, 1, res["delay"][0], new, vdd):
-            failing.add(item)
+    from lucor.correlate.constraintgate import PULSE_OVER_LOAD, constraint_items
+    env = characterised[0]
+    data = _sequential_data(characterised)
+    items = constraint_items(env, data, executor, kinds=(PULSE_OVER_LOAD,))
+    assert sorted(i.item for i in items) == sorted(
+        PULSE_LOAD_ITEM.format(cell=n, pulse=p, slew=d.flipflop.constraint_slews[0], end=end)
+        for n, d in data.items() for p in cell_pulses(d.cell) for end in ("smallest", "centre", "largest but one"))
+    for i in items:
+        print(f"{i.item}: {i.measured}")
+    judge_constraint_items(env.corner.name, items)
     record("min_pulse_width over Q's load: C->Q slow-down at W+resolution",
-           [min(max(v, 0.0), 1.0) for v in slow], "1% (one-sided; misses listed)")
-    assert_exactly_listed("min_pulse_width over Q's load", env.corner.name, failing)
+           [min(max(i.error, 0.0), 1.0) for i in items], "1% (one-sided, worst data value; misses left out)")

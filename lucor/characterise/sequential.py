@@ -1189,8 +1189,8 @@ def latch_setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, l
         return (abs(e.qpk - new) if e.captured else 1.0) - LATCH_HOLD_Q_MAX
 
     x0 = min(LATCH_SETUP_START * t_dq, x_set)
-    x_setup, _ = _bracketed_root(su, g, x0, +1, LATCH_STEP * t_dq, x_set, f"{name} setup", LATCH_XTOL_PS)
-    x_hold, _ = _bracketed_root(ho, h, 0.0, -1, LATCH_STEP * t_dq, x_set, f"{name} hold", LATCH_XTOL_PS)
+    x_setup, _, _ = _bracketed_root(su, g, x0, +1, LATCH_STEP * t_dq, x_set, f"{name} setup", LATCH_XTOL_PS)
+    x_hold, _, _ = _bracketed_root(ho, h, 0.0, -1, LATCH_STEP * t_dq, x_set, f"{name} hold", LATCH_XTOL_PS)
     at = su(x_setup)
     trace = {m: [(e.x, e.cq, e.dq, e.captured, e.qpk) for e in sorted(ev.memo.values(), key=lambda e: e.x)]
              for m, ev in (("setup", su), ("hold", ho))}
@@ -1203,17 +1203,58 @@ def latch_setup_hold(env: SimEnv, new: int, clk_slew: float, data_slew: float, l
 def _bracketed_root(ev, f, x0: float, passing_side: int, step: float, limit: float, name: str,
                     xtol_ps: float) -> tuple:
     """(the passing end (f < 0) of brentq's last bracket on the root of `f`
-    (> 0: fails), to `xtol_ps`; the walk's failing end), walking from x0
-    (sign_bracket) towards the failing side while it passes, away from it
-    otherwise; `passing_side` is the sign of the offsets that pass (+1:
-    earlier data or release)."""
+    (> 0: fails), to `xtol_ps`; that bracket's failing end; the walk's
+    failing end), walking from x0 (sign_bracket) towards the failing side
+    while it passes, away from it otherwise; `passing_side` is the sign of
+    the offsets that pass (+1: earlier data or release)."""
     f0 = f(x0)
     x_a, f_a, x_b, f_b = sign_bracket(f, x0, f0, step, passing_side, limit)
     if not f_a < 0 < f_b:
         raise CharacterisationError(f"{name}: search did not bracket the criterion "
                                     f"(f({x_a:.5g})={f_a:.3g}, f({x_b:.5g})={f_b:.3g})")
-    x, _ = _root_end(ev, f, min(x_a, x_b), max(x_a, x_b), lambda v: v < 0, name, xtol_ps)
-    return x, x_b
+    x, x_fail = _root_end(ev, f, min(x_a, x_b), max(x_a, x_b), lambda v: v < 0, name, xtol_ps)
+    return x, x_fail, x_b
+
+
+# The written value of a search on a C->Q criterion (min_pulse_width: C->Q
+# within PULSE_DEGRADE of the wide pulse's; recovery: within RELEASE_DEGRADE
+# of t_c,CQ) is the passing end of brentq's last bracket moved one bracket
+# further into the passing side: passing + (passing - failing) (`guarded`;
+# a width at PULSE_FLOOR_PS has no bracket and is written at the floor).
+# The searches themselves, their warm starts across loads and the largest
+# over the loads use the unguarded passing ends, so every search deck is the
+# same.  Why: where C->Q is flat in the searched width or offset, the
+# reference family (lucor/reference/pulse.py: its own template, waveforms
+# and settings) can put its 1 % point past the characterisation's last
+# bracket, on the passing side.  Measured at tt: dfxtp's clock-high width of
+# falling data at 1.5 ns and 183 fF, the reference's 1 % point
+# (interpolated between +1.0026 % at 403.95 ps and +0.9962 % at 404.34 ps)
+# at ~404.11 ps, GUARD_FAMILY_GAP_PS above the passing end 403.47 (bracket
+# 0.38 ps, C->Q falling ~0.15 ps per ps; the wide pulse settled: a pulse
+# 2 ns wider gives the same C->Q to 1e-6) -- beyond the check's resolution
+# (the bracket + 0.02 ps over C->Q's slope: 0.49 ps), so it missed at the
+# unguarded width + resolution.  The check at written + resolution allows a
+# 1 % point up to 2 brackets + the repeatability term past the passing end
+# (0.87 ps there); its other side, written - (resolution + 2 tolerances),
+# lies at the passing end - (1 ps + the repeatability term), at or beyond
+# the failing end.  The recovery is the same criterion on the same two
+# families: its reference 1 % point lay at most 0.21 / 0.17 / 0.27 ps past
+# the passing end at tt / ss / ff (interpolated between the checks at the
+# unguarded value + resolution and - (resolution + 1 ps), 9 points each;
+# its former tt miss at clock 1.5 / clear 0.01 ns was the check's reference
+# instance, released 1 ns before the recovery on the clock's ramp:
+# correlate/flipflop.py settled_offset).  The guard is the bracket, not a
+# fixed 2 tolerances, so a written value moves by what its own search left
+# open: 0.20..0.44 / 0.20..0.49 / 0.23..0.44 ps over the 18 written widths
+# and 9 recoveries at tt / ss / ff.
+GUARD_FAMILY_GAP_PS = 0.64
+
+
+def guarded(passing: float, failing: float) -> float:
+    """The written value of a C->Q-criterion search from its last bracket
+    (the note above): one bracket past the passing end, away from the
+    failing one."""
+    return passing + (passing - failing)
 
 
 # ----------------------------------------------------------------------------
@@ -1255,7 +1296,8 @@ class PulseWidth:
     data: str                 # "rise" | "fall": Q's direction after the pulse
     slew: float
     load: float
-    width: float              # Liberty time units: the narrowest evaluated pulse that passes
+    width: float              # Liberty time units: the narrowest evaluated pulse that passes (the
+                              # passing end of the last bracket; the searches use it, `written` adds the guard)
     width_fail: float         # the widest evaluated pulse below it that fails (<= 2 PULSE_XTOL_PS below)
     wide_cq: float            # C->Q after the widest pulse (the reference)
     target: float             # (1 + PULSE_DEGRADE) x wide_cq
@@ -1265,6 +1307,13 @@ class PulseWidth:
     sim_time: float
     cached_time: float
     trace: tuple              # ((W, C->Q, captured), ...) by W
+
+    @property
+    def written(self) -> float:
+        """The width written for this search (guarded: one bracket wider than
+        `width`); a width at the floor (width_fail 0: no failing pulse, no
+        bracket) is written at the floor."""
+        return guarded(self.width, self.width_fail) if self.width_fail > 0 else self.width
 
 
 def min_pulse_width(env: SimEnv, pulse: str, new: int, slew: float, load: float, executor=None,
@@ -1435,7 +1484,8 @@ class ResetRelease:
     clk_slew: float
     rst_slew: float
     load: float
-    recovery: float           # Liberty time units (recovery_rising)
+    recovery: float           # Liberty time units: the passing end of the recovery's last bracket
+    recovery_fail: float      # ... and its failing end (<= 2 RELEASE_XTOL_PS later)
     removal: float | None     # (removal_rising); None: not searched (a warm-started recovery)
     t_c_cq: float             # C->Q with the clear released long before
     sims: int
@@ -1507,18 +1557,18 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
         cap = max(2 * abs(near - near_value), RELEASE_NEAR_STEP_PS * 1e-12 / t)
         found = near_bracket(g, min(max(near, -x_set), x_set), slope, RELEASE_NEAR_WIDTH * xtol, cap, -x_set, x_set)
         if found is not None:
-            x_rec, _ = _root_end(ev, g, min(found[0], found[2]), max(found[0], found[2]), lambda v: v < 0,
-                                 f"{name} recovery (C->Q = {target:.5g})", RELEASE_XTOL_PS)
-            return ResetRelease(clk_slew, rst_slew, load, x_rec, None, t_c, ev.decks, ev.cached, ev.sim_time,
-                                ev.cached_time, _release_trace(ev))
+            x_rec, x_fail = _root_end(ev, g, min(found[0], found[2]), max(found[0], found[2]), lambda v: v < 0,
+                                      f"{name} recovery (C->Q = {target:.5g})", RELEASE_XTOL_PS)
+            return ResetRelease(clk_slew, rst_slew, load, x_rec, x_fail, None, t_c, ev.decks, ev.cached,
+                                ev.sim_time, ev.cached_time, _release_trace(ev))
         x0 = near_value
     step = RELEASE_STEP * t_c if near is None else RELEASE_NEAR_STEP_PS * 1e-12 / t
     # a slow clear ramp still rising at the edge: walk to earlier releases
-    x_rec, x_near = _bracketed_root(ev, g, x0, +1, step, x_set, f"{name} recovery (C->Q = "
-                                    f"{target:.5g})", RELEASE_XTOL_PS)
+    x_rec, x_fail, x_near = _bracketed_root(ev, g, x0, +1, step, x_set, f"{name} recovery (C->Q = "
+                                            f"{target:.5g})", RELEASE_XTOL_PS)
     if near is not None:
-        return ResetRelease(clk_slew, rst_slew, load, x_rec, None, t_c, ev.decks, ev.cached, ev.sim_time,
-                            ev.cached_time, _release_trace(ev))
+        return ResetRelease(clk_slew, rst_slew, load, x_rec, x_fail, None, t_c, ev.decks, ev.cached,
+                            ev.sim_time, ev.cached_time, _release_trace(ev))
     if h(x_near) < 0:       # the recovery walk's failing end already keeps Q cleared
         x_a, h_a, x_b, h_b = x_rec, h(x_rec), x_near, h(x_near)
     else:
@@ -1527,7 +1577,7 @@ def reset_release(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ex
         raise CharacterisationError(f"{name}: removal search did not bracket Q peak = {REMOVAL_Q_MAX} VDD "
                                     f"(h({x_a:.5g})={h_a:.3g}, h({x_b:.5g})={h_b:.3g})")
     x_rem, _ = _root_end(ev, h, x_b, x_a, lambda v: v < 0, f"{name} removal", RELEASE_XTOL_PS)
-    return ResetRelease(clk_slew, rst_slew, load, x_rec, -x_rem, t_c, ev.decks, ev.cached, ev.sim_time,
+    return ResetRelease(clk_slew, rst_slew, load, x_rec, x_fail, -x_rem, t_c, ev.decks, ev.cached, ev.sim_time,
                         ev.cached_time, _release_trace(ev))
 
 
@@ -1612,7 +1662,7 @@ class ReleaseOverLoads(_OverLoadsCost):
     pair and the searches they come from (release_over_loads)."""
     clk_slew: float
     rst_slew: float
-    recovery: float           # Liberty time units: the largest over the loads searched
+    recovery: float           # Liberty time units: the largest over the loads searched, guarded (`guarded`)
     removal: float            # at the grid's smallest load
     at_recovery: ResetRelease  # the search the recovery comes from
     at_removal: ResetRelease   # the full search (recovery and removal) at the smallest load
@@ -1674,8 +1724,10 @@ def recovery_near(env: SimEnv, clk_slew: float, rst_slew: float, load: float, ru
 def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, executor=None, cache=None,
                        cell: Cell = DFF_CELL) -> ReleaseOverLoads:
     """The written recovery (the largest over the load grid `loads`,
-    max_over_loads; each search after the first warm-started at the nearest
-    load already searched) and removal (the smallest load's)."""
+    max_over_loads, of the searches' passing ends, each search after the
+    first warm-started at the nearest load already searched; written one
+    bracket past the largest's passing end, `guarded`) and removal (the
+    smallest load's)."""
     first = reset_release(env, clk_slew, rst_slew, loads[0], executor, cache, cell)
     runs = {loads[0]: first}
 
@@ -1684,7 +1736,8 @@ def release_over_loads(env: SimEnv, clk_slew: float, rst_slew: float, loads, exe
 
     best, _ = max_over_loads(rec, list(loads), RELEASE_LOAD_XTOL,
                              f"{cell.name} recovery over Q load, clk {fmt(clk_slew)} reset {fmt(rst_slew)}")
-    return ReleaseOverLoads(clk_slew, rst_slew, runs[best].recovery, first.removal, runs[best], first,
+    at = runs[best]
+    return ReleaseOverLoads(clk_slew, rst_slew, guarded(at.recovery, at.recovery_fail), first.removal, at, first,
                             tuple(runs[c] for c in sorted(runs)))
 
 
@@ -1757,10 +1810,16 @@ PULSE_LOAD_CURVATURE = 143.0
 @dataclass(frozen=True)
 class PulseOverLoads(_OverLoadsCost):
     """The written min_pulse_width of one (pulse, data value, transition):
-    the largest over the loads searched; its other fields (`width_fail`,
-    `wide_cq`, `trace`, `load`, ...) are those of the search it comes from."""
+    `width` is the written width, PulseWidth.written of the search whose
+    passing end is the largest over the loads searched (`at_width`; its
+    passing end: at_width.width); its other fields (`width_fail`, `wide_cq`,
+    `trace`, `load`, ...) are those of that search."""
     at_width: PulseWidth      # the search the width comes from
     searched: tuple           # every PulseWidth, by load
+
+    @property
+    def width(self) -> float:
+        return self.at_width.written
 
     def __getattr__(self, name):
         if name.startswith("__") or name in ("at_width", "searched"):

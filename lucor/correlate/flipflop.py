@@ -219,7 +219,8 @@ def release_load_section(env, d, executor) -> list:
     return ["## Recovery over Q's load", "",
             "The recovery (ps) at every load of the output's grid: the rule's own searches where it visited "
             "the load, a recovery-only search (warm-started at the nearest load's) elsewhere; `written` = "
-            "the table's value, the largest over the grid and the golden-section points between (the rule "
+            "the table's value, the largest over the grid and the golden-section points between, one bracket "
+            "further (sequential.guarded; the rule "
             "stops walking up the grid at the first load whose recovery is smaller than the last). With a fast "
             "clear ramp the recovery falls as the load grows (1 % of a longer C->Q allows more slow-down); "
             "with the slowest clear ramp it peaks inside the grid.", "",
@@ -255,7 +256,7 @@ def pulse_load_study(env, d, executor) -> pd.DataFrame:
 
 def pulse_load_section(env, d, executor) -> list:
     """min_pulse_width against Q's load over the whole grid (pulse_load_study)."""
-    written = {(r.pulse, r.slew, r.data): r.width * env.t / 1e-12 for rs in d.flipflop.pulse_widths.values()
+    written = {(r.pulse, r.slew, r.data): r.written * env.t / 1e-12 for rs in d.flipflop.pulse_widths.values()
                for r in rs}
     df = pulse_load_study(env, d, executor)
     tab = over_load_table(df, d.loads, ["pulse", "slew", "data"], "width", written.get)
@@ -263,8 +264,8 @@ def pulse_load_section(env, d, executor) -> list:
     return ["## min_pulse_width over Q's load", "",
             "The width (ps) per searched data value at every load of the output's grid (the rule's own "
             "searches, each warm-started at the nearest searched load's width); `written` = the data value's "
-            "largest over the grid and the golden-section points between (sequential.pulse_over_loads; "
-            "Liberty takes the larger data value's). The criterion is relative "
+            "largest over the grid and the golden-section points between (sequential.pulse_over_loads), one "
+            "bracket wider (sequential.guarded; Liberty takes the larger data value's). The criterion is relative "
             "to the wide pulse's C->Q, which grows with the load, while a narrow pulse's slow-down does not "
             "scale with it.", "", md_table(tab), ""] + (
         ["Searches that ended in a named error (no value in the table):", ""] + errors + [""] if errors else [])
@@ -272,12 +273,13 @@ def pulse_load_section(env, d, executor) -> list:
 
 def pulse_checks(env, d, executor) -> list:
     """The direct-transient pulse check of a sequential cell's written
-    min_pulse_width (tests/test_pulse_width.py judges them): per pulse,
-    transition and searched data value one reference deck
-    (lucor/reference/pulse.py) with a wide pulse, the written width + the
-    search's resolution and, for the data value that set the written
-    width, the written width - (resolution + 2 PULSE_XTOL_PS).  Returns
-    [(PulseWidth, deck, result)]."""
+    min_pulse_width (lucor/correlate/constraintgate.py judges them): per
+    pulse, transition and searched data value (PulseOverLoads, or a
+    PulseWidth: its `written`) one reference deck (lucor/reference/pulse.py)
+    with a wide pulse, the written width + the search's resolution and, for
+    the data value that set the written width, the written width -
+    (resolution + 2 PULSE_XTOL_PS).  Returns [(PulseOverLoads or PulseWidth,
+    deck, result)]."""
     from ..characterise.sequential import PULSE_XTOL_PS, cell_pulses
     from ..reference.pulse import pulse_check_deck
     from ..sim.runner import run_decks
@@ -286,11 +288,11 @@ def pulse_checks(env, d, executor) -> list:
     for pulse in cell_pulses(d.cell):
         for s in d.flipflop.constraint_slews:
             rs = d.flipflop.pulse_widths[(pulse, s)]
-            w = max(r.width for r in rs)
+            w = max(r.written for r in rs)
             for r in rs:
                 res = pulse_resolution_ps(r, t_ps) / t_ps
                 below = w - res - 2 * PULSE_XTOL_PS / t_ps
-                widths = [r.width_max, w + res] + ([below] if r.width == w and below > 0 else [])
+                widths = [r.width_max, w + res] + ([below] if r.written == w and below > 0 else [])
                 plan.append((r, pulse_check_deck(env.corner, env.models, d.cell.name, pulse,
                                                  1 if r.data == "rise" else 0, s, r.load, widths, env.check)))
     return [(r, deck, res) for (r, deck), res in zip(plan, run_decks([p[1] for p in plan], executor))]
@@ -298,20 +300,23 @@ def pulse_checks(env, d, executor) -> list:
 
 def pulse_section(env, d) -> list:
     """min_pulse_width per pulse, transition and searched data value."""
-    from ..characterise.sequential import PULSE_DEGRADE, PULSE_XTOL_PS
+    from ..characterise.sequential import GUARD_FAMILY_GAP_PS, PULSE_DEGRADE, PULSE_XTOL_PS
     t_ps = env.t / 1e-12
-    rows = [dict(pulse=r.pulse, slew=s, data=r.data, width=f"{r.width * t_ps:.2f}", load=f"{r.load:.4g}",
+    rows = [dict(pulse=r.pulse, slew=s, data=r.data, width=f"{r.written * t_ps:.2f}",
+                 passing=f"{getattr(r, 'at_width', r).width * t_ps:.2f}", load=f"{r.load:.4g}",
                  failing=f"{r.width_fail * t_ps:.2f}", resolution=f"{pulse_resolution_ps(r, t_ps):.2f}",
                  wide_CQ=f"{r.wide_cq * t_ps:.2f}",
-                 written="yes" if r.width == max(x.width for x in rs) else "", sims=r.sims)
+                 written="yes" if r.written == max(x.written for x in rs) else "", sims=r.sims)
             for (p, s), rs in sorted(d.flipflop.pulse_widths.items()) for r in rs]
     return ["## Minimum pulse width", "",
             "The narrowest pulse (trip point to trip point) after which Q holds the new value with C->Q from "
             f"the pulse's capturing edge at most {100 * PULSE_DEGRADE:g} % above its value after a wide pulse "
-            f"(`wide_CQ`); brentq to {PULSE_XTOL_PS:g} ps, the written width is the passing end of its last "
-            "bracket (`failing`: the widest evaluated pulse below it that fails); `resolution` = that bracket "
+            f"(`wide_CQ`); brentq to {PULSE_XTOL_PS:g} ps: `passing` is the passing end of its last bracket, "
+            "`failing` the widest evaluated pulse below it that fails, and `width` = passing + (passing - "
+            "failing), one bracket wider (sequential.guarded: the reference family's 1 % point lay "
+            f"{GUARD_FAMILY_GAP_PS:g} ps past a passing end at tt, measured); `resolution` = that bracket "
             f"+ {DQ_NOISE_PS} ps / the slope of C->Q there. Liberty takes the larger of the two data values "
-            "(`written`). Each width is the largest over Q's load grid (`load`, pF: the load it comes from; "
+            "(`written`). Each passing end is the largest over Q's load grid (`load`, pF: the load it comes from; "
             "sequential.pulse_over_loads: every grid load searched, then golden section in ln(load) between the "
             "neighbours of the largest grid value where it is inside); `sims`: the decks of every search "
             "behind it. ps.", "", md_table(pd.DataFrame(rows)), ""]
@@ -326,6 +331,34 @@ def criterion_resolution_ps(x_w: float, y_w: float, x_o: float, y_o: float, t_ps
     gap = abs(x_o - x_w)
     slope = abs(y_o - y_w) / max(gap, 1e-15)
     return gap * t_ps + DQ_NOISE_PS / max(slope, 1e-9)
+
+
+def settled_offset(corner, clk_slew: float, con_slew: float) -> float:
+    """How far (Liberty time units) from the clock edge's trip point a
+    reference check deck puts its settled instance's constrained edge (a
+    data arrival or departure, a clear's release; lucor/reference/pulse.py
+    edges): so that the constrained edge's whole ramp ends SETTLE_S before
+    the clock's ramp starts (arriving before the edge) or starts SETTLE_S
+    after it ends (leaving after it), either direction of either edge.  A
+    fixed 1 ns before the written recovery (or SETTLE_S before a latch's
+    closing edge) is not settled where the ramps are slow, measured: at
+    ss_100C_1v60, clock and clear 5 ns, the release 2.58 ns before the edge
+    left C->Q 0.30 % above a release at this offset (9.83 ns); with the 5 ns
+    clock and a 0.01 ns clear, released 0.37 ns before the clock's trip
+    point (on its ramp), C->Q was 0.061 % below (tt, clock 1.5 ns: 0.018 %);
+    the latch's data 1.5 ns before the closing edge, both 5 ns, left T_D-Q
+    1.13 % (falling data) above.  From this offset to 2 ns further, C->Q
+    moves <= 0.0097 % (tt, clock 1.5 / clear 0.01 ns), the latch's setup T_D-Q
+    <= 0.0004 % (tt and ss)."""
+    from ..reference.pulse import SETTLE_S, edge_points
+    tu = corner.units.time_s
+
+    def span(slew):         # (ramp start before the trip point, ramp end after it), s
+        edges = [edge_points(corner, slew, 0.0, rising) for rising in (True, False)]
+        return max(-e[0][0] for e in edges), max(e[-1][0] for e in edges)
+    c0, c1 = span(clk_slew)
+    d0, d1 = span(con_slew)
+    return (max(d1 + c0, c1 + d0) + SETTLE_S) / tu
 
 
 def release_resolution_ps(r, t_ps: float, kind: str) -> float:
@@ -365,8 +398,11 @@ def latch_resolution_ps(r, t_ps: float, kind: str) -> float:
 
 
 def pulse_resolution_ps(r, t_ps: float) -> float:
-    """The resolution of a PulseWidth (criterion C->Q; its last bracket);
-    a width at the search's floor (width_fail 0) is known to the floor."""
+    """The resolution of a PulseWidth's search (criterion C->Q; its last
+    bracket, from the passing end); of a PulseOverLoads, the search its
+    width comes from.  A width at the search's floor (width_fail 0) is known
+    to the floor."""
+    r = getattr(r, "at_width", r)
     if r.width_fail == 0:
         return r.width * t_ps
     cq = {w: c for w, c, _ in r.trace}
@@ -384,7 +420,9 @@ def release_section(env, d) -> list:
     for (c, s), r in sorted(d.flipflop.releases.items()):
         rr, rm = release_resolution_ps(r, t_ps, "recovery"), release_resolution_ps(r, t_ps, "removal")
         rec, rem = r.recovery * t_ps, r.removal * t_ps
-        rows.append(dict(clk_slew=c, reset_slew=s, recovery=f"{rec:.2f}", rec_load=f"{r.at_recovery.load:.4g}",
+        rows.append(dict(clk_slew=c, reset_slew=s, recovery=f"{rec:.2f}",
+                         rec_passing=f"{r.at_recovery.recovery * t_ps:.2f}",
+                         rec_failing=f"{r.at_recovery.recovery_fail * t_ps:.2f}", rec_load=f"{r.at_recovery.load:.4g}",
                          rec_res=f"{rr:.2f}", rec_bound=_bound(rec, rr), removal=f"{rem:.2f}", rem_res=f"{rm:.2f}",
                          rem_bound=_bound(rem, rm), t_cCQ=f"{r.at_recovery.t_c_cq * t_ps:.2f}", sims=r.sims))
         loads += [dict(clk_slew=c, reset_slew=s, load=x.load, recovery=f"{x.recovery * t_ps:.2f}",
@@ -396,12 +434,14 @@ def release_section(env, d) -> list:
             "released long before): the root of C->Q(T_R-C) - 1.01 t_c,CQ; negative = the release may come after "
             "the edge. **Removal** (`removal_rising`) = minus the earliest release after the edge at which the "
             f"clear still wins: Q stays below {REMOVAL_Q_MAX:g} VDD until the next edge. Both by brentq to "
-            f"{RELEASE_XTOL_PS:g} ps inside a bracket from the tested walk (expand_bracket); the written value is "
-            "the passing end of the last bracket. Resolution = that bracket + "
+            f"{RELEASE_XTOL_PS:g} ps inside a bracket from the tested walk (expand_bracket); the written removal is "
+            "the passing end of the last bracket, the written recovery one bracket further (`recovery` = "
+            "`rec_passing` + (`rec_passing` - `rec_failing`), sequential.guarded). Resolution = that bracket + "
             f"{DQ_NOISE_PS} ps / the slope of C->Q there (recovery). A value within its resolution of zero is "
             "written as measured and bounded here (`*_bound`). The constraint table has no load axis and the "
             "recovery depends on Q's load, so the written recovery is the largest over the output's load grid "
-            "(`rec_load`: the load it comes from; sequential.release_over_loads: walked up the grid from the "
+            "(`rec_load`: the load its passing end comes from; sequential.release_over_loads: walked up the grid "
+            "from the "
             "smallest load while it grows, then golden section in ln(load) between the largest's neighbours to "
             f"{RELEASE_LOAD_XTOL:g}); the removal is searched at the smallest load. ps, loads pF.", "",
             md_table(pd.DataFrame(rows)), "",

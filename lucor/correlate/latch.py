@@ -8,7 +8,9 @@ after the edge at which Q moves less than 0.1 VDD.  Each written value is
 shown against direct transients of the independent reference family
 (lucor/reference/pulse.py latch_check_deck): the criterion holds at the
 written value + its resolution (latch_resolution_ps) and fails at the written
-value - (resolution + 2 LATCH_XTOL_PS).
+value - (resolution + 2 LATCH_XTOL_PS).  A settled instance that does not
+store raises GateError (the check cannot run; lucor/correlate/constraintgate.py
+judges the rest as the gate's items).
 """
 from __future__ import annotations
 
@@ -17,21 +19,23 @@ from pathlib import Path
 import pandas as pd
 
 from ..characterise.sequential import LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE, LATCH_XTOL_PS
-from ..reference.pulse import SETTLE_S, latch_check_deck
+from ..liberty.gates import GateError
+from ..reference.pulse import latch_check_deck
 from ..sim.runner import run_decks
-from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_load_section, pulse_section
+from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_load_section, pulse_section, settled_offset
 from .report import md_table
 
 
 def check_decks(env, cell_name: str, r) -> list:
     """The two reference decks of one SetupHold: setup (data settled long
-    before the closing edge, at setup + resolution, at setup - (resolution +
-    2 LATCH_XTOL_PS)) and hold (leaving long after, at hold + resolution, at
-    hold - (resolution + 2 tolerances) after the edge)."""
+    before the closing edge -- flipflop.settled_offset --, at setup +
+    resolution, at setup - (resolution + 2 LATCH_XTOL_PS)) and hold (leaving
+    as long after, at hold + resolution, at hold - (resolution + 2
+    tolerances) after the edge)."""
     t_ps = env.t / 1e-12
     tol = LATCH_XTOL_PS / t_ps
     su, ho = (latch_resolution_ps(r, t_ps, k) / t_ps for k in ("setup", "hold"))
-    far = SETTLE_S / env.t
+    far = settled_offset(env.corner, r.clk_slew, r.data_slew)
     new = 1 if r.data == "rise" else 0
     setup = [far, r.t_setup + su, r.t_setup - su - 2 * tol]
     hold = [-far, -(r.t_hold + ho), -(r.t_hold - ho - 2 * tol)]
@@ -43,8 +47,8 @@ def assess(decks, results, r, vdd: float, cell_name: str) -> dict:
     """One SetupHold's reference results: item -> passed (the four
     criteria), and the measured figures (T_D-Q slow-down at setup +
     resolution and one step below, Q's excursion at hold + resolution and
-    one step below, of VDD).  A settled instance that does not store is an
-    error: the deck itself is wrong."""
+    one step below, of VDD).  A settled instance that does not store raises
+    GateError: the deck itself is wrong."""
     (sd, ss), (hd, hs) = zip(decks, results)
     new = 1 if r.data == "rise" else 0
     where = f"{cell_name} {r.data} enable {r.clk_slew:g} data {r.data_slew:g}"
@@ -53,7 +57,7 @@ def assess(decks, results, r, vdd: float, cell_name: str) -> dict:
         return res["crossed"][j] == 1.0 and abs(res["q_end"][j] / vdd - new) < LATCH_HOLD_Q_MAX
     t_dq = ss["delay"][0]
     if not stored(ss, 0) or hs["q_far"][0] >= LATCH_HOLD_Q_MAX * vdd:
-        raise AssertionError(f"{sd.name} / {hd.name}: the settled instances do not store ({ss.values}, {hs.values})")
+        raise GateError(f"{sd.name} / {hd.name}: the settled instances do not store ({ss.values}, {hs.values})")
     slow = [ss["delay"][j] / t_dq - 1 if stored(ss, j) else float("inf") for j in (1, 2)]
     moved = [hs["q_far"][j] / vdd if abs(hs["q_end"][j] / vdd - new) < LATCH_HOLD_Q_MAX else 1.0 for j in (1, 2)]
     ok = {f"{where} setup: T_D-Q within 1 % at setup + resolution": slow[0] <= LATCH_SETUP_DEGRADE,
@@ -110,7 +114,9 @@ def write_report(env, d, path: Path, executor) -> pd.DataFrame:
         f"bracket. Resolution: that bracket (+ {DQ_NOISE_PS} ps / T_D-Q's slope, setup). t_dCQ = closing edge "
         "-> Q at the setup point. ps.", "",
         "Checked against direct transients of the reference family (own template, waveforms, CHECK settings, "
-        "Python measurement; the hold instances' data written 1.5 ns + a ramp before the edge, as the "
+        "Python measurement; the settled instances' data arriving or leaving flipflop.settled_offset from "
+        "the closing edge, the two ramps 1.5 ns apart; the hold instances' data written 1.5 ns + a ramp "
+        "before the edge, as the "
         "characterisation's is written >= 3 ns before it: the keeper's floating stack node keeps that history): `slow_pass` = T_D-Q's slow-down at setup + resolution (must be <= 1 %), `slow_fail` at setup - "
         "(resolution + 1 ps) (must be > 1 %); `moved_pass` / `moved_fail` = Q's excursion at hold + "
         "resolution (< 0.1 VDD) and hold - (resolution + 1 ps) (>= 0.1).", "",

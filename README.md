@@ -134,7 +134,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 
 | check (tests) | CI's sample (`make test`) | `make check-all` |
 |---|---|---|
-| fresh characterisation, Liberty per cell and merged (conftest `characterised`) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (13 of 20) | every cell |
+| fresh characterisation, the cell-level gates, Liberty per written cell and merged (conftest `gated`, `characterised`; test_gates) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1/x2, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (14 of 20; NOR2 x1 is left out at tt, x2 is the library's NOR2); the planted tables just past and inside the off-grid bound | every cell |
 | OpenSTA reads every Liberty written, silently (test_library, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | every file of the sample's libraries (tt, ss, ff, LVF) | every file |
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
 | Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
@@ -1632,7 +1632,8 @@ the load, run again with the whole 4 ns where an output has not settled, the sam
 to the last digit where it stands: `lucor/reference/STUDY.md`) -- it shares no deck builder,
 template, step rule, measurement or setting with characterisation. A value outside is
 either fixed by a fitted table or, where the best possible table on the header's grid
-cannot pass (`tablebound.py`), a row of `tests/unmet.toml` with that figure as reason.
+cannot pass (`tablebound.py`), its cell is left out of that corner's library and stands in
+`tests/unmet.toml` as a left-out row with that figure as reason (What a corner's library holds).
 
 On-grid (`lucor/correlate/ongrid.py`, `tests/test_reference.py`): characterisation vs
 the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %
@@ -1643,7 +1644,11 @@ smaller sample at ss and ff; the whole grid in `make ongrid`.
 Figures not yet met: `tests/unmet.toml` is the one list (check, corner, item,
 measured value, bound, measured reason). A test may leave a value outside its bound
 only through a row, strictly (a listed figure that passes fails the run); `make test`
-prints the list at its end, and no release is tagged while it holds a row.
+prints the list at its end, and no release is tagged while it holds a row. A cell-level
+accuracy gate (off-grid, on-grid, constraints against their direct transients, variation
+sigma against a fresh Monte Carlo, the kit's tables) has no exempting row: a miss leaves
+its cell out of the corner's library and the row says so (check `left out: <gate>`, with
+the cell); `make lib` fails unless its misses are exactly those rows at its corner.
 
 Pipeline paths (`lucor/correlate/paths.py`): whole-path arrival ≤ 10 %; stage delay
 ≤ 5 %, widened to 10 % only at a stage whose in-path SPICE delay differs by more than
