@@ -161,11 +161,12 @@ def test_input_capacitance_ranges_span_the_states(characterised):
     to the delay threshold; min analysis, hold), its high end the largest
     whole-edge charge (output held or switching; max analysis); the plain
     value, the mean over the switching states, lies between."""
-    _, data, _, merged = characterised
+    _, data, paths, merged = characterised
     text = merged.read_text()
+    written = {p.stem for p in paths}
     checked = 0
     for name, d in data.items():
-        if d.cell.is_sequential or not d.cell.inputs:
+        if d.cell.is_sequential or not d.cell.inputs or name not in written:
             continue
         for pin in d.cell.inputs:
             states = [v for k, v in d.pin_cap.items() if k.startswith(f"{pin}@")]
@@ -190,7 +191,7 @@ def test_input_capacitance_ranges_span_the_states(characterised):
     nand = data["lucor_nand2_1"]
     assert nand.pin_cap["A@held !B"][0] < 0.85 * nand.pin_cap["A"][0]
     assert nand.delay_load["A"][1] < 0.7 * nand.pin_cap["A"][2]
-    assert checked == sum(len(d.cell.inputs) for d in data.values() if not d.cell.is_sequential) >= 15
+    assert checked == sum(len(d.cell.inputs) for n, d in data.items() if not d.cell.is_sequential and n in written) >= 15
 
 
 def test_pin_charge_against_a_real_driver(characterised, executor, tmp_path):

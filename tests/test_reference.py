@@ -11,8 +11,8 @@ def test_characterisation_matches_the_reference_on_grid(gated):
     sample): a miss leaves its cell out of the library, a left-out row."""
     from lucor.liberty.gates import ON_GRID
     from tests._unmet import assert_gate_listed
-    env, data, g, paths, _ = gated
-    df = g.frames[ON_GRID]
+    env, data, gate_run, paths, _ = gated
+    df = gate_run.frames[ON_GRID]
     from lucor.liberty.cells import clear_states
     n_arcs = sum(len(d.arcs) for d in data.values()) + sum(d.cell.is_sequential for d in data.values())
     n_arcs += sum(len(clear_states(d)) for d in data.values() if d.flipflop)      # the clear arcs
@@ -23,5 +23,5 @@ def test_characterisation_matches_the_reference_on_grid(gated):
                ("0.5%" if kind == "delay" else "1%") + " (0.1 ps < 20 ps)")
     worst = df.assign(r=(df.diff_ps.abs() / df.bound_ps)).sort_values("r").tail(8)
     print(worst[["arc", "table", "slew", "load", "char", "reference", "err", "diff_ps", "bound_ps"]].to_string())
-    left = assert_gate_listed(ON_GRID, env.corner.name, [i for i in g.verdict.items if i.gate == ON_GRID], cells=data)
+    left = assert_gate_listed(ON_GRID, env.corner.name, [i for i in gate_run.verdict.items if i.gate == ON_GRID], cells=data)
     assert not set(left) & {p.stem for p in paths}, sorted(left)

@@ -497,8 +497,19 @@ mapper (`&nf`) aborts on a library without a buffer.
   ends with a recovery clock pulse, so a lost value has a real, long C->Q. Search: the tested
   bracket walk (`expand_bracket`, in ln W from half the wide pulse's C->Q, not below
   `PULSE_FLOOR_PS` = 0.5 ps: a pulse that stores there is written at it -- the latch, below), then brentq to 0.5 ps
-  (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket (at most
-  1 ps above a failing width), the larger of the two data values. **Over Q's load**
+  (`PULSE_XTOL_PS`); the written width is the passing end of brentq's last bracket moved one
+  bracket wider (`sequential.guarded`: passing + (passing - failing), at most 1 ps more; a width at
+  `PULSE_FLOOR_PS` has no bracket and is written at the floor), the larger of the two data values.
+  The searches, their warm starts and the largest over the loads use the unguarded passing ends, so
+  no search deck changed (tt, the three sequential cells: 3409 decks, every one served by the former
+  code's cache). Why the guard: where C->Q is flat in the width, the reference family's 1 % point can
+  lie past the last bracket -- dfxtp's clock-high width of falling data at 1.5 ns and 183 fF:
+  ~404.11 ps, 0.64 ps above the passing end 403.47 (bracket 0.38 ps, resolution 0.49 ps; its wide
+  pulse settled: 2 ns wider gives the same C->Q), +1.0026 % at the unguarded width + resolution (the
+  same width +1.0005 % at ss, 5 ns, and +1.0033 % at ff). The check at written + resolution then
+  allows a 1 % point up to 2 brackets + the repeatability term past the passing end (0.87 ps there).
+  Every written width and recovery moved by its bracket: 0.20..0.44 ps at tt (0.20..0.49 at ss,
+  0.23..0.44 at ff). **Over Q's load**
   (`pulse_over_loads`): a constraint table has no load axis, but the criterion is relative (1 % of
   the wide pulse's C->Q, which grows with the load) while a narrow pulse's slow-down does not scale
   with it, so the width depends on the load Q drives (at tt, 0.01 ns: the clock-high width of
@@ -528,8 +539,8 @@ mapper (`&nf`) aborts on a library without a buffer.
   176.2 / 179.9 / 175.3 (105.0 / 111.4 / 164.4), low 71.9 / 112.4 / 411.4, RESET_B 92.3 / 190.5 /
   590.0 (82.5 / 189.5 / 574.3). Those libraries are built, not checked against the direct transient
   over the grid (CI's ss/ff sample searches at one load). At tt (ps; clock 0.01 / 0.122 / 1.5
-  ns): high 225.3 / 237.1 / 403.7 (from 109 / 109 / 183 fF), low 81.5 / 130.1 / 389.3 (1.22 / 2.81 /
-  1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
+  ns): high 225.34 / 237.15 / 403.85 (from 109 / 109 / 183 fF), low 81.79 / 130.43 / 389.73 (1.22 /
+  1.22 / 1.22 fF); at the former constraint load (14.94 fF) 142.0 / 154.1 / 400.1 and 79.2 / 130.0 / 389.0.
   Every width and the load it comes from: `reports/flipflop.md` ("min_pulse_width over Q's load":
   the width at every grid load). The pulse decks read Q a whole settle after the recovery edge
   (it was half of one, the setup/hold decks' rule at the centre load): at the largest load Q
@@ -552,14 +563,17 @@ mapper (`&nf`) aborts on a library without a buffer.
   pulses, Gear and the check settings, a 1.999 ps step cap with its own study, Python
   measurement): at the written width + its resolution (the last bracket, <= 1 ps, + 0.02 ps
   delay repeatability / C->Q's slope there: `pulse_resolution_ps`, as the near-zero bounds) the
-  value is stored with C->Q within 1 % of the wide pulse's at the load the width comes from (32 of
-  33 values over the three sequential cells, worst 0.998 %, median 0.26 %; dfrtp's 1.5 ns clock-high
-  width at 183 fF +1.0019 %, a row: README "The reset flip-flop"; with the cheaper searches 32 of 33,
-  worst 0.9998 %, median 0.08 %, dfxtp's width there +1.0026 % the row instead), at the written width - (resolution + 1 ps)
-  it is lost or C->Q misses the 1 %; and over Q's load (`test_min_pulse_width_over_q_load`: every
-  pulse of every sequential cell at 0.01 ns, where the width moves most with the load, at the
-  grid's smallest, centre and largest-but-one load -- the largest's wide pulse does not settle
-  within the reference deck's 1.5 ns): worst 0.946 %, median 0 (33 values; bound 1 %). With the
+  value is stored with C->Q within 1 % of the wide pulse's at the load the width comes from (33 of
+  33 values over the three sequential cells at tt: worst +0.9962 %, dfxtp's 1.5 ns clock-high width
+  at 183 fF, +1.0026 % unguarded; median +0.02 %; on full characterisations at ss / ff worst
+  +0.9982 / +0.9981 %), at the written width - (resolution + 1 ps) it is lost or C->Q misses the
+  1 % (18 of 18; least +1.0109 % at tt, +1.0058 % ss, +1.0163 % ff); and over Q's load
+  (`test_min_pulse_width_over_q_load`: every pulse of every sequential cell at 0.01 ns, where the
+  width moves most with the load, at the grid's smallest, centre and largest-but-one load -- the
+  largest's wide pulse does not settle within the reference deck's 1.5 ns): worst +0.934 %, median 0
+  (33 values; ss +0.951 %, ff +0.875 %; bound 1 %). These checks are the library's gate
+  (`lucor/correlate/constraintgate.py`, gate "constraint vs direct transient"; the tests call it): a
+  cell with a miss is left out of its corner's library and listed by a "left out:" row. With the
   centre-load widths this check left C->Q +6.50 % (dfxtp) / +6.62 % (dfrtp) slow at 79.4 fF (clock
   high) and +1.36 % / +1.41 % at 1.22 fF (clock low): those four rows are gone.
 - **Leakage** per (D, CLK, Q) from one `op` deck looping over 8 states with
@@ -629,8 +643,9 @@ plain `$_DFF_P_` still onto dfxtp.
   hold check's criterion; negative when the release may come after the edge. *removal* = minus
   the earliest release after the edge at which the reset still wins: Q stays below 0.1 VDD
   (`LOGIC_TOL`) until the next edge -- the root of Q's peak - 0.1 VDD. Both: the tested bracket
-  walk (`expand_bracket`) then brentq to 0.5 ps (`RELEASE_XTOL_PS`); the written value is the
-  passing end of brentq's last bracket (<= 1 ps from a failing offset).
+  walk (`expand_bracket`) then brentq to 0.5 ps (`RELEASE_XTOL_PS`); the written removal is the
+  passing end of brentq's last bracket (<= 1 ps from a failing offset); the written recovery is
+  that passing end moved one bracket earlier (`sequential.guarded`, as the pulse widths').
   **Over Q's load** (`release_over_loads`): a constraint table has no load axis, but the recovery
   criterion is relative (1 % of t_c,CQ, which grows with the load) while the late release's
   slow-down is not proportional to C->Q, so the recovery depends on the load Q drives. Measured
@@ -650,9 +665,10 @@ plain `$_DFF_P_` still onto dfxtp.
   <= 0.35 ps between the smallest and the centre load at ss and ff: searched once, at the
   smallest load. Refinement of the written values (step/4, reltol/10, Gear; 5 points at tt):
   recovery <= 1.19 ps where its resolution is 1.4 ps (0.01 / 1.5 ns), <= 0.25 ps elsewhere;
-  removal <= 0.012 ps. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery -0.1 / 24.0 /
-  859.8, -38.4 / -16.3 / 769.4, -133.7 / -115.8 / 538.1 (the three 1.5 ns-clear values from 4.7,
-  5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
+  removal <= 0.012 ps. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery 0.30 /
+  24.21 / 860.05, -38.06 / -15.86 / 769.66, -133.34 / -115.55 / 538.59 (passing ends -0.05 / 23.96
+  / 859.73, -38.36 / -16.26 / 769.46, -133.66 / -115.80 / 538.19; the three 1.5 ns-clear values
+  from 4.7, 5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
   to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
   removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. At ss and ff the slowest
   clear ramp's recovery rises most over the centre load's: ss (5 ns clear) 3245.2 -> 3246.3,
@@ -669,10 +685,10 @@ plain `$_DFF_P_` still onto dfxtp.
   and RESET_B's pulse, which grows with the load as the clock-high width does (measured at tt:
   72.8 / 82.3 / 94.9 / 107.1 / 115.9 / 118.8 / 115.0 ps over 1.22 .. 183 fF at 0.01 ns, 195.5 ..
   217.5 ps at 0.122, 602.9 .. 695.0 ps at 1.5 ns). dfrtp at tt (ps; 0.01 / 0.122 / 1.5 ns): clock
-  high 238.9 / 250.3 / 406.6 (from 109 / 118 / 183 fF; 146.2 / 157.9 / 401.7 at the centre load),
-  low 105.6 / 135.9 / 398.3 (1.22 / 2.81 / 2.81 fF), RESET_B 118.8 / 217.5 / 695.0 (79.4 / 25.0 /
-  38.9 fF; was 106.8 / 215.8 / 679.2). Over the whole grid (`reports/flipflop*.md`, "min_pulse_width
-  over Q's load") the widths at 0.01 and 0.122 ns have a single peak (or fall, or are flat to
+  high 239.29 / 250.60 / 407.00 (from 109 / 118 / 183 fF; 146.2 / 157.9 / 401.7 at the centre
+  load), low 105.89 / 136.14 / 398.65 (1.22 / 1.22 / 1.22 fF), RESET_B 119.10 / 217.64 / 695.33
+  (79.4 / 28.3 / 38.9 fF; was 106.8 / 215.8 / 679.2). Over the whole grid (`reports/flipflop*.md`,
+  "min_pulse_width over Q's load") the widths at 0.01 and 0.122 ns have a single peak (or fall, or are flat to
   within their 1 ps bracket); at 1.5 ns the clock-high width of falling data does not: it peaks
   near 6.5..8.9 fF (dfxtp 400.5, dfrtp 402.3 ps), falls to 373 ps at 79.4 fF and rises again at
   183 fF, to 403.7 (dfxtp) and 406.6 ps (dfrtp) -- the written values, which the scan finds and a
@@ -700,11 +716,18 @@ plain `$_DFF_P_` still onto dfxtp.
   below 0.1 VDD, at removal - (resolution + 1 ps) it rises above (resolution: the last bracket
   + 0.02 ps / C->Q's slope; at clock 0.01 / reset 1.5 ns C->Q rises only 0.008 ps per ps near
   the 1 % point, so the recovery there is known to 1.4 ps), each at the load its value comes
-  from: C->Q at recovery + resolution 0.948..0.999 % at 8 points; at clock 1.5 / reset 0.01 ns
-  (1.22 fF) 1.0076 %, a row: the two families' slow-down differs by 0.09 ps there (3 % of the
-  2.66 ps that 1 % allows), both unmoved by refinement. The same at the grid's centre
-  transition at ss and ff over each corner's load grid (CI's corner sample: 0.965 % and
-  0.954 %; the full ss/ff tables come from `make corners`).
+  from, against the clear released long before (`correlate/flipflop.py settled_offset`: the
+  release's whole ramp ends SETTLE_S = 1.5 ns before the clock's ramp starts, and at least 1 ns
+  before the recovery). That reference instance was 1 ns before the recovery: at clock 1.5 ns, on
+  the clock's ramp, its C->Q was 0.018 % below a settled release's -- the former tt row's
+  +1.0076 % at clock 1.5 / reset 0.01 ns was that (+0.986 % with it settled and no guard) -- and
+  at ss (5 ns ramps) 0.061 % below (clock 5 ns) and 0.30 % above (both 5 ns), two misses each
+  side. Now at tt: C->Q at recovery + resolution +0.911..+0.997 % (median +0.944 %), at
+  recovery - (resolution + 1 ps) +1.0056 % or more; removal: Q's peak <= 0.0172 VDD at removal +
+  resolution, 1.0 VDD below. Full characterisations: ss worst +0.999 % (failing side >=
+  +1.0014 %), ff +0.994 %, where at clock 0.01 / clear 1.5 ns the failing side does not fail
+  (+0.9982 %, a left-out row: C->Q's slow-down is flat at the 1 % level over several ps there).
+  CI's corner sample at ss: +0.963 %.
 
 Cost (measured at tt, fresh cache, 2 workers on 2 cores): `lucor_dfrtp_1`'s characterisation
 929 decks, 383 s of ngspice, 329 s wall (setup/hold 91 s, min_pulse_width 159 decks / 29 s,
@@ -720,7 +743,10 @@ Q's load (fresh caches, this shared host, 3 workers): the releases at ss and ff 
 dfrtp's load grid at the corner, +11.9 s and +14.4 s (the searches themselves 30 / 29 decks,
 3.5 / 3.7 s, against 25 / 27 decks, 3.2 / 3.5 s at the fixed load); the tt check 12 decks (was 9:
 the recovery's and the removal's instances at their own loads where they differ); the pulse
-widths at the load grid's ends 16 decks (23 s recorded under load).
+widths at the load grid's ends 16 decks (23 s recorded under load). The gate's constraint checks
+(`constraint_items` in `lucor/correlate/constraintgate.py`, over the three sequential cells): 90
+decks at tt, 92 at ss, 90 at ff; ngspice analysis as recorded 107 / 188 / 103 s (the tests' decks
+at tt: the library build and the tests share them through the cache).
 **min_pulse_width over Q's load** (every pulse search of the three sequential cells at tt, one fresh
 cache each, this shared host, 3 workers): 1795 decks, 310.2 s of ngspice, against 345 decks, 58.6 s
 for the centre-load searches -- +1450 decks, **+252 s, almost three times the ~90 s aim**. Where it
@@ -846,18 +872,23 @@ INV x1's 0.65/1.0 um, all at l = 0.15 um; 8 placement sites. Liberty: `latch ("I
   against direct transients of the reference family (`lucor/reference/pulse.py` `latch_check_deck`:
   own template and waveforms, CHECK settings, Python measurement; a 0.49975 ps step cap,
   `LATCH_STEP_S`, by its own study: the family's 1.999 ps moved T_D-Q's slow-down by up to 0.18 %
-  points and turned one verdict, this step against half of it moves it <= 0.010 % points): at the
+  points and turned one verdict, this step against half of it moves it <= 0.010 % points; the
+  settled instance's data arriving (setup) or leaving (hold) `flipflop.settled_offset` from the
+  closing edge, the two ramps SETTLE_S apart -- it was SETTLE_S itself: with 5 ns ramps at ss
+  T_D-Q there was 1.13 % (falling) / 1.01 % (rising) slow, so the failing side "passed"): at the
   written value + its resolution (the last bracket, + 0.02 ps over T_D-Q's slope for the setup) the
   criterion holds, at the written value - (resolution + 1 ps) it fails -- at all 18 points (`make
-  latch`, `reports/latch.md`; CI checks the 6 with equal enable and data transitions); T_D-Q's
-  slow-down at setup + resolution worst 0.996 %, Q's excursion at hold + resolution worst 0.099 VDD.
-  min_pulse_width against the flip-flops' direct pulse transient: GATE->Q within 1 % at the written
-  width + resolution (worst 0.999 % over every sequential cell), lost or slower below. At ss and ff
-  (CI's corner sample: enable and data 0.224 / 0.122 ns, both data edges) setup, hold and
-  min_pulse_width are searched and shown against the direct transients the same way (T_D-Q's
-  slow-down <= 0.962 %, Q's excursion <= 0.059 VDD, GATE->Q <= 0.973 %), and the leakage per state
-  against the operating points; the full ss/ff tables and their off-grid check come from `make
-  corners`.
+  latch`, `reports/latch.md`; CI checks the 6 with equal enable and data transitions); over `make
+  latch`'s 18 at tt T_D-Q's slow-down at setup + resolution worst +0.9956 %, Q's excursion at hold
+  + resolution worst 0.0994 VDD; failing side least +1.0116 % and 0.1049 VDD; CI's 6 at ss / ff on
+  full characterisations: worst +0.998 / +0.984 %, 0.099 VDD. min_pulse_width against the
+  flip-flops' direct pulse transient: GATE->Q within 1 % at the written width + resolution (worst
+  +0.996 % over every sequential cell at tt; the widths written one bracket wider, as the
+  flip-flops'), lost or slower below. At ss and ff (CI's corner sample: enable and data 0.224 /
+  0.122 ns, both data edges) setup, hold and min_pulse_width are searched and shown against the
+  direct transients the same way (at ss T_D-Q's slow-down <= 0.962 %, Q's excursion <= 0.045 VDD,
+  GATE->Q <= 0.955 %), and the leakage per state against the operating points; the full ss/ff tables
+  and their off-grid check come from `make corners`.
 - **Verilog model** (`lucor/verilog/models.py`, from the `latch` entry): `always @(D or GATE) if
   (GATE) IQ <= D;` (Verilator `-Wall` clean; a blocking assignment is its LATCH warning and
   `always_latch` with `<=` its COMBDLY, measured), paths `(D +=> Q)` and `(posedge GATE => (Q +: D))`,
