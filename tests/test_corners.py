@@ -29,20 +29,28 @@ def corner(request, executor, tmp_path_factory):
 
 def offered(name: str, r: dict) -> bool:
     """Whether the corner's library is offered.  A corner left out whole (a
-    cell its checks' designs are built from misses its gates) is the list's
-    row, strictly: one row while it is left out, none once it is offered;
-    its design-level checks are not run."""
+    cell its checks' designs are built from misses its gates) is one row of
+    the list naming those cells (`cells`), strictly within the cells this
+    run judged: every judged design cell left out is named, every named one
+    judged is left out; with no row, no judged design cell is left out.  A
+    corner the list leaves out has no design-level checks run."""
+    from lucor.liberty.gates import DESIGN_CELLS
     listed = [x for x in rows() if x["check"] == CORNER_CHECK and x["corner"] == name]
-    need = r["verdict"].corner_left_out()
+    assert len(listed) <= 1, f"{name}: {len(listed)} rows '{CORNER_CHECK}'"
+    v = r["verdict"]
+    need = set(v.corner_left_out())
+    if not listed:
+        assert not need, f"{name} left out whole (its designs need {sorted(need)}), not a row of the list"
+        assert r["merged"] is not None, name
+        return True
+    named = set(listed[0].get("cells", []))
+    assert named and named <= set(DESIGN_CELLS), (name, named)
+    judged = named & set(v.checked)
+    assert need == judged, (f"{name}: the list leaves the corner out for {sorted(named)}; of those judged here "
+                            f"{sorted(judged)} should miss, and {sorted(need)} do")
     if need:
-        assert len(listed) == 1, f"{name} left out whole (its designs need {need}), not one row of the list"
         assert r["merged"] is None and not r["libs"], name
-        for c in need:
-            assert c in listed[0]["item"], (name, c, listed[0]["item"])
-        return False
-    assert not listed, f"{name}: its library is offered now; remove the list's row '{CORNER_CHECK}'"
-    assert r["merged"] is not None, name
-    return True
+    return False
 
 
 def test_corner_left_out_whole_or_offered(corner):
@@ -64,14 +72,19 @@ def test_corner_reads_its_own_header(corner):
     hdr = read_corner(name)
     assert (c.voltage, c.temperature, c.model_section) == (hdr.voltage, hdr.temperature, hdr.model_section)
     assert c.model_section == name.split("_")[0]
-    if offered(name, r):
+    offered(name, r)
+    if r["merged"] is not None:
         assert r["merged"].read_text().count(f"nom_voltage : {c.voltage:g}") == 1
 
 
 def test_corner_library_reads_clean_and_maps(corner, tmp_path):
+    """Every Liberty written at the corner (the sample's, where the list
+    leaves the corner out on cells this sample does not hold) reads clean
+    and maps; a corner its verdict leaves out wrote none."""
     name, r = corner
-    if not offered(name, r):
-        return                              # no library: the list's row says so
+    if r["merged"] is None:
+        assert not offered(name, r)
+        return                              # nothing written: the list's row says so
     for lib in list(r["libs"]) + [r["merged"]]:
         rc, printed = opensta_read(lib, tmp_path)
         assert rc == 0 and printed == "", f"{name} {lib.name}: OpenSTA printed:\n{printed}"
@@ -196,7 +209,7 @@ def test_corner_outputs_stay_within_max_transition(corner):
     from tests.test_ladder import _tables, _worst_within
     name, r = corner
     # a corner left out whole: the candidate library the gates read (every cell)
-    lib, cells = (r["merged"], r["libs"]) if offered(name, r) else (r["gated"].candidate, r["data"])
+    lib, cells = (r["merged"], r["libs"]) if r["merged"] is not None else (r["gated"].candidate, r["data"])
     n = 0
     for c in parse_liberty(lib.read_text()).get_groups("cell"):
         for p in c.get_groups("pin"):

@@ -1,17 +1,25 @@
 """Extraction of the kit's layouts (Magic) and LVS against the kit's
 schematics (Netgen): inv_1 and the multi-input a21oi_1 and nand2_1 in CI
 (Magic ~0.5 s and Netgen ~0.5 s a cell, no ngspice); the extracted netlists'
-median timing error vs the shipped tables at tt for inv_1 and nand2_1
-(`slow`); the whole set is `make extracted`."""
+median timing error vs the shipped tables -- the kit's-tables gate, judged
+per (cell, corner) -- for inv_1, nand2_1 and buf_1 at tt, ss and ff
+(`slow`); the whole set at every corner is `make extracted`."""
 from pathlib import Path
 
 import pytest
 
 from tests._summary import record
-from tests._unmet import assert_exactly_listed
+from tests._unmet import assert_gate_listed
 
 CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1",
             "sky130_fd_sc_hd__buf_1")
+# judged against the shipped tables at tt, ss and ff (CI and make check-all;
+# every extracted cell at every corner: make extracted).  Their decks at ss
+# and ff, the extracted netlist and the schematic, took 72 s (ss) and 37 s
+# (ff) of ngspice as recorded on 2 shared workers, against ~55 s at tt;
+# dfxtp_1 alone would add 292 s and 137 s.
+JUDGED_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1")
+OTHER_CORNERS = ("ss_100C_1v60", "ff_n40C_1v95")
 
 
 @pytest.fixture(scope="module")
@@ -101,15 +109,17 @@ def test_render_as_lucor_cell():
 
 def test_extracted_median_timing_vs_shipped(extracted, executor):
     """inv_1, nand2_1 and buf_1 at tt, the extracted RC netlist (beside the
-    kit's schematic, which always runs) at the shipped index points: median |timing error| <= 10 % per cell, or exactly
-    the rows of tests/unmet.toml.  And the length of diffusion measured: on
+    kit's schematic, which always runs) at the shipped index points: the
+    kit's-tables gate, median |timing error| <= 10 % per cell, its misses
+    exactly the left-out rows of tests/unmet.toml.  And the length of diffusion measured: on
     inv_1 (one gate on each diffusion, sa = sb = 0.26 um) it makes the rise
     faster by more than 10 % of the shipped value (median over cell_rise's
     points; reports/extracted.md: -15.9 %; the op measurement: the pfet's
     drive +15.7 %), the fall slower."""
     from lucor.characterise.flow import make_env
-    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_MEDIAN_TOL, NOLOD, medians, run_extracted
-    names = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__buf_1")
+    from lucor.correlate.extracted import BOUND_SOURCE, NOLOD, corner_items, medians, run_extracted
+    from lucor.liberty.gates import KIT_TABLES
+    names = JUDGED_CELLS
     env = make_env()
     res = run_extracted(env, names, {n: extracted[n][0] for n in names}, executor, sources=(BOUND_SOURCE,))
     t = res.timing[res.timing.kind.isin(("delay", "transition"))]
@@ -117,12 +127,13 @@ def test_extracted_median_timing_vs_shipped(extracted, executor):
     assert set(t.source) == {"schematic", BOUND_SOURCE}            # the schematic always runs beside
     med = medians(res.timing)
     med = med[med.source == BOUND_SOURCE].set_index("cell").median_abs
+    items = corner_items(res)
+    assert [i.cell for i in items] == sorted(names)
+    assert {i.cell: i.error for i in items} == med.to_dict()
     for cell in names:
         record(f"extracted vs shipped: {cell} timing", t[(t.cell == cell) & (t.source == BOUND_SOURCE)].err,
                "median 10%")
-    failing = [f"{c} median timing error" for c, v in med.items() if v > EXTRACTED_MEDIAN_TOL]
-    assert_exactly_listed("extracted vs shipped", "tt_025C_1v80", failing,
-                          within=[f"{c} median timing error" for c in names])
+    assert_gate_listed(KIT_TABLES, env.corner.name, items, cells=names)
     # pin capacitance of every input and leakage of every state, both netlists
     st = res.static
     assert len(st[st.table == "capacitance"]) == 2 * 4 and len(st[st.table == "leakage_power"]) == 2 * 8
@@ -134,6 +145,24 @@ def test_extracted_median_timing_vs_shipped(extracted, executor):
     a, b = (x.set_index(key).sort_index() for x in (with_lod, without))
     lod = ((a.ours - b.ours) / a.shipped).groupby("table").median()
     assert lod["cell_rise"] < -0.10 and lod["cell_fall"] > 0
+
+
+@pytest.mark.parametrize("corner", OTHER_CORNERS)
+def test_extracted_median_timing_vs_shipped_at_corner(extracted, executor, corner):
+    """The kit's-tables gate at ss and ff: inv_1, nand2_1 and buf_1, the
+    extracted RC netlist (the kit's schematic beside) at the shipped index
+    points of that corner's shipped library, median |timing error| <= 10 %
+    per cell, its misses exactly the left-out rows of tests/unmet.toml."""
+    from lucor.characterise.flow import make_env
+    from lucor.correlate.extracted import extracted_items
+    from lucor.kit import read_corner
+    from lucor.liberty.gates import KIT_TABLES
+    names = JUDGED_CELLS
+    items = extracted_items(make_env(read_corner(corner)), names, {n: extracted[n][0] for n in names}, executor)
+    assert [i.cell for i in items] == sorted(names) and {i.gate for i in items} == {KIT_TABLES}
+    for i in items:
+        print(f"{i.cell} at {corner}: {i.measured}")
+    assert_gate_listed(KIT_TABLES, corner, items, cells=names)
 
 
 def test_own_cell_input_path(tmp_path):
@@ -289,3 +318,34 @@ def test_corner_movement_compares_each_corners_move():
     mv = corner_movement(*frames)
     assert len(mv) == 4 and set(mv["at"]) == {"heavy", "light"}
     assert list(mv.ratio) == pytest.approx([0.8] * 4) and list(mv.shipped_move) == pytest.approx([1.5] * 4)
+
+
+def test_corner_items_judge_the_median_per_cell():
+    """corner_items on a made-up frame: the extracted RC netlist's median
+    |timing error| just inside 10 % is met, just past it missed (both signs),
+    the schematic's value never judged; a value that is not a number is an
+    error, never a verdict."""
+    import math
+    import pandas as pd
+    from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_BOUND, CornerResult, corner_items
+    from lucor.liberty.gates import KIT_TABLES
+
+    def frame(errs):
+        rows = []
+        for src, k in (("schematic", 5.0), (BOUND_SOURCE, 1.0)):
+            for table in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+                for i, e in enumerate(errs):
+                    rows.append(dict(cell="sky130_fd_sc_hd__inv_1", source=src, table=table, point=i,
+                                     kind="delay" if table.startswith("cell") else "transition", err=k * e))
+                rows.append(dict(cell="sky130_fd_sc_hd__inv_1", source=src, table="rise_power", point=0,
+                                 kind="internal_power", err=9.0))        # not a timing value: not judged
+        return CornerResult("ff_n40C_1v95", pd.DataFrame(rows), pd.DataFrame())
+
+    for errs, ok in (((0.0, 0.0999, 2.0), True), ((0.0, -0.0999, -2.0), True),
+                     ((0.0, 0.1001, 0.2), False), ((-0.05, -0.1001, -0.2), False)):
+        (it,) = corner_items(frame(errs))
+        assert (it.gate, it.cell, it.ok, it.bound) == (KIT_TABLES, "sky130_fd_sc_hd__inv_1", ok, EXTRACTED_BOUND)
+        assert it.error == pytest.approx(abs(errs[1])) and "ff_n40C_1v95" in it.measured
+        assert it.item == "sky130_fd_sc_hd__inv_1 extracted RC: median |timing error|"
+    with pytest.raises(ValueError, match="not a number"):
+        corner_items(frame((math.nan, math.nan, math.nan)))

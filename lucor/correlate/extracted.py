@@ -26,11 +26,18 @@ timing group without `when` that several side-input states sensitise (a21oi
 B1, mux2 A0/A1/S) is compared with the worst (largest) value over those
 states at each point -- what OpenSTA times from Lucor's own `when` groups
 (README, Arcs); the spread between the states is reported beside it.
+
+The extracted netlist's median |timing error| is judged per (cell, corner)
+at every corner the comparison runs (tt, ss and ff), against
+EXTRACTED_MEDIAN_TOL: the kit's-tables gate (lucor/liberty/gates.py
+KIT_TABLES; `corner_items`, `extracted_items`); a miss is a left-out row of
+tests/unmet.toml.  Nothing here writes Liberty: the extracted kit cells'
+values are compared with the shipped tables, never offered as a library.
 """
 from __future__ import annotations
 
 import concurrent.futures as cf
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -42,11 +49,14 @@ from ..characterise.common import SimEnv, combinational_arcs, predicted_output
 from ..characterise.leakage import reduce_states, states_deck
 from ..extract.kitcells import STATE_NETS, kit_cell
 from ..extract.netlist import NetlistEnv, render
+from ..liberty.gates import KIT_TABLES, GateItem
 from ..sim.runner import run_decks
 from .report import md_table
-from .shipped import TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells
+from .shipped import (TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells,
+                      window_corner)
 
 EXTRACTED_MEDIAN_TOL = 0.10      # the mission's bound for extracted netlists (median |timing error|)
+EXTRACTED_BOUND = "10 % (median over the compared tables)"
 SOURCES = ("schematic", "extracted C", "RC without LOD", "extracted RC", "RC, diffusion R twice",
            "RC as Magic wrote it")
 BOUND_SOURCE = "extracted RC"
@@ -92,14 +102,12 @@ def kit_envs(env: SimEnv, cells: dict, extractions: dict, sources=SOURCES) -> di
     lucor.extract.magic.Extraction (without them only the schematic)."""
     schematic = kit_netlist_path().read_text()
     texts = {"schematic": {n: schematic for n in cells}}
-    # The decks' settling window is 4 x the header's max_transition after
-    # each ramp (combinational.settle_time).  The shipped ss tables drive
-    # outputs up to their grid's 5 ns, past the ss header's 1.5 ns: measured,
-    # inv_1 extracted at 0.41 pF / 0.01 ns input sat at 1.09 V of 1.6 V at the
-    # window's end and its 20-80 % measurement failed.  So the window is set
-    # by the larger of max_transition and the grid's last point (the header's
-    # driver-waveform index): tt and ff unchanged (1.5 ns both), ss 5 ns.
-    corner = replace(env.corner, max_transition=max(env.corner.max_transition, max(env.corner.transition_grid)))
+    # The decks' settling window covers the shipped grid's last transition
+    # (shipped.window_corner: at ss 5 ns against the header's 1.5 ns; measured,
+    # inv_1 extracted at 0.41 pF / 0.01 ns sat at 1.09 V of 1.6 V at the
+    # header's window's end and its 20-80 % measurement failed); tt and ff
+    # unchanged.
+    corner = window_corner(env.corner)
     for src in (s for s in sources if s in EXTRACTED_KIND and extractions):
         texts[src] = {n: extractions[n].path(EXTRACTED_KIND[src]).read_text() for n in cells}
     return {src: NetlistEnv(corner, env.models, {}, env.numerics, env.edge, env.check,
@@ -295,6 +303,37 @@ def medians(timing: pd.DataFrame) -> pd.DataFrame:
             .rename(columns={"median": "median_abs", "max": "worst"}).reset_index())
 
 
+def gate_item_name(cell: str) -> str:
+    return f"{cell} extracted RC: median |timing error|"
+
+
+def corner_items(r: "CornerResult") -> list:
+    """The kit's-tables gate's items at r's corner: one per kit cell (named
+    as here, sky130_fd_sc_hd__<cell>), the extracted netlist's (BOUND_SOURCE)
+    median |error| over every compared timing value -- the four tables of
+    every shipped timing group at the shipped index points -- against
+    EXTRACTED_MEDIAN_TOL.  The figure names each table's median and the
+    kit's schematic's median beside (the same tables without the layout)."""
+    t = r.timing[r.timing.kind.isin(("delay", "transition"))]
+    ours = t[t.source == BOUND_SOURCE]
+    if ours.empty:
+        raise ValueError(f"{r.corner}: no {BOUND_SOURCE} values to judge")
+    items = []
+    for cell, g in ours.groupby("cell", sort=True):
+        a = g.err.abs()
+        med = float(a.median())
+        if not np.isfinite(med):
+            raise ValueError(f"{cell} at {r.corner}: median |timing error| is not a number")
+        per = a.groupby(g.table).median()
+        sch = t[(t.cell == cell) & (t.source == "schematic")]
+        measured = (f"median |error| {100 * med:.1f} % over {len(g)} timing values at {r.corner} ("
+                    + ", ".join(f"{k} {100 * per[k]:.1f} %" for k in TIMING_TABLES if k in per) + ")"
+                    + (f"; the kit's schematic {100 * sch.err.abs().median():.1f} %" if len(sch) else ""))
+        items.append(GateItem(KIT_TABLES, cell, gate_item_name(cell), bool(med <= EXTRACTED_MEDIAN_TOL),
+                              measured, med, EXTRACTED_BOUND))
+    return items
+
+
 @dataclass(frozen=True)
 class CornerResult:
     corner: str
@@ -328,6 +367,15 @@ def run_extracted(env: SimEnv, names, extractions: dict, executor=None, cache=No
                         TOTALS["decks"] - before["decks"], TOTALS["sim_time"] - before["sim_time"],
                         {n: c.outputs[0] for n, c in cells.items()},
                         TOTALS["sim_time_all"] - before["sim_time_all"])
+
+
+def extracted_items(env: SimEnv, names, extractions: dict, executor, cache=None) -> list:
+    """The kit's-tables gate at env's corner for kit cells `names` (their
+    extractions: name -> lucor.extract.magic.Extraction): the extracted
+    netlist beside the kit's schematic, the decks `make extracted` runs for
+    those two sources at that corner (the cache serves either from the
+    other)."""
+    return corner_items(run_extracted(env, names, extractions, executor, cache, sources=(BOUND_SOURCE,)))
 
 
 # The flip-flop's setup/hold searches (36 per source) are run at tt only:
@@ -527,16 +575,27 @@ def _side_by_side(kf: pd.DataFrame, sources) -> pd.DataFrame:
 
 def _headline(tt: CornerResult) -> pd.DataFrame:
     m = medians(tt.timing)
+    verdict = {i.cell: i.ok for i in corner_items(tt)}
     rows = []
     for cell, g in m.groupby("cell"):
         row = {"cell": cell.replace("sky130_fd_sc_hd__", "")}
         for s in SOURCES:
             x = g[g.source == s]
             row[s] = f"{_pct(x.median_abs.iloc[0])} ({_pct(x.worst.iloc[0])})" if len(x) else ""
-        v = float(g[g.source == BOUND_SOURCE].median_abs.iloc[0])
-        row["bound 10 %"] = "met" if v <= EXTRACTED_MEDIAN_TOL else "NOT met (tests/unmet.toml)"
+        row["bound 10 %"] = "met" if verdict[cell] else "NOT met (tests/unmet.toml)"
         rows.append(row)
     return pd.DataFrame(rows)
+
+
+def _verdict_table(results: list) -> pd.DataFrame:
+    """cell x corner: the extracted netlist's median |timing error| and the
+    gate's verdict."""
+    rows = {}
+    for r in results:
+        for i in corner_items(r):
+            row = rows.setdefault(i.cell, {"cell": i.cell.replace("sky130_fd_sc_hd__", "")})
+            row[r.corner] = f"{_pct(i.error)} {'met' if i.ok else 'NOT met'}"
+    return pd.DataFrame(list(rows.values()))
 
 
 def _extraction_table(extractions) -> pd.DataFrame:
@@ -679,7 +738,7 @@ def _movement_text(tt: CornerResult, r: CornerResult) -> list:
 
 def write_report(results: list, extractions: list, path: Path) -> bool:
     """reports/extracted.md (+ PNG).  True if every cell's extracted-RC
-    median timing error at tt is within the bound."""
+    median timing error is within the bound at every corner of `results`."""
     from .plots import error_histograms
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -710,8 +769,12 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
         "inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, and the 0.2928 fF coupling kept "
         "too). ss and ff run `schematic`, `RC without LOD` and `extracted RC`.", "",
         f"Bound: median |timing error| (delay and transition values) <= {100 * EXTRACTED_MEDIAN_TOL:.0f} % per "
-        "cell for the extracted netlist (`extracted RC`) at tt. Groups the shipped library writes without "
-        "`when` that several side states sensitise are compared with the worst state at each point.", "",
+        "cell and corner for the extracted netlist (`extracted RC`), judged at every corner run (the kit's-tables "
+        "gate, lucor/liberty/gates.py; a (cell, corner) over it is a left-out row of tests/unmet.toml). Groups "
+        "the shipped library writes without `when` that several side states sensitise are compared with the "
+        "worst state at each point.", "",
+        "## Verdict per cell and corner (extracted RC, median |timing error|)", "",
+        md_table(_verdict_table(results)), "",
         f"## Median |timing error| at tt, per cell (worst in brackets)", "", md_table(_headline(tt)), "",
         "![histograms](extracted.png)", "",
         "## Extraction and LVS", "", md_table(_extraction_table(extractions)), "",
@@ -732,8 +795,7 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
                       "relative to the shipped value)", "", md_table(_split_table(r)), "", *_corner_text(r, tt), ""]
     lines += _power_text(tt) + _constraint_text(tt)
     path.write_text("\n".join(lines) + "\n")
-    m = medians(tt.timing)
-    return bool((m[m.source == BOUND_SOURCE].median_abs <= EXTRACTED_MEDIAN_TOL).all())
+    return all(i.ok for r in results for i in corner_items(r))
 
 
 def _power_text(tt: CornerResult) -> list:

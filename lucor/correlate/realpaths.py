@@ -240,7 +240,11 @@ def export(env, libs, nl: Netlist, work: Path, slew: float, chosen: list, shell:
     for p in chosen:
         from_opt = "-from" if p.start == CLOCK else f"-{p.from_edge}_from"
         st = [[i, f, t] for i, f, t, _, _ in _stage_pins(p.pins)]
-        specs.append([p.pid, p.delay, from_opt, p.from_pin, f"-{p.end_edge}_to", p.endpoint, st])
+        # through every stage's input pin and edge: the path exported is the
+        # one listed, where another from the same start to the same end ties
+        # with it or times worse (its arrival checked below)
+        through = [[f"-{a.edge}_through", f"{i}/{f}"] for i, f, _, a, _ in _stage_pins(p.pins)]
+        specs.append([p.pid, p.delay, from_opt, p.from_pin, f"-{p.end_edge}_to", p.endpoint, st, through])
     out = run_sta("realpaths_export.tcl", dict(_sta_vars(env, libs, nl, work, slew), paths=specs,
                                                out_dir=str(work), shell_subckt=str(shell), models=env.models),
                   work / "sta_export")

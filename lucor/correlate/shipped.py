@@ -1,5 +1,12 @@
-"""Report only: Lucor's INV x1, NAND2 and DFF against the kit's shipped
-tables of sky130_fd_sc_hd__inv_1, __nand2_1 and __dfxtp_1.
+"""Lucor's INV x1, NAND2 and DFF against the kit's shipped tables of
+sky130_fd_sc_hd__inv_1, __nand2_1 and __dfxtp_1, at any corner the kit
+ships a Liberty of (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 among them).
+
+The timing medians are a cell-level gate (lucor/liberty/gates.py
+KIT_TABLES, `shipped_items`): a cell whose median |timing error| over its
+compared tables is over SHIPPED_MEDIAN_TOL is left out of that corner's
+library.  Pin capacitance, leakage and the flip-flop's constraints are
+reported beside, not judged.
 
 The shipped tables are read in place from the kit's Liberty of the same
 corner (liberty-parser on the header plus the three cell groups; nothing is
@@ -31,12 +38,32 @@ from ..characterise.common import SimEnv, combinational_arcs
 from ..characterise.leakage import reduce_states, states_deck
 from ..characterise import sequential as seq
 from ..liberty.cells import CONSTRAINT_MAP
+from ..liberty.gates import KIT_TABLES, GateItem
 from ..sim.runner import run_decks
 
 PAIRS = {"lucor_inv_1": "sky130_fd_sc_hd__inv_1", "lucor_nand2_1": "sky130_fd_sc_hd__nand2_1",
          "lucor_dfxtp_1": "sky130_fd_sc_hd__dfxtp_1"}
-SHIPPED_MEDIAN_TOL = 0.25
+SHIPPED_MEDIAN_TOL = 0.25      # median |timing error| per cell, our plain netlists (no layout)
+SHIPPED_BOUND = "25 % (median over the compared tables)"
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def window_corner(corner):
+    """The corner the comparison's decks run with: the settle window after
+    each ramp is 4 x the header's max_transition (combinational.settle_time),
+    and the shipped ss tables drive outputs up to their grid's 5 ns, past
+    the ss header's 1.5 ns.  Measured at ss_100C_1v60, 0.01 ns / 0.41 pF:
+    the kit's inv_1 netlist (no layout) sat at 1.086 V of 1.6 V at the
+    window's end and its 20-80 % measurement failed (ngspice: out of
+    interval); so did the kit's inv_1 extracted (1.09 V, correlate/
+    extracted.py).  So the window is set by the larger of max_transition
+    and the grid's last point (the header's driver-waveform index): tt and
+    ff are unchanged (1.5 ns both: the same decks), ss 5 ns."""
+    return replace(corner, max_transition=max(corner.max_transition, max(corner.transition_grid)))
+
+
+def _windowed(env: SimEnv) -> SimEnv:
+    return replace(env, corner=window_corner(env.corner))
 
 
 @functools.lru_cache(maxsize=None)
@@ -105,6 +132,10 @@ def _tables(timing, names=TIMING_TABLES):
 
 def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None, cache=None,
                    pairs: dict = PAIRS) -> pd.DataFrame:
+    """Every shipped timing value of `pairs` (ours -> the kit's cell), ours
+    and the kit's netlist (combinational cells) simulated at the shipped
+    index points: one row per (cell, source, related pin, table, point)."""
+    env, kit_setup = _windowed(env), _windowed(kit_setup)
     rows = []
     plan = []          # (cell, arc-or-new, table kind, idx1, idx2, shipped values)
     for ours, kit in pairs.items():
@@ -169,6 +200,7 @@ def compare_timing(env: SimEnv, kit_setup: SimEnv, shipped: dict, executor=None,
             rows.append(dict(cell=ours, source=src, related=rel, table=k, ours=float(val), shipped=float(ref)))
     df = pd.DataFrame(rows)
     df["err"] = (df.ours - df.shipped) / df.shipped
+    df["corner"] = env.corner.name
     return df
 
 
@@ -254,12 +286,17 @@ def compare_constraints(env: SimEnv, data: dict, shipped: dict, executor=None, c
     return df
 
 
+def kit_env(env: SimEnv) -> KitSetup:
+    """The kit's netlists of the paired cells, in env's corner and settings."""
+    return KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
+
+
 def run_shipped(env: SimEnv, data: dict, executor=None, cache=None, constraints: bool = True,
                 pairs: dict = PAIRS) -> tuple:
     """Ours against the shipped tables for `pairs` (ours -> the kit's cell;
     default every pair): (timing, static, constraints or None)."""
     shipped = shipped_cells(env.corner)
-    kit_setup = KitSetup(env.corner, env.models, {}, env.numerics, env.edge, env.check)
+    kit_setup = kit_env(env)
     with cf.ThreadPoolExecutor(3) as th:     # the three comparisons' decks on the pool at once
         f_timing = th.submit(compare_timing, env, kit_setup, shipped, executor, cache, pairs)
         f_static = th.submit(compare_static, env, kit_setup, data, shipped, executor, cache, pairs)
@@ -271,6 +308,46 @@ def medians(timing: pd.DataFrame) -> pd.Series:
     """Median |error| of every timing table value, ours vs shipped, per cell."""
     t = timing[timing.source == "ours"]
     return t.assign(a=t.err.abs()).groupby("cell").a.median()
+
+
+def timing_items(timing: pd.DataFrame) -> list:
+    """The kit's-tables gate's items from compare_timing's frame: one per
+    cell, its median |error| over every compared timing value (the four
+    tables of every shipped timing group, at the shipped index points)
+    against SHIPPED_MEDIAN_TOL.  The bound is the cell's median, so the
+    grain is the cell; each table's median and the kit's own netlist's
+    median (combinational cells: the same tables without our netlist's
+    differences) stand in the measured figure."""
+    items = []
+    corner = str(timing.corner.iloc[0])
+    for cell, g in timing[timing.source == "ours"].groupby("cell", sort=True):
+        a = g.err.abs()
+        med = float(a.median())
+        if not np.isfinite(med):
+            raise ValueError(f"{cell} at {corner}: median |timing error| is not a number")
+        per = a.groupby(g.table).median()
+        kit = timing[(timing.cell == cell) & (timing.source == "kit netlist")]
+        measured = (f"median |error| {100 * med:.1f} % over {len(g)} timing values at {corner} ("
+                    + ", ".join(f"{k} {100 * per[k]:.1f} %" for k in TIMING_TABLES if k in per) + ")"
+                    + (f"; the kit's netlist {100 * kit.err.abs().median():.1f} %" if len(kit) else ""))
+        items.append(GateItem(KIT_TABLES, cell, f"{cell} vs {PAIRS[cell]}: median |timing error|",
+                              bool(med <= SHIPPED_MEDIAN_TOL), measured, med, SHIPPED_BOUND))
+    return items
+
+
+def shipped_items(env: SimEnv, data: dict, executor, cache=None) -> list:
+    """The kit's-tables gate (GateItem, gate KIT_TABLES) at env's corner: one
+    item per cell of `data` that has a shipped pair (PAIRS), judged on its
+    median |timing error| against the kit's table of the same corner
+    (<= SHIPPED_MEDIAN_TOL).  Runs the decks compare_timing runs for those
+    cells -- ours and the kit's netlist at the shipped index points, the
+    same decks run_shipped runs -- so the cache serves a later comparison.
+    Cells without a pair get no item."""
+    pairs = {n: PAIRS[n] for n in data if n in PAIRS}
+    if not pairs:
+        return []
+    shipped = shipped_cells(env.corner, list(pairs.values()))
+    return timing_items(compare_timing(env, kit_env(env), shipped, executor, cache, pairs))
 
 
 def _kit_devices(kit: str) -> list:
@@ -314,7 +391,6 @@ def write_report(timing, static, cons, path: Path):
                 worst=("a", "max")).reset_index())
     for c in ("median_signed", "median_abs", "worst"):
         tab[c] = tab[c].map(lambda v: f"{100 * v:+.1f}%" if c == "median_signed" else f"{100 * v:.1f}%")
-    med = medians(timing)
     st = static.copy()
     st["ratio"] = st.ours / st.shipped
     st["err"] = st.err.map(lambda v: f"{100 * v:+.1f}%")
@@ -326,17 +402,20 @@ def write_report(timing, static, cons, path: Path):
         cs[c] = cs[c].map(lambda v: f"{v:.1f}")
     d_po = (cons.pushout_ps - cons.shipped_ps).abs()
     d_th = (cons.thesis_ps - cons.shipped_ps).abs()
+    corner = str(timing.corner.iloc[0])
+    verdict = "; ".join(f"{i.cell} {'met' if i.ok else 'NOT met: left out of the library'} ({i.measured})"
+                        for i in timing_items(timing))
     lines = [
-        "# Lucor cells vs the kit's shipped tables (report only)", "",
-        "Shipped tables read in place from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (header plus the three "
+        f"# Lucor cells vs the kit's shipped tables at {corner}", "",
+        f"Shipped tables read in place from the kit's `sky130_fd_sc_hd__{corner}.lib` (header plus the three "
         "cell groups, liberty-parser); nothing shipped is copied into our files. Our INV x1, NAND2 and DFF are "
         "simulated at the shipped tables' own index points (not interpolated from our tables), and so are the "
         "kit's own transistor netlists of inv_1 and nand2_1 (read in place from `libs.ref/sky130_fd_sc_hd/spice`; "
         "no layout parasitics). ours - kit netlist = netlist difference; kit netlist - shipped = layout "
         "parasitics and characterisation method.", "",
-        f"Median |error| of every timing value (delay and transition), ours vs shipped, per cell -- bound "
-        f"{100 * SHIPPED_MEDIAN_TOL:.0f}% (plain netlists): " +
-        ", ".join(f"{c} {100 * v:.1f}%" for c, v in med.items()) + ".", "",
+        f"Gate (lucor/liberty/gates.py, the kit's tables): median |error| of every timing value (delay and "
+        f"transition), ours vs shipped, per cell <= {100 * SHIPPED_MEDIAN_TOL:.0f}% (plain netlists); a cell over "
+        f"it is left out of the corner's library. {verdict}.", "",
         f"![histograms]({png.name})", "", md_table(tab), "",
         "## Why they differ (measured)", "",
         "**Device flavour and sizing.** The kit's netlists (read from the kit):", "", *dev_lines, "",

@@ -1,12 +1,15 @@
 # Real-logic designs: one chosen path at a time, timed and exported.
 # vars: libs verilog top spef clock period slew data_inputs out_dir
 #       shell_subckt models
-#   paths = {{id delay from_opt from to_opt to stages} ...}; delay max|min,
-#   from_opt -from|-rise_from|-fall_from, to_opt -rise_to|-fall_to, stages = {{inst from_pin to_pin} ...}
+#   paths = {{id delay from_opt from to_opt to stages throughs} ...}; delay max|min,
+#   from_opt -from|-rise_from|-fall_from, to_opt -rise_to|-fall_to, stages = {{inst from_pin to_pin} ...},
+#   throughs = {{-rise_through|-fall_through pin} ...} (each stage's input pin and edge)
 source [file join [file dirname [info script]] realpaths_design.tcl]
 foreach p $paths {
-  lassign $p id delay from_opt from to_opt to stages
-  set args [list $from_opt $from $to_opt $to -path_delay $delay]
+  lassign $p id delay from_opt from to_opt to stages throughs
+  set args [list $from_opt $from]
+  foreach t $throughs { lappend args {*}$t }
+  lappend args $to_opt $to -path_delay $delay
   # the path as timed: each pin's edge, transition and arrival
   report_checks {*}$args -format full -fields {slew input_pins} -digits 6 > $out_dir/checks_$id.txt
   # OpenSTA's delay calculation of every stage: each timing group (its

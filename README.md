@@ -122,6 +122,45 @@ not measured deck by deck (the 0c382ab run was not recorded under `scripts/pool_
 parent's fits and Liberty writing, the workers' ~15-30 ms of Python a deck (trimming) and the
 searches' tail are its candidates.
 
+## What a corner's library holds (`lucor/liberty/gates.py`, `lucor/correlate/admission.py`)
+
+A corner's library holds only the cells that pass their cell-level accuracy gates at that
+corner. `make lib CORNER=X` characterises every cell, writes them all into a candidate library
+(`build/X/gates/candidate/`, never offered) and runs the gates on their fixed seeded points:
+
+- **off-grid**: every arc and table at 10 seeded points per edge, OpenSTA on the candidate
+  library against the independent reference family (5 %, 1 ps under 20 ps; the output level
+  after a rising input within 10 % of VDD);
+- **on-grid**: characterisation's grid values against the reference family, the whole grid
+  (delay 0.5 %, transition 1 %, 0.1 ps under 20 ps);
+- **constraint vs direct transient**: every sequential constraint the reference family checks
+  (`lucor/correlate/constraintgate.py`: min_pulse_width at its load and over Q's load, recovery
+  and removal at every point, the latch's setup and hold), each at written + resolution and at
+  written - (resolution + 1 ps);
+- **the kit's tables**: the median against the kit's shipped table, per cell, where the kit ships
+  one for that cell and corner (`lucor/correlate/shipped.py`);
+- **variation (LVF)**, last, on the cells the others write: each checked group's sigma
+  (`lvftablesreport.CHECK_ARCS`, `CHECK_GROUPS`) at the held-out points against a fresh Monte
+  Carlo of the reference family (inside the F band of the two samples' sigmas).
+
+A cell with one missed item is left out whole (a missing arc would make STA treat the path
+through it as unconstrained); a missed variation group keeps its nominal tables and loses its
+`ocv_*` groups. The variation tables are characterised only for the cells the nominal gates
+write. The verdict goes to `build/X/gates.json`; the merged library's header comment names every
+cell left out and every dropped variation group with its worst figure; `make libraries` writes
+each corner's verdict into `reports/corners.md`. Each miss is a row of `tests/unmet.toml` (check
+`left out: <gate>`, with the cell, the measured figure and the bound), and `make lib` fails unless
+its misses are exactly those rows at its corner -- a left-out cell that passes again fails the run
+until its rows go. Where a cell the checks' designs are built from by name is left out
+(`gates.DESIGN_CELLS`: INV x1, the enable NAND, the three sequential cells), the corner is left
+out whole: no library is written or offered, its design-level checks (pipelines, reset and latch
+pipelines, rings, playback, Yosys maps) are not run, and the list holds one `corner left out`
+row saying so. The tests build the session's library the same way on CI's sample
+(`tests/conftest.py` `gated`), and `tests/test_gates.py` plants a table (a deliberate test bug,
+`tests/planted/scale_one_table.patch`, applied to a copy of `lucor/`) just past and just inside
+the off-grid bound on either side: past, that cell alone is left out and the run demands its row;
+inside, it is written.
+
 ## What CI runs and what `make check-all` runs (`lucor/spec.py`)
 
 `make test` (and `.ci/run`, which calls it with a fresh, empty cache) runs every check the
@@ -668,8 +707,8 @@ plain `$_DFF_P_` still onto dfxtp.
   removal <= 0.012 ps. At tt (ps, clock x reset transition 0.01/0.122/1.5 ns): recovery 0.30 /
   24.21 / 860.05, -38.06 / -15.86 / 769.66, -133.34 / -115.55 / 538.59 (passing ends -0.05 / 23.96
   / 859.73, -38.36 / -16.26 / 769.46, -133.66 / -115.80 / 538.19; the three 1.5 ns-clear values
-  from 4.7, 5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, they were up
-  to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
+  from 4.7, 5.7 and 8.9 fF, the others from 1.22 fF; at the former constraint load, 14.94 fF, the
+  passing ends were up to 37.8 ps smaller: -4.6 / 18.7 / 822.0, -41.9 / -20.1 / 744.2, -136.8 / -118.1 / 529.0);
   removal 51.1 / 34.6 / 4.8, 86.9 / 70.1 / 39.9, 190.1 / 172.0 / 139.6. At ss and ff the slowest
   clear ramp's recovery rises most over the centre load's: ss (5 ns clear) 3245.2 -> 3246.3,
   2953.1 -> 2958.4, 1486.1 -> 1575.7 ps; ff (1.5 ns clear) 697.5 -> 784.3, 629.7 -> 697.7,
@@ -691,15 +730,15 @@ plain `$_DFF_P_` still onto dfxtp.
   "min_pulse_width over Q's load") the widths at 0.01 and 0.122 ns have a single peak (or fall, or are flat to
   within their 1 ps bracket); at 1.5 ns the clock-high width of falling data does not: it peaks
   near 6.5..8.9 fF (dfxtp 400.5, dfrtp 402.3 ps), falls to 373 ps at 79.4 fF and rises again at
-  183 fF, to 403.7 (dfxtp) and 406.6 ps (dfrtp) -- the written values, which the scan finds and a
-  walk up the grid (stopping at 14.94 fF, 401.0 / 402.3 ps) did not. Shown against the direct
-  transient at 183 fF (falling Q settles in the reference deck): dfxtp within 1 %, dfrtp +1.0019 %
-  (a row of `tests/unmet.toml`: the characterisation family gives +0.9918 % at the same width,
-  the families 0.010 % points -- 0.09 ps of 920 ps -- apart where C->Q falls only 0.15 ps per ps of
-  width, as the recovery row at clock 1.5 / reset 0.01 ns). With the cheaper searches ("Cheaper
-  decks" below) the two swap: dfxtp's width 403.71 -> 403.47 ps (its failing end 0.38 ps below,
-  within the 1 ps resolution) gives +1.0026 % at the written width + resolution (403.95 ps), the row
-  now; dfrtp's 406.62 -> 406.63 ps, its resolution 0.375 -> 0.493 ps, +0.9998 %. The search at 79.4 fF there ended in a
+  183 fF, to 403.47 (dfxtp) and 406.6 ps (dfrtp) passing ends -- written one bracket wider,
+  403.85 and 407.00 ps (`sequential.guarded`) -- which the scan finds and a walk up the grid
+  (stopping at 14.94 fF, 401.0 / 402.3 ps) did not. Shown against the direct transient at 183 fF
+  (falling Q settles in the reference deck): dfxtp +0.9962 % at the written width + resolution,
+  dfrtp within 1 % too. Before the guard the written width was the passing end, and the two
+  families' slow-down, 0.010 % points apart there (0.09 ps of 920 ps, where C->Q falls only 0.15 ps
+  per ps of width), put one of them over: dfrtp +1.0019 % first, then, with the cheaper searches
+  ("Cheaper decks" below), dfxtp (403.71 -> 403.47 ps, +1.0026 % at 403.95 ps) -- each a row of the
+  list then, neither now. The search at 79.4 fF there ended in a
   named error: brentq stopped on an exact zero of the criterion (C->Q equal to the 1 % target at
   the printed 0.01 ps, 370.35 ps) with the nearest passing width 1.14 ps away; `_root_end` now
   bisects that pair to the 1 ps bracket (no other value moved).

@@ -4,7 +4,20 @@ Each cell's layout (`libs.ref/sky130_fd_sc_hd/mag`, read in place) is extracted 
 
 Sources: `schematic` (the kit's netlist, no parasitics), `extracted C` (Magic's devices with junction areas, every capacitance to ground and between nets), `RC without LOD` (the same with extresist's resistances; each net's capacitance as in `extracted C`, and the models' own source/drain diffusion resistance off, `nrd=0 nrs=0`, since extresist extracts the diffusion from contact to channel), `extracted RC` (the same with each transistor's length of diffusion, `sa`/`sb`, measured on the layout: the models' stress effect, off at sa = sb = 0 in every netlist Magic or the kit writes; lucor/extract/lod.py), `RC, diffusion R twice` (tt only: `RC without LOD` with the models' diffusion resistance left on as well; it lowers the on-current 5.4 % for nfet_01v8 w=0.65 and 6.5 % for pfet_01v8_hvt w=1, measured), `RC as Magic wrote it` (tt only: extresist's capacitances as written too, which count a port net's coupling twice and ground the others' -- magic issue #550; measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, and the 0.2928 fF coupling kept too). ss and ff run `schematic`, `RC without LOD` and `extracted RC`.
 
-Bound: median |timing error| (delay and transition values) <= 10 % per cell for the extracted netlist (`extracted RC`) at tt. Groups the shipped library writes without `when` that several side states sensitise are compared with the worst state at each point.
+Bound: median |timing error| (delay and transition values) <= 10 % per cell and corner for the extracted netlist (`extracted RC`), judged at every corner run (the kit's-tables gate, lucor/liberty/gates.py; a (cell, corner) over it is a left-out row of tests/unmet.toml). Groups the shipped library writes without `when` that several side states sensitise are compared with the worst state at each point.
+
+## Verdict per cell and corner (extracted RC, median |timing error|)
+
+| cell | tt_025C_1v80 | ss_100C_1v60 | ff_n40C_1v95 |
+|---|---|---|---|
+| a21oi_1 | 6.4% met | 8.4% met | 19.1% NOT met |
+| buf_1 | 7.6% met | 9.0% met | 19.2% NOT met |
+| dfxtp_1 | 6.2% met | 10.8% NOT met | 19.2% NOT met |
+| inv_1 | 6.8% met | 6.2% met | 16.1% NOT met |
+| inv_4 | 5.3% met | 9.0% met | 13.2% NOT met |
+| mux2_1 | 5.9% met | 9.2% met | 17.5% NOT met |
+| nand2_1 | 8.1% met | 6.8% met | 17.6% NOT met |
+| nor2_1 | 6.6% met | 7.0% met | 16.4% NOT met |
 
 ## Median |timing error| at tt, per cell (worst in brackets)
 
@@ -25,14 +38,14 @@ Bound: median |timing error| (delay and transition values) <= 10 % per cell for 
 
 | cell | devices (LVS match) | C: capacitors | C: total fF | RC: resistors | RC: total ohm | Magic's RC: total fF | Magic s | Netgen s |
 |---|---|---|---|---|---|---|---|---|
-| inv_1 | 2 | 15 | 1.56 | 11 | 3335 | 2.66 | 0.58 | 0.57 |
-| inv_4 | 8 | 15 | 3 | 74 | 11581 | 5.94 | 0.56 | 0.58 |
-| nand2_1 | 4 | 24 | 1.97 | 22 | 4913 | 3.73 | 0.91 | 0.63 |
-| nor2_1 | 4 | 24 | 1.92 | 22 | 5364 | 3.55 | 0.51 | 0.55 |
-| a21oi_1 | 6 | 40 | 2.59 | 31 | 8396 | 4.7 | 0.64 | 0.57 |
-| mux2_1 | 12 | 57 | 5.9 | 84 | 21757 | 10.7 | 0.66 | 0.63 |
-| buf_1 | 4 | 21 | 2.03 | 28 | 5883 | 3.11 | 0.52 | 0.61 |
-| dfxtp_1 | 24 | 90 | 11.5 | 193 | 43633 | 18.4 | 0.54 | 0.57 |
+| inv_1 | 2 | 15 | 1.56 | 11 | 3335 | 2.66 | 0.26 | 0.42 |
+| inv_4 | 8 | 15 | 3 | 74 | 11581 | 5.94 | 0.25 | 0.43 |
+| nand2_1 | 4 | 24 | 1.97 | 22 | 4913 | 3.73 | 0.28 | 0.45 |
+| nor2_1 | 4 | 24 | 1.92 | 22 | 5364 | 3.55 | 0.27 | 0.44 |
+| a21oi_1 | 6 | 40 | 2.59 | 31 | 8396 | 4.7 | 0.27 | 0.42 |
+| mux2_1 | 12 | 57 | 5.9 | 84 | 21757 | 10.7 | 0.30 | 0.43 |
+| buf_1 | 4 | 21 | 2.03 | 28 | 5883 | 3.11 | 0.26 | 0.43 |
+| dfxtp_1 | 24 | 90 | 11.5 | 193 | 43633 | 18.4 | 0.30 | 0.44 |
 
 ## Where the differences come from (tt, medians over each table's points, relative to the shipped value)
 
@@ -101,31 +114,31 @@ Median |timing error| (delay and transition values) per cell:
 | nand2_1 | 7.9% | 8.9% | 8.2% | 8.1% | 13.9% | 20.1% |
 | nor2_1 | 10.4% | 8.9% | 7.2% | 6.6% | 11.6% | 17.4% |
 
-1403 decks, 6218 s of ngspice analysis in all (0 s simulated in the run that wrote this report, the rest from the cache).
+1403 decks, 1809 s of ngspice analysis in all (1745 s simulated in the run that wrote this report, the rest from the cache).
 
 | cell | kind | schematic | extracted C | RC without LOD | extracted RC | RC, diffusion R twice | RC as Magic wrote it |
 |---|---|---|---|---|---|---|---|
-| a21oi_1 | capacitance | 13.5% / 14.1% | 10.4% / 11.2% | 10.4% / 11.3% | 11.0% / 11.5% | 10.4% / 11.3% | 21.6% / 24.4% |
+| a21oi_1 | capacitance | 13.6% / 14.3% | 10.4% / 11.1% | 10.4% / 11.1% | 11.0% / 11.4% | 10.4% / 11.1% | 21.6% / 24.4% |
 | a21oi_1 | delay | 6.4% / 1593.1% | 6.4% / 373.1% | 7.2% / 241.4% | 6.3% / 751.5% | 13.4% / 181.7% | 16.4% / 203.9% |
-| a21oi_1 | internal_power | 86.3% / 12338.9% | 73.4% / 3117.4% | 73.8% / 3185.1% | 72.2% / 3477.3% | 75.2% / 3002.6% | 74.6% / 4560.6% |
-| a21oi_1 | internal_power, shipped convention | 12.2% / 18251.3% | 21.2% / 9029.8% | 21.0% / 9097.5% | 21.0% / 9389.8% | 21.0% / 8915.0% | 28.0% / 10473.0% |
+| a21oi_1 | internal_power | 86.7% / 12339.0% | 65.4% / 3117.5% | 65.4% / 3185.2% | 67.8% / 3477.4% | 65.6% / 3002.7% | 74.6% / 4560.7% |
+| a21oi_1 | internal_power, shipped convention | 12.1% / 18251.4% | 21.0% / 9029.9% | 21.1% / 9097.6% | 21.2% / 9389.8% | 21.2% / 8915.1% | 27.4% / 10473.1% |
 | a21oi_1 | leakage_power | 20.3% / 850.7% | 35.2% / 843.2% | 35.2% / 843.2% | 61.4% / 844.2% | 35.2% / 843.2% | 35.2% / 843.2% |
 | a21oi_1 | transition | 6.5% / 34.4% | 6.0% / 13.1% | 6.9% / 18.3% | 6.4% / 15.8% | 17.1% / 28.1% | 19.9% / 44.1% |
-| buf_1 | capacitance | 22.0% / 22.0% | 6.2% / 6.2% | 6.2% / 6.2% | 6.9% / 6.9% | 6.2% / 6.2% | 1.9% / 1.9% |
+| buf_1 | capacitance | 22.0% / 22.0% | 6.3% / 6.3% | 6.3% / 6.3% | 6.9% / 6.9% | 6.2% / 6.2% | 1.9% / 1.9% |
 | buf_1 | delay | 11.2% / 51.2% | 10.3% / 17.8% | 11.4% / 17.9% | 8.1% / 25.3% | 16.4% / 25.6% | 12.2% / 25.3% |
 | buf_1 | internal_power | 88.0% / 1179.9% | 85.5% / 1734.1% | 85.7% / 1721.5% | 86.0% / 1783.8% | 85.8% / 1719.5% | 84.0% / 1658.7% |
 | buf_1 | internal_power, shipped convention | 19.9% / 621.0% | 3.8% / 72.9% | 3.4% / 79.3% | 2.5% / 46.1% | 3.5% / 81.4% | 1.8% / 142.2% |
 | buf_1 | leakage_power | 135.8% / 135.8% | 132.9% / 132.9% | 132.9% / 132.9% | 131.8% / 131.9% | 132.9% / 132.9% | 132.9% / 132.9% |
 | buf_1 | transition | 13.5% / 37.6% | 7.4% / 19.5% | 11.0% / 22.4% | 7.2% / 15.1% | 18.8% / 32.2% | 18.9% / 41.0% |
-| dfxtp_1 | capacitance | 30.5% / 35.1% | 11.2% / 13.5% | 11.2% / 13.5% | 11.6% / 14.1% | 11.2% / 13.5% | 9.9% / 12.0% |
+| dfxtp_1 | capacitance | 30.4% / 35.1% | 11.2% / 13.6% | 11.3% / 13.6% | 11.6% / 14.1% | 11.3% / 13.6% | 9.9% / 12.0% |
 | dfxtp_1 | constraint (push-out) | 30.9% / 220.2% |  |  | 6.5% / 38.3% |  |  |
 | dfxtp_1 | delay | 33.6% / 49.4% | 3.3% / 12.0% | 5.1% / 13.9% | 4.6% / 7.1% | 10.2% / 21.3% | 4.0% / 20.4% |
 | dfxtp_1 | leakage_power | 86.3% / 127.7% | 83.5% / 124.5% | 83.3% / 124.4% | 82.0% / 123.6% | 83.3% / 124.3% | 83.3% / 124.3% |
 | dfxtp_1 | transition | 13.8% / 37.5% | 8.4% / 15.5% | 16.0% / 20.5% | 9.1% / 17.7% | 24.5% / 28.0% | 26.2% / 30.1% |
-| inv_1 | capacitance | 10.7% / 10.7% | 5.2% / 5.2% | 5.2% / 5.2% | 6.5% / 6.5% | 5.3% / 5.3% | 13.4% / 13.4% |
+| inv_1 | capacitance | 10.7% / 10.7% | 5.2% / 5.2% | 5.2% / 5.2% | 6.5% / 6.5% | 5.2% / 5.2% | 13.4% / 13.4% |
 | inv_1 | delay | 16.4% / 298.0% | 18.0% / 170.6% | 18.6% / 163.9% | 7.8% / 40.0% | 21.7% / 157.6% | 22.6% / 120.9% |
 | inv_1 | internal_power | 88.6% / 99.6% | 86.3% / 245.8% | 86.3% / 245.1% | 85.3% / 565.8% | 86.4% / 229.9% | 86.6% / 203.5% |
-| inv_1 | internal_power, shipped convention | 6.8% / 953.0% | 1.3% / 650.2% | 1.3% / 650.9% | 1.0% / 330.2% | 1.2% / 666.2% | 3.6% / 692.5% |
+| inv_1 | internal_power, shipped convention | 6.8% / 953.0% | 1.3% / 650.3% | 1.3% / 650.9% | 1.0% / 330.2% | 1.2% / 666.2% | 3.6% / 692.5% |
 | inv_1 | leakage_power | 43.7% / 73.9% | 39.5% / 74.1% | 39.4% / 74.1% | 66.3% / 73.2% | 39.4% / 74.1% | 39.4% / 74.1% |
 | inv_1 | transition | 9.6% / 42.5% | 4.9% / 38.9% | 6.1% / 40.4% | 5.2% / 23.7% | 9.0% / 50.5% | 13.8% / 72.9% |
 | inv_4 | capacitance | 8.7% / 8.7% | 6.5% / 6.5% | 6.6% / 6.6% | 6.9% / 6.9% | 6.6% / 6.6% | 14.4% / 14.4% |
@@ -134,22 +147,22 @@ Median |timing error| (delay and transition values) per cell:
 | inv_4 | internal_power, shipped convention | 2.0% / 140.0% | 1.9% / 120.5% | 1.9% / 134.7% | 1.8% / 97.1% | 1.9% / 143.6% | 4.4% / 164.5% |
 | inv_4 | leakage_power | 44.3% / 47.1% | 46.1% / 46.1% | 47.1% / 48.8% | 55.1% / 64.0% | 47.1% / 48.8% | 47.1% / 48.8% |
 | inv_4 | transition | 9.0% / 36.8% | 2.1% / 9.6% | 5.9% / 19.5% | 5.6% / 15.5% | 10.0% / 28.0% | 15.2% / 54.6% |
-| mux2_1 | capacitance | 38.7% / 42.1% | 15.6% / 16.2% | 15.6% / 16.2% | 15.5% / 16.1% | 15.6% / 16.2% | 33.5% / 41.6% |
+| mux2_1 | capacitance | 38.7% / 42.1% | 15.6% / 16.2% | 15.6% / 16.2% | 15.5% / 16.1% | 15.6% / 16.2% | 33.5% / 41.5% |
 | mux2_1 | delay | 18.4% / 45.2% | 6.1% / 22.1% | 5.8% / 21.8% | 4.1% / 11.5% | 9.9% / 29.9% | 8.5% / 29.7% |
-| mux2_1 | internal_power | 88.2% / 3169.9% | 92.6% / 5308.7% | 92.8% / 5298.4% | 92.7% / 5321.7% | 92.9% / 5296.0% | 92.6% / 5090.1% |
-| mux2_1 | internal_power, shipped convention | 13.3% / 1097.5% | 8.8% / 2272.5% | 9.5% / 2262.2% | 8.7% / 2285.5% | 9.4% / 2259.8% | 8.5% / 2053.8% |
+| mux2_1 | internal_power | 88.2% / 3167.1% | 92.6% / 5304.2% | 92.8% / 5294.0% | 92.7% / 5317.3% | 92.9% / 5291.6% | 92.6% / 5085.5% |
+| mux2_1 | internal_power, shipped convention | 13.3% / 1100.1% | 9.1% / 2268.0% | 9.9% / 2257.8% | 9.0% / 2281.0% | 9.8% / 2255.3% | 8.8% / 2049.3% |
 | mux2_1 | leakage_power | 170.8% / 885.4% | 167.5% / 879.7% | 167.5% / 879.5% | 162.3% / 872.3% | 167.5% / 879.5% | 167.5% / 879.5% |
 | mux2_1 | transition | 18.6% / 35.2% | 10.9% / 23.4% | 10.3% / 23.4% | 10.2% / 17.8% | 17.7% / 32.7% | 18.1% / 38.4% |
-| nand2_1 | capacitance | 12.2% / 13.2% | 5.7% / 7.3% | 5.7% / 7.3% | 6.4% / 8.0% | 5.7% / 7.3% | 16.0% / 17.3% |
+| nand2_1 | capacitance | 12.2% / 13.3% | 5.7% / 7.3% | 5.7% / 7.3% | 6.4% / 8.0% | 5.7% / 7.3% | 16.0% / 17.3% |
 | nand2_1 | delay | 8.6% / 182.6% | 10.6% / 43.5% | 10.8% / 48.8% | 8.1% / 79.1% | 13.6% / 34.6% | 19.9% / 47.0% |
 | nand2_1 | internal_power | 92.6% / 612.0% | 96.4% / 272.2% | 96.3% / 272.6% | 96.2% / 295.5% | 96.6% / 268.9% | 96.0% / 255.8% |
-| nand2_1 | internal_power, shipped convention | 14.2% / 1295.8% | 26.3% / 956.0% | 26.3% / 956.4% | 26.7% / 979.3% | 26.3% / 952.7% | 29.1% / 939.6% |
+| nand2_1 | internal_power, shipped convention | 14.1% / 1295.8% | 26.3% / 956.0% | 26.3% / 956.4% | 26.7% / 979.3% | 26.3% / 952.7% | 29.0% / 939.6% |
 | nand2_1 | leakage_power | 26.0% / 96.4% | 30.0% / 40.3% | 30.4% / 42.7% | 61.6% / 69.3% | 30.2% / 42.7% | 30.2% / 42.7% |
 | nand2_1 | transition | 7.3% / 27.9% | 8.6% / 34.7% | 7.6% / 35.4% | 8.0% / 24.8% | 14.2% / 45.4% | 20.7% / 76.1% |
-| nor2_1 | capacitance | 13.5% / 14.3% | 4.8% / 6.3% | 4.8% / 6.3% | 5.6% / 7.0% | 4.8% / 6.3% | 15.5% / 16.8% |
+| nor2_1 | capacitance | 13.5% / 14.4% | 4.8% / 6.2% | 4.8% / 6.3% | 5.6% / 7.0% | 4.8% / 6.3% | 15.4% / 16.8% |
 | nor2_1 | delay | 10.7% / 831.0% | 15.0% / 281.8% | 13.7% / 251.1% | 6.7% / 286.9% | 17.1% / 226.0% | 17.7% / 46.8% |
-| nor2_1 | internal_power | 87.7% / 1806.4% | 84.0% / 924.6% | 84.0% / 932.2% | 83.7% / 1092.3% | 83.9% / 920.3% | 82.3% / 878.4% |
-| nor2_1 | internal_power, shipped convention | 9.4% / 7819.7% | 19.1% / 6018.2% | 19.1% / 6010.6% | 21.7% / 5850.5% | 19.0% / 6022.5% | 27.0% / 6064.4% |
+| nor2_1 | internal_power | 87.7% / 1806.4% | 84.2% / 860.2% | 84.2% / 867.8% | 83.9% / 1027.8% | 84.0% / 855.9% | 82.5% / 815.4% |
+| nor2_1 | internal_power, shipped convention | 9.4% / 7863.9% | 19.1% / 6082.6% | 19.2% / 6075.0% | 21.8% / 5915.0% | 19.1% / 6086.9% | 27.0% / 6127.4% |
 | nor2_1 | leakage_power | 64.9% / 797.5% | 65.9% / 790.2% | 65.9% / 790.3% | 76.6% / 791.4% | 65.9% / 790.3% | 65.9% / 790.2% |
 | nor2_1 | transition | 9.5% / 37.5% | 5.7% / 31.0% | 5.4% / 25.6% | 6.6% / 15.9% | 11.0% / 37.0% | 16.8% / 59.6% |
 
@@ -168,23 +181,23 @@ Median |timing error| (delay and transition values) per cell:
 | nand2_1 | 18.3% | 6.8% |
 | nor2_1 | 16.6% | 7.0% |
 
-98 decks, 3210 s of ngspice analysis in all (0 s simulated in the run that wrote this report, the rest from the cache).
+98 decks, 974 s of ngspice analysis in all (974 s simulated in the run that wrote this report, the rest from the cache).
 
 | cell | kind | schematic | extracted RC |
 |---|---|---|---|
-| a21oi_1 | capacitance | 16.0% / 16.6% | 8.4% / 9.0% |
+| a21oi_1 | capacitance | 16.1% / 16.8% | 8.4% / 8.8% |
 | a21oi_1 | delay | 20.7% / 122.6% | 9.8% / 61.8% |
-| a21oi_1 | internal_power | 90.3% / 8692.9% | 87.0% / 56118.7% |
-| a21oi_1 | internal_power, shipped convention | 7.9% / 103580.3% | 20.8% / 55099.2% |
+| a21oi_1 | internal_power | 91.2% / 8693.0% | 87.0% / 53653.0% |
+| a21oi_1 | internal_power, shipped convention | 7.5% / 104624.9% | 20.5% / 57564.9% |
 | a21oi_1 | leakage_power | 99.9% / 100.0% | 99.6% / 99.8% |
 | a21oi_1 | transition | 16.4% / 49.4% | 7.5% / 18.3% |
-| buf_1 | capacitance | 22.7% / 22.7% | 6.9% / 6.9% |
+| buf_1 | capacitance | 22.6% / 22.6% | 6.9% / 6.9% |
 | buf_1 | delay | 20.3% / 70.1% | 9.7% / 30.1% |
 | buf_1 | internal_power | 90.3% / 285.3% | 93.0% / 371.4% |
 | buf_1 | internal_power, shipped convention | 10.8% / 83.1% | 2.5% / 30.8% |
 | buf_1 | leakage_power | 99.9% / 99.9% | 99.8% / 99.8% |
 | buf_1 | transition | 22.2% / 50.2% | 7.2% / 16.8% |
-| dfxtp_1 | capacitance | 28.1% / 33.8% | 17.1% / 21.0% |
+| dfxtp_1 | capacitance | 28.1% / 33.8% | 17.0% / 20.9% |
 | dfxtp_1 | delay | 43.7% / 56.2% | 12.8% / 18.6% |
 | dfxtp_1 | leakage_power | 99.9% / 99.9% | 99.8% / 99.8% |
 | dfxtp_1 | transition | 24.4% / 49.6% | 7.3% / 16.4% |
@@ -202,20 +215,20 @@ Median |timing error| (delay and transition values) per cell:
 | inv_4 | transition | 17.0% / 51.2% | 6.9% / 12.9% |
 | mux2_1 | capacitance | 38.8% / 42.9% | 16.5% / 17.2% |
 | mux2_1 | delay | 28.5% / 60.0% | 10.5% / 24.4% |
-| mux2_1 | internal_power | 92.5% / 303.2% | 96.0% / 456.5% |
-| mux2_1 | internal_power, shipped convention | 11.7% / 90.6% | 6.5% / 239.5% |
+| mux2_1 | internal_power | 92.5% / 303.0% | 96.0% / 456.1% |
+| mux2_1 | internal_power, shipped convention | 11.7% / 91.2% | 6.6% / 238.4% |
 | mux2_1 | leakage_power | 99.9% / 100.0% | 99.8% / 99.9% |
 | mux2_1 | transition | 23.1% / 51.1% | 5.5% / 18.1% |
-| nand2_1 | capacitance | 14.5% / 15.5% | 4.2% / 5.8% |
+| nand2_1 | capacitance | 14.5% / 15.6% | 4.2% / 5.8% |
 | nand2_1 | delay | 21.6% / 107.7% | 13.9% / 49.2% |
-| nand2_1 | internal_power | 95.6% / 2134.2% | 97.6% / 674.7% |
-| nand2_1 | internal_power, shipped convention | 12.5% / 5619.3% | 18.9% / 4159.8% |
+| nand2_1 | internal_power | 95.6% / 2134.3% | 97.6% / 674.9% |
+| nand2_1 | internal_power, shipped convention | 12.1% / 5619.4% | 18.9% / 4160.0% |
 | nand2_1 | leakage_power | 99.2% / 100.0% | 98.9% / 99.9% |
 | nand2_1 | transition | 15.2% / 49.1% | 6.1% / 20.9% |
-| nor2_1 | capacitance | 15.7% / 16.6% | 3.4% / 5.0% |
+| nor2_1 | capacitance | 15.7% / 16.7% | 3.4% / 5.0% |
 | nor2_1 | delay | 18.4% / 124.3% | 11.0% / 59.7% |
-| nor2_1 | internal_power | 92.8% / 1346.2% | 90.5% / 491.5% |
-| nor2_1 | internal_power, shipped convention | 6.3% / 1973.0% | 15.6% / 983.0% |
+| nor2_1 | internal_power | 92.7% / 1346.2% | 90.5% / 487.1% |
+| nor2_1 | internal_power, shipped convention | 6.3% / 1973.0% | 15.6% / 983.1% |
 | nor2_1 | leakage_power | 99.9% / 100.0% | 99.6% / 99.9% |
 | nor2_1 | transition | 13.3% / 50.7% | 6.3% / 15.9% |
 
@@ -292,50 +305,50 @@ Median |timing error| (delay and transition values) per cell:
 | inv_1 | 11.8% | 22.9% | 16.1% |
 | inv_4 | 10.3% | 13.6% | 13.2% |
 | mux2_1 | 15.0% | 18.7% | 17.5% |
-| nand2_1 | 13.5% | 19.6% | 17.5% |
+| nand2_1 | 13.5% | 19.6% | 17.6% |
 | nor2_1 | 12.1% | 21.1% | 16.4% |
 
-123 decks, 2438 s of ngspice analysis in all (0 s simulated in the run that wrote this report, the rest from the cache).
+123 decks, 786 s of ngspice analysis in all (786 s simulated in the run that wrote this report, the rest from the cache).
 
 | cell | kind | schematic | RC without LOD | extracted RC |
 |---|---|---|---|---|
-| a21oi_1 | capacitance | 12.3% / 12.4% | 10.0% / 12.4% | 10.5% / 12.7% |
+| a21oi_1 | capacitance | 12.3% / 12.5% | 10.0% / 12.3% | 10.5% / 12.6% |
 | a21oi_1 | delay | 12.3% / 5673.0% | 24.3% / 10738.5% | 19.3% / 12770.0% |
-| a21oi_1 | internal_power | 88.5% / 1726.5% | 82.7% / 1025.2% | 82.4% / 1070.3% |
-| a21oi_1 | internal_power, shipped convention | 15.0% / 3293.3% | 24.5% / 2036.3% | 25.4% / 2002.2% |
+| a21oi_1 | internal_power | 88.5% / 1726.6% | 82.7% / 1012.6% | 82.4% / 1057.8% |
+| a21oi_1 | internal_power, shipped convention | 14.8% / 3319.9% | 24.3% / 2095.9% | 25.3% / 2061.5% |
 | a21oi_1 | transition | 10.6% / 69.5% | 18.1% / 160.2% | 18.9% / 144.6% |
 | buf_1 | capacitance | 22.6% / 22.6% | 4.9% / 4.9% | 5.4% / 5.4% |
 | buf_1 | delay | 8.2% / 368.9% | 24.0% / 813.0% | 20.3% / 1040.6% |
-| buf_1 | internal_power | 86.8% / 29180.6% | 89.2% / 40725.6% | 89.1% / 41849.3% |
-| buf_1 | internal_power, shipped convention | 17.5% / 18184.7% | 5.3% / 6639.7% | 5.7% / 5516.0% |
+| buf_1 | internal_power | 86.8% / 29180.6% | 89.2% / 40725.5% | 89.1% / 41849.2% |
+| buf_1 | internal_power, shipped convention | 17.5% / 18184.8% | 5.3% / 6639.8% | 5.7% / 5516.1% |
 | buf_1 | transition | 13.4% / 29.4% | 19.8% / 36.9% | 17.1% / 28.6% |
-| dfxtp_1 | capacitance | 31.3% / 36.1% | 8.6% / 11.5% | 8.9% / 12.0% |
+| dfxtp_1 | capacitance | 31.3% / 36.1% | 8.6% / 11.5% | 9.0% / 12.0% |
 | dfxtp_1 | delay | 27.9% / 57.8% | 17.9% / 36.6% | 16.7% / 33.7% |
 | dfxtp_1 | transition | 19.7% / 35.8% | 30.7% / 40.6% | 25.4% / 29.6% |
 | inv_1 | capacitance | 9.0% / 9.0% | 6.9% / 6.9% | 8.1% / 8.1% |
 | inv_1 | delay | 14.3% / 1190.4% | 26.1% / 1697.8% | 17.3% / 3963.0% |
 | inv_1 | internal_power | 90.3% / 430.4% | 87.6% / 190.2% | 87.1% / 141.3% |
-| inv_1 | internal_power, shipped convention | 7.5% / 704.8% | 1.7% / 464.5% | 1.9% / 408.8% |
+| inv_1 | internal_power, shipped convention | 7.5% / 704.8% | 1.7% / 464.5% | 1.9% / 408.9% |
 | inv_1 | transition | 11.0% / 53.9% | 8.2% / 65.7% | 11.0% / 46.1% |
 | inv_4 | capacitance | 7.3% / 7.3% | 8.0% / 8.0% | 8.3% / 8.3% |
 | inv_4 | delay | 12.4% / 13052.1% | 15.8% / 20015.7% | 16.0% / 24290.6% |
-| inv_4 | internal_power | 79.8% / 2063.2% | 80.1% / 2439.3% | 79.9% / 844.9% |
-| inv_4 | internal_power, shipped convention | 5.8% / 34772.6% | 1.7% / 35148.7% | 1.7% / 33554.4% |
+| inv_4 | internal_power | 79.8% / 2063.8% | 80.1% / 2439.8% | 79.9% / 845.4% |
+| inv_4 | internal_power, shipped convention | 5.8% / 34773.3% | 1.7% / 35149.2% | 1.7% / 33554.9% |
 | inv_4 | transition | 9.9% / 27.2% | 9.1% / 37.7% | 10.5% / 33.1% |
-| mux2_1 | capacitance | 39.3% / 43.1% | 12.4% / 12.4% | 12.3% / 12.4% |
+| mux2_1 | capacitance | 39.3% / 43.1% | 12.3% / 12.4% | 12.3% / 12.4% |
 | mux2_1 | delay | 11.6% / 119.9% | 18.1% / 660.5% | 17.0% / 550.6% |
-| mux2_1 | internal_power | 90.1% / 667.8% | 97.6% / 958.0% | 97.5% / 964.8% |
-| mux2_1 | internal_power, shipped convention | 14.8% / 159.2% | 10.4% / 439.0% | 10.1% / 445.9% |
+| mux2_1 | internal_power | 90.1% / 667.5% | 97.4% / 957.5% | 97.5% / 964.4% |
+| mux2_1 | internal_power, shipped convention | 14.7% / 159.6% | 10.6% / 438.6% | 10.2% / 445.4% |
 | mux2_1 | transition | 18.0% / 45.9% | 19.4% / 47.5% | 20.1% / 38.8% |
-| nand2_1 | capacitance | 10.6% / 11.4% | 7.4% / 8.6% | 8.0% / 9.3% |
+| nand2_1 | capacitance | 10.6% / 11.5% | 7.3% / 8.6% | 8.0% / 9.3% |
 | nand2_1 | delay | 13.7% / 202.6% | 22.2% / 381.6% | 19.1% / 579.6% |
-| nand2_1 | internal_power | 93.3% / 1001.3% | 96.6% / 419.8% | 95.1% / 458.6% |
-| nand2_1 | internal_power, shipped convention | 11.8% / 2269.3% | 19.0% / 1689.6% | 19.3% / 1726.6% |
+| nand2_1 | internal_power | 93.3% / 1001.4% | 96.6% / 419.8% | 95.1% / 458.6% |
+| nand2_1 | internal_power, shipped convention | 11.6% / 2269.4% | 18.9% / 1689.6% | 19.1% / 1726.6% |
 | nand2_1 | transition | 12.6% / 43.3% | 17.6% / 61.8% | 16.3% / 49.3% |
-| nor2_1 | capacitance | 12.0% / 12.7% | 6.3% / 7.6% | 7.0% / 8.3% |
+| nor2_1 | capacitance | 12.0% / 12.8% | 6.2% / 7.6% | 7.0% / 8.3% |
 | nor2_1 | delay | 14.0% / 237.1% | 24.7% / 668.1% | 19.6% / 973.5% |
-| nor2_1 | internal_power | 90.1% / 5735.7% | 88.0% / 2091.5% | 87.3% / 2586.4% |
-| nor2_1 | internal_power, shipped convention | 8.6% / 8782.6% | 15.7% / 6617.8% | 16.0% / 6122.9% |
+| nor2_1 | internal_power | 90.1% / 5735.9% | 88.3% / 2076.6% | 87.5% / 2571.5% |
+| nor2_1 | internal_power, shipped convention | 8.6% / 8782.8% | 15.7% / 6632.7% | 16.0% / 6137.8% |
 | nor2_1 | transition | 10.6% / 43.9% | 12.1% / 45.8% | 13.7% / 34.2% |
 
 ### What the difference is made of at ff_n40C_1v95 (medians over each table's points, relative to the shipped value)
@@ -371,11 +384,11 @@ Median |timing error| (delay and transition values) per cell:
 | nand2_1 | fall_transition | +2.6% | +3.1% | +2.3% | +11.5% | +0.0% | +16.0% | +15.3% | +29.3% |
 | nand2_1 | rise_transition | +22.4% | +8.4% | -11.3% | +30.4% | +0.0% | +42.9% | +31.7% | +45.5% |
 | nor2_1 | cell_fall | +1.1% | +7.1% | +3.9% | +12.1% | +0.0% | +1.3% | +8.6% | +11.1% |
-| nor2_1 | cell_rise | +18.7% | +5.6% | -11.7% | +18.9% | +0.0% | +43.8% | +25.6% | +25.7% |
+| nor2_1 | cell_rise | +18.7% | +5.6% | -11.7% | +19.0% | +0.0% | +43.8% | +25.6% | +25.7% |
 | nor2_1 | fall_transition | -4.5% | +7.4% | +1.7% | +3.7% | +0.0% | +1.5% | +9.0% | +13.2% |
-| nor2_1 | rise_transition | +22.5% | +5.9% | -11.6% | +25.3% | +0.0% | +43.7% | +25.6% | +33.2% |
+| nor2_1 | rise_transition | +22.5% | +5.9% | -11.6% | +25.3% | +0.0% | +43.7% | +25.6% | +33.3% |
 
-Median signed parts over cells and tables (rising / falling tables): device +19.3% / -4.5%, capacitance + resistance +10.4% / +12.9%, LOD -10.0% / +1.9%, total +21.0% / +11.6%; at the fastest input, heaviest load: device +39.0% / -0.9%, total +26.3% / +9.1%; lightest load: total +27.5% / +16.7%. Median |timing error| without -> with LOD: a21oi_1 22.6% -> 19.1%, buf_1 22.7% -> 19.2%, dfxtp_1 19.6% -> 19.2%, inv_1 22.9% -> 16.1%, inv_4 13.6% -> 13.2%, mux2_1 18.7% -> 17.5%, nand2_1 19.6% -> 17.5%, nor2_1 21.1% -> 16.4%.
+Median signed parts over cells and tables (rising / falling tables): device +19.3% / -4.5%, capacitance + resistance +10.4% / +12.9%, LOD -10.0% / +1.9%, total +21.0% / +11.6%; at the fastest input, heaviest load: device +39.0% / -0.9%, total +26.3% / +9.1%; lightest load: total +27.5% / +16.7%. Median |timing error| without -> with LOD: a21oi_1 22.6% -> 19.1%, buf_1 22.7% -> 19.2%, dfxtp_1 19.6% -> 19.2%, inv_1 22.9% -> 16.1%, inv_4 13.6% -> 13.2%, mux2_1 18.7% -> 17.5%, nand2_1 19.6% -> 17.6%, nor2_1 21.1% -> 16.4%.
 
 **From tt to ff_n40C_1v95** (medians over cells and tables; each table read at the fastest input both grids hold and the heaviest / lightest load both hold): the shipped value's move (ff_n40C_1v95 / tt), ours, and ours over the shipped one. A ratio the schematic and the extracted netlist share is the device corner's, not the layout's (the layout is the same at both corners).
 

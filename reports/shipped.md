@@ -1,8 +1,8 @@
-# Lucor cells vs the kit's shipped tables (report only)
+# Lucor cells vs the kit's shipped tables at tt_025C_1v80
 
 Shipped tables read in place from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (header plus the three cell groups, liberty-parser); nothing shipped is copied into our files. Our INV x1, NAND2 and DFF are simulated at the shipped tables' own index points (not interpolated from our tables), and so are the kit's own transistor netlists of inv_1 and nand2_1 (read in place from `libs.ref/sky130_fd_sc_hd/spice`; no layout parasitics). ours - kit netlist = netlist difference; kit netlist - shipped = layout parasitics and characterisation method.
 
-Median |error| of every timing value (delay and transition), ours vs shipped, per cell -- bound 25% (plain netlists): lucor_dfxtp_1 22.9%, lucor_inv_1 7.1%, lucor_nand2_1 9.1%.
+Gate (lucor/liberty/gates.py, the kit's tables): median |error| of every timing value (delay and transition), ours vs shipped, per cell <= 25% (plain netlists); a cell over it is left out of the corner's library. lucor_dfxtp_1 met (median |error| 22.9 % over 196 timing values at tt_025C_1v80 (cell_rise 44.2 %, cell_fall 37.5 %, rise_transition 12.2 %, fall_transition 20.1 %)); lucor_inv_1 met (median |error| 7.1 % over 196 timing values at tt_025C_1v80 (cell_rise 13.7 %, cell_fall 10.1 %, rise_transition 2.4 %, fall_transition 6.5 %); the kit's netlist 12.9 %); lucor_nand2_1 met (median |error| 9.1 % over 392 timing values at tt_025C_1v80 (cell_rise 18.8 %, cell_fall 4.7 %, rise_transition 8.0 %, fall_transition 5.2 %); the kit's netlist 7.9 %).
 
 ![histograms](shipped.png)
 
@@ -47,7 +47,7 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 
 | cell | source | table | item | ours | shipped | ratio | err |
 |---|---|---|---|---|---|---|---|
-| lucor_inv_1 | ours | capacitance | A | 0.002143 | 0.002302 | 0.9308 | -6.9% |
+| lucor_inv_1 | ours | capacitance | A | 0.002143 | 0.002302 | 0.9307 | -6.9% |
 | lucor_inv_1 | ours | leakage_power | !A | 0.0002221 | 0.0001958 | 1.134 | +13.4% |
 | lucor_inv_1 | ours | leakage_power | A | 0.5044 | 0.01046 | 48.24 | +4723.6% |
 | lucor_inv_1 | kit netlist | leakage_power | !A | 0.0002221 | 0.0001958 | 1.134 | +13.4% |
@@ -55,7 +55,7 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 | lucor_inv_1 | ours, gmin 1e-12 | leakage_power | !A | 0.003462 | 0.0001958 | 17.68 | +1668.0% |
 | lucor_inv_1 | ours, gmin 1e-12 | leakage_power | A | 0.5077 | 0.01046 | 48.55 | +4754.6% |
 | lucor_nand2_1 | ours | capacitance | A | 0.002142 | 0.002315 | 0.9255 | -7.5% |
-| lucor_nand2_1 | ours | capacitance | B | 0.002103 | 0.002324 | 0.9049 | -9.5% |
+| lucor_nand2_1 | ours | capacitance | B | 0.002101 | 0.002324 | 0.904 | -9.6% |
 | lucor_nand2_1 | ours | leakage_power | !A&!B | 5.902e-05 | 3.006e-05 | 1.963 | +96.3% |
 | lucor_nand2_1 | ours | leakage_power | !A&B | 0.000222 | 0.0002796 | 0.7942 | -20.6% |
 | lucor_nand2_1 | ours | leakage_power | A&!B | 0.0002092 | 0.0002199 | 0.9514 | -4.9% |
@@ -68,7 +68,7 @@ Our INV x1 and NAND2 have the same widths and lengths but use the standard-Vt `p
 | lucor_nand2_1 | ours, gmin 1e-12 | leakage_power | !A&B | 0.003462 | 0.0002796 | 12.38 | +1138.1% |
 | lucor_nand2_1 | ours, gmin 1e-12 | leakage_power | A&!B | 0.008508 | 0.0002199 | 38.69 | +3769.0% |
 | lucor_nand2_1 | ours, gmin 1e-12 | leakage_power | A&B | 1.015 | 0.007942 | 127.8 | +12683.8% |
-| lucor_dfxtp_1 | ours | capacitance | CLK | 0.001384 | 0.001794 | 0.7714 | -22.9% |
+| lucor_dfxtp_1 | ours | capacitance | CLK | 0.001385 | 0.001794 | 0.7721 | -22.8% |
 | lucor_dfxtp_1 | ours | capacitance | D | 0.003083 | 0.001678 | 1.838 | +83.8% |
 | lucor_dfxtp_1 | ours | leakage_power | !D&!CLK&!Q | 0.9185 | 0.008052 | 114.1 | +11308.3% |
 | lucor_dfxtp_1 | ours | leakage_power | !D&!CLK&Q | 0.4303 | 0.008397 | 51.25 | +5025.0% |
