@@ -239,7 +239,7 @@ def test_verdict_leaves_out_per_cell_and_drops_only_variation():
     assert not v.corner_left_out()
     lines = v.header_lines()
     assert any(x.startswith("Left out: lucor_nor2_1:") for x in lines)
-    assert any(x.startswith("No ocv_* groups: lucor_nand2_1 g1") for x in lines)
+    assert any(x.startswith("No ocv_* groups on lucor_nand2_1: g1") for x in lines)
     with pytest.raises(G.GateError, match="not checked"):
         v.add([_item("lucor_buf_1", True)])
     with pytest.raises(G.GateError, match="unknown gate"):

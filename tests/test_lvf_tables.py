@@ -446,5 +446,5 @@ def test_a_missed_variation_group_loses_only_its_ocv_tables(inv_lvf, tmp_path, p
     text = path.read_text()
     assert "cell_rise (" in text and "fall_transition (" in text
     assert ("ocv_sigma_cell_rise" in text) == passes and ("ocv_std_dev_fall_transition" in text) == passes
-    assert (f"No ocv_* groups: lucor_inv_1 {label}" in merged.read_text()) != passes
+    assert (f"No ocv_* groups on lucor_inv_1: {label}" in merged.read_text()) != passes
     assert d.lvf, "the characterised data keeps its tables (the written copy drops them)"

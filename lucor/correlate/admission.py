@@ -105,14 +105,20 @@ def lvf_check_groups(data: dict) -> list:
 def run_lvf_gate(env, data: dict, executor, points=None, copies=None, seeds=None) -> pd.DataFrame:
     """The checked variation groups at `points` (default the report's held-out
     CHECK_POINTS, CHECK_COPIES x CHECK_SEEDS samples)."""
+    from concurrent.futures import ThreadPoolExecutor
     from . import lvftablesreport as rep
     from .lvftables import run_check
-    frames = []
-    for d, key, label, plan in lvf_check_groups(data):
-        f = run_check(env, d, key, list(points or rep.CHECK_POINTS), copies or rep.CHECK_COPIES,
-                      seeds or rep.CHECK_SEEDS, executor, n_table=plan.samples)
-        frames.append(f.assign(group=label))
-    return pd.concat(frames, ignore_index=True) if frames else pd.DataFrame()
+    groups = lvf_check_groups(data)
+
+    def one(g):
+        d, key, label, plan = g
+        return run_check(env, d, key, list(points or rep.CHECK_POINTS), copies or rep.CHECK_COPIES,
+                         seeds or rep.CHECK_SEEDS, executor, n_table=plan.samples).assign(group=label)
+    if not groups:
+        return pd.DataFrame()
+    with ThreadPoolExecutor(len(groups)) as th:       # every group's decks reach the pool together
+        frames = list(th.map(one, groups))
+    return pd.concat(frames, ignore_index=True)
 
 
 def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=True, lvf=True,

@@ -114,8 +114,8 @@ class Verdict:
             lines.append(f"Left out: {cell}: {len(ms)} item(s) miss; worst {w.gate} {w.item}: {w.measured} "
                          f"(bound {w.bound}).")
         for cell, groups in sorted(self.lvf_dropped().items()):
-            lines.append(f"No ocv_* groups: {cell} {', '.join(sorted(groups))}: sigma outside the fresh "
-                         f"Monte Carlo's band.")
+            lines.append(f"No ocv_* groups on {cell}: {'; '.join(sorted(groups))} (sigma outside the fresh "
+                         f"Monte Carlo's band).")
         return lines
 
     def to_json(self, path: Path) -> Path:

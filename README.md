@@ -181,7 +181,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | off-grid, 10 seeded points per arc and edge (test_library, test_corners) | every arc of the sample's cells at tt, ss and ff (ss and ff: INV x1, BUF x1, NAND2 x1, NOR2 x1) | every arc of every cell at tt, ss and ff |
 | on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
 | constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; at ss the latch's setup, hold and pulse width and the reset flip-flop's recovery and removal at the constraint grid's centre | the same, at ss and ff |
-| pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt (a corner's flip-flop -- at ss 1400 of the corner's 2167 s of ngspice in CI -- and the ss and ff pipelines are check-all's) | N = 2..10 at tt, ss, ff |
+| pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt (a corner's flip-flop -- at ss 1400 of the corner's 2167 s of ngspice in CI -- and the ss and ff pipelines are check-all's) | N = 2..10 at tt; ss and ff are left out whole (What a corner's library holds): their pipelines are not run |
 | reset pipelines (test_dfrtp_paths) | N = 2, 3 | N = 2..10 |
 | latch pipelines (test_latch_paths) | lpipe7_7 | lpipe7_7..10_10 |
 | real-logic paths (test_realpaths) | 50 paths: every hold, the worst setup and port setup of each design | every chosen path |
@@ -189,7 +189,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | the 5-, 11- and 21-stage rings and the FO-2 ring, the block, the pipelines' power | every ring (the 51-stage one too), the block, the pipelines' power |
 | Monte Carlo (test_montecarlo) | 50 samples (the first 50 seeds of `make montecarlo`'s 100) of the FO4 chain, the flip-flop's setup (>= 99 % capture: all 50) and the leakage spread of one cell per footprint | 100 samples; leakage spread of every cell |
 | LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, pipe2 at 20 seeds, the sequential deck family | the same |
-| shipped-table and extracted medians (test_shipped, test_extract) | INV x1, NAND2 x1 vs the shipped tables; inv_1, nand2_1, buf_1 extracted (a21oi_1 LVS) | the DFF vs its shipped tables too; the extracted as CI |
+| shipped-table and extracted medians, a gate per cell and corner (test_shipped, test_extract, test_corners) | INV x1, NAND2 x1 vs the shipped tables at tt, ss and ff; inv_1, nand2_1, buf_1 extracted at tt, ss and ff (a21oi_1 LVS) | the DFF vs its shipped tables too; the extracted as CI |
 | refinement study (test_convergence) | the families marked for CI (`Family.ci`: two of each settings slot -- the arc tables and leakage operating points; the setup/hold edge and pulse-width decks; the block's operating points and the reference pulse and release decks) | every family |
 | planted faults (test_faults) | all four, on the sample's library | the same |
 
