@@ -563,8 +563,10 @@ def cmd_libraries(args):
         except GateError as e:
             print(f"lucor libraries: {e}", file=sys.stderr)
             return 1
-    run = (f"Run: `make lib CORNER=X` at each corner, then `make libraries`, on commit {lucor_commit()}, "
-           f"host {socket.gethostname()}.")
+    made = "; ".join(f"{c} on commit {v.provenance.get('commit', '?')}, host {v.provenance.get('host', '?')}"
+                     for c, v in verdicts.items())
+    run = (f"Run: `make lib CORNER=X` at each corner ({made}), then `make libraries` (commit {lucor_commit()}, "
+           f"host {socket.gethostname()}).")
     put_libraries_block(Path(args.report), libraries_block(verdicts, run))
     for c, v in verdicts.items():
         print(f"{c}: written {len(v.written())}, left out {sorted(v.left_out())}"

@@ -67,6 +67,8 @@ class Verdict:
     corner: str
     checked: tuple                          # cell names the gates ran on
     items: list = field(default_factory=list)
+    # where the verdict was made (commit, host), written with it
+    provenance: dict = field(default_factory=dict, compare=False)
 
     def add(self, items) -> None:
         for it in items:
@@ -121,7 +123,10 @@ class Verdict:
     def to_json(self, path: Path) -> Path:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(dict(corner=self.corner, checked=list(self.checked),
+        import socket
+        from .build import lucor_commit
+        prov = dict(self.provenance) or dict(commit=lucor_commit(), host=socket.gethostname())
+        path.write_text(json.dumps(dict(corner=self.corner, checked=list(self.checked), provenance=prov,
                                         items=[asdict(i) for i in self.items]), indent=1) + "\n")
         return path
 
@@ -129,7 +134,8 @@ class Verdict:
     def from_json(cls, path: Path) -> "Verdict":
         try:
             d = json.loads(Path(path).read_text())
-            return cls(d["corner"], tuple(d["checked"]), [GateItem(**i) for i in d["items"]])
+            return cls(d["corner"], tuple(d["checked"]), [GateItem(**i) for i in d["items"]],
+                       dict(d.get("provenance", {})))
         except (OSError, KeyError, TypeError, ValueError) as e:
             raise GateError(f"{path}: not a gates verdict ({e})") from e
 
