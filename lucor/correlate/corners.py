@@ -112,23 +112,26 @@ LIB_END = "<!-- /libraries -->"
 def verdict_lines(v, title: str) -> list:
     """One corner's verdict as report lines: written cells, left-out cells
     with each missed item's figure, dropped variation groups."""
+    def cell(x) -> str:              # a markdown table cell
+        return str(x).replace("|", "\\|")
+    whole = v.corner_left_out()
     lines = [title, "",
-             ("The corner is left out whole: no library is offered (the checks' designs are built from "
-              f"{', '.join(v.corner_left_out())}, which miss their gates); its design-level checks are not run."
-              if v.corner_left_out() else f"`lucor_{v.corner}.lib`: {len(v.written())} of {len(v.checked)} "
-                                           f"cells written."), "",
-             f"Written: {', '.join(v.written()) or '(none)'}.", ""]
+             ("The corner is left out whole: no library is written or offered (the checks' designs are built "
+              f"from {', '.join(whole)}, which the gates leave out); its design-level checks are not run."
+              if whole else f"`lucor_{v.corner}.lib`: {len(v.written())} of {len(v.checked)} cells written."), "",
+             (f"Passing every gate, not written (the corner is left out): " if whole else "Written: ")
+             + f"{', '.join(v.written()) or '(none)'}.", ""]
     left = v.left_out()
     if left:
         lines += ["Left out:", "", "| cell | gate | item | measured | bound |", "|---|---|---|---|---|"]
-        lines += [f"| {c} | {i.gate} | {i.item} | {i.measured} | {i.bound} |"
+        lines += [f"| {c} | {cell(i.gate)} | {cell(i.item)} | {cell(i.measured)} | {cell(i.bound)} |"
                   for c, ms in sorted(left.items()) for i in ms]
         lines += [""]
     dropped = [i for i in v.misses() if i.gate == "LVF sigma vs fresh Monte Carlo" and i.cell not in left]
     if dropped:
         lines += ["Written without these variation groups' ocv_* tables:", "",
                   "| cell | item | measured | bound |", "|---|---|---|---|"]
-        lines += [f"| {i.cell} | {i.item} | {i.measured} | {i.bound} |" for i in dropped]
+        lines += [f"| {i.cell} | {cell(i.item)} | {cell(i.measured)} | {cell(i.bound)} |" for i in dropped]
         lines += [""]
     return lines
 

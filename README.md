@@ -63,7 +63,7 @@ names the file and line, and the output is written atomically (temporary file, t
 (tables, constraints, power, leakage, capacitances, timing_sense) against the value characterised at
 its own grid point (the cached flow, cheap when warm); a hand-edited library fails, naming file,
 line, cell, arc, table, index and both values. `offgrid` runs that grid check first.
-`make lvf`: the libraries with their variation tables at tt, ss and ff and reports/lvf-tables.md.
+`make lvf`: `make lib` at tt, ss and ff (each corner's library with its variation tables, where the corner's gates let it be offered: today tt only, What a corner's library holds) and reports/lvf-tables.md (the variation tables of every cell at every corner, a study).
 Other targets, each writing `reports/<name>.md` (+ PNG): `make offgrid`, `make flipflop`, `make latch`,
 `make paths`, `make resetpaths`, `make latchpaths`, `make realpaths`, `make pincap`, `make leakage`, `make ring`, `make shipped`, `make extracted` (`make extract`: the netlists), `make montecarlo`, `make lvf-check` (LVF_LIB=...), `make power`,
 `make corners`, `make convergence`, `make ongrid`, `make verilog` (the Verilog cell models
@@ -1376,8 +1376,11 @@ histograms, a QQ plot). Two sides that share nothing but the netlists:
 arc with the clock low and with it high) with its variation: `ocv_sigma_cell_rise/fall` and `ocv_sigma_rise/fall_transition` (`sigma_type :
 early_and_late`; OpenSTA `sta::set_pocv_mode normal`) and `ocv_std_dev_*`, `ocv_mean_shift_*`,
 `ocv_skewness_*` (`skew_normal`), on the arc's own 7x7 template and index (`lucor lib --no-lvf`
-leaves them out; the tests' session libraries are written without them). `make lvf` runs
-`make lib` at tt, ss and ff and writes reports/lvf-tables.md (the interpolation study and the
+leaves them out; the tests' session libraries are written without them). `make lib` writes
+them for the cells its nominal gates let through, then checks the checked groups against a fresh
+Monte Carlo (the variation gate: a group outside the band is written without its `ocv_*`
+groups; What a corner's library holds). `make lvf` runs `make lib` at tt, ss and ff and writes
+reports/lvf-tables.md (every cell's tables at every corner, the interpolation study and the
 check at tt). OpenSTA 3.1 reads the written libraries without a word in both modes and uses
 them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
 

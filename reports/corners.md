@@ -1,5 +1,85 @@
 # Corners
 
+<!-- libraries: written by `make libraries` from build/<corner>/gates.json -->
+
+## What each corner's library holds
+
+`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the checked variation groups against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/liberty/gates.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit acb763fdb667, host vm; ss_100C_1v60 on commit acb763fdb667, host vm; ff_n40C_1v95 on commit acb763fdb667, host vm), then `make libraries` (commit acb763fdb667-dirty, host vm).
+
+### tt_025C_1v80 (476 items judged: LVF sigma vs fresh Monte Carlo, constraint vs direct transient, kit's tables, off-grid, on-grid)
+
+`lucor_tt_025C_1v80.lib`: 18 of 20 cells written.
+
+Written: lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_2, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1.
+
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B cell_fall | -7.66 % at 0.9455 ns / 2.01 fF (STA 50.34 ps, SPICE reference 54.51 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -5.08 % at 0.4123 ns / 8.39 fF (STA 54.04 ps, SPICE reference 56.94 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+
+Written without these variation groups' ocv_* tables:
+
+| cell | item | measured | bound |
+|---|---|---|---|
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 fall_transition sigma | sigma table / check 0.317 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 rise_transition sigma | sigma table / check 0.665 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_dfrtp_1 | lucor_dfrtp_1 clear cell_fall sigma | sigma table / check 0.657 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_dfrtp_1 | lucor_dfrtp_1 clear fall_transition sigma | sigma table / check 0.653 at 0.1225 ns / 14.94 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_dfrtp_1 | lucor_dfrtp_1 clear_high cell_fall sigma | sigma table / check 0.654 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_dfrtp_1 | lucor_dfrtp_1 clear_high fall_transition sigma | sigma table / check 0.729 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_inv_4 | lucor_inv_4 A->Y fall_transition sigma | sigma table / check 0.710 at 0.02305 ns / 11.25 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+
+### ss_100C_1v60 (452 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid)
+
+The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_dfxtp_1, which the gates leave out); its design-level checks are not run.
+
+Passing every gate, not written (the corner is left out): lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfrtp_1, lucor_dlxtp_1.
+
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_dfxtp_1 | kit's tables | lucor_dfxtp_1 vs sky130_fd_sc_hd__dfxtp_1: median \|timing error\| | median \|error\| 31.3 % over 196 timing values at ss_100C_1v60 (cell_rise 51.7 %, cell_fall 44.7 %, rise_transition 27.8 %, fall_transition 9.9 %) | 25 % (median over the compared tables) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_rise | -7.94 % at 3.33 ns / 28.05 fF (STA 899.08 ps, SPICE reference 976.58 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | kit's tables | lucor_nand2_1 vs sky130_fd_sc_hd__nand2_1: median \|timing error\| | median \|error\| 26.0 % over 392 timing values at ss_100C_1v60 (cell_rise 31.4 %, cell_fall 26.8 %, rise_transition 25.0 %, fall_transition 23.3 %); the kit's netlist 18.3 % | 25 % (median over the compared tables) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_rise | -9.75 % at 3.072 ns / 1.082 fF (STA 49.08 ps, SPICE reference 54.39 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_rise | -8.27 % at 2.623 ns / 1.827 fF (STA 50.58 ps, SPICE reference 55.14 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+
+### ff_n40C_1v95 (452 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid)
+
+The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_inv_1, lucor_ennand_1, lucor_dfrtp_1, which the gates leave out); its design-level checks are not run.
+
+Passing every gate, not written (the corner is left out): lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_mux2_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dlxtp_1.
+
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 A1->Y when A2&!B1 cell_fall | -5.16 % at 0.9618 ns / 7.395 fF (STA 104.66 ps, SPICE reference 110.35 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 A2->Y when A1&!B1 cell_fall | -8.13 % at 0.9241 ns / 1.854 fF (STA 32.98 ps, SPICE reference 35.90 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when A1&!A2 cell_fall | -10.56 % at 0.4153 ns / 2.437 fF (STA 19.04 ps, SPICE reference 21.28 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_dfrtp_1 | constraint vs direct transient | lucor_dfrtp_1 recovery clk 0.01 reset 1.5: C->Q beyond 1 % at recovery - (resolution + 2 tol) | +0.9982 % at 782.639 ps (C->Q 101.888 ps released long before, Q at 3.264 fF; written 784.79 ps, resolution 1.147 ps) | lost, or C->Q more than 1 % above, at the written recovery - (resolution + 1 ps) |
+| lucor_ennand_1 | off-grid | lucor_ennand_1 EN->Y when A cell_fall | -45.44 % at 1.178 ns / 2.317 fF (STA 3.50 ps, SPICE reference 6.42 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_inv_1 | off-grid | lucor_inv_1 A->Y cell_fall | -9.96 % at 1.135 ns / 9.276 fF (STA 59.60 ps, SPICE reference 66.20 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_inv_2 | off-grid | lucor_inv_2 A->Y cell_fall | +9.57 % at 1.071 ns / 4.159 fF (STA -28.75 ps, SPICE reference -26.24 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_inv_4 | off-grid | lucor_inv_4 A->Y cell_fall | +8.78 % at 1.136 ns / 8.79 fF (STA -31.08 ps, SPICE reference -28.57 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_fall | -6.57 % at 0.4053 ns / 1.739 fF (STA 25.62 ps, SPICE reference 27.42 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 B->Y when A cell_fall | -5.52 % at 1.027 ns / 26.27 fF (STA 244.45 ps, SPICE reference 258.73 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_fall | -18.08 % at 1.013 ns / 4.968 fF (STA 13.27 ps, SPICE reference 16.20 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 B->Y when A cell_fall | -5.74 % at 0.7585 ns / 5.33 fF (STA 30.40 ps, SPICE reference 32.25 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_fall | -16.82 % at 0.8916 ns / 8.71 fF (STA 13.28 ps, SPICE reference 15.97 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 B->Y when A cell_fall | -5.54 % at 0.4188 ns / 19.7 fF (STA 62.82 ps, SPICE reference 66.50 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B cell_fall | -78.14 % at 0.4587 ns / 1.337 fF (STA 0.44 ps, SPICE reference 2.02 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 B->Y when !A cell_fall | -7.29 % at 0.9556 ns / 12.01 fF (STA 101.75 ps, SPICE reference 109.75 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 A->Y when !B cell_fall | +22.90 % at 0.439 ns / 1.602 fF (STA -6.40 ps, SPICE reference -5.21 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 B->Y when !A cell_fall | -6.49 % at 0.4911 ns / 5.743 fF (STA 34.49 ps, SPICE reference 36.89 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -23.92 % at 0.5242 ns / 8.279 fF (STA 6.32 ps, SPICE reference 8.30 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 B->Y when !A cell_fall | -5.91 % at 0.3592 ns / 4.039 fF (STA 20.46 ps, SPICE reference 21.74 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+
+<!-- /libraries -->
+
 Every corner runs the same code with the corner as its only parameter: the kit header of that corner gives operating conditions, trip points, units and grids; the combined model library's section of the same name gives the models. One merged library per corner (build/<corner>/).
 
 - **tt_025C_1v80**: models `tt`, 1.8 V, 25 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.1831 pF
