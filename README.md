@@ -161,6 +161,20 @@ row saying so. The tests build the session's library the same way on CI's sample
 the off-grid bound on either side: past, that cell alone is left out and the run demands its row;
 inside, it is written.
 
+Measured (`make lib CORNER=X` at each corner on acb763f, then `make libraries`; every deck
+served from the cache the runs below had filled; reports/corners.md has each item):
+
+| corner | written | left out (gate, worst figure) | verdict |
+|---|---|---|---|
+| tt_025C_1v80 | 18 of 20 | NOR2 x1 (off-grid A->Y when !B cell_fall -7.66 %), NOR2 x4 (the same arc, -5.08 %); written without `ocv_*` groups: AOI21 B1->Y (transition sigma / check 0.317), INV x4 A->Y (fall transition 0.710), the reset flip-flop's clear at both clock levels (0.653..0.729) | offered |
+| ss_100C_1v60 | 16 pass | the DFF (the kit's tables: median 31.3 % against the kit's dfxtp_1, bound 25 %), NAND2 x1/x2/x4 (off-grid A->Y when B cell_rise -7.94 / -9.75 / -8.27 %; x1 also the kit's tables, 26.0 %) | left out whole (the DFF) |
+| ff_n40C_1v95 | 8 pass | every inverter drive, the enable NAND, NAND2, NOR2 and AOI21 at every drive (off-grid cell_fall, -78.1 .. +22.9 %), the reset flip-flop (recovery at clock 0.01 / clear 1.5 ns: C->Q +0.9982 % at recovery - (resolution + 1 ps), where it must exceed 1 %) | left out whole (INV x1, the enable NAND, the reset flip-flop) |
+
+The gates' own wall, their decks simulated afresh (nominal and variation characterisation cached):
+tt 482.5 s on 2358c1c (3 workers: 2368 nominal-gate decks, 584 cached, and 84 variation-check
+decks), ss 356.4 s and ff 378.4 s on 0e1cf97 (3 and 2 workers), on the 8-core machine `chip`
+shared with other runs.
+
 ## What CI runs and what `make check-all` runs (`lucor/spec.py`)
 
 `make test` (and `.ci/run`, which calls it with a fresh, empty cache) runs every check the
