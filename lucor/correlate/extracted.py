@@ -49,7 +49,6 @@ from ..characterise.common import SimEnv, combinational_arcs, predicted_output
 from ..characterise.leakage import reduce_states, states_deck
 from ..extract.kitcells import STATE_NETS, kit_cell
 from ..extract.netlist import NetlistEnv, render
-from ..liberty.gates import KIT_TABLES, GateItem
 from ..sim.runner import run_decks
 from .report import md_table
 from .shipped import (TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells,
@@ -318,20 +317,10 @@ def corner_items(r: "CornerResult") -> list:
     ours = t[t.source == BOUND_SOURCE]
     if ours.empty:
         raise ValueError(f"{r.corner}: no {BOUND_SOURCE} values to judge")
-    items = []
-    for cell, g in ours.groupby("cell", sort=True):
-        a = g.err.abs()
-        med = float(a.median())
-        if not np.isfinite(med):
-            raise ValueError(f"{cell} at {r.corner}: median |timing error| is not a number")
-        per = a.groupby(g.table).median()
-        sch = t[(t.cell == cell) & (t.source == "schematic")]
-        measured = (f"median |error| {100 * med:.1f} % over {len(g)} timing values at {r.corner} ("
-                    + ", ".join(f"{k} {100 * per[k]:.1f} %" for k in TIMING_TABLES if k in per) + ")"
-                    + (f"; the kit's schematic {100 * sch.err.abs().median():.1f} %" if len(sch) else ""))
-        items.append(GateItem(KIT_TABLES, cell, gate_item_name(cell), bool(med <= EXTRACTED_MEDIAN_TOL),
-                              measured, med, EXTRACTED_BOUND))
-    return items
+    from .shipped import median_item
+    return [median_item(cell, g, t[(t.cell == cell) & (t.source == "schematic")], "the kit's schematic", r.corner,
+                        gate_item_name(cell), EXTRACTED_MEDIAN_TOL, EXTRACTED_BOUND)
+            for cell, g in ours.groupby("cell", sort=True)]
 
 
 @dataclass(frozen=True)

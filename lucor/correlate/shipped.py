@@ -318,21 +318,27 @@ def timing_items(timing: pd.DataFrame) -> list:
     grain is the cell; each table's median and the kit's own netlist's
     median (combinational cells: the same tables without our netlist's
     differences) stand in the measured figure."""
-    items = []
     corner = str(timing.corner.iloc[0])
-    for cell, g in timing[timing.source == "ours"].groupby("cell", sort=True):
-        a = g.err.abs()
-        med = float(a.median())
-        if not np.isfinite(med):
-            raise ValueError(f"{cell} at {corner}: median |timing error| is not a number")
-        per = a.groupby(g.table).median()
-        kit = timing[(timing.cell == cell) & (timing.source == "kit netlist")]
-        measured = (f"median |error| {100 * med:.1f} % over {len(g)} timing values at {corner} ("
-                    + ", ".join(f"{k} {100 * per[k]:.1f} %" for k in TIMING_TABLES if k in per) + ")"
-                    + (f"; the kit's netlist {100 * kit.err.abs().median():.1f} %" if len(kit) else ""))
-        items.append(GateItem(KIT_TABLES, cell, f"{cell} vs {PAIRS[cell]}: median |timing error|",
-                              bool(med <= SHIPPED_MEDIAN_TOL), measured, med, SHIPPED_BOUND))
-    return items
+    return [median_item(cell, g, timing[(timing.cell == cell) & (timing.source == "kit netlist")], "the kit's netlist",
+                        corner, f"{cell} vs {PAIRS[cell]}: median |timing error|", SHIPPED_MEDIAN_TOL, SHIPPED_BOUND)
+            for cell, g in timing[timing.source == "ours"].groupby("cell", sort=True)]
+
+
+def median_item(cell: str, ours: pd.DataFrame, beside: pd.DataFrame, beside_name: str, corner: str, item: str,
+                tol: float, bound: str) -> GateItem:
+    """One cell's kit's-tables item: the median |err| of its compared
+    timing values `ours` (columns err, table) against `tol`; each table's
+    median, and `beside`'s median (the same tables of another netlist,
+    named `beside_name`), stand in the figure."""
+    a = ours.err.abs()
+    med = float(a.median())
+    if not np.isfinite(med):
+        raise ValueError(f"{cell} at {corner}: median |timing error| is not a number")
+    per = a.groupby(ours.table).median()
+    measured = (f"median |error| {100 * med:.1f} % over {len(ours)} timing values at {corner} ("
+                + ", ".join(f"{k} {100 * per[k]:.1f} %" for k in TIMING_TABLES if k in per) + ")"
+                + (f"; {beside_name} {100 * beside.err.abs().median():.1f} %" if len(beside) else ""))
+    return GateItem(KIT_TABLES, cell, item, bool(med <= tol), measured, med, bound)
 
 
 def shipped_items(env: SimEnv, data: dict, executor, cache=None) -> list:
