@@ -75,7 +75,8 @@ def bounds_for_misses(env, data, og, executor=None, cache=None) -> pd.DataFrame:
 def summary(results: dict) -> pd.DataFrame:
     rows = []
     for name, r in results.items():
-        og = r["offgrid"][r["offgrid"].table != "output_level"]
+        # the written cells' (a left-out cell's misses are its verdict's: the cells written and left out)
+        og = r["offgrid"][(r["offgrid"].table != "output_level") & r["offgrid"].cell.isin(r["verdict"].written())]
         for table, g in og.groupby("table"):
             rows.append(dict(corner=name, check=f"off-grid {table}", values=len(g),
                              worst=g.err.abs().max(), median=g.err.abs().median(), outside=int((~g.ok).sum())))
@@ -180,9 +181,10 @@ def write_report(results: dict, path: Path):
     lines = ["# Corners", "",
              "Every corner runs the same code with the corner as its only parameter: the kit header of that corner "
              "gives operating conditions, trip points, units and grids; the combined model library's section of "
-             "the same name gives the models. One merged library per corner (build/<corner>/).", "", *heads, "",
+             "the same name gives the models. One merged library per corner whose gates let it be offered (build/corners/<corner>/).", "", *heads, "",
              "Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference "
-             "family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt; "
+             "family, lucor/reference/) on the cells written (a cell that misses is left out: each corner's cells "
+             "written and left out, below) and whole-path arrival 10% where the corner's library is offered. Stage delays are held to 5% (10% with the waveform reason) only at tt; "
              "at the other corners they are counted against that bound, with their split below. "
              "Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their "
              "misses are rows of tests/unmet.toml, the list of figures not yet met.", "",
@@ -229,6 +231,11 @@ def write_report(results: dict, path: Path):
             lines += [md_table(show), ""]
         else:
             lines += ["(none)", ""]
+        if r["paths"].empty:
+            lines += [f"## {name}: pipeline stages", "",
+                      "Not run: the corner is left out whole (no library to time)." if r["merged"] is None
+                      else "Not run (no pipeline length asked at this corner).", ""]
+            continue
         for kind, label in (("stage_delay", "stage delays"), ("stage_slew", "stage transitions")):
             d = r["paths"][r["paths"].kind == kind]
             lines += [f"## {name}: {label}", "", stage_split(d), ""]
