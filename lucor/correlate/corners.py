@@ -167,6 +167,8 @@ def put_libraries_block(path: Path, block: str) -> None:
 
 
 def write_report(results: dict, path: Path):
+    import socket
+    from ..liberty.build import lucor_commit
     from .report import md_table
     df = summary(results)
     show = df.copy()
@@ -181,7 +183,8 @@ def write_report(results: dict, path: Path):
     lines = ["# Corners", "",
              "Every corner runs the same code with the corner as its only parameter: the kit header of that corner "
              "gives operating conditions, trip points, units and grids; the combined model library's section of "
-             "the same name gives the models. One merged library per corner whose gates let it be offered (build/corners/<corner>/).", "", *heads, "",
+             "the same name gives the models. One merged library per corner whose gates let it be offered (build/corners/<corner>/).", "",
+             f"Run: `make corners` on commit {lucor_commit()}, host {socket.gethostname()}.", "", *heads, "",
              "Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference "
              "family, lucor/reference/) on the cells written (a cell that misses is left out: each corner's cells "
              "written and left out, below) and whole-path arrival 10% where the corner's library is offered. Stage delays are held to 5% (10% with the waveform reason) only at tt; "

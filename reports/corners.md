@@ -80,37 +80,44 @@ Left out:
 
 <!-- /libraries -->
 
-Every corner runs the same code with the corner as its only parameter: the kit header of that corner gives operating conditions, trip points, units and grids; the combined model library's section of the same name gives the models. One merged library per corner (build/<corner>/).
+Every corner runs the same code with the corner as its only parameter: the kit header of that corner gives operating conditions, trip points, units and grids; the combined model library's section of the same name gives the models. One merged library per corner whose gates let it be offered (build/corners/<corner>/).
 
 - **tt_025C_1v80**: models `tt`, 1.8 V, 25 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.1831 pF
 - **ss_100C_1v60**: models `ss`, 1.6 V, 100 C; transition grid 0.01..5 ns; INV x1 C_max 0.1436 pF
 - **ff_n40C_1v95**: models `ff`, 1.95 V, -40 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.2029 pF
 
-Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference family, lucor/reference/) and whole-path arrival 10%. Stage delays are held to 5% (10% with the waveform reason) only at tt; at the other corners they are counted against that bound, with their split below. Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their misses are rows of tests/unmet.toml, the list of figures not yet met.
+Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the independent reference family, lucor/reference/) on the cells written (a cell that misses is left out: each corner's cells written and left out, below) and whole-path arrival 10% where the corner's library is offered. Stage delays are held to 5% (10% with the waveform reason) only at tt; at the other corners they are counted against that bound, with their split below. Stage transitions (every corner) and the other corners' stage delays are held to 5 % and their misses are rows of tests/unmet.toml, the list of figures not yet met.
 
 | corner | check | values | worst | median | outside |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | off-grid cell_fall | 370 | 7.66% | 0.65% | 3 |
-| tt_025C_1v80 | off-grid cell_rise | 350 | 4.37% | 0.33% | 0 |
-| tt_025C_1v80 | off-grid fall_transition | 370 | 5.56% | 0.63% | 0 |
-| tt_025C_1v80 | off-grid rise_transition | 350 | 3.69% | 0.28% | 0 |
+| tt_025C_1v80 | off-grid cell_fall | 330 | 4.99% | 0.60% | 0 |
+| tt_025C_1v80 | off-grid cell_rise | 310 | 4.37% | 0.31% | 0 |
+| tt_025C_1v80 | off-grid fall_transition | 330 | 5.56% | 0.56% | 0 |
+| tt_025C_1v80 | off-grid rise_transition | 310 | 3.69% | 0.26% | 0 |
 | tt_025C_1v80 | paths path_arrival | 18 | 2.33% | 1.41% | 0 |
-| tt_025C_1v80 | paths stage_delay | 126 | 7.90% | 2.66% | 0 |
-| tt_025C_1v80 | paths stage_slew | 126 | 15.32% | 7.41% | 99 |
-| ss_100C_1v60 | off-grid cell_fall | 370 | 4.45% | 1.05% | 0 |
-| ss_100C_1v60 | off-grid cell_rise | 350 | 9.75% | 1.03% | 14 |
-| ss_100C_1v60 | off-grid fall_transition | 370 | 8.24% | 0.97% | 0 |
-| ss_100C_1v60 | off-grid rise_transition | 350 | 4.62% | 0.64% | 0 |
-| ss_100C_1v60 | paths path_arrival | 18 | 4.08% | 2.52% | 0 |
-| ss_100C_1v60 | paths stage_delay | 126 | 10.96% | 5.15% | 36 |
-| ss_100C_1v60 | paths stage_slew | 126 | 16.80% | 9.93% | 99 |
-| ff_n40C_1v95 | off-grid cell_fall | 370 | 78.14% | 1.00% | 39 |
-| ff_n40C_1v95 | off-grid cell_rise | 350 | 3.76% | 0.34% | 0 |
-| ff_n40C_1v95 | off-grid fall_transition | 370 | 3.75% | 0.82% | 0 |
-| ff_n40C_1v95 | off-grid rise_transition | 350 | 4.08% | 0.27% | 0 |
-| ff_n40C_1v95 | paths path_arrival | 18 | 2.08% | 0.70% | 0 |
-| ff_n40C_1v95 | paths stage_delay | 126 | 6.68% | 2.37% | 9 |
-| ff_n40C_1v95 | paths stage_slew | 126 | 13.06% | 6.37% | 91 |
+| tt_025C_1v80 | paths stage_delay | 126 | 7.91% | 2.66% | 0 |
+| tt_025C_1v80 | paths stage_slew | 126 | 15.33% | 7.41% | 99 |
+| ss_100C_1v60 | off-grid cell_fall | 300 | 4.45% | 1.04% | 0 |
+| ss_100C_1v60 | off-grid cell_rise | 280 | 4.81% | 0.91% | 0 |
+| ss_100C_1v60 | off-grid fall_transition | 300 | 8.24% | 0.96% | 0 |
+| ss_100C_1v60 | off-grid rise_transition | 280 | 4.62% | 0.54% | 0 |
+| ff_n40C_1v95 | off-grid cell_fall | 120 | 2.90% | 0.62% | 0 |
+| ff_n40C_1v95 | off-grid cell_rise | 120 | 3.55% | 0.34% | 0 |
+| ff_n40C_1v95 | off-grid fall_transition | 120 | 2.41% | 0.39% | 0 |
+| ff_n40C_1v95 | off-grid rise_transition | 120 | 2.09% | 0.09% | 0 |
+
+## tt_025C_1v80: cells written and left out (this run's gates: no variation tables)
+
+`lucor_tt_025C_1v80.lib`: 18 of 20 cells written.
+
+Written: lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_2, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1.
+
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B cell_fall | -7.66 % at 0.9455 ns / 2.01 fF (STA 50.34 ps, SPICE reference 54.51 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -5.08 % at 0.4123 ns / 8.39 fF (STA 54.04 ps, SPICE reference 56.94 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
 
 ## tt_025C_1v80: worst off-grid |error| per cell and table
 
@@ -124,15 +131,15 @@ Pass marks at every corner: off-grid 5% (1 ps under 20 ps; SPICE side: the indep
 | lucor_dfxtp_1 | 1.40% | 1.04% | 1.16% | 0.28% |
 | lucor_dlxtp_1 | 1.80% | 1.66% | 0.55% | 1.12% |
 | lucor_ennand_1 | 3.96% | 3.65% | 3.05% | 3.69% |
-| lucor_inv_1 | 3.00% | 3.74% | 2.86% | 3.28% |
+| lucor_inv_1 | 3.00% | 3.74% | 2.86% | 3.27% |
 | lucor_inv_2 | 3.90% | 3.44% | 2.58% | 3.43% |
-| lucor_inv_4 | 3.61% | 3.17% | 3.26% | 3.41% |
+| lucor_inv_4 | 3.61% | 3.16% | 3.26% | 3.41% |
 | lucor_mux2_1 | 1.99% | 2.47% | 1.63% | 1.58% |
-| lucor_nand2_1 | 4.42% | 4.37% | 2.92% | 3.47% |
+| lucor_nand2_1 | 4.42% | 4.37% | 2.92% | 3.46% |
 | lucor_nand2_2 | 4.22% | 3.72% | 2.58% | 3.29% |
 | lucor_nand2_4 | 4.25% | 3.72% | 3.17% | 3.58% |
 | lucor_nor2_1 | 7.66% | 3.10% | 4.38% | 2.20% |
-| lucor_nor2_2 | 4.99% | 2.88% | 3.06% | 2.49% |
+| lucor_nor2_2 | 4.99% | 2.88% | 3.06% | 2.50% |
 | lucor_nor2_4 | 5.08% | 3.01% | 3.25% | 2.71% |
 
 ## tt_025C_1v80: off-grid values outside tolerance
@@ -172,6 +179,22 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 
 126 stages, 99 outside; STA vs in-path SPICE worst 15.3%, median 7.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 11.6%, median 3.6%; in-path vs isolated SPICE (the real waveform against the ramp) worst 25.0%, median 4.3%.
 
+## ss_100C_1v60: cells written and left out (this run's gates: no variation tables)
+
+The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_dfxtp_1, which the gates leave out); its design-level checks are not run.
+
+Passing every gate, not written (the corner is left out): lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfrtp_1, lucor_dlxtp_1.
+
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_dfxtp_1 | kit's tables | lucor_dfxtp_1 vs sky130_fd_sc_hd__dfxtp_1: median \|timing error\| | median \|error\| 31.3 % over 196 timing values at ss_100C_1v60 (cell_rise 51.7 %, cell_fall 44.7 %, rise_transition 27.8 %, fall_transition 9.9 %) | 25 % (median over the compared tables) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_rise | -7.94 % at 3.33 ns / 28.05 fF (STA 899.08 ps, SPICE reference 976.58 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | kit's tables | lucor_nand2_1 vs sky130_fd_sc_hd__nand2_1: median \|timing error\| | median \|error\| 26.0 % over 392 timing values at ss_100C_1v60 (cell_rise 31.4 %, cell_fall 26.8 %, rise_transition 25.0 %, fall_transition 23.3 %); the kit's netlist 18.3 % | 25 % (median over the compared tables) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_rise | -9.75 % at 3.072 ns / 1.082 fF (STA 49.08 ps, SPICE reference 54.39 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_rise | -8.27 % at 2.623 ns / 1.827 fF (STA 50.58 ps, SPICE reference 55.14 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+
 ## ss_100C_1v60: worst off-grid |error| per cell and table
 
 | cell | cell_fall | cell_rise | fall_transition | rise_transition |
@@ -184,16 +207,16 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_dfxtp_1 | 2.02% | 1.95% | 1.88% | 0.66% |
 | lucor_dlxtp_1 | 2.90% | 2.77% | 1.90% | 1.72% |
 | lucor_ennand_1 | 2.93% | 4.69% | 3.08% | 4.62% |
-| lucor_inv_1 | 3.08% | 3.70% | 2.28% | 3.14% |
+| lucor_inv_1 | 3.08% | 3.70% | 2.28% | 3.11% |
 | lucor_inv_2 | 3.08% | 4.39% | 3.47% | 3.08% |
 | lucor_inv_4 | 3.46% | 4.81% | 2.74% | 3.97% |
 | lucor_mux2_1 | 3.90% | 3.64% | 2.59% | 2.79% |
 | lucor_nand2_1 | 3.30% | 7.94% | 4.01% | 3.29% |
 | lucor_nand2_2 | 2.97% | 9.75% | 2.62% | 3.26% |
 | lucor_nand2_4 | 3.26% | 8.27% | 3.82% | 4.00% |
-| lucor_nor2_1 | 3.60% | 3.35% | 7.66% | 3.74% |
-| lucor_nor2_2 | 3.83% | 3.49% | 3.12% | 2.79% |
-| lucor_nor2_4 | 3.65% | 3.74% | 2.66% | 3.89% |
+| lucor_nor2_1 | 3.60% | 3.35% | 7.66% | 3.72% |
+| lucor_nor2_2 | 3.83% | 3.50% | 3.12% | 2.75% |
+| lucor_nor2_4 | 3.65% | 3.75% | 2.66% | 3.88% |
 
 ## ss_100C_1v60: off-grid values outside tolerance
 
@@ -221,7 +244,7 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
 | lucor_nand2_1 A->Y when B | cell_rise | 91 | 1.021 | 1.775 | 0.01582 | 0.5487 | 2.105 |
-| lucor_nand2_2 A->Y when B | cell_rise | 91 | 1.02 | 5 | 0.001424 | 0.03206 | 2.102 |
+| lucor_nand2_2 A->Y when B | cell_rise | 91 | 1.02 | 1.775 | 0.0113 | 0.2938 | 2.102 |
 | lucor_nand2_4 A->Y when B | cell_rise | 91 | 1.021 | 5 | 0.1782 | 1.506 | 2.105 |
 
 ## ss_100C_1v60: fitted tables (lucor/characterise/fit.py)
@@ -244,7 +267,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_aoi21_1 B1->Y when !A1&A2 | fall_transition | 10 | 6.57% | 6.46% |
 | lucor_aoi21_1 B1->Y when !A1&A2 | rise_transition | 10 | 4.67% | 2.93% |
 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 10 | 5.46% | 3.08% |
-| lucor_aoi21_1 B1->Y when A1&!A2 | cell_rise | 10 | 3.98% | 2.70% |
+| lucor_aoi21_1 B1->Y when A1&!A2 | cell_rise | 10 | 3.97% | 2.70% |
 | lucor_aoi21_1 B1->Y when A1&!A2 | fall_transition | 10 | 3.45% | 3.32% |
 | lucor_aoi21_1 B1->Y when A1&!A2 | rise_transition | 10 | 4.05% | 3.80% |
 | lucor_buf_1 A->Y | cell_fall | 10 | 3.98% | 2.44% |
@@ -260,7 +283,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_inv_1 A->Y | cell_fall | 10 | 6.40% | 3.08% |
 | lucor_inv_1 A->Y | cell_rise | 10 | 7.54% | 3.70% |
 | lucor_inv_1 A->Y | fall_transition | 10 | 4.75% | 2.28% |
-| lucor_inv_1 A->Y | rise_transition | 10 | 6.08% | 3.14% |
+| lucor_inv_1 A->Y | rise_transition | 10 | 6.07% | 3.11% |
 | lucor_inv_2 A->Y | cell_fall | 10 | 5.40% | 3.08% |
 | lucor_inv_2 A->Y | cell_rise | 10 | 6.92% | 4.39% |
 | lucor_inv_2 A->Y | fall_transition | 10 | 5.85% | 3.47% |
@@ -281,7 +304,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_nand2_2 A->Y when B | rise_transition | 10 | 5.48% | 3.26% |
 | lucor_nand2_2 B->Y when A | cell_fall | 10 | 4.93% | 2.50% |
 | lucor_nand2_2 B->Y when A | cell_rise | 10 | 6.13% | 3.47% |
-| lucor_nand2_2 B->Y when A | rise_transition | 10 | 5.34% | 2.62% |
+| lucor_nand2_2 B->Y when A | rise_transition | 10 | 5.33% | 2.58% |
 | lucor_nand2_4 A->Y when B | cell_fall | 10 | 5.88% | 3.26% |
 | lucor_nand2_4 A->Y when B | fall_transition | 10 | 3.90% | 2.82% |
 | lucor_nand2_4 A->Y when B | rise_transition | 10 | 5.40% | 4.00% |
@@ -293,37 +316,64 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_nor2_1 A->Y when !B | fall_transition | 10 | 7.66% | 7.66% |
 | lucor_nor2_1 A->Y when !B | rise_transition | 10 | 2.64% | 1.87% |
 | lucor_nor2_1 B->Y when !A | cell_fall | 10 | 5.18% | 3.60% |
-| lucor_nor2_1 B->Y when !A | cell_rise | 10 | 5.69% | 3.17% |
+| lucor_nor2_1 B->Y when !A | cell_rise | 10 | 5.68% | 3.17% |
 | lucor_nor2_1 B->Y when !A | fall_transition | 10 | 4.08% | 2.49% |
 | lucor_nor2_2 A->Y when !B | cell_fall | 10 | 6.55% | 3.83% |
-| lucor_nor2_2 A->Y when !B | cell_rise | 10 | 6.44% | 3.49% |
+| lucor_nor2_2 A->Y when !B | cell_rise | 10 | 6.43% | 3.50% |
 | lucor_nor2_2 A->Y when !B | fall_transition | 10 | 4.76% | 3.12% |
-| lucor_nor2_2 A->Y when !B | rise_transition | 10 | 4.23% | 2.79% |
+| lucor_nor2_2 A->Y when !B | rise_transition | 10 | 4.23% | 2.75% |
 | lucor_nor2_2 B->Y when !A | cell_fall | 10 | 5.72% | 3.06% |
 | lucor_nor2_2 B->Y when !A | cell_rise | 10 | 4.45% | 2.91% |
 | lucor_nor2_2 B->Y when !A | fall_transition | 10 | 4.43% | 2.16% |
 | lucor_nor2_2 B->Y when !A | rise_transition | 10 | 4.42% | 2.08% |
 | lucor_nor2_4 A->Y when !B | cell_fall | 10 | 5.07% | 3.65% |
-| lucor_nor2_4 A->Y when !B | cell_rise | 10 | 4.99% | 3.74% |
+| lucor_nor2_4 A->Y when !B | cell_rise | 10 | 4.99% | 3.75% |
 | lucor_nor2_4 A->Y when !B | fall_transition | 10 | 3.59% | 2.51% |
 | lucor_nor2_4 A->Y when !B | rise_transition | 10 | 4.26% | 2.44% |
 | lucor_nor2_4 B->Y when !A | cell_fall | 10 | 5.32% | 3.10% |
 | lucor_nor2_4 B->Y when !A | cell_rise | 10 | 5.33% | 3.25% |
 | lucor_nor2_4 B->Y when !A | fall_transition | 10 | 4.35% | 2.66% |
 
-## ss_100C_1v60: stage delays
+## ss_100C_1v60: pipeline stages
 
-126 stages, 36 outside; STA vs in-path SPICE worst 11.0%, median 5.2%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 19.3%, median 5.8%; in-path vs isolated SPICE (the real waveform against the ramp) worst 19.9%, median 12.4%.
+Not run: the corner is left out whole (no library to time).
 
-## ss_100C_1v60: stage transitions
+## ff_n40C_1v95: cells written and left out (this run's gates: no variation tables)
 
-126 stages, 99 outside; STA vs in-path SPICE worst 16.8%, median 9.9%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 15.7%, median 4.0%; in-path vs isolated SPICE (the real waveform against the ramp) worst 26.0%, median 6.6%.
+The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_inv_1, lucor_ennand_1, lucor_dfrtp_1, which the gates leave out); its design-level checks are not run.
+
+Passing every gate, not written (the corner is left out): lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_mux2_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dlxtp_1.
+
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 A1->Y when A2&!B1 cell_fall | -5.16 % at 0.9618 ns / 7.395 fF (STA 104.66 ps, SPICE reference 110.35 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 A2->Y when A1&!B1 cell_fall | -8.13 % at 0.9241 ns / 1.854 fF (STA 32.98 ps, SPICE reference 35.90 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when A1&!A2 cell_fall | -10.56 % at 0.4153 ns / 2.437 fF (STA 19.04 ps, SPICE reference 21.28 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_dfrtp_1 | constraint vs direct transient | lucor_dfrtp_1 recovery clk 0.01 reset 1.5: C->Q beyond 1 % at recovery - (resolution + 2 tol) | +0.9982 % at 782.639 ps (C->Q 101.888 ps released long before, Q at 3.264 fF; written 784.79 ps, resolution 1.147 ps) | lost, or C->Q more than 1 % above, at the written recovery - (resolution + 1 ps) |
+| lucor_ennand_1 | off-grid | lucor_ennand_1 EN->Y when A cell_fall | -45.44 % at 1.178 ns / 2.317 fF (STA 3.50 ps, SPICE reference 6.42 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_inv_1 | off-grid | lucor_inv_1 A->Y cell_fall | -9.96 % at 1.135 ns / 9.276 fF (STA 59.60 ps, SPICE reference 66.20 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_inv_2 | off-grid | lucor_inv_2 A->Y cell_fall | +9.57 % at 1.071 ns / 4.159 fF (STA -28.75 ps, SPICE reference -26.24 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_inv_4 | off-grid | lucor_inv_4 A->Y cell_fall | +8.78 % at 1.136 ns / 8.79 fF (STA -31.08 ps, SPICE reference -28.57 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_fall | -6.57 % at 0.4053 ns / 1.739 fF (STA 25.62 ps, SPICE reference 27.42 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 B->Y when A cell_fall | -5.52 % at 1.027 ns / 26.27 fF (STA 244.45 ps, SPICE reference 258.73 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_fall | -18.08 % at 1.013 ns / 4.968 fF (STA 13.27 ps, SPICE reference 16.20 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 B->Y when A cell_fall | -5.74 % at 0.7585 ns / 5.33 fF (STA 30.40 ps, SPICE reference 32.25 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_fall | -16.82 % at 0.8916 ns / 8.71 fF (STA 13.28 ps, SPICE reference 15.97 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 B->Y when A cell_fall | -5.54 % at 0.4188 ns / 19.7 fF (STA 62.82 ps, SPICE reference 66.50 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B cell_fall | -78.14 % at 0.4587 ns / 1.337 fF (STA 0.44 ps, SPICE reference 2.02 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 B->Y when !A cell_fall | -7.29 % at 0.9556 ns / 12.01 fF (STA 101.75 ps, SPICE reference 109.75 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 A->Y when !B cell_fall | +22.90 % at 0.439 ns / 1.602 fF (STA -6.40 ps, SPICE reference -5.21 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 B->Y when !A cell_fall | -6.49 % at 0.4911 ns / 5.743 fF (STA 34.49 ps, SPICE reference 36.89 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -23.92 % at 0.5242 ns / 8.279 fF (STA 6.32 ps, SPICE reference 8.30 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 B->Y when !A cell_fall | -5.91 % at 0.3592 ns / 4.039 fF (STA 20.46 ps, SPICE reference 21.74 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
 
 ## ff_n40C_1v95: worst off-grid |error| per cell and table
 
 | cell | cell_fall | cell_rise | fall_transition | rise_transition |
 |---|---|---|---|---|
-| lucor_aoi21_1 | 10.56% | 2.57% | 3.75% | 2.65% |
+| lucor_aoi21_1 | 10.56% | 2.57% | 3.75% | 2.63% |
 | lucor_buf_1 | 2.02% | 1.09% | 2.41% | 1.86% |
 | lucor_buf_2 | 1.86% | 1.36% | 1.00% | 0.71% |
 | lucor_buf_4 | 1.73% | 2.40% | 2.16% | 1.77% |
@@ -333,13 +383,13 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_ennand_1 | 45.44% | 3.43% | 2.33% | 2.86% |
 | lucor_inv_1 | 9.96% | 3.62% | 3.48% | 2.33% |
 | lucor_inv_2 | 9.57% | 3.35% | 3.36% | 2.66% |
-| lucor_inv_4 | 8.78% | 3.01% | 2.74% | 2.61% |
+| lucor_inv_4 | 8.78% | 3.01% | 2.74% | 2.62% |
 | lucor_mux2_1 | 2.90% | 3.55% | 1.75% | 2.09% |
-| lucor_nand2_1 | 6.57% | 3.76% | 2.77% | 3.73% |
+| lucor_nand2_1 | 6.57% | 3.76% | 2.77% | 3.72% |
 | lucor_nand2_2 | 18.08% | 3.10% | 2.69% | 3.09% |
 | lucor_nand2_4 | 16.82% | 3.62% | 3.35% | 3.30% |
 | lucor_nor2_1 | 78.14% | 2.71% | 2.68% | 4.08% |
-| lucor_nor2_2 | 22.90% | 2.88% | 3.09% | 2.35% |
+| lucor_nor2_2 | 22.90% | 2.88% | 3.09% | 2.36% |
 | lucor_nor2_4 | 23.92% | 2.94% | 3.18% | 2.19% |
 
 ## ff_n40C_1v95: off-grid values outside tolerance
@@ -392,8 +442,8 @@ Could any table on this grid pass? A linear program finds the 7x7 table whose bi
 
 | arc | table | points | t_best | at_slew | at_load | at_spice | ours_t |
 |---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 91 | 1.09 | 0.988 | 0.002447 | 0.04055 | 2.589 |
-| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 91 | 1.075 | 0.2823 | 0.01974 | 0.1551 | 2.611 |
+| lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 91 | 1.09 | 0.2823 | 0.01974 | 0.1635 | 2.589 |
+| lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 91 | 1.075 | 0.06204 | 0.04863 | 0.2053 | 2.611 |
 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 91 | 1.548 | 0.08067 | 0.00564 | 0.03929 | 3.533 |
 | lucor_ennand_1 EN->Y when A | cell_fall | 91 | 1.198 | 0.6507 | 0.003101 | 0.04249 | 2.933 |
 | lucor_inv_1 A->Y | cell_fall | 91 | 1.708 | 0.988 | 0.1336 | 0.6183 | 4.637 |
@@ -421,11 +471,7 @@ Worst |error| over the off-grid validation points (never trained on): SPICE's gr
 | lucor_buf_1 A->Y | cell_rise | 10 | 3.25% | 1.09% |
 | lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 10 | 2.12% | 2.12% |
 
-## ff_n40C_1v95: stage delays
+## ff_n40C_1v95: pipeline stages
 
-126 stages, 9 outside; STA vs in-path SPICE worst 6.7%, median 2.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 14.5%, median 3.2%; in-path vs isolated SPICE (the real waveform against the ramp) worst 9.1%, median 5.0%.
-
-## ff_n40C_1v95: stage transitions
-
-126 stages, 91 outside; STA vs in-path SPICE worst 13.1%, median 6.4%. Split: STA vs the same stage run alone with the header's ramp (the NLDM model) worst 5.6%, median 2.5%; in-path vs isolated SPICE (the real waveform against the ramp) worst 19.9%, median 2.4%.
+Not run: the corner is left out whole (no library to time).
 
