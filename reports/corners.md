@@ -82,6 +82,8 @@ Left out:
 
 Every corner runs the same code with the corner as its only parameter: the kit header of that corner gives operating conditions, trip points, units and grids; the combined model library's section of the same name gives the models. One merged library per corner whose gates let it be offered (build/corners/<corner>/).
 
+Run: `make corners` on commit fb35f95372ae, host vm.
+
 - **tt_025C_1v80**: models `tt`, 1.8 V, 25 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.1831 pF
 - **ss_100C_1v60**: models `ss`, 1.6 V, 100 C; transition grid 0.01..5 ns; INV x1 C_max 0.1436 pF
 - **ff_n40C_1v95**: models `ff`, 1.95 V, -40 C; transition grid 0.01..1.5 ns; INV x1 C_max 0.2029 pF
