@@ -7,7 +7,7 @@ point — how far those timing views are from SPICE.
 ## Set-up on a fresh machine (two commands)
 
 ```sh
-make lib     # installs missing Python packages, characterises every cell at tt (with its variation, LVF), writes one Liberty per cell, merges
+make lib     # installs missing Python packages, characterises every cell at tt, runs the cell-level gates, writes the cells that pass (with their variation, LVF), merges
 make test    # the tests (.ci/run calls this with a fresh, empty cache)
 ```
 
@@ -49,7 +49,8 @@ sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
 liberty-parser, pytest (all served by PyPI; `scripts/ensure_deps.py` installs the
 missing ones).
 
-Outputs: `build/<corner>/cells/<cell>.lib` (one per cell; `python3 -m lucor.cli lib --corner X`
+Outputs: `build/<corner>/cells/<cell>.lib` (one per cell its gates let through, with the verdict in
+`build/<corner>/gates.json`: What a corner's library holds, below; `python3 -m lucor.cli lib --corner X`
 writes into `build/X/cells` unless `--out` says otherwise), `build/<corner>/lucor_<corner>.lib`
 (merged by make; `make lib CORNER=X` for another corner: stamp and every build file per corner).
 `make lib` never writes `samples/`; `make samples` copies the merged library there (a copy of the
