@@ -76,6 +76,9 @@ def main(argv=()) -> int:
     if "--all-cells" in argv:
         out, cells = Path(argv[list(argv).index("--all-cells") + 1]), tuple(blocks)
     header = header.replace("library (lucor_tt_025C_1v80)", "library (synthetic_lvf_tt)")
+    # the sample's gates comment (its cells left out, its dropped variation
+    # groups) is the sample's verdict, not this file's: not carried over
+    header = re.sub(r"^/\*\n \* Gates at .*?^ \*/\n", "", header, flags=re.M | re.S)
     lines = header.splitlines(keepends=True)
     which = "every cell" if cells != CELLS else "INV x1, enable NAND and flip-flop"
     lines[0] = (f"/* SYNTHETIC TEST INPUT (scripts/make_synthetic_lvf.py): the sample library's {which} "

@@ -291,20 +291,47 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
     """The committed tt sample: every timing group with a delay table (every
     combinational arc, CLK->Q, the latch's GATE->Q, the clear arc at both
     clock levels) carries ocv_sigma_* and ocv_std_dev_* / ocv_mean_shift_* /
-    ocv_skewness_* of each of its NLDM tables."""
+    ocv_skewness_* of each of its NLDM tables -- but for the groups its
+    header names as written without them (the variation gate's misses,
+    lucor/liberty/gates.py), which carry none; those are the list's
+    left-out variation rows at tt."""
     import re
+    from tests._unmet import left_out_rows
     text = (ROOT / "samples" / "lucor_tt_025C_1v80.lib").read_text()
-    groups = re.findall(r"^      timing \(\) \{\n(.*?)^      \}", text, re.S | re.M)
-    timed = [g for g in groups if re.search(r"^        cell_(rise|fall) \(", g, re.M)]
-    assert len(timed) >= 30, len(timed)
-    missing = []
-    for g in timed:
-        what = re.search(r'related_pin : "(\w+)"', g).group(1), re.search(r"timing_type : (\w+)", g).group(1)
-        for kind in re.findall(r"^        ((?:cell|rise|fall)_(?:rise|fall|transition)) \(", g, re.M):
-            for moment in ("ocv_sigma", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness"):
-                if f"        {moment}_{kind} (" not in g:
-                    missing.append((what, f"{moment}_{kind}"))
+    dropped = {c: {g.strip() for g in gs.split(";")}
+               for c, gs in re.findall(r"^ \* No ocv_\* groups on (\w+): (.*?) \(sigma outside", text, re.M)}
+    listed = {r["cell"] for r in left_out_rows("tt_025C_1v80", "LVF sigma vs fresh Monte Carlo").values()}
+    assert set(dropped) == listed, (dropped, listed)
+    cells = re.split(r"^  cell \(", text, flags=re.M)[1:]
+    timed, missing, bare = 0, [], []
+    for body in cells:
+        name = body[:body.index(")")]
+        for g in re.findall(r"^      timing \(\) \{\n(.*?)^      \}", body, re.S | re.M):
+            if not re.search(r"^        cell_(rise|fall) \(", g, re.M):
+                continue
+            timed += 1
+            pin, ttype = re.search(r'related_pin : "(\w+)"', g).group(1), re.search(r"timing_type : (\w+)", g).group(1)
+            when = re.search(r'^        when : "([^"]*)"', g, re.M)
+            # the group's name as the gate gives it: an arc's label, or clear / clear_high
+            label = ("clear" if not when or when.group(1).startswith("!") else "clear_high") if ttype == "clear" \
+                else None
+            is_dropped = label in dropped.get(name, ()) or any(
+                lab.startswith(f"{name} {pin}->") and (not when or lab.endswith(f"when {when.group(1)}") or
+                                                        "when" not in lab)
+                for lab in dropped.get(name, ()))
+            kinds = re.findall(r"^        ((?:cell|rise|fall)_(?:rise|fall|transition)) \(", g, re.M)
+            has = [k for k in kinds for m in ("ocv_sigma", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness")
+                   if f"        {m}_{k} (" in g]
+            if is_dropped:
+                if has:
+                    bare.append((name, pin, ttype))
+                continue
+            missing += [(name, pin, ttype, f"{m}_{k}") for k in kinds
+                        for m in ("ocv_sigma", "ocv_std_dev", "ocv_mean_shift", "ocv_skewness")
+                        if f"        {m}_{k} (" not in g]
+    assert timed >= 30, timed
     assert not missing, missing[:5]
+    assert not bare, f"groups the header drops still carry ocv_* tables: {bare}"
 
 
 def _lvf_env(cache: Path | None = None):
