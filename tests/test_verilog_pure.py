@@ -85,7 +85,15 @@ def test_paths_follow_the_liberty_groups():
                     groups.setdefault(name, set()).add((str(t["related_pin"]).strip('"'), str(p.args[0]).strip('"'),
                                                         when, str(t["timing_sense"])))
     sense = {"+": "positive_unate", "-": "negative_unate"}
+    # the sample holds the cells its gates let through: the others are the
+    # list's left-out cells at tt
+    from tests._unmet import left_out_rows
+    held = {str(c.args[0]).strip('"') for c in parse_liberty(lib.read_text()).get_groups("cell")}
+    assert set(CELLS) - held == {r["cell"] for r in left_out_rows("tt_025C_1v80").values()
+                                 if not r["check"].endswith("LVF sigma vs fresh Monte Carlo")}
     for name, cell in CELLS.items():
+        if name not in held:
+            continue
         got = set()
         for p in spec_paths(cell):
             when = "&".join(k if v else f"!{k}" for k, v in p.state)
