@@ -251,6 +251,7 @@ def test_verdict_leaves_out_per_cell_and_drops_only_variation():
 def test_a_design_cell_left_out_leaves_the_corner_out():
     v = G.Verdict("ff_n40C_1v95", ("lucor_inv_1", "lucor_buf_1"), [_item("lucor_inv_1", False), _item("lucor_buf_1", True)])
     assert v.corner_left_out() == ["lucor_inv_1"]
+    assert v.header_lines()[0].endswith("the corner is left out whole (lucor_inv_1), nothing written.")
     v2 = G.Verdict("ff_n40C_1v95", ("lucor_inv_2", "lucor_buf_1"), [_item("lucor_inv_2", False), _item("lucor_buf_1", True)])
     assert v2.corner_left_out() == []
 

@@ -109,8 +109,11 @@ class Verdict:
         """The merged library's header comment: every cell left out at the
         corner, and every dropped variation group, with why."""
         ran = [g for g in GATES if any(i.gate == g for i in self.items)]
+        whole = self.corner_left_out()
         lines = [f"Gates at {self.corner}: {', '.join(ran) or 'none'} on {len(self.checked)} cells; "
-                 f"written {len(self.written())}, left out {len(self.left_out())}."]
+                 + (f"{len(self.written())} pass, left out {len(self.left_out())}: the corner is left out whole "
+                    f"({', '.join(whole)}), nothing written." if whole else
+                    f"written {len(self.written())}, left out {len(self.left_out())}.")]
         for cell, ms in sorted(self.left_out().items()):
             w = max(ms, key=lambda m: abs(m.error))
             lines.append(f"Left out: {cell}: {len(ms)} item(s) miss; worst {w.gate} {w.item}: {w.measured} "
