@@ -39,7 +39,7 @@ def cmd_lib(args):
         walls["nominal"] = time.perf_counter() - t0
         progress.stage("lib: gates")
         t2 = time.perf_counter()
-        gated = run_gates(env, data, ex, out.parent / "gates", ongrid=None, kit=True, lvf=False)
+        gated = run_gates(env, data, ex, out.parent / "gates", ongrid=None, kit=None, lvf=False)
         walls["gates"] = time.perf_counter() - t2
         # variation tables for the cells the nominal gates write (none where
         # the corner is left out whole), then their gate

@@ -50,28 +50,29 @@ LEFT_OUT = "left out: {gate}"
 
 
 def left_out_rows(corner: str, gate: str | None = None) -> dict:
-    """item -> row of the left-out rows at `corner` (of one gate, if given)."""
-    out = {}
-    for r in rows():
-        if r["corner"] != corner or not r["check"].startswith("left out: "):
-            continue
-        if gate is not None and r["check"] != LEFT_OUT.format(gate=gate):
-            continue
-        if not str(r.get("cell", "")).strip():
-            raise ValueError(f"{UNMET.name}: left-out row {r['item']!r} names no cell")
-        out[r["item"]] = r
-    return out
+    """item -> row of the left-out rows at `corner` (of one gate, if given),
+    read as `make lib --listed` reads them (lucor/liberty/gates.py
+    listed_left_out: a row naming no cell, or no gate of the gates, is an
+    error)."""
+    from lucor.liberty.gates import listed_left_out
+    rows()                                  # every row has its fields
+    return {item: r for (g, item), r in listed_left_out(UNMET, corner).items() if gate is None or g == gate}
 
 
-def assert_gate_listed(gate: str, corner: str, items, cells=None) -> dict:
+def assert_gate_listed(gate: str, corner: str, items, cells=None, partial: bool = False) -> dict:
     """`items` (GateItem) of one gate at `corner`: its misses are exactly the
     rows "left out: <gate>" of the cells judged (`cells`, default the items'
-    own), each row naming the item's cell.  Returns cell -> missed items."""
+    own), each row naming the item's cell.  `partial`: the items are part
+    of what the gate judges of their cells (a check of a sample of points),
+    so only the rows of these items are held to them.  Returns cell ->
+    missed items."""
     items = list(items)
     assert items, f"{gate} at {corner}: no item judged"
     judged = set(cells) if cells is not None else {i.cell for i in items}
     failing = {i.item: i for i in items if not i.ok}
-    have = {k: r for k, r in left_out_rows(corner, gate).items() if r["cell"] in judged or k in failing}
+    names = {i.item for i in items}
+    have = {k: r for k, r in left_out_rows(corner, gate).items()
+            if (k in names if partial else r["cell"] in judged or k in failing)}
     new = sorted(set(failing) - set(have))
     passing = sorted(set(have) - set(failing))
     assert not new, (f"{gate} at {corner}: missed on a cell that would be written, and not a left-out row of "

@@ -59,7 +59,7 @@ def gated(executor, tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
     sc = scope()
     g = run_gates(env, data, executor, out / "gates", ongrid=sc.ongrid_tt,
-                  kit=sc.shipped if sc.shipped is not None else True, lvf=False)
+                  kit=sc.shipped, lvf=False)
     paths, merged = write_library(env, data, g.verdict, out / "cells", out / "lucor_test.lib")
     return env, data, g, paths, merged
 

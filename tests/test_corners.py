@@ -24,7 +24,7 @@ def corner(request, executor, tmp_path_factory):
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
                                      cells=cell_names(request.param),
                                      path_ns=sc.corner_pipelines[request.param], ongrid=sc.ongrid_corners,
-                                     kit=sc.shipped if sc.shipped is not None else True)
+                                     kit=sc.shipped)
 
 
 def offered(name: str, r: dict) -> bool:
@@ -171,7 +171,7 @@ def test_corner_off_grid_within_tolerance(corner):
     vals = og[og.table != "output_level"]
     bad = vals[~vals.ok]
     record(f"{name} off-grid STA vs SPICE reference", vals.err, f"5% (1 ps < 20 ps); {len(bad)} outside")
-    left = assert_gate_listed(OFF_GRID, name, [i for i in r["verdict"].items if i.gate == OFF_GRID], cells=r["data"])
+    left = assert_gate_listed(OFF_GRID, name, r["verdict"].of(OFF_GRID), cells=r["data"])
     assert not set(left) & {p.stem for p in r["libs"]}, sorted(left)
 
 
@@ -197,7 +197,7 @@ def test_corner_characterisation_matches_the_reference_on_grid(corner, executor)
     name, r = corner
     df = r["gated"].frames[ON_GRID]
     record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")
-    left = assert_gate_listed(ON_GRID, name, [i for i in r["verdict"].items if i.gate == ON_GRID], cells=r["data"])
+    left = assert_gate_listed(ON_GRID, name, r["verdict"].of(ON_GRID), cells=r["data"])
     assert not set(left) & {p.stem for p in r["libs"]}, sorted(left)
 
 

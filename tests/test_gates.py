@@ -49,7 +49,7 @@ def test_session_library_holds_what_passed(gated):
     for cell, ms in v.left_out().items():
         assert f"Left out: {cell}:" in text, cell
     for gate in (G.OFF_GRID, G.ON_GRID, G.CONSTRAINT, G.KIT_TABLES):
-        items = [i for i in v.items if i.gate == gate]
+        items = v.of(gate)
         if items:
             assert_gate_listed(gate, env.corner.name, items, cells=data)
     print("\n".join(v.header_lines()))
@@ -98,7 +98,7 @@ def _run_planted(tmp: Path, env, data: dict, arc: str, table: str, scale: float,
         "from lucor.sim.pool import DeckPool\n"
         f"env, data = pickle.loads(Path({str(tmp / 'data.pkl')!r}).read_bytes())\n"
         f"with DeckPool({executor_jobs}) as ex:\n"
-        f"    g = run_gates(env, data, ex, Path({str(tmp / 'gates')!r}), ongrid=((4,), (0,)), kit=False,\n"
+        f"    g = run_gates(env, data, ex, Path({str(tmp / 'gates')!r}), ongrid=((4,), (0,)), kit=(),\n"
         "                  lvf=False, constraints=False)\n"
         f"g.verdict.to_json(Path({str(tmp / 'gates.json')!r}))\n")
     r = subprocess.run([sys.executable, "-c", script], cwd=tmp, capture_output=True, text=True,
@@ -139,7 +139,7 @@ def test_planted_table_just_past_or_inside_the_bound(planted, table, side, past)
     the row (the run fails without it).  Just inside: the cell is written."""
     k, arc, v = planted[(table, side, past)]
     item = f"{arc} {table}"
-    mine = [i for i in v.items if i.gate == G.OFF_GRID and i.item == item]
+    mine = [i for i in v.of(G.OFF_GRID) if i.item == item]
     assert len(mine) == 1, item
     err = mine[0].error
     print(f"{item} x{k:.6f} ({side}, {'past' if past else 'inside'}): worst {100 * err:+.3f} % -> "
@@ -150,11 +150,11 @@ def test_planted_table_just_past_or_inside_the_bound(planted, table, side, past)
         assert [i.item for i in v.left_out()[PLANT_CELL]] == [item]
         assert set(v.written()) == set(BESIDE)
         with pytest.raises(AssertionError, match="not a left-out row"):
-            assert_gate_listed(G.OFF_GRID, v.corner, [i for i in v.items if i.gate == G.OFF_GRID])
+            assert_gate_listed(G.OFF_GRID, v.corner, v.of(G.OFF_GRID))
     else:
         assert not v.left_out(), v.left_out()
         assert set(v.written()) == {PLANT_CELL, *BESIDE}
-        assert_gate_listed(G.OFF_GRID, v.corner, [i for i in v.items if i.gate == G.OFF_GRID])
+        assert_gate_listed(G.OFF_GRID, v.corner, v.of(G.OFF_GRID))
 
 
 # --- the list held strictly (pure) -------------------------------------------
@@ -210,7 +210,7 @@ def test_a_left_out_row_without_a_cell_is_an_error(tmp_path, monkeypatch):
     r = _row("lucor_nor2_1")
     r.pop("cell")
     path = _list(tmp_path, monkeypatch, [r])
-    with pytest.raises(ValueError, match="names no cell"):
+    with pytest.raises(G.GateError, match="no cell"):
         assert_gate_listed(G.OFF_GRID, "tt_025C_1v80", [_item("lucor_nor2_1", False)])
     with pytest.raises(G.GateError, match="no cell"):
         G.listed_left_out(path, "tt_025C_1v80")

@@ -124,7 +124,7 @@ def test_off_grid_within_tolerance(characterised, gated, off_grid, executor):
     record("off-grid output level (timing_sense)", df[df.table == "output_level"].err, "10% VDD")
     bad = vals[~vals.ok]
     verdict = gated[2].verdict
-    items = [i for i in verdict.items if i.gate == OFF_GRID]
+    items = verdict.of(OFF_GRID)
     assert {i.item for i in items if not i.ok} == {f"{a} {t}" for a, t in zip(df[~df.ok].arc, df[~df.ok].table)}
     left = assert_gate_listed(OFF_GRID, env.corner.name, items, cells=data)
     written = {p.stem for p in characterised[2]}

@@ -296,11 +296,12 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
     lucor/liberty/gates.py), which carry none; those are the list's
     left-out variation rows at tt."""
     import re
+    from lucor.liberty.gates import LVF
     from tests._unmet import left_out_rows
     text = (ROOT / "samples" / "lucor_tt_025C_1v80.lib").read_text()
     dropped = {c: {g.strip() for g in gs.split(";")}
                for c, gs in re.findall(r"^ \* No ocv_\* groups on (\w+): (.*?) \(sigma outside", text, re.M)}
-    listed = {r["cell"] for r in left_out_rows("tt_025C_1v80", "LVF sigma vs fresh Monte Carlo").values()}
+    listed = {r["cell"] for r in left_out_rows("tt_025C_1v80", LVF).values()}
     assert set(dropped) == listed, (dropped, listed)
     cells = re.split(r"^  cell \(", text, flags=re.M)[1:]
     timed, missing, bare = 0, [], []

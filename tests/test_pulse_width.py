@@ -13,7 +13,7 @@ from liberty.parser import parse_liberty
 from lucor.correlate.constraintgate import PULSE_AT_LOAD_FAIL_ITEM, PULSE_AT_LOAD_ITEM, PULSE_LOAD_ITEM
 from lucor.liberty import gates as G
 from tests._summary import record
-from tests._unmet import assert_gate_listed, left_out_rows
+from tests._unmet import assert_gate_listed
 
 # Stated here on their own, not read from the writer's liberty/cells.py PULSE_MAP.
 PULSE_TABLE = {"clk high": "rise_constraint", "clk low": "fall_constraint", "clear low": "fall_constraint"}
@@ -32,14 +32,11 @@ def _sequential_data(characterised) -> dict:
 
 def judge_constraint_items(corner: str, items) -> list:
     """The gate's items of one check (a subset of what the library build
-    judges) through the list: every miss is a left-out row naming its cell
-    (assert_gate_listed, no cell judged whole), and no left-out row of an
-    item judged here now passes.  Returns the items."""
+    judges) through the list: every miss is a left-out row naming its cell,
+    and no left-out row of an item judged here now passes
+    (assert_gate_listed, partial).  Returns the items."""
     items = list(items)
-    assert_gate_listed(G.CONSTRAINT, corner, items, cells=())
-    rows = left_out_rows(corner, G.CONSTRAINT)
-    stale = sorted(i.item for i in items if i.ok and i.item in rows)
-    assert not stale, f"{G.CONSTRAINT} at {corner}: left out but now within its bound (remove the row): {stale}"
+    assert_gate_listed(G.CONSTRAINT, corner, items, partial=True)
     return items
 
 

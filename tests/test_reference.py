@@ -23,5 +23,5 @@ def test_characterisation_matches_the_reference_on_grid(gated):
                ("0.5%" if kind == "delay" else "1%") + " (0.1 ps < 20 ps)")
     worst = df.assign(r=(df.diff_ps.abs() / df.bound_ps)).sort_values("r").tail(8)
     print(worst[["arc", "table", "slew", "load", "char", "reference", "err", "diff_ps", "bound_ps"]].to_string())
-    left = assert_gate_listed(ON_GRID, env.corner.name, [i for i in gate_run.verdict.items if i.gate == ON_GRID], cells=data)
+    left = assert_gate_listed(ON_GRID, env.corner.name, gate_run.verdict.of(ON_GRID), cells=data)
     assert not set(left) & {p.stem for p in paths}, sorted(left)

@@ -75,7 +75,8 @@ def test_paths_follow_the_liberty_groups():
     lib = Path(__file__).resolve().parent.parent / "samples" / "lucor_tt_025C_1v80.lib"
     from liberty.parser import parse_liberty
     groups = {}
-    for c in parse_liberty(lib.read_text()).get_groups("cell"):
+    lib_cells = parse_liberty(lib.read_text()).get_groups("cell")
+    for c in lib_cells:
         name = str(c.args[0]).strip('"')
         for p in c.get_groups("pin"):
             for t in p.get_groups("timing"):
@@ -87,10 +88,10 @@ def test_paths_follow_the_liberty_groups():
     sense = {"+": "positive_unate", "-": "negative_unate"}
     # the sample holds the cells its gates let through: the others are the
     # list's left-out cells at tt
+    from lucor.liberty.gates import NOMINAL_GATES
     from tests._unmet import left_out_rows
-    held = {str(c.args[0]).strip('"') for c in parse_liberty(lib.read_text()).get_groups("cell")}
-    assert set(CELLS) - held == {r["cell"] for r in left_out_rows("tt_025C_1v80").values()
-                                 if not r["check"].endswith("LVF sigma vs fresh Monte Carlo")}
+    held = {str(c.args[0]).strip('"') for c in lib_cells}
+    assert set(CELLS) - held == {r["cell"] for g in NOMINAL_GATES for r in left_out_rows("tt_025C_1v80", g).values()}
     for name, cell in CELLS.items():
         if name not in held:
             continue

@@ -102,9 +102,9 @@ def lvf_check_groups(data: dict) -> list:
     return out
 
 
-def run_lvf_gate(env, data: dict, executor, points=None, copies=None, seeds=None) -> pd.DataFrame:
-    """The checked variation groups at `points` (default the report's held-out
-    CHECK_POINTS, CHECK_COPIES x CHECK_SEEDS samples)."""
+def run_lvf_gate(env, data: dict, executor) -> pd.DataFrame:
+    """The checked variation groups at the report's held-out CHECK_POINTS,
+    CHECK_COPIES x CHECK_SEEDS samples each."""
     from concurrent.futures import ThreadPoolExecutor
     from . import lvftablesreport as rep
     from .lvftables import run_check
@@ -112,8 +112,8 @@ def run_lvf_gate(env, data: dict, executor, points=None, copies=None, seeds=None
 
     def one(g):
         d, key, label, plan = g
-        return run_check(env, d, key, list(points or rep.CHECK_POINTS), copies or rep.CHECK_COPIES,
-                         seeds or rep.CHECK_SEEDS, executor, n_table=plan.samples).assign(group=label)
+        return run_check(env, d, key, list(rep.CHECK_POINTS), rep.CHECK_COPIES, rep.CHECK_SEEDS, executor,
+                         n_table=plan.samples).assign(group=label)
     if not groups:
         return pd.DataFrame()
     with ThreadPoolExecutor(len(groups)) as th:       # every group's decks reach the pool together
@@ -121,12 +121,13 @@ def run_lvf_gate(env, data: dict, executor, points=None, copies=None, seeds=None
     return pd.concat(frames, ignore_index=True)
 
 
-def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=True, lvf=True,
+def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=None, lvf=True,
               constraints=True) -> Gated:
     """Every gate at env's corner over the cells of `data`.  `ongrid`: the
     on-grid sample (ongrid.run_on_grid's `sample`: None the whole grid);
-    `kit`: compare with the kit's shipped tables (True: every cell with a
-    pair; a tuple: those cells only; False: none); `lvf`: check the checked
+    `kit`: the cells compared with the kit's shipped tables (None: every
+    cell with a pair, as lucor/spec.py's `shipped`; a tuple: those of them;
+    (): none); `lvf`: check the checked
     variation groups of cells that carry them; `constraints`: the sequential
     constraints against their direct transients."""
     from ..liberty.cells import write_cell_libraries
@@ -147,11 +148,10 @@ def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=True, l
     if constraints and any(d.cell.is_sequential for d in data.values()):
         from .constraintgate import constraint_items
         verdict.add(constraint_items(env, {n: d for n, d in data.items() if d.cell.is_sequential}, executor))
-    if kit:
+    chosen = data if kit is None else {n: d for n, d in data.items() if n in kit}
+    if chosen:
         from .shipped import shipped_items
-        chosen = data if kit is True else {n: d for n, d in data.items() if n in kit}
-        if chosen:
-            verdict.add(shipped_items(env, chosen, executor))
+        verdict.add(shipped_items(env, chosen, executor))
     g = Gated(verdict, frames, merged)
     if lvf:
         gate_variation(env, data, g, executor)
@@ -163,7 +163,7 @@ def gate_variation(env, data: dict, gated: Gated, executor) -> None:
     cells they write (a left-out cell's tables, or a corner left out whole,
     are not offered, so not checked) into `gated`."""
     v = gated.verdict
-    if any(i.gate == G.LVF for i in v.items):
+    if v.of(G.LVF):
         raise G.GateError(f"{v.corner}: the variation gate has already run")
     written = {n: data[n] for n in v.written()}
     if v.corner_left_out() or not any(d.lvf for d in written.values()):

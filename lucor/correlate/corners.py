@@ -1,7 +1,8 @@
 """Every corner through the same flow: characterise at the corner the kit's
 header names (operating conditions, thresholds, units, grids read from that
-header; models from the matching section of the combined library), merge,
-then the off-grid check and the pipeline paths at that corner."""
+header; models from the matching section of the combined library), run the
+cell-level gates (admission.py) and write the cells they let through, then
+the pipeline paths where the corner's library is offered."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -10,10 +11,9 @@ import pandas as pd
 
 from ..cells.table import CELLS
 from ..characterise.flow import characterise, make_env
-from ..liberty.cells import write_cell_libraries
 from ..kit import read_corner
-from ..liberty.merge import merge
-from .offgrid import POINTS_PER_ARC, fitted_summary, run_off_grid
+from ..liberty import gates as G
+from .offgrid import fitted_summary
 from .paths import N_RANGE, run_paths
 from .tablebound import table_bound
 
@@ -21,10 +21,8 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
-               points_per_arc: int = POINTS_PER_ARC, cells=None, path_ns=N_RANGE, ongrid=None, kit=True) -> dict:
-    """`points_per_arc`: off-grid points (each gives both edges); fewer is
-    a fixed sample of the full set (the same seeded sequence, cut short).
-    `cells` (names; default every cell) and `path_ns` (pipeline lengths;
+               cells=None, path_ns=N_RANGE, ongrid=None, kit=None) -> dict:
+    """`cells` (names; default every cell) and `path_ns` (pipeline lengths;
     default 2..10; empty: no pipeline at this corner): CI's corner sample
     (lucor/spec.py, tests/test_corners.py); `ongrid`, `kit`: the on-grid
     sample and the shipped-table pairs of the gates (admission.run_gates).
@@ -37,7 +35,7 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     work = Path(workdir) / corner_name
     g = run_gates(env, data, executor, work / "gates", ongrid=ongrid, kit=kit, lvf=False)
     paths, merged = write_library(env, data, g.verdict, work / "cells", work / f"lucor_{corner_name}.lib")
-    og = g.frames["off-grid"]
+    og = g.frames[G.OFF_GRID]
     # no pipeline lengths: none timed at this corner (its sample holds no flip-flop)
     pa = (run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns) if path_ns and merged is not None
           else pd.DataFrame())
@@ -128,7 +126,7 @@ def verdict_lines(v, title: str) -> list:
         lines += [f"| {c} | {cell(i.gate)} | {cell(i.item)} | {cell(i.measured)} | {cell(i.bound)} |"
                   for c, ms in sorted(left.items()) for i in ms]
         lines += [""]
-    dropped = [i for i in v.misses() if i.gate == "LVF sigma vs fresh Monte Carlo" and i.cell not in left]
+    dropped = [i for i in v.misses((G.LVF,)) if i.cell not in left]
     if dropped:
         lines += ["Written without these variation groups' ocv_* tables:", "",
                   "| cell | item | measured | bound |", "|---|---|---|---|"]

@@ -76,6 +76,10 @@ class Verdict:
                 raise GateError(f"{it.gate}: {it.item} judges {it.cell}, which was not checked")
             self.items.append(it)
 
+    def of(self, gate: str) -> list:
+        """The items of one gate."""
+        return [i for i in self.items if i.gate == gate]
+
     def misses(self, gates=GATES) -> list:
         return [i for i in self.items if not i.ok and i.gate in gates]
 
@@ -108,7 +112,7 @@ class Verdict:
     def header_lines(self) -> list:
         """The merged library's header comment: every cell left out at the
         corner, and every dropped variation group, with why."""
-        ran = [g for g in GATES if any(i.gate == g for i in self.items)]
+        ran = [g for g in GATES if self.of(g)]
         whole = self.corner_left_out()
         lines = [f"Gates at {self.corner}: {', '.join(ran) or 'none'} on {len(self.checked)} cells; "
                  + (f"{len(self.written())} pass, left out {len(self.left_out())}: the corner is left out whole "
