@@ -114,12 +114,21 @@ def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
     from .correlate.offgrid import fit_frame, run_off_grid, write_report
     from .correlate.gridcheck import cells_of
+    from .correlate.offgrid import OFFGRID_SEED
     held = [n for p in args.libs for n in cells_of(p)]       # the cells the libraries hold (their gates let through)
+    seed = OFFGRID_SEED if args.seed is None else args.seed
+    note = ""
+    if seed != OFFGRID_SEED:        # a new draw: a score with its own report and work folder
+        if args.report == "reports/offgrid.md":
+            args.report = f"reports/offgrid-seed{seed}.md"
+        note = (f"Points drawn with seed {seed}, not the gate's ({OFFGRID_SEED}): a score on a new draw, "
+                "not the gate.")
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, names=[n for n in (getattr(args, "cells", None) or held) if n in held])
-        df = run_off_grid(env, data, args.libs, Path("build") / args.corner / "offgrid", ex)
+        work = Path("build") / args.corner / ("offgrid" if seed == OFFGRID_SEED else f"offgrid-seed{seed}")
+        df = run_off_grid(env, data, args.libs, work, ex, seed=seed)
         bounds = bounds_for_misses(env, data, df, ex)
-    write_report(df, Path(args.report), bounds, fits=fit_frame(data))
+    write_report(df, Path(args.report), bounds, title_note=note, fits=fit_frame(data))
     if len(bounds):
         print(bounds.to_string(index=False))
     worst = df.assign(a=df.err.abs()).sort_values("a").iloc[-1]
@@ -723,6 +732,9 @@ def _command_options(name: str, p) -> None:
     elif name == "offgrid":
         p.add_argument("--only-at", nargs="+", default=None, metavar="CORNER:CELL,CELL",
                        help="at CORNER only these cells (default: every cell at every corner)")
+        p.add_argument("--seed", type=int, default=None,
+                       help="draw the points with this seed instead of the gate's (a score: its report is "
+                            "reports/offgrid-seed<N>.md unless --report names one; the gate's points stay)")
     elif name == "extracted":
         p.add_argument("--corners", nargs="+", default=["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95"])
         p.add_argument("--out", default="build/extract", help="folder of the extracted netlists")

@@ -332,9 +332,34 @@ class ArcResult:
     rise_power: np.ndarray = None   # internal energy, output rising (Liberty energy units)
     fall_power: np.ndarray = None   # internal energy, output falling
     # tables replaced by a fitted one (lucor/characterise/fit.py): name ->
-    # SPICE's grid values; and every table's fit record
+    # SPICE's values on the table's own grid; and every table's fit record
     sampled: dict = field(default_factory=dict)
     fits: list = field(default_factory=list)
+    # each timing table's load index where the fit chose it (fit.choose_loads):
+    # name -> loads; a table absent here is on the cell's rule grid (CellData.loads)
+    loads: dict = field(default_factory=dict)
+    # SPICE's values on the rule grid (the 7x7 deck) of every fitted-over
+    # table, whatever its written index (the variation tables' nominal)
+    rule: dict = field(default_factory=dict)
+    # the fit's training points (fit.dense_training_points): never a validation point
+    train_points: list = field(default_factory=list)
+
+
+def table_loads(ar, table: str, rule_loads) -> tuple:
+    """The load index of `ar`'s timing table `table`: its chosen one, else
+    the cell's rule grid `rule_loads`."""
+    chosen = getattr(ar, "loads", None)
+    return tuple(chosen[table]) if isinstance(chosen, dict) and table in chosen else tuple(rule_loads)
+
+
+def rule_values(ar, table: str) -> np.ndarray:
+    """SPICE's values of `ar`'s timing table on the cell's rule grid."""
+    rule = getattr(ar, "rule", None) or {}
+    if table in rule:
+        return np.asarray(rule[table], float)
+    if table in (getattr(ar, "loads", None) or {}):
+        raise CharacterisationError(f"{ar.arc.label} {table}: on a chosen load index without its rule-grid values")
+    return np.asarray(getattr(ar, "sampled", {}).get(table, getattr(ar, table)), float)
 
 
 def reduce_arc(env: SimEnv, arc: Arc, points: list, result) -> ArcResult:

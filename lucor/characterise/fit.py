@@ -1,4 +1,5 @@
-"""Tables fitted to SPICE where SPICE's own grid values interpolate badly.
+"""Each timing table's load index, and tables fitted to SPICE where SPICE's
+own grid values interpolate badly.
 
 OpenSTA reads an NLDM table bilinearly between grid points.  Where the
 delay surface curves between two of the header's grid points, the table of
@@ -15,10 +16,34 @@ the off-grid check shows the miss.  Validation is the off-grid check's:
 another seeded set of points, never used here, simulated by the independent
 reference family (lucor/reference/).
 
-Training set: the geometric centre of every grid cell and TRAIN_RANDOM
-seeded log-uniform points over the whole grid.  (A set confined to the
-slowest three transition intervals, where every tt and ff miss lay, missed
-the ss INV x4 rise_transition miss at a 0.024 ns input -- measured.)
+Training set (dense_training_points): every input transition of the
+header's grid at every load candidate (candidate_loads: the cell's rule
+grid, lucor/characterise/loadgrid.py, and LOAD_SPLIT geometric points
+inside each of its intervals), the geometric centre of every cell of that
+candidate grid, and TRAIN_RANDOM seeded log-uniform points over the whole
+grid.  The rule grid's own points are the 7x7 deck's; the rest is the
+training deck.  (A set confined to the slowest three transition intervals,
+where every tt and ff miss lay, missed the ss INV x4 rise_transition miss
+at a 0.024 ns input -- measured.)
+
+Load index per table (choose_loads).  The transition index is the
+header's and stays; the load index of each table is chosen from the load
+candidates, its ends the rule grid's (the smallest load and C_max, so the
+table spans the cell's load range up to max_capacitance).  A table whose
+SPICE values on the rule grid already meet the bound at every training
+point keeps the rule grid.  Any other table gets the 7 loads that minimise
+the best-table figure -- the linear program's t over the rule grid's and
+the training set's points -- found by a stated search: two starts, the
+rule grid and the exact optimum of the sampled table's figure over the
+candidates (a dynamic program: with SPICE's values at the grid points the
+bilinear error inside a load interval depends on its two ends only), then
+from each start coordinate descent over the interior points, each moved to
+every candidate between its neighbours, a move taken where it lowers the LP
+figure (or leaves it within LP_TIE and lowers the sampled table's figure),
+at most SEARCH_SWEEPS sweeps; the lower of the two ends it.  No random draw
+is involved.  The chosen grid's values are SPICE's (the dense set holds
+every candidate at every grid transition), replaced by the fitted table
+where those miss a training point and the fitted one meets the bound.
 """
 from __future__ import annotations
 
@@ -30,7 +55,13 @@ from scipy.optimize import linprog
 
 TIMING_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 TRAIN_RANDOM = 6
-TRAIN_SEED = 1_000_003            # not the off-grid check's seed (2026): disjoint sets
+TRAIN_SEED = 1_000_003            # not the off-grid check's seed (2026): disjoint sets, checked there
+# Load candidates: LOAD_SPLIT geometric points inside every interval of the
+# rule grid (so 19 for 7 rule loads, the rule grid every third of them).
+LOAD_SPLIT = 2
+LOAD_DIGITS = 4                   # the rule grid's digits (loadgrid.load_grid_rule)
+SEARCH_SWEEPS = 3                 # coordinate-descent sweeps from each start (a count, not a time)
+LP_TIE = 1e-6                     # LP figures this close are equal; the sampled figure decides
 # The off-grid bound (lucor/correlate/offgrid.py states the same numbers for
 # the check): 5 %, 1 ps floor under 20 ps -- in Liberty time units (ns).
 REL_TOL = 0.05
@@ -83,16 +114,154 @@ def least_total_table(weights: np.ndarray, values: np.ndarray, bounds: np.ndarra
     return res.x[:n]
 
 
-def training_points(grid, loads, label: str, seed: int = TRAIN_SEED) -> list:
-    """The centre (geometric) of every grid cell and TRAIN_RANDOM seeded
-    log-uniform points inside the grid."""
-    g, c = np.asarray(grid, float), np.asarray(loads, float)
-    pts = [(float(np.sqrt(g[i] * g[i + 1])), float(np.sqrt(c[j] * c[j + 1])))
-           for i in range(len(g) - 1) for j in range(len(c) - 1)]
+def candidate_loads(loads, split: int = LOAD_SPLIT) -> tuple:
+    """The rule grid `loads` and `split` geometric points inside each of its
+    intervals (LOAD_DIGITS significant digits), increasing."""
+    c = [float(x) for x in loads]
+    out = []
+    for a, b in zip(c[:-1], c[1:]):
+        out.append(a)
+        out += [float(f"{a * (b / a) ** (k / (split + 1)):.{LOAD_DIGITS}g}") for k in range(1, split + 1)]
+    out.append(c[-1])
+    if any(y <= x for x, y in zip(out[:-1], out[1:])):
+        raise ValueError(f"load candidates not increasing: {out}")
+    return tuple(out)
+
+
+def dense_training_points(grid, loads, label: str, seed: int = TRAIN_SEED) -> list:
+    """The fit's training set of one arc: every grid transition at every
+    load candidate not on the rule grid `loads`, the geometric centre of
+    every cell of the candidate grid and TRAIN_RANDOM seeded log-uniform
+    points inside the grid (5 significant digits)."""
+    g, rule = [float(x) for x in grid], {float(x) for x in loads}
+    cand = candidate_loads(loads)
+    on_lines = [(s, c) for s in g for c in cand if c not in rule]       # exact: the grid's own values
+    pts = [(float(np.sqrt(g[i] * g[i + 1])), float(np.sqrt(cand[j] * cand[j + 1])))
+           for i in range(len(g) - 1) for j in range(len(cand) - 1)]
     rng = np.random.default_rng(seed + zlib.crc32(label.encode()))
     pts += [(float(np.exp(rng.uniform(np.log(g[0]), np.log(g[-1])))),
-             float(np.exp(rng.uniform(np.log(c[0]), np.log(c[-1]))))) for _ in range(TRAIN_RANDOM)]
-    return [(float(f"{s:.5g}"), float(f"{l:.5g}")) for s, l in pts]
+             float(np.exp(rng.uniform(np.log(cand[0]), np.log(cand[-1]))))) for _ in range(TRAIN_RANDOM)]
+    out = on_lines + [(float(f"{s:.5g}"), float(f"{c:.5g}")) for s, c in pts]
+    if len(set(out)) != len(out) or set(out) & {(s, c) for s in g for c in rule}:
+        raise ValueError(f"{label}: training points repeat or fall on the rule grid")
+    return out
+
+
+def lp_figure(grid, loads, pts, values, bounds) -> float:
+    """The best-table figure: the smallest worst |error| / bound over `pts`
+    of any table on (grid, loads) (minimax_table)."""
+    w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
+    return minimax_table(w, values, bounds)[0]
+
+
+def sampled_figure(grid, loads, pts, values, bounds) -> float:
+    """Worst |error| / bound over `pts` of the table of SPICE's values at the
+    grid points of (grid, loads); every grid point must be among `pts`."""
+    at = dict(zip(pts, values))
+    table = np.array([at[(s, c)] for s in grid for c in loads])
+    w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
+    return float(np.max(np.abs(w @ table - values) / bounds))
+
+
+def _interval_errors(grid, cand, pts, values, bounds) -> np.ndarray:
+    """E[a, b]: worst |error| / bound of the sampled table over the points
+    whose load lies in [cand[a], cand[b]] (its bilinear interpolation there
+    uses the lines cand[a] and cand[b] only)."""
+    g = np.asarray(grid, float)
+    at = dict(zip(pts, values))
+    line = np.array([[at[(s, c)] for c in cand] for s in g])       # SPICE on every candidate line
+    p = np.asarray(pts, float)
+    i = np.clip(np.searchsorted(g, p[:, 0]) - 1, 0, len(g) - 2)
+    fs = (p[:, 0] - g[i]) / (g[i + 1] - g[i])
+    k = len(cand)
+    e = np.full((k, k), np.inf)
+    for a in range(k):
+        for b in range(a + 1, k):
+            m = (p[:, 1] >= cand[a]) & (p[:, 1] <= cand[b])
+            if not m.any():
+                e[a, b] = 0.0
+                continue
+            fl = (p[m, 1] - cand[a]) / (cand[b] - cand[a])
+            ia = i[m]
+            lo = (1 - fl) * line[ia, a] + fl * line[ia, b]
+            hi = (1 - fl) * line[ia + 1, a] + fl * line[ia + 1, b]
+            y = (1 - fs[m]) * lo + fs[m] * hi
+            e[a, b] = float(np.max(np.abs(y - values[m]) / bounds[m]))
+    return e
+
+
+def best_sampled_index(grid, cand, pts, values, bounds, size: int) -> list:
+    """Indices into `cand` (first and last fixed) of the `size` loads whose
+    sampled table has the smallest worst error over `pts`: exact, by dynamic
+    programming over the interval errors."""
+    e = _interval_errors(grid, cand, pts, values, bounds)
+    k = len(cand)
+    best = np.full((size, k), np.inf)
+    arg = np.zeros((size, k), int)
+    best[0, 0] = 0.0
+    for n in range(1, size):
+        for b in range(1, k):
+            x = np.maximum(best[n - 1, :b], e[:b, b])
+            a = int(np.argmin(x))
+            best[n, b], arg[n, b] = x[a], a
+    idx = [k - 1]
+    for n in range(size - 1, 0, -1):
+        idx.append(int(arg[n, idx[-1]]))
+    return idx[::-1]
+
+
+@dataclass
+class LoadChoice:
+    loads: tuple            # the chosen load index
+    t_rule: float           # LP figure on the rule grid (over the same points)
+    t_chosen: float         # LP figure on the chosen grid
+    searched: bool          # False: the rule grid met the bound as sampled and stays
+    lps: int = 0            # linear programs solved (the search's count)
+
+
+def choose_loads(grid, rule, pts, values, bounds, sampled_t_rule: float) -> LoadChoice:
+    """The load index of one table (module docstring: Load index per
+    table).  `pts`: the rule grid's points and the training set, `values`
+    SPICE there; `sampled_t_rule`: the rule grid's sampled figure."""
+    rule = tuple(float(x) for x in rule)
+    if sampled_t_rule <= 1:
+        return LoadChoice(rule, float("nan"), float("nan"), False)
+    cand = candidate_loads(rule)
+    n = len(rule)
+    lps = [0]
+    memo = {}
+
+    def key(idx):
+        t = tuple(idx)
+        if t not in memo:
+            loads = [cand[i] for i in idx]
+            lps[0] += 1
+            memo[t] = (lp_figure(grid, loads, pts, values, bounds), sampled_figure(grid, loads, pts, values, bounds))
+        return memo[t]
+
+    def better(a, b):           # key a strictly better than key b
+        return a[0] < b[0] - LP_TIE or (abs(a[0] - b[0]) <= LP_TIE and a[1] < b[1])
+
+    starts = [[cand.index(x) for x in rule], best_sampled_index(grid, cand, pts, values, bounds, n)]
+    ends = []
+    for idx in starts:
+        idx = list(idx)
+        for _ in range(SEARCH_SWEEPS):
+            moved = False
+            for p in range(1, n - 1):
+                for c in range(idx[p - 1] + 1, idx[p + 1]):
+                    if c != idx[p]:
+                        trial = idx[:p] + [c] + idx[p + 1:]
+                        if better(key(trial), key(idx)):
+                            idx, moved = trial, True
+            if not moved:
+                break
+        ends.append(idx)
+    best = min(ends, key=lambda i: key(i))
+    t_rule = key(starts[0])[0]
+    if better(key(starts[0]), key(best)) or key(starts[0]) == key(best):
+        best = starts[0]
+    return LoadChoice(tuple(cand[i] for i in best), t_rule, key(best)[0], True, lps[0])
 
 
 @dataclass
@@ -103,6 +272,9 @@ class Fit:
     t_best: float           # the same for the best table
     fitted: bool            # written instead of the sampled table
     at: tuple = ()          # (slew, load, SPICE value) where the best table's error is largest
+    loads: tuple = ()       # the table's load index (choose_loads)
+    t_rule: float = float("nan")    # LP figure on the rule grid where the index was searched
+    searched: bool = False          # the index was searched (the rule grid's sampled table missed)
 
 
 def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:

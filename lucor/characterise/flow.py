@@ -18,7 +18,8 @@ from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS
 from ..sim import progress
 from ..sim.pool import urgent
 from ..sim.runner import model_include, run_decks
-from .fit import TIMING_TABLES, Fit, fit_table, training_points
+from .fit import (TIMING_TABLES, Fit, bound, choose_loads, dense_training_points, fit_table,
+                  sampled_figure)
 from .combinational import (charge_deck, charge_states, hidden_deck, hidden_states, reduce_arc, reduce_charge,
                             reduce_hidden, run_arc_decks)
 from .common import SimEnv, combinational_arcs
@@ -178,8 +179,9 @@ def _plan(env: SimEnv, cells, data: dict) -> tuple:
             slew = corner.transition_grid[len(corner.transition_grid) // 2]
             other += [ChargeJob(cell, pin, state, sw, charge_deck(env, cell, pin, state, slew, load))
                       for pin, state, sw in charge_states(cell)]
-    # each combinational arc's training points for the table fit
-    train = [ArcJob(j.cell, j.arc, training_points(corner.transition_grid, data[j.cell.name].loads, j.arc.label))
+    # each combinational arc's training points for the load index and table fit
+    train = [ArcJob(j.cell, j.arc, dense_training_points(corner.transition_grid, data[j.cell.name].loads,
+                                                          j.arc.label))
              for j in arcs]
     return arcs, train, other
 
@@ -252,17 +254,37 @@ def characterise(env: SimEnv, cells, executor=None, cache=None, stats=None):
 
 
 def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
-    """Fit each timing table of ArcResult `ar` on the grid and the training
-    set (fit.py); a fitted table replaces the sampled one, which is kept in
-    ar.sampled."""
+    """Each timing table of ArcResult `ar` (SPICE on the rule grid d.loads)
+    gets its load index (fit.choose_loads) and its values on it: SPICE's
+    (the rule grid's and the training set's points hold every candidate at
+    every grid transition), or the fitted table (fit.fit_table) where that
+    meets the bound and SPICE's grid values do not.  ar.rule keeps the rule
+    grid's values, ar.sampled SPICE's values where a fitted table replaced
+    them, ar.loads each table's index, ar.train_points the training set."""
+    grid = env.corner.transition_grid
+    rule_pts = [(s, c) for s in grid for c in d.loads]
+    pts = rule_pts + list(train_pts)
+    ar.train_points = list(train_pts)
     for table in TIMING_TABLES:
-        grid_v = np.asarray(getattr(ar, table), float)
-        sampled_t, t_best, fitted, x, at = fit_table(env.corner.transition_grid, d.loads, grid_v, train_pts,
-                                                     getattr(train, table))
-        ar.fits.append(Fit(table, len(train_pts), sampled_t, t_best, fitted, at))
-        if fitted and (table.startswith("cell_") or (x > 0).all()):    # a transition stays positive
+        rule_v = np.asarray(getattr(ar, table), float)
+        v = np.r_[rule_v, np.asarray(getattr(train, table), float)]
+        b = bound(v)
+        choice = choose_loads(grid, d.loads, pts, v, b, sampled_figure(grid, d.loads, pts, v, b))
+        at = dict(zip(pts, v))
+        grid_v = np.array([at[(s, c)] for s in grid for c in choice.loads])
+        on_grid = {(s, c) for s in grid for c in choice.loads}
+        rest = [(p, x) for p, x in zip(pts, v) if p not in on_grid]
+        sampled_t, t_best, fitted, x, where = fit_table(grid, choice.loads, grid_v, [p for p, _ in rest],
+                                                        [x for _, x in rest])
+        fitted = fitted and (table.startswith("cell_") or bool((x > 0).all()))    # a transition stays positive
+        ar.fits.append(Fit(table, len(rest), sampled_t, t_best, fitted, where, choice.loads, choice.t_rule,
+                           choice.searched))
+        ar.rule[table] = rule_v
+        if tuple(choice.loads) != tuple(d.loads):
+            ar.loads[table] = tuple(choice.loads)
+        if fitted:
             ar.sampled[table] = grid_v
-            setattr(ar, table, np.asarray(x, float))
+        setattr(ar, table, np.asarray(x if fitted else grid_v, float))
 
 
 def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None,

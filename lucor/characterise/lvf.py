@@ -46,7 +46,8 @@ from pathlib import Path
 import numpy as np
 
 from ..sim.runner import Deck, echo_fields, render_template
-from .combinational import EDGE_SPAN, MAX_PWL_PAIRS, edge_pair, edge_step, run_refined, window_breaks_line
+from .combinational import (EDGE_SPAN, MAX_PWL_PAIRS, edge_pair, edge_step, rule_values, run_refined,
+                            window_breaks_line)
 from .sequential import LATCH_RAMP_SPAN, MASTER_NODE, STATE_NODE
 from .common import Arc, CharacterisationError, SimEnv, fmt, mismatch_env, off_level, predicted_output
 
@@ -503,14 +504,13 @@ def nominal_edges(env: SimEnv, res, points, edge_tables) -> tuple:
     """Per point of `points` (grid points of the result `res`: an ArcResult,
     ClkQResult or ClearResult), per edge, the nominal (delay, 20-80 time) in
     s of that edge's tables `edge_tables` [(cell_x, x_transition)] --
-    SPICE's grid values (res.sampled where a fitted table replaced them)."""
+    SPICE's values on the rule grid (combinational.rule_values: whatever
+    load index or fitted table was written)."""
     t, derate = env.t, env.corner.trip.slew_derate
-    sampled = getattr(res, "sampled", {})
     out = []
     for p in points:
         i = [tuple(x) for x in res.points].index(tuple(p))
-        out.append(tuple((float(np.asarray(sampled.get(c, getattr(res, c)))[i]) * t,
-                          float(np.asarray(sampled.get(tr, getattr(res, tr)))[i]) * t * derate)
+        out.append(tuple((float(rule_values(res, c)[i]) * t, float(rule_values(res, tr)[i]) * t * derate)
                          for c, tr in edge_tables))
     return tuple(out)
 
@@ -692,7 +692,7 @@ def arc_tables(env: SimEnv, res, loads, plan: LvfPlan, samples: list) -> dict:
     for q in [q for q in QUANTITIES if q in nominal]:
         base = nominal[q][:, 0]
         v = np.concatenate([s[q] for s in mc], axis=1)
-        grid = np.asarray(getattr(res, "sampled", {}).get(q, getattr(res, q)), float)
+        grid = rule_values(res, q)
         scale = deviation_scale(env, q, grid, slews_all)
         x = (v - base[:, None]) / scale[sub][:, None]
         vals = grid[:, None] + interpolate_copies(g, loads, plan.rows, plan.cols, x, plan.order) * scale[:, None]
@@ -757,6 +757,6 @@ def characterise_lvf(env: SimEnv, data: dict, executor=None, cache=None, stats=N
         label = key.label if hasattr(key, "label") else f"{d.cell.name} {key}"
         records.append(LvfRecord(d.cell.name, label, len(plan.rows) * len(plan.cols), plan.samples,
                                  tuple(seed_base(d.cell.name) + k for k in range(plan.seeds)), t_sim, tables,
-                                 {q: np.asarray(getattr(res, "sampled", {}).get(q, getattr(res, q)), float)
+                                 {q: rule_values(res, q)
                                   for q in tables}))
     return records

@@ -16,6 +16,7 @@ from __future__ import annotations
 import numpy as np
 import pandas as pd
 
+from ..characterise.combinational import rule_values
 from ..characterise.common import SimEnv, mismatch_env
 from ..characterise.lvf import CHECK_SEED, QUANTITIES, sigma_interval
 from ..reference.deck import mc_arc_deck, mc_samples, mc_seq_deck, run_refdecks
@@ -80,7 +81,7 @@ def run_check(env: SimEnv, d, key, points: list, copies: int, seeds: int, execut
         sig = float(v.std(ddof=1))
         lo, hi = sigma_interval(sig, len(v))
         tab = d.lvf[key][q]
-        nominal = float(np.asarray(getattr(ar, "sampled", {}).get(q, getattr(ar, q)))[i])
+        nominal = float(rule_values(ar, q)[i])
         row = dict(cell=d.cell.name, arc=label, quantity=q, slew=g[rc[0]], load=d.loads[rc[1]],
                    n_check=len(v), sigma_table=tab.sigma[i], sigma_check=sig, ci_low=float(lo), ci_high=float(hi),
                    mean_shift_table=tab.mean_shift[i], mean_shift_check=float(v.mean() - nominal),
@@ -118,7 +119,7 @@ def fit_study(env: SimEnv, d, ar, plan, executor=None, cache=None, stats=None) -
     rows = []
     for q in QUANTITIES:
         v = np.concatenate([x[q] for x in dense], axis=1)
-        nominal = np.asarray(ar.sampled.get(q, getattr(ar, q)), float)
+        nominal = rule_values(ar, q)
         for i in range(len(pts)):
             mc, tab = float(v[i].std(ddof=1)), tables[q].sigma[i]
             rows.append(dict(cell=ar.arc.cell, arc=ar.arc.label, quantity=q, point=(i // len(d.loads), i % len(d.loads)),

@@ -19,6 +19,7 @@ import numpy as np
 import pandas as pd
 
 from ..cells.table import get_cell
+from ..characterise.combinational import table_loads
 from ..characterise.common import predicted_output
 from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
 from ..characterise.sequential import clear_pin
@@ -35,6 +36,7 @@ from ..sta.runner import run_sta
 # table's or the grid's, not OpenSTA's reading of it).
 FIDELITY_TOL = 0.005
 POINTS_PER_ARC = 10       # each point gives both output edges: 10 per edge
+OFFGRID_SEED = 2026       # the gate's draw (fit.TRAIN_SEED is the training set's)
 # Output level after the input rises, as the Liberty's timing_sense has
 # OpenSTA propagate it (the to-edge of its rising-input arc) vs the level
 # the netlist reaches in SPICE; error in fractions of VDD.  Catches a wrong
@@ -57,6 +59,22 @@ def off_grid_points(slews, loads, n: int, seed: int, margin: float = 0.15) -> li
     return pts
 
 
+class SeenPoint(ValueError):
+    """A validation point is one the table fit trained on."""
+
+
+def check_unseen(ar, pts) -> None:
+    """The off-grid points of arc `ar` are none of its fit's training points
+    (fit.dense_training_points, ArcResult.train_points): the two draws have
+    their own seeds and the training set's grid-aligned points sit on the
+    candidate loads and grid transitions, but that is checked here, not
+    assumed.  Raises SeenPoint naming the arc and the point."""
+    seen = set(map(tuple, getattr(ar, "train_points", None) or ()))
+    both = [p for p in map(tuple, pts) if p in seen]
+    if both:
+        raise SeenPoint(f"{ar.arc.label}: off-grid points {both} are among the fit's training points")
+
+
 def cell_verilog(cell) -> str:
     ports = [p.name.lower() for p in cell.pins]
     decl = "\n".join(f"  {p.direction} {p.name.lower()};" for p in cell.pins)
@@ -74,13 +92,15 @@ def within(sta: float, spice: float) -> bool:
     return abs(sta - spice) <= float(bound(spice))
 
 
-def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None) -> dict:
-    """One compared value; `grid_values` is the table as written (flat),
-    `sampled` SPICE's grid values where a fitted table replaced them."""
-    shape = (len(env.corner.transition_grid), len(d.loads))
+def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None, loads=None) -> dict:
+    """One compared value; `grid_values` is the table as written (flat) on
+    the load index `loads` (default the cell's rule grid), `sampled` SPICE's
+    grid values where a fitted table replaced them."""
+    loads = tuple(d.loads if loads is None else loads)
+    shape = (len(env.corner.transition_grid), len(loads))
     sp_v = float(sp_v)
-    interp = bilinear(env.corner.transition_grid, d.loads, np.asarray(grid_values).reshape(shape), s, c)
-    samp = interp if sampled is None else bilinear(env.corner.transition_grid, d.loads,
+    interp = bilinear(env.corner.transition_grid, loads, np.asarray(grid_values).reshape(shape), s, c)
+    samp = interp if sampled is None else bilinear(env.corner.transition_grid, loads,
                                                     np.asarray(sampled).reshape(shape), s, c)
     err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
     fidelity = abs(sta_v - interp) / abs(interp)
@@ -136,6 +156,7 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
                                                                   clock=int(bool(when) and not when.startswith("!")))))
         for g in d.arcs:            # combinational arcs (a latch's transparent D->Q)
             pts = points_for(d, g.arc.label)
+            check_unseen(g, pts)
             plan.append((name, g, g.arc.label, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
                                                                   g.arc.state, pts, env.check)))
     flat = [rd for p in plan for rd in p[4]]
@@ -208,12 +229,12 @@ def _arc_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir
                 b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
                 for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                     rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                     getattr(g, kind), g.sampled.get(kind)))
+                                     getattr(g, kind), g.sampled.get(kind), table_loads(g, kind, d.loads)))
     return rows
 
 
 def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cache=None,
-                 seed: int = 2026, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
+                 seed: int = OFFGRID_SEED, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
     are checked on their CLK->Q arc (data settled long before the edge) and
     their clear arc, a latch on its GATE->Q arc and its transparent D->Q.
@@ -246,9 +267,11 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
 def fit_frame(data: dict) -> pd.DataFrame:
     """Every fit record (lucor/characterise/fit.py) of every arc."""
     rows = [dict(arc=a.arc.label, table=f.table, train_points=f.train_points, sampled_t=f.sampled_t,
-                 t_best=f.t_best, fitted=f.fitted)
+                 t_best=f.t_best, fitted=f.fitted, searched=f.searched, t_rule=f.t_rule,
+                 loads=" ".join(f"{x:g}" for x in f.loads), rule_grid=tuple(f.loads) == tuple(d.loads))
             for d in data.values() for a in d.arcs for f in a.fits]
-    return pd.DataFrame(rows, columns=["arc", "table", "train_points", "sampled_t", "t_best", "fitted"])
+    return pd.DataFrame(rows, columns=["arc", "table", "train_points", "sampled_t", "t_best", "fitted", "searched",
+                                       "t_rule", "loads", "rule_grid"])
 
 
 def fitted_summary(df: pd.DataFrame) -> pd.DataFrame:
@@ -315,9 +338,24 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
                   f"point (sampled t > 1), {int(fits.fitted.sum())} fitted; t = worst |error| / bound over "
                   "the grid and training points:", ""]
         if len(tried):
+            tried = tried[["arc", "table", "train_points", "sampled_t", "t_best", "fitted"]]
             for k in ("sampled_t", "t_best"):
                 tried[k] = tried[k].map(lambda v: f"{v:.2f}")
             lines.append(md_table(tried))
+    if fits is not None and len(fits) and "searched" in fits:
+        srch = fits[fits.searched].copy()
+        lines += ["", "## Load indices", "",
+                  f"Tables whose SPICE values on the cell's rule grid missed a training point: {len(srch)} of "
+                  f"{len(fits)}; each got the load index chosen by the best-table figure (lucor/characterise/fit.py "
+                  "choose_loads); t_rule and t_best: that figure on the rule grid and on the chosen index "
+                  "(lp over the grid and training points, in units of the bound):", ""]
+        if len(srch):
+            show = srch[["arc", "table", "t_rule", "t_best", "fitted", "loads"]].copy()
+            for k in ("t_rule", "t_best"):
+                show[k] = show[k].map(lambda v: f"{v:.3f}")
+            lines.append(md_table(show))
+        else:
+            lines.append("(none)")
     lines += ["", "## Values outside tolerance", ""]
     bad = df[~df.ok]
     if len(bad):

@@ -14,6 +14,7 @@ from __future__ import annotations
 import numpy as np
 import pandas as pd
 
+from ..characterise.combinational import table_loads
 from ..characterise.fit import TIMING_TABLES
 from ..characterise.sequential import clear_pin
 from ..liberty.cells import CLEAR_TABLES, clear_states
@@ -50,38 +51,48 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
     vs the reference family's.  `sample`: True (SAMPLE_SLEWS x
     SAMPLE_LOADS), False (the whole grid) or (slew indices, load indices)."""
     c = env.corner
+
+    def points(loads) -> list:
+        if sample is True:
+            return grid_sample(c.transition_grid, loads)
+        if sample:
+            return grid_sample(c.transition_grid, loads, *sample)
+        return [(s, l) for s in c.transition_grid for l in loads]
+
     plan = []
     for name, d in sorted(data.items()):
         if cells and name not in cells:
             continue
-        if sample is True:
-            pts = grid_sample(c.transition_grid, d.loads)
-        elif sample:
-            pts = grid_sample(c.transition_grid, d.loads, *sample)
-        else:
-            pts = [(s, l) for s in c.transition_grid for l in d.loads]
+        pts = points(d.loads)
         if d.cell.is_sequential:
             plan.append((name, d, None, pts, clkq_decks(c, env.models, pts, name, env.check)))
             # the clear arc (Q falls) at each clock level it is written for
             plan += [(name, d, (when, result), pts,
                       clear_decks(c, env.models, pts, name, env.check, clock=int(not when.startswith("!"))))
                      for when, _, result in clear_states(d)]
-        for g in d.arcs:            # combinational arcs (a latch's transparent D->Q)
-            plan.append((name, d, g, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
-                                                    g.arc.state, pts, env.check)))
+        for g in d.arcs:            # combinational arcs (a latch's transparent D->Q): each table on its own
+            own = {t: points(table_loads(g, t, d.loads)) for t in TIMING_TABLES}     # load index
+            union = sorted({p for ps in own.values() for p in ps})
+            plan.append((name, d, (g, own), union, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
+                                                             g.arc.state, union, env.check)))
     flat = [rd for p in plan for rd in p[4]]
     res = dict(zip((rd.deck.name for rd in flat), run_refdecks(flat, executor, cache)))
     rows = []
     for name, d, g, pts, rds in plan:
         ref = frame(rds, [res[rd.deck.name] for rd in rds], pts, c.voltage)
-        clear = isinstance(g, tuple)
+        clear = isinstance(g, tuple) and isinstance(g[0], str)
+        own = g[1] if isinstance(g, tuple) and not clear else None
+        arc = g[0] if own is not None else g
         label = (f"{name} {d.cell.clock_pin}->Q" if g is None else f"{name} {clear_pin(d.cell)}->Q when {g[0]}"
-                 if clear else g.arc.label)
-        src = d.flipflop.clkq if g is None else g[1] if clear else g
+                 if clear else arc.arc.label)
+        src = d.flipflop.clkq if g is None else g[1] if clear else arc
         for k, (s, l) in enumerate(pts):
             for table in (CLEAR_TABLES if clear else TIMING_TABLES):
-                vals = getattr(src, table) if g is None or clear else g.sampled.get(table, getattr(g, table))
-                ours = _table_value(vals, c.transition_grid, d.loads, s, l)
+                if own is not None and (s, l) not in own[table]:
+                    continue            # a point of another table's index
+                vals = getattr(src, table) if own is None else arc.sampled.get(table, getattr(arc, table))
+                loads = d.loads if own is None else table_loads(arc, table, d.loads)
+                ours = _table_value(vals, c.transition_grid, loads, s, l)
                 theirs = float(ref[table].iloc[k])
                 rel = DELAY_TOL if table.startswith("cell_") else TRANSITION_TOL
                 b = max(rel * abs(theirs), ONGRID_FLOOR_S / env.t if abs(theirs) * env.t < SMALL_S else 0.0)

@@ -9,7 +9,9 @@ of the off-grid bound (5 %, 1 ps floor under 20 ps).
 t* <= 1: some table would pass, so ours (SPICE's values at the grid points)
 could be improved.  t* > 1: no table of this template and index can pass;
 the miss is the grid's, and only another grid (or another delay model) can
-remove it.  Used by the corners report for the values outside tolerance."""
+remove it.  Used by the corners report for the values outside tolerance.
+Each table is measured on its own load index (lucor/characterise/fit.py
+choose_loads), so t* > 1 there is the best index's figure."""
 from __future__ import annotations
 
 import zlib
@@ -17,7 +19,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from ..characterise.combinational import reduce_arc, run_arc_decks
+from ..characterise.combinational import reduce_arc, run_arc_decks, table_loads
 from ..characterise.fit import bilinear_weights, bound, minimax_table
 
 N_RANDOM = 60
@@ -50,20 +52,29 @@ def dense_points(grid, loads, label: str, n_random: int = N_RANDOM, seed: int = 
 
 def table_bound(env, d, arc_label: str, tables, executor=None, cache=None) -> list:
     """TableBound for each of `tables` (Liberty names, e.g. "cell_fall") of
-    the arc `arc_label` of CellData `d`."""
-    arc = next(a.arc for a in d.arcs if a.arc.label == arc_label)
+    the arc `arc_label` of CellData `d`, each on its own load index
+    (ArcResult.loads; the cell's rule grid where it has none): the dense
+    points over the rule grid (same load range) and every table's own grid
+    points."""
+    ar = next(a for a in d.arcs if a.arc.label == arc_label)
+    arc = ar.arc
     grid = env.corner.transition_grid
+    own = {t: table_loads(ar, t, d.loads) for t in tables}
+    extra = [(float(s), float(c)) for loads in own.values() for s in grid for c in loads]
     pts = dense_points(grid, d.loads, arc_label)
+    pts += sorted(set(extra) - set(pts))
     (res,) = run_arc_decks(env, [(arc, pts, "table-bound")], executor, cache)
     dense = reduce_arc(env, arc, pts, res)
-    w = np.array([bilinear_weights(grid, d.loads, s, c) for s, c in pts])
-    n_grid = len(grid) * len(d.loads)
+    at = {p: i for i, p in enumerate(pts)}
     out = []
     for table in tables:
+        loads = own[table]
+        w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
         v = np.asarray(getattr(dense, table), float)
         b = bound(v)
         t_best, x = minimax_table(w, v, b)
-        ours = np.max(np.abs(w @ v[:n_grid] - v) / b)      # grid points come first in `pts`
+        ours_v = v[[at[(float(s), float(c))] for s in grid for c in loads]]     # SPICE at the table's grid
+        ours = np.max(np.abs(w @ ours_v - v) / b)
         k = int(np.argmax(np.abs(w @ x - v) / b))
         out.append(TableBound(arc_label, table, len(pts), t_best, pts[k][0], pts[k][1], float(v[k]), float(ours)))
     return out

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..characterise.combinational import table_loads
 from ..characterise.common import CharacterisationError, SimEnv
 from ..characterise.fit import bound
 from ..characterise.flow import CellData
@@ -88,10 +89,12 @@ def _nldm_tables(env: SimEnv, d: CellData, t: Group, result,
     corner = env.corner
     shape = (len(corner.transition_grid), len(d.loads))
     tmpl = corner.template_for(DELAY_VARS, shape).name
-    for kind in kinds:
-        nldm(t, kind, tmpl, corner.transition_grid, d.loads, np.asarray(getattr(result, kind)).reshape(shape))
+    for kind in kinds:         # each table on its own load index (fit.choose_loads)
+        loads = table_loads(result, kind, d.loads)
+        nldm(t, kind, tmpl, corner.transition_grid, loads,
+             np.asarray(getattr(result, kind)).reshape(len(corner.transition_grid), len(loads)))
     var = d.lvf.get(lvf_key) if lvf_key is not None else None
-    if var:
+    if var:                    # characterised on the rule grid: written on it
         for kind in kinds:
             lvf_tables(t, kind, tmpl, corner.transition_grid, d.loads, var[kind])
 
@@ -144,15 +147,17 @@ def output_pin_groups(env: SimEnv, d: CellData, p, pg: Group):
 
 
 def transition_tables(d: CellData, out: str) -> list:
-    """Every output transition table (7x7, rows input transition, columns
-    load) of output `out`: a sequential cell's CLK->Q, each arc's rise and fall."""
-    shape = (-1, len(d.loads))
+    """[(load index, table)] of every output transition table (7x7, rows
+    input transition, columns load) of output `out`: a sequential cell's
+    CLK->Q, each arc's rise and fall, each on its own load index."""
     edge = []
     if d.flipflop is not None:
         q = d.flipflop.clkq
-        edge = [np.asarray(q.rise_transition, float).reshape(shape), np.asarray(q.fall_transition, float).reshape(shape)]
-    return edge + [np.asarray(getattr(a, k), float).reshape(shape) for a in d.arcs if a.arc.output == out
-                   for k in ("rise_transition", "fall_transition")]
+        edge = [(tuple(d.loads), np.asarray(getattr(q, k), float).reshape(-1, len(d.loads)))
+                for k in ("rise_transition", "fall_transition")]
+    return edge + [(table_loads(a, k, d.loads), np.asarray(getattr(a, k), float).reshape(
+                        -1, len(table_loads(a, k, d.loads))))
+                   for a in d.arcs if a.arc.output == out for k in ("rise_transition", "fall_transition")]
 
 
 def row_limit(loads, row, limit: float) -> float:
@@ -195,10 +200,10 @@ def max_capacitance(env: SimEnv, d: CellData, out: str) -> float:
     writer's digits.  A tie cell has
     no table: its C_max (tie.py's rule) is written as is."""
     limit = env.corner.max_transition
-    written = [np.vectorize(lambda x: float(num(x)))(tab) for tab in transition_tables(d, out)]
+    written = [(loads, np.vectorize(lambda x: float(num(x)))(tab)) for loads, tab in transition_tables(d, out)]
     slews = [float(num(s)) for s in env.corner.transition_grid]
-    rows = [r for tab in written for r in slow_rows(slews, tab, limit)]     # the values as STA reads them
-    c = min([d.loads[-1]] + [row_limit(d.loads, row, limit) for row in rows])
+    rows = [(loads, r) for loads, tab in written for r in slow_rows(slews, tab, limit)]   # as STA reads them
+    c = min([d.loads[-1]] + [row_limit(loads, row, limit) for loads, row in rows])
     scale = 10 ** (np.floor(np.log10(c)) - (DIGITS - 1))
     return float(np.floor(round(c / scale, 6)) * scale)
 
