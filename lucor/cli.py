@@ -57,6 +57,12 @@ def cmd_lib(args):
             walls["gates"] += time.perf_counter() - t3
     verdict = gated.verdict
     vpath = verdict.to_json(out.parent / "gates.json")
+    from .correlate.offgrid import load_index_rows
+    from .liberty.gates import OFF_GRID
+    import json
+    lipath = out.parent / "loadindex.json"       # each searched table's index and figures (make libraries)
+    lipath.write_text(json.dumps(dict(corner=env.corner.name, provenance=verdict.provenance,
+                                      tables=load_index_rows(data, gated.frames[OFF_GRID])), indent=1) + "\n")
     paths, _ = write_library(env, data, verdict, out, None)
     for p in paths:
         print(f"wrote {p}")
@@ -557,6 +563,7 @@ def cmd_libraries(args):
     """reports/corners.md's block of what each corner's library holds, from
     the verdicts `make lib CORNER=X` wrote (build/X/gates.json); a corner
     without one is an error, never left blank."""
+    import json
     import socket
     from .correlate.corners import libraries_block, put_libraries_block
     from .liberty.build import lucor_commit
@@ -576,7 +583,14 @@ def cmd_libraries(args):
                      for c, v in verdicts.items())
     run = (f"Run: `make lib CORNER=X` at each corner ({made}), then `make libraries` (commit {lucor_commit()}, "
            f"host {socket.gethostname()}).")
-    put_libraries_block(Path(args.report), libraries_block(verdicts, run))
+    indices = {}
+    for c in args.corners:            # each searched table's load index (written by lib beside the verdict)
+        li = Path("build") / c / "loadindex.json"
+        if not li.exists():
+            print(f"lucor libraries: {li} missing: run make lib CORNER={c} first", file=sys.stderr)
+            return 1
+        indices[c] = json.loads(li.read_text())["tables"]
+    put_libraries_block(Path(args.report), libraries_block(verdicts, run, indices))
     for c, v in verdicts.items():
         print(f"{c}: written {len(v.written())}, left out {sorted(v.left_out())}"
               + (f"; corner left out whole ({', '.join(v.corner_left_out())})" if v.corner_left_out() else ""))

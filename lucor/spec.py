@@ -93,9 +93,7 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # CI's sample.  tt: one cell of each kind at one drive -- INV, BUF, NAND2,
 # NOR2, AOI21, MUX2, the tie cells (hilomap needs both), the ring's enable
 # NAND, the flip-flop, the reset flip-flop, the latch -- plus the drive-ladder
-# pair INV x1/x4, and NOR2 x2: NOR2 x1 misses its off-grid gate at tt and is
-# left out of the library (a left-out row of tests/unmet.toml), so the
-# library's NOR2 is x2.  Yosys's ABC picks the smallest drive of every family
+# pair INV x1/x4.  Yosys's ABC picks the smallest drive of every family
 # the library holds on the real designs (tests/test_ladder.py), so the
 # real-logic netlists of the sample's library are those of the whole one.  ss and ff: INV x1, BUF x1, NAND2 and NOR2 (ABC
 # needs an inverter, a buffer and two more classes; the NAND2/NOR2 misses at
@@ -107,7 +105,7 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # stay in CI; whole paths run at tt.
 CI = Scope(
     name="ci",
-    tt_cells=("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_nor2_2",
+    tt_cells=("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1",
               "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
               "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1"),
     ladder={"inv": (1, 4)},

@@ -93,13 +93,13 @@ def test_offgrid_runs_the_grid_check_first(characterised, tmp_path):
     from lucor.correlate.gridcheck import GridMismatch
     from lucor.correlate.offgrid import run_off_grid
     env, data, _, merged = characterised
-    line = _table_line(merged, "lucor_nor2_2", "Y", "A", "cell_rise", 0)
+    line = _table_line(merged, "lucor_nor2_1", "Y", "A", "cell_rise", 0)
     for value, err in (("-5", GridMismatch), ("nan", LibertyError)):
         text, _ = _set_entry(merged.read_text(), line, 0, value)
         bad = tmp_path / f"{value}.lib"
         bad.write_text(text)
-        with pytest.raises(err, match=rf"{re.escape(str(bad))}:{line}: cell lucor_nor2_2 "):
-            run_off_grid(env, {"lucor_nor2_2": data["lucor_nor2_2"]}, [bad], tmp_path / "og")
+        with pytest.raises(err, match=rf"{re.escape(str(bad))}:{line}: cell lucor_nor2_1 "):
+            run_off_grid(env, {"lucor_nor2_1": data["lucor_nor2_1"]}, [bad], tmp_path / "og")
         assert not (tmp_path / "og").exists()
 
 

@@ -19,18 +19,17 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     from lucor.correlate.gridcheck import GridMismatch
     from lucor.correlate.offgrid import REL_TOL, grid_check, run_off_grid
     env, data, _, _ = characterised
-    # the library's NOR2: x1 is left out at tt (its off-grid gate), x2 written
-    nor = data["lucor_nor2_2"]
+    nor = data["lucor_nor2_1"]
     # the fault is visible: the A->Y rise and fall tables differ by more than the tolerance
     a = [x for x in nor.arcs if x.arc.pin == "A"][0]
     diff = np.abs(np.asarray(a.cell_rise) - np.asarray(a.cell_fall)) / np.asarray(a.cell_fall)
     assert np.median(diff) > REL_TOL
-    faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_2", "A"))
+    faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_1", "A"))
     # the grid check (off-grid's first step) names it at once ...
-    with pytest.raises(GridMismatch, match="lucor_nor2_2 / pin Y / timing A->Y / cell_rise: values"):
-        grid_check(env, {"lucor_nor2_2": nor}, [faulty])
+    with pytest.raises(GridMismatch, match="lucor_nor2_1 / pin Y / timing A->Y / cell_rise: values"):
+        grid_check(env, {"lucor_nor2_1": nor}, [faulty])
     # ... and the sampled check, run past it, catches it on its own
-    df = run_off_grid(env, {"lucor_nor2_2": nor}, [faulty], tmp_path / "og", executor,
+    df = run_off_grid(env, {"lucor_nor2_1": nor}, [faulty], tmp_path / "og", executor,
                       check_grid=False)
     bad = df[~df.ok]
     assert set(bad.arc) == {a.arc.label}, sorted(set(bad.arc))

@@ -155,6 +155,42 @@ def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):
     assert f.ok.all(), f[~f.ok].to_string()
 
 
+def test_each_table_is_written_on_its_own_load_index(characterised):
+    """Every combinational table carries its own index_2 (lucor/characterise/
+    fit.py choose_loads): the rule grid's where its SPICE values met the
+    bound at every training point, else the searched one -- spanning the
+    same range, never a worse best-table figure than the rule grid's -- and
+    the library says so per table; the session's fit trained on none of the
+    off-grid gate's points (offgrid.check_unseen, run by the gate)."""
+    from lucor.liberty.read import read
+    _, data, paths, _ = characterised
+    written = {p.stem: p for p in paths}
+    searched = 0
+    for name, d in data.items():
+        for a in d.arcs:
+            assert len(a.train_points) >= 150, a.arc.label
+            for f in a.fits:
+                loads = tuple(a.loads.get(f.table, d.loads))
+                assert tuple(f.loads) == loads, (a.arc.label, f.table)
+                assert loads[0] == d.loads[0] and loads[-1] == d.loads[-1] and len(loads) == len(d.loads)
+                if f.searched:
+                    searched += 1
+                    assert f.t_chosen <= f.t_rule + 1e-9, (a.arc.label, f.table, f.t_rule, f.t_chosen)
+                else:
+                    assert loads == tuple(d.loads) and f.sampled_t <= 1
+        if name not in written or d.cell.is_sequential:
+            continue
+        lib = read(written[name])
+        (cell,) = lib.cells()
+        text = written[name].read_text()
+        for a in d.arcs:
+            for f in a.fits:
+                want = ", ".join(f"{x:g}" for x in (a.loads.get(f.table, d.loads)))
+                assert want.replace(" ", "") in text.replace(" ", ""), (name, a.arc.label, f.table, want)
+    print(f"{searched} tables searched")
+    record("load index: tables searched", [float(searched)], "count")
+
+
 def test_input_capacitance_ranges_span_the_states(characterised):
     """Every input of a combinational cell carries a range: its low end is
     the pin's smallest delay load over its side-input states (the charge up

@@ -17,7 +17,7 @@ def test_the_ci_sample_is_the_specifications():
     smaller sample; the paths' lengths and the other samples as written."""
     ci = spec.CI
     assert ci.tt_cells == ("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1",
-                           "lucor_nor2_2", "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
+                           "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
                            "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1")
     assert ci.ladder == {"inv": (1, 4)}
     assert ci.corner_cells == {

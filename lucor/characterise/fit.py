@@ -275,6 +275,7 @@ class Fit:
     loads: tuple = ()       # the table's load index (choose_loads)
     t_rule: float = float("nan")    # LP figure on the rule grid where the index was searched
     searched: bool = False          # the index was searched (the rule grid's sampled table missed)
+    t_chosen: float = float("nan")  # LP figure on the chosen index where it was searched
 
 
 def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:

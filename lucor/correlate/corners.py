@@ -135,9 +135,32 @@ def verdict_lines(v, title: str) -> list:
     return lines
 
 
-def libraries_block(verdicts: dict, run: str) -> str:
+def load_index_lines(rows: list) -> list:
+    """Report lines of one corner's searched load indices (offgrid.load_index_rows)."""
+    rows = [r for r in rows if r.get("searched", True)]
+    if not rows:
+        return ["Load indices: every table's SPICE values on its cell's rule grid met the bound at every "
+                "training point; every table is on the rule grid.", ""]
+    def pct(v):
+        return "-" if v is None else f"{100 * v:+.2f} %"
+    lines = ["Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on "
+             "the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear "
+             "program's worst |error| / bound over the rule grid's and the training set's points) on the rule "
+             "grid and on the chosen index; `worst`: the written table over the off-grid gate's points; "
+             "`rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.", "",
+             "| cell | arc | table | t_rule | t_chosen | fitted | worst | rule worst | index |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for r in rows:
+        idx = " ".join(f"{x:g}" for x in r["loads"]) if r["loads"] != r["rule_loads"] else "rule grid"
+        lines.append(f"| {r['cell']} | {r['arc']} | {r['table']} | {r['t_rule']:.3f} | {r['t_chosen']:.3f} | "
+                     f"{'yes' if r['fitted'] else 'no'} | {pct(r['worst'])} | {pct(r['rule_worst'])} | {idx} |")
+    return lines + [""]
+
+
+def libraries_block(verdicts: dict, run: str, indices: dict | None = None) -> str:
     """The marked block of reports/corners.md: per corner (name -> Verdict
-    of `make lib`), what its library holds."""
+    of `make lib`), what its library holds, and (`indices`: name -> the
+    load_index_rows `lib` wrote) each searched table's load index."""
     lines = [LIB_BEGIN, "", "## What each corner's library holds", "",
              "`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the "
              "whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped "
@@ -146,6 +169,8 @@ def libraries_block(verdicts: dict, run: str) -> str:
     for name, v in verdicts.items():
         gates = sorted({i.gate for i in v.items})
         lines += verdict_lines(v, f"### {name} ({len(v.items)} items judged: {', '.join(gates)})")
+        if indices is not None:
+            lines += load_index_lines(indices[name])
     lines += [LIB_END]
     return "\n".join(lines) + "\n"
 

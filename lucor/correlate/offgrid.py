@@ -92,10 +92,13 @@ def within(sta: float, spice: float) -> bool:
     return abs(sta - spice) <= float(bound(spice))
 
 
-def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None, loads=None) -> dict:
+def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None, loads=None,
+         rule=None) -> dict:
     """One compared value; `grid_values` is the table as written (flat) on
     the load index `loads` (default the cell's rule grid), `sampled` SPICE's
-    grid values where a fitted table replaced them."""
+    grid values where a fitted table replaced them, `rule` SPICE's values on
+    the rule grid (rule_err: that table's bilinear lookup against SPICE, the
+    error the rule grid's sampled table would have here)."""
     loads = tuple(d.loads if loads is None else loads)
     shape = (len(env.corner.transition_grid), len(loads))
     sp_v = float(sp_v)
@@ -104,9 +107,11 @@ def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None
                                                     np.asarray(sampled).reshape(shape), s, c)
     err, ierr = (sta_v - sp_v) / sp_v, (interp - sp_v) / sp_v
     fidelity = abs(sta_v - interp) / abs(interp)
+    rule_err = np.nan if rule is None else (bilinear(env.corner.transition_grid, d.loads, np.asarray(rule).reshape(
+        len(env.corner.transition_grid), len(d.loads)), s, c) - sp_v) / sp_v
     return dict(cell=name, arc=label, table=kind, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
                 err=err, interp_err=ierr, fidelity=fidelity, bound=float(bound(sp_v)), ok=within(sta_v, sp_v),
-                fitted=sampled is not None, sampled_err=(samp - sp_v) / sp_v)
+                fitted=sampled is not None, sampled_err=(samp - sp_v) / sp_v, rule_err=rule_err)
 
 
 def _one_block(blocks, edge, when=None, label=""):
@@ -229,7 +234,8 @@ def _arc_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir
                 b = _one_block(blocks, edge, None if n_groups == 1 else arc.when, arc.label)
                 for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                     rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                     getattr(g, kind), g.sampled.get(kind), table_loads(g, kind, d.loads)))
+                                     getattr(g, kind), g.sampled.get(kind), table_loads(g, kind, d.loads),
+                                     g.rule.get(kind)))
     return rows
 
 
@@ -272,6 +278,32 @@ def fit_frame(data: dict) -> pd.DataFrame:
             for d in data.values() for a in d.arcs for f in a.fits]
     return pd.DataFrame(rows, columns=["arc", "table", "train_points", "sampled_t", "t_best", "fitted", "searched",
                                        "t_rule", "loads", "rule_grid"])
+
+
+def load_index_rows(data: dict, df: pd.DataFrame) -> list:
+    """One record per table whose load index was searched (fit.choose_loads)
+    or that misses a point of the gate's frame `df`: its index and the rule
+    grid's, the best-table figures on both (searched tables), the fit's
+    figures, whether a fitted table was written, and over the off-grid
+    points the written table's worst error and the rule grid's sampled
+    table's (read bilinearly, as OpenSTA reads a table)."""
+    out = []
+    for name, d in sorted(data.items()):
+        for a in d.arcs:
+            for f in a.fits:
+                g = df[(df.arc == a.arc.label) & (df.table == f.table)] if len(df) else df
+                if not f.searched and (not len(g) or g.ok.all()):
+                    continue
+                w = g.loc[g.err.abs().idxmax()] if len(g) else None
+                r = g.loc[g.rule_err.abs().idxmax()] if len(g) and g.rule_err.notna().any() else None
+                out.append(dict(cell=name, arc=a.arc.label, table=f.table, loads=[float(x) for x in f.loads],
+                                rule_loads=[float(x) for x in d.loads], t_rule=float(f.t_rule),
+                                t_chosen=float(f.t_chosen), fitted=bool(f.fitted), points=int(len(g)),
+                                searched=bool(f.searched), sampled_t=float(f.sampled_t), t_best=float(f.t_best),
+                                train_points=int(f.train_points), ok=bool(g.ok.all()) if len(g) else None,
+                                worst=None if w is None else float(w.err),
+                                rule_worst=None if r is None else float(r.rule_err)))
+    return out
 
 
 def fitted_summary(df: pd.DataFrame) -> pd.DataFrame:
