@@ -63,6 +63,7 @@ def cmd_lib(args):
     lipath = out.parent / "loadindex.json"       # each searched table's index and figures (make libraries)
     lipath.write_text(json.dumps(dict(corner=env.corner.name, provenance=verdict.provenance,
                                       tables=load_index_rows(data, gated.frames[OFF_GRID])), indent=1) + "\n")
+    gated.frames[OFF_GRID].to_csv(out.parent / "offgrid.csv", index=False)     # every off-grid value judged
     paths, _ = write_library(env, data, verdict, out, None)
     for p in paths:
         print(f"wrote {p}")

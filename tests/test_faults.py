@@ -22,7 +22,8 @@ def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     nor = data["lucor_nor2_1"]
     # the fault is visible: the A->Y rise and fall tables differ by more than the tolerance
     a = [x for x in nor.arcs if x.arc.pin == "A"][0]
-    diff = np.abs(np.asarray(a.cell_rise) - np.asarray(a.cell_fall)) / np.asarray(a.cell_fall)
+    from lucor.characterise.combinational import rule_values      # both on the rule grid
+    diff = np.abs(rule_values(a, "cell_rise") - rule_values(a, "cell_fall")) / rule_values(a, "cell_fall")
     assert np.median(diff) > REL_TOL
     faulty = _merged_copy(characterised, tmp_path, lambda t: swap_rise_fall(t, "lucor_nor2_1", "A"))
     # the grid check (off-grid's first step) names it at once ...

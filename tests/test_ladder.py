@@ -35,11 +35,11 @@ CAP_RATIO_RTOL = 0.01
 def _worst_delay(env, d, load: float) -> float:
     """Worst cell_rise/cell_fall over the cell's arcs at the grid's centre
     input transition and `load`, as OpenSTA interpolates the tables."""
+    from lucor.characterise.combinational import table_loads
     from lucor.correlate.offgrid import bilinear
     g = env.corner.transition_grid
     s = g[len(g) // 2]
-    shape = (len(g), len(d.loads))
-    return max(bilinear(g, d.loads, np.asarray(getattr(a, t)).reshape(shape), s, load)
+    return max(bilinear(g, table_loads(a, t, d.loads), np.asarray(getattr(a, t)).reshape(len(g), -1), s, load)
                for a in d.arcs for t in ("cell_rise", "cell_fall"))
 
 

@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from lucor.characterise.combinational import rule_values
 from lucor.characterise import lvf
 from lucor.characterise.lvf import Copies, LvfJob, LvfPlan
 
@@ -211,7 +212,7 @@ def test_lvf_deck_family_reproduces_the_nominal_tables(inv_lvf, executor):
     job = lvf.arc_jobs(env, ar, d.loads, CI_PLAN, lvf.seed_base("lucor_inv_1"))[0]
     got = lvf.reduce_lvf(env, job, lvf.run_lvf_decks(env, [job], executor)[0])
     sub = [r * 7 + c for r in CI_PLAN.rows for c in CI_PLAN.cols]
-    worst = max(np.abs(got[q][:, 0] / np.asarray(ar.sampled.get(q, getattr(ar, q)))[sub] - 1).max()
+    worst = max(np.abs(got[q][:, 0] / rule_values(ar, q)[sub] - 1).max()
                 for q in lvf.QUANTITIES)
     print(f"nominal copy vs nominal tables: worst {100 * worst:.4f} % (budget {100 * MOVE_TIMING:.1f} %)")
     assert worst < MOVE_TIMING
@@ -224,7 +225,7 @@ def test_lvf_tables_cover_every_point(inv_lvf):
     assert set(tabs) == set(lvf.QUANTITIES) and rec.samples == CI_PLAN.samples
     slews = np.repeat(env.corner.transition_grid, len(d.loads))
     for q, t in tabs.items():
-        nom = np.asarray(d.arcs[0].sampled.get(q, getattr(d.arcs[0], q)))
+        nom = rule_values(d.arcs[0], q)
         rel = np.asarray(t.sigma) / lvf.deviation_scale(env, q, nom, slews)
         assert len(t.sigma) == 49 and np.all(np.isfinite(t.sigma)) and np.all(np.asarray(t.sigma) > 0), q
         # mismatch spreads every delay and transition by ~0.1 .. 30 % of its scale (a delay's: |nominal| +

@@ -188,7 +188,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 
 | check (tests) | CI's sample (`make test`) | `make check-all` |
 |---|---|---|
-| fresh characterisation, the cell-level gates, Liberty per written cell and merged (conftest `gated`, `characterised`; test_gates) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1/x2, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (14 of 20; NOR2 x1 is left out at tt, x2 is the library's NOR2); the planted tables just past and inside the off-grid bound | every cell |
+| fresh characterisation, the cell-level gates, Liberty per written cell and merged (conftest `gated`, `characterised`; test_gates) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (13 of 20); the planted tables just past and inside the off-grid bound | every cell |
 | OpenSTA reads every Liberty written, silently (test_library, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | every file of the sample's libraries (tt, ss, ff, LVF) | every file |
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
 | Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
@@ -1739,10 +1739,15 @@ driver waveform, supply and load; a fixed 0.499 ps step; Gear and the check sett
 waveforms written by `wrdata` and measured in Python; a first pass whose settle grows with
 the load, run again with the whole 4 ns where an output has not settled, the same numbers
 to the last digit where it stands: `lucor/reference/STUDY.md`) -- it shares no deck builder,
-template, step rule, measurement or setting with characterisation. A value outside is
-either fixed by a fitted table or, where the best possible table on the header's grid
-cannot pass (`tablebound.py`), its cell is left out of that corner's library and stands in
-`tests/unmet.toml` as a left-out row with that figure as reason (What a corner's library holds).
+template, step rule, measurement or setting with characterisation. Its points are drawn on
+the cell's rule grid, whatever load index a table was given, and none of them is a point the
+fit trained on (checked at every run: `offgrid.check_unseen`). A value outside is either fixed
+by a load index and a fitted table or, where the best possible table on the best index found
+cannot pass (the fit's linear program; `tablebound.py` over denser points), its cell is left out
+of that corner's library and stands in `tests/unmet.toml` as a left-out row with that figure as
+reason (What a corner's library holds). `python3 -m lucor.cli offgrid --seed N --libs LIB` draws
+new points with seed N as a score: its own report (`reports/offgrid-seedN.md`) and work folder,
+the gate's points untouched.
 
 On-grid (`lucor/correlate/ongrid.py`, `tests/test_reference.py`): characterisation vs
 the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %
