@@ -60,10 +60,12 @@ def cmd_lib(args):
     from .correlate.offgrid import load_index_rows
     from .liberty.gates import OFF_GRID
     import json
+    import pandas as pd
+    og = gated.frames.get(OFF_GRID, pd.DataFrame())
     lipath = out.parent / "loadindex.json"       # each searched table's index and figures (make libraries)
-    lipath.write_text(json.dumps(dict(corner=env.corner.name, provenance=verdict.provenance,
-                                      tables=load_index_rows(data, gated.frames[OFF_GRID])), indent=1) + "\n")
-    gated.frames[OFF_GRID].to_csv(out.parent / "offgrid.csv", index=False)     # every off-grid value judged
+    lipath.write_text(json.dumps(dict(corner=verdict.corner, provenance=verdict.provenance,
+                                      tables=load_index_rows(data, og)), indent=1) + "\n")
+    og.to_csv(out.parent / "offgrid.csv", index=False)     # every off-grid value judged
     paths, _ = write_library(env, data, verdict, out, None)
     for p in paths:
         print(f"wrote {p}")

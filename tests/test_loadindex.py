@@ -112,6 +112,30 @@ def test_the_search_lowers_the_figure_and_never_leaves_the_range():
     assert F.choose_loads(GRID, RULE, pts, v, b, st) == ch          # no random draw: the same again
 
 
+def test_the_search_finds_the_smallest_lp_figure_of_every_index():
+    """Exact: against the LP figure of every choice of 3 interior loads out
+    of 11 (5 rule loads), on a surface whose knee the rule grid misses."""
+    rule = (0.0006, 0.0024, 0.0096, 0.0384, 0.1536)
+    pts, v, b = _set(rule=rule)
+    cand = F.candidate_loads(rule)
+    every = {mid: F.lp_figure(GRID, [cand[i] for i in (0, *mid, len(cand) - 1)], pts, v, b)
+             for mid in itertools.combinations(range(1, len(cand) - 1), len(rule) - 2)}
+    ch = F.choose_loads(GRID, rule, pts, v, b, F.sampled_figure(GRID, rule, pts, v, b))
+    assert ch.searched and ch.proven
+    assert ch.t_chosen == pytest.approx(min(every.values()), abs=F.LP_TIE)
+    assert ch.lps < len(every) + 60                  # the bound prunes (each LP counted once)
+
+
+def test_a_search_past_its_count_stops_unproven(monkeypatch):
+    pts, v, b = _set()
+    st = F.sampled_figure(GRID, RULE, pts, v, b)
+    full = F.choose_loads(GRID, RULE, pts, v, b, st)
+    monkeypatch.setattr(F, "MAX_LPS", 1)
+    cut = F.choose_loads(GRID, RULE, pts, v, b, st)
+    assert full.proven and not cut.proven
+    assert full.t_chosen <= cut.t_chosen <= cut.t_rule
+
+
 def test_a_rule_grid_that_meets_the_bound_stays():
     flat = lambda s, c: 0.01 + 2.0 * c + 0.1 * s + 1.0 * s * c       # bilinear: every table exact
     pts, v, b = _set(flat)
@@ -180,7 +204,7 @@ def _fit_data(errs, rule_errs):
     import pandas as pd
     from lucor.characterise.fit import Fit
     arc = SimpleNamespace(label="lucor_nor2_1 A->Y when !B")
-    f = Fit("cell_fall", 198, 0.8, 0.8, False, (), (1.0, 1.5, 4.0), 1.2, True, 0.8)
+    f = Fit("cell_fall", 198, 0.8, 0.8, False, (), (1.0, 1.5, 4.0), 1.2, True, 0.8, True)
     kept = Fit("cell_rise", 198, 0.5, 0.5, False, (), (1.0, 2.0, 4.0))
     d = SimpleNamespace(loads=(1.0, 2.0, 4.0), arcs=[SimpleNamespace(arc=arc, fits=[f, kept])])
     df = pd.DataFrame(dict(arc=arc.label, table="cell_fall", err=errs, rule_err=rule_errs, ok=True))
@@ -201,5 +225,5 @@ def test_the_load_index_record_reports_the_largest_error_in_either_order(errs, r
     assert r["worst"] == -0.04 and r["rule_worst"] == 0.06
     assert (r["t_rule"], r["t_chosen"]) == (1.2, 0.8) and r["loads"] == [1.0, 1.5, 4.0]
     text = "\n".join(load_index_lines([r]))
-    assert "| 1.200 | 0.800 | no | -4.00 % | +6.00 % | 1 1.5 4 |" in text
+    assert "| 1.200 | 0.800 | yes | no | -4.00 % | +6.00 % | 1 1.5 4 |" in text
     assert "rule grid" in "\n".join(load_index_lines([dict(r, loads=r["rule_loads"])]))

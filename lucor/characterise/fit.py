@@ -40,8 +40,12 @@ bilinear error inside a load interval depends on its two ends only), then
 from each start coordinate descent over the interior points, each moved to
 every candidate between its neighbours, a move taken where it lowers the LP
 figure (or leaves it within LP_TIE and lowers the sampled table's figure),
-at most SEARCH_SWEEPS sweeps; the lower of the two ends it.  No random draw
-is involved.  The chosen grid's values are SPICE's (the dense set holds
+at most SEARCH_SWEEPS sweeps; the lower of the two ends is the incumbent of
+an exact branch and bound over every index of the candidates (a prefix of
+chosen loads bounded below by the LP figure with every candidate after it:
+a table on fewer load lines is one on more), at most MAX_LPS linear
+programs; within them the result is proven the smallest of all indices
+(LoadChoice.proven).  No random draw is involved.  The chosen grid's values are SPICE's (the dense set holds
 every candidate at every grid transition), replaced by the fitted table
 where those miss a training point and the fitted one meets the bound.
 """
@@ -61,6 +65,7 @@ TRAIN_SEED = 1_000_003            # not the off-grid check's seed (2026): disjoi
 LOAD_SPLIT = 2
 LOAD_DIGITS = 4                   # the rule grid's digits (loadgrid.load_grid_rule)
 SEARCH_SWEEPS = 3                 # coordinate-descent sweeps from each start (a count, not a time)
+MAX_LPS = 5000                    # linear programs a table's search may solve (measured: at most 972)
 LP_TIE = 1e-6                     # LP figures this close are equal; the sampled figure decides
 # The off-grid bound (lucor/correlate/offgrid.py states the same numbers for
 # the check): 5 %, 1 ps floor under 20 ps -- in Liberty time units (ns).
@@ -85,6 +90,24 @@ def bilinear_weights(xs, ys, x, y) -> np.ndarray:
     w = np.zeros((len(xs), len(ys)))
     w[i, j], w[i + 1, j], w[i, j + 1], w[i + 1, j + 1] = (1 - fx) * (1 - fy), fx * (1 - fy), (1 - fx) * fy, fx * fy
     return w.ravel()
+
+
+def weights_matrix(xs, ys, pts) -> np.ndarray:
+    """bilinear_weights of every point of `pts` [(x, y)] as one matrix (a row
+    a point), computed at once: the same lookup, the same numbers."""
+    xs, ys = np.asarray(xs, float), np.asarray(ys, float)
+    p = np.asarray(pts, float).reshape(-1, 2)
+    i = np.clip(np.searchsorted(xs, p[:, 0]) - 1, 0, len(xs) - 2)
+    j = np.clip(np.searchsorted(ys, p[:, 1]) - 1, 0, len(ys) - 2)
+    fx = (p[:, 0] - xs[i]) / (xs[i + 1] - xs[i])
+    fy = (p[:, 1] - ys[j]) / (ys[j + 1] - ys[j])
+    w = np.zeros((len(p), len(xs) * len(ys)))
+    r, n = np.arange(len(p)), len(ys)
+    w[r, i * n + j] = (1 - fx) * (1 - fy)
+    w[r, (i + 1) * n + j] = fx * (1 - fy)
+    w[r, i * n + j + 1] = (1 - fx) * fy
+    w[r, (i + 1) * n + j + 1] = fx * fy
+    return w
 
 
 def minimax_table(weights: np.ndarray, values: np.ndarray, bounds: np.ndarray) -> tuple:
@@ -150,8 +173,7 @@ def dense_training_points(grid, loads, label: str, seed: int = TRAIN_SEED) -> li
 def lp_figure(grid, loads, pts, values, bounds) -> float:
     """The best-table figure: the smallest worst |error| / bound over `pts`
     of any table on (grid, loads) (minimax_table)."""
-    w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
-    return minimax_table(w, values, bounds)[0]
+    return minimax_table(weights_matrix(grid, loads, pts), values, bounds)[0]
 
 
 def sampled_figure(grid, loads, pts, values, bounds) -> float:
@@ -159,8 +181,7 @@ def sampled_figure(grid, loads, pts, values, bounds) -> float:
     grid points of (grid, loads); every grid point must be among `pts`."""
     at = dict(zip(pts, values))
     table = np.array([at[(s, c)] for s in grid for c in loads])
-    w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
-    return float(np.max(np.abs(w @ table - values) / bounds))
+    return float(np.max(np.abs(weights_matrix(grid, loads, pts) @ table - values) / bounds))
 
 
 def _interval_errors(grid, cand, pts, values, bounds) -> np.ndarray:
@@ -217,6 +238,51 @@ class LoadChoice:
     t_chosen: float         # LP figure on the chosen grid
     searched: bool          # False: the rule grid met the bound as sampled and stays
     lps: int = 0            # linear programs solved (the search's count)
+    proven: bool = False    # the branch and bound ended within MAX_LPS: no index of the candidates is lower
+
+
+def _branch_and_bound(grid, cand, n, pts, values, bounds, best_t, best_idx, lps) -> tuple:
+    """The index of `n` candidates (ends fixed) with the smallest LP figure,
+    exactly: depth-first over the interior points in order, each prefix
+    bounded below by the LP figure of the prefix and every candidate after
+    it (a table on fewer load lines is one on more, so no completion goes
+    lower), children in order of their bound, a prefix pruned where its
+    bound is not below the incumbent by LP_TIE.  `lps`: [count] of LPs
+    solved, shared with the caller; past MAX_LPS the search stops and the
+    incumbent is returned unproven.  Returns (t, idx, proven)."""
+    k = len(cand)
+    state = dict(t=best_t, idx=list(best_idx), proven=True)
+
+    def lp(loads):
+        if lps[0] >= MAX_LPS:
+            state["proven"] = False
+            return None
+        lps[0] += 1
+        return lp_figure(grid, loads, pts, values, bounds)
+
+    def visit(prefix):
+        if len(prefix) == n - 1:                     # the last point is the fixed end
+            idx = prefix + [k - 1]
+            t = lp([cand[i] for i in idx])
+            if t is not None and t < state["t"] - LP_TIE:
+                state["t"], state["idx"] = t, idx
+            return
+        left = n - 1 - len(prefix)                   # interior points still to place
+        kids = []
+        for c in range(prefix[-1] + 1, k - left):
+            lb = lp([cand[i] for i in prefix + [c]] + list(cand[c + 1:]))
+            if lb is None:
+                return
+            kids.append((lb, c))
+        for lb, c in sorted(kids):
+            if lb >= state["t"] - LP_TIE or not state["proven"]:
+                break
+            visit(prefix + [c])
+
+    root = lp(list(cand))
+    if root is not None and root < state["t"] - LP_TIE:
+        visit([0])
+    return state["t"], state["idx"], state["proven"]
 
 
 def choose_loads(grid, rule, pts, values, bounds, sampled_t_rule: float) -> LoadChoice:
@@ -257,11 +323,16 @@ def choose_loads(grid, rule, pts, values, bounds, sampled_t_rule: float) -> Load
             if not moved:
                 break
         ends.append(idx)
-    best = min(ends, key=lambda i: key(i))
+    best = starts[0]                    # ties go to the rule grid
+    for idx in ends:
+        if better(key(idx), key(best)):
+            best = idx
     t_rule = key(starts[0])[0]
-    if better(key(starts[0]), key(best)) or key(starts[0]) == key(best):
-        best = starts[0]
-    return LoadChoice(tuple(cand[i] for i in best), t_rule, key(best)[0], True, lps[0])
+    t, exact, proven = _branch_and_bound(grid, cand, n, pts, values, bounds, key(best)[0], best, lps)
+    if exact != best:
+        best = exact
+        t = key(best)[0]
+    return LoadChoice(tuple(cand[i] for i in best), t_rule, t, True, lps[0], proven)
 
 
 @dataclass
@@ -276,6 +347,7 @@ class Fit:
     t_rule: float = float("nan")    # LP figure on the rule grid where the index was searched
     searched: bool = False          # the index was searched (the rule grid's sampled table missed)
     t_chosen: float = float("nan")  # LP figure on the chosen index where it was searched
+    proven: bool = False            # the search proved no index of the candidates lower (choose_loads)
 
 
 def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:
@@ -285,7 +357,7 @@ def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:
     g_pts = [(s, c) for s in grid for c in loads]
     pts = g_pts + list(train_pts)
     v = np.r_[np.asarray(grid_values, float), np.asarray(train_values, float)]
-    w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
+    w = weights_matrix(grid, loads, pts)
     b = bound(v)
     sampled_t = float(np.max(np.abs(w @ v[:len(g_pts)] - v) / b))
     if sampled_t <= 1:

@@ -278,7 +278,7 @@ def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
                                                         [x for _, x in rest])
         fitted = fitted and (table.startswith("cell_") or bool((x > 0).all()))    # a transition stays positive
         ar.fits.append(Fit(table, len(rest), sampled_t, t_best, fitted, where, choice.loads, choice.t_rule,
-                           choice.searched, choice.t_chosen))
+                           choice.searched, choice.t_chosen, choice.proven))
         ar.rule[table] = rule_v
         if tuple(choice.loads) != tuple(d.loads):
             ar.loads[table] = tuple(choice.loads)

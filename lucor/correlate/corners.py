@@ -146,14 +146,17 @@ def load_index_lines(rows: list) -> list:
     lines = ["Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on "
              "the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear "
              "program's worst |error| / bound over the rule grid's and the training set's points) on the rule "
-             "grid and on the chosen index; `worst`: the written table over the off-grid gate's points; "
-             "`rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.", "",
-             "| cell | arc | table | t_rule | t_chosen | fitted | worst | rule worst | index |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the "
+             "search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over "
+             "the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same "
+             "points; index in pF.", "",
+             "| cell | arc | table | t_rule | t_chosen | proven | fitted | worst | rule worst | index |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
         idx = " ".join(f"{x:g}" for x in r["loads"]) if r["loads"] != r["rule_loads"] else "rule grid"
         lines.append(f"| {r['cell']} | {r['arc']} | {r['table']} | {r['t_rule']:.3f} | {r['t_chosen']:.3f} | "
-                     f"{'yes' if r['fitted'] else 'no'} | {pct(r['worst'])} | {pct(r['rule_worst'])} | {idx} |")
+                     f"{'yes' if r.get('proven') else 'no'} | {'yes' if r['fitted'] else 'no'} | {pct(r['worst'])} | "
+                     f"{pct(r['rule_worst'])} | {idx} |")
     return lines + [""]
 
 

@@ -299,7 +299,8 @@ def load_index_rows(data: dict, df: pd.DataFrame) -> list:
                 out.append(dict(cell=name, arc=a.arc.label, table=f.table, loads=[float(x) for x in f.loads],
                                 rule_loads=[float(x) for x in d.loads], t_rule=float(f.t_rule),
                                 t_chosen=float(f.t_chosen), fitted=bool(f.fitted), points=int(len(g)),
-                                searched=bool(f.searched), sampled_t=float(f.sampled_t), t_best=float(f.t_best),
+                                searched=bool(f.searched), proven=bool(f.proven), sampled_t=float(f.sampled_t),
+                                t_best=float(f.t_best),
                                 train_points=int(f.train_points), ok=bool(g.ok.all()) if len(g) else None,
                                 worst=None if w is None else float(w.err),
                                 rule_worst=None if r is None else float(r.rule_err)))
