@@ -112,27 +112,39 @@ def test_the_search_lowers_the_figure_and_never_leaves_the_range():
     assert F.choose_loads(GRID, RULE, pts, v, b, st) == ch          # no random draw: the same again
 
 
+def steep(s, c):
+    """A knee no 7-point load index can follow within the bound."""
+    return 0.004 + 2.2 * c + 0.05 * s + 2.0 * np.sqrt(s) * np.exp(-c / 0.0015)
+
+
 def test_the_search_finds_the_smallest_lp_figure_of_every_index():
-    """Exact: against the LP figure of every choice of 3 interior loads out
-    of 11 (5 rule loads), on a surface whose knee the rule grid misses."""
+    """Where no index the descent finds passes, the exact search: against
+    the LP figure of every choice of 3 interior loads out of 11 (5 rule
+    loads), on a surface whose knee no index follows."""
     rule = (0.0006, 0.0024, 0.0096, 0.0384, 0.1536)
-    pts, v, b = _set(rule=rule)
+    pts, v, b = _set(steep, rule=rule)
     cand = F.candidate_loads(rule)
     every = {mid: F.lp_figure(GRID, [cand[i] for i in (0, *mid, len(cand) - 1)], pts, v, b)
              for mid in itertools.combinations(range(1, len(cand) - 1), len(rule) - 2)}
     ch = F.choose_loads(GRID, rule, pts, v, b, F.sampled_figure(GRID, rule, pts, v, b))
-    assert ch.searched and ch.proven
+    assert ch.searched and ch.proven and ch.t_chosen > 1
     assert ch.t_chosen == pytest.approx(min(every.values()), abs=F.LP_TIE)
-    assert ch.lps < len(every) + 60                  # the bound prunes (each LP counted once)
+    assert ch.lps < len(every)                       # the bound prunes
+
+
+def test_a_descent_that_passes_stops_unproven():
+    pts, v, b = _set()
+    ch = F.choose_loads(GRID, RULE, pts, v, b, F.sampled_figure(GRID, RULE, pts, v, b))
+    assert ch.t_chosen <= 1 and not ch.proven
 
 
 def test_a_search_past_its_count_stops_unproven(monkeypatch):
-    pts, v, b = _set()
+    pts, v, b = _set(steep)
     st = F.sampled_figure(GRID, RULE, pts, v, b)
     full = F.choose_loads(GRID, RULE, pts, v, b, st)
     monkeypatch.setattr(F, "MAX_LPS", 1)
     cut = F.choose_loads(GRID, RULE, pts, v, b, st)
-    assert full.proven and not cut.proven
+    assert full.proven and not cut.proven and full.t_chosen > 1
     assert full.t_chosen <= cut.t_chosen <= cut.t_rule
 
 

@@ -40,12 +40,16 @@ bilinear error inside a load interval depends on its two ends only), then
 from each start coordinate descent over the interior points, each moved to
 every candidate between its neighbours, a move taken where it lowers the LP
 figure (or leaves it within LP_TIE and lowers the sampled table's figure),
-at most SEARCH_SWEEPS sweeps; the lower of the two ends is the incumbent of
-an exact branch and bound over every index of the candidates (a prefix of
-chosen loads bounded below by the LP figure with every candidate after it:
-a table on fewer load lines is one on more), at most MAX_LPS linear
-programs; within them the result is proven the smallest of all indices
-(LoadChoice.proven).  No random draw is involved.  The chosen grid's values are SPICE's (the dense set holds
+at most SEARCH_SWEEPS sweeps; the lower of the two ends.  Where its figure
+still exceeds 1 (no table on it passes), it is the incumbent of an exact
+branch and bound over every index of the candidates (a prefix of chosen
+loads bounded below by the LP figure with every candidate after it: a table
+on fewer load lines is one on more), at most MAX_LPS linear programs: it
+finds an index that passes if there is one, and within its count proves the
+figure the smallest of all indices (LoadChoice.proven).  Where the descent
+already reaches 1 or less, the table passes its training set and the search
+stops there, unproven (the exact search costs 2..10 s a table: 174..972
+LPs, measured).  No random draw is involved.  The chosen grid's values are SPICE's (the dense set holds
 every candidate at every grid transition), replaced by the fitted table
 where those miss a training point and the fitted one meets the bound.
 """
@@ -328,10 +332,12 @@ def choose_loads(grid, rule, pts, values, bounds, sampled_t_rule: float) -> Load
         if better(key(idx), key(best)):
             best = idx
     t_rule = key(starts[0])[0]
-    t, exact, proven = _branch_and_bound(grid, cand, n, pts, values, bounds, key(best)[0], best, lps)
-    if exact != best:
-        best = exact
-        t = key(best)[0]
+    t, proven = key(best)[0], False
+    if t > 1:                   # no table on the index found passes: the exact search, to pass or to prove none can
+        t, exact, proven = _branch_and_bound(grid, cand, n, pts, values, bounds, t, best, lps)
+        if exact != best:
+            best = exact
+            t = key(best)[0]
     return LoadChoice(tuple(cand[i] for i in best), t_rule, t, True, lps[0], proven)
 
 
