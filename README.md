@@ -162,7 +162,7 @@ row saying so. The tests build the session's library the same way on CI's sample
 the off-grid bound on either side: past, that cell alone is left out and the run demands its row;
 inside, it is written.
 
-Measured (`python3 -m lucor.cli lib --corner X` at each corner on b16e4ca -- `make lib`'s command less
+Measured (`python3 -m lucor.cli lib --corner X` at each corner on 56337cc -- `make lib`'s command less
 its `--listed`, then `make lib` with it, rc 0 -- on the 8-core development machine; every deck of
 the nominal stage and the gates served from the cache earlier runs of the same decks had filled;
 reports/corners.md has each item, and the libraries before the per-table load index):

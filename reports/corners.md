@@ -207,7 +207,7 @@ Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whos
 ## The per-table load index: each corner's library before and after
 
 Before: `make lib CORNER=X` at each corner on acb763f, every table on its cell's rule grid (the
-fit trained on 42 points an arc: every grid cell's centre and 6 seeded points). After: on b16e4ca
+fit trained on 42 points an arc: every grid cell's centre and 6 seeded points). After: on 56337cc
 with each table's load index chosen by its best-table figure over 198 training points an arc
 (lucor/characterise/fit.py choose_loads; the block above lists every searched table), the same
 off-grid points (seed 2026, drawn on the rule grid), the 8-core development machine.
