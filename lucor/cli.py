@@ -130,8 +130,11 @@ def cmd_offgrid(args):
     if seed != OFFGRID_SEED:        # a new draw: a score with its own report and work folder
         if args.report == "reports/offgrid.md":
             args.report = f"reports/offgrid-seed{seed}.md"
+        import socket
+        from .liberty.build import lucor_commit
         note = (f"Points drawn with seed {seed}, not the gate's ({OFFGRID_SEED}): a score on a new draw, "
-                "not the gate.")
+                f"not the gate. Run: `python3 -m lucor.cli offgrid --seed {seed} --corner {args.corner} --libs "
+                f"{' '.join(args.libs)}` on commit {lucor_commit()}, host {socket.gethostname()}.")
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, names=[n for n in (getattr(args, "cells", None) or held) if n in held])
         work = Path("build") / args.corner / ("offgrid" if seed == OFFGRID_SEED else f"offgrid-seed{seed}")
