@@ -1313,11 +1313,12 @@ pulse windows (rows).
   (tt/ff 0.01..1.5, ss 0.01..5 ns). Pass marks at ss and ff: the merged library reads
   clean in OpenSTA and maps in Yosys (`abc`, `dfflibmap`), off-grid as at tt, whole-path
   arrival 10 %; stage delays are reported there with their ramp/waveform split. Measured
-  against the reference family with no wider bound: at ss one table (NAND2 A `cell_rise`,
-  5 of 10 points, worst −7.9 %) and at ff ten `cell_fall` tables (slow inputs, worst
-  −78 % on a 2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the
-  header's grid could pass (`lucor/correlate/tablebound.py`: best possible 1.02× at ss,
-  1.07..1.73× at ff); they are rows of `tests/unmet.toml`. The bound is not widened.
+  against the reference family with no wider bound (each table on its own load index, Load
+  index per table above): at ss NAND2 A `cell_rise` (x1/x2/x4, 4..5 of 10 points, worst −9.75 %)
+  and at ff thirteen `cell_fall` tables of INV, NOR2 and AOI21 (slow inputs, worst −78 % on a
+  2 ps NOR2 delay) miss by more than 5 %, and for each no 7x7 table on the best load index of
+  the 19 candidates can pass (proven by the search's exact stage: 1.04× at ss, 1.01..1.32× at
+  ff); their cells are left out (rows of `tests/unmet.toml`). The bound is not widened.
   Pipelines (N = 2..10, both edges; `make corners`, reports/corners.md): arrival worst 4.08 %
   (median 2.52 %) at ss, 2.08 % (0.70 %) at ff; stage delays outside their bound 36 of 126 at
   ss (worst 11.0 %), 9 of 126 at ff (6.7 %); stage transitions 99 and 91 of 126 (rows).
