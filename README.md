@@ -1773,9 +1773,12 @@ fit trained on (checked at every run: `offgrid.check_unseen`). A value outside i
 by a load index and a fitted table or, where the best possible table on the best index found
 cannot pass (the fit's linear program; `tablebound.py` over denser points), its cell is left out
 of that corner's library and stands in `tests/unmet.toml` as a left-out row with that figure as
-reason (What a corner's library holds). `python3 -m lucor.cli offgrid --seed N --libs LIB` draws
-new points with seed N as a score: its own report (`reports/offgrid-seedN.md`) and work folder,
-the gate's points untouched.
+reason (What a corner's library holds). `python3 -m lucor.cli offgrid --seed N --corner X --libs
+build/X/gates/candidate/lucor_X_candidate.lib` draws new points with seed N as a score: its own
+report (`reports/offgrid-seedN.md`, naming its run) and work folder, the gate's points untouched.
+The library it reads is the gates' candidate one (every characterised cell, nominal tables), since
+the command's grid check compares a library with its own characterisation, which has no
+variation tables: a merged library with `ocv_*` groups fails that check (`make offgrid` as well).
 
 On-grid (`lucor/correlate/ongrid.py`, `tests/test_reference.py`): characterisation vs
 the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %
