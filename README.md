@@ -25,7 +25,10 @@ rewrites them for review in the diff.
 CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
 8 workers, the 8-core development machine. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
 `make check-all` runs every check on everything. The same command on the same machine moves by a
-fifth with the host's other work, so a figure stands with its run: on c204df0, 430 passed in 1834 s
+fifth with the host's other work, so a figure stands with its run: on a755d96 (each table's load
+index chosen over a dense training set, 198 points an arc against 42), 492 passed in 1939 s
+(6630 decks simulated afresh, 11023 s of ngspice analysis), the other six cores running `make
+check-all` (warm cache, 6 workers: 494 passed in 750 s) for its first 12.5 minutes; on c204df0, 430 passed in 1834 s
 (7836 decks simulated afresh; 3161 s of ngspice CPU, 3466 s of CPU in all: both cores busy 94 %
 of the time); on 360a638 (settle windows scaled to the load, the reference family's first pass,
 one load a reference deck), 446 passed in 1788 s (7974 decks; 3027 s of ngspice CPU) on a slower
