@@ -28,7 +28,8 @@ CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh ca
 fifth with the host's other work, so a figure stands with its run: on a755d96 (each table's load
 index chosen over a dense training set, 198 points an arc against 42), 492 passed in 1939 s
 (6630 decks simulated afresh, 11023 s of ngspice analysis), the other six cores running `make
-check-all` (warm cache, 6 workers: 494 passed in 750 s) for its first 12.5 minutes; on c204df0, 430 passed in 1834 s
+check-all` (warm cache, 6 workers: 494 passed in 750 s) for its first 12.5 minutes, and on
+eeff9e5 with the other cores idle, 492 passed in 1813 s (6631 decks, 10311 s of ngspice analysis); on c204df0, 430 passed in 1834 s
 (7836 decks simulated afresh; 3161 s of ngspice CPU, 3466 s of CPU in all: both cores busy 94 %
 of the time); on 360a638 (settle windows scaled to the load, the reference family's first pass,
 one load a reference deck), 446 passed in 1788 s (7974 decks; 3027 s of ngspice CPU) on a slower
