@@ -20,7 +20,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from ..characterise.combinational import reduce_arc, run_arc_decks, table_loads
-from ..characterise.fit import bilinear_weights, bound, minimax_table
+from ..characterise.fit import bound, minimax_table, sampled_figure, weights_matrix
 
 N_RANDOM = 60
 SEED = 2026
@@ -65,16 +65,14 @@ def table_bound(env, d, arc_label: str, tables, executor=None, cache=None) -> li
     pts += sorted(set(extra) - set(pts))
     (res,) = run_arc_decks(env, [(arc, pts, "table-bound")], executor, cache)
     dense = reduce_arc(env, arc, pts, res)
-    at = {p: i for i, p in enumerate(pts)}
     out = []
     for table in tables:
         loads = own[table]
-        w = np.array([bilinear_weights(grid, loads, s, c) for s, c in pts])
+        w = weights_matrix(grid, loads, pts)
         v = np.asarray(getattr(dense, table), float)
         b = bound(v)
         t_best, x = minimax_table(w, v, b)
-        ours_v = v[[at[(float(s), float(c))] for s in grid for c in loads]]     # SPICE at the table's grid
-        ours = np.max(np.abs(w @ ours_v - v) / b)
+        ours = sampled_figure(grid, loads, pts, v, b)       # SPICE's values at the table's own grid points
         k = int(np.argmax(np.abs(w @ x - v) / b))
         out.append(TableBound(arc_label, table, len(pts), t_best, pts[k][0], pts[k][1], float(v[k]), float(ours)))
     return out
