@@ -273,11 +273,11 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
 def fit_frame(data: dict) -> pd.DataFrame:
     """Every fit record (lucor/characterise/fit.py) of every arc."""
     rows = [dict(arc=a.arc.label, table=f.table, train_points=f.train_points, sampled_t=f.sampled_t,
-                 t_best=f.t_best, fitted=f.fitted, searched=f.searched, t_rule=f.t_rule,
+                 t_best=f.t_best, fitted=f.fitted, searched=f.searched, t_rule=f.t_rule, t_chosen=f.t_chosen,
                  loads=" ".join(f"{x:g}" for x in f.loads), rule_grid=tuple(f.loads) == tuple(d.loads))
             for d in data.values() for a in d.arcs for f in a.fits]
     return pd.DataFrame(rows, columns=["arc", "table", "train_points", "sampled_t", "t_best", "fitted", "searched",
-                                       "t_rule", "loads", "rule_grid"])
+                                       "t_rule", "t_chosen", "loads", "rule_grid"])
 
 
 def load_index_rows(data: dict, df: pd.DataFrame) -> list:
@@ -380,11 +380,11 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
         lines += ["", "## Load indices", "",
                   f"Tables whose SPICE values on the cell's rule grid missed a training point: {len(srch)} of "
                   f"{len(fits)}; each got the load index chosen by the best-table figure (lucor/characterise/fit.py "
-                  "choose_loads); t_rule and t_best: that figure on the rule grid and on the chosen index "
+                  "choose_loads); t_rule and t_chosen: that figure on the rule grid and on the chosen index "
                   "(lp over the grid and training points, in units of the bound):", ""]
         if len(srch):
-            show = srch[["arc", "table", "t_rule", "t_best", "fitted", "loads"]].copy()
-            for k in ("t_rule", "t_best"):
+            show = srch[["arc", "table", "t_rule", "t_chosen", "fitted", "loads"]].copy()
+            for k in ("t_rule", "t_chosen"):
                 show[k] = show[k].map(lambda v: f"{v:.3f}")
             lines.append(md_table(show))
         else:
