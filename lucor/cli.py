@@ -24,9 +24,12 @@ def cmd_lib(args):
     goes to gates.json beside the cells' folder.  With --listed, the run
     fails unless every miss is a left-out row of that list and every such
     row of the cells run still misses."""
+    import json
+    import pandas as pd
     from .characterise.flow import RunStats
     from .correlate.admission import run_gates, write_library
-    from .liberty.gates import against_list, listed_left_out
+    from .correlate.offgrid import load_index_rows
+    from .liberty.gates import OFF_GRID, against_list, listed_left_out
     from .sim import progress
     t0 = time.perf_counter()
     stats = RunStats()
@@ -57,10 +60,6 @@ def cmd_lib(args):
             walls["gates"] += time.perf_counter() - t3
     verdict = gated.verdict
     vpath = verdict.to_json(out.parent / "gates.json")
-    from .correlate.offgrid import load_index_rows
-    from .liberty.gates import OFF_GRID
-    import json
-    import pandas as pd
     og = gated.frames.get(OFF_GRID, pd.DataFrame())
     lipath = out.parent / "loadindex.json"       # each searched table's index and figures (make libraries)
     lipath.write_text(json.dumps(dict(corner=verdict.corner, provenance=verdict.provenance,
@@ -121,9 +120,8 @@ def _characterise(args, ex, stats=None, names=None):
 
 def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
-    from .correlate.offgrid import fit_frame, run_off_grid, write_report
+    from .correlate.offgrid import OFFGRID_SEED, fit_frame, run_off_grid, write_report
     from .correlate.gridcheck import cells_of
-    from .correlate.offgrid import OFFGRID_SEED
     held = [n for p in args.libs for n in cells_of(p)]       # the cells the libraries hold (their gates let through)
     seed = OFFGRID_SEED if args.seed is None else args.seed
     note = ""

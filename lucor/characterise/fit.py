@@ -334,10 +334,7 @@ def choose_loads(grid, rule, pts, values, bounds, sampled_t_rule: float) -> Load
     t_rule = key(starts[0])[0]
     t, proven = key(best)[0], False
     if t > 1:                   # no table on the index found passes: the exact search, to pass or to prove none can
-        t, exact, proven = _branch_and_bound(grid, cand, n, pts, values, bounds, t, best, lps)
-        if exact != best:
-            best = exact
-            t = key(best)[0]
+        t, best, proven = _branch_and_bound(grid, cand, n, pts, values, bounds, t, best, lps)
     return LoadChoice(tuple(cand[i] for i in best), t_rule, t, True, lps[0], proven)
 
 
