@@ -162,6 +162,7 @@ def test_each_table_is_written_on_its_own_load_index(characterised):
     same range, never a worse best-table figure than the rule grid's -- and
     the library says so per table; the session's fit trained on none of the
     off-grid gate's points (offgrid.check_unseen, run by the gate)."""
+    from lucor.characterise.combinational import table_loads
     from lucor.liberty.read import read
     _, data, paths, _ = characterised
     written = {p.stem: p for p in paths}
@@ -170,7 +171,7 @@ def test_each_table_is_written_on_its_own_load_index(characterised):
         for a in d.arcs:
             assert len(a.train_points) >= 150, a.arc.label
             for f in a.fits:
-                loads = tuple(a.loads.get(f.table, d.loads))
+                loads = table_loads(a, f.table, d.loads)
                 assert tuple(f.loads) == loads, (a.arc.label, f.table)
                 assert loads[0] == d.loads[0] and loads[-1] == d.loads[-1] and len(loads) == len(d.loads)
                 if f.searched:
@@ -180,12 +181,11 @@ def test_each_table_is_written_on_its_own_load_index(characterised):
                     assert loads == tuple(d.loads) and f.sampled_t <= 1
         if name not in written or d.cell.is_sequential:
             continue
-        lib = read(written[name])
-        (cell,) = lib.cells()
+        assert [c.name for c in read(written[name]).cells()] == [name]
         text = written[name].read_text()
         for a in d.arcs:
             for f in a.fits:
-                want = ", ".join(f"{x:g}" for x in (a.loads.get(f.table, d.loads)))
+                want = ", ".join(f"{x:g}" for x in table_loads(a, f.table, d.loads))
                 assert want.replace(" ", "") in text.replace(" ", ""), (name, a.arc.label, f.table, want)
     print(f"{searched} tables searched")
     record("load index: tables searched", [float(searched)], "count")
