@@ -28,7 +28,7 @@ samples: lib
 
 # One characterisation run writes every per-cell file (decks are cached by hash),
 # each timing arc with its variation (LVF) tables (`--no-lvf` leaves them out).
-# The run ends with the cell-level gates at the corner (lucor/liberty/gates.py):
+# The run ends with the cell-level gates at the corner (lucor/gates/verdict.py):
 # only the cells whose every arc and table passes are written, the verdict goes
 # to $(BUILD)/gates.json, and the run fails unless its misses are exactly the
 # left-out rows of tests/unmet.toml at the corner.

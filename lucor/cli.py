@@ -19,7 +19,7 @@ def _executor(jobs: int | None):
 
 
 def cmd_lib(args):
-    """Characterise, run the cell-level gates (lucor/correlate/admission.py)
+    """Characterise, run the cell-level gates (lucor/gates/run.py)
     and write the cells they let through (the merge is make's); the verdict
     goes to gates.json beside the cells' folder.  With --listed, the run
     fails unless every miss is a left-out row of that list and every such
@@ -27,9 +27,9 @@ def cmd_lib(args):
     import json
     import pandas as pd
     from .characterise.flow import RunStats
-    from .correlate.admission import run_gates, write_library
-    from .correlate.offgrid import load_index_rows
-    from .liberty.gates import OFF_GRID, against_list, listed_left_out
+    from .gates.run import run_gates, write_library
+    from .gates.offgrid import load_index_rows
+    from .gates.verdict import OFF_GRID, against_list, listed_left_out
     from .sim import progress
     t0 = time.perf_counter()
     stats = RunStats()
@@ -49,7 +49,7 @@ def cmd_lib(args):
         written = {n: data[n] for n in gated.verdict.written()}
         if not args.no_lvf and written and not gated.verdict.corner_left_out():
             from .characterise.lvf import characterise_lvf
-            from .correlate.admission import gate_variation
+            from .gates.run import gate_variation
             progress.stage("lib: variation (LVF)")
             t1 = time.perf_counter()
             characterise_lvf(env, written, ex, stats=lvf)
@@ -120,7 +120,7 @@ def _characterise(args, ex, stats=None, names=None):
 
 def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
-    from .correlate.offgrid import OFFGRID_SEED, fit_frame, run_off_grid, write_report
+    from .gates.offgrid import OFFGRID_SEED, fit_frame, run_off_grid, write_report
     from .correlate.gridcheck import cells_of
     held = [n for p in args.libs for n in cells_of(p)]       # the cells the libraries hold (their gates let through)
     seed = OFFGRID_SEED if args.seed is None else args.seed
@@ -235,7 +235,7 @@ def cmd_ring(args):
 
 
 def cmd_shipped(args):
-    from .correlate.shipped import PAIRS, SHIPPED_MEDIAN_TOL, medians, run_shipped, write_report
+    from .gates.shipped import PAIRS, SHIPPED_MEDIAN_TOL, medians, run_shipped, write_report
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, None, list(PAIRS))
         timing, static, cons = run_shipped(env, data, ex)
@@ -388,7 +388,8 @@ def cmd_lvf(args):
     Monte Carlo (--check-corners), reports/lvf-tables.md."""
     from .characterise.flow import RunStats
     from .characterise.lvf import CHECK_SEED, characterise_lvf
-    from .correlate import lvftables, lvftablesreport
+    from .correlate import lvftablesreport
+    from .gates import variation as lvftables
     from .sim import progress
     out = []
     with _executor(args.jobs) as ex:
@@ -434,7 +435,8 @@ def lvfreport_check(env, data, ex, points):
     CHECK_GROUPS sequential group of the cells characterised, at `points`
     [(row, column)] of the grid (CHECK_POINTS: held out of the plan)."""
     from .characterise.lvf import FF_PLAN, LVF_PLAN
-    from .correlate import lvftables, lvftablesreport as rep
+    from .correlate import lvftablesreport as rep
+    from .gates import variation as lvftables
     groups = ([(data[n], rep._arc(data[n], pin).arc, LVF_PLAN) for n, pin in rep.CHECK_ARCS if n in data]
               + [(data[n], key, FF_PLAN) for n, key in rep.CHECK_GROUPS if n in data])
     frames = [lvftables.run_check(env, d, key, points, rep.CHECK_COPIES, rep.CHECK_SEEDS, ex,
@@ -450,7 +452,7 @@ def cmd_merge(args):
     the header; a corner left out whole gets no library (any old one is
     removed)."""
     from .kit import KitError
-    from .liberty.gates import GateError, Verdict
+    from .gates.verdict import GateError, Verdict
     from .liberty.merge import merge
     from .liberty.read import LibertyError
     notes = ()
@@ -571,7 +573,7 @@ def cmd_libraries(args):
     import socket
     from .correlate.corners import libraries_block, put_libraries_block
     from .liberty.build import lucor_commit
-    from .liberty.gates import GateError, Verdict
+    from .gates.verdict import GateError, Verdict
     verdicts = {}
     for c in args.corners:
         path = Path("build") / c / "gates.json"
@@ -630,7 +632,7 @@ def cmd_convergence(args):
 
 
 def cmd_ongrid(args):
-    from .correlate.ongrid import run_on_grid, write_report
+    from .gates.ongrid import run_on_grid, write_report
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex)
         df = run_on_grid(env, data, ex, sample=False)

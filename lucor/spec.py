@@ -61,7 +61,7 @@ class Scope:
     # the refinement study's deck families: those marked for CI, or every one
     # (lucor/correlate/convergence.py FAMILIES)
     convergence_every_family: bool = False
-    # our cells compared with the kit's shipped tables (lucor/correlate/shipped.py
+    # our cells compared with the kit's shipped tables (lucor/gates/shipped.py
     # PAIRS): names, or None for every pair
     shipped: tuple | None = None
     # the ring oscillators timed (lucor/designs/ring.py RINGS, by name); None: every ring
@@ -117,7 +117,7 @@ CI = Scope(
     latch_pipelines=(7,),
     realpaths=CI_REALPATHS,
     playback=("pipe2", "pipe6", "counter4"),
-    ongrid_tt=((0, 4, 6), (0, 6)),      # lucor/correlate/ongrid.py SAMPLE_SLEWS x SAMPLE_LOADS
+    ongrid_tt=((0, 4, 6), (0, 6)),      # lucor/gates/ongrid.py SAMPLE_SLEWS x SAMPLE_LOADS
     ongrid_corners=((4, 6), (0, 3)),
     montecarlo_leakage="smallest drives",
     # the flip-flop's comparison (its two CLK->Q decks at the shipped points,

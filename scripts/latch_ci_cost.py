@@ -36,8 +36,8 @@ def main() -> int:
     from lucor.correlate.flipflop import pulse_checks
     from lucor.correlate.latch import check_decks
     from lucor.reference.deck import arc_decks, clkq_decks
-    from lucor.correlate.offgrid import off_grid_points, POINTS_PER_ARC
-    from lucor.correlate.ongrid import grid_sample
+    from lucor.gates.offgrid import off_grid_points, POINTS_PER_ARC
+    from lucor.gates.ongrid import grid_sample
     from lucor.reference.op import leakage_deck
     import zlib
     rows = {}

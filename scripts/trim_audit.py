@@ -101,7 +101,7 @@ def direct_decks(env, ss, ff) -> dict:
     from lucor.characterise.tie import restore_deck
     from lucor.correlate.mcpaths import copies_deck
     from lucor.correlate.montecarlo import fo4_deck, sample_setup
-    from lucor.correlate.shipped import KitSetup
+    from lucor.gates.shipped import KitSetup
     from lucor.reference.deck import arc_decks, clkq_decks
     tg = env.corner.transition_grid
     pts = [(tg[0], 0.0005), (tg[3], 0.004), (tg[-1], 0.05)]

@@ -82,7 +82,7 @@ def main(argv=None) -> int:
     from lucor.characterise.leakage import states_deck
     from lucor.characterise.sequential import leakage_deck
     from lucor.correlate.montecarlo import BASE_SEED, sample_setup
-    from lucor.correlate.shipped import KitSetup
+    from lucor.gates.shipped import KitSetup
     from lucor.kit import read_corner
     envs = {c: make_env(read_corner(c)) for c in ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")}
     tt = envs["tt_025C_1v80"]

@@ -43,7 +43,7 @@ def assert_exactly_listed(check: str, corner: str, failing, within=None) -> dict
     return have
 
 
-# Cells a corner's library leaves out (lucor/liberty/gates.py): one row per
+# Cells a corner's library leaves out (lucor/gates/verdict.py): one row per
 # missed item, check "left out: <gate>", naming its cell.  A gate's miss on a
 # written cell has no row: it fails the run.
 LEFT_OUT = "left out: {gate}"
@@ -51,10 +51,10 @@ LEFT_OUT = "left out: {gate}"
 
 def left_out_rows(corner: str, gate: str | None = None) -> dict:
     """item -> row of the left-out rows at `corner` (of one gate, if given),
-    read as `make lib --listed` reads them (lucor/liberty/gates.py
+    read as `make lib --listed` reads them (lucor/gates/verdict.py
     listed_left_out: a row naming no cell, or no gate of the gates, is an
     error)."""
-    from lucor.liberty.gates import listed_left_out
+    from lucor.gates.verdict import listed_left_out
     rows()                                  # every row has its fields
     return {item: r for (g, item), r in listed_left_out(UNMET, corner).items() if gate is None or g == gate}
 

@@ -44,14 +44,14 @@ def pytest_sessionstart(session):
 def gated(executor, tmp_path_factory):
     """The scope's tt cells (lucor/spec.py: CI's sample, or every cell)
     characterised, run through the cell-level gates (lucor/correlate/
-    admission.py: off-grid, the scope's on-grid sample, the sequential
+    lucor/gates/run.py: off-grid, the scope's on-grid sample, the sequential
     constraints against their direct transients, the scope's shipped-table
     pairs) and written as the library a corner build writes: the cells the
     verdict lets through.  (data, Gated, per-cell paths, merged path or None
     where the corner is left out whole)."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import characterise, make_env
-    from lucor.correlate.admission import run_gates, write_library
+    from lucor.gates.run import run_gates, write_library
     from lucor.spec import TT, cell_names, scope
     env = make_env()
     assert env.corner.name == TT, env.corner.name

@@ -91,7 +91,7 @@ def test_offgrid_runs_the_grid_check_first(characterised, tmp_path):
     """run_off_grid on an edited library stops at the grid check, before any
     deck or STA run (its work folder is never made)."""
     from lucor.correlate.gridcheck import GridMismatch
-    from lucor.correlate.offgrid import run_off_grid
+    from lucor.gates.offgrid import run_off_grid
     env, data, _, merged = characterised
     line = _table_line(merged, "lucor_nor2_1", "Y", "A", "cell_rise", 0)
     for value, err in (("-5", GridMismatch), ("nan", LibertyError)):

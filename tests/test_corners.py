@@ -9,7 +9,7 @@ from tests._summary import record
 from tests._tools import opensta_read, yosys_map
 from tests._unmet import assert_exactly_listed, assert_gate_listed, rows
 
-# The list's row of a corner left out whole (lucor/liberty/gates.py
+# The list's row of a corner left out whole (lucor/gates/verdict.py
 # DESIGN_CELLS): its library is not offered, its design-level checks not run.
 CORNER_CHECK = "corner left out"
 
@@ -34,7 +34,7 @@ def offered(name: str, r: dict) -> bool:
     run judged: every judged design cell left out is named, every named one
     judged is left out; with no row, no judged design cell is left out.  A
     corner the list leaves out has no design-level checks run."""
-    from lucor.liberty.gates import DESIGN_CELLS
+    from lucor.gates.verdict import DESIGN_CELLS
     listed = [x for x in rows() if x["check"] == CORNER_CHECK and x["corner"] == name]
     assert len(listed) <= 1, f"{name}: {len(listed)} rows '{CORNER_CHECK}'"
     v = r["verdict"]
@@ -145,7 +145,7 @@ def test_corner_stages_within_bound_or_listed(corner):
 def test_corner_tables_are_what_opensta_interpolates(corner):
     """Table fidelity at every off-grid point: OpenSTA's value equals the
     bilinear interpolation of the table as written."""
-    from lucor.correlate.offgrid import FIDELITY_TOL, POINTS_PER_ARC
+    from lucor.gates.offgrid import FIDELITY_TOL, POINTS_PER_ARC
     name, r = corner
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
@@ -165,7 +165,7 @@ def test_corner_off_grid_within_tolerance(corner):
     """>= 10 seeded points per arc and edge against the SPICE reference:
     within 5 % (1 ps under 20 ps), or the cell is left out of the corner's
     library (a left-out row of the list, with its measured figure)."""
-    from lucor.liberty.gates import OFF_GRID
+    from lucor.gates.verdict import OFF_GRID
     name, r = corner
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
@@ -193,7 +193,7 @@ def test_corner_characterisation_matches_the_reference_on_grid(corner, executor)
     """A fixed sample of grid points (slow and centre-slow input, lightest
     and centre load) of every arc: characterisation vs the reference family,
     delay 0.5 %, transition 1 % (0.1 ps under 20 ps)."""
-    from lucor.liberty.gates import ON_GRID
+    from lucor.gates.verdict import ON_GRID
     name, r = corner
     df = r["gated"].frames[ON_GRID]
     record(f"{name} on-grid characterisation vs reference", df.err, "0.5% delay, 1% transition")

@@ -4,7 +4,7 @@ read by OpenSTA and mapped by Yosys's dfflibmap, and the written recovery
 and removal shown against direct transients of the independent reference
 family (lucor/reference/pulse.py: CHECK settings, own template and
 waveforms, Python measurement), judged as the library's gate judges them
-(lucor/correlate/constraintgate.py).  Setup/hold and min_pulse_width are checked
+(lucor/gates/constraint.py).  Setup/hold and min_pulse_width are checked
 with the other flip-flop's (tests/test_flipflop.py, tests/test_pulse_width.py),
 the CLK->Q and RESET_B->Q tables off-grid in tests/test_library.py."""
 
@@ -145,7 +145,7 @@ def test_reads_clean_and_dfflibmap_maps_async_reset(characterised, tmp_path):
 
 
 def release_physics(items, keys) -> list:
-    """The release check's items (constraintgate.release_items) at the
+    """The release check's items (constraint.release_items) at the
     (clock, clear) points `keys`, and the physics they must show whatever
     the list holds: released at the written recovery + resolution the edge
     stores D (how slow C->Q is there is the gate's: within 1 % or a
@@ -153,9 +153,9 @@ def release_physics(items, keys) -> list:
     not, or C->Q misses the 1 %; released removal + resolution after the
     edge Q stays below 10 % VDD, at removal - (resolution + 2 tolerances) it
     rises above.  (Released long before -- flipflop.settled_offset -- the
-    reference instance must store: else constraintgate raises.)  Returns C->Q's
+    reference instance must store: else lucor/gates/constraint.py raises.)  Returns C->Q's
     slow-downs at recovery + resolution, in the order of `keys`."""
-    from lucor.correlate.constraintgate import (RECOVERY_FAIL_ITEM, RECOVERY_PASS_ITEM, REMOVAL_FAIL_ITEM,
+    from lucor.gates.constraint import (RECOVERY_FAIL_ITEM, RECOVERY_PASS_ITEM, REMOVAL_FAIL_ITEM,
                                                 REMOVAL_PASS_ITEM)
     by = {i.item: i for i in items}
     assert len(by) == len(items) == 4 * len(keys)
@@ -174,7 +174,7 @@ def release_physics(items, keys) -> list:
 
 def test_recovery_removal_against_direct_transient(characterised, executor):
     """Per (clock, clear) transition, one reference deck (two where the
-    recovery's load is not the smallest; constraintgate.release_items): the
+    recovery's load is not the smallest; constraint.release_items): the
     clear released long before (flipflop.settled_offset: both ramps
     SETTLE_S apart, and at least 1 ns before the recovery; the C->Q reference);
     released the written recovery + its resolution before the edge, the
@@ -185,7 +185,7 @@ def test_recovery_removal_against_direct_transient(characterised, executor):
     tolerances) + the delay repeatability over the criterion's slope
     (lucor.correlate.flipflop.release_resolution_ps).  The written recovery
     is its search's passing end one bracket earlier (sequential.guarded)."""
-    from lucor.correlate.constraintgate import RELEASE, constraint_items
+    from lucor.gates.constraint import RELEASE, constraint_items
     from tests.test_pulse_width import judge_constraint_items
     env, data, _, _ = characterised
     d = data[DFR]
@@ -211,13 +211,13 @@ def test_recovery_removal_at_other_corners(executor, corner_name):
     (lucor/spec.py: CI ss; make check-all ss and ff), the clock and clear
     at the constraint grid's centre transition, over the corner's load grid
     of Q (release_over_loads), recovery and removal searched and shown
-    against the direct transient as at tt (constraintgate.release_items,
+    against the direct transient as at tt (constraint.release_items,
     judged as the gate judges them)."""
     from types import SimpleNamespace
     from lucor.characterise.flow import constraint_slews, load_grids, make_env
     from lucor.characterise.sequential import release_over_loads
     from lucor.cells.table import CELLS
-    from lucor.correlate.constraintgate import release_items
+    from lucor.gates.constraint import release_items
     from lucor.kit import read_corner
     from tests.test_pulse_width import judge_constraint_items
     env = make_env(read_corner(corner_name))

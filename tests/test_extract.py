@@ -118,7 +118,7 @@ def test_extracted_median_timing_vs_shipped(extracted, executor):
     drive +15.7 %), the fall slower."""
     from lucor.characterise.flow import make_env
     from lucor.correlate.extracted import BOUND_SOURCE, NOLOD, corner_items, medians, run_extracted
-    from lucor.liberty.gates import KIT_TABLES
+    from lucor.gates.verdict import KIT_TABLES
     names = JUDGED_CELLS
     env = make_env()
     res = run_extracted(env, names, {n: extracted[n][0] for n in names}, executor, sources=(BOUND_SOURCE,))
@@ -156,7 +156,7 @@ def test_extracted_median_timing_vs_shipped_at_corner(extracted, executor, corne
     from lucor.characterise.flow import make_env
     from lucor.correlate.extracted import extracted_items
     from lucor.kit import read_corner
-    from lucor.liberty.gates import KIT_TABLES
+    from lucor.gates.verdict import KIT_TABLES
     names = JUDGED_CELLS
     items = extracted_items(make_env(read_corner(corner)), names, {n: extracted[n][0] for n in names}, executor)
     assert [i.cell for i in items] == sorted(names) and {i.gate for i in items} == {KIT_TABLES}
@@ -172,7 +172,7 @@ def test_own_cell_input_path(tmp_path):
     extracted, LVS-checked and rendered as Lucor's lucor_inv_1."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import make_env
-    from lucor.correlate.shipped import kit_netlist_path
+    from lucor.gates.shipped import kit_netlist_path
     from lucor.extract.flow import extract_all, extracted_env
     from lucor.extract.magic import kit_layout
     from lucor.extract.netlist import subckt_text
@@ -328,7 +328,7 @@ def test_corner_items_judge_the_median_per_cell():
     import math
     import pandas as pd
     from lucor.correlate.extracted import BOUND_SOURCE, EXTRACTED_BOUND, CornerResult, corner_items
-    from lucor.liberty.gates import KIT_TABLES
+    from lucor.gates.verdict import KIT_TABLES
 
     def frame(errs):
         rows = []

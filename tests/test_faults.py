@@ -17,7 +17,7 @@ def _merged_copy(characterised, tmp_path, edit, name="faulty.lib"):
 def test_nor2_rise_fall_swapped(characterised, executor, tmp_path):
     from lucor.correlate.faults import swap_rise_fall
     from lucor.correlate.gridcheck import GridMismatch
-    from lucor.correlate.offgrid import REL_TOL, grid_check, run_off_grid
+    from lucor.gates.offgrid import REL_TOL, grid_check, run_off_grid
     env, data, _, _ = characterised
     nor = data["lucor_nor2_1"]
     # the fault is visible: the A->Y rise and fall tables differ by more than the tolerance
@@ -57,7 +57,7 @@ def test_leakage_unit_off_by_1000(characterised, executor, tmp_path):
 def test_aoi21_positive_unate(characterised, executor, tmp_path):
     from lucor.correlate.faults import set_timing_sense
     from lucor.correlate.gridcheck import GridMismatch
-    from lucor.correlate.offgrid import grid_check, run_off_grid
+    from lucor.gates.offgrid import grid_check, run_off_grid
     env, data, _, _ = characterised
     faulty = _merged_copy(characterised, tmp_path, lambda t: set_timing_sense(t, "lucor_aoi21_1", "positive_unate"))
     with pytest.raises(GridMismatch, match="timing_sense: written positive_unate, characterised negative_unate"):

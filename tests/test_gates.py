@@ -1,5 +1,5 @@
-"""What a library holds is what passed its gates (lucor/liberty/gates.py,
-lucor/correlate/admission.py): the session's verdict at tt, the merged
+"""What a library holds is what passed its gates (lucor/gates/verdict.py,
+lucor/gates/run.py): the session's verdict at tt, the merged
 header naming every cell left out, the list's left-out rows held strictly,
 and planted tables -- a deliberate test bug, tests/planted/scale_one_table.patch,
 applied to a copy of lucor/ -- just past and just inside the off-grid bound
@@ -17,7 +17,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from lucor.liberty import gates as G
+from lucor.gates import verdict as G
 from tests import _unmet
 from tests._unmet import assert_gate_listed
 
@@ -94,7 +94,7 @@ def _run_planted(tmp: Path, env, data: dict, arc: str, table: str, scale: float,
         f"sys.path.insert(0, {str(copy)!r})\n"
         "import lucor\n"
         f"assert lucor.__file__.startswith({str(copy)!r}), lucor.__file__\n"
-        "from lucor.correlate.admission import run_gates\n"
+        "from lucor.gates.run import run_gates\n"
         "from lucor.sim.pool import DeckPool\n"
         f"env, data = pickle.loads(Path({str(tmp / 'data.pkl')!r}).read_bytes())\n"
         f"with DeckPool({executor_jobs}) as ex:\n"
@@ -270,7 +270,7 @@ def test_verdict_round_trips_and_a_garbled_one_fails(tmp_path):
 
 def test_worst_point_is_the_largest_error_either_order():
     """The item's figure is its worst point, whichever order the points come."""
-    from lucor.correlate.admission import offgrid_items, ongrid_items
+    from lucor.gates.run import offgrid_items, ongrid_items
 
     class Env:
         t = 1e-9
@@ -288,7 +288,7 @@ def test_worst_point_is_the_largest_error_either_order():
 
 
 def test_lvf_item_judges_the_band_and_reports_the_furthest_ratio():
-    from lucor.correlate.admission import lvf_items
+    from lucor.gates.run import lvf_items
     rows = [dict(cell="c", arc="c A->Y", group="c A->Y", quantity="cell_rise", slew=0.1, load=0.002, ratio=r,
                  f_low=0.8, f_high=1.25, within_f=0.8 <= r <= 1.25) for r in (0.9, 1.3, 0.7)]
     for order in (rows, rows[::-1]):

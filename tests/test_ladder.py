@@ -36,7 +36,7 @@ def _worst_delay(env, d, load: float) -> float:
     """Worst cell_rise/cell_fall over the cell's arcs at the grid's centre
     input transition and `load`, as OpenSTA interpolates the tables."""
     from lucor.characterise.combinational import table_loads
-    from lucor.correlate.offgrid import bilinear
+    from lucor.gates.offgrid import bilinear
     g = env.corner.transition_grid
     s = g[len(g) // 2]
     return max(bilinear(g, table_loads(a, t, d.loads), np.asarray(getattr(a, t)).reshape(len(g), -1), s, load)
@@ -106,7 +106,7 @@ def _tables(pin):
 def _worst_within(slews, loads, vals, mt: float, mc: float) -> float:
     """The largest value STA can read from a table at input transitions up
     to `mt` and loads up to `mc` (bilinear: at grid lines or the limits)."""
-    from lucor.correlate.offgrid import bilinear
+    from lucor.gates.offgrid import bilinear
     ss = [s for s in slews if s <= mt] + ([mt] if slews[0] < mt < slews[-1] else [])
     cs = [c for c in loads if c <= mc] + [mc]
     return max(bilinear(slews, loads, vals, s, c) for s in ss for c in cs)

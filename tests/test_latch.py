@@ -146,7 +146,7 @@ def test_leakage_per_state_at_other_corners(executor, corner_name):
 
 def _latch_figures(items) -> tuple:
     """([(data edge, T_D-Q's slow-down at setup + resolution)], [(data edge,
-    Q's excursion at hold + resolution, of VDD)]) of constraintgate.latch_items'
+    Q's excursion at hold + resolution, of VDD)]) of constraint.latch_items'
     items (named "<cell> <data> enable ...")."""
     su = [(i.item.split()[1], i.error) for i in items
           if i.item.endswith("setup: T_D-Q within 1 % at setup + resolution")]
@@ -158,12 +158,12 @@ def _latch_figures(items) -> tuple:
 def test_setup_hold_against_direct_transient(characterised, executor):
     """CI's sample of the written tables (`make latch`: all 18 points,
     reports/latch.md): both data edges at equal enable and data transitions
-    (0.01, 0.122, 1.5 ns; constraintgate.latch_sample) -- the setup and hold
+    (0.01, 0.122, 1.5 ns; constraint.latch_sample) -- the setup and hold
     criteria hold at the written value + its resolution and fail at the
     written value - (resolution + 2 LATCH_XTOL_PS), in the reference
-    family's direct transients (constraintgate.latch_items: latch.py's
+    family's direct transients (constraint.latch_items: latch.py's
     check_decks and assess); a miss only as a left-out row."""
-    from lucor.correlate.constraintgate import LATCH_SETUP_HOLD, constraint_items, latch_sample
+    from lucor.gates.constraint import LATCH_SETUP_HOLD, constraint_items, latch_sample
     from tests.test_pulse_width import judge_constraint_items
     env, data, _, _ = characterised
     d = data[LATCH]
@@ -190,12 +190,12 @@ def test_setup_hold_and_pulse_width_at_other_corners(executor, corner_name):
     the enable and data at the constraint grid's centre transition, Q loaded
     with the tt centre load, both data edges: setup and hold searched and
     shown against the direct transient as at tt, and the enable's
-    min_pulse_width searched and shown the same way (constraintgate's
+    min_pulse_width searched and shown the same way (lucor/gates/constraint.py's
     latch_items and pulse_items, judged as the gate judges them)."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import constraint_slews, make_env
     from lucor.characterise.sequential import min_pulse_width, setup_hold
-    from lucor.correlate.constraintgate import latch_items, pulse_items
+    from lucor.gates.constraint import latch_items, pulse_items
     from lucor.kit import read_corner
     from tests.test_pulse_width import judge_constraint_items, pulse_physics
     env = make_env(read_corner(corner_name))

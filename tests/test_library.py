@@ -92,7 +92,7 @@ def off_grid(gated):
     """The off-grid gate's frame: every characterised cell, through OpenSTA
     on the candidate library (every cell; the written ones' tables are the
     same)."""
-    from lucor.liberty.gates import OFF_GRID
+    from lucor.gates.verdict import OFF_GRID
     return gated[2].frames[OFF_GRID]
 
 
@@ -102,9 +102,9 @@ def test_off_grid_within_tolerance(characterised, gated, off_grid, executor):
     of the library (a left-out row of the list, with its measured figure)
     and no 7x7 table on the header's grid could pass it (its measured
     reason, tablebound.py)."""
-    from lucor.liberty.gates import OFF_GRID
+    from lucor.gates.verdict import OFF_GRID
     from lucor.correlate.corners import bounds_for_misses
-    from lucor.correlate.offgrid import POINTS_PER_ARC
+    from lucor.gates.offgrid import POINTS_PER_ARC
     env, data, _, _ = characterised
     df = off_grid
     # the clear arc (Q falls only: 2 tables), one per clock level (it differs
@@ -140,7 +140,7 @@ def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):
     """A fitted table (lucor/characterise/fit.py) was trained on one seeded
     set and is validated here on the off-grid set it never saw; it must do
     no worse than SPICE's grid values there."""
-    from lucor.correlate.offgrid import fitted_summary
+    from lucor.gates.offgrid import fitted_summary
     _, data, _, _ = characterised
     fits = [(a.arc.label, f) for d in data.values() for a in d.arcs for f in a.fits]
     assert fits and all(f.train_points >= 20 for _, f in fits)

@@ -12,7 +12,7 @@ import pytest
 
 from lucor.characterise import fit as F
 from lucor.characterise.combinational import rule_values, table_loads
-from lucor.correlate.offgrid import OFFGRID_SEED, POINTS_PER_ARC, SeenPoint, bilinear, check_unseen, off_grid_points
+from lucor.gates.offgrid import OFFGRID_SEED, POINTS_PER_ARC, SeenPoint, bilinear, check_unseen, off_grid_points
 
 GRID = (0.01, 0.0230506, 0.0531329, 0.1224745, 0.2823108, 0.6507428, 1.5)
 RULE = (0.0006011, 0.001386, 0.003194, 0.007362, 0.01697, 0.03912, 0.09017)
@@ -230,7 +230,7 @@ def test_the_load_index_record_reports_the_largest_error_in_either_order(errs, r
     table) is the largest magnitude, signed, whatever the order; a table
     that kept the rule grid unsearched has no record."""
     from lucor.correlate.corners import load_index_lines
-    from lucor.correlate.offgrid import load_index_rows
+    from lucor.gates.offgrid import load_index_rows
     data, df = _fit_data(errs, rule_errs)
     (r,) = load_index_rows(data, df)
     assert r["table"] == "cell_fall" and r["points"] == 3

@@ -293,10 +293,10 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
     clock levels) carries ocv_sigma_* and ocv_std_dev_* / ocv_mean_shift_* /
     ocv_skewness_* of each of its NLDM tables -- but for the groups its
     header names as written without them (the variation gate's misses,
-    lucor/liberty/gates.py), which carry none; those are the list's
+    lucor/gates/verdict.py), which carry none; those are the list's
     left-out variation rows at tt."""
     import re
-    from lucor.liberty.gates import LVF
+    from lucor.gates.verdict import LVF
     from tests._unmet import left_out_rows
     text = (ROOT / "samples" / "lucor_tt_025C_1v80.lib").read_text()
     dropped = {c: {g.strip() for g in gs.split(";")}

@@ -169,7 +169,7 @@ def test_multiplier_is_one_draw_fingers_are_k(executor):
     unrolled = np.concatenate(unrolled)
     same = np.abs(kept / x1 - 1).max()
     ratio = unrolled.std(ddof=1) / x1.std(ddof=1)
-    from lucor.correlate.lvftables import f_interval
+    from lucor.gates.variation import f_interval
     lo, hi = f_interval(len(unrolled), len(x1))
     print(f"m=4 kept vs INV x1 at 1/4 load: copy for copy within {100 * same:.3f} %; sigma x1 "
           f"{x1.std(ddof=1) * 1e3:.3f} ps, m=4 kept {kept.std(ddof=1) * 1e3:.3f} ps, written out "
@@ -336,7 +336,7 @@ def test_lvf_sigma_against_fresh_monte_carlo(inv_lvf, executor):
     ratio of two samples' sigmas (F; the table's 25 and the check's 50 per
     output edge).  The full check (100 vs 100, five points of seven arcs):
     make lvf."""
-    from lucor.correlate.lvftables import run_check
+    from lucor.gates.variation import run_check
     env, d, *_ = inv_lvf
     df = run_check(env, d, d.arcs[0].arc, [(CENTRE, CENTRE)], CI_CHECK_COPIES, CI_CHECK_SEEDS, executor,
                    n_table=CI_PLAN.samples)
@@ -434,11 +434,11 @@ def test_sequential_lvf_deck_family_reproduces_the_nominal_tables(characterised,
 
 @pytest.mark.parametrize("passes", [True, False])
 def test_a_missed_variation_group_loses_only_its_ocv_tables(inv_lvf, tmp_path, passes):
-    """The variation gate's verdict (lucor/liberty/gates.py): a group whose
+    """The variation gate's verdict (lucor/gates/verdict.py): a group whose
     sigma misses its fresh Monte Carlo keeps its nominal tables and loses its
     ocv_* groups, named in the merged header; one that passes keeps them."""
-    from lucor.correlate.admission import write_library
-    from lucor.liberty import gates as G
+    from lucor.gates.run import write_library
+    from lucor.gates import verdict as G
     env, d, *_ = inv_lvf
     label = d.arcs[0].arc.label
     item = G.GateItem(G.LVF, "lucor_inv_1", f"{label} cell_rise sigma", passes, "ratio", 0.3, "F band", group=label)

@@ -123,8 +123,8 @@ def test_non_monotone_index_rejected(tmp_path, old, new):
 def test_lib_default_out_follows_corner(tmp_path, monkeypatch):
     """`lib --corner X` without --out writes into build/X/cells."""
     from lucor import cli
-    from lucor.correlate import admission
-    from lucor.liberty import gates
+    from lucor.gates import run as admission
+    from lucor.gates import verdict as gates
     seen = []
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cli, "_characterise", lambda args, ex, stats=None, names=None: (None, {}))

@@ -3,15 +3,15 @@ the clear): written to
 Liberty as searched, reported by OpenSTA, and shown against a direct
 transient of the independent reference family (lucor/reference/pulse.py:
 own template, waveforms, CHECK settings and Python measurement), judged as
-the library's gate judges it (lucor/correlate/constraintgate.py)."""
+the library's gate judges it (lucor/gates/constraint.py)."""
 import math
 
 import numpy as np
 import pytest
 from liberty.parser import parse_liberty
 
-from lucor.correlate.constraintgate import PULSE_AT_LOAD_FAIL_ITEM, PULSE_AT_LOAD_ITEM, PULSE_LOAD_ITEM
-from lucor.liberty import gates as G
+from lucor.gates.constraint import PULSE_AT_LOAD_FAIL_ITEM, PULSE_AT_LOAD_ITEM, PULSE_LOAD_ITEM
+from lucor.gates import verdict as G
 from tests._summary import record
 from tests._unmet import assert_gate_listed
 
@@ -128,12 +128,12 @@ def test_opensta_reports_min_pulse_width(characterised, tmp_path):
 
 
 def pulse_physics(env, items, data: dict) -> list:
-    """The pulse check's items (constraintgate.pulse_items) of the cells of
+    """The pulse check's items (constraint.pulse_items) of the cells of
     `data`: one per searched data value at the written width + resolution,
     and the physics they must show whatever the list holds -- each data
     value that sets a written width fails at the written width -
     (resolution + 2 PULSE_XTOL_PS) (lost, or C->Q more than 1 % slow).  (A
-    wide pulse that does not store raises in constraintgate: the check
+    wide pulse that does not store raises in lucor/gates/constraint.py: the check
     cannot run.)  Returns C->Q's slow-downs at the written width +
     resolution, one per searched data value."""
     from lucor.characterise.sequential import PULSE_XTOL_PS
@@ -160,14 +160,14 @@ def pulse_physics(env, items, data: dict) -> list:
 def test_min_pulse_width_against_direct_transient(characterised, executor):
     """Per cell, pulse, transition and searched data value, one reference
     deck (lucor.correlate.flipflop.pulse_checks, judged by
-    constraintgate.pulse_items): a wide pulse (the C->Q reference), the
+    constraint.pulse_items): a wide pulse (the C->Q reference), the
     written width + its resolution (the search's last bracket, <= 2
     PULSE_XTOL_PS, + the delay repeatability over C->Q's slope there:
     pulse_resolution_ps) stores the new value with C->Q within 1 % of the
     wide pulse's and, for the data value that set the written width, the
     written width - (resolution + 2 PULSE_XTOL_PS) fails -- the value is
     lost or C->Q misses the 1 %."""
-    from lucor.correlate.constraintgate import PULSE_AT_LOAD, constraint_items
+    from lucor.gates.constraint import PULSE_AT_LOAD, constraint_items
     env = characterised[0]
     data = _sequential_data(characterised)
     items = constraint_items(env, data, executor, kinds=(PULSE_AT_LOAD,))
@@ -191,12 +191,12 @@ def test_min_pulse_width_over_q_load(characterised, executor):
     width is the largest over the output's load grid (scanned).  Every pulse of every
     sequential cell at the smallest constraint transition, where the width
     moves most with the load, against the direct transient at the grid's
-    smallest, centre and largest-but-one load (constraintgate.pulse_load_items):
+    smallest, centre and largest-but-one load (constraint.pulse_load_items):
     the written width + its resolution stores with C->Q within 1 % of the
     wide pulse's at that load (the load the width comes from is the
     direct-transient test's above), or the miss is a left-out row."""
     from lucor.characterise.sequential import cell_pulses
-    from lucor.correlate.constraintgate import PULSE_OVER_LOAD, constraint_items
+    from lucor.gates.constraint import PULSE_OVER_LOAD, constraint_items
     env = characterised[0]
     data = _sequential_data(characterised)
     items = constraint_items(env, data, executor, kinds=(PULSE_OVER_LOAD,))

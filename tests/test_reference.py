@@ -1,5 +1,5 @@
 """Characterisation against the independent SPICE reference family on the
-tables' own grid points (lucor/correlate/ongrid.py): delay within 0.5 %,
+tables' own grid points (lucor/gates/ongrid.py): delay within 0.5 %,
 transition within 1 % (0.1 ps under 20 ps) for every cell and arc at tt, on
 the scope's grid points (lucor/spec.py: CI's fixed sample, make check-all's
 whole grid); the slow and fast corners in tests/test_corners.py."""
@@ -9,7 +9,7 @@ from tests._summary import record
 def test_characterisation_matches_the_reference_on_grid(gated):
     """The on-grid gate's frame (the session's gate run, on the scope's
     sample): a miss leaves its cell out of the library, a left-out row."""
-    from lucor.liberty.gates import ON_GRID
+    from lucor.gates.verdict import ON_GRID
     from tests._unmet import assert_gate_listed
     env, data, gate_run, paths, _ = gated
     df = gate_run.frames[ON_GRID]

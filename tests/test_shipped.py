@@ -1,17 +1,17 @@
 """The kit's-tables gate on our plain netlists: INV x1, NAND2 and DFF against
 the kit's shipped tables at tt (median |timing error| per cell <= 25 %),
-judged through the gate's items (lucor/liberty/gates.py KIT_TABLES): a miss
+judged through the gate's items (lucor/gates/verdict.py KIT_TABLES): a miss
 is exactly a left-out row of tests/unmet.toml.  CI compares the scope's
 pairs (lucor/spec.py: INV x1 and NAND2); make check-all every pair.  The
 library build judges the same items at ss and ff (lucor/correlate/
-admission.py)."""
+lucor/gates/run.py)."""
 from tests._summary import record
 from tests._unmet import assert_gate_listed
 
 
 def test_median_timing_error_vs_shipped(characterised, executor):
-    from lucor.correlate.shipped import PAIRS, medians, run_shipped, shipped_items
-    from lucor.liberty.gates import KIT_TABLES
+    from lucor.gates.shipped import PAIRS, medians, run_shipped, shipped_items
+    from lucor.gates.verdict import KIT_TABLES
     from lucor.spec import scope
     env, data, _, _ = characterised
     names = scope().shipped
@@ -53,8 +53,8 @@ def test_timing_items_judge_the_median_per_cell():
     that is not a number is an error, never a verdict."""
     import math
     import pytest
-    from lucor.correlate.shipped import SHIPPED_BOUND, timing_items
-    from lucor.liberty.gates import KIT_TABLES
+    from lucor.gates.shipped import SHIPPED_BOUND, timing_items
+    from lucor.gates.verdict import KIT_TABLES
     for errs, ok in (((0.0, 0.2499, 3.0), True), ((0.0, -0.2499, -3.0), True),
                      ((0.0, 0.2501, 0.3), False), ((-0.1, -0.2501, -0.3), False)):
         (it,) = timing_items(_frame(errs))

@@ -19,7 +19,7 @@ from lucor.characterise.combinational import arc_deck
 from lucor.characterise.common import SimEnv, combinational_arcs
 from lucor.characterise.sequential import edge_deck, leakage_deck
 from lucor.correlate.montecarlo import fo4_deck, sample_setup
-from lucor.correlate.shipped import KitSetup
+from lucor.gates.shipped import KitSetup
 from lucor.kit import combined_models, read_corner
 from lucor.sim import trim
 from lucor.sim.pool import DeckPool

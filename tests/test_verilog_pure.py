@@ -88,7 +88,7 @@ def test_paths_follow_the_liberty_groups():
     sense = {"+": "positive_unate", "-": "negative_unate"}
     # the sample holds the cells its gates let through: the others are the
     # list's left-out cells at tt
-    from lucor.liberty.gates import NOMINAL_GATES
+    from lucor.gates.verdict import NOMINAL_GATES
     from tests._unmet import left_out_rows
     held = {str(c.args[0]).strip('"') for c in lib_cells}
     assert set(CELLS) - held == {r["cell"] for g in NOMINAL_GATES for r in left_out_rows("tt_025C_1v80", g).values()}

@@ -71,7 +71,7 @@ LOAD_DIGITS = 4                   # the rule grid's digits (loadgrid.load_grid_r
 SEARCH_SWEEPS = 3                 # coordinate-descent sweeps from each start (a count, not a time)
 MAX_LPS = 5000                    # linear programs a table's search may solve (measured: at most 972)
 LP_TIE = 1e-6                     # LP figures this close are equal; the sampled figure decides
-# The off-grid bound (lucor/correlate/offgrid.py states the same numbers for
+# The off-grid bound (lucor/gates/offgrid.py states the same numbers for
 # the check): 5 %, 1 ps floor under 20 ps -- in Liberty time units (ns).
 REL_TOL = 0.05
 ABS_FLOOR = 1e-3

@@ -55,7 +55,7 @@ MEAS_FIELDS = echo_fields("lvf_meas.sp")      # y0 y1 d s, per copy and edge
 
 # Seeds: the LVF tables' samples use LVF_SEED + k (k = 0, 1, ...: one deck of
 # `n` copies per seed); the check's fresh Monte Carlo (lucor/correlate/
-# lvftables.py) uses CHECK_SEED + k.  Apart from each other and from the
+# lucor/gates/variation.py) uses CHECK_SEED + k.  Apart from each other and from the
 # Monte Carlo report's 20261216 + i (i < 100).
 LVF_SEED = 20270101
 CHECK_SEED = 20280101

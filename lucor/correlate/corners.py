@@ -1,7 +1,7 @@
 """Every corner through the same flow: characterise at the corner the kit's
 header names (operating conditions, thresholds, units, grids read from that
 header; models from the matching section of the combined library), run the
-cell-level gates (admission.py) and write the cells they let through, then
+cell-level gates (lucor/gates/run.py) and write the cells they let through, then
 the pipeline paths where the corner's library is offered."""
 from __future__ import annotations
 
@@ -12,8 +12,8 @@ import pandas as pd
 from ..cells.table import CELLS
 from ..characterise.flow import characterise, make_env
 from ..kit import read_corner
-from ..liberty import gates as G
-from .offgrid import fitted_summary
+from ..gates import verdict as G
+from ..gates.offgrid import fitted_summary
 from .paths import N_RANGE, run_paths
 from .tablebound import table_bound
 
@@ -25,11 +25,11 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     """`cells` (names; default every cell) and `path_ns` (pipeline lengths;
     default 2..10; empty: no pipeline at this corner): CI's corner sample
     (lucor/spec.py, tests/test_corners.py); `ongrid`, `kit`: the on-grid
-    sample and the shipped-table pairs of the gates (admission.run_gates).
+    sample and the shipped-table pairs of the gates (lucor/gates/run.py run_gates).
     The cells go through the corner's gates; the library holds those they
     let through, and where the corner is left out whole there is no library
     ("merged" None) and no pipeline is timed."""
-    from .admission import run_gates, write_library
+    from ..gates.run import run_gates, write_library
     env = make_env(read_corner(corner_name), cache)
     data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
@@ -168,7 +168,7 @@ def libraries_block(verdicts: dict, run: str, indices: dict | None = None) -> st
              "`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the "
              "whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped "
              "tables, the checked variation groups against a fresh Monte Carlo) and writes only the cells whose "
-             f"every item passes (lucor/liberty/gates.py). {run}", ""]
+             f"every item passes (lucor/gates/verdict.py). {run}", ""]
     for name, v in verdicts.items():
         gates = sorted({i.gate for i in v.items})
         lines += verdict_lines(v, f"### {name} ({len(v.items)} items judged: {', '.join(gates)})")

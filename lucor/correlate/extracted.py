@@ -21,7 +21,7 @@ the kit's Liberty cell group, no table taken from it):
 The tt-only sources measure what each of the two corrections does.
 
 Every value is simulated at the shipped table's own index points (as
-lucor/correlate/shipped.py does); nothing is interpolated.  A shipped
+lucor/gates/shipped.py does); nothing is interpolated.  A shipped
 timing group without `when` that several side-input states sensitise (a21oi
 B1, mux2 A0/A1/S) is compared with the worst (largest) value over those
 states at each point -- what OpenSTA times from Lucor's own `when` groups
@@ -29,7 +29,7 @@ states at each point -- what OpenSTA times from Lucor's own `when` groups
 
 The extracted netlist's median |timing error| is judged per (cell, corner)
 at every corner the comparison runs (tt, ss and ff), against
-EXTRACTED_MEDIAN_TOL: the kit's-tables gate (lucor/liberty/gates.py
+EXTRACTED_MEDIAN_TOL: the kit's-tables gate (lucor/gates/verdict.py
 KIT_TABLES; `corner_items`, `extracted_items`); a miss is a left-out row of
 tests/unmet.toml.  Nothing here writes Liberty: the extracted kit cells'
 values are compared with the shipped tables, never offered as a library.
@@ -51,7 +51,7 @@ from ..extract.kitcells import STATE_NETS, kit_cell
 from ..extract.netlist import NetlistEnv, render
 from ..sim.runner import run_decks
 from .report import md_table
-from .shipped import (TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells,
+from ..gates.shipped import (TIMING_TABLES, _lits, _name, _tables, constraint_jobs, kit_netlist_path, shipped_cells,
                       window_corner)
 
 EXTRACTED_MEDIAN_TOL = 0.10      # the mission's bound for extracted netlists (median |timing error|)
@@ -317,7 +317,7 @@ def corner_items(r: "CornerResult") -> list:
     ours = t[t.source == BOUND_SOURCE]
     if ours.empty:
         raise ValueError(f"{r.corner}: no {BOUND_SOURCE} values to judge")
-    from .shipped import median_item
+    from ..gates.shipped import median_item
     return [median_item(cell, g, t[(t.cell == cell) & (t.source == "schematic")], "the kit's schematic", r.corner,
                         gate_item_name(cell), EXTRACTED_MEDIAN_TOL, EXTRACTED_BOUND)
             for cell, g in ours.groupby("cell", sort=True)]
@@ -759,7 +759,7 @@ def write_report(results: list, extractions: list, path: Path) -> bool:
         "too). ss and ff run `schematic`, `RC without LOD` and `extracted RC`.", "",
         f"Bound: median |timing error| (delay and transition values) <= {100 * EXTRACTED_MEDIAN_TOL:.0f} % per "
         "cell and corner for the extracted netlist (`extracted RC`), judged at every corner run (the kit's-tables "
-        "gate, lucor/liberty/gates.py; a (cell, corner) over it is a left-out row of tests/unmet.toml). Groups "
+        "gate, lucor/gates/verdict.py; a (cell, corner) over it is a left-out row of tests/unmet.toml). Groups "
         "the shipped library writes without `when` that several side states sensitise are compared with the "
         "worst state at each point.", "",
         "## Verdict per cell and corner (extracted RC, median |timing error|)", "",

@@ -273,7 +273,7 @@ def pulse_load_section(env, d, executor) -> list:
 
 def pulse_checks(env, d, executor) -> list:
     """The direct-transient pulse check of a sequential cell's written
-    min_pulse_width (lucor/correlate/constraintgate.py judges them): per
+    min_pulse_width (lucor/gates/constraint.py judges them): per
     pulse, transition and searched data value (PulseOverLoads, or a
     PulseWidth: its `written`) one reference deck (lucor/reference/pulse.py)
     with a wide pulse, the written width + the search's resolution and, for

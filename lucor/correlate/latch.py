@@ -9,7 +9,7 @@ shown against direct transients of the independent reference family
 (lucor/reference/pulse.py latch_check_deck): the criterion holds at the
 written value + its resolution (latch_resolution_ps) and fails at the written
 value - (resolution + 2 LATCH_XTOL_PS).  A settled instance that does not
-store raises GateError (the check cannot run; lucor/correlate/constraintgate.py
+store raises GateError (the check cannot run; lucor/gates/constraint.py
 judges the rest as the gate's items).
 """
 from __future__ import annotations
@@ -19,7 +19,7 @@ from pathlib import Path
 import pandas as pd
 
 from ..characterise.sequential import LATCH_HOLD_Q_MAX, LATCH_SETUP_DEGRADE, LATCH_XTOL_PS
-from ..liberty.gates import GateError
+from ..gates.verdict import GateError
 from ..reference.pulse import latch_check_deck
 from ..sim.runner import run_decks
 from .flipflop import DQ_NOISE_PS, latch_resolution_ps, pulse_load_section, pulse_section, settled_offset

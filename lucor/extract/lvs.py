@@ -19,7 +19,7 @@ from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..correlate.shipped import kit_netlist_path
+from ..gates.shipped import kit_netlist_path
 from ..kit import KitError, pdk_root
 from .magic import KINDS, Extraction
 from .netlist import devices, subckt_text

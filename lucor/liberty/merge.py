@@ -34,7 +34,7 @@ def _split(text: str, src):
 def merge(inputs, out: Path, name: str, corner, notes=()) -> Path:
     """`corner`: a kit.Corner or a corner name (read from the kit).
     `notes`: lines of a comment written before the library group (the
-    gates' verdict: lucor/liberty/gates.py header_lines)."""
+    gates' verdict: lucor/gates/verdict.py header_lines)."""
     from ..kit import read_corner
     if isinstance(corner, str):
         corner = read_corner(corner)

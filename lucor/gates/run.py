@@ -1,13 +1,13 @@
 """The cell-level gates run over a corner's characterised cells, and the
-library written from their verdict (lucor/liberty/gates.py).
+library written from their verdict (lucor/gates/verdict.py).
 
 `run_gates` writes every characterised cell into a candidate library (a
 build folder's, never offered), runs the gates on it -- off-grid against
 the reference family (offgrid.py), the on-grid sample (ongrid.py), the
-sequential constraints against their direct transients (constraintgate.py),
+sequential constraints against their direct transients (constraint.py),
 the kit's shipped tables where a cell is compared with one (shipped.py),
 the checked variation groups' sigma against a fresh Monte Carlo
-(lvftables.py) -- and returns the verdict with the gates' frames.
+(variation.py) -- and returns the verdict with the gates' frames.
 `write_library` writes the cells the verdict lets through, each dropped
 variation group without its ocv_* tables, and merges them with the
 verdict in the header; where the corner is left out whole it writes no
@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 import pandas as pd
 
-from ..liberty import gates as G
+from . import verdict as G
 
 OFFGRID_BOUND = "5 % (1 ps under 20 ps)"
 LEVEL_BOUND = "10 % of VDD"
@@ -74,7 +74,7 @@ def ongrid_items(env, df: pd.DataFrame) -> list:
 
 def lvf_items(df: pd.DataFrame) -> list:
     """One item per (timing group, quantity) of the fresh Monte Carlo check
-    (lvftables.run_check with n_table: the F band)."""
+    (variation.run_check with n_table: the F band)."""
     out = []
     for (cell, arc, group, q), g in df.groupby(["cell", "arc", "group", "quantity"], sort=True):
         w = g.loc[(np.log(g.ratio)).abs().idxmax()]
@@ -90,7 +90,7 @@ def lvf_check_groups(data: dict) -> list:
     (lvftablesreport.CHECK_ARCS / CHECK_GROUPS) among the cells of `data`
     that carry variation tables."""
     from ..characterise.lvf import FF_PLAN, LVF_PLAN
-    from . import lvftablesreport as rep
+    from ..correlate import lvftablesreport as rep
     out = []
     for n, pin in rep.CHECK_ARCS:
         if n in data and data[n].lvf:
@@ -106,8 +106,8 @@ def run_lvf_gate(env, data: dict, executor) -> pd.DataFrame:
     """The checked variation groups at the report's held-out CHECK_POINTS,
     CHECK_COPIES x CHECK_SEEDS samples each."""
     from concurrent.futures import ThreadPoolExecutor
-    from . import lvftablesreport as rep
-    from .lvftables import run_check
+    from ..correlate import lvftablesreport as rep
+    from .variation import run_check
     groups = lvf_check_groups(data)
 
     def one(g):
@@ -146,7 +146,7 @@ def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=None, l
     frames[G.ON_GRID] = run_on_grid(env, data, executor, sample=ongrid if ongrid is not None else False)
     verdict.add(ongrid_items(env, frames[G.ON_GRID]))
     if constraints and any(d.cell.is_sequential for d in data.values()):
-        from .constraintgate import constraint_items
+        from .constraint import constraint_items
         verdict.add(constraint_items(env, {n: d for n, d in data.items() if d.cell.is_sequential}, executor))
     chosen = data if kit is None else {n: d for n, d in data.items() if n in kit}
     if chosen:

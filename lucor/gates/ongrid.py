@@ -104,7 +104,7 @@ def run_on_grid(env, data: dict, executor=None, cache=None, sample=True, cells=N
 
 def write_report(df: pd.DataFrame, path, corner: str, note: str = ""):
     from pathlib import Path
-    from .report import md_table
+    from ..correlate.report import md_table
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     d = df.assign(a=df.err.abs(), r=df.diff_ps.abs() / df.bound_ps)

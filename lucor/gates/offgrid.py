@@ -128,7 +128,7 @@ def grid_check(env, data: dict, libs: list) -> int:
     at its own grid point (gridcheck.py); each cell of `data` is in one of
     `libs`.  Raises LibertyError / GridMismatch; returns the values compared."""
     from ..liberty.read import lint
-    from .gridcheck import GridMismatch, cells_of, compare_grid
+    from ..correlate.gridcheck import GridMismatch, cells_of, compare_grid
     n, found = 0, set()
     for lib in libs:
         lint(lib, env.corner)
@@ -321,8 +321,8 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
                  fits: pd.DataFrame | None = None):
     """`bounds`: tablebound.TableBound rows (as a frame) for the tables
     with values outside tolerance."""
-    from .plots import error_histograms
-    from .report import md_table
+    from ..correlate.plots import error_histograms
+    from ..correlate.report import md_table
     levels = df[df.table == "output_level"]
     df = df[df.table != "output_level"]
     path = Path(path)

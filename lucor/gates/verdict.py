@@ -131,7 +131,7 @@ class Verdict:
         path = Path(path)
         path.parent.mkdir(parents=True, exist_ok=True)
         import socket
-        from .build import lucor_commit
+        from ..liberty.build import lucor_commit
         prov = dict(self.provenance) or dict(commit=lucor_commit(), host=socket.gethostname())
         path.write_text(json.dumps(dict(corner=self.corner, checked=list(self.checked), provenance=prov,
                                         items=[asdict(i) for i in self.items]), indent=1) + "\n")

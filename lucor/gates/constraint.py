@@ -1,4 +1,4 @@
-"""The gate "constraint vs direct transient" (lucor/liberty/gates.py
+"""The gate "constraint vs direct transient" (lucor/gates/verdict.py
 CONSTRAINT): every written sequential constraint of a corner's sequential
 cells judged against a direct transient at the written value, one GateItem
 per check.
@@ -41,7 +41,7 @@ import math
 
 from ..characterise.sequential import (PULSE_DEGRADE, PULSE_XTOL_PS, RELEASE_DEGRADE, RELEASE_XTOL_PS,
                                        REMOVAL_Q_MAX, cell_pulses, clear_pin)
-from ..liberty import gates as G
+from . import verdict as G
 from ..sim.runner import run_decks
 
 PULSE_AT_LOAD = "min_pulse_width at its load"
@@ -106,7 +106,7 @@ def _wide_stores(res, new: int, vdd: float, name: str):
 
 def pulse_items(env, d, executor) -> list:
     """PULSE_AT_LOAD of one sequential cell (flipflop.pulse_checks)."""
-    from .flipflop import pulse_checks, pulse_resolution_ps
+    from ..correlate.flipflop import pulse_checks, pulse_resolution_ps
     t_ps = env.t / 1e-12
     vdd = env.corner.voltage
     name = d.cell.name
@@ -139,7 +139,7 @@ def pulse_load_plan(env, d) -> list:
     transition, per end load, per data value: a wide pulse and the written
     width + the data value's resolution (Liberty time units)."""
     from ..reference.pulse import pulse_check_deck
-    from .flipflop import pulse_resolution_ps
+    from ..correlate.flipflop import pulse_resolution_ps
     t_ps = env.t / 1e-12
     s = d.flipflop.constraint_slews[0]
     ends = (("smallest", d.loads[0]), ("centre", d.loads[len(d.loads) // 2]), ("largest but one", d.loads[-2]))
@@ -188,7 +188,7 @@ def release_plan(env, d) -> list:
     resolution and removal - (resolution + 2 tolerances) after the edge) at
     the smallest load; one deck where the loads are the same."""
     from ..reference.pulse import release_check_deck
-    from .flipflop import release_resolution_ps, settled_offset
+    from ..correlate.flipflop import release_resolution_ps, settled_offset
     t_ps = env.t / 1e-12
     tol = RELEASE_XTOL_PS / t_ps
     plan = []
@@ -208,7 +208,7 @@ def release_items(env, d, executor) -> list:
     """RELEASE of one cell with a clear: four items per (clock, clear)
     point (recovery and removal, each side)."""
     from ..reference.pulse import FIELDS
-    from .flipflop import release_resolution_ps
+    from ..correlate.flipflop import release_resolution_ps
     t_ps = env.t / 1e-12
     vdd = env.corner.voltage
     name = d.cell.name
@@ -251,7 +251,7 @@ def release_items(env, d, executor) -> list:
 def latch_items(env, d, executor, keys=None) -> list:
     """LATCH_SETUP_HOLD of a latch at `keys` (default latch_sample): the
     four criteria of lucor/correlate/latch.py assess per point."""
-    from .latch import assess, check_decks
+    from ..correlate.latch import assess, check_decks
     keys = latch_sample(d.flipflop.setup_hold) if keys is None else sorted(keys)
     plan = [(d.flipflop.setup_hold[k], check_decks(env, d.cell.name, d.flipflop.setup_hold[k])) for k in keys]
     res = run_decks([dk for _, ds in plan for dk in ds], executor)

@@ -2,7 +2,7 @@
 sky130_fd_sc_hd__inv_1, __nand2_1 and __dfxtp_1, at any corner the kit
 ships a Liberty of (tt_025C_1v80, ss_100C_1v60 and ff_n40C_1v95 among them).
 
-The timing medians are a cell-level gate (lucor/liberty/gates.py
+The timing medians are a cell-level gate (lucor/gates/verdict.py
 KIT_TABLES, `shipped_items`): a cell whose median |timing error| over its
 compared tables is over SHIPPED_MEDIAN_TOL is left out of that corner's
 library.  Pin capacitance, leakage and the flip-flop's constraints are
@@ -38,7 +38,7 @@ from ..characterise.common import SimEnv, combinational_arcs
 from ..characterise.leakage import reduce_states, states_deck
 from ..characterise import sequential as seq
 from ..liberty.cells import CONSTRAINT_MAP
-from ..liberty.gates import KIT_TABLES, GateItem
+from .verdict import KIT_TABLES, GateItem
 from ..sim.runner import run_decks
 
 PAIRS = {"lucor_inv_1": "sky130_fd_sc_hd__inv_1", "lucor_nand2_1": "sky130_fd_sc_hd__nand2_1",
@@ -383,8 +383,8 @@ def _r(static, cell, source, item) -> float:
 
 
 def write_report(timing, static, cons, path: Path):
-    from .plots import error_histograms
-    from .report import md_table
+    from ..correlate.plots import error_histograms
+    from ..correlate.report import md_table
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     png = path.with_suffix(".png")
@@ -419,7 +419,7 @@ def write_report(timing, static, cons, path: Path):
         "kit's own transistor netlists of inv_1 and nand2_1 (read in place from `libs.ref/sky130_fd_sc_hd/spice`; "
         "no layout parasitics). ours - kit netlist = netlist difference; kit netlist - shipped = layout "
         "parasitics and characterisation method.", "",
-        f"Gate (lucor/liberty/gates.py, the kit's tables): median |error| of every timing value (delay and "
+        f"Gate (lucor/gates/verdict.py, the kit's tables): median |error| of every timing value (delay and "
         f"transition), ours vs shipped, per cell <= {100 * SHIPPED_MEDIAN_TOL:.0f}% (plain netlists); a cell over "
         f"it is left out of the corner's library. {verdict}.", "",
         f"![histograms]({png.name})", "", md_table(tab), "",

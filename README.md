@@ -127,7 +127,7 @@ not measured deck by deck (the 0c382ab run was not recorded under `scripts/pool_
 parent's fits and Liberty writing, the workers' ~15-30 ms of Python a deck (trimming) and the
 searches' tail are its candidates.
 
-## What a corner's library holds (`lucor/liberty/gates.py`, `lucor/correlate/admission.py`)
+## What a corner's library holds (`lucor/gates/verdict.py`, `lucor/gates/run.py`)
 
 A corner's library holds only the cells that pass their cell-level accuracy gates at that
 corner. `make lib CORNER=X` characterises every cell, writes them all into a candidate library
@@ -139,11 +139,11 @@ corner. `make lib CORNER=X` characterises every cell, writes them all into a can
 - **on-grid**: characterisation's grid values against the reference family, the whole grid
   (delay 0.5 %, transition 1 %, 0.1 ps under 20 ps);
 - **constraint vs direct transient**: every sequential constraint the reference family checks
-  (`lucor/correlate/constraintgate.py`: min_pulse_width at its load and over Q's load, recovery
+  (`lucor/gates/constraint.py`: min_pulse_width at its load and over Q's load, recovery
   and removal at every point, the latch's setup and hold), each at written + resolution and at
   written - (resolution + 1 ps);
 - **the kit's tables**: the median against the kit's shipped table, per cell, where the kit ships
-  one for that cell and corner (`lucor/correlate/shipped.py`);
+  one for that cell and corner (`lucor/gates/shipped.py`);
 - **variation (LVF)**, last, on the cells the others write: each checked group's sigma
   (`lvftablesreport.CHECK_ARCS`, `CHECK_GROUPS`) at the held-out points against a fresh Monte
   Carlo of the reference family (inside the F band of the two samples' sigmas).
@@ -679,7 +679,7 @@ mapper (`&nf`) aborts on a library without a buffer.
   width moves most with the load, at the grid's smallest, centre and largest-but-one load -- the
   largest's wide pulse does not settle within the reference deck's 1.5 ns): worst +0.934 %, median 0
   (33 values; ss +0.951 %, ff +0.875 %; bound 1 %). These checks are the library's gate
-  (`lucor/correlate/constraintgate.py`, gate "constraint vs direct transient"; the tests call it): a
+  (`lucor/gates/constraint.py`, gate "constraint vs direct transient"; the tests call it): a
   cell with a miss is left out of its corner's library and listed by a "left out:" row. With the
   centre-load widths this check left C->Q +6.50 % (dfxtp) / +6.62 % (dfrtp) slow at 79.4 fF (clock
   high) and +1.36 % / +1.41 % at 1.22 fF (clock low): those four rows are gone.
@@ -851,7 +851,7 @@ dfrtp's load grid at the corner, +11.9 s and +14.4 s (the searches themselves 30
 3.5 / 3.7 s, against 25 / 27 decks, 3.2 / 3.5 s at the fixed load); the tt check 12 decks (was 9:
 the recovery's and the removal's instances at their own loads where they differ); the pulse
 widths at the load grid's ends 16 decks (23 s recorded under load). The gate's constraint checks
-(`constraint_items` in `lucor/correlate/constraintgate.py`, over the three sequential cells): 90
+(`constraint_items` in `lucor/gates/constraint.py`, over the three sequential cells): 90
 decks at tt, 92 at ss, 90 at ff; ngspice analysis as recorded 107 / 188 / 103 s (the tests' decks
 at tt: the library build and the tests share them through the cache).
 **min_pulse_width over Q's load** (every pulse search of the three sequential cells at tt, one fresh
@@ -1346,7 +1346,7 @@ pulse windows (rows).
   searches x4.2 (tt) and x9.3 (ss) less (`EDGE_TMAX_S` in
   `lucor/characterise/sequential.py`, with every measured movement).
   The former 9.973 ps / Gear / reltol 1e-4 sat 0.68 % high.
-- **Shipped tables** (`lucor/correlate/shipped.py`): report only; the kit's tables are read
+- **Shipped tables** (`lucor/gates/shipped.py`): report only; the kit's tables are read
   in place and never copied; our cells and the kit's own netlists run at the shipped
   index points.
 
@@ -1485,7 +1485,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   decks' rule, the same 50 copies of INV x1 at all 49 points: delays within 0.012 %,
   transitions 0.19 ps, sigma 0.12 %; step/4 moves every copy's value by at most 0.04 of the
   numerical budget (0.2 %, 0.04 ps), Gear by 0.06 (NAND2 x1, 10 copies at the grid's corners).
-- **Check** (`lucor/correlate/lvftables.py`): sigma at held-out grid points against a fresh Monte
+- **Check** (`lucor/gates/variation.py`): sigma at held-out grid points against a fresh Monte
   Carlo of the reference family (`mc_arc_deck`: its own template, one copy per sample with its
   own sources, 0.499 ps step, Gear and the check tolerances, waveforms measured in Python; seeds
   20280101..), reported with the fresh Monte Carlo's 95 % interval and the F band of the ratio.
@@ -1603,7 +1603,7 @@ them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
   12 of 12 table sigmas inside the fresh Monte Carlo's 95 % interval (ratios 0.89..1.08, mean
   shifts alike). The clear arc is not: with the clock high 5 of its 6 sigmas lie below the F band
   (ratios 0.65..0.82), and the clock-low clear's tables (an earlier run's, checked here for
-  the first time, `lvftables.run_check(..., "clear", ...)`) alike (0.65, 0.78, 0.76, 0.65, 0.66,
+  the first time, `lucor.gates.variation.run_check(..., "clear", ...)`) alike (0.65, 0.78, 0.76, 0.65, 0.66,
   1.02); the tables' mean shift is +0.3..+2.9 ps where the fresh Monte Carlo's is 0 +- 0.3 ps
   (a row of tests/unmet.toml). Measured why: the plan's sampling. The table's 50 copies (one
   seed, the same copies at every point and both clock levels) simulated at the check points
@@ -1764,7 +1764,7 @@ pipeline stage delays). `make test` ends with a summary of every check and fault
 
 ## Tolerances
 
-Off-grid (`lucor/correlate/offgrid.py`): |STA − SPICE| ≤ 5 % (1 ps floor where
+Off-grid (`lucor/gates/offgrid.py`): |STA − SPICE| ≤ 5 % (1 ps floor where
 SPICE < 20 ps), no wider bound; 10 seeded points per arc and edge at every corner.
 Its SPICE side is the independent reference family (`lucor/reference/`: one load a
 deck, an independent instance per input edge, each with its own PWL ramp from the header's
@@ -1785,7 +1785,7 @@ The library it reads is the gates' candidate one (every characterised cell, nomi
 the command's grid check compares a library with its own characterisation, which has no
 variation tables: a merged library with `ocv_*` groups fails that check (`make offgrid` as well).
 
-On-grid (`lucor/correlate/ongrid.py`, `tests/test_reference.py`): characterisation vs
+On-grid (`lucor/gates/ongrid.py`, `tests/test_reference.py`): characterisation vs
 the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %
 (0.1 ps under 20 ps: two families each converged to 0.04 ps), every arc at tt on a
 fixed sample of 6 grid points (3 transitions x the lightest and heaviest load), a

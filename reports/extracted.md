@@ -4,7 +4,7 @@ Each cell's layout (`libs.ref/sky130_fd_sc_hd/mag`, read in place) is extracted 
 
 Sources: `schematic` (the kit's netlist, no parasitics), `extracted C` (Magic's devices with junction areas, every capacitance to ground and between nets), `RC without LOD` (the same with extresist's resistances; each net's capacitance as in `extracted C`, and the models' own source/drain diffusion resistance off, `nrd=0 nrs=0`, since extresist extracts the diffusion from contact to channel), `extracted RC` (the same with each transistor's length of diffusion, `sa`/`sb`, measured on the layout: the models' stress effect, off at sa = sb = 0 in every netlist Magic or the kit writes; lucor/extract/lod.py), `RC, diffusion R twice` (tt only: `RC without LOD` with the models' diffusion resistance left on as well; it lowers the on-current 5.4 % for nfet_01v8 w=0.65 and 6.5 % for pfet_01v8_hvt w=1, measured), `RC as Magic wrote it` (tt only: extresist's capacitances as written too, which count a port net's coupling twice and ground the others' -- magic issue #550; measured on inv_1's Y: 0.3889 fF to substrate = 0.0961 fF + 0.2928 fF coupling, and the 0.2928 fF coupling kept too). ss and ff run `schematic`, `RC without LOD` and `extracted RC`.
 
-Bound: median |timing error| (delay and transition values) <= 10 % per cell and corner for the extracted netlist (`extracted RC`), judged at every corner run (the kit's-tables gate, lucor/liberty/gates.py; a (cell, corner) over it is a left-out row of tests/unmet.toml). Groups the shipped library writes without `when` that several side states sensitise are compared with the worst state at each point.
+Bound: median |timing error| (delay and transition values) <= 10 % per cell and corner for the extracted netlist (`extracted RC`), judged at every corner run (the kit's-tables gate, lucor/gates/verdict.py; a (cell, corner) over it is a left-out row of tests/unmet.toml). Groups the shipped library writes without `when` that several side states sensitise are compared with the worst state at each point.
 
 ## Verdict per cell and corner (extracted RC, median |timing error|)
 

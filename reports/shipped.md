@@ -2,7 +2,7 @@
 
 Shipped tables read in place from the kit's `sky130_fd_sc_hd__tt_025C_1v80.lib` (header plus the three cell groups, liberty-parser); nothing shipped is copied into our files. Our INV x1, NAND2 and DFF are simulated at the shipped tables' own index points (not interpolated from our tables), and so are the kit's own transistor netlists of inv_1 and nand2_1 (read in place from `libs.ref/sky130_fd_sc_hd/spice`; no layout parasitics). ours - kit netlist = netlist difference; kit netlist - shipped = layout parasitics and characterisation method.
 
-Gate (lucor/liberty/gates.py, the kit's tables): median |error| of every timing value (delay and transition), ours vs shipped, per cell <= 25% (plain netlists); a cell over it is left out of the corner's library. lucor_dfxtp_1 met (median |error| 22.9 % over 196 timing values at tt_025C_1v80 (cell_rise 44.2 %, cell_fall 37.5 %, rise_transition 12.2 %, fall_transition 20.1 %)); lucor_inv_1 met (median |error| 7.1 % over 196 timing values at tt_025C_1v80 (cell_rise 13.7 %, cell_fall 10.1 %, rise_transition 2.4 %, fall_transition 6.5 %); the kit's netlist 12.9 %); lucor_nand2_1 met (median |error| 9.1 % over 392 timing values at tt_025C_1v80 (cell_rise 18.8 %, cell_fall 4.7 %, rise_transition 8.0 %, fall_transition 5.2 %); the kit's netlist 7.9 %).
+Gate (lucor/gates/verdict.py, the kit's tables): median |error| of every timing value (delay and transition), ours vs shipped, per cell <= 25% (plain netlists); a cell over it is left out of the corner's library. lucor_dfxtp_1 met (median |error| 22.9 % over 196 timing values at tt_025C_1v80 (cell_rise 44.2 %, cell_fall 37.5 %, rise_transition 12.2 %, fall_transition 20.1 %)); lucor_inv_1 met (median |error| 7.1 % over 196 timing values at tt_025C_1v80 (cell_rise 13.7 %, cell_fall 10.1 %, rise_transition 2.4 %, fall_transition 6.5 %); the kit's netlist 12.9 %); lucor_nand2_1 met (median |error| 9.1 % over 392 timing values at tt_025C_1v80 (cell_rise 18.8 %, cell_fall 4.7 %, rise_transition 8.0 %, fall_transition 5.2 %); the kit's netlist 7.9 %).
 
 ![histograms](shipped.png)
 
