@@ -25,7 +25,8 @@ ON_GRID = "on-grid"
 CONSTRAINT = "constraint vs direct transient"
 LVF = "LVF sigma vs fresh Monte Carlo"
 KIT_TABLES = "kit's tables"
-NOMINAL_GATES = (OFF_GRID, ON_GRID, CONSTRAINT, KIT_TABLES)
+TIE = "tie cell level and leakage"
+NOMINAL_GATES = (OFF_GRID, ON_GRID, CONSTRAINT, KIT_TABLES, TIE)
 GATES = NOMINAL_GATES + (LVF,)
 
 # The cells the checks' designs are built from by name (lucor/designs:
