@@ -19,17 +19,19 @@ def _executor(jobs: int | None):
 
 
 def cmd_lib(args):
-    """Characterise, run the cell-level gates (lucor/gates/run.py)
-    and write the cells they let through (the merge is make's); the verdict
-    goes to gates.json beside the cells' folder.  With --listed, the run
+    """Characterise, run the cell-level gates (lucor/gates/run.py) and write
+    the cells they let through (the merge is make's), each checked against
+    the candidate the gates read; the verdict goes to gates.json beside the
+    cells' folder, with the list check's outcome.  With --listed, the run
     fails unless every miss is a left-out row of that list and every such
-    row of the cells run still misses."""
+    row of the cells run still misses (rows of what this run did not judge
+    are neither); the merge refuses a verdict whose list check failed."""
     import json
     import pandas as pd
     from .characterise.flow import RunStats
     from .gates.run import run_gates, write_library
     from .gates.offgrid import load_index_rows
-    from .gates.verdict import OFF_GRID, against_list, listed_left_out
+    from .gates.verdict import LVF, OFF_GRID, against_list, listed_left_out, unjudged_rows
     from .sim import progress
     t0 = time.perf_counter()
     stats = RunStats()
@@ -44,10 +46,15 @@ def cmd_lib(args):
         t2 = time.perf_counter()
         gated = run_gates(env, data, ex, out.parent / "gates", ongrid=None, kit=None, lvf=False)
         walls["gates"] = time.perf_counter() - t2
+        verdict = gated.verdict
         # variation tables for the cells the nominal gates write (none where
-        # the corner is left out whole), then their gate
-        written = {n: data[n] for n in gated.verdict.written()}
-        if not args.no_lvf and written and not gated.verdict.corner_left_out():
+        # the corner is left out whole), then their gate on every group
+        written = {n: data[n] for n in verdict.written()}
+        if args.no_lvf:
+            verdict.not_judged[LVF] = "--no-lvf: no variation characterised"
+        elif verdict.corner_left_out() or not written:
+            verdict.not_judged[LVF] = "the corner is left out whole" if verdict.corner_left_out() else "no cell written"
+        else:
             from .characterise.lvf import characterise_lvf
             from .gates.run import gate_variation
             progress.stage("lib: variation (LVF)")
@@ -58,14 +65,13 @@ def cmd_lib(args):
             t3 = time.perf_counter()
             gate_variation(env, data, gated, ex)
             walls["gates"] += time.perf_counter() - t3
-    verdict = gated.verdict
-    vpath = verdict.to_json(out.parent / "gates.json")
     og = gated.frames.get(OFF_GRID, pd.DataFrame())
     lipath = out.parent / "loadindex.json"       # each searched table's index and figures (make libraries)
+    lipath.parent.mkdir(parents=True, exist_ok=True)
     lipath.write_text(json.dumps(dict(corner=verdict.corner, provenance=verdict.provenance,
                                       tables=load_index_rows(data, og)), indent=1) + "\n")
     og.to_csv(out.parent / "offgrid.csv", index=False)     # every off-grid value judged
-    paths, _ = write_library(env, data, verdict, out, None)
+    paths, _ = write_library(env, data, verdict, out, None, candidate=gated.candidate.parent / "cells")
     for p in paths:
         print(f"wrote {p}")
     for line in verdict.header_lines():
@@ -73,6 +79,22 @@ def cmd_lib(args):
     if verdict.corner_left_out():
         print(f"corner {env.corner.name} left out whole: the checks' designs need {', '.join(verdict.corner_left_out())}"
               f"; no library written")
+    rc = 0
+    if args.listed:
+        rows = listed_left_out(Path(args.listed), env.corner.name)
+        new, stale = against_list(verdict, rows)
+        unjudged = unjudged_rows(verdict, rows)
+        for gate, item in new:
+            print(f"lucor lib: {gate} miss without a left-out row in {args.listed}: {item}", file=sys.stderr)
+        for gate, item in stale:
+            print(f"lucor lib: left out in {args.listed} but passes now (write it again: remove the row): "
+                  f"{gate} {item}", file=sys.stderr)
+        for gate, item in unjudged:
+            print(f"not judged by this run (its row stands): {gate} {item}")
+        verdict.listed = dict(list=str(args.listed), ok=not new and not stale, new=[list(x) for x in new],
+                              stale=[list(x) for x in stale], unjudged=[list(x) for x in unjudged])
+        rc = 1 if new or stale else 0
+    vpath = verdict.to_json(out.parent / "gates.json")
     print(f"verdict {vpath}")
     for what, st in (("nominal", stats), ("variation (LVF)", lvf)):
         if what in walls:
@@ -82,16 +104,7 @@ def cmd_lib(args):
         print(f"variation / nominal ngspice time (all decks, as recorded): "
               f"{(lvf.sim_time + lvf.cached_time) / (stats.sim_time + stats.cached_time):.2f}")
     print(f"wall {time.perf_counter() - t0:.1f} s")
-    if args.listed:
-        new, stale = against_list(verdict, listed_left_out(Path(args.listed), env.corner.name))
-        for gate, item in new:
-            print(f"lucor lib: {gate} miss without a left-out row in {args.listed}: {item}", file=sys.stderr)
-        for gate, item in stale:
-            print(f"lucor lib: left out in {args.listed} but passes now (write it again: remove the row): "
-                  f"{gate} {item}", file=sys.stderr)
-        if new or stale:
-            return 1
-    return 0
+    return rc
 
 
 def stage_figures(what: str, wall: float, st, workers: int) -> str:
@@ -448,8 +461,9 @@ def lvfreport_check(env, data, ex, points):
 
 def cmd_merge(args):
     """Merge per-cell files.  With --gates (the verdict `lib` wrote): the
-    inputs must be exactly the cells it lets through, and its lines go into
-    the header; a corner left out whole gets no library (any old one is
+    verdict must have passed its list check, the inputs must be exactly the
+    cells it lets through, byte for byte the files it checked (their
+    hashes), and its lines go into the header; a corner left out whole gets no library (any old one is
     removed)."""
     from .kit import KitError
     from .gates.verdict import GateError, Verdict
@@ -470,10 +484,22 @@ def cmd_merge(args):
             print(f"corner {args.corner} left out whole (its designs need {', '.join(verdict.corner_left_out())}): "
                   f"no library written")
             return 0
+        if not verdict.listed.get("ok"):
+            print(f"lucor merge: {args.gates} " + ("failed its list check against " + verdict.listed["list"]
+                                                   if verdict.listed else "was never checked against the list")
+                  + ": no library from it", file=sys.stderr)
+            return 1
         got = sorted(Path(p).stem for p in args.inputs)
         if got != sorted(verdict.written()):
             print(f"lucor merge: inputs {got} are not the cells {args.gates} lets through "
                   f"{sorted(verdict.written())}", file=sys.stderr)
+            return 1
+        import hashlib
+        changed = [p for p in args.inputs if hashlib.sha256(Path(p).read_bytes()).hexdigest()
+                   != verdict.files.get(Path(p).stem)]
+        if changed:
+            print(f"lucor merge: {changed}: not the files lib checked against the gates' candidate "
+                  f"({args.gates})", file=sys.stderr)
             return 1
         notes = verdict.header_lines()
     try:

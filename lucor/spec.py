@@ -64,6 +64,11 @@ class Scope:
     # our cells compared with the kit's shipped tables (lucor/gates/shipped.py
     # PAIRS): names, or None for every pair
     shipped: tuple | None = None
+    # the variation gate: (cell, group id) pairs judged (None: every group
+    # of every written cell, as make lib) and the fresh decks per point
+    # (lucor/gates/variation.py: CHECK_POINTS, CHECK_COPIES copies each)
+    variation_groups: tuple | None = None
+    variation_seeds: int = 4
     # the ring oscillators timed (lucor/designs/ring.py RINGS, by name); None: every ring
     rings: tuple | None = None
     # Monte Carlo samples (seeds) of the FO4 chain, the flip-flop's setup and
@@ -120,9 +125,14 @@ CI = Scope(
     ongrid_tt=((0, 4, 6), (0, 6)),      # lucor/gates/ongrid.py SAMPLE_SLEWS x SAMPLE_LOADS
     ongrid_corners=((4, 6), (0, 3)),
     montecarlo_leakage="smallest drives",
-    # the flip-flop's comparison (its two CLK->Q decks at the shipped points,
-    # ~2/3 of the comparison's ngspice time) is make check-all's
-    shipped=("lucor_inv_1", "lucor_nand2_1"),
+    # every pair: a cell with a shipped pair is written only where the kit's
+    # tables judged it (lucor/gates/run.py expectations), the flip-flop too
+    shipped=None,
+    # the variation gate in CI: INV x1's one group (tests/test_lvf_tables.py
+    # characterises it on a smaller plan), at the gate's points with 2 decks
+    # of 25 fresh copies per point (make lib: every group, 4 decks)
+    variation_groups=(("lucor_inv_1", "lucor_inv_1 A->Y"),),
+    variation_seeds=2,
     # the 51-stage ring's closed-loop transient is the rings' longest deck
     # (51 of their 173 s of ngspice as recorded on 2 cores): make check-all's
     rings=("ring5", "ring11", "ring21", "ring11_fo2"),
@@ -215,7 +225,10 @@ def describe(sc: Scope | None = None) -> list:
         f"  on-grid at tt: {og}; Monte Carlo leakage spread: {sc.montecarlo_leakage}; refinement study: "
         + ("every deck family" if sc.convergence_every_family else "CI's deck families"),
         "  vs the shipped tables: " + ("every pair" if sc.shipped is None
-                                       else " ".join(n.removeprefix("lucor_") for n in sc.shipped))
+                                       else " ".join(n.removeprefix("lucor_") for n in sc.shipped)),
+        "  variation gate: " + ("every group of every written cell" if sc.variation_groups is None
+                                else " ".join(g for _, g in sc.variation_groups))
+        + f", {sc.variation_seeds} decks of 25 fresh copies per point"
         + "; rings: " + ("every ring" if sc.rings is None else ", ".join(sc.rings)),
         f"  Monte Carlo: {sc.montecarlo_samples} samples; constraint checks at "
         + ", ".join(c[:2] for c in sc.constraint_corners) + " (beside tt)",

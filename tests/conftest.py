@@ -51,6 +51,7 @@ def gated(executor, tmp_path_factory):
     where the corner is left out whole)."""
     from lucor.cells.table import CELLS
     from lucor.characterise.flow import characterise, make_env
+    from lucor.gates import verdict as G
     from lucor.gates.run import run_gates, write_library
     from lucor.spec import TT, cell_names, scope
     env = make_env()
@@ -60,7 +61,9 @@ def gated(executor, tmp_path_factory):
     sc = scope()
     g = run_gates(env, data, executor, out / "gates", ongrid=sc.ongrid_tt,
                   kit=sc.shipped, lvf=False)
-    paths, merged = write_library(env, data, g.verdict, out / "cells", out / "lucor_test.lib")
+    g.verdict.not_judged[G.LVF] = "the session's library is characterised without variation"
+    paths, merged = write_library(env, data, g.verdict, out / "cells", out / "lucor_test.lib",
+                                  candidate=g.candidate.parent / "cells")
     return env, data, g, paths, merged
 
 

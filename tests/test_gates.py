@@ -48,7 +48,7 @@ def test_session_library_holds_what_passed(gated):
         assert (f"cell ({cell})" in text) == (cell in v.written()), cell
     for cell, ms in v.left_out().items():
         assert f"Left out: {cell}:" in text, cell
-    for gate in (G.OFF_GRID, G.ON_GRID, G.CONSTRAINT, G.KIT_TABLES):
+    for gate in (G.OFF_GRID, G.ON_GRID, G.CONSTRAINT, G.KIT_TABLES, G.TIE):
         items = v.of(gate)
         if items:
             assert_gate_listed(gate, env.corner.name, items, cells=data)
@@ -235,7 +235,13 @@ def test_verdict_leaves_out_per_cell_and_drops_only_variation():
            _item("lucor_nor2_1", False, gate=G.LVF, item="lucor_nor2_1 A->Y cell_rise sigma", group="g2")])
     assert set(v.left_out()) == {"lucor_nor2_1"}
     assert v.written() == ("lucor_inv_1", "lucor_nand2_1")
-    assert v.lvf_dropped() == {"lucor_nand2_1": {"g1"}}         # a left-out cell's groups: nothing to drop
+    v.groups = {"lucor_nand2_1": ["g1", "g3"], "lucor_inv_1": ["g4"], "lucor_nor2_1": ["g2"]}
+    v.add([_item("lucor_nand2_1", True, gate=G.LVF, item="lucor_nand2_1 A->Y cell_rise sigma", group="g3")])
+    v.unjudged = {"lucor_inv_1": {"g4": "outside this run's variation sample"}}
+    # a left-out cell's groups: nothing to drop; a missed group and an unjudged one are dropped
+    assert v.lvf_dropped() == {"lucor_nand2_1": {"g1": "sigma outside the fresh Monte Carlo's band"},
+                               "lucor_inv_1": {"g4": "not judged: outside this run's variation sample"}}
+    assert v.lvf_kept("lucor_nand2_1") == {"g3"} and v.lvf_kept("lucor_inv_1") == set()
     assert not v.corner_left_out()
     lines = v.header_lines()
     assert any(x.startswith("Left out: lucor_nor2_1:") for x in lines)
@@ -258,6 +264,9 @@ def test_a_design_cell_left_out_leaves_the_corner_out():
 
 def test_verdict_round_trips_and_a_garbled_one_fails(tmp_path):
     v = G.Verdict("tt_025C_1v80", ("lucor_inv_1",), [_item("lucor_inv_1", False)])
+    v.expect(G.OFF_GRID, "lucor_inv_1", "1")
+    v.groups, v.unjudged = {"lucor_inv_1": ["lucor_inv_1 A->Y"]}, {"lucor_inv_1": {"lucor_inv_1 A->Y": "why"}}
+    v.not_judged, v.listed, v.files = {G.LVF: "--no-lvf"}, {"list": "l", "ok": True}, {"lucor_inv_1": "ab"}
     back = G.Verdict.from_json(v.to_json(tmp_path / "g.json"))
     assert back == v
     (tmp_path / "bad.json").write_text('{"corner": "tt_025C_1v80", "checked": ["x"], "items": [{"gate": 1}]}')
@@ -297,3 +306,166 @@ def test_lvf_item_judges_the_band_and_reports_the_furthest_ratio():
     inside = [dict(r, ratio=x, within_f=True) for r, x in zip(rows, (0.9, 1.2, 0.85))]
     (it,) = lvf_items(pd.DataFrame(inside))
     assert it.ok and it.error == pytest.approx(1.2 - 1)
+
+
+# --- a cell passes only what judged it (pure) ---------------------------------
+
+def _expecting(*cells):
+    v = G.Verdict("tt_025C_1v80", cells)
+    for c in cells:
+        v.expect(G.OFF_GRID, c, "2")
+        v.expect(G.ON_GRID, c)
+    return v
+
+
+def test_a_gate_with_no_item_for_one_cell_is_an_error_naming_both():
+    """Each cell's gates must each have judged it: the on-grid gate silent on
+    one cell (every other item present and passing) is an error naming that
+    cell and gate, never a pass; so is an off-grid run that judged one arc of
+    the two the library writes."""
+    v = _expecting("lucor_inv_1", "lucor_buf_1")
+    full = [_item(c, True, item=f"{c} {arc} {tab}") for c in ("lucor_inv_1", "lucor_buf_1")
+            for arc in ("A->X", "A->Y") for tab in ("cell_rise", "cell_fall")]
+    v.add(full + [_item("lucor_inv_1", True, gate=G.ON_GRID, item="lucor_inv_1 A->Y cell_rise on-grid")])
+    assert v.unmet_expectations() == [("lucor_buf_1", G.ON_GRID, "no item")]
+    with pytest.raises(G.GateError, match="lucor_buf_1: the on-grid gate judged nothing"):
+        v.check_complete()
+    v.add([_item("lucor_buf_1", True, gate=G.ON_GRID, item="lucor_buf_1 A->X cell_rise on-grid")])
+    v.check_complete()
+    w = _expecting("lucor_inv_1")
+    w.add([_item("lucor_inv_1", True, item=f"lucor_inv_1 A->Y {tab}") for tab in ("cell_rise", "cell_fall")]
+          + [_item("lucor_inv_1", True, gate=G.ON_GRID, item="lucor_inv_1 A->Y cell_rise on-grid")])
+    with pytest.raises(G.GateError, match="1 arcs judged of the 2"):
+        w.check_complete()
+    with pytest.raises(G.GateError, match="not checked"):
+        w.expect(G.TIE, "lucor_tiehi_1")
+
+
+def test_header_names_only_the_gates_that_judged_each_cell():
+    v = G.Verdict("tt_025C_1v80", ("lucor_inv_1", "lucor_tiehi_1"))
+    v.add([_item("lucor_inv_1", True), _item("lucor_inv_1", True, gate=G.ON_GRID, item="x on-grid"),
+           _item("lucor_tiehi_1", True, gate=G.TIE, item="lucor_tiehi_1 HI level at DC")])
+    lines = v.header_lines()
+    assert "lucor_inv_1 judged by: off-grid (1), on-grid (1)." in lines
+    assert f"lucor_tiehi_1 judged by: {G.TIE} (1)." in lines
+
+
+def test_a_run_without_variation_leaves_the_lists_variation_rows_alone(tmp_path, monkeypatch):
+    """--no-lvf: the verdict records the variation gate as not run; the
+    list's variation rows are then neither stale nor new (the run judged no
+    variation), while its nominal rows are held as ever; the header says the
+    library carries no ocv_* groups."""
+    path = _list(tmp_path, monkeypatch, [_row("lucor_nor2_1", item="lucor_nor2_1 A->Y fall_transition sigma",
+                                              gate=G.LVF), _row("lucor_inv_1")])
+    v = G.Verdict("tt_025C_1v80", ("lucor_nor2_1", "lucor_inv_1"), [_item("lucor_nor2_1", True),
+                                                                     _item("lucor_inv_1", True)])
+    rows = G.listed_left_out(path, "tt_025C_1v80")
+    new, stale = G.against_list(v, rows)
+    assert (G.LVF, "lucor_nor2_1 A->Y fall_transition sigma") in stale       # judged nothing, yet not said so
+    v.not_judged[G.LVF] = "--no-lvf: no variation characterised"
+    assert G.against_list(v, rows) == ([], [(G.OFF_GRID, "lucor_inv_1 A->Y cell_fall")])
+    assert G.unjudged_rows(v, rows) == [(G.LVF, "lucor_nor2_1 A->Y fall_transition sigma")]
+    assert any("No ocv_* groups in this library: variation not judged (--no-lvf" in x for x in v.header_lines())
+
+
+def test_a_left_out_cell_drops_its_variation_check_by_name(tmp_path):
+    """The variation gate on a corner where the nominal gates left one cell
+    out: that cell's groups are not judged, the verdict names it and why,
+    and the list's variation rows of it are neither new nor stale; the
+    written cell's group is judged (run_variation stubbed: no simulation)."""
+    from types import SimpleNamespace
+    from lucor.gates import run as R
+    from lucor.characterise.lvf import LVF_PLAN, LvfTable
+
+    def cell(name, label):
+        tab = {q: LvfTable(q, (1.0,), (0.0,), (0.0,), LVF_PLAN) for q in ("cell_rise", "cell_fall")}
+        return SimpleNamespace(cell=SimpleNamespace(name=name), lvf={label: tab})
+    data = {"lucor_nor2_1": cell("lucor_nor2_1", "clkq"), "lucor_inv_1": cell("lucor_inv_1", "clear")}
+    v = G.Verdict("tt_025C_1v80", tuple(data), [_item("lucor_nor2_1", False), _item("lucor_inv_1", True)])
+    seen = []
+
+    def fake(env, todo, sample, executor):
+        seen.extend((d.cell.name, g) for d, k, g in todo)
+        return pd.DataFrame([dict(cell=d.cell.name, arc=f"{d.cell.name} {g}", group=g, quantity=q, slew=0.1,
+                                  load=0.01, ratio=1.0, f_low=0.8, f_high=1.25, within_f=True)
+                             for d, k, g in todo for q in d.lvf[k]])
+    import lucor.gates.variation as V
+    orig = V.run_variation
+    V.run_variation = fake
+    try:
+        R.gate_variation(None, data, R.Gated(v), None)
+    finally:
+        V.run_variation = orig
+    assert seen == [("lucor_inv_1", "clear")]
+    assert v.unjudged == {"lucor_nor2_1": {"clkq": f"the cell is left out by {G.OFF_GRID}"}}
+    assert v.lvf_kept("lucor_inv_1") == {"clear"}
+    assert any("its variation not judged: the cell is left out by off-grid" in x for x in v.header_lines())
+    rows = {(G.LVF, "lucor_nor2_1 clkq cell_rise sigma"): _row("lucor_nor2_1", gate=G.LVF)}
+    assert G.against_list(v, rows) == ([(G.OFF_GRID, "lucor_nor2_1 A->Y cell_fall")], [])
+    with pytest.raises(G.GateError, match="already run"):
+        R.gate_variation(None, data, R.Gated(v), None)
+
+
+# --- one write, checked (pure) ------------------------------------------------
+
+OCV_BLOCK = ('        ocv_sigma_cell_rise (del_1_7_7) {\n          sigma_type : early_and_late;\n'
+             '          values ("0.001, 0.002");\n        }\n')
+
+
+def _written_and_candidate(tmp_path, final_edit=None, ocv=0):
+    """The candidate cell file (a committed INV x1 case) and a written one:
+    another commit's provenance line, `ocv` ocv_sigma_* groups added to its
+    timing group, then `final_edit` (old, new) applied."""
+    from types import SimpleNamespace
+    from lucor.characterise.lvf import LvfTable
+    src = (ROOT / "tests" / "cases" / "merge" / "inv_1_tt.lib").read_text()
+    cand = "/* Lucor commit aaaaaaaaaaaa; kit x */\n" + src
+    final = "/* Lucor commit bbbbbbbbbbbb; kit x */\n" + src.replace(
+        "        timing_type : combinational;\n", "        timing_type : combinational;\n" + OCV_BLOCK * ocv, 1)
+    if final_edit:
+        assert final_edit[0] in final
+        final = final.replace(final_edit[0], final_edit[1], 1)
+    (tmp_path / "cand").mkdir()
+    (tmp_path / "out").mkdir()
+    (tmp_path / "cand" / "lucor_inv_1.lib").write_text(cand)
+    path = tmp_path / "out" / "lucor_inv_1.lib"
+    path.write_text(final)
+    from lucor.characterise.common import Arc
+    arc = Arc("lucor_inv_1", "A", "Y", ())
+    label = arc.label
+    lvf = {arc: {"cell_rise": LvfTable("cell_rise", (1.0,), (0.0,), (0.0,))}}
+    data = {"lucor_inv_1": SimpleNamespace(lvf=lvf)}
+    v = G.Verdict("tt_025C_1v80", ("lucor_inv_1",), [_item("lucor_inv_1", True)])
+    return path, tmp_path / "cand", data, v, label
+
+
+def test_written_cell_is_the_gated_candidate_apart_from_provenance(tmp_path):
+    from lucor.gates.run import check_written
+    path, cand, data, v, label = _written_and_candidate(tmp_path)
+    files = check_written([path], cand, data, v)
+    assert list(files) == ["lucor_inv_1"] and len(files["lucor_inv_1"]) == 64
+
+
+@pytest.mark.parametrize("edit", [("0.0", "0.1"), ('related_pin : "A"', 'related_pin : "B"')])
+def test_a_written_cell_that_differs_from_its_candidate_fails(tmp_path, edit):
+    from lucor.gates.run import check_written
+    path, cand, data, v, _ = _written_and_candidate(tmp_path, edit)
+    with pytest.raises(G.GateError, match="differs from the candidate"):
+        check_written([path], cand, data, v)
+
+
+@pytest.mark.parametrize("judged", [True, False])
+def test_ocv_tables_written_only_where_the_variation_gate_passed(tmp_path, judged):
+    """One ocv_sigma_* table in the written file: right where its group was
+    judged and passed, an error where no variation item judged it."""
+    from lucor.gates.run import check_written
+    path, cand, data, v, label = _written_and_candidate(tmp_path, ocv=1)
+    if judged:
+        v.add([_item("lucor_inv_1", True, gate=G.LVF, item=f"{label} cell_rise sigma", group=label)])
+        check_written([path], cand, data, v)
+    else:
+        with pytest.raises(G.GateError, match="1 ocv_sigma_. tables written, the verdict passed 0"):
+            check_written([path], cand, data, v)
+    path.write_text(path.read_text().replace(OCV_BLOCK, OCV_BLOCK * 2))
+    with pytest.raises(G.GateError, match="ocv_sigma_. tables written"):
+        check_written([path], cand, data, v)

@@ -431,3 +431,22 @@ def test_lvf_split_decks_come_back_under_the_job_s_own_keys(tmp_path, monkeypatc
                     for n in range(job.copies.n):
                         assert res[f"p{i}e{e}n{n}"][:2] == [slew, load + n]
         assert sum(times) == pytest.approx(sum(d.cost for d in ex.decks))
+
+
+def test_the_variation_gates_points_are_held_out_of_every_plan():
+    """The gate's stated points (lucor/gates/variation.py CHECK_POINTS) share
+    no row and no column with the plan's sampled ones (LVF_PLAN, FF_PLAN), so
+    the table's sigma there is interpolated, never a sampled value; a point
+    on a sampled row or column, or a table without its plan, is refused."""
+    from lucor.characterise.lvf import FF_PLAN, LVF_PLAN
+    from lucor.gates.variation import CHECK_POINTS, LIBRARY_SAMPLE, NotHeldOut, held_out_points
+    assert CHECK_POINTS == ((1, 1), (3, 3), (5, 5)) and LIBRARY_SAMPLE.points == CHECK_POINTS
+    assert (LIBRARY_SAMPLE.copies, LIBRARY_SAMPLE.seeds, LIBRARY_SAMPLE.groups) == (25, 4, None)
+    for plan in (LVF_PLAN, FF_PLAN):
+        assert held_out_points(CHECK_POINTS, plan) == list(CHECK_POINTS)
+        assert not {r for r, _ in CHECK_POINTS} & set(plan.rows) and not {c for _, c in CHECK_POINTS} & set(plan.cols)
+    for bad in ((1, 2), (2, 1), (0, 0)):
+        with pytest.raises(NotHeldOut, match="share a row or column"):
+            held_out_points(CHECK_POINTS + (bad,), LVF_PLAN)
+    with pytest.raises(NotHeldOut, match="without its plan"):
+        held_out_points(CHECK_POINTS, None)

@@ -186,20 +186,32 @@ CI_CHECK_COPIES, CI_CHECK_SEEDS = 25, 2
 
 
 @pytest.fixture(scope="module")
-def inv_lvf(characterised, executor, tmp_path_factory):
-    """INV x1's variation tables on CI_PLAN (16 points x 25 copies), written
-    with the session's other cells' files into a merged library."""
+def inv_lvf(gated, executor, tmp_path_factory):
+    """INV x1's variation tables on CI_PLAN (16 points x 25 copies), judged
+    by the variation gate (lucor/gates/run.py gate_variation) on the scope's
+    sample (lucor/spec.py: CI judges INV x1's group at the gate's points,
+    2 x 25 fresh copies each) and written, as lib writes a cell, with the
+    session's other cells' files into a merged library: only the groups the
+    gate judged and passed carry ocv_* tables."""
     from dataclasses import replace
-    from lucor.liberty.cells import write_cell_libraries
+    from lucor.gates import verdict as G
+    from lucor.gates.run import Gated, gate_variation, write_library
+    from lucor.gates.variation import VariationSample
     from lucor.liberty.merge import merge
-    env, data, paths, _ = characterised
+    from lucor.spec import scope
+    env, data, g, paths, _ = gated
     d = replace(data["lucor_inv_1"], lvf={})        # the session's data stays without variation
     records = lvf.characterise_lvf(env, {"lucor_inv_1": d}, executor, plan=CI_PLAN)
+    v = G.Verdict(env.corner.name, ("lucor_inv_1",), [i for i in g.verdict.items if i.cell == "lucor_inv_1"])
+    gi = Gated(v, {}, g.candidate)
+    sc = scope()
+    gate_variation(env, {"lucor_inv_1": d}, gi, executor,
+                   VariationSample(seeds=sc.variation_seeds, groups=sc.variation_groups))
     out = tmp_path_factory.mktemp("lvf")
-    (inv,) = write_cell_libraries(env, {"lucor_inv_1": d}, out / "cells")
+    (inv,), _ = write_library(env, {"lucor_inv_1": d}, v, out / "cells", None, candidate=g.candidate.parent / "cells")
     others = [p for p in paths if p.stem != "lucor_inv_1"]
-    merged = merge(sorted(others + [inv]), out / "lucor_lvf.lib", "lucor_lvf", env.corner)
-    return env, d, records, inv, merged
+    merged = merge(sorted(others + [inv]), out / "lucor_lvf.lib", "lucor_lvf", env.corner, notes=v.header_lines())
+    return env, d, records, inv, merged, gi
 
 
 def test_lvf_deck_family_reproduces_the_nominal_tables(inv_lvf, executor):
@@ -275,7 +287,7 @@ def test_opensta_reads_lvf_silently_and_uses_it(inv_lvf, characterised, tmp_path
     """OpenSTA 3.1 reads the library with the variation groups without a
     word in both pocv modes, and uses them: the arrival at its pocv quantile
     through two INV x1 is later with them than without."""
-    env, d, records, inv, merged = inv_lvf
+    env, d, records, inv, merged, _ = inv_lvf
     v = _two_inverters(tmp_path)
     rc, printed = _sta(f"sta::set_pocv_mode {mode}\nread_liberty {merged}\n", tmp_path)
     assert rc == 0 and printed == "", printed
@@ -323,27 +335,29 @@ def test_sample_library_with_lvf_read_in_pocv_mode(lib, mode, tmp_path):
 
 def test_yosys_reads_and_maps_with_lvf(inv_lvf, tmp_path):
     from tests._tools import yosys_map
-    *_, merged = inv_lvf
+    merged = inv_lvf[4]
     rc, log, types = yosys_map("adder4.v", "adder4", f"abc -liberty {merged}", tmp_path / "mapped.json")
     assert rc == 0, log
     assert "lucor_inv_1" in types, sorted(set(types))
 
 
-def test_lvf_sigma_against_fresh_monte_carlo(inv_lvf, executor):
-    """INV x1 at the grid's centre (held out of the plan): the table's sigma
-    against a fresh Monte Carlo of the reference family (other seeds, own
-    deck text, Gear and the check tolerances): within the 95 % band of the
-    ratio of two samples' sigmas (F; the table's 25 and the check's 50 per
-    output edge).  The full check (100 vs 100, five points of seven arcs):
-    make lvf."""
-    from lucor.gates.variation import run_check
-    env, d, *_ = inv_lvf
-    df = run_check(env, d, d.arcs[0].arc, [(CENTRE, CENTRE)], CI_CHECK_COPIES, CI_CHECK_SEEDS, executor,
-                   n_table=CI_PLAN.samples)
+def test_lvf_sigma_against_fresh_monte_carlo(inv_lvf):
+    """The variation gate's items on INV x1 (inv_lvf): at each of the gate's
+    held-out points the table's sigma against a fresh Monte Carlo of the
+    reference family (other seeds, own deck text, Gear and the check
+    tolerances), within the 95 % band of the ratio of two samples' sigmas
+    (F; the table's 25 and the check's 50 per output edge).  make lib judges
+    every group of every cell (4 x 25 fresh copies per point)."""
+    from lucor.gates import verdict as G
+    *_, inv, merged, gi = inv_lvf
+    df = gi.frames[G.LVF]
     for _, r in df.iterrows():
-        print(f"{r.quantity}: table {r.sigma_table * 1e3:.3f} ps, check {r.sigma_check * 1e3:.3f} ps "
-              f"[{r.ci_low * 1e3:.3f}, {r.ci_high * 1e3:.3f}], ratio {r.ratio:.3f} (band {r.f_low:.2f}..{r.f_high:.2f})")
-    assert df.within_f.all(), df[["quantity", "ratio", "f_low", "f_high"]]
+        print(f"{r.quantity} at {r.slew:g} ns / {r.load:g} pF: table {r.sigma_table * 1e3:.3f} ps, check "
+              f"{r.sigma_check * 1e3:.3f} ps, ratio {r.ratio:.3f} (band {r.f_low:.2f}..{r.f_high:.2f})")
+    items = gi.verdict.of(G.LVF)
+    assert len(df) == 12 and len(items) == 4 and set(df.n_check) == {50}
+    assert all(i.ok for i in items), [i.measured for i in items if not i.ok]
+    assert "ocv_sigma_cell_rise" in inv.read_text()
 
 
 def test_lvf_step_rule_refined(characterised, executor):
@@ -443,6 +457,7 @@ def test_a_missed_variation_group_loses_only_its_ocv_tables(inv_lvf, tmp_path, p
     label = d.arcs[0].arc.label
     item = G.GateItem(G.LVF, "lucor_inv_1", f"{label} cell_rise sigma", passes, "ratio", 0.3, "F band", group=label)
     v = G.Verdict(env.corner.name, ("lucor_inv_1",), [item])
+    v.groups = {"lucor_inv_1": [label]}
     (path,), merged = write_library(env, {"lucor_inv_1": d}, v, tmp_path / "cells", tmp_path / "lucor_v.lib")
     text = path.read_text()
     assert "cell_rise (" in text and "fall_transition (" in text

@@ -4,7 +4,10 @@ says.  Pure: synthetic per-cell files from tests/cases/merge/, no ngspice.
 Each probe: a bad input is rejected with a LibertyError naming the file and
 the line, and the output is never written (an existing output is left
 exactly as it was)."""
+import hashlib
 import re
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -129,8 +132,51 @@ def test_lib_default_out_follows_corner(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
     monkeypatch.setattr(cli, "_characterise", lambda args, ex, stats=None, names=None: (None, {}))
     monkeypatch.setattr(admission, "run_gates", lambda env, data, ex, work, **kw: admission.Gated(
-        gates.Verdict(kw.get("corner", "x"), ())))
-    monkeypatch.setattr(admission, "write_library", lambda env, data, v, out, merged: (seen.append(str(out)) or [], None))
+        gates.Verdict(kw.get("corner", "x"), ()), candidate=Path(work) / "candidate" / "x.lib"))
+    monkeypatch.setattr(admission, "write_library",
+                        lambda env, data, v, out, merged, candidate=None: (seen.append(str(out)) or [], None))
     cli.main(["lib", "--corner", "ss_n40C_1v28", "--jobs", "1", "lucor_inv_1"])
     cli.main(["lib", "--corner", "ff_n40C_1v95", "--jobs", "1", "--out", "elsewhere", "lucor_inv_1"])
     assert seen == ["build/ss_n40C_1v28/cells", "elsewhere"]
+
+
+# --- the merge of `make lib` holds the verdict to its list check and its files --
+
+def _verdict_and_cells(tmp_path, listed):
+    from lucor.gates import verdict as G
+    cells = tmp_path / "cells"
+    cells.mkdir()
+    paths = [shutil.copy(INV, cells / "lucor_inv_1.lib"), shutil.copy(BUF, cells / "lucor_buf_1.lib")]
+    v = G.Verdict(TT, ("lucor_inv_1", "lucor_buf_1"), [
+        G.GateItem(G.OFF_GRID, c, f"{c} A->Y cell_rise", True, "+1 %", 0.01, "5 %") for c in ("lucor_inv_1", "lucor_buf_1")])
+    v.listed = listed
+    v.files = {Path(p).stem: hashlib.sha256(Path(p).read_bytes()).hexdigest() for p in paths}
+    return v.to_json(tmp_path / "gates.json"), [str(p) for p in paths]
+
+
+@pytest.mark.parametrize("listed,ok", [({"list": "tests/unmet.toml", "ok": True}, True),
+                                       ({"list": "tests/unmet.toml", "ok": False}, False), ({}, False)])
+def test_merge_refuses_a_verdict_whose_list_check_failed_or_never_ran(tmp_path, capsys, listed, ok):
+    from lucor import cli
+    gates, inputs = _verdict_and_cells(tmp_path, listed)
+    out = tmp_path / "m.lib"
+    rc = cli.main(["merge", "--corner", TT, "--name", f"lucor_{TT}", "--gates", str(gates), "--out", str(out), *inputs])
+    assert (rc in (0, None)) == ok and out.exists() == ok, capsys.readouterr().err
+    if not ok:
+        err = capsys.readouterr().err
+        assert ("failed its list check" if listed else "never checked against the list") in err, err
+
+
+def test_merge_refuses_a_cell_file_changed_after_its_check(tmp_path, capsys):
+    """A cell file edited after lib checked it against the gates' candidate
+    (one digit of one table) is not the file the verdict names: refused."""
+    from lucor import cli
+    gates, inputs = _verdict_and_cells(tmp_path, {"list": "tests/unmet.toml", "ok": True})
+    text = Path(inputs[0]).read_text()
+    i = text.index("values")
+    j = next(k for k in range(i, len(text)) if text[k].isdigit() and text[k] != "0")
+    Path(inputs[0]).write_text(text[:j] + str(int(text[j]) % 9 + 1) + text[j + 1:])
+    out = tmp_path / "m.lib"
+    rc = cli.main(["merge", "--corner", TT, "--name", f"lucor_{TT}", "--gates", str(gates), "--out", str(out), *inputs])
+    assert rc == 1 and not out.exists()
+    assert "not the files lib checked" in capsys.readouterr().err

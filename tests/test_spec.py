@@ -27,7 +27,9 @@ def test_the_ci_sample_is_the_specifications():
         (2, 5, 10), {spec.SS: (), spec.FF: ()}, (2, 3), (7,))
     assert ci.path_corners() == ()
     assert ci.playback == ("pipe2", "pipe6", "counter4")
-    assert ci.shipped == ("lucor_inv_1", "lucor_nand2_1") and spec.ALL.shipped is None
+    assert ci.shipped is None and spec.ALL.shipped is None
+    assert ci.variation_groups == (("lucor_inv_1", "lucor_inv_1 A->Y"),) and ci.variation_seeds == 2
+    assert spec.ALL.variation_groups is None and spec.ALL.variation_seeds == 4
     assert spec.ring_names(ci) == ("ring5", "ring11", "ring21", "ring11_fo2")
     assert ci.montecarlo_samples == 50 and spec.ALL.montecarlo_samples == 100
     assert ci.constraint_corners == (spec.SS,) and spec.ALL.constraint_corners == (spec.SS, spec.FF)

@@ -571,11 +571,14 @@ class LvfTable:
     """The variation of one NLDM table (its quantity: cell_rise, ...) at
     every point of its grid (flattened row-major like ArcResult's tables),
     Liberty time units: sigma (the sample standard deviation), mean_shift
-    (sample mean - nominal), skewness (bias-corrected sample skewness)."""
+    (sample mean - nominal), skewness (bias-corrected sample skewness);
+    `plan`: the plan whose points and samples gave it (the variation gate
+    judges it at points outside the plan's rows and columns)."""
     quantity: str
     sigma: tuple
     mean_shift: tuple
     skewness: tuple
+    plan: "LvfPlan | None" = None
 
 
 # --- the plan: which grid points, how many samples ---------------------------
@@ -697,7 +700,7 @@ def arc_tables(env: SimEnv, res, loads, plan: LvfPlan, samples: list) -> dict:
         x = (v - base[:, None]) / scale[sub][:, None]
         vals = grid[:, None] + interpolate_copies(g, loads, plan.rows, plan.cols, x, plan.order) * scale[:, None]
         out[q] = LvfTable(q, tuple(vals.std(axis=1, ddof=1)), tuple(vals.mean(axis=1) - grid),
-                          tuple(skewness(vals, 1)))
+                          tuple(skewness(vals, 1)), plan)
     return out
 
 

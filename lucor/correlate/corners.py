@@ -34,7 +34,9 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
     g = run_gates(env, data, executor, work / "gates", ongrid=ongrid, kit=kit, lvf=False)
-    paths, merged = write_library(env, data, g.verdict, work / "cells", work / f"lucor_{corner_name}.lib")
+    g.verdict.not_judged[G.LVF] = "the corner check characterises no variation"
+    paths, merged = write_library(env, data, g.verdict, work / "cells", work / f"lucor_{corner_name}.lib",
+                                  candidate=g.candidate.parent / "cells")
     og = g.frames[G.OFF_GRID]
     # no pipeline lengths: none timed at this corner (its sample holds no flip-flop)
     pa = (run_paths(env, [merged], work / "paths", executor, cache, ns=path_ns) if path_ns and merged is not None
@@ -126,6 +128,19 @@ def verdict_lines(v, title: str) -> list:
         lines += [f"| {c} | {cell(i.gate)} | {cell(i.item)} | {cell(i.measured)} | {cell(i.bound)} |"
                   for c, ms in sorted(left.items()) for i in ms]
         lines += [""]
+    lvf = [i for i in v.of(G.LVF) if i.cell not in left]
+    if G.LVF in v.not_judged:
+        lines += [f"Variation not judged at this corner ({v.not_judged[G.LVF]}): no ocv_* groups written.", ""]
+    elif lvf:
+        groups = {(i.cell, i.group) for i in lvf}
+        kept = sum(len(v.lvf_kept(c)) for c in {c for c, _ in groups})
+        lines += [f"Variation: {len(groups)} groups judged ({len(lvf)} items: each group's sigma tables at the "
+                  f"gate's held-out points against a fresh Monte Carlo), {kept} written with their ocv_* tables.", ""]
+    unjudged = {c: g for c, g in v.lvf_dropped().items()
+                if any(not w.startswith("sigma outside") for w in g.values())}
+    for c, g in sorted(unjudged.items()):
+        lines += [f"Not judged, so not written: {c} {', '.join(sorted(x for x, w in g.items() if not w.startswith('sigma')))}"
+                  f" ({'; '.join(sorted({w for w in g.values() if not w.startswith('sigma')}))}).", ""]
     dropped = [i for i in v.misses((G.LVF,)) if i.cell not in left]
     if dropped:
         lines += ["Written without these variation groups' ocv_* tables:", "",
@@ -167,7 +182,7 @@ def libraries_block(verdicts: dict, run: str, indices: dict | None = None) -> st
     lines = [LIB_BEGIN, "", "## What each corner's library holds", "",
              "`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the "
              "whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped "
-             "tables, the checked variation groups against a fresh Monte Carlo) and writes only the cells whose "
+             "tables, the tie cells' level and leakage, every variation group against a fresh Monte Carlo) and writes only the cells whose "
              f"every item passes (lucor/gates/verdict.py). {run}", ""]
     for name, v in verdicts.items():
         gates = sorted({i.gate for i in v.items})

@@ -8,20 +8,17 @@ import numpy as np
 import pandas as pd
 
 from ..characterise.lvf import FF_PLAN, LVF_PLAN, QUANTITIES, sigma_interval, skewness_se
+from ..gates.variation import CHECK_COPIES, CHECK_POINTS, CHECK_SEEDS  # noqa: F401 (the report states them)
 
-# The check: these arcs (cell, input pin, the first sensitising state) at
-# the grid points the plan held out, COPIES copies per deck and output edge,
-# SEEDS decks (fresh seeds): COPIES x SEEDS samples per point and quantity.
+# The report's check (make lvf): these arcs (cell, input pin, the first
+# sensitising state) and sequential groups, at the variation gate's held-out
+# points with its copies and seeds (lucor/gates/variation.py; the gate
+# itself judges every group `make lib` writes).  A reference deck of 25
+# latch copies per Q edge (or 25 reset flip-flops) at the family's fixed
+# 0.499 ps step is ~100 s of ngspice (measured: 51..108 s).
 CHECK_ARCS = (("lucor_inv_1", "A"), ("lucor_nand2_1", "B"), ("lucor_nor2_1", "A"), ("lucor_inv_4", "A"),
               ("lucor_aoi21_1", "B1"))
-CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
-# The sequential cells' edge groups (lvf.flipflop_jobs) checked the same way
-# (lucor/reference/deck.py mc_seq_deck): the latch's GATE->Q and the reset
-# flip-flop's clear at either clock level.  A reference deck of 25 latch
-# copies per Q edge (or 25 reset flip-flops) at the family's fixed 0.499 ps
-# step is ~100 s of ngspice (measured: 51..108 s).
 CHECK_GROUPS = (("lucor_dlxtp_1", "clkq"), ("lucor_dfrtp_1", "clear"), ("lucor_dfrtp_1", "clear_high"))
-CHECK_COPIES, CHECK_SEEDS = 25, 4
 STUDY_ARCS = (("lucor_inv_1", "A"), ("lucor_nor2_1", "A"))
 
 

@@ -15,6 +15,11 @@ Every gate, and what it judges, is in this folder:
   reference deck family (delay 0.5 %, transition 1 %).
 - `constraint.py`: each sequential constraint (setup, hold, recovery,
   removal, pulse width) against its direct transient.
+- `tie.py`: the tie cells -- each one's output level at DC (10 % of VDD),
+  its restoring transition at the max_capacitance written (5 % of
+  default_max_transition, 1 ps under 20 ps) and its leakage (5 %; a state
+  written at the floor: the reference under the floor too) against the
+  reference family's tie-cell decks.
 - `shipped.py`: the kit's tables -- the median error against the kit's
   shipped tables where a cell is compared with one.
 - `variation.py`: variation -- each ocv_* group's sigma against a fresh

@@ -85,115 +85,218 @@ def lvf_items(df: pd.DataFrame) -> list:
     return out
 
 
-def lvf_check_groups(data: dict) -> list:
-    """[(CellData, LVF key, group label, plan)]: the checked variation groups
-    (lvftablesreport.CHECK_ARCS / CHECK_GROUPS) among the cells of `data`
-    that carry variation tables."""
-    from ..characterise.lvf import FF_PLAN, LVF_PLAN
-    from ..correlate import lvftablesreport as rep
-    out = []
-    for n, pin in rep.CHECK_ARCS:
-        if n in data and data[n].lvf:
-            ar = rep._arc(data[n], pin)
-            out.append((data[n], ar.arc, ar.arc.label, LVF_PLAN))
-    for n, key in rep.CHECK_GROUPS:
-        if n in data and data[n].lvf:
-            out.append((data[n], key, key, FF_PLAN))
+def delay_arc_counts(lib_path: Path) -> dict:
+    """cell -> the number of delay timing groups (those with a cell_rise or
+    cell_fall table) the Liberty file at `lib_path` writes for it: the arcs
+    the off-grid gate must judge, read from the candidate, not from the
+    characterised data the gate's points come from."""
+    from ..liberty.read import read
+    out = {}
+    for c in read(lib_path).cells():
+        n = 0
+        for pin in c.groups("pin"):
+            n += sum(1 for t in pin.groups("timing") if t.groups("cell_rise") or t.groups("cell_fall"))
+        out[c.name.strip('"')] = n
     return out
 
 
-def run_lvf_gate(env, data: dict, executor) -> pd.DataFrame:
-    """The checked variation groups at the report's held-out CHECK_POINTS,
-    CHECK_COPIES x CHECK_SEEDS samples each."""
-    from concurrent.futures import ThreadPoolExecutor
-    from ..correlate import lvftablesreport as rep
-    from .variation import run_check
-    groups = lvf_check_groups(data)
-
-    def one(g):
-        d, key, label, plan = g
-        return run_check(env, d, key, list(rep.CHECK_POINTS), rep.CHECK_COPIES, rep.CHECK_SEEDS, executor,
-                         n_table=plan.samples).assign(group=label)
-    if not groups:
-        return pd.DataFrame()
-    with ThreadPoolExecutor(len(groups)) as th:       # every group's decks reach the pool together
-        frames = list(th.map(one, groups))
-    return pd.concat(frames, ignore_index=True)
+def expectations(data: dict, candidate: Path, kit_cells) -> list:
+    """[(gate, cell, what)]: the gates each cell's kind must be judged by --
+    off-grid on every delay arc the candidate writes (what: their number),
+    on-grid where it has timing tables, the constraints for a sequential
+    cell, the kit's tables where it is one of `kit_cells` (the cells with a
+    shipped pair that the run compares), the tie check for a tie cell.
+    The variation gate's own (every group it judges) are gate_variation's."""
+    from ..characterise.tie import is_tie
+    arcs = delay_arc_counts(candidate)
+    out = []
+    for n, d in data.items():
+        if is_tie(d.cell):
+            out.append((G.TIE, n, ""))
+            continue
+        if not arcs.get(n):
+            raise G.GateError(f"{n}: the candidate library writes no delay arc for it")
+        out += [(G.OFF_GRID, n, str(arcs[n])), (G.ON_GRID, n, "")]
+        if d.cell.is_sequential:
+            out.append((G.CONSTRAINT, n, ""))
+        if n in kit_cells:
+            out.append((G.KIT_TABLES, n, ""))
+    return out
 
 
 def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=None, lvf=True,
-              constraints=True) -> Gated:
+              constraints=True, variation=None) -> Gated:
     """Every gate at env's corner over the cells of `data`.  `ongrid`: the
     on-grid sample (ongrid.run_on_grid's `sample`: None the whole grid);
     `kit`: the cells compared with the kit's shipped tables (None: every
     cell with a pair, as lucor/spec.py's `shipped`; a tuple: those of them;
-    (): none); `lvf`: check the checked
-    variation groups of cells that carry them; `constraints`: the sequential
-    constraints against their direct transients."""
+    (): none); `lvf`: run the variation gate on the cells that carry
+    variation tables (`variation`: its sample, variation.LIBRARY_SAMPLE by
+    default); `constraints`: the sequential constraints against their direct
+    transients.  Every cell must have been judged by each gate its kind
+    needs (expectations), or the run is a GateError naming cell and gate."""
     from ..liberty.cells import write_cell_libraries
     from ..liberty.merge import merge
     from .offgrid import run_off_grid
     from .ongrid import run_on_grid
+    from .shipped import PAIRS
+    from .tie import tie_items
     workdir = Path(workdir)
     corner = env.corner.name
     verdict = G.Verdict(corner, tuple(data))
     cand = workdir / "candidate"
     paths = write_cell_libraries(env, data, cand / "cells")
     merged = merge(paths, cand / f"lucor_{corner}_candidate.lib", f"lucor_{corner}_candidate", env.corner)
+    chosen = {n: d for n, d in data.items() if n in PAIRS and (kit is None or n in kit)}
+    for e in expectations(data, merged, chosen):
+        verdict.expect(*e)
+    timed = {n: d for n, d in data.items() if d.arcs or d.cell.is_sequential}
     frames = {}
-    frames[G.OFF_GRID] = run_off_grid(env, data, [merged], workdir / "offgrid", executor)
+    frames[G.OFF_GRID] = run_off_grid(env, timed, [merged], workdir / "offgrid", executor)
     verdict.add(offgrid_items(env, frames[G.OFF_GRID]))
-    frames[G.ON_GRID] = run_on_grid(env, data, executor, sample=ongrid if ongrid is not None else False)
+    frames[G.ON_GRID] = run_on_grid(env, timed, executor, sample=ongrid if ongrid is not None else False)
     verdict.add(ongrid_items(env, frames[G.ON_GRID]))
     if constraints and any(d.cell.is_sequential for d in data.values()):
         from .constraint import constraint_items
         verdict.add(constraint_items(env, {n: d for n, d in data.items() if d.cell.is_sequential}, executor))
-    chosen = data if kit is None else {n: d for n, d in data.items() if n in kit}
     if chosen:
         from .shipped import shipped_items
         verdict.add(shipped_items(env, chosen, executor))
+    verdict.add(tie_items(env, data, executor))
+    verdict.check_complete()
     g = Gated(verdict, frames, merged)
     if lvf:
-        gate_variation(env, data, g, executor)
+        gate_variation(env, data, g, executor, variation)
     return g
 
 
-def gate_variation(env, data: dict, gated: Gated, executor) -> None:
-    """The variation gate, after the nominal ones: the checked groups of the
-    cells they write (a left-out cell's tables, or a corner left out whole,
-    are not offered, so not checked) into `gated`."""
+def gate_variation(env, data: dict, gated: Gated, executor, sample=None) -> None:
+    """The variation gate, after the nominal ones, into `gated`: every
+    variation group of every written cell that `sample` names (None:
+    variation.LIBRARY_SAMPLE, every group) against a fresh Monte Carlo at the
+    sample's points.  A group not judged is recorded with why (a left-out
+    cell's, or one outside the sample) and its ocv_* tables are not written;
+    a judged group without an item for each of its quantities is a
+    GateError."""
+    from .variation import LIBRARY_SAMPLE, group_id, run_variation
+    sample = sample or LIBRARY_SAMPLE
     v = gated.verdict
     if v.of(G.LVF):
         raise G.GateError(f"{v.corner}: the variation gate has already run")
-    written = {n: data[n] for n in v.written()}
-    if v.corner_left_out() or not any(d.lvf for d in written.values()):
+    left, whole = v.left_out(), v.corner_left_out()
+    todo = []
+    for n, d in data.items():
+        gids = [group_id(k) for k in d.lvf]
+        if n in left or whole:
+            why = ("the corner is left out whole" if whole else
+                   "the cell is left out by " + ", ".join(sorted({m.gate for m in left[n]})))
+            v.unjudged[n] = {g: why for g in gids} or {"every group": why}
+            continue
+        v.groups[n] = gids
+        for k, g in zip(d.lvf, gids):
+            if sample.groups is None or (n, g) in sample.groups:
+                todo.append((d, k, g))
+            else:
+                v.unjudged.setdefault(n, {})[g] = "outside this run's variation sample"
+    if sample.groups is not None:
+        known = {(n, g) for n, gs in v.groups.items() for g in gs} | {(n, g) for n, gs in v.unjudged.items()
+                                                                      for g in gs}
+        unknown = [x for x in sample.groups if x[0] in data and x not in known]
+        if unknown:
+            raise G.GateError(f"{v.corner}: the variation sample names groups no cell carries: {unknown}")
+    if not todo:
         return
-    gated.frames[G.LVF] = run_lvf_gate(env, written, executor)
+    gated.frames[G.LVF] = run_variation(env, todo, sample, executor)
     v.add(lvf_items(gated.frames[G.LVF]))
+    for d, k, g in todo:
+        got = {i.item.rsplit(" ", 2)[-2] for i in v.of(G.LVF) if i.cell == d.cell.name and i.group == g}
+        if got != set(d.lvf[k]):
+            raise G.GateError(f"{d.cell.name}: the variation gate judged {sorted(got)} of group {g}, whose tables "
+                              f"are {sorted(d.lvf[k])}")
 
 
 def drop_lvf(data: dict, verdict: G.Verdict) -> dict:
-    """name -> CellData of the written cells, each dropped variation group's
-    tables removed (a copy: `data` is left as it is)."""
-    dropped = verdict.lvf_dropped()
+    """name -> CellData of the written cells, each keeping only the
+    variation groups the verdict judged and passed (lvf_kept; a copy: `data`
+    is left as it is)."""
+    from .variation import group_id
     out = {}
     for n in verdict.written():
         d = data[n]
-        groups = dropped.get(n, set())
-        if groups:
-            keep = {k: v for k, v in d.lvf.items() if getattr(k, "label", k) not in groups}
-            if len(keep) != len(d.lvf) - len(groups):
-                raise G.GateError(f"{n}: dropped variation groups {sorted(groups)} not all among its tables")
+        kept = verdict.lvf_kept(n)
+        keep = {k: v for k, v in d.lvf.items() if group_id(k) in kept}
+        if len(keep) != len(kept):
+            raise G.GateError(f"{n}: passing variation groups {sorted(kept)} not all among its tables")
+        if len(keep) != len(d.lvf):
             d = replace(d, lvf=keep)
         out[n] = d
     return out
 
 
-def write_library(env, data: dict, verdict: G.Verdict, cells_dir: Path, merged: Path | None) -> tuple:
+PROVENANCE = "/* Lucor commit "
+
+
+def _nominal_text(text: str) -> str:
+    """A cell file's text without its provenance comment (the commit line)
+    and without any ocv_* group: what the nominal gates read."""
+    out, depth = [], 0
+    for line in text.splitlines(keepends=True):
+        if depth:
+            depth += line.count("{") - line.count("}")
+            continue
+        s = line.lstrip()
+        if s.startswith(PROVENANCE):
+            continue
+        if s.startswith("ocv_") and "{" in s:
+            depth = s.count("{") - s.count("}")
+            continue
+        out.append(line)
+    return "".join(out)
+
+
+def _ocv_sigma_groups(text: str) -> int:
+    return sum(1 for line in text.splitlines() if line.lstrip().startswith("ocv_sigma_") and "{" in line)
+
+
+def check_written(paths, candidate_dir: Path, data: dict, verdict: G.Verdict) -> dict:
+    """cell -> sha256 of its written file, once each written file is shown
+    to be the candidate the gates read: byte-identical to the candidate's
+    file of that cell apart from the provenance comment and the ocv_*
+    groups, and holding exactly one ocv_sigma_* table per quantity of each
+    variation group the verdict kept (judged, every item inside its band).
+    Anything else is a GateError naming the file."""
+    import hashlib
+    from .variation import group_id
+    out = {}
+    for p in map(Path, paths):
+        cell = p.stem
+        cand = Path(candidate_dir) / p.name
+        if cell not in verdict.written() or not cand.exists():
+            raise G.GateError(f"{p}: {cell} is not a cell the gates let through from {candidate_dir}")
+        text = p.read_text()
+        if _nominal_text(text) != _nominal_text(cand.read_text()):
+            raise G.GateError(f"{p}: differs from the candidate the gates read ({cand})")
+        kept = verdict.lvf_kept(cell)
+        want = sum(len(v) for k, v in data[cell].lvf.items() if group_id(k) in kept)
+        got = _ocv_sigma_groups(text)
+        if got != want:
+            raise G.GateError(f"{p}: {got} ocv_sigma_* tables written, the verdict passed {want} "
+                              f"(groups {sorted(kept)})")
+        out[cell] = hashlib.sha256(p.read_bytes()).hexdigest()
+    if sorted(out) != sorted(verdict.written()):
+        raise G.GateError(f"written {sorted(out)}, the verdict lets through {sorted(verdict.written())}")
+    return out
+
+
+def write_library(env, data: dict, verdict: G.Verdict, cells_dir: Path, merged: Path | None,
+                  candidate: Path | None = None) -> tuple:
     """(per-cell paths, merged path or None): the verdict's written cells into
     `cells_dir` (a left-out cell's file there is removed) merged into
     `merged` with the verdict in its header; where the corner is left out
-    whole, nothing (its files there removed: never offered)."""
+    whole, nothing (its files there removed: never offered).  With
+    `candidate` (the candidate's cells folder the gates read), each file
+    written is checked against it (check_written) and its hash goes into
+    the verdict (`files`), which the merge of `make lib` holds it to."""
     from ..liberty.cells import write_cell_libraries
     from ..liberty.merge import merge
     cells_dir = Path(cells_dir)
@@ -206,6 +309,8 @@ def write_library(env, data: dict, verdict: G.Verdict, cells_dir: Path, merged: 
     if whole:
         return [], None
     paths = write_cell_libraries(env, drop_lvf(data, verdict), cells_dir)
+    if candidate is not None:
+        verdict.files = check_written(paths, candidate, data, verdict)
     if merged is None:
         return paths, None
     merged = Path(merged)

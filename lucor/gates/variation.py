@@ -13,6 +13,8 @@ Monte Carlo's mean less the written nominal.
 """
 from __future__ import annotations
 
+from dataclasses import dataclass
+
 import numpy as np
 import pandas as pd
 
@@ -37,6 +39,81 @@ def f_interval(n1: int, n2: int, level: float = 0.95) -> tuple:
 
 
 SEQ_GROUPS = ("clkq", "clear", "clear_high")
+
+# --- the gate's sample ---------------------------------------------------------
+# The points (row, column of the 7 x 7 grid) at which every judged group is
+# checked: none of their rows or columns is among the plan's sampled ones
+# (lucor/characterise/lvf.py LVF_PLAN, FF_PLAN: 0, 2, 4, 6), so the tables'
+# sigma there is interpolated, never a sampled value (held_out_points raises
+# otherwise).  Per point and output edge: CHECK_COPIES copies in each of
+# CHECK_SEEDS decks, seeds lvf.CHECK_SEED + k (never the tables' LVF_SEED).
+CHECK_POINTS = ((1, 1), (3, 3), (5, 5))
+CHECK_COPIES, CHECK_SEEDS = 25, 4
+
+
+@dataclass(frozen=True)
+class VariationSample:
+    """What the variation gate judges: the points, copies per deck, decks
+    (seeds) per point, and the groups -- (cell, group id) pairs, None for
+    every group of every written cell."""
+    points: tuple = CHECK_POINTS
+    copies: int = CHECK_COPIES
+    seeds: int = CHECK_SEEDS
+    groups: tuple | None = None
+
+    @property
+    def samples(self) -> int:
+        return self.copies * self.seeds
+
+
+# `make lib`: every group, 100 fresh samples per point and output edge
+LIBRARY_SAMPLE = VariationSample()
+
+
+class NotHeldOut(ValueError):
+    """A check point on a row or column the tables' plan sampled."""
+
+
+def group_id(key) -> str:
+    """The id a variation group goes by in the verdict: a combinational
+    arc's label ("lucor_inv_1 A->Y"), or the sequential group's name
+    ("clkq", "clear", "clear_high")."""
+    return key if isinstance(key, str) else key.label
+
+
+def held_out_points(points, plan) -> list:
+    """`points` unchanged when neither index of any is among the plan's
+    sampled rows and columns; NotHeldOut otherwise."""
+    if plan is None:
+        raise NotHeldOut("a variation table without its plan: its sampled points are unknown")
+    bad = [p for p in points if p[0] in plan.rows or p[1] in plan.cols]
+    if bad:
+        raise NotHeldOut(f"check points {bad} share a row or column with the plan's sampled ones "
+                         f"(rows {plan.rows}, columns {plan.cols})")
+    return list(points)
+
+
+def run_variation(env: SimEnv, groups: list, sample: VariationSample, executor=None, cache=None) -> pd.DataFrame:
+    """The variation gate's frame: run_check of every (CellData, key, group
+    id) of `groups` at the sample's points (held out of each table's plan),
+    its copies x seeds fresh samples, each group's F band from its tables'
+    own sample count; column `group` the group id."""
+    from concurrent.futures import ThreadPoolExecutor
+
+    def one(g):
+        d, key, gid = g
+        plans = {t.plan for t in d.lvf[key].values()}
+        if len(plans) != 1:
+            raise NotHeldOut(f"{d.cell.name} {gid}: its tables come from {len(plans)} plans")
+        (plan,) = plans
+        pts = held_out_points(sample.points, plan)
+        return run_check(env, d, key, pts, sample.copies, sample.seeds, executor, cache,
+                         n_table=plan.samples).assign(group=gid)
+    if not groups:
+        return pd.DataFrame()
+    with ThreadPoolExecutor(len(groups)) as th:       # every group's decks reach the pool together
+        frames = list(th.map(one, groups))
+    return pd.concat(frames, ignore_index=True)
 
 
 def group_of(d, key) -> tuple:

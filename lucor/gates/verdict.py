@@ -64,12 +64,27 @@ class GateItem:
 
 @dataclass
 class Verdict:
-    """The gates' items at one corner over the cells checked."""
+    """The gates' items at one corner over the cells checked.
+
+    Beside the items: `expected` -- [gate, cell, what] every gate that
+    applies to a cell's kind must have judged (run.expectations: `what` an
+    arc count for off-grid, else ""); `groups` -- cell -> the variation
+    groups its data carries (the ocv_* groups the writer would write);
+    `unjudged` -- cell -> {group: why the variation gate did not judge it};
+    `not_judged` -- gate -> why this run did not run it at all (the variation
+    gate under --no-lvf); `listed` -- the list check of `make lib`; `files`
+    -- the written cell files' hashes."""
     corner: str
     checked: tuple                          # cell names the gates ran on
     items: list = field(default_factory=list)
     # where the verdict was made (commit, host), written with it
     provenance: dict = field(default_factory=dict, compare=False)
+    expected: list = field(default_factory=list)
+    groups: dict = field(default_factory=dict)
+    unjudged: dict = field(default_factory=dict)
+    not_judged: dict = field(default_factory=dict)
+    listed: dict = field(default_factory=dict)
+    files: dict = field(default_factory=dict)      # cell -> sha256 of its written file (run.check_written)
 
     def add(self, items) -> None:
         for it in items:
@@ -95,14 +110,62 @@ class Verdict:
         out = self.left_out()
         return tuple(c for c in self.checked if c not in out)
 
+    def expect(self, gate: str, cell: str, what: str = "") -> None:
+        """Record that `gate` must judge `cell` (run.expectations)."""
+        if gate not in GATES or cell not in self.checked:
+            raise GateError(f"expectation of {gate!r} on {cell!r}: unknown gate or a cell not checked")
+        self.expected.append([gate, cell, what])
+
+    def unmet_expectations(self) -> list:
+        """[(cell, gate, what)] of every expectation no item meets: the gate
+        produced nothing for that cell (off-grid: `what` is the number of
+        delay arcs the candidate library writes for it; its items must name
+        as many distinct arcs)."""
+        out = []
+        for gate, cell, what in self.expected:
+            mine = [i for i in self.items if i.gate == gate and i.cell == cell]
+            if gate == OFF_GRID and what:
+                arcs = {i.item.rsplit(" ", 1)[0] for i in mine}
+                if len(arcs) != int(what):
+                    out.append((cell, gate, f"{len(arcs)} arcs judged of the {what} the library writes"))
+            elif not mine:
+                out.append((cell, gate, what or "no item"))
+        return out
+
+    def check_complete(self) -> None:
+        """A gate that produced nothing is never a pass: GateError naming
+        every cell and gate without its items."""
+        bad = self.unmet_expectations()
+        if bad:
+            raise GateError(f"{self.corner}: " + "; ".join(f"{c}: the {g} gate judged nothing ({w})"
+                                                           for c, g, w in bad))
+
+    def judged_by(self, cell: str) -> list:
+        """[(gate, items)] of the gates that judged `cell`."""
+        return [(g, n) for g in GATES if (n := sum(1 for i in self.items if i.gate == g and i.cell == cell))]
+
+    def lvf_kept(self, cell: str) -> set:
+        """The variation groups of `cell` whose ocv_* tables are written:
+        judged (at least one item) and every item inside its band."""
+        mine = [i for i in self.of(LVF) if i.cell == cell]
+        return {i.group for i in mine} - {i.group for i in mine if not i.ok}
+
     def lvf_dropped(self) -> dict:
-        """cell -> {LVF timing group}: groups whose ocv_* tables are not
-        written (a missed sigma) in cells that are written."""
+        """cell -> {group: why}: the variation groups of written cells whose
+        ocv_* tables are not written -- a missed sigma, or not judged."""
         out: dict = {}
         left = self.left_out()
-        for i in self.misses((LVF,)):
-            if i.cell not in left:
-                out.setdefault(i.cell, set()).add(i.group)
+        missed = {(i.cell, i.group) for i in self.misses((LVF,))}
+        for cell in self.checked:
+            if cell in left:
+                continue
+            kept = self.lvf_kept(cell)
+            for g in self.groups.get(cell, ()):
+                if g in kept:
+                    continue
+                why = ("sigma outside the fresh Monte Carlo's band" if (cell, g) in missed else
+                       "not judged: " + self.unjudged.get(cell, {}).get(g, self.not_judged.get(LVF, "no item")))
+                out.setdefault(cell, {})[g] = why
         return out
 
     def corner_left_out(self) -> list:
@@ -111,21 +174,30 @@ class Verdict:
         return [c for c in DESIGN_CELLS if c in left]
 
     def header_lines(self) -> list:
-        """The merged library's header comment: every cell left out at the
-        corner, and every dropped variation group, with why."""
+        """The merged library's header comment: the gates that judged each
+        written cell, every cell left out at the corner, and every variation
+        group not written, with why."""
         ran = [g for g in GATES if self.of(g)]
         whole = self.corner_left_out()
         lines = [f"Gates at {self.corner}: {', '.join(ran) or 'none'} on {len(self.checked)} cells; "
                  + (f"{len(self.written())} pass, left out {len(self.left_out())}: the corner is left out whole "
                     f"({', '.join(whole)}), nothing written." if whole else
                     f"written {len(self.written())}, left out {len(self.left_out())}.")]
+        if LVF in self.not_judged:
+            lines.append(f"No ocv_* groups in this library: variation not judged ({self.not_judged[LVF]}).")
+        if not whole:
+            for cell in self.written():
+                lines.append(f"{cell} judged by: " + ", ".join(f"{g} ({n})" for g, n in self.judged_by(cell)) + ".")
         for cell, ms in sorted(self.left_out().items()):
             w = max(ms, key=lambda m: abs(m.error))
             lines.append(f"Left out: {cell}: {len(ms)} item(s) miss; worst {w.gate} {w.item}: {w.measured} "
                          f"(bound {w.bound}).")
+            if cell in self.unjudged:
+                lines.append(f"  its variation not judged: {'; '.join(sorted(set(self.unjudged[cell].values())))}.")
         for cell, groups in sorted(self.lvf_dropped().items()):
-            lines.append(f"No ocv_* groups on {cell}: {'; '.join(sorted(groups))} (sigma outside the fresh "
-                         f"Monte Carlo's band).")
+            for why in sorted(set(groups.values())):
+                lines.append(f"No ocv_* groups on {cell}: {'; '.join(sorted(g for g, w in groups.items() if w == why))}"
+                             f" ({why}).")
         return lines
 
     def to_json(self, path: Path) -> Path:
@@ -135,6 +207,9 @@ class Verdict:
         from ..liberty.build import lucor_commit
         prov = dict(self.provenance) or dict(commit=lucor_commit(), host=socket.gethostname())
         path.write_text(json.dumps(dict(corner=self.corner, checked=list(self.checked), provenance=prov,
+                                        expected=self.expected, groups={c: list(g) for c, g in self.groups.items()},
+                                        unjudged=self.unjudged, not_judged=self.not_judged, listed=self.listed,
+                                        files=self.files,
                                         items=[asdict(i) for i in self.items]), indent=1) + "\n")
         return path
 
@@ -143,7 +218,9 @@ class Verdict:
         try:
             d = json.loads(Path(path).read_text())
             return cls(d["corner"], tuple(d["checked"]), [GateItem(**i) for i in d["items"]],
-                       dict(d.get("provenance", {})))
+                       dict(d.get("provenance", {})), [list(e) for e in d["expected"]],
+                       {c: list(g) for c, g in d["groups"].items()}, dict(d["unjudged"]), dict(d["not_judged"]),
+                       dict(d["listed"]), dict(d["files"]))
         except (OSError, KeyError, TypeError, ValueError) as e:
             raise GateError(f"{path}: not a gates verdict ({e})") from e
 
@@ -172,7 +249,20 @@ def listed_left_out(path: Path, corner: str) -> dict:
 def against_list(verdict: Verdict, rows: dict) -> tuple:
     """(missed items without a row, rows of checked cells whose item now
     passes or was not judged): both empty when the verdict is exactly the
-    list's, as `make lib` demands."""
+    list's, as `make lib` demands.  A row of a gate this run did not run
+    (`not_judged`: the variation gate under --no-lvf), or a variation row of
+    a cell whose variation this run did not judge (left out by another
+    gate), is neither: the run says nothing of it (`unjudged_rows`)."""
     missed = {(i.gate, i.item): i for i in verdict.misses()}
-    mine = {k: r for k, r in rows.items() if r["cell"] in verdict.checked}
+    mine = {k: r for k, r in rows.items() if r["cell"] in verdict.checked and k not in unjudged_rows(verdict, rows)}
     return sorted(set(missed) - set(mine)), sorted(set(mine) - set(missed))
+
+
+def unjudged_rows(verdict: Verdict, rows: dict) -> list:
+    """The list's rows (gate, item) of checked cells that `verdict` did not
+    judge: a gate not run, or the variation of a cell with no variation item
+    whose variation the verdict names as not judged."""
+    lvf_cells = {i.cell for i in verdict.of(LVF)}
+    return sorted(k for k, r in rows.items() if r["cell"] in verdict.checked and (
+        k[0] in verdict.not_judged
+        or (k[0] == LVF and r["cell"] in verdict.unjudged and r["cell"] not in lvf_cells)))

@@ -142,6 +142,15 @@ corner. `make lib CORNER=X` characterises every cell, writes them all into a can
   (`lucor/gates/constraint.py`: min_pulse_width at its load and over Q's load, recovery
   and removal at every point, the latch's setup and hold), each at written + resolution and at
   written - (resolution + 1 ps);
+- **tie cell level and leakage**: each tie cell against the reference family's own tie-cell
+  decks (`lucor/gates/tie.py`, `lucor/reference/tie.py`): its output's level at DC within 10 %
+  of VDD of its constant; its output, loaded by the `max_capacitance` written and started at the
+  opposite rail, restored with a 20-80 time within 5 % (1 ps under 20 ps) of
+  `default_max_transition` and ending within 10 % of VDD of the constant; its written leakage
+  within 5 % of VDD x the operating point's supply current -- where the state is below the
+  operating point's resolution and written at the 1e-15 W floor (both tie cells), the
+  reference's power must be under the floor too (measured at tt: level 1.8 V / 0 V, restoring
+  1499.75 / 1499.80 ps, reference power 3.7e-17 / 2.5e-17 W; `tests/test_tie.py`);
 - **the kit's tables**: the median against the kit's shipped table, per cell, where the kit ships
   one for that cell and corner (`lucor/gates/shipped.py`);
 - **variation (LVF)**, last, on the cells the others write: each checked group's sigma
