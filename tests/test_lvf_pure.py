@@ -313,9 +313,9 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
             timed += 1
             pin, ttype = re.search(r'related_pin : "(\w+)"', g).group(1), re.search(r"timing_type : (\w+)", g).group(1)
             when = re.search(r'^        when : "([^"]*)"', g, re.M)
-            # the group's name as the gate gives it: an arc's label, or clear / clear_high
-            label = ("clear" if not when or when.group(1).startswith("!") else "clear_high") if ttype == "clear" \
-                else None
+            # the group's name as the gate gives it: an arc's label, or clkq / clear / clear_high
+            label = (("clear" if not when or when.group(1).startswith("!") else "clear_high") if ttype == "clear"
+                     else "clkq" if ttype in ("rising_edge", "falling_edge") else None)
             is_dropped = label in dropped.get(name, ()) or any(
                 lab.startswith(f"{name} {pin}->") and (not when or lab.endswith(f"when {when.group(1)}") or
                                                         "when" not in lab)
@@ -333,6 +333,14 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
     assert timed >= 30, timed
     assert not missing, missing[:5]
     assert not bare, f"groups the header drops still carry ocv_* tables: {bare}"
+    # every cell carrying ocv_* tables was judged by the variation gate: its
+    # header line counts at least one item per ocv_sigma_* table it carries
+    for body in cells:
+        name = body[:body.index(")")]
+        n_sigma = len(re.findall(r"^        ocv_sigma_\w+ \(", body, re.M))
+        judged = re.search(rf"^ \* {name} judged by: .*{re.escape(LVF)} \((\d+)\)", text, re.M)
+        if n_sigma:
+            assert judged and int(judged.group(1)) >= n_sigma, (name, n_sigma)
 
 
 def _lvf_env(cache: Path | None = None):
