@@ -153,14 +153,46 @@ corner. `make lib CORNER=X` characterises every cell, writes them all into a can
   1499.75 / 1499.80 ps, reference power 3.7e-17 / 2.5e-17 W; `tests/test_tie.py`);
 - **the kit's tables**: the median against the kit's shipped table, per cell, where the kit ships
   one for that cell and corner (`lucor/gates/shipped.py`);
-- **variation (LVF)**, last, on the cells the others write: each checked group's sigma
-  (`lvftablesreport.CHECK_ARCS`, `CHECK_GROUPS`) at the held-out points against a fresh Monte
-  Carlo of the reference family (inside the F band of the two samples' sigmas).
+- **variation (LVF)**, last, on the cells the others write (`lucor/gates/variation.py`): every
+  variation group of every written cell (each combinational arc, CLK->Q, the latch's GATE->Q, the
+  clear arc at either clock level), its four sigma tables at the points (row, column) (1, 1),
+  (3, 3), (5, 5) of the 7x7 grid -- none on a row or column the tables' plan sampled, so the
+  table's value there is interpolated (`held_out_points` refuses any other) -- against a fresh
+  Monte Carlo of the reference family, 4 decks of 25 copies per point and output edge (seeds
+  20280101..20280104, never the tables'), inside the F band of the two samples' sigmas (50 vs
+  100: 0.78..1.26). CI judges a named subset (`lucor/spec.py` `variation_groups`: INV x1's group,
+  2 decks per point); a group no item judged is not written, and the header says why.
 
 A cell with one missed item is left out whole (a missing arc would make STA treat the path
 through it as unconstrained); a missed variation group keeps its nominal tables and loses its
 `ocv_*` groups. The variation tables are characterised only for the cells the nominal gates
-write. The verdict goes to `build/X/gates.json`; the merged library's header comment names every
+write; a left-out cell's variation is not judged and the verdict names it (`unjudged`).
+
+Nothing is written that no gate judged:
+
+- **Each cell's gates each judged it** (`run.expectations`, `Verdict.check_complete`): off-grid on
+  every delay arc the candidate library writes for it (counted from the candidate's timing groups,
+  not from the data the gate's points come from), on-grid, the constraints for a sequential cell,
+  the kit's tables where the cell has a shipped pair (CI compares every pair: INV x1, NAND2 x1,
+  the DFF), the tie check for a tie cell. A gate that produced nothing for a cell is a `GateError`
+  naming the cell and the gate, never a pass. The merged header names, per written cell, the gates
+  that judged it and their item counts.
+- **Variation groups**: a group's `ocv_*` tables are written only where it has items and every
+  one is inside its band (`Verdict.lvf_kept`); a group outside the run's sample, or of a cell left
+  out, is not written.
+- **One write, checked** (`run.check_written`): each cell file written is byte-identical to the
+  candidate's file the nominal gates read, apart from the provenance comment and the `ocv_*`
+  groups (the candidate is written before variation is characterised), and holds exactly one
+  `ocv_sigma_*` table per quantity of each group the verdict kept; its hash goes into the verdict.
+  The merge (`lucor.cli merge --gates`) refuses a verdict whose list check failed or never ran, and
+  any input whose hash is not the one recorded.
+- **`make lib LVF=0`** (`--no-lvf`, its own folder `build/X-nolvf`): the verdict records variation
+  as not judged, the library carries no `ocv_*` group and its header says so, and the list's
+  variation rows are neither stale nor new for that run (printed as standing).
+- Planted bugs (patches on a copy of `lucor/`, `tests/planted/`): the on-grid gate silent on one
+  cell fails the run naming it (`silent_gate.patch`); a variation group the gate never judges is
+  not written (`unjudged_group.patch`); a tie cell's level just past 10 % of VDD leaves that item
+  missed (`tie_level.patch`, `tests/test_tie.py`). The verdict goes to `build/X/gates.json`; the merged library's header comment names every
 cell left out and every dropped variation group with its worst figure; `make libraries` writes
 each corner's verdict into `reports/corners.md`. Each miss is a row of `tests/unmet.toml` (check
 `left out: <gate>`, with the cell, the measured figure and the bound), and `make lib` fails unless
@@ -182,9 +214,20 @@ reports/corners.md has each item, and the libraries before the per-table load in
 
 | corner | written | left out (gate, worst figure) | verdict |
 |---|---|---|---|
-| tt_025C_1v80 | 20 of 20 (before the load index: 18) | none; written without `ocv_*` groups: AOI21 B1->Y (transition sigma / check 0.317), INV x4 A->Y (fall transition 0.710), NOR2 x1 A->Y (fall transition 0.288), the reset flip-flop's clear at both clock levels (0.653..0.729) | offered |
+| tt_025C_1v80 | 20 of 20 (before the load index: 18) | none; every one of the 37 variation groups judged (below), 14 written with their `ocv_*` tables | offered |
 | ss_100C_1v60 | 16 pass (before: 16) | the DFF (the kit's tables: median 31.3 % against the kit's dfxtp_1, bound 25 %), NAND2 x1/x2/x4 (off-grid A->Y when B cell_rise -7.94 / -9.75 / -8.27 %: the best table on the best of all 6188 load indices, the rule grid, reaches 1.04x the bound; x1 also the kit's tables, 26.0 %) | left out whole (the DFF) |
 | ff_n40C_1v95 | 12 pass (before: 8) | every inverter drive (off-grid A->Y cell_fall -10.24 / +9.57 / +8.78 %: the best index's best table 1.25x), NOR2 at every drive (A->Y when !B cell_fall -78.14 / +22.90 / -16.65 %: 1.32x), AOI21 (B1->Y cell_fall -11.11 %: 1.22..1.33x), the reset flip-flop (recovery at clock 0.01 / clear 1.5 ns: C->Q +0.9982 % at recovery - (resolution + 1 ps), where it must exceed 1 %); NAND2 x1/x2/x4 and the enable NAND now pass | left out whole (INV x1, the reset flip-flop) |
+
+The variation gate over every group at tt (`make samples`, i.e. `make lib` then the copy, on a clean
+clone at 19f01ec, lucor/ at b969a36, on `chip`; the check's 444 decks first simulated by a
+script running the same `run_variation` on 7 workers, 1296 s wall): 37 groups, 432 table/check
+ratios of sigma, median 0.948, range 0.244..3.246, 74 outside the F band. Kept, 14 groups (INV x1,
+NAND2 x1 both arcs, NAND2 x2 both, NAND2 x4 A, MUX2 five of six, the enable NAND's EN arc, the DFF's
+CLK->Q, the latch's GATE->Q): 168 ratios, median 1.002, range 0.778..1.234. Dropped, 23 groups (38
+items, each a row of `tests/unmet.toml`): every BUF and NOR2 drive, INV x2 and x4, AOI21's five arcs,
+the reset flip-flop's three groups, the latch's D->Q, the enable NAND's A arc, MUX2 S->Y when
+A0&!A1, NAND2 x4 B; over all groups the delays' ratios run low (median 0.926, 27 of 216 outside
+the band, against 5 % expected of two samples of one sigma), not yet isolated.
 
 The gates' own wall, their decks simulated afresh (nominal and variation characterisation cached):
 tt 482.5 s on 2358c1c (3 workers: 2368 nominal-gate decks, 584 cached, and 84 variation-check
@@ -203,7 +246,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 
 | check (tests) | CI's sample (`make test`) | `make check-all` |
 |---|---|---|
-| fresh characterisation, the cell-level gates, Liberty per written cell and merged (conftest `gated`, `characterised`; test_gates) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (13 of 20); the planted tables just past and inside the off-grid bound | every cell |
+| fresh characterisation, the cell-level gates, Liberty per written cell and merged (conftest `gated`, `characterised`; test_gates, test_tie, test_planted_gates) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (13 of 20); the planted tables just past and inside the off-grid bound; the planted silent gate, unjudged variation group and tie level | every cell |
 | OpenSTA reads every Liberty written, silently (test_library, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | every file of the sample's libraries (tt, ss, ff, LVF) | every file |
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
 | Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
@@ -218,8 +261,8 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | playback of a model neither tool reads: Icarus with OpenSTA's SDF vs ngspice (test_playback, test_latch_paths) | pipe2, pipe6, counter4; lpipe5_5 | pipe2..10, counter4, lfsr8, alu4, lpipe5_5, lacc4 |
 | ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | the 5-, 11- and 21-stage rings and the FO-2 ring, the block, the pipelines' power | every ring (the 51-stage one too), the block, the pipelines' power |
 | Monte Carlo (test_montecarlo) | 50 samples (the first 50 seeds of `make montecarlo`'s 100) of the FO4 chain, the flip-flop's setup (>= 99 % capture: all 50) and the leakage spread of one cell per footprint | 100 samples; leakage spread of every cell |
-| LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, pipe2 at 20 seeds, the sequential deck family | the same |
-| shipped-table and extracted medians, a gate per cell and corner (test_shipped, test_extract, test_corners) | INV x1, NAND2 x1 vs the shipped tables at tt, ss and ff; inv_1, nand2_1, buf_1 extracted at tt, ss and ff (a21oi_1 LVS) | the DFF vs its shipped tables too; the extracted as CI |
+| LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, judged by the variation gate at its three points (2 x 25 fresh copies each), pipe2 at 20 seeds, the sequential deck family | the same |
+| shipped-table and extracted medians, a gate per cell and corner (test_shipped, test_extract, test_corners) | every cell with a shipped pair: INV x1, NAND2 x1 and the DFF at tt, INV x1 and NAND2 x1 at ss and ff; inv_1, nand2_1, buf_1 extracted at tt, ss and ff (a21oi_1 LVS) | the same pairs at every corner; the extracted as CI |
 | refinement study (test_convergence) | the families marked for CI (`Family.ci`: two of each settings slot -- the arc tables and leakage operating points; the setup/hold edge and pulse-width decks; the block's operating points and the reference pulse and release decks) | every family |
 | planted faults (test_faults) | all four, on the sample's library | the same |
 
@@ -239,7 +282,8 @@ lucor/
   liberty/         model (groups, deterministic writer), build (header), cells (cell groups
                    from CellData), merge (checked against the corner), read (line-numbered)
   reference/       the independent SPICE family the checks use (own decks and measurement; pulse.py:
-                   pulse, release and latch transients; op.py: a latch's operating points per state)
+                   pulse, release and latch transients; op.py: a latch's operating points per state;
+                   tie.py: a tie cell's operating point and restoring transient)
   designs/         generated test designs: pipelines, latch pipelines, leakage block, rings, real-logic netlists
   verilog/         Verilog cell models from the cell table (models, the Liberty-expression
                    translator), OpenSTA's SDF made into what Icarus annotates, VCD/waveform
@@ -248,9 +292,11 @@ lucor/
   extract/         the kit's layouts extracted by Magic (Tcl template), LVS by Netgen, each
                    transistor's length of diffusion from the layout (lod.py), extracted netlists
                    rendered as cells (make extract)
-  correlate/       every comparison against SPICE: off-grid, on-grid, grid check, paths,
-                   real paths, pin capacitance against a real driver, block leakage, rings,
-                   power, Monte Carlo, shipped tables,
+  gates/           the cell-level gates, what a library may hold: the verdict (verdict.py), the
+                   run and the checked write (run.py), off-grid, on-grid, constraints against
+                   their direct transients, the kit's shipped tables, the tie cells, variation
+  correlate/       every other comparison against SPICE: grid check, paths, real paths, pin
+                   capacitance against a real driver, block leakage, rings, power, Monte Carlo,
                    corners, convergence, planted faults; reports and plots
   cli.py
 tests/             cases/ (inputs we write), fixtures/ (taken from elsewhere: OpenSTA output),
@@ -1455,9 +1501,9 @@ arc with the clock low and with it high) with its variation: `ocv_sigma_cell_ris
 early_and_late`; OpenSTA `sta::set_pocv_mode normal`) and `ocv_std_dev_*`, `ocv_mean_shift_*`,
 `ocv_skewness_*` (`skew_normal`), on the arc's own 7x7 template and index (`lucor lib --no-lvf`
 leaves them out; the tests' session libraries are written without them). `make lib` writes
-them for the cells its nominal gates let through, then checks the checked groups against a fresh
-Monte Carlo (the variation gate: a group outside the band is written without its `ocv_*`
-groups; What a corner's library holds). `make lvf` runs `make lib` at tt, ss and ff and writes
+them for the cells its nominal gates let through, then judges every group against a fresh
+Monte Carlo (the variation gate: a group outside the band, or not judged, is written without its
+`ocv_*` groups; What a corner's library holds). `make lvf` runs `make lib` at tt, ss and ff and writes
 reports/lvf-tables.md (every cell's tables at every corner, the interpolation study and the
 check at tt). OpenSTA 3.1 reads the written libraries without a word in both modes and uses
 them (its pocv arrival moves; `tests/test_lvf.py`), Yosys reads and maps them.
