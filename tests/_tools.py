@@ -1,6 +1,7 @@
 """What the library tests share: OpenSTA reading a Liberty file, Yosys
-synthesising a case and mapping it with one command, and a cell's own
-Liberty file read back (its pins and timing groups)."""
+synthesising a case and mapping it with one command, a cell's own
+Liberty file read back (its pins and timing groups), and a script run on a
+copy of lucor/ with a planted patch (tests/planted/) applied."""
 from __future__ import annotations
 
 import json
@@ -9,6 +10,32 @@ import subprocess
 from pathlib import Path
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+PLANTED = ROOT / "tests" / "planted"
+
+
+def run_copy(tmp: Path, patch: str, subs: dict, script: str, payload) -> subprocess.CompletedProcess:
+    """`script` in a subprocess importing a copy of lucor/ (in tmp/copy)
+    with tests/planted/`patch` applied, its placeholders filled from `subs`
+    -- a deliberate test bug, never applied to the repository; `payload`
+    is unpickled into the script's name `payload`."""
+    import pickle
+    import shutil
+    import sys
+    tmp = Path(tmp)
+    copy = tmp / "copy"
+    shutil.copytree(ROOT / "lucor", copy / "lucor", ignore=shutil.ignore_patterns("__pycache__"))
+    text = (PLANTED / patch).read_text()
+    for k, v in subs.items():
+        text = text.replace(k, v)
+    p = subprocess.run(["patch", "-p1", "--batch"], input=text, cwd=copy, capture_output=True, text=True)
+    assert p.returncode == 0, f"{patch} does not apply: {p.stdout}{p.stderr}"
+    (tmp / "payload.pkl").write_bytes(pickle.dumps(payload))
+    head = (f"import pickle, sys\nfrom pathlib import Path\nsys.path.insert(0, {str(copy)!r})\nimport lucor\n"
+            f"assert lucor.__file__.startswith({str(copy)!r}), lucor.__file__\n"
+            f"payload = pickle.loads(Path({str(tmp / 'payload.pkl')!r}).read_bytes())\n")
+    return subprocess.run([sys.executable, "-c", head + script], cwd=tmp, capture_output=True, text=True,
+                          env=dict(os.environ, PYTHONPATH=str(copy)))
 
 
 def opensta_read(lib: Path, tmp: Path) -> tuple:

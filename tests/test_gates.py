@@ -6,10 +6,6 @@ applied to a copy of lucor/ -- just past and just inside the off-grid bound
 on either side."""
 import json
 import os
-import pickle
-import shutil
-import subprocess
-import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -20,6 +16,7 @@ import pytest
 from lucor.gates import verdict as G
 from tests import _unmet
 from tests._unmet import assert_gate_listed
+from tests._tools import run_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 PLANT = ROOT / "tests" / "planted" / "scale_one_table.patch"
@@ -81,28 +78,16 @@ def _scale(df: pd.DataFrame, side: str, past: bool) -> float:
 def _run_planted(tmp: Path, env, data: dict, arc: str, table: str, scale: float, executor_jobs: int) -> G.Verdict:
     """The gates on `data` (off-grid and the on-grid point (4, 0)) in a
     subprocess importing a copy of lucor/ with the planted patch applied."""
-    copy = tmp / "copy"
-    shutil.copytree(ROOT / "lucor", copy / "lucor", ignore=shutil.ignore_patterns("__pycache__"))
-    text = (PLANT.read_text().replace("@CELL@", PLANT_CELL).replace("@ARC@", arc).replace("@TABLE@", table)
-            .replace("@SCALE@", repr(scale)))
-    p = subprocess.run(["patch", "-p1", "--batch"], input=text, cwd=copy, capture_output=True, text=True)
-    assert p.returncode == 0, f"the planted patch does not apply: {p.stdout}{p.stderr}"
-    (tmp / "data.pkl").write_bytes(pickle.dumps((env, data)))
     script = (
-        "import pickle, sys\n"
-        "from pathlib import Path\n"
-        f"sys.path.insert(0, {str(copy)!r})\n"
-        "import lucor\n"
-        f"assert lucor.__file__.startswith({str(copy)!r}), lucor.__file__\n"
         "from lucor.gates.run import run_gates\n"
         "from lucor.sim.pool import DeckPool\n"
-        f"env, data = pickle.loads(Path({str(tmp / 'data.pkl')!r}).read_bytes())\n"
+        "env, data = payload\n"
         f"with DeckPool({executor_jobs}) as ex:\n"
         f"    g = run_gates(env, data, ex, Path({str(tmp / 'gates')!r}), ongrid=((4,), (0,)), kit=(),\n"
         "                  lvf=False, constraints=False)\n"
         f"g.verdict.to_json(Path({str(tmp / 'gates.json')!r}))\n")
-    r = subprocess.run([sys.executable, "-c", script], cwd=tmp, capture_output=True, text=True,
-                       env=dict(os.environ, PYTHONPATH=str(copy)))
+    r = run_copy(tmp, PLANT.name, {"@CELL@": PLANT_CELL, "@ARC@": arc, "@TABLE@": table, "@SCALE@": repr(scale)},
+                 script, (env, data))
     assert r.returncode == 0, f"the planted gate run failed:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"
     return G.Verdict.from_json(tmp / "gates.json")
 

@@ -5,38 +5,11 @@ library: a gate silent on one cell (tests/planted/silent_gate.patch), one
 variation group never judged (tests/planted/unjudged_group.patch).  Each
 patch also runs with its placeholder naming nothing, which must change
 nothing: the control."""
-import os
-import pickle
-import shutil
-import subprocess
-import sys
 from dataclasses import replace
-from pathlib import Path
 
 import numpy as np
 
-ROOT = Path(__file__).resolve().parent.parent
-PLANTED = ROOT / "tests" / "planted"
-
-
-def run_copy(tmp: Path, patch: str, subs: dict, script: str, payload) -> subprocess.CompletedProcess:
-    """`script` in a subprocess importing a copy of lucor/ with `patch`
-    (its placeholders filled from `subs`) applied; `payload` pickled to
-    payload.pkl beside it."""
-    copy = tmp / "copy"
-    shutil.copytree(ROOT / "lucor", copy / "lucor", ignore=shutil.ignore_patterns("__pycache__"))
-    text = (PLANTED / patch).read_text()
-    for k, v in subs.items():
-        text = text.replace(k, v)
-    p = subprocess.run(["patch", "-p1", "--batch"], input=text, cwd=copy, capture_output=True, text=True)
-    assert p.returncode == 0, f"{patch} does not apply: {p.stdout}{p.stderr}"
-    (tmp / "payload.pkl").write_bytes(pickle.dumps(payload))
-    head = (f"import pickle, sys\nfrom pathlib import Path\nsys.path.insert(0, {str(copy)!r})\nimport lucor\n"
-            f"assert lucor.__file__.startswith({str(copy)!r}), lucor.__file__\n"
-            f"payload = pickle.loads(Path({str(tmp / 'payload.pkl')!r}).read_bytes())\n")
-    return subprocess.run([sys.executable, "-c", head + script], cwd=tmp, capture_output=True, text=True,
-                          env=dict(os.environ, PYTHONPATH=str(copy)))
-
+from tests._tools import run_copy
 
 SILENT = """
 from lucor.gates.run import run_gates

@@ -9,10 +9,6 @@ applied to a copy of lucor/ -- just past and just inside the 10 % bound."""
 import json
 import math
 import os
-import pickle
-import shutil
-import subprocess
-import sys
 from pathlib import Path
 from types import SimpleNamespace
 
@@ -23,7 +19,7 @@ from lucor.characterise.leakage import LEAK_FLOOR_W
 from lucor.gates import tie as T
 from lucor.gates import verdict as G
 from tests._summary import record
-from tests._tools import cell_lib, cell_pins
+from tests._tools import cell_lib, cell_pins, run_copy
 
 ROOT = Path(__file__).resolve().parent.parent
 PLANT = ROOT / "tests" / "planted" / "tie_level.patch"
@@ -251,27 +247,16 @@ def test_a_failed_deck_names_itself(tmp_path):
 def _run_planted(tmp: Path, env, ties: dict, cell: str, shift: float, jobs: int) -> list:
     """tie_items on `ties` in a subprocess importing a copy of lucor/ with
     the planted patch applied (`cell`'s level shifted by `shift` V)."""
-    copy = tmp / "copy"
-    shutil.copytree(ROOT / "lucor", copy / "lucor", ignore=shutil.ignore_patterns("__pycache__"))
-    text = PLANT.read_text().replace("@CELL@", cell).replace("@SHIFT@", repr(shift))
-    p = subprocess.run(["patch", "-p1", "--batch"], input=text, cwd=copy, capture_output=True, text=True)
-    assert p.returncode == 0, f"the planted patch does not apply: {p.stdout}{p.stderr}"
-    (tmp / "data.pkl").write_bytes(pickle.dumps((env, ties)))
     script = (
-        "import json, pickle, sys\n"
+        "import json\n"
         "from dataclasses import asdict\n"
-        "from pathlib import Path\n"
-        f"sys.path.insert(0, {str(copy)!r})\n"
-        "import lucor\n"
-        f"assert lucor.__file__.startswith({str(copy)!r}), lucor.__file__\n"
         "from lucor.gates.tie import tie_items\n"
         "from lucor.sim.pool import DeckPool\n"
-        f"env, ties = pickle.loads(Path({str(tmp / 'data.pkl')!r}).read_bytes())\n"
+        "env, ties = payload\n"
         f"with DeckPool({jobs}) as ex:\n"
         "    items = tie_items(env, ties, ex)\n"
         f"Path({str(tmp / 'items.json')!r}).write_text(json.dumps([asdict(i) for i in items]))\n")
-    r = subprocess.run([sys.executable, "-c", script], cwd=tmp, capture_output=True, text=True,
-                       env=dict(os.environ, PYTHONPATH=str(copy)))
+    r = run_copy(tmp, PLANT.name, {"@CELL@": cell, "@SHIFT@": repr(shift)}, script, (env, ties))
     assert r.returncode == 0, f"the planted gate run failed:\n{r.stdout[-3000:]}\n{r.stderr[-3000:]}"
     return [G.GateItem(**i) for i in json.loads((tmp / "items.json").read_text())]
 
