@@ -4,26 +4,58 @@
 
 ## What each corner's library holds
 
-`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the checked variation groups against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/gates/verdict.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit 56337cccccc7, host vm; ss_100C_1v60 on commit 56337cccccc7, host vm; ff_n40C_1v95 on commit 56337cccccc7, host vm), then `make libraries` (commit 56337cccccc7, host vm).
+`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the tie cells' level and leakage, every variation group against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/gates/verdict.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit b969a361c19a, host vm; ss_100C_1v60 on commit b969a361c19a, host vm; ff_n40C_1v95 on commit b969a361c19a, host vm), then `make libraries` (commit b969a361c19a, host vm).
 
-### tt_025C_1v80 (480 items judged: LVF sigma vs fresh Monte Carlo, constraint vs direct transient, kit's tables, off-grid, on-grid)
+### tt_025C_1v80 (602 items judged: LVF sigma vs fresh Monte Carlo, constraint vs direct transient, kit's tables, off-grid, on-grid, tie cell level and leakage)
 
 `lucor_tt_025C_1v80.lib`: 20 of 20 cells written.
 
 Written: lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1.
 
+Variation: 37 groups judged (144 items: each group's sigma tables at the gate's held-out points against a fresh Monte Carlo), 14 written with their ocv_* tables.
+
 Written without these variation groups' ocv_* tables:
 
 | cell | item | measured | bound |
 |---|---|---|---|
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 cell_fall sigma | sigma table / check 0.669 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 fall_transition sigma | sigma table / check 0.605 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 rise_transition sigma | sigma table / check 1.336 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_aoi21_1 | lucor_aoi21_1 A2->Y when A1&!B1 fall_transition sigma | sigma table / check 0.699 at 0.1225 ns / 7.3 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 fall_transition sigma | sigma table / check 0.317 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 rise_transition sigma | sigma table / check 0.665 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 fall_transition sigma | sigma table / check 0.327 at 0.02305 ns / 1.374 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 fall_transition sigma | sigma table / check 2.473 at 0.1225 ns / 7.3 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_buf_1 | lucor_buf_1 A->Y cell_fall sigma | sigma table / check 0.672 at 0.6507 ns / 79.5 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_buf_1 | lucor_buf_1 A->Y fall_transition sigma | sigma table / check 0.678 at 0.1225 ns / 14.96 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_buf_2 | lucor_buf_2 A->Y cell_fall sigma | sigma table / check 0.740 at 0.02305 ns / 5.623 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_buf_4 | lucor_buf_4 A->Y cell_rise sigma | sigma table / check 0.640 at 0.02305 ns / 11.25 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_buf_4 | lucor_buf_4 A->Y rise_transition sigma | sigma table / check 0.771 at 0.02305 ns / 11.25 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_dfrtp_1 | lucor_dfrtp_1 clear cell_fall sigma | sigma table / check 0.657 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_dfrtp_1 | lucor_dfrtp_1 clear fall_transition sigma | sigma table / check 0.653 at 0.1225 ns / 14.94 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_dfrtp_1 | lucor_dfrtp_1 clear_high cell_fall sigma | sigma table / check 0.654 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_dfrtp_1 | lucor_dfrtp_1 clear_high fall_transition sigma | sigma table / check 0.729 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_dfrtp_1 | lucor_dfrtp_1 clkq fall_transition sigma | sigma table / check 0.737 at 0.02305 ns / 2.811 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_dlxtp_1 | lucor_dlxtp_1 D->Q when GATE cell_rise sigma | sigma table / check 1.457 at 0.1225 ns / 15.01 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN cell_rise sigma | sigma table / check 1.375 at 0.1225 ns / 14.87 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN rise_transition sigma | sigma table / check 1.283 at 0.6507 ns / 79 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_inv_2 | lucor_inv_2 A->Y cell_fall sigma | sigma table / check 0.754 at 0.02305 ns / 5.627 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_inv_2 | lucor_inv_2 A->Y cell_rise sigma | sigma table / check 0.731 at 0.02305 ns / 5.627 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_inv_2 | lucor_inv_2 A->Y fall_transition sigma | sigma table / check 0.662 at 0.02305 ns / 5.627 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_inv_2 | lucor_inv_2 A->Y rise_transition sigma | sigma table / check 0.705 at 0.1225 ns / 29.9 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_inv_4 | lucor_inv_4 A->Y fall_transition sigma | sigma table / check 0.710 at 0.02305 ns / 11.25 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_mux2_1 | lucor_mux2_1 S->Y when A0&!A1 rise_transition sigma | sigma table / check 0.754 at 0.02305 ns / 2.837 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nand2_4 | lucor_nand2_4 B->Y when A cell_fall sigma | sigma table / check 1.431 at 0.1225 ns / 59.42 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_nor2_1 | lucor_nor2_1 A->Y when !B fall_transition sigma | sigma table / check 0.288 at 0.02305 ns / 1.386 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_1 | lucor_nor2_1 B->Y when !A fall_transition sigma | sigma table / check 0.343 at 0.02305 ns / 1.386 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B cell_rise sigma | sigma table / check 0.749 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B fall_transition sigma | sigma table / check 0.289 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B rise_transition sigma | sigma table / check 0.702 at 0.1225 ns / 14.72 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A cell_rise sigma | sigma table / check 0.641 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A fall_transition sigma | sigma table / check 0.355 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A rise_transition sigma | sigma table / check 0.700 at 0.1225 ns / 14.72 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B fall_transition sigma | sigma table / check 0.244 at 0.02305 ns / 5.536 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+| lucor_nor2_4 | lucor_nor2_4 B->Y when !A fall_transition sigma | sigma table / check 3.246 at 0.1225 ns / 29.42 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 
 Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear program's worst |error| / bound over the rule grid's and the training set's points) on the rule grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.
 
@@ -39,7 +71,7 @@ Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whos
 | lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 1.040 | 0.957 | no | yes | -2.33 % | -4.99 % | 0.001202 0.001588 0.002097 0.004834 0.01472 0.04482 0.1803 |
 | lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 1.041 | 0.957 | no | yes | -3.57 % | -5.08 % | 0.002402 0.003173 0.004191 0.00966 0.02942 0.08957 0.3603 |
 
-### ss_100C_1v60 (452 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid)
+### ss_100C_1v60 (458 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid, tie cell level and leakage)
 
 The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_dfxtp_1, which the gates leave out); its design-level checks are not run.
 
@@ -54,6 +86,8 @@ Left out:
 | lucor_nand2_1 | kit's tables | lucor_nand2_1 vs sky130_fd_sc_hd__nand2_1: median \|timing error\| | median \|error\| 26.0 % over 392 timing values at ss_100C_1v60 (cell_rise 31.4 %, cell_fall 26.8 %, rise_transition 25.0 %, fall_transition 23.3 %); the kit's netlist 18.3 % | 25 % (median over the compared tables) |
 | lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_rise | -9.75 % at 3.072 ns / 1.082 fF (STA 49.08 ps, SPICE reference 54.39 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
 | lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_rise | -8.27 % at 2.623 ns / 1.827 fF (STA 50.58 ps, SPICE reference 55.14 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+
+Variation not judged at this corner (the corner is left out whole): no ocv_* groups written.
 
 Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear program's worst |error| / bound over the rule grid's and the training set's points) on the rule grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.
 
@@ -144,7 +178,7 @@ Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whos
 | lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_fall | 0.686 | 0.477 | no | no | -4.37 % | -5.32 % | 0.0005492 0.006156 0.01734 0.0346 0.06901 0.1377 0.2746 |
 | lucor_nor2_4 | lucor_nor2_4 B->Y when !A | fall_transition | 0.586 | 0.570 | no | yes | -2.95 % | -4.35 % | 0.0005492 0.004359 0.006156 0.01228 0.0346 0.09747 0.2746 |
 
-### ff_n40C_1v95 (452 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid)
+### ff_n40C_1v95 (458 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid, tie cell level and leakage)
 
 The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_inv_1, lucor_dfrtp_1, which the gates leave out); its design-level checks are not run.
 
@@ -168,6 +202,8 @@ Left out:
 | lucor_nor2_2 | off-grid | lucor_nor2_2 B->Y when !A cell_fall | -7.55 % at 0.8004 ns / 141.4 fF (STA 360.71 ps, SPICE reference 390.19 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
 | lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -16.65 % at 0.5242 ns / 8.279 fF (STA 6.92 ps, SPICE reference 8.30 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
 | lucor_nor2_4 | off-grid | lucor_nor2_4 B->Y when !A cell_fall | -9.77 % at 0.9149 ns / 214.7 fF (STA 307.78 ps, SPICE reference 341.13 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
+
+Variation not judged at this corner (the corner is left out whole): no ocv_* groups written.
 
 Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear program's worst |error| / bound over the rule grid's and the training set's points) on the rule grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.
 
