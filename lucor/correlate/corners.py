@@ -136,11 +136,11 @@ def verdict_lines(v, title: str) -> list:
         kept = sum(len(v.lvf_kept(c)) for c in {c for c, _ in groups})
         lines += [f"Variation: {len(groups)} groups judged ({len(lvf)} items: each group's sigma tables at the "
                   f"gate's held-out points against a fresh Monte Carlo), {kept} written with their ocv_* tables.", ""]
-    unjudged = {c: g for c, g in v.lvf_dropped().items()
-                if any(not w.startswith("sigma outside") for w in g.values())}
-    for c, g in sorted(unjudged.items()):
-        lines += [f"Not judged, so not written: {c} {', '.join(sorted(x for x, w in g.items() if not w.startswith('sigma')))}"
-                  f" ({'; '.join(sorted({w for w in g.values() if not w.startswith('sigma')}))}).", ""]
+    for c, g in sorted(v.lvf_dropped().items()):
+        unjudged = {x: w for x, w in g.items() if w != G.LVF_MISSED}
+        if unjudged:
+            lines += [f"Not judged, so not written: {c} {', '.join(sorted(unjudged))} "
+                      f"({'; '.join(sorted(set(unjudged.values())))}).", ""]
     dropped = [i for i in v.misses((G.LVF,)) if i.cell not in left]
     if dropped:
         lines += ["Written without these variation groups' ocv_* tables:", "",

@@ -28,6 +28,8 @@ KIT_TABLES = "kit's tables"
 TIE = "tie cell level and leakage"
 NOMINAL_GATES = (OFF_GRID, ON_GRID, CONSTRAINT, KIT_TABLES, TIE)
 GATES = NOMINAL_GATES + (LVF,)
+# why a judged variation group is not written (Verdict.lvf_dropped)
+LVF_MISSED = "sigma outside the fresh Monte Carlo's band"
 
 # The cells the checks' designs are built from by name (lucor/designs:
 # the pipelines' launching and capturing flip-flop and FO-2 inverters, the
@@ -163,7 +165,7 @@ class Verdict:
             for g in self.groups.get(cell, ()):
                 if g in kept:
                     continue
-                why = ("sigma outside the fresh Monte Carlo's band" if (cell, g) in missed else
+                why = (LVF_MISSED if (cell, g) in missed else
                        "not judged: " + self.unjudged.get(cell, {}).get(g, self.not_judged.get(LVF, "no item")))
                 out.setdefault(cell, {})[g] = why
         return out

@@ -196,13 +196,20 @@ def _measure_waveforms(meta: dict, names: list, data) -> dict:
     return out
 
 
+def deck_meta(work_dir: Path, log: str, what: str = "reference deck") -> dict:
+    """The deck description (read_meta) of the deck run in `work_dir`;
+    MeasureError naming `what` and the folder where it cannot be read."""
+    try:
+        return read_meta((Path(work_dir) / DECK_FILE).read_text())
+    except (OSError, ValueError, CrossingError) as e:
+        raise MeasureError(f"{what} in {work_dir}", f"cannot read deck description: {e}",
+                           str(Path(work_dir) / DECK_FILE), log) from None
+
+
 def measure_deck(work_dir: Path, log: str) -> dict:
     """Runner hook: measure the deck run in `work_dir`."""
     work_dir = Path(work_dir)
-    try:
-        meta = read_meta((work_dir / DECK_FILE).read_text())
-    except (OSError, ValueError, CrossingError) as e:
-        raise MeasureError(f"reference deck in {work_dir}", f"cannot read deck description: {e}") from None
+    meta = deck_meta(work_dir, log)
     try:
         names, data = read_wrdata(work_dir / meta["wavefile"])
     except CrossingError as e:

@@ -45,7 +45,7 @@ from ..kit import Corner
 from ..sim.numerics import CHECK, Numerics
 from ..sim.runner import Deck
 from .deck import SETTLE_FRACTION, SETTLE_S, STEP_S, ReferenceDeckError, render
-from .measure import DECK_FILE, CrossingError, MeasureError, crossing, read_meta, read_wrdata
+from .measure import DECK_FILE, CrossingError, MeasureError, crossing, deck_meta, read_wrdata
 from .op import read_op
 
 OP_WAVEFILE = "tie_op.txt"
@@ -125,19 +125,11 @@ def restore_deck(corner: Corner, models: str, cell_name: str, load: float, numer
     return Deck(name=title, text=text, measure=RESTORE_MEASURE, expect=tuple((k, 1) for k in RESTORE_FIELDS))
 
 
-def _meta(work_dir: Path, log: str, what: str) -> dict:
-    try:
-        return read_meta((Path(work_dir) / DECK_FILE).read_text())
-    except (OSError, ValueError, CrossingError) as e:
-        raise MeasureError(f"{what} in {work_dir}", f"cannot read deck description: {e}",
-                           str(Path(work_dir) / DECK_FILE), log) from None
-
-
 def measure_level_deck(work_dir: Path, log: str) -> dict:
     """Runner hook of `level_deck`: the output's voltage and VDD x the
     supply current (a source's current is into its + node: the supply
     delivers -i)."""
-    meta = _meta(work_dir, log, "tie-cell operating-point deck")
+    meta = deck_meta(work_dir, log, "tie-cell operating-point deck")
     try:
         row = read_op(Path(work_dir) / meta["wavefile"])
         level, i_sup = row[meta["out"]], row[meta["supply"]]
@@ -179,7 +171,7 @@ def restore_timing(t, v, vdd: float, constant: int, slew_low: float, slew_high: 
 def measure_restore_deck(work_dir: Path, log: str) -> dict:
     """Runner hook of `restore_deck`: the RESTORE_FIELDS (restore in Liberty
     time units)."""
-    meta = _meta(work_dir, log, "tie-cell restoring deck")
+    meta = deck_meta(work_dir, log, "tie-cell restoring deck")
     try:
         names, data = read_wrdata(Path(work_dir) / meta["wavefile"])
         cols = {n: i for i, n in enumerate(names)}
