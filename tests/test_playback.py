@@ -14,7 +14,7 @@ from tests._summary import record
 CORNER = "tt_025C_1v80"
 CHECK = "verilog playback"
 # CI's pipe2, pipe6 and counter4: 3 decks, 40..60 s of ngspice analysis by
-# the host's load (measured: 6.4 + 9.4 s for the pipelines on a quiet host,
+# the host's load (measured: 6.4 + 9.4 s for the pipelines on a quiet machine,
 # 16.5 + 15.3 + 28.7 s with the other cores busy), ~45 s wall on 3 workers;
 # make check-all: every design of `make verilog`
 SUBSET = scope().playback

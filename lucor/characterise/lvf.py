@@ -225,8 +225,8 @@ def lvf_arc_deck(env: SimEnv, job: LvfJob, tag: str = "", windows=None) -> Deck:
 
 # DECK_TIMEOUT_S (below) is every LVF deck's wall-clock limit (the runner's
 # default, 900 s, is for decks of one copy).  A 50-copy deck of a sequential
-# cell at 16 points is ~7-10 min of ngspice analysis on a quiet host (dfxtp
-# CLK->Q: 934 s for its two decks and their nominal copies); on this host
+# cell at 16 points is ~7-10 min of ngspice analysis on a quiet machine (dfxtp
+# CLK->Q: 934 s for its two decks and their nominal copies); on the machine `chip`
 # shared 4x over, the latch's GATE->Q and D->Q decks ran past 900 s of wall
 # with 650 of their 800 and 1400 of their 1600 measurements done and were
 # killed (measured 2026-12-17).  Not part of a deck's cache key.
@@ -334,7 +334,7 @@ def _escaped(env: SimEnv, job: "LvfJob", result) -> dict:
 
 
 # Deck sizing.  A job (an arc's 16 points x 50 copies) as one deck was
-# 1329-2578 s of ngspice on this host under load (make lib at tt, 8 workers):
+# 1329-2578 s of ngspice on the machine `chip` under load (make lib at tt, 8 workers):
 # 80 such decks on 8 workers leave the run as long as its longest queue and
 # print nothing for ~20 min.  run_lvf_decks therefore splits a job's points
 # (and, for a point over the limit, its edges) across decks (job_parts):
@@ -604,7 +604,7 @@ class LvfPlan:
 # point of each axis (the ends and the centre among them), one deck of 50
 # copies (sigma's 95 % interval x0.835..x1.245), a cubic spline per copy.
 # Measured cost: a copy costs in proportion to its devices, ~0.04 s of
-# ngspice per point (both edges) for INV x1's two on this host (37 s per
+# ngspice per point (both edges) for INV x1's two on the machine `chip` (37 s per
 # device for the 16 points), so 16 points x 50 copies of every arc is about
 # an hour of ngspice per corner; 100 copies (x0.878..x1.161) would be two.
 LVF_PLAN = LvfPlan(rows=(0, 2, 4, 6), cols=(0, 2, 4, 6), copies=50, seeds=1, order=3)

@@ -140,7 +140,7 @@ def write_report(path: Path, corners: list):
         "cubic on 4x4 4.0 % / 26 %; unscaled deviations up to 184 %, deviations relative to the nominal up to 516 % "
         "(delays near zero). Transitions miss by up to 2-3x their own sigma where that sigma is 0.1-0.5 % of the "
         "value (slow input, light load: the output follows the input ramp), 0.2-1.2 ps. Cost: a copy costs ngspice "
-        "time in proportion to its devices, 0.04 s per point (both edges) for INV x1's two on this host; 16 points "
+        "time in proportion to its devices, 0.04 s per point (both edges) for INV x1's two on the machine `chip`; 16 points "
         "x 50 copies of every arc and flip-flop arc is what fits ~1 h of ngspice per corner, and 50 copies' sigma "
         "has the interval x0.835..x1.245 (measured: INV x1/x2/x4, two seeds' 50 copies each at the 16 points: "
         "192 ratios of sigma, 95 % of them in 0.79..1.30, the F band 0.75..1.33).",

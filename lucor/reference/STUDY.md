@@ -83,7 +83,7 @@ Splitting decks by load changes which instances share time points, so the refere
 move within the family's own step resolution. Measured on CI's tt sample (11 cells: every
 arc's 6 on-grid sample points -- transitions 0, 4, 6 x the lightest and heaviest load -- and 10
 off-grid points, the CLK->Q arcs' too; 1536 values), c204df0 against 4e864ba on the 8-core
-development machine: 962 values identical (the off-grid points, each already a deck of its
+machine `chip`: 962 values identical (the off-grid points, each already a deck of its
 own), the others within 0.0008 ps (delays) and 0.0060 ps (transitions: INV x4's 7.4 ps fall
 at 0.01 ns and its lightest load, 0.081 %), under step/2's movement above and far under the
 on-grid check's 0.1 ps floor. Their ngspice time, each side on a fresh cache on 3 cores
