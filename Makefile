@@ -44,8 +44,11 @@ $(BUILD)/.cells.stamp: $(SRC) tests/unmet.toml
 $(MERGED): $(BUILD)/.cells.stamp
 	$(PY) -m lucor.cli merge --corner $(CORNER) --name lucor_$(CORNER) --gates $(BUILD)/gates.json --out $@ $(wildcard $(CELLDIR)/*.lib)
 
+# The gate's points on the candidate library the gates read (every characterised
+# cell, nominal tables: the grid check compares a library with characterisation,
+# which has no variation tables).
 offgrid: lib
-	$(PY) -m lucor.cli offgrid $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/offgrid.md
+	$(PY) -m lucor.cli offgrid $(JOBSARG) --corner $(CORNER) --libs $(BUILD)/gates/candidate/lucor_$(CORNER)_candidate.lib --report reports/offgrid.md
 
 paths: lib
 	$(PY) -m lucor.cli paths $(JOBSARG) --corner $(CORNER) --libs $(MERGED) --report reports/paths.md

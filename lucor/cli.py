@@ -100,6 +100,16 @@ def cmd_lib(args):
         if what in walls:
             print(stage_figures(what, walls[what], st, workers))
     print(f"gates: wall {walls['gates']:.1f} s (nominal and variation)")
+    cost = og.attrs.get("cost", {})
+    nominal_t = stats.sim_time + stats.cached_time
+    (out.parent / "offgrid-cost.json").write_text(json.dumps(dict(
+        corner=verdict.corner,
+        offgrid={k: dict(decks=n, ngspice_s=round(t, 1)) for k, (n, t) in sorted(cost.items())},
+        characterisation=dict(decks=stats.decks, ngspice_s=round(nominal_t, 1))), indent=1) + "\n")
+    for k, (n, t) in sorted(cost.items()):
+        print(f"off-grid gate, {k} points: {n} decks, ngspice {t:.1f} s (cached decks as recorded) = "
+              f"{n / max(stats.decks, 1):.3f} of characterisation's decks, {t / nominal_t if nominal_t else float('nan'):.3f} "
+              f"of its ngspice time ({stats.decks} decks, {nominal_t:.1f} s)")
     if lvf.decks:
         print(f"variation / nominal ngspice time (all decks, as recorded): "
               f"{(lvf.sim_time + lvf.cached_time) / (stats.sim_time + stats.cached_time):.2f}")
@@ -133,23 +143,27 @@ def _characterise(args, ex, stats=None, names=None):
 
 def cmd_offgrid(args):
     from .correlate.corners import bounds_for_misses
-    from .gates.offgrid import OFFGRID_SEED, fit_frame, run_off_grid, write_report
+    from .gates.offgrid import INTERVAL_SEED, OFFGRID_SEED, fit_frame, run_off_grid, write_report
     from .correlate.gridcheck import cells_of
     held = [n for p in args.libs for n in cells_of(p)]       # the cells the libraries hold (their gates let through)
     seed = OFFGRID_SEED if args.seed is None else args.seed
-    note = ""
+    import socket
+    from .liberty.build import lucor_commit
+    note = (f"The gate's points (seeds {OFFGRID_SEED} and {INTERVAL_SEED}). Run: `python3 -m lucor.cli offgrid "
+            f"--corner {args.corner} --libs {' '.join(args.libs)}` (`make offgrid`) on commit {lucor_commit()}, "
+            f"host {socket.gethostname()}.")
     if seed != OFFGRID_SEED:        # a new draw: a score with its own report and work folder
         if args.report == "reports/offgrid.md":
             args.report = f"reports/offgrid-seed{seed}.md"
-        import socket
-        from .liberty.build import lucor_commit
-        note = (f"Points drawn with seed {seed}, not the gate's ({OFFGRID_SEED}): a score on a new draw, "
+        note = (f"Points drawn with seed {seed} (the seeded points and the interval points), not the gate's "
+                f"({OFFGRID_SEED}, {INTERVAL_SEED}): a score on a new draw, "
                 f"not the gate. Run: `python3 -m lucor.cli offgrid --seed {seed} --corner {args.corner} --libs "
                 f"{' '.join(args.libs)}` on commit {lucor_commit()}, host {socket.gethostname()}.")
     with _executor(args.jobs) as ex:
         env, data = _characterise(args, ex, names=[n for n in (getattr(args, "cells", None) or held) if n in held])
         work = Path("build") / args.corner / ("offgrid" if seed == OFFGRID_SEED else f"offgrid-seed{seed}")
-        df = run_off_grid(env, data, args.libs, work, ex, seed=seed)
+        df = run_off_grid(env, data, args.libs, work, ex, seed=seed,
+                          interval_seed=INTERVAL_SEED if seed == OFFGRID_SEED else seed)
         bounds = bounds_for_misses(env, data, df, ex)
     write_report(df, Path(args.report), bounds, title_note=note, fits=fit_frame(data))
     if len(bounds):
@@ -622,7 +636,16 @@ def cmd_libraries(args):
             print(f"lucor libraries: {li} missing: run make lib CORNER={c} first", file=sys.stderr)
             return 1
         indices[c] = json.loads(li.read_text())["tables"]
-    put_libraries_block(Path(args.report), libraries_block(verdicts, run, indices))
+    import pandas as pd
+    offgrid = {}
+    for c in args.corners:            # the off-grid gate's values and cost (written by lib beside the verdict)
+        paths = [Path("build") / c / "offgrid.csv", Path("build") / c / "offgrid-cost.json"]
+        for p in paths:
+            if not p.exists():
+                print(f"lucor libraries: {p} missing: run make lib CORNER={c} first", file=sys.stderr)
+                return 1
+        offgrid[c] = (pd.read_csv(paths[0]), json.loads(paths[1].read_text()))
+    put_libraries_block(Path(args.report), libraries_block(verdicts, run, indices, offgrid))
     for c, v in verdicts.items():
         print(f"{c}: written {len(v.written())}, left out {sorted(v.left_out())}"
               + (f"; corner left out whole ({', '.join(v.corner_left_out())})" if v.corner_left_out() else ""))

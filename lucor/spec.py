@@ -69,6 +69,9 @@ class Scope:
     # (lucor/gates/variation.py: CHECK_POINTS, CHECK_COPIES copies each)
     variation_groups: tuple | None = None
     variation_seeds: int = 4
+    # the cells the off-grid gate judges at a point in every grid interval of
+    # every table (lucor/gates/offgrid.py INTERVAL_SEED); None: every cell, as make lib
+    offgrid_intervals: tuple | None = None
     # the ring oscillators timed (lucor/designs/ring.py RINGS, by name); None: every ring
     rings: tuple | None = None
     # Monte Carlo samples (seeds) of the FO4 chain, the flip-flop's setup and
@@ -102,7 +105,10 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # the library holds on the real designs (tests/test_ladder.py), so the
 # real-logic netlists of the sample's library are those of the whole one.  ss and ff: INV x1, BUF x1, NAND2 and NOR2 (ABC
 # needs an inverter, a buffer and two more classes; the NAND2/NOR2 misses at
-# these corners are in the sample).  A corner's flip-flop and the pipelines
+# these corners are in the sample), and at ss the ring's enable NAND: with
+# NAND2 x1 and NOR2 x1 both left out there, a library of the other two would
+# hold too few classes for ABC, while make lib leaves ss out whole (the
+# enable NAND among the design cells it leaves out; at ff INV x1 does it).  A corner's flip-flop and the pipelines
 # it ends are make check-all's: at ss it was ~2/3 of the corner's ngspice
 # time in CI (1400 of 2167 s as recorded on 2 cores).  The sequential cells'
 # constraints at ss and ff (the latch's setup, hold and pulse width, the reset
@@ -114,7 +120,7 @@ CI = Scope(
               "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
               "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1"),
     ladder={"inv": (1, 4)},
-    corner_cells={SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1"),
+    corner_cells={SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_ennand_1"),
                   FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")},
     tt_pipelines=(2, 5, 10),
     corner_pipelines={SS: (), FF: ()},
@@ -133,6 +139,9 @@ CI = Scope(
     # of 25 fresh copies per point (make lib: every group, 4 decks)
     variation_groups=(("lucor_inv_1", "lucor_inv_1 A->Y"),),
     variation_seeds=2,
+    # the off-grid gate's interval sample on every cell CI characterises, at
+    # every corner (make lib judges every cell)
+    offgrid_intervals=None,
     # the 51-stage ring's closed-loop transient is the rings' longest deck
     # (51 of their 173 s of ngspice as recorded on 2 cores): make check-all's
     rings=("ring5", "ring11", "ring21", "ring11_fo2"),
@@ -226,6 +235,8 @@ def describe(sc: Scope | None = None) -> list:
         + ("every deck family" if sc.convergence_every_family else "CI's deck families"),
         "  vs the shipped tables: " + ("every pair" if sc.shipped is None
                                        else " ".join(n.removeprefix("lucor_") for n in sc.shipped)),
+        "  off-grid interval sample: " + ("every cell" if sc.offgrid_intervals is None
+                                          else " ".join(n.removeprefix("lucor_") for n in sc.offgrid_intervals)),
         "  variation gate: " + ("every group of every written cell" if sc.variation_groups is None
                                 else " ".join(g for _, g in sc.variation_groups))
         + f", {sc.variation_seeds} decks of 25 fresh copies per point"

@@ -43,6 +43,12 @@ def assert_exactly_listed(check: str, corner: str, failing, within=None) -> dict
     return have
 
 
+# An off-grid miss (its cell left out) on a table where a 7x7 table on the
+# same grid could pass every dense SPICE point (lucor/correlate/tablebound.py
+# t_best <= 1): the fit's training set did not see what the gate's points
+# did; one row per (arc, table), naming the figure.
+FIXABLE = "off-grid miss a table on its grid could pass"
+
 # Cells a corner's library leaves out (lucor/gates/verdict.py): one row per
 # missed item, check "left out: <gate>", naming its cell.  A gate's miss on a
 # written cell has no row: it fails the run.

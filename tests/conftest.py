@@ -60,7 +60,7 @@ def gated(executor, tmp_path_factory):
     out = tmp_path_factory.mktemp("lib")
     sc = scope()
     g = run_gates(env, data, executor, out / "gates", ongrid=sc.ongrid_tt,
-                  kit=sc.shipped, lvf=False)
+                  kit=sc.shipped, lvf=False, intervals=sc.offgrid_intervals)
     g.verdict.not_judged[G.LVF] = "the session's library is characterised without variation"
     paths, merged = write_library(env, data, g.verdict, out / "cells", out / "lucor_test.lib",
                                   candidate=g.candidate.parent / "cells")

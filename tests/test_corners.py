@@ -24,7 +24,7 @@ def corner(request, executor, tmp_path_factory):
     return request.param, run_corner(request.param, tmp_path_factory.mktemp(request.param), executor,
                                      cells=cell_names(request.param),
                                      path_ns=sc.corner_pipelines[request.param], ongrid=sc.ongrid_corners,
-                                     kit=sc.shipped)
+                                     kit=sc.shipped, intervals=sc.offgrid_intervals)
 
 
 def offered(name: str, r: dict) -> bool:
@@ -143,14 +143,15 @@ def test_corner_stages_within_bound_or_listed(corner):
 
 
 def test_corner_tables_are_what_opensta_interpolates(corner):
-    """Table fidelity at every off-grid point: OpenSTA's value equals the
-    bilinear interpolation of the table as written."""
+    """Table fidelity at every off-grid point (the seeded ones counted per
+    arc): OpenSTA's value equals the bilinear interpolation of the table as
+    written."""
     from lucor.gates.offgrid import FIDELITY_TOL, POINTS_PER_ARC
     name, r = corner
     og = r["offgrid"]
     vals = og[og.table != "output_level"]
     n_arcs = sum(len(d.arcs) + d.cell.is_sequential for d in r["data"].values())
-    per_arc = vals.groupby("arc").size()
+    per_arc = vals[vals["sample"] == "seeded"].groupby("arc").size()
     # the reset flip-flop's clear arc, one per clock level: Q falls only (2 tables)
     clear = [a for a in per_arc.index if "RESET_B->Q" in a]
     assert (per_arc.drop(clear) == 4 * POINTS_PER_ARC).all(), per_arc.to_string()
@@ -176,15 +177,20 @@ def test_corner_off_grid_within_tolerance(corner):
 
 
 def test_corner_misses_are_the_grids_not_the_tables(corner):
-    """Every arc and table with an off-grid value outside tolerance is one
-    that no 7x7 table on the header's grid could pass (tablebound.py:
-    minimax over dense SPICE points, t_best > 1); where some table could,
-    the fit (fit.py) should have found it and this fails."""
+    """Every combinational arc and table with an off-grid value outside
+    tolerance is one that no 7x7 table on the header's grid could pass
+    (tablebound.py: minimax over dense SPICE points, t_best > 1); where some
+    table could, the fit (fit.py) should have found it: a figure not yet met,
+    a row of the list (FIXABLE) or this fails."""
+    from tests._unmet import FIXABLE
     name, r = corner
     og, tb = r["offgrid"], r["table_bounds"]
-    bad = og[~og.ok & (og.table != "output_level")]
+    comb = {a.arc.label for d in r["data"].values() for a in d.arcs}
+    bad = og[~og.ok & (og.table != "output_level") & og.arc.isin(comb)]
     assert set(zip(bad.arc, bad.table)) == set(zip(tb.arc, tb.table))
-    assert (tb.t_best > 1).all(), tb.to_string()
+    judged = og[og.arc.isin(comb)]
+    assert_exactly_listed(FIXABLE, name, {f"{a} {t}" for a, t, x in zip(tb.arc, tb.table, tb.t_best) if x <= 1},
+                          within={f"{a} {t}" for a, t in zip(judged.arc, judged.table)})
     print(f"{name}: {len(bad)} off-grid values outside, on {len(tb)} tables; best possible t "
           f"{tb.t_best.min() if len(tb) else float('nan'):.2f}..{tb.t_best.max() if len(tb) else float('nan'):.2f}")
 

@@ -268,11 +268,11 @@ def test_worst_point_is_the_largest_error_either_order():
 
     class Env:
         t = 1e-9
-    rows = [dict(cell="c", arc="c A->Y", table="cell_rise", slew=0.1, load=0.002, sta=1.0, spice=1.0,
-                 err=e, ok=abs(e) <= 0.05, diff_ps=1e3 * e, bound_ps=50.0) for e in (0.01, -0.07, 0.03)]
+    rows = [dict(cell="c", arc="c A->Y", table="cell_rise", sample="seeded", slew=0.1, load=0.002, sta=1.0,
+                 spice=1.0, err=e, ok=abs(e) <= 0.05, diff_ps=1e3 * e, bound_ps=50.0) for e in (0.01, -0.07, 0.03)]
     for order in (rows, rows[::-1]):
         (it,) = offgrid_items(Env, pd.DataFrame(order))
-        assert it.error == -0.07 and not it.ok and "1 of 3 points outside" in it.measured
+        assert it.error == -0.07 and not it.ok and "outside: 1 of 3 seeded" in it.measured
         (it,) = ongrid_items(Env, pd.DataFrame(order))
         assert it.error == -0.07 and not it.ok
     ok = [dict(r, err=e, ok=True) for r, e in zip(rows, (0.01, 0.02, -0.03))]

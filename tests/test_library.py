@@ -1,13 +1,15 @@
 """The combinational library: reads clean, maps, and matches SPICE off-grid."""
 import re
 
+import numpy as np
+
 from liberty.parser import parse_liberty
 
 import pytest
 
 from tests._summary import record
 from tests._tools import opensta_read, yosys_map
-from tests._unmet import assert_gate_listed
+from tests._unmet import FIXABLE, assert_exactly_listed, assert_gate_listed
 
 
 def test_opensta_reads_every_file_silently(characterised, tmp_path):
@@ -97,11 +99,12 @@ def off_grid(gated):
 
 
 def test_off_grid_within_tolerance(characterised, gated, off_grid, executor):
-    """Every arc, >= 10 seeded points per edge, against the independent
-    SPICE reference: within 5 % (1 ps under 20 ps), or its cell is left out
-    of the library (a left-out row of the list, with its measured figure)
-    and no 7x7 table on the header's grid could pass it (its measured
-    reason, tablebound.py)."""
+    """Every arc, >= 10 seeded points per edge and one in every grid interval
+    of every load index its tables use, against the independent SPICE
+    reference: within 5 % (1 ps under 20 ps), or its cell is left out
+    of the library (a left-out row of the list, with its measured figure);
+    where some 7x7 table on the header's grid could pass its table
+    (tablebound.py), that is a row of the list too (FIXABLE)."""
     from lucor.gates.verdict import OFF_GRID
     from lucor.correlate.corners import bounds_for_misses
     from lucor.gates.offgrid import POINTS_PER_ARC
@@ -110,12 +113,19 @@ def test_off_grid_within_tolerance(characterised, gated, off_grid, executor):
     # the clear arc (Q falls only: 2 tables), one per clock level (it differs
     # beyond the table tolerance at tt: tests/test_dfrtp.py)
     clear_arcs = ["lucor_dfrtp_1 RESET_B->Q when !CLK", "lucor_dfrtp_1 RESET_B->Q when CLK"]
-    assert df[~df.arc.isin(clear_arcs)].groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
+    seeded, interval = df[df["sample"] == "seeded"], df[df["sample"] == "interval"]
+    assert seeded[~seeded.arc.isin(clear_arcs)].groupby("arc").slew.size().min() >= 4 * POINTS_PER_ARC
     assert POINTS_PER_ARC >= 10
-    assert (df.arc == "lucor_dfxtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
-    assert (df.arc == "lucor_dfrtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
+    assert (seeded.arc == "lucor_dfxtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
+    assert (seeded.arc == "lucor_dfrtp_1 CLK->Q").sum() == 4 * POINTS_PER_ARC
+    # a point in each of the 36 intervals of every load index an arc's tables use
+    n_int = (len(env.corner.transition_grid) - 1) * (len(next(iter(data.values())).loads) - 1)
+    assert set(interval.arc) == set(seeded.arc)
+    assert interval[~interval.arc.isin(clear_arcs)].groupby("arc").slew.size().min() >= 4 * n_int == 144
+    assert (interval.arc == "lucor_dfxtp_1 CLK->Q").sum() == 4 * n_int
     for arc in clear_arcs:
-        assert (df.arc == arc).sum() == 2 * POINTS_PER_ARC, arc
+        assert (seeded.arc == arc).sum() == 2 * POINTS_PER_ARC, arc
+        assert (interval.arc == arc).sum() == 2 * n_int, arc
     summary = df.assign(abs_err=df.err.abs()).groupby(["cell", "table"]).abs_err.max()
     print("\nworst |error| per cell and table (off-grid, STA vs SPICE reference):")
     print(summary.map(lambda v: f"{100 * v:.2f}%").to_string())
@@ -130,10 +140,43 @@ def test_off_grid_within_tolerance(characterised, gated, off_grid, executor):
     written = {p.stem for p in characterised[2]}
     assert not set(left) & written, f"written though an off-grid item missed: {sorted(set(left) & written)}"
     tb = bounds_for_misses(env, data, df, executor)
-    assert set(zip(tb.arc, tb.table)) == set(zip(bad.arc, bad.table))
-    assert (tb.t_best > 1).all(), f"a table could pass (fit it):\n{tb.to_string()}"
+    comb = {a.arc.label for d in data.values() for a in d.arcs}
+    assert set(zip(tb.arc, tb.table)) == set(zip(bad[bad.arc.isin(comb)].arc, bad[bad.arc.isin(comb)].table))
+    # a miss some table on the grid could pass: the fit should have found it (a listed figure)
+    judged = vals[vals.arc.isin(comb)]
+    assert_exactly_listed(FIXABLE, env.corner.name,
+                          {f"{a} {t}" for a, t, x in zip(tb.arc, tb.table, tb.t_best) if x <= 1},
+                          within={f"{a} {t}" for a, t in zip(judged.arc, judged.table)})
     assert df[df.table == "output_level"].ok.all()
     assert vals.fidelity.max() < 0.005
+
+
+def test_every_gate_point_is_off_its_tables_lines_and_unseen_by_the_fit(characterised, off_grid):
+    """Checked on the session's own frame, not assumed from the seeds: no
+    point the off-grid gate judged lies on a grid line of the table it
+    judges (the header's transitions, that table's own load index) or is
+    one of the fit's training points of its arc; every interval of every
+    combinational table holds an interval point."""
+    from lucor.characterise.combinational import table_loads
+    from lucor.gates.offgrid import uncovered
+    env, data, _, _ = characterised
+    grid = np.asarray(env.corner.transition_grid)
+    vals = off_grid[off_grid.table != "output_level"]
+    n = 0
+    for name, d in data.items():
+        arcs = {a.arc.label: a for a in d.arcs}
+        for (arc, table), g in vals[vals.cell == name].groupby(["arc", "table"]):
+            a = arcs.get(arc)
+            loads = np.asarray(table_loads(a, table, d.loads) if a is not None else d.loads)
+            s, c = g.slew.to_numpy(float), g.load.to_numpy(float)
+            assert np.abs(np.log(s[:, None] / grid[None, :])).min() > 1e-3, (arc, table)
+            assert np.abs(np.log(c[:, None] / loads[None, :])).min() > 1e-3, (arc, table)
+            if a is not None:
+                assert not set(zip(s, c)) & set(map(tuple, a.train_points)), (arc, table)
+                iv = g[g["sample"] == "interval"]
+                assert uncovered(grid, loads, list(zip(iv.slew, iv.load))) == [], (arc, table)
+            n += len(g)
+    assert n == len(vals)
 
 
 def test_fitted_tables_pass_where_sampled_ones_did_not(characterised, off_grid):

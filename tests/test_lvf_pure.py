@@ -294,16 +294,19 @@ def test_every_timing_arc_of_the_sample_carries_its_variation():
     ocv_skewness_* of each of its NLDM tables -- but for the groups its
     header names as written without them (the variation gate's misses,
     lucor/gates/verdict.py), which carry none; those are the list's
-    left-out variation rows at tt."""
+    left-out variation rows at tt of the cells it holds."""
     import re
     from lucor.gates.verdict import LVF
     from tests._unmet import left_out_rows
     text = (ROOT / "samples" / "lucor_tt_025C_1v80.lib").read_text()
     dropped = {c: {g.strip() for g in gs.split(";")}
                for c, gs in re.findall(r"^ \* No ocv_\* groups on (\w+): (.*?) \(sigma outside", text, re.M)}
-    listed = {r["cell"] for r in left_out_rows("tt_025C_1v80", LVF).values()}
-    assert set(dropped) == listed, (dropped, listed)
     cells = re.split(r"^  cell \(", text, flags=re.M)[1:]
+    # the rows of cells the sample holds (a cell another gate leaves out keeps
+    # its variation rows, not judged by the run that left it out)
+    held = {body[:body.index(")")] for body in cells}
+    listed = {r["cell"] for r in left_out_rows("tt_025C_1v80", LVF).values() if r["cell"] in held}
+    assert set(dropped) == listed, (dropped, listed)
     timed, missing, bare = 0, [], []
     for body in cells:
         name = body[:body.index(")")]

@@ -21,7 +21,7 @@ def test_the_ci_sample_is_the_specifications():
                            "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1")
     assert ci.ladder == {"inv": (1, 4)}
     assert ci.corner_cells == {
-        spec.SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1"),
+        spec.SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_ennand_1"),
         spec.FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")}
     assert (ci.tt_pipelines, ci.corner_pipelines, ci.reset_pipelines, ci.latch_pipelines) == (
         (2, 5, 10), {spec.SS: (), spec.FF: ()}, (2, 3), (7,))
@@ -82,6 +82,13 @@ def test_cells_in_the_cell_tables_order_and_unknown_names_refused():
     assert spec.ring_names(replace(spec.CI, rings=("ring21", "ring5"))) == ("ring5", "ring21")
     with pytest.raises(spec.ScopeError, match="ring7"):
         spec.ring_names(replace(spec.CI, rings=("ring5", "ring7")))
+
+
+def test_the_off_grid_gate_judges_every_interval_of_every_cell_in_both_scopes():
+    """CI and make check-all alike judge every characterised cell at a point in
+    every grid interval (lucor/gates/offgrid.py); the line says so."""
+    assert spec.CI.offgrid_intervals is None and spec.ALL.offgrid_intervals is None
+    assert "  off-grid interval sample: every cell" in spec.describe(spec.CI)
 
 
 def test_the_sample_is_printed_first():

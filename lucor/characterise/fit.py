@@ -351,6 +351,17 @@ class Fit:
     searched: bool = False          # the index was searched (the rule grid's sampled table missed)
     t_chosen: float = float("nan")  # LP figure on the chosen index where it was searched
     proven: bool = False            # the search proved no index of the candidates lower (choose_loads)
+    # the table as written: its worst |error| / bound over the grid and the
+    # training points (SPICE's there), the fit's own figure the gates judge
+    # (lucor/gates/run.py training_items); never below t_best
+    t_written: float = float("nan")
+
+
+def written_figure(grid, loads, table, pts, values) -> float:
+    """Worst |error| / bound over `pts` (SPICE `values` there) of `table`
+    (flat, row-major, on grid x loads) read bilinearly, as OpenSTA reads it."""
+    v = np.asarray(values, float)
+    return float(np.max(np.abs(weights_matrix(grid, loads, pts) @ np.asarray(table, float) - v) / bound(v)))
 
 
 def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:
@@ -370,5 +381,7 @@ def fit_table(grid, loads, grid_values, train_pts, train_values) -> tuple:
     at = (pts[k][0], pts[k][1], float(v[k]))
     if t_best > 1:
         return sampled_t, t_best, False, np.asarray(grid_values, float), at
-    x = least_total_table(w, v, b, max(t_best * 1.001, 0.5))
+    # the least-total table may use 0.1 % of slack over the minimax (or up to
+    # half the bound), never more than the bound itself
+    x = least_total_table(w, v, b, min(max(t_best * 1.001, 0.5), 1.0))
     return sampled_t, t_best, True, x, at

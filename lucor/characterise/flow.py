@@ -18,7 +18,7 @@ from ..liberty.build import CONSTRAINT_VARS, DELAY_VARS
 from ..sim import progress
 from ..sim.pool import urgent
 from ..sim.runner import model_include, run_decks
-from .fit import (TIMING_TABLES, Fit, bound, choose_loads, dense_training_points, fit_table,
+from .fit import (TIMING_TABLES, Fit, bound, choose_loads, dense_training_points, fit_table, written_figure,
                   sampled_figure)
 from .combinational import (charge_deck, charge_states, hidden_deck, hidden_states, reduce_arc, reduce_charge,
                             reduce_hidden, run_arc_decks)
@@ -277,14 +277,16 @@ def fit_arc(env: SimEnv, d: "CellData", ar, train_pts, train):
         sampled_t, t_best, fitted, x, where = fit_table(grid, choice.loads, grid_v, [p for p, _ in rest],
                                                         [x for _, x in rest])
         fitted = fitted and (table.startswith("cell_") or bool((x > 0).all()))    # a transition stays positive
+        written = np.asarray(x if fitted else grid_v, float)
         ar.fits.append(Fit(table, len(rest), sampled_t, t_best, fitted, where, choice.loads, choice.t_rule,
-                           choice.searched, choice.t_chosen, choice.proven))
+                           choice.searched, choice.t_chosen, choice.proven,
+                           written_figure(grid, choice.loads, written, pts, v)))
         ar.rule[table] = rule_v
         if tuple(choice.loads) != tuple(d.loads):
             ar.loads[table] = tuple(choice.loads)
         if fitted:
             ar.sampled[table] = grid_v
-        setattr(ar, table, np.asarray(x if fitted else grid_v, float))
+        setattr(ar, table, written)
 
 
 def characterise_flipflop(env: SimEnv, d: "CellData", executor=None, cache=None, stats=None,

@@ -21,11 +21,12 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95")
 
 
 def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
-               cells=None, path_ns=N_RANGE, ongrid=None, kit=None) -> dict:
+               cells=None, path_ns=N_RANGE, ongrid=None, kit=None, intervals=None) -> dict:
     """`cells` (names; default every cell) and `path_ns` (pipeline lengths;
     default 2..10; empty: no pipeline at this corner): CI's corner sample
     (lucor/spec.py, tests/test_corners.py); `ongrid`, `kit`: the on-grid
-    sample and the shipped-table pairs of the gates (lucor/gates/run.py run_gates).
+    sample and the shipped-table pairs of the gates, `intervals` the cells the
+    off-grid gate judges in every grid interval (lucor/gates/run.py run_gates).
     The cells go through the corner's gates; the library holds those they
     let through, and where the corner is left out whole there is no library
     ("merged" None) and no pipeline is timed."""
@@ -33,7 +34,7 @@ def run_corner(corner_name: str, workdir: Path, executor=None, cache=None,
     env = make_env(read_corner(corner_name), cache)
     data = characterise(env, [CELLS[n] for n in (cells or CELLS)], executor, cache)
     work = Path(workdir) / corner_name
-    g = run_gates(env, data, executor, work / "gates", ongrid=ongrid, kit=kit, lvf=False)
+    g = run_gates(env, data, executor, work / "gates", ongrid=ongrid, kit=kit, lvf=False, intervals=intervals)
     g.verdict.not_judged[G.LVF] = "the corner check characterises no variation"
     paths, merged = write_library(env, data, g.verdict, work / "cells", work / f"lucor_{corner_name}.lib",
                                   candidate=g.candidate.parent / "cells")
@@ -150,6 +151,40 @@ def verdict_lines(v, title: str) -> list:
     return lines
 
 
+def offgrid_lines(v, og: pd.DataFrame, cost: dict) -> list:
+    """One corner's off-grid gate in figures: per sample (seeded, one point
+    in every grid interval, the fixed cases) the values judged on the
+    written cells, their worst and median |error| and the values outside on
+    every checked cell; the fit's own figure over the written tables; the
+    gate's decks and ngspice time against characterisation's (`cost`: the
+    offgrid-cost.json `lib` writes)."""
+    vals = og[og.table != "output_level"]
+    mine = vals[vals.cell.isin(v.written())]
+    parts = []
+    for k, what in (("seeded", "seeded points"), ("interval", "interval points"), ("case", "fixed-case points")):
+        g, a = mine[mine["sample"] == k], vals[vals["sample"] == k]
+        if len(a):
+            parts.append(f"{what}: {len(g)} values on the written cells, worst {100 * g.err.abs().max():.2f} %, "
+                         f"median {100 * g.err.abs().median():.2f} %; {int((~a.ok).sum())} of {len(a)} outside "
+                         f"on every cell checked" if len(g) else
+                         f"{what}: none on the written cells; {int((~a.ok).sum())} of {len(a)} outside")
+    tr = [i for i in v.of(G.TRAINING)]
+    tw = [i for i in tr if i.cell in v.written()]
+    lines = ["Off-grid gate (STA vs the reference family, 5 % with the 1 ps floor): " + "; ".join(parts) + ".", ""]
+    if tr:
+        w = max(tw, key=lambda i: i.error) if tw else None
+        lines += [f"The fit's own figure (each timing table as written, over the grid and its training points, in "
+                  f"units of the bound): {len(tr)} tables, {sum(not i.ok for i in tr)} above 1"
+                  + (f"; worst on the written cells {w.error + 1:.3f} ({w.item})" if w else "") + ".", ""]
+    c = cost.get("characterisation", {})
+    if cost.get("offgrid") and c.get("ngspice_s"):
+        lines += ["Cost (decks; ngspice analysis time, cached decks as recorded): characterisation "
+                  f"{c['decks']} decks, {c['ngspice_s']:.0f} s; off-grid gate "
+                  + ", ".join(f"{k} {x['decks']} decks, {x['ngspice_s']:.0f} s ({x['ngspice_s'] / c['ngspice_s']:.2f}x)"
+                              for k, x in cost["offgrid"].items()) + ".", ""]
+    return lines
+
+
 def load_index_lines(rows: list) -> list:
     """Report lines of one corner's searched load indices (offgrid.load_index_rows)."""
     rows = [r for r in rows if r.get("searched", True)]
@@ -175,10 +210,12 @@ def load_index_lines(rows: list) -> list:
     return lines + [""]
 
 
-def libraries_block(verdicts: dict, run: str, indices: dict | None = None) -> str:
+def libraries_block(verdicts: dict, run: str, indices: dict | None = None, offgrid: dict | None = None) -> str:
     """The marked block of reports/corners.md: per corner (name -> Verdict
-    of `make lib`), what its library holds, and (`indices`: name -> the
-    load_index_rows `lib` wrote) each searched table's load index."""
+    of `make lib`), what its library holds, (`offgrid`: name -> (the gate's
+    frame, its cost record) `lib` wrote) the off-grid gate's figures, and
+    (`indices`: name -> the load_index_rows `lib` wrote) each searched
+    table's load index."""
     lines = [LIB_BEGIN, "", "## What each corner's library holds", "",
              "`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the "
              "whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped "
@@ -187,6 +224,8 @@ def libraries_block(verdicts: dict, run: str, indices: dict | None = None) -> st
     for name, v in verdicts.items():
         gates = sorted({i.gate for i in v.items})
         lines += verdict_lines(v, f"### {name} ({len(v.items)} items judged: {', '.join(gates)})")
+        if offgrid is not None:
+            lines += offgrid_lines(v, *offgrid[name])
         if indices is not None:
             lines += load_index_lines(indices[name])
     lines += [LIB_END]

@@ -9,8 +9,12 @@ Every gate, and what it judges, is in this folder:
   candidate library the gates read, and the library written from the verdict
   (`write_library`).
 - `offgrid.py`: off-grid -- OpenSTA's delay and transition through the
-  candidate library at seeded points between the grid's, against the
+  candidate library at 10 seeded points an arc, one seeded point inside
+  every grid interval of every table and the named fixed cases, against the
   reference deck family (5 %, 1 ps floor under 20 ps); each output's level.
+- `run.py` `training_items`: the fit's own figure -- each timing table as
+  written against SPICE at the grid and the fit's training points, within
+  the off-grid bound (lucor/characterise/fit.py Fit.t_written).
 - `ongrid.py`: on-grid -- the tables at their own grid points against the
   reference deck family (delay 0.5 %, transition 1 %).
 - `constraint.py`: each sequential constraint (setup, hold, recovery,

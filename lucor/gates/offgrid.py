@@ -9,10 +9,23 @@ Tolerance: |STA - SPICE| <= 5% of SPICE; where the SPICE value is under
 either a table that can be improved (tablebound.py finds a 7x7 table on the
 header's grid that passes) or a figure not yet met, with the best possible
 table's figure as its measured reason.
+
+The points of each arc, all simulated by the reference family and judged
+on every table the arc writes (rows tagged by `sample`):
+- "seeded": POINTS_PER_ARC points log-uniform over the rule grid
+  (OFFGRID_SEED);
+- "interval": one seeded point inside every grid interval of every load
+  index the arc's tables are written on (36 for a 7x7 table; INTERVAL_SEED),
+  so no part of a written table goes unjudged;
+- "case": the FIXED_CASES named for the arc, every corner.
+No point lies on a grid line of any of the arc's tables or on one of the
+fit's training points: checked for every point before any deck is written
+(check_unseen, check_off_lines), not assumed from the seeds.
 """
 from __future__ import annotations
 
 import zlib
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -21,7 +34,7 @@ import pandas as pd
 from ..cells.table import get_cell
 from ..characterise.combinational import table_loads
 from ..characterise.common import predicted_output
-from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, bilinear_weights, bound
+from ..characterise.fit import ABS_FLOOR, REL_TOL, SMALL, TIMING_TABLES, bilinear_weights, bound
 from ..characterise.sequential import clear_pin
 from ..liberty.cells import clear_states
 from ..reference.deck import arc_decks, clear_decks, clkq_decks, frame, run_refdecks
@@ -44,6 +57,38 @@ OFFGRID_SEED = 2026       # the gate's draw (fit.TRAIN_SEED is the training set'
 LEVEL_TOL = 0.10
 
 
+INTERVAL_SEED = 2027      # the interval points' draw (numpy seed sequence with the arc and index)
+INTERVAL_MARGIN = 0.15    # an interval point's least distance from any load line, in log-step fraction
+INTERVAL_DRAWS = 1000     # draws an interval may take before its point is an error (a count)
+ON_LINE_RTOL = 1e-6       # a coordinate within this relative distance of a grid value is on its line
+
+
+@dataclass(frozen=True)
+class FixedCase:
+    """A point every run judges on one arc at every corner where the cell is
+    characterised: a held-out draw's worst value kept as a named case."""
+    cell: str
+    arc: str                  # the arc's label (lucor/characterise/common.py Arc.label)
+    slew: float               # ns (Liberty time units)
+    load: float               # pF (Liberty capacitance units)
+    why: str
+
+
+# A held-out draw on 8feaad6 (20 points per arc and output edge, decks written
+# apart from Lucor's code, on the tt sample) found NOR2 x2's A->Y cell_fall at
+# -5.21 % here (SPICE 58.27 ps, the table 55.23 ps) while the gate's 10
+# seeded points had passed it (worst 4.99 %).  The table has been reworked
+# since (its load index chosen by the fit); the case stays, judged every run.
+FIXED_CASES = (
+    FixedCase("lucor_nor2_2", "lucor_nor2_2 A->Y when !B", 0.4443, 0.004286,
+              "a held-out draw's worst: cell_fall -5.21 % at tt, outside the seeded points' reach"),
+)
+
+
+class OnGridLine(ValueError):
+    """A gate point lies on a grid line of a table it judges."""
+
+
 def off_grid_points(slews, loads, n: int, seed: int, margin: float = 0.15) -> list:
     """n points log-uniform inside the grid, each at least `margin` (in
     log-step fraction) away from every grid line on both axes."""
@@ -57,6 +102,67 @@ def off_grid_points(slews, loads, n: int, seed: int, margin: float = 0.15) -> li
         c = float(np.exp(lc[j] + fc * (lc[j + 1] - lc[j])))
         pts.append((float(f"{s:.5g}"), float(f"{c:.5g}")))
     return pts
+
+
+def _near(x: float, lines, rtol: float = ON_LINE_RTOL) -> bool:
+    return any(abs(np.log(x / float(v))) <= rtol for v in lines)
+
+
+def interval_points(slews, loads, seed, lines=(), margin: float = INTERVAL_MARGIN,
+                    draws: int = INTERVAL_DRAWS) -> list:
+    """One point inside every interval of the grid `slews` x `loads`, row
+    by row (interval (i, j): slews[i]..slews[i+1], loads[j]..loads[j+1]):
+    log-uniform at least `margin` (a fraction of the interval's log width)
+    from its edges, and on the load axis at least `margin` of the
+    sub-interval it falls in from every value of `lines` inside the
+    interval (the load lines of the arc's other tables).  5 significant
+    digits, as the seeded points.  `seed`: an int or a numpy seed sequence.
+    A draw that cannot meet that in `draws` tries is an error."""
+    rng = np.random.default_rng(seed)
+    ls, lc = np.log(np.asarray(slews, float)), np.log(np.asarray(loads, float))
+    others = np.log(np.asarray(sorted(float(x) for x in lines), float)) if len(lines) else np.zeros(0)
+    pts = []
+    for i in range(len(ls) - 1):
+        for j in range(len(lc) - 1):
+            lo, hi = lc[j], lc[j + 1]
+            cuts = np.r_[lo, others[(others > lo) & (others < hi)], hi]
+            for _ in range(draws):
+                fs, fc = rng.uniform(margin, 1 - margin, size=2)
+                x = lo + fc * (hi - lo)
+                k = int(np.clip(np.searchsorted(cuts, x) - 1, 0, len(cuts) - 2))
+                a, b = cuts[k], cuts[k + 1]
+                if min(x - a, b - x) >= margin * (b - a):
+                    break
+            else:
+                raise ValueError(f"interval ({i}, {j}) of loads {list(loads)}: no point {margin} of a "
+                                 f"sub-interval from the lines {list(lines)} in {draws} draws")
+            s = float(np.exp(ls[i] + fs * (ls[i + 1] - ls[i])))
+            pts.append((float(f"{s:.5g}"), float(f"{float(np.exp(x)):.5g}")))
+    return pts
+
+
+def uncovered(slews, loads, pts) -> list:
+    """The intervals (i, j) of grid `slews` x `loads` with no point of `pts`
+    strictly inside (on neither of its lines)."""
+    out = []
+    for i in range(len(slews) - 1):
+        for j in range(len(loads) - 1):
+            if not any(slews[i] < s < slews[i + 1] and loads[j] < c < loads[j + 1]
+                       and not _near(s, slews) and not _near(c, loads) for s, c in pts):
+                out.append((i, j))
+    return out
+
+
+def check_off_lines(label: str, slews, indices, pts) -> None:
+    """No point of `pts` on a line of the transition grid `slews` or of any
+    load index in `indices` (the arc's tables'), nor outside the grid:
+    raises OnGridLine naming the arc and the point."""
+    loads = sorted({float(x) for ix in indices for x in ix})
+    lo_c, hi_c = min(min(ix) for ix in indices), max(max(ix) for ix in indices)
+    for s, c in pts:
+        if _near(s, slews) or _near(c, loads) or not (slews[0] < s < slews[-1] and lo_c < c < hi_c):
+            raise OnGridLine(f"{label}: gate point ({s:g} ns, {c:g} pF) lies on a grid line of its tables "
+                             f"or outside their grid")
 
 
 class SeenPoint(ValueError):
@@ -93,7 +199,7 @@ def within(sta: float, spice: float) -> bool:
 
 
 def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None, loads=None,
-         rule=None) -> dict:
+         rule=None, sample: str = "seeded") -> dict:
     """One compared value; `grid_values` is the table as written (flat) on
     the load index `loads` (default the cell's rule grid), `sampled` SPICE's
     grid values where a fitted table replaced them, `rule` SPICE's values on
@@ -109,7 +215,7 @@ def _row(env, d, name, label, kind, s, c, sta_v, sp_v, grid_values, sampled=None
     fidelity = abs(sta_v - interp) / abs(interp)
     rule_err = np.nan if rule is None else (bilinear(env.corner.transition_grid, d.loads, np.asarray(rule).reshape(
         len(env.corner.transition_grid), len(d.loads)), s, c) - sp_v) / sp_v
-    return dict(cell=name, arc=label, table=kind, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
+    return dict(cell=name, arc=label, table=kind, sample=sample, slew=s, load=c, sta=sta_v, spice=sp_v, interp=interp,
                 err=err, interp_err=ierr, fidelity=fidelity, bound=float(bound(sp_v)), ok=within(sta_v, sp_v),
                 fitted=sampled is not None, sampled_err=(samp - sp_v) / sp_v, rule_err=rule_err)
 
@@ -140,35 +246,80 @@ def grid_check(env, data: dict, libs: list) -> int:
     return n
 
 
-def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc: int) -> list:
-    """Every arc's seeded off-grid points and its reference decks, run in one
-    batch: [(cell name, grid ArcResult or None, label, points, SPICE frame)]."""
-    c = env.corner
-    plan = []          # (cell name, grid ArcResult or None, label, points, reference decks)
+def arc_points(grid, label: str, rule, indices, seed: int, n: int, interval_seed: int | None,
+               cases=()) -> tuple:
+    """([(slew, load)], [sample]) of one arc: `n` seeded points over the rule
+    grid `rule` (seed `seed` with the arc's label), one point in every
+    interval of each load index of `indices` (the arc's tables', in order;
+    interval_seed None: none) and the arc's FixedCases.  Every point is
+    checked off every line of the arc's tables (check_off_lines)."""
+    pts = off_grid_points(grid, rule, n, seed + zlib.crc32(label.encode()))
+    samples = ["seeded"] * len(pts)
+    if interval_seed is not None:
+        lines = sorted({float(x) for ix in indices for x in ix} | {float(x) for x in rule})
+        for k, ix in enumerate(indices):
+            ip = interval_points(grid, ix, [interval_seed, zlib.crc32(label.encode()), k], lines)
+            pts += ip
+            samples += ["interval"] * len(ip)
+            if uncovered(grid, ix, ip):
+                raise OnGridLine(f"{label}: intervals {uncovered(grid, ix, ip)} of load index {list(ix)} "
+                                 f"hold no point")
+    for case in cases:
+        pts.append((float(case.slew), float(case.load)))
+        samples.append("case")
+    check_off_lines(label, grid, [tuple(rule)] + [tuple(ix) for ix in indices], pts)
+    return pts, samples
 
-    def points_for(d, label):      # seeded per arc: adding a cell moves no other arc's points
-        return off_grid_points(c.transition_grid, d.loads, points_per_arc, seed + zlib.crc32(label.encode()))
+
+def table_indices(ar, rule) -> list:
+    """The distinct load indices of combinational arc `ar`'s timing tables,
+    in TIMING_TABLES order (the rule grid `rule` where one was not chosen)."""
+    out = []
+    for t in TIMING_TABLES:
+        ix = tuple(float(x) for x in table_loads(ar, t, rule))
+        if ix not in out:
+            out.append(ix)
+    return out
+
+
+def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc: int,
+                    interval_seed: int | None, interval_cells) -> list:
+    """Every arc's points (arc_points: seeded, every interval where the cell
+    is one of `interval_cells` (None: every cell), its fixed cases) and its
+    reference decks, run in one batch: [(cell name, grid ArcResult or None,
+    label, points, samples, SPICE frame)]."""
+    c = env.corner
+    plan = []          # (cell name, grid ArcResult or None, label, points, samples, reference decks)
+
+    def points_for(name, d, label, indices):   # seeded per arc: adding a cell moves no other arc's points
+        ivs = interval_seed if interval_cells is None or name in interval_cells else None
+        return arc_points(c.transition_grid, label, d.loads, indices, seed, points_per_arc, ivs,
+                          [k for k in FIXED_CASES if k.cell == name and k.arc == label])
 
     for name, d in sorted(data.items()):
+        rule = [tuple(float(x) for x in d.loads)]
         if d.cell.is_sequential:
             label = f"{name} {d.cell.clock_pin}->Q"
-            pts = points_for(d, label)
-            plan.append((name, None, label, pts, clkq_decks(c, env.models, pts, name, env.check)))
+            pts, smp = points_for(name, d, label, rule)
+            plan.append((name, None, label, pts, smp, clkq_decks(c, env.models, pts, name, env.check)))
             for when, _, _ in clear_states(d):
                 label = f"{name} {clear_pin(d.cell)}->Q" + (f" when {when}" if when and not when.startswith("!") else "")
-                pts = points_for(d, label)      # the clock-low arc keeps its seed when the arc splits
-                plan.append((name, None, label, pts, clear_decks(c, env.models, pts, name, env.check,
-                                                                  clock=int(bool(when) and not when.startswith("!")))))
+                pts, smp = points_for(name, d, label, rule)   # the clock-low arc keeps its seed when the arc splits
+                plan.append((name, None, label, pts, smp, clear_decks(
+                    c, env.models, pts, name, env.check, clock=int(bool(when) and not when.startswith("!")))))
         for g in d.arcs:            # combinational arcs (a latch's transparent D->Q)
-            pts = points_for(d, g.arc.label)
+            pts, smp = points_for(name, d, g.arc.label, table_indices(g, d.loads))
             check_unseen(g, pts)
-            plan.append((name, g, g.arc.label, pts, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
-                                                                  g.arc.state, pts, env.check)))
-    flat = [rd for p in plan for rd in p[4]]
+            plan.append((name, g, g.arc.label, pts, smp, arc_decks(c, env.models, name, g.arc.pin, g.arc.output,
+                                                                       g.arc.state, pts, env.check)))
+    unknown = [k for k in FIXED_CASES if k.cell in data and k.arc not in {p[2] for p in plan}]
+    if unknown:
+        raise ValueError(f"fixed cases on arcs the cells do not have: {unknown}")
+    flat = [rd for p in plan for rd in p[5]]
     res = run_refdecks(flat, executor, cache)
     by_deck = dict(zip((rd.deck.name for rd in flat), res))
-    return [(n, g, label, pts, frame(decks, [by_deck[rd.deck.name] for rd in decks], pts, c.voltage))
-            for n, g, label, pts, decks in plan]
+    return [(n, g, label, pts, smp, frame(decks, [by_deck[rd.deck.name] for rd in decks], pts, c.voltage))
+            for n, g, label, pts, smp, decks in plan]
 
 
 def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir: Path) -> list:
@@ -192,7 +343,7 @@ def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, wo
                 b = _one_block(dc[f"{a_i}_{p_i}"], edge, when, label=label)
                 for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                     rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
-                                     getattr(grid, kind)))
+                                     getattr(grid, kind), sample=sp["sample"].iloc[p_i]))
     return rows
 
 
@@ -204,7 +355,7 @@ def _level_row(env, cell, name: str, g, label: str, pts, dc_block) -> dict:
     sta_level = vdd if dc_block["to_edge"] == "rise" else 0.0
     sp_level = vdd * predicted_output(cell, g.arc, 1)
     lerr = (sta_level - sp_level) / vdd
-    return dict(cell=name, arc=label, table="output_level", slew=pts[0][0], load=pts[0][1],
+    return dict(cell=name, arc=label, table="output_level", sample="seeded", slew=pts[0][0], load=pts[0][1],
                 sta=sta_level, spice=sp_level, interp=np.nan, err=lerr, interp_err=np.nan,
                 fidelity=0.0, bound=LEVEL_TOL, ok=abs(lerr) <= LEVEL_TOL)
 
@@ -235,12 +386,29 @@ def _arc_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir
                 for kind, key in ((f"cell_{edge}", "delay"), (f"{edge}_transition", "slew")):
                     rows.append(_row(env, d, name, label, kind, s, cl, b[key], sp[kind].iloc[p_i],
                                      getattr(g, kind), g.sampled.get(kind), table_loads(g, kind, d.loads),
-                                     g.rule.get(kind)))
+                                     g.rule.get(kind), sample=sp["sample"].iloc[p_i]))
     return rows
 
 
+def gate_cost(plan: list) -> dict:
+    """sample -> [decks, ngspice analysis seconds (cached decks as recorded)]
+    of a reference plan: each deck is one distinct point of one arc, counted
+    under the first sample that asked for it."""
+    out: dict = {}
+    for *_, pts, smp, sp in plan:
+        first: dict = {}
+        for p, k in zip(pts, smp):
+            first.setdefault((float(p[0]), float(p[1])), k)
+        for (pt, k), t in zip(first.items(), sp.attrs["sim_time"]):
+            c = out.setdefault(k, [0, 0.0])
+            c[0] += 1
+            c[1] += float(t)
+    return out
+
+
 def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cache=None,
-                 seed: int = OFFGRID_SEED, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True) -> pd.DataFrame:
+                 seed: int = OFFGRID_SEED, points_per_arc: int = POINTS_PER_ARC, check_grid: bool = True,
+                 interval_seed: int | None = INTERVAL_SEED, interval_cells=None) -> pd.DataFrame:
     """`data`: cell name -> CellData (for grids and arc order).  Flip-flops
     are checked on their CLK->Q arc (data settled long before the edge) and
     their clear arc, a latch on its GATE->Q arc and its transparent D->Q.
@@ -248,12 +416,15 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
     in one batch.  First (unless `check_grid` is False: the planted-fault
     tests, which show the sampling catches a fault on its own) the grid
     check: every table value of the libraries against the characterised
-    value at its own grid point (grid_check)."""
+    value at its own grid point (grid_check).  Each arc's points: arc_points
+    (the interval sample on the cells of `interval_cells`, None: every cell;
+    `interval_seed` None: no interval sample).  The frame's attrs["cost"]:
+    gate_cost of the plan."""
     if check_grid:
         grid_check(env, data, libs)
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    plan = _reference_plan(env, data, executor, cache, seed, points_per_arc)
+    plan = _reference_plan(env, data, executor, cache, seed, points_per_arc, interval_seed, interval_cells)
     rows = []
     libs = [str(Path(x).resolve()) for x in libs]
     for name, d in sorted(data.items()):
@@ -261,13 +432,15 @@ def run_off_grid(env, data: dict, libs: list, workdir: Path, executor=None, cach
         vpath = workdir / f"top_{name}.v"
         vpath.write_text(cell_verilog(cell))
         vpath = vpath.resolve()
-        entries = [(g, label, pts, sp) for n, g, label, pts, sp in plan if n == name]
+        entries = [(g, label, pts, sp.assign(sample=smp)) for n, g, label, pts, smp, sp in plan if n == name]
         if cell.is_sequential:
             rows += _flipflop_rows(env, d, name, [e for e in entries if e[0] is None], libs, vpath, workdir)
         arcs = [e for e in entries if e[0] is not None]
         if arcs:
             rows += _arc_rows(env, d, name, arcs, libs, vpath, workdir / ("arcs" if cell.is_sequential else ""))
-    return pd.DataFrame(rows)
+    df = pd.DataFrame(rows)
+    df.attrs["cost"] = gate_cost(plan)
+    return df
 
 
 def fit_frame(data: dict) -> pd.DataFrame:
@@ -335,10 +508,14 @@ def write_report(df: pd.DataFrame, path: Path, bounds: pd.DataFrame | None = Non
                  outside=("ok", lambda v: int((~v).sum()))).reset_index())
     summ["worst"] = summ.worst.map(lambda v: f"{100 * v:.2f}%")
     summ["median"] = summ["median"].map(lambda v: f"{100 * v:.2f}%")
-    n_pts = df.groupby("arc").slew.size().min() // 4 if len(df) else 0
+    pts = df[["arc", "sample", "slew", "load"]].drop_duplicates()
+    n_pts = int(pts[pts["sample"] == "seeded"].groupby("arc").size().min()) if len(df) else 0
+    n_int = int((pts["sample"] == "interval").sum())
     lines = [
         "# Off-grid check: OpenSTA vs an independent SPICE reference", "",
-        f"{len(df)} values ({df.arc.nunique()} arcs x {n_pts} points x 4 tables), none on a grid line. "
+        f"{len(df)} values ({df.arc.nunique()} arcs x {n_pts} seeded points, and {n_int} points, one "
+        "inside each grid interval of every load index the arcs' tables use; 4 tables a point, 2 on a clear "
+        "arc), none on a grid line. "
         "Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family "
         "(lucor/reference/: several independent instances per deck, PWL ramps from the header's driver "
         "waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step "

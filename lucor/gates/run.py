@@ -26,6 +26,7 @@ from . import verdict as G
 OFFGRID_BOUND = "5 % (1 ps under 20 ps)"
 LEVEL_BOUND = "10 % of VDD"
 ONGRID_BOUND = "delay 0.5 %, transition 1 % (0.1 ps under 20 ps)"
+TRAINING_BOUND = "1.0x the off-grid bound at every grid and training point"
 LVF_BOUND = "table sigma / fresh Monte Carlo sigma inside the F band of the two samples"
 
 
@@ -43,20 +44,57 @@ def _ps(v: float, t: float) -> str:
 
 def offgrid_items(env, df: pd.DataFrame) -> list:
     """One item per (arc, table) of the off-grid frame (offgrid.run_off_grid),
-    its output-level row included: a miss where any point is outside."""
+    its output-level row included: a miss where any point of any sample
+    (seeded, interval, fixed case) is outside.  The measured text gives the
+    worst value (in units of its bound) and, per sample, the points outside; a fixed case's own
+    value is named."""
     out = []
     t = env.t
+    samples = ("seeded", "interval", "case")
+    from ..characterise.fit import bound as table_bound
     for (cell, arc, table), g in df.groupby(["cell", "arc", "table"], sort=True):
-        w = g.loc[g.err.abs().idxmax()]
-        bad = int((~g.ok).sum())
         if table == "output_level":
+            w = g.loc[g.err.abs().idxmax()]
             measured = f"output level {100 * w.err:+.1f} % of VDD"
             bound = LEVEL_BOUND
         else:
+            # the worst point: furthest past (or nearest to) its bound, which
+            # under 20 ps is the 1 ps floor, not the largest relative error
+            w = g.loc[(np.abs(g.err * g.spice) / table_bound(g.spice)).idxmax()]
+            unknown = set(g["sample"]) - set(samples)
+            if unknown:
+                raise G.GateError(f"{arc} {table}: off-grid rows of unknown samples {sorted(unknown)}")
+            counts = ", ".join(f"{int((~h.ok).sum())} of {len(h)} {k}" for k in samples
+                               if len(h := g[g["sample"] == k]))
             measured = (f"{100 * w.err:+.2f} % at {w.slew:.4g} ns / {1e3 * w.load:.4g} fF (STA {_ps(w.sta, t)}, "
-                        f"SPICE reference {_ps(w.spice, t)}); {bad} of {len(g)} points outside")
+                        f"SPICE reference {_ps(w.spice, t)}); outside: {counts}")
+            for _, r in g[g["sample"] == "case"].iterrows():
+                measured += (f"; fixed case {r.slew:.4g} ns / {1e3 * r.load:.4g} fF: {100 * r.err:+.2f} % "
+                             f"({'inside' if r.ok else 'outside'})")
             bound = OFFGRID_BOUND
         out.append(G.GateItem(G.OFF_GRID, cell, f"{arc} {table}", bool(g.ok.all()), measured, float(w.err), bound))
+    return out
+
+
+def training_items(data: dict) -> list:
+    """One item per timing table of every combinational arc (a latch's D->Q
+    included): the fit's own figure for the table as written -- its worst
+    |error| over the grid and the training points, in units of the off-grid
+    bound (fit.Fit.t_written) -- a miss above 1.  Where that is so the best
+    table on the index (t_best) is named too: above 1, no table on the grid
+    passes there."""
+    out = []
+    for n, d in sorted(data.items()):
+        for a in d.arcs:
+            for f in a.fits:
+                t = float(f.t_written)
+                if not np.isfinite(t):
+                    raise G.GateError(f"{a.arc.label} {f.table}: the fit recorded no figure for the written table")
+                measured = (f"written table {t:.3f}x the bound over the grid and {f.train_points} training points "
+                            f"({'fitted' if f.fitted else 'SPICE values'}); the best table on its index "
+                            f"{f.t_best:.3f}x")
+                out.append(G.GateItem(G.TRAINING, n, f"{a.arc.label} {f.table}", t <= 1.0, measured, t - 1.0,
+                                      TRAINING_BOUND))
     return out
 
 
@@ -105,8 +143,11 @@ def expectations(data: dict, candidate: Path, kit_cells) -> list:
     off-grid on every delay arc the candidate writes (what: their number),
     on-grid where it has timing tables, the constraints for a sequential
     cell, the kit's tables where it is one of `kit_cells` (the cells with a
-    shipped pair that the run compares), the tie check for a tie cell.
+    shipped pair that the run compares), the tie check for a tie cell, the
+    fit's figure on every timing table of every combinational arc (what:
+    their number).
     The variation gate's own (every group it judges) are gate_variation's."""
+    from ..characterise.fit import TIMING_TABLES
     from ..characterise.tie import is_tie
     arcs = delay_arc_counts(candidate)
     out = []
@@ -117,6 +158,8 @@ def expectations(data: dict, candidate: Path, kit_cells) -> list:
         if not arcs.get(n):
             raise G.GateError(f"{n}: the candidate library writes no delay arc for it")
         out += [(G.OFF_GRID, n, str(arcs[n])), (G.ON_GRID, n, "")]
+        if d.arcs:
+            out.append((G.TRAINING, n, str(len(TIMING_TABLES) * len(d.arcs))))
         if d.cell.is_sequential:
             out.append((G.CONSTRAINT, n, ""))
         if n in kit_cells:
@@ -125,7 +168,7 @@ def expectations(data: dict, candidate: Path, kit_cells) -> list:
 
 
 def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=None, lvf=True,
-              constraints=True, variation=None) -> Gated:
+              constraints=True, variation=None, intervals=None) -> Gated:
     """Every gate at env's corner over the cells of `data`.  `ongrid`: the
     on-grid sample (ongrid.run_on_grid's `sample`: None the whole grid);
     `kit`: the cells compared with the kit's shipped tables (None: every
@@ -133,7 +176,9 @@ def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=None, l
     (): none); `lvf`: run the variation gate on the cells that carry
     variation tables (`variation`: its sample, variation.LIBRARY_SAMPLE by
     default); `constraints`: the sequential constraints against their direct
-    transients.  Every cell must have been judged by each gate its kind
+    transients; `intervals`: the cells the off-grid gate judges at a point in
+    every grid interval (None: every cell, as make lib; offgrid.py).  Every
+    cell must have been judged by each gate its kind
     needs (expectations), or the run is a GateError naming cell and gate."""
     from ..liberty.cells import write_cell_libraries
     from ..liberty.merge import merge
@@ -152,8 +197,9 @@ def run_gates(env, data: dict, executor, workdir: Path, ongrid=None, kit=None, l
         verdict.expect(*e)
     timed = {n: d for n, d in data.items() if d.arcs or d.cell.is_sequential}
     frames = {}
-    frames[G.OFF_GRID] = run_off_grid(env, timed, [merged], workdir / "offgrid", executor)
+    frames[G.OFF_GRID] = run_off_grid(env, timed, [merged], workdir / "offgrid", executor, interval_cells=intervals)
     verdict.add(offgrid_items(env, frames[G.OFF_GRID]))
+    verdict.add(training_items(data))
     frames[G.ON_GRID] = run_on_grid(env, timed, executor, sample=ongrid if ongrid is not None else False)
     verdict.add(ongrid_items(env, frames[G.ON_GRID]))
     if constraints and any(d.cell.is_sequential for d in data.values()):

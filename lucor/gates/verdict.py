@@ -26,7 +26,10 @@ CONSTRAINT = "constraint vs direct transient"
 LVF = "LVF sigma vs fresh Monte Carlo"
 KIT_TABLES = "kit's tables"
 TIE = "tie cell level and leakage"
-NOMINAL_GATES = (OFF_GRID, ON_GRID, CONSTRAINT, KIT_TABLES, TIE)
+# the table fit's own figure: each written timing table's worst error over
+# the grid and the fit's training points, in units of the off-grid bound
+TRAINING = "table fit's training points"
+NOMINAL_GATES = (OFF_GRID, TRAINING, ON_GRID, CONSTRAINT, KIT_TABLES, TIE)
 GATES = NOMINAL_GATES + (LVF,)
 # why a judged variation group is not written (Verdict.lvf_dropped)
 LVF_MISSED = "sigma outside the fresh Monte Carlo's band"
@@ -70,7 +73,8 @@ class Verdict:
 
     Beside the items: `expected` -- [gate, cell, what] every gate that
     applies to a cell's kind must have judged (run.expectations: `what` an
-    arc count for off-grid, else ""); `groups` -- cell -> the variation
+    arc count for off-grid, a table count for the fit's figure, else "");
+    `groups` -- cell -> the variation
     groups its data carries (the ocv_* groups the writer would write);
     `unjudged` -- cell -> {group: why the variation gate did not judge it};
     `not_judged` -- gate -> why this run did not run it at all (the variation
@@ -130,6 +134,11 @@ class Verdict:
                 arcs = {i.item.rsplit(" ", 1)[0] for i in mine}
                 if len(arcs) != int(what):
                     out.append((cell, gate, f"{len(arcs)} arcs judged of the {what} the library writes"))
+            elif gate == TRAINING and what:
+                tables = {i.item for i in mine}
+                if len(tables) != int(what) or len(mine) != len(tables):
+                    out.append((cell, gate, f"{len(tables)} distinct tables judged ({len(mine)} items) of the "
+                                            f"{what} fitted"))
             elif not mine:
                 out.append((cell, gate, what or "no item"))
         return out
@@ -139,8 +148,9 @@ class Verdict:
         every cell and gate without its items."""
         bad = self.unmet_expectations()
         if bad:
-            raise GateError(f"{self.corner}: " + "; ".join(f"{c}: the {g} gate judged nothing ({w})"
-                                                           for c, g, w in bad))
+            raise GateError(f"{self.corner}: " + "; ".join(
+                f"{c}: the {g} gate judged nothing" if w == "no item" else f"{c}: the {g} gate judged only {w}"
+                for c, g, w in bad))
 
     def judged_by(self, cell: str) -> list:
         """[(gate, items)] of the gates that judged `cell`."""
