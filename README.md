@@ -133,9 +133,16 @@ A corner's library holds only the cells that pass their cell-level accuracy gate
 corner. `make lib CORNER=X` characterises every cell, writes them all into a candidate library
 (`build/X/gates/candidate/`, never offered) and runs the gates on their fixed seeded points:
 
-- **off-grid**: every arc and table at 10 seeded points per edge, OpenSTA on the candidate
+- **off-grid**: every arc and table at 10 seeded points per edge and at one seeded point inside
+  every grid interval of every load index its tables are written on (36 for a 7x7 table; a named
+  fixed case besides: NOR2 x2's A->Y at 0.4443 ns / 4.286 fF), OpenSTA on the candidate
   library against the independent reference family (5 %, 1 ps under 20 ps; the output level
-  after a rising input within 10 % of VDD);
+  after a rising input within 10 % of VDD); no point on a grid line of the arc's tables or among
+  the fit's training points (checked at every run);
+- **the fit's training points**: each timing table as written, read bilinearly, against SPICE
+  at the grid and the fit's training points, worst within the off-grid bound (the fit's own
+  figure, `Fit.t_written`; above 1 the table is not written as passing, and the best table on
+  its index is named beside it);
 - **on-grid**: characterisation's grid values against the reference family, the whole grid
   (delay 0.5 %, transition 1 %, 0.1 ps under 20 ps);
 - **constraint vs direct transient**: every sequential constraint the reference family checks
@@ -205,20 +212,34 @@ row saying so. The tests build the session's library the same way on CI's sample
 (`tests/conftest.py` `gated`), and `tests/test_gates.py` plants a table (a deliberate test bug,
 `tests/planted/scale_one_table.patch`, applied to a copy of `lucor/`) just past and just inside
 the off-grid bound on either side: past, that cell alone is left out and the run demands its row;
-inside, it is written.
+inside, it is written. `tests/test_planted_intervals.py` plants one corner value of INV x1's
+delay and transition tables (`scale_one_interval.patch`: only the interval at that corner reads
+it, and none of the 10 seeded points falls there) so that the interval's gate point lands 1 % of
+the bound past or inside it on either side: past, the cell is left out by that table's interval
+sample alone; inside, it is written.
 
-Measured (`python3 -m lucor.cli lib --corner X` at each corner on 56337cc -- `make lib`'s command less
-its `--listed`, then `make lib` with it, rc 0 -- on the 8-core machine `chip`; every deck of
-the nominal stage and the gates served from the cache earlier runs of the same decks had filled;
-reports/corners.md has each item, and the libraries before the per-table load index):
+Measured (`make lib CORNER=X` at ss, ff, then tt on a4bd7f3, rc 0 each, then `make libraries`, in a
+clean clone on the 8-core machine `chip`; every deck served from the cache earlier runs of the same
+decks had filled; reports/corners.md has each item, the off-grid gate's figures per sample and its
+cost):
 
 | corner | written | left out (gate, worst figure) | verdict |
 |---|---|---|---|
-| tt_025C_1v80 | 20 of 20 (before the load index: 18) | none; every one of the 37 variation groups judged (below), 14 written with their `ocv_*` tables | offered |
-| ss_100C_1v60 | 16 pass (before: 16) | the DFF (the kit's tables: median 31.3 % against the kit's dfxtp_1, bound 25 %), NAND2 x1/x2/x4 (off-grid A->Y when B cell_rise -7.94 / -9.75 / -8.27 %: the best table on the best of all 6188 load indices, the rule grid, reaches 1.04x the bound; x1 also the kit's tables, 26.0 %) | left out whole (the DFF) |
-| ff_n40C_1v95 | 12 pass (before: 8) | every inverter drive (off-grid A->Y cell_fall -10.24 / +9.57 / +8.78 %: the best index's best table 1.25x), NOR2 at every drive (A->Y when !B cell_fall -78.14 / +22.90 / -16.65 %: 1.32x), AOI21 (B1->Y cell_fall -11.11 %: 1.22..1.33x), the reset flip-flop (recovery at clock 0.01 / clear 1.5 ns: C->Q +0.9982 % at recovery - (resolution + 1 ps), where it must exceed 1 %); NAND2 x1/x2/x4 and the enable NAND now pass | left out whole (INV x1, the reset flip-flop) |
+| tt_025C_1v80 | 18 of 20 (before the interval sample: 20) | NOR2 x2 (off-grid A->Y when !B cell_fall -9.98 % at 1.082 ns / 1.277 fF, 1.13 ps against the 1 ps floor, at one of 72 interval points; its 10 seeded points and the fixed case pass), NOR2 x4 (A->Y when !B rise_transition -5.07 % at one interval point); on both tables a table on the grid could pass (tablebound 0.92x, 0.38x): rows "off-grid miss a table on its grid could pass" | offered |
+| ss_100C_1v60 | 11 pass (before: 16) | the DFF (the kit's tables, median 31.3 %), the enable NAND and NAND2 x1/x2/x4 (A->Y cell_rise: the fit's own figure 2.27..2.28x the bound, the best table on the best index 1.04x; off-grid -7.9 .. -12.0 %), the reset flip-flop (RESET_B->Q when !CLK fall_transition -5.79 % at an interval point), AOI21, NOR2 x1 and x2 (rise_transition -5.17 / -6.40 / -5.60 % at an interval point each, where a table on the grid could pass: 0.65..0.66x) | left out whole (the DFF, the enable NAND, the reset flip-flop) |
+| ff_n40C_1v95 | 8 pass (before: 12) | every inverter drive, NOR2 at every drive and AOI21 (cell_fall: the fit's own figure 2.37..3.54x, the best table on the best index 1.01..1.32x), the reset flip-flop (recovery: C->Q +0.9982 % at recovery - (resolution + 1 ps), where it must exceed 1 %), the enable NAND and NAND2 x1/x2/x4 (cell_fall -5.19 .. -7.36 % at one interval point each, where a table on the grid could pass: 0.94..0.95x) | left out whole (INV x1, the enable NAND, the reset flip-flop) |
 
-The variation gate over every group at tt (`make samples`, i.e. `make lib` then the copy, on a clean
+Over the interval points (one in every grid interval of every table), |STA - SPICE| on the cells that
+pass: tt worst 0.98 of the bound (12.20 % of a value under the 1 ps floor), median 0.45 %; ss worst
+0.98 of the bound, median 0.80 %; ff worst 0.90 of the bound, median 0.39 %. On every cell
+checked: tt 2 of 6480 values outside, ss 135 of 13104, ff 326 of 9216. The gate's cost against
+characterisation's (decks; ngspice time, cached decks as recorded): tt 1656 interval decks, 500 s
+against 3734 decks, 2467 s (0.20x), the 370 seeded decks 97 s (0.04x); ss 3312, 1050 s against
+4013, 2688 s (0.39x); ff 2340, 523 s against 3715, 2028 s (0.26x). An arc gets 36 interval points
+for each distinct load index its four tables use (one to four).
+
+On a4bd7f3 the variation gate judges 33 groups at tt (NOR2 x2 and x4 left out, their four groups
+not judged) and keeps the same 14. The variation gate over every group at tt (`make samples`, i.e. `make lib` then the copy, on a clean
 clone at 19f01ec, lucor/ at b969a36, on `chip`; the check's 444 decks first simulated by a
 script running the same `run_variation` on 7 workers, 1296 s wall): 37 groups, 432 table/check
 ratios of sigma, median 0.948, range 0.244..3.246, 74 outside the F band. Kept, 14 groups (INV x1,
@@ -251,7 +272,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
 | Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
 | drive ladder (test_ladder) | INV x1/x4 | INV, BUF, NAND2, NOR2 x1/x2/x4 |
-| off-grid, 10 seeded points per arc and edge (test_library, test_corners) | every arc of the sample's cells at tt, ss and ff (ss and ff: INV x1, BUF x1, NAND2 x1, NOR2 x1) | every arc of every cell at tt, ss and ff |
+| off-grid, 10 seeded points per arc and edge and one in every grid interval (test_library, test_corners, test_planted_intervals) | every arc of the sample's cells at tt, ss and ff (ss and ff: INV x1, BUF x1, NAND2 x1, NOR2 x1; at ss the enable NAND too) | every arc of every cell at tt, ss and ff |
 | on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
 | constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; at ss the latch's setup, hold and pulse width and the reset flip-flop's recovery and removal at the constraint grid's centre | the same, at ss and ff |
 | pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt (a corner's flip-flop -- at ss 1400 of the corner's 2167 s of ngspice in CI -- and the ss and ff pipelines are check-all's) | N = 2..10 at tt; ss and ff are left out whole (What a corner's library holds): their pipelines are not run |
@@ -532,8 +553,11 @@ reports/           markdown + small PNG, regenerated by make
   with the smallest worst error (then the smallest summed error); it is written if it is within
   the bound, and validated by the off-grid gate on points it never saw (the gate checks that
   none of its points is a training point: `offgrid.check_unseen`). Where no table can pass, the
-  sampled table stays; the off-grid gate then leaves the cell out and its row gives the best
-  table's figure on its chosen index.
+  sampled table stays; the gate of the fit's own figure (each written table's worst over the grid
+  and the training points, `Fit.t_written`) then leaves the cell out, naming the best table's
+  figure on its chosen index. A table that passes its training points may still miss between
+  them: the off-grid gate's point in every interval judges that (`tests/unmet.toml` lists such
+  a miss where a table on the grid could pass, check "off-grid miss a table on its grid could pass").
 - **Pin capacitance**: input charge of each edge ÷ VDD at the grid's centre point
   (rise/fall separately), averaged over the pin's arcs. Every input also carries
   `rise/fall_capacitance_range` (OpenSTA 3.1 reads them: min analysis takes the low end, max
@@ -1820,16 +1844,20 @@ pipeline stage delays). `make test` ends with a summary of every check and fault
 ## Tolerances
 
 Off-grid (`lucor/gates/offgrid.py`): |STA − SPICE| ≤ 5 % (1 ps floor where
-SPICE < 20 ps), no wider bound; 10 seeded points per arc and edge at every corner.
+SPICE < 20 ps), no wider bound; at every corner 10 seeded points per arc and edge
+(`OFFGRID_SEED`), one seeded point inside every grid interval of every load index the arc's
+tables use (`INTERVAL_SEED`; 15 % of the interval, and of any other table's load line inside
+it, away from its edges), and the named fixed cases (`FIXED_CASES`).
 Its SPICE side is the independent reference family (`lucor/reference/`: one load a
 deck, an independent instance per input edge, each with its own PWL ramp from the header's
 driver waveform, supply and load; a fixed 0.499 ps step; Gear and the check settings;
 waveforms written by `wrdata` and measured in Python; a first pass whose settle grows with
 the load, run again with the whole 4 ns where an output has not settled, the same numbers
 to the last digit where it stands: `lucor/reference/STUDY.md`) -- it shares no deck builder,
-template, step rule, measurement or setting with characterisation. Its points are drawn on
-the cell's rule grid, whatever load index a table was given, and none of them is a point the
-fit trained on (checked at every run: `offgrid.check_unseen`). A value outside is either fixed
+template, step rule, measurement or setting with characterisation. Its seeded points are drawn
+on the cell's rule grid, whatever load index a table was given, its interval points on each
+index; none of them lies on a grid line of the arc's tables (`offgrid.check_off_lines`) or is a
+point the fit trained on (`offgrid.check_unseen`), both checked at every run. A value outside is either fixed
 by a load index and a fitted table or, where the best possible table on the best index found
 cannot pass (the fit's linear program; `tablebound.py` over denser points), its cell is left out
 of that corner's library and stands in `tests/unmet.toml` as a left-out row with that figure as
@@ -1838,7 +1866,8 @@ build/X/gates/candidate/lucor_X_candidate.lib` draws new points with seed N as a
 report (`reports/offgrid-seedN.md`, naming its run) and work folder, the gate's points untouched.
 The library it reads is the gates' candidate one (every characterised cell, nominal tables), since
 the command's grid check compares a library with its own characterisation, which has no
-variation tables: a merged library with `ocv_*` groups fails that check (`make offgrid` as well).
+variation tables: a merged library with `ocv_*` groups fails that check; `make offgrid` reads the
+candidate too.
 
 On-grid (`lucor/gates/ongrid.py`, `tests/test_reference.py`): characterisation vs
 the reference family at the tables' own grid points, delay ≤ 0.5 %, transition ≤ 1 %

@@ -4,15 +4,22 @@
 
 ## What each corner's library holds
 
-`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the tie cells' level and leakage, every variation group against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/gates/verdict.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit b969a361c19a, host vm; ss_100C_1v60 on commit b969a361c19a, host vm; ff_n40C_1v95 on commit b969a361c19a, host vm), then `make libraries` (commit b969a361c19a, host vm).
+`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the tie cells' level and leakage, every variation group against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/gates/verdict.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit 79fc906a2b6b, host vm; ss_100C_1v60 on commit a4bd7f33b965, host vm; ff_n40C_1v95 on commit a4bd7f33b965, host vm), then `make libraries` (commit bc256b53ee47, host vm).
 
-### tt_025C_1v80 (602 items judged: LVF sigma vs fresh Monte Carlo, constraint vs direct transient, kit's tables, off-grid, on-grid, tie cell level and leakage)
+### tt_025C_1v80 (714 items judged: LVF sigma vs fresh Monte Carlo, constraint vs direct transient, kit's tables, off-grid, on-grid, table fit's training points, tie cell level and leakage)
 
-`lucor_tt_025C_1v80.lib`: 20 of 20 cells written.
+`lucor_tt_025C_1v80.lib`: 18 of 20 cells written.
 
-Written: lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1.
+Written: lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_nor2_1, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dfrtp_1, lucor_dlxtp_1.
 
-Variation: 37 groups judged (144 items: each group's sigma tables at the gate's held-out points against a fresh Monte Carlo), 14 written with their ocv_* tables.
+Left out:
+
+| cell | gate | item | measured | bound |
+|---|---|---|---|---|
+| lucor_nor2_2 | off-grid | lucor_nor2_2 A->Y when !B cell_fall | -9.98 % at 1.082 ns / 1.277 fF (STA 10.20 ps, SPICE reference 11.33 ps); outside: 0 of 10 seeded, 1 of 72 interval, 0 of 1 case; fixed case 0.4443 ns / 4.286 fF: -0.50 % (inside) | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B rise_transition | -5.07 % at 0.09152 ns / 2.508 fF (STA 40.16 ps, SPICE reference 42.30 ps); outside: 0 of 10 seeded, 1 of 72 interval | 5 % (1 ps under 20 ps) |
+
+Variation: 33 groups judged (128 items: each group's sigma tables at the gate's held-out points against a fresh Monte Carlo), 14 written with their ocv_* tables.
 
 Written without these variation groups' ocv_* tables:
 
@@ -48,195 +55,232 @@ Written without these variation groups' ocv_* tables:
 | lucor_nand2_4 | lucor_nand2_4 B->Y when A cell_fall sigma | sigma table / check 1.431 at 0.1225 ns / 59.42 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_nor2_1 | lucor_nor2_1 A->Y when !B fall_transition sigma | sigma table / check 0.288 at 0.02305 ns / 1.386 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
 | lucor_nor2_1 | lucor_nor2_1 B->Y when !A fall_transition sigma | sigma table / check 0.343 at 0.02305 ns / 1.386 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B cell_rise sigma | sigma table / check 0.749 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B fall_transition sigma | sigma table / check 0.289 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B rise_transition sigma | sigma table / check 0.702 at 0.1225 ns / 14.72 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A cell_rise sigma | sigma table / check 0.641 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A fall_transition sigma | sigma table / check 0.355 at 0.02305 ns / 2.77 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A rise_transition sigma | sigma table / check 0.700 at 0.1225 ns / 14.72 fF (band 0.78..1.26); 1 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B fall_transition sigma | sigma table / check 0.244 at 0.02305 ns / 5.536 fF (band 0.78..1.26); 3 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
-| lucor_nor2_4 | lucor_nor2_4 B->Y when !A fall_transition sigma | sigma table / check 3.246 at 0.1225 ns / 29.42 fF (band 0.78..1.26); 2 of 3 points outside | table sigma / fresh Monte Carlo sigma inside the F band of the two samples |
+
+Off-grid gate (STA vs the reference family, 5 % with the 1 ps floor): seeded points: 1280 values on the written cells, worst 5.56 %, median 0.46 %; 0 of 1440 outside on every cell checked; interval points: 5616 values on the written cells, worst 12.20 %, median 0.45 %; 2 of 6480 outside on every cell checked; fixed-case points: none on the written cells; 0 of 4 outside.
+
+The fit's own figure (each timing table as written, over the grid and its training points, in units of the bound): 128 tables, 0 above 1; worst on the written cells 0.980 (lucor_nor2_1 B->Y when !A cell_fall).
+
+Cost (decks; ngspice analysis time, cached decks as recorded): characterisation 3734 decks, 2467 s; off-grid gate case 1 decks, 0 s (0.00x), interval 1656 decks, 500 s (0.20x), seeded 370 decks, 97 s (0.04x).
 
 Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear program's worst |error| / bound over the rule grid's and the training set's points) on the rule grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.
 
 | cell | arc | table | t_rule | t_chosen | proven | fitted | worst | rule worst | index |
 |---|---|---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 0.876 | 0.821 | no | yes | -1.09 % | -4.28 % | 0.000596 0.0007873 0.001374 0.003167 0.009644 0.02937 0.0894 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 1.043 | 0.957 | no | yes | -2.20 % | -4.35 % | 0.000596 0.0007873 0.00104 0.002398 0.0073 0.02223 0.0894 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 0.849 | 0.832 | no | yes | -2.21 % | -4.89 % | 0.000596 0.0007873 0.001374 0.003167 0.009644 0.02937 0.0894 |
-| lucor_inv_1 | lucor_inv_1 A->Y | cell_fall | 0.739 | 0.659 | no | yes | -2.65 % | -5.07 % | 0.001221 0.00213 0.00491 0.01132 0.02609 0.06014 0.1831 |
-| lucor_inv_2 | lucor_inv_2 A->Y | cell_fall | 0.739 | 0.659 | no | yes | -2.35 % | -7.32 % | 0.002441 0.00426 0.009819 0.02263 0.05217 0.1203 0.3662 |
-| lucor_inv_4 | lucor_inv_4 A->Y | cell_fall | 0.739 | 0.659 | no | yes | -2.31 % | -7.04 % | 0.004881 0.008517 0.01963 0.04525 0.1043 0.2404 0.7321 |
-| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_fall | 1.041 | 0.957 | no | yes | -2.73 % | -7.66 % | 0.0006011 0.0007941 0.001049 0.002418 0.007362 0.02242 0.09017 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 1.040 | 0.957 | no | yes | -2.33 % | -4.99 % | 0.001202 0.001588 0.002097 0.004834 0.01472 0.04482 0.1803 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 1.041 | 0.957 | no | yes | -3.57 % | -5.08 % | 0.002402 0.003173 0.004191 0.00966 0.02942 0.08957 0.3603 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 0.876 | 0.821 | no | yes | -4.45 % | -10.19 % | 0.000596 0.0007873 0.001374 0.003167 0.009644 0.02937 0.0894 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 1.043 | 0.957 | no | yes | -9.47 % | -25.64 % | 0.000596 0.0007873 0.00104 0.002398 0.0073 0.02223 0.0894 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 0.849 | 0.832 | no | yes | -6.42 % | -13.02 % | 0.000596 0.0007873 0.001374 0.003167 0.009644 0.02937 0.0894 |
+| lucor_inv_1 | lucor_inv_1 A->Y | cell_fall | 0.739 | 0.659 | no | yes | -2.65 % | -6.90 % | 0.001221 0.00213 0.00491 0.01132 0.02609 0.06014 0.1831 |
+| lucor_inv_2 | lucor_inv_2 A->Y | cell_fall | 0.739 | 0.659 | no | yes | -3.56 % | -7.50 % | 0.002441 0.00426 0.009819 0.02263 0.05217 0.1203 0.3662 |
+| lucor_inv_4 | lucor_inv_4 A->Y | cell_fall | 0.739 | 0.659 | no | yes | -3.78 % | -7.05 % | 0.004881 0.008517 0.01963 0.04525 0.1043 0.2404 0.7321 |
+| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_fall | 1.041 | 0.957 | no | yes | -12.20 % | -32.24 % | 0.0006011 0.0007941 0.001049 0.002418 0.007362 0.02242 0.09017 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 1.040 | 0.957 | no | yes | -9.98 % | -17.01 % | 0.001202 0.001588 0.002097 0.004834 0.01472 0.04482 0.1803 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 1.041 | 0.957 | no | yes | -5.55 % | -11.90 % | 0.002402 0.003173 0.004191 0.00966 0.02942 0.08957 0.3603 |
 
-### ss_100C_1v60 (458 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid, tie cell level and leakage)
+### ss_100C_1v60 (586 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid, table fit's training points, tie cell level and leakage)
 
-The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_dfxtp_1, which the gates leave out); its design-level checks are not run.
+The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_dfxtp_1, lucor_ennand_1, lucor_dfrtp_1, which the gates leave out); its design-level checks are not run.
 
-Passing every gate, not written (the corner is left out): lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nor2_1, lucor_nor2_2, lucor_nor2_4, lucor_aoi21_1, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfrtp_1, lucor_dlxtp_1.
+Passing every gate, not written (the corner is left out): lucor_inv_1, lucor_inv_2, lucor_inv_4, lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nor2_4, lucor_mux2_1, lucor_tiehi_1, lucor_tielo_1, lucor_dlxtp_1.
 
 Left out:
 
 | cell | gate | item | measured | bound |
 |---|---|---|---|---|
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when !A1&A2 rise_transition | -5.17 % at 0.1127 ns / 0.4929 fF (STA 49.78 ps, SPICE reference 52.49 ps); outside: 0 of 10 seeded, 1 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_dfrtp_1 | off-grid | lucor_dfrtp_1 RESET_B->Q when !CLK fall_transition | -5.79 % at 3.794 ns / 1.32 fF (STA 93.93 ps, SPICE reference 99.70 ps); outside: 0 of 10 seeded, 1 of 36 interval | 5 % (1 ps under 20 ps) |
 | lucor_dfxtp_1 | kit's tables | lucor_dfxtp_1 vs sky130_fd_sc_hd__dfxtp_1: median \|timing error\| | median \|error\| 31.3 % over 196 timing values at ss_100C_1v60 (cell_rise 51.7 %, cell_fall 44.7 %, rise_transition 27.8 %, fall_transition 9.9 %) | 25 % (median over the compared tables) |
-| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_rise | -7.94 % at 3.33 ns / 28.05 fF (STA 899.08 ps, SPICE reference 976.58 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_ennand_1 | off-grid | lucor_ennand_1 A->Y when EN cell_rise | -8.09 % at 2.582 ns / 0.441 fF (STA 50.16 ps, SPICE reference 54.57 ps); outside: 0 of 10 seeded, 33 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_ennand_1 | table fit's training points | lucor_ennand_1 A->Y when EN cell_rise | written table 2.276x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.037x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_rise | -7.94 % at 3.33 ns / 28.05 fF (STA 899.08 ps, SPICE reference 976.58 ps); outside: 5 of 10 seeded, 32 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | table fit's training points | lucor_nand2_1 A->Y when B cell_rise | written table 2.276x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.037x | 1.0x the off-grid bound at every grid and training point |
 | lucor_nand2_1 | kit's tables | lucor_nand2_1 vs sky130_fd_sc_hd__nand2_1: median \|timing error\| | median \|error\| 26.0 % over 392 timing values at ss_100C_1v60 (cell_rise 31.4 %, cell_fall 26.8 %, rise_transition 25.0 %, fall_transition 23.3 %); the kit's netlist 18.3 % | 25 % (median over the compared tables) |
-| lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_rise | -9.75 % at 3.072 ns / 1.082 fF (STA 49.08 ps, SPICE reference 54.39 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_rise | -8.27 % at 2.623 ns / 1.827 fF (STA 50.58 ps, SPICE reference 55.14 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 A->Y when B cell_rise | -9.75 % at 3.072 ns / 1.082 fF (STA 49.08 ps, SPICE reference 54.39 ps); outside: 5 of 10 seeded, 33 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | table fit's training points | lucor_nand2_2 A->Y when B cell_rise | written table 2.272x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.036x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 A->Y when B cell_rise | -12.00 % at 3.288 ns / 1.695 fF (STA 35.73 ps, SPICE reference 40.60 ps); outside: 4 of 10 seeded, 33 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | table fit's training points | lucor_nand2_4 A->Y when B cell_rise | written table 2.277x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.037x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B rise_transition | -6.40 % at 0.0987 ns / 0.3238 fF (STA 44.05 ps, SPICE reference 47.06 ps); outside: 0 of 10 seeded, 1 of 144 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 A->Y when !B rise_transition | -5.60 % at 0.09629 ns / 0.42 fF (STA 41.50 ps, SPICE reference 43.96 ps); outside: 0 of 10 seeded, 1 of 144 interval, 0 of 1 case; fixed case 0.4443 ns / 4.286 fF: -2.09 % (inside) | 5 % (1 ps under 20 ps) |
 
 Variation not judged at this corner (the corner is left out whole): no ocv_* groups written.
+
+Off-grid gate (STA vs the reference family, 5 % with the 1 ps floor): seeded points: 640 values on the written cells, worst 4.53 %, median 0.83 %; 14 of 1440 outside on every cell checked; interval points: 4752 values on the written cells, worst 9.00 %, median 0.80 %; 135 of 13104 outside on every cell checked; fixed-case points: none on the written cells; 0 of 4 outside.
+
+The fit's own figure (each timing table as written, over the grid and its training points, in units of the bound): 128 tables, 4 above 1; worst on the written cells 0.972 (lucor_buf_2 A->Y cell_fall).
+
+Cost (decks; ngspice analysis time, cached decks as recorded): characterisation 4013 decks, 2688 s; off-grid gate case 1 decks, 0 s (0.00x), interval 3312 decks, 1050 s (0.39x), seeded 370 decks, 134 s (0.05x).
 
 Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear program's worst |error| / bound over the rule grid's and the training set's points) on the rule grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.
 
 | cell | arc | table | t_rule | t_chosen | proven | fitted | worst | rule worst | index |
 |---|---|---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | cell_rise | 0.674 | 0.614 | no | yes | -2.49 % | -4.73 % | 0.000136 0.00108 0.003042 0.006068 0.0121 0.02414 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 0.650 | 0.451 | no | no | -4.00 % | -3.57 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | fall_transition | 0.548 | 0.548 | no | yes | -1.93 % | +4.18 % | 0.000136 0.0001921 0.00108 0.003042 0.00857 0.02414 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | cell_rise | 0.674 | 0.614 | no | yes | -2.88 % | -6.16 % | 0.000136 0.00108 0.003042 0.006068 0.0121 0.02414 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 0.650 | 0.451 | no | no | -4.30 % | -5.62 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | fall_transition | 0.548 | 0.548 | no | yes | -2.99 % | +5.75 % | 0.000136 0.0001921 0.00108 0.003042 0.00857 0.02414 0.06802 |
 | lucor_aoi21_1 | lucor_aoi21_1 A2->Y when A1&!B1 | cell_rise | 0.611 | 0.460 | no | no | -4.06 % | -5.12 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 0.576 | 0.430 | no | no | -3.89 % | -5.26 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_rise | 0.783 | 0.675 | no | yes | -2.98 % | -6.15 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 0.715 | 0.666 | no | yes | -2.69 % | -5.58 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | rise_transition | 0.617 | 0.600 | no | no | -4.74 % | -3.84 % | 0.000136 0.00108 0.003042 0.006068 0.0121 0.02414 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 0.576 | 0.430 | no | no | -3.97 % | -5.26 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_rise | 0.783 | 0.675 | no | yes | -3.30 % | -7.50 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 0.715 | 0.666 | no | yes | -3.31 % | -6.86 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | rise_transition | 0.617 | 0.600 | no | no | -4.88 % | -5.84 % | 0.000136 0.00108 0.003042 0.006068 0.0121 0.02414 0.06802 |
 | lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | fall_transition | 0.562 | 0.558 | no | yes | +8.34 % | +9.70 % | 0.000136 0.0003833 0.001525 0.003042 0.00857 0.02414 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_rise | 0.728 | 0.631 | no | yes | -2.80 % | -6.04 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 0.733 | 0.709 | no | yes | -3.05 % | -6.12 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | rise_transition | 0.660 | 0.651 | no | yes | +2.98 % | +4.67 % | 0.000136 0.0005414 0.00108 0.003042 0.00857 0.02414 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | fall_transition | 0.563 | 0.554 | no | yes | +6.14 % | +6.57 % | 0.000136 0.0003833 0.001525 0.003042 0.00857 0.02414 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_rise | 0.704 | 0.498 | no | no | -4.01 % | -3.97 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 0.727 | 0.670 | no | yes | -3.31 % | -5.46 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | rise_transition | 0.654 | 0.653 | no | yes | +3.67 % | +4.05 % | 0.000136 0.0001921 0.00108 0.003042 0.00857 0.02414 0.06802 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | fall_transition | 0.555 | 0.555 | no | yes | -2.96 % | -3.45 % | 0.000136 0.0003833 0.00108 0.002154 0.00857 0.02414 0.06802 |
-| lucor_buf_1 | lucor_buf_1 A->Y | cell_fall | 0.519 | 0.492 | no | no | -4.06 % | -3.98 % | 0.0002876 0.001144 0.002282 0.004552 0.009081 0.01811 0.1438 |
-| lucor_buf_2 | lucor_buf_2 A->Y | rise_transition | 0.573 | 0.569 | no | yes | +1.16 % | +2.50 % | 0.0005735 0.001144 0.004552 0.01282 0.03613 0.1018 0.2867 |
-| lucor_buf_4 | lucor_buf_4 A->Y | rise_transition | 0.573 | 0.569 | no | yes | -2.43 % | -4.19 % | 0.001147 0.002288 0.009103 0.02565 0.07225 0.2035 0.5734 |
-| lucor_dlxtp_1 | lucor_dlxtp_1 D->Q when GATE | cell_fall | 0.546 | 0.527 | no | yes | -2.62 % | -3.57 % | 0.0002887 0.001149 0.002291 0.00457 0.009117 0.01819 0.1443 |
-| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | cell_rise | 1.037 | 1.037 | yes | no | -4.69 % | -4.69 % | rule grid |
-| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | cell_fall | 0.658 | 0.620 | no | yes | -1.89 % | -3.47 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
-| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | rise_transition | 0.653 | 0.615 | no | yes | -2.85 % | +4.81 % | 0.0002512 0.001412 0.003977 0.007932 0.02235 0.04458 0.1256 |
-| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | fall_transition | 0.552 | 0.552 | no | yes | +2.15 % | +3.74 % | rule grid |
-| lucor_ennand_1 | lucor_ennand_1 EN->Y when A | cell_rise | 0.798 | 0.720 | no | yes | -3.27 % | -6.68 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
-| lucor_ennand_1 | lucor_ennand_1 EN->Y when A | cell_fall | 0.621 | 0.559 | no | yes | -2.64 % | -5.32 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
-| lucor_ennand_1 | lucor_ennand_1 EN->Y when A | rise_transition | 0.665 | 0.641 | no | yes | +3.10 % | -5.55 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
-| lucor_inv_1 | lucor_inv_1 A->Y | cell_rise | 0.836 | 0.812 | no | yes | -2.90 % | -7.54 % | 0.0002872 0.001143 0.003219 0.00907 0.02555 0.05097 0.1436 |
-| lucor_inv_1 | lucor_inv_1 A->Y | cell_fall | 0.708 | 0.702 | no | yes | -2.54 % | -6.40 % | 0.0002872 0.001614 0.004547 0.01281 0.02555 0.05097 0.1436 |
-| lucor_inv_1 | lucor_inv_1 A->Y | rise_transition | 0.676 | 0.676 | no | yes | -3.12 % | -6.07 % | rule grid |
-| lucor_inv_1 | lucor_inv_1 A->Y | fall_transition | 0.583 | 0.570 | no | yes | -2.57 % | -4.75 % | 0.0002872 0.001143 0.003219 0.00907 0.02555 0.05097 0.1436 |
-| lucor_inv_2 | lucor_inv_2 A->Y | cell_rise | 0.835 | 0.812 | no | yes | -4.46 % | -6.92 % | 0.0005743 0.002285 0.006437 0.01814 0.05109 0.1019 0.2872 |
-| lucor_inv_2 | lucor_inv_2 A->Y | cell_fall | 0.708 | 0.703 | no | yes | -2.60 % | -5.40 % | 0.0005743 0.003227 0.009091 0.02562 0.05109 0.1019 0.2872 |
-| lucor_inv_2 | lucor_inv_2 A->Y | rise_transition | 0.676 | 0.676 | no | yes | -2.91 % | -5.24 % | rule grid |
-| lucor_inv_2 | lucor_inv_2 A->Y | fall_transition | 0.584 | 0.570 | no | yes | +2.51 % | +5.85 % | 0.0005743 0.002285 0.006437 0.01814 0.05109 0.1019 0.2872 |
-| lucor_inv_4 | lucor_inv_4 A->Y | cell_rise | 0.836 | 0.813 | no | yes | -4.53 % | -6.88 % | 0.001148 0.004569 0.01287 0.03627 0.1022 0.2038 0.5742 |
-| lucor_inv_4 | lucor_inv_4 A->Y | cell_fall | 0.708 | 0.702 | no | yes | -3.25 % | -6.53 % | 0.001148 0.006453 0.01818 0.05122 0.1022 0.2038 0.5742 |
-| lucor_inv_4 | lucor_inv_4 A->Y | rise_transition | 0.676 | 0.676 | no | yes | -4.21 % | -7.66 % | rule grid |
-| lucor_inv_4 | lucor_inv_4 A->Y | fall_transition | 0.584 | 0.570 | no | yes | -2.44 % | -3.81 % | 0.001148 0.004569 0.01287 0.03627 0.1022 0.2038 0.5742 |
-| lucor_mux2_1 | lucor_mux2_1 S->Y when !A0&A1 | rise_transition | 0.561 | 0.516 | no | no | -2.49 % | -3.04 % | 0.0002867 0.0005719 0.001611 0.003214 0.006411 0.02551 0.1434 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_rise | 0.728 | 0.631 | no | yes | -3.30 % | -6.53 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 0.733 | 0.709 | no | yes | -3.48 % | -6.65 % | 0.000136 0.00108 0.003042 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | rise_transition | 0.660 | 0.651 | no | yes | -5.17 % | -6.12 % | 0.000136 0.0005414 0.00108 0.003042 0.00857 0.02414 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | fall_transition | 0.563 | 0.554 | no | yes | +8.16 % | +8.87 % | 0.000136 0.0003833 0.001525 0.003042 0.00857 0.02414 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_rise | 0.704 | 0.498 | no | no | -4.93 % | -6.18 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 0.727 | 0.670 | no | yes | -3.50 % | -6.75 % | 0.000136 0.001525 0.004296 0.00857 0.01709 0.0341 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | rise_transition | 0.654 | 0.653 | no | yes | +4.15 % | -5.46 % | 0.000136 0.0001921 0.00108 0.003042 0.00857 0.02414 0.06802 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | fall_transition | 0.555 | 0.555 | no | yes | +5.49 % | +5.86 % | 0.000136 0.0003833 0.00108 0.002154 0.00857 0.02414 0.06802 |
+| lucor_buf_1 | lucor_buf_1 A->Y | cell_fall | 0.519 | 0.492 | no | no | -4.56 % | -4.77 % | 0.0002876 0.001144 0.002282 0.004552 0.009081 0.01811 0.1438 |
+| lucor_buf_2 | lucor_buf_2 A->Y | rise_transition | 0.573 | 0.569 | no | yes | -2.62 % | +4.42 % | 0.0005735 0.001144 0.004552 0.01282 0.03613 0.1018 0.2867 |
+| lucor_buf_4 | lucor_buf_4 A->Y | rise_transition | 0.573 | 0.569 | no | yes | -2.82 % | -4.23 % | 0.001147 0.002288 0.009103 0.02565 0.07225 0.2035 0.5734 |
+| lucor_dlxtp_1 | lucor_dlxtp_1 D->Q when GATE | cell_fall | 0.546 | 0.527 | no | yes | -2.72 % | -5.14 % | 0.0002887 0.001149 0.002291 0.00457 0.009117 0.01819 0.1443 |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | cell_rise | 1.037 | 1.037 | yes | no | -8.09 % | -8.09 % | rule grid |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | cell_fall | 0.658 | 0.620 | no | yes | -3.30 % | -5.94 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | rise_transition | 0.653 | 0.615 | no | yes | +4.86 % | -5.81 % | 0.0002512 0.001412 0.003977 0.007932 0.02235 0.04458 0.1256 |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | fall_transition | 0.552 | 0.552 | no | yes | +2.81 % | +5.32 % | rule grid |
+| lucor_ennand_1 | lucor_ennand_1 EN->Y when A | cell_rise | 0.798 | 0.720 | no | yes | -3.62 % | -7.20 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
+| lucor_ennand_1 | lucor_ennand_1 EN->Y when A | cell_fall | 0.621 | 0.559 | no | yes | -3.08 % | -5.73 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
+| lucor_ennand_1 | lucor_ennand_1 EN->Y when A | rise_transition | 0.665 | 0.641 | no | yes | +3.38 % | +5.86 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
+| lucor_inv_1 | lucor_inv_1 A->Y | cell_rise | 0.836 | 0.812 | no | yes | -4.30 % | -7.54 % | 0.0002872 0.001143 0.003219 0.00907 0.02555 0.05097 0.1436 |
+| lucor_inv_1 | lucor_inv_1 A->Y | cell_fall | 0.708 | 0.702 | no | yes | -3.43 % | -6.58 % | 0.0002872 0.001614 0.004547 0.01281 0.02555 0.05097 0.1436 |
+| lucor_inv_1 | lucor_inv_1 A->Y | rise_transition | 0.676 | 0.676 | no | yes | +7.65 % | +8.66 % | rule grid |
+| lucor_inv_1 | lucor_inv_1 A->Y | fall_transition | 0.583 | 0.570 | no | yes | +8.56 % | +9.80 % | 0.0002872 0.001143 0.003219 0.00907 0.02555 0.05097 0.1436 |
+| lucor_inv_2 | lucor_inv_2 A->Y | cell_rise | 0.835 | 0.812 | no | yes | -4.47 % | -7.31 % | 0.0005743 0.002285 0.006437 0.01814 0.05109 0.1019 0.2872 |
+| lucor_inv_2 | lucor_inv_2 A->Y | cell_fall | 0.708 | 0.703 | no | yes | -3.46 % | -6.73 % | 0.0005743 0.003227 0.009091 0.02562 0.05109 0.1019 0.2872 |
+| lucor_inv_2 | lucor_inv_2 A->Y | rise_transition | 0.676 | 0.676 | no | yes | +6.10 % | +8.42 % | rule grid |
+| lucor_inv_2 | lucor_inv_2 A->Y | fall_transition | 0.584 | 0.570 | no | yes | +9.00 % | +10.53 % | 0.0005743 0.002285 0.006437 0.01814 0.05109 0.1019 0.2872 |
+| lucor_inv_4 | lucor_inv_4 A->Y | cell_rise | 0.836 | 0.813 | no | yes | -4.53 % | -7.80 % | 0.001148 0.004569 0.01287 0.03627 0.1022 0.2038 0.5742 |
+| lucor_inv_4 | lucor_inv_4 A->Y | cell_fall | 0.708 | 0.702 | no | yes | -3.36 % | -6.64 % | 0.001148 0.006453 0.01818 0.05122 0.1022 0.2038 0.5742 |
+| lucor_inv_4 | lucor_inv_4 A->Y | rise_transition | 0.676 | 0.676 | no | yes | +6.81 % | -7.66 % | rule grid |
+| lucor_inv_4 | lucor_inv_4 A->Y | fall_transition | 0.584 | 0.570 | no | yes | +7.39 % | +8.49 % | 0.001148 0.004569 0.01287 0.03627 0.1022 0.2038 0.5742 |
+| lucor_mux2_1 | lucor_mux2_1 S->Y when !A0&A1 | rise_transition | 0.561 | 0.516 | no | no | -4.01 % | -4.58 % | 0.0002867 0.0005719 0.001611 0.003214 0.006411 0.02551 0.1434 |
 | lucor_nand2_1 | lucor_nand2_1 A->Y when B | cell_rise | 1.037 | 1.037 | yes | no | -7.94 % | -7.94 % | rule grid |
-| lucor_nand2_1 | lucor_nand2_1 A->Y when B | cell_fall | 0.658 | 0.620 | no | yes | -2.77 % | -6.19 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
-| lucor_nand2_1 | lucor_nand2_1 A->Y when B | rise_transition | 0.653 | 0.615 | no | yes | +2.45 % | -6.06 % | 0.0002512 0.001412 0.003977 0.007932 0.02235 0.04458 0.1256 |
-| lucor_nand2_1 | lucor_nand2_1 A->Y when B | fall_transition | 0.552 | 0.552 | no | yes | -2.54 % | -4.70 % | rule grid |
-| lucor_nand2_1 | lucor_nand2_1 B->Y when A | cell_rise | 0.798 | 0.720 | no | yes | -3.57 % | -6.81 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
+| lucor_nand2_1 | lucor_nand2_1 A->Y when B | cell_fall | 0.658 | 0.620 | no | yes | -3.17 % | -6.19 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
+| lucor_nand2_1 | lucor_nand2_1 A->Y when B | rise_transition | 0.653 | 0.615 | no | yes | +6.17 % | -6.06 % | 0.0002512 0.001412 0.003977 0.007932 0.02235 0.04458 0.1256 |
+| lucor_nand2_1 | lucor_nand2_1 A->Y when B | fall_transition | 0.552 | 0.552 | no | yes | -3.85 % | +4.83 % | rule grid |
+| lucor_nand2_1 | lucor_nand2_1 B->Y when A | cell_rise | 0.798 | 0.720 | no | yes | -3.57 % | -7.45 % | 0.0002512 0.001994 0.005617 0.01582 0.03156 0.06296 0.1256 |
 | lucor_nand2_1 | lucor_nand2_1 B->Y when A | cell_fall | 0.621 | 0.559 | no | yes | -2.79 % | -5.77 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
-| lucor_nand2_1 | lucor_nand2_1 B->Y when A | rise_transition | 0.665 | 0.641 | no | yes | -3.14 % | -5.62 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
+| lucor_nand2_1 | lucor_nand2_1 B->Y when A | rise_transition | 0.665 | 0.641 | no | yes | +3.23 % | -5.90 % | 0.0002512 0.001994 0.005617 0.0112 0.02235 0.04458 0.1256 |
 | lucor_nand2_2 | lucor_nand2_2 A->Y when B | cell_rise | 1.036 | 1.036 | yes | no | -9.75 % | -9.75 % | rule grid |
-| lucor_nand2_2 | lucor_nand2_2 A->Y when B | cell_fall | 0.658 | 0.621 | no | yes | -2.42 % | -4.30 % | 0.0005053 0.00401 0.0113 0.03183 0.0635 0.1267 0.2526 |
-| lucor_nand2_2 | lucor_nand2_2 A->Y when B | rise_transition | 0.654 | 0.617 | no | yes | -2.60 % | +5.48 % | 0.0005053 0.00284 0.008 0.01596 0.04496 0.08968 0.2526 |
-| lucor_nand2_2 | lucor_nand2_2 A->Y when B | fall_transition | 0.552 | 0.552 | no | yes | +1.94 % | +4.66 % | rule grid |
-| lucor_nand2_2 | lucor_nand2_2 B->Y when A | cell_rise | 0.798 | 0.721 | no | yes | -2.75 % | -6.13 % | 0.0005053 0.00401 0.0113 0.03183 0.0635 0.1267 0.2526 |
-| lucor_nand2_2 | lucor_nand2_2 B->Y when A | cell_fall | 0.621 | 0.560 | no | yes | -1.74 % | -4.93 % | 0.0005053 0.00401 0.0113 0.02254 0.04496 0.08968 0.2526 |
-| lucor_nand2_2 | lucor_nand2_2 B->Y when A | rise_transition | 0.666 | 0.641 | no | yes | -2.83 % | -5.33 % | 0.0005053 0.00401 0.0113 0.02254 0.04496 0.08968 0.2526 |
-| lucor_nand2_4 | lucor_nand2_4 A->Y when B | cell_rise | 1.037 | 1.037 | yes | no | -8.27 % | -8.27 % | rule grid |
-| lucor_nand2_4 | lucor_nand2_4 A->Y when B | cell_fall | 0.658 | 0.620 | no | yes | -2.98 % | -5.88 % | 0.001004 0.007967 0.02245 0.06324 0.1262 0.2517 0.5019 |
-| lucor_nand2_4 | lucor_nand2_4 A->Y when B | rise_transition | 0.653 | 0.615 | no | yes | +3.84 % | +5.40 % | 0.001004 0.005641 0.01589 0.03171 0.08932 0.1782 0.5019 |
-| lucor_nand2_4 | lucor_nand2_4 A->Y when B | fall_transition | 0.553 | 0.553 | no | yes | -2.91 % | -3.90 % | rule grid |
-| lucor_nand2_4 | lucor_nand2_4 B->Y when A | cell_rise | 0.798 | 0.720 | no | yes | -3.32 % | -7.57 % | 0.001004 0.007967 0.02245 0.06324 0.1262 0.2517 0.5019 |
-| lucor_nand2_4 | lucor_nand2_4 B->Y when A | cell_fall | 0.621 | 0.559 | no | yes | -2.33 % | -5.95 % | 0.001004 0.007967 0.02245 0.04478 0.08932 0.1782 0.5019 |
+| lucor_nand2_2 | lucor_nand2_2 A->Y when B | cell_fall | 0.658 | 0.621 | no | yes | -3.03 % | -6.15 % | 0.0005053 0.00401 0.0113 0.03183 0.0635 0.1267 0.2526 |
+| lucor_nand2_2 | lucor_nand2_2 A->Y when B | rise_transition | 0.654 | 0.617 | no | yes | +5.10 % | -5.99 % | 0.0005053 0.00284 0.008 0.01596 0.04496 0.08968 0.2526 |
+| lucor_nand2_2 | lucor_nand2_2 A->Y when B | fall_transition | 0.552 | 0.552 | no | yes | +2.85 % | +5.19 % | rule grid |
+| lucor_nand2_2 | lucor_nand2_2 B->Y when A | cell_rise | 0.798 | 0.721 | no | yes | -3.70 % | -7.66 % | 0.0005053 0.00401 0.0113 0.03183 0.0635 0.1267 0.2526 |
+| lucor_nand2_2 | lucor_nand2_2 B->Y when A | cell_fall | 0.621 | 0.560 | no | yes | -2.80 % | -6.02 % | 0.0005053 0.00401 0.0113 0.02254 0.04496 0.08968 0.2526 |
+| lucor_nand2_2 | lucor_nand2_2 B->Y when A | rise_transition | 0.666 | 0.641 | no | yes | -3.29 % | -6.39 % | 0.0005053 0.00401 0.0113 0.02254 0.04496 0.08968 0.2526 |
+| lucor_nand2_4 | lucor_nand2_4 A->Y when B | cell_rise | 1.037 | 1.037 | yes | no | -12.00 % | -12.00 % | rule grid |
+| lucor_nand2_4 | lucor_nand2_4 A->Y when B | cell_fall | 0.658 | 0.620 | no | yes | -3.28 % | -5.92 % | 0.001004 0.007967 0.02245 0.06324 0.1262 0.2517 0.5019 |
+| lucor_nand2_4 | lucor_nand2_4 A->Y when B | rise_transition | 0.653 | 0.615 | no | yes | +6.02 % | -5.79 % | 0.001004 0.005641 0.01589 0.03171 0.08932 0.1782 0.5019 |
+| lucor_nand2_4 | lucor_nand2_4 A->Y when B | fall_transition | 0.553 | 0.553 | no | yes | -2.91 % | -4.49 % | rule grid |
+| lucor_nand2_4 | lucor_nand2_4 B->Y when A | cell_rise | 0.798 | 0.720 | no | yes | -3.54 % | -7.57 % | 0.001004 0.007967 0.02245 0.06324 0.1262 0.2517 0.5019 |
+| lucor_nand2_4 | lucor_nand2_4 B->Y when A | cell_fall | 0.621 | 0.559 | no | yes | -2.91 % | -5.95 % | 0.001004 0.007967 0.02245 0.04478 0.08932 0.1782 0.5019 |
 | lucor_nand2_4 | lucor_nand2_4 B->Y when A | rise_transition | 0.665 | 0.641 | no | yes | -3.60 % | -6.33 % | 0.001004 0.007967 0.02245 0.04478 0.08932 0.1782 0.5019 |
-| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_rise | 0.726 | 0.629 | no | yes | -3.09 % | -4.28 % | 0.0001375 0.001541 0.004341 0.008659 0.01727 0.03446 0.06873 |
-| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_fall | 0.733 | 0.709 | no | yes | -3.32 % | -4.82 % | 0.0001375 0.001091 0.003074 0.008659 0.01727 0.03446 0.06873 |
-| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | rise_transition | 0.676 | 0.663 | no | yes | -3.09 % | -2.64 % | 0.0001375 0.000547 0.001091 0.003074 0.008659 0.0244 0.06873 |
+| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_rise | 0.726 | 0.629 | no | yes | -3.41 % | -6.93 % | 0.0001375 0.001541 0.004341 0.008659 0.01727 0.03446 0.06873 |
+| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_fall | 0.733 | 0.709 | no | yes | -3.50 % | -6.94 % | 0.0001375 0.001091 0.003074 0.008659 0.01727 0.03446 0.06873 |
+| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | rise_transition | 0.676 | 0.663 | no | yes | -6.40 % | -6.21 % | 0.0001375 0.000547 0.001091 0.003074 0.008659 0.0244 0.06873 |
 | lucor_nor2_1 | lucor_nor2_1 A->Y when !B | fall_transition | 0.563 | 0.555 | no | yes | +7.46 % | +7.66 % | 0.0001375 0.0003873 0.001541 0.003074 0.008659 0.0244 0.06873 |
-| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | cell_rise | 0.659 | 0.562 | no | yes | -2.45 % | -5.68 % | 0.0001375 0.001091 0.003074 0.006131 0.01223 0.0244 0.06873 |
-| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | cell_fall | 0.686 | 0.478 | no | no | -4.42 % | -5.18 % | 0.0001375 0.001541 0.004341 0.008659 0.01727 0.03446 0.06873 |
-| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | fall_transition | 0.566 | 0.566 | no | yes | -2.46 % | -4.08 % | 0.0001375 0.001091 0.002176 0.004341 0.008659 0.0244 0.06873 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_rise | 0.726 | 0.629 | no | yes | -2.99 % | -6.43 % | 0.0002748 0.00308 0.008679 0.01731 0.03453 0.06888 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 0.733 | 0.709 | no | yes | -2.49 % | -6.55 % | 0.0002748 0.002181 0.006145 0.01731 0.03453 0.06888 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | rise_transition | 0.676 | 0.663 | no | yes | -2.50 % | -4.23 % | 0.0002748 0.001093 0.002181 0.006145 0.01731 0.04877 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | fall_transition | 0.563 | 0.555 | no | yes | -3.13 % | -4.76 % | 0.0002748 0.0007742 0.00308 0.006145 0.01731 0.04877 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | cell_rise | 0.659 | 0.562 | no | yes | -2.31 % | -4.45 % | 0.0002748 0.002181 0.006145 0.01226 0.02445 0.04877 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | cell_fall | 0.686 | 0.478 | no | no | -4.13 % | -5.72 % | 0.0002748 0.00308 0.008679 0.01731 0.03453 0.06888 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | rise_transition | 0.495 | 0.493 | no | yes | +2.43 % | +4.42 % | 0.0002748 0.0003881 0.002181 0.006145 0.01731 0.04877 0.1374 |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | fall_transition | 0.566 | 0.566 | no | yes | -2.34 % | -4.43 % | 0.0002748 0.002181 0.004351 0.008679 0.01731 0.04877 0.1374 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_rise | 0.726 | 0.629 | no | yes | -2.84 % | -4.99 % | 0.0005492 0.006156 0.01734 0.0346 0.06901 0.1377 0.2746 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 0.733 | 0.709 | no | yes | -3.20 % | -5.07 % | 0.0005492 0.004359 0.01228 0.0346 0.06901 0.1377 0.2746 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | rise_transition | 0.676 | 0.669 | no | yes | -2.28 % | -4.26 % | 0.0005492 0.003086 0.004359 0.01228 0.0346 0.09747 0.2746 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | fall_transition | 0.563 | 0.555 | no | yes | -1.81 % | -3.59 % | 0.0005492 0.001547 0.006156 0.01228 0.0346 0.09747 0.2746 |
-| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_rise | 0.659 | 0.563 | no | yes | -2.40 % | -5.33 % | 0.0005492 0.004359 0.01228 0.0245 0.04887 0.09747 0.2746 |
-| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_fall | 0.686 | 0.477 | no | no | -4.37 % | -5.32 % | 0.0005492 0.006156 0.01734 0.0346 0.06901 0.1377 0.2746 |
-| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | fall_transition | 0.586 | 0.570 | no | yes | -2.95 % | -4.35 % | 0.0005492 0.004359 0.006156 0.01228 0.0346 0.09747 0.2746 |
+| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | cell_rise | 0.659 | 0.562 | no | yes | -2.88 % | -6.28 % | 0.0001375 0.001091 0.003074 0.006131 0.01223 0.0244 0.06873 |
+| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | cell_fall | 0.686 | 0.478 | no | no | -4.88 % | -6.11 % | 0.0001375 0.001541 0.004341 0.008659 0.01727 0.03446 0.06873 |
+| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | fall_transition | 0.566 | 0.566 | no | yes | +3.43 % | +5.75 % | 0.0001375 0.001091 0.002176 0.004341 0.008659 0.0244 0.06873 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_rise | 0.726 | 0.629 | no | yes | -3.32 % | -6.46 % | 0.0002748 0.00308 0.008679 0.01731 0.03453 0.06888 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 0.733 | 0.709 | no | yes | -3.53 % | -6.68 % | 0.0002748 0.002181 0.006145 0.01731 0.03453 0.06888 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | rise_transition | 0.676 | 0.663 | no | yes | -5.60 % | -5.36 % | 0.0002748 0.001093 0.002181 0.006145 0.01731 0.04877 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | fall_transition | 0.563 | 0.555 | no | yes | +6.05 % | +6.55 % | 0.0002748 0.0007742 0.00308 0.006145 0.01731 0.04877 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | cell_rise | 0.659 | 0.562 | no | yes | -2.76 % | -5.84 % | 0.0002748 0.002181 0.006145 0.01226 0.02445 0.04877 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | cell_fall | 0.686 | 0.478 | no | no | -4.67 % | -5.77 % | 0.0002748 0.00308 0.008679 0.01731 0.03453 0.06888 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | rise_transition | 0.495 | 0.493 | no | yes | -2.78 % | +4.42 % | 0.0002748 0.0003881 0.002181 0.006145 0.01731 0.04877 0.1374 |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | fall_transition | 0.566 | 0.566 | no | yes | +3.30 % | +5.65 % | 0.0002748 0.002181 0.004351 0.008679 0.01731 0.04877 0.1374 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_rise | 0.726 | 0.629 | no | yes | -3.15 % | -7.01 % | 0.0005492 0.006156 0.01734 0.0346 0.06901 0.1377 0.2746 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 0.733 | 0.709 | no | yes | -3.43 % | -6.99 % | 0.0005492 0.004359 0.01228 0.0346 0.06901 0.1377 0.2746 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | rise_transition | 0.676 | 0.669 | no | yes | -4.72 % | -5.84 % | 0.0005492 0.003086 0.004359 0.01228 0.0346 0.09747 0.2746 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | fall_transition | 0.563 | 0.555 | no | yes | +8.61 % | +9.22 % | 0.0005492 0.001547 0.006156 0.01228 0.0346 0.09747 0.2746 |
+| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_rise | 0.659 | 0.563 | no | yes | -2.52 % | -6.36 % | 0.0005492 0.004359 0.01228 0.0245 0.04887 0.09747 0.2746 |
+| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_fall | 0.686 | 0.477 | no | no | -4.83 % | -6.18 % | 0.0005492 0.006156 0.01734 0.0346 0.06901 0.1377 0.2746 |
+| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | fall_transition | 0.586 | 0.570 | no | yes | +3.27 % | +5.48 % | 0.0005492 0.004359 0.006156 0.01228 0.0346 0.09747 0.2746 |
 
-### ff_n40C_1v95 (458 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid, tie cell level and leakage)
+### ff_n40C_1v95 (586 items judged: constraint vs direct transient, kit's tables, off-grid, on-grid, table fit's training points, tie cell level and leakage)
 
-The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_inv_1, lucor_dfrtp_1, which the gates leave out); its design-level checks are not run.
+The corner is left out whole: no library is written or offered (the checks' designs are built from lucor_inv_1, lucor_ennand_1, lucor_dfrtp_1, which the gates leave out); its design-level checks are not run.
 
-Passing every gate, not written (the corner is left out): lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_nand2_1, lucor_nand2_2, lucor_nand2_4, lucor_mux2_1, lucor_ennand_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dlxtp_1.
+Passing every gate, not written (the corner is left out): lucor_buf_1, lucor_buf_2, lucor_buf_4, lucor_mux2_1, lucor_tiehi_1, lucor_tielo_1, lucor_dfxtp_1, lucor_dlxtp_1.
 
 Left out:
 
 | cell | gate | item | measured | bound |
 |---|---|---|---|---|
-| lucor_aoi21_1 | off-grid | lucor_aoi21_1 A1->Y when A2&!B1 cell_fall | -5.59 % at 0.9618 ns / 7.395 fF (STA 104.18 ps, SPICE reference 110.35 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when !A1&!A2 cell_fall | -6.83 % at 0.2138 ns / 13.93 fF (STA 82.58 ps, SPICE reference 88.64 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when !A1&A2 cell_fall | -7.26 % at 0.4545 ns / 35.56 fF (STA 189.98 ps, SPICE reference 204.86 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when A1&!A2 cell_fall | -11.11 % at 1.292 ns / 14.48 fF (STA 100.36 ps, SPICE reference 112.90 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 A1->Y when A2&!B1 cell_fall | -12.27 % at 1.232 ns / 1.949 fF (STA 17.40 ps, SPICE reference 19.83 ps); outside: 1 of 10 seeded, 17 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when !A1&!A2 cell_fall | +2668.05 % at 0.9516 ns / 3.244 fF (STA -2.89 ps, SPICE reference -0.10 ps); outside: 2 of 10 seeded, 22 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when !A1&A2 cell_fall | -29.12 % at 1.272 ns / 5.748 fF (STA 8.54 ps, SPICE reference 12.05 ps); outside: 3 of 10 seeded, 32 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | off-grid | lucor_aoi21_1 B1->Y when A1&!A2 cell_fall | -17.44 % at 1.257 ns / 5.978 fF (STA 17.20 ps, SPICE reference 20.84 ps); outside: 4 of 10 seeded, 24 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_aoi21_1 | table fit's training points | lucor_aoi21_1 A1->Y when A2&!B1 cell_fall | written table 2.373x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.008x | 1.0x the off-grid bound at every grid and training point |
+| lucor_aoi21_1 | table fit's training points | lucor_aoi21_1 B1->Y when !A1&!A2 cell_fall | written table 2.926x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.207x | 1.0x the off-grid bound at every grid and training point |
+| lucor_aoi21_1 | table fit's training points | lucor_aoi21_1 B1->Y when !A1&A2 cell_fall | written table 3.128x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.329x | 1.0x the off-grid bound at every grid and training point |
+| lucor_aoi21_1 | table fit's training points | lucor_aoi21_1 B1->Y when A1&!A2 cell_fall | written table 3.011x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.217x | 1.0x the off-grid bound at every grid and training point |
 | lucor_dfrtp_1 | constraint vs direct transient | lucor_dfrtp_1 recovery clk 0.01 reset 1.5: C->Q beyond 1 % at recovery - (resolution + 2 tol) | +0.9982 % at 782.639 ps (C->Q 101.888 ps released long before, Q at 3.264 fF; written 784.79 ps, resolution 1.147 ps) | lost, or C->Q more than 1 % above, at the written recovery - (resolution + 1 ps) |
-| lucor_inv_1 | off-grid | lucor_inv_1 A->Y cell_fall | -10.24 % at 1.135 ns / 9.276 fF (STA 59.42 ps, SPICE reference 66.20 ps); 5 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_inv_2 | off-grid | lucor_inv_2 A->Y cell_fall | +9.57 % at 1.071 ns / 4.159 fF (STA -28.75 ps, SPICE reference -26.24 ps); 1 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_inv_4 | off-grid | lucor_inv_4 A->Y cell_fall | +8.78 % at 1.136 ns / 8.79 fF (STA -31.08 ps, SPICE reference -28.57 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B cell_fall | -78.14 % at 0.4587 ns / 1.337 fF (STA 0.44 ps, SPICE reference 2.02 ps); 6 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nor2_1 | off-grid | lucor_nor2_1 B->Y when !A cell_fall | -8.98 % at 0.9556 ns / 12.01 fF (STA 99.90 ps, SPICE reference 109.75 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nor2_2 | off-grid | lucor_nor2_2 A->Y when !B cell_fall | +22.90 % at 0.439 ns / 1.602 fF (STA -6.40 ps, SPICE reference -5.21 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nor2_2 | off-grid | lucor_nor2_2 B->Y when !A cell_fall | -7.55 % at 0.8004 ns / 141.4 fF (STA 360.71 ps, SPICE reference 390.19 ps); 2 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -16.65 % at 0.5242 ns / 8.279 fF (STA 6.92 ps, SPICE reference 8.30 ps); 4 of 10 points outside | 5 % (1 ps under 20 ps) |
-| lucor_nor2_4 | off-grid | lucor_nor2_4 B->Y when !A cell_fall | -9.77 % at 0.9149 ns / 214.7 fF (STA 307.78 ps, SPICE reference 341.13 ps); 3 of 10 points outside | 5 % (1 ps under 20 ps) |
+| lucor_ennand_1 | off-grid | lucor_ennand_1 EN->Y when A cell_fall | -7.36 % at 1.165 ns / 2.735 fF (STA 14.16 ps, SPICE reference 15.29 ps); outside: 0 of 10 seeded, 1 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_inv_1 | off-grid | lucor_inv_1 A->Y cell_fall | -22.48 % at 1.042 ns / 4.329 fF (STA 8.82 ps, SPICE reference 11.38 ps); outside: 5 of 10 seeded, 23 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_inv_1 | table fit's training points | lucor_inv_1 A->Y cell_fall | written table 3.003x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.247x | 1.0x the off-grid bound at every grid and training point |
+| lucor_inv_2 | off-grid | lucor_inv_2 A->Y cell_fall | -12.83 % at 1.052 ns / 13.46 fF (STA 35.99 ps, SPICE reference 41.29 ps); outside: 1 of 10 seeded, 21 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_inv_2 | table fit's training points | lucor_inv_2 A->Y cell_fall | written table 2.771x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.248x | 1.0x the off-grid bound at every grid and training point |
+| lucor_inv_4 | off-grid | lucor_inv_4 A->Y cell_fall | -29.22 % at 1.125 ns / 17.89 fF (STA 6.18 ps, SPICE reference 8.73 ps); outside: 3 of 10 seeded, 22 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_inv_4 | table fit's training points | lucor_inv_4 A->Y cell_fall | written table 2.770x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.248x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 A->Y when B cell_fall | -5.19 % at 1.041 ns / 4.636 fF (STA 49.24 ps, SPICE reference 51.94 ps); outside: 0 of 10 seeded, 1 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nand2_1 | off-grid | lucor_nand2_1 B->Y when A cell_fall | -6.25 % at 1.101 ns / 2.876 fF (STA 19.74 ps, SPICE reference 21.06 ps); outside: 0 of 10 seeded, 1 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nand2_2 | off-grid | lucor_nand2_2 B->Y when A cell_fall | -6.27 % at 1.244 ns / 6.976 fF (STA 23.90 ps, SPICE reference 25.50 ps); outside: 0 of 10 seeded, 1 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nand2_4 | off-grid | lucor_nand2_4 B->Y when A cell_fall | -6.14 % at 1.056 ns / 10.52 fF (STA 17.48 ps, SPICE reference 18.62 ps); outside: 0 of 10 seeded, 1 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 A->Y when !B cell_fall | -21.15 % at 1.222 ns / 6.046 fF (STA 15.22 ps, SPICE reference 19.30 ps); outside: 6 of 10 seeded, 30 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | off-grid | lucor_nor2_1 B->Y when !A cell_fall | +14.21 % at 0.9893 ns / 1.044 fF (STA -18.14 ps, SPICE reference -15.88 ps); outside: 4 of 10 seeded, 20 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_1 | table fit's training points | lucor_nor2_1 A->Y when !B cell_fall | written table 3.537x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.316x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nor2_1 | table fit's training points | lucor_nor2_1 B->Y when !A cell_fall | written table 2.894x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.174x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 A->Y when !B cell_fall | +34.06 % at 0.831 ns / 4.761 fF (STA -11.34 ps, SPICE reference -8.46 ps); outside: 4 of 10 seeded, 36 of 108 interval, 1 of 1 case; fixed case 0.4443 ns / 4.286 fF: -15.92 % (outside) | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | off-grid | lucor_nor2_2 B->Y when !A cell_fall | -30.52 % at 1.14 ns / 6.451 fF (STA 6.23 ps, SPICE reference 8.97 ps); outside: 2 of 10 seeded, 19 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_2 | table fit's training points | lucor_nor2_2 A->Y when !B cell_fall | written table 3.536x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.317x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nor2_2 | table fit's training points | lucor_nor2_2 B->Y when !A cell_fall | written table 2.894x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.174x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 A->Y when !B cell_fall | -16.32 % at 1.178 ns / 26.04 fF (STA 23.52 ps, SPICE reference 28.10 ps); outside: 4 of 10 seeded, 36 of 108 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | off-grid | lucor_nor2_4 B->Y when !A cell_fall | -21.77 % at 1.03 ns / 12.15 fF (STA 10.14 ps, SPICE reference 12.96 ps); outside: 3 of 10 seeded, 19 of 72 interval | 5 % (1 ps under 20 ps) |
+| lucor_nor2_4 | table fit's training points | lucor_nor2_4 A->Y when !B cell_fall | written table 3.137x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.319x | 1.0x the off-grid bound at every grid and training point |
+| lucor_nor2_4 | table fit's training points | lucor_nor2_4 B->Y when !A cell_fall | written table 2.894x the bound over the grid and 198 training points (SPICE values); the best table on its index 1.174x | 1.0x the off-grid bound at every grid and training point |
 
 Variation not judged at this corner (the corner is left out whole): no ocv_* groups written.
+
+Off-grid gate (STA vs the reference family, 5 % with the 1 ps floor): seeded points: 480 values on the written cells, worst 3.55 %, median 0.34 %; 42 of 1440 outside on every cell checked; interval points: 2016 values on the written cells, worst 4.48 %, median 0.39 %; 326 of 9216 outside on every cell checked; fixed-case points: none on the written cells; 1 of 4 outside.
+
+The fit's own figure (each timing table as written, over the grid and its training points, in units of the bound): 128 tables, 13 above 1; worst on the written cells 0.924 (lucor_mux2_1 S->Y when !A0&A1 cell_rise).
+
+Cost (decks; ngspice analysis time, cached decks as recorded): characterisation 3715 decks, 2028 s; off-grid gate case 1 decks, 0 s (0.00x), interval 2340 decks, 523 s (0.26x), seeded 370 decks, 98 s (0.05x).
 
 Load indices chosen (lucor/characterise/fit.py choose_loads) for the tables whose SPICE values on the rule grid missed a training point. `t_rule` / `t_chosen`: the best-table figure (the linear program's worst |error| / bound over the rule grid's and the training set's points) on the rule grid and on the chosen index, the smallest of every index of the 19 candidates (proven by the search's branch and bound; `proven` no: its count ran out first); `worst`: the written table over the off-grid gate's points; `rule worst`: the rule grid's SPICE table read bilinearly at the same points; index in pF.
 
 | cell | arc | table | t_rule | t_chosen | proven | fitted | worst | rule worst | index |
 |---|---|---|---|---|---|---|---|---|---|
-| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 1.090 | 1.008 | yes | no | -5.59 % | -5.16 % | 0.0006993 0.00122 0.001612 0.002813 0.008564 0.03444 0.1049 |
-| lucor_aoi21_1 | lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 1.075 | 0.990 | no | yes | -3.72 % | -8.13 % | 0.0006993 0.00122 0.002813 0.008564 0.01974 0.0455 0.1049 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 1.589 | 1.207 | yes | no | -6.83 % | -4.94 % | 0.0006993 0.002129 0.003715 0.004908 0.008564 0.02608 0.1049 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 1.741 | 1.329 | yes | no | -7.26 % | -5.00 % | 0.0006993 0.002129 0.003715 0.004908 0.008564 0.02608 0.1049 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | rise_transition | 0.534 | 0.527 | no | yes | +1.07 % | +2.36 % | 0.0006993 0.00122 0.003715 0.008564 0.01974 0.0455 0.1049 |
-| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 1.548 | 1.217 | yes | no | -11.11 % | -10.56 % | 0.0006993 0.001612 0.003715 0.004908 0.008564 0.02608 0.1049 |
-| lucor_buf_1 | lucor_buf_1 A->Y | cell_rise | 0.676 | 0.591 | no | yes | +0.83 % | -3.25 % | 0.001353 0.001787 0.002361 0.003119 0.00412 0.007189 0.2029 |
-| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | cell_fall | 1.147 | 0.943 | yes | yes | -2.48 % | -4.07 % | 0.001346 0.002348 0.003101 0.007149 0.02177 0.05017 0.2018 |
+| lucor_aoi21_1 | lucor_aoi21_1 A1->Y when A2&!B1 | cell_fall | 1.090 | 1.008 | yes | no | -169.56 % | -205.23 % | 0.0006993 0.00122 0.001612 0.002813 0.008564 0.03444 0.1049 |
+| lucor_aoi21_1 | lucor_aoi21_1 A2->Y when A1&!B1 | cell_fall | 1.075 | 0.990 | no | yes | -8.47 % | -22.86 % | 0.0006993 0.00122 0.002813 0.008564 0.01974 0.0455 0.1049 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&!A2 | cell_fall | 1.589 | 1.207 | yes | no | +2668.05 % | +2948.91 % | 0.0006993 0.002129 0.003715 0.004908 0.008564 0.02608 0.1049 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | cell_fall | 1.741 | 1.329 | yes | no | -106.78 % | -96.36 % | 0.0006993 0.002129 0.003715 0.004908 0.008564 0.02608 0.1049 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when !A1&A2 | rise_transition | 0.534 | 0.527 | no | yes | +2.95 % | -5.27 % | 0.0006993 0.00122 0.003715 0.008564 0.01974 0.0455 0.1049 |
+| lucor_aoi21_1 | lucor_aoi21_1 B1->Y when A1&!A2 | cell_fall | 1.548 | 1.217 | yes | no | +312.54 % | +312.55 % | 0.0006993 0.001612 0.003715 0.004908 0.008564 0.02608 0.1049 |
+| lucor_buf_1 | lucor_buf_1 A->Y | cell_rise | 0.676 | 0.591 | no | yes | -3.46 % | -7.24 % | 0.001353 0.001787 0.002361 0.003119 0.00412 0.007189 0.2029 |
+| lucor_ennand_1 | lucor_ennand_1 A->Y when EN | cell_fall | 1.147 | 0.943 | yes | yes | -10.52 % | -47.36 % | 0.001346 0.002348 0.003101 0.007149 0.02177 0.05017 0.2018 |
 | lucor_ennand_1 | lucor_ennand_1 EN->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -10.58 % | -45.44 % | 0.001346 0.002348 0.003101 0.005412 0.01248 0.03798 0.2018 |
-| lucor_inv_1 | lucor_inv_1 A->Y | cell_fall | 1.708 | 1.247 | yes | no | -10.24 % | -9.96 % | 0.001353 0.003118 0.004119 0.005441 0.01254 0.05044 0.2029 |
-| lucor_inv_2 | lucor_inv_2 A->Y | cell_fall | 1.708 | 1.248 | yes | no | +9.57 % | +9.57 % | 0.002705 0.006234 0.008235 0.01088 0.02508 0.1009 0.4057 |
-| lucor_inv_4 | lucor_inv_4 A->Y | cell_fall | 1.708 | 1.248 | yes | no | +8.78 % | +8.78 % | 0.005408 0.01246 0.01646 0.02175 0.05014 0.2017 0.8111 |
-| lucor_mux2_1 | lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 0.547 | 0.473 | no | no | -1.69 % | -2.12 % | 0.00136 0.001797 0.002373 0.003135 0.004141 0.007227 0.204 |
-| lucor_nand2_1 | lucor_nand2_1 A->Y when B | cell_fall | 1.147 | 0.943 | yes | yes | -2.89 % | -6.57 % | 0.001346 0.002348 0.003101 0.007149 0.01648 0.05017 0.2018 |
-| lucor_nand2_1 | lucor_nand2_1 B->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -2.61 % | -5.52 % | 0.001346 0.002348 0.003101 0.005412 0.01248 0.03798 0.2018 |
-| lucor_nand2_2 | lucor_nand2_2 A->Y when B | cell_fall | 1.147 | 0.943 | yes | yes | -5.29 % | -18.08 % | 0.002689 0.004693 0.006199 0.01429 0.03294 0.1003 0.4034 |
-| lucor_nand2_2 | lucor_nand2_2 B->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -4.12 % | -5.74 % | 0.002689 0.004693 0.006199 0.01082 0.02494 0.07593 0.4034 |
-| lucor_nand2_4 | lucor_nand2_4 A->Y when B | cell_fall | 1.146 | 0.943 | yes | yes | -4.12 % | -16.82 % | 0.005375 0.009379 0.01239 0.02856 0.08694 0.2004 0.8062 |
-| lucor_nand2_4 | lucor_nand2_4 B->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -4.91 % | -5.54 % | 0.005375 0.009379 0.01239 0.02162 0.04983 0.1517 0.8062 |
+| lucor_inv_1 | lucor_inv_1 A->Y | cell_fall | 1.708 | 1.247 | yes | no | +874.61 % | +874.80 % | 0.001353 0.003118 0.004119 0.005441 0.01254 0.05044 0.2029 |
+| lucor_inv_2 | lucor_inv_2 A->Y | cell_fall | 1.708 | 1.248 | yes | no | +114.48 % | +250.26 % | 0.002705 0.006234 0.008235 0.01088 0.02508 0.1009 0.4057 |
+| lucor_inv_4 | lucor_inv_4 A->Y | cell_fall | 1.708 | 1.248 | yes | no | +106.77 % | +106.80 % | 0.005408 0.01246 0.01646 0.02175 0.05014 0.2017 0.8111 |
+| lucor_mux2_1 | lucor_mux2_1 S->Y when !A0&A1 | cell_rise | 0.547 | 0.473 | no | no | -4.42 % | -5.32 % | 0.00136 0.001797 0.002373 0.003135 0.004141 0.007227 0.204 |
+| lucor_nand2_1 | lucor_nand2_1 A->Y when B | cell_fall | 1.147 | 0.943 | yes | yes | -8.98 % | -33.72 % | 0.001346 0.002348 0.003101 0.007149 0.01648 0.05017 0.2018 |
+| lucor_nand2_1 | lucor_nand2_1 B->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -27.36 % | -95.90 % | 0.001346 0.002348 0.003101 0.005412 0.01248 0.03798 0.2018 |
+| lucor_nand2_2 | lucor_nand2_2 A->Y when B | cell_fall | 1.147 | 0.943 | yes | yes | -28.83 % | -78.28 % | 0.002689 0.004693 0.006199 0.01429 0.03294 0.1003 0.4034 |
+| lucor_nand2_2 | lucor_nand2_2 B->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -6.27 % | +14.10 % | 0.002689 0.004693 0.006199 0.01082 0.02494 0.07593 0.4034 |
+| lucor_nand2_4 | lucor_nand2_4 A->Y when B | cell_fall | 1.146 | 0.943 | yes | yes | +8.49 % | +27.23 % | 0.005375 0.009379 0.01239 0.02856 0.08694 0.2004 0.8062 |
+| lucor_nand2_4 | lucor_nand2_4 B->Y when A | cell_fall | 1.198 | 0.946 | yes | yes | -6.14 % | -15.95 % | 0.005375 0.009379 0.01239 0.02162 0.04983 0.1517 0.8062 |
 | lucor_nor2_1 | lucor_nor2_1 A->Y when !B | cell_fall | 1.728 | 1.316 | yes | no | -78.14 % | -78.14 % | 0.0007047 0.001624 0.003744 0.004946 0.00863 0.02628 0.1057 |
-| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | rise_transition | 0.559 | 0.544 | no | yes | -2.02 % | -4.08 % | 0.0007047 0.0009308 0.002834 0.00863 0.01989 0.04586 0.1057 |
-| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | cell_fall | 1.325 | 1.174 | yes | no | -8.98 % | -7.29 % | 0.0007047 0.001624 0.002834 0.003744 0.00863 0.02628 0.1057 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 1.729 | 1.317 | yes | no | +22.90 % | +22.89 % | 0.001409 0.003247 0.007485 0.009887 0.01725 0.05254 0.2113 |
-| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | rise_transition | 0.558 | 0.544 | no | yes | +1.51 % | +2.36 % | 0.001409 0.001861 0.005666 0.01725 0.03977 0.09168 0.2113 |
-| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | cell_fall | 1.325 | 1.174 | yes | no | -7.55 % | -6.49 % | 0.001409 0.003247 0.005666 0.007485 0.01725 0.05254 0.2113 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 1.730 | 1.319 | yes | no | -16.65 % | -23.92 % | 0.002816 0.008573 0.01496 0.01976 0.03448 0.105 0.4224 |
-| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | rise_transition | 0.558 | 0.543 | no | yes | +0.91 % | -2.19 % | 0.002816 0.00372 0.01132 0.03448 0.07949 0.1832 0.4224 |
-| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_fall | 1.325 | 1.174 | yes | no | -9.77 % | -5.91 % | 0.002816 0.00649 0.01132 0.01496 0.03448 0.105 0.4224 |
+| lucor_nor2_1 | lucor_nor2_1 A->Y when !B | rise_transition | 0.559 | 0.544 | no | yes | +3.16 % | -4.45 % | 0.0007047 0.0009308 0.002834 0.00863 0.01989 0.04586 0.1057 |
+| lucor_nor2_1 | lucor_nor2_1 B->Y when !A | cell_fall | 1.325 | 1.174 | yes | no | -16.39 % | -17.66 % | 0.0007047 0.001624 0.002834 0.003744 0.00863 0.02628 0.1057 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | cell_fall | 1.729 | 1.317 | yes | no | +99.66 % | +100.92 % | 0.001409 0.003247 0.007485 0.009887 0.01725 0.05254 0.2113 |
+| lucor_nor2_2 | lucor_nor2_2 A->Y when !B | rise_transition | 0.558 | 0.544 | no | yes | +2.82 % | -3.68 % | 0.001409 0.001861 0.005666 0.01725 0.03977 0.09168 0.2113 |
+| lucor_nor2_2 | lucor_nor2_2 B->Y when !A | cell_fall | 1.325 | 1.174 | yes | no | -30.52 % | -36.07 % | 0.001409 0.003247 0.005666 0.007485 0.01725 0.05254 0.2113 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | cell_fall | 1.730 | 1.319 | yes | no | -608.03 % | -728.26 % | 0.002816 0.008573 0.01496 0.01976 0.03448 0.105 0.4224 |
+| lucor_nor2_4 | lucor_nor2_4 A->Y when !B | rise_transition | 0.558 | 0.543 | no | yes | +3.14 % | -3.55 % | 0.002816 0.00372 0.01132 0.03448 0.07949 0.1832 0.4224 |
+| lucor_nor2_4 | lucor_nor2_4 B->Y when !A | cell_fall | 1.325 | 1.174 | yes | no | +59.01 % | +82.66 % | 0.002816 0.00649 0.01132 0.01496 0.03448 0.105 0.4224 |
 
 <!-- /libraries -->
 
