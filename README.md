@@ -218,7 +218,7 @@ it, and none of the 10 seeded points falls there) so that the interval's gate po
 the bound past or inside it on either side: past, the cell is left out by that table's interval
 sample alone; inside, it is written.
 
-Measured (`make lib CORNER=X` at ss, ff, then tt on a4bd7f3, rc 0 each, then `make libraries`, in a
+Measured (`make lib CORNER=X` at ss, ff, then tt on 218901f, rc 0 each, then `make libraries`, in a
 clean clone on the 8-core machine `chip`; every deck served from the cache earlier runs of the same
 decks had filled; reports/corners.md has each item, the off-grid gate's figures per sample and its
 cost):
@@ -238,7 +238,7 @@ against 3734 decks, 2467 s (0.20x), the 370 seeded decks 97 s (0.04x); ss 3312, 
 4013, 2688 s (0.39x); ff 2340, 523 s against 3715, 2028 s (0.26x). An arc gets 36 interval points
 for each distinct load index its four tables use (one to four).
 
-On a4bd7f3 the variation gate judges 33 groups at tt (NOR2 x2 and x4 left out, their four groups
+On 218901f the variation gate judges 33 groups at tt (NOR2 x2 and x4 left out, their four groups
 not judged) and keeps the same 14. The variation gate over every group at tt (`make samples`, i.e. `make lib` then the copy, on a clean
 clone at 19f01ec, lucor/ at b969a36, on `chip`; the check's 444 decks first simulated by a
 script running the same `run_variation` on 7 workers, 1296 s wall): 37 groups, 432 table/check

@@ -4,7 +4,7 @@
 
 ## What each corner's library holds
 
-`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the tie cells' level and leakage, every variation group against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/gates/verdict.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit 79fc906a2b6b, host vm; ss_100C_1v60 on commit a4bd7f33b965, host vm; ff_n40C_1v95 on commit a4bd7f33b965, host vm), then `make libraries` (commit bc256b53ee47, host vm).
+`make lib CORNER=X` runs the cell-level gates at X (off-grid against the reference family, the whole on-grid grid, every sequential constraint against its direct transient, the kit's shipped tables, the tie cells' level and leakage, every variation group against a fresh Monte Carlo) and writes only the cells whose every item passes (lucor/gates/verdict.py). Run: `make lib CORNER=X` at each corner (tt_025C_1v80 on commit 218901f4a5d7, host vm; ss_100C_1v60 on commit 218901f4a5d7, host vm; ff_n40C_1v95 on commit 218901f4a5d7, host vm), then `make libraries` (commit 218901f4a5d7, host vm).
 
 ### tt_025C_1v80 (714 items judged: LVF sigma vs fresh Monte Carlo, constraint vs direct transient, kit's tables, off-grid, on-grid, table fit's training points, tie cell level and leakage)
 

@@ -1,6 +1,6 @@
 # Off-grid check: OpenSTA vs an independent SPICE reference
 
-7924 values (37 arcs x 10 seeded points, and 1656 points, one inside each grid interval of every load index the arcs' tables use; 4 tables a point, 2 on a clear arc), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). The gate's points (seeds 2026 and 2027). Run: `python3 -m lucor.cli offgrid --corner tt_025C_1v80 --libs build/tt_025C_1v80/gates/candidate/lucor_tt_025C_1v80_candidate.lib` (`make offgrid`) on commit bc256b53ee47, host vm.
+7924 values (37 arcs x 10 seeded points, and 1656 points, one inside each grid interval of every load index the arcs' tables use; 4 tables a point, 2 on a clear arc), none on a grid line. Each point: OpenSTA `report_dcalc` of a one-cell netlist vs the reference deck family (lucor/reference/: several independent instances per deck, PWL ramps from the header's driver waveform, a fixed fine step, Gear, waveforms measured in Python -- no deck builder, template, step rule or numerical setting shared with characterisation). The gate's points (seeds 2026 and 2027). Run: `python3 -m lucor.cli offgrid --corner tt_025C_1v80 --libs build/tt_025C_1v80/gates/candidate/lucor_tt_025C_1v80_candidate.lib` (`make offgrid`) on commit 218901f4a5d7, host vm.
 
 Tolerance: 5% of the SPICE value, floor 1 ps where SPICE < 20 ps; no wider bound. Worst |error| 12.20%, median 0.50%; outside tolerance: 2.
 
