@@ -42,7 +42,6 @@ def _corner_interval(env, data, og, arc, table):
     n, m = len(grid) - 1, len(loads) - 1
     rows = og[(og.arc == arc) & (og.table == table)]
     for i, j in ((0, 0), (n, 0), (0, m), (n, m)):
-        si, sj = (0, 0) if i == 0 else (n - 1, n), (0, 0) if j == 0 else (m - 1, m)
         lo_s, hi_s = (grid[0], grid[1]) if i == 0 else (grid[n - 1], grid[n])
         lo_c, hi_c = (loads[0], loads[1]) if j == 0 else (loads[m - 1], loads[m])
         inside = rows[(rows.slew > lo_s) & (rows.slew < hi_s) & (rows.load > lo_c) & (rows.load < hi_c)]

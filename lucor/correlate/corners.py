@@ -168,7 +168,7 @@ def offgrid_lines(v, og: pd.DataFrame, cost: dict) -> list:
                          f"median {100 * g.err.abs().median():.2f} %; {int((~a.ok).sum())} of {len(a)} outside "
                          f"on every cell checked" if len(g) else
                          f"{what}: none on the written cells; {int((~a.ok).sum())} of {len(a)} outside")
-    tr = [i for i in v.of(G.TRAINING)]
+    tr = v.of(G.TRAINING)
     tw = [i for i in tr if i.cell in v.written()]
     lines = ["Off-grid gate (STA vs the reference family, 5 % with the 1 ps floor): " + "; ".join(parts) + ".", ""]
     if tr:

@@ -261,9 +261,9 @@ def arc_points(grid, label: str, rule, indices, seed: int, n: int, interval_seed
             ip = interval_points(grid, ix, [interval_seed, zlib.crc32(label.encode()), k], lines)
             pts += ip
             samples += ["interval"] * len(ip)
-            if uncovered(grid, ix, ip):
-                raise OnGridLine(f"{label}: intervals {uncovered(grid, ix, ip)} of load index {list(ix)} "
-                                 f"hold no point")
+            empty = uncovered(grid, ix, ip)
+            if empty:
+                raise OnGridLine(f"{label}: intervals {empty} of load index {list(ix)} hold no point")
     for case in cases:
         pts.append((float(case.slew), float(case.load)))
         samples.append("case")
@@ -318,8 +318,13 @@ def _reference_plan(env, data: dict, executor, cache, seed: int, points_per_arc:
     flat = [rd for p in plan for rd in p[5]]
     res = run_refdecks(flat, executor, cache)
     by_deck = dict(zip((rd.deck.name for rd in flat), res))
-    return [(n, g, label, pts, smp, frame(decks, [by_deck[rd.deck.name] for rd in decks], pts, c.voltage))
-            for n, g, label, pts, smp, decks in plan]
+    out = []
+    for n, g, label, pts, smp, decks in plan:
+        sp = frame(decks, [by_deck[rd.deck.name] for rd in decks], pts, c.voltage)
+        # each deck's point, from the deck itself (one (slew, load) a deck): gate_cost
+        sp.attrs["deck_points"] = [(float(rd.slew), float(rd.instances[0].load)) for rd in decks]
+        out.append((n, g, label, pts, smp, sp))
+    return out
 
 
 def _flipflop_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir: Path) -> list:
@@ -392,15 +397,16 @@ def _arc_rows(env, d, name: str, entries: list, libs: list, vpath: Path, workdir
 
 def gate_cost(plan: list) -> dict:
     """sample -> [decks, ngspice analysis seconds (cached decks as recorded)]
-    of a reference plan: each deck is one distinct point of one arc, counted
-    under the first sample that asked for it."""
+    of a reference plan: each deck is one distinct point of one arc (its
+    frame's attrs["deck_points"]), counted under the first sample that asked
+    for it."""
     out: dict = {}
     for *_, pts, smp, sp in plan:
         first: dict = {}
         for p, k in zip(pts, smp):
             first.setdefault((float(p[0]), float(p[1])), k)
-        for (pt, k), t in zip(first.items(), sp.attrs["sim_time"]):
-            c = out.setdefault(k, [0, 0.0])
+        for pt, t in zip(sp.attrs["deck_points"], sp.attrs["sim_time"], strict=True):
+            c = out.setdefault(first[pt], [0, 0.0])
             c[0] += 1
             c[1] += float(t)
     return out
