@@ -17,30 +17,62 @@ SYNTH = ROOT / "tests" / "cases" / "synthetic_lvf_tt.lib"
 
 
 def _fmt(a) -> str:
+    from lucor.sta.pocv import misfit_text
     return (f"{a.mode}: mean {a.mean * 1e12:.4f} ps sigma {a.sigma * 1e12:.4f} ps q3 {a.q3 * 1e12:.4f} ps "
-            f"skewness {a.skewness:.4f} misfit {a.misfit * 1e12:.2e} ps")
+            f"skewness {a.skewness:.4f} misfit {misfit_text(a.misfit)}")
 
 
-def test_parse_pocv_paths_golden():
+def _stage(st: dict) -> str:
+    """A stage's variation fields at the digits OpenSTA printed them (6 decimals, ns)."""
+    return " ".join(f"{k}={v:.6f}" if isinstance(v, float) else f"{k}={v}" for k, v in st.items())
+
+
+def pocv_paths_text(rel: float = 0.0) -> str:
+    """OpenSTA's saved statistical output of pipe2 (each number times 1 + rel,
+    tests.test_golden.perturb_text) read as arrivals and stage variations."""
     from lucor.sta import pocv
+    from tests.test_golden import perturb_text
     lines = []
     for mode in pocv.MODES:
-        text = (STA_OUT / f"pocv_pipe2_{mode}.txt").read_text()
+        text = perturb_text((STA_OUT / f"pocv_pipe2_{mode}.txt").read_text(), rel)
         for edge, qs in sorted(pocv.parse_path_quantiles(text).items()):
             lines.append(f"pipe2 {edge} " + _fmt(pocv.arrival(mode, qs)))
             for st in pocv.parse_stage_variation(text, edge):
-                lines.append("  " + " ".join(f"{k}={v}" for k, v in st.items()))
-    check_golden("parse_pocv_paths", "\n".join(lines) + "\n")
+                lines.append("  " + _stage(st))
+    return "\n".join(lines) + "\n"
+
+
+def test_parse_pocv_paths_golden():
+    check_golden("parse_pocv_paths", pocv_paths_text())
+
+
+def pocv_ring_text(rel: float = 0.0) -> str:
+    from lucor.sta import pocv
+    from tests.test_golden import perturb_text
+    lines = []
+    for mode in pocv.MODES:
+        laps = pocv.parse_laps(perturb_text((STA_OUT / f"pocv_ring5_{mode}.txt").read_text(), rel))
+        for q, (r, f) in sorted(laps.items()):
+            lines.append(f"ring5 {mode} q={q:g} rise lap {r * 1e12:.4f} ps fall lap {f * 1e12:.4f} ps")
+    return "\n".join(lines) + "\n"
 
 
 def test_parse_pocv_ring_golden():
-    from lucor.sta import pocv
-    lines = []
-    for mode in pocv.MODES:
-        laps = pocv.parse_laps((STA_OUT / f"pocv_ring5_{mode}.txt").read_text())
-        for q, (r, f) in sorted(laps.items()):
-            lines.append(f"ring5 {mode} q={q:g} rise lap {r * 1e12:.4f} ps fall lap {f * 1e12:.4f} ps")
-    check_golden("parse_pocv_ring", "\n".join(lines) + "\n")
+    check_golden("parse_pocv_ring", pocv_ring_text())
+
+
+def test_misfit_is_written_at_its_floor():
+    """A misfit under MISFIT_FLOOR_S (OpenSTA's single-precision rounding)
+    is written as under it, whatever its digits; one above, at 3 digits."""
+    from lucor.sta.pocv import MISFIT_FLOOR_S, PocvError, misfit_text
+    assert MISFIT_FLOOR_S == 1e-15
+    assert misfit_text(1.03e-25) == misfit_text(2.07e-25) == misfit_text(0.0) == "< 0.001 ps"
+    assert misfit_text(0.999e-15) == "< 0.001 ps"
+    assert misfit_text(1.0e-15) == "0.001 ps"
+    assert misfit_text(2.341e-14) == "0.0234 ps"
+    for bad in (-1e-15, float("nan"), float("inf")):
+        with pytest.raises(PocvError, match="not a distance"):
+            misfit_text(bad)
 
 
 def test_synthetic_stage_sigmas_are_what_the_library_says():
@@ -141,7 +173,9 @@ def test_round_sig():
 
 def test_statistical_mode_reads_the_lvf_library_silently(tmp_path):
     """OpenSTA in both modes over the synthetic LVF library: no warning (the
-    runner fails on any), and the same arrivals as the saved output."""
+    runner fails on any), and the same arrivals as the saved output, to
+    OpenSTA's own single-precision rounding (pocv.MISFIT_FLOOR_S): the last
+    bits of its doubles are its build's, not the library's."""
     from lucor.characterise.flow import make_env
     from lucor.designs.design import Pipeline
     from lucor.designs.ring import Ring
@@ -151,8 +185,14 @@ def test_statistical_mode_reads_the_lvf_library_silently(tmp_path):
     for mode in pocv.MODES:
         arr, _ = pocv.sta_paths(env, Pipeline(2), [SYNTH], tmp_path, mode, cases)
         saved = pocv.parse_path_quantiles((STA_OUT / f"pocv_pipe2_{mode}.txt").read_text())
+        assert sorted(arr) == sorted(saved)
         for edge, a in arr.items():
-            assert a == pocv.arrival(mode, saved[edge])
+            b, tol = pocv.arrival(mode, saved[edge]), pocv.MISFIT_FLOOR_S
+            assert (a.mode, [q for q, _ in a.quantiles]) == (b.mode, [q for q, _ in b.quantiles])
+            for x, y in zip(a.quantiles, b.quantiles):
+                assert x[1] == pytest.approx(y[1], abs=tol), (mode, edge)
+            assert (a.mean, a.sigma, a.q3) == pytest.approx((b.mean, b.sigma, b.q3), abs=tol), (mode, edge)
+            assert a.skewness == pytest.approx(b.skewness, abs=6 * tol / b.sigma), (mode, edge)
         ring, _ = pocv.sta_ring(env, Ring(5), [SYNTH], tmp_path, mode)
         assert ring["period"].mean == pytest.approx(ring["lap_rise"].mean + ring["lap_fall"].mean)
         assert ring["period"].sigma == pytest.approx(np.hypot(ring["lap_rise"].sigma, ring["lap_fall"].sigma))

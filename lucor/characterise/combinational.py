@@ -193,9 +193,17 @@ def breaks_line(tstop: float, edges=(), scale: float = 1.0) -> str:
         raise ValueError("at most two output edges per point")
     windows = []
     for t50, r in edges:
-        h = edge_step(r, scale)
-        windows.append((t50 - EDGE_SPAN * abs(r), int(math.ceil(2 * EDGE_SPAN * abs(r) / h)), h))
+        windows.append((t50 - EDGE_SPAN * abs(r), edge_count(scale), edge_step(r, scale)))
     return window_breaks_line(tstop, windows, 2)
+
+
+def edge_count(scale: float = 1.0) -> int:
+    """Steps of edge_step across an edge's window of 2 EDGE_SPAN 20-80 times:
+    2 EDGE_SPAN EDGE_POINTS / scale whatever the edge, taken from the rule's
+    constants.  (From 2 EDGE_SPAN r / edge_step(r) the whole number 180 came
+    out as 180.00000000000003 for some r, so the last bit of r chose between
+    180 and 181 steps.)"""
+    return int(math.ceil(round(2 * EDGE_SPAN * EDGE_POINTS / scale, 9)))
 
 
 def window_breaks_line(tstop: float, windows, n_windows: int, sources: int = BRK_SOURCES, clear_of=()) -> str:

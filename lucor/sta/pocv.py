@@ -43,6 +43,27 @@ from .runner import StaError, run_sta
 MODES = ("normal", "skew_normal")
 QUANTILES = (0, 1, 2, 3)
 
+# The misfit's floor (s).  OpenSTA 3.1 keeps delays and arrivals in single
+# precision: one unit in the last place of an arrival is 2.8e-5 ps near 300 ps
+# and 8.9e-4 ps near 8 ns (the normal-mode misfit of the pipe2 fall arrival,
+# 2.78e-5 ps, is one such unit).  A misfit under 1e-3 ps therefore says only
+# that A(0..3) lie on the line or parabola to OpenSTA's own rounding; its
+# digits below that are those of the processor and BLAS kernel that fitted it
+# (a least-squares residual at machine precision), not of the arrival.  The
+# reading it guards is the parabola's curvature, measured at 0.01 ps per
+# second difference: a misfit at the floor is a tenth of that.
+MISFIT_FLOOR_S = 1e-15
+
+
+def misfit_text(misfit_s: float) -> str:
+    """A misfit as written: under MISFIT_FLOOR_S, that it is under the floor;
+    above it, three significant digits in ps."""
+    if not np.isfinite(misfit_s) or misfit_s < 0:
+        raise PocvError(f"misfit {misfit_s!r} is not a distance")
+    if misfit_s < MISFIT_FLOOR_S:
+        return f"< {MISFIT_FLOOR_S * 1e12:g} ps"
+    return f"{misfit_s * 1e12:.3g} ps"
+
 
 class PocvError(StaError):
     """OpenSTA's statistical output is missing or inconsistent."""
@@ -58,6 +79,7 @@ class Arrival:
     q3: float                 # A(3): OpenSTA's 3-sigma arrival
     skewness: float
     misfit: float             # normal: largest miss of the line; skew_normal: of the fit
+                              # (written by misfit_text, at MISFIT_FLOOR_S)
 
 
 def _by_q(quantiles) -> dict:

@@ -10,6 +10,8 @@ import subprocess
 import tempfile
 from pathlib import Path
 
+import numpy as np
+
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 _BAD = re.compile(r"^\s*(warning|error)\b|\b(Warning|Error):", re.I)
 
@@ -18,9 +20,22 @@ class StaError(RuntimeError):
     pass
 
 
+# Significant digits of a number written into vars.tcl: OpenSTA keeps times,
+# capacitances and slews in single precision (about 7 digits), so 10 carry
+# every digit it reads; the float's last bits, which depend on the arithmetic
+# that made it, are not written.  A float keeps its point ("5.0", not "5"), so
+# Tcl's expr never divides it as an integer.
+TCL_DIGITS = 10
+
+
 def tcl_quote(v) -> str:
     if isinstance(v, (list, tuple)):
         return "[list " + " ".join(tcl_quote(x) for x in v) + "]"
+    if isinstance(v, (float, np.floating)):
+        if not np.isfinite(v):
+            raise StaError(f"{v!r} is no number OpenSTA can read")
+        text = format(float(v), f".{TCL_DIGITS}g")
+        return text if any(c in text for c in ".e") else text + ".0"
     s = str(v)
     return "{" + s + "}" if re.search(r"[\s\[\]$\"\\;]", s) or s == "" else s
 

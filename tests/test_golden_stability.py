@@ -1,0 +1,102 @@
+"""Every golden holds only what the project decides.
+
+Each golden file under tests/golden/ is recomputed from its inputs with every
+numeric input changed by one part in 1e12, up and down (every number that is
+Lucor's own or a tool's output; the kit header's decimal text is read as it
+stands, tests/test_golden.py says why): it must come out
+unchanged, so no value it compares moves with the last bits of a float (a
+residual at machine precision, a repr, a rounding tie).  And a change that a
+written digit carries (one part in 1e3, or one digit edited in the text)
+must still fail the comparison.  No ngspice, no characterisation."""
+from __future__ import annotations
+
+import re
+
+import pytest
+
+from tests.test_golden import (GOLDEN, arc_deck_texts, checks_text, dcalc_text, golden_diff, liberty_text,
+                               perturb_text, power_text, vars_tcl_text)
+from tests.test_lvf_pure import pocv_paths_text, pocv_ring_text
+
+# Each golden with numeric inputs, and how it is made at a relative change rel.
+PRODUCERS = {
+    "arc_deck_inv_1": lambda env, tmp, rel: arc_deck_texts(env, rel)["arc_deck_inv_1"],
+    "arc_deck_inv_1_refined": lambda env, tmp, rel: arc_deck_texts(env, rel)["arc_deck_inv_1_refined"],
+    "liberty_inv_1_synthetic": lambda env, tmp, rel: liberty_text(env, rel),
+    "vars_tcl": lambda env, tmp, rel: vars_tcl_text(tmp, rel),
+    "parse_report_dcalc": lambda env, tmp, rel: dcalc_text(rel),
+    "parse_report_power": lambda env, tmp, rel: power_text(rel),
+    "parse_report_checks": lambda env, tmp, rel: checks_text(rel),
+    "parse_pocv_paths": lambda env, tmp, rel: pocv_paths_text(rel),
+    "parse_pocv_ring": lambda env, tmp, rel: pocv_ring_text(rel),
+}
+# The one golden without a numeric input: the Verilog models come from the
+# cell table's names and functions alone (tests/test_verilog_pure.py).
+NO_NUMBERS = {"verilog_models"}
+
+
+@pytest.fixture(scope="module")
+def env():
+    from lucor.characterise.flow import make_env
+    return make_env()
+
+
+@pytest.fixture(autouse=True)
+def _compare_only(monkeypatch):
+    monkeypatch.delenv("LUCOR_GOLDEN_UPDATE", raising=False)      # these tests never write a golden
+
+
+def test_every_golden_is_recomputed_here():
+    assert {p.stem for p in GOLDEN.glob("*.ok")} == set(PRODUCERS) | NO_NUMBERS
+
+
+def test_the_verilog_golden_holds_no_computed_number():
+    text = (GOLDEN / "verilog_models.ok").read_text()
+    numbers = set(re.findall(r"(?<![\w.])\d+\.\d+(?:[eE][-+]?\d+)?", text))
+    assert numbers <= {"0.0"}, numbers
+
+
+@pytest.mark.parametrize("rel", [1e-12, -1e-12], ids=["up", "down"])
+@pytest.mark.parametrize("name", sorted(PRODUCERS))
+def test_golden_unchanged_by_one_part_in_1e12(name, rel, env, tmp_path):
+    assert PRODUCERS[name](env, tmp_path, 0.0) != PRODUCERS[name](env, tmp_path, 1e-3), "the inputs were not changed"
+    diff = golden_diff(name, PRODUCERS[name](env, tmp_path, rel))
+    assert not diff, f"{name} moves with one part in 1e12 of its inputs:\n{diff[:3000]}"
+
+
+@pytest.mark.parametrize("name", sorted(PRODUCERS))
+def test_golden_fails_when_an_input_moves_a_written_digit(name, env, tmp_path):
+    assert not golden_diff(name, PRODUCERS[name](env, tmp_path, 0.0))
+    assert golden_diff(name, PRODUCERS[name](env, tmp_path, 1e-3))
+
+
+_LAST_DIGIT = re.compile(r"(?<![\w.<$])(\d+\.\d*[1-9])(?=[eE,\s\"\]}]|$)", re.M)
+
+
+@pytest.mark.parametrize("name", sorted(PRODUCERS))
+def test_golden_fails_when_one_digit_is_edited(name):
+    """The last digit of the first decimal number in the golden text, one up
+    (nine down to eight): the comparison sees it."""
+    text = (GOLDEN / f"{name}.ok").read_text()
+    m = _LAST_DIGIT.search(text)
+    assert m, f"{name}: no decimal number"
+    num = m.group(1)
+    last = num[-1]
+    edited = num[:-1] + ("8" if last == "9" else str(int(last) + 1))
+    changed = text[:m.start(1)] + edited + text[m.end(1):]
+    assert changed != text and golden_diff(name, changed)
+
+
+def test_verilog_golden_fails_when_one_delay_is_edited():
+    text = (GOLDEN / "verilog_models.ok").read_text()
+    assert "(A1 -=> Y) = (0, 0);" in text
+    assert golden_diff("verilog_models", text.replace("(A1 -=> Y) = (0, 0);", "(A1 -=> Y) = (0, 1);"))
+
+
+def test_perturb_text_moves_decimals_and_keeps_integers():
+    out = perturb_text("LUCOR_POCV rise 0 2.65e-10\nu_s1 0.036710 x1 3\n", 1e-3)
+    assert out.split()[:3] == ["LUCOR_POCV", "rise", "0"]
+    assert float(out.split()[3]) == pytest.approx(2.65e-10 * 1.001, rel=1e-12) and "e" in out.split()[3]
+    assert float(out.split()[5]) == pytest.approx(0.036710 * 1.001, rel=1e-12) and "e" not in out.split()[5]
+    assert out.split()[6:] == ["x1", "3"]
+    assert perturb_text("a 1.5\n", 0.0) == "a 1.5\n"
