@@ -80,6 +80,9 @@ class Scope:
     # the other corners at which the reset flip-flop's recovery/removal and the
     # latch's setup, hold and pulse width are checked at the constraint grid's centre
     constraint_corners: tuple = (SS, FF)
+    # the kit's cells whose extracted netlists are judged against the shipped
+    # tables at ss and ff (tests/test_extract.py; None: every judged cell, as at tt)
+    extracted_corner_cells: tuple | None = None
 
     def cells(self, corner: str) -> tuple | None:
         return self.tt_cells if corner == TT else self.corner_cells[corner]
@@ -103,25 +106,30 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # NAND, the flip-flop, the reset flip-flop, the latch -- plus the drive-ladder
 # pair INV x1/x4.  Yosys's ABC picks the smallest drive of every family
 # the library holds on the real designs (tests/test_ladder.py), so the
-# real-logic netlists of the sample's library are those of the whole one.  ss and ff: INV x1, BUF x1, NAND2 and NOR2 (ABC
-# needs an inverter, a buffer and two more classes; the NAND2/NOR2 misses at
-# these corners are in the sample), and at ss the ring's enable NAND: with
-# NAND2 x1 and NOR2 x1 both left out there, a library of the other two would
-# hold too few classes for ABC, while make lib leaves ss out whole (the
-# enable NAND among the design cells it leaves out; at ff INV x1 does it).  A corner's flip-flop and the pipelines
-# it ends are make check-all's: at ss it was ~2/3 of the corner's ngspice
-# time in CI (1400 of 2167 s as recorded on 2 cores).  The sequential cells'
-# constraints at ss and ff (the latch's setup, hold and pulse width, the reset
-# flip-flop's recovery and removal, each at the constraint grid's centre)
-# stay in CI; whole paths run at tt.
+# real-logic netlists of the sample's library are those of the whole one.
+# ss and ff: the design cells that decide each corner's verdict, as make lib
+# decides it -- at ss the ring's enable NAND (make lib leaves ss out whole,
+# the enable NAND among the design cells it leaves out) beside INV x1, at ff
+# INV x1 (which leaves ff out whole there).  So both corners are left out
+# whole in CI as in make lib, and no corner library is mapped or timed in CI.
+# BUF x1, NAND2 x1 and NOR2 x1 at ss and ff are make check-all's: on 2 cores
+# (.ci/run on d1b20e2, machine `chip`) the ss and ff corners were 1143 of
+# 5223 s of wall time, their five and four cells' characterisation and gates.
+# A corner's flip-flop and the pipelines it ends are make check-all's too: at
+# ss it was ~2/3 of the corner's ngspice time in CI (1400 of 2167 s as
+# recorded on 2 cores).  The sequential cells' constraints at ss (the latch's
+# setup, hold and pulse width, the reset flip-flop's recovery and removal,
+# each at the constraint grid's centre) stay in CI; whole paths run at tt.
+# The extracted netlists against the shipped tables: inv_1, nand2_1 and
+# buf_1 at tt, inv_1 alone at ss and ff (120 and 39 s of that run for the
+# three; make check-all judges all three at every corner).
 CI = Scope(
     name="ci",
     tt_cells=("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1",
               "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
               "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1"),
     ladder={"inv": (1, 4)},
-    corner_cells={SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_ennand_1"),
-                  FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")},
+    corner_cells={SS: ("lucor_inv_1", "lucor_ennand_1"), FF: ("lucor_inv_1",)},
     tt_pipelines=(2, 5, 10),
     corner_pipelines={SS: (), FF: ()},
     reset_pipelines=(2, 3),
@@ -153,6 +161,7 @@ CI = Scope(
     # the corner constraint checks at ss, the slow corner (ff: make check-all;
     # 33 s of CI on 20a6e6e)
     constraint_corners=(SS,),
+    extracted_corner_cells=("sky130_fd_sc_hd__inv_1",),
 )
 
 ALL = Scope(
@@ -242,5 +251,7 @@ def describe(sc: Scope | None = None) -> list:
         + f", {sc.variation_seeds} decks of 25 fresh copies per point"
         + "; rings: " + ("every ring" if sc.rings is None else ", ".join(sc.rings)),
         f"  Monte Carlo: {sc.montecarlo_samples} samples; constraint checks at "
-        + ", ".join(c[:2] for c in sc.constraint_corners) + " (beside tt)",
+        + ", ".join(c[:2] for c in sc.constraint_corners) + " (beside tt)"
+        + "; extracted vs shipped at ss and ff: " + ("every judged cell" if sc.extracted_corner_cells is None
+                                                     else " ".join(sc.extracted_corner_cells)),
     ]

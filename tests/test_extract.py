@@ -149,15 +149,19 @@ def test_extracted_median_timing_vs_shipped(extracted, executor):
 
 @pytest.mark.parametrize("corner", OTHER_CORNERS)
 def test_extracted_median_timing_vs_shipped_at_corner(extracted, executor, corner):
-    """The kit's-tables gate at ss and ff: inv_1, nand2_1 and buf_1, the
-    extracted RC netlist (the kit's schematic beside) at the shipped index
-    points of that corner's shipped library, median |timing error| <= 10 %
-    per cell, its misses exactly the left-out rows of tests/unmet.toml."""
+    """The kit's-tables gate at ss and ff: inv_1, nand2_1 and buf_1 (CI:
+    inv_1 alone, lucor/spec.py extracted_corner_cells), the extracted RC
+    netlist (the kit's schematic beside) at the shipped index points of that
+    corner's shipped library, median |timing error| <= 10 % per cell, its
+    misses exactly the left-out rows of tests/unmet.toml."""
     from lucor.characterise.flow import make_env
     from lucor.correlate.extracted import extracted_items
     from lucor.kit import read_corner
     from lucor.gates.verdict import KIT_TABLES
-    names = JUDGED_CELLS
+    from lucor.spec import scope
+    names = tuple(c for c in JUDGED_CELLS if scope().extracted_corner_cells is None
+                  or c in scope().extracted_corner_cells)
+    assert names, "no extracted cell judged at this corner"
     items = extracted_items(make_env(read_corner(corner)), names, {n: extracted[n][0] for n in names}, executor)
     assert [i.cell for i in items] == sorted(names) and {i.gate for i in items} == {KIT_TABLES}
     for i in items:

@@ -13,16 +13,17 @@ from tests.conftest import ROOT
 def test_the_ci_sample_is_the_specifications():
     """tt: one cell of each kind at one drive (INV, BUF, NAND2, NOR2, AOI21,
     MUX2, the tie cells, the ring's enable NAND, the flip-flop, the reset
-    flip-flop, the latch) and the drive-ladder pair INV x1/x4; ss and ff a
-    smaller sample; the paths' lengths and the other samples as written."""
+    flip-flop, the latch) and the drive-ladder pair INV x1/x4; at ss and ff
+    the design cells that decide the corner's verdict (the enable NAND and
+    INV x1 at ss, INV x1 at ff); the paths' lengths and the other samples as
+    written."""
     ci = spec.CI
     assert ci.tt_cells == ("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1",
                            "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",
                            "lucor_dfxtp_1", "lucor_dfrtp_1", "lucor_dlxtp_1")
     assert ci.ladder == {"inv": (1, 4)}
-    assert ci.corner_cells == {
-        spec.SS: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1", "lucor_ennand_1"),
-        spec.FF: ("lucor_inv_1", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1")}
+    assert ci.corner_cells == {spec.SS: ("lucor_inv_1", "lucor_ennand_1"), spec.FF: ("lucor_inv_1",)}
+    assert ci.extracted_corner_cells == ("sky130_fd_sc_hd__inv_1",) and spec.ALL.extracted_corner_cells is None
     assert (ci.tt_pipelines, ci.corner_pipelines, ci.reset_pipelines, ci.latch_pipelines) == (
         (2, 5, 10), {spec.SS: (), spec.FF: ()}, (2, 3), (7,))
     assert ci.path_corners() == ()
@@ -96,8 +97,11 @@ def test_the_sample_is_printed_first():
     assert lines[0].startswith("scope 'ci'") and "inv_4" in lines[1] and "dlxtp_1" in lines[1]
     assert "N = 2, 5, 10 (tt)" in "\n".join(lines)
     assert "rings: ring5, ring11, ring21, ring11_fo2" in lines[-2] and "every ring" in spec.describe(spec.ALL)[-2]
-    assert lines[-1] == "  Monte Carlo: 50 samples; constraint checks at ss (beside tt)"
-    assert spec.describe(spec.ALL)[-1] == "  Monte Carlo: 100 samples; constraint checks at ss, ff (beside tt)"
+    assert lines[-1] == ("  Monte Carlo: 50 samples; constraint checks at ss (beside tt); "
+                         "extracted vs shipped at ss and ff: sky130_fd_sc_hd__inv_1")
+    assert spec.describe(spec.ALL)[-1] == ("  Monte Carlo: 100 samples; constraint checks at ss, ff (beside tt); "
+                                           "extracted vs shipped at ss and ff: every judged cell")
+    assert "  ss cells 2: inv_1 ennand_1" in lines and "  ff cells 1: inv_1" in lines
     assert spec.describe(spec.ALL)[1].endswith(f"every cell ({len(CELLS)})")
 
 

@@ -20,7 +20,15 @@ golden tests (`tests/test_golden.py`) compare the text Lucor writes (an arc deck
 Liberty header and cell group, `vars.tcl`) and what it parses (OpenSTA 3.1 output
 saved in `tests/fixtures/opensta` by `scripts/capture_sta_fixtures.py`) with
 `tests/golden/*.ok`; after an intended change, `LUCOR_GOLDEN_UPDATE=1 make test-fast`
-rewrites them for review in the diff.
+rewrites them for review in the diff. A golden holds only what the project decides: each number
+at the digits its quantity has (the writers' 6 significant digits, the digits OpenSTA printed, a
+misfit under OpenSTA's single-precision floor of 0.001 ps written as `< 0.001 ps`), never a
+residual at machine precision; paths, hashes, the Lucor commit and the ngspice version are
+masked. `tests/test_golden_stability.py` recomputes every golden from inputs moved by one part in
+1e12 up and down (each must come out unchanged) and by one part in 1e3 (each must fail), and
+edits one digit of each (the comparison must see it). The kit header's own numbers are read as
+they stand: its grid value 0.1224745 sits on a decimal tie of the 6-digit format (written
+0.122475), which every machine reads the same.
 
 CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
 8 workers, the 8-core machine `chip`. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
@@ -272,7 +280,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
 | Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
 | drive ladder (test_ladder) | INV x1/x4 | INV, BUF, NAND2, NOR2 x1/x2/x4 |
-| off-grid, 10 seeded points per arc and edge and one in every grid interval (test_library, test_corners, test_planted_intervals) | every arc of the sample's cells at tt, ss and ff (ss and ff: INV x1, BUF x1, NAND2 x1, NOR2 x1; at ss the enable NAND too) | every arc of every cell at tt, ss and ff |
+| off-grid, 10 seeded points per arc and edge and one in every grid interval (test_library, test_corners, test_planted_intervals) | every arc of the sample's cells at tt, ss and ff (ss: INV x1 and the enable NAND; ff: INV x1 -- the design cells that leave each corner out whole, as in `make lib`; BUF x1, NAND2 x1 and NOR2 x1 at ss and ff are check-all's) | every arc of every cell at tt, ss and ff |
 | on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
 | constraints vs direct transients: setup/hold, min_pulse_width, recovery/removal (test_flipflop, test_dfrtp, test_latch, test_pulse_width) | every sequential cell of the sample (all three) at tt; at ss the latch's setup, hold and pulse width and the reset flip-flop's recovery and removal at the constraint grid's centre | the same, at ss and ff |
 | pipeline paths DFF -> N FO-2 INV -> DFF (test_paths, test_corners) | N = 2, 5, 10 at tt (a corner's flip-flop -- at ss 1400 of the corner's 2167 s of ngspice in CI -- and the ss and ff pipelines are check-all's) | N = 2..10 at tt; ss and ff are left out whole (What a corner's library holds): their pipelines are not run |
@@ -283,7 +291,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | ring, block leakage, dynamic power (test_ring, test_leakage, test_power) | the 5-, 11- and 21-stage rings and the FO-2 ring, the block, the pipelines' power | every ring (the 51-stage one too), the block, the pipelines' power |
 | Monte Carlo (test_montecarlo) | 50 samples (the first 50 seeds of `make montecarlo`'s 100) of the FO4 chain, the flip-flop's setup (>= 99 % capture: all 50) and the leakage spread of one cell per footprint | 100 samples; leakage spread of every cell |
 | LVF (test_lvf, test_lvf_tables) | INV x1 on 16 points x 25 copies, judged by the variation gate at its three points (2 x 25 fresh copies each), pipe2 at 20 seeds, the sequential deck family | the same |
-| shipped-table and extracted medians, a gate per cell and corner (test_shipped, test_extract, test_corners) | every cell with a shipped pair: INV x1, NAND2 x1 and the DFF at tt, INV x1 and NAND2 x1 at ss and ff; inv_1, nand2_1, buf_1 extracted at tt, ss and ff (a21oi_1 LVS) | the same pairs at every corner; the extracted as CI |
+| shipped-table and extracted medians, a gate per cell and corner (test_shipped, test_extract, test_corners) | every cell with a shipped pair: INV x1, NAND2 x1 and the DFF at tt, INV x1 at ss and ff; inv_1, nand2_1, buf_1 extracted at tt, inv_1 extracted at ss and ff (a21oi_1 LVS) | the same pairs at every corner; inv_1, nand2_1, buf_1 extracted at every corner |
 | refinement study (test_convergence) | the families marked for CI (`Family.ci`: two of each settings slot -- the arc tables and leakage operating points; the setup/hold edge and pulse-width decks; the block's operating points and the reference pulse and release decks) | every family |
 | planted faults (test_faults) | all four, on the sample's library | the same |
 
