@@ -100,3 +100,17 @@ def test_perturb_text_moves_decimals_and_keeps_integers():
     assert float(out.split()[5]) == pytest.approx(0.036710 * 1.001, rel=1e-12) and "e" not in out.split()[5]
     assert out.split()[6:] == ["x1", "3"]
     assert perturb_text("a 1.5\n", 0.0) == "a 1.5\n"
+
+
+def test_tcl_numbers_are_written_at_ten_digits():
+    """vars.tcl writes a float at TCL_DIGITS significant digits, keeping its
+    point (Tcl's expr never divides it as an integer), and refuses what
+    OpenSTA cannot read."""
+    from lucor.sta.runner import TCL_DIGITS, StaError, tcl_quote
+    assert TCL_DIGITS == 10
+    assert tcl_quote(5.0) == "5.0" and tcl_quote(5.0 * (1 + 1e-12)) == "5.0"
+    assert tcl_quote(0.122475 * (1 - 1e-12)) == "0.122475" and tcl_quote(2.649e-10) == "2.649e-10"
+    assert tcl_quote(1.2345678901234) == "1.23456789" and tcl_quote(3) == "3" and tcl_quote([1.5, "a"]) == "[list 1.5 a]"
+    for bad in (float("nan"), float("inf")):
+        with pytest.raises(StaError, match="no number"):
+            tcl_quote(bad)
