@@ -107,11 +107,11 @@ CI_REALPATHS = frozenset({f"{d}_hold_{i}" for d, (n, _) in REAL_HOLD_COUNTS.item
 # pair INV x1/x4.  Yosys's ABC picks the smallest drive of every family
 # the library holds on the real designs (tests/test_ladder.py), so the
 # real-logic netlists of the sample's library are those of the whole one.
-# ss and ff: the design cells that decide each corner's verdict, as make lib
-# decides it -- at ss the ring's enable NAND (make lib leaves ss out whole,
-# the enable NAND among the design cells it leaves out) beside INV x1, at ff
-# INV x1 (which leaves ff out whole there).  So both corners are left out
-# whole in CI as in make lib, and no corner library is mapped or timed in CI.
+# ss and ff: one design cell for which the list leaves each corner out whole
+# (tests/unmet.toml "corner left out") -- the ring's enable NAND at ss, with
+# INV x1 beside it; INV x1 at ff.  So both corners are left out whole in CI as
+# in make lib (the rows also name the flip-flops, which CI does not
+# characterise there), and no corner library is mapped or timed in CI.
 # BUF x1, NAND2 x1 and NOR2 x1 at ss and ff are make check-all's: on 2 cores
 # (.ci/run on d1b20e2, machine `chip`) the ss and ff corners were 1143 of
 # 5223 s of wall time, their five and four cells' characterisation and gates.

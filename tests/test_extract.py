@@ -2,7 +2,8 @@
 schematics (Netgen): inv_1 and the multi-input a21oi_1 and nand2_1 in CI
 (Magic ~0.5 s and Netgen ~0.5 s a cell, no ngspice); the extracted netlists'
 median timing error vs the shipped tables -- the kit's-tables gate, judged
-per (cell, corner) -- for inv_1, nand2_1 and buf_1 at tt, ss and ff
+per (cell, corner) -- for inv_1, nand2_1 and buf_1 at tt, and at ss and ff
+those lucor/spec.py's scope names (CI: inv_1; make check-all: all three)
 (`slow`); the whole set at every corner is `make extracted`."""
 from pathlib import Path
 
@@ -13,8 +14,9 @@ from tests._unmet import assert_gate_listed
 
 CI_CELLS = ("sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__nand2_1", "sky130_fd_sc_hd__a21oi_1",
             "sky130_fd_sc_hd__buf_1")
-# judged against the shipped tables at tt, ss and ff (CI and make check-all;
-# every extracted cell at every corner: make extracted).  Their decks at ss
+# judged against the shipped tables at tt (CI and make check-all), at ss and
+# ff make check-all's (CI: spec.CI.extracted_corner_cells); every extracted
+# cell at every corner: make extracted.  Their decks at ss
 # and ff, the extracted netlist and the schematic, took 72 s (ss) and 37 s
 # (ff) of ngspice as recorded on 2 shared workers, against ~55 s at tt;
 # dfxtp_1 alone would add 292 s and 137 s.
@@ -159,8 +161,9 @@ def test_extracted_median_timing_vs_shipped_at_corner(extracted, executor, corne
     from lucor.kit import read_corner
     from lucor.gates.verdict import KIT_TABLES
     from lucor.spec import scope
-    names = tuple(c for c in JUDGED_CELLS if scope().extracted_corner_cells is None
-                  or c in scope().extracted_corner_cells)
+    chosen = scope().extracted_corner_cells
+    assert chosen is None or set(chosen) <= set(JUDGED_CELLS), f"the scope names cells not judged here: {chosen}"
+    names = tuple(c for c in JUDGED_CELLS if chosen is None or c in chosen)
     assert names, "no extracted cell judged at this corner"
     items = extracted_items(make_env(read_corner(corner)), names, {n: extracted[n][0] for n in names}, executor)
     assert [i.cell for i in items] == sorted(names) and {i.gate for i in items} == {KIT_TABLES}

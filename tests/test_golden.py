@@ -17,11 +17,16 @@ a tool's output; tests/test_golden_stability.py recomputes each golden with
 rel = +-1e-12 (it must come out unchanged) and with rel = 1e-3 (it must not).
 
 The kit header's numbers (supply, temperature, trip points, the transition
-grid, the driver waveform) are not changed: they are the kit's decimal text,
-which every machine reads to the same double.  One of them sits on a decimal
-tie of the 6-digit format the decks and the Liberty writer use: the grid's
-0.1224745 is written 0.122475, and one part in 1e12 below it would write
-0.122474.  That is the kit's value, read the same everywhere, not a residual."""
+grid, the driver waveform, max_transition) are not changed: they are the
+kit's decimal text, which every machine reads to the same double.  Two values
+of these goldens sit on a decimal tie of the format that writes them, so one
+part in 1e12 of a kit number would move them: the grid's 0.1224745, written
+0.122475 at 6 digits; and the arc deck's second point's end of the first edge,
+t_after = td + tramp + settle = 6612.37245000000075 ps, written 6612.3725p at
+0.1 fs (a sum of the kit's numbers in Lucor's own order: IEEE addition gives
+the same bits on every machine, another order of the sum would write
+6612.3724p).  Neither is a residual of a library or a processor; a timeline
+on a grid of its own is not built yet."""
 from __future__ import annotations
 
 import difflib

@@ -70,21 +70,37 @@ def test_golden_fails_when_an_input_moves_a_written_digit(name, env, tmp_path):
     assert golden_diff(name, PRODUCERS[name](env, tmp_path, 1e-3))
 
 
-_LAST_DIGIT = re.compile(r"(?<![\w.<$])(\d+\.\d*[1-9])(?=[eE,\s\"\]}]|$)", re.M)
+_DECIMAL = re.compile(r"(?<![\w.<$])\d+\.\d+(?:[eE][-+]?\d+)?(?![\w.])")
+
+
+def _computed_number(name, env, tmp) -> tuple:
+    """(offset, text) of the first decimal number of the golden that its
+    inputs move (the text at rel = 0 and at rel = 1e-3 differ there): a
+    computed value, not a constant of the writer."""
+    a, b = PRODUCERS[name](env, tmp, 0.0), PRODUCERS[name](env, tmp, 1e-3)
+    golden = (GOLDEN / f"{name}.ok").read_text()
+    for la, lb, lg in zip(a.splitlines(), b.splitlines(), golden.splitlines(True)):
+        if la != lb:
+            moved = set(_DECIMAL.findall(lb))
+            m = _DECIMAL.search(lg)
+            while m and m.group(0) in moved:
+                m = _DECIMAL.search(lg, m.end())
+            assert m, f"{name}: the line that moves holds no decimal the golden writes: {lg!r}"
+            return golden.index(lg) + m.start(), m.group(0)
+    raise AssertionError(f"{name}: nothing moves with its inputs")
 
 
 @pytest.mark.parametrize("name", sorted(PRODUCERS))
-def test_golden_fails_when_one_digit_is_edited(name):
-    """The last digit of the first decimal number in the golden text, one up
-    (nine down to eight): the comparison sees it."""
+def test_golden_fails_when_one_computed_digit_is_edited(name, env, tmp_path):
+    """The last digit of the first computed number of the golden, one up
+    (nine down to eight): the comparison (and its ignore pattern) sees it."""
     text = (GOLDEN / f"{name}.ok").read_text()
-    m = _LAST_DIGIT.search(text)
-    assert m, f"{name}: no decimal number"
-    num = m.group(1)
-    last = num[-1]
-    edited = num[:-1] + ("8" if last == "9" else str(int(last) + 1))
-    changed = text[:m.start(1)] + edited + text[m.end(1):]
-    assert changed != text and golden_diff(name, changed)
+    at, num = _computed_number(name, env, tmp_path)
+    mant, _, exp = num.partition("e") if "e" in num else num.partition("E")
+    last = mant[-1]
+    edited = mant[:-1] + ("8" if last == "9" else str(int(last) + 1)) + (num[len(mant):] if exp else "")
+    changed = text[:at] + edited + text[at + len(num):]
+    assert changed != text and golden_diff(name, changed), (name, num, edited)
 
 
 def test_verilog_golden_fails_when_one_delay_is_edited():

@@ -188,11 +188,23 @@ def test_statistical_mode_reads_the_lvf_library_silently(tmp_path):
         assert sorted(arr) == sorted(saved)
         for edge, a in arr.items():
             b, tol = pocv.arrival(mode, saved[edge]), pocv.MISFIT_FLOOR_S
-            assert (a.mode, [q for q, _ in a.quantiles]) == (b.mode, [q for q, _ in b.quantiles])
+            qs = [q for q, _ in b.quantiles]
+            assert (a.mode, [q for q, _ in a.quantiles]) == (b.mode, qs)
             for x, y in zip(a.quantiles, b.quantiles):
                 assert x[1] == pytest.approx(y[1], abs=tol), (mode, edge)
-            assert (a.mean, a.sigma, a.q3) == pytest.approx((b.mean, b.sigma, b.q3), abs=tol), (mode, edge)
-            assert a.skewness == pytest.approx(b.skewness, abs=6 * tol / b.sigma), (mode, edge)
+            # what quantiles within tol allow of the readings: the fit is linear
+            # in them (normal: mean A(0), sigma A(1) - A(0); skew_normal: the
+            # least-squares parabola, coefficients pinv(V) A)
+            if mode == "normal":
+                d_mean, d_sigma, d_skew = tol, 2 * tol, 0.0
+            else:
+                P = np.linalg.pinv(np.vander(np.array(qs, dtype=float), 3))      # rows: c2, c1, c0
+                d_c2, d_sigma = np.abs(P[0]).sum() * tol, np.abs(P[1]).sum() * tol
+                d_mean = np.abs(P[0] + P[2]).sum() * tol
+                d_skew = 6 * (d_c2 + abs(b.skewness) * b.sigma / 6 * d_sigma / b.sigma) / (b.sigma - d_sigma)
+            assert a.mean == pytest.approx(b.mean, abs=d_mean) and a.sigma == pytest.approx(b.sigma, abs=d_sigma)
+            assert a.q3 == pytest.approx(b.q3, abs=tol) and a.skewness == pytest.approx(b.skewness, abs=d_skew)
+            assert pocv.misfit_text(a.misfit) == pocv.misfit_text(b.misfit), (mode, edge)
         ring, _ = pocv.sta_ring(env, Ring(5), [SYNTH], tmp_path, mode)
         assert ring["period"].mean == pytest.approx(ring["lap_rise"].mean + ring["lap_fall"].mean)
         assert ring["period"].sigma == pytest.approx(np.hypot(ring["lap_rise"].sigma, ring["lap_fall"].sigma))

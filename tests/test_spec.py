@@ -14,9 +14,9 @@ def test_the_ci_sample_is_the_specifications():
     """tt: one cell of each kind at one drive (INV, BUF, NAND2, NOR2, AOI21,
     MUX2, the tie cells, the ring's enable NAND, the flip-flop, the reset
     flip-flop, the latch) and the drive-ladder pair INV x1/x4; at ss and ff
-    the design cells that decide the corner's verdict (the enable NAND and
-    INV x1 at ss, INV x1 at ff); the paths' lengths and the other samples as
-    written."""
+    one design cell for which the list leaves the corner out (the enable
+    NAND at ss, with INV x1; INV x1 at ff); the paths' lengths and the other
+    samples as written."""
     ci = spec.CI
     assert ci.tt_cells == ("lucor_inv_1", "lucor_inv_4", "lucor_buf_1", "lucor_nand2_1", "lucor_nor2_1",
                            "lucor_aoi21_1", "lucor_mux2_1", "lucor_ennand_1", "lucor_tiehi_1", "lucor_tielo_1",

@@ -51,7 +51,9 @@ QUANTILES = (0, 1, 2, 3)
 # digits below that are those of the processor and BLAS kernel that fitted it
 # (a least-squares residual at machine precision), not of the arrival.  The
 # reading it guards is the parabola's curvature, measured at 0.01 ps per
-# second difference: a misfit at the floor is a tenth of that.
+# second difference: a misfit at the floor is a tenth of that.  (Past about
+# 15 ns one unit exceeds the floor; the arrivals Lucor reads statistically,
+# pipelines, rings' laps and real-logic paths, are all under 2 ns.)
 MISFIT_FLOOR_S = 1e-15
 
 
@@ -79,7 +81,7 @@ class Arrival:
     q3: float                 # A(3): OpenSTA's 3-sigma arrival
     skewness: float
     misfit: float             # normal: largest miss of the line; skew_normal: of the fit
-                              # (written by misfit_text, at MISFIT_FLOOR_S)
+                              # (as text: misfit_text, at MISFIT_FLOOR_S)
 
 
 def _by_q(quantiles) -> dict:

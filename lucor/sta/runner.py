@@ -21,9 +21,10 @@ class StaError(RuntimeError):
 
 
 # Significant digits of a number written into vars.tcl: OpenSTA keeps times,
-# capacitances and slews in single precision (about 7 digits), so 10 carry
-# every digit it reads; the float's last bits, which depend on the arithmetic
-# that made it, are not written.  A float keeps its point ("5.0", not "5"), so
+# capacitances and slews in single precision (about 7 digits); at 10 digits
+# the single-precision value it ends up with is the one the full double gives,
+# or one unit in its last place away; the double's last bits, which depend on
+# the arithmetic that made it, are not written.  A float keeps its point ("5.0", not "5"), so
 # Tcl's expr never divides it as an integer.
 TCL_DIGITS = 10
 
