@@ -30,31 +30,35 @@ edits one digit of each (the comparison must see it). The kit header's own numbe
 they stand: its grid value 0.1224745 sits on a decimal tie of the 6-digit format (written
 0.122475), which every machine reads the same.
 
-CI time: `.ci/run` on a clean clone, 2 cores pinned (`taskset -c 0,1`), fresh cache, an empty HOME,
-8 workers, the 8-core machine `chip`. CI runs the fixed sample of `lucor/spec.py` (What CI runs, below);
-`make check-all` runs every check on everything. The same command on the same machine moves by a
-fifth with the host's other work, so a figure stands with its run: on a755d96 (each table's load
-index chosen over a dense training set, 198 points an arc against 42), 492 passed in 1939 s
-(6630 decks simulated afresh, 11023 s of ngspice analysis), the other six cores running `make
-check-all` (warm cache, 6 workers: 494 passed in 750 s) for its first 12.5 minutes, and on
-eeff9e5 with the other cores idle, 492 passed in 1813 s (6631 decks, 10311 s of ngspice analysis); on c204df0, 430 passed in 1834 s
-(7836 decks simulated afresh; 3161 s of ngspice CPU, 3466 s of CPU in all: both cores busy 94 %
-of the time); on 360a638 (settle windows scaled to the load, the reference family's first pass,
-one load a reference deck), 446 passed in 1788 s (7974 decks; 3027 s of ngspice CPU) on a slower
-hour: the tests whose decks did not change took 9-50 % longer than in the c204df0 run (Monte
-Carlo 151.8 -> 186.5 s, the direct pulse-width checks 22.5 -> 33.7 s), those whose decks did
-took less (the sample's tt characterisation 726.6 -> 647.7 s, off-grid 99.6 -> 49.3 s, the ss and
-ff corners 140.0 -> 102.9 s, on-grid 88.8 -> 70.5 s). Both runs: `/usr/bin/time` over `make test
-JOBS=8` under `taskset -c 0,1` with ngspice's CPU logged per process (a fresh cache each); the
-other six cores ran short single-core runs during the 360a638 run, and two characterisation runs
-on 3 cores each for ~8 of the c204df0 run's 30 minutes. Earlier: 2462 s on 251b98a; before the sample (5027475, every cell
-and corner) 3520 s on a quiet machine and 7068.7 s with the host's other six cores busy.
-`make check-all` on fe012d1 with 8 workers on the 8 cores (fresh cache, the host otherwise idle):
-430 passed in 2217 s (18307 decks simulated afresh). What is left is ngspice's CPU (90 %), the
-sample's tt characterisation a third of it: the flip-flops' setup/hold, pulse-width and recovery
-searches, the 7x7 and training decks, the reference family's decks, Monte Carlo's 100 setup
-searches. `build/test-costs.json` has every test's ngspice and wall time.
-`.ci/run` uses 4 workers per usable core. `make test` ends with the ngspice time of its costliest tests.
+CI time: `.ci/run` on a clean clone of main, pinned to 2 cores (`taskset -c 0,1`), an empty HOME, a
+fresh cache, 8 workers (4 per usable core), on the 8-core machine `chip`, timed by `/usr/bin/time -v`.
+CI runs the fixed sample of `lucor/spec.py` (What CI runs, below); `make check-all` runs every check
+on everything.
+
+| run | commit | the other six cores | tests | wall |
+|---|---|---|---|---|
+| idle | afa4be1 | idle | 616 passed | 4497 s (74.9 min); 7997 decks simulated afresh, 24681 s of ngspice analysis; CPU 8366 s of the 8994 s two cores give (93 %) |
+| busy | afa4be1 | `make lib CORNER=ss_100C_1v60 JOBS=6` under `taskset -c 2-7`, back to back with a fresh cache (two whole passes of 37-38 min and the start of a third; its serial phases leave some of the six idle at times) | 616 passed | 4422 s (73.7 min); 7996 decks, 24438 s of ngspice analysis; CPU 8238 s (93 %) |
+| idle, before the ss/ff cut | d1b20e2 | mostly idle (the fast tests on cores 4-7 for two minutes, five single-core ngspice decks) | 1 failed (`test_parse_pocv_paths_golden`: the misfit residual, above), 573 passed | 5223 s (87.0 min); 9379 decks, 29347 s of ngspice |
+
+Where the minutes go (the idle run on afa4be1, shares of its 4497 s; set-up counts where a session
+fixture is first used): the tt sample's characterisation and cell-level gates (conftest `gated`,
+first used by `test_check.py`) 2773 s, 61.7 %; the ss corner (INV x1 and the enable NAND) 229 s,
+5.1 %; Monte Carlo's 50 samples 216 s, 4.8 %; the 50 real-logic paths 101 s, 2.2 %; the refinement
+study's CI families 98 s, 2.2 %. On d1b20e2 the ss and ff corners, with five and four cells, took
+726 s and 416 s; CI now characterises there one design cell for which the list leaves each corner
+out (the enable NAND at ss, with INV x1; INV x1 at ff), which took that share from 21.9 % to 6.6 %
+of the run. Speed ratio of the idle run: 24681 s of ngspice over 4487 s (pytest's wall) x 8
+workers, 0.69 (ngspice's own analysis time, which stretches when four processes share a core).
+The same command took 2630 s on d1b20e2 and 2129 s on 0e4b63b (the same decks) on another machine
+of the same kind with the other cores idle: this machine ran d1b20e2's sample 2.0 times slower, so
+a figure stands only with its run. The busy run was no slower than the idle one (4422 against
+4497 s, within what one machine gives from run to run). Both 2-core figures are over the
+specification's 60 minutes (its hard limit is 120; the list holds the row "CI time on 2 cores").
+What is left is the tt sample's own characterisation and gates, one cell of each kind at one
+drive; cutting further would take cell kinds out of CI (What CI runs, below), which is not done.
+`make test` ends with the ngspice time of its costliest tests; `build/test-costs.json` has every
+test's ngspice and wall time.
 
 Needs: Python 3.11, ngspice (45 tested), OpenSTA (`sta`), Yosys on PATH, and the
 sky130A kit in `$PDK_ROOT`. Python packages: numpy, scipy, pandas, matplotlib,
@@ -278,7 +282,7 @@ The scope is `LUCOR_SCOPE` (`ci` or `all`; any other value is an error).
 | fresh characterisation, the cell-level gates, Liberty per written cell and merged (conftest `gated`, `characterised`; test_gates, test_tie, test_planted_gates) | tt: INV x1/x4, BUF x1, NAND2 x1, NOR2 x1, AOI21, MUX2, the enable NAND, TIEHI, TIELO, DFF, reset DFF, latch (13 of 20); the planted tables just past and inside the off-grid bound; the planted silent gate, unjudged variation group and tie level | every cell |
 | OpenSTA reads every Liberty written, silently (test_library, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | every file of the sample's libraries (tt, ss, ff, LVF) | every file |
 | OpenSTA reads every SPEF (pipelines, reset and latch pipelines, real designs) and SDF (playback) written | those of the sample's designs | every design |
-| Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library | the same on every cell |
+| Yosys maps with every library (test_library, test_ladder, test_corners, test_flipflop, test_latch, test_dfrtp, test_lvf_tables) | adder4, the real designs, the flip-flops and latch, each multi-input cell's own file, every corner's library offered (in CI none: ss and ff are left out whole) | the same on every cell |
 | drive ladder (test_ladder) | INV x1/x4 | INV, BUF, NAND2, NOR2 x1/x2/x4 |
 | off-grid, 10 seeded points per arc and edge and one in every grid interval (test_library, test_corners, test_planted_intervals) | every arc of the sample's cells at tt, ss and ff (ss: INV x1 and the enable NAND; ff: INV x1 -- the design cells that leave each corner out whole, as in `make lib`; BUF x1, NAND2 x1 and NOR2 x1 at ss and ff are check-all's) | every arc of every cell at tt, ss and ff |
 | on-grid vs the reference family (test_reference, test_corners) | tt: transition rows 0, 4, 6 x loads 0, 6; ss/ff: rows 4, 6 x loads 0, 3 | tt: the whole grid; ss/ff: as CI |
