@@ -212,6 +212,13 @@ def ring_names(sc: Scope | None = None) -> tuple:
     return _chosen(sc, sc.rings, [r.name for r in RINGS], "rings lucor/designs/ring.py")
 
 
+def extracted_corner_names(judged, sc: Scope | None = None) -> tuple:
+    """The kit's cells of `judged` (in its order) whose extracted netlists are
+    judged at ss and ff in scope `sc` (default: $LUCOR_SCOPE's)."""
+    sc = sc or scope()
+    return _chosen(sc, sc.extracted_corner_cells, judged, "extracted cells the judged ones")
+
+
 def cell_names(corner: str, sc: Scope | None = None) -> tuple:
     """The cells characterised at `corner` in scope `sc` (default: $LUCOR_SCOPE's)."""
     from .cells.table import CELLS

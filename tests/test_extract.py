@@ -160,10 +160,8 @@ def test_extracted_median_timing_vs_shipped_at_corner(extracted, executor, corne
     from lucor.correlate.extracted import extracted_items
     from lucor.kit import read_corner
     from lucor.gates.verdict import KIT_TABLES
-    from lucor.spec import scope
-    chosen = scope().extracted_corner_cells
-    assert chosen is None or set(chosen) <= set(JUDGED_CELLS), f"the scope names cells not judged here: {chosen}"
-    names = tuple(c for c in JUDGED_CELLS if chosen is None or c in chosen)
+    from lucor.spec import extracted_corner_names
+    names = extracted_corner_names(JUDGED_CELLS)        # a name not judged here is a ScopeError
     assert names, "no extracted cell judged at this corner"
     items = extracted_items(make_env(read_corner(corner)), names, {n: extracted[n][0] for n in names}, executor)
     assert [i.cell for i in items] == sorted(names) and {i.gate for i in items} == {KIT_TABLES}

@@ -14,8 +14,8 @@ import re
 
 import pytest
 
-from tests.test_golden import (GOLDEN, arc_deck_texts, checks_text, dcalc_text, golden_diff, liberty_text,
-                               perturb_text, power_text, vars_tcl_text)
+from tests.test_golden import (_NUMBER, GOLDEN, arc_deck_texts, checks_text, dcalc_text, golden_diff,
+                               liberty_text, perturb_text, power_text, vars_tcl_text)
 from tests.test_lvf_pure import pocv_paths_text, pocv_ring_text
 
 # Each golden with numeric inputs, and how it is made at a relative change rel.
@@ -70,35 +70,32 @@ def test_golden_fails_when_an_input_moves_a_written_digit(name, env, tmp_path):
     assert golden_diff(name, PRODUCERS[name](env, tmp_path, 1e-3))
 
 
-_DECIMAL = re.compile(r"(?<![\w.<$])\d+\.\d+(?:[eE][-+]?\d+)?(?![\w.])")
-
-
 def _computed_number(name, env, tmp) -> tuple:
     """(offset, text) of the first decimal number of the golden that its
     inputs move (the text at rel = 0 and at rel = 1e-3 differ there): a
     computed value, not a constant of the writer."""
     a, b = PRODUCERS[name](env, tmp, 0.0), PRODUCERS[name](env, tmp, 1e-3)
     golden = (GOLDEN / f"{name}.ok").read_text()
+    at = 0
     for la, lb, lg in zip(a.splitlines(), b.splitlines(), golden.splitlines(True)):
         if la != lb:
-            moved = set(_DECIMAL.findall(lb))
-            m = _DECIMAL.search(lg)
-            while m and m.group(0) in moved:
-                m = _DECIMAL.search(lg, m.end())
+            moved = set(_NUMBER.findall(lb))
+            m = next((m for m in _NUMBER.finditer(lg) if m.group(0) not in moved), None)
             assert m, f"{name}: the line that moves holds no decimal the golden writes: {lg!r}"
-            return golden.index(lg) + m.start(), m.group(0)
+            return at + m.start(), m.group(0)
+        at += len(lg)
     raise AssertionError(f"{name}: nothing moves with its inputs")
 
 
 @pytest.mark.parametrize("name", sorted(PRODUCERS))
 def test_golden_fails_when_one_computed_digit_is_edited(name, env, tmp_path):
-    """The last digit of the first computed number of the golden, one up
-    (nine down to eight): the comparison (and its ignore pattern) sees it."""
+    """The last digit of the first computed number of the golden (of its
+    mantissa), one up (nine down to eight): the comparison (and its ignore
+    pattern) sees it."""
     text = (GOLDEN / f"{name}.ok").read_text()
     at, num = _computed_number(name, env, tmp_path)
-    mant, _, exp = num.partition("e") if "e" in num else num.partition("E")
-    last = mant[-1]
-    edited = mant[:-1] + ("8" if last == "9" else str(int(last) + 1)) + (num[len(mant):] if exp else "")
+    mant, exp = re.fullmatch(r"([-+]?[\d.]+)((?:[eE][-+]?\d+)?)", num).groups()
+    edited = mant[:-1] + ("8" if mant[-1] == "9" else str(int(mant[-1]) + 1)) + exp
     changed = text[:at] + edited + text[at + len(num):]
     assert changed != text and golden_diff(name, changed), (name, num, edited)
 

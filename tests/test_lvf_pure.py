@@ -201,7 +201,7 @@ def test_statistical_mode_reads_the_lvf_library_silently(tmp_path):
                 P = np.linalg.pinv(np.vander(np.array(qs, dtype=float), 3))      # rows: c2, c1, c0
                 d_c2, d_sigma = np.abs(P[0]).sum() * tol, np.abs(P[1]).sum() * tol
                 d_mean = np.abs(P[0] + P[2]).sum() * tol
-                d_skew = 6 * (d_c2 + abs(b.skewness) * b.sigma / 6 * d_sigma / b.sigma) / (b.sigma - d_sigma)
+                d_skew = (6 * d_c2 + abs(b.skewness) * d_sigma) / (b.sigma - d_sigma)      # g = 6 c2 / c1
             assert a.mean == pytest.approx(b.mean, abs=d_mean) and a.sigma == pytest.approx(b.sigma, abs=d_sigma)
             assert a.q3 == pytest.approx(b.q3, abs=tol) and a.skewness == pytest.approx(b.skewness, abs=d_skew)
             assert pocv.misfit_text(a.misfit) == pocv.misfit_text(b.misfit), (mode, edge)
